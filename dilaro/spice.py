@@ -1,0 +1,152 @@
+"""ngspice runs for Dilaro's benches.
+
+A run is a folder holding the corner's model header (header.spice), the leaf blocks (cells.spice),
+a .spiceinit and the deck. Under `signoff run` the header and the cells are the files that signoff
+wrote ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); a bench started by hand builds both here, from the
+corners of the locked limits file and the [[cell]] schematics of signoff/dilaro.toml, so that the
+two ways of running simulate the same circuit with the same models.
+
+A deck names its inputs as `.include header.spice` and `.include cells.spice`, and the project's
+other files as $ROOT/...; it prints figures as "name = value" (meas, print, echo).
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimError(RuntimeError):
+    """An ngspice run that failed, or printed an error: never a figure."""
+
+
+def corners():
+    """The corners of the locked limits file, by name: process, vdd, temp, res, cap."""
+    table = tomllib.loads((ROOT / "signoff" / "dilaro.limits.toml").read_text())
+    return {c["name"]: {"process": c["process"], "vdd": float(c["vdd"]), "temp": float(c["temp"]),
+                        "res": c.get("res", "typ"), "cap": c.get("cap", "typ")} for c in table["corner"]}
+
+
+def corner_from_env(default="tt"):
+    """The corner this process runs at: signoff's SIGNOFF_CORNER, else the default."""
+    name = os.environ.get("SIGNOFF_CORNER", default)
+    table = corners()
+    if name not in table:
+        raise SimError(f"unknown corner {name!r}; the limits file has {', '.join(table)}")
+    return name, table[name]
+
+
+def header_text(corner):
+    """The kit's model files for one corner, as signoff's header lists them, with its vdd and temperature."""
+    p, res, cap = corner["process"], corner["res"], corner["cap"]
+    rname = {"typ": "nom", "low": "low", "high": "high"}
+    rcap = {"typ": "typical", "low": "low", "high": "high"}
+    lines = [f"* Dilaro development header: {p}, {corner['vdd']} V, {corner['temp']} C, res {res}, cap {cap}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {KIT}/continuous/parameters_fet_{p}.spice",
+             f".include {KIT}/continuous/parameters_res_{rname[res]}.spice",
+             f".include {KIT}/continuous/parameters_cap_{rname[cap]}.spice"]
+    lines += [f".include {KIT}/continuous/models_{m}.spice"
+              for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {KIT}/corners/{p}.spice", f".include {KIT}/corners/{p}/specialized_cells.spice",
+              f".include {KIT}/rescap/res_{rcap[res]}__cap_{rcap[cap]}.spice",
+              f".include {KIT}/rescap/res_{rcap[res]}__cap_{rcap[cap]}__lin.spice",
+              f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_cells():
+    """The [[cell]] entries of signoff/dilaro.toml: name -> schematic path."""
+    config = tomllib.loads((ROOT / "signoff" / "dilaro.toml").read_text())
+    return {c["name"]: ROOT / c["schematic"] for c in config.get("cell", [])}
+
+
+def netlist_text(names=None):
+    """The leaf blocks' schematics, one after another (all of them, or those named)."""
+    cells = leaf_cells()
+    chosen = cells if names is None else {n: cells[n] for n in names}
+    missing = [str(p) for p in chosen.values() if not p.exists()]
+    if missing:
+        raise SimError(f"missing block files: {', '.join(missing)}")
+    return "".join(f"* {n}\n{p.read_text()}\n" for n, p in chosen.items())
+
+
+def prepare(folder, corner=None):
+    """Lay out a run folder: .spiceinit, header.spice and cells.spice. Returns the folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    for name, env in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+        target = folder / name
+        if target.exists() or target.is_symlink():
+            target.unlink()
+        given = os.environ.get(env)
+        if given:
+            if Path(given).resolve() != target.resolve():
+                target.symlink_to(Path(given).resolve())
+        elif name == "header.spice":
+            target.write_text(header_text(corner if corner is not None else corner_from_env()[1]))
+        else:
+            target.write_text(netlist_text())
+    return folder
+
+
+def run(deck, folder, name="deck", minutes=30):
+    """Run one deck (text) in a prepared folder; return ngspice's output. Any error raises SimError."""
+    folder = Path(folder)
+    text = deck.replace("$ROOT", str(ROOT))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice is not on PATH")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(f"{path} ran past {minutes} minutes") from exc
+    out = done.stdout + done.stderr
+    log.write_text(out)
+    bad = [line for line in out.splitlines()
+           if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line.lower()
+           or re.search(r"(?i)\bmeas\w*\b.*\bfailed\b", line)]
+    if done.returncode != 0 or bad:
+        raise SimError(f"ngspice failed on {path} (exit {done.returncode}): {'; '.join(bad[:3]) or 'see ' + str(log)}")
+    return out
+
+
+def values(text):
+    """Every "name = number" that ngspice printed, the last one of each name."""
+    found = {}
+    for key, value in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})", text):
+        found[key.lower()] = float(value)
+    return found
+
+
+def main(argv=None):
+    """python3 -m dilaro.spice DECK [--corner tt] [--out DIR]: run one bench deck by hand, print its figures."""
+    import argparse
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args(argv)
+    name, corner = corner_from_env(args.corner or "tt") if args.corner is None else (args.corner, corners()[args.corner])
+    deck = Path(args.deck)
+    folder = Path(args.out or ROOT / "build" / "runs" / f"{deck.stem}-{name}")
+    prepare(folder, corner)
+    out = run(deck.read_text(), folder, deck.stem)
+    for key, value in values(out).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
