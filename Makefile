@@ -7,11 +7,12 @@ CORNER ?= tt
 all: build
 
 # What ngspice loads at run time: the co-simulated logic (Icarus .vvp), built from rtl/.
-build:
-	$(MAKE) -f benches/cosim/cosim.mk
+build: cosim
+
+include benches/cosim/cosim.mk
 
 # The project's own tests (measurements, netlist reading, logic arithmetic).
-test: build
+test: build cosim-tb
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole transistor loop at one corner, printing its figures.

@@ -49,6 +49,8 @@ DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}
 .include cells.spice
 .include $ROOT/circuits/dilaro_pll.sp
 .include $ROOT/benches/cosim/loopctl.inc
+* the logic's build, linked into the run folder (ngspice lowers the case of a path in sim_args)
+.param dilaro_loopctl_vvp="./dilaro_loopctl.vvp"
 .options method=trap
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -66,6 +68,8 @@ Vpre preset 0 pwl(0 {{vdd}} {tpre}n {{vdd}} {tpre2}n 0)
 Vrst rst_n 0 pwl(0 0 {tpre}n 0 {tpre2}n {{vdd}})
 Vhold hold_narrow 0 0
 Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt dilaro_pll
+* the logic (lock detect and gear timer, SystemVerilog under Icarus) closes the gear loop through kit cells
+xlogic vdd vss clk_logic fb_cnt rst_n hold_narrow acq locked dilaro_loopctl
 * the output buffer's stated load
 Cloadp outp 0 {load}f
 Cloadn outn 0 {load}f
@@ -144,6 +148,13 @@ def main(argv=None):
     print(f"preset_band = {band}")
     print(f"kvco_mhz_per_v = {kv / 1e6:.4g}")
     print(f"f_preset_ghz = {f_band / 1e9:.5g}")
+    vvp = ROOT / "build" / "cosim" / "dilaro_loopctl.vvp"
+    if not vvp.exists():
+        raise spice.SimError(f"{vvp} is not built: run make build first")
+    link = folder / "dilaro_loopctl.vvp"
+    if link.exists() or link.is_symlink():
+        link.unlink()
+    link.symlink_to(vvp)
     spice.run(deck(name, corner, band), folder, "loop", minutes=110)
     figures, extra = measure_loop(folder, corner, kv)
     print(f"gear_change_ns = {extra['t_switch_ns']:.4g}")
