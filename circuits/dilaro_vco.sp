@@ -1,3 +1,100 @@
-* dilaro_vco: not designed yet (stub with the ports of the block table)
+* dilaro_vco: complementary cross-coupled LC oscillator core with MOS varactors and a 4-bit MIM band bank
+*
+* Ports: vdd vss en vctrl b3 b2 b1 b0 ta tb. ta/tb are the tank nodes: the coil (dilaro_coil, 1.5 nH
+* differential, Q 10) and the loads (prescaler, CML buffer) hang on them outside this file.
+*
+* Topology
+*   PMOS pair Xpa/Xpb (sources on vdd) and NMOS pair Xna/Xnb (sources on the tail node tl), cross-coupled
+*   on ta/tb. Tail Xtail (NMOS, bottom) mirrors a kit-resistor reference: vdd - Xrsw (PMOS switch, on when
+*   en = 1) - Xrref (res_high_po) - Xdia (diode NFET). en = 0 opens Xrsw and Xoff pulls the mirror gate to
+*   vss: no tail current, no reference current, the oscillator stops; Xpua/Xpub then hold ta/tb at vdd;
+*   the rest is static CMOS.
+*   Varactors Xva/Xvb (cap_var_lvt, gate c0 on the tank, n-well c1 on vctrl): a higher vctrl depletes them,
+*   less capacitance, higher frequency (Kvco > 0).
+*   Fixed differential MIM Xcf between ta and tb sets the band centre.
+*   Band bank: four dilaro_vco_bit cells, binary weighted (b3 = 8 units ... b0 = 1 unit). A unit is
+*   ta - MIM - xa - NMOS switch - xb - MIM - tb; the switch's gate is the bit. Each switch drain/source
+*   node has a res_high_po to the bit's inverse bb: with the bit at 0 the nodes sit at vdd, reverse-biasing
+*   the junctions of the off switch (small off capacitance); with the bit at 1 they sit at vss and the
+*   switch is on with Vgs = vdd. A higher code adds capacitance: lower frequency.
+*
+* Sizes and their reasons (figures from the schematic benches named, tt unless stated)
+*   Coil 1.5 nH (see dilaro_coil): tank capacitance about 0.9..1.3 pF differential over the range.
+*   Tail current: Iref = (vdd - Vgs(Xdia) - Vds(Xrsw)) / Rref = (1.8 - 0.76 - 0.03) V / 10.6 kohm = 95 uA,
+*     mirrored 30x (Xdia 2 units, Xtail 60 units of 5/0.5 um lvt) = 2.85 mA. The current-limited swing
+*     (4/pi)*Itail*Rp with Rp = Q*w*L = 377 ohm at 4 GHz is about 1.3 V differential peak (less at the low
+*     bands, since the coil's Rp falls as f^2). Corner spread of the tail (benches vco_tune_*): the
+*     reference follows vdd/R, so it falls at slow (vdd -5 %, res high +14 %, +4 % at 105 C) and rises at fast
+*     (about -20..+30 %); the tail was sized so that the weakest band still oscillates with margin at slow,
+*     and the fast corner stays inside 10 mW. L = 0.5 um for mirror accuracy and output resistance; 300 um
+*     total width keeps Vds_sat near 0.2 V under the NMOS pair, whose sources sit at 0.25..0.35 V.
+*   Cross-coupled pairs: start-up needs (gmn + gmp)/2 > 1/Rp_diff; at the lowest band Rp_diff is about
+*     230 ohm (coil plus varactor and switch losses), so gmn + gmp > 9 mS; the pairs give about 25 mS at
+*     tt (start-up margin near 3). NMOS nfet_01v8_lvt 50 um / 0.15 um, PMOS pfet_01v8_lvt 100 um / 0.35 um
+*     (lvt, because Vsg_p + Vgs_n + Vds_tail must fit in 1.71 V at slow; standard-Vt devices would leave the
+*     tail no headroom). The PMOS is twice the NMOS width so that the tank common mode sits near 1 V.
+*   Varactors: 200 fingers of w = 1 um, l = 0.18 um per side. The kit model's well resistance makes long
+*     fingers lossy (Q about 2 at l = 0.5 um, w = 5 um in accumulation; 9..23 at l = 0.18, w = 1, at 4 GHz):
+*     the shortest, narrowest finger keeps the tank Q. 200 fingers give 250 fF of swing per side and a Kvco
+*     of about 130..230 MHz/V at vctrl = 0.9 V over the bands.
+*   Fixed MIM 13.5 x 13.5 um (about 365 fF differential) places the top band's top near 4.37 GHz at tt.
+*   Bank unit: MIM 5.1 x 5.1 um (52 fF) per side, so a unit adds about 22 fF differential (about 36 MHz a
+*     step at 4 GHz); switch nfet_01v8_lvt 30 um / 0.15 um per unit (6 x 5 um): Ron about 12 ohm, so a unit's
+*     series Q is 1/(w*Ron*C/2) > 60 at 4 GHz even at the slow corner's higher Ron (smaller switches, 15 um,
+*     cost 40 % of the swing of the low bands at slow); its off capacitance (about 10 fF a side in series
+*     with the MIM) is the price. The switch width and the MIM scale together with the bit, so the on/off
+*     ratio and the Q are the same for every bit and the steps stay binary.
+*   Bit pull resistors res_high_po 0.35 x 30 um (about 28 kohm), one per node and not scaled with the bit:
+*     far above the off node's reactance, so their loss on the tank is negligible.
+* Wire loads: every Cw_* below is a wire-load estimate until the block is drawn.
 .subckt dilaro_vco vdd vss en vctrl b3 b2 b1 b0 ta tb
+* ---- enable inverter ----
+Xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xein enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- tail reference: vdd - PMOS switch - Rref - diode NFET, mirrored 30x into the tail ----
+Xrsw rt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+Xrref rt nbias vss sky130_fd_pr__res_high_po w=1.41 l=45
+Xdia nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+Xoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail tl nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=60
+* tail capacitor: shorts the tail node at twice the oscillation frequency (about 45 ohm at 8 GHz)
+Xct tl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* off-state pull-ups: with en = 0 they hold ta/tb at vdd (no DC path: the tail is off), so the disabled
+* tank is not left floating; with en = 1 they are off and add about 2 fF a side
+Xpua ta en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpub tb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- cross-coupled pairs ----
+Xna ta tb tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
+Xnb tb ta tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
+Xpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
+Xpb tb ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
+* ---- fixed tank capacitance (differential) ----
+Xcf ta tb sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+* ---- varactors: gate on the tank, n-well on vctrl ----
+Xva ta vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=200
+Xvb tb vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=200
+* ---- band bank, binary weighted, b3 = MSB ----
+Xk3 vdd vss b3 ta tb dilaro_vco_bit n=8
+Xk2 vdd vss b2 ta tb dilaro_vco_bit n=4
+Xk1 vdd vss b1 ta tb dilaro_vco_bit n=2
+Xk0 vdd vss b0 ta tb dilaro_vco_bit n=1
+* wire-load estimates until the block is drawn
+Cw_ta ta vss 5f
+Cw_tb tb vss 5f
+Cw_tl tl vss 3f
+Cw_vctrl vctrl vss 5f
 .ends dilaro_vco
+
+* one band bit of n units (n = 1, 2, 4, 8): n x (MIM pair + 30 um switch), inverter for the drain pulls
+.subckt dilaro_vco_bit vdd vss b ta tb n=1
+Xip bb b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xin bb b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xca ta xa sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 m={n}
+Xcb tb xb sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 m={n}
+Xsw xa b xb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={6*n}
+Xra xa bb vss sky130_fd_pr__res_high_po w=0.35 l=30
+Xrb xb bb vss sky130_fd_pr__res_high_po w=0.35 l=30
+* wire-load estimates until the block is drawn
+Cw_xa xa vss 1f
+Cw_xb xb vss 1f
+.ends dilaro_vco_bit

@@ -1,0 +1,236 @@
+"""The oscillator's tuning: f(band, vctrl) from transistor transients, and the figures taken from it.
+
+tune() runs one transient deck per band (benches/blocks/vco_tune.sp with the band code filled in),
+stepping vctrl inside the deck; each point is a start-up kicked by .ic, then the frequency over
+N_CYCLES periods after T_SETTLE. From the table f[band][vctrl] (Hz):
+
+    Kvco(band)       = (f(v+) - f(v-)) / (v+ - v-)           the control points either side of 0.9 V
+    range(band)      = [min_v f, max_v f]                     over the table's control voltages
+    centre(band)     = (min_v f + max_v f) / 2
+    overlap(k, k+1)  = min(hi_k, hi_k+1) - max(lo_k, lo_k+1)  (negative when the bands leave a gap)
+    step(k, k+1)     = |centre(k) - centre(k+1)|
+    band_overlap_min_pct = min_k overlap(k, k+1) / step(k, k+1) * 100
+    fmin, fmax       = min and max of f over every band and control voltage
+"""
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from dilaro import spice
+
+VCTRLS = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
+V_CENTRE = 0.9          # band-search preset voltage (vpreset)
+DECK = spice.ROOT / "benches" / "blocks" / "vco_tune.sp"
+
+
+def band_bits(band):
+    """Band code 0..15 -> (b3, b2, b1, b0) as 0/1."""
+    if not 0 <= band <= 15:
+        raise ValueError(f"band {band} outside 0..15")
+    return tuple((band >> k) & 1 for k in (3, 2, 1, 0))
+
+
+def tuning_deck(band, vctrls=VCTRLS):
+    """The tuning bench with its band code (.param bit3..bit0) and control voltages (foreach) filled in."""
+    b3, b2, b1, b0 = band_bits(band)
+    text = DECK.read_text()
+    text, n_code = re.subn(r"(?m)^\.param bit3=.*$", f".param bit3={b3} bit2={b2} bit1={b1} bit0={b0}", text)
+    text, n_loop = re.subn(r"(?m)^foreach vc .*$", "foreach vc " + " ".join(f"{v:g}" for v in vctrls), text)
+    if n_code != 1 or n_loop != 1:
+        raise ValueError(f"{DECK} lacks its '.param bit3=' or 'foreach vc' line")
+    return text
+
+
+POINT = re.compile(r"^VCO_POINT\s+(.*)$", re.M)
+
+
+def run_band(folder, corner, band, vctrls=VCTRLS):
+    """One band at one corner: {vctrl: {f_hz, vdiff_pk, vcm, idd_a, growth}} from the tuning deck."""
+    corners = spice.corners()
+    run_dir = spice.prepare(Path(folder) / f"band{band:02d}", corners[corner] if isinstance(corner, str) else corner)
+    out = spice.run(tuning_deck(band, vctrls), run_dir, "vco_tune")
+    points = {}
+    for line in POINT.findall(out):
+        fields = dict(item.split("=", 1) for item in line.split())
+        points[round(float(fields["vctrl"]), 6)] = {k: float(v) for k, v in fields.items() if k != "vctrl"}
+    missing = [v for v in vctrls if round(v, 6) not in points]
+    if missing:
+        raise spice.SimError(f"band {band}: no VCO_POINT printed for vctrl {missing}")
+    return {v: points[round(v, 6)] for v in vctrls}
+
+
+def tune_points(folder, corner, bands=range(16), vctrls=VCTRLS, parallel=3):
+    """Every band's points at one corner, up to `parallel` ngspice runs at once: {band: {vctrl: point}}."""
+    bands = list(bands)
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        results = list(pool.map(lambda b: run_band(folder, corner, b, vctrls), bands))
+    return dict(zip(bands, results))
+
+
+def tune(folder, corner, bands=range(16), vctrls=VCTRLS, parallel=3):
+    """The tuning table f[band][vctrl] in Hz at one corner."""
+    points = tune_points(folder, corner, bands, vctrls, parallel)
+    return {b: {v: p["f_hz"] for v, p in row.items()} for b, row in points.items()}
+
+
+def check_table(table):
+    """A table must hold every band with the same control voltages and finite positive frequencies."""
+    if not isinstance(table, dict) or not table:
+        raise ValueError("empty or non-dict tuning table")
+    vset = None
+    for band, row in table.items():
+        if not isinstance(row, dict) or len(row) < 2:
+            raise ValueError(f"band {band}: needs at least two control voltages")
+        if vset is None:
+            vset = sorted(row)
+        elif sorted(row) != vset:
+            raise ValueError(f"band {band}: control voltages {sorted(row)} differ from {vset}")
+        for v, f in row.items():
+            if not isinstance(f, (int, float)) or not math.isfinite(f) or f <= 0:
+                raise ValueError(f"band {band}, vctrl {v}: frequency {f!r} is not a positive number")
+    return table
+
+
+def kvco(table, v0=V_CENTRE):
+    """Kvco per band in Hz/V at v0: the slope between the control points either side of v0."""
+    check_table(table)
+    gains = {}
+    for band, row in table.items():
+        vs = sorted(row)
+        below = [v for v in vs if v < v0 - 1e-9]
+        above = [v for v in vs if v > v0 + 1e-9]
+        if not below or not above:
+            raise ValueError(f"band {band}: no control point either side of {v0} V")
+        v_minus, v_plus = below[-1], above[0]
+        gains[band] = (row[v_plus] - row[v_minus]) / (v_plus - v_minus)
+    return gains
+
+
+def band_range(row):
+    """(lowest, highest) frequency of one band over its control voltages."""
+    return min(row.values()), max(row.values())
+
+
+def band_overlaps_pct(table):
+    """{(k, k+1): overlap / step * 100} for every pair of adjacent band codes."""
+    check_table(table)
+    bands = sorted(table)
+    if bands != list(range(bands[0], bands[0] + len(bands))) or len(bands) < 2:
+        raise ValueError(f"bands {bands} are not at least two adjacent codes")
+    result = {}
+    for k in bands[:-1]:
+        lo_a, hi_a = band_range(table[k])
+        lo_b, hi_b = band_range(table[k + 1])
+        overlap = min(hi_a, hi_b) - max(lo_a, lo_b)
+        step = abs((lo_a + hi_a) / 2 - (lo_b + hi_b) / 2)
+        if step == 0:
+            raise ValueError(f"bands {k} and {k + 1} have the same centre: no step")
+        result[(k, k + 1)] = overlap / step * 100
+    return result
+
+
+def band_overlap_min_pct(table):
+    """The worst adjacent-band overlap as a percentage of the band step."""
+    return min(band_overlaps_pct(table).values())
+
+
+def fmin(table):
+    """Lowest frequency over every band and control voltage."""
+    check_table(table)
+    return min(min(row.values()) for row in table.values())
+
+
+def fmax(table):
+    """Highest frequency over every band and control voltage."""
+    check_table(table)
+    return max(max(row.values()) for row in table.values())
+
+
+def bands_holding(table, f_target, v0=V_CENTRE, window=0.3):
+    """Bands whose f(vctrl) spans f_target within v0 +- window, nearest-to-v0 first: [(band, vctrl_hit)].
+    vctrl_hit is the linear interpolation of the table at f_target."""
+    check_table(table)
+    hits = []
+    for band, row in table.items():
+        vs = [v for v in sorted(row) if v0 - window - 1e-9 <= v <= v0 + window + 1e-9]
+        for va, vb in zip(vs, vs[1:]):
+            fa, fb = row[va], row[vb]
+            if min(fa, fb) <= f_target <= max(fa, fb) and fa != fb:
+                hits.append((band, va + (f_target - fa) * (vb - va) / (fb - fa)))
+                break
+    return sorted(hits, key=lambda h: abs(h[1] - v0))
+
+
+F_TARGETS = (3.90625e9, 4.0625e9)   # N = 25 and 26 at fref = 156.25 MHz
+
+
+def plot_tuning(table, path, title):
+    """f against vctrl for every band, with the two output frequencies, as a PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    check_table(table)
+    fig, ax = plt.subplots(figsize=(7, 5), dpi=110)
+    cmap = plt.get_cmap("viridis")
+    for band in sorted(table):
+        vs = sorted(table[band])
+        ax.plot(vs, [table[band][v] / 1e9 for v in vs], marker=".", color=cmap(band / 15), label=f"{band}")
+    for f in F_TARGETS:
+        ax.axhline(f / 1e9, color="red", linestyle="--", linewidth=0.8)
+        ax.text(min(min(r) for r in table.values()), f / 1e9 + 0.004, f"{f / 1e9:.4f} GHz", color="red", fontsize=8)
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, linewidth=0.3)
+    ax.legend(title="band", fontsize=6, ncol=2, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main(argv=None):
+    """python3 -m dilaro.vco [--corner tt] [--bands 0,15] [--out DIR] [--plot PNG]: tune, print the figures."""
+    import argparse
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--bands", default=None, help="comma-separated band codes (default: all 16)")
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--plot", default=None)
+    parser.add_argument("--parallel", type=int, default=3)
+    args = parser.parse_args(argv)
+    bands = range(16) if args.bands is None else [int(b) for b in args.bands.split(",")]
+    folder = Path(args.out or spice.ROOT / "build" / "runs" / f"vco_tune-{args.corner}")
+    points = tune_points(folder, args.corner, bands, VCTRLS, args.parallel)
+    table = {b: {v: p["f_hz"] for v, p in row.items()} for b, row in points.items()}
+    print(f"# dilaro_vco tuning, schematic, corner {args.corner}, deck {DECK.relative_to(spice.ROOT)}, runs in {folder}")
+    print("band " + " ".join(f"{v:>8g}" for v in VCTRLS) + "   (GHz at vctrl, V)")
+    for b in sorted(table):
+        print(f"{b:4d} " + " ".join(f"{table[b][v] / 1e9:8.4f}" for v in VCTRLS))
+    gains = kvco(table)
+    for b in sorted(table):
+        row = points[b]
+        print(f"band {b:2d}: kvco_mhz_per_v = {gains[b] / 1e6:.1f}  swing_diff_pk_v(0.3/0.9/1.5) = "
+              + "/".join(f"{row[v]['vdiff_pk']:.3f}" for v in (0.3, 0.9, 1.5))
+              + f"  vcm_v(0.9) = {row[0.9]['vcm']:.3f}  idd_ma(0.9) = {row[0.9]['idd_a'] * 1e3:.3f}"
+              + f"  growth_min = {min(p['growth'] for p in row.values()):.4f}")
+    print(f"fmin_ghz = {fmin(table) / 1e9:.4f}")
+    print(f"fmax_ghz = {fmax(table) / 1e9:.4f}")
+    if len(table) > 1 and sorted(table) == list(range(min(table), max(table) + 1)):
+        print(f"band_overlap_min_pct = {band_overlap_min_pct(table):.1f}")
+        steps = [abs(sum(band_range(table[k])) / 2 - sum(band_range(table[k + 1])) / 2) for k in sorted(table)[:-1]]
+        print(f"band_step_mhz_min = {min(steps) / 1e6:.1f}")
+        print(f"band_step_mhz_max = {max(steps) / 1e6:.1f}")
+    for f in F_TARGETS:
+        hits = bands_holding(table, f)
+        print(f"target {f / 1e9:.5f} GHz: " + (", ".join(f"band {b} at {v:.3f} V" for b, v in hits) or "in no band within 0.9 +- 0.3 V"))
+    print(f"vco_power_mw_max = {max(p['idd_a'] for row in points.values() for p in row.values()) * spice.corners()[args.corner]['vdd'] * 1e3:.2f}")
+    if args.plot:
+        plot_tuning(table, args.plot, f"dilaro_vco tuning, from the schematic at {args.corner} "
+                    f"({DECK.relative_to(spice.ROOT)}, 16 bands)")
+        print(f"plot written: {args.plot}")
+
+
+if __name__ == "__main__":
+    main()
