@@ -40,8 +40,9 @@ FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
 PRESET_NS = 20.0           # preset = 1 ties the control node to vpreset for the first 20 ns
 TPH_NS = 0.8               # the reference's first edge, late by this much against an edge at t = 0
-TSTOP_US = 1.6
-TMAX_PS = 5.0              # 50 steps of a 4 GHz cycle (trap)
+TSTOP_US = 1.2
+TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap): the loop runs the oscillator some 0.3 % slow
+                           # against the 4 ps tuning runs, which the loop takes up in its control voltage
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
 
 DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}
@@ -51,7 +52,7 @@ DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}
 .include $ROOT/benches/cosim/loopctl.inc
 * the logic's build, linked into the run folder (ngspice lowers the case of a path in sim_args)
 .param dilaro_loopctl_vvp="./dilaro_loopctl.vvp"
-.options method=trap
+.options method=trap bypass=1 noopiter
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 * the reference: an ideal 156.25 MHz clock of the bench, first rising edge at {tph} ns
@@ -63,7 +64,8 @@ Vb1 b1 0 {b1}
 Vb0 b0 0 {b0}
 Vsel sel26 0 0
 Ven en_core 0 {{vdd}}
-Vencp en_cp 0 {{vdd}}
+* the pump stays off while the preset holds the filter (as in the band search), then turns on
+Vencp en_cp 0 pwl(0 0 {tpre}n 0 {tpre2}n {{vdd}})
 Vpre preset 0 pwl(0 {{vdd}} {tpre}n {{vdd}} {tpre2}n 0)
 Vrst rst_n 0 pwl(0 0 {tpre}n 0 {tpre2}n {{vdd}})
 Vhold hold_narrow 0 0

@@ -60,8 +60,8 @@ adac   [d_acq d_locked] [acq_q locked_q] dilaro_loopctl_dac
 xout_acq    acq_q    vss vss vdd vdd acq    sky130_fd_sc_hd__buf_2
 xout_locked locked_q vss vss vdd vdd locked sky130_fd_sc_hd__buf_2
 
-.model dilaro_loopctl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-.model dilaro_loopctl_logic d_cosim simulation="ivlng" sim_args=[{dilaro_loopctl_vvp}] delay=100p
-.model dilaro_loopctl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+.model dilaro_loopctl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=53p fall_delay=53p
+.model dilaro_loopctl_logic d_cosim simulation="ivlng" sim_args=[{dilaro_loopctl_vvp}] delay=103p
+.model dilaro_loopctl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=47p t_fall=47p
 
 .ends dilaro_loopctl

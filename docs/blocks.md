@@ -1,0 +1,95 @@
+# Dilaro blocks and ports (first cut)
+
+The project's copy of the shared design page, brought in step with the netlists and RTL (they are the
+authority): the loop filter has a vdd port, the co-simulated loop logic has a hold_narrow pin, and the
+blocks' currents and levels are those of their files' headers.
+
+Integer-N charge-pump PLL, SKY130 (sky130_fd_pr devices, sky130_fd_sc_hd logic), 1.8 V +-5 %, -40..105 C.
+fref = 156.25 MHz (Tref = 6.4 ns). N = 4*6 + S (4/5 prescaler, program count 6, swallow count S = 1 or 2): N = 25 -> 3.90625 GHz, N = 26 -> 4.0625 GHz.
+Tracking gear: Icp, R -> 2 MHz. Acquisition gear: 16*Icp, R/4 -> 8 MHz at the same damping.
+This page fixes names and ports; sizes, device choices and currents are the designers'. Where the
+netlists and RTL have moved on, they are the authority and this page is brought in step in the same change.
+
+```
+ ref 156.25M ──┬──────────────► PFD ──up/dn──► CP (+acq legs) ──► LPF (R | R/4) ──vctrl──► VCO ◄── coil (pi, Q 10)
+               │                 ▲                 ▲     ▲           ▲   ▲                    │ band[3:0]
+               │                 │ fb              │ acq │ en        │ acq│ preset            ▼
+               │            counters (TSPC) ◄── mc/out ── 4/5 prescaler (CML) ◄───────────────┤
+               │            P=6, S=1|2 (sel26)                                                 └──► CML buffer ──► outp/outn
+               ├─► div2 (TSPC) ─► clk_logic 78.125M ─┐
+ fb ───────────┴─► div2 (TSPC) ─► fb_cnt  ~78M ──────┴─► dilaro_ctrl (SystemVerilog, sky130_fd_sc_hd)
+                                                          band[3:0] acq preset sel26 en_* lock status, registers
+ beta-multiplier bias ──► every analog block's reference current
+```
+
+## Analog blocks: one subcircuit a file in circuits/ (SPICE or xschem), leaf blocks listed in signoff
+
+| block | subckt | ports (in order) | notes |
+|---|---|---|---|
+| coil | dilaro_coil | a b ct vss | pi model, Q 10 at 4 GHz; outside every drawn block; in the top deck only |
+| oscillator | dilaro_vco | vdd vss en vctrl b3 b2 b1 b0 ta tb | cross-coupled NMOS+PMOS pairs, MOS varactors on vctrl, 4-bit cap_mim_m3_1 bank (b3 = MSB); ta/tb are the tank nodes the coil and loads hang on |
+| prescaler | dilaro_presc45 | vdd vss ibias inp inn mc outp outn | CML 4/5; mc = 1 divides by 5 |
+| CML-to-CMOS | dilaro_cml2cmos | vdd vss inp inn out | between prescaler and TSPC counters (may live in the prescaler file) |
+| counters | dilaro_counters | vdd vss clk sel26 mc fb | TSPC program counter (6) and swallow counter (1, or 2 when sel26 = 1); fb is the divided clock |
+| divide-by-two | dilaro_div2 | vdd vss clk q | TSPC; one on ref gives clk_logic, one on fb gives fb_cnt |
+| PFD | dilaro_pfd | vdd vss ref fb up upb dn dnb | tri-state, two resettable flip-flops, AND reset with a delay (dead-zone free) |
+| charge pump | dilaro_cp | vdd vss ibias en acq up upb dn dnb vctrl | current steering; dummy branch held at vctrl by a replica-biased unity-gain buffer; 15 switched acquisition legs (16x total) |
+| loop filter | dilaro_lpf | vdd vss acq preset vpreset vctrl vc3 | vdd feeds only the inverters of its transmission gates' controls; C1 + R (R/4 when acq = 1), C2 shunt, R3-C3 pole; res_high_po and cap_mim_m3_1; preset ties vctrl to vpreset for band search |
+| bias | dilaro_bias | vdd vss en ib_cp ib_cml ib_buf vpreset | beta multiplier with start-up; vpreset is the band-search control voltage |
+| output buffer | dilaro_cmlbuf | vdd vss ibias inp inn outp outn | CML; drives the lane serializer's clock input (state the load in the deck) |
+| top | dilaro_pll | vdd vss ref outp outn + logic pins | includes the blocks; the coil sits here, outside any drawn cell |
+
+Kit devices only: sky130_fd_pr__nfet_01v8 / pfet_01v8 (lvt where stated), cap_mim_m3_1, res_high_po,
+MOS varactor (cap_var_lvt or an nfet in an n-well). No ideal source, switch, delay or amplifier inside or
+between blocks; benches drive supplies, the reference and register pins only. Schematics are simulated with
+junction areas (ad/as/pd/ps) and estimated wire loads.
+
+## Logic: rtl/, one module a file, top dilaro_ctrl, clocked by clk_logic (78.125 MHz)
+
+| module | does |
+|---|---|
+| dilaro_seq | start-up sequencer: reset -> bias settle -> band search (preset = 1) -> acquisition -> tracking; standby and wake |
+| dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over a window of clk_logic cycles against the target; flags ref_oob when the reference lies outside every band |
+| dilaro_gear | gear timer gated by lock detect: acq = 1 until lock has held for GEAR_TIME; hold_narrow forces acq = 0 throughout |
+| dilaro_lock | lock detect and loss-of-lock: frequency count per window within tolerance; lol raises a sticky flag and re-enters acquisition |
+| dilaro_standby | standby: analog enables off, band code kept; wake skips the search and starts in acquisition with the kept band |
+| dilaro_regs | register block |
+
+Top pins: clk_logic, fb_cnt, rst_n, standby (pin, ORed with the register bit), reg_we, reg_addr[2:0], reg_wdata[7:0]
+-> reg_rdata[7:0], band[3:0], acq, preset, sel26, en_core, en_cp, locked, ref_oob.
+
+Registers (8 bits, write synchronous to clk_logic):
+
+| addr | name | bits |
+|---|---|---|
+| 0 | CTRL | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart |
+| 1 | BAND_SET | 3:0 band used when band_force = 1, or as preset |
+| 2 | GEAR_TIME | acquisition dwell after lock detect, in clk_logic cycles |
+| 3 | LOCK_CFG | 3:0 window (2^k cycles), 7:4 count tolerance |
+| 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq |
+| 5 | BAND (read) | 3:0 band in use |
+
+## Model: a Python package, sampled in time at the reference edges (numpy, scipy, control)
+
+Inputs per corner, from block runs that CI makes at that corner: Icp up and down in each gear (and their
+mismatch and leakage), R, C1, C2, R3, C3 as netlisted, f(vctrl) and Kvco for each band, the charge that the
+gear switch injects into the filter, the PFD reset pulse width, divider delay, and device noise from .noise.
+Outputs: the rows of shared/lock/signoff/dilaro.limits.toml named model.*; it closes the cocotb logic bench.
+
+## Benches named by the limits file
+
+model (command, every block in cell: block runs + model), loop (command: the corner's whole transistor deck
++ comparison with the model), match (short mismatch bench: PFD + pump + filter), logic (cocotb, no_corners),
+flow (OpenROAD stock flow, no_corners).
+
+## In step with the first cut (what the netlists and RTL now do)
+
+- Bias currents: dilaro_bias sources ib_cp = 20 uA, ib_cml = 50 uA, ib_buf = 50 uA into diode-connected
+  NFETs of the pump, prescaler and output buffer; vpreset is about vdd/2 from a buffered divider.
+- The oscillator has no bias pin: its tail mirrors a kit-resistor reference inside it.
+- The prescaler takes the tank AC-coupled (100 fF a side) into a replica-biased clock buffer.
+- The loop bench's logic is dilaro_loopctl (dilaro_lock + dilaro_gear) co-simulated under Icarus
+  (benches/cosim/loopctl.inc): pins clk_logic fb_cnt rst_n hold_narrow -> acq locked, through kit
+  sky130_fd_sc_hd buffers; fb_cnt is counted in its own clock domain on a Gray counter (a two-flop
+  synchroniser of a clock at the logic's own rate sees only the beat).
+- The pump's acquisition bank stays on in the tracking gear, its current steered to the dummy node.
