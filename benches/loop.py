@@ -75,7 +75,10 @@ xlogic vdd vss clk_logic fb_cnt rst_n hold_narrow acq locked dilaro_loopctl
 * the output buffer's stated load
 Cloadp outp 0 {load}f
 Cloadn outn 0 {load}f
-.ic v(xpll.ta)={ta} v(xpll.tb)={tb}
+* start-up kick of the tank about its common mode (0.6 vdd), and the filter at the preset voltage: a
+* direct Newton start from zero overflows the varactor model (docs/notes/loop-op-cosh-overflow.md)
+.ic v(xpll.ta)={ta:.3f} v(xpll.tb)={tb:.3f}
+.nodeset v(xpll.vc3)={vpre} v(xpll.vctrl)={vpre}
 .save v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) v(locked) i(Vdd)
 .tran {tmax}p {tstop}u 0 {tmax}p
 .control
@@ -94,7 +97,7 @@ def deck(corner_name, corner, band):
     vdd = corner["vdd"]
     return DECK.format(corner=corner_name, tph=TPH_NS, thigh=round(tref / 2 - 30), tref=round(tref),
                        band=band, tpre=PRESET_NS, tpre2=PRESET_NS + 0.2, load=LOAD_FF,
-                       ta=vdd / 2 + 0.1, tb=vdd / 2 - 0.1, tmax=TMAX_PS, tstop=TSTOP_US, **bits)
+                       ta=0.6 * vdd + 0.1, tb=0.6 * vdd - 0.1, vpre=vdd / 2, tmax=TMAX_PS, tstop=TSTOP_US, **bits)
 
 
 def pick_band(folder, corner, vpreset):
