@@ -64,7 +64,10 @@ standard cells) drop it to the tracking gear at 654 ns, and it runs to 1.2 µs. 
 last 20 phase errors lie within 10 ps of their mean and the per-cycle mean control voltage moves by
 less than 2 MHz worth of the measured gain across them. The pull-in is not clean yet: in the first
 300 ns the control line runs to a rail (the pump past its compliance), which also spoils the gear-kick
-figure and keeps the slow and fast corners from locking; see `docs/notes/loop-preset-pump-on.md` and
+figure and keeps the slow and fast corners from locking. At the end of the tt run the tracking gear's
+phase error is still falling (about 80 ps at 750 ns, 17 ps at 1.2 µs), along the filter zero's time
+constant R·C1 ≈ 0.47 µs: `locked` holds by its definition, and the static-phase-error figure is that
+residue rather than a settled offset; see `docs/notes/loop-preset-pump-on.md` and
 `docs/notes/cp-gear-offset.md`.
 
 Plots: `docs/lock_transient_tt.png` (phase error and control voltage against time, the gear change
