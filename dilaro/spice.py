@@ -86,12 +86,17 @@ def prepare(folder, corner=None):
     (folder / ".spiceinit").write_text(SPICEINIT)
     for name, env in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
         target = folder / name
-        if target.exists() or target.is_symlink():
-            target.unlink()
         given = os.environ.get(env)
         if given:
-            if Path(given).resolve() != target.resolve():
-                target.symlink_to(Path(given).resolve())
+            source = Path(given).resolve()
+            if not source.is_file():
+                raise SimError(f"${env} names {given}, which is not a file")
+            if target.exists() and target.resolve() == source:
+                continue            # signoff's own file, in the folder it gave: keep it as it is
+        if target.exists() or target.is_symlink():
+            target.unlink()
+        if given:
+            target.symlink_to(source)
         elif name == "header.spice":
             target.write_text(header_text(corner if corner is not None else corner_from_env()[1]))
         else:
