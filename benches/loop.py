@@ -19,8 +19,8 @@ What it does, in order:
    static_phase_error_ps  magnitude of the mean of the last 20 phase errors (fb edge minus ref edge)
    gear_kick_ps           peak phase disturbance after the gear change, against the 10 errors before it
    ref_spur_dbc           the reference spur from the control ripple at fref and the measured gain
-   power_mw               mean supply power over the last 100 ns (the IP's analog blocks and the logic's
-                          output cells; the co-simulated logic's own gates draw nothing here)
+   power_mw               mean supply power over the last 100 ns (the IP's analog blocks and the kit
+                          buffers on the logic's pins; the co-simulated logic's own gates draw nothing here)
 and prints them as "name = value". A simulation that fails, or a figure that can't be measured, exits
 non-zero: no figure is printed in its place.
 """

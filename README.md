@@ -50,7 +50,7 @@ typical corner; the slow and fast columns are what the same runs gave there. "pe
 | gear_kick ≤ 15 ps | 207 ps | 1915 ps / not measured | schematic, whole loop | `benches/loop.py` | pending |
 | static_phase_error ≤ 25 ps | 17.4 ps | 1935 ps / not measured | schematic, whole loop | `benches/loop.py` | met at tt; pending |
 | ref_spur ≤ −40 dBc | −87.5 dBc | −56.2 dBc / not measured | schematic, whole loop, measured gain | `benches/loop.py` | met at tt and slow; pending |
-| power ≤ 40 mW at fast | 17.5 mW (tt) | 15.2 mW / not measured | schematic, whole loop (analog blocks and the logic's output cells) | `benches/loop.py` | pending (fast not measured) |
+| power ≤ 40 mW at fast | 17.5 mW (tt) | 15.2 mW / not measured | schematic, whole loop (analog blocks and the kit buffers on the logic's pins) | `benches/loop.py` | pending (fast not measured) |
 | model_agreement ≤ 20 % | not measured (model not built) | | model vs schematic | | pending |
 | static_phase_error_mismatch ≤ 25 ps | not measured (match bench not built) | | schematic, mismatch | | pending |
 | logic_failures = 0, logic_cases ≥ 7 | not measured (cocotb bench not built) | | logic | | pending |
@@ -63,7 +63,8 @@ acquisition gear; the co-simulated lock detect and gear timer (SystemVerilog und
 standard cells) drop it to the tracking gear at 654 ns, and it runs to 1.2 µs. `locked` is 1 when the
 last 20 phase errors lie within 10 ps of their mean and the per-cycle mean control voltage moves by
 less than 2 MHz worth of the measured gain across them. The pull-in is not clean yet: in the first
-300 ns the control line runs to a rail (the pump past its compliance), which also spoils the gear-kick
+300 ns the control line runs to a rail (read from the waveforms: the pump past its compliance), which
+also spoils the gear-kick
 figure and keeps the slow and fast corners from locking. At the end of the tt run the tracking gear's
 phase error is still falling (about 80 ps at 750 ns, 17 ps at 1.2 µs), along the filter zero's time
 constant R·C1 ≈ 0.47 µs: `locked` holds by its definition, and the static-phase-error figure is that
@@ -101,7 +102,8 @@ sky130A kit under PDK_ROOT), from the project's root:
 
        make test
 
-`bash .ci/run` is what CI runs: it installs the Python packages, builds the co-simulated logic from
+`bash .ci/run` is what CI runs (on a clean clone with an empty HOME on 2026-12-19 it took 1557 s and
+ended SIGNOFF OPEN: lock_tt and the three range rows met, everything else on the pending list): it installs the Python packages, builds the co-simulated logic from
 source, runs the tests, then `signoff run` on each configuration in `signoff/`.
 
 Other targets: `make tuning CORNER=tt` (the oscillator's tuning table, every band),
