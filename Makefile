@@ -10,6 +10,7 @@ all: build
 build: cosim
 
 include benches/cosim/cosim.mk
+include rtl/rtl.mk
 
 # The project's own tests (measurements, netlist reading, logic arithmetic).
 test: build cosim-tb

@@ -4,17 +4,27 @@
 *   ref ─┬─► PFD ─ up/upb dn/dnb ─► charge pump (+15 acquisition legs) ─ vctrl ─► loop filter ─ vc3 ─► VCO varactors
 *        │    ▲ fb                                                                                    │ ta/tb
 *        │  counters (TSPC, P = 6, S = 1|2) ◄─ cml2cmos ◄─ 4/5 prescaler (CML) ◄── tank ───────────────┤
-*        └─► div2 ─► clk_logic                                                       CML buffer ◄─────┘─► outp/outn
+*        └─► inverter ─► div2 ─► clk_logic (on ref's falling edges)                   CML buffer ◄─────┘─► outp/outn
 *   fb ─────► div2 ─► fb_cnt          beta-multiplier bias ─► ib_cp, ib_cml, ib_buf, vpreset
 * The coil (a pi model, Q 10) hangs on the tank nodes here, outside every drawn block.
-* The prescaler takes the tank straight (DC-coupled at the tank's common mode), as does the output buffer.
+* The prescaler takes the tank through its own coupling capacitors (AC-coupled, its input pair biased by a
+* replica); the output buffer takes the tank straight (DC-coupled at the tank's common mode).
+* clk_logic is the reference divided by two on the reference's FALLING edges (an inverter of kit
+* transistors, Xri, ahead of Xdivr): its rising edges then sit half a reference period (3.2 ns) away from
+* the PFD's ref edges, and so, at phase lock, from fb_cnt's edges. The logic's lock detect counts fb_cnt
+* edges per clk_logic cycle: with the two edge trains apart by half a period that count is exactly 1 every
+* cycle while the loop holds phase, and any slip past half a reference period shows as a 0 or a 2 (the
+* phase-coherence part of the lock detect, rtl/dilaro_lock.sv). Sampling fb_cnt with a clock whose edges
+* coincide with its own, as a divider on the rising edge gave, leaves the count to chance at lock.
+* Inverter Xri: n 0.64 / p 1.26 um, the size of dilaro_div2's own first clock inverter, so the reference
+* sees about 3 fF more.
 * Logic pins (band code, acq, preset, sel26, enables) come from dilaro_ctrl through standard cells;
 * the logic's inputs clk_logic and fb_cnt leave from here.
 *
 * Wire loads: estimates for the routes between blocks until the top is drawn (Cw_*): the tank to the
 * prescaler and buffer about 100 um of metal 4 (10 fF a side), vctrl and vc3 about 150 um (10 fF), the PFD
 * outputs to the pump about 50 um (4 fF), the divider's fb to the PFD and div2 about 100 um (8 fF), the
-* reference about 150 um (12 fF).
+* reference about 150 um (12 fF), the inverter to its divider about 20 um (2 fF).
 .subckt dilaro_pll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt
 Xbias  vdd vss en_core ib_cp ib_cml ib_buf vpreset dilaro_bias
 Xvco   vdd vss en_core vc3 b3 b2 b1 b0 ta tb dilaro_vco
@@ -22,7 +32,9 @@ Xcoil  ta tb ct vss dilaro_coil
 Xpre   vdd vss ib_cml ta tb mc pp pn dilaro_presc45
 Xc2c   vdd vss pp pn pclk dilaro_cml2cmos
 Xcnt   vdd vss pclk sel26 mc fb dilaro_counters
-Xdivr  vdd vss ref clk_logic dilaro_div2
+Xri_n  refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xri_p  refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xdivr  vdd vss refb clk_logic dilaro_div2
 Xdivf  vdd vss fb fb_cnt dilaro_div2
 Xpfd   vdd vss ref fb up upb dn dnb dilaro_pfd
 Xcp    vdd vss ib_cp en_cp acq up upb dn dnb vctrl dilaro_cp
@@ -38,4 +50,5 @@ Cw_dn  dn vss 4f
 Cw_dnb dnb vss 4f
 Cw_fb  fb vss 8f
 Cw_ref ref vss 12f
+Cw_refb refb vss 2f
 .ends dilaro_pll

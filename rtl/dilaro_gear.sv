@@ -1,47 +1,55 @@
-// dilaro_gear: gear timer gated by lock detect.
+// dilaro_gear: the gear (acq) of the pump and filter, timed by lock detect.
 //
-// The loop starts in the acquisition gear (acq = 1: sixteen times the pump current, a quarter of the
-// zero resistor, 8 MHz) and drops to the tracking gear (acq = 0, 2 MHz) once lock has held for
-// gear_time clk_logic cycles in a row. The dwell lets the wide loop finish settling its phase before
-// the gear change kicks the control line. A loss of lock (lol) goes back to acquisition and restarts
-// the dwell; locked falling for any reason also restarts it.
-//
-// Timing: acq falls at the gear_time-th clk_logic edge after the edge at which locked rose
-// (gear_time = 0 acts as 1). The dwell counter saturates, so gear_time = 255 is the longest dwell.
-//
-// hold_narrow (the fallback register bit) forces acq = 0 at once and for as long as it is set,
-// reset included; the timer keeps running underneath, so on release acq follows the state of the
-// lock (still in acquisition when not yet locked long enough, tracking when it has).
+// acq = 1 is the acquisition gear (sixteen times the pump current, a quarter of the zero resistor),
+// acq = 0 the tracking gear. The rule (the logic's lock and gear rule):
+//   - acq = 1 on entering acquisition: at the edge where the preset is released (run_next rises),
+//     and one cycle after a loss of lock (lol);
+//   - acq falls after GEAR_TIME consecutive clk_logic cycles with locked = 1, counted from the cycle
+//     where locked rose: locked rises at edge L, acq falls at edge L + gear_time (gear_time = 0 acts
+//     as 1); the dwell lets the wide loop finish settling its phase before the gear change;
+//   - hold_narrow forces acq = 0 always (from the edge after the register write); the timer keeps
+//     running underneath, so on release acq follows the lock's state;
+//   - outside the closed loop (run_next = 0: reset, off, bias and pump waits, search, standby,
+//     ref_oob) acq = 0, so the pump and filter wait under the preset in the tracking gear, where the
+//     pump's pulses (a sixteenth of the acquisition current) disturb the held control line least.
+// acq is a flop: it drives the pump's and filter's gear switches.
 module dilaro_gear (
     input  logic       clk_logic,
-    input  logic       rst_n,       // asynchronous active-low, released in step with clk_logic
+    input  logic       rst_n,
+    input  logic       run_next,     // the closed loop runs from this edge on
     input  logic       locked,
     input  logic       lol,
     input  logic       hold_narrow,
-    input  logic [7:0] gear_time,   // dwell after lock detect, in clk_logic cycles
+    input  logic [7:0] gear_time,    // dwell after lock detect, in clk_logic cycles
     output logic       acq
 );
 
-    logic       acq_q;
-    logic [7:0] dwell;              // cycles that lock has held, after the edge where it rose
-    logic [8:0] dwell_next;
+    logic       track;               // the dwell has elapsed: tracking gear
+    logic [7:0] dwell;               // cycles that lock has held, from the cycle where it rose
+    logic [7:0] dwell_next;
+    logic [7:0] gt;
+    logic       track_next;
 
-    assign dwell_next = {1'b0, dwell} + 9'd1;
+    assign gt         = (gear_time == 8'd0) ? 8'd1 : gear_time;
+    assign dwell_next = (dwell == 8'hff) ? dwell : dwell + 8'd1;
+
+    always_comb begin
+        if (!run_next || lol)      track_next = 1'b0;
+        else if (!locked)          track_next = 1'b0;
+        else if (track)            track_next = 1'b1;
+        else                       track_next = (dwell_next >= gt);
+    end
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
-            acq_q <= 1'b1;
+            track <= 1'b0;
             dwell <= 8'd0;
-        end else if (lol || !locked) begin
-            acq_q <= acq_q | lol;
-            dwell <= 8'd0;
+            acq   <= 1'b0;
         end else begin
-            if (dwell != 8'hff) dwell <= dwell_next[7:0];
-            if (dwell_next >= {1'b0, gear_time}) acq_q <= 1'b0;
+            track <= track_next;
+            dwell <= (run_next && !lol && locked) ? dwell_next : 8'd0;
+            acq   <= run_next && !hold_narrow && !track_next;
         end
     end
-
-    // Both terms come from flops in the clk_logic domain (hold_narrow from the register block).
-    assign acq = acq_q & ~hold_narrow;
 
 endmodule

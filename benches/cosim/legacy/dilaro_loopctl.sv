@@ -1,3 +1,8 @@
+// First cut of the loop bench's logic, kept only while the transistor loop bench (benches/loop.py,
+// benches/cosim/loopctl.inc) still co-simulates dilaro_loopctl; the IP's logic is rtl/dilaro_ctrl.sv,
+// and this folder goes once the loop bench drives dilaro_ctrl (benches/cosim/ctrl.inc). Unchanged from
+// the first cut but for the module names (lock and gear renamed so as not to clash with rtl/).
+//
 // dilaro_loopctl: lock detect and gear timer joined, for the transistor loop bench.
 //
 // This is the part of the logic that acts during a closed-loop transistor run that starts from
@@ -28,7 +33,7 @@ module dilaro_loopctl (
     end
     assign rst_n_s = rst_sync[1];
 
-    dilaro_lock u_lock (
+    dilaro_loopctl_lock u_lock (
         .clk_logic (clk_logic),
         .rst_n     (rst_n_s),
         .fb_cnt    (fb_cnt),
@@ -37,7 +42,7 @@ module dilaro_loopctl (
         .lol       (lol)
     );
 
-    dilaro_gear u_gear (
+    dilaro_loopctl_gear u_gear (
         .clk_logic   (clk_logic),
         .rst_n       (rst_n_s),
         .locked      (locked),

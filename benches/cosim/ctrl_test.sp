@@ -1,0 +1,134 @@
+Dilaro ctrl co-simulation test: the whole logic (dilaro_ctrl) in Icarus under ngspice d_cosim
+* Run: make cosim-ctrl-test (builds the .vvp, then python3 -m dilaro.spice on this deck at tt).
+*
+* The bench drives clk_logic, fb_cnt and rst_n with ideal sources, as stimulus of a logic block on
+* its own (in the loop deck the TSPC dividers drive clk_logic and fb_cnt):
+*   clk_logic  78.125 MHz (12.8 ns), rising at 0, 12.8 ns, ...
+*   fb_cnt     78.125 MHz, a quarter period (3.2 ns) after clk_logic: the phase of a locked loop,
+*              half a reference period from clk_logic's rising edges, so d = 1 in every cycle
+*   rst_n      released at 5 ns
+* and passes the loop bench's register settings as the transistor loop bench does, through ctrl.inc's
+* string parameters: band 11 (band_force), sel26 = 1, GEAR_TIME = 20, LOCK_CFG left at its reset
+* value (0x03: windows of 8, tol 0).
+*
+* Known answers (clk_logic edge numbers after rst_n rises: 12.8 ns is the 1st): the register driver's
+* CTRL write is sampled at the 3rd edge, E = 38.4 ns; then
+*   sel26 rises at E (CTRL's flop)                         38.4 ns
+*   en_core rises at E+1                                   51.2 ns
+*   en_cp rises and the band pins go 8 -> 11 at E+9        153.6 ns
+*   preset falls and acq rises at E+13                     204.8 ns
+*   locked rises at E+13+24 (3 windows of 8)               512.0 ns
+*   acq falls at E+37+20 (GEAR_TIME)                       768.0 ns
+* each plus the output path's delay (adc_bridge 53 ps on clk_logic, d_cosim 103 ps, dac_bridge 47 ps,
+* the kit buffer): an event counts as right within 1 ns after its edge. Before E the pins hold the
+* reset values (band 8, preset 1, enables 0, acq 0, locked 0); ref_oob stays 0 throughout.
+
+.include header.spice
+.include cells.spice
+.include $ROOT/benches/cosim/ctrl.inc
+.param dilaro_ctrl_band="+band=11"
+.param dilaro_ctrl_sel26="+sel26=1"
+.param dilaro_ctrl_gear_time="+gear_time=20"
+
+.param tclk=12.8n
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+vclk clk_logic 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
+vfb fb_cnt 0 pulse(0 {vdd} {tclk/4} 50p 50p {tclk/2-50p} {tclk})
+vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
+
+xlogic vdd vss clk_logic fb_cnt rst_n b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob dilaro_ctrl
+
+* loads on the outputs: a few gate inputs and wire
+cb3 b3 0 20f
+cb2 b2 0 20f
+cb1 b1 0 20f
+cb0 b0 0 20f
+cacq acq 0 10f
+cpre preset 0 10f
+cs26 sel26 0 5f
+cenc en_core 0 10f
+cenp en_cp 0 10f
+clk locked 0 5f
+coob ref_oob 0 5f
+
+.tran 10p 850n 0 20p
+
+.control
+run
+let vh = v(vdd)[0] / 2
+* reset values, before the CTRL write is sampled
+meas tran b3_30 find v(b3) at=30n
+meas tran b2_30 find v(b2) at=30n
+meas tran b1_30 find v(b1) at=30n
+meas tran b0_30 find v(b0) at=30n
+meas tran preset_30 find v(preset) at=30n
+meas tran en_core_30 find v(en_core) at=30n
+meas tran en_cp_30 find v(en_cp) at=30n
+meas tran acq_30 find v(acq) at=30n
+meas tran locked_30 find v(locked) at=30n
+* the start-up, in order
+meas tran t_sel26 when v(sel26)=$&vh rise=1 td=1n
+meas tran t_en_core when v(en_core)=$&vh rise=1 td=1n
+meas tran t_en_cp when v(en_cp)=$&vh rise=1 td=1n
+meas tran t_b1 when v(b1)=$&vh rise=1 td=1n
+meas tran t_b0 when v(b0)=$&vh rise=1 td=1n
+meas tran t_preset when v(preset)=$&vh fall=1 td=1n
+meas tran t_acq_rise when v(acq)=$&vh rise=1 td=1n
+meas tran t_locked when v(locked)=$&vh rise=1 td=1n
+meas tran t_acq_fall when v(acq)=$&vh fall=1 td=1n
+meas tran b3_end find v(b3) at=840n
+meas tran b2_end find v(b2) at=840n
+meas tran b1_end find v(b1) at=840n
+meas tran b0_end find v(b0) at=840n
+meas tran oob_max max v(ref_oob) from=1n to=850n
+meas tran en_core_min min v(en_core) from=60n to=850n
+meas tran en_cp_min min v(en_cp) from=160n to=850n
+meas tran locked_min min v(locked) from=520n to=850n
+meas tran acq_max_end max v(acq) from=775n to=850n
+* each miss adds one
+let misses = 0
+if b3_30 < vh | b2_30 > vh | b1_30 > vh | b0_30 > vh
+  let misses = misses + 1
+end
+if preset_30 < vh | en_core_30 > vh | en_cp_30 > vh | acq_30 > vh | locked_30 > vh
+  let misses = misses + 1
+end
+if t_sel26 < 38.4e-9 | t_sel26 > 39.4e-9
+  let misses = misses + 1
+end
+if t_en_core < 51.2e-9 | t_en_core > 52.2e-9
+  let misses = misses + 1
+end
+if t_en_cp < 153.6e-9 | t_en_cp > 154.6e-9
+  let misses = misses + 1
+end
+if t_b1 < 153.6e-9 | t_b1 > 154.6e-9 | t_b0 < 153.6e-9 | t_b0 > 154.6e-9
+  let misses = misses + 1
+end
+if t_preset < 204.8e-9 | t_preset > 205.8e-9
+  let misses = misses + 1
+end
+if t_acq_rise < 204.8e-9 | t_acq_rise > 205.8e-9
+  let misses = misses + 1
+end
+if t_locked < 512e-9 | t_locked > 513e-9
+  let misses = misses + 1
+end
+if t_acq_fall < 768e-9 | t_acq_fall > 769e-9
+  let misses = misses + 1
+end
+if b3_end < vh | b2_end > vh | b1_end < vh | b0_end < vh
+  let misses = misses + 1
+end
+if oob_max > vh
+  let misses = misses + 1
+end
+if en_core_min < vh | en_cp_min < vh | locked_min < vh | acq_max_end > vh
+  let misses = misses + 1
+end
+echo "ctrl_test_misses = $&misses"
+.endc
+.end

@@ -1,0 +1,507 @@
+// tb_rtl: Icarus-only self-checking unit bench of the logic (make rtl-tb).
+//
+// Directed checks, a few per module, run on dilaro_ctrl (the whole logic) and on its modules where
+// a module alone shows a property better. Stimulus:
+//   clk_logic: ideal 78.125 MHz (12.8 ns).
+//   fb_cnt   : a stand-in for the oscillator and divider, in one of these modes:
+//     AUTO   while preset = 1, a free-running clock at clk_logic's rate x ratio(band), with
+//            ratio(band) = r0 x (1 - STEP x band) (band 0 fastest, STEP = 0.9 % a band); while
+//            preset = 0, a locked loop: fb_cnt rises 3.2 ns after each clk_logic rising edge (the
+//            phase a locked loop gives, half a reference period from the sampling edges)
+//     FREE   a free-running clock at clk_logic's rate x fb_ratio, whatever the pins
+//     LOCKED always the locked phase above
+//     WOBBLE exactly clk_logic's rate in the mean, but its rising edges alternate 150 ps before and
+//            150 ps after clk_logic's rising edges: the count per window is right, the phase is not
+//     STOP   held low (a dead oscillator)
+// Outputs are sampled 100 ps after every rising clk_logic edge; an edge's number is the count of
+// rising edges since time 0, so "rose at edge X" means the flop changed at edge X. Register writes
+// are driven at the falling edge before the rising edge that samples them; write() returns that
+// edge's number.
+// Each check prints PASS or FAIL with its figures; the run ends with "N passed, N failed" and
+// $fatal when any failed, so `make rtl-tb` fails. This bench closes no loop: the logic bench
+// (cocotb, around the sampled loop model) is separate.
+`timescale 1ps / 1ps
+module tb_rtl;
+
+    localparam real TCLK = 12800.0;
+    localparam real STEP = 0.009;
+    localparam int  W    = 512;
+    localparam int  SEARCH_CYC = 5 * (16 + 512);    // the search module's five trials
+
+    // ---------------- DUT ----------------
+    logic       clk_logic = 1'b0, fb_cnt = 1'b0, rst_n = 1'b1, standby = 1'b0;   // rst_n falls in reset_dut
+    logic       reg_we = 1'b0;
+    logic [2:0] reg_addr = 3'd0;
+    logic [7:0] reg_wdata = 8'd0;
+    logic [7:0] reg_rdata;
+    logic [3:0] band;
+    logic       acq, preset, sel26, en_core, en_cp, locked, ref_oob;
+
+    dilaro_ctrl dut (
+        .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby),
+        .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
+        .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
+        .en_cp (en_cp), .locked (locked), .ref_oob (ref_oob)
+    );
+
+    always #(TCLK / 2.0) clk_logic = ~clk_logic;
+
+    // ---------------- fb_cnt stand-in ----------------
+    typedef enum int {AUTO, FREE, LOCKED, WOBBLE, STOP} fb_mode_t;
+    fb_mode_t fb_mode = STOP;
+    real      r0 = 1.0;          // ratio of band 0 in AUTO
+    real      fb_ratio = 1.0;    // ratio in FREE
+
+    function automatic real band_ratio(input logic [3:0] b);
+        return r0 * (1.0 - STEP * b);
+    endfunction
+
+    logic wob = 1'b0;
+    initial begin
+        #(1700.0);
+        forever begin
+            if (fb_mode == STOP) begin
+                fb_cnt = 1'b0; #(TCLK / 4.0);
+            end else if (fb_mode == LOCKED || (fb_mode == AUTO && preset === 1'b0)) begin
+                @(posedge clk_logic);
+                #(3200.0) fb_cnt = 1'b1;
+                #(6400.0) fb_cnt = 1'b0;
+            end else if (fb_mode == WOBBLE) begin
+                // rising edges at the clk_logic edges' times, alternately 150 ps after and before
+                realtime tc;
+                @(posedge clk_logic);
+                tc = $realtime;
+                for (int k = 1; fb_mode == WOBBLE; k++) begin
+                    #((tc + k * TCLK + ((k % 2) ? 150.0 : -150.0)) - $realtime) fb_cnt = 1'b1;
+                    #(3000.0) fb_cnt = 1'b0;
+                end
+            end else begin
+                real r;
+                r = (fb_mode == FREE) ? fb_ratio : band_ratio(band);
+                fb_cnt = 1'b1; #(TCLK / 2.0 / r);
+                fb_cnt = 1'b0; #(TCLK / 2.0 / r);
+            end
+        end
+    end
+
+    // ---------------- monitor ----------------
+    integer cyc = 0;
+    localparam int NS = 6;       // 0 en_core, 1 en_cp, 2 preset, 3 acq, 4 locked, 5 ref_oob
+    integer t_rise [NS];
+    integer t_fall [NS];
+    integer n_rise [NS];
+    logic   prev   [NS];
+    integer n_band_changes;
+    logic [3:0] band_prev;
+    integer lol_pulses;
+
+    function automatic logic sig(input int i);
+        case (i)
+            0: return en_core;
+            1: return en_cp;
+            2: return preset;
+            3: return acq;
+            4: return locked;
+            default: return ref_oob;
+        endcase
+    endfunction
+
+    task automatic clear_records();
+        for (int i = 0; i < NS; i++) begin
+            t_rise[i] = -1; t_fall[i] = -1; n_rise[i] = 0; prev[i] = sig(i);
+        end
+        n_band_changes = 0; band_prev = band; lol_pulses = 0;
+    endtask
+
+    always @(posedge clk_logic) begin
+        #(100);
+        cyc = cyc + 1;
+        for (int i = 0; i < NS; i++) begin
+            if (sig(i) === 1'b1 && prev[i] === 1'b0) begin t_rise[i] = cyc; n_rise[i]++; end
+            if (sig(i) === 1'b0 && prev[i] === 1'b1) t_fall[i] = cyc;
+            prev[i] = sig(i);
+        end
+        if (band !== band_prev) n_band_changes++;
+        band_prev = band;
+        if (dut.lol === 1'b1) lol_pulses++;
+    end
+
+    // ---------------- checks ----------------
+    integer passed = 0, failed = 0;
+
+    task automatic check(input string what, input bit ok);
+        if (ok) begin $display("PASS %s", what); passed++; end
+        else    begin $display("FAIL %s", what); failed++; end
+    endtask
+
+    // register access
+    task automatic write(input logic [2:0] a, input logic [7:0] v, output integer edge_no);
+        @(negedge clk_logic);
+        reg_we = 1'b1; reg_addr = a; reg_wdata = v;
+        @(posedge clk_logic);
+        #(200);
+        edge_no = cyc;
+        reg_we = 1'b0;
+    endtask
+
+    task automatic wr(input logic [2:0] a, input logic [7:0] v);
+        integer e;
+        write(a, v, e);
+    endtask
+
+    task automatic rd(input logic [2:0] a, output logic [7:0] v);
+        reg_addr = a;
+        #(10);
+        v = reg_rdata;
+    endtask
+
+    task automatic run(input integer n);
+        repeat (n) @(posedge clk_logic);
+        #(200);
+    endtask
+
+    task automatic reset_dut();
+        #(1300);
+        rst_n = 1'b0;
+        standby = 1'b0;
+        reg_we = 1'b0;
+        #(1000);
+        check("reset: outputs at their reset values while rst_n = 0 (before any clock edge)",
+              en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1 && acq === 1'b0 &&
+              locked === 1'b0 && ref_oob === 1'b0 && band === 4'd8 && sel26 === 1'b0);
+        repeat (2) @(posedge clk_logic);
+        #(3100);
+        rst_n = 1'b1;
+        run(3);
+        clear_records();
+    endtask
+
+    // wait until cond_idx goes to val (or n cycles), returns the edge number
+    task automatic wait_sig(input int i, input logic val, input integer n, output integer at);
+        at = -1;
+        for (int c = 0; c < n; c++) begin
+            if (sig(i) === val) begin at = cyc; return; end
+            run(1);
+        end
+    endtask
+
+    // restart a search with CTRL = ctrl | RESTART and wait for its band (en_cp rising after it)
+    task automatic search(input logic [7:0] ctrl, output integer e_wr, output integer at);
+        write(3'd0, ctrl | 8'h20, e_wr);
+        run(3);
+        wait_sig(1, 1'b1, 5 * (16 + 512) + 40, at);
+    endtask
+
+    localparam logic [7:0] EN = 8'h01, SB = 8'h02, HOLD = 8'h04, S26 = 8'h08, FORCE = 8'h10,
+                           RESTART = 8'h20;
+
+    integer e, at, at2, t0;
+    logic [7:0] v;
+    logic [3:0] kept;
+
+    // Expected search result from the stand-in's ratios, by the search's own rule (SAR then the
+    // nearer of c0 and c0 + 1), with the count taken as W x ratio: used to pick cases, not to judge
+    // (each case states its answer).
+    initial begin
+        $display("tb_rtl: unit bench of rtl/ (dilaro_ctrl and its modules)");
+
+        // ================= dilaro_regs =================
+        reset_dut();
+        rd(3'd0, v); check($sformatf("regs: CTRL resets to 0x00 (read 0x%02h)", v), v == 8'h00);
+        rd(3'd1, v); check($sformatf("regs: BAND_SET resets to 0x08 (read 0x%02h)", v), v == 8'h08);
+        rd(3'd2, v); check($sformatf("regs: GEAR_TIME resets to 16 (read %0d)", v), v == 8'd16);
+        rd(3'd3, v); check($sformatf("regs: LOCK_CFG resets to 0x03 (read 0x%02h)", v), v == 8'h03);
+        rd(3'd4, v); check($sformatf("regs: STATUS after reset 0x00 (read 0x%02h)", v), v == 8'h00);
+        rd(3'd5, v); check($sformatf("regs: BAND after reset 8 (read %0d)", v), v == 8'd8);
+        wr(3'd1, 8'hF5); rd(3'd1, v); check($sformatf("regs: BAND_SET keeps bits 3:0 (0xF5 -> 0x%02h)", v), v == 8'h05);
+        wr(3'd2, 8'hA7); rd(3'd2, v); check($sformatf("regs: GEAR_TIME write/read 0xA7 (0x%02h)", v), v == 8'hA7);
+        wr(3'd3, 8'h5C); rd(3'd3, v); check($sformatf("regs: LOCK_CFG write/read 0x5C (0x%02h)", v), v == 8'h5C);
+        wr(3'd0, 8'hFC); rd(3'd0, v);
+        check($sformatf("regs: CTRL 0xFC reads 0x1C (restart and 7:6 read 0; got 0x%02h)", v), v == 8'h1C);
+        check("regs: sel26 pin follows CTRL[3]", sel26 === 1'b1);
+        wr(3'd0, 8'h00);
+        check("regs: sel26 pin falls with CTRL[3]", sel26 === 1'b0);
+        wr(3'd5, 8'h03); rd(3'd5, v); check("regs: BAND ignores writes", v == 8'd8);
+        rd(3'd6, v); check("regs: address 6 reads 0", v == 8'h00);
+        rd(3'd7, v); check("regs: address 7 reads 0", v == 8'h00);
+        check("regs: no analog enable while CTRL.enable = 0", en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1);
+
+        // ================= dilaro_fbcount (the crossing) =================
+        reset_dut();
+        fb_mode = LOCKED;
+        run(10);
+        begin
+            integer bad;
+            bad = 0;
+            for (int c = 0; c < 64; c++) begin run(1); if (dut.d !== 4'd1) bad++; end
+            check($sformatf("fbcount: locked phase gives d = 1 in every cycle (%0d of 64 not 1)", bad), bad == 0);
+        end
+        fb_mode = FREE; fb_ratio = 1.25;
+        run(10);
+        begin
+            integer sum;
+            sum = 0;
+            for (int c = 0; c < 64; c++) begin run(1); sum += dut.d; end
+            check($sformatf("fbcount: 1.25 x clk_logic gives 80 +- 1 edges in 64 cycles (%0d)", sum), sum >= 79 && sum <= 81);
+        end
+        fb_mode = WOBBLE;
+        run(10);
+        begin
+            integer sum, ones;
+            sum = 0; ones = 0;
+            for (int c = 0; c < 64; c++) begin run(1); sum += dut.d; if (dut.d == 4'd1) ones++; end
+            check($sformatf("fbcount: edges astride the sampling edge: 64 +- 1 edges (%0d), d = 1 in %0d of 64 cycles", sum, ones),
+                  sum >= 63 && sum <= 65 && ones < 8);
+        end
+        fb_mode = STOP;
+        run(8);
+        begin
+            integer sum;
+            sum = 0;
+            for (int c = 0; c < 32; c++) begin run(1); sum += dut.d; end
+            check($sformatf("fbcount: stopped fb_cnt gives no edges (%0d)", sum), sum == 0);
+        end
+
+        // ================= dilaro_seq: forced band, start-up order and timing =================
+        reset_dut();
+        fb_mode = AUTO; r0 = 1.0;
+        wr(3'd1, 8'd11);
+        write(3'd0, EN | FORCE, e);
+        run(80);
+        $display("seq: enable at edge %0d; en_core %0d, en_cp %0d, preset fall %0d, acq rise %0d, locked %0d, acq fall %0d",
+                 e, t_rise[0], t_rise[1], t_fall[2], t_rise[3], t_rise[4], t_fall[3]);
+        check("seq: en_core rises at E+1", t_rise[0] == e + 1);
+        check("seq: en_cp rises at E+9 (BIAS_WAIT = 8)", t_rise[1] == e + 9);
+        check("seq: preset falls at E+13 (PUMP_WAIT = 4) and acq rises with it", t_fall[2] == e + 13 && t_rise[3] == e + 13);
+        check("seq: band_force puts BAND_SET on the pins, no search (one band change)", band === 4'd11 && n_band_changes == 1);
+        rd(3'd4, v);
+        check($sformatf("seq: STATUS search_done = 1 with a forced band (STATUS 0x%02h)", v), v[1] == 1'b1);
+        check("lock: locked rises 3 windows of 8 after the preset's release (E+37)", t_rise[4] == e + 13 + 24);
+        check("gear: acq falls GEAR_TIME = 16 after locked (E+53)", t_fall[3] == t_rise[4] + 16);
+        check("gear: one acquisition only, no lol", n_rise[3] == 1 && lol_pulses == 0);
+
+        // ================= dilaro_lock / dilaro_gear: loss of lock and relock =================
+        clear_records();
+        fb_mode = FREE; fb_ratio = 1.25;
+        wait_sig(4, 1'b0, 40, at);
+        fb_mode = LOCKED;                                  // good again from the loss on
+        run(2);
+        rd(3'd4, v);
+        check($sformatf("lock: a 1.25 x step drops locked, one lol, lol_sticky set (STATUS 0x%02h)", v),
+              t_fall[4] > 0 && lol_pulses == 1 && v[3] == 1'b1 && v[0] == 1'b0);
+        check("gear: acq back to 1 one edge after locked falls", t_rise[3] == t_fall[4] + 1);
+        at = t_fall[4];
+        run(60);
+        $display("lock: lost at %0d, relocked at %0d, acq fell at %0d", at, t_rise[4], t_fall[3]);
+        check("lock: relock 3 windows after the loss (unjudged window first)", t_rise[4] == at + 24);
+        check("gear: acq falls 16 after the relock", t_fall[3] == t_rise[4] + 16);
+        wr(3'd4, 8'h08); rd(3'd4, v);
+        check($sformatf("regs: writing 1 to STATUS[3] clears lol_sticky (STATUS 0x%02h)", v), v[3] == 1'b0 && v[0] == 1'b1);
+
+        // ================= dilaro_lock: phase coherence, and the window length =================
+        clear_records();
+        fb_mode = WOBBLE;
+        run(200);
+        check($sformatf("lock: right count but edges astride the sampling edge: lock lost (lol %0d), never regained",
+              lol_pulses), lol_pulses == 1 && locked === 1'b0 && n_rise[4] == 0 && acq === 1'b1);
+        fb_mode = LOCKED;
+        wr(3'd3, 8'h05);                                   // k = 5: 32-cycle windows
+        clear_records();
+        run(120);
+        check($sformatf("lock: k = 5 relocks after 3 windows of 32 (locked rose at %0d)", t_rise[4]), t_rise[4] > 0);
+        begin
+            fb_mode = FREE; fb_ratio = 1.0 + 1.0 / 32.0;  // one extra edge in 32 cycles
+            run(80);
+            check("lock: one slip in a window of 32 (1/32 fast) loses lock", lol_pulses == 1 && locked === 1'b0);
+        end
+
+        // ================= dilaro_gear: hold_narrow, GEAR_TIME =================
+        reset_dut();
+        fb_mode = AUTO; r0 = 1.0;
+        wr(3'd1, 8'd4); wr(3'd2, 8'd40);
+        write(3'd0, EN | FORCE | HOLD, e);
+        run(100);
+        check("gear: hold_narrow keeps acq = 0 through start and lock", n_rise[3] == 0 && acq === 1'b0 && locked === 1'b1);
+        wr(3'd0, EN | FORCE);
+        run(3);
+        check("gear: releasing hold_narrow after the dwell keeps tracking (acq = 0)", acq === 1'b0);
+        clear_records();
+        write(3'd0, EN | FORCE | RESTART, e);
+        run(100);
+        check($sformatf("gear: GEAR_TIME = 40 (acq fell %0d after locked)", t_fall[3] - t_rise[4]), t_fall[3] - t_rise[4] == 40);
+        check($sformatf("seq: restart with band_force: preset at R+1, released at R+5 (R+%0d, R+%0d), en_core kept",
+              t_rise[2] - e, t_fall[2] - e), t_rise[2] == e + 1 && t_fall[2] == e + 5 && t_fall[0] < 0);
+        wr(3'd2, 8'd0);
+        wr(3'd0, EN | FORCE | RESTART);
+        clear_records();
+        run(60);
+        check($sformatf("gear: GEAR_TIME = 0 acts as 1 (acq fell %0d after locked)", t_fall[3] - t_rise[4]), t_fall[3] - t_rise[4] == 1);
+        write(3'd0, EN | FORCE | HOLD, e);
+        run(2);
+        check("gear: hold_narrow set while acquiring drops acq at the next edge", acq === 1'b0);
+
+        // ================= dilaro_band_search =================
+        // Case A: target between bands 5 and 6, nearer 5: ratio(5) = 1.003, ratio(6) = 0.994
+        reset_dut();
+        fb_mode = AUTO; r0 = 1.003 / (1.0 - STEP * 5);
+        write(3'd0, EN, e);
+        run(9);
+        check("search: starts at E+9 from code 8, pump off, preset on",
+              band === 4'd8 && en_cp === 1'b0 && preset === 1'b1 && en_core === 1'b1);
+        rd(3'd4, v); check("search: search_done = 0 while searching", v[1] == 1'b0);
+        wait_sig(1, 1'b1, SEARCH_CYC + 40, at);
+        rd(3'd4, v);
+        $display("search A: band %0d, en_cp rose at %0d (E+%0d), STATUS 0x%02h", band, at, at - e, v);
+        check("search: target nearer band 5 than 6 picks 5", band === 4'd5);
+        check("search: band final at E+2650 (E+9 + 5 trials of 528 + 1), en_cp rises with it", at == e + 2650);
+        check("search: search_done = 1, ref_oob = 0", v[1] == 1'b1 && v[2] == 1'b0);
+        run(40);
+        check("search: preset falls 4 after en_cp, then locked", t_fall[2] == at + 4 && locked === 1'b1);
+        // Case B: the same target nearer 6: ratio(5) = 1.007, ratio(6) = 0.998
+        r0 = 1.007 / (1.0 - STEP * 5);
+        clear_records();
+        write(3'd0, EN | RESTART, e);
+        run(3);
+        check($sformatf("seq: restart from the loop goes to the search at R+1 (pump off, preset on, code 8; en_cp fell at R+%0d)", t_fall[1] - e),
+              en_cp === 1'b0 && preset === 1'b1 && en_core === 1'b1 && band === 4'd8 && locked === 1'b0 &&
+              t_fall[1] == e + 1 && t_rise[2] == e + 1 && t_fall[4] == e + 1 && t_fall[3] == e + 1);
+        wait_sig(1, 1'b1, SEARCH_CYC + 40, at);
+        check($sformatf("search: target nearer band 6 than 5 picks 6 (band %0d)", band), band === 4'd6);
+        check($sformatf("search: after a restart the band and en_cp come at R+2642 (R+%0d)", at - e), at == e + 2642);
+        // Case C: end code 0 (band 0 at 0.995: in range, not flagged)
+        r0 = 0.995;
+        search(EN, e, at);
+        rd(3'd4, v);
+        check($sformatf("search: end code 0 reachable (band %0d, ref_oob %0d)", band, v[2]), band === 4'd0 && v[2] == 1'b0);
+        // Case D: end code 15 (band 15 at 1.005), with sel26 = 1
+        r0 = 1.005 / (1.0 - STEP * 15);
+        search(EN | S26, e, at);
+        rd(3'd4, v);
+        check($sformatf("search: end code 15 reachable with sel26 = 1 (band %0d, ref_oob %0d, sel26 pin %0d)", band, v[2], sel26),
+              band === 4'd15 && v[2] == 1'b0 && sel26 === 1'b1);
+        // Case E: reference above every band: band 0 at 0.97 (3 % slow; tolerance 1.56 %)
+        r0 = 0.97;
+        write(3'd0, EN | RESTART, e);
+        clear_records();
+        run(SEARCH_CYC + 40);
+        rd(3'd4, v);
+        check($sformatf("search: oscillator too slow in band 0 flags ref_oob, osc_too_slow (band %0d, STATUS 0x%02h)", band, v),
+              ref_oob === 1'b1 && v[2] && v[6] && !v[7] && !v[5] && band === 4'd0 && v[1]);
+        check("search: ref_oob keeps the pump off and claims no lock", en_cp === 1'b0 && n_rise[1] == 0 && n_rise[4] == 0 && preset === 1'b1);
+        run(3000);
+        check("search: parked in ref_oob (no retry, no lock, pump off) 3000 cycles later",
+              ref_oob === 1'b1 && en_cp === 1'b0 && n_rise[4] == 0 && n_band_changes <= 6);
+        // Case F: reference below every band: band 15 at 1.03
+        r0 = 1.03 / (1.0 - STEP * 15);
+        wr(3'd0, EN | RESTART);
+        run(2);
+        check("seq: restart clears ref_oob", ref_oob === 1'b0);
+        clear_records();
+        run(SEARCH_CYC + 40);
+        rd(3'd4, v);
+        check($sformatf("search: oscillator too fast in band 15 flags ref_oob, osc_too_fast (band %0d, STATUS 0x%02h)", band, v),
+              ref_oob === 1'b1 && v[7] && !v[6] && band === 4'd15 && en_cp === 1'b0 && n_rise[4] == 0);
+        // Case G: just inside the tolerance at band 15 (1.012: 6 counts over, tolerance 8)
+        r0 = 1.012 / (1.0 - STEP * 15);
+        search(EN, e, at);
+        check($sformatf("search: 1.2 %% beyond band 15 is still band 15, not flagged (band %0d)", band), band === 4'd15 && ref_oob === 1'b0);
+        // Case H: a dead oscillator: flagged after the first window
+        fb_mode = STOP;
+        write(3'd0, EN | RESTART, e);
+        clear_records();
+        run(16 + 512 + 10);
+        rd(3'd4, v);
+        check($sformatf("search: dead oscillator flags ref_oob and osc_dead after one window (STATUS 0x%02h)", v),
+              ref_oob === 1'b1 && v[5] && t_rise[5] == e + 1 + 528 + 1 && en_cp === 1'b0);
+        // every band reached from the same search: sweep the target over the bands
+        fb_mode = AUTO;
+        begin
+            integer wrong;
+            wrong = 0;
+            for (int b = 0; b < 16; b++) begin
+                r0 = 1.002 / (1.0 - STEP * b);               // band b is 0.2 % fast: nearest is b
+                search(EN, e, at);
+                if (band !== 4'(b)) begin wrong++; $display("  target at band %0d: picked %0d", b, band); end
+            end
+            check($sformatf("search: a target 0.2 %% under each band's frequency picks that band, all 16 (%0d wrong)", wrong), wrong == 0);
+        end
+
+        // ================= dilaro_standby =================
+        r0 = 1.003 / (1.0 - STEP * 9);
+        search(EN, e, at);
+        run(60);
+        kept = band;
+        check($sformatf("standby: set-up: band 9 found and locked (band %0d, locked %0d)", band, locked), band === 4'd9 && locked === 1'b1);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        t0 = cyc;
+        run(6);
+        check($sformatf("standby pin: analog off at the 4th edge after the pin (en_core fell at +%0d)", t_fall[0] - t0),
+              t_fall[0] == t0 + 4 && en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1 && acq === 1'b0 && locked === 1'b0);
+        check("standby: band code kept", band === kept);
+        run(100);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        t0 = cyc;
+        run(60);
+        $display("standby: wake at %0d: en_core %0d, en_cp %0d, preset fall %0d, locked %0d; band changes %0d",
+                 t0, t_rise[0], t_rise[1], t_fall[2], t_rise[4], n_band_changes);
+        check("standby: wake without a search (no band change, en_cp 8 after en_core, preset 4 later)",
+              n_band_changes == 0 && band === kept && t_rise[1] == t_rise[0] + 8 && t_fall[2] == t_rise[1] + 4);
+        check("standby: relocks after the wake", locked === 1'b1 && acq === 1'b0);
+        // the register bit, with a restart during standby: the wake then searches
+        write(3'd0, EN | SB, e);
+        run(3);
+        check("standby bit: CTRL[1] turns the analog off at the 2nd edge after the write", en_core === 1'b0 && t_fall[0] == e + 2);
+        wr(3'd0, EN | SB | RESTART);
+        clear_records();
+        write(3'd0, EN, e);
+        run(40);
+        check("standby: a restart during standby makes the wake search (band 8 trial)", band === 4'd8 && en_cp === 1'b0 && preset === 1'b1);
+        wait_sig(1, 1'b1, SEARCH_CYC + 40, at);
+        check($sformatf("standby: the search after the wake finds band 9 again (%0d)", band), band === 4'd9);
+        // standby during a search: the wake searches from the start
+        wr(3'd0, EN | RESTART);
+        run(600);
+        check("standby: (set-up) a search under way", en_cp === 1'b0 && preset === 1'b1 && en_core === 1'b1);
+        wr(3'd0, EN | SB);
+        run(50);
+        clear_records();
+        wr(3'd0, EN);
+        run(12);
+        check("standby: standby during a search, the wake searches again", band === 4'd8 && en_cp === 1'b0);
+        wait_sig(1, 1'b1, SEARCH_CYC + 40, at);
+        check("standby: and finds the band", band === 4'd9);
+
+        // ================= enable = 0 =================
+        run(50);
+        write(3'd0, 8'h00, e);
+        run(2);
+        rd(3'd4, v);
+        check($sformatf("seq: enable = 0 turns everything off at the next edge, clears search_done (STATUS 0x%02h)", v),
+              en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1 && acq === 1'b0 && locked === 1'b0 && v[1] == 1'b0);
+        clear_records();
+        write(3'd0, EN, e);
+        run(12);
+        check("seq: enable again runs the full start with a search (band 8 under trial at E+9)",
+              t_rise[0] == e + 1 && band === 4'd8 && en_cp === 1'b0);
+
+        // ================= reset: asynchronous assert =================
+        run(100);
+        #(3000);
+        rst_n = 1'b0;
+        #(500);
+        check("reset: rst_n asserted between edges resets the pins at once",
+              en_core === 1'b0 && preset === 1'b1 && band === 4'd8 && ref_oob === 1'b0);
+        rst_n = 1'b1;
+        run(1);
+        at = dut.rst_n_logic;
+        run(1);
+        check("reset: released at the 2nd clk_logic edge after rst_n rises", at === 0 && dut.rst_n_logic === 1'b1);
+
+        $display("tb_rtl: %0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "tb_rtl failed");
+        $finish;
+    end
+
+endmodule

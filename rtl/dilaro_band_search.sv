@@ -1,0 +1,173 @@
+// dilaro_band_search: binary (successive-approximation) search of the oscillator's band code.
+//
+// Runs while the sequencer holds the filter at vpreset (preset = 1) with the pump off (en_cp = 0), so
+// the oscillator sits at its preset control voltage and only the band code moves it. Band 0 is the
+// highest frequency (fewest bank capacitors), band 15 the lowest.
+//
+// Measure: d (fb_cnt edges per clk_logic cycle, from dilaro_fbcount) summed over a window of
+// W = 2^LOG2W clk_logic cycles. fb_cnt runs at clk_logic's rate when the oscillator is at the target
+// N x fref (for N = 25 and for N = 26 alike, since sel26 sets N in the counters), so the target count
+// is W, and count / W is the oscillator's frequency over the target. The count is the number of edges
+// in an interval of exactly W cycles, so it is within one edge of W x f / f_target.
+// W = 512 (6.55 us): adjacent bands are 0.8-1.0 % apart at about 4 GHz, 4.1-5.1 counts at W = 512
+// against a count error under one edge; at W = 256 a band step is only 2.0-2.6 counts, and one edge of
+// error at each of two neighbours leaves them as little as one count apart.
+//
+// Schedule: five trials, each SETTLE cycles with the new code (counts ignored: the code's flop, the
+// bank switches, the tank and divider, and the three cycles of the crossing's latency), then W cycles
+// of count.
+//   trials 1-4: successive approximation from the MSB: trial code = kept bits | this bit. count > W
+//     (oscillator too fast at vpreset) keeps the bit (more capacitance, lower frequency); count <= W
+//     clears it. After bit 0 the kept code c0 is the highest code still too fast (0 when none was),
+//     and c0 + 1 is the code of the last trial that was not too fast (its count is kept).
+//   trial 5: c0 is counted again (c0 = 0 may not have been counted at all). The result is the nearer
+//     of c0 and c0 + 1 to the target: c0 + 1 when c0 < 15 and W - count(c0 + 1) < count(c0) - W,
+//     else c0 (a tie keeps c0).
+// Total: 5 x (SETTLE + W) = 2640 cycles = 33.8 us with the defaults.
+//
+// Flags (with done):
+//   dead     : a window with no fb_cnt edge at all (oscillator or divider not running); the search
+//              stops there at once, the code stays at the trial code.
+//   too_slow : result 0 and count(0) < W - OOB_TOL: the oscillator is too slow even in its fastest
+//              band, the reference lies above every band.
+//   too_fast : result 15 and count(15) > W + OOB_TOL: too fast even in the slowest band, the reference
+//              lies below every band.
+//   oob = dead | too_slow | too_fast.
+// OOB_TOL = 8 counts = 1.56 % of W: an end band still reaches a target within about 1.5 % of its
+// vpreset frequency by moving the control voltage (neighbouring bands overlap by 230-600 % of a step,
+// so a band spans at least about 3.3 steps of 0.8-1.0 %, half of it either side of vpreset).
+//
+// start (one cycle) begins a search from any state; run = 0 stops it at once (standby, restart,
+// enable off), leaving done low. code is a flop; the sequencer puts it on the band pins.
+module dilaro_band_search #(
+    parameter int LOG2W   = 9,     // window W = 2^LOG2W clk_logic cycles
+    parameter int SETTLE  = 16,    // cycles after each code change before counting
+    parameter int OOB_TOL = 8      // counts beyond W at an end code that flag the reference out of band
+) (
+    input  logic       clk_logic,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       run,
+    input  logic [3:0] d,
+    output logic [3:0] code,       // code under trial, then the result
+    output logic       busy,
+    output logic       done,       // one cycle: result in code, flags valid
+    output logic       dead,
+    output logic       too_slow,
+    output logic       too_fast
+);
+
+    localparam int W  = 1 << LOG2W;
+    localparam int CW = LOG2W + 5;                 // count width: up to 15 x W fits
+    localparam int TW = (LOG2W > 5) ? LOG2W + 1 : 6; // timer width: SETTLE and W fit
+
+    typedef enum logic [1:0] {IDLE, SETTLING, COUNTING} phase_t;
+    phase_t        phase;
+    logic [2:0]    trial;                          // 0..3: bits 3..0; 4: the final count of c0
+    logic [TW-1:0] timer;
+    logic [CW-1:0] acc;
+    logic [CW-1:0] total;
+    logic [CW-1:0] cnt_fail;                       // count of the last trial that was not too fast
+    logic [3:0]    c0;
+
+    assign total = acc + CW'(d);
+
+    // decision of this trial (valid at the last counting cycle)
+    logic [1:0]    bitpos;
+    logic [3:0]    cur;                             // code kept after this trial's decision
+    logic          fast;
+    assign bitpos = 2'd3 - trial[1:0];
+    assign fast   = (total > CW'(W));
+    assign cur    = fast ? code : (code & ~(4'd1 << bitpos));
+
+    // final choice between c0 and c0 + 1 (trial 4): signed distances to the target W
+    logic signed [CW+1:0] dist_c0, dist_c1;
+    logic                 take_c1;
+    assign dist_c0 = $signed({2'b00, total}) - $signed((CW+2)'(W));     // count(c0) - W
+    assign dist_c1 = $signed((CW+2)'(W)) - $signed({2'b00, cnt_fail});  // W - count(c0 + 1)
+    assign take_c1 = (c0 != 4'd15) && (dist_c1 < dist_c0);
+
+    logic [3:0]    result;
+    logic [CW-1:0] cnt_result;
+    assign result     = take_c1 ? c0 + 4'd1 : c0;
+    assign cnt_result = take_c1 ? cnt_fail : total;
+
+    always_ff @(posedge clk_logic or negedge rst_n) begin
+        if (!rst_n) begin
+            phase    <= IDLE;
+            trial    <= 3'd0;
+            timer    <= '0;
+            acc      <= '0;
+            cnt_fail <= '0;
+            c0       <= 4'd0;
+            code     <= 4'd8;
+            busy     <= 1'b0;
+            done     <= 1'b0;
+            dead     <= 1'b0;
+            too_slow <= 1'b0;
+            too_fast <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (start) begin
+                phase    <= SETTLING;
+                trial    <= 3'd0;
+                timer    <= TW'(SETTLE - 1);
+                acc      <= '0;
+                cnt_fail <= CW'(W);
+                c0       <= 4'd0;
+                code     <= 4'd8;
+                busy     <= 1'b1;
+                dead     <= 1'b0;
+                too_slow <= 1'b0;
+                too_fast <= 1'b0;
+            end else if (!run) begin
+                phase <= IDLE;
+                busy  <= 1'b0;
+            end else begin
+                case (phase)
+                    SETTLING: begin
+                        if (timer == '0) begin
+                            phase <= COUNTING;
+                            timer <= TW'(W - 1);
+                            acc   <= '0;
+                        end else begin
+                            timer <= timer - 1'b1;
+                        end
+                    end
+                    COUNTING: begin
+                        if (timer != '0) begin
+                            timer <= timer - 1'b1;
+                            acc   <= total;
+                        end else if (total == '0) begin
+                            // no edge in a whole window: a dead oscillator or divider
+                            phase <= IDLE;
+                            busy  <= 1'b0;
+                            done  <= 1'b1;
+                            dead  <= 1'b1;
+                        end else if (trial != 3'd4) begin
+                            if (!fast) cnt_fail <= total;
+                            if (trial == 3'd3) begin
+                                c0   <= cur;
+                                code <= cur;                      // trial 5 counts c0 again
+                            end else begin
+                                code <= cur | (4'd1 << (bitpos - 2'd1));
+                            end
+                            trial <= trial + 3'd1;
+                            phase <= SETTLING;
+                            timer <= TW'(SETTLE - 1);
+                        end else begin
+                            code     <= result;
+                            phase    <= IDLE;
+                            busy     <= 1'b0;
+                            done     <= 1'b1;
+                            too_slow <= (result == 4'd0)  && (cnt_result + CW'(OOB_TOL) < CW'(W));
+                            too_fast <= (result == 4'd15) && (cnt_result > CW'(W + OOB_TOL));
+                        end
+                    end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,194 @@
+// dilaro_seq: start-up sequencer, standby and wake, restart, and the parked state of a reference out
+// of band.
+//
+// States and what the analog pins see in each (every pin from a flop, set at the edge that enters
+// the state):
+//   OFF     enable = 0 (and after reset): en_core = en_cp = 0, preset = 1, acq = 0.
+//   BIAS    en_core = 1 (bias, oscillator, divider on), preset = 1, pump off, for BIAS_WAIT cycles:
+//           the bias block's preset voltage settles in 30-90 ns over the corners (bias bench:
+//           55 / 89 / 29 ns at tt / slow / fast), so BIAS_WAIT = 8 cycles = 102.4 ns.
+//   SEARCH  the band search (dilaro_band_search) with preset = 1 and the pump off (en_cp = 0): the
+//           pump's pulses would fight the preset switch and move the control voltage the search
+//           measures at. The band pins show the code under trial.
+//   PUMP    en_cp = 1 with preset = 1 still holding the filter, for PUMP_WAIT cycles: the pump needs
+//           about 50 ns after en to bring its sources and sinks up together, so PUMP_WAIT = 4
+//           cycles = 51.2 ns. The pump waits in the tracking gear (acq = 0), whose pulses disturb
+//           the held control line a sixteenth as much as the acquisition gear's.
+//   LOOP    preset = 0: the closed loop; acq = 1 from this edge (dilaro_gear), lock detect runs
+//           (dilaro_lock), the gear drops to tracking by the rule.
+//   OOB     the search flagged the reference outside every band, or a dead oscillator: ref_oob = 1,
+//           en_cp = 0, preset = 1, no lock detect (locked = 0); en_core stays 1. Parked until
+//           restart, enable = 0 or standby (the wake then searches again).
+//   SLEEP   standby: en_core = en_cp = 0, preset = 1, acq = 0, band pins kept.
+// Short waits are deliberate: in the transistor loop bench every ns of simulated time costs about a
+// second, so each wait is what its analog block needs and little more: BIAS_WAIT 102.4 ns against the
+// slow corner's 89 ns of preset settling (15 % margin), PUMP_WAIT 51.2 ns against the 50 ns after en
+// within which the pump's up and down currents must match (the pump's own requirement).
+//
+// Order from enable (or wake): BIAS -> at its end the search point:
+//   band_force = 1   -> BAND_SET onto the band pins, straight to PUMP (no search);
+//   band kept        -> (wake after standby, band from an earlier search or force) straight to PUMP;
+//   otherwise        -> SEARCH; its end: PUMP with the result, or OOB.
+// PUMP -> LOOP after PUMP_WAIT. restart (CTRL[5]) from BIAS, SEARCH, PUMP, LOOP or OOB forgets the
+// kept band and goes to the search point at once (from BIAS: at the end of the bias wait); enable = 0
+// goes to OFF from anywhere and forgets the band; sleep goes to SLEEP from anywhere while enabled.
+//
+// Flags (flops): search_done rises when the band is final (the search's end, with or without
+// ref_oob, or BAND_SET taken under band_force), falls at a search's start and with enable = 0, and
+// is kept through standby. ref_oob and the three causes (dead, too slow, too fast) rise with OOB and
+// fall at the next search's start, restart or enable = 0.
+module dilaro_seq #(
+    parameter int BIAS_WAIT = 8,   // clk_logic cycles from en_core to the search point (102.4 ns)
+    parameter int PUMP_WAIT = 4    // clk_logic cycles from en_cp to the preset's release (51.2 ns)
+) (
+    input  logic       clk_logic,
+    input  logic       rst_n,
+    // registers
+    input  logic       enable,
+    input  logic       band_force,
+    input  logic [3:0] band_set,
+    input  logic       restart,        // one cycle
+    // standby
+    input  logic       sleep,
+    input  logic       band_kept,
+    output logic       keep,
+    output logic       forget,
+    // band search
+    output logic       search_start,
+    output logic       search_run,
+    input  logic       search_done,    // one cycle
+    input  logic [3:0] search_code,
+    input  logic       search_dead,
+    input  logic       search_too_slow,
+    input  logic       search_too_fast,
+    // lock detect and gear
+    output logic       loop_next,      // the closed loop runs from this edge on
+    // pins (flops)
+    output logic [3:0] band,
+    output logic       preset,
+    output logic       en_core,
+    output logic       en_cp,
+    // status (flops)
+    output logic       band_final,     // STATUS search_done
+    output logic       ref_oob,
+    output logic       osc_dead,
+    output logic       osc_too_slow,
+    output logic       osc_too_fast
+);
+
+    typedef enum logic [2:0] {OFF, BIAS, SEARCH, PUMP, LOOP, OOB, SLEEP} state_t;
+    state_t     st, st_n;
+    logic [7:0] timer, timer_n;
+    logic       load_force;            // BAND_SET onto the band pins at this edge
+    logic       oob_now;               // the search ends flagged at this edge
+
+    localparam logic [7:0] BIAS_LAST = 8'(BIAS_WAIT - 1);
+    localparam logic [7:0] PUMP_LAST = 8'(PUMP_WAIT - 1);
+
+    assign oob_now = search_done && (search_dead || search_too_slow || search_too_fast);
+
+    always_comb begin
+        st_n         = st;
+        timer_n      = (timer == 8'd0) ? 8'd0 : timer - 8'd1;
+        keep         = 1'b0;
+        forget       = 1'b0;
+        search_start = 1'b0;
+        load_force   = 1'b0;
+
+        if (!enable) begin
+            st_n   = OFF;
+            forget = 1'b1;
+        end else if (sleep) begin
+            st_n = SLEEP;
+            if (restart) forget = 1'b1;
+        end else begin
+            case (st)
+                OFF, SLEEP: begin
+                    st_n    = BIAS;
+                    timer_n = BIAS_LAST;
+                end
+                BIAS: begin
+                    if (restart) forget = 1'b1;
+                    if (timer == 8'd0) begin
+                        if (band_force) begin
+                            st_n = PUMP; timer_n = PUMP_LAST; load_force = 1'b1; keep = 1'b1;
+                        end else if (band_kept && !restart) begin
+                            st_n = PUMP; timer_n = PUMP_LAST;
+                        end else begin
+                            st_n = SEARCH; search_start = 1'b1; forget = 1'b1;
+                        end
+                    end
+                end
+                default: begin   // SEARCH, PUMP, LOOP, OOB
+                    if (restart) begin
+                        forget = 1'b1;
+                        if (band_force) begin
+                            st_n = PUMP; timer_n = PUMP_LAST; load_force = 1'b1; keep = 1'b1;
+                        end else begin
+                            st_n = SEARCH; search_start = 1'b1;
+                        end
+                    end else if (st == SEARCH) begin
+                        if (search_done) begin
+                            if (oob_now) begin
+                                st_n = OOB;
+                            end else begin
+                                st_n = PUMP; timer_n = PUMP_LAST; keep = 1'b1;
+                            end
+                        end
+                    end else if (st == PUMP) begin
+                        if (timer == 8'd0) st_n = LOOP;
+                    end
+                end
+            endcase
+        end
+    end
+
+    assign loop_next  = (st_n == LOOP);
+    assign search_run = (st_n == SEARCH);
+
+    always_ff @(posedge clk_logic or negedge rst_n) begin
+        if (!rst_n) begin
+            st           <= OFF;
+            timer        <= 8'd0;
+            band         <= 4'd8;
+            preset       <= 1'b1;
+            en_core      <= 1'b0;
+            en_cp        <= 1'b0;
+            band_final   <= 1'b0;
+            ref_oob      <= 1'b0;
+            osc_dead     <= 1'b0;
+            osc_too_slow <= 1'b0;
+            osc_too_fast <= 1'b0;
+        end else begin
+            st      <= st_n;
+            timer   <= timer_n;
+            preset  <= (st_n != LOOP);
+            en_core <= (st_n == BIAS) || (st_n == SEARCH) || (st_n == PUMP) || (st_n == LOOP)
+                       || (st_n == OOB);
+            en_cp   <= (st_n == PUMP) || (st_n == LOOP);
+
+            if (load_force)                      band <= band_set;
+            else if (search_start)               band <= 4'd8;
+            else if (st == SEARCH)               band <= search_code;
+
+            if (!enable || search_start) begin
+                band_final <= 1'b0;
+            end else if (load_force || (st == SEARCH && (st_n == PUMP || st_n == OOB))) begin
+                band_final <= 1'b1;
+            end
+
+            if (!enable || forget || search_start) begin
+                ref_oob      <= 1'b0;
+                osc_dead     <= 1'b0;
+                osc_too_slow <= 1'b0;
+                osc_too_fast <= 1'b0;
+            end else if (st == SEARCH && st_n == OOB) begin
+                ref_oob      <= 1'b1;
+                osc_dead     <= search_dead;
+                osc_too_slow <= search_too_slow;
+                osc_too_fast <= search_too_fast;
+            end
+        end
+    end
+
+endmodule

@@ -20,3 +20,10 @@ the tolerance covers. benches/cosim/tb_loopctl.sv (make cosim-tb) checks exact, 
 **Also seen.** The first window after reset counted 6 of 8: the counter leaves reset with the rest,
 and its first counts reach the window two or three cycles late. That window is now not judged, so
 locked rises at the 26th clk_logic edge after reset (2 synchroniser + 8 + two windows of 8).
+
+**Now.** dilaro_ctrl keeps this crossing in one module, rtl/dilaro_fbcount.sv, shared by the band
+search and the lock detect (d per clk_logic cycle from a flop, three cycles of latency). `make rtl-tb`
+checks it alone: d = 1 in every cycle at the locked phase, 80 +- 1 edges in 64 cycles at 1.25 x, the
+right count but no d = 1 when the edges sit 150 ps either side of the sampling edges, and no edge from
+a stopped fb_cnt. The first-cut lock detect above is kept only for the old loop bench
+(benches/cosim/legacy/).
