@@ -34,7 +34,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dilaro import measure, netcheck, spice, vco  # noqa: E402
+from dilaro import loopwave, measure, netcheck, spice, vco  # noqa: E402
 
 FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
@@ -112,30 +112,14 @@ def pick_band(folder, corner, vpreset):
 
 
 def measure_loop(folder, corner, kv):
-    t, (ref, fb, vc3, _vctrl, acq, ivdd) = measure.read_wrdata(
-        folder / "loop_waves.txt", ["v(ref)", "v(xpll.fb)", "v(xpll.vc3)", "v(xpll.vctrl)", "v(acq)", "i(vdd)"])
-    half = corner["vdd"] / 2
-    ref_edges = measure.rising_edges(t, ref, half)
-    fb_edges = measure.rising_edges(t, fb, half)
-    if len(fb_edges) < 2:
-        raise measure.MeasureError("the divider gave fewer than two fb edges")
-    # the reference edges after the preset, within the span of the divider's edges
-    keep = (ref_edges > (PRESET_NS + 10) * 1e-9) & (ref_edges > fb_edges[0] - 0.5 / FREF) & (ref_edges < fb_edges[-1] + 0.5 / FREF)
-    ref_edges = ref_edges[keep]
-    times, errors = measure.phase_errors(ref_edges, fb_edges, tref=1 / FREF)
-    vc_means = measure.cycle_means(t, vc3, ref_edges)
-    falls = measure.rising_edges(t, -acq, -half)
-    if len(falls) == 0:
-        raise measure.MeasureError("the gear never changed: acq stayed high through the run")
-    t_switch = falls[0]
-    figures = {
-        "locked": measure.locked(errors, vc_means, kv),
-        "static_phase_error_ps": abs(measure.static_phase_error(errors)) * 1e12,
-        "gear_kick_ps": measure.gear_kick(times, errors, t_switch) * 1e12,
-        "ref_spur_dbc": measure.ref_spur_dbc(t, vc3, FREF, kv).dbc,
-        "power_mw": measure.mean_power(t, ivdd, corner["vdd"], t[-1] - 100e-9, t[-1]) * 1e3,
-    }
-    return figures, {"t_switch_ns": t_switch * 1e9, "times": times, "errors": errors}
+    """The figures of the run in folder (dilaro.loopwave.loop_figures); prints the "note:" lines."""
+    t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt")
+    figures, extras = loopwave.loop_figures(t, waves, FREF, kv, PRESET_NS * 1e-9, corner["vdd"])
+    for line in loopwave.note_lines(extras):
+        print(line)
+    t_switch = extras["t_switch"]
+    return figures, {"t_switch_ns": float("nan") if t_switch is None else t_switch * 1e9,
+                     "times": extras["times"], "errors": extras["errors"]}
 
 
 def main(argv=None):

@@ -29,9 +29,11 @@ class MeasureError(ValueError):
 def read_wrdata(path, names):
     """Read an ngspice `wrdata` file (wr_singlescale, wr_vecnames) and return (t, [columns]).
 
-    Definition: the first header name must be `time` and the first column is time; each name in
-    `names` is looked up in the header (exactly, else ignoring case, as ngspice writes vector names
-    in lower case) and its column is returned, in the order of `names`, as a float array.
+    Definition: lines that start with # before the header are comments (ngspice writes none; the
+    project's generated test waveforms say there what generated them); the first header name must be
+    `time` and the first column is time; each name in `names` is looked up in the header (exactly,
+    else ignoring case, as ngspice writes vector names in lower case) and its column is returned, in
+    the order of `names`, as a float array.
 
     Raises MeasureError for a missing or empty file, a header without `time` first, a name given
     twice in the header or absent from it, a row that is short, long or not numeric (nan and inf
@@ -42,10 +44,14 @@ def read_wrdata(path, names):
         names = [names]
     try:
         with path.open() as f:
-            header = f.readline().split()
-            rows = [(n, line.split()) for n, line in enumerate(f, start=2) if line.strip()]
-    except OSError as e:
+            lines = f.read().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
         raise MeasureError(f"{path}: can't read: {e}") from e
+    first = 0
+    while first < len(lines) and lines[first].startswith("#"):
+        first += 1
+    header = lines[first].split() if first < len(lines) else []
+    rows = [(n, line.split()) for n, line in enumerate(lines[first + 1:], start=first + 2) if line.strip()]
     if not header:
         raise MeasureError(f"{path}: empty file, no header line")
     if header[0].lower() != "time":
@@ -160,68 +166,105 @@ def rising_edges(t, v, level):
 def phase_errors(t_ref_edges, t_fb_edges, tref=None):
     """Phase error at each reference edge: (times, errors) in seconds.
 
-    Definition: for each reference edge t_ref, take the feedback edge t_fb nearest to it;
-    error = t_fb - t_ref, positive when the feedback edge lags the reference edge. `times` are the
-    reference edge times. The nearest feedback edge must lie within half a reference period
-    (|error| < tref/2), else MeasureError: beyond that the loop has slipped a cycle or an edge is
-    missing, and no phase error is defined. `tref` defaults to the median spacing of the reference
-    edges. Pass only the reference edges that fall within the span of the feedback train.
+    Definition: each reference edge r_k owns the interval centred on it, from the midpoint with the
+    reference edge before it to the midpoint with the one after it, [(r_{k-1} + r_k)/2,
+    (r_k + r_{k+1})/2); the first and last edges own half a reference period (tref/2) on their outer
+    side. Every feedback edge is assigned to the interval it falls in, so a feedback edge within half
+    a period of a reference edge pairs with that edge. Each interval must hold exactly one feedback
+    edge, f_k; then error_k = f_k - r_k, positive when the feedback edge lags the reference edge, and
+    `times` are the reference edge times. An interval with no feedback edge or with two or more is a
+    cycle slip (or a missing or extra edge, or a feedback train at another rate: 1.25 or 2 times the
+    reference gives intervals with two): MeasureError naming the first such reference edge, its
+    count of feedback edges, and how many intervals are wrong; no error is wrapped into the next
+    period. Feedback edges before the first interval or after the last are not looked at: pass the
+    reference edges whose intervals lie within the feedback train (dilaro.loopwave chooses them).
+    `tref` defaults to the median spacing of the reference edges.
     """
     ref = np.asarray(t_ref_edges, dtype=float)
     fb = np.asarray(t_fb_edges, dtype=float)
-    if len(ref) < 1 or len(fb) < 1:
-        raise MeasureError(f"phase_errors: {len(ref)} reference and {len(fb)} feedback edge(s)")
+    if ref.ndim != 1 or fb.ndim != 1 or len(ref) < 1 or len(fb) < 1:
+        raise MeasureError(f"phase_errors: {ref.size} reference and {fb.size} feedback edge(s)")
+    if not (np.isfinite(ref).all() and np.isfinite(fb).all()):
+        raise MeasureError("phase_errors: nan or inf among the edge times")
     if (np.diff(ref) <= 0).any() or (np.diff(fb) <= 0).any():
         raise MeasureError("phase_errors: edge times must strictly increase")
     if tref is None:
         if len(ref) < 2:
             raise MeasureError("phase_errors: one reference edge and no tref given")
         tref = float(np.median(np.diff(ref)))
-    j = np.clip(np.searchsorted(fb, ref), 1, max(len(fb) - 1, 1))
-    if len(fb) == 1:
-        nearest = np.zeros(len(ref), dtype=int)
-    else:
-        nearest = np.where(np.abs(fb[j] - ref) < np.abs(fb[j - 1] - ref), j, j - 1)
-    err = fb[nearest] - ref
-    far = np.abs(err) >= tref / 2
-    if far.any():
-        k = int(np.argmax(far))
-        raise MeasureError(f"phase_errors: the feedback edge nearest to the reference edge at "
-                           f"{ref[k]:.9g} s is {err[k] * 1e12:.1f} ps away, not within half a "
-                           f"reference period ({tref / 2 * 1e12:.1f} ps)")
-    return ref.copy(), err
+    if not tref > 0:
+        raise MeasureError(f"phase_errors: reference period {tref} s; it must be positive")
+    bounds = np.concatenate(([ref[0] - tref / 2], (ref[1:] + ref[:-1]) / 2, [ref[-1] + tref / 2]))
+    first = np.searchsorted(fb, bounds[:-1], side="left")
+    after = np.searchsorted(fb, bounds[1:], side="left")
+    count = after - first
+    wrong = np.nonzero(count != 1)[0]
+    if len(wrong):
+        k = int(wrong[0])
+        what = "no feedback edge" if count[k] == 0 else f"{count[k]} feedback edges"
+        raise MeasureError(
+            f"phase_errors: cycle slip: {what} within half a reference period of the reference edge at "
+            f"{ref[k]:.9g} s (interval [{bounds[k]:.9g}, {bounds[k + 1]:.9g}) s), where exactly one "
+            f"is needed; {len(wrong)} of {len(ref)} reference edges are so")
+    return ref.copy(), fb[first] - ref
 
 
-def static_phase_error(errors, last=20):
-    """Static phase error: the mean of the last `last` phase errors, in seconds.
+def static_phase_error(errors, last=10):
+    """Static phase error: the mean of the last `last` phase errors (the settled value), in seconds.
 
-    Signed as phase_errors: positive when the feedback edge lags the reference. The bench prints
-    its magnitude against the specification's limit.
+    Signed as phase_errors: positive when the feedback edge lags the reference. The default, the
+    last 10, is the settled value that `locked` judges against. The bench prints its magnitude
+    against the specification's limit, and only from a run that `locked` finds locked.
     """
     return float(np.mean(_tail(errors, last, "static_phase_error")))
 
 
-def locked(errors, vc_cycle_means, kv_hz_per_v, last=20, window=10e-12, drift_hz=2e6):
-    """Lock flag: 1 when the loop is locked at the end of the run, else 0.
+class Lock(NamedTuple):
+    """The lock flag and, when it is 0, why (an empty reason when locked)."""
+    locked: int
+    reason: str
 
-    Definition: 1 when both hold, else 0:
-    - phase: every one of the last `last` phase errors lies within `window` (10 ps) of their mean,
-      |e_k - mean(e)| <= window;
-    - frequency: the control voltage has stopped moving: the span (max - min) of the last `last`
-      per-cycle means of the control voltage, times the oscillator gain kv_hz_per_v, is below
-      `drift_hz`.
-    The default drift_hz, 2 MHz, is 0.05% of the 4 GHz output, a twentieth of the 1% frequency
-    offset that the loop acquires from: a control line that still moves the oscillator by more
-    than that over the last cycles is still settling. The span is taken over the per-cycle means,
-    so the ripple within a cycle does not count.
+
+def locked(errors, acq_low, last=20, window=10e-12, group=10, match=1e-12):
+    """Lock at the end of the run: a Lock(locked = 1 or 0, reason).
+
+    Definition, on the last `last` (20) phase errors e and the gear at each of those reference
+    cycles (acq_low[k] true when acq stayed low through cycle k, the tracking gear); locked = 1 when
+    all three hold, else 0 with every failed condition in `reason`:
+    - the loop is in the tracking gear: acq low through every one of those cycles;
+    - settled: with s = mean of the last `group` (10) errors (the settled value), every one of the
+      last 20 errors lies within `window` (10 ps) of s: |e_k - s| <= window;
+    - not drifting: the means of the last two groups of `group` errors (errors -20..-11 and
+      -10..-1) differ by at most `match` (1 ps).
+    A ramp of the error from 0 to 19 ps over the last 20 cycles fails the second test (its first
+    error lies 14.5 ps from the settled 14.5 ps) and the third (the group means differ by 10 ps).
+    The first cut's control-voltage drift test (the per-cycle mean of vc3 times Kv moving by less
+    than 2 MHz) is dropped: a 2 MHz ramp of the output over those 20 cycles moves fb by about
+    3.3 ps a cycle at its end, some 30 ps over the 20, far past these phase tests, so it added
+    nothing that they don't catch.
     """
+    if last < 2 * group or group < 1:
+        raise MeasureError(f"locked: last = {last} must hold two groups of {group}")
     e = _tail(errors, last, "locked: errors")
-    m = _tail(vc_cycle_means, last, "locked: control-voltage cycle means")
-    if not kv_hz_per_v > 0:
-        raise MeasureError(f"locked: oscillator gain {kv_hz_per_v} Hz/V; it must be positive")
-    phase_ok = bool(np.all(np.abs(e - e.mean()) <= window))
-    drift_ok = bool((m.max() - m.min()) * kv_hz_per_v < drift_hz)
-    return int(phase_ok and drift_ok)
+    a = np.asarray(acq_low)
+    if a.shape != np.shape(errors):
+        raise MeasureError(f"locked: {a.shape} gear flags for {np.shape(errors)} errors")
+    a = a[-last:].astype(bool)
+    reasons = []
+    if not a.all():
+        reasons.append(f"acq was high in {int((~a).sum())} of the last {last} reference cycles "
+                       "(not in the tracking gear)")
+    settled = e[-group:].mean()
+    worst = int(np.argmax(np.abs(e - settled)))
+    if abs(e[worst] - settled) > window:
+        reasons.append(f"the error {e[worst] * 1e12:.2f} ps ({last - worst} counted back from the last) lies "
+                       f"{abs(e[worst] - settled) * 1e12:.2f} ps from the settled {settled * 1e12:.2f} ps "
+                       f"(more than {window * 1e12:g} ps)")
+    g1, g2 = e[-2 * group:-group].mean(), e[-group:].mean()
+    if abs(g2 - g1) > match:
+        reasons.append(f"the last two {group}-cycle means, {g1 * 1e12:.2f} and {g2 * 1e12:.2f} ps, "
+                       f"differ by {abs(g2 - g1) * 1e12:.2f} ps (more than {match * 1e12:g} ps): still settling")
+    return Lock(0 if reasons else 1, "; ".join(reasons))
 
 
 def cycle_means(t, v, edges):
@@ -240,28 +283,61 @@ def cycle_means(t, v, edges):
     return np.diff(_integral_at(t, v, e)) / np.diff(e)
 
 
-def gear_kick(err_times, errors, t_switch, before=10):
-    """Phase disturbance of the gear change, in seconds (a magnitude, never negative).
+class GearKick(NamedTuple):
+    """The gear change's disturbance (seconds): kick (a magnitude), step (signed), and what they came from.
 
-    Definition: baseline = the mean of the `before` phase errors just before t_switch (times
-    < t_switch); kick = max |error - baseline| over all phase errors at or after t_switch.
-    MeasureError when fewer than `before` errors lie on either side of the switch.
+    kick: max |e - before| over the window after the switch (the figure held to the specification);
+    step: settled after minus before (the gap between the two gears' lock points), signed as the errors;
+    before: mean of the errors just before the switch; before_span: their max - min;
+    window: (time of the first, time of the last) error of the window after the switch.
+    """
+    kick: float
+    step: float
+    before: float
+    before_span: float
+    window: tuple
+
+
+def gear_kick(err_times, errors, t_switch, before=10, after=40, settled_span=3e-12, settle=10):
+    """Phase disturbance of the gear change: a GearKick (kick and step in seconds).
+
+    Definition: the `before` (10) errors at the reference edges just before t_switch (times
+    < t_switch) must span (max - min) at most `settled_span` (3 ps): acquisition had settled when
+    the gear changed; otherwise MeasureError, since a residue of acquisition that is still moving
+    would be read as kick. e_before = their mean. The window after the switch is the `after` (40)
+    reference cycles from it: the errors at the first 40 reference edges at or after t_switch
+    (256 ns at 156.25 MHz). kick = max |e - e_before| over the window; step = (mean of the last
+    `settle` (10) errors of the window) - e_before, the settled change of the lock point. Fewer than
+    `before` errors before the switch or `after` after it: MeasureError.
     """
     te = np.asarray(err_times, dtype=float)
     e = np.asarray(errors, dtype=float)
     if te.shape != e.shape or te.ndim != 1:
         raise MeasureError(f"gear_kick: times and errors differ in shape: {te.shape} and {e.shape}")
-    if before < 1:
-        raise MeasureError(f"gear_kick: before = {before}; it must be at least 1")
+    if before < 1 or after < 1 or not 1 <= settle <= after:
+        raise MeasureError(f"gear_kick: before = {before}, after = {after}, settle = {settle}: "
+                           "each at least 1, settle at most after")
     if not (np.isfinite(te).all() and np.isfinite(e).all()):
         raise MeasureError("gear_kick: nan or inf in the phase errors")
+    if not np.isfinite(t_switch):
+        raise MeasureError(f"gear_kick: switch time {t_switch}")
     pre = e[te < t_switch]
     post = e[te >= t_switch]
-    if len(pre) < before or len(post) < before:
+    if len(pre) < before or len(post) < after:
         raise MeasureError(f"gear_kick: {len(pre)} error(s) before and {len(post)} after the switch "
-                           f"at {t_switch:.9g} s; at least {before} are needed on each side")
-    baseline = pre[-before:].mean()
-    return float(np.max(np.abs(post - baseline)))
+                           f"at {t_switch:.9g} s; {before} before and {after} after are needed")
+    pre = pre[-before:]
+    span = float(pre.max() - pre.min())
+    if span > settled_span:
+        raise MeasureError(
+            f"gear_kick: acquisition had not settled at the switch ({t_switch:.9g} s): the {before} errors "
+            f"before it span {span * 1e12:.2f} ps ({pre.min() * 1e12:.2f} to {pre.max() * 1e12:.2f} ps), "
+            f"more than {settled_span * 1e12:g} ps")
+    base = float(pre.mean())
+    win = post[:after]
+    times = te[te >= t_switch][:after]
+    return GearKick(kick=float(np.max(np.abs(win - base))), step=float(win[-settle:].mean() - base),
+                    before=base, before_span=span, window=(float(times[0]), float(times[-1])))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -274,60 +350,101 @@ class Spur(NamedTuple):
     dbc: the spur at fref, in dBc (the figure held to the specification).
     harmonics_dbc: the spurs at fref, 2 fref and 3 fref, in dBc.
     amplitudes_v: the control-line ripple amplitude at fref, 2 fref and 3 fref, in volts.
+    half_dbc, half_amplitude_v: the same at fref/2, the rate of the logic's divided clocks.
     """
     dbc: float
     harmonics_dbc: tuple
     amplitudes_v: tuple
+    half_dbc: float
+    half_amplitude_v: float
 
 
-def _fourier_amplitude(t, v, f):
-    """Amplitude at frequency f of the piecewise-linear v over [t[0], t[-1]], integrated exactly.
+def _fourier(t, v, f):
+    """c = integral over [t[0], t[-1]] of the piecewise-linear v(t) exp(-j 2 pi f (t - t[0])) dt, exactly.
 
-    c = (2/T) * integral of v(t) exp(-j 2 pi f t) dt and A = |c|, so A cos(2 pi f t + phi) gives A
-    when T holds whole periods of f. On each segment of length h, midpoint m, mean value vbar and
-    rise dv, with x = pi f h, the integral is
-        h exp(-j 2 pi f m) [vbar sin(x)/x - j (dv/2) (sin x - x cos x)/x^2],
-    a form that stays accurate for segments much shorter than the period.
+    On each segment of length h, midpoint m, mean value vbar and rise dv, with x = pi f h, the
+    integral is h exp(-j 2 pi f (m - t[0])) [vbar sin(x)/x - j (dv/2) (sin x - x cos x)/x^2], a form
+    that stays accurate for segments much shorter than the period. Time is counted from t[0], which
+    keeps the phase 2 pi f (t - t[0]) small enough for double precision over a long run.
     """
     h = np.diff(t)
-    m = (t[1:] + t[:-1]) / 2
+    m = (t[1:] + t[:-1]) / 2 - t[0]
     vbar = (v[1:] + v[:-1]) / 2
     dv = np.diff(v)
-    x = math.pi * f * h
+    x = math.pi * abs(f) * h
     small = x < 1e-4
     xs = np.where(small, 1.0, x)
     sinc = np.where(small, 1 - x * x / 6, np.sin(xs) / xs)
-    g = np.where(small, x / 3, (np.sin(xs) - xs * np.cos(xs)) / (xs * xs))
-    seg = h * np.exp(-2j * math.pi * f * m) * (vbar * sinc - 0.5j * dv * g)
-    return float(abs(2 * seg.sum() / (t[-1] - t[0])))
+    g = np.where(small, x / 3, (np.sin(xs) - xs * np.cos(xs)) / (xs * xs)) * np.sign(f)
+    return complex((h * np.exp(-2j * math.pi * f * m) * (vbar * sinc - 0.5j * dv * g)).sum())
 
 
-def ref_spur_dbc(t, vc, fref, kv_hz_per_v, periods=16):
+def _detrend(t, v):
+    """v less its least-squares straight line over [t[0], t[-1]], the line fitted to the continuous
+    piecewise-linear v: minimise the integral of (v - a - b (t - tm))^2, tm the window's middle. Then
+    a = mean of v and b = integral of (t - tm) v dt / (T^3/12), both integrals exact (trapezoid for v,
+    Simpson's rule for the quadratic (t - tm) v on each segment). The result is piecewise linear on
+    the same samples."""
+    T = t[-1] - t[0]
+    tau = t - (t[0] + T / 2)
+    h = np.diff(t)
+    a = np.sum(h * (v[1:] + v[:-1]) / 2) / T
+    mid_tau, mid_v = (tau[1:] + tau[:-1]) / 2, (v[1:] + v[:-1]) / 2
+    first = np.sum(h / 6 * (tau[:-1] * v[:-1] + 4 * mid_tau * mid_v + tau[1:] * v[1:]))
+    b = first / (T ** 3 / 12)
+    return v - a - b * tau
+
+
+def _hann_amplitude(t, v, f):
+    """Amplitude at f of v over the window [t[0], t[-1]] of length T, Hann-weighted, exactly.
+
+    With w = (1 - cos(2 pi (t - t[0]) / T)) / 2 = 1/2 - e^{+j..}/4 - e^{-j..}/4, the weighted
+    integral is W = c(f)/2 - c(f - 1/T)/4 - c(f + 1/T)/4 (c of _fourier), and A = 4 |W| / T: a
+    cosine of amplitude A at a whole number k >= 1 of periods in T reads A exactly (c(f -+ 1/T) of it
+    vanish), while a component off that grid leaks into f only through the window's side lobes,
+    which fall as the cube of the distance (in 1/T) instead of its first power.
+    """
+    T = t[-1] - t[0]
+    w = _fourier(t, v, f) / 2 - _fourier(t, v, f - 1 / T) / 4 - _fourier(t, v, f + 1 / T) / 4
+    return 4 * abs(w) / T
+
+
+def ref_spur_dbc(t, vc, fref, kv_hz_per_v, periods=16, t_end=None):
     """Reference spur from control-line ripple, in dBc; returns a Spur (its .dbc is the figure).
 
-    Definition: A_k is the amplitude of the control voltage's component at k*fref (k = 1, 2, 3),
-    taken over the last `periods` whole reference periods of the run, [t_end - periods/fref, t_end],
-    by integrating the piecewise-linear waveform exactly against exp(-j 2 pi k fref t). The ripple
+    Definition: the window is the last `periods` (16, an even number) whole reference periods that
+    end at t_end (default: the run's end), [t_end - periods/fref, t_end]. On it the control voltage
+    (piecewise linear between samples) has its least-squares straight line removed (_detrend: the
+    level and any linear drift), is weighted by a Hann window, and A_k, the amplitude of its
+    component at k*fref (k = 1/2, 1, 2, 3), is its exact Fourier integral against
+    exp(-j 2 pi k fref t), scaled by the Hann window's coherent gain (_hann_amplitude). The ripple
     frequency-modulates the oscillator with index beta_k = kv*A_k/(k*fref); in narrow-band FM each
     sideband is beta_k/2 of the carrier, so
         spur_k = 20*log10(kv*A_k / (2*k*fref)) dBc,
-    and the figure is spur_1. Over whole periods the constant part of vc and the other harmonics of
-    fref integrate to zero; a slow drift left in the window leaks in only weakly (a ramp of dV over
-    the window reads as dV/(periods*pi) at fref), so measure on the settled tail. A zero amplitude
-    gives -inf dBc.
+    and the figure is spur_1; spur_1/2 (half_dbc) is the spur of the logic's divided clocks at
+    fref/2. Why detrend and window: components at whole multiples of fref/2 over the window are
+    read exactly either way, but a slow drift (a 1 mV ramp leaks about 1 mV/(16 pi) into fref
+    through a plain rectangular window) and a strong ripple off that grid (the varactors' 2 f0, tens
+    of mV, 0.3 % off a multiple of fref) would leak in at levels comparable to the fref ripple itself;
+    the line removes the drift and the Hann window's side lobes make the rest negligible. A zero
+    amplitude gives -inf dBc.
     """
     t, vc = _waveform(t, vc, "ref_spur_dbc")
     if not fref > 0 or not kv_hz_per_v > 0:
         raise MeasureError(f"ref_spur_dbc: fref {fref} Hz and kv {kv_hz_per_v} Hz/V must be positive")
-    if periods < 1 or int(periods) != periods:
-        raise MeasureError(f"ref_spur_dbc: periods = {periods}; it must be a whole number >= 1")
-    t1 = t[-1]
+    if periods < 2 or int(periods) != periods or int(periods) % 2:
+        raise MeasureError(f"ref_spur_dbc: periods = {periods}; it must be an even whole number >= 2 "
+                           "(whole periods of fref/2 too)")
+    t1 = t[-1] if t_end is None else float(t_end)
     t0 = t1 - periods / fref
     tw, vw = _clip(t, vc, t0, t1)
-    amps = tuple(_fourier_amplitude(tw, vw, k * fref) for k in (1, 2, 3))
-    dbc = tuple(20 * math.log10(kv_hz_per_v * a / (2 * k * fref)) if a > 0 else -math.inf
-                for k, a in zip((1, 2, 3), amps))
-    return Spur(dbc=dbc[0], harmonics_dbc=dbc, amplitudes_v=amps)
+    vw = _detrend(tw, vw)
+    ks = (0.5, 1, 2, 3)
+    amps = [_hann_amplitude(tw, vw, k * fref) for k in ks]
+    dbc = [20 * math.log10(kv_hz_per_v * a / (2 * k * fref)) if a > 0 else -math.inf
+           for k, a in zip(ks, amps)]
+    return Spur(dbc=dbc[1], harmonics_dbc=tuple(dbc[1:]), amplitudes_v=tuple(amps[1:]),
+                half_dbc=dbc[0], half_amplitude_v=amps[0])
 
 
 # ---------------------------------------------------------------------------------------------

@@ -1,94 +1,967 @@
-"""The loop deck is all transistors: a reading of the netlist that the loop bench simulates.
+"""The loop deck is all transistors: a reading of everything that the loop bench simulates.
 
-signoff's kind "models" does not check that the blocks are transistors, so the loop bench reads
-every subcircuit it simulates (the leaf blocks and the top) before it runs them, and fails on:
-- an element that is not a subcircuit instance (X) or an estimated wire load (a capacitor named
-  Cw_...): no B, E, F, G, H, V, I, S, W, A or bare R/C/L/M element inside or between blocks;
-- an instance of anything but a kit device (sky130_fd_pr__*, sky130_fd_sc_hd__*) or another block
-  (dilaro_*);
-- a .model card inside a block.
-The coil is the one exception the specification makes: a pi model of ideal L, R and C, kept outside
-every drawn block (COIL below).
+signoff's kind "models" does not check that the blocks are transistors, so before it simulates, the
+loop bench reads its deck and everything the deck includes (check_deck): the run folder's
+header.spice, cells.spice (the leaf blocks), the top (circuits/dilaro_pll.sp), the logic's ngspice
+wrapper and any .include in them, and refuses the run unless every line obeys the rule below.
+check(text) applies the same rule to one text (the leaf blocks and the top, with no includes).
+
+The rule. A line is refused unless it is one of these:
+
+In a subcircuit (a block, the coil or the logic's boundary):
+- A kit device instance, X... sky130_fd_pr__<device>, of a device in DEVICES, with the device's pin
+  count, only the parameters listed for it, each evaluating to a number (a .param or a subcircuit
+  parameter is evaluated; an expression that can't be evaluated is refused), and sizes within the
+  bounds below (units: um, as the kit's scale=1u makes them). The l and per-finger w ranges of the
+  MOSFETs are the kit's own model bins (models_fet.spice: lmin..lmax, wmin, of every bin of the
+  device's model; a test compares them with the kit's file); w per finger is w/nf, capped at
+  100 um; m, mult and nf are whole numbers >= 1, with m*mult <= 1000 and nf <= 1000. Every MOSFET
+  gives its junction areas and perimeters (ad, as, pd, ps), as the project's schematics must.
+      nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt   l 0.15..20, w/nf 0.42..100
+      pfet_01v8_lvt                                        l 0.35..20, w/nf 0.42..100
+      cap_mim_m3_1, cap_mim_m3_2   w, l 1..30 (the kit's minimum capm width is 1 um; 30 um the
+                                   project's bound), m*mult <= 100
+      res_high_po                  w one of the kit's widths 0.35, 0.69, 1.41, 2.85, 5.73;
+                                   l 0.5..1000 (the project's bound), m*mult <= 100
+      cap_var_lvt, cap_var_hvt     w 1..10, l 0.18..10, m*mult <= 1000 (the kit's model file states
+                                   no range; these are the project's bounds about its sizes)
+- A kit standard cell, X... sky130_fd_sc_hd__<cell>, only inside the logic's boundary (a
+  subcircuit named in LOGIC), and only of a cell that the kit's standard-cell library defines.
+- An instance of a dilaro_* block defined exactly once in what was read, with its port count, no
+  parameter that the block does not declare (so no multiplier m on a block), and its vss port on
+  the parent's vss port (a block reaches ground only through its vss).
+- A wire load: C named Cw_..., exactly "Cw_name net vss value", between one net and the block's own
+  vss port (never between two signal nets, never on the global 0), with 0 < value <= 50 fF (WIRE_MAX).
+- Inside dilaro_coil only (ports exactly a b ct vss): its pi model's ideal L, R, C (each "name n1 n2
+  value", 0 < L <= 10 nH, 0 < R <= 10 kohm, 0 < C <= 1 pF) and K (coupling of two of its own L,
+  0 < k < 1); nothing else. The coil may be instantiated only across an oscillator's tank: its a and
+  b on the ta and tb nets of a dilaro_vco instance in the same subcircuit, its vss on the parent's
+  vss, its ct on nothing else (or on vdd), and one coil per tank.
+- Inside the logic's boundary only: XSPICE elements (A...) whose model is a .model card of that
+  subcircuit of type adc_bridge, dac_bridge or d_cosim, every bridge's analog nets connected to a
+  kit standard cell there and to no port (the analog side sees kit cells' drive and load, never a
+  bridge), and those .model cards.
+- .param lines; their names (and those of subcircuit parameters) may not shadow the kit's or the
+  corner's parameters: not vdd or temp, not one the header sets, not sw_* or *sky130* or the kit's
+  Monte-Carlo switches.
+No element may use the global node 0 or gnd inside a subcircuit, nor a hierarchical node name
+(x1.n, which ngspice's flattening would join to the inside of another instance), there or in the
+deck. Refused in a subcircuit: every other element
+(B, E, F, G, H, V, I, S, W, T, bare R, C, L, K, D, Q, M, J, Z, A outside the logic), any other dot
+card (.model outside the logic, .option, .temp, .func, .global, .ic, .nodeset, .include, .lib, a
+.subckt inside a .subckt), an instance of anything else (an undefined block, a foreign name, a kit
+device with no size rule here), a subcircuit defined twice or one named sky130_* (a project
+subcircuit that would stand in for a kit part).
+
+Outside every subcircuit:
+- In the project's files: only .param lines named dilaro_* (so that no global parameter of the kit
+  or the corner is redefined), .include of further project files, and .end.
+- In the header (the run folder's header.spice, the corner's models): only .param, .option(s),
+  .temp and .include/.lib of the kit's model files under $PDK_ROOT/sky130A/libs.tech/combined.
+  The kit's files are not read further; its model files may be included only from the header, and
+  the one kit file that a project file may include is the standard-cell library
+  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the logic's cells).
+- In the deck, the bench's own stand-ins: independent voltage sources V with one terminal on ground
+  (supplies, the reference, register pins), loads C from a net to ground of at most 1 pF (LOAD_MAX),
+  instances of the top and of the logic's boundary only (the top's vss on ground or on a 0 V
+  source's net), .param lines under the rule for a subcircuit's names, .options of the solver
+  (OPTIONS; not scale, temp, tnom, rshunt, cshunt, gmin or the default sizes, which would change
+  every device), .ic, .nodeset, .save, .tran, .op, .meas, .print, .title, .end; and a .control
+  block of the commands in CONTROL only (no alter, altermod, alterparam, source, reset or shell).
+  The deck's first line is its title, as ngspice reads it.
+A file that can't be read, a .subckt with no .ends and a garbled line are refused too.
 """
 
+import ast
+import math
+import os
 import re
+from pathlib import Path
+from typing import NamedTuple
 
 COIL = "dilaro_coil"
-KIT = re.compile(r"(?i)^(sky130_fd_pr__\w+|sky130_fd_sc_hd__\w+|dilaro_\w+)$")
+COIL_PORTS = ("a", "b", "ct", "vss")
+OSCILLATOR = "dilaro_vco"
+TANK_PORTS = ("ta", "tb")
+LOGIC = ("dilaro_loopctl", "dilaro_ctrl")       # the logic's boundary (its ngspice wrapper)
+BRIDGE_MODELS = ("adc_bridge", "dac_bridge", "d_cosim")
+WIRE_MAX = 50e-15
+LOAD_MAX = 1e-12
+COIL_MAX = {"l": 10e-9, "r": 10e3, "c": 1e-12}
+GROUND = ("0", "gnd")
+RESERVED = ("vdd", "temp", "mc_mm_switch", "mc_pr_switch", "corner_factor", "process_mc_factor",
+            "mismatch_factor")
+OPTIONS = ("method", "bypass", "noopiter", "reltol", "abstol", "vntol", "chgtol", "trtol", "itl1",
+           "itl2", "itl3", "itl4", "itl5", "itl6", "maxord", "klu", "sparse", "gminsteps", "srcsteps",
+           "noinit", "interp", "acct", "norefvalue", "warn", "maxwarns", "savecurrents", "keepopinfo",
+           "numdgt")
+CONTROL = ("set", "unset", "run", "tran", "op", "dc", "ac", "noise", "meas", "measure", "let", "unlet",
+           "print", "echo", "wrdata", "write", "linearize", "setplot", "destroy", "rusage", "quit",
+           "exit", "save", "display", "fft", "if", "else", "end", "while", "repeat", "dowhile",
+           "foreach", "break", "continue", "option", "options")
+
+
+class Device(NamedTuple):
+    kind: str              # mos, mim, res, var
+    pins: int
+    keys: frozenset        # parameters the rule allows
+    w: tuple               # (min, max) um: per finger for a MOSFET; None for res_high_po
+    l: tuple               # (min, max) um
+    m_max: int
+    widths: tuple = ()     # res_high_po: the kit's widths
+
+
+_MOS = frozenset("w l nf m mult ad as pd ps nrd nrs sa sb sd".split())
+_PASSIVE = frozenset("w l m mult".split())
+DEVICES = {
+    "sky130_fd_pr__nfet_01v8": Device("mos", 4, _MOS, (0.42, 100), (0.15, 20), 1000),
+    "sky130_fd_pr__nfet_01v8_lvt": Device("mos", 4, _MOS, (0.42, 100), (0.15, 20), 1000),
+    "sky130_fd_pr__pfet_01v8": Device("mos", 4, _MOS, (0.42, 100), (0.15, 20), 1000),
+    "sky130_fd_pr__pfet_01v8_hvt": Device("mos", 4, _MOS, (0.42, 100), (0.15, 20), 1000),
+    "sky130_fd_pr__pfet_01v8_lvt": Device("mos", 4, _MOS, (0.42, 100), (0.35, 20), 1000),
+    "sky130_fd_pr__cap_mim_m3_1": Device("mim", 2, _PASSIVE, (1, 30), (1, 30), 100),
+    "sky130_fd_pr__cap_mim_m3_2": Device("mim", 2, _PASSIVE, (1, 30), (1, 30), 100),
+    "sky130_fd_pr__res_high_po": Device("res", 3, _PASSIVE, None, (0.5, 1000), 100,
+                                        (0.35, 0.69, 1.41, 2.85, 5.73)),
+    "sky130_fd_pr__cap_var_lvt": Device("var", 3, _PASSIVE, (1, 10), (0.18, 10), 1000),
+    "sky130_fd_pr__cap_var_hvt": Device("var", 3, _PASSIVE, (1, 10), (0.18, 10), 1000),
+}
+NF_MAX = 1000
 
 
 class NetlistError(ValueError):
     """The netlist holds something that is not a transistor-level block."""
 
 
-def _logical_lines(text):
+class Report(NamedTuple):
+    """What check_deck read: the files (project files, the header, kit files named) and the subcircuits."""
+    files: tuple
+    subcircuits: tuple
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_models_dir(root=None):
+    return Path(root or pdk_root()) / "sky130A" / "libs.tech" / "combined"
+
+
+def stdcell_library(root=None):
+    return Path(root or pdk_root()) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+# ---------------------------------------------------------------------------------------------
+# Reading lines, tokens and numbers
+
+
+def _logical_lines(text, skip_title=False):
     """Join continuation lines, drop comments and blank lines; keep (line number, text)."""
     out = []
     for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("$ ")[0].rstrip() if "$ " in raw else raw.rstrip()
+        if skip_title and number == 1:
+            continue
+        line = raw
+        for mark in ("$ ", " ;", "\t;"):
+            if mark in line:
+                line = line.split(mark)[0]
+        line = line.rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
-        if stripped.startswith("+") and out:
-            out[-1] = (out[-1][0], out[-1][1] + " " + stripped[1:])
-        else:
-            out.append((number, stripped))
+        if stripped.startswith("+"):
+            if out:
+                out[-1] = (out[-1][0], out[-1][1] + " " + stripped[1:])
+            continue
+        out.append((number, stripped))
     return out
 
 
-def subcircuits(text):
-    """Every .subckt in the text: name -> list of (line number, element line)."""
-    found, current = {}, None
-    for number, line in _logical_lines(text):
-        word = line.split()[0].lower()
-        if word == ".subckt":
-            current = line.split()[1]
-            if current in found:
-                raise NetlistError(f"line {number}: subcircuit {current} is defined twice")
-            found[current] = []
-        elif word == ".ends":
-            if current is None:
-                raise NetlistError(f"line {number}: .ends with no .subckt")
-            current = None
-        elif current is not None:
-            found[current].append((number, line))
-    if current is not None:
-        raise NetlistError(f"subcircuit {current} has no .ends")
-    return found
+def _tokens(line):
+    """Split a line on blanks, keeping {...}, (...), [...] and quoted strings whole; "k = v" -> "k=v"."""
+    line = re.sub(r"\s*=\s*", "=", line)
+    tokens, current, depth, quote = [], "", 0, None
+    for ch in line:
+        if quote:
+            current += ch
+            if ch == quote:
+                quote = None
+            continue
+        if ch in "'\"":
+            quote = ch
+        elif ch in "{([":
+            depth += 1
+        elif ch in "})]":
+            depth -= 1
+        if ch.isspace() and depth <= 0:
+            if current:
+                tokens.append(current)
+            current = ""
+        else:
+            current += ch
+    if current:
+        tokens.append(current)
+    if quote or depth:
+        raise NetlistError(f"unbalanced brackets or quotes in: {line}")
+    return tokens
 
 
-def check(text, top=None):
-    """Raise NetlistError unless every subcircuit in text is transistor level; return the names read.
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)")
+_SCALE = {"t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER_IN_EXPR = re.compile(r"(?<![\w.])(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?(?:[a-zA-Z]\w*)?")
+_FUNCTIONS = {"sqrt": math.sqrt, "abs": abs, "min": min, "max": max, "floor": math.floor, "ceil": math.ceil,
+              "exp": math.exp, "log": math.log, "ln": math.log, "log10": math.log10, "pow": pow, "int": int}
 
-    With top, that subcircuit must be among them, and every block it instantiates must be defined.
-    """
-    subs = subcircuits(text)
-    if not subs:
-        raise NetlistError("no subcircuit found")
-    problems = []
-    for name, body in subs.items():
-        for number, line in body:
-            words = line.split()
-            head = words[0]
-            kind = head[0].lower()
-            if head.startswith("."):
-                if head.lower() in (".param",):
-                    continue
-                problems.append(f"line {number}: {name} holds a {head} card")
-            elif kind == "x":
-                master = [w for w in words[1:] if "=" not in w][-1]
-                if not KIT.match(master):
-                    problems.append(f"line {number}: {name} instantiates {master}, not a kit device or a block")
-                elif master.lower().startswith("dilaro_") and master not in subs:
-                    problems.append(f"line {number}: {name} instantiates {master}, which is not defined")
-            elif kind == "c" and head.lower().startswith("cw_"):
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (meg, mil, t g k m u n p f a; trailing unit letters are
+    ignored, so 2fF and 2f are 2e-15 and 1F is 1e-15), or None when text is not one."""
+    match = _NUMBER.fullmatch(text.strip())
+    if not match:
+        return None
+    value, suffix = float(match[1]), match[2].lower()
+    if suffix.startswith("meg"):
+        return value * 1e6
+    if suffix.startswith("mil"):
+        return value * 25.4e-6
+    return value * _SCALE.get(suffix[:1], 1.0)
+
+
+class _Unknown(Exception):
+    pass
+
+
+def _evaluate(text, scope):
+    """A number from a SPICE value or {expression} / 'expression' in scope (names -> values); _Unknown
+    when it can't be evaluated (an unknown name or function, a string, other syntax)."""
+    s = text.strip()
+    if len(s) >= 2 and (s[0], s[-1]) in (("{", "}"), ("'", "'")):
+        s = s[1:-1].strip()
+    value = spice_number(s)
+    if value is not None:
+        return value
+    expr = _NUMBER_IN_EXPR.sub(lambda m: repr(spice_number(m[0])), s).replace("^", "**")
+    try:
+        tree = ast.parse(expr, mode="eval")
+    except SyntaxError as error:
+        raise _Unknown(f"can't parse {text!r}") from error
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            key = node.id.lower()
+            if key not in scope:
+                raise _Unknown(f"{node.id} is not a parameter here")
+            value = scope[key]
+            if isinstance(value, str):
+                value = _evaluate(value, scope) if value[:1] in "{'" or spice_number(value) is not None else None
+            if not isinstance(value, float):
+                raise _Unknown(f"{node.id} is not a number")
+            return value
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            v = walk(node.operand)
+            return -v if isinstance(node.op, ast.USub) else v
+        if isinstance(node, ast.BinOp):
+            a, b = walk(node.left), walk(node.right)
+            ops = {ast.Add: lambda: a + b, ast.Sub: lambda: a - b, ast.Mult: lambda: a * b,
+                   ast.Div: lambda: a / b, ast.Pow: lambda: a ** b}
+            if type(node.op) not in ops:
+                raise _Unknown(f"operator {type(node.op).__name__} in {text!r}")
+            try:
+                return float(ops[type(node.op)]())
+            except (ZeroDivisionError, OverflowError, TypeError) as error:
+                raise _Unknown(f"{text!r}: {error}") from error
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and not node.keywords:
+            name = node.func.id.lower()
+            if name not in _FUNCTIONS:
+                raise _Unknown(f"function {node.func.id} in {text!r}")
+            try:
+                return float(_FUNCTIONS[name](*[walk(a) for a in node.args]))
+            except (ValueError, TypeError, OverflowError) as error:
+                raise _Unknown(f"{text!r}: {error}") from error
+        raise _Unknown(f"can't evaluate {text!r}")
+
+    value = walk(tree)
+    if not math.isfinite(value):
+        raise _Unknown(f"{text!r} is not finite")
+    return value
+
+
+def _keyvals(tokens):
+    """Split tokens into (positional, {key: value}); the 'params:' keyword is dropped."""
+    positional, keys = [], {}
+    for tok in tokens:
+        if tok.lower() == "params:":
+            continue
+        if "=" in tok and not tok.startswith(("{", "'", '"', "[", "(")):
+            k, v = tok.split("=", 1)
+            keys[k.lower()] = v
+        elif keys:
+            raise NetlistError(f"a positional {tok!r} after parameters")
+        else:
+            positional.append(tok)
+    return positional, keys
+
+
+def _nets(token):
+    """The nets of an XSPICE connection: [a b c] or a single net (with any %-prefix dropped)."""
+    token = token.strip()
+    if token.startswith("[") and token.endswith("]"):
+        return [n.lower() for n in token[1:-1].split() if not n.startswith("%")]
+    return [token.lower()] if not token.startswith("%") else []
+
+
+# ---------------------------------------------------------------------------------------------
+# The netlist as read
+
+
+class _Sub:
+    def __init__(self, name, ports, defaults, where, role):
+        self.name, self.ports, self.defaults, self.where, self.role = name, ports, defaults, where, role
+        self.body = []
+
+
+class _Reader:
+    def __init__(self, top, logic, root):
+        self.top = top.lower() if top else None
+        self.logic = {n.lower() for n in logic}
+        self.root = Path(root) if root else pdk_root()
+        self.subs = {}
+        self.top_lines = []         # (where, line, kind) outside every subcircuit
+        self.control = []
+        self.files = []
+        self.header_params = set()
+        self.stdcells = None
+        self.problems = []
+        self.scope = {}
+        self.done = set()
+        self.reached = set()
+        self._stack = []
+        self._subs_stack = []
+        self.roots = []
+
+    def problem(self, where, message):
+        self.problems.append(f"{where}: {message}")
+
+    # ---- reading files ----------------------------------------------------------------------
+
+    def read_text(self, text, label, kind, base=None):
+        current, in_control = None, False
+        for number, line in _logical_lines(text, skip_title=(kind == "deck")):
+            where = f"{label}:{number}"
+            word = line.split()[0].lower()
+            if in_control:
+                if word == ".endc":
+                    in_control = False
+                else:
+                    self.control.append((where, line))
                 continue
-            elif name == COIL and kind in "lrck":
+            if word == ".control":
+                if kind != "deck":
+                    self.problem(where, "a .control block outside the deck")
+                in_control = True
                 continue
+            if word == ".subckt":
+                if kind not in ("deck", "project"):
+                    self.problem(where, "a .subckt in the header")
+                if current is not None:
+                    self.problem(where, f"a .subckt inside the subcircuit {current.name}")
+                current = self._define(line, where)
+                continue
+            if word == ".ends":
+                if current is None:
+                    self.problem(where, ".ends with no .subckt")
+                current = None
+                continue
+            if word in (".include", ".inc", ".lib"):
+                if current is not None:
+                    self.problem(where, f"{word} inside the subcircuit {current.name}")
+                else:
+                    self._include(line, where, kind, base)
+                continue
+            if word == ".end" and kind == "deck" and current is None:
+                break
+            if current is not None:
+                current.body.append((where, line))
             else:
-                problems.append(f"line {number}: {name} holds the element {head}, which is not a transistor-level part")
-    if top is not None and top not in subs:
-        problems.append(f"the top {top} is not defined")
-    if problems:
-        raise NetlistError("; ".join(problems[:5]) + (f" (and {len(problems) - 5} more)" if len(problems) > 5 else ""))
-    return sorted(subs)
+                if kind == "header" and word == ".param":
+                    try:
+                        self.header_params.update(_keyvals(_tokens(line)[1:])[1])
+                    except NetlistError:
+                        pass            # refused when the line is checked
+                self.top_lines.append((where, line, kind))
+        if current is not None:
+            self.problem(label, f"subcircuit {current.name} has no .ends")
+        if in_control:
+            self.problem(label, ".control with no .endc")
+
+    def read_file(self, path, kind):
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            self.problem(str(path), f"can't read: {error}")
+            return
+        if path.resolve() in self._stack:
+            self.problem(str(path), "includes itself")
+            return
+        self.files.append(str(path))
+        self._stack.append(path.resolve())
+        self.read_text(text, str(path), kind, path.parent)
+        self._stack.pop()
+
+    def _define(self, line, where):
+        try:
+            words, keys = _keyvals(_tokens(line)[1:])
+        except NetlistError as error:
+            self.problem(where, str(error))
+            words, keys = line.split()[1:2], {}
+        if not words:
+            self.problem(where, ".subckt with no name")
+            words = ["?"]
+        name = words[0]
+        lname = name.lower()
+        role = "coil" if lname == COIL else "logic" if lname in self.logic else "block"
+        sub = _Sub(name, [p.lower() for p in words[1:]], keys, where, role)
+        if lname.startswith("sky130"):
+            self.problem(where, f"the project defines {name}, a name of the kit's: a stand-in for a kit part")
+        if lname in self.subs:
+            self.problem(where, f"subcircuit {name} is defined twice (first at {self.subs[lname].where})")
+        else:
+            self.subs[lname] = sub
+        return sub
+
+    def _include(self, line, where, kind, base):
+        words = line.split(None, 2)
+        if len(words) < 2:
+            self.problem(where, f"{words[0]} with no file")
+            return
+        if base is None:
+            self.problem(where, f"{words[0]}: check() follows no include; read a deck with check_deck")
+            return
+        word, target = words[0].lower(), words[1].strip("\"'")
+        path = Path(target)
+        if not path.is_absolute():
+            path = Path(base or ".") / path
+        real = path.resolve()
+        kit = kit_models_dir(self.root).resolve()
+        if kind == "header":
+            if not real.is_relative_to(kit):
+                self.problem(where, f"the header includes {target}, not a model file of the kit under {kit}")
+            elif not real.is_file():
+                self.problem(where, f"the header's kit file {target} is not there")
+            else:
+                self.files.append(str(real))
+            return
+        if word == ".lib":
+            self.problem(where, "a .lib outside the header: the kit's models come only through the header, "
+                         "and the project's files are .included")
+            return
+        if real == stdcell_library(self.root).resolve():
+            self._read_stdcells(real, where)
+            return
+        if real.is_relative_to(self.root.resolve()):
+            self.problem(where, f"{target} is a kit file: only the header may include the kit's model files, "
+                         "and a project file only the standard-cell library")
+            return
+        if kind == "deck" and path.name == "header.spice":
+            self.read_file(path, "header")
+        else:
+            self.read_file(path, "project")
+
+    def _read_stdcells(self, path, where):
+        try:
+            text = path.read_text()
+        except OSError as error:
+            self.problem(where, f"can't read the kit's standard-cell library {path}: {error}")
+            return
+        self.files.append(str(path))
+        names = {n.lower() for n in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+        self.stdcells = (self.stdcells or set()) | names
+
+    def _stdcell_names(self, where):
+        if self.stdcells is None:
+            self._read_stdcells(stdcell_library(self.root), where)
+        return self.stdcells or set()
+
+    # ---- parameters -------------------------------------------------------------------------
+
+    def _param_name(self, key, where, rule):
+        k = key.lower()
+        if not re.fullmatch(r"[a-z_]\w*", k):
+            self.problem(where, f"parameter name {key!r}")
+        elif rule == "header":
+            return
+        elif rule == "global" and not k.startswith("dilaro_"):
+            self.problem(where, f"a global parameter {key} not named dilaro_*: it could redefine one of the "
+                         "kit's or the corner's")
+        elif rule in ("local", "deck") and (k in RESERVED or k.startswith("sw_") or "sky130" in k or k in self.header_params):
+            self.problem(where, f"the parameter {key} would shadow one of the kit's or the corner's")
+
+    def _params_line(self, line, where, scope, rule):
+        try:
+            positional, keys = _keyvals(_tokens(line)[1:])
+        except NetlistError as error:
+            self.problem(where, str(error))
+            return
+        if positional:
+            self.problem(where, f".param without a value: {' '.join(positional)}")
+        for key, value in keys.items():
+            self._param_name(key, where, rule)
+            if value[:1] == '"':
+                scope[key] = value
+                continue
+            try:
+                scope[key] = _evaluate(value, scope)
+            except _Unknown as error:
+                if rule == "local":
+                    self.problem(where, f".param {key}={value}: {error}")
+                scope[key] = value
+
+    # ---- the checks -------------------------------------------------------------------------
+
+    def check_top_lines(self):
+        grounded = set(GROUND)
+        for where, line, kind in self.top_lines:
+            toks = line.split()
+            if kind == "deck" and toks[0][0].lower() == "v" and len(toks) >= 4 and toks[3] in ("0", "dc") \
+                    and (len(toks) == 4 or toks[4:] == ["0"]) and toks[2].lower() in GROUND:
+                grounded.add(toks[1].lower())
+        for where, line, kind in self.top_lines:
+            head = line.split()[0]
+            word = head.lower()
+            if kind == "header":
+                if word == ".param":
+                    self._params_line(line, where, self.scope, "header")
+                elif word not in (".option", ".options", ".temp"):
+                    self.problem(where, f"the header holds {head}: only .param, .option, .temp and the kit's "
+                                 "model files belong there")
+            elif kind == "project":
+                if word == ".param":
+                    self._params_line(line, where, self.scope, "global")
+                elif word != ".end":
+                    self.problem(where, f"{head} outside every subcircuit of a project file")
+            else:
+                self._bench_line(where, line, grounded)
+        for where, line in self.control:
+            command = line.split()[0].lower()
+            if command not in CONTROL:
+                self.problem(where, f"the control command {command} is not among those a bench may use "
+                             "(it could change the circuit)")
+            elif command in ("option", "options"):
+                self._options(line, where)
+
+    def _options(self, line, where):
+        for tok in _tokens(line)[1:]:
+            key = tok.split("=")[0].lower()
+            if key not in OPTIONS:
+                self.problem(where, f"the option {key} is not a solver option that leaves the circuit as it is")
+
+    def _bench_line(self, where, line, grounded):
+        try:
+            toks = _tokens(line)
+        except NetlistError as error:
+            self.problem(where, str(error))
+            return
+        head = toks[0]
+        word, kind = head.lower(), head[0].lower()
+        if word.startswith("."):
+            if word == ".param":
+                self._params_line(line, where, self.scope, "deck")
+            elif word in (".option", ".options"):
+                self._options(line, where)
+            elif word not in (".ic", ".nodeset", ".save", ".tran", ".op", ".meas", ".measure", ".print", ".end",
+                              ".title"):
+                self.problem(where, f"the deck holds {head}, which a bench may not use")
+        elif kind in "vcx" and any("." in n for n in toks[1:3 if kind != "x" else -1] if "=" not in n):
+            self.problem(where, f"{head} names a hierarchical node, which reaches inside an instance of the IP")
+        elif kind == "v":
+            if len(toks) < 3 or not (toks[1].lower() in GROUND or toks[2].lower() in GROUND):
+                self.problem(where, f"{head}: a bench source must have one terminal on ground")
+        elif kind == "c":
+            if len(toks) != 4 or not (toks[1].lower() in GROUND) ^ (toks[2].lower() in GROUND):
+                self.problem(where, f"{head}: a bench load is 'Cname net 0 value', from one net to ground")
+            else:
+                self._bounded(toks[3], self.scope, where, head, LOAD_MAX)
+        elif kind == "x":
+            try:
+                nodes, master, keys = self._split_instance(toks)
+            except NetlistError as error:
+                self.problem(where, str(error))
+                return
+            lm = master.lower()
+            if lm != self.top and lm not in self.logic:
+                self.problem(where, f"the deck instantiates {master}: only the top {self.top} and the logic's "
+                             "boundary may be instantiated by the bench")
+                return
+            sub = self.subs.get(lm)
+            if sub is None:
+                self.problem(where, f"{master} is not defined")
+                return
+            if len(nodes) != len(sub.ports):
+                self.problem(where, f"{master} has {len(sub.ports)} ports, given {len(nodes)} nets")
+                return
+            if "vss" in sub.ports and nodes[sub.ports.index("vss")].lower() not in grounded:
+                self.problem(where, f"{master}'s vss is on {nodes[sub.ports.index('vss')]}, not on ground")
+            self.roots.append((sub, keys, where))
+        else:
+            self.problem(where, f"the deck holds the element {head}: a bench may use ground-referred V sources "
+                         "and C loads to ground only")
+
+    def _bounded(self, value, scope, where, head, limit):
+        try:
+            c = _evaluate(value, scope)
+        except _Unknown as error:
+            self.problem(where, f"{head}: {error}")
+            return None
+        if not 0 < c <= limit:
+            self.problem(where, f"{head} = {c:g}: outside (0, {limit:g}]")
+        return c
+
+    @staticmethod
+    def _split_instance(toks):
+        positional, keys = _keyvals(toks[1:])
+        if not positional:
+            raise NetlistError(f"{toks[0]} names no subcircuit")
+        return positional[:-1], positional[-1], keys
+
+    def elaborate(self, sub, keys, parent_scope, where):
+        params = {}
+        child_scope = dict(self.scope)
+        for key in keys:
+            if key not in sub.defaults:
+                self.problem(where, f"{sub.name} declares no parameter {key}" +
+                             (" (no multiplier on a block: instantiate it again)" if key in ("m", "mult") else ""))
+        for key, default in sub.defaults.items():
+            source, scope = (keys[key], parent_scope) if key in keys else (default, child_scope)
+            try:
+                params[key] = _evaluate(source, scope)
+            except _Unknown as error:
+                self.problem(where, f"{sub.name} parameter {key}={source}: {error}")
+                return
+            child_scope[key] = params[key]
+        if sub.name.lower() in [s.name.lower() for s in self._subs_stack]:
+            self.problem(where, f"{sub.name} instantiates itself")
+            return
+        key = (sub.name.lower(), tuple(sorted(params.items())))
+        if key in self.done:
+            return
+        self.done.add(key)
+        self.reached.add(sub.name.lower())
+        self._subs_stack.append(sub)
+        self._check_body(sub, child_scope)
+        self._subs_stack.pop()
+
+    def _check_body(self, sub, scope):
+        models, elements = {}, []
+        for where, line in sub.body:
+            word = line.split()[0].lower()
+            if word == ".param":
+                self._params_line(line, where, scope, "local")
+            elif word == ".model":
+                toks = line.split()
+                if sub.role != "logic":
+                    self.problem(where, f"{sub.name} holds a .model card (only the logic's boundary may, "
+                                 "for its bridges)")
+                elif len(toks) < 3 or toks[2].split("(")[0].lower() not in BRIDGE_MODELS:
+                    self.problem(where, f"{sub.name}: a .model that is not an adc_bridge, dac_bridge or d_cosim")
+                else:
+                    models[toks[1].lower()] = toks[2].split("(")[0].lower()
+            elif word.startswith("."):
+                self.problem(where, f"{sub.name} holds a {line.split()[0]} card")
+            else:
+                try:
+                    elements.append((where, _tokens(line)))
+                except NetlistError as error:
+                    self.problem(where, str(error))
+        usage = []
+        for where, toks in elements:
+            usage.append(self._element_nets(toks))
+        for index, (where, toks) in enumerate(elements):
+            nets = usage[index]
+            if any(n in GROUND for n in nets):
+                self.problem(where, f"{sub.name}: {toks[0]} uses the global ground node; a block reaches "
+                             "ground through its vss port")
+            if any("." in n for n in nets):
+                self.problem(where, f"{sub.name}: {toks[0]} names a hierarchical node "
+                             f"({', '.join(n for n in nets if '.' in n)}), which reaches inside another instance")
+            self._element(sub, scope, where, toks, elements, usage, models)
+
+    def _element_nets(self, toks):
+        kind = toks[0][0].lower()
+        if kind == "x":
+            try:
+                return [n.lower() for n in self._split_instance(toks)[0]]
+            except NetlistError:
+                return []
+        if kind == "a":
+            return [n for tok in toks[1:-1] for n in _nets(tok)]
+        if kind == "k":
+            return []
+        return [n.lower() for n in toks[1:3]]
+
+    def _element(self, sub, scope, where, toks, elements, usage, models):
+        head = toks[0]
+        kind = head[0].lower()
+        if kind == "x" and sub.role == "coil":
+            self.problem(where, f"{sub.name} holds the instance {head}: the coil is its pi model only")
+        elif kind == "x":
+            self._instance(sub, scope, where, toks, elements, usage)
+        elif head.lower().startswith("cw_"):
+            self._wire(sub, scope, where, toks)
+        elif sub.role == "coil" and kind in "lrck":
+            self._coil_element(sub, scope, where, toks, elements)
+        elif sub.role == "logic" and kind == "a":
+            self._bridge(sub, where, toks, elements, usage, models)
+        else:
+            self.problem(where, f"{sub.name} holds the element {head}, which is not a transistor-level part "
+                         "(a kit device, a kit standard cell in the logic, a block, or a Cw_ wire load)")
+
+    def _wire(self, sub, scope, where, toks):
+        head = toks[0]
+        if len(toks) != 4:
+            self.problem(where, f"{sub.name}: {head} is not 'Cw_name net vss value' (parameters such as m "
+                         "are refused)")
+            return
+        a, b = toks[1].lower(), toks[2].lower()
+        if (a == "vss") == (b == "vss"):
+            self.problem(where, f"{sub.name}: {head} lies between {toks[1]} and {toks[2]}: a wire load goes "
+                         "from one net to the block's vss")
+            return
+        if "vss" not in sub.ports:
+            self.problem(where, f"{sub.name}: {head} goes to vss, which is not a port of {sub.name}")
+        self._bounded(toks[3], scope, where, f"{sub.name}: wire load {head}", WIRE_MAX)
+
+    def _coil_element(self, sub, scope, where, toks, elements):
+        head = toks[0]
+        kind = head[0].lower()
+        if len(toks) != 4:
+            self.problem(where, f"{sub.name}: {head} is not 'name n1 n2 value'")
+            return
+        if kind == "k":
+            inductors = {t[0].lower() for _, t in elements if t[0][0].lower() == "l"}
+            if toks[1].lower() not in inductors or toks[2].lower() not in inductors or toks[1].lower() == toks[2].lower():
+                self.problem(where, f"{sub.name}: {head} couples {toks[1]} and {toks[2]}, not two of its own inductors")
+            try:
+                k = _evaluate(toks[3], scope)
+            except _Unknown as error:
+                self.problem(where, f"{sub.name}: {head}: {error}")
+                return
+            if not 0 < k < 1:
+                self.problem(where, f"{sub.name}: {head} coupling {k:g} outside (0, 1)")
+            return
+        self._bounded(toks[3], scope, where, f"{sub.name}: {head}", COIL_MAX[kind])
+
+    def _bridge(self, sub, where, toks, elements, usage, models):
+        head = toks[0]
+        if len(toks) < 3:
+            self.problem(where, f"{sub.name}: {head} has no connections or model")
+            return
+        model = models.get(toks[-1].lower())
+        if model is None:
+            self.problem(where, f"{sub.name}: {head}'s model {toks[-1]} is not a bridge .model of {sub.name}")
+            return
+        if model == "d_cosim":
+            return
+        analog = _nets(toks[1]) if model == "adc_bridge" else _nets(toks[-2])
+        cells = set()
+        for (w, t), nets in zip(elements, usage):
+            if t[0][0].lower() == "x" and len(t) > 1:
+                try:
+                    master = self._split_instance(t)[1].lower()
+                except NetlistError:
+                    continue
+                if master.startswith("sky130_fd_sc_hd__"):
+                    cells.update(nets)
+        for net in analog:
+            if net in sub.ports:
+                self.problem(where, f"{sub.name}: {head}'s analog net {net} is a port: the analog side must see "
+                             "a kit standard cell, not the bridge")
+            elif net not in cells:
+                self.problem(where, f"{sub.name}: {head}'s analog net {net} meets no kit standard cell")
+
+    def _instance(self, sub, scope, where, toks, elements, usage):
+        try:
+            nodes, master, keys = self._split_instance(toks)
+        except NetlistError as error:
+            self.problem(where, f"{sub.name}: {error}")
+            return
+        lm = master.lower()
+        if lm in DEVICES:
+            self._device(sub, scope, where, toks[0], nodes, lm, keys)
+        elif lm.startswith("sky130_fd_sc_hd__"):
+            if sub.role != "logic":
+                self.problem(where, f"{sub.name} instantiates the standard cell {master} outside the logic's "
+                             f"boundary ({', '.join(sorted(self.logic))})")
+            elif lm not in self._stdcell_names(where):
+                self.problem(where, f"{sub.name}: {master} is not a cell of the kit's standard-cell library")
+        elif lm.startswith("sky130"):
+            self.problem(where, f"{sub.name} instantiates {master}, a kit part without a size rule here")
+        elif lm.startswith("dilaro_") and lm in self.subs:
+            child = self.subs[lm]
+            if len(nodes) != len(child.ports):
+                self.problem(where, f"{sub.name}: {master} has {len(child.ports)} ports, given {len(nodes)} nets")
+                return
+            if "vss" in child.ports and (nodes[child.ports.index("vss")].lower() != "vss" or "vss" not in sub.ports):
+                self.problem(where, f"{sub.name}: {toks[0]} puts {master}'s vss on "
+                             f"{nodes[child.ports.index('vss')]}, not on {sub.name}'s vss port")
+            if lm == COIL:
+                self._coil_placement(sub, where, toks[0], [n.lower() for n in nodes], elements, usage)
+            self.elaborate(child, keys, scope, where)
+        elif lm.startswith("dilaro_"):
+            self.problem(where, f"{sub.name} instantiates {master}, which is not defined")
+        else:
+            self.problem(where, f"{sub.name} instantiates {master}, not a kit device or a dilaro block")
+
+    def _device(self, sub, scope, where, head, nodes, lm, keys):
+        dev = DEVICES[lm]
+        name = f"{sub.name}: {head} ({lm})"
+        if len(nodes) != dev.pins:
+            self.problem(where, f"{name} has {len(nodes)} pins, not {dev.pins}")
+        unknown = sorted(set(keys) - dev.keys)
+        if unknown:
+            self.problem(where, f"{name} sets {', '.join(unknown)}, which the rule does not allow on it")
+        values = {}
+        for key, text in keys.items():
+            try:
+                values[key] = _evaluate(text, scope)
+            except _Unknown as error:
+                self.problem(where, f"{name}: {key}={text}: {error}")
+                return
+        for key in ("m", "mult", "nf"):
+            v = values.get(key, 1.0)
+            if v != int(v) or v < 1:
+                self.problem(where, f"{name}: {key} = {v:g} is not a whole number >= 1")
+                return
+        mult = values.get("m", 1.0) * values.get("mult", 1.0)
+        if mult > dev.m_max:
+            self.problem(where, f"{name}: multiplier {mult:g} > {dev.m_max}")
+        missing = [k for k in ("w", "l") if k not in values]
+        if dev.kind == "mos":
+            missing += [k for k in ("ad", "as", "pd", "ps") if k not in values]
+        if missing:
+            self.problem(where, f"{name} gives no {', '.join(missing)}")
+            return
+        w, l = values["w"], values["l"]
+        if not dev.l[0] <= l <= dev.l[1]:
+            self.problem(where, f"{name}: l = {l:g} um outside {dev.l[0]:g}..{dev.l[1]:g}")
+        if dev.kind == "mos":
+            nf = values.get("nf", 1.0)
+            if nf > NF_MAX:
+                self.problem(where, f"{name}: nf = {nf:g} > {NF_MAX}")
+            if not dev.w[0] <= w / nf <= dev.w[1]:
+                self.problem(where, f"{name}: w/nf = {w / nf:g} um outside {dev.w[0]:g}..{dev.w[1]:g}")
+            for key in ("ad", "as", "pd", "ps"):
+                if values[key] < 0:
+                    self.problem(where, f"{name}: {key} = {values[key]:g} is negative")
+        elif dev.kind == "res":
+            if not any(abs(w - x) < 1e-9 for x in dev.widths):
+                self.problem(where, f"{name}: w = {w:g} um is not one of the kit's widths "
+                             f"{', '.join(f'{x:g}' for x in dev.widths)}")
+        elif not dev.w[0] <= w <= dev.w[1]:
+            self.problem(where, f"{name}: w = {w:g} um outside {dev.w[0]:g}..{dev.w[1]:g}")
+
+    def _coil_placement(self, sub, where, head, nodes, elements, usage):
+        a, b, ct, vss = (nodes + ["?"] * 4)[:4]
+        tanks = []
+        for (w, t), nets in zip(elements, usage):
+            if t[0][0].lower() != "x":
+                continue
+            try:
+                inst_nodes, master, _ = self._split_instance(t)
+            except NetlistError:
+                continue
+            osc = self.subs.get(master.lower())
+            if master.lower() == OSCILLATOR and osc is not None and all(p in osc.ports for p in TANK_PORTS) \
+                    and len(inst_nodes) == len(osc.ports):
+                tanks.append({inst_nodes[osc.ports.index(p)].lower() for p in TANK_PORTS})
+        if a == b or {a, b} not in tanks:
+            self.problem(where, f"{sub.name}: the coil {head} lies on {a}, {b}, not across the ta/tb tank of a "
+                         f"{OSCILLATOR} instance in {sub.name}")
+            return
+        coils = 0
+        ct_uses = 0
+        for (w, t), nets in zip(elements, usage):
+            if t[0][0].lower() == "x":
+                try:
+                    inst_nodes, master, _ = self._split_instance(t)
+                except NetlistError:
+                    continue
+                if master.lower() == COIL:
+                    if {n.lower() for n in inst_nodes[:2]} == {a, b}:
+                        coils += 1
+                    if t[0] == head:
+                        continue
+            ct_uses += nets.count(ct)
+        if coils > 1:
+            self.problem(where, f"{sub.name}: {coils} coils across the tank {a}/{b}; one is the model")
+        if ct != "vdd" and (ct_uses or ct in sub.ports):
+            self.problem(where, f"{sub.name}: the coil's centre tap {ct} is connected elsewhere (only open or vdd)")
+
+    def finish(self, roots_from_top=True):
+        for sub in self.subs.values():
+            for key in sub.defaults:
+                self._param_name(key, sub.where, "local")
+        coil = self.subs.get(COIL)
+        if coil is not None and tuple(coil.ports) != COIL_PORTS:
+            self.problem(coil.where, f"{coil.name} has ports {' '.join(coil.ports)}, not {' '.join(COIL_PORTS)}")
+        self.check_top_lines()
+        if roots_from_top and self.top is not None:
+            if self.top in self.subs:
+                self.roots.append((self.subs[self.top], {}, f"top {self.top}"))
+            else:
+                self.problems.append(f"the top {self.top} is not defined")
+        for sub, keys, where in self.roots:
+            self.elaborate(sub, keys, self.scope, where)
+        for lname, sub in self.subs.items():
+            if lname not in self.reached:
+                self.elaborate(sub, {}, self.scope, f"{sub.where} (not instantiated: checked with its defaults)")
+
+    def raise_problems(self):
+        if self.problems:
+            shown = self.problems[:8]
+            more = len(self.problems) - len(shown)
+            raise NetlistError("; ".join(shown) + (f" (and {more} more)" if more > 0 else ""))
+
+
+# ---------------------------------------------------------------------------------------------
+# Entry points
+
+
+def check(text, top=None, logic=LOGIC, root=None):
+    """Raise NetlistError unless the text obeys the rule; return the names of its subcircuits, sorted.
+
+    The text is project netlist (the leaf blocks and the top): no .include is followed (one is
+    refused: use check_deck). With top, that subcircuit must be defined; every subcircuit is checked,
+    those that others instantiate in each context they are instantiated in.
+    """
+    reader = _Reader(top, logic, root)
+    reader.read_text(text, "text", "project")
+    if not reader.subs:
+        reader.problem("text", "no subcircuit found")
+    reader.finish()
+    reader.raise_problems()
+    return sorted(s.name for s in reader.subs.values())
+
+
+def check_deck(deck, folder, top="dilaro_pll", logic=LOGIC, root=None, project_root=None):
+    """Raise NetlistError unless the deck and everything it includes obey the rule; return a Report.
+
+    deck: the deck's text as the bench writes it ($ROOT stands for the project's root, as
+    dilaro.spice.run replaces it); folder: the prepared run folder that it will run in (relative
+    includes are resolved from the including file's folder, the deck's from the run folder, as
+    ngspice does). The deck must instantiate `top`.
+    """
+    if project_root is None:
+        from dilaro.spice import ROOT as project_root
+    text = deck.replace("$ROOT", str(project_root))
+    reader = _Reader(top, logic, root)
+    reader.read_text(text, "deck", "deck", Path(folder))
+    reader.finish(roots_from_top=False)
+    if top is not None and not any(sub.name.lower() == top.lower() for sub, _, _ in reader.roots):
+        reader.problems.append(f"the deck does not instantiate the top {top}")
+    reader.raise_problems()
+    return Report(files=tuple(reader.files), subcircuits=tuple(sorted(s.name for s in reader.subs.values())))

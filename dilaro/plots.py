@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dilaro import measure
+from dilaro import loopwave
 
 FREF = 156.25e6
 
@@ -22,14 +22,13 @@ def lock_transient(folder, png, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    t, (ref, fb, vc3, acq) = measure.read_wrdata(Path(folder) / "loop_waves.txt",
-                                                 ["v(ref)", "v(xpll.fb)", "v(xpll.vc3)", "v(acq)"])
-    half = 0.5 * np.max(ref)
-    ref_edges = measure.rising_edges(t, ref, half)
-    fb_edges = measure.rising_edges(t, fb, half)
-    keep = (ref_edges > 30e-9) & (ref_edges > fb_edges[0] - 0.5 / FREF) & (ref_edges < fb_edges[-1] + 0.5 / FREF)
-    times, errors = measure.phase_errors(ref_edges[keep], fb_edges, tref=1 / FREF)
-    switch = measure.rising_edges(t, -acq, -half)
+    t, waves = loopwave.read_loop_waves(Path(folder) / "loop_waves.txt",
+                                        {k: loopwave.LOOP_COLUMNS[k] for k in ("ref", "fb", "vc3", "acq")})
+    vc3 = waves["vc3"]
+    half = 0.5 * np.max(waves["ref"])
+    # the reference edges as the loop bench chooses them, from 30 ns (10 ns after its 20 ns preset)
+    times, errors, _, _ = loopwave.phase_error_train(t, waves, FREF, half, t_start=30e-9)
+    _, switch, _ = loopwave.gear_change(t, waves["acq"], half, t_start=30e-9)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     a1.plot(times * 1e9, errors * 1e12, ".-", ms=3, lw=0.8)
     a1.set_ylabel("phase error (ps, symlog)\nfb edge - ref edge")

@@ -13,6 +13,8 @@ from dilaro.measure import (MeasureError, cycle_means, gear_kick, locked, mean_p
                             phase_errors, read_wrdata, ref_spur_dbc, rising_edges,
                             static_phase_error)
 
+FOUND_BY_REVIEW = "a synthetic signal of the review that the first cut's tests did not cover"
+
 TREF = 6.4e-9
 FREF = 1 / TREF          # 156.25 MHz
 KV = 150e6               # Hz/V
@@ -64,11 +66,46 @@ def test_phase_error_swapped_arguments_flip_sign():
     np.testing.assert_allclose(err, -37 * PS, atol=1e-15)
 
 
-def test_phase_error_picks_nearest_fb_edge_of_several():
+def test_phase_error_fb_at_twice_the_rate_fails():
+    # The first cut paired each reference edge with its nearest fb edge and this test asserted the
+    # 2x train as valid; two fb edges in a reference interval are not a phase error.
     ref = 1e-9 + TREF * np.arange(10)
     fb = np.sort(np.concatenate((ref + 37 * PS, ref + 37 * PS + TREF / 2)))   # a train at twice the rate
-    _, err = phase_errors(ref, fb)
-    np.testing.assert_allclose(err, 37 * PS, atol=1e-15)
+    with pytest.raises(MeasureError, match="2 feedback edges"):
+        phase_errors(ref, fb)
+
+
+def test_phase_error_fb_at_1_25_times_the_rate_fails():
+    ref = 1e-9 + TREF * np.arange(20)
+    fb = 1e-9 + 37 * PS + TREF / 1.25 * np.arange(25)     # 5 fb edges for every 4 reference edges
+    with pytest.raises(MeasureError, match="cycle slip"):
+        phase_errors(ref, fb)
+
+
+def test_phase_error_cycle_slip_raises_instead_of_wrapping():
+    # fb 0.5 % slow: the error grows by 32 ps a cycle and passes half a period after 100 cycles; the
+    # nearest-edge pairing read that as a jump to about -3.2 ns and went on.
+    ref = 1e-9 + TREF * np.arange(150)
+    fb = 1e-9 + 10 * PS + TREF * 1.005 * np.arange(150)
+    with pytest.raises(MeasureError, match="no feedback edge") as error:
+        phase_errors(ref, fb[fb < ref[-1] + TREF / 2])
+    assert "6.41e-07 s" in str(error.value)                # the slip's time is named: reference edge 100
+    _, err = phase_errors(ref[:90], fb)                  # before the slip: every error is defined
+    np.testing.assert_allclose(err, 10 * PS + 0.005 * TREF * np.arange(90), atol=1e-15)
+
+
+def test_phase_error_pairs_within_half_a_period_either_way():
+    ref = 1e-9 + TREF * np.arange(6)
+    for offset in (+3.1e-9, -3.1e-9):                   # just inside half a period (3.2 ns)
+        _, err = phase_errors(ref, ref + offset, tref=TREF)
+        np.testing.assert_allclose(err, offset, atol=1e-15)
+
+
+def test_phase_error_extra_fb_edge_names_the_reference_edge():
+    ref = 1e-9 + TREF * np.arange(10)
+    fb = np.sort(np.append(ref + 37 * PS, ref[4] + 1e-9))   # one extra edge near the 5th reference edge
+    with pytest.raises(MeasureError, match=r"2 feedback edges.*2\.66e-08|2\.66e-08.*2 feedback"):
+        phase_errors(ref, fb)
 
 
 def test_phase_error_without_fb_edge_within_half_period_fails():
@@ -84,8 +121,11 @@ def test_static_phase_error_takes_the_last_part():
     assert static_phase_error(steps[::-1]) == pytest.approx(0, abs=1e-15)
     assert static_phase_error(steps, last=40) == pytest.approx(10 * PS, abs=1e-15)
     assert static_phase_error(-steps) == pytest.approx(-20 * PS, abs=1e-15)   # signed
+    assert static_phase_error(steps, last=20) == pytest.approx(20 * PS, abs=1e-15)
+    ramp = np.arange(20) * PS
+    assert static_phase_error(ramp) == pytest.approx(14.5 * PS, abs=1e-15)   # the settled value: last 10
     with pytest.raises(MeasureError):
-        static_phase_error(steps[:19])
+        static_phase_error(steps[:9])
 
 
 # ---- edges -----------------------------------------------------------------------------------
@@ -109,36 +149,62 @@ def test_rising_edges_on_a_sample_exactly_at_level_counts_once():
 
 def settled(n=40, seed=4):
     rng = np.random.default_rng(seed)
-    errors = 5 * PS + rng.uniform(-2, 2, n) * PS
-    vc = 0.9 + rng.uniform(-0.1e-3, 0.1e-3, n)
-    return errors, vc
+    errors = 5 * PS + rng.uniform(-0.4, 0.4, n) * PS
+    return errors, np.ones(n, dtype=bool)
 
 
 def test_locked_settled_train_gives_1():
-    errors, vc = settled()
-    assert locked(errors, vc, KV) == 1
+    errors, low = settled()
+    assert locked(errors, low) == (1, "")
 
 
-def test_locked_outlier_of_15ps_in_last_20_gives_0():
-    errors, vc = settled()
-    errors[-7] += 15 * PS
-    assert locked(errors, vc, KV) == 0
-    early, _ = settled()
+def test_locked_ramp_0_to_19ps_over_the_last_20_cycles_gives_0():
+    # FOUND_BY_REVIEW: the first cut's +-10 ps about the window's own mean read this ramp as locked
+    errors, low = settled()
+    errors[-20:] = np.arange(20) * PS
+    lock = locked(errors, low)
+    assert lock.locked == 0
+    assert "settled" in lock.reason and "differ" in lock.reason
+
+
+def test_locked_outlier_of_15ps_in_last_20_gives_0_either_sign_and_place():
+    for sign in (+1, -1):
+        for place in (-20, -15, -1):
+            errors, low = settled()
+            errors[place] += sign * 15 * PS
+            assert locked(errors, low).locked == 0, (sign, place)
+    early, low = settled()
     early[-25] += 15 * PS                   # before the last 20: doesn't count
-    assert locked(early, vc, KV) == 1
+    assert locked(early, low).locked == 1
 
 
-def test_locked_ramping_control_voltage_gives_0():
-    errors, vc = settled()
-    ramp = vc + 1e-3 * np.arange(len(vc))   # 19 mV over the last 20 cycles: 2.85 MHz at 150 MHz/V
-    assert locked(errors, ramp, KV) == 0
-    assert locked(errors, ramp, KV, drift_hz=3e6) == 1
+def test_locked_group_means_1_5ps_apart_give_0():
+    errors, low = settled()
+    errors[-10:] += 1.5 * PS                # within 10 ps everywhere, but still moving
+    lock = locked(errors, low)
+    assert lock.locked == 0 and "differ by 1.5" in lock.reason
+    errors, low = settled()
+    errors[-10:] += 0.5 * PS
+    assert locked(errors, low).locked == 1
 
 
-def test_locked_too_few_values_fails():
-    errors, vc = settled(n=19)
+def test_locked_needs_the_tracking_gear_through_the_last_20_cycles():
+    errors, low = settled()
+    low[-3] = False                         # acq high in one of the last 20 cycles
+    lock = locked(errors, low)
+    assert lock.locked == 0 and "tracking gear" in lock.reason
+    low = np.ones(40, dtype=bool)
+    low[:20] = False                        # acquisition before them: fine
+    assert locked(errors, low).locked == 1
+
+
+def test_locked_too_few_values_or_unequal_shapes_fail():
+    errors, low = settled(n=19)
     with pytest.raises(MeasureError):
-        locked(errors, vc, KV)
+        locked(errors, low)
+    errors, low = settled()
+    with pytest.raises(MeasureError):
+        locked(errors, low[:-1])
 
 
 def test_cycle_means_known_answers():
@@ -155,30 +221,67 @@ def test_cycle_means_known_answers():
 
 # ---- gear change -----------------------------------------------------------------------------
 
-def kick_train(after):
-    """30 errors of 100 ps (acquisition), then 10 of 5 ps, then 5 ps + `after`; switch at index 40."""
-    e = np.concatenate((np.full(30, 100 * PS), np.full(10, 5 * PS), 5 * PS + np.asarray(after)))
+def kick_train(after, before=None):
+    """Errors at reference edges: 30 of acquisition (100 ps), 10 settled at 0 (or `before`), then
+    0 + `after` (padded to 45 with its last value); the switch lies before index 40."""
+    pre = np.zeros(10) if before is None else np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    after = np.concatenate((after, np.full(max(0, 45 - len(after)), after[-1])))
+    e = np.concatenate((np.full(30, 100 * PS), pre, after))
     return TREF * np.arange(len(e)), e, 40 * TREF - TREF / 2
+
+
+STEP_17 = np.array([0, 8, 15, 20, 22, 21, 19.5, 18.5, 17.8, 17.4, 17.2, 17.1] + [17] * 40) * PS
+
+
+def test_gear_kick_settled_0_plus_17ps_step_with_5ps_overshoot_is_22ps_kick_17ps_step():
+    kick = gear_kick(*kick_train(STEP_17))
+    assert kick.kick == pytest.approx(22 * PS, abs=1e-15)
+    assert kick.step == pytest.approx(17 * PS, abs=1e-15)
+    neg = gear_kick(*kick_train(-STEP_17))
+    assert neg.kick == pytest.approx(22 * PS, abs=1e-15) and neg.step == pytest.approx(-17 * PS, abs=1e-15)
+
+
+def test_gear_kick_with_an_unsettled_acquisition_residue_fails():
+    # FOUND_BY_REVIEW: -49 ps of residue still falling plus a 17 ps step read as a 75 ps kick
+    residue = -49 * PS * np.exp(-np.arange(10) / 6.0)       # spans 38 ps over the 10 before the switch
+    t, e, ts = kick_train(STEP_17 + residue[-1], before=residue)
+    with pytest.raises(MeasureError, match="not settled"):
+        gear_kick(t, e, ts)
+    drift = np.linspace(0, 3.5, 10) * PS                    # a span of 3.5 ps: still refused
+    with pytest.raises(MeasureError, match="not settled"):
+        gear_kick(*kick_train(STEP_17, before=drift))
+    ok = np.linspace(0, 2.5, 10) * PS                       # 2.5 ps: accepted
+    assert gear_kick(*kick_train(STEP_17 + 1.25 * PS, before=ok)).step == pytest.approx(17 * PS, abs=1e-15)
 
 
 def test_gear_kick_of_a_12ps_bump_is_12ps():
     bump = np.array([0, 4, 8, 12, 8, 4, 0, 0, 0, 0]) * PS
-    assert gear_kick(*kick_train(bump)) == pytest.approx(12 * PS, abs=1e-15)
-    assert gear_kick(*kick_train(-bump)) == pytest.approx(12 * PS, abs=1e-15)
+    assert gear_kick(*kick_train(bump)).kick == pytest.approx(12 * PS, abs=1e-15)
+    assert gear_kick(*kick_train(-bump)).kick == pytest.approx(12 * PS, abs=1e-15)
 
 
 def test_gear_kick_picks_the_worst_in_either_order():
     for after in ([5, -12], [-12, 5], [12, -5], [-5, 12]):
         bump = np.array(after + [0] * 8) * PS
-        assert gear_kick(*kick_train(bump)) == pytest.approx(12 * PS, abs=1e-15), after
+        assert gear_kick(*kick_train(bump)).kick == pytest.approx(12 * PS, abs=1e-15), after
+
+
+def test_gear_kick_window_is_the_40_cycles_after_the_switch():
+    late = np.zeros(45) * PS
+    late[41] = 30 * PS                      # the 42nd error after the switch: outside the window
+    kick = gear_kick(*kick_train(late))
+    assert kick.kick == pytest.approx(0, abs=1e-15)
+    late[39] = 9 * PS                       # the 40th: inside
+    assert gear_kick(*kick_train(late)).kick == pytest.approx(9 * PS, abs=1e-15)
 
 
 def test_gear_kick_too_few_errors_on_a_side_fails():
-    t, e, ts = kick_train(np.zeros(10))
+    t, e, ts = kick_train(np.zeros(45))
     with pytest.raises(MeasureError):
         gear_kick(t, e, t[5])                # 5 before
     with pytest.raises(MeasureError):
-        gear_kick(t, e, t[-5])               # 5 after
+        gear_kick(t[:70], e[:70], ts)        # 30 after: the window needs 40
 
 
 # ---- reference spur --------------------------------------------------------------------------
@@ -215,6 +318,51 @@ def test_ref_spur_is_taken_over_the_last_periods():
     v = 0.9 + a * np.sin(2 * math.pi * FREF * t)      # continuous where the amplitude changes
     spur = ref_spur_dbc(t, v, FREF, KV, periods=16)
     assert spur.dbc == pytest.approx(20 * math.log10(KV * 1e-3 / (2 * FREF)), abs=0.05)
+
+
+def fine_ripple(amp_fref, f_2f0, drift_v=0.0, periods=18, seed=9):
+    """0.9 V + amp_fref at fref + 35 mV peak to peak at f_2f0 (the varactor wells' 2 f0) + a drift of
+    drift_v over the last 16 periods, sampled unevenly every 1 to 3 ps."""
+    t = uneven_times(periods * TREF, 1 * PS, 3 * PS, seed)
+    v = (0.9 + amp_fref * np.cos(2 * math.pi * FREF * t + 0.3) + 17.5e-3 * np.cos(2 * math.pi * f_2f0 * t + 1.1)
+         + drift_v * (t - t[-1]) / (16 * TREF))
+    return t, v
+
+
+KV_TT = 200e6
+A_TT = 2 * FREF * 10 ** (-87.5 / 20) / KV_TT        # the ripple of a -87.5 dBc spur (the tt run's figure)
+
+
+def test_ref_spur_ignores_a_2f0_ripple_0_3_percent_off_grid():
+    # FOUND_BY_REVIEW: 35 mV at 2 f0 = 50 fref read 1.5 dB low once 0.3 % off a whole number of periods
+    on = ref_spur_dbc(*fine_ripple(A_TT, 50 * FREF), FREF, KV_TT).dbc
+    off = ref_spur_dbc(*fine_ripple(A_TT, 50 * FREF * 1.003), FREF, KV_TT).dbc
+    assert on == pytest.approx(-87.5, abs=0.05)
+    assert abs(off - on) <= 0.1
+
+
+def test_ref_spur_ignores_a_1mV_drift_across_the_window():
+    # FOUND_BY_REVIEW: a 1 mV drift across the window moved the fref spur by about 1 dB
+    flat = ref_spur_dbc(*fine_ripple(A_TT, 50 * FREF), FREF, KV_TT).dbc
+    ramp = ref_spur_dbc(*fine_ripple(A_TT, 50 * FREF, drift_v=1e-3), FREF, KV_TT).dbc
+    down = ref_spur_dbc(*fine_ripple(A_TT, 50 * FREF, drift_v=-1e-3), FREF, KV_TT).dbc
+    assert abs(ramp - flat) <= 0.1 and abs(down - flat) <= 0.1
+    t = uneven_times(18 * TREF, 10 * PS, 80 * PS, seed=10)
+    tail = 0.9 + 1e-3 * np.exp(-(t - t[0]) / 0.47e-6) + 1e-3 * np.sin(2 * math.pi * FREF * t)   # an R C1 tail
+    assert ref_spur_dbc(t, tail, FREF, KV).dbc == pytest.approx(20 * math.log10(KV * 1e-3 / (2 * FREF)), abs=0.1)
+
+
+def test_ref_spur_half_is_the_fref_over_2_spur():
+    t = uneven_times(20 * TREF, 10 * PS, 80 * PS, seed=11)
+    v = 0.9 + 0.5e-3 * np.cos(math.pi * FREF * t + 0.2) + 1e-3 * np.cos(2 * math.pi * FREF * t)
+    spur = ref_spur_dbc(t, v, FREF, KV)
+    assert spur.half_dbc == pytest.approx(20 * math.log10(KV * 0.5e-3 / FREF), abs=0.02)   # k = 1/2
+    assert spur.half_amplitude_v == pytest.approx(0.5e-3, rel=2e-3)
+    assert spur.dbc == pytest.approx(20 * math.log10(KV * 1e-3 / (2 * FREF)), abs=0.02)
+    alone = ref_spur_dbc(t, 0.9 + 1e-3 * np.cos(2 * math.pi * FREF * t), FREF, KV)
+    assert alone.half_dbc < -140                                # no fref/2 in it
+    with pytest.raises(MeasureError):
+        ref_spur_dbc(t, v, FREF, KV, periods=15)                # fref/2 needs an even count
 
 
 def test_ref_spur_window_longer_than_run_fails():

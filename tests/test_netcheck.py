@@ -1,63 +1,391 @@
-"""The all-transistor reading of the loop deck: a clean netlist passes, each kind of ideal part fails."""
+"""The all-transistor reading of the loop deck (dilaro.netcheck): clean netlists pass, each way of
+passing an ideal part is refused, one test each.
+
+tests/cases/net_clean.sp obeys the rule; each refusal changes one line of it (or of a small deck
+around it). The review of the first cut found nine ways through (a 1 uF wire load, a MIM with
+m = 1e6, a wire load between two signal nets, ideal elements outside the coil, a .model card, a size
+hidden in a parameter, an undefined block, a subcircuit defined twice, the coil model away from the
+tank); the others below were found while writing the rule.
+"""
+
+import importlib.util
+import re
+from pathlib import Path
 
 import pytest
 
-from dilaro.netcheck import NetlistError, check
+from dilaro import netcheck, spice
+from dilaro.netcheck import NetlistError, check, check_deck
 
-CLEAN = """* two blocks and the coil
-.subckt dilaro_inv vdd vss a y
-XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
-+ pd=2.58 ps=2.58
-XM2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-Cw_y y vss 2f
-.ends
-.subckt dilaro_top vdd vss a y
-X1 vdd vss a m dilaro_inv
-X2 vdd vss m y dilaro_inv
-XR1 m q vss sky130_fd_pr__res_high_po w=0.35 l=2
-.ends dilaro_top
-.subckt dilaro_coil a b ct vss
-L1 a ct 0.5n
-R1 ct b 1.25
-C1 a vss 20f
-.ends
+ROOT = Path(__file__).resolve().parent.parent
+CLEAN = (Path(__file__).resolve().parent / "cases" / "net_clean.sp").read_text()
+ALL = ["dilaro_coil", "dilaro_inv", "dilaro_loopctl", "dilaro_top", "dilaro_vco", "dilaro_vco_bit"]
+
+
+def edit(old, new, text=CLEAN):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def after(marker, line, text=CLEAN):
+    return edit(marker, marker + "\n" + line, text)
+
+
+def refused(text, match=None, **kw):
+    with pytest.raises(NetlistError, match=match):
+        check(text, **kw)
+
+
+# ---- what passes ------------------------------------------------------------------------------
+
+def test_clean_netlist_passes():
+    assert check(CLEAN, top="dilaro_top") == ALL
+
+
+def test_the_real_blocks_and_top_pass():
+    text = spice.netlist_text() + (ROOT / "circuits" / "dilaro_pll.sp").read_text()
+    names = check(text, top="dilaro_pll")
+    assert "dilaro_pll" in names and "dilaro_vco_bit" in names and "dilaro_coil" in names
+
+
+def test_the_loop_benchs_own_deck_passes(tmp_path, monkeypatch):
+    """The deck that benches/loop.py simulates, with everything it includes (needs `make build`
+    for build/cosim/loopctl_paths.spice, as the bench does)."""
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    corner = spice.corners()["slow"]
+    spice.prepare(tmp_path, corner)
+    report = check_deck(bench.deck("slow", corner, 7), tmp_path)
+    read = "\n".join(report.files)
+    for part in ("header.spice", "cells.spice", "dilaro_pll.sp", "loopctl.inc", "loopctl_paths.spice",
+                 "sky130_fd_sc_hd.spice", "parameters_fet_ss.spice"):
+        assert part in read, part
+    assert "dilaro_pll" in report.subcircuits and "dilaro_loopctl" in report.subcircuits
+
+
+def test_sizes_from_parameters_are_evaluated():
+    # .param in the block and the instance's n = 4 give MIM m = 4 and a switch m = 24: within bounds
+    assert check(edit(".param wunit=5.1", ".param wunit={2*2.55}"), top="dilaro_top") == ALL
+
+
+def test_mos_length_and_width_ranges_lie_in_the_kits_bins():
+    """The rule's MOSFET ranges against the kit's own model bins (models_fet.spice)."""
+    text = (netcheck.kit_models_dir() / "continuous" / "models_fet.spice").read_text()
+    for name, dev in netcheck.DEVICES.items():
+        if dev.kind != "mos":
+            continue
+        body = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)[0]
+        model = re.search(rf"(?im)^M{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body)[1]
+        bins = re.findall(rf"(?ims)^\.model\s+{model}\.\d+\s+[np]mos(.*?)(?=^\.model|\Z)", text)
+        assert bins, name
+        get = [{k: float(v) * 1e6 for k, v in re.findall(r"\b(lmin|lmax|wmin)\s*=\s*([-+0-9.eE]+)", b)}
+               for b in bins]
+        assert min(g["lmin"] for g in get) <= dev.l[0] + 1e-9, name
+        assert max(g["lmax"] for g in get) >= dev.l[1] - 1e-9, name
+        assert min(g["wmin"] for g in get) <= dev.w[0] + 1e-9, name
+
+
+# ---- refusals: wire loads ---------------------------------------------------------------------
+
+def test_wire_load_of_1uF_is_refused():
+    refused(edit("Cw_y y vss 2f", "Cw_y y vss 1u"), "wire load")
+    refused(edit("Cw_y y vss 2f", "Cw_y y vss 51f"), "wire load")
+    assert check(edit("Cw_y y vss 2f", "Cw_y y vss 50f")) == ALL
+
+
+def test_wire_load_between_two_signal_nets_is_refused():
+    refused(edit("Cw_y y vss 2f", "Cw_y y a 2f"), "between")
+
+
+def test_wire_load_with_a_multiplier_is_refused():
+    refused(edit("Cw_y y vss 2f", "Cw_y y vss 2f m=1000"), "Cw_name net vss value")
+
+
+def test_wire_load_on_the_global_ground_is_refused():
+    refused(edit("Cw_y y vss 2f", "Cw_y y 0 2f"), "global ground")
+
+
+# ---- refusals: kit devices' sizes --------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, match", [
+    ("w=22.2 l=22.2 m=40", "w=22.2 l=22.2 m=1e6", "multiplier"),              # the review's MIM
+    ("w=22.2 l=22.2 m=40", "w=100 l=22.2 m=40", "w = 100"),
+    ("XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", "XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.1", "l = 0.1"),
+    ("XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", "XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.15", "w/nf"),
+    ("XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", "XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1u l=0.15u", "outside"),
+    ("XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", "XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1000 nf=2000 l=0.15", "nf"),
+    ("Xna ta tb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10",
+     "Xna ta tb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5000", "multiplier"),
+    ("Xna ta tb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10",
+     "Xna ta tb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2.5", "whole number"),
+    ("XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+     "XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", "gives no ad"),
+    ("ad=0.29 as=0.29 pd=2.58 ps=2.58", "ad=0.29 as=0.29 pd=2.58 ps=2.58 delvto=-0.5", "delvto"),
+    ("Xpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35", "Xpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.15", "l = 0.15"),
+    ("XR1 m q vss sky130_fd_pr__res_high_po w=1.41 l=3.06", "XR1 m q vss sky130_fd_pr__res_high_po w=0.5 l=3.06", "kit's widths"),
+    ("XR1 m q vss sky130_fd_pr__res_high_po w=1.41 l=3.06", "XR1 m q vss sky130_fd_pr__res_high_po w=1.41 l=5000", "l = 5000"),
+    ("Xva ta vc vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=200", "Xva ta vc vss sky130_fd_pr__cap_var_lvt w=100 l=0.18 m=200", "w = 100"),
+    ("Xva ta vc vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=200", "Xva ta vc vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=1e5", "multiplier"),
+    ("XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1", "XM1 y a vss sky130_fd_pr__nfet_01v8 w=1", "pins"),
+])
+def test_kit_device_out_of_bounds_is_refused(old, new, match):
+    refused(edit(old, new), match)
+
+
+@pytest.mark.parametrize("device", ["sky130_fd_pr__nfet_20v0", "sky130_fd_pr__diode_pw2nd_05v5", "sky130_fd_pr__nokit"])
+def test_kit_part_without_a_size_rule_is_refused(device):
+    refused(after("Cw_y y vss 2f", f"XD1 y vss {device} area=1e6"), "without a size rule")
+
+
+# ---- refusals: sizes hidden in parameters -----------------------------------------------------
+
+def test_size_hidden_in_an_expression_that_cant_be_evaluated_is_refused():
+    refused(edit("w={wunit} l={wunit}", "w={wbig} l={wunit}"), "wbig")
+    refused(edit("w={wunit} l={wunit}", "w={foo(2)} l={wunit}"), "foo")
+    refused(edit("w={wunit} l={wunit}", "w={wunit > 1} l={wunit}"), "evaluate|parse|operator")
+
+
+def test_size_in_an_evaluated_parameter_out_of_range_is_refused():
+    refused(edit(".param wunit=5.1", ".param wunit=1000"), "w = 1000")
+    refused(edit("Xk2 vss ta tb dilaro_vco_bit n=4", "Xk2 vss ta tb dilaro_vco_bit n=1e6"), "multiplier")
+
+
+def test_parameters_that_shadow_the_kits_are_refused():
+    refused(".param wbig=3\n" + CLEAN, "global parameter")
+    refused(".param sw_vth0_sky130_fd_pr__nfet_01v8=-0.3\n" + CLEAN, "global parameter")
+    refused(edit(".param wunit=5.1", ".param wunit=5.1 mismatch_factor=0"), "shadow")
+    refused(edit(".subckt dilaro_vco_bit vss ta tb n=1", ".subckt dilaro_vco_bit vss ta tb n=1 vdd=2"), "shadow")
+    assert check(".param dilaro_unit=5.1\n" + edit(".param wunit=5.1", ".param wunit={dilaro_unit}")) == ALL
+
+
+def test_multiplier_or_undeclared_parameter_on_a_block_is_refused():
+    refused(edit("X1 vdd vss a m dilaro_inv", "X1 vdd vss a m dilaro_inv m=4"), "multiplier")
+    refused(edit("X1 vdd vss a m dilaro_inv", "X1 vdd vss a m dilaro_inv w=3"), "declares no parameter w")
+
+
+# ---- refusals: ideal elements outside the coil --------------------------------------------------
+
+@pytest.mark.parametrize("line", [
+    "B1 y vss v={v(a)}",            # behavioural source
+    "E1 y vss a vss 10",            # ideal amplifiers and controlled sources
+    "F1 y vss V1 2",
+    "G1 y vss a vss 1m",
+    "H1 y vss V1 1k",
+    "V1 y vss 0.9",                 # ideal sources inside a block
+    "I1 y vss 1m",
+    "S1 y vss a vss sw1",           # ideal switches
+    "W1 y vss V1 sw1",
+    "A1 a y buf",                   # XSPICE element outside the logic
+    "R9 y vss 1k",                  # bare passives, not the kit's
+    "C9 y vss 1p",
+    "L9 y vss 1n",
+    "K9 L9 L8 0.5",
+    "D1 y vss dmod",                # model-card devices
+    "Q1 y a vss npn",
+    "M1 y a vss vss nmos w=1u l=1u",
+    "T1 y vss a vss z0=50 td=1n",   # an ideal delay line
+    "X9 y vss ideal_delay",         # instance of something outside the kit
+])
+@pytest.mark.parametrize("block", ["Cw_y y vss 2f", "Cw_ta ta vss 10f\n.ends dilaro_top"])
+def test_each_ideal_part_is_refused(line, block):
+    refused(edit(block, block.split("\n")[0] + "\n" + line + block[len(block.split("\n")[0]):]))
+
+
+def test_model_card_in_a_block_is_refused():
+    refused(after("Cw_y y vss 2f", ".model sw1 sw(ron=1)"), ".model")
+
+
+@pytest.mark.parametrize("card", [".option scale=1e-3", ".temp 150", ".func big(x) {1000*x}", ".global vss",
+                                  ".ic v(y)=1", ".include other.sp"])
+def test_other_cards_in_a_block_are_refused(card):
+    refused(after("Cw_y y vss 2f", card))
+
+
+def test_lines_outside_every_subcircuit_are_refused():
+    refused(CLEAN + "\nR1 a 0 1k\n", "outside every subcircuit")
+    refused(CLEAN + "\n.option rshunt=1k\n", "outside every subcircuit")
+    refused(CLEAN + "\n.temp 150\n", "outside every subcircuit")
+
+
+# ---- refusals: structure ---------------------------------------------------------------------
+
+def test_instance_of_an_undefined_block_is_refused():
+    refused(edit("X2 vdd vss m y dilaro_inv", "X2 vdd vss m y dilaro_nand"), "not defined")
+    refused(CLEAN, "top dilaro_pll is not defined", top="dilaro_pll")
+
+
+def test_subcircuit_defined_twice_is_refused():
+    twice = CLEAN + "\n.subckt dilaro_inv vdd vss a y\nXM1 y a vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 " \
+                    "ad=1 as=1 pd=1 ps=1\n.ends\n"
+    refused(twice, "defined twice")
+
+
+def test_a_project_subcircuit_with_a_kit_name_is_refused():
+    refused(CLEAN + "\n.subckt sky130_fd_pr__nfet_01v8 d g s b\n.ends\n", "name of the kit")
+
+
+def test_a_block_that_instantiates_itself_is_refused():
+    refused(after("Cw_y y vss 2f", "X3 vdd vss a y dilaro_inv"), "itself")
+
+
+def test_a_blocks_vss_on_a_signal_net_is_refused():
+    refused(edit("X1 vdd vss a m dilaro_inv", "X1 vdd a a m dilaro_inv"), "vss")
+
+
+def test_a_hierarchical_node_name_is_refused():
+    # found while writing the rule: a node named x1.m inside dilaro_top flattens onto the inside of X1
+    refused(after("X2 vdd vss m y dilaro_inv", "Cw_tap x1.y vss 2f"), "hierarchical node")
+
+
+def test_the_global_ground_inside_a_block_is_refused():
+    refused(edit("XM1 y a vss vss sky130_fd_pr__nfet_01v8", "XM1 y a 0 0 sky130_fd_pr__nfet_01v8"), "global ground")
+
+
+# ---- refusals: the coil ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, match", [
+    ("Xcoil ta tb ct vss dilaro_coil", "Xcoil m y ct vss dilaro_coil", "not across"),           # two signal nets
+    ("Xcoil ta tb ct vss dilaro_coil", "Xcoil ta ta ct vss dilaro_coil", "not across"),
+    ("Xcoil ta tb ct vss dilaro_coil", "Xcoil ta tb ct a dilaro_coil", "vss"),
+    ("Xcoil ta tb ct vss dilaro_coil", "Xcoil ta tb ct vss dilaro_coil\nXR2 ct q vss sky130_fd_pr__res_high_po w=1.41 l=3.06",
+     "centre tap"),
+    ("Xcoil ta tb ct vss dilaro_coil", "Xcoil ta tb ct vss dilaro_coil\nXcoil2 tb ta ct2 vss dilaro_coil", "2 coils"),
+    ("Ra  na ct  1.885", "Ra  na ct  -1.885", "outside"),                                        # a negative resistor is gain
+    ("Coxa a   sa  30f", "Coxa a   sa  1u", "outside"),
+    ("Kab La Lb 0.6", "Kab La Lb 1.5", "coupling"),
+    ("Kab La Lb 0.6", "Kab La Lx 0.6", "own inductors"),
+    ("Rsa  sa  vss 50", "Rsa  sa  vss 50\nE1 a b ct vss 2", "not a transistor-level part"),
+    ("Rsa  sa  vss 50", "Rsa  sa  vss 50\nXq a b ct vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 as=1 pd=1 ps=1", "pi model only"),
+    ("Rsa  sa  vss 50", "Rsa  sa  vss 50 tc1=1", "name n1 n2 value"),
+    (".subckt dilaro_coil a b ct vss", ".subckt dilaro_coil a b vss ct", "ports"),
+])
+def test_coil_model_away_from_the_tank_or_not_a_pi_model_is_refused(old, new, match):
+    refused(edit(old, new), match)
+
+
+def test_coil_inside_a_block_without_an_oscillator_is_refused():
+    refused(after("Cw_y y vss 2f", "Xc2 a y ct2 vss dilaro_coil"), "not across")
+
+
+# ---- refusals: the logic's boundary ------------------------------------------------------------
+
+def test_standard_cell_outside_the_logic_is_refused():
+    refused(after("Cw_y y vss 2f", "xb a vss vss vdd vdd y sky130_fd_sc_hd__buf_1"), "outside the logic")
+
+
+def test_undefined_standard_cell_is_refused():
+    refused(edit("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nokit_1"), "not a cell")
+
+
+def test_bridge_straight_on_a_port_is_refused():
+    refused(edit("aadc [clk_b] [d_clk] tb_adc", "aadc [clk] [d_clk] tb_adc"), "port")
+    refused(edit("adac [d_q] [q_a] tb_dac", "adac [d_q] [q] tb_dac"), "port")
+
+
+def test_other_xspice_model_in_the_logic_is_refused():
+    refused(edit(".model tb_adc adc_bridge", ".model tb_adc d_buffer"), "adc_bridge")
+    refused(after("aadc [clk_b] [d_clk] tb_adc", "adel [d_clk] [d_x] tb_delay"), "not a bridge")
+
+
+# ---- refusals: garbled input -------------------------------------------------------------------
+
+def test_garbled_input_is_refused():
+    refused(".subckt dilaro_inv vdd vss a y\nXM1 y a vss vss sky130_fd_pr__nfet_01v8\n", "no .ends")
+    refused("", "no subcircuit")
+    refused(edit("w={wunit} l={wunit}", "w={wunit l={wunit}"), "unbalanced")
+    refused(CLEAN + "\n.ends\n", ".ends with no .subckt")
+
+
+# ---- the deck and what it includes -------------------------------------------------------------
+
+DECK = """* test deck
+.include header.spice
+.include cells.spice
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Va a 0 pulse(0 {vdd} 1n 30p 30p 3.17n 6.4n)
+Xtop vdd vss a y vc dilaro_top
+xlogic vdd vss a q dilaro_loopctl
+Cloady y 0 50f
+Cq q 0 10f
+.param dilaro_logic_vvp="./logic.vvp" tclk=6.4n
+.options method=trap bypass=1 noopiter
+.ic v(xtop.ta)=1
+.tran 8p 10n 0 8p
+.control
+set wr_singlescale
+run
+wrdata waves.txt v(y)
+.endc
+.end
 """
 
 
-def test_clean_netlist_passes():
-    assert check(CLEAN, top="dilaro_top") == ["dilaro_coil", "dilaro_inv", "dilaro_top"]
+@pytest.fixture
+def folder(tmp_path):
+    (tmp_path / "header.spice").write_text(spice.header_text(spice.corners()["tt"]))
+    (tmp_path / "cells.spice").write_text(CLEAN)
+    return tmp_path
 
 
-@pytest.mark.parametrize("line", [
-    "B1 y vss v={v(a)}",          # behavioural source
-    "E1 y vss a vss 10",          # ideal amplifier
-    "S1 y vss a vss sw1",         # ideal switch
-    "V1 y vss 0.9",               # ideal source inside a block
-    "R9 y vss 1k",                # a bare resistor, not the kit's
-    "C9 y vss 1p",                # a bare capacitor that is not a wire load
-    "A1 a y buf",                 # XSPICE element
-    "X9 y vss ideal_delay",       # instance of something outside the kit
+def test_clean_deck_passes(folder):
+    report = check_deck(DECK, folder, top="dilaro_top")
+    assert report.subcircuits == tuple(ALL)
+    assert any(f.endswith("cells.spice") for f in report.files)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("Cloady y 0 50f", "Cloady y 0 50f\nVx y a 0", "one terminal on ground"),
+    ("Cloady y 0 50f", "Cloady y 0 50f\nE1 y 0 a 0 2", "element E1"),
+    ("Cloady y 0 50f", "Cloady y 0 50f\nVhack xtop.vc 0 0.9", "hierarchical node"),
+    ("Cloady y 0 50f", "Cloady y 0 50f\nCloadx xtop.ta 0 1p", "hierarchical node"),
+    ("Cloady y 0 50f", "Cloady y 0 50f\nRload y 0 1", "element Rload"),
+    ("Cloady y 0 50f", "Cloady y 0 1u", "Cloady"),
+    ("Cloady y 0 50f", "Cloady y a 50f", "bench load"),
+    ("Cloady y 0 50f", "Cloady y 0 50f\nCx y 0 2p", "Cx"),
+    ("Cloady y 0 50f", "Cloady y 0 50f\nX3 vdd vss a y dilaro_inv", "only the top"),
+    ("Xtop vdd vss a y vc dilaro_top", "Xtop vdd a a y vc dilaro_top", "not on ground"),
+    (".options method=trap bypass=1 noopiter", ".options method=trap rshunt=1e3", "rshunt"),
+    (".options method=trap bypass=1 noopiter", ".options method=trap scale=2", "scale"),
+    (".options method=trap bypass=1 noopiter", ".options method=trap\n.temp 27", ".temp"),
+    (".options method=trap bypass=1 noopiter", ".options method=trap\n.model sw1 sw(ron=1)", ".model"),
+    (".options method=trap bypass=1 noopiter", ".options method=trap\n.param vdd=2.5", "shadow"),
+    (".options method=trap bypass=1 noopiter", ".options method=trap\n.param MC_MM_SWITCH=1", "shadow"),
+    ("run\n", "alter @xtop.x1.xm1[w]=100\nrun\n", "alter"),
+    ("run\n", "source other.sp\nrun\n", "source"),
+    ("run\n", "option cshunt=1p\nrun\n", "cshunt"),
+    (".include cells.spice", ".include cells.spice\n.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt", ".lib"),
+    (".include cells.spice", ".include cells.spice\n.include nothing_here.sp", "can't read"),
+    ("Xtop vdd vss a y vc dilaro_top\n", "", "does not instantiate the top"),
 ])
-def test_each_ideal_part_fails(line):
-    bad = CLEAN.replace("Cw_y y vss 2f", "Cw_y y vss 2f\n" + line)
-    with pytest.raises(NetlistError):
-        check(bad)
+def test_deck_refusals(folder, old, new, match):
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit(old, new, DECK), folder, top="dilaro_top")
 
 
-def test_model_card_in_block_fails():
-    with pytest.raises(NetlistError):
-        check(CLEAN.replace("Cw_y y vss 2f", ".model sw1 sw(ron=1)"))
+def test_a_kit_model_file_included_by_a_project_file_is_refused(folder):
+    model = netcheck.pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice" / "sky130_fd_pr__cap_var_lvt.model.spice"
+    (folder / "cells.spice").write_text(f".include {model}\n" + CLEAN)
+    with pytest.raises(NetlistError, match="kit file"):
+        check_deck(DECK, folder, top="dilaro_top")
 
 
-def test_undefined_block_and_missing_top_fail():
-    with pytest.raises(NetlistError):
-        check(CLEAN.replace("X2 vdd vss m y dilaro_inv", "X2 vdd vss m y dilaro_nand"))
-    with pytest.raises(NetlistError):
-        check(CLEAN, top="dilaro_pll")
+def test_a_header_with_more_than_kit_models_is_refused(folder):
+    header = (folder / "header.spice").read_text()
+    (folder / "header.spice").write_text(header + "R1 vdd 0 1k\n")
+    with pytest.raises(NetlistError, match="header holds"):
+        check_deck(DECK, folder, top="dilaro_top")
+    (folder / "extra.sp").write_text(".subckt dilaro_x a\n.ends\n")
+    (folder / "header.spice").write_text(header + f".include {folder / 'extra.sp'}\n")
+    with pytest.raises(NetlistError, match="not a model file of the kit"):
+        check_deck(DECK, folder, top="dilaro_top")
 
 
-def test_garbled_input_fails():
-    with pytest.raises(NetlistError):
-        check(".subckt dilaro_inv a y\nXM1 y a 0 0 sky130_fd_pr__nfet_01v8\n")   # no .ends
-    with pytest.raises(NetlistError):
-        check("")
+def test_an_included_file_that_defines_a_block_again_is_refused(folder):
+    (folder / "more.sp").write_text(CLEAN.split(".subckt dilaro_vco ")[0])    # dilaro_inv once more
+    with pytest.raises(NetlistError, match="defined twice"):
+        check_deck(edit(".include cells.spice", ".include cells.spice\n.include more.sp", DECK), folder,
+                   top="dilaro_top")
