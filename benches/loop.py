@@ -1,159 +1,319 @@
-"""Loop bench: the whole Dilaro PLL as transistors, closed in ngspice at one corner.
+"""Loop bench: the whole Dilaro PLL as transistors, closed in ngspice at one corner, and the model beside it.
 
 A command bench of signoff (cell = every leaf block): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 through dilaro.spice, or builds the same files when run by hand (`python3 benches/loop.py --corner tt`).
 
 What it does, in order:
-1. reads the netlist it is about to simulate (the leaf blocks and the top) and fails unless every
-   block is transistor level (dilaro.netcheck);
-2. picks the preset band as the band search would: the oscillator alone is run at the preset control
-   voltage in every band (dilaro.vco), and the band nearest the target frequency is taken; the same runs
-   give the oscillator gain of that band at this corner (for the spur figure);
-3. runs the whole loop from the preset band and preset control voltage (preset held for PRESET_NS,
-   then released), with the reference's first edge TPH_NS late, in the acquisition gear, until the gear
-   timer of the logic drops it to the tracking gear, and on until the phase error has settled;
-4. measures, from that one run, at the PFD's inputs and the varactors' control node:
-   locked                 1 when the last 20 phase errors lie within 10 ps of their mean and the
-                          per-cycle mean control voltage moves by less than 2 MHz worth of oscillator
-                          gain across them (dilaro.measure.locked)
-   static_phase_error_ps  magnitude of the mean of the last 20 phase errors (fb edge minus ref edge)
-   gear_kick_ps           peak phase disturbance after the gear change, against the 10 errors before it
-   ref_spur_dbc           the reference spur from the control ripple at fref and the measured gain
-   power_mw               mean supply power over the last 100 ns (the IP's analog blocks and the kit
-                          buffers on the logic's pins; the co-simulated logic's own gates draw nothing here)
-and prints them as "name = value". A simulation that fails, or a figure that can't be measured, exits
-non-zero: no figure is printed in its place.
+1. reads the deck it is about to simulate, with everything that deck includes, and fails unless every
+   block is transistor level and the logic is dilaro_ctrl (dilaro.netcheck.check_deck);
+2. measures the bias block's preset voltage at this corner (dilaro.blocks, the pump bench's DC run) and
+   picks the band as the logic's band search would (dilaro_band_search: a binary search from code 8,
+   a trial keeping its bit when the oscillator is too fast, then the nearer of the result and the next
+   code), here over the oscillator's own runs at the preset voltage (dilaro.vco.run_band, one control
+   point a run, the trials of each search step run side by side);
+3. runs, beside the loop's transient, the block runs that feed the model at this corner (dilaro.blocks:
+   pump currents in both gears, PFD pulse and zero-charge offsets, filter, varactor load, gear-switch
+   charge, the picked band's tuning);
+4. runs the whole loop: the logic (rtl/dilaro_ctrl.sv under Icarus in ngspice's d_cosim, through kit
+   cells on every pin; benches/cosim/ctrl.inc) starts everything itself: bias, the pump under preset,
+   the preset's release into the acquisition gear, lock detect and the gear change; the bench's
+   register driver in the Icarus top (bench code standing for the host) writes CTRL with enable and
+   band_force and BAND_SET with the band of step 2, after rst_n. The reference's edges come TPH_NS
+   late against the phase the oscillator starts in, so the loop acquires from a phase error.
+   Once the tracking gear has settled, at T_STEP_NS, the reference steps its phase STEP_PS later;
+5. measures, at the PFD's inputs and the varactors' node (dilaro.loopwave.loop_figures, on the run up to
+   the step): locked, gear_kick_ps and gear_step_ps, and, from a locked run in the tracking gear only,
+   static_phase_error_ps, ref_spur_dbc (the spur at fref from the control line's ripple and the
+   oscillator's gain at the lock point), ref_spur_half_dbc (at fref/2, the divided logic clocks) and
+   power_mw (all of the supply's power over the last 16 whole reference periods before the step: the
+   IP's analog blocks and the kit cells on the logic's pins; the co-simulated logic's own gates draw
+   nothing here);
+6. model_error_pct: the model (dilaro.model.step_response), fed with this corner's block figures of
+   step 3, runs the same step from its settled tracking gear; both responses are taken relative to
+   their own mean of the 10 errors before the step; the figure is the largest difference between the
+   two over the COMPARE_PERIODS reference periods after the step, as a percentage of the step.
+Every figure is printed as "name = value"; one that can't be measured is left out with a "note:" line
+saying why (its row then fails). A simulation that fails exits non-zero.
+
+What the bench itself drives (not the IP): the supplies, the reference (an ideal PWL clock), rst_n,
+the register writes (in the Icarus top), the output buffer's load (LOAD_FF a side) and the start state
+(step 4's operating point, every node pinned, see below).
+
+Start state and solver: an operating point with ngspice's default solver (Sparse 1.3) is run first
+and every node voltage it gives is pinned by .ic for the transient (only the varactor model's internal
+nodes, which the KLU solver cannot pin, and the bench's own source nodes are left out), so the
+transient starts from one stated state whichever solver it uses. The transient uses ngspice's default
+solver (SOLVER, "sparse"): KLU, tried from the same pinned start, gave fb edges a whole oscillator
+cycle (245 ps) apart from the default solver's by the second edge, and no gain in speed on this
+machine (docs/notes/loop-klu-solver.md); --solver klu is kept for that comparison.
 """
 
 import argparse
 import concurrent.futures
 import os
+import re
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dilaro import loopwave, measure, netcheck, spice, vco  # noqa: E402
+from dilaro import bandsearch, blocks, loopwave, measure, model, netcheck, spice, vco  # noqa: E402
+from dilaro.measure import MeasureError  # noqa: E402
 
 FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
-PRESET_NS = 20.0           # preset = 1 ties the control node to vpreset for the first 20 ns
-TPH_NS = 0.8               # the reference's first edge, late by this much against an edge at t = 0
-TSTOP_US = 1.2
-TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap): the loop runs the oscillator some 0.3 % slow
-                           # against the 4 ps tuning runs, which the loop takes up in its control voltage
+TPH_NS = 0.8               # the reference's edges lie this much later than an edge train at k * Tref
+T_STEP_NS = 1350.0         # the reference's phase step, once the tracking gear has settled
+STEP_PS = 100.0
+COMPARE_PERIODS = 40       # 256 ns after the step
+TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 4) * 1e9 / FREF
+TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap)
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
+RST_NS = 1.0               # rst_n released here
+SOLVER = "sparse"
+BLOCK_KEYS = ("vpreset", "icp", "leak", "pfd_reset_s", "offset_s", "r_track", "r_acq", "c1", "c2", "r3",
+              "c3", "c_var", "q_gear", "tables")
 
-DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}
+DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}, solver {solver}
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/dilaro_pll.sp
-.include $ROOT/benches/cosim/loopctl.inc
+.include $ROOT/benches/cosim/ctrl.inc
 * the logic's build, linked into the run folder (ngspice lowers the case of a path in sim_args)
-.param dilaro_loopctl_vvp="./dilaro_loopctl.vvp"
-.options method=trap bypass=1 noopiter
+.param dilaro_ctrl_vvp="./dilaro_ctrl.vvp"
+.param dilaro_ctrl_band="+band={band}"
+.param dilaro_ctrl_sel26="+sel26={sel26}"
+.options method=trap bypass=1 noopiter {solver}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-* the reference: an ideal 156.25 MHz clock of the bench, first rising edge at {tph} ns
-Vref ref 0 pulse(0 {{vdd}} {tph}n 30p 30p {thigh}p {tref}p)
-* register pins, driven by the bench at CMOS levels: band code {band:04b}, sel26 = 0, enables on
-Vb3 b3 0 {b3}
-Vb2 b2 0 {b2}
-Vb1 b1 0 {b1}
-Vb0 b0 0 {b0}
-Vsel sel26 0 0
-Ven en_core 0 {{vdd}}
-* the pump stays off while the preset holds the filter (as in the band search), then turns on
-Vencp en_cp 0 pwl(0 0 {tpre}n 0 {tpre2}n {{vdd}})
-Vpre preset 0 pwl(0 {{vdd}} {tpre}n {{vdd}} {tpre2}n 0)
-Vrst rst_n 0 pwl(0 0 {tpre}n 0 {tpre2}n {{vdd}})
-Vhold hold_narrow 0 0
+* the reference: an ideal 156.25 MHz clock of the bench (30 ps edges), edges {tph} ns late, {step} ps
+* later from {tstep} ns on
+Vref ref 0 pwl({ref_pwl})
+Vrst rst_n 0 pwl(0 0 {rst}n 0 {rst2}n {{vdd}})
 Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt dilaro_pll
-* the logic (lock detect and gear timer, SystemVerilog under Icarus) closes the gear loop through kit cells
-xlogic vdd vss clk_logic fb_cnt rst_n hold_narrow acq locked dilaro_loopctl
+* the logic, dilaro_ctrl, with the bench's register driver: it drives the band code, the gear, the
+* preset, sel26 and the enables
+xlogic vdd vss clk_logic fb_cnt rst_n b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob dilaro_ctrl
 * the output buffer's stated load
 Cloadp outp 0 {load}f
 Cloadn outn 0 {load}f
-* start-up kick of the tank about its common mode (0.6 vdd), and the filter at the preset voltage: a
-* direct Newton start from zero overflows the varactor model (docs/notes/loop-op-cosh-overflow.md)
-.ic v(xpll.ta)={ta:.3f} v(xpll.tb)={tb:.3f}
-.nodeset v(xpll.vc3)={vpre} v(xpll.vctrl)={vpre}
-.save v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) v(locked) i(Vdd)
-.tran {tmax}p {tstop}u 0 {tmax}p
+{start}
+.save v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) v(locked) v(en_core) v(en_cp) v(preset) i(Vdd)
+{analysis}
+.end
+"""
+
+TRAN = """.tran {tmax}p {tstop}n 0 {tmax}p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_waves.txt v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) i(vdd)
-.endc
-.end
-"""
+wrdata loop_waves.txt v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) i(vdd) v(locked) v(en_cp) v(preset)
+.endc"""
+
+OP = """.control
+op
+print all > op_nodes.txt
+.endc"""
+
+# the bench's own source nodes (not pinned: their sources hold them) and the varactor model's internal
+# node, which KLU cannot pin (it has no element of its own on the matrix's diagonal)
+UNPINNED = re.compile(r"^(vdd|vss|ref|rst_n|0)$|cg_int")
 
 
-def deck(corner_name, corner, band):
-    bits = {f"b{k}": f"{{vdd}}" if band >> k & 1 else "0" for k in range(4)}
-    tref = 1e12 / FREF
+def reference_pwl(vdd, t_first_ns, t_end_ns, t_step_ns=None, step_ps=0.0, edge_ps=30.0):
+    """The ideal reference as PWL points: rising edges at t_first + k Tref (+ step_ps from t_step on),
+    50 % duty, linear edges of edge_ps. Times in ns, written to 1e-6 ns."""
+    tref = 1e9 / FREF
+    pts = [(0.0, 0.0)]
+    k = 0
+    while True:
+        t = t_first_ns + k * tref
+        if t_step_ns is not None and t >= t_step_ns:
+            t += step_ps * 1e-3
+        if t > t_end_ns:
+            break
+        e = edge_ps * 1e-3
+        pts += [(t, 0.0), (t + e, vdd), (t + tref / 2, vdd), (t + tref / 2 + e, 0.0)]
+        k += 1
+    pts.append((pts[-1][0] + 1.0, 0.0))
+    return " ".join(f"{t:.6f}n {v:g}" for t, v in pts)
+
+
+def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, step=True):
     vdd = corner["vdd"]
-    return DECK.format(corner=corner_name, tph=TPH_NS, thigh=round(tref / 2 - 30), tref=round(tref),
-                       band=band, tpre=PRESET_NS, tpre2=PRESET_NS + 0.2, load=LOAD_FF,
-                       ta=0.6 * vdd + 0.1, tb=0.6 * vdd - 0.1, vpre=vdd / 2, tmax=TMAX_PS, tstop=TSTOP_US, **bits)
+    return DECK.format(corner=corner_name, band=band, sel26=0 if N_DIV == 25 else 1, solver=solver,
+                       tph=TPH_NS, step=STEP_PS if step else 0, tstep=T_STEP_NS,
+                       ref_pwl=reference_pwl(vdd, TPH_NS, tstop_ns + 10, T_STEP_NS if step else None,
+                                             STEP_PS if step else 0.0),
+                       rst=RST_NS, rst2=RST_NS + 0.1, load=LOAD_FF, start=start,
+                       analysis=analysis if analysis is not None
+                       else TRAN.format(tmax=TMAX_PS, tstop=f"{tstop_ns:.3f}"))
 
 
-def pick_band(folder, corner, vpreset):
-    """The band nearest the target at the preset voltage, as the band search finds it, and its gain."""
-    target = N_DIV * FREF
-    table = vco.tune(folder, corner, bands=range(16), vctrls=(vpreset - 0.05, vpreset + 0.05), parallel=4)
-    mid = {b: sum(f.values()) / 2 for b, f in table.items()}
-    band = min(mid, key=lambda b: abs(mid[b] - target))
-    lo, hi = sorted(table[band])
-    kv = (table[band][hi] - table[band][lo]) / (hi - lo)
-    return band, kv, mid[band]
+def pinned_start(op_output):
+    """.ic lines for every node voltage of an operating point printed by `print all`."""
+    lines = []
+    for raw in op_output.splitlines():
+        m = re.match(r"\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)\s*$", raw)
+        if not m:
+            continue
+        name = m.group(1)
+        if "#" in name or name.startswith("i(") or "@" in name:
+            continue
+        name = name[2:-1] if name.startswith("v(") else name
+        if UNPINNED.search(name):
+            continue
+        lines.append(f".ic v({name})={m.group(2)}")
+    if len(lines) < 50:
+        raise spice.SimError(f"the operating point gave {len(lines)} node voltages; a whole loop has hundreds")
+    return "\n".join(lines)
 
 
-def measure_loop(folder, corner, kv):
-    """The figures of the run in folder (dilaro.loopwave.loop_figures); prints the "note:" lines."""
-    t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt")
-    figures, extras = loopwave.loop_figures(t, waves, FREF, kv, PRESET_NS * 1e-9, corner["vdd"])
-    for line in loopwave.note_lines(extras):
-        print(line)
-    t_switch = extras["t_switch"]
-    return figures, {"t_switch_ns": float("nan") if t_switch is None else t_switch * 1e9,
-                     "times": extras["times"], "errors": extras["errors"]}
+def link_logic(folder):
+    vvp = ROOT / "build" / "cosim" / "dilaro_ctrl.vvp"
+    if not vvp.exists():
+        raise spice.SimError(f"{vvp} is not built: run make build first")
+    link = Path(folder) / "dilaro_ctrl.vvp"
+    if link.exists() or link.is_symlink():
+        link.unlink()
+    link.symlink_to(vvp)
+
+
+def search_band(folder, corner_name, vpreset, target, parallel=3):
+    """The logic's band search (dilaro.bandsearch.sar, the rule of rtl/dilaro_band_search.sv) over the
+    oscillator's own runs at vpreset (dilaro.vco.run_band, one control point a run; the codes of a
+    search step run side by side). Returns (band, {code: f_hz})."""
+    def freq(codes):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
+            runs = list(pool.map(lambda c: vco.run_band(folder, corner_name, c, (vpreset,)), codes))
+        return {c: pts[vpreset]["f_hz"] for c, pts in zip(codes, runs)}
+
+    band, seen, trials = bandsearch.sar(freq, target)
+    for code, f, fast in trials:
+        print(f"note: band search: code {code} at {f / 1e9:.5f} GHz: {'too fast, kept' if fast else 'cleared'}")
+    return band, seen
+
+
+def model_error(times, errors, t_step, m_t, m_e, step_s, periods=COMPARE_PERIODS):
+    """Largest difference between the transistor and model step responses, % of the step.
+
+    Transistors: the phase errors at the reference edges after t_step, less the mean of the 10 before
+    it. Model: (m_t, m_e) from dilaro.model.step_response, m_t from the first stepped edge, m_e already
+    relative to its own pre-step mean. The k-th edge after the step is compared with the model's k-th,
+    for k < periods. MeasureError when either response is short of edges.
+    """
+    import numpy as np
+    times = np.asarray(times)
+    errors = np.asarray(errors)
+    before = errors[times < t_step]
+    after = errors[times >= t_step]
+    if len(before) < 10 or len(after) < periods or len(m_e) < periods:
+        raise MeasureError(f"model comparison: {len(before)} errors before the step, {len(after)} after, "
+                           f"{len(m_e)} from the model; 10, {periods} and {periods} are needed")
+    tr = after[:periods] - before[-10:].mean()
+    diff = np.abs(tr - np.asarray(m_e[:periods]))
+    return float(diff.max() / step_s * 100), tr
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default=None, help="corner name (default: $SIGNOFF_CORNER, else tt)")
     parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR, else build/runs/loop-CORNER)")
+    parser.add_argument("--solver", default=SOLVER, choices=("klu", "sparse"))
+    parser.add_argument("--tstop-ns", type=float, default=TSTOP_NS, help="development: a shorter run (no step)")
+    parser.add_argument("--band", type=int, default=None, help="development: skip the search, use this band")
+    parser.add_argument("--no-model", action="store_true", help="development: no block runs, no model comparison")
+    parser.add_argument("--parallel", type=int, default=max(1, min(4, (os.cpu_count() or 2) // 2)))
     args = parser.parse_args(argv)
+    started = time.time()
     name, corner = spice.corner_from_env(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"loop-{name}")
     spice.prepare(folder, corner)
-    cells = (folder / "cells.spice").read_text()
-    netcheck.check(cells + (ROOT / "circuits" / "dilaro_pll.sp").read_text(), top="dilaro_pll")
-    vpreset = corner["vdd"] / 2   # the bias block sets vpreset to half the supply
-    band, kv, f_band = pick_band(folder / "band", corner, vpreset)
+    full = args.tstop_ns >= TSTOP_NS
+    report = netcheck.check_deck(deck(name, corner, 8, tstop_ns=args.tstop_ns, step=full), folder)
+    print(f"note: netlist read: {len(report.subcircuits)} subcircuits in {len(report.files)} files, all transistor level")
+
+    pre = blocks.measure(folder / "blocks-pre", name, parallel=1, only={"vpreset"}, progress=False)
+    vpreset = pre["vpreset"]
+    print(f"vpreset_v = {vpreset:.5g}")
+    target = N_DIV * FREF
+    if args.band is None:
+        band, seen = search_band(folder / "band", name, vpreset, target, parallel=args.parallel)
+    else:
+        band, seen = args.band, {}
     print(f"preset_band = {band}")
-    print(f"kvco_mhz_per_v = {kv / 1e6:.4g}")
-    print(f"f_preset_ghz = {f_band / 1e9:.5g}")
-    vvp = ROOT / "build" / "cosim" / "dilaro_loopctl.vvp"
-    if not vvp.exists():
-        raise spice.SimError(f"{vvp} is not built: run make build first")
-    link = folder / "dilaro_loopctl.vvp"
-    if link.exists() or link.is_symlink():
-        link.unlink()
-    link.symlink_to(vvp)
-    spice.run(deck(name, corner, band), folder, "loop", minutes=110)
-    figures, extra = measure_loop(folder, corner, kv)
-    print(f"gear_change_ns = {extra['t_switch_ns']:.4g}")
+    if band in seen:
+        print(f"f_preset_ghz = {seen[band] / 1e9:.6g}")
+
+    spice.prepare(folder / "op", corner)
+    link_logic(folder / "op")
+    link_logic(folder)
+    op_deck = deck(name, corner, band, analysis=OP, solver="", tstop_ns=args.tstop_ns, step=full)
+    op_deck = re.sub(r"(?m)^\.save .*$", "* (every vector kept for the operating point)", op_deck)
+    spice.run(op_deck, folder / "op", "loop_op", minutes=10)
+    start = pinned_start((folder / "op" / "op_nodes.txt").read_text())
+    (folder / "start.ic").write_text("* generated by benches/loop.py: the operating point of op/loop_op.sp, "
+                                     "every node pinned\n" + start + "\n")
+    text = deck(name, corner, band, start=".include start.ic", solver=args.solver, tstop_ns=args.tstop_ns, step=full)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        loop_job = pool.submit(spice.run, text, folder, "loop", 110)
+        keys = set(BLOCK_KEYS) - {"vpreset"}
+        blk_job = None if args.no_model else pool.submit(blocks.measure, folder / "blocks", name,
+                                                          max(1, args.parallel - 1), [band], keys)
+        loop_job.result()
+        params_raw = pre if blk_job is None else blk_job.result()
+    print(f"note: loop transient and block runs done in {time.time() - started:.0f} s")
+    params_raw = dict(params_raw, vpreset=vpreset)
+
+    t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt",
+                                        dict(loopwave.LOOP_COLUMNS, preset="v(preset)"))
+    t_step = T_STEP_NS * 1e-9 + TPH_NS * 1e-9 if full else None
+    t_stop = T_STEP_NS * 1e-9 if full else None
+    # the oscillator gain at the lock point: the band's table, at the mean control voltage of the end
+    vc3_end = float(waves["vc3"][(t > (t_stop or t[-1]) - 100e-9) & (t <= (t_stop or t[-1]))].mean())
+    if args.no_model:
+        kv = 200e6
+        print("note: --no-model: the spur uses a stand-in gain of 200 MHz/V")
+    else:
+        params = model.load_params(params_raw)
+        kv = model.kv_at(params, band, vc3_end)
+    print(f"vc3_lock_v = {vc3_end:.5g}")
+    print(f"kvco_mhz_per_v = {kv / 1e6:.5g}")
+    releases = measure.rising_edges(t, -waves["preset"], -corner["vdd"] / 2)
+    if len(releases) == 0:
+        raise MeasureError("the logic never released the preset")
+    t_preset_end = float(releases[0])
+    print(f"preset_release_ns = {t_preset_end * 1e9:.6g}")
+    figures, extras = loopwave.loop_figures(t, waves, FREF, kv, t_preset_end, corner["vdd"], t_stop=t_stop)
+    for line in loopwave.note_lines(extras):
+        print(line)
+    t_switch = extras["t_switch"]
+    print(f"gear_change_ns = {float('nan') if t_switch is None else t_switch * 1e9:.6g}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+
+    if full and not args.no_model:
+        try:
+            level = corner["vdd"] / 2
+            ref_all = measure.rising_edges(t, waves["ref"], level)
+            fb_all = measure.rising_edges(t, waves["fb"], level)
+            chosen = ref_all[(ref_all >= t_step - 20 / FREF) & (ref_all + 0.5 / FREF <= t[-1])]
+            times, errors = measure.phase_errors(chosen, fb_all, tref=1 / FREF)
+            m_t, m_e = model.step_response(params, band, N_DIV, step_s=STEP_PS * 1e-12)
+            pct, _ = model_error(times, errors, t_step, m_t, m_e, STEP_PS * 1e-12)
+            print(f"model_error_pct = {pct:.4g}")
+        except (MeasureError, model.ModelError) as error:
+            print(f"note: model_error_pct: not measured: {error}")
+    print(f"note: loop bench took {time.time() - started:.0f} s")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, measure.MeasureError, netcheck.NetlistError) as error:
+    except (spice.SimError, MeasureError, netcheck.NetlistError, blocks.BlockError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

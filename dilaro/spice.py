@@ -14,6 +14,8 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -113,11 +115,22 @@ def run(deck, folder, name="deck", minutes=30):
     log = folder / f"{name}.log"
     if shutil.which("ngspice") is None:
         raise SimError("ngspice is not on PATH")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired as exc:
-        raise SimError(f"{path} ran past {minutes} minutes") from exc
+    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True)
+    started = time.time()
+    while True:
+        # a run longer than a minute says so once a minute on stderr (its progress), never on stdout
+        try:
+            stdout, stderr = proc.communicate(timeout=60)
+            break
+        except subprocess.TimeoutExpired:
+            elapsed = time.time() - started
+            if elapsed > minutes * 60:
+                proc.kill()
+                proc.communicate()
+                raise SimError(f"{path} ran past {minutes} minutes")
+            print(f"spice: {path.name} in {folder} running for {elapsed / 60:.0f} min", file=sys.stderr, flush=True)
+    done = subprocess.CompletedProcess(proc.args, proc.returncode, stdout, stderr)
     out = done.stdout + done.stderr
     log.write_text(out)
     bad = [line for line in out.splitlines()

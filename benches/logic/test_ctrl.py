@@ -1,0 +1,902 @@
+"""Logic bench: dilaro_ctrl (rtl/*.sv) closed around the sampled loop model (dilaro.model.Loop), cocotb.
+
+Run by benches/logic.py (cocotb_tools.runner, Icarus, timescale 1ps/1ps), which passes the model's
+parameter dictionary in the file named by $DILARO_LOGIC_PARAMS (written by that run from its own block
+runs). Every case is a cocotb test of its own, self-checking: it resets the logic, starts the plant,
+drives the register pins and asserts what the logic's pins and registers do, with every wait bounded
+by a count of cycles.
+
+The plant (class Plant), one model step per reference period:
+- Time base: the reference's rising edges r_k at k * Tref from the case's origin (Tref = 1 / fref of
+  the parameters, 6400 ps for 156.25 MHz; it must be a whole number of ps). The reference falls at
+  r_k + Tref/2.
+- clk_logic: the reference divided by two on its FALLING edge, as the top does: it toggles at every
+  reference falling edge and starts low, so its rising edges lie at r_2m + Tref/2, m = 0, 1, ...
+  (3200 ps, 16000 ps, ... from the origin), the convention of dilaro.model.GearLogic.clock_edges().
+- fb_cnt: the model's fb edges divided by two in the bench (as the TSPC divide-by-two does): fb_cnt
+  starts low at reset and toggles at each fb edge that the model returns, so it rises at the 1st,
+  3rd, 5th ... fb edge (GearLogic's convention). Edge times are rounded to 1 ps.
+- At each reference rising edge r_k the plant reads band, acq, preset, en_core, en_cp, sel26 (and
+  locked, ref_oob and reg_rdata, for the checks), then calls loop.advance(r_k+1, band=band, acq=acq,
+  en_cp=en_cp and en_core, preset=preset, osc_on=en_core and the case's oscillator being alive) and
+  schedules the clk_logic toggle at r_k + Tref/2 and an fb_cnt toggle at each returned fb edge.
+  en_core = 0 stops the oscillator and the pump (osc_on False, en_cp False). N is 25, or 26 for the
+  cases that set sel26; the plant checks the sel26 pin against the case's N while en_core = 1.
+- A reference phase step (case loss_of_lock_relock) is taken after the reference's falling edge of a
+  period: the model's later reference edges come dt later (Loop.step_ref_phase) and so do the bench's
+  reference and clk_logic edges, so the logic and the model keep seeing the same reference.
+Case controls that the model lacks: a reference outside every band is made by scaling every band's
+f(v) table (the same as moving the reference against the bands, with the bench's time base kept);
+the end codes by scaling the tables so that band 0's, or band 15's, frequency at vpreset is the
+target; a dead oscillator by osc_on = False throughout.
+
+Expected band of a search (cases band_search_*): the band search's own rule (successive
+approximation from code 8 on the count of fb_cnt edges in W = 512 cycles against W, then the nearer by
+count of c0 and c0 + 1), worked out here on the model's tables at vpreset (sar_outcomes); with tables
+that fall with the band code this is the band whose frequency at vpreset is nearest the target, and
+the case asserts that too unless a count lies within 1.5 edges of a decision (then every outcome the
+rule allows is accepted, and the trial codes the band pins showed must be one of the rule's paths).
+
+Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
+  startup_sequence        a. order and edges of the start-up, lock and gear change
+  band_search_n25/_n26    b, c. the search's result and trial codes at N = 25 and 26
+  band_search_end_code_0/_15   d. tables scaled so that the target needs band 0, or band 15
+  ref_above_every_band    e. every band 5 % too slow: ref_oob, osc_too_slow, parked 600 cycles
+  ref_below_every_band    f. every band 5 % too fast: ref_oob, osc_too_fast, parked
+  dead_oscillator         g. no fb edge: ref_oob, osc_dead after the first window, parked
+  lock_and_gear           h. lock, gear change GEAR_TIME after it, the rule's twin agrees, residue
+                             at the gear change within 10 ps of the acquisition gear's static point
+  hold_narrow_fallback    i. acq never 1, lock in the tracking gear, the phase error settles
+  loss_of_lock_relock     j. a reference phase step: lock lost, lol_sticky, acquisition, relock,
+                             write-1-to-clear
+  standby_keeps_band      k. standby by the pin and by CTRL[1]: analog off, band kept, wake without
+                             a search
+  registers               l. reset values, read-back, read-only registers, band_force, reset again
+  restart_and_enable_off  m. restart searches again; enable = 0 turns everything off and forgets
+
+The behaviour the cases check is the one that the headers of dilaro_ctrl's modules (rtl/) state,
+with the cycle counts that follow from them (register map, sequencer states and their pins, the
+start-up's waits, the band search's rule and flags, the lock and gear rule, standby and wake); edges
+are counted as clk_logic rising edges, E being the edge that samples the CTRL write with enable = 1.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from dilaro import model  # noqa: E402
+
+# ---- the logic's register map and figures (dilaro_ctrl's interface) ----
+A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND = 0, 1, 2, 3, 4, 5
+C_ENABLE, C_STANDBY, C_HOLD_NARROW, C_SEL26, C_BAND_FORCE, C_RESTART = 1, 2, 4, 8, 16, 32
+S_LOCKED, S_SEARCH_DONE, S_REF_OOB, S_LOL_STICKY, S_ACQ, S_OSC_DEAD, S_TOO_SLOW, S_TOO_FAST = (
+    1, 2, 4, 8, 16, 32, 64, 128)
+RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x30, A_LOCK_CFG: 0x03, A_STATUS: 0x00,
+                A_BAND: 0x08, 6: 0x00, 7: 0x00}
+BIAS_WAIT, PUMP_WAIT = 8, 4              # cycles: en_core -> search point; en_cp -> preset release
+SEARCH_W, SETTLE, OOB_TOL = 512, 16, 8   # search window (cycles), settle per trial, end-code tolerance
+SEARCH_CYCLES = 5 * (SETTLE + SEARCH_W)  # 2640: five trials
+E_SEARCH_DONE = BIAS_WAIT + 1 + SEARCH_CYCLES + 1   # E + 2650: band final, search_done, en_cp
+AMBIGUOUS_COUNTS = 1.5                   # a count this close to a decision's threshold may go either way
+
+# ---- bounds of this bench (cycles of clk_logic unless said) ----
+LOCK_CYCLES_MAX = 4000          # preset release -> locked, acquisition gear (51 us)
+LOCK_NARROW_CYCLES_MAX = 12000  # preset release -> locked with hold_narrow (154 us)
+RESIDUE_MAX_PS = 10.0           # |phase error at the gear change - the acquisition gear's static point|
+TRACK_SETTLE_MAX_PS = 10.0      # |settled tracking error - the tracking gear's static point|
+HOLD_CYCLES = 600               # how long a state is watched to stay (lock kept, parked, asleep)
+OOB_TABLE_SCALE = 0.05          # out-of-band cases: the end band 5 % beyond the target at vpreset
+
+
+def _params():
+    path = os.environ.get("DILARO_LOGIC_PARAMS")
+    if not path:
+        raise RuntimeError("DILARO_LOGIC_PARAMS is not set: the bench names the model's parameter file")
+    return model.load_params(path)
+
+
+def scaled(params, factor):
+    """The parameters with every band's f(v) table multiplied by factor."""
+    d = params.to_dict()
+    for table in d["tables"].values():
+        table["f"] = [f * factor for f in table["f"]]
+    return model.load_params(d)
+
+
+def f_preset(params, band):
+    return model.f_at(params, band, params.vpreset)
+
+
+def nearest_band(params, n):
+    target = n * params.fref
+    return min(params.tables, key=lambda b: abs(f_preset(params, b) - target))
+
+
+def sar_outcomes(params, n):
+    """Every (trial codes, final band) that the search's rule can give with the model's tables at
+    vpreset: the count of a trial is W f / (N fref) within one edge, so a decision whose count lies
+    within AMBIGUOUS_COUNTS of its threshold is followed both ways. Rule (the logic's band search):
+    trials 1-4 from code 8, trial = kept | bit, count > W keeps the bit; trial 5 counts c0 again;
+    final = c0 + 1 if c0 < 15 and W - count(c0 + 1) < count(c0) - W, else c0."""
+    target = n * params.fref
+    count = {b: SEARCH_W * f_preset(params, b) / target for b in range(16)}
+    out = set()
+
+    def near(x):
+        return abs(x) <= AMBIGUOUS_COUNTS
+
+    def walk(bit, kept, trials, cnt_fail):
+        if bit < 0:
+            c0 = kept
+            seq = tuple(trials + [c0])
+            if c0 == 15:
+                out.add((seq, 15))
+                return
+            margin = (SEARCH_W - cnt_fail) - (count[c0] - SEARCH_W)
+            if near(margin / 2) or margin < 0:
+                out.add((seq, c0 + 1))
+            if near(margin / 2) or margin >= 0:
+                out.add((seq, c0))
+            return
+        trial = kept | (1 << bit)
+        c = count[trial]
+        if c > SEARCH_W or near(c - SEARCH_W):
+            walk(bit - 1, trial, trials + [trial], cnt_fail)
+        if c <= SEARCH_W or near(c - SEARCH_W):
+            walk(bit - 1, kept, trials + [trial], c)
+
+    walk(3, 0, [], SEARCH_W)
+    return out, count
+
+
+def compress(seq):
+    out = []
+    for x in seq:
+        if not out or out[-1] != x:
+            out.append(x)
+    return out
+
+
+class Snap:
+    """The logic's pins at one reference rising edge (after `rises` clk_logic rising edges)."""
+    __slots__ = ("k", "rises", "t_ps", "band", "acq", "preset", "en_core", "en_cp", "sel26", "locked",
+                 "ref_oob", "addr", "rdata")
+
+    def status(self):
+        return self.rdata if self.addr == A_STATUS else None
+
+
+def _int(handle, name, t_ps):
+    value = handle.value
+    if not value.is_resolvable:
+        raise AssertionError(f"{name} is {value} (not a resolved value) at {t_ps} ps")
+    return int(value)
+
+
+class Plant:
+    """The loop model around the logic; see the module's docstring."""
+
+    def __init__(self, dut, params, n=25, osc_alive=True):
+        self.dut, self.p, self.n, self.osc_alive = dut, params, n, osc_alive
+        tref_ps = 1e12 / params.fref
+        if abs(tref_ps - round(tref_ps)) > 1e-6:
+            raise AssertionError(f"Tref = {tref_ps} ps is not a whole number of ps")
+        self.tref = int(round(tref_ps))
+        self.half = self.tref // 2
+        self.t0 = int(get_sim_time("ps"))
+        band = _int(dut.band, "band", self.t0)
+        self.loop = model.Loop(params, band=band, n=n, vctrl0=params.vpreset, acq=False, en_cp=False,
+                               preset=True, osc_on=False)
+        self.clk = 0
+        self.fbc = 0
+        self.rises = 0              # clk_logic rising edges so far
+        self.t_clk_rise = None      # time (ps from the origin) of the last clk_logic rising edge
+        self.t_fbc_rise = None      # time of the last fb_cnt rising edge
+        self.clk_rise_t = []        # times of clk_logic's rising edges (ps from the origin), edge 1 first
+        self.fbc_rise_t = []        # times of fb_cnt's rising edges
+        self.history = []
+        self.snap = None
+        self.step_ps = None         # a reference phase step to take in the next period
+        self.steps = []             # (time of the step, dt) taken
+        self._tick = Event()
+
+    # ---- time ----
+    def now(self):
+        return int(get_sim_time("ps")) - self.t0
+
+    async def _until(self, t):
+        dt = t - self.now()
+        if dt > 0:
+            await Timer(dt, unit="ps")
+
+    def _toggle_clk(self):
+        self.clk ^= 1
+        if self.clk:
+            self.rises += 1
+            self.t_clk_rise = self.now()
+            self.clk_rise_t.append(self.t_clk_rise)
+        self.dut.clk_logic.value = self.clk
+
+    def _toggle_fbc(self):
+        self.fbc ^= 1
+        if self.fbc:
+            self.t_fbc_rise = self.now()
+            self.fbc_rise_t.append(self.t_fbc_rise)
+        self.dut.fb_cnt.value = self.fbc
+
+    def _sample(self, k, t):
+        dut, s = self.dut, Snap()
+        t_abs = t + self.t0
+        s.k, s.rises, s.t_ps = k, self.rises, t
+        s.band = _int(dut.band, "band", t_abs)
+        for name in ("acq", "preset", "en_core", "en_cp", "sel26", "locked", "ref_oob"):
+            setattr(s, name, _int(getattr(dut, name), name, t_abs))
+        s.addr = _int(dut.reg_addr, "reg_addr", t_abs)
+        s.rdata = _int(dut.reg_rdata, "reg_rdata", t_abs)
+        if s.en_core and s.sel26 != (1 if self.n == 26 else 0):
+            raise AssertionError(f"sel26 pin is {s.sel26} at {t_abs} ps while the case runs N = {self.n}")
+        if s.en_cp and not s.en_core:
+            raise AssertionError(f"en_cp = 1 with en_core = 0 at {t_abs} ps")
+        return s
+
+    async def run(self):
+        k, t = 0, 0
+        while True:
+            s = self._sample(k, t)
+            self.history.append(s)
+            self.snap = s
+            tick, self._tick = self._tick, Event()
+            tick.set()
+            controls = dict(band=s.band, acq=bool(s.acq), preset=bool(s.preset),
+                            en_cp=bool(s.en_cp and s.en_core), osc_on=bool(s.en_core and self.osc_alive))
+            fall = t + self.half
+            step, self.step_ps = self.step_ps, None
+            if step is None:
+                t_next = t + self.tref
+                edges = list(self.loop.advance(t_next * 1e-12, **controls))
+                events = [(round(e * 1e12), 1) for e in edges] + [(fall, 0)]
+                events.sort()
+                for t_ev, what in events:
+                    await self._until(t_ev)
+                    if what:
+                        self._toggle_fbc()
+                    else:
+                        self._toggle_clk()
+            else:
+                first = list(self.loop.advance(fall * 1e-12, **controls))
+                for t_ev in sorted(round(e * 1e12) for e in first):
+                    await self._until(t_ev)
+                    self._toggle_fbc()
+                await self._until(fall)
+                self._toggle_clk()
+                self.loop.step_ref_phase(step * 1e-12)
+                self.steps.append((fall, step))
+                t_next = t + self.tref + step
+                for t_ev in sorted(round(e * 1e12) for e in self.loop.advance(t_next * 1e-12)):
+                    await self._until(t_ev)
+                    self._toggle_fbc()
+            await self._until(t_next)
+            k, t = k + 1, t_next
+
+    # ---- waiting ----
+    async def refs(self, count):
+        for _ in range(count):
+            await self._tick.wait()
+
+    async def cycles(self, count):
+        await self.refs(2 * count)
+
+    async def until(self, pred, max_cycles, what):
+        """Wait until pred(snap) holds (checked at every reference edge); fail after max_cycles."""
+        for _ in range(2 * max_cycles):
+            if self.snap is not None and pred(self.snap):
+                return self.snap
+            await self._tick.wait()
+        if pred(self.snap):
+            return self.snap
+        raise AssertionError(f"{what}: not within {max_cycles} clk_logic cycles "
+                             f"(edge {self.snap.rises}: {describe(self.snap)})")
+
+    def since(self, index):
+        return self.history[index:]
+
+    # ---- the model's phase error (fb - ref) at reference edges ----
+    def phase_error_near(self, t_ps):
+        """fb - ref (s) at the model's reference edge nearest t_ps (from the origin), the fb edge
+        nearest that reference edge."""
+        ref, fb = self.loop.ref_edges, self.loop.fb_edges
+        if len(ref) == 0 or len(fb) == 0:
+            raise AssertionError("the model has no reference or fb edge yet")
+        i = int(np.argmin(np.abs(ref - t_ps * 1e-12)))
+        j = int(np.clip(np.searchsorted(fb, ref[i]), 1, len(fb) - 1))
+        e = min(fb[j - 1] - ref[i], fb[j] - ref[i], key=abs) if len(fb) > 1 else fb[0] - ref[i]
+        return float(e)
+
+    def errors_since(self, t_ps):
+        """(t_ref, fb - ref) in s at every model reference edge from t_ps (from the origin) on, each
+        paired with the fb edge nearest it."""
+        ref, fb = self.loop.ref_edges, self.loop.fb_edges
+        ref = ref[ref >= t_ps * 1e-12]
+        if len(fb) < 2 or len(ref) == 0:
+            raise AssertionError(f"the model has no reference or fb edges after {t_ps} ps")
+        j = np.clip(np.searchsorted(fb, ref), 1, len(fb) - 1)
+        before, after = fb[j - 1] - ref, fb[j] - ref
+        return ref, np.where(np.abs(before) <= np.abs(after), before, after)
+
+    def phase_errors_last(self, count):
+        return self.errors_since(0)[1][-count:]
+
+    def twin(self, first_edge, count, lock_cfg, gear_time, hold_narrow=False):
+        """dilaro.model.GearLogic (the rule's Python twin) fed from clk_logic edge first_edge on with
+        the bench's own fb_cnt rising edges: d at edge m = fb_cnt rises in cycle m - 2 (the twin's
+        two-cycle synchroniser), cycle j being (edge j - 1, edge j]. Returns the edges where the
+        twin's locked first rose and where its acq first fell after that (None when not)."""
+        logic = model.GearLogic(lock_cfg, gear_time, hold_narrow)
+        rises = np.array(self.fbc_rise_t)
+        edges = np.array(self.clk_rise_t)
+        t_lock = t_gear = None
+        for m in range(first_edge, min(first_edge + count, len(edges) + 1)):
+            j = m - 2
+            lo, hi = edges[j - 2], edges[j - 1]
+            d = int(np.count_nonzero((rises > lo) & (rises <= hi)))
+            acq, locked = logic.step_d(d)
+            if locked and t_lock is None:
+                t_lock = m
+            if t_lock is not None and t_gear is None and not acq:
+                t_gear = m
+        return t_lock, t_gear
+
+    def settle_time(self, t_ps, static, tol_s):
+        """Seconds from t_ps until the phase error stays within tol_s of static to the end of the run
+        (inf when the last error is outside)."""
+        ref, err = self.errors_since(t_ps)
+        bad = np.nonzero(np.abs(err - static) > tol_s)[0]
+        if len(bad) and bad[-1] == len(err) - 1:
+            return math.inf
+        first = 0 if len(bad) == 0 else bad[-1] + 1
+        return float(ref[first] - t_ps * 1e-12)
+
+
+def describe(s):
+    return (f"band {s.band} acq {s.acq} preset {s.preset} en_core {s.en_core} en_cp {s.en_cp} "
+            f"locked {s.locked} ref_oob {s.ref_oob}")
+
+
+class Host:
+    """The register pins, driven away from clk_logic's rising edge (at its falling edge)."""
+
+    def __init__(self, dut, plant):
+        self.dut, self.plant = dut, plant
+
+    async def write(self, addr, data):
+        """Write one register; returns the clk_logic edge that sampled the write."""
+        dut = self.dut
+        await FallingEdge(dut.clk_logic)
+        dut.reg_addr.value = addr
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await RisingEdge(dut.clk_logic)
+        edge = self.plant.rises
+        await FallingEdge(dut.clk_logic)
+        dut.reg_we.value = 0
+        dut.reg_addr.value = A_STATUS       # parked on STATUS: every snapshot then holds it
+        return edge
+
+    async def read(self, addr):
+        dut = self.dut
+        await FallingEdge(dut.clk_logic)
+        dut.reg_addr.value = addr
+        await Timer(1, unit="ps")
+        value = _int(dut.reg_rdata, f"reg_rdata (address {addr})", int(get_sim_time("ps")))
+        dut.reg_addr.value = A_STATUS
+        return value
+
+
+async def start(dut, params, n=25, osc_alive=True):
+    """Reset the logic with its clocks running, then release the reset; returns (plant, host)."""
+    dut.rst_n.value = 0
+    dut.standby.value = 0
+    dut.reg_we.value = 0
+    dut.reg_addr.value = A_STATUS
+    dut.reg_wdata.value = 0
+    dut.clk_logic.value = 0
+    dut.fb_cnt.value = 0
+    await Timer(1000, unit="ps")
+    plant = Plant(dut, params, n=n, osc_alive=osc_alive)
+    cocotb.start_soon(plant.run())
+    await plant.cycles(3)
+    await FallingEdge(dut.clk_logic)
+    dut.rst_n.value = 1
+    await plant.cycles(4)
+    return plant, Host(dut, plant)
+
+
+def first_change(history, start_index, field, value):
+    """The first snapshot from start_index on where field == value (None when there is none)."""
+    for s in history[start_index:]:
+        if getattr(s, field) == value:
+            return s
+    return None
+
+
+async def enable_and_search(dut, host, plant, ctrl, max_cycles=E_SEARCH_DONE + 20):
+    """Write CTRL (with enable) and wait for the search's end; returns (E, snap at search_done)."""
+    e = await host.write(A_CTRL, ctrl)
+    s = await plant.until(lambda s: s.status() is not None and s.status() & S_SEARCH_DONE, max_cycles,
+                          "search_done after enable")
+    return e, s
+
+
+def check_search(plant, params, n, start_index, log):
+    """The band search's trial codes and result against the rule on the model's tables."""
+    outcomes, count = sar_outcomes(params, n)
+    target = n * params.fref
+    log.info("N = %d, target %.6f GHz; counts at vpreset %.4f V: %s", n, target / 1e9, params.vpreset,
+             ", ".join(f"{b}:{count[b]:.1f}" for b in range(16)))
+    seen = [s.band for s in plant.since(start_index) if s.preset and s.en_core and not s.en_cp]
+    final = plant.snap.band
+    path = tuple(compress(seen))
+    allowed = {f for _, f in outcomes}
+    paths = {tuple(compress(list(p) + [f])) for p, f in outcomes}
+    log.info("search visited %s, result band %d; the rule allows results %s", list(path), final,
+             sorted(allowed))
+    near = nearest_band(params, n)
+    assert final in allowed, (f"N = {n}: the search ended on band {final}; the rule on the model's "
+                              f"tables gives {sorted(allowed)} (counts {count[final]:.1f} at band {final})")
+    assert path in paths or path + (final,) in paths, (
+        f"N = {n}: the search tried bands {list(path)}; the rule gives one of {sorted(paths)}")
+    if len(allowed) == 1:
+        assert final == near, (f"N = {n}: band {final}, but band {near} is nearest the target at vpreset "
+                               f"({f_preset(params, near) / 1e9:.5f} GHz)")
+    return final
+
+
+def _ensure(cond, message):
+    if not cond:
+        raise AssertionError(message)
+
+
+# ===================================================================================================
+# Cases
+# ===================================================================================================
+
+@cocotb.test()
+async def startup_sequence(dut):
+    """a. OFF until enable; en_core at E+1; the search from E+9 with preset = 1 and the pump off; band,
+    search_done and en_cp at E+2650; preset released and acq = 1 at E+2654; locked; acq falls
+    GEAR_TIME edges after locked; tracking kept."""
+    params = _params()
+    plant, host = await start(dut, params)
+    await plant.cycles(20)
+    for s in plant.history:
+        _ensure((s.en_core, s.en_cp, s.preset, s.acq, s.locked, s.ref_oob) == (0, 0, 1, 0, 0, 0),
+                f"before enable the logic must be OFF (en_core 0, en_cp 0, preset 1, acq 0): {describe(s)}")
+    i0 = len(plant.history)
+    e, _ = await enable_and_search(dut, host, plant, C_ENABLE)
+    gear_time = await host.read(A_GEAR_TIME)
+    s_core = first_change(plant.history, i0, "en_core", 1)
+    _ensure(s_core is not None and s_core.rises == e + 1, f"en_core rose at edge {s_core and s_core.rises}, "
+            f"expected E+1 = {e + 1}")
+    s_cp = first_change(plant.history, i0, "en_cp", 1)
+    s_rel = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "preset released after the search")
+    s_rel = first_change(plant.history, i0, "preset", 0)
+    _ensure(s_cp.rises == e + E_SEARCH_DONE, f"en_cp rose at E+{s_cp.rises - e}, expected E+{E_SEARCH_DONE}")
+    _ensure(s_rel.rises == s_cp.rises + PUMP_WAIT,
+            f"preset fell at E+{s_rel.rises - e}, expected PUMP_WAIT = {PUMP_WAIT} edges after en_cp")
+    _ensure(s_rel.acq == 1, f"acq must rise with the preset's release: {describe(s_rel)}")
+    for s in plant.history[i0:]:
+        if s.rises < s_cp.rises:
+            _ensure(s.en_cp == 0 and s.preset == 1 and s.acq == 0 and s.locked == 0,
+                    f"during bias and search the pump is off under preset (edge E+{s.rises - e}): {describe(s)}")
+        elif s.rises < s_rel.rises:
+            _ensure(s.en_cp == 1 and s.preset == 1 and s.acq == 0,
+                    f"pump settling: en_cp 1 under preset, tracking gear (E+{s.rises - e}): {describe(s)}")
+    bands = compress([s.band for s in plant.history[i0:] if s.rises < s_cp.rises])
+    _ensure(len(bands) >= 3, f"the search must try several codes; the band pins showed {bands}")
+    s_lock = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX, "locked after the preset's release")
+    await plant.until(lambda s: s.acq == 0, gear_time + 4, "acq falls after lock")
+    gear_edge = next(s.rises for s in plant.history if s.rises > s_lock.rises and s.acq == 0)
+    _ensure(gear_edge == s_lock.rises + gear_time,
+            f"acq fell at edge L+{gear_edge - s_lock.rises}, expected GEAR_TIME = {gear_time}")
+    i1 = len(plant.history)
+    await plant.cycles(HOLD_CYCLES // 2)
+    for s in plant.history[i1:]:
+        _ensure(s.locked == 1 and s.acq == 0 and s.preset == 0 and s.en_cp == 1,
+                f"tracking must hold (edge E+{s.rises - e}): {describe(s)}")
+    dut._log.info("start-up: E = %d; en_core E+%d, en_cp E+%d, preset released E+%d, locked E+%d, "
+                  "acq fell E+%d; band %d", e, s_core.rises - e, s_cp.rises - e, s_rel.rises - e,
+                  s_lock.rises - e, gear_edge - e, plant.snap.band)
+
+
+async def _search_case(dut, params, n, expect=None, oob=None, osc_alive=True):
+    ctrl = C_ENABLE | (C_SEL26 if n == 26 else 0)
+    plant, host = await start(dut, params, n=n, osc_alive=osc_alive)
+    i0 = len(plant.history)
+    e, s_done = await enable_and_search(dut, host, plant, ctrl)
+    status = await host.read(A_STATUS)
+    band_reg = await host.read(A_BAND)
+    _ensure(band_reg == plant.snap.band, f"BAND reads {band_reg}, the band pins show {plant.snap.band}")
+    return plant, host, e, i0, status
+
+
+@cocotb.test()
+async def band_search_n25(dut):
+    """b. N = 25: the search ends on the band nearest the target at vpreset (the rule's result),
+    search_done set, no flag, the pump on after it."""
+    params = _params()
+    plant, host, e, i0, status = await _search_case(dut, params, 25)
+    _ensure(status & S_SEARCH_DONE and not status & S_REF_OOB, f"STATUS = {status:#04x} after the search")
+    band = check_search(plant, params, 25, i0, dut._log)
+    s = await plant.until(lambda s: s.en_cp == 1, 4, "en_cp after the search")
+    dut._log.info("N = 25: band %d after %d edges", band, s.rises - e)
+
+
+@cocotb.test()
+async def band_search_n26(dut):
+    """c. The same at N = 26 (sel26 = 1)."""
+    params = _params()
+    plant, host, e, i0, status = await _search_case(dut, params, 26)
+    _ensure(status & S_SEARCH_DONE and not status & S_REF_OOB, f"STATUS = {status:#04x} after the search")
+    band = check_search(plant, params, 26, i0, dut._log)
+    dut._log.info("N = 26: band %d", band)
+
+
+async def _end_code(dut, band_needed):
+    base = _params()
+    factor = 25 * base.fref / f_preset(base, band_needed)
+    params = scaled(base, factor)
+    dut._log.info("tables scaled by %.5f: band %d gives the target at vpreset", factor, band_needed)
+    plant, host, e, i0, status = await _search_case(dut, params, 25)
+    _ensure(status & S_SEARCH_DONE and not status & S_REF_OOB,
+            f"STATUS = {status:#04x}: an end band that reaches the target is not out of band")
+    band = check_search(plant, params, 25, i0, dut._log)
+    _ensure(band == band_needed, f"the search ended on band {band}, the target needs band {band_needed}")
+
+
+@cocotb.test()
+async def band_search_end_code_0(dut):
+    """d. Tables scaled so that the target needs band 0 (the highest frequency): the search reaches it."""
+    await _end_code(dut, 0)
+
+
+@cocotb.test()
+async def band_search_end_code_15(dut):
+    """d. Tables scaled so that the target needs band 15 (the lowest frequency): the search reaches it."""
+    await _end_code(dut, 15)
+
+
+async def _parked(dut, plant, host, e, i0, status, cause, cause_name):
+    _ensure(status & S_REF_OOB and status & S_SEARCH_DONE, f"STATUS = {status:#04x}: ref_oob and search_done expected")
+    _ensure(status & cause, f"STATUS = {status:#04x}: the cause bit {cause_name} expected")
+    _ensure(plant.snap.ref_oob == 1, "the ref_oob pin must be 1")
+    i1 = len(plant.history)
+    await plant.cycles(HOLD_CYCLES)
+    for s in plant.history[i0:]:
+        _ensure(s.locked == 0, f"locked rose with the reference out of band (E+{s.rises - e})")
+        _ensure(s.en_cp == 0, f"the pump came on with the reference out of band (E+{s.rises - e})")
+    for s in plant.history[i1:]:
+        _ensure(s.ref_oob == 1 and s.preset == 1 and s.acq == 0,
+                f"the sequencer must stay parked (E+{s.rises - e}): {describe(s)}")
+    dut._log.info("parked at band %d, STATUS %#04x, %d edges after enable", plant.snap.band, status,
+                  plant.snap.rises - e)
+
+
+@cocotb.test()
+async def ref_above_every_band(dut):
+    """e. Every band too slow (band 0 5 % below the target at vpreset): ref_oob with osc_too_slow, band
+    0, pump off, never locked, parked for HOLD_CYCLES."""
+    base = _params()
+    params = scaled(base, (1 - OOB_TABLE_SCALE) * 25 * base.fref / f_preset(base, 0))
+    plant, host, e, i0, status = await _search_case(dut, params, 25)
+    _ensure(plant.snap.band == 0, f"band {plant.snap.band}: the search must end at band 0")
+    await _parked(dut, plant, host, e, i0, status, S_TOO_SLOW, "osc_too_slow")
+
+
+@cocotb.test()
+async def ref_below_every_band(dut):
+    """f. Every band too fast (band 15 5 % above the target at vpreset): ref_oob with osc_too_fast,
+    band 15, pump off, never locked, parked."""
+    base = _params()
+    params = scaled(base, (1 + OOB_TABLE_SCALE) * 25 * base.fref / f_preset(base, 15))
+    plant, host, e, i0, status = await _search_case(dut, params, 25)
+    _ensure(plant.snap.band == 15, f"band {plant.snap.band}: the search must end at band 15")
+    await _parked(dut, plant, host, e, i0, status, S_TOO_FAST, "osc_too_fast")
+
+
+@cocotb.test()
+async def dead_oscillator(dut):
+    """g. The oscillator never runs (osc_on False): ref_oob with osc_dead after the first window, pump
+    off, never locked, parked."""
+    params = _params()
+    plant, host = await start(dut, params, osc_alive=False)
+    i0 = len(plant.history)
+    e = await host.write(A_CTRL, C_ENABLE)
+    await plant.until(lambda s: s.ref_oob == 1, BIAS_WAIT + SETTLE + SEARCH_W + 20,
+                      "ref_oob with a dead oscillator")
+    status = await host.read(A_STATUS)
+    _ensure(not plant.loop.fb_edges.size, "the dead oscillator gave fb edges")
+    await _parked(dut, plant, host, e, i0, status, S_OSC_DEAD, "osc_dead")
+
+
+async def _to_tracking(dut, params, ctrl=C_ENABLE, n=25):
+    """Enable, search, release, lock, gear change; returns the plant, host and the edges."""
+    plant, host = await start(dut, params, n=n)
+    i0 = len(plant.history)
+    e, _ = await enable_and_search(dut, host, plant, ctrl)
+    gear_time = await host.read(A_GEAR_TIME)
+    s_rel = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "preset released")
+    s_lock = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX, "locked after the preset's release")
+    s_gear = await plant.until(lambda s: s.acq == 0, gear_time + 4, "acq falls after lock")
+    return plant, host, e, i0, gear_time, s_rel, s_lock, s_gear
+
+
+@cocotb.test()
+async def lock_and_gear(dut):
+    """h. From the searched band: acquisition, locked, acq falls GEAR_TIME edges after locked; the
+    model's phase error at the gear change lies within RESIDUE_MAX_PS of the acquisition gear's static
+    point (offset_s.acq); the loop stays locked in the tracking gear and settles within
+    TRACK_SETTLE_MAX_PS of the tracking gear's static point (offset_s.track)."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    gear_edge = next(s for s in plant.history[i0:] if s.rises > s_lock.rises and s.acq == 0)
+    _ensure(gear_edge.rises == s_lock.rises + gear_time,
+            f"acq fell at L+{gear_edge.rises - s_lock.rises}, expected GEAR_TIME = {gear_time}")
+    lock_cfg = await host.read(A_LOCK_CFG)
+    twin_lock, twin_gear = plant.twin(s_rel.rises + 1, gear_edge.rises - s_rel.rises + 8, lock_cfg, gear_time)
+    p_edge = s_rel.rises
+    dut._log.info("the rule's twin (dilaro.model.GearLogic) on the same fb_cnt edges: locked at P+%s, acq "
+                  "falls at P+%s; the logic: P+%d and P+%d", None if twin_lock is None else twin_lock - p_edge,
+                  None if twin_gear is None else twin_gear - p_edge, s_lock.rises - p_edge, gear_edge.rises - p_edge)
+    _ensure(twin_lock is not None and abs(twin_lock - s_lock.rises) <= 1,
+            f"locked rose at edge P+{s_lock.rises - s_rel.rises}; the rule's twin on the same edges says "
+            f"P+{None if twin_lock is None else twin_lock - s_rel.rises} (one edge of latency allowed)")
+    # the gear switch: the model takes acq = 0 from the first reference edge that reads it
+    e_switch = plant.phase_error_near(gear_edge.t_ps)
+    residue = e_switch - params.offset_s["acq"]
+    i1 = len(plant.history)
+    await plant.cycles(HOLD_CYCLES)
+    for s in plant.history[i1:]:
+        _ensure(s.locked == 1 and s.acq == 0, f"the loop must stay locked in tracking: {describe(s)}")
+    settled = float(np.mean(plant.phase_errors_last(20)))
+    settle = plant.settle_time(s_rel.t_ps, params.offset_s["track"], TRACK_SETTLE_MAX_PS * 1e-12)
+    dut._log.info("band %d; preset released E+%d, locked E+%d (%.2f us after release), gear E+%d; "
+                  "phase error at the gear change %.2f ps (acquisition static point %.2f ps: residue "
+                  "%.2f ps, bound %.0f ps); settled in tracking %.2f ps (static point %.2f ps), within %.0f ps of "
+                  "it from %.2f us after the preset's release",
+                  s_gear.band, s_rel.rises - e, s_lock.rises - e,
+                  (s_lock.rises - s_rel.rises) * 2 * plant.tref * 1e-6, gear_edge.rises - e, e_switch * 1e12,
+                  params.offset_s["acq"] * 1e12, residue * 1e12, RESIDUE_MAX_PS, settled * 1e12,
+                  params.offset_s["track"] * 1e12, TRACK_SETTLE_MAX_PS, settle * 1e6)
+    _ensure(abs(residue) * 1e12 <= RESIDUE_MAX_PS,
+            f"phase residue at the gear change {residue * 1e12:.2f} ps, bound {RESIDUE_MAX_PS} ps "
+            f"(error {e_switch * 1e12:.2f} ps against the acquisition gear's static "
+            f"{params.offset_s['acq'] * 1e12:.2f} ps)")
+    _ensure(abs(settled - params.offset_s["track"]) * 1e12 <= TRACK_SETTLE_MAX_PS,
+            f"tracking settled at {settled * 1e12:.2f} ps, static point {params.offset_s['track'] * 1e12:.2f} ps")
+
+
+@cocotb.test()
+async def hold_narrow_fallback(dut):
+    """i. hold_narrow: acq is never 1; the loop still locks in the tracking gear (bound
+    LOCK_NARROW_CYCLES_MAX) and stays locked."""
+    params = _params()
+    plant, host = await start(dut, params)
+    i0 = len(plant.history)
+    e, _ = await enable_and_search(dut, host, plant, C_ENABLE | C_HOLD_NARROW)
+    s_rel = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "preset released")
+    s_lock = await plant.until(lambda s: s.locked == 1, LOCK_NARROW_CYCLES_MAX, "locked with hold_narrow")
+    i1 = len(plant.history)
+    await plant.cycles(HOLD_CYCLES)
+    for s in plant.history[i0:]:
+        _ensure(s.acq == 0, f"acq rose with hold_narrow (E+{s.rises - e})")
+    for s in plant.history[i1:]:
+        _ensure(s.locked == 1, f"lost lock with hold_narrow (E+{s.rises - e})")
+    status = await host.read(A_STATUS)
+    _ensure(status & S_LOCKED and not status & S_ACQ, f"STATUS = {status:#04x}")
+    settle = plant.settle_time(s_rel.t_ps, params.offset_s["track"], TRACK_SETTLE_MAX_PS * 1e-12)
+    dut._log.info("hold_narrow: locked %d edges (%.2f us) after the preset's release; the model's phase "
+                  "error within %.0f ps of the tracking gear's static point from %.2f us after it",
+                  s_lock.rises - s_rel.rises, (s_lock.rises - s_rel.rises) * 2 * plant.tref * 1e-6,
+                  TRACK_SETTLE_MAX_PS, settle * 1e6)
+    _ensure(math.isfinite(settle), f"with hold_narrow the phase error did not settle within "
+            f"{TRACK_SETTLE_MAX_PS} ps of the tracking static point by the end of the run")
+
+
+@cocotb.test()
+async def loss_of_lock_relock(dut):
+    """j. A reference phase step that moves clk_logic's edges past fb_cnt's (dt = the time from a
+    clk_logic rising edge to the next fb_cnt rising edge, plus Tref/4): locked falls, lol_sticky is
+    set, acq returns to 1, the loop relocks and the gear drops again; writing 1 to STATUS[3] clears
+    lol_sticky while the lock stays."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    await plant.cycles(HOLD_CYCLES // 2)
+    _ensure(plant.snap.locked == 1 and plant.snap.acq == 0, f"not tracking before the step: {describe(plant.snap)}")
+    status = await host.read(A_STATUS)
+    _ensure(not status & S_LOL_STICKY, f"lol_sticky set before any loss of lock: STATUS = {status:#04x}")
+    await plant.refs(1)
+    u = (plant.t_fbc_rise - plant.t_clk_rise) % (2 * plant.tref)
+    dt = int(u + plant.tref // 4)
+    plant.step_ps = dt
+    i1 = len(plant.history)
+    s_lost = await plant.until(lambda s: s.locked == 0, 4 * 2 ** (RESET_VALUES[A_LOCK_CFG] & 15) + 16,
+                               "locked falls after the reference phase step")
+    s_acq = await plant.until(lambda s: s.acq == 1, 4, "acq returns to 1 after the loss of lock")
+    status = await host.read(A_STATUS)
+    _ensure(status & S_LOL_STICKY, f"lol_sticky not set after the loss of lock: STATUS = {status:#04x}")
+    s_relock = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX, "relock after the step")
+    await plant.until(lambda s: s.acq == 0, gear_time + 4, "acq falls again after the relock")
+    gear_edge = next(s.rises for s in plant.history[i1:] if s.rises > s_relock.rises and s.acq == 0)
+    _ensure(gear_edge == s_relock.rises + gear_time, f"acq fell at L+{gear_edge - s_relock.rises} after the relock")
+    status = await host.read(A_STATUS)
+    _ensure(status & S_LOL_STICKY, f"lol_sticky must stay set until cleared: STATUS = {status:#04x}")
+    await host.write(A_STATUS, S_LOL_STICKY)
+    status = await host.read(A_STATUS)
+    _ensure(not status & S_LOL_STICKY, f"writing 1 to STATUS[3] did not clear lol_sticky: {status:#04x}")
+    _ensure(status & S_LOCKED, f"the clear must leave the lock: STATUS = {status:#04x}")
+    await plant.cycles(HOLD_CYCLES // 2)
+    _ensure(all(s.locked for s in plant.history[-HOLD_CYCLES:]), "the relocked loop must stay locked")
+    t0 = plant.history[i1].rises
+    dut._log.info("phase step %d ps (fb_cnt rose %d ps after clk_logic's edge); from the step: lock lost "
+                  "at +%d edges, acq back at +%d, relocked at +%d (%.2f us), acq fell at +%d", dt, u,
+                  s_lost.rises - t0, s_acq.rises - t0, s_relock.rises - t0,
+                  (s_relock.rises - t0) * 2 * plant.tref * 1e-6, gear_edge - t0)
+
+
+@cocotb.test()
+async def standby_keeps_band(dut):
+    """k. Standby (the pin, then CTRL[1]) from tracking: en_core = en_cp = 0, preset 1, acq 0,
+    locked 0 from the 4th edge after the pin rises (the 2nd after the write), the band kept; the wake
+    (en_core at the 4th edge after the pin falls, the 2nd after the write) skips the search: the band
+    never changes, search_done stays set, en_cp rises BIAS_WAIT edges after en_core and the preset
+    falls PUMP_WAIT edges later, not a search later; the loop locks again."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    band = plant.snap.band
+    for how in ("pin", "CTRL[1]"):
+        if how == "pin":
+            dut.standby.value = 1
+            off_edge = plant.rises + 4     # two synchroniser flops, the sleep flop, the output flops
+        else:
+            off_edge = await host.write(A_CTRL, C_ENABLE | C_STANDBY) + 2
+        i1 = len(plant.history)
+        s_sleep = await plant.until(lambda s: s.en_core == 0, 6, f"en_core falls in standby ({how})")
+        _ensure(s_sleep.rises == off_edge,
+                f"standby ({how}): en_core fell at edge {s_sleep.rises}, expected {off_edge}")
+        await plant.cycles(HOLD_CYCLES // 3)
+        for s in plant.history[i1:]:
+            if s.rises > s_sleep.rises:
+                _ensure((s.en_core, s.en_cp, s.preset, s.acq, s.locked) == (0, 0, 1, 0, 0),
+                        f"standby ({how}): analog off under preset, no lock: {describe(s)}")
+            _ensure(s.band == band, f"standby ({how}) changed the band from {band} to {s.band}")
+        status = await host.read(A_STATUS)
+        _ensure(status & S_SEARCH_DONE, f"search_done must be kept in standby ({how}): STATUS = {status:#04x}")
+        if how == "pin":
+            dut.standby.value = 0
+            wake_edge = plant.rises + 4
+        else:
+            wake_edge = await host.write(A_CTRL, C_ENABLE) + 2
+        i2 = len(plant.history)
+        s_wake = await plant.until(lambda s: s.en_core == 1, 6, f"en_core rises at the wake ({how})")
+        _ensure(s_wake.rises == wake_edge,
+                f"wake ({how}): en_core rose at edge {s_wake.rises}, expected {wake_edge}")
+        fb = plant.loop.fb_edges
+        ran = fb[(fb > s_sleep.t_ps * 1e-12) & (fb <= s_wake.t_ps * 1e-12)]
+        _ensure(len(ran) == 0, f"the oscillator gave {len(ran)} fb edges in standby ({how}): en_core was 0")
+        s_rel2 = await plant.until(lambda s: s.preset == 0, BIAS_WAIT + PUMP_WAIT + 8,
+                                   f"the wake releases the preset without a search ({how})")
+        s_lock2 = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX, f"relock after the wake ({how})")
+        await plant.until(lambda s: s.acq == 0, gear_time + 4, f"acq falls after the wake's relock ({how})")
+        for s in plant.history[i2:]:
+            _ensure(s.band == band, f"the wake ({how}) changed the band from {band} to {s.band}")
+            st = s.status()
+            _ensure(st is None or st & S_SEARCH_DONE, f"search_done fell at the wake ({how}): the search ran again")
+        s_cp = first_change(plant.history, i2, "en_cp", 1)
+        _ensure(s_cp is not None and s_cp.rises == s_wake.rises + BIAS_WAIT,
+                f"wake ({how}): en_cp at +{s_cp and s_cp.rises - s_wake.rises} edges, expected BIAS_WAIT = {BIAS_WAIT}")
+        _ensure(s_rel2.rises == s_cp.rises + PUMP_WAIT,
+                f"wake ({how}): preset released {s_rel2.rises - s_cp.rises} edges after en_cp, expected {PUMP_WAIT}")
+        dut._log.info("standby (%s): asleep at +%d edges, wake: en_cp +%d, preset released +%d, relocked +%d "
+                      "edges after en_core; band %d kept", how, s_sleep.rises - plant.history[i1].rises,
+                      s_cp.rises - s_wake.rises, s_rel2.rises - s_wake.rises, s_lock2.rises - s_wake.rises, band)
+
+
+@cocotb.test()
+async def registers(dut):
+    """l. Reset values of every address; write and read back CTRL, BAND_SET, GEAR_TIME, LOCK_CFG
+    (unused bits read 0, restart reads 0, sel26 pin = CTRL[3]); STATUS and BAND read-only (writes
+    change nothing); addresses 6 and 7 read 0; BAND reads BAND_SET under band_force; a reset restores
+    the reset values."""
+    params = _params()
+    plant, host = await start(dut, params)
+
+    async def check_reset_values(when):
+        for addr, value in RESET_VALUES.items():
+            got = await host.read(addr)
+            _ensure(got == value, f"{when}: address {addr} reads {got:#04x}, reset value {value:#04x}")
+
+    await check_reset_values("after reset")
+    for data, expect in ((0x1E, 0x1E), (0x3E, 0x1E), (0xC2, 0x02), (0x08, 0x08), (0x00, 0x00)):
+        await host.write(A_CTRL, data)
+        got = await host.read(A_CTRL)
+        _ensure(got == expect, f"CTRL: wrote {data:#04x}, read {got:#04x}, expected {expect:#04x}")
+        _ensure(plant.snap.sel26 == (expect >> 3) & 1, f"sel26 pin {plant.snap.sel26} after CTRL = {expect:#04x}")
+        _ensure(plant.snap.en_core == 0, f"en_core rose with enable = 0 (CTRL = {data:#04x})")
+    for addr, mask in ((A_BAND_SET, 0x0F), (A_GEAR_TIME, 0xFF), (A_LOCK_CFG, 0xFF)):
+        for data in (0xA5, 0x5A, 0xFF, 0x00):
+            await host.write(addr, data)
+            got = await host.read(addr)
+            _ensure(got == data & mask,
+                    f"address {addr}: wrote {data:#04x}, read {got:#04x}, expected {data & mask:#04x}")
+    for addr in (A_STATUS, A_BAND, 6, 7):
+        before = await host.read(addr)
+        await host.write(addr, 0xF7)
+        got = await host.read(addr)
+        _ensure(got == before, f"address {addr} is read-only: wrote 0xf7, read {got:#04x} (was {before:#04x})")
+    _ensure(plant.snap.band == 8, f"a write to BAND moved the band pins to {plant.snap.band}")
+    await host.write(A_BAND_SET, 0x05)
+    e = await host.write(A_CTRL, C_ENABLE | C_BAND_FORCE)
+    await plant.until(lambda s: s.rises >= e + BIAS_WAIT + 2, BIAS_WAIT + 6, "the forced band's search point")
+    got = await host.read(A_BAND)
+    status = await host.read(A_STATUS)
+    _ensure(got == 5 and plant.snap.band == 5, f"band_force: BAND reads {got}, pins {plant.snap.band}, BAND_SET 5")
+    _ensure(status & S_SEARCH_DONE, f"band_force: search_done must be set with BAND_SET taken: {status:#04x}")
+    await host.write(A_CTRL, 0x00)
+    await FallingEdge(dut.clk_logic)
+    dut.rst_n.value = 0
+    await plant.cycles(2)
+    await FallingEdge(dut.clk_logic)
+    dut.rst_n.value = 1
+    await plant.cycles(4)
+    await check_reset_values("after a second reset")
+
+
+@cocotb.test()
+async def restart_and_enable_off(dut):
+    """m. restart (CTRL[5]) from tracking: at the next edge the search point (en_cp falls, preset 1,
+    search_done falls, band pins 8), the search runs again and ends on the same band, and the loop
+    relocks; then enable = 0: OFF (en_core 0, search_done and ref_oob clear), and enable again runs
+    the whole start with a search (not the kept band)."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    band = plant.snap.band
+    r = await host.write(A_CTRL, C_ENABLE | C_RESTART)
+    s_cp = await plant.until(lambda s: s.en_cp == 0, 4, "en_cp falls at the restart")
+    _ensure(s_cp.rises == r + 1 and s_cp.preset == 1 and s_cp.band == 8 and s_cp.locked == 0,
+            f"restart: the search point at edge R+{s_cp.rises - r}: {describe(s_cp)}")
+    ctrl = await host.read(A_CTRL)
+    _ensure(ctrl == C_ENABLE, f"CTRL reads {ctrl:#04x} after the restart (restart reads 0)")
+    status = await host.read(A_STATUS)
+    _ensure(not status & S_SEARCH_DONE, f"search_done must fall at the restart: STATUS = {status:#04x}")
+    i1 = len(plant.history)
+    await plant.until(lambda s: s.status() is not None and s.status() & S_SEARCH_DONE, SEARCH_CYCLES + 20,
+                      "search_done after the restart's search")
+    tried = compress([s.band for s in plant.history[i1:]])
+    _ensure(len(tried) >= 3 and plant.snap.band == band,
+            f"the restart's search tried {tried} and ended on band {plant.snap.band}; the first search gave {band}")
+    await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX + PUMP_WAIT + 4, "relock after the restart")
+    off = await host.write(A_CTRL, 0x00)
+    s_off = await plant.until(lambda s: s.en_core == 0, 4, "en_core falls with enable = 0")
+    status = await host.read(A_STATUS)
+    _ensure(s_off.rises == off + 1 and (s_off.en_cp, s_off.preset, s_off.acq, s_off.locked) == (0, 1, 0, 0),
+            f"enable = 0: OFF at edge +{s_off.rises - off}: {describe(s_off)}")
+    _ensure(status & (S_SEARCH_DONE | S_REF_OOB | S_LOCKED) == 0, f"enable = 0 must clear the flags: {status:#04x}")
+    await plant.cycles(20)
+    e2 = await host.write(A_CTRL, C_ENABLE)
+    await plant.cycles(BIAS_WAIT + 200)
+    for s in plant.history:
+        if s.rises > e2 + BIAS_WAIT + 1:
+            _ensure(s.en_core == 1 and s.en_cp == 0 and s.preset == 1,
+                    f"enable again must search (pump off under preset), not take the kept band: {describe(s)}")
+    dut._log.info("restart at edge %d: search point +%d, band %d again; enable = 0 -> OFF +%d; enable "
+                  "again searches", r, s_cp.rises - r, band, s_off.rises - off)

@@ -1,0 +1,49 @@
+"""The logic's band search rule (rtl/dilaro_band_search.sv), for benches that search over oscillator runs.
+
+The logic counts fb_cnt edges against clk_logic in a window of W cycles: a count above W means the
+oscillator is too fast at the preset voltage. It searches the four bits from the MSB, starting from
+code 0: a trial code (the kept bits with this bit set) keeps its bit when the oscillator is too fast
+(f > target: a higher code switches in more capacitance and lowers f; band 0 is the highest
+frequency). After bit 0 the result c0 is counted again and the band is c0 + 1 when that is nearer the
+target than c0 (c0 < 15), else c0. Here "count" is the frequency itself: the count over W cycles is
+W * f / target, so comparing f with the target is the same decision without the window's one-count
+quantisation (W = 512: 0.2 %, a fifth of a band step).
+
+sar(freq, target) takes freq(codes) -> {code: f_hz}, called with the codes of one step together
+(a trial and both codes the next step may try), so that a bench can run them side by side, and
+returns (band, {code: f_hz of every code visited}, [the trials in order]).
+"""
+
+
+def sar(freq, target):
+    if not target > 0:
+        raise ValueError(f"band search: target {target} Hz must be positive")
+    seen = {}
+
+    def ask(codes):
+        todo = [c for c in dict.fromkeys(codes) if c not in seen and 0 <= c <= 15]
+        if todo:
+            got = freq(todo)
+            missing = [c for c in todo if c not in got]
+            if missing:
+                raise ValueError(f"band search: no frequency for codes {missing}")
+            seen.update({c: float(got[c]) for c in todo})
+
+    code, trials = 0, []
+    bits = [3, 2, 1, 0]
+    while bits:
+        b = bits.pop(0)
+        trial = code | 1 << b
+        ahead = [trial]
+        if bits:
+            ahead += [trial | 1 << bits[0], code | 1 << bits[0]]
+        ask(ahead)
+        fast = seen[trial] > target
+        trials.append((trial, seen[trial], fast))
+        if fast:
+            code = trial
+    ask([code, code + 1])
+    band = code
+    if code < 15 and abs(seen[code + 1] - target) < abs(seen[code] - target):
+        band = code + 1
+    return band, seen, trials

@@ -1,0 +1,640 @@
+"""The loop model's parameters, from ngspice runs of the project's blocks at one corner.
+
+measure(folder, corner_name) runs the block decks below through dilaro.spice (under signoff, on
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST; by hand, on the header and cells it builds) and returns the
+parameter dictionary that dilaro.model reads (SI units):
+
+  key            deck (benches/blocks/)  what is measured
+  vpreset        mdl_cp.sp    DC: the bias block's vpreset output
+  icp            mdl_cp.sp    DC: pump output current with up held on (sourcing) and with dn held on
+                              (sinking), each gear, vctrl 0.3 .. 1.5 V in 0.05 V steps; the bias block
+                              feeds the pump's ibias as in the top
+  leak           mdl_cp.sp    DC: net output current with up = dn = 0 at vctrl = LEAK_V, each gear,
+                              positive into vctrl
+  pfd_reset_s    mdl_pfd.sp   transient, tracking gear: the overlap of the up and dn pulses (vdd/2 points)
+                              with coincident ref and fb edges (reset_pulse)
+  offset_s       mdl_pfd.sp   transient, one run per gear: PFD + pump + filter, charge per reference
+                              cycle at the offsets OFFSETS_PS (fb minus ref), zero of the least-squares
+                              line (zero_offset)
+  r_track, r_acq, c1, c2, r3, c3
+                 mdl_lpf.sp   AC admittances at the filter's ports, solved for the elements
+                              (filter_elements)
+  c_var          mdl_cvar.sp  transient: step of the mean charge (over whole tank periods) that the running
+                              oscillator's control port (band CVAR_BAND) draws over a 50 mV step about
+                              0.9 V, less a reference run's drift (c_var_from)
+  q_gear         mdl_gear.sp  transient: charge that acq 1 -> 0 (a kit-sized buffer from an ideal step)
+                              moves into an ideal source holding vctrl, split into the fast part (vctrl's
+                              side) and the part that drains from the C1 node through R (q_gear_from)
+  div_delay_s    mdl_div.sp   transient: the real oscillator (band DIV_BAND, 0.9 V) into the divider
+                              chain: fb edge minus the tank's zero crossing that caused it (informational)
+  tables         vco_tune.sp  (through dilaro.vco.run_band) f(vctrl) per band at the control voltages
+                              VCTRLS, inside the pump's matched window at every corner
+
+Every figure comes from a run; a run that fails, or a printed line that is missing or garbled, raises
+(spice.SimError or BlockError, a ValueError): nothing is filled in.
+
+Cheaper calls: bands= fewer bands; only= a set of keys (the decks that those keys need, and no other,
+are run): e.g. only=LOOP_KEYS (all but div_delay_s), bands=(7,) for the loop bench.
+"""
+
+import json
+import math
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from dilaro import spice, vco
+
+FREF = 156.25e6
+GEARS = ("track", "acq")
+VCTRLS = (0.35, 0.6, 0.9, 1.2, 1.35)      # tables' control voltages (V): inside 0.34..1.36 V at slow
+LEAK_V = 0.9                             # control voltage of the leakage figure (V)
+CVAR_BAND = 7                            # band of the varactor-load run
+DIV_BAND = 7                             # band of the divider-latency run
+OFFSETS_PS = (-31.7, -16.9, 0.0, 17.3, 32.9)   # fb minus ref per measured cycle (ps), see mdl_pfd.sp
+OFFSET_NUDGE_PS = 0.41                   # one retry with the non-zero offsets moved by this much (ps)
+KEYS = ("vpreset", "icp", "leak", "pfd_reset_s", "offset_s", "r_track", "r_acq", "c1", "c2", "r3", "c3",
+        "c_var", "q_gear", "div_delay_s", "tables")
+LOOP_KEYS = frozenset(KEYS) - {"div_delay_s"}
+DECKS = {name: spice.ROOT / "benches" / "blocks" / f"mdl_{name}.sp" for name in ("cp", "pfd", "lpf", "cvar", "gear", "div")}
+# which deck gives which keys
+DECK_KEYS = {"cp": ("vpreset", "icp", "leak"), "pfd": ("pfd_reset_s", "offset_s"),
+             "lpf": ("r_track", "r_acq", "c1", "c2", "r3", "c3"), "cvar": ("c_var",), "gear": ("q_gear",),
+             "div": ("div_delay_s",)}
+# ngspice lines that void a run although ngspice exits 0 (a meas integ/avg over a window outside the data
+# prints 0 with "from= nan" and no error)
+BAD_OUTPUT = re.compile(r"(?i)timestep too small|is not available|no such vector|undefined variable"
+                        r"|unknown subckt|could not find|\b(from|to)=\s*nan\b")
+
+
+class BlockError(ValueError):
+    """A block run's printed lines are missing or garbled, or they give no valid figure."""
+
+
+# ---------------------------------------------------------------------------------------------------
+# Printed lines
+# ---------------------------------------------------------------------------------------------------
+
+def records(text, tag, numeric=None):
+    """Every line 'TAG key=value ...' as a dict. Values named in `numeric` (all, if None) must be numbers.
+    A tagged line with a field that is not key=value, or an empty or non-numeric number, raises."""
+    found = []
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or parts[0] != tag:
+            continue
+        fields = {}
+        for item in parts[1:]:
+            if "=" not in item:
+                raise BlockError(f"{tag}: garbled field {item!r} in line {line.strip()!r}")
+            key, value = item.split("=", 1)
+            if numeric is None or key in numeric:
+                try:
+                    number = float(value)
+                except ValueError:
+                    raise BlockError(f"{tag}: {key}={value!r} is not a number in line {line.strip()!r}") from None
+                if not math.isfinite(number):
+                    raise BlockError(f"{tag}: {key} is not finite in line {line.strip()!r}")
+                fields[key] = number
+            else:
+                fields[key] = value
+        found.append(fields)
+    return found
+
+
+def need(record, keys, tag):
+    """The record's values for keys, in order; a missing key raises."""
+    missing = [k for k in keys if k not in record]
+    if missing:
+        raise BlockError(f"{tag}: line lacks {', '.join(missing)}")
+    return [record[k] for k in keys]
+
+
+# ---------------------------------------------------------------------------------------------------
+# Pump (mdl_cp.sp)
+# ---------------------------------------------------------------------------------------------------
+
+def parse_cp(text, leak_v=LEAK_V):
+    """icp tables, leakage at leak_v, vpreset and the bias current, from mdl_cp's MDL_CP and MDL_BIAS lines."""
+    bias = records(text, "MDL_BIAS")
+    if len(bias) != 1:
+        raise BlockError(f"MDL_BIAS: expected one line, found {len(bias)}")
+    ib_cp, vpreset = need(bias[0], ("ib_cp", "vpreset"), "MDL_BIAS")
+    if ib_cp <= 1e-6:
+        raise BlockError(f"MDL_BIAS: the bias block sources {ib_cp:.3g} A into the pump: the operating point "
+                         "found its zero-current state")
+    rows = records(text, "MDL_CP", numeric=("v", "i"))
+    table = {}
+    for row in rows:
+        gear, mode, v, i = need(row, ("gear", "mode", "v", "i"), "MDL_CP")
+        if gear not in GEARS or mode not in ("up", "dn", "leak"):
+            raise BlockError(f"MDL_CP: unknown gear {gear!r} or mode {mode!r}")
+        key = round(v, 6)
+        if key in table.setdefault((gear, mode), {}):
+            raise BlockError(f"MDL_CP: gear {gear} mode {mode} v {v} printed twice")
+        table[(gear, mode)][key] = i
+    icp, leak = {}, {}
+    for gear in GEARS:
+        for mode in ("up", "dn", "leak"):
+            if len(table.get((gear, mode), {})) < 2:
+                raise BlockError(f"MDL_CP: gear {gear} mode {mode}: fewer than two points")
+        vs = sorted(table[(gear, "up")])
+        if sorted(table[(gear, "dn")]) != vs:
+            raise BlockError(f"MDL_CP: gear {gear}: up and dn sweeps have different control voltages")
+        icp[gear] = {"v": vs, "up": [table[(gear, "up")][v] for v in vs], "dn": [table[(gear, "dn")][v] for v in vs]}
+        at = round(leak_v, 6)
+        if at not in table[(gear, "leak")]:
+            raise BlockError(f"MDL_CP: gear {gear}: no leakage point at {leak_v} V")
+        leak[gear] = table[(gear, "leak")][at]
+    return {"vpreset": vpreset, "icp": icp, "leak": leak, "ib_cp": ib_cp}
+
+
+# ---------------------------------------------------------------------------------------------------
+# PFD + pump + filter (mdl_pfd.sp)
+# ---------------------------------------------------------------------------------------------------
+
+def reset_pulse(up_rise, up_fall, dn_rise, dn_fall):
+    """Both-on width of an up and a dn pulse: min(falls) - max(rises). Raises unless both pulses exist
+    and overlap."""
+    if not (up_fall > up_rise and dn_fall > dn_rise):
+        raise BlockError(f"pulses end before they start: up {up_rise}..{up_fall}, dn {dn_rise}..{dn_fall}")
+    width = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if width <= 0:
+        raise BlockError(f"up ({up_rise}..{up_fall}) and dn ({dn_rise}..{dn_fall}) do not overlap: no reset pulse")
+    return width
+
+
+def zero_offset(points):
+    """Zero of the least-squares line q = a + b dt through (dt, q) points: dt0 = -a/b (s).
+    Needs three distinct offsets and a positive slope (charge rises as fb lags ref); a zero farther than
+    one span outside the offsets run is an extrapolation the line does not support, and raises."""
+    pts = [(float(dt), float(q)) for dt, q in points]
+    dts = sorted({dt for dt, _ in pts})
+    if len(dts) < 3:
+        raise BlockError(f"zero offset needs at least three distinct offsets, got {len(dts)}")
+    n = len(pts)
+    sx = sum(dt for dt, _ in pts)
+    sy = sum(q for _, q in pts)
+    sxx = sum(dt * dt for dt, _ in pts)
+    sxy = sum(dt * q for dt, q in pts)
+    den = n * sxx - sx * sx
+    b = (n * sxy - sx * sy) / den
+    a = (sy - b * sx) / n
+    if not b > 0:
+        raise BlockError(f"charge per cycle does not rise with the offset (slope {b:.3g} C/s): no zero")
+    dt0 = -a / b
+    span = dts[-1] - dts[0]
+    if not dts[0] - span <= dt0 <= dts[-1] + span:
+        raise BlockError(f"zero-charge offset {dt0 * 1e12:.1f} ps lies far outside the offsets run "
+                         f"({dts[0] * 1e12:.1f} .. {dts[-1] * 1e12:.1f} ps)")
+    return dt0, b
+
+
+def parse_pfd(text, gear_index, n_offsets=len(OFFSETS_PS)):
+    """(reset pulse width, zero-charge offset, charge gain C/s, points) of one gear from mdl_pfd's lines."""
+    pulses = [r for r in records(text, "MDL_PULSE") if r.get("gear") == gear_index]
+    if len(pulses) != 1:
+        raise BlockError(f"MDL_PULSE gear {gear_index}: expected one line, found {len(pulses)}")
+    width = reset_pulse(*need(pulses[0], ("up_rise", "up_fall", "dn_rise", "dn_fall"), "MDL_PULSE"))
+    rows = [r for r in records(text, "MDL_Q") if r.get("gear") == gear_index]
+    points = [tuple(need(r, ("dt", "q"), "MDL_Q")) for r in rows]
+    if len(points) != n_offsets:
+        raise BlockError(f"MDL_Q gear {gear_index}: expected {n_offsets} lines, found {len(points)}")
+    dt0, gain = zero_offset(points)
+    return width, dt0, gain, points
+
+
+def pfd_deck(gear_index, offsets_ps=OFFSETS_PS):
+    """mdl_pfd.sp for one gear (0 tracking, 1 acquisition) with its five offsets filled in."""
+    if len(offsets_ps) != 5:
+        raise ValueError("mdl_pfd.sp takes five offsets")
+    text = DECKS["pfd"].read_text()
+    line = ".param " + " ".join(f"d{k + 1}={d:g}p" for k, d in enumerate(offsets_ps))
+    text, n1 = re.subn(r"(?m)^\.param d1=.*$", line, text)
+    text, n2 = re.subn(r"(?m)^foreach g 0 1$", f"foreach g {gear_index}", text)
+    if n1 != 1 or n2 != 1:
+        raise BlockError(f"{DECKS['pfd']} lacks its '.param d1=' or 'foreach g 0 1' line")
+    return text
+
+
+# ---------------------------------------------------------------------------------------------------
+# Filter (mdl_lpf.sp)
+# ---------------------------------------------------------------------------------------------------
+
+def filter_elements(y_vctrl_lo, y_vctrl_hi, f_lo, f_hi, y_vc3, f_vc3):
+    """R, C1, C2, R3, C3 of the filter from port admittances (complex, S):
+        y_vc3   at vc3 with vctrl grounded:   Y = 1/R3 + jw C3
+        y_vctrl at vctrl with vc3 grounded:   Y = 1/R3 + jw C2 + 1/(R + 1/(jw C1)),  at f_lo and f_hi
+    (f_lo well below 1/(2 pi R C1), f_hi well above it). Solved by fixed-point iteration on
+        Im Y'(f_lo) = w C2 + Im B(f_lo),  Y'(f_hi) = jw C2 + B(f_hi),  B = 1/(R + 1/(jw C1)),  Y' = Y - 1/R3.
+    Returns a dict r, c1, c2, r3, c3; raises on a non-physical result."""
+    g3 = y_vc3.real
+    w3 = 2 * math.pi * f_vc3
+    if g3 <= 0 or y_vc3.imag <= 0:
+        raise BlockError(f"vc3 admittance {y_vc3} is not a resistor with a shunt capacitor")
+    r3, c3 = 1 / g3, y_vc3.imag / w3
+    wl, wh = 2 * math.pi * f_lo, 2 * math.pi * f_hi
+    yl, yh = y_vctrl_lo - g3, y_vctrl_hi - g3
+    c_tot = yl.imag / wl
+    c2 = yh.imag / wh
+    c1 = c_tot - c2
+    r = 1 / yh.real if yh.real > 0 else float("nan")
+    for _ in range(50):
+        if not (c1 > 0 and c2 > 0 and r > 0):
+            break
+        branch_h = 1 / (r + 1 / (1j * wh * c1))
+        c2_new = (yh.imag - branch_h.imag) / wh
+        c1_new = (yl.imag - wl * c2_new) / wl * (1 + (wl * r * c1) ** 2)
+        z = 1 / (yh - 1j * wh * c2_new)
+        r_new = z.real
+        done = abs(c2_new - c2) <= 1e-9 * c2 and abs(c1_new - c1) <= 1e-9 * c1 and abs(r_new - r) <= 1e-9 * r
+        c1, c2, r = c1_new, c2_new, r_new
+        if done:
+            break
+    else:
+        raise BlockError("filter elements: the solution did not converge")
+    if not (c1 > 0 and c2 > 0 and r > 0 and r3 > 0 and c3 > 0):
+        raise BlockError(f"filter elements are not physical: R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}, "
+                         f"R3 {r3:.4g}, C3 {c3:.4g}")
+    return {"r": r, "c1": c1, "c2": c2, "r3": r3, "c3": c3}
+
+
+def parse_lpf(text):
+    """r_track, r_acq, c1, c2, r3, c3 from mdl_lpf's MDL_Y lines (c1, c2 from the tracking gear)."""
+    ys = {}
+    for row in records(text, "MDL_Y", numeric=("acq", "f", "yr", "yi")):
+        port, acq, f, yr, yi = need(row, ("port", "acq", "f", "yr", "yi"), "MDL_Y")
+        key = (port, int(acq), f)
+        if key in ys:
+            raise BlockError(f"MDL_Y: {key} printed twice")
+        ys[key] = complex(yr, yi)
+    vc3 = [(k[2], y) for k, y in ys.items() if k[0] == "vc3"]
+    if len(vc3) != 1:
+        raise BlockError(f"MDL_Y: expected one vc3 line, found {len(vc3)}")
+    out = {}
+    for acq in (0, 1):
+        fs = sorted(k[2] for k in ys if k[0] == "vctrl" and k[1] == acq)
+        if len(fs) != 2:
+            raise BlockError(f"MDL_Y: acq {acq}: expected two vctrl frequencies, found {len(fs)}")
+        el = filter_elements(ys[("vctrl", acq, fs[0])], ys[("vctrl", acq, fs[1])], fs[0], fs[1], vc3[0][1], vc3[0][0])
+        out[acq] = el
+    return {"r_track": out[0]["r"], "r_acq": out[1]["r"], "c1": out[0]["c1"], "c2": out[0]["c2"],
+            "r3": out[0]["r3"], "c3": out[0]["c3"], "acq_c1": out[1]["c1"], "acq_c2": out[1]["c2"]}
+
+
+# ---------------------------------------------------------------------------------------------------
+# Varactor load (mdl_cvar.sp), gear-switch charge (mdl_gear.sp), divider latency (mdl_div.sp)
+# ---------------------------------------------------------------------------------------------------
+
+def _runs(text, tag, keys):
+    rows = {}
+    for row in records(text, tag):
+        run = need(row, ("run",), tag)[0]
+        if run in rows:
+            raise BlockError(f"{tag}: run {run:g} printed twice")
+        rows[run] = need(row, keys, tag)
+    if sorted(rows) != [1.0, 2.0]:
+        raise BlockError(f"{tag}: expected runs 1 and 2, found {sorted(rows)}")
+    return rows[1.0], rows[2.0]
+
+
+def c_var_from(dq_step, dq_ref, dv):
+    """Varactor capacitance from the step of the mean port charge over a control step, less the reference
+    run's change over the same windows: (dq_step - dq_ref) / dv."""
+    if not dv > 0:
+        raise BlockError(f"c_var: control step {dv} must be positive")
+    c = (dq_step - dq_ref) / dv
+    if not c > 0:
+        raise BlockError(f"c_var: the control port drew {c:.3g} F: not a capacitance")
+    return c
+
+
+def parse_cvar(text):
+    keys = ("pre_from", "pre_to", "post_from", "post_to", "q_pre", "q_post")
+    step, ref = _runs(text, "MDL_CVAR", keys)
+    for row in (step, ref):
+        if not row[0] < row[1] < row[2] < row[3]:
+            raise BlockError(f"MDL_CVAR: windows out of order: {row[:4]}")
+    dvs = records(text, "MDL_CVAR_DV")
+    if len(dvs) != 1:
+        raise BlockError(f"MDL_CVAR_DV: expected one line, found {len(dvs)}")
+    return c_var_from(step[5] - step[4], ref[5] - ref[4], need(dvs[0], ("dv",), "MDL_CVAR_DV")[0])
+
+
+def q_gear_from(step, ref, vdd):
+    """{'vctrl', 'c1'} charges (C) from mdl_gear's two runs (the step and the reference), each a dict of
+    q_fast, q_slow, q_total, t_sw, fast_end, slow_from, slow_to, acq_before, acq_after.
+    vctrl = dq_fast - dq_slow (fast_end - t_sw) / (slow_to - slow_from);  c1 = dq_total - vctrl."""
+    if not (step["acq_before"] > vdd / 2 > step["acq_after"]):
+        raise BlockError(f"q_gear: acq did not fall in the step run ({step['acq_before']} -> {step['acq_after']} V)")
+    if not (ref["acq_before"] > vdd / 2 and ref["acq_after"] > vdd / 2):
+        raise BlockError("q_gear: acq moved in the reference run")
+    if not step["slow_to"] > step["slow_from"] >= step["fast_end"] > step["t_sw"] > 0:
+        raise BlockError("q_gear: windows out of order")
+    dq = {k: step[k] - ref[k] for k in ("q_fast", "q_slow", "q_total")}
+    q_vctrl = dq["q_fast"] - dq["q_slow"] * (step["fast_end"] - step["t_sw"]) / (step["slow_to"] - step["slow_from"])
+    return {"vctrl": q_vctrl, "c1": dq["q_total"] - q_vctrl}
+
+
+def parse_gear(text, vdd):
+    keys = ("q_fast", "q_slow", "q_total", "t_sw", "fast_end", "slow_from", "slow_to", "acq_before", "acq_after")
+    step, ref = _runs(text, "MDL_GEAR", keys)
+    return q_gear_from(dict(zip(keys, step)), dict(zip(keys, ref)), vdd)
+
+
+def parse_div(text):
+    """(div_delay_s, ratio) from mdl_div's MDL_DIV line."""
+    rows = records(text, "MDL_DIV")
+    if len(rows) != 1:
+        raise BlockError(f"MDL_DIV: expected one line, found {len(rows)}")
+    period, t_fb, t_clk, t_presc, t_tank, ratio = need(
+        rows[0], ("t_period", "t_fb", "t_clk", "t_presc", "t_tank", "ratio"), "MDL_DIV")
+    if not (t_tank <= t_presc <= t_clk <= t_fb and period > 0):
+        raise BlockError(f"MDL_DIV: edges out of order (tank {t_tank}, prescaler {t_presc}, clk {t_clk}, fb {t_fb})")
+    delay = t_fb - t_tank
+    if not delay > 0:
+        raise BlockError("MDL_DIV: no latency")
+    return delay, ratio
+
+
+def band_deck(deck, band):
+    """A deck with its '.param bit3=...' line set to the band code."""
+    b3, b2, b1, b0 = vco.band_bits(band)
+    text = Path(deck).read_text()
+    text, n = re.subn(r"(?m)^\.param bit3=.*$", f".param bit3={b3} bit2={b2} bit1={b1} bit0={b0}", text)
+    if n != 1:
+        raise BlockError(f"{deck} lacks its '.param bit3=' line")
+    return text
+
+
+def run_pfd(folder, corner, gear_index, progress=False):
+    """mdl_pfd.sp for one gear in folder: (its output, the offsets used, ps). ngspice's step control can
+    stall on an fb edge at some offsets from ref's ('Timestep too small', seen at -15 ps; see mdl_pfd.sp):
+    the fit takes any offsets, so the run is made once more with the non-zero offsets moved by
+    OFFSET_NUDGE_PS; any other failure, or a second one, raises."""
+    folder = Path(folder)
+    try:
+        return _run(pfd_deck(gear_index), folder, "mdl_pfd", corner), OFFSETS_PS
+    except spice.SimError as error:
+        log = folder / "mdl_pfd.log"
+        text = str(error) + (log.read_text() if log.exists() else "")
+        if "timestep too small" not in text.lower():
+            raise
+        offsets = tuple(d + OFFSET_NUDGE_PS if d else d for d in OFFSETS_PS)
+        _say(progress, f"{folder.name}: timestep too small; again with offsets {', '.join(f'{d:g}' for d in offsets)} ps")
+        return _run(pfd_deck(gear_index, offsets), folder, "mdl_pfd", corner), offsets
+
+
+# ---------------------------------------------------------------------------------------------------
+# The dictionary
+# ---------------------------------------------------------------------------------------------------
+
+def assemble(corner_name, vdd, parts, keys=KEYS, runs=None):
+    """The parameter dictionary: corner, vdd, fref, then each of keys from parts (a dict of figures).
+    A key that is asked for and missing raises BlockError."""
+    unknown = sorted(set(keys) - set(KEYS))
+    if unknown:
+        raise BlockError(f"unknown parameter keys: {', '.join(unknown)}")
+    missing = [k for k in KEYS if k in keys and k not in parts]
+    if missing:
+        raise BlockError(f"parameters missing: {', '.join(missing)}")
+    out = {"corner": corner_name, "vdd": float(vdd), "fref": FREF}
+    out.update({k: parts[k] for k in KEYS if k in keys})
+    if runs is not None:
+        out["runs"] = runs
+    return out
+
+
+def _run(deck_text, folder, name, corner):
+    """One ngspice run in its own prepared folder; ngspice lines that void a run raise SimError."""
+    run_dir = spice.prepare(folder, corner)
+    out = spice.run(deck_text, run_dir, name)
+    bad = [line.strip() for line in out.splitlines() if BAD_OUTPUT.search(line)]
+    if bad:
+        raise spice.SimError(f"{run_dir / name}.sp: {'; '.join(bad[:3])}")
+    return out
+
+
+def _say(progress, text):
+    if progress:
+        print(f"blocks: {text}", file=sys.stderr, flush=True)
+
+
+def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=VCTRLS, progress=True, info=None):
+    """The parameter dictionary at one corner from block runs in folder (sub-folders per deck and band).
+
+    parallel: ngspice runs at once (each single-threaded). bands: the band codes of the tables.
+    only: a set of keys (KEYS) to measure; None for all. vctrls: the tables' control voltages.
+    progress: print each run's end and time on stderr. info: a dict that receives side figures (the bias
+    current, the charge gains, the divider's ratio, run times), or None.
+    Raises spice.SimError when a run fails and BlockError when its lines give no figure."""
+    started = time.time()
+    folder = Path(folder)
+    table = spice.corners()
+    if corner_name not in table:
+        raise BlockError(f"unknown corner {corner_name!r}; the limits file has {', '.join(table)}")
+    corner = table[corner_name]
+    vdd = corner["vdd"]
+    keys = set(KEYS) if only is None else set(only)
+    unknown = keys - set(KEYS)
+    if unknown:
+        raise BlockError(f"unknown parameter keys: {', '.join(sorted(unknown))}")
+    bands = sorted(set(bands))
+    if "tables" in keys and not bands:
+        raise BlockError("tables asked for with no band")
+    vctrls = tuple(sorted(vctrls))
+    info = {} if info is None else info
+    parts, runs, times = {}, {}, {}
+
+    def rel(path):
+        try:
+            return str(Path(path).resolve().relative_to(spice.ROOT))
+        except ValueError:
+            return str(path)
+
+    def job_pfd(gear_index):
+        name = f"pfd_{GEARS[gear_index]}"
+        sub = folder / name
+        out, offsets = run_pfd(sub, corner, gear_index, progress)
+        return name, (gear_index, parse_pfd(out, gear_index, len(offsets)), offsets, sub)
+
+    def job_deck(name):
+        sub = folder / name
+        text = DECKS[name].read_text()
+        if name == "cvar":
+            text = band_deck(DECKS[name], CVAR_BAND)
+        elif name == "div":
+            text = band_deck(DECKS[name], DIV_BAND)
+        out = _run(text, sub, f"mdl_{name}", corner)
+        return name, (out, sub)
+
+    def job_band(band):
+        points = vco.run_band(folder / "vco", corner_name, band, vctrls)
+        return f"band{band:02d}", (band, points)
+
+    jobs = []          # (callable, argument), longest first
+    if keys & {"offset_s", "pfd_reset_s"}:
+        jobs.append((job_pfd, 0))
+    if "offset_s" in keys:
+        jobs.append((job_pfd, 1))
+    if "div_delay_s" in keys:
+        jobs.append((job_deck, "div"))
+    for name in ("cvar", "cp", "gear", "lpf"):
+        if keys & set(DECK_KEYS[name]):
+            jobs.append((job_deck, name))
+    if "tables" in keys:
+        jobs += [(job_band, b) for b in bands]
+    _say(progress, f"{len(jobs)} runs at {corner_name}, {parallel} at once, in {folder}")
+
+    def timed(fn, arg):
+        t0 = time.time()
+        name, result = fn(arg)
+        times[name] = time.time() - t0
+        _say(progress, f"{name} done in {times[name]:.0f} s")
+        return name, result
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(1, int(parallel))) as pool:
+        futures = [pool.submit(timed, fn, arg) for fn, arg in jobs]
+        try:
+            for fut in futures:
+                name, result = fut.result()
+                results[name] = result
+        except BaseException:
+            for fut in futures:
+                fut.cancel()
+            raise
+
+    if "cp" in results:
+        out, sub = results["cp"]
+        cp = parse_cp(out)
+        parts.update({k: cp[k] for k in ("vpreset", "icp", "leak")})
+        info["ib_cp_a"] = cp["ib_cp"]
+        for k in DECK_KEYS["cp"]:
+            runs[k] = f"{rel(DECKS['cp'])} in {rel(sub)}"
+    if "pfd_track" in results:
+        offsets = {}
+        for name in ("pfd_track", "pfd_acq"):
+            if name not in results:
+                continue
+            gear_index, (width, dt0, gain, points), used, sub = results[name]
+            gear = GEARS[gear_index]
+            offsets[gear] = dt0
+            info[f"q_per_s_{gear}"] = gain
+            info[f"pfd_reset_s_{gear}"] = width
+            info[f"offset_points_{gear}"] = [list(p) for p in points]
+            where = f"{rel(DECKS['pfd'])} (gear {gear}, offsets {', '.join(f'{d:g}' for d in used)} ps) in {rel(sub)}"
+            runs[f"offset_s.{gear}"] = where
+            if gear == "track":
+                parts["pfd_reset_s"] = width
+                runs["pfd_reset_s"] = where
+        if "offset_s" in keys:
+            parts["offset_s"] = offsets
+    if "lpf" in results:
+        out, sub = results["lpf"]
+        lpf = parse_lpf(out)
+        parts.update({k: lpf[k] for k in DECK_KEYS["lpf"]})
+        info["acq_c1"], info["acq_c2"] = lpf["acq_c1"], lpf["acq_c2"]
+        for k in DECK_KEYS["lpf"]:
+            runs[k] = f"{rel(DECKS['lpf'])} in {rel(sub)}"
+    if "cvar" in results:
+        out, sub = results["cvar"]
+        parts["c_var"] = parse_cvar(out)
+        runs["c_var"] = f"{rel(DECKS['cvar'])} (band {CVAR_BAND}) in {rel(sub)}"
+    if "gear" in results:
+        out, sub = results["gear"]
+        parts["q_gear"] = parse_gear(out, vdd)
+        runs["q_gear"] = f"{rel(DECKS['gear'])} in {rel(sub)}"
+    if "div" in results:
+        out, sub = results["div"]
+        parts["div_delay_s"], info["div_ratio"] = parse_div(out)
+        runs["div_delay_s"] = f"{rel(DECKS['div'])} (band {DIV_BAND}) in {rel(sub)}"
+    if "tables" in keys:
+        tabs = {}
+        for b in bands:
+            band, points = results[f"band{b:02d}"]
+            vs = sorted(points)
+            tabs[str(band)] = {"v": vs, "f": [points[v]["f_hz"] for v in vs]}
+        parts["tables"] = tabs
+        runs["tables"] = (f"benches/blocks/vco_tune.sp (dilaro.vco.run_band, vctrl {', '.join(f'{v:g}' for v in vctrls)} V)"
+                          f" in {rel(folder / 'vco')}/bandNN")
+    info["run_s"] = times
+    info["total_s"] = time.time() - started
+    return assemble(corner_name, vdd, parts, keys, {k: v for k, v in runs.items() if k.split(".")[0] in keys})
+
+
+# ---------------------------------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------------------------------
+
+def _fmt(x):
+    return f"{x:.6g}"
+
+
+def print_params(params, info=None, stream=sys.stdout):
+    """Each figure as 'name = value' (lists as 'name = v1 v2 ...')."""
+    w = stream.write
+    for key in ("corner",):
+        w(f"{key} = {params[key]}\n")
+    for key in ("vdd", "fref", "vpreset", "pfd_reset_s", "r_track", "r_acq", "c1", "c2", "r3", "c3", "c_var", "div_delay_s"):
+        if key in params:
+            w(f"{key} = {_fmt(params[key])}\n")
+    for key in ("leak", "offset_s", "q_gear"):
+        if key in params:
+            for sub, value in params[key].items():
+                w(f"{key}.{sub} = {_fmt(value)}\n")
+    if "icp" in params:
+        for gear, tab in params["icp"].items():
+            for col in ("v", "up", "dn"):
+                w(f"icp.{gear}.{col} = {' '.join(_fmt(x) for x in tab[col])}\n")
+    if "tables" in params:
+        for band, tab in params["tables"].items():
+            w(f"tables.{band}.v = {' '.join(_fmt(x) for x in tab['v'])}\n")
+            w(f"tables.{band}.f = {' '.join(_fmt(x) for x in tab['f'])}\n")
+    for key, where in params.get("runs", {}).items():
+        w(f"# {key}: {where}\n")
+    if info:
+        for key, value in info.items():
+            if key == "run_s":
+                w("# run times (s): " + ", ".join(f"{k} {v:.0f}" for k, v in value.items()) + "\n")
+            elif isinstance(value, float):
+                w(f"# {key} = {_fmt(value)}\n")
+            else:
+                w(f"# {key} = {value}\n")
+
+
+def main(argv=None):
+    """python3 -m dilaro.blocks --corner tt --out DIR [--parallel N] [--json FILE] [--bands 0,7,15] [--only k1,k2]
+    [--vctrls 0.35,0.9,1.35]: measure, print each figure as name = value, write the dictionary as JSON."""
+    import argparse
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=None, help="run folder (default build/runs/blocks-CORNER)")
+    parser.add_argument("--parallel", type=int, default=2)
+    parser.add_argument("--json", default=None, help="the dictionary as JSON (default OUT/blocks.json)")
+    parser.add_argument("--bands", default=None, help="comma-separated band codes (default all 16)")
+    parser.add_argument("--only", default=None, help="comma-separated keys (default all)")
+    parser.add_argument("--vctrls", default=None, help="the tables' control voltages, comma-separated (V)")
+    args = parser.parse_args(argv)
+    folder = Path(args.out or spice.ROOT / "build" / "runs" / f"blocks-{args.corner}")
+    bands = range(16) if args.bands is None else [int(b) for b in args.bands.split(",")]
+    only = None if args.only is None else set(args.only.split(","))
+    vctrls = VCTRLS if args.vctrls is None else tuple(float(v) for v in args.vctrls.split(","))
+    info = {}
+    try:
+        params = measure(folder, args.corner, parallel=args.parallel, bands=bands, only=only, vctrls=vctrls, info=info)
+    except (spice.SimError, ValueError) as error:
+        print(f"dilaro.blocks failed: {error}", file=sys.stderr)
+        return 1
+    print_params(params, info)
+    path = Path(args.json or folder / "blocks.json")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    print(f"# written: {path} ({info['total_s']:.0f} s at {args.corner}, {args.parallel} runs at once)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,365 @@
+"""dilaro.blocks without ngspice: each deck's printed lines (known answers, missing or garbled lines),
+the zero-charge offset, the filter solution, the reset pulse and the assembly of the dictionary."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from dilaro import blocks
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def drop_lines(text, needle):
+    return "\n".join(line for line in text.splitlines() if needle not in line) + "\n"
+
+
+# ---- printed lines in general ------------------------------------------------------------------
+
+def test_records_reads_numbers_and_names():
+    rows = blocks.records("x\nTAG a=1.5e-3 b=2 name=up\nTAG a=2\n", "TAG", numeric=("a", "b"))
+    assert rows == [{"a": 1.5e-3, "b": 2.0, "name": "up"}, {"a": 2.0}]
+
+
+@pytest.mark.parametrize("line", ["TAG a=", "TAG a=abc", "TAG a 1", "TAG a=nan"])
+def test_records_garbled_raise(line):
+    with pytest.raises(blocks.BlockError):
+        blocks.records(line + "\n", "TAG")
+
+
+# ---- pump ----------------------------------------------------------------------------------------
+
+def test_cp_known_answer():
+    cp = blocks.parse_cp(case("blocks_cp.log"))
+    assert cp["vpreset"] == pytest.approx(0.884679)
+    assert cp["ib_cp"] == pytest.approx(19.4054e-6)
+    track, acq = cp["icp"]["track"], cp["icp"]["acq"]
+    assert track["v"] == [0.3, 0.9, 1.5]
+    assert track["up"] == pytest.approx([100.3e-6, 100.9e-6, 101.5e-6])      # up and dn not swapped
+    assert track["dn"] == pytest.approx([98e-6] * 3)
+    assert acq["up"] == pytest.approx([1.6e-3] * 3) and acq["dn"] == pytest.approx([1.5e-3] * 3)
+    assert cp["leak"] == {"track": pytest.approx(3e-12), "acq": pytest.approx(-4e-12)}   # at 0.9 V, signed
+
+
+@pytest.mark.parametrize("needle", ["gear=acq mode=dn", "mode=leak v=0.9", "MDL_BIAS"])
+def test_cp_missing_lines_raise(needle):
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_cp(drop_lines(case("blocks_cp.log"), needle))
+
+
+def test_cp_garbled_and_duplicated_lines_raise():
+    text = case("blocks_cp.log")
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_cp(text.replace("v=0.9 i=9.8E-05", "v=0.9 i=", 1))
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_cp(text + "MDL_CP gear=track mode=up v=0.9 i=1E-04\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_cp(text.replace("gear=acq mode=up v=0.3", "gear=fast mode=up v=0.3"))
+
+
+def test_cp_bias_in_its_zero_state_raises():
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_cp(case("blocks_cp.log").replace("ib_cp=1.94054E-05", "ib_cp=3E-12"))
+
+
+# ---- PFD + pump + filter -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("true_zero_ps, gain", [(20.0, 0.12e-3), (-7.0, 1.6e-3), (0.0, 0.5e-3)])
+@pytest.mark.parametrize("order", ["rising", "shuffled"])
+def test_zero_offset_known_answer(true_zero_ps, gain, order):
+    dts = [-31.7e-12, -16.9e-12, 0.0, 17.3e-12, 32.9e-12]
+    if order == "shuffled":
+        dts = [dts[k] for k in (3, 0, 4, 2, 1)]
+    points = [(dt, gain * (dt - true_zero_ps * 1e-12)) for dt in dts]      # C, with gain in C/s
+    dt0, slope = blocks.zero_offset(points)
+    assert dt0 == pytest.approx(true_zero_ps * 1e-12, abs=1e-16)
+    assert slope == pytest.approx(gain, rel=1e-9)
+
+
+def test_zero_offset_least_squares_not_two_points():
+    # symmetric +-e errors on the outer points leave the least-squares zero where the true line has it
+    g, e = 0.1e-3, 0.2e-15
+    dts = [-30e-12, -15e-12, 0.0, 15e-12, 30e-12]
+    q = [g * (dt - 10e-12) for dt in dts]
+    q[0] += e
+    q[-1] += e
+    q[1] -= e
+    q[3] -= e
+    dt0, _ = blocks.zero_offset(list(zip(dts, q)))
+    assert dt0 == pytest.approx(10e-12, abs=1e-16)   # two outer points would give 8 ps
+
+
+@pytest.mark.parametrize("points", [
+    [(-10e-12, 1e-15), (0.0, 0.0), (10e-12, -1e-15)],          # falling: the gain's sign is wrong
+    [(-10e-12, 1e-15), (10e-12, 3e-15)],                       # two offsets only
+    [(-10e-12, 1e-15), (-10e-12, 2e-15), (10e-12, 3e-15)],     # two distinct offsets
+    [(0.0, 1e-15), (10e-12, 1.001e-15), (20e-12, 1.002e-15)],  # zero far outside the offsets run
+])
+def test_zero_offset_refuses(points):
+    with pytest.raises(blocks.BlockError):
+        blocks.zero_offset(points)
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_reset_pulse_is_the_overlap_in_either_order(up_first):
+    early, late = (7.650e-9, 7.890e-9), (7.655e-9, 7.880e-9)
+    up, dn = (early, late) if up_first else (late, early)
+    assert blocks.reset_pulse(up[0], up[1], dn[0], dn[1]) == pytest.approx(225e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("times", [(1e-9, 1.2e-9, 1.3e-9, 1.5e-9), (1.2e-9, 1e-9, 1e-9, 1.2e-9)])
+def test_reset_pulse_refuses_no_overlap_or_reversed(times):
+    with pytest.raises(blocks.BlockError):
+        blocks.reset_pulse(*times)
+
+
+def test_pfd_known_answer_both_gears():
+    text = case("blocks_pfd.log")
+    width, dt0, gain, points = blocks.parse_pfd(text, 0)
+    assert width == pytest.approx(234e-12, abs=1e-18)
+    assert dt0 == pytest.approx(20e-12, abs=1e-16) and gain == pytest.approx(0.12e-3, rel=1e-6)
+    assert len(points) == 5
+    width, dt0, gain, _ = blocks.parse_pfd(text, 1)
+    assert width == pytest.approx(230e-12, abs=1e-18)
+    assert dt0 == pytest.approx(-5e-12, abs=1e-16) and gain == pytest.approx(1.6e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit", ["drop_q", "drop_pulse", "garble_q", "empty_time"])
+def test_pfd_missing_or_garbled_raise(edit):
+    text = case("blocks_pfd.log")
+    if edit == "drop_q":
+        text = drop_lines(text, "gear=0 cycle=7")
+    elif edit == "drop_pulse":
+        text = drop_lines(text, "MDL_PULSE gear=0")
+    elif edit == "garble_q":
+        text = text.replace("gear=0 cycle=9 dt=1.73E-11 q=-3.24E-16", "gear=0 cycle=9 dt=1.73E-11 q=-3.2x4E-16")
+    else:
+        text = text.replace("up_rise=7.650E-09 up_fall=7.890E-09", "up_rise= up_fall=7.890E-09")
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_pfd(text, 0)
+
+
+def test_pfd_deck_fills_gear_and_offsets():
+    text = blocks.pfd_deck(1, (-30.0, -15.0, 0.0, 15.0, 30.0))
+    assert ".param d1=-30p d2=-15p d3=0p d4=15p d5=30p" in text
+    assert "foreach g 1\n" in text and "foreach g 0 1" not in text
+
+
+# ---- filter ----------------------------------------------------------------------------------------
+
+def admittances(r, c1, c2, r3, c3, f_lo=1e3, f_hi=5e6, f3=1e6):
+    def y11(f):
+        w = 2 * math.pi * f
+        return 1 / r3 + 1j * w * c2 + 1 / (r + 1 / (1j * w * c1))
+    return y11(f_lo), y11(f_hi), f_lo, f_hi, 1 / r3 + 1j * 2 * math.pi * f3 * c3, f3
+
+
+@pytest.mark.parametrize("r", [11.8e3, 2.95e3, 24e3])
+def test_filter_elements_known_answer(r):
+    el = blocks.filter_elements(*admittances(r, 40e-12, 2.5e-12, 3.9e3, 0.5e-12))
+    assert el["r"] == pytest.approx(r, rel=1e-6)
+    assert el["c1"] == pytest.approx(40e-12, rel=1e-6)
+    assert el["c2"] == pytest.approx(2.5e-12, rel=1e-6)
+    assert el["r3"] == pytest.approx(3.9e3, rel=1e-9)
+    assert el["c3"] == pytest.approx(0.5e-12, rel=1e-9)
+
+
+def test_filter_elements_swapped_caps_are_told_apart():
+    el = blocks.filter_elements(*admittances(11.8e3, 20e-12, 5e-12, 3.9e3, 1e-12))
+    assert el["c1"] == pytest.approx(20e-12, rel=1e-6) and el["c2"] == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_filter_elements_refuses_a_non_physical_port():
+    y_lo, y_hi, f_lo, f_hi, y3, f3 = admittances(11.8e3, 40e-12, 2.5e-12, 3.9e3, 0.5e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_elements(y_lo, y_hi, f_lo, f_hi, complex(-1e-4, 1e-6), f3)
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_elements(complex(y_lo.real, -y_lo.imag), y_hi, f_lo, f_hi, y3, f3)
+
+
+def lpf_text(r_track, r_acq, c1=40e-12, c2=2.5e-12, r3=3.9e3, c3=0.5e-12):
+    lines = []
+    for acq, r in ((0, r_track), (1, r_acq)):
+        y_lo, y_hi, f_lo, f_hi, y3, f3 = admittances(r, c1, c2, r3, c3)
+        lines += [f"MDL_Y port=vctrl acq={acq} f={f_lo:g} yr={y_lo.real:.10g} yi={y_lo.imag:.10g}",
+                  f"MDL_Y port=vctrl acq={acq} f={f_hi:g} yr={y_hi.real:.10g} yi={y_hi.imag:.10g}"]
+    lines.append(f"MDL_Y port=vc3 acq=0 f={f3:g} yr={y3.real:.10g} yi={y3.imag:.10g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_lpf_lines_known_answer_gears_not_swapped():
+    lpf = blocks.parse_lpf(lpf_text(12.4e3, 3.1e3))
+    assert lpf["r_track"] == pytest.approx(12.4e3, rel=1e-6)
+    assert lpf["r_acq"] == pytest.approx(3.1e3, rel=1e-6)
+    assert lpf["c1"] == pytest.approx(40e-12, rel=1e-6) and lpf["c2"] == pytest.approx(2.5e-12, rel=1e-6)
+    assert lpf["r3"] == pytest.approx(3.9e3, rel=1e-6) and lpf["c3"] == pytest.approx(0.5e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("needle", ["acq=1 f=5e+06", "port=vc3", "acq=0 f=1000"])
+def test_lpf_missing_lines_raise(needle):
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_lpf(drop_lines(lpf_text(12.4e3, 3.1e3), needle))
+
+
+# ---- varactor load, gear charge, divider ------------------------------------------------------------
+
+def test_cvar_known_answer():
+    assert blocks.parse_cvar(case("blocks_cvar.log")) == pytest.approx(0.738e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("edit", ["drop_ref", "drop_dv", "garble", "windows_swapped"])
+def test_cvar_missing_or_garbled_raise(edit):
+    text = case("blocks_cvar.log")
+    if edit == "drop_ref":
+        text = drop_lines(text, "run=2")
+    elif edit == "drop_dv":
+        text = drop_lines(text, "MDL_CVAR_DV")
+    elif edit == "garble":
+        text = text.replace("q_post=-5.13E-14", "q_post=-5.13E-14x")
+    else:                                    # post window before the pre window
+        text = text.replace("post_from=1.66E-08 post_to=1.96E-08", "post_from=1.0E-09 post_to=2.0E-09")
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_cvar(text)
+
+
+def test_cvar_refuses_a_negative_capacitance():
+    with pytest.raises(blocks.BlockError):
+        blocks.c_var_from(-3e-14, 0.0, 0.05)
+
+
+def test_gear_known_answer():
+    q = blocks.parse_gear(case("blocks_gear.log"), 1.8)
+    assert q["vctrl"] == pytest.approx(-1.54e-15, rel=1e-9)
+    assert q["c1"] == pytest.approx(-8.36e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("edit", ["no_step", "drop_ref", "garble"])
+def test_gear_missing_or_wrong_raise(edit):
+    text = case("blocks_gear.log")
+    if edit == "no_step":
+        text = text.replace("acq_after=-3.08E-05", "acq_after=1.8")
+    elif edit == "drop_ref":
+        text = drop_lines(text, "run=2")
+    else:
+        text = text.replace("q_total=-9.8E-15", "q_total=")
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_gear(text, 1.8)
+
+
+def test_div_known_answer():
+    delay, ratio = blocks.parse_div(case("blocks_div.log"))
+    assert delay == pytest.approx(450e-12, abs=1e-18)
+    assert ratio == 25
+
+
+@pytest.mark.parametrize("edit", ["swap", "drop", "garble"])
+def test_div_wrong_or_missing_raise(edit):
+    text = case("blocks_div.log")
+    if edit == "swap":                       # the tank crossing after the fb edge: the edges are swapped
+        text = text.replace("t_fb=3.125E-08", "t_fb=3.0E-08")
+    elif edit == "drop":
+        text = drop_lines(text, "MDL_DIV")
+    else:
+        text = text.replace("t_tank=3.08E-08", "t_tank=3.08E-0.8")
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_div(text)
+
+
+def test_band_deck_sets_the_code():
+    text = blocks.band_deck(blocks.DECKS["cvar"], 11)
+    assert ".param bit3=1 bit2=0 bit1=1 bit0=1" in text
+
+
+# ---- the dictionary ----------------------------------------------------------------------------------
+
+def full_parts():
+    icp = {g: {"v": [0.3, 0.9], "up": [1e-4, 1e-4], "dn": [1e-4, 1e-4]} for g in blocks.GEARS}
+    return {"vpreset": 0.9, "icp": icp, "leak": {"track": 0.0, "acq": 0.0}, "pfd_reset_s": 2.4e-10,
+            "offset_s": {"track": 2e-11, "acq": 2e-12}, "r_track": 1.2e4, "r_acq": 3e3, "c1": 4e-11,
+            "c2": 2.5e-12, "r3": 3.9e3, "c3": 5e-13, "c_var": 6e-13, "q_gear": {"vctrl": 0.0, "c1": 0.0},
+            "div_delay_s": 4.6e-10, "tables": {"7": {"v": [0.35, 1.35], "f": [3.9e9, 4.1e9]}}}
+
+
+def test_assemble_holds_every_key_of_the_contract():
+    d = blocks.assemble("tt", 1.8, full_parts())
+    assert d["corner"] == "tt" and d["vdd"] == 1.8 and d["fref"] == 156.25e6
+    assert set(d) == {"corner", "vdd", "fref", *blocks.KEYS}
+
+
+@pytest.mark.parametrize("key", blocks.KEYS)
+def test_assemble_missing_key_raises(key):
+    parts = full_parts()
+    del parts[key]
+    with pytest.raises(blocks.BlockError, match=key):
+        blocks.assemble("tt", 1.8, parts)
+
+
+def test_assemble_subset_and_unknown_key():
+    d = blocks.assemble("slow", 1.71, full_parts(), keys={"icp", "tables"})
+    assert set(d) == {"corner", "vdd", "fref", "icp", "tables"}
+    with pytest.raises(blocks.BlockError):
+        blocks.assemble("tt", 1.8, full_parts(), keys={"icp", "kvco"})
+
+
+def test_assembled_dictionary_loads_in_the_model():
+    from dilaro import model
+    params = model.load_params(blocks.assemble("tt", 1.8, full_parts()))
+    assert params.r_acq == 3e3 and 7 in params.tables
+
+
+def test_measure_refuses_unknown_keys_and_corners(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.measure(tmp_path, "tt", only={"kvco"}, progress=False)
+    with pytest.raises(blocks.BlockError):
+        blocks.measure(tmp_path, "nokit_corner", progress=False)
+
+
+def test_pfd_retry_moves_the_offsets_once(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name, corner):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise blocks.spice.SimError("ngspice failed: run simulation(s) aborted; Timestep too small")
+        return case("blocks_pfd.log")
+
+    monkeypatch.setattr(blocks, "_run", fake_run)
+    out, offsets = blocks.run_pfd(tmp_path, None, 0)
+    assert len(decks) == 2 and offsets[2] == 0.0
+    assert offsets == pytest.approx([d + blocks.OFFSET_NUDGE_PS if d else 0.0 for d in blocks.OFFSETS_PS])
+    assert f"d1={offsets[0]:g}p" in decks[1] and "MDL_Q" in out
+
+
+def test_pfd_other_failures_and_a_second_stall_raise(tmp_path, monkeypatch):
+    def other(deck, folder, name, corner):
+        raise blocks.spice.SimError("ngspice failed: no such model")
+
+    monkeypatch.setattr(blocks, "_run", other)
+    with pytest.raises(blocks.spice.SimError):
+        blocks.run_pfd(tmp_path, None, 0)
+
+    def stall(deck, folder, name, corner):
+        raise blocks.spice.SimError("Timestep too small")
+
+    monkeypatch.setattr(blocks, "_run", stall)
+    with pytest.raises(blocks.spice.SimError):
+        blocks.run_pfd(tmp_path, None, 1)
+
+
+@pytest.mark.parametrize("line", [
+    "qc                  =  0.00000e+00 from=  nan to=  1.00000e-08",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.6585e-08, timestep = 2.5e-24",
+    "Warning from checkvalid: vector leak is not available or has zero length.",
+])
+def test_run_refuses_output_that_voids_a_run(tmp_path, monkeypatch, line):
+    monkeypatch.setattr(blocks.spice, "prepare", lambda folder, corner: tmp_path)
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name: f"MDL_X a=1\n{line}\n")
+    with pytest.raises(blocks.spice.SimError):
+        blocks._run("deck", tmp_path, "deck", None)
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name: "MDL_X a=1\nqc = 1e-15 from= 1e-09 to= 2e-09\n")
+    assert "MDL_X" in blocks._run("deck", tmp_path, "deck", None)
