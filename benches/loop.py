@@ -73,8 +73,6 @@ TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap)
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
 RST_NS = 1.0               # rst_n released here
 SOLVER = "sparse"
-BLOCK_KEYS = ("vpreset", "icp", "leak", "pfd_reset_s", "offset_s", "r_track", "r_acq", "c1", "c2", "r3",
-              "c3", "c_var", "q_gear", "tables")
 
 DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}, solver {solver}
 .include header.spice
@@ -261,9 +259,8 @@ def main(argv=None):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         loop_job = pool.submit(spice.run, text, folder, "loop", 110)
-        keys = set(BLOCK_KEYS) - {"vpreset"}
         blk_job = None if args.no_model else pool.submit(blocks.measure, folder / "blocks", name,
-                                                          max(1, args.parallel - 1), [band], keys)
+                                                          max(1, args.parallel - 1), [band], blocks.LOOP_KEYS)
         loop_job.result()
         params_raw = pre if blk_job is None else blk_job.result()
     print(f"note: loop transient and block runs done in {time.time() - started:.0f} s")

@@ -1,0 +1,961 @@
+"""The loop model of Dilaro: linear analysis (continuous and sampled) and the sampled time-domain loop.
+
+Parameters are the model's parameter dictionary (SI units), measured from block runs at one corner by
+dilaro.blocks.measure(); load_params() checks it. Phase in radians for the linear loop, time (s) for
+the time-domain loop's errors (fb edge minus ref edge).
+
+Filter (C1 in series with R, C2 the shunt at the pump node vctrl, R3-C3 the pole; C3 carries the
+oscillator's varactor load, C3 = c3 + c_var in the loop):
+
+    Zin(s) = 1 / (s C2 + 1/(R + 1/(s C1)) + 1/(R3 + 1/(s C3)))        pump node impedance
+    H3(s)  = 1 / (1 + s R3 C3)                                         vctrl -> vc3
+    G(s)   = Icp/(2 pi) * Zin(s) * H3(s) * 2 pi Kv / (s N)             continuous open loop
+    T(s)   = G / (1 + G)                                               closed loop (fb phase / ref phase)
+
+Sampled loop (the pump runs once per reference period): the pump's charge for a phase error e_k
+(radians) at reference edge k, q_k = Icp T e_k / (2 pi), is taken as an impulse of charge at the
+edge. With the filter and oscillator as one state-space x' = A x + B i, theta_div = C x (state: C1
+node, vctrl, vc3, divided phase), the divided phase at edge k holds the response to the charges of
+edges j < k only, so that (Ad = exp(A T))
+
+    G(z) = Icp T/(2 pi) * C (z I - Ad)^-1 Ad B            (the impulse-invariant z-transform of
+                                                           Icp/(2 pi) Zin H3 2 pi Kv/(s N) at Tref)
+    T(z) = G(z) / (1 + G(z)),  evaluated at z = exp(j 2 pi f / fref), 0 < f < fref/2.
+
+Figures of either loop: crossover_hz where |G| = 1 (the first crossing from low frequency),
+phase_margin_deg = 180 + arg G there, wrapped into (-180, 180]; bw_3db_hz the first frequency where
+|T| falls 3.01 dB below its low-frequency value; peaking_db = max 20 log|T| above that value (>= 0).
+The sampled figures (prefix sampled_) are looked for below fref/2 only; one that has no crossing
+there is nan.
+
+The time-domain loop (class Loop) and the lock/gear rule (class GearLogic) are described where they
+are defined.
+"""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.linalg import expm
+from scipy.optimize import brentq, minimize_scalar
+
+GEARS = ("track", "acq")
+# the logic's reset values (rtl/dilaro_regs.sv): LOCK_CFG 0x03 (8-cycle windows, tol 0), GEAR_TIME 48
+LOCK_CFG_RESET = 0x03
+GEAR_TIME_RESET = 48
+DB3 = 20 * math.log10(math.sqrt(2))        # 3.0103 dB
+
+
+class ModelError(ValueError):
+    """A parameter missing, zero, negative, non-finite or malformed, or a figure the model can't give."""
+
+
+# ---------------------------------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------------------------------
+
+POSITIVE = ("vdd", "fref", "vpreset", "pfd_reset_s", "r_track", "r_acq", "c1", "c2", "r3", "c3", "c_var")
+
+
+@dataclass
+class Params:
+    """The parameter dictionary, checked; band keys are ints, tables numpy arrays."""
+    corner: str
+    vdd: float
+    fref: float
+    vpreset: float
+    icp: dict            # gear -> {"v", "up", "dn"} arrays (A, magnitudes)
+    leak: dict           # gear -> A, positive into vctrl
+    pfd_reset_s: float
+    offset_s: dict       # gear -> s, fb minus ref at zero net charge
+    r_track: float
+    r_acq: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+    c_var: float
+    q_gear: dict         # {"vctrl": C, "c1": C} put on those nodes when acq falls
+    tables: dict         # band -> {"v", "f"} arrays (Hz)
+    div_delay_s: float = 0.0
+    extra: dict = field(default_factory=dict)
+    _osc: dict = field(default_factory=dict, repr=False, compare=False)
+
+    def r(self, gear):
+        return self.r_acq if gear == "acq" else self.r_track
+
+    def to_dict(self):
+        d = {k: getattr(self, k) for k in ("corner", "vdd", "fref", "vpreset", "pfd_reset_s", "r_track",
+                                            "r_acq", "c1", "c2", "r3", "c3", "c_var", "div_delay_s")}
+        d["icp"] = {g: {k: list(map(float, t[k])) for k in ("v", "up", "dn")} for g, t in self.icp.items()}
+        d["leak"], d["offset_s"], d["q_gear"] = dict(self.leak), dict(self.offset_s), dict(self.q_gear)
+        d["tables"] = {str(b): {k: list(map(float, t[k])) for k in ("v", "f")} for b, t in self.tables.items()}
+        return d
+
+
+def _num(d, key, where, positive):
+    if not isinstance(d, dict) or key not in d or d[key] is None:
+        raise ModelError(f"parameter {where}{key} is missing")
+    try:
+        x = float(d[key])
+    except (TypeError, ValueError):
+        raise ModelError(f"parameter {where}{key} is not a number: {d[key]!r}") from None
+    if not math.isfinite(x):
+        raise ModelError(f"parameter {where}{key} is not finite: {x}")
+    if positive and x <= 0:
+        raise ModelError(f"parameter {where}{key} must be positive, got {x:g}")
+    return x
+
+
+def _array(d, key, where, kind):
+    if not isinstance(d, dict) or key not in d:
+        raise ModelError(f"parameter {where}{key} is missing")
+    try:
+        a = np.asarray(d[key], dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"parameter {where}{key} is not a list of numbers") from None
+    if a.ndim != 1 or len(a) < 2:
+        raise ModelError(f"parameter {where}{key} needs at least 2 points")
+    if not np.all(np.isfinite(a)):
+        raise ModelError(f"parameter {where}{key} holds a non-finite value")
+    if kind == "increasing" and not np.all(np.diff(a) > 0):
+        raise ModelError(f"parameter {where}{key} must be strictly increasing")
+    if kind == "positive" and not np.all(a > 0):
+        raise ModelError(f"parameter {where}{key} must be positive everywhere")
+    if kind == "magnitude" and (np.any(a < 0) or not np.any(a > 0)):
+        raise ModelError(f"parameter {where}{key} must be magnitudes (>= 0, not all zero)")
+    return a
+
+
+def load_params(source):
+    """Params from a JSON file's path, a dict (the parameter dictionary) or a Params (returned as is).
+
+    Raises ModelError naming the parameter that is missing, zero or negative where it must be positive
+    (POSITIVE), or non-finite; leak, offset_s and q_gear are signed (finite only); a table needs >= 2
+    points, increasing v, positive f (oscillator) or non-negative magnitudes (pump), equal lengths.
+    div_delay_s is informational and optional. Keys outside the dictionary are kept in .extra.
+    """
+    if isinstance(source, Params):
+        return source
+    if isinstance(source, (str, Path)):
+        try:
+            source = json.loads(Path(source).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ModelError(f"cannot read parameters from {source}: {error}") from None
+    if not isinstance(source, dict):
+        raise ModelError("parameters must be a dict or a JSON file of one")
+    d = source
+    vals = {k: _num(d, k, "", True) for k in POSITIVE}
+    icp, leak, offset = {}, {}, {}
+    for g in GEARS:
+        tab = d.get("icp", {}).get(g) if isinstance(d.get("icp"), dict) else None
+        if tab is None:
+            raise ModelError(f"parameter icp.{g} is missing")
+        v = _array(tab, "v", f"icp.{g}.", "increasing")
+        up, dn = _array(tab, "up", f"icp.{g}.", "magnitude"), _array(tab, "dn", f"icp.{g}.", "magnitude")
+        if not len(v) == len(up) == len(dn):
+            raise ModelError(f"parameter icp.{g}: v, up and dn differ in length")
+        icp[g] = {"v": v, "up": up, "dn": dn}
+        leak[g] = _num(d.get("leak"), g, "leak.", False)
+        offset[g] = _num(d.get("offset_s"), g, "offset_s.", False)
+    q_gear = {k: _num(d.get("q_gear"), k, "q_gear.", False) for k in ("vctrl", "c1")}
+    if not isinstance(d.get("tables"), dict) or not d["tables"]:
+        raise ModelError("parameter tables is missing")
+    tables = {}
+    for key, tab in d["tables"].items():
+        try:
+            band = int(key)
+        except ValueError:
+            raise ModelError(f"parameter tables: band key {key!r} is not an integer") from None
+        if not 0 <= band <= 15:
+            raise ModelError(f"parameter tables: band {band} outside 0..15")
+        v = _array(tab, "v", f"tables.{key}.", "increasing")
+        f = _array(tab, "f", f"tables.{key}.", "positive")
+        if len(v) != len(f):
+            raise ModelError(f"parameter tables.{key}: v and f differ in length")
+        tables[band] = {"v": v, "f": f}
+    div_delay = _num(d, "div_delay_s", "", False) if "div_delay_s" in d else 0.0
+    known = set(POSITIVE) | {"corner", "icp", "leak", "offset_s", "q_gear", "tables", "div_delay_s"}
+    return Params(corner=str(d.get("corner", "")), icp=icp, leak=leak, offset_s=offset, q_gear=q_gear,
+                  tables=dict(sorted(tables.items())), div_delay_s=div_delay,
+                  extra={k: v for k, v in d.items() if k not in known}, **vals)
+
+
+# ---------------------------------------------------------------------------------------------------
+# Oscillator and pump tables
+# ---------------------------------------------------------------------------------------------------
+
+def _osc(params, band):
+    """(pchip of f(v), v0, v1, f0, f1, slope0, slope1) for a band, cached on params."""
+    if band not in params.tables:
+        raise ModelError(f"band {band} has no oscillator table")
+    if band not in params._osc:
+        t = params.tables[band]
+        p = PchipInterpolator(t["v"], t["f"])
+        dp = p.derivative()
+        v0, v1 = float(t["v"][0]), float(t["v"][-1])
+        params._osc[band] = (p, dp, v0, v1, float(t["f"][0]), float(t["f"][-1]), float(dp(v0)), float(dp(v1)))
+    return params._osc[band]
+
+
+def f_at(params, band, v):
+    """Oscillator frequency (Hz): monotone cubic (PCHIP) through the band's table, straight lines with
+    the end slopes beyond it."""
+    p, _, v0, v1, f0, f1, s0, s1 = _osc(params, band)
+    if v < v0:
+        return f0 + s0 * (v - v0)
+    if v > v1:
+        return f1 + s1 * (v - v1)
+    return float(p(v))
+
+
+def kv_at(params, band, v):
+    """Local oscillator gain df/dv (Hz/V) of the same interpolation."""
+    _, dp, v0, v1, _, _, s0, s1 = _osc(params, band)
+    if v < v0:
+        return s0
+    if v > v1:
+        return s1
+    return float(dp(v))
+
+
+def vlock(params, band, f_target):
+    """Control voltage where the band's f(v) = f_target, inside the band's table (else ModelError)."""
+    p, _, v0, v1, f0, f1, _, _ = _osc(params, band)
+    g0, g1 = f0 - f_target, f1 - f_target
+    if g0 == 0:
+        return v0
+    if g0 * g1 > 0:
+        raise ModelError(f"band {band} does not reach {f_target / 1e9:.6g} GHz inside its table "
+                         f"({min(f0, f1) / 1e9:.6g}-{max(f0, f1) / 1e9:.6g} GHz)")
+    return brentq(lambda v: float(p(v)) - f_target, v0, v1, xtol=1e-12)
+
+
+def pick_band(params, n):
+    """The band whose lock point for n * fref lies nearest vpreset (a stand-in for the band search)."""
+    best = None
+    for band in params.tables:
+        try:
+            v = vlock(params, band, n * params.fref)
+        except ModelError:
+            continue
+        if best is None or abs(v - params.vpreset) < abs(best[1] - params.vpreset):
+            best = (band, v)
+    if best is None:
+        raise ModelError(f"no band reaches {n * params.fref / 1e9:.6g} GHz")
+    return best[0]
+
+
+def icp_at(params, gear, v):
+    """(up, dn) pump currents (A, magnitudes) at output voltage v, interpolated in the gear's table.
+    Beyond the table the up current falls linearly to 0 at vdd and the dn current to 0 at 0 V (the
+    pump's compliance), so that the control line cannot run past a rail."""
+    t = params.icp[gear]
+    v_tab, up, dn = t["v"], t["up"], t["dn"]
+    if v > v_tab[-1]:
+        frac = max(0.0, (params.vdd - v) / (params.vdd - v_tab[-1])) if params.vdd > v_tab[-1] else 0.0
+        return float(up[-1]) * min(1.0, frac), float(dn[-1])
+    if v < v_tab[0]:
+        frac = max(0.0, v / v_tab[0]) if v_tab[0] > 0 else 0.0
+        return float(up[0]), float(dn[0]) * min(1.0, frac)
+    return float(np.interp(v, v_tab, up)), float(np.interp(v, v_tab, dn))
+
+
+# ---------------------------------------------------------------------------------------------------
+# Linear analysis
+# ---------------------------------------------------------------------------------------------------
+
+def zin(s, r, c1, c2, r3=None, c3=None):
+    """Pump-node impedance; without R3/C3 the pole branch is absent."""
+    y = s * c2 + 1.0 / (r + 1.0 / (s * c1))
+    if r3 is not None:
+        y = y + 1.0 / (r3 + 1.0 / (s * c3))
+    return 1.0 / y
+
+
+def open_loop(s, icp, kv, n, r, c1, c2, r3=None, c3=None):
+    """G(s) = Icp/(2 pi) Zin H3 2 pi Kv / (s N)."""
+    h3 = 1.0 if r3 is None else 1.0 / (1.0 + s * r3 * c3)
+    return icp / (2 * np.pi) * zin(s, r, c1, c2, r3, c3) * h3 * 2 * np.pi * kv / (s * n)
+
+
+def loop_state_space(kv, n, r, c1, c2, r3=None, c3=None):
+    """(A, B, C) of filter + oscillator + divider: state [v_C1, v_ctrl, (v_c3,) theta_div], input the
+    pump current into vctrl, output theta_div (rad) with theta_div' = 2 pi Kv v_osc / N."""
+    if r3 is None:
+        a = [[-1 / (r * c1), 1 / (r * c1), 0],
+             [1 / (r * c2), -1 / (r * c2), 0],
+             [0, 2 * np.pi * kv / n, 0]]
+        b = [0, 1 / c2, 0]
+    else:
+        a = [[-1 / (r * c1), 1 / (r * c1), 0, 0],
+             [1 / (r * c2), -(1 / r + 1 / r3) / c2, 1 / (r3 * c2), 0],
+             [0, 1 / (r3 * c3), -1 / (r3 * c3), 0],
+             [0, 0, 2 * np.pi * kv / n, 0]]
+        b = [0, 1 / c2, 0, 0]
+    a, b = np.array(a, dtype=float), np.array(b, dtype=float)
+    c = np.zeros(len(b))
+    c[-1] = 1.0
+    return a, b, c
+
+
+def sampled_open_loop(f, icp, kv, n, fref, r, c1, c2, r3=None, c3=None):
+    """G(z) = Icp T/(2 pi) C (zI - Ad)^-1 Ad B at z = exp(j 2 pi f T) (see the module's docstring)."""
+    a, b, c = loop_state_space(kv, n, r, c1, c2, r3, c3)
+    tref = 1.0 / fref
+    ad = expm(a * tref)
+    adb = ad @ b
+    z = np.exp(2j * np.pi * np.atleast_1d(f) * tref)
+    eye = np.eye(len(b))
+    out = np.linalg.solve(z[:, None, None] * eye - ad, np.broadcast_to(adb, (len(z), len(b)))[..., None])[..., 0] @ c
+    return icp * tref / (2 * np.pi) * out
+
+
+def wrap_deg(x):
+    """Angle into (-180, 180]."""
+    y = math.fmod(x, 360.0)
+    if y <= -180:
+        y += 360
+    elif y > 180:
+        y -= 360
+    return y
+
+
+def _figures(g_of_f, fmin, fmax, points=3000):
+    """crossover, phase margin, -3 dB bandwidth and peaking of a loop given G(f) on [fmin, fmax]."""
+    f = np.logspace(math.log10(fmin), math.log10(fmax), points)
+    g = g_of_f(f)
+    mag = np.abs(g)
+    t_db = 20 * np.log10(np.abs(g / (1 + g)))
+    out = {"crossover_hz": math.nan, "phase_margin_deg": math.nan, "bw_3db_hz": math.nan, "peaking_db": math.nan}
+
+    def refine(fun, k):
+        return brentq(lambda lf: fun(10 ** lf), math.log10(f[k - 1]), math.log10(f[k]), xtol=1e-12)
+
+    below = np.nonzero(mag < 1)[0]
+    if len(below) and below[0] > 0:
+        lf = refine(lambda x: math.log(abs(g_of_f(np.array([x]))[0])), below[0])
+        fc = 10 ** lf
+        out["crossover_hz"] = fc
+        out["phase_margin_deg"] = wrap_deg(180 + math.degrees(np.angle(g_of_f(np.array([fc]))[0])))
+
+    def tdb(x):
+        gx = g_of_f(np.array([x]))[0]
+        return 20 * math.log10(abs(gx / (1 + gx)))
+
+    t0 = t_db[0]
+    k = int(np.argmax(t_db))
+    if 0 < k < len(f) - 1:
+        res = minimize_scalar(lambda lf: -tdb(10 ** lf), bounds=(math.log10(f[k - 1]), math.log10(f[k + 1])),
+                              method="bounded", options={"xatol": 1e-9})
+        top = max(t_db[k], -res.fun)
+    else:
+        top = t_db[k]
+    out["peaking_db"] = max(0.0, float(top - t0))
+    drop = np.nonzero(t_db < t0 - DB3)[0]
+    if len(drop) and drop[0] > 0:
+        out["bw_3db_hz"] = 10 ** refine(lambda x: tdb(x) - (t0 - DB3), drop[0])
+    return out
+
+
+def analyse(icp, kv, n, fref, r, c1, c2, r3=None, c3=None):
+    """The four figures of the continuous loop and of the sampled loop (prefix sampled_), as a dict."""
+    for name, x in (("icp", icp), ("kv", kv), ("n", n), ("fref", fref), ("r", r), ("c1", c1), ("c2", c2)):
+        _num({name: x}, name, "", True)
+    if (r3 is None) != (c3 is None):
+        raise ModelError("give both r3 and c3, or neither")
+    if r3 is not None:
+        _num({"r3": r3}, "r3", "", True)
+        _num({"c3": c3}, "c3", "", True)
+    cont = _figures(lambda f: open_loop(2j * np.pi * f, icp, kv, n, r, c1, c2, r3, c3), 1e3, 1e11)
+    samp = _figures(lambda f: sampled_open_loop(f, icp, kv, n, fref, r, c1, c2, r3, c3),
+                    1e3, fref / 2 * (1 - 1e-9))
+    cont.update({"sampled_" + k: v for k, v in samp.items()})
+    return cont
+
+
+def lock_point(params, band, n):
+    """Control voltage (V) where the band gives n * fref."""
+    return vlock(params, band, n * params.fref)
+
+
+def linear_figures(params, band, n, gear):
+    """analyse() at the band's lock point: Icp = mean of the gear's up and dn currents there, Kv the
+    local slope there, R the gear's resistance, C3 = c3 + c_var."""
+    params = load_params(params)
+    if gear not in GEARS:
+        raise ModelError(f"gear must be one of {GEARS}, got {gear!r}")
+    v = lock_point(params, band, n)
+    up, dn = icp_at(params, gear, v)
+    kv = kv_at(params, band, v)
+    if kv <= 0:
+        raise ModelError(f"band {band}: oscillator gain {kv:g} Hz/V at {v:.3f} V is not positive")
+    out = analyse((up + dn) / 2, kv, n, params.fref, params.r(gear), params.c1, params.c2, params.r3,
+                  params.c3 + params.c_var)
+    out.update({"vlock": v, "icp": (up + dn) / 2, "kv": kv})
+    return out
+
+
+def closed_loop_sampled(icp, kv, n, fref, r, c1, c2, r3=None, c3=None):
+    """The sampled closed loop T(z) as a python-control discrete state-space system (dt = Tref)."""
+    import control
+    a, b, c = loop_state_space(kv, n, r, c1, c2, r3, c3)
+    tref = 1.0 / fref
+    ad = expm(a * tref)
+    g = control.ss(ad, (ad @ b * icp * tref / (2 * np.pi)).reshape(-1, 1), c.reshape(1, -1), 0, tref)
+    return control.feedback(g, 1)
+
+
+def closed_loop_continuous(icp, kv, n, r, c1, c2, r3=None, c3=None):
+    """T(s) as a python-control state-space system."""
+    import control
+    a, b, c = loop_state_space(kv, n, r, c1, c2, r3, c3)
+    g = control.ss(a, (b * icp / (2 * np.pi)).reshape(-1, 1), c.reshape(1, -1), 0)
+    return control.feedback(g, 1)
+
+
+# ---------------------------------------------------------------------------------------------------
+# Time-domain loop
+# ---------------------------------------------------------------------------------------------------
+
+def _phi1(x):
+    return 1.0 + x / 2 + x * x / 6 if abs(x) < 1e-5 else math.expm1(x) / x
+
+
+def _phi2(x):
+    return 0.5 + x / 6 + x * x / 24 if abs(x) < 1e-4 else (math.expm1(x) - x) / (x * x)
+
+
+class _Modes:
+    """Exact solution of x' = A x + b i (i constant) by A's eigenvectors: y = V^-1 x,
+    y_j(h) = e^(l_j h) y_j + beta_j i h phi1(l_j h),  int_0^h y_j = y_j h phi1 + beta_j i h^2 phi2,
+    phi1(x) = (e^x - 1)/x, phi2(x) = (e^x - 1 - x)/x^2 (both finite at the zero eigenvalue)."""
+
+    def __init__(self, a, b, v=None):
+        if v is None:
+            lam, v = np.linalg.eig(a)
+            if np.max(np.abs(lam.imag)) > 1e-9 * np.max(np.abs(lam)):
+                raise ModelError("filter matrix has complex eigenvalues (not an RC network)")
+            lam, v = lam.real, v.real
+        else:
+            v = np.asarray(v, dtype=float)
+            lam = np.diag(np.linalg.solve(v, a @ v))
+        vi = np.linalg.inv(v)
+        self.lam = [float(x) for x in lam]
+        self.v = v.tolist()
+        self.vi = vi.tolist()
+        self.beta = (vi @ b).tolist()
+
+    def run(self, x, i, h):
+        """(x(h), integral of x[2] over [0, h])."""
+        vi, v, lam, beta = self.vi, self.v, self.lam, self.beta
+        ynew, yint = [], []
+        for j in range(3):
+            y = vi[j][0] * x[0] + vi[j][1] * x[1] + vi[j][2] * x[2]
+            lh = lam[j] * h
+            p1, p2 = _phi1(lh), _phi2(lh)
+            ynew.append(math.exp(lh) * y + beta[j] * i * h * p1)
+            yint.append(y * h * p1 + beta[j] * i * h * h * p2)
+        xn = [v[k][0] * ynew[0] + v[k][1] * ynew[1] + v[k][2] * ynew[2] for k in range(3)]
+        return xn, v[2][0] * yint[0] + v[2][1] * yint[1] + v[2][2] * yint[2]
+
+
+def _filter_modes(r, c1, c2, r3, c3t, preset):
+    """Modes of the filter, state [v_C1, v_ctrl, v_c3]; with the preset, v_C1 and v_ctrl are tied
+    (held) and only v_c3 relaxes to v_ctrl through R3."""
+    if preset:
+        a = np.array([[0, 0, 0], [0, 0, 0], [0, 1 / (r3 * c3t), -1 / (r3 * c3t)]], dtype=float)
+        return _Modes(a, np.zeros(3), v=[[1, 0, 0], [0, 1, 0], [0, 1, 1]])
+    a = np.array([[-1 / (r * c1), 1 / (r * c1), 0],
+                  [1 / (r * c2), -(1 / r + 1 / r3) / c2, 1 / (r3 * c2)],
+                  [0, 1 / (r3 * c3t), -1 / (r3 * c3t)]], dtype=float)
+    return _Modes(a, np.array([0, 1 / c2, 0], dtype=float))
+
+
+def model_offset_s(params, gear, v):
+    """fb - ref (s) at which the pump's tables, reset pulse and leak give zero net charge per period
+    at control voltage v: Iup (tau + tr) - Idn tr + leak T = 0 for fb late (tau >= 0), else
+    Iup tr - Idn (tr - tau) + leak T = 0."""
+    up, dn = icp_at(params, gear, v)
+    tr, tref, leak = params.pfd_reset_s, 1 / params.fref, params.leak[gear]
+    tau = (dn * tr - leak * tref) / up - tr
+    if tau < 0:
+        tau = tr - (up * tr + leak * tref) / dn
+    return tau
+
+
+class Loop:
+    """The sampled loop in time, exact between events.
+
+    State: v_C1 (C1 node), v_ctrl (C2, the pump node), v_c3 (C3 + c_var), the oscillator's phase phi
+    (cycles since the last fb edge) and the time t. Between events the pump current i is constant
+    (taken from the gear's tables at v_ctrl at the interval's start; up, dn, both or neither, plus the
+    gear's leak; none with en_cp off), and the oscillator's frequency is linearised about v_c3 at the
+    interval's start with the band's local Kv, f = f(v0) + Kv (v_c3 - v0); the filter is then linear
+    and solved exactly (its eigenvectors; the same as the matrix exponential of the state augmented
+    with phi and a constant). While a pump switch is on, intervals are at most max_step_s (the tables
+    follow v_ctrl), otherwise at most max_idle_s (the Kv linearisation follows v_c3).
+
+    Events: reference edges at k/fref + ref_delay (k >= 1; t = 0 counts as a ref and an fb edge
+    together), moved later by step_ref_phase(); an fb edge each time phi reaches n (solved by Newton
+    on the exact phase); the tri-state PFD: a ref edge sets UP, an fb edge sets DN, and once both are
+    set both stay on pfd_reset_s, then reset (edges while a flag is already set change nothing).
+
+    Pump current: up * Iup(v) - dn * Idn(v) + leak; the tables are taken as the switched currents
+    (a leak of nA against 0.1-1.6 mA makes the difference negligible). The pulse-width dependence of
+    the pump's charge (the PFD's gain bump near zero phase) is not modelled: the charge of a pulse is
+    its current times its width.
+
+    Zero-charge offset: the gear's measured offset_s (fb - ref at zero net charge) is modelled as a
+    delay of the reference edge at the PFD by offset_s - model_offset_s(), the part that the tables,
+    reset pulse and leak do not already give, taken at the band's lock point (or at vctrl0 when the
+    band can't reach n * fref). The phase errors reported are against the true reference edges.
+    The divider's latency (div_delay_s) is a constant phase shift of the oscillator and not modelled.
+
+    Controls held over one advance(): band, acq (gear: r_acq and the acq tables, else r_track and the
+    track tables), en_cp (off: no pump current, no leak), preset (v_C1 and v_ctrl tied to vpreset),
+    osc_on (off: the oscillator is dead: no phase advance, no fb edges), fref. When acq falls the
+    gear switch's charges q_gear land: v_ctrl += q_gear.vctrl / C2, v_C1 += q_gear.c1 / C1.
+    """
+
+    def __init__(self, params, band, n, vctrl0, ref_delay=0.0, max_step_s=50e-12, max_idle_s=None,
+                 offset_model=True, acq=True, en_cp=True, preset=False, osc_on=True):
+        self.p = p = load_params(params)
+        self.n = int(n)
+        if self.n <= 0:
+            raise ModelError(f"n must be positive, got {n}")
+        _osc(p, band)
+        self.band, self.acq, self.en_cp, self.preset, self.osc_on = band, bool(acq), bool(en_cp), bool(preset), bool(osc_on)
+        self.fref = p.fref
+        self.x = [float(vctrl0)] * 3
+        self.phi = 0.0
+        self.t = 0.0
+        self.up = self.dn = False
+        self.reset_at = math.inf
+        self.next_ref = 1.0 / self.fref + ref_delay
+        self.max_step = max_step_s
+        self.max_idle = max_idle_s if max_idle_s is not None else 0.25 / self.fref
+        self.offset_model = offset_model
+        self._modes = {}
+        self._extra = {}
+        self._ref, self._fb, self._vc3, self._vctrl = [], [], [], []
+
+    # --- helpers ---------------------------------------------------------------------------------
+    def _gear(self):
+        return "acq" if self.acq else "track"
+
+    def _modes_for(self, gear, preset):
+        key = (gear, preset)
+        if key not in self._modes:
+            p = self.p
+            self._modes[key] = _filter_modes(p.r(gear), p.c1, p.c2, p.r3, p.c3 + p.c_var, preset)
+        return self._modes[key]
+
+    def pfd_extra(self, gear=None):
+        """Delay of the reference at the PFD (s) that makes the gear's static fb - ref = offset_s."""
+        gear = gear or self._gear()
+        if not self.offset_model:
+            return 0.0
+        key = (self.band, gear)
+        if key not in self._extra:
+            try:
+                v = lock_point(self.p, self.band, self.n)
+            except ModelError:
+                v = self.x[1]
+            self._extra[key] = self.p.offset_s[gear] - model_offset_s(self.p, gear, v)
+        return self._extra[key]
+
+    # --- the run -----------------------------------------------------------------------------------
+    def step_ref_phase(self, dt):
+        """From now on the reference edges come dt later (a phase step of the reference)."""
+        self.next_ref += dt
+
+    def advance(self, t_until, band=None, acq=None, en_cp=None, preset=None, osc_on=None, fref=None):
+        """Run from self.t to t_until with the controls held (None keeps the present one); returns the
+        fb edge times (s) in (t_prev, t_until] as an array."""
+        p = self.p
+        if band is not None and band != self.band:
+            _osc(p, band)
+            self.band = band
+        if acq is not None:
+            if self.acq and not acq:
+                self.x[1] += p.q_gear["vctrl"] / p.c2
+                self.x[0] += p.q_gear["c1"] / p.c1
+            self.acq = bool(acq)
+        if en_cp is not None:
+            self.en_cp = bool(en_cp)
+        if preset is not None:
+            self.preset = bool(preset)
+        if osc_on is not None:
+            self.osc_on = bool(osc_on)
+        if fref is not None and fref != self.fref:
+            if not (fref > 0 and math.isfinite(fref)):
+                raise ModelError(f"fref must be positive, got {fref}")
+            last = self._ref[-1] if self._ref else 0.0
+            pending = self.next_ref - (last + 1.0 / self.fref)      # a phase step not yet reached
+            self.next_ref = max(self.t, last + 1.0 / fref + pending)
+            self.fref = fref
+        gear = self._gear()
+        modes = self._modes_for(gear, self.preset)
+        extra = self.pfd_extra(gear)
+        band, n, tr = self.band, self.n, p.pfd_reset_s
+        fbs = []
+        while self.t < t_until:
+            if self.preset:
+                self.x[0] = self.x[1] = p.vpreset
+            x, t = self.x, self.t
+            t_pfd_ref = self.next_ref + extra
+            pumping = self.en_cp and (self.up or self.dn)
+            t_next = min(t_until, max(t_pfd_ref, t), self.reset_at, t + (self.max_step if pumping else self.max_idle))
+            h = t_next - t
+            i = 0.0
+            if self.en_cp and not self.preset:
+                iu, idn = icp_at(p, gear, x[1])
+                i = (iu if self.up else 0.0) - (idn if self.dn else 0.0) + p.leak[gear]
+            v30 = x[2]
+            f0 = f_at(p, band, v30) if self.osc_on else 0.0
+            kv = kv_at(p, band, v30) if self.osc_on else 0.0
+            xn, iv3 = modes.run(x, i, h)
+            dphi = f0 * h + kv * (iv3 - v30 * h)
+            fb = False
+            if self.osc_on and self.phi + dphi >= n:
+                h = self._crossing(modes, x, i, f0, kv, v30, n - self.phi, h)
+                xn, iv3 = modes.run(x, i, h)
+                fb, t_next = True, t + h
+            else:
+                self.phi += dphi
+            self.x, self.t = xn, t_next
+            if fb:
+                self.phi = 0.0
+                self._fb.append(t_next)
+                fbs.append(t_next)
+                if not self.dn:
+                    self.dn = True
+                    if self.up:
+                        self.reset_at = t_next + tr
+            if t_next >= t_pfd_ref:
+                self._ref.append(self.next_ref)
+                self._vctrl.append(xn[1])
+                self._vc3.append(xn[2])
+                self.next_ref += 1.0 / self.fref
+                t_pfd_ref = self.next_ref + extra
+                if not self.up:
+                    self.up = True
+                    if self.dn:
+                        self.reset_at = t_next + tr
+            if t_next >= self.reset_at:
+                self.up = self.dn = False
+                self.reset_at = math.inf
+        return np.array(fbs)
+
+    @staticmethod
+    def _crossing(modes, x, i, f0, kv, v30, target, h_max):
+        """Time h in (0, h_max] where the phase advanced by target cycles (Newton, bisection guard)."""
+        lo, hi = 0.0, h_max
+        h = min(h_max, max(0.0, target / f0)) if f0 > 0 else h_max / 2
+        for _ in range(60):
+            xn, iv3 = modes.run(x, i, h)
+            g = f0 * h + kv * (iv3 - v30 * h) - target
+            if g >= 0:
+                hi = h
+            else:
+                lo = h
+            if abs(g) < 1e-9 or hi - lo < 1e-18:
+                return h
+            df = f0 + kv * (xn[2] - v30)
+            hn = h - g / df if df > 0 else (lo + hi) / 2
+            h = hn if lo < hn < hi else (lo + hi) / 2
+        return hi
+
+    # --- histories -----------------------------------------------------------------------------------
+    @property
+    def ref_edges(self):
+        return np.array(self._ref)
+
+    @property
+    def fb_edges(self):
+        return np.array(self._fb)
+
+    @property
+    def vc3(self):
+        """v_c3 at each reference edge (V)."""
+        return np.array(self._vc3)
+
+    @property
+    def vctrl(self):
+        """v_ctrl at each reference edge (V)."""
+        return np.array(self._vctrl)
+
+    def phase_errors(self):
+        """(t_ref, fb - ref) with the k-th fb edge paired to the k-th reference edge (k >= 1; both
+        start together at t = 0), as many pairs as both have: a cycle slip shows as an error growing
+        past a period, never wrapped."""
+        k = min(len(self._ref), len(self._fb))
+        ref = np.array(self._ref[:k])
+        return ref, np.array(self._fb[:k]) - ref
+
+    @property
+    def errors(self):
+        return self.phase_errors()[1]
+
+
+# ---------------------------------------------------------------------------------------------------
+# The logic's lock and gear rule
+# ---------------------------------------------------------------------------------------------------
+
+class GearLogic:
+    """Python twin of the lock detect and gear timer (the rule of the logic's contract).
+
+    Clocks: clk_logic's rising edges are the reference's falling edges of every other period: with
+    reference rising edges r_k (r_0 = 0 at the start), clk_logic rises at r_2m + Tref/2, m = 0, 1, ...
+    (clock_edges()). fb_cnt rises at the 1st, 3rd, 5th ... fb edge after the start. cycle(fb) takes the
+    fb edges since the previous clk_logic edge; the count of fb_cnt rising edges in a cycle reaches the
+    rule two cycles later (the two-flop synchroniser): d(m) = count(m - 2), 0 for the first two cycles.
+
+    Rule, per clk_logic cycle: windows of 2^k cycles (k = LOCK_CFG[3:0], tol = LOCK_CFG[7:4]) from the
+    start of acquisition; a window is good when |sum d - 2^k| <= tol and every d == 1; the first window
+    after entering acquisition is not judged; locked rises at the end of the 2nd consecutive good
+    window; while locked a window that is not good drops locked, pulses lol, sets lol_sticky and
+    re-enters acquisition (acq = 1, the next window not judged). acq falls gear_time cycles after the
+    cycle where locked rose (acq = 1 for those gear_time cycles, 0 from the next); hold_narrow forces
+    acq = 0. step_d()/cycle() return (acq, locked) as they stand after the clk_logic edge.
+    """
+
+    def __init__(self, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False):
+        self.k, self.tol = lock_cfg & 0xF, (lock_cfg >> 4) & 0xF
+        self.window = 2 ** self.k
+        self.gear_time = int(gear_time)
+        self.hold_narrow = bool(hold_narrow)
+        self.lol_sticky = False
+        self.lol = False
+        self.cycles = 0
+        self._fb_count = 0
+        self._sync = [0, 0]
+        self._enter_acquisition()
+        self.locked = False
+
+    def _enter_acquisition(self):
+        self._acq = True
+        self.locked = False
+        self._pos = self._sum = 0
+        self._clean = True
+        self._skip = True
+        self._good_run = 0
+        self._locked_for = 0
+
+    @property
+    def acq(self):
+        return False if self.hold_narrow else self._acq
+
+    def step_d(self, d):
+        """One clk_logic cycle with d fb_cnt edges (already through the synchroniser)."""
+        self.cycles += 1
+        self.lol = False
+        if self.locked:
+            self._locked_for += 1
+            if self._locked_for >= self.gear_time:
+                self._acq = False
+        self._pos += 1
+        self._sum += d
+        self._clean = self._clean and d == 1
+        if self._pos == self.window:
+            good = abs(self._sum - self.window) <= self.tol and self._clean
+            self._pos = self._sum = 0
+            self._clean = True
+            if self._skip:
+                self._skip = False
+            elif self.locked:
+                if not good:
+                    self.lol = self.lol_sticky = True
+                    self._enter_acquisition()
+            else:
+                self._good_run = self._good_run + 1 if good else 0
+                if self._good_run >= 2:
+                    self.locked = True
+                    self._locked_for = 0
+        return self.acq, self.locked
+
+    def cycle(self, fb_edges):
+        """One clk_logic cycle given the fb edges (times) since the previous clk_logic edge."""
+        rises = 0
+        for _ in range(len(fb_edges)):
+            self._fb_count += 1
+            if self._fb_count % 2 == 1:
+                rises += 1
+        d = self._sync.pop(0)
+        self._sync.append(rises)
+        return self.step_d(d)
+
+    def run_d(self, ds):
+        """(acq, locked) arrays for a sequence of d values (synthetic tests)."""
+        out = [self.step_d(d) for d in ds]
+        return np.array([a for a, _ in out]), np.array([lk for _, lk in out])
+
+    @staticmethod
+    def clock_edges(fref, count, ref_delay=0.0):
+        """The first `count` clk_logic rising edges: (2m + 1/2)/fref + ref_delay."""
+        return (2 * np.arange(count) + 0.5) / fref + ref_delay
+
+
+# ---------------------------------------------------------------------------------------------------
+# Figures of the time-domain loop
+# ---------------------------------------------------------------------------------------------------
+
+def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, tol_s=10e-12,
+             t_min=3e-6, t_after=1.5e-6, t_max=10e-6, **loop_kw):
+    """Acquisition from a frequency offset through the logic's gear change.
+
+    Start: the filter's three nodes at the voltage where the band gives (1 + offset) n fref, the
+    oscillator's phase and the reference aligned at t = 0, pump on, preset off, acquisition gear; the
+    GearLogic twin, fed with the fb edges per clk_logic cycle, sets acq from then on. The run lasts
+    max(t_min, gear change + t_after), at most t_max. The settled value is the mean of the last 20
+    errors; lock is the first reference edge from which every error stays within tol_s of it to the
+    end, and not before the gear change: lock_time = max(that edge, the gear change), inf if the gear
+    never changed or the final in-tolerance stretch is shorter than t_after / 2.
+    """
+    p = load_params(params)
+    v0 = vlock(p, band, (1 + offset) * n * p.fref)
+    loop = Loop(p, band, n, v0, acq=True, **loop_kw)
+    logic = GearLogic(lock_cfg, gear_time, hold_narrow)
+    t_clk, acq, t_gear, t_end = 0.5 / p.fref, logic.acq, None, t_min
+    acqs, lockeds, clks = [], [], []
+    while t_clk <= t_end:
+        fbs = loop.advance(t_clk, acq=acq, en_cp=True, preset=False)
+        acq, locked = logic.cycle(fbs)
+        clks.append(t_clk)
+        acqs.append(acq)
+        lockeds.append(locked)
+        if t_gear is None and not acq and not hold_narrow:
+            t_gear = t_clk
+            t_end = min(t_max, max(t_min, t_gear + t_after))
+        t_clk += 2 / p.fref
+    if hold_narrow:
+        t_gear = 0.0
+    t_ref, err = loop.phase_errors()
+    settled = float(np.mean(err[-20:]))
+    bad = np.nonzero(np.abs(err - settled) > tol_s)[0]
+    first_good = 0 if len(bad) == 0 else bad[-1] + 1
+    lock = math.inf
+    if t_gear is not None and first_good < len(t_ref) and t_ref[-1] - t_ref[first_good] >= t_after / 2:
+        lock = max(float(t_ref[first_good]), t_gear)
+    return {"lock_time_s": lock, "t_gear_s": t_gear, "settled_s": settled, "t_ref": t_ref, "errors": err,
+            "vctrl": loop.vctrl[:len(t_ref)], "t_clk": np.array(clks), "acq": np.array(acqs),
+            "locked": np.array(lockeds), "v0": v0, "lol_sticky": logic.lol_sticky}
+
+
+def lock_time(params, band, n, offset=0.01, **kw):
+    """Seconds from the start to lock (see lock_run), inf when there is none."""
+    return lock_run(params, band, n, offset, **kw)["lock_time_s"]
+
+
+def step_response(params, band, n, step_s=100e-12, t_settle=1e-6, t_after=2e-6, gear="track", **loop_kw):
+    """Phase-error response to a reference phase step from the settled loop.
+
+    Start: the filter at the band's lock point, the reference placed so that fb - ref = offset_s of
+    the gear (the static point), in the given gear, for t_settle; then the reference steps step_s
+    later. Returns (t, e): t of each reference edge after the step, measured from the first stepped
+    edge; e = fb - ref minus the mean of the 10 errors before the step (it starts at about -step_s).
+    """
+    p = load_params(params)
+    loop = Loop(p, band, n, lock_point(p, band, n), ref_delay=-p.offset_s[gear], acq=(gear == "acq"), **loop_kw)
+    loop.advance(t_settle)
+    t0, e0 = loop.phase_errors()
+    before = float(np.mean(e0[-10:]))
+    t_step = loop.next_ref
+    loop.step_ref_phase(step_s)
+    loop.advance(t_settle + t_after)
+    t, e = loop.phase_errors()
+    keep = t >= t_step
+    return t[keep] - t[keep][0], e[keep] - before
+
+
+# ---------------------------------------------------------------------------------------------------
+# Plot
+# ---------------------------------------------------------------------------------------------------
+
+def plot_bode(params, band, n, path):
+    """A small PNG: |T| (dB) and arg G (deg) in both gears, continuous (solid) and sampled (dashed)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    p = load_params(params)
+    v = lock_point(p, band, n)
+    kv = kv_at(p, band, v)
+    f = np.logspace(5, math.log10(p.fref / 2 * 0.999), 600)
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for gear, colour in (("track", "C0"), ("acq", "C3")):
+        icp = sum(icp_at(p, gear, v)) / 2
+        args = (icp, kv, n, p.r(gear), p.c1, p.c2, p.r3, p.c3 + p.c_var)
+        gc = open_loop(2j * np.pi * f, *args)
+        gs = sampled_open_loop(f, icp, kv, n, p.fref, *args[3:])
+        for g, style, kind in ((gc, "-", "continuous"), (gs, "--", "sampled")):
+            ax1.semilogx(f, 20 * np.log10(np.abs(g / (1 + g))), style, color=colour, label=f"{gear}, {kind}")
+            ax2.semilogx(f, np.degrees(np.unwrap(np.angle(g))), style, color=colour)
+    ax1.set_ylabel("|T| (dB)")
+    ax1.set_ylim(-20, 6)
+    ax1.grid(True, which="both", alpha=0.3)
+    ax1.legend(fontsize=7)
+    ax2.set_ylabel("arg G (deg)")
+    ax2.set_xlabel("frequency (Hz)")
+    ax2.grid(True, which="both", alpha=0.3)
+    fig.suptitle(f"Dilaro loop, model, corner {p.corner}, band {band}, N = {n}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+# ---------------------------------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dilaro.model", description="Dilaro loop model")
+    sub = parser.add_subparsers(dest="command", required=True)
+    a = sub.add_parser("analyse", help="figures of the continuous and sampled linear loop")
+    for name, unit in (("icp", "A"), ("kv", "Hz/V"), ("n", ""), ("fref", "Hz"), ("r", "ohm"), ("c1", "F"),
+                       ("c2", "F")):
+        a.add_argument("--" + name, type=float, required=True, help=unit)
+    a.add_argument("--r3", type=float, help="ohm (with --c3)")
+    a.add_argument("--c3", type=float, help="F (with --r3)")
+    fg = sub.add_parser("figures", help="linear figures and lock time from a parameter dictionary (JSON)")
+    fg.add_argument("params", help="the parameter dictionary, JSON")
+    fg.add_argument("--n", type=int, required=True)
+    fg.add_argument("--band", type=int, default=None, help="default: pick_band() (lock point nearest vpreset)")
+    fg.add_argument("--bode", default=None, help="also write plot_bode() to this PNG")
+    args = parser.parse_args(argv)
+    if args.command == "figures":
+        try:
+            p = load_params(args.params)
+            band = pick_band(p, args.n) if args.band is None else args.band
+            print(f"band = {band}")
+            for gear in GEARS:
+                figs = linear_figures(p, band, args.n, gear)
+                for key in ("crossover_hz", "phase_margin_deg", "bw_3db_hz", "peaking_db"):
+                    for prefix in ("", "sampled_"):
+                        print(f"{gear}_{prefix}{key} = {figs[prefix + key]:.6g}")
+            for offset in (0.01, -0.01):
+                print(f"lock_time_s_{'plus' if offset > 0 else 'minus'}1pct = {lock_time(p, band, args.n, offset):.6g}")
+            if args.bode:
+                plot_bode(p, band, args.n, args.bode)
+        except ModelError as error:
+            print(f"dilaro.model: {error}", file=sys.stderr)
+            return 2
+        return 0
+    try:
+        figs = analyse(args.icp, args.kv, args.n, args.fref, args.r, args.c1, args.c2, args.r3, args.c3)
+    except ModelError as error:
+        print(f"dilaro.model: {error}", file=sys.stderr)
+        return 2
+    for prefix in ("", "sampled_"):
+        for key in ("crossover_hz", "phase_margin_deg", "bw_3db_hz", "peaking_db"):
+            print(f"{prefix}{key} = {figs[prefix + key]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
