@@ -1,41 +1,73 @@
 * dilaro_lpf: third-order passive loop filter with a switched zero resistor and a preset switch.
 *
 * Ports: vdd vss acq preset vpreset vctrl vc3
-*   vdd    : only for the two inverters that make acqb and presetb.
-*   acq    : 1 = acquisition gear: a transmission gate shorts 9 of the 12 units of R, leaving R/4.
+*   vdd    : only for the acq and preset drivers.
+*   acq    : 1 = acquisition gear: a transmission gate shorts 9 of the 12 units of R and the always-on
+*            gate, leaving R/4 (ratio exactly 4, see "acq switch" below).
 *   preset : 1 = vctrl AND the C1 node are tied to vpreset (band search holds the control voltage).
 *            Tying the C1 node as well lets the 40 pF charge in ~10 ns through the switch instead of
-*            through R (11.8 kohm x 40 pF = 470 ns), and leaves no voltage across R when preset drops.
+*            through R (12.4 kohm x 40 pF = 500 ns), and leaves no voltage across R when preset drops.
 *   vctrl  : pump output (C2 node).   vc3 : drives the oscillator's varactors (C3 node).
 *
 * Network: vctrl -R- c1t -C1- vss;  C2 vctrl-vss;  R3 vctrl-vc3;  C3 vc3-vss.
-* Values: from dilaro.loopcalc for the oscillator gain measured at tt (Kv about 200 MHz/V in the bands
-* that hold the targets, 126..242 MHz/V over the corners), designed at Kv = 185 MHz/V, Icp = 100 uA,
-* N = 25.5 for a 2 MHz tracking bandwidth: R = 11.77 kohm, C1 = 39.8 pF, C2 = 2.49 pF, R3 = 3.92 kohm,
-* C3 = 0.47 pF. Every element is built from a unit so that a rescale is a change of series count or of m:
+*   R = 12 RU in series (vctrl, n1 .. n12), then the always-on TG (n12 - c1t).
+* Values: the first cut's loop design (dilaro.loopcalc at Kv = 185 MHz/V, Icp = 100 uA, N = 25.5, 2 MHz
+* tracking bandwidth): R = 11.8 kohm, C1 = 39.8 pF, C2 = 2.49 pF, R3 = 3.92 kohm, C3 = 0.47 pF. The loop's
+* redesign from measured values may rescale them: every element is built from a unit so that a rescale is
+* a change of series count or of m:
 *   unit resistor RU : res_high_po w=1.41 l=3.06 (0.98 kohm at tt incl. head; w=1.41 rather than 0.35
-*                      for matching and 1/f noise).  R = 12 RU in series = 11.8 kohm; R3 = 4 RU = 3.9 kohm.
+*                      for matching and 1/f noise).  R = 12 RU + the always-on TG: 12.4 kohm at tt
+*                      (c1t at 0.9 V; the TG adds 0.2-1.2 kohm, most near mid-supply: R 12.0-13.0 kohm
+*                      over 0.5-1.3 V at tt, 14.1-15.1 kohm at slow); R3 = 4 RU = 3.9 kohm.
 *   unit capacitors  : CU1 = cap_mim_m3_1 22.2 x 22.2 um (1.0 pF), CU2 = 6.9 x 6.9 um (0.1 pF).
 *                      C1 = 40 CU1 = 40 pF, C2 = 25 CU2 = 2.5 pF, C3 = 5 CU2 = 0.5 pF (CU2 measures
 *                      ~0.095 pF; the switch junctions and wiring on vctrl add ~0.1 pF to C2).
 *   MIM orientation : c1 (the bottom plate, metal3, which carries the plate's substrate parasitic) on
 *                      vss, c0 (the top plate) on the signal node, for every capacitor.
-*   acq switch      : TG nfet_01v8_lvt 20/0.15 + pfet 40/0.15 across the 9 units at the C1 end (~150 ohm
-*                      on at 0.9 V, against R/4 = 2.9 kohm; the low-Vt NMOS because a standard-Vt
-*                      10/20 um gate measured ~720 ohm at mid-supply; the DC bench reports R/4 as netlisted).  Its
-*                      terminals sit at the slow C1 voltage, so its turn-off charge lands on 40 pF.
-*                      NMOS and PMOS switch together from complementary gates so their channel charges
-*                      (opposite signs) largely cancel.
+*   TG unit u       : nfet_01v8_lvt 2.5/0.15 + pfet_01v8 5/0.15 (low-Vt NMOS: at mid-supply a standard-Vt
+*                      gate has too little drive; see the note on the acquisition switch).
+*   acq switch      : 8 u in parallel across n3 .. c1t (~150 ohm at 0.9 V, tt).  The ratio: R_track =
+*                      12 RU + a with the always-on gate a = 2 u in series with the 9 shorted units;
+*                      R_acq = 3 RU + b with b = 8 u, so a = 4 b and R_track / R_acq = 4 whatever the
+*                      switch's on-resistance (both gates sit at the same DC voltage, the C1 node's, and
+*                      have the same gate drive).  lpf_rc.sp: ratio 4.00 at tt, slow and fast (the first
+*                      cut's single switch gave 3.66-3.90, its ~150 ohm added to 3 RU).
+*                      The switch sits at the C1 end of R, so its terminals are at the slow C1 voltage.
+*   gear-switch charge: NMOS and PMOS switch together from complementary lines ga/gb (equal loads: each
+*                      line drives 20 um of NMOS and 40 um of PMOS gate) so their overlap kicks cancel,
+*                      and dummy TG units of the same unit device (8 u, drain = source = the node, gates
+*                      swapped) take back the channel charge: the total the gear change leaves in the
+*                      filter is ~0 by construction (same devices, same gate drive, swapped states).  The
+*                      split 5 u on the C1 node / 3 u on n3 (rather than 4/4) follows the charge split
+*                      of the main switch, which puts more on the C1 side (40 pF there against n3's
+*                      ~2.2 kohm to vctrl and C1): 4/4 left a +0.8 fC / -0.8 fC pair on vctrl / C1
+*                      at tt.  lpf_gear.sp: q on vctrl / C1 at 0.9 V below 0.5 fC at every corner; the
+*                      dummies must be whole units (a single 12 um device in place of 5 x 2.5 um fell in
+*                      another model bin and left 0.9 fC of total).  A rescale of R keeps the 8 u / 2 u
+*                      pair; the 5/3 split may then need a new look (it depends on the impedance at n3).
 *   preset switches : vctrl TG 4/0.15 + 8/0.15 (3 pF behind it); C1-node TG 20/0.15 + 40/0.15 (40 pF).
 .subckt dilaro_lpf vdd vss acq preset vpreset vctrl vc3
 
-* ---- control inverters ----
-XIa_p acqb acq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIa_n acqb acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- acq drivers: p1 = INV(acq); gb = INV(INV(p1)) (acqb polarity), ga = INV(TG(p1)) (acq polarity);
+*      a weak cross-coupled pair (Gx) between ga and gb pulls their crossings together ----
+XIa_p p1 acq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIa_n p1 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGb1_p q1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGb1_n q1 p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGb2_p gb q1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGb2_n gb q1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGaT_n q2 vdd p1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGaT_p q2 vss p1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGa2_p ga q2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGa2_n ga q2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGx1_p ga gb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGx1_n ga gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGx2_p gb ga vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGx2_n gb ga vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIp_p presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIp_n presetb preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- R: 12 unit resistors, vctrl -> n1 ... n11 -> c1t ----
+* ---- R: 12 unit resistors, vctrl -> n1 ... n11 -> n12, then the always-on TG unit -> c1t ----
 XR1 vctrl n1 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
 XR2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
 XR3 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
@@ -47,10 +79,19 @@ XR8 n7 n8 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
 XR9 n8 n9 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
 XR10 n9 n10 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
 XR11 n10 n11 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR12 n11 c1t vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-* acq = 1 shorts R4..R12 (9 of 12 units): R -> R/4
-XSa_n n3 acq c1t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSa_p n3 acqb c1t vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XR12 n11 n12 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
+* always-on TG: 2 TG units (gates at the rails) in series with the 9 units that acq shorts
+XSo_n n12 vdd c1t vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
+XSo_p n12 vss c1t vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+* acq switch: 8 TG units in parallel across n3 .. c1t (shorts R4..R12 and the always-on TG)
+XSa_n n3 ga c1t vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=8
+XSa_p n3 gb c1t vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
+* dummies: 8 TG units' worth (as many as the acq switch), drain and source on the node, gates swapped:
+* 5 units on the C1 node, 3 on n3
+XDn_n3 n3 gb n3 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=3
+XDp_n3 n3 ga n3 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3
+XDn_c1 c1t gb c1t vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=5
+XDp_c1 c1t ga c1t vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
 
 * ---- C1 = 40 x 1 pF unit, C2 = 25 x 0.1 pF unit (bottom plate c1 on vss) ----
 XC1 c1t vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=40
@@ -74,4 +115,7 @@ Cw_vctrl vctrl vss 5f
 Cw_c1t c1t vss 10f
 Cw_vc3 vc3 vss 3f
 Cw_n3 n3 vss 2f
+Cw_n12 n12 vss 1f
+Cw_ga ga vss 5f
+Cw_gb gb vss 5f
 .ends dilaro_lpf

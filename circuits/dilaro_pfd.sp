@@ -14,16 +14,19 @@
 *   After the edge x floats high (ref high holds stage 1 off) until rst; after rst x stays low until ref
 *   falls, so a long high ref cannot re-fire.  The dynamic nodes hold for at most one half-cycle (3.2 ns).
 * Reset: rst = AND(su, sd) via NAND + inverter; the loop through the flip-flops and the pump's gate
-*   load is delay enough (no extra inverters).  Without a
-*   reset delay a PFD has a dead zone: the pump's switches need the up and dn pulses to reach full swing
-*   before they end.  The chain is sized so that the minimum (zero-offset) up/dn pulses are ~120 ps at
-*   tt, measured from this netlist by benches/blocks/pfd_pulse.sp.
+*   load is delay enough (no extra inverters).  Without a reset delay a PFD has a dead zone: the pump's
+*   switches need the up and dn pulses to reach full swing before they end.  Measured from this netlist
+*   with the pump and filter (pfd_pulse.sp): minimum (zero-offset) up/dn pulses 240 ps at tt, 321 ps at
+*   slow; its five loop stages take 40-65 ps each, because su also drives the output tree (a TG into
+*   the 12 um output gate).  Shorter pulses were tried and left here undone: with the pump's present
+*   switch drivers they made the charge less linear near zero offset (see the note on the PFD's reset
+*   delay).
 * Output alignment: s = INV(y) (static copy of up).  up  = INV(INV(s)) (two inverters);
 *   upb = INV(TG(s)) where the always-on transmission gate stands in for one inverter's delay, so that
 *   up and upb cross near mid-supply at the same instant; a weak cross-coupled inverter pair between the
 *   outputs pulls the remaining skew in.  Same for dn/dnb.
-* Sizes: minimum L; core NMOS 1 um, PMOS 2 um; output inverters 4/8 um: each output drives the pump's
-*   x1 and x15 switch-driver gates, ~60 fF with wiring.
+* Sizes: minimum L; core NMOS 1 um, PMOS 2 um (stage-2 stack 2/2 um); output inverters NMOS 4 / PMOS
+*   8 um: each output drives the pump's x1 and x15 switch-driver gates, ~60 fF with wiring.
 .subckt dilaro_pfd vdd vss ref fb up upb dn dnb
 
 * ---------- flip-flop for ref (up side) ----------

@@ -1,6 +1,8 @@
 lpf_rc: loop filter elements as netlisted: R (both gears) and a unit by DC, C1 C2 C3 and R3 by AC
 * DC: preset = 1 holds the C1 node at vpreset = 0.9 V through its switch; vctrl is forced to 1.0 V by an
-* ideal source; the current in the first unit of R and the node voltages give R = (vctrl - c1t)/I.
+* ideal source; the current in the first unit of R and the node voltages give R = (vctrl - c1t)/I (R as
+* netlisted: the 12 units and the filter's always-on gate in tracking, 3 units and the acq switch in
+* acquisition). r_unit is one unit resistor.
 * AC: preset = 0; admittance at vctrl (vc3 open) at 1 kHz gives C1+C2+C3; at 1 GHz gives C2 (C1 and C3
 * sit behind R and R3); admittance at vc3 with vctrl AC-grounded gives C3 (imaginary) and R3 (real).
 .include header.spice
