@@ -5,23 +5,32 @@
 *   acq    : 1 = acquisition gear: a transmission gate shorts 9 of the 12 units of R and the always-on
 *            gate, leaving R/4 (ratio exactly 4, see "acq switch" below).
 *   preset : 1 = vctrl AND the C1 node are tied to vpreset (band search holds the control voltage).
-*            Tying the C1 node as well lets the 40 pF charge in ~10 ns through the switch instead of
-*            through R (12.4 kohm x 40 pF = 500 ns), and leaves no voltage across R when preset drops.
+*            Tying the C1 node as well lets the 52 pF charge in ~10 ns through the switch instead of
+*            through R (10.6 kohm x 52 pF = 550 ns), and leaves no voltage across R when preset drops.
 *   vctrl  : pump output (C2 node).   vc3 : drives the oscillator's varactors (C3 node).
 *
 * Network: vctrl -R- c1t -C1- vss;  C2 vctrl-vss;  R3 vctrl-vc3;  C3 vc3-vss.
 *   R = 12 RU in series (vctrl, n1 .. n12), then the always-on TG (n12 - c1t).
-* Values: the first cut's loop design (dilaro.loopcalc at Kv = 185 MHz/V, Icp = 100 uA, N = 25.5, 2 MHz
-* tracking bandwidth): R = 11.8 kohm, C1 = 39.8 pF, C2 = 2.49 pF, R3 = 3.92 kohm, C3 = 0.47 pF. The loop's
-* redesign from measured values may rescale them: every element is built from a unit so that a rescale is
-* a change of series count or of m:
-*   unit resistor RU : res_high_po w=1.41 l=3.06 (0.98 kohm at tt incl. head; w=1.41 rather than 0.35
-*                      for matching and 1/f noise).  R = 12 RU + the always-on TG: 12.4 kohm at tt
-*                      (c1t at 0.9 V; the TG adds 0.2-1.2 kohm, most near mid-supply: R 12.0-13.0 kohm
-*                      over 0.5-1.3 V at tt, 14.1-15.1 kohm at slow); R3 = 4 RU = 3.9 kohm.
+* Values: redesigned from the measured values of the three corners (the model bench's block runs: pump
+* currents 96.6 uA / 1.55 mA, the oscillator's gain at the lock points 197-234 MHz/V once the band search
+* keeps the lock point below vpreset, the varactors' 0.58-0.73 pF on vc3, R as netlisted), with
+* dilaro.model's sampled analysis at N = 25 and 26 (docs/notes/loop-filter-redesign.md):
+*   R = 10.6 kohm (R/4 = 2.65 kohm), C1 = 52 pF, C2 = 1.1 pF, R3 = 0.83 kohm, C3 = 0.1 pF + the varactors.
+*   The first cut (11.8 kohm, 40 pF, 2.5 pF, 3.9 kohm, 0.5 pF, designed at 185 MHz/V with C3 taken
+*   without the varactors' load) gave 2.6-2.97 dB of peaking in the acquisition gear at slow and fast:
+*   its C2 pole and the R3-C3 pole (33 MHz with the varactors) sat too near the 9-10 MHz acquisition
+*   bandwidth. A larger C1/C2 ratio (47 against 16) moves the C2 pole up, and R3-C3 now only isolates
+*   vctrl from the varactors' charge at 2 f0 (a pole near 200 MHz); the sampled loop then gives
+*   1.6-2.4 MHz of tracking bandwidth and under 2 dB of peaking in both gears over the corners (model).
+*   The larger C1 slows acquisition's last settling (R/4 C1 = 140 ns): the gear timer's dwell (GEAR_TIME
+*   48) allows for it.
+* Every element is built from a unit so that a rescale is a change of series count or of m:
+*   unit resistor RU : res_high_po w=1.41 l=2.39 (0.83 kohm at tt incl. head; w=1.41 rather than 0.35
+*                      for matching and 1/f noise).  R = 12 RU + the always-on TG: 10.6 kohm at tt
+*                      (c1t at 0.9 V; the TG adds 0.2-1.2 kohm, most near mid-supply); R3 = 1 RU.
 *   unit capacitors  : CU1 = cap_mim_m3_1 22.2 x 22.2 um (1.0 pF), CU2 = 6.9 x 6.9 um (0.1 pF).
-*                      C1 = 40 CU1 = 40 pF, C2 = 25 CU2 = 2.5 pF, C3 = 5 CU2 = 0.5 pF (CU2 measures
-*                      ~0.095 pF; the switch junctions and wiring on vctrl add ~0.1 pF to C2).
+*                      C1 = 52 CU1 = 52 pF, C2 = 10 CU2 = 1.0 pF, C3 = 1 CU2 = 0.1 pF (lpf_rc.sp at tt:
+*                      52.1 pF, 1.11 pF with the switch junctions and wiring on vctrl, 0.10 pF).
 *   MIM orientation : c1 (the bottom plate, metal3, which carries the plate's substrate parasitic) on
 *                      vss, c0 (the top plate) on the signal node, for every capacitor.
 *   TG unit u       : nfet_01v8_lvt 2.5/0.15 + pfet_01v8 5/0.15 (low-Vt NMOS: at mid-supply a standard-Vt
@@ -41,7 +50,8 @@
 *                      split 5 u on the C1 node / 3 u on n3 (rather than 4/4) follows the charge split
 *                      of the main switch, which puts more on the C1 side (40 pF there against n3's
 *                      ~2.2 kohm to vctrl and C1): 4/4 left a +0.8 fC / -0.8 fC pair on vctrl / C1
-*                      at tt.  lpf_gear.sp: q on vctrl / C1 at 0.9 V below 0.5 fC at every corner; the
+*                      at tt.  lpf_gear.sp: q on vctrl / C1 at 0.9 V below 0.5 fC at every corner (with
+*                      the rescaled R and C1: +0.019 / -0.017 fC at tt, run build/runs/lead-lpfgear-tt); the
 *                      dummies must be whole units (a single 12 um device in place of 5 x 2.5 um fell in
 *                      another model bin and left 0.9 fC of total).  A rescale of R keeps the 8 u / 2 u
 *                      pair; the 5/3 split may then need a new look (it depends on the impedance at n3).
@@ -68,18 +78,18 @@ XIp_p presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XIp_n presetb preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- R: 12 unit resistors, vctrl -> n1 ... n11 -> n12, then the always-on TG unit -> c1t ----
-XR1 vctrl n1 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR3 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR4 n3 n4 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR5 n4 n5 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR6 n5 n6 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR7 n6 n7 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR8 n7 n8 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR9 n8 n9 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR10 n9 n10 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR11 n10 n11 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR12 n11 n12 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
+XR1 vctrl n1 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR3 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR4 n3 n4 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR5 n4 n5 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR6 n5 n6 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR7 n6 n7 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR8 n7 n8 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR9 n8 n9 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR10 n9 n10 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR11 n10 n11 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR12 n11 n12 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
 * always-on TG: 2 TG units (gates at the rails) in series with the 9 units that acq shorts
 XSo_n n12 vdd c1t vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
 XSo_p n12 vss c1t vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
@@ -93,16 +103,13 @@ XDp_n3 n3 ga n3 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XDn_c1 c1t gb c1t vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=5
 XDp_c1 c1t ga c1t vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
 
-* ---- C1 = 40 x 1 pF unit, C2 = 25 x 0.1 pF unit (bottom plate c1 on vss) ----
-XC1 c1t vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=40
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=25
+* ---- C1 = 52 x 1 pF unit, C2 = 10 x 0.1 pF unit (bottom plate c1 on vss) ----
+XC1 c1t vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=52
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=10
 
-* ---- R3 = 4 unit resistors, C3 = 5 x 0.1 pF unit ----
-XR3a vctrl m1 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR3b m1 m2 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR3c m2 m3 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XR3d m3 vc3 vss sky130_fd_pr__res_high_po w=1.41 l=3.06
-XC3 vc3 vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=5
+* ---- R3 = 1 unit resistor, C3 = 1 x 0.1 pF unit (the varactors' ~0.7 pF is the pole's capacitance) ----
+XR3a vctrl vc3 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XC3 vc3 vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=1
 
 * ---- preset switches ----
 XSp1_n vctrl preset vpreset vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,8 +4,10 @@ The logic counts fb_cnt edges against clk_logic in a window of W cycles: a count
 oscillator is too fast at the preset voltage. It searches the four bits from the MSB, starting from
 code 0: a trial code (the kept bits with this bit set) keeps its bit when the oscillator is too fast
 (f > target: a higher code switches in more capacitance and lowers f; band 0 is the highest
-frequency). After bit 0 the result c0 is counted again and the band is c0 + 1 when that is nearer the
-target than c0 (c0 < 15), else c0. Here "count" is the frequency itself: the count over W cycles is
+frequency). After bit 0 the result c0, the highest code still too fast, is counted again (for the
+logic's out-of-band flags) and is the band: the loop then locks with its control voltage 0 to 1 band
+step below the preset voltage, where the oscillator's gain is alike at every corner (the tuning
+flattens above about 1.0 V at the slow corner). Here "count" is the frequency itself: the count over W cycles is
 W * f / target, so comparing f with the target is the same decision without the window's one-count
 quantisation (W = 512: 0.2 %, a fifth of a band step).
 
@@ -42,8 +44,5 @@ def sar(freq, target):
         trials.append((trial, seen[trial], fast))
         if fast:
             code = trial
-    ask([code, code + 1])
-    band = code
-    if code < 15 and abs(seen[code + 1] - target) < abs(seen[code] - target):
-        band = code + 1
-    return band, seen, trials
+    ask([code])
+    return code, seen, trials

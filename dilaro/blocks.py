@@ -55,12 +55,12 @@ CVAR_BAND = 7                            # band of the varactor-load run
 DIV_BAND = 7                             # band of the divider-latency run
 OFFSETS_PS = (-31.7, -16.9, 0.0, 17.3, 32.9)   # fb minus ref per measured cycle (ps), see mdl_pfd.sp
 OFFSET_NUDGE_PS = 0.41                   # one retry with the non-zero offsets moved by this much (ps)
-KEYS = ("vpreset", "icp", "leak", "pfd_reset_s", "offset_s", "r_track", "r_acq", "c1", "c2", "r3", "c3",
+KEYS = ("vpreset", "icp", "leak", "pfd_reset_s", "offset_s", "kpd", "r_track", "r_acq", "c1", "c2", "r3", "c3",
         "c_var", "q_gear", "div_delay_s", "tables")
 LOOP_KEYS = frozenset(KEYS) - {"div_delay_s"}
 DECKS = {name: spice.ROOT / "benches" / "blocks" / f"mdl_{name}.sp" for name in ("cp", "pfd", "lpf", "cvar", "gear", "div")}
 # which deck gives which keys
-DECK_KEYS = {"cp": ("vpreset", "icp", "leak"), "pfd": ("pfd_reset_s", "offset_s"),
+DECK_KEYS = {"cp": ("vpreset", "icp", "leak"), "pfd": ("pfd_reset_s", "offset_s", "kpd"),
              "lpf": ("r_track", "r_acq", "c1", "c2", "r3", "c3"), "cvar": ("c_var",), "gear": ("q_gear",),
              "div": ("div_delay_s",)}
 # ngspice lines that void a run although ngspice exits 0 (a meas integ/avg over a window outside the data
@@ -475,9 +475,9 @@ def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=
         return f"band{band:02d}", (band, points)
 
     jobs = []          # (callable, argument), longest first
-    if keys & {"offset_s", "pfd_reset_s"}:
+    if keys & {"offset_s", "pfd_reset_s", "kpd"}:
         jobs.append((job_pfd, 0))
-    if "offset_s" in keys:
+    if keys & {"offset_s", "kpd"}:
         jobs.append((job_pfd, 1))
     if "div_delay_s" in keys:
         jobs.append((job_deck, "div"))
@@ -532,6 +532,10 @@ def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=
                 runs["pfd_reset_s"] = where
         if "offset_s" in keys:
             parts["offset_s"] = offsets
+        if "kpd" in keys:
+            # the PFD + pump's charge per second of ref-fb offset near zero (the slope of the same fit):
+            # the small-signal pump gain, in A
+            parts["kpd"] = gains
     if "lpf" in results:
         out, sub = results["lpf"]
         lpf = parse_lpf(out)

@@ -83,6 +83,7 @@ class Params:
     q_gear: dict         # {"vctrl": C, "c1": C} put on those nodes when acq falls
     tables: dict         # band -> {"v", "f"} arrays (Hz)
     div_delay_s: float = 0.0
+    kpd: dict = None     # gear -> A: PFD + pump charge per second of offset near zero (measured), or None
     extra: dict = field(default_factory=dict)
     _osc: dict = field(default_factory=dict, repr=False, compare=False)
 
@@ -94,6 +95,8 @@ class Params:
                                             "r_acq", "c1", "c2", "r3", "c3", "c_var", "div_delay_s")}
         d["icp"] = {g: {k: list(map(float, t[k])) for k in ("v", "up", "dn")} for g, t in self.icp.items()}
         d["leak"], d["offset_s"], d["q_gear"] = dict(self.leak), dict(self.offset_s), dict(self.q_gear)
+        if self.kpd is not None:
+            d["kpd"] = dict(self.kpd)
         d["tables"] = {str(b): {k: list(map(float, t[k])) for k in ("v", "f")} for b, t in self.tables.items()}
         return d
 
@@ -180,9 +183,10 @@ def load_params(source):
             raise ModelError(f"parameter tables.{key}: v and f differ in length")
         tables[band] = {"v": v, "f": f}
     div_delay = _num(d, "div_delay_s", "", False) if "div_delay_s" in d else 0.0
-    known = set(POSITIVE) | {"corner", "icp", "leak", "offset_s", "q_gear", "tables", "div_delay_s"}
+    kpd = {g: _num(d.get("kpd"), g, "kpd.", True) for g in GEARS} if "kpd" in d else None
+    known = set(POSITIVE) | {"corner", "icp", "leak", "offset_s", "q_gear", "tables", "div_delay_s", "kpd"}
     return Params(corner=str(d.get("corner", "")), icp=icp, leak=leak, offset_s=offset, q_gear=q_gear,
-                  tables=dict(sorted(tables.items())), div_delay_s=div_delay,
+                  tables=dict(sorted(tables.items())), div_delay_s=div_delay, kpd=kpd,
                   extra={k: v for k, v in d.items() if k not in known}, **vals)
 
 
@@ -249,6 +253,25 @@ def pick_band(params, n):
     if best is None:
         raise ModelError(f"no band reaches {n * params.fref / 1e9:.6g} GHz")
     return best[0]
+
+
+def pump_gain(params, gear, v):
+    """The pump's small-signal gain (A: charge per second of phase offset) in a gear at output voltage v:
+    the measured PFD + pump charge gain near zero offset (kpd) where the dictionary has it (it includes
+    the extra charge of the switches' edges, which makes the gain near zero up to 20 % above the DC
+    current), else the mean of the DC up and dn currents at v."""
+    if params.kpd is not None:
+        return params.kpd[gear]
+    return sum(icp_at(params, gear, v)) / 2
+
+
+def gain_scale(params, gear):
+    """pump_gain / the mean DC current at vpreset: the time-domain loop's currents are scaled by it, so
+    that its small-signal gain is the measured one (1 without kpd). Said plainly: one factor over all
+    offsets, while the circuit's extra gain is near zero only."""
+    if params.kpd is None:
+        return 1.0
+    return params.kpd[gear] / (sum(icp_at(params, gear, params.vpreset)) / 2)
 
 
 def icp_at(params, gear, v):
@@ -385,19 +408,20 @@ def lock_point(params, band, n):
 
 
 def linear_figures(params, band, n, gear):
-    """analyse() at the band's lock point: Icp = mean of the gear's up and dn currents there, Kv the
+    """analyse() at the band's lock point: Icp = pump_gain() (the measured kpd, else the mean of the gear's
+    up and dn currents there), Kv the
     local slope there, R the gear's resistance, C3 = c3 + c_var."""
     params = load_params(params)
     if gear not in GEARS:
         raise ModelError(f"gear must be one of {GEARS}, got {gear!r}")
     v = lock_point(params, band, n)
-    up, dn = icp_at(params, gear, v)
+    icp = pump_gain(params, gear, v)
     kv = kv_at(params, band, v)
     if kv <= 0:
         raise ModelError(f"band {band}: oscillator gain {kv:g} Hz/V at {v:.3f} V is not positive")
-    out = analyse((up + dn) / 2, kv, n, params.fref, params.r(gear), params.c1, params.c2, params.r3,
+    out = analyse(icp, kv, n, params.fref, params.r(gear), params.c1, params.c2, params.r3,
                   params.c3 + params.c_var)
-    out.update({"vlock": v, "icp": (up + dn) / 2, "kv": kv})
+    out.update({"vlock": v, "icp": icp, "kv": kv})
     return out
 
 
@@ -616,7 +640,8 @@ class Loop:
             i = 0.0
             if self.en_cp and not self.preset:
                 iu, idn = icp_at(p, gear, x[1])
-                i = (iu if self.up else 0.0) - (idn if self.dn else 0.0) + p.leak[gear]
+                g = gain_scale(p, gear)
+                i = g * ((iu if self.up else 0.0) - (idn if self.dn else 0.0)) + p.leak[gear]
             v30 = x[2]
             f0 = f_at(p, band, v30) if self.osc_on else 0.0
             kv = kv_at(p, band, v30) if self.osc_on else 0.0
@@ -889,7 +914,7 @@ def plot_bode(params, band, n, path):
     f = np.logspace(5, math.log10(p.fref / 2 * 0.999), 600)
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for gear, colour in (("track", "C0"), ("acq", "C3")):
-        icp = sum(icp_at(p, gear, v)) / 2
+        icp = pump_gain(p, gear, v)
         args = (icp, kv, n, p.r(gear), p.c1, p.c2, p.r3, p.c3 + p.c_var)
         gc = open_loop(2j * np.pi * f, *args)
         gs = sampled_open_loop(f, icp, kv, n, p.fref, *args[3:])

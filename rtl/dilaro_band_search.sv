@@ -19,10 +19,15 @@
 //   trials 1-4: successive approximation from the MSB: trial code = kept bits | this bit. count > W
 //     (oscillator too fast at vpreset) keeps the bit (more capacitance, lower frequency); count <= W
 //     clears it. After bit 0 the kept code c0 is the highest code still too fast (0 when none was),
-//     and c0 + 1 is the code of the last trial that was not too fast (its count is kept).
-//   trial 5: c0 is counted again (c0 = 0 may not have been counted at all). The result is the nearer
-//     of c0 and c0 + 1 to the target: c0 + 1 when c0 < 15 and W - count(c0 + 1) < count(c0) - W,
-//     else c0 (a tie keeps c0).
+//     and c0 + 1 is the code of the last trial that was not too fast.
+//   trial 5: c0 is counted again (c0 = 0 may not have been counted at all), for the flags. The result
+//     is c0, the highest code still too fast at vpreset, never the nearer of c0 and c0 + 1: the loop
+//     then locks with the control voltage 0 to 1 band step BELOW vpreset. Reason (the model bench's
+//     runs at the three corners, docs/notes/loop-lock-point-kv.md): the oscillator's tuning flattens
+//     above about 1.0 V at the slow corner (the varactors deplete as the tank's common mode falls with
+//     the supply), so a lock point above vpreset there met a gain of 119 MHz/V against 197-234 below
+//     it, and the loop's bandwidth spread with it; below vpreset the gain is 197-234 MHz/V at every
+//     corner.
 // Total: 5 x (SETTLE + W) = 2640 cycles = 33.8 us with the defaults.
 //
 // Flags (with done):
@@ -67,7 +72,6 @@ module dilaro_band_search #(
     logic [TW-1:0] timer;
     logic [CW-1:0] acc;
     logic [CW-1:0] total;
-    logic [CW-1:0] cnt_fail;                       // count of the last trial that was not too fast
     logic [3:0]    c0;
 
     assign total = acc + CW'(d);
@@ -80,17 +84,11 @@ module dilaro_band_search #(
     assign fast   = (total > CW'(W));
     assign cur    = fast ? code : (code & ~(4'd1 << bitpos));
 
-    // final choice between c0 and c0 + 1 (trial 4): signed distances to the target W
-    logic signed [CW+1:0] dist_c0, dist_c1;
-    logic                 take_c1;
-    assign dist_c0 = $signed({2'b00, total}) - $signed((CW+2)'(W));     // count(c0) - W
-    assign dist_c1 = $signed((CW+2)'(W)) - $signed({2'b00, cnt_fail});  // W - count(c0 + 1)
-    assign take_c1 = (c0 != 4'd15) && (dist_c1 < dist_c0);
-
+    // the result is c0 (trial 5 counts it again for the flags): the lock point lies below vpreset
     logic [3:0]    result;
     logic [CW-1:0] cnt_result;
-    assign result     = take_c1 ? c0 + 4'd1 : c0;
-    assign cnt_result = take_c1 ? cnt_fail : total;
+    assign result     = c0;
+    assign cnt_result = total;
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
@@ -98,7 +96,6 @@ module dilaro_band_search #(
             trial    <= 3'd0;
             timer    <= '0;
             acc      <= '0;
-            cnt_fail <= '0;
             c0       <= 4'd0;
             code     <= 4'd8;
             busy     <= 1'b0;
@@ -113,7 +110,6 @@ module dilaro_band_search #(
                 trial    <= 3'd0;
                 timer    <= TW'(SETTLE - 1);
                 acc      <= '0;
-                cnt_fail <= CW'(W);
                 c0       <= 4'd0;
                 code     <= 4'd8;
                 busy     <= 1'b1;
@@ -145,7 +141,6 @@ module dilaro_band_search #(
                             done  <= 1'b1;
                             dead  <= 1'b1;
                         end else if (trial != 3'd4) begin
-                            if (!fast) cnt_fail <= total;
                             if (trial == 3'd3) begin
                                 c0   <= cur;
                                 code <= cur;                      // trial 5 counts c0 again

@@ -19,13 +19,14 @@ def ask(tab, log=None):
     return freq
 
 
-@pytest.mark.parametrize("target_band, frac", [(9, 0.0), (9, 0.3), (9, 0.7), (4, 0.45), (12, 0.55)])
+@pytest.mark.parametrize("target_band, frac", [(9, 0.01), (9, 0.3), (9, 0.7), (4, 0.45), (12, 0.55), (12, 0.99)])
 def test_nearest_band(target_band, frac):
     tab = table()
     target = tab[target_band] - frac * STEP
     band, seen, trials = sar(ask(tab), target)
-    nearest = min(tab, key=lambda k: abs(tab[k] - target))
-    assert band == nearest
+    fast = max(k for k in tab if tab[k] > target)     # the highest code still too fast
+    assert band == fast
+    assert tab[band] > target >= tab[band + 1]
     assert len(trials) == 4
 
 
@@ -40,13 +41,13 @@ def test_decision_sign():
     tab = table()
     rev = {k: tab[15 - k] for k in range(16)}
     target = tab[9]
-    assert sar(ask(tab), target)[0] == 9
-    assert sar(ask(rev), target)[0] != 6
+    assert sar(ask(tab), target - 1e6)[0] == 9
+    assert sar(ask(rev), target - 1e6)[0] != 9
 
 
 def test_first_trial_is_8_and_steps_batched():
     log = []
-    sar(ask(table(), log), table()[9])
+    sar(ask(table(), log), table()[9] - 1e6)
     assert log[0][0] == 8 and set(log[0]) == {8, 12, 4}
     assert len(log) <= 5
 

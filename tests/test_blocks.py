@@ -280,7 +280,7 @@ def test_band_deck_sets_the_code():
 def full_parts():
     icp = {g: {"v": [0.3, 0.9], "up": [1e-4, 1e-4], "dn": [1e-4, 1e-4]} for g in blocks.GEARS}
     return {"vpreset": 0.9, "icp": icp, "leak": {"track": 0.0, "acq": 0.0}, "pfd_reset_s": 2.4e-10,
-            "offset_s": {"track": 2e-11, "acq": 2e-12}, "r_track": 1.2e4, "r_acq": 3e3, "c1": 4e-11,
+            "offset_s": {"track": 2e-11, "acq": 2e-12}, "kpd": {"track": 1.15e-4, "acq": 1.58e-3}, "r_track": 1.2e4, "r_acq": 3e3, "c1": 4e-11,
             "c2": 2.5e-12, "r3": 3.9e3, "c3": 5e-13, "c_var": 6e-13, "q_gear": {"vctrl": 0.0, "c1": 0.0},
             "div_delay_s": 4.6e-10, "tables": {"7": {"v": [0.35, 1.35], "f": [3.9e9, 4.1e9]}}}
 

@@ -191,3 +191,23 @@ def test_linear_figures_take_the_gear_at_the_lock_point(tmp_path):
     png = tmp_path / "bode.png"
     model.plot_bode(p, 9, 25, png)
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_measured_pump_gain_is_used():
+    """kpd (the measured charge gain near zero) replaces the DC currents in the linear figures: twice the
+    gain moves the bandwidth up, and the figure reports the gain it used; a non-positive kpd is refused."""
+    import json
+    from pathlib import Path
+    from dilaro import model as m
+    raw = json.loads((Path(__file__).parent / "cases" / "model_params_example.json").read_text())
+    p0 = m.load_params(raw)
+    band = m.pick_band(p0, 25)
+    base = m.linear_figures(p0, band, 25, "track")
+    dc = base["icp"]
+    raw2 = dict(raw, kpd={"track": 2 * dc, "acq": 2 * dc * 16})
+    fig = m.linear_figures(m.load_params(raw2), band, 25, "track")
+    assert abs(fig["icp"] - 2 * dc) < 1e-12
+    assert fig["bw_3db_hz"] > 1.4 * base["bw_3db_hz"]
+    assert abs(m.gain_scale(m.load_params(raw2), "track") - 2 * dc / (sum(m.icp_at(p0, "track", p0.vpreset)) / 2)) < 1e-9
+    with pytest.raises(m.ModelError):
+        m.load_params(dict(raw, kpd={"track": -1e-4, "acq": 1e-3}))

@@ -357,7 +357,8 @@ module tb_rtl;
         check("search: search_done = 1, ref_oob = 0", v[1] == 1'b1 && v[2] == 1'b0);
         run(40);
         check("search: preset falls 4 after en_cp, then locked", t_fall[2] == at + 4 && locked === 1'b1);
-        // Case B: the same target nearer 6: ratio(5) = 1.007, ratio(6) = 0.998
+        // Case B: the same target nearer 6: ratio(5) = 1.007, ratio(6) = 0.998 (the rule keeps 5: the lock
+        // point then lies below vpreset)
         r0 = 1.007 / (1.0 - STEP * 5);
         clear_records();
         write(3'd0, EN | RESTART, e);
@@ -366,7 +367,7 @@ module tb_rtl;
               en_cp === 1'b0 && preset === 1'b1 && en_core === 1'b1 && band === 4'd8 && locked === 1'b0 &&
               t_fall[1] == e + 1 && t_rise[2] == e + 1 && t_fall[4] == e + 1 && t_fall[3] == e + 1);
         wait_sig(1, 1'b1, SEARCH_CYC + 40, at);
-        check($sformatf("search: target nearer band 6 than 5 picks 6 (band %0d)", band), band === 4'd6);
+        check($sformatf("search: target nearer band 6 than 5 still picks 5, the highest code too fast (band %0d)", band), band === 4'd5);
         check($sformatf("search: after a restart the band and en_cp come at R+2642 (R+%0d)", at - e), at == e + 2642);
         // Case C: end code 0 (band 0 at 0.995: in range, not flagged)
         r0 = 0.995;

@@ -31,11 +31,12 @@ the end codes by scaling the tables so that band 0's, or band 15's, frequency at
 target; a dead oscillator by osc_on = False throughout.
 
 Expected band of a search (cases band_search_*): the band search's own rule (successive
-approximation from code 8 on the count of fb_cnt edges in W = 512 cycles against W, then the nearer by
-count of c0 and c0 + 1), worked out here on the model's tables at vpreset (sar_outcomes); with tables
-that fall with the band code this is the band whose frequency at vpreset is nearest the target, and
-the case asserts that too unless a count lies within 1.5 edges of a decision (then every outcome the
-rule allows is accepted, and the trial codes the band pins showed must be one of the rule's paths).
+approximation from code 8 on the count of fb_cnt edges in W = 512 cycles against W; the result c0 is
+the highest code still too fast), worked out here on the model's tables at vpreset (sar_outcomes); with
+tables that fall with the band code this is the highest band whose frequency at vpreset lies above the
+target, and the case asserts that too unless a count lies within 1.5 edges of a decision (then every
+outcome the rule allows is accepted, and the trial codes the band pins showed must be one of the
+rule's paths).
 
 Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
   startup_sequence        a. order and edges of the start-up, lock and gear change
@@ -118,8 +119,10 @@ def f_preset(params, band):
 
 
 def nearest_band(params, n):
+    """The highest band still faster than the target at vpreset (band 0 when none is)."""
     target = n * params.fref
-    return min(params.tables, key=lambda b: abs(f_preset(params, b) - target))
+    fast = [b for b in params.tables if f_preset(params, b) > target]
+    return max(fast) if fast else 0
 
 
 def sar_outcomes(params, n):
@@ -127,7 +130,7 @@ def sar_outcomes(params, n):
     vpreset: the count of a trial is W f / (N fref) within one edge, so a decision whose count lies
     within AMBIGUOUS_COUNTS of its threshold is followed both ways. Rule (the logic's band search):
     trials 1-4 from code 8, trial = kept | bit, count > W keeps the bit; trial 5 counts c0 again;
-    final = c0 + 1 if c0 < 15 and W - count(c0 + 1) < count(c0) - W, else c0."""
+    final = c0."""
     target = n * params.fref
     count = {b: SEARCH_W * f_preset(params, b) / target for b in range(16)}
     out = set()
@@ -138,15 +141,7 @@ def sar_outcomes(params, n):
     def walk(bit, kept, trials, cnt_fail):
         if bit < 0:
             c0 = kept
-            seq = tuple(trials + [c0])
-            if c0 == 15:
-                out.add((seq, 15))
-                return
-            margin = (SEARCH_W - cnt_fail) - (count[c0] - SEARCH_W)
-            if near(margin / 2) or margin < 0:
-                out.add((seq, c0 + 1))
-            if near(margin / 2) or margin >= 0:
-                out.add((seq, c0))
+            out.add((tuple(trials + [c0]), c0))
             return
         trial = kept | (1 << bit)
         c = count[trial]
@@ -456,7 +451,7 @@ def check_search(plant, params, n, start_index, log):
     assert path in paths or path + (final,) in paths, (
         f"N = {n}: the search tried bands {list(path)}; the rule gives one of {sorted(paths)}")
     if len(allowed) == 1:
-        assert final == near, (f"N = {n}: band {final}, but band {near} is nearest the target at vpreset "
+        assert final == near, (f"N = {n}: band {final}, but band {near} is the highest still faster than the target at vpreset "
                                f"({f_preset(params, near) / 1e9:.5f} GHz)")
     return final
 
@@ -553,9 +548,11 @@ async def band_search_n26(dut):
 
 async def _end_code(dut, band_needed):
     base = _params()
-    factor = 25 * base.fref / f_preset(base, band_needed)
+    # the band 0.4 % (2 counts of W) faster than the target at vpreset: the highest code still too
+    # fast is the one the search keeps, and 2 counts lie outside the rule's ambiguity
+    factor = 1.004 * 25 * base.fref / f_preset(base, band_needed)
     params = scaled(base, factor)
-    dut._log.info("tables scaled by %.5f: band %d gives the target at vpreset", factor, band_needed)
+    dut._log.info("tables scaled by %.5f: band %d is 0.4 %% above the target at vpreset", factor, band_needed)
     plant, host, e, i0, status = await _search_case(dut, params, 25)
     _ensure(status & S_SEARCH_DONE and not status & S_REF_OOB,
             f"STATUS = {status:#04x}: an end band that reaches the target is not out of band")
