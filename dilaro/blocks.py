@@ -515,13 +515,14 @@ def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=
         for k in DECK_KEYS["cp"]:
             runs[k] = f"{rel(DECKS['cp'])} in {rel(sub)}"
     if "pfd_track" in results:
-        offsets = {}
+        offsets, gains = {}, {}
         for name in ("pfd_track", "pfd_acq"):
             if name not in results:
                 continue
             gear_index, (width, dt0, gain, points), used, sub = results[name]
             gear = GEARS[gear_index]
             offsets[gear] = dt0
+            gains[gear] = gain
             info[f"q_per_s_{gear}"] = gain
             info[f"pfd_reset_s_{gear}"] = width
             info[f"offset_points_{gear}"] = [list(p) for p in points]

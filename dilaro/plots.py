@@ -1,63 +1,131 @@
-"""Plots for the datasheet, from a loop bench's run folder.
+"""Plots for the datasheet, from a loop bench's or a model bench's run folder.
 
-    python3 -m dilaro.plots lock build/runs/loop-tt docs/lock_transient_tt.png
+    python3 -m dilaro.plots lock    build/runs/loop-tt docs/lock_transient_tt.png
+    python3 -m dilaro.plots overlay build/runs/loop-tt docs/model_overlay_tt.png
+    python3 -m dilaro.plots bode    build/runs/loop-tt docs/bode_tt.png
 
-draws the phase error at the PFD's inputs (fb edge minus ref edge, per reference cycle) and the
-varactors' control voltage against time, with the gear change marked, from the waveforms that
-benches/loop.py wrote in that folder (the schematic, at the corner of that run).
+lock: the phase error at the PFD's inputs (fb edge minus ref edge, per reference cycle, from the
+preset's release on) and the varactors' control voltage against time, with the gear change and the
+reference's phase step marked, from the waveforms that benches/loop.py wrote in that folder (the
+schematic, at the corner of that run).
+overlay: the transistor loop's response to the reference's phase step against the model's, both
+relative to their mean of the 10 errors before the step (benches/loop.py writes both: loop_waves.txt
+and model_step.txt), with the worst difference that gives model_error_pct.
+bode: the model's |T| and the open loop's phase in both gears, continuous and sampled
+(dilaro.model.plot_bode), from the parameter dictionary that the loop bench measured at that corner
+(model_params.json in its folder) in the band it ran.
 """
 
 import argparse
+import json
 from pathlib import Path
 
 import numpy as np
 
-from dilaro import loopwave
+from dilaro import loopwave, measure, model
 
 FREF = 156.25e6
+
+
+def _errors(folder):
+    t, waves = loopwave.read_loop_waves(Path(folder) / "loop_waves.txt",
+                                        dict(loopwave.LOOP_COLUMNS, preset="v(preset)"))
+    half = 0.5 * np.max(waves["ref"])
+    release = measure.rising_edges(t, -waves["preset"], -half)
+    if len(release) == 0:
+        raise measure.MeasureError("the preset was never released in this run")
+    ref = measure.rising_edges(t, waves["ref"], half)
+    fb = measure.rising_edges(t, waves["fb"], half)
+    chosen = ref[(ref >= release[0] + 10e-9) & (ref + 0.5 / FREF <= t[-1])]
+    times, errors = measure.phase_errors(chosen, fb, tref=1 / FREF)
+    _, switch, _ = loopwave.gear_change(t, waves["acq"], half, t_start=release[0])
+    return t, waves, times, errors, switch, release[0]
 
 
 def lock_transient(folder, png, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-
-    t, waves = loopwave.read_loop_waves(Path(folder) / "loop_waves.txt",
-                                        {k: loopwave.LOOP_COLUMNS[k] for k in ("ref", "fb", "vc3", "acq")})
-    vc3 = waves["vc3"]
-    half = 0.5 * np.max(waves["ref"])
-    # the reference edges as the loop bench chooses them, from 30 ns (10 ns after its 20 ns preset)
-    times, errors, _, _ = loopwave.phase_error_train(t, waves, FREF, half, t_start=30e-9)
-    _, switch, _ = loopwave.gear_change(t, waves["acq"], half, t_start=30e-9)
+    t, waves, times, errors, switch, release = _errors(folder)
+    info = _info(folder)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     a1.plot(times * 1e9, errors * 1e12, ".-", ms=3, lw=0.8)
     a1.set_ylabel("phase error (ps, symlog)\nfb edge - ref edge")
     a1.axhspan(-10, 10, color="0.9")
-    a1.set_yscale("symlog", linthresh=20)   # linear within +-20 ps, logarithmic beyond: pull-in and settling both show
-    lim = 1.3 * np.max(np.abs(errors * 1e12))
-    a2.plot(t * 1e9, vc3, lw=0.6)
+    a1.set_yscale("symlog", linthresh=20)   # linear within +-20 ps, logarithmic beyond
+    a2.plot(t * 1e9, waves["vc3"], lw=0.6)
     a2.set_ylabel("vc3 (V)")
     a2.set_xlabel("time (ns)")
+    marks = [(release, "preset released", "g")] + [(s, "gear change", "r") for s in switch[:1]]
+    if info.get("t_step_s"):
+        marks.append((info["t_step_s"], f"reference steps {info.get('step_ps', 0):g} ps", "m"))
     for ax in (a1, a2):
-        for s in switch[:1]:
-            ax.axvline(s * 1e9, color="r", ls="--", lw=0.8)
+        for x, _, c in marks:
+            ax.axvline(x * 1e9, color=c, ls="--", lw=0.8)
         ax.grid(alpha=0.3)
-    if len(switch):
-        a1.annotate("gear change (acq 1 -> 0)", (switch[0] * 1e9, lim * 0.3), color="r", fontsize=8,
-                    xytext=(5, 0), textcoords="offset points")
+    for x, label, c in marks:
+        a1.annotate(label, (x * 1e9, 0.85), xycoords=("data", "axes fraction"), color=c, fontsize=7,
+                    xytext=(3, 0), textcoords="offset points", rotation=90, va="top")
     a1.set_title(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
 
 
+def _info(folder):
+    path = Path(folder) / "loop_info.json"
+    return json.loads(path.read_text()) if path.exists() else {}
+
+
+def overlay(folder, png, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    info = _info(folder)
+    if "t_step_s" not in info:
+        raise measure.MeasureError(f"{folder}: no loop_info.json with the step's time (a run without the step?)")
+    m = np.loadtxt(Path(folder) / "model_step.txt", ndmin=2)
+    _, _, times, errors, _, _ = _errors(folder)
+    t_step = info["t_step_s"]
+    before = errors[times < t_step][-10:].mean()
+    after = times >= t_step
+    k = min(len(m), int(after.sum()), info.get("periods", len(m)))
+    tr = (errors[after][:k] - before) * 1e12
+    x = (times[after][:k] - times[after][0]) * 1e9
+    fig, ax = plt.subplots(figsize=(7, 3.6))
+    ax.plot(x, tr, "o-", ms=3, lw=0.8, label="transistors (schematic, benches/loop.py)")
+    ax.plot(m[:k, 0] * 1e9, m[:k, 1] * 1e12, "s--", ms=3, lw=0.8, label="model (dilaro.model, this corner's block runs)")
+    ax.set_xlabel("time after the reference's phase step (ns)")
+    ax.set_ylabel("phase error less its value before (ps)")
+    if "model_error_pct" in info:
+        ax.set_title(f"{title}: worst difference {info['model_error_pct']:.3g} % of the step", fontsize=9)
+    else:
+        ax.set_title(title, fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+
+
+def bode(folder, png):
+    info = _info(folder)
+    params = json.loads((Path(folder) / "model_params.json").read_text())
+    model.plot_bode(params, info["band"], info.get("n", 25), png)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("what", choices=["lock"])
+    parser.add_argument("what", choices=["lock", "overlay", "bode"])
     parser.add_argument("folder")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Dilaro lock transient, whole transistor loop (schematic), benches/loop.py")
+    parser.add_argument("--title", default=None)
     args = parser.parse_args(argv)
-    lock_transient(args.folder, args.png, args.title)
+    if args.what == "lock":
+        lock_transient(args.folder, args.png, args.title or
+                       "Dilaro lock transient, whole transistor loop (schematic), benches/loop.py")
+    elif args.what == "overlay":
+        overlay(args.folder, args.png, args.title or "Phase-step response: transistors and model")
+    else:
+        bode(args.folder, args.png)
 
 
 if __name__ == "__main__":

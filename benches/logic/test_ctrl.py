@@ -879,8 +879,12 @@ async def restart_and_enable_off(dut):
     await plant.until(lambda s: s.status() is not None and s.status() & S_SEARCH_DONE, SEARCH_CYCLES + 20,
                       "search_done after the restart's search")
     tried = compress([s.band for s in plant.history[i1:]])
-    _ensure(len(tried) >= 3 and plant.snap.band == band,
-            f"the restart's search tried {tried} and ended on band {plant.snap.band}; the first search gave {band}")
+    # the same band as the first search, or another result that the rule allows on these tables (a
+    # count within the rule's ambiguity of a decision can go either way from one search to the next)
+    allowed = {f for _, f in sar_outcomes(params, 25)[0]} | {band}
+    _ensure(len(tried) >= 3 and plant.snap.band in allowed,
+            f"the restart's search tried {tried} and ended on band {plant.snap.band}; the first search gave "
+            f"{band}, the rule allows {sorted(allowed)}")
     await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX + PUMP_WAIT + 4, "relock after the restart")
     off = await host.write(A_CTRL, 0x00)
     s_off = await plant.until(lambda s: s.en_core == 0, 4, "en_core falls with enable = 0")

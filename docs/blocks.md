@@ -1,8 +1,9 @@
-# Dilaro blocks and ports (first cut)
+# Dilaro blocks and ports
 
 The project's copy of the shared design page, brought in step with the netlists and RTL (they are the
-authority): the loop filter has a vdd port, the co-simulated loop logic has a hold_narrow pin, and the
-blocks' currents and levels are those of their files' headers.
+authority): the loop filter has a vdd port, clk_logic comes from the reference's falling edge, the logic
+has two more modules and three more STATUS bits, and the blocks' currents and levels are those of their
+files' headers. The last section lists every refinement.
 
 Integer-N charge-pump PLL, SKY130 (sky130_fd_pr devices, sky130_fd_sc_hd logic), 1.8 V +-5 %, -40..105 C.
 fref = 156.25 MHz (Tref = 6.4 ns). N = 4*6 + S (4/5 prescaler, program count 6, swallow count S = 1 or 2): N = 25 -> 3.90625 GHz, N = 26 -> 4.0625 GHz.
@@ -16,7 +17,7 @@ netlists and RTL have moved on, they are the authority and this page is brought 
                │                 │ fb              │ acq │ en        │ acq│ preset            ▼
                │            counters (TSPC) ◄── mc/out ── 4/5 prescaler (CML) ◄───────────────┤
                │            P=6, S=1|2 (sel26)                                                 └──► CML buffer ──► outp/outn
-               ├─► div2 (TSPC) ─► clk_logic 78.125M ─┐
+               ├─► inv ─► div2 (TSPC) ─► clk_logic 78.125M (on ref's falling edges) ─┐
  fb ───────────┴─► div2 (TSPC) ─► fb_cnt  ~78M ──────┴─► dilaro_ctrl (SystemVerilog, sky130_fd_sc_hd)
                                                           band[3:0] acq preset sel26 en_* lock status, registers
  beta-multiplier bias ──► every analog block's reference current
@@ -48,12 +49,14 @@ junction areas (ad/as/pd/ps) and estimated wire loads.
 
 | module | does |
 |---|---|
-| dilaro_seq | start-up sequencer: reset -> bias settle -> band search (preset = 1) -> acquisition -> tracking; standby and wake |
-| dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over a window of clk_logic cycles against the target; flags ref_oob when the reference lies outside every band |
+| dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake; parks on ref_oob |
+| dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0, too fast in band 15, or no fb_cnt edge: a dead oscillator) |
 | dilaro_gear | gear timer gated by lock detect: acq = 1 until lock has held for GEAR_TIME; hold_narrow forces acq = 0 throughout |
-| dilaro_lock | lock detect and loss-of-lock: frequency count per window within tolerance; lol raises a sticky flag and re-enters acquisition |
+| dilaro_lock | frequency and phase lock detect: a window of 2^k cycles is good when every cycle counts exactly one fb_cnt edge (phase coherence: fb_cnt's edges sit half a reference period from clk_logic's) and the count is within the tolerance; two good windows lock; a bad window while locked drops lock, sets lol_sticky and re-enters acquisition |
 | dilaro_standby | standby: analog enables off, band code kept; wake skips the search and starts in acquisition with the kept band |
 | dilaro_regs | register block |
+| dilaro_fbcount | the one crossing of fb_cnt into clk_logic's domain: a Gray counter in fb_cnt's domain, two flops a bit |
+| dilaro_rst_sync | reset synchroniser (asynchronous assert, synchronous release), one per clock domain |
 
 Top pins: clk_logic, fb_cnt, rst_n, standby (pin, ORed with the register bit), reg_we, reg_addr[2:0], reg_wdata[7:0]
 -> reg_rdata[7:0], band[3:0], acq, preset, sel26, en_core, en_cp, locked, ref_oob.
@@ -62,11 +65,11 @@ Registers (8 bits, write synchronous to clk_logic):
 
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart |
-| 1 | BAND_SET | 3:0 band used when band_force = 1, or as preset |
-| 2 | GEAR_TIME | acquisition dwell after lock detect, in clk_logic cycles |
-| 3 | LOCK_CFG | 3:0 window (2^k cycles), 7:4 count tolerance |
-| 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq |
+| 0 | CTRL (reset 0x00) | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart (a one-cycle pulse, reads 0) |
+| 1 | BAND_SET (reset 8) | 3:0 band used when band_force = 1 |
+| 2 | GEAR_TIME (reset 48) | acquisition dwell after lock detect, in clk_logic cycles (0 acts as 1) |
+| 3 | LOCK_CFG (reset 0x03) | 3:0 window (2^k cycles), 7:4 count tolerance |
+| 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
 
 ## Model: a Python package, sampled in time at the reference edges (numpy, scipy, control)
@@ -88,8 +91,13 @@ flow (OpenROAD stock flow, no_corners).
   NFETs of the pump, prescaler and output buffer; vpreset is about vdd/2 from a buffered divider.
 - The oscillator has no bias pin: its tail mirrors a kit-resistor reference inside it.
 - The prescaler takes the tank AC-coupled (100 fF a side) into a replica-biased clock buffer.
-- The loop bench's logic is dilaro_loopctl (dilaro_lock + dilaro_gear) co-simulated under Icarus
-  (benches/cosim/loopctl.inc): pins clk_logic fb_cnt rst_n hold_narrow -> acq locked, through kit
-  sky130_fd_sc_hd buffers; fb_cnt is counted in its own clock domain on a Gray counter (a two-flop
-  synchroniser of a clock at the logic's own rate sees only the beat).
+- The loop bench's logic is dilaro_ctrl, the whole logic, co-simulated under Icarus (benches/cosim/ctrl.inc):
+  pins clk_logic fb_cnt rst_n -> band[3:0] acq preset sel26 en_core en_cp locked ref_oob, through kit
+  sky130_fd_sc_hd buffers; the bench's register writes (CTRL, BAND_SET) are made by a driver in the Icarus
+  top, standing for the host.
+- clk_logic: the top inverts the reference ahead of its divide-by-two, so clk_logic's rising edges fall
+  half a reference period from the PFD's edges (the lock detect's phase-coherence count needs it).
+- The band search runs with the pump off; the pump is enabled after it and settles 4 cycles under preset.
+- GEAR_TIME resets to 48 (0.61 us): with 16 the gear changed before acquisition had settled
+  (docs/notes/logic-gear-before-settled.md).
 - The pump's acquisition bank stays on in the tracking gear, its current steered to the dummy node.
