@@ -15,15 +15,17 @@
 * C' = B & mc decides whether the extra state 001 follows); B falls at E, and A fell one input
 * period earlier. The output is taken from A (outp = A-bar), so outp rises one input period T
 * before E; the counters clock on it and change mc a loop delay t_loop later (prescaler clk-to-q,
-* output buffer, CML-to-CMOS, TSPC, decode gate, the two mc inverters here: about 480 ps at tt).
+* output buffer, CML-to-CMOS, TSPC, decode gate, the two mc inverters here: about 480 ps at tt in the
+* first cut; not re-measured since the latches went to 150 uA, but the chain counts 25 and 26
+* exactly from 3.51 to 4.36 GHz at every corner with the real tank, benches/blocks/div_tank.sp).
 * mc must then move after E (hold) and settle before the next E, 4T or 5T after it, less the AND
 * latch's setup: T < t_loop < 5T - setup, 260-1200 ps at 3.85-4.15 GHz. Taking the output from A
 * rather than B centres t_loop in that window over the corners, and it unloads B (the most loaded
 * node: NOR, AND and hold pairs). This is the "feedback need not settle within one input period"
 * argument of the same section 4.3.1.
 *
-* Input: the tank (DC 0.9 V common mode, 0.25-0.6 V peak each side) is AC-coupled through 100 fF
-* cap_mim_m3_1 into one nfet_01v8_lvt pair (W 10) whose gates a replica biases: an lvt diode
+* Input: the tank (about 1 V common mode; 0.36-0.78 V peak each side over bands, control voltage
+* and corners) is AC-coupled through 100 fF cap_mim_m3_1 into one nfet_01v8_lvt pair (W 10) whose gates a replica biases: an lvt diode
 * (W 1, at the pair's current density) on a 7.1 kohm res_high_po, fed 50 uA by a PMOS mirror, so
 * that the pair's tail node sits near 0.36 V (40 kohm res_high_po from the replica to each gate:
 * high-pass corner near 40 MHz). A DC-coupled clock pair at 0.9 V leaves no headroom in this kit
@@ -31,12 +33,31 @@
 * pairs through 513 ohm loads on a common 299 ohm resistor, which sets their common mode to about
 * 1.27 V at tt (1.09 V at slow) with about 0.5 V peak-to-peak each side; the tank sees one small
 * pair through the series capacitor, 18.1 fF a side at tt (benches/blocks/div_chain.sp).
+* The common load node vtop is decoupled to vdd by about 1 pF (cap_mim_m3_1 22 x 22 um, 20 ohm at
+* 8 GHz). Reason: the pair's common source follows the higher gate, so a large input swings it at
+* twice the input frequency, and its capacitance draws that current through the loads; through the
+* 299 ohm common resistor as well, the bus common mode moved 0.41 V peak-to-peak at 0.7 V a side
+* (fast), the latches' tail nodes followed, their junction capacitance starved the hold pairs, and
+* the prescaler divided by 3/4 (docs/notes/div-presc-overdrive.md). The differential clock does not
+* pass through vtop, so the decoupling leaves the gain as it was.
+* Input window (ideal sine, benches/blocks/div_window.sp, N = 25 and 26 at 3.90625 and 4.0625 GHz,
+* the worst of the four cases): the chain counts exactly over the whole grid
+* swept, 0.10-1.5 V peak a side, at tt, slow and fast (no fail found at either end; the grid stops at
+* 0.10 V and at 1.5 V). The real tank gives 0.52-0.68 V (tt), 0.36-0.57 V (slow) and 0.66-0.78 V
+* (fast) a side over bands 0, 7, 15 and the bands that hold 3.90625/4.0625 GHz at 0.9 V (tt 9/5,
+* slow 7/4, fast 10/5 and 6, and fast 11), at vctrl
+* 0.35, 0.9 and 1.35 V, and the chain counts 25 and 26 exactly at every one of those points
+* (benches/blocks/div_tank.sp): at least 3.5x below the smallest swing (slow) and 1.9x above the
+* largest (fast).
 * Latches: tail current source, lvt clock pair (W 3), lvt sampling pair (W 2), cross-coupled lvt
-* hold pair (W 2), res_high_po loads (w 0.69, l 2.3: 1.61 kohm).
-*   Tail 250 uA (5 x the 50 uA ibias) -> single-ended swing 0.40 V at tt, about 0.47 V at slow
+* hold pair (W 2), res_high_po loads (w 0.69, l 3.9: about 2.6 kohm).
+*   Tail 150 uA (3 x the 50 uA ibias) -> single-ended swing about 0.39 V at tt, more at slow
 *   (res high, 105 C). Per the ETH dissertation's section 4.4.2 the swing is set at a few hundred
-*   mV with the switch overdrive near the swing. Output node about 15 fF: R C about 24 ps against
-*   the 120 ps half period at 4.15 GHz.
+*   mV with the switch overdrive near the swing. Output node about 15 fF: R C about 40 ps against
+*   the 120 ps half period at 4.15 GHz. The first cut ran 250 uA into 1.61 kohm (the same swing):
+*   at slow it failed below 0.3 V a side even with the bus decoupled, while 150 uA counts down to
+*   0.10 V (likely because the clock pairs steer fully with less clock swing at less current; not
+*   separated by runs, see docs/notes/div-presc-overdrive.md).
 *   Headroom, the binding constraint at 1.8 V in this kit: the on sampling transistor's source
 *   sits one Vgs (about 1.0 V at this density) below vdd, and the clock pair and the tail need
 *   about 0.2 V each below it, so the clock common mode must sit near 1.1-1.3 V.
@@ -45,14 +66,17 @@
 *   switch (nfet W 4, full-swing gate), its clear branch bn in parallel with mcb (W 2, full swing),
 *   so mc = 0 forces C' = 0 outright and mc = 1 leaves a plain B-sampling latch: no third stacked
 *   CML level is needed.
-*   Tail W 4 / L 0.5, m 10 (unit: the ibias diode is 2 x W 4 / L 0.5 at 50 uA; about 0.2 V of
+*   Tail W 4 / L 0.5, m 6 (unit: the ibias diode is 2 x W 4 / L 0.5 at 50 uA; about 0.2 V of
 *   Vds keeps the tails in saturation).
 * mc (CMOS 0/1.8 V from the counters) is buffered by two inverters into mcb and mcd.
 * Outputs outp/outn: A-bar and A through one lvt CML pair (W 2, 300 uA, 2.74 kohm loads): high about
 * vdd - 0.1 V, low about vdd - 0.75 V at tt, into dilaro_cml2cmos (AC-coupled there).
 * Bias: the 50 uA into ibias is sunk by a diode-connected NFET; its gate is mirrored into all tails
 * and decoupled by a 200 fF cap_mim_m3_1 against the tails' 2 fin ripple.
-* Supply current: 2.81 mA at tt, 2.75 mA at slow, 2.84 mA at fast (benches/blocks/div_chain.sp).
+* Supply current: the divider chain (this block, dilaro_cml2cmos, dilaro_counters, dilaro_div2 and the
+* 50 uA bias) draws 2.50-2.55 mA at tt, 2.45-2.50 mA at slow, 2.58-2.62 mA at fast
+* (benches/blocks/div_tank.sp); this block alone 2.24 mA at tt with 0.5 V a side
+* (benches/blocks/div_chain.sp; 2.81 mA in the first cut, with 250 uA latches).
 * Cw_* are wire-load estimates until the block is drawn (Cw_gp/gn include the coupling
 * capacitors' bottom-plate parasitic).
 *
@@ -71,6 +95,8 @@ XMbt tb ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 XRbp vtop ckn vss sky130_fd_pr__res_high_po w=1.41 l=1.02
 XRbn vtop ckp vss sky130_fd_pr__res_high_po w=1.41 l=1.02
 XRcm vdd vtop vss sky130_fd_pr__res_high_po w=2.85 l=1.37
+* common-mode decoupling of the clock bus (see the header: a large input must not move the bus common mode)
+XCtop vtop vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ---- gate bias of the buffer: replica lvt diode on a resistor, fed 50 uA by a PMOS mirror ----
 XMrn pd ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 XMrp pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
@@ -114,15 +140,15 @@ Cw_ibias ibias vss 5f
 
 * CML D-latch: transparent (sampling d) while ckp > ckn, holding while ckp < ckn.
 .subckt dilaro_presc45_lat vdd vss nb ckp ckn dp dn qp qn
-XRp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=2.3
-XRn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=2.3
+XRp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=3.9
+XRn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=3.9
 XMd1 qn dp s1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd2 qp dn s1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMh1 qn qp s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMh2 qp qn s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMc1 s1 ckp t vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMc2 s2 ckn t vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
 * wire-load estimates until the block is drawn
 Cw_qp qp vss 2f
 Cw_qn qn vss 2f
@@ -133,8 +159,8 @@ Cw_t t vss 1f
 * Set branch (pulls qn low, q = 1): bn and cn in series (W 4 each). Clear branch (pulls qp low):
 * bp and cp in parallel (W 2 each).
 .subckt dilaro_presc45_norlat vdd vss nb ckp ckn bp bn cp cn qp qn
-XRp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=2.3
-XRn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=2.3
+XRp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=3.9
+XRn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=3.9
 XMa1 qn bn x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMa2 x cn s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMb1 qp bp s1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -143,7 +169,7 @@ XMh1 qn qp s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMh2 qp qn s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMc1 s1 ckp t vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMc2 s2 ckn t vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
 * wire-load estimates until the block is drawn
 Cw_qp qp vss 2f
 Cw_qn qn vss 2f
@@ -155,8 +181,8 @@ Cw_t t vss 1f
 * swing). Clear branch (pulls qp low): bn (W 2) in parallel with mcb (W 2, full swing), so mc = 0
 * takes the whole sampling current into the clear side whatever b is.
 .subckt dilaro_presc45_andlat vdd vss nb ckp ckn bp bn mcd mcb qp qn
-XRp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=2.3
-XRn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=2.3
+XRp vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=3.9
+XRn vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=3.9
 XMa1 qn bp x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa2 x mcd s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMb1 qp bn s1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -165,7 +191,7 @@ XMh1 qn qp s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMh2 qp qn s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMc1 s1 ckp t vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMc2 s2 ckn t vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
 * wire-load estimates until the block is drawn
 Cw_qp qp vss 2f
 Cw_qn qn vss 2f

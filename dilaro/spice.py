@@ -106,8 +106,11 @@ def prepare(folder, corner=None):
     return folder
 
 
-def run(deck, folder, name="deck", minutes=30):
-    """Run one deck (text) in a prepared folder; return ngspice's output. Any error raises SimError."""
+def run(deck, folder, name="deck", minutes=30, tolerate=None):
+    """Run one deck (text) in a prepared folder; return ngspice's output. Any error raises SimError.
+
+    tolerate: for a caller that has its own test of the result, a compiled regex of error lines that do
+    not void the run (with the lines that follow them, up to the next blank line); none by default."""
     folder = Path(folder)
     text = deck.replace("$ROOT", str(ROOT))
     path = folder / f"{name}.sp"
@@ -134,7 +137,8 @@ def run(deck, folder, name="deck", minutes=30):
     out = done.stdout + done.stderr
     log.write_text(out)
     bad = [line for line in out.splitlines()
-           if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line.lower()
+           if (re.match(r"\s*(error|fatal)", line, re.I) and not (tolerate and tolerate.search(line)))
+           or "simulation(s) aborted" in line.lower()
            or re.search(r"(?i)\bmeas\w*\b.*\bfailed\b", line)]
     if done.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {path} (exit {done.returncode}): {'; '.join(bad[:3]) or 'see ' + str(log)}")

@@ -11,6 +11,17 @@ N_CYCLES periods after T_SETTLE. From the table f[band][vctrl] (Hz):
     step(k, k+1)     = |centre(k) - centre(k+1)|
     band_overlap_min_pct = min_k overlap(k, k+1) / step(k, k+1) * 100
     fmin, fmax       = min and max of f over every band and control voltage
+
+The divider's checks against the oscillator (schematic block benches, run here because the tank's swing
+is what the divider is judged against):
+
+    div_window: benches/blocks/div_window.sp, the divider chain under an ideal sine, one deck per case
+        (fin, N); per case the working window [amp_lo, amp_hi] of per-side amplitudes that count exactly.
+    div_tank:   benches/blocks/div_tank.sp, the real tank (coil, buffer and prescaler loads) driving the
+        chain at one band and vctrl; per point the tank's per-side swing and whether fb counts N = 25
+        and N = 26 exactly.
+    margins:    lo = swing_min / amp_lo and hi = amp_hi / swing_max, the worst over the cases, where
+        swing_min and swing_max are the smallest and largest per-side tank swing over the points.
 """
 
 import math
@@ -190,8 +201,152 @@ def plot_tuning(table, path, title):
     plt.close(fig)
 
 
+# ---- the divider against the tank ----
+
+WINDOW_DECK = spice.ROOT / "benches" / "blocks" / "div_window.sp"
+TANK_DECK = spice.ROOT / "benches" / "blocks" / "div_tank.sp"
+WINDOW_CASES = ("n25_f3906", "n26_f3906", "n25_f4062", "n26_f4062")
+TANK_VCTRLS = (0.35, 0.9, 1.35)
+
+
+def window_deck(case):
+    """The window sweep deck reduced to one case (its two foreach lines)."""
+    if case not in WINDOW_CASES:
+        raise ValueError(f"unknown window case {case!r}; the deck has {', '.join(WINDOW_CASES)}")
+    nn, ftag = case[1:3], case[-4:]
+    text, n1 = re.subn(r"(?m)^foreach ftag .*$", f"foreach ftag {ftag}", WINDOW_DECK.read_text())
+    text, n2 = re.subn(r"(?m)^ foreach nn .*$", f" foreach nn {nn}", text)
+    if n1 != 1 or n2 != 1:
+        raise ValueError(f"{WINDOW_DECK} lacks its 'foreach ftag' or 'foreach nn' line")
+    return text
+
+
+def run_window(folder, corner, case):
+    """One case of the window sweep: {amp_lo_v, amp_lo_fail_v, amp_hi_v, amp_hi_fail_v}."""
+    run_dir = spice.prepare(Path(folder) / case, spice.corners()[corner])
+    found = spice.values(spice.run(window_deck(case), run_dir, "div_window"))
+    keys = ("amp_lo_v", "amp_lo_fail_v", "amp_hi_v", "amp_hi_fail_v")
+    missing = [k for k in keys if f"{case}_{k}" not in found]
+    if missing:
+        raise spice.SimError(f"window case {case}: no {', '.join(missing)} printed (see {run_dir})")
+    return {k: found[f"{case}_{k}"] for k in keys}
+
+
+def tank_deck(band, vctrl):
+    """The oscillator + divider deck with its band code and control voltage filled in."""
+    b3, b2, b1, b0 = band_bits(band)
+    if not (isinstance(vctrl, (int, float)) and math.isfinite(vctrl) and 0 <= vctrl <= 2):
+        raise ValueError(f"vctrl {vctrl!r} is not a control voltage")
+    text, n = re.subn(r"(?m)^\.param bit3=.*$", f".param bit3={b3} bit2={b2} bit1={b1} bit0={b0} vc={vctrl:g}",
+                      TANK_DECK.read_text())
+    if n != 1:
+        raise ValueError(f"{TANK_DECK} lacks its '.param bit3=' line")
+    return text
+
+
+TANK_KEYS = ("tank_f_hz", "tank_ta_pk_v", "tank_tb_pk_v", "tank_cm_v", "i_vco_ma", "i_div_ma",
+             "n25_edges", "n25_ratio_min", "n25_ratio_max", "n25_pass",
+             "n26_edges", "n26_ratio_min", "n26_ratio_max", "n26_pass")
+
+
+def run_tank(folder, corner, band, vctrl):
+    """One point of the oscillator + divider bench: the deck's figures (TANK_KEYS)."""
+    run_dir = spice.prepare(Path(folder) / f"band{band:02d}_v{vctrl:g}", spice.corners()[corner])
+    found = spice.values(spice.run(tank_deck(band, vctrl), run_dir, "div_tank"))
+    missing = [k for k in TANK_KEYS if k not in found]
+    if missing:
+        raise spice.SimError(f"band {band}, vctrl {vctrl}: no {', '.join(missing)} printed (see {run_dir})")
+    return {k: found[k] for k in TANK_KEYS}
+
+
+def tank_counts(point):
+    """True when a point of the tank bench counted N = 25 and N = 26 exactly (four edges in each window,
+    every period N tank periods within 0.05). A point missing a figure raises."""
+    for n in (25, 26):
+        for k in ("edges", "ratio_min", "ratio_max", "pass"):
+            if f"n{n}_{k}" not in point:
+                raise ValueError(f"tank point lacks n{n}_{k}")
+    ok = True
+    for n in (25, 26):
+        ok &= (point[f"n{n}_pass"] == 1 and abs(point[f"n{n}_edges"] - 4) < 0.5
+               and abs(point[f"n{n}_ratio_min"] - n) <= 0.05 and abs(point[f"n{n}_ratio_max"] - n) <= 0.05)
+    return bool(ok)
+
+
+def swing_span(points):
+    """(smallest, largest) per-side tank swing over tank points (either node)."""
+    if not points:
+        raise ValueError("no tank points")
+    sides = []
+    for p in points:
+        for k in ("tank_ta_pk_v", "tank_tb_pk_v"):
+            v = p.get(k)
+            if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+                raise ValueError(f"tank point with {k} = {v!r}")
+            sides.append(v)
+    return min(sides), max(sides)
+
+
+def window_margins(windows, swing_min, swing_max):
+    """(lo, hi) margins of the divider's window against the tank: lo = swing_min / amp_lo,
+    hi = amp_hi / swing_max, each the worst (smallest) over the cases. A case whose window is empty, or
+    whose top was not bounded by a fail (amp_hi_fail_v = 0 means none up to the grid's top), still gives
+    its amp_hi as found: the margin is then at least that figure."""
+    if not windows:
+        raise ValueError("no window cases")
+    if not (0 < swing_min <= swing_max):
+        raise ValueError(f"tank swing span {swing_min!r}..{swing_max!r} is not a span")
+    los, his = [], []
+    for case, w in windows.items():
+        lo, hi = w.get("amp_lo_v"), w.get("amp_hi_v")
+        if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (lo, hi)):
+            raise ValueError(f"window case {case}: {lo!r}..{hi!r}")
+        if lo <= 0 or hi <= 0 or hi < lo:
+            raise ValueError(f"window case {case}: no working window ({lo}..{hi} V)")
+        los.append(swing_min / lo)
+        his.append(hi / swing_max)
+    return min(los), min(his)
+
+
+def div_window_main(corner, folder, parallel):
+    """Print the divider's window per case at one corner."""
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        results = dict(zip(WINDOW_CASES, pool.map(lambda c: run_window(folder, corner, c), WINDOW_CASES)))
+    print(f"# divider input window, schematic, corner {corner}, deck {WINDOW_DECK.relative_to(spice.ROOT)}, runs in {folder}")
+    for case, w in results.items():
+        print(f"{case}: amp_lo_v = {w['amp_lo_v']:g} (first fail below {w['amp_lo_fail_v']:g})  "
+              f"amp_hi_v = {w['amp_hi_v']:g} (first fail above {w['amp_hi_fail_v']:g}; 0 = none to the grid top)")
+    print(f"window_lo_v = {max(w['amp_lo_v'] for w in results.values()):g}")
+    print(f"window_hi_v = {min(w['amp_hi_v'] for w in results.values()):g}")
+    return results
+
+
+def div_tank_main(corner, folder, bands, vctrls, parallel):
+    """Run the oscillator + divider points at one corner, print each and the summary."""
+    cases = [(b, v) for b in bands for v in vctrls]
+    print(f"# oscillator + divider, schematic, corner {corner}, deck {TANK_DECK.relative_to(spice.ROOT)}, runs in {folder}", flush=True)
+
+    def one(case):
+        point = run_tank(folder, corner, *case)
+        print(f"band {case[0]:2d} vctrl {case[1]:4.2f}: f = {point['tank_f_hz'] / 1e9:.4f} GHz, swing "
+              f"{point['tank_ta_pk_v']:.3f}/{point['tank_tb_pk_v']:.3f} V per side, N=25 {point['n25_ratio_min']:.3f}.."
+              f"{point['n25_ratio_max']:.3f}, N=26 {point['n26_ratio_min']:.3f}..{point['n26_ratio_max']:.3f}, "
+              f"i_div {point['i_div_ma']:.2f} mA: {'counts' if tank_counts(point) else 'MISCOUNTS'}", flush=True)
+        return point
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        points = dict(zip(cases, pool.map(one, cases)))
+    lo, hi = swing_span(points.values())
+    bad = [c for c, p in points.items() if not tank_counts(p)]
+    print(f"tank_swing_min_v = {lo:.3f}")
+    print(f"tank_swing_max_v = {hi:.3f}")
+    print(f"points = {len(points)}")
+    print(f"miscounts = {len(bad)}" + ("" if not bad else "   (" + ", ".join(f"band {b} at {v} V" for b, v in bad) + ")"))
+    return points
+
+
 def main(argv=None):
-    """python3 -m dilaro.vco [--corner tt] [--bands 0,15] [--out DIR] [--plot PNG]: tune, print the figures."""
+    """python3 -m dilaro.vco [--corner tt] [--bands 0,15] [--out DIR] [--plot PNG]: tune, print the figures.
+    With --div-window and/or --div-tank [--bands 0,7,15] [--vctrls 0.35,0.9,1.35]: the divider's checks."""
     import argparse
     parser = argparse.ArgumentParser(description=main.__doc__)
     parser.add_argument("--corner", default="tt")
@@ -199,7 +354,27 @@ def main(argv=None):
     parser.add_argument("--out", default=None)
     parser.add_argument("--plot", default=None)
     parser.add_argument("--parallel", type=int, default=3)
+    parser.add_argument("--div-window", action="store_true",
+                        help="instead of tuning: the divider chain's input window under an ideal sine")
+    parser.add_argument("--div-tank", action="store_true",
+                        help="instead of tuning: the real tank driving the divider, at --bands and --vctrls")
+    parser.add_argument("--vctrls", default=",".join(f"{v:g}" for v in TANK_VCTRLS))
     args = parser.parse_args(argv)
+    if args.div_window or args.div_tank:
+        windows = points = None
+        if args.div_window:
+            windows = div_window_main(args.corner, Path(args.out or spice.ROOT / "build" / "runs" / f"div_window-{args.corner}"),
+                                      args.parallel)
+        if args.div_tank:
+            bands = (0, 7, 15) if args.bands is None else [int(b) for b in args.bands.split(",")]
+            points = div_tank_main(args.corner, Path(args.out or spice.ROOT / "build" / "runs" / f"div_tank-{args.corner}"),
+                                   bands, [float(v) for v in args.vctrls.split(",")], args.parallel)
+        if windows is not None and points is not None:
+            lo, hi = window_margins(windows, *swing_span(points.values()))
+            print(f"window_margin_low = {lo:.2f}   (smallest tank swing / highest amp_lo; >= 1.5 wanted)")
+            print(f"window_margin_high = {hi:.2f}   (lowest amp_hi / largest tank swing; >= 1.5 wanted; a window that"
+                  " reached the grid's top makes this a lower bound)")
+        return
     bands = range(16) if args.bands is None else [int(b) for b in args.bands.split(",")]
     folder = Path(args.out or spice.ROOT / "build" / "runs" / f"vco_tune-{args.corner}")
     points = tune_points(folder, args.corner, bands, VCTRLS, args.parallel)

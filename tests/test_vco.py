@@ -96,3 +96,89 @@ def test_tuning_deck_fills_the_code_and_the_points():
     deck = vco.tuning_deck(6, (0.4, 1.2))
     assert ".param bit3=0 bit2=1 bit1=1 bit0=0" in deck
     assert "foreach vc 0.4 1.2" in deck
+
+
+# ---- the divider against the tank ----
+
+def tank_point(r25=25.0, r26=26.0, e25=4, e26=4, ta=0.6, tb=0.62):
+    return {"tank_f_hz": 4e9, "tank_ta_pk_v": ta, "tank_tb_pk_v": tb, "tank_cm_v": 1.0, "i_vco_ma": 3.0,
+            "i_div_ma": 3.5, "n25_edges": e25, "n25_ratio_min": r25, "n25_ratio_max": r25,
+            "n25_pass": int(abs(r25 - 25) <= 0.05 and e25 == 4), "n26_edges": e26, "n26_ratio_min": r26,
+            "n26_ratio_max": r26, "n26_pass": int(abs(r26 - 26) <= 0.05 and e26 == 4)}
+
+
+def test_tank_counts_exact_and_miscounts():
+    assert vco.tank_counts(tank_point())
+    assert not vco.tank_counts(tank_point(r25=19.0))      # the fast corner's first-cut failure
+    assert not vco.tank_counts(tank_point(r26=25.0))      # a lost divide-by-5 cycle
+    assert not vco.tank_counts(tank_point(e26=3))         # a divider that stopped in window B
+    # the pass flag alone is not trusted: a ratio off by one tank period fails even with pass = 1
+    p = tank_point()
+    p["n25_ratio_max"] = 26.0
+    assert not vco.tank_counts(p)
+
+
+def test_tank_counts_missing_figure_raises():
+    p = tank_point()
+    del p["n26_ratio_min"]
+    with pytest.raises(ValueError):
+        vco.tank_counts(p)
+
+
+@pytest.mark.parametrize("order", ["small_first", "small_last"])
+def test_swing_span_takes_both_nodes_in_either_order(order):
+    pts = [tank_point(ta=0.36, tb=0.40), tank_point(ta=0.74, tb=0.71)]
+    if order == "small_last":
+        pts.reverse()
+    assert vco.swing_span(pts) == (0.36, 0.74)
+
+
+@pytest.mark.parametrize("bad", [0.0, -0.3, math.nan, None])
+def test_swing_span_garbled_raises(bad):
+    with pytest.raises(ValueError):
+        vco.swing_span([tank_point(), tank_point(ta=bad)])
+    with pytest.raises(ValueError):
+        vco.swing_span([])
+
+
+@pytest.mark.parametrize("order", ["a_first", "b_first"])
+def test_window_margins_known_answer_worst_case_in_either_order(order):
+    a = {"amp_lo_v": 0.20, "amp_lo_fail_v": 0.19, "amp_hi_v": 1.5, "amp_hi_fail_v": 0}
+    b = {"amp_lo_v": 0.16, "amp_lo_fail_v": 0.14, "amp_hi_v": 1.3, "amp_hi_fail_v": 1.5}
+    windows = {"a": a, "b": b} if order == "a_first" else {"b": b, "a": a}
+    lo, hi = vco.window_margins(windows, 0.36, 0.58)
+    assert lo == pytest.approx(0.36 / 0.20)     # the worse low end is case a's 0.20 V
+    assert hi == pytest.approx(1.3 / 0.58)      # the worse top is case b's 1.3 V
+
+
+@pytest.mark.parametrize("garble", ["empty_window", "inverted", "nan", "missing", "no_cases", "bad_span"])
+def test_window_margins_garbled_raises(garble):
+    w = {"amp_lo_v": 0.2, "amp_lo_fail_v": 0.19, "amp_hi_v": 1.1, "amp_hi_fail_v": 1.3}
+    windows = {"x": dict(w)}
+    span = (0.36, 0.58)
+    if garble == "empty_window":
+        windows["x"]["amp_lo_v"] = 0
+    elif garble == "inverted":
+        windows["x"]["amp_hi_v"] = 0.1
+    elif garble == "nan":
+        windows["x"]["amp_hi_v"] = math.nan
+    elif garble == "missing":
+        del windows["x"]["amp_lo_v"]
+    elif garble == "no_cases":
+        windows = {}
+    elif garble == "bad_span":
+        span = (0.58, 0.36)
+    with pytest.raises(ValueError):
+        vco.window_margins(windows, *span)
+
+
+def test_divider_decks_fill_their_lines_and_refuse_bad_input():
+    deck = vco.window_deck("n26_f4062")
+    assert "foreach ftag 4062\n" in deck and " foreach nn 26\n" in deck
+    assert ".param bit3=1 bit2=1 bit1=1 bit0=1 vc=1.35" in vco.tank_deck(15, 1.35)
+    with pytest.raises(ValueError):
+        vco.window_deck("n26_f4000")
+    with pytest.raises(ValueError):
+        vco.tank_deck(16, 0.9)
+    with pytest.raises(ValueError):
+        vco.tank_deck(3, math.nan)

@@ -25,3 +25,8 @@ budget at fast), or a clock-bus common mode that does not fall with the resistor
 shift drops it from 1.27 V at tt to 1.09 V at slow). Not met yet: at slow the chain divides
 correctly at 0.5 V peak (the tank's nominal swing) but not at 0.25 V; the threshold between the two
 was not searched.
+
+**Resolved** (later change, docs/notes/div-presc-overdrive.md): with the clock bus's common-mode node
+decoupled and the six latches at 150 uA with 2.6 kohm loads, the chain counts at slow from 0.16 V a
+side (benches/blocks/div_window.sp, slow; the window per corner is in the prescaler's header). The
+second buffer stage was not needed.
