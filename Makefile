@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build test loop signoff tuning loopcalc clean
+.PHONY: all build test loop model logic plots divider signoff tuning loopcalc clean
 
 all: build
 
@@ -13,12 +13,35 @@ include benches/cosim/cosim.mk
 include rtl/rtl.mk
 
 # The project's own tests (measurements, netlist reading, logic arithmetic).
-test: build cosim-tb
+test: build
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole transistor loop at one corner, printing its figures.
 loop: build
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+# The model bench at one corner: block runs, then the sampled loop model's rows.
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# The logic's cocotb bench closed around the model (its own block runs at tt).
+logic: build
+	$(PYTHON) benches/logic.py
+
+# The datasheet's plots from a loop run's folder (make loop CORNER=... first).
+plots:
+	$(PYTHON) -m dilaro.plots lock build/runs/loop-$(CORNER) docs/lock_transient_$(CORNER).png
+	$(PYTHON) -m dilaro.plots overlay build/runs/loop-$(CORNER) docs/model_overlay_$(CORNER).png
+	$(PYTHON) -m dilaro.plots bode build/runs/loop-$(CORNER) docs/bode_$(CORNER).png
+
+# The divider's input window (ideal sine) and the oscillator + divider at the ends and middle of the
+# control range, in the bands that hold the targets and at both ends of the code (a longer sweep:
+# about 15 minutes a corner on two cores).
+DIV_BANDS_tt = 0,5,7,9,15
+DIV_BANDS_slow = 0,4,7,15
+DIV_BANDS_fast = 0,5,6,7,10,11,15
+divider:
+	$(PYTHON) -m dilaro.vco --corner $(CORNER) --div-window --div-tank --bands $(DIV_BANDS_$(CORNER)) --parallel 2
 
 # The oscillator's tuning curves at one corner (16 bands), and the loop filter from its gain.
 tuning:

@@ -1,12 +1,13 @@
-* dilaro_cp: current-steering charge pump with replica-trimmed up current, dummy-branch buffer and
-* 15 switched acquisition legs.
+* dilaro_cp: current-steering charge pump with replica-trimmed up current, a two-stage dummy-node buffer,
+* 15 switched acquisition legs, and switch drivers buffered inside the pump.
 *
 * Ports: vdd vss ibias en acq up upb dn dnb vctrl
 *   ibias : the bias block sources 20 uA into this pin; it lands in the diode-connected NFET MNd.
-*   en    : 1 = pump on. 0 = every source gate pulled off (vbn to vss, vbp/vbpt to vdd), all switches
-*           steered to the dummy node, amplifiers off.
+*   en    : 1 = pump output on. 0 = every output switch steered to the dummy node. The bias lines, trim
+*           and dummy buffer stay alive whatever en is (they follow ibias: with the bias block off the
+*           pump draws only leakage), so the pump is on the instant en rises (see "Enable" below).
 *   acq   : 1 = acquisition gear (16 x 100 uA = 1.6 mA), 0 = tracking (100 uA).
-*   up/upb, dn/dnb : complementary CMOS from the PFD.
+*   up/upb, dn/dnb : complementary CMOS from the PFD; each pin sees one inverter (stage A) of this block.
 *
 * Topology (after the replica-biased current-steering pump of "A 5 GHz low power, low jitter and fast
 * settling phase locked loop architecture for wireline and wireless transceiver", chapter 4, and the
@@ -14,104 +15,137 @@
 *   - Unit current cell: NMOS W=5 L=1 (20 uA at Vov ~0.15 V, so the sink holds down to ~0.25 V),
 *     PMOS W=20 L=0.5 (20 uA at |Vov| ~0.3 V; the PMOS of this kit is ~5x weaker per um, L=0.5 keeps the
 *     area and the gate capacitance of 80 units reasonable).  One leg = 5 units = 100 uA.
-*   - Base leg (always on): PMOS source m=5 into node ps0, steered by PMOS switches to vctrl (gate gpo0,
-*     on while up=1) or to the dummy node (gate gpd0); NMOS source m=5 from node ns0, steered by NMOS
-*     switches from vctrl (gate gno0, on while dn=1) or from dummy (gate gnd0).
+*   - Base leg (always on): PMOS source m=5 into node ps0, steered by PMOS switches (W=4 L=0.15) to vctrl
+*     (gate gpo0, on while up=1) or to the dummy node (gate gpd0); NMOS source m=5 from node ns0, steered
+*     by NMOS switches (W=2 L=0.15) from vctrl (gate gno0, on while dn=1) or from dum (gate gnd0).
 *   - Acquisition bank: the same cell with m=75 sources (15 legs x 100 uA) and m=15 switches, nodes
 *     ps1/ns1, gates gpo1 gpd1 gno1 gnd1.
-*   - Gear change: the acquisition bank's sources stay ON in the tracking gear and its current is
-*     steered to the dummy node (its vctrl switches held off, its dummy switches held on).  Reason: with
-*     the pump idle (up = dn = 0) every switch of the bank is already in that state, so dropping acq
-*     changes no gate, no source node and no bias line at the pump output: the only charge the gear
-*     change puts on vctrl is the loop filter's own R/4 switch.  Turning the sources off instead (gates
-*     pulled to the rails) would swing 6 pF of source gates on the shared bias lines (kicking the base
-*     leg) and leave the bank's source nodes to discharge through the switches.  Cost: 1.5 mA up and
-*     1.5 mA down keep flowing into/out of the dummy node (2.7 mW at 1.8 V); the dummy buffer carries only
-*     their difference.
-*   - Switch drive: one static gate per switch, so en and acq act without glitches and the PFD sees a
-*     small load.  PMOS to vctrl: NAND(up,e); PMOS to dummy: NOR(upb,eb); NMOS to vctrl: NOR(dnb,eb);
-*     NMOS to dummy: NAND(dn,e).  e = en for the base leg, e = en.acq for the bank.  The bank's gates are
-*     15x the base leg's gates with 15x the load, so both see the same fan-out and delay.
+*   - Gear change: the bank's sources stay ON in the tracking gear and their current is steered to the
+*     dummy node (vctrl switches off, dummy switches on).  With the pump idle (up = dn = 0) every switch of
+*     the bank is already in that state, so dropping acq changes no gate, source node or bias line at the
+*     output: the only charge the gear change puts on vctrl is the loop filter's own R/4 switch.  Turning
+*     the sources off instead would swing ~4 pF of source gates on the shared bias lines (kicking the
+*     base leg).  Cost: 1.5 mA up and 1.5 mA down keep flowing through the dummy node; the dummy buffer
+*     carries only their difference (the trimmed mismatch, a few uA).
+*   - Enable: en acts only on the switch drivers (e/eb, e1 = en.acq, e1b, all buffered since they fan out
+*     to 15 slices); sources, bias lines, trim and dummy buffer run from ibias alone.  Reason: the first
+*     cut pulled vbp to vdd and ibias to vss while off, and after en the 4 pF ibias node and the ~4 pF vbp
+*     line recharged from single 20 uA units: the sinks were full at ~100 ns and the sources only at
+*     180-200 ns (the wrong-way dive at the start of every loop run).  A vbp pre-charge would still leave
+*     ibias to recharge; keeping the lines alive costs nothing in operation (the pump draws the same while
+*     the preset holds the filter) and standby is the bias block's (ib_cp = 0).  cp_enable.sp: |Iup-Idn|
+*     <= 2 % of the gear's current from 50 ns after en (output held at 0.9 V, up and dn held on).
+*   - Switch drive: stage A (one inverter per PFD pin, W 6/3 um: the PFD's whole load is ~12 fF a pin, the
+*     same in both gears) drives 16 identical slices, one per leg (base x1, bank as m=15): stage B (an
+*     inverter, 1.5/0.75 um) then one static gate per switch, so en and acq act without glitches:
+*     PMOS to vctrl gpo = NAND(u, e); PMOS to dummy gpd = NOR(ub, eb); NMOS to vctrl gno = NOR(db, eb);
+*     NMOS to dummy gnd = NAND(d, e); u/ub/d/db are the stage-B copies of up/upb/dn/dnb.  The static
+*     input of each gate sits at the rail side of its series pair, so the switching input does not bounce
+*     the enable lines.  Each slice drives only its own switches, so the bank's slices switch at the same
+*     instants as the base leg's and the PFD's load does not change with the gear.
+*     Make-before-break: each gate turns its switch on fast and off slowly (PMOS-switch gates: NMOS pull-
+*     downs 2 um in series / 1 um parallel against 1 um parallel / 2 um series PMOS pull-ups; NMOS-switch
+*     gates: PMOS pull-ups 4 um series / 2 um parallel against 0.5 um / 1 um series NMOS pull-downs), so a
+*     source node is never left floating between its two switches (the first cut's 0.5 um pull-downs and
+*     series 2 um pull-ups left break-before-make gaps of 45-55 ps that dumped 2.4 fC a cycle).  The
+*     bank's gno pull-downs are 0.42 um (the base leg's 0.5 um): the bank's dn pulse ends a little later,
+*     which cancels the ~6 ps the bank's own charge left between the gears' zero-charge offsets
+*     (pfd_cp_gears.sp: gap 7.0 -> 0.3 ps at tt).
 *   - Replica and trim: a replica cell (an exact copy of the base leg, 100 uA, both switches always on;
 *     a 1/5-scale replica left -0.5 % of systematic mismatch from its narrower switches) has its middle
 *     node vrep.  The PMOS gate line vbp is a diode-connected PMOS unit fed with 20 uA from an NMOS unit
-*     (so vbp is right to first order and has a low impedance), plus the output current of the trim
-*     amplifier (two 5-transistor OTAs in parallel, NMOS-input and PMOS-input, so that it works over
-*     vctrl 0.3..1.5 V), which compares vrep with vctrl.  At vrep = vctrl the replica's up current equals
-*     its down current at the pump's actual output voltage, which makes the legs' up and down currents
-*     match over the whole vctrl range (the sources' finite output resistance would otherwise give a few
-*     % of mismatch at the ends).  Trim OTA tails ~5-8 uA (NMOS W=2.5 L=1, PMOS W=10 L=0.5): the trim
-*     only moves vbp by tens of mV around the diode's value, so its loop gain stays modest (poles at vbp,
-*     ~7 pF of gates on a 1/gm diode, and at vrep); with ~1 uA tails -1.2 % of mismatch was left at 1.4 V.
-*   - Dummy buffer: two 5-transistor OTAs in parallel (NMOS- and PMOS-input, 20 uA tails) in unity gain,
-*     output on the dummy node, load-compensated by Cdum (1 pF MIM).  It holds the dummy node at vctrl so
-*     the source nodes do not move when the current is steered (no charge sharing), and it absorbs the
-*     steady difference of the idle up and down currents.
+*     (so vbp is right to first order), plus the output current of the trim amplifier (two 5-transistor
+*     OTAs in parallel, NMOS-input and PMOS-input, so that it works over vctrl 0.3..1.5 V), which compares
+*     vrep with vctrl.  At vrep = vctrl the replica's up current equals its down current at the pump's
+*     actual output voltage, which makes the legs' up and down currents match over the control range.
+*     Trim OTAs: NMOS-input tail W=2.5 L=1 from vbn (~8 uA), pair W=2 L=0.5, PMOS mirror W=4 L=0.5;
+*     PMOS-input tail W=10 L=0.5 from vbpt (a few uA, only below vctrl ~0.7 V), pair W=4 L=0.5, NMOS mirror
+*     W=1 L=1.  Compensation: the loop has two poles of similar size, vrep (~75 kohm, ~30 fF) and vbp
+*     (1/gm of the diode, ~4 pF of gates), and a loop gain of ~25: without compensation it rang at
+*     ~100 MHz (56 % overshoot).  Cm = 1.8 pF (MIM 30 x 30 um) from vrep to vbp splits them (Miller on the
+*     replica's gain of ~90): cp_trim.sp's vbp step response then overshoots 0-2 % and is within 3 % of
+*     its final value 20 ns after the step (0.5 and 1.0 pF left 10-20 % overshoot, 2.4 pF settled slower).
+*   - Dummy buffer: holds the dummy node at vctrl so the source nodes do not move when the current is
+*     steered (no charge sharing).  Two stages: the NMOS- and PMOS-input 5T OTAs (20 uA tails; pairs
+*     W=1/2 um L=0.5, small so that their linear range covers the ~100 mV steps the acquisition pulses
+*     leave on dum) sum their output currents on bo; bo drives a PMOS common source (W=8 L=0.5 m=10,
+*     100 uA) against an NMOS sink (5 units, 100 uA); Cc = 0.4 pF (MIM 14 x 14 um) with Rz = 1 res_high_po
+*     unit (~1 kohm, near 1/gm of the output) from bo to dum; Cdum = 4 pF (4 MIM units of 22.5 x 22.5 um: the same area as one 45 x 45 um plate, within the project's 30 um bound on a plate).  Reason: the
+*     first cut's one-stage buffers had ~6 kohm of output resistance against the bank's 1.6 mA, so dum
+*     moved 1.2 mV per ps of phase offset in acquisition; the two-stage buffer's DC output resistance is
+*     ~10-50 ohm, and the PMOS output sources the full 1.6 mA when up is held on.  It sinks only its
+*     100 uA standing current beyond the transients that Cdum absorbs (class A).
 *   - Bias: MNd (unit, diode) takes the 20 uA; vbn feeds every NMOS source. A second PMOS diode unit
 *     (vbpt, fed 20 uA) biases the PMOS-input OTA tails, kept apart from the trimmed vbp.
-* Supply current (en=1): 1.6 mA of sources + 0.1 mA of replica + ~0.1 mA of bias and amplifiers
-*   (1.75 mA at fast, cp_power.sp).  The ibias node carries ~4 pF of gates: allow ~200 ns after the bias
-*   starts.
+* Supply (en = 1 or 0, ibias on): 1.6 mA of sources + 0.1 mA of replica + ~0.1 mA of bias diodes and trim
+*   + ~0.14 mA of dummy buffer: 3.59 / 3.40 / 3.85 mW at tt / slow / fast (cp_power.sp, schematic).
+* Compliance (cp_dc.sp, |up - dn| <= 1 %, both gears alike): 0.23-1.47 V at tt, 0.29-1.37 V at slow,
+*   0.20 (the sweep's end) -1.54 V at fast; over 0.35-1.35 V at slow the mismatch is -0.75..+0.19 %.
+*   Past the window the up current falls as vctrl rises (slow: 97.8 uA at 1.40 V, 87.7 uA at 1.50 V), so
+*   a control line pushed beyond it is pulled back (no run-away).
 .subckt dilaro_cp vdd vss ibias en acq up upb dn dnb vctrl
 
-* ---- enables: enb, e1 = en.acq, e1b ----
-XIen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* e1b = NAND(en, acq)
-XNa_p1 e1b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNa_p2 e1b acq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNa_n1 e1b en na_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- enables: e = en (buffered), eb; e1 = en.acq, e1b (buffered, they feed 15 slices) ----
+XIen1_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIen1_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIeb_p eb e vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIeb_n eb e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIe_p e en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIe_n e en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNa_p1 e1n en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNa_p2 e1n acq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNa_n1 e1n en na_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNa_n2 na_m acq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIe1_p e1 e1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIe1_n e1 e1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIe1_p e1 e1n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIe1_n e1 e1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIe1b_p e1b e1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIe1b_n e1b e1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- NMOS bias: diode on ibias = vbn; en=0 pulls it to vss ----
+* ---- NMOS bias: diode on ibias = vbn (kept alive whatever en is) ----
 XMNd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMNoff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---- PMOS gate line vbp: diode unit fed by an NMOS unit, trimmed by the replica amplifier ----
+* ---- PMOS gate line vbp: diode unit fed by an NMOS unit, trimmed; vbpt: PMOS tail bias of the OTAs ----
 XMNf1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PMOS tail bias for the PMOS-input OTAs: vbpt
 XMNf2 vbpt ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPt vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPtoff vbpt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- replica cell: an exact copy of the base leg (5 units, same switches), both switches always on ----
+* ---- replica cell: an exact copy of the base leg, both switches always on ----
 XRp ps_r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=5
 XRps vrep vss ps_r vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRns vrep vdd ns_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRn ns_r ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
 
-* ---- trim amplifier: vbp += gm*(vrep - vctrl) as an output current into the vbp diode node ----
-* NMOS-input OTA: tail W=1 L=1 from vbn (~3 uA); diode side gate vrep, output side gate vctrl.
+* ---- trim amplifier: vbp += gm (vrep - vctrl) into the vbp diode; Miller capacitor Cm (1.8 pF) vrep-vbp ----
+XCm vrep vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 XTnt tn_t ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XTn1 tn_d vrep tn_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTn2 vbp vctrl tn_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTn3 tn_d tn_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTn4 vbp tn_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS-input OTA: tail W=4 L=0.5 from vbpt (~3 uA); diode side gate vrep, output side gate vctrl
-* (in both kinds of 5-transistor OTA the diode side's gate is the non-inverting input).
 XTpt tp_t vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XTp1 tp_d vrep tp_t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTp2 vbp vctrl tp_t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTp3 tp_d tp_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTp4 vbp tp_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- dummy buffer: dummy = vctrl, unity gain, 20 uA tails ----
+* ---- dummy buffer: stage 1 = NMOS- and PMOS-input 5T OTAs summed on bo (diode-side gate = dum, the
+*      non-inverting input; output-side gate = vctrl); stage 2 = PMOS common source on dum (100 uA) with an
+*      NMOS sink (5 units); Miller Cc (0.4 pF) + Rz (1 unit, ~1 kohm) bo-dum; Cdum (4 pF) on dum ----
 XBnt bn_t ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XBn1 bn_d vctrl bn_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBn2 dum dum bn_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBn1 bn_d dum bn_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBn2 bo vctrl bn_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBn3 bn_d bn_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBn4 dum bn_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBn4 bo bn_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBpt bp_t vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBp1 bp_d vctrl bp_t vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBp2 dum dum bp_t vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBp1 bp_d dum bp_t vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBp2 bo vctrl bp_t vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBp3 bp_d bp_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBp4 dum bp_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy node load capacitor (compensates the buffer, holds the node through steering events)
-XCdum dum vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+XBp4 bo bp_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBo dum bo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10
+XBs dum ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
+XRz bo bz vss sky130_fd_pr__res_high_po w=1.41 l=3.06
+XCc bz dum sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
+XCdum dum vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 m=4
 
 * ---- base leg (100 uA) ----
 XP0 ps0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=5
@@ -120,7 +154,6 @@ XP0d dum gpd0 ps0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XN0o vctrl gno0 ns0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN0d dum gnd0 ns0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN0 ns0 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
-
 * ---- acquisition bank (15 x 100 uA) ----
 XP1 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=75
 XP1o vctrl gpo1 ps1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
@@ -129,62 +162,101 @@ XN1o vctrl gno1 ns1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XN1d dum gnd1 ns1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
 XN1 ns1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=75
 
-* ---- switch drivers, base leg (x1): e = en, eb = enb ----
-* gpo0 = NAND(up, en)
-XD0a_p1 gpo0 up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD0a_p2 gpo0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD0a_n1 gpo0 up d0a_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD0a_n2 d0a_m en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gpd0 = NOR(upb, enb)
-XD0b_p1 d0b_m upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD0b_p2 gpd0 enb d0b_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD0b_n1 gpd0 upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD0b_n2 gpd0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* gno0 = NOR(dnb, enb)
-XD0c_p1 d0c_m dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD0c_p2 gno0 enb d0c_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD0c_n1 gno0 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD0c_n2 gno0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* gnd0 = NAND(dn, en)
-XD0d_p1 gnd0 dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD0d_p2 gnd0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD0d_n1 gnd0 dn d0d_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD0d_n2 d0d_m en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- stage A: one inverter per PFD pin (the PFD's only load), driving the 16 slices' stage B ----
+XAu_p ua up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAu_n ua up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAub_p uba upb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAub_n uba upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAd_p da dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAd_n da dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAdb_p dba dnb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAdb_n dba dnb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ---- switch drivers, acquisition bank (x15 through m=15): e = e1, eb = e1b ----
-XD1a_p1 gpo1 up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
-XD1a_p2 gpo1 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
-XD1a_n1 gpo1 up d1a_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
-XD1a_n2 d1a_m e1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
-XD1b_p1 d1b_m upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
-XD1b_p2 gpd1 e1b d1b_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
-XD1b_n1 gpd1 upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
-XD1b_n2 gpd1 e1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
-XD1c_p1 d1c_m dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
-XD1c_p2 gno1 e1b d1c_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
-XD1c_n1 gno1 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
-XD1c_n2 gno1 e1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
-XD1d_p1 gnd1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
-XD1d_p2 gnd1 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
-XD1d_n1 gnd1 dn d1d_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
-XD1d_n2 d1d_m e1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
+* ---- slice 0 = base leg (x1): stage-B inverters and switch-gate drivers, e = en ----
+XBu0_p u0 ua vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBu0_n u0 ua vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XBub0_p ub0 uba vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBub0_n ub0 uba vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XBd0_p d0 da vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBd0_n d0 da vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XBdb0_p db0 dba vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBdb0_n db0 dba vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XGo0_p1 gpo0 u0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGo0_p2 gpo0 e vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGo0_n1 gpo0 u0 go0_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGo0_n2 go0_m e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGd0_p1 gd0_m eb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGd0_p2 gpd0 ub0 gd0_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGd0_n1 gpd0 ub0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGd0_n2 gpd0 eb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHn0_p1 hn0_m eb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHn0_p2 gno0 db0 hn0_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHn0_n1 gno0 db0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHn0_n2 gno0 eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHd0_p1 gnd0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHd0_p2 gnd0 e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHd0_n1 gnd0 d0 hd0_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHd0_n2 hd0_m e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- wire-load estimates (until the block is drawn) ----
+* ---- slice 1 = bank (x15 through m = 15): the same, e = e1, eb = e1b; gno's pull-downs 0.42 um ----
+XBu1_p u1 ua vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
+XBu1_n u1 ua vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=15
+XBub1_p ub1 uba vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
+XBub1_n ub1 uba vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=15
+XBd1_p d1 da vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
+XBd1_n d1 da vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=15
+XBdb1_p db1 dba vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
+XBdb1_n db1 dba vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=15
+XGo1_p1 gpo1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
+XGo1_p2 gpo1 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
+XGo1_n1 gpo1 u1 go1_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+XGo1_n2 go1_m e1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+XGd1_p1 gd1_m e1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+XGd1_p2 gpd1 ub1 gd1_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+XGd1_n1 gpd1 ub1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
+XGd1_n2 gpd1 e1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
+XHn1_p1 hn1_m e1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
+XHn1_p2 gno1 db1 hn1_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
+XHn1_n1 gno1 db1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XHn1_n2 gno1 e1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XHd1_p1 gnd1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+XHd1_p2 gnd1 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+XHd1_n1 gnd1 d1 hd1_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
+XHd1_n2 hd1_m e1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
+
+* ---- wire-load estimates (until the block is drawn; the bank's are 15 x the base leg's) ----
 Cw_vctrl vctrl vss 10f
 Cw_dum dum vss 10f
 Cw_vbp vbp vss 20f
 Cw_ibias ibias vss 10f
-Cw_ps0 ps0 vss 3f
-Cw_ns0 ns0 vss 3f
-Cw_ps1 ps1 vss 10f
-Cw_ns1 ns1 vss 10f
+Cw_vrep vrep vss 3f
+Cw_ua ua vss 20f
+Cw_uba uba vss 20f
+Cw_da da vss 20f
+Cw_dba dba vss 20f
+Cw_e e vss 10f
+Cw_eb eb vss 10f
+Cw_e1 e1 vss 20f
+Cw_e1b e1b vss 20f
+Cw_bo bo vss 3f
 Cw_gpo0 gpo0 vss 2f
 Cw_gpd0 gpd0 vss 2f
 Cw_gno0 gno0 vss 2f
 Cw_gnd0 gnd0 vss 2f
-Cw_gpo1 gpo1 vss 15f
-Cw_gpd1 gpd1 vss 15f
-Cw_gno1 gno1 vss 15f
-Cw_gnd1 gnd1 vss 15f
-Cw_vrep vrep vss 3f
+Cw_u0 u0 vss 1f
+Cw_ub0 ub0 vss 1f
+Cw_d0 d0 vss 1f
+Cw_db0 db0 vss 1f
+Cw_ps0 ps0 vss 3f
+Cw_ns0 ns0 vss 3f
+Cw_gpo1 gpo1 vss 30f
+Cw_gpd1 gpd1 vss 30f
+Cw_gno1 gno1 vss 30f
+Cw_gnd1 gnd1 vss 30f
+Cw_u1 u1 vss 15f
+Cw_ub1 ub1 vss 15f
+Cw_d1 d1 vss 15f
+Cw_db1 db1 vss 15f
+Cw_ps1 ps1 vss 45f
+Cw_ns1 ns1 vss 45f
 .ends dilaro_cp

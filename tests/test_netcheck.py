@@ -50,7 +50,7 @@ def test_the_real_blocks_and_top_pass():
 
 def test_the_loop_benchs_own_deck_passes(tmp_path, monkeypatch):
     """The deck that benches/loop.py simulates, with everything it includes (needs `make build`
-    for build/cosim/loopctl_paths.spice, as the bench does)."""
+    for build/cosim/ctrl_paths.spice, as the bench does)."""
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
@@ -60,10 +60,10 @@ def test_the_loop_benchs_own_deck_passes(tmp_path, monkeypatch):
     spice.prepare(tmp_path, corner)
     report = check_deck(bench.deck("slow", corner, 7), tmp_path)
     read = "\n".join(report.files)
-    for part in ("header.spice", "cells.spice", "dilaro_pll.sp", "loopctl.inc", "loopctl_paths.spice",
+    for part in ("header.spice", "cells.spice", "dilaro_pll.sp", "ctrl.inc", "ctrl_paths.spice",
                  "sky130_fd_sc_hd.spice", "parameters_fet_ss.spice"):
         assert part in read, part
-    assert "dilaro_pll" in report.subcircuits and "dilaro_loopctl" in report.subcircuits
+    assert "dilaro_pll" in report.subcircuits and "dilaro_ctrl" in report.subcircuits
 
 
 def test_sizes_from_parameters_are_evaluated():
