@@ -48,9 +48,12 @@
 *     gates: PMOS pull-ups 4 um series / 2 um parallel against 0.5 um / 1 um series NMOS pull-downs), so a
 *     source node is never left floating between its two switches (the first cut's 0.5 um pull-downs and
 *     series 2 um pull-ups left break-before-make gaps of 45-55 ps that dumped 2.4 fC a cycle).  The
-*     bank's gno pull-downs are 0.42 um (the base leg's 0.5 um): the bank's dn pulse ends a little later,
-*     which cancels the ~6 ps the bank's own charge left between the gears' zero-charge offsets
-*     (pfd_cp_gears.sp: gap 7.0 -> 0.3 ps at tt).
+*     bank's gno pull-downs are W=0.42 L=0.23 (the base leg's W=0.5 L=0.15): the bank's dn pulse ends a
+*     little later, which cancels the 4-8 ps by which the bank's own charge (its switching on a vctrl
+*     node that moves 1.6 mA x dt / 1.1 pF, which the dummy buffer follows only within ns) moved the
+*     acquisition gear's zero-charge offset from the tracking gear's (pfd_cp_gears.sp with the
+*     filter of 1.1 pF C2: gaps 7.6 / 4.1 / 6.5 ps with the base leg's sizes, 3.1 / 0.6 / 1.6 ps with
+*     these, tt / slow / fast).
 *   - Replica and trim: a replica cell (an exact copy of the base leg, 100 uA, both switches always on;
 *     a 1/5-scale replica left -0.5 % of systematic mismatch from its narrower switches) has its middle
 *     node vrep.  The PMOS gate line vbp is a diode-connected PMOS unit fed with 20 uA from an NMOS unit
@@ -63,18 +66,24 @@
 *     W=1 L=1.  Compensation: the loop has two poles of similar size, vrep (~75 kohm, ~30 fF) and vbp
 *     (1/gm of the diode, ~4 pF of gates), and a loop gain of ~25: without compensation it rang at
 *     ~100 MHz (56 % overshoot).  Cm = 1.8 pF (MIM 30 x 30 um) from vrep to vbp splits them (Miller on the
-*     replica's gain of ~90): cp_trim.sp's vbp step response then overshoots 0-2 % and is within 3 % of
-*     its final value 20 ns after the step (0.5 and 1.0 pF left 10-20 % overshoot, 2.4 pF settled slower).
+*     replica's gain of ~90): cp_trim.sp's vbp step response then overshoots 3.8 % (tracking) / 0 %
+*     (acquisition) and is within 4.4 / 1.0 % of its final value 20 ns after the step at tt (0.5 and 1.0 pF left 20 / 10 % overshoot, 3.2 pF settled slower).
 *   - Dummy buffer: holds the dummy node at vctrl so the source nodes do not move when the current is
 *     steered (no charge sharing).  Two stages: the NMOS- and PMOS-input 5T OTAs (20 uA tails; pairs
 *     W=1/2 um L=0.5, small so that their linear range covers the ~100 mV steps the acquisition pulses
 *     leave on dum) sum their output currents on bo; bo drives a PMOS common source (W=8 L=0.5 m=10,
 *     100 uA) against an NMOS sink (5 units, 100 uA); Cc = 0.4 pF (MIM 14 x 14 um) with Rz = 1 res_high_po
-*     unit (~1 kohm, near 1/gm of the output) from bo to dum; Cdum = 4 pF (4 MIM units of 22.5 x 22.5 um: the same area as one 45 x 45 um plate, within the project's 30 um bound on a plate).  Reason: the
+*     unit (~1 kohm, near 1/gm of the output) from bo to dum; Cdum = 4 pF (4 MIM units of
+*     22.5 x 22.5 um: the area of one 45 x 45 um plate, within the project's 30 um bound on a plate).
+*     Reason: the
 *     first cut's one-stage buffers had ~6 kohm of output resistance against the bank's 1.6 mA, so dum
 *     moved 1.2 mV per ps of phase offset in acquisition; the two-stage buffer's DC output resistance is
 *     ~10-50 ohm, and the PMOS output sources the full 1.6 mA when up is held on.  It sinks only its
-*     100 uA standing current beyond the transients that Cdum absorbs (class A).
+*     100 uA standing current beyond the transients that Cdum absorbs (class A).  Still short of the
+*     aim: pfd_cp_dummy.sp at tt gives a cycle-average dum - vctrl within 2.8 mV (tracking) and 10.5 mV
+*     (acquisition) over +-100 ps of phase offset (aim 2 mV): with the filter's 1.1 pF C2 each
+*     acquisition pulse steps vctrl by ~1.5 mV per ps, and the buffer's first stage compresses on those
+*     steps (see the note on the dummy buffer).
 *   - Bias: MNd (unit, diode) takes the 20 uA; vbn feeds every NMOS source. A second PMOS diode unit
 *     (vbpt, fed 20 uA) biases the PMOS-input OTA tails, kept apart from the trimmed vbp.
 * Supply (en = 1 or 0, ibias on): 1.6 mA of sources + 0.1 mA of replica + ~0.1 mA of bias diodes and trim
@@ -198,7 +207,7 @@ XHd0_p2 gnd0 e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XHd0_n1 gnd0 d0 hd0_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHd0_n2 hd0_m e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- slice 1 = bank (x15 through m = 15): the same, e = e1, eb = e1b; gno's pull-downs 0.42 um ----
+* ---- slice 1 = bank (x15 through m = 15): the same, e = e1, eb = e1b; gno's pull-downs W=0.42 L=0.23 ----
 XBu1_p u1 ua vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
 XBu1_n u1 ua vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=15
 XBub1_p ub1 uba vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
@@ -217,8 +226,8 @@ XGd1_n1 gpd1 ub1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XGd1_n2 gpd1 e1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
 XHn1_p1 hn1_m e1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
 XHn1_p2 gno1 db1 hn1_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
-XHn1_n1 gno1 db1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
-XHn1_n2 gno1 e1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XHn1_n1 gno1 db1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+XHn1_n2 gno1 e1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 XHd1_p1 gnd1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
 XHd1_p2 gnd1 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
 XHd1_n1 gnd1 d1 hd1_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15

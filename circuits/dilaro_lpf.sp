@@ -5,32 +5,37 @@
 *   acq    : 1 = acquisition gear: a transmission gate shorts 9 of the 12 units of R and the always-on
 *            gate, leaving R/4 (ratio exactly 4, see "acq switch" below).
 *   preset : 1 = vctrl AND the C1 node are tied to vpreset (band search holds the control voltage).
-*            Tying the C1 node as well lets the 52 pF charge in ~10 ns through the switch instead of
-*            through R (10.6 kohm x 52 pF = 550 ns), and leaves no voltage across R when preset drops.
+*            Tying the C1 node as well lets the 68 pF charge in ~10 ns through the switch instead of
+*            through R (9.1 kohm x 68 pF = 620 ns), and leaves no voltage across R when preset drops.
 *   vctrl  : pump output (C2 node).   vc3 : drives the oscillator's varactors (C3 node).
 *
 * Network: vctrl -R- c1t -C1- vss;  C2 vctrl-vss;  R3 vctrl-vc3;  C3 vc3-vss.
 *   R = 12 RU in series (vctrl, n1 .. n12), then the always-on TG (n12 - c1t).
-* Values: redesigned from the measured values of the three corners (the model bench's block runs: pump
-* currents 96.6 uA / 1.55 mA, the oscillator's gain at the lock points 197-234 MHz/V once the band search
-* keeps the lock point below vpreset, the varactors' 0.58-0.73 pF on vc3, R as netlisted), with
-* dilaro.model's sampled analysis at N = 25 and 26 (docs/notes/loop-filter-redesign.md):
-*   R = 10.6 kohm (R/4 = 2.65 kohm), C1 = 52 pF, C2 = 1.1 pF, R3 = 0.83 kohm, C3 = 0.1 pF + the varactors.
+* Values: redesigned from the measured values of the three corners (the model bench's block runs: the
+* PFD + pump's charge gain near zero 113-121 uA / 1.67-1.69 mA, the oscillator's gain at the lock points
+* 197-234 MHz/V once the band search keeps the lock point below vpreset, the varactors' 0.58-0.86 pF on
+* vc3, R as netlisted: 8.7 / 10.6 / 12.9 kohm for the same units at fast / tt / slow), with dilaro.model's
+* sampled analysis at N = 25 and 26 (docs/notes/loop-filter-redesign.md):
+*   R = 9.1 kohm (R/4 = 2.28 kohm), C1 = 68 pF, C2 = 1.1 pF, R3 = 0.70 kohm, C3 = 0.1 pF + the varactors.
+*   The resistor's own corner spread (+22 / -18 %) is the larger part of the bandwidth's spread over the
+*   corners; R is set so that the spread lies centred in the specification's window.
 *   The first cut (11.8 kohm, 40 pF, 2.5 pF, 3.9 kohm, 0.5 pF, designed at 185 MHz/V with C3 taken
 *   without the varactors' load) gave 2.6-2.97 dB of peaking in the acquisition gear at slow and fast:
 *   its C2 pole and the R3-C3 pole (33 MHz with the varactors) sat too near the 9-10 MHz acquisition
 *   bandwidth. A larger C1/C2 ratio (47 against 16) moves the C2 pole up, and R3-C3 now only isolates
 *   vctrl from the varactors' charge at 2 f0 (a pole near 200 MHz); the sampled loop then gives
-*   1.6-2.4 MHz of tracking bandwidth and under 2 dB of peaking in both gears over the corners (model).
-*   The larger C1 slows acquisition's last settling (R/4 C1 = 140 ns): the gear timer's dwell (GEAR_TIME
-*   48) allows for it.
+*   1.65-2.38 MHz of tracking bandwidth and under 1.9 dB of peaking in both gears over the corners
+*   (model, before these values were netlisted; the model bench's figures on this netlist are in the
+*   README). The larger C1 slows acquisition's last settling (R/4 C1 = 155 ns): the gear timer's dwell
+*   (GEAR_TIME 48) allows for it.
 * Every element is built from a unit so that a rescale is a change of series count or of m:
-*   unit resistor RU : res_high_po w=1.41 l=2.39 (0.83 kohm at tt incl. head; w=1.41 rather than 0.35
-*                      for matching and 1/f noise).  R = 12 RU + the always-on TG: 10.6 kohm at tt
+*   unit resistor RU : res_high_po w=1.41 l=1.85 (0.70 kohm at tt incl. head; w=1.41 rather than 0.35
+*                      for matching and 1/f noise).  R = 12 RU + the always-on TG: 9.1 kohm at tt
 *                      (c1t at 0.9 V; the TG adds 0.2-1.2 kohm, most near mid-supply); R3 = 1 RU.
 *   unit capacitors  : CU1 = cap_mim_m3_1 22.2 x 22.2 um (1.0 pF), CU2 = 6.9 x 6.9 um (0.1 pF).
-*                      C1 = 52 CU1 = 52 pF, C2 = 10 CU2 = 1.0 pF, C3 = 1 CU2 = 0.1 pF (lpf_rc.sp at tt:
-*                      52.1 pF, 1.11 pF with the switch junctions and wiring on vctrl, 0.10 pF).
+*                      C1 = 68 CU1 = 68 pF, C2 = 10 CU2 = 1.0 pF, C3 = 1 CU2 = 0.1 pF (lpf_rc.sp at tt,
+*                      run build/runs/lead-lpfrc2-tt: R 9.11 kohm, R/4 2.28 kohm, C1 68.1 pF, C2 1.12 pF
+*                      with the switch junctions and wiring on vctrl, R3 0.70 kohm, C3 0.10 pF).
 *   MIM orientation : c1 (the bottom plate, metal3, which carries the plate's substrate parasitic) on
 *                      vss, c0 (the top plate) on the signal node, for every capacitor.
 *   TG unit u       : nfet_01v8_lvt 2.5/0.15 + pfet_01v8 5/0.15 (low-Vt NMOS: at mid-supply a standard-Vt
@@ -78,18 +83,18 @@ XIp_p presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XIp_n presetb preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- R: 12 unit resistors, vctrl -> n1 ... n11 -> n12, then the always-on TG unit -> c1t ----
-XR1 vctrl n1 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR3 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR4 n3 n4 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR5 n4 n5 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR6 n5 n6 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR7 n6 n7 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR8 n7 n8 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR9 n8 n9 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR10 n9 n10 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR11 n10 n11 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
-XR12 n11 n12 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR1 vctrl n1 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR3 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR4 n3 n4 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR5 n4 n5 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR6 n5 n6 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR7 n6 n7 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR8 n7 n8 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR9 n8 n9 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR10 n9 n10 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR11 n10 n11 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
+XR12 n11 n12 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
 * always-on TG: 2 TG units (gates at the rails) in series with the 9 units that acq shorts
 XSo_n n12 vdd c1t vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
 XSo_p n12 vss c1t vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
@@ -103,12 +108,12 @@ XDp_n3 n3 ga n3 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XDn_c1 c1t gb c1t vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=5
 XDp_c1 c1t ga c1t vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
 
-* ---- C1 = 52 x 1 pF unit, C2 = 10 x 0.1 pF unit (bottom plate c1 on vss) ----
-XC1 c1t vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=52
+* ---- C1 = 68 x 1 pF unit, C2 = 10 x 0.1 pF unit (bottom plate c1 on vss) ----
+XC1 c1t vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=68
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=10
 
 * ---- R3 = 1 unit resistor, C3 = 1 x 0.1 pF unit (the varactors' ~0.7 pF is the pole's capacitance) ----
-XR3a vctrl vc3 vss sky130_fd_pr__res_high_po w=1.41 l=2.39
+XR3a vctrl vc3 vss sky130_fd_pr__res_high_po w=1.41 l=1.85
 XC3 vc3 vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=1
 
 * ---- preset switches ----

@@ -6,18 +6,16 @@ cp_gear: gear change (acq 1 -> 0) kick on the control line, PFD + pump + filter
 * ref, the tracking gear's measured lock point at tt (pfd_cp_spe.sp), so that neither gear drifts much.
 * Gear-change charge, by charge balance on the filter: q_switch = Q(116 ns) - Q(106.5 ns) - (charge the
 * pump delivered through the ammeter in that window), Q = C1 v(c1t) + C2 v(vctrl) + C3 v(vc3), with C1, C2,
-* C3 as netlisted at tt (lpf_rc.sp). It is what the switching itself injects (filter switch, and any
+* C3 read from the filter itself at this corner: a second filter instance X9 (acq = 1, preset = 0) has its
+* C1 node, vctrl and vc3 driven by three ideal sources ramping together 0.8 -> 1.0 V over 2..22 ns, so its
+* resistors carry no current and each source's current over 5..15 ns is that node's capacitance (with the
+* junctions and wire loads on it) times the ramp's slope (figures c1_f, c2_f, c3_f). It is what the
+* switching itself injects (filter switch, and any
 * pump-side kick that does not pass the ammeter); the pump's own charge in the window is printed apart
 * (with pulses running it holds the loop's normal up/dn charge of ~1.5 cycles as well).
 .include header.spice
 .include cells.spice
 .csparam vsup = {vdd}
-.param c1v = 30.0p
-.param c2v = 1.91p
-.param c3v = 0.50p
-.csparam c1 = {c1v}
-.csparam c2 = {c2v}
-.csparam c3 = {c3v}
 Vdd vdd 0 {vdd}
 Ib vdd ibias 20u
 Ven en 0 {vdd}
@@ -31,8 +29,29 @@ X2 vdd 0 ibias en acq up upb dn dnb vcp dilaro_cp
 Vm vcp vctrl 0
 X3 vdd 0 acq preset vpreset vctrl vc3 dilaro_lpf
 .ic v(vctrl)=0.9 v(vcp)=0.9 v(x3.c1t)=0.9 v(vc3)=0.9
+* capacitance read-out instance
+Vh9 hi9 0 {vdd}
+X9 vdd 0 hi9 0 vpreset v9c v93 dilaro_lpf
+V9a x9.c1t 0 pwl(0 0.8 2n 0.8 22n 1.0)
+V9b v9c 0 pwl(0 0.8 2n 0.8 22n 1.0)
+V9c v93 0 pwl(0 0.8 2n 0.8 22n 1.0)
 
 .control
+tran 10p 20n
+meas tran ia avg i(v9a) from=5n to=15n
+meas tran ib avg i(v9b) from=5n to=15n
+meas tran ic avg i(v9c) from=5n to=15n
+let slope = 0.2/20e-9
+let c1 = -ia/slope
+let c2 = -ib/slope
+let c3 = -ic/slope
+set sc1 = "$&c1"
+set sc2 = "$&c2"
+set sc3 = "$&c3"
+echo "c1_f = $&c1"
+echo "c2_f = $&c2"
+echo "c3_f = $&c3"
+destroy all
 tran 5p 200n
 meas tran qp integ i(vm) from=106.5n to=116n
 meas tran a1 find v(x3.c1t) at=106.5n
@@ -41,7 +60,7 @@ meas tran a3 find v(vc3) at=106.5n
 meas tran b1 find v(x3.c1t) at=116n
 meas tran b2 find v(vctrl) at=116n
 meas tran b3 find v(vc3) at=116n
-let dq = c1*(b1-a1) + c2*(b2-a2) + c3*(b3-a3)
+let dq = $sc1*(b1-a1) + $sc2*(b2-a2) + $sc3*(b3-a3)
 let qs = (dq - qp)*1e15
 let qpf = qp*1e15
 echo "run0_gear_charge_fc = $&qs"
@@ -58,7 +77,7 @@ meas tran a3 find v(vc3) at=106.5n
 meas tran b1 find v(x3.c1t) at=116n
 meas tran b2 find v(vctrl) at=116n
 meas tran b3 find v(vc3) at=116n
-let dq = c1*(b1-a1) + c2*(b2-a2) + c3*(b3-a3)
+let dq = $sc1*(b1-a1) + $sc2*(b2-a2) + $sc3*(b3-a3)
 let qs = (dq - qp)*1e15
 let qpf = qp*1e15
 echo "run1_gear_charge_fc = $&qs"

@@ -9,7 +9,9 @@ Cause: with `uic` every node starts at 0 V, and the pump's NMOS bias node (ibias
 
 Fix: the benches compute the operating point with the filter's .ic (no `uic`), as in the loop where
 the bias has long settled before the band search ends. For the lead: the pump needs ~150-200 ns
-after en/bias start before its currents are right.
+after the bias block starts before its currents are right. (It once needed as long after its own en
+too; since the pump's bias lines no longer follow en, it is on as en rises: see the note on the pump's
+enable order.)
 
 Also seen: ngspice stops with "timestep too small" on the fb source when fb's edges fall within
 ~5 ps of ref's (offsets of +-5 ps); the offset sweeps use |dt| >= 10 ps and dt = 0.

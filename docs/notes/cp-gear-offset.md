@@ -20,7 +20,7 @@ Cause (per-switch ammeters, build/cpdev/cp_diag.sp, run build/runs/cpdiag_base_t
   weak enable lines e1b/enb bounce under the 15x drivers, and the bank's gate wire estimate is 15 fF,
   not 15 x 2 fF.
 
-Partial fix, tried on a working copy (build/cpdev/cp_v7.sp, under build/, which is not committed; the pump in circuits/ is unchanged):
+Partial fix, tried on a working copy (build/cpdev/cp_v7.sp, under build/, which is not committed and is no longer on this machine):
 - make-before-break drivers: each switch turns on fast and off slowly;
 - every leg gets its own identical two-inverter buffer (base x1, bank m=15), so the PFD load does
   not depend on the gear;
@@ -34,3 +34,23 @@ move the tracking gear's own offset from +19 to -10 ps. In the loop the tracking
 +19 ps from this pump error cancelling an ~-19 ps offset from the loop's fb/ref edges, so the loop's
 tracking error would become ~-29 ps. Re-centre the drivers and stiffen the dummy buffer before
 installing the copy.
+
+Continued (this issue; schematic, runs named below):
+- The pump now buffers up/upb/dn/dnb itself (one stage-A inverter a pin, then 16 identical slices, one
+  per leg, the bank as m = 15), so the PFD's load no longer depends on the gear; make-before-break gate
+  drivers (fast on, slow off) with the static input of each gate at the rail side; buffered e1/e1b; a
+  two-stage dummy buffer (see the note on the dummy buffer); bank wire loads 15 x the base leg's.
+- With the filter of 2.5 pF C2, the pump alone (cp_offset.sp, ideal PFD-shaped pulses) gave +3.2 / -2.5
+  ps at tt and +3.6 / -1.2 ps at fast (runs build/runs/pump-n-cp_offset-tt, pump-o-cp_offset-fast); with
+  the PFD, -8.3 / -15.2 ps at tt (build/runs/pump-n-pfd_cp_gears-tt): the PFD's part is a common shift of
+  about -11 ps at tt and -18 ps at fast.
+- The gap left is the bank's own charge (its switching on a vctrl node that the acquisition pulses move
+  fast). Slowing the bank's gno pull-downs (the end of the bank's dn pulse) cancels it: with the filter of
+  1.1 pF C2, W=0.42 L=0.15 gave tracking / acquisition -8.5 / -16.1, -5.5 / -9.5, -14.8 / -21.2 ps
+  (build/runs/pump-pfd_cp_gears-tt, -slow, -fast); W=0.42 L=0.29 gave -8.5 / -7.8, -5.6 / +0.4,
+  -14.8 / -13.7 ps (pump-s-pfd_cp_gears-*); W=0.42 L=0.23, installed, gives -8.5 / -11.6, -5.5 / -6.1,
+  -14.8 / -16.4 ps at tt / slow / fast (gaps 3.1 / 0.6 / 1.6 ps; runs build/runs/pump-t-pfd_cp_gears-*,
+  development copy identical to the installed netlist). Other helpers changed the PFD and the filter
+  during this work; runs are comparable only within one filter.
+- Still missed: the tt gap is 3.1 ps (aim 3); the tracking offset at fast is -14.8 ps (aim 10), of which
+  the pump's own share is about +4 ps: the rest is the PFD's up/dn timing with this load.

@@ -21,3 +21,11 @@ unit counts is a development script, not kept):
   (0.83 kohm), C3 one 0.1 pF unit: predicted tracking bandwidth 1.62-2.41 MHz and peaking at most
   1.9 dB in both gears, N = 25 and 26, every corner. The model bench's own runs with the new filter
   give the figures in the README.
+
+Second step (the same day): the model bench's runs with that filter, the rebuilt pump and the measured
+charge gain of PFD + pump near zero (kpd: 113-121 uA in tracking, 19-25 % above the DC current, which
+the model now uses; runs build/runs/lead-model-{tt,slow,fast}) gave tracking bandwidth 1.94 (fast) to
+2.88 MHz (slow), over the limit at slow: R itself spreads 8.7 / 10.6 / 12.9 kohm (fast / tt / slow) and
+the bandwidth follows it. R was lowered by 14 % (unit l = 1.85 um: 9.1 kohm at tt) to centre the spread,
+and C1 raised to 68 pF to keep the damping: predicted 1.65-2.38 MHz and at most 1.83 dB of peaking in
+both gears (model, on those runs' parameters rescaled).
