@@ -24,6 +24,9 @@ through dilaro.spice, or building the same files when run by hand (`python3 benc
                                  the acquisition gear, through the gear change by the logic's rule
                                  (dilaro.model.GearLogic, the twin of rtl/dilaro_lock.sv and
                                  dilaro_gear.sv at their reset values), to within 10 ps and staying there
+       gear_residue_ps           the worst, over those four starts, of |e - the acquisition gear's static
+                                 point| over the 10 reference periods before the gear change (how far
+                                 acquisition still was from settled when the gear changed)
    The figures are the sampled loop's (the pump acts once a reference period), the continuous ones
    are printed beside them (prefix ct_), and each N's own figures too.
 Every figure is from the model fed with this corner's block runs, or (step 2) from the schematic.
@@ -38,6 +41,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
 
 from dilaro import bandsearch, blocks, model, spice, vco  # noqa: E402
 
@@ -100,18 +105,26 @@ def main(argv=None):
     print(f"ct_track_peaking_db = {max(p for _, p in ct['track']):.4g}")
     print(f"ct_acq_peaking_db = {max(p for _, p in ct['acq']):.4g}")
 
-    worst = 0.0
+    worst, residue = 0.0, 0.0
     for n in NS:
         for offset in (+0.01, -0.01):
             run = model.lock_run(params, picked[n], n, offset)
             t_lock = run["lock_time_s"]
             tag = f"n{n}_{'p' if offset > 0 else 'm'}1pct"
             gear = run["t_gear_s"]
+            if gear is not None:
+                # the acquisition's residue at the gear change: the 10 errors before it against the
+                # acquisition gear's static point (the measured zero-charge offset, fb - ref)
+                before = run["errors"][run["t_ref"] < gear][-10:]
+                res = float(np.max(np.abs(before - params.offset_s["acq"])))
+                residue = max(residue, res)
+                print(f"gear_residue_{tag}_ps = {res * 1e12:.4g}")
             print(f"lock_time_{tag}_us = {t_lock * 1e6:.4g}" if math.isfinite(t_lock)
                   else f"note: lock_time {tag}: no lock within the run")
             if gear is not None:
                 print(f"gear_change_{tag}_us = {gear * 1e6:.4g}")
             worst = max(worst, t_lock)
+    print(f"gear_residue_ps = {residue * 1e12:.4g}")
     if math.isfinite(worst):
         print(f"lock_time_us = {worst * 1e6:.4g}")
     else:
