@@ -3,8 +3,8 @@
 *
 * Ports: vdd vss ref fb up upb dn dnb
 *   ref, fb : CMOS 156.25 MHz; only their rising edges act.
-*   up/upb, dn/dnb : complementary CMOS for the pump's switch drivers (load: the x1 and x15 gates of
-*                    dilaro_cp, ~60 fF per pin with wiring).
+*   up/upb, dn/dnb : complementary CMOS for the pump's switch drivers (load: one 6/3 um inverter inside
+*                    dilaro_cp per pin, the same in both gears, ~12 fF with wiring, an estimate).
 *
 * Flip-flop (one per input; shown for ref -> up):
 *   stage 1  x  : PMOS(gate ref) in series with PMOS(gate rst) from vdd charges x while ref is low and rst
@@ -16,17 +16,21 @@
 * Reset: rst = AND(su, sd) via NAND + inverter; the loop through the flip-flops and the pump's gate
 *   load is delay enough (no extra inverters).  Without a reset delay a PFD has a dead zone: the pump's
 *   switches need the up and dn pulses to reach full swing before they end.  Measured from this netlist
-*   with the pump and filter (pfd_pulse.sp): minimum (zero-offset) up/dn pulses 240 ps at tt, 321 ps at
-*   slow; its five loop stages take 40-65 ps each, because su also drives the output tree (a TG into
-*   the 12 um output gate).  Shorter pulses were tried and left here undone: with the pump's present
-*   switch drivers they made the charge less linear near zero offset (see the note on the PFD's reset
-*   delay).
+*   with the pump and filter: minimum (zero-offset) up/dn pulses 245.5 ps at tt, 327.8 ps at slow with
+*   the rebuilt pump (a tracking-gear copy of pfd_lin.sp, runs build/runs/pfd2-lin-base-{tt,slow}); 240 /
+*   321 ps with the first cut's pump (pfd_pulse.sp); its five loop stages take 40-65 ps each, because su
+*   also drives the output tree (a TG into the 12 um output gate).  Shorter pulses (143 and 94 ps at tt)
+*   were tried four times and left undone: the pump swallows a pulse of up to 60-140 ps whole and gains
+*   1.6-2x its current per ps just above that, so a shorter minimum pulse makes the charge far less linear
+*   near zero offset (81-268 % against 18.7 % today; the note on the PFD's reset delay).
 * Output alignment: s = INV(y) (static copy of up).  up  = INV(INV(s)) (two inverters);
 *   upb = INV(TG(s)) where the always-on transmission gate stands in for one inverter's delay, so that
 *   up and upb cross near mid-supply at the same instant; a weak cross-coupled inverter pair between the
 *   outputs pulls the remaining skew in.  Same for dn/dnb.
 * Sizes: minimum L; core NMOS 1 um, PMOS 2 um (stage-2 stack 2/2 um); output inverters NMOS 4 / PMOS
-*   8 um: each output drives the pump's x1 and x15 switch-driver gates, ~60 fF with wiring.
+*   8 um, sized for the first cut's pump (its x1 and x15 switch-driver gates, ~60 fF); the rebuilt pump
+*   loads each output with ~12 fF, and the sizes stay, since they set the reset loop's delay that the
+*   charge's linearity now depends on.
 .subckt dilaro_pfd vdd vss ref fb up upb dn dnb
 
 * ---------- flip-flop for ref (up side) ----------

@@ -41,3 +41,33 @@ Lesson: the minimum pulse that keeps the charge linear is set by the pump's swit
 the PFD. With the pump's drivers as they are, the first cut's 240 ps is the linear choice; a shorter
 reset loop (pfd_P16 first, then pfd_P15) is for after the pump's drivers have sharp, gear-independent
 edges, to be rerun in pfd_lin.sp at every corner.
+
+Second round, with the rebuilt pump (each PFD pin drives one 6/3 um inverter, ~12 fF, the same in both
+gears). Tracking gear only (the committed pfd_lin.sp with the acquisition gear left out; dev copy
+build/pfd2/pfd_lin_trk.sp, dev netlists under build/pfd2, not committed). Schematic-level runs.
+The committed PFD with this pump: minimum pulse 245.5 ps at tt, 327.8 ps at slow; worst segment 18.7 % /
+13.8 % (runs build/runs/pfd2-lin-base-tt, -slow): the header's 240 / 321 ps came from the old pump.
+3. The first cut's reset with the buffered tree and upsized loop (attempt 2's netlist, rerun): minimum
+   pulse 143 ps at tt, 186 ps at slow; worst segment 81.6 % at tt, 73.3 % at slow (segments near zero
+   0.19-0.20 fC/ps against 0.110 end to end; runs build/runs/pfd2-lin-A2-tt, -slow). Not installed.
+4. The NOR reset of the stage-2 nodes (attempt 1's netlist, rerun): 94 ps at tt, 121 ps at slow; worst
+   segment 268 % at tt, 277 % at slow (runs build/runs/pfd2-lin-A1-tt, -slow). Not installed.
+Neither was run in pfd_cp_gears.sp or at fast: both lost on linearity at tt and at slow.
+Cause (runs build/runs/pfd2-pulse6-A2-tt, build/runs/pfd2-cpwq2-tt, -slow): the PFD's widths follow the
+offset (attempt 3 at tt: wup - wdn = 11.9 / 34.7 / 107 ps at 10 / 30 / 100 ps offset), but the pump's
+charge per pulse is not linear in the width for short pulses. One lone ideal pulse into the pump (30 ps
+edges, widths at vdd/2, tracking gear, dev bench build/pfd2/cp_wq.sp; 100 uA is 0.100 fC/ps):
+   width (ps)            60    100    140    180    220    260    300
+   up, tt    q (fC)       0    5.0   13.3   17.9   21.9   25.7   29.5
+   dn, tt    q (fC)       0      0  -11.6  -18.4  -22.8  -26.8  -30.7
+   up, slow  q (fC)       0      0    9.0   16.8   21.4   25.5   29.3
+   dn, slow  q (fC)       0      0      0  -16.3  -22.5  -27.1  -31.1
+(runs build/runs/pfd2-cpwq2-tt, -slow.) The pump swallows a pulse of up to ~60-100 ps (tt) / ~100-140 ps
+(slow) whole, and its charge slope is 1.6-2x the current just above that, settling to 0.10 fC/ps only
+from ~220 ps (tt) / ~260 ps (slow). Lesson (this corrects the first round's: gear-independent drivers
+were not enough): with this pump a PFD pulse shorter than ~220 ps (tt) / ~260 ps (slow) puts the lagging
+pulse's width where the pump's charge slope is steep, so the gain near zero offset rises (the 245 / 328
+ps of the committed PFD sit near that knee; how much of its 18.7 % / 13.8 % is the knee and how much the
+PFD's own reset timing was not separated). The 130 ps goal needs a pump whose switch path passes ~100 ps
+pulses at slow with its full current slope (the pump's item, not the PFD's); then rerun attempts 3 and 4
+here (pfd_lin.sp at every corner, then pfd_cp_gears.sp).
