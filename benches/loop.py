@@ -18,8 +18,11 @@ What it does, in order:
    cells on every pin; benches/cosim/ctrl.inc) starts everything itself: bias, the pump under preset,
    the preset's release into the acquisition gear, lock detect and the gear change; the bench's
    register driver in the Icarus top (bench code standing for the host) writes CTRL with enable and
-   band_force and BAND_SET with the band of step 2, after rst_n. The reference's edges come TPH_NS
-   late against the phase the oscillator starts in, so the loop acquires from a phase error.
+   band_force and BAND_SET with the band of step 2, after rst_n. The stated start: at the preset's
+   release the fb edge lies TPH_NS (0.8 ns) after the reference edge. The oscillator and the divider
+   start free (no reset), so the phase there is the circuit's: a probe run of the same deck to just past
+   the release (PROBE_NS) measures it, and in the main run the reference's phase jumps at the release
+   by the difference (a stimulus of the bench, printed), so the loop acquires from the stated error.
    Once the tracking gear has settled, at T_STEP_NS, the reference steps its phase STEP_PS later;
 5. measures, at the PFD's inputs and the varactors' node (dilaro.loopwave.loop_figures, on the run up to
    the step): locked, gear_kick_ps and gear_step_ps, and, from a locked run in the tracking gear only,
@@ -56,6 +59,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -64,8 +69,11 @@ from dilaro.measure import MeasureError  # noqa: E402
 
 FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
-TPH_NS = 0.8               # the reference's edges lie this much later than an edge train at k * Tref
-T_STEP_NS = 1350.0         # the reference's phase step, once the tracking gear has settled
+TPH_NS = 0.8               # the stated start: at the preset's release the fb edge lies this much after
+                           # the reference edge (fb - ref = +0.8 ns: the loop must speed up)
+REF_FIRST_NS = 0.8         # the reference's first rising edge (before any jump)
+PROBE_NS = 260.0           # the probe run's length: past the preset's release at every corner
+T_STEP_NS = 1700.0         # the reference's phase step, once the tracking gear has settled
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
 TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 4) * 1e9 / FREF
@@ -86,8 +94,9 @@ DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}
 .options method=trap bypass=1 gminsteps=0 {solver}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-* the reference: an ideal 156.25 MHz clock of the bench (30 ps edges), edges {tph} ns late, {step} ps
-* later from {tstep} ns on
+* the reference: an ideal 156.25 MHz clock of the bench (30 ps edges); its phase jumps {jump} (at the
+* preset's release, so that the loop starts from the stated phase error) and steps {step} ps later at
+* {tstep} ns
 Vref ref 0 pwl({ref_pwl})
 Vrst rst_n 0 pwl(0 0 {rst}n 0 {rst2}n {{vdd}})
 Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt dilaro_pll
@@ -121,34 +130,69 @@ print all > op_nodes.txt
 UNPINNED = re.compile(r"^(vdd|vss|ref|rst_n|0)$|cg_int")
 
 
-def reference_pwl(vdd, t_first_ns, t_end_ns, t_step_ns=None, step_ps=0.0, edge_ps=30.0):
-    """The ideal reference as PWL points: rising edges at t_first + k Tref (+ step_ps from t_step on),
-    50 % duty, linear edges of edge_ps. Times in ns, written to 1e-6 ns."""
+def reference_rises(t_first_ns, t_end_ns, jumps=()):
+    """[(unshifted, shifted)] rising edges of the reference (ns): t_first + k Tref, each moved later by
+    the jumps (t_ns, shift_ps) whose time its unshifted time has reached."""
     tref = 1e9 / FREF
-    pts = [(0.0, 0.0)]
-    k = 0
+    out, k = [], 0
     while True:
-        t = t_first_ns + k * tref
-        if t_step_ns is not None and t >= t_step_ns:
-            t += step_ps * 1e-3
+        t0 = t_first_ns + k * tref
+        t = t0 + sum(shift for at, shift in jumps if t0 >= at) * 1e-3
         if t > t_end_ns:
-            break
-        e = edge_ps * 1e-3
-        pts += [(t, 0.0), (t + e, vdd), (t + tref / 2, vdd), (t + tref / 2 + e, 0.0)]
+            return out
+        out.append((t0, t))
         k += 1
+
+
+def reference_pwl(vdd, t_first_ns, t_end_ns, jumps=(), edge_ps=30.0):
+    """The ideal reference as PWL points: rising edges at t_first + k Tref, each moved later by the sum
+    of the jumps (t_ns, shift_ps) whose time it has reached; 50 % duty, except that a pulse ends 0.1 ns
+    before the next one rises when a backward jump would make them overlap; linear edges of edge_ps.
+    Times in ns, written to 1e-6 ns."""
+    tref = 1e9 / FREF
+    e = edge_ps * 1e-3
+    rises = [shifted for _, shifted in reference_rises(t_first_ns, t_end_ns, jumps)]
+    pts = [(0.0, 0.0)]
+    for i, t in enumerate(rises):
+        fall = t + tref / 2
+        if i + 1 < len(rises):
+            fall = min(fall, rises[i + 1] - 0.1 - e)
+        pts += [(t, 0.0), (t + e, vdd), (fall, vdd), (fall + e, 0.0)]
     pts.append((pts[-1][0] + 1.0, 0.0))
     return " ".join(f"{t:.6f}n {v:g}" for t, v in pts)
 
 
-def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, step=True):
+def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, step=True,
+         jump=None):
+    """The loop deck. jump: (t_ns, shift_ps), the reference's phase jump at the preset's release (None in
+    the probe run); step: the phase step of STEP_PS at T_STEP_NS."""
     vdd = corner["vdd"]
+    jumps = ([jump] if jump else []) + ([(T_STEP_NS, STEP_PS)] if step else [])
     return DECK.format(corner=corner_name, band=band, sel26=0 if N_DIV == 25 else 1, solver=solver,
                        tph=TPH_NS, step=STEP_PS if step else 0, tstep=T_STEP_NS,
-                       ref_pwl=reference_pwl(vdd, TPH_NS, tstop_ns + 10, T_STEP_NS if step else None,
-                                             STEP_PS if step else 0.0),
+                       jump=f"{jump[1]:.1f} ps at {jump[0]:.3f} ns" if jump else "none",
+                       ref_pwl=reference_pwl(vdd, REF_FIRST_NS, tstop_ns + 10, jumps),
                        rst=RST_NS, rst2=RST_NS + 0.1, load=LOAD_FF, start=start,
                        analysis=analysis if analysis is not None
                        else TRAN.format(tmax=TMAX_PS, tstop=f"{tstop_ns:.3f}"))
+
+
+def release_error(folder, vdd):
+    """(t_release, e0): the preset's release in a probe run, and fb - ref at the first reference edge
+    after it (s), paired with the nearest fb edge."""
+    t, waves = loopwave.read_loop_waves(Path(folder) / "loop_waves.txt",
+                                        dict(loopwave.LOOP_COLUMNS, preset="v(preset)"))
+    rel = measure.rising_edges(t, -waves["preset"], -vdd / 2)
+    if len(rel) == 0:
+        raise MeasureError("probe run: the logic never released the preset")
+    ref = measure.rising_edges(t, waves["ref"], vdd / 2)
+    fb = measure.rising_edges(t, waves["fb"], vdd / 2)
+    after = ref[ref > rel[0]]
+    if len(after) == 0 or len(fb) == 0:
+        raise MeasureError("probe run: no reference or fb edge after the preset's release")
+    r0 = after[0]
+    f0 = fb[np.argmin(np.abs(fb - r0))]
+    return float(rel[0]), float(f0 - r0), float(r0)
 
 
 def pinned_start(op_output):
@@ -273,7 +317,22 @@ def main(argv=None):
     start = pinned_start((folder / "op" / "op_nodes.txt").read_text())
     (folder / "start.ic").write_text("* generated by benches/loop.py: the operating point of op/loop_op.sp, "
                                      "every node pinned\n" + start + "\n")
-    text = deck(name, corner, band, start=".include start.ic", solver=args.solver, tstop_ns=args.tstop_ns, step=full)
+    # the probe: the same deck to just past the preset's release, for the fb edge's phase there (the
+    # oscillator and the divider start free, so that phase is the circuit's, not the bench's)
+    probe = folder / "probe"
+    spice.prepare(probe, corner)
+    link_logic(probe)
+    (probe / "start.ic").write_text((folder / "start.ic").read_text())
+    spice.run(deck(name, corner, band, start=".include start.ic", solver=args.solver, tstop_ns=PROBE_NS, step=False),
+              probe, "loop_probe", 30)
+    t_rel, e0, r0 = release_error(probe, corner["vdd"])
+    shift_ps = (e0 - TPH_NS * 1e-9) * 1e12
+    jump = (r0 * 1e9 - 0.01, shift_ps)
+    print(f"note: probe: the preset released at {t_rel * 1e9:.2f} ns with fb - ref = {e0 * 1e12:.1f} ps; the "
+          f"reference jumps {shift_ps:.1f} ps there, for fb - ref = {TPH_NS * 1e3:.0f} ps at the release")
+    print(f"release_error_free_ps = {e0 * 1e12:.5g}")
+    text = deck(name, corner, band, start=".include start.ic", solver=args.solver, tstop_ns=args.tstop_ns,
+                step=full, jump=jump)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         loop_job = pool.submit(spice.run, text, folder, "loop", 110)
@@ -286,8 +345,10 @@ def main(argv=None):
 
     t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt",
                                         dict(loopwave.LOOP_COLUMNS, preset="v(preset)"))
-    t_step = T_STEP_NS * 1e-9 + TPH_NS * 1e-9 if full else None
-    t_stop = T_STEP_NS * 1e-9 if full else None
+    # the first stepped reference edge: the first whose unshifted time is at or after T_STEP_NS
+    t_step = next(sh for un, sh in reference_rises(REF_FIRST_NS, args.tstop_ns + 10, [jump, (T_STEP_NS, STEP_PS)])
+                  if un >= T_STEP_NS) * 1e-9 if full else None
+    t_stop = t_step - 0.1e-9 if full else None
     # the oscillator gain at the lock point: the band's table, at the mean control voltage of the end
     vc3_end = float(waves["vc3"][(t > (t_stop or t[-1]) - 100e-9) & (t <= (t_stop or t[-1]))].mean())
     if args.no_model:

@@ -28,18 +28,34 @@ FREF = 156.25e6
 
 
 def _errors(folder):
-    t, waves = loopwave.read_loop_waves(Path(folder) / "loop_waves.txt",
-                                        dict(loopwave.LOOP_COLUMNS, preset="v(preset)"))
+    """The run's phase errors from the preset's release (+10 ns) to its end, with the bench's own checks
+    that ref is the ideal reference and fb is not (dilaro.loopwave), over the edges before the phase step
+    when the run has one (loop_info.json). A run without a preset column counts from 30 ns."""
+    folder = Path(folder)
+    columns = dict(loopwave.LOOP_COLUMNS)
+    header = (folder / "loop_waves.txt").read_text().split("\n", 3)
+    has_preset = any("v(preset)" in line for line in header[:3])
+    if has_preset:
+        columns["preset"] = "v(preset)"
+    t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt", columns)
     half = 0.5 * np.max(waves["ref"])
-    release = measure.rising_edges(t, -waves["preset"], -half)
-    if len(release) == 0:
-        raise measure.MeasureError("the preset was never released in this run")
+    if has_preset:
+        release = measure.rising_edges(t, -waves["preset"], -half)
+        if len(release) == 0:
+            raise measure.MeasureError("the preset was never released in this run")
+        start = float(release[0])
+    else:
+        start = 20e-9
     ref = measure.rising_edges(t, waves["ref"], half)
     fb = measure.rising_edges(t, waves["fb"], half)
-    chosen = ref[(ref >= release[0] + 10e-9) & (ref + 0.5 / FREF <= t[-1])]
+    chosen = ref[(ref >= start + 10e-9) & (ref + 0.5 / FREF <= t[-1])]
+    t_step = _info(folder).get("t_step_s")
+    before = chosen if t_step is None else chosen[chosen < t_step]
+    loopwave.check_reference(before, FREF)
+    loopwave.check_feedback(fb[(fb >= chosen[0] - 0.5 / FREF) & (fb < chosen[-1] + 0.5 / FREF)], FREF)
     times, errors = measure.phase_errors(chosen, fb, tref=1 / FREF)
-    _, switch, _ = loopwave.gear_change(t, waves["acq"], half, t_start=release[0])
-    return t, waves, times, errors, switch, release[0]
+    _, switch, _ = loopwave.gear_change(t, waves["acq"], half, t_start=start)
+    return t, waves, times, errors, switch, start
 
 
 def lock_transient(folder, png, title):
