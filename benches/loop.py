@@ -369,6 +369,18 @@ def main(argv=None):
         print(line)
     t_switch = extras["t_switch"]
     print(f"gear_change_ns = {float('nan') if t_switch is None else t_switch * 1e9:.6g}")
+    # how clean the acquisition was: the time the control line spent past the pump's matched window,
+    # and the spread of the 10 phase errors before the gear change (the kick is measured only when it
+    # is 3 ps or less)
+    cyc = measure.rising_edges(t, waves["ref"], corner["vdd"] / 2)
+    cyc = cyc[(cyc >= t_preset_end) & (cyc <= (t_stop or t[-1]))]
+    rail_total, rail_longest = loopwave.rail_time(t, waves["vctrl"], corner["vdd"], cyc)
+    print(f"control_rail_ns = {rail_total * 1e9:.4g}")
+    print(f"control_rail_longest_ns = {rail_longest * 1e9:.4g}")
+    if t_switch is not None:
+        e_before = extras["errors"][extras["times"] < t_switch][-10:]
+        if len(e_before) == 10:
+            print(f"pre_switch_span_ps = {(e_before.max() - e_before.min()) * 1e12:.4g}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 

@@ -261,3 +261,21 @@ def note_lines(extras):
     for key, (t0, t1) in extras["windows"].items():
         lines.append(f"note: {names[key]}: {t0 * 1e9:.5g} to {t1 * 1e9:.5g} ns")
     return lines
+
+
+RAIL_MARGIN = 0.35          # the pump's matched window is about 0.35 V .. vdd - 0.35 V at every corner
+
+
+def rail_time(t, vctrl, vdd, edges, margin=RAIL_MARGIN):
+    """Seconds, over the reference cycles between consecutive `edges`, during which the cycle's mean
+    control voltage lies outside [margin, vdd - margin] (the control line at or past the pump's
+    compliance). Returns (total, longest run of consecutive such cycles)."""
+    means = measure.cycle_means(t, vctrl, edges)
+    out = (means < margin) | (means > vdd - margin)
+    spans = np.diff(np.asarray(edges, dtype=float))
+    total = float(spans[out].sum())
+    longest, run = 0.0, 0.0
+    for o, dt in zip(out, spans):
+        run = run + dt if o else 0.0
+        longest = max(longest, run)
+    return total, longest

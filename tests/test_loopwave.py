@@ -215,3 +215,23 @@ def test_a_return_to_acquisition_is_noted():
     assert "fell 2 time(s) and rose 1" in extras["reasons"]["gear changes"]
     assert extras["t_switch"] == pytest.approx(t_switch, abs=1e-14)      # the kick is the first change's
     assert figures["locked"] == 1                                        # tracking again over the last 20
+
+
+def test_rail_time_counts_cycles_past_the_window():
+    """A control line at 1.6 V (vdd 1.8) for 5 of 20 cycles, then at 0.2 V for 2 cycles: 7 cycles out,
+    5 in the longest run; inside the window: none; a factor of 2 in the period doubles the time."""
+    from dilaro.loopwave import rail_time
+    period = 6.4e-9
+    edges = np.arange(21) * period
+    t = np.linspace(0, 20 * period, 20001)
+    v = np.full_like(t, 0.9)
+    v[(t >= 3 * period) & (t < 8 * period)] = 1.6
+    v[(t >= 12 * period) & (t < 14 * period)] = 0.2
+    total, longest = rail_time(t, v, 1.8, edges)
+    assert total == pytest.approx(7 * period, rel=0.02)
+    assert longest == pytest.approx(5 * period, rel=0.02)
+    assert rail_time(t, np.full_like(t, 0.9), 1.8, edges) == (0.0, 0.0)
+    total2, _ = rail_time(t * 2, v, 1.8, edges * 2)
+    assert total2 == pytest.approx(2 * total, rel=1e-6)
+    with pytest.raises(MeasureError):
+        rail_time(t, v, 1.8, edges[:1])

@@ -24,3 +24,10 @@ Everything in the project is in English (code, comments, names, docs and commit 
   folder (header.spice, cells.spice, .spiceinit with num_threads=1) that signoff's command benches use.
 - While working, run one bench at one corner; the whole of CI (`bash .ci/run`) once, at the end.
 - Design failures: docs/notes/, one short note each (what was seen, cause, fix).
+- The loop bench (benches/loop.py) closes the whole transistor loop around the logic itself: dilaro_ctrl
+  under Icarus in ngspice's d_cosim (benches/cosim/ctrl.inc, built by `make build`), with a register
+  driver in the Icarus top standing for the host. The model's parameters come from block runs at the
+  same corner (dilaro.blocks), made by each bench for itself: benches share no results.
+- The band search rule lives twice, in rtl/dilaro_band_search.sv and in dilaro/bandsearch.py (for the
+  benches that search over oscillator runs or tables); the lock and gear rule likewise in
+  rtl/dilaro_lock.sv + dilaro_gear.sv and in dilaro.model.GearLogic. A change to one is made to both.
