@@ -1,0 +1,18 @@
+# Loop: the acquisition gear settles 20 ps away from the block bench's offset
+
+Seen: the whole loop at tt (run build/runs/lead-loop-tt, schematic): the acquisition gear settled at
+fb - ref = -30 ps (flat from 800 to 1120 ns), the tracking gear then moved towards about -3 ps with a time
+constant of about 200 ns. The PFD + pump + filter bench gives -11.6 ps (acquisition) and -8.5 ps
+(tracking) at tt (benches/blocks/pfd_cp_gears.sp, runs build/runs/pump-t-pfd_cp_gears-tt), a gap of
+3.1 ps against the loop's 27 ps. The gear kick follows that gap, not the gear switch's charge
+(0.02 fC, benches/blocks/lpf_gear.sp).
+
+Cause: not found in this session. What the loop has and the block bench has not: the divider's fb edges
+(slower than the bench's ideal copy of ref), the oscillator's charge at 2 f0 through the varactors on
+vc3 (R3 is now one 0.7 kohm unit, C2 1.1 pF), and, in acquisition, vctrl steps of tens of mV per pulse
+on the smaller C2, which the dummy buffer does not follow (10.5 mV off in acquisition at tt,
+docs/notes/cp-dummy-buffer.md): the charge shared at each steering then differs by gear.
+
+Next: run pfd_cp_gears.sp with the loop's real fb edge (the divider's output stage as the driver) and
+with the 2 f0 charge injected at vc3, to split the 20 ps between them; then stiffen the dummy buffer
+for acquisition steps or raise C2.
