@@ -117,7 +117,7 @@ sky130A kit under PDK_ROOT), from the project's root:
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the co-simulated logic from
 source, runs the logic's synthesis and unit benches and the tests, then `signoff run` on each
-configuration in `signoff/`. On a clean clone with an empty HOME on 2026-12-19 it took CI_SECONDS s on 8 cores and ended CI_VERDICT (the three loop runs, about 50 minutes each side by side, dominate).
+configuration in `signoff/`. On a clean clone with an empty HOME on 2026-12-19 it took 3443 s (57 minutes) on 8 cores and ended SIGNOFF OPEN: 11 of the 23 spec items passed, both faults caught, everything that failed on the pending list; the three loop runs, about 50 minutes each side by side, dominate (the figures of its runs equal those in the table above).
 
 Other targets: `make model CORNER=...` (block runs and the model's rows at one corner, 4-5 minutes),
 `make plots CORNER=...` (the lock transient, the model overlay and the Bode plot from a `make loop` run),
