@@ -109,8 +109,8 @@ def prepare(folder, corner=None):
 def run(deck, folder, name="deck", minutes=30, tolerate=None):
     """Run one deck (text) in a prepared folder; return ngspice's output. Any error raises SimError.
 
-    tolerate: for a caller that has its own test of the result, a compiled regex of error lines that do
-    not void the run (with the lines that follow them, up to the next blank line); none by default."""
+    tolerate: for a caller that has its own test of the result, a compiled regex: an error line that it
+    matches does not void the run (each such line only; the caller checks the result); none by default."""
     folder = Path(folder)
     text = deck.replace("$ROOT", str(ROOT))
     path = folder / f"{name}.sp"
