@@ -91,7 +91,10 @@ DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}
 .param dilaro_ctrl_vvp="./dilaro_ctrl.vvp"
 .param dilaro_ctrl_band="+band={band}"
 .param dilaro_ctrl_sel26="+sel26={sel26}"
-.options method=trap bypass=1 gminsteps=0 {solver}
+.options method=trap bypass=0 gminsteps=0 {solver}
+* bypass=0: ngspice's device bypass skips a device whose terminal voltages moved less than the
+* tolerances, and the charges of the devices on the slow C1 node were then lost (the note on the
+* loop's C1 charge): a leak that exists only in the simulator
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 * the reference: an ideal 156.25 MHz clock of the bench (30 ps edges); its phase jumps {jump} (at the

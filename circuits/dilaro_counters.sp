@@ -24,6 +24,12 @@
 *   sel26 = 0: mc = 1 in state 100 only (S = 1); sel26 = 1: in 000 and 100 (S = 2).
 * fb = Q1 through two inverters (drive, and to keep the TSPC output's clock-edge dip away from the
 * PFD): fb rises one TSPC clk-to-q plus three inverters after the clk edge that enters state 100.
+* The two are tapered, 1.5/3 um then 6/12 um (NMOS/PMOS), against fb's ~30 fF (the PFD's input, the
+* fb_cnt divider's input inverter, wiring). Reason: the PFD's flip-flops clock on an NMOS gate and
+* read a slow edge late. With the first cut's single 1/2 um stage fb rose in ~145 ps (10-90 %) at tt
+* against the reference's 30 ps, and the static offset of PFD + pump + filter moved from -8.4 ps (both
+* edges ideal, 50 ps) to -28.9 ps (tt) and -40 ps (slow); with this taper -12.4 ps at slow (PFD + pump +
+* filter bench with a copy of this stage, note on the fb edge).
 * Timing: clk rises one input period before the prescaler edge that reads mc; mc must move after
 * that edge and settle before the next one, four or five input periods later (see dilaro_presc45).
 * clk to mc here is one TSPC clk-to-q plus one inverter and the AOI, about 200 ps at tt.
@@ -50,10 +56,12 @@ Xg2 vdd vss q2b q3 q1b d2 dilaro_counters_aoi21
 * ---- swallow decode: mc = not((Q1b and t) or Q2), t = not(sel26 and Q3b) ----
 Xgt vdd vss sel26 q3b t dilaro_counters_nand2
 Xgm vdd vss q1b t q2 mc dilaro_counters_aoi21
-* ---- fb: Q1 through two inverters ----
-Xb1 vdd vss q1 fbn dilaro_counters_inv
-XMbn fb fbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbp fb fbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- fb: Q1 through two inverters, tapered (fan-out ~4 each) ----
+XMan fbn q1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMap fbn q1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMbn fb fbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMbp fb fbn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Cw_fbn fbn vss 2f
 * wire-load estimates until the block is drawn
 Cw_clk clk vss 4f
 Cw_q1b q1b vss 1f

@@ -27,7 +27,7 @@
 *   1.65-2.38 MHz of tracking bandwidth and under 1.9 dB of peaking in both gears over the corners
 *   (model, before these values were netlisted; the model bench's figures on this netlist are in the
 *   README). The larger C1 slows acquisition's last settling (R/4 C1 = 155 ns): the gear timer's dwell
-*   (GEAR_TIME 48) allows for it.
+*   (GEAR_TIME 64) allows for it.
 * Every element is built from a unit so that a rescale is a change of series count or of m:
 *   unit resistor RU : res_high_po w=1.41 l=1.85 (0.70 kohm at tt incl. head; w=1.41 rather than 0.35
 *                      for matching and 1/f noise).  R = 12 RU + the always-on TG: 9.1 kohm at tt

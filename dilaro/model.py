@@ -45,9 +45,9 @@ from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
 
 GEARS = ("track", "acq")
-# the logic's reset values (rtl/dilaro_regs.sv): LOCK_CFG 0x03 (8-cycle windows, tol 0), GEAR_TIME 48
+# the logic's reset values (rtl/dilaro_regs.sv): LOCK_CFG 0x03 (8-cycle windows, tol 0), GEAR_TIME 64
 LOCK_CFG_RESET = 0x03
-GEAR_TIME_RESET = 48
+GEAR_TIME_RESET = 64
 DB3 = 20 * math.log10(math.sqrt(2))        # 3.0103 dB
 
 

@@ -6,7 +6,7 @@
 //   0     CTRL       0 enable, 1 standby, 2 hold_narrow, 3 sel26, 4 band_force,  0x00
 //                    5 restart (write 1: one-cycle pulse, reads 0), 7:6 read 0
 //   1     BAND_SET   3:0 band used when band_force = 1; 7:4 read 0               0x08
-//   2     GEAR_TIME  acquisition dwell after lock detect, clk_logic cycles       0x30 (48)
+//   2     GEAR_TIME  acquisition dwell after lock detect, clk_logic cycles       0x40 (64)
 //   3     LOCK_CFG   3:0 k (window of 2^k cycles), 7:4 tolerance                 0x03
 //   4     STATUS     read: 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky,
 //                    4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast;
@@ -61,7 +61,7 @@ module dilaro_regs (
             band_force  <= 1'b0;
             restart     <= 1'b0;
             band_set    <= 4'd8;
-            gear_time   <= 8'd48;
+            gear_time   <= 8'd64;
             lock_cfg    <= 8'h03;
             lol_sticky  <= 1'b0;
         end else begin

@@ -152,7 +152,8 @@ def test_acquisition_from_one_percent_locks_and_drifts_the_right_way(p, offset):
     # oscillator fast (+1 %): fb comes early, fb - ref < 0, about 1 % of a period more each period
     assert np.sign(e[0]) == -np.sign(offset)
     assert abs(e[0]) == pytest.approx(0.01 * 6.4e-9, rel=0.1)
-    assert run["t_gear_s"] is not None and run["t_gear_s"] < 1e-6
+    # lock after 3 windows of 8 clk_logic cycles, the gear GEAR_TIME cycles later (12.8 ns a cycle)
+    assert run["t_gear_s"] is not None and run["t_gear_s"] < (24 + model.GEAR_TIME_RESET + 8) * 12.8e-9
     assert run["lock_time_s"] < 2e-6
     assert run["lock_time_s"] >= run["t_gear_s"]
     assert run["t_ref"][-1] > run["lock_time_s"] + 1e-6

@@ -14,7 +14,7 @@
 * parameters and their defaults, set below:
 *     dilaro_ctrl_sel26      "+sel26=0"
 *     dilaro_ctrl_hold       "+hold_narrow=0"   (1: the narrow-gear fallback, acq = 0 throughout)
-*     dilaro_ctrl_gear_time  "+gear_time=-1"    (-1: GEAR_TIME keeps its reset value, 48)
+*     dilaro_ctrl_gear_time  "+gear_time=-1"    (-1: GEAR_TIME keeps its reset value, 64)
 *     dilaro_ctrl_lock_cfg   "+lock_cfg=-1"     (-1: LOCK_CFG keeps its reset value, 0x03)
 * dilaro_ctrl_band has no default: a deck that does not set it stops at once with ngspice's
 * "Undefined parameter [dilaro_ctrl_band]" (the wanted failure; no band is guessed). A value the

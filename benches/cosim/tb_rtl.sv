@@ -209,7 +209,7 @@ module tb_rtl;
         reset_dut();
         rd(3'd0, v); check($sformatf("regs: CTRL resets to 0x00 (read 0x%02h)", v), v == 8'h00);
         rd(3'd1, v); check($sformatf("regs: BAND_SET resets to 0x08 (read 0x%02h)", v), v == 8'h08);
-        rd(3'd2, v); check($sformatf("regs: GEAR_TIME resets to 48 (read %0d)", v), v == 8'd48);
+        rd(3'd2, v); check($sformatf("regs: GEAR_TIME resets to 64 (read %0d)", v), v == 8'd64);
         rd(3'd3, v); check($sformatf("regs: LOCK_CFG resets to 0x03 (read 0x%02h)", v), v == 8'h03);
         rd(3'd4, v); check($sformatf("regs: STATUS after reset 0x00 (read 0x%02h)", v), v == 8'h00);
         rd(3'd5, v); check($sformatf("regs: BAND after reset 8 (read %0d)", v), v == 8'd8);
@@ -277,7 +277,7 @@ module tb_rtl;
         rd(3'd4, v);
         check($sformatf("seq: STATUS search_done = 1 with a forced band (STATUS 0x%02h)", v), v[1] == 1'b1);
         check("lock: locked rises 3 windows of 8 after the preset's release (E+37)", t_rise[4] == e + 13 + 24);
-        check("gear: acq falls GEAR_TIME = 48 after locked (E+85)", t_fall[3] == t_rise[4] + 48);
+        check("gear: acq falls GEAR_TIME = 64 after locked (E+101)", t_fall[3] == t_rise[4] + 64);
         check("gear: one acquisition only, no lol", n_rise[3] == 1 && lol_pulses == 0);
 
         // ================= dilaro_lock / dilaro_gear: loss of lock and relock =================
@@ -294,7 +294,7 @@ module tb_rtl;
         run(92);
         $display("lock: lost at %0d, relocked at %0d, acq fell at %0d", at, t_rise[4], t_fall[3]);
         check("lock: relock 3 windows after the loss (unjudged window first)", t_rise[4] == at + 24);
-        check("gear: acq falls 48 after the relock", t_fall[3] == t_rise[4] + 48);
+        check("gear: acq falls 64 after the relock", t_fall[3] == t_rise[4] + 64);
         wr(3'd4, 8'h08); rd(3'd4, v);
         check($sformatf("regs: writing 1 to STATUS[3] clears lol_sticky (STATUS 0x%02h)", v), v[3] == 1'b0 && v[0] == 1'b1);
 
@@ -444,7 +444,7 @@ module tb_rtl;
         clear_records();
         @(negedge clk_logic); #(1000) standby = 1'b0;
         t0 = cyc;
-        run(92);
+        run(108);
         $display("standby: wake at %0d: en_core %0d, en_cp %0d, preset fall %0d, locked %0d; band changes %0d",
                  t0, t_rise[0], t_rise[1], t_fall[2], t_rise[4], n_band_changes);
         check("standby: wake without a search (no band change, en_cp 8 after en_core, preset 4 later)",

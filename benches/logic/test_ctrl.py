@@ -82,7 +82,7 @@ A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND = 0, 1, 2, 3, 4, 5
 C_ENABLE, C_STANDBY, C_HOLD_NARROW, C_SEL26, C_BAND_FORCE, C_RESTART = 1, 2, 4, 8, 16, 32
 S_LOCKED, S_SEARCH_DONE, S_REF_OOB, S_LOL_STICKY, S_ACQ, S_OSC_DEAD, S_TOO_SLOW, S_TOO_FAST = (
     1, 2, 4, 8, 16, 32, 64, 128)
-RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x30, A_LOCK_CFG: 0x03, A_STATUS: 0x00,
+RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x40, A_LOCK_CFG: 0x03, A_STATUS: 0x00,
                 A_BAND: 0x08, 6: 0x00, 7: 0x00}
 BIAS_WAIT, PUMP_WAIT = 8, 4              # cycles: en_core -> search point; en_cp -> preset release
 SEARCH_W, SETTLE, OOB_TOL = 512, 16, 8   # search window (cycles), settle per trial, end-code tolerance

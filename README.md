@@ -33,8 +33,8 @@ search rule); design failures in `docs/notes/`.
 Figures from the runs of 2026-12-19 named in each row (every transistor figure is from the schematic,
 with junction areas and estimated wire loads; nothing is extracted yet, as no block is drawn; every
 model figure is the sampled loop model fed with block runs that the same bench made at that corner).
-The model bench is `python3 benches/model.py --corner C` (runs build/runs/lead-model3-C); the loop
-bench is `python3 benches/loop.py --corner C` (runs build/runs/lead-loop3-C, 49-53 minutes each, three
+The model bench is `python3 benches/model.py --corner C` (runs build/runs/lead-model5-C); the loop
+bench is `python3 benches/loop.py --corner C` (runs build/runs/lead-loop5-C, 46-50 minutes each, three
 side by side on 8 cores); CI's own runs of both, under signoff, are the figures that gate.
 
 | row (limit) | tt | slow / fast | from | bench | state |
@@ -46,16 +46,16 @@ side by side on 8 cores); CI's own runs of both, under signoff, are the figures 
 | track_peaking ≤ 2.5 dB | 1.13 dB | 0.79 / 1.61 dB | model (sampled) | `benches/model.py` | met |
 | acq_peaking ≤ 2.5 dB | 1.25 dB | 0.86 / 1.83 dB | model (sampled) | `benches/model.py` | met |
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 6.88 MHz | 9.23 / 5.97 MHz | model (sampled) | `benches/model.py` | met (stretch) |
-| lock_time ≤ 2 µs (±1 % start, N = 25 and 26) | 0.91 µs | 1.29 / 0.91 µs | model, through the logic's gear rule | `benches/model.py` | met |
+| lock_time ≤ 2 µs (±1 % start, N = 25 and 26) | 1.12 µs | 1.12 / 1.12 µs | model, through the logic's gear rule (GEAR_TIME 64) | `benches/model.py` | met |
 | jitter ≤ 4 ps rms (stretch ≤ 3) | not built | | model (.noise + ISF estimate) | | pending (a later issue) |
 | relock_standby ≤ 0.6 µs, fallback_lock_time ≤ 2 µs (stretch) | not built | | model | | stretch, not measured |
-| lock_tt: locked = 1 | 0 (tracking gear still settling at the step: the last two 10-cycle means 8.8 and 12.5 ps) | | schematic, whole loop | `benches/loop.py` | pending |
-| lock_corners: locked = 1 at every corner | 0 | 1 / 1 | schematic, whole loop | `benches/loop.py` | pending (tt) |
-| gear_kick ≤ 15 ps | 29.6 ps (gear step 25.7 ps) | 2.0 / 12.3 ps | schematic, whole loop | `benches/loop.py` | pending (tt) |
-| static_phase_error ≤ 25 ps | not printed (not locked) | 31.8 / 15.1 ps | schematic, whole loop | `benches/loop.py` | pending (tt, slow) |
-| ref_spur ≤ −40 dBc | not printed (not locked) | −87.0 / −76.3 dBc (fref/2: −87.9 / −93.1) | schematic, whole loop, the gain at the lock point | `benches/loop.py` | pending (tt) |
-| power ≤ 40 mW at fast | (not printed at tt) | 14.7 / 19.7 mW | schematic, whole loop (analog blocks and the kit cells on the logic's pins) | `benches/loop.py` | met |
-| model_agreement ≤ 20 % | 5.1 % | 12.5 / 3.6 % | model against schematic, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
+| lock_tt: locked = 1 | 1 | | schematic, whole loop | `benches/loop.py` | met |
+| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | schematic, whole loop | `benches/loop.py` | met |
+| gear_kick ≤ 15 ps | 4.49 ps (gear step 4.35 ps) | 1.00 / 2.58 ps (steps −0.98 / 2.44 ps) | schematic, whole loop | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | 10.1 ps | 15.6 / 14.1 ps | schematic, whole loop | `benches/loop.py` | met |
+| ref_spur ≤ −40 dBc | −88.7 dBc (fref/2: −108.6) | −89.6 / −88.1 dBc (fref/2: −111.7 / −90.6) | schematic, whole loop, the gain at the lock point | `benches/loop.py` | met |
+| power ≤ 40 mW at fast | 16.8 mW | 14.7 / 19.5 mW | schematic, whole loop (analog blocks and the kit cells on the logic's pins) | `benches/loop.py` | met |
+| model_agreement ≤ 20 % | 5.8 % | 14.9 / 4.1 % | model against schematic, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps | not built (the match bench comes with the pump's layout) | | schematic, mismatch | | pending |
 | logic_failures = 0, logic_cases ≥ 7 | 0 failures of 14 cases | | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
 | setup/hold slack ≥ 0, route_violations = 0 | not built | | logic, OpenROAD | | pending (a later issue) |
@@ -64,21 +64,21 @@ The loop bench's run, at each corner: the logic (rtl/dilaro_ctrl.sv under Icarus
 through kit cells) brings up the bias (8 cycles), enables the pump under preset (4 cycles) and releases
 the preset into the acquisition gear at about 200 ns, in the band that the logic's search rule picks from
 the oscillator's own runs at the measured preset voltage (tt 9, slow 7, fast 10); a probe run to the
-release sets the reference's phase there so that every corner starts from fb − ref = +0.8 ns (the free
-phase was +0.49 / +2.35 / −1.83 ns, docs/notes/loop-release-phase.md). The control line stayed inside
-the pump's matched window throughout at every corner (0 ns past 0.35 V .. vdd − 0.35 V), and the 10
-errors before the gear change spanned 1.4 ps (tt) and 2.6 ps (slow). Lock detect fires 3 windows after
-the release and the gear changes GEAR_TIME = 48 cycles later (about 1.12 µs); the reference steps 100 ps
-at 1.7 µs and the run ends at 1.98 µs.
+release sets the reference's phase there so that every corner starts from fb − ref = +0.8 ns
+(docs/notes/loop-release-phase.md). The control line stayed inside the pump's matched window throughout
+at every corner (0 ns past 0.35 V .. vdd − 0.35 V), and the 10 errors before the gear change spanned
+0.12 / 0.36 / 0.46 ps (tt / slow / fast). Lock detect fires 3 windows after the release and the gear
+changes GEAR_TIME = 64 cycles later (about 1.33 µs); the reference steps 100 ps at 1.7 µs and the run
+ends at 1.98 µs.
 
-What is still missed, and why (each in `signoff/pending`): at tt the acquisition gear settles at −30 ps
-and the tracking gear near +15 ps, a 26 ps step whose tail (about 300 ns) outlasts the run, so tt is not
-locked by the step and its kick is 29.6 ps; the block bench of PFD, pump and filter puts the two gears
-3.1 ps apart, and what adds the rest in the whole loop is not found yet (docs/notes/loop-gear-step.md).
-At slow the loop locks 31.8 ps from zero (both gears about −31 to −37 ps, against −5.5/−6.1 ps in the
-block bench). The first cut's `locked = 1` at tt came from its loose lock rule (the last 20 errors
-within 10 ps of their own mean), which the review showed reads a falling tail as lock; under the
-repaired rule the first cut's tt run would also read 0.
+Two repairs made the tt corner lock and brought the slow corner's static error inside its limit (the
+runs before them, build/runs/lead-loop3-C, are void for these rows): the loop deck had carried
+ngspice's `bypass=1`, which froze the devices on the slow C1 node and lost charge there, a leak of
+about 1 µA that existed only in the simulator and that the 100 µA tracking gear had to cancel with
+tens of ps (docs/notes/loop-bypass-charge.md); and the divider drove fb with one small inverter, whose
+~145 ps edge the PFD read 20-35 ps late (docs/notes/div-fb-edge.md), now a tapered pair. GEAR_TIME
+went from 48 to 64 cycles so that the slow corner's acquisition has settled at the change (model
+residue 2.1 ps against 6.5, docs/notes/logic-gear-time-slow.md).
 
 Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
 release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
@@ -101,7 +101,7 @@ file `signoff/dilaro.limits.toml` (an equal copy of the shared lock, with the pu
 On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, Yosys, signoff, the
 sky130A kit under PDK_ROOT), from the project's root:
 
-1. The main job, the whole transistor loop at one corner (about 30 minutes at tt on a quiet machine),
+1. The main job, the whole transistor loop at one corner (about 45 minutes at tt beside two others),
    printing its figures:
 
        python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib && make loop CORNER=tt

@@ -67,7 +67,7 @@ Registers (8 bits, write synchronous to clk_logic):
 |---|---|---|
 | 0 | CTRL (reset 0x00) | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart (a one-cycle pulse, reads 0) |
 | 1 | BAND_SET (reset 8) | 3:0 band used when band_force = 1 |
-| 2 | GEAR_TIME (reset 48) | acquisition dwell after lock detect, in clk_logic cycles (0 acts as 1) |
+| 2 | GEAR_TIME (reset 64) | acquisition dwell after lock detect, in clk_logic cycles (0 acts as 1) |
 | 3 | LOCK_CFG (reset 0x03) | 3:0 window (2^k cycles), 7:4 count tolerance |
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
@@ -98,6 +98,7 @@ flow (OpenROAD stock flow, no_corners).
 - clk_logic: the top inverts the reference ahead of its divide-by-two, so clk_logic's rising edges fall
   half a reference period from the PFD's edges (the lock detect's phase-coherence count needs it).
 - The band search runs with the pump off; the pump is enabled after it and settles 4 cycles under preset.
-- GEAR_TIME resets to 48 (0.61 us): with 16 the gear changed before acquisition had settled
-  (docs/notes/logic-gear-before-settled.md).
+- GEAR_TIME resets to 64 (0.82 us): with 16 the gear changed before acquisition had settled
+  (docs/notes/logic-gear-before-settled.md); with 48 the model left 6.5 ps of acquisition residue at the
+  slow corner, 2.1 ps with 64 (docs/notes/logic-gear-time-slow.md).
 - The pump's acquisition bank stays on in the tracking gear, its current steered to the dummy node.

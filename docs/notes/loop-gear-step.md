@@ -16,3 +16,9 @@ docs/notes/cp-dummy-buffer.md): the charge shared at each steering then differs 
 Next: run pfd_cp_gears.sp with the loop's real fb edge (the divider's output stage as the driver) and
 with the 2 f0 charge injected at vc3, to split the 20 ps between them; then stiffen the dummy buffer
 for acquisition steps or raise C2.
+
+Answered (next session): both parts found. The 20 ps common shift is the divider's fb edge (its single
+1/2 um output stage rose in ~145 ps against the reference's 30 ps, and the PFD reads a slow edge late:
+docs/notes/div-fb-edge.md). The tracking gear's climb after the switch was a charge loss on the C1 node
+inside the simulator, from the loop deck's `bypass=1` (docs/notes/loop-bypass-charge.md); with the
+divider's real fb stage in the PFD + pump + filter bench the gears sit 3.4 ps apart at tt, as before.
