@@ -11,6 +11,7 @@ build: cosim
 
 include benches/cosim/cosim.mk
 include rtl/rtl.mk
+include layout/layout.mk
 
 # The project's own tests (measurements, netlist reading, logic arithmetic).
 test: build

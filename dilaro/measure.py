@@ -26,12 +26,12 @@ class MeasureError(ValueError):
 # Reading a waveform file
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice `wrdata` file (wr_singlescale, wr_vecnames) and return (t, [columns]).
 
     Definition: lines that start with # before the header are comments (ngspice writes none; the
     project's generated test waveforms say there what generated them); the first header name must be
-    `time` and the first column is time; each name in `names` is looked up in the header (exactly,
+    `scale` (`time` by default; a DC sweep's is `v-sweep`) and the first column is that scale; each name in `names` is looked up in the header (exactly,
     else ignoring case, as ngspice writes vector names in lower case) and its column is returned, in
     the order of `names`, as a float array.
 
@@ -54,8 +54,8 @@ def read_wrdata(path, names):
     rows = [(n, line.split()) for n, line in enumerate(lines[first + 1:], start=first + 2) if line.strip()]
     if not header:
         raise MeasureError(f"{path}: empty file, no header line")
-    if header[0].lower() != "time":
-        raise MeasureError(f"{path}: first column is {header[0]!r}, not time "
+    if header[0].lower() != scale:
+        raise MeasureError(f"{path}: first column is {header[0]!r}, not {scale} "
                            "(was it written with wr_singlescale and wr_vecnames?)")
     lower = [h.lower() for h in header]
     for h in set(lower):
@@ -87,7 +87,7 @@ def read_wrdata(path, names):
     steps = np.diff(t)
     if (steps <= 0).any():
         k = int(np.argmax(steps <= 0)) + 1
-        raise MeasureError(f"{path}:{rows[k][0]}: time {t[k]:.9g} does not follow {t[k - 1]:.9g}")
+        raise MeasureError(f"{path}:{rows[k][0]}: {scale} {t[k]:.9g} does not follow {t[k - 1]:.9g}")
     return t, [data[:, c].copy() for c in columns]
 
 
@@ -468,3 +468,46 @@ def mean_power(t, i_supply, vdd, t0, t1):
         raise MeasureError("mean_power: nan or inf in vdd")
     tw, pw = _clip(t, v * i, t0, t1)
     return float(-np.sum(np.diff(tw) * (pw[1:] + pw[:-1]) / 2) / (t1 - t0))
+
+
+# ---------------------------------------------------------------------------------------------
+# The pump alone
+
+
+class Mismatch(NamedTuple):
+    pct: float          # worst |Iup - Idn| / ((Iup + Idn) / 2) over the window, in %
+    at_v: float         # the output voltage where it is worst
+    signed_pct: float   # the same point's 100 (Iup - Idn) / mean, with its sign (up stronger > 0)
+
+
+def pump_mismatch(v, i_up, i_dn, v_lo=0.4, v_hi=1.3):
+    """The pump's worst up/down mismatch over the output window [v_lo, v_hi] (V).
+
+    Definition: at every swept output voltage v in the window, m(v) = 100 (Iup - Idn) / ((Iup + Idn) / 2),
+    with Iup the current the up side sources and Idn the current the down side sinks, both positive
+    magnitudes in A; the figure is max |m| over the window's points, with the voltage where it occurs.
+    The sweep must cover the window (its first point at or below v_lo, its last at or above v_hi, within
+    1 mV) and strictly increase; both currents must be finite and positive. Anything else raises
+    MeasureError: never a figure.
+    """
+    v, up, dn = (np.asarray(x, dtype=float) for x in (v, i_up, i_dn))
+    if not (v.ndim == up.ndim == dn.ndim == 1 and len(v) == len(up) == len(dn)):
+        raise MeasureError("pump_mismatch: v, i_up and i_dn must be 1-D and of one length")
+    if len(v) < 2:
+        raise MeasureError(f"pump_mismatch: {len(v)} point(s); a sweep needs at least 2")
+    if not (np.isfinite(v).all() and np.isfinite(up).all() and np.isfinite(dn).all()):
+        raise MeasureError("pump_mismatch: nan or inf in the sweep")
+    if (np.diff(v) <= 0).any():
+        raise MeasureError("pump_mismatch: the output voltage does not strictly increase")
+    if v[0] > v_lo + 1e-3 or v[-1] < v_hi - 1e-3:
+        raise MeasureError(f"pump_mismatch: the sweep {v[0]:.4g}..{v[-1]:.4g} V does not cover "
+                           f"the window {v_lo:.4g}..{v_hi:.4g} V")
+    keep = (v >= v_lo - 1e-3) & (v <= v_hi + 1e-3)
+    v, up, dn = v[keep], up[keep], dn[keep]
+    if (up <= 0).any() or (dn <= 0).any():
+        k = int(np.argmax((up <= 0) | (dn <= 0)))
+        raise MeasureError(f"pump_mismatch: a current is not positive at {v[k]:.4g} V "
+                           f"(up {up[k]:.4g} A, dn {dn[k]:.4g} A): a sign or a column swapped?")
+    m = 100 * (up - dn) / ((up + dn) / 2)
+    k = int(np.argmax(np.abs(m)))
+    return Mismatch(pct=float(abs(m[k])), at_v=float(v[k]), signed_pct=float(m[k]))

@@ -26,7 +26,7 @@ Blocks, one subcircuit a file in `circuits/` (each file's header gives its topol
 for its sizes); the top `circuits/dilaro_pll.sp`; the logic in `rtl/` (`docs/blocks.md`: ports,
 modules, registers); benches in `benches/`; the Python package `dilaro/` (ngspice runs, block runs
 for the model, the sampled loop model, measurements, the netlist reading, oscillator tuning, the band
-search rule); design failures in `docs/notes/`.
+search rule); the pump's layout script in `layout/`; design failures in `docs/notes/`.
 
 ## Results
 
@@ -80,6 +80,29 @@ tens of ps (docs/notes/loop-bypass-charge.md); and the divider drove fb with one
 went from 48 to 64 cycles so that the slow corner's acquisition has settled at the change (model
 residue 2.1 ps against 6.5, docs/notes/logic-gear-time-slow.md).
 
+## Layout
+
+The charge pump is the first drawn block: `layout/dilaro_cp.tcl`, a Magic script for this block alone
+(batch, the kit's rc file; `make layout-cp` writes build/layout/dilaro_cp.mag and .gds, and the
+schematic copy that LVS reads, the block file without its estimated wire loads). The 17 legs stand in
+one array (7 acquisition legs, the replica, the base leg in the middle, 8 acquisition legs) in four rows:
+PMOS sources, PMOS switches, NMOS switches, NMOS sources, with dummy fingers at the rows' ends; vctrl
+and the dummy node run mirrored in the channel between the switch rows, each dum track behind a supply
+track; the switch drivers lie under the array, the trim amplifier and the dummy buffer beside the
+ends of the tracks they sense, the kit's MIM and resistor cells to the right; a p+ guard ring and vss /
+vdd rings close it. `signoff run signoff/dilaro_cp.toml` (kind analog, the pump alone, with the locked
+signoff/dilaro_cp.limits.toml) ended **SIGNOFF PASS** on 2026-12-19 (build/signoff/dilaro_cp): DRC clean
+(Magic's full rules and the kit's KLayout deck), LVS matched (117 devices, 10 ports), the C-only
+extraction gives 2,969 fF of wiring, the cell is 246.3 × 117.1 µm (28,831 µm²), and cp_mismatch
+(`benches/cp.py`: tracking gear, output held at 0.40–1.30 V) is 0.31 / 0.48 / 0.27 % at tt / slow /
+fast on the extraction (limit 2 %); a planted layout fault (an open on the base leg's switch gate,
+tests/faults/layout_cp_open_gate.patch) is caught by LVS. Extracted wiring against the schematic's
+estimates: vctrl 94 fF (10), vbp 322 fF (20), ps1 274 fF (45), vrep 121 fF (3), gpo1 77 fF (30); the
+trim loop's step (cp_trim.sp at tt on the extraction) overshoots 6.4 % against 3.8 % on the schematic.
+The whole loop, the model and the logic bench still simulate the pump's schematic: nothing in the
+results table above is extracted yet (signoff/pending). Picture: `docs/layout_cp.png`
+(`make layout-cp-png`, rendered by KLayout from the built GDS).
+
 Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
 release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
 response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
@@ -92,14 +115,14 @@ The project needs `signoff`, the installed sign-off command (`signoff help`): CI
 `signoff run signoff/dilaro.toml` whole (and any other configuration in `signoff/`). Its last line is
 the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list (`signoff/pending`), which CI prints. The specification's limits are the locked
-file `signoff/dilaro.limits.toml` (an equal copy of the shared lock, with the pump's own locked
-`signoff/dilaro_cp.limits.toml`, which has no configuration yet: the pump is not drawn), included from
-`signoff/dilaro.toml`.
+file `signoff/dilaro.limits.toml` (an equal copy of the shared lock), included from
+`signoff/dilaro.toml`; the pump's own locked `signoff/dilaro_cp.limits.toml` is included from
+`signoff/dilaro_cp.toml`.
 
 ## Running it
 
-On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, Yosys, signoff, the
-sky130A kit under PDK_ROOT), from the project's root:
+On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, Yosys, Magic, Netgen,
+KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
 1. The main job, the whole transistor loop at one corner (about 45 minutes at tt beside two others),
    printing its figures:
@@ -116,10 +139,12 @@ sky130A kit under PDK_ROOT), from the project's root:
    netlist); `make logic` (the cocotb bench closed around the model).
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the co-simulated logic from
-source, runs the logic's synthesis and unit benches and the tests, then `signoff run` on each
-configuration in `signoff/`. On a clean clone with an empty HOME on 2026-12-19 it took 3443 s (57 minutes) on 8 cores and ended SIGNOFF OPEN: 11 of the 23 spec items passed, both faults caught, everything that failed on the pending list; the three loop runs, about 50 minutes each side by side, dominate (the figures of its runs equal those in the table above).
+source, draws the pump's layout from its script (`make layout-cp`), runs the logic's synthesis and unit benches and the tests, then `signoff run` on each
+configuration in `signoff/` (`signoff/dilaro.toml`, the whole IP, and `signoff/dilaro_cp.toml`, the drawn pump). On a clean clone with an empty HOME on 2026-12-19 (commit 275b22e, before the pump's configuration was added) it took 3291 s (55 minutes) on 8 cores and ended SIGNOFF OPEN: 16 of the 23 spec items passed, both faults caught, everything that failed on the pending list; the three loop runs, about 50 minutes each side by side, dominate (the figures of its runs equal those in the table above).
 
 Other targets: `make model CORNER=...` (block runs and the model's rows at one corner, 4-5 minutes),
+`make layout-cp` (the pump's layout, seconds), `python3 benches/cp.py --corner C` (the pump alone: its
+mismatch over 0.4-1.3 V, on the schematic when run by hand),
 `make plots CORNER=...` (the lock transient, the model overlay and the Bode plot from a `make loop` run),
 `make divider CORNER=...` (the divider's input window and the oscillator + divider in the target and
 end bands, about 15 minutes a corner), `make tuning CORNER=...` (the oscillator's tuning table),

@@ -19,4 +19,7 @@ Fix: fb through a tapered pair, 1.5/3 um then 6/12 um (NMOS/PMOS). Same benches,
 acquisition: -12.0 / -15.2 ps tt, -12.4 / -13.1 ps slow, -15.4 / -18.7 ps fast (3/6 um alone gave -20.0
 at tt and -19.1 at slow; 1/2 then 4/8 um -15.1 at slow). Against both edges ideal (50 ps) the tracking
 gear is still 3.6 ps (tt) and 6.9 ps (slow) further from zero; that rest was not split further.
-The benches were throw-away copies (build/runs/lead-dbg-*), not committed.
+The benches above were throw-away copies (build/runs/lead-dbg-*), not committed. The committed bench
+benches/blocks/pfd_cp_fbgears.sp makes fb with the real dilaro_counters (an ideal clock at 6 f_ref in
+place of the prescaler) and gives, with the tapered pair, tracking / acquisition -13.7 / -16.7 ps at tt,
+-14.3 / -15.1 ps at slow and -16.7 / -19.4 ps at fast (runs build/runs/lead-fbgears-{tt,slow,fast}).
