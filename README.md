@@ -31,7 +31,8 @@ search rule); the pump's layout script in `layout/`; design failures in `docs/no
 ## Results
 
 Figures from the runs of 2026-12-19 named in each row (every transistor figure is from the schematic,
-with junction areas and estimated wire loads; nothing is extracted yet, as no block is drawn; every
+with junction areas and estimated wire loads; nothing in this table is extracted yet: the pump is drawn
+(see Layout) but the loop still simulates its schematic; every
 model figure is the sampled loop model fed with block runs that the same bench made at that corner).
 The model bench is `python3 benches/model.py --corner C` (runs build/runs/lead-model5-C); the loop
 bench is `python3 benches/loop.py --corner C` (runs build/runs/lead-loop5-C, 46-50 minutes each, three
@@ -98,7 +99,8 @@ extraction gives 2,969 fF of wiring, the cell is 246.3 × 117.1 µm (28,831 µm�
 fast on the extraction (limit 2 %); a planted layout fault (an open on the base leg's switch gate,
 tests/faults/layout_cp_open_gate.patch) is caught by LVS. Extracted wiring against the schematic's
 estimates: vctrl 94 fF (10), vbp 322 fF (20), ps1 274 fF (45), vrep 121 fF (3), gpo1 77 fF (30); the
-trim loop's step (cp_trim.sp at tt on the extraction) overshoots 6.4 % against 3.8 % on the schematic.
+trim loop's step (copies of cp_trim.sp at tt including the extraction, runs build/runs/lay-cp-trim-ext2-tt
+and lay-cp-trim-sch-tt) overshoots 6.4 % against 3.8 % on the schematic.
 The whole loop, the model and the logic bench still simulate the pump's schematic: nothing in the
 results table above is extracted yet (signoff/pending). Picture: `docs/layout_cp.png`
 (`make layout-cp-png`, rendered by KLayout from the built GDS).
@@ -107,7 +109,7 @@ Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage
 release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
 response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
 phase in both gears, continuous and sampled, with tt's block runs), all from the runs above by
-`make plots`; `docs/vco_tuning_tt.png` (the 16 bands at tt, the first cut's oscillator, unchanged).
+`python3 -m dilaro.plots` (as `make plots` does); `docs/vco_tuning_tt.png` (the 16 bands at tt, the first cut's oscillator, unchanged).
 
 ## Sign-off
 
@@ -140,7 +142,7 @@ KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the co-simulated logic from
 source, draws the pump's layout from its script (`make layout-cp`), runs the logic's synthesis and unit benches and the tests, then `signoff run` on each
-configuration in `signoff/` (`signoff/dilaro.toml`, the whole IP, and `signoff/dilaro_cp.toml`, the drawn pump). On a clean clone with an empty HOME on 2026-12-19 (commit 275b22e, before the pump's configuration was added) it took 3291 s (55 minutes) on 8 cores and ended SIGNOFF OPEN: 16 of the 23 spec items passed, both faults caught, everything that failed on the pending list; the three loop runs, about 50 minutes each side by side, dominate (the figures of its runs equal those in the table above).
+configuration in `signoff/` (`signoff/dilaro.toml`, the whole IP, and `signoff/dilaro_cp.toml`, the drawn pump). On a clean clone with an empty HOME on 2026-12-19 (commit 5451d87) it took 2961 s (49 minutes) on 8 cores: `signoff/dilaro.toml` ended SIGNOFF OPEN (16 of the 23 spec items passed, both faults caught, everything that failed on the pending list) and `signoff/dilaro_cp.toml` SIGNOFF PASS (DRC, LVS, extraction, cp_mismatch at every corner, the layout fault caught); the three loop runs, about 40-50 minutes each side by side, dominate (the figures of its runs equal those in the tables above).
 
 Other targets: `make model CORNER=...` (block runs and the model's rows at one corner, 4-5 minutes),
 `make layout-cp` (the pump's layout, seconds), `python3 benches/cp.py --corner C` (the pump alone: its
