@@ -33,13 +33,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=None, help="corner name (default: $SIGNOFF_CORNER, else tt)")
     parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR, else build/runs/cp-CORNER)")
     args = parser.parse_args(argv)
-    if args.corner is None:
-        name, corner = spice.corner_from_env()
-    else:
-        table = spice.corners()
-        if args.corner not in table:
-            raise spice.SimError(f"unknown corner {args.corner!r}; the limits file has {', '.join(table)}")
-        name, corner = args.corner, table[args.corner]
+    name, corner = spice.corner_from_env(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"cp-{name}")
     spice.prepare(folder, corner)
     spice.run(DECK.read_text(), folder, "cp_window", minutes=10)
