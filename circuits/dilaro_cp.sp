@@ -35,9 +35,9 @@
 *     ibias to recharge; keeping the lines alive costs nothing in operation (the pump draws the same while
 *     the preset holds the filter) and standby is the bias block's (ib_cp = 0).  cp_enable.sp: |Iup-Idn|
 *     <= 2 % of the gear's current from 50 ns after en (output held at 0.9 V, up and dn held on).
-*   - Switch drive: stage A (one inverter per PFD pin, W 6/3 um: the PFD's whole load is ~12 fF a pin, the
-*     same in both gears) drives 16 identical slices, one per leg (base x1, bank as m=15): stage B (an
-*     inverter, 1.5/0.75 um) then one static gate per switch, so en and acq act without glitches:
+*   - Switch drive: stage A (one inverter per PFD pin, W 12/6 um: the PFD's whole load is ~25 fF a pin, the
+*     same in both gears) drives 16 slices, one per leg (base x1, bank as m=15): stage B (an inverter,
+*     2.25/1.125 um in a bank slice) then one static gate per switch, so en and acq act without glitches:
 *     PMOS to vctrl gpo = NAND(u, e); PMOS to dummy gpd = NOR(ub, eb); NMOS to vctrl gno = NOR(db, eb);
 *     NMOS to dummy gnd = NAND(d, e); u/ub/d/db are the stage-B copies of up/upb/dn/dnb.  The static
 *     input of each gate sits at the rail side of its series pair, so the switching input does not bounce
@@ -172,50 +172,65 @@ XN1d dum gnd1 ns1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XN1 ns1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=75
 
 * ---- stage A: one inverter per PFD pin (the PFD's only load), driving the 16 slices' stage B ----
-XAu_p ua up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XAu_n ua up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAub_p uba upb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XAub_n uba upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAd_p da dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XAd_n da dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XAdb_p dba dnb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XAdb_n dba dnb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAu_p ua up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XAu_n ua up vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAub_p uba upb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XAub_n uba upb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAd_p da dn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XAd_n da dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAdb_p dba dnb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XAdb_n dba dnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ---- slice 0 = base leg (x1): stage-B inverters and switch-gate drivers, e = en ----
-XBu0_p u0 ua vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBu0_n u0 ua vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XBub0_p ub0 uba vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBub0_n ub0 uba vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XBd0_p d0 da vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBd0_n d0 da vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XBdb0_p db0 dba vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBdb0_n db0 dba vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XGo0_p1 gpo0 u0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGo0_p2 gpo0 e vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGo0_n1 gpo0 u0 go0_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGo0_n2 go0_m e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGd0_p1 gd0_m eb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGd0_p2 gpd0 ub0 gd0_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGd0_n1 gpd0 ub0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGd0_n2 gpd0 eb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHn0_p1 hn0_m eb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHn0_p2 gno0 db0 hn0_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHn0_n1 gno0 db0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XHn0_n2 gno0 eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XHd0_p1 gnd0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHd0_p2 gnd0 e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHd0_n1 gnd0 d0 hd0_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHd0_n2 hd0_m e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Three times a bank slice's widths (stage B 4.5/2.25 um; the gates' devices x3; gno0's series pull-up as
+* two parallel stacks of 6 um, the drawn strips' limit): the drawn base slice sits at the drivers' end and
+* its lines reach the base leg in the array's middle, so the extraction gives its stage-B outputs ~10 fF
+* and its switch gates 21-28 fF of wiring (the schematic's estimates were 1 and 2 fF). With the unit
+* slice's sizes the gates never reached the rail within a 240 ps reset pulse: the dummy switches stayed
+* on beside the output switches, the dn switch never closed, and PFD + pump + filter gave 0.03 fC/ps
+* where 0.11 is right (docs/notes/layout-cp-driver-load.md). Stage A went from 6/3 to 12/6 um for the
+* same reason (ua/uba/da/dba run the drivers' length: ~50 fF each).
+XBu0_p u0 ua vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XBu0_n u0 ua vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+XBub0_p ub0 uba vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XBub0_n ub0 uba vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+XBd0_p d0 da vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XBd0_n d0 da vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+XBdb0_p db0 dba vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XBdb0_n db0 dba vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+XGo0_p1 gpo0 u0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XGo0_p2 gpo0 e vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XGo0_n1 gpo0 u0 go0_m vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGo0_n2 go0_m e vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGd0_p1 gd0_m eb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGd0_p2 gpd0 ub0 gd0_m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGd0_n1 gpd0 ub0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XGd0_n2 gpd0 eb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XHn0_p1a hn0_ma eb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XHn0_p2a gno0 db0 hn0_ma vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XHn0_p1b hn0_mb eb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XHn0_p2b gno0 db0 hn0_mb vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XHn0_n1 gno0 db0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XHn0_n2 gno0 eb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XHd0_p1 gnd0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XHd0_p2 gnd0 e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XHd0_n1 gnd0 d0 hd0_m vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XHd0_n2 hd0_m e vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- slice 1 = bank (x15 through m = 15): the same, e = e1, eb = e1b; gno's pull-downs W=0.42 L=0.23 ----
-XBu1_p u1 ua vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
-XBu1_n u1 ua vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=15
-XBub1_p ub1 uba vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
-XBub1_n ub1 uba vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=15
-XBd1_p d1 da vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
-XBd1_n d1 da vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=15
-XBdb1_p db1 dba vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15
-XBdb1_n db1 dba vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=15
+* Stage B 2.25/1.125 um a slice (1.5 times the unit): with the drawn lines (u1 .. db1 ~50 fF each) the
+* unit's stage B was late at slow, where PFD + pump + filter gave the acquisition gear 0.91 fC/ps and a
+* zero-charge offset of +28 ps against the tracking gear's +3.6 (extracted, model/slow's block run);
+* x1.5 and x2 in a copy of the extraction gave +1.4 and -2.5 ps with 1.75 and 1.80 fC/ps at slow, x2
+* moved fast's gap to 7 ps; doubling the gates as well made it worse (the stage-B load doubles).
+XBu1_p u1 ua vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 m=15
+XBu1_n u1 ua vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 m=15
+XBub1_p ub1 uba vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 m=15
+XBub1_n ub1 uba vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 m=15
+XBd1_p d1 da vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 m=15
+XBd1_n d1 da vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 m=15
+XBdb1_p db1 dba vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 m=15
+XBdb1_n db1 dba vss vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.15 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 m=15
 XGo1_p1 gpo1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
 XGo1_p2 gpo1 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
 XGo1_n1 gpo1 u1 go1_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
@@ -233,39 +248,4 @@ XHd1_p2 gnd1 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XHd1_n1 gnd1 d1 hd1_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
 XHd1_n2 hd1_m e1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
 
-* ---- wire-load estimates (until the block is drawn; the bank's are 15 x the base leg's) ----
-Cw_vctrl vctrl vss 10f
-Cw_dum dum vss 10f
-Cw_vbp vbp vss 20f
-Cw_ibias ibias vss 10f
-Cw_vrep vrep vss 3f
-Cw_ua ua vss 20f
-Cw_uba uba vss 20f
-Cw_da da vss 20f
-Cw_dba dba vss 20f
-Cw_e e vss 10f
-Cw_eb eb vss 10f
-Cw_e1 e1 vss 20f
-Cw_e1b e1b vss 20f
-Cw_bo bo vss 3f
-Cw_gpo0 gpo0 vss 2f
-Cw_gpd0 gpd0 vss 2f
-Cw_gno0 gno0 vss 2f
-Cw_gnd0 gnd0 vss 2f
-Cw_u0 u0 vss 1f
-Cw_ub0 ub0 vss 1f
-Cw_d0 d0 vss 1f
-Cw_db0 db0 vss 1f
-Cw_ps0 ps0 vss 3f
-Cw_ns0 ns0 vss 3f
-Cw_gpo1 gpo1 vss 30f
-Cw_gpd1 gpd1 vss 30f
-Cw_gno1 gno1 vss 30f
-Cw_gnd1 gnd1 vss 30f
-Cw_u1 u1 vss 15f
-Cw_ub1 ub1 vss 15f
-Cw_d1 d1 vss 15f
-Cw_db1 db1 vss 15f
-Cw_ps1 ps1 vss 45f
-Cw_ns1 ns1 vss 45f
 .ends dilaro_cp

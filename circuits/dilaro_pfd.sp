@@ -3,8 +3,8 @@
 *
 * Ports: vdd vss ref fb up upb dn dnb
 *   ref, fb : CMOS 156.25 MHz; only their rising edges act.
-*   up/upb, dn/dnb : complementary CMOS for the pump's switch drivers (load: one 6/3 um inverter inside
-*                    dilaro_cp per pin, the same in both gears, ~12 fF with wiring, an estimate).
+*   up/upb, dn/dnb : complementary CMOS for the pump's switch drivers (load: one 12/6 um inverter inside
+*                    dilaro_cp per pin, the same in both gears, ~30 fF with the drawn pump's wiring).
 *
 * Flip-flop (one per input; shown for ref -> up):
 *   stage 1  x  : PMOS(gate ref) in series with PMOS(gate rst) from vdd charges x while ref is low and rst
@@ -28,9 +28,9 @@
 *   up and upb cross near mid-supply at the same instant; a weak cross-coupled inverter pair between the
 *   outputs pulls the remaining skew in.  Same for dn/dnb.
 * Sizes: minimum L; core NMOS 1 um, PMOS 2 um (stage-2 stack 2/2 um); output inverters NMOS 4 / PMOS
-*   8 um, sized for the first cut's pump (its x1 and x15 switch-driver gates, ~60 fF); the rebuilt pump
-*   loads each output with ~12 fF, and the sizes stay, since they set the reset loop's delay that the
-*   charge's linearity now depends on.
+*   8 um, sized for the first cut's pump (its x1 and x15 switch-driver gates, ~60 fF); the drawn pump
+*   loads each output with ~30 fF (its 12/6 um stage A and ~5 fF of wiring), and the sizes stay, since
+*   they set the reset loop's delay that the charge's linearity now depends on.
 .subckt dilaro_pfd vdd vss ref fb up upb dn dnb
 
 * ---------- flip-flop for ref (up side) ----------

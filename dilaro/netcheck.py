@@ -15,7 +15,9 @@ In a subcircuit (a block, the coil or the logic's boundary):
   bounds below (units: um, as the kit's scale=1u makes them). The l and per-finger w ranges of the
   MOSFETs are the kit's own model bins (models_fet.spice: lmin..lmax, wmin, of every bin of the
   device's model; a test compares them with the kit's file); w per finger is w/nf, capped at
-  100 um; m, mult and nf are whole numbers >= 1, with m*mult <= 1000 and nf <= 1000. Every MOSFET
+  100 um; m, mult and nf are whole numbers >= 1, with m*mult <= 1000 and nf <= 1000 (a MOSFET's mult,
+  which the kit's subcircuit reads only as the mismatch area factor, equals its m where given, and
+  m <= 1000). Every MOSFET
   gives its junction areas and perimeters (ad, as, pd, ps), as the project's schematics must.
       nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt   l 0.15..20, w/nf 0.42..100
       pfet_01v8_lvt                                        l 0.35..20, w/nf 0.42..100
@@ -23,6 +25,8 @@ In a subcircuit (a block, the coil or the logic's boundary):
                                    project's bound), m*mult <= 100
       res_high_po                  w one of the kit's widths 0.35, 0.69, 1.41, 2.85, 5.73;
                                    l 0.5..1000 (the project's bound), m*mult <= 100
+      res_high_po_0p35 .. _5p73    the kit's fixed-width forms of the same resistor (what Magic's
+                                   extraction names it): l only, the same bounds
       cap_var_lvt, cap_var_hvt     w 1..10, l 0.18..10, m*mult <= 1000 (the kit's model file states
                                    no range; these are the project's bounds about its sizes)
 - A kit standard cell, X... sky130_fd_sc_hd__<cell>, only inside the logic's boundary (a
@@ -31,7 +35,13 @@ In a subcircuit (a block, the coil or the logic's boundary):
   parameter that the block does not declare (so no multiplier m on a block), and its vss port on
   the parent's vss port (a block reaches ground only through its vss).
 - A wire load: C named Cw_..., exactly "Cw_name net vss value", between one net and the block's own
-  vss port (never between two signal nets, never on the global 0), with 0 < value <= 50 fF (WIRE_MAX).
+  vss port (never between two signal nets, never on the global 0), with 0 < value <= 50 fF (WIRE_MAX),
+  in a block that is not drawn yet.
+- Inside a drawn block (DRAWN: its netlist is signoff's extraction of its layout) only: the extracted
+  wiring, capacitors named Cw<number> as signoff's extraction names them, exactly "Cw<n> net net
+  value", between two different nets of that block (never the global 0), 0 < value <= 2 pF
+  (EXTRACTED_MAX: the largest lump of the drawn pump, its vdd-vss supply pair, is 0.95 pF). A drawn
+  block carries no Cw_ estimates: its wiring is the extraction's.
 - Inside dilaro_coil only (ports exactly a b ct vss): its pi model's ideal L, R, C (each "name n1 n2
   value", 0 < L <= 10 nH, 0 < R <= 10 kohm, 0 < C <= 1 pF) and K (coupling of two of its own L,
   0 < k < 1); nothing else. The coil may be instantiated only across an oscillator's tank: its a and
@@ -86,6 +96,8 @@ TANK_PORTS = ("ta", "tb")
 LOGIC = ("dilaro_loopctl", "dilaro_ctrl")       # the logic's boundary (its ngspice wrapper)
 BRIDGE_MODELS = ("adc_bridge", "dac_bridge", "d_cosim")
 WIRE_MAX = 50e-15
+DRAWN = ("dilaro_cp",)                          # blocks whose extraction the benches simulate
+EXTRACTED_MAX = 2e-12
 LOAD_MAX = 1e-12
 COIL_MAX = {"l": 10e-9, "r": 10e3, "c": 1e-12}
 GROUND = ("0", "gnd")
@@ -109,6 +121,7 @@ class Device(NamedTuple):
     l: tuple               # (min, max) um
     m_max: int
     widths: tuple = ()     # res_high_po: the kit's widths
+    fixed_w: float = 0.0   # res_high_po_<w>: the width its name gives (w is then not a parameter)
 
 
 _MOS = frozenset("w l nf m mult ad as pd ps nrd nrs sa sb sd".split())
@@ -123,6 +136,9 @@ DEVICES = {
     "sky130_fd_pr__cap_mim_m3_2": Device("mim", 2, _PASSIVE, (1, 30), (1, 30), 100),
     "sky130_fd_pr__res_high_po": Device("res", 3, _PASSIVE, None, (0.5, 1000), 100,
                                         (0.35, 0.69, 1.41, 2.85, 5.73)),
+    **{f"sky130_fd_pr__res_high_po_{w:.2f}".replace(".", "p"):
+       Device("res", 3, frozenset("l m mult".split()), None, (0.5, 1000), 100,
+              (0.35, 0.69, 1.41, 2.85, 5.73), w) for w in (0.35, 0.69, 1.41, 2.85, 5.73)},
     "sky130_fd_pr__cap_var_lvt": Device("var", 3, _PASSIVE, (1, 10), (0.18, 10), 1000),
     "sky130_fd_pr__cap_var_hvt": Device("var", 3, _PASSIVE, (1, 10), (0.18, 10), 1000),
 }
@@ -710,8 +726,13 @@ class _Reader:
             self.problem(where, f"{sub.name} holds the instance {head}: the coil is its pi model only")
         elif kind == "x":
             self._instance(sub, scope, where, toks, elements, usage)
+        elif head.lower().startswith("cw_") and sub.name.lower() in DRAWN:
+            self.problem(where, f"{sub.name}: {head} is a wire-load estimate in a drawn block, whose "
+                         "wiring comes from its extraction")
         elif head.lower().startswith("cw_"):
             self._wire(sub, scope, where, toks)
+        elif re.fullmatch(r"cw\d+", head.lower()) and sub.name.lower() in DRAWN:
+            self._extracted(sub, scope, where, toks)
         elif sub.role == "coil" and kind in "lrck":
             self._coil_element(sub, scope, where, toks, elements)
         elif sub.role == "logic" and kind == "a":
@@ -734,6 +755,16 @@ class _Reader:
         if "vss" not in sub.ports:
             self.problem(where, f"{sub.name}: {head} goes to vss, which is not a port of {sub.name}")
         self._bounded(toks[3], scope, where, f"{sub.name}: wire load {head}", WIRE_MAX)
+
+    def _extracted(self, sub, scope, where, toks):
+        head = toks[0]
+        if len(toks) != 4:
+            self.problem(where, f"{sub.name}: {head} is not 'Cw<n> net net value'")
+            return
+        if toks[1].lower() == toks[2].lower():
+            self.problem(where, f"{sub.name}: extracted {head} has both ends on {toks[1]}")
+            return
+        self._bounded(toks[3], scope, where, f"{sub.name}: extracted wiring {head}", EXTRACTED_MAX)
 
     def _coil_element(self, sub, scope, where, toks, elements):
         head = toks[0]
@@ -824,7 +855,7 @@ class _Reader:
         unknown = sorted(set(keys) - dev.keys)
         if unknown:
             self.problem(where, f"{name} sets {', '.join(unknown)}, which the rule does not allow on it")
-        values = {}
+        values = {"w": dev.fixed_w} if dev.fixed_w else {}
         for key, text in keys.items():
             try:
                 values[key] = _evaluate(text, scope)
@@ -836,7 +867,15 @@ class _Reader:
             if v != int(v) or v < 1:
                 self.problem(where, f"{name}: {key} = {v:g} is not a whole number >= 1")
                 return
-        mult = values.get("m", 1.0) * values.get("mult", 1.0)
+        if dev.kind == "mos" and "mult" in values:
+            # in the kit's MOSFET subcircuits mult only scales the mismatch (1/sqrt(l w mult)); the
+            # instance's m is its multiplier, so an m-fold device states mult = m or leaves it out
+            if values["mult"] != values.get("m", 1.0):
+                self.problem(where, f"{name}: mult = {values['mult']:g} is not its m = {values.get('m', 1.0):g} "
+                             "(the kit's MOSFET reads mult as the mismatch area factor of an m-fold device)")
+            mult = values.get("m", 1.0)
+        else:
+            mult = values.get("m", 1.0) * values.get("mult", 1.0)
         if mult > dev.m_max:
             self.problem(where, f"{name}: multiplier {mult:g} > {dev.m_max}")
         missing = [k for k in ("w", "l") if k not in values]

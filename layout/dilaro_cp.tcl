@@ -15,8 +15,10 @@
 #     run as 0.8 um tracks mirrored about the middle of the channel between the switch rows (vctrl in
 #     the middle, dum outside it behind a vdd / vss shield track), each tied at both ends of the array.
 #   - The switch drivers below the array: stage A, the enable gates, the bank's slice (each m=15 pair
-#     as 20 fingers of 1.5 times the unit width, ABBA order) and the base leg's slice; every NMOS strip
-#     over a PMOS strip with the same gate order.
+#     as 20 fingers of 1.5 times the unit width, ABBA order) and the base leg's slice (three times a
+#     bank slice's widths, for its long lines); every NMOS strip over a PMOS strip with the same gate
+#     order.  The full-length tracks of channel E2 put a static enable line between each pair of lines
+#     that switch in opposite senses (ua / uba, da / dba), which halved their coupling (23 to 13 fF).
 #   - Right of the array, by the ends of the vctrl / dum / vrep tracks they sense: the trim amplifier
 #     and the dummy buffer (input pairs ABBA), the vbpt diode and the PMOS tails, Rz (the kit's
 #     res_high_po cell); right of the drivers the MIM capacitors (the kit's cap_mim_m3_1 cells):
@@ -471,7 +473,7 @@ spine vrep [expr {$xR - 2.0}] {BCp BCn}
 set ytE1 [expr {$yRailD1 - 0.2}]
 set ybE1 [expr {$ytE1 - (0.35 + 0.6*10)}]
 set yN1 [expr {$ybE1 - 0.2}]
-set WNmax 3.0
+set WNmax 6.0
 set ytE2 [expr {$yN1 - $WNmax - 0.7}]
 set ybE2 [expr {$ytE2 - (0.35 + 0.6*14)}]
 set yP1 [expr {$ybE2 - 0.7}]
@@ -481,7 +483,7 @@ set ybE3 [expr {$ytE3 - (0.35 + 0.6*10)}]
 set yRailF2 [expr {$ybE3 - 0.2}] ; set yRailF1 [expr {$yRailF2 - 2.0}]
 
 chan E1 $ybE1 {ua|en_n|u0|u1 uba|eb|ub0|ub1 da|e|d0|d1 dba|e1|db0|db1 e1b|gpo0|gpo1 e1n|gpd0|gpd1 gno0|gno1 gnd0|gnd1 go1_m hd1_m}
-chan E2 $ybE2 {up|en_n|u0|u1 upb|e1n|ub0|ub1 dn|d0|d1 dnb|db0|db1 en acq ua uba da dba e eb e1 e1b}
+chan E2 $ybE2 {up|en_n|u0|u1 upb|e1n|ub0|ub1 dn|d0|d1 dnb|db0|db1 en acq ua da e uba dba eb e1 e1b}
 chan E3 $ybE3 {ua|en_n|u0|u1 uba|eb|ub0|ub1 da|e|d0|d1 dba|e1|db0|db1 e1b|gpo0|gpo1 e1n|gpd0|gpd1 gno0|gno1 gnd0|gnd1 gd1_m hn1_m}
 railfor E1 vss $yRailD1
 railfor E3 vdd $yRailF2
@@ -496,12 +498,12 @@ proc pair {x0 wn wp ln lp nregs pregs gates} {
 }
 set T15 {0.15 0.5}
 set xc 2.0
-# stage A: one inverter per PFD pin (N W=3, P W=6, two fingers each)
-set xc [pair $xc 1.5 3.0 $T15 $T15 {vss ua vss uba vss} {vdd ua vdd uba vdd} {up up upb upb}]
+# stage A: one inverter per PFD pin (N W=6, P W=12, two fingers each)
+set xc [pair $xc 3.0 6.0 $T15 $T15 {vss ua vss uba vss} {vdd ua vdd uba vdd} {up up upb upb}]
 spine ua [expr {$xc + 0.8}] {E1 E2 E3}
 spine uba [expr {$xc + 1.6}] {E1 E2 E3}
 set xc [expr {$xc + 2.4}]
-set xc [pair $xc 1.5 3.0 $T15 $T15 {vss da vss dba vss} {vdd da vdd dba vdd} {dn dn dnb dnb}]
+set xc [pair $xc 3.0 6.0 $T15 $T15 {vss da vss dba vss} {vdd da vdd dba vdd} {dn dn dnb dnb}]
 spine da [expr {$xc + 0.8}] {E1 E2 E3}
 spine dba [expr {$xc + 1.6}] {E1 E2 E3}
 set xc [expr {$xc + 2.6}]
@@ -521,7 +523,8 @@ spine e1 [expr {$xc + 0.8}] {E1 E2 E3}
 spine e1b [expr {$xc + 1.6}] {E1 E2 E3}
 set xc [expr {$xc + 2.6}]
 # slice 1 (the 15 acquisition legs, m = 15): each pair as 20 fingers of 1.5 times the unit width in
-# ABBA order (10 + 10; the bank's internal nodes are one net each, as in the schematic)
+# ABBA order (10 + 10; the bank's internal nodes are one net each, as in the schematic); stage B's
+# fingers 1.69 / 3.375 um (the schematic's 15 x 1.125 / 2.25 um within 0.2 %: 1.6875 is off the grid)
 proc abba {r0 r1 r2 r3 a b} {
     set regs {} ; set gts {}
     for {set k 0} {$k <= 20} {incr k} { lappend regs [lindex [list $r0 $r1 $r2 $r3] [expr {$k % 4}]] }
@@ -530,13 +533,13 @@ proc abba {r0 r1 r2 r3 a b} {
 }
 lassign [abba u1 vss ub1 vss ua uba] nr g
 lassign [abba u1 vdd ub1 vdd ua uba] pr g
-set xc [pair $xc 1.125 2.25 $T15 $T15 $nr $pr $g]
+set xc [pair $xc 1.69 3.375 $T15 $T15 $nr $pr $g]
 spine u1 [expr {$xc + 0.8}] {E1 E2 E3}
 spine ub1 [expr {$xc + 1.6}] {E1 E2 E3}
 set xc [expr {$xc + 2.4}]
 lassign [abba d1 vss db1 vss da dba] nr g
 lassign [abba d1 vdd db1 vdd da dba] pr g
-set xc [pair $xc 1.125 2.25 $T15 $T15 $nr $pr $g]
+set xc [pair $xc 1.69 3.375 $T15 $T15 $nr $pr $g]
 spine d1 [expr {$xc + 0.8}] {E1 E2 E3}
 spine db1 [expr {$xc + 1.6}] {E1 E2 E3}
 set xc [expr {$xc + 2.4}]
@@ -562,19 +565,19 @@ spine gnd1 [expr {$xc + 1.6}] {E1 E3 CD}
 set xc [expr {$xc + 2.6}]
 # slice 0 (the base leg): stage B, then gpo = nand(u0, e), gpd = nor(ub0, eb), gnd = nand(d0, e),
 # gno = nor(db0, eb)
-set xc [pair $xc 0.75 1.5 $T15 $T15 {u0 vss ub0} {u0 vdd ub0} {ua uba}]
+set xc [pair $xc 2.25 4.5 $T15 $T15 {u0 vss ub0} {u0 vdd ub0} {ua uba}]
 spine u0 [expr {$xc + 0.8}] {E1 E2 E3}
 spine ub0 [expr {$xc + 1.6}] {E1 E2 E3}
 set xc [expr {$xc + 2.4}]
-set xc [pair $xc 0.75 1.5 $T15 $T15 {d0 vss db0} {d0 vdd db0} {da dba}]
+set xc [pair $xc 2.25 4.5 $T15 $T15 {d0 vss db0} {d0 vdd db0} {da dba}]
 spine d0 [expr {$xc + 0.8}] {E1 E2 E3}
 spine db0 [expr {$xc + 1.6}] {E1 E2 E3}
 set xc [expr {$xc + 2.4}]
-set xc [pair $xc 2.0 1.0 $T15 $T15 {gpo0 - vss} {vdd gpo0 vdd} {u0 e}]
+set xc [pair $xc 6.0 3.0 $T15 $T15 {gpo0 - vss} {vdd gpo0 vdd} {u0 e}]
 set xc [expr {$xc + 0.6}]
-set xc [pair $xc 1.0 2.0 $T15 $T15 {vss gpd0 vss - gnd0} {gpd0 - vdd gnd0 vdd} {ub0 eb e d0}]
+set xc [pair $xc 3.0 6.0 $T15 $T15 {vss gpd0 vss - gnd0} {gpd0 - vdd gnd0 vdd} {ub0 eb e d0}]
 set xc [expr {$xc + 0.6}]
-set xc [pair $xc 0.5 4.0 $T15 $T15 {vss gno0 vss} {gno0 - vdd} {db0 eb}]
+set xc [pair $xc 0.75 6.0 $T15 $T15 {vss gno0 vss gno0 vss} {gno0 - vdd - gno0} {db0 eb eb db0}]
 spine gpo0 [expr {$xc + 0.8}] {E1 E3 AB}
 spine gpd0 [expr {$xc + 1.6}] {E1 E3 AB}
 spine gno0 [expr {$xc + 2.4}] {E1 E3 CD}

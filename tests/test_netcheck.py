@@ -389,3 +389,46 @@ def test_an_included_file_that_defines_a_block_again_is_refused(folder):
     with pytest.raises(NetlistError, match="defined twice"):
         check_deck(edit(".include cells.spice", ".include cells.spice\n.include more.sp", DECK), folder,
                    top="dilaro_top")
+
+
+# ---- a drawn block: its extraction ----------------------------------------------------------------
+
+DRAWN = (Path(__file__).resolve().parent / "cases" / "net_drawn.sp").read_text()
+
+
+def test_a_drawn_blocks_extraction_passes():
+    assert check(DRAWN) == ["dilaro_cp"]
+
+
+def test_the_extracted_wiring_is_bounded():
+    refused(edit("Cw2 vdd vss 9.5015e-13", "Cw2 vdd vss 2.1e-12", DRAWN), "extracted wiring")
+    refused(edit("Cw1 vctrl vss 9.4e-14", "Cw1 vctrl vss -1f", DRAWN), "extracted wiring")
+    refused(edit("Cw1 vctrl vss 9.4e-14", "Cw1 vctrl vctrl 9.4e-14", DRAWN), "both ends")
+    refused(edit("Cw1 vctrl vss 9.4e-14", "Cw1 vctrl 0 9.4e-14", DRAWN), "global ground")
+    refused(edit("Cw1 vctrl vss 9.4e-14", "Cw1 vctrl vss 9.4e-14 m=10", DRAWN), "Cw<n> net net value")
+
+
+def test_a_drawn_block_holds_no_estimates():
+    refused(after("Cw2 vdd vss 9.5015e-13", "Cw_vctrl vctrl vss 10f", DRAWN), "estimate in a drawn block")
+
+
+def test_extracted_wiring_only_in_a_drawn_block():
+    # the same capacitor in a block that is not drawn is a bare C
+    refused(after("Cw_y y vss 2f", "Cw7 y a 2f"), "not a transistor-level part")
+
+
+def test_the_fixed_width_resistor_takes_its_width_from_its_name():
+    refused(edit("sky130_fd_pr__res_high_po_1p41 l=3.06", "sky130_fd_pr__res_high_po_1p41 w=1.41 l=3.06",
+                 DRAWN), "does not allow")
+    refused(edit("sky130_fd_pr__res_high_po_1p41 l=3.06", "sky130_fd_pr__res_high_po_1p41 l=0.1", DRAWN),
+            "outside")
+    refused(edit("sky130_fd_pr__res_high_po_1p41 l=3.06", "sky130_fd_pr__res_high_po_1p40 l=3.06", DRAWN),
+            "without a size rule")
+
+
+def test_a_joined_finger_states_mult_equal_to_m():
+    x0 = "X0 vdd vbp ps1 vdd sky130_fd_pr__pfet_01v8 ad=1.8 pd=10.36 as=1.8 ps=10.36 w=10 l=0.5"
+    assert check(edit(x0, x0 + " m=150 mult=150", DRAWN)) == ["dilaro_cp"]
+    refused(edit(x0, x0 + " m=2 mult=3", DRAWN), "mult = 3 is not its m = 2")
+    refused(edit(x0, x0 + " mult=4", DRAWN), "mult = 4 is not its m = 1")
+    refused(edit(x0, x0 + " m=1001 mult=1001", DRAWN), "multiplier 1001")

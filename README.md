@@ -83,27 +83,38 @@ residue 2.1 ps against 6.5, docs/notes/logic-gear-time-slow.md).
 
 ## Layout
 
-The charge pump is the first drawn block: `layout/dilaro_cp.tcl`, a Magic script for this block alone
-(batch, the kit's rc file; `make layout-cp` writes build/layout/dilaro_cp.mag and .gds, and the
-schematic copy that LVS reads, the block file without its estimated wire loads). The 17 legs stand in
-one array (7 acquisition legs, the replica, the base leg in the middle, 8 acquisition legs) in four rows:
-PMOS sources, PMOS switches, NMOS switches, NMOS sources, with dummy fingers at the rows' ends; vctrl
-and the dummy node run mirrored in the channel between the switch rows, each dum track behind a supply
-track; the switch drivers lie under the array, the trim amplifier and the dummy buffer beside the
-ends of the tracks they sense, the kit's MIM and resistor cells to the right; a p+ guard ring and vss /
-vdd rings close it. `signoff run signoff/dilaro_cp.toml` (kind analog, the pump alone, with the locked
-signoff/dilaro_cp.limits.toml) ended **SIGNOFF PASS** on 2026-12-19 (build/signoff/dilaro_cp): DRC clean
-(Magic's full rules and the kit's KLayout deck), LVS matched (117 devices, 10 ports), the C-only
-extraction gives 2,969 fF of wiring, the cell is 246.3 × 117.1 µm (28,831 µm²), and cp_mismatch
-(`benches/cp.py`: tracking gear, output held at 0.40–1.30 V) is 0.31 / 0.48 / 0.27 % at tt / slow /
-fast on the extraction (limit 2 %); a planted layout fault (an open on the base leg's switch gate,
-tests/faults/layout_cp_open_gate.patch) is caught by LVS. Extracted wiring against the schematic's
-estimates: vctrl 94 fF (10), vbp 322 fF (20), ps1 274 fF (45), vrep 121 fF (3), gpo1 77 fF (30); the
-trim loop's step (copies of cp_trim.sp at tt including the extraction, runs build/runs/lay-cp-trim-ext2-tt
-and lay-cp-trim-sch-tt) overshoots 6.4 % against 3.8 % on the schematic.
-The whole loop, the model and the logic bench still simulate the pump's schematic: nothing in the
-results table above is extracted yet (signoff/pending). Picture: `docs/layout_cp.png`
+The charge pump is the drawn block: `layout/dilaro_cp.tcl`, a Magic script for this block alone
+(batch, the kit's rc file; `make layout-cp` writes build/layout/dilaro_cp.mag and .gds). The 17 legs
+stand in one array (7 acquisition legs, the replica, the base leg in the middle, 8 acquisition legs) in
+four rows: PMOS sources, PMOS switches, NMOS switches, NMOS sources, with dummy fingers at the rows'
+ends; vctrl and the dummy node run mirrored in the channel between the switch rows, each dum track
+behind a supply track; the switch drivers lie under the array, the trim amplifier and the dummy buffer
+beside the ends of the tracks they sense, the kit's MIM and resistor cells to the right; a p+ guard
+ring and vss / vdd rings close it. The cell is 247.6 × 117.1 µm (28,983 µm², signoff's
+dilaro_cp.area_um2); its C-only extraction holds 3,017 fF of wiring. Picture: `docs/layout_cp.png`
 (`make layout-cp-png`, rendered by KLayout from the built GDS).
+
+Two configurations judge it. `signoff/dilaro_cp.toml` (kind analog, the pump alone, with the locked
+signoff/dilaro_cp.limits.toml): DRC (Magic's full rules and the kit's KLayout deck), LVS against
+circuits/dilaro_cp.sp, the extraction, cp_mismatch on the extraction at every corner (`benches/cp.py`:
+tracking gear, output held at 0.40–1.30 V) and a planted layout fault (an open on the base leg's
+switch gate, tests/faults/layout_cp_open_gate.patch) that LVS must catch. In `signoff/dilaro.toml` the
+pump's cell has its layout, and every bench that holds the pump (model, loop, logic, match) simulates
+its extraction: `make extract-cp` takes signoff's own extraction of the layout (`signoff extract`,
+capacitance only, with the schematic's net names) and joins its parallel fingers
+(`python3 -m dilaro.extracted`: 695 MOSFET lines become 150 with m = mult = N; every capacitor kept),
+which ran the PFD + pump + filter bench in 1.5 minutes against 6.5 and gave the same zero-charge offset
+(1.76 ps, tt). The block file carries no wire-load estimates any more; the loop bench's netlist
+reading (dilaro.netcheck) takes the extraction's capacitors in the drawn block only.
+
+Extracted wiring against the schematic's former estimates: vctrl 94 fF (10), dum 359 fF (10), vbp
+319 fF (20), ps1 274 fF (45), vrep 120 fF (3), stage A's outputs ua / da 54 / 59 fF (20), the base
+leg's switch gates 23–30 fF (2), the bank's gpo1 77 fF (30). The first drawing passed DRC, LVS and
+cp_mismatch (0.31 / 0.48 / 0.27 %) but its base slice could not switch within the PFD's 240 ps reset
+pulse on those loads: PFD + pump + filter gave 0.027 fC/ps where 0.11 is right, and the match bench's
+fit failed. Stage A is now 12/6 µm and the base slice three times a bank slice's widths
+(docs/notes/layout-cp-driver-load.md); extracted, the zero-charge offsets are −1.76 ps (tracking) and
+−0.19 ps (acquisition) at tt, with charge gains of 0.1168 and 1.845 fC/ps.
 
 Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
 release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step

@@ -43,7 +43,8 @@ netlists and RTL have moved on, they are the authority and this page is brought 
 Kit devices only: sky130_fd_pr__nfet_01v8 / pfet_01v8 (lvt where stated), cap_mim_m3_1, res_high_po,
 MOS varactor (cap_var_lvt or an nfet in an n-well). No ideal source, switch, delay or amplifier inside or
 between blocks; benches drive supplies, the reference and register pins only. Schematics are simulated with
-junction areas (ad/as/pd/ps) and estimated wire loads.
+junction areas (ad/as/pd/ps) and estimated wire loads; the drawn pump (dilaro_cp) carries no estimates, and
+every bench simulates its extraction (capacitance only, its parallel fingers joined).
 
 ## Logic: rtl/, one module a file, top dilaro_ctrl, clocked by clk_logic (78.125 MHz)
 
