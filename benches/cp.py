@@ -4,8 +4,9 @@ output voltage in the tracking gear, and their worst mismatch over 0.4-1.3 V.
 Runs benches/blocks/cp_window.sp (DC sweeps with up held on and with dn held on, the output held by
 an ideal source of the bench; its header says what else the bench stands in for) at the corner that
 signoff gives ($SIGNOFF_CORNER, its header $SIGNOFF_HEADER and netlist $SIGNOFF_NETLIST: the pump's
-extraction under `signoff run`; by hand, the corner's models and the schematic), in $SIGNOFF_DIR
-(else build/runs/cp-CORNER). Prints:
+extraction under `signoff run`; by hand, the corner's models and signoff/dilaro.toml's cells, the pump
+as its joined extraction from `make layout-cp extract-cp`), in $SIGNOFF_DIR (else build/runs/cp-CORNER).
+Prints:
     mismatch_pct        worst |Iup - Idn| / ((Iup + Idn) / 2), % (dilaro.measure.pump_mismatch)
     mismatch_at_v       the output voltage where it is worst (V)
     mismatch_signed_pct the same with its sign (up stronger > 0)

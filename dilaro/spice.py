@@ -3,8 +3,9 @@
 A run is a folder holding the corner's model header (header.spice), the leaf blocks (cells.spice),
 a .spiceinit and the deck. Under `signoff run` the header and the cells are the files that signoff
 wrote ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); a bench started by hand builds both here, from the
-corners of the locked limits file and the [[cell]] schematics of signoff/dilaro.toml, so that the
-two ways of running simulate the same circuit with the same models.
+corners of the locked limits file and the [[cell]] entries of signoff/dilaro.toml (a drawn block's
+`extracted` netlist, which `make layout-cp extract-cp` builds, else its schematic), so that the two
+ways of running simulate the same circuit with the same models.
 
 A deck names its inputs as `.include header.spice` and `.include cells.spice`, and the project's
 other files as $ROOT/...; it prints figures as "name = value" (meas, print, echo).
@@ -66,9 +67,10 @@ def header_text(corner):
 
 
 def leaf_cells():
-    """The [[cell]] entries of signoff/dilaro.toml: name -> schematic path."""
+    """The [[cell]] entries of signoff/dilaro.toml: name -> the netlist simulated (a drawn block's
+    extracted key, else its schematic)."""
     config = tomllib.loads((ROOT / "signoff" / "dilaro.toml").read_text())
-    return {c["name"]: ROOT / c["schematic"] for c in config.get("cell", [])}
+    return {c["name"]: ROOT / c.get("extracted", c["schematic"]) for c in config.get("cell", [])}
 
 
 def netlist_text(names=None):
@@ -77,7 +79,8 @@ def netlist_text(names=None):
     chosen = cells if names is None else {n: cells[n] for n in names}
     missing = [str(p) for p in chosen.values() if not p.exists()]
     if missing:
-        raise SimError(f"missing block files: {', '.join(missing)}")
+        raise SimError(f"missing block files: {', '.join(missing)} (a drawn block's extraction: "
+                       "make layout-cp extract-cp)")
     return "".join(f"* {n}\n{p.read_text()}\n" for n, p in chosen.items())
 
 
