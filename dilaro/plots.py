@@ -7,7 +7,7 @@
 lock: the phase error at the PFD's inputs (fb edge minus ref edge, per reference cycle, from the
 preset's release on) and the varactors' control voltage against time, with the gear change and the
 reference's phase step marked, from the waveforms that benches/loop.py wrote in that folder (the
-schematic, at the corner of that run).
+drawn pump's extraction with the other blocks' schematics, at the corner of that run).
 overlay: the transistor loop's response to the reference's phase step against the model's, both
 relative to their mean of the 10 errors before the step (benches/loop.py writes both: loop_waves.txt
 and model_step.txt), with the worst difference that gives model_error_pct.
@@ -108,7 +108,7 @@ def overlay(folder, png, title):
     tr = (errors[after][:k] - before) * 1e12
     x = (times[after][:k] - times[after][0]) * 1e9
     fig, ax = plt.subplots(figsize=(7, 3.6))
-    ax.plot(x, tr, "o-", ms=3, lw=0.8, label="transistors (schematic, benches/loop.py)")
+    ax.plot(x, tr, "o-", ms=3, lw=0.8, label="transistors (pump extracted, benches/loop.py)")
     ax.plot(m[:k, 0] * 1e9, m[:k, 1] * 1e12, "s--", ms=3, lw=0.8, label="model (dilaro.model, this corner's block runs)")
     ax.set_xlabel("time after the reference's phase step (ns)")
     ax.set_ylabel("phase error less its value before (ps)")
@@ -137,7 +137,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.what == "lock":
         lock_transient(args.folder, args.png, args.title or
-                       "Dilaro lock transient, whole transistor loop (schematic), benches/loop.py")
+                       "Dilaro lock transient, whole transistor loop (pump extracted), benches/loop.py")
     elif args.what == "overlay":
         overlay(args.folder, args.png, args.title or "Phase-step response: transistors and model")
     else:

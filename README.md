@@ -30,36 +30,66 @@ search rule); the pump's layout script in `layout/`; design failures in `docs/no
 
 ## Results
 
-Figures from the runs of 2026-12-19 named in each row (every transistor figure is from the schematic,
-with junction areas and estimated wire loads; nothing in this table is extracted yet: the pump is drawn
-(see Layout) but the loop still simulates its schematic; every
-model figure is the sampled loop model fed with block runs that the same bench made at that corner).
-The model bench is `python3 benches/model.py --corner C` (runs build/runs/lead-model5-C); the loop
-bench is `python3 benches/loop.py --corner C` (runs build/runs/lead-loop5-C, 46-50 minutes each, three
-side by side on 8 cores); CI's own runs of both, under signoff, are the figures that gate.
+Figures from the runs of 2026-12-19 named below. The pump is drawn (see Layout): every transistor
+figure of the loop, model, logic and match benches simulates its extraction (capacitance only; signoff's
+extraction of layout/dilaro_cp.tcl with the parallel fingers joined) together with the other blocks'
+schematics (junction areas and estimated wire loads), and is marked **extracted**; **model** figures are
+the sampled loop model fed with block runs that the same bench made at that corner on the same netlists.
+The runs are `signoff run signoff/dilaro.toml --only spec` on commit cb40fda's circuits
+(build/signoff/dilaro/spec/BENCH/CORNER: `benches/model.py`, `benches/loop.py`, `benches/logic.py`,
+`benches/match.py`); the loop bench took 94-100 minutes a corner there, three side by side on 8 cores
+beside the other benches. CI's own runs of the same benches, under signoff, are the figures that gate.
+Read at the slow corner, as the specification asks, with tt and fast beside it:
 
-| row (limit) | tt | slow / fast | from | bench | state |
+| row (limit) | slow | tt / fast | from | bench | state |
 |---|---|---|---|---|---|
-| range_low: fmin ≤ 3.89 GHz | 3.622 GHz | 3.520 / 3.687 GHz | schematic (oscillator block runs, 16 bands at 0.35-1.35 V) | `benches/model.py` | met |
-| range_high: fmax ≥ 4.08 GHz | 4.359 GHz | 4.287 / 4.368 GHz | schematic (same runs) | `benches/model.py` | met |
-| band_overlap ≥ 25 % of a step | 357 % | 209 / 478 % | schematic (same runs) | `benches/model.py` | met |
-| track_bandwidth 1.4–2.6 MHz | 1.84 MHz (N = 25; 2.06 at N = 26) | 2.40 / 1.64 MHz | model (sampled), this corner's block runs | `benches/model.py` | met |
-| track_peaking ≤ 2.5 dB | 1.13 dB | 0.79 / 1.61 dB | model (sampled) | `benches/model.py` | met |
-| acq_peaking ≤ 2.5 dB | 1.25 dB | 0.86 / 1.83 dB | model (sampled) | `benches/model.py` | met |
-| acq_bandwidth 5.6–10.4 MHz (stretch) | 6.88 MHz | 9.23 / 5.97 MHz | model (sampled) | `benches/model.py` | met (stretch) |
+| range_low: fmin ≤ 3.89 GHz | 3.520 GHz | 3.622 / 3.687 GHz | schematic (oscillator block runs, 16 bands at 0.35-1.35 V) | `benches/model.py` | met |
+| range_high: fmax ≥ 4.08 GHz | 4.287 GHz | 4.359 / 4.368 GHz | schematic (same runs) | `benches/model.py` | met |
+| band_overlap ≥ 25 % of a step | 209 % | 357 / 478 % | schematic (same runs) | `benches/model.py` | met |
+| track_bandwidth 1.4–2.6 MHz | 2.35 MHz (N = 26) | 2.18 / 1.81 MHz | model, with the extracted pump's block runs | `benches/model.py` | met |
+| track_peaking ≤ 2.5 dB | 0.80 dB | 1.09 / 1.49 dB | model | `benches/model.py` | met |
+| acq_peaking ≤ 2.5 dB | 0.83 dB | 1.16 / 1.65 dB | model | `benches/model.py` | met |
+| acq_bandwidth 5.6–10.4 MHz (stretch) | 9.73 MHz | 8.61 / 6.85 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs (±1 % start, N = 25 and 26) | 1.12 µs | 1.12 / 1.12 µs | model, through the logic's gear rule (GEAR_TIME 64) | `benches/model.py` | met |
 | jitter ≤ 4 ps rms (stretch ≤ 3) | not built | | model (.noise + ISF estimate) | | pending (a later issue) |
 | relock_standby ≤ 0.6 µs, fallback_lock_time ≤ 2 µs (stretch) | not built | | model | | stretch, not measured |
-| lock_tt: locked = 1 | 1 | | schematic, whole loop | `benches/loop.py` | met |
-| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | schematic, whole loop | `benches/loop.py` | met |
-| gear_kick ≤ 15 ps | 4.49 ps (gear step 4.35 ps) | 1.00 / 2.58 ps (steps −0.98 / 2.44 ps) | schematic, whole loop | `benches/loop.py` | met |
-| static_phase_error ≤ 25 ps | 10.1 ps | 15.6 / 14.1 ps | schematic, whole loop | `benches/loop.py` | met |
-| ref_spur ≤ −40 dBc | −88.7 dBc (fref/2: −108.6) | −89.6 / −88.1 dBc (fref/2: −111.7 / −90.6) | schematic, whole loop, the gain at the lock point | `benches/loop.py` | met |
-| power ≤ 40 mW at fast | 16.8 mW | 14.7 / 19.5 mW | schematic, whole loop (analog blocks and the kit cells on the logic's pins) | `benches/loop.py` | met |
-| model_agreement ≤ 20 % | 5.8 % | 14.9 / 4.1 % | model against schematic, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
-| static_phase_error_mismatch ≤ 25 ps | not built (the match bench comes with the pump's layout) | | schematic, mismatch | | pending |
-| logic_failures = 0, logic_cases ≥ 7 | 0 failures of 14 cases | | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
+| lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
+| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop | `benches/loop.py` | met |
+| gear_kick ≤ 15 ps | 0.77 ps (gear step −0.60 ps) | 3.09 / 7.18 ps | extracted, whole loop | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | 7.09 ps | 4.99 / 3.46 ps | extracted, whole loop | `benches/loop.py` | met |
+| ref_spur ≤ −40 dBc | −85.3 dBc (fref/2: −114.7) | −83.2 / −84.6 dBc | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
+| power ≤ 40 mW at fast | 15.1 mW | 17.3 / 20.0 mW | extracted, whole loop (analog blocks and the kit cells on the logic's pins) | `benches/loop.py` | met |
+| model_agreement ≤ 20 % | 13.2 % | 3.5 / 3.5 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
+| static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 17.1 ps (1.8 to 17.1) | extracted, the kit's mismatch, fixed seeds | `benches/match.py` | met |
+| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 14 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
 | setup/hold slack ≥ 0, route_violations = 0 | not built | | logic, OpenROAD | | pending (a later issue) |
+
+The whole loop, schematic pump against the drawn one (the schematic column is the runs of the issue
+before, build/runs/lead-loop5-C, which CI reproduced on commit 5451d87; the drawn pump's drivers are
+also larger than that schematic's, see Layout):
+
+| loop figure | schematic pump tt / slow / fast | extracted pump tt / slow / fast |
+|---|---|---|
+| locked | 1 / 1 / 1 | 1 / 1 / 1 |
+| gear kick (gear step) | 4.49 (4.35) / 1.00 (−0.98) / 2.58 (2.44) ps | 3.09 (2.97) / 0.77 (−0.60) / 7.18 (7.01) ps |
+| static phase error | 10.1 / 15.6 / 14.1 ps | 4.99 / 7.09 / 3.46 ps |
+| reference spur | −88.7 / −89.6 / −88.1 dBc | −83.2 / −85.3 / −84.6 dBc |
+| power | 16.8 / 14.7 / 19.5 mW | 17.3 / 15.1 / 20.0 mW |
+| model error | 5.8 / 14.9 / 4.1 % | 3.5 / 13.2 / 3.5 % |
+| loop bench's time | 46-50 minutes | 94-100 minutes (beside the other benches) |
+
+The match bench (`benches/match.py`, five fixed-seed samples at tt, the kit's mismatch from signoff's
+header) runs the model's PFD + pump + filter deck with the reference and a delayed copy of it: the
+tracking gear's zero-charge offset is −10.1, +1.8, −17.1, −2.9 and −11.0 ps (charge gain 0.118-0.150
+fC/ps), against −1.4 ps without mismatch. Faults (tests/faults/, each planted by signoff in a copy):
+logic_inverted_search (the band search's sense inverted) must fail logic_failures;
+bias_cp_mirror_double (the bias block's mirror to the pump with 4 units instead of 2: the pump at twice
+its current) must fail track_bandwidth (4.98 MHz at slow in `signoff sim` on the patched copy);
+pfd_fb_evaluate_narrow (the PFD's fb-side evaluate NMOS at 0.42 µm instead of 2) must fail
+static_phase_error_mismatch (52.8 ps nominal on a patched copy of the drawing before the bank's stage B
+change); and, in signoff/dilaro_cp.toml,
+layout_cp_open_gate must fail LVS. The pump's former schematic fault (its base leg doubled) was replaced
+by the bias block's, since the benches no longer simulate the pump's schematic.
 
 The loop bench's run, at each corner: the logic (rtl/dilaro_ctrl.sv under Icarus in ngspice, every pin
 through kit cells) brings up the bias (8 cycles), enables the pump under preset (4 cycles) and releases
@@ -68,9 +98,12 @@ the oscillator's own runs at the measured preset voltage (tt 9, slow 7, fast 10)
 release sets the reference's phase there so that every corner starts from fb − ref = +0.8 ns
 (docs/notes/loop-release-phase.md). The control line stayed inside the pump's matched window throughout
 at every corner (0 ns past 0.35 V .. vdd − 0.35 V), and the 10 errors before the gear change spanned
-0.12 / 0.36 / 0.46 ps (tt / slow / fast). Lock detect fires 3 windows after the release and the gear
-changes GEAR_TIME = 64 cycles later (about 1.33 µs); the reference steps 100 ps at 1.7 µs and the run
-ends at 1.98 µs.
+0.13 / 0.44 / 0.16 ps (tt / slow / fast). Lock detect fires 3 windows after the release and the gear
+changes GEAR_TIME = 64 cycles later (at 1.33 µs); the reference steps 100 ps at 1.7 µs and the run
+ends at 1.98 µs. With the drawn pump the gear step grew at fast (7.0 ps against 2.4) as the PFD + pump
++ filter bench's gap between the gears did (5.3 ps at fast, 3.0 at tt, 0.8 at slow: signoff/pending,
+pump-gear-gap), and the static error fell at every corner (the drawn drivers are faster than the
+schematic's were).
 
 Two repairs made the tt corner lock and brought the slow corner's static error inside its limit (the
 runs before them, build/runs/lead-loop3-C, are void for these rows): the loop deck had carried
@@ -102,9 +135,10 @@ switch gate, tests/faults/layout_cp_open_gate.patch) that LVS must catch. In `si
 pump's cell has its layout, and every bench that holds the pump (model, loop, logic, match) simulates
 its extraction: `make extract-cp` takes signoff's own extraction of the layout (`signoff extract`,
 capacitance only, with the schematic's net names) and joins its parallel fingers
-(`python3 -m dilaro.extracted`: 695 MOSFET lines become 150 with m = mult = N; every capacitor kept),
-which ran the PFD + pump + filter bench in 1.5 minutes against 6.5 and gave the same zero-charge offset
-(1.76 ps, tt). The block file carries no wire-load estimates any more; the loop bench's netlist
+(`python3 -m dilaro.extracted`: 695 MOSFET lines become 150 with m = mult = N; every capacitor kept):
+a 15-20 ns PFD + pump + filter deck ran in 15 s instead of 114 s, the tracking gear's zero-charge offset
+was the same (1.76 ps at tt, an earlier drawing) and the pump's DC mismatch the same to four digits
+(−0.3078 %, tt). The block file carries no wire-load estimates any more; the loop bench's netlist
 reading (dilaro.netcheck) takes the extraction's capacitors in the drawn block only.
 
 Extracted wiring against the schematic's former estimates: vctrl 94 fF (10), dum 359 fF (10), vbp
@@ -112,15 +146,21 @@ Extracted wiring against the schematic's former estimates: vctrl 94 fF (10), dum
 leg's switch gates 23–30 fF (2), the bank's gpo1 77 fF (30). The first drawing passed DRC, LVS and
 cp_mismatch (0.31 / 0.48 / 0.27 %) but its base slice could not switch within the PFD's 240 ps reset
 pulse on those loads: PFD + pump + filter gave 0.027 fC/ps where 0.11 is right, and the match bench's
-fit failed. Stage A is now 12/6 µm and the base slice three times a bank slice's widths
-(docs/notes/layout-cp-driver-load.md); extracted, the zero-charge offsets are −1.76 ps (tracking) and
-−0.19 ps (acquisition) at tt, with charge gains of 0.1168 and 1.845 fC/ps.
+fit failed. Stage A is now 12/6 µm, the base slice three times a bank slice's widths, and the bank's
+stage B 1.5 times the unit, which the slow corner needed (docs/notes/layout-cp-driver-load.md).
+Extracted, the model bench's block runs give the PFD's minimum pulse 241 / 322 / 186 ps and the
+zero-charge offsets tracking / acquisition −1.44 / −4.39 ps (tt), +3.20 / +2.42 ps (slow) and
+−4.39 / −9.70 ps (fast), with acquisition gains of 1.87 / 1.75 / 1.93 fC/ps
+(build/signoff/dilaro/spec/model/C/blocks/pfd_{track,acq}); with fb made by the divider's own
+counters (benches/blocks/pfd_cp_fbgears.sp, runs build/runs/ext-fbgears-C) −6.46 / −9.49, −6.14 / −7.27
+and −6.35 / −11.80 ps (schematic: −13.7 / −16.7, −14.3 / −15.1, −16.7 / −19.4). cp_mismatch on signoff's extraction:
+0.31 / 0.48 / CPFAST % at tt / slow / fast (limit 2 %).
 
 Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
 release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
 response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
-phase in both gears, continuous and sampled, with tt's block runs), all from the runs above by
-`python3 -m dilaro.plots` (as `make plots` does); `docs/vco_tuning_tt.png` (the 16 bands at tt, the first cut's oscillator, unchanged).
+phase in both gears, continuous and sampled, with tt's block runs), all from the loop runs above
+(build/signoff/dilaro/spec/loop/C) by `python3 -m dilaro.plots` (as `make plots` does); `docs/vco_tuning_tt.png` (the 16 bands at tt, the first cut's oscillator, unchanged).
 
 ## Sign-off
 
@@ -137,10 +177,10 @@ file `signoff/dilaro.limits.toml` (an equal copy of the shared lock), included f
 On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, Yosys, Magic, Netgen,
 KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
-1. The main job, the whole transistor loop at one corner (about 45 minutes at tt beside two others),
-   printing its figures:
+1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (about 95
+   minutes at tt beside two others and the other benches), printing its figures:
 
-       python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib && make loop CORNER=tt
+       python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib && make layout-cp extract-cp && make loop CORNER=tt
 
 2. The tests (known-answer tests of the measurements, the netlist reading, the band search rule, the
    model, the block runs' parsing, the oscillator-table arithmetic and the logic bench's results file):
@@ -152,12 +192,19 @@ KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
    netlist); `make logic` (the cocotb bench closed around the model).
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the co-simulated logic from
-source, draws the pump's layout from its script (`make layout-cp`), runs the logic's synthesis and unit benches and the tests, then `signoff run` on each
-configuration in `signoff/` (`signoff/dilaro.toml`, the whole IP, and `signoff/dilaro_cp.toml`, the drawn pump). On a clean clone with an empty HOME on 2026-12-19 (commit 5451d87) it took 2961 s (49 minutes) on 8 cores: `signoff/dilaro.toml` ended SIGNOFF OPEN (16 of the 23 spec items passed, both faults caught, everything that failed on the pending list) and `signoff/dilaro_cp.toml` SIGNOFF PASS (DRC, LVS, extraction, cp_mismatch at every corner, the layout fault caught); the three loop runs, about 40-50 minutes each side by side, dominate (the figures of its runs equal those in the tables above).
+source, draws the pump's layout from its script and builds its joined extraction (`make layout-cp
+extract-cp`), runs the logic's synthesis and unit benches and the tests, then `signoff run` on each
+configuration in `signoff/` (`signoff/dilaro.toml`, the whole IP, and `signoff/dilaro_cp.toml`, the drawn
+pump). With the pump's extraction in the loop it takes far longer than its aim of 30 minutes: the three
+loop runs, 80-100 minutes each side by side on 8 cores, dominate (signoff/pending: loop-run-time); its
+measured time on a clean clone is in the closing note of the pump-layout issue. On a clean clone of
+commit 5451d87 (the pump's schematic in the loop) it took 2961 s (49 minutes) on 8 cores.
 
 Other targets: `make model CORNER=...` (block runs and the model's rows at one corner, 4-5 minutes),
-`make layout-cp` (the pump's layout, seconds), `python3 benches/cp.py --corner C` (the pump alone: its
-mismatch over 0.4-1.3 V, on the schematic when run by hand),
+`make layout-cp extract-cp` (the pump's layout and its joined extraction, under a minute),
+`python3 benches/cp.py --corner C` (the pump alone: its mismatch over 0.4-1.3 V, on the joined
+extraction when run by hand; every bench run by hand takes signoff/dilaro.toml's cells, the pump's
+extraction among them),
 `make plots CORNER=...` (the lock transient, the model overlay and the Bode plot from a `make loop` run),
 `make divider CORNER=...` (the divider's input window and the oscillator + divider in the target and
 end bands, about 15 minutes a corner), `make tuning CORNER=...` (the oscillator's tuning table),
