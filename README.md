@@ -124,7 +124,7 @@ ends; vctrl and the dummy node run mirrored in the channel between the switch ro
 behind a supply track; the switch drivers lie under the array, the trim amplifier and the dummy buffer
 beside the ends of the tracks they sense, the kit's MIM and resistor cells to the right; a p+ guard
 ring and vss / vdd rings close it. The cell is 247.6 × 117.1 µm (28,983 µm², signoff's
-dilaro_cp.area_um2); its C-only extraction holds 3,017 fF of wiring. Picture: `docs/layout_cp.png`
+dilaro_cp.area_um2); its C-only extraction holds 3,022 fF of wiring (signoff's dilaro_cp.wiring_fF). Picture: `docs/layout_cp.png`
 (`make layout-cp-png`, rendered by KLayout from the built GDS).
 
 Two configurations judge it. `signoff/dilaro_cp.toml` (kind analog, the pump alone, with the locked
@@ -154,7 +154,7 @@ zero-charge offsets tracking / acquisition −1.44 / −4.39 ps (tt), +3.20 / +2
 (build/signoff/dilaro/spec/model/C/blocks/pfd_{track,acq}); with fb made by the divider's own
 counters (benches/blocks/pfd_cp_fbgears.sp, runs build/runs/ext-fbgears-C) −6.46 / −9.49, −6.14 / −7.27
 and −6.35 / −11.80 ps (schematic: −13.7 / −16.7, −14.3 / −15.1, −16.7 / −19.4). cp_mismatch on signoff's extraction:
-0.31 / 0.48 / CPFAST % at tt / slow / fast (limit 2 %).
+0.31 / 0.48 / 0.27 % at tt / slow / fast (limit 2 %; CI's run of commit c491234).
 
 Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
 release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
@@ -196,9 +196,14 @@ source, draws the pump's layout from its script and builds its joined extraction
 extract-cp`), runs the logic's synthesis and unit benches and the tests, then `signoff run` on each
 configuration in `signoff/` (`signoff/dilaro.toml`, the whole IP, and `signoff/dilaro_cp.toml`, the drawn
 pump). With the pump's extraction in the loop it takes far longer than its aim of 30 minutes: the three
-loop runs, 80-100 minutes each side by side on 8 cores, dominate (signoff/pending: loop-run-time); its
-measured time on a clean clone is in the closing note of the pump-layout issue. On a clean clone of
-commit 5451d87 (the pump's schematic in the loop) it took 2961 s (49 minutes) on 8 cores.
+loop runs, 86-97 minutes each side by side on 8 cores, dominate (signoff/pending: loop-run-time). On a
+clean clone with an empty HOME on 2026-12-19 (commit c491234; the commit after it changes only this
+README, the pending list's text, the plots' labels and the plots) it took 6589 s (110 minutes) on 8
+cores: `signoff/dilaro.toml` ended SIGNOFF OPEN (17 of the 23 spec items passed, the 6 others on the
+pending list: jitter and the flow's five rows; the three faults caught) and `signoff/dilaro_cp.toml`
+SIGNOFF PASS (DRC, LVS, extraction, cp_mismatch at every corner, the layout fault caught); its loop
+figures equal those of the tables above to the last digit. With the pump's schematic in the loop
+(commit 5451d87) it took 2961 s.
 
 Other targets: `make model CORNER=...` (block runs and the model's rows at one corner, 4-5 minutes),
 `make layout-cp extract-cp` (the pump's layout and its joined extraction, under a minute),
