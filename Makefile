@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build test loop model logic plots divider signoff tuning loopcalc clean
+.PHONY: all build test loop model logic plots phase-noise standby-demo datasheet divider signoff tuning loopcalc clean flow
 
 all: build
 
@@ -12,6 +12,7 @@ build: cosim
 include benches/cosim/cosim.mk
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # The project's own tests (measurements, netlist reading, logic arithmetic).
 test: build
@@ -34,6 +35,21 @@ plots:
 	$(PYTHON) -m dilaro.plots lock build/runs/loop-$(CORNER) docs/lock_transient_$(CORNER).png
 	$(PYTHON) -m dilaro.plots overlay build/runs/loop-$(CORNER) docs/model_overlay_$(CORNER).png
 	$(PYTHON) -m dilaro.plots bode build/runs/loop-$(CORNER) docs/bode_$(CORNER).png
+
+# Phase noise by source and the total (an estimate: .noise and the oscillator's ISF) from a model
+# bench's run folder (make model CORNER=... first).
+phase-noise:
+	$(PYTHON) -m dilaro.plots phase-noise build/runs/model-$(CORNER) docs/phase_noise_$(CORNER).png
+
+# The standby-wake sequence once on the whole transistor loop at tt (about 90 minutes on one core):
+# lock, standby by the pin, wake, relock in the kept band; its figures are in the README.
+standby-demo: build
+	$(PYTHON) benches/standby.py --corner tt
+
+# docs/datasheet.md from a whole signoff run (make signoff first; the generator is dilaro/datasheet.py).
+DATASHEET_RUN ?= build/signoff/dilaro/spec
+datasheet:
+	$(PYTHON) -m dilaro.datasheet --values $(DATASHEET_RUN)/values.csv --runs $(DATASHEET_RUN) --out docs/datasheet.md
 
 # The divider's input window (ideal sine) and the oscillator + divider at the ends and middle of the
 # control range, in the bands that hold the targets and at both ends of the code (a longer sweep:

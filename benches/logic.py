@@ -18,6 +18,12 @@ What it does, in order:
    A failing case is a figure (failures > 0). The bench exits non-zero, with no figures, when the
    block runs or the simulation can't run (a missing tool, a build error, a crashed simulator), when
    the results file is missing or unreadable, or when it holds fewer cases than the module defines.
+
+Option --netlist FILE: the same cases on a gate netlist of dilaro_ctrl in place of rtl/*.sv (the flow's
+routed netlist, 6_final.v, for the flow bench), with the kit's functional cell models
+($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog: primitives.v and sky130_fd_sc_hd.v, FUNCTIONAL,
+flops delayed 50 ps by UNIT_DELAY, as rtl/rtl.mk's rtl-gl target compiles them). Without it the bench
+runs the RTL, as it always has.
 """
 
 import argparse
@@ -75,11 +81,27 @@ def _follow(log, stop):
                 print("  " + line.split("cocotb.regression", 1)[1].strip(), flush=True)
 
 
-def run_cases(params_file, folder):
-    """Build the logic and run the cocotb cases with the parameters in params_file; returns
-    (cases, failures, rows) from the results file."""
+def gate_sources(netlist):
+    """(sources, defines) of a gate netlist of dilaro_ctrl with the kit's functional cell models."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"gate netlist {netlist} not found")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    cells = [models / "primitives.v", models / "sky130_fd_sc_hd.v"]
+    for path in cells:
+        if not path.is_file():
+            raise BenchError(f"the kit's cell model {path} not found")
+    return [netlist.resolve()] + cells, {"FUNCTIONAL": 1, "UNIT_DELAY": "#0.05"}
+
+
+def run_cases(params_file, folder, netlist=None):
+    """Build the logic (rtl/*.sv, or the gate netlist with the kit's cell models) and run the cocotb
+    cases with the parameters in params_file; returns (cases, failures, rows) from the results file."""
     from cocotb_tools.runner import get_runner
-    sources = sorted(ROOT.glob("rtl/*.sv"))
+    if netlist is None:
+        sources, defines = sorted(ROOT.glob("rtl/*.sv")), {}
+    else:
+        sources, defines = gate_sources(netlist)
     if not sources:
         raise BenchError("no rtl/*.sv sources")
     folder = Path(folder)
@@ -92,7 +114,7 @@ def run_cases(params_file, folder):
     runner = get_runner("icarus")
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"),
-                     always=True, log_file=folder / "build.log")
+                     always=True, log_file=folder / "build.log", defines=defines)
     except (RuntimeError, OSError) as error:
         raise BenchError(f"the logic did not build with Icarus ({error}); see {folder / 'build.log'}") from None
     stop = threading.Event()
@@ -130,6 +152,9 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR, else build/runs/logic)")
     parser.add_argument("--parallel", type=int, default=min(CORES, os.cpu_count() or 1),
                         help="parallel ngspice runs of the block runs (default 2)")
+    parser.add_argument("--netlist", default=None,
+                        help="run the cases on this gate netlist of dilaro_ctrl with the kit's functional cell "
+                             "models (default: the RTL, rtl/*.sv)")
     args = parser.parse_args(argv)
     start = time.monotonic()
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic").resolve()
@@ -152,7 +177,10 @@ def main(argv=None):
     print(f"logic bench: block runs took {t_blocks:.0f} s; parameters in {params_file}", flush=True)
     print(f"logic bench: cocotb cases of benches/logic/{TEST_MODULE}.py on Icarus, log {folder / 'sim.log'}",
           flush=True)
-    cases, failures, rows = run_cases(params_file, folder)
+    if args.netlist is not None:
+        print(f"logic bench: on the gate netlist {Path(args.netlist).resolve()} with the kit's functional "
+              f"cell models", flush=True)
+    cases, failures, rows = run_cases(params_file, folder, netlist=args.netlist)
     for name, verdict, why in rows:
         print(f"  {verdict.upper():4s} {name}" + (f"  ({why.splitlines()[0][:160]})" if why else ""))
     print(f"cases = {cases}")

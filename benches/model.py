@@ -29,7 +29,26 @@ through dilaro.spice, or building the same files when run by hand (`python3 benc
                                  acquisition still was from settled when the gear changed)
    The figures are the sampled loop's (the pump acts once a reference period), the continuous ones
    are printed beside them (prefix ct_), and each N's own figures too.
-Every figure is from the model fed with this corner's block runs, or (step 2) from the schematic.
+4. Standby and the fallback (model, standby_and_fallback()):
+       relock_time_us            relock from standby with the kept band (dilaro.model.relock_run): the
+                                 wake's 16 clk_logic edges to the preset's release (204.8 ns, the pin
+                                 falling just after an edge), then from every filter node at vpreset
+                                 (what the preset holds through standby and the wake's waits) in the
+                                 kept band, through the gear change, to within 10 ps; the worst of
+                                 N = 25 and 26 and of four fb phases at the release; registers at reset
+                                 (relock_time_gear16_us: the same with GEAR_TIME = 16)
+       fallback_lock_time_us     the lock_time start with hold_narrow set (the tracking gear only)
+5. Jitter (an estimate from simulated sensitivities and device noise, dilaro.jitter and dilaro.isf;
+   noise_figures()): .noise of the pump, its bias block and the filter at each N's lock point
+   (benches/blocks/noise_loop.sp), the reference path's edge noise (noise_ref.sp), the oscillator's
+   phase noise from its impulse sensitivity function and device noise at its cycle's bias points
+   (dilaro.isf), each shaped through the tracking gear's loop and integrated 100 kHz to 20 MHz:
+       jitter_rms_ps             the worse N's total; jitter_<source>_ps each source's part
+       l_vco_1mhz_dbc_hz         the free-running oscillator's phase noise at 1 MHz (the worse N)
+       inband_floor_dbc_hz       the locked loop's phase noise at 200 kHz (a tenth of the bandwidth)
+   The worse N's spectra by source go to noise/noise.json (dilaro.plots phase-noise).
+Every figure is from the model fed with this corner's block runs, or (step 2) from the schematic; the
+noise figures are estimates from the schematics' and the pump's extraction's .noise and sensitivities.
 """
 
 import argparse
@@ -48,11 +67,110 @@ from dilaro import bandsearch, blocks, model, spice, vco  # noqa: E402
 
 FREF = 156.25e6
 NS = (25, 26)
+RELOCK_PHASES = (0.0, 0.25, 0.5, 0.75)   # the fb phase at the preset's release, in fb periods
 
 
 def farthest(values, nominal):
     """The value farthest from nominal in ratio (|log(v / nominal)|): the worst of a two-sided limit."""
     return max(values, key=lambda v: abs(math.log(v / nominal)))
+
+
+def worst_time(label, times):
+    """Print LABEL = the largest of times (us), or a note when one of them never locked."""
+    worst = max(times)
+    if math.isfinite(worst):
+        print(f"{label} = {worst * 1e6:.4g}")
+    else:
+        print(f"note: {label}: not printed: at least one start did not lock within the model's run")
+
+
+def standby_and_fallback(params, picked):
+    """Relock from standby with the kept band (model.relock_run, at the release every filter node at
+    vpreset, the fb phase at RELOCK_PHASES of a period; the worst of those and of N = 25 and 26) at the
+    registers' reset values, and again with GEAR_TIME = 16 (a register value, 205 ns); the fallback's
+    lock time (model.lock_run with hold_narrow: the tracking gear only, the lock_time start, +1 % and
+    -1 %, N = 25 and 26)."""
+    relock, relock16, fallback = [], [], []
+    for n in NS:
+        band = picked[n]
+        for phase in RELOCK_PHASES:
+            run = model.relock_run(params, band, n, phase)
+            relock.append(run["relock_time_s"])
+            relock16.append(model.relock_run(params, band, n, phase, gear_time=16)["relock_time_s"])
+        print(f"relock_f_release_n{n}_pct = {(run['f_release_hz'] / (n * FREF) - 1) * 100:.4g}")
+        for offset in (+0.01, -0.01):
+            fallback.append(model.lock_run(params, band, n, offset, hold_narrow=True)["lock_time_s"])
+    print(f"relock_wake_to_release_us = {model.WAKE_EDGES * 2 / FREF * 1e6:.4g}")
+    worst_time("relock_time_us", relock)
+    worst_time("relock_time_gear16_us", relock16)
+    worst_time("fallback_lock_time_us", fallback)
+
+
+def noise_figures(params, picked, folder, corner_name, parallel):
+    """The jitter estimate (dilaro.jitter) at each N's lock point in its band: the pump's, bias
+    block's, filter's and reference path's .noise, the oscillator's from its ISF and device noise
+    (dilaro.isf); figures of the worse N; its spectra by source go to noise.json in the run folder
+    (the phase-noise plot's input)."""
+    import json
+    from dilaro import isf, jitter
+
+    def runner(deck, sub, tag):
+        return blocks._run(deck, sub, tag, spice.corners()[corner_name])
+    results = {}
+    for n in NS:
+        band = picked[n]
+        v = model.lock_point(params, band, n)
+        pump_on, vc3, sigma_t = jitter.run_decks(folder / f"n{n}", corner_name, v, runner)
+        osc = isf.oscillator_noise(folder / f"n{n}" / "isf", corner_name, band, v, f_target=n * FREF,
+                                   parallel=parallel)
+        s_vco = osc_s_phi(osc, jitter.GRID_HZ)
+        est = jitter.estimate(params, band, n, pump_on, vc3, sigma_t, s_vco, params.pfd_reset_s)
+        results[n] = (est, osc)
+        print(f"jitter_n{n}_ps = {est['jitter_rms_s'] * 1e12:.4g}")
+        print(f"l_vco_1mhz_n{n}_dbc_hz = {osc['l_1mhz_dbc_hz']:.4g}")
+    n = max(NS, key=lambda k: results[k][0]["jitter_rms_s"])
+    est, osc = results[n]
+    print(f"jitter_rms_ps = {est['jitter_rms_s'] * 1e12:.4g}")
+    for source, value in est["jitter_s"].items():
+        print(f"jitter_{source}_ps = {value * 1e12:.4g}")
+    print(f"l_vco_1mhz_dbc_hz = {max(r[1]['l_1mhz_dbc_hz'] for r in results.values()):.4g}")
+    print(f"inband_floor_dbc_hz = {est['inband_floor_dbc_hz']:.4g}")
+    f = jitter.GRID_HZ
+    print(f"l_pll_1mhz_dbc_hz = {float(jitter.l_dbc(jitter.interp_loglog([1e6], f, est['total']))[0]):.4g}")
+    print(f"gamma_rms_n{n} = {osc['gamma_rms']:.4g}")
+    print(f"gamma_dc_n{n} = {osc['gamma_dc']:.4g}")
+    print(f"ref_sigma_t_fs = {est['loop']['sigma_t_ref'] * 1e15:.4g}")
+    print(f"pump_duty = {est['loop']['duty']:.4g}")
+    (folder / "noise.json").write_text(json.dumps({
+        "n": n, "band": picked[n], "corner": corner_name, "f_hz": list(f),
+        "sources": {k: list(v) for k, v in est["sources"].items()}, "total": list(est["total"]),
+        "jitter_ps": {k: v * 1e12 for k, v in est["jitter_s"].items()},
+        "jitter_rms_ps": est["jitter_rms_s"] * 1e12, "l_vco_free": list(jitter.l_dbc(osc_s_phi(osc, f)))}, indent=0))
+
+
+def power_figures(params, picked, info, folder, corner_name):
+    """Power by block (schematic; the pump extracted): the bias block, PFD, pump and filter each on its
+    own supply in locked-like operation (benches/blocks/cp_power.sp, tracking gear, ref and fb at zero
+    offset), and the oscillator's core from its tuning run at N = 25's lock point in its band (the
+    current of vco_tune.sp's core supply, interpolated in vctrl). The divider, the CML buffer and the
+    logic's pin cells have no block run of their own: the loop bench's power_mw holds everything."""
+    out = blocks._run((ROOT / "benches" / "blocks" / "cp_power.sp").read_text(), folder, "cp_power",
+                      spice.corners()[corner_name])
+    got = spice.values(out)
+    for key in ("power_bias_mw", "power_pfd_mw", "power_cp_mw", "power_lpf_mw"):
+        if key not in got:
+            raise ValueError(f"cp_power.sp printed no {key}")
+        print(f"{key} = {got[key]:.4g}")
+    n = NS[0]
+    band = picked[n]
+    tab = info["vco_idd_a"][str(band)]
+    idd = float(np.interp(model.lock_point(params, band, n), tab["v"], tab["idd"]))
+    print(f"power_vco_mw = {idd * params.vdd * 1e3:.4g}")
+
+
+def osc_s_phi(osc, f):
+    """The free-running oscillator's S_phi (rad^2/Hz) on f from dilaro.isf's result (its L(f) in dBc/Hz)."""
+    return 2 * 10 ** (np.asarray(osc["l_dbc_hz"](f)) / 10)
 
 
 def main(argv=None):
@@ -66,7 +184,8 @@ def main(argv=None):
     name, corner = spice.corner_from_env(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"model-{name}")
     spice.prepare(folder, corner)
-    raw = blocks.measure(folder / "blocks", name, parallel=args.parallel)
+    info = {}
+    raw = blocks.measure(folder / "blocks", name, parallel=args.parallel, info=info)
     print(f"note: block runs done in {time.time() - started:.0f} s")
     if args.json:
         import json
@@ -129,6 +248,10 @@ def main(argv=None):
         print(f"lock_time_us = {worst * 1e6:.4g}")
     else:
         print("note: lock_time_us: not printed: at least one start did not lock within the model's run")
+
+    standby_and_fallback(params, picked)
+    power_figures(params, picked, info, folder / "power", name)
+    noise_figures(params, picked, folder / "noise", name, args.parallel)
     print(f"note: model bench took {time.time() - started:.0f} s")
 
 

@@ -562,6 +562,8 @@ def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=
             band, points = results[f"band{b:02d}"]
             vs = sorted(points)
             tabs[str(band)] = {"v": vs, "f": [points[v]["f_hz"] for v in vs]}
+            # the oscillator's own supply current at each point (side figure: its power by band)
+            info.setdefault("vco_idd_a", {})[str(band)] = {"v": vs, "idd": [points[v]["idd_a"] for v in vs]}
         parts["tables"] = tabs
         runs["tables"] = (f"benches/blocks/vco_tune.sp (dilaro.vco.run_band, vctrl {', '.join(f'{v:g}' for v in vctrls)} V)"
                           f" in {rel(folder / 'vco')}/bandNN")

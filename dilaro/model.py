@@ -838,16 +838,24 @@ def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GE
     Start: the filter's three nodes at the voltage where the band gives (1 + offset) n fref, the
     oscillator's phase and the reference aligned at t = 0, pump on, preset off, acquisition gear; the
     GearLogic twin, fed with the fb edges per clk_logic cycle, sets acq from then on. The run lasts
-    max(t_min, gear change + t_after), at most t_max. The settled value is the mean of the last 20
-    errors; lock is the first reference edge from which every error stays within tol_s of it to the
-    end, and not before the gear change: lock_time = max(that edge, the gear change), inf if the gear
-    never changed or the final in-tolerance stretch is shorter than t_after / 2.
+    max(t_min, gear change + t_after), at most t_max (with hold_narrow, which never changes gear, it
+    lasts t_max). The settled value is the mean of the last 20 errors; lock is the first reference edge
+    from which every error stays within tol_s of it to the end, and not before the gear change:
+    lock_time = max(that edge, the gear change), inf if the gear never changed or the final
+    in-tolerance stretch is shorter than t_after / 2.
     """
     p = load_params(params)
     v0 = vlock(p, band, (1 + offset) * n * p.fref)
     loop = Loop(p, band, n, v0, acq=True, **loop_kw)
     logic = GearLogic(lock_cfg, gear_time, hold_narrow)
-    t_clk, acq, t_gear, t_end = 0.5 / p.fref, logic.acq, None, t_min
+    run = _closed_run(p, loop, logic, 0.5 / p.fref, t_max if hold_narrow else t_min, t_after, t_max, tol_s)
+    run["v0"] = v0
+    return run
+
+
+def _closed_run(p, loop, logic, t_clk, t_min, t_after, t_max, tol_s):
+    """The loop closed through the GearLogic twin from clk_logic's edge t_clk on (lock_run, relock_run)."""
+    acq, t_gear, t_end = logic.acq, None, t_min
     acqs, lockeds, clks = [], [], []
     while t_clk <= t_end:
         fbs = loop.advance(t_clk, acq=acq, en_cp=True, preset=False)
@@ -855,11 +863,11 @@ def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GE
         clks.append(t_clk)
         acqs.append(acq)
         lockeds.append(locked)
-        if t_gear is None and not acq and not hold_narrow:
+        if t_gear is None and not acq and not logic.hold_narrow:
             t_gear = t_clk
             t_end = min(t_max, max(t_min, t_gear + t_after))
         t_clk += 2 / p.fref
-    if hold_narrow:
+    if logic.hold_narrow:
         t_gear = 0.0
     t_ref, err = loop.phase_errors()
     settled = float(np.mean(err[-20:]))
@@ -870,7 +878,48 @@ def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GE
         lock = max(float(t_ref[first_good]), t_gear)
     return {"lock_time_s": lock, "t_gear_s": t_gear, "settled_s": settled, "t_ref": t_ref, "errors": err,
             "vctrl": loop.vctrl[:len(t_ref)], "t_clk": np.array(clks), "acq": np.array(acqs),
-            "locked": np.array(lockeds), "v0": v0, "lol_sticky": logic.lol_sticky}
+            "locked": np.array(lockeds), "lol_sticky": logic.lol_sticky}
+
+
+# The wake from standby as rtl/dilaro_standby.sv and dilaro_seq.sv run it, in clk_logic edges from the
+# standby pin's fall: en_core (bias, oscillator, divider) at the 4th edge (two synchroniser flops, the
+# sleep flop, the state flop), en_cp BIAS_WAIT = 8 edges later, the preset's release PUMP_WAIT = 4 edges
+# after that (the logic bench's case standby_keeps_band checks these counts on the RTL).
+WAKE_EDGES_TO_EN_CORE = 4
+BIAS_WAIT = 8
+PUMP_WAIT = 4
+WAKE_EDGES = WAKE_EDGES_TO_EN_CORE + BIAS_WAIT + PUMP_WAIT
+
+
+def relock_run(params, band, n, phase0=0.0, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, tol_s=10e-12,
+               t_min=3e-6, t_after=1.5e-6, t_max=10e-6, **loop_kw):
+    """Relock from standby with the kept band code.
+
+    In standby and through the wake's bias and pump waits the preset holds the filter's C1 and C2 at
+    the bias block's preset voltage (C3 follows through R3, so the standby's length does not matter
+    once it is long against R3 C3, 0.3 us or less); the band pins keep the band. So at the preset's
+    release every filter node sits at vpreset, the oscillator runs in the kept band at f(vpreset)
+    (started at en_core, 12 clk_logic cycles before), and only its phase against the reference is
+    unknown: phase0 is the fraction of an fb period (0..1) already run at the release. The release
+    falls on a clk_logic edge (a reference falling edge): the reference rises half a period later. The
+    loop then acquires in the acquisition gear (acq = 1 from the release), lock detect runs from its
+    reset state, and the gear drops by the rule as in lock_run.
+
+    relock_time_s = WAKE_EDGES clk_logic periods (the pin falling just after an edge, the longest case,
+    204.8 ns) + the time from the release to lock as lock_run defines it (within tol_s of the settled
+    error, to the end, and not before the gear change); inf without lock.
+    """
+    p = load_params(params)
+    if not 0.0 <= phase0 < 1.0:
+        raise ModelError(f"phase0 must lie in [0, 1), got {phase0}")
+    loop = Loop(p, band, n, p.vpreset, ref_delay=-0.5 / p.fref, acq=True, **loop_kw)
+    loop.phi = phase0 * loop.n
+    logic = GearLogic(lock_cfg, gear_time, False)
+    run = _closed_run(p, loop, logic, 2 / p.fref, t_min, t_after, t_max, tol_s)
+    run["t_wake_s"] = WAKE_EDGES * 2 / p.fref
+    run["relock_time_s"] = run["t_wake_s"] + run["lock_time_s"]
+    run["f_release_hz"] = f_at(p, band, p.vpreset)
+    return run
 
 
 def lock_time(params, band, n, offset=0.01, **kw):

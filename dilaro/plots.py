@@ -3,6 +3,7 @@
     python3 -m dilaro.plots lock    build/runs/loop-tt docs/lock_transient_tt.png
     python3 -m dilaro.plots overlay build/runs/loop-tt docs/model_overlay_tt.png
     python3 -m dilaro.plots bode    build/runs/loop-tt docs/bode_tt.png
+    python3 -m dilaro.plots phase-noise build/runs/model-tt docs/phase_noise_tt.png
 
 lock: the phase error at the PFD's inputs (fb edge minus ref edge, per reference cycle, from the
 preset's release on) and the varactors' control voltage against time, with the gear change and the
@@ -14,6 +15,9 @@ and model_step.txt), with the worst difference that gives model_error_pct.
 bode: the model's |T| and the open loop's phase in both gears, continuous and sampled
 (dilaro.model.plot_bode), from the parameter dictionary that the loop bench measured at that corner
 (model_params.json in its folder) in the band it ran.
+phase-noise: the locked loop's phase noise by source and the total, and the free-running oscillator's,
+from a model bench's run folder (noise/noise.json, written by benches/model.py): an estimate from
+simulated sensitivities and device noise (dilaro.jitter), not a noise simulation of the loop.
 """
 
 import argparse
@@ -128,9 +132,36 @@ def bode(folder, png):
     model.plot_bode(params, info["band"], info.get("n", 25), png)
 
 
+def phase_noise(folder, png, title):
+    """L(f) by source, the total and the free-running oscillator (dilaro.jitter's estimate)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from dilaro import jitter
+    data = json.loads((Path(folder) / "noise" / "noise.json").read_text())
+    f = np.array(data["f_hz"])
+    fig, ax = plt.subplots(figsize=(7, 4))
+    for source, s in sorted(data["sources"].items()):
+        ax.semilogx(f, jitter.l_dbc(np.maximum(s, 1e-30)),
+                    label=f"{source} ({data['jitter_ps'][source] * 1e3:.0f} fs)")
+    ax.semilogx(f, jitter.l_dbc(data["total"]), "k", lw=2, label=f"total ({data['jitter_rms_ps']:.3f} ps rms)")
+    ax.semilogx(f, data["l_vco_free"], "k--", lw=1, label="oscillator, free-running")
+    for edge in jitter.BAND_HZ:
+        ax.axvline(edge, color="0.6", lw=0.8, ls=":")
+    ax.set_ylim(-170, -70)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(title or f"Dilaro phase noise by source, {data['corner']}, N = {data['n']} (estimate: .noise + ISF)",
+                 fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("what", choices=["lock", "overlay", "bode"])
+    parser.add_argument("what", choices=["lock", "overlay", "bode", "phase-noise"])
     parser.add_argument("folder")
     parser.add_argument("png")
     parser.add_argument("--title", default=None)
@@ -140,6 +171,8 @@ def main(argv=None):
                        "Dilaro lock transient, whole transistor loop (pump extracted), benches/loop.py")
     elif args.what == "overlay":
         overlay(args.folder, args.png, args.title or "Phase-step response: transistors and model")
+    elif args.what == "phase-noise":
+        phase_noise(args.folder, args.png, args.title)
     else:
         bode(args.folder, args.png)
 

@@ -165,6 +165,38 @@ def test_acquisition_from_one_percent_locks_and_drifts_the_right_way(p, offset):
 def test_hold_narrow_never_leaves_the_tracking_gear(p):
     run = model.lock_run(p, 9, 25, 0.01, hold_narrow=True, t_min=2e-6)
     assert not run["acq"].any()
+    # the fallback runs to t_max (it never changes gear) and locks later than the two gears do
+    assert run["t_ref"][-1] > 9e-6
+    assert run["lock_time_s"] > model.lock_run(p, 9, 25, 0.01)["lock_time_s"]
+
+
+# ---------------------------------------------------------------------------------------------------
+# relock from standby
+
+@pytest.mark.parametrize("phase0", [0.0, 0.75])
+def test_relock_starts_at_vpreset_and_counts_the_wake(p, phase0):
+    run = model.relock_run(p, 9, 25, phase0)
+    # the wake: 16 clk_logic edges (12.8 ns) before the release, then lock through the gear change
+    assert run["t_wake_s"] == pytest.approx(16 * 12.8e-9)
+    assert run["relock_time_s"] == pytest.approx(run["t_wake_s"] + run["lock_time_s"])
+    assert math.isfinite(run["lock_time_s"])
+    assert run["t_gear_s"] > model.GEAR_TIME_RESET * 12.8e-9
+    # every filter node at vpreset at the release: with the reference first (phase0 = 0) no pulse has
+    # yet reached the filter at the first reference edge, where the control voltage is sampled
+    if phase0 == 0.0:
+        assert run["vctrl"][0] == pytest.approx(p.vpreset, abs=1e-3)   # the leak alone moves it
+    assert run["f_release_hz"] == pytest.approx(model.f_at(p, 9, p.vpreset))
+    # the fb phase at the release: the first fb edge comes (1 - phase0) fb periods after it, the
+    # reference's first rising edge half a reference period after it
+    t_fb = 25 / run["f_release_hz"]
+    assert run["errors"][0] == pytest.approx((1 - phase0) * t_fb - 0.5 / p.fref, abs=0.02 / p.fref)
+
+
+def test_relock_refuses_a_phase_outside_one_period(p):
+    with pytest.raises(ModelError):
+        model.relock_run(p, 9, 25, 1.0)
+    with pytest.raises(ModelError):
+        model.relock_run(p, 9, 25, -0.1)
 
 
 # ---------------------------------------------------------------------------------------------------

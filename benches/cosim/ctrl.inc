@@ -16,6 +16,9 @@
 *     dilaro_ctrl_hold       "+hold_narrow=0"   (1: the narrow-gear fallback, acq = 0 throughout)
 *     dilaro_ctrl_gear_time  "+gear_time=-1"    (-1: GEAR_TIME keeps its reset value, 64)
 *     dilaro_ctrl_lock_cfg   "+lock_cfg=-1"     (-1: LOCK_CFG keeps its reset value, 0x03)
+*     dilaro_ctrl_standby_on  "+standby_on_ns=-1"   the standby pin (the Icarus top drives it): 1 from
+*     dilaro_ctrl_standby_off "+standby_off_ns=-1"  standby_on_ns to standby_off_ns; -1: tied to 0
+*     dilaro_ctrl_standby_ref "+standby_after_gear=0" (1: both times count from the first gear change)
 * dilaro_ctrl_band has no default: a deck that does not set it stops at once with ngspice's
 * "Undefined parameter [dilaro_ctrl_band]" (the wanted failure; no band is guessed). A value the
 * driver refuses (band outside 0..15, a malformed setting) makes it print "FATAL: ..." at time 0;
@@ -33,7 +36,8 @@
 * released at time r, the edges are those of clk_logic after r: CTRL is sampled at the 3rd (E),
 * en_core at E+1, band and en_cp at E+9, preset falls and acq rises at E+13; at lock from the start,
 * locked at E+37 and acq falls at E+37+GEAR_TIME. Before E the pins hold the reset values: band 8,
-* preset 1, every enable 0, acq 0. The standby pin of dilaro_ctrl is tied to 0.
+* preset 1, every enable 0, acq 0. The standby pin of dilaro_ctrl is 0 unless the standby parameters
+* above give it times (the standby bench, benches/standby.py; see dilaro_ctrl_cosim.sv).
 *
 * Paths: the loop deck runs in a run folder and only the deck itself has $ROOT replaced, so this file
 * names no absolute path. It includes build/cosim/ctrl_paths.spice by a path relative to this file
@@ -70,6 +74,9 @@
 .param dilaro_ctrl_hold="+hold_narrow=0"
 .param dilaro_ctrl_gear_time="+gear_time=-1"
 .param dilaro_ctrl_lock_cfg="+lock_cfg=-1"
+.param dilaro_ctrl_standby_on="+standby_on_ns=-1"
+.param dilaro_ctrl_standby_off="+standby_off_ns=-1"
+.param dilaro_ctrl_standby_ref="+standby_after_gear=0"
 
 .subckt dilaro_ctrl vdd vss clk_logic fb_cnt rst_n b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob
 
@@ -101,7 +108,8 @@ xout_ref_oob ref_oob_q vss vss vdd vdd ref_oob sky130_fd_sc_hd__buf_2
 .model dilaro_ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=53p fall_delay=53p
 .model dilaro_ctrl_logic d_cosim simulation="ivlng" delay=103p
 + sim_args=[{dilaro_ctrl_vvp} {dilaro_ctrl_band} {dilaro_ctrl_sel26} {dilaro_ctrl_hold}
-+           {dilaro_ctrl_gear_time} {dilaro_ctrl_lock_cfg}]
++           {dilaro_ctrl_gear_time} {dilaro_ctrl_lock_cfg} {dilaro_ctrl_standby_on}
++           {dilaro_ctrl_standby_off} {dilaro_ctrl_standby_ref}]
 .model dilaro_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=47p t_fall=47p
 
 .ends dilaro_ctrl

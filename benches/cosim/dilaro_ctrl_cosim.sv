@@ -21,13 +21,25 @@
 //   +hold_narrow=0|1 CTRL.hold_narrow (the narrow-gear fallback); default 0
 //   +gear_time=N    GEAR_TIME, 0..255; -1 (the default) leaves its reset value
 //   +lock_cfg=N     LOCK_CFG, 0..255; -1 (the default) leaves its reset value
+//   +standby_on_ns=T, +standby_off_ns=U   the standby pin (bench code standing for the host's pin):
+//                   1 from T to U ns, 0 otherwise; -1 (the default for both) keeps it at 0 throughout
+//   +standby_after_gear=0|1   1: T and U count from the logic's first gear change (acq's first fall
+//                   while locked) instead of from time 0; default 0
 // A missing +band, or a value out of range, stops the run with $fatal (no default band is guessed).
 // Writes, one a clk_logic cycle, driven just after a rising edge so that the next edge samples them:
 // CTRL (enable | band_force | sel26 | hold_narrow) at the 3rd rising edge after rst_n rises (the
 // logic's reset synchroniser lets go at the 2nd), then BAND_SET, GEAR_TIME, LOCK_CFG. CTRL goes first
 // to save three cycles of transistor time: BAND_SET is read only at the end of the bias wait (8
 // cycles after enable), GEAR_TIME and LOCK_CFG only once the preset lets go (12 cycles after it).
-// The standby pin is tied to 0; reg_rdata is not read.
+// reg_rdata is not read.
+//
+// The standby pin: 0 unless +standby_on_ns is given (then the loop bench's run is the one it was with
+// the pin tied to 0). It is set on clk_logic's falling edges from the time then (never on a rising
+// edge, where it would race the synchroniser's flop), so it changes at the first falling clk_logic
+// edge at or after T (or U), at most 12.8 ns late, and the logic's synchroniser
+// (rtl/dilaro_standby.sv) samples it at the next rising edge, 6.4 ns later; each change is printed
+// with its time ("dilaro_ctrl_cosim: standby pin 1 at ... ps"), which the standby bench reads from the
+// ngspice log.
 //
 // Inputs: adc_bridge gives x while its input lies between in_low and in_high, and Verilog takes
 // 0 -> x and x -> 1 as two rising edges; ctrl.inc sets in_low = in_high, and the two clocks keep only
@@ -50,6 +62,7 @@ module dilaro_ctrl_cosim (
 
     // ---------------- register driver (bench code: stands for the host) ----------------
     integer     arg_band, arg_sel26, arg_hold, arg_gear, arg_lock;
+    integer     arg_sb_on, arg_sb_off, arg_sb_gear;
     logic [7:0] ctrl_word;
     string      gear_txt, lock_txt;
 
@@ -62,6 +75,12 @@ module dilaro_ctrl_cosim (
         if (!$value$plusargs("hold_narrow=%d", arg_hold))  arg_hold  = 0;
         if (!$value$plusargs("gear_time=%d", arg_gear))    arg_gear  = -1;
         if (!$value$plusargs("lock_cfg=%d", arg_lock))     arg_lock  = -1;
+        if (!$value$plusargs("standby_on_ns=%d", arg_sb_on))       arg_sb_on   = -1;
+        if (!$value$plusargs("standby_off_ns=%d", arg_sb_off))     arg_sb_off  = -1;
+        if (!$value$plusargs("standby_after_gear=%d", arg_sb_gear)) arg_sb_gear = 0;
+        if (arg_sb_on < -1 || arg_sb_gear < 0 || arg_sb_gear > 1
+            || (arg_sb_on >= 0 && arg_sb_off <= arg_sb_on) || (arg_sb_on < 0 && arg_sb_off != -1))
+            $fatal(1, "dilaro_ctrl_cosim: +standby_on_ns=T +standby_off_ns=U need 0 <= T < U (or both -1), +standby_after_gear 0 or 1");
         if (arg_sel26 < 0 || arg_sel26 > 1 || arg_hold < 0 || arg_hold > 1)
             $fatal(1, "dilaro_ctrl_cosim: +sel26 and +hold_narrow take 0 or 1");
         if (arg_gear < -1 || arg_gear > 255 || arg_lock < -1 || arg_lock > 255)
@@ -73,6 +92,9 @@ module dilaro_ctrl_cosim (
         if (arg_lock >= 0) lock_txt = $sformatf("0x%02h", arg_lock);
         $display("dilaro_ctrl_cosim: band_force, BAND_SET = %0d, sel26 = %0d, hold_narrow = %0d, GEAR_TIME %s, LOCK_CFG %s",
                  arg_band, arg_sel26, arg_hold, gear_txt, lock_txt);
+        if (arg_sb_on >= 0)
+            $display("dilaro_ctrl_cosim: standby pin 1 from %0d to %0d ns%s", arg_sb_on, arg_sb_off,
+                     arg_sb_gear ? " after the first gear change" : "");
     end
 
     logic       reg_we;
@@ -105,8 +127,34 @@ module dilaro_ctrl_cosim (
     logic [3:0] band;
     logic       acq, preset, sel26, en_core, en_cp, locked, ref_oob;
 
+    // ---------------- the standby pin (bench code: stands for the host's pin) ----------------
+    logic standby_pin = 1'b0;
+    logic gear_seen   = 1'b0;
+    time  t_gear      = 0;
+    time  sb_base;
+
+    // the first gear change: acq falls while locked (acq also falls on entering standby, but locked
+    // is 0 there)
+    always @(negedge acq)
+        if (!gear_seen && locked === 1'b1) begin
+            gear_seen = 1'b1;
+            t_gear    = $time;
+            if (arg_sb_on >= 0) $display("dilaro_ctrl_cosim: first gear change at %0t ps", $time);
+        end
+
+    always @(negedge clk_logic) begin
+        if (arg_sb_on >= 0 && (!arg_sb_gear || gear_seen)) begin
+            sb_base = arg_sb_gear ? t_gear : 0;
+            if (standby_pin !== (($time >= sb_base + arg_sb_on * 64'd1000)
+                                 && ($time < sb_base + arg_sb_off * 64'd1000))) begin
+                standby_pin = !standby_pin;
+                $display("dilaro_ctrl_cosim: standby pin %0d at %0t ps", standby_pin, $time);
+            end
+        end
+    end
+
     dilaro_ctrl u_ctrl (
-        .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (1'b0),
+        .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby_pin),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
         .en_cp (en_cp), .locked (locked), .ref_oob (ref_oob)

@@ -1,0 +1,167 @@
+* dilaro_vco impulse sensitivity bench: phase step per small charge kick at phases covering one cycle
+* (transient, trap, schematic). dilaro/isf.py fills in every .param of the block marked FILLED and the
+* .tran line; as written it runs band 9 at vctrl 0.9 V (tt, f about 3.913 GHz).
+*
+* Three copies of the oscillator with the tuning bench's loads (benches/blocks/vco_tune.sp: the coil
+* dilaro_coil, the prescaler input estimate 20 fF a side, the CML buffer dilaro_cmlbuf with its bench bias
+* 50 uA and 50 fF per output), started alike from the same .ic kick, so that the three run on one time
+* grid and stay identical until the first charge kick:
+*   copy 1 (ta1/tb1) the reference, never kicked;
+*   copy 2 (ta2/tb2) kicked with charge q = ik1 * (kw + kr) into ta2 (to ground);
+*   copy 3 (ta3/tb3) kicked with 2q at the same instants (the linearity check: twice the step).
+* The kicks are bench current pulses (Ik2, Ik3): a measuring stimulus outside the IP. A pulse rises in kr,
+* stays kw, falls in kr (charge ik*(kw+kr), centroid tk + kr + kw/2). Kick j starts at tk0 + j*kper with
+* kper = kspace + tosc/nkick (filled in): one kick every kspace (a whole number of periods, long enough for the
+* amplitude to recover) plus 1/nkick of a cycle, so that nkick kicks step once through one whole cycle.
+* The kick is small against q_max = C_tank * V_swing (dilaro/isf.py prints the ratio; 0.5 % and 1 % as
+* filled in by default).
+* Vctrl and vdd are ideal sources shared by the copies (an ideal source has no impedance: no coupling);
+* each copy's buffer has its own supply source, as in the tuning bench.
+*
+* Printed lines (tagged, key=value):
+*   ISF_OSC  f_hz, vta_min, vta_max, vtb_min, vtb_max (copy 1 over the settled cycles before tk0)
+*   ISF_BIAS k, t, va, vb, vtl: copy 1's tank nodes (and tail node) at nbias points of one cycle,
+*            starting at the rising zero crossing of v(ta1)-v(tb1) after tbias; theta_k = 2 pi k / nbias
+*   ISF_KICK j, tk (the kick's start), t0 (copy 1's rising crossing before it), lead = tk - t0
+*   ISF_WIN  j, tw, t1 and d2r1 d2f1 d2r2 d2f2 d3r1 ... d3f2: in the window from tw = tk0 + j*kper - 2.25
+*            periods (before kick j; window nkick starts ttail after the last kick, so that its amplitude
+*            has recovered) copy 1's first rising zero
+*            crossing of v(ta)-v(tb) (t1), its next falling, rising and falling ones, and each one's
+*            time in copy 2 (d2..) and copy 3 (d3..) less copy 1's (the nearest crossing of the same
+*            sense, searched from a quarter period before copy 1's). Printed as differences, so that
+*            the 6 digits of echo resolve the fs; window j+1 less window j is kick j's time shift.
+* With nkick = 0 the deck only settles and prints ISF_OSC and ISF_BIAS (the first run of dilaro/isf.py).
+.include header.spice
+.include cells.spice
+* ---- FILLED by dilaro/isf.py (and the let lines at the top of .control) ----
+.param bit3=1 bit2=0 bit1=0 bit0=1 vc=0.9
+.param tosc=255.5p tbias=7n nbias=16
+.param nkick=32 tk0=8n kper=2.05198n kr=1p kw=2p ik1=2.1m
+* ---- end FILLED ----
+.param ik2={2*ik1}
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vc vctrl 0 {vc}
+Vb3 b3 0 {bit3*vdd}
+Vb2 b2 0 {bit2*vdd}
+Vb1 b1 0 {bit1*vdd}
+Vb0 b0 0 {bit0*vdd}
+* copy 1: reference
+Xv1 vdd 0 en vctrl b3 b2 b1 b0 ta1 tb1 dilaro_vco
+Xl1 ta1 tb1 ct1 0 dilaro_coil
+Cpa1 ta1 0 20f
+Cpb1 tb1 0 20f
+Vddb1 vddb1 0 {vdd}
+Ibb1 vddb1 ibb1 dc 50u
+Xbuf1 vddb1 0 ibb1 ta1 tb1 outp1 outn1 dilaro_cmlbuf
+Clp1 outp1 0 50f
+Cln1 outn1 0 50f
+* copy 2: kicked with q
+Xv2 vdd 0 en vctrl b3 b2 b1 b0 ta2 tb2 dilaro_vco
+Xl2 ta2 tb2 ct2 0 dilaro_coil
+Cpa2 ta2 0 20f
+Cpb2 tb2 0 20f
+Vddb2 vddb2 0 {vdd}
+Ibb2 vddb2 ibb2 dc 50u
+Xbuf2 vddb2 0 ibb2 ta2 tb2 outp2 outn2 dilaro_cmlbuf
+Clp2 outp2 0 50f
+Cln2 outn2 0 50f
+* copy 3: kicked with 2q
+Xv3 vdd 0 en vctrl b3 b2 b1 b0 ta3 tb3 dilaro_vco
+Xl3 ta3 tb3 ct3 0 dilaro_coil
+Cpa3 ta3 0 20f
+Cpb3 tb3 0 20f
+Vddb3 vddb3 0 {vdd}
+Ibb3 vddb3 ibb3 dc 50u
+Xbuf3 vddb3 0 ibb3 ta3 tb3 outp3 outn3 dilaro_cmlbuf
+Clp3 outp3 0 50f
+Cln3 outn3 0 50f
+* bench kick sources (measuring stimulus): current into ta2 / ta3 from ground
+Ik2 0 ta2 pulse(0 {ik1} {tk0} {kr} {kr} {kw} {kper})
+Ik3 0 ta3 pulse(0 {ik2} {tk0} {kr} {kr} {kw} {kper})
+.ic v(ta1)=1.2 v(tb1)=0.8 v(ta2)=1.2 v(tb2)=0.8 v(ta3)=1.2 v(tb3)=0.8
+.options method=trap
+* FILLED: .tran 1p tstop 0 tmax (tmax <= 1.25 ps: 200 steps a cycle at 4 GHz)
+.tran 1p 75n 0 1.25p
+.control
+run
+let vd1 = v(ta1)-v(tb1)
+let vd2 = v(ta2)-v(tb2)
+let vd3 = v(ta3)-v(tb3)
+* FILLED by dilaro/isf.py: the same figures as the .param lines, for the measurements
+let tp = 255.5e-12
+let nk = 32
+let nb = 16
+let tw0 = 8e-9
+let kper = 2.05198e-9
+let tb0 = 7e-9
+let ttail = 5.1e-9
+* ---- oscillator: frequency over 8 periods and swing, copy 1, before the first kick ----
+let tf0 = tw0 - 10*tp
+meas tran fa when vd1=0 rise=1 td=$&tf0
+meas tran fb when vd1=0 rise=9 td=$&tf0
+let fhz = 8/(fb-fa)
+meas tran vamin min v(ta1) from=$&fa to=$&fb
+meas tran vamax max v(ta1) from=$&fa to=$&fb
+meas tran vbmin min v(tb1) from=$&fa to=$&fb
+meas tran vbmax max v(tb1) from=$&fa to=$&fb
+echo "ISF_OSC f_hz=$&fhz vta_min=$&vamin vta_max=$&vamax vtb_min=$&vbmin vtb_max=$&vbmax"
+* ---- bias points: nbias points of one cycle from a rising crossing of copy 1 ----
+meas tran tz when vd1=0 rise=1 td=$&tb0
+let k = 0
+while k < nb
+  let tq = tz + k*tp/nb
+  meas tran va find v(ta1) at=$&tq
+  meas tran vb find v(tb1) at=$&tq
+  meas tran vt find v(xv1.tl) at=$&tq
+  echo "ISF_BIAS k=$&k t=$&tq va=$&va vb=$&vb vtl=$&vt"
+  let k = k + 1
+end
+* ---- kicks: copy 1's crossing before each kick, and the crossing windows of the three copies ----
+let j = 0
+while j < nk
+  let tkj = tw0 + j*kper
+  let tkb = tkj - tp
+  meas tran t0 when vd1=0 rise=1 td=$&tkb
+  let lead = tkj - t0
+  echo "ISF_KICK j=$&j tk=$&tkj t0=$&t0 lead=$&lead"
+  let j = j + 1
+end
+let j = 0
+while j <= nk
+  let tws = tw0 + j*kper - 2.25*tp
+  if j eq nk
+    let tws = tw0 + (nk-1)*kper + ttail
+  end
+  meas tran c1r1 when vd1=0 rise=1 td=$&tws
+  let tq = c1r1 + tp/4
+  meas tran c1f1 when vd1=0 fall=1 td=$&tq
+  let tq = c1f1 + tp/4
+  meas tran c1r2 when vd1=0 rise=1 td=$&tq
+  let tq = c1r2 + tp/4
+  meas tran c1f2 when vd1=0 fall=1 td=$&tq
+  let tq = c1r1 - tp/4
+  meas tran c2r1 when vd2=0 rise=1 td=$&tq
+  meas tran c3r1 when vd3=0 rise=1 td=$&tq
+  let tq = c1f1 - tp/4
+  meas tran c2f1 when vd2=0 fall=1 td=$&tq
+  meas tran c3f1 when vd3=0 fall=1 td=$&tq
+  let tq = c1r2 - tp/4
+  meas tran c2r2 when vd2=0 rise=1 td=$&tq
+  meas tran c3r2 when vd3=0 rise=1 td=$&tq
+  let tq = c1f2 - tp/4
+  meas tran c2f2 when vd2=0 fall=1 td=$&tq
+  meas tran c3f2 when vd3=0 fall=1 td=$&tq
+  let d2r1 = c2r1 - c1r1
+  let d2f1 = c2f1 - c1f1
+  let d2r2 = c2r2 - c1r2
+  let d2f2 = c2f2 - c1f2
+  let d3r1 = c3r1 - c1r1
+  let d3f1 = c3f1 - c1f1
+  let d3r2 = c3r2 - c1r2
+  let d3f2 = c3f2 - c1f2
+  echo "ISF_WIN j=$&j tw=$&tws t1=$&c1r1 d2r1=$&d2r1 d2f1=$&d2f1 d2r2=$&d2r2 d2f2=$&d2f2 d3r1=$&d3r1 d3f1=$&d3f1 d3r2=$&d3r2 d3f2=$&d3f2"
+  let j = j + 1
+end
+.endc
+.end

@@ -1,0 +1,239 @@
+"""The standby bench's own measurements (benches/standby.py) on known answers.
+
+tests/cases/standby_log.txt is an excerpt of a real ngspice log of the co-simulation deck with the
+standby pin driven (its first lines say which); the other inputs are synthetic and built here: a
+tank swing that decays and restarts at stated times, phase-error trains that settle at stated edges,
+and edge trains with a stated fb - ref.
+"""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dilaro import spice
+from dilaro.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+_spec = importlib.util.spec_from_file_location("standby_bench", ROOT / "benches" / "standby.py")
+sb = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(sb)
+import loop  # noqa: E402  (benches/ is on the path once the standby bench is loaded)
+
+PS, NS = 1e-12, 1e-9
+TREF = 1 / sb.FREF
+
+
+# ---- the deck ----------------------------------------------------------------------------------
+
+def loop_deck():
+    name, corner = spice.corner_from_env("tt")
+    return loop.deck(name, corner, 9, start=".include start.ic", tstop_ns=300.0, step=False)
+
+
+def test_deck_edits_each_line_once():
+    base = loop_deck()
+    text = sb.standby_deck(base, gear_time=16, on_ns=40, off_ns=160)
+    assert '.param dilaro_ctrl_gear_time="+gear_time=16"' in text
+    assert '.param dilaro_ctrl_standby_on="+standby_on_ns=40"' in text
+    assert '.param dilaro_ctrl_standby_off="+standby_off_ns=160"' in text
+    assert '.param dilaro_ctrl_standby_ref="+standby_after_gear=1"' in text
+    # the settings come after the band parameter, which ctrl.inc's defaults precede
+    assert text.index("dilaro_ctrl_standby_on=") > text.index(".include $ROOT/benches/cosim/ctrl.inc")
+    assert "wrdata standby_waves.txt" in text and "loop_waves.txt" not in text
+    for column in sb.WAVE_COLUMNS.values():
+        assert column in text.split("wrdata standby_waves.txt")[1].splitlines()[0]
+    # everything else is the loop bench's deck, line for line
+    kept = [line for line in base.splitlines() if not line.startswith(("* Dilaro loop bench", ".save", "wrdata"))]
+    assert [line for line in text.splitlines() if line in kept] == kept
+
+
+def test_deck_from_a_changed_loop_deck_fails():
+    base = loop_deck()
+    with pytest.raises(ValueError, match="wrdata"):
+        sb.standby_deck(base.replace("wrdata loop_waves.txt", "wrdata other.txt"))
+    with pytest.raises(ValueError, match="sel26"):
+        sb.standby_deck(base.replace('.param dilaro_ctrl_sel26=', '.param dilaro_ctrl_x='))
+
+
+def test_operating_point_deck_keeps_no_wrdata_edit():
+    name, corner = spice.corner_from_env("tt")
+    op = loop.deck(name, corner, 9, analysis=loop.OP, solver="", tstop_ns=300.0, step=False)
+    text = sb.standby_deck(op, tran=False)
+    assert "+standby_on_ns=40" in text and "wrdata" not in text
+    with pytest.raises(ValueError):
+        sb.standby_deck(op)
+
+
+# ---- the Icarus top's log ----------------------------------------------------------------------
+
+def test_log_known_answer():
+    ev = sb.log_events((CASES / "standby_log.txt").read_text())
+    assert ev["gear"] == pytest.approx(768.116 * NS, abs=1e-15)
+    assert ev["rise"] == pytest.approx(800.132 * NS, abs=1e-15)
+    assert ev["fall"] == pytest.approx(928.132 * NS, abs=1e-15)
+
+
+def test_log_missing_or_garbled_lines_fail():
+    text = (CASES / "standby_log.txt").read_text()
+    with pytest.raises(MeasureError, match="gear change"):
+        sb.log_events("\n".join(line for line in text.splitlines() if "first gear change" not in line))
+    with pytest.raises(MeasureError, match="never fell"):
+        sb.log_events("\n".join(line for line in text.splitlines() if "standby pin 0 at" not in line))
+    with pytest.raises(MeasureError, match="rose 0"):
+        sb.log_events(text.replace("standby pin 1 at", "standby pin 1 at about"))
+    with pytest.raises(MeasureError, match="rose 2"):
+        sb.log_events(text + "\ndilaro_ctrl_cosim: standby pin 1 at 990000 ps\n")
+    # the pin's changes swapped: it falls before it rises
+    swapped = text.replace("pin 1 at 800132", "pin X at 800132").replace("pin 0 at 928132", "pin 1 at 928132") \
+                  .replace("pin X at 800132", "pin 0 at 800132")
+    with pytest.raises(MeasureError, match="not increasing"):
+        sb.log_events(swapped)
+    with pytest.raises(MeasureError):
+        sb.log_events("")
+
+
+# ---- edges -------------------------------------------------------------------------------------
+
+def ramp(t_edge, rising, t_end=100 * NS):
+    t = np.linspace(0, t_end, 10001)
+    v = np.clip((t - t_edge) / (0.1 * NS), 0, 1) * 1.8
+    return t, (v if rising else 1.8 - v)
+
+
+def test_first_crossing_rise_and_fall():
+    t, v = ramp(40 * NS, True)
+    assert sb.first_crossing(t, v, 0.9, 10 * NS) == pytest.approx(40.05 * NS, abs=1e-13)
+    with pytest.raises(MeasureError, match="fell"):
+        sb.first_crossing(t, v, 0.9, 10 * NS, rising=False)
+    t, v = ramp(40 * NS, False)
+    assert sb.first_crossing(t, v, 0.9, 10 * NS, rising=False) == pytest.approx(40.05 * NS, abs=1e-13)
+    with pytest.raises(MeasureError, match="rose"):
+        sb.first_crossing(t, v, 0.9, 10 * NS)
+    with pytest.raises(MeasureError):
+        sb.first_crossing(t, v, 0.9, 50 * NS, rising=False)
+
+
+# ---- the oscillator's stop and restart ---------------------------------------------------------
+
+def tank(t_off=100 * NS, tau=2 * NS, t_on=300 * NS, t_rise=5 * NS, amp=1.0, f=4e9):
+    """A 4 GHz swing of amplitude amp that decays with tau from t_off and grows (linearly over
+    t_rise) from t_on; the last and first samples above a threshold th then lie at
+    t_off + tau ln(amp / th) and t_on + t_rise th / amp (within a cycle)."""
+    t = np.arange(0, 400 * NS, 8 * PS)
+    env = np.where(t < t_off, amp, amp * np.exp(-(t - t_off) / tau))
+    env = np.where(t >= t_on, amp * np.clip((t - t_on) / t_rise, 0, 1), env)
+    return t, env * np.sin(2 * math.pi * f * t)
+
+
+def test_osc_stop_restart_known_answer():
+    t, s = tank()
+    stop, start = sb.osc_stop_restart(t, s, 0.1, 100 * NS, 300 * NS)
+    assert stop == pytest.approx(100 * NS + 2 * NS * math.log(10), abs=0.25 * NS)
+    assert start == pytest.approx(300 * NS + 0.5 * NS, abs=0.25 * NS)
+    # a slower decay moves the stop by the factor of its time constant (a factor of 2 shows)
+    t, s = tank(tau=4 * NS)
+    stop2, _ = sb.osc_stop_restart(t, s, 0.1, 100 * NS, 300 * NS)
+    assert stop2 - 100 * NS == pytest.approx(2 * (stop - 100 * NS), rel=0.1)
+
+
+def test_osc_that_never_stops_or_never_restarts_fails():
+    t, s = tank(tau=1e-3)
+    with pytest.raises(MeasureError, match="never stayed below"):
+        sb.osc_stop_restart(t, s, 0.1, 100 * NS, 300 * NS)
+    t, s = tank(t_on=1.0)
+    with pytest.raises(MeasureError, match="never swung"):
+        sb.osc_stop_restart(t, s, 0.1, 100 * NS, 300 * NS)
+    t, s = tank()
+    with pytest.raises(MeasureError, match="not swinging"):
+        sb.osc_stop_restart(t, s * 0.01, 0.1, 100 * NS, 300 * NS)
+    with pytest.raises(MeasureError):
+        sb.osc_stop_restart(t, s, 0.1, 300 * NS, 100 * NS)
+
+
+# ---- fb - ref at the release -------------------------------------------------------------------
+
+def test_release_error_sign_and_pairing():
+    ref = 0.8 * NS + TREF * np.arange(100)
+    # fb 300 ps late: positive; 300 ps early: negative
+    assert sb.release_error(ref, ref + 300 * PS, 200 * NS)[0] == pytest.approx(300 * PS, abs=1e-15)
+    assert sb.release_error(ref, ref - 300 * PS, 200 * NS)[0] == pytest.approx(-300 * PS, abs=1e-15)
+    e, r0 = sb.release_error(ref, ref + 300 * PS, 200 * NS)
+    assert r0 == ref[ref > 200 * NS][0]
+    with pytest.raises(MeasureError):
+        sb.release_error(ref, ref, 1.0)
+    with pytest.raises(MeasureError):
+        sb.release_error(ref, [], 200 * NS)
+
+
+# ---- the settle ----------------------------------------------------------------------------------
+
+def train(settle_edge, n=200, settled=5 * PS, start=400 * PS, tau_edges=None):
+    """Errors that ring down and then sit at `settled` (+- 1 ps of alternation) from edge settle_edge."""
+    times = 1e-6 + TREF * np.arange(n)
+    k = np.arange(n)
+    errors = np.where(k < settle_edge, settled + start * (-1) ** k, settled + 1 * PS * (-1) ** k)
+    return times, errors
+
+
+def test_settle_known_answers_in_both_orders():
+    times, errors = train(60)
+    # the gear change before the settle: the settle edge counts
+    t_settle, settled = sb.settle_time(times, errors, times[30], 10 * PS)
+    assert t_settle == times[60]
+    assert settled == pytest.approx(5 * PS, abs=1e-15)
+    # the gear change after it: not before the gear change
+    t_settle, _ = sb.settle_time(times, errors, times[90] + 1 * NS, 10 * PS)
+    assert t_settle == times[90] + 1 * NS
+
+
+def test_settle_tolerance_and_sign():
+    times, errors = train(60, settled=-5 * PS)
+    errors = errors.copy()
+    errors[100] = -5 * PS + 12 * PS          # one edge 12 ps off: the settle moves past it
+    t_settle, settled = sb.settle_time(times, errors, times[0], 10 * PS)
+    assert settled == pytest.approx(-5 * PS, abs=0.2 * PS)
+    assert t_settle == times[101]
+    assert sb.settle_time(times, errors, times[0], 20 * PS)[0] == times[60]
+
+
+def test_unsettled_or_short_runs_fail():
+    times, errors = train(195)
+    with pytest.raises(MeasureError, match="within"):
+        sb.settle_time(times, errors, times[0], 10 * PS)
+    times, errors = train(5, n=15)
+    with pytest.raises(MeasureError, match="at least"):
+        sb.settle_time(times, errors, times[0], 10 * PS)
+    times, errors = train(5)
+    with pytest.raises(MeasureError, match="too soon"):
+        sb.settle_time(times, errors, times[-5], 10 * PS)
+
+
+def test_tail_drift_known_slope_and_sign():
+    times = 1e-6 + TREF * np.arange(100)
+    errors = 3 * PS + 2e-5 * (times - times[0])          # 2 ps per 100 ns, rising
+    assert sb.tail_drift(times, errors) == pytest.approx(2e-5, rel=1e-6)
+    assert sb.tail_drift(times, -errors) == pytest.approx(-2e-5, rel=1e-6)
+    flat = np.full(100, 4 * PS)
+    assert sb.tail_drift(times, flat) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        sb.tail_drift(times[:10], errors[:10])
+
+
+# ---- the model's start phase -------------------------------------------------------------------
+
+def test_model_phase0_known_answers():
+    tfb = TREF * 1.001
+    # fb half a reference period after the release: a whole fb period ... less 0.1 %
+    assert sb.model_phase0(0.0, TREF, tfb) == pytest.approx(1 - 0.5 / 1.001, abs=1e-9)
+    # e = -Tref/2: the fb edge falls on the release itself
+    assert sb.model_phase0(-TREF / 2, TREF, tfb) == pytest.approx(0.0, abs=1e-9)
+    # a later fb edge means less of its period already run (the sign)
+    assert sb.model_phase0(1 * NS, TREF, tfb) < sb.model_phase0(0.0, TREF, tfb)
+    # fb - ref past one fb period wraps
+    assert sb.model_phase0(tfb, TREF, tfb) == pytest.approx(sb.model_phase0(0.0, TREF, tfb), abs=1e-9)
+    with pytest.raises(MeasureError):
+        sb.model_phase0(0.0, 0.0, tfb)

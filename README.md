@@ -51,8 +51,9 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | acq_peaking ≤ 2.5 dB | 0.83 dB | 1.16 / 1.65 dB | model | `benches/model.py` | met |
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 9.73 MHz | 8.61 / 6.85 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs (±1 % start, N = 25 and 26) | 1.12 µs | 1.12 / 1.12 µs | model, through the logic's gear rule (GEAR_TIME 64) | `benches/model.py` | met |
-| jitter ≤ 4 ps rms (stretch ≤ 3) | not built | | model (.noise + ISF estimate) | | pending (a later issue) |
-| relock_standby ≤ 0.6 µs, fallback_lock_time ≤ 2 µs (stretch) | not built | | model | | stretch, not measured |
+| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.324 ps (N = 26) | 0.305 / 0.274 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), shaped by the tracking gear's loop (see Noise) | `benches/model.py` | met (stretch met) |
+| relock_standby ≤ 0.6 µs (stretch) | 2.19 µs | 1.33 / 1.33 µs | model: the wake's 205 ns, then from the filter at vpreset in the kept band through the gear change (registers at reset) | `benches/model.py` | stretch, unmet |
+| fallback_lock_time ≤ 2 µs (stretch) | 4.08 µs | 2.58 / 1.65 µs | model: the lock_time start with hold_narrow (tracking gear only) | `benches/model.py` | stretch, unmet |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
 | lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop | `benches/loop.py` | met |
 | gear_kick ≤ 15 ps | 0.77 ps (gear step −0.60 ps) | 3.09 / 7.18 ps | extracted, whole loop | `benches/loop.py` | met |
@@ -62,7 +63,9 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | model_agreement ≤ 20 % | 13.2 % | 3.5 / 3.5 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 17.1 ps (1.8 to 17.1) | extracted, the kit's mismatch, fixed seeds | `benches/match.py` | met |
 | logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 14 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
-| setup/hold slack ≥ 0, route_violations = 0 | not built | | logic, OpenROAD | | pending (a later issue) |
+| setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.510 / 0.366 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
+| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 4.109 / 0.145 ns (fast) | routed logic (ff 1.95 V −40 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
+| route_violations = 0 | | 0 | the detailed router's final count | `benches/flow.py` | met |
 
 The whole loop, schematic pump against the drawn one (the schematic column is the runs of the issue
 before, build/runs/lead-loop5-C, which CI reproduced on commit 5451d87; the drawn pump's drivers are
@@ -113,6 +116,71 @@ tens of ps (docs/notes/loop-bypass-charge.md); and the divider drove fb with one
 ~145 ps edge the PFD read 20-35 ps late (docs/notes/div-fb-edge.md), now a tapered pair. GEAR_TIME
 went from 48 to 64 cycles so that the slow corner's acquisition has settled at the change (model
 residue 2.1 ps against 6.5, docs/notes/logic-gear-time-slow.md).
+
+## Noise (an estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is
+an estimate from simulated sensitivities and device noise (`benches/model.py`, step 5; dilaro.jitter
+and dilaro.isf), never from a noiseless run's edges. At each N's lock point in its band:
+- pump and bias: `.noise` of bias + pump (extracted) + filter with up and dn both on and vctrl held
+  (benches/blocks/noise_loop.sp); that current reaches the filter only during the reset overlap (the
+  PFD's minimum pulse, 3-5 % of a period), so its white part counts with that duty and its flicker with
+  the duty squared, then through 2πN/Icp and the closed loop T;
+- filter: `.noise` on vc3 with the pump idle (open loop), through Kv/f and the loop's high pass 1/(1+G);
+- reference path: the PFD's up and dn nodes' noise at its idle operating point over their edge slope
+  (benches/blocks/noise_ref.sp), 9-23 fs per edge, white at the reference rate, through T;
+- oscillator: its impulse sensitivity function from 32 small charge kicks (1 % of q_max) across one
+  cycle in one transient, checked linear with a second copy at twice the kick (benches/blocks/vco_isf.sp),
+  and its devices' noise current into each tank node from `.noise` at 16 bias points of the cycle
+  (benches/blocks/vco_noise.sp), combined in the form of "A general theory of phase noise in electrical
+  oscillators" (Hajimiri and Lee: Γ_eff = Γ α, white noise with Γ_eff rms, low-frequency noise with
+  Γ_eff dc), then through 1/(1+G).
+The loop is dilaro.model's continuous-time open loop in the tracking gear (the band ends at 20 MHz, an
+eighth of fref). Runs: `make model CORNER=...` (build/runs/model-{tt,slow,fast}, 2026-12-19), the
+same figures as CI's model bench runs:
+
+| corner (worse N) | total, 100 kHz–20 MHz | pump | filter | oscillator | bias | reference | free-running L(1 MHz) | in-band floor (200 kHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt (25) | 0.305 ps | 0.142 | 0.111 | 0.245 | 0.016 | 0.003 ps | −108.7 dBc/Hz | −109.7 dBc/Hz |
+| slow (26) | 0.324 ps | 0.203 | 0.135 | 0.213 | 0.022 | 0.004 ps | −108.9 dBc/Hz | −109.0 dBc/Hz |
+| fast (25) | 0.274 ps | 0.111 | 0.096 | 0.232 | 0.013 | 0.002 ps | −109.6 dBc/Hz | −111.2 dBc/Hz |
+
+Plot: `docs/phase_noise_tt.png` (`make phase-noise CORNER=tt` from `make model CORNER=tt`). The
+oscillator's ISF: Γ_rms 0.43-0.45, Γ_dc 0.09-0.14. Its 1 MHz figure is set by low-frequency noise
+common to both tank nodes (most likely the tail mirror's reference, mirrored 30 times with no filter on
+its gate), up-converted through Γ_dc; a DC-current check of the tuning bench gave a frequency
+sensitivity 25 % below the ISF's Γ_dc, so that part may be about 2 dB pessimistic. The bias points are
+quasi-static (the tank nodes held), and the divider's own edge noise (prescaler, counters) is not in
+the estimate; the PFD's edges, which the reference path counts, give a fiftieth of the pump's jitter.
+
+## The logic, placed and routed
+
+`make flow` (`benches/flow.py`, the flow bench of signoff) runs the kit's stock OpenROAD flow
+($FLOW_HOME, platform sky130hd, read only) on dilaro_ctrl with the project's flow/config.mk and
+flow/constraint.sdc: clk_logic 12.8 ns, fb_cnt 9.5 ns (the oscillator's top, 4.368 GHz at fast, over 25
+and 2 is 11.45 ns), the Gray counter's crossing and the synchronisers' inputs bounded by max delay with
+their hold checks false, port budgets and drivers, 5 % derate; CORNERS = slow fast on the kit's nearest
+Liberty (ss 1.60 V 100 °C, ff 1.95 V −40 °C: the kit has no 1.71 V / 105 °C view). The figures are read
+from the routed database, one corner a process, with OpenRCX's parasitics: setup / hold slack 0.510 /
+0.366 ns at slow and 4.109 / 0.145 ns at fast, 0 route violations, 1,246 cells (fill, tap and decap not
+counted), 12,806 µm² at 49 % utilisation; the logic bench's 14 cases ran on the routed netlist with the
+kit's functional cell models: 14 passed (gl_cases, gl_failures 0). Run build/flow (2026-12-19, 7.6
+minutes on two cores).
+
+## Standby and the fallback
+
+The model (`benches/model.py`, step 4) measures the relock from standby as the logic runs it: the wake
+takes 16 clk_logic edges (204.8 ns) to the preset's release; through standby and those waits the preset
+holds the filter's C1 and C2 at the bias block's preset voltage (C3 follows), so the loop restarts from
+vpreset in the kept band (0.1-1.0 % off frequency), at any fb phase, in the acquisition gear. Relock
+to within 10 ps through the gear change: 1.33 / 2.19 / 1.33 µs at tt / slow / fast with the registers
+at reset (the stretch aim of 0.6 µs is not met: the wake, lock detect's three windows and GEAR_TIME's
+64 cycles already sum to 1.33 µs; at slow a start's lock detect needed more windows). With hold_narrow
+set the lock_time start locks in 2.58 / 4.08 / 1.65 µs (stretch aim 2 µs, unmet at tt and slow).
+
+`make standby-demo` (benches/standby.py) runs the standby-wake sequence once on the whole transistor
+loop at tt (extracted pump): lock, the standby pin, the wake, the relock in the kept band; its run of
+2026-12-19 had not ended when this was written.
 
 ## Layout
 

@@ -1,0 +1,99 @@
+@@HEADER@@
+
+# Dilaro: 4 GHz integer-N charge-pump PLL on SKY130
+
+## Features
+
+- Integer-N charge-pump PLL for the transmit lanes of a serial-link chip: 3.90625 GHz (N = 25) or
+  4.0625 GHz (N = 26) from a 156.25 MHz reference.
+- Complementary cross-coupled LC oscillator (NMOS and PMOS pairs) with MOS varactors on the control
+  line and a 4-bit cap_mim_m3_1 band bank (16 bands); the coil is a pi model of Q 10 outside every drawn
+  block.
+- Pulse-swallow divider: CML 4/5 prescaler, TSPC program counter (6) and swallow counter (1 or 2, by
+  sel26); TSPC divide-by-two stages give the logic its 78.125 MHz clock and its count input.
+- Tri-state PFD of resettable flip-flops with a delayed AND reset; current-steering pump with a
+  replica-biased unity-gain buffer on its dummy branch; third-order passive filter in res_high_po and
+  cap_mim_m3_1 with a switched zero resistor; beta-multiplier bias with start-up; CML output buffer.
+- Two gears (adaptive bandwidth): acquisition with 16 times the pump current and a quarter of the zero
+  resistor (nominal 8 MHz), tracking (nominal 2 MHz); a gear timer gated by a frequency-and-phase lock
+  detect changes gear.
+- Calibration logic in synthesisable SystemVerilog on sky130_fd_sc_hd: start-up sequencer, binary band
+  search with an out-of-band flag (reference outside every band, or a dead oscillator), lock detect and
+  loss of lock, standby that keeps the band code (wake skips the search), register block.
+- Fallback bit: CTRL.hold_narrow holds the narrow (tracking) gear throughout.
+- SKY130 (sky130A), 1.8 V +-5 %, -40 to 105 C; the sign-off corners are tt (1.8 V, 27 C), slow (ss,
+  1.71 V, 105 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C).
+
+## Pins
+
+### The IP's top (dilaro_pll, circuits/dilaro_pll.sp)
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 1.8 V +-5 % |
+| vss | supply | ground |
+| ref | input | 156.25 MHz CMOS reference (PFD, and through an inverter the divide-by-two that makes clk_logic) |
+| outp, outn | output | differential CML clock at fref x N, to the lane serializer's clock input |
+| b3, b2, b1, b0 | input (from the logic) | oscillator band code, b3 the MSB (the logic's band[3:0]) |
+| acq | input (from the logic) | 1 = acquisition gear (16x pump current, zero resistor R/4) |
+| preset | input (from the logic) | 1 = the filter's control line tied to the bias block's vpreset (band search) |
+| sel26 | input (from the logic) | divider: 0 = N 25, 1 = N 26 (swallow count 1 or 2) |
+| en_core | input (from the logic) | 1 = bias, oscillator, divider and buffer on |
+| en_cp | input (from the logic) | 1 = charge pump on |
+| clk_logic | output (to the logic) | the reference divided by two on its falling edges, 78.125 MHz |
+| fb_cnt | output (to the logic) | the divided clock fb divided by two, about 78 MHz |
+
+### The logic (dilaro_ctrl, rtl/dilaro_ctrl.sv)
+
+| pin | direction | function |
+|---|---|---|
+| clk_logic | input | the logic's clock, 78.125 MHz, from the IP |
+| fb_cnt | input | the divided oscillator clock from the IP, counted by the band search and the lock detect |
+| rst_n | input | reset, active low: asserted asynchronously, released synchronously in each clock domain |
+| standby | input | standby, ORed with CTRL.standby |
+| reg_we | input | register write enable, synchronous to clk_logic |
+| reg_addr[2:0] | input | register address |
+| reg_wdata[7:0] | input | register write data |
+| reg_rdata[7:0] | output | register read data |
+| band[3:0] | output | band code to the oscillator (b3..b0) |
+| acq | output | gear: 1 = acquisition |
+| preset | output | 1 = control line held at vpreset (off, search, pump settling, out of band, standby) |
+| sel26 | output | divider ratio (CTRL.sel26) |
+| en_core | output | bias, oscillator, divider and buffer enable |
+| en_cp | output | charge pump enable |
+| locked | output | lock detect: two good windows in a row |
+| ref_oob | output | the band search found the reference outside every band, or no fb_cnt edge (a dead oscillator) |
+
+## Register map
+
+Eight-bit registers, written synchronously to clk_logic (as the project's page of blocks and ports,
+section "Logic", gives them).
+
+| addr | name | bits |
+|---|---|---|
+| 0 | CTRL (reset 0x00) | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart (a one-cycle pulse, reads 0) |
+| 1 | BAND_SET (reset 8) | 3:0 band used when band_force = 1 |
+| 2 | GEAR_TIME (reset 64) | acquisition dwell after lock detect, in clk_logic cycles (0 acts as 1) |
+| 3 | LOCK_CFG (reset 0x03) | 3:0 window (2^k cycles), 7:4 count tolerance |
+| 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
+| 5 | BAND (read) | 3:0 band in use |
+
+## Specification rows
+
+@@ROWS@@
+
+## Stretch rows (printed, gate nothing)
+
+@@STRETCH@@
+
+## Power by block at the fast corner
+
+@@POWER@@
+
+## The charge pump's layout
+
+@@AREA@@
+
+## Plots
+
+@@PLOTS@@
