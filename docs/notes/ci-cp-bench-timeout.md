@@ -1,0 +1,14 @@
+# CI: the pump's mismatch bench ran past its own ten-minute guard
+
+Seen: CI on a clean clone of commit 3a3aeaa (2026-12-19), the first run with both configurations'
+signoff runs started at once: signoff/dilaro_cp.toml ended SIGNOFF FAIL, cp_mismatch "2 of 3 runs gave no
+value": at tt, `cp_window.sp ran past 10 minutes` (benches/cp.py), 606 s into its spec group.
+
+Cause: benches/cp.py gave its ngspice run a guard of 10 minutes, while the bench's bound in
+signoff/dilaro_cp.toml is 30. The deck is two DC sweeps of 91 points on signoff's own extraction of the
+pump, every finger a device (695 MOSFETs and their wiring), which already took 8-9 minutes a corner under
+the load of the earlier CI runs; with the pump's configuration now beside the whole loop's three
+transients, the flow and the model benches, tt passed ten.
+
+Fix: the guard is 28 minutes, under the bench's bound, so that a hang still ends with the run's own
+message. The CI run was stopped and started again on the fixed commit.
