@@ -8,9 +8,10 @@ these differences, all of them stimulus of the bench, outside the IP:
   through ctrl.inc's standby parameters): it rises STANDBY_ON_NS after the logic's first gear change
   and falls STANDBY_OFF_NS after it (on clk_logic's falling edges, so up to 12.8 ns after those
   times; the log gives the times the logic saw, and the bench reads them there);
-- the register driver writes GEAR_TIME = 16 (a register value: 16 clk_logic cycles, 204.8 ns; the
-  reset value 64 is 819.2 ns) so that both locks, the first and the one after the wake, fit into
-  about 2 us of transient. The gear timing of this bench is therefore not the product's default;
+- the register driver writes GEAR_TIME = 64, its reset value (819.2 ns), for both locks, the first
+  and the one after the wake, so that the relock is the product's default (the model bench's
+  relock_time_us); the run then needs about 3.4 us of transient (a run with GEAR_TIME = 16 and 2.6 us,
+  build/runs/standby-tt-g16 of 2026-12-19, went through the wake but had not settled at its end);
 - no reference phase jump and no probe run: the first lock starts from the phase that the free-running
   oscillator and divider give at the preset's release, and the wake from the phase they give after
   their restart (which is what a wake meets); no phase step;
@@ -34,17 +35,21 @@ Figures (transistor loop; the pump is simulated as the cells file gives it, its 
   en_cp_rise_ns, preset_release_ns   the wake's en_cp rise and preset fall, through vdd/2
   wake_locked_ns, wake_gear_change_ns  locked's rise and acq's fall after the wake's release
   vc3_wake_v, vctrl_wake_v           the filter's control nodes at the wake's release (what the
-                                     preset held them at), beside vpreset_v (the bias block's DC run)
+                                     preset held them at; the mean over the last clk_logic cycle),
+                                     beside vpreset_v (the bias block's DC run) and the same nodes over
+                                     the last cycle before en_cp (vctrl_bias_end_v, vc3_bias_end_v)
   release_error_ps                   fb - ref at the first reference edge after the wake's release
                                      (the nearest fb edge)
   relock_time_us                     from the standby pin's fall to the first reference edge from
                                      which fb - ref stays within RELOCK_TOL_PS of its settled value
                                      (the mean of the last 20 errors) to the end of the run, and not
-                                     before the wake's gear change (the model's rule, lock_run)
+                                     before the wake's gear change (the model's rule, lock_run), and
+                                     only when the errors no longer drift at the end (settle_time);
+                                     else end_error_ps and end_drift_ps_per_100ns say where it stood
   settled_error_ps                   that settled value
 and for the first lock: first_release_ns, first_locked_ns, first_gear_change_ns.
 The model's twin (dilaro.model.relock_run, fed with this corner's block runs, dilaro.blocks): the same
-band, GEAR_TIME = 16, the filter at the block runs' vpreset, the oscillator's phase at the release
+band, the same GEAR_TIME, the filter at the block runs' vpreset, the oscillator's phase at the release
 taken from release_error_ps; it prints model_release_to_lock_us against release_to_lock_us (the
 transistors' time from the wake's release to the settle above), and model_relock_time_us (the model's
 own figure: its wake counted as 16 clk_logic periods, 204.8 ns, the longest case) beside the
@@ -73,15 +78,17 @@ from dilaro.measure import MeasureError  # noqa: E402
 
 FREF = loop.FREF
 N_DIV = loop.N_DIV
-GEAR_TIME = 16             # written to GEAR_TIME for both locks: 204.8 ns (reset value 64: 819.2 ns)
+GEAR_TIME = 64             # written to GEAR_TIME for both locks: its reset value, 819.2 ns
 STANDBY_ON_NS = 40         # the standby pin rises this long after the first gear change ...
 STANDBY_OFF_NS = 140       # ... and falls this long after it: 100 ns high
-TSTOP_NS = 2600.0
+TSTOP_NS = 3400.0
 OSC_SWING_V = 0.1          # the tank runs when |v(ta) - v(tb)| exceeds this
 QUIET_S = 2e-9             # stopped: no swing above OSC_SWING_V for this long (8 cycles at 4 GHz)
 RELOCK_TOL_PS = 10.0
 SETTLE_LAST = 20           # the settled value: the mean of the last 20 errors
 MIN_STRETCH = 20           # at least this many reference edges in the final in-tolerance stretch
+DRIFT_HORIZON_S = 0.5e-6   # settled only if the end's drift moves the error less than the tolerance over
+                           # this long (the model's rule asks for 0.75 us in tolerance at the end)
 
 WAVE_COLUMNS = dict(loopwave.LOOP_COLUMNS, preset="v(preset)", locked="v(locked)", en_cp="v(en_cp)",
                     en_core="v(en_core)", ta="v(xpll.ta)", tb="v(xpll.tb)")
@@ -184,12 +191,14 @@ def release_error(ref_edges, fb_edges, t_release):
     return float(fb[np.argmin(np.abs(fb - r0))] - r0), r0
 
 
-def settle_time(times, errors, t_gear, tol_s, last=SETTLE_LAST, min_stretch=MIN_STRETCH):
+def settle_time(times, errors, t_gear, tol_s, last=SETTLE_LAST, min_stretch=MIN_STRETCH, horizon_s=DRIFT_HORIZON_S):
     """(t_settle, settled): settled is the mean of the last `last` errors; t_settle is the first
     reference edge from which every error stays within tol_s of it to the end, and not before the gear
     change t_gear (max of the two), the rule of dilaro.model.lock_run. MeasureError when the errors are
-    fewer than `last`, when the last `last` lie before the gear change, or when the final in-tolerance
-    stretch has fewer than min_stretch edges (not settled within the run)."""
+    fewer than `last`, when the last `last` lie before the gear change, when the final in-tolerance
+    stretch has fewer than min_stretch edges, or when the errors still drift at the end (tail_drift
+    times horizon_s beyond tol_s: the last errors are not the settled value yet, however flat the short
+    stretch before them looks); each of these is "not settled within the run"."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape or len(errors) < last:
@@ -202,6 +211,11 @@ def settle_time(times, errors, t_gear, tol_s, last=SETTLE_LAST, min_stretch=MIN_
     if len(errors) - first_good < min_stretch:
         raise MeasureError(f"settle_time: only the last {len(errors) - first_good} errors lie within "
                            f"{tol_s * 1e12:.3g} ps of the settled value; {min_stretch} are needed")
+    drift = tail_drift(times, errors, min(len(errors), 2 * last))
+    if abs(drift) * horizon_s > tol_s:
+        raise MeasureError(f"settle_time: the errors still drift {drift * 1e12 * 1e-7:.3g} ps per 100 ns at the "
+                           f"end ({abs(drift) * horizon_s * 1e12:.3g} ps over {horizon_s * 1e9:.0f} ns, more than "
+                           f"{tol_s * 1e12:.3g} ps): not settled within the run")
     return max(float(times[first_good]), float(t_gear)), settled
 
 
@@ -237,11 +251,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.time()
     name, corner = spice.corner_from_env(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
-    vdd = corner["vdd"]
-    level = vdd / 2
     folder = Path(args.out or ROOT / "build" / "runs" / f"standby-{name}")
     print(f"note: GEAR_TIME = {GEAR_TIME} written for both locks ({GEAR_TIME * 2e3 / FREF * 1e6:.1f} ns; "
-          f"the reset value 64 is 819.2 ns), to keep the run within about 2.6 us")
+          f"the reset value is 64, 819.2 ns)")
     if args.remeasure:
         info = json.loads((folder / "standby_info.json").read_text())
         band, params_raw = info["band"], json.loads((folder / "model_params.json").read_text())
@@ -343,6 +355,9 @@ def measure_run(folder, name, corner, band, params_raw, started, waves="standby_
     fig("en_cp_rise_ns", t_cp * 1e9)
     fig("preset_release_ns", t_rel * 1e9)
     fig("acq_rise_ns", first_crossing(t, w["acq"], level, t_core_on, what="acq") * 1e9)
+    bias_end = (t > t_cp - 12.8e-9) & (t <= t_cp)
+    fig("vctrl_bias_end_v", float(w["vctrl"][bias_end].mean()), ".5g")
+    fig("vc3_bias_end_v", float(w["vc3"][bias_end].mean()), ".5g")
     hold = (t > t_rel - 12.8e-9) & (t <= t_rel)
     vc3_wake = float(w["vc3"][hold].mean())
     fig("vc3_wake_v", vc3_wake, ".5g")
@@ -376,6 +391,9 @@ def measure_run(folder, name, corner, band, params_raw, started, waves="standby_
         except MeasureError as error:
             print(f"note: relock_time_us: not measured: {error}")
             missing.append("relock_time_us")
+            fig("end_error_ps", float(errors[-SETTLE_LAST:].mean()) * 1e12, ".4g")
+            fig("end_drift_ps_per_100ns", tail_drift(times, errors) * 1e12 * 1e-7, ".3g")
+            fig("release_to_end_us", (t[-1] - t_rel) * 1e6, ".5g")
     # the model's twin
     try:
         tref = 1 / FREF

@@ -70,7 +70,11 @@ from dilaro import blocks, spice, vco
 ISF_DECK = spice.ROOT / "benches" / "blocks" / "vco_isf.sp"
 NOISE_DECK = spice.ROOT / "benches" / "blocks" / "vco_noise.sp"
 N_KICK = 32              # kicks over one cycle (20..50)
-SPACE_CYCLES = 8         # whole periods between kicks: the amplitude recovers (most AM-to-PM within 8)
+N_DECKS = 4              # the kicks split into this many transients (interleaved in phase), whatever the
+                         # number run at once: the split sets which kicks follow one another in a deck
+SPACE_CYCLES = 24        # whole periods between kicks: a kick's AM-to-PM tail (about 40 % of its step over
+                         # some 10 cycles) has died out before the next (with 8 the ISF depended on
+                         # which kicks followed one another: docs/notes/isf-kick-spacing.md)
 TAIL_CYCLES = 20         # the last window's distance from the last kick (periods)
 SETTLE_S = 8e-9          # first kick after the kicked start-up has settled (tuning bench: settled by 6 ns)
 KICK_FRAC = 0.01         # kick q against the estimate of q_max (copy 3: twice this)
@@ -408,15 +412,15 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
 
     Runs (sub-folders of folder): settle/ (vco_isf.sp without kicks: f, swing and the bias points; skipped
     when f_target, an estimate of the frequency in Hz, is given: the kicks' phases are measured anyway,
-    and a gap in their cover raises), isf0..isf{parallel-1}/ (the kick trains, their kicks interleaved in
-    phase), noise/ (vco_noise.sp). Returns the dict of estimate() plus 'runs' and 'seconds'."""
+    and a gap in their cover raises), isf0..isf{N_DECKS-1}/ (the kick trains, their kicks interleaved in
+    phase; parallel sets only how many run at once), noise/ (vco_noise.sp). Returns the dict of estimate() plus 'runs' and 'seconds'."""
     started = time.time()
     folder = Path(folder)
     table = spice.corners()
     if corner_name not in table:
         raise IsfError(f"unknown corner {corner_name!r}; the limits file has {', '.join(table)}")
     corner = table[corner_name]
-    n_dec = max(1, min(int(parallel), 4))
+    n_dec = N_DECKS
     if N_KICK % n_dec:
         raise IsfError(f"{N_KICK} kicks do not split into {n_dec} decks")
     runs = {}

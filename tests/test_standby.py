@@ -200,6 +200,18 @@ def test_settle_tolerance_and_sign():
     assert sb.settle_time(times, errors, times[0], 20 * PS)[0] == times[60]
 
 
+def test_a_drifting_tail_is_not_settled():
+    times, errors = train(60)
+    # a slow ramp of 6 ps per 100 ns, as the end of a tracking-gear tail: every error of the last stretch
+    # lies within 10 ps of the mean of the last 20, but the errors are still moving
+    ramp = errors + 6e-5 * (times - times[-1])
+    with pytest.raises(MeasureError, match="drift"):
+        sb.settle_time(times, ramp, times[0], 10 * PS)
+    # 1.5 ps per 100 ns moves the error 7.5 ps over the 500 ns horizon, inside 10 ps: settled
+    gentle = errors + 1.5e-5 * (times - times[-1])
+    assert sb.settle_time(times, gentle, times[0], 10 * PS)[0] >= times[60]
+
+
 def test_unsettled_or_short_runs_fail():
     times, errors = train(195)
     with pytest.raises(MeasureError, match="within"):
