@@ -34,11 +34,14 @@ Figures from the runs of 2026-12-19 named below. The pump is drawn (see Layout):
 figure of the loop, model, logic and match benches simulates its extraction (capacitance only; signoff's
 extraction of layout/dilaro_cp.tcl with the parallel fingers joined) together with the other blocks'
 schematics (junction areas and estimated wire loads), and is marked **extracted**; **model** figures are
-the sampled loop model fed with block runs that the same bench made at that corner on the same netlists.
-The runs are `signoff run signoff/dilaro.toml --only spec` on commit cb40fda's circuits
-(build/signoff/dilaro/spec/BENCH/CORNER: `benches/model.py`, `benches/loop.py`, `benches/logic.py`,
-`benches/match.py`); the loop bench took 94-100 minutes a corner there, three side by side on 8 cores
-beside the other benches. CI's own runs of the same benches, under signoff, are the figures that gate.
+the sampled loop model fed with block runs that the same bench made at that corner on the same netlists;
+the jitter is an estimate (see Noise); the flow's figures are the routed logic's. The runs are CI's
+`signoff run signoff/dilaro.toml` on a clean clone of commit 0de337a (build/signoff/dilaro/spec/BENCH/CORNER
+there: `benches/model.py`, `benches/loop.py`, `benches/logic.py`, `benches/match.py`, `benches/flow.py`),
+whose loop bench took 41-44 minutes a corner, three side by side on 8 cores beside the other benches;
+the by-hand runs named in the sections below gave the same figures. The datasheet, `docs/datasheet.md`, is generated from that run's values.csv and bench logs by
+`dilaro/datasheet.py` (`make datasheet`; its template docs/datasheet.in.md): every row at every corner,
+pins, registers, power by block, the pump's area and the plots.
 Read at the slow corner, as the specification asks, with tt and fast beside it:
 
 | row (limit) | slow | tt / fast | from | bench | state |
@@ -51,7 +54,7 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | acq_peaking ≤ 2.5 dB | 0.83 dB | 1.16 / 1.65 dB | model | `benches/model.py` | met |
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 9.73 MHz | 8.61 / 6.85 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs (±1 % start, N = 25 and 26) | 1.12 µs | 1.12 / 1.12 µs | model, through the logic's gear rule (GEAR_TIME 64) | `benches/model.py` | met |
-| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.324 ps (N = 26) | 0.305 / 0.274 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), shaped by the tracking gear's loop (see Noise) | `benches/model.py` | met (stretch met) |
+| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.299 ps (N = 25) | 0.278 / 0.242 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), shaped by the tracking gear's loop (see Noise) | `benches/model.py` | met (stretch met) |
 | relock_standby ≤ 0.6 µs (stretch) | 2.19 µs | 1.33 / 1.33 µs | model: the wake's 205 ns, then from the filter at vpreset in the kept band through the gear change (registers at reset) | `benches/model.py` | stretch, unmet |
 | fallback_lock_time ≤ 2 µs (stretch) | 4.08 µs | 2.58 / 1.65 µs | model: the lock_time start with hold_narrow (tracking gear only) | `benches/model.py` | stretch, unmet |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
@@ -79,7 +82,14 @@ also larger than that schematic's, see Layout):
 | reference spur | −88.7 / −89.6 / −88.1 dBc | −83.2 / −85.3 / −84.6 dBc |
 | power | 16.8 / 14.7 / 19.5 mW | 17.3 / 15.1 / 20.0 mW |
 | model error | 5.8 / 14.9 / 4.1 % | 3.5 / 13.2 / 3.5 % |
-| loop bench's time | 46-50 minutes | 94-100 minutes (beside the other benches) |
+| loop bench's time | 46-50 minutes | 41-48 minutes in CI's runs of 1e57bb8 and 0de337a (94-100 in an earlier run beside the other benches) |
+
+Power by block at the fast corner (the model bench's block runs: bias, PFD, pump and filter each on its
+own supply in locked-like operation, benches/blocks/cp_power.sp, pump extracted; the oscillator's core
+from its tuning run at N = 25's lock point, schematic): bias 0.72 mW, PFD 0.19 mW, pump 4.29 mW, filter
+0.00 mW, oscillator core 7.14 mW; the whole loop's 20.0 mW (loop bench) holds the rest, the divider, the
+CML buffer and the logic's pin cells, which have no block run of their own (tt: 0.68 / 0.18 / 4.00 /
+0.00 / 5.33 mW of 17.3).
 
 The match bench (`benches/match.py`, five fixed-seed samples at tt, the kit's mismatch from signoff's
 header) runs the model's PFD + pump + filter deck with the reference and a delayed copy of it: the
@@ -129,27 +139,31 @@ and dilaro.isf), never from a noiseless run's edges. At each N's lock point in i
 - filter: `.noise` on vc3 with the pump idle (open loop), through Kv/f and the loop's high pass 1/(1+G);
 - reference path: the PFD's up and dn nodes' noise at its idle operating point over their edge slope
   (benches/blocks/noise_ref.sp), 9-23 fs per edge, white at the reference rate, through T;
-- oscillator: its impulse sensitivity function from 32 small charge kicks (1 % of q_max) across one
-  cycle in one transient, checked linear with a second copy at twice the kick (benches/blocks/vco_isf.sp),
+- oscillator: its impulse sensitivity function from 32 small charge kicks (1 % of q_max, 24 periods
+  apart) across one cycle, in four transients of eight interleaved kicks, checked linear with a second
+  copy at twice the kick (benches/blocks/vco_isf.sp; docs/notes/isf-kick-spacing.md),
   and its devices' noise current into each tank node from `.noise` at 16 bias points of the cycle
   (benches/blocks/vco_noise.sp), combined in the form of "A general theory of phase noise in electrical
   oscillators" (Hajimiri and Lee: Γ_eff = Γ α, white noise with Γ_eff rms, low-frequency noise with
   Γ_eff dc), then through 1/(1+G).
 The loop is dilaro.model's continuous-time open loop in the tracking gear (the band ends at 20 MHz, an
-eighth of fref). Runs: `make model CORNER=...` (build/runs/model-{tt,slow,fast}, 2026-12-19), the
-same figures as CI's model bench runs:
+eighth of fref). Runs: `python3 benches/model.py --corner C --parallel 2` (build/runs/model2-{tt,slow,fast},
+2026-12-19, commit 0de337a's netlists; the same command with --parallel 4, build/runs/model4-tt, gave
+the same figures):
 
 | corner (worse N) | total, 100 kHz–20 MHz | pump | filter | oscillator | bias | reference | free-running L(1 MHz) | in-band floor (200 kHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt (25) | 0.305 ps | 0.142 | 0.111 | 0.245 | 0.016 | 0.003 ps | −108.7 dBc/Hz | −109.7 dBc/Hz |
-| slow (26) | 0.324 ps | 0.203 | 0.135 | 0.213 | 0.022 | 0.004 ps | −108.9 dBc/Hz | −109.0 dBc/Hz |
-| fast (25) | 0.274 ps | 0.111 | 0.096 | 0.232 | 0.013 | 0.002 ps | −109.6 dBc/Hz | −111.2 dBc/Hz |
+| tt (25) | 0.278 ps | 0.142 | 0.111 | 0.211 | 0.016 | 0.003 ps | −110.1 dBc/Hz | −110.5 dBc/Hz |
+| slow (25) | 0.299 ps | 0.194 | 0.128 | 0.187 | 0.021 | 0.004 ps | −110.9 dBc/Hz | −109.4 dBc/Hz |
+| fast (25) | 0.242 ps | 0.111 | 0.096 | 0.192 | 0.013 | 0.002 ps | −110.8 dBc/Hz | −112.2 dBc/Hz |
 
 Plot: `docs/phase_noise_tt.png` (`make phase-noise CORNER=tt` from `make model CORNER=tt`). The
-oscillator's ISF: Γ_rms 0.43-0.45, Γ_dc 0.09-0.14. Its 1 MHz figure is set by low-frequency noise
+oscillator's ISF: Γ_rms 0.37-0.39, Γ_dc 0.07-0.11. Its 1 MHz figure is set by low-frequency noise
 common to both tank nodes (most likely the tail mirror's reference, mirrored 30 times with no filter on
-its gate), up-converted through Γ_dc; a DC-current check of the tuning bench gave a frequency
-sensitivity 25 % below the ISF's Γ_dc, so that part may be about 2 dB pessimistic. The bias points are
+its gate), up-converted through Γ_dc. A DC check on a scratch copy of the tuning bench (not committed; 0.1 mA into ta, band 9 at
+0.9 V: 1.51 MHz of frequency shift) against Γ_dc I / (2π q_max) from the ISF (about 1.4 MHz with
+band 9's Γ_dc of 0.108 at 0.864 V) agrees within about 10 %; with the kicks 8 periods apart the ISF
+had given 1.9 MHz (docs/notes/isf-kick-spacing.md). The bias points are
 quasi-static (the tank nodes held), and the divider's own edge noise (prescaler, counters) is not in
 the estimate; the PFD's edges, which the reference path counts, give a fiftieth of the pump's jitter.
 
@@ -179,8 +193,24 @@ at reset (the stretch aim of 0.6 µs is not met: the wake, lock detect's three w
 set the lock_time start locks in 2.58 / 4.08 / 1.65 µs (stretch aim 2 µs, unmet at tt and slow).
 
 `make standby-demo` (benches/standby.py) runs the standby-wake sequence once on the whole transistor
-loop at tt (extracted pump): lock, the standby pin, the wake, the relock in the kept band; its run of
-2026-12-19 had not ended when this was written.
+loop at tt with the drawn pump's extraction (run build/runs/standby-tt of 2026-12-19, 3.4 µs of transient
+in 66 minutes on one thread): the loop bench's deck with the standby pin driven by the Icarus top, GEAR_TIME
+64 (its reset value, written), no phase jump or step. The first lock: release at 203 ns, locked at 510 ns,
+gear change at 1329 ns. The pin rises at 1374 ns (as the logic saw it); en_core and en_cp fall at 1419 ns
+and the tank (1.17 V of swing) stops at 1421 ns; the pin falls at 1476 ns (the wake); en_core rises at
+1521 ns, the tank runs again from 1534 ns, en_cp rises at 1624 ns and the preset lets go at 1675 ns into
+the acquisition gear, with fb − ref = +2294 ps there; locked at 1982 ns, gear change at 2801 ns, and the
+error within 10 ps of its settled −5.4 ps from then on: **relock 1.325 µs** from the pin's fall
+(extracted). The model's twin (relock_run with the same band, GEAR_TIME and the measured fb phase)
+gives 1.331 µs, the same lock and gear instants to the clk_logic edge, and a release error of +2255 ps.
+Where they differ: the filter the wake releases sat at 0.962 V, 78 mV above vpreset, against exactly
+vpreset in the model: during the wake's pump wait (51 ns) the pump runs in the tracking gear under the
+preset with fb 2.3 ns late, and the preset switch does not hold the line stiffly against it (at the
+first start the same wait moved it 11 mV); and the settled error, −5.4 ps against the model's −1.4 ps
+(the tracking gear's static error, which the loop bench measures as 5.0 ps at tt). A run with GEAR_TIME
+16 (build/runs/standby-tt-g16, 2.6 µs) went through the same sequence but had not settled at its end:
+with a short dwell the tracking gear must finish what acquisition left, as the model also shows
+(relock_time_gear16_us).
 
 ## Layout
 
@@ -222,7 +252,7 @@ zero-charge offsets tracking / acquisition −1.44 / −4.39 ps (tt), +3.20 / +2
 (build/signoff/dilaro/spec/model/C/blocks/pfd_{track,acq}); with fb made by the divider's own
 counters (benches/blocks/pfd_cp_fbgears.sp, runs build/runs/ext-fbgears-C) −6.46 / −9.49, −6.14 / −7.27
 and −6.35 / −11.80 ps (schematic: −13.7 / −16.7, −14.3 / −15.1, −16.7 / −19.4). cp_mismatch on signoff's extraction:
-0.31 / 0.48 / 0.27 % at tt / slow / fast (limit 2 %; CI's run of commit c491234).
+0.31 / 0.48 / 0.27 % at tt / slow / fast (limit 2 %; CI's run of commit 0de337a).
 
 Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
 release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
@@ -245,10 +275,10 @@ file `signoff/dilaro.limits.toml` (an equal copy of the shared lock), included f
 On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, Yosys, Magic, Netgen,
 KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
-1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (about 95
+1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (about 46
    minutes at tt beside two others and the other benches), printing its figures:
 
-       python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib && make layout-cp extract-cp && make loop CORNER=tt
+       python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib pyyaml && make layout-cp extract-cp && make loop CORNER=tt
 
 2. The tests (known-answer tests of the measurements, the netlist reading, the band search rule, the
    model, the block runs' parsing, the oscillator-table arithmetic and the logic bench's results file):
@@ -261,19 +291,27 @@ KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the co-simulated logic from
 source, draws the pump's layout from its script and builds its joined extraction (`make layout-cp
-extract-cp`), runs the logic's synthesis and unit benches and the tests, then `signoff run` on each
-configuration in `signoff/` (`signoff/dilaro.toml`, the whole IP, and `signoff/dilaro_cp.toml`, the drawn
-pump). With the pump's extraction in the loop it takes far longer than its aim of 30 minutes: the three
-loop runs, 86-97 minutes each side by side on 8 cores, dominate (signoff/pending: loop-run-time). On a
-clean clone with an empty HOME on 2026-12-19 (commit c491234; the commit after it changes only this
-README, the pending list's text, the plots' labels and the plots) it took 6589 s (110 minutes) on 8
-cores: `signoff/dilaro.toml` ended SIGNOFF OPEN (17 of the 23 spec items passed, the 6 others on the
-pending list: jitter and the flow's five rows; the three faults caught) and `signoff/dilaro_cp.toml`
-SIGNOFF PASS (DRC, LVS, extraction, cp_mismatch at every corner, the layout fault caught); its loop
-figures equal those of the tables above to the last digit. With the pump's schematic in the loop
-(commit 5451d87) it took 2961 s.
+extract-cp`), runs the logic's synthesis and unit benches and the tests, then starts `signoff run` on
+each configuration in `signoff/` at once (`signoff/dilaro.toml`, the whole IP, and
+`signoff/dilaro_cp.toml`, the drawn pump), each with its own log and a progress line every five minutes,
+and prints both logs. On a clean clone with an empty HOME on 2026-12-19 (commit 0de337a; the commit
+after it changes only this README, the pending list's text and docs/datasheet.md, generated from this
+run) it took 3155 s (53 minutes) on 8 cores, over its aim of 30 minutes (signoff/pending:
+loop-run-time): `signoff/dilaro.toml` ended **SIGNOFF PASS** (23 of 23 spec items, the three faults
+caught; the stretch rows printed: acq_bandwidth and jitter_stretch met, relock_standby and
+fallback_lock_time missed) and `signoff/dilaro_cp.toml` **SIGNOFF PASS** (DRC, LVS, extraction,
+cp_mismatch 0.31 / 0.48 / 0.27 % at tt / slow / fast, the layout fault caught). The loop benches took
+2638 / 2481 / 2665 s, the model benches 608-646 s, the flow bench 666 s. The run before it (commit
+1e57bb8, the ISF's kicks 8 periods apart) took 3411 s with the same verdicts; the one before that
+stopped at the pump's mismatch bench, whose DC sweeps ran past their own ten-minute guard under the load
+(docs/notes/ci-cp-bench-timeout.md).
 
-Other targets: `make model CORNER=...` (block runs and the model's rows at one corner, 4-5 minutes),
+Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block
+and the jitter estimate at one corner, 4-7 minutes), `make flow` (the logic through the stock OpenROAD
+flow and its cases on the routed netlist, 8 minutes on two cores), `make phase-noise CORNER=...` (the
+phase-noise plot from a `make model` run), `make standby-demo` (the standby-wake sequence on the whole
+transistor loop at tt, about 90 minutes), `make datasheet` (docs/datasheet.md from a whole `make signoff`
+run, or `DATASHEET_RUN=folder`),
 `make layout-cp extract-cp` (the pump's layout and its joined extraction, under a minute),
 `python3 benches/cp.py --corner C` (the pump alone: its mismatch over 0.4-1.3 V, on the joined
 extraction when run by hand; every bench run by hand takes signoff/dilaro.toml's cells, the pump's
