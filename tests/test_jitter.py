@@ -91,7 +91,7 @@ def test_l_dbc_halves_the_one_sided_density():
 
 
 def test_raw_reader_and_blocks():
-    f, vectors = jitter.read_raw(CASES / "noise_two_devices.raw")
+    f, vectors = jitter.read_raw(CASES / "noise_two_devices.txt")
     assert list(f) == [1e3, 1e4, 1e5]
     spectra = jitter.device_spectra(vectors)
     assert set(spectra) == {"x1.xm1.msky130_fd_pr__nfet_01v8", "xf.xr1.rbody"}
@@ -112,10 +112,10 @@ def test_garbled_and_missing_raw_fail(tmp_path):
     with pytest.raises(NoiseError):
         jitter.read_raw(tmp_path / "none.raw")
     bad = tmp_path / "bad.raw"
-    bad.write_text((CASES / "noise_two_devices.raw").read_text().replace("8.0e-09\n\t1.0e-08", "8.0e-09"))
+    bad.write_text((CASES / "noise_two_devices.txt").read_text().replace("8.0e-09\n\t1.0e-08", "8.0e-09"))
     with pytest.raises(NoiseError):
         jitter.read_raw(bad)
-    bad.write_text((CASES / "noise_two_devices.raw").read_text().replace("4.0e-09", "four", 1))
+    bad.write_text((CASES / "noise_two_devices.txt").read_text().replace("4.0e-09", "four", 1))
     with pytest.raises(NoiseError):
         jitter.read_raw(bad)
 
