@@ -18,16 +18,18 @@ include flow/flow.mk
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# Every bench simulates the drawn pump's joined extraction (signoff/dilaro.toml's extracted key), so the
+# benches that hold the pump depend on it.
 # The main job: the whole transistor loop at one corner, printing its figures.
-loop: build
+loop: build extract-cp
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 # The model bench at one corner: block runs, then the sampled loop model's rows.
-model:
+model: extract-cp
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
 # The logic's cocotb bench closed around the model (its own block runs at tt).
-logic: build
+logic: build extract-cp
 	$(PYTHON) benches/logic.py
 
 # The datasheet's plots from a loop run's folder (make loop CORNER=... first).
@@ -43,7 +45,7 @@ phase-noise:
 
 # The standby-wake sequence once on the whole transistor loop at tt (about 90 minutes on one core):
 # lock, standby by the pin, wake, relock in the kept band; its figures are in the README.
-standby-demo: build
+standby-demo: build extract-cp
 	$(PYTHON) benches/standby.py --corner tt
 
 # docs/datasheet.md from a whole signoff run (make signoff first; the generator is dilaro/datasheet.py).

@@ -37,9 +37,7 @@ def main(argv=None):
     name, corner = spice.corner_from_env(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"cp-{name}")
     spice.prepare(folder, corner)
-    # the guard sits under the bench's own bound (signoff/dilaro_cp.toml, 30 minutes): under CI's load the
-    # per-finger extraction's two DC sweeps took over 10 minutes at tt (docs/notes/ci-cp-bench-timeout.md)
-    spice.run(DECK.read_text(), folder, "cp_window", minutes=28)
+    spice.run(DECK.read_text(), folder, "cp_window")
     v, (up, dn) = measure.read_wrdata(folder / "cp_window.txt", ["iup", "idn"], scale="v-sweep")
     mm = measure.pump_mismatch(v, up, dn, V_LO, V_HI)
     k = int(np.argmin(np.abs(v - 0.9)))

@@ -51,7 +51,7 @@ LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" 
 # The kit's nearest views to the specification's corners (flow/config.mk says why these).
 CORNER_LIBS = {"slow": LIB_DIR / "sky130_fd_sc_hd__ss_100C_1v60.lib",
                "fast": LIB_DIR / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
-CORES = 2            # the flow's threads (NUM_CORES) and openroad's
+CORES = 1            # the flow's threads (NUM_CORES) and openroad's: signoff gives the bench one core
 
 
 class BenchError(RuntimeError):

@@ -293,7 +293,7 @@ def simulate(args, name, corner, folder, started):
         # both before the long run
         blk_job = pool.submit(blocks.measure, folder / "blocks", name, parallel=1, bands=[band],
                               only=blocks.LOOP_KEYS, progress=False)
-        op_out = spice.run(op_deck, folder / "op", "standby_op", minutes=10,
+        op_out = spice.run(op_deck, folder / "op", "standby_op",
                            tolerate=re.compile(r"out of range for cosh"))
         params_raw = dict(blk_job.result(), vpreset=vpreset)
     overflows = op_out.count("out of range for cosh")
@@ -311,7 +311,7 @@ def simulate(args, name, corner, folder, started):
     text = standby_deck(loop.deck(name, corner, band, start=".include start.ic", tstop_ns=args.tstop_ns, step=False))
     print(f"note: the long run starts at {time.strftime('%H:%M:%S', time.gmtime())} UTC, "
           f"{time.time() - started:.0f} s into the bench ({args.tstop_ns:.0f} ns of transient, one thread)", flush=True)
-    spice.run(text, folder, "standby", 200)
+    spice.run(text, folder, "standby")
     print(f"note: transient done in {time.time() - started:.0f} s")
     return band, params_raw
 

@@ -109,9 +109,11 @@ def prepare(folder, corner=None):
     return folder
 
 
-def run(deck, folder, name="deck", minutes=30, tolerate=None):
+def run(deck, folder, name="deck", tolerate=None):
     """Run one deck (text) in a prepared folder; return ngspice's output. Any error raises SimError.
 
+    No time-out: a run is bounded by what it simulates (a count of steps), and under signoff by the
+    bench's own minutes; a guard by seconds would fail a run because the machine is busy.
     tolerate: for a caller that has its own test of the result, a compiled regex: an error line that it
     matches does not void the run (each such line only; the caller checks the result); none by default."""
     folder = Path(folder)
@@ -131,10 +133,6 @@ def run(deck, folder, name="deck", minutes=30, tolerate=None):
             break
         except subprocess.TimeoutExpired:
             elapsed = time.time() - started
-            if elapsed > minutes * 60:
-                proc.kill()
-                proc.communicate()
-                raise SimError(f"{path} ran past {minutes} minutes")
             print(f"spice: {path.name} in {folder} running for {elapsed / 60:.0f} min", file=sys.stderr, flush=True)
     done = subprocess.CompletedProcess(proc.args, proc.returncode, stdout, stderr)
     out = done.stdout + done.stderr

@@ -46,5 +46,5 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.60
 
-# At most two cores (the flow's own threads included).
-export NUM_CORES ?= 2
+# One core (the flow's own threads included): signoff gives each bench one core, and runs them side by side.
+export NUM_CORES ?= 1

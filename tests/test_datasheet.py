@@ -51,7 +51,7 @@ def build(tmp_path, **changes):
 def test_the_configuration_holds_every_locked_row_and_the_corners(config):
     assert config.corners == ("tt", "slow", "fast")
     names = [row.name for row in config.rows]
-    assert len(names) == 27 and "static_phase_error_mismatch" in names and "route_violations" in names
+    assert len(names) == 32 and "static_phase_error_mismatch" in names and "route_violations" in names
     assert row_of(config, "power").corners == ("fast",)
     assert row_of(config, "jitter_stretch").stretch and not row_of(config, "jitter").stretch
 
@@ -179,7 +179,7 @@ def test_the_header_alone_reads_every_row_not_measured(tmp_path):
     path.write_text(HEADER)
     text = build(tmp_path, values_path=path)
     assert table_line(text, "range_low")[3:7] == ["not measured"] * 4
-    assert "Binding rows: 23; passing at every corner they bind: 0;" in text
+    assert "Binding rows: 28; passing at every corner they bind: 0;" in text
 
 
 # ---- the pending list, power, area and plots
@@ -279,8 +279,9 @@ def test_the_whole_datasheet(tmp_path):
     assert "**acq_bandwidth**" in stretch and "**acq_bandwidth**" not in text[:text.index("## Stretch rows")]
     assert "- jitter is on the pending list: the noise estimate is not built yet" in text
     assert "| cp | 3.9 | loop/fast |" in text and "28983 µm²" in text
-    assert ("Binding rows: 23; passing at every corner they bind: 8; failing at one corner or more: 2; "
-            "not measured at one corner or more: 13.") in text
+    # the five rows added beyond the specification have no figure in the case's values: not measured
+    assert ("Binding rows: 28; passing at every corner they bind: 8; failing at one corner or more: 2; "
+            "not measured at one corner or more: 18.") in text
     assert "@@" not in text
 
 
@@ -305,3 +306,19 @@ def test_a_stale_template_fails(tmp_path):
         path.write_text(template.replace(old, new, 1))
         with pytest.raises(DatasheetError):
             build(tmp_path, template_path=path)
+
+
+def test_a_run_is_named_by_its_folder_in_the_project_not_the_machines_path():
+    assert datasheet.shown("/tmp/ci/build/signoff/dilaro/spec") == "build/signoff/dilaro/spec"
+    assert datasheet.shown("/tmp/ci/build/signoff/dilaro/spec/values.csv") == "build/signoff/dilaro/spec/values.csv"
+    assert datasheet.shown("build/signoff/dilaro/spec") == "build/signoff/dilaro/spec"
+    assert datasheet.shown("--out") == "--out"
+
+
+def test_the_header_names_no_absolute_path(tmp_path):
+    runs = tmp_path / "build" / "signoff" / "dilaro" / "spec"
+    runs.mkdir(parents=True)
+    text = build(tmp_path, runs=runs)
+    header = text.splitlines()[0]
+    assert str(runs) not in header
+    assert "build/signoff/dilaro/spec" in header

@@ -12,3 +12,15 @@ transients, the flow and the model benches, tt passed ten.
 
 Fix: the guard is 28 minutes, under the bench's bound, so that a hang still ends with the run's own
 message. The CI run was stopped and started again on the fixed commit.
+
+Seen again: a clean-clone CI run of 0c7f2d1 beside other work (load 15-28 on 8 cores for its first 40
+minutes) failed both configurations: cp_window.sp ran past the 28-minute guard at tt, and the loop
+bench's probe past its 30-minute guard at tt and slow.
+
+Cause, the second time: a guard by seconds inside a bench fails a run because the machine is busy, not
+because the run is wrong; and the pump's DC sweeps ran on signoff's unjoined extraction (a transient
+took 151 s against 26 s on the joined one).
+
+Fix: no run has a time-out of its own any more (dilaro.spice.run keeps only its once-a-minute progress
+line; signoff's minutes of each bench bound it); the pump's configuration gives its cell the joined
+extraction (`extracted` in signoff/dilaro_cp.toml, the copy every other bench simulates).
