@@ -31,26 +31,42 @@ Measured quantities (schematic runs, dilaro.spice):
   Device noise (benches/blocks/vco_noise.sp, .noise, default solver): the tank nodes held at the
   voltages of N_BIAS points theta_k = 2 pi k / N_BIAS of the cycle (copy 1's transient); at each, the
   noise currents into ta and tb, S_a, S_b (A^2/Hz), and of their difference S_d, so that
-  Re S_ab = (S_a + S_b - S_d) / 2. White part: at the oscillation frequency; low-frequency part: at the
-  decade points 1e4 .. 1e8 Hz (flicker and the low-frequency plateau). The coil's loss: its noise current
-  at w0, stationary, from ta into tb (S_a = S_b = S_c, S_ab = -S_c).
+  Re S_ab = (S_a + S_b - S_d) / 2. White part: at the oscillation frequency, the nodes' totals;
+  low-frequency part: at the decade points 1e4 .. 1e8 Hz (flicker and the low-frequency plateau), each
+  noise source's own S_a,k, S_b,k, S_d,k (the deck's raw files nz_{a,b,d}_K.raw; a source is one of a
+  device's generators, a MOSFET's id, 1overf, igs ..., a resistor's thermal and 1overf, where ngspice
+  lists them, else the device; their sum must give the nodes' totals). The coil's loss: its noise current at w0, stationary, from ta into tb
+  (S_a = S_b = S_c, S_ab = -S_c).
 
   By the circuit's symmetry the ISF of tb is ta's half a cycle on: Gamma_b(theta) = Gamma_a(theta + pi).
   Phase-noise densities (A^2/Hz, to be divided by 2 q_max^2 (2 pi df)^2):
 
       W     = < Gamma_a^2 S_a + Gamma_b^2 S_b + 2 Gamma_a Gamma_b Re S_ab >_theta  (white, devices)
             + < (Gamma_a - Gamma_b)^2 >_theta * S_c                                 (white, coil)
-      F(df) = G_a^2 + G_b^2 + 2 r G_a G_b,  G_x = < Gamma_x * sqrt(S_x,lf(theta, df)) >_theta,
-              r = < Re S_ab,lf > / sqrt(< S_a,lf > < S_b,lf >)                         (low frequency)
+      F(df) = sum over sources k of A_k^2,                                           (low frequency)
+              A_k = < Gamma_a u_a,k + Gamma_b u_b,k >_theta,
+              u_a,k = sqrt(S_a,k),  u_b,k = sign(Re S_ab,k) sqrt(S_b,k)  (at df, each bias point)
 
-  (< >_theta: the mean over one cycle; the low-frequency noise at each node is taken as one source
-  whose amplitude the cycle modulates, alpha = sqrt(S(theta) / S_max) >= 0, so G_x = Gamma_eff_dc *
-  i_n; W and F in Hajimiri's terms: W = Gamma_eff_rms^2 * i_n^2 summed over the nodes and the coil.)
+  (< >_theta: the mean over one cycle.) White noise is independent from one instant of the cycle to the
+  next, so its densities add over the cycle. A source's low-frequency noise is one slow current,
+  i_k(t) = alpha_k(theta) n_k(t), which reaches ta and tb through the transfers c_a,k(theta) and
+  c_b,k(theta) of the bias point; its phase drifts at (Gamma_a c_a,k + Gamma_b c_b,k) alpha_k n_k / q_max,
+  so the two nodes' parts of one source add as amplitudes, in the sign the source gives them (u_a,k and
+  u_b,k are c_a,k alpha_k and c_b,k alpha_k, up to one sign per bias point, chosen so that the transfer
+  turns continuously over the cycle: align_signs). Different sources are uncorrelated: their A_k^2 add.
+  The sources are the generators, not the devices, because one device's generators reach the nodes
+  by different paths (a PMOS of the pair: its drain current into its drain's node, its gate's noise
+  into the other node) and are independent of one another.
+  The tail mirror's noise, which the pair steers from ta to tb, thus drives both nodes in phase at every
+  instant (an average correlation of the nodes' totals over the cycle would count it about half).
+  In Hajimiri's terms A_k = Gamma_eff_dc,k * i_n,k and W = Gamma_eff_rms^2 * i_n^2 summed over the
+  nodes and the coil.
 
       L(df) = 10 log10( (W + F(df)) / (2 q_max^2 (2 pi df)^2) )
 
 Reported Gamma_eff_rms, Gamma_eff_dc: node ta's, with alpha normalised to its peak white density
-(i_n^2 = max_theta S_a); f_1f3_hz: the offset where F = W (the 1/f^3 corner), if it lies in 1e4..1e8.
+(i_n^2 = max_theta S_a); f_1f3_hz: the offset where F = W (the 1/f^3 corner), if it lies in 1e4..1e8;
+lf_share_1mhz: each device's share of F at 1 MHz (its generators' parts summed; the largest first).
 
 oscillator_noise(folder, corner_name, band, vctrl) runs the decks in sub-folders of folder; any run that
 fails raises spice.SimError, any printed line that is missing or garbled raises IsfError (a ValueError).
@@ -58,6 +74,7 @@ fails raises spice.SimError, any printed line that is missing or garbled raises 
 
 import argparse
 import math
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -85,6 +102,7 @@ N_BIAS = 16              # bias points of the cycle for .noise (>= 8)
 L_COIL_NOMINAL = 1.5e-9  # the coil's differential inductance (dilaro_coil), to size the kick before it is measured
 LINEARITY_TOL = 0.05     # the 2q steps' rms must be 2 * (q steps' rms) within this fraction
 LF_FREQS = (1e4, 1e5, 1e6, 1e7, 1e8)   # the low-frequency decade points read from vco_noise.sp
+LF_SUM_RTOL = 0.02                     # the devices' low-frequency densities must add up to the node's total
 DF_HZ = np.logspace(4, 8, 41)          # offsets of the returned phase-noise array
 
 
@@ -198,18 +216,56 @@ def white_density(theta_isf, gamma, theta_pts, s_a, s_b, s_d, s_coil):
     return w_dev + w_coil, w_dev, w_coil
 
 
-def lf_density(theta_isf, gamma, theta_pts, s_a, s_b, s_d):
-    """F (A^2/Hz) at one offset: G_a^2 + G_b^2 + 2 r G_a G_b, G_x = < Gamma_x sqrt(S_x) >,
-    r = < Re S_ab > / sqrt(< S_a > < S_b >)."""
+def align_signs(u_a, u_b, floor=1e-3):
+    """One device's transfer (u_a, u_b) at the bias points, each point's sign flipped where needed so that
+    the vector turns continuously over the cycle: from the largest point on, each point is made to
+    point the way of the last one above floor times the largest (a transfer's sign is lost in .noise's
+    densities; the two nodes' relative sign is kept). Returns the two arrays."""
+    u_a, u_b = np.array(u_a, float), np.array(u_b, float)
+    norm = np.hypot(u_a, u_b)
+    top = float(norm.max()) if norm.size else 0.0
+    if not top > 0:
+        return u_a, u_b
+    start = int(np.argmax(norm))
+    ref = (u_a[start], u_b[start])
+    n = len(u_a)
+    for step in range(1, n):
+        k = (start + step) % n
+        if u_a[k] * ref[0] + u_b[k] * ref[1] < 0:
+            u_a[k], u_b[k] = -u_a[k], -u_b[k]
+        if norm[k] >= floor * top:
+            ref = (u_a[k], u_b[k])
+    return u_a, u_b
+
+
+def device_transfer(s_a, s_b, s_d):
+    """(u_a, u_b) of one device at the bias points from its densities into ta, tb and ta - tb:
+    u_a = sqrt(S_a), u_b = sign(Re S_ab) sqrt(S_b), Re S_ab = (S_a + S_b - S_d) / 2, signs aligned."""
+    s_a, s_b, s_d = (np.asarray(x, float) for x in (s_a, s_b, s_d))
+    if not (s_a.shape == s_b.shape == s_d.shape) or s_a.ndim != 1:
+        raise IsfError(f"device densities of unequal shapes {s_a.shape}, {s_b.shape}, {s_d.shape}")
+    if np.any(s_a < 0) or np.any(s_b < 0) or np.any(s_d < 0) or not np.all(np.isfinite(s_a + s_b + s_d)):
+        raise IsfError("a device's noise density is negative or not finite")
+    sab = (s_a + s_b - s_d) / 2
+    sign = np.where(sab < 0, -1.0, 1.0)
+    return align_signs(np.sqrt(s_a), sign * np.sqrt(s_b))
+
+
+def lf_density(theta_isf, gamma, theta_pts, devices):
+    """F (A^2/Hz) at one offset and each device's part: (F, {device: A_k^2}), A_k = < Gamma_a u_a,k +
+    Gamma_b u_b,k >, Gamma_b(theta) = Gamma_a(theta + pi). devices: {name: (S_a, S_b, S_d)} at theta_pts."""
+    if not devices:
+        raise IsfError("no devices' low-frequency noise")
     ga = periodic(theta_isf, gamma, GRID)
     gb = periodic(theta_isf, gamma, GRID + math.pi)
-    sa = periodic(theta_pts, s_a, GRID)
-    sb = periodic(theta_pts, s_b, GRID)
-    sab = periodic(theta_pts, (np.asarray(s_a) + np.asarray(s_b) - np.asarray(s_d)) / 2, GRID)
-    big_a = float(np.mean(ga * np.sqrt(np.maximum(sa, 0))))
-    big_b = float(np.mean(gb * np.sqrt(np.maximum(sb, 0))))
-    r = float(np.clip(np.mean(sab) / math.sqrt(np.mean(sa) * np.mean(sb)), -1, 1))
-    return max(big_a ** 2 + big_b ** 2 + 2 * r * big_a * big_b, 0.0)
+    parts = {}
+    for name, (s_a, s_b, s_d) in devices.items():
+        if len(s_a) != len(theta_pts):
+            raise IsfError(f"device {name}: {len(s_a)} points for {len(theta_pts)} bias points")
+        u_a, u_b = device_transfer(s_a, s_b, s_d)
+        amp = float(np.mean(ga * periodic(theta_pts, u_a, GRID) + gb * periodic(theta_pts, u_b, GRID)))
+        parts[name] = amp * amp
+    return float(sum(parts.values())), parts
 
 
 def effective_isf(theta_isf, gamma, theta_pts, s_white, s_lf):
@@ -347,6 +403,87 @@ def parse_noise(text, n_bias, lf_freqs=LF_FREQS):
             "vtl": np.array([r["vtl"] for r in ops])}
 
 
+_SOURCE = re.compile(r"onoise(?:\.\w|_\w)\.(.+)$")
+_GENERATOR = re.compile(r"^(.+?)(\.(?:1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_(?:thermal|1overf))$")
+GEN_SUM_RTOL = 1e-6      # a device's generators must add up to its own vector
+
+
+def noise_sources(vectors):
+    """{source: density (A^2/Hz)} from a noise1 plot's per-device vectors (A/rtHz): each device's
+    generators (onoise.m.PATH.id, .1overf ..., onoise_r.PATH_thermal ...) where ngspice lists them, else
+    the device's own vector; a device whose generators do not add up to it fails."""
+    listed = {}
+    for name, v in vectors.items():
+        m = _SOURCE.match(name)
+        if m and not name.startswith("inoise"):
+            listed[m.group(1)] = np.asarray(v, dtype=float) ** 2
+    gens = {}
+    for name in listed:
+        m = _GENERATOR.match(name)
+        if m and m.group(1) in listed:
+            gens.setdefault(m.group(1), []).append(name)
+    devices = [n for n in listed if not any(n in g for g in gens.values())]
+    if not devices:
+        raise IsfError("no per-device noise vectors (run .noise with pts_per_summary)")
+    out = {}
+    for dev in devices:
+        if dev not in gens:
+            out[dev] = listed[dev]
+            continue
+        total = sum(listed[g] for g in gens[dev])
+        if np.any(np.abs(total - listed[dev]) > GEN_SUM_RTOL * listed[dev]):
+            raise IsfError(f"device {dev}: its generators do not add up to its noise")
+        out.update({g: listed[g] for g in gens[dev]})
+    return out
+
+
+def device_of(source):
+    """The device a source belongs to (a generator's device, or the device itself)."""
+    m = _GENERATOR.match(source)
+    return m.group(1) if m else source
+
+
+def parse_lf_devices(folder, n_bias, lf_freqs=LF_FREQS):
+    """vco_noise.sp's raw files nz_{a,b,d}_K.raw in folder: {f: {source: (S_a, S_b, S_d)}} (A^2/Hz,
+    arrays over the bias points; noise_sources()). A missing file, point or source fails."""
+    from dilaro import jitter
+    folder = Path(folder)
+    table = {f: {} for f in lf_freqs}
+    names = None
+    for k in range(n_bias):
+        for out in "abd":
+            path = folder / f"nz_{out}_{k}.raw"
+            try:
+                freq, vectors = jitter.read_raw(path)
+            except jitter.NoiseError as error:
+                raise IsfError(f"vco_noise: {error}") from None
+            spectra = noise_sources(vectors)
+            if names is None:
+                names = sorted(spectra)
+            elif sorted(spectra) != names:
+                raise IsfError(f"{path}: its noise sources differ from the first file's")
+            for f in lf_freqs:
+                hit = np.where(np.abs(freq / f - 1) < 1e-6)[0]
+                if len(hit) != 1:
+                    raise IsfError(f"{path}: no point at {f:g} Hz")
+                for name, s in spectra.items():
+                    entry = table[f].setdefault(name, {o: np.full(n_bias, np.nan) for o in "abd"})
+                    entry[out][k] = s[hit[0]]
+    return {f: {name: (e["a"], e["b"], e["d"]) for name, e in devs.items()} for f, devs in table.items()}
+
+
+def check_lf_devices(lf_devices, lf_totals, rtol=LF_SUM_RTOL):
+    """The devices' densities must add up to the nodes' printed totals (NOISE_PT) at every point."""
+    for f, devs in lf_devices.items():
+        if f not in lf_totals:
+            raise IsfError(f"no NOISE_PT totals at {f:g} Hz")
+        for i, out in enumerate("abd"):
+            whole = sum(np.asarray(v[i], float) for v in devs.values())
+            want = np.asarray(lf_totals[f][out], float)
+            if np.any(np.abs(whole - want) > rtol * want):
+                raise IsfError(f"vco_noise out={out} f={f:g}: the devices' noise does not add up to the total")
+
+
 # ---------------------------------------------------------------------------------------------------
 # The whole estimate
 # ---------------------------------------------------------------------------------------------------
@@ -357,7 +494,7 @@ def _run(deck, folder, name, corner):
 
 def estimate(osc, leads_windows, q, n_kick, noise, theta_pts):
     """The figures from parsed runs. leads_windows: list of (leads, windows) of the ISF decks (their
-    kicks interleave in phase)."""
+    kicks interleave in phase); noise: parse_noise()'s dict with 'lf_devices' (parse_lf_devices())."""
     period = 1.0 / osc["f_hz"]
     v_swing = (osc["vta_max"] - osc["vta_min"]) / 2
     q_max = q_max_from(osc["f_hz"], noise["l_coil"], v_swing)
@@ -378,8 +515,15 @@ def estimate(osc, leads_windows, q, n_kick, noise, theta_pts):
     wt = noise["white"]
     w_all, w_dev, w_coil = white_density(theta, gamma, theta_pts, wt["a"], wt["b"], wt["d"], noise["coil"])
     fs = np.array(LF_FREQS)
-    f_vals = np.array([lf_density(theta, gamma, theta_pts, noise["lf"][f]["a"], noise["lf"][f]["b"],
-                                  noise["lf"][f]["d"]) for f in LF_FREQS])
+    if "lf_devices" not in noise:
+        raise IsfError("the noise run's per-device low-frequency densities are missing")
+    check_lf_devices(noise["lf_devices"], noise["lf"])
+    lf = [lf_density(theta, gamma, theta_pts, noise["lf_devices"][f]) for f in LF_FREQS]
+    f_vals = np.array([x[0] for x in lf])
+    by_device = {}
+    for source, part in lf[LF_FREQS.index(1e6)][1].items():
+        by_device[device_of(source)] = by_device.get(device_of(source), 0.0) + part
+    lf_share = sorted(((k, v / f_vals[LF_FREQS.index(1e6)]) for k, v in by_device.items()), key=lambda kv: -kv[1])
 
     def lf_at(df):
         return loglog(df, fs, f_vals) if np.all(f_vals > 0) else float(np.interp(df, fs, f_vals))
@@ -402,7 +546,7 @@ def estimate(osc, leads_windows, q, n_kick, noise, theta_pts):
             "isf": {"theta": theta, "gamma": gamma}, "gamma_rms": g_rms, "gamma_dc": g_dc,
             "gamma_eff_rms": g_eff_rms, "gamma_eff_dc": g_eff_dc,
             "white_a2_hz": w_all, "white_devices_a2_hz": w_dev, "white_coil_a2_hz": w_coil,
-            "lf_freqs_hz": fs, "lf_a2_hz": f_vals, "f_1f3_hz": f_corner,
+            "lf_freqs_hz": fs, "lf_a2_hz": f_vals, "f_1f3_hz": f_corner, "lf_share_1mhz": lf_share,
             "l_dbc_hz": l_dbc_hz, "df_hz": DF_HZ, "l_dbc_hz_array": l_dbc_hz(DF_HZ),
             "l_1mhz_dbc_hz": float(l_dbc_hz(1e6)), "parts_1mhz_dbc_hz": parts_1mhz}
 
@@ -460,6 +604,8 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
 
     def noise_job(osc_bias):
         _, _, va_, vb_ = osc_bias
+        for old in (folder / "noise").glob("nz_*.raw"):
+            old.unlink()                      # a point the run fails to write must not be read from before
         return _run(noise_deck(band, vctrl, osc_bias[0]["f_hz"], va_, vb_), folder / "noise", "vco_noise", corner)
 
     with ThreadPoolExecutor(max_workers=max(1, int(parallel))) as pool:
@@ -475,6 +621,7 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
         runs[f"isf{d}"] = str(folder / f"isf{d}")
     runs["noise"] = str(folder / "noise")
     noise = parse_noise(noise_out, N_BIAS)
+    noise["lf_devices"] = parse_lf_devices(folder / "noise", N_BIAS)
     lw = [parse_kicks(text, per_deck) for text in isf_outs]
     result = estimate(osc, lw, q, N_KICK, noise, theta_pts)
     result["runs"] = runs
@@ -512,6 +659,8 @@ def main(argv=None):
     print(f"f_1f3_hz = {r['f_1f3_hz'] if r['f_1f3_hz'] is None else format(r['f_1f3_hz'], '.4g')}")
     for k, v in r["parts_1mhz_dbc_hz"].items():
         print(f"l_1mhz_{k}_dbc_hz = {v:.2f}")
+    for name, share in r["lf_share_1mhz"][:5]:
+        print(f"# low-frequency share at 1 MHz: {name} {share:.3f}")
     print(f"seconds = {r['seconds']:.1f}")
 
 

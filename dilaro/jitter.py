@@ -22,7 +22,9 @@ Sources and their transfers to the output phase:
       switches conduct: over a reference period the reset overlap t_on (the PFD's minimum pulse, measured
       by the model bench), so its white part counts with the duty d = t_on fref and its low-frequency
       excess (flicker) with d^2 (the window's mean squared):
-          S_i,eff(f) = d S_white + d^2 (S_i(f) - S_white),   S_white = S_i at WHITE_HZ;
+          S_i,eff(f) = d S_white + d^2 (S_i(f) - S_white),   S_white = S_i at WHITE_HZ
+      (read on the deck's own frequencies, which reach 10 GHz: the shaped grid ends at 100 MHz, where
+      the flicker still lifts the density);
       then S_phi = S_i,eff (2 pi N / Icp)^2 |T|^2. The idle pump's and bias block's own noise on vc3
       (noise_off) is added as a voltage, below.
   filter (voltage on vc3, open loop: the pump idle, noise_off): S_phi = S_v (Kv / f)^2 |E|^2; every
@@ -151,21 +153,29 @@ def records(text, tag):
 # ---------------------------------------------------------------------------------------------------
 
 def interp_loglog(f_new, f, y):
-    """y(f) at f_new, linear in log-log between points (y > 0); outside f the end values are held."""
+    """y(f) at f_new, linear in log-log between points (y > 0); a point outside f fails (no end value is
+    held: a level read beyond the data is no level)."""
     f, y = np.asarray(f, dtype=float), np.asarray(y, dtype=float)
     if np.any(y <= 0) or np.any(np.diff(f) <= 0):
         raise NoiseError("log-log interpolation needs rising frequencies and positive values")
+    f_new = np.asarray(f_new, dtype=float)
+    if np.any(f_new < f[0] * (1 - 1e-9)) or np.any(f_new > f[-1] * (1 + 1e-9)):
+        raise NoiseError(f"log-log interpolation: {np.min(f_new):g}..{np.max(f_new):g} Hz lies outside "
+                         f"the data's {f[0]:g}..{f[-1]:g} Hz")
     return np.exp(np.interp(np.log(f_new), np.log(f), np.log(y)))
 
 
-def windowed(f, s, duty, f_white=WHITE_HZ):
-    """A noise current that reaches its load only a fraction duty of each period: white part x duty,
-    the excess over white (flicker) x duty^2 (see the module's docstring)."""
+def windowed(f, f_s, s, duty, f_white=WHITE_HZ):
+    """A noise current that reaches its load only a fraction duty of each period, on f: white part x duty,
+    the excess over white (flicker) x duty^2 (see the module's docstring). s: its density on its own
+    frequencies f_s, which must reach f_white (where the white level is read) and cover f."""
     if not 0 < duty <= 1:
         raise NoiseError(f"duty must lie in (0, 1], got {duty}")
-    s = np.asarray(s, dtype=float)
-    white = float(interp_loglog([f_white], f, s)[0])
-    return duty * white + duty ** 2 * np.maximum(s - white, 0.0)
+    f_s, s = np.asarray(f_s, dtype=float), np.asarray(s, dtype=float)
+    if f_s.shape != s.shape:
+        raise NoiseError(f"a current density of {s.shape} points on {f_s.shape} frequencies")
+    white = float(interp_loglog([f_white], f_s, s)[0])
+    return duty * white + duty ** 2 * np.maximum(interp_loglog(f, f_s, s) - white, 0.0)
 
 
 def timing_to_phase(sigma_t, fref, f0):
@@ -222,7 +232,8 @@ def loop_transfer(params, band, n, gear="track"):
 
 def shape(f, g, loopfig, n, pump_on=None, duty=None, vc3=None, sigma_t=None, s_vco=None):
     """{source: S_phi at the output on f} from the sources given:
-    pump_on: {block: S_i (A^2/Hz) on f} with both switches on (windowed by duty);
+    pump_on: {block: (f_s, S_i)}, the current density (A^2/Hz) with both switches on, on the deck's own
+        frequencies f_s (reaching WHITE_HZ), windowed by duty;
     vc3: {block: S_v (V^2/Hz) on f} on the varactors' node, open loop;
     sigma_t: the reference path's timing noise (s rms per edge);
     s_vco: the free-running oscillator's S_phi on f."""
@@ -235,8 +246,8 @@ def shape(f, g, loopfig, n, pump_on=None, duty=None, vc3=None, sigma_t=None, s_v
 
     def add(name, s):
         out[name] = out.get(name, 0.0) + s
-    for block, s in (pump_on or {}).items():
-        add(block, windowed(f, s, duty) * (2 * math.pi * n / icp) ** 2 * t2)
+    for block, (f_s, s) in (pump_on or {}).items():
+        add(block, windowed(f, f_s, s, duty) * (2 * math.pi * n / icp) ** 2 * t2)
     for block, s in (vc3 or {}).items():
         add(block, np.asarray(s) * (kv / f) ** 2 * e2)
     if sigma_t is not None:
@@ -264,8 +275,9 @@ def loop_deck(vlock):
 
 
 def read_loop_run(folder, f=GRID_HZ):
-    """The two raw files of a noise_loop run: ({block: S_i on f} with the switches on, {block: S_v on
-    f} on vc3 with the pump idle); each checked against the deck's own total."""
+    """The two raw files of a noise_loop run: ({block: (f_s, S_i)} with the switches on, on the deck's own
+    frequencies, which must reach WHITE_HZ; {block: S_v on f} on vc3 with the pump idle); each checked
+    against the deck's own total."""
     folder = Path(folder)
     out = []
     for name in ("noise_on.raw", "noise_off.raw"):
@@ -273,7 +285,12 @@ def read_loop_run(folder, f=GRID_HZ):
         if "onoise_spectrum" not in vectors:
             raise NoiseError(f"{folder / name}: no onoise_spectrum")
         blocks = by_block(device_spectra(vectors), vectors["onoise_spectrum"])
-        out.append({b: interp_loglog(f, freq, np.maximum(s, 1e-60)) for b, s in blocks.items()})
+        if name == "noise_on.raw":
+            if not freq[0] <= WHITE_HZ <= freq[-1]:
+                raise NoiseError(f"{folder / name}: {freq[0]:g}..{freq[-1]:g} Hz does not reach WHITE_HZ")
+            out.append({b: (freq, np.maximum(s, 1e-60)) for b, s in blocks.items()})
+        else:
+            out.append({b: interp_loglog(f, freq, np.maximum(s, 1e-60)) for b, s in blocks.items()})
     return out[0], out[1]
 
 
@@ -292,8 +309,9 @@ def ref_sigma_t(text):
 def run_decks(folder, corner_name, vlock, runner):
     """Run noise_loop (at vlock) and noise_ref in sub-folders of folder with runner(deck_text, folder,
     name) (dilaro.blocks' run of one deck); returns (pump_on, vc3, sigma_t): the pump's and bias
-    block's noise current with the switches on ({block: S_i on GRID_HZ}), every block's open-loop noise
-    on vc3 ({block: S_v}), and the reference path's timing noise (s rms)."""
+    block's noise current with the switches on ({block: (f_s, S_i)} on the deck's frequencies), every
+    block's open-loop noise on vc3 ({block: S_v on GRID_HZ}), and the reference path's timing noise
+    (s rms)."""
     folder = Path(folder)
     runner(loop_deck(vlock), folder / "noise_loop", "noise_loop")
     on, vc3 = read_loop_run(folder / "noise_loop")

@@ -1,7 +1,10 @@
 """dilaro.isf: the ISF from a kick train, the phase-noise arithmetic, and the decks' lines.
 
 Known answers come from synthetic kick trains: crossing-time shifts made from a known Gamma(theta),
-which the arithmetic must give back; garbled or missing lines must raise."""
+which the arithmetic must give back, and synthetic device noise of known transfers (a current that the
+cycle switches from ta to tb, a current into one node, the coil) whose phase noise is worked by hand;
+garbled or missing lines and files must raise. Relative tolerances only (abs=0): the densities are
+1e-22 A^2/Hz and the charges 1e-12 C, where approx's default abs would pass anything."""
 
 import math
 
@@ -13,6 +16,13 @@ from dilaro import isf
 T = 1 / 3.9e9
 Q_MAX = 1.25e-12
 Q = 0.01 * Q_MAX
+
+
+def kappa(n, points):
+    """What linear interpolation between `points` equally spaced samples of one cycle leaves of harmonic n
+    (the interpolant's n-th Fourier coefficient over the harmonic's): sinc^2(pi n / points)."""
+    x = math.pi * n / points
+    return (math.sin(x) / x) ** 2
 
 
 def gamma_true(theta):
@@ -60,12 +70,12 @@ def test_sign_and_factor_two():
     # copy 3 has twice the kick: same Gamma with 2q
     theta3, dphi3 = isf.phase_steps(leads, windows, T, 3)
     _, g3 = isf.isf_from_steps(theta3, dphi3, 2 * Q, Q_MAX)
-    np.testing.assert_allclose(g3, g, atol=1e-9)
+    np.testing.assert_allclose(g3, g, rtol=1e-9, atol=1e-9 * np.max(np.abs(g)))
     # a Gamma of the other sign gives a negative dc and a peak of the other sign
     neg = kick_train(gamma=lambda th: -gamma_true(th))
     t_n, d_n = isf.phase_steps(*neg, T, 2)
     _, g_n = isf.isf_from_steps(t_n, d_n, Q, Q_MAX)
-    assert isf.gamma_stats(t_n, g_n)[1] == pytest.approx(-isf.gamma_stats(theta, g)[1], rel=1e-6)
+    assert isf.gamma_stats(t_n, g_n)[1] == pytest.approx(-isf.gamma_stats(theta, g)[1], rel=1e-6, abs=0)
 
 
 def test_phase_reference_half_cycle_changes_result():
@@ -87,11 +97,16 @@ def test_phase_noise_hand_value():
     assert float(isf.phase_noise_dbc(1e6, 1e-22, 2e-12)) == pytest.approx(-118.97 - 6.02, abs=0.01)
 
 
+def test_kick_charge():
+    # a trapezoid of 1 ps rise and fall and 2 ps flat top carries i * 3 ps
+    assert isf.kick_charge(2e-3) == pytest.approx(6e-15, rel=1e-12, abs=0)
+
+
 def test_q_max():
     # C_tank = 2 / (w^2 L): 4 GHz, 1.5 nH -> 2.111 pF; times 0.6 V
     w = 2 * math.pi * 4e9
-    assert isf.q_max_from(4e9, 1.5e-9, 0.6) == pytest.approx(2 / (w * w * 1.5e-9) * 0.6, rel=1e-12)
-    assert isf.q_max_from(4e9, 1.5e-9, 0.6) == pytest.approx(1.2665e-12, rel=1e-3)
+    assert isf.q_max_from(4e9, 1.5e-9, 0.6) == pytest.approx(2 / (w * w * 1.5e-9) * 0.6, rel=1e-12, abs=0)
+    assert isf.q_max_from(4e9, 1.5e-9, 0.6) == pytest.approx(1.2665e-12, rel=1e-3, abs=0)
     with pytest.raises(ValueError):
         isf.q_max_from(4e9, 0, 0.6)
 
@@ -103,16 +118,31 @@ def test_white_density_correlation():
     s = np.full(16, 1e-22)
     # uncorrelated nodes: S_d = S_a + S_b -> W = <cos^2> S + <cos^2> S = S
     w, _, _ = isf.white_density(th, g, pts, s, s, 2 * s, 0.0)
-    assert w == pytest.approx(1e-22, rel=0.01)
+    assert w == pytest.approx(1e-22, rel=0.01, abs=0)
     # fully anticorrelated (differential) noise: S_d = 4 S -> W = 2 S
     w, _, _ = isf.white_density(th, g, pts, s, s, 4 * s, 0.0)
-    assert w == pytest.approx(2e-22, rel=0.01)
+    assert w == pytest.approx(2e-22, rel=0.01, abs=0)
     # common-mode noise (S_d = 0) into an odd ISF cancels
     w, _, _ = isf.white_density(th, g, pts, s, s, 0 * s, 0.0)
-    assert abs(w) < 1e-25
+    assert abs(w) < 1e-3 * 1e-22
+    # noise into ta alone: <cos^2> S = S / 2 (tb's density is not ta's)
+    w, _, _ = isf.white_density(th, g, pts, s, 0 * s, s, 0.0)
+    assert w == pytest.approx(0.5e-22, rel=0.01, abs=0)
+    # noise into tb alone, over part of the cycle, with an ISF whose two nodes differ (Gb = 0.5 - cos):
+    # <(0.5 - cos)^2 (1 + cos)> S = 0.25 S (with Ga in place of Gb: 1.25 S)
+    g2 = 0.5 + np.cos(th)
+    s_b = 1e-22 * (1 + np.cos(pts))
+    w, _, _ = isf.white_density(th, g2, pts, 0 * s, s_b, s_b, 0.0)
+    assert w == pytest.approx(0.25e-22, rel=0.03, abs=0)
     # the coil (ta into tb): <(Ga - Gb)^2> S_c = 2 S_c
     w, wd, wc = isf.white_density(th, g, pts, 0 * s, 0 * s, 0 * s, 1e-22)
-    assert wc == pytest.approx(2e-22, rel=0.01) and wd == 0
+    assert wc == pytest.approx(2e-22, rel=0.01, abs=0) and wd == 0 and w == pytest.approx(2e-22, rel=0.01, abs=0)
+
+
+def one_node(s, node):
+    """A device's (S_a, S_b, S_d) when its current reaches one node only."""
+    zero = 0 * s
+    return (s, zero, s) if node == "a" else (zero, s, s)
 
 
 def test_lf_density_uses_the_dc():
@@ -120,9 +150,87 @@ def test_lf_density_uses_the_dc():
     g = 0.1 + np.cos(th)
     pts = np.linspace(0, 2 * math.pi, 16, endpoint=False)
     s = np.full(16, 1e-20)
-    assert isf.lf_density(th, g, pts, s, s, 2 * s) == pytest.approx(0.02 * 1e-20, rel=0.02)   # uncorrelated
-    assert isf.lf_density(th, g, pts, s, s, 0 * s) == pytest.approx(0.04 * 1e-20, rel=0.02)   # common
-    assert isf.lf_density(th, g, pts, s, s, 4 * s) == pytest.approx(0.0, abs=1e-24)           # differential
+    # two devices, one into each node (uncorrelated): <Ga>^2 S + <Gb>^2 S = 0.02 S
+    f, parts = isf.lf_density(th, g, pts, {"m1": one_node(s, "a"), "m2": one_node(s, "b")})
+    assert f == pytest.approx(0.02 * 1e-20, rel=1e-6, abs=0)
+    assert parts["m1"] == pytest.approx(0.01 * 1e-20, rel=1e-6, abs=0)
+    # one device into both nodes in phase (common): <Ga + Gb>^2 S = 0.04 S
+    f, _ = isf.lf_density(th, g, pts, {"m1": (s, s, 0 * s)})
+    assert f == pytest.approx(0.04 * 1e-20, rel=1e-6, abs=0)
+    # one device from ta into tb (differential): <Ga - Gb> = <2 cos> = 0
+    f, _ = isf.lf_density(th, g, pts, {"m1": (s, s, 4 * s)})
+    assert f < 1e-6 * 0.04 * 1e-20
+    # twice the density, twice F; a device into ta alone: <Ga>^2 S
+    f, _ = isf.lf_density(th, g, pts, {"m1": one_node(2 * s, "a")})
+    assert f == pytest.approx(0.02 * 1e-20, rel=1e-6, abs=0)
+    with pytest.raises(ValueError):
+        isf.lf_density(th, g, pts, {})
+    with pytest.raises(ValueError):
+        isf.lf_density(th, g, pts, {"m1": (s[:8], s[:8], s[:8])})
+    with pytest.raises(ValueError):
+        isf.lf_density(th, g, pts, {"m1": (s, -s, s)})
+
+
+def switched(s0, pts, split=lambda th: (1 + np.cos(th)) / 2):
+    """A tail-like device: its current s0 (A^2/Hz) steered by the cycle, a fraction split(theta) into ta
+    and the rest into tb, both drawn the same way: (S_a, S_b, S_d)."""
+    x = split(pts)
+    return x * x * s0, (1 - x) ** 2 * s0, (2 * x - 1) ** 2 * s0
+
+
+def test_lf_density_of_a_current_switched_between_ta_and_tb():
+    """The tail's current, steered from ta to tb by the pair, drives both nodes in phase at every instant:
+    A = < Ga x + Gb (1 - x) >. With Ga = 0.1 + cos, Gb = 0.1 - cos and x = (1 + cos) / 2 that is
+    < 0.1 + cos^2 > = 0.6: F = 0.36 S (less what linear interpolation between the 64 ISF points and the
+    16 bias points takes off the fundamentals: 0.1 + 0.5 kappa(1, 64) kappa(1, 16)). A cycle-averaged
+    correlation of the nodes' totals gives r = 1/3, G_a = G_b = 0.3: 0.24 S."""
+    th = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+    g = 0.1 + np.cos(th)
+    pts = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    s0 = np.full(16, 3e-21)
+    sa, sb, sd = switched(s0, pts)
+    k2 = kappa(1, 64) * kappa(1, 16)
+    f, _ = isf.lf_density(th, g, pts, {"xtail": (sa, sb, sd)})
+    assert f == pytest.approx((0.1 + 0.5 * k2) ** 2 * 3e-21, rel=1e-3, abs=0)
+    assert f == pytest.approx(0.36 * 3e-21, rel=0.03, abs=0)
+    # the same current switched the other way round (into ta when cos < 0): < 0.1 - cos^2 > = -0.4
+    sa2, sb2, sd2 = switched(s0, pts, split=lambda th: (1 - np.cos(th)) / 2)
+    f2, _ = isf.lf_density(th, g, pts, {"xtail": (sa2, sb2, sd2)})
+    assert f2 == pytest.approx((0.1 - 0.5 * k2) ** 2 * 3e-21, rel=1e-3, abs=0)
+    # where one node gets nothing the pair's correlation carries no sign (S_ab = 0 within rounding):
+    # a rounding of either sign there must not flip the transfer
+    x = (1 + np.cos(pts)) / 2
+    dull = np.where(x < 1e-9)[0]
+    assert len(dull) == 1
+    sd_noisy = sd.copy()
+    sd_noisy[dull] *= 1 + 1e-9
+    f3, _ = isf.lf_density(th, g, pts, {"xtail": (sa, sb, sd_noisy)})
+    assert f3 == pytest.approx(f, rel=1e-6, abs=0)
+    # a hard switch (x = 1 where cos > 0): A = 0.1 + < |cos| > = 0.1 + 2 / pi
+    sa4, sb4, sd4 = switched(s0, pts, split=lambda th: (np.cos(th) > 1e-9).astype(float))
+    f4, _ = isf.lf_density(th, g, pts, {"xtail": (sa4, sb4, sd4)})
+    fine = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    want = np.mean(isf.periodic(th, g, isf.GRID) * isf.periodic(fine, (np.cos(fine) > 1e-9).astype(float), isf.GRID)
+                   + isf.periodic(th, g, isf.GRID + math.pi) * isf.periodic(fine, (np.cos(fine) <= 1e-9).astype(float), isf.GRID))
+    assert f4 == pytest.approx(want ** 2 * 3e-21, rel=1e-6, abs=0)
+    assert 0.5 < want < 0.8
+
+
+def test_device_transfer_signs():
+    # in phase, opposite, one node: the relative sign from Re S_ab
+    ua, ub = isf.device_transfer([4.0], [1.0], [1.0])
+    assert (ua[0], ub[0]) == (2.0, 1.0)
+    ua, ub = isf.device_transfer([4.0], [1.0], [9.0])
+    assert (ua[0], ub[0]) == (2.0, -1.0)
+    # a transfer that turns over the cycle keeps its sign although .noise gives only densities
+    u = np.array([[1, 0.2], [0.7, 0.7], [0.2, 1.0], [0, 1.0], [-0.2, 1.0], [-0.7, 0.7]])
+    sa, sb = u[:, 0] ** 2, u[:, 1] ** 2
+    sd = (u[:, 0] - u[:, 1]) ** 2
+    ua, ub = isf.device_transfer(sa, sb, sd)
+    np.testing.assert_allclose(np.abs(ua), np.abs(u[:, 0]), rtol=1e-12, atol=1e-12)
+    sign = np.sign(ub[0]) * np.sign(u[0, 1])
+    np.testing.assert_allclose(sign * ub, u[:, 1], rtol=1e-12, atol=1e-12)
+    np.testing.assert_allclose(sign * ua, u[:, 0], rtol=1e-12, atol=1e-12)
 
 
 def test_effective_isf_with_alpha():
@@ -134,6 +242,12 @@ def test_effective_isf_with_alpha():
     rms, dc = isf.effective_isf(th, g, pts, s, s)
     assert rms == pytest.approx(0.5, rel=0.1)
     assert dc == pytest.approx(1 / math.pi, rel=0.1)
+    # a density (1 + cos)^2 / 4: alpha = (1 + cos) / 2, the root of the density's ratio:
+    # Gamma_eff_rms^2 = < cos^2 (1 + cos)^2 > / 4 = 7 / 32, Gamma_eff_dc = < cos (1 + cos) > / 2 = 1 / 4
+    s = (1 + np.cos(pts)) ** 2 / 4
+    rms, dc = isf.effective_isf(th, g, pts, s, s)
+    assert rms == pytest.approx(math.sqrt(7 / 32), rel=0.015, abs=0)
+    assert dc == pytest.approx(0.25, rel=0.03, abs=0)
 
 
 def test_linearity_and_coverage_fail():
@@ -147,11 +261,113 @@ def test_linearity_and_coverage_fail():
         isf.check_coverage(np.linspace(0, math.pi, 32), 32)
 
 
-def synthetic_noise():
-    s = np.full(16, 1e-22)
-    return {"coil": 4e-23, "l_coil": 1.5e-9, "white": {"a": s, "b": s, "d": 2 * s},
-            "lf": {f: {"a": s * (1 + 1e5 / f), "b": s * (1 + 1e5 / f), "d": 2 * s * (1 + 1e5 / f)}
-                   for f in isf.LF_FREQS}, "vtl": s}
+S_W = 1e-22          # white density into each node (A^2/Hz), uncorrelated nodes
+S_C = 4e-23          # the coil's
+S_TAIL = 2e-22       # the switched device's low-frequency density at 1 MHz (1/f)
+S_ONE = 1e-21        # a device into ta alone, flat
+
+
+def synthetic_noise(s_tail=S_TAIL, s_one=S_ONE):
+    pts = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    s = np.full(16, S_W)
+    lf_devices, lf_totals = {}, {}
+    for f in isf.LF_FREQS:
+        devs = {"xv.xtail": switched(np.full(16, s_tail * 1e6 / f), pts),
+                "xv.xpa": one_node(np.full(16, s_one), "a")}
+        lf_devices[f] = devs
+        lf_totals[f] = {o: sum(d[i] for d in devs.values()) for i, o in enumerate("abd")}
+    return {"coil": S_C, "l_coil": 1.5e-9, "white": {"a": s, "b": s, "d": 2 * s},
+            "lf": lf_totals, "lf_devices": lf_devices, "vtl": s}
+
+
+def test_parse_lf_devices_and_their_sum(tmp_path):
+    """The deck's per-device raw files: read back, checked against the printed totals; a missing file,
+    a missing device or a total they do not give fails."""
+    def write(folder, k, out, devices):
+        names = list(devices)
+        lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+                 f"No. Variables: {len(names) + 2}", "No. Points: 6", "Variables:", "\t0\tfrequency\tfrequency"]
+        lines += [f"\t{i + 1}\tonoise.m.{n}\tvoltage-density" for i, n in enumerate(names)]
+        lines += [f"\t{len(names) + 1}\tonoise_spectrum\tvoltage-density", "Values:"]
+        for j, f in enumerate((1e4, 1e5, 1e6, 1e7, 1e8, 1e9)):
+            vals = [math.sqrt(devices[n] * 1e6 / f) for n in names]
+            lines.append(f" {j}\t{f:.15e}")
+            lines += [f"\t{v:.15e}" for v in vals + [math.sqrt(sum(x * x for x in vals))]]
+        (folder / f"nz_{out}_{k}.raw").write_text("\n".join(lines) + "\n")
+
+    for k in range(16):
+        for out, (m1, m2) in {"a": (4e-22, 1e-22), "b": (9e-22, 0.0), "d": (1e-22, 1e-22)}.items():
+            write(tmp_path, k, out, {"xv.xtail": m1 * (1 + k), "xv.xpa": m2})
+    got = isf.parse_lf_devices(tmp_path, 16)
+    sa, sb, sd = got[1e5]["xv.xtail"]
+    assert sa[3] == pytest.approx(4e-22 * 4 * 10, rel=1e-9, abs=0)
+    assert sb[0] == pytest.approx(9e-22 * 10, rel=1e-9, abs=0)
+    assert sd[15] == pytest.approx(1e-22 * 16 * 10, rel=1e-9, abs=0)
+    totals = {f: {o: sum(v[i] for v in got[f].values()) for i, o in enumerate("abd")} for f in got}
+    isf.check_lf_devices(got, totals)
+    totals[1e6]["b"] = totals[1e6]["b"] * 1.05
+    with pytest.raises(ValueError, match="add up"):
+        isf.check_lf_devices(got, totals)
+    (tmp_path / "nz_d_7.raw").unlink()
+    with pytest.raises(ValueError):
+        isf.parse_lf_devices(tmp_path, 16)
+    write(tmp_path, 7, "d", {"xv.xtail": 1e-22})            # a device short
+    with pytest.raises(ValueError, match="differ"):
+        isf.parse_lf_devices(tmp_path, 16)
+
+
+def write_noise_raw(path, vectors, freqs=(1e4, 1e5, 1e6, 1e7, 1e8, 1e9)):
+    """A noise1 plot in ngspice's ASCII raw format: {vector name: density (A^2/Hz) at 1 MHz, 1/f}."""
+    names = list(vectors)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(freqs)}", "Variables:", "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{i + 1}\t{n}\tvoltage-density" for i, n in enumerate(names)]
+    lines.append("Values:")
+    for j, f in enumerate(freqs):
+        lines.append(f" {j}\t{f:.15e}")
+        lines += [f"\t{math.sqrt(vectors[n] * 1e6 / f):.15e}" for n in names]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_sources_are_the_generators():
+    dev = "onoise.m.xv.xpa.msky130_fd_pr__pfet_01v8_lvt"
+    v = {"inoise_spectrum": np.array([1.0]), dev: np.array([5e-11]), dev + ".id": np.array([3e-11]),
+         dev + ".igs": np.array([4e-11]), "onoise_r.xv.xrref.rbody": np.array([2e-11]),
+         "onoise_r.xv.xc.rbody": np.array([1e-11]), "onoise_r.xv.xc.rbody_thermal": np.array([1e-11]),
+         "onoise_spectrum": np.array([1.0])}
+    got = isf.noise_sources(v)
+    assert set(got) == {"xv.xpa.msky130_fd_pr__pfet_01v8_lvt.id", "xv.xpa.msky130_fd_pr__pfet_01v8_lvt.igs",
+                        "xv.xrref.rbody", "xv.xc.rbody_thermal"}
+    assert got["xv.xpa.msky130_fd_pr__pfet_01v8_lvt.igs"][0] == pytest.approx(16e-22, rel=1e-9, abs=0)
+    assert got["xv.xrref.rbody"][0] == pytest.approx(4e-22, rel=1e-9, abs=0)
+    assert isf.device_of("xv.xpa.msky130_fd_pr__pfet_01v8_lvt.igs") == "xv.xpa.msky130_fd_pr__pfet_01v8_lvt"
+    assert isf.device_of("xv.xc.rbody_thermal") == "xv.xc.rbody"
+    # generators that do not add up to their device: a garbled plot
+    v[dev + ".igs"] = np.array([3e-11])
+    with pytest.raises(ValueError, match="add up"):
+        isf.noise_sources(v)
+    with pytest.raises(ValueError):
+        isf.noise_sources({"onoise_spectrum": np.array([1.0])})
+
+
+def test_one_devices_generators_on_different_paths_are_independent(tmp_path):
+    """A pair PMOS: its drain current noise into ta, its gate's into tb (.noise: S_a, S_b both large,
+    no correlation). Its generators count as two independent sources: <Ga>^2 S + <Gb>^2 S = 0.02 S with
+    Ga = 0.1 + cos; taken as one coherent device it would give (<Ga> + <Gb>)^2 S = 0.04 S."""
+    dev = "onoise.m.xv.xpa.msky130_fd_pr__pfet_01v8_lvt"
+    s = 1e-21
+    for k in range(16):
+        for out, (sid, sig) in {"a": (s, 0.0), "b": (0.0, s), "d": (s, s)}.items():
+            write_noise_raw(tmp_path / f"nz_{out}_{k}.raw",
+                            {dev: sid + sig, dev + ".id": sid, dev + ".igs": sig, "onoise_spectrum": sid + sig})
+    got = isf.parse_lf_devices(tmp_path, 16)
+    assert set(got[1e6]) == {"xv.xpa.msky130_fd_pr__pfet_01v8_lvt.id", "xv.xpa.msky130_fd_pr__pfet_01v8_lvt.igs"}
+    th = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+    pts = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    f, _ = isf.lf_density(th, 0.1 + np.cos(th), pts, got[1e6])
+    assert f == pytest.approx(0.02 * s, rel=1e-6, abs=0)
+    f, _ = isf.lf_density(th, 0.1 + np.cos(th), pts, got[1e4])
+    assert f == pytest.approx(0.02 * s * 100, rel=1e-6, abs=0)
 
 
 def test_estimate_end_to_end():
@@ -159,15 +375,82 @@ def test_estimate_end_to_end():
     osc = {"f_hz": 1 / T, "vta_min": 0.5, "vta_max": 1.6}
     pts = np.linspace(0, 2 * math.pi, 16, endpoint=False)
     r = isf.estimate(osc, [(leads, windows)], Q, 32, synthetic_noise(), pts)
-    assert r["linearity"] == pytest.approx(2.0, rel=1e-6)
+    assert r["linearity"] == pytest.approx(2.0, rel=1e-6, abs=0)
     q_max = isf.q_max_from(1 / T, 1.5e-9, 0.55)
+    assert r["q_max_c"] == pytest.approx(q_max, rel=1e-9, abs=0)
+    assert r["q_kick_c"] == pytest.approx(Q, rel=1e-12, abs=0)
+    assert r["v_swing_v"] == pytest.approx(0.55, rel=1e-12, abs=0)
     # the ISF is normalised to the measured q_max: Gamma scales with it, L does not
     assert r["gamma_rms"] == pytest.approx(np.sqrt(np.mean(gamma_true(np.linspace(0, 6.283, 999)) ** 2))
-                                           * q_max / Q_MAX, rel=0.03)
-    l1 = r["l_1mhz_dbc_hz"]
-    assert -160 < l1 < -60
-    assert r["l_dbc_hz"](1e7) < l1 - 19      # at least 1/f^2 beyond the corner
+                                           * q_max / Q_MAX, rel=0.03, abs=0)
+    assert r["gamma_dc"] == pytest.approx(0.12 * q_max / Q_MAX, rel=0.03, abs=0)
     assert r["l_dbc_hz_array"].shape == isf.DF_HZ.shape
+
+
+def test_estimate_phase_noise_known_answer():
+    """L(df) worked by hand from the synthetic ISF (Gamma_a = 0.12 + 0.8 cos(theta - 0.3) + 0.15 sin 2theta,
+    Gamma_b its half cycle on) and the synthetic noise, q_max = Q_MAX (the kicks' normalisation):
+      white, devices: (<Ga^2> + <Gb^2>) S_W, <Ga^2> = <Gb^2> = 0.0144 + 0.32 + 0.01125;
+      white, coil: <(Ga - Gb)^2> S_C = 1.28 S_C;
+      low frequency: the switched device, x = (1 + cos) / 2: A = 0.12 + 0.4 cos(0.3);
+      the device into ta: A = <Ga> = 0.12;
+      L = 10 log10( density / (2 Q_MAX^2 (2 pi df)^2) ),
+    each harmonic n less what linear interpolation between the 32 kicks (and the 16 bias points) takes
+    off it: kappa(n, 32) (kappa(1, 16))."""
+    leads, windows = kick_train()
+    osc = {"f_hz": 1 / T, "vta_min": 0.5, "vta_max": 1.6}
+    pts = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    r = isf.estimate(osc, [(leads, windows)], Q, 32, synthetic_noise(), pts)
+    RTOL = 0.003
+    k1, k2 = kappa(1, 32), kappa(2, 32)
+    g2 = 0.0144 + 0.32 * k1 ** 2 + 0.01125 * k2 ** 2
+    w_dev, w_coil = 2 * g2 * S_W, 1.28 * k1 ** 2 * S_C
+    a_tail, a_one = 0.12 + 0.4 * math.cos(0.3) * k1 * kappa(1, 16), 0.12
+
+    def lf(df):
+        return a_tail ** 2 * S_TAIL * 1e6 / df + a_one ** 2 * S_ONE
+
+    def lin(db):
+        return 10 ** (np.asarray(db) / 10)
+
+    def want(density, df):
+        return density / (2 * Q_MAX ** 2 * (2 * math.pi * df) ** 2)
+    parts = r["parts_1mhz_dbc_hz"]
+    assert lin(parts["devices_white"]) == pytest.approx(want(w_dev, 1e6), rel=RTOL, abs=0)
+    assert lin(parts["coil_white"]) == pytest.approx(want(w_coil, 1e6), rel=RTOL, abs=0)
+    assert lin(parts["low_frequency"]) == pytest.approx(want(lf(1e6), 1e6), rel=RTOL, abs=0)
+    assert r["white_a2_hz"] == pytest.approx((w_dev + w_coil) * (q_max_ratio := r["q_max_c"] / Q_MAX) ** 2,
+                                             rel=RTOL, abs=0)
+    assert r["lf_a2_hz"][isf.LF_FREQS.index(1e6)] == pytest.approx(lf(1e6) * q_max_ratio ** 2, rel=RTOL, abs=0)
+    for df in (1e4, 1e5, 1e6, 1e7, 1e8):
+        assert lin(r["l_dbc_hz"](df)) == pytest.approx(want(w_dev + w_coil + lf(df), df), rel=RTOL, abs=0)
+    assert lin(r["l_1mhz_dbc_hz"]) == pytest.approx(want(w_dev + w_coil + lf(1e6), 1e6), rel=RTOL, abs=0)
+    # the 1/f^3 corner: lf(f) = W
+    # the switched device carries its share
+    share = dict(r["lf_share_1mhz"])
+    assert share["xv.xtail"] == pytest.approx(a_tail ** 2 * S_TAIL / lf(1e6), rel=RTOL, abs=0)
+    assert r["lf_share_1mhz"][0][0] == "xv.xtail"
+    # twice the tail's density: its part twice (not root 2)
+    r2 = isf.estimate(osc, [(leads, windows)], Q, 32, synthetic_noise(s_tail=2 * S_TAIL), pts)
+    assert lin(r2["parts_1mhz_dbc_hz"]["low_frequency"]) == pytest.approx(
+        want(lf(1e6) + a_tail ** 2 * S_TAIL, 1e6), rel=RTOL, abs=0)
+    # between the decade points a power law is followed (a pure 1/f: exact)
+    r3 = isf.estimate(osc, [(leads, windows)], Q, 32, synthetic_noise(s_one=1e-40), pts)
+    for df in (2e4, 3e5, 5e6):
+        assert lin(r3["l_dbc_hz"](df)) == pytest.approx(want(w_dev + w_coil + a_tail ** 2 * S_TAIL * 1e6 / df, df),
+                                                        rel=RTOL, abs=0)
+    # the 1/f^3 corner, where the low-frequency density meets the white: the next point of 100 a decade
+    f_c = a_tail ** 2 * S_TAIL * 1e6 / (w_dev + w_coil)
+    assert f_c * (1 - RTOL) <= r3["f_1f3_hz"] <= f_c * 10 ** 0.01 * (1 + RTOL)
+    # without the per-device densities, or with totals they do not give, it fails
+    noise = synthetic_noise()
+    del noise["lf_devices"]
+    with pytest.raises(ValueError):
+        isf.estimate(osc, [(leads, windows)], Q, 32, noise, pts)
+    noise = synthetic_noise()
+    noise["lf"][1e5]["a"] = noise["lf"][1e5]["a"] * 2
+    with pytest.raises(ValueError, match="add up"):
+        isf.estimate(osc, [(leads, windows)], Q, 32, noise, pts)
 
 
 def noise_text(n=16, drop=None, garble=None):
@@ -187,9 +470,10 @@ def noise_text(n=16, drop=None, garble=None):
 
 def test_parse_noise_squares_and_checks():
     got = isf.parse_noise(noise_text(), 16)
-    assert got["coil"] == pytest.approx(6.7e-12 ** 2)
-    assert got["white"]["a"][3] == pytest.approx(4e-22)
-    assert got["lf"][1e5]["d"][15] == pytest.approx(4e-22)
+    assert got["coil"] == pytest.approx(6.7e-12 ** 2, rel=1e-9, abs=0)
+    assert got["l_coil"] == pytest.approx(1.54e-9, rel=1e-9, abs=0)
+    assert got["white"]["a"][3] == pytest.approx(4e-22, rel=1e-9, abs=0)
+    assert got["lf"][1e5]["d"][15] == pytest.approx(4e-22, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         isf.parse_noise(noise_text(drop="NOISE_W k=7 out=b"), 16)
     with pytest.raises(ValueError):

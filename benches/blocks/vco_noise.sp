@@ -25,6 +25,12 @@
 *   NOISE_OP   k, va, vb, vtl (the tail node), ia (DC current of Va) of bias point k
 *   NOISE_PT   k, out (a: ta, b: tb, d: ta - tb), f, s (A/rtHz) at the decade points 1e4..1e9 Hz
 *   NOISE_W    k, out, f, s at the oscillation frequency (the white part the tank's fundamental picks up)
+* Files (ASCII raw, in the run folder): nz_a_K.raw, nz_b_K.raw, nz_d_K.raw, the decade points' noise1 plot
+* of bias point K (0 .. nbias-1) for out a, b and d with each device's contribution and its generators'
+* (pts_per_summary = 1: onoise.m.PATH, onoise.m.PATH.id, .1overf ..., onoise_r.PATH_thermal ...), so that
+* dilaro/isf.py combines the low-frequency noise per source: one generator's slow noise current reaches
+* both tank nodes through one transfer that the cycle modulates (the tail mirror's, which the pair steers
+* between ta and tb, drives both in phase). The same analyses as the NOISE_PT lines: no run is added.
 .include header.spice
 .include cells.spice
 * ---- FILLED by dilaro/isf.py (and the compose / let lines at the top of .control) ----
@@ -58,6 +64,7 @@ Vcb cb 0 dc 0
 Xl ca cb ct 0 dilaro_coil
 Hc oc 0 Vca 1
 .control
+set filetype=ascii
 * FILLED: oscillation frequency and the points' tank voltages
 let fosc = 3.913e9
 compose vas values 1.1037 1.6374 1.1031 0.4748
@@ -93,8 +100,9 @@ while k < nb
   echo "NOISE_OP k=$&k va=$&va0 vb=$&vb0 vtl=$&vt ia=$&ia"
   setplot const
 * decade points 1e4..1e9 Hz, then the oscillation frequency, for ta (a), tb (b) and ta - tb (d)
-  noise v(oa) Va dec 1 1e4 1e9
+  noise v(oa) Va dec 1 1e4 1e9 1
   setplot previous
+  write nz_a_{$&k}.raw
   let n = 0
   while n < length(frequency)
     let f0 = frequency[n]
@@ -103,8 +111,9 @@ while k < nb
     let n = n + 1
   end
   setplot const
-  noise v(ob) Va dec 1 1e4 1e9
+  noise v(ob) Va dec 1 1e4 1e9 1
   setplot previous
+  write nz_b_{$&k}.raw
   let n = 0
   while n < length(frequency)
     let f0 = frequency[n]
@@ -113,8 +122,9 @@ while k < nb
     let n = n + 1
   end
   setplot const
-  noise v(od) Va dec 1 1e4 1e9
+  noise v(od) Va dec 1 1e4 1e9 1
   setplot previous
+  write nz_d_{$&k}.raw
   let n = 0
   while n < length(frequency)
     let f0 = frequency[n]
