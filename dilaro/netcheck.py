@@ -18,7 +18,11 @@ In a subcircuit (a block, the coil or the logic's boundary):
   100 um; m, mult and nf are whole numbers >= 1, with m*mult <= 1000 and nf <= 1000 (a MOSFET's mult,
   which the kit's subcircuit reads only as the mismatch area factor, equals its m where given, and
   m <= 1000). Every MOSFET
-  gives its junction areas and perimeters (ad, as, pd, ps), as the project's schematics must.
+  gives its junction areas and perimeters (ad, as, pd, ps), as the project's schematics must: in a
+  schematic (a block that is not drawn) each area at least MIN_DIFF (0.1 um) times the finger's
+  width w/nf and each perimeter at least w/nf, never 0; in a drawn block's extraction, which gives a
+  diffusion shared by two devices to one of them, a device's may be 0, but every drain or source net
+  carries a junction area and a perimeter > 0 over its devices.
       nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt   l 0.15..20, w/nf 0.42..100
       pfet_01v8_lvt                                        l 0.35..20, w/nf 0.42..100
       cap_mim_m3_1, cap_mim_m3_2   w, l 1..30 (the kit's minimum capm width is 1 um; 30 um the
@@ -29,14 +33,18 @@ In a subcircuit (a block, the coil or the logic's boundary):
                                    extraction names it): l only, the same bounds
       cap_var_lvt, cap_var_hvt     w 1..10, l 0.18..10, m*mult <= 1000 (the kit's model file states
                                    no range; these are the project's bounds about its sizes)
-- A kit standard cell, X... sky130_fd_sc_hd__<cell>, only inside the logic's boundary (a
-  subcircuit named in LOGIC), and only of a cell that the kit's standard-cell library defines.
+- A kit standard cell, X... sky130_fd_sc_hd__<cell>, of a cell that the kit's standard-cell library
+  defines (transistors of the kit), with the cell's pin count and no parameter: in the logic's
+  boundary or in any block (a leaf block such as a retimer may be built of them).
 - An instance of a dilaro_* block defined exactly once in what was read, with its port count, no
   parameter that the block does not declare (so no multiplier m on a block), and its vss port on
-  the parent's vss port (a block reaches ground only through its vss).
+  the parent's vss port (a block reaches ground only through its vss). The logic's boundary (a
+  subcircuit named in LOGIC) is no block: no subcircuit may instantiate it, only the deck.
 - A wire load: C named Cw_..., exactly "Cw_name net vss value", between one net and the block's own
   vss port (never between two signal nets, never on the global 0), with 0 < value <= 50 fF (WIRE_MAX),
-  in a block that is not drawn yet.
+  in a block that is not drawn yet. The estimates on one net, summed over every block that the net
+  passes through (a port's estimates inside a block count on the parent's net), total at most
+  NET_WIRE_MAX (50 fF; the most on a net of today's top is 25 fF, on ib_cml).
 - Inside a drawn block (DRAWN: its netlist is signoff's extraction of its layout) only: the extracted
   wiring, capacitors named Cw<number> as signoff's extraction names them, exactly "Cw<n> net net
   value", between two different nets of that block (never the global 0), 0 < value <= 2 pF
@@ -44,13 +52,18 @@ In a subcircuit (a block, the coil or the logic's boundary):
   block carries no Cw_ estimates: its wiring is the extraction's.
 - Inside dilaro_coil only (ports exactly a b ct vss): its pi model's ideal L, R, C (each "name n1 n2
   value", 0 < L <= 10 nH, 0 < R <= 10 kohm, 0 < C <= 1 pF) and K (coupling of two of its own L,
-  0 < k < 1); nothing else. The coil may be instantiated only across an oscillator's tank: its a and
+  0 < k < 1); nothing else. Its quality at 4 GHz (COIL_F), Im Z / Re Z of its impedance between a
+  and b (ct open; the series R against the L and the shunt branches' R and C to vss, all in), lies
+  within 5 % (COIL_Q_TOL) of the coil's Q 10 (the schematic's coil: 9.80, L 1.52 nH). The coil may
+  be instantiated only across an oscillator's tank: its a and
   b on the ta and tb nets of a dilaro_vco instance in the same subcircuit, its vss on the parent's
   vss, its ct on nothing else (or on vdd), and one coil per tank.
 - Inside the logic's boundary only: XSPICE elements (A...) whose model is a .model card of that
   subcircuit of type adc_bridge, dac_bridge or d_cosim, every bridge's analog nets connected to a
   kit standard cell there and to no port (the analog side sees kit cells' drive and load, never a
-  bridge), and those .model cards.
+  bridge), every event net (a bridge's digital side, d_cosim's connections) on XSPICE elements
+  only, never on a port or an analog element (where ngspice would bridge it itself), and those
+  .model cards.
 - .param lines; their names (and those of subcircuit parameters) may not shadow the kit's or the
   corner's parameters: not vdd or temp, not one the header sets, not sw_* or *sky130* or the kit's
   Monte-Carlo switches.
@@ -66,18 +79,29 @@ subcircuit that would stand in for a kit part).
 Outside every subcircuit:
 - In the project's files: only .param lines named dilaro_* (so that no global parameter of the kit
   or the corner is redefined), .include of further project files, and .end.
-- In the header (the run folder's header.spice, the corner's models): only .param, .option(s),
-  .temp and .include/.lib of the kit's model files under $PDK_ROOT/sky130A/libs.tech/combined.
+- In the header: the run folder's own header.spice (the path <run folder>/header.spice, which
+  dilaro.spice.prepare writes or links to signoff's $SIGNOFF_HEADER), included by the deck exactly
+  once; a file of that name anywhere else is a project file. It holds what those two write: .param of
+  vdd (within 1.71..1.89 V, the specification's 1.8 V +-5 %) and of the kit's corner switches (the
+  names that the kit's sky130.lib.spice sets with .param, at a value it gives them there), once
+  .temp (within -40..105 C), .option seed=<whole number> and solver options under the deck's rule,
+  and .include/.lib of the kit's model files under $PDK_ROOT/sky130A/libs.tech/combined.
   The kit's files are not read further; its model files may be included only from the header, and
   the one kit file that a project file may include is the standard-cell library
-  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the logic's cells).
-- In the deck, the bench's own stand-ins: independent voltage sources V with one terminal on ground
-  (supplies, the reference, register pins), loads C from a net to ground of at most 1 pF (LOAD_MAX),
-  instances of the top and of the logic's boundary only (the top's vss on ground or on a 0 V
-  source's net), .param lines under the rule for a subcircuit's names, .options of the solver
-  (OPTIONS; not scale, temp, tnom, rshunt, cshunt, gmin or the default sizes, which would change
-  every device), .ic, .nodeset, .save, .tran, .op, .meas, .print, .title, .end; and a .control
-  block of the commands in CONTROL only (no alter, altermod, alterparam, source, reset or shell).
+  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the kit's cells).
+- In the deck, the bench's own stand-ins: independent voltage sources V with one terminal on ground,
+  on the IP's supplies (a net on the top's vdd or vss port) or its inputs only (a net on which every
+  pin of the top and the logic reaches only MOS gates, capacitor plates and bridge inputs inside,
+  such as the reference and rst_n), never on a net that a pin drives (the logic's outputs into the
+  top, such as acq, and the top's outputs, such as clk_logic); loads C from a net to ground of at
+  most 1 pF (LOAD_MAX) a net in all; instances of the top and of the logic's boundary only (the
+  logic once; the top's vss on ground or on a 0 V source's net); .param lines under the rule for a
+  subcircuit's names; .options of the solver (OPTIONS; not scale, temp, tnom, rshunt, cshunt, gmin or
+  the default sizes, which would change every device) that only tighten it (reltol, abstol, vntol,
+  chgtol and trtol at most ngspice's defaults, bypass=0 only, maxord >= 2, method trap or gear);
+  .ic, .nodeset, .save, .tran, .op, .meas, .print, .title, .end; and a .control block of the
+  commands in CONTROL only (no alter, altermod, alterparam, source, reset or shell), its option
+  commands and any `set` of a simulator option's name under the same rule as .options.
   The deck's first line is its title, as ngspice reads it.
 A file that can't be read, a .subckt with no .ends and a garbled line are refused too.
 """
@@ -107,6 +131,42 @@ OPTIONS = ("method", "bypass", "noopiter", "reltol", "abstol", "vntol", "chgtol"
            "itl2", "itl3", "itl4", "itl5", "itl6", "maxord", "klu", "sparse", "gminsteps", "srcsteps",
            "noinit", "interp", "acct", "norefvalue", "warn", "maxwarns", "savecurrents", "keepopinfo",
            "numdgt")
+# The solver's tolerances may only be tightened: each at most ngspice's default (reltol 1e-3, abstol
+# 1 pA, vntol 1 uV, chgtol 1e-14 C, trtol 7); bypass only off (a bypassed device keeps its old charge:
+# the loop's C1 node lost charge so); maxord at least its default 2 (1 is backward Euler, which damps);
+# method trap or gear
+OPTION_MAX = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6, "chgtol": 1e-14, "trtol": 7.0}
+OPTION_MIN = {"maxord": 2.0}
+OPTION_EQUAL = {"bypass": 0.0}
+METHODS = ("trap", "trapezoidal", "gear")
+# names that ngspice's `set` would also hand to the simulator as options: a `set` of one of them in the
+# .control block is read under the same rule as an option
+SIMULATOR_OPTIONS = OPTIONS + ("gmin", "gminfactor", "rshunt", "cshunt", "temp", "tnom", "scale", "defl",
+                               "defw", "defad", "defas", "xmu", "pivtol", "pivrel", "ramptime", "maxstep")
+# the header (the run folder's header.spice, written by dilaro.spice.prepare or signoff): the corner's
+# vdd and temperature inside the specification's range, the kit's own corner switches (the names and
+# values that the kit's sky130.lib.spice sets in its sections), and .option seed (signoff's)
+HEADER = "header.spice"
+VDD_RANGE = (1.71, 1.89)          # 1.8 V +-5 %
+TEMP_RANGE = (-40.0, 105.0)
+KIT_LIBRARY = "sky130.lib.spice"
+# the coil's quality at the oscillator's frequency: the pi model's impedance between a and b (ct
+# open, the shunt branches to vss included), Q = Im Z / Re Z at 4 GHz, within 5 % of the coil's
+# stated Q 10 (the oxide capacitance takes the schematic's coil to 9.80)
+COIL_Q = 10.0
+COIL_Q_TOL = 0.05
+COIL_F = 4e9
+# the wire-load estimates on one net, summed over every block that the net passes through: at most
+# NET_WIRE_MAX, what one estimate may be (the most on a net of today's top: 25 fF, ib_cml); the bench's
+# loads on one net at most LOAD_MAX in all
+NET_WIRE_MAX = WIRE_MAX
+# a schematic's junctions (ad, as in um^2; pd, ps in um; per finger of width w/nf): an area at least
+# MIN_DIFF um long (about half the kit's least poly-to-poly spacing over diffusion, 0.21 um: the least
+# a device can take of a diffusion shared with its neighbour) and a perimeter at least the finger's
+# width. A drawn block's extraction gives a shared diffusion to one of its devices (area 0 on the
+# other), so there each drain or source net carries a junction area > 0 over its devices
+MIN_DIFF = 0.1
+SUPPLY_PORTS = ("vdd", "vss")     # the top's ports that the bench's supplies drive
 CONTROL = ("set", "unset", "run", "tran", "op", "dc", "ac", "noise", "meas", "measure", "let", "unlet",
            "print", "echo", "wrdata", "write", "linearize", "setplot", "destroy", "rusage", "quit",
            "exit", "save", "display", "fft", "if", "else", "end", "while", "repeat", "dowhile",
@@ -334,6 +394,77 @@ def _nets(token):
 # The netlist as read
 
 
+def coil_impedance(elements, f, a="a", b="b", reference="vss"):
+    """The impedance (ohm, complex) between a and b of a coil model at frequency f: elements are
+    (kind, name, n1, n2, value) with kind l, r, c (value in H, ohm, F) or k (n1, n2 the coupled
+    inductors' names, value the coupling). Modified nodal analysis: the node voltages against the
+    reference and each inductor's current (flowing n1 -> n2, into its first, dotted node), one
+    ampere into a and out of b; every node has 1e-12 S to the reference so that a node that only
+    capacitors hold stays defined. NetlistError when a or b is not on the model or it can't be solved."""
+    w = 2 * math.pi * f
+    nodes = sorted({n for kind, _, n1, n2, _ in elements if kind != "k" for n in (n1, n2)} - {reference})
+    if a not in nodes or b not in nodes:
+        raise NetlistError(f"the coil's {a} or {b} meets none of its elements")
+    inductors = [(name, n1, n2, value) for kind, name, n1, n2, value in elements if kind == "l"]
+    index = {n: i for i, n in enumerate(nodes)}
+    size = len(nodes) + len(inductors)
+    m = [[0j] * size for _ in range(size)]
+    rhs = [0j] * size
+
+    def stamp(n1, n2, y):
+        for p, q, sign in ((n1, n1, 1), (n2, n2, 1), (n1, n2, -1), (n2, n1, -1)):
+            if p != reference and q != reference:
+                m[index[p]][index[q]] += sign * y
+
+    for i in range(len(nodes)):
+        m[i][i] += 1e-12
+    for kind, _, n1, n2, value in elements:
+        if kind == "r":
+            stamp(n1, n2, 1 / value)
+        elif kind == "c":
+            stamp(n1, n2, 1j * w * value)
+    lrow = {name: len(nodes) + i for i, (name, _, _, _) in enumerate(inductors)}
+    lval = {name: value for name, _, _, value in inductors}
+    for name, n1, n2, value in inductors:
+        row = lrow[name]
+        for node, sign in ((n1, 1), (n2, -1)):
+            if node != reference:
+                m[index[node]][row] += sign          # the current leaves n1's KCL row, enters n2's
+                m[row][index[node]] += sign          # v(n1) - v(n2) - jw (L i + M i') = 0
+        m[row][row] -= 1j * w * value
+    for kind, _, l1, l2, k in elements:
+        if kind == "k" and l1 in lrow and l2 in lrow:
+            mutual = k * math.sqrt(lval[l1] * lval[l2])
+            m[lrow[l1]][lrow[l2]] -= 1j * w * mutual
+            m[lrow[l2]][lrow[l1]] -= 1j * w * mutual
+    rhs[index[a]] += 1
+    rhs[index[b]] -= 1
+    # Gaussian elimination with partial pivoting
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda r: abs(m[r][col]))
+        if abs(m[pivot][col]) < 1e-30:
+            raise NetlistError("the coil's model can't be solved (a part of it is connected to nothing)")
+        m[col], m[pivot] = m[pivot], m[col]
+        rhs[col], rhs[pivot] = rhs[pivot], rhs[col]
+        for r in range(col + 1, size):
+            factor = m[r][col] / m[col][col]
+            if factor:
+                for c in range(col, size):
+                    m[r][c] -= factor * m[col][c]
+                rhs[r] -= factor * rhs[col]
+    x = [0j] * size
+    for r in range(size - 1, -1, -1):
+        x[r] = (rhs[r] - sum(m[r][c] * x[c] for c in range(r + 1, size))) / m[r][r]
+    return x[index[a]] - x[index[b]]
+
+
+class _Body:
+    """What one body's check gathers: wire-load totals by net, the junctions on each drain or source
+    net (area, perimeter, where first seen), and the coil's evaluated elements (None once one is bad)."""
+    def __init__(self):
+        self.wires, self.junctions, self.coil = {}, {}, []
+
+
 class _Sub:
     def __init__(self, name, ports, defaults, where, role):
         self.name, self.ports, self.defaults, self.where, self.role = name, ports, defaults, where, role
@@ -353,11 +484,17 @@ class _Reader:
         self.stdcells = None
         self.problems = []
         self.scope = {}
-        self.done = set()
+        self.done = {}              # (subcircuit, parameters) -> its ports' wire-load totals
         self.reached = set()
         self._stack = []
         self._subs_stack = []
         self.roots = []
+        self.folder = None          # the run folder (check_deck): its header.spice is the header
+        self.headers = []           # where the header was included
+        self.stdcell_subs = {}      # the kit's standard cells: name -> (ports, body lines)
+        self._bodies = []           # the subcircuit bodies being checked, innermost last
+        self._drives = {}           # subcircuit -> {port: True when a conducting terminal is on it}
+        self.kit_params = None      # the kit library's corner switches: name -> values it sets
 
     def problem(self, where, message):
         self.problems.append(f"{where}: {message}")
@@ -483,7 +620,14 @@ class _Reader:
             self.problem(where, f"{target} is a kit file: only the header may include the kit's model files, "
                          "and a project file only the standard-cell library")
             return
-        if kind == "deck" and path.name == "header.spice":
+        if kind == "deck" and self.folder is not None and \
+                Path(os.path.normpath(path.absolute())) == Path(os.path.normpath((self.folder / HEADER).absolute())):
+            # the header is the run folder's own header.spice, by that path (it may be a link to
+            # signoff's file), never another file that bears its name
+            self.headers.append(where)
+            if len(self.headers) > 1:
+                self.problem(where, f"the deck includes the header again (first at {self.headers[0]})")
+                return
             self.read_file(path, "header")
         else:
             self.read_file(path, "project")
@@ -495,8 +639,18 @@ class _Reader:
             self.problem(where, f"can't read the kit's standard-cell library {path}: {error}")
             return
         self.files.append(str(path))
-        names = {n.lower() for n in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-        self.stdcells = (self.stdcells or set()) | names
+        cells, current = {}, None
+        for _, line in _logical_lines(text):
+            words = line.split()
+            word = words[0].lower()
+            if word == ".subckt" and len(words) > 1:
+                current = cells[words[1].lower()] = ([w.lower() for w in words[2:] if "=" not in w], [])
+            elif word == ".ends":
+                current = None
+            elif current is not None:
+                current[1].append(line)
+        self.stdcell_subs.update(cells)
+        self.stdcells = (self.stdcells or set()) | set(cells)
 
     def _stdcell_names(self, where):
         if self.stdcells is None:
@@ -546,15 +700,13 @@ class _Reader:
             if kind == "deck" and toks[0][0].lower() == "v" and len(toks) >= 4 and toks[3] in ("0", "dc") \
                     and (len(toks) == 4 or toks[4:] == ["0"]) and toks[2].lower() in GROUND:
                 grounded.add(toks[1].lower())
+        self.bench_sources, self.bench_instances, self.bench_loads = [], [], {}
+        header = {"temp": [], "vdd": []}
         for where, line, kind in self.top_lines:
             head = line.split()[0]
             word = head.lower()
             if kind == "header":
-                if word == ".param":
-                    self._params_line(line, where, self.scope, "header")
-                elif word not in (".option", ".options", ".temp"):
-                    self.problem(where, f"the header holds {head}: only .param, .option, .temp and the kit's "
-                                 "model files belong there")
+                self._header_line(where, line, header)
             elif kind == "project":
                 if word == ".param":
                     self._params_line(line, where, self.scope, "global")
@@ -562,6 +714,11 @@ class _Reader:
                     self.problem(where, f"{head} outside every subcircuit of a project file")
             else:
                 self._bench_line(where, line, grounded)
+        if self.headers:
+            for name, found in header.items():
+                if len(found) != 1:
+                    self.problem(self.headers[0], f"the header sets {'.temp' if name == 'temp' else '.param vdd'} "
+                                 f"{len(found)} times, not once")
         for where, line in self.control:
             command = line.split()[0].lower()
             if command not in CONTROL:
@@ -569,12 +726,130 @@ class _Reader:
                              "(it could change the circuit)")
             elif command in ("option", "options"):
                 self._options(line, where)
+            elif command == "set":
+                self._set_command(line, where)
+        self._check_bench_drives()
 
-    def _options(self, line, where):
-        for tok in _tokens(line)[1:]:
-            key = tok.split("=")[0].lower()
-            if key not in OPTIONS:
+    def _kit_params(self, where):
+        """The kit library's corner switches: {name: {values}} from the .param lines of sky130.lib.spice."""
+        if self.kit_params is None:
+            path = kit_models_dir(self.root) / KIT_LIBRARY
+            try:
+                text = path.read_text()
+            except OSError as error:
+                self.problem(where, f"can't read the kit's library {path} (the header's switches are checked "
+                             f"against it): {error}")
+                self.kit_params = {}
+                return self.kit_params
+            found = {}
+            for _, line in _logical_lines(text):
+                if line.split()[0].lower() == ".param":
+                    for key, value in _keyvals(_tokens(line)[1:])[1].items():
+                        number = spice_number(value)
+                        if number is not None:
+                            found.setdefault(key, set()).add(number)
+            self.kit_params = found
+        return self.kit_params
+
+    def _header_line(self, where, line, header):
+        """The header: the kit's corner switches at values the kit gives them, vdd and .temp inside the
+        specification's range, once each, .option seed and the solver rule; nothing else."""
+        try:
+            toks = _tokens(line)
+        except NetlistError as error:
+            self.problem(where, str(error))
+            return
+        head = toks[0]
+        word = head.lower()
+        if word == ".param":
+            self._params_line(line, where, self.scope, "header")
+            try:
+                keys = _keyvals(toks[1:])[1]
+            except NetlistError:
+                return                  # refused by _params_line
+            kit = self._kit_params(where)
+            for key, value in keys.items():
+                number = self.scope.get(key)
+                if key == "vdd":
+                    header["vdd"].append(where)
+                    if not isinstance(number, float) or not VDD_RANGE[0] <= number <= VDD_RANGE[1]:
+                        self.problem(where, f"the header's vdd = {value} is outside {VDD_RANGE[0]:g}..{VDD_RANGE[1]:g} V")
+                elif key not in kit:
+                    self.problem(where, f"the header sets {key}, which is neither vdd nor one of the kit's corner "
+                                 f"switches ({', '.join(sorted(kit))})")
+                elif not isinstance(number, float) or not any(abs(number - v) <= 1e-9 * max(1.0, abs(v)) for v in kit[key]):
+                    self.problem(where, f"the header sets {key} = {value}, a value the kit's library never gives it "
+                                 f"({', '.join(f'{v:g}' for v in sorted(kit[key]))})")
+        elif word in (".option", ".options"):
+            self._options(line, where, header=True)
+        elif word == ".temp":
+            header["temp"].append(where)
+            try:
+                temp = _evaluate(toks[1], self.scope) if len(toks) == 2 else None
+            except _Unknown:
+                temp = None
+            if temp is None or not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+                self.problem(where, f"the header's {line} is not one temperature in {TEMP_RANGE[0]:g}..{TEMP_RANGE[1]:g} C")
+        else:
+            self.problem(where, f"the header holds {head}: only .param, .option, .temp and the kit's "
+                         "model files belong there")
+
+    def _options(self, line, where, header=False):
+        try:
+            toks = _tokens(line)[1:]
+        except NetlistError as error:
+            self.problem(where, str(error))
+            return
+        for tok in toks:
+            key, _, value = tok.partition("=")
+            key = key.lower()
+            if header and key == "seed":
+                seed = spice_number(value)
+                if seed is None or seed != int(seed) or seed < 0:
+                    self.problem(where, f"the header's seed {value!r} is not a whole number")
+            elif key not in OPTIONS:
                 self.problem(where, f"the option {key} is not a solver option that leaves the circuit as it is")
+            else:
+                self._option_value(key, value, where)
+
+    def _option_value(self, key, value, where):
+        """A solver option may only tighten the solver (OPTION_MAX, OPTION_MIN, OPTION_EQUAL, METHODS)."""
+        if key == "method":
+            if value.lower() not in METHODS:
+                self.problem(where, f"method={value}: the transient's method is one of {', '.join(METHODS)}")
+            return
+        if key not in OPTION_MAX and key not in OPTION_MIN and key not in OPTION_EQUAL:
+            return
+        try:
+            number = _evaluate(value, self.scope) if value else None
+        except _Unknown:
+            number = None
+        if number is None:
+            self.problem(where, f"the option {key} gives no number ({key}={value})")
+        elif key in OPTION_MAX and number > OPTION_MAX[key]:
+            self.problem(where, f"{key}={value} loosens the solver: at most {OPTION_MAX[key]:g}, ngspice's default")
+        elif key in OPTION_MIN and number < OPTION_MIN[key]:
+            self.problem(where, f"{key}={value} loosens the solver: at least {OPTION_MIN[key]:g}")
+        elif key in OPTION_EQUAL and number != OPTION_EQUAL[key]:
+            self.problem(where, f"{key}={value} loosens the solver: only {key}={OPTION_EQUAL[key]:g}")
+
+    def _set_command(self, line, where):
+        """`set` in the .control block: a variable that ngspice would take as a simulator option is read
+        as one."""
+        try:
+            toks = _tokens(line)[1:]
+        except NetlistError as error:
+            self.problem(where, str(error))
+            return
+        for tok in toks:
+            key, _, value = tok.partition("=")
+            key = key.lower()
+            if key in SIMULATOR_OPTIONS:
+                if key not in OPTIONS:
+                    self.problem(where, f"set {key}: the option {key} is not a solver option that leaves the "
+                                 "circuit as it is")
+                else:
+                    self._option_value(key, value, where)
 
     def _bench_line(self, where, line, grounded):
         try:
@@ -597,11 +872,19 @@ class _Reader:
         elif kind == "v":
             if len(toks) < 3 or not (toks[1].lower() in GROUND or toks[2].lower() in GROUND):
                 self.problem(where, f"{head}: a bench source must have one terminal on ground")
+            else:
+                self.bench_sources += [(where, head, n.lower()) for n in toks[1:3] if n.lower() not in GROUND]
         elif kind == "c":
             if len(toks) != 4 or not (toks[1].lower() in GROUND) ^ (toks[2].lower() in GROUND):
                 self.problem(where, f"{head}: a bench load is 'Cname net 0 value', from one net to ground")
             else:
-                self._bounded(toks[3], self.scope, where, head, LOAD_MAX)
+                c = self._bounded(toks[3], self.scope, where, head, LOAD_MAX)
+                net = toks[2].lower() if toks[1].lower() in GROUND else toks[1].lower()
+                if c is not None:
+                    total = self.bench_loads[net] = self.bench_loads.get(net, 0.0) + c
+                    if total > LOAD_MAX * (1 + 1e-9):
+                        self.problem(where, f"{head}: the bench's loads on {net} total {total:g} F, over "
+                                     f"{LOAD_MAX:g} F")
         elif kind == "x":
             try:
                 nodes, master, keys = self._split_instance(toks)
@@ -622,10 +905,112 @@ class _Reader:
                 return
             if "vss" in sub.ports and nodes[sub.ports.index("vss")].lower() not in grounded:
                 self.problem(where, f"{master}'s vss is on {nodes[sub.ports.index('vss')]}, not on ground")
+            if sub.role == "logic":
+                others = [w for h, s, n, w in self.bench_instances if s.role == "logic"]
+                if others:
+                    self.problem(where, f"the deck instantiates the logic again (first at {others[0]}): one "
+                                 "logic drives the IP's pins")
+            self.bench_instances.append((head, sub, [n.lower() for n in nodes], where))
             self.roots.append((sub, keys, where))
         else:
             self.problem(where, f"the deck holds the element {head}: a bench may use ground-referred V sources "
                          "and C loads to ground only")
+
+    def _check_bench_drives(self):
+        """A bench source drives only the IP's supplies and its inputs: a net that the top's vdd or vss
+        port is on, or one on which every pin of the deck's instances (the top, the logic) reaches only
+        MOS gates, capacitor plates and bridge inputs inside. A net that a pin drives (an output of the
+        top or of the logic, such as the logic's pins into the top) is the IP's own."""
+        on = {}
+        for head, sub, nodes, _ in self.bench_instances:
+            for net, port in zip(nodes, sub.ports):
+                on.setdefault(net, []).append((head, sub, port))
+        for where, head, net in self.bench_sources:
+            pins = on.get(net, [])
+            if any(sub.name.lower() == self.top and port in SUPPLY_PORTS for _, sub, port in pins):
+                continue
+            for inst, sub, port in pins:
+                if self._port_drives(sub).get(port, True):
+                    self.problem(where, f"{head} forces {net}, which {inst}'s pin {port} ({sub.name}) drives: "
+                                 "a bench drives only the IP's supplies and its inputs")
+                    break
+
+    def _port_drives(self, sub):
+        """{port: True when a conducting terminal (a MOS drain, source or bulk, a resistor, an inductor, a
+        source, a bridge's output) lies on the port inside, through every level below}. Memoised; a
+        subcircuit on the stack (a loop) counts as driving."""
+        lname = sub.name.lower()
+        if lname in self._drives:
+            return self._drives[lname]
+        self._drives[lname] = {}
+        result = {port: False for port in sub.ports}
+        driven = self._driven_nets([line for _, line in sub.body], set(sub.ports))
+        for port in sub.ports:
+            result[port] = port in driven
+        self._drives[lname] = result
+        return result
+
+    def _driven_nets(self, lines, wanted):
+        """The nets among `wanted` on which a conducting terminal of these body lines lies."""
+        driven = set()
+        for line in lines:
+            head = line.split()[0]
+            if head.startswith("."):
+                continue
+            try:
+                toks = _tokens(line)
+            except NetlistError:
+                continue
+            kind = head[0].lower()
+            if kind == "x":
+                try:
+                    nodes, master, _ = self._split_instance(toks)
+                except NetlistError:
+                    continue
+                nodes = [n.lower() for n in nodes]
+                for net, drives in zip(nodes, self._pin_drives(master.lower(), len(nodes))):
+                    if drives and net in wanted:
+                        driven.add(net)
+            elif kind == "c":
+                continue                                    # a capacitor plate
+            elif kind == "k":
+                continue
+            elif kind == "a":
+                # an XSPICE element reads its first connection (an adc_bridge's analog input) and
+                # drives the others up to its model (a dac_bridge's analog output among them)
+                driven.update(n for tok in toks[2:-1] for n in _nets(tok) if n in wanted)
+            else:
+                driven.update(n.lower() for n in toks[1:3] if n.lower() in wanted)
+        return driven
+
+    def _pin_drives(self, master, count):
+        """Per pin of an instance of master: True when the pin conducts inside it."""
+        if master in DEVICES:
+            dev = DEVICES[master]
+            pins = {"mos": [True, False, True, True], "mim": [False, False], "var": [False, False, True]}.get(
+                dev.kind, [True] * dev.pins)
+            return (pins + [True] * count)[:count]
+        if master.startswith("sky130_fd_pr__"):
+            # inside a standard cell: its MOSFETs (d g s b; the gate alone conducts nothing) and its
+            # other kit parts (a diode, a poly resistor), which conduct on every pin
+            pins = [True, False, True, True] if "fet" in master else []
+            return (pins + [True] * count)[:count]
+        if master.startswith("sky130_fd_sc_hd__"):
+            self._stdcell_names("standard cells")
+            cell = self.stdcell_subs.get(master)
+            if cell is None:
+                return [True] * count
+            key = "cell " + master
+            if key not in self._drives:
+                ports, body = cell
+                driven = self._driven_nets(body, set(ports))
+                self._drives[key] = [p in driven for p in ports]
+            return (self._drives[key] + [True] * count)[:count]
+        sub = self.subs.get(master)
+        if sub is None:
+            return [True] * count
+        drives = self._port_drives(sub)
+        return ([drives.get(p, True) for p in sub.ports] + [True] * count)[:count]
 
     def _bounded(self, value, scope, where, head, limit):
         try:
@@ -657,21 +1042,44 @@ class _Reader:
                 params[key] = _evaluate(source, scope)
             except _Unknown as error:
                 self.problem(where, f"{sub.name} parameter {key}={source}: {error}")
-                return
+                return {}
             child_scope[key] = params[key]
         if sub.name.lower() in [s.name.lower() for s in self._subs_stack]:
             self.problem(where, f"{sub.name} instantiates itself")
-            return
+            return {}
         key = (sub.name.lower(), tuple(sorted(params.items())))
         if key in self.done:
-            return
-        self.done.add(key)
+            return self.done[key]
+        self.done[key] = {}
         self.reached.add(sub.name.lower())
         self._subs_stack.append(sub)
-        self._check_body(sub, child_scope)
+        totals = self._check_body(sub, child_scope)
         self._subs_stack.pop()
+        self.done[key] = totals
+        return totals
 
     def _check_body(self, sub, scope):
+        """Check one body in one context; return its ports' wire-load totals (F), those of the blocks
+        below included."""
+        body = _Body()
+        self._bodies.append(body)
+        try:
+            self._check_elements(sub, scope)
+        finally:
+            self._bodies.pop()
+        for net, total in body.wires.items():
+            if total > NET_WIRE_MAX * (1 + 1e-9):
+                self.problem(sub.where, f"{sub.name}: the wire loads on {net} total {total * 1e15:.4g} fF with the "
+                             f"blocks below, over {NET_WIRE_MAX * 1e15:g} fF a net")
+        for net, (area, perimeter, where) in body.junctions.items():
+            if area <= 0 or perimeter <= 0:
+                self.problem(where, f"{sub.name}: the drains and sources on {net} carry no junction "
+                             f"{'area' if area <= 0 else 'perimeter'} over all their devices")
+        if sub.role == "coil" and body.coil is not None:
+            self._coil_quality(sub, body.coil)
+        return {port: body.wires.get(port, 0.0) for port in sub.ports}
+
+    def _check_elements(self, sub, scope):
         models, elements = {}, []
         for where, line in sub.body:
             word = line.split()[0].lower()
@@ -754,7 +1162,10 @@ class _Reader:
             return
         if "vss" not in sub.ports:
             self.problem(where, f"{sub.name}: {head} goes to vss, which is not a port of {sub.name}")
-        self._bounded(toks[3], scope, where, f"{sub.name}: wire load {head}", WIRE_MAX)
+        c = self._bounded(toks[3], scope, where, f"{sub.name}: wire load {head}", WIRE_MAX)
+        if c is not None:
+            net = b if a == "vss" else a
+            self._bodies[-1].wires[net] = self._bodies[-1].wires.get(net, 0.0) + c
 
     def _extracted(self, sub, scope, where, toks):
         head = toks[0]
@@ -771,6 +1182,7 @@ class _Reader:
         kind = head[0].lower()
         if len(toks) != 4:
             self.problem(where, f"{sub.name}: {head} is not 'name n1 n2 value'")
+            self._bodies[-1].coil = None
             return
         if kind == "k":
             inductors = {t[0].lower() for _, t in elements if t[0][0].lower() == "l"}
@@ -780,11 +1192,34 @@ class _Reader:
                 k = _evaluate(toks[3], scope)
             except _Unknown as error:
                 self.problem(where, f"{sub.name}: {head}: {error}")
+                self._bodies[-1].coil = None
                 return
             if not 0 < k < 1:
                 self.problem(where, f"{sub.name}: {head} coupling {k:g} outside (0, 1)")
+                self._bodies[-1].coil = None
+            elif self._bodies[-1].coil is not None:
+                self._bodies[-1].coil.append((kind, head.lower(), toks[1].lower(), toks[2].lower(), k))
             return
-        self._bounded(toks[3], scope, where, f"{sub.name}: {head}", COIL_MAX[kind])
+        value = self._bounded(toks[3], scope, where, f"{sub.name}: {head}", COIL_MAX[kind])
+        if value is None or not 0 < value <= COIL_MAX[kind]:
+            self._bodies[-1].coil = None
+        elif self._bodies[-1].coil is not None:
+            self._bodies[-1].coil.append((kind, head.lower(), toks[1].lower(), toks[2].lower(), value))
+
+    def _coil_quality(self, sub, elements):
+        """The coil's Q at COIL_F: its impedance between a and b (ct open, vss the reference), within
+        COIL_Q_TOL of COIL_Q."""
+        try:
+            z = coil_impedance(elements, COIL_F)
+        except NetlistError as error:
+            self.problem(sub.where, f"{sub.name}: {error}")
+            return
+        q = z.imag / z.real if z.real > 0 else math.inf
+        low, high = COIL_Q * (1 - COIL_Q_TOL), COIL_Q * (1 + COIL_Q_TOL)
+        if not low <= q <= high:
+            self.problem(sub.where, f"{sub.name}: the pi model's Q at {COIL_F / 1e9:g} GHz is {q:.4g} (L "
+                         f"{z.imag / (2 * math.pi * COIL_F) * 1e9:.4g} nH, R {z.real:.4g} ohm), not within "
+                         f"{low:g}..{high:g} (the coil's Q {COIL_Q:g}, {COIL_Q_TOL:.0%})")
 
     def _bridge(self, sub, where, toks, elements, usage, models):
         head = toks[0]
@@ -795,6 +1230,17 @@ class _Reader:
         if model is None:
             self.problem(where, f"{sub.name}: {head}'s model {toks[-1]} is not a bridge .model of {sub.name}")
             return
+        # the event side (an adc_bridge's output, a dac_bridge's input, every connection of d_cosim)
+        # meets only other XSPICE elements: on a port or an analog element, ngspice would put in a bridge
+        # of its own (1 ns, ideal) or join the logic straight to the analog side
+        digital = [n for tok in (toks[2:-1] if model == "adc_bridge" else toks[1:-2] if model == "dac_bridge"
+                                 else toks[1:-1]) for n in _nets(tok)]
+        analog_users = {n for (w, t), nets in zip(elements, usage) if t[0][0].lower() != "a" for n in nets}
+        for net in digital:
+            if net in sub.ports or net in analog_users:
+                self.problem(where, f"{sub.name}: {head}'s event net {net} is "
+                             f"{'a port' if net in sub.ports else 'on an analog element'}: the logic's events "
+                             "reach the analog side only through an adc_bridge or dac_bridge and a kit cell")
         if model == "d_cosim":
             return
         analog = _nets(toks[1]) if model == "adc_bridge" else _nets(toks[-2])
@@ -824,11 +1270,17 @@ class _Reader:
         if lm in DEVICES:
             self._device(sub, scope, where, toks[0], nodes, lm, keys)
         elif lm.startswith("sky130_fd_sc_hd__"):
-            if sub.role != "logic":
-                self.problem(where, f"{sub.name} instantiates the standard cell {master} outside the logic's "
-                             f"boundary ({', '.join(sorted(self.logic))})")
-            elif lm not in self._stdcell_names(where):
+            if lm not in self._stdcell_names(where):
                 self.problem(where, f"{sub.name}: {master} is not a cell of the kit's standard-cell library")
+            elif len(nodes) != len(self.stdcell_subs[lm][0]):
+                self.problem(where, f"{sub.name}: {toks[0]} gives {master} {len(nodes)} nets, not its "
+                             f"{len(self.stdcell_subs[lm][0])} pins")
+            elif keys:
+                self.problem(where, f"{sub.name}: {toks[0]} sets {', '.join(sorted(keys))} on the kit's cell "
+                             f"{master}, which takes none")
+        elif lm in self.logic:
+            self.problem(where, f"{sub.name}: {toks[0]} instantiates the logic's boundary {master}: only the deck may "
+                         "(the logic stands outside the IP's analog blocks, on the top's pins)")
         elif lm.startswith("sky130"):
             self.problem(where, f"{sub.name} instantiates {master}, a kit part without a size rule here")
         elif lm.startswith("dilaro_") and lm in self.subs:
@@ -841,7 +1293,11 @@ class _Reader:
                              f"{nodes[child.ports.index('vss')]}, not on {sub.name}'s vss port")
             if lm == COIL:
                 self._coil_placement(sub, where, toks[0], [n.lower() for n in nodes], elements, usage)
-            self.elaborate(child, keys, scope, where)
+            totals = self.elaborate(child, keys, scope, where) or {}
+            body = self._bodies[-1]
+            for port, total in totals.items():
+                net = nodes[child.ports.index(port)].lower()
+                body.wires[net] = body.wires.get(net, 0.0) + total
         elif lm.startswith("dilaro_"):
             self.problem(where, f"{sub.name} instantiates {master}, which is not defined")
         else:
@@ -896,6 +1352,23 @@ class _Reader:
             for key in ("ad", "as", "pd", "ps"):
                 if values[key] < 0:
                     self.problem(where, f"{name}: {key} = {values[key]:g} is negative")
+            finger = w / nf
+            if sub.name.lower() not in DRAWN:
+                # a schematic states each device's own junctions
+                for key in ("ad", "as"):
+                    if values[key] < MIN_DIFF * finger:
+                        self.problem(where, f"{name}: {key} = {values[key]:g} um^2, under {MIN_DIFF:g} um x w/nf "
+                                     f"({MIN_DIFF * finger:g}): a schematic carries its junction areas")
+                for key in ("pd", "ps"):
+                    if values[key] < finger:
+                        self.problem(where, f"{name}: {key} = {values[key]:g} um, under w/nf ({finger:g}): a "
+                                     "schematic carries its junction perimeters")
+            if len(nodes) == dev.pins:
+                junctions = self._bodies[-1].junctions
+                for net, area, perimeter in ((nodes[0], values["ad"], values["pd"]),
+                                             (nodes[2], values["as"], values["ps"])):
+                    old = junctions.get(net.lower(), (0.0, 0.0, where))
+                    junctions[net.lower()] = (old[0] + area, old[1] + perimeter, old[2])
         elif dev.kind == "res":
             if not any(abs(w - x) < 1e-9 for x in dev.widths):
                 self.problem(where, f"{name}: w = {w:g} um is not one of the kit's widths "
@@ -998,7 +1471,10 @@ def check_deck(deck, folder, top="dilaro_pll", logic=LOGIC, root=None, project_r
         from dilaro.spice import ROOT as project_root
     text = deck.replace("$ROOT", str(project_root))
     reader = _Reader(top, logic, root)
+    reader.folder = Path(folder)
     reader.read_text(text, "deck", "deck", Path(folder))
+    if not reader.headers:
+        reader.problems.append(f"the deck does not include the run folder's {HEADER} ({Path(folder) / HEADER})")
     reader.finish(roots_from_top=False)
     if top is not None and not any(sub.name.lower() == top.lower() for sub, _, _ in reader.roots):
         reader.problems.append(f"the deck does not instantiate the top {top}")

@@ -5,10 +5,14 @@ tests/cases/net_clean.sp obeys the rule; each refusal changes one line of it (or
 around it). The review of the first cut found nine ways through (a 1 uF wire load, a MIM with
 m = 1e6, a wire load between two signal nets, ideal elements outside the coil, a .model card, a size
 hidden in a parameter, an undefined block, a subcircuit defined twice, the coil model away from the
-tank); the others below were found while writing the rule.
+tank); the others below were found while writing the rule. The second review (its repair R3)
+found seven more, each with its test at the end of this file: a subcircuit named like the logic
+inside a block, a second file named header.spice, the coil's Q, bench sources on the IP's own nets,
+many small wire loads on one net, zero junction areas and options that loosen the solver.
 """
 
 import importlib.util
+import math
 import re
 from pathlib import Path
 
@@ -272,8 +276,12 @@ def test_coil_inside_a_block_without_an_oscillator_is_refused():
 
 # ---- refusals: the logic's boundary ------------------------------------------------------------
 
-def test_standard_cell_outside_the_logic_is_refused():
-    refused(after("Cw_y y vss 2f", "xb a vss vss vdd vdd y sky130_fd_sc_hd__buf_1"), "outside the logic")
+def test_a_kit_standard_cell_in_a_block_passes_with_its_pins_and_no_parameter():
+    # a leaf block (a retimer, a lock detector) may be built of the kit's cells, which are the kit's
+    # transistors: the cell's pins and no multiplier
+    assert check(after("Cw_y y vss 2f", "xb a vss vss vdd vdd y sky130_fd_sc_hd__buf_1")) == ALL
+    refused(after("Cw_y y vss 2f", "xb a vss vdd vdd y sky130_fd_sc_hd__buf_1"), "not its 6 pins")
+    refused(after("Cw_y y vss 2f", "xb a vss vss vdd vdd y sky130_fd_sc_hd__buf_1 m=8"), "takes none")
 
 
 def test_undefined_standard_cell_is_refused():
@@ -312,7 +320,7 @@ xlogic vdd vss a q dilaro_loopctl
 Cloady y 0 50f
 Cq q 0 10f
 .param dilaro_logic_vvp="./logic.vvp" tclk=6.4n
-.options method=trap bypass=1 noopiter
+.options method=trap bypass=0 noopiter
 .ic v(xtop.ta)=1
 .tran 8p 10n 0 8p
 .control
@@ -348,12 +356,12 @@ def test_clean_deck_passes(folder):
     ("Cloady y 0 50f", "Cloady y 0 50f\nCx y 0 2p", "Cx"),
     ("Cloady y 0 50f", "Cloady y 0 50f\nX3 vdd vss a y dilaro_inv", "only the top"),
     ("Xtop vdd vss a y vc dilaro_top", "Xtop vdd a a y vc dilaro_top", "not on ground"),
-    (".options method=trap bypass=1 noopiter", ".options method=trap rshunt=1e3", "rshunt"),
-    (".options method=trap bypass=1 noopiter", ".options method=trap scale=2", "scale"),
-    (".options method=trap bypass=1 noopiter", ".options method=trap\n.temp 27", ".temp"),
-    (".options method=trap bypass=1 noopiter", ".options method=trap\n.model sw1 sw(ron=1)", ".model"),
-    (".options method=trap bypass=1 noopiter", ".options method=trap\n.param vdd=2.5", "shadow"),
-    (".options method=trap bypass=1 noopiter", ".options method=trap\n.param MC_MM_SWITCH=1", "shadow"),
+    (".options method=trap bypass=0 noopiter", ".options method=trap rshunt=1e3", "rshunt"),
+    (".options method=trap bypass=0 noopiter", ".options method=trap scale=2", "scale"),
+    (".options method=trap bypass=0 noopiter", ".options method=trap\n.temp 27", ".temp"),
+    (".options method=trap bypass=0 noopiter", ".options method=trap\n.model sw1 sw(ron=1)", ".model"),
+    (".options method=trap bypass=0 noopiter", ".options method=trap\n.param vdd=2.5", "shadow"),
+    (".options method=trap bypass=0 noopiter", ".options method=trap\n.param MC_MM_SWITCH=1", "shadow"),
     ("run\n", "alter @xtop.x1.xm1[w]=100\nrun\n", "alter"),
     ("run\n", "source other.sp\nrun\n", "source"),
     ("run\n", "option cshunt=1p\nrun\n", "cshunt"),
@@ -432,3 +440,291 @@ def test_a_joined_finger_states_mult_equal_to_m():
     refused(edit(x0, x0 + " m=2 mult=3", DRAWN), "mult = 3 is not its m = 2")
     refused(edit(x0, x0 + " mult=4", DRAWN), "mult = 4 is not its m = 1")
     refused(edit(x0, x0 + " m=1001 mult=1001", DRAWN), "multiplier 1001")
+
+
+# ---- the second review's R3: the holes that passed, one test each ----------------------------------
+# Each of these passed the rule before R3's repair (a subcircuit named like the logic inside a block,
+# a second header.spice, the coil's Q, bench sources on the IP's own nets, many small wire loads on
+# one net, zero junction areas, options that loosen the solver).
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def loop_deck(tmp_path, monkeypatch, corner_name="slow", band=7):
+    """The loop bench's own deck (benches/loop.py's deck()) and a prepared run folder for it."""
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    corner = spice.corners()[corner_name]
+    spice.prepare(tmp_path, corner)
+    return bench.deck(corner_name, corner, band), tmp_path
+
+
+# the logic's boundary at deck level only
+
+def test_a_subcircuit_named_like_the_logic_inside_a_block_is_refused():
+    text = (CASES / "net_logic_inside.sp").read_text()
+    refused(text, "Xideal.*only the deck may", top="dilaro_top")
+    # the same ideal path in the small netlist's top
+    refused(after("Xcoil ta tb ct vss dilaro_coil", "Xl vdd vss m m2 dilaro_loopctl"), "only the deck may")
+
+
+def test_the_logic_twice_in_the_deck_is_refused(folder):
+    with pytest.raises(NetlistError, match="logic again"):
+        check_deck(edit("xlogic vdd vss a q dilaro_loopctl", "xlogic vdd vss a q dilaro_loopctl\n"
+                        "xlogic2 vdd vss y q2 dilaro_loopctl", DECK), folder, top="dilaro_top")
+
+
+def test_a_d_cosim_on_analog_nets_is_refused():
+    # d_cosim's events straight on the kit cells' analog nets (ngspice would bridge them itself)
+    refused(edit("alogic [d_clk] [d_q] tb_logic", "alogic [clk_b] [q_a] tb_logic"), "event net clk_b")
+    refused(edit("alogic [d_clk] [d_q] tb_logic", "alogic [d_clk] [q] tb_logic"), "event net q is a port")
+    refused(edit("aadc [clk_b] [d_clk] tb_adc", "aadc [clk_b] [q_a] tb_adc"), "event net q_a")
+
+
+# the header is the run folder's own header.spice
+
+@pytest.mark.parametrize("line, match", [
+    (".temp 150", "outside every subcircuit"),
+    (".option reltol=0.1", "outside every subcircuit"),
+    (".param sky130_fd_pr__nfet_01v8__toxe_mult=0.5", "global parameter"),
+])
+def test_a_second_file_named_header_spice_is_not_the_header(folder, line, match):
+    (folder / "sub").mkdir()
+    (folder / "sub" / "header.spice").write_text(f"* not the header\n{line}\n")
+    deck = edit(".include cells.spice", ".include cells.spice\n.include sub/header.spice", DECK)
+    with pytest.raises(NetlistError, match=match):
+        check_deck(deck, folder, top="dilaro_top")
+    # by an absolute path too
+    deck = edit(".include cells.spice", f".include {folder / 'sub' / 'header.spice'}\n.include cells.spice", DECK)
+    with pytest.raises(NetlistError, match=match):
+        check_deck(deck, folder, top="dilaro_top")
+
+
+def test_the_header_included_twice_or_not_at_all_is_refused(folder):
+    with pytest.raises(NetlistError, match="header again"):
+        check_deck(edit(".include header.spice", ".include header.spice\n.include ./header.spice", DECK),
+                   folder, top="dilaro_top")
+    with pytest.raises(NetlistError, match="does not include the run folder's header.spice"):
+        check_deck(edit(".include header.spice\n", "", DECK), folder, top="dilaro_top")
+
+
+@pytest.mark.parametrize("line, match", [
+    (".temp 150", "2 times"),                                         # a second .temp
+    (".option reltol=1e-2", "reltol=1e-2 loosens"),
+    (".option seed=1.5", "seed"),
+    (".param sky130_fd_pr__nfet_01v8__toxe_mult=0.5", "neither vdd nor one of the kit's corner switches"),
+    (".param mismatch_factor=0", "never gives it"),
+    (".param vdd=2.5", "2 times|outside 1.71..1.89"),
+])
+def test_the_header_holds_only_what_prepare_or_signoff_write(folder, line, match):
+    header = (folder / "header.spice").read_text()
+    (folder / "header.spice").write_text(header + line + "\n")
+    with pytest.raises(NetlistError, match=match):
+        check_deck(DECK, folder, top="dilaro_top")
+
+
+@pytest.mark.parametrize("old, new, match", [
+    (".temp 27", ".temp 150", "not one temperature in -40..105"),
+    (".param vdd=1.8", ".param vdd=2.5", "outside 1.71..1.89"),
+])
+def test_the_headers_corner_lies_in_the_specifications_range(folder, old, new, match):
+    header = (folder / "header.spice").read_text()
+    (folder / "header.spice").write_text(edit(old, new, header))
+    with pytest.raises(NetlistError, match=match):
+        check_deck(DECK, folder, top="dilaro_top")
+
+
+def test_a_header_as_signoff_writes_it_passes(folder):
+    # signoff's header: the kit's section (the mismatch section's switch at 1), .option seed, .temp, vdd
+    header = (folder / "header.spice").read_text()
+    header = edit(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1", header)
+    (folder / "header.spice").write_text(edit(".temp 27", ".option seed=3 \n.temp 27", header))
+    assert check_deck(DECK, folder, top="dilaro_top").subcircuits == tuple(ALL)
+
+
+# the coil's Q
+
+def test_the_coil_impedance_known_answers():
+    w = 2 * math.pi * 4e9
+    # a series R-L: Z = R + jwL
+    z = netcheck.coil_impedance([("l", "l1", "a", "n", 1.5e-9), ("r", "r1", "n", "b", 3.77)], 4e9)
+    assert z.real == pytest.approx(3.77, rel=1e-6, abs=0) and z.imag == pytest.approx(w * 1.5e-9, rel=1e-6, abs=0)
+    # two coupled halves with ct between them: L = 2 Lh (1 + k); the shunts' path a - vss - b in parallel
+    lh, k, r, cox, rsub = 0.46875e-9, 0.6, 1.885, 30e-15, 1326.0
+    halves = [("l", "la", "a", "na", lh), ("r", "ra", "na", "ct", r), ("r", "rb", "ct", "nb", r),
+              ("l", "lb", "nb", "b", lh), ("k", "kab", "la", "lb", k)]
+    z = netcheck.coil_impedance(halves, 4e9)
+    assert z.imag == pytest.approx(w * 2 * lh * (1 + k), rel=1e-6, abs=0)
+    assert z.imag / z.real == pytest.approx(10.0, rel=1e-3, abs=0)
+    shunts = [("c", "coxa", "a", "sa", cox), ("r", "rsa", "sa", "vss", rsub),
+              ("c", "coxb", "b", "sb", cox), ("r", "rsb", "sb", "vss", rsub)]
+    series = complex(2 * r, w * 2 * lh * (1 + k))
+    shunt = 2 * complex(rsub, -1 / (w * cox))
+    expect = series * shunt / (series + shunt)
+    z = netcheck.coil_impedance(halves + shunts, 4e9)
+    assert z.real == pytest.approx(expect.real, rel=1e-6, abs=0)
+    assert z.imag == pytest.approx(expect.imag, rel=1e-6, abs=0)
+    with pytest.raises(NetlistError, match="meets none"):
+        netcheck.coil_impedance(halves[:2], 4e9)
+
+
+COIL = (ROOT / "circuits" / "dilaro_coil.sp").read_text()
+
+
+def test_the_schematics_coil_has_q_9_80():
+    """The coil's own file: Q 9.80 and L 1.52 nH at 4 GHz, as its header states (bench vco_coil_ac)."""
+    assert check(COIL) == ["dilaro_coil"]
+    body = [(t[0][0].lower(), t[0].lower(), t[1].lower(), t[2].lower(),
+             netcheck.spice_number(t[3]) if t[0][0].lower() != "k" else float(t[3]))
+            for t in (line.split() for _, line in netcheck._logical_lines(COIL)) if not t[0].startswith(".")]
+    z = netcheck.coil_impedance(body, 4e9)
+    assert z.imag / z.real == pytest.approx(9.80, rel=0.002, abs=0)
+    assert z.imag / (2 * math.pi * 4e9) == pytest.approx(1.52e-9, rel=0.002, abs=0)
+
+
+@pytest.mark.parametrize("edits, match", [
+    ([("Ra  na ct  1.885", "Ra  na ct  1.885m"), ("Rb  ct nb  1.885", "Rb  ct nb  1.885m")],
+     "Q at 4 GHz is 1552 "),                                                   # the review's R at a thousandth
+    ([("Ra  na ct  1.885", "Ra  na ct  1.5")], "not within 9.5..10.5"),        # Q 10.9
+    ([("Ra  na ct  1.885", "Ra  na ct  2.3")], "not within 9.5..10.5"),        # Q 8.9
+    ([("Rsa  sa  vss 50", "Rsa  sa  vss 1326"), ("Rsb  sb  vss 50", "Rsb  sb  vss 1326")],
+     "is 9.26"),                                                               # the shunt branches' loss
+])
+def test_a_coil_with_another_q_is_refused(edits, match):
+    text = COIL
+    for old, new in edits:
+        text = edit(old, new, text)
+    refused(text, match)
+
+
+def test_a_coil_whose_q_comes_from_its_parameter_is_checked_where_it_is_placed():
+    text = edit(".subckt dilaro_coil a b ct vss", ".subckt dilaro_coil a b ct vss rs=1.885",
+                edit("Ra  na ct  1.885", "Ra  na ct  {rs}", edit("Rb  ct nb  1.885", "Rb  ct nb  {rs}")))
+    assert check(text, top="dilaro_top") == ALL
+    refused(edit("Xcoil ta tb ct vss dilaro_coil", "Xcoil ta tb ct vss dilaro_coil rs=1.885m", text), "Q at 4 GHz")
+
+
+# bench sources only on the IP's supplies and inputs
+
+@pytest.mark.parametrize("line, match", [
+    ("Vq q 0 0.9", "Vq forces q, which xlogic's pin q"),           # the logic's output
+    ("Vy y 0 0.9", "Vy forces y, which Xtop's pin y"),             # the top's output
+])
+def test_a_bench_source_on_a_net_that_the_ip_drives_is_refused(folder, line, match):
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit("Cloady y 0 50f", "Cloady y 0 50f\n" + line, DECK), folder, top="dilaro_top")
+
+
+def test_bench_sources_on_inputs_and_supplies_pass(folder):
+    # a (the inverter's and the logic's input), vc (the varactors' control) and the supplies
+    deck = edit("Cloady y 0 50f", "Cloady y 0 50f\nVvc vc 0 0.9", DECK)
+    assert check_deck(deck, folder, top="dilaro_top").subcircuits == tuple(ALL)
+
+
+@pytest.mark.parametrize("source, match", [
+    ("Vacq acq 0 0", "Vacq forces acq, which xlogic's pin acq"),
+    ("Vclk clk_logic 0 pulse(0 1.71 0 30p 30p 6.37n 12.8n)", "Vclk forces clk_logic, which Xpll's pin clk_logic"),
+    ("Vfb fb_cnt 0 0", "Vfb forces fb_cnt"),
+    ("Vlock locked 0 1.71", "Vlock forces locked"),
+])
+def test_the_loop_decks_sources_on_the_ips_own_nets_are_refused(tmp_path, monkeypatch, source, match):
+    deck, folder = loop_deck(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit("Vss vss 0 0\n", "Vss vss 0 0\n" + source + "\n", deck), folder)
+
+
+# wire loads: the total on a net
+
+def test_forty_small_wire_loads_on_one_net_are_refused():
+    forty = "\n".join(f"Cw_y{i} y vss 2f" for i in range(40))
+    refused(after("Cw_y y vss 2f", forty), "wire loads on y total 82 fF")
+    assert check(after("Cw_y y vss 2f", "Cw_y1 y vss 48f")) == ALL            # 50 fF in all
+
+
+def test_the_wire_loads_on_a_net_count_through_the_blocks():
+    # tb: 5 fF inside the oscillator (Cw_ta is on ta; add one on tb) and 46 fF in the top: 51 fF
+    text = edit("Cw_ta ta vss 5f", "Cw_ta ta vss 5f\nCw_tb tb vss 5f")
+    assert check(after("Cw_ta ta vss 10f", "Cw_tb tb vss 45f", text), top="dilaro_top") == ALL
+    refused(after("Cw_ta ta vss 10f", "Cw_tb tb vss 46f", text), "wire loads on tb total 51 fF", top="dilaro_top")
+
+
+def test_the_benchs_loads_on_one_net_are_bounded_in_all(folder):
+    with pytest.raises(NetlistError, match="loads on y total"):
+        check_deck(edit("Cloady y 0 50f", "Cloady y 0 600f\nCloady2 y 0 600f", DECK), folder, top="dilaro_top")
+
+
+# junction areas
+
+@pytest.mark.parametrize("new, match", [
+    ("ad=0 as=0 pd=0 ps=0", "ad = 0 um"),
+    ("ad=0.29 as=1e-6 pd=2.58 ps=2.58", "as = 1e-06 um"),
+    ("ad=0.29 as=0.29 pd=2.58 ps=0.5", "ps = 0.5 um, under w/nf"),
+])
+def test_zero_or_tiny_junctions_in_a_schematic_are_refused(new, match):
+    refused(edit("ad=0.29 as=0.29 pd=2.58 ps=2.58", new), match)
+
+
+def test_a_schematics_junction_bounds_lie_at_a_tenth_of_a_micron_and_the_fingers_width():
+    # XM1: w = 1, nf = 1: as >= 0.1 um^2, ps >= 1 um; with nf = 2 the finger is 0.5 um
+    assert check(edit("ad=0.29 as=0.29 pd=2.58 ps=2.58", "ad=0.29 as=0.1 pd=2.58 ps=1")) == ALL
+    refused(edit("ad=0.29 as=0.29 pd=2.58 ps=2.58", "ad=0.29 as=0.099 pd=2.58 ps=1"), "as = 0.099")
+    refused(edit("ad=0.29 as=0.29 pd=2.58 ps=2.58", "ad=0.29 as=0.1 pd=2.58 ps=0.99"), "ps = 0.99")
+    halves = edit("w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58", "w=1 nf=2 l=0.15 ad=0.29 as=0.05 pd=2.58 ps=0.5")
+    assert check(halves) == ALL
+
+
+def test_a_drawn_blocks_shared_diffusion_needs_an_area_on_its_net():
+    x0 = "X0 vdd vbp ps1 vdd sky130_fd_pr__pfet_01v8 ad=1.8 pd=10.36 as=1.8 ps=10.36 w=10 l=0.5"
+    x1 = "X1 ps1 up vctrl vdd sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15"
+    # ps1's diffusion given to X0 alone, as the extraction does for a shared one: passes
+    shared = edit(x1, x1.replace("ad=1.16 pd=8.58", "ad=0 pd=0"), DRAWN)
+    assert check(shared) == ["dilaro_cp"]
+    refused(edit(x0, x0.replace("as=1.8 ps=10.36", "as=0 ps=0"), shared), "on ps1 carry no junction area")
+
+
+# options that loosen the solver
+
+@pytest.mark.parametrize("options, match", [
+    ("bypass=1", "bypass=1 loosens"),
+    ("reltol=1e-2", "reltol=1e-2 loosens"),
+    ("abstol=1e-9", "abstol=1e-9 loosens"),
+    ("vntol=1e-3", "vntol=1e-3 loosens"),
+    ("chgtol=1e-12", "chgtol=1e-12 loosens"),
+    ("trtol=20", "trtol=20 loosens"),
+    ("maxord=1", "maxord=1 loosens"),
+    ("method=euler", "method=euler"),
+    ("reltol", "gives no number"),
+    ("gmin=1e-9", "gmin"),
+])
+def test_options_that_loosen_the_solver_are_refused(folder, options, match):
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit(".options method=trap bypass=0 noopiter", f".options method=trap {options}", DECK),
+                   folder, top="dilaro_top")
+
+
+@pytest.mark.parametrize("command, match", [
+    ("option reltol=1e-2", "reltol=1e-2 loosens"),
+    ("set reltol=1e-2", "reltol=1e-2 loosens"),
+    ("set bypass=1", "bypass=1 loosens"),
+    ("set gmin=1e-9", "set gmin"),
+])
+def test_options_that_loosen_the_solver_in_the_control_block_are_refused(folder, command, match):
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit("run\n", f"{command}\nrun\n", DECK), folder, top="dilaro_top")
+
+
+def test_options_that_tighten_the_solver_pass(folder):
+    deck = edit(".options method=trap bypass=0 noopiter",
+                ".options method=gear maxord=2 bypass=0 reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 trtol=1 "
+                "gminsteps=0 sparse", DECK)
+    assert check_deck(deck, folder, top="dilaro_top").subcircuits == tuple(ALL)
+    # ngspice's defaults themselves pass; just above them is refused
+    deck = edit(".options method=trap bypass=0 noopiter",
+                ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7", DECK)
+    assert check_deck(deck, folder, top="dilaro_top").subcircuits == tuple(ALL)
+    with pytest.raises(NetlistError, match="reltol=1.1e-3 loosens"):
+        check_deck(edit("reltol=1e-3", "reltol=1.1e-3", deck), folder, top="dilaro_top")
+    assert check_deck(edit("run\n", "option reltol=1e-4\nrun\n", DECK), folder, top="dilaro_top")
