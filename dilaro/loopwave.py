@@ -4,8 +4,9 @@ benches/loop.py runs the whole transistor loop and writes loop_waves.txt (ngspic
 column and one column per saved vector). This module turns that file into the bench's figures with
 the measurements of dilaro.measure, and holds every choice the bench makes on the way:
 
-- Columns are taken by name (LOOP_COLUMNS: the role of each wave and the vector that ngspice writes
-  for it), never by position; a missing column or a garbled row raises MeasureError.
+- Columns are taken by name (FIGURE_COLUMNS: the role of each wave and the vector that ngspice writes
+  for it; LOOP_COLUMNS, its phase-error part), never by position; a missing column or a garbled row
+  raises MeasureError.
 - Edges: rising crossings of vdd/2 (the reference, the divider's fb, acq's falls).
 - The reference edges that count (reference_edges): those at or after t_start (the end of the preset
   plus SETTLE_S), once the divider has started (an fb edge no later than half a period after the
@@ -20,7 +21,16 @@ the measurements of dilaro.measure, and holds every choice the bench makes on th
   of the reference, or the two columns swapped, raises.
 - The gear change (gear_change): the first fall of acq through vdd/2 after t_start.
 - The gear at each reference cycle (acq_low_cycles): acq below vdd/2 at every sample of the cycle
-  and at its ends.
+  and at its ends; the IP's locked pin likewise (pin_high_cycles: at or above vdd/2 throughout).
+- Lock (dilaro.measure.locked, with the output's check beside it): judged over the last
+  lock_cycles(fref) reference cycles before the end of the run (or t_stop), LOCK_HOLD_S = 240 ns,
+  three of the tracking gear's TRACK_TAU_S = 80 ns (1/(2 pi 2 MHz)): 38 cycles, 243.2 ns, at
+  156.25 MHz. Every one of them in the tracking gear with the locked pin high, the fitted line of
+  their errors moving at most 1 ps, every error within 0.8 ps of it; and the output divided by N:
+  the output's rising edges (outp - outn through 0 with OUT_BAND_V of hysteresis) number exactly N in
+  each fb cycle of the window, and their mean period is 1/(N fref) within OUT_TOLERANCE (1e-5). So
+  the run must go on, after the gear change, for the gear kick and the tracking gear's slow tail to
+  settle under those bounds and then for LOCK_HOLD_S more.
 - Windows: power and the spurs over the last POWER_PERIODS / SPUR_PERIODS (16) whole reference
   periods ending at the end of the run (or t_stop); the gear kick over the KICK_AFTER (40) reference
   cycles after the switch.
@@ -30,26 +40,47 @@ the measurements of dilaro.measure, and holds every choice the bench makes on th
   its reason in the extras, which the bench prints as "note:" lines.
 """
 
+from typing import NamedTuple
+
 import numpy as np
 
 from dilaro import measure
 from dilaro.measure import MeasureError
 
-# role -> the vector name that the loop bench's wrdata line writes for it
+# role -> the vector name that the loop bench's wrdata line writes for it: LOOP_COLUMNS, the waves of the
+# phase error (the plots and the standby bench read these); FIGURE_COLUMNS, everything loop_figures
+# needs, with the IP's locked pin and its output pins
 LOOP_COLUMNS = {"ref": "v(ref)", "fb": "v(xpll.fb)", "vc3": "v(xpll.vc3)", "vctrl": "v(xpll.vctrl)",
                 "acq": "v(acq)", "ivdd": "i(vdd)"}
+FIGURE_COLUMNS = dict(LOOP_COLUMNS, locked="v(locked)", outp="v(outp)", outn="v(outn)")
 REF_TOLERANCE = 1e-3        # each reference spacing within 0.1 % of 1/fref
 FIXED_PERIOD = 1e-5         # an ideal reference's spacings agree within 1e-5 of a period (64 fs)
 SETTLE_S = 10e-9            # reference edges count from this long after the preset ends
 POWER_PERIODS = 16
 SPUR_PERIODS = 16
 KICK_AFTER = 40
-LOCK_LAST = 20
+TRACK_TAU_S = 80e-9         # the tracking gear's time constant, 1/(2 pi 2 MHz) (track_bandwidth 1.8-2.4 MHz)
+LOCK_HOLD_S = 3 * TRACK_TAU_S   # lock is judged over the last 240 ns of the run (38 reference cycles)
+LOCK_AFTER_GEAR_S = 480e-9  # how long the run should go on after the gear change for lock to be judged:
+                            # the gear step's settling under the lock bounds, then LOCK_HOLD_S (the model and
+                            # tests/cases/model_params_example.json of commit 0c7f2d1 read locked 300 / 410 /
+                            # 460 / 470 ns after the change for a gear step of 1 / 3 / 7 / 10 ps at N = 25);
+                            # the bench's sizing, noted when short, not a condition of lock
+OUT_BAND_V = 0.05           # the output's edges: outp - outn through 0 from below -50 mV to above +50 mV
+                            # (the CML buffer swings about 0.3 V differential peak at 4 GHz)
+OUT_TOLERANCE = 1e-5        # the output's mean period within 10 ppm of 1/(N fref) over the window
+
+
+def lock_cycles(fref):
+    """How many reference cycles lock is judged on: the fewest that last LOCK_HOLD_S (38 at 156.25 MHz)."""
+    if not fref > 0:
+        raise MeasureError(f"fref {fref} Hz must be positive")
+    return int(np.ceil(LOCK_HOLD_S * fref - 1e-9))
 
 
 def read_loop_waves(path, columns=None):
-    """Read a loop run's wrdata file: (t, {role: samples}) for the roles of `columns` (LOOP_COLUMNS)."""
-    columns = dict(LOOP_COLUMNS if columns is None else columns)
+    """Read a loop run's wrdata file: (t, {role: samples}) for the roles of `columns` (FIGURE_COLUMNS)."""
+    columns = dict(FIGURE_COLUMNS if columns is None else columns)
     roles = list(columns)
     t, data = measure.read_wrdata(path, [columns[r] for r in roles])
     return t, dict(zip(roles, data))
@@ -151,23 +182,72 @@ def gear_change(t, acq, level, t_start, t_end=None):
     return (float(falls[0]) if len(falls) else None), falls, rises
 
 
-def acq_low_cycles(t, acq, level, edges, t_end):
-    """For each reference cycle [edges[k], edges[k+1]) (the last one: [edges[-1], t_end]), True when
-    acq lies below `level` at every sample inside it and at both ends (interpolated)."""
+def _cycles_past(t, v, level, edges, t_end, above, what):
     t = np.asarray(t, dtype=float)
-    acq = np.asarray(acq, dtype=float)
+    v = np.asarray(v, dtype=float)
     starts = np.asarray(edges, dtype=float)
     if len(starts) == 0:
         return np.zeros(0, dtype=bool)
     ends = np.append(starts[1:], t_end)
     if (ends < starts).any() or starts[0] < t[0] or t_end > t[-1]:
-        raise MeasureError("acq_low_cycles: cycles outside the run or out of order")
-    high = np.concatenate(([0], np.cumsum(acq >= level)))
+        raise MeasureError(f"{what}: cycles outside the run or out of order")
+    wrong = (v < level) if above else (v >= level)
+    count = np.concatenate(([0], np.cumsum(wrong)))
     i0 = np.searchsorted(t, starts, side="left")
     i1 = np.searchsorted(t, ends, side="right")
-    inside_high = high[i1] - high[i0] > 0
-    ends_high = (np.interp(starts, t, acq) >= level) | (np.interp(ends, t, acq) >= level)
-    return ~(inside_high | ends_high)
+    inside = count[i1] - count[i0] > 0
+    vs, ve = np.interp(starts, t, v), np.interp(ends, t, v)
+    at_ends = ((vs < level) | (ve < level)) if above else ((vs >= level) | (ve >= level))
+    return ~(inside | at_ends)
+
+
+def acq_low_cycles(t, acq, level, edges, t_end):
+    """For each reference cycle [edges[k], edges[k+1]] (the last one: [edges[-1], t_end]), True when
+    acq lies below `level` at every sample inside it and at both ends (interpolated)."""
+    return _cycles_past(t, acq, level, edges, t_end, False, "acq_low_cycles")
+
+
+def pin_high_cycles(t, pin, level, edges, t_end):
+    """For each reference cycle as in acq_low_cycles, True when the pin lies at or above `level` at every
+    sample inside it and at both ends (interpolated)."""
+    return _cycles_past(t, pin, level, edges, t_end, True, "pin_high_cycles")
+
+
+class OutputCheck(NamedTuple):
+    """The output against N: ok, the reason when not, the counts of output edges per fb cycle, the
+    output's mean frequency (Hz, nan when there were too few edges)."""
+    ok: bool
+    reason: str
+    counts: np.ndarray
+    f_out: float
+
+
+def output_check(t, outp, outn, fb_edges, n, fref, t_end):
+    """Whether the output runs at N fref over the fb cycles between consecutive `fb_edges` (see the
+    module's text): an OutputCheck. An output with too few edges to count is not ok (a reason, no
+    raise); the waves themselves must be there (dilaro.measure raises on a missing or garbled one)."""
+    d = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
+    edges = measure.rising_edges_hysteresis(t, d, 0.0, OUT_BAND_V)
+    edges = edges[edges <= t_end]
+    f = np.asarray(fb_edges, dtype=float)
+    try:
+        div = measure.divide_counts(edges, f)
+    except MeasureError as error:
+        return OutputCheck(False, f"the output can't be counted against fb: {error}", np.zeros(0, dtype=int),
+                           float("nan"))
+    reasons = []
+    wrong = np.nonzero(div.counts != n)[0]
+    if len(wrong):
+        k = int(wrong[0])
+        reasons.append(f"the output has {div.counts[k]} rising edges in the fb cycle from {f[k] * 1e9:.5g} ns "
+                       f"(N = {n}); {len(wrong)} of {len(div.counts)} fb cycles hold other than {n} "
+                       f"(from {int(div.counts.min())} to {int(div.counts.max())})")
+    f_out = 1 / div.out_period
+    rel = f_out / (n * fref) - 1
+    if abs(rel) > OUT_TOLERANCE:
+        reasons.append(f"the output runs at {f_out / 1e9:.6g} GHz, {rel * 1e6:+.4g} ppm from N fref = "
+                       f"{n * fref / 1e9:.6g} GHz (more than {OUT_TOLERANCE * 1e6:g} ppm)")
+    return OutputCheck(not reasons, "; ".join(reasons), div.counts, float(f_out))
 
 
 def power_window(t_end, fref, periods=POWER_PERIODS):
@@ -177,17 +257,21 @@ def power_window(t_end, fref, periods=POWER_PERIODS):
     return t_end - periods / fref, t_end
 
 
-def loop_figures(t, waves, fref, kv, t_preset_end, vdd, settle=SETTLE_S, t_stop=None,
+def loop_figures(t, waves, fref, kv, t_preset_end, vdd, n, settle=SETTLE_S, t_stop=None,
                  power_periods=POWER_PERIODS, spur_periods=SPUR_PERIODS, kick_after=KICK_AFTER):
     """The loop bench's figures from one run: (figures, extras).
 
-    t, waves: the samples and {role: samples} with the roles ref, fb, vc3, acq, ivdd (LOOP_COLUMNS);
-    fref (Hz), kv (the oscillator's gain in the band, Hz/V), t_preset_end (s: when the preset was
-    released), vdd (V: edge level vdd/2, and the supply for the power). The reference edges count from
-    t_preset_end + settle; every window ends at t_stop (default: the run's end).
+    t, waves: the samples and {role: samples} with the roles ref, fb, vc3, acq, ivdd, locked (the IP's
+    locked pin), outp and outn (its output pins) (FIGURE_COLUMNS); fref (Hz), kv (the oscillator's
+    gain in the band, Hz/V), t_preset_end (s: when the preset was released), vdd (V: edge level
+    vdd/2, and the supply for the power), n (the division ratio the run was set to, 25 or 26). The
+    reference edges count from t_preset_end + settle; every window ends at t_stop (default: the run's
+    end).
 
     figures (floats; a key is absent when that figure was not measured):
-      locked                 1 or 0 (dilaro.measure.locked on the last 20 cycles, tracking gear)
+      locked                 1 or 0: dilaro.measure.locked over the last lock_cycles(fref) (38)
+                             cycles (tracking gear, locked pin high, drift <= 1 ps, spread <= 0.8 ps)
+                             and output_check (N output edges in each fb cycle, f_out = N fref)
       gear_kick_ps           worst |e - e_before| over the 40 reference cycles after the gear change
       gear_step_ps           settled error after the change (mean of the window's last 10) - e_before
       static_phase_error_ps  |mean of the last 10 errors| (only when locked)
@@ -195,28 +279,40 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, settle=SETTLE_S, t_stop=
       ref_spur_half_dbc      the spur at fref/2, the logic's divided clocks (only when locked)
       power_mw               mean supply power over the last 16 reference periods (only when locked)
     extras: times, errors (s), t_switch (s, or None), falls and rises of acq after t_start, windows
-    {"power", "spur", "kick"} as (t0, t1), the lock's reason, and reasons {figure names: why absent}.
+    {"power", "spur", "kick", "lock"} as (t0, t1), the lock's reason, the Lock and the OutputCheck,
+    and reasons {figure names: why absent}.
     Raises MeasureError for what can't be read at all: a missing wave, a window outside the run, a
     reference that isn't one, an fb that copies it, too few edges, a cycle slip.
     """
     t = np.asarray(t, dtype=float)
-    for role in ("vc3", "acq", "ivdd"):
+    for role in ("vc3", "acq", "ivdd", "locked", "outp", "outn"):
         _wave(t, waves, role)
     if not (fref > 0 and kv > 0 and vdd > 0):
         raise MeasureError(f"fref {fref} Hz, kv {kv} Hz/V and vdd {vdd} V must be positive")
+    try:
+        whole = not isinstance(n, (bool, str)) and float(n) == int(n) and n >= 2
+    except (TypeError, ValueError, OverflowError):
+        whole = False
+    if not whole:
+        raise MeasureError(f"n = {n!r}: the division ratio must be a whole number >= 2")
+    n = int(n)
     level = vdd / 2
     t_start = t_preset_end + settle
     t_end = float(t[-1]) if t_stop is None else float(t_stop)
     times, errors, ref_edges, fb_edges = phase_error_train(t, waves, fref, level, t_start, t_end)
     acq = waves["acq"]
+    cycles = lock_cycles(fref)
     acq_low = acq_low_cycles(t, acq, level, times, t_end)
-    lock = measure.locked(errors, acq_low, last=LOCK_LAST)
-    figures = {"locked": lock.locked}
+    pin_high = pin_high_cycles(t, waves["locked"], level, times, t_end)
+    lock = measure.locked(times, errors, acq_low, pin_high, last=cycles)
+    out = output_check(t, waves["outp"], waves["outn"], (times + errors)[-cycles:], n, fref, t_end)
+    figures = {"locked": int(lock.locked and out.ok)}
+    lock_reason = "; ".join(r for r in (lock.reason, out.reason) if r)
     reasons = {}
-    if not lock.locked:
-        reasons["not locked"] = lock.reason
+    if not figures["locked"]:
+        reasons["not locked"] = lock_reason
     t_switch, falls, rises = gear_change(t, acq, level, t_start, t_end)
-    windows = {}
+    windows = {"lock": (float(times[-cycles]), t_end)}
     if t_switch is None:
         reasons["gear_kick_ps, gear_step_ps"] = (f"not measured: acq never fell through vdd/2 after "
                                                  f"{t_start * 1e9:.4g} ns, so the gear never changed")
@@ -229,16 +325,20 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, settle=SETTLE_S, t_stop=
             figures["gear_kick_ps"] = kick.kick * 1e12
             figures["gear_step_ps"] = kick.step * 1e12
             windows["kick"] = kick.window
+        if t_end - t_switch < LOCK_AFTER_GEAR_S:
+            reasons["lock window length"] = (f"the run ends {(t_end - t_switch) * 1e9:.4g} ns after the gear change, less "
+                                      f"than the {LOCK_AFTER_GEAR_S * 1e9:.4g} ns that a gear step of up to 10 ps "
+                                      "needs to settle under the lock bounds and hold them")
         if len(falls) > 1 or len(rises):
             reasons["gear changes"] = (f"acq fell {len(falls)} time(s) and rose {len(rises)} time(s) after "
                                        f"{t_start * 1e9:.4g} ns; the kick is that of the first fall, at "
                                        f"{t_switch * 1e9:.4g} ns")
     gated = "static_phase_error_ps, ref_spur_dbc, ref_spur_half_dbc, power_mw"
-    if lock.locked:
+    if figures["locked"]:
         p0, p1 = power_window(t_end, fref, power_periods)
-        if p0 < times[-LOCK_LAST]:
+        if p0 < times[-cycles]:
             raise MeasureError(f"the power window [{p0:.9g}, {p1:.9g}] s starts before the "
-                               f"{LOCK_LAST} cycles that lock was judged on")
+                               f"{cycles} cycles that lock was judged on")
         spur = measure.ref_spur_dbc(t, waves["vc3"], fref, kv, periods=spur_periods, t_end=t_end)
         figures["static_phase_error_ps"] = abs(measure.static_phase_error(errors)) * 1e12
         figures["ref_spur_dbc"] = spur.dbc
@@ -250,16 +350,21 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, settle=SETTLE_S, t_stop=
         reasons[gated] = "not printed: the run is not locked in the tracking gear at its end"
     extras = {"times": times, "errors": errors, "ref_edges": ref_edges, "fb_edges": fb_edges,
               "t_switch": t_switch, "falls": falls, "rises": rises, "windows": windows,
-              "lock_reason": lock.reason, "reasons": reasons}
+              "lock_reason": lock_reason, "lock": lock, "output": out, "reasons": reasons}
     return figures, extras
 
 
 def note_lines(extras):
     """The bench's "note:" lines: why each absent figure is absent, and the windows used."""
     lines = [f"note: {what}: {why}" for what, why in extras["reasons"].items()]
-    names = {"kick": "gear kick window", "power": "power window", "spur": "spur window"}
+    names = {"kick": "gear kick window", "power": "power window", "spur": "spur window", "lock": "lock window"}
     for key, (t0, t1) in extras["windows"].items():
         lines.append(f"note: {names[key]}: {t0 * 1e9:.5g} to {t1 * 1e9:.5g} ns")
+    lock, out = extras["lock"], extras["output"]
+    counts = (f"{int(out.counts.min())}-{int(out.counts.max())}" if len(out.counts) else "no")
+    lines.append(f"note: lock over the last {lock.cycles} cycles: the errors' line moves {lock.drift * 1e12:+.3f} ps, "
+                 f"the farthest error {lock.spread * 1e12:.3f} ps from it; the output at {out.f_out / 1e9:.7g} GHz, "
+                 f"{counts} rising edges a fb cycle")
     return lines
 
 

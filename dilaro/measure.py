@@ -219,52 +219,156 @@ def static_phase_error(errors, last=10):
     return float(np.mean(_tail(errors, last, "static_phase_error")))
 
 
+# The lock rule's bounds (dilaro.loopwave judges them over the last 38 reference cycles, 243 ns, three
+# of the tracking gear's 80 ns time constants; the reasons are in locked's text)
+LOCK_DRIFT = 1e-12      # the fitted line's movement over the window, at most
+LOCK_SPREAD = 0.8e-12   # every error's distance from that line, at most
+
+
 class Lock(NamedTuple):
-    """The lock flag and, when it is 0, why (an empty reason when locked)."""
+    """The lock flag and, when it is 0, why (an empty reason when locked); the figures it was judged on.
+
+    drift: the least-squares line's movement from the window's first error to its last (s, signed as
+    the errors); spread: the largest |error - line| (s); cycles: how many reference cycles were judged.
+    """
     locked: int
     reason: str
+    drift: float = math.nan
+    spread: float = math.nan
+    cycles: int = 0
 
 
-def locked(errors, acq_low, last=20, window=10e-12, group=10, match=1e-12):
-    """Lock at the end of the run: a Lock(locked = 1 or 0, reason).
+def line_fit(times, values):
+    """Least-squares straight line through (times, values): (a, b, residuals), the line a + b (t - tm)
+    with tm the mean of the times, so a is the mean of the values and b = sum((t - tm) v) / sum((t - tm)^2)."""
+    t = np.asarray(times, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 3:
+        raise MeasureError(f"line_fit: {t.shape} times and {v.shape} values; at least 3 pairs are needed")
+    if not (np.isfinite(t).all() and np.isfinite(v).all()) or (np.diff(t) <= 0).any():
+        raise MeasureError("line_fit: nan or inf, or times that don't strictly increase")
+    tau = t - t.mean()
+    a = float(v.mean())
+    b = float(np.sum(tau * (v - a)) / np.sum(tau * tau))
+    return a, b, v - (a + b * tau)
 
-    Definition, on the last `last` (20) phase errors e and the gear at each of those reference
-    cycles (acq_low[k] true when acq stayed low through cycle k, the tracking gear); locked = 1 when
-    all three hold, else 0 with every failed condition in `reason`:
-    - the loop is in the tracking gear: acq low through every one of those cycles;
-    - settled: with s = mean of the last `group` (10) errors (the settled value), every one of the
-      last 20 errors lies within `window` (10 ps) of s: |e_k - s| <= window;
-    - not drifting: the means of the last two groups of `group` errors (errors -20..-11 and
-      -10..-1) differ by at most `match` (1 ps).
-    A ramp of the error from 0 to 19 ps over the last 20 cycles fails the second test (its first
-    error lies 14.5 ps from the settled 14.5 ps) and the third (the group means differ by 10 ps).
-    The first cut's control-voltage drift test (the per-cycle mean of vc3 times Kv moving by less
-    than 2 MHz) is dropped: a 2 MHz ramp of the output over those 20 cycles moves fb by about
-    3.3 ps a cycle at its end, some 30 ps over the 20, far past these phase tests, so it added
-    nothing that they don't catch.
+
+def locked(times, errors, tracking, pin_high, last, drift=LOCK_DRIFT, spread=LOCK_SPREAD):
+    """Lock at the end of the run: a Lock(locked = 1 or 0, reason, drift, spread, cycles).
+
+    Definition, on the last `last` reference cycles (times t_k, phase errors e_k; tracking[k] true when
+    acq stayed low through cycle k, the tracking gear; pin_high[k] true when the IP's own locked output
+    stayed high through it; the last cycle runs from the last edge to the window's end). locked = 1
+    when all four hold, else 0 with every failed condition in `reason`:
+    - the loop is in the tracking gear through every one of those cycles;
+    - the IP's locked pin is high through every one of them;
+    - no drift: the least-squares line through (t_k, e_k) moves by at most `drift` (1 ps) from the
+      first of those edges to the last. Its slope is fb's fractional period error against the
+      reference, so over 37 periods (236.8 ns) 1 ps is 4.2 ppm: a 14 ppm drift moves 3.3 ps, and the
+      tracking gear's slow mode (the tail of its zero, about 320 ns) moves 1.1 times what is left of it
+      at the end, so it reads locked only with under 0.9 ps left. The bound is the first cut's 1 ps
+      (between two 10-cycle means, 64 ns apart) over a window 3.7 times as long; it keeps the static
+      error within 1 ps of its final value and moves the model comparison's baseline by about 1 % of
+      the 100 ps step;
+    - settled about that line: every |e_k - line_k| <= `spread` (0.8 ps). Why 0.8 ps: an error that
+      alternates +-A from cycle to cycle is a phase modulation of the output at fref/2 of index
+      2 pi f_out A, whose sidebands are pi f_out A of the carrier: -40 dBc, the reference spur's
+      limit, at A = 0.8 ps at 3.9 GHz; the settled errors of the extracted loop's runs span
+      0.13-0.44 ps (the 10 before the gear change; Dilaro, Results), so the bound holds twice that.
+    Raises MeasureError for fewer than `last` errors (at least 3), flags of another shape, nan or inf.
     """
-    if last < 2 * group or group < 1:
-        raise MeasureError(f"locked: last = {last} must hold two groups of {group}")
+    if int(last) != last or last < 3:
+        raise MeasureError(f"locked: last = {last}; it must be a whole number >= 3")
+    last = int(last)
     e = _tail(errors, last, "locked: errors")
-    a = np.asarray(acq_low)
-    if a.shape != np.shape(errors):
-        raise MeasureError(f"locked: {a.shape} gear flags for {np.shape(errors)} errors")
-    a = a[-last:].astype(bool)
+    te = _tail(times, last, "locked: times")
+    if np.shape(times) != np.shape(errors):
+        raise MeasureError(f"locked: {np.shape(times)} times for {np.shape(errors)} errors")
+    flags = {}
+    for what, f in (("gear", tracking), ("pin", pin_high)):
+        a = np.asarray(f)
+        if a.shape != np.shape(errors) or a.dtype != bool:
+            raise MeasureError(f"locked: the {what} flags are {a.shape} {a.dtype} for {np.shape(errors)} errors; "
+                               "one bool a cycle is needed")
+        flags[what] = a[-last:]
+    _, b, residual = line_fit(te, e)
+    moved = b * (te[-1] - te[0])
+    worst = int(np.argmax(np.abs(residual)))
     reasons = []
-    if not a.all():
-        reasons.append(f"acq was high in {int((~a).sum())} of the last {last} reference cycles "
+    if not flags["gear"].all():
+        reasons.append(f"acq was high in {int((~flags['gear']).sum())} of the last {last} reference cycles "
                        "(not in the tracking gear)")
-    settled = e[-group:].mean()
-    worst = int(np.argmax(np.abs(e - settled)))
-    if abs(e[worst] - settled) > window:
+    if not flags["pin"].all():
+        reasons.append(f"the IP's locked pin was low in {int((~flags['pin']).sum())} of the last {last} "
+                       "reference cycles")
+    if abs(moved) > drift:
+        reasons.append(f"the errors drift: their fitted line moves {moved * 1e12:+.2f} ps over the last {last} "
+                       f"cycles ({b * 1e6:+.2f} ppm), more than {drift * 1e12:g} ps: still settling or off "
+                       "frequency")
+    if abs(residual[worst]) > spread:
         reasons.append(f"the error {e[worst] * 1e12:.2f} ps ({last - worst} counted back from the last) lies "
-                       f"{abs(e[worst] - settled) * 1e12:.2f} ps from the settled {settled * 1e12:.2f} ps "
-                       f"(more than {window * 1e12:g} ps)")
-    g1, g2 = e[-2 * group:-group].mean(), e[-group:].mean()
-    if abs(g2 - g1) > match:
-        reasons.append(f"the last two {group}-cycle means, {g1 * 1e12:.2f} and {g2 * 1e12:.2f} ps, "
-                       f"differ by {abs(g2 - g1) * 1e12:.2f} ps (more than {match * 1e12:g} ps): still settling")
-    return Lock(0 if reasons else 1, "; ".join(reasons))
+                       f"{residual[worst] * 1e12:+.2f} ps from the fitted line (more than {spread * 1e12:g} ps)")
+    return Lock(0 if reasons else 1, "; ".join(reasons), float(moved), float(abs(residual[worst])), last)
+
+
+def rising_edges_hysteresis(t, v, level, band):
+    """Rising edges of v with hysteresis: the times at which v crosses `level` upward on its way from
+    at or below level - band to at or above level + band.
+
+    Definition: each sample at or above level + band that follows (with none of either kind between)
+    a sample at or below level - band marks a transition; its edge is the last upward crossing of
+    `level` (rising_edges) at or before that sample. Wiggles that stay inside level +- band make no
+    edge, nor do repeated crossings within one transition. Returns a float array, possibly empty.
+    """
+    t, v = _waveform(t, v, "rising_edges_hysteresis")
+    if not band > 0:
+        raise MeasureError(f"rising_edges_hysteresis: band {band}; it must be positive")
+    state = np.where(v >= level + band, 1, np.where(v <= level - band, -1, 0))
+    idx = np.nonzero(state)[0]
+    s = state[idx]
+    up = idx[1:][(s[:-1] == -1) & (s[1:] == 1)]
+    crossings = rising_edges(t, v, level)
+    return crossings[np.searchsorted(crossings, t[up], side="right") - 1]
+
+
+class Divide(NamedTuple):
+    """Output edges counted against fb: counts (one per fb cycle), the output's mean period (s) over
+    the counted edges, and the cycle bounds (s) the counts were taken in."""
+    counts: np.ndarray
+    out_period: float
+    bounds: np.ndarray
+
+
+def divide_counts(out_edges, fb_edges):
+    """The output's rising edges in each fb cycle: a Divide.
+
+    Definition: T_out is the median spacing of the output edges. Each fb edge f_k is given a bound
+    b_k = f_k + phi, with phi in [-T_out, 0) chosen so that the bounds lie half an output period from
+    the output edges' mean position after the fb edges (a circular mean over the fb edges): an output
+    edge close to an fb edge can't fall on either side of a bound from one cycle to the next. counts[k]
+    is the number of output edges in [b_k, b_k+1), for the len(fb_edges) - 1 cycles; out_period is
+    (last - first) / (count - 1) of the output edges in [b_0, b_last). MeasureError for fewer than 2 fb
+    edges, fewer than 2 output edges, or a bound outside the output edges' span.
+    """
+    o = np.asarray(out_edges, dtype=float)
+    f = np.asarray(fb_edges, dtype=float)
+    if f.ndim != 1 or len(f) < 2 or o.ndim != 1 or len(o) < 2:
+        raise MeasureError(f"divide_counts: {f.size} fb edge(s) and {o.size} output edge(s); at least 2 of each")
+    if (np.diff(f) <= 0).any() or (np.diff(o) <= 0).any():
+        raise MeasureError("divide_counts: edge times must strictly increase")
+    t_out = float(np.median(np.diff(o)))
+    if f[0] - t_out < o[0] or f[-1] > o[-1]:
+        raise MeasureError(f"divide_counts: the output's edges ({o[0]:.9g} to {o[-1]:.9g} s) don't span the fb "
+                           f"edges ({f[0]:.9g} to {f[-1]:.9g} s)")
+    nxt = o[np.searchsorted(o, f, side="left")] - f
+    mean = t_out / (2 * math.pi) * float(np.angle(np.mean(np.exp(2j * math.pi * nxt / t_out))))
+    phi = (mean - t_out / 2) % t_out - t_out
+    bounds = f + phi
+    counts = np.diff(np.searchsorted(o, bounds, side="left"))
+    inside = o[(o >= bounds[0]) & (o < bounds[-1])]
+    if len(inside) < 2:
+        raise MeasureError(f"divide_counts: {len(inside)} output edge(s) between the first and last fb edge")
+    return Divide(counts=counts, out_period=float((inside[-1] - inside[0]) / (len(inside) - 1)), bounds=bounds)
 
 
 def cycle_means(t, v, edges):

@@ -9,9 +9,9 @@ import math
 import numpy as np
 import pytest
 
-from dilaro.measure import (MeasureError, cycle_means, gear_kick, locked, mean_power,
-                            phase_errors, read_wrdata, ref_spur_dbc, rising_edges,
-                            static_phase_error)
+from dilaro.measure import (MeasureError, cycle_means, divide_counts, gear_kick, line_fit, locked,
+                            mean_power, phase_errors, read_wrdata, ref_spur_dbc, rising_edges,
+                            rising_edges_hysteresis, static_phase_error)
 
 FOUND_BY_REVIEW = "a synthetic signal of the review that the first cut's tests did not cover"
 
@@ -147,64 +147,204 @@ def test_rising_edges_on_a_sample_exactly_at_level_counts_once():
 
 # ---- lock ------------------------------------------------------------------------------------
 
-def settled(n=40, seed=4):
+LAST = 38                # dilaro.loopwave.lock_cycles(156.25 MHz): 243.2 ns, three 80 ns time constants
+
+
+def settled(n=50, seed=4, level=5 * PS):
+    """A settled train: times of the reference edges, errors level +- 0.3 ps (seeded), all flags true."""
     rng = np.random.default_rng(seed)
-    errors = 5 * PS + rng.uniform(-0.4, 0.4, n) * PS
-    return errors, np.ones(n, dtype=bool)
+    times = 1e-9 + TREF * np.arange(n)
+    errors = level + rng.uniform(-0.3, 0.3, n) * PS
+    return times, errors, np.ones(n, dtype=bool), np.ones(n, dtype=bool)
+
+
+def test_line_fit_known_answers():
+    t = np.linspace(0, 1e-6, 41)
+    a, b, res = line_fit(t, 3e-12 + 2e-6 * t)                # 3 ps + 2 ppm
+    assert a == pytest.approx(3e-12 + 2e-6 * 0.5e-6, rel=1e-12, abs=0)
+    assert b == pytest.approx(2e-6, rel=1e-9, abs=0)
+    assert np.abs(res).max() <= 1e-9 * 3e-12
+    with pytest.raises(MeasureError):
+        line_fit(t[:2], t[:2])
+    with pytest.raises(MeasureError):
+        line_fit(t[::-1], t)
 
 
 def test_locked_settled_train_gives_1():
-    errors, low = settled()
-    assert locked(errors, low) == (1, "")
+    times, errors, gear, pin = settled()
+    lock = locked(times, errors, gear, pin, LAST)
+    assert (lock.locked, lock.reason, lock.cycles) == (1, "", LAST)
+    assert abs(lock.drift) < 0.3 * PS and lock.spread <= 0.3 * PS
 
 
-def test_locked_ramp_0_to_19ps_over_the_last_20_cycles_gives_0():
-    # FOUND_BY_REVIEW: the first cut's +-10 ps about the window's own mean read this ramp as locked
-    errors, low = settled()
-    errors[-20:] = np.arange(20) * PS
-    lock = locked(errors, low)
-    assert lock.locked == 0
-    assert "settled" in lock.reason and "differ" in lock.reason
+def test_locked_judges_exactly_the_last_38_cycles():
+    """An error 1.5 ps off, or acq high, or the pin low, in the 38th cycle from the end counts; in the
+    39th it doesn't (a window of 19 or 76 cycles fails one of the two)."""
+    for place, expect in ((-LAST, 0), (-LAST - 1, 1)):
+        times, errors, gear, pin = settled()
+        errors[place] += 1.5 * PS
+        assert locked(times, errors, gear, pin, LAST).locked == expect, place
+        times, errors, gear, pin = settled()
+        gear[place] = False
+        assert locked(times, errors, gear, pin, LAST).locked == expect, place
+        times, errors, gear, pin = settled()
+        pin[place] = False
+        assert locked(times, errors, gear, pin, LAST).locked == expect, place
 
 
-def test_locked_outlier_of_15ps_in_last_20_gives_0_either_sign_and_place():
+def test_locked_drift_of_14_ppm_gives_0_either_sign():
+    # FOUND_BY_REVIEW (R4): the first cut's 1 ps between two 10-cycle means read 14 ppm as locked
     for sign in (+1, -1):
-        for place in (-20, -15, -1):
-            errors, low = settled()
-            errors[place] += sign * 15 * PS
-            assert locked(errors, low).locked == 0, (sign, place)
-    early, low = settled()
-    early[-25] += 15 * PS                   # before the last 20: doesn't count
-    assert locked(early, low).locked == 1
+        times, errors, gear, pin = settled()
+        errors += sign * 14e-6 * (times - times[0])
+        lock = locked(times, errors, gear, pin, LAST)
+        assert lock.locked == 0 and "drift" in lock.reason
+        assert lock.drift == pytest.approx(sign * 14e-6 * 37 * TREF, rel=0.05, abs=0)   # 3.3 ps
 
 
-def test_locked_group_means_1_5ps_apart_give_0():
-    errors, low = settled()
-    errors[-10:] += 1.5 * PS                # within 10 ps everywhere, but still moving
-    lock = locked(errors, low)
-    assert lock.locked == 0 and "differ by 1.5" in lock.reason
-    errors, low = settled()
-    errors[-10:] += 0.5 * PS
-    assert locked(errors, low).locked == 1
+def test_locked_drift_bound_is_1ps_over_the_window():
+    """A pure drift: 3 ppm moves the line 0.71 ps over 37 periods (locked), 6 ppm 1.42 ps (not), in
+    either sign; a bound of 0.5 or 2 ps fails one of them."""
+    times = 1e-9 + TREF * np.arange(50)
+    ones = np.ones(50, dtype=bool)
+    for ppm, expect in ((3, 1), (6, 0)):
+        for sign in (+1, -1):
+            errors = 5 * PS + sign * ppm * 1e-6 * (times - times[0])
+            lock = locked(times, errors, ones, ones, LAST)
+            assert lock.locked == expect, (ppm, sign)
+            assert lock.drift == pytest.approx(sign * ppm * 1e-6 * 37 * TREF, rel=1e-9, abs=0)
+            assert lock.spread <= 1e-9 * PS
 
 
-def test_locked_needs_the_tracking_gear_through_the_last_20_cycles():
-    errors, low = settled()
-    low[-3] = False                         # acq high in one of the last 20 cycles
-    lock = locked(errors, low)
+def test_locked_320ns_tail_with_6ps_left_gives_0():
+    # FOUND_BY_REVIEW (R4): the tracking gear's slow tail (320 ns) with 6 ps left 20 cycles before the end
+    # (4.1 ps at the end) read locked: the first cut's two 10-cycle means differed by 0.99 ps
+    times, errors, gear, pin = settled()
+    base = errors.copy()
+    for left, at, expect in ((6 * PS, times[-20], 0), (6 * PS, times[-1], 0), (6 * PS, times[-LAST], 0),
+                             (0.5 * PS, times[-1], 1)):
+        errors = base + left * np.exp(-(times - at) / 320e-9)
+        lock = locked(times, errors, gear, pin, LAST)
+        assert lock.locked == expect, (left, at)
+        if expect == 0:
+            assert "drift" in lock.reason
+    lock = locked(times, 5 * PS + 6 * PS * np.exp(-(times - times[-1]) / 320e-9), gear, pin, LAST)
+    assert lock.drift == pytest.approx(-6.521 * PS, rel=1e-3, abs=0)      # 1.087 times what is left
+
+
+def test_locked_alternating_9ps_gives_0():
+    # FOUND_BY_REVIEW (R4): +-9 ps from cycle to cycle lay within the first cut's 10 ps of the settled mean
+    times, _, gear, pin = settled()
+    alternate = (-1.0) ** np.arange(len(times))
+    lock = locked(times, 5 * PS + 9 * PS * alternate, gear, pin, LAST)
+    assert lock.locked == 0 and "from the fitted line" in lock.reason
+    assert lock.spread == pytest.approx(9.655 * PS, rel=1e-3, abs=0)       # 9 ps and the even window's slope
+    # the bound, 0.8 ps (a -40 dBc sideband at fref/2 at 3.9 GHz): +-0.5 ps passes, +-1.0 ps doesn't
+    assert locked(times, 5 * PS + 0.5 * PS * alternate, gear, pin, LAST).locked == 1
+    assert locked(times, 5 * PS + 1.0 * PS * alternate, gear, pin, LAST).locked == 0
+
+
+def test_locked_outlier_of_1_2ps_gives_0_either_sign_and_place():
+    for sign in (+1, -1):
+        for place in (-LAST, -20, -1):
+            times, errors, gear, pin = settled()
+            errors[place] += sign * 1.2 * PS
+            assert locked(times, errors, gear, pin, LAST).locked == 0, (sign, place)
+
+
+def test_locked_needs_the_tracking_gear_and_the_pin_through_the_last_cycle():
+    times, errors, gear, pin = settled()
+    gear[-1] = False                        # acq high in the last cycle only
+    lock = locked(times, errors, gear, pin, LAST)
     assert lock.locked == 0 and "tracking gear" in lock.reason
-    low = np.ones(40, dtype=bool)
-    low[:20] = False                        # acquisition before them: fine
-    assert locked(errors, low).locked == 1
+    times, errors, gear, pin = settled()
+    pin[-1] = False                         # the IP's locked pin low in the last cycle only
+    lock = locked(times, errors, gear, pin, LAST)
+    assert lock.locked == 0 and "locked pin" in lock.reason
+    times, errors, gear, pin = settled()
+    gear[:12] = False                       # acquisition before the window: fine
+    pin[:12] = False
+    assert locked(times, errors, gear, pin, LAST).locked == 1
 
 
-def test_locked_too_few_values_or_unequal_shapes_fail():
-    errors, low = settled(n=19)
+def test_locked_too_few_values_or_bad_inputs_fail():
+    times, errors, gear, pin = settled(n=LAST - 1)
     with pytest.raises(MeasureError):
-        locked(errors, low)
-    errors, low = settled()
+        locked(times, errors, gear, pin, LAST)
+    times, errors, gear, pin = settled()
+    for bad in ((times, errors, gear[:-1], pin), (times, errors, gear, pin[1:]), (times[:-1], errors, gear, pin),
+                (times, errors, gear.astype(int), pin)):
+        with pytest.raises(MeasureError):
+            locked(*bad, LAST)
+    errors[-3] = np.nan
     with pytest.raises(MeasureError):
-        locked(errors, low[:-1])
+        locked(times, errors, gear, pin, LAST)
+    with pytest.raises(MeasureError):
+        locked(*settled(), 2)
+
+
+# ---- the output against fb -------------------------------------------------------------------
+
+TOUT = TREF / 25
+
+
+def test_rising_edges_hysteresis_of_a_sine_are_its_upward_zero_crossings():
+    t = uneven_times(40 * TOUT, 2 * PS, 8 * PS, seed=11)
+    v = 0.3 * np.sin(2 * math.pi * (t - 0.3 * TOUT) / TOUT)
+    edges = rising_edges_hysteresis(t, v, 0.0, 0.05)
+    expected = 0.3 * TOUT + TOUT * np.arange(40)
+    expected = expected[expected <= t[-1]]
+    assert len(edges) == len(expected)
+    assert np.abs(edges - expected).max() <= 1e-3 * TOUT
+    with pytest.raises(MeasureError):
+        rising_edges_hysteresis(t, v, 0.0, 0.0)
+
+
+def test_rising_edges_hysteresis_ignores_wiggles_inside_the_band():
+    t = np.array([0.0, 1, 2, 3, 4, 5, 6, 7, 8, 9])
+    v = np.array([-0.2, 0.01, -0.01, 0.02, -0.2, 0.01, -0.01, 0.2, 0.01, -0.2])
+    # a wiggle about 0 that stays within +-0.05 (1..3) makes no edge; the rise that reaches +0.2 at 7 is
+    # one edge, at its last upward crossing of 0 (between 6 and 7)
+    edges = rising_edges_hysteresis(t, v, 0.0, 0.05)
+    np.testing.assert_allclose(edges, [6 + 0.01 / 0.21], rtol=1e-12)
+    assert len(rising_edges_hysteresis(t, np.full_like(t, 1e-3), 0.0, 0.05)) == 0     # a dead output
+
+
+def fb_and_out(ratio, n_fb=40, phase=0.37, jitter=0.0, seed=5):
+    rng = np.random.default_rng(seed)
+    fb = 1e-9 + TREF * np.arange(n_fb) + rng.uniform(-jitter, jitter, n_fb)
+    period = np.diff(fb)
+    out = [fb[k] + (phase + np.arange(ratio)) * period[k] / ratio for k in range(n_fb - 1)]
+    return fb[1:-1], np.concatenate(out)
+
+
+def test_divide_counts_25_and_26_per_fb_cycle():
+    for ratio in (25, 26, 50):
+        fb, out = fb_and_out(ratio)
+        div = divide_counts(out, fb)
+        assert len(div.counts) == len(fb) - 1
+        assert (div.counts == ratio).all(), ratio
+        assert div.out_period == pytest.approx(TREF / ratio, rel=1e-9, abs=0)
+
+
+def test_divide_counts_when_output_edges_sit_on_the_fb_edges():
+    """Output edges 0.01 ps from the fb edges, which jitter by +-0.05 ps: counting in [f_k, f_k+1) gives
+    24s and 26s; the counts' bounds half an output period away give 25 every cycle."""
+    fb, out = fb_and_out(25, phase=1e-14 / TOUT, jitter=0.05 * PS, seed=8)
+    fb_seen = fb + np.random.default_rng(9).uniform(-0.05, 0.05, len(fb)) * PS
+    naive = np.diff(np.searchsorted(out, fb_seen))
+    assert set(naive) != {25}
+    assert (divide_counts(out, fb_seen).counts == 25).all()
+
+
+def test_divide_counts_short_or_bad_inputs_fail():
+    fb, out = fb_and_out(25)
+    with pytest.raises(MeasureError):
+        divide_counts(out[out > fb[3]], fb)          # the output starts after the fb edges
+    with pytest.raises(MeasureError):
+        divide_counts(out, fb[:1])
+    with pytest.raises(MeasureError):
+        divide_counts(out[::-1], fb)
 
 
 def test_cycle_means_known_answers():

@@ -1,0 +1,199 @@
+"""The loop bench's own helpers (benches/loop.py, imported by path), on inputs with known answers:
+the reference's edges and PWL (reference_rises, reference_pwl), the pinned start (pinned_start) and
+the model comparison (model_error). Nothing here runs ngspice.
+"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dilaro import spice
+from dilaro.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+TREF_NS = 6.4
+TREF = 6.4e-9
+PS = 1e-12
+
+
+# ---- the reference -----------------------------------------------------------------------------
+
+def test_reference_rises_without_jumps_are_every_period():
+    rises = bench.reference_rises(0.8, 30.0)
+    un = [u for u, _ in rises]
+    sh = [s for _, s in rises]
+    np.testing.assert_allclose(un, 0.8 + TREF_NS * np.arange(5), rtol=1e-12)    # 0.8 .. 26.4 ns
+    assert un == sh
+
+
+def test_reference_rises_move_later_by_the_jumps_they_have_reached():
+    """+100 ps from 10 ns, then -30 ps from 19 ns: the edges at 13.6 ns on are 0.1 ns later, those at
+    20.0 ns on 0.07 ns; the ones before keep their place (a sign, a ps/ns factor or a swapped
+    comparison each fails)."""
+    rises = bench.reference_rises(0.8, 40.0, [(10.0, 100.0), (19.0, -30.0)])
+    un = np.array([u for u, _ in rises])
+    sh = np.array([s for _, s in rises])
+    np.testing.assert_allclose(un, 0.8 + TREF_NS * np.arange(7), rtol=1e-12)
+    shift = np.array([0, 0, 0.1, 0.07, 0.07, 0.07, 0.07])
+    np.testing.assert_allclose(sh - un + 1.0, shift + 1.0, rtol=1e-12)
+    # an edge whose unshifted time is at or after the jump moves; just before it, it doesn't
+    at = 0.8 + 2 * TREF_NS
+    assert bench.reference_rises(0.8, 20.0, [(at - 1e-6, 50.0)])[2][1] == pytest.approx(at + 0.05, rel=1e-12)
+    assert bench.reference_rises(0.8, 20.0, [(at + 1e-6, 50.0)])[2][1] == pytest.approx(at, rel=1e-12)
+    exact = 0.8 + 2 * (1e9 / bench.FREF)                     # the edge's own time, as the bench computes it
+    assert bench.reference_rises(0.8, 20.0, [(exact, 50.0)])[2][1] == pytest.approx(exact + 0.05, rel=1e-12)
+    # the end: a shifted edge past t_end is not an edge of the run
+    assert len(bench.reference_rises(0.8, 26.45, [(20.0, 100.0)])) == 4
+
+
+def parse_pwl(text):
+    fields = text.split()
+    assert len(fields) % 2 == 0
+    t = np.array([float(f.rstrip("n")) for f in fields[0::2]])
+    v = np.array([float(f) for f in fields[1::2]])
+    assert all(f.endswith("n") for f in fields[0::2])
+    return t, v
+
+
+def crossings(t, v, level, rising):
+    s = v - level if rising else level - v
+    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    return t[i] + (0 - s[i]) / (s[i + 1] - s[i]) * (t[i + 1] - t[i])
+
+
+def test_reference_pwl_is_a_50_percent_clock_with_30ps_edges():
+    t, v = parse_pwl(bench.reference_pwl(1.71, 0.8, 30.0))
+    assert (np.diff(t) > 0).all()
+    assert t[0] == 0 and v[0] == 0 and v.max() == pytest.approx(1.71, rel=1e-12)   # the given vdd, not 1.8
+    up = crossings(t, v, 1.71 / 2, True)
+    down = crossings(t, v, 1.71 / 2, False)
+    np.testing.assert_allclose(up, 0.8 + 0.015 + TREF_NS * np.arange(5), rtol=1e-9)   # rises first
+    np.testing.assert_allclose(down - up, TREF_NS / 2, rtol=1e-9)                    # high for half a period
+    rise = t[2] - t[1]
+    assert rise == pytest.approx(0.03, rel=1e-6)
+    assert v[-1] == 0
+
+
+def test_reference_pwl_jumps_forward_and_back():
+    t, v = parse_pwl(bench.reference_pwl(1.8, 0.8, 30.0, [(10.0, 100.0)]))
+    up = crossings(t, v, 0.9, True)
+    np.testing.assert_allclose(up - 0.015, [0.8, 7.2, 13.7, 20.1, 26.5], rtol=1e-9)
+    # a backward jump of half a period: the pulse before it ends 0.1 ns before the next rise
+    t, v = parse_pwl(bench.reference_pwl(1.8, 0.8, 30.0, [(10.0, -3200.0)]))
+    assert (np.diff(t) > 0).all()
+    up = crossings(t, v, 0.9, True)
+    down = crossings(t, v, 0.9, False)
+    np.testing.assert_allclose(up - 0.015, [0.8, 7.2, 10.4, 16.8, 23.2, 29.6], rtol=1e-9)
+    k = int(np.searchsorted(t, 10.4)) - 1           # the point before the jumped rise
+    assert t[k] == pytest.approx(10.4 - 0.1, rel=1e-9) and v[k] == 0
+    assert down[1] < up[2]
+
+
+def test_reference_pwl_refuses_points_that_go_back():
+    with pytest.raises(ValueError):
+        bench.reference_pwl(1.8, 0.0, 30.0)                         # a point at 0 twice
+    with pytest.raises(ValueError):
+        bench.reference_pwl(1.8, 0.8, 30.0, [(10.0, -6350.0)])      # a jump back of nearly a period
+
+
+# ---- the pinned start --------------------------------------------------------------------------
+
+def op_text(nodes=60, extra=()):
+    lines = ["", "Operating point"]
+    lines += [f"xpll.n{k} = {0.01 * k:.10e}" for k in range(nodes)]
+    lines += ["a.xlogic.adac#branch_1_0 = 0.0000000000e+00", "vdd#branch = -1.0100000000e-02",
+              "vdd = 1.8000000000e+00", "vss = 0.0000000000e+00", "ref = 0.0000000000e+00",
+              "rst_n = 0.0000000000e+00", "xpll.xvco.xva.cg_int1 = 0.0000000000e+00",
+              "xpll.refbuf = 9.0000000000e-01", "v(xpll.fb) = 1.2000000000e+00", "i(vref) = 1.0e-03",
+              "@m.xpll.x1.msky130_fd_pr__nfet_01v8[id] = 1.0e-03"]
+    return "\n".join(lines + list(extra)) + "\n"
+
+
+def test_pinned_start_pins_every_node_but_the_bench_sources():
+    lines = bench.pinned_start(op_text()).splitlines()
+    assert len(lines) == 62                                   # 60 + xpll.refbuf + xpll.fb
+    assert lines[0] == ".ic v(xpll.n0)=0.0000000000e+00"
+    assert ".ic v(xpll.n59)=5.9000000000e-01" in lines
+    assert ".ic v(xpll.fb)=1.2000000000e+00" in lines         # v(name) = value, unwrapped once
+    assert ".ic v(xpll.refbuf)=9.0000000000e-01" in lines     # only the node named ref itself is free
+    text = "\n".join(lines)
+    for free in ("v(vdd)", "v(vss)", "v(ref)", "v(rst_n)", "cg_int", "#", "i(", "@"):
+        assert free not in text, free
+
+
+def test_pinned_start_fails_on_a_value_that_is_not_a_number_or_too_few_nodes():
+    with pytest.raises(spice.SimError, match="xpll.bad"):
+        bench.pinned_start(op_text(extra=["xpll.bad = nan"]))
+    with pytest.raises(spice.SimError, match="xpll.bad"):
+        bench.pinned_start(op_text(extra=["xpll.bad = 1.2.3"]))
+    with pytest.raises(spice.SimError):
+        bench.pinned_start(op_text(nodes=47))                 # 47 + 2 = 49 nodes: not a whole loop
+
+
+# ---- the model comparison ----------------------------------------------------------------------
+
+def step_case(deviation=0.0, at=12, n_after=50):
+    """Transistors: 25 edges before the step (the first 15 at 50 ps, the last 10 at 7 ps), then
+    7 ps + the model's response, with `deviation` added at edge `at` after the step. Model: 100 ps
+    step, m_e = -100 ps exp(-k/8), m_t = k Tref. t_step lies 10 ps before the first stepped edge."""
+    k = np.arange(25 + n_after)
+    times = 2e-9 + k * TREF
+    t_step = times[25] - 10 * PS
+    m_t = np.arange(60) * TREF
+    m_e = -100 * PS * np.exp(-np.arange(60) / 8)
+    errors = np.where(k < 15, 50 * PS, 7 * PS)
+    after = k >= 25
+    errors = np.where(after, 7 * PS + np.interp(k - 25, np.arange(60), m_e), errors)
+    errors[25 + at] += deviation
+    return times, errors, t_step, m_t, m_e
+
+
+def test_model_error_is_the_largest_difference_in_percent_of_the_step():
+    for dev in (+3.5 * PS, -3.5 * PS):
+        times, errors, t_step, m_t, m_e = step_case(dev)
+        pct, tr = bench.model_error(times, errors, t_step, m_t, m_e, 100 * PS)
+        assert pct == pytest.approx(3.5, rel=1e-9)
+        assert len(tr) == 40
+        np.testing.assert_allclose(tr, errors[25:65] - 7 * PS, rtol=1e-12)   # less the last 10 before, not the first
+    times, errors, t_step, m_t, m_e = step_case(3.5 * PS)
+    assert bench.model_error(times, errors, t_step, m_t, m_e, 50 * PS)[0] == pytest.approx(7.0, rel=1e-9)
+
+
+def test_model_error_window_is_the_first_40_edges_from_the_stepped_one():
+    for at, expect in ((0, 2.0), (39, 2.0), (40, 0.0)):
+        times, errors, t_step, m_t, m_e = step_case(2 * PS, at=at)
+        pct, _ = bench.model_error(times, errors, t_step, m_t, m_e, 100 * PS)
+        if expect:
+            assert pct == pytest.approx(expect, rel=1e-9), at
+        else:
+            assert pct <= 1e-9, at
+    # the edge before the stepped one is not in the response: a deviation there counts in the baseline
+    times, errors, t_step, m_t, m_e = step_case()
+    errors[24] += 10 * PS                                     # the baseline moves by 1 ps
+    assert bench.model_error(times, errors, t_step, m_t, m_e, 100 * PS)[0] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_model_error_refuses_short_misaligned_or_bad_inputs():
+    times, errors, t_step, m_t, m_e = step_case()
+    with pytest.raises(MeasureError):
+        bench.model_error(times[16:], errors[16:], t_step, m_t, m_e, 100 * PS)     # 9 errors before the step
+    with pytest.raises(MeasureError):
+        bench.model_error(times[:64], errors[:64], t_step, m_t, m_e, 100 * PS)     # 39 after it
+    with pytest.raises(MeasureError):
+        bench.model_error(times, errors, t_step, m_t[:39], m_e[:39], 100 * PS)     # a short model
+    with pytest.raises(MeasureError, match="edges"):
+        bench.model_error(times, errors, t_step, m_t + TREF, m_e, 100 * PS)        # the model one edge late
+    bad = errors.copy()
+    bad[30] = np.nan
+    with pytest.raises(MeasureError):
+        bench.model_error(times, bad, t_step, m_t, m_e, 100 * PS)
+    with pytest.raises(MeasureError):
+        bench.model_error(times, errors, t_step, m_t, m_e, 0.0)
+    with pytest.raises(MeasureError):
+        bench.model_error(times, errors[:-1], t_step, m_t, m_e, 100 * PS)
