@@ -77,10 +77,37 @@
 * 50 uA bias) draws 2.50-2.55 mA at tt, 2.45-2.50 mA at slow, 2.58-2.62 mA at fast
 * (benches/blocks/div_tank.sp); this block alone 2.24 mA at tt with 0.5 V a side
 * (benches/blocks/div_chain.sp; 2.81 mA in the first cut, with 250 uA latches).
+* Reset (rst, active high, CMOS, from dilaro_divsync's prst): two NMOS (W 1, L 0.15, gate rst), one from
+* FF1's master output m1n to vss (that latch forced to 1) and one from FF2's master output m2p to vss
+* (forced to 0). Each forces its latch in both phases (transparent: it pulls its node below the other
+* output, which the latch's own branch holds one swing below vdd; holding: the hold pair then
+* regenerates the forced state). A = 1 and B = 0 follow at the next input rising edge, then C = 0
+* (C' = B AND mc), and the prescaler rests in 100 with outp low. After rst falls, FF2's master takes
+* A = 1, so B rises at the first input rising edge E1 after the release (the release's place in the
+* input period decides which edge that is: a one-input-period step, the quantisation of a release
+* that the tank does not time), and A falls at E2 (110 left: NOR(B, C) = 0): the first output edge,
+* outp rising, the counters' first clock, one input period after the first edge the prescaler takes.
+* That first clock edge leaves the held output level, the direction in which the AC-coupled
+* dilaro_cml2cmos switches cleanly after a hold; mc (held at 1 by the counters) is read at E3, so the
+* first prescaler cycle is a divide-by-5, as the counters' held state 100 asks.
+* Why 100 and not 000 (one forcing device, on m1p): from 000 the first output edge comes at E3, and
+* the first fb edge one input period later, 0.25-0.48 ns after the next reference edge at N = 25 (tt,
+* benches/blocks/div_release.sp, runs build/runs/divrel-tt); from 100 it comes one period earlier,
+* which centres the first fb edge on the next reference edge over N = 25 and 26.
+* rst is only a short pulse, about 3 ns before the release, so that dilaro_cml2cmos keeps the baseline
+* of a running output (a static output for more than a few of its 5.7 ns time constants would leave
+* its input at the trip point; see dilaro_divsync).
+* Size: W 1 sinks about 0.4 mA at vdd - 0.9 V, so that the forced node sits well below the other one
+* (vdd - 0.39 V) at slow; off (rst = 0), each adds about 0.5 fF of junction and overlap to its latch
+* output's ~15 fF: benches/blocks/div_fmax.sp at slow, 0.25 / 0.5 V a side, gives fmax 5.766 / 5.781
+* GHz with the two devices (rst tied low), against 5.781 / 5.797 GHz without them (runs
+* build/runs/divrel2-fmax-slow and divrel-base-fmax-slow; one step of the search's 15.6 MHz
+* bisection), far above the 4.15 GHz that the range asks. Static current while forced: about 0.4 mA a
+* device through the node's load, for the ~3 ns of the pulse.
 * Cw_* are wire-load estimates until the block is drawn (Cw_gp/gn include the coupling
 * capacitors' bottom-plate parasitic).
 *
-.subckt dilaro_presc45 vdd vss ibias inp inn mc outp outn
+.subckt dilaro_presc45 vdd vss ibias inp inn mc outp outn rst
 * ---- bias: diode-connected NFET sinking the 50 uA reference ----
 XMb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 XCb ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -112,6 +139,9 @@ XMi2n mcd mcb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * ---- FF1: A' = NOR(B, C); master transparent while inp low, slave while inp high ----
 XL1m vdd vss ibias ckn ckp bp bn cp cn m1p m1n dilaro_presc45_norlat
 XL1s vdd vss ibias ckp ckn m1p m1n ap an dilaro_presc45_lat
+* ---- reset: forces FF1's master to 1 and FF2's to 0 while rst = 1 (prescaler to 100) ----
+XMrs1 m1n rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrs2 m2p rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- FF2: B' = A ----
 XL2m vdd vss ibias ckn ckp ap an m2p m2n dilaro_presc45_lat
 XL2s vdd vss ibias ckp ckn m2p m2n bp bn dilaro_presc45_lat
@@ -136,6 +166,7 @@ Cw_outn outn vss 3f
 Cw_mcd mcd vss 2f
 Cw_mcb mcb vss 2f
 Cw_ibias ibias vss 5f
+Cw_rst rst vss 2f
 .ends dilaro_presc45
 
 * CML D-latch: transparent (sampling d) while ckp > ckn, holding while ckp < ckn.

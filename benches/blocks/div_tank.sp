@@ -50,9 +50,9 @@ Clp outp 0 50f
 Cln outn 0 50f
 * the divider chain with its bench bias
 Ibp vddp ibp dc 50u
-Xp vddp 0 ibp ta tb mc pp pn dilaro_presc45
+Xp vddp 0 ibp ta tb mc pp pn 0 dilaro_presc45
 Xc vddp 0 pp pn pclk dilaro_cml2cmos
-Xn vddp 0 pclk sel26 mc fb dilaro_counters
+Xn vddp 0 pclk sel26 mc fb 0 dilaro_counters
 Xd vddp 0 fb fbcnt dilaro_div2
 Cpfd fb 0 10f
 .ic v(ta)=1.2 v(tb)=0.8

@@ -33,7 +33,7 @@ Xl ta tb ct 0 dilaro_coil
 Vddp vddp 0 {vdd}
 Ibp vddp ibp dc 50u
 Vmc mc 0 0
-Xp vddp 0 ibp ta tb mc pop pon dilaro_presc45
+Xp vddp 0 ibp ta tb mc pop pon 0 dilaro_presc45
 Vddb vddb 0 {vdd}
 Ibb vddb ibb dc 50u
 Xbuf vddb 0 ibb ta tb outp outn dilaro_cmlbuf
