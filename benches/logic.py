@@ -8,7 +8,12 @@ What it does, in order:
    build/runs/logic): the model's parameter dictionary (every key the loop needs: the divider's
    latency, informational, is not run) from this run's ngspice runs, written to model_params.json in
    that folder; the cocotb cases read it from there ($DILARO_LOGIC_PARAMS). No parameter file that
-   another bench or an earlier run wrote is used (the file is removed before the block runs).
+   another bench or an earlier run wrote is used (the file is removed before the block runs). The
+   oscillator's tables as the model bench runs them (search = N = 25 and 26): the whole table in the
+   bands that the band search tries or picks for those N at tt's vpreset (where the cases' searches
+   go and their loops lock), every other band at the control window's two ends (0.35 and 1.35 V),
+   which the cases that move the reference or scale the tables read only at vpreset, straight between
+   the ends. One ngspice run at a time (--parallel for a run by hand).
 2. the cocotb cases of benches/logic/test_ctrl.py on Icarus (cocotb_tools.runner, timescale
    1ps/1ps, sources rtl/*.sv, top dilaro_ctrl, fixed seed), in that folder (sim_build/, sim.log).
 3. reads the results file that cocotb wrote (results.xml; benches/logic/junit.py) and prints each
@@ -45,7 +50,8 @@ import junit  # noqa: E402
 TEST_MODULE = "test_ctrl"
 TOP = "dilaro_ctrl"
 SEED = 20250101        # cocotb's random seed: fixed (the cases draw nothing at random)
-CORES = 2              # parallel ngspice runs of the block runs
+CORES = 1              # ngspice runs at once in the block runs (signoff runs the benches side by side)
+FREF = 156.25e6        # the reference (Hz): the band search's targets are N * FREF, N = 25 and 26
 
 
 class BenchError(RuntimeError):
@@ -150,8 +156,8 @@ def judge(results, names):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR, else build/runs/logic)")
-    parser.add_argument("--parallel", type=int, default=min(CORES, os.cpu_count() or 1),
-                        help="parallel ngspice runs of the block runs (default 2)")
+    parser.add_argument("--parallel", type=int, default=CORES,
+                        help="ngspice runs at once in the block runs (default 1)")
     parser.add_argument("--netlist", default=None,
                         help="run the cases on this gate netlist of dilaro_ctrl with the kit's functional cell "
                              "models (default: the RTL, rtl/*.sv)")
@@ -168,7 +174,8 @@ def main(argv=None):
     if params_file.exists():
         params_file.unlink()
     try:
-        raw = blocks.measure(folder / "blocks", "tt", args.parallel, only=blocks.LOOP_KEYS)
+        raw = blocks.measure(folder / "blocks", "tt", args.parallel, only=blocks.MODEL_KEYS,
+                             search=[n * FREF for n in (25, 26)])
         params_file.write_text(json.dumps(raw, indent=1, default=float) + "\n")
         model.load_params(params_file)
     except Exception as error:  # any failure of the block runs leaves the bench without parameters

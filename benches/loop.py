@@ -16,14 +16,15 @@ What it does, in order:
    charge, the picked band's tuning);
 4. runs the whole loop: the logic (rtl/dilaro_ctrl.sv under Icarus in ngspice's d_cosim, through kit
    cells on every pin; benches/cosim/ctrl.inc) starts everything itself: bias, the pump under preset,
-   the preset's release into the acquisition gear, lock detect and the gear change; the bench's
-   register driver in the Icarus top (bench code standing for the host) writes CTRL with enable and
-   band_force and BAND_SET with the band of step 2, after rst_n. The stated start: at the preset's
-   release the fb edge lies TPH_NS (0.8 ns) after the reference edge. The oscillator and the divider
-   start free (no reset), so the phase there is the circuit's: a probe run of the same deck to just past
-   the release (PROBE_NS) measures it, and in the main run the reference's phase jumps at the release
-   by the difference (a stimulus of the bench, printed), so the loop acquires from the stated error.
-   Once the tracking gear has settled, at T_STEP_NS, the reference steps its phase STEP_PS later;
+   the divider's release on a reference edge (div_rst, retimed by dilaro_divsync), the preset's release
+   into the acquisition gear, lock detect (the phase window of dilaro_lockdet, pd_ok) and the gear
+   change; the bench's register driver in the Icarus top (bench code standing for the host) writes CTRL
+   with enable and band_force and BAND_SET with the band of step 2, after rst_n. The start is the
+   design's: the divider is held in reset until the cycle before the preset's release and released on
+   a reference rising edge, so the phase at the release is the circuit's own and the same in every run
+   (printed as release_error_ps); the reference is an ideal clock with no jump. Once the tracking gear
+   has settled and held lock for loopwave's LOCK_HOLD_S, at T_STEP_NS, the reference steps its phase
+   STEP_PS later;
 5. measures, at the PFD's inputs and the varactors' node (dilaro.loopwave.loop_figures, on the run up to
    the step): locked, gear_kick_ps and gear_step_ps, and, from a locked run in the tracking gear only,
    static_phase_error_ps, ref_spur_dbc (the spur at fref from the control line's ripple and the
@@ -38,6 +39,9 @@ What it does, in order:
 Every figure is printed as "name = value"; one that can't be measured is left out with a "note:" line
 saying why (its row then fails). A simulation that fails exits non-zero.
 
+One ngspice run at a time (the block runs of step 3 go before the transient, not beside it): signoff
+runs the benches of every corner side by side, one core each.
+
 What the bench itself drives (not the IP): the supplies, the reference (an ideal PWL clock), rst_n,
 the register writes (in the Icarus top), the output buffer's load (LOAD_FF a side) and the start state
 (step 4's operating point, every node pinned, see below).
@@ -45,10 +49,12 @@ the register writes (in the Icarus top), the output buffer's load (LOAD_FF a sid
 Start state and solver: an operating point with ngspice's default solver (Sparse 1.3) is run first
 and every node voltage it gives is pinned by .ic for the transient (only the varactor model's internal
 nodes, which the KLU solver cannot pin, and the bench's own source nodes are left out), so the
-transient starts from one stated state whichever solver it uses. The transient uses ngspice's default
-solver (SOLVER, "sparse"): KLU, tried from the same pinned start, gave fb edges a whole oscillator
-cycle (245 ps) apart from the default solver's by the second edge, and no gain in speed on this
-machine (docs/notes/loop-klu-solver.md); --solver klu is kept for that comparison.
+transient starts from one stated state whichever solver it uses. The transient uses the KLU solver
+(SOLVER): it costs about a quarter less CPU a simulated ns than ngspice's default (Sparse 1.3), and the
+two differ only in where the oscillator's balanced start breaks (the simulator's rounding), which moves
+every later fb edge by a constant; from the same start they gave fb - ref within 0.53 ps over 45 edges
+of acquisition (docs/notes/loop-profile.md, docs/notes/loop-klu-solver.md). --solver sparse is kept for
+that comparison.
 """
 
 import argparse
@@ -69,18 +75,18 @@ from dilaro.measure import MeasureError  # noqa: E402
 
 FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
-TPH_NS = 0.8               # the stated start: at the preset's release the fb edge lies this much after
-                           # the reference edge (fb - ref = +0.8 ns: the loop must speed up)
-REF_FIRST_NS = 0.8         # the reference's first rising edge (before any jump)
-PROBE_NS = 260.0           # the probe run's length: past the preset's release at every corner
-T_STEP_NS = 1700.0         # the reference's phase step, once the tracking gear has settled
+REF_FIRST_NS = 0.8         # the reference's first rising edge
+T_STEP_NS = 1650.0         # the reference's phase step: the preset's release (about 203 ns), acquisition to the
+                           # phase window and SETTLE's 38 cycles (the model: the gear changes 550-1000 ns after
+                           # the release over the corners and the start's phase), then the tracking gear's
+                           # settling and loopwave's LOCK_HOLD_S of lock before it (slow's tail is the longest)
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
 TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 4) * 1e9 / FREF
 TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap)
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
 RST_NS = 1.0               # rst_n released here
-SOLVER = "sparse"
+SOLVER = "klu"
 
 DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}, solver {solver}
 .include header.spice
@@ -97,20 +103,19 @@ DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}
 * loop's C1 charge): a leak that exists only in the simulator
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-* the reference: an ideal 156.25 MHz clock of the bench (30 ps edges); its phase jumps {jump} (at the
-* preset's release, so that the loop starts from the stated phase error) and steps {step} ps later at
+* the reference: an ideal 156.25 MHz clock of the bench (30 ps edges); its phase steps {step} ps later at
 * {tstep} ns
 Vref ref 0 pwl({ref_pwl})
 Vrst rst_n 0 pwl(0 0 {rst}n 0 {rst2}n {{vdd}})
-Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt dilaro_pll
+Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt div_rst pd_ok dilaro_pll
 * the logic, dilaro_ctrl, with the bench's register driver: it drives the band code, the gear, the
-* preset, sel26 and the enables
-xlogic vdd vss clk_logic fb_cnt rst_n b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob dilaro_ctrl
+* preset, sel26, the enables and the divider's reset, and reads the lock detector's pd_ok
+xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob div_rst dilaro_ctrl
 * the output buffer's stated load
 Cloadp outp 0 {load}f
 Cloadn outn 0 {load}f
 {start}
-.save v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) v(locked) v(en_core) v(en_cp) v(preset) i(Vdd)
+.save v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) v(locked) v(en_core) v(en_cp) v(preset) v(pd_ok) v(div_rst) v(outp) v(outn) i(Vdd)
 {analysis}
 .end
 """
@@ -120,7 +125,7 @@ TRAN = """.tran {tmax}p {tstop}n 0 {tmax}p
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_waves.txt v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) i(vdd) v(locked) v(en_cp) v(preset)
+wrdata loop_waves.txt v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) i(vdd) v(locked) v(en_cp) v(preset) v(pd_ok) v(div_rst) v(outp) v(outn)
 .endc"""
 
 OP = """.control
@@ -162,47 +167,46 @@ def reference_pwl(vdd, t_first_ns, t_end_ns, jumps=(), edge_ps=30.0):
             fall = min(fall, rises[i + 1] - 0.1 - e)
         pts += [(t, 0.0), (t + e, vdd), (fall, vdd), (fall + e, 0.0)]
     pts.append((pts[-1][0] + 1.0, 0.0))
+    times = [round(t, 6) for t, _ in pts]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        k = next(i for i, (a, b) in enumerate(zip(times, times[1:])) if b <= a)
+        raise ValueError(f"reference_pwl: the points at {times[k]:.6f} and {times[k + 1]:.6f} ns don't move forward "
+                         "(a first edge at 0, or a backward jump of nearly a period)")
     return " ".join(f"{t:.6f}n {v:g}" for t, v in pts)
 
 
-def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, step=True,
-         jump=None):
-    """The loop deck. jump: (t_ns, shift_ps), the reference's phase jump at the preset's release (None in
-    the probe run); step: the phase step of STEP_PS at T_STEP_NS."""
+def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, step=True):
+    """The loop deck. step: the reference's phase step of STEP_PS at T_STEP_NS."""
     vdd = corner["vdd"]
-    jumps = ([jump] if jump else []) + ([(T_STEP_NS, STEP_PS)] if step else [])
+    jumps = [(T_STEP_NS, STEP_PS)] if step else []
     return DECK.format(corner=corner_name, band=band, sel26=0 if N_DIV == 25 else 1, solver=solver,
-                       tph=TPH_NS, step=STEP_PS if step else 0, tstep=T_STEP_NS,
-                       jump=f"{jump[1]:.1f} ps at {jump[0]:.3f} ns" if jump else "none",
+                       step=STEP_PS if step else 0, tstep=T_STEP_NS,
                        ref_pwl=reference_pwl(vdd, REF_FIRST_NS, tstop_ns + 10, jumps),
                        rst=RST_NS, rst2=RST_NS + 0.1, load=LOAD_FF, start=start,
                        analysis=analysis if analysis is not None
                        else TRAN.format(tmax=TMAX_PS, tstop=f"{tstop_ns:.3f}"))
 
 
-def release_error(folder, vdd):
-    """(t_release, e0): the preset's release in a probe run, and fb - ref at the first reference edge
-    after it (s), paired with the nearest fb edge."""
-    t, waves = loopwave.read_loop_waves(Path(folder) / "loop_waves.txt",
-                                        dict(loopwave.LOOP_COLUMNS, preset="v(preset)"))
-    rel = measure.rising_edges(t, -waves["preset"], -vdd / 2)
-    if len(rel) == 0:
-        raise MeasureError("probe run: the logic never released the preset")
-    ref = measure.rising_edges(t, waves["ref"], vdd / 2)
-    fb = measure.rising_edges(t, waves["fb"], vdd / 2)
-    after = ref[ref > rel[0]]
-    if len(after) == 0 or len(fb) == 0:
-        raise MeasureError("probe run: no reference or fb edge after the preset's release")
+def release_phase(t, ref, fb, t_release, vdd):
+    """fb - ref (s) at the first reference rising edge after t_release (the preset's release), paired with
+    the nearest fb rising edge; MeasureError when either is missing."""
+    ref_e = measure.rising_edges(t, ref, vdd / 2)
+    fb_e = measure.rising_edges(t, fb, vdd / 2)
+    after = ref_e[ref_e > t_release]
+    if len(after) == 0 or len(fb_e) == 0:
+        raise MeasureError("no reference or fb edge after the preset's release")
     r0 = after[0]
-    f0 = fb[np.argmin(np.abs(fb - r0))]
-    return float(rel[0]), float(f0 - r0), float(r0)
+    return float(fb_e[np.argmin(np.abs(fb_e - r0))] - r0)
 
 
 def pinned_start(op_output):
-    """.ic lines for every node voltage of an operating point printed by `print all`."""
+    """.ic lines for every node voltage of an operating point printed by `print all` ("name = value" lines;
+    other lines are skipped). Branch currents (#branch, i(...)) and device values (@) are not nodes; the
+    bench's own source nodes and the varactors' internal nodes (UNPINNED) are left free. A node whose
+    value is not a finite number raises (it would otherwise be left unpinned), as do fewer than 50 nodes."""
     lines = []
     for raw in op_output.splitlines():
-        m = re.match(r"\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)\s*$", raw)
+        m = re.match(r"\s*([^\s=]+)\s*=\s*(\S+)\s*$", raw)
         if not m:
             continue
         name = m.group(1)
@@ -211,6 +215,12 @@ def pinned_start(op_output):
         name = name[2:-1] if name.startswith("v(") else name
         if UNPINNED.search(name):
             continue
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise spice.SimError(f"the operating point gives {name} = {m.group(2)}: not a number")
         lines.append(f".ic v({name})={m.group(2)}")
     if len(lines) < 50:
         raise spice.SimError(f"the operating point gave {len(lines)} node voltages; a whole loop has hundreds")
@@ -248,18 +258,32 @@ def model_error(times, errors, t_step, m_t, m_e, step_s, periods=COMPARE_PERIODS
     Transistors: the phase errors at the reference edges after t_step, less the mean of the 10 before
     it. Model: (m_t, m_e) from dilaro.model.step_response, m_t from the first stepped edge, m_e already
     relative to its own pre-step mean. The k-th edge after the step is compared with the model's k-th,
-    for k < periods. MeasureError when either response is short of edges.
+    for k < periods: the model's m_t[k] must equal the transistors' k-th edge time after the step less
+    the first's within 1 % of a period (the same edges, none missing). Returns (pct, the transistors'
+    response). MeasureError when either response is short of edges, the edges disagree, the step is not
+    positive, or an input has nan or inf or unequal lengths.
     """
-    import numpy as np
-    times = np.asarray(times)
-    errors = np.asarray(errors)
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    m_t = np.asarray(m_t, dtype=float)
+    m_e = np.asarray(m_e, dtype=float)
+    if times.shape != errors.shape or m_t.shape != m_e.shape or times.ndim != 1 or m_t.ndim != 1:
+        raise MeasureError(f"model comparison: {times.shape} times for {errors.shape} errors, "
+                           f"{m_t.shape} model times for {m_e.shape} model errors")
+    if not all(np.isfinite(x).all() for x in (times, errors, m_t, m_e)) or not step_s > 0:
+        raise MeasureError(f"model comparison: nan or inf in the responses, or a step of {step_s} s")
     before = errors[times < t_step]
     after = errors[times >= t_step]
     if len(before) < 10 or len(after) < periods or len(m_e) < periods:
         raise MeasureError(f"model comparison: {len(before)} errors before the step, {len(after)} after, "
                            f"{len(m_e)} from the model; 10, {periods} and {periods} are needed")
+    t_after = times[times >= t_step][:periods]
+    period = 1 / FREF
+    if np.abs((t_after - t_after[0]) - m_t[:periods]).max() > 0.01 * period:
+        raise MeasureError("model comparison: the model's edges (from the first stepped one) are not the "
+                           "transistors' edges after the step")
     tr = after[:periods] - before[-10:].mean()
-    diff = np.abs(tr - np.asarray(m_e[:periods]))
+    diff = np.abs(tr - m_e[:periods])
     return float(diff.max() / step_s * 100), tr
 
 
@@ -268,11 +292,21 @@ def main(argv=None):
     parser.add_argument("--corner", default=None, help="corner name (default: $SIGNOFF_CORNER, else tt)")
     parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR, else build/runs/loop-CORNER)")
     parser.add_argument("--solver", default=SOLVER, choices=("klu", "sparse"))
-    parser.add_argument("--tstop-ns", type=float, default=TSTOP_NS, help="development: a shorter run (no step)")
+    parser.add_argument("--tstop-ns", type=float, default=None, help="development: a shorter run (no step)")
+    parser.add_argument("--t-step-ns", type=float, default=None,
+                        help="development: the phase step at this time (default T_STEP_NS)")
     parser.add_argument("--band", type=int, default=None, help="development: skip the search, use this band")
     parser.add_argument("--no-model", action="store_true", help="development: no block runs, no model comparison")
-    parser.add_argument("--parallel", type=int, default=max(1, min(4, (os.cpu_count() or 2) // 2)))
+    parser.add_argument("--parallel", type=int, default=1,
+                        help="ngspice runs at once in the band search and the block runs (default 1: signoff "
+                             "runs every corner's bench side by side, a core each)")
     args = parser.parse_args(argv)
+    global T_STEP_NS, TSTOP_NS
+    if args.t_step_ns is not None:
+        T_STEP_NS = args.t_step_ns
+        TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 4) * 1e9 / FREF
+    if args.tstop_ns is None:
+        args.tstop_ns = TSTOP_NS
     started = time.time()
     name, corner = spice.corner_from_env(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"loop-{name}")
@@ -308,7 +342,7 @@ def main(argv=None):
     # node voltages: the solution is then a converged operating point. The transient itself tolerates
     # nothing.
     op_deck = op_deck.replace(" gminsteps=0 ", " noopiter ")
-    op_out = spice.run(op_deck, folder / "op", "loop_op", minutes=10, tolerate=re.compile(r"out of range for cosh"))
+    op_out = spice.run(op_deck, folder / "op", "loop_op", tolerate=re.compile(r"out of range for cosh"))
     overflows = op_out.count("out of range for cosh")
     if overflows:
         tail = op_out[op_out.rindex("out of range for cosh"):]
@@ -320,36 +354,23 @@ def main(argv=None):
     start = pinned_start((folder / "op" / "op_nodes.txt").read_text())
     (folder / "start.ic").write_text("* generated by benches/loop.py: the operating point of op/loop_op.sp, "
                                      "every node pinned\n" + start + "\n")
-    # the probe: the same deck to just past the preset's release, for the fb edge's phase there (the
-    # oscillator and the divider start free, so that phase is the circuit's, not the bench's)
-    probe = folder / "probe"
-    spice.prepare(probe, corner)
-    link_logic(probe)
-    (probe / "start.ic").write_text((folder / "start.ic").read_text())
-    spice.run(deck(name, corner, band, start=".include start.ic", solver=args.solver, tstop_ns=PROBE_NS, step=False),
-              probe, "loop_probe", 30)
-    t_rel, e0, r0 = release_error(probe, corner["vdd"])
-    shift_ps = (e0 - TPH_NS * 1e-9) * 1e12
-    jump = (r0 * 1e9 - 0.01, shift_ps)
-    print(f"note: probe: the preset released at {t_rel * 1e9:.2f} ns with fb - ref = {e0 * 1e12:.1f} ps; the "
-          f"reference jumps {shift_ps:.1f} ps there, for fb - ref = {TPH_NS * 1e3:.0f} ps at the release")
-    print(f"release_error_free_ps = {e0 * 1e12:.5g}")
-    text = deck(name, corner, band, start=".include start.ic", solver=args.solver, tstop_ns=args.tstop_ns,
-                step=full, jump=jump)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        loop_job = pool.submit(spice.run, text, folder, "loop", 110)
-        blk_job = None if args.no_model else pool.submit(blocks.measure, folder / "blocks", name,
-                                                          max(1, args.parallel - 1), [band], blocks.LOOP_KEYS)
-        loop_job.result()
-        params_raw = pre if blk_job is None else blk_job.result()
-    print(f"note: loop transient and block runs done in {time.time() - started:.0f} s")
+    # the block runs that feed the model (one ngspice run at a time, before the transient)
+    if args.no_model:
+        params_raw = pre
+    else:
+        params_raw = blocks.measure(folder / "blocks", name, args.parallel, [band], blocks.LOOP_KEYS)
+        print(f"note: block runs done in {time.time() - started:.0f} s")
     params_raw = dict(params_raw, vpreset=vpreset)
+    text = deck(name, corner, band, start=".include start.ic", solver=args.solver, tstop_ns=args.tstop_ns,
+                step=full)
+    t_loop = time.time()
+    spice.run(text, folder, "loop")
+    print(f"note: loop transient done in {time.time() - t_loop:.0f} s")
 
     t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt",
-                                        dict(loopwave.LOOP_COLUMNS, preset="v(preset)"))
+                                        dict(loopwave.FIGURE_COLUMNS, preset="v(preset)", div_rst="v(div_rst)"))
     # the first stepped reference edge: the first whose unshifted time is at or after T_STEP_NS
-    t_step = next(sh for un, sh in reference_rises(REF_FIRST_NS, args.tstop_ns + 10, [jump, (T_STEP_NS, STEP_PS)])
+    t_step = next(sh for un, sh in reference_rises(REF_FIRST_NS, args.tstop_ns + 10, [(T_STEP_NS, STEP_PS)])
                   if un >= T_STEP_NS) * 1e-9 if full else None
     t_stop = t_step - 0.1e-9 if full else None
     # the oscillator gain at the lock point: the band's table, at the mean control voltage of the end
@@ -367,7 +388,14 @@ def main(argv=None):
         raise MeasureError("the logic never released the preset")
     t_preset_end = float(releases[0])
     print(f"preset_release_ns = {t_preset_end * 1e9:.6g}")
-    figures, extras = loopwave.loop_figures(t, waves, FREF, kv, t_preset_end, corner["vdd"], t_stop=t_stop)
+    # the start the design sets: the divider released on a reference edge one clk_logic cycle earlier
+    div_rel = measure.rising_edges(t, -waves["div_rst"], -corner["vdd"] / 2)
+    div_rel = div_rel[div_rel < t_preset_end]
+    if len(div_rel):
+        print(f"div_release_ns = {float(div_rel[-1]) * 1e9:.6g}")
+    print(f"release_error_ps = {release_phase(t, waves['ref'], waves['fb'], t_preset_end, corner['vdd']) * 1e12:.5g}")
+    figures, extras = loopwave.loop_figures(t, waves, FREF, kv, t_preset_end, corner["vdd"], N_DIV,
+                                              t_stop=t_stop)
     for line in loopwave.note_lines(extras):
         print(line)
     t_switch = extras["t_switch"]

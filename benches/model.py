@@ -2,16 +2,44 @@
 
 A command bench of signoff (cell = every leaf block), reading $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 through dilaro.spice, or building the same files when run by hand (`python3 benches/model.py --corner tt`).
+One ngspice run at a time by default (signoff runs one process per bench and corner, up to the machine's
+cores side by side); --parallel N for a run by hand.
 
-1. Block runs (dilaro.blocks.measure, at this corner, in this bench's own run folder): the pump's up and
-   down currents against the output voltage in both gears and its leakage, the PFD's minimum pulse and
-   the zero-charge offsets of PFD + pump + filter in both gears, the filter's elements as netlisted,
-   the oscillator's varactor load on vc3, the charge of the gear switch, the bias block's preset
-   voltage, and the oscillator's f(vctrl) in every band over the control window the pump holds at this
-   corner (dilaro.blocks.VCTRLS; the deck benches/blocks/vco_tune.sp with its coil and loads).
+The runs, and what each is for (dilaro.blocks.measure with search = N * fref for N = 25 and 26, then
+power_figures and noise_figures):
+   mdl_cp.sp       DC: vpreset (the band search's control voltage, the relock's start), the pump's up and
+                   down currents against vctrl in both gears and its leakage (the loop model's pump)
+   mdl_pfd.sp      transient, one run per gear: the PFD's minimum pulse and the zero-charge offset and
+                   charge gain of PFD + pump + filter (each gear's static point and pump gain: bandwidth,
+                   lock time, gear residue; the reset pulse is the noise's pump duty)
+   mdl_lpf.sp      AC: the filter's elements in both gears
+   mdl_cvar.sp     transient: the varactor's load on vc3 (C3 of the loop)
+   mdl_gear.sp     transient: the charge of the gear switch (the model's gear change)
+   vco_tune.sp     transient, one run per band: f(vctrl) and the core's current. The whole table (vctrl
+                   0.35, 0.6, 0.9, 1.2, 1.35 V) only in the bands that the logic's band search tries or picks
+                   for N = 25 and 26 at this corner's vpreset (it reads f there; the picked band's table is
+                   the loop's oscillator); every other band at 0.35 and 1.35 V alone, the window's ends,
+                   which are all that fmin, fmax and the overlap need (f rises with vctrl in every band;
+                   a band run whole that breaks this makes the others run whole too)
+   cp_power.sp     transient: power of bias, PFD, pump and filter (power by block)
+   noise_loop.sp   .noise at each N's lock point: pump, bias and filter noise (jitter)
+   noise_ref.sp    transient + .noise: the reference path's edge noise (jitter); it holds no lock point,
+                   so one run serves both N
+   vco_isf.sp, vco_noise.sp (dilaro.isf)  the oscillator's ISF (four transients) and device noise at one
+                   N's lock point: the N whose tracking gear has the lower bandwidth (the loop suppresses
+                   the oscillator's noise least there, and the oscillator is the largest source); the
+                   other N is estimated with that oscillator spectrum, and gets its own ISF runs only if
+                   that estimate is not below the first N's total
+The divider's latency (mdl_div.sp, informational and not in the model) is not run here. Of the runs'
+CPU, the ISF's four transients are half and the two mdl_pfd runs a sixth (slow: 421 and 146 of 847 s,
+build/runs/mdlcut-after-slow, against 1604 s with the whole table in every band, the ISF at both N and
+the divider's deck, build/runs/mdlcut-before-slow).
+
+1. Block runs (dilaro.blocks.measure, at this corner, in this bench's own run folder), as listed above.
 2. From the oscillator's table (schematic):
        fmin_ghz, fmax_ghz        lowest and highest frequency over every band and control voltage
        band_overlap_min_pct      worst overlap of adjacent bands as a share of their step (dilaro.vco)
+   (each band's two ends, dilaro.vco.ends_view)
 3. The model (dilaro.model), for N = 25 and 26, each in the band that the logic's search rule picks
    from the tables at the measured preset voltage (dilaro.bandsearch.sar):
        track_bw_mhz              the -3 dB bandwidth in the tracking gear, the one of the two N farther
@@ -46,7 +74,11 @@ through dilaro.spice, or building the same files when run by hand (`python3 benc
        jitter_rms_ps             the worse N's total; jitter_<source>_ps each source's part
        l_vco_1mhz_dbc_hz         the free-running oscillator's phase noise at 1 MHz (the worse N)
        inband_floor_dbc_hz       the locked loop's phase noise at 200 kHz (a tenth of the bandwidth)
-   The worse N's spectra by source go to noise/noise.json (dilaro.plots phase-noise).
+   The oscillator's ISF and device noise are run at one N (the lower tracking bandwidth's, above);
+   jitter_nN_ps and l_vco_1mhz_nN_dbc_hz are printed for each N that had its own, and
+   jitter_nN_osc_of_nM_ps for the other N with N = M's oscillator spectrum (an estimate: the free-running
+   oscillator differs little from band to band, -110.1 against -110.5 dBc/Hz at 1 MHz at tt in the
+   runs that made both). The worse N's spectra by source go to noise/noise.json (dilaro.plots phase-noise).
 Every figure is from the model fed with this corner's block runs, or (step 2) from the schematic; the
 noise figures are estimates from the schematics' and the pump's extraction's .noise and sensitivities.
 """
@@ -106,29 +138,60 @@ def standby_and_fallback(params, picked):
     worst_time("fallback_lock_time_us", fallback)
 
 
-def noise_figures(params, picked, folder, corner_name, parallel):
+def noise_figures(params, picked, folder, corner_name, parallel, track_bw):
     """The jitter estimate (dilaro.jitter) at each N's lock point in its band: the pump's, bias
     block's, filter's and reference path's .noise, the oscillator's from its ISF and device noise
     (dilaro.isf); figures of the worse N; its spectra by source go to noise.json in the run folder
-    (the phase-noise plot's input)."""
+    (the phase-noise plot's input). track_bw: {N: the tracking gear's bandwidth}: the oscillator's runs
+    are made at the N of the lower one, and at the other N only when that N, estimated with the first
+    one's oscillator spectrum, comes out at least as bad."""
     import json
     from dilaro import isf, jitter
 
+    ref_runs = {}
+
     def runner(deck, sub, tag):
-        return blocks._run(deck, sub, tag, spice.corners()[corner_name])
-    results = {}
+        # the reference path's deck holds no lock point: its one run serves both N
+        if tag == "noise_ref" and deck in ref_runs:
+            return ref_runs[deck]
+        out = blocks._run(deck, sub, tag, spice.corners()[corner_name])
+        if tag == "noise_ref":
+            ref_runs[deck] = out
+        return out
+
+    loop = {}
     for n in NS:
-        band = picked[n]
-        v = model.lock_point(params, band, n)
-        pump_on, vc3, sigma_t = jitter.run_decks(folder / f"n{n}", corner_name, v, runner)
-        osc = isf.oscillator_noise(folder / f"n{n}" / "isf", corner_name, band, v, f_target=n * FREF,
-                                   parallel=parallel)
-        s_vco = osc_s_phi(osc, jitter.GRID_HZ)
-        est = jitter.estimate(params, band, n, pump_on, vc3, sigma_t, s_vco, params.pfd_reset_s)
-        results[n] = (est, osc)
-        print(f"jitter_n{n}_ps = {est['jitter_rms_s'] * 1e12:.4g}")
-        print(f"l_vco_1mhz_n{n}_dbc_hz = {osc['l_1mhz_dbc_hz']:.4g}")
-    n = max(NS, key=lambda k: results[k][0]["jitter_rms_s"])
+        v = model.lock_point(params, picked[n], n)
+        loop[n] = (v,) + tuple(jitter.run_decks(folder / f"n{n}", corner_name, v, runner))
+    oscs = {}
+
+    def own(n):
+        oscs[n] = isf.oscillator_noise(folder / f"n{n}" / "isf", corner_name, picked[n], loop[n][0],
+                                       f_target=n * FREF, parallel=parallel)
+
+    def estimate(n, osc):
+        _, pump_on, vc3, sigma_t = loop[n]
+        return jitter.estimate(params, picked[n], n, pump_on, vc3, sigma_t, osc_s_phi(osc, jitter.GRID_HZ),
+                               params.pfd_reset_s)
+
+    order = sorted(NS, key=lambda k: track_bw[k])
+    first = order[0]
+    own(first)
+    results = {first: (estimate(first, oscs[first]), oscs[first])}
+    print(f"note: the oscillator's ISF and noise run at the lock point of N {first} (the lower tracking bandwidth, "
+          f"{track_bw[first] / 1e6:.4g} MHz)")
+    for n in order[1:]:
+        other = estimate(n, oscs[first])
+        print(f"jitter_n{n}_osc_of_n{first}_ps = {other['jitter_rms_s'] * 1e12:.4g}")
+        if other["jitter_rms_s"] >= results[first][0]["jitter_rms_s"]:
+            print(f"note: N {n} with the oscillator of N {first} is not below N {first}: its own ISF and noise run too")
+            own(n)
+            results[n] = (estimate(n, oscs[n]), oscs[n])
+    for n in NS:
+        if n in results:
+            print(f"jitter_n{n}_ps = {results[n][0]['jitter_rms_s'] * 1e12:.4g}")
+            print(f"l_vco_1mhz_n{n}_dbc_hz = {results[n][1]['l_1mhz_dbc_hz']:.4g}")
+    n = max(results, key=lambda k: results[k][0]["jitter_rms_s"])
     est, osc = results[n]
     print(f"jitter_rms_ps = {est['jitter_rms_s'] * 1e12:.4g}")
     for source, value in est["jitter_s"].items():
@@ -177,7 +240,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default=None, help="corner name (default: $SIGNOFF_CORNER, else tt)")
     parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR, else build/runs/model-CORNER)")
-    parser.add_argument("--parallel", type=int, default=max(1, min(4, (os.cpu_count() or 2) // 2)))
+    parser.add_argument("--parallel", type=int, default=1,
+                        help="ngspice runs at once (default 1: signoff runs the benches side by side)")
     parser.add_argument("--json", default=None, help="also write the parameter dictionary here")
     args = parser.parse_args(argv)
     started = time.time()
@@ -185,14 +249,17 @@ def main(argv=None):
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"model-{name}")
     spice.prepare(folder, corner)
     info = {}
-    raw = blocks.measure(folder / "blocks", name, parallel=args.parallel, info=info)
+    raw = blocks.measure(folder / "blocks", name, parallel=args.parallel, only=blocks.MODEL_KEYS, info=info,
+                         search=[n * FREF for n in NS])
     print(f"note: block runs done in {time.time() - started:.0f} s")
     if args.json:
         import json
         Path(args.json).write_text(json.dumps(raw, indent=1))
     params = model.load_params(raw)
 
-    table = {int(b): dict(zip(t["v"], t["f"])) for b, t in raw["tables"].items()}
+    table = vco.ends_view({int(b): dict(zip(t["v"], t["f"])) for b, t in raw["tables"].items()}, *info["table_ends_v"])
+    print(f"note: whole oscillator tables in band(s) {', '.join(map(str, info['table_whole_bands']))}; "
+          f"range and overlap from every band's ends, {info['table_ends_v'][0]:g} and {info['table_ends_v'][1]:g} V")
     print(f"fmin_ghz = {vco.fmin(table) / 1e9:.5g}")
     print(f"fmax_ghz = {vco.fmax(table) / 1e9:.5g}")
     print(f"band_overlap_min_pct = {vco.band_overlap_min_pct(table):.4g}")
@@ -202,7 +269,10 @@ def main(argv=None):
     picked = {}
     for n in NS:
         f_at = {b: model.f_at(params, b, params.vpreset) for b in params.tables}
-        band, _, _ = bandsearch.sar(lambda codes: {c: f_at[c] for c in codes}, n * FREF)
+        band, _, trials = bandsearch.sar(lambda codes: {c: f_at[c] for c in codes}, n * FREF)
+        lacking = sorted(({t[0] for t in trials} | {band}) - set(info["table_whole_bands"]))
+        if lacking:
+            raise ValueError(f"the band search at N = {n} read band(s) {lacking}, which were run at their ends only")
         picked[n] = band
         print(f"band_n{n} = {band}")
         for gear, bws, pks, nominal in (("track", track, track_pk, 2e6), ("acq", acq, acq_pk, 8e6)):
@@ -251,7 +321,8 @@ def main(argv=None):
 
     standby_and_fallback(params, picked)
     power_figures(params, picked, info, folder / "power", name)
-    noise_figures(params, picked, folder / "noise", name, args.parallel)
+    noise_figures(params, picked, folder / "noise", name, args.parallel,
+                  {n: bw for n, (bw, _) in zip(NS, ct["track"])})
     print(f"note: model bench took {time.time() - started:.0f} s")
 
 

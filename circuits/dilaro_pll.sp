@@ -18,25 +18,39 @@
 * coincide with its own, as a divider on the rising edge gave, leaves the count to chance at lock.
 * Inverter Xri: n 0.64 / p 1.26 um, the size of dilaro_div2's own first clock inverter, so the reference
 * sees about 3 fF more.
-* Logic pins (band code, acq, preset, sel26, enables) come from dilaro_ctrl through standard cells;
-* the logic's inputs clk_logic and fb_cnt leave from here.
+* Divider release (dilaro_divsync): the logic's div_rst (a flop on clk_logic) is retimed onto a
+* reference RISING edge; drst holds the counters in their reset state and prst the prescaler (a pulse
+* just before the release), so the divider starts counting a fixed delay after that reference edge and
+* the first fb edge, hence the loop's starting phase, is set by the design, not by a free-running
+* divider. The logic releases the divider one clk_logic cycle before the preset, so that the PFD has
+* seen a first fb edge and is back to its idle state before the filter is freed.
+* Lock detector (dilaro_lockdet): reads the PFD's four outputs (all four, so the pump's switch drivers
+* keep their up/upb and dn/dnb alignment) and gives pd_ok = 1 when the last two reference cycles' phase
+* error was inside its window (about +-44 ps at tt); the logic counts it (SETTLE cycles in a row).
+* Logic pins (band code, acq, preset, sel26, enables, div_rst) come from dilaro_ctrl through standard
+* cells; the logic's inputs clk_logic, fb_cnt and pd_ok leave from here.
 *
 * Wire loads: estimates for the routes between blocks until the top is drawn (Cw_*): the tank to the
 * prescaler and buffer about 100 um of metal 4 (10 fF a side), vctrl and vc3 about 150 um (10 fF), the PFD
 * outputs to the pump about 50 um (4 fF), the divider's fb to the PFD and div2 about 100 um (8 fF), the
-* reference about 150 um (12 fF), the inverter to its divider about 20 um (2 fF).
-.subckt dilaro_pll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt
+* reference about 150 um (12 fF), the inverter to its divider about 20 um (2 fF); the retimer's drst to the
+* counters and prst to the prescaler about 60 um each (5 fF), div_rst from the logic's pin about 100 um
+* (8 fF), pd_ok to the logic's pin about 100 um (8 fF); the lock detector's taps on the PFD's outputs are
+* counted in Cw_up..Cw_dnb (about 4 fF more each: 8 fF).
+.subckt dilaro_pll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt div_rst pd_ok
 Xbias  vdd vss en_core ib_cp ib_cml ib_buf vpreset dilaro_bias
 Xvco   vdd vss en_core vc3 b3 b2 b1 b0 ta tb dilaro_vco
 Xcoil  ta tb ct vss dilaro_coil
-Xpre   vdd vss ib_cml ta tb mc pp pn dilaro_presc45
+Xdsync vdd vss ref div_rst drst prst dilaro_divsync
+Xpre   vdd vss ib_cml ta tb mc pp pn prst dilaro_presc45
 Xc2c   vdd vss pp pn pclk dilaro_cml2cmos
-Xcnt   vdd vss pclk sel26 mc fb dilaro_counters
+Xcnt   vdd vss pclk sel26 mc fb drst dilaro_counters
 Xri_n  refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xri_p  refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xdivr  vdd vss refb clk_logic dilaro_div2
 Xdivf  vdd vss fb fb_cnt dilaro_div2
 Xpfd   vdd vss ref fb up upb dn dnb dilaro_pfd
+Xlkd   vdd vss up upb dn dnb pd_ok dilaro_lockdet
 Xcp    vdd vss ib_cp en_cp acq up upb dn dnb vctrl dilaro_cp
 Xlpf   vdd vss acq preset vpreset vctrl vc3 dilaro_lpf
 Xbuf   vdd vss ib_buf ta tb outp outn dilaro_cmlbuf
@@ -44,11 +58,15 @@ Cw_ta  ta vss 10f
 Cw_tb  tb vss 10f
 Cw_vctrl vctrl vss 10f
 Cw_vc3 vc3 vss 10f
-Cw_up  up vss 4f
-Cw_upb upb vss 4f
-Cw_dn  dn vss 4f
-Cw_dnb dnb vss 4f
+Cw_up  up vss 8f
+Cw_upb upb vss 8f
+Cw_dn  dn vss 8f
+Cw_dnb dnb vss 8f
 Cw_fb  fb vss 8f
 Cw_ref ref vss 12f
 Cw_refb refb vss 2f
+Cw_drst drst vss 5f
+Cw_prst prst vss 5f
+Cw_divrst div_rst vss 8f
+Cw_pdok pd_ok vss 8f
 .ends dilaro_pll

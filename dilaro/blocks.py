@@ -28,13 +28,19 @@ parameter dictionary that dilaro.model reads (SI units):
   div_delay_s    mdl_div.sp   transient: the real oscillator (band DIV_BAND, 0.9 V) into the divider
                               chain: fb edge minus the tank's zero crossing that caused it (informational)
   tables         vco_tune.sp  (through dilaro.vco.run_band) f(vctrl) per band at the control voltages
-                              VCTRLS, inside the pump's matched window at every corner
+                              VCTRLS, inside the pump's matched window at every corner; with search=
+                              (targets), the whole table only in the bands that the logic's band search
+                              (dilaro.bandsearch.sar, at the measured vpreset) tries or picks for those
+                              targets, and every other band at the window's two ends alone (all that
+                              range and overlap need: dilaro.vco.ends_view)
 
 Every figure comes from a run; a run that fails, or a printed line that is missing or garbled, raises
 (spice.SimError or BlockError, a ValueError): nothing is filled in.
 
 Cheaper calls: bands= fewer bands; only= a set of keys (the decks that those keys need, and no other,
-are run): e.g. only=LOOP_KEYS (all but div_delay_s), bands=(7,) for the loop bench.
+are run): e.g. only=MODEL_KEYS (all but div_delay_s) for the model, LOOP_KEYS (nor the lock detector) and bands=(7,) for the loop bench; search= the band
+search's targets (the model and logic benches: N = 25 and 26), which runs the whole table in about 7
+bands and the ends in the other 9 (53 control points instead of 80).
 """
 
 import json
@@ -45,7 +51,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dilaro import spice, vco
+from dilaro import bandsearch, spice, vco
 
 FREF = 156.25e6
 GEARS = ("track", "acq")
@@ -56,13 +62,17 @@ DIV_BAND = 7                             # band of the divider-latency run
 OFFSETS_PS = (-31.7, -16.9, 0.0, 17.3, 32.9)   # fb minus ref per measured cycle (ps), see mdl_pfd.sp
 OFFSET_NUDGE_PS = 0.41                   # one retry with the non-zero offsets moved by this much (ps)
 KEYS = ("vpreset", "icp", "leak", "pfd_reset_s", "offset_s", "kpd", "r_track", "r_acq", "c1", "c2", "r3", "c3",
-        "c_var", "q_gear", "div_delay_s", "tables")
-LOOP_KEYS = frozenset(KEYS) - {"div_delay_s"}
+        "c_var", "q_gear", "div_delay_s", "tables", "lockdet_lo_s", "lockdet_hi_s", "lockdet_cycles")
+LOCKDET_KEYS = frozenset({"lockdet_lo_s", "lockdet_hi_s", "lockdet_cycles"})
+# the model's rows (the lock and gear rule reads the lock detector's window): all but the divider's latency
+MODEL_KEYS = frozenset(KEYS) - {"div_delay_s"}
+# the loop bench's phase-step comparison (the tracking gear's linear response): no lock detector either
+LOOP_KEYS = MODEL_KEYS - LOCKDET_KEYS
 DECKS = {name: spice.ROOT / "benches" / "blocks" / f"mdl_{name}.sp" for name in ("cp", "pfd", "lpf", "cvar", "gear", "div")}
 # which deck gives which keys
 DECK_KEYS = {"cp": ("vpreset", "icp", "leak"), "pfd": ("pfd_reset_s", "offset_s", "kpd"),
              "lpf": ("r_track", "r_acq", "c1", "c2", "r3", "c3"), "cvar": ("c_var",), "gear": ("q_gear",),
-             "div": ("div_delay_s",)}
+             "div": ("div_delay_s",), "lockdet": tuple(sorted(LOCKDET_KEYS))}
 # ngspice lines that void a run although ngspice exits 0 (a meas integ/avg over a window outside the data
 # prints 0 with "from= nan" and no error)
 BAD_OUTPUT = re.compile(r"(?i)timestep too small|is not available|no such vector|undefined variable"
@@ -388,6 +398,26 @@ def run_pfd(folder, corner, gear_index, progress=False):
 
 
 # ---------------------------------------------------------------------------------------------------
+# The band search over tables still being run
+# ---------------------------------------------------------------------------------------------------
+
+def search_next(full, vpreset, target):
+    """(bands, done) of the logic's band search (dilaro.bandsearch.sar) for target (Hz) at vpreset, on
+    the bands whose whole table is known, full = {band: {vctrl: f}} (f read as the model reads it,
+    dilaro.vco.f_pchip). Each decision reads one trial code's frequency, so the trials up to the first
+    code lacking its table are the rule's own: done False, bands = [that code]; once every trial and
+    the result have their table, done True and bands = the trials and the result, in order."""
+    unknown = float("nan")           # a code not yet run: no decision may read it (see the loop below)
+    band, _, trials = bandsearch.sar(
+        lambda codes: {c: vco.f_pchip(full[c], vpreset) if c in full else unknown for c in codes}, target)
+    path = [t[0] for t in trials] + [band]
+    for code in path:
+        if code not in full:
+            return [code], False
+    return list(dict.fromkeys(path)), True
+
+
+# ---------------------------------------------------------------------------------------------------
 # The dictionary
 # ---------------------------------------------------------------------------------------------------
 
@@ -422,13 +452,20 @@ def _say(progress, text):
         print(f"blocks: {text}", file=sys.stderr, flush=True)
 
 
-def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=VCTRLS, progress=True, info=None):
+def measure(folder, corner_name, parallel=1, bands=range(16), only=None, vctrls=VCTRLS, progress=True, info=None,
+            search=None):
     """The parameter dictionary at one corner from block runs in folder (sub-folders per deck and band).
 
-    parallel: ngspice runs at once (each single-threaded). bands: the band codes of the tables.
-    only: a set of keys (KEYS) to measure; None for all. vctrls: the tables' control voltages.
-    progress: print each run's end and time on stderr. info: a dict that receives side figures (the bias
-    current, the charge gains, the divider's ratio, run times), or None.
+    parallel: ngspice runs at once (each single-threaded; signoff runs the benches side by side, so 1 by
+    default). bands: the band codes of the tables. only: a set of keys (KEYS) to measure; None for all.
+    vctrls: the tables' control voltages. search: None (every band in bands at every vctrl), or the band
+    search's target frequencies (Hz): the pump's deck runs first (vpreset), then the search
+    (search_next) asks for the whole table of each code it tries, in its own order, and every band left
+    is run at the window's two ends only (min and max of vctrls); should a band run whole have its
+    lowest or highest frequency inside the window (the ends would not bound the others' ranges), the
+    bands left are run whole too. progress: print each run's end and time on stderr. info: a dict that
+    receives side figures (the bias current, the charge gains, the divider's ratio, run times, the bands
+    run whole and at their ends), or None.
     Raises spice.SimError when a run fails and BlockError when its lines give no figure."""
     started = time.time()
     folder = Path(folder)
@@ -445,6 +482,15 @@ def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=
     if "tables" in keys and not bands:
         raise BlockError("tables asked for with no band")
     vctrls = tuple(sorted(vctrls))
+    ends = (vctrls[0], vctrls[-1])
+    if search is not None:
+        search = tuple(float(t) for t in search)
+        if "tables" not in keys or "vpreset" not in keys:
+            raise BlockError("search= needs the tables and vpreset (the search runs at the preset voltage)")
+        if not search or not all(t > 0 and math.isfinite(t) for t in search):
+            raise BlockError(f"search targets {search!r} are not frequencies")
+        if len(vctrls) < 2:
+            raise BlockError("search= needs at least the window's two ends in vctrls")
     info = {} if info is None else info
     parts, runs, times = {}, {}, {}
 
@@ -470,11 +516,17 @@ def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=
         out = _run(text, sub, f"mdl_{name}", corner)
         return name, (out, sub)
 
-    def job_band(band):
-        points = vco.run_band(folder / "vco", corner_name, band, vctrls)
+    def job_lockdet(_):
+        return "lockdet", lockdet_parts(folder / "lockdet", corner_name, progress)
+
+    def job_band(band_points):
+        band, points_v = band_points
+        points = vco.run_band(folder / "vco", corner_name, band, points_v)
         return f"band{band:02d}", (band, points)
 
-    jobs = []          # (callable, argument), longest first
+    jobs = []          # (callable, argument): the pump's deck first when the search waits for it, then longest first
+    if search is not None:
+        jobs.append((job_deck, "cp"))
     if keys & {"offset_s", "pfd_reset_s", "kpd"}:
         jobs.append((job_pfd, 0))
     if keys & {"offset_s", "kpd"}:
@@ -482,11 +534,16 @@ def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=
     if "div_delay_s" in keys:
         jobs.append((job_deck, "div"))
     for name in ("cvar", "cp", "gear", "lpf"):
-        if keys & set(DECK_KEYS[name]):
+        if keys & set(DECK_KEYS[name]) and (job_deck, name) not in jobs:
             jobs.append((job_deck, name))
-    if "tables" in keys:
-        jobs += [(job_band, b) for b in bands]
-    _say(progress, f"{len(jobs)} runs at {corner_name}, {parallel} at once, in {folder}")
+    if keys & LOCKDET_KEYS:
+        jobs.append((job_lockdet, None))
+    if "tables" in keys and search is None:
+        jobs += [(job_band, (b, vctrls)) for b in bands]
+    if search is None:
+        _say(progress, f"{len(jobs)} runs at {corner_name}, {parallel} at once, in {folder}")
+    else:
+        _say(progress, f"{len(jobs)} runs and the band search's tables at {corner_name}, {parallel} at once, in {folder}")
 
     def timed(fn, arg):
         t0 = time.time()
@@ -496,12 +553,49 @@ def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=
         return name, result
 
     results = {}
+    full, paths, rest = {}, {}, []
     with ThreadPoolExecutor(max_workers=max(1, int(parallel))) as pool:
-        futures = [pool.submit(timed, fn, arg) for fn, arg in jobs]
-        try:
-            for fut in futures:
+        futures = []
+
+        def submit(fn, arg):
+            fut = pool.submit(timed, fn, arg)
+            futures.append(fut)
+            return fut
+
+        def collect(futs):
+            for fut in futs:
                 name, result = fut.result()
                 results[name] = result
+                if name.startswith("band") and len(result[1]) == len(vctrls):
+                    full[result[0]] = {v: p["f_hz"] for v, p in result[1].items()}
+
+        try:
+            first = [submit(fn, arg) for fn, arg in jobs]
+            if search is not None:
+                collect(first[:1])
+                vpreset = parse_cp(results["cp"][0])["vpreset"]
+                while True:
+                    need = []
+                    for target in search:
+                        codes, done = search_next(full, vpreset, target)
+                        if done:
+                            paths[target] = codes
+                        else:
+                            need += [c for c in codes if c not in need]
+                    if not need:
+                        break
+                    outside = [c for c in need if c not in bands]
+                    if outside:
+                        raise BlockError(f"the band search tries code(s) {outside}, outside the bands asked for ({bands})")
+                    collect([submit(job_band, (c, vctrls)) for c in need])
+                rest = [b for b in bands if b not in full]
+                collect([submit(job_band, (b, ends)) for b in rest])
+                odd = [b for b in sorted(full) if not vco.bounded_by_ends(full[b])]
+                if odd and rest:
+                    _say(progress, f"band(s) {odd}: a frequency extreme inside the window; the other bands run whole too")
+                    collect([submit(job_band, (b, vctrls)) for b in rest])
+                    rest = []
+            collect(first)
         except BaseException:
             for fut in futures:
                 fut.cancel()
@@ -567,9 +661,230 @@ def measure(folder, corner_name, parallel=2, bands=range(16), only=None, vctrls=
         parts["tables"] = tabs
         runs["tables"] = (f"benches/blocks/vco_tune.sp (dilaro.vco.run_band, vctrl {', '.join(f'{v:g}' for v in vctrls)} V)"
                           f" in {rel(folder / 'vco')}/bandNN")
+        if search is not None:
+            runs["tables"] += (f"; the whole table in band(s) {', '.join(str(b) for b in sorted(full))} (the band search's"
+                               f" trials and result at {', '.join(f'{t / 1e9:.6g}' for t in search)} GHz, vpreset"
+                               f" {parts['vpreset']:.6g} V), vctrl {ends[0]:g} and {ends[1]:g} V alone in "
+                               + (', '.join(str(b) for b in rest) or 'none'))
+            info["table_whole_bands"] = sorted(full)
+            info["table_ends_bands"] = list(rest)
+            info["table_ends_v"] = ends
+            info["search_paths"] = {f"{t:.6g}": list(p) for t, p in paths.items()}
+    if "lockdet" in results:
+        lk_parts, where, lk_info = results["lockdet"]
+        parts.update(lk_parts)
+        info.update(lk_info)
+        for k in DECK_KEYS["lockdet"]:
+            runs[k] = where
     info["run_s"] = times
     info["total_s"] = time.time() - started
     return assemble(corner_name, vdd, parts, keys, {k: v for k, v in runs.items() if k.split(".")[0] in keys})
+
+
+# ---------------------------------------------------------------------------------------------------
+# Lock detector (lockdet_window.sp): the edges of dilaro_lockdet's phase window. This section is the
+# lock detector's alone: keys lockdet_lo_s and lockdet_hi_s (measure() takes them through lockdet_parts)
+# ---------------------------------------------------------------------------------------------------
+
+LOCKDET_DECK = spice.ROOT / "benches" / "blocks" / "lockdet_window.sp"
+# fb minus ref of the sweep points (ps), each held two cycles: 0, then the two sides alternating and
+# outward, 2.5 ps steps from 15.13 to 72.63 ps, then 80.13 .. 150.13 ps (off-round: see the deck)
+LOCKDET_SWEEP_PS = (0.0,) + tuple(s * (15.13 + 2.5 * i) for i in range(24) for s in (1, -1)) + tuple(
+    s * d for d in (80.13, 100.13, 125.13, 150.13) for s in (1, -1))
+# single cycles after the sweep, for the two-cycle history: lone late and early cycles among cycles at 0
+LOCKDET_PATTERN_PS = (0.0, 0.0, 150.13, 0.0, 0.0, -150.13, 0.0, 0.0, 150.13, -150.13, 0.0, 0.0, 0.0)
+LOCKDET_START = 2                          # cycles at offset 0 before the sweep
+LOCKDET_TREF_NS = 6.4                      # the deck's reference period (ns)
+LOCKDET_T0_NS = 1.0                        # the deck's first reference edge starts here (ns)
+LOCKDET_NUDGE_PS = 0.41                    # a stalled cycle's offset moves by this much (ps) ...
+LOCKDET_RETRIES = 4                        # ... at most this many times
+LOCKDET_RAIL = 0.1                         # pd_ok within this fraction of vdd of a rail is a CMOS level
+LOCKDET_STALL = re.compile(r"(?i)timestep too small; time = ([-+0-9.eE]+)")
+
+
+def lockdet_cycles(sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTERN_PS):
+    """fb minus ref of every cycle of the deck (ps): the start, each sweep point twice, the pattern."""
+    return [0.0] * LOCKDET_START + [d for d in sweep_ps for _ in (0, 1)] + [float(d) for d in pattern_ps]
+
+
+def lockdet_deck(sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTERN_PS, text=None):
+    """lockdet_window.sp with its fb source, cycle count, stop time and offsets written for the sweep
+    and pattern (between its @fb and @offsets markers)."""
+    cycles = lockdet_cycles(sweep_ps, pattern_ps)
+    pwl = ["Vfb fb 0 pwl(0 0"]
+    for k, d in enumerate(cycles):
+        t = LOCKDET_T0_NS + k * LOCKDET_TREF_NS
+        pwl.append(f"+ {{{t:g}n+{d:g}p}} 0 {{{t:g}n+{d:g}p+50p}} {{vdd}}"
+                   f" {{{t + 3.15:g}n+{d:g}p+50p}} {{vdd}} {{{t + 3.15:g}n+{d:g}p+100p}} 0")
+    stop = LOCKDET_T0_NS + len(cycles) * LOCKDET_TREF_NS + 0.5
+    net = ("\n".join(pwl) + "\n+ )\n" + f".csparam ncyc = {len(cycles)}\n.csparam npts = {len(sweep_ps)}\n"
+           + f".tran 2p {stop:g}n 0 5p\n")
+    # compose's values are read as one expression list, where "0 -20" would be a difference: offsets
+    # go in shifted by 1000 ps
+    ctl = f"compose offs values {' '.join(f'{d + 1000:g}' for d in cycles)}\nlet offs = offs - 1000\n"
+    text = LOCKDET_DECK.read_text() if text is None else text
+    text, n1 = re.subn(r"(?s)(\* @fb-begin[^\n]*\n).*?(\* @fb-end)", lambda m: m.group(1) + net + m.group(2), text)
+    text, n2 = re.subn(r"(?s)(\* @offsets-begin[^\n]*\n).*?(\* @offsets-end)", lambda m: m.group(1) + ctl + m.group(2), text)
+    if n1 != 1 or n2 != 1:
+        raise BlockError(f"{LOCKDET_DECK} lacks its @fb or @offsets markers")
+    return text
+
+
+def _lockdet_level(v, vdd, want, what):
+    """A pd_ok level that must sit at the rail of want (1 or 0)."""
+    rail = vdd if want else 0.0
+    if abs(v - rail) > LOCKDET_RAIL * vdd:
+        raise BlockError(f"{what}: pd_ok = {v:g} V, not at the {'high' if want else 'low'} rail (vdd {vdd:g} V)")
+
+
+def lockdet_edges(points):
+    """(lo_ok, lo_bad, hi_ok, hi_bad) in the points' unit from (offset, ok) pairs: the window is the run
+    of ok points about 0, and every point outside it must be outside (one window, both edges inside
+    the sweep)."""
+    judged = {}
+    for d, ok in points:
+        if d in judged and judged[d] != ok:
+            raise BlockError(f"lockdet: offset {d:g} judged both inside and outside")
+        judged[d] = ok
+    if judged.get(0.0) != 1:
+        raise BlockError("lockdet: no point at offset 0 judged inside the window")
+    offs = sorted(judged)
+    i0 = offs.index(0.0)
+    hi = i0
+    while hi + 1 < len(offs) and judged[offs[hi + 1]]:
+        hi += 1
+    lo = i0
+    while lo > 0 and judged[offs[lo - 1]]:
+        lo -= 1
+    if hi + 1 == len(offs) or lo == 0:
+        raise BlockError("lockdet: the window reaches the end of the sweep on the "
+                         + ("late" if hi + 1 == len(offs) else "early") + " side")
+    stray = [d for d in offs[:lo] + offs[hi + 1:] if judged[d]]
+    if stray:
+        raise BlockError(f"lockdet: offsets {', '.join(f'{d:g}' for d in stray)} judged inside, outside the window about 0")
+    return offs[lo], offs[lo - 1], offs[hi], offs[hi + 1]
+
+
+def parse_lockdet(text, vdd, sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTERN_PS):
+    """The window's edges from lockdet_window's lines: {'lockdet_lo_s', 'lockdet_hi_s'} (fb minus ref, s,
+    lo < 0 < hi, each the midpoint between the last point inside and the first outside) and side
+    figures. Raises BlockError on a missing, repeated or garbled line, a pd_ok not at a CMOS level or not
+    settled over the cycle, more than one window, an edge outside the sweep, the deck's printed edges
+    disagreeing, or a cycle whose reading is not the AND of its own and the previous cycle's judgement."""
+    n_pts = len(sweep_ps)
+    cycles = lockdet_cycles(sweep_ps, pattern_ps)
+    rows = records(text, "LDW")
+    by_n = {}
+    for r in rows:
+        n, d, ok, v, ve, vl = need(r, ("n", "off_ps", "ok", "v", "v_early", "v_late"), "LDW")
+        if n != int(n) or not 0 <= n < n_pts or int(n) in by_n:
+            raise BlockError(f"LDW: point n={n:g} unexpected or repeated")
+        if ok not in (0.0, 1.0):
+            raise BlockError(f"LDW n={n:g}: ok={ok:g} is not 0 or 1")
+        for level, when in ((v, "at the sampling instant"), (ve, "1.5 ns after the reference edge"),
+                            (vl, "6.0 ns after the reference edge")):
+            _lockdet_level(level, vdd, ok, f"LDW n={n:g} off_ps={d:g} {when}")
+        by_n[int(n)] = (d, int(ok))
+    if len(by_n) != n_pts:
+        raise BlockError(f"LDW: expected {n_pts} points, found {len(by_n)}")
+    lo_ok, lo_bad, hi_ok, hi_bad = lockdet_edges(by_n.values())
+    lo_ps, hi_ps = (lo_ok + lo_bad) / 2, (hi_ok + hi_bad) / 2
+    printed = spice.values(text)
+    for name, mine in (("lockdet_early_ps", lo_ps), ("lockdet_late_ps", hi_ps)):
+        if name not in printed:
+            raise BlockError(f"lockdet: the deck printed no {name}")
+        if abs(printed[name] - mine) > 1e-3:
+            raise BlockError(f"lockdet: the deck's {name} = {printed[name]:g} against {mine:g} from its LDW lines")
+    # every cycle: the two-cycle history
+    ldc = {}
+    for r in records(text, "LDC"):
+        n, d, v = need(r, ("n", "off_ps", "v"), "LDC")
+        if n != int(n) or not 0 <= n < len(cycles) or int(n) in ldc:
+            raise BlockError(f"LDC: cycle n={n:g} unexpected or repeated")
+        ldc[int(n)] = (d, v)
+    if len(ldc) != len(cycles):
+        raise BlockError(f"LDC: expected {len(cycles)} cycles, found {len(ldc)}")
+    for j, (d, _) in by_n.items():
+        c2 = LOCKDET_START + 2 * j + 1
+        if abs(ldc[c2][0] - d) > 1e-6 or abs(ldc[c2 - 1][0] - d) > 1e-6:
+            raise BlockError(f"LDC: cycles {c2 - 1}, {c2} do not hold LDW point {j}'s offset {d:g}")
+    near = {lo_ok, lo_bad, hi_ok, hi_bad}
+
+    def inside(d):
+        return lo_ok <= d <= hi_ok
+
+    checked = 0
+    for k in range(1, len(cycles)):
+        d, v = ldc[k]
+        dp = ldc[k - 1][0]
+        if d in near or dp in near or lo_bad < d < lo_ok or hi_ok < d < hi_bad or lo_bad < dp < lo_ok or hi_ok < dp < hi_bad:
+            continue            # a step from an edge: either judgement may stand
+        _lockdet_level(v, vdd, int(inside(d) and inside(dp)), f"LDC n={k} off_ps={d:g} (previous {dp:g})")
+        checked += 1
+    return {"lockdet_lo_s": lo_ps * 1e-12, "lockdet_hi_s": hi_ps * 1e-12,
+            "step_lo_s": (lo_ok - lo_bad) * 1e-12, "step_hi_s": (hi_bad - hi_ok) * 1e-12, "cycles_checked": checked}
+
+
+def _lockdet_stalled_cycle(message):
+    """The deck's cycle in which ngspice stopped with 'timestep too small', or None."""
+    m = LOCKDET_STALL.search(message)
+    if not m:
+        return None
+    t_ns = float(m.group(1)) * 1e9
+    return int(math.floor((t_ns - LOCKDET_T0_NS + 0.5) / LOCKDET_TREF_NS))
+
+
+def run_lockdet(folder, corner, progress=False, sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTERN_PS):
+    """lockdet_window.sp in folder: (its output, the sweep and pattern used, ps). A run that ngspice
+    stops with 'timestep too small' on an fb edge (see the deck) runs again with that cycle's offset
+    (its sweep point's or pattern entry's) moved by LOCKDET_NUDGE_PS, at most LOCKDET_RETRIES times; a
+    stall on a cycle at offset 0, any other failure, or one retry too many raises."""
+    folder = Path(folder)
+    sweep, pattern = list(sweep_ps), list(pattern_ps)
+    for attempt in range(LOCKDET_RETRIES + 1):
+        try:
+            return _run(lockdet_deck(sweep, pattern), folder, "lockdet_window", corner), tuple(sweep), tuple(pattern)
+        except spice.SimError as error:
+            log = folder / "lockdet_window.log"
+            k = _lockdet_stalled_cycle(str(error) + (log.read_text() if log.exists() else ""))
+            if k is None or attempt == LOCKDET_RETRIES:
+                raise
+            j = k - LOCKDET_START
+            if 0 <= j < 2 * len(sweep):
+                target, index = sweep, j // 2
+            elif 0 <= j - 2 * len(sweep) < len(pattern):
+                target, index = pattern, j - 2 * len(sweep)
+            else:
+                raise
+            if target[index] == 0:
+                raise
+            target[index] = round(target[index] + LOCKDET_NUDGE_PS, 6)
+            _say(progress, f"{folder.name}: timestep too small in cycle {k}; again with {target[index]:g} ps there")
+    raise AssertionError("unreachable")
+
+
+LOCKDET_HISTORY = 2        # reference cycles that dilaro_lockdet's pd_ok covers (its two-flop history)
+
+
+def lockdet_parts(folder, corner_name, progress=False):
+    """For measure: run and read lockdet_window.sp at one corner in folder. Returns (parts, where, info):
+    parts {'lockdet_lo_s', 'lockdet_hi_s'}, where the run's description, info the side figures."""
+    corner = spice.corners()[corner_name]
+    out, sweep, pattern = run_lockdet(folder, corner, progress)
+    found = parse_lockdet(out, corner["vdd"], sweep, pattern)
+    parts = {k: found[k] for k in ("lockdet_lo_s", "lockdet_hi_s")}
+    # the block's history stage ANDs the judgements of the last two reference cycles (its header; the
+    # deck's pattern cycles check it, and parse_lockdet fails on a violation): the model's lockdet_cycles
+    parts["lockdet_cycles"] = LOCKDET_HISTORY
+    moved = sorted({d for d in sweep + pattern} - {d for d in LOCKDET_SWEEP_PS + LOCKDET_PATTERN_PS})
+    where = str(LOCKDET_DECK.relative_to(spice.ROOT)) + (f" (offsets moved to {', '.join(f'{d:g}' for d in moved)} ps)" if moved else "")
+    info = {"lockdet_step_lo_s": found["step_lo_s"], "lockdet_step_hi_s": found["step_hi_s"],
+            "lockdet_cycles_checked": found["cycles_checked"]}
+    try:
+        folder = Path(folder).resolve().relative_to(spice.ROOT)
+    except ValueError:
+        pass
+    return parts, f"{where} in {folder}", info
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -619,7 +934,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=main.__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None, help="run folder (default build/runs/blocks-CORNER)")
-    parser.add_argument("--parallel", type=int, default=2)
+    parser.add_argument("--parallel", type=int, default=1)
     parser.add_argument("--json", default=None, help="the dictionary as JSON (default OUT/blocks.json)")
     parser.add_argument("--bands", default=None, help="comma-separated band codes (default all 16)")
     parser.add_argument("--only", default=None, help="comma-separated keys (default all)")

@@ -305,7 +305,7 @@ def source_of(row, config):
         return "model (estimate: .noise and ISF)"
     if bench in ("model", "logic"):
         return "model"
-    if bench in ("loop", "match"):
+    if bench in ("loop", "match", "pump"):
         return "extracted" if "extracted" in config.cells.get(DRAWN_CELL, {}) else "schematic"
     if bench == "flow":
         return "routed netlist (OpenROAD)"

@@ -33,6 +33,7 @@ are defined.
 """
 
 import argparse
+import bisect
 import json
 import math
 import sys
@@ -45,9 +46,12 @@ from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
 
 GEARS = ("track", "acq")
-# the logic's reset values (rtl/dilaro_regs.sv): LOCK_CFG 0x03 (8-cycle windows, tol 0), GEAR_TIME 64
-LOCK_CFG_RESET = 0x03
+# the logic's reset values (rtl/dilaro_regs.sv): LOCK_CFG 0x53 (8-cycle coherence windows; the
+# acquisition time-out 2^(5 + 5) = 1024 cycles), GEAR_TIME 64 (the longest dwell), SETTLE 38 (pd_ok in
+# a row for lock: chosen with this model, the lock and gear rule in the project's blocks page)
+LOCK_CFG_RESET = 0x53
 GEAR_TIME_RESET = 64
+SETTLE_RESET = 38
 DB3 = 20 * math.log10(math.sqrt(2))        # 3.0103 dB
 
 
@@ -84,6 +88,9 @@ class Params:
     tables: dict         # band -> {"v", "f"} arrays (Hz)
     div_delay_s: float = 0.0
     kpd: dict = None     # gear -> A: PFD + pump charge per second of offset near zero (measured), or None
+    lockdet_lo_s: float = None   # the lock detector's window, fb - ref (s): pd_ok = 1 inside (lo, hi);
+    lockdet_hi_s: float = None   # None when absent (the lock rule's runs then refuse: lockdet_window())
+    lockdet_cycles: int = 1      # reference cycles the detector judges before each clk_logic edge (1 or 2)
     extra: dict = field(default_factory=dict)
     _osc: dict = field(default_factory=dict, repr=False, compare=False)
 
@@ -92,7 +99,8 @@ class Params:
 
     def to_dict(self):
         d = {k: getattr(self, k) for k in ("corner", "vdd", "fref", "vpreset", "pfd_reset_s", "r_track",
-                                            "r_acq", "c1", "c2", "r3", "c3", "c_var", "div_delay_s")}
+                                            "r_acq", "c1", "c2", "r3", "c3", "c_var", "div_delay_s",
+                                            "lockdet_lo_s", "lockdet_hi_s", "lockdet_cycles")}
         d["icp"] = {g: {k: list(map(float, t[k])) for k in ("v", "up", "dn")} for g, t in self.icp.items()}
         d["leak"], d["offset_s"], d["q_gear"] = dict(self.leak), dict(self.offset_s), dict(self.q_gear)
         if self.kpd is not None:
@@ -141,7 +149,14 @@ def load_params(source):
     Raises ModelError naming the parameter that is missing, zero or negative where it must be positive
     (POSITIVE), or non-finite; leak, offset_s and q_gear are signed (finite only); a table needs >= 2
     points, increasing v, positive f (oscillator) or non-negative magnitudes (pump), equal lengths.
-    div_delay_s is informational and optional. Keys outside the dictionary are kept in .extra.
+    div_delay_s is informational and optional. The lock detector's window, lockdet_lo_s < 0 <
+    lockdet_hi_s (fb - ref in s: the edges where its pd_ok output changes), is optional: a key absent
+    (or None) leaves its field None, and only the lock rule's runs need it (lock_run, relock_run, which
+    refuse without it, naming the missing keys: lockdet_window()); the phase-step comparison
+    (step_response, tracking gear only) and the linear figures do not. An edge that is given is checked
+    all the same: lo < 0, hi > 0 (and lo < 0 < hi with both). lockdet_cycles (1 or 2: the reference
+    cycles it judges before each clk_logic edge) is optional, 1 when absent. Keys outside the
+    dictionary are kept in .extra.
     """
     if isinstance(source, Params):
         return source
@@ -184,9 +199,17 @@ def load_params(source):
         tables[band] = {"v": v, "f": f}
     div_delay = _num(d, "div_delay_s", "", False) if "div_delay_s" in d else 0.0
     kpd = {g: _num(d.get("kpd"), g, "kpd.", True) for g in GEARS} if "kpd" in d else None
-    known = set(POSITIVE) | {"corner", "icp", "leak", "offset_s", "q_gear", "tables", "div_delay_s", "kpd"}
+    lo, hi = (_num(d, k, "", False) if d.get(k) is not None else None for k in ("lockdet_lo_s", "lockdet_hi_s"))
+    if not ((lo is None or lo < 0) and (hi is None or hi > 0)):
+        raise ModelError(f"parameters lockdet_lo_s = {lo} and lockdet_hi_s = {hi} must hold lo < 0 < hi")
+    cycles = d.get("lockdet_cycles", 1)
+    if cycles not in (1, 2) or isinstance(cycles, bool):
+        raise ModelError(f"parameter lockdet_cycles must be 1 or 2, got {cycles!r}")
+    known = set(POSITIVE) | {"corner", "icp", "leak", "offset_s", "q_gear", "tables", "div_delay_s", "kpd",
+                             "lockdet_lo_s", "lockdet_hi_s", "lockdet_cycles"}
     return Params(corner=str(d.get("corner", "")), icp=icp, leak=leak, offset_s=offset, q_gear=q_gear,
                   tables=dict(sorted(tables.items())), div_delay_s=div_delay, kpd=kpd,
+                  lockdet_lo_s=lo, lockdet_hi_s=hi, lockdet_cycles=int(cycles),
                   extra={k: v for k, v in d.items() if k not in known}, **vals)
 
 
@@ -734,91 +757,141 @@ class Loop:
 # ---------------------------------------------------------------------------------------------------
 
 class GearLogic:
-    """Python twin of the lock detect and gear timer (the rule of the logic's contract).
+    """Python twin of the lock detect and gear timer, edge for edge as rtl/dilaro_lock.sv and
+    rtl/dilaro_gear.sv run them (the logic's lock and gear rule).
 
     Clocks: clk_logic's rising edges are the reference's falling edges of every other period: with
     reference rising edges r_k (r_0 = 0 at the start), clk_logic rises at r_2m + Tref/2, m = 0, 1, ...
-    (clock_edges()). fb_cnt rises at the 1st, 3rd, 5th ... fb edge after the start. cycle(fb) takes the
-    fb edges since the previous clk_logic edge; the count of fb_cnt rising edges in a cycle reaches the
-    rule two cycles later (the two-flop synchroniser): d(m) = count(m - 2), 0 for the first two cycles.
+    (clock_edges()). cycle m is (edge m - 1, edge m]. fb_cnt rises at the 1st, 3rd, 5th ... fb edge
+    after the start. The inputs reach the rule through the logic's flops:
+      d   the fb_cnt rising edges of cycle m - 3 at edge m (dilaro_fbcount: two synchroniser flops and
+          the d flop);
+      ok  the lock detector's pd_ok pin as it stood at edge m - 2 (the two-flop synchroniser in
+          dilaro_ctrl); the pin at edge m judges the reference cycle(s) before that edge
+          (lockdet_ok()).
+    cycle(fb_edges, pd_ok) takes the fb edges of cycle m and the pin at edge m and runs the
+    pipelines; step(d, ok) is one edge with the values the rule sees (synthetic tests).
 
-    Rule, per clk_logic cycle: windows of 2^k cycles (k = LOCK_CFG[3:0], tol = LOCK_CFG[7:4]) from the
-    start of acquisition; a window is good when |sum d - 2^k| <= tol and every d == 1; the first window
-    after entering acquisition is not judged; locked rises at the end of the 2nd consecutive good
-    window; while locked a window that is not good drops locked, pulses lol, sets lol_sticky and
-    re-enters acquisition (acq = 1, the next window not judged). acq falls gear_time cycles after the
-    cycle where locked rose (acq = 1 for those gear_time cycles, 0 from the next); hold_narrow forces
-    acq = 0. step_d()/cycle() return (acq, locked) as they stand after the clk_logic edge.
+    Rule, per clk_logic edge, from the edge after the preset's release (the twin's first step):
+      coherence (frequency): windows of 2^k cycles (k = LOCK_CFG[3:0]); a window is good when every
+        d in it is 1; the first window after entering acquisition is not judged; coherent rises at
+        the end of the 2nd good window in a row;
+      phase: settle counts the cycles in a row with ok = 1 and d = 1 (saturating at 255; any other
+        cycle clears it); locked rises at the edge after one where coherent = 1 and settle >= K
+        (K = the SETTLE register, 0 acts as 1): the phase has stayed inside the detector's window
+        for K cycles in a row, with the frequency coherent; pd_ok falling while locked leaves it;
+      loss: a window that is not good while coherent clears coherent, locked and settle, pulses lol
+        (lol_sticky) and re-enters acquisition (the next window not judged);
+      gear: acq = 1 from the release; it falls at the edge after locked rises, or GEAR_TIME edges
+        after coherent rose (the longest dwell: coherent rises at edge C, acq falls at C + GEAR_TIME
+        at the latest, even if the phase never settled; GEAR_TIME 0 acts as 1); acq returns to 1 at
+        the edge after lol; hold_narrow forces acq = 0;
+      time-out: to_cnt counts the edges with locked = 0 (cleared when locked rises or is about to,
+        and by a loss); with t = LOCK_CFG[7:4] != 0, timeout pulses at the edge where to_cnt has
+        reached 2^(t + 5) - 1 (edge 2^(t + 5) after the release without lock) and timeout_sticky
+        (STATUS2[2]) is set; the logic then restarts from the search, which the twin does not follow
+        (its flags stand as they were; lock_run and relock_run end the run there without lock).
+    step()/cycle() return (acq, locked) as they stand after the edge.
     """
 
-    def __init__(self, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False):
-        self.k, self.tol = lock_cfg & 0xF, (lock_cfg >> 4) & 0xF
+    SETTLE_MAX = 255
+
+    def __init__(self, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, settle=SETTLE_RESET):
+        lock_cfg, gear_time, settle = int(lock_cfg), int(gear_time), int(settle)
+        for name, x in (("LOCK_CFG", lock_cfg), ("GEAR_TIME", gear_time), ("SETTLE", settle)):
+            if not 0 <= x <= 255:
+                raise ModelError(f"{name} is an 8-bit register, got {x}")
+        self.k = lock_cfg & 0xF
+        self.timeout_t = (lock_cfg >> 4) & 0xF
+        self.timeout_last = 2 ** (self.timeout_t + 5) - 1
+        self.timeout, self.timeout_sticky, self.to_cnt = False, False, 0
+        self.settle_k = max(1, settle)
         self.window = 2 ** self.k
-        self.gear_time = int(gear_time)
+        self.gear_time = max(1, gear_time)
         self.hold_narrow = bool(hold_narrow)
         self.lol_sticky = False
-        self.lol = False
         self.cycles = 0
         self._fb_count = 0
-        self._sync = [0, 0]
-        self._enter_acquisition()
-        self.locked = False
-
-    def _enter_acquisition(self):
-        self._acq = True
-        self.locked = False
-        self._pos = self._sum = 0
-        self._clean = True
-        self._skip = True
-        self._good_run = 0
-        self._locked_for = 0
+        self._d_pipe = [0, 0, 0]          # fb_cnt rises of cycles m-3, m-2, m-1
+        self._ok_pipe = [False, False]    # the pin at edges m-2, m-1
+        # dilaro_lock's flops (as after the release edge)
+        self.win_cyc, self.all_one, self.primed, self.good_once = 0, True, False, False
+        self.coherent, self.locked, self.lol, self.settle = False, False, False, 0
+        # dilaro_gear's flops
+        self.track, self.dwell, self._acq = False, 0, True
 
     @property
     def acq(self):
-        return False if self.hold_narrow else self._acq
+        return self._acq
 
-    def step_d(self, d):
-        """One clk_logic cycle with d fb_cnt edges (already through the synchroniser)."""
+    def step(self, d, ok):
+        """One clk_logic edge with the d and ok that the rule sees at it (after the pipelines)."""
         self.cycles += 1
-        self.lol = False
-        if self.locked:
-            self._locked_for += 1
-            if self._locked_for >= self.gear_time:
-                self._acq = False
-        self._pos += 1
-        self._sum += d
-        self._clean = self._clean and d == 1
-        if self._pos == self.window:
-            good = abs(self._sum - self.window) <= self.tol and self._clean
-            self._pos = self._sum = 0
-            self._clean = True
-            if self._skip:
-                self._skip = False
-            elif self.locked:
-                if not good:
-                    self.lol = self.lol_sticky = True
-                    self._enter_acquisition()
+        # ---- dilaro_gear: from the lock's flops as they stand before this edge ----
+        dwell_next = min(self.dwell + 1, 255)
+        if self.lol or not self.coherent:
+            track_next = False
+        elif self.track or self.locked:
+            track_next = True
+        else:
+            track_next = dwell_next >= self.gear_time
+        dwell = dwell_next if (self.coherent and not self.lol) else 0
+        acq = not self.hold_narrow and not track_next
+        # ---- dilaro_lock ----
+        lose = False
+        win_cyc, all_one, primed, good_once = self.win_cyc, self.all_one, self.primed, self.good_once
+        coherent, locked = self.coherent, self.locked
+        ones = self.all_one and d == 1
+        if self.win_cyc >= self.window - 1:
+            win_cyc, all_one = 0, True
+            if not self.primed:
+                primed = True
+            elif ones:
+                good_once = True
+                coherent = coherent or self.good_once
             else:
-                self._good_run = self._good_run + 1 if good else 0
-                if self._good_run >= 2:
-                    self.locked = True
-                    self._locked_for = 0
-        return self.acq, self.locked
+                good_once = False
+                lose = self.coherent
+        else:
+            win_cyc, all_one = self.win_cyc + 1, ones
+        settle = min(self.settle + 1, self.SETTLE_MAX) if (ok and d == 1) else 0
+        lock_now = self.coherent and self.settle >= self.settle_k
+        if lock_now:
+            locked = True
+        # the acquisition time-out
+        to_hit = (self.timeout_t != 0 and not self.locked and not lock_now and not lose
+                  and self.to_cnt >= self.timeout_last)
+        self.to_cnt = 0 if (self.locked or lock_now or lose or to_hit) else min(self.to_cnt + 1, 0xFFFFF)
+        self.timeout = to_hit
+        self.timeout_sticky = self.timeout_sticky or to_hit
+        if lose:
+            coherent = locked = primed = good_once = False
+            settle = 0
+            self.lol_sticky = True
+        self.win_cyc, self.all_one, self.primed, self.good_once = win_cyc, all_one, primed, good_once
+        self.coherent, self.locked, self.lol, self.settle = coherent, locked, lose, settle
+        self.track, self.dwell, self._acq = track_next, dwell, acq
+        return self._acq, self.locked
 
-    def cycle(self, fb_edges):
-        """One clk_logic cycle given the fb edges (times) since the previous clk_logic edge."""
+    def cycle(self, fb_edges, pd_ok):
+        """One clk_logic cycle: the fb edges (times) since the previous clk_logic edge, and the lock
+        detector's pin at this edge."""
         rises = 0
         for _ in range(len(fb_edges)):
             self._fb_count += 1
             if self._fb_count % 2 == 1:
                 rises += 1
-        d = self._sync.pop(0)
-        self._sync.append(rises)
-        return self.step_d(d)
+        d = self._d_pipe.pop(0)
+        self._d_pipe.append(rises)
+        ok = self._ok_pipe.pop(0)
+        self._ok_pipe.append(bool(pd_ok))
+        return self.step(d, ok)
 
-    def run_d(self, ds):
-        """(acq, locked) arrays for a sequence of d values (synthetic tests)."""
-        out = [self.step_d(d) for d in ds]
+    def run(self, ds, oks):
+        """(acq, locked) arrays for sequences of d and ok as the rule sees them (synthetic tests)."""
+        if len(ds) != len(oks):
+            raise ModelError("run(): ds and oks differ in length")
+        out = [self.step(d, ok) for d, ok in zip(ds, oks)]
         return np.array([a for a, _ in out]), np.array([lk for _, lk in out])
 
     @staticmethod
@@ -827,46 +900,92 @@ class GearLogic:
         return (2 * np.arange(count) + 0.5) / fref + ref_delay
 
 
+def lockdet_window(params):
+    """(lo_s, hi_s, cycles) of the lock detector for the lock rule's runs; ModelError naming the
+    window's keys that the parameters lack (load_params() leaves them None when absent)."""
+    p = load_params(params)
+    missing = [k for k in ("lockdet_lo_s", "lockdet_hi_s") if getattr(p, k) is None]
+    if missing:
+        raise ModelError(f"the lock rule needs the lock detector's window: parameter "
+                         f"{' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} missing")
+    return p.lockdet_lo_s, p.lockdet_hi_s, p.lockdet_cycles
+
+
+def lockdet_ok(ref, fb, t_clk, lo_s, hi_s, cycles=1):
+    """The lock detector's pd_ok at a clk_logic edge t_clk: 1 when, for each of the last `cycles`
+    reference edges at or before t_clk, its fb edge (the k-th fb edge paired with the k-th reference
+    edge, as the tri-state PFD pairs them) has arrived by t_clk and fb - ref lies inside (lo_s, hi_s).
+    ref, fb: the loop's edge times (s), in order. A window edge of None (absent from the parameters)
+    raises ModelError."""
+    if lo_s is None or hi_s is None:
+        raise ModelError("lockdet_ok: the lock detector's window (lockdet_lo_s, lockdet_hi_s) is missing")
+    i = bisect.bisect_right(ref, t_clk)
+    if i < cycles:
+        return False
+    for j in range(i - cycles, i):
+        if j >= len(fb) or fb[j] > t_clk:
+            return False
+        e = fb[j] - ref[j]
+        if not lo_s < e < hi_s:
+            return False
+    return True
+
+
 # ---------------------------------------------------------------------------------------------------
 # Figures of the time-domain loop
 # ---------------------------------------------------------------------------------------------------
 
 def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, tol_s=10e-12,
-             t_min=3e-6, t_after=1.5e-6, t_max=10e-6, **loop_kw):
+             t_min=3e-6, t_after=1.5e-6, t_max=10e-6, settle=SETTLE_RESET, **loop_kw):
     """Acquisition from a frequency offset through the logic's gear change.
 
     Start: the filter's three nodes at the voltage where the band gives (1 + offset) n fref, the
-    oscillator's phase and the reference aligned at t = 0, pump on, preset off, acquisition gear; the
-    GearLogic twin, fed with the fb edges per clk_logic cycle, sets acq from then on. The run lasts
-    max(t_min, gear change + t_after), at most t_max (with hold_narrow, which never changes gear, it
-    lasts t_max). The settled value is the mean of the last 20 errors; lock is the first reference edge
-    from which every error stays within tol_s of it to the end, and not before the gear change:
-    lock_time = max(that edge, the gear change), inf if the gear never changed or the final
-    in-tolerance stretch is shorter than t_after / 2.
+    oscillator's phase and the reference aligned at t = 0 (the divider released on a reference
+    edge), pump on, preset off, acquisition gear; the GearLogic twin, fed with the fb edges per
+    clk_logic cycle and the lock detector's pd_ok (lockdet_ok() on the loop's edges against the
+    parameters' window), sets acq from then on. The run lasts max(t_min, gear change + t_after), at
+    most t_max (with hold_narrow, which never changes gear, it lasts t_max). The settled value is the
+    mean of the last 20 errors; lock is the first reference edge from which every error stays within
+    tol_s of it to the end, and not before the gear change: lock_time = max(that edge, the gear
+    change), inf if the gear never changed or the final in-tolerance stretch is shorter than
+    t_after / 2, or if the logic's acquisition time-out (LOCK_CFG[7:4]) fired first (the run ends
+    there: the logic would restart from the search; timed_out). The parameters must hold the lock
+    detector's window (ModelError naming the missing
+    keys otherwise, lockdet_window()).
     """
     p = load_params(params)
+    lockdet_window(p)
     v0 = vlock(p, band, (1 + offset) * n * p.fref)
     loop = Loop(p, band, n, v0, acq=True, **loop_kw)
-    logic = GearLogic(lock_cfg, gear_time, hold_narrow)
+    logic = GearLogic(lock_cfg, gear_time, hold_narrow, settle)
     run = _closed_run(p, loop, logic, 0.5 / p.fref, t_max if hold_narrow else t_min, t_after, t_max, tol_s)
     run["v0"] = v0
     return run
 
 
 def _closed_run(p, loop, logic, t_clk, t_min, t_after, t_max, tol_s):
-    """The loop closed through the GearLogic twin from clk_logic's edge t_clk on (lock_run, relock_run)."""
-    acq, t_gear, t_end = logic.acq, None, t_min
-    acqs, lockeds, clks = [], [], []
+    """The loop closed through the GearLogic twin from clk_logic's edge t_clk on (lock_run, relock_run):
+    at each edge the loop runs to it with the gear the logic set, then the twin takes that cycle's fb
+    edges and the lock detector's pin at the edge."""
+    lo_s, hi_s, cycles = lockdet_window(p)
+    acq, t_gear, t_lock, t_end = logic.acq, None, None, t_min
+    acqs, lockeds, clks, oks = [], [], [], []
     while t_clk <= t_end:
         fbs = loop.advance(t_clk, acq=acq, en_cp=True, preset=False)
-        acq, locked = logic.cycle(fbs)
+        ok = lockdet_ok(loop._ref, loop._fb, t_clk, lo_s, hi_s, cycles)
+        acq, locked = logic.cycle(fbs, ok)
         clks.append(t_clk)
         acqs.append(acq)
         lockeds.append(locked)
+        oks.append(ok)
+        if t_lock is None and locked:
+            t_lock = t_clk
         if t_gear is None and not acq and not logic.hold_narrow:
             t_gear = t_clk
             t_end = min(t_max, max(t_min, t_gear + t_after))
         t_clk += 2 / p.fref
+        if logic.timeout:
+            break                      # the logic restarts from the search: no lock in this run
     if logic.hold_narrow:
         t_gear = 0.0
     t_ref, err = loop.phase_errors()
@@ -874,11 +993,13 @@ def _closed_run(p, loop, logic, t_clk, t_min, t_after, t_max, tol_s):
     bad = np.nonzero(np.abs(err - settled) > tol_s)[0]
     first_good = 0 if len(bad) == 0 else bad[-1] + 1
     lock = math.inf
-    if t_gear is not None and first_good < len(t_ref) and t_ref[-1] - t_ref[first_good] >= t_after / 2:
+    if (t_gear is not None and not logic.timeout_sticky and first_good < len(t_ref)
+            and t_ref[-1] - t_ref[first_good] >= t_after / 2):
         lock = max(float(t_ref[first_good]), t_gear)
-    return {"lock_time_s": lock, "t_gear_s": t_gear, "settled_s": settled, "t_ref": t_ref, "errors": err,
-            "vctrl": loop.vctrl[:len(t_ref)], "t_clk": np.array(clks), "acq": np.array(acqs),
-            "locked": np.array(lockeds), "lol_sticky": logic.lol_sticky}
+    return {"lock_time_s": lock, "t_gear_s": t_gear, "t_locked_s": t_lock, "settled_s": settled,
+            "t_ref": t_ref, "errors": err, "vctrl": loop.vctrl[:len(t_ref)], "t_clk": np.array(clks),
+            "acq": np.array(acqs), "locked": np.array(lockeds), "pd_ok": np.array(oks),
+            "lol_sticky": logic.lol_sticky, "timed_out": logic.timeout_sticky}
 
 
 # The wake from standby as rtl/dilaro_standby.sv and dilaro_seq.sv run it, in clk_logic edges from the
@@ -892,7 +1013,7 @@ WAKE_EDGES = WAKE_EDGES_TO_EN_CORE + BIAS_WAIT + PUMP_WAIT
 
 
 def relock_run(params, band, n, phase0=0.0, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, tol_s=10e-12,
-               t_min=3e-6, t_after=1.5e-6, t_max=10e-6, **loop_kw):
+               t_min=3e-6, t_after=1.5e-6, t_max=10e-6, settle=SETTLE_RESET, **loop_kw):
     """Relock from standby with the kept band code.
 
     In standby and through the wake's bias and pump waits the preset holds the filter's C1 and C2 at
@@ -907,14 +1028,16 @@ def relock_run(params, band, n, phase0=0.0, lock_cfg=LOCK_CFG_RESET, gear_time=G
 
     relock_time_s = WAKE_EDGES clk_logic periods (the pin falling just after an edge, the longest case,
     204.8 ns) + the time from the release to lock as lock_run defines it (within tol_s of the settled
-    error, to the end, and not before the gear change); inf without lock.
+    error, to the end, and not before the gear change); inf without lock. The parameters must hold
+    the lock detector's window (ModelError naming the missing keys otherwise, lockdet_window()).
     """
     p = load_params(params)
+    lockdet_window(p)
     if not 0.0 <= phase0 < 1.0:
         raise ModelError(f"phase0 must lie in [0, 1), got {phase0}")
     loop = Loop(p, band, n, p.vpreset, ref_delay=-0.5 / p.fref, acq=True, **loop_kw)
     loop.phi = phase0 * loop.n
-    logic = GearLogic(lock_cfg, gear_time, False)
+    logic = GearLogic(lock_cfg, gear_time, False, settle)
     run = _closed_run(p, loop, logic, 2 / p.fref, t_min, t_after, t_max, tol_s)
     run["t_wake_s"] = WAKE_EDGES * 2 / p.fref
     run["relock_time_s"] = run["t_wake_s"] + run["lock_time_s"]

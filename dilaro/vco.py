@@ -12,6 +12,13 @@ N_CYCLES periods after T_SETTLE. From the table f[band][vctrl] (Hz):
     band_overlap_min_pct = min_k overlap(k, k+1) / step(k, k+1) * 100
     fmin, fmax       = min and max of f over every band and control voltage
 
+f(vctrl) rises with vctrl in every band (the varactor's capacitance falls), so a band's range is set by
+its two ends, the control window's edges: range, overlap, fmin and fmax need each band at those two
+points only (ends_view), while the band search and the loop need the whole table in the bands they use
+(dilaro.blocks runs the rest at the ends alone). bounded_by_ends tells whether a band's measured points
+keep that shape (its lowest and highest frequency at the window's edges); f_pchip is the model's
+interpolation of a band's table (dilaro.model.f_at), for the band search while the block runs go on.
+
 The divider's checks against the oscillator (schematic block benches, run here because the tank's swing
 is what the divider is judged against):
 
@@ -157,6 +164,48 @@ def fmax(table):
     """Highest frequency over every band and control voltage."""
     check_table(table)
     return max(max(row.values()) for row in table.values())
+
+
+def ends_view(table, v_lo, v_hi):
+    """The table cut to each band's two window ends {band: {v_lo: f, v_hi: f}}: what range, overlap, fmin
+    and fmax need when f(vctrl) is monotone (bounded_by_ends). A band lacking either end raises."""
+    if not isinstance(table, dict) or not table:
+        raise ValueError("empty or non-dict tuning table")
+    if not v_lo < v_hi:
+        raise ValueError(f"window ends {v_lo!r}..{v_hi!r} are not a window")
+    out = {}
+    for band, row in table.items():
+        pts = {round(float(v), 6): f for v, f in row.items()}
+        missing = [v for v in (v_lo, v_hi) if round(v, 6) not in pts]
+        if missing:
+            raise ValueError(f"band {band}: no point at the window's end {missing}")
+        out[band] = {v_lo: pts[round(v_lo, 6)], v_hi: pts[round(v_hi, 6)]}
+    return check_table(out)
+
+
+def bounded_by_ends(row):
+    """True when a band's lowest and highest frequency lie at its lowest and highest control voltage
+    (either way round): its range is then its two ends'. Needs at least two finite positive points."""
+    check_table({0: row})
+    vs = sorted(row)
+    ends = {row[vs[0]], row[vs[-1]]}
+    return min(row.values()) in ends and max(row.values()) in ends
+
+
+def f_pchip(row, v):
+    """f at v of one band's table {vctrl: f}: the model's interpolation (dilaro.model.f_at): a monotone
+    cubic (PCHIP) through the points, straight lines with the end slopes beyond them."""
+    import numpy as np
+    from scipy.interpolate import PchipInterpolator
+    check_table({0: row})
+    vs = np.array(sorted(row), dtype=float)
+    fs = np.array([row[v] for v in sorted(row)], dtype=float)
+    p = PchipInterpolator(vs, fs)
+    if v < vs[0]:
+        return float(fs[0] + float(p.derivative()(vs[0])) * (v - vs[0]))
+    if v > vs[-1]:
+        return float(fs[-1] + float(p.derivative()(vs[-1])) * (v - vs[-1]))
+    return float(p(v))
 
 
 def bands_holding(table, f_target, v0=V_CENTRE, window=0.3):

@@ -2,27 +2,34 @@
 //
 // clk_logic is the reference (156.25 MHz) divided by two on its falling edge, 78.125 MHz; fb_cnt is
 // the divided feedback divided by two (78.125 MHz at lock). Both come from TSPC dividers of the
-// analog top. Everything here runs on clk_logic except the Gray counter of fb_cnt's edges.
+// analog top. Everything here runs on clk_logic except the Gray counter of fb_cnt's edges. pd_ok
+// comes from the lock detector (dilaro_lockdet): 1 when the PFD's last two reference cycles had
+// fb - ref inside its window; it is a level, steady at clk_logic's rising edges, asynchronous to the logic
+// all the same, and enters through a two-flop synchroniser.
 //
 //   dilaro_rst_sync  x2   reset synchronisers: one for clk_logic's domain, one for fb_cnt's
 //                         (asynchronous assert, release on the domain's own second edge)
 //   dilaro_fbcount        the one crossing of fb_cnt into clk_logic's domain (Gray counter, two
 //                         flops a bit), d = fb_cnt edges per clk_logic cycle, for search and lock
-//   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND
+//   dilaro_sync2          pd_ok's two-flop synchroniser
+//   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2
 //   dilaro_standby        standby pin (synchronised) OR CTRL[1]; the kept band for a wake
-//   dilaro_seq            start-up sequence, search point, standby/wake, restart, ref_oob park
+//   dilaro_seq            start-up sequence, search point, standby/wake, restart, ref_oob park,
+//                         the divider's reset (div_rst)
 //   dilaro_band_search    successive-approximation band search against clk_logic
-//   dilaro_lock           frequency and phase lock detect, loss of lock
-//   dilaro_gear           gear timer gated by lock detect, hold_narrow
+//   dilaro_lock           frequency coherence, phase settled (pd_ok K cycles in a row), loss of lock,
+//                         the acquisition time-out (a restart from the search, STATUS2[2])
+//   dilaro_gear           the gear: tracking when locked, GEAR_TIME the longest dwell, hold_narrow
 //
-// Every output to the analog blocks comes straight from a flop: band and preset, en_core, en_cp from
-// dilaro_seq, acq from dilaro_gear, sel26 from CTRL's flop; so do locked (dilaro_lock) and ref_oob
+// Every output to the analog blocks comes straight from a flop: band and preset, en_core, en_cp,
+// div_rst from dilaro_seq, acq from dilaro_gear, sel26 from CTRL's flop; so do locked (dilaro_lock) and ref_oob
 // (dilaro_seq). reg_rdata is the combinational read of the addressed register.
 module dilaro_ctrl (
     input  logic       clk_logic,
     input  logic       fb_cnt,
     input  logic       rst_n,
     input  logic       standby,
+    input  logic       pd_ok,
     input  logic       reg_we,
     input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -34,7 +41,8 @@ module dilaro_ctrl (
     output logic       en_core,
     output logic       en_cp,
     output logic       locked,
-    output logic       ref_oob
+    output logic       ref_oob,
+    output logic       div_rst
 );
 
     // ---- resets, one synchroniser per clock domain ----
@@ -49,21 +57,26 @@ module dilaro_ctrl (
         .d (d)
     );
 
+    // ---- the lock detector's level ----
+    logic pd_ok_s;
+    dilaro_sync2 u_pd_ok_sync (.clk(clk_logic), .rst_n(rst_n_logic), .d(pd_ok), .q(pd_ok_s));
+
     // ---- registers ----
     logic       enable, standby_reg, hold_narrow, band_force, restart;
     logic [3:0] band_set;
-    logic [7:0] gear_time, lock_cfg;
-    logic       lol, band_final, osc_dead, osc_too_slow, osc_too_fast;
+    logic [7:0] gear_time, lock_cfg, settle_k;
+    logic       lol, coherent, band_final, osc_dead, osc_too_slow, osc_too_fast;
+    logic       timeout, restart_any;
 
     dilaro_regs u_regs (
         .clk_logic (clk_logic), .rst_n (rst_n_logic),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .enable (enable), .standby (standby_reg), .hold_narrow (hold_narrow), .sel26 (sel26),
         .band_force (band_force), .restart (restart), .band_set (band_set),
-        .gear_time (gear_time), .lock_cfg (lock_cfg),
+        .gear_time (gear_time), .lock_cfg (lock_cfg), .settle_k (settle_k),
         .locked (locked), .search_done (band_final), .ref_oob (ref_oob), .lol (lol), .acq (acq),
         .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast),
-        .band (band)
+        .band (band), .pd_ok (pd_ok_s), .coherent (coherent), .timeout (timeout)
     );
 
     // ---- standby ----
@@ -84,29 +97,32 @@ module dilaro_ctrl (
     );
 
     // ---- sequencer ----
+    // restart: CTRL[5], a CTRL write that changes sel26 (dilaro_regs), or the acquisition time-out
     logic loop_next;
+    assign restart_any = restart | timeout;
     dilaro_seq u_seq (
         .clk_logic (clk_logic), .rst_n (rst_n_logic),
-        .enable (enable), .band_force (band_force), .band_set (band_set), .restart (restart),
+        .enable (enable), .band_force (band_force), .band_set (band_set), .restart (restart_any),
         .sleep (sleep), .band_kept (band_kept), .keep (keep), .forget (forget),
         .search_start (search_start), .search_run (search_run), .search_done (search_done),
         .search_code (search_code), .search_dead (search_dead),
         .search_too_slow (search_too_slow), .search_too_fast (search_too_fast),
         .loop_next (loop_next),
-        .band (band), .preset (preset), .en_core (en_core), .en_cp (en_cp),
+        .band (band), .preset (preset), .en_core (en_core), .en_cp (en_cp), .div_rst (div_rst),
         .band_final (band_final), .ref_oob (ref_oob),
         .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast)
     );
 
     // ---- lock detect and gear ----
     dilaro_lock u_lock (
-        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .d (d),
-        .lock_cfg (lock_cfg), .locked (locked), .lol (lol)
+        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .d (d), .pd_ok (pd_ok_s),
+        .win_k (lock_cfg[3:0]), .settle_k (settle_k), .to_k (lock_cfg[7:4]), .coherent (coherent),
+        .locked (locked), .lol (lol), .timeout (timeout)
     );
 
     dilaro_gear u_gear (
-        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .locked (locked),
-        .lol (lol), .hold_narrow (hold_narrow), .gear_time (gear_time), .acq (acq)
+        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .coherent (coherent),
+        .locked (locked), .lol (lol), .hold_narrow (hold_narrow), .gear_time (gear_time), .acq (acq)
     );
 
 endmodule

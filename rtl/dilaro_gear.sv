@@ -4,9 +4,14 @@
 // acq = 0 the tracking gear. The rule (the logic's lock and gear rule):
 //   - acq = 1 on entering acquisition: at the edge where the preset is released (run_next rises),
 //     and one cycle after a loss of lock (lol);
-//   - acq falls after GEAR_TIME consecutive clk_logic cycles with locked = 1, counted from the cycle
-//     where locked rose: locked rises at edge L, acq falls at edge L + gear_time (gear_time = 0 acts
-//     as 1); the dwell lets the wide loop finish settling its phase before the gear change;
+//   - acq falls at the edge after locked rises (dilaro_lock: the phase has stayed inside the lock
+//     detector's window for SETTLE cycles in a row, with the frequency coherent): the phase has
+//     settled, and the tracking gear takes over from a residue of a few ps;
+//   - GEAR_TIME is the longest dwell: counted from the cycle where coherent rose (the frequency
+//     coherent), acq falls GEAR_TIME edges later even if the phase never settled (coherent rises at
+//     edge C, acq falls at edge C + gear_time at the latest; gear_time = 0 acts as 1): a loop whose
+//     static phase error lies outside the detector's window still reaches the tracking gear, and
+//     locked then rises whenever the phase does settle;
 //   - hold_narrow forces acq = 0 always (from the edge after the register write); the timer keeps
 //     running underneath, so on release acq follows the lock's state;
 //   - outside the closed loop (run_next = 0: reset, off, bias and pump waits, search, standby,
@@ -17,15 +22,16 @@ module dilaro_gear (
     input  logic       clk_logic,
     input  logic       rst_n,
     input  logic       run_next,     // the closed loop runs from this edge on
+    input  logic       coherent,
     input  logic       locked,
     input  logic       lol,
     input  logic       hold_narrow,
-    input  logic [7:0] gear_time,    // dwell after lock detect, in clk_logic cycles
+    input  logic [7:0] gear_time,    // longest dwell after frequency coherence, in clk_logic cycles
     output logic       acq
 );
 
-    logic       track;               // the dwell has elapsed: tracking gear
-    logic [7:0] dwell;               // cycles that lock has held, from the cycle where it rose
+    logic       track;               // tracking gear
+    logic [7:0] dwell;               // cycles that coherence has held, from the cycle where it rose
     logic [7:0] dwell_next;
     logic [7:0] gt;
     logic       track_next;
@@ -35,8 +41,8 @@ module dilaro_gear (
 
     always_comb begin
         if (!run_next || lol)      track_next = 1'b0;
-        else if (!locked)          track_next = 1'b0;
-        else if (track)            track_next = 1'b1;
+        else if (!coherent)        track_next = 1'b0;
+        else if (track || locked)  track_next = 1'b1;
         else                       track_next = (dwell_next >= gt);
     end
 
@@ -47,7 +53,7 @@ module dilaro_gear (
             acq   <= 1'b0;
         end else begin
             track <= track_next;
-            dwell <= (run_next && !lol && locked) ? dwell_next : 8'd0;
+            dwell <= (run_next && !lol && coherent) ? dwell_next : 8'd0;
             acq   <= run_next && !hold_narrow && !track_next;
         end
     end

@@ -1,107 +1,153 @@
-// dilaro_lock: lock detect on frequency and phase together, and loss of lock.
+// dilaro_lock: lock detect on phase and frequency, and loss of lock.
 //
-// Input d (from dilaro_fbcount): the number of fb_cnt rising edges counted in fb_cnt's own domain in
-// each clk_logic cycle. clk_logic is the reference divided by two, clocked on the reference's falling
-// edge, so its rising edges fall half a reference period (3.2 ns) away from the PFD's reference
-// edges; at lock, fb_cnt's rising edges fall on reference edges, 3.2 ns from the nearest sampling
-// instant. d = 1 in every cycle therefore says that fb stayed within half a reference period of
-// phase against the sampling instants for the whole window (no slip): a phase-coherence test, far
-// finer than the count alone (one cycle slip at 4 GHz is a 0 and a 2 among the 1s).
+// Inputs, per clk_logic cycle:
+//   d     (from dilaro_fbcount) the number of fb_cnt rising edges counted in fb_cnt's own domain in a
+//         cycle. clk_logic is the reference divided by two, clocked on the reference's falling edge,
+//         so its rising edges fall half a reference period (3.2 ns) away from the PFD's reference
+//         edges; a coherent loop's fb_cnt edges fall on reference edges, 3.2 ns from the nearest
+//         sampling instant. d = 1 in every cycle says that fb stayed within half a reference period
+//         of phase against the sampling instants (no slip): the frequency coherence.
+//   pd_ok (the lock detector dilaro_lockdet through the two-flop synchroniser in dilaro_ctrl) 1 when
+//         the PFD's last two reference cycles had fb - ref inside the detector's window
+//         (schematic block runs: +-43.9 ps at tt, +-63.9 at slow, +-31.4 at fast): the phase.
 //
-// The rule (the logic's lock and gear rule, shared with the model and the logic bench):
-//   - a window is 2^k clk_logic cycles, k = lock_cfg[3:0]; tol = lock_cfg[7:4];
-//   - a window is good when |sum(d) - 2^k| <= tol AND every d in it equals 1;
-//   - the first window after entering acquisition is not judged (the preset's release or the gear's
-//     return to acquisition has just moved the loop);
-//   - locked rises at the end of the second consecutive good window;
-//   - while locked, a window that is not good drops locked and pulses lol for one cycle (the parent
-//     sets the sticky flag and the gear returns to acquisition); the window after it is again the
-//     first after entering acquisition and is not judged.
-// (With every d = 1 the sum is exactly 2^k; the count test is kept as the rule states it, and covers
-// a window whose d are all 1 but whose length was changed by a write of lock_cfg.)
+// The rule (the logic's lock and gear rule, shared with the model's twin dilaro.model.GearLogic and
+// the logic bench):
+//   - coherence: windows of 2^k clk_logic cycles, k = lock_cfg[3:0]; a window is good when every d
+//     in it equals 1; the first window after entering acquisition is not judged (the preset's
+//     release or the gear's return to acquisition has just moved the loop); coherent rises at the
+//     end of the second consecutive good window;
+//   - phase: settle counts the cycles in a row with pd_ok = 1 and d = 1 (saturating at 255; any other
+//     cycle clears it); locked rises at the edge after one where coherent = 1 and settle >= K
+//     (K = settle_k, the SETTLE register; 0 acts as 1): the phase has stayed inside the detector's
+//     window for K cycles in a row with the frequency coherent. The window (tens of ps) is far
+//     wider than the residue the gear change may leave (a few ps: the tracking gear settles a larger
+//     one slowly), so K is the acquisition gear's settling from the window's edge to that residue,
+//     chosen with the model (the register's reset value, dilaro_regs);
+//   - loss of lock: while coherent, a window that is not good clears coherent, locked and settle and
+//     pulses lol for one cycle (the parent sets the sticky flag and the gear returns to
+//     acquisition); the window after it is again the first after entering acquisition and is not
+//     judged. pd_ok falling while locked does not drop the lock (a reference phase step in the
+//     tracking gear leaves the window for a while without a slip); STATUS2 shows pd_ok as it stands.
+//   - acquisition time-out: to_cnt counts the cycles in the closed loop with locked = 0 (cleared
+//     by locked, by a loss of lock and outside the loop); when it reaches 2^(t + 5) - 1, t = to_k
+//     (LOCK_CFG[7:4]; 0: no time-out), timeout pulses for one cycle (the parent sets the sticky
+//     STATUS2 bit and restarts the loop from the search, as CTRL's restart does): a loop that never
+//     locks (a reference the search let through that the band can't reach, a static phase error
+//     outside the detector's window, a fault) does not drive the pump forever. With the release at
+//     edge 0 and no lock, timeout rises at edge 2^(t + 5) (1024 at the reset value t = 5: 13.1 us,
+//     three times the slowest lock the model gives, the fallback's 4.1 us at slow) and the
+//     sequencer leaves the loop at the next edge.
+// With every d = 1 required, the count of a window is exactly 2^k: no sum of d is kept (the count
+// test and its tolerance field are gone, and with them the adder that was the logic's critical path
+// into lol).
 //
 // Timing: run_next is the sequencer's next-state "in the closed loop" (preset released). The cycle
 // at whose edge run_next first reaches the flops is edge 0; windows are counted from the d of edge 1,
-// window n ends at edge (n + 1) x 2^k, so locked rises at edge 3 x 2^k after the preset's release
-// (24 with the reset value k = 3) when the loop is coherent from the start. run_next = 0 clears the
-// detector at once (locked falls with the leaving edge, without lol).
+// window n ends at edge (n + 1) x 2^k, so coherent rises at edge 3 x 2^k after the preset's release
+// (24 with k = 3) when the loop is coherent from the start; locked at the edge after
+// max(that edge, the K-th cycle in a row of pd_ok). run_next = 0 clears the detector at once (locked
+// falls with the leaving edge, without lol).
 module dilaro_lock (
     input  logic       clk_logic,
     input  logic       rst_n,
     input  logic       run_next,   // the closed loop runs from this edge on
     input  logic [3:0] d,
-    input  logic [7:0] lock_cfg,   // [3:0] k: window of 2^k clk_logic cycles; [7:4] count tolerance
+    input  logic       pd_ok,      // synchronised
+    input  logic [3:0] win_k,      // k: windows of 2^k clk_logic cycles
+    input  logic [7:0] settle_k,   // K: cycles in a row of pd_ok for lock (0 acts as 1)
+    input  logic [3:0] to_k,       // t: acquisition time-out 2^(t + 5) cycles; 0: none
+    output logic       coherent,
     output logic       locked,
-    output logic       lol         // one clk_logic cycle: a window missed while locked
+    output logic       lol,        // one clk_logic cycle: a window missed while coherent
+    output logic       timeout     // one clk_logic cycle: no lock within the time-out
 );
 
-    logic [3:0]  k, tol;
     logic [15:0] win_last;          // 2^k - 1
-    logic [19:0] target;            // 2^k
-    assign k        = lock_cfg[3:0];
-    assign tol      = lock_cfg[7:4];
-    assign win_last = (16'd1 << k) - 16'd1;
-    assign target   = 20'd1 << k;
+    assign win_last = (16'd1 << win_k) - 16'd1;
 
     logic        running;           // run_next seen at the previous edge: d now belongs to the loop
     logic [15:0] win_cyc;           // cycle within the window
-    logic [19:0] acc;               // edges so far in the window (2^15 cycles x 15 fits)
     logic        all_one;           // every d so far in the window was 1
     logic        primed;            // the unjudged first window has passed
     logic        good_once;         // the previous judged window was good
+    logic [7:0]  settle;            // cycles in a row with pd_ok = 1 and d = 1
 
-    logic [19:0] total, diff;
-    logic        ones, win_end, win_good;
-    assign total    = acc + {16'd0, d};
-    assign ones     = all_one && (d == 4'd1);
-    assign win_end  = (win_cyc >= win_last);
-    assign diff     = (total >= target) ? total - target : target - total;
-    assign win_good = ones && (diff <= {16'd0, tol});
+    logic [19:0] to_cnt;            // cycles in the loop without lock
+    logic [20:0] to_last;           // 2^(t + 5) - 1
+    logic        lock_now, to_hit;
+
+    logic        ones, win_end, lose, in_window;
+    logic [7:0]  kk;
+    assign ones      = all_one && (d == 4'd1);
+    assign win_end   = (win_cyc >= win_last);
+    assign lose      = running && win_end && primed && !ones && coherent;
+    assign in_window = pd_ok && (d == 4'd1);
+    assign kk        = (settle_k == 8'd0) ? 8'd1 : settle_k;
+    assign lock_now  = coherent && (settle >= kk);
+    assign to_last   = (21'd1 << ({1'b0, to_k} + 5'd5)) - 21'd1;
+    assign to_hit    = running && (to_k != 4'd0) && !locked && !lock_now && !lose
+                       && ({1'b0, to_cnt} >= to_last);
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
             running   <= 1'b0;
             win_cyc   <= 16'd0;
-            acc       <= 20'd0;
             all_one   <= 1'b1;
             primed    <= 1'b0;
             good_once <= 1'b0;
+            coherent  <= 1'b0;
             locked    <= 1'b0;
             lol       <= 1'b0;
+            settle    <= 8'd0;
+            to_cnt    <= 20'd0;
+            timeout   <= 1'b0;
         end else if (!run_next) begin
             running   <= 1'b0;
             win_cyc   <= 16'd0;
-            acc       <= 20'd0;
             all_one   <= 1'b1;
             primed    <= 1'b0;
             good_once <= 1'b0;
+            coherent  <= 1'b0;
             locked    <= 1'b0;
             lol       <= 1'b0;
+            settle    <= 8'd0;
+            to_cnt    <= 20'd0;
+            timeout   <= 1'b0;
         end else begin
             running <= 1'b1;
-            lol     <= 1'b0;
+            lol     <= lose;
+            timeout <= to_hit;
+            if (!running || locked || lock_now || lose || to_hit) to_cnt <= 20'd0;
+            else if (to_cnt != 20'hfffff)                         to_cnt <= to_cnt + 20'd1;
             if (running) begin
                 if (win_end) begin
                     win_cyc <= 16'd0;
-                    acc     <= 20'd0;
                     all_one <= 1'b1;
                     if (!primed) begin
                         primed <= 1'b1;              // first window after entering: not judged
-                    end else if (win_good) begin
+                    end else if (ones) begin
                         good_once <= 1'b1;
-                        if (good_once) locked <= 1'b1;
+                        if (good_once) coherent <= 1'b1;
                     end else begin
                         good_once <= 1'b0;
-                        if (locked) begin
-                            locked <= 1'b0;
-                            lol    <= 1'b1;
-                            primed <= 1'b0;          // back in acquisition: next window not judged
-                        end
                     end
                 end else begin
                     win_cyc <= win_cyc + 16'd1;
-                    acc     <= total;
                     all_one <= ones;
+                end
+                if (in_window) begin
+                    if (settle != 8'hff) settle <= settle + 8'd1;
+                end else begin
+                    settle <= 8'd0;
+                end
+                if (coherent && settle >= kk) locked <= 1'b1;
+                if (lose) begin
+                    coherent  <= 1'b0;
+                    locked    <= 1'b0;
+                    primed    <= 1'b0;               // back in acquisition: next window not judged
+                    good_once <= 1'b0;
+                    settle    <= 8'd0;
                 end
             end
         end

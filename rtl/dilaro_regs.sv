@@ -4,17 +4,27 @@
 //
 //   addr  name       bits                                                       reset
 //   0     CTRL       0 enable, 1 standby, 2 hold_narrow, 3 sel26, 4 band_force,  0x00
-//                    5 restart (write 1: one-cycle pulse, reads 0), 7:6 read 0
+//                    5 restart (write 1: one-cycle pulse, reads 0), 7:6 read 0;
+//                    a write that changes sel26 restarts too (the band and lock
+//                    found for one N do not hold for the other)
 //   1     BAND_SET   3:0 band used when band_force = 1; 7:4 read 0               0x08
-//   2     GEAR_TIME  acquisition dwell after lock detect, clk_logic cycles       0x40 (64)
-//   3     LOCK_CFG   3:0 k (window of 2^k cycles), 7:4 tolerance                 0x03
+//   2     GEAR_TIME  the longest acquisition dwell, clk_logic cycles from        0x40 (64)
+//                    frequency coherence (0 acts as 1)
+//   3     LOCK_CFG   3:0 k (coherence windows of 2^k cycles);                   0x53
+//                    7:4 t, the acquisition time-out: 2^(t + 5) cycles in the
+//                    loop without lock restart it from the search (t = 5: 1024
+//                    cycles, 13.1 us); t = 0: no time-out
 //   4     STATUS     read: 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky,
 //                    4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast;
 //                    write: 1 in bit 3 clears lol_sticky (other bits ignored)
 //   5     BAND       read: 3:0 band in use (the band pins); writes ignored
-//   6, 7  -          read 0; writes ignored
-// lol_sticky is set by lol (one cycle, from the lock detect); a set and a clear in the same cycle
-// leave it set. The outputs named after CTRL bits are the register's flops themselves.
+//   6     SETTLE     K: cycles in a row with the phase inside the lock           0x26 (38)
+//                    detector's window before locked rises (0 acts as 1)
+//   7     STATUS2    read: 0 pd_ok (synchronised), 1 coherent (frequency),
+//                    2 timeout_sticky (the acquisition time-out fired); 7:3 read 0;
+//                    write: 1 in bit 2 clears timeout_sticky (other bits ignored)
+// lol_sticky is set by lol (one cycle, from the lock detect), timeout_sticky by timeout (one cycle,
+// from the lock detect); for each, a set and a clear in the same cycle leave it set. The outputs named after CTRL bits are the register's flops themselves.
 module dilaro_regs (
     input  logic       clk_logic,
     input  logic       rst_n,
@@ -32,6 +42,7 @@ module dilaro_regs (
     output logic [3:0] band_set,
     output logic [7:0] gear_time,
     output logic [7:0] lock_cfg,
+    output logic [7:0] settle_k,
     // status in
     input  logic       locked,
     input  logic       search_done,
@@ -41,16 +52,23 @@ module dilaro_regs (
     input  logic       osc_dead,
     input  logic       osc_too_slow,
     input  logic       osc_too_fast,
-    input  logic [3:0] band
+    input  logic [3:0] band,
+    input  logic       pd_ok,
+    input  logic       coherent,
+    input  logic       timeout
 );
 
     localparam logic [2:0] A_CTRL = 3'd0, A_BAND_SET = 3'd1, A_GEAR_TIME = 3'd2, A_LOCK_CFG = 3'd3,
-                           A_STATUS = 3'd4, A_BAND = 3'd5;
+                           A_STATUS = 3'd4, A_BAND = 3'd5, A_SETTLE = 3'd6, A_STATUS2 = 3'd7;
+    // SETTLE's reset value: chosen with the model (docs/blocks.md, the lock and gear rule), the twin's
+    // dilaro.model.SETTLE_RESET
+    localparam logic [7:0] SETTLE_RESET = 8'd38;
 
-    logic lol_sticky;
-    logic wr_ctrl, wr_status;
-    assign wr_ctrl   = reg_we && (reg_addr == A_CTRL);
-    assign wr_status = reg_we && (reg_addr == A_STATUS);
+    logic lol_sticky, timeout_sticky;
+    logic wr_ctrl, wr_status, wr_status2;
+    assign wr_ctrl    = reg_we && (reg_addr == A_CTRL);
+    assign wr_status  = reg_we && (reg_addr == A_STATUS);
+    assign wr_status2 = reg_we && (reg_addr == A_STATUS2);
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
@@ -62,10 +80,12 @@ module dilaro_regs (
             restart     <= 1'b0;
             band_set    <= 4'd8;
             gear_time   <= 8'd64;
-            lock_cfg    <= 8'h03;
+            lock_cfg    <= 8'h53;
+            settle_k    <= SETTLE_RESET;
             lol_sticky  <= 1'b0;
+            timeout_sticky <= 1'b0;
         end else begin
-            restart <= wr_ctrl && reg_wdata[5];
+            restart <= wr_ctrl && (reg_wdata[5] || (reg_wdata[3] != sel26));
             if (wr_ctrl) begin
                 enable      <= reg_wdata[0];
                 standby     <= reg_wdata[1];
@@ -76,8 +96,11 @@ module dilaro_regs (
             if (reg_we && reg_addr == A_BAND_SET)  band_set  <= reg_wdata[3:0];
             if (reg_we && reg_addr == A_GEAR_TIME) gear_time <= reg_wdata;
             if (reg_we && reg_addr == A_LOCK_CFG)  lock_cfg  <= reg_wdata;
+            if (reg_we && reg_addr == A_SETTLE)    settle_k  <= reg_wdata;
             if (lol)                               lol_sticky <= 1'b1;
             else if (wr_status && reg_wdata[3])    lol_sticky <= 1'b0;
+            if (timeout)                           timeout_sticky <= 1'b1;
+            else if (wr_status2 && reg_wdata[2])   timeout_sticky <= 1'b0;
         end
     end
 
@@ -90,6 +113,8 @@ module dilaro_regs (
             A_STATUS:    reg_rdata = {osc_too_fast, osc_too_slow, osc_dead, acq, lol_sticky, ref_oob,
                                       search_done, locked};
             A_BAND:      reg_rdata = {4'b0000, band};
+            A_SETTLE:    reg_rdata = settle_k;
+            A_STATUS2:   reg_rdata = {5'b00000, timeout_sticky, coherent, pd_ok};
             default:     reg_rdata = 8'h00;
         endcase
     end

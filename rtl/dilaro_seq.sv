@@ -29,9 +29,21 @@
 //   band_force = 1   -> BAND_SET onto the band pins, straight to PUMP (no search);
 //   band kept        -> (wake after standby, band from an earlier search or force) straight to PUMP;
 //   otherwise        -> SEARCH; its end: PUMP with the result, or OOB.
-// PUMP -> LOOP after PUMP_WAIT. restart (CTRL[5]) from BIAS, SEARCH, PUMP, LOOP or OOB forgets the
-// kept band and goes to the search point at once (from BIAS: at the end of the bias wait); enable = 0
+// PUMP -> LOOP after PUMP_WAIT. restart (dilaro_ctrl ORs CTRL[5], a CTRL write that changes sel26 and
+// the acquisition time-out of dilaro_lock) from BIAS, SEARCH, PUMP, LOOP or OOB forgets the kept band
+// and goes to the search point at once (from BIAS: at the end of the bias wait; in SLEEP it forgets
+// the band, so the wake searches); enable = 0
 // goes to OFF from anywhere and forgets the band; sleep goes to SLEEP from anywhere while enabled.
+//
+// div_rst (a flop, active high): holds the divider (prescaler and counters) in reset. 1 while
+// en_core = 0 (OFF, SLEEP, and from reset), 0 through bias, search, the pump wait and the loop, and
+// 1 again for exactly one clk_logic cycle that ends one cycle before the preset's release: with the
+// preset falling at edge E, div_rst rises at edge E-2 and falls at edge E-1 (the edge at which the
+// pump wait's timer reaches 1). The analog side retimes that pulse onto a reference rising edge and
+// releases the divider there, so the loop starts from the phase the design sets, not from the phase
+// the divider had run to through the search and the pump wait. The pulse comes wherever PUMP leads
+// to the loop: after a search, with band_force, on a wake with the kept band, after a restart.
+// PUMP_WAIT must be at least 2 for it to fall inside the wait.
 //
 // Flags (flops): search_done rises when the band is final (the search's end, with or without
 // ref_oob, or BAND_SET taken under band_force), falls at a search's start and with enable = 0, and
@@ -68,6 +80,7 @@ module dilaro_seq #(
     output logic       preset,
     output logic       en_core,
     output logic       en_cp,
+    output logic       div_rst,
     // status (flops)
     output logic       band_final,     // STATUS search_done
     output logic       ref_oob,
@@ -154,6 +167,7 @@ module dilaro_seq #(
             preset       <= 1'b1;
             en_core      <= 1'b0;
             en_cp        <= 1'b0;
+            div_rst      <= 1'b1;
             band_final   <= 1'b0;
             ref_oob      <= 1'b0;
             osc_dead     <= 1'b0;
@@ -166,6 +180,9 @@ module dilaro_seq #(
             en_core <= (st_n == BIAS) || (st_n == SEARCH) || (st_n == PUMP) || (st_n == LOOP)
                        || (st_n == OOB);
             en_cp   <= (st_n == PUMP) || (st_n == LOOP);
+            div_rst <= !((st_n == BIAS) || (st_n == SEARCH) || (st_n == PUMP) || (st_n == LOOP)
+                         || (st_n == OOB))
+                       || ((st_n == PUMP) && (timer_n == 8'd1));
 
             if (load_force)                      band <= band_set;
             else if (search_start)               band <= 4'd8;

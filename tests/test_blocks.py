@@ -282,7 +282,13 @@ def full_parts():
     return {"vpreset": 0.9, "icp": icp, "leak": {"track": 0.0, "acq": 0.0}, "pfd_reset_s": 2.4e-10,
             "offset_s": {"track": 2e-11, "acq": 2e-12}, "kpd": {"track": 1.15e-4, "acq": 1.58e-3}, "r_track": 1.2e4, "r_acq": 3e3, "c1": 4e-11,
             "c2": 2.5e-12, "r3": 3.9e3, "c3": 5e-13, "c_var": 6e-13, "q_gear": {"vctrl": 0.0, "c1": 0.0},
-            "div_delay_s": 4.6e-10, "tables": {"7": {"v": [0.35, 1.35], "f": [3.9e9, 4.1e9]}}}
+            "div_delay_s": 4.6e-10, "tables": {"7": {"v": [0.35, 1.35], "f": [3.9e9, 4.1e9]}},
+            "lockdet_lo_s": -4.4e-11, "lockdet_hi_s": 4.4e-11, "lockdet_cycles": 2}
+
+
+def test_the_loop_bench_keys_leave_out_the_lock_detector_and_the_model_keys_hold_it():
+    assert blocks.LOCKDET_KEYS <= blocks.MODEL_KEYS and not blocks.LOCKDET_KEYS & blocks.LOOP_KEYS
+    assert "div_delay_s" not in blocks.MODEL_KEYS and blocks.LOOP_KEYS < blocks.MODEL_KEYS
 
 
 def test_assemble_holds_every_key_of_the_contract():
@@ -363,3 +369,258 @@ def test_run_refuses_output_that_voids_a_run(tmp_path, monkeypatch, line):
         blocks._run("deck", tmp_path, "deck", None)
     monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name: "MDL_X a=1\nqc = 1e-15 from= 1e-09 to= 2e-09\n")
     assert "MDL_X" in blocks._run("deck", tmp_path, "deck", None)
+
+
+# ---- the band search over tables still being run (measure's search=) -----------------------------
+
+FREF = 156.25e6
+VPRESET = 0.884679                     # blocks_cp.log's
+
+
+def band_f(band, v, bump=None):
+    """Synthetic tuning: band codes 40 MHz apart, falling with the code, 200 MHz/V; bump = (band, v, f)
+    puts one point elsewhere."""
+    if bump and bump[0] == band and abs(v - bump[1]) < 1e-9:
+        return bump[2]
+    return 4.3e9 - 40e6 * band + 200e6 * (v - 0.9)
+
+
+def fake_lab(monkeypatch, bump=None):
+    """blocks' runs without ngspice: the pump's deck prints blocks_cp.log; each band run returns the
+    synthetic points. Returns the list of (band, vctrls) in the order run."""
+    calls = []
+
+    def run(deck, folder, name, corner):
+        if name != "mdl_cp":
+            raise AssertionError(f"unexpected deck {name}")
+        return case("blocks_cp.log")
+
+    def run_band(folder, corner, band, vctrls):
+        calls.append((band, tuple(vctrls)))
+        return {v: {"f_hz": band_f(band, v, bump), "idd_a": 3e-3} for v in vctrls}
+
+    monkeypatch.setattr(blocks, "_run", run)
+    monkeypatch.setattr(blocks.vco, "run_band", run_band)
+    return calls
+
+
+def whole(bands, vs=blocks.VCTRLS, bump=None):
+    return {b: {v: band_f(b, v, bump) for v in vs} for b in bands}
+
+
+@pytest.mark.parametrize("n, path", [(25, [8, 12, 10, 9]), (26, [8, 4, 6, 5])])
+def test_search_next_asks_for_each_trial_in_the_rules_order(n, path):
+    # f at vpreset: 4.29694 GHz - 40 MHz * band; N = 25 keeps the highest code still above 3.90625 GHz, 9
+    full, asked = {}, []
+    while True:
+        codes, done = blocks.search_next(full, VPRESET, n * FREF)
+        if done:
+            break
+        assert len(codes) == 1 and codes[0] not in full
+        asked += codes
+        full.update(whole(codes))
+    assert asked == path and codes == path
+
+
+def test_search_next_with_every_table_known_needs_nothing_more():
+    codes, done = blocks.search_next(whole(range(16)), VPRESET, 26 * FREF)
+    assert done and codes == [8, 4, 6, 5]
+
+
+@pytest.mark.parametrize("targets", [(25 * FREF, 26 * FREF), (26 * FREF, 25 * FREF)])
+def test_measure_search_runs_whole_tables_on_the_paths_and_ends_elsewhere(tmp_path, monkeypatch, targets):
+    calls = fake_lab(monkeypatch)
+    info = {}
+    d = blocks.measure(tmp_path, "tt", only={"vpreset", "icp", "leak", "tables"}, progress=False, info=info,
+                       search=targets)
+    whole_bands = {4, 5, 6, 8, 9, 10, 12}
+    ends = (min(blocks.VCTRLS), max(blocks.VCTRLS))
+    assert info["table_whole_bands"] == sorted(whole_bands)
+    assert info["table_ends_bands"] == sorted(set(range(16)) - whole_bands) and info["table_ends_v"] == ends
+    assert set(d["tables"]) == {str(b) for b in range(16)}
+    for b in range(16):
+        want = blocks.VCTRLS if b in whole_bands else ends
+        assert d["tables"][str(b)]["v"] == list(want)
+        assert d["tables"][str(b)]["f"] == pytest.approx([band_f(b, v) for v in want], rel=1e-12)
+    # each band run once; the whole ones first (the search's order), then the ends
+    assert sorted(c[0] for c in calls) == list(range(16))
+    assert [c[0] for c in calls[:1]] == [8] and all(c[1] == blocks.VCTRLS for c in calls[:7])
+    assert all(c[1] == ends for c in calls[7:])
+    assert d["vpreset"] == pytest.approx(VPRESET, rel=1e-9)
+    assert "band(s) 4, 5, 6, 8, 9, 10, 12" in d["runs"]["tables"]
+
+
+def test_measure_search_runs_every_band_whole_when_a_band_peaks_inside_the_window(tmp_path, monkeypatch):
+    # band 12's f at 0.9 V above its 1.35 V end: the ends no longer bound a band's range
+    calls = fake_lab(monkeypatch, bump=(12, 0.9, 4.5e9))
+    info = {}
+    d = blocks.measure(tmp_path, "tt", only={"vpreset", "icp", "leak", "tables"}, progress=False, info=info,
+                       search=(25 * FREF,))
+    assert info["table_ends_bands"] == [] and info["table_whole_bands"] == list(range(16))
+    assert all(d["tables"][str(b)]["v"] == list(blocks.VCTRLS) for b in range(16))
+    assert len(calls) == 16 + 12          # 4 on the path, 12 at their ends, those 12 again whole
+
+
+@pytest.mark.parametrize("only", [{"icp", "tables"}, {"vpreset", "icp", "leak"}])
+def test_measure_search_needs_tables_and_vpreset(tmp_path, only):
+    with pytest.raises(blocks.BlockError):
+        blocks.measure(tmp_path, "tt", only=only, progress=False, search=(25 * FREF,))
+
+
+@pytest.mark.parametrize("targets", [(), (0.0,), (float("nan"),)])
+def test_measure_search_refuses_targets_that_are_no_frequency(tmp_path, targets):
+    with pytest.raises(blocks.BlockError):
+        blocks.measure(tmp_path, "tt", only={"vpreset", "icp", "leak", "tables"}, progress=False, search=targets)
+
+
+def test_measure_search_refuses_a_trial_outside_the_bands_asked(tmp_path, monkeypatch):
+    fake_lab(monkeypatch)
+    with pytest.raises(blocks.BlockError, match="outside"):
+        blocks.measure(tmp_path, "tt", bands=range(8), only={"vpreset", "icp", "leak", "tables"}, progress=False,
+                       search=(25 * FREF,))
+
+
+# ---- lock detector window (lockdet_window.sp) ------------------------------------------------------
+# A synthetic run: judgement inside (lo, hi) exclusive, pd_ok of each cycle the AND of its own and the
+# previous cycle's judgement, levels at the rails of vdd = 1.8 V.
+
+LKD_VDD = 1.8
+LKD_SWEEP = (0.0, 10.0, -10.0, 20.0, -20.0, 30.0, -30.0, 40.0, -40.0, 60.0, -60.0)
+LKD_PATTERN = (0.0, 60.0, 0.0, 0.0, -60.0, 0.0, 60.0, -60.0, 0.0, 0.0)
+
+
+def lockdet_text(lo, hi, sweep=LKD_SWEEP, pattern=LKD_PATTERN, judge=None, printed=None):
+    judge = judge or (lambda d: lo < d < hi)
+    cycles = blocks.lockdet_cycles(sweep, pattern)
+    level = [0.0] * len(cycles)
+    for k, d in enumerate(cycles):
+        level[k] = LKD_VDD if judge(d) and (k == 0 or judge(cycles[k - 1])) else 0.0
+    lines = [f"LDC n={k} off_ps={d:g} v={level[k]:g}" for k, d in enumerate(cycles)]
+    for j, d in enumerate(sweep):
+        v = level[blocks.LOCKDET_START + 2 * j + 1]
+        lines.append(f"LDW n={j} off_ps={d:g} ok={int(v > 0)} v={v:g} v_early={v:g} v_late={v:g}")
+    inside = [d for d in sweep if judge(d)] or [0.0]
+    hi_ok, lo_ok = max(inside), min(inside)
+    hi_bad = min([d for d in sweep if d > hi_ok] or [hi_ok])
+    lo_bad = max([d for d in sweep if d < lo_ok] or [lo_ok])
+    late, early = printed or ((hi_ok + hi_bad) / 2, (lo_ok + lo_bad) / 2)
+    lines += [f"lockdet_late_ps = {late:g}", f"lockdet_early_ps = {early:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def lockdet_parse(text, sweep=LKD_SWEEP, pattern=LKD_PATTERN):
+    return blocks.parse_lockdet(text, LKD_VDD, sweep, pattern)
+
+
+def test_lockdet_known_answer():
+    # window (-25, +35): the edges are the midpoints -25 and +35 ps, unequal so that a swap shows
+    found = lockdet_parse(lockdet_text(-25, 35))
+    assert found["lockdet_lo_s"] == pytest.approx(-25e-12, rel=1e-9, abs=0)
+    assert found["lockdet_hi_s"] == pytest.approx(35e-12, rel=1e-9, abs=0)
+    assert found["step_lo_s"] == pytest.approx(10e-12, rel=1e-9, abs=0)
+    assert found["cycles_checked"] > len(LKD_PATTERN)
+    # the mirror window: the edges swap sides and signs
+    found = lockdet_parse(lockdet_text(-35, 25))
+    assert found["lockdet_lo_s"] == pytest.approx(-35e-12, rel=1e-9, abs=0)
+    assert found["lockdet_hi_s"] == pytest.approx(25e-12, rel=1e-9, abs=0)
+    # a wider window: the steps there are 20 ps
+    found = lockdet_parse(lockdet_text(-50, 50))
+    assert found["lockdet_lo_s"] == pytest.approx(-50e-12, rel=1e-9, abs=0)
+    assert found["lockdet_hi_s"] == pytest.approx(50e-12, rel=1e-9, abs=0)
+
+
+def test_lockdet_line_order_does_not_matter():
+    text = lockdet_text(-25, 35)
+    found = lockdet_parse("\n".join(reversed(text.splitlines())) + "\n")
+    assert found["lockdet_lo_s"] == pytest.approx(-25e-12, rel=1e-9, abs=0)
+    assert found["lockdet_hi_s"] == pytest.approx(35e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: drop_lines(t, "LDW n=3 "),                              # a sweep point missing
+    lambda t: drop_lines(t, "LDC n=7 "),                              # a cycle missing
+    lambda t: t + "LDW n=3 off_ps=20 ok=1 v=1.8 v_early=1.8 v_late=1.8\n",   # a point repeated
+    lambda t: t.replace("LDW n=4 off_ps=-20 ok=1", "LDW n=4 off_ps=-20 ok=x"),   # garbled
+    lambda t: t.replace("LDW n=4 off_ps=-20 ok=1", "LDW n=4 off_ps=-20 ok=0.5"),  # not 0 or 1
+    lambda t: t.replace("LDW n=1 off_ps=10 ok=1 v=1.8 v_early=1.8", "LDW n=1 off_ps=10 ok=1 v=1.8 v_early=0.9"),  # unsettled
+    lambda t: t.replace("LDW n=1 off_ps=10 ok=1 v=1.8", "LDW n=1 off_ps=10 ok=1 v=1.2"),   # not a CMOS level
+    lambda t: drop_lines(t, "lockdet_late_ps"),                       # the deck's edge missing
+    lambda t: t.replace("lockdet_early_ps = -25", "lockdet_early_ps = -15"),   # the deck disagrees
+    lambda t: t.replace("LDC n=26 off_ps=0 v=0", "LDC n=26 off_ps=0 v=1.8"),   # history: 1 after a late cycle
+    lambda t: t.replace("LDC n=25 off_ps=60 v=0", "LDC n=25 off_ps=60 v=1.8"),  # a late cycle read inside
+    lambda t: t.replace("LDW n=2 off_ps=-10", "LDW n=2 off_ps=-12"),  # LDW and LDC offsets disagree
+    lambda t: "",
+])
+def test_lockdet_missing_or_garbled_raise(edit):
+    text = lockdet_text(-25, 35)
+    assert "LDC n=26 off_ps=0 v=0" in text and "LDC n=25 off_ps=60 v=0" in text and "lockdet_early_ps = -25" in text
+    with pytest.raises(blocks.BlockError):
+        lockdet_parse(edit(text))
+
+
+def test_lockdet_not_one_window_raises():
+    # an offset outside the window judged inside: two windows
+    with pytest.raises(blocks.BlockError):
+        lockdet_parse(lockdet_text(-25, 35, judge=lambda d: -25 < d < 35 or d == 60))
+    # the window runs past the sweep's last point
+    with pytest.raises(blocks.BlockError):
+        lockdet_parse(lockdet_text(-25, 100, judge=lambda d: -25 < d))
+    # offset 0 outside
+    with pytest.raises(blocks.BlockError):
+        lockdet_parse(lockdet_text(-25, 35, judge=lambda d: -25 < d < 35 and d != 0))
+
+
+def test_lockdet_deck_and_stall():
+    text = blocks.lockdet_deck(LKD_SWEEP, LKD_PATTERN)
+    n = len(blocks.lockdet_cycles(LKD_SWEEP, LKD_PATTERN))
+    assert n == 2 + 2 * len(LKD_SWEEP) + len(LKD_PATTERN)
+    assert f".csparam ncyc = {n}" in text and f".csparam npts = {len(LKD_SWEEP)}" in text
+    # cycle 5 holds sweep point 1 (10 ps) a second time: 1 ns + 5 x 6.4 ns + 10 ps
+    assert "{33n+10p}" in text
+    assert "compose offs values 1000 1000 1000 1000 1010 1010 990 990" in text
+    # ngspice's stall at an fb edge of cycle 4, rising or falling
+    assert blocks._lockdet_stalled_cycle("Timestep too small; time = 2.65625e-08, timestep = 6e-24") == 4
+    assert blocks._lockdet_stalled_cycle("Timestep too small; time = 2.981e-08, timestep = 6e-24") == 4
+    assert blocks._lockdet_stalled_cycle("some other error") is None
+
+
+def test_lockdet_run_retries_a_stall_once_per_count(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(deck_text, folder, name, corner):
+        calls.append(deck_text)
+        if len(calls) == 1:
+            # cycle 4 = the first of sweep point 1's two cycles
+            raise blocks.spice.SimError("ngspice failed: Timestep too small; time = 2.661e-08")
+        return "ok"
+
+    monkeypatch.setattr(blocks, "_run", fake_run)
+    out, sweep, pattern = blocks.run_lockdet(tmp_path, {}, sweep_ps=LKD_SWEEP, pattern_ps=LKD_PATTERN)
+    assert out == "ok" and len(calls) == 2
+    assert sweep[1] == pytest.approx(10.41, rel=1e-12, abs=0) and sweep[2] == -10.0 and pattern == LKD_PATTERN
+
+    def always(deck_text, folder, name, corner):
+        raise blocks.spice.SimError("ngspice failed: Timestep too small; time = 2.661e-08")
+
+    monkeypatch.setattr(blocks, "_run", always)
+    with pytest.raises(blocks.spice.SimError):
+        blocks.run_lockdet(tmp_path, {}, sweep_ps=LKD_SWEEP, pattern_ps=LKD_PATTERN)
+
+    def zero(deck_text, folder, name, corner):
+        raise blocks.spice.SimError("ngspice failed: Timestep too small; time = 1.0e-09")   # cycle 0, offset 0
+
+    monkeypatch.setattr(blocks, "_run", zero)
+    with pytest.raises(blocks.spice.SimError):
+        blocks.run_lockdet(tmp_path, {}, sweep_ps=LKD_SWEEP, pattern_ps=LKD_PATTERN)
+
+
+def test_lockdet_parts_from_the_default_sweep(monkeypatch, tmp_path):
+    # the deck's own sweep and pattern, a window of (-50, +44) ps: edges at the midpoints -48.88 and +43.88
+    text = lockdet_text(-50, 44, sweep=blocks.LOCKDET_SWEEP_PS, pattern=blocks.LOCKDET_PATTERN_PS)
+    text = text.replace(f"v={LKD_VDD:g}", f"v={blocks.spice.corners()['tt']['vdd']:g}")
+    monkeypatch.setattr(blocks, "_run", lambda deck_text, folder, name, corner: text)
+    parts, where, info = blocks.lockdet_parts(tmp_path, "tt")
+    assert parts["lockdet_lo_s"] == pytest.approx(-48.88e-12, rel=1e-9, abs=0)
+    assert parts["lockdet_hi_s"] == pytest.approx(43.88e-12, rel=1e-9, abs=0)
+    assert info["lockdet_step_hi_s"] == pytest.approx(2.5e-12, rel=1e-6, abs=0)
+    assert "lockdet_window.sp" in where

@@ -152,8 +152,11 @@ def test_acquisition_from_one_percent_locks_and_drifts_the_right_way(p, offset):
     # oscillator fast (+1 %): fb comes early, fb - ref < 0, about 1 % of a period more each period
     assert np.sign(e[0]) == -np.sign(offset)
     assert abs(e[0]) == pytest.approx(0.01 * 6.4e-9, rel=0.1)
-    # lock after 3 windows of 8 clk_logic cycles, the gear GEAR_TIME cycles later (12.8 ns a cycle)
-    assert run["t_gear_s"] is not None and run["t_gear_s"] < (24 + model.GEAR_TIME_RESET + 8) * 12.8e-9
+    # the phase settles in the window well before GEAR_TIME runs out (coherence after 3 windows of 8
+    # clk_logic cycles): the gear changes at the edge after locked (12.8 ns a cycle)
+    assert run["t_locked_s"] is not None and run["t_gear_s"] < (24 + model.GEAR_TIME_RESET) * 12.8e-9
+    assert run["t_gear_s"] == pytest.approx(run["t_locked_s"] + 12.8e-9, rel=1e-9)
+    assert run["t_locked_s"] > model.SETTLE_RESET * 12.8e-9
     assert run["lock_time_s"] < 2e-6
     assert run["lock_time_s"] >= run["t_gear_s"]
     assert run["t_ref"][-1] > run["lock_time_s"] + 1e-6
@@ -180,7 +183,12 @@ def test_relock_starts_at_vpreset_and_counts_the_wake(p, phase0):
     assert run["t_wake_s"] == pytest.approx(16 * 12.8e-9)
     assert run["relock_time_s"] == pytest.approx(run["t_wake_s"] + run["lock_time_s"])
     assert math.isfinite(run["lock_time_s"])
-    assert run["t_gear_s"] > model.GEAR_TIME_RESET * 12.8e-9
+    # the gear changes at the edge after locked (the phase settled), or GEAR_TIME after coherence
+    if run["t_locked_s"] is not None and run["t_locked_s"] < run["t_gear_s"]:
+        assert run["t_gear_s"] == pytest.approx(run["t_locked_s"] + 12.8e-9, rel=1e-9)
+    else:
+        assert run["t_gear_s"] > model.GEAR_TIME_RESET * 12.8e-9
+    assert run["t_gear_s"] > model.SETTLE_RESET * 12.8e-9
     # every filter node at vpreset at the release: with the reference first (phase0 = 0) no pulse has
     # yet reached the filter at the first reference edge, where the control voltage is sampled
     if phase0 == 0.0:
@@ -269,65 +277,297 @@ def test_phase_errors_pair_by_count(p):
 
 
 # ---------------------------------------------------------------------------------------------------
-# the lock and gear rule on synthetic d sequences
+# the lock and gear rule on synthetic d and pd_ok sequences (the values the rule sees at each edge;
+# index i is the twin's step i, edge i + 1 after the release)
 
 def first(mask):
     return int(np.argmax(mask)) if mask.any() else None
 
 
-def test_two_good_windows_lock_after_the_unjudged_one_and_gear_falls_gear_time_later():
-    acq, locked = GearLogic(0x03, 16).run_d([1] * 80)
-    assert first(locked) == 23                    # end of window 3 (cycles 16..23)
-    assert first(~acq) - first(locked) == 16
-    assert acq[:first(~acq)].all() and not acq[first(~acq):].any()
-    acq, locked = GearLogic(0x03, 5).run_d([1] * 80)
-    assert first(~acq) - first(locked) == 5
+ONES = [1] * 200
+OKS = [True] * 200
 
 
-def test_a_slip_in_a_window_keeps_it_unlocked():
-    ds = [1] * 80
-    ds[12] = 2                                      # window 2 (cycles 8..15) slips
-    acq, locked = GearLogic(0x03, 16).run_d(ds)
-    assert first(locked) == 31                      # windows 3 and 4 then lock it
-    ds = [1] * 80
-    for k in range(12, 80, 16):                     # a slip in every other window: never locks
-        ds[k] = 0
-    _, locked = GearLogic(0x03, 16).run_d(ds)
+def test_locked_needs_coherence_and_k_in_a_row_and_the_gear_falls_at_the_next_edge():
+    # coherent after step 23 (windows 8..15 and 16..23 good, 0..7 not judged); settle reaches K
+    # after step K - 1; locked at the step after both
+    g = GearLogic(0x03, 64, settle=10)
+    acq, locked = g.run(ONES, OKS)
+    assert first(locked) == 24 and g.coherent
+    assert first(~acq) == 25 and acq[:25].all() and not acq[25:].any()
+    acq, locked = GearLogic(0x03, 64, settle=40).run(ONES, OKS)
+    assert first(locked) == 40 and first(~acq) == 41
+    # SETTLE = 0 acts as 1: coherence sets the edge
+    _, locked = GearLogic(0x03, 64, settle=0).run(ONES, OKS)
+    assert first(locked) == 24
+
+
+def test_k_minus_one_in_a_row_never_locks_and_exactly_k_does():
+    k = 12
+    short = ([True] * (k - 1) + [False]) * 16
+    acq, locked = GearLogic(0x03, 255, settle=k).run(ONES[:len(short)], short)
+    assert not locked.any() and acq.all()
+    exact = [False] * 40 + [True] * k + [False] * 20
+    _, locked = GearLogic(0x03, 255, settle=k).run(ONES[:len(exact)], exact)
+    assert first(locked) == 40 + k                  # the step after the k-th
+    # a d other than 1 inside the run breaks it as a pd_ok = 0 does
+    ds = ONES[:len(exact)]
+    ds[40 + k // 2] = 2
+    _, locked = GearLogic(0x03, 255, settle=k).run(ds, exact)
     assert not locked.any()
 
 
-def test_tolerance_does_not_excuse_a_d_other_than_one():
-    ds = [1] * 40
-    ds[10], ds[11] = 2, 0                           # the sum is right, the cycles are not
-    _, locked = GearLogic(0x13, 16).run_d(ds)       # tol 1
-    assert first(locked) == 31
+def test_gear_time_is_the_longest_dwell_from_coherence():
+    never = [False] * 200
+    g = GearLogic(0x03, 40, settle=10)
+    acq, locked = g.run(ONES, never)
+    assert not locked.any() and g.coherent
+    assert first(~acq) == 23 + 40                   # coherent rose at step 23
+    acq, _ = GearLogic(0x03, 5, settle=10).run(ONES, never)
+    assert first(~acq) == 28
+    acq, _ = GearLogic(0x03, 0, settle=10).run(ONES, never)   # 0 acts as 1
+    assert first(~acq) == 24
+    # the phase settling after the dwell: locked rises, acq stays 0
+    late = [False] * 100 + [True] * 100
+    acq, locked = GearLogic(0x03, 40, settle=10).run(ONES, late)
+    assert first(locked) == 110 and not acq[63:].any()
 
 
-def test_bad_window_while_locked_drops_lock_and_returns_to_acquisition():
-    ds = [1] * 120
-    ds[50] = 0                                      # window 7 (48..55), after the gear fell at 39
-    g = GearLogic(0x03, 16)
-    acq, locked = g.run_d(ds)
-    assert locked[54] and not locked[55] and acq[55]
-    assert g.lol_sticky
-    # acquisition again: window 8 not judged, 9 and 10 good -> locked at 79, gear at 95
-    assert first(locked[56:]) + 56 == 79
-    assert first(~acq[56:]) + 56 == 95
+def test_pd_ok_dropping_while_locked_keeps_lock_and_gear():
+    oks = [True] * 60 + [False] * 100 + [True] * 40
+    g = GearLogic(0x03, 64, settle=10)
+    acq, locked = g.run(ONES, oks)
+    assert locked[24:].all() and not acq[25:].any() and not g.lol_sticky
+
+
+def test_a_bad_window_while_coherent_drops_lock_returns_to_acquisition_and_counts_k_again():
+    ds = list(ONES)
+    ds[50] = 0                                      # window 7 (48..55), after lock at 24
+    g = GearLogic(0x03, 64, settle=30)
+    acq, locked = g.run(ds, OKS)
+    assert first(locked) == 30
+    assert locked[54] and not locked[55] and g.lol_sticky
+    assert not acq[55] and acq[56]                  # acq back the step after lol
+    # acquisition again: window 56..63 not judged, coherent after 79; settle from 56 reaches 30
+    # after step 85: locked again at 86, the gear at 87
+    assert first(locked[56:]) + 56 == 86
+    assert first(~acq[56:]) + 56 == 87
+    # without a locked phase the loss comes all the same (coherent, not locked)
+    ds = list(ONES)
+    ds[50] = 2
+    g = GearLogic(0x03, 255, settle=30)
+    acq, locked = g.run(ds, [False] * 200)
+    assert not locked.any() and g.lol_sticky and acq.all()
 
 
 def test_hold_narrow_keeps_acq_at_zero():
-    acq, locked = GearLogic(0x03, 16, hold_narrow=True).run_d([1] * 60)
+    acq, locked = GearLogic(0x03, 16, hold_narrow=True, settle=10).run(ONES[:60], OKS[:60])
     assert not acq.any() and locked.any()
 
 
-def test_cycle_counts_fb_cnt_edges_with_two_cycles_of_latency():
-    g = GearLogic(0x03, 16)
-    seen = []
-    for m in range(6):
-        g.cycle([m * 1e-9, m * 1e-9 + 0.5e-9])      # two fb edges a cycle: one fb_cnt rising edge
-        seen.append(g._sum)
-    assert seen == [0, 0, 1, 2, 3, 4]
-    assert np.allclose(GearLogic.clock_edges(156.25e6, 3), [3.2e-9, 16e-9, 28.8e-9])
+def _timeouts(logic, ds, oks):
+    """The twin's steps at which timeout pulsed."""
+    out = []
+    for i, (d, ok) in enumerate(zip(ds, oks)):
+        logic.step(d, ok)
+        if logic.timeout:
+            out.append(i)
+    return out
+
+
+def test_the_acquisition_time_out_pulses_2_to_the_t_plus_5_edges_after_the_release_without_lock():
+    never = [False] * 3000
+    ones = [1] * 3000
+    # t = 1: 64 edges; the twin's step i is edge i + 1 after the release: the pulse at edge 64
+    g = GearLogic(0x13, 255, settle=10)
+    assert _timeouts(g, ones[:200], never[:200])[0] == 63 and g.timeout_sticky and not g.locked
+    # t = 2: 128 edges (a factor of 2 per step of t)
+    assert _timeouts(GearLogic(0x23, 255, settle=10), ones[:300], never[:300])[0] == 127
+    # the reset value: t = 5, 1024 edges (13.1 us)
+    assert model.LOCK_CFG_RESET >> 4 == 5 and model.LOCK_CFG_RESET & 0xF == 3
+    assert _timeouts(GearLogic(settle=10), ones[:1100], never[:1100])[0] == 1023
+    # t = 0: none
+    g = GearLogic(0x03, 255, settle=10)
+    assert _timeouts(g, ones, never) == [] and not g.timeout_sticky
+
+
+def test_a_lock_stops_the_time_out_and_a_loss_starts_it_again():
+    # locked at step 24 (coherence), inside the 64 edges: no time-out
+    g = GearLogic(0x13, 255, settle=10)
+    assert _timeouts(g, ONES, OKS) == [] and g.locked
+    # no lock, a loss of lock (a bad window while coherent at steps 48..55) restarts the count at
+    # step 55: the pulse at 55 + 64 = 119, not at 63
+    ds = [1] * 300
+    ds[50] = 0
+    never = [False] * 300
+    g = GearLogic(0x13, 255, settle=10)
+    hits = _timeouts(g, ds[:200], never[:200])
+    assert g.lol_sticky and hits[0] == 55 + 64
+    # a loss in the window before (40..47, judged at 47) moves the pulse with it
+    ds[50], ds[40] = 1, 0
+    g = GearLogic(0x13, 255, settle=10)
+    assert _timeouts(g, ds[:200], never[:200])[0] == 47 + 64
+
+
+def test_lock_run_ends_without_lock_when_the_time_out_fires(raw):
+    # the window misses both static points (acquisition +2 ps, tracking +19 ps above +1 ps): no
+    # lock; with t = 1 (64 edges) the time-out ends the run there, lock_time inf
+    d = copy.deepcopy(raw)
+    d["lockdet_hi_s"] = 1 * PS
+    run = model.lock_run(load_params(d), 9, 25, 0.01, lock_cfg=0x13)
+    assert run["timed_out"] and run["lock_time_s"] == math.inf and not run["locked"].any()
+    assert run["t_clk"][-1] == pytest.approx((2 * 63 + 0.5) / 156.25e6, rel=1e-9)
+    # with the reset value (1024 edges, 13.1 us) the 10 us run never reaches it
+    run = model.lock_run(load_params(d), 9, 25, 0.01)
+    assert not run["timed_out"]
+
+
+def test_cycle_takes_d_three_and_pd_ok_two_edges_late():
+    def settles(pin):
+        g = GearLogic(0x03, 16, settle=1)
+        out = []
+        for m in range(8):
+            # two fb edges a cycle: one fb_cnt rising edge in every cycle
+            g.cycle([m * 1e-9, m * 1e-9 + 0.5e-9], pd_ok=pin(m))
+            out.append(g.settle)
+        return out
+    # pin 1 throughout: ok reaches the rule at index 2, d = 1 at index 3 (the crossing's three flops)
+    assert settles(lambda m: True) == [0, 0, 0, 1, 2, 3, 4, 5]
+    # pin 1 from index 2 on: it reaches the rule at index 4 (two synchroniser flops)
+    assert settles(lambda m: m >= 2) == [0, 0, 0, 0, 1, 2, 3, 4]
+    assert np.allclose(GearLogic.clock_edges(156.25e6, 3), [3.2e-9, 16e-9, 28.8e-9], rtol=1e-12, atol=0)
+    with pytest.raises(ModelError):
+        GearLogic(0x03, 16, settle=256)
+
+
+# ---------------------------------------------------------------------------------------------------
+# the lock detector's output (lockdet_ok) and the window in the closed loop
+
+def test_lockdet_ok_known_answers_at_both_window_edges():
+    lo, hi = -30 * PS, 50 * PS
+    ref = [6.4e-9, 12.8e-9]
+    for e, want in ((-29.9 * PS, True), (-30.1 * PS, False), (49.9 * PS, True), (50.1 * PS, False), (0.0, True)):
+        fb = [6.4e-9, 12.8e-9 + e]
+        assert model.lockdet_ok(ref, fb, 16e-9, lo, hi) is want
+    # the fb edge not yet there at the clk_logic edge: not ok; no reference edge yet: not ok
+    assert model.lockdet_ok(ref, [6.4e-9], 16e-9, lo, hi) is False
+    assert model.lockdet_ok([], [], 3.2e-9, lo, hi) is False
+    # one cycle judged: the older reference cycle does not count; two cycles: it does
+    fb = [6.4e-9 + 200 * PS, 12.8e-9]
+    assert model.lockdet_ok(ref, fb, 16e-9, lo, hi, cycles=1) is True
+    assert model.lockdet_ok(ref, fb, 16e-9, lo, hi, cycles=2) is False
+
+
+@pytest.mark.parametrize("key, value, word", [
+    ("lockdet_lo_s", 1e-12, "lo < 0 < hi"), ("lockdet_lo_s", 0.0, "lo < 0 < hi"),
+    ("lockdet_hi_s", -1e-12, "lo < 0 < hi"), ("lockdet_hi_s", 0.0, "lo < 0 < hi"),
+    ("lockdet_hi_s", float("nan"), "lockdet_hi_s"), ("lockdet_lo_s", "abc", "lockdet_lo_s"),
+    ("lockdet_cycles", 3, "lockdet_cycles")])
+def test_the_lock_detectors_window_when_given_is_checked(raw, key, value, word):
+    d = copy.deepcopy(raw)
+    d[key] = value
+    with pytest.raises(ModelError, match=word):
+        load_params(d)
+    # an edge given alone is checked too: lo >= 0 with no hi fails
+    if key == "lockdet_lo_s" and isinstance(value, float):
+        del d["lockdet_hi_s"]
+        with pytest.raises(ModelError, match="lo < 0 < hi"):
+            load_params(d)
+
+
+def _without(raw, *keys):
+    d = copy.deepcopy(raw)
+    for key in keys:
+        if key == "lockdet_cycles":
+            d.pop(key, None)       # optional: the example set may not carry it
+        else:
+            del d[key]
+    return d
+
+
+def test_without_the_window_the_params_load_and_the_phase_step_runs(raw, p):
+    q = load_params(_without(raw, "lockdet_lo_s", "lockdet_hi_s", "lockdet_cycles"))
+    assert q.lockdet_lo_s is None and q.lockdet_hi_s is None and q.lockdet_cycles == 1
+    # the loop bench's comparison: the tracking gear's phase step needs no lock detector, and gives
+    # the same response as with the window
+    t, e = model.step_response(q, 9, 25, step_s=10 * PS, t_settle=0.3e-6, t_after=0.5e-6)
+    t1, e1 = model.step_response(p, 9, 25, step_s=10 * PS, t_settle=0.3e-6, t_after=0.5e-6)
+    assert e[0] == pytest.approx(-10 * PS, rel=0.05)
+    assert len(t) == len(t1) > 50 and np.array_equal(e, e1)
+    # a round trip through to_dict keeps the window absent
+    assert load_params(q.to_dict()).lockdet_lo_s is None
+
+
+@pytest.mark.parametrize("absent, named, not_named", [
+    (("lockdet_lo_s", "lockdet_hi_s"), ("lockdet_lo_s", "lockdet_hi_s"), ()),
+    (("lockdet_lo_s",), ("lockdet_lo_s",), ("lockdet_hi_s",)),
+    (("lockdet_hi_s",), ("lockdet_hi_s",), ("lockdet_lo_s",))])
+def test_the_lock_rules_runs_refuse_without_the_window_naming_the_keys(raw, absent, named, not_named):
+    q = load_params(_without(raw, *absent))
+    for run in (lambda: model.lock_run(q, 9, 25, 0.01), lambda: model.relock_run(q, 9, 25, 0.0),
+                lambda: model.lock_time(q, 9, 25, 0.01), lambda: model.lockdet_window(q)):
+        with pytest.raises(ModelError) as err:
+            run()
+        for key in named:
+            assert key in str(err.value)
+        for key in not_named:
+            assert key not in str(err.value)
+    # the detector's own function refuses a missing edge too
+    with pytest.raises(ModelError, match="window"):
+        model.lockdet_ok([6.4e-9], [6.4e-9], 16e-9, q.lockdet_lo_s, q.lockdet_hi_s)
+
+
+def test_the_window_given_reaches_the_lock_rule(raw, p):
+    assert model.lockdet_window(p) == (p.lockdet_lo_s, p.lockdet_hi_s, p.lockdet_cycles)
+    assert p.lockdet_lo_s < 0 < p.lockdet_hi_s
+    d = copy.deepcopy(raw)
+    d["lockdet_cycles"] = 2
+    assert model.lockdet_window(load_params(d))[2] == 2
+
+
+def test_the_closed_loops_pd_ok_is_the_window_on_its_errors(p):
+    run = model.lock_run(p, 9, 25, 0.01)
+    t_ref, err = run["t_ref"], run["errors"]
+    # the pin at each clk_logic edge judges the reference edge half a period before it
+    for t_clk, ok in zip(run["t_clk"][2:200], run["pd_ok"][2:200]):
+        j = int(np.argmin(np.abs(t_ref - (t_clk - 0.5 / p.fref))))
+        assert ok == bool(p.lockdet_lo_s < err[j] < p.lockdet_hi_s)
+    # locked rises SETTLE + 2 edges after the pin's run of ones began (two synchroniser flops, then
+    # the step after the SETTLE-th), and the gear at the edge after
+    ok = run["pd_ok"]
+    i_lock = first(run["locked"])
+    start = i_lock - model.SETTLE_RESET - 2
+    assert ok[start:i_lock - 2].all() and not ok[start - 1]
+    assert first(~run["acq"]) == i_lock + 1
+
+
+def test_a_window_that_misses_the_static_point_leaves_the_gear_to_gear_time(raw):
+    # the acquisition gear's static point is +2 ps: a window ending at +1 ps never holds it
+    d = copy.deepcopy(raw)
+    d["lockdet_hi_s"] = 1 * PS
+    run = model.lock_run(load_params(d), 9, 25, 0.01)
+    assert not run["locked"].any()
+    # coherent at the twin's step 23 (three windows of 8 from its first step, at clk_logic's edge
+    # (2 i + 1/2) / fref), acq falls GEAR_TIME steps later
+    coherent_step = 23
+    assert run["t_gear_s"] == pytest.approx((2 * (coherent_step + model.GEAR_TIME_RESET) + 0.5) / 156.25e6,
+                                            rel=1e-9)
+    # and one ending at +3 ps does: the lock comes where the phase settles, before GEAR_TIME
+    d["lockdet_hi_s"] = 3 * PS
+    run = model.lock_run(load_params(d), 9, 25, 0.01)
+    assert run["locked"].any() and run["t_gear_s"] < (2 * (24 + model.GEAR_TIME_RESET) + 0.5) / 156.25e6
+    # the lower edge likewise, with the acquisition gear's static point moved to -2 ps: a window from
+    # -1 ps misses it (the gear by GEAR_TIME; locked then rises in the tracking gear, whose static
+    # point, +19 ps, lies inside), one from -3 ps holds it (the gear at the edge after locked)
+    gear_time_edge = (2 * (coherent_step + model.GEAR_TIME_RESET) + 0.5) / 156.25e6
+    d["lockdet_hi_s"] = 40 * PS
+    d["offset_s"]["acq"] = -2 * PS
+    d["lockdet_lo_s"] = -1 * PS
+    run = model.lock_run(load_params(d), 9, 25, 0.01)
+    assert run["t_gear_s"] == pytest.approx(gear_time_edge, rel=1e-9) and run["t_locked_s"] > run["t_gear_s"]
+    d["lockdet_lo_s"] = -3 * PS
+    run = model.lock_run(load_params(d), 9, 25, 0.01)
+    assert run["t_gear_s"] == pytest.approx(run["t_locked_s"] + 12.8e-9, rel=1e-9) and run["t_gear_s"] < gear_time_edge
 
 
 def test_figures_command_prints_both_gears_and_lock_times_and_refuses_a_bad_file(tmp_path):

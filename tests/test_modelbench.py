@@ -35,3 +35,74 @@ def test_farthest_in_ratio(values):
 def test_oscillator_l_to_one_sided_s_phi():
     osc = {"l_dbc_hz": lambda f: np.full(np.shape(f), -110.0)}
     assert bench.osc_s_phi(osc, np.array([1e6]))[0] == pytest.approx(2e-11)
+
+
+# ---- noise_figures: the oscillator's runs at one N, the other N's only when it could be the worse ----
+
+def fake_noise(monkeypatch, base, l_1mhz):
+    """noise_figures without ngspice: each N's pump/filter jitter base[n] (s) plus a part that grows
+    with the oscillator spectrum used (l_1mhz[m] dBc/Hz, the oscillator of N = m). Returns the list of
+    N whose oscillator runs were made, in order, and the count of runs by deck."""
+    from types import SimpleNamespace
+    from dilaro import isf, jitter
+    made, decks = [], {}
+
+    def run(deck, folder, tag, corner):
+        decks[tag] = decks.get(tag, 0) + 1
+        return f"{tag} output"
+
+    def run_decks(folder, corner, v, runner):
+        runner("loop deck at %g" % v, folder / "noise_loop", "noise_loop")
+        runner("the reference path's deck", folder / "noise_ref", "noise_ref")
+        return int(Path(folder).name[1:]), {}, 1e-14       # (the N, as pump_on), vc3, sigma_t
+
+    def oscillator_noise(folder, corner, band, v, f_target=None, parallel=1):
+        n = round(f_target / bench.FREF)
+        made.append(n)
+        return {"l_dbc_hz": lambda f: np.full(np.shape(f), l_1mhz[n]), "l_1mhz_dbc_hz": l_1mhz[n],
+                "gamma_rms": 0.4, "gamma_dc": 0.1}
+
+    def estimate(params, band, n, pump_on, vc3, sigma_t, s_vco, t_on):
+        assert pump_on == n                                  # this N's own pump and filter runs
+        j = base[n] + 1e-3 * float(s_vco[0])
+        total = np.full(len(jitter.GRID_HZ), 1e-12)
+        return {"jitter_rms_s": j, "jitter_s": {"oscillator": 1e-3 * float(s_vco[0])}, "inband_floor_dbc_hz": -110.0,
+                "total": total, "sources": {"oscillator": total}, "loop": {"sigma_t_ref": sigma_t, "duty": 0.04}}
+
+    monkeypatch.setattr(bench.blocks, "_run", run)
+    monkeypatch.setattr(bench.model, "lock_point", lambda params, band, n: 0.8)
+    monkeypatch.setattr(jitter, "run_decks", run_decks)
+    monkeypatch.setattr(jitter, "estimate", estimate)
+    monkeypatch.setattr(isf, "oscillator_noise", oscillator_noise)
+    return SimpleNamespace(pfd_reset_s=2.4e-10), made, decks
+
+
+def figures(text):
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in text.splitlines()
+                                             if " = " in line and not line.startswith("note:"))}
+
+
+@pytest.mark.parametrize("bw, first", [({25: 1.9e6, 26: 2.2e6}, 25), ({25: 2.2e6, 26: 1.9e6}, 26)])
+def test_noise_oscillator_runs_at_the_lower_bandwidths_n_only(tmp_path, monkeypatch, capsys, bw, first):
+    other = 51 - first
+    # the other N, even with the first's oscillator, 0.02 ps below: no runs of its own
+    params, made, decks = fake_noise(monkeypatch, {first: 0.26e-12, other: 0.24e-12}, {25: -110.0, 26: -110.5})
+    bench.noise_figures(params, {25: 9, 26: 4}, tmp_path, "tt", 1, bw)
+    got = figures(capsys.readouterr().out)
+    assert made == [first]
+    assert decks == {"noise_loop": 2, "noise_ref": 1}          # the reference path's deck once for both N
+    s_first = 2 * 10 ** (-110.0 / 10 if first == 25 else -110.5 / 10)
+    assert got["jitter_rms_ps"] == pytest.approx((0.26e-12 + 1e-3 * s_first) * 1e12, rel=1e-3)
+    assert f"jitter_n{first}_ps" in got and f"jitter_n{other}_ps" not in got
+    assert got[f"jitter_n{other}_osc_of_n{first}_ps"] == pytest.approx((0.24e-12 + 1e-3 * s_first) * 1e12, rel=1e-3)
+
+
+def test_noise_other_n_gets_its_own_runs_when_it_could_be_the_worse(tmp_path, monkeypatch, capsys):
+    # N = 26 with N = 25's oscillator comes out above N = 25: its own runs, and it is the worse N
+    params, made, decks = fake_noise(monkeypatch, {25: 0.24e-12, 26: 0.26e-12}, {25: -110.0, 26: -109.0})
+    bench.noise_figures(params, {25: 9, 26: 4}, tmp_path, "tt", 1, {25: 1.9e6, 26: 2.2e6})
+    got = figures(capsys.readouterr().out)
+    assert made == [25, 26]
+    assert got["jitter_rms_ps"] == pytest.approx((0.26e-12 + 1e-3 * 2 * 10 ** -10.9) * 1e12, rel=1e-3)
+    assert got["l_vco_1mhz_dbc_hz"] == pytest.approx(-109.0, rel=1e-9)
+    assert "jitter_n25_ps" in got and "jitter_n26_ps" in got

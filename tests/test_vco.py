@@ -182,3 +182,63 @@ def test_divider_decks_fill_their_lines_and_refuse_bad_input():
         vco.tank_deck(16, 0.9)
     with pytest.raises(ValueError):
         vco.tank_deck(3, math.nan)
+
+
+# ---- each band's ends, the shape check and the model's interpolation ----
+
+def test_ends_view_keeps_the_two_ends_of_every_band():
+    table = linear_table([4.2e9, 4.1e9], 200e6)
+    table[1] = {0.3: table[1][0.3], 1.5: table[1][1.5]}        # a band run at its ends alone
+    view = vco.ends_view(table, 0.3, 1.5)
+    assert view == {0: {0.3: 4.2e9 - 120e6, 1.5: 4.2e9 + 120e6}, 1: {0.3: 4.1e9 - 120e6, 1.5: 4.1e9 + 120e6}}
+    # range and overlap from the ends equal the whole table's when f rises with vctrl
+    whole = linear_table([4.2e9, 4.1e9], 200e6)
+    assert vco.band_overlap_min_pct(view) == pytest.approx(vco.band_overlap_min_pct(whole), rel=1e-12)
+    assert vco.fmin(view) == vco.fmin(whole) and vco.fmax(view) == vco.fmax(whole)
+
+
+@pytest.mark.parametrize("ends", [(0.3, 1.4), (0.4, 1.5), (1.5, 0.3)])
+def test_ends_view_refuses_a_missing_end_or_a_reversed_window(ends):
+    with pytest.raises(ValueError):
+        vco.ends_view(linear_table([4.2e9], 200e6), *ends)
+
+
+@pytest.mark.parametrize("gain", [200e6, -200e6])
+def test_bounded_by_ends_either_sense(gain):
+    row = linear_table([4.2e9], gain, curve=-90e6)[0]          # curved but monotone over 0.3..1.5 V
+    assert vco.bounded_by_ends(row)
+
+
+@pytest.mark.parametrize("where", [0.7, 1.3])
+def test_bounded_by_ends_finds_an_interior_extreme(where):
+    row = linear_table([4.2e9], 200e6)[0]
+    row[where] = 4.2e9 + 200e6 if where == 1.3 else 4.2e9 - 200e6   # above the top end / below the bottom
+    assert not vco.bounded_by_ends(row)
+
+
+@pytest.mark.parametrize("row", [{0.9: 4e9}, {0.3: 4e9, 0.9: math.nan}, {}])
+def test_bounded_by_ends_refuses_garbled_rows(row):
+    with pytest.raises(ValueError):
+        vco.bounded_by_ends(row)
+
+
+@pytest.mark.parametrize("v", [0.2, 0.3, 0.84, 0.9, 1.45, 1.6])
+def test_f_pchip_is_the_models_interpolation(v):
+    from dilaro import model
+    row = linear_table([4.0e9], 200e6, curve=-150e6)[0]
+    params = model.load_params(dict(json_params(), tables={"9": {"v": sorted(row), "f": [row[x] for x in sorted(row)]}}))
+    assert vco.f_pchip(row, v) == pytest.approx(model.f_at(params, 9, v), rel=1e-13)
+
+
+def test_f_pchip_reads_the_curvature():
+    # the parabola's value between points differs from the straight line between them: not linear
+    row = linear_table([4.0e9], 200e6, curve=-150e6)[0]
+    straight = (row[0.7] + row[0.9]) / 2
+    assert vco.f_pchip(row, 0.8) != pytest.approx(straight, rel=1e-6)
+    assert vco.f_pchip(row, 0.8) == pytest.approx(4.0e9 + 200e6 * -0.1 - 150e6 * 0.01, rel=1e-5)
+
+
+def json_params():
+    import json
+    from pathlib import Path
+    return json.loads((Path(__file__).resolve().parent / "cases" / "model_params_example.json").read_text())

@@ -8,14 +8,15 @@
 *     .include $ROOT/benches/cosim/ctrl.inc
 *     .param dilaro_ctrl_band="+band=11"          (required: the band the bench picked, 0..15)
 *     .param dilaro_ctrl_sel26="+sel26=1"         (optional, default +sel26=0: N = 25)
-*     xlogic vdd vss clk_logic fb_cnt rst_n b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob
-*     + dilaro_ctrl
+*     xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp locked
+*     + ref_oob div_rst dilaro_ctrl
 * The deck's .param lines go after this .include (a later .param of the same name wins). Optional
 * parameters and their defaults, set below:
 *     dilaro_ctrl_sel26      "+sel26=0"
 *     dilaro_ctrl_hold       "+hold_narrow=0"   (1: the narrow-gear fallback, acq = 0 throughout)
 *     dilaro_ctrl_gear_time  "+gear_time=-1"    (-1: GEAR_TIME keeps its reset value, 64)
-*     dilaro_ctrl_lock_cfg   "+lock_cfg=-1"     (-1: LOCK_CFG keeps its reset value, 0x03)
+*     dilaro_ctrl_lock_cfg   "+lock_cfg=-1"     (-1: LOCK_CFG keeps its reset value, 0x53)
+*     dilaro_ctrl_settle     "+settle=-1"       (-1: SETTLE keeps its reset value, 38)
 *     dilaro_ctrl_standby_on  "+standby_on_ns=-1"   the standby pin (the Icarus top drives it): 1 from
 *     dilaro_ctrl_standby_off "+standby_off_ns=-1"  standby_on_ns to standby_off_ns; -1: tied to 0
 *     dilaro_ctrl_standby_ref "+standby_after_gear=0" (1: both times count from the first gear change)
@@ -34,9 +35,12 @@
 * en_core at the next edge, en_cp and the band 8 edges later (bias wait), preset released and acq up
 * 4 edges after that (pump wait), locked and the gear change by the lock and gear rule. With rst_n
 * released at time r, the edges are those of clk_logic after r: CTRL is sampled at the 3rd (E),
-* en_core at E+1, band and en_cp at E+9, preset falls and acq rises at E+13; at lock from the start,
-* locked at E+37 and acq falls at E+37+GEAR_TIME. Before E the pins hold the reset values: band 8,
-* preset 1, every enable 0, acq 0. The standby pin of dilaro_ctrl is 0 unless the standby parameters
+* en_core at E+1 (div_rst falls with it), band and en_cp at E+9, div_rst's pulse from E+11 to E+12,
+* preset falls and acq rises at E+13; with the loop coherent and pd_ok = 1 from the start, locked at
+* E+13+SETTLE+1 (E+52 at SETTLE's reset value 38) and acq falls one edge later; with pd_ok = 0
+* throughout, acq falls at E+37+GEAR_TIME (GEAR_TIME from the frequency coherence at E+37) and
+* locked stays 0. Before E the pins hold the reset values: band 8, preset 1, every enable 0, acq 0,
+* div_rst 1. The standby pin of dilaro_ctrl is 0 unless the standby parameters
 * above give it times (the standby bench, benches/standby.py; see dilaro_ctrl_cosim.sv).
 *
 * Paths: the loop deck runs in a run folder and only the deck itself has $ROOT replaced, so this file
@@ -65,8 +69,8 @@
 *     keep the step small where the logic's sampling matters.
 * One d_cosim with Icarus per ngspice run (a second instance stops the run). The ports are one input
 * and one output vector, in the order that dilaro_ctrl_cosim.sv documents:
-*     in  [clk_logic fb_cnt rst_n]
-*     out [b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob]
+*     in  [clk_logic fb_cnt rst_n pd_ok]
+*     out [b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob div_rst]
 
 .include ../../build/cosim/ctrl_paths.spice
 
@@ -74,23 +78,27 @@
 .param dilaro_ctrl_hold="+hold_narrow=0"
 .param dilaro_ctrl_gear_time="+gear_time=-1"
 .param dilaro_ctrl_lock_cfg="+lock_cfg=-1"
+.param dilaro_ctrl_settle="+settle=-1"
 .param dilaro_ctrl_standby_on="+standby_on_ns=-1"
 .param dilaro_ctrl_standby_off="+standby_off_ns=-1"
 .param dilaro_ctrl_standby_ref="+standby_after_gear=0"
 
-.subckt dilaro_ctrl vdd vss clk_logic fb_cnt rst_n b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob
+.subckt dilaro_ctrl vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob div_rst
 
 * input cells
 xin_clk clk_logic vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_1
 xin_fb  fb_cnt    vss vss vdd vdd fb_b  sky130_fd_sc_hd__buf_1
 xin_rst rst_n     vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_1
+xin_pd  pd_ok     vss vss vdd vdd pd_b  sky130_fd_sc_hd__buf_1
 
 * analog -> events -> Icarus -> events -> analog
-aadc   [clk_b fb_b rst_b] [d_clk d_fb d_rst] dilaro_ctrl_adc
-alogic [d_clk d_fb d_rst]
-+      [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_locked d_ref_oob] dilaro_ctrl_logic
-adac   [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_locked d_ref_oob]
-+      [b3_q b2_q b1_q b0_q acq_q preset_q sel26_q en_core_q en_cp_q locked_q ref_oob_q] dilaro_ctrl_dac
+aadc   [clk_b fb_b rst_b pd_b] [d_clk d_fb d_rst d_pd] dilaro_ctrl_adc
+alogic [d_clk d_fb d_rst d_pd]
++      [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_locked d_ref_oob d_div_rst]
++      dilaro_ctrl_logic
+adac   [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_locked d_ref_oob d_div_rst]
++      [b3_q b2_q b1_q b0_q acq_q preset_q sel26_q en_core_q en_cp_q locked_q ref_oob_q div_rst_q]
++      dilaro_ctrl_dac
 
 * output cells
 xout_b3      b3_q      vss vss vdd vdd b3      sky130_fd_sc_hd__buf_2
@@ -104,11 +112,12 @@ xout_en_core en_core_q vss vss vdd vdd en_core sky130_fd_sc_hd__buf_2
 xout_en_cp   en_cp_q   vss vss vdd vdd en_cp   sky130_fd_sc_hd__buf_2
 xout_locked  locked_q  vss vss vdd vdd locked  sky130_fd_sc_hd__buf_2
 xout_ref_oob ref_oob_q vss vss vdd vdd ref_oob sky130_fd_sc_hd__buf_2
+xout_div_rst div_rst_q vss vss vdd vdd div_rst sky130_fd_sc_hd__buf_2
 
 .model dilaro_ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=53p fall_delay=53p
 .model dilaro_ctrl_logic d_cosim simulation="ivlng" delay=103p
 + sim_args=[{dilaro_ctrl_vvp} {dilaro_ctrl_band} {dilaro_ctrl_sel26} {dilaro_ctrl_hold}
-+           {dilaro_ctrl_gear_time} {dilaro_ctrl_lock_cfg} {dilaro_ctrl_standby_on}
++           {dilaro_ctrl_gear_time} {dilaro_ctrl_lock_cfg} {dilaro_ctrl_settle} {dilaro_ctrl_standby_on}
 +           {dilaro_ctrl_standby_off} {dilaro_ctrl_standby_ref}]
 .model dilaro_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=47p t_fall=47p
 

@@ -7,21 +7,28 @@ Dilaro ctrl co-simulation test: the whole logic (dilaro_ctrl) in Icarus under ng
 *   fb_cnt     78.125 MHz, a quarter period (3.2 ns) after clk_logic: the phase of a locked loop,
 *              half a reference period from clk_logic's rising edges, so d = 1 in every cycle
 *   rst_n      released at 5 ns
+*   pd_ok      the lock detector's level: 0 (the phase outside its window) until 592 ns, 1 from then
+*              (3.2 ns after clk_logic's edge at 588.8 ns, where the detector changes it)
 * and passes the loop bench's register settings as the transistor loop bench does, through ctrl.inc's
-* string parameters: band 11 (band_force), sel26 = 1, GEAR_TIME = 20, LOCK_CFG left at its reset
-* value (0x03: windows of 8, tol 0).
+* string parameters: band 11 (band_force), sel26 = 1, GEAR_TIME = 20, LOCK_CFG and SETTLE left at
+* their reset values (0x53: windows of 8, the acquisition time-out 1024 cycles; SETTLE 38).
 *
 * Known answers (clk_logic edge numbers after rst_n rises: 12.8 ns is the 1st): the register driver's
 * CTRL write is sampled at the 3rd edge, E = 38.4 ns; then
 *   sel26 rises at E (CTRL's flop)                         38.4 ns
-*   en_core rises at E+1                                   51.2 ns
+*   en_core rises, div_rst falls at E+1                    51.2 ns
 *   en_cp rises and the band pins go 8 -> 11 at E+9        153.6 ns
+*   div_rst's pulse from E+11 to E+12                      179.2 to 192.0 ns
 *   preset falls and acq rises at E+13                     204.8 ns
-*   locked rises at E+13+24 (3 windows of 8)               512.0 ns
-*   acq falls at E+37+20 (GEAR_TIME)                       768.0 ns
+*   coherent (frequency) at E+13+24 (3 windows of 8)       512.0 ns
+*   acq falls at E+37+20 (GEAR_TIME, the longest dwell:
+*   the phase is not yet settled, locked stays 0)          768.0 ns
+*   locked rises at E+84: pd_ok sampled at edge 47, through
+*   the synchroniser at 48, SETTLE = 38 in a row from 49
+*   to 86, locked at the next edge (87); acq stays 0       1113.6 ns
 * each plus the output path's delay (adc_bridge 53 ps on clk_logic, d_cosim 103 ps, dac_bridge 47 ps,
 * the kit buffer): an event counts as right within 1 ns after its edge. Before E the pins hold the
-* reset values (band 8, preset 1, enables 0, acq 0, locked 0); ref_oob stays 0 throughout.
+* reset values (band 8, preset 1, enables 0, acq 0, locked 0, div_rst 1); ref_oob stays 0 throughout.
 
 .include header.spice
 .include cells.spice
@@ -38,8 +45,10 @@ vss vss 0 0
 vclk clk_logic 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 vfb fb_cnt 0 pulse(0 {vdd} {tclk/4} 50p 50p {tclk/2-50p} {tclk})
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
+vpd pd_ok 0 pwl(0 0 592n 0 592.05n {vdd})
 
-xlogic vdd vss clk_logic fb_cnt rst_n b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob dilaro_ctrl
+xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob div_rst
++ dilaro_ctrl
 
 * loads on the outputs: a few gate inputs and wire
 cb3 b3 0 20f
@@ -53,8 +62,9 @@ cenc en_core 0 10f
 cenp en_cp 0 10f
 clk locked 0 5f
 coob ref_oob 0 5f
+cdrst div_rst 0 10f
 
-.tran 10p 850n 0 20p
+.tran 10p 1170n 0 20p
 
 .control
 run
@@ -69,6 +79,7 @@ meas tran en_core_30 find v(en_core) at=30n
 meas tran en_cp_30 find v(en_cp) at=30n
 meas tran acq_30 find v(acq) at=30n
 meas tran locked_30 find v(locked) at=30n
+meas tran div_rst_30 find v(div_rst) at=30n
 * the start-up, in order
 meas tran t_sel26 when v(sel26)=$&vh rise=1 td=1n
 meas tran t_en_core when v(en_core)=$&vh rise=1 td=1n
@@ -79,21 +90,33 @@ meas tran t_preset when v(preset)=$&vh fall=1 td=1n
 meas tran t_acq_rise when v(acq)=$&vh rise=1 td=1n
 meas tran t_locked when v(locked)=$&vh rise=1 td=1n
 meas tran t_acq_fall when v(acq)=$&vh fall=1 td=1n
-meas tran b3_end find v(b3) at=840n
-meas tran b2_end find v(b2) at=840n
-meas tran b1_end find v(b1) at=840n
-meas tran b0_end find v(b0) at=840n
-meas tran oob_max max v(ref_oob) from=1n to=850n
-meas tran en_core_min min v(en_core) from=60n to=850n
-meas tran en_cp_min min v(en_cp) from=160n to=850n
-meas tran locked_min min v(locked) from=520n to=850n
-meas tran acq_max_end max v(acq) from=775n to=850n
+meas tran t_drst_fall1 when v(div_rst)=$&vh fall=1 td=1n
+meas tran t_drst_rise when v(div_rst)=$&vh rise=1 td=1n
+meas tran t_drst_fall2 when v(div_rst)=$&vh fall=2 td=1n
+meas tran drst_max_run max v(div_rst) from=200n to=1170n
+meas tran drst_max_wait max v(div_rst) from=60n to=175n
+meas tran b3_end find v(b3) at=1160n
+meas tran b2_end find v(b2) at=1160n
+meas tran b1_end find v(b1) at=1160n
+meas tran b0_end find v(b0) at=1160n
+meas tran oob_max max v(ref_oob) from=1n to=1170n
+meas tran en_core_min min v(en_core) from=60n to=1170n
+meas tran en_cp_min min v(en_cp) from=160n to=1170n
+meas tran locked_max_wait max v(locked) from=30n to=1109n
+meas tran locked_min min v(locked) from=1119n to=1170n
+meas tran acq_max_end max v(acq) from=775n to=1170n
 * each miss adds one
 let misses = 0
 if b3_30 < vh | b2_30 > vh | b1_30 > vh | b0_30 > vh
   let misses = misses + 1
 end
-if preset_30 < vh | en_core_30 > vh | en_cp_30 > vh | acq_30 > vh | locked_30 > vh
+if preset_30 < vh | en_core_30 > vh | en_cp_30 > vh | acq_30 > vh | locked_30 > vh | div_rst_30 < vh
+  let misses = misses + 1
+end
+if t_drst_fall1 < 51.2e-9 | t_drst_fall1 > 52.2e-9 | t_drst_rise < 179.2e-9 | t_drst_rise > 180.2e-9
+  let misses = misses + 1
+end
+if t_drst_fall2 < 192e-9 | t_drst_fall2 > 193e-9 | drst_max_run > vh | drst_max_wait > vh
   let misses = misses + 1
 end
 if t_sel26 < 38.4e-9 | t_sel26 > 39.4e-9
@@ -114,7 +137,7 @@ end
 if t_acq_rise < 204.8e-9 | t_acq_rise > 205.8e-9
   let misses = misses + 1
 end
-if t_locked < 512e-9 | t_locked > 513e-9
+if t_locked < 1113.6e-9 | t_locked > 1114.6e-9 | locked_max_wait > vh
   let misses = misses + 1
 end
 if t_acq_fall < 768e-9 | t_acq_fall > 769e-9

@@ -7,8 +7,10 @@
 // significant bit of the output port; the order below is the order of the nets in
 // benches/cosim/ctrl.inc.
 //
-//   din  = {clk_logic, fb_cnt, rst_n}
-//   dout = {band[3:0], acq, preset, sel26, en_core, en_cp, locked, ref_oob}
+//   din  = {clk_logic, fb_cnt, rst_n, pd_ok}
+//   dout = {band[3:0], acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst}
+// pd_ok is the lock detector's level (dilaro_lockdet in the analog top), div_rst the divider's reset
+// (1 while en_core = 0, and one clk_logic cycle ending one cycle before the preset's release).
 //
 // The register driver is bench code standing for the host, not part of the IP. It takes its settings
 // at run time as vvp plusargs: ngspice's ivlng passes every sim_args string after the .vvp's path to
@@ -21,6 +23,7 @@
 //   +hold_narrow=0|1 CTRL.hold_narrow (the narrow-gear fallback); default 0
 //   +gear_time=N    GEAR_TIME, 0..255; -1 (the default) leaves its reset value
 //   +lock_cfg=N     LOCK_CFG, 0..255; -1 (the default) leaves its reset value
+//   +settle=N       SETTLE (the lock's K), 0..255; -1 (the default) leaves its reset value
 //   +standby_on_ns=T, +standby_off_ns=U   the standby pin (bench code standing for the host's pin):
 //                   1 from T to U ns, 0 otherwise; -1 (the default for both) keeps it at 0 throughout
 //   +standby_after_gear=0|1   1: T and U count from the logic's first gear change (acq's first fall
@@ -28,9 +31,10 @@
 // A missing +band, or a value out of range, stops the run with $fatal (no default band is guessed).
 // Writes, one a clk_logic cycle, driven just after a rising edge so that the next edge samples them:
 // CTRL (enable | band_force | sel26 | hold_narrow) at the 3rd rising edge after rst_n rises (the
-// logic's reset synchroniser lets go at the 2nd), then BAND_SET, GEAR_TIME, LOCK_CFG. CTRL goes first
-// to save three cycles of transistor time: BAND_SET is read only at the end of the bias wait (8
-// cycles after enable), GEAR_TIME and LOCK_CFG only once the preset lets go (12 cycles after it).
+// logic's reset synchroniser lets go at the 2nd), then BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE. CTRL
+// goes first to save cycles of transistor time: BAND_SET is read only at the end of the bias wait (8
+// cycles after enable), GEAR_TIME, LOCK_CFG and SETTLE only once the preset lets go (12 cycles after
+// it).
 // reg_rdata is not read.
 //
 // The standby pin: 0 unless +standby_on_ns is given (then the loop bench's run is the one it was with
@@ -51,20 +55,21 @@
 // logic's output events line up with ngspice's time points.
 `timescale 1ps / 1ps
 module dilaro_ctrl_cosim (
-    input  logic [2:0]  din,
-    output logic [10:0] dout
+    input  logic [3:0]  din,
+    output logic [11:0] dout
 );
 
-    logic clk_logic, fb_cnt, rst_n;
-    assign clk_logic = (din[2] === 1'b1);
-    assign fb_cnt    = (din[1] === 1'b1);
-    assign rst_n     = din[0];
+    logic clk_logic, fb_cnt, rst_n, pd_ok;
+    assign clk_logic = (din[3] === 1'b1);
+    assign fb_cnt    = (din[2] === 1'b1);
+    assign rst_n     = din[1];
+    assign pd_ok     = (din[0] === 1'b1);     // a level: x (between the thresholds) reads 0
 
     // ---------------- register driver (bench code: stands for the host) ----------------
-    integer     arg_band, arg_sel26, arg_hold, arg_gear, arg_lock;
+    integer     arg_band, arg_sel26, arg_hold, arg_gear, arg_lock, arg_settle;
     integer     arg_sb_on, arg_sb_off, arg_sb_gear;
     logic [7:0] ctrl_word;
-    string      gear_txt, lock_txt;
+    string      gear_txt, lock_txt, settle_txt;
 
     initial begin
         if (!$value$plusargs("band=%d", arg_band))
@@ -75,6 +80,7 @@ module dilaro_ctrl_cosim (
         if (!$value$plusargs("hold_narrow=%d", arg_hold))  arg_hold  = 0;
         if (!$value$plusargs("gear_time=%d", arg_gear))    arg_gear  = -1;
         if (!$value$plusargs("lock_cfg=%d", arg_lock))     arg_lock  = -1;
+        if (!$value$plusargs("settle=%d", arg_settle))     arg_settle = -1;
         if (!$value$plusargs("standby_on_ns=%d", arg_sb_on))       arg_sb_on   = -1;
         if (!$value$plusargs("standby_off_ns=%d", arg_sb_off))     arg_sb_off  = -1;
         if (!$value$plusargs("standby_after_gear=%d", arg_sb_gear)) arg_sb_gear = 0;
@@ -83,15 +89,17 @@ module dilaro_ctrl_cosim (
             $fatal(1, "dilaro_ctrl_cosim: +standby_on_ns=T +standby_off_ns=U need 0 <= T < U (or both -1), +standby_after_gear 0 or 1");
         if (arg_sel26 < 0 || arg_sel26 > 1 || arg_hold < 0 || arg_hold > 1)
             $fatal(1, "dilaro_ctrl_cosim: +sel26 and +hold_narrow take 0 or 1");
-        if (arg_gear < -1 || arg_gear > 255 || arg_lock < -1 || arg_lock > 255)
-            $fatal(1, "dilaro_ctrl_cosim: +gear_time and +lock_cfg take -1 (reset value) or 0..255");
+        if (arg_gear < -1 || arg_gear > 255 || arg_lock < -1 || arg_lock > 255 || arg_settle < -1 || arg_settle > 255)
+            $fatal(1, "dilaro_ctrl_cosim: +gear_time, +lock_cfg and +settle take -1 (reset value) or 0..255");
         ctrl_word = 8'h01 | 8'h10 | (arg_sel26 ? 8'h08 : 8'h00) | (arg_hold ? 8'h04 : 8'h00);
         gear_txt = "reset value";
         lock_txt = "reset value";
         if (arg_gear >= 0) gear_txt = $sformatf("%0d", arg_gear);
         if (arg_lock >= 0) lock_txt = $sformatf("0x%02h", arg_lock);
-        $display("dilaro_ctrl_cosim: band_force, BAND_SET = %0d, sel26 = %0d, hold_narrow = %0d, GEAR_TIME %s, LOCK_CFG %s",
-                 arg_band, arg_sel26, arg_hold, gear_txt, lock_txt);
+        settle_txt = "reset value";
+        if (arg_settle >= 0) settle_txt = $sformatf("%0d", arg_settle);
+        $display("dilaro_ctrl_cosim: band_force, BAND_SET = %0d, sel26 = %0d, hold_narrow = %0d, GEAR_TIME %s, LOCK_CFG %s, SETTLE %s",
+                 arg_band, arg_sel26, arg_hold, gear_txt, lock_txt, settle_txt);
         if (arg_sb_on >= 0)
             $display("dilaro_ctrl_cosim: standby pin 1 from %0d to %0d ns%s", arg_sb_on, arg_sb_off,
                      arg_sb_gear ? " after the first gear change" : "");
@@ -118,6 +126,7 @@ module dilaro_ctrl_cosim (
                 4'd2: begin reg_we <= 1'b1; reg_addr <= 3'd1; reg_wdata <= 8'(arg_band); end
                 4'd3: if (arg_gear >= 0) begin reg_we <= 1'b1; reg_addr <= 3'd2; reg_wdata <= 8'(arg_gear); end
                 4'd4: if (arg_lock >= 0) begin reg_we <= 1'b1; reg_addr <= 3'd3; reg_wdata <= 8'(arg_lock); end
+                4'd5: if (arg_settle >= 0) begin reg_we <= 1'b1; reg_addr <= 3'd6; reg_wdata <= 8'(arg_settle); end
                 default: ;
             endcase
         end
@@ -125,7 +134,7 @@ module dilaro_ctrl_cosim (
 
     // ---------------- the logic ----------------
     logic [3:0] band;
-    logic       acq, preset, sel26, en_core, en_cp, locked, ref_oob;
+    logic       acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst;
 
     // ---------------- the standby pin (bench code: stands for the host's pin) ----------------
     logic standby_pin = 1'b0;
@@ -154,12 +163,12 @@ module dilaro_ctrl_cosim (
     end
 
     dilaro_ctrl u_ctrl (
-        .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby_pin),
+        .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby_pin), .pd_ok (pd_ok),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
-        .en_cp (en_cp), .locked (locked), .ref_oob (ref_oob)
+        .en_cp (en_cp), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
     );
 
-    assign dout = {band, acq, preset, sel26, en_core, en_cp, locked, ref_oob};
+    assign dout = {band, acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst};
 
 endmodule

@@ -13,6 +13,11 @@
 //     WOBBLE exactly clk_logic's rate in the mean, but its rising edges alternate 150 ps before and
 //            150 ps after clk_logic's rising edges: the count per window is right, the phase is not
 //     STOP   held low (a dead oscillator)
+//   pd_ok    : a stand-in for the lock detector, set 3.2 ns after each clk_logic rising edge (where
+//            the analog block changes it, at the reference's rising edges), in one of these modes:
+//     PD_FOLLOW 1 while fb_cnt has the locked phase (LOCKED, or AUTO with preset = 0), else 0
+//     PD_ONE / PD_ZERO held at 1 / 0
+//     PD_GAP  pd_gap_ones cycles of 1, then one cycle of 0, repeated (runs shorter than K)
 // Outputs are sampled 100 ps after every rising clk_logic edge; an edge's number is the count of
 // rising edges since time 0, so "rose at edge X" means the flop changed at edge X. Register writes
 // are driven at the falling edge before the rising edge that samples them; write() returns that
@@ -27,21 +32,28 @@ module tb_rtl;
     localparam real STEP = 0.009;
     localparam int  W    = 512;
     localparam int  SEARCH_CYC = 5 * (16 + 512);    // the search module's five trials
+    localparam int  K_RESET = 38;                   // SETTLE's reset value (rtl/dilaro_regs.sv)
+    // locked after entering acquisition (edge 0) with the loop coherent and pd_ok = 1 throughout:
+    // coherent at 24 (three windows of 8), settle = K at K, locked at the edge after both
+    function automatic integer lock_after(input integer kk);
+        return (kk + 1 > 25) ? kk + 1 : 25;
+    endfunction
 
     // ---------------- DUT ----------------
     logic       clk_logic = 1'b0, fb_cnt = 1'b0, rst_n = 1'b1, standby = 1'b0;   // rst_n falls in reset_dut
+    logic       pd_ok = 1'b0;
     logic       reg_we = 1'b0;
     logic [2:0] reg_addr = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic [7:0] reg_rdata;
     logic [3:0] band;
-    logic       acq, preset, sel26, en_core, en_cp, locked, ref_oob;
+    logic       acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst;
 
     dilaro_ctrl dut (
-        .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby),
+        .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby), .pd_ok (pd_ok),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
-        .en_cp (en_cp), .locked (locked), .ref_oob (ref_oob)
+        .en_cp (en_cp), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
     );
 
     always #(TCLK / 2.0) clk_logic = ~clk_logic;
@@ -84,9 +96,27 @@ module tb_rtl;
         end
     end
 
+    // ---------------- pd_ok stand-in ----------------
+    typedef enum int {PD_FOLLOW, PD_ONE, PD_ZERO, PD_GAP} pd_mode_t;
+    pd_mode_t pd_mode = PD_FOLLOW;
+    integer   pd_gap_ones = 1;
+    integer   pd_gap_pos = 0;
+    always @(posedge clk_logic) begin
+        #(3200.0);
+        case (pd_mode)
+            PD_ONE:  pd_ok = 1'b1;
+            PD_ZERO: pd_ok = 1'b0;
+            PD_GAP: begin
+                pd_ok = (pd_gap_pos < pd_gap_ones);
+                pd_gap_pos = (pd_gap_pos >= pd_gap_ones) ? 0 : pd_gap_pos + 1;
+            end
+            default: pd_ok = (fb_mode == LOCKED || (fb_mode == AUTO && preset === 1'b0));
+        endcase
+    end
+
     // ---------------- monitor ----------------
     integer cyc = 0;
-    localparam int NS = 6;       // 0 en_core, 1 en_cp, 2 preset, 3 acq, 4 locked, 5 ref_oob
+    localparam int NS = 7;       // 0 en_core, 1 en_cp, 2 preset, 3 acq, 4 locked, 5 ref_oob, 6 div_rst
     integer t_rise [NS];
     integer t_fall [NS];
     integer n_rise [NS];
@@ -102,7 +132,8 @@ module tb_rtl;
             2: return preset;
             3: return acq;
             4: return locked;
-            default: return ref_oob;
+            5: return ref_oob;
+            default: return div_rst;
         endcase
     endfunction
 
@@ -164,11 +195,12 @@ module tb_rtl;
         #(1300);
         rst_n = 1'b0;
         standby = 1'b0;
+        pd_mode = PD_FOLLOW;
         reg_we = 1'b0;
         #(1000);
         check("reset: outputs at their reset values while rst_n = 0 (before any clock edge)",
               en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1 && acq === 1'b0 &&
-              locked === 1'b0 && ref_oob === 1'b0 && band === 4'd8 && sel26 === 1'b0);
+              locked === 1'b0 && ref_oob === 1'b0 && band === 4'd8 && sel26 === 1'b0 && div_rst === 1'b1);
         repeat (2) @(posedge clk_logic);
         #(3100);
         rst_n = 1'b1;
@@ -210,9 +242,11 @@ module tb_rtl;
         rd(3'd0, v); check($sformatf("regs: CTRL resets to 0x00 (read 0x%02h)", v), v == 8'h00);
         rd(3'd1, v); check($sformatf("regs: BAND_SET resets to 0x08 (read 0x%02h)", v), v == 8'h08);
         rd(3'd2, v); check($sformatf("regs: GEAR_TIME resets to 64 (read %0d)", v), v == 8'd64);
-        rd(3'd3, v); check($sformatf("regs: LOCK_CFG resets to 0x03 (read 0x%02h)", v), v == 8'h03);
+        rd(3'd3, v); check($sformatf("regs: LOCK_CFG resets to 0x53 (k 3, time-out t 5; read 0x%02h)", v), v == 8'h53);
         rd(3'd4, v); check($sformatf("regs: STATUS after reset 0x00 (read 0x%02h)", v), v == 8'h00);
         rd(3'd5, v); check($sformatf("regs: BAND after reset 8 (read %0d)", v), v == 8'd8);
+        rd(3'd6, v); check($sformatf("regs: SETTLE resets to %0d (read %0d)", K_RESET, v), v == 8'(K_RESET));
+        rd(3'd7, v); check($sformatf("regs: STATUS2 after reset 0x00 (read 0x%02h)", v), v == 8'h00);
         wr(3'd1, 8'hF5); rd(3'd1, v); check($sformatf("regs: BAND_SET keeps bits 3:0 (0xF5 -> 0x%02h)", v), v == 8'h05);
         wr(3'd2, 8'hA7); rd(3'd2, v); check($sformatf("regs: GEAR_TIME write/read 0xA7 (0x%02h)", v), v == 8'hA7);
         wr(3'd3, 8'h5C); rd(3'd3, v); check($sformatf("regs: LOCK_CFG write/read 0x5C (0x%02h)", v), v == 8'h5C);
@@ -222,8 +256,9 @@ module tb_rtl;
         wr(3'd0, 8'h00);
         check("regs: sel26 pin falls with CTRL[3]", sel26 === 1'b0);
         wr(3'd5, 8'h03); rd(3'd5, v); check("regs: BAND ignores writes", v == 8'd8);
-        rd(3'd6, v); check("regs: address 6 reads 0", v == 8'h00);
-        rd(3'd7, v); check("regs: address 7 reads 0", v == 8'h00);
+        wr(3'd6, 8'hC3); rd(3'd6, v); check($sformatf("regs: SETTLE write/read 0xC3 (0x%02h)", v), v == 8'hC3);
+        wr(3'd7, 8'hFF); rd(3'd7, v); check($sformatf("regs: STATUS2 ignores writes (0x%02h)", v), v == 8'h00);
+        check("regs: div_rst = 1 (divider held) while CTRL.enable = 0", div_rst === 1'b1);
         check("regs: no analog enable while CTRL.enable = 0", en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1);
 
         // ================= dilaro_fbcount (the crossing) =================
@@ -264,20 +299,23 @@ module tb_rtl;
 
         // ================= dilaro_seq: forced band, start-up order and timing =================
         reset_dut();
-        fb_mode = AUTO; r0 = 1.0;
+        fb_mode = LOCKED; pd_mode = PD_ONE;
         wr(3'd1, 8'd11);
         write(3'd0, EN | FORCE, e);
         run(112);
-        $display("seq: enable at edge %0d; en_core %0d, en_cp %0d, preset fall %0d, acq rise %0d, locked %0d, acq fall %0d",
-                 e, t_rise[0], t_rise[1], t_fall[2], t_rise[3], t_rise[4], t_fall[3]);
+        $display("seq: enable at edge %0d; en_core %0d, en_cp %0d, preset fall %0d, acq rise %0d, locked %0d, acq fall %0d; div_rst fell %0d rose %0d (%0d rises)",
+                 e, t_rise[0], t_rise[1], t_fall[2], t_rise[3], t_rise[4], t_fall[3], t_fall[6], t_rise[6], n_rise[6]);
         check("seq: en_core rises at E+1", t_rise[0] == e + 1);
+        check($sformatf("div_rst: released with en_core, one pulse at E+11..E+12, two edges before the preset's release (rose %0d fell %0d)",
+              t_rise[6], t_fall[6]), n_rise[6] == 1 && t_rise[6] == e + 11 && t_fall[6] == e + 12 && div_rst === 1'b0);
         check("seq: en_cp rises at E+9 (BIAS_WAIT = 8)", t_rise[1] == e + 9);
         check("seq: preset falls at E+13 (PUMP_WAIT = 4) and acq rises with it", t_fall[2] == e + 13 && t_rise[3] == e + 13);
         check("seq: band_force puts BAND_SET on the pins, no search (one band change)", band === 4'd11 && n_band_changes == 1);
         rd(3'd4, v);
         check($sformatf("seq: STATUS search_done = 1 with a forced band (STATUS 0x%02h)", v), v[1] == 1'b1);
-        check("lock: locked rises 3 windows of 8 after the preset's release (E+37)", t_rise[4] == e + 13 + 24);
-        check("gear: acq falls GEAR_TIME = 64 after locked (E+101)", t_fall[3] == t_rise[4] + 64);
+        check($sformatf("lock: with pd_ok = 1 throughout, locked rises at E+13+%0d (coherent at +24, SETTLE = %0d in a row) (E+%0d)",
+              lock_after(K_RESET), K_RESET, t_rise[4] - e), t_rise[4] == e + 13 + lock_after(K_RESET));
+        check("gear: acq falls at the edge after locked rises", t_fall[3] == t_rise[4] + 1);
         check("gear: one acquisition only, no lol", n_rise[3] == 1 && lol_pulses == 0);
 
         // ================= dilaro_lock / dilaro_gear: loss of lock and relock =================
@@ -291,10 +329,14 @@ module tb_rtl;
               t_fall[4] > 0 && lol_pulses == 1 && v[3] == 1'b1 && v[0] == 1'b0);
         check("gear: acq back to 1 one edge after locked falls", t_rise[3] == t_fall[4] + 1);
         at = t_fall[4];
-        run(92);
+        run(K_RESET + 12);
         $display("lock: lost at %0d, relocked at %0d, acq fell at %0d", at, t_rise[4], t_fall[3]);
-        check("lock: relock 3 windows after the loss (unjudged window first)", t_rise[4] == at + 24);
-        check("gear: acq falls 64 after the relock", t_fall[3] == t_rise[4] + 64);
+        // fb_cnt's first edge in the locked phase falls in cycle X+2 (the FREE clock ends its period
+        // first), which the lock detect sees at X+5 (the crossing's three cycles): SETTLE counts from
+        // there, and locked rises at X+4+K+1 (coherence, from the unjudged window, at X+24)
+        check($sformatf("lock: relock %0d after the loss (SETTLE counted again from the first coherent cycle)", K_RESET + 5),
+              t_rise[4] == at + K_RESET + 5);
+        check("gear: acq falls at the edge after the relock", t_fall[3] == t_rise[4] + 1);
         wr(3'd4, 8'h08); rd(3'd4, v);
         check($sformatf("regs: writing 1 to STATUS[3] clears lol_sticky (STATUS 0x%02h)", v), v[3] == 1'b0 && v[0] == 1'b1);
 
@@ -325,20 +367,190 @@ module tb_rtl;
         wr(3'd0, EN | FORCE);
         run(3);
         check("gear: releasing hold_narrow after the dwell keeps tracking (acq = 0)", acq === 1'b0);
+        // GEAR_TIME, the longest dwell: the phase never inside the window (pd_ok = 0), the frequency
+        // coherent from the release P: coherent at P+24, acq falls at P+24+GEAR_TIME, locked stays 0
+        pd_mode = PD_ZERO; fb_mode = LOCKED;
         clear_records();
         write(3'd0, EN | FORCE | RESTART, e);
         run(100);
-        check($sformatf("gear: GEAR_TIME = 40 (acq fell %0d after locked)", t_fall[3] - t_rise[4]), t_fall[3] - t_rise[4] == 40);
+        rd(3'd7, v);
+        check($sformatf("gear: GEAR_TIME = 40 from coherence with pd_ok = 0: acq fell at P+%0d, locked never, STATUS2 0x%02h",
+              t_fall[3] - t_fall[2], v), t_fall[3] == t_fall[2] + 24 + 40 && n_rise[4] == 0 && locked === 1'b0 && v == 8'h02);
         check($sformatf("seq: restart with band_force: preset at R+1, released at R+5 (R+%0d, R+%0d), en_core kept",
               t_rise[2] - e, t_fall[2] - e), t_rise[2] == e + 1 && t_fall[2] == e + 5 && t_fall[0] < 0);
+        check($sformatf("div_rst: the restart's pulse at R+3..R+4 (rose R+%0d, fell R+%0d), en_core kept",
+              t_rise[6] - e, t_fall[6] - e), n_rise[6] == 1 && t_rise[6] == e + 3 && t_fall[6] == e + 4);
+        // the phase settles later, in the tracking gear: locked rises, acq stays 0, no lol
+        clear_records();
+        pd_mode = PD_ONE;
+        t0 = cyc;
+        run(K_RESET + 8);
+        check($sformatf("lock: the phase settling after GEAR_TIME's change: locked at +%0d (pd_ok from +0: SETTLE + 3), acq kept 0, no lol",
+              t_rise[4] - t0), t_rise[4] == t0 + K_RESET + 3 && n_rise[3] == 0 && acq === 1'b0 && lol_pulses == 0);
         wr(3'd2, 8'd0);
+        pd_mode = PD_ZERO;
         wr(3'd0, EN | FORCE | RESTART);
         clear_records();
         run(60);
-        check($sformatf("gear: GEAR_TIME = 0 acts as 1 (acq fell %0d after locked)", t_fall[3] - t_rise[4]), t_fall[3] - t_rise[4] == 1);
+        check($sformatf("gear: GEAR_TIME = 0 acts as 1 (acq fell at P+%0d, coherent at P+24)", t_fall[3] - t_fall[2]),
+              t_fall[3] == t_fall[2] + 25);
+        // a short GEAR_TIME ahead of the phase: acq falls first, locked later
+        wr(3'd2, 8'd4);
+        pd_mode = PD_ONE;
+        wr(3'd0, EN | FORCE | RESTART);
+        clear_records();
+        run(60);
+        check($sformatf("gear: GEAR_TIME = 4 ends before the phase settles: acq fell at P+%0d (P+28), locked at P+%0d (P+%0d)",
+              t_fall[3] - t_fall[2], t_rise[4] - t_fall[2], lock_after(K_RESET)),
+              t_fall[3] == t_fall[2] + 28 && t_rise[4] == t_fall[2] + lock_after(K_RESET) && n_rise[3] == 1);
+        pd_mode = PD_FOLLOW;
         write(3'd0, EN | FORCE | HOLD, e);
         run(2);
         check("gear: hold_narrow set while acquiring drops acq at the next edge", acq === 1'b0);
+
+        // ================= dilaro_lock: the phase (pd_ok) =================
+        // The loop coherent (fb_cnt in the locked phase) throughout; only pd_ok moves. P = the
+        // preset's release.
+        reset_dut();
+        fb_mode = LOCKED; pd_mode = PD_GAP; pd_gap_ones = K_RESET - 1;   // runs of K-1, then a 0
+        wr(3'd1, 8'd6); wr(3'd2, 8'd255);
+        write(3'd0, EN | FORCE, e);
+        run(13 + 4 * K_RESET + 30);
+        rd(3'd7, v);
+        check($sformatf("lock: runs of SETTLE - 1 cycles with pd_ok = 1 never lock (%0d cycles; STATUS2 coherent %0d)",
+              4 * K_RESET + 30, v[1]), n_rise[4] == 0 && locked === 1'b0 && v[1] == 1'b1 && acq === 1'b1);
+        // exactly SETTLE in a row: locked. Three cycles of 0 first, then the pattern from its first 1.
+        pd_mode = PD_ZERO;
+        run(4);
+        @(negedge clk_logic);
+        pd_mode = PD_GAP; pd_gap_ones = K_RESET; pd_gap_pos = 0;
+        t0 = cyc;                                    // the pin is 1 from edge t0 + 1 + 3.2 ns
+        run(K_RESET + 8);
+        check($sformatf("lock: a run of exactly SETTLE = %0d cycles locks (locked at +%0d, expected +%0d)", K_RESET,
+              t_rise[4] - t0, K_RESET + 4), t_rise[4] == t0 + K_RESET + 4 && acq === 1'b0 && t_fall[3] == t_rise[4] + 1);
+        // pd_ok falling while locked: no loss of lock, STATUS2 shows it
+        pd_mode = PD_ZERO;
+        clear_records();
+        run(100);
+        rd(3'd7, v);
+        check($sformatf("lock: pd_ok = 0 while locked keeps the lock and the gear (lol %0d, STATUS2 0x%02h)", lol_pulses, v),
+              locked === 1'b1 && acq === 1'b0 && lol_pulses == 0 && n_rise[3] == 0 && v == 8'h02);
+        // the synchroniser: the pin set just after edge m reaches STATUS2 after edge m + 2
+        t0 = cyc;
+        pd_mode = PD_ONE;
+        run(1);
+        rd(3'd7, v); at = v[0];
+        run(1);
+        rd(3'd7, v);
+        check($sformatf("pd_ok: two-flop synchroniser: 0 after the 1st edge, 1 after the 2nd (%0d, %0d)", at, v[0]),
+              at == 0 && v[0] == 1'b1);
+        // a loss of lock clears the phase count: SETTLE in a row again after the unjudged window
+        pd_mode = PD_ONE;
+        fb_mode = FREE; fb_ratio = 1.25;
+        clear_records();
+        wait_sig(4, 1'b0, 40, at);
+        fb_mode = LOCKED;
+        run(K_RESET + 12);
+        check($sformatf("lock: after a loss, locked again at +%0d (expected +%0d as above), acq fell the edge after",
+              t_rise[4] - at, K_RESET + 5), lol_pulses == 1 && t_rise[4] == at + K_RESET + 5 && t_fall[3] == t_rise[4] + 1);
+        // SETTLE written: 40 in a row, and 0 acting as 1 (coherence then sets the edge: P+25)
+        wr(3'd6, 8'd40);
+        write(3'd0, EN | FORCE | RESTART, e);
+        clear_records();
+        run(60);
+        check($sformatf("lock: SETTLE = 40 locks at P+41 (P+%0d)", t_rise[4] - t_fall[2]), t_rise[4] == t_fall[2] + 41);
+        wr(3'd6, 8'd0);
+        write(3'd0, EN | FORCE | RESTART, e);
+        clear_records();
+        run(40);
+        check($sformatf("lock: SETTLE = 0 acts as 1: locked with coherence at P+25 (P+%0d)", t_rise[4] - t_fall[2]), t_rise[4] == t_fall[2] + 25);
+        pd_mode = PD_FOLLOW;
+
+        // ================= dilaro_lock: the acquisition time-out (LOCK_CFG[7:4]) =================
+        // The loop coherent, the phase never inside the window (pd_ok = 0): no lock. P = the
+        // preset's release; with t = LOCK_CFG[7:4] the time-out pulses at P + 2^(t + 5), the
+        // sequencer restarts at the next edge (as CTRL's restart: band_force -> the pump wait with
+        // BAND_SET, else the search) and STATUS2[2] is set until written 1.
+        reset_dut();
+        fb_mode = LOCKED; pd_mode = PD_ZERO;
+        wr(3'd1, 8'd6); wr(3'd2, 8'd255); wr(3'd3, 8'h13);          // t = 1: 64 cycles
+        write(3'd0, EN | FORCE, e);
+        run(13 + 64 + 3);
+        rd(3'd7, v);
+        check($sformatf("timeout: t = 1, no lock: the preset rises again at P+65 (P+%0d), released at P+69 with BAND_SET, STATUS2[2] set (0x%02h), no lol",
+              t_rise[2] - t_fall[2], v), t_rise[2] == e + 13 + 65 && v[2] == 1'b1 && lol_pulses == 0 && n_rise[4] == 0);
+        run(4);
+        check($sformatf("timeout: the restart's release at P+69 (preset fell at E+%0d), band 6 kept, acq up again", t_fall[2] - e),
+              t_fall[2] == e + 13 + 69 && band === 4'd6 && acq === 1'b1 && div_rst === 1'b0);
+        run(75);
+        rd(3'd7, v);
+        check($sformatf("timeout: it fires again 64 cycles after each release (%0d releases; STATUS2 0x%02h)", n_rise[3], v),
+              n_rise[3] == 3 && v[2] == 1'b1);
+        wr(3'd7, 8'h04); rd(3'd7, v);
+        check($sformatf("timeout: writing 1 to STATUS2[2] clears timeout_sticky (0x%02h)", v), v[2] == 1'b0);
+        // t = 0: no time-out
+        wr(3'd3, 8'h03);
+        write(3'd0, EN | FORCE | RESTART, e);
+        wr(3'd7, 8'h04);
+        clear_records();
+        run(1200);
+        rd(3'd7, v);
+        check($sformatf("timeout: t = 0 has none: one release in 1200 cycles, no lock, acq by GEAR_TIME (STATUS2 0x%02h)", v),
+              n_rise[2] == 0 && n_rise[3] == 1 && acq === 1'b0 && preset === 1'b0 && v[2] == 1'b0 && locked === 1'b0);
+        // the reset value, t = 5: 1024 cycles
+        wr(3'd3, 8'h53);
+        write(3'd0, EN | FORCE | RESTART, e);
+        clear_records();
+        run(1040);
+        rd(3'd7, v);
+        check($sformatf("timeout: reset value t = 5: preset rises again at P+1025 (P+%0d), STATUS2[2] set (0x%02h)",
+              t_rise[2] - (e + 5), v), n_rise[2] == 2 && t_rise[2] == e + 5 + 1025 && v[2] == 1'b1);
+        // a lock inside the time-out stops it: t = 1 (64 cycles) with the phase inside from the start
+        wr(3'd3, 8'h13);
+        pd_mode = PD_ONE;
+        write(3'd0, EN | FORCE | RESTART, e);
+        wr(3'd7, 8'h04);
+        clear_records();
+        run(300);
+        rd(3'd7, v);
+        check($sformatf("timeout: locked at P+%0d inside the 64 cycles: no time-out, the lock kept 300 cycles (STATUS2 0x%02h)",
+              t_rise[4] - (e + 5), v), t_rise[4] == e + 5 + lock_after(K_RESET) && locked === 1'b1 && n_rise[2] == 0 && v[2] == 1'b0);
+        // without band_force the time-out restarts from the search
+        pd_mode = PD_ZERO;
+        write(3'd0, EN | FORCE | RESTART, e);
+        run(6);
+        wr(3'd0, EN);
+        clear_records();
+        wait_sig(1, 1'b0, 80, at);
+        check($sformatf("timeout: without band_force the search follows (en_cp fell at %0d, band 8 under trial, preset 1)", at),
+              at > 0 && band === 4'd8 && preset === 1'b1 && en_core === 1'b1);
+        wr(3'd3, 8'h53);
+
+        // ================= dilaro_regs / dilaro_seq: sel26 written while running =================
+        // a CTRL write that changes sel26 restarts, as CTRL[5] does; one that keeps it does not
+        reset_dut();
+        fb_mode = LOCKED; pd_mode = PD_ONE;
+        wr(3'd1, 8'd6);
+        write(3'd0, EN | FORCE, e);
+        run(13 + lock_after(K_RESET) + 10);
+        check("sel26: (set-up) locked at N = 25 in the tracking gear", locked === 1'b1 && acq === 1'b0 && sel26 === 1'b0);
+        clear_records();
+        write(3'd0, EN | FORCE, e);
+        run(20);
+        check("sel26: rewriting CTRL with sel26 unchanged keeps the lock (no restart)", locked === 1'b1 && n_rise[2] == 0);
+        clear_records();
+        write(3'd0, EN | FORCE | S26, e);
+        run(3);
+        check($sformatf("sel26: set while locked restarts: locked fell at W+%0d, preset at W+%0d, sel26 pin 1",
+              t_fall[4] - e, t_rise[2] - e), t_fall[4] == e + 1 && t_rise[2] == e + 1 && sel26 === 1'b1);
+        run(lock_after(K_RESET) + 10);
+        check($sformatf("sel26: relocked at N = 26 after the restart's release at W+5 (locked at W+%0d)", t_rise[4] - e),
+              t_fall[2] == e + 5 && t_rise[4] == e + 5 + lock_after(K_RESET) && locked === 1'b1);
+        clear_records();
+        write(3'd0, EN, e);
+        run(3);
+        check($sformatf("sel26: cleared while locked (without band_force): the search follows at W+1 (en_cp fell at W+%0d, band %0d)",
+              t_fall[1] - e, band), t_fall[1] == e + 1 && band === 4'd8 && sel26 === 1'b0 && locked === 1'b0);
 
         // ================= dilaro_band_search =================
         // Case A: target between bands 5 and 6, nearer 5: ratio(5) = 1.003, ratio(6) = 0.994
@@ -355,8 +567,10 @@ module tb_rtl;
         check("search: target nearer band 5 than 6 picks 5", band === 4'd5);
         check("search: band final at E+2650 (E+9 + 5 trials of 528 + 1), en_cp rises with it", at == e + 2650);
         check("search: search_done = 1, ref_oob = 0", v[1] == 1'b1 && v[2] == 1'b0);
-        run(40);
+        run(lock_after(K_RESET) + 12);
         check("search: preset falls 4 after en_cp, then locked", t_fall[2] == at + 4 && locked === 1'b1);
+        check($sformatf("div_rst: 0 through the search, its pulse at en_cp+2..+3 (rose +%0d, fell +%0d, %0d rises)",
+              t_rise[6] - at, t_fall[6] - at, n_rise[6]), n_rise[6] == 1 && t_rise[6] == at + 2 && t_fall[6] == at + 3);
         // Case B: the same target nearer 6: ratio(5) = 1.007, ratio(6) = 0.998 (the rule keeps 5: the lock
         // point then lies below vpreset)
         r0 = 1.007 / (1.0 - STEP * 5);
@@ -365,7 +579,7 @@ module tb_rtl;
         run(3);
         check($sformatf("seq: restart from the loop goes to the search at R+1 (pump off, preset on, code 8; en_cp fell at R+%0d)", t_fall[1] - e),
               en_cp === 1'b0 && preset === 1'b1 && en_core === 1'b1 && band === 4'd8 && locked === 1'b0 &&
-              t_fall[1] == e + 1 && t_rise[2] == e + 1 && t_fall[4] == e + 1 && t_fall[3] == e + 1);
+              t_fall[1] == e + 1 && t_rise[2] == e + 1 && t_fall[4] == e + 1 && acq === 1'b0);
         wait_sig(1, 1'b1, SEARCH_CYC + 40, at);
         check($sformatf("search: target nearer band 6 than 5 still picks 5, the highest code too fast (band %0d)", band), band === 4'd5);
         check($sformatf("search: after a restart the band and en_cp come at R+2642 (R+%0d)", at - e), at == e + 2642);
@@ -374,6 +588,15 @@ module tb_rtl;
         search(EN, e, at);
         rd(3'd4, v);
         check($sformatf("search: end code 0 reachable (band %0d, ref_oob %0d)", band, v[2]), band === 4'd0 && v[2] == 1'b0);
+        // Case C2: band 0 at 0.988 (1.2 % slow: count 505.9 against W - 4 = 508): flagged too slow,
+        // since the slow corner's band 0 reaches only 1.1 % above its vpreset frequency
+        r0 = 0.988;
+        write(3'd0, EN | RESTART, e);
+        clear_records();
+        run(SEARCH_CYC + 40);
+        rd(3'd4, v);
+        check($sformatf("search: band 0 1.2 %% too slow (beyond the slow corner's reach) flags ref_oob, osc_too_slow (STATUS 0x%02h)", v),
+              ref_oob === 1'b1 && v[6] && band === 4'd0 && n_rise[1] == 0);
         // Case D: end code 15 (band 15 at 1.005), with sel26 = 1
         r0 = 1.005 / (1.0 - STEP * 15);
         search(EN | S26, e, at);
@@ -440,6 +663,7 @@ module tb_rtl;
         check($sformatf("standby pin: analog off at the 4th edge after the pin (en_core fell at +%0d)", t_fall[0] - t0),
               t_fall[0] == t0 + 4 && en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1 && acq === 1'b0 && locked === 1'b0);
         check("standby: band code kept", band === kept);
+        check($sformatf("div_rst: rises with en_core's fall in standby (+%0d)", t_rise[6] - t0), t_rise[6] == t0 + 4 && div_rst === 1'b1);
         run(100);
         clear_records();
         @(negedge clk_logic); #(1000) standby = 1'b0;
@@ -450,6 +674,9 @@ module tb_rtl;
         check("standby: wake without a search (no band change, en_cp 8 after en_core, preset 4 later)",
               n_band_changes == 0 && band === kept && t_rise[1] == t_rise[0] + 8 && t_fall[2] == t_rise[1] + 4);
         check("standby: relocks after the wake", locked === 1'b1 && acq === 1'b0);
+        check($sformatf("div_rst: the wake releases it with en_core and pulses it 2..1 edges before the preset's release (fell %0d, rose %0d, en_core %0d, preset %0d)",
+              t_fall[6], t_rise[6], t_rise[0], t_fall[2]),
+              n_rise[6] == 1 && t_rise[6] == t_fall[2] - 2 && t_fall[6] == t_fall[2] - 1 && div_rst === 1'b0);
         // the register bit, with a restart during standby: the wake then searches
         write(3'd0, EN | SB, e);
         run(3);
@@ -481,6 +708,7 @@ module tb_rtl;
         rd(3'd4, v);
         check($sformatf("seq: enable = 0 turns everything off at the next edge, clears search_done (STATUS 0x%02h)", v),
               en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1 && acq === 1'b0 && locked === 1'b0 && v[1] == 1'b0);
+        check("div_rst: enable = 0 holds the divider at the same edge", div_rst === 1'b1);
         clear_records();
         write(3'd0, EN, e);
         run(12);

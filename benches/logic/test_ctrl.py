@@ -22,6 +22,15 @@ The plant (class Plant), one model step per reference period:
   schedules the clk_logic toggle at r_k + Tref/2 and an fb_cnt toggle at each returned fb edge.
   en_core = 0 stops the oscillator and the pump (osc_on False, en_cp False). N is 25, or 26 for the
   cases that set sel26; the plant checks the sel26 pin against the case's N while en_core = 1.
+- The divider's reset (div_rst) as the analog top retimes it: a flop on the reference's rising edge
+  samples div_rst; while it holds 1 the divider gives no fb edge (the model's osc_on False: its
+  phase stands still), and at the first reference rising edge where it is 0 the divider starts from
+  phase zero (the model's phase set to 0 there), so the loop starts in phase with the reference.
+- pd_ok (the lock detector dilaro_lockdet): set at r_k + Tref/4, between the reference's rising
+  edge and clk_logic's next rising edge, to 1 when the last lockdet_cycles reference edges each had
+  their nearest fb edge inside (lockdet_lo_s, lockdet_hi_s) of the parameters (Plant.lockdet), from
+  the model's own edges; the pin at every clk_logic rising edge is kept (pd_at_rise) for the twin
+  and the cases.
 - A reference phase step (case loss_of_lock_relock) is taken after the reference's falling edge of a
   period: the model's later reference edges come dt later (Loop.step_ref_phase) and so do the bench's
   reference and clk_logic edges, so the logic and the model keep seeing the same reference.
@@ -51,9 +60,20 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
   loss_of_lock_relock     j. a reference phase step: lock lost, lol_sticky, acquisition, relock,
                              write-1-to-clear
   standby_keeps_band      k. standby by the pin and by CTRL[1]: analog off, band kept, wake without
-                             a search
+                             a search; at N = 26, whose band is not 8 (the pins' reset value and the
+                             search's first trial)
   registers               l. reset values, read-back, read-only registers, band_force, reset again
   restart_and_enable_off  m. restart searches again; enable = 0 turns everything off and forgets
+  lock_waits_for_the_phase_window  n. the detector's window moved so that the acquisition gear's
+                             static point lies outside it: no lock in acquisition, the gear by
+                             GEAR_TIME, locked SETTLE + 2 edges after the first run of pd_ok = 1
+  acquisition_timeout     o. a window that neither gear's static point lies in: no lock; the
+                             time-out (LOCK_CFG[7:4] at reset: 1024 cycles) restarts from the search,
+                             STATUS2[2] set, the twin agrees, write-1-to-clear
+  ref_beyond_band_0_reach p. band 0 1.3 % too slow at vpreset (beyond the slow corner's 1.1 % reach,
+                             inside the former 1.56 % tolerance): ref_oob with osc_too_slow, parked
+  sel26_while_locked      q. sel26 written while locked at N = 25: the search again, at N = 26, and
+                             the lock there; rewriting CTRL with sel26 unchanged restarts nothing
 
 The behaviour the cases check is the one that the headers of dilaro_ctrl's modules (rtl/) state,
 with the cycle counts that follow from them (register map, sequencer states and their pins, the
@@ -61,6 +81,7 @@ start-up's waits, the band search's rule and flags, the lock and gear rule, stan
 are counted as clk_logic rising edges, E being the edge that samples the CTRL write with enable = 1.
 """
 
+import bisect
 import math
 import os
 import sys
@@ -78,12 +99,13 @@ sys.path.insert(0, str(ROOT))
 from dilaro import model  # noqa: E402
 
 # ---- the logic's register map and figures (dilaro_ctrl's interface) ----
-A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND = 0, 1, 2, 3, 4, 5
+A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND, A_SETTLE, A_STATUS2 = 0, 1, 2, 3, 4, 5, 6, 7
 C_ENABLE, C_STANDBY, C_HOLD_NARROW, C_SEL26, C_BAND_FORCE, C_RESTART = 1, 2, 4, 8, 16, 32
 S_LOCKED, S_SEARCH_DONE, S_REF_OOB, S_LOL_STICKY, S_ACQ, S_OSC_DEAD, S_TOO_SLOW, S_TOO_FAST = (
     1, 2, 4, 8, 16, 32, 64, 128)
-RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x40, A_LOCK_CFG: 0x03, A_STATUS: 0x00,
-                A_BAND: 0x08, 6: 0x00, 7: 0x00}
+S2_PD_OK, S2_COHERENT, S2_TIMEOUT = 1, 2, 4
+RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x40, A_LOCK_CFG: model.LOCK_CFG_RESET, A_STATUS: 0x00,
+                A_BAND: 0x08, A_SETTLE: model.SETTLE_RESET, A_STATUS2: 0x00}
 BIAS_WAIT, PUMP_WAIT = 8, 4              # cycles: en_core -> search point; en_cp -> preset release
 SEARCH_W, SETTLE, OOB_TOL = 512, 16, 8   # search window (cycles), settle per trial, end-code tolerance
 SEARCH_CYCLES = 5 * (SETTLE + SEARCH_W)  # 2640: five trials
@@ -103,7 +125,9 @@ def _params():
     path = os.environ.get("DILARO_LOGIC_PARAMS")
     if not path:
         raise RuntimeError("DILARO_LOGIC_PARAMS is not set: the bench names the model's parameter file")
-    return model.load_params(path)
+    params = model.load_params(path)
+    model.lockdet_window(params)     # the plant's pd_ok needs the lock detector's window: refuse without it
+    return params
 
 
 def scaled(params, factor):
@@ -165,7 +189,7 @@ def compress(seq):
 class Snap:
     """The logic's pins at one reference rising edge (after `rises` clk_logic rising edges)."""
     __slots__ = ("k", "rises", "t_ps", "band", "acq", "preset", "en_core", "en_cp", "sel26", "locked",
-                 "ref_oob", "addr", "rdata")
+                 "ref_oob", "div_rst", "addr", "rdata")
 
     def status(self):
         return self.rdata if self.addr == A_STATUS else None
@@ -181,8 +205,9 @@ def _int(handle, name, t_ps):
 class Plant:
     """The loop model around the logic; see the module's docstring."""
 
-    def __init__(self, dut, params, n=25, osc_alive=True):
+    def __init__(self, dut, params, n=25, osc_alive=True, follow_sel26=False):
         self.dut, self.p, self.n, self.osc_alive = dut, params, n, osc_alive
+        self.follow_sel26 = follow_sel26    # N follows the sel26 pin (the counters take it directly)
         tref_ps = 1e12 / params.fref
         if abs(tref_ps - round(tref_ps)) > 1e-6:
             raise AssertionError(f"Tref = {tref_ps} ps is not a whole number of ps")
@@ -199,6 +224,9 @@ class Plant:
         self.t_fbc_rise = None      # time of the last fb_cnt rising edge
         self.clk_rise_t = []        # times of clk_logic's rising edges (ps from the origin), edge 1 first
         self.fbc_rise_t = []        # times of fb_cnt's rising edges
+        self.pd = 0                 # the lock detector's pin (pd_ok)
+        self.pd_at_rise = []        # the pin at each clk_logic rising edge, edge 1 first
+        self.div_held = True        # the divider held by the retimed div_rst
         self.history = []
         self.snap = None
         self.step_ps = None         # a reference phase step to take in the next period
@@ -220,7 +248,30 @@ class Plant:
             self.rises += 1
             self.t_clk_rise = self.now()
             self.clk_rise_t.append(self.t_clk_rise)
+            self.pd_at_rise.append(self.pd)
         self.dut.clk_logic.value = self.clk
+
+    def lockdet(self, t_ps):
+        """The lock detector's pin at t_ps: 1 when each of the last lockdet_cycles reference edges at
+        or before t_ps has its nearest fb edge (at or before t_ps) inside (lockdet_lo_s, lockdet_hi_s),
+        fb - ref. Nearest rather than count pairing (dilaro.model.lockdet_ok): the plant's oscillator
+        runs through the search, so fb and reference edges are not counted from a common start."""
+        ref, fb, t = self.loop._ref, self.loop._fb, t_ps * 1e-12
+        i, j_end = bisect.bisect_right(ref, t), bisect.bisect_right(fb, t)
+        cycles = self.p.lockdet_cycles
+        if i < cycles or j_end == 0:
+            return 0
+        for r in ref[i - cycles:i]:
+            j = bisect.bisect_left(fb, r, 0, j_end)
+            near = [fb[x] for x in (j - 1, j) if 0 <= x < j_end]
+            e = min((x - r for x in near), key=abs)
+            if not self.p.lockdet_lo_s < e < self.p.lockdet_hi_s:
+                return 0
+        return 1
+
+    def _set_pd(self, t):
+        self.pd = self.lockdet(t)
+        self.dut.pd_ok.value = self.pd
 
     def _toggle_fbc(self):
         self.fbc ^= 1
@@ -234,10 +285,13 @@ class Plant:
         t_abs = t + self.t0
         s.k, s.rises, s.t_ps = k, self.rises, t
         s.band = _int(dut.band, "band", t_abs)
-        for name in ("acq", "preset", "en_core", "en_cp", "sel26", "locked", "ref_oob"):
+        for name in ("acq", "preset", "en_core", "en_cp", "sel26", "locked", "ref_oob", "div_rst"):
             setattr(s, name, _int(getattr(dut, name), name, t_abs))
         s.addr = _int(dut.reg_addr, "reg_addr", t_abs)
         s.rdata = _int(dut.reg_rdata, "reg_rdata", t_abs)
+        if self.follow_sel26 and self.n != (26 if s.sel26 else 25):
+            self.n = self.loop.n = 26 if s.sel26 else 25
+            self.loop._extra.clear()          # the static-point delay depends on N's lock point
         if s.en_core and s.sel26 != (1 if self.n == 26 else 0):
             raise AssertionError(f"sel26 pin is {s.sel26} at {t_abs} ps while the case runs N = {self.n}")
         if s.en_cp and not s.en_core:
@@ -252,26 +306,40 @@ class Plant:
             self.snap = s
             tick, self._tick = self._tick, Event()
             tick.set()
+            # the divider: held while the retimer's flop (div_rst sampled at this reference rising
+            # edge) is 1, released from phase zero at the first edge where it is 0
+            held = bool(s.div_rst)
+            if self.div_held and not held:
+                self.loop.phi = 0.0
+            self.div_held = held
             controls = dict(band=s.band, acq=bool(s.acq), preset=bool(s.preset),
-                            en_cp=bool(s.en_cp and s.en_core), osc_on=bool(s.en_core and self.osc_alive))
+                            en_cp=bool(s.en_cp and s.en_core),
+                            osc_on=bool(s.en_core and self.osc_alive and not held))
             fall = t + self.half
+            pin = t + self.tref // 4
             step, self.step_ps = self.step_ps, None
             if step is None:
                 t_next = t + self.tref
                 edges = list(self.loop.advance(t_next * 1e-12, **controls))
-                events = [(round(e * 1e12), 1) for e in edges] + [(fall, 0)]
+                events = [(round(e * 1e12), 1) for e in edges] + [(fall, 0), (pin, 2)]
                 events.sort()
                 for t_ev, what in events:
                     await self._until(t_ev)
-                    if what:
+                    if what == 1:
                         self._toggle_fbc()
+                    elif what == 2:
+                        self._set_pd(t_ev)
                     else:
                         self._toggle_clk()
             else:
                 first = list(self.loop.advance(fall * 1e-12, **controls))
-                for t_ev in sorted(round(e * 1e12) for e in first):
+                events = sorted([(round(e * 1e12), 1) for e in first] + [(pin, 2)])
+                for t_ev, what in events:
                     await self._until(t_ev)
-                    self._toggle_fbc()
+                    if what == 1:
+                        self._toggle_fbc()
+                    else:
+                        self._set_pd(t_ev)
                 await self._until(fall)
                 self._toggle_clk()
                 self.loop.step_ref_phase(step * 1e-12)
@@ -331,24 +399,29 @@ class Plant:
     def phase_errors_last(self, count):
         return self.errors_since(0)[1][-count:]
 
-    def twin(self, first_edge, count, lock_cfg, gear_time, hold_narrow=False):
-        """dilaro.model.GearLogic (the rule's Python twin) fed from clk_logic edge first_edge on with
-        the bench's own fb_cnt rising edges: d at edge m = fb_cnt rises in cycle m - 2 (the twin's
-        two-cycle synchroniser), cycle j being (edge j - 1, edge j]. Returns the edges where the
+    def twin(self, first_edge, count, lock_cfg, gear_time, settle, hold_narrow=False):
+        """dilaro.model.GearLogic (the rule's Python twin) stepped from clk_logic edge first_edge (the
+        edge after the preset's release) on with the bench's own pins, through the logic's pipelines
+        as the twin states them: d at edge m = fb_cnt rises in cycle m - 3, cycle j being
+        (edge j - 1, edge j]; ok at edge m = the pd_ok pin at edge m - 2. Returns the edges where the
         twin's locked first rose and where its acq first fell after that (None when not)."""
-        logic = model.GearLogic(lock_cfg, gear_time, hold_narrow)
+        logic = model.GearLogic(lock_cfg, gear_time, hold_narrow, settle)
         rises = np.array(self.fbc_rise_t)
         edges = np.array(self.clk_rise_t)
         t_lock = t_gear = None
+        self.twin_timeout = None            # the edge where the twin's time-out first pulsed
         for m in range(first_edge, min(first_edge + count, len(edges) + 1)):
-            j = m - 2
+            j = m - 3
             lo, hi = edges[j - 2], edges[j - 1]
             d = int(np.count_nonzero((rises > lo) & (rises <= hi)))
-            acq, locked = logic.step_d(d)
+            ok = bool(self.pd_at_rise[m - 3])          # edge m - 2 (the list holds edge 1 first)
+            acq, locked = logic.step(d, ok)
             if locked and t_lock is None:
                 t_lock = m
             if t_lock is not None and t_gear is None and not acq:
                 t_gear = m
+            if logic.timeout and self.twin_timeout is None:
+                self.twin_timeout = m
         return t_lock, t_gear
 
     def settle_time(self, t_ps, static, tol_s):
@@ -397,7 +470,7 @@ class Host:
         return value
 
 
-async def start(dut, params, n=25, osc_alive=True):
+async def start(dut, params, n=25, osc_alive=True, follow_sel26=False):
     """Reset the logic with its clocks running, then release the reset; returns (plant, host)."""
     dut.rst_n.value = 0
     dut.standby.value = 0
@@ -406,8 +479,9 @@ async def start(dut, params, n=25, osc_alive=True):
     dut.reg_wdata.value = 0
     dut.clk_logic.value = 0
     dut.fb_cnt.value = 0
+    dut.pd_ok.value = 0
     await Timer(1000, unit="ps")
-    plant = Plant(dut, params, n=n, osc_alive=osc_alive)
+    plant = Plant(dut, params, n=n, osc_alive=osc_alive, follow_sel26=follow_sel26)
     cocotb.start_soon(plant.run())
     await plant.cycles(3)
     await FallingEdge(dut.clk_logic)
@@ -501,8 +575,8 @@ async def startup_sequence(dut):
     s_lock = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX, "locked after the preset's release")
     await plant.until(lambda s: s.acq == 0, gear_time + 4, "acq falls after lock")
     gear_edge = next(s.rises for s in plant.history if s.rises > s_lock.rises and s.acq == 0)
-    _ensure(gear_edge == s_lock.rises + gear_time,
-            f"acq fell at edge L+{gear_edge - s_lock.rises}, expected GEAR_TIME = {gear_time}")
+    _ensure(gear_edge == s_lock.rises + 1,
+            f"acq fell at edge L+{gear_edge - s_lock.rises}, expected the edge after locked (L+1)")
     i1 = len(plant.history)
     await plant.cycles(HOLD_CYCLES // 2)
     for s in plant.history[i1:]:
@@ -625,9 +699,9 @@ async def dead_oscillator(dut):
     await _parked(dut, plant, host, e, i0, status, S_OSC_DEAD, "osc_dead")
 
 
-async def _to_tracking(dut, params, ctrl=C_ENABLE, n=25):
+async def _to_tracking(dut, params, ctrl=C_ENABLE, n=25, follow_sel26=False):
     """Enable, search, release, lock, gear change; returns the plant, host and the edges."""
-    plant, host = await start(dut, params, n=n)
+    plant, host = await start(dut, params, n=n, follow_sel26=follow_sel26)
     i0 = len(plant.history)
     e, _ = await enable_and_search(dut, host, plant, ctrl)
     gear_time = await host.read(A_GEAR_TIME)
@@ -646,17 +720,20 @@ async def lock_and_gear(dut):
     params = _params()
     plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
     gear_edge = next(s for s in plant.history[i0:] if s.rises > s_lock.rises and s.acq == 0)
-    _ensure(gear_edge.rises == s_lock.rises + gear_time,
-            f"acq fell at L+{gear_edge.rises - s_lock.rises}, expected GEAR_TIME = {gear_time}")
+    _ensure(gear_edge.rises == s_lock.rises + 1,
+            f"acq fell at L+{gear_edge.rises - s_lock.rises}, expected the edge after locked (L+1)")
     lock_cfg = await host.read(A_LOCK_CFG)
-    twin_lock, twin_gear = plant.twin(s_rel.rises + 1, gear_edge.rises - s_rel.rises + 8, lock_cfg, gear_time)
+    settle = await host.read(A_SETTLE)
+    twin_lock, twin_gear = plant.twin(s_rel.rises + 1, gear_edge.rises - s_rel.rises + 8, lock_cfg, gear_time,
+                                      settle)
     p_edge = s_rel.rises
     dut._log.info("the rule's twin (dilaro.model.GearLogic) on the same fb_cnt edges: locked at P+%s, acq "
                   "falls at P+%s; the logic: P+%d and P+%d", None if twin_lock is None else twin_lock - p_edge,
                   None if twin_gear is None else twin_gear - p_edge, s_lock.rises - p_edge, gear_edge.rises - p_edge)
-    _ensure(twin_lock is not None and abs(twin_lock - s_lock.rises) <= 1,
-            f"locked rose at edge P+{s_lock.rises - s_rel.rises}; the rule's twin on the same edges says "
-            f"P+{None if twin_lock is None else twin_lock - s_rel.rises} (one edge of latency allowed)")
+    _ensure(twin_lock == s_lock.rises and twin_gear == gear_edge.rises,
+            f"locked rose at edge P+{s_lock.rises - s_rel.rises} and acq fell at P+{gear_edge.rises - s_rel.rises}; "
+            f"the rule's twin on the same pins says P+{None if twin_lock is None else twin_lock - s_rel.rises} "
+            f"and P+{None if twin_gear is None else twin_gear - s_rel.rises}")
     # the gear switch: the model takes acq = 0 from the first reference edge that reads it
     e_switch = plant.phase_error_near(gear_edge.t_ps)
     residue = e_switch - params.offset_s["acq"]
@@ -734,7 +811,7 @@ async def loss_of_lock_relock(dut):
     s_relock = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX, "relock after the step")
     await plant.until(lambda s: s.acq == 0, gear_time + 4, "acq falls again after the relock")
     gear_edge = next(s.rises for s in plant.history[i1:] if s.rises > s_relock.rises and s.acq == 0)
-    _ensure(gear_edge == s_relock.rises + gear_time, f"acq fell at L+{gear_edge - s_relock.rises} after the relock")
+    _ensure(gear_edge == s_relock.rises + 1, f"acq fell at L+{gear_edge - s_relock.rises} after the relock (L+1 expected)")
     status = await host.read(A_STATUS)
     _ensure(status & S_LOL_STICKY, f"lol_sticky must stay set until cleared: STATUS = {status:#04x}")
     await host.write(A_STATUS, S_LOL_STICKY)
@@ -756,16 +833,20 @@ async def standby_keeps_band(dut):
     locked 0 from the 4th edge after the pin rises (the 2nd after the write), the band kept; the wake
     (en_core at the 4th edge after the pin falls, the 2nd after the write) skips the search: the band
     never changes, search_done stays set, en_cp rises BIAS_WAIT edges after en_core and the preset
-    falls PUMP_WAIT edges later, not a search later; the loop locks again."""
+    falls PUMP_WAIT edges later, not a search later; the loop locks again. Run at N = 26 (sel26 = 1),
+    whose band is not 8: band 8 is the pins' reset value and the search's first trial, so a standby
+    or wake that put band 8 on the pins would pass at a band-8 lock (tt's N = 25 band may be 8)."""
     params = _params()
-    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    ctrl = C_ENABLE | C_SEL26
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params, ctrl=ctrl, n=26)
     band = plant.snap.band
+    _ensure(band != 8, f"the set-up: the case needs a band other than 8 at N = 26; the search gave {band}")
     for how in ("pin", "CTRL[1]"):
         if how == "pin":
             dut.standby.value = 1
             off_edge = plant.rises + 4     # two synchroniser flops, the sleep flop, the output flops
         else:
-            off_edge = await host.write(A_CTRL, C_ENABLE | C_STANDBY) + 2
+            off_edge = await host.write(A_CTRL, ctrl | C_STANDBY) + 2
         i1 = len(plant.history)
         s_sleep = await plant.until(lambda s: s.en_core == 0, 6, f"en_core falls in standby ({how})")
         _ensure(s_sleep.rises == off_edge,
@@ -782,7 +863,7 @@ async def standby_keeps_band(dut):
             dut.standby.value = 0
             wake_edge = plant.rises + 4
         else:
-            wake_edge = await host.write(A_CTRL, C_ENABLE) + 2
+            wake_edge = await host.write(A_CTRL, ctrl) + 2
         i2 = len(plant.history)
         s_wake = await plant.until(lambda s: s.en_core == 1, 6, f"en_core rises at the wake ({how})")
         _ensure(s_wake.rises == wake_edge,
@@ -811,9 +892,10 @@ async def standby_keeps_band(dut):
 @cocotb.test()
 async def registers(dut):
     """l. Reset values of every address; write and read back CTRL, BAND_SET, GEAR_TIME, LOCK_CFG
-    (unused bits read 0, restart reads 0, sel26 pin = CTRL[3]); STATUS and BAND read-only (writes
-    change nothing); addresses 6 and 7 read 0; BAND reads BAND_SET under band_force; a reset restores
-    the reset values."""
+    and SETTLE (unused bits read 0, restart reads 0, sel26 pin = CTRL[3]); STATUS, BAND and STATUS2
+    read-only (writes change nothing; STATUS's bit 3 and STATUS2's bit 2 clear sticky flags, both 0
+    here); BAND reads BAND_SET under band_force; a reset restores the
+    reset values."""
     params = _params()
     plant, host = await start(dut, params)
 
@@ -829,13 +911,13 @@ async def registers(dut):
         _ensure(got == expect, f"CTRL: wrote {data:#04x}, read {got:#04x}, expected {expect:#04x}")
         _ensure(plant.snap.sel26 == (expect >> 3) & 1, f"sel26 pin {plant.snap.sel26} after CTRL = {expect:#04x}")
         _ensure(plant.snap.en_core == 0, f"en_core rose with enable = 0 (CTRL = {data:#04x})")
-    for addr, mask in ((A_BAND_SET, 0x0F), (A_GEAR_TIME, 0xFF), (A_LOCK_CFG, 0xFF)):
+    for addr, mask in ((A_BAND_SET, 0x0F), (A_GEAR_TIME, 0xFF), (A_LOCK_CFG, 0xFF), (A_SETTLE, 0xFF)):
         for data in (0xA5, 0x5A, 0xFF, 0x00):
             await host.write(addr, data)
             got = await host.read(addr)
             _ensure(got == data & mask,
                     f"address {addr}: wrote {data:#04x}, read {got:#04x}, expected {data & mask:#04x}")
-    for addr in (A_STATUS, A_BAND, 6, 7):
+    for addr in (A_STATUS, A_BAND, A_STATUS2):
         before = await host.read(addr)
         await host.write(addr, 0xF7)
         got = await host.read(addr)
@@ -901,3 +983,188 @@ async def restart_and_enable_off(dut):
                     f"enable again must search (pump off under preset), not take the kept band: {describe(s)}")
     dut._log.info("restart at edge %d: search point +%d, band %d again; enable = 0 -> OFF +%d; enable "
                   "again searches", r, s_cp.rises - r, band, s_off.rises - off)
+
+
+def _first_run(pins, start_edge, length):
+    """The first clk_logic edge m >= start_edge from which the pin (pins[m - 1] at edge m) is 1 for
+    `length` edges in a row (None when there is none)."""
+    run = 0
+    for m in range(start_edge, len(pins) + 1):
+        run = run + 1 if pins[m - 1] else 0
+        if run == length:
+            return m - length + 1
+    return None
+
+
+@cocotb.test()
+async def lock_waits_for_the_phase_window(dut):
+    """n. The lock detector's window with one edge moved halfway between the acquisition gear's
+    zero-charge offset and the tracking gear's (offset_s: the side that puts the acquisition gear's
+    static point outside the window and the tracking gear's inside): in acquisition the model's phase
+    error settles outside the window, pd_ok stays 0 and locked must not rise; GEAR_TIME, counted from
+    the frequency coherence (three windows of 8 from the preset's release P: P+24), changes the gear
+    at P+24+GEAR_TIME; in the tracking gear the phase enters the window, and locked must rise at
+    s + SETTLE + 2, s the first edge of the first run of SETTLE edges with pd_ok = 1 after the
+    release (two synchroniser flops, then the edge after the SETTLE-th), never before; acq stays 0
+    and the lock holds."""
+    base = _params()
+    a, t = base.offset_s["acq"], base.offset_s["track"]
+    mid = (a + t) / 2
+    d = base.to_dict()
+    if a < t and mid < 0:
+        d["lockdet_lo_s"] = mid
+    elif a > t and mid > 0:
+        d["lockdet_hi_s"] = mid
+    else:
+        raise AssertionError(f"the case can't be set up: the static points (acq {a * 1e12:.2f} ps, track "
+                             f"{t * 1e12:.2f} ps) leave no window edge of the right sign between them")
+    params = model.load_params(d)
+    dut._log.info("window (%.2f, %.2f) ps; static points: acquisition %.2f ps, tracking %.2f ps",
+                  params.lockdet_lo_s * 1e12, params.lockdet_hi_s * 1e12, a * 1e12, t * 1e12)
+    plant, host = await start(dut, params)
+    e, _ = await enable_and_search(dut, host, plant, C_ENABLE)
+    gear_time = await host.read(A_GEAR_TIME)
+    settle = await host.read(A_SETTLE)
+    s_rel = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "preset released")
+    i_rel = len(plant.history)
+    s_gear = await plant.until(lambda s: s.acq == 0, 24 + gear_time + 8, "acq falls by GEAR_TIME")
+    for s in plant.history[i_rel:]:
+        if s.rises <= s_gear.rises:
+            _ensure(s.locked == 0, f"locked rose in acquisition at P+{s.rises - s_rel.rises} while the phase "
+                    f"settles outside the window")
+    _ensure(s_gear.rises == s_rel.rises + 24 + gear_time,
+            f"acq fell at P+{s_gear.rises - s_rel.rises}, expected P+24+GEAR_TIME = P+{24 + gear_time}")
+    pins = plant.pd_at_rise
+    _ensure(not any(pins[m - 1] for m in range(s_gear.rises - 10, s_gear.rises + 1)),
+            "the set-up: pd_ok must be 0 over the last 10 edges of acquisition (the static point outside)")
+    s_lock = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX, "locked once the phase is inside")
+    run_start = _first_run(pins, s_rel.rises + 1, settle)
+    dut._log.info("acq fell at P+%d; pd_ok's first run of %d from P+%s; locked at P+%d",
+                  s_gear.rises - s_rel.rises, settle, None if run_start is None else run_start - s_rel.rises,
+                  s_lock.rises - s_rel.rises)
+    _ensure(run_start is not None and s_lock.rises == run_start + settle + 2,
+            f"locked rose at P+{s_lock.rises - s_rel.rises}; the pin's first run of SETTLE = {settle} began at "
+            f"P+{None if run_start is None else run_start - s_rel.rises}: expected the lock at that + {settle + 2}")
+    i1 = len(plant.history)
+    await plant.cycles(HOLD_CYCLES // 2)
+    for s in plant.history[i_rel:]:
+        if s.rises > s_gear.rises:
+            _ensure(s.acq == 0, f"acq rose again at P+{s.rises - s_rel.rises}")
+    for s in plant.history[i1:]:
+        _ensure(s.locked == 1, f"the lock must hold in tracking (P+{s.rises - s_rel.rises})")
+
+
+@cocotb.test()
+async def acquisition_timeout(dut):
+    """o. The lock detector's window narrowed to a half of the static point nearer zero on each
+    side (both gears' static points outside it): the phase never settles inside, locked never
+    rises; the gear falls by GEAR_TIME; the acquisition time-out (LOCK_CFG[7:4] at its reset value,
+    t = 5: 1024 cycles) pulses at P+1024 (P the preset's release), where the rule's twin
+    (dilaro.model.GearLogic) on the same pins puts it, and the sequencer restarts from the search at
+    P+1025 (en_cp 0, preset 1, band 8 under trial, search_done 0, no lol); STATUS2[2] is set; the
+    search ends on the band again and the loop is released once more; writing 1 to STATUS2[2]
+    clears it."""
+    base = _params()
+    a, t = base.offset_s["acq"], base.offset_s["track"]
+    d = base.to_dict()
+    if a < 0 and t < 0:
+        edge = max(a, t) / 2
+    elif a > 0 and t > 0:
+        edge = -min(a, t) / 2
+    else:
+        raise AssertionError(f"the case can't be set up: the static points (acq {a * 1e12:.2f} ps, track "
+                             f"{t * 1e12:.2f} ps) lie on both sides of zero")
+    d["lockdet_lo_s"], d["lockdet_hi_s"] = -abs(edge), abs(edge)
+    params = model.load_params(d)
+    lock_cfg = RESET_VALUES[A_LOCK_CFG]
+    timeout_cycles = 2 ** ((lock_cfg >> 4) + 5)
+    dut._log.info("window (%.2f, %.2f) ps; static points: acquisition %.2f ps, tracking %.2f ps; time-out %d",
+                  params.lockdet_lo_s * 1e12, params.lockdet_hi_s * 1e12, a * 1e12, t * 1e12, timeout_cycles)
+    plant, host = await start(dut, params)
+    e, _ = await enable_and_search(dut, host, plant, C_ENABLE)
+    gear_time = await host.read(A_GEAR_TIME)
+    settle = await host.read(A_SETTLE)
+    s_rel = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "preset released")
+    band = s_rel.band
+    i_rel = len(plant.history)
+    s_back = await plant.until(lambda s: s.preset == 1, timeout_cycles + 8, "the time-out's restart")
+    for s in plant.history[i_rel:]:
+        if s.rises < s_back.rises:
+            _ensure(s.locked == 0, f"locked rose at P+{s.rises - s_rel.rises} with the phase outside the window")
+    _ensure(s_back.rises == s_rel.rises + timeout_cycles + 1,
+            f"the sequencer left the loop at P+{s_back.rises - s_rel.rises}, expected P+{timeout_cycles + 1} "
+            f"(the time-out at P+{timeout_cycles})")
+    _ensure(s_back.en_cp == 0 and s_back.band == 8 and s_back.en_core == 1 and s_back.acq == 0,
+            f"the time-out must restart from the search (pump off, band 8 under trial): {describe(s_back)}")
+    s_gear = first_change(plant.history, i_rel, "acq", 0)
+    _ensure(s_gear is not None and s_gear.rises == s_rel.rises + 24 + gear_time,
+            f"acq fell at P+{s_gear and s_gear.rises - s_rel.rises}, expected GEAR_TIME's P+{24 + gear_time}")
+    plant.twin(s_rel.rises + 1, timeout_cycles + 4, lock_cfg, gear_time, settle)
+    _ensure(plant.twin_timeout == s_rel.rises + timeout_cycles,
+            f"the rule's twin puts the time-out at P+{None if plant.twin_timeout is None else plant.twin_timeout - s_rel.rises}, "
+            f"the logic at P+{timeout_cycles} (it left the loop at P+{s_back.rises - s_rel.rises})")
+    status2 = await host.read(A_STATUS2)
+    status = await host.read(A_STATUS)
+    _ensure(status2 & S2_TIMEOUT, f"STATUS2[2] (timeout_sticky) not set after the time-out: {status2:#04x}")
+    _ensure(not status & S_SEARCH_DONE and not status & S_LOL_STICKY,
+            f"the restart's search: search_done must fall, and no loss of lock was seen: STATUS {status:#04x}")
+    await plant.until(lambda s: s.status() is not None and s.status() & S_SEARCH_DONE, SEARCH_CYCLES + 20,
+                      "search_done after the time-out's search")
+    s_rel2 = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "the preset released again")
+    # the same band, or another that the rule allows on these tables (a count within the rule's
+    # ambiguity of a decision can go either way from one search to the next)
+    allowed = {f for _, f in sar_outcomes(params, 25)[0]} | {band}
+    _ensure(s_rel2.band in allowed, f"the search after the time-out ended on band {s_rel2.band}; the first "
+            f"gave {band}, the rule allows {sorted(allowed)}")
+    await host.write(A_STATUS2, S2_TIMEOUT)
+    status2 = await host.read(A_STATUS2)
+    _ensure(not status2 & S2_TIMEOUT, f"writing 1 to STATUS2[2] did not clear timeout_sticky: {status2:#04x}")
+    dut._log.info("band %d: released P, acq fell P+%d, the time-out's restart at P+%d (twin P+%d), the "
+                  "search again, released %d edges after the time-out", band, s_gear.rises - s_rel.rises,
+                  s_back.rises - s_rel.rises, plant.twin_timeout - s_rel.rises, s_rel2.rises - s_back.rises)
+
+
+@cocotb.test()
+async def ref_beyond_band_0_reach(dut):
+    """p. Band 0 1.3 % below the target at vpreset (its count about 505 of 512): beyond the slow
+    corner's reach above band 0 (1.1 %), inside the former single tolerance of 8 counts (1.56 %),
+    which let such a reference through to a loop that could not lock: ref_oob with osc_too_slow,
+    band 0, pump off, never locked, parked."""
+    base = _params()
+    params = scaled(base, (1 - 0.013) * 25 * base.fref / f_preset(base, 0))
+    plant, host, e, i0, status = await _search_case(dut, params, 25)
+    _ensure(plant.snap.band == 0, f"band {plant.snap.band}: the search must end at band 0")
+    await _parked(dut, plant, host, e, i0, status, S_TOO_SLOW, "osc_too_slow")
+
+
+@cocotb.test()
+async def sel26_while_locked(dut):
+    """q. Locked in tracking at N = 25; a CTRL write with sel26 unchanged restarts nothing (the lock
+    and the gear hold); one that sets sel26 restarts at the next edge as CTRL[5] does (en_cp 0,
+    preset 1, band 8 under trial, locked 0, search_done 0): the divider now divides by 26 (the plant
+    follows the pin), the search ends on N = 26's band by the rule, and the loop locks there."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params, follow_sel26=True)
+    band25 = plant.snap.band
+    await plant.cycles(50)
+    i1 = len(plant.history)
+    await host.write(A_CTRL, C_ENABLE)
+    await plant.cycles(40)
+    for s in plant.history[i1:]:
+        _ensure(s.locked == 1 and s.acq == 0 and s.preset == 0,
+                f"a CTRL write with sel26 unchanged must not restart: {describe(s)}")
+    w = await host.write(A_CTRL, C_ENABLE | C_SEL26)
+    s_back = await plant.until(lambda s: s.en_cp == 0, 4, "en_cp falls at the sel26 write's restart")
+    _ensure(s_back.rises == w + 1 and s_back.preset == 1 and s_back.band == 8 and s_back.locked == 0
+            and s_back.sel26 == 1, f"sel26 set while locked: the search point at W+{s_back.rises - w}: {describe(s_back)}")
+    status = await host.read(A_STATUS)
+    _ensure(not status & S_SEARCH_DONE, f"search_done must fall at the sel26 restart: STATUS = {status:#04x}")
+    i2 = len(plant.history)
+    await plant.until(lambda s: s.status() is not None and s.status() & S_SEARCH_DONE, SEARCH_CYCLES + 20,
+                      "search_done after the sel26 restart's search")
+    band26 = check_search(plant, params, 26, i2, dut._log)
+    s_lock2 = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX + PUMP_WAIT + 4, "lock at N = 26")
+    await plant.until(lambda s: s.acq == 0, gear_time + 4, "acq falls after the lock at N = 26")
+    _ensure(band26 != band25, f"the set-up: N = 26's band must differ from N = 25's ({band25})")
+    dut._log.info("sel26 while locked in band %d: restart at W+%d, the search at N = 26 ended on band %d, "
+                  "locked %d edges after the write", band25, s_back.rises - w, band26, s_lock2.rises - w)

@@ -50,28 +50,83 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 
 | module | does |
 |---|---|
-| dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake; parks on ref_oob |
-| dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0, too fast in band 15, or no fb_cnt edge: a dead oscillator) |
-| dilaro_gear | gear timer gated by lock detect: acq = 1 until lock has held for GEAR_TIME; hold_narrow forces acq = 0 throughout |
-| dilaro_lock | frequency and phase lock detect: a window of 2^k cycles is good when every cycle counts exactly one fb_cnt edge (phase coherence: fb_cnt's edges sit half a reference period from clk_logic's) and the count is within the tolerance; two good windows lock; a bad window while locked drops lock, sets lol_sticky and re-enters acquisition |
+| dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake; parks on ref_oob; the divider's reset div_rst |
+| dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0 by more than 4 counts, too fast in band 15 by more than 8, or no fb_cnt edge: a dead oscillator); each tolerance lies inside that end band's reach at every corner (band 0 reaches only 1.10 % upward at slow, band 15 at least 2.23 % downward), so a reference the search lets through can be locked and every other one is flagged |
+| dilaro_gear | the gear: acq falls at the edge after locked rises, or GEAR_TIME cycles after the frequency coherence at the latest; hold_narrow forces acq = 0 throughout |
+| dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4]) restarts the loop from the search and sets timeout_sticky |
+| dilaro_sync2 | two-flop synchroniser of the lock detector's pd_ok |
 | dilaro_standby | standby: analog enables off, band code kept; wake skips the search and starts in acquisition with the kept band |
 | dilaro_regs | register block |
 | dilaro_fbcount | the one crossing of fb_cnt into clk_logic's domain: a Gray counter in fb_cnt's domain, two flops a bit |
 | dilaro_rst_sync | reset synchroniser (asynchronous assert, synchronous release), one per clock domain |
 
-Top pins: clk_logic, fb_cnt, rst_n, standby (pin, ORed with the register bit), reg_we, reg_addr[2:0], reg_wdata[7:0]
--> reg_rdata[7:0], band[3:0], acq, preset, sel26, en_core, en_cp, locked, ref_oob.
+Top pins: clk_logic, fb_cnt, rst_n, standby (pin, ORed with the register bit), pd_ok (the lock detector
+dilaro_lockdet's level: 1 when the PFD's last two reference cycles had fb - ref inside its window; steady at
+clk_logic's rising edges, taken through a two-flop synchroniser), reg_we, reg_addr[2:0], reg_wdata[7:0]
+-> reg_rdata[7:0], band[3:0], acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst (active high:
+holds the divider, prescaler and counters, in reset; 1 while en_core = 0, and 1 for exactly one
+clk_logic cycle from edge E-2 to edge E-1 when the preset falls at edge E; the analog side retimes it
+onto a reference rising edge and releases the divider there, so the loop starts in phase with the
+reference; through the search and the pump wait the divider runs).
 
 Registers (8 bits, write synchronous to clk_logic):
 
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL (reset 0x00) | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart (a one-cycle pulse, reads 0) |
+| 0 | CTRL (reset 0x00) | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart (a one-cycle pulse, reads 0); a write that changes sel26 restarts as bit 5 does (the band and lock found for one N do not hold for the other: the search again, or BAND_SET under band_force; in standby the wake then searches) |
 | 1 | BAND_SET (reset 8) | 3:0 band used when band_force = 1 |
-| 2 | GEAR_TIME (reset 64) | acquisition dwell after lock detect, in clk_logic cycles (0 acts as 1) |
-| 3 | LOCK_CFG (reset 0x03) | 3:0 window (2^k cycles), 7:4 count tolerance |
+| 2 | GEAR_TIME (reset 64) | the longest acquisition dwell, in clk_logic cycles from the frequency coherence (0 acts as 1) |
+| 3 | LOCK_CFG (reset 0x53) | 3:0 k: coherence windows of 2^k cycles; 7:4 t: the acquisition time-out, 2^(t+5) cycles in the loop without lock (t = 5: 1024 cycles, 13.1 us), 0: none |
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
+| 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
+| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear); 7:3 read 0 |
+
+The lock and gear rule (rtl/dilaro_lock.sv, dilaro_gear.sv; its twin dilaro.model.GearLogic, edge for
+edge), from the preset's release at edge P:
+- coherence: windows of 2^k cycles; a window is good when every d (fb_cnt edges a cycle, three edges
+  late through the crossing) is 1; the first window is not judged; coherent at the end of the 2nd good
+  window in a row (P+24 with k = 3);
+- locked: at the edge after one where coherent = 1 and pd_ok (two edges late through its synchroniser)
+  and d = 1 have held SETTLE cycles in a row: locked means the phase has stayed inside the lock
+  detector's window for K cycles with the frequency coherent;
+- the gear: acq falls at the edge after locked rises, or at P+24+GEAR_TIME if the phase never settles
+  (GEAR_TIME the longest dwell); locked may then rise later in the tracking gear;
+- loss of lock: a window that fails while coherent clears coherent and locked, pulses lol
+  (lol_sticky) and returns to acquisition; pd_ok falling while locked drops nothing (a reference phase
+  step in the tracking gear leaves the window without a slip); STATUS2 shows pd_ok as it stands;
+- the acquisition time-out: the cycles in the loop with locked = 0 are counted (cleared by locked, by
+  a loss of lock and outside the loop); with t = LOCK_CFG[7:4] > 0, at P + 2^(t+5) without lock the
+  time-out pulses (timeout_sticky) and the sequencer restarts at the next edge as CTRL's restart does
+  (the search, or BAND_SET under band_force): a loop that never locks (a static phase error outside
+  the detector's window, a fault) does not drive the pump forever. 1024 cycles at reset is three
+  times the slowest lock the model gives (the fallback's 4.1 us at slow). The twin counts it too;
+  the model's runs end there without lock.
+No count of edges is summed any more (with every d = 1 the count of a window is exact): the count
+tolerance and its adder, the logic's critical path into lol, are gone.
+
+SETTLE's reset value is the model's (dilaro.model.lock_run, the lock_time start: preset band, +-1 %,
+N = 25 and 26): the window (tens of ps) is far wider than the residue the gear change may leave, since
+the tracking gear turns a residue into an excursion about four times as large (its zero R C1 is four
+times the acquisition gear's); K is the acquisition gear's settling from the window's edge to about
+2.5 ps. The lock detector dilaro_lockdet's window, from its schematic block runs
+(build/runs/lockdet-win3-{tt,slow,fast}): +-43.9 ps at tt, +-63.9 ps at slow, +-31.4 ps at fast, judging
+the last two reference cycles (its history stage ANDs them: the model's lockdet_cycles = 2). With that
+window and the block runs build/runs/lgc-blk-{tt,slow,fast}, the model's lock_time (the worst of N = 25
+in band 9 / 7 / 10 and N = 26 in band 4 / 3 / 5 at tt / slow / fast, each from +1 % and -1 %) by K:
+
+| K | 33 | 37 | 38 | 39 | 40 |
+|---|---|---|---|---|---|
+| slow | 1.37 us | 1.152 us | 0.963 us | 0.976 us | 0.989 us |
+| tt | | | 0.861 us | | |
+| fast | | | 0.822 us | | |
+
+K = 38 (486 ns) is the reset value: the slow corner sets it, whose window is the widest. It sits at the
+edge of a cliff: one cycle less (37) drops the gear before the slow corner's acquisition has settled
+and the lock time jumps to 1.15 us; each cycle more adds about 12.8 ns. 0.963 us leaves 37 ns under
+the 1 us row, the best this filter gives: the slow corner's acquisition tail (R_acq C1 = 213 ns) sets
+a floor of about 0.95 us there whatever the detector (the design note "Logic: dropping the gear as
+the phase entered the lock detector's window made the lock slower" holds the runs).
 
 ## Model: a Python package, sampled in time at the reference edges (numpy, scipy, control)
 
@@ -93,13 +148,14 @@ flow (OpenROAD stock flow, no_corners).
 - The oscillator has no bias pin: its tail mirrors a kit-resistor reference inside it.
 - The prescaler takes the tank AC-coupled (100 fF a side) into a replica-biased clock buffer.
 - The loop bench's logic is dilaro_ctrl, the whole logic, co-simulated under Icarus (benches/cosim/ctrl.inc):
-  pins clk_logic fb_cnt rst_n -> band[3:0] acq preset sel26 en_core en_cp locked ref_oob, through kit
+  pins clk_logic fb_cnt rst_n pd_ok -> band[3:0] acq preset sel26 en_core en_cp locked ref_oob div_rst, through kit
   sky130_fd_sc_hd buffers; the bench's register writes (CTRL, BAND_SET) are made by a driver in the Icarus
   top, standing for the host.
 - clk_logic: the top inverts the reference ahead of its divide-by-two, so clk_logic's rising edges fall
   half a reference period from the PFD's edges (the lock detect's phase-coherence count needs it).
 - The band search runs with the pump off; the pump is enabled after it and settles 4 cycles under preset.
-- GEAR_TIME resets to 64 (0.82 us): with 16 the gear changed before acquisition had settled
+- GEAR_TIME resets to 64 (0.82 us), now the longest dwell from the frequency coherence (the gear drops
+  when locked rises): with 16 the gear changed before acquisition had settled
   (docs/notes/logic-gear-before-settled.md); with 48 the model left 6.5 ps of acquisition residue at the
   slow corner, 2.1 ps with 64 (docs/notes/logic-gear-time-slow.md).
 - The pump's acquisition bank stays on in the tracking gear, its current steered to the dummy node.

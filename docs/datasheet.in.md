@@ -42,6 +42,8 @@
 | en_cp | input (from the logic) | 1 = charge pump on |
 | clk_logic | output (to the logic) | the reference divided by two on its falling edges, 78.125 MHz |
 | fb_cnt | output (to the logic) | the divided clock fb divided by two, about 78 MHz |
+| div_rst | input (from the logic) | 1 = the divider (prescaler and counters) held in reset; retimed onto a reference rising edge (dilaro_divsync), so its fall releases the divider on that edge |
+| pd_ok | output (to the logic) | the lock detector (dilaro_lockdet): 1 when the last two reference cycles' phase error lay inside its window (about +-31 / +-44 / +-64 ps at fast / tt / slow) |
 
 ### The logic (dilaro_ctrl, rtl/dilaro_ctrl.sv)
 
@@ -49,6 +51,7 @@
 |---|---|---|
 | clk_logic | input | the logic's clock, 78.125 MHz, from the IP |
 | fb_cnt | input | the divided oscillator clock from the IP, counted by the band search and the lock detect |
+| pd_ok | input | the lock detector's phase window from the IP (through a two-flop synchroniser) |
 | rst_n | input | reset, active low: asserted asynchronously, released synchronously in each clock domain |
 | standby | input | standby, ORed with CTRL.standby |
 | reg_we | input | register write enable, synchronous to clk_logic |
@@ -61,8 +64,9 @@
 | sel26 | output | divider ratio (CTRL.sel26) |
 | en_core | output | bias, oscillator, divider and buffer enable |
 | en_cp | output | charge pump enable |
-| locked | output | lock detect: two good windows in a row |
+| locked | output | lock detect: the phase inside the lock detector's window (pd_ok) for SETTLE cycles in a row, with the frequency coherent |
 | ref_oob | output | the band search found the reference outside every band, or no fb_cnt edge (a dead oscillator) |
+| div_rst | output | 1 = hold the divider in reset: while en_core = 0, and one cycle that ends a cycle before the preset's release |
 
 ## Register map
 
@@ -71,12 +75,14 @@ section "Logic", gives them).
 
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL (reset 0x00) | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart (a one-cycle pulse, reads 0) |
+| 0 | CTRL (reset 0x00) | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart (a one-cycle pulse, reads 0); a write that changes sel26 restarts as bit 5 does (the band and lock found for one N do not hold for the other: the search again, or BAND_SET under band_force; in standby the wake then searches) |
 | 1 | BAND_SET (reset 8) | 3:0 band used when band_force = 1 |
-| 2 | GEAR_TIME (reset 64) | acquisition dwell after lock detect, in clk_logic cycles (0 acts as 1) |
-| 3 | LOCK_CFG (reset 0x03) | 3:0 window (2^k cycles), 7:4 count tolerance |
+| 2 | GEAR_TIME (reset 64) | the longest acquisition dwell, in clk_logic cycles from the frequency coherence (0 acts as 1) |
+| 3 | LOCK_CFG (reset 0x53) | 3:0 k: coherence windows of 2^k cycles; 7:4 t: the acquisition time-out, 2^(t+5) cycles in the loop without lock (t = 5: 1024 cycles, 13.1 us), 0: none |
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
+| 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
+| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear); 7:3 read 0 |
 
 ## Specification rows
 

@@ -17,3 +17,13 @@ Fix: the loop bench stays on the default solver. It keeps the pinned start (the 
 own deck, every node pinned), so that the transient starts from one stated state; `--solver klu`
 remains for a later comparison on a quiet machine, where the edges must agree within 0.1 ps over
 200 ns before KLU is used.
+
+Later (issue of the phase lock detector): the profile of the loop deck (docs/notes/loop-profile.md, runs
+build/runs/prof-tt) found the cause: the oscillator starts from its balanced state, so the phase it
+starts with is set by the simulator's rounding, and any change of the numerics there (another solver, a
+pause, another step) moves every later edge by a constant; the first-cut divider, free-running, turned
+that into a whole counted cycle. From the same start and the same reference jump, KLU gave fb - ref
+within 0.53 ps of the default solver's over 45 edges through acquisition, the control line's period
+means within 0.26 mV after the first period, at 25 % less CPU a simulated ns. Now that the divider is
+held in reset and released on a reference edge (dilaro_divsync), the start the loop acquires from is the
+design's, and the loop bench runs KLU.
