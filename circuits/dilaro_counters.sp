@@ -53,7 +53,13 @@
 * at N = 26; see dilaro_presc45's reset). With the release latency (dilaro_divsync's 0.26 ns at tt,
 * the wait for E1, 0-1 input period, and the divider's ~0.5 ns from E22 to fb) that is N input
 * periods after the releasing reference edge within about one input period, so the first fb edge
-* lands on the next reference rising edge (benches/blocks/div_release.sp).
+* lands on the next reference rising edge. Measured (benches/blocks/div_release.sp, the chain with
+* dilaro_divsync, ideal 3.90625 / 4.0625 GHz sine, eight phases of it over one input period), first fb
+* edge less the next reference edge, N = 25 / N = 26: tt -7..+215 / -245..-31 ps, slow +193..+416 /
+* -45..+168 ps, fast -180..+44 / -384..-169 ps (runs build/runs/divrel2-tt, divrel3-slow,
+* divrel2-fast); the spread over the phases is the input period's quantisation (213-224 ps, 7/8 of a
+* period); every case counts N from the first edge on, the first three periods within 7.5-12.6 ps of
+* N / fin (the CML-to-CMOS converter's coupling settling after the prescaler's hold).
 * Why fb is high while held: fb = Q1 is low in only three consecutive states of six (011 001 000), so a
 * held state with fb low gives the first fb rising edge after at most three counter clocks, 10 input
 * periods after the prescaler starts (about 3.4 ns after the releasing edge, half a reference period

@@ -31,12 +31,13 @@
 * clock-low time (a stopped reference, a long standby). prst = NOT NAND2(qb, dn).
 * Timing: div_rst changes 2.6-2.9 ns before the sampling edge (setup) and 3.5-3.8 ns after the one
 * before (hold), against a flip-flop setup and hold of tens of ps: no metastability window is near.
-* The release: ref rising at 0.9 V to drst falling at 0.9 V, 0.26 ns at tt (benches/blocks/div_release.sp
-* prints it as rel_delay_ps; five gate delays, the last into drst's ~25 fF).
+* The release: ref rising at 0.9 V to drst falling at 0.9 V, 263 / 339 / 212 ps at tt / slow / fast
+* (benches/blocks/div_release.sp prints it as rel_delay_ps; five gate delays, the last into drst's
+* ~25 fF); prst falls within 15 ps of drst, and its pulse is 2.73-2.78 ns wide.
 * Sizes: clock inverters n 0.64 / p 1.26, then n 1 / p 2 um (three TSPC clock gates, ~6 fF); input
 * inverter n 0.42 / p 0.84 um; keeper n 0.42 / p 0.42 um at L 1 (about 1/15 of stage 3's drive);
-* drst's driver n 1.5 / p 3 um against about 25 fF (the counters' reset gates, ~10 fF, and the route
-* to the divider, estimated in the top); prst's NAND n 0.84 / p 0.84 um and driver n 1 / p 2 um
+* drst's driver n 1.5 / p 3 um against 15-25 fF (the counters' reset gates, ~10 fF, and the route to
+* the divider: 5 fF in the top's estimate, 12 fF in the release bench); prst's NAND n 0.84 / p 0.84 um and driver n 1 / p 2 um
 * against about 15 fF (the prescaler's reset gate and its route).
 * Supply: no static current (CMOS, the keeper in step with qb); clocked at 156.25 MHz.
 * Cw_* are wire-load estimates until the block is drawn.

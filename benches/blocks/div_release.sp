@@ -6,7 +6,8 @@ Dilaro divider release: dilaro_divsync -> dilaro_presc45 + dilaro_counters, the 
 * divider runs free from the start; div_rst rises 0.5 ns after the reference falling edge at 29.8 ns
 * and falls 0.5 ns after the one 12.8 ns later (one clk_logic cycle), at 43.1 ns; the releasing edge is
 * the reference rising edge after that, at 45.8 ns. With hold = 1, div_rst is high from the start
-* instead (a long hold, as at en_core = 0 or in standby, with the tank running).
+* instead (a long hold, as at en_core = 0 or in standby, with the tank running; a copy with hold = 1,
+* N = 25 only, at tt, run build/runs/divrel3-hold1-tt, released within 1 ps of the pulse's figures).
 * Printed, per case CASE = n25 (3.90625 GHz, sel26 = 0) and n26 (4.0625 GHz, sel26 = 1), for each of
 * eight phases of the input sine (0, 45, ..., 315 degrees: the release moved over one input period):
 *   CASE_pK_release_to_fb_ps   the first fb rising edge (0.9 V) after the releasing reference edge
@@ -25,8 +26,8 @@ Dilaro divider release: dilaro_divsync -> dilaro_presc45 + dilaro_counters, the 
 * Bench stand-ins (not part of the IP): the tank is an ideal differential sine (0.5 V peak each side,
 * 0.9 V common mode), the bias an ideal 50 uA into ibias, sel26 an ideal level, the reference an ideal
 * 156.25 MHz clock (30 ps edges), div_rst an ideal level with 100 ps edges (the logic's buf_2 pin);
-* the top's routes on drst and prst as 12 fF each (about 150 um from the retimer near the PFD to the
-* divider), the PFD's fb input as 10 fF.
+* the routes on drst and prst as 12 fF each (about 150 um; the top estimates 60 um, 5 fF), the PFD's
+* fb input as 10 fF.
 .include header.spice
 .include cells.spice
 .param fin=3.90625e9 amp=0.5 sel=0 ph=0 hold=0
