@@ -4,8 +4,10 @@ output voltage in the tracking gear, and their worst mismatch over 0.4-1.3 V.
 Runs benches/blocks/cp_window.sp (DC sweeps with up held on and with dn held on, the output held by
 an ideal source of the bench; its header says what else the bench stands in for) at the corner that
 signoff gives ($SIGNOFF_CORNER, its header $SIGNOFF_HEADER and netlist $SIGNOFF_NETLIST: the pump's
-extraction under `signoff run`; by hand, the corner's models and signoff/dilaro.toml's cells, the pump
-as its joined extraction from `make layout-cp extract-cp`), in $SIGNOFF_DIR (else build/runs/cp-CORNER).
+extraction under `signoff run`, whose parallel fingers the bench joins first with dilaro.extracted, the
+step that `make extract-cp` makes for every other bench; by hand, the corner's models and
+signoff/dilaro.toml's cells, the pump as its joined extraction from `make layout-cp extract-cp`), in
+$SIGNOFF_DIR (else build/runs/cp-CORNER).
 Prints:
     mismatch_pct        worst |Iup - Idn| / ((Iup + Idn) / 2), % (dilaro.measure.pump_mismatch)
     mismatch_at_v       the output voltage where it is worst (V)
@@ -23,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np                                          # noqa: E402
 
-from dilaro import measure, spice                           # noqa: E402
+from dilaro import extracted, measure, spice                # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "cp_window.sp"
 V_LO, V_HI = 0.4, 1.3
@@ -37,6 +39,14 @@ def main(argv=None):
     name, corner = spice.corner_from_env(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"cp-{name}")
     spice.prepare(folder, corner)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        # signoff's extraction lists every finger as a device: join the parallel ones (exact for the
+        # nominal circuit; dilaro.extracted), as the loop's benches simulate it
+        cells = folder / "cells.spice"
+        joined = extracted.merge_parallel(cells.read_text())
+        cells.unlink()
+        cells.write_text("* signoff's netlist with its parallel fingers joined by benches/cp.py (dilaro.extracted)\n"
+                         + joined)
     spice.run(DECK.read_text(), folder, "cp_window")
     v, (up, dn) = measure.read_wrdata(folder / "cp_window.txt", ["iup", "idn"], scale="v-sweep")
     mm = measure.pump_mismatch(v, up, dn, V_LO, V_HI)
@@ -52,6 +62,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SimError) as e:
+    except (measure.MeasureError, spice.SimError, extracted.ExtractionError) as e:
         print(f"cp: {e}", file=sys.stderr)
         sys.exit(1)

@@ -22,5 +22,8 @@ because the run is wrong; and the pump's DC sweeps ran on signoff's unjoined ext
 took 151 s against 26 s on the joined one).
 
 Fix: no run has a time-out of its own any more (dilaro.spice.run keeps only its once-a-minute progress
-line; signoff's minutes of each bench bound it); the pump's configuration gives its cell the joined
-extraction (`extracted` in signoff/dilaro_cp.toml, the copy every other bench simulates).
+line; signoff's minutes of each bench bound it); the pump's bench joins the parallel fingers of the
+extraction signoff gives it (dilaro.extracted, the step that make extract-cp makes for the other benches).
+(An `extracted` key for the cell in signoff/dilaro_cp.toml was tried first: `signoff extract` of that
+configuration, which make extract-cp runs to make the joined file, then asked for the file it was about
+to make, and failed on a clean clone.)
