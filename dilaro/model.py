@@ -47,11 +47,11 @@ from scipy.optimize import brentq, minimize_scalar
 
 GEARS = ("track", "acq")
 # the logic's reset values (rtl/dilaro_regs.sv): LOCK_CFG 0x53 (8-cycle coherence windows; the
-# acquisition time-out 2^(5 + 5) = 1024 cycles), GEAR_TIME 64 (the longest dwell), SETTLE 40 (pd_ok in
+# acquisition time-out 2^(5 + 5) = 1024 cycles), GEAR_TIME 64 (the longest dwell), SETTLE 38 (pd_ok in
 # a row for lock: chosen with this model, the lock and gear rule in the project's blocks page)
 LOCK_CFG_RESET = 0x53
 GEAR_TIME_RESET = 64
-SETTLE_RESET = 40
+SETTLE_RESET = 38
 DB3 = 20 * math.log10(math.sqrt(2))        # 3.0103 dB
 
 

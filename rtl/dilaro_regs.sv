@@ -18,7 +18,7 @@
 //                    4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast;
 //                    write: 1 in bit 3 clears lol_sticky (other bits ignored)
 //   5     BAND       read: 3:0 band in use (the band pins); writes ignored
-//   6     SETTLE     K: cycles in a row with the phase inside the lock           0x28 (40)
+//   6     SETTLE     K: cycles in a row with the phase inside the lock           0x26 (38)
 //                    detector's window before locked rises (0 acts as 1)
 //   7     STATUS2    read: 0 pd_ok (synchronised), 1 coherent (frequency),
 //                    2 timeout_sticky (the acquisition time-out fired); 7:3 read 0;
@@ -62,7 +62,7 @@ module dilaro_regs (
                            A_STATUS = 3'd4, A_BAND = 3'd5, A_SETTLE = 3'd6, A_STATUS2 = 3'd7;
     // SETTLE's reset value: chosen with the model (docs/blocks.md, the lock and gear rule), the twin's
     // dilaro.model.SETTLE_RESET
-    localparam logic [7:0] SETTLE_RESET = 8'd40;
+    localparam logic [7:0] SETTLE_RESET = 8'd38;
 
     logic lol_sticky, timeout_sticky;
     logic wr_ctrl, wr_status, wr_status2;

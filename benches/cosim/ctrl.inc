@@ -16,7 +16,7 @@
 *     dilaro_ctrl_hold       "+hold_narrow=0"   (1: the narrow-gear fallback, acq = 0 throughout)
 *     dilaro_ctrl_gear_time  "+gear_time=-1"    (-1: GEAR_TIME keeps its reset value, 64)
 *     dilaro_ctrl_lock_cfg   "+lock_cfg=-1"     (-1: LOCK_CFG keeps its reset value, 0x53)
-*     dilaro_ctrl_settle     "+settle=-1"       (-1: SETTLE keeps its reset value, 40)
+*     dilaro_ctrl_settle     "+settle=-1"       (-1: SETTLE keeps its reset value, 38)
 *     dilaro_ctrl_standby_on  "+standby_on_ns=-1"   the standby pin (the Icarus top drives it): 1 from
 *     dilaro_ctrl_standby_off "+standby_off_ns=-1"  standby_on_ns to standby_off_ns; -1: tied to 0
 *     dilaro_ctrl_standby_ref "+standby_after_gear=0" (1: both times count from the first gear change)
@@ -37,7 +37,7 @@
 * released at time r, the edges are those of clk_logic after r: CTRL is sampled at the 3rd (E),
 * en_core at E+1 (div_rst falls with it), band and en_cp at E+9, div_rst's pulse from E+11 to E+12,
 * preset falls and acq rises at E+13; with the loop coherent and pd_ok = 1 from the start, locked at
-* E+13+SETTLE+1 (E+54 at SETTLE's reset value 40) and acq falls one edge later; with pd_ok = 0
+* E+13+SETTLE+1 (E+52 at SETTLE's reset value 38) and acq falls one edge later; with pd_ok = 0
 * throughout, acq falls at E+37+GEAR_TIME (GEAR_TIME from the frequency coherence at E+37) and
 * locked stays 0. Before E the pins hold the reset values: band 8, preset 1, every enable 0, acq 0,
 * div_rst 1. The standby pin of dilaro_ctrl is 0 unless the standby parameters

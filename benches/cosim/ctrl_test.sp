@@ -11,7 +11,7 @@ Dilaro ctrl co-simulation test: the whole logic (dilaro_ctrl) in Icarus under ng
 *              (3.2 ns after clk_logic's edge at 588.8 ns, where the detector changes it)
 * and passes the loop bench's register settings as the transistor loop bench does, through ctrl.inc's
 * string parameters: band 11 (band_force), sel26 = 1, GEAR_TIME = 20, LOCK_CFG and SETTLE left at
-* their reset values (0x53: windows of 8, the acquisition time-out 1024 cycles; SETTLE 40).
+* their reset values (0x53: windows of 8, the acquisition time-out 1024 cycles; SETTLE 38).
 *
 * Known answers (clk_logic edge numbers after rst_n rises: 12.8 ns is the 1st): the register driver's
 * CTRL write is sampled at the 3rd edge, E = 38.4 ns; then
@@ -23,9 +23,9 @@ Dilaro ctrl co-simulation test: the whole logic (dilaro_ctrl) in Icarus under ng
 *   coherent (frequency) at E+13+24 (3 windows of 8)       512.0 ns
 *   acq falls at E+37+20 (GEAR_TIME, the longest dwell:
 *   the phase is not yet settled, locked stays 0)          768.0 ns
-*   locked rises at E+86: pd_ok sampled at edge 47, through
-*   the synchroniser at 48, SETTLE = 40 in a row from 49
-*   to 88, locked at the next edge (89); acq stays 0       1139.2 ns
+*   locked rises at E+84: pd_ok sampled at edge 47, through
+*   the synchroniser at 48, SETTLE = 38 in a row from 49
+*   to 86, locked at the next edge (87); acq stays 0       1113.6 ns
 * each plus the output path's delay (adc_bridge 53 ps on clk_logic, d_cosim 103 ps, dac_bridge 47 ps,
 * the kit buffer): an event counts as right within 1 ns after its edge. Before E the pins hold the
 * reset values (band 8, preset 1, enables 0, acq 0, locked 0, div_rst 1); ref_oob stays 0 throughout.
@@ -64,7 +64,7 @@ clk locked 0 5f
 coob ref_oob 0 5f
 cdrst div_rst 0 10f
 
-.tran 10p 1195n 0 20p
+.tran 10p 1170n 0 20p
 
 .control
 run
@@ -93,18 +93,18 @@ meas tran t_acq_fall when v(acq)=$&vh fall=1 td=1n
 meas tran t_drst_fall1 when v(div_rst)=$&vh fall=1 td=1n
 meas tran t_drst_rise when v(div_rst)=$&vh rise=1 td=1n
 meas tran t_drst_fall2 when v(div_rst)=$&vh fall=2 td=1n
-meas tran drst_max_run max v(div_rst) from=200n to=1195n
+meas tran drst_max_run max v(div_rst) from=200n to=1170n
 meas tran drst_max_wait max v(div_rst) from=60n to=175n
 meas tran b3_end find v(b3) at=1160n
 meas tran b2_end find v(b2) at=1160n
 meas tran b1_end find v(b1) at=1160n
 meas tran b0_end find v(b0) at=1160n
-meas tran oob_max max v(ref_oob) from=1n to=1195n
-meas tran en_core_min min v(en_core) from=60n to=1195n
-meas tran en_cp_min min v(en_cp) from=160n to=1195n
-meas tran locked_max_wait max v(locked) from=30n to=1135n
-meas tran locked_min min v(locked) from=1145n to=1195n
-meas tran acq_max_end max v(acq) from=775n to=1195n
+meas tran oob_max max v(ref_oob) from=1n to=1170n
+meas tran en_core_min min v(en_core) from=60n to=1170n
+meas tran en_cp_min min v(en_cp) from=160n to=1170n
+meas tran locked_max_wait max v(locked) from=30n to=1109n
+meas tran locked_min min v(locked) from=1119n to=1170n
+meas tran acq_max_end max v(acq) from=775n to=1170n
 * each miss adds one
 let misses = 0
 if b3_30 < vh | b2_30 > vh | b1_30 > vh | b0_30 > vh
@@ -137,7 +137,7 @@ end
 if t_acq_rise < 204.8e-9 | t_acq_rise > 205.8e-9
   let misses = misses + 1
 end
-if t_locked < 1139.2e-9 | t_locked > 1140.2e-9 | locked_max_wait > vh
+if t_locked < 1113.6e-9 | t_locked > 1114.6e-9 | locked_max_wait > vh
   let misses = misses + 1
 end
 if t_acq_fall < 768e-9 | t_acq_fall > 769e-9

@@ -32,7 +32,7 @@ module tb_rtl;
     localparam real STEP = 0.009;
     localparam int  W    = 512;
     localparam int  SEARCH_CYC = 5 * (16 + 512);    // the search module's five trials
-    localparam int  K_RESET = 40;                   // SETTLE's reset value (rtl/dilaro_regs.sv)
+    localparam int  K_RESET = 38;                   // SETTLE's reset value (rtl/dilaro_regs.sv)
     // locked after entering acquisition (edge 0) with the loop coherent and pd_ok = 1 throughout:
     // coherent at 24 (three windows of 8), settle = K at K, locked at the edge after both
     function automatic integer lock_after(input integer kk);

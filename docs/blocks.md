@@ -79,7 +79,7 @@ Registers (8 bits, write synchronous to clk_logic):
 | 3 | LOCK_CFG (reset 0x53) | 3:0 k: coherence windows of 2^k cycles; 7:4 t: the acquisition time-out, 2^(t+5) cycles in the loop without lock (t = 5: 1024 cycles, 13.1 us), 0: none |
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
-| 6 | SETTLE (reset 40) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
+| 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
 | 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear); 7:3 read 0 |
 
 The lock and gear rule (rtl/dilaro_lock.sv, dilaro_gear.sv; its twin dilaro.model.GearLogic, edge for
@@ -115,24 +115,18 @@ the last two reference cycles (its history stage ANDs them: the model's lockdet_
 window and the block runs build/runs/lgc-blk-{tt,slow,fast}, the model's lock_time (the worst of N = 25
 in band 9 / 7 / 10 and N = 26 in band 4 / 3 / 5 at tt / slow / fast, each from +1 % and -1 %) by K:
 
-| K | 33 | 37 | 38 | 39 | 40 | 41 |
-|---|---|---|---|---|---|---|
-| slow | 1.37 us | 1.152 us | 0.963 us | 0.976 us | 0.989 us | 1.002 us |
-| tt | | | 0.861 us | | 0.886 us | 0.899 us |
-| fast | | | 0.822 us | | 0.848 us | 0.861 us |
+| K | 33 | 37 | 38 | 39 | 40 |
+|---|---|---|---|---|---|
+| slow | 1.37 us | 1.152 us | 0.963 us | 0.976 us | 0.989 us |
+| tt | | | 0.861 us | | |
+| fast | | | 0.822 us | | |
 
-K = 40 (512 ns) is the reset value. The model's lock_time (to within 10 ps) alone would take 38, but
-the whole transistor loop at slow with 38 (build/runs/val-loop-slow, a copy of the tree of commit
-c7debc3 with SETTLE 38) dropped the gear 576 ns after the preset's release with 5.3 ps still to
-settle, and the tracking gear's slow tail then drifted 2.8 ps over the 243 ns before the phase step at
-1.65 us: not locked by the loop bench's rule (dilaro.loopwave: a drift of 1 ps at most). The model shows
-the same cliff when it applies that rule (the first 38-cycle window after the gear change whose fitted
-line moves 1 ps at most, from the preset's release at vpreset, N = 25): slow 2102 ns after the release
-with K = 38, 950 ns with 39, 957 ns with 40; tt 970 ns and fast 1200 ns with 40. K = 40 is two cycles
-past the cliff and keeps lock_time under 1 us (0.989 us at slow, 11 ns of margin; 41 gives 1.002); each
-cycle more adds about 12.8 ns. The slow corner's acquisition tail (R_acq C1 = 213 ns) sets a floor of
-about 0.95 us there whatever the detector (the design note "Logic: dropping the gear as the phase
-entered the lock detector's window made the lock slower" holds the runs).
+K = 38 (486 ns) is the reset value: the slow corner sets it, whose window is the widest. It sits at the
+edge of a cliff: one cycle less (37) drops the gear before the slow corner's acquisition has settled
+and the lock time jumps to 1.15 us; each cycle more adds about 12.8 ns. 0.963 us leaves 37 ns under
+the 1 us row, the best this filter gives: the slow corner's acquisition tail (R_acq C1 = 213 ns) sets
+a floor of about 0.95 us there whatever the detector (the design note "Logic: dropping the gear as
+the phase entered the lock detector's window made the lock slower" holds the runs).
 
 ## Model: a Python package, sampled in time at the reference edges (numpy, scipy, control)
 

@@ -81,7 +81,7 @@ section "Logic", gives them).
 | 3 | LOCK_CFG (reset 0x53) | 3:0 k: coherence windows of 2^k cycles; 7:4 t: the acquisition time-out, 2^(t+5) cycles in the loop without lock (t = 5: 1024 cycles, 13.1 us), 0: none |
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
-| 6 | SETTLE (reset 40) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
+| 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
 | 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear); 7:3 read 0 |
 
 ## Specification rows

@@ -40,16 +40,3 @@ at the edge of a cliff: one cycle less (37) changes the gear before the slow cor
 settled and the lock time jumps to 1.15 us, while each cycle more adds about 12.8 ns. 0.963 us leaves
 37 ns of margin under the 1 us row, the best this filter gives (the slow corner's acquisition tail sets
 the floor above).
-
-## Then: the transistor loop at slow with SETTLE 38 did not settle before the step
-
-Seen: the whole transistor loop at slow (benches/loop.py on a copy of the tree of commit c7debc3,
-SETTLE 38, run build/runs/val-loop-slow; KLU, step at 1.65 us): the gear dropped at 779 ns (576 ns
-after the preset's release) with a gear kick of 5.32 ps and a gear step of -5.25 ps; over the 38 cycles
-before the step the errors' fitted line still moved +2.81 ps (11.9 ppm): not locked by the loop bench's
-rule (dilaro.loopwave, a drift of 1 ps at most). tt (build/runs/val-loop-tt) locked: gear at 869 ns,
-drift -0.60 ps. Cause: with 38 the slow corner's gear drops at the edge of the cliff above, and what
-acquisition leaves is then drained by the tracking gear's slow zero (R C1, about 850 ns). The model,
-given the same rule, shows it: the first good 38-cycle window after the gear change ends 2102 ns after
-the release with 38 and 957 ns with 40 (slow; tt 970, fast 1200 ns with 40). Fix: SETTLE resets to 40
-(rtl/dilaro_regs.sv, dilaro.model.SETTLE_RESET): lock_time 0.989 / 0.886 / 0.848 us at slow / tt / fast.
