@@ -121,7 +121,10 @@ in band 9 / 7 / 10 and N = 26 in band 4 / 3 / 5 at tt / slow / fast, each from +
 | tt | | | 0.861 us | | |
 | fast | | | 0.822 us | | |
 
-K = 38 (486 ns) is the reset value: the slow corner sets it, whose window is the widest. It sits at the
+K = 38 (486 ns) is the reset value. On the whole transistor loop the slow corner did not settle before
+the loop bench's step with it (the design note "Logic: dropping the gear as the phase entered the lock
+detector's window made the lock slower", its last part; signoff/pending). For the model's lock time the
+slow corner sets it, whose window is the widest. It sits at the
 edge of a cliff: one cycle less (37) drops the gear before the slow corner's acquisition has settled
 and the lock time jumps to 1.15 us; each cycle more adds about 12.8 ns. 0.963 us leaves 37 ns under
 the 1 us row, the best this filter gives: the slow corner's acquisition tail (R_acq C1 = 213 ns) sets

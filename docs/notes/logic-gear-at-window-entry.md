@@ -40,3 +40,28 @@ at the edge of a cliff: one cycle less (37) changes the gear before the slow cor
 settled and the lock time jumps to 1.15 us, while each cycle more adds about 12.8 ns. 0.963 us leaves
 37 ns of margin under the 1 us row, the best this filter gives (the slow corner's acquisition tail sets
 the floor above).
+
+## Then: the transistor loop at slow with SETTLE 38 had not settled before the step
+
+Seen: the whole transistor loop at slow (benches/loop.py on a copy of the tree of commit c7debc3,
+SETTLE 38, run build/runs/val-loop-slow; KLU, the phase step at 1.65 us): the gear dropped at 779 ns
+(576 ns after the preset's release) with a gear kick of 5.32 ps and a gear step of -5.25 ps; over the 38
+cycles before the step the errors' fitted line still moved +2.81 ps (11.9 ppm; the output at -11.9 ppm):
+not locked by the loop bench's rule (dilaro.loopwave: a drift of 1 ps at most over three of the tracking
+gear's time constants), so static_phase_error and ref_spur were not printed there. tt and fast locked
+(build/runs/val-loop-tt, -fast: gear at 869 / 958 ns, drift -0.60 / +0.46 ps).
+
+Cause: the lock detector's window is widest at slow (+-63.9 ps against +-31.4 at fast: two inverter
+delays), so the slow corner's phase enters it, and SETTLE's count ends, while the acquisition gear's slow
+tail (R/4 C1, 213 ns there) is still running; the tracking gear's zero (R C1, about 850 ns) then drains
+what acquisition left, slowly. The model, given the loop bench's rule and calibrated on these three runs
+(its drift scaled to the transistors' at the same window: x1.13 at slow), gives at the 1.65 us step:
+slow 2.5 / 1.6 / 1.0 / 0.6 ps of drift with SETTLE 40 / 48 / 56 / 64, while fast, whose narrow window
+already drops its gear latest, then needs a longer run (SETTLE 56: -1.4 ps at 1.65 us, -0.1 at 1.75 us;
+64: -1.4 ps even at 1.75 us). No one SETTLE gives every corner lock within the loop bench's window, and
+the model's lock_time (to 10 ps) stays under 1 us only up to 40.
+
+Not fixed: SETTLE stays 38 (the model's lock_time 0.963 / 0.861 / 0.822 us, transistors locked at tt and
+fast); the slow corner's lock, static error and spur are on the pending list. The fix is the window's
+corner spread: a delay that does not grow at slow (tied to the bias current, or a replica of the PFD's
+own reset path), or a minimum dwell before the gear that follows the acquisition gear's tail.
