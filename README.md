@@ -3,23 +3,28 @@
 Dilaro is a 4 GHz integer-N clock IP for the transmit lanes of a serial-link chip, designed at
 transistor level on SKY130 (sky130A, 1.8 V ±5 %, −40 to 105 °C). It is a charge-pump PLL with a
 complementary cross-coupled LC oscillator, a 4-bit MIM band bank and adaptive bandwidth: the loop
-acquires in a wide gear (16× pump current, zero resistor /4, 6–9 MHz) and a gear timer gated by
-a frequency-and-phase lock detect drops it to the narrow tracking gear (about 2 MHz), so that a lane
-that powers down between bursts relocks fast; a register bit holds the narrow gear as a fallback.
-Reference 156.25 MHz; a pulse-swallow divider (CML 4/5 prescaler, TSPC program counter 6, swallow
-count 1 or 2) divides by 25 or 26, giving 3.90625 or 4.0625 GHz. The calibration logic (start-up
-sequencer, binary band search with an out-of-band flag, lock detect, gear timer, loss of lock,
-standby, registers) is synthesisable SystemVerilog on sky130_fd_sc_hd.
+acquires in a wide gear (16× pump current, zero resistor /4, 6–9 MHz) and drops to the narrow tracking
+gear (about 2 MHz) once a lock detector that measures phase (dilaro_lockdet: the PFD's outputs read
+against a short delay) has seen the phase error inside its window for SETTLE reference-cycle pairs in a
+row, so that a lane that powers down between bursts relocks fast; a register bit holds the narrow gear
+as a fallback. Reference 156.25 MHz; a pulse-swallow divider (CML 4/5 prescaler, TSPC program counter 6,
+swallow count 1 or 2) divides by 25 or 26, giving 3.90625 or 4.0625 GHz; it is held in reset until just
+before the preset's release and released on a reference edge (dilaro_divsync), so the loop starts from
+a phase the design sets. The calibration logic (start-up sequencer, binary band search with an
+out-of-band flag, lock detect, gear rule, loss of lock, acquisition time-out, standby, registers) is
+synthesisable SystemVerilog on sky130_fd_sc_hd.
 
 ```
  ref 156.25M ──┬──────────────► PFD ──up/dn──► CP (+15 acq legs) ──► LPF (R | R/4) ──vc3──► VCO ◄── coil (pi, Q 10)
-               │                 ▲                 ▲    ▲            ▲    ▲                   │ band[3:0]
-               │                 │ fb              │acq │en_cp       │acq │preset             ▼
+               │                 ▲  │              ▲    ▲            ▲    ▲                   │ band[3:0]
+               │                 │  └─► lock detector ─► pd_ok       │acq │preset             ▼
+               │                 │ fb              │acq │en_cp                                │
                │            counters (TSPC) ◄── mc/out ── 4/5 prescaler (CML) ◄───────────────┤
-               │            P=6, S=1|2 (sel26)                                                 └──► CML buffer ──► outp/outn
+               │            P=6, S=1|2 (sel26)  ▲ drst         ▲ prst                          └──► CML buffer ──► outp/outn
+               ├─► divsync (TSPC on ref) ───────┴──────────────┘ ◄── div_rst
                ├─► inv ─► div2 (TSPC) ─► clk_logic 78.125M (on ref's falling edges) ─┐
  fb ───────────┴─► div2 (TSPC) ─► fb_cnt ~78M ───────────────────────────────────────┴─► dilaro_ctrl (SystemVerilog)
- beta-multiplier bias ──► ib_cp, ib_cml, ib_buf, vpreset                                 band acq preset sel26 en_core en_cp
+ beta-multiplier bias ──► ib_cp, ib_cml, ib_buf, vpreset                          pd_ok ─►  band acq preset sel26 en_core en_cp div_rst
 ```
 
 Blocks, one subcircuit a file in `circuits/` (each file's header gives its topology and the reasons
@@ -30,102 +35,151 @@ search rule); the pump's layout script in `layout/`; design failures in `docs/no
 
 ## Results
 
-Figures from the runs of 2026-12-19 named below. The pump is drawn (see Layout): every transistor
-figure of the loop, model, logic and match benches simulates its extraction (capacitance only; signoff's
-extraction of layout/dilaro_cp.tcl with the parallel fingers joined) together with the other blocks'
-schematics (junction areas and estimated wire loads), and is marked **extracted**; **model** figures are
-the sampled loop model fed with block runs that the same bench made at that corner on the same netlists;
-the jitter is an estimate (see Noise); the flow's figures are the routed logic's. The runs are CI's
-`signoff run signoff/dilaro.toml` on a clean clone of commit 0de337a (build/signoff/dilaro/spec/BENCH/CORNER
-there: `benches/model.py`, `benches/loop.py`, `benches/logic.py`, `benches/match.py`, `benches/flow.py`),
-whose loop bench took 41-44 minutes a corner, three side by side on 8 cores beside the other benches;
-the by-hand runs named in the sections below gave the same figures. The datasheet, `docs/datasheet.md`, is generated from that run's values.csv and bench logs by
-`dilaro/datasheet.py` (`make datasheet`; its template docs/datasheet.in.md): every row at every corner,
-pins, registers, power by block, the pump's area and the plots.
+Figures from the by-hand runs of 2026-12-20 named below (each a run of the committed benches; the
+folders are under build/runs/). The pump is drawn (see Layout): every transistor figure of the loop,
+model, logic, match and pump benches simulates its extraction (capacitance only; signoff's extraction of
+layout/dilaro_cp.tcl with the parallel fingers joined) with the other blocks' schematics (junction areas
+and estimated wire loads), and is marked **extracted**; **model** figures are the sampled loop model fed
+with block runs that the same bench made at that corner on the same netlists; the jitter is an estimate
+(see Noise); the flow's figures are the routed logic's. Model rows: `python3 benches/model.py --corner C`
+(build/runs/val-model-tt and -fast on the tree of commit c7debc3; slow in a copy of that tree whose logic
+lacked the acquisition time-out and the sel26 restart, which the model bench does not exercise). Loop
+rows: `python3 benches/loop.py --corner C` in that same copy (build/runs/val-loop-C, SETTLE 38, three
+corners side by side with up to eight other runs on 8 cores). The logic and flow rows: build/runs/val-logic
+and val-flow on the tree of commit c7debc3. CI's own run of the final commit was started on a clean clone
+but had not ended when these figures were written (see Sign-off). The datasheet, `docs/datasheet.md`, is
+generated from a whole signoff run's values.csv and bench logs by `dilaro/datasheet.py` (`make
+datasheet`); the copy committed is still that of the run of 2026-12-19 (commit 0de337a), not of these runs.
 Read at the slow corner, as the specification asks, with tt and fast beside it:
 
 | row (limit) | slow | tt / fast | from | bench | state |
 |---|---|---|---|---|---|
-| range_low: fmin ≤ 3.89 GHz | 3.520 GHz | 3.622 / 3.687 GHz | schematic (oscillator block runs, 16 bands at 0.35-1.35 V) | `benches/model.py` | met |
+| range_low: fmin ≤ 3.89 GHz | 3.520 GHz | 3.622 / 3.687 GHz | schematic (oscillator block runs: every band's ends, whole tables in the bands the search reaches) | `benches/model.py` | met |
 | range_high: fmax ≥ 4.08 GHz | 4.287 GHz | 4.359 / 4.368 GHz | schematic (same runs) | `benches/model.py` | met |
 | band_overlap ≥ 25 % of a step | 209 % | 357 / 478 % | schematic (same runs) | `benches/model.py` | met |
 | track_bandwidth 1.4–2.6 MHz | 2.35 MHz (N = 26) | 2.18 / 1.81 MHz | model, with the extracted pump's block runs | `benches/model.py` | met |
 | track_peaking ≤ 2.5 dB | 0.80 dB | 1.09 / 1.49 dB | model | `benches/model.py` | met |
 | acq_peaking ≤ 2.5 dB | 0.83 dB | 1.16 / 1.65 dB | model | `benches/model.py` | met |
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 9.73 MHz | 8.61 / 6.85 MHz | model | `benches/model.py` | met (stretch) |
-| lock_time ≤ 2 µs (±1 % start, N = 25 and 26) | 1.12 µs | 1.12 / 1.12 µs | model, through the logic's gear rule (GEAR_TIME 64) | `benches/model.py` | met |
-| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.299 ps (N = 25) | 0.278 / 0.242 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), shaped by the tracking gear's loop (see Noise) | `benches/model.py` | met (stretch met) |
-| relock_standby ≤ 0.6 µs (stretch) | 2.19 µs | 1.33 / 1.33 µs | model: the wake's 205 ns, then from the filter at vpreset in the kept band through the gear change (registers at reset) | `benches/model.py` | stretch, unmet |
-| fallback_lock_time ≤ 2 µs (stretch) | 4.08 µs | 2.58 / 1.65 µs | model: the lock_time start with hold_narrow (tracking gear only) | `benches/model.py` | stretch, unmet |
+| lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26) | 0.963 µs | 0.861 / 0.822 µs | model, through the logic's new lock and gear rule (SETTLE 38, the lock detector's measured window) | `benches/model.py` | met (was 1.12 µs) |
+| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.331 ps (N = 25) | 0.333 / 0.296 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (repair R1; see Noise) | `benches/model.py` | met (stretch met) |
+| relock_standby ≤ 0.6 µs (stretch); relock_warm ≤ 0.3 µs | 2.19 µs | 1.29 / 1.17 µs | model: the wake's 205 ns, then from the filter at vpreset in the kept band through the gear change (the cold relock; the warm standby is the next issue) | `benches/model.py` | unmet: stretch, and relock_warm pending |
+| fallback_lock_time ≤ 2 µs (stretch) | 4.08 µs | 2.58 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
-| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop | `benches/loop.py` | met |
-| gear_kick ≤ 15 ps | 0.77 ps (gear step −0.60 ps) | 3.09 / 7.18 ps | extracted, whole loop | `benches/loop.py` | met |
-| static_phase_error ≤ 25 ps | 7.09 ps | 4.99 / 3.46 ps | extracted, whole loop | `benches/loop.py` | met |
-| ref_spur ≤ −40 dBc | −85.3 dBc (fref/2: −114.7) | −83.2 / −84.6 dBc | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
-| power ≤ 40 mW at fast | 15.1 mW | 17.3 / 20.0 mW | extracted, whole loop (analog blocks and the kit cells on the logic's pins) | `benches/loop.py` | met |
-| model_agreement ≤ 20 % | 13.2 % | 3.5 / 3.5 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
-| static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 17.1 ps (1.8 to 17.1) | extracted, the kit's mismatch, fixed seeds | `benches/match.py` | met |
-| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 14 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
-| setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.510 / 0.366 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
-| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 4.109 / 0.145 ns (fast) | routed logic (ff 1.95 V −40 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
-| route_violations = 0 | | 0 | the detailed router's final count | `benches/flow.py` | met |
+| lock_corners: locked = 1 at every corner | **0** | 1 / 1 | extracted, whole loop, by the corrected rule (R4): slow's errors still drift +2.81 ps (11.9 ppm) over the 243 ns before the step | `benches/loop.py` | **missed at slow, pending** |
+| gear_kick ≤ 15 ps | 5.32 ps (gear step −5.25 ps) | 3.04 / 6.64 ps | extracted, whole loop | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | not printed (not locked) | 5.01 / 3.66 ps | extracted, whole loop | `benches/loop.py` | missed at slow, pending |
+| ref_spur ≤ −40 dBc | not printed (not locked) | −82.9 / −84.0 dBc (fref/2: −98.4 / −95.1) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | missed at slow, pending |
+| power ≤ 40 mW at fast | | 17.3 / 20.1 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
+| model_agreement ≤ 20 % | 12.1 % | 2.7 / 3.7 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
+| static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | not rerun by hand (17.1 ps on 2026-12-19; the PFD, pump and filter are unchanged) | extracted, the kit's mismatch, fixed seeds | `benches/match.py` | met before |
+| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 18 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
+| setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.957 / 0.334 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
+| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 4.110 / 0.124 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
+| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 18 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models | `benches/flow.py` | met |
+| pump_current 80–120 µA (the implementation's own row) | 96.6 µA | 96.6 / 98.4 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp; runs build/runs/pumpbias-C) | pump deck | met |
 
-The whole loop, schematic pump against the drawn one (the schematic column is the runs of the issue
-before, build/runs/lead-loop5-C, which CI reproduced on commit 5451d87; the drawn pump's drivers are
-also larger than that schematic's, see Layout):
+Power by block (the model bench's block runs, pump extracted; the oscillator's core from its tuning run at
+N = 25's lock point, schematic), tt / fast: bias 0.68 / 0.72 mW, PFD 0.18 / 0.19 mW, pump 4.00 / 4.29 mW,
+filter 0.00 mW, oscillator core 5.33 / 7.14 mW; the whole loop's 17.3 / 20.1 mW (loop bench) holds the rest
+(the divider and its release, the lock detector, the CML buffer, the logic's pin cells).
 
-| loop figure | schematic pump tt / slow / fast | extracted pump tt / slow / fast |
-|---|---|---|
-| locked | 1 / 1 / 1 | 1 / 1 / 1 |
-| gear kick (gear step) | 4.49 (4.35) / 1.00 (−0.98) / 2.58 (2.44) ps | 3.09 (2.97) / 0.77 (−0.60) / 7.18 (7.01) ps |
-| static phase error | 10.1 / 15.6 / 14.1 ps | 4.99 / 7.09 / 3.46 ps |
-| reference spur | −88.7 / −89.6 / −88.1 dBc | −83.2 / −85.3 / −84.6 dBc |
-| power | 16.8 / 14.7 / 19.5 mW | 17.3 / 15.1 / 20.0 mW |
-| model error | 5.8 / 14.9 / 4.1 % | 3.5 / 13.2 / 3.5 % |
-| loop bench's time | 46-50 minutes | 41-48 minutes in CI's runs of 1e57bb8 and 0de337a (94-100 in an earlier run beside the other benches) |
+Faults (tests/faults/, each planted by signoff in a copy): logic_inverted_search (the band search's sense
+inverted) must fail logic_failures (16 of the 18 cases failed on a patched copy); logic_locked_ignores_pd_ok
+(locked rises with the frequency coherence alone, whatever the lock detector says) must fail
+logic_failures (3 of 18); bias_cp_mirror_double (the bias block's mirror to the pump with 4 units instead
+of 2) must fail pump_current (190 µA at tt on a patched copy, against 80-120), where it was aimed at the
+model bench's track_bandwidth before; pfd_fb_evaluate_narrow (the PFD's fb-side evaluate NMOS at 0.42 µm)
+must fail static_phase_error_mismatch; in signoff/dilaro_cp.toml layout_cp_open_gate must fail LVS.
 
-Power by block at the fast corner (the model bench's block runs: bias, PFD, pump and filter each on its
-own supply in locked-like operation, benches/blocks/cp_power.sp, pump extracted; the oscillator's core
-from its tuning run at N = 25's lock point, schematic): bias 0.72 mW, PFD 0.19 mW, pump 4.29 mW, filter
-0.00 mW, oscillator core 7.14 mW; the whole loop's 20.0 mW (loop bench) holds the rest, the divider, the
-CML buffer and the logic's pin cells, which have no block run of their own (tt: 0.68 / 0.18 / 4.00 /
-0.00 / 5.33 mW of 17.3).
+The loop bench's run, at each corner: the logic brings up the bias (8 cycles), enables the pump under
+preset (4 cycles), releases the divider on a reference edge one cycle before it releases the preset into
+the acquisition gear at 203 ns, in the band that the logic's search rule picks from the oscillator's own
+runs at the measured preset voltage (tt 9, slow 7, fast 10); the loop starts from the phase the design
+sets: fb − ref = −65 / +144 / −31 ps at the first reference edge after the release (tt / slow / fast).
+The gear changes at 869 / 779 / 958 ns (SETTLE 38 cycles after the phase entered the lock detector's
+window, with the frequency coherent), the reference steps 100 ps at 1.65 µs and the run ends at 1.93 µs.
+At slow the early gear change leaves the tracking gear a slow tail (design note "Logic: dropping the gear
+as the phase entered the lock detector's window made the lock slower"); tt and fast settle within the
+corrected rule's bounds (drift −0.60 / +0.46 ps, spread 0.24 / 0.42 ps, the output at N fref within
+4 ppm). The control line stayed inside the pump's matched window throughout at every corner.
 
-The match bench (`benches/match.py`, five fixed-seed samples at tt, the kit's mismatch from signoff's
-header) runs the model's PFD + pump + filter deck with the reference and a delayed copy of it: the
-tracking gear's zero-charge offset is −10.1, +1.8, −17.1, −2.9 and −11.0 ps (charge gain 0.118-0.150
-fC/ps), against −1.4 ps without mismatch. Faults (tests/faults/, each planted by signoff in a copy):
-logic_inverted_search (the band search's sense inverted) must fail logic_failures;
-bias_cp_mirror_double (the bias block's mirror to the pump with 4 units instead of 2: the pump at twice
-its current) must fail track_bandwidth (4.98 MHz at slow in `signoff sim` on the patched copy);
-pfd_fb_evaluate_narrow (the PFD's fb-side evaluate NMOS at 0.42 µm instead of 2) must fail
-static_phase_error_mismatch (52.8 ps nominal on a patched copy of the drawing before the bank's stage B
-change); and, in signoff/dilaro_cp.toml,
-layout_cp_open_gate must fail LVS. The pump's former schematic fault (its base leg doubled) was replaced
-by the bias block's, since the benches no longer simulate the pump's schematic.
+## Lock detect, the gear rule and the divider's release
 
-The loop bench's run, at each corner: the logic (rtl/dilaro_ctrl.sv under Icarus in ngspice, every pin
-through kit cells) brings up the bias (8 cycles), enables the pump under preset (4 cycles) and releases
-the preset into the acquisition gear at about 200 ns, in the band that the logic's search rule picks from
-the oscillator's own runs at the measured preset voltage (tt 9, slow 7, fast 10); a probe run to the
-release sets the reference's phase there so that every corner starts from fb − ref = +0.8 ns
-(docs/notes/loop-release-phase.md). The control line stayed inside the pump's matched window throughout
-at every corner (0 ns past 0.35 V .. vdd − 0.35 V), and the 10 errors before the gear change spanned
-0.13 / 0.44 / 0.16 ps (tt / slow / fast). Lock detect fires 3 windows after the release and the gear
-changes GEAR_TIME = 64 cycles later (at 1.33 µs); the reference steps 100 ps at 1.7 µs and the run
-ends at 1.98 µs. With the drawn pump the gear step grew at fast (7.0 ps against 2.4) as the PFD + pump
-+ filter bench's gap between the gears did (5.3 ps at fast, 3.0 at tt, 0.8 at slow: signoff/pending,
-pump-gear-gap), and the static error fell at every corner (the drawn drivers are faster than the
-schematic's were).
+**The lock detector** (`circuits/dilaro_lockdet.sp`, kit transistors) reads the PFD's four outputs: two
+TSPC samplers, one clocked by dn sampling up through a short delay (two inverters at L 0.16: the
+reference leads by more than the delay), its mirror clocked by up sampling dn (fb leads); a two-flop
+history clocked at the end of the PFD's reset gives pd_ok = 1 only when both of the last two reference
+cycles were inside the window, so each of the logic's samples (every second reference cycle, on
+clk_logic) covers both cycles since the last one. It takes all four PFD outputs (up, upb, dn, dnb)
+through equal inverters: loading only up and dn skewed the pump's switch drivers and moved the tracking
+gear's zero-charge offset from −1.44 to −12.1 ps; with all four it is −0.83 ps (tt, block run
+benches/blocks/mdl_pfd.sp, runs build/runs/lockdet-offset-{base,updn,with}-tt; docs/notes/lockdet-pfd-load.md).
+Its window, measured by the model bench at each corner (benches/blocks/lockdet_window.sp, fb − ref swept
+in 2.5 ps steps; schematic with the real PFD): **±31.4 / ±43.9 / ±63.9 ps at fast / tt / slow**, symmetric
+to the step; with the real pump, bias and filter on the PFD at tt −46.4 / +41.4 ps (run
+build/runs/lockdet-pump-tt).
 
-Two repairs made the tt corner lock and brought the slow corner's static error inside its limit (the
-runs before them, build/runs/lead-loop3-C, are void for these rows): the loop deck had carried
-ngspice's `bypass=1`, which froze the devices on the slow C1 node and lost charge there, a leak of
-about 1 µA that existed only in the simulator and that the 100 µA tracking gear had to cancel with
-tens of ps (docs/notes/loop-bypass-charge.md); and the divider drove fb with one small inverter, whose
-~145 ps edge the PFD read 20-35 ps late (docs/notes/div-fb-edge.md), now a tapered pair. GEAR_TIME
-went from 48 to 64 cycles so that the slow corner's acquisition has settled at the change (model
-residue 2.1 ps against 6.5, docs/notes/logic-gear-time-slow.md).
+**The rule** (rtl/dilaro_lock.sv and dilaro_gear.sv; its twin dilaro.model.GearLogic):
+- frequency coherence as before: windows of 2^k clk_logic cycles (LOCK_CFG[3:0], reset 3) in which every
+  fb_cnt count is 1; coherent after two good windows in a row (the first after entering acquisition not
+  judged);
+- **locked** rises when, with the frequency coherent, pd_ok (through a two-flop synchroniser) has been 1
+  for SETTLE cycles in a row (register 6, reset **38**); locked now means that the phase has settled;
+- the gear drops to tracking at the edge after locked rises; GEAR_TIME (reset 64) stays as the longest
+  dwell, counted from coherence, for a loop whose phase never enters the window;
+- a coherence window that fails while locked is a loss of lock (lol) and a return to acquisition, as
+  before; pd_ok falling while locked drops nothing (a 100 ps reference step in the tracking gear is
+  not a loss of lock);
+- an acquisition time-out: 2^(t+5) cycles in the loop without lock (LOCK_CFG[7:4] = t, reset 5:
+  1024 cycles, 13.1 µs, three times the slowest lock the model gives) sets STATUS2[2] and restarts from
+  the search; a CTRL write that changes sel26 restarts the loop the same way; the out-of-band tolerance
+  is 4 counts at band 0 and 8 at band 15, inside the reach the slow corner's end bands have
+  (docs/notes/logic-oob-tolerance-reach.md).
+
+SETTLE was chosen with the model on the block runs of each corner (docs/notes/logic-gear-at-window-entry.md):
+the tracking gear turns a residue at the gear change into an excursion about four times larger, so the
+phase must be well settled when the gear drops, and at slow the acquisition gear's own tail (R/4 · C1,
+213 ns) sets a floor near 0.95 µs. lock_time (model, worst of N = 25 and 26 and ±1 %) against SETTLE:
+slow 37 → 1.152 µs, **38 → 0.963**, 39 → 0.976, 40 → 0.989 µs; tt 0.861 and fast 0.822 µs at 38. The
+choice sits one cycle from a cliff at slow, with 37 ns of margin: the best this filter gives.
+
+**The divider's release** (`circuits/dilaro_divsync.sp`; the counters' reset in dilaro_counters.sp, the
+prescaler's in dilaro_presc45.sp): the logic's div_rst (a flop: 1 while en_core = 0, and for one
+clk_logic cycle that ends one cycle before the preset's release) is sampled by a TSPC flip-flop on the
+reference's rising edge; drst holds the counters in the state their fb edge enters (fb high, mc = 1),
+and prst, a 2.7 ns pulse just before the release, forces the prescaler's three latches, so that the
+first fb edge after the release comes one full count later, near the next reference edge: within
+−384..+416 ps of it over N = 25 and 26 and the three corners, a spread of one tank period (213-224 ps)
+over the tank's phase at the release (block runs benches/blocks/div_release.sp with an ideal 3.9 GHz
+sine, runs build/runs/divrel2-tt, divrel3-slow, divrel2-fast; docs/notes/div-release-phase.md). With
+the divider released one cycle before the filter, the PFD has seen a first fb edge and is back to idle
+when the preset lets go. The loop bench therefore needs no probe run: the loop starts from the
+circuit's own phase (release_error_ps).
+
+## What a run costs
+
+The loop deck's profile (docs/notes/loop-profile.md, runs build/runs/prof-tt at tt, CPU time per simulated
+ns between 80 and 140 ns from one pinned start, a machine shared at load 6-10): the deck as the bench
+wrote it 2.86 CPU-s/ns; the 4 GHz part (oscillator, coil, prescaler, counters, buffer) at the 8 ps step it
+needs is about 80 % of it (the divider removed: −54 %; the whole 4 GHz part removed with the step freed:
+−82 %); the pump's extraction costs nothing resolved (its 581 capacitors add no equation); the logic's
+co-simulation −25 % (the code models themselves 0.1 % of the samples); TMAX 16 ps +26 % and method=gear
++59 % (rejected steps); KLU −26 %, with fb − ref within 0.53 ps of the default solver's over 45 edges of
+acquisition from the same start (the two differ only in where the oscillator's balanced start breaks,
+which moves every later edge by a constant). Cuts taken: the probe run is gone (the divider's release:
+−260 ns of 2240), KLU, the step at 1.65 µs (the slow corner's settling sets it; with SETTLE 38 the
+earliest gear change is at 779 ns), every bench runs one ngspice at a time (signoff runs the corners' benches
+side by side, a core each), the model bench runs what each figure needs (whole oscillator tables only in
+the bands the search reaches, the ISF at the worse N only: 53-61 % of its former CPU at slow and tt, not
+the half aimed at; build/runs/mdlcut-{before,after}-C), and the fault bias_cp_mirror_double is aimed at
+the pump bench's DC row (seconds) instead of the model bench's bandwidth (three model benches).
+Measured (by hand, 8 cores shared with the other runs named): the loop bench 5443 / 5244 / 5779 s at
+tt / slow / fast (transient 5120 / 4953 / 5331 s for 1.93 µs: 2.6-2.8 s/ns under that load; block runs
+287-444 s before it); the model bench 1240 / 1297 / 1337 s; the logic bench 876 s (block runs 771 s, of
+them the lock detector's window 289 s); the flow 1534 s on one core. The issue's aims (each loop bench
+≤ 30 minutes, CI ≤ 45 minutes and ≤ 200 CPU-minutes) are not met: signoff/pending, loop-run-time and
+ci-cost.
 
 ## Noise (an estimate)
 
@@ -141,31 +195,31 @@ and dilaro.isf), never from a noiseless run's edges. At each N's lock point in i
   (benches/blocks/noise_ref.sp), 9-23 fs per edge, white at the reference rate, through T;
 - oscillator: its impulse sensitivity function from 32 small charge kicks (1 % of q_max, 24 periods
   apart) across one cycle, in four transients of eight interleaved kicks, checked linear with a second
-  copy at twice the kick (benches/blocks/vco_isf.sp; docs/notes/isf-kick-spacing.md),
-  and its devices' noise current into each tank node from `.noise` at 16 bias points of the cycle
-  (benches/blocks/vco_noise.sp), combined in the form of "A general theory of phase noise in electrical
-  oscillators" (Hajimiri and Lee: Γ_eff = Γ α, white noise with Γ_eff rms, low-frequency noise with
-  Γ_eff dc), then through 1/(1+G).
+  copy at twice the kick (benches/blocks/vco_isf.sp; docs/notes/isf-kick-spacing.md), and its devices'
+  noise into each tank node from `.noise` at 16 bias points of the cycle (benches/blocks/vco_noise.sp),
+  combined in the form of "A general theory of phase noise in electrical oscillators" (Hajimiri and Lee:
+  Γ_eff = Γ α, white noise with Γ_eff rms, low-frequency noise with Γ_eff dc), then through 1/(1+G).
+  Repair R1: the low-frequency part is now combined per noise source, each source's parts in ta and tb
+  added as amplitudes over the cycle (the tail mirror's diode, whose current the pair switches between
+  ta and tb, drives both nodes in phase: 1.99 times the former node-by-node rule at 1 MHz; the tail mirror's
+  diode carries 92 % of it), and the pump's white level is read at 1 GHz, not at the grid's end
+  (100 MHz, 1.30 times higher); docs/notes/jitter-lf-per-device.md. A ±50 µA DC step of the tail gave
+  −33.4 MHz/mA in transient against 36.1 predicted per source (26.7 by the former rule; schematic,
+  scratch decks of build/runs/jit-tailstep). The model bench now runs the ISF at the worse N only and
+  estimates the other N's with the same oscillator spectrum (jitter_n26_osc_of_n25_ps).
 The loop is dilaro.model's continuous-time open loop in the tracking gear (the band ends at 20 MHz, an
-eighth of fref). Runs: `python3 benches/model.py --corner C --parallel 2` (build/runs/model2-{tt,slow,fast},
-2026-12-19, commit 0de337a's netlists; the same command with --parallel 4, build/runs/model4-tt, gave
-the same figures):
+eighth of fref). Runs: build/runs/val-model-{tt,fast} and the slow copy named under Results (2026-12-20):
 
 | corner (worse N) | total, 100 kHz–20 MHz | pump | filter | oscillator | bias | reference | free-running L(1 MHz) | in-band floor (200 kHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt (25) | 0.278 ps | 0.142 | 0.111 | 0.211 | 0.016 | 0.003 ps | −110.1 dBc/Hz | −110.5 dBc/Hz |
-| slow (25) | 0.299 ps | 0.194 | 0.128 | 0.187 | 0.021 | 0.004 ps | −110.9 dBc/Hz | −109.4 dBc/Hz |
-| fast (25) | 0.242 ps | 0.111 | 0.096 | 0.192 | 0.013 | 0.002 ps | −110.8 dBc/Hz | −112.2 dBc/Hz |
+| tt (25) | 0.333 ps | 0.128 | 0.111 | 0.287 | 0.006 | 0.003 ps | −107.4 dBc/Hz | −108.9 dBc/Hz |
+| slow (25) | 0.331 ps | 0.176 | 0.128 | 0.249 | 0.010 | 0.004 ps | −108.4 dBc/Hz | −108.6 dBc/Hz |
+| fast (25) | 0.296 ps | 0.100 | 0.096 | 0.262 | 0.003 | 0.002 ps | −108.5 dBc/Hz | −110.5 dBc/Hz |
 
-Plot: `docs/phase_noise_tt.png` (`make phase-noise CORNER=tt` from `make model CORNER=tt`). The
-oscillator's ISF: Γ_rms 0.37-0.39, Γ_dc 0.07-0.11. Its 1 MHz figure is set by low-frequency noise
-common to both tank nodes (most likely the tail mirror's reference, mirrored 30 times with no filter on
-its gate), up-converted through Γ_dc. A DC check on a scratch copy of the tuning bench (not committed; 0.1 mA into ta, band 9 at
-0.9 V: 1.51 MHz of frequency shift) against Γ_dc I / (2π q_max) from the ISF (about 1.4 MHz with
-band 9's Γ_dc of 0.108 at 0.864 V) agrees within about 10 %; with the kicks 8 periods apart the ISF
-had given 1.9 MHz (docs/notes/isf-kick-spacing.md). The bias points are
-quasi-static (the tank nodes held), and the divider's own edge noise (prescaler, counters) is not in
-the estimate; the PFD's edges, which the reference path counts, give a fiftieth of the pump's jitter.
+Before R1 (the same netlists, runs of 2026-12-19): 0.278 / 0.299 / 0.242 ps. Plot: `docs/phase_noise_tt.png`
+(`make phase-noise CORNER=tt` from `make model CORNER=tt`; made from build/runs/val-model-tt). The
+oscillator's ISF: Γ_rms 0.37-0.39, Γ_dc 0.07-0.11. The bias points are quasi-static (the tank nodes
+held), and the divider's own edge noise (prescaler, counters) is not in the estimate.
 
 ## The logic, placed and routed
 
@@ -175,11 +229,12 @@ flow/constraint.sdc: clk_logic 12.8 ns, fb_cnt 9.5 ns (the oscillator's top, 4.3
 and 2 is 11.45 ns), the Gray counter's crossing and the synchronisers' inputs bounded by max delay with
 their hold checks false, port budgets and drivers, 5 % derate; CORNERS = slow fast on the kit's nearest
 Liberty (ss 1.60 V 100 °C, ff 1.95 V −40 °C: the kit has no 1.71 V / 105 °C view). The figures are read
-from the routed database, one corner a process, with OpenRCX's parasitics: setup / hold slack 0.510 /
-0.366 ns at slow and 4.109 / 0.145 ns at fast, 0 route violations, 1,246 cells (fill, tap and decap not
-counted), 12,806 µm² at 49 % utilisation; the logic bench's 14 cases ran on the routed netlist with the
-kit's functional cell models: 14 passed (gl_cases, gl_failures 0). Run build/flow (2026-12-19, 7.6
-minutes on two cores).
+from the routed database, one corner a process, with OpenRCX's parasitics: setup / hold slack 0.957 /
+0.334 ns at slow and 4.110 / 0.124 ns at fast, 0 route violations, 1,097 cells (fill, tap and decap not
+counted) at 47 % utilisation; the logic bench's 18 cases ran on the routed netlist with the kit's
+functional cell models: 18 passed (gl_cases, gl_failures 0: the row logic_gate_level). The new lock
+detect removed the former critical path (the 20-bit count into loss of lock: 0.510 ns of slack at slow
+before). Run build/runs/val-flow (2026-12-20, tree of commit c7debc3, 1534 s on one core).
 
 ## Standby and the fallback
 
@@ -187,10 +242,12 @@ The model (`benches/model.py`, step 4) measures the relock from standby as the l
 takes 16 clk_logic edges (204.8 ns) to the preset's release; through standby and those waits the preset
 holds the filter's C1 and C2 at the bias block's preset voltage (C3 follows), so the loop restarts from
 vpreset in the kept band (0.1-1.0 % off frequency), at any fb phase, in the acquisition gear. Relock
-to within 10 ps through the gear change: 1.33 / 2.19 / 1.33 µs at tt / slow / fast with the registers
-at reset (the stretch aim of 0.6 µs is not met: the wake, lock detect's three windows and GEAR_TIME's
-64 cycles already sum to 1.33 µs; at slow a start's lock detect needed more windows). With hold_narrow
-set the lock_time start locks in 2.58 / 4.08 / 1.65 µs (stretch aim 2 µs, unmet at tt and slow).
+to within 10 ps through the gear change, with the new lock and gear rule: 1.29 / 2.19 / 1.17 µs at tt /
+slow / fast with the registers at reset (build/runs/val-model-C; 1.33 / 2.19 / 1.33 µs before): the
+stretch aim of 0.6 µs and the row relock_warm (0.3 µs, the warm standby of the next issue) are not met.
+With hold_narrow set the lock_time start locks in 2.58 / 4.08 / 1.65 µs (stretch aim 2 µs, unmet at tt and
+slow). The transistor standby run below is the former design's (the probe-free loop deck, the divider's
+release and the phase lock detect came after it) and was not run again.
 
 `make standby-demo` (benches/standby.py) runs the standby-wake sequence once on the whole transistor
 loop at tt with the drawn pump's extraction (run build/runs/standby-tt of 2026-12-19, 3.4 µs of transient
@@ -255,10 +312,12 @@ and −6.35 / −11.80 ps (schematic: −13.7 / −16.7, −14.3 / −15.1, −1
 0.31 / 0.48 / 0.27 % at tt / slow / fast (limit 2 %; CI's run of commit 0de337a).
 
 Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
-release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
-response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
-phase in both gears, continuous and sampled, with tt's block runs), all from the loop runs above
-(build/signoff/dilaro/spec/loop/C) by `python3 -m dilaro.plots` (as `make plots` does); `docs/vco_tuning_tt.png` (the 16 bands at tt, the first cut's oscillator, unchanged).
+release, the gear change and the phase step marked; slow's shows the tail that is not settled at the
+step), `docs/model_overlay_tt.png` (the phase-step response, transistors against the model),
+`docs/bode_tt.png` (the model's closed loop and open-loop phase in both gears, continuous and sampled,
+with tt's block runs), all from the loop runs named under Results (build/runs/val-loop-C, SETTLE 38) by
+`python3 -m dilaro.plots` (as `make plots` does); `docs/vco_tuning_tt.png` (the 16 bands at tt, the first
+cut's oscillator, unchanged).
 
 ## Sign-off
 
@@ -275,8 +334,9 @@ file `signoff/dilaro.limits.toml` (an equal copy of the shared lock), included f
 On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, Yosys, Magic, Netgen,
 KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
-1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (about 46
-   minutes at tt beside two others and the other benches), printing its figures:
+1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (about 90
+   minutes at tt beside the other corners and benches on this kind of machine; see What a run costs),
+   printing its figures:
 
        python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib pyyaml && make layout-cp extract-cp && make loop CORNER=tt
 
@@ -286,31 +346,30 @@ KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
        make test
 
 3. The logic's own checks: `make rtl-synth` (Yosys to sky130_fd_sc_hd, fails on any latch),
-   `make rtl-tb` (the Icarus unit bench, 81 checks) and `make rtl-gl` (the same bench on the gate
+   `make rtl-tb` (the Icarus unit bench, 116 checks) and `make rtl-gl` (the same bench on the gate
    netlist); `make logic` (the cocotb bench closed around the model).
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the co-simulated logic from
 source, draws the pump's layout from its script and builds its joined extraction (`make layout-cp
 extract-cp`), runs the logic's synthesis and unit benches and the tests, then starts `signoff run` on
-each configuration in `signoff/` at once (`signoff/dilaro.toml`, the whole IP, and
-`signoff/dilaro_cp.toml`, the drawn pump), each with its own log and a progress line every five minutes,
-and prints both logs. On a clean clone with an empty HOME on 2026-12-19 (commit 0de337a; the commit
-after it changes only this README, the pending list's text and docs/datasheet.md, generated from this
-run) it took 3155 s (53 minutes) on 8 cores, over its aim of 30 minutes (signoff/pending:
-loop-run-time): `signoff/dilaro.toml` ended **SIGNOFF PASS** (23 of 23 spec items, the three faults
-caught; the stretch rows printed: acq_bandwidth and jitter_stretch met, relock_standby and
-fallback_lock_time missed) and `signoff/dilaro_cp.toml` **SIGNOFF PASS** (DRC, LVS, extraction,
-cp_mismatch 0.31 / 0.48 / 0.27 % at tt / slow / fast, the layout fault caught). The loop benches took
-2638 / 2481 / 2665 s, the model benches 608-646 s, the flow bench 666 s. The run before it (commit
-1e57bb8, the ISF's kicks 8 periods apart) took 3411 s with the same verdicts; the one before that
-stopped at the pump's mismatch bench, whose DC sweeps ran past their own ten-minute guard under the load
-(docs/notes/ci-cp-bench-timeout.md).
+each configuration in `signoff/` at once, with the machine's cores shared between them and no more
+(`signoff/dilaro.toml`, the whole IP, `-j nproc − 1`; `signoff/dilaro_cp.toml`, the drawn pump, `-j 1`;
+every bench runs one simulator at a time), each with its own log and a progress line every five minutes,
+prints both logs, then its time and its total CPU time (user + system of every process it waited for).
+A clean-clone run of this session's commit (git clone, a read-only copy of shared/ beside it, HOME an
+empty folder, CI=true, `bash .ci/run` under `env -i`) was started at its end and had not finished when
+this README was written; its measured time and CPU time are in the closing note of the issue, not here.
+An earlier start of it (commit 4886eb0) stopped at once: the pump's configuration named the joined
+extraction as its cell's `extracted` netlist, which made `make extract-cp` ask for the file it makes
+(docs/notes/ci-cp-bench-timeout.md). The last completed clean-clone runs, of 2026-12-19 (commit 0de337a,
+3155 s, both configurations SIGNOFF PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about
+600 CPU-minutes), are the figures the issue started from.
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block
-and the jitter estimate at one corner, 4-7 minutes), `make flow` (the logic through the stock OpenROAD
-flow and its cases on the routed netlist, 8 minutes on two cores), `make phase-noise CORNER=...` (the
+and the jitter estimate at one corner, about 20 minutes on one core), `make flow` (the logic through the stock OpenROAD
+flow and its cases on the routed netlist, about 25 minutes on one core), `make phase-noise CORNER=...` (the
 phase-noise plot from a `make model` run), `make standby-demo` (the standby-wake sequence on the whole
-transistor loop at tt, about 90 minutes), `make datasheet` (docs/datasheet.md from a whole `make signoff`
+transistor loop at tt, about 90 minutes; not run again since the divider's release and the phase lock detect), `make datasheet` (docs/datasheet.md from a whole `make signoff`
 run, or `DATASHEET_RUN=folder`),
 `make layout-cp extract-cp` (the pump's layout and its joined extraction, under a minute),
 `python3 benches/cp.py --corner C` (the pump alone: its mismatch over 0.4-1.3 V, on the joined
