@@ -13,8 +13,9 @@ pump_bias: the tracking gear's pump current as the bias block sets it (signoff b
 * Bench stand-ins (not part of the IP): the ideal supply; ideal up/upb/dn/dnb, acq and en levels (the
 * PFD's and the logic's outputs held static); an ideal source on vctrl (the loop filter) through a 0 V
 * ammeter; diode-connected nfets W=12 L=1 on ib_cml and ib_buf (the prescaler's and buffer's bias diodes).
-.include header.spice
-.include cells.spice
+* A deck of signoff's (bench pump of signoff/dilaro.toml): signoff supplies the corner's models, vdd and
+* the cells (the pump's extraction), so the deck includes none; by hand: signoff sim signoff/dilaro.toml
+* pump --corner C.
 .csparam vsup = {vdd}
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

@@ -77,7 +77,7 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.957 / 0.334 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
 | setup_slack_fast / hold_slack_fast ≥ 0 ns | | 4.110 / 0.124 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
 | route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 18 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models | `benches/flow.py` | met |
-| pump_current 80–120 µA (the implementation's own row) | 96.6 µA | 96.6 / 98.4 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp; runs build/runs/pumpbias-C) | pump deck | met |
+| pump_current 80–120 µA (the implementation's own row) | 96.6 µA | 96.6 / 98.4 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
 
 Power by block (the model bench's block runs, pump extracted; the oscillator's core from its tuning run at
 N = 25's lock point, schematic), tt / fast: bias 0.68 / 0.72 mW, PFD 0.18 / 0.19 mW, pump 4.00 / 4.29 mW,
