@@ -356,9 +356,14 @@ each configuration in `signoff/` at once, with the machine's cores shared betwee
 (`signoff/dilaro.toml`, the whole IP, `-j nproc − 1`; `signoff/dilaro_cp.toml`, the drawn pump, `-j 1`;
 every bench runs one simulator at a time), each with its own log and a progress line every five minutes,
 prints both logs, then its time and its total CPU time (user + system of every process it waited for).
-A clean-clone run of this session's commit (git clone, a read-only copy of shared/ beside it, HOME an
-empty folder, CI=true, `bash .ci/run` under `env -i`) was started at its end and had not finished when
-this README was written; its measured time and CPU time are in the closing note of the issue, not here.
+A clean-clone run (git clone, a read-only copy of shared/ beside it, HOME an empty folder, CI=true,
+`bash .ci/run` under `env -i`) of commit 32ec76e was started near the session's end: its setup took
+4 minutes, signoff/dilaro_cp.toml ended **SIGNOFF PASS** after 687 s, and in signoff/dilaro.toml the
+model, logic and match benches reproduced the by-hand figures above to the last digit (model benches
+1098-1232 s, logic 721 s); its pump bench could not run, since its deck then included header.spice
+itself (fixed in the next commit, checked with `signoff sim` at every corner and with the fault
+bias_cp_mirror_double planted: 190 µA), so that run could not end green, and no clean-clone run of the
+final commit ended within the session.
 An earlier start of it (commit 4886eb0) stopped at once: the pump's configuration named the joined
 extraction as its cell's `extracted` netlist, which made `make extract-cp` ask for the file it makes
 (docs/notes/ci-cp-bench-timeout.md). The last completed clean-clone runs, of 2026-12-19 (commit 0de337a,
