@@ -197,3 +197,41 @@ def test_model_error_refuses_short_misaligned_or_bad_inputs():
         bench.model_error(times, errors, t_step, m_t, m_e, 0.0)
     with pytest.raises(MeasureError):
         bench.model_error(times, errors[:-1], t_step, m_t, m_e, 100 * PS)
+
+
+# ---- release_phase: fb - ref at the first reference edge after the preset's release
+
+def _square(t, rises, width):
+    v = np.zeros_like(t)
+    for r in rises:
+        v[(t >= r) & (t < r + width)] = 1.8
+    return v
+
+
+def _release_waves(fb_offset_s):
+    t = np.arange(0.0, 40e-9, 1e-12)
+    ref_rises = 0.8e-9 + 6.4e-9 * np.arange(6)
+    ref = _square(t, ref_rises, 3.2e-9)
+    fb = _square(t, ref_rises + fb_offset_s, 3.0e-9)
+    return t, ref, fb
+
+
+@pytest.mark.parametrize("offset", [+143.6e-12, -65.4e-12])
+def test_release_phase_is_fb_minus_ref_at_the_first_edge_after_the_release(offset):
+    t, ref, fb = _release_waves(offset)
+    # released between the 2nd and 3rd reference edges: the 3rd edge (13.6 ns) and its fb edge are read
+    got = bench.release_phase(t, ref, fb, 10.0e-9, 1.8)
+    assert got == pytest.approx(offset, rel=0.02, abs=0)
+
+
+def test_release_phase_swapped_waves_give_the_opposite_sign():
+    t, ref, fb = _release_waves(+143.6e-12)
+    assert bench.release_phase(t, fb, ref, 10.0e-9, 1.8) == pytest.approx(-143.6e-12, rel=0.02, abs=0)
+
+
+def test_release_phase_without_an_edge_after_the_release_fails():
+    t, ref, fb = _release_waves(+143.6e-12)
+    with pytest.raises(MeasureError):
+        bench.release_phase(t, ref, fb, 39.0e-9, 1.8)
+    with pytest.raises(MeasureError):
+        bench.release_phase(t, ref, np.zeros_like(t), 10.0e-9, 1.8)
