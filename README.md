@@ -363,7 +363,10 @@ model, logic and match benches reproduced the by-hand figures above to the last 
 1098-1232 s, logic 721 s); its pump bench could not run, since its deck then included header.spice
 itself (fixed in the next commit, checked with `signoff sim` at every corner and with the fault
 bias_cp_mirror_double planted: 190 µA), so that run could not end green, and no clean-clone run of the
-final commit ended within the session.
+final commit ended within the session. Its loop benches at slow and tt gave the by-hand figures above to the
+last digit (slow not locked: drift +2.81 ps; tt locked, kick 3.04 ps, static 5.01 ps), in 4443 and 4633 s.
+`signoff run signoff/dilaro.toml --only faults -j 4` on the final tree (build/signoff-faults) caught all four
+faults: pump_current 189-194 µA, logic_failures 16 and 3, static_phase_error_mismatch 49.8-76.2 ps.
 An earlier start of it (commit 4886eb0) stopped at once: the pump's configuration named the joined
 extraction as its cell's `extracted` netlist, which made `make extract-cp` ask for the file it makes
 (docs/notes/ci-cp-bench-timeout.md). The last completed clean-clone runs, of 2026-12-19 (commit 0de337a,
