@@ -52,6 +52,7 @@ GEARS = ("track", "acq")
 LOCK_CFG_RESET = 0x53
 GEAR_TIME_RESET = 64
 SETTLE_RESET = 38
+MIN_DWELL_RESET = 65
 DB3 = 20 * math.log10(math.sqrt(2))        # 3.0103 dB
 
 
@@ -777,9 +778,11 @@ class GearLogic:
         d in it is 1; the first window after entering acquisition is not judged; coherent rises at
         the end of the 2nd good window in a row;
       phase: settle counts the cycles in a row with ok = 1 and d = 1 (saturating at 255; any other
-        cycle clears it); locked rises at the edge after one where coherent = 1 and settle >= K
-        (K = the SETTLE register, 0 acts as 1): the phase has stayed inside the detector's window
-        for K cycles in a row, with the frequency coherent; pd_ok falling while locked leaves it;
+        cycle clears it); locked rises at the edge after one where coherent = 1, settle >= K
+        (K = the SETTLE register, 0 acts as 1) and to_cnt >= MIN_DWELL (below; 0: no wait): the phase
+        has stayed inside the detector's window for K cycles in a row, with the frequency coherent,
+        and the loop has been in acquisition for the shortest dwell; pd_ok falling while locked
+        leaves it;
       loss: a window that is not good while coherent clears coherent, locked and settle, pulses lol
         (lol_sticky) and re-enters acquisition (the next window not judged);
       gear: acq = 1 from the release; it falls at the edge after locked rises, or GEAR_TIME edges
@@ -787,7 +790,8 @@ class GearLogic:
         at the latest, even if the phase never settled; GEAR_TIME 0 acts as 1); acq returns to 1 at
         the edge after lol; hold_narrow forces acq = 0;
       time-out: to_cnt counts the edges with locked = 0 (cleared when locked rises or is about to,
-        and by a loss); with t = LOCK_CFG[7:4] != 0, timeout pulses at the edge where to_cnt has
+        and by a loss; at the twin's first step it is 0, so it counts the edges since entering
+        acquisition, which the shortest dwell reads); with t = LOCK_CFG[7:4] != 0, timeout pulses at the edge where to_cnt has
         reached 2^(t + 5) - 1 (edge 2^(t + 5) after the release without lock) and timeout_sticky
         (STATUS2[2]) is set; the logic then restarts from the search, which the twin does not follow
         (its flags stand as they were; lock_run and relock_run end the run there without lock).
@@ -796,9 +800,11 @@ class GearLogic:
 
     SETTLE_MAX = 255
 
-    def __init__(self, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, settle=SETTLE_RESET):
-        lock_cfg, gear_time, settle = int(lock_cfg), int(gear_time), int(settle)
-        for name, x in (("LOCK_CFG", lock_cfg), ("GEAR_TIME", gear_time), ("SETTLE", settle)):
+    def __init__(self, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, settle=SETTLE_RESET,
+                 min_dwell=MIN_DWELL_RESET):
+        lock_cfg, gear_time, settle, min_dwell = int(lock_cfg), int(gear_time), int(settle), int(min_dwell)
+        for name, x in (("LOCK_CFG", lock_cfg), ("GEAR_TIME", gear_time), ("SETTLE", settle),
+                        ("MIN_DWELL", min_dwell)):
             if not 0 <= x <= 255:
                 raise ModelError(f"{name} is an 8-bit register, got {x}")
         self.k = lock_cfg & 0xF
@@ -806,6 +812,7 @@ class GearLogic:
         self.timeout_last = 2 ** (self.timeout_t + 5) - 1
         self.timeout, self.timeout_sticky, self.to_cnt = False, False, 0
         self.settle_k = max(1, settle)
+        self.min_dwell = min_dwell
         self.window = 2 ** self.k
         self.gear_time = max(1, gear_time)
         self.hold_narrow = bool(hold_narrow)
@@ -855,7 +862,7 @@ class GearLogic:
         else:
             win_cyc, all_one = self.win_cyc + 1, ones
         settle = min(self.settle + 1, self.SETTLE_MAX) if (ok and d == 1) else 0
-        lock_now = self.coherent and self.settle >= self.settle_k
+        lock_now = self.coherent and self.settle >= self.settle_k and self.to_cnt >= self.min_dwell
         if lock_now:
             locked = True
         # the acquisition time-out
@@ -936,7 +943,7 @@ def lockdet_ok(ref, fb, t_clk, lo_s, hi_s, cycles=1):
 # ---------------------------------------------------------------------------------------------------
 
 def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, tol_s=10e-12,
-             t_min=3e-6, t_after=1.5e-6, t_max=10e-6, settle=SETTLE_RESET, **loop_kw):
+             t_min=3e-6, t_after=1.5e-6, t_max=10e-6, settle=SETTLE_RESET, min_dwell=MIN_DWELL_RESET, **loop_kw):
     """Acquisition from a frequency offset through the logic's gear change.
 
     Start: the filter's three nodes at the voltage where the band gives (1 + offset) n fref, the
@@ -957,7 +964,7 @@ def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GE
     lockdet_window(p)
     v0 = vlock(p, band, (1 + offset) * n * p.fref)
     loop = Loop(p, band, n, v0, acq=True, **loop_kw)
-    logic = GearLogic(lock_cfg, gear_time, hold_narrow, settle)
+    logic = GearLogic(lock_cfg, gear_time, hold_narrow, settle, min_dwell)
     run = _closed_run(p, loop, logic, 0.5 / p.fref, t_max if hold_narrow else t_min, t_after, t_max, tol_s)
     run["v0"] = v0
     return run
@@ -1013,7 +1020,7 @@ WAKE_EDGES = WAKE_EDGES_TO_EN_CORE + BIAS_WAIT + PUMP_WAIT
 
 
 def relock_run(params, band, n, phase0=0.0, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, tol_s=10e-12,
-               t_min=3e-6, t_after=1.5e-6, t_max=10e-6, settle=SETTLE_RESET, **loop_kw):
+               t_min=3e-6, t_after=1.5e-6, t_max=10e-6, settle=SETTLE_RESET, min_dwell=MIN_DWELL_RESET, **loop_kw):
     """Relock from standby with the kept band code.
 
     In standby and through the wake's bias and pump waits the preset holds the filter's C1 and C2 at
@@ -1037,7 +1044,7 @@ def relock_run(params, band, n, phase0=0.0, lock_cfg=LOCK_CFG_RESET, gear_time=G
         raise ModelError(f"phase0 must lie in [0, 1), got {phase0}")
     loop = Loop(p, band, n, p.vpreset, ref_delay=-0.5 / p.fref, acq=True, **loop_kw)
     loop.phi = phase0 * loop.n
-    logic = GearLogic(lock_cfg, gear_time, False, settle)
+    logic = GearLogic(lock_cfg, gear_time, False, settle, min_dwell)
     run = _closed_run(p, loop, logic, 2 / p.fref, t_min, t_after, t_max, tol_s)
     run["t_wake_s"] = WAKE_EDGES * 2 / p.fref
     run["relock_time_s"] = run["t_wake_s"] + run["lock_time_s"]

@@ -12,12 +12,13 @@
 //   dilaro_fbcount        the one crossing of fb_cnt into clk_logic's domain (Gray counter, two
 //                         flops a bit), d = fb_cnt edges per clk_logic cycle, for search and lock
 //   dilaro_sync2          pd_ok's two-flop synchroniser
-//   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2
+//   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2, MIN_DWELL
 //   dilaro_standby        standby pin (synchronised) OR CTRL[1]; the kept band for a wake
 //   dilaro_seq            start-up sequence, search point, standby/wake, restart, ref_oob park,
 //                         the divider's reset (div_rst)
 //   dilaro_band_search    successive-approximation band search against clk_logic
-//   dilaro_lock           frequency coherence, phase settled (pd_ok K cycles in a row), loss of lock,
+//   dilaro_lock           frequency coherence, phase settled (pd_ok K cycles in a row, and MIN_DWELL
+//                         cycles since entering acquisition), loss of lock,
 //                         the acquisition time-out (a restart from the search, STATUS2[2])
 //   dilaro_gear           the gear: tracking when locked, GEAR_TIME the longest dwell, hold_narrow
 //
@@ -31,7 +32,7 @@ module dilaro_ctrl (
     input  logic       standby,
     input  logic       pd_ok,
     input  logic       reg_we,
-    input  logic [2:0] reg_addr,
+    input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata,
     output logic [3:0] band,
@@ -64,7 +65,7 @@ module dilaro_ctrl (
     // ---- registers ----
     logic       enable, standby_reg, hold_narrow, band_force, restart;
     logic [3:0] band_set;
-    logic [7:0] gear_time, lock_cfg, settle_k;
+    logic [7:0] gear_time, lock_cfg, settle_k, min_dwell;
     logic       lol, coherent, band_final, osc_dead, osc_too_slow, osc_too_fast;
     logic       timeout, restart_any;
 
@@ -73,7 +74,7 @@ module dilaro_ctrl (
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .enable (enable), .standby (standby_reg), .hold_narrow (hold_narrow), .sel26 (sel26),
         .band_force (band_force), .restart (restart), .band_set (band_set),
-        .gear_time (gear_time), .lock_cfg (lock_cfg), .settle_k (settle_k),
+        .gear_time (gear_time), .lock_cfg (lock_cfg), .settle_k (settle_k), .min_dwell (min_dwell),
         .locked (locked), .search_done (band_final), .ref_oob (ref_oob), .lol (lol), .acq (acq),
         .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast),
         .band (band), .pd_ok (pd_ok_s), .coherent (coherent), .timeout (timeout)
@@ -116,7 +117,8 @@ module dilaro_ctrl (
     // ---- lock detect and gear ----
     dilaro_lock u_lock (
         .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .d (d), .pd_ok (pd_ok_s),
-        .win_k (lock_cfg[3:0]), .settle_k (settle_k), .to_k (lock_cfg[7:4]), .coherent (coherent),
+        .win_k (lock_cfg[3:0]), .settle_k (settle_k), .to_k (lock_cfg[7:4]), .min_dwell (min_dwell),
+        .coherent (coherent),
         .locked (locked), .lol (lol), .timeout (timeout)
     );
 

@@ -24,6 +24,13 @@
 //     wider than the residue the gear change may leave (a few ps: the tracking gear settles a larger
 //     one slowly), so K is the acquisition gear's settling from the window's edge to that residue,
 //     chosen with the model (the register's reset value, dilaro_regs);
+//   - the shortest dwell: locked (and with it the gear change) waits besides until to_cnt, the cycles
+//     since entering acquisition, has reached min_dwell (MIN_DWELL; 0: no wait): the lock detector's
+//     window is widest at the slow corner (two inverter delays: +-63.9 ps there against +-31.4 at
+//     fast), so there the phase enters it, and K runs out, while the acquisition gear's own tail
+//     (R/4 C1, about 213 ns at slow) still runs, and the tracking gear's four times slower zero then
+//     drains what is left over microseconds (docs/notes/logic-gear-at-window-entry.md); the dwell
+//     covers that tail at every corner, K the phase's settling wherever the window is narrow;
 //   - loss of lock: while coherent, a window that is not good clears coherent, locked and settle and
 //     pulses lol for one cycle (the parent sets the sticky flag and the gear returns to
 //     acquisition); the window after it is again the first after entering acquisition and is not
@@ -57,6 +64,7 @@ module dilaro_lock (
     input  logic [3:0] win_k,      // k: windows of 2^k clk_logic cycles
     input  logic [7:0] settle_k,   // K: cycles in a row of pd_ok for lock (0 acts as 1)
     input  logic [3:0] to_k,       // t: acquisition time-out 2^(t + 5) cycles; 0: none
+    input  logic [7:0] min_dwell,  // the shortest acquisition dwell before lock, cycles (MIN_DWELL)
     output logic       coherent,
     output logic       locked,
     output logic       lol,        // one clk_logic cycle: a window missed while coherent
@@ -84,7 +92,7 @@ module dilaro_lock (
     assign lose      = running && win_end && primed && !ones && coherent;
     assign in_window = pd_ok && (d == 4'd1);
     assign kk        = (settle_k == 8'd0) ? 8'd1 : settle_k;
-    assign lock_now  = coherent && (settle >= kk);
+    assign lock_now  = coherent && (settle >= kk) && (to_cnt >= {12'd0, min_dwell});
     assign to_last   = (21'd1 << ({1'b0, to_k} + 5'd5)) - 21'd1;
     assign to_hit    = running && (to_k != 4'd0) && !locked && !lock_now && !lose
                        && ({1'b0, to_cnt} >= to_last);
@@ -141,7 +149,7 @@ module dilaro_lock (
                 end else begin
                     settle <= 8'd0;
                 end
-                if (coherent && settle >= kk) locked <= 1'b1;
+                if (lock_now) locked <= 1'b1;
                 if (lose) begin
                     coherent  <= 1'b0;
                     locked    <= 1'b0;

@@ -23,13 +23,17 @@
 //   7     STATUS2    read: 0 pd_ok (synchronised), 1 coherent (frequency),
 //                    2 timeout_sticky (the acquisition time-out fired); 7:3 read 0;
 //                    write: 1 in bit 2 clears timeout_sticky (other bits ignored)
+//   8     MIN_DWELL  the shortest acquisition dwell: cycles from entering        0x41 (65)
+//                    acquisition before locked may rise (0: none); a value at
+//                    or above the time-out's 2^(t + 5) cycles lets it fire first
+//   9-15  (none)     read 0, writes ignored
 // lol_sticky is set by lol (one cycle, from the lock detect), timeout_sticky by timeout (one cycle,
 // from the lock detect); for each, a set and a clear in the same cycle leave it set. The outputs named after CTRL bits are the register's flops themselves.
 module dilaro_regs (
     input  logic       clk_logic,
     input  logic       rst_n,
     input  logic       reg_we,
-    input  logic [2:0] reg_addr,
+    input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata,
     // register fields
@@ -43,6 +47,7 @@ module dilaro_regs (
     output logic [7:0] gear_time,
     output logic [7:0] lock_cfg,
     output logic [7:0] settle_k,
+    output logic [7:0] min_dwell,
     // status in
     input  logic       locked,
     input  logic       search_done,
@@ -58,11 +63,14 @@ module dilaro_regs (
     input  logic       timeout
 );
 
-    localparam logic [2:0] A_CTRL = 3'd0, A_BAND_SET = 3'd1, A_GEAR_TIME = 3'd2, A_LOCK_CFG = 3'd3,
-                           A_STATUS = 3'd4, A_BAND = 3'd5, A_SETTLE = 3'd6, A_STATUS2 = 3'd7;
+    localparam logic [3:0] A_CTRL = 4'd0, A_BAND_SET = 4'd1, A_GEAR_TIME = 4'd2, A_LOCK_CFG = 4'd3,
+                           A_STATUS = 4'd4, A_BAND = 4'd5, A_SETTLE = 4'd6, A_STATUS2 = 4'd7,
+                           A_MIN_DWELL = 4'd8;
     // SETTLE's reset value: chosen with the model (docs/blocks.md, the lock and gear rule), the twin's
     // dilaro.model.SETTLE_RESET
     localparam logic [7:0] SETTLE_RESET = 8'd38;
+    // MIN_DWELL's reset value: likewise the model's (dilaro.model.MIN_DWELL_RESET)
+    localparam logic [7:0] MIN_DWELL_RESET = 8'd65;
 
     logic lol_sticky, timeout_sticky;
     logic wr_ctrl, wr_status, wr_status2;
@@ -82,6 +90,7 @@ module dilaro_regs (
             gear_time   <= 8'd64;
             lock_cfg    <= 8'h53;
             settle_k    <= SETTLE_RESET;
+            min_dwell   <= MIN_DWELL_RESET;
             lol_sticky  <= 1'b0;
             timeout_sticky <= 1'b0;
         end else begin
@@ -97,6 +106,7 @@ module dilaro_regs (
             if (reg_we && reg_addr == A_GEAR_TIME) gear_time <= reg_wdata;
             if (reg_we && reg_addr == A_LOCK_CFG)  lock_cfg  <= reg_wdata;
             if (reg_we && reg_addr == A_SETTLE)    settle_k  <= reg_wdata;
+            if (reg_we && reg_addr == A_MIN_DWELL) min_dwell <= reg_wdata;
             if (lol)                               lol_sticky <= 1'b1;
             else if (wr_status && reg_wdata[3])    lol_sticky <= 1'b0;
             if (timeout)                           timeout_sticky <= 1'b1;
@@ -115,6 +125,7 @@ module dilaro_regs (
             A_BAND:      reg_rdata = {4'b0000, band};
             A_SETTLE:    reg_rdata = settle_k;
             A_STATUS2:   reg_rdata = {5'b00000, timeout_sticky, coherent, pd_ok};
+            A_MIN_DWELL: reg_rdata = min_dwell;
             default:     reg_rdata = 8'h00;
         endcase
     end

@@ -299,7 +299,7 @@ def test_the_command_writes_nothing_on_a_garbled_file(tmp_path, capsys):
 def test_a_stale_template_fails(tmp_path):
     template = (ROOT / "docs" / "datasheet.in.md").read_text()
     for old, new in (("| fb_cnt | output (to the logic)", "| fb_count | output (to the logic)"),
-                     ("| reg_addr[2:0] | input", "| reg_addr[3:0] | input"),
+                     ("| reg_addr[3:0] | input", "| reg_addr[2:0] | input"),
                      ("| 1 | BAND_SET (reset 8)", "| 1 | BAND_SET (reset 9)"),
                      ("@@PLOTS@@", ""), ("@@AREA@@", "@@AREA@@ @@AREA@@"), ("@@POWER@@", "@@POWER@@ @@WATTS@@")):
         assert old in template

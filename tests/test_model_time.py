@@ -291,51 +291,51 @@ OKS = [True] * 200
 def test_locked_needs_coherence_and_k_in_a_row_and_the_gear_falls_at_the_next_edge():
     # coherent after step 23 (windows 8..15 and 16..23 good, 0..7 not judged); settle reaches K
     # after step K - 1; locked at the step after both
-    g = GearLogic(0x03, 64, settle=10)
+    g = GearLogic(0x03, 64, settle=10, min_dwell=0)
     acq, locked = g.run(ONES, OKS)
     assert first(locked) == 24 and g.coherent
     assert first(~acq) == 25 and acq[:25].all() and not acq[25:].any()
-    acq, locked = GearLogic(0x03, 64, settle=40).run(ONES, OKS)
+    acq, locked = GearLogic(0x03, 64, settle=40, min_dwell=0).run(ONES, OKS)
     assert first(locked) == 40 and first(~acq) == 41
     # SETTLE = 0 acts as 1: coherence sets the edge
-    _, locked = GearLogic(0x03, 64, settle=0).run(ONES, OKS)
+    _, locked = GearLogic(0x03, 64, settle=0, min_dwell=0).run(ONES, OKS)
     assert first(locked) == 24
 
 
 def test_k_minus_one_in_a_row_never_locks_and_exactly_k_does():
     k = 12
     short = ([True] * (k - 1) + [False]) * 16
-    acq, locked = GearLogic(0x03, 255, settle=k).run(ONES[:len(short)], short)
+    acq, locked = GearLogic(0x03, 255, settle=k, min_dwell=0).run(ONES[:len(short)], short)
     assert not locked.any() and acq.all()
     exact = [False] * 40 + [True] * k + [False] * 20
-    _, locked = GearLogic(0x03, 255, settle=k).run(ONES[:len(exact)], exact)
+    _, locked = GearLogic(0x03, 255, settle=k, min_dwell=0).run(ONES[:len(exact)], exact)
     assert first(locked) == 40 + k                  # the step after the k-th
     # a d other than 1 inside the run breaks it as a pd_ok = 0 does
     ds = ONES[:len(exact)]
     ds[40 + k // 2] = 2
-    _, locked = GearLogic(0x03, 255, settle=k).run(ds, exact)
+    _, locked = GearLogic(0x03, 255, settle=k, min_dwell=0).run(ds, exact)
     assert not locked.any()
 
 
 def test_gear_time_is_the_longest_dwell_from_coherence():
     never = [False] * 200
-    g = GearLogic(0x03, 40, settle=10)
+    g = GearLogic(0x03, 40, settle=10, min_dwell=0)
     acq, locked = g.run(ONES, never)
     assert not locked.any() and g.coherent
     assert first(~acq) == 23 + 40                   # coherent rose at step 23
-    acq, _ = GearLogic(0x03, 5, settle=10).run(ONES, never)
+    acq, _ = GearLogic(0x03, 5, settle=10, min_dwell=0).run(ONES, never)
     assert first(~acq) == 28
-    acq, _ = GearLogic(0x03, 0, settle=10).run(ONES, never)   # 0 acts as 1
+    acq, _ = GearLogic(0x03, 0, settle=10, min_dwell=0).run(ONES, never)   # 0 acts as 1
     assert first(~acq) == 24
     # the phase settling after the dwell: locked rises, acq stays 0
     late = [False] * 100 + [True] * 100
-    acq, locked = GearLogic(0x03, 40, settle=10).run(ONES, late)
+    acq, locked = GearLogic(0x03, 40, settle=10, min_dwell=0).run(ONES, late)
     assert first(locked) == 110 and not acq[63:].any()
 
 
 def test_pd_ok_dropping_while_locked_keeps_lock_and_gear():
     oks = [True] * 60 + [False] * 100 + [True] * 40
-    g = GearLogic(0x03, 64, settle=10)
+    g = GearLogic(0x03, 64, settle=10, min_dwell=0)
     acq, locked = g.run(ONES, oks)
     assert locked[24:].all() and not acq[25:].any() and not g.lol_sticky
 
@@ -343,7 +343,7 @@ def test_pd_ok_dropping_while_locked_keeps_lock_and_gear():
 def test_a_bad_window_while_coherent_drops_lock_returns_to_acquisition_and_counts_k_again():
     ds = list(ONES)
     ds[50] = 0                                      # window 7 (48..55), after lock at 24
-    g = GearLogic(0x03, 64, settle=30)
+    g = GearLogic(0x03, 64, settle=30, min_dwell=0)
     acq, locked = g.run(ds, OKS)
     assert first(locked) == 30
     assert locked[54] and not locked[55] and g.lol_sticky
@@ -355,13 +355,38 @@ def test_a_bad_window_while_coherent_drops_lock_returns_to_acquisition_and_count
     # without a locked phase the loss comes all the same (coherent, not locked)
     ds = list(ONES)
     ds[50] = 2
-    g = GearLogic(0x03, 255, settle=30)
+    g = GearLogic(0x03, 255, settle=30, min_dwell=0)
     acq, locked = g.run(ds, [False] * 200)
     assert not locked.any() and g.lol_sticky and acq.all()
 
 
+def test_min_dwell_holds_lock_and_the_gear_to_its_count_from_entering_acquisition():
+    # coherent after step 23, settle 10 after step 9: without the dwell locked at 24; a dwell of 50
+    # holds it to step 50 (to_cnt, the steps since the release, has reached 50) and the gear to 51
+    acq, locked = GearLogic(0x03, 255, settle=10, min_dwell=50).run(ONES, OKS)
+    assert first(locked) == 50 and first(~acq) == 51
+    # a dwell shorter than the coherence changes nothing
+    acq, locked = GearLogic(0x03, 255, settle=10, min_dwell=20).run(ONES, OKS)
+    assert first(locked) == 24 and first(~acq) == 25
+    # a loss of lock (window 48..55 bad, judged at step 55) restarts the count: SETTLE 30 alone
+    # relocks at 86 (test above), the dwell of 40 from the loss at 96, the gear at 97
+    ds = list(ONES)
+    ds[50] = 0
+    acq, locked = GearLogic(0x03, 64, settle=30, min_dwell=40).run(ds, OKS)
+    assert first(locked) == 40
+    assert first(locked[56:]) + 56 == 96 and first(~acq[56:]) + 56 == 97
+    # GEAR_TIME stays the longest dwell: the gear at 23 + 40 even with the dwell at 150, and locked
+    # then rises at 150 in the tracking gear once the phase is inside (from step 100)
+    late = [False] * 100 + [True] * 100
+    acq, locked = GearLogic(0x03, 40, settle=10, min_dwell=150).run(ONES, late)
+    assert first(~acq) == 63 and first(locked) == 150
+    assert model.MIN_DWELL_RESET == 65
+    with pytest.raises(ModelError):
+        GearLogic(0x03, 16, settle=10, min_dwell=256)
+
+
 def test_hold_narrow_keeps_acq_at_zero():
-    acq, locked = GearLogic(0x03, 16, hold_narrow=True, settle=10).run(ONES[:60], OKS[:60])
+    acq, locked = GearLogic(0x03, 16, hold_narrow=True, settle=10, min_dwell=0).run(ONES[:60], OKS[:60])
     assert not acq.any() and locked.any()
 
 
@@ -379,33 +404,33 @@ def test_the_acquisition_time_out_pulses_2_to_the_t_plus_5_edges_after_the_relea
     never = [False] * 3000
     ones = [1] * 3000
     # t = 1: 64 edges; the twin's step i is edge i + 1 after the release: the pulse at edge 64
-    g = GearLogic(0x13, 255, settle=10)
+    g = GearLogic(0x13, 255, settle=10, min_dwell=0)
     assert _timeouts(g, ones[:200], never[:200])[0] == 63 and g.timeout_sticky and not g.locked
     # t = 2: 128 edges (a factor of 2 per step of t)
-    assert _timeouts(GearLogic(0x23, 255, settle=10), ones[:300], never[:300])[0] == 127
+    assert _timeouts(GearLogic(0x23, 255, settle=10, min_dwell=0), ones[:300], never[:300])[0] == 127
     # the reset value: t = 5, 1024 edges (13.1 us)
     assert model.LOCK_CFG_RESET >> 4 == 5 and model.LOCK_CFG_RESET & 0xF == 3
-    assert _timeouts(GearLogic(settle=10), ones[:1100], never[:1100])[0] == 1023
+    assert _timeouts(GearLogic(settle=10, min_dwell=0), ones[:1100], never[:1100])[0] == 1023
     # t = 0: none
-    g = GearLogic(0x03, 255, settle=10)
+    g = GearLogic(0x03, 255, settle=10, min_dwell=0)
     assert _timeouts(g, ones, never) == [] and not g.timeout_sticky
 
 
 def test_a_lock_stops_the_time_out_and_a_loss_starts_it_again():
     # locked at step 24 (coherence), inside the 64 edges: no time-out
-    g = GearLogic(0x13, 255, settle=10)
+    g = GearLogic(0x13, 255, settle=10, min_dwell=0)
     assert _timeouts(g, ONES, OKS) == [] and g.locked
     # no lock, a loss of lock (a bad window while coherent at steps 48..55) restarts the count at
     # step 55: the pulse at 55 + 64 = 119, not at 63
     ds = [1] * 300
     ds[50] = 0
     never = [False] * 300
-    g = GearLogic(0x13, 255, settle=10)
+    g = GearLogic(0x13, 255, settle=10, min_dwell=0)
     hits = _timeouts(g, ds[:200], never[:200])
     assert g.lol_sticky and hits[0] == 55 + 64
     # a loss in the window before (40..47, judged at 47) moves the pulse with it
     ds[50], ds[40] = 1, 0
-    g = GearLogic(0x13, 255, settle=10)
+    g = GearLogic(0x13, 255, settle=10, min_dwell=0)
     assert _timeouts(g, ds[:200], never[:200])[0] == 47 + 64
 
 
@@ -424,7 +449,7 @@ def test_lock_run_ends_without_lock_when_the_time_out_fires(raw):
 
 def test_cycle_takes_d_three_and_pd_ok_two_edges_late():
     def settles(pin):
-        g = GearLogic(0x03, 16, settle=1)
+        g = GearLogic(0x03, 16, settle=1, min_dwell=0)
         out = []
         for m in range(8):
             # two fb edges a cycle: one fb_cnt rising edge in every cycle
@@ -437,7 +462,7 @@ def test_cycle_takes_d_three_and_pd_ok_two_edges_late():
     assert settles(lambda m: m >= 2) == [0, 0, 0, 0, 1, 2, 3, 4]
     assert np.allclose(GearLogic.clock_edges(156.25e6, 3), [3.2e-9, 16e-9, 28.8e-9], rtol=1e-12, atol=0)
     with pytest.raises(ModelError):
-        GearLogic(0x03, 16, settle=256)
+        GearLogic(0x03, 16, settle=256, min_dwell=0)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -526,7 +551,7 @@ def test_the_window_given_reaches_the_lock_rule(raw, p):
 
 
 def test_the_closed_loops_pd_ok_is_the_window_on_its_errors(p):
-    run = model.lock_run(p, 9, 25, 0.01)
+    run = model.lock_run(p, 9, 25, 0.01, min_dwell=0)
     t_ref, err = run["t_ref"], run["errors"]
     # the pin at each clk_logic edge judges the reference edge half a period before it
     for t_clk, ok in zip(run["t_clk"][2:200], run["pd_ok"][2:200]):
@@ -539,6 +564,12 @@ def test_the_closed_loops_pd_ok_is_the_window_on_its_errors(p):
     start = i_lock - model.SETTLE_RESET - 2
     assert ok[start:i_lock - 2].all() and not ok[start - 1]
     assert first(~run["acq"]) == i_lock + 1
+    # with a dwell past that edge, locked waits for it (the twin's step M: M edges since the
+    # release) and the gear follows at the next edge; the phase errors up to the first lock agree
+    m = i_lock + 7
+    held = model.lock_run(p, 9, 25, 0.01, min_dwell=m)
+    assert first(held["locked"]) == m and first(~held["acq"]) == m + 1
+    assert np.array_equal(held["errors"][:i_lock], run["errors"][:i_lock])
 
 
 def test_a_window_that_misses_the_static_point_leaves_the_gear_to_gear_time(raw):

@@ -17,6 +17,7 @@
 *     dilaro_ctrl_gear_time  "+gear_time=-1"    (-1: GEAR_TIME keeps its reset value, 64)
 *     dilaro_ctrl_lock_cfg   "+lock_cfg=-1"     (-1: LOCK_CFG keeps its reset value, 0x53)
 *     dilaro_ctrl_settle     "+settle=-1"       (-1: SETTLE keeps its reset value, 38)
+*     dilaro_ctrl_min_dwell  "+min_dwell=-1"    (-1: MIN_DWELL keeps its reset value)
 *     dilaro_ctrl_standby_on  "+standby_on_ns=-1"   the standby pin (the Icarus top drives it): 1 from
 *     dilaro_ctrl_standby_off "+standby_off_ns=-1"  standby_on_ns to standby_off_ns; -1: tied to 0
 *     dilaro_ctrl_standby_ref "+standby_after_gear=0" (1: both times count from the first gear change)
@@ -79,6 +80,7 @@
 .param dilaro_ctrl_gear_time="+gear_time=-1"
 .param dilaro_ctrl_lock_cfg="+lock_cfg=-1"
 .param dilaro_ctrl_settle="+settle=-1"
+.param dilaro_ctrl_min_dwell="+min_dwell=-1"
 .param dilaro_ctrl_standby_on="+standby_on_ns=-1"
 .param dilaro_ctrl_standby_off="+standby_off_ns=-1"
 .param dilaro_ctrl_standby_ref="+standby_after_gear=0"
@@ -117,7 +119,8 @@ xout_div_rst div_rst_q vss vss vdd vdd div_rst sky130_fd_sc_hd__buf_2
 .model dilaro_ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=53p fall_delay=53p
 .model dilaro_ctrl_logic d_cosim simulation="ivlng" delay=103p
 + sim_args=[{dilaro_ctrl_vvp} {dilaro_ctrl_band} {dilaro_ctrl_sel26} {dilaro_ctrl_hold}
-+           {dilaro_ctrl_gear_time} {dilaro_ctrl_lock_cfg} {dilaro_ctrl_settle} {dilaro_ctrl_standby_on}
++           {dilaro_ctrl_gear_time} {dilaro_ctrl_lock_cfg} {dilaro_ctrl_settle} {dilaro_ctrl_min_dwell}
++           {dilaro_ctrl_standby_on}
 +           {dilaro_ctrl_standby_off} {dilaro_ctrl_standby_ref}]
 .model dilaro_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=47p t_fall=47p
 

@@ -24,6 +24,8 @@
 //   +gear_time=N    GEAR_TIME, 0..255; -1 (the default) leaves its reset value
 //   +lock_cfg=N     LOCK_CFG, 0..255; -1 (the default) leaves its reset value
 //   +settle=N       SETTLE (the lock's K), 0..255; -1 (the default) leaves its reset value
+//   +min_dwell=N    MIN_DWELL (the shortest acquisition dwell), 0..255; -1 (the default) leaves its
+//                   reset value
 //   +standby_on_ns=T, +standby_off_ns=U   the standby pin (bench code standing for the host's pin):
 //                   1 from T to U ns, 0 otherwise; -1 (the default for both) keeps it at 0 throughout
 //   +standby_after_gear=0|1   1: T and U count from the logic's first gear change (acq's first fall
@@ -31,7 +33,7 @@
 // A missing +band, or a value out of range, stops the run with $fatal (no default band is guessed).
 // Writes, one a clk_logic cycle, driven just after a rising edge so that the next edge samples them:
 // CTRL (enable | band_force | sel26 | hold_narrow) at the 3rd rising edge after rst_n rises (the
-// logic's reset synchroniser lets go at the 2nd), then BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE. CTRL
+// logic's reset synchroniser lets go at the 2nd), then BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE, MIN_DWELL. CTRL
 // goes first to save cycles of transistor time: BAND_SET is read only at the end of the bias wait (8
 // cycles after enable), GEAR_TIME, LOCK_CFG and SETTLE only once the preset lets go (12 cycles after
 // it).
@@ -66,10 +68,10 @@ module dilaro_ctrl_cosim (
     assign pd_ok     = (din[0] === 1'b1);     // a level: x (between the thresholds) reads 0
 
     // ---------------- register driver (bench code: stands for the host) ----------------
-    integer     arg_band, arg_sel26, arg_hold, arg_gear, arg_lock, arg_settle;
+    integer     arg_band, arg_sel26, arg_hold, arg_gear, arg_lock, arg_settle, arg_mindw;
     integer     arg_sb_on, arg_sb_off, arg_sb_gear;
     logic [7:0] ctrl_word;
-    string      gear_txt, lock_txt, settle_txt;
+    string      gear_txt, lock_txt, settle_txt, mindw_txt;
 
     initial begin
         if (!$value$plusargs("band=%d", arg_band))
@@ -81,6 +83,7 @@ module dilaro_ctrl_cosim (
         if (!$value$plusargs("gear_time=%d", arg_gear))    arg_gear  = -1;
         if (!$value$plusargs("lock_cfg=%d", arg_lock))     arg_lock  = -1;
         if (!$value$plusargs("settle=%d", arg_settle))     arg_settle = -1;
+        if (!$value$plusargs("min_dwell=%d", arg_mindw))   arg_mindw  = -1;
         if (!$value$plusargs("standby_on_ns=%d", arg_sb_on))       arg_sb_on   = -1;
         if (!$value$plusargs("standby_off_ns=%d", arg_sb_off))     arg_sb_off  = -1;
         if (!$value$plusargs("standby_after_gear=%d", arg_sb_gear)) arg_sb_gear = 0;
@@ -89,8 +92,9 @@ module dilaro_ctrl_cosim (
             $fatal(1, "dilaro_ctrl_cosim: +standby_on_ns=T +standby_off_ns=U need 0 <= T < U (or both -1), +standby_after_gear 0 or 1");
         if (arg_sel26 < 0 || arg_sel26 > 1 || arg_hold < 0 || arg_hold > 1)
             $fatal(1, "dilaro_ctrl_cosim: +sel26 and +hold_narrow take 0 or 1");
-        if (arg_gear < -1 || arg_gear > 255 || arg_lock < -1 || arg_lock > 255 || arg_settle < -1 || arg_settle > 255)
-            $fatal(1, "dilaro_ctrl_cosim: +gear_time, +lock_cfg and +settle take -1 (reset value) or 0..255");
+        if (arg_gear < -1 || arg_gear > 255 || arg_lock < -1 || arg_lock > 255 || arg_settle < -1 || arg_settle > 255
+            || arg_mindw < -1 || arg_mindw > 255)
+            $fatal(1, "dilaro_ctrl_cosim: +gear_time, +lock_cfg, +settle and +min_dwell take -1 (reset value) or 0..255");
         ctrl_word = 8'h01 | 8'h10 | (arg_sel26 ? 8'h08 : 8'h00) | (arg_hold ? 8'h04 : 8'h00);
         gear_txt = "reset value";
         lock_txt = "reset value";
@@ -98,15 +102,17 @@ module dilaro_ctrl_cosim (
         if (arg_lock >= 0) lock_txt = $sformatf("0x%02h", arg_lock);
         settle_txt = "reset value";
         if (arg_settle >= 0) settle_txt = $sformatf("%0d", arg_settle);
-        $display("dilaro_ctrl_cosim: band_force, BAND_SET = %0d, sel26 = %0d, hold_narrow = %0d, GEAR_TIME %s, LOCK_CFG %s, SETTLE %s",
-                 arg_band, arg_sel26, arg_hold, gear_txt, lock_txt, settle_txt);
+        mindw_txt = "reset value";
+        if (arg_mindw >= 0) mindw_txt = $sformatf("%0d", arg_mindw);
+        $display("dilaro_ctrl_cosim: band_force, BAND_SET = %0d, sel26 = %0d, hold_narrow = %0d, GEAR_TIME %s, LOCK_CFG %s, SETTLE %s, MIN_DWELL %s",
+                 arg_band, arg_sel26, arg_hold, gear_txt, lock_txt, settle_txt, mindw_txt);
         if (arg_sb_on >= 0)
             $display("dilaro_ctrl_cosim: standby pin 1 from %0d to %0d ns%s", arg_sb_on, arg_sb_off,
                      arg_sb_gear ? " after the first gear change" : "");
     end
 
     logic       reg_we;
-    logic [2:0] reg_addr;
+    logic [3:0] reg_addr;
     logic [7:0] reg_wdata;
     logic [7:0] reg_rdata;
     logic [3:0] step;               // rising edges since rst_n rose, saturating
@@ -115,18 +121,19 @@ module dilaro_ctrl_cosim (
         if (!rst_n) begin
             step      <= 4'd0;
             reg_we    <= 1'b0;
-            reg_addr  <= 3'd0;
+            reg_addr  <= 4'd0;
             reg_wdata <= 8'd0;
         end else begin
             if (step != 4'hf) step <= step + 4'd1;
             reg_we <= 1'b0;
             // driven after edge `step + 1`, sampled by the logic at edge `step + 2`
             case (step)
-                4'd1: begin reg_we <= 1'b1; reg_addr <= 3'd0; reg_wdata <= ctrl_word; end
-                4'd2: begin reg_we <= 1'b1; reg_addr <= 3'd1; reg_wdata <= 8'(arg_band); end
-                4'd3: if (arg_gear >= 0) begin reg_we <= 1'b1; reg_addr <= 3'd2; reg_wdata <= 8'(arg_gear); end
-                4'd4: if (arg_lock >= 0) begin reg_we <= 1'b1; reg_addr <= 3'd3; reg_wdata <= 8'(arg_lock); end
-                4'd5: if (arg_settle >= 0) begin reg_we <= 1'b1; reg_addr <= 3'd6; reg_wdata <= 8'(arg_settle); end
+                4'd1: begin reg_we <= 1'b1; reg_addr <= 4'd0; reg_wdata <= ctrl_word; end
+                4'd2: begin reg_we <= 1'b1; reg_addr <= 4'd1; reg_wdata <= 8'(arg_band); end
+                4'd3: if (arg_gear >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd2; reg_wdata <= 8'(arg_gear); end
+                4'd4: if (arg_lock >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd3; reg_wdata <= 8'(arg_lock); end
+                4'd5: if (arg_settle >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd6; reg_wdata <= 8'(arg_settle); end
+                4'd6: if (arg_mindw >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd8; reg_wdata <= 8'(arg_mindw); end
                 default: ;
             endcase
         end

@@ -33,17 +33,27 @@ module tb_rtl;
     localparam int  W    = 512;
     localparam int  SEARCH_CYC = 5 * (16 + 512);    // the search module's five trials
     localparam int  K_RESET = 38;                   // SETTLE's reset value (rtl/dilaro_regs.sv)
+    localparam int  M_RESET = 65;                   // MIN_DWELL's reset value (rtl/dilaro_regs.sv)
+    integer mdw = M_RESET;                          // MIN_DWELL as the bench last set it
     // locked after entering acquisition (edge 0) with the loop coherent and pd_ok = 1 throughout:
-    // coherent at 24 (three windows of 8), settle = K at K, locked at the edge after both
+    // coherent at 24 (three windows of 8), settle = K at K, the dwell's count (to_cnt) = M at M,
+    // locked at the edge after all three
     function automatic integer lock_after(input integer kk);
-        return (kk + 1 > 25) ? kk + 1 : 25;
+        integer a;
+        a = (kk + 1 > 25) ? kk + 1 : 25;
+        return (mdw + 1 > a) ? mdw + 1 : a;
+    endfunction
+    // locked after a loss of lock at edge L (lol, locked falling): SETTLE counts again from L + 4
+    // (see the relock check), the dwell from L
+    function automatic integer relock_after(input integer kk);
+        return (mdw + 1 > kk + 5) ? mdw + 1 : kk + 5;
     endfunction
 
     // ---------------- DUT ----------------
     logic       clk_logic = 1'b0, fb_cnt = 1'b0, rst_n = 1'b1, standby = 1'b0;   // rst_n falls in reset_dut
     logic       pd_ok = 1'b0;
     logic       reg_we = 1'b0;
-    logic [2:0] reg_addr = 3'd0;
+    logic [3:0] reg_addr = 4'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic [7:0] reg_rdata;
     logic [3:0] band;
@@ -166,21 +176,22 @@ module tb_rtl;
     endtask
 
     // register access
-    task automatic write(input logic [2:0] a, input logic [7:0] v, output integer edge_no);
+    task automatic write(input logic [3:0] a, input logic [7:0] v, output integer edge_no);
         @(negedge clk_logic);
         reg_we = 1'b1; reg_addr = a; reg_wdata = v;
         @(posedge clk_logic);
         #(200);
         edge_no = cyc;
         reg_we = 1'b0;
+        if (a == 4'd8) mdw = v;
     endtask
 
-    task automatic wr(input logic [2:0] a, input logic [7:0] v);
+    task automatic wr(input logic [3:0] a, input logic [7:0] v);
         integer e;
         write(a, v, e);
     endtask
 
-    task automatic rd(input logic [2:0] a, output logic [7:0] v);
+    task automatic rd(input logic [3:0] a, output logic [7:0] v);
         reg_addr = a;
         #(10);
         v = reg_rdata;
@@ -203,6 +214,7 @@ module tb_rtl;
               locked === 1'b0 && ref_oob === 1'b0 && band === 4'd8 && sel26 === 1'b0 && div_rst === 1'b1);
         repeat (2) @(posedge clk_logic);
         #(3100);
+        mdw = M_RESET;
         rst_n = 1'b1;
         run(3);
         clear_records();
@@ -247,6 +259,13 @@ module tb_rtl;
         rd(3'd5, v); check($sformatf("regs: BAND after reset 8 (read %0d)", v), v == 8'd8);
         rd(3'd6, v); check($sformatf("regs: SETTLE resets to %0d (read %0d)", K_RESET, v), v == 8'(K_RESET));
         rd(3'd7, v); check($sformatf("regs: STATUS2 after reset 0x00 (read 0x%02h)", v), v == 8'h00);
+        rd(4'd8, v); check($sformatf("regs: MIN_DWELL resets to %0d (read %0d)", M_RESET, v), v == 8'(M_RESET));
+        begin
+            integer nz;
+            nz = 0;
+            for (int a = 9; a < 16; a++) begin rd(4'(a), v); if (v != 8'h00) nz++; end
+            check($sformatf("regs: addresses 9-15 read 0 (%0d did not)", nz), nz == 0);
+        end
         wr(3'd1, 8'hF5); rd(3'd1, v); check($sformatf("regs: BAND_SET keeps bits 3:0 (0xF5 -> 0x%02h)", v), v == 8'h05);
         wr(3'd2, 8'hA7); rd(3'd2, v); check($sformatf("regs: GEAR_TIME write/read 0xA7 (0x%02h)", v), v == 8'hA7);
         wr(3'd3, 8'h5C); rd(3'd3, v); check($sformatf("regs: LOCK_CFG write/read 0x5C (0x%02h)", v), v == 8'h5C);
@@ -258,6 +277,9 @@ module tb_rtl;
         wr(3'd5, 8'h03); rd(3'd5, v); check("regs: BAND ignores writes", v == 8'd8);
         wr(3'd6, 8'hC3); rd(3'd6, v); check($sformatf("regs: SETTLE write/read 0xC3 (0x%02h)", v), v == 8'hC3);
         wr(3'd7, 8'hFF); rd(3'd7, v); check($sformatf("regs: STATUS2 ignores writes (0x%02h)", v), v == 8'h00);
+        wr(4'd8, 8'h9C); rd(4'd8, v); check($sformatf("regs: MIN_DWELL write/read 0x9C (0x%02h)", v), v == 8'h9C);
+        wr(4'd9, 8'hFF); rd(4'd9, v); rd(4'd8, v);
+        check($sformatf("regs: a write to address 9 changes nothing (MIN_DWELL 0x%02h)", v), v == 8'h9C);
         check("regs: div_rst = 1 (divider held) while CTRL.enable = 0", div_rst === 1'b1);
         check("regs: no analog enable while CTRL.enable = 0", en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1);
 
@@ -329,13 +351,13 @@ module tb_rtl;
               t_fall[4] > 0 && lol_pulses == 1 && v[3] == 1'b1 && v[0] == 1'b0);
         check("gear: acq back to 1 one edge after locked falls", t_rise[3] == t_fall[4] + 1);
         at = t_fall[4];
-        run(K_RESET + 12);
+        run(relock_after(K_RESET) + 7);
         $display("lock: lost at %0d, relocked at %0d, acq fell at %0d", at, t_rise[4], t_fall[3]);
         // fb_cnt's first edge in the locked phase falls in cycle X+2 (the FREE clock ends its period
         // first), which the lock detect sees at X+5 (the crossing's three cycles): SETTLE counts from
         // there, and locked rises at X+4+K+1 (coherence, from the unjudged window, at X+24)
-        check($sformatf("lock: relock %0d after the loss (SETTLE counted again from the first coherent cycle)", K_RESET + 5),
-              t_rise[4] == at + K_RESET + 5);
+        check($sformatf("lock: relock %0d after the loss (SETTLE counted again from the first coherent cycle, MIN_DWELL from the loss; +%0d)",
+              relock_after(K_RESET), t_rise[4] - at), t_rise[4] == at + relock_after(K_RESET));
         check("gear: acq falls at the edge after the relock", t_fall[3] == t_rise[4] + 1);
         wr(3'd4, 8'h08); rd(3'd4, v);
         check($sformatf("regs: writing 1 to STATUS[3] clears lol_sticky (STATUS 0x%02h)", v), v[3] == 1'b0 && v[0] == 1'b1);
@@ -399,7 +421,7 @@ module tb_rtl;
         pd_mode = PD_ONE;
         wr(3'd0, EN | FORCE | RESTART);
         clear_records();
-        run(60);
+        run(lock_after(K_RESET) + 10);
         check($sformatf("gear: GEAR_TIME = 4 ends before the phase settles: acq fell at P+%0d (P+28), locked at P+%0d (P+%0d)",
               t_fall[3] - t_fall[2], t_rise[4] - t_fall[2], lock_after(K_RESET)),
               t_fall[3] == t_fall[2] + 28 && t_rise[4] == t_fall[2] + lock_after(K_RESET) && n_rise[3] == 1);
@@ -450,9 +472,19 @@ module tb_rtl;
         clear_records();
         wait_sig(4, 1'b0, 40, at);
         fb_mode = LOCKED;
-        run(K_RESET + 12);
+        run(relock_after(K_RESET) + 7);
         check($sformatf("lock: after a loss, locked again at +%0d (expected +%0d as above), acq fell the edge after",
-              t_rise[4] - at, K_RESET + 5), lol_pulses == 1 && t_rise[4] == at + K_RESET + 5 && t_fall[3] == t_rise[4] + 1);
+              t_rise[4] - at, relock_after(K_RESET)), lol_pulses == 1 && t_rise[4] == at + relock_after(K_RESET) && t_fall[3] == t_rise[4] + 1);
+        // MIN_DWELL: with SETTLE = 0 (acting as 1) and the loop coherent from the release, the dwell
+        // sets the edge: locked at P+M+1 (to_cnt = M after edge P+M); 0 leaves coherence's P+25
+        wr(3'd6, 8'd0);
+        wr(4'd8, 8'd70);
+        write(3'd0, EN | FORCE | RESTART, e);
+        clear_records();
+        run(80);
+        check($sformatf("lock: MIN_DWELL = 70 holds locked to P+71 (P+%0d) and the gear to P+72 (P+%0d)",
+              t_rise[4] - t_fall[2], t_fall[3] - t_fall[2]), t_rise[4] == t_fall[2] + 71 && t_fall[3] == t_fall[2] + 72);
+        wr(4'd8, 8'd0);
         // SETTLE written: 40 in a row, and 0 acting as 1 (coherence then sets the edge: P+25)
         wr(3'd6, 8'd40);
         write(3'd0, EN | FORCE | RESTART, e);
@@ -506,7 +538,9 @@ module tb_rtl;
         check($sformatf("timeout: reset value t = 5: preset rises again at P+1025 (P+%0d), STATUS2[2] set (0x%02h)",
               t_rise[2] - (e + 5), v), n_rise[2] == 2 && t_rise[2] == e + 5 + 1025 && v[2] == 1'b1);
         // a lock inside the time-out stops it: t = 1 (64 cycles) with the phase inside from the start
+        // (MIN_DWELL 40 < 64: a dwell longer than the time-out would let the time-out fire first)
         wr(3'd3, 8'h13);
+        wr(4'd8, 8'd40);
         pd_mode = PD_ONE;
         write(3'd0, EN | FORCE | RESTART, e);
         wr(3'd7, 8'h04);
@@ -653,7 +687,7 @@ module tb_rtl;
         // ================= dilaro_standby =================
         r0 = 1.003 / (1.0 - STEP * 9);
         search(EN, e, at);
-        run(60);
+        run(lock_after(K_RESET) + 10);
         kept = band;
         check($sformatf("standby: set-up: band 9 found and locked (band %0d, locked %0d)", band, locked), band === 4'd9 && locked === 1'b1);
         clear_records();

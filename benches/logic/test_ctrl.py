@@ -62,7 +62,8 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
   standby_keeps_band      k. standby by the pin and by CTRL[1]: analog off, band kept, wake without
                              a search; at N = 26, whose band is not 8 (the pins' reset value and the
                              search's first trial)
-  registers               l. reset values, read-back, read-only registers, band_force, reset again
+  registers               l. reset values, read-back, read-only registers, addresses 9 and 15 (no
+                             register: read 0), band_force, reset again
   restart_and_enable_off  m. restart searches again; enable = 0 turns everything off and forgets
   lock_waits_for_the_phase_window  n. the detector's window moved so that the acquisition gear's
                              static point lies outside it: no lock in acquisition, the gear by
@@ -99,13 +100,13 @@ sys.path.insert(0, str(ROOT))
 from dilaro import model  # noqa: E402
 
 # ---- the logic's register map and figures (dilaro_ctrl's interface) ----
-A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND, A_SETTLE, A_STATUS2 = 0, 1, 2, 3, 4, 5, 6, 7
+A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND, A_SETTLE, A_STATUS2, A_MIN_DWELL = 0, 1, 2, 3, 4, 5, 6, 7, 8
 C_ENABLE, C_STANDBY, C_HOLD_NARROW, C_SEL26, C_BAND_FORCE, C_RESTART = 1, 2, 4, 8, 16, 32
 S_LOCKED, S_SEARCH_DONE, S_REF_OOB, S_LOL_STICKY, S_ACQ, S_OSC_DEAD, S_TOO_SLOW, S_TOO_FAST = (
     1, 2, 4, 8, 16, 32, 64, 128)
 S2_PD_OK, S2_COHERENT, S2_TIMEOUT = 1, 2, 4
 RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x40, A_LOCK_CFG: model.LOCK_CFG_RESET, A_STATUS: 0x00,
-                A_BAND: 0x08, A_SETTLE: model.SETTLE_RESET, A_STATUS2: 0x00}
+                A_BAND: 0x08, A_SETTLE: model.SETTLE_RESET, A_STATUS2: 0x00, A_MIN_DWELL: model.MIN_DWELL_RESET}
 BIAS_WAIT, PUMP_WAIT = 8, 4              # cycles: en_core -> search point; en_cp -> preset release
 SEARCH_W, SETTLE, OOB_TOL = 512, 16, 8   # search window (cycles), settle per trial, end-code tolerance
 SEARCH_CYCLES = 5 * (SETTLE + SEARCH_W)  # 2640: five trials
@@ -399,13 +400,13 @@ class Plant:
     def phase_errors_last(self, count):
         return self.errors_since(0)[1][-count:]
 
-    def twin(self, first_edge, count, lock_cfg, gear_time, settle, hold_narrow=False):
+    def twin(self, first_edge, count, lock_cfg, gear_time, settle, min_dwell, hold_narrow=False):
         """dilaro.model.GearLogic (the rule's Python twin) stepped from clk_logic edge first_edge (the
         edge after the preset's release) on with the bench's own pins, through the logic's pipelines
         as the twin states them: d at edge m = fb_cnt rises in cycle m - 3, cycle j being
         (edge j - 1, edge j]; ok at edge m = the pd_ok pin at edge m - 2. Returns the edges where the
         twin's locked first rose and where its acq first fell after that (None when not)."""
-        logic = model.GearLogic(lock_cfg, gear_time, hold_narrow, settle)
+        logic = model.GearLogic(lock_cfg, gear_time, hold_narrow, settle, min_dwell)
         rises = np.array(self.fbc_rise_t)
         edges = np.array(self.clk_rise_t)
         t_lock = t_gear = None
@@ -724,8 +725,9 @@ async def lock_and_gear(dut):
             f"acq fell at L+{gear_edge.rises - s_lock.rises}, expected the edge after locked (L+1)")
     lock_cfg = await host.read(A_LOCK_CFG)
     settle = await host.read(A_SETTLE)
+    min_dwell = await host.read(A_MIN_DWELL)
     twin_lock, twin_gear = plant.twin(s_rel.rises + 1, gear_edge.rises - s_rel.rises + 8, lock_cfg, gear_time,
-                                      settle)
+                                      settle, min_dwell)
     p_edge = s_rel.rises
     dut._log.info("the rule's twin (dilaro.model.GearLogic) on the same fb_cnt edges: locked at P+%s, acq "
                   "falls at P+%s; the logic: P+%d and P+%d", None if twin_lock is None else twin_lock - p_edge,
@@ -911,7 +913,8 @@ async def registers(dut):
         _ensure(got == expect, f"CTRL: wrote {data:#04x}, read {got:#04x}, expected {expect:#04x}")
         _ensure(plant.snap.sel26 == (expect >> 3) & 1, f"sel26 pin {plant.snap.sel26} after CTRL = {expect:#04x}")
         _ensure(plant.snap.en_core == 0, f"en_core rose with enable = 0 (CTRL = {data:#04x})")
-    for addr, mask in ((A_BAND_SET, 0x0F), (A_GEAR_TIME, 0xFF), (A_LOCK_CFG, 0xFF), (A_SETTLE, 0xFF)):
+    for addr, mask in ((A_BAND_SET, 0x0F), (A_GEAR_TIME, 0xFF), (A_LOCK_CFG, 0xFF), (A_SETTLE, 0xFF),
+                       (A_MIN_DWELL, 0xFF)):
         for data in (0xA5, 0x5A, 0xFF, 0x00):
             await host.write(addr, data)
             got = await host.read(addr)
@@ -922,6 +925,10 @@ async def registers(dut):
         await host.write(addr, 0xF7)
         got = await host.read(addr)
         _ensure(got == before, f"address {addr} is read-only: wrote 0xf7, read {got:#04x} (was {before:#04x})")
+    for addr in (9, 15):
+        await host.write(addr, 0xF7)
+        got = await host.read(addr)
+        _ensure(got == 0, f"address {addr} holds no register: wrote 0xf7, read {got:#04x} (0 expected)")
     _ensure(plant.snap.band == 8, f"a write to BAND moved the band pins to {plant.snap.band}")
     await host.write(A_BAND_SET, 0x05)
     e = await host.write(A_CTRL, C_ENABLE | C_BAND_FORCE)
@@ -1099,7 +1106,8 @@ async def acquisition_timeout(dut):
     s_gear = first_change(plant.history, i_rel, "acq", 0)
     _ensure(s_gear is not None and s_gear.rises == s_rel.rises + 24 + gear_time,
             f"acq fell at P+{s_gear and s_gear.rises - s_rel.rises}, expected GEAR_TIME's P+{24 + gear_time}")
-    plant.twin(s_rel.rises + 1, timeout_cycles + 4, lock_cfg, gear_time, settle)
+    min_dwell = await host.read(A_MIN_DWELL)
+    plant.twin(s_rel.rises + 1, timeout_cycles + 4, lock_cfg, gear_time, settle, min_dwell)
     _ensure(plant.twin_timeout == s_rel.rises + timeout_cycles,
             f"the rule's twin puts the time-out at P+{None if plant.twin_timeout is None else plant.twin_timeout - s_rel.rises}, "
             f"the logic at P+{timeout_cycles} (it left the loop at P+{s_back.rises - s_rel.rises})")

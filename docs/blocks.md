@@ -53,7 +53,7 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 | dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake; parks on ref_oob; the divider's reset div_rst |
 | dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0 by more than 4 counts, too fast in band 15 by more than 8, or no fb_cnt edge: a dead oscillator); each tolerance lies inside that end band's reach at every corner (band 0 reaches only 1.10 % upward at slow, band 15 at least 2.23 % downward), so a reference the search lets through can be locked and every other one is flagged |
 | dilaro_gear | the gear: acq falls at the edge after locked rises, or GEAR_TIME cycles after the frequency coherence at the latest; hold_narrow forces acq = 0 throughout |
-| dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4]) restarts the loop from the search and sets timeout_sticky |
+| dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row, and at least MIN_DWELL cycles since entering acquisition); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4]) restarts the loop from the search and sets timeout_sticky |
 | dilaro_sync2 | two-flop synchroniser of the lock detector's pd_ok |
 | dilaro_standby | standby: analog enables off, band code kept; wake skips the search and starts in acquisition with the kept band |
 | dilaro_regs | register block |
@@ -62,7 +62,7 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 
 Top pins: clk_logic, fb_cnt, rst_n, standby (pin, ORed with the register bit), pd_ok (the lock detector
 dilaro_lockdet's level: 1 when the PFD's last two reference cycles had fb - ref inside its window; steady at
-clk_logic's rising edges, taken through a two-flop synchroniser), reg_we, reg_addr[2:0], reg_wdata[7:0]
+clk_logic's rising edges, taken through a two-flop synchroniser), reg_we, reg_addr[3:0], reg_wdata[7:0]
 -> reg_rdata[7:0], band[3:0], acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst (active high:
 holds the divider, prescaler and counters, in reset; 1 while en_core = 0, and 1 for exactly one
 clk_logic cycle from edge E-2 to edge E-1 when the preset falls at edge E; the analog side retimes it
@@ -81,15 +81,19 @@ Registers (8 bits, write synchronous to clk_logic):
 | 5 | BAND (read) | 3:0 band in use |
 | 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
 | 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear); 7:3 read 0 |
+| 8 | MIN_DWELL (reset 65) | the shortest acquisition dwell: locked (and with it the gear change) waits until this many clk_logic cycles have passed since entering acquisition (the preset's release or a loss of lock); 0: no wait. A value at or above the time-out's 2^(t+5) cycles lets the time-out fire first |
+| 9-15 | (none) | read 0, writes ignored |
 
 The lock and gear rule (rtl/dilaro_lock.sv, dilaro_gear.sv; its twin dilaro.model.GearLogic, edge for
 edge), from the preset's release at edge P:
 - coherence: windows of 2^k cycles; a window is good when every d (fb_cnt edges a cycle, three edges
   late through the crossing) is 1; the first window is not judged; coherent at the end of the 2nd good
   window in a row (P+24 with k = 3);
-- locked: at the edge after one where coherent = 1 and pd_ok (two edges late through its synchroniser)
-  and d = 1 have held SETTLE cycles in a row: locked means the phase has stayed inside the lock
-  detector's window for K cycles with the frequency coherent;
+- locked: at the edge after one where coherent = 1, pd_ok (two edges late through its synchroniser)
+  and d = 1 have held SETTLE cycles in a row, and MIN_DWELL cycles have passed since entering
+  acquisition (the count the time-out below keeps: P+MIN_DWELL+1 at the earliest): locked means the
+  phase has stayed inside the lock detector's window for K cycles with the frequency coherent, and the
+  acquisition gear has run long enough for its own tail;
 - the gear: acq falls at the edge after locked rises, or at P+24+GEAR_TIME if the phase never settles
   (GEAR_TIME the longest dwell); locked may then rise later in the tracking gear;
 - loss of lock: a window that fails while coherent clears coherent and locked, pulses lol
@@ -121,10 +125,14 @@ in band 9 / 7 / 10 and N = 26 in band 4 / 3 / 5 at tt / slow / fast, each from +
 | tt | | | 0.861 us | | |
 | fast | | | 0.822 us | | |
 
-K = 38 (486 ns) is the reset value. On the whole transistor loop the slow corner did not settle before
-the loop bench's step with it (the design note "Logic: dropping the gear as the phase entered the lock
-detector's window made the lock slower", its last part; signoff/pending). For the model's lock time the
-slow corner sets it, whose window is the widest. It sits at the
+K = 38 (486 ns) is the reset value. For the model's lock time the slow corner sets it, whose window is
+the widest. On the whole transistor loop the slow corner with K alone did not settle before the loop
+bench's step: its window is so wide that K's count ends while the acquisition gear's tail still runs.
+MIN_DWELL (reset 65, 832 ns from the preset's release) covers that tail at every corner (the design
+note "Logic: dropping the gear as the phase entered the lock detector's window made the lock slower",
+its last parts): with it the model, from the loop bench's start, drops the gear 848 ns after the
+release at every corner and leaves the slow corner's drift before the step at 0.64 ps (2.36 ps
+without), while the lock_time start's worst stays 0.963 / 0.861 / 0.848 us at slow / tt / fast. It sits at the
 edge of a cliff: one cycle less (37) drops the gear before the slow corner's acquisition has settled
 and the lock time jumps to 1.15 us; each cycle more adds about 12.8 ns. 0.963 us leaves 37 ns under
 the 1 us row, the best this filter gives: the slow corner's acquisition tail (R_acq C1 = 213 ns) sets

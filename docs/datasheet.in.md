@@ -55,7 +55,7 @@
 | rst_n | input | reset, active low: asserted asynchronously, released synchronously in each clock domain |
 | standby | input | standby, ORed with CTRL.standby |
 | reg_we | input | register write enable, synchronous to clk_logic |
-| reg_addr[2:0] | input | register address |
+| reg_addr[3:0] | input | register address |
 | reg_wdata[7:0] | input | register write data |
 | reg_rdata[7:0] | output | register read data |
 | band[3:0] | output | band code to the oscillator (b3..b0) |
@@ -64,7 +64,7 @@
 | sel26 | output | divider ratio (CTRL.sel26) |
 | en_core | output | bias, oscillator, divider and buffer enable |
 | en_cp | output | charge pump enable |
-| locked | output | lock detect: the phase inside the lock detector's window (pd_ok) for SETTLE cycles in a row, with the frequency coherent |
+| locked | output | lock detect: the phase inside the lock detector's window (pd_ok) for SETTLE cycles in a row, with the frequency coherent, and MIN_DWELL cycles since entering acquisition |
 | ref_oob | output | the band search found the reference outside every band, or no fb_cnt edge (a dead oscillator) |
 | div_rst | output | 1 = hold the divider in reset: while en_core = 0, and one cycle that ends a cycle before the preset's release |
 
@@ -83,6 +83,8 @@ section "Logic", gives them).
 | 5 | BAND (read) | 3:0 band in use |
 | 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
 | 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear); 7:3 read 0 |
+| 8 | MIN_DWELL (reset 65) | the shortest acquisition dwell: locked (and with it the gear change) waits until this many clk_logic cycles have passed since entering acquisition (the preset's release or a loss of lock); 0: no wait. A value at or above the time-out's 2^(t+5) cycles lets the time-out fire first |
+| 9-15 | (none) | read 0, writes ignored |
 
 ## Specification rows
 

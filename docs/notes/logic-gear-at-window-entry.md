@@ -65,3 +65,47 @@ Not fixed: SETTLE stays 38 (the model's lock_time 0.963 / 0.861 / 0.822 us, tran
 fast); the slow corner's lock, static error and spur are on the pending list. The fix is the window's
 corner spread: a delay that does not grow at slow (tied to the bias current, or a replica of the PFD's
 own reset path), or a minimum dwell before the gear that follows the acquisition gear's tail.
+
+## Then: a shortest acquisition dwell (MIN_DWELL)
+
+Fix: locked, and with it the gear change, waits besides until MIN_DWELL clk_logic cycles have passed
+since entering acquisition (register 8; the count is the acquisition time-out's own to_cnt, so the
+logic grows by one 8-bit comparison and the register). K still judges the phase where the window is
+narrow (fast: the gear came at 755 ns after the release by K alone); the dwell covers the acquisition
+gear's tail where the window is wide (slow). Chosen with the model on the block runs of
+build/runs/m0-{tt,slow,fast} (the model bench at each corner, tree of this change's parent): from the
+loop bench's start (every filter node at vpreset in the band the bench's search picks, 9 / 7 / 10 at
+tt / slow / fast, N = 25, fb and ref aligned at the release), the fitted drift of fb - ref over the 38
+reference cycles before the bench's step at 1.447 us after the release, by MIN_DWELL (gear change in
+ns after the release):
+
+| MIN_DWELL | 0 | 50 | 55 | 60 | 65 | 70 |
+|---|---|---|---|---|---|---|
+| slow | +2.36 ps (554) | +1.53 (656) | +1.16 (720) | +0.87 (784) | +0.64 (848) | +0.47 (912) |
+| tt | +0.14 (554) | +0.01 (656) | -0.02 (720) | -0.03 (784) | +0.01 (848) | +0.11 (912) |
+| fast | -0.28 (733) | -0.28 (733) | -0.28 (733) | -0.22 (784) | -0.07 (848) | +0.20 (912) |
+
+The model gave +2.36 ps at slow with no dwell where the transistor run gave +2.81 (x1.19), and at tt and
+fast it missed the transistors' -0.60 and +0.46 ps by about 0.74 ps each way (the gear kick's tail, 3.0
+and 6.6 ps there, which the model's switch charge does not carry whole); scaled by those, MIN_DWELL 65
+gives about +0.76 / -0.73 / +0.76 ps at slow / tt / fast, 70 about +0.56 / -0.63 / +0.94. The lock_time
+start (worst of N = 25 and 26, +-1 %): 0.963 / 0.861 / 0.848 us with 65 (0.963 / 0.861 / 0.822 without;
+70: 0.963 / 0.912 / 0.912). MIN_DWELL resets to 65 (832 ns).
+
+On the whole transistor loop (benches/loop.py on this tree, runs of 2026-12-20), the drift over the 38
+cycles before the bench's step at 1.65 us, KLU with the step moved to 1.75 us (the run up to 1.65 us
+is the bench's own; build/runs/L65-C and L70-C, read from their waves) and the bench as committed
+(Sparse 1.3, build/runs/S65-C):
+
+| run | slow | tt | fast |
+|---|---|---|---|
+| MIN_DWELL 65, KLU | +0.84 ps | aborted at 1.556 us (-0.39 ps to 1.55 us) | -0.81 ps (spread 0.23) |
+| MIN_DWELL 70, KLU | +0.70 ps | aborted at 1.534 us | -0.84 ps (spread 0.32) |
+| MIN_DWELL 65, Sparse 1.3 | +0.84 ps (spread 0.05) | -0.02 ps (0.12) | -0.37 ps (0.62) |
+
+All lock by the bench's rule with MIN_DWELL 65 (the KLU aborts: docs/notes/loop-klu-cosh-abort.md), the
+gear at 1.061 us at every corner. The fast corner's errors do not settle monotonically after the gear
+change: over the runs moved to 1.75 us their line moved +2.65, -0.12, -0.81 and -1.12 ps in the windows
+ending at 1.45, 1.55, 1.65 and 1.74 us (MIN_DWELL 65, KLU), so the step cannot simply move later; the
+two solvers, from the same start, gave -0.81 and -0.37 ps at 1.65 us (the start's rounding moves every
+later edge). The margins at 1.65 us are 0.16 ps of drift at slow and 0.18 ps of spread at fast.
