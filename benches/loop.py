@@ -49,12 +49,13 @@ the register writes (in the Icarus top), the output buffer's load (LOAD_FF a sid
 Start state and solver: an operating point with ngspice's default solver (Sparse 1.3) is run first
 and every node voltage it gives is pinned by .ic for the transient (only the varactor model's internal
 nodes, which the KLU solver cannot pin, and the bench's own source nodes are left out), so the
-transient starts from one stated state whichever solver it uses. The transient uses the KLU solver
-(SOLVER): it costs about a quarter less CPU a simulated ns than ngspice's default (Sparse 1.3), and the
-two differ only in where the oscillator's balanced start breaks (the simulator's rounding), which moves
-every later fb edge by a constant; from the same start they gave fb - ref within 0.53 ps over 45 edges
-of acquisition (docs/notes/loop-profile.md, docs/notes/loop-klu-solver.md). --solver sparse is kept for
-that comparison.
+transient starts from one stated state whichever solver it uses. The transient uses ngspice's default
+solver, Sparse 1.3 (SOLVER). KLU cost about a quarter less CPU a simulated ns on a loaded machine
+(docs/notes/loop-profile.md, docs/notes/loop-klu-solver.md), but with the shortest acquisition dwell
+(MIN_DWELL) its transient at tt stopped twice, at 1.556 us and 1.534 us (dwells of 65 and 70 cycles),
+on "timestep too small" after Newton iterates that put -530 V and -815 V across a varactor (the kit
+model's cosh overflowed), while Sparse ran every corner through (docs/notes/loop-klu-cosh-abort.md); on
+a quiet machine the two cost about the same a simulated ns. --solver klu is kept for that comparison.
 """
 
 import argparse
@@ -77,16 +78,16 @@ FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
 REF_FIRST_NS = 0.8         # the reference's first rising edge
 T_STEP_NS = 1650.0         # the reference's phase step: the preset's release (about 203 ns), acquisition to the
-                           # phase window and SETTLE's 38 cycles (the model: the gear changes 550-1000 ns after
-                           # the release over the corners and the start's phase), then the tracking gear's
-                           # settling and loopwave's LOCK_HOLD_S of lock before it (slow's tail is the longest)
+                           # phase window, SETTLE's 38 cycles and MIN_DWELL's 65 (the gear changes 858 ns after
+                           # the release at every corner, 1.061 us), then the tracking gear's settling and
+                           # loopwave's LOCK_HOLD_S of lock before it (slow's tail and fast's wander the longest)
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
 TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 4) * 1e9 / FREF
 TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap)
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
 RST_NS = 1.0               # rst_n released here
-SOLVER = "klu"
+SOLVER = "sparse"          # ngspice's default Sparse 1.3 (KLU aborted at tt: docstring)
 
 DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}, solver {solver}
 .include header.spice
@@ -97,6 +98,7 @@ DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}
 .param dilaro_ctrl_vvp="./dilaro_ctrl.vvp"
 .param dilaro_ctrl_band="+band={band}"
 .param dilaro_ctrl_sel26="+sel26={sel26}"
+{dev_params}
 .options method=trap bypass=0 gminsteps=0 {solver}
 * bypass=0: ngspice's device bypass skips a device whose terminal voltages moved less than the
 * tolerances, and the charges of the devices on the slow C1 node were then lost (the note on the
@@ -175,14 +177,18 @@ def reference_pwl(vdd, t_first_ns, t_end_ns, jumps=(), edge_ps=30.0):
     return " ".join(f"{t:.6f}n {v:g}" for t, v in pts)
 
 
-def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, step=True):
-    """The loop deck. step: the reference's phase step of STEP_PS at T_STEP_NS."""
+def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, step=True,
+         min_dwell=None):
+    """The loop deck. step: the reference's phase step of STEP_PS at T_STEP_NS. min_dwell (development):
+    MIN_DWELL written by the register driver instead of its reset value."""
     vdd = corner["vdd"]
     jumps = [(T_STEP_NS, STEP_PS)] if step else []
     return DECK.format(corner=corner_name, band=band, sel26=0 if N_DIV == 25 else 1, solver=solver,
                        step=STEP_PS if step else 0, tstep=T_STEP_NS,
                        ref_pwl=reference_pwl(vdd, REF_FIRST_NS, tstop_ns + 10, jumps),
                        rst=RST_NS, rst2=RST_NS + 0.1, load=LOAD_FF, start=start,
+                       dev_params="" if min_dwell is None
+                       else f'.param dilaro_ctrl_min_dwell="+min_dwell={int(min_dwell)}"',
                        analysis=analysis if analysis is not None
                        else TRAN.format(tmax=TMAX_PS, tstop=f"{tstop_ns:.3f}"))
 
@@ -296,6 +302,8 @@ def main(argv=None):
     parser.add_argument("--t-step-ns", type=float, default=None,
                         help="development: the phase step at this time (default T_STEP_NS)")
     parser.add_argument("--band", type=int, default=None, help="development: skip the search, use this band")
+    parser.add_argument("--min-dwell", type=int, default=None,
+                        help="development: MIN_DWELL written by the register driver (default: its reset value)")
     parser.add_argument("--no-model", action="store_true", help="development: no block runs, no model comparison")
     parser.add_argument("--parallel", type=int, default=1,
                         help="ngspice runs at once in the band search and the block runs (default 1: signoff "
@@ -362,7 +370,9 @@ def main(argv=None):
         print(f"note: block runs done in {time.time() - started:.0f} s")
     params_raw = dict(params_raw, vpreset=vpreset)
     text = deck(name, corner, band, start=".include start.ic", solver=args.solver, tstop_ns=args.tstop_ns,
-                step=full)
+                step=full, min_dwell=args.min_dwell)
+    if args.min_dwell is not None:
+        print(f"note: development run: MIN_DWELL = {args.min_dwell} written, not its reset value")
     t_loop = time.time()
     spice.run(text, folder, "loop")
     print(f"note: loop transient done in {time.time() - t_loop:.0f} s")

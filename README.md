@@ -42,14 +42,13 @@ layout/dilaro_cp.tcl with the parallel fingers joined) with the other blocks' sc
 and estimated wire loads), and is marked **extracted**; **model** figures are the sampled loop model fed
 with block runs that the same bench made at that corner on the same netlists; the jitter is an estimate
 (see Noise); the flow's figures are the routed logic's. Model rows: `python3 benches/model.py --corner C`
-(build/runs/val-model-tt and -fast on the tree of commit c7debc3; slow in a copy of that tree whose logic
-lacked the acquisition time-out and the sel26 restart, which the model bench does not exercise). Loop
-rows: `python3 benches/loop.py --corner C` in that same copy (build/runs/val-loop-C, SETTLE 38, three
-corners side by side with up to eight other runs on 8 cores). The logic and flow rows: build/runs/val-logic
-and val-flow on the tree of commit c7debc3. CI's own run of the final commit was started on a clean clone
-but had not ended when these figures were written (see Sign-off). The datasheet, `docs/datasheet.md`, is
-generated from a whole signoff run's values.csv and bench logs by `dilaro/datasheet.py` (`make
-datasheet`); the copy committed is still that of the run of 2026-12-19 (commit 0de337a), not of these runs.
+(build/runs/m0-C, on the tree before the shortest dwell, which changes no figure of it but lock_time at
+fast: that figure is the model's lock_time start rerun on the same block runs with MIN_DWELL 65). Loop
+rows: `python3 benches/loop.py --corner C` on this tree (build/runs/S65-C: MIN_DWELL 65, Sparse 1.3,
+five loop benches side by side on 8 cores). The logic and flow rows: build/runs/logic1 and flow1 on
+this tree. CI's clean-clone run of this commit is in the Sign-off section. The datasheet,
+`docs/datasheet.md`, is generated from a whole signoff run's values.csv and bench logs by
+`dilaro/datasheet.py` (`make datasheet`); the copy committed says which run it is of.
 Read at the slow corner, as the specification asks, with tt and fast beside it:
 
 | row (limit) | slow | tt / fast | from | bench | state |
@@ -61,21 +60,21 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | track_peaking ≤ 2.5 dB | 0.80 dB | 1.09 / 1.49 dB | model | `benches/model.py` | met |
 | acq_peaking ≤ 2.5 dB | 0.83 dB | 1.16 / 1.65 dB | model | `benches/model.py` | met |
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 9.73 MHz | 8.61 / 6.85 MHz | model | `benches/model.py` | met (stretch) |
-| lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26) | 0.963 µs | 0.861 / 0.822 µs | model, through the logic's new lock and gear rule (SETTLE 38, the lock detector's measured window) | `benches/model.py` | met (was 1.12 µs) |
+| lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26) | 0.963 µs | 0.861 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window) | `benches/model.py` | met (was 1.12 µs) |
 | jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.331 ps (N = 25) | 0.333 / 0.296 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (repair R1; see Noise) | `benches/model.py` | met (stretch met) |
 | relock_standby ≤ 0.6 µs (stretch); relock_warm ≤ 0.3 µs | 2.19 µs | 1.29 / 1.17 µs | model: the wake's 205 ns, then from the filter at vpreset in the kept band through the gear change (the cold relock; the warm standby is the next issue) | `benches/model.py` | unmet: stretch, and relock_warm pending |
 | fallback_lock_time ≤ 2 µs (stretch) | 4.08 µs | 2.58 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
-| lock_corners: locked = 1 at every corner | **0** | 1 / 1 | extracted, whole loop, by the corrected rule (R4): slow's errors still drift +2.81 ps (11.9 ppm) over the 243 ns before the step | `benches/loop.py` | **missed at slow, pending** |
-| gear_kick ≤ 15 ps | 5.32 ps (gear step −5.25 ps) | 3.04 / 6.64 ps | extracted, whole loop | `benches/loop.py` | met |
-| static_phase_error ≤ 25 ps | not printed (not locked) | 5.01 / 3.66 ps | extracted, whole loop | `benches/loop.py` | missed at slow, pending |
-| ref_spur ≤ −40 dBc | not printed (not locked) | −82.9 / −84.0 dBc (fref/2: −98.4 / −95.1) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | missed at slow, pending |
-| power ≤ 40 mW at fast | | 17.3 / 20.1 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
-| model_agreement ≤ 20 % | 12.1 % | 2.7 / 3.7 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
+| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.84 / −0.02 / −0.37 ps over the 243 ns before the step (slow / tt / fast; bound 1 ps), spread 0.05 / 0.12 / 0.62 ps (bound 0.8) | `benches/loop.py` | met (slow missed before MIN_DWELL) |
+| gear_kick ≤ 15 ps | 0.63 ps (gear step 0.53 ps) | 2.55 / 8.27 ps | extracted, whole loop | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | 2.64 ps | 4.51 / 2.91 ps | extracted, whole loop | `benches/loop.py` | met |
+| ref_spur ≤ −40 dBc | −86.7 dBc (fref/2: −120.3) | −83.3 / −83.5 dBc (fref/2: −101.7 / −109.2) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
+| power ≤ 40 mW at fast | 15.2 mW | 17.3 / 20.1 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
+| model_agreement ≤ 20 % | 13.2 % | 3.0 / 3.9 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | not rerun by hand (17.1 ps on 2026-12-19; the PFD, pump and filter are unchanged) | extracted, the kit's mismatch, fixed seeds | `benches/match.py` | met before |
 | logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 18 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
-| setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.957 / 0.334 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
-| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 4.110 / 0.124 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
+| setup_slack_slow / hold_slack_slow ≥ 0 ns | 1.864 / 0.286 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
+| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 4.102 / 0.104 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
 | route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 18 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models | `benches/flow.py` | met |
 | pump_current 80–120 µA (the implementation's own row) | 96.6 µA | 96.6 / 98.4 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
 
@@ -96,13 +95,13 @@ The loop bench's run, at each corner: the logic brings up the bias (8 cycles), e
 preset (4 cycles), releases the divider on a reference edge one cycle before it releases the preset into
 the acquisition gear at 203 ns, in the band that the logic's search rule picks from the oscillator's own
 runs at the measured preset voltage (tt 9, slow 7, fast 10); the loop starts from the phase the design
-sets: fb − ref = −65 / +144 / −31 ps at the first reference edge after the release (tt / slow / fast).
-The gear changes at 869 / 779 / 958 ns (SETTLE 38 cycles after the phase entered the lock detector's
-window, with the frequency coherent), the reference steps 100 ps at 1.65 µs and the run ends at 1.93 µs.
-At slow the early gear change leaves the tracking gear a slow tail (design note "Logic: dropping the gear
-as the phase entered the lock detector's window made the lock slower"); tt and fast settle within the
-corrected rule's bounds (drift −0.60 / +0.46 ps, spread 0.24 / 0.42 ps, the output at N fref within
-4 ppm). The control line stayed inside the pump's matched window throughout at every corner.
+sets: fb − ref = −66 / +143 / −31 ps at the first reference edge after the release (tt / slow / fast).
+The gear changes at 1.061 µs at every corner (MIN_DWELL's 65 cycles from the release; the phase had
+stayed in the lock detector's window for SETTLE's 38 before that), the reference steps 100 ps at
+1.65 µs and the run ends at 1.93 µs. All three settle within the corrected rule's bounds, the output at
+N fref within 4 ppm (slow −3.6 ppm). The control line stayed inside the pump's matched window
+throughout at every corner. The transient uses ngspice's default solver again: KLU aborted at tt twice
+with the dwell (docs/notes/loop-klu-cosh-abort.md).
 
 ## Lock detect, the gear rule and the divider's release
 
@@ -125,7 +124,9 @@ build/runs/lockdet-pump-tt).
   fb_cnt count is 1; coherent after two good windows in a row (the first after entering acquisition not
   judged);
 - **locked** rises when, with the frequency coherent, pd_ok (through a two-flop synchroniser) has been 1
-  for SETTLE cycles in a row (register 6, reset **38**); locked now means that the phase has settled;
+  for SETTLE cycles in a row (register 6, reset **38**) and the loop has been in acquisition for at
+  least MIN_DWELL cycles (register 8, reset **65**, 832 ns); locked now means that the phase has settled
+  and the acquisition gear's own tail has run out;
 - the gear drops to tracking at the edge after locked rises; GEAR_TIME (reset 64) stays as the longest
   dwell, counted from coherence, for a loop whose phase never enters the window;
 - a coherence window that fails while locked is a loss of lock (lol) and a return to acquisition, as
@@ -143,6 +144,15 @@ phase must be well settled when the gear drops, and at slow the acquisition gear
 213 ns) sets a floor near 0.95 µs. lock_time (model, worst of N = 25 and 26 and ±1 %) against SETTLE:
 slow 37 → 1.152 µs, **38 → 0.963**, 39 → 0.976, 40 → 0.989 µs; tt 0.861 and fast 0.822 µs at 38. The
 choice sits one cycle from a cliff at slow, with 37 ns of margin: the best this filter gives.
+
+MIN_DWELL answers what SETTLE alone left at slow on the transistor loop: the detector's window is widest
+there (two inverter delays), so K's count ended 576 ns after the release while the acquisition gear's tail
+still ran, and the tracking gear's four times slower zero drained it too slowly for the corrected lock
+rule (+2.81 ps of drift over the 243 ns before the step). A dwell that no window can shorten covers the
+tail at every corner; K still judges the phase where the window is narrow. From the loop bench's start
+the model puts the slow corner's drift before the step at +2.36 / +0.87 / +0.64 / +0.47 ps with a dwell of
+0 / 60 / 65 / 70 cycles (tt and fast within ±0.3 ps throughout), and the lock_time start's worst at
+0.963 / 0.861 / 0.848 µs (slow / tt / fast) with 65, which is the reset value.
 
 **The divider's release** (`circuits/dilaro_divsync.sp`; the counters' reset in dilaro_counters.sp, the
 prescaler's in dilaro_presc45.sp): the logic's div_rst (a flop: 1 while en_core = 0, and for one
@@ -168,18 +178,25 @@ co-simulation −25 % (the code models themselves 0.1 % of the samples); TMAX 16
 +59 % (rejected steps); KLU −26 %, with fb − ref within 0.53 ps of the default solver's over 45 edges of
 acquisition from the same start (the two differ only in where the oscillator's balanced start breaks,
 which moves every later edge by a constant). Cuts taken: the probe run is gone (the divider's release:
-−260 ns of 2240), KLU, the step at 1.65 µs (the slow corner's settling sets it; with SETTLE 38 the
-earliest gear change is at 779 ns), every bench runs one ngspice at a time (signoff runs the corners' benches
-side by side, a core each), the model bench runs what each figure needs (whole oscillator tables only in
-the bands the search reaches, the ISF at the worse N only: 53-61 % of its former CPU at slow and tt, not
-the half aimed at; build/runs/mdlcut-{before,after}-C), and the fault bias_cp_mirror_double is aimed at
-the pump bench's DC row (seconds) instead of the model bench's bandwidth (three model benches).
-Measured (by hand, 8 cores shared with the other runs named): the loop bench 5443 / 5244 / 5779 s at
-tt / slow / fast (transient 5120 / 4953 / 5331 s for 1.93 µs: 2.6-2.8 s/ns under that load; block runs
-287-444 s before it); the model bench 1240 / 1297 / 1337 s; the logic bench 876 s (block runs 771 s, of
-them the lock detector's window 289 s); the flow 1534 s on one core. The issue's aims (each loop bench
-≤ 30 minutes, CI ≤ 45 minutes and ≤ 200 CPU-minutes) are not met: signoff/pending, loop-run-time and
-ci-cost.
+−260 ns of 2240), the step at 1.65 µs (the gear changes at 1.06 µs with MIN_DWELL, and the tracking
+gear's settling after it sets the step), every bench runs one ngspice at a time (signoff runs the
+corners' benches side by side, a core each), the model bench runs what each figure needs (whole
+oscillator tables only in the bands the search reaches, the ISF at the worse N only: 53-61 % of its
+former CPU at slow and tt, not the half aimed at; build/runs/mdlcut-{before,after}-C), and the fault
+bias_cp_mirror_double is aimed at the pump bench's DC row (seconds) instead of the model bench's
+bandwidth (three model benches). KLU was taken and then dropped again: with the dwell its transient
+aborted at tt on a varactor's cosh overflow (docs/notes/loop-klu-cosh-abort.md), and on a quiet machine
+it ran no faster than Sparse 1.3.
+
+Measured by hand on this machine, 2026-12-20 (8 cores, nothing else running but the runs named): the
+loop bench 1318 / 1227 / 1382 s at tt / slow / fast (build/runs/S65-C, five loop benches side by side;
+transient 1249 / 1169 / 1277 s for 1.93 µs, about 0.65 s a simulated ns; its block runs about 70 s);
+the model bench 320 / 275 / 292 s (build/runs/m0-C, three side by side); the logic bench 242 s (block
+runs 179 s; build/runs/logic1); the flow 582 s on one core (build/runs/flow1). The previous submission's
+clean-clone CI (commit 32ec76e) took 5929 s on its machine, whose loop benches took 4443-4986 s
+(transients at 2.2 s a simulated ns): machines of one kind differ by three times and more. The issue's
+aims (each loop bench ≤ 30 minutes, CI ≤ 45 minutes and ≤ 200 CPU-minutes on a clean clone) are on
+signoff/pending (loop-run-time, ci-cost) until a clean-clone CI run measures them; see Sign-off.
 
 ## Noise (an estimate)
 
@@ -312,10 +329,10 @@ and −6.35 / −11.80 ps (schematic: −13.7 / −16.7, −14.3 / −15.1, −1
 0.31 / 0.48 / 0.27 % at tt / slow / fast (limit 2 %; CI's run of commit 0de337a).
 
 Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
-release, the gear change and the phase step marked; slow's shows the tail that is not settled at the
-step), `docs/model_overlay_tt.png` (the phase-step response, transistors against the model),
-`docs/bode_tt.png` (the model's closed loop and open-loop phase in both gears, continuous and sampled,
-with tt's block runs), all from the loop runs named under Results (build/runs/val-loop-C, SETTLE 38) by
+release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
+response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
+phase in both gears, continuous and sampled, with tt's block runs), all from the loop runs named under
+Results (build/runs/S65-C: SETTLE 38, MIN_DWELL 65, Sparse 1.3) by
 `python3 -m dilaro.plots` (as `make plots` does); `docs/vco_tuning_tt.png` (the 16 bands at tt, the first
 cut's oscillator, unchanged).
 
@@ -346,7 +363,7 @@ KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
        make test
 
 3. The logic's own checks: `make rtl-synth` (Yosys to sky130_fd_sc_hd, fails on any latch),
-   `make rtl-tb` (the Icarus unit bench, 116 checks) and `make rtl-gl` (the same bench on the gate
+   `make rtl-tb` (the Icarus unit bench, 121 checks) and `make rtl-gl` (the same bench on the gate
    netlist); `make logic` (the cocotb bench closed around the model).
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the co-simulated logic from

@@ -27,3 +27,6 @@ within 0.53 ps of the default solver's over 45 edges through acquisition, the co
 means within 0.26 mV after the first period, at 25 % less CPU a simulated ns. Now that the divider is
 held in reset and released on a reference edge (dilaro_divsync), the start the loop acquires from is the
 design's, and the loop bench runs KLU.
+
+Then (the shortest acquisition dwell): KLU's transient at tt aborted twice (docs/notes/loop-klu-cosh-abort.md),
+and the loop bench is back on the default solver, Sparse 1.3.
