@@ -1,0 +1,61 @@
+* standby_hold: how fast the loop filter's held voltage leaks with every switch on it open, today's blocks
+* (a groundwork run for the warm standby; not a signoff bench)
+* What it measures (transient, trap): the bias block (dilaro_bias, en = 0), the pump (dilaro_cp, its
+* joined extraction, en = 0, acq = 0, the PFD's outputs idle: up = dn = 0), the filter (dilaro_lpf,
+* preset = 0, acq = 0) and the oscillator (dilaro_vco, en = 0, band 9, with its coil) as the top connects
+* them, everything the warm standby would switch off already off: the filter's three nodes start at V0
+* (.ic, 0.88 V, near the lock points) and float for 1 ms, so that the drift is far above the transient's
+* resolution (vntol 1 uV). After the first microseconds (the nodes' charge shared through R and R3) every
+* node moves together, so the net current onto the held nodes is (C1 + C2 + C3 + the varactors' C) dV/dt:
+*   hold_dvdt_mv_per_ms   the mean slope of vc3 from 0.1 to 1 ms (mV/ms; negative: a net leak to vss)
+*   hold_leak_pa          that slope times 69.9 pF (C1 68 pF, C2 1.1 pF, C3 0.1 pF, the varactors'
+*                         about 0.7 pF at this voltage), pA
+*   hold_drift_10us_uv    the drift of a 10 us standby at that slope (uV)
+*   hold_vctrl_minus_vc3_mv, hold_c1_minus_vc3_mv  the nodes' spread at 1 ms (mV)
+* gmin: ngspice's default 1e-12 S sits across every junction and adds its own current on a node at 0.9 V
+* (tens of pA over the devices on the filter's nodes), more than the devices' own at low temperature;
+* this deck sets gmin = 1e-16 (the kit's junction and subthreshold currents then dominate).
+* Bench stand-ins (not part of the IP): the ideal supply, the ideal static levels on en, acq, preset and
+* the PFD's four outputs (the logic's and the PFD's outputs held), the band bits.
+.include header.spice
+.include cells.spice
+.options gmin=1e-16
+Vdd vdd 0 {vdd}
+Ven en 0 0
+Vacq acq 0 0
+Vpre preset 0 0
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vb3 b3 0 {vdd}
+Vb2 b2 0 0
+Vb1 b1 0 0
+Vb0 b0 0 {vdd}
+Xb vdd 0 en ib_cp ib_cml ib_buf vpreset dilaro_bias
+XL2 ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XL3 ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xcp vdd 0 ib_cp en acq up upb dn dnb vctrl dilaro_cp
+Xlpf vdd 0 acq preset vpreset vctrl vc3 dilaro_lpf
+Xv vdd 0 en vc3 b3 b2 b1 b0 ta tb dilaro_vco
+Xl ta tb ct 0 dilaro_coil
+.ic v(vctrl)=0.88 v(vc3)=0.88 v(xlpf.c1t)=0.88
+.tran 100n 1m 0 1u
+.control
+run
+meas tran v2 find v(vc3) at=0.1m
+meas tran v12 find v(vc3) at=1m
+meas tran vc12 find v(vctrl) at=1m
+meas tran c112 find v(xlpf.c1t) at=1m
+let slope = (v12 - v2) / 0.9 * 1e3
+let leak = slope * 1e-3 / 1e-3 * 69.9e-12 * 1e12
+let drift = slope * 1e-3 / 1e-3 * 10e-6 * 1e6
+let sp1 = (vc12 - v12) * 1e3
+let sp2 = (c112 - v12) * 1e3
+echo "hold_dvdt_mv_per_ms = $&slope"
+echo "hold_leak_pa = $&leak"
+echo "hold_drift_10us_uv = $&drift"
+echo "hold_vctrl_minus_vc3_mv = $&sp1"
+echo "hold_c1_minus_vc3_mv = $&sp2"
+.endc
+.end

@@ -49,7 +49,8 @@ five loop benches side by side on 8 cores). The logic and flow rows: build/runs/
 this tree. CI's clean-clone signoff run of commit 6000e2f (see Sign-off) gave every one of these figures
 again to the last digit, model, loop, logic and flow alike. The datasheet,
 `docs/datasheet.md`, is generated from a whole signoff run's values.csv and bench logs by
-`dilaro/datasheet.py` (`make datasheet`); the copy committed says which run it is of.
+`dilaro/datasheet.py` (`make datasheet`); the copy committed is of CI's clean-clone run of commit
+d2accf3 (see Sign-off).
 Read at the slow corner, as the specification asks, with tt and fast beside it:
 
 | row (limit) | slow | tt / fast | from | bench | state |
@@ -231,7 +232,7 @@ and dilaro.isf), never from a noiseless run's edges. At each N's lock point in i
   scratch decks of build/runs/jit-tailstep). The model bench now runs the ISF at the worse N only and
   estimates the other N's with the same oscillator spectrum (jitter_n26_osc_of_n25_ps).
 The loop is dilaro.model's continuous-time open loop in the tracking gear (the band ends at 20 MHz, an
-eighth of fref). Runs: build/runs/val-model-{tt,fast} and the slow copy named under Results (2026-12-20):
+eighth of fref). Runs: build/runs/m0-C and CI's clean-clone run of commit 6000e2f (2026-12-20; the same figures):
 
 | corner (worse N) | total, 100 kHz–20 MHz | pump | filter | oscillator | bias | reference | free-running L(1 MHz) | in-band floor (200 kHz) |
 |---|---|---|---|---|---|---|---|---|
@@ -240,7 +241,7 @@ eighth of fref). Runs: build/runs/val-model-{tt,fast} and the slow copy named un
 | fast (25) | 0.296 ps | 0.100 | 0.096 | 0.262 | 0.003 | 0.002 ps | −108.5 dBc/Hz | −110.5 dBc/Hz |
 
 Before R1 (the same netlists, runs of 2026-12-19): 0.278 / 0.299 / 0.242 ps. Plot: `docs/phase_noise_tt.png`
-(`make phase-noise CORNER=tt` from `make model CORNER=tt`; made from build/runs/val-model-tt). The
+(`make phase-noise CORNER=tt` from `make model CORNER=tt`; made from an earlier run, build/runs/val-model-tt, whose figures these equal). The
 oscillator's ISF: Γ_rms 0.37-0.39, Γ_dc 0.07-0.11. The bias points are quasi-static (the tank nodes
 held), and the divider's own edge noise (prescaler, counters) is not in the estimate.
 
@@ -265,12 +266,21 @@ The model (`benches/model.py`, step 4) measures the relock from standby as the l
 takes 16 clk_logic edges (204.8 ns) to the preset's release; through standby and those waits the preset
 holds the filter's C1 and C2 at the bias block's preset voltage (C3 follows), so the loop restarts from
 vpreset in the kept band (0.1-1.0 % off frequency), at any fb phase, in the acquisition gear. Relock
-to within 10 ps through the gear change, with the new lock and gear rule: 1.29 / 2.19 / 1.17 µs at tt /
-slow / fast with the registers at reset (build/runs/val-model-C; 1.33 / 2.19 / 1.33 µs before): the
+to within 10 ps through the gear change, with the lock and gear rule: 1.29 / 2.19 / 1.17 µs at tt /
+slow / fast with the registers at reset (build/runs/m0-C and CI's run of 6000e2f, MIN_DWELL changing nothing
+here; 1.33 / 2.19 / 1.33 µs before the phase lock detect): the
 stretch aim of 0.6 µs and the row relock_warm (0.3 µs, the warm standby of the next issue) are not met.
 With hold_narrow set the lock_time start locks in 2.58 / 4.08 / 1.65 µs (stretch aim 2 µs, unmet at tt and
 slow). The transistor standby run below is the former design's (the probe-free loop deck, the divider's
 release and the phase lock detect came after it) and was not run again.
+
+Groundwork for the warm standby (docs/notes/standby-hold-and-wake-kick.md; block runs by hand, not signoff
+benches): with every switch on the filter open, the held control line moves 3.0 / 8.5 / 0.001 µV in
+10 µs at tt / slow / fast (benches/blocks/standby_hold.sp, gmin 1e-16 S: the default's own current was
+larger than the devices' at tt and fast); the oscillator's start, its tank leaving vdd, pulls vc3 down
+by 232-348 mV and leaves −5.5 to −11.4 mV on C1 (benches/blocks/vco_wake.sp). A header on the PMOS pair
+and a park of the tank near its running common mode cut that to ±0.2 mV in block runs, but the model
+bench on it hit a varactor cosh overflow in one tuning run of 240, so it is not taken yet.
 
 `make standby-demo` (benches/standby.py) runs the standby-wake sequence once on the whole transistor
 loop at tt with the drawn pump's extraction (run build/runs/standby-tt of 2026-12-19, 3.4 µs of transient
@@ -390,8 +400,13 @@ above to the last digit; but its faults check stopped on one fault whose patch n
 SIGNOFF FAIL. The patch was rebased (commit cb27d77: locked rises with coherence and the dwell
 alone): on a patched copy the logic bench failed 2 of its 18 cases (lock_waits_for_the_phase_window:
 locked rose in acquisition at P+66 with the phase outside the window; acquisition_timeout), the other
-three faults having been caught in that CI run; a second clean-clone run of the final commit gave
-CI2_RESULT.
+three faults having been caught in that CI run. A second clean-clone run, of commit d2accf3 (the tree
+as it stands but for this README's last lines, the datasheet's header and the warm standby's groundwork
+decks and note, which no CI step reads), ended green: signoff/dilaro.toml **SIGNOFF OPEN** (the same 26
+of 29 spec items, only the three warm-standby rows failing, all on the pending list; faults 4 of 4
+caught), signoff/dilaro_cp.toml **SIGNOFF PASS**, every figure equal to the first run's (values.csv
+identical), in 1759 s and 109 CPU-minutes (loop benches 1429 / 1277 / 1452 s; block runs by hand went
+on beside it for part of its time). docs/datasheet.md is generated from that run.
 The runs the issue started from: of 2026-12-19 (commit 0de337a, 3155 s, both configurations SIGNOFF
 PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minutes).
 
