@@ -406,7 +406,11 @@ decks and note, which no CI step reads), ended green: signoff/dilaro.toml **SIGN
 of 29 spec items, only the three warm-standby rows failing, all on the pending list; faults 4 of 4
 caught), signoff/dilaro_cp.toml **SIGNOFF PASS**, every figure equal to the first run's (values.csv
 identical), in 1759 s and 109 CPU-minutes (loop benches 1429 / 1277 / 1452 s; block runs by hand went
-on beside it for part of its time). docs/datasheet.md is generated from that run.
+on beside it for part of its time). docs/datasheet.md is generated from that run. A third, of commit
+f1cc780 (the final tree but for this sentence), with the machine quiet: exit 0, signoff/dilaro.toml
+SIGNOFF OPEN (26 of 29, faults 4 of 4), signoff/dilaro_cp.toml SIGNOFF PASS, values.csv identical again,
+**1621 s and 102 CPU-minutes**, loop benches 1272 / 1203 / 1368 s at tt / slow / fast, model benches
+298 / 297 / 319 s, the tests 713 passed, the unit bench 121 checks.
 The runs the issue started from: of 2026-12-19 (commit 0de337a, 3155 s, both configurations SIGNOFF
 PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minutes).
 
