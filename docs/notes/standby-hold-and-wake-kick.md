@@ -60,4 +60,7 @@ stopped the loop bench under KLU (docs/notes/loop-klu-cosh-abort.md): once one N
 tens of volts across a varactor, every retry at a shorter step seems to start from that iterate again,
 so a change of the oscillator redraws which of the some 200 oscillator runs of a CI run abort. That
 has to be understood first (the next issue, item 1), then the park goes in with the model and loop
-benches rerun on it.
+benches rerun on it. On the aborting tuning run (scratch copies, build/runs/t5o): more Newton
+iterations a step (itl4 50 and 100) still abort, as retries from one diverged iterate would; options
+that only move the trajectory (xmu 0.4, chgtol 1e-16) run through, as the small circuit changes did, so
+they are no cure either.
