@@ -791,8 +791,8 @@ class GearLogic:
         the edge after lol; hold_narrow forces acq = 0;
       time-out: to_cnt counts the edges with locked = 0 (cleared when locked rises or is about to,
         and by a loss; at the twin's first step it is 0, so it counts the edges since entering
-        acquisition, which the shortest dwell reads); with t = LOCK_CFG[7:4] != 0, timeout pulses at the edge where to_cnt has
-        reached 2^(t + 5) - 1 (edge 2^(t + 5) after the release without lock) and timeout_sticky
+        acquisition, which the shortest dwell reads); with t = LOCK_CFG[7:4] != 0, timeout pulses
+        at the edge where to_cnt has reached 2^(t + 5) - 1 (edge 2^(t + 5) after the release without lock) and timeout_sticky
         (STATUS2[2]) is set; the logic then restarts from the search, which the twin does not follow
         (its flags stand as they were; lock_run and relock_run end the run there without lock).
     step()/cycle() return (acq, locked) as they stand after the edge.

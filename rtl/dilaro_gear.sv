@@ -5,8 +5,9 @@
 //   - acq = 1 on entering acquisition: at the edge where the preset is released (run_next rises),
 //     and one cycle after a loss of lock (lol);
 //   - acq falls at the edge after locked rises (dilaro_lock: the phase has stayed inside the lock
-//     detector's window for SETTLE cycles in a row, with the frequency coherent): the phase has
-//     settled, and the tracking gear takes over from a residue of a few ps;
+//     detector's window for SETTLE cycles in a row, with the frequency coherent, and the loop has
+//     been in acquisition for MIN_DWELL cycles): the phase has settled, and the tracking gear takes
+//     over from a residue of a few ps;
 //   - GEAR_TIME is the longest dwell: counted from the cycle where coherent rose (the frequency
 //     coherent), acq falls GEAR_TIME edges later even if the phase never settled (coherent rises at
 //     edge C, acq falls at edge C + gear_time at the latest; gear_time = 0 acts as 1): a loop whose

@@ -53,8 +53,8 @@
 // at whose edge run_next first reaches the flops is edge 0; windows are counted from the d of edge 1,
 // window n ends at edge (n + 1) x 2^k, so coherent rises at edge 3 x 2^k after the preset's release
 // (24 with k = 3) when the loop is coherent from the start; locked at the edge after
-// max(that edge, the K-th cycle in a row of pd_ok). run_next = 0 clears the detector at once (locked
-// falls with the leaving edge, without lol).
+// max(that edge, the K-th cycle in a row of pd_ok, edge min_dwell). run_next = 0 clears the detector
+// at once (locked falls with the leaving edge, without lol).
 module dilaro_lock (
     input  logic       clk_logic,
     input  logic       rst_n,
