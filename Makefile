@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build test loop model logic plots phase-noise standby-demo datasheet divider signoff tuning loopcalc clean flow
+.PHONY: all build test loop model logic plots phase-noise datasheet divider signoff tuning loopcalc clean flow
 
 all: build
 
@@ -42,11 +42,6 @@ plots:
 # bench's run folder (make model CORNER=... first).
 phase-noise:
 	$(PYTHON) -m dilaro.plots phase-noise build/runs/model-$(CORNER) docs/phase_noise_$(CORNER).png
-
-# The standby-wake sequence once on the whole transistor loop at tt (about 90 minutes on one core):
-# lock, standby by the pin, wake, relock in the kept band; its figures are in the README.
-standby-demo: build extract-cp
-	$(PYTHON) benches/standby.py --corner tt
 
 # docs/datasheet.md from a whole signoff run (make signoff first; the generator is dilaro/datasheet.py).
 DATASHEET_RUN ?= build/signoff/dilaro/spec

@@ -71,7 +71,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dilaro import bandsearch, blocks, loopwave, measure, model, netcheck, spice, vco  # noqa: E402
+from dilaro import bandsearch, blocks, loopwave, measure, model, netcheck, spice, standby, vco  # noqa: E402
 from dilaro.measure import MeasureError  # noqa: E402
 
 FREF = 156.25e6
@@ -109,26 +109,49 @@ Vss vss 0 0
 * {tstep} ns
 Vref ref 0 pwl({ref_pwl})
 Vrst rst_n 0 pwl(0 0 {rst}n 0 {rst2}n {{vdd}})
-Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt div_rst pd_ok dilaro_pll
+Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias clk_logic fb_cnt div_rst pd_ok dilaro_pll
 * the logic, dilaro_ctrl, with the bench's register driver: it drives the band code, the gear, the
-* preset, sel26, the enables and the divider's reset, and reads the lock detector's pd_ok
-xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob div_rst dilaro_ctrl
+* preset, sel26, the enables (en_core, en_cp, en_bias) and the divider's reset, and reads the lock
+* detector's pd_ok
+xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst dilaro_ctrl
 * the output buffer's stated load
 Cloadp outp 0 {load}f
 Cloadn outn 0 {load}f
 {start}
-.save v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) v(locked) v(en_core) v(en_cp) v(preset) v(pd_ok) v(div_rst) v(outp) v(outn) i(Vdd)
+{save}
 {analysis}
 .end
 """
 
+SAVE = (".save v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) v(locked) v(en_core) v(en_cp) v(preset) v(pd_ok) "
+        "v(div_rst) v(outp) v(outn) i(Vdd)")
+WAVES = ("v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) i(vdd) v(locked) v(en_cp) v(preset) v(pd_ok) v(div_rst) "
+         "v(outp) v(outn)")
 TRAN = """.tran {tmax}p {tstop}n 0 {tmax}p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_waves.txt v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) i(vdd) v(locked) v(en_cp) v(preset) v(pd_ok) v(div_rst) v(outp) v(outn)
+wrdata {waves_file} {waves}
 .endc"""
+
+# The standby deck (the loop's second deck, run beside the first): the same circuit, operating point and
+# start, no phase step. The register driver writes SETTLE = STBY_SETTLE and MIN_DWELL = 0 so that the
+# first lock (acquisition from the preset, then the gear change as soon as the phase has held the
+# detector's window STBY_SETTLE cycles) comes soon: it only has to bring the loop to the locked tracking
+# gear from which the warm standby is entered. The standby pin (driven by the Icarus top) rises
+# STBY_ON_NS after the first gear change and falls STBY_OFF_NS after it; the run ends STBY_AFTER_NS after
+# the fall at the latest corner's expected gear change (about 0.48 / 0.57 / 0.64 us at tt / slow / fast,
+# from the phase window's entry in the first deck's runs plus SETTLE's 16 cycles).
+STBY_SETTLE = 16
+STBY_ON_NS = 300.0          # the tracking gear settles the gear change's kick before the standby
+STBY_OFF_NS = 550.0         # 250 ns high: the tank stops, the nodes settle, the standby's power is read
+STBY_TSTOP_NS = 1900.0
+STBY_SAVE = SAVE + " v(en_bias) v(xpll.ta) v(xpll.tb) v(xpll.xlpf.c1t)"
+STBY_WAVES = WAVES + " v(en_core) v(en_bias) v(xpll.ta) v(xpll.tb) v(xpll.xlpf.c1t)"
+STBY_COLUMNS = dict(loopwave.FIGURE_COLUMNS, preset="v(preset)", div_rst="v(div_rst)", en_core="v(en_core)",
+                    en_bias="v(en_bias)", ta="v(xpll.ta)", tb="v(xpll.tb)", c1="v(xpll.xlpf.c1t)",
+                    locked="v(locked)", en_cp="v(en_cp)")
 
 OP = """.control
 op
@@ -178,19 +201,32 @@ def reference_pwl(vdd, t_first_ns, t_end_ns, jumps=(), edge_ps=30.0):
 
 
 def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, step=True,
-         min_dwell=None):
+         min_dwell=None, standby=False):
     """The loop deck. step: the reference's phase step of STEP_PS at T_STEP_NS. min_dwell (development):
-    MIN_DWELL written by the register driver instead of its reset value."""
+    MIN_DWELL written by the register driver instead of its reset value. standby: the standby deck
+    (the register and standby settings above, its own saved vectors and waves file; no step)."""
     vdd = corner["vdd"]
-    jumps = [(T_STEP_NS, STEP_PS)] if step else []
-    return DECK.format(corner=corner_name, band=band, sel26=0 if N_DIV == 25 else 1, solver=solver,
-                       step=STEP_PS if step else 0, tstep=T_STEP_NS,
+    jumps = [(T_STEP_NS, STEP_PS)] if step and not standby else []
+    params = [] if min_dwell is None else [f'.param dilaro_ctrl_min_dwell="+min_dwell={int(min_dwell)}"']
+    if standby:
+        params = ['* the standby deck: a quick first lock, then the warm standby by the pin',
+                  f'.param dilaro_ctrl_settle="+settle={STBY_SETTLE}"',
+                  '.param dilaro_ctrl_min_dwell="+min_dwell=0"',
+                  f'.param dilaro_ctrl_standby_on="+standby_on_ns={STBY_ON_NS:g}"',
+                  f'.param dilaro_ctrl_standby_off="+standby_off_ns={STBY_OFF_NS:g}"',
+                  '.param dilaro_ctrl_standby_ref="+standby_after_gear=1"']
+    text = DECK.format(corner=corner_name, band=band, sel26=0 if N_DIV == 25 else 1, solver=solver,
+                       step=STEP_PS if jumps else 0, tstep=T_STEP_NS,
                        ref_pwl=reference_pwl(vdd, REF_FIRST_NS, tstop_ns + 10, jumps),
                        rst=RST_NS, rst2=RST_NS + 0.1, load=LOAD_FF, start=start,
-                       dev_params="" if min_dwell is None
-                       else f'.param dilaro_ctrl_min_dwell="+min_dwell={int(min_dwell)}"',
+                       dev_params="\n".join(params), save=STBY_SAVE if standby else SAVE,
                        analysis=analysis if analysis is not None
-                       else TRAN.format(tmax=TMAX_PS, tstop=f"{tstop_ns:.3f}"))
+                       else TRAN.format(tmax=TMAX_PS, tstop=f"{tstop_ns:.3f}",
+                                        waves_file="standby_waves.txt" if standby else "loop_waves.txt",
+                                        waves=STBY_WAVES if standby else WAVES))
+    if standby:
+        text = text.replace("* Dilaro loop bench: ", "* Dilaro loop bench, standby deck: ", 1)
+    return text
 
 
 def release_phase(t, ref, fb, t_release, vdd):
@@ -305,6 +341,11 @@ def main(argv=None):
     parser.add_argument("--min-dwell", type=int, default=None,
                         help="development: MIN_DWELL written by the register driver (default: its reset value)")
     parser.add_argument("--no-model", action="store_true", help="development: no block runs, no model comparison")
+    parser.add_argument("--no-standby", dest="standby", action="store_false",
+                        help="development: the first deck only (no standby deck, no standby figures)")
+    parser.add_argument("--decks-at-once", type=int, default=int(os.environ.get("DILARO_LOOP_DECKS", "1")),
+                        help="transient decks run side by side (default $DILARO_LOOP_DECKS, else 1: .ci/run "
+                             "sets 2 where the machine has the cores for it and gives signoff fewer jobs)")
     parser.add_argument("--parallel", type=int, default=1,
                         help="ngspice runs at once in the band search and the block runs (default 1: signoff "
                              "runs every corner's bench side by side, a core each)")
@@ -373,9 +414,26 @@ def main(argv=None):
                 step=full, min_dwell=args.min_dwell)
     if args.min_dwell is not None:
         print(f"note: development run: MIN_DWELL = {args.min_dwell} written, not its reset value")
-    t_loop = time.time()
-    spice.run(text, folder, "loop")
-    print(f"note: loop transient done in {time.time() - t_loop:.0f} s")
+    decks = [("loop", text, folder)]
+    if args.standby:
+        sfolder = folder / "standby"
+        spice.prepare(sfolder, corner)
+        link_logic(sfolder)
+        (sfolder / "start.ic").write_text((folder / "start.ic").read_text())
+        decks.append(("standby", deck(name, corner, band, start=".include start.ic", solver=args.solver,
+                                      tstop_ns=STBY_TSTOP_NS, step=False, standby=True), sfolder))
+    at_once = max(1, min(len(decks), args.decks_at_once))
+    print(f"note: {len(decks)} transient deck(s) ({', '.join(d[0] for d in decks)}), {at_once} at a time", flush=True)
+
+    def run_deck(item):
+        label, deck_text, where = item
+        t0 = time.time()
+        spice.run(deck_text, where, label)
+        print(f"note: {label} transient done in {time.time() - t0:.0f} s", flush=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once) as pool:
+        for done in pool.map(run_deck, decks):
+            pass
 
     t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt",
                                         dict(loopwave.FIGURE_COLUMNS, preset="v(preset)", div_rst="v(div_rst)"))
@@ -449,7 +507,72 @@ def main(argv=None):
             print(f"note: model_error_pct: not measured: {error}")
     import json
     (folder / "loop_info.json").write_text(json.dumps(info, indent=1))
+    if args.standby:
+        standby_figures(folder / "standby", corner)
     print(f"note: loop bench took {time.time() - started:.0f} s")
+
+
+def standby_figures(folder, corner):
+    """The standby deck's figures (dilaro.standby): printed as "name = value"; one that can't be measured
+    is left out with a "note:" line (its row then fails)."""
+    vdd = corner["vdd"]
+    level = vdd / 2
+
+    def fig(key, value, fmt=".6g"):
+        print(f"{key} = {value:{fmt}}")
+
+    try:
+        t, w = loopwave.read_loop_waves(folder / "standby_waves.txt", STBY_COLUMNS)
+        ev = standby.log_events((folder / "standby.log").read_text())
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"note: standby deck: not measured: {error}")
+        return
+    fig("stby_gear_change_ns", ev["gear"] * 1e9)
+    fig("stby_pin_rise_ns", ev["rise"] * 1e9)
+    fig("stby_pin_fall_ns", ev["fall"] * 1e9)
+    try:
+        t_off = standby.first_crossing(t, w["en_core"], level, ev["rise"], rising=False, what="en_core")
+        t_on = standby.first_crossing(t, w["en_core"], level, ev["fall"], what="en_core")
+        fig("stby_en_core_fall_ns", t_off * 1e9)
+        fig("stby_en_core_rise_ns", t_on * 1e9)
+        if float(w["en_bias"][(t > t_off) & (t < t_on)].min()) < level:
+            print("note: standby deck: en_bias fell in the standby: the standby was cold, not warm")
+        if float(w["preset"][(t > t_off) & (t < t_on)].max()) > level:
+            print("note: standby deck: the preset rose in the standby: the standby was cold, not warm")
+        stop, restart = standby.osc_stop_restart(t, w["ta"] - w["tb"], standby.OSC_SWING_V, t_off, t_on)
+        fig("stby_osc_stop_ns", stop * 1e9)
+        fig("stby_osc_restart_ns", restart * 1e9)
+        # the filter's nodes: before the entry, through the settled standby, at the divider's release
+        pre = (t > ev["rise"] - 12.8e-9) & (t <= ev["rise"])
+        held = (t > ev["fall"] - 12.8e-9) & (t <= ev["fall"])
+        for key, col in (("c1", "c1"), ("vctrl", "vctrl"), ("vc3", "vc3")):
+            fig(f"stby_{key}_entry_mv", (float(w[col][held].mean()) - float(w[col][pre].mean())) * 1e3, ".4g")
+        rel = standby.first_crossing(t, w["div_rst"], level, t_on, rising=False, what="div_rst")
+        fig("stby_div_release_ns", rel * 1e9)
+        at_rel = (t > rel - 2e-9) & (t <= rel)
+        for key, col in (("c1", "c1"), ("vctrl", "vctrl"), ("vc3", "vc3")):
+            fig(f"stby_{key}_wake_mv", (float(w[col][at_rel].mean()) - float(w[col][held].mean())) * 1e3, ".4g")
+        ref_all = measure.rising_edges(t, w["ref"], level)
+        fb_all = measure.rising_edges(t, w["fb"], level)
+        e0, r0 = standby.release_error(ref_all, fb_all, rel)
+        fig("stby_release_error_ps", e0 * 1e12, ".5g")
+        fig("standby_power_mw", standby.standby_power(t, w["ivdd"], vdd, ev["rise"] + standby.POWER_SETTLE_S,
+                                                       ev["fall"]) * 1e3, ".5g")
+        chosen = ref_all[(ref_all >= r0 - 0.5 / FREF) & (ref_all + 0.5 / FREF <= t[-1])]
+        times, errors = measure.phase_errors(chosen, fb_all, tref=1 / FREF)
+        try:
+            t_lock = standby.first_crossing(t, w["locked"], level, ev["fall"], what="locked (after the wake)")
+            fig("stby_wake_locked_ns", t_lock * 1e9)
+        except MeasureError as error:
+            t_lock = None
+            print(f"note: standby deck: {error}")
+        t_relock, settled, t_settle = standby.relock(times, errors, ev["fall"], t[-1])
+        fig("stby_settled_error_ps", settled * 1e12, ".4g")
+        fig("relock_time_us", t_relock * 1e6, ".5g")
+        if t_lock is not None:
+            fig("stby_locked_minus_relock_ns", (t_lock - t_settle) * 1e9, ".4g")
+    except MeasureError as error:
+        print(f"note: standby deck: not measured further: {error}")
 
 
 if __name__ == "__main__":

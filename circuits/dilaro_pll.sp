@@ -37,8 +37,8 @@
 * counters and prst to the prescaler about 60 um each (5 fF), div_rst from the logic's pin about 100 um
 * (8 fF), pd_ok to the logic's pin about 100 um (8 fF); the lock detector's taps on the PFD's outputs are
 * counted in Cw_up..Cw_dnb (about 4 fF more each: 8 fF).
-.subckt dilaro_pll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp clk_logic fb_cnt div_rst pd_ok
-Xbias  vdd vss en_core ib_cp ib_cml ib_buf vpreset dilaro_bias
+.subckt dilaro_pll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias clk_logic fb_cnt div_rst pd_ok
+Xbias  vdd vss en_bias en_core ib_cp ib_cml ib_buf vpreset dilaro_bias
 Xvco   vdd vss en_core vc3 b3 b2 b1 b0 ta tb dilaro_vco
 Xcoil  ta tb ct vss dilaro_coil
 Xdsync vdd vss ref div_rst drst prst dilaro_divsync

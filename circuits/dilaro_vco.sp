@@ -4,11 +4,22 @@
 * differential, Q 10) and the loads (prescaler, CML buffer) hang on them outside this file.
 *
 * Topology
-*   PMOS pair Xpa/Xpb (sources on vdd) and NMOS pair Xna/Xnb (sources on the tail node tl), cross-coupled
-*   on ta/tb. Tail Xtail (NMOS, bottom) mirrors a kit-resistor reference: vdd - Xrsw (PMOS switch, on when
-*   en = 1) - Xrref (res_high_po) - Xdia (diode NFET). en = 0 opens Xrsw and Xoff pulls the mirror gate to
-*   vss: no tail current, no reference current, the oscillator stops; Xpua/Xpub then hold ta/tb at vdd;
-*   the rest is static CMOS.
+*   PMOS pair Xpa/Xpb (sources on vp, the header's node) and NMOS pair Xna/Xnb (sources on the tail node
+*   tl), cross-coupled on ta/tb. Tail Xtail (NMOS, bottom) mirrors a kit-resistor reference: vdd - Xrsw
+*   (PMOS switch, on when en = 1) - Xrref (res_high_po) - Xdia (diode NFET). The header Xhd (PMOS, on when
+*   en = 1) joins vp to vdd. en = 0 opens Xrsw and Xhd and Xoff pulls the mirror gate to vss: no tail
+*   current, no reference current, the PMOS pair cut off vdd, the oscillator stops; the park (below) then
+*   holds ta and tb near their running common mode; the rest is static CMOS.
+*   Park (en = 0): transmission gates Xpua/Xppa and Xpub/Xppb tie ta and tb to pk, which a divider
+*   Xpks (PMOS switch, on when en = 0) - Xpkra - pk - Xpkrb sets from vdd. Why: the varactors sit between
+*   the tank and the control line, so their charge follows the tank's voltage; with the tank held at vdd
+*   while off (the former pull-ups), its start pulled that charge out of the loop filter's vc3 (a 293 mV
+*   dip at tt, -8.0 mV left on C1 for good, about 400 ppm of frequency) and its stop put it back. Parked
+*   where the varactors' charge equals their mean over a running cycle, the start leaves +0.14 / -0.17 /
+*   +0.21 mV on C1 and vc3 dips 64 / 30 / 99 mV while the swing builds (tt / slow / fast; benches/blocks/
+*   vco_wake.sp, the filter floating from 0.885 V, band 9; docs/notes/standby-hold-and-wake-kick.md). A
+*   park alone cannot hold the tank below vdd: the PMOS pair, its gates at the park voltage, stays on and
+*   outpulls it; hence the header.
 *   Varactors Xva/Xvb (cap_var_lvt, gate c0 on the tank, n-well c1 on vctrl): a higher vctrl depletes them,
 *   less capacitance, higher frequency (Kvco > 0).
 *   Fixed differential MIM Xcf between ta and tb sets the band centre.
@@ -46,11 +57,25 @@
 *     ratio and the Q are the same for every bit and the steps stay binary.
 *   Bit pull resistors res_high_po 0.35 x 30 um (about 28 kohm), one per node and not scaled with the bit:
 *     far above the off node's reactance, so their loss on the tank is negligible.
+*   Header Xhd pfet_01v8 500 um / 0.15 um (100 x 5 um): about 6.7 ohm on, 19 mV of the PMOS pair's
+*     supply at tt (18 mV at slow) at the running current; against the same oscillator without it (band 9,
+*     vctrl 0.9 V) the swing falls 0.4 % (0.2 % at slow), the frequency rises 0.10 % (0.08 %), the common
+*     mode falls 19 mV. Standard Vt, since an lvt PMOS has no 0.15 um length; its gate (about 1 pF) is the
+*     reason the enable inverter is 8 / 4 um (both edges within about 2 ns). Xcvp (MIM 15 x 15 um, about
+*     0.45 pF) holds vp at twice the oscillation frequency against the header's resistance.
+*   Park switches: transmission gates of n 1 / p 1 um, since an NMOS alone could not pass 1.1 V at slow
+*     (vdd 1.71 V); off while running (gates at the rails, the tank within them) they add about 2 fF a
+*     side, as the former pull-ups did. Park divider: res_high_po 0.35 x 38 um over 0.35 x 72 um through a
+*     1 um PMOS switch: pk = 1.136 / 1.079 / 1.192 V at tt / slow / fast, 13-19 uA in standby only. The
+*     varactors' mean charge over a cycle of about 1.2 V of swing equals their charge at about 0.08-0.09 V
+*     above the running common mode (1.054 / 1.007 / 1.095 V with the header), and a divider of vdd follows
+*     that over the corners within a few tens of mV (the parks of 1.00 / 1.07 / 1.12 V at tt left +1.24 /
+*     +0.71 / +0.27 mV on C1).
 * Wire loads: every Cw_* below is a wire-load estimate until the block is drawn.
 .subckt dilaro_vco vdd vss en vctrl b3 b2 b1 b0 ta tb
 * ---- enable inverter ----
-Xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xein enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xein enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- tail reference: vdd - PMOS switch - Rref - diode NFET, mirrored 30x into the tail ----
 Xrsw rt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 Xrref rt nbias vss sky130_fd_pr__res_high_po w=1.41 l=45
@@ -59,15 +84,23 @@ Xoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 Xtail tl nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=60
 * tail capacitor: shorts the tail node at twice the oscillation frequency (about 45 ohm at 8 GHz)
 Xct tl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* off-state pull-ups: with en = 0 they hold ta/tb at vdd (no DC path: the tail is off), so the disabled
-* tank is not left floating; with en = 1 they are off and add about 2 fF a side
-Xpua ta en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpub tb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* header: the PMOS pair's sources on vp, joined to vdd while en = 1
+Xhd vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=100
+Xcvp vp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* park: with en = 0 the transmission gates tie ta/tb to pk (no DC path: the tail and the header are
+* off), set by the divider, which draws only while en = 0; with en = 1 all of it is off
+Xpua ta enb pk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xppa ta en pk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpub tb enb pk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xppb tb en pk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpks pkt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpkra pkt pk vss sky130_fd_pr__res_high_po w=0.35 l=38
+Xpkrb pk vss vss sky130_fd_pr__res_high_po w=0.35 l=72
 * ---- cross-coupled pairs ----
 Xna ta tb tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
 Xnb tb ta tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
-Xpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
-Xpb tb ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
+Xpa ta tb vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
+Xpb tb ta vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
 * ---- fixed tank capacitance (differential) ----
 Xcf ta tb sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 * ---- varactors: gate on the tank, n-well on vctrl ----
@@ -83,6 +116,8 @@ Cw_ta ta vss 5f
 Cw_tb tb vss 5f
 Cw_tl tl vss 3f
 Cw_vctrl vctrl vss 5f
+Cw_vp vp vss 10f
+Cw_pk pk vss 2f
 .ends dilaro_vco
 
 * one band bit of n units (n = 1, 2, 4, 8): n x (MIM pair + 30 um switch), inverter for the drain pulls

@@ -960,3 +960,85 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---- the warm standby's block runs (the model's relock from standby) ---------------------------------
+#
+#   key              deck (benches/blocks/)  what is measured
+#   hold_leak_a      standby_hold.sp   transient, 1 ms: the net current onto the held filter in the warm
+#                                      standby (bias core and the pump's keep-alive on, pump, preset and gear
+#                                      switches open, the oscillator parked), positive charging it up
+#   hold_supply_a    standby_hold.sp   those blocks' supply current in the standby (informational)
+#   wake_error_s     standby_wake.sp   transient: the analog top with the logic's pins scripted through a
+#                                      wake: fb - ref at the first reference edge after the divider's release
+#   wake_dv_c1_v, wake_dv_vctrl_v, wake_dv_vc3_v
+#                    standby_wake.sp   each filter node at the release less its held value
+#   entry_dv_v       standby_wake.sp   the C1 node's step across the standby's entry
+HOLD_DECK = spice.ROOT / "benches" / "blocks" / "standby_hold.sp"
+WAKE_DECK = spice.ROOT / "benches" / "blocks" / "standby_wake.sp"
+STANDBY_KEYS = ("hold_leak_a", "hold_supply_a", "wake_error_s", "wake_dv_c1_v", "wake_dv_vctrl_v", "wake_dv_vc3_v",
+                "entry_dv_v")
+
+
+def _figure(text, name, where):
+    m = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not m:
+        raise BlockError(f"{where}: no line '{name} = number'")
+    try:
+        value = float(m.group(1))
+    except ValueError:
+        raise BlockError(f"{where}: '{name} = {m.group(1)}' is not a number") from None
+    if not math.isfinite(value):
+        raise BlockError(f"{where}: {name} = {value}")
+    return value
+
+
+def parse_hold(text):
+    """hold_leak_a and hold_supply_a from standby_hold.sp's printed figures (pA and uA)."""
+    return {"hold_leak_a": _figure(text, "hold_leak_pa", "standby_hold") * 1e-12,
+            "hold_supply_a": _figure(text, "hold_supply_ua", "standby_hold") * 1e-6}
+
+
+def wake_deck(band, v0, text=None):
+    """standby_wake.sp with the band's bits and the held voltage v0 (V) on its .param line."""
+    text = WAKE_DECK.read_text() if text is None else text
+    if not 0 <= int(band) <= 15 or not 0.1 < float(v0) < 1.7:
+        raise BlockError(f"wake deck: band {band} or v0 {v0} V out of range")
+    bits = " ".join(f"bit{k}={(int(band) >> k) & 1}" for k in (3, 2, 1, 0))
+    new, count = re.subn(r"(?m)^\.param v0=\S+ bit3=\S+ bit2=\S+ bit1=\S+ bit0=\S+$",
+                         f".param v0={float(v0):.5f} {bits}", text)
+    if count != 1:
+        raise BlockError("wake deck: its .param line (v0 and the band's bits) was not found once")
+    return new
+
+
+def parse_wake(text, edges_path, vdd):
+    """The wake's keys from standby_wake.sp's printed figures (mV) and its wrdata file of ref, fb and drst:
+    wake_error_s = fb - ref at the first reference rising edge after drst's fall (the nearest fb edge)."""
+    from dilaro import measure, standby
+    out = {"wake_dv_c1_v": _figure(text, "wake_dv_c1_mv", "standby_wake") * 1e-3,
+           "wake_dv_vctrl_v": _figure(text, "wake_dv_vctrl_mv", "standby_wake") * 1e-3,
+           "wake_dv_vc3_v": _figure(text, "wake_dv_vc3_mv", "standby_wake") * 1e-3,
+           "entry_dv_v": _figure(text, "entry_dv_c1_mv", "standby_wake") * 1e-3}
+    t_rel = _figure(text, "wake_release_ns", "standby_wake") * 1e-9
+    try:
+        t, (ref, fb, drst) = measure.read_wrdata(edges_path, ["v(ref)", "v(xpll.fb)", "v(xpll.drst)"])
+        e0, _ = standby.release_error(measure.rising_edges(t, ref, vdd / 2), measure.rising_edges(t, fb, vdd / 2),
+                                      t_rel)
+    except (measure.MeasureError, OSError, ValueError) as error:
+        raise BlockError(f"standby_wake: the release's first error: {error}") from None
+    out["wake_error_s"] = e0
+    return out
+
+
+def measure_wake(folder, corner_name, band, v0, progress=False):
+    """The warm standby's keys (STANDBY_KEYS) at one corner: the hold run, then the wake run in `band`
+    with the filter held at v0 (the band's lock voltage). Two ngspice runs, one after the other."""
+    corner = spice.corners()[corner_name]
+    folder = Path(folder)
+    _say(progress, "standby hold")
+    out = parse_hold(_run(HOLD_DECK.read_text(), folder / "hold", "standby_hold", corner))
+    _say(progress, f"standby wake, band {band}, v0 {v0:.4f} V")
+    text = _run(wake_deck(band, v0), folder / "wake", "standby_wake", corner)
+    out.update(parse_wake(text, folder / "wake" / "wake_edges.txt", corner["vdd"]))
+    return out

@@ -1,71 +1,64 @@
-"""The standby bench's own measurements (benches/standby.py) on known answers.
+"""The standby deck's measurements (dilaro.standby) and the loop bench's standby deck, on known answers.
 
 tests/cases/standby_log.txt is an excerpt of a real ngspice log of the co-simulation deck with the
 standby pin driven (its first lines say which); the other inputs are synthetic and built here: a
 tank swing that decays and restarts at stated times, phase-error trains that settle at stated edges,
-and edge trains with a stated fb - ref.
+edge trains with a stated fb - ref, and supply currents of a stated mean.
 """
 
-import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dilaro import spice
+from dilaro import standby as sb
 from dilaro.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-_spec = importlib.util.spec_from_file_location("standby_bench", ROOT / "benches" / "standby.py")
-sb = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(sb)
-import loop  # noqa: E402  (benches/ is on the path once the standby bench is loaded)
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402  (benches/loop.py: the loop bench)
 
 PS, NS = 1e-12, 1e-9
-TREF = 1 / sb.FREF
+TREF = 1 / loop.FREF
 
 
-# ---- the deck ----------------------------------------------------------------------------------
+# ---- the loop bench's standby deck -------------------------------------------------------------
 
-def loop_deck():
+def decks():
     name, corner = spice.corner_from_env("tt")
-    return loop.deck(name, corner, 9, start=".include start.ic", tstop_ns=300.0, step=False)
+    first = loop.deck(name, corner, 9, start=".include start.ic", tstop_ns=300.0, step=False)
+    second = loop.deck(name, corner, 9, start=".include start.ic", tstop_ns=300.0, step=False, standby=True)
+    return first, second
 
 
-def test_deck_edits_each_line_once():
-    base = loop_deck()
-    text = sb.standby_deck(base, gear_time=16, on_ns=40, off_ns=160)
-    assert '.param dilaro_ctrl_gear_time="+gear_time=16"' in text
-    assert '.param dilaro_ctrl_standby_on="+standby_on_ns=40"' in text
-    assert '.param dilaro_ctrl_standby_off="+standby_off_ns=160"' in text
+def test_standby_deck_settings_and_waves():
+    first, text = decks()
+    assert f'.param dilaro_ctrl_settle="+settle={loop.STBY_SETTLE}"' in text
+    assert '.param dilaro_ctrl_min_dwell="+min_dwell=0"' in text
+    assert f'.param dilaro_ctrl_standby_on="+standby_on_ns={loop.STBY_ON_NS:g}"' in text
+    assert f'.param dilaro_ctrl_standby_off="+standby_off_ns={loop.STBY_OFF_NS:g}"' in text
     assert '.param dilaro_ctrl_standby_ref="+standby_after_gear=1"' in text
-    # the settings come after the band parameter, which ctrl.inc's defaults precede
+    # the settings come after ctrl.inc, whose defaults they replace
     assert text.index("dilaro_ctrl_standby_on=") > text.index(".include $ROOT/benches/cosim/ctrl.inc")
     assert "wrdata standby_waves.txt" in text and "loop_waves.txt" not in text
-    for column in sb.WAVE_COLUMNS.values():
-        assert column in text.split("wrdata standby_waves.txt")[1].splitlines()[0]
-    # everything else is the loop bench's deck, line for line
-    kept = [line for line in base.splitlines() if not line.startswith(("* Dilaro loop bench", ".save", "wrdata"))]
+    written = text.split("wrdata standby_waves.txt")[1].splitlines()[0]
+    for column in loop.STBY_COLUMNS.values():
+        assert column in written
+    assert "standby_on" not in first and "wrdata loop_waves.txt" in first
+    # everything else is the first deck's, line for line
+    kept = [line for line in first.splitlines()
+            if line.strip() and not line.startswith(("* Dilaro loop bench", ".save", "wrdata"))]
     assert [line for line in text.splitlines() if line in kept] == kept
 
 
-def test_deck_from_a_changed_loop_deck_fails():
-    base = loop_deck()
-    with pytest.raises(ValueError, match="wrdata"):
-        sb.standby_deck(base.replace("wrdata loop_waves.txt", "wrdata other.txt"))
-    with pytest.raises(ValueError, match="sel26"):
-        sb.standby_deck(base.replace('.param dilaro_ctrl_sel26=', '.param dilaro_ctrl_x='))
-
-
-def test_operating_point_deck_keeps_no_wrdata_edit():
+def test_standby_deck_has_no_phase_step():
     name, corner = spice.corner_from_env("tt")
-    op = loop.deck(name, corner, 9, analysis=loop.OP, solver="", tstop_ns=300.0, step=False)
-    text = sb.standby_deck(op, tran=False)
-    assert "+standby_on_ns=40" in text and "wrdata" not in text
-    with pytest.raises(ValueError):
-        sb.standby_deck(op)
+    text = loop.deck(name, corner, 9, tstop_ns=2000.0, step=True, standby=True)
+    assert "phase steps 0 ps later" in text
 
 
 # ---- the Icarus top's log ----------------------------------------------------------------------
@@ -235,17 +228,49 @@ def test_tail_drift_known_slope_and_sign():
         sb.tail_drift(times[:10], errors[:10])
 
 
-# ---- the model's start phase -------------------------------------------------------------------
+# ---- the standby's power and the relock -------------------------------------------------------
 
-def test_model_phase0_known_answers():
-    tfb = TREF * 1.001
-    # fb half a reference period after the release: a whole fb period ... less 0.1 %
-    assert sb.model_phase0(0.0, TREF, tfb) == pytest.approx(1 - 0.5 / 1.001, abs=1e-9)
-    # e = -Tref/2: the fb edge falls on the release itself
-    assert sb.model_phase0(-TREF / 2, TREF, tfb) == pytest.approx(0.0, abs=1e-9)
-    # a later fb edge means less of its period already run (the sign)
-    assert sb.model_phase0(1 * NS, TREF, tfb) < sb.model_phase0(0.0, TREF, tfb)
-    # fb - ref past one fb period wraps
-    assert sb.model_phase0(tfb, TREF, tfb) == pytest.approx(sb.model_phase0(0.0, TREF, tfb), abs=1e-9)
+def test_standby_power_known_mean_and_window():
+    t = np.linspace(0, 400 * NS, 4001)
+    idd = np.where(t < 200 * NS, -10e-3, -0.3e-3)        # 10 mA running, 0.3 mA in standby (source sign)
+    assert sb.standby_power(t, idd, 1.89, 250 * NS, 390 * NS) == pytest.approx(0.3e-3 * 1.89, rel=1e-9)
+    # a window over both halves weighs them by time
+    assert sb.standby_power(t, idd, 1.8, 100 * NS, 300 * NS) == pytest.approx(1.8 * 5.15e-3, rel=2e-3)
+    # the sign: a supply that takes current back reads negative
+    assert sb.standby_power(t, -idd, 1.8, 250 * NS, 390 * NS) < 0
+
+
+def test_standby_power_bad_inputs_fail():
+    t = np.linspace(0, 400 * NS, 4001)
+    idd = np.full_like(t, -1e-3)
+    with pytest.raises(MeasureError, match="reversed"):
+        sb.standby_power(t, idd, 1.8, 300 * NS, 200 * NS)
+    with pytest.raises(MeasureError, match="points"):
+        sb.standby_power(t, idd, 1.8, 401 * NS, 500 * NS)
+    bad = idd.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        sb.standby_power(t, bad, 1.8, 0, 300 * NS)
     with pytest.raises(MeasureError):
-        sb.model_phase0(0.0, 0.0, tfb)
+        sb.standby_power(t[:-1], idd, 1.8, 0, 300 * NS)
+
+
+def test_relock_from_the_pin_and_held():
+    t_fall = 1 * NS
+    times, errors = train(40, n=200)
+    got, settled, t_edge = sb.relock(times, errors, t_fall, times[-1] + 1 * NS)
+    assert settled == pytest.approx(5 * PS, rel=1e-6)
+    assert t_edge == pytest.approx(times[40], rel=1e-12)
+    assert got == pytest.approx(times[40] - t_fall, rel=1e-12)
+    # a later pin's fall shortens the relock by as much
+    got2, _, _ = sb.relock(times, errors, t_fall + 10 * NS, times[-1] + 1 * NS)
+    assert got - got2 == pytest.approx(10 * NS, rel=1e-9)
+
+
+def test_relock_not_held_long_enough_fails():
+    times, errors = train(150, n=200)          # settled at edge 150 of 200: 320 ns before the end
+    t_end = times[-1]
+    assert t_end - times[150] < sb.HOLD_S + 20 * NS
+    with pytest.raises(MeasureError, match="held only"):
+        sb.relock(times, errors, 0.0, t_end, hold_s=t_end - times[150] + TREF)
+    sb.relock(times, errors, 0.0, t_end, hold_s=t_end - times[150] - TREF)

@@ -10,7 +10,7 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Ven en 0 pwl(0 0 1u {vdd})
 Vpre preset 0 pwl(0 0 4u 0 4.01u {vdd})
 Vacq acq 0 0
-X1 vdd 0 en ib_cp ib_cml ib_buf vpreset dilaro_bias
+X1 vdd 0 en en ib_cp ib_cml ib_buf vpreset dilaro_bias
 Va1 ib_cp l1 0
 Va2 ib_cml l2 0
 Va3 ib_buf l3 0

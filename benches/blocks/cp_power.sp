@@ -16,7 +16,7 @@ Vacq acq 0 0
 Vpre preset 0 0
 Vref ref 0 pulse(0 {vdd} 1n 50p 50p 3.15n 6.4n)
 Vfb fb 0 pulse(0 {vdd} 1n 50p 50p 3.15n 6.4n)
-XB vdb 0 en ibcp ibcml ibbuf vpreset dilaro_bias
+XB vdb 0 en en ibcp ibcml ibbuf vpreset dilaro_bias
 XL2 ibcml ibcml 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XL3 ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 X1 vdp 0 ref fb up upb dn dnb dilaro_pfd

@@ -9,7 +9,7 @@ Dilaro oscillator + divider: the real tank drives the prescaler chain, which mus
 * prescaler with its converter and counters, and the buffer each have their own supply source.
 * dilaro/vco.py fills in the .param line (band code and vctrl); as written the deck runs band 7 at
 * vctrl = 0.9 V.
-* Run: a kick (.ic, ta/tb 0.4 V apart) starts the oscillator; sel26 = 0 (N = 25) until tsw = 42 ns,
+* Run: a kick (.ic, ta/tb 0.1 V apart) starts the oscillator; sel26 = 0 (N = 25) until tsw = 42 ns,
 * then 1 (N = 26). Window A: from 12 ns; window B: from one fb period (26 tank periods) after tsw (a
 * change of sel26 disturbs at most one fb period).
 * Printed:
@@ -55,7 +55,11 @@ Xc vddp 0 pp pn pclk dilaro_cml2cmos
 Xn vddp 0 pclk sel26 mc fb 0 dilaro_counters
 Xd vddp 0 fb fbcnt dilaro_div2
 Cpfd fb 0 10f
-.ic v(ta)=1.2 v(tb)=0.8
+* a gentle kick: ta/tb 0.1 V apart. Forced by .ic, the coil carries that voltage over its series
+* resistance as a DC current (about 26 mA) into the first step; the former 0.4 V (about 100 mA) threw the
+* tank to 3 V peaks beyond both rails and, with the parked oscillator, one Newton iterate to -800 V
+* across a varactor (docs/notes/vco-kick-cosh-abort.md)
+.ic v(ta)=1.05 v(tb)=0.95
 .options method=trap
 .control
 let tw0 = 12e-9

@@ -39,7 +39,11 @@ Ibb vddb ibb dc 50u
 Xbuf vddb 0 ibb ta tb outp outn dilaro_cmlbuf
 Clp outp 0 50f
 Cln outn 0 50f
-.ic v(ta)=1.2 v(tb)=0.8
+* a gentle kick: ta/tb 0.1 V apart. Forced by .ic, the coil carries that voltage over its series
+* resistance as a DC current (about 26 mA) into the first step; the former 0.4 V (about 100 mA) threw the
+* tank to 3 V peaks beyond both rails and, with the parked oscillator, one Newton iterate to -800 V
+* across a varactor (docs/notes/vco-kick-cosh-abort.md)
+.ic v(ta)=1.05 v(tb)=0.95
 .options method=trap
 .tran 1p 21.5n 0 4p
 .control

@@ -17,7 +17,7 @@ noise_ref: edge noise of the reference path (the PFD's up and dn outputs), for d
 .csparam vsup = {vdd}
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xb vdd 0 en ib_cp ib_cml ib_buf vpb dilaro_bias
+Xb vdd 0 en en ib_cp ib_cml ib_buf vpb dilaro_bias
 XL2 ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XL3 ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Vacq acq 0 0

@@ -19,7 +19,7 @@ pump_bias: the tracking gear's pump current as the bias block sets it (signoff b
 .csparam vsup = {vdd}
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xb vdd 0 en ib_cp ib_cml ib_buf vpreset dilaro_bias
+Xb vdd 0 en en ib_cp ib_cml ib_buf vpreset dilaro_bias
 Vib ib_cp ibias 0
 XL2 ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XL3 ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

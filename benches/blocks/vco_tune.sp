@@ -6,7 +6,7 @@
 * measured; the CML output buffer dilaro_cmlbuf itself, with an ideal 50 uA into its ibias (the bias block)
 * and 50 fF per output (the lane serializer's clock input). The buffer has its own supply source, so
 * i(vdd) is the oscillator's current alone. vctrl is an ideal source (the loop filter's output).
-* Start-up: .ic kicks ta/tb 0.4 V apart after the operating point. Frequency: 24 periods of v(ta)-v(tb)
+* Start-up: .ic kicks ta/tb 0.1 V apart after the operating point. Frequency: 24 periods of v(ta)-v(tb)
 * rising through zero after 6 ns; swing and common mode from 8 to 14 ns; growth = swing(11..14 ns) /
 * swing(6..9 ns), near 1 once the amplitude has settled.
 .include header.spice
@@ -30,7 +30,11 @@ Ibb vddb ibb dc 50u
 Xbuf vddb 0 ibb ta tb outp outn dilaro_cmlbuf
 Clp outp 0 50f
 Cln outn 0 50f
-.ic v(ta)=1.2 v(tb)=0.8
+* a gentle kick: ta/tb 0.1 V apart. Forced by .ic, the coil carries that voltage over its series
+* resistance as a DC current (about 26 mA) into the first step; the former 0.4 V (about 100 mA) threw the
+* tank to 3 V peaks beyond both rails and, with the parked oscillator, one Newton iterate to -800 V
+* across a varactor (docs/notes/vco-kick-cosh-abort.md)
+.ic v(ta)=1.05 v(tb)=0.95
 .options method=trap
 .tran 1p 14n 0 4p
 .control
