@@ -40,7 +40,7 @@ export TNS_END_PERCENT    = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DILARO_ROOT)/flow/post_cts.tcl
 
-# A small die: about 1,000 cells and 9,300 um2 after synthesis (make rtl-synth), placed at 40 %.
+# A small die: about 1,170 cells and 11,700 um2 after synthesis (make rtl-synth), placed at 40 %.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 4

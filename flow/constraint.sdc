@@ -49,7 +49,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 # gear, preset, modulus, enables, the divider's reset) each drive a level of kit buffers in the
 # analog top and its route, 20 fF at most.
 set host_outputs [get_ports {reg_rdata[*]}]
-set analog_outputs [get_ports {band[*] acq preset sel26 en_core en_cp locked ref_oob div_rst}]
+set analog_outputs [get_ports {band[*] acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst}]
 set_load 0.010 $host_outputs
 set_load 0.020 $analog_outputs
 

@@ -12,19 +12,26 @@
 //   dilaro_fbcount        the one crossing of fb_cnt into clk_logic's domain (Gray counter, two
 //                         flops a bit), d = fb_cnt edges per clk_logic cycle, for search and lock
 //   dilaro_sync2          pd_ok's two-flop synchroniser
-//   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2, MIN_DWELL
+//   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2, MIN_DWELL,
+//                         HOLD_MAX, WARM_SETTLE
 //   dilaro_standby        standby pin (synchronised) OR CTRL[1]; the kept band for a wake
-//   dilaro_seq            start-up sequence, search point, standby/wake, restart, ref_oob park,
-//                         the divider's reset (div_rst)
+//   dilaro_seq            start-up sequence, search point, standby (warm: HOLD, cold: SLEEP) and
+//                         wake (warm: WAKE, cold: the bias wait), restart, ref_oob park, the bias
+//                         enable (en_bias), the divider's reset (div_rst)
 //   dilaro_band_search    successive-approximation band search against clk_logic
 //   dilaro_lock           frequency coherence, phase settled (pd_ok K cycles in a row, and MIN_DWELL
-//                         cycles since entering acquisition), loss of lock,
+//                         cycles since entering acquisition; in a warm loop WK cycles, no MIN_DWELL,
+//                         the coherence taken as held), loss of lock,
 //                         the acquisition time-out (a restart from the search, STATUS2[2])
-//   dilaro_gear           the gear: tracking when locked, GEAR_TIME the longest dwell, hold_narrow
+//   dilaro_gear           the gear: tracking when locked, GEAR_TIME the longest dwell, hold_narrow;
+//                         tracking from the first edge of a warm loop
 //
 // Every output to the analog blocks comes straight from a flop: band and preset, en_core, en_cp,
-// div_rst from dilaro_seq, acq from dilaro_gear, sel26 from CTRL's flop; so do locked (dilaro_lock) and ref_oob
+// en_bias, div_rst from dilaro_seq, acq from dilaro_gear, sel26 from CTRL's flop; so do locked (dilaro_lock) and ref_oob
 // (dilaro_seq). reg_rdata is the combinational read of the addressed register.
+// en_bias: 1 = the bias block's core and the pump's bias lines on; 0 only in OFF and cold standby
+// (SLEEP), so it is 1 whenever en_core or en_cp is, and alone (en_core = en_cp = 0) in warm standby
+// (HOLD), where it keeps the pump's bias lines up while the filter floats at its locked voltage.
 module dilaro_ctrl (
     input  logic       clk_logic,
     input  logic       fb_cnt,
@@ -41,6 +48,7 @@ module dilaro_ctrl (
     output logic       sel26,
     output logic       en_core,
     output logic       en_cp,
+    output logic       en_bias,
     output logic       locked,
     output logic       ref_oob,
     output logic       div_rst
@@ -65,9 +73,9 @@ module dilaro_ctrl (
     // ---- registers ----
     logic       enable, standby_reg, hold_narrow, band_force, restart;
     logic [3:0] band_set;
-    logic [7:0] gear_time, lock_cfg, settle_k, min_dwell;
+    logic [7:0] gear_time, lock_cfg, settle_k, min_dwell, hold_max, warm_settle;
     logic       lol, coherent, band_final, osc_dead, osc_too_slow, osc_too_fast;
-    logic       timeout, restart_any;
+    logic       timeout, restart_any, wake_cold, warm;
 
     dilaro_regs u_regs (
         .clk_logic (clk_logic), .rst_n (rst_n_logic),
@@ -75,9 +83,10 @@ module dilaro_ctrl (
         .enable (enable), .standby (standby_reg), .hold_narrow (hold_narrow), .sel26 (sel26),
         .band_force (band_force), .restart (restart), .band_set (band_set),
         .gear_time (gear_time), .lock_cfg (lock_cfg), .settle_k (settle_k), .min_dwell (min_dwell),
+        .hold_max (hold_max), .warm_settle (warm_settle),
         .locked (locked), .search_done (band_final), .ref_oob (ref_oob), .lol (lol), .acq (acq),
         .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast),
-        .band (band), .pd_ok (pd_ok_s), .coherent (coherent), .timeout (timeout)
+        .band (band), .pd_ok (pd_ok_s), .coherent (coherent), .timeout (timeout), .wake_cold (wake_cold)
     );
 
     // ---- standby ----
@@ -99,31 +108,36 @@ module dilaro_ctrl (
 
     // ---- sequencer ----
     // restart: CTRL[5], a CTRL write that changes sel26 (dilaro_regs), or the acquisition time-out
-    logic loop_next;
+    logic loop_next, loop_warm;
     assign restart_any = restart | timeout;
     dilaro_seq u_seq (
         .clk_logic (clk_logic), .rst_n (rst_n_logic),
         .enable (enable), .band_force (band_force), .band_set (band_set), .restart (restart_any),
+        .hold_max (hold_max), .locked (locked), .acq (acq),
         .sleep (sleep), .band_kept (band_kept), .keep (keep), .forget (forget),
         .search_start (search_start), .search_run (search_run), .search_done (search_done),
         .search_code (search_code), .search_dead (search_dead),
         .search_too_slow (search_too_slow), .search_too_fast (search_too_fast),
-        .loop_next (loop_next),
-        .band (band), .preset (preset), .en_core (en_core), .en_cp (en_cp), .div_rst (div_rst),
+        .loop_next (loop_next), .loop_warm (loop_warm),
+        .band (band), .preset (preset), .en_core (en_core), .en_cp (en_cp), .en_bias (en_bias),
+        .div_rst (div_rst),
         .band_final (band_final), .ref_oob (ref_oob),
-        .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast)
+        .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast),
+        .wake_cold (wake_cold)
     );
 
     // ---- lock detect and gear ----
     dilaro_lock u_lock (
-        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .d (d), .pd_ok (pd_ok_s),
+        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .run_warm (loop_warm),
+        .d (d), .pd_ok (pd_ok_s),
         .win_k (lock_cfg[3:0]), .settle_k (settle_k), .to_k (lock_cfg[7:4]), .min_dwell (min_dwell),
-        .coherent (coherent),
+        .warm_settle (warm_settle), .warm (warm), .coherent (coherent),
         .locked (locked), .lol (lol), .timeout (timeout)
     );
 
     dilaro_gear u_gear (
-        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .coherent (coherent),
+        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .run_warm (loop_warm),
+        .warm (warm), .coherent (coherent),
         .locked (locked), .lol (lol), .hold_narrow (hold_narrow), .gear_time (gear_time), .acq (acq)
     );
 

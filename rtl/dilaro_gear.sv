@@ -15,6 +15,9 @@
 //     locked then rises whenever the phase does settle;
 //   - hold_narrow forces acq = 0 always (from the edge after the register write); the timer keeps
 //     running underneath, so on release acq follows the lock's state;
+//   - a warm loop (dilaro_seq's warm wake, dilaro_lock's warm): the tracking gear from its first
+//     edge (run_warm with run_next's first edge, then warm) until a loss of lock: acq = 0
+//     throughout, no acquisition dwell; after a loss of lock acq = 1 as in any loop;
 //   - outside the closed loop (run_next = 0: reset, off, bias and pump waits, search, standby,
 //     ref_oob) acq = 0, so the pump and filter wait under the preset in the tracking gear, where the
 //     pump's pulses (a sixteenth of the acquisition current) disturb the held control line least.
@@ -23,6 +26,8 @@ module dilaro_gear (
     input  logic       clk_logic,
     input  logic       rst_n,
     input  logic       run_next,     // the closed loop runs from this edge on
+    input  logic       run_warm,     // with run_next's first edge: a warm loop (dilaro_seq loop_warm)
+    input  logic       warm,         // the loop is a warm one (dilaro_lock)
     input  logic       coherent,
     input  logic       locked,
     input  logic       lol,
@@ -42,6 +47,7 @@ module dilaro_gear (
 
     always_comb begin
         if (!run_next || lol)      track_next = 1'b0;
+        else if (run_warm || warm) track_next = 1'b1;
         else if (!coherent)        track_next = 1'b0;
         else if (track || locked)  track_next = 1'b1;
         else                       track_next = (dwell_next >= gt);

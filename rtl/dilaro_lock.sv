@@ -45,6 +45,26 @@
 //     edge 0 and no lock, timeout rises at edge 2^(t + 5) (1024 at the reset value t = 5: 13.1 us,
 //     three times the slowest lock the model gives, the fallback's 4.1 us at slow) and the
 //     sequencer leaves the loop at the next edge.
+//   - the warm loop (the loop that a warm wake starts, dilaro_seq WAKE -> LOOP: the filter kept its
+//     locked voltage through standby, the oscillator is back at that voltage's frequency and the
+//     divider was released in phase on a reference edge): warm = 1 from the loop's first edge (edge
+//     0), and then
+//       * the frequency coherence is taken as held from before standby: coherent = 1 from edge 0
+//         (it is not a precondition of the lock), and the running windows re-verify it as in any
+//         loop: the first window (edges 1 to 2^k) is not judged (its first d are 0: the cycles in
+//         which the divider was still held, three edges late through the crossing), and any later
+//         window that is not good is a loss of lock;
+//       * phase: locked rises at the edge after one where settle >= WK (WK = warm_settle, the
+//         WARM_SETTLE register; 0 acts as 1): WK cycles in a row of pd_ok, as K does in a cold loop;
+//       * MIN_DWELL does not apply (there is no acquisition whose tail it would wait out);
+//       * a loss of lock clears warm: from there the loop is a cold one (acquisition, K, MIN_DWELL,
+//         coherence from two good windows), whatever lol does in a cold loop.
+//     Why: the model puts the warm loop's relock (within 10 ps) at roughly 100 to 250 ns after
+//     edge 0; the divider's release in phase puts the phase inside the detector's window (tens of
+//     ps) from the first cycles, so settle starts counting at edge 4 (the first d = 1) and locked
+//     rises at edge WK + 4 at the earliest (edge 12, 154 ns, at the reset value 8), within 0.1 us of
+//     that relock. Waiting for two judged windows (edge 3 x 2^k = 24, 307 ns) would put the lock
+//     past it; the running window still catches a slip (within 2 x 2^k cycles of edge 0).
 // With every d = 1 required, the count of a window is exactly 2^k: no sum of d is kept (the count
 // test and its tolerance field are gone, and with them the adder that was the logic's critical path
 // into lol).
@@ -59,12 +79,15 @@ module dilaro_lock (
     input  logic       clk_logic,
     input  logic       rst_n,
     input  logic       run_next,   // the closed loop runs from this edge on
+    input  logic       run_warm,   // with run_next's first edge: a warm loop (dilaro_seq loop_warm)
     input  logic [3:0] d,
     input  logic       pd_ok,      // synchronised
     input  logic [3:0] win_k,      // k: windows of 2^k clk_logic cycles
     input  logic [7:0] settle_k,   // K: cycles in a row of pd_ok for lock (0 acts as 1)
     input  logic [3:0] to_k,       // t: acquisition time-out 2^(t + 5) cycles; 0: none
     input  logic [7:0] min_dwell,  // the shortest acquisition dwell before lock, cycles (MIN_DWELL)
+    input  logic [7:0] warm_settle,// WK: cycles in a row of pd_ok for lock in a warm loop (0 acts as 1)
+    output logic       warm,       // the loop is a warm one (until a loss of lock)
     output logic       coherent,
     output logic       locked,
     output logic       lol,        // one clk_logic cycle: a window missed while coherent
@@ -86,13 +109,15 @@ module dilaro_lock (
     logic        lock_now, to_hit;
 
     logic        ones, win_end, lose, in_window;
-    logic [7:0]  kk;
+    logic [7:0]  kk, kk_cold, kk_warm;
     assign ones      = all_one && (d == 4'd1);
     assign win_end   = (win_cyc >= win_last);
     assign lose      = running && win_end && primed && !ones && coherent;
     assign in_window = pd_ok && (d == 4'd1);
-    assign kk        = (settle_k == 8'd0) ? 8'd1 : settle_k;
-    assign lock_now  = coherent && (settle >= kk) && (to_cnt >= {12'd0, min_dwell});
+    assign kk_cold   = (settle_k == 8'd0) ? 8'd1 : settle_k;
+    assign kk_warm   = (warm_settle == 8'd0) ? 8'd1 : warm_settle;
+    assign kk        = warm ? kk_warm : kk_cold;
+    assign lock_now  = coherent && (settle >= kk) && (warm || (to_cnt >= {12'd0, min_dwell}));
     assign to_last   = (21'd1 << ({1'b0, to_k} + 5'd5)) - 21'd1;
     assign to_hit    = running && (to_k != 4'd0) && !locked && !lock_now && !lose
                        && ({1'b0, to_cnt} >= to_last);
@@ -100,6 +125,7 @@ module dilaro_lock (
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
             running   <= 1'b0;
+            warm      <= 1'b0;
             win_cyc   <= 16'd0;
             all_one   <= 1'b1;
             primed    <= 1'b0;
@@ -112,6 +138,7 @@ module dilaro_lock (
             timeout   <= 1'b0;
         end else if (!run_next) begin
             running   <= 1'b0;
+            warm      <= 1'b0;
             win_cyc   <= 16'd0;
             all_one   <= 1'b1;
             primed    <= 1'b0;
@@ -125,6 +152,10 @@ module dilaro_lock (
         end else begin
             running <= 1'b1;
             lol     <= lose;
+            if (!running) begin
+                warm     <= run_warm;                // edge 0: a warm loop takes coherence as held
+                coherent <= run_warm;
+            end
             timeout <= to_hit;
             if (!running || locked || lock_now || lose || to_hit) to_cnt <= 20'd0;
             else if (to_cnt != 20'hfffff)                         to_cnt <= to_cnt + 20'd1;
@@ -151,6 +182,7 @@ module dilaro_lock (
                 end
                 if (lock_now) locked <= 1'b1;
                 if (lose) begin
+                    warm      <= 1'b0;               // a loss of lock: a cold loop from here
                     coherent  <= 1'b0;
                     locked    <= 1'b0;
                     primed    <= 1'b0;               // back in acquisition: next window not judged

@@ -21,12 +21,22 @@
 //   6     SETTLE     K: cycles in a row with the phase inside the lock           0x26 (38)
 //                    detector's window before locked rises (0 acts as 1)
 //   7     STATUS2    read: 0 pd_ok (synchronised), 1 coherent (frequency),
-//                    2 timeout_sticky (the acquisition time-out fired); 7:3 read 0;
+//                    2 timeout_sticky (the acquisition time-out fired),
+//                    3 wake_cold (the last wake after a standby took the cold
+//                    path: set at SLEEP -> BIAS, cleared at a warm wake and by
+//                    enable = 0; read only); 7:4 read 0;
 //                    write: 1 in bit 2 clears timeout_sticky (other bits ignored)
 //   8     MIN_DWELL  the shortest acquisition dwell: cycles from entering        0x41 (65)
 //                    acquisition before locked may rise (0: none); a value at
 //                    or above the time-out's 2^(t + 5) cycles lets it fire first
-//   9-15  (none)     read 0, writes ignored
+//   9     HOLD_MAX   warm standby's longest stay, in units of 256 clk_logic     0x10 (16)
+//                    cycles (3.2768 us; 16: 52.4 us): a standby longer than
+//                    that goes on cold (SLEEP); 0: no warm standby (every
+//                    standby is cold)
+//   10    WARM_SETTLE WK: cycles in a row with the phase inside the lock         0x08 (8)
+//                    detector's window before locked rises in a warm loop (0
+//                    acts as 1)
+//   11-15 (none)     read 0, writes ignored
 // lol_sticky is set by lol (one cycle, from the lock detect), timeout_sticky by timeout (one cycle,
 // from the lock detect); for each, a set and a clear in the same cycle leave it set. The outputs named after CTRL bits are the register's flops themselves.
 module dilaro_regs (
@@ -48,6 +58,8 @@ module dilaro_regs (
     output logic [7:0] lock_cfg,
     output logic [7:0] settle_k,
     output logic [7:0] min_dwell,
+    output logic [7:0] hold_max,
+    output logic [7:0] warm_settle,
     // status in
     input  logic       locked,
     input  logic       search_done,
@@ -60,17 +72,22 @@ module dilaro_regs (
     input  logic [3:0] band,
     input  logic       pd_ok,
     input  logic       coherent,
-    input  logic       timeout
+    input  logic       timeout,
+    input  logic       wake_cold
 );
 
     localparam logic [3:0] A_CTRL = 4'd0, A_BAND_SET = 4'd1, A_GEAR_TIME = 4'd2, A_LOCK_CFG = 4'd3,
                            A_STATUS = 4'd4, A_BAND = 4'd5, A_SETTLE = 4'd6, A_STATUS2 = 4'd7,
-                           A_MIN_DWELL = 4'd8;
+                           A_MIN_DWELL = 4'd8, A_HOLD_MAX = 4'd9, A_WARM_SETTLE = 4'd10;
     // SETTLE's reset value: chosen with the model (docs/blocks.md, the lock and gear rule), the twin's
     // dilaro.model.SETTLE_RESET
     localparam logic [7:0] SETTLE_RESET = 8'd38;
     // MIN_DWELL's reset value: likewise the model's (dilaro.model.MIN_DWELL_RESET)
     localparam logic [7:0] MIN_DWELL_RESET = 8'd65;
+    // HOLD_MAX's and WARM_SETTLE's reset values: the twin's dilaro.model.HOLD_MAX_RESET and
+    // WARM_SETTLE_RESET
+    localparam logic [7:0] HOLD_MAX_RESET = 8'd16;
+    localparam logic [7:0] WARM_SETTLE_RESET = 8'd8;
 
     logic lol_sticky, timeout_sticky;
     logic wr_ctrl, wr_status, wr_status2;
@@ -91,6 +108,8 @@ module dilaro_regs (
             lock_cfg    <= 8'h53;
             settle_k    <= SETTLE_RESET;
             min_dwell   <= MIN_DWELL_RESET;
+            hold_max    <= HOLD_MAX_RESET;
+            warm_settle <= WARM_SETTLE_RESET;
             lol_sticky  <= 1'b0;
             timeout_sticky <= 1'b0;
         end else begin
@@ -107,6 +126,8 @@ module dilaro_regs (
             if (reg_we && reg_addr == A_LOCK_CFG)  lock_cfg  <= reg_wdata;
             if (reg_we && reg_addr == A_SETTLE)    settle_k  <= reg_wdata;
             if (reg_we && reg_addr == A_MIN_DWELL) min_dwell <= reg_wdata;
+            if (reg_we && reg_addr == A_HOLD_MAX)  hold_max  <= reg_wdata;
+            if (reg_we && reg_addr == A_WARM_SETTLE) warm_settle <= reg_wdata;
             if (lol)                               lol_sticky <= 1'b1;
             else if (wr_status && reg_wdata[3])    lol_sticky <= 1'b0;
             if (timeout)                           timeout_sticky <= 1'b1;
@@ -124,8 +145,10 @@ module dilaro_regs (
                                       search_done, locked};
             A_BAND:      reg_rdata = {4'b0000, band};
             A_SETTLE:    reg_rdata = settle_k;
-            A_STATUS2:   reg_rdata = {5'b00000, timeout_sticky, coherent, pd_ok};
+            A_STATUS2:   reg_rdata = {4'b0000, wake_cold, timeout_sticky, coherent, pd_ok};
             A_MIN_DWELL: reg_rdata = min_dwell;
+            A_HOLD_MAX:  reg_rdata = hold_max;
+            A_WARM_SETTLE: reg_rdata = warm_settle;
             default:     reg_rdata = 8'h00;
         endcase
     end

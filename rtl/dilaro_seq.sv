@@ -19,7 +19,28 @@
 //   OOB     the search flagged the reference outside every band, or a dead oscillator: ref_oob = 1,
 //           en_cp = 0, preset = 1, no lock detect (locked = 0); en_core stays 1. Parked until
 //           restart, enable = 0 or standby (the wake then searches again).
-//   SLEEP   standby: en_core = en_cp = 0, preset = 1, acq = 0, band pins kept.
+//   SLEEP   cold standby: en_core = en_cp = en_bias = 0, preset = 1, acq = 0, band pins kept; the
+//           wake runs the cold path (BIAS, the kept band, PUMP, acquisition).
+//   HOLD    warm standby: en_bias = 1 (the bias block's core and the pump's bias lines stay on),
+//           en_core = en_cp = 0 (oscillator, divider and pump off), preset = 0 (the filter floats at
+//           its locked voltage), acq = 0, div_rst = 1, band pins kept. Entered only from LOOP when
+//           sleep rises with locked = 1 and acq = 0 (the locked tracking gear; with hold_narrow the
+//           locked state counts too) and HOLD_MAX != 0; sleep from any other state goes to SLEEP.
+//           A standby timer counts the cycles in HOLD: after HOLD_MAX x 256 of them (HOLD_MAX as it
+//           stood at the entry) the state goes to SLEEP (the filter's charge has leaked too far to be
+//           worth keeping, and the bias is turned off). restart in HOLD forgets the band and goes to
+//           SLEEP; enable = 0 goes to OFF.
+//   WAKE    warm wake (sleep fell in HOLD): en_core = en_bias = 1, en_cp = 0, preset = 0, acq = 0,
+//           div_rst = 1, for WAKE_WAIT cycles (default 4 = 51.2 ns: the tank's start to full swing,
+//           and the pump's bias lines), then LOOP as a warm loop (loop_warm): acq = 0 from its
+//           first edge (the tracking gear, no acquisition dwell), no preset; the lock rule of a warm
+//           loop is dilaro_lock's (WARM_SETTLE, no MIN_DWELL, the coherence taken as held).
+//           div_rst falls one cycle before LOOP, as on the cold path: with LOOP entered at edge E,
+//           div_rst falls at edge E-1 and en_cp rises at E. The analog top retimes div_rst's fall
+//           onto the next reference rising edge (half a reference period later) and releases the
+//           divider there; its first fb edge comes about one reference period after that, 9.6 ns
+//           after edge E-1, before edge E (12.8 ns): the pump starts after the PFD has seen it, so
+//           no lone reference edge pumps the held filter up.
 // Short waits are deliberate: in the transistor loop bench every ns of simulated time costs about a
 // second, so each wait is what its analog block needs and little more: BIAS_WAIT 102.4 ns against the
 // slow corner's 89 ns of preset settling (15 % margin), PUMP_WAIT 51.2 ns against the 50 ns after en
@@ -33,10 +54,18 @@
 // the acquisition time-out of dilaro_lock) from BIAS, SEARCH, PUMP, LOOP or OOB forgets the kept band
 // and goes to the search point at once (from BIAS: at the end of the bias wait; in SLEEP it forgets
 // the band, so the wake searches); enable = 0
-// goes to OFF from anywhere and forgets the band; sleep goes to SLEEP from anywhere while enabled.
+// goes to OFF from anywhere and forgets the band; sleep goes to HOLD from the locked tracking loop
+// (HOLD_MAX != 0) and to SLEEP from anywhere else while enabled. The wake from HOLD is WAKE -> LOOP
+// (warm); the wake from SLEEP (also after HOLD's timer ran out) is the cold path above.
+//
+// en_bias (a flop): 1 in every state but OFF and SLEEP: the bias block's core and the pump's bias
+// lines. en_core = 1 implies en_bias = 1, and so does en_cp = 1.
+// wake_cold (STATUS2[3], a flop): set at a wake that takes the cold path after a standby (SLEEP ->
+// BIAS), cleared at a warm wake (HOLD -> WAKE) and by enable = 0.
 //
 // div_rst (a flop, active high): holds the divider (prescaler and counters) in reset. 1 while
-// en_core = 0 (OFF, SLEEP, and from reset), 0 through bias, search, the pump wait and the loop, and
+// en_core = 0 (OFF, SLEEP, HOLD, and from reset) and through WAKE but its last cycle (above), 0
+// through bias, search, the pump wait and the loop, and
 // 1 again for exactly one clk_logic cycle that ends one cycle before the preset's release: with the
 // preset falling at edge E, div_rst rises at edge E-2 and falls at edge E-1 (the edge at which the
 // pump wait's timer reaches 1). The analog side retimes that pulse onto a reference rising edge and
@@ -51,7 +80,8 @@
 // fall at the next search's start, restart or enable = 0.
 module dilaro_seq #(
     parameter int BIAS_WAIT = 8,   // clk_logic cycles from en_core to the search point (102.4 ns)
-    parameter int PUMP_WAIT = 4    // clk_logic cycles from en_cp to the preset's release (51.2 ns)
+    parameter int PUMP_WAIT = 4,   // clk_logic cycles from en_cp to the preset's release (51.2 ns)
+    parameter int WAKE_WAIT = 4    // clk_logic cycles from en_core to a warm loop (51.2 ns), >= 1
 ) (
     input  logic       clk_logic,
     input  logic       rst_n,
@@ -60,6 +90,10 @@ module dilaro_seq #(
     input  logic       band_force,
     input  logic [3:0] band_set,
     input  logic       restart,        // one cycle
+    input  logic [7:0] hold_max,       // HOLD_MAX: warm standby's longest stay, 256 cycles a unit
+    // the loop's state (flops of dilaro_lock and dilaro_gear)
+    input  logic       locked,
+    input  logic       acq,
     // standby
     input  logic       sleep,
     input  logic       band_kept,
@@ -75,34 +109,41 @@ module dilaro_seq #(
     input  logic       search_too_fast,
     // lock detect and gear
     output logic       loop_next,      // the closed loop runs from this edge on
+    output logic       loop_warm,      // with loop_next: this edge starts a warm loop (WAKE -> LOOP)
     // pins (flops)
     output logic [3:0] band,
     output logic       preset,
     output logic       en_core,
     output logic       en_cp,
+    output logic       en_bias,
     output logic       div_rst,
     // status (flops)
     output logic       band_final,     // STATUS search_done
     output logic       ref_oob,
     output logic       osc_dead,
     output logic       osc_too_slow,
-    output logic       osc_too_fast
+    output logic       osc_too_fast,
+    output logic       wake_cold       // STATUS2[3]
 );
 
-    typedef enum logic [2:0] {OFF, BIAS, SEARCH, PUMP, LOOP, OOB, SLEEP} state_t;
+    typedef enum logic [3:0] {OFF, BIAS, SEARCH, PUMP, LOOP, OOB, SLEEP, HOLD, WAKE} state_t;
     state_t     st, st_n;
     logic [7:0] timer, timer_n;
+    logic [15:0] hold_timer, hold_timer_n;   // cycles left in HOLD, minus one
+    logic       running_n;             // en_core in the next state
     logic       load_force;            // BAND_SET onto the band pins at this edge
     logic       oob_now;               // the search ends flagged at this edge
 
     localparam logic [7:0] BIAS_LAST = 8'(BIAS_WAIT - 1);
     localparam logic [7:0] PUMP_LAST = 8'(PUMP_WAIT - 1);
+    localparam logic [7:0] WAKE_LAST = 8'(WAKE_WAIT - 1);
 
     assign oob_now = search_done && (search_dead || search_too_slow || search_too_fast);
 
     always_comb begin
         st_n         = st;
         timer_n      = (timer == 8'd0) ? 8'd0 : timer - 8'd1;
+        hold_timer_n = (hold_timer == 16'd0) ? 16'd0 : hold_timer - 16'd1;
         keep         = 1'b0;
         forget       = 1'b0;
         search_start = 1'b0;
@@ -112,13 +153,27 @@ module dilaro_seq #(
             st_n   = OFF;
             forget = 1'b1;
         end else if (sleep) begin
-            st_n = SLEEP;
-            if (restart) forget = 1'b1;
+            if (st == LOOP && locked && !acq && hold_max != 8'd0 && !restart) begin
+                st_n         = HOLD;                      // warm standby from the locked tracking loop
+                hold_timer_n = {hold_max, 8'd0} - 16'd1;
+            end else if (st == HOLD && !restart && hold_timer != 16'd0) begin
+                st_n = HOLD;
+            end else begin
+                st_n = SLEEP;                             // cold: from elsewhere, HOLD's time out, restart
+                if (restart) forget = 1'b1;
+            end
         end else begin
             case (st)
                 OFF, SLEEP: begin
                     st_n    = BIAS;
                     timer_n = BIAS_LAST;
+                end
+                HOLD: begin
+                    if (restart) begin                    // (restart and wake in one cycle: cold)
+                        st_n = SLEEP; forget = 1'b1;
+                    end else begin
+                        st_n = WAKE; timer_n = WAKE_LAST;
+                    end
                 end
                 BIAS: begin
                     if (restart) forget = 1'b1;
@@ -132,7 +187,7 @@ module dilaro_seq #(
                         end
                     end
                 end
-                default: begin   // SEARCH, PUMP, LOOP, OOB
+                default: begin   // SEARCH, PUMP, LOOP, OOB, WAKE
                     if (restart) begin
                         forget = 1'b1;
                         if (band_force) begin
@@ -148,7 +203,7 @@ module dilaro_seq #(
                                 st_n = PUMP; timer_n = PUMP_LAST; keep = 1'b1;
                             end
                         end
-                    end else if (st == PUMP) begin
+                    end else if (st == PUMP || st == WAKE) begin
                         if (timer == 8'd0) st_n = LOOP;
                     end
                 end
@@ -157,12 +212,18 @@ module dilaro_seq #(
     end
 
     assign loop_next  = (st_n == LOOP);
+    assign loop_warm  = (st == WAKE) && (st_n == LOOP);
     assign search_run = (st_n == SEARCH);
+    assign running_n  = (st_n == BIAS) || (st_n == SEARCH) || (st_n == PUMP) || (st_n == LOOP)
+                        || (st_n == OOB) || (st_n == WAKE);
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
             st           <= OFF;
             timer        <= 8'd0;
+            hold_timer   <= 16'd0;
+            en_bias      <= 1'b0;
+            wake_cold    <= 1'b0;
             band         <= 4'd8;
             preset       <= 1'b1;
             en_core      <= 1'b0;
@@ -174,15 +235,20 @@ module dilaro_seq #(
             osc_too_slow <= 1'b0;
             osc_too_fast <= 1'b0;
         end else begin
-            st      <= st_n;
-            timer   <= timer_n;
-            preset  <= (st_n != LOOP);
-            en_core <= (st_n == BIAS) || (st_n == SEARCH) || (st_n == PUMP) || (st_n == LOOP)
-                       || (st_n == OOB);
-            en_cp   <= (st_n == PUMP) || (st_n == LOOP);
-            div_rst <= !((st_n == BIAS) || (st_n == SEARCH) || (st_n == PUMP) || (st_n == LOOP)
-                         || (st_n == OOB))
-                       || ((st_n == PUMP) && (timer_n == 8'd1));
+            st         <= st_n;
+            timer      <= timer_n;
+            hold_timer <= hold_timer_n;
+            preset     <= !((st_n == LOOP) || (st_n == HOLD) || (st_n == WAKE));
+            en_core    <= running_n;
+            en_bias    <= (st_n != OFF) && (st_n != SLEEP);
+            en_cp      <= (st_n == PUMP) || (st_n == LOOP);
+            div_rst    <= !running_n
+                          || ((st_n == PUMP) && (timer_n == 8'd1))
+                          || ((st_n == WAKE) && (timer_n != 8'd0));
+
+            if (!enable)                         wake_cold <= 1'b0;
+            else if (st == SLEEP && st_n == BIAS) wake_cold <= 1'b1;
+            else if (st == HOLD && st_n == WAKE)  wake_cold <= 1'b0;
 
             if (load_force)                      band <= band_set;
             else if (search_start)               band <= 4'd8;

@@ -34,6 +34,9 @@ module tb_rtl;
     localparam int  SEARCH_CYC = 5 * (16 + 512);    // the search module's five trials
     localparam int  K_RESET = 38;                   // SETTLE's reset value (rtl/dilaro_regs.sv)
     localparam int  M_RESET = 65;                   // MIN_DWELL's reset value (rtl/dilaro_regs.sv)
+    localparam int  HM_RESET = 16;                  // HOLD_MAX's reset value (rtl/dilaro_regs.sv)
+    localparam int  WK_RESET = 8;                   // WARM_SETTLE's reset value (rtl/dilaro_regs.sv)
+    localparam int  WAKE_WAIT = 4;                  // dilaro_seq's parameter (default)
     integer mdw = M_RESET;                          // MIN_DWELL as the bench last set it
     // locked after entering acquisition (edge 0) with the loop coherent and pd_ok = 1 throughout:
     // coherent at 24 (three windows of 8), settle = K at K, the dwell's count (to_cnt) = M at M,
@@ -57,13 +60,13 @@ module tb_rtl;
     logic [7:0] reg_wdata = 8'd0;
     logic [7:0] reg_rdata;
     logic [3:0] band;
-    logic       acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst;
+    logic       acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst;
 
     dilaro_ctrl dut (
         .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby), .pd_ok (pd_ok),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
-        .en_cp (en_cp), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
+        .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
     );
 
     always #(TCLK / 2.0) clk_logic = ~clk_logic;
@@ -126,7 +129,8 @@ module tb_rtl;
 
     // ---------------- monitor ----------------
     integer cyc = 0;
-    localparam int NS = 7;       // 0 en_core, 1 en_cp, 2 preset, 3 acq, 4 locked, 5 ref_oob, 6 div_rst
+    localparam int NS = 8;       // 0 en_core, 1 en_cp, 2 preset, 3 acq, 4 locked, 5 ref_oob, 6 div_rst,
+                                 // 7 en_bias
     integer t_rise [NS];
     integer t_fall [NS];
     integer n_rise [NS];
@@ -134,6 +138,7 @@ module tb_rtl;
     integer n_band_changes;
     logic [3:0] band_prev;
     integer lol_pulses;
+    integer bias_bad = 0;        // edges (the whole run) with en_core or en_cp = 1 and en_bias = 0
 
     function automatic logic sig(input int i);
         case (i)
@@ -143,7 +148,8 @@ module tb_rtl;
             3: return acq;
             4: return locked;
             5: return ref_oob;
-            default: return div_rst;
+            6: return div_rst;
+            default: return en_bias;
         endcase
     endfunction
 
@@ -165,6 +171,7 @@ module tb_rtl;
         if (band !== band_prev) n_band_changes++;
         band_prev = band;
         if (dut.lol === 1'b1) lol_pulses++;
+        if ((en_core === 1'b1 || en_cp === 1'b1) && en_bias !== 1'b1) bias_bad++;
     end
 
     // ---------------- checks ----------------
@@ -211,7 +218,8 @@ module tb_rtl;
         #(1000);
         check("reset: outputs at their reset values while rst_n = 0 (before any clock edge)",
               en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1 && acq === 1'b0 &&
-              locked === 1'b0 && ref_oob === 1'b0 && band === 4'd8 && sel26 === 1'b0 && div_rst === 1'b1);
+              locked === 1'b0 && ref_oob === 1'b0 && band === 4'd8 && sel26 === 1'b0 && div_rst === 1'b1 &&
+              en_bias === 1'b0);
         repeat (2) @(posedge clk_logic);
         #(3100);
         mdw = M_RESET;
@@ -260,11 +268,13 @@ module tb_rtl;
         rd(3'd6, v); check($sformatf("regs: SETTLE resets to %0d (read %0d)", K_RESET, v), v == 8'(K_RESET));
         rd(3'd7, v); check($sformatf("regs: STATUS2 after reset 0x00 (read 0x%02h)", v), v == 8'h00);
         rd(4'd8, v); check($sformatf("regs: MIN_DWELL resets to %0d (read %0d)", M_RESET, v), v == 8'(M_RESET));
+        rd(4'd9, v); check($sformatf("regs: HOLD_MAX resets to %0d (read %0d)", HM_RESET, v), v == 8'(HM_RESET));
+        rd(4'd10, v); check($sformatf("regs: WARM_SETTLE resets to %0d (read %0d)", WK_RESET, v), v == 8'(WK_RESET));
         begin
             integer nz;
             nz = 0;
-            for (int a = 9; a < 16; a++) begin rd(4'(a), v); if (v != 8'h00) nz++; end
-            check($sformatf("regs: addresses 9-15 read 0 (%0d did not)", nz), nz == 0);
+            for (int a = 11; a < 16; a++) begin rd(4'(a), v); if (v != 8'h00) nz++; end
+            check($sformatf("regs: addresses 11-15 read 0 (%0d did not)", nz), nz == 0);
         end
         wr(3'd1, 8'hF5); rd(3'd1, v); check($sformatf("regs: BAND_SET keeps bits 3:0 (0xF5 -> 0x%02h)", v), v == 8'h05);
         wr(3'd2, 8'hA7); rd(3'd2, v); check($sformatf("regs: GEAR_TIME write/read 0xA7 (0x%02h)", v), v == 8'hA7);
@@ -278,8 +288,17 @@ module tb_rtl;
         wr(3'd6, 8'hC3); rd(3'd6, v); check($sformatf("regs: SETTLE write/read 0xC3 (0x%02h)", v), v == 8'hC3);
         wr(3'd7, 8'hFF); rd(3'd7, v); check($sformatf("regs: STATUS2 ignores writes (0x%02h)", v), v == 8'h00);
         wr(4'd8, 8'h9C); rd(4'd8, v); check($sformatf("regs: MIN_DWELL write/read 0x9C (0x%02h)", v), v == 8'h9C);
-        wr(4'd9, 8'hFF); rd(4'd9, v); rd(4'd8, v);
-        check($sformatf("regs: a write to address 9 changes nothing (MIN_DWELL 0x%02h)", v), v == 8'h9C);
+        wr(4'd9, 8'hA3); rd(4'd9, v); check($sformatf("regs: HOLD_MAX write/read 0xA3 (0x%02h)", v), v == 8'hA3);
+        wr(4'd10, 8'h5E); rd(4'd10, v); check($sformatf("regs: WARM_SETTLE write/read 0x5E (0x%02h)", v), v == 8'h5E);
+        begin
+            integer nz;
+            nz = 0;
+            for (int a = 11; a < 16; a++) begin wr(4'(a), 8'hFF); rd(4'(a), v); if (v != 8'h00) nz++; end
+            rd(4'd8, v); at = v; rd(4'd9, v); at2 = v; rd(4'd10, v);
+            check($sformatf("regs: writes to addresses 11-15 change nothing and read 0 (%0d did not; MIN_DWELL 0x%02h, HOLD_MAX 0x%02h, WARM_SETTLE 0x%02h)",
+                  nz, at, at2, v), nz == 0 && at == 8'h9C && at2 == 8'hA3 && v == 8'h5E);
+        end
+        check("regs: en_bias = 0 while CTRL.enable = 0", en_bias === 1'b0);
         check("regs: div_rst = 1 (divider held) while CTRL.enable = 0", div_rst === 1'b1);
         check("regs: no analog enable while CTRL.enable = 0", en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1);
 
@@ -684,7 +703,8 @@ module tb_rtl;
             check($sformatf("search: a target 0.2 %% under each band's frequency picks that band, all 16 (%0d wrong)", wrong), wrong == 0);
         end
 
-        // ================= dilaro_standby =================
+        // ================= dilaro_standby: the cold path (HOLD_MAX = 0: every standby cold) =================
+        wr(4'd9, 8'd0);
         r0 = 1.003 / (1.0 - STEP * 9);
         search(EN, e, at);
         run(lock_after(K_RESET) + 10);
@@ -694,8 +714,10 @@ module tb_rtl;
         @(negedge clk_logic); #(1000) standby = 1'b1;
         t0 = cyc;
         run(6);
-        check($sformatf("standby pin: analog off at the 4th edge after the pin (en_core fell at +%0d)", t_fall[0] - t0),
-              t_fall[0] == t0 + 4 && en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1 && acq === 1'b0 && locked === 1'b0);
+        check($sformatf("standby pin, HOLD_MAX = 0: cold, analog and bias off at the 4th edge after the pin (en_core fell at +%0d, en_bias at +%0d)",
+              t_fall[0] - t0, t_fall[7] - t0),
+              t_fall[0] == t0 + 4 && t_fall[7] == t0 + 4 && en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1 &&
+              acq === 1'b0 && locked === 1'b0 && en_bias === 1'b0);
         check("standby: band code kept", band === kept);
         check($sformatf("div_rst: rises with en_core's fall in standby (+%0d)", t_rise[6] - t0), t_rise[6] == t0 + 4 && div_rst === 1'b1);
         run(100);
@@ -707,6 +729,9 @@ module tb_rtl;
                  t0, t_rise[0], t_rise[1], t_fall[2], t_rise[4], n_band_changes);
         check("standby: wake without a search (no band change, en_cp 8 after en_core, preset 4 later)",
               n_band_changes == 0 && band === kept && t_rise[1] == t_rise[0] + 8 && t_fall[2] == t_rise[1] + 4);
+        rd(3'd7, v);
+        check($sformatf("standby: the cold wake sets STATUS2[3] wake_cold, en_bias rose with en_core (STATUS2 0x%02h, en_bias +%0d)",
+              v, t_rise[7] - t_rise[0]), v[3] == 1'b1 && t_rise[7] == t_rise[0] && acq === 1'b0);
         check("standby: relocks after the wake", locked === 1'b1 && acq === 1'b0);
         check($sformatf("div_rst: the wake releases it with en_core and pulses it 2..1 edges before the preset's release (fell %0d, rose %0d, en_core %0d, preset %0d)",
               t_fall[6], t_rise[6], t_rise[0], t_fall[2]),
@@ -761,6 +786,210 @@ module tb_rtl;
         at = dut.rst_n_logic;
         run(1);
         check("reset: released at the 2nd clk_logic edge after rst_n rises", at === 0 && dut.rst_n_logic === 1'b1);
+
+        // ================= dilaro_seq / dilaro_lock / dilaro_gear: warm standby =================
+        // Locked in the tracking gear with a forced band; standby by the pin from there (HOLD_MAX at
+        // its reset value) is warm: HOLD. S = the 4th edge after the pin rises (two synchroniser flops,
+        // the sleep flop, the state), W = the 4th after it falls (WAKE), E = W + WAKE_WAIT (the warm
+        // loop). fb_cnt stands still while en_core = 0 (the oscillator off) and comes back in the
+        // locked phase from the divider's release at E-1: its first rise falls in cycle E+1, which the
+        // lock detect sees at E+4 (the crossing's three edges); pd_ok = 1 throughout.
+        reset_dut();
+        fb_mode = LOCKED; pd_mode = PD_ONE;
+        wr(3'd1, 8'd6);
+        write(3'd0, EN | FORCE, e);
+        run(13 + lock_after(K_RESET) + 10);
+        check("warm: (set-up) locked in the tracking gear, band 6, en_bias = 1", locked === 1'b1 && acq === 1'b0 &&
+              band === 4'd6 && en_bias === 1'b1);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        t0 = cyc;
+        run(5);
+        fb_mode = STOP;
+        check($sformatf("warm: standby from the locked tracking gear: HOLD at S = +4 (en_core fell +%0d, en_cp +%0d, div_rst rose +%0d, locked fell +%0d)",
+              t_fall[0] - t0, t_fall[1] - t0, t_rise[6] - t0, t_fall[4] - t0),
+              t_fall[0] == t0 + 4 && t_fall[1] == t0 + 4 && t_rise[6] == t0 + 4 && t_fall[4] == t0 + 4);
+        run(300);
+        rd(3'd7, v);
+        check($sformatf("warm: HOLD keeps en_bias = 1 and preset = 0 (the filter floats), acq 0, band 6, 300 cycles (%0d preset rises, %0d en_bias falls; STATUS2 0x%02h)",
+              n_rise[2], (t_fall[7] < 0) ? 0 : 1, v),
+              n_rise[2] == 0 && t_fall[7] < 0 && en_bias === 1'b1 && preset === 1'b0 && en_core === 1'b0 &&
+              en_cp === 1'b0 && acq === 1'b0 && locked === 1'b0 && div_rst === 1'b1 && band === 4'd6 && n_rise[3] == 0 &&
+              v[3] == 1'b0);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        t0 = cyc;
+        wait_sig(6, 1'b0, 12, at);
+        fb_mode = LOCKED;
+        run(WAKE_WAIT + 2);
+        rd(3'd7, v);
+        check($sformatf("warm: STATUS2 after the warm loop's start: coherent taken as held, wake_cold 0 (0x%02h)", v),
+              v[1] == 1'b1 && v[3] == 1'b0);
+        run(WK_RESET + 20);
+        $display("warm wake at %0d: en_core %0d, div_rst fell %0d, en_cp %0d, locked %0d", t0, t_rise[0], t_fall[6], t_rise[1], t_rise[4]);
+        check($sformatf("warm: WAKE at W = +4: en_core rises, en_bias stays (en_core +%0d)", t_rise[0] - t0),
+              t_rise[0] == t0 + 4 && t_fall[7] < 0 && n_rise[7] == 0);
+        check($sformatf("warm: div_rst falls at E-1 = W+%0d, en_cp rises at E = W+%0d (W+%0d, W+%0d), no div_rst pulse",
+              WAKE_WAIT - 1, WAKE_WAIT, t_fall[6] - t_rise[0], t_rise[1] - t_rise[0]),
+              t_fall[6] == t_rise[0] + WAKE_WAIT - 1 && t_rise[1] == t_rise[0] + WAKE_WAIT && n_rise[6] == 0 && div_rst === 1'b0);
+        check($sformatf("warm: no preset and no acquisition through the wake and the warm loop (%0d preset rises, %0d acq rises)",
+              n_rise[2], n_rise[3]), n_rise[2] == 0 && n_rise[3] == 0 && preset === 1'b0 && acq === 1'b0 && band === 4'd6);
+        check($sformatf("warm: locked at E+%0d = WARM_SETTLE + 4 (the first d = 1 at E+4; E+%0d), no MIN_DWELL wait, no lol",
+              WK_RESET + 4, t_rise[4] - t_rise[1]), t_rise[4] == t_rise[1] + WK_RESET + 4 && lol_pulses == 0 && locked === 1'b1);
+        // the next standby is warm again: HOLD_MAX = 1 (256 cycles) runs out, the standby goes on cold
+        wr(4'd9, 8'd1);
+        run(10);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        t0 = cyc;
+        run(5);
+        fb_mode = STOP;
+        run(250);
+        check($sformatf("warm: a warm loop's lock lets the next standby be warm (HOLD at +%0d, preset still 0 at S+250)", t_fall[0] - t0),
+              t_fall[0] == t0 + 4 && preset === 1'b0 && en_bias === 1'b1 && n_rise[2] == 0);
+        run(20);
+        check($sformatf("warm: HOLD_MAX = 1: SLEEP at S+256 (preset rose S+%0d, en_bias fell S+%0d), band kept",
+              t_rise[2] - (t0 + 4), t_fall[7] - (t0 + 4)),
+              t_rise[2] == t0 + 4 + 256 && t_fall[7] == t0 + 4 + 256 && preset === 1'b1 && en_bias === 1'b0 && band === 4'd6);
+        clear_records();
+        fb_mode = LOCKED;
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        t0 = cyc;
+        run(4 + 8 + 4 + 3);
+        rd(3'd7, v);
+        check($sformatf("warm: the wake after HOLD_MAX's expiry is cold: en_core +%0d, en_cp +8, the preset's release +4, acq up, STATUS2[3] set (0x%02h)",
+              t_rise[0] - t0, v), t_rise[0] == t0 + 4 && t_rise[1] == t0 + 12 && t_fall[2] == t0 + 16 && t_rise[3] == t0 + 16 &&
+              v[3] == 1'b1 && band === 4'd6);
+        run(lock_after(K_RESET) + 10);
+        // after a cold lock the next standby is warm again, and its warm wake clears STATUS2[3]
+        check("warm: (set-up) the cold wake locked", locked === 1'b1 && acq === 1'b0);
+        wr(4'd9, 8'd16);
+        standby = 1'b1;
+        run(30);
+        fb_mode = STOP;
+        run(10);
+        check("warm: standby after a cold loop's lock is warm (HOLD: preset 0, en_bias 1)", preset === 1'b0 && en_bias === 1'b1 && en_core === 1'b0);
+        standby = 1'b0;
+        wait_sig(6, 1'b0, 12, at);
+        fb_mode = LOCKED;
+        run(10);
+        rd(3'd7, v);
+        check($sformatf("warm: a warm wake clears STATUS2[3] (0x%02h)", v), v[3] == 1'b0 && preset === 1'b0);
+        run(WK_RESET + 10);
+        // a loss of lock in a warm loop: as in a cold loop (acquisition, SETTLE, MIN_DWELL from the loss)
+        clear_records();
+        fb_mode = FREE; fb_ratio = 1.25;
+        wait_sig(4, 1'b0, 40, at);
+        fb_mode = LOCKED;
+        run(relock_after(K_RESET) + 7);
+        check($sformatf("warm: a loss of lock in a warm loop: lol, acq back up, relock as a cold loop's at +%0d (+%0d)",
+              relock_after(K_RESET), t_rise[4] - at),
+              lol_pulses == 1 && t_rise[3] == at + 1 && t_rise[4] == at + relock_after(K_RESET) && t_fall[3] == t_rise[4] + 1);
+        // WARM_SETTLE written: 20, and 0 acting as 1 (coherence is held, d = 1 in this stand-in: the
+        // tb's LOCKED fb_cnt runs on in HOLD here, so the first d = 1 is at E+1)
+        wr(4'd10, 8'd20);
+        standby = 1'b1; run(30); standby = 1'b0;
+        clear_records();
+        run(40);
+        check($sformatf("warm: WARM_SETTLE = 20 with d = 1 from E+1: locked at E+21 (E+%0d), acq never 1", t_rise[4] - t_rise[1]),
+              t_rise[4] == t_rise[1] + 21 && n_rise[3] == 0 && n_rise[2] == 0);
+        wr(4'd10, 8'd0);
+        standby = 1'b1; run(30); standby = 1'b0;
+        clear_records();
+        run(20);
+        check($sformatf("warm: WARM_SETTLE = 0 acts as 1: locked at E+2 (E+%0d)", t_rise[4] - t_rise[1]), t_rise[4] == t_rise[1] + 2);
+        wr(4'd10, 8'd8);
+        // restart in HOLD forgets the band and goes to SLEEP; the wake then searches
+        standby = 1'b1; run(30);
+        check("warm: (set-up) in HOLD", preset === 1'b0 && en_bias === 1'b1 && en_core === 1'b0);
+        clear_records();
+        write(3'd0, EN | RESTART, e);
+        run(3);
+        check($sformatf("warm: restart in HOLD: SLEEP at R+1 (preset rose R+%0d, en_bias fell R+%0d)", t_rise[2] - e, t_fall[7] - e),
+              t_rise[2] == e + 1 && t_fall[7] == e + 1 && en_core === 1'b0);
+        standby = 1'b0;
+        run(4 + 8 + 3);
+        check("warm: after a restart in HOLD the wake searches (band 8 under trial, pump off, preset 1)",
+              en_core === 1'b1 && en_cp === 1'b0 && preset === 1'b1 && band === 4'd8);
+        // enable = 0 in HOLD: OFF at the next edge, STATUS2[3] cleared
+        write(3'd0, EN | FORCE | RESTART, e);
+        run(13 + lock_after(K_RESET) + 10);
+        standby = 1'b1; run(30);
+        check("warm: (set-up) in HOLD again", preset === 1'b0 && en_bias === 1'b1 && en_core === 1'b0 && locked === 1'b0);
+        clear_records();
+        write(3'd0, 8'h00, e);
+        run(2);
+        check($sformatf("warm: enable = 0 in HOLD: OFF at W+1 (en_bias fell W+%0d, preset rose W+%0d)", t_fall[7] - e, t_rise[2] - e),
+              t_fall[7] == e + 1 && t_rise[2] == e + 1);
+        standby = 1'b0;
+        // HOLD_MAX = 0: every standby cold, and enable = 0 clears STATUS2[3]
+        wr(4'd9, 8'd0);
+        write(3'd0, EN | FORCE, e);
+        run(13 + lock_after(K_RESET) + 10);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        t0 = cyc;
+        run(6);
+        check($sformatf("warm: HOLD_MAX = 0: standby from the locked tracking gear is cold (SLEEP at +%0d: preset rose, en_bias fell +%0d)",
+              t_rise[2] - t0, t_fall[7] - t0), t_rise[2] == t0 + 4 && t_fall[7] == t0 + 4 && en_core === 1'b0);
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        run(20);
+        rd(3'd7, v); at = v[3];
+        wr(3'd0, 8'h00);
+        run(2);
+        rd(3'd7, v);
+        check($sformatf("warm: STATUS2[3] set by the cold wake (%0d), cleared by enable = 0 (0x%02h)", at, v), at == 1 && v[3] == 1'b0);
+        // standby during acquisition (pd_ok = 0: no lock, acq = 1): cold
+        wr(4'd9, 8'd16);
+        pd_mode = PD_ZERO;
+        write(3'd0, EN | FORCE, e);
+        run(13 + 30);
+        check("warm: (set-up) in acquisition, not locked", acq === 1'b1 && locked === 1'b0 && preset === 1'b0);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        t0 = cyc;
+        run(6);
+        check($sformatf("warm: standby during acquisition is cold (SLEEP at +%0d: preset rose, en_bias fell +%0d, acq fell +%0d)",
+              t_rise[2] - t0, t_fall[7] - t0, t_fall[3] - t0),
+              t_rise[2] == t0 + 4 && t_fall[7] == t0 + 4 && t_fall[3] == t0 + 4 && en_bias === 1'b0);
+        standby = 1'b0;
+        run(30);
+        // standby in the tracking gear without lock (GEAR_TIME's change, pd_ok = 0): cold too
+        wr(3'd2, 8'd4);
+        write(3'd0, EN | FORCE | RESTART, e);
+        run(5 + 24 + 4 + 10);
+        check("warm: (set-up) the tracking gear by GEAR_TIME, not locked", acq === 1'b0 && locked === 1'b0 && preset === 1'b0);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        t0 = cyc;
+        run(6);
+        check($sformatf("warm: standby in the tracking gear without lock is cold (preset rose +%0d, en_bias fell +%0d)",
+              t_rise[2] - t0, t_fall[7] - t0), t_rise[2] == t0 + 4 && t_fall[7] == t0 + 4);
+        standby = 1'b0;
+        // hold_narrow's locked state counts as the locked tracking gear: warm
+        pd_mode = PD_ONE;
+        write(3'd0, EN | FORCE | HOLD | RESTART, e);
+        run(5 + lock_after(K_RESET) + 10);
+        check("warm: (set-up) hold_narrow, locked", acq === 1'b0 && locked === 1'b1);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        t0 = cyc;
+        run(6);
+        check($sformatf("warm: standby from hold_narrow's lock is warm (HOLD at +%0d: preset stays 0, en_bias stays 1)", t_fall[0] - t0),
+              t_fall[0] == t0 + 4 && n_rise[2] == 0 && t_fall[7] < 0 && preset === 1'b0);
+        // sleep rising again during WAKE: cold
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        t0 = cyc;
+        run(4);
+        check("warm: (set-up) in WAKE (en_core 1, en_cp 0, preset 0)", en_core === 1'b1 && en_cp === 1'b0 && preset === 1'b0);
+        standby = 1'b1;
+        clear_records();
+        run(6);
+        check($sformatf("warm: standby again during WAKE is cold (preset rose, en_bias fell; %0d, %0d), en_cp never rose",
+              t_rise[2] - t0, t_fall[7] - t0), n_rise[2] == 1 && t_fall[7] > 0 && n_rise[1] == 0 && en_core === 1'b0);
+        standby = 1'b0;
+        check($sformatf("en_bias: 1 at every edge of the run where en_core or en_cp is 1 (%0d edges not)", bias_bad),
+              bias_bad == 0);
 
         $display("tb_rtl: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "tb_rtl failed");
