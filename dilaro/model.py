@@ -53,6 +53,12 @@ LOCK_CFG_RESET = 0x53
 GEAR_TIME_RESET = 64
 SETTLE_RESET = 38
 MIN_DWELL_RESET = 65
+# warm standby (rtl/dilaro_regs.sv, dilaro_seq.sv): HOLD_MAX 16 (x 256 clk_logic cycles, 52.4 us: the
+# longest warm standby), WARM_SETTLE 8 (pd_ok in a row for lock in a warm loop), WAKE_WAIT 4 cycles
+# from the warm wake's en_core to the warm loop (dilaro_seq's parameter)
+HOLD_MAX_RESET = 16
+WARM_SETTLE_RESET = 8
+WAKE_WAIT = 4
 DB3 = 20 * math.log10(math.sqrt(2))        # 3.0103 dB
 
 
@@ -795,16 +801,29 @@ class GearLogic:
         at the edge where to_cnt has reached 2^(t + 5) - 1 (edge 2^(t + 5) after the release without lock) and timeout_sticky
         (STATUS2[2]) is set; the logic then restarts from the search, which the twin does not follow
         (its flags stand as they were; lock_run and relock_run end the run there without lock).
+    The warm loop (warm=True: the loop that the logic's warm wake starts, the filter kept at its
+    locked voltage through standby and the divider released in phase): from the first step
+      acq = 0 (the tracking gear from the loop's first edge, no acquisition dwell) until a loss;
+      coherent = 1 from the start (the coherence taken as held from before standby): the first
+        window is not judged, as ever, and any later window that is not good is a loss of lock;
+      locked rises at the edge after one where settle >= WK (WK = warm_settle, the WARM_SETTLE
+        register, 0 acts as 1); MIN_DWELL does not apply;
+      a loss of lock ends the warm rule: from there the twin runs the cold rule above (acq = 1 at the
+        edge after lol, K = settle, MIN_DWELL from the loss, coherence from two good windows).
+    With d = 1 and ok = 1 from the first step, locked rises at edge WK + 1 after the loop's start
+    (the twin's (WK + 1)-th step); with the wake's first three d = 0 (the cycles in which the divider
+    was still held, through the crossing) at edge WK + 4.
     step()/cycle() return (acq, locked) as they stand after the edge.
     """
 
     SETTLE_MAX = 255
 
     def __init__(self, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, settle=SETTLE_RESET,
-                 min_dwell=MIN_DWELL_RESET):
+                 min_dwell=MIN_DWELL_RESET, warm=False, warm_settle=WARM_SETTLE_RESET):
         lock_cfg, gear_time, settle, min_dwell = int(lock_cfg), int(gear_time), int(settle), int(min_dwell)
+        warm_settle = int(warm_settle)
         for name, x in (("LOCK_CFG", lock_cfg), ("GEAR_TIME", gear_time), ("SETTLE", settle),
-                        ("MIN_DWELL", min_dwell)):
+                        ("MIN_DWELL", min_dwell), ("WARM_SETTLE", warm_settle)):
             if not 0 <= x <= 255:
                 raise ModelError(f"{name} is an 8-bit register, got {x}")
         self.k = lock_cfg & 0xF
@@ -812,6 +831,7 @@ class GearLogic:
         self.timeout_last = 2 ** (self.timeout_t + 5) - 1
         self.timeout, self.timeout_sticky, self.to_cnt = False, False, 0
         self.settle_k = max(1, settle)
+        self.warm_settle_k = max(1, warm_settle)
         self.min_dwell = min_dwell
         self.window = 2 ** self.k
         self.gear_time = max(1, gear_time)
@@ -821,11 +841,12 @@ class GearLogic:
         self._fb_count = 0
         self._d_pipe = [0, 0, 0]          # fb_cnt rises of cycles m-3, m-2, m-1
         self._ok_pipe = [False, False]    # the pin at edges m-2, m-1
-        # dilaro_lock's flops (as after the release edge)
+        # dilaro_lock's flops (as after the release edge; a warm loop's first edge sets warm and coherent)
+        self.warm = bool(warm)
         self.win_cyc, self.all_one, self.primed, self.good_once = 0, True, False, False
-        self.coherent, self.locked, self.lol, self.settle = False, False, False, 0
-        # dilaro_gear's flops
-        self.track, self.dwell, self._acq = False, 0, True
+        self.coherent, self.locked, self.lol, self.settle = self.warm, False, False, 0
+        # dilaro_gear's flops (a warm loop's first edge: the tracking gear)
+        self.track, self.dwell, self._acq = self.warm, 0, not self.warm
 
     @property
     def acq(self):
@@ -836,7 +857,11 @@ class GearLogic:
         self.cycles += 1
         # ---- dilaro_gear: from the lock's flops as they stand before this edge ----
         dwell_next = min(self.dwell + 1, 255)
-        if self.lol or not self.coherent:
+        if self.lol:
+            track_next = False
+        elif self.warm:
+            track_next = True
+        elif not self.coherent:
             track_next = False
         elif self.track or self.locked:
             track_next = True
@@ -862,7 +887,10 @@ class GearLogic:
         else:
             win_cyc, all_one = self.win_cyc + 1, ones
         settle = min(self.settle + 1, self.SETTLE_MAX) if (ok and d == 1) else 0
-        lock_now = self.coherent and self.settle >= self.settle_k and self.to_cnt >= self.min_dwell
+        if self.warm:
+            lock_now = self.coherent and self.settle >= self.warm_settle_k
+        else:
+            lock_now = self.coherent and self.settle >= self.settle_k and self.to_cnt >= self.min_dwell
         if lock_now:
             locked = True
         # the acquisition time-out
@@ -875,6 +903,7 @@ class GearLogic:
             coherent = locked = primed = good_once = False
             settle = 0
             self.lol_sticky = True
+            self.warm = False
         self.win_cyc, self.all_one, self.primed, self.good_once = win_cyc, all_one, primed, good_once
         self.coherent, self.locked, self.lol, self.settle = coherent, locked, lose, settle
         self.track, self.dwell, self._acq = track_next, dwell, acq

@@ -390,6 +390,64 @@ def test_hold_narrow_keeps_acq_at_zero():
     assert not acq.any() and locked.any()
 
 
+# the warm loop (the logic's warm wake): the tracking gear from the first edge, WARM_SETTLE in a row,
+# no MIN_DWELL, the coherence taken as held; a loss of lock hands over to the cold rule
+
+def test_a_warm_loop_tracks_from_the_first_edge_and_locks_after_warm_settle_in_a_row():
+    g = GearLogic(warm=True)                        # reset values: WARM_SETTLE 8, SETTLE 38, MIN_DWELL 65
+    acq, locked = g.run(ONES, OKS)
+    assert first(locked) == 8 and not acq.any()    # edge 9 = WARM_SETTLE + 1
+    assert g.coherent and not g.lol_sticky and g.warm
+    # the wake's first three d = 0 (the divider still held, three edges late through the crossing):
+    # settle counts from step 3, locked at step 11 (edge 12); the first window is not judged
+    ds = [0, 0, 0] + ONES[3:]
+    acq, locked = GearLogic(warm=True).run(ds, OKS)
+    assert first(locked) == 11 and not acq.any()
+    # WARM_SETTLE written, and 0 acting as 1
+    _, locked = GearLogic(warm=True, warm_settle=20).run(ONES, OKS)
+    assert first(locked) == 20
+    _, locked = GearLogic(warm=True, warm_settle=0).run(ONES, OKS)
+    assert first(locked) == 1
+    # the same pins in a cold loop: acquisition first, the lock held to MIN_DWELL (65)
+    acq, locked = GearLogic().run(ONES, OKS)
+    assert acq[0] and first(locked) == 65
+    assert model.WARM_SETTLE_RESET == 8 and model.HOLD_MAX_RESET == 16 and model.WAKE_WAIT == 4
+    with pytest.raises(ModelError):
+        GearLogic(warm=True, warm_settle=256)
+
+
+def test_a_warm_loop_waits_for_the_phase_but_not_for_min_dwell():
+    oks = [False] * 30 + [True] * 170
+    acq, locked = GearLogic(warm=True, min_dwell=255).run(ONES, oks)
+    assert first(locked) == 38 and not acq.any()
+    # a run of WARM_SETTLE - 1 never locks
+    short = ([True] * 7 + [False]) * 25
+    acq, locked = GearLogic(warm=True).run(ONES, short)
+    assert not locked.any() and not acq.any()
+
+
+def test_a_loss_of_lock_in_a_warm_loop_hands_over_to_the_cold_rule():
+    # a bad d in the first window (not judged) is no loss
+    ds = list(ONES)
+    ds[2] = 2
+    g = GearLogic(warm=True)
+    acq, locked = g.run(ds, OKS)
+    assert not g.lol_sticky and locked[-1] and not acq.any()
+    # a bad second window (8..15, judged at step 15) while locked: lol, acq back the step after
+    ds = list(ONES)
+    ds[10] = 0
+    g = GearLogic(0x03, 64, settle=30, min_dwell=0, warm=True)
+    acq, locked = g.run(ds, OKS)
+    assert first(locked) == 8 and locked[14] and not locked[15] and g.lol_sticky and not g.warm
+    assert not acq[:16].any() and acq[16]
+    # then the cold rule: window 16..23 not judged, coherent after 39; settle from 16 reaches 30
+    # after step 45: locked again at 46, the gear at 47
+    assert first(locked[16:]) + 16 == 46 and first(~acq[16:]) + 16 == 47
+    # and MIN_DWELL counts from the loss: 40 holds the relock to step 16 + 40 = 56
+    acq, locked = GearLogic(0x03, 64, settle=30, min_dwell=40, warm=True).run(ds, OKS)
+    assert first(locked[16:]) + 16 == 56
+
+
 def _timeouts(logic, ds, oks):
     """The twin's steps at which timeout pulsed."""
     out = []
