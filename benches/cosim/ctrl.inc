@@ -8,8 +8,8 @@
 *     .include $ROOT/benches/cosim/ctrl.inc
 *     .param dilaro_ctrl_band="+band=11"          (required: the band the bench picked, 0..15)
 *     .param dilaro_ctrl_sel26="+sel26=1"         (optional, default +sel26=0: N = 25)
-*     xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp locked
-*     + ref_oob div_rst dilaro_ctrl
+*     xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias
+*     + locked ref_oob div_rst dilaro_ctrl
 * The deck's .param lines go after this .include (a later .param of the same name wins). Optional
 * parameters and their defaults, set below:
 *     dilaro_ctrl_sel26      "+sel26=0"
@@ -18,9 +18,19 @@
 *     dilaro_ctrl_lock_cfg   "+lock_cfg=-1"     (-1: LOCK_CFG keeps its reset value, 0x53)
 *     dilaro_ctrl_settle     "+settle=-1"       (-1: SETTLE keeps its reset value, 38)
 *     dilaro_ctrl_min_dwell  "+min_dwell=-1"    (-1: MIN_DWELL keeps its reset value)
+*     dilaro_ctrl_hold_max   "+hold_max=-1"     (-1: HOLD_MAX keeps its reset value, 16 = 52.4 us of warm
+*                                                standby at most; 0: every standby cold)
+*     dilaro_ctrl_warm_settle "+warm_settle=-1" (-1: WARM_SETTLE keeps its reset value, 8)
 *     dilaro_ctrl_standby_on  "+standby_on_ns=-1"   the standby pin (the Icarus top drives it): 1 from
 *     dilaro_ctrl_standby_off "+standby_off_ns=-1"  standby_on_ns to standby_off_ns; -1: tied to 0
 *     dilaro_ctrl_standby_ref "+standby_after_gear=0" (1: both times count from the first gear change)
+*     dilaro_ctrl_standby_after_locked "+standby_after_locked=0" (1: both times count from the first
+*                                                rise of locked; not with standby_after_gear=1)
+* A standby that comes while the loop is locked in the tracking gear is warm (the logic's HOLD: en_bias
+* stays 1, en_core = en_cp = 0, preset = 0, so the filter floats at its locked voltage) unless
+* HOLD_MAX = 0 or it lasts longer than HOLD_MAX x 3.2768 us; any other standby is cold (SLEEP: en_bias
+* 0 too, preset 1). The warm wake: en_core at the 4th clk_logic edge after the pin falls, div_rst
+* falls 3 edges later, en_cp and the warm loop (tracking gear, no preset) one edge after that.
 * dilaro_ctrl_band has no default: a deck that does not set it stops at once with ngspice's
 * "Undefined parameter [dilaro_ctrl_band]" (the wanted failure; no band is guessed). A value the
 * driver refuses (band outside 0..15, a malformed setting) makes it print "FATAL: ..." at time 0;
@@ -31,7 +41,7 @@
 * What runs: rtl/dilaro_ctrl.sv under the Icarus top benches/cosim/dilaro_ctrl_cosim.sv, whose register
 * driver (bench code standing for the host, not the IP) writes CTRL = enable | band_force (| sel26 |
 * hold_narrow) at the 3rd clk_logic rising edge after rst_n rises, then BAND_SET = the band, and
-* GEAR_TIME / LOCK_CFG when given. The strings above reach it as vvp plusargs (ivlng passes every
+* GEAR_TIME / LOCK_CFG / SETTLE / MIN_DWELL / HOLD_MAX / WARM_SETTLE when given. The strings above reach it as vvp plusargs (ivlng passes every
 * sim_args entry after the .vvp to vvp). The logic then runs its own start-up with the forced band:
 * en_core at the next edge, en_cp and the band 8 edges later (bias wait), preset released and acq up
 * 4 edges after that (pump wait), locked and the gear change by the lock and gear rule. With rst_n
@@ -71,7 +81,7 @@
 * One d_cosim with Icarus per ngspice run (a second instance stops the run). The ports are one input
 * and one output vector, in the order that dilaro_ctrl_cosim.sv documents:
 *     in  [clk_logic fb_cnt rst_n pd_ok]
-*     out [b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob div_rst]
+*     out [b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst]
 
 .include ../../build/cosim/ctrl_paths.spice
 
@@ -84,8 +94,11 @@
 .param dilaro_ctrl_standby_on="+standby_on_ns=-1"
 .param dilaro_ctrl_standby_off="+standby_off_ns=-1"
 .param dilaro_ctrl_standby_ref="+standby_after_gear=0"
+.param dilaro_ctrl_standby_after_locked="+standby_after_locked=0"
+.param dilaro_ctrl_hold_max="+hold_max=-1"
+.param dilaro_ctrl_warm_settle="+warm_settle=-1"
 
-.subckt dilaro_ctrl vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob div_rst
+.subckt dilaro_ctrl vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst
 
 * input cells
 xin_clk clk_logic vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_1
@@ -96,10 +109,10 @@ xin_pd  pd_ok     vss vss vdd vdd pd_b  sky130_fd_sc_hd__buf_1
 * analog -> events -> Icarus -> events -> analog
 aadc   [clk_b fb_b rst_b pd_b] [d_clk d_fb d_rst d_pd] dilaro_ctrl_adc
 alogic [d_clk d_fb d_rst d_pd]
-+      [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_locked d_ref_oob d_div_rst]
++      [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_en_bias d_locked d_ref_oob d_div_rst]
 +      dilaro_ctrl_logic
-adac   [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_locked d_ref_oob d_div_rst]
-+      [b3_q b2_q b1_q b0_q acq_q preset_q sel26_q en_core_q en_cp_q locked_q ref_oob_q div_rst_q]
+adac   [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_en_bias d_locked d_ref_oob d_div_rst]
++      [b3_q b2_q b1_q b0_q acq_q preset_q sel26_q en_core_q en_cp_q en_bias_q locked_q ref_oob_q div_rst_q]
 +      dilaro_ctrl_dac
 
 * output cells
@@ -112,6 +125,7 @@ xout_preset  preset_q  vss vss vdd vdd preset  sky130_fd_sc_hd__buf_2
 xout_sel26   sel26_q   vss vss vdd vdd sel26   sky130_fd_sc_hd__buf_2
 xout_en_core en_core_q vss vss vdd vdd en_core sky130_fd_sc_hd__buf_2
 xout_en_cp   en_cp_q   vss vss vdd vdd en_cp   sky130_fd_sc_hd__buf_2
+xout_en_bias en_bias_q vss vss vdd vdd en_bias sky130_fd_sc_hd__buf_2
 xout_locked  locked_q  vss vss vdd vdd locked  sky130_fd_sc_hd__buf_2
 xout_ref_oob ref_oob_q vss vss vdd vdd ref_oob sky130_fd_sc_hd__buf_2
 xout_div_rst div_rst_q vss vss vdd vdd div_rst sky130_fd_sc_hd__buf_2
@@ -121,7 +135,8 @@ xout_div_rst div_rst_q vss vss vdd vdd div_rst sky130_fd_sc_hd__buf_2
 + sim_args=[{dilaro_ctrl_vvp} {dilaro_ctrl_band} {dilaro_ctrl_sel26} {dilaro_ctrl_hold}
 +           {dilaro_ctrl_gear_time} {dilaro_ctrl_lock_cfg} {dilaro_ctrl_settle} {dilaro_ctrl_min_dwell}
 +           {dilaro_ctrl_standby_on}
-+           {dilaro_ctrl_standby_off} {dilaro_ctrl_standby_ref}]
++           {dilaro_ctrl_standby_off} {dilaro_ctrl_standby_ref} {dilaro_ctrl_standby_after_locked}
++           {dilaro_ctrl_hold_max} {dilaro_ctrl_warm_settle}]
 .model dilaro_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=47p t_fall=47p
 
 .ends dilaro_ctrl

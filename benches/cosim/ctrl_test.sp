@@ -16,7 +16,7 @@ Dilaro ctrl co-simulation test: the whole logic (dilaro_ctrl) in Icarus under ng
 * Known answers (clk_logic edge numbers after rst_n rises: 12.8 ns is the 1st): the register driver's
 * CTRL write is sampled at the 3rd edge, E = 38.4 ns; then
 *   sel26 rises at E (CTRL's flop)                         38.4 ns
-*   en_core rises, div_rst falls at E+1                    51.2 ns
+*   en_core and en_bias rise, div_rst falls at E+1         51.2 ns
 *   en_cp rises and the band pins go 8 -> 11 at E+9        153.6 ns
 *   div_rst's pulse from E+11 to E+12                      179.2 to 192.0 ns
 *   preset falls and acq rises at E+13                     204.8 ns
@@ -28,7 +28,8 @@ Dilaro ctrl co-simulation test: the whole logic (dilaro_ctrl) in Icarus under ng
 *   to 86, locked at the next edge (87); acq stays 0       1113.6 ns
 * each plus the output path's delay (adc_bridge 53 ps on clk_logic, d_cosim 103 ps, dac_bridge 47 ps,
 * the kit buffer): an event counts as right within 1 ns after its edge. Before E the pins hold the
-* reset values (band 8, preset 1, enables 0, acq 0, locked 0, div_rst 1); ref_oob stays 0 throughout.
+* reset values (band 8, preset 1, enables 0, en_bias 0, acq 0, locked 0, div_rst 1); ref_oob stays 0
+* throughout, en_bias 1 from E+1 on.
 
 .include header.spice
 .include cells.spice
@@ -47,8 +48,8 @@ vfb fb_cnt 0 pulse(0 {vdd} {tclk/4} 50p 50p {tclk/2-50p} {tclk})
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 vpd pd_ok 0 pwl(0 0 592n 0 592.05n {vdd})
 
-xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp locked ref_oob div_rst
-+ dilaro_ctrl
+xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob
++ div_rst dilaro_ctrl
 
 * loads on the outputs: a few gate inputs and wire
 cb3 b3 0 20f
@@ -60,6 +61,7 @@ cpre preset 0 10f
 cs26 sel26 0 5f
 cenc en_core 0 10f
 cenp en_cp 0 10f
+cenb en_bias 0 10f
 clk locked 0 5f
 coob ref_oob 0 5f
 cdrst div_rst 0 10f
@@ -80,9 +82,12 @@ meas tran en_cp_30 find v(en_cp) at=30n
 meas tran acq_30 find v(acq) at=30n
 meas tran locked_30 find v(locked) at=30n
 meas tran div_rst_30 find v(div_rst) at=30n
+meas tran en_bias_30 find v(en_bias) at=30n
 * the start-up, in order
 meas tran t_sel26 when v(sel26)=$&vh rise=1 td=1n
 meas tran t_en_core when v(en_core)=$&vh rise=1 td=1n
+meas tran t_en_bias when v(en_bias)=$&vh rise=1 td=1n
+meas tran en_bias_min min v(en_bias) from=60n to=1170n
 meas tran t_en_cp when v(en_cp)=$&vh rise=1 td=1n
 meas tran t_b1 when v(b1)=$&vh rise=1 td=1n
 meas tran t_b0 when v(b0)=$&vh rise=1 td=1n
@@ -123,6 +128,9 @@ if t_sel26 < 38.4e-9 | t_sel26 > 39.4e-9
   let misses = misses + 1
 end
 if t_en_core < 51.2e-9 | t_en_core > 52.2e-9
+  let misses = misses + 1
+end
+if en_bias_30 > vh | t_en_bias < 51.2e-9 | t_en_bias > 52.2e-9 | en_bias_min < vh
   let misses = misses + 1
 end
 if t_en_cp < 153.6e-9 | t_en_cp > 154.6e-9

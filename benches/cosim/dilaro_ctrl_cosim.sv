@@ -8,9 +8,11 @@
 // benches/cosim/ctrl.inc.
 //
 //   din  = {clk_logic, fb_cnt, rst_n, pd_ok}
-//   dout = {band[3:0], acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst}
+//   dout = {band[3:0], acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst}
 // pd_ok is the lock detector's level (dilaro_lockdet in the analog top), div_rst the divider's reset
-// (1 while en_core = 0, and one clk_logic cycle ending one cycle before the preset's release).
+// (1 while en_core = 0, and one clk_logic cycle ending one cycle before the preset's release; on a
+// warm wake it falls one cycle before the warm loop), en_bias the bias core's and the pump's bias
+// lines' enable (1 but in OFF and cold standby; alone in warm standby).
 //
 // The register driver is bench code standing for the host, not part of the IP. It takes its settings
 // at run time as vvp plusargs: ngspice's ivlng passes every sim_args string after the .vvp's path to
@@ -26,14 +28,22 @@
 //   +settle=N       SETTLE (the lock's K), 0..255; -1 (the default) leaves its reset value
 //   +min_dwell=N    MIN_DWELL (the shortest acquisition dwell), 0..255; -1 (the default) leaves its
 //                   reset value
+//   +hold_max=N     HOLD_MAX (warm standby's longest stay, 256 cycles a unit; 0: every standby
+//                   cold), 0..255; -1 (the default) leaves its reset value (16)
+//   +warm_settle=N  WARM_SETTLE (the warm loop's lock count), 0..255; -1 (the default) leaves its
+//                   reset value (8)
 //   +standby_on_ns=T, +standby_off_ns=U   the standby pin (bench code standing for the host's pin):
 //                   1 from T to U ns, 0 otherwise; -1 (the default for both) keeps it at 0 throughout
 //   +standby_after_gear=0|1   1: T and U count from the logic's first gear change (acq's first fall
 //                   while locked) instead of from time 0; default 0
+//   +standby_after_locked=0|1 1: T and U count from the first rise of locked instead (with
+//                   hold_narrow, where acq never falls, the first lock is what a warm standby needs);
+//                   default 0; at most one of the two is 1
 // A missing +band, or a value out of range, stops the run with $fatal (no default band is guessed).
 // Writes, one a clk_logic cycle, driven just after a rising edge so that the next edge samples them:
 // CTRL (enable | band_force | sel26 | hold_narrow) at the 3rd rising edge after rst_n rises (the
-// logic's reset synchroniser lets go at the 2nd), then BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE, MIN_DWELL. CTRL
+// logic's reset synchroniser lets go at the 2nd), then BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE, MIN_DWELL,
+// HOLD_MAX, WARM_SETTLE (each but CTRL and BAND_SET only when given). CTRL
 // goes first to save cycles of transistor time: BAND_SET is read only at the end of the bias wait (8
 // cycles after enable), GEAR_TIME, LOCK_CFG and SETTLE only once the preset lets go (12 cycles after
 // it).
@@ -58,7 +68,7 @@
 `timescale 1ps / 1ps
 module dilaro_ctrl_cosim (
     input  logic [3:0]  din,
-    output logic [11:0] dout
+    output logic [12:0] dout
 );
 
     logic clk_logic, fb_cnt, rst_n, pd_ok;
@@ -69,9 +79,9 @@ module dilaro_ctrl_cosim (
 
     // ---------------- register driver (bench code: stands for the host) ----------------
     integer     arg_band, arg_sel26, arg_hold, arg_gear, arg_lock, arg_settle, arg_mindw;
-    integer     arg_sb_on, arg_sb_off, arg_sb_gear;
+    integer     arg_sb_on, arg_sb_off, arg_sb_gear, arg_sb_locked, arg_hold_max, arg_warm_settle;
     logic [7:0] ctrl_word;
-    string      gear_txt, lock_txt, settle_txt, mindw_txt;
+    string      gear_txt, lock_txt, settle_txt, mindw_txt, holdmax_txt, warmk_txt;
 
     initial begin
         if (!$value$plusargs("band=%d", arg_band))
@@ -87,6 +97,13 @@ module dilaro_ctrl_cosim (
         if (!$value$plusargs("standby_on_ns=%d", arg_sb_on))       arg_sb_on   = -1;
         if (!$value$plusargs("standby_off_ns=%d", arg_sb_off))     arg_sb_off  = -1;
         if (!$value$plusargs("standby_after_gear=%d", arg_sb_gear)) arg_sb_gear = 0;
+        if (!$value$plusargs("standby_after_locked=%d", arg_sb_locked)) arg_sb_locked = 0;
+        if (!$value$plusargs("hold_max=%d", arg_hold_max))         arg_hold_max = -1;
+        if (!$value$plusargs("warm_settle=%d", arg_warm_settle))   arg_warm_settle = -1;
+        if (arg_sb_locked < 0 || arg_sb_locked > 1 || (arg_sb_locked && arg_sb_gear))
+            $fatal(1, "dilaro_ctrl_cosim: +standby_after_locked takes 0 or 1, and not with +standby_after_gear=1");
+        if (arg_hold_max < -1 || arg_hold_max > 255 || arg_warm_settle < -1 || arg_warm_settle > 255)
+            $fatal(1, "dilaro_ctrl_cosim: +hold_max and +warm_settle take -1 (reset value) or 0..255");
         if (arg_sb_on < -1 || arg_sb_gear < 0 || arg_sb_gear > 1
             || (arg_sb_on >= 0 && arg_sb_off <= arg_sb_on) || (arg_sb_on < 0 && arg_sb_off != -1))
             $fatal(1, "dilaro_ctrl_cosim: +standby_on_ns=T +standby_off_ns=U need 0 <= T < U (or both -1), +standby_after_gear 0 or 1");
@@ -104,11 +121,16 @@ module dilaro_ctrl_cosim (
         if (arg_settle >= 0) settle_txt = $sformatf("%0d", arg_settle);
         mindw_txt = "reset value";
         if (arg_mindw >= 0) mindw_txt = $sformatf("%0d", arg_mindw);
-        $display("dilaro_ctrl_cosim: band_force, BAND_SET = %0d, sel26 = %0d, hold_narrow = %0d, GEAR_TIME %s, LOCK_CFG %s, SETTLE %s, MIN_DWELL %s",
-                 arg_band, arg_sel26, arg_hold, gear_txt, lock_txt, settle_txt, mindw_txt);
+        holdmax_txt = "reset value";
+        if (arg_hold_max >= 0) holdmax_txt = $sformatf("%0d", arg_hold_max);
+        warmk_txt = "reset value";
+        if (arg_warm_settle >= 0) warmk_txt = $sformatf("%0d", arg_warm_settle);
+        $display("dilaro_ctrl_cosim: band_force, BAND_SET = %0d, sel26 = %0d, hold_narrow = %0d, GEAR_TIME %s, LOCK_CFG %s, SETTLE %s, MIN_DWELL %s, HOLD_MAX %s, WARM_SETTLE %s",
+                 arg_band, arg_sel26, arg_hold, gear_txt, lock_txt, settle_txt, mindw_txt, holdmax_txt, warmk_txt);
         if (arg_sb_on >= 0)
             $display("dilaro_ctrl_cosim: standby pin 1 from %0d to %0d ns%s", arg_sb_on, arg_sb_off,
-                     arg_sb_gear ? " after the first gear change" : "");
+                     arg_sb_gear ? " after the first gear change"
+                                 : (arg_sb_locked ? " after the first rise of locked" : ""));
     end
 
     logic       reg_we;
@@ -134,6 +156,8 @@ module dilaro_ctrl_cosim (
                 4'd4: if (arg_lock >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd3; reg_wdata <= 8'(arg_lock); end
                 4'd5: if (arg_settle >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd6; reg_wdata <= 8'(arg_settle); end
                 4'd6: if (arg_mindw >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd8; reg_wdata <= 8'(arg_mindw); end
+                4'd7: if (arg_hold_max >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd9; reg_wdata <= 8'(arg_hold_max); end
+                4'd8: if (arg_warm_settle >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd10; reg_wdata <= 8'(arg_warm_settle); end
                 default: ;
             endcase
         end
@@ -141,12 +165,14 @@ module dilaro_ctrl_cosim (
 
     // ---------------- the logic ----------------
     logic [3:0] band;
-    logic       acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst;
+    logic       acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst;
 
     // ---------------- the standby pin (bench code: stands for the host's pin) ----------------
     logic standby_pin = 1'b0;
     logic gear_seen   = 1'b0;
     time  t_gear      = 0;
+    logic lock_seen   = 1'b0;
+    time  t_lock      = 0;
     time  sb_base;
 
     // the first gear change: acq falls while locked (acq also falls on entering standby, but locked
@@ -158,9 +184,17 @@ module dilaro_ctrl_cosim (
             if (arg_sb_on >= 0) $display("dilaro_ctrl_cosim: first gear change at %0t ps", $time);
         end
 
+    // the first rise of locked
+    always @(posedge locked)
+        if (!lock_seen) begin
+            lock_seen = 1'b1;
+            t_lock    = $time;
+            if (arg_sb_on >= 0) $display("dilaro_ctrl_cosim: first lock at %0t ps", $time);
+        end
+
     always @(negedge clk_logic) begin
-        if (arg_sb_on >= 0 && (!arg_sb_gear || gear_seen)) begin
-            sb_base = arg_sb_gear ? t_gear : 0;
+        if (arg_sb_on >= 0 && (!arg_sb_gear || gear_seen) && (!arg_sb_locked || lock_seen)) begin
+            sb_base = arg_sb_gear ? t_gear : (arg_sb_locked ? t_lock : 0);
             if (standby_pin !== (($time >= sb_base + arg_sb_on * 64'd1000)
                                  && ($time < sb_base + arg_sb_off * 64'd1000))) begin
                 standby_pin = !standby_pin;
@@ -173,9 +207,9 @@ module dilaro_ctrl_cosim (
         .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby_pin), .pd_ok (pd_ok),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
-        .en_cp (en_cp), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
+        .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
     );
 
-    assign dout = {band, acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst};
+    assign dout = {band, acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst};
 
 endmodule
