@@ -53,6 +53,13 @@ LOCK_CFG_RESET = 0x53
 GEAR_TIME_RESET = 64
 SETTLE_RESET = 38
 MIN_DWELL_RESET = 65
+# the warm standby's registers (the logic's warm lock rule; a stand-in until the logic's own version is
+# merged): WARM_SETTLE pd_ok cycles in a row for lock after a warm wake; HOLD_MAX the longest warm hold, in
+# units of 256 clk_logic cycles (16: 52.4 us), after which the wake is a cold one; WAKE_WAIT the wake's
+# clk_logic cycles from the oscillator's start to the loop's (en_cp)
+WARM_SETTLE_RESET = 8
+HOLD_MAX_RESET = 16
+WAKE_WAIT = 4
 DB3 = 20 * math.log10(math.sqrt(2))        # 3.0103 dB
 
 
@@ -795,16 +802,21 @@ class GearLogic:
         at the edge where to_cnt has reached 2^(t + 5) - 1 (edge 2^(t + 5) after the release without lock) and timeout_sticky
         (STATUS2[2]) is set; the logic then restarts from the search, which the twin does not follow
         (its flags stand as they were; lock_run and relock_run end the run there without lock).
+    Warm wake (warm=True, the wake from a warm standby): acq = 0 from the first cycle (the tracking
+      gear that standby kept); locked rises at the edge after one where settle >= warm_settle (0 acts
+      as 1), without coherence or MIN_DWELL; a loss (as above) ends the warm rule: from then on the
+      ordinary rule runs (acquisition again). A minimal stand-in for the logic's warm rule.
     step()/cycle() return (acq, locked) as they stand after the edge.
     """
 
     SETTLE_MAX = 255
 
     def __init__(self, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, settle=SETTLE_RESET,
-                 min_dwell=MIN_DWELL_RESET):
+                 min_dwell=MIN_DWELL_RESET, warm=False, warm_settle=WARM_SETTLE_RESET):
         lock_cfg, gear_time, settle, min_dwell = int(lock_cfg), int(gear_time), int(settle), int(min_dwell)
+        warm_settle = int(warm_settle)
         for name, x in (("LOCK_CFG", lock_cfg), ("GEAR_TIME", gear_time), ("SETTLE", settle),
-                        ("MIN_DWELL", min_dwell)):
+                        ("MIN_DWELL", min_dwell), ("WARM_SETTLE", warm_settle)):
             if not 0 <= x <= 255:
                 raise ModelError(f"{name} is an 8-bit register, got {x}")
         self.k = lock_cfg & 0xF
@@ -826,6 +838,9 @@ class GearLogic:
         self.coherent, self.locked, self.lol, self.settle = False, False, False, 0
         # dilaro_gear's flops
         self.track, self.dwell, self._acq = False, 0, True
+        self.warm, self.warm_settle_k = bool(warm), max(1, warm_settle)
+        if self.warm:
+            self._acq = False
 
     @property
     def acq(self):
@@ -836,7 +851,9 @@ class GearLogic:
         self.cycles += 1
         # ---- dilaro_gear: from the lock's flops as they stand before this edge ----
         dwell_next = min(self.dwell + 1, 255)
-        if self.lol or not self.coherent:
+        if self.warm and not self.lol:
+            track_next = True
+        elif self.lol or not self.coherent:
             track_next = False
         elif self.track or self.locked:
             track_next = True
@@ -862,7 +879,10 @@ class GearLogic:
         else:
             win_cyc, all_one = self.win_cyc + 1, ones
         settle = min(self.settle + 1, self.SETTLE_MAX) if (ok and d == 1) else 0
-        lock_now = self.coherent and self.settle >= self.settle_k and self.to_cnt >= self.min_dwell
+        if self.warm:
+            lock_now = self.settle >= self.warm_settle_k
+        else:
+            lock_now = self.coherent and self.settle >= self.settle_k and self.to_cnt >= self.min_dwell
         if lock_now:
             locked = True
         # the acquisition time-out
@@ -875,6 +895,7 @@ class GearLogic:
             coherent = locked = primed = good_once = False
             settle = 0
             self.lol_sticky = True
+            self.warm = False
         self.win_cyc, self.all_one, self.primed, self.good_once = win_cyc, all_one, primed, good_once
         self.coherent, self.locked, self.lol, self.settle = coherent, locked, lose, settle
         self.track, self.dwell, self._acq = track_next, dwell, acq

@@ -390,6 +390,43 @@ def test_hold_narrow_keeps_acq_at_zero():
     assert not acq.any() and locked.any()
 
 
+
+def test_the_warm_rule_tracks_from_the_first_edge_and_locks_after_warm_settle_alone():
+    # no coherence (it would come after step 23) and no MIN_DWELL (65): settle reaches 8 after step
+    # 7, locked at step 8; acq 0 before the first step and at every step
+    g = GearLogic(0x03, 64, settle=38, min_dwell=65, warm=True, warm_settle=8)
+    assert not g.acq
+    acq, locked = g.run(ONES[:40], OKS[:40])
+    assert not acq.any() and first(locked) == 8
+    _, locked = GearLogic(0x03, 64, warm=True, warm_settle=20).run(ONES[:40], OKS[:40])
+    assert first(locked) == 20
+    # 7 in a row never lock, and a d other than 1 breaks the run as pd_ok = 0 does
+    short = ([True] * 7 + [False]) * 5
+    acq, locked = GearLogic(warm=True, warm_settle=8).run(ONES[:40], short)
+    assert not locked.any() and not acq.any()
+    ds = [1] * 40
+    ds[4] = 2
+    _, locked = GearLogic(warm=True, warm_settle=8).run(ds, OKS[:40])
+    assert first(locked) == 13
+    # WARM_SETTLE 0 acts as 1; an 8-bit register
+    _, locked = GearLogic(warm=True, warm_settle=0).run(ONES[:10], OKS[:10])
+    assert first(locked) == 1
+    assert model.WARM_SETTLE_RESET == 8 and model.HOLD_MAX_RESET == 16 and model.WAKE_WAIT == 4
+    with pytest.raises(ModelError, match="WARM_SETTLE"):
+        GearLogic(warm=True, warm_settle=256)
+
+
+def test_a_loss_ends_the_warm_rule_and_returns_to_acquisition():
+    # coherent after step 23, window 48..55 bad: lol at 55, acq back at 56, the ordinary rule after
+    ds = list(ONES)
+    ds[50] = 0
+    g = GearLogic(0x03, 64, settle=30, min_dwell=0, warm=True, warm_settle=8)
+    acq, locked = g.run(ds, OKS)
+    assert first(locked) == 8 and locked[54] and not locked[55]
+    assert not acq[:56].any() and acq[56] and g.lol_sticky and not g.warm
+    # as in the ordinary rule's test: coherent after 79, SETTLE 30 from 56: locked at 86, the gear 87
+    assert first(locked[56:]) + 56 == 86 and first(~acq[56:]) + 56 == 87
+
 def _timeouts(logic, ds, oks):
     """The twin's steps at which timeout pulsed."""
     out = []
