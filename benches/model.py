@@ -58,14 +58,28 @@ the divider's deck, build/runs/mdlcut-before-slow).
    The figures are the sampled loop's (the pump acts once a reference period), the continuous ones
    are printed beside them (prefix ct_), and each N's own figures too.
 4. Standby and the fallback (model, standby_and_fallback()):
-       relock_time_us            relock from standby with the kept band (dilaro.model.relock_run): the
-                                 wake's 16 clk_logic edges to the preset's release (204.8 ns, the pin
+       relock_time_us            relock from a warm standby (dilaro.model.warm_relock_run): locked in the
+                                 tracking gear (the lock_time start, +1 %), a 10 us standby in which the
+                                 filter floats (its leak and the entry's step), the wake (the divider
+                                 released 80.0 ns after the pin's fall, the pin falling just after a
+                                 clk_logic edge, its first fb edge wake_error_s from the reference, the
+                                 filter moved by the oscillator's restart; the pump on at 89.6 ns) straight
+                                 into the tracking gear by the warm lock rule, timed from the pin's fall
+                                 to within 10 ps and staying, not before locked rises; the worst of N = 25
+                                 and 26. The transistors' figures (hold_leak_a, entry_dv_v, wake_dv_*_v,
+                                 wake_error_s) are 0 where the parameters lack them, with a note.
+                                 Beside it: its parts per N, and relock_warm_residual_worst_us, the same
+                                 over residuals of 0, +-50 and +-110 ps in place of wake_error_s
+       cold_relock_time_us       relock after a cold standby (the hold expired: dilaro.model.relock_run):
+                                 the wake's 16 clk_logic edges to the preset's release (204.8 ns, the pin
                                  falling just after an edge), then from every filter node at vpreset
                                  (what the preset holds through standby and the wake's waits) in the
                                  kept band, through the gear change, to within 10 ps; the worst of
                                  N = 25 and 26 and of four fb phases at the release; registers at reset
-                                 (relock_time_gear16_us: the same with GEAR_TIME = 16)
+                                 (cold_relock_time_gear16_us: the same with GEAR_TIME = 16)
        fallback_lock_time_us     the lock_time start with hold_narrow set (the tracking gear only)
+   With --params FILE the bench runs steps 3 and 4 alone on a saved parameter dictionary (no block runs;
+   the figures of steps 2, power and jitter are not printed).
 5. Jitter (an estimate from simulated sensitivities and device noise, dilaro.jitter and dilaro.isf;
    noise_figures()): .noise of the pump, its bias block and the filter at each N's lock point
    (benches/blocks/noise_loop.sp), the reference path's edge noise (noise_ref.sp), the oscillator's
@@ -99,7 +113,8 @@ from dilaro import bandsearch, blocks, model, spice, vco  # noqa: E402
 
 FREF = 156.25e6
 NS = (25, 26)
-RELOCK_PHASES = (0.0, 0.25, 0.5, 0.75)   # the fb phase at the preset's release, in fb periods
+RELOCK_PHASES = (0.0, 0.25, 0.5, 0.75)   # the fb phase at the preset's release, in fb periods (cold)
+WARM_RESIDUALS_PS = (0.0, 50.0, -50.0, 110.0, -110.0)   # fb - ref at the first edge after the warm wake's release
 
 
 def farthest(values, nominal):
@@ -117,24 +132,46 @@ def worst_time(label, times):
 
 
 def standby_and_fallback(params, picked):
-    """Relock from standby with the kept band (model.relock_run, at the release every filter node at
-    vpreset, the fb phase at RELOCK_PHASES of a period; the worst of those and of N = 25 and 26) at the
-    registers' reset values, and again with GEAR_TIME = 16 (a register value, 205 ns); the fallback's
-    lock time (model.lock_run with hold_narrow: the tracking gear only, the lock_time start, +1 % and
-    -1 %, N = 25 and 26)."""
-    relock, relock16, fallback = [], [], []
+    """Relock from a warm standby (model.warm_relock_run from the locked tracking gear of the lock_time
+    start at +1 %, a standby of model.STANDBY_S, the residual phase wake_error_s; the worst of N = 25 and
+    26; again over WARM_RESIDUALS_PS in its place); the cold relock (model.relock_run, at the release
+    every filter node at vpreset, the fb phase at RELOCK_PHASES of a period; the worst of those and of
+    N = 25 and 26) at the registers' reset values, and again with GEAR_TIME = 16 (a register value,
+    205 ns); the fallback's lock time (model.lock_run with hold_narrow: the tracking gear only, the
+    lock_time start, +1 % and -1 %, N = 25 and 26)."""
+    for key in params.warm_defaulted:
+        print(f"note: warm standby: parameter {key} is not in the parameters (no block run of it here): 0 used")
+    warm, sweep, cold, cold16, fallback = [], [], [], [], []
     for n in NS:
         band = picked[n]
+        start = model.lock_run(params, band, n, 0.01)
+        run = model.warm_relock_run(params, band, n, start=start)
+        warm.append(run["relock_time_s"])
+        if math.isfinite(run["relock_time_s"]):
+            print(f"relock_warm_n{n}_us = {run['relock_time_s'] * 1e6:.4g}")
+            print(f"relock_warm_release_to_relock_n{n}_us = {run['release_to_relock_s'] * 1e6:.4g}")
+            print(f"relock_warm_locked_minus_settled_n{n}_us = {run['locked_after_settled_s'] * 1e6:.4g}")
+        else:
+            print(f"note: relock_warm n{n}: no relock within the model's run")
+        sweep += [model.warm_relock_run(params, band, n, r * 1e-12, start=start)["relock_time_s"]
+                  for r in WARM_RESIDUALS_PS]
         for phase in RELOCK_PHASES:
-            run = model.relock_run(params, band, n, phase)
-            relock.append(run["relock_time_s"])
-            relock16.append(model.relock_run(params, band, n, phase, gear_time=16)["relock_time_s"])
-        print(f"relock_f_release_n{n}_pct = {(run['f_release_hz'] / (n * FREF) - 1) * 100:.4g}")
+            cold_run = model.relock_run(params, band, n, phase)
+            cold.append(cold_run["relock_time_s"])
+            cold16.append(model.relock_run(params, band, n, phase, gear_time=16)["relock_time_s"])
+        print(f"cold_relock_f_release_n{n}_pct = {(cold_run['f_release_hz'] / (n * FREF) - 1) * 100:.4g}")
         for offset in (+0.01, -0.01):
             fallback.append(model.lock_run(params, band, n, offset, hold_narrow=True)["lock_time_s"])
-    print(f"relock_wake_to_release_us = {model.WAKE_EDGES * 2 / FREF * 1e6:.4g}")
-    worst_time("relock_time_us", relock)
-    worst_time("relock_time_gear16_us", relock16)
+    t_wake, t_release, t_en_cp = model.warm_wake_times(params.fref)
+    print(f"note: warm wake (model): the pin's fall to WAKE {t_wake * 1e9:.4g} ns (the pin falling just after a "
+          f"clk_logic edge), to the divider's release {t_release * 1e9:.4g} ns, to en_cp {t_en_cp * 1e9:.4g} ns")
+    print(f"relock_warm_wake_to_release_us = {t_release * 1e6:.4g}")
+    print(f"relock_warm_residual_ps = {params.warm['wake_error_s'] * 1e12:.4g}")
+    worst_time("relock_time_us", warm)
+    worst_time("relock_warm_residual_worst_us", sweep)
+    print(f"cold_relock_wake_to_release_us = {model.WAKE_EDGES * 2 / FREF * 1e6:.4g}")
+    worst_time("cold_relock_time_us", cold)
+    worst_time("cold_relock_time_gear16_us", cold16)
     worst_time("fallback_lock_time_us", fallback)
 
 
@@ -243,8 +280,19 @@ def main(argv=None):
     parser.add_argument("--parallel", type=int, default=1,
                         help="ngspice runs at once (default 1: signoff runs the benches side by side)")
     parser.add_argument("--json", default=None, help="also write the parameter dictionary here")
+    parser.add_argument("--params", default=None,
+                        help="a saved parameter dictionary (JSON): steps 3 and 4 alone on it, no block runs")
     args = parser.parse_args(argv)
     started = time.time()
+    if args.params:
+        params = model.load_params(args.params)
+        print(f"note: model steps 3 and 4 alone on the saved parameters {args.params} (corner {params.corner}): "
+              f"no block runs; range, power and jitter not printed")
+        whole = sorted(b for b, t in params.tables.items() if len(t["v"]) > 2)
+        picked, ct = model_figures(params, whole)
+        standby_and_fallback(params, picked)
+        print(f"note: model bench took {time.time() - started:.0f} s")
+        return
     name, corner = spice.corner_from_env(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"model-{name}")
     spice.prepare(folder, corner)
@@ -264,13 +312,24 @@ def main(argv=None):
     print(f"fmax_ghz = {vco.fmax(table) / 1e9:.5g}")
     print(f"band_overlap_min_pct = {vco.band_overlap_min_pct(table):.4g}")
     print(f"vpreset_v = {params.vpreset:.5g}")
+    picked, ct = model_figures(params, info["table_whole_bands"])
+    standby_and_fallback(params, picked)
+    power_figures(params, picked, info, folder / "power", name)
+    noise_figures(params, picked, folder / "noise", name, args.parallel,
+                  {n: bw for n, (bw, _) in zip(NS, ct["track"])})
+    print(f"note: model bench took {time.time() - started:.0f} s")
 
+
+def model_figures(params, whole_bands):
+    """Step 3: the bands that the search picks at each N (whose trials must be among whole_bands, the
+    bands with a whole oscillator table), the linear figures and the lock time; returns (picked,
+    {gear: [(continuous bandwidth, peaking) per N]})."""
     track, acq, track_pk, acq_pk, ct = [], [], [], [], {}
     picked = {}
     for n in NS:
         f_at = {b: model.f_at(params, b, params.vpreset) for b in params.tables}
         band, _, trials = bandsearch.sar(lambda codes: {c: f_at[c] for c in codes}, n * FREF)
-        lacking = sorted(({t[0] for t in trials} | {band}) - set(info["table_whole_bands"]))
+        lacking = sorted(({t[0] for t in trials} | {band}) - set(whole_bands))
         if lacking:
             raise ValueError(f"the band search at N = {n} read band(s) {lacking}, which were run at their ends only")
         picked[n] = band
@@ -318,17 +377,12 @@ def main(argv=None):
         print(f"lock_time_us = {worst * 1e6:.4g}")
     else:
         print("note: lock_time_us: not printed: at least one start did not lock within the model's run")
-
-    standby_and_fallback(params, picked)
-    power_figures(params, picked, info, folder / "power", name)
-    noise_figures(params, picked, folder / "noise", name, args.parallel,
-                  {n: bw for n, (bw, _) in zip(NS, ct["track"])})
-    print(f"note: model bench took {time.time() - started:.0f} s")
+    return picked, ct
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, ValueError) as error:
+    except (spice.SimError, ValueError) as error:           # ModelError is a ValueError
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

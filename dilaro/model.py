@@ -28,12 +28,13 @@ phase_margin_deg = 180 + arg G there, wrapped into (-180, 180]; bw_3db_hz the fi
 The sampled figures (prefix sampled_) are looked for below fref/2 only; one that has no crossing
 there is nan.
 
-The time-domain loop (class Loop) and the lock/gear rule (class GearLogic) are described where they
-are defined.
+The time-domain loop (class Loop), the lock/gear rule (class GearLogic), the cold relock (relock_run)
+and the warm standby's relock (warm_relock_run) are described where they are defined.
 """
 
 import argparse
 import bisect
+import copy
 import json
 import math
 import sys
@@ -72,6 +73,13 @@ class ModelError(ValueError):
 # ---------------------------------------------------------------------------------------------------
 
 POSITIVE = ("vdd", "fref", "vpreset", "pfd_reset_s", "r_track", "r_acq", "c1", "c2", "r3", "c3", "c_var")
+# the warm standby's figures from the transistors (block runs), optional, 0 when absent (warm_relock_run):
+#   hold_leak_a      the net current onto the held filter in standby (A, positive charges the nodes up)
+#   entry_dv_v       the step of the held voltage that the standby's entry leaves (V, every node alike)
+#   wake_dv_c1_v, wake_dv_vctrl_v, wake_dv_vc3_v   each node's deviation from its held value at the
+#                    divider's release, which the oscillator's restart leaves (V)
+#   wake_error_s     fb - ref at the first reference edge after the divider's release (s)
+WARM_KEYS = ("hold_leak_a", "entry_dv_v", "wake_dv_c1_v", "wake_dv_vctrl_v", "wake_dv_vc3_v", "wake_error_s")
 
 
 @dataclass
@@ -99,6 +107,8 @@ class Params:
     lockdet_lo_s: float = None   # the lock detector's window, fb - ref (s): pd_ok = 1 inside (lo, hi);
     lockdet_hi_s: float = None   # None when absent (the lock rule's runs then refuse: lockdet_window())
     lockdet_cycles: int = 1      # reference cycles the detector judges before each clk_logic edge (1 or 2)
+    warm: dict = field(default_factory=dict)          # WARM_KEYS -> value (0.0 for a key absent)
+    warm_defaulted: tuple = ()                         # the WARM_KEYS that were absent (0.0 used)
     extra: dict = field(default_factory=dict)
     _osc: dict = field(default_factory=dict, repr=False, compare=False)
 
@@ -114,6 +124,7 @@ class Params:
         if self.kpd is not None:
             d["kpd"] = dict(self.kpd)
         d["tables"] = {str(b): {k: list(map(float, t[k])) for k in ("v", "f")} for b, t in self.tables.items()}
+        d.update({k: v for k, v in self.warm.items() if k not in self.warm_defaulted})
         return d
 
 
@@ -163,7 +174,9 @@ def load_params(source):
     refuse without it, naming the missing keys: lockdet_window()); the phase-step comparison
     (step_response, tracking gear only) and the linear figures do not. An edge that is given is checked
     all the same: lo < 0, hi > 0 (and lo < 0 < hi with both). lockdet_cycles (1 or 2: the reference
-    cycles it judges before each clk_logic edge) is optional, 1 when absent. Keys outside the
+    cycles it judges before each clk_logic edge) is optional, 1 when absent. The warm standby's keys
+    (WARM_KEYS) are optional: an absent one (or None) is 0.0 and named in .warm_defaulted; one given
+    must be a finite number, and wake_error_s must lie within half a reference period. Keys outside the
     dictionary are kept in .extra.
     """
     if isinstance(source, Params):
@@ -213,12 +226,21 @@ def load_params(source):
     cycles = d.get("lockdet_cycles", 1)
     if cycles not in (1, 2) or isinstance(cycles, bool):
         raise ModelError(f"parameter lockdet_cycles must be 1 or 2, got {cycles!r}")
-    known = set(POSITIVE) | {"corner", "icp", "leak", "offset_s", "q_gear", "tables", "div_delay_s", "kpd",
+    warm, defaulted = {}, []
+    for k in WARM_KEYS:
+        if d.get(k) is None:
+            warm[k] = 0.0
+            defaulted.append(k)
+        else:
+            warm[k] = _num(d, k, "", False)
+    if abs(warm["wake_error_s"]) >= 0.5 / vals["fref"]:
+        raise ModelError(f"parameter wake_error_s = {warm['wake_error_s']:g} s lies beyond half a reference period")
+    known = set(POSITIVE) | set(WARM_KEYS) | {"corner", "icp", "leak", "offset_s", "q_gear", "tables", "div_delay_s", "kpd",
                              "lockdet_lo_s", "lockdet_hi_s", "lockdet_cycles"}
     return Params(corner=str(d.get("corner", "")), icp=icp, leak=leak, offset_s=offset, q_gear=q_gear,
                   tables=dict(sorted(tables.items())), div_delay_s=div_delay, kpd=kpd,
                   lockdet_lo_s=lo, lockdet_hi_s=hi, lockdet_cycles=int(cycles),
-                  extra={k: v for k, v in d.items() if k not in known}, **vals)
+                  warm=warm, warm_defaulted=tuple(defaulted), extra={k: v for k, v in d.items() if k not in known}, **vals)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -991,15 +1013,19 @@ def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GE
     return run
 
 
-def _closed_run(p, loop, logic, t_clk, t_min, t_after, t_max, tol_s):
-    """The loop closed through the GearLogic twin from clk_logic's edge t_clk on (lock_run, relock_run):
-    at each edge the loop runs to it with the gear the logic set, then the twin takes that cycle's fb
-    edges and the lock detector's pin at the edge."""
+def _closed_run(p, loop, logic, t_clk, t_min, t_after, t_max, tol_s, pump_from=None):
+    """The loop closed through the GearLogic twin from clk_logic's edge t_clk on (lock_run, relock_run,
+    warm_relock_run): at each edge the loop runs to it with the gear the logic set, then the twin takes
+    that cycle's fb edges and the lock detector's pin at the edge. The pump is on throughout, or, with
+    pump_from, from that time on (the intervals ending at or before it run with en_cp off). The returned
+    dict holds the loop itself ("loop") and the first reference edge of the final in-tolerance stretch
+    ("t_settled_s", inf without one)."""
     lo_s, hi_s, cycles = lockdet_window(p)
     acq, t_gear, t_lock, t_end = logic.acq, None, None, t_min
     acqs, lockeds, clks, oks = [], [], [], []
     while t_clk <= t_end:
-        fbs = loop.advance(t_clk, acq=acq, en_cp=True, preset=False)
+        en_cp = pump_from is None or t_clk > pump_from
+        fbs = loop.advance(t_clk, acq=acq, en_cp=en_cp, preset=False)
         ok = lockdet_ok(loop._ref, loop._fb, t_clk, lo_s, hi_s, cycles)
         acq, locked = logic.cycle(fbs, ok)
         clks.append(t_clk)
@@ -1020,11 +1046,13 @@ def _closed_run(p, loop, logic, t_clk, t_min, t_after, t_max, tol_s):
     settled = float(np.mean(err[-20:]))
     bad = np.nonzero(np.abs(err - settled) > tol_s)[0]
     first_good = 0 if len(bad) == 0 else bad[-1] + 1
-    lock = math.inf
-    if (t_gear is not None and not logic.timeout_sticky and first_good < len(t_ref)
-            and t_ref[-1] - t_ref[first_good] >= t_after / 2):
-        lock = max(float(t_ref[first_good]), t_gear)
+    lock = t_settled = math.inf
+    if first_good < len(t_ref) and t_ref[-1] - t_ref[first_good] >= t_after / 2:
+        t_settled = float(t_ref[first_good])
+    if t_gear is not None and not logic.timeout_sticky and math.isfinite(t_settled):
+        lock = max(t_settled, t_gear)
     return {"lock_time_s": lock, "t_gear_s": t_gear, "t_locked_s": t_lock, "settled_s": settled,
+            "t_settled_s": t_settled, "loop": loop,
             "t_ref": t_ref, "errors": err, "vctrl": loop.vctrl[:len(t_ref)], "t_clk": np.array(clks),
             "acq": np.array(acqs), "locked": np.array(lockeds), "pd_ok": np.array(oks),
             "lol_sticky": logic.lol_sticky, "timed_out": logic.timeout_sticky}
@@ -1042,7 +1070,8 @@ WAKE_EDGES = WAKE_EDGES_TO_EN_CORE + BIAS_WAIT + PUMP_WAIT
 
 def relock_run(params, band, n, phase0=0.0, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, tol_s=10e-12,
                t_min=3e-6, t_after=1.5e-6, t_max=10e-6, settle=SETTLE_RESET, min_dwell=MIN_DWELL_RESET, **loop_kw):
-    """Relock from standby with the kept band code.
+    """Relock from a cold standby with the kept band code (the warm hold expired, HOLD_MAX: the cold
+    relock; warm_relock_run is the warm one).
 
     In standby and through the wake's bias and pump waits the preset holds the filter's C1 and C2 at
     the bias block's preset voltage (C3 follows through R3, so the standby's length does not matter
@@ -1071,6 +1100,159 @@ def relock_run(params, band, n, phase0=0.0, lock_cfg=LOCK_CFG_RESET, gear_time=G
     run["relock_time_s"] = run["t_wake_s"] + run["lock_time_s"]
     run["f_release_hz"] = f_at(p, band, p.vpreset)
     return run
+
+
+# The warm standby as the logic runs it (states HOLD and WAKE), in clk_logic cycles (2 / fref, 12.8 ns):
+# standby is entered from the locked tracking gear; in HOLD the pump is off, the preset open, the gear
+# tracking, the oscillator and the divider stopped (the divider in reset): the filter floats. The pin's
+# fall reaches the logic through two synchroniser flops and the sleep flop, so WAKE starts at the 3rd
+# clk_logic rising edge after it (WARM_SYNC_CYCLES whole cycles when the pin falls just after an edge,
+# the longest case, used here). WAKE lasts WAKE_WAIT cycles with the oscillator on; the divider's reset
+# falls one cycle before LOOP and is retimed onto the next reference rising edge (half a reference
+# period later), where the divider starts; en_cp rises with LOOP (edge E), after the PFD has seen the
+# first fb edge; the loop then runs in the tracking gear by the warm lock rule (GearLogic, warm=True).
+WARM_SYNC_CYCLES = 3
+STANDBY_S = 10e-6
+
+
+def warm_wake_times(fref):
+    """(t_wake, t_release, t_en_cp): WAKE's first edge, the divider's release and LOOP's edge E (en_cp
+    rising), in s from the standby pin's fall, the longest case:
+        t_wake = WARM_SYNC_CYCLES Tclk,  t_release = t_wake + (WAKE_WAIT - 1) Tclk + Tref / 2,
+        t_en_cp = t_wake + WAKE_WAIT Tclk               (Tclk = 2 Tref; 38.4, 80.0 and 89.6 ns)."""
+    t_clk = 2 / fref
+    t_wake = WARM_SYNC_CYCLES * t_clk
+    return t_wake, t_wake + (WAKE_WAIT - 1) * t_clk + 0.5 / fref, t_wake + WAKE_WAIT * t_clk
+
+
+def hold_max_s(fref, hold_max=HOLD_MAX_RESET):
+    """The longest warm hold (s): HOLD_MAX units of 256 clk_logic cycles (16: 52.4 us)."""
+    return hold_max * 256 * 2 / fref
+
+
+def warm_hold(params, loop, t_float):
+    """The filter at the divider's release after a warm standby, from the locked loop `loop` (changed:
+    it runs on through the hold). [v_C1, v_ctrl, v_c3] (V):
+      the float: Loop.advance over t_float with the oscillator off, the pump off and the preset open
+        (no current: the filter's solution is exact over any step, so the idle step is the whole float
+        and only the reference's edges cut it, about 1600 steps for 10 us);
+      the leak, spread over the nodes in proportion to their capacitance (every node moves alike, by
+        hold_leak_a t_float / (C1 + C2 + C3 + c_var): such a common shift drives no current through R
+        or R3, so it adds exactly to the float's solution), and the entry's step entry_dv_v on every
+        node alike;
+      the oscillator's restart: each node moved by its wake_dv_*_v."""
+    p = load_params(params)
+    w = p.warm
+    loop.max_idle = max(loop.max_idle, t_float)
+    loop.advance(loop.t + t_float, acq=False, en_cp=False, preset=False, osc_on=False)
+    shift = w["entry_dv_v"] + w["hold_leak_a"] * t_float / (p.c1 + p.c2 + p.c3 + p.c_var)
+    return [loop.x[0] + shift + w["wake_dv_c1_v"], loop.x[1] + shift + w["wake_dv_vctrl_v"],
+            loop.x[2] + shift + w["wake_dv_vc3_v"]]
+
+
+def wake_loop(params, band, n, x, residual_s, acq=False, **loop_kw):
+    """The loop at the divider's release (t = 0, a reference rising edge), the pump off: the filter at x
+    ([v_C1, v_ctrl, v_c3]), the PFD's UP flag set (the reference's edges through standby with the
+    divider stopped; the first fb edge clears it, and the PFD is clear by edge E for any residual
+    within half a period, since its reset, pfd_reset_s, outlasts an fb lead of a few hundred ps), and
+    the divider's phase such that the first fb edge comes residual_s after the first reference edge
+    (1 / fref + residual_s; found by Newton on a copy of the loop run to that edge)."""
+    p = load_params(params)
+    loop = Loop(p, band, n, x[1], acq=acq, en_cp=False, preset=False, **loop_kw)
+    loop.x = [float(v) for v in x]
+    loop.up = True
+    target = 1 / p.fref + residual_s
+    f0 = f_at(p, band, loop.x[2])
+    loop.phi = n - f0 * target
+    for _ in range(20):
+        trial = copy.deepcopy(loop)
+        fbs = trial.advance(target + 0.25 / p.fref, en_cp=False)
+        miss = (fbs[0] if len(fbs) else trial.t + (n - trial.phi) / f0) - target
+        if abs(miss) < 1e-16:
+            return loop
+        loop.phi += f0 * miss
+    raise ModelError(f"wake_loop: the first fb edge could not be placed {residual_s:g} s from the reference")
+
+
+class _DwellThenTrack:
+    """The model's alternative to the warm rule, for the choice of the wake's gear (not the logic): the
+    warm rule (GearLogic, warm=True) with the acquisition gear forced for the first `cycles` clk_logic
+    cycles of LOOP (acq = 1 through the intervals after the twin's steps 1..cycles, 0 from step
+    cycles + 1 on, where the gear switch's charge lands), and locked not before that step."""
+
+    def __init__(self, logic, cycles):
+        self.logic, self.cycles, self.steps = logic, int(cycles), 0
+
+    def __getattr__(self, name):
+        return getattr(self.logic, name)
+
+    @property
+    def acq(self):
+        return self.steps <= self.cycles
+
+    def cycle(self, fb_edges, pd_ok):
+        _, locked = self.logic.cycle(fb_edges, pd_ok)
+        self.steps += 1
+        return self.acq, locked and self.steps > self.cycles
+
+
+def warm_relock_run(params, band, n, residual_s=None, dwell=0, standby_s=STANDBY_S, start=None,
+                    lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, tol_s=10e-12, t_min=3e-6, t_after=1.5e-6,
+                    t_max=10e-6, settle=SETTLE_RESET, min_dwell=MIN_DWELL_RESET, warm_settle=WARM_SETTLE_RESET,
+                    hold_max=HOLD_MAX_RESET, **loop_kw):
+    """Relock from a warm standby: lock, a standby that keeps the filter, the wake, relock.
+
+    The lock: lock_run (+1 % start) to its end, the locked tracking gear settled (or `start`, a
+    lock_run result to start from: its loop is copied, not changed). The standby: the pin rises at the
+    lock run's end and falls standby_s later; the filter floats from the pin's rise to the divider's
+    release (standby_s + t_release: the entry's synchroniser delay, like the wake's, is taken as part of
+    the float), with the leak and the entry's step, and at the release each node is moved by the
+    oscillator's restart (warm_hold()). The wake (warm_wake_times(), from the pin's fall): the divider
+    starts at t_release with its first fb edge residual_s after the first reference edge (default: the
+    parameters' wake_error_s; wake_loop()); the pump comes on at edge E; the twin runs from edge E on by
+    the warm rule (GearLogic warm=True, WARM_SETTLE = warm_settle), its pipelines empty at E (no fb
+    edge and no pd_ok before it); with dwell > 0, the acquisition gear for the first `dwell` cycles
+    instead (_DwellThenTrack, a study of the model, not the logic).
+
+    relock_time_s = t_release + the time from the release to the first reference edge from which the
+    error stays within tol_s of its settled value (the mean of the run's last 20 errors) to the end of
+    the run (at least t_min from the release, t_after after the gear, as lock_run), and not before
+    locked rises (nor the dwell's gear change); inf without. A standby longer than the warm hold's
+    limit (hold_max_s()) is a cold wake (relock_run): ModelError. The parameters must hold the lock
+    detector's window (lockdet_window()).
+    """
+    p = load_params(params)
+    lockdet_window(p)
+    if not 0 < standby_s <= hold_max_s(p.fref, hold_max):
+        raise ModelError(f"a standby of {standby_s * 1e6:.4g} us is not a warm one (0 to HOLD_MAX "
+                         f"{hold_max_s(p.fref, hold_max) * 1e6:.4g} us); beyond it the wake is cold (relock_run)")
+    residual = p.warm["wake_error_s"] if residual_s is None else float(residual_s)
+    if not abs(residual) < 0.5 / p.fref:
+        raise ModelError(f"residual_s = {residual:g} s lies beyond half a reference period")
+    if start is None:
+        start = lock_run(p, band, n, 0.01, lock_cfg=lock_cfg, gear_time=gear_time, tol_s=tol_s, settle=settle,
+                         min_dwell=min_dwell, **loop_kw)
+    out = {"t_wake_s": None, "t_release_s": None, "t_en_cp_s": None, "residual_s": residual,
+           "start_lock_time_s": start["lock_time_s"], "relock_time_s": math.inf}
+    t_wake, t_release, t_en_cp = warm_wake_times(p.fref)
+    out.update(t_wake_s=t_wake, t_release_s=t_release, t_en_cp_s=t_en_cp)
+    if not (math.isfinite(start["lock_time_s"]) and start["locked"][-1] and not start["acq"][-1]):
+        return out                     # no locked tracking gear to enter standby from
+    held = copy.deepcopy(start["loop"])
+    x = warm_hold(p, held, standby_s + t_release)
+    loop = wake_loop(p, band, n, x, residual, acq=dwell > 0, **loop_kw)
+    logic = GearLogic(lock_cfg, gear_time, False, settle, min_dwell, warm=True, warm_settle=warm_settle)
+    if dwell > 0:
+        logic = _DwellThenTrack(logic, dwell)
+    e = t_en_cp - t_release
+    run = _closed_run(p, loop, logic, e, t_min, t_after, t_max, tol_s, pump_from=e)
+    t_locked = math.inf if run["t_locked_s"] is None else run["t_locked_s"]
+    out.update(run)
+    out["x_release"] = x
+    out["relock_time_s"] = t_release + max(run["lock_time_s"], t_locked)
+    out["release_to_relock_s"] = out["relock_time_s"] - t_release
+    out["locked_after_settled_s"] = t_locked - run["t_settled_s"]
+    return out
 
 
 def lock_time(params, band, n, offset=0.01, **kw):
@@ -1138,6 +1320,34 @@ def plot_bode(params, band, n, path):
 # Command line
 # ---------------------------------------------------------------------------------------------------
 
+def warm_table(source, ns, residuals_ps, dwells, no_gear_charge=False):
+    """Print the warm relock (warm_relock_run, us from the standby pin's fall) for each N, residual and
+    dwell, in the band that the logic's search rule picks at vpreset (dilaro.bandsearch.sar on the
+    tables), from one lock_run (+1 %) per N; the defaulted warm keys are named."""
+    from dilaro import bandsearch
+    p = load_params(source)
+    if no_gear_charge:
+        p = load_params(dict(p.to_dict(), q_gear={"vctrl": 0.0, "c1": 0.0}))
+    for key in p.warm_defaulted:
+        print(f"note: parameter {key} absent: 0 used")
+    print(f"note: model, corner {p.corner}, q_gear {'0' if no_gear_charge else 'as measured'}; "
+          f"relock / locked's rise / the settle, us from the pin's fall; dwell in clk_logic cycles")
+    f_pre = {b: f_at(p, b, p.vpreset) for b in p.tables}
+    for n in ns:
+        band = bandsearch.sar(lambda codes: {c: f_pre[c] for c in codes if c in f_pre}, n * p.fref)[0]
+        start = lock_run(p, band, n, 0.01)
+        for residual in residuals_ps:
+            cells = []
+            for dwell in dwells:
+                run = warm_relock_run(p, band, n, residual * 1e-12, dwell=dwell, start=start)
+                t_locked = run["t_locked_s"]
+                locked = math.inf if t_locked is None else t_locked + run["t_release_s"]
+                cells.append(f"dwell {dwell}: {run['relock_time_s'] * 1e6:.4f} / {locked * 1e6:.4f} / "
+                             f"{run['t_settled_s'] * 1e6 + run['t_release_s'] * 1e6:.4f}")
+            print(f"N {n} band {band} residual {residual:+g} ps: " + "; ".join(cells))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dilaro.model", description="Dilaro loop model")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -1152,7 +1362,21 @@ def main(argv=None):
     fg.add_argument("--n", type=int, required=True)
     fg.add_argument("--band", type=int, default=None, help="default: pick_band() (lock point nearest vpreset)")
     fg.add_argument("--bode", default=None, help="also write plot_bode() to this PNG")
+    wm = sub.add_parser("warm", help="the warm standby's relock over residual phases, straight to the tracking "
+                                     "gear and with acquisition dwells (warm_relock_run)")
+    wm.add_argument("params", help="the parameter dictionary, JSON")
+    wm.add_argument("--n", type=int, action="append", help="N (repeat; default 25 and 26)")
+    wm.add_argument("--residuals-ps", default="0,50,-50,110,-110", help="fb - ref at the first edge (ps), comma-separated")
+    wm.add_argument("--dwells", default="0,4,8,16", help="acquisition dwells (clk_logic cycles, 0: straight to tracking)")
+    wm.add_argument("--no-gear-charge", action="store_true", help="the gear switch's charge (q_gear) set to 0")
     args = parser.parse_args(argv)
+    if args.command == "warm":
+        try:
+            return warm_table(args.params, args.n or [25, 26], [float(x) for x in args.residuals_ps.split(",")],
+                              [int(x) for x in args.dwells.split(",")], args.no_gear_charge)
+        except (ModelError, ValueError) as error:
+            print(f"dilaro.model: {error}", file=sys.stderr)
+            return 2
     if args.command == "figures":
         try:
             p = load_params(args.params)
