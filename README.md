@@ -64,7 +64,7 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 9.73 MHz | 8.61 / 6.85 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26) | 0.963 µs | 0.861 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window) | `benches/model.py` | met (was 1.12 µs) |
 | jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.331 ps (N = 25) | 0.333 / 0.296 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (repair R1; see Noise) | `benches/model.py` | met (stretch met) |
-| relock_standby ≤ 0.6 µs (stretch); relock_warm ≤ 0.3 µs | 2.19 µs | 1.29 / 1.17 µs | model: the wake's 205 ns, then from the filter at vpreset in the kept band through the gear change (the cold relock; the warm standby is the next issue) | `benches/model.py` | unmet: stretch, and relock_warm pending |
+| relock_standby ≤ 0.6 µs (stretch); relock_warm ≤ 0.3 µs | 0.230 µs | 0.230 / 0.230 µs | model: the warm relock (a 10 µs standby that keeps the filter, the wake straight into the tracking gear), with the transistors' standby figures at 0 (not yet measured); `benches/model.py --params` on build/runs/m0-C.json; the cold relock (cold_relock_time_us) 2.19 / 1.29 / 1.17 µs | `benches/model.py` | pending: the transistors' standby figures (docs/notes/model-warm-wake-gear.md) |
 | fallback_lock_time ≤ 2 µs (stretch) | 4.08 µs | 2.58 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
 | lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.84 / −0.02 / −0.37 ps over the 243 ns before the step (slow / tt / fast; bound 1 ps), spread 0.05 / 0.12 / 0.62 ps (bound 0.8) | `benches/loop.py` | met (slow missed before MIN_DWELL) |
@@ -262,6 +262,12 @@ before). Run build/runs/val-flow (2026-12-20, tree of commit c7debc3, 1534 s on 
 
 ## Standby and the fallback
 
+The model's relock_time_us is now the warm relock (dilaro.model.warm_relock_run). The loop locks, the
+filter floats through a 10 µs standby, and the wake runs straight into the tracking gear. It gives
+0.230 µs at every corner, timed from the pin's fall, with the transistors' standby figures at 0 (they are
+not yet in the parameters). A residual phase of ±110 ps at the divider's release gives 0.31-0.87 µs
+(docs/notes/model-warm-wake-gear.md). The paragraph below is the cold relock, now printed as
+cold_relock_time_us.
 The model (`benches/model.py`, step 4) measures the relock from standby as the logic runs it: the wake
 takes 16 clk_logic edges (204.8 ns) to the preset's release; through standby and those waits the preset
 holds the filter's C1 and C2 at the bias block's preset voltage (C3 follows), so the loop restarts from
@@ -300,7 +306,7 @@ first start the same wait moved it 11 mV); and the settled error, −5.4 ps agai
 (the tracking gear's static error, which the loop bench measures as 5.0 ps at tt). A run with GEAR_TIME
 16 (build/runs/standby-tt-g16, 2.6 µs) went through the same sequence but had not settled at its end:
 with a short dwell the tracking gear must finish what acquisition left, as the model also shows
-(relock_time_gear16_us).
+(cold_relock_time_gear16_us).
 
 ## Layout
 
