@@ -68,3 +68,10 @@ What the straight gear leaves (finer sweeps of the same command, `--dwells 0`):
 So the warm row depends on the residual that the divider's release leaves. The lead's figure of
 ±128 ps (half a tank period) is beyond what the tracking gear settles in 0.3 us at any corner. The
 measured wake_error_s (block runs) decides the figure, and its spread decides the margin.
+
+The same runs with a held-voltage step on every node (entry_dv_v set, residual 0; a scratch script
+calling warm_relock_run, not committed): up to ±1.5 mV keeps the relock at 0.230 us at every corner
+(±2 mV at tt and slow); ±2.5 mV gives 0.43-0.53 us and ±3 mV 0.55-0.63 us. The step detunes the
+oscillator, and the tracking gear must pull the phase that the detuning runs up. For scale, the
+unparked oscillator's restart leaves about -8 mV on C1 at tt (docs/notes/standby-hold-and-wake-kick.md),
+far beyond this. The park measured there leaves ±0.2 mV, well inside.
