@@ -9,8 +9,8 @@ these differences, all of them stimulus of the bench, outside the IP:
   and falls STANDBY_OFF_NS after it (on clk_logic's falling edges, so up to 12.8 ns after those
   times; the log gives the times the logic saw, and the bench reads them there);
 - the register driver writes GEAR_TIME = 64, its reset value (819.2 ns), for both locks, the first
-  and the one after the wake, so that the relock is the product's default (the model bench's
-  relock_time_us); the run then needs about 3.4 us of transient (a run with GEAR_TIME = 16 and 2.6 us,
+  and the one after the wake, so that the relock is the product's default for a cold standby (the
+  model bench's cold_relock_time_us; its relock_time_us is now the warm standby's); the run then needs about 3.4 us of transient (a run with GEAR_TIME = 16 and 2.6 us,
   build/runs/standby-tt-g16 of 2026-12-19, went through the wake but had not settled at its end);
 - no reference phase jump and no probe run: the first lock starts from the phase that the free-running
   oscillator and divider give at the preset's release, and the wake from the phase they give after
