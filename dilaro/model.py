@@ -1219,7 +1219,12 @@ def warm_relock_run(params, band, n, residual_s=None, dwell=0, standby_s=STANDBY
     the run (at least t_min from the release, t_after after the gear, as lock_run), and not before
     locked rises (nor the dwell's gear change); inf without. A standby longer than the warm hold's
     limit (hold_max_s()) is a cold wake (relock_run): ModelError. The parameters must hold the lock
-    detector's window (lockdet_window()).
+    detector's window (lockdet_window()). Returns the closed run's dict (_closed_run: its times, t_ref,
+    t_clk, t_gear_s, t_locked_s, t_settled_s, count from the divider's release) with relock_time_s,
+    t_wake_s, t_release_s and t_en_cp_s from the pin's fall, release_to_relock_s, locked_after_settled_s
+    (locked's rise minus the phase's settling: positive when locked is the later), residual_s and
+    x_release (the filter at the release); without a locked tracking gear to start from, relock_time_s
+    is inf and the run's keys are absent.
     """
     p = load_params(params)
     lockdet_window(p)
@@ -1232,10 +1237,9 @@ def warm_relock_run(params, band, n, residual_s=None, dwell=0, standby_s=STANDBY
     if start is None:
         start = lock_run(p, band, n, 0.01, lock_cfg=lock_cfg, gear_time=gear_time, tol_s=tol_s, settle=settle,
                          min_dwell=min_dwell, **loop_kw)
-    out = {"t_wake_s": None, "t_release_s": None, "t_en_cp_s": None, "residual_s": residual,
-           "start_lock_time_s": start["lock_time_s"], "relock_time_s": math.inf}
     t_wake, t_release, t_en_cp = warm_wake_times(p.fref)
-    out.update(t_wake_s=t_wake, t_release_s=t_release, t_en_cp_s=t_en_cp)
+    out = {"t_wake_s": t_wake, "t_release_s": t_release, "t_en_cp_s": t_en_cp, "residual_s": residual,
+           "start_lock_time_s": start["lock_time_s"], "relock_time_s": math.inf}
     if not (math.isfinite(start["lock_time_s"]) and start["locked"][-1] and not start["acq"][-1]):
         return out                     # no locked tracking gear to enter standby from
     held = copy.deepcopy(start["loop"])

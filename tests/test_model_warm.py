@@ -171,6 +171,13 @@ def test_a_standby_beyond_the_hold_is_refused_and_the_lock_window_is_needed(raw,
         model.warm_relock_run(load_params(d), 9, 25, 0.0)
 
 
+def test_without_a_locked_tracking_gear_to_start_from_there_is_no_relock(p, start):
+    unlocked = dict(start, lock_time_s=math.inf)
+    assert model.warm_relock_run(p, 9, 25, 0.0, start=unlocked)["relock_time_s"] == math.inf
+    in_acq = dict(start, acq=np.array([True]))
+    assert model.warm_relock_run(p, 9, 25, 0.0, start=in_acq)["relock_time_s"] == math.inf
+
+
 def test_the_lock_before_standby_is_left_unchanged(p, start):
     t, x = start["loop"].t, list(start["loop"].x)
     model.warm_relock_run(p, 9, 25, 0.0, start=start)
