@@ -16,16 +16,25 @@ The plant (class Plant), one model step per reference period:
 - fb_cnt: the model's fb edges divided by two in the bench (as the TSPC divide-by-two does): fb_cnt
   starts low at reset and toggles at each fb edge that the model returns, so it rises at the 1st,
   3rd, 5th ... fb edge (GearLogic's convention). Edge times are rounded to 1 ps.
-- At each reference rising edge r_k the plant reads band, acq, preset, en_core, en_cp, sel26 (and
-  locked, ref_oob and reg_rdata, for the checks), then calls loop.advance(r_k+1, band=band, acq=acq,
-  en_cp=en_cp and en_core, preset=preset, osc_on=en_core and the case's oscillator being alive) and
-  schedules the clk_logic toggle at r_k + Tref/2 and an fb_cnt toggle at each returned fb edge.
-  en_core = 0 stops the oscillator and the pump (osc_on False, en_cp False). N is 25, or 26 for the
-  cases that set sel26; the plant checks the sel26 pin against the case's N while en_core = 1.
+- At each reference rising edge r_k the plant reads band, acq, preset, en_core, en_cp, en_bias, sel26
+  (and locked, ref_oob and reg_rdata, for the checks), then calls loop.advance(r_k+1, band=band,
+  acq=acq, en_cp=en_cp and en_core, preset=preset, osc_on=en_core and the case's oscillator being
+  alive) and schedules the clk_logic toggle at r_k + Tref/2 and an fb_cnt toggle at each returned fb
+  edge. en_core = 0 stops the oscillator and the pump (osc_on False, en_cp False). N is 25, or 26 for
+  the cases that set sel26; the plant checks the sel26 pin against the case's N while en_core = 1.
+- en_bias (the bias core and the pump's bias lines): the plant fails the case at any reference edge
+  where en_cp = 1 or en_core = 1 with en_bias = 0 (neither pump nor oscillator runs without its bias).
+  The warm standby (the logic's HOLD: en_bias 1, en_core = en_cp = 0, preset 0) needs nothing more
+  of the model: the oscillator is off, the pump off, the preset open, so the model's filter keeps
+  its charge (the model has no leak with the pump off) and the band pins hold the band.
 - The divider's reset (div_rst) as the analog top retimes it: a flop on the reference's rising edge
   samples div_rst; while it holds 1 the divider gives no fb edge (the model's osc_on False: its
   phase stands still), and at the first reference rising edge where it is 0 the divider starts from
   phase zero (the model's phase set to 0 there), so the loop starts in phase with the reference.
+  The warm wake's release is this same retimer: div_rst falls at clk_logic edge E-1, the divider
+  starts on the next reference rising edge (Tref/2 later) and its first fb edge comes about a
+  reference period after that, before edge E, where en_cp rises: the model's PFD, whose up flag the
+  reference edges of standby have left set, is reset by that first fb edge before the pump runs.
 - pd_ok (the lock detector dilaro_lockdet): set at r_k + Tref/4, between the reference's rising
   edge and clk_logic's next rising edge, to 1 when the last lockdet_cycles reference edges each had
   their nearest fb edge inside (lockdet_lo_s, lockdet_hi_s) of the parameters (Plant.lockdet), from
@@ -59,11 +68,12 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
   hold_narrow_fallback    i. acq never 1, lock in the tracking gear, the phase error settles
   loss_of_lock_relock     j. a reference phase step: lock lost, lol_sticky, acquisition, relock,
                              write-1-to-clear
-  standby_keeps_band      k. standby by the pin and by CTRL[1]: analog off, band kept, wake without
-                             a search; at N = 26, whose band is not 8 (the pins' reset value and the
-                             search's first trial)
-  registers               l. reset values, read-back, read-only registers, addresses 9 and 15 (no
-                             register: read 0), band_force, reset again
+  standby_keeps_band      k. cold standby (HOLD_MAX = 0) by the pin and by CTRL[1]: analog and bias
+                             off, band kept, wake without a search; at N = 26, whose band is not 8
+                             (the pins' reset value and the search's first trial)
+  registers               l. reset values, read-back (HOLD_MAX and WARM_SETTLE too), read-only
+                             registers, addresses 11 and 15 (no register: read 0), band_force, reset
+                             again
   restart_and_enable_off  m. restart searches again; enable = 0 turns everything off and forgets
   lock_waits_for_the_phase_window  n. the detector's window moved so that the acquisition gear's
                              static point lies outside it: no lock in acquisition, the gear by
@@ -75,6 +85,19 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
                              inside the former 1.56 % tolerance): ref_oob with osc_too_slow, parked
   sel26_while_locked      q. sel26 written while locked at N = 25: the search again, at N = 26, and
                              the lock there; rewriting CTRL with sel26 unchanged restarts nothing
+  warm_wake_relock        r. standby by the pin from the locked tracking gear: HOLD (en_bias 1, the
+                             rest off, preset 0) for a few us, the warm wake: no preset pulse, acq
+                             never 1, div_rst's fall at E-1, the divider's first fb edge before en_cp
+                             at E, locked by the warm rule (the twin agrees) within
+                             WARM_LOCK_CYCLES_MAX, the phase error within 10 ps of the tracking
+                             gear's static point; STATUS2[3] = 0; the next standby is warm again
+  standby_past_hold_max_wakes_cold  s. HOLD_MAX = 1 (256 cycles), a standby of 400 cycles: HOLD,
+                             then SLEEP (en_bias 0, preset 1) at the timer's end, the wake cold (bias
+                             wait, pump wait, acquisition), STATUS2[3] = 1, the lock again
+  standby_during_acquisition_wakes_cold  t. standby in acquisition (not yet locked): SLEEP at once,
+                             the wake cold, STATUS2[3] = 1, the lock again
+  warm_standby_other_band u. the warm standby at N = 26 (its band is not N = 25's nor 8), by CTRL[1]:
+                             the band pins kept through HOLD and the wake, the warm relock there
 
 The behaviour the cases check is the one that the headers of dilaro_ctrl's modules (rtl/) state,
 with the cycle counts that follow from them (register map, sequencer states and their pins, the
@@ -101,13 +124,17 @@ from dilaro import model  # noqa: E402
 
 # ---- the logic's register map and figures (dilaro_ctrl's interface) ----
 A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND, A_SETTLE, A_STATUS2, A_MIN_DWELL = 0, 1, 2, 3, 4, 5, 6, 7, 8
+A_HOLD_MAX, A_WARM_SETTLE = 9, 10
 C_ENABLE, C_STANDBY, C_HOLD_NARROW, C_SEL26, C_BAND_FORCE, C_RESTART = 1, 2, 4, 8, 16, 32
 S_LOCKED, S_SEARCH_DONE, S_REF_OOB, S_LOL_STICKY, S_ACQ, S_OSC_DEAD, S_TOO_SLOW, S_TOO_FAST = (
     1, 2, 4, 8, 16, 32, 64, 128)
-S2_PD_OK, S2_COHERENT, S2_TIMEOUT = 1, 2, 4
+S2_PD_OK, S2_COHERENT, S2_TIMEOUT, S2_WAKE_COLD = 1, 2, 4, 8
 RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x40, A_LOCK_CFG: model.LOCK_CFG_RESET, A_STATUS: 0x00,
-                A_BAND: 0x08, A_SETTLE: model.SETTLE_RESET, A_STATUS2: 0x00, A_MIN_DWELL: model.MIN_DWELL_RESET}
+                A_BAND: 0x08, A_SETTLE: model.SETTLE_RESET, A_STATUS2: 0x00, A_MIN_DWELL: model.MIN_DWELL_RESET,
+                A_HOLD_MAX: model.HOLD_MAX_RESET, A_WARM_SETTLE: model.WARM_SETTLE_RESET}
 BIAS_WAIT, PUMP_WAIT = 8, 4              # cycles: en_core -> search point; en_cp -> preset release
+WAKE_WAIT = model.WAKE_WAIT              # cycles: the warm wake's en_core -> the warm loop (en_cp)
+PIN_EDGES = 4                            # the standby pin -> the state: two synchroniser flops, sleep, state
 SEARCH_W, SETTLE, OOB_TOL = 512, 16, 8   # search window (cycles), settle per trial, end-code tolerance
 SEARCH_CYCLES = 5 * (SETTLE + SEARCH_W)  # 2640: five trials
 E_SEARCH_DONE = BIAS_WAIT + 1 + SEARCH_CYCLES + 1   # E + 2650: band final, search_done, en_cp
@@ -119,6 +146,9 @@ LOCK_NARROW_CYCLES_MAX = 12000  # preset release -> locked with hold_narrow (154
 RESIDUE_MAX_PS = 10.0           # |phase error at the gear change - the acquisition gear's static point|
 TRACK_SETTLE_MAX_PS = 10.0      # |settled tracking error - the tracking gear's static point|
 HOLD_CYCLES = 600               # how long a state is watched to stay (lock kept, parked, asleep)
+WARM_LOCK_CYCLES_MAX = 40       # the warm loop's start (en_cp) -> locked (512 ns; the rule's own
+                                # count is WARM_SETTLE + 4 = 12 edges with the phase inside at once)
+WARM_STANDBY_CYCLES = 300       # a warm standby of 3.84 us, inside HOLD_MAX's 16 x 256 cycles
 OOB_TABLE_SCALE = 0.05          # out-of-band cases: the end band 5 % beyond the target at vpreset
 
 
@@ -189,8 +219,8 @@ def compress(seq):
 
 class Snap:
     """The logic's pins at one reference rising edge (after `rises` clk_logic rising edges)."""
-    __slots__ = ("k", "rises", "t_ps", "band", "acq", "preset", "en_core", "en_cp", "sel26", "locked",
-                 "ref_oob", "div_rst", "addr", "rdata")
+    __slots__ = ("k", "rises", "t_ps", "band", "acq", "preset", "en_core", "en_cp", "en_bias", "sel26",
+                 "locked", "ref_oob", "div_rst", "addr", "rdata")
 
     def status(self):
         return self.rdata if self.addr == A_STATUS else None
@@ -286,7 +316,7 @@ class Plant:
         t_abs = t + self.t0
         s.k, s.rises, s.t_ps = k, self.rises, t
         s.band = _int(dut.band, "band", t_abs)
-        for name in ("acq", "preset", "en_core", "en_cp", "sel26", "locked", "ref_oob", "div_rst"):
+        for name in ("acq", "preset", "en_core", "en_cp", "en_bias", "sel26", "locked", "ref_oob", "div_rst"):
             setattr(s, name, _int(getattr(dut, name), name, t_abs))
         s.addr = _int(dut.reg_addr, "reg_addr", t_abs)
         s.rdata = _int(dut.reg_rdata, "reg_rdata", t_abs)
@@ -297,6 +327,9 @@ class Plant:
             raise AssertionError(f"sel26 pin is {s.sel26} at {t_abs} ps while the case runs N = {self.n}")
         if s.en_cp and not s.en_core:
             raise AssertionError(f"en_cp = 1 with en_core = 0 at {t_abs} ps")
+        if (s.en_cp or s.en_core) and not s.en_bias:
+            raise AssertionError(f"en_cp = {s.en_cp}, en_core = {s.en_core} with en_bias = 0 at {t_abs} ps: "
+                                 f"the pump and the oscillator need the bias")
         return s
 
     async def run(self):
@@ -400,13 +433,17 @@ class Plant:
     def phase_errors_last(self, count):
         return self.errors_since(0)[1][-count:]
 
-    def twin(self, first_edge, count, lock_cfg, gear_time, settle, min_dwell, hold_narrow=False):
+    def twin(self, first_edge, count, lock_cfg, gear_time, settle, min_dwell, hold_narrow=False, warm=False,
+             warm_settle=model.WARM_SETTLE_RESET):
         """dilaro.model.GearLogic (the rule's Python twin) stepped from clk_logic edge first_edge (the
         edge after the preset's release) on with the bench's own pins, through the logic's pipelines
         as the twin states them: d at edge m = fb_cnt rises in cycle m - 3, cycle j being
         (edge j - 1, edge j]; ok at edge m = the pd_ok pin at edge m - 2. Returns the edges where the
-        twin's locked first rose and where its acq first fell after that (None when not)."""
-        logic = model.GearLogic(lock_cfg, gear_time, hold_narrow, settle, min_dwell)
+        twin's locked first rose and where its acq first fell after that (None when not); warm: the
+        twin's warm loop (the logic's warm wake), first_edge the edge after the warm loop's start."""
+        logic = model.GearLogic(lock_cfg, gear_time, hold_narrow, settle, min_dwell, warm=warm,
+                                warm_settle=warm_settle)
+        self.twin_acq = []                  # the twin's acq at each edge stepped
         rises = np.array(self.fbc_rise_t)
         edges = np.array(self.clk_rise_t)
         t_lock = t_gear = None
@@ -417,6 +454,7 @@ class Plant:
             d = int(np.count_nonzero((rises > lo) & (rises <= hi)))
             ok = bool(self.pd_at_rise[m - 3])          # edge m - 2 (the list holds edge 1 first)
             acq, locked = logic.step(d, ok)
+            self.twin_acq.append(acq)
             if locked and t_lock is None:
                 t_lock = m
             if t_lock is not None and t_gear is None and not acq:
@@ -438,7 +476,7 @@ class Plant:
 
 def describe(s):
     return (f"band {s.band} acq {s.acq} preset {s.preset} en_core {s.en_core} en_cp {s.en_cp} "
-            f"locked {s.locked} ref_oob {s.ref_oob}")
+            f"en_bias {s.en_bias} locked {s.locked} ref_oob {s.ref_oob} div_rst {s.div_rst}")
 
 
 class Host:
@@ -831,11 +869,13 @@ async def loss_of_lock_relock(dut):
 
 @cocotb.test()
 async def standby_keeps_band(dut):
-    """k. Standby (the pin, then CTRL[1]) from tracking: en_core = en_cp = 0, preset 1, acq 0,
-    locked 0 from the 4th edge after the pin rises (the 2nd after the write), the band kept; the wake
+    """k. Cold standby (HOLD_MAX = 0: no warm standby) by the pin, then by CTRL[1], from tracking:
+    en_core = en_cp = en_bias = 0, preset 1, acq 0, locked 0 from the 4th edge after the pin rises
+    (the 2nd after the write), the band kept; the wake
     (en_core at the 4th edge after the pin falls, the 2nd after the write) skips the search: the band
     never changes, search_done stays set, en_cp rises BIAS_WAIT edges after en_core and the preset
-    falls PUMP_WAIT edges later, not a search later; the loop locks again. Run at N = 26 (sel26 = 1),
+    falls PUMP_WAIT edges later, not a search later; STATUS2[3] (wake_cold) is set; the loop locks
+    again. Run at N = 26 (sel26 = 1),
     whose band is not 8: band 8 is the pins' reset value and the search's first trial, so a standby
     or wake that put band 8 on the pins would pass at a band-8 lock (tt's N = 25 band may be 8)."""
     params = _params()
@@ -843,6 +883,7 @@ async def standby_keeps_band(dut):
     plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params, ctrl=ctrl, n=26)
     band = plant.snap.band
     _ensure(band != 8, f"the set-up: the case needs a band other than 8 at N = 26; the search gave {band}")
+    await host.write(A_HOLD_MAX, 0)
     for how in ("pin", "CTRL[1]"):
         if how == "pin":
             dut.standby.value = 1
@@ -856,8 +897,8 @@ async def standby_keeps_band(dut):
         await plant.cycles(HOLD_CYCLES // 3)
         for s in plant.history[i1:]:
             if s.rises > s_sleep.rises:
-                _ensure((s.en_core, s.en_cp, s.preset, s.acq, s.locked) == (0, 0, 1, 0, 0),
-                        f"standby ({how}): analog off under preset, no lock: {describe(s)}")
+                _ensure((s.en_core, s.en_cp, s.en_bias, s.preset, s.acq, s.locked) == (0, 0, 0, 1, 0, 0),
+                        f"standby ({how}): analog and bias off under preset, no lock: {describe(s)}")
             _ensure(s.band == band, f"standby ({how}) changed the band from {band} to {s.band}")
         status = await host.read(A_STATUS)
         _ensure(status & S_SEARCH_DONE, f"search_done must be kept in standby ({how}): STATUS = {status:#04x}")
@@ -886,6 +927,8 @@ async def standby_keeps_band(dut):
                 f"wake ({how}): en_cp at +{s_cp and s_cp.rises - s_wake.rises} edges, expected BIAS_WAIT = {BIAS_WAIT}")
         _ensure(s_rel2.rises == s_cp.rises + PUMP_WAIT,
                 f"wake ({how}): preset released {s_rel2.rises - s_cp.rises} edges after en_cp, expected {PUMP_WAIT}")
+        status2 = await host.read(A_STATUS2)
+        _ensure(status2 & S2_WAKE_COLD, f"wake ({how}): STATUS2[3] (wake_cold) not set by the cold wake: {status2:#04x}")
         dut._log.info("standby (%s): asleep at +%d edges, wake: en_cp +%d, preset released +%d, relocked +%d "
                       "edges after en_core; band %d kept", how, s_sleep.rises - plant.history[i1].rises,
                       s_cp.rises - s_wake.rises, s_rel2.rises - s_wake.rises, s_lock2.rises - s_wake.rises, band)
@@ -893,11 +936,11 @@ async def standby_keeps_band(dut):
 
 @cocotb.test()
 async def registers(dut):
-    """l. Reset values of every address; write and read back CTRL, BAND_SET, GEAR_TIME, LOCK_CFG
-    and SETTLE (unused bits read 0, restart reads 0, sel26 pin = CTRL[3]); STATUS, BAND and STATUS2
-    read-only (writes change nothing; STATUS's bit 3 and STATUS2's bit 2 clear sticky flags, both 0
-    here); BAND reads BAND_SET under band_force; a reset restores the
-    reset values."""
+    """l. Reset values of every address; write and read back CTRL, BAND_SET, GEAR_TIME, LOCK_CFG,
+    SETTLE, MIN_DWELL, HOLD_MAX and WARM_SETTLE (unused bits read 0, restart reads 0, sel26 pin =
+    CTRL[3]); STATUS, BAND and STATUS2 read-only (writes change nothing; STATUS's bit 3 and STATUS2's
+    bit 2 clear sticky flags, both 0 here; STATUS2[3] is read-only); addresses 11 and 15 hold no
+    register (read 0); BAND reads BAND_SET under band_force; a reset restores the reset values."""
     params = _params()
     plant, host = await start(dut, params)
 
@@ -914,7 +957,7 @@ async def registers(dut):
         _ensure(plant.snap.sel26 == (expect >> 3) & 1, f"sel26 pin {plant.snap.sel26} after CTRL = {expect:#04x}")
         _ensure(plant.snap.en_core == 0, f"en_core rose with enable = 0 (CTRL = {data:#04x})")
     for addr, mask in ((A_BAND_SET, 0x0F), (A_GEAR_TIME, 0xFF), (A_LOCK_CFG, 0xFF), (A_SETTLE, 0xFF),
-                       (A_MIN_DWELL, 0xFF)):
+                       (A_MIN_DWELL, 0xFF), (A_HOLD_MAX, 0xFF), (A_WARM_SETTLE, 0xFF)):
         for data in (0xA5, 0x5A, 0xFF, 0x00):
             await host.write(addr, data)
             got = await host.read(addr)
@@ -925,7 +968,7 @@ async def registers(dut):
         await host.write(addr, 0xF7)
         got = await host.read(addr)
         _ensure(got == before, f"address {addr} is read-only: wrote 0xf7, read {got:#04x} (was {before:#04x})")
-    for addr in (9, 15):
+    for addr in (11, 15):
         await host.write(addr, 0xF7)
         got = await host.read(addr)
         _ensure(got == 0, f"address {addr} holds no register: wrote 0xf7, read {got:#04x} (0 expected)")
@@ -1176,3 +1219,244 @@ async def sel26_while_locked(dut):
     _ensure(band26 != band25, f"the set-up: N = 26's band must differ from N = 25's ({band25})")
     dut._log.info("sel26 while locked in band %d: restart at W+%d, the search at N = 26 ended on band %d, "
                   "locked %d edges after the write", band25, s_back.rises - w, band26, s_lock2.rises - w)
+
+
+# ---- warm standby (HOLD) and its wake (WAKE, the warm loop) ----
+
+async def _warm_hold(dut, plant, host, ctrl, how, cycles, band):
+    """Standby (the pin, or CTRL[1] written with ctrl) from the locked tracking gear, held `cycles`
+    clk_logic cycles: HOLD from the 4th edge after the pin (the 2nd after the write) on, with
+    en_bias = 1, en_core = en_cp = 0, preset 0, acq 0, locked 0, div_rst 1 and the band kept, and no
+    preset pulse on the way in. Returns (the first snapshot in HOLD, vc3 of the model before it)."""
+    _ensure(plant.snap.locked == 1 and plant.snap.acq == 0,
+            f"the set-up: a warm standby needs the locked tracking gear: {describe(plant.snap)}")
+    i1 = len(plant.history)
+    vc3_before = float(plant.loop.vc3[-1])
+    if how == "pin":
+        dut.standby.value = 1
+        hold_edge = plant.rises + PIN_EDGES
+    else:
+        hold_edge = await host.write(A_CTRL, ctrl | C_STANDBY) + 2
+    s_hold = await plant.until(lambda s: s.en_core == 0, 6, f"en_core falls in the warm standby ({how})")
+    _ensure(s_hold.rises == hold_edge, f"warm standby ({how}): en_core fell at edge {s_hold.rises}, expected {hold_edge}")
+    await plant.cycles(cycles)
+    for s in plant.history[i1:]:
+        _ensure(s.preset == 0 and s.acq == 0 and s.en_bias == 1 and s.band == band,
+                f"warm standby ({how}): no preset pulse, no acquisition, the bias kept, band {band} kept: {describe(s)}")
+        if s.rises > s_hold.rises:
+            _ensure((s.en_core, s.en_cp, s.locked, s.div_rst) == (0, 0, 0, 1),
+                    f"warm standby ({how}): HOLD's pins (oscillator, divider and pump off, no lock): {describe(s)}")
+    fb = plant.loop.fb_edges
+    ran = fb[fb > s_hold.t_ps * 1e-12]
+    _ensure(len(ran) == 0, f"the oscillator gave {len(ran)} fb edges in the warm standby ({how}): en_core was 0")
+    status2 = await host.read(A_STATUS2)
+    _ensure(not status2 & S2_WAKE_COLD, f"warm standby ({how}): STATUS2[3] set before any cold wake: {status2:#04x}")
+    return s_hold, vc3_before
+
+
+async def _warm_wake(dut, plant, host, ctrl, how, band, params, settle_check=True):
+    """The warm wake (the pin falling, or CTRL written with ctrl): WAKE at the 4th edge after the pin
+    (the 2nd after the write): en_core 1, en_cp 0, preset 0, acq 0; div_rst falls WAKE_WAIT - 1 edges
+    later (E - 1) and the divider starts on the next reference rising edge; its first fb edge comes
+    before edge E, where en_cp rises and the warm loop starts in the tracking gear; locked by the
+    warm rule (the twin on the same pins agrees) within WARM_LOCK_CYCLES_MAX; acq never 1 and no
+    preset; STATUS2[3] = 0; the phase error settles within TRACK_SETTLE_MAX_PS of the tracking gear's
+    static point. Returns (wake snapshot, en_cp snapshot, locked snapshot)."""
+    lock_cfg = await host.read(A_LOCK_CFG)
+    gear_time = await host.read(A_GEAR_TIME)
+    settle = await host.read(A_SETTLE)
+    min_dwell = await host.read(A_MIN_DWELL)
+    warm_settle = await host.read(A_WARM_SETTLE)
+    i2 = len(plant.history)
+    if how == "pin":
+        dut.standby.value = 0
+        wake_edge = plant.rises + PIN_EDGES
+    else:
+        wake_edge = await host.write(A_CTRL, ctrl) + 2
+    s_core = await plant.until(lambda s: s.en_core == 1, 6, f"en_core rises at the warm wake ({how})")
+    _ensure(s_core.rises == wake_edge, f"warm wake ({how}): en_core rose at edge {s_core.rises}, expected {wake_edge}")
+    s_cp = await plant.until(lambda s: s.en_cp == 1, WAKE_WAIT + 4, f"en_cp at the warm wake ({how})")
+    _ensure(s_cp.rises == s_core.rises + WAKE_WAIT,
+            f"warm wake ({how}): en_cp rose {s_cp.rises - s_core.rises} edges after en_core, expected WAKE_WAIT = {WAKE_WAIT}")
+    s_drst = first_change(plant.history, i2, "div_rst", 0)
+    _ensure(s_drst is not None and s_drst.rises == s_cp.rises - 1,
+            f"warm wake ({how}): div_rst fell at edge {s_drst and s_drst.rises}, expected E-1 = {s_cp.rises - 1}")
+    t_fall = plant.clk_rise_t[s_drst.rises - 1]        # clk_logic's edge E-1
+    t_e = plant.clk_rise_t[s_cp.rises - 1]             # edge E
+    _ensure(s_drst.t_ps - t_fall == plant.half,
+            f"warm wake ({how}): the retimer released the divider {s_drst.t_ps - t_fall} ps after div_rst's fall, "
+            f"expected the next reference rising edge ({plant.half} ps)")
+    fb = plant.loop.fb_edges
+    after = fb[fb > s_drst.t_ps * 1e-12]
+    _ensure(len(after) > 0 and after[0] < t_e * 1e-12,
+            f"warm wake ({how}): the divider's first fb edge after the release must come before en_cp's edge E "
+            f"({t_e} ps); it came at {after[0] * 1e12 if len(after) else None} ps")
+    await plant.until(lambda s: s.locked == 1, WARM_LOCK_CYCLES_MAX, f"locked in the warm loop ({how})")
+    s_lock = first_change(plant.history, i2, "locked", 1)
+    status2 = await host.read(A_STATUS2)
+    _ensure(not status2 & S2_WAKE_COLD, f"warm wake ({how}): STATUS2[3] (wake_cold) set: {status2:#04x}")
+    await plant.cycles(HOLD_CYCLES // 2)
+    for s in plant.history[i2:]:
+        _ensure(s.acq == 0 and s.preset == 0 and s.band == band,
+                f"warm wake ({how}): acq never 1, no preset, band {band} kept: {describe(s)}")
+        if s.rises >= s_core.rises:
+            _ensure(s.en_core == 1 and s.en_bias == 1, f"warm wake ({how}): en_core and en_bias stay: {describe(s)}")
+        if s.rises >= s_lock.rises:
+            _ensure(s.locked == 1, f"warm wake ({how}): the warm loop's lock must hold: {describe(s)}")
+    twin_lock, _ = plant.twin(s_cp.rises + 1, s_lock.rises - s_cp.rises + 8, lock_cfg, gear_time, settle,
+                              min_dwell, warm=True, warm_settle=warm_settle)
+    _ensure(twin_lock == s_lock.rises and not any(plant.twin_acq),
+            f"warm wake ({how}): locked rose at E+{s_lock.rises - s_cp.rises}; the rule's twin (warm) on the same "
+            f"pins says E+{None if twin_lock is None else twin_lock - s_cp.rises}, acq {any(plant.twin_acq)}")
+    settled = float(np.mean(plant.phase_errors_last(20)))
+    t_settle = plant.settle_time(s_cp.t_ps, params.offset_s["track"], TRACK_SETTLE_MAX_PS * 1e-12)
+    dut._log.info("warm wake (%s): en_core at the wake's edge %d, div_rst fell E-1, the first fb edge %.0f ps after "
+                  "the release (edge E %.0f ps after it), locked at E+%d (%.0f ns); the phase error within %.0f ps "
+                  "of the tracking gear's static point %.2f ps from %.0f ns after E (%.0f ns after the wake's "
+                  "en_core), settled at %.2f ps", how, s_core.rises, after[0] * 1e12 - s_drst.t_ps,
+                  t_e - s_drst.t_ps, s_lock.rises - s_cp.rises, (s_lock.rises - s_cp.rises) * 2 * plant.tref * 1e-3,
+                  TRACK_SETTLE_MAX_PS, params.offset_s["track"] * 1e12, t_settle * 1e9,
+                  t_settle * 1e9 + WAKE_WAIT * 2 * plant.tref * 1e-3, settled * 1e12)
+    if settle_check:
+        _ensure(abs(settled - params.offset_s["track"]) * 1e12 <= TRACK_SETTLE_MAX_PS,
+                f"warm wake ({how}): the tracking error settled at {settled * 1e12:.2f} ps, static point "
+                f"{params.offset_s['track'] * 1e12:.2f} ps")
+        _ensure(math.isfinite(t_settle), f"warm wake ({how}): the phase error did not settle within "
+                f"{TRACK_SETTLE_MAX_PS} ps of the tracking gear's static point")
+    return s_core, s_cp, s_lock
+
+
+async def _cold_wake(dut, plant, host, band, gear_time):
+    """The pin falls in cold standby: en_core (and en_bias) at the 4th edge, en_cp BIAS_WAIT edges
+    later with the kept band (no search), the preset released PUMP_WAIT edges after that into
+    acquisition (acq = 1); STATUS2[3] (wake_cold) set; the loop locks again."""
+    i2 = len(plant.history)
+    dut.standby.value = 0
+    wake_edge = plant.rises + PIN_EDGES
+    s_core = await plant.until(lambda s: s.en_core == 1, 6, "en_core rises at the cold wake")
+    _ensure(s_core.rises == wake_edge and s_core.en_bias == 1,
+            f"cold wake: en_core rose at edge {s_core.rises} (expected {wake_edge}): {describe(s_core)}")
+    s_rel = await plant.until(lambda s: s.preset == 0, BIAS_WAIT + PUMP_WAIT + 8, "the cold wake's preset release")
+    s_cp = first_change(plant.history, i2, "en_cp", 1)
+    _ensure(s_cp is not None and s_cp.rises == s_core.rises + BIAS_WAIT and s_rel.rises == s_cp.rises + PUMP_WAIT,
+            f"cold wake: en_cp at +{s_cp and s_cp.rises - s_core.rises}, the release at +{s_rel.rises - s_core.rises} "
+            f"edges after en_core, expected +{BIAS_WAIT} and +{BIAS_WAIT + PUMP_WAIT}")
+    _ensure(s_rel.acq == 1, f"cold wake: the loop starts in acquisition: {describe(s_rel)}")
+    status2 = await host.read(A_STATUS2)
+    _ensure(status2 & S2_WAKE_COLD, f"cold wake: STATUS2[3] (wake_cold) not set: {status2:#04x}")
+    s_lock = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX, "relock after the cold wake")
+    await plant.until(lambda s: s.acq == 0, gear_time + 4, "acq falls after the cold wake's relock")
+    for s in plant.history[i2:]:
+        _ensure(s.band == band, f"the cold wake changed the band from {band} to {s.band}")
+    return s_core, s_rel, s_lock
+
+
+@cocotb.test()
+async def warm_wake_relock(dut):
+    """r. Locked in the tracking gear (N = 25, the searched band); standby by the pin: HOLD
+    (en_bias 1, en_core = en_cp = 0, preset 0, acq 0, div_rst 1, band kept) for WARM_STANDBY_CYCLES
+    (3.84 us), the model's filter keeping its charge; the warm wake: no preset pulse, acq never 1,
+    div_rst's fall at E-1, the divider's first fb edge before en_cp at E, locked within
+    WARM_LOCK_CYCLES_MAX at the edge the rule's twin (warm) gives, the phase error settled within
+    TRACK_SETTLE_MAX_PS of the tracking gear's static point, STATUS2[3] = 0; then a second, short
+    standby from the warm loop's lock is warm again and wakes warm again."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    await plant.cycles(HOLD_CYCLES // 2)
+    band = plant.snap.band
+    s_hold, vc3_before = await _warm_hold(dut, plant, host, C_ENABLE, "pin", WARM_STANDBY_CYCLES, band)
+    vc3_hold = float(plant.loop.vc3[-1])
+    _ensure(abs(vc3_hold - vc3_before) <= 1e-3 * abs(vc3_before),
+            f"the model's filter moved in the warm standby: vc3 {vc3_before:.5f} V before, {vc3_hold:.5f} V in HOLD "
+            f"(a preset pulse or the pump would move it)")
+    s_core, s_cp, s_lock2 = await _warm_wake(dut, plant, host, C_ENABLE, "pin", band, params)
+    # the next standby, from the warm loop's lock: warm again
+    await _warm_hold(dut, plant, host, C_ENABLE, "pin", 50, band)
+    await _warm_wake(dut, plant, host, C_ENABLE, "pin", band, params)
+    dut._log.info("warm standby in band %d: HOLD at edge %d for %d cycles (vc3 %.5f V kept), the warm loop from edge %d, "
+                  "locked %d edges later", band, s_hold.rises, WARM_STANDBY_CYCLES, vc3_hold, s_cp.rises,
+                  s_lock2.rises - s_cp.rises)
+
+
+@cocotb.test()
+async def standby_past_hold_max_wakes_cold(dut):
+    """s. HOLD_MAX = 1 (256 cycles); a standby by the pin from the locked tracking gear, 400 cycles
+    long: HOLD from the 4th edge (en_bias 1, preset 0), then SLEEP exactly 256 edges later (en_bias 0,
+    preset 1, the band kept) for the rest of it; the wake takes the cold path (bias wait, pump wait
+    under preset, acquisition), sets STATUS2[3] and locks again."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    await host.write(A_HOLD_MAX, 1)
+    await plant.cycles(50)
+    band = plant.snap.band
+    i1 = len(plant.history)
+    dut.standby.value = 1
+    hold_edge = plant.rises + PIN_EDGES
+    s_hold = await plant.until(lambda s: s.en_core == 0, 6, "en_core falls in standby")
+    _ensure(s_hold.rises == hold_edge and s_hold.en_bias == 1 and s_hold.preset == 0,
+            f"standby from the locked tracking gear must be warm first (HOLD at edge {hold_edge}): {describe(s_hold)}")
+    s_sleep = await plant.until(lambda s: s.preset == 1, 256 + 8, "SLEEP once HOLD_MAX's 256 cycles have run out")
+    _ensure(s_sleep.rises == s_hold.rises + 256 and s_sleep.en_bias == 0,
+            f"HOLD_MAX = 1: SLEEP at edge H+{s_sleep.rises - s_hold.rises} (expected H+256): {describe(s_sleep)}")
+    await plant.cycles(400 - 256)
+    for s in plant.history[i1:]:
+        _ensure(s.band == band, f"the standby changed the band from {band} to {s.band}")
+        if s_hold.rises <= s.rises < s_sleep.rises:
+            _ensure((s.en_bias, s.en_core, s.en_cp, s.preset, s.acq) == (1, 0, 0, 0, 0), f"HOLD's pins: {describe(s)}")
+        elif s.rises >= s_sleep.rises:
+            _ensure((s.en_bias, s.en_core, s.en_cp, s.preset, s.acq, s.locked) == (0, 0, 0, 1, 0, 0),
+                    f"SLEEP's pins: {describe(s)}")
+    s_core, s_rel2, s_lock2 = await _cold_wake(dut, plant, host, band, gear_time)
+    dut._log.info("HOLD at edge %d, SLEEP at +%d, the cold wake: en_core at edge %d, released +%d, locked +%d",
+                  s_hold.rises, s_sleep.rises - s_hold.rises, s_core.rises, s_rel2.rises - s_core.rises,
+                  s_lock2.rises - s_core.rises)
+
+
+@cocotb.test()
+async def standby_during_acquisition_wakes_cold(dut):
+    """t. Standby by the pin 20 cycles after the preset's release (acquisition, not locked): SLEEP
+    at the 4th edge (en_bias 0, preset 1, acq 0), no HOLD; the wake takes the cold path with the kept
+    band (no search), sets STATUS2[3] and locks."""
+    params = _params()
+    plant, host = await start(dut, params)
+    e, _ = await enable_and_search(dut, host, plant, C_ENABLE)
+    gear_time = await host.read(A_GEAR_TIME)
+    s_rel = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "preset released")
+    await plant.cycles(20)
+    _ensure(plant.snap.acq == 1 and plant.snap.locked == 0, f"the set-up: in acquisition, not locked: {describe(plant.snap)}")
+    band = plant.snap.band
+    i1 = len(plant.history)
+    dut.standby.value = 1
+    sleep_edge = plant.rises + PIN_EDGES
+    s_sleep = await plant.until(lambda s: s.en_core == 0, 6, "en_core falls in standby")
+    _ensure(s_sleep.rises == sleep_edge and (s_sleep.en_bias, s_sleep.preset, s_sleep.acq, s_sleep.en_cp) == (0, 1, 0, 0),
+            f"standby in acquisition must be cold (SLEEP at edge {sleep_edge}): {describe(s_sleep)}")
+    await plant.cycles(HOLD_CYCLES // 3)
+    for s in plant.history[i1:]:
+        if s.rises >= s_sleep.rises:
+            _ensure((s.en_bias, s.en_core, s.en_cp, s.preset, s.acq, s.locked) == (0, 0, 0, 1, 0, 0),
+                    f"SLEEP's pins: {describe(s)}")
+        _ensure(s.band == band, f"the standby changed the band from {band} to {s.band}")
+    s_core, s_rel2, s_lock2 = await _cold_wake(dut, plant, host, band, gear_time)
+    dut._log.info("standby in acquisition at edge %d: SLEEP; the cold wake released +%d, locked +%d edges after en_core",
+                  s_sleep.rises, s_rel2.rises - s_core.rises, s_lock2.rises - s_core.rises)
+
+
+@cocotb.test()
+async def warm_standby_other_band(dut):
+    """u. Locked in the tracking gear at N = 26 (sel26; its band is neither N = 25's by the search's
+    rule nor 8, the pins' reset value and the search's first trial); the warm standby by CTRL[1]
+    (HOLD from the 2nd edge after the write): the band pins keep N = 26's band through HOLD and the
+    wake, which relocks there as the warm wake must (see warm_wake_relock)."""
+    params = _params()
+    ctrl = C_ENABLE | C_SEL26
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params, ctrl=ctrl, n=26)
+    await plant.cycles(HOLD_CYCLES // 2)
+    band = plant.snap.band
+    bands25 = {f for _, f in sar_outcomes(params, 25)[0]}
+    _ensure(band != 8 and band not in bands25,
+            f"the set-up: N = 26's band {band} must differ from 8 and from N = 25's {sorted(bands25)}")
+    s_hold, _ = await _warm_hold(dut, plant, host, ctrl, "CTRL[1]", WARM_STANDBY_CYCLES, band)
+    s_core, s_cp, s_lock2 = await _warm_wake(dut, plant, host, ctrl, "CTRL[1]", band, params)
+    dut._log.info("N = 26, band %d: warm standby by CTRL[1] at edge %d, the warm loop from edge %d, locked %d edges later",
+                  band, s_hold.rises, s_cp.rises, s_lock2.rises - s_cp.rises)
