@@ -50,12 +50,12 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 
 | module | does |
 |---|---|
-| dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake; parks on ref_oob; the divider's reset div_rst |
+| dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake, warm (HOLD -> WAKE -> a warm loop) or cold (SLEEP -> the bias wait); parks on ref_oob; the bias enable en_bias; the divider's reset div_rst |
 | dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0 by more than 4 counts, too fast in band 15 by more than 8, or no fb_cnt edge: a dead oscillator); each tolerance lies inside that end band's reach at every corner (band 0 reaches only 1.10 % upward at slow, band 15 at least 2.23 % downward), so a reference the search lets through can be locked and every other one is flagged |
 | dilaro_gear | the gear: acq falls at the edge after locked rises, or GEAR_TIME cycles after the frequency coherence at the latest; hold_narrow forces acq = 0 throughout |
 | dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row, and at least MIN_DWELL cycles since entering acquisition); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4]) restarts the loop from the search and sets timeout_sticky |
 | dilaro_sync2 | two-flop synchroniser of the lock detector's pd_ok |
-| dilaro_standby | standby: analog enables off, band code kept; wake skips the search and starts in acquisition with the kept band |
+| dilaro_standby | standby (pin or CTRL[1]), band code kept. Warm (HOLD), entered from the locked tracking gear when HOLD_MAX != 0: en_bias stays 1, en_core = en_cp = 0, preset 0 (the filter floats at its locked voltage), acq 0, div_rst 1; after HOLD_MAX x 256 cycles it goes on cold. Warm wake (WAKE, WAKE_WAIT = 4 cycles): en_core 1, div_rst falls at E-1, en_cp and a warm loop from E: the tracking gear from its first edge, locked by WARM_SETTLE. Cold (SLEEP, from any other state): everything off, en_bias 0, preset 1; the wake skips the search and starts in acquisition with the kept band; STATUS2[3] says which wake ran |
 | dilaro_regs | register block |
 | dilaro_fbcount | the one crossing of fb_cnt into clk_logic's domain: a Gray counter in fb_cnt's domain, two flops a bit |
 | dilaro_rst_sync | reset synchroniser (asynchronous assert, synchronous release), one per clock domain |
@@ -63,11 +63,30 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 Top pins: clk_logic, fb_cnt, rst_n, standby (pin, ORed with the register bit), pd_ok (the lock detector
 dilaro_lockdet's level: 1 when the PFD's last two reference cycles had fb - ref inside its window; steady at
 clk_logic's rising edges, taken through a two-flop synchroniser), reg_we, reg_addr[3:0], reg_wdata[7:0]
--> reg_rdata[7:0], band[3:0], acq, preset, sel26, en_core, en_cp, locked, ref_oob, div_rst (active high:
-holds the divider, prescaler and counters, in reset; 1 while en_core = 0, and 1 for exactly one
-clk_logic cycle from edge E-2 to edge E-1 when the preset falls at edge E; the analog side retimes it
-onto a reference rising edge and releases the divider there, so the loop starts in phase with the
-reference; through the search and the pump wait the divider runs).
+-> reg_rdata[7:0], band[3:0], acq, preset, sel26, en_core, en_cp, en_bias (1 = the bias block's core and
+the pump's bias lines on: in every state but OFF and cold standby, alone in warm standby), locked,
+ref_oob, div_rst (active high: holds the divider, prescaler and counters, in reset; 1 while en_core = 0,
+and 1 for exactly one clk_logic cycle from edge E-2 to edge E-1 when the preset falls at edge E; the
+analog side retimes it onto a reference rising edge and releases the divider there, so the loop starts
+in phase with the reference; through the search and the pump wait the divider runs; on a warm wake it
+stays 1 through WAKE and falls at edge E-1 before the warm loop's edge E, where en_cp rises: the
+divider's first fb edge, a reference period after its release, reaches the PFD before the pump runs).
+
+Sequencer states and pins (dilaro_seq; every pin from a flop, set at the edge that enters the state):
+
+| state | en_bias | en_core | en_cp | preset | acq | div_rst | left for |
+|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 1 | 0 | 1 | BIAS at enable |
+| BIAS | 1 | 1 | 0 | 1 | 0 | 0 | the search point after 8 cycles |
+| SEARCH | 1 | 1 | 0 | 1 | 0 | 0 | PUMP with the band, or OOB |
+| PUMP | 1 | 1 | 1 | 1 | 0 | 0 (1 for its 3rd cycle) | LOOP after 4 cycles |
+| LOOP | 1 | 1 | 1 | 0 | the gear | 0 | HOLD (standby, locked, acq 0, HOLD_MAX != 0), SLEEP (any other standby) |
+| OOB | 1 | 1 | 0 | 1 | 0 | 0 | restart, standby, enable = 0 |
+| SLEEP (cold standby) | 0 | 0 | 0 | 1 | 0 | 1 | BIAS at the wake |
+| HOLD (warm standby) | 1 | 0 | 0 | 0 | 0 | 1 | WAKE at the wake; SLEEP after HOLD_MAX x 256 cycles or at restart |
+| WAKE (warm wake) | 1 | 1 | 0 | 0 | 0 | 1 (0 for its last cycle) | a warm LOOP after 4 cycles (WAKE_WAIT) |
+
+enable = 0 goes to OFF from every state.
 
 Registers (8 bits, write synchronous to clk_logic):
 
@@ -80,9 +99,11 @@ Registers (8 bits, write synchronous to clk_logic):
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
 | 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
-| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear); 7:3 read 0 |
+| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0); 7:4 read 0 |
 | 8 | MIN_DWELL (reset 65) | the shortest acquisition dwell: locked (and with it the gear change) waits until this many clk_logic cycles have passed since entering acquisition (the preset's release or a loss of lock); 0: no wait. A value at or above the time-out's 2^(t+5) cycles lets the time-out fire first |
-| 9-15 | (none) | read 0, writes ignored |
+| 9 | HOLD_MAX (reset 16) | warm standby's longest stay, in units of 256 clk_logic cycles (3.2768 us; 16: 52.4 us): after that many cycles in HOLD the standby goes on cold (SLEEP: bias off, preset on); 0: no warm standby, every standby cold |
+| 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1) before locked rises in a warm loop (0 acts as 1) |
+| 11-15 | (none) | read 0, writes ignored |
 
 The lock and gear rule (rtl/dilaro_lock.sv, dilaro_gear.sv; its twin dilaro.model.GearLogic, edge for
 edge), from the preset's release at edge P:
@@ -99,6 +120,14 @@ edge), from the preset's release at edge P:
 - loss of lock: a window that fails while coherent clears coherent and locked, pulses lol
   (lol_sticky) and returns to acquisition; pd_ok falling while locked drops nothing (a reference phase
   step in the tracking gear leaves the window without a slip); STATUS2 shows pd_ok as it stands;
+- the warm loop (after a warm wake): the tracking gear (acq = 0) from its first edge; the frequency
+  coherence taken as held from before standby (coherent = 1 from the start; the first window is not
+  judged, every later one is, and a bad one is a loss of lock); locked at the edge after WARM_SETTLE
+  cycles in a row of pd_ok and d = 1, with no MIN_DWELL: with the phase inside the window from the
+  divider's in-phase release, at edge WARM_SETTLE + 4 after the warm loop's start (154 ns at the reset
+  value 8: the first three d are the cycles in which the divider was still held), within 0.1 us of the
+  relock that the model gives (roughly 100-250 ns after the start); two judged windows first would put
+  it at edge 24 (307 ns). A loss of lock in a warm loop makes it a cold one from there;
 - the acquisition time-out: the cycles in the loop with locked = 0 are counted (cleared by locked, by
   a loss of lock and outside the loop); with t = LOCK_CFG[7:4] > 0, at P + 2^(t+5) without lock the
   time-out pulses (timeout_sticky) and the sequencer restarts at the next edge as CTRL's restart does
@@ -159,7 +188,7 @@ flow (OpenROAD stock flow, no_corners).
 - The oscillator has no bias pin: its tail mirrors a kit-resistor reference inside it.
 - The prescaler takes the tank AC-coupled (100 fF a side) into a replica-biased clock buffer.
 - The loop bench's logic is dilaro_ctrl, the whole logic, co-simulated under Icarus (benches/cosim/ctrl.inc):
-  pins clk_logic fb_cnt rst_n pd_ok -> band[3:0] acq preset sel26 en_core en_cp locked ref_oob div_rst, through kit
+  pins clk_logic fb_cnt rst_n pd_ok -> band[3:0] acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst, through kit
   sky130_fd_sc_hd buffers; the bench's register writes (CTRL, BAND_SET) are made by a driver in the Icarus
   top, standing for the host.
 - clk_logic: the top inverts the reference ahead of its divide-by-two, so clk_logic's rising edges fall

@@ -19,7 +19,8 @@
   detect changes gear.
 - Calibration logic in synthesisable SystemVerilog on sky130_fd_sc_hd: start-up sequencer, binary band
   search with an out-of-band flag (reference outside every band, or a dead oscillator), lock detect and
-  loss of lock, standby that keeps the band code (wake skips the search), register block.
+  loss of lock, standby that keeps the band code (wake skips the search), warm standby (the filter
+  kept at its locked voltage, the wake straight into the tracking gear), register block.
 - Fallback bit: CTRL.hold_narrow holds the narrow (tracking) gear throughout.
 - SKY130 (sky130A), 1.8 V +-5 %, -40 to 105 C; the sign-off corners are tt (1.8 V, 27 C), slow (ss,
   1.71 V, 105 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C).
@@ -60,10 +61,11 @@
 | reg_rdata[7:0] | output | register read data |
 | band[3:0] | output | band code to the oscillator (b3..b0) |
 | acq | output | gear: 1 = acquisition |
-| preset | output | 1 = control line held at vpreset (off, search, pump settling, out of band, standby) |
+| preset | output | 1 = control line held at vpreset (off, search, pump settling, out of band, cold standby) |
 | sel26 | output | divider ratio (CTRL.sel26) |
 | en_core | output | bias, oscillator, divider and buffer enable |
 | en_cp | output | charge pump enable |
+| en_bias | output | the bias block's core and the pump's bias lines: 1 but in off and cold standby, alone in warm standby |
 | locked | output | lock detect: the phase inside the lock detector's window (pd_ok) for SETTLE cycles in a row, with the frequency coherent, and MIN_DWELL cycles since entering acquisition |
 | ref_oob | output | the band search found the reference outside every band, or no fb_cnt edge (a dead oscillator) |
 | div_rst | output | 1 = hold the divider in reset: while en_core = 0, and one cycle that ends a cycle before the preset's release |
@@ -82,9 +84,11 @@ section "Logic", gives them).
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
 | 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
-| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear); 7:3 read 0 |
+| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0); 7:4 read 0 |
 | 8 | MIN_DWELL (reset 65) | the shortest acquisition dwell: locked (and with it the gear change) waits until this many clk_logic cycles have passed since entering acquisition (the preset's release or a loss of lock); 0: no wait. A value at or above the time-out's 2^(t+5) cycles lets the time-out fire first |
-| 9-15 | (none) | read 0, writes ignored |
+| 9 | HOLD_MAX (reset 16) | warm standby's longest stay, in units of 256 clk_logic cycles (3.2768 us; 16: 52.4 us): after that many cycles in HOLD the standby goes on cold (SLEEP: bias off, preset on); 0: no warm standby, every standby cold |
+| 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1) before locked rises in a warm loop (0 acts as 1) |
+| 11-15 | (none) | read 0, writes ignored |
 
 ## Specification rows
 
