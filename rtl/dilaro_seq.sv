@@ -3,7 +3,7 @@
 //
 // States and what the analog pins see in each (every pin from a flop, set at the edge that enters
 // the state):
-//   OFF     enable = 0 (and after reset): en_core = en_cp = 0, preset = 1, acq = 0.
+//   OFF     enable = 0 (and after reset): en_core = en_cp = en_bias = 0, preset = 1, acq = 0.
 //   BIAS    en_core = 1 (bias, oscillator, divider on), preset = 1, pump off, for BIAS_WAIT cycles:
 //           the bias block's preset voltage settles in 30-90 ns over the corners (bias bench:
 //           55 / 89 / 29 ns at tt / slow / fast), so BIAS_WAIT = 8 cycles = 102.4 ns.
@@ -27,9 +27,9 @@
 //           sleep rises with locked = 1 and acq = 0 (the locked tracking gear; with hold_narrow the
 //           locked state counts too) and HOLD_MAX != 0; sleep from any other state goes to SLEEP.
 //           A standby timer counts the cycles in HOLD: after HOLD_MAX x 256 of them (HOLD_MAX as it
-//           stood at the entry) the state goes to SLEEP (the filter's charge has leaked too far to be
-//           worth keeping, and the bias is turned off). restart in HOLD forgets the band and goes to
-//           SLEEP; enable = 0 goes to OFF.
+//           stood at the entry) the state goes to SLEEP: HOLD_MAX bounds how long the floating
+//           filter's leak may act before a warm relock, and past it the bias is turned off too.
+//           restart in HOLD forgets the band and goes to SLEEP; enable = 0 goes to OFF.
 //   WAKE    warm wake (sleep fell in HOLD): en_core = en_bias = 1, en_cp = 0, preset = 0, acq = 0,
 //           div_rst = 1, for WAKE_WAIT cycles (default 4 = 51.2 ns: the tank's start to full swing,
 //           and the pump's bias lines), then LOOP as a warm loop (loop_warm): acq = 0 from its
