@@ -20,9 +20,10 @@ test: build
 
 # Every bench simulates the drawn pump's joined extraction (signoff/dilaro.toml's extracted key), so the
 # benches that hold the pump depend on it.
-# The main job: the whole transistor loop at one corner, printing its figures.
+# The main job: the whole transistor loop at one corner, printing its figures (its two transient decks,
+# the lock and phase step and the standby and wake, side by side: two cores).
 loop: build extract-cp
-	$(PYTHON) benches/loop.py --corner $(CORNER)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --decks-at-once 2
 
 # The model bench at one corner: block runs, then the sampled loop model's rows.
 model: extract-cp
@@ -37,6 +38,7 @@ plots:
 	$(PYTHON) -m dilaro.plots lock build/runs/loop-$(CORNER) docs/lock_transient_$(CORNER).png
 	$(PYTHON) -m dilaro.plots overlay build/runs/loop-$(CORNER) docs/model_overlay_$(CORNER).png
 	$(PYTHON) -m dilaro.plots bode build/runs/loop-$(CORNER) docs/bode_$(CORNER).png
+	$(PYTHON) -m dilaro.plots standby build/runs/loop-$(CORNER) docs/standby_wake_$(CORNER).png
 
 # Phase noise by source and the total (an estimate: .noise and the oscillator's ISF) from a model
 # bench's run folder (make model CORNER=... first).

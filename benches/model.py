@@ -131,7 +131,25 @@ def worst_time(label, times):
         print(f"note: {label}: not printed: at least one start did not lock within the model's run")
 
 
-def standby_and_fallback(params, picked):
+def standby_runs(raw, params, picked, folder, corner_name):
+    """The warm standby's block runs (dilaro.blocks.measure_hold, once, and measure_wake in each N's
+    band with the filter held at that band's lock voltage): {N: the parameters with those figures}."""
+    hold = blocks.measure_hold(folder, corner_name)
+    print(f"hold_leak_pa = {hold['hold_leak_a'] * 1e12:.4g}")
+    print(f"hold_supply_ua = {hold['hold_supply_a'] * 1e6:.4g}")
+    out = {}
+    for n in NS:
+        band = picked[n]
+        v0 = model.vlock(params, band, n * FREF)
+        got = blocks.measure_wake(folder / f"n{n}", corner_name, band, v0, hold=hold)
+        print(f"wake_error_n{n}_ps = {got['wake_error_s'] * 1e12:.4g}")
+        for key in ("wake_dv_c1_v", "wake_dv_vctrl_v", "wake_dv_vc3_v", "entry_dv_v"):
+            print(f"{key[:-2]}_n{n}_mv = {got[key] * 1e3:.4g}")
+        out[n] = model.load_params(dict(raw, **{k: got[k] for k in model.WARM_KEYS}))
+    return out
+
+
+def standby_and_fallback(params, picked, warm_params=None):
     """Relock from a warm standby (model.warm_relock_run from the locked tracking gear of the lock_time
     start at +1 %, a standby of model.STANDBY_S, the residual phase wake_error_s; the worst of N = 25 and
     26; again over WARM_RESIDUALS_PS in its place); the cold relock (model.relock_run, at the release
@@ -139,13 +157,14 @@ def standby_and_fallback(params, picked):
     N = 25 and 26) at the registers' reset values, and again with GEAR_TIME = 16 (a register value,
     205 ns); the fallback's lock time (model.lock_run with hold_narrow: the tracking gear only, the
     lock_time start, +1 % and -1 %, N = 25 and 26)."""
-    for key in params.warm_defaulted:
+    warm_params = warm_params or {n: params for n in NS}
+    for key in sorted({k for p in warm_params.values() for k in p.warm_defaulted}):
         print(f"note: warm standby: parameter {key} is not in the parameters (no block run of it here): 0 used")
     warm, sweep, cold, cold16, fallback = [], [], [], [], []
     for n in NS:
         band = picked[n]
         start = model.lock_run(params, band, n, 0.01)
-        run = model.warm_relock_run(params, band, n, start=start)
+        run = model.warm_relock_run(warm_params[n], band, n, start=start)
         warm.append(run["relock_time_s"])
         if math.isfinite(run["relock_time_s"]):
             print(f"relock_warm_n{n}_us = {run['relock_time_s'] * 1e6:.4g}")
@@ -153,7 +172,7 @@ def standby_and_fallback(params, picked):
             print(f"relock_warm_locked_minus_settled_n{n}_us = {run['locked_after_settled_s'] * 1e6:.4g}")
         else:
             print(f"note: relock_warm n{n}: no relock within the model's run")
-        sweep += [model.warm_relock_run(params, band, n, r * 1e-12, start=start)["relock_time_s"]
+        sweep += [model.warm_relock_run(warm_params[n], band, n, r * 1e-12, start=start)["relock_time_s"]
                   for r in WARM_RESIDUALS_PS]
         for phase in RELOCK_PHASES:
             cold_run = model.relock_run(params, band, n, phase)
@@ -166,7 +185,8 @@ def standby_and_fallback(params, picked):
     print(f"note: warm wake (model): the pin's fall to WAKE {t_wake * 1e9:.4g} ns (the pin falling just after a "
           f"clk_logic edge), to the divider's release {t_release * 1e9:.4g} ns, to en_cp {t_en_cp * 1e9:.4g} ns")
     print(f"relock_warm_wake_to_release_us = {t_release * 1e6:.4g}")
-    print(f"relock_warm_residual_ps = {params.warm['wake_error_s'] * 1e12:.4g}")
+    for n in NS:
+        print(f"relock_warm_residual_n{n}_ps = {warm_params[n].warm['wake_error_s'] * 1e12:.4g}")
     worst_time("relock_time_us", warm)
     worst_time("relock_warm_residual_worst_us", sweep)
     print(f"cold_relock_wake_to_release_us = {model.WAKE_EDGES * 2 / FREF * 1e6:.4g}")
@@ -313,7 +333,7 @@ def main(argv=None):
     print(f"band_overlap_min_pct = {vco.band_overlap_min_pct(table):.4g}")
     print(f"vpreset_v = {params.vpreset:.5g}")
     picked, ct = model_figures(params, info["table_whole_bands"])
-    standby_and_fallback(params, picked)
+    standby_and_fallback(params, picked, standby_runs(raw, params, picked, folder / "standby", name))
     power_figures(params, picked, info, folder / "power", name)
     noise_figures(params, picked, folder / "noise", name, args.parallel,
                   {n: bw for n, (bw, _) in zip(NS, ct["track"])})

@@ -1012,14 +1012,22 @@ def wake_deck(band, v0, text=None):
     return new
 
 
+# the filter's capacitance on each node (pF: C1, C2, C3 with the varactors' at about 0.9 V; the filter's
+# design values, dilaro_lpf): the weights of the entry's step once the nodes have shared their charge
+ENTRY_WEIGHTS = {"c1": 68.0, "vctrl": 1.1, "vc3": 0.8}
+
+
 def parse_wake(text, edges_path, vdd):
     """The wake's keys from standby_wake.sp's printed figures (mV) and its wrdata file of ref, fb and drst:
-    wake_error_s = fb - ref at the first reference rising edge after drst's fall (the nearest fb edge)."""
+    wake_error_s = fb - ref at the first reference rising edge after drst's fall (the nearest fb edge);
+    entry_dv_v = the entry's steps on the three nodes weighted by ENTRY_WEIGHTS (the held voltage's step
+    once they have shared their charge)."""
     from dilaro import measure, standby
     out = {"wake_dv_c1_v": _figure(text, "wake_dv_c1_mv", "standby_wake") * 1e-3,
            "wake_dv_vctrl_v": _figure(text, "wake_dv_vctrl_mv", "standby_wake") * 1e-3,
            "wake_dv_vc3_v": _figure(text, "wake_dv_vc3_mv", "standby_wake") * 1e-3,
-           "entry_dv_v": _figure(text, "entry_dv_c1_mv", "standby_wake") * 1e-3}
+           "entry_dv_v": sum(ENTRY_WEIGHTS[k] * _figure(text, f"entry_dv_{k}_mv", "standby_wake")
+                             for k in ENTRY_WEIGHTS) / sum(ENTRY_WEIGHTS.values()) * 1e-3}
     t_rel = _figure(text, "wake_release_ns", "standby_wake") * 1e-9
     try:
         t, (ref, fb, drst) = measure.read_wrdata(edges_path, ["v(ref)", "v(xpll.fb)", "v(xpll.drst)"])
@@ -1031,13 +1039,19 @@ def parse_wake(text, edges_path, vdd):
     return out
 
 
-def measure_wake(folder, corner_name, band, v0, progress=False):
-    """The warm standby's keys (STANDBY_KEYS) at one corner: the hold run, then the wake run in `band`
-    with the filter held at v0 (the band's lock voltage). Two ngspice runs, one after the other."""
+def measure_hold(folder, corner_name, progress=False):
+    """hold_leak_a and hold_supply_a at one corner (standby_hold.sp: one ngspice run, seconds)."""
+    _say(progress, "standby hold")
+    return parse_hold(_run(HOLD_DECK.read_text(), Path(folder) / "hold", "standby_hold", spice.corners()[corner_name]))
+
+
+def measure_wake(folder, corner_name, band, v0, hold=None, progress=False):
+    """The warm standby's keys (STANDBY_KEYS) at one corner: the hold run (or `hold`, its figures from an
+    earlier measure_hold), then the wake run in `band` with the filter held at v0 (the band's lock
+    voltage), one ngspice run after the other."""
     corner = spice.corners()[corner_name]
     folder = Path(folder)
-    _say(progress, "standby hold")
-    out = parse_hold(_run(HOLD_DECK.read_text(), folder / "hold", "standby_hold", corner))
+    out = dict(measure_hold(folder, corner_name, progress) if hold is None else hold)
     _say(progress, f"standby wake, band {band}, v0 {v0:.4f} V")
     text = _run(wake_deck(band, v0), folder / "wake", "standby_wake", corner)
     out.update(parse_wake(text, folder / "wake" / "wake_edges.txt", corner["vdd"]))

@@ -4,6 +4,7 @@
     python3 -m dilaro.plots overlay build/runs/loop-tt docs/model_overlay_tt.png
     python3 -m dilaro.plots bode    build/runs/loop-tt docs/bode_tt.png
     python3 -m dilaro.plots phase-noise build/runs/model-tt docs/phase_noise_tt.png
+    python3 -m dilaro.plots standby build/runs/loop-tt docs/standby_wake_tt.png
 
 lock: the phase error at the PFD's inputs (fb edge minus ref edge, per reference cycle, from the
 preset's release on) and the varactors' control voltage against time, with the gear change and the
@@ -18,6 +19,10 @@ bode: the model's |T| and the open loop's phase in both gears, continuous and sa
 phase-noise: the locked loop's phase noise by source and the total, and the free-running oscillator's,
 from a model bench's run folder (noise/noise.json, written by benches/model.py): an estimate from
 simulated sensitivities and device noise (dilaro.jitter), not a noise simulation of the loop.
+standby: the loop bench's standby deck (its standby/ folder: standby_waves.txt and the Icarus top's
+lines in standby.log): the phase error per reference cycle, vc3, and the logic's pins (en_core,
+en_bias, en_cp, locked) through the lock, the warm standby and the wake, with the standby pin's rise
+and fall and the relock (dilaro.standby.relock) marked.
 """
 
 import argparse
@@ -159,9 +164,64 @@ def phase_noise(folder, png, title):
     fig.savefig(png, dpi=90)
 
 
+def standby_wake(folder, png, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from dilaro import standby
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import loop
+    sub = Path(folder) / "standby"
+    t, w = loopwave.read_loop_waves(sub / "standby_waves.txt", loop.STBY_COLUMNS)
+    ev = standby.log_events((sub / "standby.log").read_text())
+    half = 0.5 * np.max(w["ref"])
+    ref = measure.rising_edges(t, w["ref"], half)
+    fb = measure.rising_edges(t, w["fb"], half)
+    release = measure.rising_edges(t, -w["preset"], -half)
+    chosen = ref[(ref >= release[0] + 10e-9) & (ref + 0.5 / FREF <= t[-1])]
+    times, errors = measure.phase_errors(chosen, fb, tref=1 / FREF)
+    # no fb edges while the divider is held: leave the standby's cycles out
+    keep = (times < ev["rise"]) | (times > ev["fall"] + 60e-9)
+    marks = [(ev["rise"], "standby pin rises", "m"), (ev["fall"], "standby pin falls", "g")]
+    try:
+        wake = times > ev["fall"] + 60e-9
+        rt, _, t_settle = standby.relock(times[wake], errors[wake], ev["fall"], t[-1])
+        marks.append((t_settle, f"relocked ({rt * 1e6:.3g} us)", "r"))
+    except measure.MeasureError:
+        pass
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(7, 6.5), sharex=True,
+                                     gridspec_kw={"height_ratios": [2, 1.3, 1.3]})
+    a1.plot(times[keep] * 1e9, errors[keep] * 1e12, ".", ms=2.5)
+    a1.set_ylabel("phase error (ps, symlog)\nfb edge - ref edge")
+    a1.axhspan(-10, 10, color="0.9")
+    a1.set_yscale("symlog", linthresh=20)
+    a2.plot(t * 1e9, w["vc3"], lw=0.6, label="vc3")
+    a2.plot(t * 1e9, w["c1"], lw=0.6, label="C1 node")
+    a2.set_ylabel("filter (V)")
+    a2.legend(fontsize=7, loc="lower left")
+    vdd = 2 * half
+    for k, (name, col) in enumerate((("en_core", "en_core"), ("en_bias", "en_bias"), ("en_cp", "en_cp"),
+                                     ("locked", "locked"), ("acq", "acq"))):
+        a3.plot(t * 1e9, w[col] / vdd * 0.8 + 1.1 * k, lw=0.7)
+        a3.annotate(name, (t[0] * 1e9, 1.1 * k + 0.2), fontsize=7)
+    a3.set_yticks([])
+    a3.set_xlabel("time (ns)")
+    for ax in (a1, a2, a3):
+        for x, _, c in marks:
+            ax.axvline(x * 1e9, color=c, ls="--", lw=0.8)
+        ax.grid(alpha=0.3)
+    for x, label, c in marks:
+        a1.annotate(label, (x * 1e9, 0.95), xycoords=("data", "axes fraction"), color=c, fontsize=7,
+                    xytext=(3, 0), textcoords="offset points", rotation=90, va="top")
+    a1.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("what", choices=["lock", "overlay", "bode", "phase-noise"])
+    parser.add_argument("what", choices=["lock", "overlay", "bode", "phase-noise", "standby"])
     parser.add_argument("folder")
     parser.add_argument("png")
     parser.add_argument("--title", default=None)
@@ -173,6 +233,9 @@ def main(argv=None):
         overlay(args.folder, args.png, args.title or "Phase-step response: transistors and model")
     elif args.what == "phase-noise":
         phase_noise(args.folder, args.png, args.title)
+    elif args.what == "standby":
+        standby_wake(args.folder, args.png, args.title or
+                     "Dilaro warm standby and wake, whole transistor loop (pump extracted), benches/loop.py")
     else:
         bode(args.folder, args.png)
 

@@ -20,6 +20,8 @@ wake_dv_c1_mv = 0.14
 wake_dv_vctrl_mv = -2.5
 wake_dv_vc3_mv = -64.0
 entry_dv_c1_mv = -0.21
+entry_dv_vctrl_mv = 1.5
+entry_dv_vc3_mv = 3.0
 wake_swing_v = 1.1
 """
 
@@ -85,7 +87,8 @@ def test_parse_wake_known_error_and_sign(tmp_path, e_ps):
     assert got["wake_dv_c1_v"] == pytest.approx(0.14e-3, rel=1e-9)
     assert got["wake_dv_vctrl_v"] == pytest.approx(-2.5e-3, rel=1e-9)
     assert got["wake_dv_vc3_v"] == pytest.approx(-64.0e-3, rel=1e-9)
-    assert got["entry_dv_v"] == pytest.approx(-0.21e-3, rel=1e-9)
+    # (68 x -0.21 + 1.1 x 1.5 + 0.8 x 3.0) / 69.9 mV
+    assert got["entry_dv_v"] == pytest.approx((68 * -0.21 + 1.1 * 1.5 + 0.8 * 3.0) / 69.9 * 1e-3, rel=1e-9)
 
 
 def test_parse_wake_missing_inputs_fail(tmp_path):

@@ -204,7 +204,8 @@ def test_the_bench_notes_each_defaulted_key_and_prints_warm_and_cold(capsys, raw
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("note"))
     assert float(figures["relock_time_us"]) == pytest.approx(0.2304, rel=1e-3)
     assert float(figures["relock_warm_wake_to_release_us"]) == pytest.approx(0.08, rel=1e-9)
-    assert float(figures["relock_warm_residual_ps"]) == 0.0
+    assert float(figures["relock_warm_residual_n25_ps"]) == 0.0
+    assert float(figures["relock_warm_residual_n26_ps"]) == 0.0
     for key in ("cold_relock_time_us", "relock_warm_residual_worst_us", "fallback_lock_time_us"):
         assert key in figures
     assert float(figures["relock_warm_residual_worst_us"]) > float(figures["relock_time_us"])

@@ -13,7 +13,7 @@
 *          (71.4 ns)
 *   81.5   en_cp rises (edge W+4: LOOP), after the PFD has seen the first fb edge
 *   145.5  en_core and en_cp fall (edge W+9): the standby's entry, from the loop's running state
-*   400    end
+*   300    end
 * Which of the reference's falling edges clk_logic's rising edges are depends on the divider's start;
 * the release is on a reference rising edge whatever it is.
 * Printed:
@@ -23,8 +23,10 @@
 *   wake_dv_c1_mv, wake_dv_vctrl_mv, wake_dv_vc3_mv   each filter node at the release (mean over the
 *                         2 ns before it) less its held value (mean over 20-29 ns): what the oscillator's
 *                         start left on the filter by then
-*   entry_dv_c1_mv        the C1 node at 390-400 ns less at 135-145 ns: the step the standby's entry (the
-*                         pump off, the tank stopping and parking) leaves
+*   entry_dv_c1_mv, entry_dv_vctrl_mv, entry_dv_vc3_mv   each node at 290-300 ns less at 135-145 ns: what
+*                         the standby's entry (the pump off, the tank stopping and parking) moves; the
+*                         nodes have not shared their charge yet by 300 ns (R C1 is 0.62 us), so the
+*                         held voltage's step is their charge-weighted mean (dilaro.blocks.parse_wake)
 *   wake_swing_v          the tank's differential peak over 60-68 ns (at the release: full swing?)
 * Bench stand-ins (not part of the IP): the ideal supply, the ideal 156.25 MHz reference (30 ps edges),
 * the logic's pins as ideal levels with 100 ps edges, the output buffer's 50 fF loads.
@@ -52,7 +54,7 @@ Cloadp outp 0 50f
 Cloadn outn 0 50f
 .ic v(xpll.vctrl)={v0} v(xpll.vc3)={v0} v(xpll.xlpf.c1t)={v0}
 .options method=trap bypass=0
-.tran 8p 400n 0 8p
+.tran 8p 300n 0 8p
 .control
 run
 let vh = 0.9
@@ -65,7 +67,11 @@ meas tran c1w avg v(xpll.xlpf.c1t) from=$&t0 to=$&trel
 meas tran vcw avg v(xpll.vctrl) from=$&t0 to=$&trel
 meas tran v3w avg v(xpll.vc3) from=$&t0 to=$&trel
 meas tran c1a avg v(xpll.xlpf.c1t) from=135n to=145n
-meas tran c1b avg v(xpll.xlpf.c1t) from=390n to=400n
+meas tran c1b avg v(xpll.xlpf.c1t) from=290n to=300n
+meas tran vca avg v(xpll.vctrl) from=135n to=145n
+meas tran vcb avg v(xpll.vctrl) from=290n to=300n
+meas tran v3a avg v(xpll.vc3) from=135n to=145n
+meas tran v3b avg v(xpll.vc3) from=290n to=300n
 let vd = v(xpll.ta) - v(xpll.tb)
 meas tran swmax max vd from=60n to=68n
 let x = trel * 1e9
@@ -78,6 +84,10 @@ let x = (v3w - v3h) * 1e3
 echo "wake_dv_vc3_mv = $&x"
 let x = (c1b - c1a) * 1e3
 echo "entry_dv_c1_mv = $&x"
+let x = (vcb - vca) * 1e3
+echo "entry_dv_vctrl_mv = $&x"
+let x = (v3b - v3a) * 1e3
+echo "entry_dv_vc3_mv = $&x"
 echo "wake_swing_v = $&swmax"
 set wr_singlescale
 set wr_vecnames

@@ -39,8 +39,9 @@
 | acq | input (from the logic) | 1 = acquisition gear (16x pump current, zero resistor R/4) |
 | preset | input (from the logic) | 1 = the filter's control line tied to the bias block's vpreset (band search) |
 | sel26 | input (from the logic) | divider: 0 = N 25, 1 = N 26 (swallow count 1 or 2) |
-| en_core | input (from the logic) | 1 = bias, oscillator, divider and buffer on |
+| en_core | input (from the logic) | 1 = oscillator, divider, output buffer and the bias block's outputs on (with en_bias) |
 | en_cp | input (from the logic) | 1 = charge pump on |
+| en_bias | input (from the logic) | 1 = the bias block's core and the pump's keep-alive current on: en_bias = 1 with en_core = 0 is the warm standby (the filter floats at its held voltage, the oscillator parked) |
 | clk_logic | output (to the logic) | the reference divided by two on its falling edges, 78.125 MHz |
 | fb_cnt | output (to the logic) | the divided clock fb divided by two, about 78 MHz |
 | div_rst | input (from the logic) | 1 = the divider (prescaler and counters) held in reset; retimed onto a reference rising edge (dilaro_divsync), so its fall releases the divider on that edge |
