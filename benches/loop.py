@@ -36,11 +36,26 @@ What it does, in order:
    step 3, runs the same step from its settled tracking gear; both responses are taken relative to
    their own mean of the 10 errors before the step; the figure is the largest difference between the
    two over the COMPARE_PERIODS reference periods after the step, as a percentage of the step.
+7. the standby deck (a second transient from the same operating point and start, the same circuit and
+   logic, no phase step; run beside the first when --decks-at-once is 2, as .ci/run sets it through
+   DILARO_LOOP_DECKS where the machine has the cores): the register driver writes SETTLE = STBY_SETTLE
+   and MIN_DWELL = 0 so that the first lock comes soon; the Icarus top raises the standby pin STBY_ON_NS
+   after the first gear change, from the locked tracking gear, and drops it STBY_OFF_NS after it; the
+   logic takes the warm standby (HOLD: the pump, preset and gear switches open, the filter floating, the
+   oscillator parked and the divider held, the bias core and the pump's keep-alive on) and the warm wake
+   (WAKE: the oscillator first, the divider released on a reference edge, the loop straight into the
+   tracking gear). Measured (dilaro.standby; times from the run's start): the pin's rise and fall (the
+   Icarus log), en_core's fall and rise, the tank's stop and restart, the filter nodes' moves across
+   the entry and at the wake's release, the first error after the release (stby_release_error_ps),
+   standby_power_mw (the supply's mean power from POWER_SETTLE_S after the pin's rise to its fall),
+   locked's rise after the wake, and relock_time_us: from the pin's fall to the first reference edge
+   from which fb - ref stays within 10 ps of the first deck's static_phase_error_ps (the same circuit's
+   settled tracking lock at this corner and band) to the run's end, held at least 0.3 us.
 Every figure is printed as "name = value"; one that can't be measured is left out with a "note:" line
 saying why (its row then fails). A simulation that fails exits non-zero.
 
-One ngspice run at a time (the block runs of step 3 go before the transient, not beside it): signoff
-runs the benches of every corner side by side, one core each.
+Block runs one ngspice run at a time, before the transients: signoff runs the benches of every corner
+side by side, one core each (the two transient decks take two where .ci/run allows it).
 
 What the bench itself drives (not the IP): the supplies, the reference (an ideal PWL clock), rst_n,
 the register writes (in the Icarus top), the output buffer's load (LOAD_FF a side) and the start state
@@ -140,13 +155,17 @@ wrdata {waves_file} {waves}
 # first lock (acquisition from the preset, then the gear change as soon as the phase has held the
 # detector's window STBY_SETTLE cycles) comes soon: it only has to bring the loop to the locked tracking
 # gear from which the warm standby is entered. The standby pin (driven by the Icarus top) rises
-# STBY_ON_NS after the first gear change and falls STBY_OFF_NS after it; the run ends STBY_AFTER_NS after
-# the fall at the latest corner's expected gear change (about 0.48 / 0.57 / 0.64 us at tt / slow / fast,
-# from the phase window's entry in the first deck's runs plus SETTLE's 16 cycles).
+# STBY_ON_NS after the first gear change and falls STBY_OFF_NS after it; the run ends at STBY_TSTOP_NS,
+# about 0.75 us after the fall at the latest expected gear change (0.57 us at tt in run build/runs/W1-tt;
+# the phase window opens about 0.1 us earlier at slow and 0.07 us later at fast, the first deck's runs).
+# Why 0.8 us of tracking before the standby: with 0.3 us (run W1-tt) the error was still walking from
+# the acquisition gear's static point to the tracking gear's (-5 ps against the settled +5 ps at tt),
+# the held voltage with it, and the wake went on with that walk; a lane enters standby from a settled
+# lock, which 0.8 us nearly gives (the tracking gear's slow tail, R C1 = 0.62 us).
 STBY_SETTLE = 16
-STBY_ON_NS = 300.0          # the tracking gear settles the gear change's kick before the standby
-STBY_OFF_NS = 550.0         # 250 ns high: the tank stops, the nodes settle, the standby's power is read
-STBY_TSTOP_NS = 1900.0
+STBY_ON_NS = 800.0
+STBY_OFF_NS = 1050.0        # 250 ns high: the tank stops, the nodes settle, the standby's power is read
+STBY_TSTOP_NS = 2500.0
 STBY_SAVE = SAVE + " v(en_bias) v(xpll.ta) v(xpll.tb) v(xpll.xlpf.c1t)"
 STBY_WAVES = WAVES + " v(en_core) v(en_bias) v(xpll.ta) v(xpll.tb) v(xpll.xlpf.c1t)"
 STBY_COLUMNS = dict(loopwave.FIGURE_COLUMNS, preset="v(preset)", div_rst="v(div_rst)", en_core="v(en_core)",
@@ -484,6 +503,8 @@ def main(argv=None):
         print(f"{key} = {value:.6g}")
 
     info = {"corner": name, "band": band, "n": N_DIV, "step_ps": STEP_PS, "periods": COMPARE_PERIODS}
+    if "static_phase_error_ps" in figures:
+        info["static_phase_error_ps"] = figures["static_phase_error_ps"]
     if full:
         info["t_step_s"] = t_step
     if full and not args.no_model:
@@ -508,13 +529,16 @@ def main(argv=None):
     import json
     (folder / "loop_info.json").write_text(json.dumps(info, indent=1))
     if args.standby:
-        standby_figures(folder / "standby", corner)
+        settled = figures.get("static_phase_error_ps")
+        standby_figures(folder / "standby", corner, None if settled is None else settled * 1e-12)
     print(f"note: loop bench took {time.time() - started:.0f} s")
 
 
-def standby_figures(folder, corner):
+def standby_figures(folder, corner, settled_s):
     """The standby deck's figures (dilaro.standby): printed as "name = value"; one that can't be measured
-    is left out with a "note:" line (its row then fails)."""
+    is left out with a "note:" line (its row then fails). settled_s: the settled error that the relock is
+    timed to (the first deck's static_phase_error_ps: the same circuit's settled tracking lock at this
+    corner and band); None leaves relock_time_us out."""
     vdd = corner["vdd"]
     level = vdd / 2
 
@@ -547,13 +571,19 @@ def standby_figures(folder, corner):
         held = (t > ev["fall"] - 12.8e-9) & (t <= ev["fall"])
         for key, col in (("c1", "c1"), ("vctrl", "vctrl"), ("vc3", "vc3")):
             fig(f"stby_{key}_entry_mv", (float(w[col][held].mean()) - float(w[col][pre].mean())) * 1e3, ".4g")
-        rel = standby.first_crossing(t, w["div_rst"], level, t_on, rising=False, what="div_rst")
+        # the logic's div_rst falls; the retimer (dilaro_divsync) releases the divider on the next
+        # reference rising edge, and the first fb edge comes about a reference period after that
+        pin = standby.first_crossing(t, w["div_rst"], level, t_on, rising=False, what="div_rst")
+        ref_all = measure.rising_edges(t, w["ref"], level)
+        fb_all = measure.rising_edges(t, w["fb"], level)
+        after = ref_all[ref_all > pin]
+        if len(after) == 0:
+            raise MeasureError("no reference edge after div_rst's fall")
+        rel = float(after[0])
         fig("stby_div_release_ns", rel * 1e9)
         at_rel = (t > rel - 2e-9) & (t <= rel)
         for key, col in (("c1", "c1"), ("vctrl", "vctrl"), ("vc3", "vc3")):
             fig(f"stby_{key}_wake_mv", (float(w[col][at_rel].mean()) - float(w[col][held].mean())) * 1e3, ".4g")
-        ref_all = measure.rising_edges(t, w["ref"], level)
-        fb_all = measure.rising_edges(t, w["fb"], level)
         e0, r0 = standby.release_error(ref_all, fb_all, rel)
         fig("stby_release_error_ps", e0 * 1e12, ".5g")
         fig("standby_power_mw", standby.standby_power(t, w["ivdd"], vdd, ev["rise"] + standby.POWER_SETTLE_S,
@@ -566,8 +596,11 @@ def standby_figures(folder, corner):
         except MeasureError as error:
             t_lock = None
             print(f"note: standby deck: {error}")
-        t_relock, settled, t_settle = standby.relock(times, errors, ev["fall"], t[-1])
-        fig("stby_settled_error_ps", settled * 1e12, ".4g")
+        fig("stby_end_error_ps", float(errors[-standby.SETTLE_LAST:].mean()) * 1e12, ".4g")
+        fig("stby_end_drift_ps_per_100ns", standby.tail_drift(times, errors) * 1e12 * 1e-7, ".3g")
+        if settled_s is None:
+            raise MeasureError("the first deck's static phase error, which the relock is timed to, is missing")
+        t_relock, settled, t_settle = standby.relock(times, errors, ev["fall"], t[-1], settled_s=settled_s)
         fig("relock_time_us", t_relock * 1e6, ".5g")
         if t_lock is not None:
             fig("stby_locked_minus_relock_ns", (t_lock - t_settle) * 1e9, ".4g")

@@ -141,8 +141,9 @@ def standby_runs(raw, params, picked, folder, corner_name):
     for n in NS:
         band = picked[n]
         v0 = model.vlock(params, band, n * FREF)
-        got = blocks.measure_wake(folder / f"n{n}", corner_name, band, v0, hold=hold)
+        got = blocks.measure_wake(folder / f"n{n}", corner_name, band, v0, n=n, hold=hold)
         print(f"wake_error_n{n}_ps = {got['wake_error_s'] * 1e12:.4g}")
+        print(f"wake_f_error_n{n}_ppm = {got['wake_f_error_ppm']:.4g}")
         for key in ("wake_dv_c1_v", "wake_dv_vctrl_v", "wake_dv_vc3_v", "entry_dv_v"):
             print(f"{key[:-2]}_n{n}_mv = {got[key] * 1e3:.4g}")
         out[n] = model.load_params(dict(raw, **{k: got[k] for k in model.WARM_KEYS}))

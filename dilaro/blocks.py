@@ -999,14 +999,14 @@ def parse_hold(text):
             "hold_supply_a": _figure(text, "hold_supply_ua", "standby_hold") * 1e-6}
 
 
-def wake_deck(band, v0, text=None):
-    """standby_wake.sp with the band's bits and the held voltage v0 (V) on its .param line."""
+def wake_deck(band, v0, n=25, text=None):
+    """standby_wake.sp with the band's bits, the held voltage v0 (V) and sel26 for N on its .param line."""
     text = WAKE_DECK.read_text() if text is None else text
-    if not 0 <= int(band) <= 15 or not 0.1 < float(v0) < 1.7:
-        raise BlockError(f"wake deck: band {band} or v0 {v0} V out of range")
+    if not 0 <= int(band) <= 15 or not 0.1 < float(v0) < 1.7 or n not in (25, 26):
+        raise BlockError(f"wake deck: band {band}, v0 {v0} V or N {n} out of range")
     bits = " ".join(f"bit{k}={(int(band) >> k) & 1}" for k in (3, 2, 1, 0))
-    new, count = re.subn(r"(?m)^\.param v0=\S+ bit3=\S+ bit2=\S+ bit1=\S+ bit0=\S+$",
-                         f".param v0={float(v0):.5f} {bits}", text)
+    new, count = re.subn(r"(?m)^\.param v0=\S+ bit3=\S+ bit2=\S+ bit1=\S+ bit0=\S+ sel=\S+$",
+                         f".param v0={float(v0):.5f} {bits} sel={1 if n == 26 else 0}", text)
     if count != 1:
         raise BlockError("wake deck: its .param line (v0 and the band's bits) was not found once")
     return new
@@ -1017,11 +1017,16 @@ def wake_deck(band, v0, text=None):
 ENTRY_WEIGHTS = {"c1": 68.0, "vctrl": 1.1, "vc3": 0.8}
 
 
-def parse_wake(text, edges_path, vdd):
+WAKE_EN_S = 30.3e-9          # the deck's en_core rise: the tank's start
+
+
+def parse_wake(text, edges_path, vdd, f_target=None):
     """The wake's keys from standby_wake.sp's printed figures (mV) and its wrdata file of ref, fb and drst:
     wake_error_s = fb - ref at the first reference rising edge after drst's fall (the nearest fb edge);
     entry_dv_v = the entry's steps on the three nodes weighted by ENTRY_WEIGHTS (the held voltage's step
-    once they have shared their charge)."""
+    once they have shared their charge). f_target (N fref): the first fb edge is moved by what the held
+    voltage's frequency error (wake_f_ghz against f_target) put on it from the tank's start, the edge's
+    time since WAKE_EN_S times (f_target - f) / f; None leaves it as measured."""
     from dilaro import measure, standby
     out = {"wake_dv_c1_v": _figure(text, "wake_dv_c1_mv", "standby_wake") * 1e-3,
            "wake_dv_vctrl_v": _figure(text, "wake_dv_vctrl_mv", "standby_wake") * 1e-3,
@@ -1035,6 +1040,16 @@ def parse_wake(text, edges_path, vdd):
                                       t_rel)
     except (measure.MeasureError, OSError, ValueError) as error:
         raise BlockError(f"standby_wake: the release's first error: {error}") from None
+    if f_target is not None:
+        f = _figure(text, "wake_f_ghz", "standby_wake") * 1e9
+        if not 0.9 * f_target < f < 1.1 * f_target:
+            raise BlockError(f"standby_wake: the tank ran at {f / 1e9:.5g} GHz, not near {f_target / 1e9:.5g} GHz")
+        t_fb = t_rel_ref = None
+        ref_e = measure.rising_edges(t, ref, vdd / 2)
+        t_rel_ref = ref_e[ref_e > t_rel][0]
+        t_fb = t_rel_ref + e0
+        out["wake_f_error_ppm"] = (f / f_target - 1) * 1e6
+        e0 = e0 - (t_fb - WAKE_EN_S) * (f_target - f) / f
     out["wake_error_s"] = e0
     return out
 
@@ -1045,14 +1060,15 @@ def measure_hold(folder, corner_name, progress=False):
     return parse_hold(_run(HOLD_DECK.read_text(), Path(folder) / "hold", "standby_hold", spice.corners()[corner_name]))
 
 
-def measure_wake(folder, corner_name, band, v0, hold=None, progress=False):
+def measure_wake(folder, corner_name, band, v0, n=25, hold=None, progress=False):
     """The warm standby's keys (STANDBY_KEYS) at one corner: the hold run (or `hold`, its figures from an
-    earlier measure_hold), then the wake run in `band` with the filter held at v0 (the band's lock
-    voltage), one ngspice run after the other."""
+    earlier measure_hold), then the wake run in `band` at N with the filter held at v0 (the band's lock
+    voltage), one ngspice run after the other; the first fb edge's error corrected for the held voltage's
+    frequency error (parse_wake)."""
     corner = spice.corners()[corner_name]
     folder = Path(folder)
     out = dict(measure_hold(folder, corner_name, progress) if hold is None else hold)
     _say(progress, f"standby wake, band {band}, v0 {v0:.4f} V")
-    text = _run(wake_deck(band, v0), folder / "wake", "standby_wake", corner)
-    out.update(parse_wake(text, folder / "wake" / "wake_edges.txt", corner["vdd"]))
+    text = _run(wake_deck(band, v0, n), folder / "wake", "standby_wake", corner)
+    out.update(parse_wake(text, folder / "wake" / "wake_edges.txt", corner["vdd"], n * FREF))
     return out

@@ -81,12 +81,18 @@ PLOTS = (
     (r"phase_noise(?:_(?P<corner>\w+))?\.png", "phase noise by source",
      "Phase noise by source at {corner}: an estimate from the blocks' device noise (.noise) and the "
      "oscillator's impulse sensitivity function (model), not a simulated spectrum."),
+    (r"standby_wake_(?P<corner>\w+)\.png", "standby and wake",
+     "Warm standby and wake at {corner}: the phase error per reference cycle, the filter's vc3 and C1 "
+     "nodes and the logic's pins through a lock, the warm standby by the standby pin and the wake, with the "
+     "relock marked when the run shows one (the whole transistor loop with the drawn pump extracted, the "
+     "loop bench's standby deck; `python3 -m dilaro.plots standby` from a loop bench run at {corner}, which "
+     "the README's section Layout names)."),
     (r"layout_cp\.png", "the pump's layout",
      "The charge pump's layout (dilaro_cp), rendered by KLayout from the GDS that layout/dilaro_cp.tcl "
      "builds (`make layout-cp-png`)."),
 )
 CORNER_ORDER = ("tt", "slow", "fast")
-WANTED_PLOTS = ("tuning curves", "lock transients", "phase noise by source", "the pump's layout")
+WANTED_PLOTS = ("tuning curves", "lock transients", "phase noise by source", "standby and wake", "the pump's layout")
 
 
 class DatasheetError(ValueError):

@@ -179,14 +179,23 @@ def standby_wake(folder, png, title):
     ref = measure.rising_edges(t, w["ref"], half)
     fb = measure.rising_edges(t, w["fb"], half)
     release = measure.rising_edges(t, -w["preset"], -half)
-    chosen = ref[(ref >= release[0] + 10e-9) & (ref + 0.5 / FREF <= t[-1])]
-    times, errors = measure.phase_errors(chosen, fb, tref=1 / FREF)
-    # no fb edges while the divider is held: leave the standby's cycles out
-    keep = (times < ev["rise"]) | (times > ev["fall"] + 60e-9)
+    # two stretches with fb edges: the first lock up to the entry (en_core's fall), and the wake from the
+    # first reference edge after the retimer's release (the divider is held in between)
+    t_off = standby.first_crossing(t, w["en_core"], half, ev["rise"], rising=False, what="en_core")
+    t_on = standby.first_crossing(t, w["en_core"], half, ev["fall"], what="en_core")
+    pin = standby.first_crossing(t, w["div_rst"], half, t_on, rising=False, what="div_rst")
+    rel = ref[ref > pin][0]
+    first = ref[(ref >= release[0] + 10e-9) & (ref < t_off - 1e-9)]
+    second = ref[(ref > rel + 0.5 / FREF) & (ref + 0.5 / FREF <= t[-1])]
+    t1, e1 = measure.phase_errors(first, fb, tref=1 / FREF)
+    t2, e2 = measure.phase_errors(second, fb, tref=1 / FREF)
+    times, errors = np.concatenate([t1, t2]), np.concatenate([e1, e2])
+    keep = np.ones(len(times), dtype=bool)
     marks = [(ev["rise"], "standby pin rises", "m"), (ev["fall"], "standby pin falls", "g")]
     try:
-        wake = times > ev["fall"] + 60e-9
-        rt, _, t_settle = standby.relock(times[wake], errors[wake], ev["fall"], t[-1])
+        settled = _info(folder).get("static_phase_error_ps")
+        rt, _, t_settle = standby.relock(t2, e2, ev["fall"], t[-1],
+                                         settled_s=None if settled is None else settled * 1e-12)
         marks.append((t_settle, f"relocked ({rt * 1e6:.3g} us)", "r"))
     except measure.MeasureError:
         pass

@@ -159,12 +159,34 @@ def standby_power(t, idd, vdd, t_from, t_to):
     return -mean_i * vdd
 
 
-def relock(times, errors, t_fall, t_end, tol_s=RELOCK_TOL_S, hold_s=HOLD_S):
-    """(relock time from t_fall, settled error, the edge it is measured to) of the wake: settle_time from
-    the standby pin's fall, and the relock must have held hold_s before t_end (the run's end).
-    MeasureError when not settled or not held long enough."""
-    t_settle, settled = settle_time(times, errors, t_fall, tol_s)
+def relock(times, errors, t_fall, t_end, tol_s=RELOCK_TOL_S, hold_s=HOLD_S, settled_s=None):
+    """(relock time from t_fall, settled error, the edge it is measured to) of the wake.
+
+    settled_s None: settle_time from the standby pin's fall (the settled error is the mean of the run's
+    last errors). settled_s given (the loop's settled static error, e.g. from a settled tracking lock of
+    the same circuit at the same corner): the first reference edge, not before t_fall, from which every
+    error stays within tol_s of settled_s to the run's end. Either way the relock must have held hold_s
+    before t_end (the run's end). MeasureError when not settled, not held long enough, or the inputs
+    are short or not finite."""
+    if settled_s is None:
+        t_settle, settled = settle_time(times, errors, t_fall, tol_s)
+    else:
+        times = np.asarray(times, dtype=float)
+        errors = np.asarray(errors, dtype=float)
+        if times.shape != errors.shape or len(errors) < MIN_STRETCH or not np.isfinite(settled_s) \
+                or not (np.isfinite(times).all() and np.isfinite(errors).all()):
+            raise MeasureError(f"relock: {len(errors)} errors (at least {MIN_STRETCH}), or nan/inf in them "
+                               "or in the settled value")
+        settled = float(settled_s)
+        bad = np.nonzero((np.abs(errors - settled) > tol_s) | (times < t_fall))[0]
+        first_good = 0 if len(bad) == 0 else int(bad[-1]) + 1
+        if first_good >= len(errors):
+            raise MeasureError(f"relock: the last error lies {abs(errors[-1] - settled) * 1e12:.3g} ps from the "
+                               f"settled {settled * 1e12:.4g} ps, beyond {tol_s * 1e12:.3g} ps: not relocked "
+                               "within the run")
+        t_settle = max(float(times[first_good]), float(t_fall))
     if t_end - t_settle < hold_s:
-        raise MeasureError(f"relock: settled {(t_settle - t_fall) * 1e6:.4g} us after the pin's fall but held "
-                           f"only {(t_end - t_settle) * 1e9:.0f} ns to the run's end ({hold_s * 1e9:.0f} ns needed)")
+        raise MeasureError(f"relock: within {tol_s * 1e12:.3g} ps of {settled * 1e12:.4g} ps from "
+                           f"{(t_settle - t_fall) * 1e6:.4g} us after the pin's fall, but only "
+                           f"{(t_end - t_settle) * 1e9:.0f} ns to the run's end ({hold_s * 1e9:.0f} ns needed)")
     return t_settle - t_fall, settled, t_settle

@@ -23,6 +23,7 @@ entry_dv_c1_mv = -0.21
 entry_dv_vctrl_mv = 1.5
 entry_dv_vc3_mv = 3.0
 wake_swing_v = 1.1
+wake_f_ghz = 3.898437500
 """
 
 
@@ -45,8 +46,10 @@ def test_parse_hold_missing_or_garbled_fails():
 
 def test_wake_deck_bits_and_voltage():
     text = blocks.wake_deck(10, 0.85)
-    assert ".param v0=0.85000 bit3=1 bit2=0 bit1=1 bit0=0" in text
-    assert ".param v0=0.90000 bit3=0 bit2=1 bit1=0 bit0=1" in blocks.wake_deck(5, 0.9)
+    assert ".param v0=0.85000 bit3=1 bit2=0 bit1=1 bit0=0 sel=0" in text
+    assert ".param v0=0.90000 bit3=0 bit2=1 bit1=0 bit0=1 sel=1" in blocks.wake_deck(5, 0.9, n=26)
+    with pytest.raises(blocks.BlockError):
+        blocks.wake_deck(5, 0.9, n=24)
     with pytest.raises(blocks.BlockError):
         blocks.wake_deck(16, 0.9)
     with pytest.raises(blocks.BlockError):
@@ -101,3 +104,22 @@ def test_parse_wake_missing_inputs_fail(tmp_path):
     # a release after the last reference edge: no first error
     with pytest.raises(blocks.BlockError, match="release"):
         blocks.parse_wake(WAKE_TEXT.replace("71.43", "500"), path, 1.8)
+
+
+def test_parse_wake_takes_out_the_held_frequency_error(tmp_path):
+    path = tmp_path / "wake_edges.txt"
+    edges_file(path, 40e-12)
+    f_target = 25 * 156.25e6                      # 3.90625 GHz; the deck's tank ran 0.2 % slow
+    got = blocks.parse_wake(WAKE_TEXT, path, 1.8, f_target=f_target)
+    f = 3.8984375e9
+    t_fb = 1e-9 + 6.4e-9 * 12 + 40e-12            # the first reference edge after 71.43 ns is 77.8 ns
+    want = 40e-12 - (t_fb - blocks.WAKE_EN_S) * (f_target - f) / f
+    assert got["wake_error_s"] == pytest.approx(want, rel=1e-6)
+    # a slow tank made the edge late: the correction is earlier, about 0.2 % of the 47.5 ns
+    assert got["wake_error_s"] < 40e-12 - 90e-12
+    assert got["wake_f_error_ppm"] == pytest.approx(-2000.0, rel=1e-6)
+    # a tank far from the target is refused
+    with pytest.raises(blocks.BlockError, match="GHz"):
+        blocks.parse_wake(WAKE_TEXT.replace("3.898437500", "3.2"), path, 1.8, f_target=f_target)
+    with pytest.raises(blocks.BlockError, match="wake_f_ghz"):
+        blocks.parse_wake(WAKE_TEXT.replace("wake_f_ghz", "f"), path, 1.8, f_target=f_target)

@@ -271,6 +271,24 @@ def test_relock_not_held_long_enough_fails():
     times, errors = train(150, n=200)          # settled at edge 150 of 200: 320 ns before the end
     t_end = times[-1]
     assert t_end - times[150] < sb.HOLD_S + 20 * NS
-    with pytest.raises(MeasureError, match="held only"):
+    with pytest.raises(MeasureError, match="to the run.s end"):
         sb.relock(times, errors, 0.0, t_end, hold_s=t_end - times[150] + TREF)
     sb.relock(times, errors, 0.0, t_end, hold_s=t_end - times[150] - TREF)
+
+
+def test_relock_to_a_given_settled_error():
+    times, errors = train(40, n=200, settled=5 * PS)
+    # timed to the given settled value: the same edge when it is the train's own
+    got, settled, t_edge = sb.relock(times, errors, 0.0, times[-1] + 1 * NS, settled_s=5 * PS)
+    assert settled == 5 * PS and t_edge == pytest.approx(times[40], rel=1e-12)
+    # a settled value 12 ps away: the train never comes within 10 ps of it
+    with pytest.raises(MeasureError, match="not relocked"):
+        sb.relock(times, errors, 0.0, times[-1] + 1 * NS, settled_s=17 * PS)
+    # 8 ps away in either direction: within 10 ps (+-1 ps alternation: 9 ps at most)
+    for s_ in (-3 * PS, 13 * PS):
+        assert sb.relock(times, errors, 0.0, times[-1] + 1 * NS, settled_s=s_)[2] == pytest.approx(times[40], rel=1e-12)
+    # not before the pin's fall
+    got2 = sb.relock(times, errors, times[60], times[-1] + 1 * NS, settled_s=5 * PS)
+    assert got2[2] == pytest.approx(times[60], rel=1e-12) and got2[0] == 0.0
+    with pytest.raises(MeasureError):
+        sb.relock(times, errors, 0.0, times[-1], settled_s=float("nan"))

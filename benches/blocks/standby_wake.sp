@@ -1,5 +1,6 @@
 * standby_wake: the warm standby's wake and entry on the analog top, the logic's pins scripted
 * (a block run of the model bench: dilaro.blocks.measure_wake, keys wake_error_s, wake_dv_*_v, entry_dv_v)
+* Parameters: v0 (the held voltage), bit3..bit0 (the band), sel (sel26: 0 for N = 25, 1 for N = 26).
 * Circuit: the whole analog top (circuits/dilaro_pll.sp: bias, oscillator with its park, coil, divider,
 * retimer, PFD, lock detector, pump, filter, output buffer) with the logic's pins driven by the bench as
 * dilaro_seq drives them through a warm standby (state HOLD: en_bias = 1, en_core = en_cp = preset = acq =
@@ -28,12 +29,16 @@
 *                         nodes have not shared their charge yet by 300 ns (R C1 is 0.62 us), so the
 *                         held voltage's step is their charge-weighted mean (dilaro.blocks.parse_wake)
 *   wake_swing_v          the tank's differential peak over 60-68 ns (at the release: full swing?)
+*   wake_f_ghz            the tank's frequency over 24 cycles from 45 ns (the held voltage's: a held
+*                         voltage off the lock point moves the first fb edge by the tank's cycles from its
+*                         start to that edge times the period's error, which dilaro.blocks.parse_wake
+*                         takes out)
 * Bench stand-ins (not part of the IP): the ideal supply, the ideal 156.25 MHz reference (30 ps edges),
 * the logic's pins as ideal levels with 100 ps edges, the output buffer's 50 fF loads.
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/dilaro_pll.sp
-.param v0=0.9 bit3=1 bit2=0 bit1=0 bit0=1
+.param v0=0.9 bit3=1 bit2=0 bit1=0 bit0=1 sel=0
 .csparam v0c = {v0}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -44,7 +49,7 @@ Vb1 b1 0 {bit1*vdd}
 Vb0 b0 0 {bit0*vdd}
 Vacq acq 0 0
 Vpre preset 0 0
-Vsel sel26 0 0
+Vsel sel26 0 {sel*vdd}
 Vbias en_bias 0 {vdd}
 Vcore en_core 0 pwl(0 0 30.25n 0 30.35n {vdd} 145.45n {vdd} 145.55n 0)
 Vcp en_cp 0 pwl(0 0 81.45n 0 81.55n {vdd} 145.45n {vdd} 145.55n 0)
@@ -74,6 +79,8 @@ meas tran v3a avg v(xpll.vc3) from=135n to=145n
 meas tran v3b avg v(xpll.vc3) from=290n to=300n
 let vd = v(xpll.ta) - v(xpll.tb)
 meas tran swmax max vd from=60n to=68n
+meas tran tz1 when vd=0 rise=1 td=45n
+meas tran tz25 when vd=0 rise=25 td=45n
 let x = trel * 1e9
 echo "wake_release_ns = $&x"
 let x = (c1w - c1h) * 1e3
@@ -89,6 +96,8 @@ echo "entry_dv_vctrl_mv = $&x"
 let x = (v3b - v3a) * 1e3
 echo "entry_dv_vc3_mv = $&x"
 echo "wake_swing_v = $&swmax"
+let x = 24 / (tz25 - tz1) / 1e9
+echo "wake_f_ghz = $&x"
 set wr_singlescale
 set wr_vecnames
 wrdata wake_edges.txt v(ref) v(xpll.fb) v(xpll.drst)
