@@ -92,10 +92,12 @@ from dilaro.measure import MeasureError  # noqa: E402
 FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
 REF_FIRST_NS = 0.8         # the reference's first rising edge
-T_STEP_NS = 1650.0         # the reference's phase step: the preset's release (about 203 ns), acquisition to the
+T_STEP_NS = 2000.0         # the reference's phase step: the preset's release (about 203 ns), acquisition to the
                            # phase window, SETTLE's 38 cycles and MIN_DWELL's 65 (the gear changes 858 ns after
                            # the release at every corner, 1.061 us), then the tracking gear's settling and
-                           # loopwave's LOCK_HOLD_S of lock before it (slow's tail and fast's wander the longest)
+                           # loopwave's LOCK_HOLD_S of lock before it (slow's tail and fast's wander the longest:
+                           # with the step at 1650 ns, the parked oscillator's fast corner still drifted 1.68 ps
+                           # over the window, runs build/runs/W3-C; the second deck, 2.5 us, is the longer one)
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
 TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 4) * 1e9 / FREF

@@ -30,6 +30,12 @@ power_figures and noise_figures):
                    the oscillator's noise least there, and the oscillator is the largest source); the
                    other N is estimated with that oscillator spectrum, and gets its own ISF runs only if
                    that estimate is not below the first N's total
+   standby_hold.sp (dilaro.blocks.measure_hold) transient, 1 ms: the held filter's leak in the warm
+                   standby (the warm relock's drift), once
+   standby_wake.sp (dilaro.blocks.measure_wake) transient, 300 ns, at each N in its picked band with the
+                   filter held at the band's lock voltage: the analog top through a scripted warm wake and
+                   entry (the residual phase at the divider's release, the filter's moves at the release,
+                   the entry's step: the warm relock's start)
 The divider's latency (mdl_div.sp, informational and not in the model) is not run here. Of the runs'
 CPU, the ISF's four transients are half and the two mdl_pfd runs a sixth (slow: 421 and 146 of 847 s,
 build/runs/mdlcut-after-slow, against 1604 s with the whole table in every band, the ISF at both N and

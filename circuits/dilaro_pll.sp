@@ -27,6 +27,11 @@
 * Lock detector (dilaro_lockdet): reads the PFD's four outputs (all four, so the pump's switch drivers
 * keep their up/upb and dn/dnb alignment) and gives pd_ok = 1 when the last two reference cycles' phase
 * error was inside its window (about +-44 ps at tt); the logic counts it (SETTLE cycles in a row).
+* Warm standby (the logic's HOLD): en_bias = 1 keeps the bias block's core and the pump's keep-alive
+* current, en_core = 0 stops and parks the oscillator and cuts the prescaler's and buffer's bias, en_cp =
+* preset = acq = 0 open every switch on the filter, which floats at its locked voltage, and div_rst holds
+* the divider; the wake raises en_core, releases the divider on a reference edge and en_cp one clk_logic
+* cycle later (dilaro_seq's WAKE).
 * Logic pins (band code, acq, preset, sel26, enables, div_rst) come from dilaro_ctrl through standard
 * cells; the logic's inputs clk_logic, fb_cnt and pd_ok leave from here.
 *

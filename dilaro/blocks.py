@@ -34,6 +34,10 @@ parameter dictionary that dilaro.model reads (SI units):
                               targets, and every other band at the window's two ends alone (all that
                               range and overlap need: dilaro.vco.ends_view)
 
+The warm standby's keys (STANDBY_KEYS: the hold's leak, the wake's residual phase and kicks, the entry's
+step) come from measure_hold and measure_wake, at the end of this file, which the model bench calls
+after measure() with the bands it picked.
+
 Every figure comes from a run; a run that fails, or a printed line that is missing or garbled, raises
 (spice.SimError or BlockError, a ValueError): nothing is filled in.
 

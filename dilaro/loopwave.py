@@ -48,7 +48,7 @@ from dilaro import measure
 from dilaro.measure import MeasureError
 
 # role -> the vector name that the loop bench's wrdata line writes for it: LOOP_COLUMNS, the waves of the
-# phase error (the plots and the standby bench read these); FIGURE_COLUMNS, everything loop_figures
+# phase error (the plots and the loop bench's standby deck read these); FIGURE_COLUMNS, everything loop_figures
 # needs, with the IP's locked pin and its output pins
 LOOP_COLUMNS = {"ref": "v(ref)", "fb": "v(xpll.fb)", "vc3": "v(xpll.vc3)", "vctrl": "v(xpll.vctrl)",
                 "acq": "v(acq)", "ivdd": "i(vdd)"}

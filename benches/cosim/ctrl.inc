@@ -52,7 +52,7 @@
 * throughout, acq falls at E+37+GEAR_TIME (GEAR_TIME from the frequency coherence at E+37) and
 * locked stays 0. Before E the pins hold the reset values: band 8, preset 1, every enable 0, acq 0,
 * div_rst 1. The standby pin of dilaro_ctrl is 0 unless the standby parameters
-* above give it times (the standby bench, benches/standby.py; see dilaro_ctrl_cosim.sv).
+* above give it times (the loop bench's standby deck, benches/loop.py; see dilaro_ctrl_cosim.sv).
 *
 * Paths: the loop deck runs in a run folder and only the deck itself has $ROOT replaced, so this file
 * names no absolute path. It includes build/cosim/ctrl_paths.spice by a path relative to this file

@@ -54,8 +54,8 @@
 // edge, where it would race the synchroniser's flop), so it changes at the first falling clk_logic
 // edge at or after T (or U), at most 12.8 ns late, and the logic's synchroniser
 // (rtl/dilaro_standby.sv) samples it at the next rising edge, 6.4 ns later; each change is printed
-// with its time ("dilaro_ctrl_cosim: standby pin 1 at ... ps"), which the standby bench reads from the
-// ngspice log.
+// with its time ("dilaro_ctrl_cosim: standby pin 1 at ... ps"), which the loop bench's standby deck
+// reads from the ngspice log.
 //
 // Inputs: adc_bridge gives x while its input lies between in_low and in_high, and Verilog takes
 // 0 -> x and x -> 1 as two rising edges; ctrl.inc sets in_low = in_high, and the two clocks keep only

@@ -262,51 +262,50 @@ before). Run build/runs/val-flow (2026-12-20, tree of commit c7debc3, 1534 s on 
 
 ## Standby and the fallback
 
-The model's relock_time_us is now the warm relock (dilaro.model.warm_relock_run). The loop locks, the
-filter floats through a 10 µs standby, and the wake runs straight into the tracking gear. It gives
-0.230 µs at every corner, timed from the pin's fall, with the transistors' standby figures at 0 (they are
-not yet in the parameters). A residual phase of ±110 ps at the divider's release gives 0.31-0.87 µs
-(docs/notes/model-warm-wake-gear.md). The paragraph below is the cold relock, now printed as
-cold_relock_time_us.
-The model (`benches/model.py`, step 4) measures the relock from standby as the logic runs it: the wake
-takes 16 clk_logic edges (204.8 ns) to the preset's release; through standby and those waits the preset
-holds the filter's C1 and C2 at the bias block's preset voltage (C3 follows), so the loop restarts from
-vpreset in the kept band (0.1-1.0 % off frequency), at any fb phase, in the acquisition gear. Relock
-to within 10 ps through the gear change, with the lock and gear rule: 1.29 / 2.19 / 1.17 µs at tt /
-slow / fast with the registers at reset (build/runs/m0-C and CI's run of 6000e2f, MIN_DWELL changing nothing
-here; 1.33 / 2.19 / 1.33 µs before the phase lock detect): the
-stretch aim of 0.6 µs and the row relock_warm (0.3 µs, the warm standby of the next issue) are not met.
-With hold_narrow set the lock_time start locks in 2.58 / 4.08 / 1.65 µs (stretch aim 2 µs, unmet at tt and
-slow). The transistor standby run below is the former design's (the probe-free loop deck, the divider's
-release and the phase lock detect came after it) and was not run again.
+Two standby modes, chosen by the logic (rtl/dilaro_seq.sv, docs/blocks.md's state table):
+- **Warm** (state HOLD), taken when standby comes from the locked tracking gear and HOLD_MAX is not 0: the
+  pump, preset and gear switches open, so the filter's three nodes float at their locked voltage; the
+  oscillator stops with its tank parked near its running common mode behind a header (circuits/dilaro_vco.sp),
+  the divider is held in reset, the prescaler and buffer lose their bias; the bias block's core stays on
+  with a keep-alive share of the pump's bias (en_bias = 1, en_core = 0; circuits/dilaro_bias.sp). The wake
+  (WAKE, 4 clk_logic cycles) starts the oscillator, releases the divider on a reference edge and the pump
+  a cycle later, straight into the tracking gear; locked comes after WARM_SETTLE (8) cycles of the phase
+  window. After HOLD_MAX x 256 cycles (52.4 us at reset) a warm standby goes on cold.
+- **Cold** (SLEEP): everything off, the filter preset; the wake presets the filter, waits for the bias and
+  the pump and acquires in the kept band. STATUS2[3] says which wake ran.
 
-Groundwork for the warm standby (docs/notes/standby-hold-and-wake-kick.md; block runs by hand, not signoff
-benches): with every switch on the filter open, the held control line moves 3.0 / 8.5 / 0.001 µV in
-10 µs at tt / slow / fast (benches/blocks/standby_hold.sp, gmin 1e-16 S: the default's own current was
-larger than the devices' at tt and fast); the oscillator's start, its tank leaving vdd, pulls vc3 down
-by 232-348 mV and leaves −5.5 to −11.4 mV on C1 (benches/blocks/vco_wake.sp). A header on the PMOS pair
-and a park of the tank near its running common mode cut that to ±0.2 mV in block runs, but the model
-bench on it hit a varactor cosh overflow in one tuning run of 240, so it is not taken yet.
+Block runs of the warm standby (the model bench's, benches/blocks/; runs build/runs/hold14-C, M1-C):
+the held filter leaks +35 / +60 / +83 pA at tt / slow / fast (standby_hold.sp, gmin 1e-16 S and tight
+tolerances: 5 / 9 / 12 uV in 10 us); the oscillator's restart from its park moves the filter's nodes by
+at most a few mV by the divider's release and leaves about 0.1 mV on C1; the entry's step is under 1.3 mV at
+N = 25 (standby_wake.sp, the analog top with the logic's pins scripted). The residual phase at the
+divider's release is the open problem: +187 / +252 / -166 ps at N = 25 and -183 / +108 / -326 ps at N = 26
+(tt / slow / fast), because the tank's phase against the reference is lost in standby and the divider's
+latency moves by more than a tank period (256 ps) over the corners (docs/notes/standby-wake-residual.md).
 
-`make standby-demo` (benches/standby.py) runs the standby-wake sequence once on the whole transistor
-loop at tt with the drawn pump's extraction (run build/runs/standby-tt of 2026-12-19, 3.4 µs of transient
-in 66 minutes on one thread): the loop bench's deck with the standby pin driven by the Icarus top, GEAR_TIME
-64 (its reset value, written), no phase jump or step. The first lock: release at 203 ns, locked at 510 ns,
-gear change at 1329 ns. The pin rises at 1374 ns (as the logic saw it); en_core and en_cp fall at 1419 ns
-and the tank (1.17 V of swing) stops at 1421 ns; the pin falls at 1476 ns (the wake); en_core rises at
-1521 ns, the tank runs again from 1534 ns, en_cp rises at 1624 ns and the preset lets go at 1675 ns into
-the acquisition gear, with fb − ref = +2294 ps there; locked at 1982 ns, gear change at 2801 ns, and the
-error within 10 ps of its settled −5.4 ps from then on: **relock 1.325 µs** from the pin's fall
-(extracted). The model's twin (relock_run with the same band, GEAR_TIME and the measured fb phase)
-gives 1.331 µs, the same lock and gear instants to the clk_logic edge, and a release error of +2255 ps.
-Where they differ: the filter the wake releases sat at 0.962 V, 78 mV above vpreset, against exactly
-vpreset in the model: during the wake's pump wait (51 ns) the pump runs in the tracking gear under the
-preset with fb 2.3 ns late, and the preset switch does not hold the line stiffly against it (at the
-first start the same wait moved it 11 mV); and the settled error, −5.4 ps against the model's −1.4 ps
-(the tracking gear's static error, which the loop bench measures as 5.0 ps at tt). A run with GEAR_TIME
-16 (build/runs/standby-tt-g16, 2.6 µs) went through the same sequence but had not settled at its end:
-with a short dwell the tracking gear must finish what acquisition left, as the model also shows
-(cold_relock_time_gear16_us).
+| figure | tt | slow | fast | from | state |
+|---|---|---|---|---|---|
+| relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the worse of N = 25 / 26) | 1.39 us | 1.22 us | not within the model's run | model, with the block runs above (runs build/runs/M1-C) | pending |
+| relock_warm_transistors: loop.relock_time_us <= 0.3 us | 0.310 us | not relocked in the run | not timed (the first deck's lock missing) | extracted, the loop bench's standby deck (runs build/runs/W3-C) | pending |
+| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.632 mW | 0.613 mW | 0.792 mW | extracted, the same deck, the mean over the settled standby | met |
+| cold relock (the hold expired), cold_relock_time_us | 1.29 us | 1.88 us | 1.17 us | model (runs build/runs/M1-C) | printed |
+| fallback_lock_time <= 2 us (stretch) | 2.60 us | 4.08 us | 1.65 us | model: the lock_time start with hold_narrow | stretch, unmet |
+
+The transistor standby deck (benches/loop.py's second deck, run beside the first): a quick first lock
+(SETTLE 16, MIN_DWELL 0 written), the standby pin 0.8 us after the gear change, 250 ns of standby, the
+wake and 0.75 us more. At tt (run build/runs/W3-tt): the tank stops 2.6 ns after en_core falls, restarts
+11 ns after it rises, the divider is released 40 ns after en_core, the first error is -37 ps, locked
+rises 15 ns before the phase is within 10 ps of the first deck's static error (5.15 ps) and stays there:
+relock 0.310 us from the pin's fall. At slow the first error is +230 ps and the loop is still 41 ps off
+0.75 us later. The standby's power is 0.63 / 0.61 / 0.79 mW (the bias core, the pump's keep-alive, the
+oscillator's park divider, the reference's dividers and the PFD's reference side, the logic's pin cells).
+The model's study of the wake's gear (docs/notes/model-warm-wake-gear.md): straight into the tracking
+gear beats an acquisition dwell at every corner. What would meet the relock rows: a phase memory (the
+tank's quadrant against the reference and the divider's count carried through the standby); whole-cycle
+slips alone would bring tt and slow within 0.3 us in the model and leave fast at 0.67-0.80 us.
+
+The plot docs/standby_wake_tt.png shows the phase error, vc3 and C1, and the logic's pins through the
+lock, the warm standby and the wake at tt (`make plots CORNER=tt` from a loop bench run).
 
 ## Layout
 

@@ -28,7 +28,7 @@ netlists and RTL have moved on, they are the authority and this page is brought 
 | block | subckt | ports (in order) | notes |
 |---|---|---|---|
 | coil | dilaro_coil | a b ct vss | pi model, Q 10 at 4 GHz; outside every drawn block; in the top deck only |
-| oscillator | dilaro_vco | vdd vss en vctrl b3 b2 b1 b0 ta tb | cross-coupled NMOS+PMOS pairs, MOS varactors on vctrl, 4-bit cap_mim_m3_1 bank (b3 = MSB); ta/tb are the tank nodes the coil and loads hang on |
+| oscillator | dilaro_vco | vdd vss en vctrl b3 b2 b1 b0 ta tb | cross-coupled NMOS+PMOS pairs (the PMOS pair behind a header that en closes), MOS varactors on vctrl, 4-bit cap_mim_m3_1 bank (b3 = MSB); ta/tb are the tank nodes the coil and loads hang on; with en = 0 the tank is parked near its running common mode (transmission gates to a switched divider), so that the varactors' charge hardly moves at a stop or a start |
 | prescaler | dilaro_presc45 | vdd vss ibias inp inn mc outp outn | CML 4/5; mc = 1 divides by 5 |
 | CML-to-CMOS | dilaro_cml2cmos | vdd vss inp inn out | between prescaler and TSPC counters (may live in the prescaler file) |
 | counters | dilaro_counters | vdd vss clk sel26 mc fb | TSPC program counter (6) and swallow counter (1, or 2 when sel26 = 1); fb is the divided clock |
@@ -36,7 +36,7 @@ netlists and RTL have moved on, they are the authority and this page is brought 
 | PFD | dilaro_pfd | vdd vss ref fb up upb dn dnb | tri-state, two resettable flip-flops, AND reset with a delay (dead-zone free) |
 | charge pump | dilaro_cp | vdd vss ibias en acq up upb dn dnb vctrl | current steering; dummy branch held at vctrl by a replica-biased unity-gain buffer; 15 switched acquisition legs (16x total) |
 | loop filter | dilaro_lpf | vdd vss acq preset vpreset vctrl vc3 | vdd feeds only the inverters of its transmission gates' controls; C1 + R (R/4 when acq = 1), C2 shunt, R3-C3 pole; res_high_po and cap_mim_m3_1; preset ties vctrl to vpreset for band search |
-| bias | dilaro_bias | vdd vss en ib_cp ib_cml ib_buf vpreset | beta multiplier with start-up; vpreset is the band-search control voltage |
+| bias | dilaro_bias | vdd vss en en_run ib_cp ib_cml ib_buf vpreset | beta multiplier with start-up; vpreset is the band-search control voltage; en (the top's en_bias) runs the core and a keep-alive share of ib_cp (0.8 of 20 uA), en_run (the top's en_core) the rest: ib_cp whole, ib_cml, ib_buf, vpreset (the warm standby is en = 1, en_run = 0) |
 | output buffer | dilaro_cmlbuf | vdd vss ibias inp inn outp outn | CML; drives the lane serializer's clock input (state the load in the deck) |
 | top | dilaro_pll | vdd vss ref outp outn + logic pins | includes the blocks; the coil sits here, outside any drawn cell |
 

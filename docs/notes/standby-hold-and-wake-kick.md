@@ -1,5 +1,13 @@
 # Warm standby groundwork: the held filter leaks little; the oscillator's start kicks it hard
 
+Update (the same day, later): the park is taken (circuits/dilaro_vco.sp, the header and transmission-gate
+park described at the end of this note): the cosh abort came from the tuning benches' violent .ic kick
+(docs/notes/vco-kick-cosh-abort.md), not from the park. The hold's figures below were made with ngspice's
+default tolerances, which at tt and fast did not resolve the drift: benches/blocks/standby_hold.sp now
+sets reltol 1e-6 and vntol 1e-10 and, in the warm standby as built (bias core and the pump's keep-alive
+on), gives +35 / +60 / +83 pA at tt / slow / fast (runs build/runs/hold14-C). The wake and its residual
+phase: docs/notes/standby-wake-residual.md; the pump's keep-alive: docs/notes/cp-keepalive-wake.md.
+
 Not a failure yet: the measurements the warm standby (the next issue) starts from, with today's blocks.
 
 Seen (2026-12-20, block runs by hand, `python3 -m dilaro.spice DECK --corner C`):
