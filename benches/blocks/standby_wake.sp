@@ -12,8 +12,12 @@
 *   30.3   en_core rises (edge W: the wake's first edge): bias en_run, oscillator, prescaler, buffer on
 *   68.7   div_rst falls (edge W+3); the retimer releases the divider on the next reference rising edge
 *          (71.4 ns)
-*   81.5   en_cp rises (edge W+4: LOOP), after the PFD has seen the first fb edge
-*   145.5  en_core and en_cp fall (edge W+9): the standby's entry, from the loop's running state
+*   145.5  en_core falls (edge W+9): the standby's entry, the tank running
+* en_cp stays 0 throughout (the logic raises it at W+4, LOOP): with the loop closed, the PFD's pulses on
+* whatever the first error is would move the filter in the windows that the entry's step is read from
+* (a -434 ps start at fast, N = 26, read as +9 mV of entry, CI's run of commit daef65e); with the PFD idle
+* at the entry, as in a locked loop, the pump's en acts only on the dummy side's gates, so leaving it at 0
+* leaves out no charge onto the filter
 *   300    end
 * Which of the reference's falling edges clk_logic's rising edges are depends on the divider's start;
 * the release is on a reference rising edge whatever it is.
@@ -25,7 +29,7 @@
 *                         2 ns before it) less its held value (mean over 20-29 ns): what the oscillator's
 *                         start left on the filter by then
 *   entry_dv_c1_mv, entry_dv_vctrl_mv, entry_dv_vc3_mv   each node at 290-300 ns less at 135-145 ns: what
-*                         the standby's entry (the pump off, the tank stopping and parking) moves; the
+*                         the standby's entry (the tank stopping and parking) moves; the
 *                         nodes have not shared their charge yet by 300 ns (R C1 is 0.62 us), so the
 *                         held voltage's step is their charge-weighted mean (dilaro.blocks.parse_wake)
 *   wake_swing_v          the tank's differential peak over 60-68 ns (at the release: full swing?)
@@ -52,7 +56,7 @@ Vpre preset 0 0
 Vsel sel26 0 {sel*vdd}
 Vbias en_bias 0 {vdd}
 Vcore en_core 0 pwl(0 0 30.25n 0 30.35n {vdd} 145.45n {vdd} 145.55n 0)
-Vcp en_cp 0 pwl(0 0 81.45n 0 81.55n {vdd} 145.45n {vdd} 145.55n 0)
+Vcp en_cp 0 0
 Vdr div_rst 0 pwl(0 {vdd} 68.65n {vdd} 68.75n 0)
 Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias clk_logic fb_cnt div_rst pd_ok dilaro_pll
 Cloadp outp 0 50f
