@@ -49,8 +49,8 @@ What it does, in order:
    the entry and at the wake's release, the first error after the release (stby_release_error_ps),
    standby_power_mw (the supply's mean power from POWER_SETTLE_S after the pin's rise to its fall),
    locked's rise after the wake, and relock_time_us: from the pin's fall to the first reference edge
-   from which fb - ref stays within 10 ps of the first deck's static_phase_error_ps (the same circuit's
-   settled tracking lock at this corner and band) to the run's end, held at least 0.3 us.
+   from which fb - ref stays within 10 ps of the first deck's static phase error (signed, fb - ref: the
+   same circuit's settled tracking lock at this corner and band) to the run's end, held at least 0.3 us.
 Every figure is printed as "name = value"; one that can't be measured is left out with a "note:" line
 saying why (its row then fails). A simulation that fails exits non-zero.
 
@@ -505,8 +505,10 @@ def main(argv=None):
         print(f"{key} = {value:.6g}")
 
     info = {"corner": name, "band": band, "n": N_DIV, "step_ps": STEP_PS, "periods": COMPARE_PERIODS}
-    if "static_phase_error_ps" in figures:
-        info["static_phase_error_ps"] = figures["static_phase_error_ps"]
+    if extras.get("static_error_s") is not None:
+        # signed as the phase errors (fb - ref), which the standby deck's relock is timed to; the row's
+        # figure static_phase_error_ps is its magnitude
+        info["static_error_ps"] = extras["static_error_s"] * 1e12
     if full:
         info["t_step_s"] = t_step
     if full and not args.no_model:
@@ -531,16 +533,15 @@ def main(argv=None):
     import json
     (folder / "loop_info.json").write_text(json.dumps(info, indent=1))
     if args.standby:
-        settled = figures.get("static_phase_error_ps")
-        standby_figures(folder / "standby", corner, None if settled is None else settled * 1e-12)
+        standby_figures(folder / "standby", corner, extras.get("static_error_s"))
     print(f"note: loop bench took {time.time() - started:.0f} s")
 
 
 def standby_figures(folder, corner, settled_s):
     """The standby deck's figures (dilaro.standby): printed as "name = value"; one that can't be measured
     is left out with a "note:" line (its row then fails). settled_s: the settled error that the relock is
-    timed to (the first deck's static_phase_error_ps: the same circuit's settled tracking lock at this
-    corner and band); None leaves relock_time_us out."""
+    timed to (the first deck's static phase error, signed as the phase errors, fb - ref: the same
+    circuit's settled tracking lock at this corner and band); None leaves relock_time_us out."""
     vdd = corner["vdd"]
     level = vdd / 2
 

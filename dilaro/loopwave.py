@@ -280,7 +280,8 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, n, settle=SETTLE_S, t_st
       power_mw               mean supply power over the last 16 reference periods (only when locked)
     extras: times, errors (s), t_switch (s, or None), falls and rises of acq after t_start, windows
     {"power", "spur", "kick", "lock"} as (t0, t1), the lock's reason, the Lock and the OutputCheck,
-    and reasons {figure names: why absent}.
+    reasons {figure names: why absent}, and static_error_s: the static phase error signed as
+    phase_errors (the figure is its magnitude), None unless locked.
     Raises MeasureError for what can't be read at all: a missing wave, a window outside the run, a
     reference that isn't one, an fb that copies it, too few edges, a cycle slip.
     """
@@ -334,13 +335,15 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, n, settle=SETTLE_S, t_st
                                        f"{t_start * 1e9:.4g} ns; the kick is that of the first fall, at "
                                        f"{t_switch * 1e9:.4g} ns")
     gated = "static_phase_error_ps, ref_spur_dbc, ref_spur_half_dbc, power_mw"
+    static_error = None
     if figures["locked"]:
         p0, p1 = power_window(t_end, fref, power_periods)
         if p0 < times[-cycles]:
             raise MeasureError(f"the power window [{p0:.9g}, {p1:.9g}] s starts before the "
                                f"{cycles} cycles that lock was judged on")
         spur = measure.ref_spur_dbc(t, waves["vc3"], fref, kv, periods=spur_periods, t_end=t_end)
-        figures["static_phase_error_ps"] = abs(measure.static_phase_error(errors)) * 1e12
+        static_error = measure.static_phase_error(errors)
+        figures["static_phase_error_ps"] = abs(static_error) * 1e12
         figures["ref_spur_dbc"] = spur.dbc
         figures["ref_spur_half_dbc"] = spur.half_dbc
         figures["power_mw"] = measure.mean_power(t, waves["ivdd"], vdd, p0, p1) * 1e3
@@ -350,7 +353,8 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, n, settle=SETTLE_S, t_st
         reasons[gated] = "not printed: the run is not locked in the tracking gear at its end"
     extras = {"times": times, "errors": errors, "ref_edges": ref_edges, "fb_edges": fb_edges,
               "t_switch": t_switch, "falls": falls, "rises": rises, "windows": windows,
-              "lock_reason": lock_reason, "lock": lock, "output": out, "reasons": reasons}
+              "lock_reason": lock_reason, "lock": lock, "output": out, "reasons": reasons,
+              "static_error_s": static_error}
     return figures, extras
 
 

@@ -193,7 +193,7 @@ def standby_wake(folder, png, title):
     keep = np.ones(len(times), dtype=bool)
     marks = [(ev["rise"], "standby pin rises", "m"), (ev["fall"], "standby pin falls", "g")]
     try:
-        settled = _info(folder).get("static_phase_error_ps")
+        settled = _info(folder).get("static_error_ps")
         rt, _, t_settle = standby.relock(t2, e2, ev["fall"], t[-1],
                                          settled_s=None if settled is None else settled * 1e-12)
         marks.append((t_settle, f"relocked ({rt * 1e6:.3g} us)", "r"))

@@ -146,6 +146,7 @@ def test_a_320ns_tail_with_6ps_left_reads_unlocked():
         figures, extras = figures_of(*run(errors=errors, t_switch=t_switch))
         assert figures["locked"] == 0 and "drift" in extras["reasons"]["not locked"], back
         assert "static_phase_error_ps" not in figures and "power_mw" not in figures
+        assert extras["static_error_s"] is None
     # 0.5 ps left: locked (the tail moves 0.54 ps over the window)
     errors, t_switch = errors_with(lambda r, e: e + np.where(r > 200e-9, 0.5 * PS * np.exp(-(r - r[-1]) / 320e-9), 0))
     figures, extras = figures_of(*run(errors=errors, t_switch=t_switch))
@@ -345,11 +346,13 @@ def test_kick_and_step_either_sign():
     after = np.arange(CYCLES) >= int(np.searchsorted(cases.TD + np.arange(CYCLES) / FREF, t_switch))
     mirrored = np.where(after, -settled, settled)
     for e, sign in ((settled, +1), (mirrored, -1)):
-        figures, _ = figures_of(*run(errors=e, t_switch=t_switch))
+        figures, extras = figures_of(*run(errors=e, t_switch=t_switch))
         assert figures["locked"] == 1
         assert figures["gear_kick_ps"] == pytest.approx(22, rel=5e-4)
         assert figures["gear_step_ps"] == pytest.approx(17 * sign, rel=5e-4)
         assert figures["static_phase_error_ps"] == pytest.approx(17, rel=5e-4)
+        # the magnitude is the figure; the signed value (the standby deck's relock target) keeps the sign
+        assert extras["static_error_s"] == pytest.approx(17 * PS * sign, rel=5e-4)
 
 
 def test_cycle_slip_and_other_rates_fail():
