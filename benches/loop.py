@@ -562,10 +562,12 @@ def standby_figures(folder, corner, settled_s):
         t_on = standby.first_crossing(t, w["en_core"], level, ev["fall"], what="en_core")
         fig("stby_en_core_fall_ns", t_off * 1e9)
         fig("stby_en_core_rise_ns", t_on * 1e9)
+        # the warm standby, or no figure of it: a cold one (the bias off, the filter preset) is not what
+        # the rows time
         if float(w["en_bias"][(t > t_off) & (t < t_on)].min()) < level:
-            print("note: standby deck: en_bias fell in the standby: the standby was cold, not warm")
+            raise MeasureError("en_bias fell in the standby: the logic took the cold standby, not the warm one")
         if float(w["preset"][(t > t_off) & (t < t_on)].max()) > level:
-            print("note: standby deck: the preset rose in the standby: the standby was cold, not warm")
+            raise MeasureError("the preset rose in the standby: the logic took the cold standby, not the warm one")
         stop, restart = standby.osc_stop_restart(t, w["ta"] - w["tb"], standby.OSC_SWING_V, t_off, t_on)
         fig("stby_osc_stop_ns", stop * 1e9)
         fig("stby_osc_restart_ns", restart * 1e9)

@@ -11,8 +11,11 @@ as a fallback. Reference 156.25 MHz; a pulse-swallow divider (CML 4/5 prescaler,
 swallow count 1 or 2) divides by 25 or 26, giving 3.90625 or 4.0625 GHz; it is held in reset until just
 before the preset's release and released on a reference edge (dilaro_divsync), so the loop starts from
 a phase the design sets. The calibration logic (start-up sequencer, binary band search with an
-out-of-band flag, lock detect, gear rule, loss of lock, acquisition time-out, standby, registers) is
-synthesisable SystemVerilog on sky130_fd_sc_hd.
+out-of-band flag, lock detect, gear rule, loss of lock, acquisition time-out, a warm and a cold standby,
+registers) is synthesisable SystemVerilog on sky130_fd_sc_hd. In the warm standby the filter keeps its
+locked voltage, the oscillator is parked and stopped and the divider held, at 0.8 mW at the fast corner;
+the wake restarts the oscillator, releases the divider on a reference edge and goes straight into the
+tracking gear (see Standby).
 
 ```
  ref 156.25M ──┬──────────────► PFD ──up/dn──► CP (+15 acq legs) ──► LPF (R | R/4) ──vc3──► VCO ◄── coil (pi, Q 10)
@@ -24,7 +27,7 @@ synthesisable SystemVerilog on sky130_fd_sc_hd.
                ├─► divsync (TSPC on ref) ───────┴──────────────┘ ◄── div_rst
                ├─► inv ─► div2 (TSPC) ─► clk_logic 78.125M (on ref's falling edges) ─┐
  fb ───────────┴─► div2 (TSPC) ─► fb_cnt ~78M ───────────────────────────────────────┴─► dilaro_ctrl (SystemVerilog)
- beta-multiplier bias ──► ib_cp, ib_cml, ib_buf, vpreset                          pd_ok ─►  band acq preset sel26 en_core en_cp div_rst
+ beta-multiplier bias ──► ib_cp, ib_cml, ib_buf, vpreset                          pd_ok ─►  band acq preset sel26 en_core en_cp en_bias div_rst
 ```
 
 Blocks, one subcircuit a file in `circuits/` (each file's header gives its topology and the reasons
@@ -35,74 +38,79 @@ search rule); the pump's layout script in `layout/`; design failures in `docs/no
 
 ## Results
 
-Figures from the by-hand runs of 2026-12-20 named below (each a run of the committed benches; the
-folders are under build/runs/). The pump is drawn (see Layout): every transistor figure of the loop,
-model, logic, match and pump benches simulates its extraction (capacitance only; signoff's extraction of
+Figures from CI's signoff run on a clean clone of commit 2b5d503 (see Sign-off; build/signoff/dilaro/spec/
+BENCH/CORNER there), which the by-hand runs of 2026-12-20 named below gave before it (their folders are
+under build/runs/). The pump is drawn (see Layout): every transistor figure of the loop, model, logic,
+match and pump benches simulates its extraction (capacitance only; signoff's extraction of
 layout/dilaro_cp.tcl with the parallel fingers joined) with the other blocks' schematics (junction areas
 and estimated wire loads), and is marked **extracted**; **model** figures are the sampled loop model fed
 with block runs that the same bench made at that corner on the same netlists; the jitter is an estimate
-(see Noise); the flow's figures are the routed logic's. Model rows: `python3 benches/model.py --corner C`
-(build/runs/m0-C, on the tree before the shortest dwell, which changes no figure of it but lock_time at
-fast: that figure is the model's lock_time start rerun on the same block runs with MIN_DWELL 65). Loop
-rows: `python3 benches/loop.py --corner C` on this tree (build/runs/S65-C: MIN_DWELL 65, Sparse 1.3,
-five loop benches side by side on 8 cores). The logic and flow rows: build/runs/logic1 and flow1 on
-this tree. CI's clean-clone signoff run of commit 6000e2f (see Sign-off) gave every one of these figures
-again to the last digit, model, loop, logic and flow alike. The datasheet,
+(see Noise); the flow's figures are the routed logic's. By hand: the loop bench's two decks
+`python3 benches/loop.py --corner C --decks-at-once 2` (build/runs/W4-C for the first deck, W3-C for the
+standby deck before the relock's sign was mended, remeasured on CI's waves), the model bench
+`python3 benches/model.py --corner C` (build/runs/M1-C, before the wake block run's last two mends), the
+logic and flow benches (the logic's branch, 22 cases; the flow's slack as below). The datasheet,
 `docs/datasheet.md`, is generated from a whole signoff run's values.csv and bench logs by
-`dilaro/datasheet.py` (`make datasheet`); the copy committed is of CI's clean-clone run of commit
-d2accf3 (see Sign-off).
+`dilaro/datasheet.py` (`make datasheet`); the copy committed is of that CI run.
 Read at the slow corner, as the specification asks, with tt and fast beside it:
 
 | row (limit) | slow | tt / fast | from | bench | state |
 |---|---|---|---|---|---|
-| range_low: fmin ≤ 3.89 GHz | 3.520 GHz | 3.622 / 3.687 GHz | schematic (oscillator block runs: every band's ends, whole tables in the bands the search reaches) | `benches/model.py` | met |
-| range_high: fmax ≥ 4.08 GHz | 4.287 GHz | 4.359 / 4.368 GHz | schematic (same runs) | `benches/model.py` | met |
-| band_overlap ≥ 25 % of a step | 209 % | 357 / 478 % | schematic (same runs) | `benches/model.py` | met |
-| track_bandwidth 1.4–2.6 MHz | 2.35 MHz (N = 26) | 2.18 / 1.81 MHz | model, with the extracted pump's block runs | `benches/model.py` | met |
-| track_peaking ≤ 2.5 dB | 0.80 dB | 1.09 / 1.49 dB | model | `benches/model.py` | met |
-| acq_peaking ≤ 2.5 dB | 0.83 dB | 1.16 / 1.65 dB | model | `benches/model.py` | met |
-| acq_bandwidth 5.6–10.4 MHz (stretch) | 9.73 MHz | 8.61 / 6.85 MHz | model | `benches/model.py` | met (stretch) |
+| range_low: fmin ≤ 3.89 GHz | 3.523 GHz | 3.623 / 3.687 GHz | schematic (oscillator block runs: every band's ends, whole tables in the bands the search reaches) | `benches/model.py` | met |
+| range_high: fmax ≥ 4.08 GHz | 4.287 GHz | 4.359 / 4.367 GHz | schematic (same runs) | `benches/model.py` | met |
+| band_overlap ≥ 25 % of a step | 201 % | 353 / 482 % | schematic (same runs) | `benches/model.py` | met |
+| track_bandwidth 1.4–2.6 MHz | 2.30 MHz (N = 26) | 1.91 / 1.82 MHz | model, with the extracted pump's block runs | `benches/model.py` | met |
+| track_peaking ≤ 2.5 dB | 0.79 dB | 1.10 / 1.49 dB | model | `benches/model.py` | met |
+| acq_peaking ≤ 2.5 dB | 0.82 dB | 1.17 / 1.64 dB | model | `benches/model.py` | met |
+| acq_bandwidth 5.6–10.4 MHz (stretch) | 9.50 MHz | 7.51 / 6.89 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26) | 0.963 µs | 0.861 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window) | `benches/model.py` | met (was 1.12 µs) |
-| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.331 ps (N = 25) | 0.333 / 0.296 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (repair R1; see Noise) | `benches/model.py` | met (stretch met) |
-| relock_standby ≤ 0.6 µs (stretch); relock_warm ≤ 0.3 µs | 0.230 µs | 0.230 / 0.230 µs | model: the warm relock (a 10 µs standby that keeps the filter, the wake straight into the tracking gear), with the transistors' standby figures at 0 (not yet measured); `benches/model.py --params` on build/runs/m0-C.json; the cold relock (cold_relock_time_us) 2.19 / 1.29 / 1.17 µs | `benches/model.py` | pending: the transistors' standby figures (docs/notes/model-warm-wake-gear.md) |
-| fallback_lock_time ≤ 2 µs (stretch) | 4.08 µs | 2.58 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
+| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.326 ps | 0.369 / 0.295 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise) | `benches/model.py` | met (stretch met) |
+| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 1.04 µs | none / none (N = 26 did not relock within the model's run; N = 25: 0.256 / 0.950 µs) | model: the warm relock (a 10 µs standby that keeps the filter, the wake straight into the tracking gear) with the warm standby's block runs (see Standby); the cold relock (cold_relock_time_us) 2.21 / 1.29 / 1.17 µs | `benches/model.py` | pending (the residual phase at the wake) |
+| fallback_lock_time ≤ 2 µs (stretch) | 4.09 µs | 2.60 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
+| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs | not relocked within the run (first error +230 ps) | 0.195 µs / none (within 10 ps from 0.611 µs, held 208 ns of the 300 needed) | extracted, whole loop, the standby deck (see Standby) | `benches/loop.py` | pending (tt met) |
+| standby_power ≤ 1 mW at fast | 0.613 mW | 0.632 / 0.792 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby | `benches/loop.py` | met |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
-| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.84 / −0.02 / −0.37 ps over the 243 ns before the step (slow / tt / fast; bound 1 ps), spread 0.05 / 0.12 / 0.62 ps (bound 0.8) | `benches/loop.py` | met (slow missed before MIN_DWELL) |
-| gear_kick ≤ 15 ps | 0.63 ps (gear step 0.53 ps) | 2.55 / 8.27 ps | extracted, whole loop | `benches/loop.py` | met |
-| static_phase_error ≤ 25 ps | 2.64 ps | 4.51 / 2.91 ps | extracted, whole loop | `benches/loop.py` | met |
-| ref_spur ≤ −40 dBc | −86.7 dBc (fref/2: −120.3) | −83.3 / −83.5 dBc (fref/2: −101.7 / −109.2) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
-| power ≤ 40 mW at fast | 15.2 mW | 17.3 / 20.1 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
-| model_agreement ≤ 20 % | 13.2 % | 3.0 / 3.9 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
-| static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | not rerun by hand (17.1 ps on 2026-12-19; the PFD, pump and filter are unchanged) | extracted, the kit's mismatch, fixed seeds | `benches/match.py` | met before |
-| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 18 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
-| setup_slack_slow / hold_slack_slow ≥ 0 ns | 1.864 / 0.286 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
-| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 4.102 / 0.104 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
-| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 18 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models | `benches/flow.py` | met |
-| pump_current 80–120 µA (the implementation's own row) | 96.6 µA | 96.6 / 98.4 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
+| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.87 / +0.13 / −0.27 ps over the 243 ns before the step at 2 µs (slow / tt / fast; bound 1 ps), spread 0.08 / 0.17 / 0.28 ps (bound 0.8) | `benches/loop.py` | met |
+| gear_kick ≤ 15 ps | 0.69 ps (gear step −0.60 ps) | 2.50 / 9.13 ps | extracted, whole loop | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | 3.43 ps | 5.10 / 4.29 ps | extracted, whole loop | `benches/loop.py` | met |
+| ref_spur ≤ −40 dBc | −85.4 dBc (fref/2: −116.5) | −83.0 / −84.0 dBc (fref/2: −99.4 / −103.9) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
+| power ≤ 40 mW at fast | 15.1 mW | 17.2 / 20.0 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
+| model_agreement ≤ 20 % | 13.5 % | 3.8 / 3.2 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
+| static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 22.7 ps (19.9, 8.6, 0.5, 22.7, 12.7) | extracted, the kit's mismatch, fixed seeds (the bias block's new devices moved every later instance's draw: 17.1 ps worst before) | `benches/match.py` | met |
+| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 22 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
+| setup_slack_slow / hold_slack_slow ≥ 0 ns | 1.530 / 0.274 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
+| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 4.022 / 0.096 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
+| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 22 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models | `benches/flow.py` | met |
+| pump_current 80–120 µA (the implementation's own row) | 96.0 µA | 96.2 / 98.3 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
 
 Power by block (the model bench's block runs, pump extracted; the oscillator's core from its tuning run at
-N = 25's lock point, schematic), tt / fast: bias 0.68 / 0.72 mW, PFD 0.18 / 0.19 mW, pump 4.00 / 4.29 mW,
-filter 0.00 mW, oscillator core 5.33 / 7.14 mW; the whole loop's 17.3 / 20.1 mW (loop bench) holds the rest
+N = 25's lock point, schematic), tt / fast: bias 0.68 / 0.72 mW, PFD 0.18 / 0.19 mW, pump 3.98 / 4.28 mW,
+filter 0.00 mW, oscillator core 5.32 / 7.11 mW; the whole loop's 17.2 / 20.0 mW (loop bench) holds the rest
 (the divider and its release, the lock detector, the CML buffer, the logic's pin cells).
 
 Faults (tests/faults/, each planted by signoff in a copy): logic_inverted_search (the band search's sense
-inverted) must fail logic_failures (16 of the 18 cases failed on a patched copy); logic_locked_ignores_pd_ok
-(locked rises with the frequency coherence and the shortest dwell alone, whatever the lock detector
-says) must fail logic_failures (2 of 18 on a patched copy, 2026-12-20); bias_cp_mirror_double (the bias block's mirror to the pump with 4 units instead
-of 2) must fail pump_current (190 µA at tt on a patched copy, against 80-120), where it was aimed at the
-model bench's track_bandwidth before; pfd_fb_evaluate_narrow (the PFD's fb-side evaluate NMOS at 0.42 µm)
-must fail static_phase_error_mismatch; in signoff/dilaro_cp.toml layout_cp_open_gate must fail LVS.
+inverted) must fail logic_failures (16 of the 18 cases failed on a patched copy before the warm
+standby's four cases); logic_locked_ignores_pd_ok (locked rises with the frequency coherence and the
+shortest dwell alone, in a warm loop with the coherence alone, whatever the lock detector says) must fail
+logic_failures (4 of the 22 cases failed on a patched copy, 2026-12-20); logic_warm_after_hold_max (the
+warm standby's timer never expires, so a standby past HOLD_MAX still wakes warm) must fail logic_failures
+(the case standby_past_hold_max_wakes_cold fails on a patched copy); bias_cp_mirror_double (the run
+part of the bias block's mirror to the pump with 4 units instead of 2) must fail pump_current;
+pfd_fb_evaluate_narrow (the PFD's fb-side evaluate NMOS at 0.42 µm) must fail static_phase_error_mismatch;
+in signoff/dilaro_cp.toml layout_cp_open_gate must fail LVS. CI caught all five, and the pump's.
 
 The loop bench's run, at each corner: the logic brings up the bias (8 cycles), enables the pump under
 preset (4 cycles), releases the divider on a reference edge one cycle before it releases the preset into
 the acquisition gear at 203 ns, in the band that the logic's search rule picks from the oscillator's own
 runs at the measured preset voltage (tt 9, slow 7, fast 10); the loop starts from the phase the design
-sets: fb − ref = −66 / +143 / −31 ps at the first reference edge after the release (tt / slow / fast).
-The gear changes at 1.061 µs at every corner (MIN_DWELL's 65 cycles from the release; the phase had
-stayed in the lock detector's window for SETTLE's 38 before that), the reference steps 100 ps at
-1.65 µs and the run ends at 1.93 µs. All three settle within the corrected rule's bounds, the output at
-N fref within 4 ppm (slow −3.6 ppm). The control line stayed inside the pump's matched window
-throughout at every corner. The transient uses ngspice's default solver again: KLU aborted at tt twice
+sets: fb − ref = −107 / +285 / −203 ps at the first reference edge after the release (tt / slow / fast;
+with the parked oscillator its start differs from before: −66 / +143 / −31 ps). The gear changes at
+1.061 µs at every corner (MIN_DWELL's 65 cycles from the release; the phase had stayed in the lock
+detector's window for SETTLE's 38 before that), the reference steps 100 ps at 2 µs (1.65 µs before the
+parked oscillator: its fast corner then still drifted 1.68 ps over the lock window, runs build/runs/W3-C)
+and the run ends at 2.28 µs. All three settle within the corrected rule's bounds, the output at N fref
+within 4 ppm (slow −3.6 ppm). The control line stayed inside the pump's matched window throughout at
+every corner. The bench's second deck, the standby and wake, runs beside it (see Standby). The transient uses ngspice's default solver again: KLU aborted at tt twice
 with the dwell (docs/notes/loop-klu-cosh-abort.md).
 
 ## Lock detect, the gear rule and the divider's release
@@ -180,9 +188,10 @@ co-simulation −25 % (the code models themselves 0.1 % of the samples); TMAX 16
 +59 % (rejected steps); KLU −26 %, with fb − ref within 0.53 ps of the default solver's over 45 edges of
 acquisition from the same start (the two differ only in where the oscillator's balanced start breaks,
 which moves every later edge by a constant). Cuts taken: the probe run is gone (the divider's release:
-−260 ns of 2240), the step at 1.65 µs (the gear changes at 1.06 µs with MIN_DWELL, and the tracking
+−260 ns of 2240), the step at 2 µs (the gear changes at 1.06 µs with MIN_DWELL, and the tracking
 gear's settling after it sets the step), every bench runs one ngspice at a time (signoff runs the
-corners' benches side by side, a core each), the model bench runs what each figure needs (whole
+corners' benches side by side, a core each) but the loop bench, whose two decks run side by side where
+.ci/run gives them the cores (DILARO_LOOP_DECKS=2 and three signoff jobs fewer on 8 cores), the model bench runs what each figure needs (whole
 oscillator tables only in the bands the search reaches, the ISF at the worse N only: 53-61 % of its
 former CPU at slow and tt, not the half aimed at; build/runs/mdlcut-{before,after}-C), and the fault
 bias_cp_mirror_double is aimed at the pump bench's DC row (seconds) instead of the model bench's
@@ -190,20 +199,25 @@ bandwidth (three model benches). KLU was taken and then dropped again: with the 
 aborted at tt on a varactor's cosh overflow (docs/notes/loop-klu-cosh-abort.md), and on a quiet machine
 it ran no faster than Sparse 1.3.
 
-Measured by hand on this machine, 2026-12-20 (8 cores, nothing else running but the runs named): the
-loop bench 1318 / 1227 / 1382 s at tt / slow / fast (build/runs/S65-C, five loop benches side by side;
-transient 1249 / 1169 / 1277 s for 1.93 µs, about 0.65 s a simulated ns; its block runs about 70 s);
-the model bench 320 / 275 / 292 s (build/runs/m0-C, three side by side); the logic bench 242 s (block
-runs 179 s; build/runs/logic1); the flow 582 s on one core (build/runs/flow1). **CI on a clean clone**
-of commit 6000e2f on this machine (8 cores, quiet): **1718 s** (28.6 minutes) from start to end, of it
-about 4 minutes of setup and tests, and **102 CPU-minutes** in all (user + system, as .ci/run prints
-it); its loop benches 1322 / 1258 / 1418 s, model benches 293 / 280 / 312 s, logic 189 s, flow 517 s, the
-four faults 262 s together. So the issue's aims are met on this machine: each loop bench under 30
-minutes, CI under 45 minutes and under 200 CPU-minutes (on 2 cores the same CPU would take about an
-hour). The previous submission's clean-clone CI (commit 32ec76e) took
-5929 s on its machine, whose loop benches took 4443-4986 s (transients at 2.2 s a simulated ns, a
-third of this machine's speed): machines of one kind differ by three times and more, so the loop's
-150-minute bound in signoff/dilaro.toml stays.
+Measured on this machine, 2026-12-20, with the warm standby (8 cores, nothing else running): **CI on a
+clean clone** of commit daef65e took **2184 s** (36 minutes) from start to end and **170 CPU-minutes** in
+all (user + system, as .ci/run prints it): its loop benches 1279 / 1221 / 1366 s at tt / slow / fast (block
+runs 53-74 s, then the two decks side by side: the first deck's 2.28 us in 1093-1112 s, the standby
+deck's 2.5 us in about 1220 s, about 0.5 s a simulated ns), the model benches 562 / 441 / 487 s (the warm
+standby's block runs add about 160-200 s a corner), the logic bench 159 s (22 cases), the flow 383 s,
+the five faults 299 s together. signoff started the three model benches and the tt loop first and the
+slow and fast loops as the model benches ended, 7-8 minutes later, which sets the wall time. The same
+work in CI's run of commit 2b5d503, an hour later on the same machine, ran about 1.75 times slower
+throughout (its transients 1960-2300 s for the same decks): 3720 s and 296 CPU-minutes, loop benches
+2252 / 2463 / 2722 s, model benches 761 / 610 / 657 s, logic 227 s, flow 594 s, faults 308 s; every
+figure equal to the first run's (values.csv identical). So the issue's aims (each loop bench under 30
+minutes, CI under 45 minutes and under 200 CPU-minutes) held in the quiet run and were missed in the slow
+one; the margin on CPU is about 15 %. On 2 cores the loop bench's decks run one after the other (about
+40 minutes a corner on the quiet machine) and the whole run's CPU would take about an hour and a half.
+Before the warm standby (commit 6000e2f): 1718 s and 102 CPU-minutes. The previous submission's
+clean-clone CI (commit 32ec76e) took 5929 s on its machine (transients at 2.2 s a simulated ns):
+machines of one kind differ by three times and more, so the loop's 150-minute bound in
+signoff/dilaro.toml stays.
 
 ## Noise (an estimate)
 
@@ -253,12 +267,12 @@ flow/constraint.sdc: clk_logic 12.8 ns, fb_cnt 9.5 ns (the oscillator's top, 4.3
 and 2 is 11.45 ns), the Gray counter's crossing and the synchronisers' inputs bounded by max delay with
 their hold checks false, port budgets and drivers, 5 % derate; CORNERS = slow fast on the kit's nearest
 Liberty (ss 1.60 V 100 °C, ff 1.95 V −40 °C: the kit has no 1.71 V / 105 °C view). The figures are read
-from the routed database, one corner a process, with OpenRCX's parasitics: setup / hold slack 0.957 /
-0.334 ns at slow and 4.110 / 0.124 ns at fast, 0 route violations, 1,097 cells (fill, tap and decap not
-counted) at 47 % utilisation; the logic bench's 18 cases ran on the routed netlist with the kit's
-functional cell models: 18 passed (gl_cases, gl_failures 0: the row logic_gate_level). The new lock
-detect removed the former critical path (the 20-bit count into loss of lock: 0.510 ns of slack at slow
-before). Run build/runs/val-flow (2026-12-20, tree of commit c7debc3, 1534 s on one core).
+from the routed database, one corner a process, with OpenRCX's parasitics: setup / hold slack 1.530 /
+0.274 ns at slow and 4.022 / 0.096 ns at fast, 0 route violations, at 47 % utilisation (1,403 cells with
+the warm standby's states, timer and two registers, fill, tap and decap not counted; synthesis 1,171
+cells, 11,695 um2, against 994 and 9,837 before); the logic bench's 22 cases ran on the routed netlist
+with the kit's functional cell models: 22 passed (gl_cases, gl_failures 0: the row logic_gate_level).
+CI's run of commit 2b5d503 (594 s on one core of the slowed machine; 383 s in the run of daef65e).
 
 ## Standby and the fallback
 
@@ -274,35 +288,40 @@ Two standby modes, chosen by the logic (rtl/dilaro_seq.sv, docs/blocks.md's stat
 - **Cold** (SLEEP): everything off, the filter preset; the wake presets the filter, waits for the bias and
   the pump and acquires in the kept band. STATUS2[3] says which wake ran.
 
-Block runs of the warm standby (the model bench's, benches/blocks/; runs build/runs/hold14-C, M1-C):
-the held filter leaks +35 / +60 / +83 pA at tt / slow / fast (standby_hold.sp, gmin 1e-16 S and tight
-tolerances: 5 / 9 / 12 uV in 10 us); the oscillator's restart from its park moves the filter's nodes by
-at most a few mV by the divider's release and leaves about 0.1 mV on C1; the entry's step is under 1.3 mV at
-N = 25 (standby_wake.sp, the analog top with the logic's pins scripted). The residual phase at the
-divider's release is the open problem: +187 / +252 / -166 ps at N = 25 and -183 / +108 / -326 ps at N = 26
+Block runs of the warm standby (the model bench's, benches/blocks/; CI's run of 2b5d503): the held filter
+leaks +35 / +60 / +90 pA at tt / slow / fast (standby_hold.sp, gmin 1e-16 S and tight tolerances: 5 / 9 /
+13 uV in 10 us); the analog top through a scripted wake and entry (standby_wake.sp, the filter held at the
+band's lock voltage, the first fb edge's error corrected for the model's lock voltage being off the top's
+by 0.03-0.45 % of frequency) gives the filter's nodes within 2 mV of their held value at the divider's
+release (C1 within 0.11 mV) and an entry step of -0.4 to -1.0 mV. The residual phase at the divider's
+release is the open problem: +46 / +153 / -137 ps at N = 25 and -274 / -210 / -434 ps at N = 26
 (tt / slow / fast), because the tank's phase against the reference is lost in standby and the divider's
 latency moves by more than a tank period (256 ps) over the corners (docs/notes/standby-wake-residual.md).
 
 | figure | tt | slow | fast | from | state |
 |---|---|---|---|---|---|
-| relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the worse of N = 25 / 26) | 1.39 us | 1.22 us | not within the model's run | model, with the block runs above (runs build/runs/M1-C) | pending |
-| relock_warm_transistors: loop.relock_time_us <= 0.3 us | 0.310 us | not relocked in the run | not timed (the first deck's lock missing) | extracted, the loop bench's standby deck (runs build/runs/W3-C) | pending |
+| relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the worse of N = 25 / 26) | none: N = 25 0.256 us, N = 26 not within the model's run | 1.04 us (N = 25: 0.771) | none: N = 25 0.950 us, N = 26 not within the run | model, with the block runs above (CI's run of 2b5d503) | pending |
+| relock_warm_transistors: loop.relock_time_us <= 0.3 us | 0.195 us | not relocked within the run | none: within 10 ps from 0.611 us, held 208 of the 300 ns needed | extracted, the loop bench's standby deck (CI's run) | pending (tt met) |
 | standby_power: loop.standby_power_mw <= 1 mW at fast | 0.632 mW | 0.613 mW | 0.792 mW | extracted, the same deck, the mean over the settled standby | met |
-| cold relock (the hold expired), cold_relock_time_us | 1.29 us | 1.88 us | 1.17 us | model (runs build/runs/M1-C) | printed |
-| fallback_lock_time <= 2 us (stretch) | 2.60 us | 4.08 us | 1.65 us | model: the lock_time start with hold_narrow | stretch, unmet |
+| cold relock (the hold expired), cold_relock_time_us | 1.29 us | 2.21 us | 1.17 us | model | printed |
+| fallback_lock_time <= 2 us (stretch) | 2.60 us | 4.09 us | 1.65 us | model: the lock_time start with hold_narrow | stretch, unmet |
 
 The transistor standby deck (benches/loop.py's second deck, run beside the first): a quick first lock
 (SETTLE 16, MIN_DWELL 0 written), the standby pin 0.8 us after the gear change, 250 ns of standby, the
-wake and 0.75 us more. At tt (run build/runs/W3-tt): the tank stops 2.6 ns after en_core falls, restarts
-11 ns after it rises, the divider is released 40 ns after en_core, the first error is -37 ps, locked
-rises 15 ns before the phase is within 10 ps of the first deck's static error (5.15 ps) and stays there:
-relock 0.310 us from the pin's fall. At slow the first error is +230 ps and the loop is still 41 ps off
-0.75 us later. The standby's power is 0.63 / 0.61 / 0.79 mW (the bias core, the pump's keep-alive, the
-oscillator's park divider, the reference's dividers and the PFD's reference side, the logic's pin cells).
-The model's study of the wake's gear (docs/notes/model-warm-wake-gear.md): straight into the tracking
-gear beats an acquisition dwell at every corner. What would meet the relock rows: a phase memory (the
-tank's quadrant against the reference and the divider's count carried through the standby); whole-cycle
-slips alone would bring tt and slow within 0.3 us in the model and leave fast at 0.67-0.80 us.
+wake and 0.75 us more. At tt: en_core falls 45 ns after the pin (the logic's synchroniser and sleep
+flop), the tank stops 2.6 ns later; after the pin's fall en_core rises 45 ns later, the tank swings again
+11 ns after that, the divider is released 41 ns after en_core, the first error is -37 ps, and the error is
+within 10 ps of the first deck's settled static error (-5.10 ps) from 0.195 us after the pin's fall to the
+run's end; locked rises 55 ns after that. At slow the first error is +230 ps and the loop is still 36 ps
+off 0.75 us later; at fast the first error is -115 ps, and the error overshoots and comes within 10 ps only
+0.61 us after the pin's fall. The standby's power is 0.63 / 0.61 / 0.79 mW (the bias core, the pump's
+keep-alive, the oscillator's park divider, the reference's dividers and the PFD's reference side, the
+logic's pin cells). Besides the residual phase, the pump's keep-alive costs the wake some ps: its up current
+overshoots 8.5 % for about 100 ns after the wake (docs/notes/cp-keepalive-wake.md). The model's study of
+the wake's gear (docs/notes/model-warm-wake-gear.md): straight into the tracking gear beats an acquisition
+dwell at every corner. What would meet the relock rows: a phase memory (the tank's quadrant against the
+reference and the divider's count carried through the standby); whole-cycle slips alone would bring tt
+and slow within 0.3 us in the model and leave fast at 0.67-0.80 us.
 
 The plot docs/standby_wake_tt.png shows the phase error, vc3 and C1, and the logic's pins through the
 lock, the warm standby and the wake at tt (`make plots CORNER=tt` from a loop bench run).
@@ -352,10 +371,12 @@ and −6.35 / −11.80 ps (schematic: −13.7 / −16.7, −14.3 / −15.1, −1
 Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
 release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
 response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
-phase in both gears, continuous and sampled, with tt's block runs), all from the loop runs named under
-Results (build/runs/S65-C: SETTLE 38, MIN_DWELL 65, Sparse 1.3) by
-`python3 -m dilaro.plots` (as `make plots` does); `docs/vco_tuning_tt.png` (the 16 bands at tt, the first
-cut's oscillator, unchanged).
+phase in both gears, continuous and sampled, with tt's block runs), `docs/standby_wake_tt.png` (the
+standby deck at tt: the phase error, vc3 and C1, the logic's pins through the lock, the warm standby and
+the wake, the relock marked), all from CI's loop runs of commit 2b5d503 (build/signoff/dilaro/spec/loop/C
+of that clean clone) by `python3 -m dilaro.plots` (as `make plots` does), and `docs/phase_noise_tt.png`
+from its model run at tt; `docs/vco_tuning_tt.png` (the 16 bands at tt, the oscillator with its header
+and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vcotune14-tt).
 
 ## Sign-off
 
@@ -372,10 +393,9 @@ file `signoff/dilaro.limits.toml` (an equal copy of the shared lock), included f
 On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, Yosys, Magic, Netgen,
 KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
-1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (about 22
-   minutes at tt on a quiet machine of this kind, up to 80 on a loaded or slower one; see What a run
-   costs),
-   printing its figures:
+1. The main job, the whole transistor loop at one corner with the drawn pump's extraction, its two
+   decks side by side on two cores (about 22 minutes at tt on a quiet machine of this kind, up to 80 on
+   a loaded or slower one; see What a run costs), printing its figures:
 
        python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib pyyaml && make layout-cp extract-cp && make loop CORNER=tt
 
@@ -385,51 +405,44 @@ KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
        make test
 
 3. The logic's own checks: `make rtl-synth` (Yosys to sky130_fd_sc_hd, fails on any latch),
-   `make rtl-tb` (the Icarus unit bench, 121 checks) and `make rtl-gl` (the same bench on the gate
+   `make rtl-tb` (the Icarus unit bench, 161 checks) and `make rtl-gl` (the same bench on the gate
    netlist); `make logic` (the cocotb bench closed around the model).
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the co-simulated logic from
 source, draws the pump's layout from its script and builds its joined extraction (`make layout-cp
 extract-cp`), runs the logic's synthesis and unit benches and the tests, then starts `signoff run` on
 each configuration in `signoff/` at once, with the machine's cores shared between them and no more
-(`signoff/dilaro.toml`, the whole IP, `-j nproc − 1`; `signoff/dilaro_cp.toml`, the drawn pump, `-j 1`;
-every bench runs one simulator at a time), each with its own log and a progress line every five minutes,
+(`signoff/dilaro.toml`, the whole IP, `-j nproc − 1`, and three fewer on 8 cores or more, where the loop
+bench's two decks run side by side with DILARO_LOOP_DECKS=2; `signoff/dilaro_cp.toml`, the drawn pump,
+`-j 1`; every other bench runs one simulator at a time), each with its own log and a progress line every
+five minutes,
 prints both logs, then its time and its total CPU time (user + system of every process it waited for).
 A clean-clone run (git clone, a read-only copy of shared/ beside it, HOME an empty folder, CI=true,
-`bash .ci/run` under `env -i`) of commit 6000e2f on 2026-12-20 took 1718 s and 102 CPU-minutes (see What
-a run costs): signoff/dilaro_cp.toml **SIGNOFF PASS**; in signoff/dilaro.toml 26 of the 29 spec items
-passed, the three that failed being the warm standby's rows on the pending list (relock_warm,
-relock_warm_transistors, standby_power: the next issue), and every figure equal to the by-hand runs
-above to the last digit; but its faults check stopped on one fault whose patch no longer applied
-(logic_locked_ignores_pd_ok, written against the lock's line that MIN_DWELL changed), so that run ended
-SIGNOFF FAIL. The patch was rebased (commit cb27d77: locked rises with coherence and the dwell
-alone): on a patched copy the logic bench failed 2 of its 18 cases (lock_waits_for_the_phase_window:
-locked rose in acquisition at P+66 with the phase outside the window; acquisition_timeout), the other
-three faults having been caught in that CI run. A second clean-clone run, of commit d2accf3 (the tree
-as it stands but for this README's last lines, the datasheet's header and the warm standby's groundwork
-decks and note, which no CI step reads), ended green: signoff/dilaro.toml **SIGNOFF OPEN** (the same 26
-of 29 spec items, only the three warm-standby rows failing, all on the pending list; faults 4 of 4
-caught), signoff/dilaro_cp.toml **SIGNOFF PASS**, every figure equal to the first run's (values.csv
-identical), in 1759 s and 109 CPU-minutes (loop benches 1429 / 1277 / 1452 s; block runs by hand went
-on beside it for part of its time). docs/datasheet.md is generated from that run. A third, of commit
-f1cc780 (the final tree but for this sentence), with the machine quiet: exit 0, signoff/dilaro.toml
-SIGNOFF OPEN (26 of 29, faults 4 of 4), signoff/dilaro_cp.toml SIGNOFF PASS, values.csv identical again,
-**1621 s and 102 CPU-minutes**, loop benches 1272 / 1203 / 1368 s at tt / slow / fast, model benches
-298 / 297 / 319 s, the tests 713 passed, the unit bench 121 checks.
+`bash .ci/run`) of commit daef65e on 2026-12-20 (the warm standby built): exit 0 in 2184 s and 170
+CPU-minutes; signoff/dilaro.toml **SIGNOFF OPEN** (27 of 29 spec items; the two that failed, relock_warm
+and relock_warm_transistors, are on the pending list; faults 5 of 5 caught), signoff/dilaro_cp.toml
+**SIGNOFF PASS**. Its standby deck's relock was timed to the static error's magnitude (+5 ps) instead of
+its signed value (-5 ps), which the next commits mended (and the wake block run's en_cp, which had let the
+first error's pump pulses into the entry's step). The run of commit 2b5d503 (3720 s and 296 CPU-minutes on the same machine
+running about 1.75 times slower: see What a run costs): exit 0, signoff/dilaro.toml **SIGNOFF OPEN** (27
+of 29 spec items; relock_warm and relock_warm_transistors fail and are on the pending list; faults 5 of
+5 caught), signoff/dilaro_cp.toml **SIGNOFF PASS**, values.csv identical to the run of daef65e; the
+standby deck's relock at tt 0.195 us. docs/datasheet.md and the plots are generated from it.
+Before the warm standby: commit f1cc780, 1621 s and 102 CPU-minutes, SIGNOFF OPEN (26 of 29, the three
+warm-standby rows), faults 4 of 4.
 The runs the issue started from: of 2026-12-19 (commit 0de337a, 3155 s, both configurations SIGNOFF
 PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minutes).
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block
-and the jitter estimate at one corner, about 5 minutes on one core of a quiet machine), `make flow` (the logic through the stock OpenROAD
+and the jitter estimate at one corner, about 8 minutes on one core of a quiet machine), `make flow` (the logic through the stock OpenROAD
 flow and its cases on the routed netlist, about 10 minutes on one core), `make phase-noise CORNER=...` (the
-phase-noise plot from a `make model` run), `make standby-demo` (the standby-wake sequence on the whole
-transistor loop at tt, about 90 minutes; not run again since the divider's release and the phase lock detect), `make datasheet` (docs/datasheet.md from a whole `make signoff`
+phase-noise plot from a `make model` run), `make datasheet` (docs/datasheet.md from a whole `make signoff`
 run, or `DATASHEET_RUN=folder`),
 `make layout-cp extract-cp` (the pump's layout and its joined extraction, under a minute),
 `python3 benches/cp.py --corner C` (the pump alone: its mismatch over 0.4-1.3 V, on the joined
 extraction when run by hand; every bench run by hand takes signoff/dilaro.toml's cells, the pump's
 extraction among them),
-`make plots CORNER=...` (the lock transient, the model overlay and the Bode plot from a `make loop` run),
+`make plots CORNER=...` (the lock transient, the model overlay, the Bode plot and the standby and wake from a `make loop` run),
 `make divider CORNER=...` (the divider's input window and the oscillator + divider in the target and
 end bands, about 15 minutes a corner), `make tuning CORNER=...` (the oscillator's tuning table),
 `make loopcalc KV=...` (the first cut's continuous-time filter calculation), and

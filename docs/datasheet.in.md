@@ -21,6 +21,16 @@
   search with an out-of-band flag (reference outside every band, or a dead oscillator), lock detect and
   loss of lock, standby that keeps the band code (wake skips the search), warm standby (the filter
   kept at its locked voltage, the wake straight into the tracking gear), register block.
+- Standby modes (by the standby pin or CTRL.standby): warm, taken from the locked tracking gear while
+  HOLD_MAX allows (up to 52.4 us at reset): the pump, preset and gear switches open so the filter floats
+  at its locked voltage, the oscillator stops with its tank parked near its running common mode behind a
+  header, the divider is held, the bias core and a keep-alive share of the pump's bias stay on; the wake
+  starts the oscillator, releases the divider on a reference edge and goes straight into the tracking
+  gear. Cold, from any other state or past HOLD_MAX: everything off, the filter preset; the wake presets,
+  waits for the bias and the pump and acquires in the kept band. STATUS2[3] says which wake ran. The
+  relock from each, at each corner (model and transistors), and the warm standby's power are among the
+  rows below; the residual phase that the divider's release leaves (up to a tank period, over the
+  corners) keeps the warm relock above 0.3 us at slow and fast (README, Standby).
 - Fallback bit: CTRL.hold_narrow holds the narrow (tracking) gear throughout.
 - SKY130 (sky130A), 1.8 V +-5 %, -40 to 105 C; the sign-off corners are tt (1.8 V, 27 C), slow (ss,
   1.71 V, 105 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C).
