@@ -320,8 +320,9 @@ logic's pin cells). Besides the residual phase, the pump's keep-alive costs the 
 overshoots 8.5 % for about 100 ns after the wake (docs/notes/cp-keepalive-wake.md). The model's study of
 the wake's gear (docs/notes/model-warm-wake-gear.md): straight into the tracking gear beats an acquisition
 dwell at every corner. What would meet the relock rows: a phase memory (the tank's quadrant against the
-reference and the divider's count carried through the standby); whole-cycle slips alone would bring tt
-and slow within 0.3 us in the model and leave fast at 0.67-0.80 us.
+reference and the divider's count carried through the standby); whole-cycle slips alone (the residual
+folded into half a tank period) would bring tt and slow within 0.3 us in the model and leave fast at
+0.31-0.90 us (with CI's residuals; 0.67-0.80 us with the by-hand runs').
 
 The plot docs/standby_wake_tt.png shows the phase error, vc3 and C1, and the logic's pins through the
 lock, the warm standby and the wake at tt (`make plots CORNER=tt` from a loop bench run).

@@ -137,7 +137,7 @@ Binding rows: 29; passing at every corner they bind: 27; failing at one corner o
 | **logic_gate_level**: failed cases of the logic bench on the routed netlist with the kit's cell models | ≤ 0 | – | 0 | – | – | pass | routed netlist (OpenROAD) | flow/tt |
 | **pump_current**: the tracking gear's pump current at 0.9 V as the bias block sets it (design 100 uA): the loop gain | ≥ 80 and ≤ 120 | uA | 96.2 | 95.96 | 98.32 | pass | extracted | pump/tt, pump/slow, pump/fast |
 
-- relock_warm is on the pending list: the model's warm relock (dilaro.model.warm_relock_run, fed with the warm standby's block runs: the hold's leak, the entry's step, the restart's moves of the filter's nodes and the residual phase at the divider's release, benches/blocks/standby_hold.sp and standby_wake.sp) is within the row only at tt N = 25 (0.256 us): at tt N = 26 and at fast N = 26 no relock within the model's run, at slow 0.771 / 1.04 us, at fast N = 25 0.950 us (CI's clean-clone run of commit 2b5d503, build/signoff/dilaro/spec/model/C): the residual phase at the release is +46 / -274, +153 / -210, -137 / -434 ps (tt / slow / fast, N = 25 / 26), and the tracking gear relocks within 0.3 us only for about +-50 to +-70 ps. Cause: the tank's phase against the reference is lost in standby and the divider's latency moves by more than a tank period over the corners (docs/notes/standby-wake-residual.md). Attempts: (1) straight into the tracking gear (built: the figures above); (2) an acquisition dwell of 4, 8 or 16 cycles first (model): later at every corner for residuals of 50 ps or more (docs/notes/model-warm-wake-gear.md); (3) the residual folded into half a tank period by whole-cycle slips (model only, on the parameters of build/runs/m0-C with the by-hand residuals of build/runs/M1-C: 0.294 / 0.282 us at tt, 0.230 / 0.294 at slow, 0.803 / 0.669 at fast): not built, it needs a 24/25/26 counter and a sign detector, and fast would still miss. What would meet it: a phase memory (the tank's quadrant and the counters' state carried through the standby)
+- relock_warm is on the pending list: the model's warm relock (dilaro.model.warm_relock_run, fed with the warm standby's block runs: the hold's leak, the entry's step, the restart's moves of the filter's nodes and the residual phase at the divider's release, benches/blocks/standby_hold.sp and standby_wake.sp) is within the row only at tt N = 25 (0.256 us): at tt N = 26 and at fast N = 26 no relock within the model's run, at slow 0.771 / 1.04 us, at fast N = 25 0.950 us (CI's clean-clone run of commit 2b5d503, build/signoff/dilaro/spec/model/C): the residual phase at the release is +46 / -274, +153 / -210, -137 / -434 ps (tt / slow / fast, N = 25 / 26), and the tracking gear relocks within 0.3 us only for about +-50 to +-70 ps. Cause: the tank's phase against the reference is lost in standby and the divider's latency moves by more than a tank period over the corners (docs/notes/standby-wake-residual.md). Attempts: (1) straight into the tracking gear (built: the figures above); (2) an acquisition dwell of 4, 8 or 16 cycles first (model): later at every corner for residuals of 50 ps or more (docs/notes/model-warm-wake-gear.md); (3) the residual folded into half a tank period by whole-cycle slips (model only, on the parameters of build/runs/m0-C: with the by-hand residuals of build/runs/M1-C 0.294 / 0.282 us at tt, 0.230 / 0.294 at slow, 0.803 / 0.669 at fast; with CI's residuals 0.256 / 0.230, 0.294 / 0.230, 0.899 / 0.307 us, N = 25 / 26): not built, it needs a 24/25/26 counter and a sign detector, and fast would still miss. What would meet it: a phase memory (the tank's quadrant and the counters' state carried through the standby)
 - relock_warm_transistors is on the pending list: the transistor loop's standby deck (benches/loop.py's second deck: the warm standby by the pin from the locked tracking gear, the wake straight into the tracking gear; relock timed to the first deck's signed static error): 0.195 us at tt (first error -37 ps at the release), met; at slow not relocked within the run (first error +230 ps, still 36 ps off 0.75 us after the pin's fall); at fast the error is within 10 ps only from 0.611 us, held 208 of the 300 ns the row needs before the run's end (first error -115 ps) (CI's clean-clone runs of commits daef65e, remeasured, and 2b5d503; extracted pump). Besides the residual phase (relock_warm), the pump's keep-alive: its up current overshoots 8.5 % for about 100 ns after the wake, about 15 ps of offset (docs/notes/cp-keepalive-wake.md). Attempts: (1) the standby entered 0.3 us after the gear change (run build/runs/W1-tt: residual +64 ps, not relocked: the held voltage was that of a lock still walking to the tracking gear's static point); (2) entered 0.8 us after it (runs W3-C and CI's: the figures above); (3) the pump's keep-alive at 0.3, 0.8, 1.9 and 3.7 uA (block runs, benches/blocks/cp_wake.sp: none recovered faster)
 
 Each corner's figure is the worst of the values that signoff's values.csv holds for the row there (the least margin to its limits); "not measured" means values.csv holds none; "–" is a corner that the row does not bind. The state is read here from those figures against the row's limits; what is signed off is signoff's verdict alone (its last line: only SIGNOFF PASS).
