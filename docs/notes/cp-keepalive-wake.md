@@ -13,7 +13,8 @@ Cause: the up current is set by vbp, which the replica's trim amplifier corrects
 operating point (its tail at 4 % of its current) the trim loop winds up while the gate lines recharge and
 comes back with its own slow settling, the same whatever the keep-alive: 1.9 uA (10 %) gave 6.2 % of
 mismatch at 60 ns and 4.2 % at 100 ns; 3.7 uA (18 %) 4.6 % and 2.2 %; 0.3-0.4 uA (2 %) 2-4 % at 60 ns but
-8-9 % at 100 ns (scratch copies /tmp/st14/kb-*, the same deck).
+8-9 % at 100 ns (the same deck on scratch copies of the bias block with those keep-alive sizes, 2026-12-20,
+not kept).
 
 What it does to the loop: with the PFD's 241 ps minimum pulse a 6 % mismatch is about 15 ps of offset,
 pulling fb early while it lasts; on the whole loop at tt (run build/runs/W1-tt) the wake's error fell from
