@@ -210,9 +210,11 @@ slow and fast loops as the model benches ended, 7-8 minutes later, which sets th
 work in CI's run of commit 2b5d503, an hour later on the same machine, ran about 1.75 times slower
 throughout (its transients 1960-2300 s for the same decks): 3720 s and 296 CPU-minutes, loop benches
 2252 / 2463 / 2722 s, model benches 761 / 610 / 657 s, logic 227 s, flow 594 s, faults 308 s; every
-figure equal to the first run's (values.csv identical). So the issue's aims (each loop bench under 30
-minutes, CI under 45 minutes and under 200 CPU-minutes) held in the quiet run and were missed in the slow
-one; the margin on CPU is about 15 %. On 2 cores the loop bench's decks run one after the other (about
+figure equal to the first run's (values.csv identical). A third, of commit 31158f5 (the final tree
+but for text), ran about 1.4 times slower: 2799 s and 238 CPU-minutes, loop benches 2057 / 1799 / 1699 s,
+model 823 / 679 / 704 s, logic 202 s, flow 477 s, faults 244 s, values.csv identical again. So the issue's
+aims (each loop bench under 30 minutes, CI under 45 minutes and under 200 CPU-minutes) held in the quiet
+run and were missed in the two slower ones; the margin on CPU is about 15 % (signoff/pending: ci-cost). On 2 cores the loop bench's decks run one after the other (about
 40 minutes a corner on the quiet machine) and the whole run's CPU would take about an hour and a half.
 Before the warm standby (commit 6000e2f): 1718 s and 102 CPU-minutes. The previous submission's
 clean-clone CI (commit 32ec76e) took 5929 s on its machine (transients at 2.2 s a simulated ns):
@@ -428,7 +430,10 @@ first error's pump pulses into the entry's step). The run of commit 2b5d503 (372
 running about 1.75 times slower: see What a run costs): exit 0, signoff/dilaro.toml **SIGNOFF OPEN** (27
 of 29 spec items; relock_warm and relock_warm_transistors fail and are on the pending list; faults 5 of
 5 caught), signoff/dilaro_cp.toml **SIGNOFF PASS**, values.csv identical to the run of daef65e; the
-standby deck's relock at tt 0.195 us. docs/datasheet.md and the plots are generated from it.
+standby deck's relock at tt 0.195 us. docs/datasheet.md and the plots are generated from it. The run of
+commit 31158f5 (the tree as it stands but for the pending list's and this README's text and two notes'
+run names): exit 0 in 2799 s and 238 CPU-minutes, the same verdicts (SIGNOFF OPEN, 27 of 29, faults 5 of
+5; dilaro_cp SIGNOFF PASS), values.csv identical.
 Before the warm standby: commit f1cc780, 1621 s and 102 CPU-minutes, SIGNOFF OPEN (26 of 29, the three
 warm-standby rows), faults 4 of 4.
 The runs the issue started from: of 2026-12-19 (commit 0de337a, 3155 s, both configurations SIGNOFF
