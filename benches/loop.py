@@ -576,15 +576,10 @@ def standby_figures(folder, corner, settled_s):
         held = (t > ev["fall"] - 12.8e-9) & (t <= ev["fall"])
         for key, col in (("c1", "c1"), ("vctrl", "vctrl"), ("vc3", "vc3")):
             fig(f"stby_{key}_entry_mv", (float(w[col][held].mean()) - float(w[col][pre].mean())) * 1e3, ".4g")
-        # the logic's div_rst falls; the retimer (dilaro_divsync) releases the divider on the next
-        # reference rising edge, and the first fb edge comes about a reference period after that
-        pin = standby.first_crossing(t, w["div_rst"], level, t_on, rising=False, what="div_rst")
+        # the divider's release on a reference edge; the first fb edge comes about a period after it
         ref_all = measure.rising_edges(t, w["ref"], level)
         fb_all = measure.rising_edges(t, w["fb"], level)
-        after = ref_all[ref_all > pin]
-        if len(after) == 0:
-            raise MeasureError("no reference edge after div_rst's fall")
-        rel = float(after[0])
+        rel = standby.wake_release(t, w["div_rst"], ref_all, t_on, level)
         fig("stby_div_release_ns", rel * 1e9)
         at_rel = (t > rel - 2e-9) & (t <= rel)
         for key, col in (("c1", "c1"), ("vctrl", "vctrl"), ("vc3", "vc3")):

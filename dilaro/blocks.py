@@ -1040,18 +1040,15 @@ def parse_wake(text, edges_path, vdd, f_target=None):
     t_rel = _figure(text, "wake_release_ns", "standby_wake") * 1e-9
     try:
         t, (ref, fb, drst) = measure.read_wrdata(edges_path, ["v(ref)", "v(xpll.fb)", "v(xpll.drst)"])
-        e0, _ = standby.release_error(measure.rising_edges(t, ref, vdd / 2), measure.rising_edges(t, fb, vdd / 2),
-                                      t_rel)
+        e0, r0 = standby.release_error(measure.rising_edges(t, ref, vdd / 2), measure.rising_edges(t, fb, vdd / 2),
+                                       t_rel)
     except (measure.MeasureError, OSError, ValueError) as error:
         raise BlockError(f"standby_wake: the release's first error: {error}") from None
     if f_target is not None:
         f = _figure(text, "wake_f_ghz", "standby_wake") * 1e9
         if not 0.9 * f_target < f < 1.1 * f_target:
             raise BlockError(f"standby_wake: the tank ran at {f / 1e9:.5g} GHz, not near {f_target / 1e9:.5g} GHz")
-        t_fb = t_rel_ref = None
-        ref_e = measure.rising_edges(t, ref, vdd / 2)
-        t_rel_ref = ref_e[ref_e > t_rel][0]
-        t_fb = t_rel_ref + e0
+        t_fb = r0 + e0                       # the first fb edge, from the tank's start at WAKE_EN_S
         out["wake_f_error_ppm"] = (f / f_target - 1) * 1e6
         e0 = e0 - (t_fb - WAKE_EN_S) * (f_target - f) / f
     out["wake_error_s"] = e0

@@ -67,6 +67,17 @@ def _errors(folder):
     return t, waves, times, errors, switch, start
 
 
+def _marks(axes, marks, label_y):
+    """Dashed vertical lines at each mark (t_s, label, colour) on every axis, the labels on the first."""
+    for ax in axes:
+        for x, _, c in marks:
+            ax.axvline(x * 1e9, color=c, ls="--", lw=0.8)
+        ax.grid(alpha=0.3)
+    for x, label, c in marks:
+        axes[0].annotate(label, (x * 1e9, label_y), xycoords=("data", "axes fraction"), color=c, fontsize=7,
+                         xytext=(3, 0), textcoords="offset points", rotation=90, va="top")
+
+
 def lock_transient(folder, png, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -84,13 +95,7 @@ def lock_transient(folder, png, title):
     marks = [(release, "preset released", "g")] + [(s, "gear change", "r") for s in switch[:1]]
     if info.get("t_step_s"):
         marks.append((info["t_step_s"], f"reference steps {info.get('step_ps', 0):g} ps", "m"))
-    for ax in (a1, a2):
-        for x, _, c in marks:
-            ax.axvline(x * 1e9, color=c, ls="--", lw=0.8)
-        ax.grid(alpha=0.3)
-    for x, label, c in marks:
-        a1.annotate(label, (x * 1e9, 0.85), xycoords=("data", "axes fraction"), color=c, fontsize=7,
-                    xytext=(3, 0), textcoords="offset points", rotation=90, va="top")
+    _marks((a1, a2), marks, 0.85)
     a1.set_title(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
@@ -183,8 +188,7 @@ def standby_wake(folder, png, title):
     # first reference edge after the retimer's release (the divider is held in between)
     t_off = standby.first_crossing(t, w["en_core"], half, ev["rise"], rising=False, what="en_core")
     t_on = standby.first_crossing(t, w["en_core"], half, ev["fall"], what="en_core")
-    pin = standby.first_crossing(t, w["div_rst"], half, t_on, rising=False, what="div_rst")
-    rel = ref[ref > pin][0]
+    rel = standby.wake_release(t, w["div_rst"], ref, t_on, half)
     first = ref[(ref >= release[0] + 10e-9) & (ref < t_off - 1e-9)]
     second = ref[(ref > rel + 0.5 / FREF) & (ref + 0.5 / FREF <= t[-1])]
     t1, e1 = measure.phase_errors(first, fb, tref=1 / FREF)
@@ -216,13 +220,7 @@ def standby_wake(folder, png, title):
         a3.annotate(name, (t[0] * 1e9, 1.1 * k + 0.2), fontsize=7)
     a3.set_yticks([])
     a3.set_xlabel("time (ns)")
-    for ax in (a1, a2, a3):
-        for x, _, c in marks:
-            ax.axvline(x * 1e9, color=c, ls="--", lw=0.8)
-        ax.grid(alpha=0.3)
-    for x, label, c in marks:
-        a1.annotate(label, (x * 1e9, 0.95), xycoords=("data", "axes fraction"), color=c, fontsize=7,
-                    xytext=(3, 0), textcoords="offset points", rotation=90, va="top")
+    _marks((a1, a2, a3), marks, 0.95)
     a1.set_title(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=90)

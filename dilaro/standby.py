@@ -140,6 +140,18 @@ def tail_drift(times, errors, last=2 * SETTLE_LAST):
     return float(np.polyfit(times[-last:] - times[-1], errors[-last:], 1)[0])
 
 
+def wake_release(t, div_rst, ref_edges, t_on, level):
+    """The divider's release after a wake: the logic's div_rst falls through `level` after t_on (en_core's
+    rise) and the retimer (dilaro_divsync) releases the divider on the next reference rising edge, which
+    this returns (s). MeasureError when div_rst never falls after t_on or no reference edge follows."""
+    pin = first_crossing(t, div_rst, level, t_on, rising=False, what="div_rst")
+    ref = np.asarray(ref_edges, dtype=float)
+    after = ref[ref > pin]
+    if len(after) == 0:
+        raise MeasureError(f"no reference edge after div_rst's fall at {pin:.9g} s")
+    return float(after[0])
+
+
 def standby_power(t, idd, vdd, t_from, t_to):
     """The mean supply power (W) over [t_from, t_to] from the supply source's current idd (ngspice's
     i(Vdd): negative while the supply delivers), time-weighted (trapezoids on the simulator's own

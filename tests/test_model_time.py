@@ -22,14 +22,7 @@ CASE = Path(__file__).parent / "cases" / "model_params_example.json"
 PS = 1e-12
 
 
-@pytest.fixture(scope="module")
-def raw():
-    return json.loads(CASE.read_text())
-
-
-@pytest.fixture(scope="module")
-def p(raw):
-    return load_params(raw)
+# raw and p: tests/conftest.py (the example parameter set)
 
 
 def linear_set(raw, kv=180e6, icp=100e-6):

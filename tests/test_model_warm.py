@@ -24,14 +24,7 @@ PS, NS_ = 1e-12, 1e-9
 T_CLK = 12.8e-9
 
 
-@pytest.fixture(scope="module")
-def raw():
-    return json.loads(CASE.read_text())
-
-
-@pytest.fixture(scope="module")
-def p(raw):
-    return load_params(raw)
+# raw and p: tests/conftest.py (the example parameter set)
 
 
 @pytest.fixture(scope="module")

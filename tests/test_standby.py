@@ -292,3 +292,15 @@ def test_relock_to_a_given_settled_error():
     assert got2[2] == pytest.approx(times[60], rel=1e-12) and got2[0] == 0.0
     with pytest.raises(MeasureError):
         sb.relock(times, errors, 0.0, times[-1], settled_s=float("nan"))
+
+
+def test_wake_release_is_the_reference_edge_after_div_rst_falls():
+    t, div_rst = ramp(50 * NS, False)                   # div_rst falls at 50 ns (through 0.9 V at 50.05)
+    ref = 1 * NS + 6.4 * NS * np.arange(15)             # 1, 7.4, ... 45.8, 52.2, ... ns
+    assert sb.wake_release(t, div_rst, ref, 10 * NS, 0.9) == pytest.approx(52.2 * NS, rel=1e-12)
+    # a reference edge right at the fall is not after it
+    assert sb.wake_release(t, div_rst, np.array([50.0 * NS, 50.1 * NS]), 10 * NS, 0.9) == pytest.approx(50.1 * NS, rel=1e-12)
+    with pytest.raises(MeasureError, match="no reference edge"):
+        sb.wake_release(t, div_rst, ref[ref < 50 * NS], 10 * NS, 0.9)
+    with pytest.raises(MeasureError, match="div_rst"):
+        sb.wake_release(t, div_rst, ref, 60 * NS, 0.9)   # no fall after 60 ns
