@@ -20,10 +20,10 @@ test: build
 
 # Every bench simulates the drawn pump's joined extraction (signoff/dilaro.toml's extracted key), so the
 # benches that hold the pump depend on it.
-# The main job: the whole transistor loop at one corner, printing its figures (its two transient decks,
-# the lock and phase step and the standby and wake, side by side: two cores).
+# The main job: the whole transistor loop at one corner, printing its figures (one transient deck: the
+# lock, the phase step, the warm standby and the wake).
 loop: build extract-cp
-	$(PYTHON) benches/loop.py --corner $(CORNER) --decks-at-once 2
+	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 # The model bench at one corner: block runs, then the sampled loop model's rows.
 model: extract-cp

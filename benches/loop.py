@@ -4,8 +4,9 @@ A command bench of signoff (cell = every leaf block): it reads $SIGNOFF_HEADER a
 through dilaro.spice, or builds the same files when run by hand (`python3 benches/loop.py --corner tt`).
 
 What it does, in order:
-1. reads the deck it is about to simulate, with everything that deck includes, and fails unless every
-   block is transistor level and the logic is dilaro_ctrl (dilaro.netcheck.check_deck);
+1. reads each deck it is about to simulate (the operating point's and the transient's), with everything
+   that deck includes, and fails unless every block is transistor level and the logic is dilaro_ctrl
+   (dilaro.netcheck.check_deck);
 2. measures the bias block's preset voltage at this corner (dilaro.blocks, the pump bench's DC run) and
    picks the band as the logic's band search would (dilaro_band_search: a binary search from code 8,
    a trial keeping its bit when the oscillator is too fast, then the nearer of the result and the next
@@ -19,43 +20,49 @@ What it does, in order:
    the divider's release on a reference edge (div_rst, retimed by dilaro_divsync), the preset's release
    into the acquisition gear, lock detect (the phase window of dilaro_lockdet, pd_ok) and the gear
    change; the bench's register driver in the Icarus top (bench code standing for the host) writes CTRL
-   with enable and band_force and BAND_SET with the band of step 2, after rst_n. The start is the
-   design's: the divider is held in reset until the cycle before the preset's release and released on
-   a reference rising edge, so the phase at the release is the circuit's own and the same in every run
-   (printed as release_error_ps); the reference is an ideal clock with no jump. Once the tracking gear
-   has settled and held lock for loopwave's LOCK_HOLD_S, at T_STEP_NS, the reference steps its phase
-   STEP_PS later;
-5. measures, at the PFD's inputs and the varactors' node (dilaro.loopwave.loop_figures, on the run up to
-   the step): locked, gear_kick_ps and gear_step_ps, and, from a locked run in the tracking gear only,
+   with enable and band_force and BAND_SET with the band of step 2, after rst_n, and the quick lock's
+   SETTLE = QUICK_SETTLE and MIN_DWELL = 0 (the reset values' 38 and 65 would put the gear change 0.29 us
+   later; the bench's own lock rule judges the settling in window A). The start is the design's: the
+   divider is held in reset until the cycle before the preset's release and released on a reference
+   rising edge, so the phase at the release is the circuit's own and the same in every run (printed as
+   release_error_ps); the reference is an ideal clock. One transient deck a corner (TSTOP_NS, about
+   2.2 us), its windows one after another:
+     A  to T_STEP_NS: the preset's release, acquisition, the gear change, the tracking gear's settling
+        and loopwave's LOCK_HOLD_S of lock;
+     B  the reference steps its phase STEP_PS later at T_STEP_NS; COMPARE_PERIODS reference periods;
+     C  the standby pin (driven by the Icarus top) rises at STBY_ON_NS, after B's last edge, and falls
+        at STBY_OFF_NS: the logic takes the warm standby (HOLD: the pump, preset and gear switches open,
+        the filter floating, the oscillator parked and the divider held, the bias core and the pump's
+        keep-alive on);
+     D  the warm wake (WAKE: the oscillator first, the divider released on a reference edge, the loop
+        straight into the tracking gear) and the relock, to the run's end, 0.6 us after the fall.
+   Two windows share the loop's state: the standby is entered 0.26 us after the step, with the step's
+   slow tail (a few ps, decaying over microseconds) still in the filter; docs/notes/loop-one-deck.md
+   compares each figure with the former two-deck runs at one corner;
+5. measures, at the PFD's inputs and the varactors' node (dilaro.loopwave.loop_figures, on window A):
+   locked, gear_kick_ps and gear_step_ps, and, from a locked run in the tracking gear only,
    static_phase_error_ps, ref_spur_dbc (the spur at fref from the control line's ripple and the
    oscillator's gain at the lock point), ref_spur_half_dbc (at fref/2, the divided logic clocks) and
    power_mw (all of the supply's power over the last 16 whole reference periods before the step: the
    IP's analog blocks and the kit cells on the logic's pins; the co-simulated logic's own gates draw
    nothing here);
-6. model_error_pct: the model (dilaro.model.step_response), fed with this corner's block figures of
-   step 3, runs the same step from its settled tracking gear; both responses are taken relative to
-   their own mean of the 10 errors before the step; the figure is the largest difference between the
-   two over the COMPARE_PERIODS reference periods after the step, as a percentage of the step.
-7. the standby deck (a second transient from the same operating point and start, the same circuit and
-   logic, no phase step; run beside the first when --decks-at-once is 2, as .ci/run sets it through
-   DILARO_LOOP_DECKS where the machine has the cores): the register driver writes SETTLE = STBY_SETTLE
-   and MIN_DWELL = 0 so that the first lock comes soon; the Icarus top raises the standby pin STBY_ON_NS
-   after the first gear change, from the locked tracking gear, and drops it STBY_OFF_NS after it; the
-   logic takes the warm standby (HOLD: the pump, preset and gear switches open, the filter floating, the
-   oscillator parked and the divider held, the bias core and the pump's keep-alive on) and the warm wake
-   (WAKE: the oscillator first, the divider released on a reference edge, the loop straight into the
-   tracking gear). Measured (dilaro.standby; times from the run's start): the pin's rise and fall (the
-   Icarus log), en_core's fall and rise, the tank's stop and restart, the filter nodes' moves across
-   the entry and at the wake's release, the first error after the release (stby_release_error_ps),
+6. model_error_pct (window B): the model (dilaro.model.step_response), fed with this corner's block
+   figures of step 3, runs the same step from its settled tracking gear; both responses are taken
+   relative to their own mean of the 10 errors before the step; the figure is the largest difference
+   between the two over the COMPARE_PERIODS reference periods after the step, as a percentage of the
+   step.
+7. windows C and D (dilaro.standby; times from the run's start): the pin's rise and fall (the Icarus
+   log), en_core's fall and rise, the tank's stop and restart, the filter nodes' moves across the entry
+   and at the wake's release, the first error after the release (stby_release_error_ps),
    standby_power_mw (the supply's mean power from POWER_SETTLE_S after the pin's rise to its fall),
    locked's rise after the wake, and relock_time_us: from the pin's fall to the first reference edge
-   from which fb - ref stays within 10 ps of the first deck's static phase error (signed, fb - ref: the
-   same circuit's settled tracking lock at this corner and band) to the run's end, held at least 0.3 us.
+   from which fb - ref stays within 10 ps of window A's static phase error (signed, fb - ref: this run's
+   settled tracking lock) to the run's end, held at least 0.3 us.
 Every figure is printed as "name = value"; one that can't be measured is left out with a "note:" line
 saying why (its row then fails). A simulation that fails exits non-zero.
 
-Block runs one ngspice run at a time, before the transients: signoff runs the benches of every corner
-side by side, one core each (the two transient decks take two where .ci/run allows it).
+One ngspice run at a time: the block runs, then the transient; signoff runs the benches of every corner
+side by side, one core each.
 
 What the bench itself drives (not the IP): the supplies, the reference (an ideal PWL clock), rst_n,
 the register writes (in the Icarus top), the output buffer's load (LOAD_FF a side) and the start state
@@ -92,15 +99,29 @@ from dilaro.measure import MeasureError  # noqa: E402
 FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
 REF_FIRST_NS = 0.8         # the reference's first rising edge
-T_STEP_NS = 2000.0         # the reference's phase step: the preset's release (about 203 ns), acquisition to the
-                           # phase window, SETTLE's 38 cycles and MIN_DWELL's 65 (the gear changes 858 ns after
-                           # the release at every corner, 1.061 us), then the tracking gear's settling and
-                           # loopwave's LOCK_HOLD_S of lock before it (slow's tail and fast's wander the longest:
-                           # with the step at 1650 ns, the parked oscillator's fast corner still drifted 1.68 ps
-                           # over the window, runs build/runs/W3-C; the second deck, 2.5 us, is the longer one)
+# One deck a corner, its windows in order (times from the run's start; what each gives is in the module's
+# text): the start and acquisition from the preset, the gear change (about 0.47 / 0.57 / 0.64 us at slow /
+# tt / fast with the quick lock below), the tracking gear's settling and LOCK_HOLD_S of lock before the
+# step (window A: locked, gear kick and step, static error, spurs, power); the step and COMPARE_PERIODS
+# after it (window B: the model comparison); the warm standby (window C: its power); the wake and the
+# relock with its hold (window D).
+QUICK_SETTLE = 16          # SETTLE written by the register driver (reset value 38), and MIN_DWELL = 0 (reset
+                           # value 65): the gear drops once the phase has held the detector's window 16 cycles,
+                           # about 0.29 us before the reset values' dwell would let it (the lock's settling is
+                           # judged by the bench's lock rule in window A, not by the logic's count)
+T_STEP_NS = 1150.0         # the reference's phase step: 0.5-0.7 us after the gear change at every corner, the
+                           # tracking gear's tail and the gear kick settled under the lock rule's bounds and
+                           # LOCK_HOLD_S (243 ns) of lock before it
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
-TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 4) * 1e9 / FREF
+STBY_ON_NS = T_STEP_NS + (COMPARE_PERIODS + 1) * 1e9 / FREF + 2.6   # the standby pin rises after window B's
+                           # last edge and its pairing half period (1414.98 ns)
+STBY_OFF_NS = STBY_ON_NS + 200.0    # 200 ns high: the entry (under 100 ns: the logic's edges, the tank's stop,
+                           # the pump's lines to their keep-alive), then the settled standby whose power is
+                           # read from POWER_SETTLE_S (150 ns) after the rise
+TSTOP_NS = STBY_OFF_NS + 600.0      # the wake (the divider released about 60 ns after the pin's fall) and the
+                           # relock's window: a relock of 0.3 us (the row's limit) held the 0.3 us the
+                           # measurement needs before the run's end
 TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap)
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
 RST_NS = 1.0               # rst_n released here
@@ -141,9 +162,9 @@ Cloadn outn 0 {load}f
 """
 
 SAVE = (".save v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) v(locked) v(en_core) v(en_cp) v(preset) v(pd_ok) "
-        "v(div_rst) v(outp) v(outn) i(Vdd)")
+        "v(div_rst) v(outp) v(outn) i(Vdd) v(en_bias) v(xpll.ta) v(xpll.tb) v(xpll.xlpf.c1t)")
 WAVES = ("v(ref) v(xpll.fb) v(xpll.vc3) v(xpll.vctrl) v(acq) i(vdd) v(locked) v(en_cp) v(preset) v(pd_ok) v(div_rst) "
-         "v(outp) v(outn)")
+         "v(outp) v(outn) v(en_core) v(en_bias) v(xpll.ta) v(xpll.tb) v(xpll.xlpf.c1t)")
 TRAN = """.tran {tmax}p {tstop}n 0 {tmax}p
 .control
 set wr_singlescale
@@ -152,24 +173,7 @@ run
 wrdata {waves_file} {waves}
 .endc"""
 
-# The standby deck (the loop's second deck, run beside the first): the same circuit, operating point and
-# start, no phase step. The register driver writes SETTLE = STBY_SETTLE and MIN_DWELL = 0 so that the
-# first lock (acquisition from the preset, then the gear change as soon as the phase has held the
-# detector's window STBY_SETTLE cycles) comes soon: it only has to bring the loop to the locked tracking
-# gear from which the warm standby is entered. The standby pin (driven by the Icarus top) rises
-# STBY_ON_NS after the first gear change and falls STBY_OFF_NS after it; the run ends at STBY_TSTOP_NS,
-# about 0.75 us after the fall at the latest expected gear change (0.57 us at tt in run build/runs/W1-tt;
-# the phase window opens about 0.1 us earlier at slow and 0.07 us later at fast, the first deck's runs).
-# Why 0.8 us of tracking before the standby: with 0.3 us (run W1-tt) the error was still walking from
-# the acquisition gear's static point to the tracking gear's (-5 ps against the settled +5 ps at tt),
-# the held voltage with it, and the wake went on with that walk; a lane enters standby from a settled
-# lock, which 0.8 us nearly gives (the tracking gear's slow tail, R C1 = 0.62 us).
-STBY_SETTLE = 16
-STBY_ON_NS = 800.0
-STBY_OFF_NS = 1050.0        # 250 ns high: the tank stops, the nodes settle, the standby's power is read
-STBY_TSTOP_NS = 2500.0
-STBY_SAVE = SAVE + " v(en_bias) v(xpll.ta) v(xpll.tb) v(xpll.xlpf.c1t)"
-STBY_WAVES = WAVES + " v(en_core) v(en_bias) v(xpll.ta) v(xpll.tb) v(xpll.xlpf.c1t)"
+# the columns of the standby and wake's figures (window C and D), read from the same waves file
 STBY_COLUMNS = dict(loopwave.FIGURE_COLUMNS, preset="v(preset)", div_rst="v(div_rst)", en_core="v(en_core)",
                     en_bias="v(en_bias)", ta="v(xpll.ta)", tb="v(xpll.tb)", c1="v(xpll.xlpf.c1t)",
                     locked="v(locked)", en_cp="v(en_cp)")
@@ -221,33 +225,29 @@ def reference_pwl(vdd, t_first_ns, t_end_ns, jumps=(), edge_ps=30.0):
     return " ".join(f"{t:.6f}n {v:g}" for t, v in pts)
 
 
-def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, step=True,
-         min_dwell=None, standby=False):
-    """The loop deck. step: the reference's phase step of STEP_PS at T_STEP_NS. min_dwell (development):
-    MIN_DWELL written by the register driver instead of its reset value. standby: the standby deck
-    (the register and standby settings above, its own saved vectors and waves file; no step)."""
+def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, full=True,
+         min_dwell=None):
+    """The loop deck: the quick lock's registers (SETTLE = QUICK_SETTLE, MIN_DWELL = 0, or min_dwell for a
+    development run), and, when full, the reference's phase step of STEP_PS at T_STEP_NS and the standby
+    pin from STBY_ON_NS to STBY_OFF_NS (full = False, development: a shorter run with neither)."""
     vdd = corner["vdd"]
-    jumps = [(T_STEP_NS, STEP_PS)] if step and not standby else []
-    params = [] if min_dwell is None else [f'.param dilaro_ctrl_min_dwell="+min_dwell={int(min_dwell)}"']
-    if standby:
-        params = ['* the standby deck: a quick first lock, then the warm standby by the pin',
-                  f'.param dilaro_ctrl_settle="+settle={STBY_SETTLE}"',
-                  '.param dilaro_ctrl_min_dwell="+min_dwell=0"',
-                  f'.param dilaro_ctrl_standby_on="+standby_on_ns={STBY_ON_NS:g}"',
-                  f'.param dilaro_ctrl_standby_off="+standby_off_ns={STBY_OFF_NS:g}"',
-                  '.param dilaro_ctrl_standby_ref="+standby_after_gear=1"']
-    text = DECK.format(corner=corner_name, band=band, sel26=0 if N_DIV == 25 else 1, solver=solver,
+    jumps = [(T_STEP_NS, STEP_PS)] if full else []
+    params = ['* the quick lock: the gear drops once the phase has held the window QUICK_SETTLE cycles',
+              f'.param dilaro_ctrl_settle="+settle={QUICK_SETTLE}"',
+              f'.param dilaro_ctrl_min_dwell="+min_dwell={0 if min_dwell is None else int(min_dwell)}"']
+    if full:
+        params += ['* the warm standby by the pin (the Icarus top drives it), times from the run\'s start',
+                   f'.param dilaro_ctrl_standby_on="+standby_on_ns={STBY_ON_NS:.0f}"',
+                   f'.param dilaro_ctrl_standby_off="+standby_off_ns={STBY_OFF_NS:.0f}"',
+                   '.param dilaro_ctrl_standby_ref="+standby_after_gear=0"']
+    return DECK.format(corner=corner_name, band=band, sel26=0 if N_DIV == 25 else 1, solver=solver,
                        step=STEP_PS if jumps else 0, tstep=T_STEP_NS,
                        ref_pwl=reference_pwl(vdd, REF_FIRST_NS, tstop_ns + 10, jumps),
                        rst=RST_NS, rst2=RST_NS + 0.1, load=LOAD_FF, start=start,
-                       dev_params="\n".join(params), save=STBY_SAVE if standby else SAVE,
+                       dev_params="\n".join(params), save=SAVE,
                        analysis=analysis if analysis is not None
-                       else TRAN.format(tmax=TMAX_PS, tstop=f"{tstop_ns:.3f}",
-                                        waves_file="standby_waves.txt" if standby else "loop_waves.txt",
-                                        waves=STBY_WAVES if standby else WAVES))
-    if standby:
-        text = text.replace("* Dilaro loop bench: ", "* Dilaro loop bench, standby deck: ", 1)
-    return text
+                       else TRAN.format(tmax=TMAX_PS, tstop=f"{tstop_ns:.3f}", waves_file="loop_waves.txt",
+                                        waves=WAVES))
 
 
 def release_phase(t, ref, fb, t_release, vdd):
@@ -355,26 +355,16 @@ def main(argv=None):
     parser.add_argument("--corner", default=None, help="corner name (default: $SIGNOFF_CORNER, else tt)")
     parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR, else build/runs/loop-CORNER)")
     parser.add_argument("--solver", default=SOLVER, choices=("klu", "sparse"))
-    parser.add_argument("--tstop-ns", type=float, default=None, help="development: a shorter run (no step)")
-    parser.add_argument("--t-step-ns", type=float, default=None,
-                        help="development: the phase step at this time (default T_STEP_NS)")
+    parser.add_argument("--tstop-ns", type=float, default=None,
+                        help="development: a shorter run (no step, no standby)")
     parser.add_argument("--band", type=int, default=None, help="development: skip the search, use this band")
     parser.add_argument("--min-dwell", type=int, default=None,
-                        help="development: MIN_DWELL written by the register driver (default: its reset value)")
+                        help="development: MIN_DWELL written by the register driver (default: 0, the quick lock)")
     parser.add_argument("--no-model", action="store_true", help="development: no block runs, no model comparison")
-    parser.add_argument("--no-standby", dest="standby", action="store_false",
-                        help="development: the first deck only (no standby deck, no standby figures)")
-    parser.add_argument("--decks-at-once", type=int, default=int(os.environ.get("DILARO_LOOP_DECKS", "1")),
-                        help="transient decks run side by side (default $DILARO_LOOP_DECKS, else 1: .ci/run "
-                             "sets 2 where the machine has the cores for it and gives signoff fewer jobs)")
     parser.add_argument("--parallel", type=int, default=1,
                         help="ngspice runs at once in the band search and the block runs (default 1: signoff "
                              "runs every corner's bench side by side, a core each)")
     args = parser.parse_args(argv)
-    global T_STEP_NS, TSTOP_NS
-    if args.t_step_ns is not None:
-        T_STEP_NS = args.t_step_ns
-        TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 4) * 1e9 / FREF
     if args.tstop_ns is None:
         args.tstop_ns = TSTOP_NS
     started = time.time()
@@ -382,8 +372,8 @@ def main(argv=None):
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"loop-{name}")
     spice.prepare(folder, corner)
     full = args.tstop_ns >= TSTOP_NS
-    report = netcheck.check_deck(deck(name, corner, 8, tstop_ns=args.tstop_ns, step=full), folder)
-    print(f"note: netlist read: {len(report.subcircuits)} subcircuits in {len(report.files)} files, all transistor level")
+    if not full:
+        print("note: development run: shorter than the deck, so no phase step and no standby")
 
     pre = blocks.measure(folder / "blocks-pre", name, parallel=1, only={"vpreset"}, progress=False)
     vpreset = pre["vpreset"]
@@ -404,7 +394,8 @@ def main(argv=None):
     # Newton step from zero overflows the varactor model's cosh (docs/notes/loop-op-cosh-overflow.md)
     nodeset = (f".nodeset v(xpll.vc3)={vpreset:.4f} v(xpll.vctrl)={vpreset:.4f} v(xpll.xlpf.c1t)={vpreset:.4f}"
                f" v(xpll.ta)={corner['vdd']:.3f} v(xpll.tb)={corner['vdd']:.3f}")
-    op_deck = deck(name, corner, band, start=nodeset, analysis=OP, solver="", tstop_ns=args.tstop_ns, step=full)
+    op_deck = deck(name, corner, band, start=nodeset, analysis=OP, solver="", tstop_ns=args.tstop_ns, full=full,
+                   min_dwell=args.min_dwell)
     op_deck = re.sub(r"(?m)^\.save .*$", "* (every vector kept for the operating point)", op_deck)
     # Operating point: gmin stepping (noopiter) from the nodesets. Its failed intermediate Newton steps
     # may overflow the varactor model's cosh ("Error: ... out of range for cosh"); those lines are
@@ -412,6 +403,9 @@ def main(argv=None):
     # node voltages: the solution is then a converged operating point. The transient itself tolerates
     # nothing.
     op_deck = op_deck.replace(" gminsteps=0 ", " noopiter ")
+    report = netcheck.check_deck(op_deck, folder / "op")
+    print(f"note: netlist read (the operating point's deck): {len(report.subcircuits)} subcircuits in "
+          f"{len(report.files)} files, all transistor level")
     op_out = spice.run(op_deck, folder / "op", "loop_op", tolerate=re.compile(r"out of range for cosh"))
     overflows = op_out.count("out of range for cosh")
     if overflows:
@@ -432,33 +426,22 @@ def main(argv=None):
         print(f"note: block runs done in {time.time() - started:.0f} s")
     params_raw = dict(params_raw, vpreset=vpreset)
     text = deck(name, corner, band, start=".include start.ic", solver=args.solver, tstop_ns=args.tstop_ns,
-                step=full, min_dwell=args.min_dwell)
+                full=full, min_dwell=args.min_dwell)
     if args.min_dwell is not None:
-        print(f"note: development run: MIN_DWELL = {args.min_dwell} written, not its reset value")
-    decks = [("loop", text, folder)]
-    if args.standby:
-        sfolder = folder / "standby"
-        spice.prepare(sfolder, corner)
-        link_logic(sfolder)
-        (sfolder / "start.ic").write_text((folder / "start.ic").read_text())
-        decks.append(("standby", deck(name, corner, band, start=".include start.ic", solver=args.solver,
-                                      tstop_ns=STBY_TSTOP_NS, step=False, standby=True), sfolder))
-    at_once = max(1, min(len(decks), args.decks_at_once))
-    print(f"note: {len(decks)} transient deck(s) ({', '.join(d[0] for d in decks)}), {at_once} at a time", flush=True)
+        print(f"note: development run: MIN_DWELL = {args.min_dwell} written, not the quick lock's 0")
+    report = netcheck.check_deck(text, folder)
+    print(f"note: netlist read (the transient's deck): {len(report.subcircuits)} subcircuits in "
+          f"{len(report.files)} files, all transistor level")
+    t0 = time.time()
+    print(f"note: the transient ({args.tstop_ns:.0f} ns) starts", flush=True)
+    spice.run(text, folder, "loop")
+    print(f"note: the transient done in {time.time() - t0:.0f} s", flush=True)
 
-    def run_deck(item):
-        label, deck_text, where = item
-        t0 = time.time()
-        spice.run(deck_text, where, label)
-        print(f"note: {label} transient done in {time.time() - t0:.0f} s", flush=True)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once) as pool:
-        for done in pool.map(run_deck, decks):
-            pass
-
-    t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt",
-                                        dict(loopwave.FIGURE_COLUMNS, preset="v(preset)", div_rst="v(div_rst)"))
-    # the first stepped reference edge: the first whose unshifted time is at or after T_STEP_NS
+    columns = dict(STBY_COLUMNS) if full else dict(loopwave.FIGURE_COLUMNS, preset="v(preset)",
+                                                   div_rst="v(div_rst)")
+    t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt", columns)
+    # window A ends just before the first stepped reference edge: the first whose unshifted time is at or
+    # after T_STEP_NS
     t_step = next(sh for un, sh in reference_rises(REF_FIRST_NS, args.tstop_ns + 10, [(T_STEP_NS, STEP_PS)])
                   if un >= T_STEP_NS) * 1e-9 if full else None
     t_stop = t_step - 0.1e-9 if full else None
@@ -506,11 +489,15 @@ def main(argv=None):
 
     info = {"corner": name, "band": band, "n": N_DIV, "step_ps": STEP_PS, "periods": COMPARE_PERIODS}
     if extras.get("static_error_s") is not None:
-        # signed as the phase errors (fb - ref), which the standby deck's relock is timed to; the row's
+        # signed as the phase errors (fb - ref), which the relock (window D) is timed to; the row's
         # figure static_phase_error_ps is its magnitude
         info["static_error_ps"] = extras["static_error_s"] * 1e12
     if full:
         info["t_step_s"] = t_step
+        # window B ends with its last edge's pairing half period; the standby (window C) starts after it
+        t_b_end = compare_end(t_step)
+        info["t_compare_end_s"] = t_b_end
+        info["t_standby_pin_s"] = STBY_ON_NS * 1e-9
     if full and not args.no_model:
         import json
         (folder / "model_params.json").write_text(json.dumps(params_raw, indent=1))
@@ -518,10 +505,9 @@ def main(argv=None):
             level = corner["vdd"] / 2
             ref_all = measure.rising_edges(t, waves["ref"], level)
             fb_all = measure.rising_edges(t, waves["fb"], level)
-            chosen = ref_all[(ref_all >= t_step - 20 / FREF) & (ref_all + 0.5 / FREF <= t[-1])]
+            chosen = ref_all[(ref_all >= t_step - 20 / FREF) & (ref_all + 0.5 / FREF <= t_b_end)]
             times, errors = measure.phase_errors(chosen, fb_all, tref=1 / FREF)
             m_t, m_e = model.step_response(params, band, N_DIV, step_s=STEP_PS * 1e-12)
-            import numpy as np
             np.savetxt(folder / "model_step.txt", np.column_stack([m_t, m_e]),
                        header="generated by benches/loop.py: the model's phase-step response, t (s) from the "
                               "first stepped edge, e (s) less its mean before the step")
@@ -532,16 +518,23 @@ def main(argv=None):
             print(f"note: model_error_pct: not measured: {error}")
     import json
     (folder / "loop_info.json").write_text(json.dumps(info, indent=1))
-    if args.standby:
-        standby_figures(folder / "standby", corner, extras.get("static_error_s"))
+    if full:
+        standby_figures(folder, corner, extras.get("static_error_s"), t_after=info["t_compare_end_s"])
     print(f"note: loop bench took {time.time() - started:.0f} s")
 
 
-def standby_figures(folder, corner, settled_s):
-    """The standby deck's figures (dilaro.standby): printed as "name = value"; one that can't be measured
-    is left out with a "note:" line (its row then fails). settled_s: the settled error that the relock is
-    timed to (the first deck's static phase error, signed as the phase errors, fb - ref: the same
-    circuit's settled tracking lock at this corner and band); None leaves relock_time_us out."""
+def compare_end(t_step):
+    """The end of window B (s): the last compared reference edge (the COMPARE_PERIODS-th from the first
+    stepped one, t_step) and its pairing half period."""
+    return t_step + (COMPARE_PERIODS - 1 + 0.5) / FREF
+
+
+def standby_figures(folder, corner, settled_s, t_after):
+    """Windows C and D's figures (dilaro.standby), from the deck's own waves and log: printed as
+    "name = value"; one that can't be measured is left out with a "note:" line (its row then fails).
+    settled_s: the settled error that the relock is timed to (window A's static phase error, signed as the
+    phase errors, fb - ref: this run's settled tracking lock); None leaves relock_time_us out. t_after:
+    the end of window B (the step's comparison), before which the standby pin must not rise."""
     vdd = corner["vdd"]
     level = vdd / 2
 
@@ -549,10 +542,14 @@ def standby_figures(folder, corner, settled_s):
         print(f"{key} = {value:{fmt}}")
 
     try:
-        t, w = loopwave.read_loop_waves(folder / "standby_waves.txt", STBY_COLUMNS)
-        ev = standby.log_events((folder / "standby.log").read_text())
+        t, w = loopwave.read_loop_waves(folder / "loop_waves.txt", STBY_COLUMNS)
+        ev = standby.log_events((folder / "loop.log").read_text())
     except (MeasureError, OSError, ValueError) as error:
-        print(f"note: standby deck: not measured: {error}")
+        print(f"note: standby: not measured: {error}")
+        return
+    if ev["rise"] < t_after:
+        print(f"note: standby: not measured: the pin rose at {ev['rise'] * 1e9:.6g} ns, inside the step's "
+              f"comparison (to {t_after * 1e9:.6g} ns)")
         return
     fig("stby_gear_change_ns", ev["gear"] * 1e9)
     fig("stby_pin_rise_ns", ev["rise"] * 1e9)
@@ -595,17 +592,17 @@ def standby_figures(folder, corner, settled_s):
             fig("stby_wake_locked_ns", t_lock * 1e9)
         except MeasureError as error:
             t_lock = None
-            print(f"note: standby deck: {error}")
+            print(f"note: standby: {error}")
         fig("stby_end_error_ps", float(errors[-standby.SETTLE_LAST:].mean()) * 1e12, ".4g")
         fig("stby_end_drift_ps_per_100ns", standby.tail_drift(times, errors) * 1e12 * 1e-7, ".3g")
         if settled_s is None:
-            raise MeasureError("the first deck's static phase error, which the relock is timed to, is missing")
+            raise MeasureError("window A's static phase error, which the relock is timed to, is missing")
         t_relock, settled, t_settle = standby.relock(times, errors, ev["fall"], t[-1], settled_s=settled_s)
         fig("relock_time_us", t_relock * 1e6, ".5g")
         if t_lock is not None:
             fig("stby_locked_minus_relock_ns", (t_lock - t_settle) * 1e9, ".4g")
     except MeasureError as error:
-        print(f"note: standby deck: not measured further: {error}")
+        print(f"note: standby: not measured further: {error}")
 
 
 if __name__ == "__main__":

@@ -19,10 +19,10 @@ bode: the model's |T| and the open loop's phase in both gears, continuous and sa
 phase-noise: the locked loop's phase noise by source and the total, and the free-running oscillator's,
 from a model bench's run folder (noise/noise.json, written by benches/model.py): an estimate from
 simulated sensitivities and device noise (dilaro.jitter), not a noise simulation of the loop.
-standby: the loop bench's standby deck (its standby/ folder: standby_waves.txt and the Icarus top's
-lines in standby.log): the phase error per reference cycle, vc3, and the logic's pins (en_core,
-en_bias, en_cp, locked) through the lock, the warm standby and the wake, with the standby pin's rise
-and fall and the relock (dilaro.standby.relock) marked.
+standby: the loop bench's one deck (loop_waves.txt and the Icarus top's lines in loop.log): the phase
+error per reference cycle, vc3, and the logic's pins (en_core, en_bias, en_cp, locked) through the lock,
+the phase step, the warm standby and the wake, with the standby pin's rise and fall and the relock
+(dilaro.standby.relock) marked.
 """
 
 import argparse
@@ -39,7 +39,8 @@ FREF = 156.25e6
 def _errors(folder):
     """The run's phase errors from the preset's release (+10 ns) to its end, with the bench's own checks
     that ref is the ideal reference and fb is not (dilaro.loopwave), over the edges before the phase step
-    when the run has one (loop_info.json). A run without a preset column counts from 30 ns."""
+    when the run has one (loop_info.json), and up to the standby pin's rise when the run has one (the
+    divider is held in the standby: its edges stop). A run without a preset column counts from 30 ns."""
     folder = Path(folder)
     columns = dict(loopwave.LOOP_COLUMNS)
     header = (folder / "loop_waves.txt").read_text().split("\n", 3)
@@ -57,8 +58,10 @@ def _errors(folder):
         start = 20e-9
     ref = measure.rising_edges(t, waves["ref"], half)
     fb = measure.rising_edges(t, waves["fb"], half)
-    chosen = ref[(ref >= start + 10e-9) & (ref + 0.5 / FREF <= t[-1])]
-    t_step = _info(folder).get("t_step_s")
+    info = _info(folder)
+    t_end = min(t[-1], info.get("t_standby_pin_s", t[-1]))
+    chosen = ref[(ref >= start + 10e-9) & (ref + 0.5 / FREF <= t_end)]
+    t_step = info.get("t_step_s")
     before = chosen if t_step is None else chosen[chosen < t_step]
     loopwave.check_reference(before, FREF)
     loopwave.check_feedback(fb[(fb >= chosen[0] - 0.5 / FREF) & (fb < chosen[-1] + 0.5 / FREF)], FREF)
@@ -177,14 +180,14 @@ def standby_wake(folder, png, title):
     import sys
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
     import loop
-    sub = Path(folder) / "standby"
-    t, w = loopwave.read_loop_waves(sub / "standby_waves.txt", loop.STBY_COLUMNS)
-    ev = standby.log_events((sub / "standby.log").read_text())
+    folder = Path(folder)
+    t, w = loopwave.read_loop_waves(folder / "loop_waves.txt", loop.STBY_COLUMNS)
+    ev = standby.log_events((folder / "loop.log").read_text())
     half = 0.5 * np.max(w["ref"])
     ref = measure.rising_edges(t, w["ref"], half)
     fb = measure.rising_edges(t, w["fb"], half)
     release = measure.rising_edges(t, -w["preset"], -half)
-    # two stretches with fb edges: the first lock up to the entry (en_core's fall), and the wake from the
+    # two stretches with fb edges: the lock and the step up to the entry (en_core's fall), and the wake from the
     # first reference edge after the retimer's release (the divider is held in between)
     t_off = standby.first_crossing(t, w["en_core"], half, ev["rise"], rising=False, what="en_core")
     t_on = standby.first_crossing(t, w["en_core"], half, ev["fall"], what="en_core")
@@ -196,6 +199,8 @@ def standby_wake(folder, png, title):
     times, errors = np.concatenate([t1, t2]), np.concatenate([e1, e2])
     keep = np.ones(len(times), dtype=bool)
     marks = [(ev["rise"], "standby pin rises", "m"), (ev["fall"], "standby pin falls", "g")]
+    if _info(folder).get("t_step_s"):
+        marks.append((_info(folder)["t_step_s"], "reference steps", "b"))
     try:
         settled = _info(folder).get("static_error_ps")
         rt, _, t_settle = standby.relock(t2, e2, ev["fall"], t[-1],

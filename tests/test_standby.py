@@ -26,41 +26,6 @@ PS, NS = 1e-12, 1e-9
 TREF = 1 / loop.FREF
 
 
-# ---- the loop bench's standby deck -------------------------------------------------------------
-
-def decks():
-    name, corner = spice.corner_from_env("tt")
-    first = loop.deck(name, corner, 9, start=".include start.ic", tstop_ns=300.0, step=False)
-    second = loop.deck(name, corner, 9, start=".include start.ic", tstop_ns=300.0, step=False, standby=True)
-    return first, second
-
-
-def test_standby_deck_settings_and_waves():
-    first, text = decks()
-    assert f'.param dilaro_ctrl_settle="+settle={loop.STBY_SETTLE}"' in text
-    assert '.param dilaro_ctrl_min_dwell="+min_dwell=0"' in text
-    assert f'.param dilaro_ctrl_standby_on="+standby_on_ns={loop.STBY_ON_NS:g}"' in text
-    assert f'.param dilaro_ctrl_standby_off="+standby_off_ns={loop.STBY_OFF_NS:g}"' in text
-    assert '.param dilaro_ctrl_standby_ref="+standby_after_gear=1"' in text
-    # the settings come after ctrl.inc, whose defaults they replace
-    assert text.index("dilaro_ctrl_standby_on=") > text.index(".include $ROOT/benches/cosim/ctrl.inc")
-    assert "wrdata standby_waves.txt" in text and "loop_waves.txt" not in text
-    written = text.split("wrdata standby_waves.txt")[1].splitlines()[0]
-    for column in loop.STBY_COLUMNS.values():
-        assert column in written
-    assert "standby_on" not in first and "wrdata loop_waves.txt" in first
-    # everything else is the first deck's, line for line
-    kept = [line for line in first.splitlines()
-            if line.strip() and not line.startswith(("* Dilaro loop bench", ".save", "wrdata"))]
-    assert [line for line in text.splitlines() if line in kept] == kept
-
-
-def test_standby_deck_has_no_phase_step():
-    name, corner = spice.corner_from_env("tt")
-    text = loop.deck(name, corner, 9, tstop_ns=2000.0, step=True, standby=True)
-    assert "phase steps 0 ps later" in text
-
-
 # ---- the Icarus top's log ----------------------------------------------------------------------
 
 def test_log_known_answer():
