@@ -14,8 +14,9 @@ include rtl/rtl.mk
 include layout/layout.mk
 include flow/flow.mk
 
-# The project's own tests (measurements, netlist reading, logic arithmetic).
-test: build
+# The project's own tests (measurements, netlist reading, logic arithmetic); some read the drawn pump's
+# joined extraction (the benches' netlists), so the extraction is built first.
+test: build extract-cp
 	$(PYTHON) -m pytest -q tests
 
 # Every bench simulates the drawn pump's joined extraction (signoff/dilaro.toml's extracted key), so the
