@@ -1,7 +1,9 @@
 """dilaro.jitter on known answers: the band integral, a known white source through a known loop, the
 oscillator's 1/f^2 noise through the loop's high pass, the pump's window, the timing conversion, and the
-readers of the noise decks (a hand-made raw file; garbled and missing input fail), and the whole
-estimate on a known loop. Relative tolerances only (abs=0, atol=0): the jitters are 1e-13 s and the
+readers of the noise decks (a hand-made raw file; garbled and missing input fail), the whole
+estimate on a known loop, and its wiring: the loop deck's lock point, run_decks' blocks, the error
+transfer on a type-2 loop (where 1/(1 + G) and 1/(1 - G) differ), a block's two parts adding, the total
+holding every source. Relative tolerances only (abs=0, atol=0): the jitters are 1e-13 s and the
 densities 1e-22 A^2/Hz, where approx's default abs (1e-12) or allclose's atol (1e-8) would pass anything."""
 
 import math
@@ -279,3 +281,106 @@ def test_loop_transfer_is_the_tracking_gears_open_loop(monkeypatch):
     monkeypatch.setattr(jitter.model, "kv_at", lambda params, band, v: -1.0)
     with pytest.raises(NoiseError):
         jitter.loop_transfer(p, 9, N)
+
+
+# ---- the wiring of the noise decks and the sum of the sources ---------------------------------------
+
+def test_loop_deck_sets_the_lock_point_as_given():
+    text = jitter.loop_deck(0.8123)
+    assert text.count(".param vlock = ") == 1
+    assert ".param vlock = 0.8123\n" in text and ".param vlock = 0.9\n" not in text
+    # the deck's sources hold their DC at vlock (the parameter, not a copy of its number)
+    assert "Vhold vh 0 dc {vlock} ac 1" in text
+
+
+def test_run_decks_pump_on_is_the_pump_and_bias_only(tmp_path):
+    """run_decks on hand-made raw files: the switched-on current is the pump's and the bias block's (the
+    filter's resistors are there too, but reach vc3 as a voltage in the idle run: counted once, there);
+    the idle run's blocks on vc3; the reference path's sigma from its deck's lines; the loop deck at vlock."""
+    white, a = 1e-22, 3e-15
+    s_pump = white + a / FS
+    s_bias = 0.3 * white + 0.2 * a / FS
+    s_filter = np.full_like(FS, 1e-16)
+    seen = {}
+
+    def runner(deck, folder, name):
+        seen[name] = (deck, folder)
+        if name == "noise_loop":
+            loop_raws(folder, FS, s_pump, s_bias, s_filter)
+            return ""
+        return "NOISE_SR sr_up=2e10 sr_dn=1e10\nNOISE_VN node=up vn=2e-4\nNOISE_VN node=dn vn=3e-4\n"
+    pump_on, vc3, sigma = jitter.run_decks(tmp_path, "tt", 0.8123, runner)
+    assert set(pump_on) == {"pump", "bias"}
+    np.testing.assert_allclose(pump_on["pump"][0], FS, rtol=1e-12, atol=0)
+    np.testing.assert_allclose(pump_on["pump"][1], s_pump, rtol=1e-9, atol=0)
+    np.testing.assert_allclose(pump_on["bias"][1], s_bias, rtol=1e-9, atol=0)
+    assert set(vc3) == {"filter", "pump"}
+    np.testing.assert_allclose(vc3["filter"], np.full_like(F, 1e-16), rtol=1e-9, atol=0)
+    assert sigma == pytest.approx(math.hypot(1e-14, 3e-14), rel=1e-9, abs=0)
+    assert ".param vlock = 0.8123\n" in seen["noise_loop"][0]
+    assert seen["noise_loop"][1] == tmp_path / "noise_loop" and seen["noise_ref"][1] == tmp_path / "noise_ref"
+
+
+def type_two(fc=2e6, fz=1e6):
+    """A type-2 open loop, G = -(fc/f)^2 (1 + j f/fz) (two integrators and a zero), with its transfers in
+    closed form, a = (fc/f)^2, b = f/fz: |1 + G|^2 = (1 - a)^2 + (a b)^2, |E|^2 = 1 / |1 + G|^2,
+    |T|^2 = a^2 (1 + b^2) / |1 + G|^2. (A first-order G = fc/(j f) gives |1 - G| = |1 + G|, so it can't
+    tell the error transfer 1/(1 + G) from 1/(1 - G); a type-2 G can.)"""
+    def g(f):
+        f = np.asarray(f, dtype=float)
+        return -(fc / f) ** 2 * (1 + 1j * f / fz)
+
+    def e2_t2(f):
+        a, b = (fc / f) ** 2, f / fz
+        den = (1 - a) ** 2 + (a * b) ** 2
+        return 1 / den, a * a * (1 + b * b) / den
+    return g, e2_t2
+
+
+def test_error_and_closed_loop_transfers_of_a_type_two_loop():
+    g, e2_t2 = type_two()
+    fig = {"icp": 1e-4, "kv": 2e8, "f0": F0, "fref": FREF}
+    sigma = 1e-13
+    out = jitter.shape(F, g, fig, N, s_vco=np.ones_like(F), sigma_t=sigma)
+    e2, t2 = e2_t2(F)
+    np.testing.assert_allclose(out["oscillator"], e2, rtol=1e-9, atol=0)
+    np.testing.assert_allclose(out["reference"], jitter.timing_to_phase(sigma, FREF, F0) * t2, rtol=1e-9, atol=0)
+    # E = 1 - T, so |E|^2 and |T|^2 of one G obey |E|^2 = |1 - T|^2 with T = G / (1 + G)
+    gf = g(F)
+    np.testing.assert_allclose(out["oscillator"], np.abs(1 - gf / (1 + gf)) ** 2, rtol=1e-9, atol=0)
+    # near fc the two forms differ by far more than the tolerance
+    assert np.max(np.abs(1 / np.abs(1 - gf) ** 2 / e2 - 1)) > 0.4
+
+
+def test_a_blocks_idle_noise_adds_to_its_switched_on_part():
+    """The pump is a source twice: its current while both switches conduct (pump_on) and its idle noise on
+    vc3 (vc3): the two parts add under the one name, neither replaces the other."""
+    g, _ = type_two()
+    fig = {"icp": 1e-4, "kv": 2e8, "f0": F0, "fref": FREF}
+    on = {"pump": (FS, np.full_like(FS, 1e-22))}
+    idle = {"pump": np.full_like(F, 1e-14)}
+    part_on = jitter.shape(F, g, fig, N, pump_on=on, duty=0.04)["pump"]
+    part_idle = jitter.shape(F, g, fig, N, vc3=idle)["pump"]
+    both = jitter.shape(F, g, fig, N, pump_on=on, duty=0.04, vc3=idle)
+    np.testing.assert_allclose(both["pump"], part_on + part_idle, rtol=1e-12, atol=0)
+    # each part matters somewhere on the grid (else the test could not tell)
+    assert (part_on > 0.3 * both["pump"]).any() and (part_idle > 0.3 * both["pump"]).any()
+
+
+def test_the_total_is_every_source_the_reference_too(monkeypatch):
+    fc = 2e6
+    fig = {"vlock": 0.9, "icp": 1e-4, "kv": 2e8, "f0": F0, "fref": FREF}
+    monkeypatch.setattr(jitter, "loop_transfer", lambda params, band, n: (first_order(fc), dict(fig)))
+    pump_on = {"pump": (FS, np.full_like(FS, 1e-22))}
+    vc3 = {"filter": np.full_like(F, 1e-16)}
+    # the reference path's part about as large as the rest together
+    out = jitter.estimate(None, 9, N, pump_on, vc3, 2e-12, 1e2 / F ** 2, 0.25e-9)
+    assert set(out["sources"]) == {"pump", "filter", "reference", "oscillator"}
+    np.testing.assert_allclose(out["total"], sum(out["sources"].values()), rtol=1e-12, atol=0)
+    share = out["jitter_s"]["reference"] ** 2 / sum(v ** 2 for v in out["jitter_s"].values())
+    assert 0.2 < share < 0.8
+    assert out["jitter_rms_s"] ** 2 == pytest.approx(sum(v ** 2 for v in out["jitter_s"].values()), rel=1e-3, abs=0)
+    # the reference alone: the total is it
+    alone = jitter.estimate(None, 9, N, {}, {}, 3e-13, None, 0.25e-9)
+    np.testing.assert_allclose(alone["total"], alone["sources"]["reference"], rtol=1e-12, atol=0)
+    assert alone["jitter_rms_s"] == pytest.approx(alone["jitter_s"]["reference"], rel=1e-12, abs=0)
