@@ -3,10 +3,13 @@
 Known answers come from synthetic kick trains: crossing-time shifts made from a known Gamma(theta),
 which the arithmetic must give back, and synthetic device noise of known transfers (a current that the
 cycle switches from ta to tb, a current into one node, the coil) whose phase noise is worked by hand;
-garbled or missing lines and files must raise. Relative tolerances only (abs=0): the densities are
+garbled or missing lines and files must raise; the decks' filled lines and what oscillator_noise writes
+into them and hands on (frequency, bias points, kick charge) are checked on canned outputs without
+ngspice. Relative tolerances only (abs=0): the densities are
 1e-22 A^2/Hz and the charges 1e-12 C, where approx's default abs would pass anything."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -533,3 +536,131 @@ def test_deck_filling():
     assert "compose vbs values " + " ".join(["1.200000"] * 16) in text
     with pytest.raises(ValueError):
         isf.noise_deck(6, 1.1, 4e9, [1.0] * 4, [1.2] * 4)
+
+
+# ---- the tank's two nodes apart, and the wiring of the decks -----------------------------------------
+
+def test_estimate_white_noise_of_nodes_half_a_cycle_apart():
+    """The circuit's symmetry gives tb the density of ta half a cycle on: S_b(theta) = S_a(theta + pi), not
+    S_a(theta). With Gamma_a = 0.5 + cos, S_a = S0 (1 + cos), S_b = S0 (1 - cos), uncorrelated (S_d = S_a +
+    S_b), the devices give W = <(0.5 + cos)^2 (1 + cos)> S0 + <(0.5 - cos)^2 (1 - cos)> S0 = 2.5 S0 (either node's
+    weight taken from the other: 2.0 S0), less what linear interpolation between the 32 kicks and the 16 bias
+    points takes off the fundamentals: 2 (0.25 + k1^2 / 2 + k1 k16 / 2) S0."""
+    gamma = lambda th: 0.5 + np.cos(th)
+    leads, windows = kick_train(gamma=gamma)
+    osc = {"f_hz": 1 / T, "vta_min": 0.5, "vta_max": 1.6}
+    pts = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    noise = synthetic_noise()
+    s0 = 1e-22
+    s_a, s_b = s0 * (1 + np.cos(pts)), s0 * (1 - np.cos(pts))
+    noise["white"] = {"a": s_a, "b": s_b, "d": s_a + s_b}
+    noise["coil"] = 1e-30                   # the coil's part kept out of the way (its L must be finite)
+    r = isf.estimate(osc, [(leads, windows)], Q, 32, noise, pts)
+    k1, k16 = kappa(1, 32), kappa(1, 16)
+    ratio = r["q_max_c"] / Q_MAX            # Gamma is normalised to the measured q_max
+    want = 2 * (0.25 + k1 ** 2 / 2 + k1 * k16 / 2) * s0 * ratio ** 2
+    assert r["white_devices_a2_hz"] == pytest.approx(want, rel=0.01, abs=0)
+    assert r["white_devices_a2_hz"] == pytest.approx(2.5 * s0 * ratio ** 2, rel=0.03, abs=0)
+    assert r["white_coil_a2_hz"] < 1e-6 * want
+
+
+def test_parse_noise_keeps_the_nodes_and_points_apart():
+    text = noise_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(("NOISE_W", "NOISE_PT")):
+            k = int(line.split("k=")[1].split()[0])
+            out = line.split("out=")[1].split()[0]
+            s = {"a": 1e-11, "b": 2e-11, "d": 3e-11}[out] * (1 + k)
+            line = line.replace("s=2E-11", f"s={s:.6e}")
+        lines.append(line)
+    got = isf.parse_noise("\n".join(lines), 16)
+    for out, s in {"a": 1e-11, "b": 2e-11, "d": 3e-11}.items():
+        want = (s * (1 + np.arange(16))) ** 2
+        np.testing.assert_allclose(got["white"][out], want, rtol=1e-6, atol=0)
+        np.testing.assert_allclose(got["lf"][1e6][out], want, rtol=1e-6, atol=0)
+
+
+def test_parse_bias_phases_and_columns():
+    """ISF_BIAS k, in any order: theta_k = 2 pi k / n (from copy 1's rising crossing, as the deck takes the
+    points: none is half a cycle off) and each node's own column."""
+    rows = [f"ISF_BIAS k={k} t={7e-9 + k * 16e-12:.6e} va={1.1 + 0.01 * k:.4f} vb={0.9 - 0.01 * k:.4f} "
+            f"vtl={0.3 + 0.001 * k:.4f}" for k in range(16)]
+    text = "\n".join(rows[8:] + rows[:8])
+    theta, va, vb, vtl = isf.parse_bias(text, 16)
+    np.testing.assert_allclose(theta, 2 * math.pi * np.arange(16) / 16, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(va, 1.1 + 0.01 * np.arange(16), rtol=1e-12, atol=0)
+    np.testing.assert_allclose(vb, 0.9 - 0.01 * np.arange(16), rtol=1e-12, atol=0)
+    np.testing.assert_allclose(vtl, 0.3 + 0.001 * np.arange(16), rtol=1e-12, atol=0)
+
+
+def deck_params(text, line_start):
+    """{name: number} of the deck's one line that starts with line_start (.param a=1 b=2 ...)."""
+    line = next(x for x in text.splitlines() if x.startswith(line_start))
+    return {k: float(v) for k, v in (item.split("=") for item in line.split()[1:])}
+
+
+def test_deck_filling_kick_charge_and_frequency():
+    i_kick = 4.2e-3
+    text = isf.isf_deck(9, 0.9, T, 16, 8e-9, 2.06e-9, i_kick, 5e-9, 50e-9, 7e-9)
+    kick = deck_params(text, ".param nkick=")
+    assert kick["ik1"] == pytest.approx(i_kick, rel=1e-9, abs=0)
+    # the deck's pulse carries kick_charge's charge, ik1 (kw + kr)
+    assert kick["ik1"] * (kick["kw"] + kick["kr"]) == pytest.approx(isf.kick_charge(i_kick), rel=1e-9, abs=0)
+    assert deck_params(text, ".param tosc=")["tosc"] == pytest.approx(T, rel=1e-8, abs=0)
+    assert f"let tp = {T:.12g}" in text
+    text = isf.noise_deck(6, 1.1, 3.913e9, [1.0] * 8 + [1.1] * 8, [1.2] * 8 + [1.3] * 8)
+    fosc = [x for x in text.splitlines() if x.startswith("let fosc = ")]
+    assert len(fosc) == 1 and float(fosc[0].split("=")[1]) == pytest.approx(3.913e9, rel=1e-9, abs=0)
+    assert "compose vas values " + " ".join(["1.000000"] * 8 + ["1.100000"] * 8) in text
+    assert "compose vbs values " + " ".join(["1.200000"] * 8 + ["1.300000"] * 8) in text
+
+
+@pytest.mark.parametrize("f_target", [None, 3.9e9])
+def test_oscillator_noise_wires_its_decks(tmp_path, monkeypatch, f_target):
+    """oscillator_noise without ngspice: the decks it writes and what it hands to estimate. The noise deck
+    runs at the measured frequency and at the measured bias points (ta's voltages as vas, tb's as vbs, in k
+    order, at theta_k = 2 pi k / N_BIAS); each kick deck's pulse carries the charge that estimate divides
+    by, KICK_FRAC of q_max's estimate (the measured swing; 0.55 V when the settle run is skipped)."""
+    f_osc = 3.87e9
+    bias = "\n".join(f"ISF_BIAS k={k} t=7e-09 va={1.1 + 0.4 * math.sin(2 * math.pi * k / 16):.6f} "
+                     f"vb={1.1 - 0.4 * math.sin(2 * math.pi * k / 16):.6f} vtl=0.41" for k in range(16))
+    osc_line = f"ISF_OSC f_hz={f_osc:.6e} vta_min=0.45 vta_max=1.65 vtb_min=0.46 vtb_max=1.64"
+    decks, handed = {}, {}
+    per_deck = isf.N_KICK // isf.N_DECKS
+
+    def run(deck, folder, name, corner):
+        decks[Path(folder).name] = deck
+        if name == "vco_noise":
+            return noise_text()
+        if deck_params(deck, ".param nkick=")["nkick"] == 0:
+            return osc_line + "\n" + bias
+        return osc_line + "\n" + bias + "\n" + kick_text(n=per_deck).split("\n", 17)[-1]
+
+    def estimate(osc, lw, q, n_kick, noise, theta_pts):
+        handed.update(osc=osc, lw=lw, q=q, n_kick=n_kick, theta=theta_pts)
+        return {}
+    monkeypatch.setattr(isf, "_run", run)
+    monkeypatch.setattr(isf, "parse_lf_devices", lambda folder, n: {})
+    monkeypatch.setattr(isf, "estimate", estimate)
+    isf.oscillator_noise(tmp_path, "tt", 9, 0.9, f_target=f_target, parallel=1)
+    assert set(decks) == {"noise"} | {f"isf{d}" for d in range(isf.N_DECKS)} | ({"settle"} if f_target is None else set())
+    noise = decks["noise"]
+    fosc = float(next(x for x in noise.splitlines() if x.startswith("let fosc = ")).split("=")[1])
+    assert fosc == pytest.approx(f_osc, rel=1e-6, abs=0)
+    k = np.arange(16)
+    vas = [float(x) for x in next(x for x in noise.splitlines() if x.startswith("compose vas values")).split()[3:]]
+    vbs = [float(x) for x in next(x for x in noise.splitlines() if x.startswith("compose vbs values")).split()[3:]]
+    np.testing.assert_allclose(vas, 1.1 + 0.4 * np.sin(2 * math.pi * k / 16), rtol=0, atol=2e-6)
+    np.testing.assert_allclose(vbs, 1.1 - 0.4 * np.sin(2 * math.pi * k / 16), rtol=0, atol=2e-6)
+    np.testing.assert_allclose(handed["theta"], 2 * math.pi * k / 16, rtol=0, atol=1e-15)
+    assert handed["osc"]["f_hz"] == pytest.approx(f_osc, rel=1e-6, abs=0)
+    f_est = f_osc if f_target is None else f_target
+    swing = 0.6 if f_target is None else 0.55
+    q = isf.KICK_FRAC * isf.q_max_from(f_est, isf.L_COIL_NOMINAL, swing)
+    assert handed["q"] == pytest.approx(q, rel=1e-9, abs=0)
+    for d in range(isf.N_DECKS):
+        kick = deck_params(decks[f"isf{d}"], ".param nkick=")
+        assert kick["nkick"] == per_deck
+        assert kick["ik1"] * (kick["kw"] + kick["kr"]) == pytest.approx(handed["q"], rel=1e-6, abs=0)
+        assert deck_params(decks[f"isf{d}"], ".param tosc=")["tosc"] == pytest.approx(1 / f_est, rel=1e-8, abs=0)
