@@ -1,5 +1,6 @@
 """benches/model.py's own picks: the worst of a set of times (either order; a start that never locked
-makes the figure unprinted), the farthest bandwidth from nominal, and the oscillator's L(f) to S_phi."""
+makes the figure unprinted), the farthest bandwidth from nominal, the oscillator's L(f) to S_phi, and what
+noise_figures hands to dilaro.jitter (the lock point, the PFD's reset pulse as the pump's both-on time)."""
 
 import math
 import sys
@@ -34,7 +35,11 @@ def test_farthest_in_ratio(values):
 
 def test_oscillator_l_to_one_sided_s_phi():
     osc = {"l_dbc_hz": lambda f: np.full(np.shape(f), -110.0)}
-    assert bench.osc_s_phi(osc, np.array([1e6]))[0] == pytest.approx(2e-11)
+    # L = -110 dBc/Hz: S_phi = 2 * 10^-11 rad^2/Hz (a relative tolerance: the default abs of 1e-12 would
+    # hold anything within 5 %)
+    assert bench.osc_s_phi(osc, np.array([1e6]))[0] == pytest.approx(2e-11, rel=1e-12, abs=0)
+    osc = {"l_dbc_hz": lambda f: np.where(np.asarray(f) < 1e6, -100.0, -120.0)}
+    np.testing.assert_allclose(bench.osc_s_phi(osc, np.array([1e5, 1e7])), [2e-10, 2e-12], rtol=1e-12, atol=0)
 
 
 # ---- noise_figures: the oscillator's runs at one N, the other N's only when it could be the worse ----
@@ -52,6 +57,7 @@ def fake_noise(monkeypatch, base, l_1mhz):
         return f"{tag} output"
 
     def run_decks(folder, corner, v, runner):
+        assert v == 0.8                                      # this N's lock point, as model.lock_point gives it
         runner("loop deck at %g" % v, folder / "noise_loop", "noise_loop")
         runner("the reference path's deck", folder / "noise_ref", "noise_ref")
         return int(Path(folder).name[1:]), {}, 1e-14       # (the N, as pump_on), vc3, sigma_t
@@ -64,6 +70,8 @@ def fake_noise(monkeypatch, base, l_1mhz):
 
     def estimate(params, band, n, pump_on, vc3, sigma_t, s_vco, t_on):
         assert pump_on == n                                  # this N's own pump and filter runs
+        assert t_on == pytest.approx(2.4e-10, rel=1e-12, abs=0)   # the PFD's whole reset pulse is the duty's window
+        assert sigma_t == 1e-14 and vc3 == {}
         j = base[n] + 1e-3 * float(s_vco[0])
         total = np.full(len(jitter.GRID_HZ), 1e-12)
         return {"jitter_rms_s": j, "jitter_s": {"oscillator": 1e-3 * float(s_vco[0])}, "inband_floor_dbc_hz": -110.0,
