@@ -3,9 +3,10 @@ its ngspice log.
 
 The deck runs the whole transistor loop through a lock, a warm standby entered by the standby pin from
 the locked tracking gear, and the wake; the Icarus top (benches/cosim/dilaro_ctrl_cosim.sv) prints the
-pin's changes and the first gear change in the log, which log_events reads. wake_figures turns the waves
-into the figures: relock_time_us (from the pin's fall to the first reference edge from which fb - ref
-stays within the tolerance of its settled value to the run's end: settle_time), standby_power_mw (the
+pin's changes and the first gear change in the log, which log_events reads. The bench's standby_figures
+turns the waves into the figures with these functions: relock_time_us (from the pin's fall to the first
+reference edge from which fb - ref stays within the tolerance of the settled value to the run's end, the
+errors no longer drifting there: relock, given the first deck's static error), standby_power_mw (the
 supply's mean power over the settled standby) and the wake's parts (the oscillator's stop and restart,
 the divider's release and its first error, the filter's nodes through the standby, locked's rise).
 Every function raises MeasureError on a missing or garbled input; none returns a stand-in value.
@@ -92,14 +93,29 @@ def osc_stop_restart(t, swing, threshold, t_off, t_on, quiet_s=QUIET_S):
 
 
 def release_error(ref_edges, fb_edges, t_release):
-    """(e, r0): fb - ref at the first reference edge r0 after t_release, with the fb edge nearest r0."""
+    """(e, r0): fb - ref at the first reference edge r0 after t_release, with the fb edge nearest r0 among
+    those after t_release. MeasureError when no reference edge follows the release, when no fb edge does
+    (the divider never restarted: an edge from before the release is not its first error), or when the
+    nearest fb edge lies half a reference period or more from r0 (the median spacing of the reference
+    edges: an edge that far is another cycle's, not the release's error)."""
     ref = np.asarray(ref_edges, dtype=float)
     fb = np.asarray(fb_edges, dtype=float)
+    if len(ref) < 2:
+        raise MeasureError(f"release_error: {len(ref)} reference edge(s); at least 2 are needed for the period")
     after = ref[ref > t_release]
-    if len(after) == 0 or len(fb) == 0:
-        raise MeasureError("release_error: no reference edge after the release, or no fb edge")
+    if len(after) == 0:
+        raise MeasureError(f"release_error: no reference edge after the release at {t_release:.9g} s")
+    fb_after = fb[fb > t_release]
+    if len(fb_after) == 0:
+        raise MeasureError(f"release_error: no fb edge after the release at {t_release:.9g} s "
+                           f"({len(fb)} before it): the divider did not restart")
     r0 = float(after[0])
-    return float(fb[np.argmin(np.abs(fb - r0))] - r0), r0
+    f0 = float(fb_after[np.argmin(np.abs(fb_after - r0))])
+    half = float(np.median(np.diff(ref))) / 2
+    if abs(f0 - r0) >= half:
+        raise MeasureError(f"release_error: the fb edge nearest the reference edge at {r0:.9g} s lies "
+                           f"{(f0 - r0) * 1e9:+.4g} ns from it, half a reference period or more")
+    return f0 - r0, r0
 
 
 def settle_time(times, errors, t_gear, tol_s, last=SETTLE_LAST, min_stretch=MIN_STRETCH, horizon_s=DRIFT_HORIZON_S):
@@ -154,9 +170,10 @@ def wake_release(t, div_rst, ref_edges, t_on, level):
 
 def standby_power(t, idd, vdd, t_from, t_to):
     """The mean supply power (W) over [t_from, t_to] from the supply source's current idd (ngspice's
-    i(Vdd): negative while the supply delivers), time-weighted (trapezoids on the simulator's own
-    points). MeasureError when the window is empty, reversed or has fewer than 10 points, or the
-    inputs are not finite."""
+    i(Vdd): negative while the supply delivers): -vdd times the time-weighted mean of idd over exactly
+    that window, the current taken as the straight line between the simulator's own (uneven) points and
+    the window's ends interpolated (dilaro.measure.mean_power). MeasureError when the window is empty,
+    reversed, outside the run or has fewer than 10 points, or the inputs are not finite."""
     t = np.asarray(t, dtype=float)
     idd = np.asarray(idd, dtype=float)
     if t.shape != idd.shape or not (np.isfinite(t).all() and np.isfinite(idd).all()):
@@ -166,9 +183,7 @@ def standby_power(t, idd, vdd, t_from, t_to):
     m = (t >= t_from) & (t <= t_to)
     if m.sum() < 10:
         raise MeasureError(f"standby_power: {int(m.sum())} points in the window; at least 10 are needed")
-    tt, ii = t[m], idd[m]
-    mean_i = float(np.sum((ii[1:] + ii[:-1]) / 2 * np.diff(tt)) / (tt[-1] - tt[0]))
-    return -mean_i * vdd
+    return measure.mean_power(t, idd, vdd, t_from, t_to)
 
 
 def relock(times, errors, t_fall, t_end, tol_s=RELOCK_TOL_S, hold_s=HOLD_S, settled_s=None):
@@ -176,10 +191,12 @@ def relock(times, errors, t_fall, t_end, tol_s=RELOCK_TOL_S, hold_s=HOLD_S, sett
 
     settled_s None: settle_time from the standby pin's fall (the settled error is the mean of the run's
     last errors). settled_s given (the loop's settled static error, e.g. from a settled tracking lock of
-    the same circuit at the same corner): the first reference edge, not before t_fall, from which every
-    error stays within tol_s of settled_s to the run's end. Either way the relock must have held hold_s
-    before t_end (the run's end). MeasureError when not settled, not held long enough, or the inputs
-    are short or not finite."""
+    the same circuit at the same corner; the loop bench's way): the first reference edge, not before
+    t_fall, from which every error stays within tol_s of settled_s to the run's end, and the errors no
+    longer drifting at the end: settle_time's rule, tail_drift of the last 2 SETTLE_LAST errors times
+    DRIFT_HORIZON_S within tol_s (a tail still moving would leave the band after the run's end). Either
+    way the relock must have held hold_s before t_end (the run's end). MeasureError when not settled,
+    still drifting, not held long enough, or the inputs are short or not finite."""
     if settled_s is None:
         t_settle, settled = settle_time(times, errors, t_fall, tol_s)
     else:
@@ -196,6 +213,11 @@ def relock(times, errors, t_fall, t_end, tol_s=RELOCK_TOL_S, hold_s=HOLD_S, sett
             raise MeasureError(f"relock: the last error lies {abs(errors[-1] - settled) * 1e12:.3g} ps from the "
                                f"settled {settled * 1e12:.4g} ps, beyond {tol_s * 1e12:.3g} ps: not relocked "
                                "within the run")
+        drift = tail_drift(times, errors, min(len(errors), 2 * SETTLE_LAST))
+        if abs(drift) * DRIFT_HORIZON_S > tol_s:
+            raise MeasureError(f"relock: the errors still drift {drift * 1e12 * 1e-7:.3g} ps per 100 ns at the end "
+                               f"({abs(drift) * DRIFT_HORIZON_S * 1e12:.3g} ps over {DRIFT_HORIZON_S * 1e9:.0f} ns, "
+                               f"more than {tol_s * 1e12:.3g} ps): not relocked within the run")
         t_settle = max(float(times[first_good]), float(t_fall))
     if t_end - t_settle < hold_s:
         raise MeasureError(f"relock: within {tol_s * 1e12:.3g} ps of {settled * 1e12:.4g} ps from "

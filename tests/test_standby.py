@@ -304,3 +304,84 @@ def test_wake_release_is_the_reference_edge_after_div_rst_falls():
         sb.wake_release(t, div_rst, ref[ref < 50 * NS], 10 * NS, 0.9)
     with pytest.raises(MeasureError, match="div_rst"):
         sb.wake_release(t, div_rst, ref, 60 * NS, 0.9)   # no fall after 60 ns
+
+
+# ---- the bench's own path: the relock to a given settled error; the release; uneven grids ---------
+
+def test_release_error_needs_an_fb_edge_after_the_release():
+    ref = 0.8 * NS + TREF * np.arange(100)
+    t_rel = ref[50] - 1 * NS
+    # the divider held through the wake: every fb edge lies before the release (the nearest is 307 ns back)
+    held = ref[:2] + 300 * PS
+    with pytest.raises(MeasureError, match="no fb edge after the release"):
+        sb.release_error(ref, held, t_rel)
+    # fb edges after the release too: the pairing takes only those, and the first error is theirs
+    fb = np.concatenate([held, ref[50:] - 120 * PS])
+    e, r0 = sb.release_error(ref, fb, t_rel)
+    assert r0 == ref[50] and e == pytest.approx(-120 * PS, rel=1e-6, abs=0)
+    # an fb edge after the release but more than half a period from the reference edge: another cycle's
+    with pytest.raises(MeasureError, match="half a reference period"):
+        sb.release_error(ref, ref[50:] + 0.6 * TREF, t_rel)
+
+
+def drifting(slope, n=200, settled=5 * PS, through=170 * NS):
+    """Errors that ring (+-400 ps) for 40 edges, then sit at `settled` (+-0.2 ps of alternation) plus a
+    straight-line drift of `slope` (s per s) that passes through it `through` before the last edge."""
+    times = 1e-6 + TREF * np.arange(n)
+    k = np.arange(n)
+    errors = settled + 0.2 * PS * (-1) ** k + slope * (times - (times[-1] - through))
+    return times, np.where(k < 40, settled + 400 * PS * (-1) ** k, errors)
+
+
+def test_relock_to_a_given_settled_error_that_still_drifts_is_not_relocked():
+    # 5.6 ps per 100 ns at the end, through the settled value: the last 330 ns lie within 10 ps of it
+    # (more than HOLD_S), so the band alone would read relocked; the drift carries the error 28 ps over
+    # the 500 ns horizon
+    times, errors = drifting(5.6e-5)
+    inside = np.abs(errors - 5 * PS) <= 10 * PS
+    assert inside[times >= times[-1] - 330 * NS].all()
+    with pytest.raises(MeasureError, match="still drift"):
+        sb.relock(times, errors, 0.0, times[-1] + 1 * NS, settled_s=5 * PS)
+    # falling as fast: the same
+    times, errors = drifting(-5.6e-5)
+    with pytest.raises(MeasureError, match="still drift"):
+        sb.relock(times, errors, 0.0, times[-1] + 1 * NS, settled_s=5 * PS)
+    # 1.5 ps per 100 ns (7.5 ps over the horizon): relocked, at the edge from which the band holds
+    times, errors = drifting(1.5e-5)
+    got, settled, t_edge = sb.relock(times, errors, 0.0, times[-1] + 1 * NS, settled_s=5 * PS)
+    bad = np.nonzero(np.abs(errors - 5 * PS) > 10 * PS)[0]
+    assert settled == 5 * PS and t_edge == pytest.approx(times[bad[-1] + 1], rel=1e-12)
+    assert times[-1] - t_edge > 700 * NS
+
+
+def test_relock_to_a_given_settled_error_must_hold():
+    # within 10 ps of the given value from edge 160 of 200: 250 ns before the end, less than HOLD_S (300 ns)
+    times, errors = train(160, n=200, settled=5 * PS)
+    t_end = times[-1]
+    assert t_end - times[160] < sb.HOLD_S < t_end - times[152]
+    with pytest.raises(MeasureError, match="to the run.s end"):
+        sb.relock(times, errors, 0.0, t_end, settled_s=5 * PS)
+    # from edge 150 (314 ns before the end): held
+    times, errors = train(150, n=200, settled=5 * PS)
+    assert sb.relock(times, errors, 0.0, t_end, settled_s=5 * PS)[2] == pytest.approx(times[150], rel=1e-12)
+    # the hold counts from the relock edge to t_end, not to the last error
+    with pytest.raises(MeasureError, match="to the run.s end"):
+        sb.relock(times, errors, 0.0, times[150] + sb.HOLD_S - 1 * NS, settled_s=5 * PS)
+
+
+def test_standby_power_on_an_uneven_grid():
+    """The simulator's points are uneven: dense where the circuit moves, sparse where it rests. A current
+    that ramps linearly over a window whose ends fall between sparse points: the mean over the window is
+    the current at its middle, exactly (the points inside alone would span a shorter, shifted window)."""
+    t = np.concatenate([np.linspace(0, 100 * NS, 1001), np.linspace(110 * NS, 400 * NS, 30)])
+    idd = -(1e-3 + 2e-3 * t / (400 * NS))                 # source sign: -1 mA .. -3 mA
+    t0, t1 = 55.05 * NS, 387 * NS                         # t1 between the sparse points 380 and 390 ns
+    want = 1.8 * (1e-3 + 2e-3 * ((t0 + t1) / 2) / (400 * NS))
+    assert sb.standby_power(t, idd, 1.8, t0, t1) == pytest.approx(want, rel=1e-12)
+    # a step between two sparse points: the straight line between them, as ngspice's own interpolation
+    step = np.where(t < 200 * NS, -10e-3, -0.3e-3)
+    k = np.searchsorted(t, 200 * NS)                      # the first sparse point at or after 200 ns
+    t_a, t_b = t[k - 1], t[k]
+    got = sb.standby_power(t, step, 1.0, 120 * NS, 380 * NS)
+    want = (10e-3 * (t_a - 120 * NS) + (10e-3 + 0.3e-3) / 2 * (t_b - t_a) + 0.3e-3 * (380 * NS - t_b)) / (260 * NS)
+    assert got == pytest.approx(want, rel=1e-12)
