@@ -35,7 +35,8 @@ the measurements of dilaro.measure, and holds every choice the bench makes on th
   periods ending at the end of the run (or t_stop); the gear kick over the KICK_AFTER (40) reference
   cycles after the switch.
 - Which figures are printed (loop_figures): locked always; gear_kick_ps and gear_step_ps when the gear
-  changed and acquisition had settled; static_phase_error_ps, ref_spur_dbc, ref_spur_half_dbc and
+  changed and acquisition had settled, with gear_kick_less_gap_ps and gear_gap_ps beside them (the kick
+  and the gears' static-point gap apart); static_phase_error_ps, ref_spur_dbc, ref_spur_half_dbc and
   power_mw only from a run that is locked in the tracking gear at its end. Every figure left out has
   its reason in the extras, which the bench prints as "note:" lines.
 """
@@ -69,6 +70,7 @@ LOCK_AFTER_GEAR_S = 480e-9  # how long the run should go on after the gear chang
 OUT_BAND_V = 0.05           # the output's edges: outp - outn through 0 from below -50 mV to above +50 mV
                             # (the CML buffer swings about 0.3 V differential peak at 4 GHz)
 OUT_TOLERANCE = 1e-5        # the output's mean period within 10 ppm of 1/(N fref) over the window
+KICK_FIGURES = "gear_kick_ps, gear_step_ps, gear_kick_less_gap_ps, gear_gap_ps"
 
 
 def lock_cycles(fref):
@@ -274,6 +276,9 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, n, settle=SETTLE_S, t_st
                              and output_check (N output edges in each fb cycle, f_out = N fref)
       gear_kick_ps           worst |e - e_before| over the 40 reference cycles after the gear change
       gear_step_ps           settled error after the change (mean of the window's last 10) - e_before
+      gear_kick_less_gap_ps  the kick with the gears' static-point gap taken out: how far the window's
+                             errors leave the span between e_before and e_before + gear_step
+      gear_gap_ps            |gear_step_ps|, the gap between the two gears' static points
       static_phase_error_ps  |mean of the last 10 errors| (only when locked)
       ref_spur_dbc           the spur at fref over the last 16 periods (only when locked)
       ref_spur_half_dbc      the spur at fref/2, the logic's divided clocks (only when locked)
@@ -315,16 +320,18 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, n, settle=SETTLE_S, t_st
     t_switch, falls, rises = gear_change(t, acq, level, t_start, t_end)
     windows = {"lock": (float(times[-cycles]), t_end)}
     if t_switch is None:
-        reasons["gear_kick_ps, gear_step_ps"] = (f"not measured: acq never fell through vdd/2 after "
+        reasons[KICK_FIGURES] = (f"not measured: acq never fell through vdd/2 after "
                                                  f"{t_start * 1e9:.4g} ns, so the gear never changed")
     else:
         try:
             kick = measure.gear_kick(times, errors, t_switch, after=kick_after)
         except MeasureError as error:
-            reasons["gear_kick_ps, gear_step_ps"] = f"not measured: {error}"
+            reasons[KICK_FIGURES] = f"not measured: {error}"
         else:
             figures["gear_kick_ps"] = kick.kick * 1e12
             figures["gear_step_ps"] = kick.step * 1e12
+            figures["gear_kick_less_gap_ps"] = kick.less_gap * 1e12
+            figures["gear_gap_ps"] = kick.gap * 1e12
             windows["kick"] = kick.window
         if t_end - t_switch < LOCK_AFTER_GEAR_S:
             reasons["lock window length"] = (f"the run ends {(t_end - t_switch) * 1e9:.4g} ns after the gear change, less "

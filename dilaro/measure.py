@@ -390,16 +390,22 @@ def cycle_means(t, v, edges):
 class GearKick(NamedTuple):
     """The gear change's disturbance (seconds): kick (a magnitude), step (signed), and what they came from.
 
-    kick: max |e - before| over the window after the switch (the figure held to the specification);
+    kick: max |e - before| over the window after the switch (the figure held to the specification: it
+    holds the gap between the gears' static points as well as the transient);
     step: settled after minus before (the gap between the two gears' lock points), signed as the errors;
     before: mean of the errors just before the switch; before_span: their max - min;
-    window: (time of the first, time of the last) error of the window after the switch.
+    window: (time of the first, time of the last) error of the window after the switch;
+    less_gap: the kick with the gap taken out: how far the window's errors leave the span between the
+    two static points, [min(before, after), max(before, after)] with after = before + step (0 for an
+    error that moves from one to the other without overshoot); gap: |step|.
     """
     kick: float
     step: float
     before: float
     before_span: float
     window: tuple
+    less_gap: float = math.nan
+    gap: float = math.nan
 
 
 def gear_kick(err_times, errors, t_switch, before=10, after=40, settled_span=3e-12, settle=10):
@@ -411,7 +417,9 @@ def gear_kick(err_times, errors, t_switch, before=10, after=40, settled_span=3e-
     would be read as kick. e_before = their mean. The window after the switch is the `after` (40)
     reference cycles from it: the errors at the first 40 reference edges at or after t_switch
     (256 ns at 156.25 MHz). kick = max |e - e_before| over the window; step = (mean of the last
-    `settle` (10) errors of the window) - e_before, the settled change of the lock point. Fewer than
+    `settle` (10) errors of the window) - e_before, the settled change of the lock point; with e_after
+    = e_before + step, less_gap = max(0, max(e) - max(e_before, e_after), min(e_before, e_after) -
+    min(e)) over the window (the excursion beyond the two static points) and gap = |step|. Fewer than
     `before` errors before the switch or `after` after it: MeasureError.
     """
     te = np.asarray(err_times, dtype=float)
@@ -440,8 +448,11 @@ def gear_kick(err_times, errors, t_switch, before=10, after=40, settled_span=3e-
     base = float(pre.mean())
     win = post[:after]
     times = te[te >= t_switch][:after]
-    return GearKick(kick=float(np.max(np.abs(win - base))), step=float(win[-settle:].mean() - base),
-                    before=base, before_span=span, window=(float(times[0]), float(times[-1])))
+    step = float(win[-settle:].mean() - base)
+    lo, hi = min(base, base + step), max(base, base + step)
+    less_gap = max(0.0, float(win.max()) - hi, lo - float(win.min()))
+    return GearKick(kick=float(np.max(np.abs(win - base))), step=step, before=base, before_span=span,
+                    window=(float(times[0]), float(times[-1])), less_gap=less_gap, gap=abs(step))
 
 
 # ---------------------------------------------------------------------------------------------

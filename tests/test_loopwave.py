@@ -107,6 +107,9 @@ def test_locked_run_known_answers(tmp_path):
     assert figures["locked"] == 1 and extras["reasons"] == {}
     assert figures["gear_kick_ps"] == pytest.approx(22, rel=5e-4)
     assert figures["gear_step_ps"] == pytest.approx(17, rel=5e-4)
+    # the kick and the gears' static-point gap apart: 5 ps of overshoot past the 17 ps gap
+    assert figures["gear_kick_less_gap_ps"] == pytest.approx(5, rel=2e-3)
+    assert figures["gear_gap_ps"] == pytest.approx(17, rel=5e-4)
     assert figures["static_phase_error_ps"] == pytest.approx(17, rel=5e-4)
     assert figures["ref_spur_dbc"] == pytest.approx(20 * math.log10(KV * 1e-3 / (2 * FREF)), rel=3e-4)
     assert figures["ref_spur_half_dbc"] == pytest.approx(20 * math.log10(KV * 0.25e-3 / FREF), rel=3e-4)
@@ -315,7 +318,7 @@ def test_acquisition_gear_to_the_end_reads_unlocked_and_prints_no_gated_figure()
     figures, extras = figures_of(*run(acq_falls=False))
     assert figures == {"locked": 0}
     assert "tracking gear" in extras["reasons"]["not locked"]
-    assert "never changed" in extras["reasons"]["gear_kick_ps, gear_step_ps"]
+    assert "never changed" in extras["reasons"][loopwave.KICK_FIGURES]
     assert "not locked" in extras["reasons"][GATED]
 
 
@@ -337,7 +340,7 @@ def test_unsettled_acquisition_at_the_switch_gives_no_kick():
     errors = errors + np.where(np.arange(n) < k_switch, residue, residue[k_switch] * np.exp(-np.arange(n) / 1e9))
     figures, extras = figures_of(*run(errors=errors, t_switch=t_switch))
     assert "gear_kick_ps" not in figures and "gear_step_ps" not in figures
-    assert "not settled" in extras["reasons"]["gear_kick_ps, gear_step_ps"]
+    assert "not settled" in extras["reasons"][loopwave.KICK_FIGURES]
 
 
 def test_kick_and_step_either_sign():

@@ -380,6 +380,26 @@ def test_gear_kick_settled_0_plus_17ps_step_with_5ps_overshoot_is_22ps_kick_17ps
     assert kick.step == pytest.approx(17 * PS, abs=1e-15)
     neg = gear_kick(*kick_train(-STEP_17))
     assert neg.kick == pytest.approx(22 * PS, abs=1e-15) and neg.step == pytest.approx(-17 * PS, abs=1e-15)
+    # the kick with the gap taken out: the 5 ps past the tracking gear's static point; the gap 17 ps
+    assert kick.less_gap == pytest.approx(5 * PS, rel=1e-9, abs=0) and kick.gap == pytest.approx(17 * PS, rel=1e-9, abs=0)
+    assert neg.less_gap == pytest.approx(5 * PS, rel=1e-9, abs=0) and neg.gap == pytest.approx(17 * PS, rel=1e-9, abs=0)
+
+
+def test_gear_kick_less_gap_of_a_plain_step_an_undershoot_and_no_gap():
+    # a step that moves from 0 to 17 ps without passing it: the whole kick is the gap
+    plain = np.array([0, 8, 15, 16.5] + [17] * 50) * PS
+    k = gear_kick(*kick_train(plain))
+    assert k.kick == pytest.approx(17 * PS, rel=1e-9, abs=0) and k.less_gap == 0.0
+    assert k.gap == pytest.approx(17 * PS, rel=1e-9, abs=0)
+    # a dip of 3 ps below the acquisition gear's point before the 17 ps step: 3 ps less the gap
+    dip = np.array([0, -3, -1, 6, 14, 17] + [17] * 50) * PS
+    k = gear_kick(*kick_train(dip))
+    assert k.kick == pytest.approx(17 * PS, rel=1e-9, abs=0) and k.less_gap == pytest.approx(3 * PS, rel=1e-9, abs=0)
+    # no gap: the kick and the kick less the gap agree (6 ps up, back to 0)
+    bump = np.array([0, 4, 6, 3, 1] + [0] * 50) * PS
+    k = gear_kick(*kick_train(bump))
+    assert k.kick == pytest.approx(6 * PS, rel=1e-9, abs=0) and k.less_gap == pytest.approx(6 * PS, rel=1e-9, abs=0)
+    assert k.gap == 0.0
 
 
 def test_gear_kick_with_an_unsettled_acquisition_residue_fails():
