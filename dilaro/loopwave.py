@@ -31,6 +31,12 @@ the measurements of dilaro.measure, and holds every choice the bench makes on th
   each fb cycle of the window, and their mean period is 1/(N fref) within OUT_TOLERANCE (1e-5). So
   the run must go on, after the gear change, for the gear kick and the tracking gear's slow tail to
   settle under those bounds and then for LOCK_HOLD_S more.
+- The static error's history (static_history): a window on the crest of a slow wander fits a flat line
+  as a settled one does, so static_phase_error_ps is read only when the mean of the lock_cycles errors
+  before the lock window (those after the gear change, at least 10) is what a settling tail would leave:
+  offset from the window's mean against the window's own drift D, by at most HISTORY_GROWTH |D|, within
+  LOCK_SPREAD (0.8 ps). A history that is not (a crest, a wander, a kick still in it) or too short leaves
+  the figure out with its reason.
 - Windows: power and the spurs over the last POWER_PERIODS / SPUR_PERIODS (16) whole reference
   periods ending at the end of the run (or t_stop); the gear kick over the KICK_AFTER (40) reference
   cycles after the switch.
@@ -71,6 +77,9 @@ OUT_BAND_V = 0.05           # the output's edges: outp - outn through 0 from bel
                             # (the CML buffer swings about 0.3 V differential peak at 4 GHz)
 OUT_TOLERANCE = 1e-5        # the output's mean period within 10 ppm of 1/(N fref) over the window
 KICK_FIGURES = "gear_kick_ps, gear_step_ps, gear_kick_less_gap_ps, gear_gap_ps"
+HISTORY_GROWTH = 7.7        # a settling tail's offset between the lock_cycles before the lock window and the window
+                            # (their means) is R times the window's own drift, against it: R = 1.2 / 1.3 / 1.7 / 7.7
+                            # for a time constant of 740 / 485 / 270 / 80 ns (the tracking gear's fastest)
 
 
 def lock_cycles(fref):
@@ -252,6 +261,34 @@ def output_check(t, outp, outn, fb_edges, n, fref, t_end):
     return OutputCheck(not reasons, "; ".join(reasons), div.counts, float(f_out))
 
 
+def static_history(times, errors, cycles, drift, t_switch=None, spread=measure.LOCK_SPREAD, growth=HISTORY_GROWTH):
+    """Whether the errors before the lock window are a settling tail's: (ok, reason, offset in s).
+
+    The lock window is the last `cycles` errors, with `drift` its fitted line's movement (signed); the
+    history, the `cycles` errors before it (only those at or after t_switch, the gear change, when given;
+    at least 10). offset = mean(history) - mean(window). A tail that settles with a time constant of 80 ns
+    or more leaves offset = -R drift with 0 < R <= growth; ok when offset lies within `spread` of the
+    segment from 0 to -growth drift. Otherwise (the window on a crest: a flat line whose history lies
+    below or above it) or with fewer than 10 errors of history, not ok, with the reason."""
+    t = np.asarray(times, dtype=float)
+    e = np.asarray(errors, dtype=float)
+    win = e[-cycles:]
+    hist_t, hist = t[:-cycles][-cycles:], e[:-cycles][-cycles:]
+    if t_switch is not None:
+        hist = hist[hist_t >= t_switch]
+    if len(hist) < 10:
+        return False, (f"only {len(hist)} error(s) in the tracking gear before the lock window; 10 are needed to "
+                       "tell a settled lock from the crest of a wander"), float("nan")
+    offset = float(hist.mean() - win.mean())
+    lo, hi = sorted((0.0, -growth * drift))
+    if lo - spread <= offset <= hi + spread:
+        return True, "", offset
+    return False, (f"the {len(hist)} errors before the lock window lie {offset * 1e12:+.2f} ps from the window's mean "
+                   f"while its line moves {drift * 1e12:+.2f} ps: not a settling tail's history (a tail leaves 0 to "
+                   f"{-growth * drift * 1e12:+.2f} ps, within {spread * 1e12:g} ps): the window may sit on the crest "
+                   "of a wander"), offset
+
+
 def power_window(t_end, fref, periods=POWER_PERIODS):
     """[t_end - periods/fref, t_end]: whole reference periods ending at t_end."""
     if periods < 1 or int(periods) != periods:
@@ -279,14 +316,15 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, n, settle=SETTLE_S, t_st
       gear_kick_less_gap_ps  the kick with the gears' static-point gap taken out: how far the window's
                              errors leave the span between e_before and e_before + gear_step
       gear_gap_ps            |gear_step_ps|, the gap between the two gears' static points
-      static_phase_error_ps  |mean of the last 10 errors| (only when locked)
+      static_phase_error_ps  |mean of the last 10 errors| (only when locked and static_history agrees)
       ref_spur_dbc           the spur at fref over the last 16 periods (only when locked)
       ref_spur_half_dbc      the spur at fref/2, the logic's divided clocks (only when locked)
       power_mw               mean supply power over the last 16 reference periods (only when locked)
     extras: times, errors (s), t_switch (s, or None), falls and rises of acq after t_start, windows
     {"power", "spur", "kick", "lock"} as (t0, t1), the lock's reason, the Lock and the OutputCheck,
-    reasons {figure names: why absent}, and static_error_s: the static phase error signed as
-    phase_errors (the figure is its magnitude), None unless locked.
+    reasons {figure names: why absent}, static_error_s: the static phase error signed as
+    phase_errors (the figure is its magnitude), None unless locked and its history agrees, and
+    history_offset_s: static_history's offset (None unless locked).
     Raises MeasureError for what can't be read at all: a missing wave, a window outside the run, a
     reference that isn't one, an fb that copies it, too few edges, a cycle slip.
     """
@@ -343,14 +381,20 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, n, settle=SETTLE_S, t_st
                                        f"{t_switch * 1e9:.4g} ns")
     gated = "static_phase_error_ps, ref_spur_dbc, ref_spur_half_dbc, power_mw"
     static_error = None
+    windows_history = None
     if figures["locked"]:
         p0, p1 = power_window(t_end, fref, power_periods)
         if p0 < times[-cycles]:
             raise MeasureError(f"the power window [{p0:.9g}, {p1:.9g}] s starts before the "
                                f"{cycles} cycles that lock was judged on")
         spur = measure.ref_spur_dbc(t, waves["vc3"], fref, kv, periods=spur_periods, t_end=t_end)
-        static_error = measure.static_phase_error(errors)
-        figures["static_phase_error_ps"] = abs(static_error) * 1e12
+        ok, why, offset = static_history(times, errors, cycles, lock.drift, t_switch)
+        windows_history = offset
+        if ok:
+            static_error = measure.static_phase_error(errors)
+            figures["static_phase_error_ps"] = abs(static_error) * 1e12
+        else:
+            reasons["static_phase_error_ps"] = f"not printed: {why}"
         figures["ref_spur_dbc"] = spur.dbc
         figures["ref_spur_half_dbc"] = spur.half_dbc
         figures["power_mw"] = measure.mean_power(t, waves["ivdd"], vdd, p0, p1) * 1e3
@@ -361,7 +405,7 @@ def loop_figures(t, waves, fref, kv, t_preset_end, vdd, n, settle=SETTLE_S, t_st
     extras = {"times": times, "errors": errors, "ref_edges": ref_edges, "fb_edges": fb_edges,
               "t_switch": t_switch, "falls": falls, "rises": rises, "windows": windows,
               "lock_reason": lock_reason, "lock": lock, "output": out, "reasons": reasons,
-              "static_error_s": static_error}
+              "static_error_s": static_error, "history_offset_s": windows_history}
     return figures, extras
 
 

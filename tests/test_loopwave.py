@@ -465,3 +465,57 @@ def test_rail_time_counts_cycles_past_the_window():
     assert total2 == pytest.approx(2 * total, rel=1e-6)
     with pytest.raises(MeasureError):
         rail_time(t, v, 1.8, edges[:1])
+
+
+# ---- the static error's history: a crest is not a settled lock -----------------------------------
+
+def wander(period=1.6e-6, amplitude=4 * PS):
+    """The default errors (settled at 17 ps) with a slow wander +-amplitude about them from the end of the
+    gear step (12 cycles after the switch), its crest in the middle of the lock window (the last 38
+    cycles): over those 243 ns the crest fits a flat line within 0.5 ps, as a settled lock does."""
+    def change(ref, e):
+        t_crest = ref[-19]
+        late = ref >= ref[0] + 0.24e-6
+        return np.where(late, e + amplitude * np.cos(2 * math.pi * (ref - t_crest) / period), e)
+    return errors_with(change)
+
+
+def test_a_wander_whose_crest_lies_in_the_lock_window_reads_no_static_error():
+    errors, t_switch = wander()
+    figures, extras = figures_of(*run(errors=errors, t_switch=t_switch))
+    # the lock rule itself reads it locked (its line flat, every error within 0.8 ps of it) ...
+    assert figures["locked"] == 1
+    assert abs(extras["lock"].drift) < 0.3 * PS and extras["lock"].spread < 0.8 * PS
+    # ... and the last 10 errors sit on the crest, 3.7 ps above the wander's 17 ps mean
+    assert np.mean(errors[-10:]) == pytest.approx(20.7 * PS, rel=0.01)
+    # the history before the lock window lies below it: no static error is read off the crest
+    assert "static_phase_error_ps" not in figures and extras["static_error_s"] is None
+    assert "crest" in extras["reasons"]["static_phase_error_ps"]
+    assert extras["history_offset_s"] < -0.8 * PS
+    # the wander ten times smaller (+-0.4 ps): within the spread, read as settled, at 17.4 ps
+    errors, t_switch = wander(amplitude=0.4 * PS)
+    figures, extras = figures_of(*run(errors=errors, t_switch=t_switch))
+    assert figures["locked"] == 1 and figures["static_phase_error_ps"] == pytest.approx(17.4, rel=3e-3)
+
+
+@pytest.mark.parametrize("tau", [80e-9, 270e-9, 485e-9, 740e-9])
+def test_a_settling_tail_history_is_accepted_and_its_reverse_is_not(tau):
+    """static_history on a tail e = 17 ps + A exp(-t / tau) whose window moves 0.9 ps: the history's offset
+    is what a tail leaves (R = 1.2 .. 7.7 times the drift, against it): ok. The same history on the
+    other side of the window (the errors coming back: a crest's) is not."""
+    cycles = 38
+    t = np.arange(2 * cycles) / FREF
+    x = np.exp(-(t - t[cycles]) / tau)
+    a = 0.9 * PS / (x[cycles] - x[-1])
+    e = 17 * PS + a * x
+    _, b, _ = measure.line_fit(t[cycles:], e[cycles:])
+    drift = b * (t[-1] - t[cycles])
+    ok, why, offset = loopwave.static_history(t, e, cycles, drift)
+    assert ok and why == "" and offset * drift < 0
+    back = e.copy()
+    back[:cycles] = 2 * e[cycles:].mean() - e[:cycles]
+    ok, why, _ = loopwave.static_history(t, back, cycles, drift)
+    assert not ok and "crest" in why
+    # too little history (the gear changed just before the window): it can't be judged, so not ok
+    ok, why, _ = loopwave.static_history(t, e, cycles, drift, t_switch=t[cycles - 5])
+    assert not ok and "10 are needed" in why
