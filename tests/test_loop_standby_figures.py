@@ -107,14 +107,15 @@ def test_relock_is_timed_from_the_fall_to_the_signed_settled_error(tmp_path, cap
     found, out = _figures(capsys, tmp_path)
     # the first edge from which |e - settled| <= 10 ps to the end
     inside = [r for r in ref if r in errors and r > rel and abs(errors[r] / PS - SETTLED_PS) <= 10.0]
-    expected = (inside[0] - FALL) * 1e6
+    expected = (inside[0] + 15 * PS - FALL) * 1e6
     assert found["relock_time_us"] == pytest.approx(expected, rel=1e-4)     # printed to 5 digits
     # from the rise it would read 0.2 us more
     assert found["relock_time_us"] < (inside[0] - RISE) * 1e6 - 0.15
     assert found["stby_release_error_ps"] == pytest.approx(E0_PS, rel=1e-6)
     assert found["stby_pin_rise_ns"] == pytest.approx(RISE / NS, rel=1e-9)
     assert found["stby_en_core_fall_ns"] == pytest.approx(T_OFF / NS, rel=1e-4)   # within a 50 ps sample
-    assert found["stby_div_release_ns"] == pytest.approx(rel / NS, rel=1e-9)
+    # an edge crosses vdd/2 half way up its 30 ps ramp
+    assert found["stby_div_release_ns"] == pytest.approx((rel + 15 * PS) / NS, rel=1e-9)
 
 
 def test_standby_power_is_the_settled_standby_mean(tmp_path, capsys):
