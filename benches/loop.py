@@ -361,6 +361,9 @@ def main(argv=None):
     parser.add_argument("--min-dwell", type=int, default=None,
                         help="development: MIN_DWELL written by the register driver (default: 0, the quick lock)")
     parser.add_argument("--no-model", action="store_true", help="development: no block runs, no model comparison")
+    parser.add_argument("--remeasure", action="store_true",
+                        help="development: no simulation; the figures again from the run folder's waves, log, "
+                             "model_params.json and loop_info.json (a full run's)")
     parser.add_argument("--parallel", type=int, default=1,
                         help="ngspice runs at once in the band search and the block runs (default 1: signoff "
                              "runs every corner's bench side by side, a core each)")
@@ -374,7 +377,19 @@ def main(argv=None):
     full = args.tstop_ns >= TSTOP_NS
     if not full:
         print("note: development run: shorter than the deck, so no phase step and no standby")
+    if args.remeasure:
+        import json
+        band = json.loads((folder / "loop_info.json").read_text())["band"]
+        params_raw = json.loads((folder / "model_params.json").read_text())
+        print(f"note: development run: remeasured from {folder}'s waves and block figures, nothing simulated")
+    else:
+        band, params_raw = simulate(args, name, corner, folder, full, started)
+    figures_of_run(args, name, corner, folder, full, band, params_raw, started)
 
+
+def simulate(args, name, corner, folder, full, started):
+    """Steps 1-4 of the module's text: the band, the operating point, the block runs, the transient.
+    Returns (band, the block runs' figures)."""
     pre = blocks.measure(folder / "blocks-pre", name, parallel=1, only={"vpreset"}, progress=False)
     vpreset = pre["vpreset"]
     print(f"vpreset_v = {vpreset:.5g}")
@@ -437,7 +452,11 @@ def main(argv=None):
     print(f"note: the transient ({args.tstop_ns:.0f} ns) starts", flush=True)
     spice.run(text, folder, "loop")
     print(f"note: the transient done in {time.time() - t0:.0f} s", flush=True)
+    return band, params_raw
 
+
+def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
+    """Steps 5-7 of the module's text: every figure from the run folder's waves and log."""
     columns = dict(STBY_COLUMNS) if full else dict(loopwave.FIGURE_COLUMNS, preset="v(preset)",
                                                    div_rst="v(div_rst)")
     t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt", columns)
