@@ -127,22 +127,36 @@ COIL_MAX = {"l": 10e-9, "r": 10e3, "c": 1e-12}
 GROUND = ("0", "gnd")
 RESERVED = ("vdd", "temp", "mc_mm_switch", "mc_pr_switch", "corner_factor", "process_mc_factor",
             "mismatch_factor")
-OPTIONS = ("method", "bypass", "noopiter", "reltol", "abstol", "vntol", "chgtol", "trtol", "itl1",
-           "itl2", "itl3", "itl4", "itl5", "itl6", "maxord", "klu", "sparse", "gminsteps", "srcsteps",
-           "noinit", "interp", "acct", "norefvalue", "warn", "maxwarns", "savecurrents", "keepopinfo",
-           "numdgt")
+# ngspice 45's option table (cktsopt.c's OPTtbl, with the XSPICE options) and the options that its
+# front end reads (inp.c, com_option: klu, interp, cshunt, ...): every one of them is a simulator option,
+# in .options, `option` and `set` alike. A bench may use only those of OPTIONS, under the bounds below;
+# every other (gshunt, rshunt, cshunt, minbreak, oldlimit, numdgt, interp, temp, tnom, scale, the
+# default sizes, ramptime, xmu, the convergence aids ...) is refused
+NGSPICE_OPTIONS = (
+    "maxopalter", "maxevtiter", "noopalter", "ramptime", "convlimit", "convstep", "convabsstep", "autopartial",
+    "rshunt", "noopiter", "gmin", "gshunt", "reltol", "abstol", "vntol", "trtol", "chgtol", "pivtol", "pivrel",
+    "tnom", "temp", "itl1", "itl2", "itl3", "itl4", "itl5", "itl6", "srcsteps", "gminsteps", "gminfactor", "acct",
+    "list", "nomod", "nopage", "node", "opts", "oldlimit", "numdgt", "cptime", "limtim", "limpts", "lvlcod",
+    "lvltim", "method", "maxord", "indverbosity", "xmu", "defm", "defl", "defw", "minbreak", "defad", "defas",
+    "bypass", "trytocompact", "badmos3", "keepopinfo", "copynodesets", "nodedamping", "absdv", "reldv", "noopac",
+    "epsmin", "sparse", "klu", "interp", "cshunt", "scale", "seed", "norefvalue", "noinit", "warn", "maxwarns",
+    "savecurrents", "autostop", "nosubckt", "noacct", "maxstep")
+OPTIONS = ("method", "bypass", "noopiter", "reltol", "abstol", "vntol", "chgtol", "trtol", "gmin", "itl1",
+           "itl2", "itl4", "itl6", "srcsteps", "gminsteps", "maxord", "klu", "sparse", "acct", "norefvalue",
+           "warn", "maxwarns", "savecurrents", "keepopinfo", "noinit")
 # The solver's tolerances may only be tightened: each at most ngspice's default (reltol 1e-3, abstol
-# 1 pA, vntol 1 uV, chgtol 1e-14 C, trtol 7); bypass only off (a bypassed device keeps its old charge:
-# the loop's C1 node lost charge so); maxord at least its default 2 (1 is backward Euler, which damps);
-# method trap or gear
-OPTION_MAX = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6, "chgtol": 1e-14, "trtol": 7.0}
-OPTION_MIN = {"maxord": 2.0}
+# 1 pA, vntol 1 uV, chgtol 1e-14 C, trtol 7, gmin 1e-12 S); bypass only off (a bypassed device keeps its
+# old charge: the loop's C1 node lost charge so); maxord at least its default 2 (1 is backward Euler,
+# which damps) and at most gear's 6; method trap or gear; the iteration and step counts whole numbers
+OPTION_MAX = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6, "chgtol": 1e-14, "trtol": 7.0, "gmin": 1e-12,
+              "maxord": 6.0}
+OPTION_MIN = {"maxord": 2.0, "itl1": 1.0, "itl2": 1.0, "itl4": 1.0, "itl6": 0.0, "srcsteps": 0.0,
+              "gminsteps": 0.0, "maxwarns": 0.0, "reltol": 1e-12, "abstol": 1e-24, "vntol": 1e-15,
+              "chgtol": 1e-24, "trtol": 1.0, "gmin": 0.0}
 OPTION_EQUAL = {"bypass": 0.0}
+OPTION_WHOLE = ("maxord", "itl1", "itl2", "itl4", "itl6", "srcsteps", "gminsteps", "maxwarns")
 METHODS = ("trap", "trapezoidal", "gear")
-# names that ngspice's `set` would also hand to the simulator as options: a `set` of one of them in the
-# .control block is read under the same rule as an option
-SIMULATOR_OPTIONS = OPTIONS + ("gmin", "gminfactor", "rshunt", "cshunt", "temp", "tnom", "scale", "defl",
-                               "defw", "defad", "defas", "xmu", "pivtol", "pivrel", "ramptime", "maxstep")
+SIMULATOR_OPTIONS = NGSPICE_OPTIONS
 # the header (the run folder's header.spice, written by dilaro.spice.prepare or signoff): the corner's
 # vdd and temperature inside the specification's range, the kit's own corner switches (the names and
 # values that the kit's sky130.lib.spice sets in its sections), and .option seed (signoff's)
@@ -167,10 +181,42 @@ NET_WIRE_MAX = WIRE_MAX
 # other), so there each drain or source net carries a junction area > 0 over its devices
 MIN_DIFF = 0.1
 SUPPLY_PORTS = ("vdd", "vss")     # the top's ports that the bench's supplies drive
-CONTROL = ("set", "unset", "run", "tran", "op", "dc", "ac", "noise", "meas", "measure", "let", "unlet",
-           "print", "echo", "wrdata", "write", "linearize", "setplot", "destroy", "rusage", "quit",
-           "exit", "save", "display", "fft", "if", "else", "end", "while", "repeat", "dowhile",
-           "foreach", "break", "continue", "option", "options")
+# the .control commands: the loop bench's own (its transient: set, run, wrdata; its operating point: op,
+# print), and those of the block benches (benches/blocks/*.sp: analyses, measures, vectors, loops,
+# alter of a bench source, alterparam of a deck parameter and the reset that applies it, output files).
+# Never source, shell, altermod, alter of the IP, load, codemodel, pre_*, setcirc, or any other.
+LOOP_CONTROL = ("set", "run", "wrdata", "op", "print")
+BLOCK_CONTROL = ("set", "unset", "run", "tran", "op", "dc", "ac", "noise", "meas", "measure", "let", "unlet",
+                 "print", "echo", "wrdata", "write", "setplot", "destroy", "compose", "if", "else", "end",
+                 "while", "repeat", "dowhile", "foreach", "break", "continue", "alter", "alterparam", "reset",
+                 "option", "options", "quit", "exit", "rusage", "linearize", "fft", "display")
+CONTROL = BLOCK_CONTROL
+# a block deck's own cards beyond the loop deck's (.csparam hands a value to .control)
+BLOCK_CARDS = (".csparam",)
+# the loop bench's transient: its maximum step (benches/loop.py's TMAX_PS; a test compares them), its
+# sources (the top's supplies and reference, the logic's reset and supplies) and loads (the output buffer)
+LOOP_TMAX = 8e-12
+LOOP_TOP_SOURCES = ("vdd", "vss", "ref")
+LOOP_LOGIC_SOURCES = ("rst_n", "vdd", "vss")
+LOOP_LOADS = ("outp", "outn")
+# the d_cosim's build: benches/cosim/cosim.mk builds build/cosim/dilaro_ctrl.vvp from this Icarus top and
+# every rtl/*.sv
+COSIM_TOP = "benches/cosim/dilaro_ctrl_cosim.sv"
+# a kit MOSFET's layout parameters, when given: nrd, nrs (squares of drain/source diffusion resistance)
+# 0..5; sa, sb, sd (the diffusion's extent and spacing for the stress model, um) 0..10: the project's
+# bounds, no schematic or extraction of today uses them
+LAYOUT_PARAMS = {"nrd": (0.0, 5.0), "nrs": (0.0, 5.0), "sa": (0.0, 10.0), "sb": (0.0, 10.0), "sd": (0.0, 10.0)}
+# a junction area at most MAX_DIFF um times the device's width (a 10 um long diffusion: a drawn one is
+# under 1 um, 0.29 um x w in the schematics); the whole deck's kit devices at most TOTAL_GATE_MAX of gate
+# area (w l m of every MOSFET and varactor, each instance counted) and TOTAL_JUNCTION_MAX of junction
+# area (ad + as): about twice today's loop deck (TOTAL_* below, measured by a test)
+MAX_DIFF = 10.0
+TOTAL_GATE_MAX = 6000.0
+TOTAL_JUNCTION_MAX = 8000.0
+BENCH_DEVICES = "the deck"       # the pseudo-subcircuit of a block deck's own kit devices
+GATE_KEY, JUNCTION_KEY = "\0gate", "\0junction"
+# a drawn block's extracted wiring summed on one net (both plates of each Cw<n> count): at most 2 pF
+EXTRACTED_NET_MAX = 2e-12
 
 
 class Device(NamedTuple):
@@ -205,6 +251,11 @@ DEVICES = {
 NF_MAX = 1000
 
 
+# the kit's standard-cell library as read, by (path, mtime, size): read once a process (the kit's file,
+# not a result of a bench)
+_STDCELL_CACHE = {}
+
+
 class NetlistError(ValueError):
     """The netlist holds something that is not a transistor-level block."""
 
@@ -213,6 +264,8 @@ class Report(NamedTuple):
     """What check_deck read: the files (project files, the header, kit files named) and the subcircuits."""
     files: tuple
     subcircuits: tuple
+    rule: str = ""
+    areas: dict = {}
 
 
 def pdk_root():
@@ -231,20 +284,59 @@ def stdcell_library(root=None):
 # Reading lines, tokens and numbers
 
 
-def _logical_lines(text, skip_title=False):
-    """Join continuation lines, drop comments and blank lines; keep (line number, text)."""
+def _strip_comment(line, control):
+    """One physical line less its comment, as ngspice 45 cuts it (checked against ngspice on the cases
+    of tests/test_netcheck.py): the whole line when its first non-blank character is *, # or $; from
+    a ';' or a '//' anywhere; from a '$' after a blank, a tab or a comma (in the netlist), or from a
+    '$' between a blank and a blank or the line's end (in a .control block, where $name and $&name
+    are substitutions). Returns (text, garbled): garbled when a cut falls inside a quoted string,
+    where this reader can't tell what ngspice keeps."""
+    stripped = line.lstrip()
+    if stripped[:1] in ("*", "#", "$"):
+        return "", False
+    quote = None
+    for i, ch in enumerate(line):
+        nxt = line[i + 1:i + 2]
+        prev = line[i - 1:i] if i else ""
+        cut = ch == ";" or (ch == "/" and nxt == "/") or (
+            ch == "$" and prev in (" ", "\t", ",") and (not control or nxt in ("", " ", "\t")))
+        if cut:
+            return line[:i], quote is not None
+        if quote:
+            if ch == quote:
+                quote = None
+        elif ch in "'\"":
+            quote = ch
+    return line, False
+
+
+def _logical_lines(text, skip_title=False, problems=None, label="text"):
+    """Join continuation lines, drop comments and blank lines; keep (line number, text).
+
+    As ngspice 45 reads a deck: the first line of a deck is its title (skip_title); comments are cut
+    by _strip_comment (in a .control block by its own rule); a '+' line continues the last line that
+    is not a comment; a line that ends in a backslash, or whose comment cut falls inside a quoted
+    string, is garbled (a problem appended to problems, the line dropped)."""
     out = []
+    control = False
     for number, raw in enumerate(text.splitlines(), 1):
         if skip_title and number == 1:
             continue
-        line = raw
-        for mark in ("$ ", " ;", "\t;"):
-            if mark in line:
-                line = line.split(mark)[0]
+        line, garbled = _strip_comment(raw, control)
         line = line.rstrip()
         stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
+        if garbled or stripped.endswith("\\"):
+            if problems is not None:
+                problems.append(f"{label}:{number}: a line this reader can't read as ngspice does "
+                                f"(a comment inside quotes, or a backslash continuation): {raw.strip()}")
             continue
+        if not stripped:
+            continue
+        word = stripped.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
         if stripped.startswith("+"):
             if out:
                 out[-1] = (out[-1][0], out[-1][1] + " " + stripped[1:])
@@ -390,6 +482,31 @@ def _nets(token):
     return [token.lower()] if not token.startswith("%") else []
 
 
+def _normalise(line):
+    """A line with its blanks made single and its case lowered (a bench file's own line, word for word)."""
+    return " ".join(re.sub(r"\s*=\s*", "=", line).split()).lower()
+
+
+def _max_step(args, scope):
+    """A transient's maximum step (s) from its arguments (tstep tstop [tstart [tmax]] [uic]): tmax when
+    given and > 0, else ngspice's own choice (traninit.c: the smaller of tstep and (tstop - tstart)/50).
+    None when a value can't be evaluated or the line is not a transient's."""
+    words = [a for a in args if a.lower() != "uic"]
+    if not 2 <= len(words) <= 4:
+        return None
+    try:
+        values = [_evaluate(a, scope) for a in words]
+    except _Unknown:
+        return None
+    tstep, tstop = values[0], values[1]
+    tstart = values[2] if len(values) > 2 else 0.0
+    if len(values) == 4 and values[3] > 0:
+        return values[3]
+    if len(values) == 4 and values[3] < 0:
+        return None
+    return min(tstep, (tstop - tstart) / 50.0)
+
+
 # ---------------------------------------------------------------------------------------------
 # The netlist as read
 
@@ -463,6 +580,8 @@ class _Body:
     net (area, perimeter, where first seen), and the coil's evaluated elements (None once one is bad)."""
     def __init__(self):
         self.wires, self.junctions, self.coil = {}, {}, []
+        self.extracted = {}                 # a drawn block's extracted capacitance on each net
+        self.gate = self.junction = 0.0     # the kit devices' gate and junction areas (um^2), blocks below in
 
 
 class _Sub:
@@ -495,15 +614,30 @@ class _Reader:
         self._bodies = []           # the subcircuit bodies being checked, innermost last
         self._drives = {}           # subcircuit -> {port: True when a conducting terminal is on it}
         self.kit_params = None      # the kit library's corner switches: name -> values it sets
+        self.param_values = {}      # .param name -> [(where, value as written)], every definition
+        self.rule = "loop"          # the deck's rule: "loop" (the top and the logic) or "block"
+        self.tmax = None            # the bench's own largest .tran maximum step (s), given by the caller
+        self.bench = None           # the bench file (benches/blocks/NAME.sp) whose own lines bound a block deck
+        self.deck_params = set()    # the deck's own .param names (alterparam may change only these)
+        self.cosims = []            # (subcircuit, where, .model line) of every d_cosim model
+        self._deck_devices = []     # a block deck's own kit devices (where, toks, nodes, device, keys)
+        self._extra_ok = set()
+        self._own_tran = None
+        self.all_sources, self.load_nets, self.supply_sources = [], [], set()
+        self.bench_sources, self.bench_instances, self.bench_loads = [], [], {}
+        self.areas = {"gate": 0.0, "junction": 0.0}
+        self.project_root = Path(__file__).resolve().parent.parent
+        self.is_deck = False        # check_deck: a deck (its bench lines are checked), not project text
 
     def problem(self, where, message):
         self.problems.append(f"{where}: {message}")
 
     # ---- reading files ----------------------------------------------------------------------
 
-    def read_text(self, text, label, kind, base=None):
+    def read_text(self, text, label, kind, base=None, skip_title=None):
         current, in_control = None, False
-        for number, line in _logical_lines(text, skip_title=(kind == "deck")):
+        skip = kind == "deck" if skip_title is None else skip_title
+        for number, line in _logical_lines(text, skip_title=skip, problems=self.problems, label=label):
             where = f"{label}:{number}"
             word = line.split()[0].lower()
             if in_control:
@@ -535,8 +669,8 @@ class _Reader:
                 else:
                     self._include(line, where, kind, base)
                 continue
-            if word == ".end" and kind == "deck" and current is None:
-                break
+            if word == ".end" and current is None:
+                continue            # ngspice reads on after .end: what follows is read and checked
             if current is not None:
                 current.body.append((where, line))
             else:
@@ -551,7 +685,7 @@ class _Reader:
         if in_control:
             self.problem(label, ".control with no .endc")
 
-    def read_file(self, path, kind):
+    def read_file(self, path, kind, skip_title=None):
         path = Path(path)
         try:
             text = path.read_text()
@@ -563,7 +697,7 @@ class _Reader:
             return
         self.files.append(str(path))
         self._stack.append(path.resolve())
-        self.read_text(text, str(path), kind, path.parent)
+        self.read_text(text, str(path), kind, path.parent, skip_title=skip_title)
         self._stack.pop()
 
     def _define(self, line, where):
@@ -596,9 +730,17 @@ class _Reader:
             self.problem(where, f"{words[0]}: check() follows no include; read a deck with check_deck")
             return
         word, target = words[0].lower(), words[1].strip("\"'")
+        if target.startswith("~") or "$" in target:
+            # ngspice expands ~ and environment variables in a path; the project's files name theirs
+            # in full ($ROOT is replaced before the run)
+            self.problem(where, f"{words[0]} {target}: a path with ~ or $ (expanded by ngspice, not read here)")
+            return
         path = Path(target)
         if not path.is_absolute():
-            path = Path(base or ".") / path
+            # ngspice 45 looks for a relative include in the folder it runs in (the run folder) first,
+            # then in the including file's folder
+            first = self.folder / path if self.folder is not None else None
+            path = first if first is not None and first.is_file() else Path(base or ".") / path
         real = path.resolve()
         kit = kit_models_dir(self.root).resolve()
         if kind == "header":
@@ -629,17 +771,29 @@ class _Reader:
                 self.problem(where, f"the deck includes the header again (first at {self.headers[0]})")
                 return
             self.read_file(path, "header")
+        elif kind == "deck" and self.folder is not None and path.name != "cells.spice" and \
+                Path(os.path.normpath(path.absolute())).parent == Path(os.path.normpath(self.folder.absolute())):
+            # a file that the bench wrote into the run folder (the loop's start.ic): the deck's own
+            # lines, under the deck's rule
+            self.read_file(path, "deck", skip_title=False)
         else:
             self.read_file(path, "project")
 
     def _read_stdcells(self, path, where):
         try:
-            text = path.read_text()
+            stamp = (str(path), path.stat().st_mtime_ns, path.stat().st_size)
+            cells = _STDCELL_CACHE.get(stamp)
+            text = path.read_text() if cells is None else ""
         except OSError as error:
             self.problem(where, f"can't read the kit's standard-cell library {path}: {error}")
             return
         self.files.append(str(path))
+        if cells is not None:
+            self.stdcell_subs.update(cells)
+            self.stdcells = (self.stdcells or set()) | set(cells)
+            return
         cells, current = {}, None
+        _STDCELL_CACHE[stamp] = cells
         for _, line in _logical_lines(text):
             words = line.split()
             word = words[0].lower()
@@ -681,6 +835,7 @@ class _Reader:
             self.problem(where, f".param without a value: {' '.join(positional)}")
         for key, value in keys.items():
             self._param_name(key, where, rule)
+            self.param_values.setdefault(key, []).append((where, value))
             if value[:1] == '"':
                 scope[key] = value
                 continue
@@ -701,6 +856,7 @@ class _Reader:
                     and (len(toks) == 4 or toks[4:] == ["0"]) and toks[2].lower() in GROUND:
                 grounded.add(toks[1].lower())
         self.bench_sources, self.bench_instances, self.bench_loads = [], [], {}
+        self.all_sources, self.load_nets, self.supply_sources = [], [], set()
         header = {"temp": [], "vdd": []}
         for where, line, kind in self.top_lines:
             head = line.split()[0]
@@ -719,16 +875,29 @@ class _Reader:
                 if len(found) != 1:
                     self.problem(self.headers[0], f"the header sets {'.temp' if name == 'temp' else '.param vdd'} "
                                  f"{len(found)} times, not once")
+        allowed = LOOP_CONTROL if self.rule == "loop" else BLOCK_CONTROL
         for where, line in self.control:
             command = line.split()[0].lower()
-            if command not in CONTROL:
-                self.problem(where, f"the control command {command} is not among those a bench may use "
-                             "(it could change the circuit)")
+            if command not in allowed:
+                self.problem(where, f"the control command {command} is not among those a "
+                             f"{'loop' if self.rule == 'loop' else 'block'} bench may use (it could change "
+                             "the circuit or what is read)")
             elif command in ("option", "options"):
                 self._options(line, where)
             elif command == "set":
                 self._set_command(line, where)
-        self._check_bench_drives()
+            elif command == "tran":
+                self._tran(line.split()[1:], line, where)
+            elif command == "alter":
+                self._alter(line, where)
+            elif command == "alterparam":
+                self._alterparam(line, where)
+        if self.rule == "loop":
+            self._check_bench_drives()
+        self._check_supplies()
+        self._check_cosims()
+        if self.rule == "loop" and self.is_deck:
+            self._check_logic_pins()
 
     def _kit_params(self, where):
         """The kit library's corner switches: {name: {values}} from the .param lines of sky130.lib.spice."""
@@ -819,6 +988,8 @@ class _Reader:
                 self.problem(where, f"method={value}: the transient's method is one of {', '.join(METHODS)}")
             return
         if key not in OPTION_MAX and key not in OPTION_MIN and key not in OPTION_EQUAL:
+            if value:
+                self.problem(where, f"the option {key} is a flag, given {key}={value}")
             return
         try:
             number = _evaluate(value, self.scope) if value else None
@@ -826,6 +997,8 @@ class _Reader:
             number = None
         if number is None:
             self.problem(where, f"the option {key} gives no number ({key}={value})")
+        elif key in OPTION_WHOLE and number != int(number):
+            self.problem(where, f"{key}={value} is not a whole number")
         elif key in OPTION_MAX and number > OPTION_MAX[key]:
             self.problem(where, f"{key}={value} loosens the solver: at most {OPTION_MAX[key]:g}, ngspice's default")
         elif key in OPTION_MIN and number < OPTION_MIN[key]:
@@ -859,32 +1032,49 @@ class _Reader:
             return
         head = toks[0]
         word, kind = head.lower(), head[0].lower()
+        block = self.rule == "block"
         if word.startswith("."):
             if word == ".param":
                 self._params_line(line, where, self.scope, "deck")
+                try:
+                    self.deck_params.update(_keyvals(toks[1:])[1])
+                except NetlistError:
+                    pass
             elif word in (".option", ".options"):
                 self._options(line, where)
-            elif word not in (".ic", ".nodeset", ".save", ".tran", ".op", ".meas", ".measure", ".print", ".end",
-                              ".title"):
+            elif word == ".tran":
+                self._tran(toks[1:], line, where)
+            elif word == ".csparam" and block:
+                pass                    # a value handed to the .control block
+            elif word not in (".ic", ".nodeset", ".save", ".op", ".meas", ".measure", ".print", ".end", ".title") \
+                    and not (block and word in BLOCK_CARDS):
                 self.problem(where, f"the deck holds {head}, which a bench may not use")
-        elif kind in "vcx" and any("." in n for n in toks[1:3 if kind != "x" else -1] if "=" not in n):
+        elif kind in "vcix" and any("." in n for n in toks[1:3 if kind != "x" else -1] if "=" not in n):
             self.problem(where, f"{head} names a hierarchical node, which reaches inside an instance of the IP")
-        elif kind == "v":
-            if len(toks) < 3 or not (toks[1].lower() in GROUND or toks[2].lower() in GROUND):
+        elif kind == "v" or (block and kind == "i"):
+            if len(toks) < 3:
+                self.problem(where, f"{head}: a source with no nets")
+            elif block:
+                self.bench_sources += [(where, head, n.lower()) for n in toks[1:3] if n.lower() not in GROUND]
+                self.all_sources.append((where, head, toks))
+            elif not (toks[1].lower() in GROUND or toks[2].lower() in GROUND):
                 self.problem(where, f"{head}: a bench source must have one terminal on ground")
             else:
                 self.bench_sources += [(where, head, n.lower()) for n in toks[1:3] if n.lower() not in GROUND]
+                self.all_sources.append((where, head, toks))
         elif kind == "c":
-            if len(toks) != 4 or not (toks[1].lower() in GROUND) ^ (toks[2].lower() in GROUND):
+            if len(toks) != 4 or (not block and not (toks[1].lower() in GROUND) ^ (toks[2].lower() in GROUND)):
                 self.problem(where, f"{head}: a bench load is 'Cname net 0 value', from one net to ground")
             else:
                 c = self._bounded(toks[3], self.scope, where, head, LOAD_MAX)
-                net = toks[2].lower() if toks[1].lower() in GROUND else toks[1].lower()
-                if c is not None:
-                    total = self.bench_loads[net] = self.bench_loads.get(net, 0.0) + c
-                    if total > LOAD_MAX * (1 + 1e-9):
-                        self.problem(where, f"{head}: the bench's loads on {net} total {total:g} F, over "
-                                     f"{LOAD_MAX:g} F")
+                nets = [n.lower() for n in toks[1:3] if n.lower() not in GROUND] or ["0"]
+                for net in nets:
+                    if c is not None:
+                        total = self.bench_loads[net] = self.bench_loads.get(net, 0.0) + c
+                        if total > LOAD_MAX * (1 + 1e-9):
+                            self.problem(where, f"{head}: the bench's loads on {net} total {total:g} F, over "
+                                         f"{LOAD_MAX:g} F")
+                    self.load_nets.append((where, head, net))
         elif kind == "x":
             try:
                 nodes, master, keys = self._split_instance(toks)
@@ -892,9 +1082,26 @@ class _Reader:
                 self.problem(where, str(error))
                 return
             lm = master.lower()
+            if block and lm in DEVICES:
+                # a bench's own kit device (a diode-connected load standing for a block not in the deck)
+                self._deck_devices.append((where, toks, nodes, lm, keys))
+                return
+            if block and lm.startswith("dilaro_") and lm not in self.logic:
+                sub = self.subs.get(lm)
+                if sub is None:
+                    self.problem(where, f"{master} is not defined")
+                    return
+                if len(nodes) != len(sub.ports):
+                    self.problem(where, f"{master} has {len(sub.ports)} ports, given {len(nodes)} nets")
+                    return
+                self.bench_instances.append((head, sub, [n.lower() for n in nodes], where))
+                self.roots.append((sub, keys, where))
+                return
             if lm != self.top and lm not in self.logic:
                 self.problem(where, f"the deck instantiates {master}: only the top {self.top} and the logic's "
-                             "boundary may be instantiated by the bench")
+                             "boundary may be instantiated by the bench" if not block else
+                             f"the deck instantiates {master}: a block deck instantiates the project's dilaro_* "
+                             "blocks and kit devices only")
                 return
             sub = self.subs.get(lm)
             if sub is None:
@@ -912,9 +1119,176 @@ class _Reader:
                                  "logic drives the IP's pins")
             self.bench_instances.append((head, sub, [n.lower() for n in nodes], where))
             self.roots.append((sub, keys, where))
+        elif block and head.lower() in self._extra_ok:
+            pass
         else:
-            self.problem(where, f"the deck holds the element {head}: a bench may use ground-referred V sources "
-                         "and C loads to ground only")
+            self.problem(where, f"the deck holds the element {head}: a bench may use "
+                         + ("ground-referred V sources and C loads to ground only" if not block else
+                            "V and I sources, C loads and kit devices only (BLOCK_STIMULUS)"))
+
+    # ---- R2: what the deck may do to the IP --------------------------------------------------
+
+    def _tran(self, args, line, where):
+        """A transient's maximum step: the given one, else ngspice's own (the smaller of tstep and a
+        fiftieth of the span, traninit.c), at most the bench's own (the caller's tmax; the loop rule's
+        LOOP_TMAX; a block deck's own file's largest). A line with a value this reader can't evaluate
+        (a .control variable) passes only as the bench file's own line, word for word."""
+        bound = self._tran_bound(where)
+        if bound is None:
+            return
+        if _normalise(line) in self._bench_tran_lines():
+            return
+        step = _max_step(args, self.scope)
+        if step is None:
+            self.problem(where, f"{line.strip()}: a transient whose maximum step can't be read here (and not the "
+                         "bench file's own line)")
+        elif step > bound * (1 + 1e-9):
+            self.problem(where, f"{line.strip()}: the maximum step {step:g} s is larger than the bench's own "
+                         f"{bound:g} s")
+
+    def _tran_bound(self, where):
+        if self.tmax is not None:
+            return self.tmax
+        if self.rule == "loop":
+            return LOOP_TMAX
+        own = self._bench_tran_lines()
+        steps = [x for x in (_max_step(l.split()[1:], {}) for l in own) if x is not None]
+        if not steps and not own:
+            self.problem(where, "a transient in a deck with no bench's own maximum step (no bench file "
+                         f"{self.bench} and no tmax given)")
+            return None
+        return max(steps) if steps else 0.0
+
+    def _bench_tran_lines(self):
+        if self._own_tran is None:
+            self._own_tran = set()
+            if self.bench is not None and Path(self.bench).is_file():
+                for _, l in _logical_lines(Path(self.bench).read_text(), skip_title=True):
+                    if l.split()[0].lower() in (".tran", "tran"):
+                        self._own_tran.add(_normalise(l))
+        return self._own_tran
+
+    def _alter(self, line, where):
+        """alter: only a bench source's value (not a supply's), never a device or block of the IP."""
+        toks = line.split()
+        target = toks[1] if len(toks) > 1 else ""
+        name = re.sub(r"^@([^\[]+)\[.*$", r"\1", target).lower()
+        sources = {h.lower(): t for _, h, t in self.all_sources}
+        if name not in sources:
+            self.problem(where, f"alter {target}: only a bench source of the deck may be altered")
+        elif name in self.supply_sources:
+            self.problem(where, f"alter {target}: a supply stays at the corner's vdd")
+
+    def _alterparam(self, line, where):
+        m = re.match(r"\s*alterparam\s+([A-Za-z_]\w*)\s*=", line, re.I)
+        if not m or m[1].lower() not in self.deck_params:
+            self.problem(where, f"{line.strip()}: alterparam changes only a .param of the deck itself")
+
+    def _check_supplies(self):
+        """Every source on a supply (a net on a vdd or vss port of a deck instance, or named vdd/vss) is
+        exactly DC: the corner's vdd (the header's) on vdd, 0 on vss."""
+        vdd = self.scope.get("vdd")
+        on = {}
+        for head, sub, nodes, _ in self.bench_instances:
+            for net, port in zip(nodes, sub.ports):
+                if port in SUPPLY_PORTS:
+                    on.setdefault(net, set()).add(port)
+        for net in SUPPLY_PORTS:
+            on.setdefault(net, set()).add(net)
+        self.supply_sources = set()
+        for where, head, toks in self.all_sources:
+            if head[0].lower() != "v":
+                continue            # a block deck's current source (a bias or a kick) is its stimulus
+            nets = [n.lower() for n in toks[1:3]]
+            ports = set().union(*(on.get(n, set()) for n in nets if n not in GROUND))
+            if not ports:
+                continue
+            self.supply_sources.add(head.lower())
+            want = vdd if "vdd" in ports else 0.0
+            if not isinstance(want, float):
+                self.problem(where, f"{head}: a supply source, and the header gives no corner vdd to hold it to")
+                continue
+            value = toks[4] if len(toks) == 5 and toks[3].lower() == "dc" else toks[3] if len(toks) == 4 else None
+            try:
+                number = _evaluate(value, self.scope) if value is not None else None
+            except _Unknown:
+                number = None
+            grounded = [n for n in nets if n in GROUND]
+            if head[0].lower() != "v" or not grounded or not isinstance(want, float) or number is None \
+                    or abs(number - want) > 1e-9 * max(1.0, abs(want)) or nets[1] not in GROUND:
+                self.problem(where, f"{head}: a supply source is exactly 'V{head[1:]} net 0 [dc] value' at "
+                             f"{'the corner vdd ' + format(want, 'g') + ' V' if 'vdd' in ports else '0 V'}, DC "
+                             f"(given: {' '.join(toks[3:])})")
+
+    def _check_logic_pins(self):
+        """The loop deck: the logic's pins on the top's pins of the same name, and the bench's sources on
+        the reference, the logic's reset and the supplies only; the bench's loads on the top's outputs."""
+        tops = [(h, s, n) for h, s, n, _ in self.bench_instances if s.name.lower() == self.top]
+        logics = [(h, s, n) for h, s, n, _ in self.bench_instances if s.role == "logic"]
+        if len(tops) != 1 or len(logics) != 1:
+            self.problem("deck", f"the loop deck instantiates the top {len(tops)} times and the logic "
+                         f"{len(logics)} times, not once each")
+            return
+        (th, ts, tn), (lh, ls, ln) = tops[0], logics[0]
+        top_net = dict(zip(ts.ports, tn))
+        logic_net = dict(zip(ls.ports, ln))
+        for port, net in logic_net.items():
+            if port in top_net and top_net[port] != net:
+                self.problem("deck", f"{lh}'s pin {port} is on {net}, not on {th}'s pin {port} ({top_net[port]})")
+        allowed = {top_net.get(p) for p in LOOP_TOP_SOURCES} | {logic_net.get(p) for p in LOOP_LOGIC_SOURCES}
+        for where, head, net in self.bench_sources:
+            if net not in allowed:
+                self.problem(where, f"{head} drives {net}: the loop bench's sources are on the top's "
+                             f"{', '.join(LOOP_TOP_SOURCES)} and the logic's {', '.join(LOOP_LOGIC_SOURCES)} only")
+        outputs = {top_net.get(p) for p in LOOP_LOADS}
+        for where, head, net in self.load_nets:
+            if net not in outputs:
+                self.problem(where, f"{head} loads {net}: the loop bench's loads are on the top's "
+                             f"{', '.join(LOOP_LOADS)} only")
+
+    def _check_cosims(self):
+        """Every d_cosim: simulation="ivlng" and its first sim_args item a .param naming, from the run
+        folder, the project's build of the logic (build/cosim/dilaro_ctrl.vvp) built from rtl/ (its
+        :file_names are the Icarus top and every rtl/*.sv, no other, and it is newer than each)."""
+        for sub, where, line in self.cosims:
+            m = re.search(r"\bsimulation\s*=\s*(\S+)", line, re.I)
+            if not m or m[1].strip("\"'").lower() != "ivlng":
+                self.problem(where, f"{sub.name}: the d_cosim's simulation is {m[1] if m else 'not given'}, not "
+                             "\"ivlng\" (Icarus, from the project's build)")
+            m = re.search(r"\bsim_args\s*=\s*\[\s*\{?\s*([A-Za-z_]\w*)", line, re.I)
+            if not m:
+                self.problem(where, f"{sub.name}: the d_cosim's sim_args do not start with a .param naming the .vvp")
+                continue
+            defs = self.param_values.get(m[1].lower(), [])
+            if not defs:
+                self.problem(where, f"{sub.name}: the d_cosim's .vvp parameter {m[1]} is not defined")
+            for pwhere, value in defs:
+                self._vvp(pwhere, value.strip("\"'"))
+
+    def _vvp(self, where, value):
+        ROOT = self.project_root
+        path = Path(value)
+        if not path.is_absolute():
+            path = (self.folder or Path(".")) / path
+        want = ROOT / "build" / "cosim" / "dilaro_ctrl.vvp"
+        if not path.exists() or path.resolve() != want.resolve():
+            self.problem(where, f"the d_cosim's .vvp {value} is not the project's build {want}")
+            return
+        try:
+            text = want.read_bytes().decode("latin-1")
+        except OSError as error:
+            self.problem(where, f"can't read {want}: {error}")
+            return
+        m = re.search(r"(?m)^:file_names (\d+);\n((?:\s+\".*\";\n)*)", text)
+        names = set(re.findall(r'"(.*)"', m[2])) - {"N/A", "<interactive>", "-"} if m else set()
+        sources = {f"rtl/{p.name}" for p in (ROOT / "rtl").glob("*.sv")} | {COSIM_TOP}
+        if names != sources:
+            self.problem(where, f"{want} is not built from rtl/ alone: its sources "
+                         f"{', '.join(sorted(names)) or 'are not listed'}, not {', '.join(sorted(sources))}")
+            return
+        stale = [s for s in sorted(sources) if (ROOT / s).stat().st_mtime > want.stat().st_mtime]
+        if stale:
+            self.problem(where, f"{want} is older than {', '.join(stale)}: make build")
 
     def _check_bench_drives(self):
         """A bench source drives only the IP's supplies and its inputs: a net that the top's vdd or vss
@@ -1075,9 +1449,15 @@ class _Reader:
             if area <= 0 or perimeter <= 0:
                 self.problem(where, f"{sub.name}: the drains and sources on {net} carry no junction "
                              f"{'area' if area <= 0 else 'perimeter'} over all their devices")
+        for net, total in body.extracted.items():
+            if total > EXTRACTED_NET_MAX * (1 + 1e-9):
+                self.problem(sub.where, f"{sub.name}: the extracted wiring on {net} totals {total * 1e12:.4g} pF, "
+                             f"over {EXTRACTED_NET_MAX * 1e12:g} pF a net")
         if sub.role == "coil" and body.coil is not None:
             self._coil_quality(sub, body.coil)
-        return {port: body.wires.get(port, 0.0) for port in sub.ports}
+        out = {port: body.wires.get(port, 0.0) for port in sub.ports}
+        out[GATE_KEY], out[JUNCTION_KEY] = body.gate, body.junction
+        return out
 
     def _check_elements(self, sub, scope):
         models, elements = {}, []
@@ -1094,6 +1474,8 @@ class _Reader:
                     self.problem(where, f"{sub.name}: a .model that is not an adc_bridge, dac_bridge or d_cosim")
                 else:
                     models[toks[1].lower()] = toks[2].split("(")[0].lower()
+                    if models[toks[1].lower()] == "d_cosim":
+                        self.cosims.append((sub, where, line))
             elif word.startswith("."):
                 self.problem(where, f"{sub.name} holds a {line.split()[0]} card")
             else:
@@ -1175,7 +1557,10 @@ class _Reader:
         if toks[1].lower() == toks[2].lower():
             self.problem(where, f"{sub.name}: extracted {head} has both ends on {toks[1]}")
             return
-        self._bounded(toks[3], scope, where, f"{sub.name}: extracted wiring {head}", EXTRACTED_MAX)
+        c = self._bounded(toks[3], scope, where, f"{sub.name}: extracted wiring {head}", EXTRACTED_MAX)
+        if c is not None:
+            for net in (toks[1].lower(), toks[2].lower()):
+                self._bodies[-1].extracted[net] = self._bodies[-1].extracted.get(net, 0.0) + c
 
     def _coil_element(self, sub, scope, where, toks, elements):
         head = toks[0]
@@ -1295,7 +1680,11 @@ class _Reader:
                 self._coil_placement(sub, where, toks[0], [n.lower() for n in nodes], elements, usage)
             totals = self.elaborate(child, keys, scope, where) or {}
             body = self._bodies[-1]
+            body.gate += totals.get(GATE_KEY, 0.0)
+            body.junction += totals.get(JUNCTION_KEY, 0.0)
             for port, total in totals.items():
+                if port in (GATE_KEY, JUNCTION_KEY):
+                    continue
                 net = nodes[child.ports.index(port)].lower()
                 body.wires[net] = body.wires.get(net, 0.0) + total
         elif lm.startswith("dilaro_"):
@@ -1335,12 +1724,31 @@ class _Reader:
         if mult > dev.m_max:
             self.problem(where, f"{name}: multiplier {mult:g} > {dev.m_max}")
         missing = [k for k in ("w", "l") if k not in values]
+        bench = sub.name == BENCH_DEVICES
+        if dev.kind == "mos" and bench:
+            # a block deck's own kit device (a stand-in driver or load, not the IP) may leave its
+            # junctions to the kit's default 0
+            for key in ("ad", "as", "pd", "ps"):
+                values.setdefault(key, 0.0)
         if dev.kind == "mos":
             missing += [k for k in ("ad", "as", "pd", "ps") if k not in values]
         if missing:
             self.problem(where, f"{name} gives no {', '.join(missing)}")
             return
         w, l = values["w"], values["l"]
+        for key, (low, high) in LAYOUT_PARAMS.items():
+            if key in values and not low <= values[key] <= high:
+                self.problem(where, f"{name}: {key} = {values[key]:g} outside {low:g}..{high:g}")
+        if dev.kind in ("mos", "var"):
+            self._bodies[-1].gate += w * l * mult
+        if dev.kind == "mos":
+            self._bodies[-1].junction += (values["ad"] + values["as"]) * mult
+            # (a drawn block's extraction gives a dummy's merged well diffusion to one device: its
+            # whole junction area counts in the deck's total)
+            for key in ("ad", "as") if sub.name.lower() not in DRAWN else ():
+                if values[key] > MAX_DIFF * w:
+                    self.problem(where, f"{name}: {key} = {values[key]:g} um^2, over {MAX_DIFF:g} um x w "
+                                 f"({MAX_DIFF * w:g}): a junction larger than any drawn diffusion")
         if not dev.l[0] <= l <= dev.l[1]:
             self.problem(where, f"{name}: l = {l:g} um outside {dev.l[0]:g}..{dev.l[1]:g}")
         if dev.kind == "mos":
@@ -1353,7 +1761,7 @@ class _Reader:
                 if values[key] < 0:
                     self.problem(where, f"{name}: {key} = {values[key]:g} is negative")
             finger = w / nf
-            if sub.name.lower() not in DRAWN:
+            if sub.name.lower() not in DRAWN and not bench:
                 # a schematic states each device's own junctions
                 for key in ("ad", "as"):
                     if values[key] < MIN_DIFF * finger:
@@ -1427,7 +1835,22 @@ class _Reader:
             else:
                 self.problems.append(f"the top {self.top} is not defined")
         for sub, keys, where in self.roots:
-            self.elaborate(sub, keys, self.scope, where)
+            totals = self.elaborate(sub, keys, self.scope, where) or {}
+            self.areas["gate"] += totals.get(GATE_KEY, 0.0)
+            self.areas["junction"] += totals.get(JUNCTION_KEY, 0.0)
+        if self._deck_devices:
+            deck = _Sub(BENCH_DEVICES, [], {}, "deck", "block")
+            body = _Body()
+            self._bodies.append(body)
+            for where, toks, nodes, lm, keys in self._deck_devices:
+                self._device(deck, self.scope, where, toks[0], nodes, lm, keys)
+            self._bodies.pop()
+            self.areas["gate"] += body.gate
+            self.areas["junction"] += body.junction
+        for key, limit in (("gate", TOTAL_GATE_MAX), ("junction", TOTAL_JUNCTION_MAX)):
+            if self.areas[key] > limit:
+                self.problems.append(f"the deck's kit devices total {self.areas[key]:.6g} um^2 of {key} area, "
+                                     f"over {limit:g} um^2")
         for lname, sub in self.subs.items():
             if lname not in self.reached:
                 self.elaborate(sub, {}, self.scope, f"{sub.where} (not instantiated: checked with its defaults)")
@@ -1459,24 +1882,99 @@ def check(text, top=None, logic=LOGIC, root=None):
     return sorted(s.name for s in reader.subs.values())
 
 
-def check_deck(deck, folder, top="dilaro_pll", logic=LOGIC, root=None, project_root=None):
+def check_deck(deck, folder, top="dilaro_pll", logic=LOGIC, root=None, project_root=None, rule=None, tmax=None,
+               bench=None):
     """Raise NetlistError unless the deck and everything it includes obey the rule; return a Report.
 
     deck: the deck's text as the bench writes it ($ROOT stands for the project's root, as
-    dilaro.spice.run replaces it); folder: the prepared run folder that it will run in (relative
-    includes are resolved from the including file's folder, the deck's from the run folder, as
-    ngspice does). The deck must instantiate `top`.
+    dilaro.spice.run replaces it); folder: the prepared run folder that it will run in (a relative
+    include is looked for in the run folder first, then in the including file's folder, as ngspice 45
+    does; the folder's .spiceinit, which ngspice reads before the deck, must be dilaro.spice's own).
+    rule: "loop" (the deck instantiates `top` and the logic's boundary, with the loop bench's own
+    sources, loads, commands and maximum step) or "block" (a block deck: the IP's blocks under the
+    same subcircuit rule, with the ideal stimulus of the block benches at deck level); None chooses by
+    the deck's content: the loop rule when the deck instantiates the logic's boundary, else the block
+    rule. tmax: the bench's own largest maximum step (s), else LOOP_TMAX (loop) or the bench file's own
+    (block). bench: the block deck's bench file (benches/blocks/NAME.sp), whose .tran lines bound the
+    deck's.
     """
     if project_root is None:
         from dilaro.spice import ROOT as project_root
+    from dilaro.spice import SPICEINIT
     text = deck.replace("$ROOT", str(project_root))
     reader = _Reader(top, logic, root)
     reader.folder = Path(folder)
+    reader.is_deck = True
+    reader.project_root = Path(project_root)
+    reader.tmax = tmax
+    reader.bench = bench
     reader.read_text(text, "deck", "deck", Path(folder))
+    if rule is None:
+        rule = "loop" if any(_deck_master(line) in reader.logic for _, line, kind in reader.top_lines
+                             if kind == "deck") else "block"
+    if rule not in ("loop", "block"):
+        raise ValueError(f"rule {rule!r}: loop or block")
+    reader.rule = rule
+    if rule == "block":
+        reader.top = None
+    init = Path(folder) / ".spiceinit"
+    try:
+        lines = [l.strip() for l in init.read_text().splitlines() if l.strip()]
+    except OSError as error:
+        reader.problems.append(f"the run folder's .spiceinit, which ngspice reads first, can't be read: {error}")
+    else:
+        if lines != [l for l in SPICEINIT.splitlines() if l]:
+            reader.problems.append(f"{init} is not dilaro.spice's own ({'; '.join(lines)})")
     if not reader.headers:
         reader.problems.append(f"the deck does not include the run folder's {HEADER} ({Path(folder) / HEADER})")
     reader.finish(roots_from_top=False)
-    if top is not None and not any(sub.name.lower() == top.lower() for sub, _, _ in reader.roots):
+    if rule == "loop" and top is not None and not any(sub.name.lower() == top.lower() for sub, _, _ in reader.roots):
         reader.problems.append(f"the deck does not instantiate the top {top}")
     reader.raise_problems()
-    return Report(files=tuple(reader.files), subcircuits=tuple(sorted(s.name for s in reader.subs.values())))
+    return Report(files=tuple(reader.files), subcircuits=tuple(sorted(s.name for s in reader.subs.values())),
+                  rule=rule, areas=dict(reader.areas))
+
+
+def _deck_master(line):
+    """The master of a deck-level X line (lower case), else ''."""
+    if not line[:1].lower() == "x":
+        return ""
+    try:
+        positional = _keyvals(_tokens(line)[1:])[0]
+    except NetlistError:
+        return ""
+    return positional[-1].lower() if positional else ""
+
+
+def main(argv=None):
+    """python3 -m dilaro.netcheck [--root TREE] DIR...: check every deck NAME.sp under each DIR in its own run
+    folder, as dilaro.spice.run checks it before ngspice starts (TREE: the project tree that wrote
+    them, for $ROOT, the logic's build and benches/blocks/NAME.sp; default this one). Prints one line a
+    deck and the time it took; exits 1 when any deck is refused."""
+    import argparse
+    import time
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("dirs", nargs="+")
+    parser.add_argument("--root", default=None)
+    args = parser.parse_args(argv)
+    tree = Path(args.root).resolve() if args.root else Path(__file__).resolve().parent.parent
+    decks = sorted(p for d in args.dirs for p in Path(d).rglob("*.sp") if (p.parent / HEADER).exists())
+    if not decks:
+        print("no decks found (NAME.sp beside a header.spice)")
+        return 1
+    bad = 0
+    for path in decks:
+        t0 = time.process_time()
+        try:
+            report = check_deck(path.read_text(), path.parent, project_root=tree,
+                                bench=tree / "benches" / "blocks" / f"{path.stem}.sp")
+            print(f"pass {report.rule:5s} {time.process_time() - t0:6.3f} s  {path}")
+        except NetlistError as error:
+            bad += 1
+            print(f"REFUSED {time.process_time() - t0:6.3f} s  {path}: {error}")
+    print(f"{len(decks) - bad} of {len(decks)} decks pass")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

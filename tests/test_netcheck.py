@@ -166,8 +166,8 @@ def test_parameters_that_shadow_the_kits_are_refused():
 
 
 def test_multiplier_or_undeclared_parameter_on_a_block_is_refused():
-    refused(edit("X1 vdd vss a m dilaro_inv", "X1 vdd vss a m dilaro_inv m=4"), "multiplier")
-    refused(edit("X1 vdd vss a m dilaro_inv", "X1 vdd vss a m dilaro_inv w=3"), "declares no parameter w")
+    refused(edit("X1 vdd vss ref m dilaro_inv", "X1 vdd vss ref m dilaro_inv m=4"), "multiplier")
+    refused(edit("X1 vdd vss ref m dilaro_inv", "X1 vdd vss ref m dilaro_inv w=3"), "declares no parameter w")
 
 
 # ---- refusals: ideal elements outside the coil --------------------------------------------------
@@ -217,7 +217,7 @@ def test_lines_outside_every_subcircuit_are_refused():
 # ---- refusals: structure ---------------------------------------------------------------------
 
 def test_instance_of_an_undefined_block_is_refused():
-    refused(edit("X2 vdd vss m y dilaro_inv", "X2 vdd vss m y dilaro_nand"), "not defined")
+    refused(edit("X2 vdd vss m outp dilaro_inv", "X2 vdd vss m outp dilaro_nand"), "not defined")
     refused(CLEAN, "top dilaro_pll is not defined", top="dilaro_pll")
 
 
@@ -236,12 +236,12 @@ def test_a_block_that_instantiates_itself_is_refused():
 
 
 def test_a_blocks_vss_on_a_signal_net_is_refused():
-    refused(edit("X1 vdd vss a m dilaro_inv", "X1 vdd a a m dilaro_inv"), "vss")
+    refused(edit("X1 vdd vss ref m dilaro_inv", "X1 vdd ref ref m dilaro_inv"), "vss")
 
 
 def test_a_hierarchical_node_name_is_refused():
     # found while writing the rule: a node named x1.m inside dilaro_top flattens onto the inside of X1
-    refused(after("X2 vdd vss m y dilaro_inv", "Cw_tap x1.y vss 2f"), "hierarchical node")
+    refused(after("X2 vdd vss m outp dilaro_inv", "Cw_tap x1.y vss 2f"), "hierarchical node")
 
 
 def test_the_global_ground_inside_a_block_is_refused():
@@ -318,7 +318,6 @@ Va a 0 pulse(0 {vdd} 1n 30p 30p 3.17n 6.4n)
 Xtop vdd vss a y vc dilaro_top
 xlogic vdd vss a q dilaro_loopctl
 Cloady y 0 50f
-Cq q 0 10f
 .param dilaro_logic_vvp="./logic.vvp" tclk=6.4n
 .options method=trap bypass=0 noopiter
 .ic v(xtop.ta)=1
@@ -336,6 +335,7 @@ wrdata waves.txt v(y)
 def folder(tmp_path):
     (tmp_path / "header.spice").write_text(spice.header_text(spice.corners()["tt"]))
     (tmp_path / "cells.spice").write_text(CLEAN)
+    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
     return tmp_path
 
 
@@ -364,7 +364,8 @@ def test_clean_deck_passes(folder):
     (".options method=trap bypass=0 noopiter", ".options method=trap\n.param MC_MM_SWITCH=1", "shadow"),
     ("run\n", "alter @xtop.x1.xm1[w]=100\nrun\n", "alter"),
     ("run\n", "source other.sp\nrun\n", "source"),
-    ("run\n", "option cshunt=1p\nrun\n", "cshunt"),
+    ("run\n", "option cshunt=1p\nrun\n", "control command option"),
+    ("run\n", "set cshunt=1p\nrun\n", "set cshunt"),
     (".include cells.spice", ".include cells.spice\n.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt", ".lib"),
     (".include cells.spice", ".include cells.spice\n.include nothing_here.sp", "can't read"),
     ("Xtop vdd vss a y vc dilaro_top\n", "", "does not instantiate the top"),
@@ -611,17 +612,19 @@ def test_a_coil_whose_q_comes_from_its_parameter_is_checked_where_it_is_placed()
 
 @pytest.mark.parametrize("line, match", [
     ("Vq q 0 0.9", "Vq forces q, which xlogic's pin q"),           # the logic's output
-    ("Vy y 0 0.9", "Vy forces y, which Xtop's pin y"),             # the top's output
+    ("Vy y 0 0.9", "Vy forces y, which Xtop's pin outp"),             # the top's output
 ])
 def test_a_bench_source_on_a_net_that_the_ip_drives_is_refused(folder, line, match):
     with pytest.raises(NetlistError, match=match):
         check_deck(edit("Cloady y 0 50f", "Cloady y 0 50f\n" + line, DECK), folder, top="dilaro_top")
 
 
-def test_bench_sources_on_inputs_and_supplies_pass(folder):
-    # a (the inverter's and the logic's input), vc (the varactors' control) and the supplies
-    deck = edit("Cloady y 0 50f", "Cloady y 0 50f\nVvc vc 0 0.9", DECK)
-    assert check_deck(deck, folder, top="dilaro_top").subcircuits == tuple(ALL)
+def test_bench_sources_on_the_reference_and_supplies_pass_and_on_another_input_are_refused(folder):
+    # a (the top's ref, the logic's clk) and the supplies pass; vc (the varactors' control, an input
+    # too) is refused: the loop bench drives only the reference, the reset and the supplies
+    assert check_deck(DECK, folder, top="dilaro_top").subcircuits == tuple(ALL)
+    with pytest.raises(NetlistError, match="Vvc drives vc: the loop bench's sources are on the top's vdd, vss, ref"):
+        check_deck(edit("Cloady y 0 50f", "Cloady y 0 50f\nVvc vc 0 0.9", DECK), folder, top="dilaro_top")
 
 
 @pytest.mark.parametrize("source, match", [
@@ -706,10 +709,15 @@ def test_options_that_loosen_the_solver_are_refused(folder, options, match):
 
 
 @pytest.mark.parametrize("command, match", [
-    ("option reltol=1e-2", "reltol=1e-2 loosens"),
+    ("option reltol=1e-4", "control command option is not among those a loop bench may use"),
     ("set reltol=1e-2", "reltol=1e-2 loosens"),
     ("set bypass=1", "bypass=1 loosens"),
-    ("set gmin=1e-9", "set gmin"),
+    ("set gmin=1e-9", "gmin=1e-9 loosens"),
+    ("set gshunt=1e-9", "set gshunt"),
+    ("set minbreak=1e-9", "set minbreak"),
+    ("set oldlimit", "set oldlimit"),
+    ("set interp", "set interp"),
+    ("set numdgt=3", "set numdgt"),
 ])
 def test_options_that_loosen_the_solver_in_the_control_block_are_refused(folder, command, match):
     with pytest.raises(NetlistError, match=match):
@@ -727,4 +735,4 @@ def test_options_that_tighten_the_solver_pass(folder):
     assert check_deck(deck, folder, top="dilaro_top").subcircuits == tuple(ALL)
     with pytest.raises(NetlistError, match="reltol=1.1e-3 loosens"):
         check_deck(edit("reltol=1e-3", "reltol=1.1e-3", deck), folder, top="dilaro_top")
-    assert check_deck(edit("run\n", "option reltol=1e-4\nrun\n", DECK), folder, top="dilaro_top")
+    assert check_deck(edit("run\n", "set reltol=1e-4\nrun\n", DECK), folder, top="dilaro_top")

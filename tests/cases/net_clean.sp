@@ -38,9 +38,9 @@ Coxa a   sa  30f
 Rsa  sa  vss 50
 .ends dilaro_coil
 
-.subckt dilaro_top vdd vss a y vc
-X1 vdd vss a m dilaro_inv
-X2 vdd vss m y dilaro_inv
+.subckt dilaro_top vdd vss ref outp vc
+X1 vdd vss ref m dilaro_inv
+X2 vdd vss m outp dilaro_inv
 Xvco vdd vss vc ta tb dilaro_vco
 Xcoil ta tb ct vss dilaro_coil
 XR1 m q vss sky130_fd_pr__res_high_po w=1.41 l=3.06
