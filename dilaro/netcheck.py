@@ -191,8 +191,9 @@ BLOCK_CONTROL = ("set", "unset", "run", "tran", "op", "dc", "ac", "noise", "meas
                  "while", "repeat", "dowhile", "foreach", "break", "continue", "alter", "alterparam", "reset",
                  "option", "options", "quit", "exit", "rusage", "linearize", "fft", "display")
 CONTROL = BLOCK_CONTROL
-# a block deck's own cards beyond the loop deck's (.csparam hands a value to .control)
-BLOCK_CARDS = (".csparam",)
+# a block deck's own cards beyond the loop deck's (.csparam hands a value to .control; the small-signal
+# and sweep analyses)
+BLOCK_CARDS = (".csparam", ".ac", ".dc", ".noise")
 # the loop bench's transient: its maximum step (benches/loop.py's TMAX_PS; a test compares them), its
 # sources (the top's supplies and reference, the logic's reset and supplies) and loads (the output buffer)
 LOOP_TMAX = 8e-12
@@ -289,8 +290,8 @@ def _strip_comment(line, control):
     of tests/test_netcheck.py): the whole line when its first non-blank character is *, # or $; from
     a ';' or a '//' anywhere; from a '$' after a blank, a tab or a comma (in the netlist), or from a
     '$' between a blank and a blank or the line's end (in a .control block, where $name and $&name
-    are substitutions). Returns (text, garbled): garbled when a cut falls inside a quoted string,
-    where this reader can't tell what ngspice keeps."""
+    are substitutions, and a quoted string keeps its ';' and '$'). Returns (text, garbled): garbled
+    when a netlist line's cut falls inside a quoted string (ngspice stops on such a .param)."""
     stripped = line.lstrip()
     if stripped[:1] in ("*", "#", "$"):
         return "", False
@@ -300,7 +301,7 @@ def _strip_comment(line, control):
         prev = line[i - 1:i] if i else ""
         cut = ch == ";" or (ch == "/" and nxt == "/") or (
             ch == "$" and prev in (" ", "\t", ",") and (not control or nxt in ("", " ", "\t")))
-        if cut:
+        if cut and not (control and quote):
             return line[:i], quote is not None
         if quote:
             if ch == quote:
@@ -621,7 +622,7 @@ class _Reader:
         self.deck_params = set()    # the deck's own .param names (alterparam may change only these)
         self.cosims = []            # (subcircuit, where, .model line) of every d_cosim model
         self._deck_devices = []     # a block deck's own kit devices (where, toks, nodes, device, keys)
-        self._extra_ok = set()
+        self.meters = []            # a block deck's current meters (where, head, output nets)
         self._own_tran = None
         self.all_sources, self.load_nets, self.supply_sources = [], [], set()
         self.bench_sources, self.bench_instances, self.bench_loads = [], [], {}
@@ -875,6 +876,7 @@ class _Reader:
                 if len(found) != 1:
                     self.problem(self.headers[0], f"the header sets {'.temp' if name == 'temp' else '.param vdd'} "
                                  f"{len(found)} times, not once")
+        self._check_supplies()      # (before the control block: alter may not move a supply)
         allowed = LOOP_CONTROL if self.rule == "loop" else BLOCK_CONTROL
         for where, line in self.control:
             command = line.split()[0].lower()
@@ -894,8 +896,7 @@ class _Reader:
                 self._alterparam(line, where)
         if self.rule == "loop":
             self._check_bench_drives()
-        self._check_supplies()
-        self._check_cosims()
+        self._check_meters()
         if self.rule == "loop" and self.is_deck:
             self._check_logic_pins()
 
@@ -1119,12 +1120,33 @@ class _Reader:
                                  "logic drives the IP's pins")
             self.bench_instances.append((head, sub, [n.lower() for n in nodes], where))
             self.roots.append((sub, keys, where))
-        elif block and head.lower() in self._extra_ok:
-            pass
+        elif block and kind in "rl":
+            # a block bench's sense or hold element ('Rname n1 n2 value [noisy=0]', 'Lname n1 n2 value'),
+            # between two nets of the deck, never inside an instance
+            if len(toks) < 4 or any(not re.fullmatch(r"noisy=0", t, re.I) for t in toks[4:]) or kind == "l" and len(toks) != 4:
+                self.problem(where, f"{head}: a bench {'resistor' if kind == 'r' else 'inductor'} is "
+                             f"'{head} n1 n2 value'{' [noisy=0]' if kind == 'r' else ''}")
+            else:
+                try:
+                    value = _evaluate(toks[3], self.scope)
+                except _Unknown as error:
+                    self.problem(where, f"{head}: {error}")
+                    return
+                if not value > 0:
+                    self.problem(where, f"{head} = {value:g}: not positive")
+                self.all_sources.append((where, head, toks))
+        elif block and kind == "h":
+            # a current meter: 'Hname out+ out- Vsource gain', its output on meter nets only (checked
+            # in _check_meters: no instance, device, source or load of the deck touches them)
+            if len(toks) != 5 or toks[3].lower() not in {h.lower() for _, h, _ in self.all_sources if h[0].lower() == "v"}:
+                self.problem(where, f"{head}: a bench current meter is 'Hname out+ out- Vsource gain' on a V source "
+                             "given before it")
+            else:
+                self.meters.append((where, head, [n.lower() for n in toks[1:3]]))
         else:
             self.problem(where, f"the deck holds the element {head}: a bench may use "
                          + ("ground-referred V sources and C loads to ground only" if not block else
-                            "V and I sources, C loads and kit devices only (BLOCK_STIMULUS)"))
+                            "V and I sources, C loads, sense R and L, current meters H and kit devices only"))
 
     # ---- R2: what the deck may do to the IP --------------------------------------------------
 
@@ -1175,7 +1197,7 @@ class _Reader:
         name = re.sub(r"^@([^\[]+)\[.*$", r"\1", target).lower()
         sources = {h.lower(): t for _, h, t in self.all_sources}
         if name not in sources:
-            self.problem(where, f"alter {target}: only a bench source of the deck may be altered")
+            self.problem(where, f"alter {target}: only a bench source or sense element of the deck may be altered")
         elif name in self.supply_sources:
             self.problem(where, f"alter {target}: a supply stays at the corner's vdd")
 
@@ -1219,6 +1241,27 @@ class _Reader:
                 self.problem(where, f"{head}: a supply source is exactly 'V{head[1:]} net 0 [dc] value' at "
                              f"{'the corner vdd ' + format(want, 'g') + ' V' if 'vdd' in ports else '0 V'}, DC "
                              f"(given: {' '.join(toks[3:])})")
+
+    def _check_meters(self):
+        """A block deck's current meters drive nothing but themselves: their output nets touch no instance,
+        device, source, resistor, inductor or load of the deck (ground aside)."""
+        used = {}
+        for head, sub, nodes, _ in self.bench_instances:
+            for n in nodes:
+                used.setdefault(n, head)
+        for where, toks, nodes, lm, keys in self._deck_devices:
+            for n in nodes:
+                used.setdefault(n.lower(), toks[0])
+        for where, head, toks in self.all_sources:
+            for n in toks[1:3]:
+                used.setdefault(n.lower(), head)
+        for where, head, net in self.load_nets:
+            used.setdefault(net, head)
+        for where, head, nets in self.meters:
+            for net in nets:
+                if net not in GROUND and net in used:
+                    self.problem(where, f"{head}'s output {net} is on {used[net]}: a current meter's output "
+                                 "drives nothing of the deck")
 
     def _check_logic_pins(self):
         """The loop deck: the logic's pins on the top's pins of the same name, and the bench's sources on
@@ -1847,6 +1890,8 @@ class _Reader:
             self._bodies.pop()
             self.areas["gate"] += body.gate
             self.areas["junction"] += body.junction
+        if self.is_deck:
+            self._check_cosims()    # (the logic's .model cards are read as its body is checked)
         for key, limit in (("gate", TOTAL_GATE_MAX), ("junction", TOTAL_JUNCTION_MAX)):
             if self.areas[key] > limit:
                 self.problems.append(f"the deck's kit devices total {self.areas[key]:.6g} um^2 of {key} area, "
@@ -1893,8 +1938,8 @@ def check_deck(deck, folder, top="dilaro_pll", logic=LOGIC, root=None, project_r
     rule: "loop" (the deck instantiates `top` and the logic's boundary, with the loop bench's own
     sources, loads, commands and maximum step) or "block" (a block deck: the IP's blocks under the
     same subcircuit rule, with the ideal stimulus of the block benches at deck level); None chooses by
-    the deck's content: the loop rule when the deck instantiates the logic's boundary, else the block
-    rule. tmax: the bench's own largest maximum step (s), else LOOP_TMAX (loop) or the bench file's own
+    the deck's content: the loop rule when the deck instantiates both the top and the logic's
+    boundary, else the block rule (a block, the analog top with its pins scripted, or the logic alone). tmax: the bench's own largest maximum step (s), else LOOP_TMAX (loop) or the bench file's own
     (block). bench: the block deck's bench file (benches/blocks/NAME.sp), whose .tran lines bound the
     deck's.
     """
@@ -1910,8 +1955,8 @@ def check_deck(deck, folder, top="dilaro_pll", logic=LOGIC, root=None, project_r
     reader.bench = bench
     reader.read_text(text, "deck", "deck", Path(folder))
     if rule is None:
-        rule = "loop" if any(_deck_master(line) in reader.logic for _, line, kind in reader.top_lines
-                             if kind == "deck") else "block"
+        masters = {_deck_master(line) for _, line, kind in reader.top_lines if kind == "deck"}
+        rule = "loop" if top is not None and top.lower() in masters and masters & reader.logic else "block"
     if rule not in ("loop", "block"):
         raise ValueError(f"rule {rule!r}: loop or block")
     reader.rule = rule

@@ -109,15 +109,15 @@ def prepare(folder, corner=None):
     return folder
 
 
-def run(deck, folder, name="deck", tolerate=None, rule=None, tmax=None):
+def run(deck, folder, name="deck", tolerate=None, rule=None, tmax=None, bench=None):
     """Run one deck (text) in a prepared folder; return ngspice's output. Any error raises SimError.
 
     Before ngspice starts, the deck is read as ngspice reads it, with everything it includes and the
     folder's .spiceinit, and refused unless it obeys the netlist rule (dilaro.netcheck.check_deck:
     NetlistError, and ngspice is not started): no deck runs unchecked. rule: "loop" or "block", else
-    chosen by the deck's content (the loop rule when it instantiates the logic's boundary); tmax: the
+    chosen by the deck's content (the loop rule when it instantiates the top and the logic's boundary); tmax: the
     bench's own largest transient maximum step (s), else the loop rule's LOOP_TMAX or, for a block
-    deck, the .tran lines of its bench file benches/blocks/NAME.sp.
+    deck, the .tran lines of its bench file (bench, else benches/blocks/NAME.sp).
 
     No time-out: a run is bounded by what it simulates (a count of steps), and under signoff by the
     bench's own minutes; a guard by seconds would fail a run because the machine is busy.
@@ -125,7 +125,8 @@ def run(deck, folder, name="deck", tolerate=None, rule=None, tmax=None):
     matches does not void the run (each such line only; the caller checks the result); none by default."""
     from dilaro import netcheck
     folder = Path(folder)
-    netcheck.check_deck(deck, folder, rule=rule, tmax=tmax, bench=ROOT / "benches" / "blocks" / f"{name}.sp")
+    netcheck.check_deck(deck, folder, rule=rule, tmax=tmax,
+                        bench=Path(bench) if bench else ROOT / "benches" / "blocks" / f"{name}.sp")
     text = deck.replace("$ROOT", str(ROOT))
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -175,7 +176,7 @@ def main(argv=None):
     deck = Path(args.deck)
     folder = Path(args.out or ROOT / "build" / "runs" / f"{deck.stem}-{name}")
     prepare(folder, corner)
-    out = run(deck.read_text(), folder, deck.stem)
+    out = run(deck.read_text(), folder, deck.stem, bench=deck)
     for key, value in values(out).items():
         print(f"{key} = {value:.6g}")
 

@@ -62,6 +62,7 @@ def test_the_loop_benchs_own_deck_passes(tmp_path, monkeypatch):
     spec.loader.exec_module(bench)
     corner = spice.corners()["slow"]
     spice.prepare(tmp_path, corner)
+    bench.link_logic(tmp_path)
     report = check_deck(bench.deck("slow", corner, 7), tmp_path)
     read = "\n".join(report.files)
     for part in ("header.spice", "cells.spice", "dilaro_pll.sp", "ctrl.inc", "ctrl_paths.spice",
@@ -336,6 +337,7 @@ def folder(tmp_path):
     (tmp_path / "header.spice").write_text(spice.header_text(spice.corners()["tt"]))
     (tmp_path / "cells.spice").write_text(CLEAN)
     (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
+    (tmp_path / "logic.vvp").symlink_to(ROOT / "build" / "cosim" / "dilaro_ctrl.vvp")   # make build's
     return tmp_path
 
 
@@ -372,7 +374,7 @@ def test_clean_deck_passes(folder):
 ])
 def test_deck_refusals(folder, old, new, match):
     with pytest.raises(NetlistError, match=match):
-        check_deck(edit(old, new, DECK), folder, top="dilaro_top")
+        check_deck(edit(old, new, DECK), folder, top="dilaro_top", rule="loop")
 
 
 def test_a_kit_model_file_included_by_a_project_file_is_refused(folder):
@@ -736,3 +738,451 @@ def test_options_that_tighten_the_solver_pass(folder):
     with pytest.raises(NetlistError, match="reltol=1.1e-3 loosens"):
         check_deck(edit("reltol=1e-3", "reltol=1.1e-3", deck), folder, top="dilaro_top")
     assert check_deck(edit("run\n", "set reltol=1e-4\nrun\n", DECK), folder, top="dilaro_top")
+
+
+# ---- the project's issue 19: every deck that runs is checked, read as ngspice 45 reads it (R1) ----------
+# ngspice's reading rules, each against ngspice itself on a small case of tests/cases/ngspice_reading
+# (no kit: each run takes a fraction of a second)
+
+import shutil
+import subprocess
+
+READING = CASES / "ngspice_reading"
+
+
+def ngspice_current(deck, cwd):
+    """-i(v1) (A) as ngspice prints it for a small case run in cwd; a missing ngspice or a failed run fails."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    out = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, capture_output=True, text=True).stdout
+    found = re.findall(r"i\(v1\)\s*=\s*(\S+)", out)
+    assert found, out[-2000:]
+    return -float(found[-1])
+
+
+def read_resistors(path, folder=None):
+    """The resistors (ohm) as dilaro.netcheck's reader sees the case: its R lines, includes followed
+    (run folder first), after .end too; a line with more than a value is returned as None."""
+    reader = netcheck._Reader(None, netcheck.LOGIC, None)
+    reader.folder = Path(folder) if folder else None
+    reader.read_text(Path(path).read_text(), "deck", "deck", Path(path).parent)
+    values = []
+    for _, line, _ in reader.top_lines:
+        toks = line.split()
+        if toks[0][0].lower() == "r":
+            values.append(netcheck.spice_number(toks[3].rstrip(",")) if len(toks) == 4 else None)
+    return values, reader
+
+
+@pytest.mark.parametrize("case, resistors", [("after_end.sp", 3), ("comments.sp", 7)])
+def test_the_reader_sees_what_ngspice_reads(tmp_path, case, resistors):
+    shutil.copy(READING / case, tmp_path / case)
+    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
+    values, _ = read_resistors(tmp_path / case)
+    assert values == [1e3] * resistors
+    assert ngspice_current(case, tmp_path) == pytest.approx(resistors * 1e-3, rel=1e-6)
+
+
+def test_a_dollar_right_after_a_value_is_read_on_as_ngspice_does(tmp_path):
+    shutil.copy(READING / "dollar_value.sp", tmp_path / "d.sp")
+    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
+    values, _ = read_resistors(tmp_path / "d.sp")
+    assert values == [1e3, None]                   # R2's line keeps "2k$ 5": not one value, refused below
+    assert ngspice_current("d.sp", tmp_path) == pytest.approx(1e-3 + 1 / 5, rel=1e-6)   # ngspice: 5 ohm
+
+
+def test_an_include_is_looked_for_in_the_run_folder_first(tmp_path):
+    shutil.copytree(READING / "include_order", tmp_path / "run")
+    (tmp_path / "run" / ".spiceinit").write_text(spice.SPICEINIT)
+    values, _ = read_resistors(tmp_path / "run" / "deck.sp", folder=tmp_path / "run")
+    assert values == [500.0]
+    assert ngspice_current("deck.sp", tmp_path / "run") == pytest.approx(2e-3, rel=1e-6)
+    (tmp_path / "run" / "x.inc").unlink()          # then the including file's folder
+    values, _ = read_resistors(tmp_path / "run" / "deck.sp", folder=tmp_path / "run")
+    assert values == [1e3]
+    assert ngspice_current("deck.sp", tmp_path / "run") == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_a_dollar_trick_on_a_value_is_refused(folder):
+    # the reader before issue 19 cut "2f$ 1u" at "$ " and read 2 fF; ngspice takes the value after it
+    refused(edit("Cw_y y vss 2f", "Cw_y y vss 2f$ 1u"), "Cw_name net vss value")
+    with pytest.raises(NetlistError, match="Cloady"):
+        check_deck(edit("Cloady y 0 50f", "Cloady y 0 50f$ 1u", DECK), folder, top="dilaro_top")
+
+
+def test_text_after_end_is_checked(folder):
+    with pytest.raises(NetlistError, match="element Bleak"):
+        check_deck(DECK + "Bleak y 0 i=1u\n", folder, top="dilaro_top")
+    with pytest.raises(NetlistError, match="element R9"):
+        check_deck(DECK + ".END\nR9 y 0 1\n", folder, top="dilaro_top")
+
+
+def test_a_comment_cut_inside_quotes_or_a_backslash_line_is_refused(folder):
+    with pytest.raises(NetlistError, match="can't read as ngspice does"):
+        check_deck(edit(".param dilaro_logic_vvp=\"./logic.vvp\"", ".param dilaro_logic_vvp=\"./lo;gic.vvp\"", DECK),
+                   folder, top="dilaro_top")
+    refused(edit("Cw_y y vss 2f", "Cw_y y vss 2f \\"), "can't read as ngspice does")
+
+
+def test_an_include_from_the_run_folder_first_is_the_one_checked(folder):
+    # a project file in a sub-folder includes part.sp; the run folder's part.sp is the one ngspice reads
+    (folder / "lib").mkdir()
+    (folder / "lib" / "part.sp").write_text("* fine\n.param dilaro_x=1\n")
+    (folder / "lib" / "top.sp").write_text("* includes part.sp\n.include part.sp\n")
+    (folder / "part.sp").write_text("* ideal\n.subckt dilaro_x a vss\nR1 a vss 1\n.ends\n")
+    with pytest.raises(NetlistError, match="dilaro_x holds the element R1"):
+        check_deck(edit(".include cells.spice", ".include cells.spice\n.include lib/top.sp", DECK), folder,
+                   top="dilaro_top")
+
+
+@pytest.mark.parametrize("path, match", [("~/x.sp", "a path with ~ or \\$"), ('"$HOME/x.sp"', "a path with ~ or \\$"),
+                                         ("'${PDK_ROOT}/x.sp'", "a path with ~ or \\$"),
+                                         ("$HOME/x.sp", "with no file")])     # unquoted, a '$' comment
+def test_an_include_with_tilde_or_a_variable_is_refused(folder, path, match):
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit(".include cells.spice", f".include cells.spice\n.include {path}", DECK), folder, top="dilaro_top")
+
+
+def test_the_run_folders_spiceinit_is_read(folder):
+    (folder / ".spiceinit").write_text(spice.SPICEINIT + "set gshunt=1e-6\n")
+    with pytest.raises(NetlistError, match=".spiceinit is not dilaro.spice's own"):
+        check_deck(DECK, folder, top="dilaro_top")
+    (folder / ".spiceinit").unlink()
+    with pytest.raises(NetlistError, match=".spiceinit, which ngspice reads first, can't be read"):
+        check_deck(DECK, folder, top="dilaro_top")
+
+
+# every deck where it is run: dilaro.spice.run checks before ngspice starts
+
+def test_spice_run_refuses_a_deck_before_ngspice_starts(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    spice.prepare(tmp_path, spice.corners()["tt"])
+    text = edit("X1 vdd 0 ibias en acq up upb dn dnb vctrl dilaro_cp", "B1 vctrl 0 i={10u*v(up)}",
+                (ROOT / "benches" / "blocks" / "mdl_cp.sp").read_text())
+    with pytest.raises(NetlistError, match="element B1"):
+        spice.run(text, tmp_path, "mdl_cp")
+    assert not (tmp_path / "mdl_cp.log").exists() and not (tmp_path / "mdl_cp.sp").exists()
+
+
+def block_folder(tmp_path, monkeypatch, corner="tt"):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    return spice.prepare(tmp_path, spice.corners()[corner])
+
+
+def check_block(text, folder, name):
+    return check_deck(text, folder, bench=ROOT / "benches" / "blocks" / f"{name}.sp")
+
+
+# the block benches as written: each passes the block rule, but those listed, which R2 refuses (run by
+# hand only, none in CI) and the one that signoff runs itself
+NOT_PASSING = {
+    "bias_dc": "Vdd: a supply source is exactly",                 # the supply's power-up ramp
+    "cp_gear": "V9a names a hierarchical node",                   # a source on the filter's inner c1t
+    "cp_trim": "Iinj names a hierarchical node",                  # a current into the pump's inner vrep
+    "pump_bias": "does not include the run folder's header.spice",  # signoff's deck bench: signoff runs it
+}
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "benches" / "blocks").glob("*.sp")), ids=lambda p: p.stem)
+def test_every_block_bench_as_written_passes_the_block_rule(tmp_path, monkeypatch, path):
+    folder = block_folder(tmp_path, monkeypatch)
+    if path.stem in NOT_PASSING:
+        with pytest.raises(NetlistError, match=NOT_PASSING[path.stem]):
+            check_block(path.read_text(), folder, path.stem)
+    else:
+        assert check_block(path.read_text(), folder, path.stem).rule == "block"
+
+
+def test_the_logic_alone_deck_passes_the_block_rule(tmp_path, monkeypatch):
+    folder = block_folder(tmp_path, monkeypatch)
+    deck = ROOT / "benches" / "cosim" / "ctrl_test.sp"
+    assert check_deck(deck.read_text(), folder, bench=deck).rule == "block"
+
+
+def loop_decks(tmp_path, monkeypatch, corner_name="tt"):
+    """The loop bench's three decks as it runs them: the operating point, the transient from start.ic
+    and the standby deck (benches/loop.py's deck())."""
+    deck, folder = loop_deck(tmp_path, monkeypatch, corner_name, 9)
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    bench.link_logic(folder)
+    (folder / "start.ic").write_text("* a start\n.ic v(xpll.vctrl)=0.9 v(xpll.vc3)=0.9 v(xpll.xlpf.c1t)=0.9\n")
+    corner = spice.corners()[corner_name]
+    op = bench.deck(corner_name, corner, 9, start=".nodeset v(xpll.vc3)=0.9", analysis=bench.OP, solver="")
+    op = re.sub(r"(?m)^\.save .*$", "* (every vector kept)", op).replace(" gminsteps=0 ", " noopiter ")
+    return bench, folder, {
+        "op": op,
+        "loop": bench.deck(corner_name, corner, 9, start=".include start.ic"),
+        "standby": bench.deck(corner_name, corner, 9, start=".include start.ic", tstop_ns=bench.STBY_TSTOP_NS,
+                              step=False, standby=True)}
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_the_loop_benchs_decks_pass_the_loop_rule(tmp_path, monkeypatch, corner):
+    bench, folder, decks = loop_decks(tmp_path, monkeypatch, corner)
+    for label, text in decks.items():
+        report = check_deck(text, folder, rule="loop", tmax=bench.TMAX_PS * 1e-12)
+        assert report.rule == "loop" and "dilaro_ctrl" in report.subcircuits, label
+        assert check_deck(text, folder).rule == "loop", label          # chosen by the content alike
+    assert any(f.endswith("start.ic") for f in check_deck(decks["standby"], folder).files)
+
+
+def test_the_loop_rules_step_is_the_loop_benchs():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    assert netcheck.LOOP_TMAX == pytest.approx(bench.TMAX_PS * 1e-12, rel=1e-12)
+
+
+# ---- the planted decks: each refused ------------------------------------------------------------------
+
+@pytest.mark.parametrize("line, match", [
+    ("Chold xpll.xlpf.c1t 0 100p", "hierarchical node"),         # an ideal hold capacitor on the filter
+    ("Chold acq 0 100f", "Chold loads acq: the loop bench's loads are on the top's outp, outn only"),
+    ("Rhold xpll.vctrl 0 1g", "element Rhold"),
+    ("Ehold vc 0 acq 0 1", "element Ehold"),
+])
+def test_an_ideal_hold_capacitor_in_the_standby_deck_is_refused(tmp_path, monkeypatch, line, match):
+    _, folder, decks = loop_decks(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit("Cloadn outn 0 50.0f\n", "Cloadn outn 0 50.0f\n" + line + "\n", decks["standby"]), folder)
+
+
+MDL_CP = (ROOT / "benches" / "blocks" / "mdl_cp.sp").read_text()
+PUMP = "X1 vdd 0 ibias en acq up upb dn dnb vctrl dilaro_cp"
+
+
+@pytest.mark.parametrize("new, match", [
+    ("B1 vctrl 0 i={100u*(v(dn)-v(up))/1.8}", "element B1"),      # a behavioural pump
+    ("G1 vctrl 0 dn up 55u", "element G1"),
+    ("X1 vdd 0 ibias en acq up upb dn dnb vctrl dilaro_cpx\n.subckt dilaro_cpx vdd vss ibias en acq up upb dn dnb out\n"
+     "G1 out vss dn up 55u\n.ends", "dilaro_cpx holds the element G1"),
+    (".subckt dilaro_cp vdd vss ibias en acq up upb dn dnb out\nG1 out vss dn up 55u\n.ends\n" + PUMP, "defined twice"),
+])
+def test_a_behavioural_pump_in_mdl_cp_is_refused(tmp_path, monkeypatch, new, match):
+    folder = block_folder(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match=match):
+        check_block(edit(PUMP, new, MDL_CP), folder, "mdl_cp")
+
+
+WAKE = (ROOT / "benches" / "blocks" / "standby_wake.sp").read_text()
+
+
+@pytest.mark.parametrize("new, match", [
+    (".options method=trap bypass=1", "bypass=1 loosens"),
+    (".options method=trap bypass=0\n.control\nset bypass=1\n.endc", "bypass=1 loosens"),
+])
+def test_bypass_in_standby_wake_is_refused(tmp_path, monkeypatch, new, match):
+    folder = block_folder(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match=match):
+        check_block(edit(".options method=trap bypass=0", new, WAKE), folder, "standby_wake")
+
+
+@pytest.mark.parametrize("option", ["gshunt=1e-9", "minbreak=1e-12", "oldlimit", "numdgt=3", "interp", "rshunt=1e9",
+                                    "cshunt=1f", "ramptime=1n", "xmu=0.4", "itl4=2.5", "trtol=0.5"])
+@pytest.mark.parametrize("where", ["loop", "block"])
+def test_options_outside_the_table_or_its_bounds_are_refused(tmp_path, monkeypatch, option, where):
+    if where == "loop":
+        _, folder, decks = loop_decks(tmp_path, monkeypatch)
+        text = edit(".options method=trap bypass=0 gminsteps=0 sparse",
+                    f".options method=trap bypass=0 gminsteps=0 sparse {option}", decks["loop"])
+        with pytest.raises(NetlistError, match=option.split("=")[0]):
+            check_deck(text, folder)
+    else:
+        folder = block_folder(tmp_path, monkeypatch)
+        with pytest.raises(NetlistError, match=option.split("=")[0]):
+            check_block(edit(".options method=trap bypass=0", f".options method=trap bypass=0 {option}", WAKE),
+                        folder, "standby_wake")
+        with pytest.raises(NetlistError, match=option.split("=")[0]):
+            check_block(edit("run\n", f"set {option}\nrun\n", WAKE), folder, "standby_wake")
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("Vdd vdd 0 {{vdd}}", "Vdd vdd 0 1.9", "Vdd: a supply source is exactly"),
+    ("Vdd vdd 0 {{vdd}}", "Vdd vdd 0 {{vdd*1.05}}", "Vdd: a supply source is exactly"),
+    ("Vdd vdd 0 {{vdd}}", "Vdd vdd 0 pwl(0 0 1n {{vdd}})", "Vdd: a supply source is exactly"),
+    ("Vdd vdd 0 {{vdd}}", "Vdd vdd 0 {{vdd}} ac 1", "Vdd: a supply source is exactly"),
+    ("Vss vss 0 0", "Vss vss 0 -0.1", "Vss: a supply source is exactly"),
+])
+def test_a_supply_not_at_the_corners_vdd_is_refused_in_the_loop_deck(tmp_path, monkeypatch, old, new, match):
+    _, folder, decks = loop_decks(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit(old.replace("{{", "{").replace("}}", "}"), new.replace("{{", "{").replace("}}", "}"),
+                        decks["loop"]), folder)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("Vdd vdd 0 {vdd}", "Vdd vdd 0 1.85", "Vdd: a supply source is exactly"),
+    ("Vdd vdd 0 {vdd}", "Vdd vdd 0 dc {vdd+0.05}", "Vdd: a supply source is exactly"),
+    ("foreach g 0 1\n", "alter vdd dc = 1.9\nforeach g 0 1\n", "a supply stays at the corner's vdd"),
+])
+def test_a_supply_not_at_the_corners_vdd_is_refused_in_a_block_deck(tmp_path, monkeypatch, old, new, match):
+    folder = block_folder(tmp_path, monkeypatch, "slow")
+    with pytest.raises(NetlistError, match=match):
+        check_block(edit(old, new, MDL_CP), folder, "mdl_cp")
+    assert check_block(edit("Vdd vdd 0 {vdd}", "Vdd vdd 0 dc 1.71", MDL_CP), folder, "mdl_cp")  # slow's own
+
+
+def test_text_after_end_in_a_real_deck_is_refused(tmp_path, monkeypatch):
+    folder = block_folder(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match="element Bleak"):
+        check_block(MDL_CP + "Bleak vctrl 0 i=1u\n", folder, "mdl_cp")
+    _, folder, decks = loop_decks(tmp_path / "loop", monkeypatch)
+    with pytest.raises(NetlistError, match="hierarchical node"):
+        check_deck(decks["standby"] + "Chold xpll.xlpf.c1t 0 100p\n", folder)
+
+
+def test_a_dollar_comment_trick_in_a_real_deck_is_refused(tmp_path, monkeypatch):
+    _, folder, decks = loop_decks(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match="Cloadp"):
+        check_deck(edit("Cloadp outp 0 50.0f", "Cloadp outp 0 50.0f$ 50p", decks["loop"]), folder)
+    folder = block_folder(tmp_path / "b", monkeypatch)
+    with pytest.raises(NetlistError, match="Vdd: a supply source is exactly"):
+        check_block(edit("Vdd vdd 0 {vdd}", "Vdd vdd 0 {vdd}$ 2.5", MDL_CP), folder, "mdl_cp")
+
+
+@pytest.mark.parametrize("new", [
+    ".tran 8p {tstop} 0 20p",
+    ".tran 20p {tstop}",                                              # ngspice's own: tstep, 20 ps
+])
+def test_a_transient_step_larger_than_the_loop_benchs_is_refused(tmp_path, monkeypatch, new):
+    bench, folder, decks = loop_decks(tmp_path, monkeypatch)
+    line = re.search(r"(?m)^\.tran 8\S*p (\S+) 0 8\S*p$", decks["loop"])
+    text = edit(line[0], new.format(tstop=line[1]), decks["loop"])
+    with pytest.raises(NetlistError, match="larger than the bench's own 8e-12"):
+        check_deck(text, folder)
+    with pytest.raises(NetlistError, match="larger than the bench's own 4e-12"):
+        check_deck(decks["loop"], folder, tmax=4e-12)               # the caller's own bound
+
+
+@pytest.mark.parametrize("old, new, match", [
+    (".tran 8p 300n 0 8p", ".tran 8p 300n 0 50p", "larger than the bench's own 8e-12"),
+    (".tran 8p 300n 0 8p", ".tran 20p 300n", "larger than the bench's own"),   # ngspice's own: tstep
+    ("run\n", "tran 8p 300n 0 20p\n", "larger than the bench's own"),
+    ("run\n", "tran 8p $&t 0 8p\n", "can't be read here"),
+])
+def test_a_transient_step_larger_than_the_block_benchs_is_refused(tmp_path, monkeypatch, old, new, match):
+    folder = block_folder(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match=match):
+        check_block(edit(old, new, WAKE), folder, "standby_wake")
+    with pytest.raises(NetlistError, match="no bench's own maximum step"):
+        check_block(WAKE, folder, "no_such_bench")
+
+
+@pytest.mark.parametrize("command", ["alter @xpll.x1.xm1[w]=100", "shell rm -rf x", "source other.sp",
+                                     "altermod nfet lvth0=0", "let a = 1", "reset", "setcirc 2", "load x.raw"])
+def test_a_foreign_control_command_in_the_loop_deck_is_refused(tmp_path, monkeypatch, command):
+    _, folder, decks = loop_decks(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match="control command|only a bench"):
+        check_deck(edit("run\n", f"{command}\nrun\n", decks["loop"]), folder)
+
+
+@pytest.mark.parametrize("command, match", [
+    ("altermod nfet lvth0=0", "control command altermod"),
+    ("shell touch x", "control command shell"),
+    ("source other.sp", "control command source"),
+    ("alter @xpll.xcp.x1[w] = 100", "only a bench source"),
+    ("alter xpll dc = 1", "only a bench source"),
+    ("alterparam vdd = 2.5", "alterparam changes only a .param of the deck"),
+    ("alter vdd dc = 2", "a supply stays"),
+])
+def test_a_foreign_control_command_in_a_block_deck_is_refused(tmp_path, monkeypatch, command, match):
+    folder = block_folder(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match=match):
+        check_block(edit("run\n", f"{command}\nrun\n", WAKE), folder, "standby_wake")
+
+
+def cosim_copy(folder, old, new):
+    """A copy of the logic's ngspice wrapper with one edit, in the run folder, and a loop deck that
+    includes it instead."""
+    text = (ROOT / "benches" / "cosim" / "ctrl.inc").read_text()
+    text = text.replace("../../build/cosim/ctrl_paths.spice", str(ROOT / "build" / "cosim" / "ctrl_paths.spice"))
+    (folder / "lib").mkdir(exist_ok=True)
+    (folder / "lib" / "ctrl.inc").write_text(edit(old, new, text))
+    return str(folder / "lib" / "ctrl.inc")
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('simulation="ivlng"', 'simulation="verilator"', 'not "ivlng"'),
+    ('simulation="ivlng"', 'simulation="./libother.so"', 'not "ivlng"'),
+    ("sim_args=[{dilaro_ctrl_vvp} ", "sim_args=[{dilaro_ctrl_band} ", "is not the project's build"),
+])
+def test_a_d_cosim_not_ivlng_on_the_rtl_build_is_refused(tmp_path, monkeypatch, old, new, match):
+    _, folder, decks = loop_decks(tmp_path, monkeypatch)
+    inc = cosim_copy(folder, old, new)
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit("$ROOT/benches/cosim/ctrl.inc", inc, decks["loop"]), folder)
+
+
+def test_a_vvp_that_is_not_the_rtl_build_is_refused(tmp_path, monkeypatch):
+    _, folder, decks = loop_decks(tmp_path, monkeypatch)
+    (folder / "other.vvp").write_text(":file_names 1;\n    \"rtl/dilaro_ctrl.sv\";\n")
+    with pytest.raises(NetlistError, match="not the project's build"):
+        check_deck(edit('.param dilaro_ctrl_vvp="./dilaro_ctrl.vvp"', '.param dilaro_ctrl_vvp="./other.vvp"',
+                        decks["loop"]), folder)
+
+
+def test_the_logics_pins_are_paired_by_name_with_the_tops(tmp_path, monkeypatch):
+    _, folder, decks = loop_decks(tmp_path, monkeypatch)
+    line = re.search(r"(?m)^xlogic .*$", decks["loop"])[0]
+    swapped = line.replace(" b3 b2 ", " b2 b3 ")
+    with pytest.raises(NetlistError, match="xlogic's pin b3 is on b2, not on Xpll's pin b3"):
+        check_deck(edit(line, swapped, decks["loop"]), folder)
+
+
+@pytest.mark.parametrize("line, match", [
+    ("Vacq2 acq 0 0", "Vacq2 (forces|drives) acq"),
+    ("Vsel sel26 0 0", "Vsel (forces|drives) sel26"),
+    ("Vpd pd_ok 0 0", "Vpd (forces|drives) pd_ok"),
+])
+def test_loop_bench_sources_only_on_ref_reset_and_supplies(tmp_path, monkeypatch, line, match):
+    _, folder, decks = loop_decks(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match=match):
+        check_deck(edit("Vss vss 0 0\n", f"Vss vss 0 0\n{line}\n", decks["loop"]), folder)
+
+
+# kit devices: layout parameters, junctions and the deck's total areas; extracted wiring per net
+
+@pytest.mark.parametrize("extra, match", [
+    ("nrd=50", "nrd = 50 outside 0..5"),
+    ("nrs=-1", "nrs = -1 outside 0..5"),
+    ("sa=100", "sa = 100 outside 0..10"),
+    ("sb=-0.1", "sb = -0.1 outside"),
+    ("sd=1e3", "sd = 1000 outside"),
+])
+def test_layout_parameters_of_a_kit_mosfet_are_bounded(extra, match):
+    line = "XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+    refused(edit(line, line + " " + extra), match)
+    assert check(edit(line, line + " nrd=0.3 nrs=0.3 sa=0.3 sb=0.3 sd=0.5")) == ALL
+
+
+def test_a_junction_larger_than_any_diffusion_is_refused():
+    line = "XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+    refused(edit(line, line.replace("ad=0.29", "ad=20")), "ad = 20 um\\^2, over 10 um x w")
+
+
+def test_the_decks_total_gate_and_junction_area_are_bounded(folder):
+    report = check_deck(DECK, folder, top="dilaro_top")
+    assert report.areas["gate"] == pytest.approx(
+        2 * (1 * 0.15 + 2 * 0.15) + 2 * (5 * 0.15 * 10 + 5 * 0.35 * 20 + 1 * 0.18 * 200)
+        + 5 * 0.15 * 6 * (4 + 1), rel=1e-9)
+    # a MOS capacitor of 100 um x 20 um x 4 in the top: 8000 um^2 of gate
+    big = "XM9 vss y vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 m=4 ad=29 as=29 pd=101 ps=101"
+    (folder / "cells.spice").write_text(after("Cw_ta ta vss 10f", big))
+    with pytest.raises(NetlistError, match="of gate area, over 6000"):
+        check_deck(DECK, folder, top="dilaro_top")
+
+
+def test_the_loop_decks_areas_lie_under_their_bounds(tmp_path, monkeypatch):
+    _, folder, decks = loop_decks(tmp_path, monkeypatch)
+    areas = check_deck(decks["loop"], folder).areas
+    assert 1000 < areas["gate"] < netcheck.TOTAL_GATE_MAX / 2 + 400
+    assert 1000 < areas["junction"] < netcheck.TOTAL_JUNCTION_MAX / 2 + 100
+
+
+def test_the_extracted_wiring_on_one_net_is_bounded():
+    many = "\n".join(f"Cw{900 + i} vctrl up 9.5e-13" for i in range(3))
+    refused(edit("Cw1 vctrl vss 9.4e-14", "Cw1 vctrl vss 9.4e-14\n" + many, DRAWN),
+            "extracted wiring on vctrl totals 2.944 pF, over 2 pF")

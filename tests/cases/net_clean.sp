@@ -55,6 +55,6 @@ alogic [d_clk] [d_q] tb_logic
 adac [d_q] [q_a] tb_dac
 xout q_a vss vss vdd vdd q sky130_fd_sc_hd__buf_2
 .model tb_adc adc_bridge in_low=0.9 in_high=0.9
-.model tb_logic d_cosim simulation="ivlng" sim_args=["logic.vvp"]
+.model tb_logic d_cosim simulation="ivlng" sim_args=[{dilaro_logic_vvp}]
 .model tb_dac dac_bridge out_low=0 out_high=1.8
 .ends dilaro_loopctl

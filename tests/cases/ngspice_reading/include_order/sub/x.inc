@@ -1,0 +1,1 @@
+R5 1 0 1k
