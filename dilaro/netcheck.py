@@ -1,10 +1,31 @@
-"""The loop deck is all transistors: a reading of everything that the loop bench simulates.
+"""The decks are all transistors: a reading of everything that a bench simulates, before it runs.
 
-signoff's kind "models" does not check that the blocks are transistors, so before it simulates, the
-loop bench reads its deck and everything the deck includes (check_deck): the run folder's
-header.spice, cells.spice (the leaf blocks), the top (circuits/dilaro_pll.sp), the logic's ngspice
-wrapper and any .include in them, and refuses the run unless every line obeys the rule below.
-check(text) applies the same rule to one text (the leaf blocks and the top, with no includes).
+signoff's kind "models" does not check that the blocks are transistors, so every deck that
+dilaro.spice.run starts (every bench's: the loop bench's operating point, transient and standby
+decks, the model, match, logic and pump benches' block decks, the oscillator's, ISF and noise decks,
+a deck run by hand with `python3 -m dilaro.spice`) is first read with everything it includes
+(check_deck): the run folder's .spiceinit, header.spice and cells.spice (the leaf blocks), the top
+(circuits/dilaro_pll.sp), the logic's ngspice wrapper, any other .include and a file the bench wrote
+into the run folder (the loop's start.ic, read as the deck's own lines), and ngspice is not started
+unless every line obeys the rule below. Decks that signoff runs itself (a [[bench]] with a deck,
+such as benches/blocks/pump_bias.sp) do not pass through dilaro.spice.run and are not read here.
+check(text) applies the subcircuit rule to one text (the leaf blocks and the top, with no includes).
+`python3 -m dilaro.netcheck DIR...` reads every deck NAME.sp found under DIR in its own run folder.
+
+How a deck is read: as ngspice 45 reads it (each rule tried against ngspice on the small cases of
+tests/cases/ngspice_reading). The deck's first line is its title. A line whose first non-blank
+character is *, # or $ is a comment; a comment starts at ';' or '//' anywhere, and at a '$' after a
+blank, a tab or a comma (in a .control block only at a '$' between blanks, and never inside a quoted
+string there); a '+' line continues the line before it. A netlist line whose comment would start
+inside a quoted string, and a line that ends in a backslash, are refused (garbled). .end stops
+nothing: ngspice reads on, and so does this reader. A relative .include is looked for in the run
+folder first, then in the including file's folder; an include path with ~ or $ (which ngspice
+expands) is refused. The run folder's .spiceinit must be dilaro.spice.SPICEINIT, line for line.
+
+The deck's rule: "loop" (the deck instantiates the top, dilaro_pll, and the logic's boundary: the loop
+bench) or "block" (any other deck: a block, the analog top with its pins scripted, the logic alone),
+given by the caller or chosen so by the deck's content. Both read every subcircuit under the same
+rule (below); they differ outside every subcircuit, in what the bench itself may hold.
 
 The rule. A line is refused unless it is one of these:
 
@@ -89,7 +110,7 @@ Outside every subcircuit:
   The kit's files are not read further; its model files may be included only from the header, and
   the one kit file that a project file may include is the standard-cell library
   $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the kit's cells).
-- In the deck, the bench's own stand-ins: independent voltage sources V with one terminal on ground,
+- In a loop deck, the bench's own stand-ins: independent voltage sources V with one terminal on ground,
   on the IP's supplies (a net on the top's vdd or vss port) or its inputs only (a net on which every
   pin of the top and the logic reaches only MOS gates, capacitor plates and bridge inputs inside,
   such as the reference and rst_n), never on a net that a pin drives (the logic's outputs into the
@@ -103,6 +124,39 @@ Outside every subcircuit:
   commands in CONTROL only (no alter, altermod, alterparam, source, reset or shell), its option
   commands and any `set` of a simulator option's name under the same rule as .options.
   The deck's first line is its title, as ngspice reads it.
+  What the loop deck may do to the IP (the project's issue 19, R2): its V sources only on the top's
+  vdd, vss and ref and the logic's rst_n (LOOP_TOP_SOURCES, LOOP_LOGIC_SOURCES), its loads only on
+  the top's outp and outn (LOOP_LOADS); the logic's pins on the top's pins of the same name; the
+  .control block of the loop bench's own commands only (LOOP_CONTROL: set, run, wrdata, op, print);
+  every transient's maximum step (its tmax, else ngspice's own, the smaller of tstep and a fiftieth
+  of the span) at most the bench's own (the caller's tmax, else LOOP_TMAX, the loop bench's 8 ps).
+- In a block deck, the bench's own stand-ins, an explicit list: V and I sources on any nets of the
+  deck (DC, AC, pulse, PWL: the ideal supplies, levels, clocks, bias currents and kicks of a block
+  bench), C loads (at most LOAD_MAX a net), sense and hold elements R ('Rname n1 n2 value
+  [noisy=0]') and L ('Lname n1 n2 value') of positive value, current meters H ('Hname out+ out-
+  Vsource gain') whose outputs touch nothing else of the deck, kit devices (under the device rule
+  above; their junctions may be left to the kit's 0), instances of the project's dilaro_* blocks
+  and of the logic's boundary, .param, .csparam, the cards of the loop deck and .ac, .dc, .noise.
+  Its .control block holds the block benches' commands (BLOCK_CONTROL): alter only of the deck's own
+  sources and sense elements (never a supply, a block or a device of the IP), alterparam only of a
+  .param of the deck; never source, shell, altermod, load or setcirc. Every transient's maximum step
+  is at most the bench's own: the caller's tmax, else the largest of the bench file's own .tran
+  lines (benches/blocks/NAME.sp for a deck run as NAME, or the deck file run by hand); a transient
+  whose values this reader can't evaluate (a .control variable) passes only as the bench file's own
+  line, word for word; with no bench file and no tmax, a transient is refused.
+- In every deck: every V source on a supply (a net on a vdd or vss port of a deck instance, or the
+  net vdd or vss) is exactly 'Vname net 0 [dc] value', DC, at the header's vdd on vdd and 0 on vss;
+  .options, `option` and `set` of a name in ngspice's option table (NGSPICE_OPTIONS: cktsopt.c's
+  OPTtbl and the front end's options) only for those of OPTIONS, within the bounds OPTION_MAX,
+  OPTION_MIN, OPTION_EQUAL (gshunt, rshunt, cshunt, minbreak, oldlimit, numdgt, interp, temp, tnom,
+  scale, the default sizes ... are refused); every d_cosim of the logic with simulation="ivlng"
+  and its sim_args' first item a .param naming, from the run folder, the project's
+  build/cosim/dilaro_ctrl.vvp, built from the Icarus top and every rtl/*.sv and from nothing else
+  (its :file_names) and newer than each; a MOSFET's nrd, nrs (0..5 squares) and sa, sb, sd
+  (0..10 um) when given, a schematic's junction area at most MAX_DIFF x w, and the deck's kit
+  devices at most TOTAL_GATE_MAX of gate area (w l m of every MOSFET and varactor instance) and
+  TOTAL_JUNCTION_MAX of junction area (ad + as); a drawn block's extracted wiring on one net at
+  most EXTRACTED_NET_MAX (2 pF) in all.
 A file that can't be read, a .subckt with no .ends and a garbled line are refused too.
 """
 

@@ -8,7 +8,9 @@ corners of the locked limits file and the [[cell]] entries of signoff/dilaro.tom
 ways of running simulate the same circuit with the same models.
 
 A deck names its inputs as `.include header.spice` and `.include cells.spice`, and the project's
-other files as $ROOT/...; it prints figures as "name = value" (meas, print, echo).
+other files as $ROOT/...; it prints figures as "name = value" (meas, print, echo). run() reads every
+deck with dilaro.netcheck.check_deck before ngspice starts, and refuses one that breaks the netlist
+rule (NetlistError): no deck runs unchecked.
 """
 
 import os

@@ -9,6 +9,13 @@ tank); the others below were found while writing the rule. The second review (it
 found seven more, each with its test at the end of this file: a subcircuit named like the logic
 inside a block, a second file named header.spice, the coil's Q, bench sources on the IP's own nets,
 many small wire loads on one net, zero junction areas and options that loosen the solver.
+The project's issue 19 (R1, R2) closes with the last section: ngspice's own reading rules, each
+tried against ngspice on the small cases of tests/cases/ngspice_reading; every block bench file, the
+logic's own deck and the loop bench's three decks (operating point, transient, standby) passing at
+each corner; and each planted deck (an ideal hold capacitor in the standby deck, a behavioural pump
+in mdl_cp.sp, bypass=1 in standby_wake.sp, the options ngspice's table holds beyond the rule, a
+supply off the corner's vdd, text after .end, a '$' comment trick, a transient step too large, a
+foreign .control command, a d_cosim that is not ivlng on the rtl/ build) refused, one test each.
 """
 
 import importlib.util
