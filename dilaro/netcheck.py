@@ -1104,7 +1104,7 @@ class _Reader:
             elif word not in (".ic", ".nodeset", ".save", ".op", ".meas", ".measure", ".print", ".end", ".title") \
                     and not (block and word in BLOCK_CARDS):
                 self.problem(where, f"the deck holds {head}, which a bench may not use")
-        elif kind in "vcix" and any("." in n for n in toks[1:3 if kind != "x" else -1] if "=" not in n):
+        elif kind in "vcixrlh" and any("." in n for n in toks[1:3 if kind != "x" else -1] if "=" not in n):
             self.problem(where, f"{head} names a hierarchical node, which reaches inside an instance of the IP")
         elif kind == "v" or (block and kind == "i"):
             if len(toks) < 3:
@@ -1256,9 +1256,19 @@ class _Reader:
             self.problem(where, f"alter {target}: a supply stays at the corner's vdd")
 
     def _alterparam(self, line, where):
+        """alterparam: only a .param of the deck itself that no instance or kit device of the deck reads
+        (the check read the instances with its first value; the sources' values are the bench's)."""
         m = re.match(r"\s*alterparam\s+([A-Za-z_]\w*)\s*=", line, re.I)
         if not m or m[1].lower() not in self.deck_params:
             self.problem(where, f"{line.strip()}: alterparam changes only a .param of the deck itself")
+            return
+        name = m[1].lower()
+        for iwhere, iline, kind in self.top_lines:
+            if kind == "deck" and iline[:1].lower() == "x" and re.search(rf"(?i)(?<![\w.]){name}(?!\w)",
+                                                                       iline.split(None, 1)[1]):
+                self.problem(where, f"{line.strip()}: {name} is read by the instance at {iwhere}, which the "
+                             "check read with its first value")
+                return
 
     def _check_supplies(self):
         """Every source on a supply (a net on a vdd or vss port of a deck instance, or named vdd/vss) is

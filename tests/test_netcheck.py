@@ -1193,3 +1193,19 @@ def test_the_extracted_wiring_on_one_net_is_bounded():
     many = "\n".join(f"Cw{900 + i} vctrl up 9.5e-13" for i in range(3))
     refused(edit("Cw1 vctrl vss 9.4e-14", "Cw1 vctrl vss 9.4e-14\n" + many, DRAWN),
             "extracted wiring on vctrl totals 2.944 pF, over 2 pF")
+
+
+def test_alterparam_of_a_parameter_an_instance_reads_is_refused(tmp_path, monkeypatch):
+    folder = block_folder(tmp_path, monkeypatch)
+    text = edit("Cloadp outp 0 50f", "Cloadp outp 0 50f\n.param wl=1\n"
+                "XL9 outp 0 0 0 sky130_fd_pr__nfet_01v8 w={wl} l=0.15", WAKE)
+    assert check_block(text, folder, "standby_wake").rule == "block"
+    with pytest.raises(NetlistError, match="wl is read by the instance"):
+        check_block(edit("run\n", "alterparam wl = 100\nreset\nrun\n", text), folder, "standby_wake")
+
+
+@pytest.mark.parametrize("line", ["Rx xpll.vctrl 0 1", "Lx xpll.xlpf.c1t 0 1u", "Ix 0 xpll.vctrl 1u"])
+def test_a_block_decks_element_inside_an_instance_is_refused(tmp_path, monkeypatch, line):
+    folder = block_folder(tmp_path, monkeypatch)
+    with pytest.raises(NetlistError, match="hierarchical node"):
+        check_block(edit("Cloadp outp 0 50f", "Cloadp outp 0 50f\n" + line, WAKE), folder, "standby_wake")
