@@ -948,7 +948,8 @@ def test_the_loop_rules_step_is_the_loop_benchs():
 @pytest.mark.parametrize("line, match", [
     ("Chold xpll.xlpf.c1t 0 100p", "hierarchical node"),         # an ideal hold capacitor on the filter
     ("Chold acq 0 100f", "Chold loads acq: the loop bench's loads are on the top's outp, outn only"),
-    ("Rhold xpll.vctrl 0 1g", "element Rhold"),
+    ("Rhold xpll.vctrl 0 1g", "Rhold names a hierarchical node"),
+    ("Rhold vc3 0 1g", "element Rhold"),
     ("Ehold vc 0 acq 0 1", "element Ehold"),
 ])
 def test_an_ideal_hold_capacitor_in_the_standby_deck_is_refused(tmp_path, monkeypatch, line, match):
