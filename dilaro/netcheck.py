@@ -127,7 +127,8 @@ Outside every subcircuit:
   What the loop deck may do to the IP (the project's issue 19, R2): its V sources only on the top's
   vdd, vss and ref and the logic's rst_n (LOOP_TOP_SOURCES, LOOP_LOGIC_SOURCES), its loads only on
   the top's outp and outn (LOOP_LOADS); the logic's pins on the top's pins of the same name; the
-  .control block of the loop bench's own commands only (LOOP_CONTROL: set, run, wrdata, op, print);
+  .control block of the loop bench's own commands only (LOOP_CONTROL: set, run, wrdata, op, print;
+  `set` of wrdata's wr_singlescale and wr_vecnames, or of an option under the option rule);
   every transient's maximum step (its tmax, else ngspice's own, the smaller of tstep and a fiftieth
   of the span) at most the bench's own (the caller's tmax, else LOOP_TMAX, the loop bench's 8 ps).
 - In a block deck, the bench's own stand-ins, an explicit list: V and I sources on any nets of the
@@ -137,7 +138,8 @@ Outside every subcircuit:
   Vsource gain') whose outputs touch nothing else of the deck, kit devices (under the device rule
   above; their junctions may be left to the kit's 0), instances of the project's dilaro_* blocks
   and of the logic's boundary, .param, .csparam, the cards of the loop deck and .ac, .dc, .noise.
-  Its .control block holds the block benches' commands (BLOCK_CONTROL): alter only of the deck's own
+  Its .control block holds those of the block benches' commands (BLOCK_CONTROL) that its own bench
+  file's .control blocks use (all of them when no bench file is named): alter only of the deck's own
   sources and sense elements (never a supply, a block or a device of the IP), alterparam only of a
   .param of the deck; never source, shell, altermod, load or setcirc. Every transient's maximum step
   is at most the bench's own: the caller's tmax, else the largest of the bench file's own .tran
@@ -237,9 +239,11 @@ MIN_DIFF = 0.1
 SUPPLY_PORTS = ("vdd", "vss")     # the top's ports that the bench's supplies drive
 # the .control commands: the loop bench's own (its transient: set, run, wrdata; its operating point: op,
 # print), and those of the block benches (benches/blocks/*.sp: analyses, measures, vectors, loops,
-# alter of a bench source, alterparam of a deck parameter and the reset that applies it, output files).
-# Never source, shell, altermod, alter of the IP, load, codemodel, pre_*, setcirc, or any other.
+# alter of a bench source, alterparam of a deck parameter and the reset that applies it, output files);
+# a block deck uses only those of them that its own bench file uses. Never source, shell, altermod,
+# alter of the IP, load, codemodel, pre_*, setcirc, or any other.
 LOOP_CONTROL = ("set", "run", "wrdata", "op", "print")
+LOOP_SET = ("wr_singlescale", "wr_vecnames")      # the loop bench's own `set` (wrdata's format)
 BLOCK_CONTROL = ("set", "unset", "run", "tran", "op", "dc", "ac", "noise", "meas", "measure", "let", "unlet",
                  "print", "echo", "wrdata", "write", "setplot", "destroy", "compose", "if", "else", "end",
                  "while", "repeat", "dowhile", "foreach", "break", "continue", "alter", "alterparam", "reset",
@@ -931,7 +935,7 @@ class _Reader:
                     self.problem(self.headers[0], f"the header sets {'.temp' if name == 'temp' else '.param vdd'} "
                                  f"{len(found)} times, not once")
         self._check_supplies()      # (before the control block: alter may not move a supply)
-        allowed = LOOP_CONTROL if self.rule == "loop" else BLOCK_CONTROL
+        allowed = LOOP_CONTROL if self.rule == "loop" else self._block_commands()
         for where, line in self.control:
             command = line.split()[0].lower()
             if command not in allowed:
@@ -942,6 +946,10 @@ class _Reader:
                 self._options(line, where)
             elif command == "set":
                 self._set_command(line, where)
+                if self.rule == "loop":
+                    names = {t.partition("=")[0].lower() for t in line.split()[1:]}
+                    for name in sorted(names - set(LOOP_SET) - set(SIMULATOR_OPTIONS)):
+                        self.problem(where, f"set {name}: the loop bench sets only {', '.join(LOOP_SET)}")
             elif command == "tran":
                 self._tran(line.split()[1:], line, where)
             elif command == "alter":
@@ -1243,6 +1251,22 @@ class _Reader:
                     if l.split()[0].lower() in (".tran", "tran"):
                         self._own_tran.add(_normalise(l))
         return self._own_tran
+
+    def _block_commands(self):
+        """A block deck's .control commands: those of BLOCK_CONTROL that its bench file's own .control
+        blocks use (all of BLOCK_CONTROL when no bench file is named)."""
+        if self.bench is None or not Path(self.bench).is_file():
+            return BLOCK_CONTROL
+        own, control = set(), False
+        for _, line in _logical_lines(Path(self.bench).read_text(), skip_title=True):
+            word = line.split()[0].lower()
+            if word == ".control":
+                control = True
+            elif word == ".endc":
+                control = False
+            elif control:
+                own.add(word)
+        return tuple(c for c in BLOCK_CONTROL if c in own)
 
     def _alter(self, line, where):
         """alter: only a bench source's value (not a supply's), never a device or block of the IP."""

@@ -1065,41 +1065,55 @@ def test_a_transient_step_larger_than_the_loop_benchs_is_refused(tmp_path, monke
         check_deck(decks["loop"], folder, tmax=4e-12)               # the caller's own bound
 
 
-@pytest.mark.parametrize("old, new, match", [
-    (".tran 8p 300n 0 8p", ".tran 8p 300n 0 50p", "larger than the bench's own 8e-12"),
-    (".tran 8p 300n 0 8p", ".tran 20p 300n", "larger than the bench's own"),   # ngspice's own: tstep
-    ("run\n", "tran 8p 300n 0 20p\n", "larger than the bench's own"),
-    ("run\n", "tran 8p $&t 0 8p\n", "can't be read here"),
+@pytest.mark.parametrize("name, old, new, match", [
+    ("standby_wake", ".tran 8p 300n 0 8p", ".tran 8p 300n 0 50p", "larger than the bench's own 8e-12"),
+    ("standby_wake", ".tran 8p 300n 0 8p", ".tran 20p 300n", "larger than the bench's own"),  # ngspice's own: tstep
+    # cp_enable's own: tran 50p 210n (ngspice's step 50 ps); div_release's own: tran 2p $&tstop 0 3.5p
+    ("cp_enable", "  tran 50p 210n\n", "  tran 50p 210n 0 60p\n", "larger than the bench's own 5e-11"),
+    ("cp_enable", "  tran 50p 210n\n", "  tran 100p 210n\n", "larger than the bench's own 5e-11"),
+    ("div_release", "tran 2p $&tstop 0 3.5p", "tran 2p $&tstop 0 20p", "can't be read here"),
+    ("div_release", "tran 2p $&tstop 0 3.5p", "tran 2p $&tstop", "can't be read here"),
 ])
-def test_a_transient_step_larger_than_the_block_benchs_is_refused(tmp_path, monkeypatch, old, new, match):
+def test_a_transient_step_larger_than_the_block_benchs_is_refused(tmp_path, monkeypatch, name, old, new, match):
     folder = block_folder(tmp_path, monkeypatch)
+    text = (ROOT / "benches" / "blocks" / f"{name}.sp").read_text()
+    assert check_block(text, folder, name).rule == "block"
     with pytest.raises(NetlistError, match=match):
-        check_block(edit(old, new, WAKE), folder, "standby_wake")
+        check_block(text.replace(old, new, 1), folder, name)
     with pytest.raises(NetlistError, match="no bench's own maximum step"):
-        check_block(WAKE, folder, "no_such_bench")
+        check_block(text, folder, "no_such_bench")
 
 
 @pytest.mark.parametrize("command", ["alter @xpll.x1.xm1[w]=100", "shell rm -rf x", "source other.sp",
-                                     "altermod nfet lvth0=0", "let a = 1", "reset", "setcirc 2", "load x.raw"])
+                                     "altermod nfet lvth0=0", "let a = 1", "reset", "setcirc 2", "load x.raw",
+                                     "set ngbehavior=ps", "set sourcepath = ( /tmp )"])
 def test_a_foreign_control_command_in_the_loop_deck_is_refused(tmp_path, monkeypatch, command):
     _, folder, decks = loop_decks(tmp_path, monkeypatch)
-    with pytest.raises(NetlistError, match="control command|only a bench"):
+    with pytest.raises(NetlistError, match="control command|only a bench|the loop bench sets only"):
         check_deck(edit("run\n", f"{command}\nrun\n", decks["loop"]), folder)
 
 
-@pytest.mark.parametrize("command, match", [
-    ("altermod nfet lvth0=0", "control command altermod"),
-    ("shell touch x", "control command shell"),
-    ("source other.sp", "control command source"),
-    ("alter @xpll.xcp.x1[w] = 100", "only a bench source"),
-    ("alter xpll dc = 1", "only a bench source"),
-    ("alterparam vdd = 2.5", "alterparam changes only a .param of the deck"),
-    ("alter vdd dc = 2", "a supply stays"),
+DIV_RELEASE = (ROOT / "benches" / "blocks" / "div_release.sp").read_text()
+
+
+@pytest.mark.parametrize("text, command, match", [
+    (WAKE, "altermod nfet lvth0=0", "control command altermod"),
+    (WAKE, "shell touch x", "control command shell"),
+    (WAKE, "source other.sp", "control command source"),
+    (WAKE, "alter vref dc = 0", "control command alter is not among"),      # not a command of its own file
+    (MDL_CP, "alter @x1[m] = 100", "only a bench source"),
+    (MDL_CP, "alter xb dc = 1", "only a bench source"),
+    (MDL_CP, "alter @xl2[w] = 100", "only a bench source"),
+    (MDL_CP, "alter vdd dc = 2", "a supply stays"),
+    (DIV_RELEASE, "alterparam vdd = 2.5", "alterparam changes only a .param of the deck"),
+    (DIV_RELEASE, "alterparam sky130_fd_pr__nfet_01v8__toxe_mult = 0.5", "alterparam changes only a .param"),
 ])
-def test_a_foreign_control_command_in_a_block_deck_is_refused(tmp_path, monkeypatch, command, match):
+def test_a_foreign_control_command_in_a_block_deck_is_refused(tmp_path, monkeypatch, text, command, match):
     folder = block_folder(tmp_path, monkeypatch)
+    name = {id(WAKE): "standby_wake", id(MDL_CP): "mdl_cp", id(DIV_RELEASE): "div_release"}[id(text)]
     with pytest.raises(NetlistError, match=match):
-        check_block(edit("run\n", f"{command}\nrun\n", WAKE), folder, "standby_wake")
+        check_block(text.replace("run\n", f"{command}\nrun\n", 1) if "run\n" in text else
+                    text.replace(".endc", f"{command}\n.endc", 1), folder, name)
 
 
 def cosim_copy(folder, old, new):
@@ -1198,11 +1212,13 @@ def test_the_extracted_wiring_on_one_net_is_bounded():
 
 def test_alterparam_of_a_parameter_an_instance_reads_is_refused(tmp_path, monkeypatch):
     folder = block_folder(tmp_path, monkeypatch)
-    text = edit("Cloadp outp 0 50f", "Cloadp outp 0 50f\n.param wl=1\n"
-                "XL9 outp 0 0 0 sky130_fd_pr__nfet_01v8 w={wl} l=0.15", WAKE)
-    assert check_block(text, folder, "standby_wake").rule == "block"
+    assert check_block(edit("alterparam ph = $pd", "alterparam ph = $pd\n    alterparam hold = 1", DIV_RELEASE),
+                       folder, "div_release").rule == "block"
+    text = edit(".param tref=1n tper=6.4n", ".param tref=1n tper=6.4n wl=1\n"
+                "XL9 vdd 0 0 0 sky130_fd_pr__nfet_01v8 w={wl} l=0.15", DIV_RELEASE)
+    assert check_block(text, folder, "div_release").rule == "block"
     with pytest.raises(NetlistError, match="wl is read by the instance"):
-        check_block(edit("run\n", "alterparam wl = 100\nreset\nrun\n", text), folder, "standby_wake")
+        check_block(edit("alterparam ph = $pd", "alterparam wl = 100", text), folder, "div_release")
 
 
 @pytest.mark.parametrize("line", ["Rx xpll.vctrl 0 1", "Lx xpll.xlpf.c1t 0 1u", "Ix 0 xpll.vctrl 1u"])
