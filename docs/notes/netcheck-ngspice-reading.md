@@ -16,7 +16,12 @@ includes beside the including file), and only the stand-in deck was read.
 Fix: dilaro.netcheck's reader follows ngspice 45's rules above (and refuses a line it can't read
 the same way: a netlist comment inside quotes, a backslash continuation, an include path with ~ or
 $), and dilaro.spice.run reads every deck, with its run folder's .spiceinit, before ngspice starts.
-Every deck of the unchanged tree's CI run (commit 5da6b06's runs under build/signoff there: the loop
-bench's operating point and block runs at tt, the model bench's block runs at three corners, the
-pump bench's windows) passes; the first reading takes about 0.7 s CPU in a process (the kit's
-standard-cell library is parsed once), each later deck 0.1 to 0.3 s.
+Every deck that a CI run of the unchanged tree (commit 5da6b06, read with `python3 -m
+dilaro.netcheck` while that run was still going) had written passes: 143 of 143, the loop bench's
+operating point, transient and standby decks at tt, slow and fast, its band search and block runs,
+the model bench's block runs at three corners (pump, PFD, filter, varactor, gear switch, lock
+detector, the standby's hold and wake, the band tables), the match bench's mismatch sample and the
+pump bench's windows; the model bench's later decks (divider window and tank, ISF, noise) were not
+written yet and were read only as the benches' code builds them (tests/test_netcheck.py). The first
+reading takes about 0.7 s CPU in a process (the kit's standard-cell library is parsed once), each
+later deck 0.1 to 0.3 s.
