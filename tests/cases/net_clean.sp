@@ -38,9 +38,9 @@ Coxa a   sa  30f
 Rsa  sa  vss 50
 .ends dilaro_coil
 
-.subckt dilaro_top vdd vss a y vc
-X1 vdd vss a m dilaro_inv
-X2 vdd vss m y dilaro_inv
+.subckt dilaro_top vdd vss ref outp vc
+X1 vdd vss ref m dilaro_inv
+X2 vdd vss m outp dilaro_inv
 Xvco vdd vss vc ta tb dilaro_vco
 Xcoil ta tb ct vss dilaro_coil
 XR1 m q vss sky130_fd_pr__res_high_po w=1.41 l=3.06
@@ -55,6 +55,6 @@ alogic [d_clk] [d_q] tb_logic
 adac [d_q] [q_a] tb_dac
 xout q_a vss vss vdd vdd q sky130_fd_sc_hd__buf_2
 .model tb_adc adc_bridge in_low=0.9 in_high=0.9
-.model tb_logic d_cosim simulation="ivlng" sim_args=["logic.vvp"]
+.model tb_logic d_cosim simulation="ivlng" sim_args=[{dilaro_logic_vvp}]
 .model tb_dac dac_bridge out_low=0 out_high=1.8
 .ends dilaro_loopctl
