@@ -4,9 +4,9 @@ A command bench of signoff (cell = every leaf block): it reads $SIGNOFF_HEADER a
 through dilaro.spice, or builds the same files when run by hand (`python3 benches/loop.py --corner tt`).
 
 What it does, in order:
-1. reads each deck it is about to simulate (the operating point's and the transient's), with everything
-   that deck includes, and fails unless every block is transistor level and the logic is dilaro_ctrl
-   (dilaro.netcheck.check_deck);
+1. every deck it runs (the operating point's, the transient's, and the block runs') is read before
+   ngspice starts by dilaro.spice.run (dilaro.netcheck.check_deck: the loop rule for its own two decks,
+   the block rule for the block runs), with everything it includes, as ngspice 45 reads it;
 2. measures the bias block's preset voltage at this corner (dilaro.blocks, the pump bench's DC run) and
    picks the band as the logic's band search would (dilaro_band_search: a binary search from code 8,
    a trial keeping its bit when the oscillator is too fast, then the nearer of the result and the next
@@ -418,10 +418,8 @@ def simulate(args, name, corner, folder, full, started):
     # node voltages: the solution is then a converged operating point. The transient itself tolerates
     # nothing.
     op_deck = op_deck.replace(" gminsteps=0 ", " noopiter ")
-    report = netcheck.check_deck(op_deck, folder / "op")
-    print(f"note: netlist read (the operating point's deck): {len(report.subcircuits)} subcircuits in "
-          f"{len(report.files)} files, all transistor level")
-    op_out = spice.run(op_deck, folder / "op", "loop_op", tolerate=re.compile(r"out of range for cosh"))
+    op_out = spice.run(op_deck, folder / "op", "loop_op", tolerate=re.compile(r"out of range for cosh"),
+                       rule="loop", tmax=TMAX_PS * 1e-12)
     overflows = op_out.count("out of range for cosh")
     if overflows:
         tail = op_out[op_out.rindex("out of range for cosh"):]
@@ -445,12 +443,9 @@ def simulate(args, name, corner, folder, full, started):
                 full=full, min_dwell=args.min_dwell)
     if args.min_dwell is not None:
         print(f"note: development run: MIN_DWELL = {args.min_dwell} written, not the quick lock's 0")
-    report = netcheck.check_deck(text, folder)
-    print(f"note: netlist read (the transient's deck): {len(report.subcircuits)} subcircuits in "
-          f"{len(report.files)} files, all transistor level")
     t0 = time.time()
     print(f"note: the transient ({args.tstop_ns:.0f} ns) starts", flush=True)
-    spice.run(text, folder, "loop")
+    spice.run(text, folder, "loop", rule="loop", tmax=TMAX_PS * 1e-12)
     print(f"note: the transient done in {time.time() - t0:.0f} s", flush=True)
     return band, params_raw
 

@@ -908,22 +908,19 @@ def test_the_logic_alone_deck_passes_the_block_rule(tmp_path, monkeypatch):
 
 
 def loop_decks(tmp_path, monkeypatch, corner_name="tt"):
-    """The loop bench's three decks as it runs them: the operating point, the transient from start.ic
-    and the standby deck (benches/loop.py's deck())."""
+    """The loop bench's two decks as it runs them: the operating point, and the one transient deck (the
+    lock, the step, the warm standby and the wake) with its pinned start in its own .ic lines
+    (benches/loop.py's deck())."""
     deck, folder = loop_deck(tmp_path, monkeypatch, corner_name, 9)
     spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     bench.link_logic(folder)
-    (folder / "start.ic").write_text("* a start\n.ic v(xpll.vctrl)=0.9 v(xpll.vc3)=0.9 v(xpll.xlpf.c1t)=0.9\n")
+    start = "* a start\n.ic v(xpll.vctrl)=0.9 v(xpll.vc3)=0.9 v(xpll.xlpf.c1t)=0.9"
     corner = spice.corners()[corner_name]
     op = bench.deck(corner_name, corner, 9, start=".nodeset v(xpll.vc3)=0.9", analysis=bench.OP, solver="")
     op = re.sub(r"(?m)^\.save .*$", "* (every vector kept)", op).replace(" gminsteps=0 ", " noopiter ")
-    return bench, folder, {
-        "op": op,
-        "loop": bench.deck(corner_name, corner, 9, start=".include start.ic"),
-        "standby": bench.deck(corner_name, corner, 9, start=".include start.ic", tstop_ns=bench.STBY_TSTOP_NS,
-                              step=False, standby=True)}
+    return bench, folder, {"op": op, "loop": bench.deck(corner_name, corner, 9, start=start)}
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
@@ -933,7 +930,7 @@ def test_the_loop_benchs_decks_pass_the_loop_rule(tmp_path, monkeypatch, corner)
         report = check_deck(text, folder, rule="loop", tmax=bench.TMAX_PS * 1e-12)
         assert report.rule == "loop" and "dilaro_ctrl" in report.subcircuits, label
         assert check_deck(text, folder).rule == "loop", label          # chosen by the content alike
-    assert any(f.endswith("start.ic") for f in check_deck(decks["standby"], folder).files)
+    assert ".ic v(xpll.vctrl)=0.9" in decks["loop"] and "standby_on_ns" in decks["loop"]
 
 
 def test_the_loop_rules_step_is_the_loop_benchs():
@@ -955,7 +952,7 @@ def test_the_loop_rules_step_is_the_loop_benchs():
 def test_an_ideal_hold_capacitor_in_the_standby_deck_is_refused(tmp_path, monkeypatch, line, match):
     _, folder, decks = loop_decks(tmp_path, monkeypatch)
     with pytest.raises(NetlistError, match=match):
-        check_deck(edit("Cloadn outn 0 50.0f\n", "Cloadn outn 0 50.0f\n" + line + "\n", decks["standby"]), folder)
+        check_deck(edit("Cloadn outn 0 50.0f\n", "Cloadn outn 0 50.0f\n" + line + "\n", decks["loop"]), folder)
 
 
 MDL_CP = (ROOT / "benches" / "blocks" / "mdl_cp.sp").read_text()
@@ -1039,7 +1036,7 @@ def test_text_after_end_in_a_real_deck_is_refused(tmp_path, monkeypatch):
         check_block(MDL_CP + "Bleak vctrl 0 i=1u\n", folder, "mdl_cp")
     _, folder, decks = loop_decks(tmp_path / "loop", monkeypatch)
     with pytest.raises(NetlistError, match="hierarchical node"):
-        check_deck(decks["standby"] + "Chold xpll.xlpf.c1t 0 100p\n", folder)
+        check_deck(decks["loop"] + "Chold xpll.xlpf.c1t 0 100p\n", folder)
 
 
 def test_a_dollar_comment_trick_in_a_real_deck_is_refused(tmp_path, monkeypatch):
