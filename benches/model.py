@@ -129,10 +129,13 @@ def farthest(values, nominal):
 
 
 def worst_time(label, times):
-    """Print LABEL = the largest of times (us), or a note when one of them never locked."""
-    worst = max(times)
-    if math.isfinite(worst):
-        print(f"{label} = {worst * 1e6:.4g}")
+    """Print LABEL = the largest of times (us), or a note when one of them never locked (inf or nan:
+    every time is tested, since max() with a nan depends on the order). An empty list fails."""
+    times = [float(t) for t in times]
+    if not times:
+        raise ValueError(f"{label}: no times to take the worst of")
+    if all(math.isfinite(t) for t in times):
+        print(f"{label} = {max(times) * 1e6:.4g}")
     else:
         print(f"note: {label}: not printed: at least one start did not lock within the model's run")
 
@@ -380,7 +383,7 @@ def model_figures(params, whole_bands):
     print(f"ct_track_peaking_db = {max(p for _, p in ct['track']):.4g}")
     print(f"ct_acq_peaking_db = {max(p for _, p in ct['acq']):.4g}")
 
-    worst, residue = 0.0, 0.0
+    times, residue = [], 0.0
     for n in NS:
         for offset in (+0.01, -0.01):
             run = model.lock_run(params, picked[n], n, offset)
@@ -398,12 +401,9 @@ def model_figures(params, whole_bands):
                   else f"note: lock_time {tag}: no lock within the run")
             if gear is not None:
                 print(f"gear_change_{tag}_us = {gear * 1e6:.4g}")
-            worst = max(worst, t_lock)
+            times.append(t_lock)
     print(f"gear_residue_ps = {residue * 1e12:.4g}")
-    if math.isfinite(worst):
-        print(f"lock_time_us = {worst * 1e6:.4g}")
-    else:
-        print("note: lock_time_us: not printed: at least one start did not lock within the model's run")
+    worst_time("lock_time_us", times)
     return picked, ct
 
 

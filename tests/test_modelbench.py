@@ -20,10 +20,19 @@ def test_worst_time_is_the_largest_in_either_order(capsys, times):
     assert capsys.readouterr().out.strip() == "relock_time_us = 2.5"
 
 
-def test_worst_time_without_lock_prints_no_figure(capsys):
-    bench.worst_time("fallback_lock_time_us", [1e-6, math.inf])
+@pytest.mark.parametrize("times", [[1e-6, math.inf], [math.inf, 1e-6], [1e-6, math.nan], [math.nan, 1e-6],
+                                   [2e-6, math.nan, 1e-6]])
+def test_worst_time_without_lock_prints_no_figure(capsys, times):
+    # a start that never locked (inf, or nan) is never hidden, whatever its place in the list
+    # (max([1e-6, nan]) is 1e-6 and max([nan, 1e-6]) is nan)
+    bench.worst_time("fallback_lock_time_us", times)
     out = capsys.readouterr().out
     assert "fallback_lock_time_us =" not in out and out.startswith("note: fallback_lock_time_us")
+
+
+def test_worst_time_of_nothing_fails():
+    with pytest.raises(ValueError):
+        bench.worst_time("relock_time_us", [])
 
 
 @pytest.mark.parametrize("values", [[1.5e6, 2.3e6], [2.3e6, 1.5e6]])
