@@ -14,8 +14,9 @@ in rad^2/Hz.
 
 Measured quantities (schematic runs, dilaro.spice):
 
-  ISF (benches/blocks/vco_isf.sp, transient, trap, max step TMAX_S): three copies of the oscillator
-  on one time grid, copy 1 never kicked, copy 2 kicked with q into ta, copy 3 with 2q. Kick j lands at
+  ISF (benches/blocks/vco_isf.sp, transient, trap, max step TMAX_S): copies of the oscillator on one
+  time grid, copy 1 never kicked, copy 2 kicked with q into ta, and in one of the N_DECKS decks (the
+  first, LINEARITY_DECK) copy 3 with 2q. Kick j lands at
   phase theta_j of the cycle (theta = 0 at the rising zero crossing of v(ta) - v(tb), measured on copy 1);
   its time shift is the change of (t_copy - t_copy1) over the zero crossings before and after it, and
 
@@ -26,7 +27,8 @@ Measured quantities (schematic runs, dilaro.spice):
   differential tank's capacitance counted twice, the half coil L_coil/2), L_coil the coil's inductance
   at w0 (vco_noise.sp's AC), V_swing the node's peak swing (half its peak-to-peak). q_max normalises
   Gamma; L(df) does not depend on it (Gamma / q_max = dphi / q).
-  Linearity: the 2q copy's steps against the q copy's (rms ratio, LINEARITY_TOL).
+  Linearity: the 2q copy's steps against the q copy's (rms ratio, LINEARITY_TOL), over that one deck's
+  kicks (N_KICK / N_DECKS of them, spread over the cycle); the other decks run without copy 3.
 
   Device noise (benches/blocks/vco_noise.sp, .noise, default solver): the tank nodes held at the
   voltages of N_BIAS points theta_k = 2 pi k / N_BIAS of the cycle (copy 1's transient); at each, the
@@ -89,6 +91,7 @@ NOISE_DECK = spice.ROOT / "benches" / "blocks" / "vco_noise.sp"
 N_KICK = 32              # kicks over one cycle (20..50)
 N_DECKS = 4              # the kicks split into this many transients (interleaved in phase), whatever the
                          # number run at once: the split sets which kicks follow one another in a deck
+LINEARITY_DECK = 0       # the one deck with copy 3 (2q): the linearity is checked on its kicks
 SPACE_CYCLES = 24        # whole periods between kicks: a kick's AM-to-PM tail (about 40 % of its step over
                          # some 10 cycles) has died out before the next (with 8 the ISF depended on
                          # which kicks followed one another: docs/notes/isf-kick-spacing.md)
@@ -301,10 +304,16 @@ def _replace_line(text, start, new):
     return "\n".join(lines)
 
 
-def isf_deck(band, vctrl, period, n_kick, tk0, kper, i_kick, t_tail, t_stop, t_bias, n_bias=N_BIAS):
-    """vco_isf.sp with its FILLED lines for one band, control voltage and kick train."""
+def isf_deck(band, vctrl, period, n_kick, tk0, kper, i_kick, t_tail, t_stop, t_bias, n_bias=N_BIAS, linearity=True):
+    """vco_isf.sp with its FILLED lines for one band, control voltage and kick train; linearity False
+    leaves copy 3 (the 2q copy, between the deck's @copy3 markers) out."""
     b3, b2, b1, b0 = vco.band_bits(band)
     text = ISF_DECK.read_text()
+    if not linearity:
+        text, n = re.subn(r"(?ms)^\* @copy3-begin.*?^\* @copy3-end[^\n]*\n", "", text)
+        if n != 1:
+            raise IsfError(f"{ISF_DECK} lacks its @copy3 markers")
+    text = _replace_line(text, "let lin = ", f"let lin = {1 if linearity else 0}")
     text = _replace_line(text, ".param bit3=", f".param bit3={b3} bit2={b2} bit1={b1} bit0={b0} vc={vctrl:g}")
     text = _replace_line(text, ".param tosc=", f".param tosc={period:.9g} tbias={t_bias:.9g} nbias={n_bias}")
     text = _replace_line(text, ".param nkick=", f".param nkick={n_kick} tk0={tk0:.9g} kper={kper:.9g} "
@@ -498,16 +507,23 @@ def estimate(osc, leads_windows, q, n_kick, noise, theta_pts):
     period = 1.0 / osc["f_hz"]
     v_swing = (osc["vta_max"] - osc["vta_min"]) / 2
     q_max = q_max_from(osc["f_hz"], noise["l_coil"], v_swing)
-    th, d1, d2 = [], [], []
+    th, d1, l1, l2 = [], [], [], []
     for leads, windows in leads_windows:
         t, s1 = phase_steps(leads, windows, period, 2)
-        _, s2 = phase_steps(leads, windows, period, 3)
         th.append(t)
         d1.append(s1)
-        d2.append(s2)
-    th, d1, d2 = np.concatenate(th), np.concatenate(d1), np.concatenate(d2)
+        if all(any(k.startswith("d3") for k in w) for w in windows):
+            # a deck with copy 3 (2q): its steps against copy 2's at the same kicks
+            l2.append(phase_steps(leads, windows, period, 3)[1])
+            l1.append(s1)
+        elif any(any(k.startswith("d3") for k in w) for w in windows):
+            raise IsfError("copy 3's fields in some of a deck's windows only")
+    if not l2:
+        raise IsfError("no deck with copy 3 (2q): the kicks' linearity is unchecked")
+    th, d1 = np.concatenate(th), np.concatenate(d1)
+    l1, l2 = np.concatenate(l1), np.concatenate(l2)
     check_coverage(th, n_kick)
-    lin = float(np.sqrt(np.mean(d2 * d2)) / np.sqrt(np.mean(d1 * d1)))
+    lin = float(np.sqrt(np.mean(l2 * l2)) / np.sqrt(np.mean(l1 * l1)))
     if not abs(lin / 2 - 1) <= LINEARITY_TOL:
         raise IsfError(f"kick linearity: twice the kick gave {lin:.3f} times the steps (limit 2 +- {2 * LINEARITY_TOL:.2f})")
     theta, gamma = isf_from_steps(th, d1, q, q_max)
@@ -557,7 +573,7 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
     Runs (sub-folders of folder): settle/ (vco_isf.sp without kicks: f, swing and the bias points; skipped
     when f_target, an estimate of the frequency in Hz, is given: the kicks' phases are measured anyway,
     and a gap in their cover raises), isf0..isf{N_DECKS-1}/ (the kick trains, their kicks interleaved in
-    phase; parallel sets only how many run at once), noise/ (vco_noise.sp). Returns the dict of estimate() plus 'runs' and 'seconds'."""
+    phase, copy 3 in isf{LINEARITY_DECK} alone; parallel sets only how many run at once), noise/ (vco_noise.sp). Returns the dict of estimate() plus 'runs' and 'seconds'."""
     started = time.time()
     folder = Path(folder)
     table = spice.corners()
@@ -579,7 +595,7 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
         period = 1 / guess
         t_stop = SETTLE_S + 1e-9
         deck = isf_deck(band, vctrl, period, 0, SETTLE_S, SPACE_CYCLES * period, 0.0,
-                        1e-9 - 4 * period + SPACE_CYCLES * period, t_stop, SETTLE_S - 4 * period)
+                        1e-9 - 4 * period + SPACE_CYCLES * period, t_stop, SETTLE_S - 4 * period, linearity=False)
         out = _run(deck, folder / "settle", "vco_isf", corner)
         runs["settle"] = str(folder / "settle")
         osc, theta_pts, va, vb = settle_and_bias(out)
@@ -599,7 +615,8 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
 
     def job(d):
         tk0 = SETTLE_S + d * period / N_KICK
-        deck = isf_deck(band, vctrl, period, per_deck, tk0, kper, i_kick, t_tail, t_stop, SETTLE_S - 4 * period)
+        deck = isf_deck(band, vctrl, period, per_deck, tk0, kper, i_kick, t_tail, t_stop, SETTLE_S - 4 * period,
+                        linearity=(d == LINEARITY_DECK))
         return _run(deck, folder / f"isf{d}", "vco_isf", corner)
 
     def noise_job(osc_bias):

@@ -7,6 +7,7 @@ garbled or missing lines and files must raise. Relative tolerances only (abs=0):
 1e-22 A^2/Hz and the charges 1e-12 C, where approx's default abs would pass anything."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -533,3 +534,70 @@ def test_deck_filling():
     assert "compose vbs values " + " ".join(["1.200000"] * 16) in text
     with pytest.raises(ValueError):
         isf.noise_deck(6, 1.1, 4e9, [1.0] * 4, [1.2] * 4)
+
+
+# ---- the linearity copy (copy 3, 2q) in one deck of the kick train only ----
+
+def deck_pairs(leads, windows, n_dec=4, with_copy3=(0,), scale3=None):
+    """Each deck's kicks with a window just before and just after each (so that each deck's steps are
+    exactly its kicks' steps), copy 3 only in with_copy3."""
+    out = []
+    for d in range(n_dec):
+        idx = list(range(d, len(leads), n_dec))
+        ls, ws = [leads[j] for j in idx], []
+        # windows: cumulative shifts of this deck's own kicks only
+        shifts2, shifts3 = [0.0], [0.0]
+        for j in idx:
+            s2 = windows[j + 1]["d2r1"] - windows[j]["d2r1"]
+            s3 = windows[j + 1]["d3r1"] - windows[j]["d3r1"]
+            shifts2.append(shifts2[-1] + s2)
+            shifts3.append(shifts3[-1] + (s3 if scale3 is None else scale3 * s2))
+        for k, (a, b) in enumerate(zip(shifts2, shifts3)):
+            w = {"j": k}
+            for edge in ("r1", "f1", "r2", "f2"):
+                w[f"d2{edge}"] = a
+                if d in with_copy3:
+                    w[f"d3{edge}"] = b
+            ws.append(w)
+        out.append((ls, ws))
+    return out
+
+
+def test_linearity_from_the_one_deck_with_copy_3():
+    leads, windows = kick_train()
+    noise = synthetic_noise()
+    osc = {"f_hz": 1 / T, "vta_min": 0.5, "vta_max": 1.6}
+    pts = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    whole = isf.estimate(osc, [(leads, windows)], Q, 32, noise, pts)
+    split = isf.estimate(osc, deck_pairs(leads, windows), Q, 32, noise, pts)
+    # the same ISF (copy 2 in every deck) and the same 2.0 from deck 0's eight kicks
+    assert split["linearity"] == pytest.approx(2.0, rel=1e-6, abs=0)
+    assert split["gamma_rms"] == pytest.approx(whole["gamma_rms"], rel=1e-6, abs=0)
+    assert split["l_1mhz_dbc_hz"] == pytest.approx(whole["l_1mhz_dbc_hz"], rel=1e-9, abs=0)
+    # copy 3 off by 15 % in the one deck that has it fails; off in a deck without it cannot be seen
+    with pytest.raises(ValueError, match="linearity"):
+        isf.estimate(osc, deck_pairs(leads, windows, scale3=2.3), Q, 32, noise, pts)
+    # no deck with copy 3: unchecked, which fails
+    with pytest.raises(ValueError, match="copy 3"):
+        isf.estimate(osc, deck_pairs(leads, windows, with_copy3=()), Q, 32, noise, pts)
+    # copy 3's fields in some windows of a deck only: garbled, fails
+    pairs = deck_pairs(leads, windows)
+    ls, ws = pairs[0]
+    ws[3] = {k: v for k, v in ws[3].items() if not k.startswith("d3")}
+    with pytest.raises(ValueError):
+        isf.estimate(osc, pairs, Q, 32, noise, pts)
+
+
+def test_deck_without_copy_3(tmp_path, monkeypatch):
+    with_3 = isf.isf_deck(9, 0.9, T, 8, 8e-9, 2.06e-9, 4e-3, 5e-9, 50e-9, 7e-9)
+    without = isf.isf_deck(9, 0.9, T, 8, 8e-9, 2.06e-9, 4e-3, 5e-9, 50e-9, 7e-9, linearity=False)
+    assert "Xv3 " in with_3 and "Ik3 " in with_3 and "let lin = 1" in with_3
+    netlist = [line for line in without.split(".control")[0].splitlines() if not line.startswith("*")]
+    assert not any("ta3" in line or "Ik3" in line for line in netlist) and "let lin = 0" in without
+    assert "Xv2 " in without and "Ik2 " in without
+    # a deck whose markers are gone can't have copy 3 taken out: fails
+    plain = tmp_path / "vco_isf.sp"
+    plain.write_text(re.sub(r"(?m)^\* @copy3-(begin|end).*$", "* copy 3", isf.ISF_DECK.read_text()))
+    monkeypatch.setattr(isf, "ISF_DECK", plain)
+    with pytest.raises(ValueError, match="copy3"):
+        isf.isf_deck(9, 0.9, T, 8, 8e-9, 2.06e-9, 4e-3, 5e-9, 50e-9, 7e-9, linearity=False)

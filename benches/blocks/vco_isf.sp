@@ -8,7 +8,10 @@
 * grid and stay identical until the first charge kick:
 *   copy 1 (ta1/tb1) the reference, never kicked;
 *   copy 2 (ta2/tb2) kicked with charge q = ik1 * (kw + kr) into ta2 (to ground);
-*   copy 3 (ta3/tb3) kicked with 2q at the same instants (the linearity check: twice the step).
+*   copy 3 (ta3/tb3) kicked with 2q at the same instants (the linearity check: twice the step); its
+*   lines sit between the @copy3 markers, which dilaro/isf.py removes (with lin = 0) in every deck of a
+*   kick train but one: the linearity is checked once, on that deck's kicks (a third of each other
+*   deck's run time saved).
 * The kicks are bench current pulses (Ik2, Ik3): a measuring stimulus outside the IP. A pulse rises in kr,
 * stays kw, falls in kr (charge ik*(kw+kr), centroid tk + kr + kw/2). Kick j starts at tk0 + j*kper with
 * kper = kspace + tosc/nkick (filled in): one kick every kspace (a whole number of periods, long enough for the
@@ -30,6 +33,7 @@
 *            time in copy 2 (d2..) and copy 3 (d3..) less copy 1's (the nearest crossing of the same
 *            sense, searched from a quarter period before copy 1's). Printed as differences, so that
 *            the 6 digits of echo resolve the fs; window j+1 less window j is kick j's time shift.
+*            Without copy 3 (lin = 0) the d3.. fields are left out.
 * With nkick = 0 the deck only settles and prints ISF_OSC and ISF_BIAS (the first run of dilaro/isf.py).
 .include header.spice
 .include cells.spice
@@ -66,7 +70,7 @@ Ibb2 vddb2 ibb2 dc 50u
 Xbuf2 vddb2 0 ibb2 ta2 tb2 outp2 outn2 dilaro_cmlbuf
 Clp2 outp2 0 50f
 Cln2 outn2 0 50f
-* copy 3: kicked with 2q
+* @copy3-begin: kicked with 2q
 Xv3 vdd 0 en vctrl b3 b2 b1 b0 ta3 tb3 dilaro_vco
 Xl3 ta3 tb3 ct3 0 dilaro_coil
 Cpa3 ta3 0 20f
@@ -76,10 +80,12 @@ Ibb3 vddb3 ibb3 dc 50u
 Xbuf3 vddb3 0 ibb3 ta3 tb3 outp3 outn3 dilaro_cmlbuf
 Clp3 outp3 0 50f
 Cln3 outn3 0 50f
-* bench kick sources (measuring stimulus): current into ta2 / ta3 from ground
-Ik2 0 ta2 pulse(0 {ik1} {tk0} {kr} {kr} {kw} {kper})
 Ik3 0 ta3 pulse(0 {ik2} {tk0} {kr} {kr} {kw} {kper})
-.ic v(ta1)=1.2 v(tb1)=0.8 v(ta2)=1.2 v(tb2)=0.8 v(ta3)=1.2 v(tb3)=0.8
+.ic v(ta3)=1.2 v(tb3)=0.8
+* @copy3-end
+* bench kick sources (measuring stimulus): current into ta2 (and ta3, above) from ground
+Ik2 0 ta2 pulse(0 {ik1} {tk0} {kr} {kr} {kw} {kper})
+.ic v(ta1)=1.2 v(tb1)=0.8 v(ta2)=1.2 v(tb2)=0.8
 .options method=trap
 * FILLED: .tran 1p tstop 0 tmax (tmax <= 1.25 ps: 200 steps a cycle at 4 GHz)
 .tran 1p 75n 0 1.25p
@@ -87,7 +93,11 @@ Ik3 0 ta3 pulse(0 {ik2} {tk0} {kr} {kr} {kw} {kper})
 run
 let vd1 = v(ta1)-v(tb1)
 let vd2 = v(ta2)-v(tb2)
-let vd3 = v(ta3)-v(tb3)
+* FILLED: 1 with copy 3 (the linearity check), 0 without
+let lin = 1
+if lin
+  let vd3 = v(ta3)-v(tb3)
+end
 * FILLED by dilaro/isf.py: the same figures as the .param lines, for the measurements
 let tp = 255.5e-12
 let nk = 32
@@ -142,25 +152,33 @@ while j <= nk
   meas tran c1f2 when vd1=0 fall=1 td=$&tq
   let tq = c1r1 - tp/4
   meas tran c2r1 when vd2=0 rise=1 td=$&tq
-  meas tran c3r1 when vd3=0 rise=1 td=$&tq
   let tq = c1f1 - tp/4
   meas tran c2f1 when vd2=0 fall=1 td=$&tq
-  meas tran c3f1 when vd3=0 fall=1 td=$&tq
   let tq = c1r2 - tp/4
   meas tran c2r2 when vd2=0 rise=1 td=$&tq
-  meas tran c3r2 when vd3=0 rise=1 td=$&tq
   let tq = c1f2 - tp/4
   meas tran c2f2 when vd2=0 fall=1 td=$&tq
-  meas tran c3f2 when vd3=0 fall=1 td=$&tq
   let d2r1 = c2r1 - c1r1
   let d2f1 = c2f1 - c1f1
   let d2r2 = c2r2 - c1r2
   let d2f2 = c2f2 - c1f2
-  let d3r1 = c3r1 - c1r1
-  let d3f1 = c3f1 - c1f1
-  let d3r2 = c3r2 - c1r2
-  let d3f2 = c3f2 - c1f2
-  echo "ISF_WIN j=$&j tw=$&tws t1=$&c1r1 d2r1=$&d2r1 d2f1=$&d2f1 d2r2=$&d2r2 d2f2=$&d2f2 d3r1=$&d3r1 d3f1=$&d3f1 d3r2=$&d3r2 d3f2=$&d3f2"
+  if lin
+    let tq = c1r1 - tp/4
+    meas tran c3r1 when vd3=0 rise=1 td=$&tq
+    let tq = c1f1 - tp/4
+    meas tran c3f1 when vd3=0 fall=1 td=$&tq
+    let tq = c1r2 - tp/4
+    meas tran c3r2 when vd3=0 rise=1 td=$&tq
+    let tq = c1f2 - tp/4
+    meas tran c3f2 when vd3=0 fall=1 td=$&tq
+    let d3r1 = c3r1 - c1r1
+    let d3f1 = c3f1 - c1f1
+    let d3r2 = c3r2 - c1r2
+    let d3f2 = c3f2 - c1f2
+    echo "ISF_WIN j=$&j tw=$&tws t1=$&c1r1 d2r1=$&d2r1 d2f1=$&d2f1 d2r2=$&d2r2 d2f2=$&d2f2 d3r1=$&d3r1 d3f1=$&d3f1 d3r2=$&d3r2 d3f2=$&d3f2"
+  else
+    echo "ISF_WIN j=$&j tw=$&tws t1=$&c1r1 d2r1=$&d2r1 d2f1=$&d2f1 d2r2=$&d2r2 d2f2=$&d2f2"
+  end
   let j = j + 1
 end
 .endc
