@@ -692,9 +692,17 @@ def measure(folder, corner_name, parallel=1, bands=range(16), only=None, vctrls=
 
 LOCKDET_DECK = spice.ROOT / "benches" / "blocks" / "lockdet_window.sp"
 # fb minus ref of the sweep points (ps), each held two cycles: 0, then the two sides alternating and
-# outward, 2.5 ps steps from 15.13 to 72.63 ps, then 80.13 .. 150.13 ps (off-round: see the deck)
+# outward, 2.5 ps steps from 15.13 to 72.63 ps, then 80.13 .. 150.13 ps (off-round: see the deck). The
+# deck as written holds this sweep (a run by hand); the model's measurement bisects instead (below).
 LOCKDET_SWEEP_PS = (0.0,) + tuple(s * (15.13 + 2.5 * i) for i in range(24) for s in (1, -1)) + tuple(
     s * d for d in (80.13, 100.13, 125.13, 150.13) for s in (1, -1))
+# the bisection's first run (lockdet_bisect): 0, then the sweep's own points every 20 ps on each side out
+# to 80.13 ps and 150.13 ps (a second window or a stray point at this grid still shows), with the pattern;
+# then runs of one midpoint a side until each edge lies between two points at most LOCKDET_STEP_PS apart:
+# from a 20 ps bracket, three halvings land on the sweep's own 2.5 ps grid
+LOCKDET_BRACKET_PS = (0.0,) + tuple(s * d for d in (20.13, 40.13, 60.13, 80.13, 150.13) for s in (1, -1))
+LOCKDET_STEP_PS = 2.5                      # the sweep's step: the edges' resolution (+-1.25 ps)
+LOCKDET_MAX_RUNS = 12                      # a bisection that has not closed by then fails
 # single cycles after the sweep, for the two-cycle history: lone late and early cycles among cycles at 0
 LOCKDET_PATTERN_PS = (0.0, 0.0, 150.13, 0.0, 0.0, -150.13, 0.0, 0.0, 150.13, -150.13, 0.0, 0.0, 0.0)
 LOCKDET_START = 2                          # cycles at offset 0 before the sweep
@@ -769,17 +777,14 @@ def lockdet_edges(points):
     return offs[lo], offs[lo - 1], offs[hi], offs[hi + 1]
 
 
-def parse_lockdet(text, vdd, sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTERN_PS):
-    """The window's edges from lockdet_window's lines: {'lockdet_lo_s', 'lockdet_hi_s'} (fb minus ref, s,
-    lo < 0 < hi, each the midpoint between the last point inside and the first outside) and side
-    figures. Raises BlockError on a missing, repeated or garbled line, a pd_ok not at a CMOS level or not
-    settled over the cycle, more than one window, an edge outside the sweep, the deck's printed edges
-    disagreeing, or a cycle whose reading is not the AND of its own and the previous cycle's judgement."""
+def lockdet_run_points(text, vdd, sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTERN_PS):
+    """One lockdet_window run's judged points and cycles: ({n: (off_ps, ok)}, {k: (off_ps, v)}). Raises
+    BlockError on a missing, repeated or garbled LDW or LDC line, a pd_ok not at a CMOS level or not
+    settled over the cycle, or an LDW point whose offset is not its two LDC cycles'."""
     n_pts = len(sweep_ps)
     cycles = lockdet_cycles(sweep_ps, pattern_ps)
-    rows = records(text, "LDW")
     by_n = {}
-    for r in rows:
+    for r in records(text, "LDW"):
         n, d, ok, v, ve, vl = need(r, ("n", "off_ps", "ok", "v", "v_early", "v_late"), "LDW")
         if n != int(n) or not 0 <= n < n_pts or int(n) in by_n:
             raise BlockError(f"LDW: point n={n:g} unexpected or repeated")
@@ -791,14 +796,6 @@ def parse_lockdet(text, vdd, sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTE
         by_n[int(n)] = (d, int(ok))
     if len(by_n) != n_pts:
         raise BlockError(f"LDW: expected {n_pts} points, found {len(by_n)}")
-    lo_ok, lo_bad, hi_ok, hi_bad = lockdet_edges(by_n.values())
-    lo_ps, hi_ps = (lo_ok + lo_bad) / 2, (hi_ok + hi_bad) / 2
-    printed = spice.values(text)
-    for name, mine in (("lockdet_early_ps", lo_ps), ("lockdet_late_ps", hi_ps)):
-        if name not in printed:
-            raise BlockError(f"lockdet: the deck printed no {name}")
-        if abs(printed[name] - mine) > 1e-3:
-            raise BlockError(f"lockdet: the deck's {name} = {printed[name]:g} against {mine:g} from its LDW lines")
     # every cycle: the two-cycle history
     ldc = {}
     for r in records(text, "LDC"):
@@ -812,21 +809,54 @@ def parse_lockdet(text, vdd, sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTE
         c2 = LOCKDET_START + 2 * j + 1
         if abs(ldc[c2][0] - d) > 1e-6 or abs(ldc[c2 - 1][0] - d) > 1e-6:
             raise BlockError(f"LDC: cycles {c2 - 1}, {c2} do not hold LDW point {j}'s offset {d:g}")
+    return by_n, ldc
+
+
+def lockdet_history(ldc, vdd, edges):
+    """How many of one run's cycles (ldc: {k: (off_ps, v)}) were checked against the two-cycle history
+    (each reading the AND of its own and the previous cycle's judgement) with the window's edges
+    (lo_ok, lo_bad, hi_ok, hi_bad, ps); a cycle whose reading breaks it raises. A cycle at or between
+    an edge's two points, or after one, is not judged (either reading may stand)."""
+    lo_ok, lo_bad, hi_ok, hi_bad = edges
     near = {lo_ok, lo_bad, hi_ok, hi_bad}
 
     def inside(d):
         return lo_ok <= d <= hi_ok
 
+    def open_edge(d):
+        return lo_bad < d < lo_ok or hi_ok < d < hi_bad
+
     checked = 0
-    for k in range(1, len(cycles)):
+    for k in range(1, len(ldc)):
         d, v = ldc[k]
         dp = ldc[k - 1][0]
-        if d in near or dp in near or lo_bad < d < lo_ok or hi_ok < d < hi_bad or lo_bad < dp < lo_ok or hi_ok < dp < hi_bad:
+        if d in near or dp in near or open_edge(d) or open_edge(dp):
             continue            # a step from an edge: either judgement may stand
         _lockdet_level(v, vdd, int(inside(d) and inside(dp)), f"LDC n={k} off_ps={d:g} (previous {dp:g})")
         checked += 1
+    return checked
+
+
+def parse_lockdet(text, vdd, sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTERN_PS):
+    """The window's edges from one lockdet_window run's lines: {'lockdet_lo_s', 'lockdet_hi_s'} (fb minus
+    ref, s, lo < 0 < hi, each the midpoint between the last point inside and the first outside), the
+    edges' points ('edges_ps': lo_ok, lo_bad, hi_ok, hi_bad), the run's points and cycles ('points',
+    'ldc') and side figures. Raises BlockError as lockdet_run_points does, and on more than one window,
+    an edge outside the sweep, the deck's printed edges disagreeing, or a cycle whose reading is not the
+    AND of its own and the previous cycle's judgement."""
+    by_n, ldc = lockdet_run_points(text, vdd, sweep_ps, pattern_ps)
+    lo_ok, lo_bad, hi_ok, hi_bad = lockdet_edges(by_n.values())
+    lo_ps, hi_ps = (lo_ok + lo_bad) / 2, (hi_ok + hi_bad) / 2
+    printed = spice.values(text)
+    for name, mine in (("lockdet_early_ps", lo_ps), ("lockdet_late_ps", hi_ps)):
+        if name not in printed:
+            raise BlockError(f"lockdet: the deck printed no {name}")
+        if abs(printed[name] - mine) > 1e-3:
+            raise BlockError(f"lockdet: the deck's {name} = {printed[name]:g} against {mine:g} from its LDW lines")
+    checked = lockdet_history(ldc, vdd, (lo_ok, lo_bad, hi_ok, hi_bad))
     return {"lockdet_lo_s": lo_ps * 1e-12, "lockdet_hi_s": hi_ps * 1e-12,
-            "step_lo_s": (lo_ok - lo_bad) * 1e-12, "step_hi_s": (hi_bad - hi_ok) * 1e-12, "cycles_checked": checked}
+            "step_lo_s": (lo_ok - lo_bad) * 1e-12, "step_hi_s": (hi_bad - hi_ok) * 1e-12, "cycles_checked": checked,
+            "edges_ps": (lo_ok, lo_bad, hi_ok, hi_bad), "points": list(by_n.values()), "ldc": ldc}
 
 
 def _lockdet_stalled_cycle(message):
@@ -867,23 +897,71 @@ def run_lockdet(folder, corner, progress=False, sweep_ps=LOCKDET_SWEEP_PS, patte
     raise AssertionError("unreachable")
 
 
+def lockdet_bisect(folder, corner, progress=False, first_ps=LOCKDET_BRACKET_PS, pattern_ps=LOCKDET_PATTERN_PS,
+                   step_ps=LOCKDET_STEP_PS, max_runs=LOCKDET_MAX_RUNS):
+    """The window's edges by bisection over lockdet_window runs in folder/rK (each by run_lockdet, with
+    its stall retries). Run 0: the sweep first_ps (0 inside, points outside on each side) and the
+    pattern; then each run holds the midpoint of each edge's bracket (the last offset judged inside and
+    the first outside on that side) still wider than step_ps, two cycles each, until both are at most
+    step_ps wide. The edges come from the union of every run's points (lockdet_edges: one window about 0,
+    no point outside it judged inside), every run's cycles are checked against the two-cycle history
+    with those edges (lockdet_history), and run 0's printed edges against its own points (parse_lockdet).
+    Returns parse_lockdet's dict for the union, plus 'runs' (the sweeps run) and 'moved' (offsets that
+    a stall retry moved)."""
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    out, sweep, pattern = run_lockdet(folder / "r0", corner, progress, first_ps, pattern_ps)
+    first = parse_lockdet(out, vdd, sweep, pattern)
+    points, ldcs, runs = list(first["points"]), [first["ldc"]], [tuple(sweep) + tuple(pattern)]
+    moved = sorted(set(sweep + pattern) - set(first_ps) - set(pattern_ps))
+    edges = first["edges_ps"]
+    while True:
+        lo_ok, lo_bad, hi_ok, hi_bad = edges
+        mids = []
+        if hi_bad - hi_ok > step_ps:
+            mids.append(round((hi_ok + hi_bad) / 2, 2))
+        if lo_ok - lo_bad > step_ps:
+            mids.append(round((lo_ok + lo_bad) / 2, 2))
+        if not mids:
+            break
+        if len(runs) >= max_runs:
+            raise BlockError(f"lockdet: the bisection has not closed after {len(runs)} runs (edges {edges} ps)")
+        if set(mids) & {d for d, _ in points}:
+            raise BlockError(f"lockdet: the bisection would run offset(s) {mids} ps again (edges {edges} ps)")
+        out, sweep, _ = run_lockdet(folder / f"r{len(runs)}", corner, progress, tuple(mids), ())
+        by_n, ldc = lockdet_run_points(out, vdd, sweep, ())
+        points += list(by_n.values())
+        ldcs.append(ldc)
+        runs.append(tuple(sweep))
+        moved += sorted(set(sweep) - set(mids))
+        edges = lockdet_edges(points)
+        _say(progress, f"lockdet: run {len(runs) - 1} at {', '.join(f'{d:g}' for d in sweep)} ps: edges {edges} ps")
+    lo_ok, lo_bad, hi_ok, hi_bad = edges
+    checked = sum(lockdet_history(ldc, vdd, edges) for ldc in ldcs)
+    return {"lockdet_lo_s": (lo_ok + lo_bad) / 2 * 1e-12, "lockdet_hi_s": (hi_ok + hi_bad) / 2 * 1e-12,
+            "step_lo_s": (lo_ok - lo_bad) * 1e-12, "step_hi_s": (hi_bad - hi_ok) * 1e-12, "cycles_checked": checked,
+            "edges_ps": edges, "points": points, "runs": runs, "moved": moved}
+
+
 LOCKDET_HISTORY = 2        # reference cycles that dilaro_lockdet's pd_ok covers (its two-flop history)
 
 
 def lockdet_parts(folder, corner_name, progress=False):
-    """For measure: run and read lockdet_window.sp at one corner in folder. Returns (parts, where, info):
-    parts {'lockdet_lo_s', 'lockdet_hi_s'}, where the run's description, info the side figures."""
+    """For measure: the window's edges at one corner by bisection (lockdet_bisect) in folder. Returns
+    (parts, where, info): parts {'lockdet_lo_s', 'lockdet_hi_s', 'lockdet_cycles'}, where the runs'
+    description, info the side figures."""
     corner = spice.corners()[corner_name]
-    out, sweep, pattern = run_lockdet(folder, corner, progress)
-    found = parse_lockdet(out, corner["vdd"], sweep, pattern)
+    found = lockdet_bisect(folder, corner, progress)
     parts = {k: found[k] for k in ("lockdet_lo_s", "lockdet_hi_s")}
     # the block's history stage ANDs the judgements of the last two reference cycles (its header; the
-    # deck's pattern cycles check it, and parse_lockdet fails on a violation): the model's lockdet_cycles
+    # deck's pattern cycles check it, and lockdet_history fails on a violation): the model's lockdet_cycles
     parts["lockdet_cycles"] = LOCKDET_HISTORY
-    moved = sorted({d for d in sweep + pattern} - {d for d in LOCKDET_SWEEP_PS + LOCKDET_PATTERN_PS})
-    where = str(LOCKDET_DECK.relative_to(spice.ROOT)) + (f" (offsets moved to {', '.join(f'{d:g}' for d in moved)} ps)" if moved else "")
+    lo_ok, lo_bad, hi_ok, hi_bad = found["edges_ps"]
+    where = (f"{LOCKDET_DECK.relative_to(spice.ROOT)} (bisection, {len(found['runs'])} runs: edges between "
+             f"{lo_bad:g} / {lo_ok:g} and {hi_ok:g} / {hi_bad:g} ps"
+             + (f"; offsets moved to {', '.join(f'{d:g}' for d in found['moved'])} ps" if found["moved"] else "") + ")")
     info = {"lockdet_step_lo_s": found["step_lo_s"], "lockdet_step_hi_s": found["step_hi_s"],
-            "lockdet_cycles_checked": found["cycles_checked"]}
+            "lockdet_cycles_checked": found["cycles_checked"], "lockdet_runs": len(found["runs"])}
     try:
         folder = Path(folder).resolve().relative_to(spice.ROOT)
     except ValueError:

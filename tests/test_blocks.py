@@ -2,6 +2,7 @@
 the zero-charge offset, the filter solution, the reset pulse and the assembly of the dictionary."""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -614,13 +615,67 @@ def test_lockdet_run_retries_a_stall_once_per_count(monkeypatch, tmp_path):
         blocks.run_lockdet(tmp_path, {}, sweep_ps=LKD_SWEEP, pattern_ps=LKD_PATTERN)
 
 
-def test_lockdet_parts_from_the_default_sweep(monkeypatch, tmp_path):
-    # the deck's own sweep and pattern, a window of (-50, +44) ps: edges at the midpoints -48.88 and +43.88
-    text = lockdet_text(-50, 44, sweep=blocks.LOCKDET_SWEEP_PS, pattern=blocks.LOCKDET_PATTERN_PS)
-    text = text.replace(f"v={LKD_VDD:g}", f"v={blocks.spice.corners()['tt']['vdd']:g}")
-    monkeypatch.setattr(blocks, "_run", lambda deck_text, folder, name, corner: text)
+def deck_cycles(deck_text):
+    """(sweep, pattern) of a lockdet_window deck from its compose and npts lines."""
+    line = next(x for x in deck_text.splitlines() if x.startswith("compose offs values"))
+    cycles = [round(float(v) - 1000, 6) for v in line.split()[3:]]
+    npts = int(re.search(r"\.csparam npts = (\d+)", deck_text).group(1))
+    start = blocks.LOCKDET_START
+    return tuple(cycles[start:start + 2 * npts:2]), tuple(cycles[start + 2 * npts:])
+
+
+def fake_lockdet(lo, hi, vdd, log=None, judge=None, edit=None):
+    """A _run that answers each lockdet_window deck as a detector of window (lo, hi) would (edit: a
+    change to the k-th run's text, log: the sweeps asked for)."""
+    def run(deck_text, folder, name, corner):
+        sweep, pattern = deck_cycles(deck_text)
+        if log is not None:
+            log.append(sweep)
+        text = lockdet_text(lo, hi, sweep=sweep, pattern=pattern, judge=judge).replace(f"v={LKD_VDD:g}", f"v={vdd:g}")
+        return edit(len(log) - 1, text) if edit else text
+    return run
+
+
+@pytest.mark.parametrize("lo, hi", [(-50.0, 44.0), (-44.0, 50.0), (-21.0, 67.0)])
+def test_lockdet_bisection_known_answer(monkeypatch, tmp_path, lo, hi):
+    vdd = blocks.spice.corners()["tt"]["vdd"]
+    log = []
+    monkeypatch.setattr(blocks, "_run", fake_lockdet(lo, hi, vdd, log))
     parts, where, info = blocks.lockdet_parts(tmp_path, "tt")
-    assert parts["lockdet_lo_s"] == pytest.approx(-48.88e-12, rel=1e-9, abs=0)
-    assert parts["lockdet_hi_s"] == pytest.approx(43.88e-12, rel=1e-9, abs=0)
-    assert info["lockdet_step_hi_s"] == pytest.approx(2.5e-12, rel=1e-6, abs=0)
-    assert "lockdet_window.sp" in where
+    # each edge within half a step of the true one, on its own side (a swap or a sign would miss by far)
+    assert parts["lockdet_lo_s"] == pytest.approx(lo * 1e-12, rel=1.25 / abs(lo))
+    assert parts["lockdet_hi_s"] == pytest.approx(hi * 1e-12, rel=1.25 / abs(hi))
+    assert 0 < info["lockdet_step_lo_s"] <= 2.5e-12 and 0 < info["lockdet_step_hi_s"] <= 2.5e-12
+    assert parts["lockdet_cycles"] == 2
+    # run 0: the 20 ps grid and the pattern; then one or two midpoints a run, three from a 20 ps bracket
+    assert log[0] == blocks.LOCKDET_BRACKET_PS
+    assert len(log) == 4 and info["lockdet_runs"] == 4 and all(1 <= len(x) <= 2 for x in log[1:])
+    assert info["lockdet_cycles_checked"] > len(blocks.LOCKDET_PATTERN_PS)
+    assert "bisection, 4 runs" in where and "lockdet_window.sp" in where
+
+
+def test_lockdet_bisection_garbled_or_inconsistent_fails(monkeypatch, tmp_path):
+    vdd = blocks.spice.corners()["tt"]["vdd"]
+    # a bisection run with its LDW line missing
+    monkeypatch.setattr(blocks, "_run", fake_lockdet(-50, 44, vdd, [], edit=lambda k, t: drop_lines(t, "LDW n=0 ") if k == 2 else t))
+    with pytest.raises(blocks.BlockError):
+        blocks.lockdet_parts(tmp_path, "tt")
+    # a second window: an offset beyond one judged outside reads inside again
+    monkeypatch.setattr(blocks, "_run", fake_lockdet(-50, 44, vdd, [], judge=lambda d: -50 < d < 44 or 75 < d < 85))
+    with pytest.raises(blocks.BlockError):
+        blocks.lockdet_parts(tmp_path, "tt")
+    # the window past the first run's farthest point: no edge to bisect on that side
+    monkeypatch.setattr(blocks, "_run", fake_lockdet(-50, 200, vdd, []))
+    with pytest.raises(blocks.BlockError, match="end of the sweep"):
+        blocks.lockdet_parts(tmp_path, "tt")
+    # a bisection run whose history is broken: its second cycle at 0 (after one at 0) read outside
+    def history(k, t):
+        assert k != 2 or "LDC n=1 off_ps=0 v=1.8" in t
+        return t.replace("LDC n=1 off_ps=0 v=1.8", "LDC n=1 off_ps=0 v=0") if k == 2 else t
+    monkeypatch.setattr(blocks, "_run", fake_lockdet(-50, 44, vdd, [], edit=history))
+    with pytest.raises(blocks.BlockError, match="LDC n=1"):
+        blocks.lockdet_parts(tmp_path, "tt")
+    # a bisection that cannot close in the runs it has
+    monkeypatch.setattr(blocks, "_run", fake_lockdet(-50, 44, vdd, []))
+    with pytest.raises(blocks.BlockError, match="not closed"):
+        blocks.lockdet_bisect(tmp_path, blocks.spice.corners()["tt"], max_runs=3)

@@ -19,6 +19,12 @@ lockdet_window: the phase lock detector's window: pd_ok against fb minus ref, th
 * The fb source and the offsets between the @fb and @offsets markers are written by
 *   dilaro.blocks.lockdet_deck from LOCKDET_SWEEP_PS and LOCKDET_PATTERN_PS (this file holds its output for
 *   those defaults, so that the deck runs by hand too).
+* The model's measurement (dilaro.blocks.lockdet_bisect) runs this deck with other sweeps: first 0,
+*   +-20.13 .. +-80.13 ps in 20 ps steps and +-150.13 ps with the pattern, then short runs of one midpoint
+*   a side (no pattern) until each edge lies between points 2.5 ps apart (the sweep's own grid); the
+*   edges come from the union of the runs' points, each run's cycles checked against the history. A run
+*   with a short sweep prints its own lockdet_*_ps from its few points, which only the first run's check
+*   reads.
 * Bench stand-ins (not part of the IP): the ideal supply and the ideal ref and fb clocks; the pump's
 *   input: per PFD output a copy of the pump's stage A (an inverter n 6 / p 12 um, its only load on each
 *   pin) driving 100 fF (the 16 stage-B inverters' gates, ~57 um, and ~50 fF of the drivers' wiring, as
