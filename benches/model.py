@@ -15,6 +15,10 @@ power_figures and noise_figures):
    mdl_lpf.sp      AC: the filter's elements in both gears
    mdl_cvar.sp     transient: the varactor's load on vc3 (C3 of the loop)
    mdl_gear.sp     transient: the charge of the gear switch (the model's gear change)
+   lockdet_window.sp  transient runs, by bisection (dilaro.blocks.lockdet_bisect): the lock detector's
+                   window (the lock rule's phase test): a first run on a 20 ps grid out to +-80 ps and
+                   +-150 ps with the two-cycle history's pattern, then three short runs of one midpoint a
+                   side, down to the 2.5 ps grid (each edge +-1.25 ps)
    vco_tune.sp     transient, one run per band: f(vctrl) and the core's current. The whole table (vctrl
                    0.35, 0.6, 0.9, 1.2, 1.35 V) only in the bands that the logic's band search tries or picks
                    for N = 25 and 26 at this corner's vpreset (it reads f there; the picked band's table is
@@ -25,17 +29,22 @@ power_figures and noise_figures):
    noise_loop.sp   .noise at each N's lock point: pump, bias and filter noise (jitter)
    noise_ref.sp    transient + .noise: the reference path's edge noise (jitter); it holds no lock point,
                    so one run serves both N
-   vco_isf.sp, vco_noise.sp (dilaro.isf)  the oscillator's ISF (four transients) and device noise at one
+   vco_isf.sp, vco_noise.sp (dilaro.isf)  the oscillator's ISF (four transients, the 2q copy that checks
+                   the kicks' linearity in one of them) and device noise at one
                    N's lock point: the N whose tracking gear has the lower bandwidth (the loop suppresses
                    the oscillator's noise least there, and the oscillator is the largest source); the
                    other N is estimated with that oscillator spectrum, and gets its own ISF runs only if
                    that estimate is not below the first N's total
    standby_hold.sp (dilaro.blocks.measure_hold) transient, 1 ms: the held filter's leak in the warm
                    standby (the warm relock's drift), once
-   standby_wake.sp (dilaro.blocks.measure_wake) transient, 300 ns, at each N in its picked band with the
-                   filter held at the band's lock voltage: the analog top through a scripted warm wake and
-                   entry (the residual phase at the divider's release, the filter's moves at the release,
-                   the entry's step: the warm relock's start)
+   standby_start.sp, wake_release.sp (dilaro.blocks.measure_wake) at each N in its picked band with the
+                   filter held at the band's lock voltage, the warm relock's start: standby_start.sp
+                   (transient, 300 ns) the oscillator's own start and stop on the warm wake's timing with
+                   the filter floating (the filter's moves at the divider's release, the entry's step, the
+                   tank's phase and swing at the releasing edge); wake_release.sp (transient, 60 ns) the
+                   divider's chain released at that phase, N and swing (the residual phase at the release,
+                   fb - ref at the next reference edge). The analog top through a scripted wake
+                   (standby_wake.sp, dilaro.blocks.measure_wake_top) is not run here
 The divider's latency (mdl_div.sp, informational and not in the model) is not run here. Of the runs'
 CPU, the ISF's four transients are half and the two mdl_pfd runs a sixth (slow: 421 and 146 of 847 s,
 build/runs/mdlcut-after-slow, against 1604 s with the whole table in every band, the ISF at both N and
@@ -142,7 +151,8 @@ def worst_time(label, times):
 
 def standby_runs(raw, params, picked, folder, corner_name):
     """The warm standby's block runs (dilaro.blocks.measure_hold, once, and measure_wake in each N's
-    band with the filter held at that band's lock voltage): {N: the parameters with those figures}."""
+    band with the filter held at that band's lock voltage: the oscillator's start run, then the
+    divider's release run at the tank's phase there): {N: the parameters with those figures}."""
     hold = blocks.measure_hold(folder, corner_name)
     print(f"hold_leak_pa = {hold['hold_leak_a'] * 1e12:.4g}")
     print(f"hold_supply_ua = {hold['hold_supply_a'] * 1e6:.4g}")
@@ -153,6 +163,8 @@ def standby_runs(raw, params, picked, folder, corner_name):
         got = blocks.measure_wake(folder / f"n{n}", corner_name, band, v0, n=n, hold=hold)
         print(f"wake_error_n{n}_ps = {got['wake_error_s'] * 1e12:.4g}")
         print(f"wake_f_error_n{n}_ppm = {got['wake_f_error_ppm']:.4g}")
+        print(f"wake_phase_n{n}_deg = {got['wake_phase_deg']:.4g}")
+        print(f"wake_swing_n{n}_v = {got['wake_swing_v']:.4g}")
         for key in ("wake_dv_c1_v", "wake_dv_vctrl_v", "wake_dv_vc3_v", "entry_dv_v"):
             print(f"{key[:-2]}_n{n}_mv = {got[key] * 1e3:.4g}")
         out[n] = model.load_params(dict(raw, **{k: got[k] for k in model.WARM_KEYS}))

@@ -35,8 +35,10 @@ parameter dictionary that dilaro.model reads (SI units):
                               range and overlap need: dilaro.vco.ends_view)
 
 The warm standby's keys (STANDBY_KEYS: the hold's leak, the wake's residual phase and kicks, the entry's
-step) come from measure_hold and measure_wake, at the end of this file, which the model bench calls
-after measure() with the bands it picked.
+step) come from measure_hold and measure_wake (standby_hold.sp; standby_start.sp and wake_release.sp), at
+the end of this file, which the model bench calls after measure() with the bands it picked.
+The lock detector's window (lockdet_lo_s, lockdet_hi_s) comes from lockdet_window.sp runs by bisection
+(lockdet_bisect).
 
 Every figure comes from a run; a run that fails, or a printed line that is missing or garbled, raises
 (spice.SimError or BlockError, a ValueError): nothing is filled in.
@@ -1051,13 +1053,26 @@ if __name__ == "__main__":
 #                                      standby (bias core and the pump's keep-alive on, pump, preset and gear
 #                                      switches open, the oscillator parked), positive charging it up
 #   hold_supply_a    standby_hold.sp   those blocks' supply current in the standby (informational)
-#   wake_error_s     standby_wake.sp   transient: the analog top with the logic's pins scripted through a
-#                                      wake: fb - ref at the first reference edge after the divider's release
 #   wake_dv_c1_v, wake_dv_vctrl_v, wake_dv_vc3_v
-#                    standby_wake.sp   each filter node at the release less its held value
-#   entry_dv_v       standby_wake.sp   the C1 node's step across the standby's entry
+#                    standby_start.sp  transient, 300 ns: the oscillator's own start (its coil and loads, the
+#                                      top's wiring) with the filter floating from the held voltage, on the
+#                                      warm wake's timing: each filter node at the divider's release less
+#                                      its held value
+#   entry_dv_v       standby_start.sp  the same run's stop at the standby's entry: the held voltage's step
+#                                      (the three nodes' steps weighted by their capacitance)
+#   wake_error_s     standby_start.sp + wake_release.sp   fb - ref at the first reference edge after the
+#                                      divider's release: the start run gives the tank's phase at the
+#                                      releasing edge (its last rising zero crossing before it, corrected
+#                                      for the held voltage's frequency error) and its swing; the release
+#                                      run (the divider's chain alone, ~60 ns, as div_release.sp with the
+#                                      standby's hold) takes an ideal sine of that phase and swing at N fref
+#                                      and gives the first fb edge against the next reference edge
+# (The analog top through a scripted wake, standby_wake.sp, gives all of these from one 300 ns run of
+# the whole top; measure_wake_top runs it by hand. It costs about six times the two runs above.)
 HOLD_DECK = spice.ROOT / "benches" / "blocks" / "standby_hold.sp"
 WAKE_DECK = spice.ROOT / "benches" / "blocks" / "standby_wake.sp"
+START_DECK = spice.ROOT / "benches" / "blocks" / "standby_start.sp"
+RELEASE_DECK = spice.ROOT / "benches" / "blocks" / "wake_release.sp"
 STANDBY_KEYS = ("hold_leak_a", "hold_supply_a", "wake_error_s", "wake_dv_c1_v", "wake_dv_vctrl_v", "wake_dv_vc3_v",
                 "entry_dv_v")
 
@@ -1139,15 +1154,140 @@ def measure_hold(folder, corner_name, progress=False):
     return parse_hold(_run(HOLD_DECK.read_text(), Path(folder) / "hold", "standby_hold", spice.corners()[corner_name]))
 
 
-def measure_wake(folder, corner_name, band, v0, n=25, hold=None, progress=False):
-    """The warm standby's keys (STANDBY_KEYS) at one corner: the hold run (or `hold`, its figures from an
-    earlier measure_hold), then the wake run in `band` at N with the filter held at v0 (the band's lock
-    voltage), one ngspice run after the other; the first fb edge's error corrected for the held voltage's
-    frequency error (parse_wake)."""
+def measure_wake_top(folder, corner_name, band, v0, n=25, hold=None, progress=False):
+    """The warm standby's keys (STANDBY_KEYS) at one corner from the analog top through a scripted wake
+    (standby_wake.sp, one 300 ns run of the whole top: by hand, as a check of measure_wake's two block
+    runs): the hold run (or `hold`, its figures from an earlier measure_hold), then the wake run in
+    `band` at N with the filter held at v0 (the band's lock voltage); the first fb edge's error
+    corrected for the held voltage's frequency error (parse_wake)."""
     corner = spice.corners()[corner_name]
     folder = Path(folder)
     out = dict(measure_hold(folder, corner_name, progress) if hold is None else hold)
-    _say(progress, f"standby wake, band {band}, v0 {v0:.4f} V")
+    _say(progress, f"standby wake (analog top), band {band}, v0 {v0:.4f} V")
     text = _run(wake_deck(band, v0, n), folder / "wake", "standby_wake", corner)
     out.update(parse_wake(text, folder / "wake" / "wake_edges.txt", corner["vdd"], n * FREF))
+    return out
+
+
+# ---- the wake from two block runs: the oscillator's own start, and the divider's release --------------
+
+START_EDGE_S = 71.415e-9     # standby_start.sp's releasing reference edge (through vdd/2)
+RELEASE_EDGE_S = 45.815e-9   # wake_release.sp's (four reference periods earlier)
+RELEASE_TREF_S = 1 / FREF
+
+
+def start_deck(band, v0, text=None):
+    """standby_start.sp with the band's bits and the held voltage v0 (V) on its .param line."""
+    text = START_DECK.read_text() if text is None else text
+    if not 0 <= int(band) <= 15 or not 0.1 < float(v0) < 1.7:
+        raise BlockError(f"start deck: band {band} or v0 {v0} V out of range")
+    bits = " ".join(f"bit{k}={(int(band) >> k) & 1}" for k in (3, 2, 1, 0))
+    new, count = re.subn(r"(?m)^\.param v0=\S+ bit3=\S+ bit2=\S+ bit1=\S+ bit0=\S+$",
+                         f".param v0={float(v0):.5f} {bits}", text)
+    if count != 1:
+        raise BlockError("start deck: its .param line (v0 and the band's bits) was not found once")
+    return new
+
+
+def parse_start(text, f_target):
+    """The filter's keys and the tank's phase from standby_start.sp's printed figures: wake_dv_*_v (each
+    node at the release less its held value), entry_dv_v (the entry's steps weighted by ENTRY_WEIGHTS),
+    wake_f_error_ppm, swing_v (the tank's differential peak), lead_s: how long before the releasing
+    edge (START_EDGE_S) the tank's last rising zero crossing came, as the tank at f_target (N fref)
+    would have it: the crossing's time since WAKE_EN_S (the tank's start) scaled by f / f_target (the
+    held voltage's frequency error taken out, as parse_wake does for the first fb edge)."""
+    where = "standby_start"
+    out = {"wake_dv_c1_v": _figure(text, "wake_dv_c1_mv", where) * 1e-3,
+           "wake_dv_vctrl_v": _figure(text, "wake_dv_vctrl_mv", where) * 1e-3,
+           "wake_dv_vc3_v": _figure(text, "wake_dv_vc3_mv", where) * 1e-3,
+           "entry_dv_v": sum(ENTRY_WEIGHTS[k] * _figure(text, f"entry_dv_{k}_mv", where)
+                             for k in ENTRY_WEIGHTS) / sum(ENTRY_WEIGHTS.values()) * 1e-3}
+    f = _figure(text, "wake_f_ghz", where) * 1e9
+    if not 0.9 * f_target < f < 1.1 * f_target:
+        raise BlockError(f"{where}: the tank ran at {f / 1e9:.5g} GHz, not near {f_target / 1e9:.5g} GHz")
+    swing = _figure(text, "wake_swing_v", where)
+    if not 0.2 < swing < 3.0:
+        raise BlockError(f"{where}: the tank's swing {swing:g} V at the release: not running at full swing")
+    edge = _figure(text, "release_edge_ns", where) * 1e-9
+    if abs(edge - START_EDGE_S) > 1e-12:
+        raise BlockError(f"{where}: its releasing edge {edge * 1e9:g} ns is not {START_EDGE_S * 1e9:g} ns")
+    lead = _figure(text, "start_lead_ps", where) * 1e-12
+    if not 0 <= lead <= 1.0 / f:
+        raise BlockError(f"{where}: the last crossing {lead * 1e12:g} ps before the edge is not within one period")
+    t_cross = START_EDGE_S - lead
+    t_cross_target = WAKE_EN_S + (t_cross - WAKE_EN_S) * f / f_target
+    out.update({"wake_f_error_ppm": (f / f_target - 1) * 1e6, "swing_v": swing, "f_hz": f,
+                "lead_s": START_EDGE_S - t_cross_target})
+    return out
+
+
+def release_phase_deg(lead_s, f_target, t_edge=RELEASE_EDGE_S):
+    """The phase (degrees, 0..360) of wake_release.sp's sine, sin(2 pi f t + ph) on inp - inn, that puts
+    its last rising zero crossing before the releasing edge t_edge lead_s before it, as in the start run."""
+    if not (f_target > 0 and math.isfinite(lead_s)):
+        raise BlockError(f"release phase: lead {lead_s} s or frequency {f_target} Hz not valid")
+    return float((360.0 * f_target * (lead_s - t_edge)) % 360.0)
+
+
+def release_deck(n, ph_deg, amp, text=None):
+    """wake_release.sp with fin = N fref, sel26, the phase (degrees) and each side's peak (V)."""
+    text = RELEASE_DECK.read_text() if text is None else text
+    if n not in (25, 26) or not 0 <= float(ph_deg) < 360 or not 0.05 < float(amp) < 1.5:
+        raise BlockError(f"release deck: N {n}, phase {ph_deg} deg or amplitude {amp} V out of range")
+    new, count = re.subn(r"(?m)^\.param fin=\S+ amp=\S+ sel=\S+ ph=\S+$",
+                         f".param fin={n * FREF:.9g} amp={float(amp):.5f} sel={1 if n == 26 else 0} ph={float(ph_deg):.4f}",
+                         text)
+    if count != 1:
+        raise BlockError("release deck: its .param line (fin, amp, sel, ph) was not found once")
+    return new
+
+
+def parse_release(text, n):
+    """wake_error_s (fb1 - the next reference edge, from fb1_vs_next_ref_ps) and release_delay_s (the
+    retimer's: drst's fall less the releasing edge) from wake_release.sp's printed figures. Checks: the
+    releasing edge at RELEASE_EDGE_S, drst falling within 1 ns after it, the next edge a reference period
+    later, fb1 after the releasing edge and within half a reference period of the next edge (so that it is
+    the fb edge nearest that edge, as release_error takes it), fb2 - fb1 within a quarter input period of
+    N / fin (N counted), and the printed difference agreeing with the edges."""
+    where = "wake_release"
+    fin = n * FREF
+    rel, drst, nxt, fb1, fb2 = (_figure(text, k, where) * 1e-9 for k in
+                                ("rel_ref_ns", "drst_fall_ns", "next_ref_ns", "fb1_ns", "fb2_ns"))
+    err = _figure(text, "fb1_vs_next_ref_ps", where) * 1e-12
+    if abs(rel - RELEASE_EDGE_S) > 5e-12:
+        raise BlockError(f"{where}: the releasing edge at {rel * 1e9:g} ns, not {RELEASE_EDGE_S * 1e9:g} ns")
+    if not 0 < drst - rel < 1e-9:
+        raise BlockError(f"{where}: drst fell {(drst - rel) * 1e12:g} ps after the releasing edge")
+    if abs(nxt - rel - RELEASE_TREF_S) > 2e-12:
+        raise BlockError(f"{where}: the next reference edge {(nxt - rel) * 1e9:g} ns after the releasing one")
+    if not fb1 > rel or abs(fb1 - nxt) >= RELEASE_TREF_S / 2:
+        raise BlockError(f"{where}: the first fb edge at {fb1 * 1e9:g} ns is not the one nearest the next "
+                         f"reference edge ({nxt * 1e9:g} ns)")
+    if abs(fb2 - fb1 - n / fin) >= 0.25 / fin:
+        raise BlockError(f"{where}: the first fb period {(fb2 - fb1) * 1e9:g} ns is not N = {n} input periods")
+    if abs(err - (fb1 - nxt)) > 0.5e-12:
+        raise BlockError(f"{where}: fb1_vs_next_ref_ps {err * 1e12:g} disagrees with its edges")
+    return {"wake_error_s": err, "release_delay_s": drst - rel}
+
+
+def measure_wake(folder, corner_name, band, v0, n=25, hold=None, progress=False):
+    """The warm standby's keys (STANDBY_KEYS) at one corner: the hold run (or `hold`, its figures from an
+    earlier measure_hold), then two block runs, one after the other: the oscillator's start in `band`
+    with the filter held at v0 (the band's lock voltage; standby_start.sp: the filter's moves at the
+    release and the entry's step, the tank's phase and swing at the releasing edge), and the divider's
+    release at N with the tank at that phase and swing (wake_release.sp: the residual phase
+    wake_error_s). Side figures: wake_f_error_ppm, wake_phase_deg (the release run's sine phase),
+    wake_swing_v, release_delay_s."""
+    corner = spice.corners()[corner_name]
+    folder = Path(folder)
+    out = dict(measure_hold(folder, corner_name, progress) if hold is None else hold)
+    _say(progress, f"standby start, band {band}, v0 {v0:.4f} V")
+    start = parse_start(_run(start_deck(band, v0), folder / "start", "standby_start", corner), n * FREF)
+    ph = release_phase_deg(start["lead_s"], n * FREF)
+    _say(progress, f"wake release, N {n}, phase {ph:.1f} deg")
+    release = parse_release(_run(release_deck(n, ph, start["swing_v"] / 2), folder / "release", "wake_release", corner), n)
+    out.update({k: start[k] for k in ("wake_dv_c1_v", "wake_dv_vctrl_v", "wake_dv_vc3_v", "entry_dv_v",
+                                      "wake_f_error_ppm")})
+    out.update({"wake_error_s": release["wake_error_s"], "release_delay_s": release["release_delay_s"],
+                "wake_phase_deg": ph, "wake_swing_v": start["swing_v"]})
     return out

@@ -1,5 +1,7 @@
 * standby_wake: the warm standby's wake and entry on the analog top, the logic's pins scripted
-* (a block run of the model bench: dilaro.blocks.measure_wake, keys wake_error_s, wake_dv_*_v, entry_dv_v)
+* (run by hand, dilaro.blocks.measure_wake_top: keys wake_error_s, wake_dv_*_v, entry_dv_v; the model
+* bench takes them from two cheaper block runs instead, benches/blocks/standby_start.sp and
+* wake_release.sp, dilaro.blocks.measure_wake)
 * Parameters: v0 (the held voltage), bit3..bit0 (the band), sel (sel26: 0 for N = 25, 1 for N = 26).
 * Circuit: the whole analog top (circuits/dilaro_pll.sp: bias, oscillator with its park, coil, divider,
 * retimer, PFD, lock detector, pump, filter, output buffer) with the logic's pins driven by the bench as
