@@ -66,7 +66,9 @@ the divider's deck, build/runs/mdlcut-before-slow).
                                  the picked band with the oscillator started that far off, pump on in
                                  the acquisition gear, through the gear change by the logic's rule
                                  (dilaro.model.GearLogic, the twin of rtl/dilaro_lock.sv and
-                                 dilaro_gear.sv at their reset values), to within 10 ps and staying there
+                                 dilaro_gear.sv at their reset values, with the lock detector's window
+                                 of the block runs, printed as lockdet_early_ps and lockdet_late_ps), to
+                                 within 10 ps and staying there
        gear_residue_ps           the worst, over those four starts, of |e - the acquisition gear's static
                                  point| over the 10 reference periods before the gear change (how far
                                  acquisition still was from settled when the gear changed)
@@ -354,6 +356,8 @@ def main(argv=None):
     print(f"fmax_ghz = {vco.fmax(table) / 1e9:.5g}")
     print(f"band_overlap_min_pct = {vco.band_overlap_min_pct(table):.4g}")
     print(f"vpreset_v = {params.vpreset:.5g}")
+    print(f"lockdet_early_ps = {raw['lockdet_lo_s'] * 1e12:.4g}")
+    print(f"lockdet_late_ps = {raw['lockdet_hi_s'] * 1e12:.4g}")
     picked, ct = model_figures(params, info["table_whole_bands"])
     standby_and_fallback(params, picked, standby_runs(raw, params, picked, folder / "standby", name))
     power_figures(params, picked, info, folder / "power", name)
