@@ -29,8 +29,8 @@ power_figures and noise_figures):
    noise_loop.sp   .noise at each N's lock point: pump, bias and filter noise (jitter)
    noise_ref.sp    transient + .noise: the reference path's edge noise (jitter); it holds no lock point,
                    so one run serves both N
-   vco_isf.sp, vco_noise.sp (dilaro.isf)  the oscillator's ISF (four transients, the 2q copy that checks
-                   the kicks' linearity in one of them) and device noise at one
+   vco_isf.sp, vco_noise.sp (dilaro.isf)  the oscillator's ISF (four transients; the 2q copy that checks
+                   the kicks' linearity in one of them, at the first N only: kick_linearity_nN) and device noise at one
                    N's lock point: the N whose tracking gear has the lower bandwidth (the loop suppresses
                    the oscillator's noise least there, and the oscillator is the largest source); the
                    other N is estimated with that oscillator spectrum, and gets its own ISF runs only if
@@ -246,9 +246,11 @@ def noise_figures(params, picked, folder, corner_name, parallel, track_bw):
         loop[n] = (v,) + tuple(jitter.run_decks(folder / f"n{n}", corner_name, v, runner))
     oscs = {}
 
-    def own(n):
+    def own(n, linearity):
+        # the kicks' linearity (the 2q copy) is checked once, in the first N's ISF runs: the same
+        # oscillator and kick fraction in the other band
         oscs[n] = isf.oscillator_noise(folder / f"n{n}" / "isf", corner_name, picked[n], loop[n][0],
-                                       f_target=n * FREF, parallel=parallel)
+                                       f_target=n * FREF, parallel=parallel, linearity=linearity)
 
     def estimate(n, osc):
         _, pump_on, vc3, sigma_t = loop[n]
@@ -257,7 +259,8 @@ def noise_figures(params, picked, folder, corner_name, parallel, track_bw):
 
     order = sorted(NS, key=lambda k: track_bw[k])
     first = order[0]
-    own(first)
+    own(first, True)
+    print(f"kick_linearity_n{first} = {oscs[first]['linearity']:.4g}")
     results = {first: (estimate(first, oscs[first]), oscs[first])}
     print(f"note: the oscillator's ISF and noise run at the lock point of N {first} (the lower tracking bandwidth, "
           f"{track_bw[first] / 1e6:.4g} MHz)")
@@ -266,7 +269,7 @@ def noise_figures(params, picked, folder, corner_name, parallel, track_bw):
         print(f"jitter_n{n}_osc_of_n{first}_ps = {other['jitter_rms_s'] * 1e12:.4g}")
         if other["jitter_rms_s"] >= results[first][0]["jitter_rms_s"]:
             print(f"note: N {n} with the oscillator of N {first} is not below N {first}: its own ISF and noise run too")
-            own(n)
+            own(n, False)
             results[n] = (estimate(n, oscs[n]), oscs[n])
     for n in NS:
         if n in results:

@@ -501,9 +501,11 @@ def _run(deck, folder, name, corner):
     return blocks._run(deck, folder, name, corner)
 
 
-def estimate(osc, leads_windows, q, n_kick, noise, theta_pts):
+def estimate(osc, leads_windows, q, n_kick, noise, theta_pts, linearity=True):
     """The figures from parsed runs. leads_windows: list of (leads, windows) of the ISF decks (their
-    kicks interleave in phase); noise: parse_noise()'s dict with 'lf_devices' (parse_lf_devices())."""
+    kicks interleave in phase); noise: parse_noise()'s dict with 'lf_devices' (parse_lf_devices()).
+    linearity False: no deck has copy 3 (the kicks' linearity checked on another run of the same
+    oscillator and kick fraction; 'linearity' is then None); copy 3's fields in a deck then fail."""
     period = 1.0 / osc["f_hz"]
     v_swing = (osc["vta_max"] - osc["vta_min"]) / 2
     q_max = q_max_from(osc["f_hz"], noise["l_coil"], v_swing)
@@ -518,14 +520,18 @@ def estimate(osc, leads_windows, q, n_kick, noise, theta_pts):
             l1.append(s1)
         elif any(any(k.startswith("d3") for k in w) for w in windows):
             raise IsfError("copy 3's fields in some of a deck's windows only")
-    if not l2:
+    if linearity and not l2:
         raise IsfError("no deck with copy 3 (2q): the kicks' linearity is unchecked")
+    if not linearity and l2:
+        raise IsfError("copy 3 (2q) in a kick train run without the linearity check")
     th, d1 = np.concatenate(th), np.concatenate(d1)
-    l1, l2 = np.concatenate(l1), np.concatenate(l2)
     check_coverage(th, n_kick)
-    lin = float(np.sqrt(np.mean(l2 * l2)) / np.sqrt(np.mean(l1 * l1)))
-    if not abs(lin / 2 - 1) <= LINEARITY_TOL:
-        raise IsfError(f"kick linearity: twice the kick gave {lin:.3f} times the steps (limit 2 +- {2 * LINEARITY_TOL:.2f})")
+    lin = None
+    if linearity:
+        l1, l2 = np.concatenate(l1), np.concatenate(l2)
+        lin = float(np.sqrt(np.mean(l2 * l2)) / np.sqrt(np.mean(l1 * l1)))
+        if not abs(lin / 2 - 1) <= LINEARITY_TOL:
+            raise IsfError(f"kick linearity: twice the kick gave {lin:.3f} times the steps (limit 2 +- {2 * LINEARITY_TOL:.2f})")
     theta, gamma = isf_from_steps(th, d1, q, q_max)
     g_rms, g_dc = gamma_stats(theta, gamma)
     wt = noise["white"]
@@ -567,13 +573,14 @@ def estimate(osc, leads_windows, q, n_kick, noise, theta_pts):
             "l_1mhz_dbc_hz": float(l_dbc_hz(1e6)), "parts_1mhz_dbc_hz": parts_1mhz}
 
 
-def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2):
+def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2, linearity=True):
     """The free-running oscillator's phase noise at one corner, band and control voltage (schematic).
 
     Runs (sub-folders of folder): settle/ (vco_isf.sp without kicks: f, swing and the bias points; skipped
     when f_target, an estimate of the frequency in Hz, is given: the kicks' phases are measured anyway,
     and a gap in their cover raises), isf0..isf{N_DECKS-1}/ (the kick trains, their kicks interleaved in
-    phase, copy 3 in isf{LINEARITY_DECK} alone; parallel sets only how many run at once), noise/ (vco_noise.sp). Returns the dict of estimate() plus 'runs' and 'seconds'."""
+    phase, copy 3 in isf{LINEARITY_DECK} alone, or in none with linearity False: the caller has checked
+    the same oscillator's kicks in another band; parallel sets only how many run at once), noise/ (vco_noise.sp). Returns the dict of estimate() plus 'runs' and 'seconds'."""
     started = time.time()
     folder = Path(folder)
     table = spice.corners()
@@ -616,7 +623,7 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
     def job(d):
         tk0 = SETTLE_S + d * period / N_KICK
         deck = isf_deck(band, vctrl, period, per_deck, tk0, kper, i_kick, t_tail, t_stop, SETTLE_S - 4 * period,
-                        linearity=(d == LINEARITY_DECK))
+                        linearity=(linearity and d == LINEARITY_DECK))
         return _run(deck, folder / f"isf{d}", "vco_isf", corner)
 
     def noise_job(osc_bias):
@@ -640,7 +647,7 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
     noise = parse_noise(noise_out, N_BIAS)
     noise["lf_devices"] = parse_lf_devices(folder / "noise", N_BIAS)
     lw = [parse_kicks(text, per_deck) for text in isf_outs]
-    result = estimate(osc, lw, q, N_KICK, noise, theta_pts)
+    result = estimate(osc, lw, q, N_KICK, noise, theta_pts, linearity=linearity)
     result["runs"] = runs
     result["seconds"] = time.time() - started
     return result

@@ -577,9 +577,14 @@ def test_linearity_from_the_one_deck_with_copy_3():
     # copy 3 off by 15 % in the one deck that has it fails; off in a deck without it cannot be seen
     with pytest.raises(ValueError, match="linearity"):
         isf.estimate(osc, deck_pairs(leads, windows, scale3=2.3), Q, 32, noise, pts)
-    # no deck with copy 3: unchecked, which fails
+    # no deck with copy 3: unchecked, which fails, unless the caller checked it on another run
     with pytest.raises(ValueError, match="copy 3"):
         isf.estimate(osc, deck_pairs(leads, windows, with_copy3=()), Q, 32, noise, pts)
+    other = isf.estimate(osc, deck_pairs(leads, windows, with_copy3=()), Q, 32, noise, pts, linearity=False)
+    assert other["linearity"] is None and other["gamma_rms"] == pytest.approx(whole["gamma_rms"], rel=1e-6, abs=0)
+    # copy 3 in a train run without the check: garbled, fails
+    with pytest.raises(ValueError, match="copy 3"):
+        isf.estimate(osc, deck_pairs(leads, windows), Q, 32, noise, pts, linearity=False)
     # copy 3's fields in some windows of a deck only: garbled, fails
     pairs = deck_pairs(leads, windows)
     ls, ws = pairs[0]

@@ -65,11 +65,13 @@ def fake_noise(monkeypatch, base, l_1mhz):
         runner("the reference path's deck", folder / "noise_ref", "noise_ref")
         return int(Path(folder).name[1:]), {}, 1e-14       # (the N, as pump_on), vc3, sigma_t
 
-    def oscillator_noise(folder, corner, band, v, f_target=None, parallel=1):
+    def oscillator_noise(folder, corner, band, v, f_target=None, parallel=1, linearity=True):
         n = round(f_target / bench.FREF)
+        # the 2q linearity copy in the first N's runs alone
+        assert linearity == (not made)
         made.append(n)
         return {"l_dbc_hz": lambda f: np.full(np.shape(f), l_1mhz[n]), "l_1mhz_dbc_hz": l_1mhz[n],
-                "gamma_rms": 0.4, "gamma_dc": 0.1}
+                "gamma_rms": 0.4, "gamma_dc": 0.1, "linearity": 2.01 if linearity else None}
 
     def estimate(params, band, n, pump_on, vc3, sigma_t, s_vco, t_on):
         assert pump_on == n                                  # this N's own pump and filter runs
