@@ -45,10 +45,11 @@ power_figures and noise_figures):
                    divider's chain released at that phase, N and swing (the residual phase at the release,
                    fb - ref at the next reference edge). The analog top through a scripted wake
                    (standby_wake.sp, dilaro.blocks.measure_wake_top) is not run here
-The divider's latency (mdl_div.sp, informational and not in the model) is not run here. Of the runs'
-CPU, the ISF's four transients are half and the two mdl_pfd runs a sixth (slow: 421 and 146 of 847 s,
-build/runs/mdlcut-after-slow, against 1604 s with the whole table in every band, the ISF at both N and
-the divider's deck, build/runs/mdlcut-before-slow).
+The divider's latency (mdl_div.sp, informational and not in the model) is not run here. Costs (tt, a
+loaded machine, build/runs/mdl-after-tt: 2424 s of CPU, against 4481 s with the whole top's wake runs,
+the window's 2.5 ps sweep and copy 3 in every ISF deck, build/runs/mdl-before-tt): the ISF 994 s (at
+both N there), mdl_pfd 267 s, the window 258 s, the wake 318 s, the tables 172 s, cp_power 135 s
+(docs/notes/model-bench-cpu-cut.md).
 
 1. Block runs (dilaro.blocks.measure, at this corner, in this bench's own run folder), as listed above.
 2. From the oscillator's table (schematic):
