@@ -15,6 +15,10 @@ power_figures and noise_figures):
    mdl_lpf.sp      AC: the filter's elements in both gears
    mdl_cvar.sp     transient: the varactor's load on vc3 (C3 of the loop)
    mdl_gear.sp     transient: the charge of the gear switch (the model's gear change)
+   lockdet_window.sp  transient runs, by bisection (dilaro.blocks.lockdet_bisect): the lock detector's
+                   window (the lock rule's phase test): a first run on a 20 ps grid out to +-80 ps and
+                   +-150 ps with the two-cycle history's pattern, then three short runs of one midpoint a
+                   side, down to the 2.5 ps grid (each edge +-1.25 ps)
    vco_tune.sp     transient, one run per band: f(vctrl) and the core's current. The whole table (vctrl
                    0.35, 0.6, 0.9, 1.2, 1.35 V) only in the bands that the logic's band search tries or picks
                    for N = 25 and 26 at this corner's vpreset (it reads f there; the picked band's table is
@@ -25,21 +29,27 @@ power_figures and noise_figures):
    noise_loop.sp   .noise at each N's lock point: pump, bias and filter noise (jitter)
    noise_ref.sp    transient + .noise: the reference path's edge noise (jitter); it holds no lock point,
                    so one run serves both N
-   vco_isf.sp, vco_noise.sp (dilaro.isf)  the oscillator's ISF (four transients) and device noise at one
+   vco_isf.sp, vco_noise.sp (dilaro.isf)  the oscillator's ISF (four transients; the 2q copy that checks
+                   the kicks' linearity in one of them, at the first N only: kick_linearity_nN) and device noise at one
                    N's lock point: the N whose tracking gear has the lower bandwidth (the loop suppresses
                    the oscillator's noise least there, and the oscillator is the largest source); the
                    other N is estimated with that oscillator spectrum, and gets its own ISF runs only if
                    that estimate is not below the first N's total
    standby_hold.sp (dilaro.blocks.measure_hold) transient, 1 ms: the held filter's leak in the warm
                    standby (the warm relock's drift), once
-   standby_wake.sp (dilaro.blocks.measure_wake) transient, 300 ns, at each N in its picked band with the
-                   filter held at the band's lock voltage: the analog top through a scripted warm wake and
-                   entry (the residual phase at the divider's release, the filter's moves at the release,
-                   the entry's step: the warm relock's start)
-The divider's latency (mdl_div.sp, informational and not in the model) is not run here. Of the runs'
-CPU, the ISF's four transients are half and the two mdl_pfd runs a sixth (slow: 421 and 146 of 847 s,
-build/runs/mdlcut-after-slow, against 1604 s with the whole table in every band, the ISF at both N and
-the divider's deck, build/runs/mdlcut-before-slow).
+   standby_start.sp, wake_release.sp (dilaro.blocks.measure_wake) at each N in its picked band with the
+                   filter held at the band's lock voltage, the warm relock's start: standby_start.sp
+                   (transient, 300 ns) the oscillator's own start and stop on the warm wake's timing with
+                   the filter floating (the filter's moves at the divider's release, the entry's step, the
+                   tank's phase and swing at the releasing edge); wake_release.sp (transient, 60 ns) the
+                   divider's chain released at that phase, N and swing (the residual phase at the release,
+                   fb - ref at the next reference edge). The analog top through a scripted wake
+                   (standby_wake.sp, dilaro.blocks.measure_wake_top) is not run here
+The divider's latency (mdl_div.sp, informational and not in the model) is not run here. Costs (tt, a
+loaded machine, build/runs/mdl-after-tt: 2424 s of CPU, against 4481 s with the whole top's wake runs,
+the window's 2.5 ps sweep and copy 3 in every ISF deck, build/runs/mdl-before-tt): the ISF 994 s (at
+both N there), mdl_pfd 267 s, the window 258 s, the wake 318 s, the tables 172 s, cp_power 135 s
+(docs/notes/model-bench-cpu-cut.md).
 
 1. Block runs (dilaro.blocks.measure, at this corner, in this bench's own run folder), as listed above.
 2. From the oscillator's table (schematic):
@@ -57,7 +67,9 @@ the divider's deck, build/runs/mdlcut-before-slow).
                                  the picked band with the oscillator started that far off, pump on in
                                  the acquisition gear, through the gear change by the logic's rule
                                  (dilaro.model.GearLogic, the twin of rtl/dilaro_lock.sv and
-                                 dilaro_gear.sv at their reset values), to within 10 ps and staying there
+                                 dilaro_gear.sv at their reset values, with the lock detector's window
+                                 of the block runs, printed as lockdet_early_ps and lockdet_late_ps), to
+                                 within 10 ps and staying there
        gear_residue_ps           the worst, over those four starts, of |e - the acquisition gear's static
                                  point| over the 10 reference periods before the gear change (how far
                                  acquisition still was from settled when the gear changed)
@@ -129,17 +141,21 @@ def farthest(values, nominal):
 
 
 def worst_time(label, times):
-    """Print LABEL = the largest of times (us), or a note when one of them never locked."""
-    worst = max(times)
-    if math.isfinite(worst):
-        print(f"{label} = {worst * 1e6:.4g}")
+    """Print LABEL = the largest of times (us), or a note when one of them never locked (inf or nan:
+    every time is tested, since max() with a nan depends on the order). An empty list fails."""
+    times = [float(t) for t in times]
+    if not times:
+        raise ValueError(f"{label}: no times to take the worst of")
+    if all(math.isfinite(t) for t in times):
+        print(f"{label} = {max(times) * 1e6:.4g}")
     else:
         print(f"note: {label}: not printed: at least one start did not lock within the model's run")
 
 
 def standby_runs(raw, params, picked, folder, corner_name):
     """The warm standby's block runs (dilaro.blocks.measure_hold, once, and measure_wake in each N's
-    band with the filter held at that band's lock voltage): {N: the parameters with those figures}."""
+    band with the filter held at that band's lock voltage: the oscillator's start run, then the
+    divider's release run at the tank's phase there): {N: the parameters with those figures}."""
     hold = blocks.measure_hold(folder, corner_name)
     print(f"hold_leak_pa = {hold['hold_leak_a'] * 1e12:.4g}")
     print(f"hold_supply_ua = {hold['hold_supply_a'] * 1e6:.4g}")
@@ -150,6 +166,8 @@ def standby_runs(raw, params, picked, folder, corner_name):
         got = blocks.measure_wake(folder / f"n{n}", corner_name, band, v0, n=n, hold=hold)
         print(f"wake_error_n{n}_ps = {got['wake_error_s'] * 1e12:.4g}")
         print(f"wake_f_error_n{n}_ppm = {got['wake_f_error_ppm']:.4g}")
+        print(f"wake_phase_n{n}_deg = {got['wake_phase_deg']:.4g}")
+        print(f"wake_swing_n{n}_v = {got['wake_swing_v']:.4g}")
         for key in ("wake_dv_c1_v", "wake_dv_vctrl_v", "wake_dv_vc3_v", "entry_dv_v"):
             print(f"{key[:-2]}_n{n}_mv = {got[key] * 1e3:.4g}")
         out[n] = model.load_params(dict(raw, **{k: got[k] for k in model.WARM_KEYS}))
@@ -229,9 +247,11 @@ def noise_figures(params, picked, folder, corner_name, parallel, track_bw):
         loop[n] = (v,) + tuple(jitter.run_decks(folder / f"n{n}", corner_name, v, runner))
     oscs = {}
 
-    def own(n):
+    def own(n, linearity):
+        # the kicks' linearity (the 2q copy) is checked once, in the first N's ISF runs: the same
+        # oscillator and kick fraction in the other band
         oscs[n] = isf.oscillator_noise(folder / f"n{n}" / "isf", corner_name, picked[n], loop[n][0],
-                                       f_target=n * FREF, parallel=parallel)
+                                       f_target=n * FREF, parallel=parallel, linearity=linearity)
 
     def estimate(n, osc):
         _, pump_on, vc3, sigma_t = loop[n]
@@ -240,7 +260,8 @@ def noise_figures(params, picked, folder, corner_name, parallel, track_bw):
 
     order = sorted(NS, key=lambda k: track_bw[k])
     first = order[0]
-    own(first)
+    own(first, True)
+    print(f"kick_linearity_n{first} = {oscs[first]['linearity']:.4g}")
     results = {first: (estimate(first, oscs[first]), oscs[first])}
     print(f"note: the oscillator's ISF and noise run at the lock point of N {first} (the lower tracking bandwidth, "
           f"{track_bw[first] / 1e6:.4g} MHz)")
@@ -249,7 +270,7 @@ def noise_figures(params, picked, folder, corner_name, parallel, track_bw):
         print(f"jitter_n{n}_osc_of_n{first}_ps = {other['jitter_rms_s'] * 1e12:.4g}")
         if other["jitter_rms_s"] >= results[first][0]["jitter_rms_s"]:
             print(f"note: N {n} with the oscillator of N {first} is not below N {first}: its own ISF and noise run too")
-            own(n)
+            own(n, False)
             results[n] = (estimate(n, oscs[n]), oscs[n])
     for n in NS:
         if n in results:
@@ -339,6 +360,8 @@ def main(argv=None):
     print(f"fmax_ghz = {vco.fmax(table) / 1e9:.5g}")
     print(f"band_overlap_min_pct = {vco.band_overlap_min_pct(table):.4g}")
     print(f"vpreset_v = {params.vpreset:.5g}")
+    print(f"lockdet_early_ps = {raw['lockdet_lo_s'] * 1e12:.4g}")
+    print(f"lockdet_late_ps = {raw['lockdet_hi_s'] * 1e12:.4g}")
     picked, ct = model_figures(params, info["table_whole_bands"])
     standby_and_fallback(params, picked, standby_runs(raw, params, picked, folder / "standby", name))
     power_figures(params, picked, info, folder / "power", name)
@@ -380,7 +403,7 @@ def model_figures(params, whole_bands):
     print(f"ct_track_peaking_db = {max(p for _, p in ct['track']):.4g}")
     print(f"ct_acq_peaking_db = {max(p for _, p in ct['acq']):.4g}")
 
-    worst, residue = 0.0, 0.0
+    times, residue = [], 0.0
     for n in NS:
         for offset in (+0.01, -0.01):
             run = model.lock_run(params, picked[n], n, offset)
@@ -398,12 +421,9 @@ def model_figures(params, whole_bands):
                   else f"note: lock_time {tag}: no lock within the run")
             if gear is not None:
                 print(f"gear_change_{tag}_us = {gear * 1e6:.4g}")
-            worst = max(worst, t_lock)
+            times.append(t_lock)
     print(f"gear_residue_ps = {residue * 1e12:.4g}")
-    if math.isfinite(worst):
-        print(f"lock_time_us = {worst * 1e6:.4g}")
-    else:
-        print("note: lock_time_us: not printed: at least one start did not lock within the model's run")
+    worst_time("lock_time_us", times)
     return picked, ct
 
 

@@ -21,10 +21,19 @@ def test_worst_time_is_the_largest_in_either_order(capsys, times):
     assert capsys.readouterr().out.strip() == "relock_time_us = 2.5"
 
 
-def test_worst_time_without_lock_prints_no_figure(capsys):
-    bench.worst_time("fallback_lock_time_us", [1e-6, math.inf])
+@pytest.mark.parametrize("times", [[1e-6, math.inf], [math.inf, 1e-6], [1e-6, math.nan], [math.nan, 1e-6],
+                                   [2e-6, math.nan, 1e-6]])
+def test_worst_time_without_lock_prints_no_figure(capsys, times):
+    # a start that never locked (inf, or nan) is never hidden, whatever its place in the list
+    # (max([1e-6, nan]) is 1e-6 and max([nan, 1e-6]) is nan)
+    bench.worst_time("fallback_lock_time_us", times)
     out = capsys.readouterr().out
     assert "fallback_lock_time_us =" not in out and out.startswith("note: fallback_lock_time_us")
+
+
+def test_worst_time_of_nothing_fails():
+    with pytest.raises(ValueError):
+        bench.worst_time("relock_time_us", [])
 
 
 @pytest.mark.parametrize("values", [[1.5e6, 2.3e6], [2.3e6, 1.5e6]])
@@ -62,11 +71,13 @@ def fake_noise(monkeypatch, base, l_1mhz):
         runner("the reference path's deck", folder / "noise_ref", "noise_ref")
         return int(Path(folder).name[1:]), {}, 1e-14       # (the N, as pump_on), vc3, sigma_t
 
-    def oscillator_noise(folder, corner, band, v, f_target=None, parallel=1):
+    def oscillator_noise(folder, corner, band, v, f_target=None, parallel=1, linearity=True):
         n = round(f_target / bench.FREF)
+        # the 2q linearity copy in the first N's runs alone
+        assert linearity == (not made)
         made.append(n)
         return {"l_dbc_hz": lambda f: np.full(np.shape(f), l_1mhz[n]), "l_1mhz_dbc_hz": l_1mhz[n],
-                "gamma_rms": 0.4, "gamma_dc": 0.1}
+                "gamma_rms": 0.4, "gamma_dc": 0.1, "linearity": 2.01 if linearity else None}
 
     def estimate(params, band, n, pump_on, vc3, sigma_t, s_vco, t_on):
         assert pump_on == n                                  # this N's own pump and filter runs
