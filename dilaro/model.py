@@ -60,6 +60,8 @@ MIN_DWELL_RESET = 65
 HOLD_MAX_RESET = 16
 WARM_SETTLE_RESET = 8
 WAKE_WAIT = 4
+# the acquisition time-out's restarts in a row before the sequencer parks in FAIL (RETRY, rtl/dilaro_regs.sv)
+RETRY_RESET = 3
 DB3 = 20 * math.log10(math.sqrt(2))        # 3.0103 dB
 
 
@@ -807,22 +809,28 @@ class GearLogic:
         the end of the 2nd good window in a row;
       phase: settle counts the cycles in a row with ok = 1 and d = 1 (saturating at 255; any other
         cycle clears it); locked rises at the edge after one where coherent = 1, settle >= K
-        (K = the SETTLE register, 0 acts as 1) and to_cnt >= MIN_DWELL (below; 0: no wait): the phase
-        has stayed inside the detector's window for K cycles in a row, with the frequency coherent,
-        and the loop has been in acquisition for the shortest dwell; pd_ok falling while locked
-        leaves it;
+        (K = the SETTLE register, 0 acts as 1) and dw_cnt >= MIN_DWELL (0: no wait; dw_cnt counts
+        the edges since entering acquisition, the twin's first step or a loss, saturating at 255):
+        the phase has stayed inside the detector's window for K cycles in a row, with the frequency
+        coherent, and the loop has been in acquisition for the shortest dwell;
+      the phase leaving the window: locked falls at the PD_LOSS-th (32nd) edge in a row with ok = 0
+        while locked (no lol, the gear stays; settle counts again and locked rises again by the same
+        rule);
       loss: a window that is not good while coherent clears coherent, locked and settle, pulses lol
         (lol_sticky) and re-enters acquisition (the next window not judged);
       gear: acq = 1 from the release; it falls at the edge after locked rises, or GEAR_TIME edges
         after coherent rose (the longest dwell: coherent rises at edge C, acq falls at C + GEAR_TIME
         at the latest, even if the phase never settled; GEAR_TIME 0 acts as 1); acq returns to 1 at
         the edge after lol; hold_narrow forces acq = 0;
-      time-out: to_cnt counts the edges with locked = 0 (cleared when locked rises or is about to,
-        and by a loss; at the twin's first step it is 0, so it counts the edges since entering
-        acquisition, which the shortest dwell reads); with t = LOCK_CFG[7:4] != 0, timeout pulses
-        at the edge where to_cnt has reached 2^(t + 5) - 1 (edge 2^(t + 5) after the release without lock) and timeout_sticky
-        (STATUS2[2]) is set; the logic then restarts from the search, which the twin does not follow
-        (its flags stand as they were; lock_run and relock_run end the run there without lock).
+      time-out: to_cnt counts the edges with locked = 0 (cleared while locked or about to lock, and
+        at the time-out; a loss of lock does not clear it); with t = LOCK_CFG[7:4] != 0 the time-out
+        fires at the edge where to_cnt has reached 2^(t + 5) - 1 (edge 2^(t + 5) after the release
+        without lock), of one of two kinds: with the loop coherent (coherent = 1, no loss at this
+        edge, and none since to_cnt passed the midpoint 2^(t + 4) - 1: the flag slip)
+        timeout_coherent pulses and timeout_coherent_sticky (STATUS2[4]) is set, nothing restarts
+        and the twin runs on; otherwise timeout pulses and timeout_sticky (STATUS2[2]) is set, and
+        the logic then restarts the loop (or parks in FAIL), which the twin does not follow (its flags
+        stand as they were; lock_run and relock_run end the run there without lock).
     The warm loop (warm=True: the loop that the logic's warm wake starts, the filter kept at its
     locked voltage through standby and the divider released in phase): from the first step
       acq = 0 (the tracking gear from the loop's first edge, no acquisition dwell) until a loss;
@@ -839,6 +847,7 @@ class GearLogic:
     """
 
     SETTLE_MAX = 255
+    PD_LOSS = 32
 
     def __init__(self, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, settle=SETTLE_RESET,
                  min_dwell=MIN_DWELL_RESET, warm=False, warm_settle=WARM_SETTLE_RESET):
@@ -851,7 +860,10 @@ class GearLogic:
         self.k = lock_cfg & 0xF
         self.timeout_t = (lock_cfg >> 4) & 0xF
         self.timeout_last = 2 ** (self.timeout_t + 5) - 1
+        self.timeout_half = self.timeout_last >> 1
         self.timeout, self.timeout_sticky, self.to_cnt = False, False, 0
+        self.timeout_coherent, self.timeout_coherent_sticky = False, False
+        self.dw_cnt, self.slip, self.miss = 0, False, 0
         self.settle_k = max(1, settle)
         self.warm_settle_k = max(1, warm_settle)
         self.min_dwell = min_dwell
@@ -912,15 +924,27 @@ class GearLogic:
         if self.warm:
             lock_now = self.coherent and self.settle >= self.warm_settle_k
         else:
-            lock_now = self.coherent and self.settle >= self.settle_k and self.to_cnt >= self.min_dwell
+            lock_now = self.coherent and self.settle >= self.settle_k and self.dw_cnt >= self.min_dwell
+        unlock = self.locked and not ok and self.miss == self.PD_LOSS - 1
         if lock_now:
             locked = True
-        # the acquisition time-out
-        to_hit = (self.timeout_t != 0 and not self.locked and not lock_now and not lose
+        elif unlock:
+            locked = False
+        # the acquisition time-out, and its kind
+        to_hit = (self.timeout_t != 0 and not self.locked and not lock_now
                   and self.to_cnt >= self.timeout_last)
-        self.to_cnt = 0 if (self.locked or lock_now or lose or to_hit) else min(self.to_cnt + 1, 0xFFFFF)
-        self.timeout = to_hit
-        self.timeout_sticky = self.timeout_sticky or to_hit
+        coh_now = self.coherent and not self.slip and not lose
+        self.timeout = to_hit and not coh_now
+        self.timeout_coherent = to_hit and coh_now
+        self.timeout_sticky = self.timeout_sticky or self.timeout
+        self.timeout_coherent_sticky = self.timeout_coherent_sticky or self.timeout_coherent
+        if lose:
+            self.slip = True
+        elif self.to_cnt == self.timeout_half:
+            self.slip = False
+        self.miss = 0 if (not self.locked or ok or unlock) else self.miss + 1
+        self.to_cnt = 0 if (self.locked or lock_now or to_hit) else min(self.to_cnt + 1, 0xFFFFF)
+        self.dw_cnt = 0 if lose else min(self.dw_cnt + 1, 255)
         if lose:
             coherent = locked = primed = good_once = False
             settle = 0
@@ -1006,8 +1030,9 @@ def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GE
     mean of the last 20 errors; lock is the first reference edge from which every error stays within
     tol_s of it to the end, and not before the gear change: lock_time = max(that edge, the gear
     change), inf if the gear never changed or the final in-tolerance stretch is shorter than
-    t_after / 2, or if the logic's acquisition time-out (LOCK_CFG[7:4]) fired first (the run ends
-    there: the logic would restart from the search; timed_out). The parameters must hold the lock
+    t_after / 2, or if the logic's acquisition time-out (LOCK_CFG[7:4]) fired first: with the loop
+    not coherent the run ends there (the logic would restart the loop; timed_out), with the loop
+    coherent it runs on (the logic only sets STATUS2[4]; timed_out_coherent). The parameters must hold the lock
     detector's window (ModelError naming the missing
     keys otherwise, lockdet_window()).
     """
@@ -1047,7 +1072,7 @@ def _closed_run(p, loop, logic, t_clk, t_min, t_after, t_max, tol_s, pump_from=N
             t_end = min(t_max, max(t_min, t_gear + t_after))
         t_clk += 2 / p.fref
         if logic.timeout:
-            break                      # the logic restarts from the search: no lock in this run
+            break                      # the logic restarts (or parks): no lock in this run
     if logic.hold_narrow:
         t_gear = 0.0
     t_ref, err = loop.phase_errors()
@@ -1057,13 +1082,15 @@ def _closed_run(p, loop, logic, t_clk, t_min, t_after, t_max, tol_s, pump_from=N
     lock = t_settled = math.inf
     if first_good < len(t_ref) and t_ref[-1] - t_ref[first_good] >= t_after / 2:
         t_settled = float(t_ref[first_good])
-    if t_gear is not None and not logic.timeout_sticky and math.isfinite(t_settled):
+    if (t_gear is not None and not logic.timeout_sticky and not logic.timeout_coherent_sticky
+            and math.isfinite(t_settled)):
         lock = max(t_settled, t_gear)
     return {"lock_time_s": lock, "t_gear_s": t_gear, "t_locked_s": t_lock, "settled_s": settled,
             "t_settled_s": t_settled, "loop": loop,
             "t_ref": t_ref, "errors": err, "vctrl": loop.vctrl[:len(t_ref)], "t_clk": np.array(clks),
             "acq": np.array(acqs), "locked": np.array(lockeds), "pd_ok": np.array(oks),
-            "lol_sticky": logic.lol_sticky, "timed_out": logic.timeout_sticky}
+            "lol_sticky": logic.lol_sticky, "timed_out": logic.timeout_sticky,
+            "timed_out_coherent": logic.timeout_coherent_sticky}
 
 
 # The wake from standby as rtl/dilaro_standby.sv and dilaro_seq.sv run it, in clk_logic edges from the

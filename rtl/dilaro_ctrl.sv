@@ -13,16 +13,18 @@
 //                         flops a bit), d = fb_cnt edges per clk_logic cycle, for search and lock
 //   dilaro_sync2          pd_ok's two-flop synchroniser
 //   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2, MIN_DWELL,
-//                         HOLD_MAX, WARM_SETTLE
+//                         HOLD_MAX, WARM_SETTLE, RETRY
 //   dilaro_standby        standby pin (synchronised) OR CTRL[1]; the kept band for a wake
 //   dilaro_seq            start-up sequence, search point, standby (warm: HOLD, cold: SLEEP) and
-//                         wake (warm: WAKE, cold: the bias wait), restart, ref_oob park, the bias
-//                         enable (en_bias), the divider's reset (div_rst)
+//                         wake (warm: WAKE, cold: the bias wait), restart, ref_oob park, the
+//                         time-out's restarts (RETRY, then the FAIL park), the bias enable
+//                         (en_bias), the divider's reset (div_rst)
 //   dilaro_band_search    successive-approximation band search against clk_logic
 //   dilaro_lock           frequency coherence, phase settled (pd_ok K cycles in a row, and MIN_DWELL
 //                         cycles since entering acquisition; in a warm loop WK cycles, no MIN_DWELL,
-//                         the coherence taken as held), loss of lock,
-//                         the acquisition time-out (a restart from the search, STATUS2[2])
+//                         the coherence taken as held; locked falls after 32 cycles in a row
+//                         without pd_ok), loss of lock, the acquisition time-out (not coherent: a
+//                         restart, STATUS2[2]; coherent: STATUS2[4] alone)
 //   dilaro_gear           the gear: tracking when locked, GEAR_TIME the longest dwell, hold_narrow;
 //                         tracking from the first edge of a warm loop
 //
@@ -74,8 +76,9 @@ module dilaro_ctrl (
     logic       enable, standby_reg, hold_narrow, band_force, restart;
     logic [3:0] band_set;
     logic [7:0] gear_time, lock_cfg, settle_k, min_dwell, hold_max, warm_settle;
+    logic [3:0] retry_max;
     logic       lol, coherent, band_final, osc_dead, osc_too_slow, osc_too_fast;
-    logic       timeout, restart_any, wake_cold, warm;
+    logic       timeout, to_coh, wake_cold, warm, lock_fail;
 
     dilaro_regs u_regs (
         .clk_logic (clk_logic), .rst_n (rst_n_logic),
@@ -83,10 +86,11 @@ module dilaro_ctrl (
         .enable (enable), .standby (standby_reg), .hold_narrow (hold_narrow), .sel26 (sel26),
         .band_force (band_force), .restart (restart), .band_set (band_set),
         .gear_time (gear_time), .lock_cfg (lock_cfg), .settle_k (settle_k), .min_dwell (min_dwell),
-        .hold_max (hold_max), .warm_settle (warm_settle),
+        .hold_max (hold_max), .warm_settle (warm_settle), .retry_max (retry_max),
         .locked (locked), .search_done (band_final), .ref_oob (ref_oob), .lol (lol), .acq (acq),
         .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast),
-        .band (band), .pd_ok (pd_ok_s), .coherent (coherent), .timeout (timeout), .wake_cold (wake_cold)
+        .band (band), .pd_ok (pd_ok_s), .coherent (coherent), .timeout (timeout), .to_coh (to_coh),
+        .wake_cold (wake_cold), .lock_fail (lock_fail)
     );
 
     // ---- standby ----
@@ -107,13 +111,13 @@ module dilaro_ctrl (
     );
 
     // ---- sequencer ----
-    // restart: CTRL[5], a CTRL write that changes sel26 (dilaro_regs), or the acquisition time-out
+    // restart: CTRL[5] or a CTRL write that changes sel26 (dilaro_regs); to_restart: the acquisition
+    // time-out of a loop that is not coherent (restarts up to RETRY times in a row, then FAIL)
     logic loop_next, loop_warm;
-    assign restart_any = restart | timeout;
     dilaro_seq u_seq (
         .clk_logic (clk_logic), .rst_n (rst_n_logic),
-        .enable (enable), .band_force (band_force), .band_set (band_set), .restart (restart_any),
-        .hold_max (hold_max), .locked (locked), .acq (acq),
+        .enable (enable), .band_force (band_force), .band_set (band_set), .restart (restart),
+        .to_restart (timeout), .retry_max (retry_max), .hold_max (hold_max), .locked (locked), .acq (acq),
         .sleep (sleep), .band_kept (band_kept), .keep (keep), .forget (forget),
         .search_start (search_start), .search_run (search_run), .search_done (search_done),
         .search_code (search_code), .search_dead (search_dead),
@@ -123,7 +127,7 @@ module dilaro_ctrl (
         .div_rst (div_rst),
         .band_final (band_final), .ref_oob (ref_oob),
         .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast),
-        .wake_cold (wake_cold)
+        .wake_cold (wake_cold), .lock_fail (lock_fail)
     );
 
     // ---- lock detect and gear ----
@@ -132,7 +136,7 @@ module dilaro_ctrl (
         .d (d), .pd_ok (pd_ok_s),
         .win_k (lock_cfg[3:0]), .settle_k (settle_k), .to_k (lock_cfg[7:4]), .min_dwell (min_dwell),
         .warm_settle (warm_settle), .warm (warm), .coherent (coherent),
-        .locked (locked), .lol (lol), .timeout (timeout)
+        .locked (locked), .lol (lol), .timeout (timeout), .to_coh (to_coh)
     );
 
     dilaro_gear u_gear (

@@ -24,7 +24,7 @@
 //     wider than the residue the gear change may leave (a few ps: the tracking gear settles a larger
 //     one slowly), so K is the acquisition gear's settling from the window's edge to that residue,
 //     chosen with the model (the register's reset value, dilaro_regs);
-//   - the shortest dwell: locked (and with it the gear change) waits besides until to_cnt, the cycles
+//   - the shortest dwell: locked (and with it the gear change) waits besides until dw_cnt, the cycles
 //     since entering acquisition, has reached min_dwell (MIN_DWELL; 0: no wait): the lock detector's
 //     window is widest at the slow corner (two inverter delays: +-63.9 ps there against +-31.4 at
 //     fast), so there the phase enters it, and K runs out, while the acquisition gear's own tail
@@ -34,17 +34,33 @@
 //   - loss of lock: while coherent, a window that is not good clears coherent, locked and settle and
 //     pulses lol for one cycle (the parent sets the sticky flag and the gear returns to
 //     acquisition); the window after it is again the first after entering acquisition and is not
-//     judged. pd_ok falling while locked does not drop the lock (a reference phase step in the
-//     tracking gear leaves the window for a while without a slip); STATUS2 shows pd_ok as it stands.
+//     judged.
+//   - the phase leaving the window while locked: locked falls at the PD_LOSS-th edge in a row (32)
+//     at which pd_ok = 1 is missing while locked (without lol: the frequency is still coherent, the
+//     gear stays in tracking, settle counts again and locked rises again after K, or WK in a warm
+//     loop, cycles in a row of pd_ok). A reference phase step in the tracking gear that leaves the
+//     window for less than 32 cycles (410 ns) drops nothing; STATUS2 shows pd_ok as it stands.
+//   - the shortest dwell's count dw_cnt: the cycles since entering acquisition (edge 0, or a loss of
+//     lock), saturating at 255.
 //   - acquisition time-out: to_cnt counts the cycles in the closed loop with locked = 0 (cleared
-//     by locked, by a loss of lock and outside the loop); when it reaches 2^(t + 5) - 1, t = to_k
-//     (LOCK_CFG[7:4]; 0: no time-out), timeout pulses for one cycle (the parent sets the sticky
-//     STATUS2 bit and restarts the loop from the search, as CTRL's restart does): a loop that never
-//     locks (a reference the search let through that the band can't reach, a static phase error
-//     outside the detector's window, a fault) does not drive the pump forever. With the release at
-//     edge 0 and no lock, timeout rises at edge 2^(t + 5) (1024 at the reset value t = 5: 13.1 us,
-//     three times the slowest lock the model gives, the fallback's 4.1 us at slow) and the
-//     sequencer leaves the loop at the next edge.
+//     by locked and outside the loop only: a loss of lock does not clear it, so a loop that keeps
+//     slipping, coherent between its slips, still reaches it); when it reaches 2^(t + 5) - 1,
+//     t = to_k (LOCK_CFG[7:4]; 0: no time-out), the time-out fires (to_cnt starts again from 0) and
+//     is one of two kinds:
+//       * the loop coherent (coherent = 1, no loss of lock at this edge, and none since the time-out
+//         interval's midpoint, to_cnt = 2^(t + 4) - 1: the flag slip): to_coh pulses for one cycle
+//         (the parent sets the sticky STATUS2[4]) and nothing restarts: the loop is locked in all but
+//         the detector's window (a static phase error outside it); it keeps running and may still
+//         lock, and the next time-out judges it again;
+//       * otherwise (never coherent, or slipping: at t = 5 a loop 0.2 % or more off slips within
+//         any 512 cycles): timeout pulses for one cycle (the parent sets the sticky STATUS2[2] and
+//         the sequencer restarts the loop as CTRL's restart does, up to RETRY times, then parks in
+//         its state FAIL): a loop that never locks (a reference the search let through that the
+//         band can't reach, a forced band out of reach, a fault) does not drive the pump forever.
+//     With the release at edge 0 and no lock, the time-out fires at edge 2^(t + 5) (1024 at the
+//     reset value t = 5: 13.1 us, three times the slowest lock the model gives, the fallback's
+//     4.1 us at slow), a restart leaving the loop at the next edge; a coherent one again at each
+//     further 2^(t + 5) edges without lock.
 //   - the warm loop (the loop that a warm wake starts, dilaro_seq WAKE -> LOOP: the filter kept its
 //     locked voltage through standby, the oscillator is back at that voltage's frequency and the
 //     divider was released in phase on a reference edge): warm = 1 from the loop's first edge (edge
@@ -91,8 +107,11 @@ module dilaro_lock (
     output logic       coherent,
     output logic       locked,
     output logic       lol,        // one clk_logic cycle: a window missed while coherent
-    output logic       timeout     // one clk_logic cycle: no lock within the time-out
+    output logic       timeout,    // one clk_logic cycle: no lock within the time-out, not coherent: restart
+    output logic       to_coh      // one clk_logic cycle: no lock within the time-out, coherent: status only
 );
+
+    localparam int PD_LOSS = 32;    // edges in a row without pd_ok that clear locked
 
     logic [15:0] win_last;          // 2^k - 1
     assign win_last = (16'd1 << win_k) - 16'd1;
@@ -106,7 +125,11 @@ module dilaro_lock (
 
     logic [19:0] to_cnt;            // cycles in the loop without lock
     logic [20:0] to_last;           // 2^(t + 5) - 1
-    logic        lock_now, to_hit;
+    logic [20:0] to_half;           // 2^(t + 4) - 1: the time-out interval's midpoint
+    logic [7:0]  dw_cnt;            // cycles since entering acquisition (MIN_DWELL's count)
+    logic        slip;              // a loss of lock since the time-out interval's midpoint
+    logic [4:0]  miss;              // edges in a row without pd_ok while locked
+    logic        lock_now, to_hit, coh_now, unlock;
 
     logic        ones, win_end, lose, in_window;
     logic [7:0]  kk, kk_cold, kk_warm;
@@ -117,10 +140,13 @@ module dilaro_lock (
     assign kk_cold   = (settle_k == 8'd0) ? 8'd1 : settle_k;
     assign kk_warm   = (warm_settle == 8'd0) ? 8'd1 : warm_settle;
     assign kk        = warm ? kk_warm : kk_cold;
-    assign lock_now  = coherent && (settle >= kk) && (warm || (to_cnt >= {12'd0, min_dwell}));
+    assign lock_now  = coherent && (settle >= kk) && (warm || (dw_cnt >= min_dwell));
     assign to_last   = (21'd1 << ({1'b0, to_k} + 5'd5)) - 21'd1;
-    assign to_hit    = running && (to_k != 4'd0) && !locked && !lock_now && !lose
+    assign to_half   = to_last >> 1;
+    assign to_hit    = running && (to_k != 4'd0) && !locked && !lock_now
                        && ({1'b0, to_cnt} >= to_last);
+    assign coh_now   = coherent && !slip && !lose;
+    assign unlock    = running && locked && !pd_ok && (miss == 5'(PD_LOSS - 1));
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
@@ -135,7 +161,11 @@ module dilaro_lock (
             lol       <= 1'b0;
             settle    <= 8'd0;
             to_cnt    <= 20'd0;
+            dw_cnt    <= 8'd0;
+            slip      <= 1'b0;
+            miss      <= 5'd0;
             timeout   <= 1'b0;
+            to_coh    <= 1'b0;
         end else if (!run_next) begin
             running   <= 1'b0;
             warm      <= 1'b0;
@@ -148,7 +178,11 @@ module dilaro_lock (
             lol       <= 1'b0;
             settle    <= 8'd0;
             to_cnt    <= 20'd0;
+            dw_cnt    <= 8'd0;
+            slip      <= 1'b0;
+            miss      <= 5'd0;
             timeout   <= 1'b0;
+            to_coh    <= 1'b0;
         end else begin
             running <= 1'b1;
             lol     <= lose;
@@ -156,9 +190,17 @@ module dilaro_lock (
                 warm     <= run_warm;                // edge 0: a warm loop takes coherence as held
                 coherent <= run_warm;
             end
-            timeout <= to_hit;
-            if (!running || locked || lock_now || lose || to_hit) to_cnt <= 20'd0;
-            else if (to_cnt != 20'hfffff)                         to_cnt <= to_cnt + 20'd1;
+            timeout <= to_hit && !coh_now;
+            to_coh  <= to_hit && coh_now;
+            if (!running || locked || lock_now || to_hit) to_cnt <= 20'd0;
+            else if (to_cnt != 20'hfffff)                 to_cnt <= to_cnt + 20'd1;
+            if (!running || lose)     dw_cnt <= 8'd0;
+            else if (dw_cnt != 8'hff) dw_cnt <= dw_cnt + 8'd1;
+            if (!running)                          slip <= 1'b0;
+            else if (lose)                         slip <= 1'b1;
+            else if ({1'b0, to_cnt} == to_half)    slip <= 1'b0;
+            if (!running || !locked || pd_ok || unlock) miss <= 5'd0;
+            else                                        miss <= miss + 5'd1;
             if (running) begin
                 if (win_end) begin
                     win_cyc <= 16'd0;
@@ -180,7 +222,8 @@ module dilaro_lock (
                 end else begin
                     settle <= 8'd0;
                 end
-                if (lock_now) locked <= 1'b1;
+                if (lock_now)    locked <= 1'b1;
+                else if (unlock) locked <= 1'b0;     // PD_LOSS edges in a row without pd_ok
                 if (lose) begin
                     warm      <= 1'b0;               // a loss of lock: a cold loop from here
                     coherent  <= 1'b0;

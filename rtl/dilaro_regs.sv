@@ -11,9 +11,11 @@
 //   2     GEAR_TIME  the longest acquisition dwell, clk_logic cycles from        0x40 (64)
 //                    frequency coherence (0 acts as 1)
 //   3     LOCK_CFG   3:0 k (coherence windows of 2^k cycles);                   0x53
-//                    7:4 t, the acquisition time-out: 2^(t + 5) cycles in the
-//                    loop without lock restart it from the search (t = 5: 1024
-//                    cycles, 13.1 us); t = 0: no time-out
+//                    7:4 t, the acquisition time-out: after 2^(t + 5) cycles in
+//                    the loop without lock (t = 5: 1024 cycles, 13.1 us) a loop
+//                    that is not coherent (never, or slipping) restarts from the
+//                    search (STATUS2[2], up to RETRY times), a coherent one only
+//                    sets STATUS2[4]; t = 0: no time-out
 //   4     STATUS     read: 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky,
 //                    4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast;
 //                    write: 1 in bit 3 clears lol_sticky (other bits ignored)
@@ -21,11 +23,16 @@
 //   6     SETTLE     K: cycles in a row with the phase inside the lock           0x26 (38)
 //                    detector's window before locked rises (0 acts as 1)
 //   7     STATUS2    read: 0 pd_ok (synchronised), 1 coherent (frequency),
-//                    2 timeout_sticky (the acquisition time-out fired),
+//                    2 timeout_sticky (the acquisition time-out fired with the
+//                    loop not coherent and restarted it, or parked it in FAIL),
 //                    3 wake_cold (the last wake after a standby took the cold
 //                    path: set at SLEEP -> BIAS, cleared at a warm wake and by
-//                    enable = 0; read only); 7:4 read 0;
-//                    write: 1 in bit 2 clears timeout_sticky (other bits ignored)
+//                    enable = 0; read only), 4 to_coh_sticky (the time-out fired
+//                    with the loop coherent: no restart), 5 lock_fail (the
+//                    sequencer parked in FAIL, the time-out's RETRY restarts
+//                    used up; read only); 7:6 read 0;
+//                    write: 1 in bit 2 clears timeout_sticky, 1 in bit 4
+//                    to_coh_sticky (other bits ignored)
 //   8     MIN_DWELL  the shortest acquisition dwell: cycles from entering        0x41 (65)
 //                    acquisition before locked may rise (0: none); a value at
 //                    or above the time-out's 2^(t + 5) cycles lets it fire first
@@ -36,9 +43,13 @@
 //   10    WARM_SETTLE WK: cycles in a row with the phase inside the lock         0x08 (8)
 //                    detector's window before locked rises in a warm loop (0
 //                    acts as 1)
-//   11-15 (none)     read 0, writes ignored
-// lol_sticky is set by lol (one cycle, from the lock detect), timeout_sticky by timeout (one cycle,
-// from the lock detect); for each, a set and a clear in the same cycle leave it set. The outputs named after CTRL bits are the register's flops themselves.
+//   11    RETRY      3:0 the acquisition time-out's restarts in a row (no lock    0x03
+//                    between them) before the sequencer parks in FAIL (0: the
+//                    first time-out parks); 7:4 read 0
+//   12-15 (none)     read 0, writes ignored
+// lol_sticky is set by lol (one cycle, from the lock detect), timeout_sticky by timeout and
+// to_coh_sticky by to_coh (one cycle each, from the lock detect); for each, a set and a clear in the
+// same cycle leave it set. The outputs named after CTRL bits are the register's flops themselves.
 module dilaro_regs (
     input  logic       clk_logic,
     input  logic       rst_n,
@@ -60,6 +71,7 @@ module dilaro_regs (
     output logic [7:0] min_dwell,
     output logic [7:0] hold_max,
     output logic [7:0] warm_settle,
+    output logic [3:0] retry_max,
     // status in
     input  logic       locked,
     input  logic       search_done,
@@ -73,12 +85,15 @@ module dilaro_regs (
     input  logic       pd_ok,
     input  logic       coherent,
     input  logic       timeout,
-    input  logic       wake_cold
+    input  logic       to_coh,
+    input  logic       wake_cold,
+    input  logic       lock_fail
 );
 
     localparam logic [3:0] A_CTRL = 4'd0, A_BAND_SET = 4'd1, A_GEAR_TIME = 4'd2, A_LOCK_CFG = 4'd3,
                            A_STATUS = 4'd4, A_BAND = 4'd5, A_SETTLE = 4'd6, A_STATUS2 = 4'd7,
-                           A_MIN_DWELL = 4'd8, A_HOLD_MAX = 4'd9, A_WARM_SETTLE = 4'd10;
+                           A_MIN_DWELL = 4'd8, A_HOLD_MAX = 4'd9, A_WARM_SETTLE = 4'd10,
+                           A_RETRY = 4'd11;
     // SETTLE's reset value: chosen with the model (docs/blocks.md, the lock and gear rule), the twin's
     // dilaro.model.SETTLE_RESET
     localparam logic [7:0] SETTLE_RESET = 8'd38;
@@ -88,8 +103,10 @@ module dilaro_regs (
     // WARM_SETTLE_RESET
     localparam logic [7:0] HOLD_MAX_RESET = 8'd16;
     localparam logic [7:0] WARM_SETTLE_RESET = 8'd8;
+    // RETRY's reset value: four releases (13.1 us each) before a loop that never locks is parked
+    localparam logic [3:0] RETRY_RESET = 4'd3;
 
-    logic lol_sticky, timeout_sticky;
+    logic lol_sticky, timeout_sticky, to_coh_sticky;
     logic wr_ctrl, wr_status, wr_status2;
     assign wr_ctrl    = reg_we && (reg_addr == A_CTRL);
     assign wr_status  = reg_we && (reg_addr == A_STATUS);
@@ -110,8 +127,10 @@ module dilaro_regs (
             min_dwell   <= MIN_DWELL_RESET;
             hold_max    <= HOLD_MAX_RESET;
             warm_settle <= WARM_SETTLE_RESET;
+            retry_max   <= RETRY_RESET;
             lol_sticky  <= 1'b0;
             timeout_sticky <= 1'b0;
+            to_coh_sticky  <= 1'b0;
         end else begin
             restart <= wr_ctrl && (reg_wdata[5] || (reg_wdata[3] != sel26));
             if (wr_ctrl) begin
@@ -128,10 +147,13 @@ module dilaro_regs (
             if (reg_we && reg_addr == A_MIN_DWELL) min_dwell <= reg_wdata;
             if (reg_we && reg_addr == A_HOLD_MAX)  hold_max  <= reg_wdata;
             if (reg_we && reg_addr == A_WARM_SETTLE) warm_settle <= reg_wdata;
+            if (reg_we && reg_addr == A_RETRY)     retry_max <= reg_wdata[3:0];
             if (lol)                               lol_sticky <= 1'b1;
             else if (wr_status && reg_wdata[3])    lol_sticky <= 1'b0;
             if (timeout)                           timeout_sticky <= 1'b1;
             else if (wr_status2 && reg_wdata[2])   timeout_sticky <= 1'b0;
+            if (to_coh)                            to_coh_sticky <= 1'b1;
+            else if (wr_status2 && reg_wdata[4])   to_coh_sticky <= 1'b0;
         end
     end
 
@@ -145,10 +167,12 @@ module dilaro_regs (
                                       search_done, locked};
             A_BAND:      reg_rdata = {4'b0000, band};
             A_SETTLE:    reg_rdata = settle_k;
-            A_STATUS2:   reg_rdata = {4'b0000, wake_cold, timeout_sticky, coherent, pd_ok};
+            A_STATUS2:   reg_rdata = {2'b00, lock_fail, to_coh_sticky, wake_cold, timeout_sticky, coherent,
+                                      pd_ok};
             A_MIN_DWELL: reg_rdata = min_dwell;
             A_HOLD_MAX:  reg_rdata = hold_max;
             A_WARM_SETTLE: reg_rdata = warm_settle;
+            A_RETRY:     reg_rdata = {4'b0000, retry_max};
             default:     reg_rdata = 8'h00;
         endcase
     end

@@ -19,6 +19,10 @@
 //   OOB     the search flagged the reference outside every band, or a dead oscillator: ref_oob = 1,
 //           en_cp = 0, preset = 1, no lock detect (locked = 0); en_core stays 1. Parked until
 //           restart, enable = 0 or standby (the wake then searches again).
+//   FAIL    the acquisition time-out (dilaro_lock's timeout: no lock, the loop not coherent) came
+//           once more after RETRY time-out restarts in a row: lock_fail = 1 (STATUS2[5]), the pins
+//           as in OOB (en_cp = 0, preset = 1, acq = 0, locked = 0, en_core 1), the band forgotten.
+//           Parked until restart, enable = 0 or standby (the wake then searches again).
 //   SLEEP   cold standby: en_core = en_cp = en_bias = 0, preset = 1, acq = 0, band pins kept; the
 //           wake runs the cold path (BIAS, the kept band, PUMP, acquisition).
 //   HOLD    warm standby: en_bias = 1 (the bias block's core and the pump's bias lines stay on),
@@ -50,13 +54,21 @@
 //   band_force = 1   -> BAND_SET onto the band pins, straight to PUMP (no search);
 //   band kept        -> (wake after standby, band from an earlier search or force) straight to PUMP;
 //   otherwise        -> SEARCH; its end: PUMP with the result, or OOB.
-// PUMP -> LOOP after PUMP_WAIT. restart (dilaro_ctrl ORs CTRL[5], a CTRL write that changes sel26 and
-// the acquisition time-out of dilaro_lock) from BIAS, SEARCH, PUMP, LOOP or OOB forgets the kept band
-// and goes to the search point at once (from BIAS: at the end of the bias wait; in SLEEP it forgets
-// the band, so the wake searches); enable = 0
+// PUMP -> LOOP after PUMP_WAIT. restart (CTRL[5] or a CTRL write that changes sel26, dilaro_regs; and
+// a time-out restart, below) from BIAS, SEARCH, PUMP, LOOP, OOB, FAIL or WAKE forgets the kept band
+// and goes to the search point at once (from BIAS: at the end of the bias wait; in SLEEP or HOLD it
+// forgets the band, so the wake searches; at the cold wake's own edge, OFF or SLEEP -> BIAS, it
+// forgets it too, so the bias wait ends in the search); enable = 0
 // goes to OFF from anywhere and forgets the band; sleep goes to HOLD from the locked tracking loop
 // (HOLD_MAX != 0) and to SLEEP from anywhere else while enabled. The wake from HOLD is WAKE -> LOOP
 // (warm); the wake from SLEEP (also after HOLD's timer ran out) is the cold path above.
+//
+// The time-out's restarts: to_restart (dilaro_lock's timeout, one cycle, in LOOP only) restarts as
+// restart does while retries < retry_max (RETRY[3:0]) and counts one in retries; the one after
+// retry_max restarts in a row goes to FAIL instead (retry_max = 0: the first goes to FAIL). retries is
+// cleared by locked (a lock ends the row), by a restart of the host (CTRL), by standby (sleep) and by
+// enable = 0. With the reset value 3 a loop that never locks is released four times (13.1 us each, a
+// search before each but under band_force) and then parked.
 //
 // en_bias (a flop): 1 in every state but OFF and SLEEP: the bias block's core and the pump's bias
 // lines. en_core = 1 implies en_bias = 1, and so does en_cp = 1.
@@ -74,6 +86,8 @@
 // to the loop: after a search, with band_force, on a wake with the kept band, after a restart.
 // PUMP_WAIT must be at least 2 for it to fall inside the wait.
 //
+// lock_fail (STATUS2[5], a flop): 1 in FAIL.
+//
 // Flags (flops): search_done rises when the band is final (the search's end, with or without
 // ref_oob, or BAND_SET taken under band_force), falls at a search's start and with enable = 0, and
 // is kept through standby. ref_oob and the three causes (dead, too slow, too fast) rise with OOB and
@@ -89,7 +103,9 @@ module dilaro_seq #(
     input  logic       enable,
     input  logic       band_force,
     input  logic [3:0] band_set,
-    input  logic       restart,        // one cycle
+    input  logic       restart,        // one cycle: the host's (CTRL[5], a change of sel26)
+    input  logic       to_restart,     // one cycle: the acquisition time-out, not coherent (dilaro_lock)
+    input  logic [3:0] retry_max,      // RETRY: time-out restarts in a row before FAIL
     input  logic [7:0] hold_max,       // HOLD_MAX: warm standby's longest stay, 256 cycles a unit
     // the loop's state (flops of dilaro_lock and dilaro_gear)
     input  logic       locked,
@@ -123,22 +139,28 @@ module dilaro_seq #(
     output logic       osc_dead,
     output logic       osc_too_slow,
     output logic       osc_too_fast,
-    output logic       wake_cold       // STATUS2[3]
+    output logic       wake_cold,      // STATUS2[3]
+    output logic       lock_fail       // STATUS2[5]: in FAIL
 );
 
-    typedef enum logic [3:0] {OFF, BIAS, SEARCH, PUMP, LOOP, OOB, SLEEP, HOLD, WAKE} state_t;
+    typedef enum logic [3:0] {OFF, BIAS, SEARCH, PUMP, LOOP, OOB, SLEEP, HOLD, WAKE, FAIL} state_t;
     state_t     st, st_n;
     logic [7:0] timer, timer_n;
     logic [15:0] hold_timer, hold_timer_n;   // cycles left in HOLD, minus one
     logic       running_n;             // en_core in the next state
     logic       load_force;            // BAND_SET onto the band pins at this edge
     logic       oob_now;               // the search ends flagged at this edge
+    logic [3:0] retries;               // time-out restarts in a row
+    logic       fail_now;              // a time-out with the retries used up: FAIL
+    logic       restart_in;            // the host's restart or a time-out's (not FAIL)
 
     localparam logic [7:0] BIAS_LAST = 8'(BIAS_WAIT - 1);
     localparam logic [7:0] PUMP_LAST = 8'(PUMP_WAIT - 1);
     localparam logic [7:0] WAKE_LAST = 8'(WAKE_WAIT - 1);
 
-    assign oob_now = search_done && (search_dead || search_too_slow || search_too_fast);
+    assign oob_now    = search_done && (search_dead || search_too_slow || search_too_fast);
+    assign fail_now   = to_restart && !restart && (retries >= retry_max);
+    assign restart_in = restart || (to_restart && !fail_now);
 
     always_comb begin
         st_n         = st;
@@ -153,42 +175,45 @@ module dilaro_seq #(
             st_n   = OFF;
             forget = 1'b1;
         end else if (sleep) begin
-            if (st == LOOP && locked && !acq && hold_max != 8'd0 && !restart) begin
+            if (st == LOOP && locked && !acq && hold_max != 8'd0 && !restart_in) begin
                 st_n         = HOLD;                      // warm standby from the locked tracking loop
                 hold_timer_n = {hold_max, 8'd0} - 16'd1;
-            end else if (st == HOLD && !restart && hold_timer != 16'd0) begin
+            end else if (st == HOLD && !restart_in && hold_timer != 16'd0) begin
                 st_n = HOLD;
             end else begin
                 st_n = SLEEP;                             // cold: from elsewhere, HOLD's time out, restart
-                if (restart) forget = 1'b1;
+                if (restart_in || fail_now) forget = 1'b1;
             end
         end else begin
             case (st)
                 OFF, SLEEP: begin
                     st_n    = BIAS;
                     timer_n = BIAS_LAST;
+                    if (restart_in) forget = 1'b1;        // a restart at the wake's edge: search
                 end
                 HOLD: begin
-                    if (restart) begin                    // (restart and wake in one cycle: cold)
+                    if (restart_in) begin                 // (restart and wake in one cycle: cold)
                         st_n = SLEEP; forget = 1'b1;
                     end else begin
                         st_n = WAKE; timer_n = WAKE_LAST;
                     end
                 end
                 BIAS: begin
-                    if (restart) forget = 1'b1;
+                    if (restart_in) forget = 1'b1;
                     if (timer == 8'd0) begin
                         if (band_force) begin
                             st_n = PUMP; timer_n = PUMP_LAST; load_force = 1'b1; keep = 1'b1;
-                        end else if (band_kept && !restart) begin
+                        end else if (band_kept && !restart_in) begin
                             st_n = PUMP; timer_n = PUMP_LAST;
                         end else begin
                             st_n = SEARCH; search_start = 1'b1; forget = 1'b1;
                         end
                     end
                 end
-                default: begin   // SEARCH, PUMP, LOOP, OOB, WAKE
-                    if (restart) begin
+                default: begin   // SEARCH, PUMP, LOOP, OOB, WAKE, FAIL
+                    if (fail_now) begin
+                        st_n = FAIL; forget = 1'b1;       // the time-out's retries used up
+                    end else if (restart_in) begin
                         forget = 1'b1;
                         if (band_force) begin
                             st_n = PUMP; timer_n = PUMP_LAST; load_force = 1'b1; keep = 1'b1;
@@ -215,7 +240,7 @@ module dilaro_seq #(
     assign loop_warm  = (st == WAKE) && (st_n == LOOP);
     assign search_run = (st_n == SEARCH);
     assign running_n  = (st_n == BIAS) || (st_n == SEARCH) || (st_n == PUMP) || (st_n == LOOP)
-                        || (st_n == OOB) || (st_n == WAKE);
+                        || (st_n == OOB) || (st_n == WAKE) || (st_n == FAIL);
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
@@ -224,6 +249,8 @@ module dilaro_seq #(
             hold_timer   <= 16'd0;
             en_bias      <= 1'b0;
             wake_cold    <= 1'b0;
+            lock_fail    <= 1'b0;
+            retries      <= 4'd0;
             band         <= 4'd8;
             preset       <= 1'b1;
             en_core      <= 1'b0;
@@ -245,6 +272,10 @@ module dilaro_seq #(
             div_rst    <= !running_n
                           || ((st_n == PUMP) && (timer_n == 8'd1))
                           || ((st_n == WAKE) && (timer_n != 8'd0));
+
+            lock_fail  <= (st_n == FAIL);
+            if (!enable || sleep || restart || locked) retries <= 4'd0;
+            else if (to_restart && !fail_now)           retries <= retries + 4'd1;
 
             if (!enable)                         wake_cold <= 1'b0;
             else if (st == SLEEP && st_n == BIAS) wake_cold <= 1'b1;

@@ -326,11 +326,26 @@ def test_gear_time_is_the_longest_dwell_from_coherence():
     assert first(locked) == 110 and not acq[63:].any()
 
 
-def test_pd_ok_dropping_while_locked_keeps_lock_and_gear():
+def test_pd_ok_missing_32_edges_in_a_row_while_locked_drops_lock_but_not_the_gear():
+    # locked at step 24; pd_ok 0 from step 60: the 32nd edge in a row without it (step 91) clears
+    # locked, with no lol and the tracking gear kept; pd_ok back from step 160: SETTLE = 10 in a row
+    # again (the dwell long past) locks at step 170
     oks = [True] * 60 + [False] * 100 + [True] * 40
     g = GearLogic(0x03, 64, settle=10, min_dwell=0)
     acq, locked = g.run(ONES, oks)
-    assert locked[24:].all() and not acq[25:].any() and not g.lol_sticky
+    assert first(locked) == 24 and locked[24:91].all() and not locked[91:170].any() and locked[170:].all()
+    assert not acq[25:].any() and not g.lol_sticky
+    assert model.GearLogic.PD_LOSS == 32
+    # 31 edges in a row without pd_ok drop nothing
+    oks = ([True] * 60 + [False] * 31) * 2 + [True] * 18
+    acq, locked = GearLogic(0x03, 64, settle=10, min_dwell=0).run(ONES, oks)
+    assert locked[24:].all() and not acq[25:].any()
+    # in a warm loop too (no lol: the loop stays warm and relocks by WARM_SETTLE)
+    oks = [True] * 40 + [False] * 32 + [True] * 128
+    g = GearLogic(warm=True)
+    acq, locked = g.run(ONES, oks)
+    assert first(locked) == 8 and locked[8:71].all() and not locked[71:80].any() and locked[80:].all()
+    assert g.warm and not acq.any() and not g.lol_sticky
 
 
 def test_a_bad_window_while_coherent_drops_lock_returns_to_acquisition_and_counts_k_again():
@@ -442,60 +457,105 @@ def test_a_loss_of_lock_in_a_warm_loop_hands_over_to_the_cold_rule():
 
 
 def _timeouts(logic, ds, oks):
-    """The twin's steps at which timeout pulsed."""
+    """The twin's steps at which a time-out fired, each as (step, kind): "restart" (timeout, the loop
+    not coherent) or "coherent" (timeout_coherent, STATUS2[4] alone)."""
     out = []
     for i, (d, ok) in enumerate(zip(ds, oks)):
         logic.step(d, ok)
+        assert not (logic.timeout and logic.timeout_coherent)
         if logic.timeout:
-            out.append(i)
+            out.append((i, "restart"))
+        if logic.timeout_coherent:
+            out.append((i, "coherent"))
     return out
 
 
-def test_the_acquisition_time_out_pulses_2_to_the_t_plus_5_edges_after_the_release_without_lock():
+def test_the_acquisition_time_out_fires_2_to_the_t_plus_5_edges_after_the_release_without_lock():
     never = [False] * 3000
-    ones = [1] * 3000
-    # t = 1: 64 edges; the twin's step i is edge i + 1 after the release: the pulse at edge 64
+    twos = [2] * 3000                              # never coherent
+    # t = 1: 64 edges; the twin's step i is edge i + 1 after the release: the time-out at edge 64
     g = GearLogic(0x13, 255, settle=10, min_dwell=0)
-    assert _timeouts(g, ones[:200], never[:200])[0] == 63 and g.timeout_sticky and not g.locked
+    assert _timeouts(g, twos[:100], never[:100]) == [(63, "restart")]
+    assert g.timeout_sticky and not g.timeout_coherent_sticky and not g.locked
     # t = 2: 128 edges (a factor of 2 per step of t)
-    assert _timeouts(GearLogic(0x23, 255, settle=10, min_dwell=0), ones[:300], never[:300])[0] == 127
+    assert _timeouts(GearLogic(0x23, 255, settle=10, min_dwell=0), twos[:200], never[:200]) == [(127, "restart")]
     # the reset value: t = 5, 1024 edges (13.1 us)
     assert model.LOCK_CFG_RESET >> 4 == 5 and model.LOCK_CFG_RESET & 0xF == 3
-    assert _timeouts(GearLogic(settle=10, min_dwell=0), ones[:1100], never[:1100])[0] == 1023
+    assert _timeouts(GearLogic(settle=10, min_dwell=0), twos[:1100], never[:1100]) == [(1023, "restart")]
     # t = 0: none
     g = GearLogic(0x03, 255, settle=10, min_dwell=0)
-    assert _timeouts(g, ones, never) == [] and not g.timeout_sticky
+    assert _timeouts(g, twos, never) == [] and not g.timeout_sticky
 
 
-def test_a_lock_stops_the_time_out_and_a_loss_starts_it_again():
+def test_a_coherent_loop_that_never_locks_sets_the_status_bit_and_is_not_restarted():
+    never = [False] * 300
+    ones = [1] * 300
+    g = GearLogic(0x13, 255, settle=10, min_dwell=0)
+    # coherent from step 23, the phase never inside: the time-out at 63 and again every 64 edges
+    assert _timeouts(g, ones, never) == [(63, "coherent"), (127, "coherent"), (191, "coherent"), (255, "coherent")]
+    assert g.timeout_coherent_sticky and not g.timeout_sticky and g.coherent and not g.locked
+    # the phase entering later: locked then, and no time-out after it
+    late = [False] * 100 + [True] * 200
+    g = GearLogic(0x13, 255, settle=10, min_dwell=0)
+    assert _timeouts(g, ones, late) == [(63, "coherent")] and g.locked
+
+
+def test_a_loop_that_keeps_slipping_times_out_and_is_restarted():
+    # one extra fb_cnt edge every 50 cycles (2 % fast): coherent between the slips, a loss of lock at
+    # each; the time-out at edge 1024 all the same (a loss no longer clears its count), of the restart kind
+    ds = [2 if i % 50 == 49 else 1 for i in range(1100)]
+    never = [False] * 1100
+    g = GearLogic(settle=10, min_dwell=0)
+    assert _timeouts(g, ds, never) == [(1023, "restart")] and g.lol_sticky and g.timeout_sticky
+    # at 0.2 % (one extra edge every 500 cycles): still a slip in the time-out's second half
+    ds = [2 if i % 500 == 499 else 1 for i in range(1100)]
+    g = GearLogic(settle=10, min_dwell=0)
+    assert _timeouts(g, ds, never) == [(1023, "restart")]
+    # and at 6 % (one every 17): rarely coherent, the restart kind too
+    ds = [2 if i % 17 == 16 else 1 for i in range(1100)]
+    assert _timeouts(GearLogic(settle=10, min_dwell=0), ds, never) == [(1023, "restart")]
+    # a single slip before the interval's midpoint (edge 512) is the acquisition's pull-in, not a
+    # slipping loop: coherent again at the time-out, the coherent kind; one after it restarts
+    ds = [1] * 1100
+    ds[100] = 2
+    assert _timeouts(GearLogic(settle=10, min_dwell=0), ds, never) == [(1023, "coherent")]
+    ds[100], ds[700] = 1, 2
+    assert _timeouts(GearLogic(settle=10, min_dwell=0), ds, never) == [(1023, "restart")]
+
+
+def test_a_lock_stops_the_time_out_and_a_loss_does_not_restart_its_count():
     # locked at step 24 (coherence), inside the 64 edges: no time-out
     g = GearLogic(0x13, 255, settle=10, min_dwell=0)
     assert _timeouts(g, ONES, OKS) == [] and g.locked
-    # no lock, a loss of lock (a bad window while coherent at steps 48..55) restarts the count at
-    # step 55: the pulse at 55 + 64 = 119, not at 63
+    # no lock, a loss of lock (a bad window while coherent at steps 48..55) leaves the count: the
+    # time-out at 63, not coherent there (the window after the loss is not judged): a restart
     ds = [1] * 300
     ds[50] = 0
     never = [False] * 300
     g = GearLogic(0x13, 255, settle=10, min_dwell=0)
-    hits = _timeouts(g, ds[:200], never[:200])
-    assert g.lol_sticky and hits[0] == 55 + 64
-    # a loss in the window before (40..47, judged at 47) moves the pulse with it
-    ds[50], ds[40] = 1, 0
+    assert _timeouts(g, ds[:100], never[:100]) == [(63, "restart")] and g.lol_sticky
+    # a loss of lock while locked: the count starts from the loss (locked cleared it), the time-out
+    # at 55 + 64 = 119; the frequency coherent again from 79 and the loss before the midpoint (87):
+    # the coherent kind
+    oks = [True] * 56 + [False] * 244
     g = GearLogic(0x13, 255, settle=10, min_dwell=0)
-    assert _timeouts(g, ds[:200], never[:200])[0] == 47 + 64
+    assert _timeouts(g, ds[:150], oks[:150]) == [(119, "coherent")] and g.lol_sticky
 
 
-def test_lock_run_ends_without_lock_when_the_time_out_fires(raw):
+def test_lock_run_without_lock_when_the_time_out_fires(raw):
     # the window misses both static points (acquisition +2 ps, tracking +19 ps above +1 ps): no
-    # lock; with t = 1 (64 edges) the time-out ends the run there, lock_time inf
+    # lock; the loop is coherent, so with t = 1 (64 edges) the time-out only sets STATUS2[4]: the run
+    # goes on past it (the logic does not restart), lock_time inf
     d = copy.deepcopy(raw)
     d["lockdet_hi_s"] = 1 * PS
     run = model.lock_run(load_params(d), 9, 25, 0.01, lock_cfg=0x13)
-    assert run["timed_out"] and run["lock_time_s"] == math.inf and not run["locked"].any()
-    assert run["t_clk"][-1] == pytest.approx((2 * 63 + 0.5) / 156.25e6, rel=1e-9)
+    assert run["timed_out_coherent"] and not run["timed_out"]
+    assert run["lock_time_s"] == math.inf and not run["locked"].any()
+    # the run lasts t_min (3 us), past the time-out's edge 64 (0.82 us) and its next ones
+    assert run["t_clk"][-1] > 3e-6 - 2 / 156.25e6 > 3 * (2 * 63 + 0.5) / 156.25e6
     # with the reset value (1024 edges, 13.1 us) the 10 us run never reaches it
     run = model.lock_run(load_params(d), 9, 25, 0.01)
-    assert not run["timed_out"]
+    assert not run["timed_out"] and not run["timed_out_coherent"]
 
 
 def test_cycle_takes_d_three_and_pd_ok_two_edges_late():

@@ -13,6 +13,8 @@
 //     WOBBLE exactly clk_logic's rate in the mean, but its rising edges alternate 150 ps before and
 //            150 ps after clk_logic's rising edges: the count per window is right, the phase is not
 //     STOP   held low (a dead oscillator)
+//     EXACT  the locked phase, but in the cycles that exact_kind() names no rising edge (a skip) or
+//            two (an extra edge): counts of a window known to the edge (the band search's flags)
 //   pd_ok    : a stand-in for the lock detector, set 3.2 ns after each clk_logic rising edge (where
 //            the analog block changes it, at the reference's rising edges), in one of these modes:
 //     PD_FOLLOW 1 while fb_cnt has the locked phase (LOCKED, or AUTO with preset = 0), else 0
@@ -36,6 +38,7 @@ module tb_rtl;
     localparam int  M_RESET = 65;                   // MIN_DWELL's reset value (rtl/dilaro_regs.sv)
     localparam int  HM_RESET = 16;                  // HOLD_MAX's reset value (rtl/dilaro_regs.sv)
     localparam int  WK_RESET = 8;                   // WARM_SETTLE's reset value (rtl/dilaro_regs.sv)
+    localparam int  RT_RESET = 3;                   // RETRY's reset value (rtl/dilaro_regs.sv)
     localparam int  WAKE_WAIT = 4;                  // dilaro_seq's parameter (default)
     integer mdw = M_RESET;                          // MIN_DWELL as the bench last set it
     // locked after entering acquisition (edge 0) with the loop coherent and pd_ok = 1 throughout:
@@ -71,9 +74,27 @@ module tb_rtl;
 
     always #(TCLK / 2.0) clk_logic = ~clk_logic;
 
+    integer cyc = 0;             // rising clk_logic edges so far (the monitor counts them, 100 ps late)
+
     // ---------------- fb_cnt stand-in ----------------
-    typedef enum int {AUTO, FREE, LOCKED, WOBBLE, STOP} fb_mode_t;
+    typedef enum int {AUTO, FREE, LOCKED, WOBBLE, STOP, EXACT} fb_mode_t;
     fb_mode_t fb_mode = STOP;
+    // EXACT: the search's trial j (0..4) after a restart written at edge exact_base counts the d of
+    // edges exact_base + 1 + 528 j + 17 .. + 528 (j + 1) (16 cycles of settling, then 512 counted,
+    // three edges late through the crossing); the changed cycles lie 200 edges into each count
+    integer   exact_base = -100000;
+    integer   exact_n [5];       // per trial: < 0 skips, > 0 extra edges, that many cycles
+    function automatic integer exact_kind(input integer edge_no);
+        integer off, j, at;
+        off = edge_no - exact_base - 1;
+        if (off < 0) return 0;
+        j = off / 528;
+        if (j > 4) return 0;
+        at = off - 528 * j - 16 - 200;
+        if (exact_n[j] < 0 && at >= 0 && at < -exact_n[j]) return -1;
+        if (exact_n[j] > 0 && at >= 0 && at < exact_n[j]) return 1;
+        return 0;
+    endfunction
     real      r0 = 1.0;          // ratio of band 0 in AUTO
     real      fb_ratio = 1.0;    // ratio in FREE
 
@@ -91,6 +112,19 @@ module tb_rtl;
                 @(posedge clk_logic);
                 #(3200.0) fb_cnt = 1'b1;
                 #(6400.0) fb_cnt = 1'b0;
+            end else if (fb_mode == EXACT) begin
+                integer kind;
+                @(posedge clk_logic);
+                kind = exact_kind(cyc + 1);              // this edge's number (the monitor counts it 100 ps on)
+                if (kind == 0) begin
+                    #(3200.0) fb_cnt = 1'b1;
+                    #(6400.0) fb_cnt = 1'b0;
+                end else if (kind > 0) begin
+                    #(1600.0) fb_cnt = 1'b1;
+                    #(1600.0) fb_cnt = 1'b0;
+                    #(1600.0) fb_cnt = 1'b1;
+                    #(3200.0) fb_cnt = 1'b0;
+                end
             end else if (fb_mode == WOBBLE) begin
                 // rising edges at the clk_logic edges' times, alternately 150 ps after and before
                 realtime tc;
@@ -128,7 +162,6 @@ module tb_rtl;
     end
 
     // ---------------- monitor ----------------
-    integer cyc = 0;
     localparam int NS = 8;       // 0 en_core, 1 en_cp, 2 preset, 3 acq, 4 locked, 5 ref_oob, 6 div_rst,
                                  // 7 en_bias
     integer t_rise [NS];
@@ -209,6 +242,11 @@ module tb_rtl;
         #(200);
     endtask
 
+    // run to 200 ps after edge edge_no (at once when it has passed: the check that follows then fails)
+    task automatic run_to(input integer edge_no);
+        if (edge_no > cyc) run(edge_no - cyc);
+    endtask
+
     task automatic reset_dut();
         #(1300);
         rst_n = 1'b0;
@@ -270,11 +308,12 @@ module tb_rtl;
         rd(4'd8, v); check($sformatf("regs: MIN_DWELL resets to %0d (read %0d)", M_RESET, v), v == 8'(M_RESET));
         rd(4'd9, v); check($sformatf("regs: HOLD_MAX resets to %0d (read %0d)", HM_RESET, v), v == 8'(HM_RESET));
         rd(4'd10, v); check($sformatf("regs: WARM_SETTLE resets to %0d (read %0d)", WK_RESET, v), v == 8'(WK_RESET));
+        rd(4'd11, v); check($sformatf("regs: RETRY resets to %0d (read %0d)", RT_RESET, v), v == 8'(RT_RESET));
         begin
             integer nz;
             nz = 0;
-            for (int a = 11; a < 16; a++) begin rd(4'(a), v); if (v != 8'h00) nz++; end
-            check($sformatf("regs: addresses 11-15 read 0 (%0d did not)", nz), nz == 0);
+            for (int a = 12; a < 16; a++) begin rd(4'(a), v); if (v != 8'h00) nz++; end
+            check($sformatf("regs: addresses 12-15 read 0 (%0d did not)", nz), nz == 0);
         end
         wr(3'd1, 8'hF5); rd(3'd1, v); check($sformatf("regs: BAND_SET keeps bits 3:0 (0xF5 -> 0x%02h)", v), v == 8'h05);
         wr(3'd2, 8'hA7); rd(3'd2, v); check($sformatf("regs: GEAR_TIME write/read 0xA7 (0x%02h)", v), v == 8'hA7);
@@ -290,13 +329,14 @@ module tb_rtl;
         wr(4'd8, 8'h9C); rd(4'd8, v); check($sformatf("regs: MIN_DWELL write/read 0x9C (0x%02h)", v), v == 8'h9C);
         wr(4'd9, 8'hA3); rd(4'd9, v); check($sformatf("regs: HOLD_MAX write/read 0xA3 (0x%02h)", v), v == 8'hA3);
         wr(4'd10, 8'h5E); rd(4'd10, v); check($sformatf("regs: WARM_SETTLE write/read 0x5E (0x%02h)", v), v == 8'h5E);
+        wr(4'd11, 8'hA6); rd(4'd11, v); check($sformatf("regs: RETRY keeps bits 3:0 (0xA6 -> 0x%02h)", v), v == 8'h06);
         begin
             integer nz;
             nz = 0;
-            for (int a = 11; a < 16; a++) begin wr(4'(a), 8'hFF); rd(4'(a), v); if (v != 8'h00) nz++; end
-            rd(4'd8, v); at = v; rd(4'd9, v); at2 = v; rd(4'd10, v);
-            check($sformatf("regs: writes to addresses 11-15 change nothing and read 0 (%0d did not; MIN_DWELL 0x%02h, HOLD_MAX 0x%02h, WARM_SETTLE 0x%02h)",
-                  nz, at, at2, v), nz == 0 && at == 8'h9C && at2 == 8'hA3 && v == 8'h5E);
+            for (int a = 12; a < 16; a++) begin wr(4'(a), 8'hFF); rd(4'(a), v); if (v != 8'h00) nz++; end
+            rd(4'd8, v); at = v; rd(4'd9, v); at2 = v; rd(4'd11, v); t0 = v; rd(4'd10, v);
+            check($sformatf("regs: writes to addresses 12-15 change nothing and read 0 (%0d did not; MIN_DWELL 0x%02h, HOLD_MAX 0x%02h, WARM_SETTLE 0x%02h, RETRY 0x%02h)",
+                  nz, at, at2, v, t0), nz == 0 && at == 8'h9C && at2 == 8'hA3 && v == 8'h5E && t0 == 6);
         end
         check("regs: en_bias = 0 while CTRL.enable = 0", en_bias === 1'b0);
         check("regs: div_rst = 1 (divider held) while CTRL.enable = 0", div_rst === 1'b1);
@@ -378,6 +418,8 @@ module tb_rtl;
         check($sformatf("lock: relock %0d after the loss (SETTLE counted again from the first coherent cycle, MIN_DWELL from the loss; +%0d)",
               relock_after(K_RESET), t_rise[4] - at), t_rise[4] == at + relock_after(K_RESET));
         check("gear: acq falls at the edge after the relock", t_fall[3] == t_rise[4] + 1);
+        wr(3'd4, 8'hF7); rd(3'd4, v);
+        check($sformatf("regs: writing STATUS with bit 3 at 0 (0xF7) leaves lol_sticky (STATUS 0x%02h)", v), v[3] == 1'b1);
         wr(3'd4, 8'h08); rd(3'd4, v);
         check($sformatf("regs: writing 1 to STATUS[3] clears lol_sticky (STATUS 0x%02h)", v), v[3] == 1'b0 && v[0] == 1'b1);
 
@@ -469,13 +511,33 @@ module tb_rtl;
         run(K_RESET + 8);
         check($sformatf("lock: a run of exactly SETTLE = %0d cycles locks (locked at +%0d, expected +%0d)", K_RESET,
               t_rise[4] - t0, K_RESET + 4), t_rise[4] == t0 + K_RESET + 4 && acq === 1'b0 && t_fall[3] == t_rise[4] + 1);
-        // pd_ok falling while locked: no loss of lock, STATUS2 shows it
-        pd_mode = PD_ZERO;
+        // pd_ok falling while locked: 31 edges in a row without it drop nothing; the 32nd clears
+        // locked (no lol, the tracking gear kept, STATUS2 shows pd_ok 0 and coherent 1); the pin set
+        // to 0 just after edge t0 reaches the lock detect at t0 + 3 (the synchroniser), so its 32nd
+        // sample is at t0 + 34; back to 1 after edge t1, locked again at t1 + SETTLE + 3
         clear_records();
-        run(100);
+        pd_mode = PD_ZERO;
+        t0 = cyc;
+        run(31);
+        pd_mode = PD_ONE;
+        run(10);
+        check($sformatf("lock: 31 edges in a row without pd_ok while locked keep the lock (%0d falls)", (t_fall[4] < 0) ? 0 : 1),
+              locked === 1'b1 && t_fall[4] < 0 && lol_pulses == 0);
+        clear_records();
+        pd_mode = PD_ZERO;
+        t0 = cyc;
+        run(60);
         rd(3'd7, v);
-        check($sformatf("lock: pd_ok = 0 while locked keeps the lock and the gear (lol %0d, STATUS2 0x%02h)", lol_pulses, v),
-              locked === 1'b1 && acq === 1'b0 && lol_pulses == 0 && n_rise[3] == 0 && v == 8'h02);
+        check($sformatf("lock: the 32nd edge in a row without pd_ok clears locked (fell at +%0d, expected +34), no lol, acq kept 0 (STATUS2 0x%02h)",
+              t_fall[4] - t0, v), t_fall[4] == t0 + 34 && locked === 1'b0 && lol_pulses == 0 && acq === 1'b0 &&
+              n_rise[3] == 0 && v == 8'h02);
+        pd_mode = PD_ONE;
+        t0 = cyc;
+        run(K_RESET + 8);
+        check($sformatf("lock: the phase back after it: locked again at +%0d (SETTLE + 3 = %0d), acq kept 0, no lol",
+              t_rise[4] - t0, K_RESET + 3), t_rise[4] == t0 + K_RESET + 3 && acq === 1'b0 && n_rise[3] == 0 && lol_pulses == 0);
+        pd_mode = PD_ZERO;
+        run(5);
         // the synchroniser: the pin set just after edge m reaches STATUS2 after edge m + 2
         t0 = cyc;
         pd_mode = PD_ONE;
@@ -495,7 +557,7 @@ module tb_rtl;
         check($sformatf("lock: after a loss, locked again at +%0d (expected +%0d as above), acq fell the edge after",
               t_rise[4] - at, relock_after(K_RESET)), lol_pulses == 1 && t_rise[4] == at + relock_after(K_RESET) && t_fall[3] == t_rise[4] + 1);
         // MIN_DWELL: with SETTLE = 0 (acting as 1) and the loop coherent from the release, the dwell
-        // sets the edge: locked at P+M+1 (to_cnt = M after edge P+M); 0 leaves coherence's P+25
+        // sets the edge: locked at P+M+1 (dw_cnt = M after edge P+M); 0 leaves coherence's P+25
         wr(3'd6, 8'd0);
         wr(4'd8, 8'd70);
         write(3'd0, EN | FORCE | RESTART, e);
@@ -517,37 +579,134 @@ module tb_rtl;
         check($sformatf("lock: SETTLE = 0 acts as 1: locked with coherence at P+25 (P+%0d)", t_rise[4] - t_fall[2]), t_rise[4] == t_fall[2] + 25);
         pd_mode = PD_FOLLOW;
 
-        // ================= dilaro_lock: the acquisition time-out (LOCK_CFG[7:4]) =================
-        // The loop coherent, the phase never inside the window (pd_ok = 0): no lock. P = the
-        // preset's release; with t = LOCK_CFG[7:4] the time-out pulses at P + 2^(t + 5), the
-        // sequencer restarts at the next edge (as CTRL's restart: band_force -> the pump wait with
-        // BAND_SET, else the search) and STATUS2[2] is set until written 1.
+        // ================= dilaro_lock / dilaro_seq: the acquisition time-out (LOCK_CFG[7:4]) =================
+        // P = the preset's release; with t = LOCK_CFG[7:4] the time-out fires at P + 2^(t + 5) without
+        // lock. A coherent loop (fb_cnt in the locked phase, the phase never inside: pd_ok = 0) is not
+        // restarted: STATUS2[4] (to_coh_sticky) is set the edge after, and again at each further
+        // 2^(t + 5). A loop that is not coherent (FREE at 1.10: never; at 1.002, 1.02, 1.06: slipping)
+        // is restarted at the next edge as CTRL's restart does (band_force: the pump wait with
+        // BAND_SET, else the search), STATUS2[2] set, up to RETRY times in a row; the time-out after
+        // them parks the sequencer in FAIL (STATUS2[5]; the pins as in OOB).
         reset_dut();
         fb_mode = LOCKED; pd_mode = PD_ZERO;
         wr(3'd1, 8'd6); wr(3'd2, 8'd255); wr(3'd3, 8'h13);          // t = 1: 64 cycles
         write(3'd0, EN | FORCE, e);
-        run(13 + 64 + 3);
+        t0 = e + 13;                                                // P
+        run_to(t0 + 64);
+        rd(3'd7, v); at = v;
+        run(1);
         rd(3'd7, v);
-        check($sformatf("timeout: t = 1, no lock: the preset rises again at P+65 (P+%0d), released at P+69 with BAND_SET, STATUS2[2] set (0x%02h), no lol",
-              t_rise[2] - t_fall[2], v), t_rise[2] == e + 13 + 65 && v[2] == 1'b1 && lol_pulses == 0 && n_rise[4] == 0);
-        run(4);
-        check($sformatf("timeout: the restart's release at P+69 (preset fell at E+%0d), band 6 kept, acq up again", t_fall[2] - e),
-              t_fall[2] == e + 13 + 69 && band === 4'd6 && acq === 1'b1 && div_rst === 1'b0);
-        run(75);
+        check($sformatf("timeout: a coherent loop, t = 1: STATUS2[4] set at P+65, STATUS2[2] not (0x%02h at P+64, 0x%02h at P+65; released at E+%0d)",
+              at, v, t_fall[2] - e), t_fall[2] == t0 && at == 8'h02 && v == 8'h12);
+        run_to(t0 + 200);
+        check($sformatf("timeout: ... and no restart: the preset stays released 200 cycles, one acquisition, no lol, no lock (%0d preset rises)", n_rise[2]),
+              n_rise[2] == 0 && preset === 1'b0 && n_rise[3] == 1 && lol_pulses == 0 && n_rise[4] == 0 && en_cp === 1'b1);
+        wr(3'd7, 8'hEF); rd(3'd7, v); at = v;
+        wr(3'd7, 8'h10); rd(3'd7, v); at2 = v;
+        check($sformatf("timeout: STATUS2 written 0xEF (bit 4 at 0) leaves to_coh_sticky (0x%02h); written 0x10 clears it (0x%02h)", at, at2),
+              at == 8'h12 && at2 == 8'h02);
+        run_to(t0 + 256);
+        write(3'd7, 8'h10, at);                                     // sampled at P+257, where the next time-out sets it
         rd(3'd7, v);
-        check($sformatf("timeout: it fires again 64 cycles after each release (%0d releases; STATUS2 0x%02h)", n_rise[3], v),
-              n_rise[3] == 3 && v[2] == 1'b1);
-        wr(3'd7, 8'h04); rd(3'd7, v);
-        check($sformatf("timeout: writing 1 to STATUS2[2] clears timeout_sticky (0x%02h)", v), v[2] == 1'b0);
+        check($sformatf("timeout: the next coherent time-out (P+256) sets it again; a clear at the same edge (P+%0d) leaves it set (0x%02h)",
+              at - t0, v), at == t0 + 257 && v == 8'h12);
+        wr(3'd7, 8'h10);
+        // not coherent (1.10 x: never): the restart, RETRY = 3 times in a row, then FAIL
+        fb_mode = FREE; fb_ratio = 1.10;
+        write(3'd0, EN | FORCE | RESTART, e);
+        clear_records();
+        t0 = e + 5;                                                 // P
+        wr(3'd7, 8'h14);
+        run_to(t0 + 64);
+        at = preset;
+        run(1);
+        rd(3'd7, v);
+        check($sformatf("timeout: not coherent (1.10 x), t = 1: the preset rises again at P+65 (%0d at P+64, %0d at P+65), STATUS2[2] set, [4] not (0x%02h), no lol",
+              at, preset, v), at == 0 && preset === 1'b1 && v[2] == 1'b1 && v[4] == 1'b0 && lol_pulses == 0 && n_rise[4] == 0);
+        run_to(t0 + 69);
+        check($sformatf("timeout: the restart's release at P+69 (preset fell at P+%0d), band 6 kept, acq up again", t_fall[2] - t0),
+              t_fall[2] == t0 + 69 && band === 4'd6 && acq === 1'b1 && div_rst === 1'b0);
+        run_to(t0 + 3 * 69 + 64);
+        at = preset;
+        run(1);
+        rd(3'd7, v);
+        check($sformatf("timeout: RETRY = 3: four releases (%0d), the fourth time-out parks in FAIL at P+272 (preset %0d at P+271, %0d at P+272; STATUS2 0x%02h)",
+              n_rise[3], at, preset, v), n_rise[3] == 4 && at == 0 && preset === 1'b1 && v == 8'h24);
+        run(300);
+        rd(3'd7, v); rd(3'd4, at2);
+        check($sformatf("timeout: FAIL holds 300 cycles (the preset rose at R+1, three restarts, FAIL): pump off under preset, acq 0, no lock, en_core on, no ref_oob (STATUS2 0x%02h, STATUS 0x%02h)", v, at2),
+              n_rise[3] == 4 && n_rise[2] == 5 && preset === 1'b1 && en_cp === 1'b0 && acq === 1'b0 && locked === 1'b0 &&
+              en_core === 1'b1 && en_bias === 1'b1 && ref_oob === 1'b0 && v == 8'h24 && at2[2] == 1'b0);
+        // a host restart leaves FAIL and counts the retries from zero again
+        write(3'd0, EN | FORCE | RESTART, e);
+        clear_records();
+        run(1);
+        rd(3'd7, v);
+        run(4 * 69 + 40);
+        check($sformatf("timeout: a restart leaves FAIL (STATUS2[5] 0 at R+1: 0x%02h) and gives four releases again (%0d) before FAIL",
+              v, n_rise[3]), v[5] == 1'b0 && n_rise[3] == 4 && preset === 1'b1 && en_cp === 1'b0);
+        // RETRY = 0: the first time-out parks
+        wr(4'd11, 8'd0);
+        write(3'd0, EN | FORCE | RESTART, e);
+        clear_records();
+        run(150);
+        rd(3'd7, v);
+        check($sformatf("timeout: RETRY = 0: one release, FAIL at P+65 (preset rose P+%0d; STATUS2 0x%02h)", t_rise[2] - (e + 5), v),
+              n_rise[3] == 1 && t_rise[2] == e + 5 + 65 && v[5] == 1'b1);
+        // RETRY = 1, and a lock between two time-outs ends the row: the next restarts again
+        wr(4'd11, 8'd1);
+        wr(3'd6, 8'd0); wr(4'd8, 8'd0);                             // SETTLE acting as 1, no dwell: locked at P+25
+        write(3'd0, EN | FORCE | RESTART, e);
+        t0 = e + 5;
+        run_to(t0 + 66);                                            // the first time-out's restart (retry 1 of 1)
+        fb_mode = LOCKED; pd_mode = PD_ONE;
+        run_to(t0 + 69 + 30);
+        check("timeout: (set-up) locked after the restart's release", locked === 1'b1 && preset === 1'b0);
+        clear_records();
+        fb_mode = FREE; fb_ratio = 1.10; pd_mode = PD_ZERO;
+        wait_sig(4, 1'b0, 40, at);
+        run_to(at + 70);
+        rd(3'd7, v);
+        check($sformatf("timeout: after a lock the loss's time-out restarts again (not FAIL): lol %0d, preset rose L+%0d, released L+%0d (STATUS2 0x%02h)",
+              lol_pulses, t_rise[2] - at, t_fall[2] - at, v), lol_pulses == 1 && t_rise[2] == at + 65 && t_fall[2] == at + 69 && v[5] == 1'b0);
+        run_to(at + 69 + 66);
+        rd(3'd7, v);
+        check($sformatf("timeout: ... and the one after it parks (RETRY = 1; STATUS2 0x%02h)", v), v[5] == 1'b1 && preset === 1'b1 && en_cp === 1'b0);
+        wr(4'd11, 8'(RT_RESET)); wr(3'd6, 8'(K_RESET)); wr(4'd8, 8'(M_RESET));
+        // a loop that keeps slipping (coherent between its slips, a loss of lock at each): the time-out
+        // at the reset value t = 5 (1024 cycles) restarts it all the same
+        wr(3'd3, 8'h53);
+        wr(4'd11, 8'd15);
+        foreach (exact_n[i]) exact_n[i] = 0;
+        begin
+            real ratios [3];
+            ratios[0] = 1.002; ratios[1] = 1.02; ratios[2] = 1.06;
+            for (int i = 0; i < 3; i++) begin
+                fb_mode = FREE; fb_ratio = ratios[i];
+                write(3'd0, EN | FORCE | RESTART, e);
+                clear_records();
+                t0 = e + 5;
+                wr(3'd7, 8'h14);
+                run_to(t0 + 1024);
+                at = preset; at2 = n_rise[2];
+                run(1);
+                rd(3'd7, v);
+                check($sformatf("timeout: a loop %0.3f x off (pd_ok 0): restarted at P+1025 (preset %0d at P+1024, %0d at P+1025; %0d lol while coherent), STATUS2[2] set, [4] not (0x%02h)",
+                      ratios[i], at, preset, lol_pulses, v),
+                      at == 0 && at2 == 0 && preset === 1'b1 && v[2] == 1'b1 && v[4] == 1'b0 && (i == 2 || lol_pulses > 0));
+            end
+        end
+        wr(4'd11, 8'(RT_RESET));
         // t = 0: no time-out
+        fb_mode = FREE; fb_ratio = 1.10;
         wr(3'd3, 8'h03);
         write(3'd0, EN | FORCE | RESTART, e);
-        wr(3'd7, 8'h04);
+        wr(3'd7, 8'h14);
         clear_records();
         run(1200);
         rd(3'd7, v);
-        check($sformatf("timeout: t = 0 has none: one release in 1200 cycles, no lock, acq by GEAR_TIME (STATUS2 0x%02h)", v),
-              n_rise[2] == 0 && n_rise[3] == 1 && acq === 1'b0 && preset === 1'b0 && v[2] == 1'b0 && locked === 1'b0);
+        check($sformatf("timeout: t = 0 has none: one release in 1200 cycles, no lock (STATUS2 0x%02h)", v),
+              n_rise[2] == 0 && n_rise[3] == 1 && preset === 1'b0 && v[2] == 1'b0 && v[4] == 1'b0 && locked === 1'b0);
         // the reset value, t = 5: 1024 cycles
         wr(3'd3, 8'h53);
         write(3'd0, EN | FORCE | RESTART, e);
@@ -556,6 +715,7 @@ module tb_rtl;
         rd(3'd7, v);
         check($sformatf("timeout: reset value t = 5: preset rises again at P+1025 (P+%0d), STATUS2[2] set (0x%02h)",
               t_rise[2] - (e + 5), v), n_rise[2] == 2 && t_rise[2] == e + 5 + 1025 && v[2] == 1'b1);
+        fb_mode = LOCKED;
         // a lock inside the time-out stops it: t = 1 (64 cycles) with the phase inside from the start
         // (MIN_DWELL 40 < 64: a dwell longer than the time-out would let the time-out fire first)
         wr(3'd3, 8'h13);
@@ -572,6 +732,7 @@ module tb_rtl;
         pd_mode = PD_ZERO;
         write(3'd0, EN | FORCE | RESTART, e);
         run(6);
+        fb_mode = FREE; fb_ratio = 1.10;
         wr(3'd0, EN);
         clear_records();
         wait_sig(1, 1'b0, 80, at);
