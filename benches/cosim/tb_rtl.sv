@@ -817,7 +817,7 @@ module tb_rtl;
         rd(3'd4, v);
         check($sformatf("search: end code 15 reachable with sel26 = 1 (band %0d, ref_oob %0d, sel26 pin %0d)", band, v[2], sel26),
               band === 4'd15 && v[2] == 1'b0 && sel26 === 1'b1);
-        // Case E: reference above every band: band 0 at 0.97 (3 % slow; tolerance 1.56 %)
+        // Case E: reference above every band: band 0 at 0.97 (3 % slow; OOB_SLOW 4 counts, 0.78 %)
         r0 = 0.97;
         write(3'd0, EN | RESTART, e);
         clear_records();
@@ -839,7 +839,7 @@ module tb_rtl;
         rd(3'd4, v);
         check($sformatf("search: oscillator too fast in band 15 flags ref_oob, osc_too_fast (band %0d, STATUS 0x%02h)", band, v),
               ref_oob === 1'b1 && v[7] && !v[6] && band === 4'd15 && en_cp === 1'b0 && n_rise[4] == 0);
-        // Case G: just inside the tolerance at band 15 (1.012: 6 counts over, tolerance 8)
+        // Case G: inside the tolerance at band 15 (1.012: 6 counts over, OOB_FAST 8 counts)
         r0 = 1.012 / (1.0 - STEP * 15);
         search(EN, e, at);
         check($sformatf("search: 1.2 %% beyond band 15 is still band 15, not flagged (band %0d)", band), band === 4'd15 && ref_oob === 1'b0);
@@ -851,6 +851,35 @@ module tb_rtl;
         rd(3'd4, v);
         check($sformatf("search: dead oscillator flags ref_oob and osc_dead after one window (STATUS 0x%02h)", v),
               ref_oob === 1'b1 && v[5] && t_rise[5] == e + 1 + 528 + 1 && en_cp === 1'b0);
+        // Case I: the flags' thresholds to the count. fb_mode EXACT: the locked phase (one fb_cnt edge
+        // a cycle, every window's count exactly W = 512) with skips or extra edges put into each
+        // trial's count: trials 1-4 at 512 (not too fast: every bit cleared, c0 = 0) and the final
+        // count of band 0 at W - 4 = 508 (OOB_SLOW) is let through, at 507 flagged too slow; trials
+        // 1-4 at 520 (too fast: c0 = 15) and band 15's final count at W + 8 = 520 (OOB_FAST) let
+        // through, at 521 flagged too fast
+        begin
+            integer trials [4], last [4], want_band [4], want_slow [4], want_fast [4];
+            trials[0] = 0; last[0] = -4; want_band[0] = 0;  want_slow[0] = 0; want_fast[0] = 0;
+            trials[1] = 0; last[1] = -5; want_band[1] = 0;  want_slow[1] = 1; want_fast[1] = 0;
+            trials[2] = 8; last[2] = 8;  want_band[2] = 15; want_slow[2] = 0; want_fast[2] = 0;
+            trials[3] = 8; last[3] = 9;  want_band[3] = 15; want_slow[3] = 0; want_fast[3] = 1;
+            for (int i = 0; i < 4; i++) begin
+                for (int j = 0; j < 4; j++) exact_n[j] = trials[i];
+                exact_n[4] = last[i];
+                fb_mode = EXACT;
+                write(3'd0, EN | RESTART, e);
+                exact_base = e;
+                clear_records();
+                run(SEARCH_CYC + 20);
+                rd(3'd4, v);
+                check($sformatf("search: band %0d's final count %0d (W %0s %0d): band %0d, ref_oob %0d, osc_too_slow %0d, osc_too_fast %0d (expected %0d, %0d, %0d, %0d)",
+                      want_band[i], 512 + last[i], (last[i] < 0) ? "-" : "+", (last[i] < 0) ? -last[i] : last[i], band, v[2], v[6], v[7],
+                      want_band[i], want_slow[i] | want_fast[i], want_slow[i], want_fast[i]),
+                      band === 4'(want_band[i]) && v[1] == 1'b1 && v[2] == (want_slow[i] | want_fast[i]) &&
+                      v[6] == want_slow[i] && v[7] == want_fast[i] && v[5] == 1'b0);
+            end
+            exact_base = -100000;
+        end
         // every band reached from the same search: sweep the target over the bands
         fb_mode = AUTO;
         begin
@@ -908,6 +937,24 @@ module tb_rtl;
         check("standby: a restart during standby makes the wake search (band 8 trial)", band === 4'd8 && en_cp === 1'b0 && preset === 1'b1);
         wait_sig(1, 1'b1, SEARCH_CYC + 40, at);
         check($sformatf("standby: the search after the wake finds band 9 again (%0d)", band), band === 4'd9);
+        // a restart written on the cold wake's own edge (SLEEP -> BIAS, the 4th edge after the pin
+        // falls: the CTRL write sampled at the 3rd): the wake forgets the band and searches
+        run(lock_after(K_RESET) + 10);
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        run(20);
+        check("standby: (set-up) cold standby with band 9 kept", en_core === 1'b0 && en_bias === 1'b0 && band === 4'd9);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        t0 = cyc;
+        run(2);
+        write(3'd0, EN | RESTART, e);
+        run_to(t0 + 4 + 8 + 2);
+        check($sformatf("standby: a restart at the cold wake's edge (written at W+%0d, en_core at W+%0d) makes the wake search (band %0d under trial, en_cp %0d)",
+              e - t0, t_rise[0] - t0, band, en_cp), e == t0 + 3 && t_rise[0] == t0 + 4 && band === 4'd8 && en_cp === 1'b0 &&
+              preset === 1'b1 && n_rise[1] == 0);
+        wait_sig(1, 1'b1, SEARCH_CYC + 40, at);
+        check($sformatf("standby: ... and its search finds band 9 (%0d, en_cp at W+%0d)", band, at - t0),
+              band === 4'd9 && at == t0 + 4 + 8 + SEARCH_CYC + 1);
         // standby during a search: the wake searches from the start
         wr(3'd0, EN | RESTART);
         run(600);
@@ -1149,6 +1196,48 @@ module tb_rtl;
         check($sformatf("warm: standby again during WAKE is cold (preset rose, en_bias fell; %0d, %0d), en_cp never rose",
               t_rise[2] - t0, t_fall[7] - t0), n_rise[2] == 1 && t_fall[7] > 0 && n_rise[1] == 0 && en_core === 1'b0);
         standby = 1'b0;
+
+        // ================= dilaro_seq: HOLD_MAX's count, latched at HOLD's entry =================
+        // Locked in the tracking gear with a forced band; standby by the pin (S = the 4th edge after
+        // it rises: HOLD); SLEEP (the preset rises, en_bias falls) exactly HOLD_MAX x 256 edges after
+        // S, with HOLD_MAX as it stood at S whatever is written during HOLD; the reset value 16 and
+        // 0x82 (its top bit) count 4096 and 33280 edges.
+        reset_dut();
+        fb_mode = LOCKED; pd_mode = PD_ONE;
+        wr(3'd1, 8'd6);
+        write(3'd0, EN | FORCE, e);
+        run(13 + lock_after(K_RESET) + 10);
+        begin
+            integer hm [5], wr_at [5], wr_val [5];
+            hm[0] = HM_RESET; wr_at[0] = -1;  wr_val[0] = 0;
+            hm[1] = 8'h82;    wr_at[1] = -1;  wr_val[1] = 0;
+            hm[2] = 2;        wr_at[2] = 100; wr_val[2] = 1;
+            hm[3] = 1;        wr_at[3] = 100; wr_val[3] = 3;
+            hm[4] = 3;        wr_at[4] = 100; wr_val[4] = 0;
+            for (int i = 0; i < 5; i++) begin
+                if (i > 0) wr(4'd9, 8'(hm[i]));
+                check($sformatf("hold_max: (set-up) locked in the tracking gear before standby %0d", i), locked === 1'b1 && acq === 1'b0);
+                clear_records();
+                @(negedge clk_logic); #(1000) standby = 1'b1;
+                t0 = cyc + 4;                                       // S
+                if (wr_at[i] >= 0) begin
+                    run_to(t0 + wr_at[i]);
+                    wr(4'd9, 8'(wr_val[i]));
+                end
+                run_to(t0 + 256 * hm[i] + 2);
+                if (wr_at[i] >= 0)
+                    check($sformatf("hold_max: HOLD_MAX = %0d at HOLD's entry, %0d written at S+%0d: SLEEP at S+%0d (preset rose S+%0d, en_bias fell S+%0d)",
+                          hm[i], wr_val[i], wr_at[i], 256 * hm[i], t_rise[2] - t0, t_fall[7] - t0),
+                          t_fall[0] == t0 && n_rise[2] == 1 && t_rise[2] == t0 + 256 * hm[i] && t_fall[7] == t0 + 256 * hm[i]);
+                else
+                    check($sformatf("hold_max: HOLD_MAX = %0d: HOLD at S, SLEEP at S+%0d (preset rose S+%0d, en_bias fell S+%0d)",
+                          hm[i], 256 * hm[i], t_rise[2] - t0, t_fall[7] - t0),
+                          t_fall[0] == t0 && n_rise[2] == 1 && t_rise[2] == t0 + 256 * hm[i] && t_fall[7] == t0 + 256 * hm[i]);
+                @(negedge clk_logic); #(1000) standby = 1'b0;
+                run(4 + 8 + 4 + lock_after(K_RESET) + 10);
+            end
+        end
+        wr(4'd9, 8'(HM_RESET));
         check($sformatf("en_bias: 1 at every edge of the run where en_core or en_cp is 1 (%0d edges not)", bias_bad),
               bias_bad == 0);
 
