@@ -626,6 +626,13 @@ module tb_rtl;
         run_to(t0 + 69);
         check($sformatf("timeout: the restart's release at P+69 (preset fell at P+%0d), band 6 kept, acq up again", t_fall[2] - t0),
               t_fall[2] == t0 + 69 && band === 4'd6 && acq === 1'b1 && div_rst === 1'b0);
+        wr(3'd7, 8'hFB); rd(3'd7, v);
+        check($sformatf("timeout: STATUS2 written 0xFB (bit 2 at 0) leaves timeout_sticky (0x%02h)", v), v[2] == 1'b1);
+        run_to(t0 + 69 + 64);
+        write(3'd7, 8'h04, at);                                     // sampled at P+134, where the second time-out sets it
+        rd(3'd7, v);
+        check($sformatf("timeout: a clear of STATUS2[2] at the edge of the second time-out's set (P+%0d) leaves it set (0x%02h)",
+              at - t0, v), at == t0 + 134 && v[2] == 1'b1);
         run_to(t0 + 3 * 69 + 64);
         at = preset;
         run(1);

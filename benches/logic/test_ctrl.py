@@ -71,16 +71,17 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
   standby_keeps_band      k. cold standby (HOLD_MAX = 0) by the pin and by CTRL[1]: analog and bias
                              off, band kept, wake without a search; at N = 26, whose band is not 8
                              (the pins' reset value and the search's first trial)
-  registers               l. reset values, read-back (HOLD_MAX and WARM_SETTLE too), read-only
-                             registers, addresses 11 and 15 (no register: read 0), band_force, reset
+  registers               l. reset values, read-back (HOLD_MAX, WARM_SETTLE and RETRY too), read-only
+                             registers, addresses 12 and 15 (no register: read 0), band_force, reset
                              again
   restart_and_enable_off  m. restart searches again; enable = 0 turns everything off and forgets
   lock_waits_for_the_phase_window  n. the detector's window moved so that the acquisition gear's
                              static point lies outside it: no lock in acquisition, the gear by
                              GEAR_TIME, locked SETTLE + 2 edges after the first run of pd_ok = 1
-  acquisition_timeout     o. a window that neither gear's static point lies in: no lock; the
-                             time-out (LOCK_CFG[7:4] at reset: 1024 cycles) restarts from the search,
-                             STATUS2[2] set, the twin agrees, write-1-to-clear
+  acquisition_timeout     o. a window that neither gear's static point lies in: no lock; the loop
+                             coherent, so the time-out (LOCK_CFG[7:4] at reset: 1024 cycles) only sets
+                             STATUS2[4] (at P+1025, and again at P+2048), no restart, the twin agrees,
+                             write-1-to-clear
   ref_beyond_band_0_reach p. band 0 1.3 % too slow at vpreset (beyond the slow corner's 1.1 % reach,
                              inside the former 1.56 % tolerance): ref_oob with osc_too_slow, parked
   sel26_while_locked      q. sel26 written while locked at N = 25: the search again, at N = 26, and
@@ -98,6 +99,16 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
                              the wake cold, STATUS2[3] = 1, the lock again
   warm_standby_other_band u. the warm standby at N = 26 (its band is not N = 25's nor 8), by CTRL[1]:
                              the band pins kept through HOLD and the wake, the warm relock there
+  slipping_loop_times_out_and_parks  v. a forced band 1-5 % short of the target even at the rail: the
+                             loop slips (lol_sticky), the time-out restarts it at P+1025 of each release
+                             (STATUS2[2], the twin agrees), RETRY = 3 times, then FAIL (STATUS2[5], pump
+                             off under preset); a restart leaves FAIL
+  restart_at_the_cold_wake w. a CTRL write clearing sel26 whose restart lands on the cold wake's edge
+                             (SLEEP -> BIAS): the wake searches at N = 25 (not N = 26's kept band) and
+                             locks there
+  locked_falls_when_the_phase_leaves_the_window  x. the detector's window moved off the tracking
+                             gear's static point: locked falls at the 32nd edge without pd_ok, no lol,
+                             the gear kept; the window back: locked after SETTLE again; the twin agrees
 
 The behaviour the cases check is the one that the headers of dilaro_ctrl's modules (rtl/) state,
 with the cycle counts that follow from them (register map, sequencer states and their pins, the
@@ -124,14 +135,14 @@ from dilaro import model  # noqa: E402
 
 # ---- the logic's register map and figures (dilaro_ctrl's interface) ----
 A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND, A_SETTLE, A_STATUS2, A_MIN_DWELL = 0, 1, 2, 3, 4, 5, 6, 7, 8
-A_HOLD_MAX, A_WARM_SETTLE = 9, 10
+A_HOLD_MAX, A_WARM_SETTLE, A_RETRY = 9, 10, 11
 C_ENABLE, C_STANDBY, C_HOLD_NARROW, C_SEL26, C_BAND_FORCE, C_RESTART = 1, 2, 4, 8, 16, 32
 S_LOCKED, S_SEARCH_DONE, S_REF_OOB, S_LOL_STICKY, S_ACQ, S_OSC_DEAD, S_TOO_SLOW, S_TOO_FAST = (
     1, 2, 4, 8, 16, 32, 64, 128)
-S2_PD_OK, S2_COHERENT, S2_TIMEOUT, S2_WAKE_COLD = 1, 2, 4, 8
+S2_PD_OK, S2_COHERENT, S2_TIMEOUT, S2_WAKE_COLD, S2_TO_COH, S2_LOCK_FAIL = 1, 2, 4, 8, 16, 32
 RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x40, A_LOCK_CFG: model.LOCK_CFG_RESET, A_STATUS: 0x00,
                 A_BAND: 0x08, A_SETTLE: model.SETTLE_RESET, A_STATUS2: 0x00, A_MIN_DWELL: model.MIN_DWELL_RESET,
-                A_HOLD_MAX: model.HOLD_MAX_RESET, A_WARM_SETTLE: model.WARM_SETTLE_RESET}
+                A_HOLD_MAX: model.HOLD_MAX_RESET, A_WARM_SETTLE: model.WARM_SETTLE_RESET, A_RETRY: model.RETRY_RESET}
 BIAS_WAIT, PUMP_WAIT = 8, 4              # cycles: en_core -> search point; en_cp -> preset release
 WAKE_WAIT = model.WAKE_WAIT              # cycles: the warm wake's en_core -> the warm loop (en_cp)
 PIN_EDGES = 4                            # the standby pin -> the state: two synchroniser flops, sleep, state
@@ -447,7 +458,9 @@ class Plant:
         rises = np.array(self.fbc_rise_t)
         edges = np.array(self.clk_rise_t)
         t_lock = t_gear = None
-        self.twin_timeout = None            # the edge where the twin's time-out first pulsed
+        self.twin_timeout = None            # the edge where the twin's restarting time-out first pulsed
+        self.twin_timeout_coherent = []     # the edges where the twin's coherent time-out pulsed
+        self.twin_locked = []               # the twin's locked at each edge stepped
         for m in range(first_edge, min(first_edge + count, len(edges) + 1)):
             j = m - 3
             lo, hi = edges[j - 2], edges[j - 1]
@@ -455,12 +468,15 @@ class Plant:
             ok = bool(self.pd_at_rise[m - 3])          # edge m - 2 (the list holds edge 1 first)
             acq, locked = logic.step(d, ok)
             self.twin_acq.append(acq)
+            self.twin_locked.append(locked)
             if locked and t_lock is None:
                 t_lock = m
             if t_lock is not None and t_gear is None and not acq:
                 t_gear = m
             if logic.timeout and self.twin_timeout is None:
                 self.twin_timeout = m
+            if logic.timeout_coherent:
+                self.twin_timeout_coherent.append(m)
         return t_lock, t_gear
 
     def settle_time(self, t_ps, static, tol_s):
@@ -937,10 +953,10 @@ async def standby_keeps_band(dut):
 @cocotb.test()
 async def registers(dut):
     """l. Reset values of every address; write and read back CTRL, BAND_SET, GEAR_TIME, LOCK_CFG,
-    SETTLE, MIN_DWELL, HOLD_MAX and WARM_SETTLE (unused bits read 0, restart reads 0, sel26 pin =
+    SETTLE, MIN_DWELL, HOLD_MAX, WARM_SETTLE and RETRY (unused bits read 0, restart reads 0, sel26 pin =
     CTRL[3]); STATUS, BAND and STATUS2 read-only (writes change nothing; STATUS's bit 3 and STATUS2's
-    bit 2 clear sticky flags, both 0 here; STATUS2[3] is read-only); addresses 11 and 15 hold no
-    register (read 0); BAND reads BAND_SET under band_force; a reset restores the reset values."""
+    bits 2 and 4 clear sticky flags, all 0 here; STATUS2[3] and [5] are read-only); addresses 12 and 15
+    hold no register (read 0); BAND reads BAND_SET under band_force; a reset restores the reset values."""
     params = _params()
     plant, host = await start(dut, params)
 
@@ -957,7 +973,7 @@ async def registers(dut):
         _ensure(plant.snap.sel26 == (expect >> 3) & 1, f"sel26 pin {plant.snap.sel26} after CTRL = {expect:#04x}")
         _ensure(plant.snap.en_core == 0, f"en_core rose with enable = 0 (CTRL = {data:#04x})")
     for addr, mask in ((A_BAND_SET, 0x0F), (A_GEAR_TIME, 0xFF), (A_LOCK_CFG, 0xFF), (A_SETTLE, 0xFF),
-                       (A_MIN_DWELL, 0xFF), (A_HOLD_MAX, 0xFF), (A_WARM_SETTLE, 0xFF)):
+                       (A_MIN_DWELL, 0xFF), (A_HOLD_MAX, 0xFF), (A_WARM_SETTLE, 0xFF), (A_RETRY, 0x0F)):
         for data in (0xA5, 0x5A, 0xFF, 0x00):
             await host.write(addr, data)
             got = await host.read(addr)
@@ -968,7 +984,7 @@ async def registers(dut):
         await host.write(addr, 0xF7)
         got = await host.read(addr)
         _ensure(got == before, f"address {addr} is read-only: wrote 0xf7, read {got:#04x} (was {before:#04x})")
-    for addr in (11, 15):
+    for addr in (12, 15):
         await host.write(addr, 0xF7)
         got = await host.read(addr)
         _ensure(got == 0, f"address {addr} holds no register: wrote 0xf7, read {got:#04x} (0 expected)")
@@ -1108,12 +1124,13 @@ async def lock_waits_for_the_phase_window(dut):
 async def acquisition_timeout(dut):
     """o. The lock detector's window narrowed to a half of the static point nearer zero on each
     side (both gears' static points outside it): the phase never settles inside, locked never
-    rises; the gear falls by GEAR_TIME; the acquisition time-out (LOCK_CFG[7:4] at its reset value,
-    t = 5: 1024 cycles) pulses at P+1024 (P the preset's release), where the rule's twin
-    (dilaro.model.GearLogic) on the same pins puts it, and the sequencer restarts from the search at
-    P+1025 (en_cp 0, preset 1, band 8 under trial, search_done 0, no lol); STATUS2[2] is set; the
-    search ends on the band again and the loop is released once more; writing 1 to STATUS2[2]
-    clears it."""
+    rises; the gear falls by GEAR_TIME; the loop is coherent in frequency (locked in all but the
+    window), so the acquisition time-out (LOCK_CFG[7:4] at its reset value, t = 5: 1024 cycles) fires
+    at P+1024 (P the preset's release) as its coherent kind, where the rule's twin
+    (dilaro.model.GearLogic) on the same pins puts it: STATUS2[4] (to_coh_sticky) set from P+1025,
+    STATUS2[2] never, and nothing restarts (the preset stays released, the pump on, the band kept, no
+    lol) through the next time-out at P+2048, which the twin gives as coherent too; a write to
+    STATUS2 with bit 4 at 0 leaves it, writing 1 to STATUS2[4] clears it."""
     base = _params()
     a, t = base.offset_s["acq"], base.offset_s["track"]
     d = base.to_dict()
@@ -1134,45 +1151,214 @@ async def acquisition_timeout(dut):
     e, _ = await enable_and_search(dut, host, plant, C_ENABLE)
     gear_time = await host.read(A_GEAR_TIME)
     settle = await host.read(A_SETTLE)
+    min_dwell = await host.read(A_MIN_DWELL)
     s_rel = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "preset released")
     band = s_rel.band
     i_rel = len(plant.history)
-    s_back = await plant.until(lambda s: s.preset == 1, timeout_cycles + 8, "the time-out's restart")
+    # the snapshots read STATUS2 from here (the register pins parked on it; no host access meanwhile)
+    await FallingEdge(dut.clk_logic)
+    dut.reg_addr.value = A_STATUS2
+    await plant.until(lambda s: s.rises >= s_rel.rises + 2 * timeout_cycles + 8, 2 * timeout_cycles + 16,
+                      "two time-outs' worth of cycles")
+    watched = [s for s in plant.history[i_rel:] if s.addr == A_STATUS2]
+    set_at = next((s.rises for s in watched if s.rdata & S2_TO_COH), None)
+    _ensure(set_at == s_rel.rises + timeout_cycles + 1,
+            f"STATUS2[4] (the coherent time-out) set at P+{None if set_at is None else set_at - s_rel.rises}, "
+            f"expected P+{timeout_cycles + 1} (the time-out at P+{timeout_cycles})")
     for s in plant.history[i_rel:]:
-        if s.rises < s_back.rises:
-            _ensure(s.locked == 0, f"locked rose at P+{s.rises - s_rel.rises} with the phase outside the window")
-    _ensure(s_back.rises == s_rel.rises + timeout_cycles + 1,
-            f"the sequencer left the loop at P+{s_back.rises - s_rel.rises}, expected P+{timeout_cycles + 1} "
-            f"(the time-out at P+{timeout_cycles})")
-    _ensure(s_back.en_cp == 0 and s_back.band == 8 and s_back.en_core == 1 and s_back.acq == 0,
-            f"the time-out must restart from the search (pump off, band 8 under trial): {describe(s_back)}")
+        _ensure(s.locked == 0, f"locked rose at P+{s.rises - s_rel.rises} with the phase outside the window")
+        _ensure(s.preset == 0 and s.en_cp == 1 and s.band == band,
+                f"a coherent loop's time-out must not restart it (P+{s.rises - s_rel.rises}): {describe(s)}")
+        if s.addr == A_STATUS2:
+            _ensure(not s.rdata & S2_TIMEOUT and not s.rdata & S2_LOCK_FAIL,
+                    f"STATUS2 = {s.rdata:#04x} at P+{s.rises - s_rel.rises}: no restarting time-out, no FAIL")
     s_gear = first_change(plant.history, i_rel, "acq", 0)
     _ensure(s_gear is not None and s_gear.rises == s_rel.rises + 24 + gear_time,
             f"acq fell at P+{s_gear and s_gear.rises - s_rel.rises}, expected GEAR_TIME's P+{24 + gear_time}")
+    plant.twin(s_rel.rises + 1, 2 * timeout_cycles + 4, lock_cfg, gear_time, settle, min_dwell)
+    want = [s_rel.rises + timeout_cycles, s_rel.rises + 2 * timeout_cycles]
+    _ensure(plant.twin_timeout_coherent == want and plant.twin_timeout is None,
+            f"the rule's twin gives coherent time-outs at P+{[m - s_rel.rises for m in plant.twin_timeout_coherent]} and a "
+            f"restarting one at {plant.twin_timeout}; expected P+{timeout_cycles} and P+{2 * timeout_cycles}, none")
+    status = await host.read(A_STATUS)
+    _ensure(not status & S_LOL_STICKY, f"no loss of lock was seen: STATUS {status:#04x}")
+    await host.write(A_STATUS2, 0xFF & ~S2_TO_COH)
+    status2 = await host.read(A_STATUS2)
+    _ensure(status2 & S2_TO_COH, f"a write to STATUS2 with bit 4 at 0 cleared to_coh_sticky: {status2:#04x}")
+    await host.write(A_STATUS2, S2_TO_COH)
+    status2 = await host.read(A_STATUS2)
+    _ensure(not status2 & S2_TO_COH, f"writing 1 to STATUS2[4] did not clear to_coh_sticky: {status2:#04x}")
+    dut._log.info("band %d: released P, acq fell P+%d, the coherent time-out at P+%d and P+%d (STATUS2[4] from P+%d), "
+                  "no restart", band, s_gear.rises - s_rel.rises, want[0] - s_rel.rises, want[1] - s_rel.rises,
+                  set_at - s_rel.rises)
+
+
+def _out_of_reach_band(params, n=25, lo=0.95, hi=0.99):
+    """The lowest-numbered band (the fastest) whose frequency even at the pump's rail (vdd) lies between
+    lo and hi times the target: forced there, the loop runs at the rail and slips."""
+    target = n * params.fref
+    for band in sorted(params.tables):
+        ratio = model.f_at(params, band, params.vdd) / target
+        if lo <= ratio <= hi:
+            return band, ratio
+    raise AssertionError(f"the case can't be set up: no band reaches only {lo}-{hi} of the target at vdd")
+
+
+@cocotb.test()
+async def slipping_loop_times_out_and_parks(dut):
+    """v. band_force with BAND_SET a band that even at the pump's rail (vdd) runs 1-5 % below the
+    target (the model's tables): the loop drives the control line to the rail and slips, coherent
+    between its slips (lol_sticky), and never locks; the acquisition time-out (t = 5: 1024 cycles,
+    counted through the losses of lock) fires at P+1024 of each release as its restarting kind (the
+    rule's twin on the same pins gives it there), the sequencer restarts at P+1025 (BAND_SET again,
+    released 4 edges later) with STATUS2[2] set, RETRY (3 at reset) times in a row; the fourth
+    time-out parks it in FAIL at P+1025: STATUS2[5], the pump off under preset, acq 0, no lock, held
+    HOLD_CYCLES; a restart (CTRL[5]) leaves FAIL and releases the loop again."""
+    params = _params()
+    band, ratio = _out_of_reach_band(params)
+    lock_cfg = RESET_VALUES[A_LOCK_CFG]
+    timeout_cycles = 2 ** ((lock_cfg >> 4) + 5)
+    retry = RESET_VALUES[A_RETRY]
+    dut._log.info("band %d forced: %.4f of the target at vdd", band, ratio)
+    plant, host = await start(dut, params)
+    await host.write(A_BAND_SET, band)
+    ctrl = C_ENABLE | C_BAND_FORCE
+    e = await host.write(A_CTRL, ctrl)
+    gear_time = await host.read(A_GEAR_TIME)
+    settle = await host.read(A_SETTLE)
     min_dwell = await host.read(A_MIN_DWELL)
-    plant.twin(s_rel.rises + 1, timeout_cycles + 4, lock_cfg, gear_time, settle, min_dwell)
-    _ensure(plant.twin_timeout == s_rel.rises + timeout_cycles,
-            f"the rule's twin puts the time-out at P+{None if plant.twin_timeout is None else plant.twin_timeout - s_rel.rises}, "
-            f"the logic at P+{timeout_cycles} (it left the loop at P+{s_back.rises - s_rel.rises})")
+    i0 = len(plant.history)
+    releases = []
+    s_rel = await plant.until(lambda s: s.preset == 0, BIAS_WAIT + PUMP_WAIT + 8, "preset released")
+    for k in range(retry + 1):
+        releases.append(s_rel.rises)
+        s_back = await plant.until(lambda s: s.preset == 1, timeout_cycles + 8, f"the time-out after release {k + 1}")
+        _ensure(s_back.rises == s_rel.rises + timeout_cycles + 1,
+                f"release {k + 1}: the sequencer left the loop at P+{s_back.rises - s_rel.rises}, expected "
+                f"P+{timeout_cycles + 1} (the time-out at P+{timeout_cycles})")
+        if k == 0:
+            plant.twin(s_rel.rises + 1, timeout_cycles + 2, lock_cfg, gear_time, settle, min_dwell)
+            _ensure(plant.twin_timeout == s_rel.rises + timeout_cycles and not plant.twin_timeout_coherent,
+                    f"the rule's twin gives the restarting time-out at "
+                    f"P+{None if plant.twin_timeout is None else plant.twin_timeout - s_rel.rises} and coherent ones at "
+                    f"{plant.twin_timeout_coherent}; the logic left the loop at P+{s_back.rises - s_rel.rises}")
+            status2 = await host.read(A_STATUS2)
+            _ensure(status2 & S2_TIMEOUT and not status2 & (S2_TO_COH | S2_LOCK_FAIL),
+                    f"after the first time-out STATUS2 = {status2:#04x}: bit 2 alone of 2, 4, 5 expected")
+        if k < retry:
+            s_rel = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, f"release {k + 2}")
+            _ensure(s_rel.rises == s_back.rises + PUMP_WAIT and s_rel.band == band and s_rel.acq == 1,
+                    f"release {k + 2}: {s_rel.rises - s_back.rises} edges after the restart (PUMP_WAIT = {PUMP_WAIT}), "
+                    f"BAND_SET {band}, acquisition: {describe(s_rel)}")
+    s_fail = s_back
+    await plant.cycles(HOLD_CYCLES)
+    for s in plant.history[i0:]:
+        _ensure(s.locked == 0, f"locked rose at E+{s.rises - e} in a band out of reach")
+        if s.rises >= s_fail.rises:
+            _ensure((s.preset, s.en_cp, s.acq, s.locked, s.en_core, s.ref_oob) == (1, 0, 0, 0, 1, 0),
+                    f"FAIL's pins (E+{s.rises - e}): {describe(s)}")
     status2 = await host.read(A_STATUS2)
     status = await host.read(A_STATUS)
-    _ensure(status2 & S2_TIMEOUT, f"STATUS2[2] (timeout_sticky) not set after the time-out: {status2:#04x}")
-    _ensure(not status & S_SEARCH_DONE and not status & S_LOL_STICKY,
-            f"the restart's search: search_done must fall, and no loss of lock was seen: STATUS {status:#04x}")
-    await plant.until(lambda s: s.status() is not None and s.status() & S_SEARCH_DONE, SEARCH_CYCLES + 20,
-                      "search_done after the time-out's search")
-    s_rel2 = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "the preset released again")
-    # the same band, or another that the rule allows on these tables (a count within the rule's
-    # ambiguity of a decision can go either way from one search to the next)
-    allowed = {f for _, f in sar_outcomes(params, 25)[0]} | {band}
-    _ensure(s_rel2.band in allowed, f"the search after the time-out ended on band {s_rel2.band}; the first "
-            f"gave {band}, the rule allows {sorted(allowed)}")
-    await host.write(A_STATUS2, S2_TIMEOUT)
+    _ensure(status2 & S2_LOCK_FAIL and status2 & S2_TIMEOUT and not status2 & S2_TO_COH,
+            f"in FAIL STATUS2 = {status2:#04x}: bits 5 and 2 expected, not 4")
+    _ensure(status & S_LOL_STICKY, f"the set-up: the loop must slip while coherent (lol_sticky): STATUS {status:#04x}")
+    r = await host.write(A_CTRL, ctrl | C_RESTART)
+    s_rel2 = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "the release after a restart from FAIL")
     status2 = await host.read(A_STATUS2)
-    _ensure(not status2 & S2_TIMEOUT, f"writing 1 to STATUS2[2] did not clear timeout_sticky: {status2:#04x}")
-    dut._log.info("band %d: released P, acq fell P+%d, the time-out's restart at P+%d (twin P+%d), the "
-                  "search again, released %d edges after the time-out", band, s_gear.rises - s_rel.rises,
-                  s_back.rises - s_rel.rises, plant.twin_timeout - s_rel.rises, s_rel2.rises - s_back.rises)
+    _ensure(s_rel2.rises == r + 1 + PUMP_WAIT and not status2 & S2_LOCK_FAIL,
+            f"a restart from FAIL: released at R+{s_rel2.rises - r}, STATUS2 {status2:#04x}")
+    dut._log.info("band %d (%.4f at vdd): releases at E+%s, FAIL at E+%d; a restart released the loop at R+%d", band,
+                  ratio, [x - e for x in releases], s_fail.rises - e, s_rel2.rises - r)
+
+
+@cocotb.test()
+async def restart_at_the_cold_wake(dut):
+    """w. Locked in tracking at N = 26 (the searched band); HOLD_MAX = 0: a cold standby by the pin;
+    at the wake the host writes CTRL with sel26 cleared (N = 25) so that its restart reaches the
+    sequencer on the wake's own edge (SLEEP -> BIAS, the 4th edge after the pin's fall; the write
+    sampled at the 3rd): the band kept for N = 26 is forgotten and the bias wait ends in the search
+    (band 8 under trial, the pump off under preset), which ends on N = 25's band by the rule, and the
+    loop locks there."""
+    params = _params()
+    ctrl = C_ENABLE | C_SEL26
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params, ctrl=ctrl, n=26,
+                                                                              follow_sel26=True)
+    band26 = plant.snap.band
+    await host.write(A_HOLD_MAX, 0)
+    dut.standby.value = 1
+    await plant.until(lambda s: s.en_core == 0, 6, "en_core falls in standby")
+    await plant.cycles(50)
+    dut.standby.value = 0
+    wake_edge = plant.rises + PIN_EDGES
+    await plant.until(lambda s: s.rises >= wake_edge - 2, 4, "the edge before the write")
+    w = await host.write(A_CTRL, C_ENABLE)
+    _ensure(w == wake_edge - 1, f"the set-up: the write sampled at edge {w}, the wake's edge is {wake_edge}")
+    i1 = len(plant.history)
+    s_core = await plant.until(lambda s: s.en_core == 1, 4, "en_core at the wake")
+    _ensure(s_core.rises == wake_edge, f"the wake: en_core at edge {s_core.rises}, expected {wake_edge}")
+    s_trial = await plant.until(lambda s: s.rises >= wake_edge + BIAS_WAIT + 2, BIAS_WAIT + 4, "the bias wait's end")
+    _ensure(s_trial.band == 8 and s_trial.en_cp == 0 and s_trial.preset == 1 and s_trial.sel26 == 0,
+            f"a restart at the wake's edge must make the wake search at N = 25 (band 8 under trial, pump off): "
+            f"{describe(s_trial)}")
+    await plant.until(lambda s: s.status() is not None and s.status() & S_SEARCH_DONE, SEARCH_CYCLES + 20,
+                      "search_done after the wake's search")
+    band25 = check_search(plant, params, 25, i1, dut._log)
+    _ensure(band25 != band26, f"the set-up: N = 25's band must differ from N = 26's ({band26})")
+    s_lock2 = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX + PUMP_WAIT + 4, "lock at N = 25")
+    dut._log.info("N = 26's band %d; a restart at the cold wake's edge %d: the search at N = 25 ended on band %d, "
+                  "locked %d edges after the wake", band26, wake_edge, band25, s_lock2.rises - wake_edge)
+
+
+@cocotb.test()
+async def locked_falls_when_the_phase_leaves_the_window(dut):
+    """x. Locked in the tracking gear; the lock detector's window (the plant's pd_ok) then moved so
+    that both its edges lie past the tracking gear's static point: pd_ok stays 0, and locked falls at
+    the 32nd edge in a row without it at the rule (the pin's first 0 + 2 + 31), with no lol and the
+    tracking gear kept; the window put back: locked rises again at s + SETTLE + 2 (s the first edge of
+    the pin's first run of SETTLE ones), acq never 1; the rule's twin on the same pins gives both
+    edges."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    await plant.cycles(100)
+    lock_cfg = await host.read(A_LOCK_CFG)
+    settle = await host.read(A_SETTLE)
+    min_dwell = await host.read(A_MIN_DWELL)
+    t = params.offset_s["track"]
+    d = params.to_dict()
+    width = params.lockdet_hi_s - params.lockdet_lo_s
+    d["lockdet_lo_s"], d["lockdet_hi_s"] = t + width, t + 2 * width
+    moved = model.load_params(d)
+    i1 = len(plant.history)
+    edge_moved = plant.rises
+    plant.p = moved
+    s_off = await plant.until(lambda s: s.locked == 0, 60, "locked falls with the phase outside the window")
+    pins = plant.pd_at_rise
+    q = next((m for m in range(edge_moved + 1, len(pins) + 1) if not pins[m - 1]), None)
+    _ensure(q is not None and all(not pins[m - 1] for m in range(q, s_off.rises + 1)),
+            f"the set-up: the pin must stay 0 from its first 0 (edge {q}) to the lock's fall")
+    _ensure(s_off.rises == q + 2 + 31, f"locked fell at edge {s_off.rises}; the pin's first 0 at edge {q}: "
+            f"expected {q + 33} (the 32nd edge without it at the rule)")
+    await plant.cycles(20)
+    edge_back = plant.rises
+    plant.p = params
+    s_on = await plant.until(lambda s: s.locked == 1, settle + 20, "locked again with the window put back")
+    run_start = _first_run(pins, edge_back + 1, settle)
+    _ensure(run_start is not None and s_on.rises == run_start + settle + 2,
+            f"locked rose again at edge {s_on.rises}; the pin's first run of SETTLE = {settle} began at {run_start}: "
+            f"expected that + {settle + 2}")
+    for s in plant.history[i1:]:
+        _ensure(s.acq == 0 and s.preset == 0, f"the phase outside the window must not change the gear: {describe(s)}")
+    status = await host.read(A_STATUS)
+    _ensure(not status & S_LOL_STICKY, f"no loss of lock (no slip): STATUS {status:#04x}")
+    plant.twin(s_rel.rises + 1, s_on.rises - s_rel.rises + 4, lock_cfg, gear_time, settle, min_dwell)
+    tl = plant.twin_locked
+    first = s_rel.rises + 1
+    t_fall = next((first + i for i in range(1, len(tl)) if tl[i - 1] and not tl[i]), None)
+    t_rise = next((first + i for i in range(1, len(tl)) if not tl[i - 1] and tl[i] and first + i > s_off.rises), None)
+    _ensure(t_fall == s_off.rises and t_rise == s_on.rises,
+            f"the rule's twin: locked fell at {t_fall}, rose again at {t_rise}; the logic at {s_off.rises} and {s_on.rises}")
+    dut._log.info("the window moved at edge %d: the pin's first 0 at %d, locked fell at %d; put back at %d: locked "
+                  "again at %d", edge_moved, q, s_off.rises, edge_back, s_on.rises)
 
 
 @cocotb.test()

@@ -50,10 +50,10 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 
 | module | does |
 |---|---|
-| dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake, warm (HOLD -> WAKE -> a warm loop) or cold (SLEEP -> the bias wait); parks on ref_oob; the bias enable en_bias; the divider's reset div_rst |
+| dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake, warm (HOLD -> WAKE -> a warm loop) or cold (SLEEP -> the bias wait); parks on ref_oob; the acquisition time-out's restarts, RETRY in a row, then the park FAIL (STATUS2[5]); a restart at the cold wake's own edge makes the wake search; the bias enable en_bias; the divider's reset div_rst |
 | dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0 by more than 4 counts, too fast in band 15 by more than 8, or no fb_cnt edge: a dead oscillator); each tolerance lies inside that end band's reach at every corner (band 0 reaches only 1.10 % upward at slow, band 15 at least 2.23 % downward), so a reference the search lets through can be locked and every other one is flagged |
 | dilaro_gear | the gear: acq falls at the edge after locked rises, or GEAR_TIME cycles after the frequency coherence at the latest; hold_narrow forces acq = 0 throughout |
-| dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row, and at least MIN_DWELL cycles since entering acquisition); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4]) restarts the loop from the search and sets timeout_sticky |
+| dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row, and at least MIN_DWELL cycles since entering acquisition); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; 32 cycles in a row without pd_ok while locked clear locked (no lol, the gear kept); the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4], counted through losses of lock) restarts a loop that is not coherent (timeout_sticky) and only flags a coherent one (to_coh_sticky) |
 | dilaro_sync2 | two-flop synchroniser of the lock detector's pd_ok |
 | dilaro_standby | standby (pin or CTRL[1]), band code kept. Warm (HOLD), entered from the locked tracking gear when HOLD_MAX != 0: en_bias stays 1, en_core = en_cp = 0, preset 0 (the filter floats at its locked voltage), acq 0, div_rst 1; after HOLD_MAX x 256 cycles it goes on cold. Warm wake (WAKE, WAKE_WAIT = 4 cycles): en_core 1, div_rst falls at E-1, en_cp and a warm loop from E: the tracking gear from its first edge, locked by WARM_SETTLE. Cold (SLEEP, from any other state): everything off, en_bias 0, preset 1; the wake skips the search and starts in acquisition with the kept band; STATUS2[3] says which wake ran |
 | dilaro_regs | register block |
@@ -80,8 +80,9 @@ Sequencer states and pins (dilaro_seq; every pin from a flop, set at the edge th
 | BIAS | 1 | 1 | 0 | 1 | 0 | 0 | the search point after 8 cycles |
 | SEARCH | 1 | 1 | 0 | 1 | 0 | 0 | PUMP with the band, or OOB |
 | PUMP | 1 | 1 | 1 | 1 | 0 | 0 (1 for its 3rd cycle) | LOOP after 4 cycles |
-| LOOP | 1 | 1 | 1 | 0 | the gear | 0 | HOLD (standby, locked, acq 0, HOLD_MAX != 0), SLEEP (any other standby) |
+| LOOP | 1 | 1 | 1 | 0 | the gear | 0 | HOLD (standby, locked, acq 0, HOLD_MAX != 0), SLEEP (any other standby), the search point at a time-out's restart, FAIL at the time-out after RETRY restarts |
 | OOB | 1 | 1 | 0 | 1 | 0 | 0 | restart, standby, enable = 0 |
+| FAIL (no lock: the time-out's retries used up) | 1 | 1 | 0 | 1 | 0 | 0 | restart, standby (the wake searches), enable = 0 |
 | SLEEP (cold standby) | 0 | 0 | 0 | 1 | 0 | 1 | BIAS at the wake |
 | HOLD (warm standby) | 1 | 0 | 0 | 0 | 0 | 1 | WAKE at the wake; SLEEP after HOLD_MAX x 256 cycles or at restart |
 | WAKE (warm wake) | 1 | 1 | 0 | 0 | 0 | 1 (0 for its last cycle) | a warm LOOP after 4 cycles (WAKE_WAIT) |
@@ -95,15 +96,16 @@ Registers (8 bits, write synchronous to clk_logic):
 | 0 | CTRL (reset 0x00) | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart (a one-cycle pulse, reads 0); a write that changes sel26 restarts as bit 5 does (the band and lock found for one N do not hold for the other: the search again, or BAND_SET under band_force; in standby the wake then searches) |
 | 1 | BAND_SET (reset 8) | 3:0 band used when band_force = 1 |
 | 2 | GEAR_TIME (reset 64) | the longest acquisition dwell, in clk_logic cycles from the frequency coherence (0 acts as 1) |
-| 3 | LOCK_CFG (reset 0x53) | 3:0 k: coherence windows of 2^k cycles; 7:4 t: the acquisition time-out, 2^(t+5) cycles in the loop without lock (t = 5: 1024 cycles, 13.1 us), 0: none |
+| 3 | LOCK_CFG (reset 0x53) | 3:0 k: coherence windows of 2^k cycles; 7:4 t: the acquisition time-out, 2^(t+5) cycles in the loop without lock (t = 5: 1024 cycles, 13.1 us): a loop that is not coherent restarts (STATUS2[2], up to RETRY times in a row, then FAIL), a coherent one only sets STATUS2[4]; 0: none |
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
 | 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
-| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0); 7:4 read 0 |
+| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired with the loop not coherent: a restart, or FAIL; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0), 4 to_coh_sticky (the time-out fired with the loop coherent: no restart; write 1 to clear), 5 lock_fail (read only: the sequencer in FAIL); 7:6 read 0. A write clears a sticky bit only where it writes 1; a set and a clear in the same cycle leave it set |
 | 8 | MIN_DWELL (reset 65) | the shortest acquisition dwell: locked (and with it the gear change) waits until this many clk_logic cycles have passed since entering acquisition (the preset's release or a loss of lock); 0: no wait. A value at or above the time-out's 2^(t+5) cycles lets the time-out fire first |
-| 9 | HOLD_MAX (reset 16) | warm standby's longest stay, in units of 256 clk_logic cycles (3.2768 us; 16: 52.4 us): after that many cycles in HOLD the standby goes on cold (SLEEP: bias off, preset on); 0: no warm standby, every standby cold |
+| 9 | HOLD_MAX (reset 16) | warm standby's longest stay, in units of 256 clk_logic cycles (3.2768 us; 16: 52.4 us): after that many cycles in HOLD (HOLD_MAX as it stood at HOLD's entry; a write during HOLD counts from the next standby) the standby goes on cold (SLEEP: bias off, preset on); 0: no warm standby, every standby cold |
 | 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1) before locked rises in a warm loop (0 acts as 1) |
-| 11-15 | (none) | read 0, writes ignored |
+| 11 | RETRY (reset 3) | 3:0 the acquisition time-out's restarts in a row (no lock between them) before the sequencer parks in FAIL; 0: the first time-out parks; the count is cleared by locked, a host restart (CTRL), standby and enable = 0 |
+| 12-15 | (none) | read 0, writes ignored |
 
 The lock and gear rule (rtl/dilaro_lock.sv, dilaro_gear.sv; its twin dilaro.model.GearLogic, edge for
 edge), from the preset's release at edge P:
@@ -112,14 +114,18 @@ edge), from the preset's release at edge P:
   window in a row (P+24 with k = 3);
 - locked: at the edge after one where coherent = 1, pd_ok (two edges late through its synchroniser)
   and d = 1 have held SETTLE cycles in a row, and MIN_DWELL cycles have passed since entering
-  acquisition (the count the time-out below keeps: P+MIN_DWELL+1 at the earliest): locked means the
+  acquisition (the dwell's own count, from P or a loss of lock: P+MIN_DWELL+1 at the earliest): locked means the
   phase has stayed inside the lock detector's window for K cycles with the frequency coherent, and the
   acquisition gear has run long enough for its own tail;
 - the gear: acq falls at the edge after locked rises, or at P+24+GEAR_TIME if the phase never settles
   (GEAR_TIME the longest dwell); locked may then rise later in the tracking gear;
 - loss of lock: a window that fails while coherent clears coherent and locked, pulses lol
-  (lol_sticky) and returns to acquisition; pd_ok falling while locked drops nothing (a reference phase
-  step in the tracking gear leaves the window without a slip); STATUS2 shows pd_ok as it stands;
+  (lol_sticky) and returns to acquisition;
+- the phase out of the window while locked: locked falls at the 32nd edge in a row without pd_ok
+  (410 ns), with no lol: the frequency is still coherent, the gear stays in tracking, and locked rises
+  again after SETTLE (WARM_SETTLE in a warm loop) cycles in a row of pd_ok; a reference phase step in
+  the tracking gear that leaves the window for less than that drops nothing; STATUS2 shows pd_ok as it
+  stands;
 - the warm loop (after a warm wake): the tracking gear (acq = 0) from its first edge; the frequency
   coherence taken as held from before standby (coherent = 1 from the start; the first window is not
   judged, every later one is, and a bad one is a loss of lock); locked at the edge after WARM_SETTLE
@@ -128,13 +134,21 @@ edge), from the preset's release at edge P:
   value 8: the first three d are the cycles in which the divider was still held), within 0.1 us of the
   relock that the model gives (roughly 100-250 ns after the start); two judged windows first would put
   it at edge 24 (307 ns). A loss of lock in a warm loop makes it a cold one from there;
-- the acquisition time-out: the cycles in the loop with locked = 0 are counted (cleared by locked, by
-  a loss of lock and outside the loop); with t = LOCK_CFG[7:4] > 0, at P + 2^(t+5) without lock the
-  time-out pulses (timeout_sticky) and the sequencer restarts at the next edge as CTRL's restart does
-  (the search, or BAND_SET under band_force): a loop that never locks (a static phase error outside
-  the detector's window, a fault) does not drive the pump forever. 1024 cycles at reset is three
-  times the slowest lock the model gives (the fallback's 4.1 us at slow). The twin counts it too;
-  the model's runs end there without lock.
+- the acquisition time-out: the cycles in the loop with locked = 0 are counted (cleared by locked and
+  outside the loop only: a loss of lock leaves the count, so a loop that keeps slipping, coherent
+  between its slips, reaches it too); with t = LOCK_CFG[7:4] > 0, at P + 2^(t+5) without lock the
+  time-out fires, and again every 2^(t+5) cycles while there is still no lock. With the loop coherent
+  (coherent = 1 and no loss of lock since the interval's midpoint, 2^(t+4) cycles: at t = 5 any loop
+  0.2 % or more off slips within that) it sets to_coh_sticky (STATUS2[4]) and nothing restarts: the
+  loop is locked in all but the detector's window (a static phase error outside it) and may still
+  lock. Otherwise (never coherent, or slipping: a reference or forced band out of reach, a fault) it
+  sets timeout_sticky (STATUS2[2]) and the sequencer restarts at the next edge as CTRL's restart does
+  (the search, or BAND_SET under band_force), RETRY times in a row (3 at reset: four releases of
+  13.1 us, with a 33.8 us search before each restart, 154 us in all; under band_force 53 us), then parks in FAIL (STATUS2[5];
+  the pump off under preset) until the host restarts, takes standby or disables: a loop that never
+  locks does not drive the pump forever, nor restart forever. 1024 cycles at reset is three times the
+  slowest lock the model gives (the fallback's 4.1 us at slow). The twin counts it too; the model's
+  runs end at a restarting time-out without lock and run on past a coherent one (no lock either).
 No count of edges is summed any more (with every d = 1 the count of a window is exact): the count
 tolerance and its adder, the logic's critical path into lol, are gone.
 
