@@ -55,7 +55,7 @@
 // corner's band 0, whose reach the datasheet's overlap figures, 209 / 357 / 478 % of a step at slow /
 // tt / fast, put at about 1.2-1.5 % if a band's span were spread evenly about vpreset; the tables show
 // 1.10 % upward at slow.) A loop that still fails to lock is restarted by the acquisition time-out
-// (dilaro_lock).
+// (dilaro_lock), RETRY times in a row, and then parked (dilaro_seq's FAIL).
 //
 // start (one cycle) begins a search from any state; run = 0 stops it at once (standby, restart,
 // enable off), leaving done low. code is a flop; the sequencer puts it on the band pins.

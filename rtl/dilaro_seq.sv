@@ -67,8 +67,8 @@
 // restart does while retries < retry_max (RETRY[3:0]) and counts one in retries; the one after
 // retry_max restarts in a row goes to FAIL instead (retry_max = 0: the first goes to FAIL). retries is
 // cleared by locked (a lock ends the row), by a restart of the host (CTRL), by standby (sleep) and by
-// enable = 0. With the reset value 3 a loop that never locks is released four times (13.1 us each, a
-// search before each but under band_force) and then parked.
+// enable = 0. With the reset value 3 a loop that never locks is released four times (13.1 us each,
+// with a search before each restart unless band_force is set) and then parked.
 //
 // en_bias (a flop): 1 in every state but OFF and SLEEP: the bias block's core and the pump's bias
 // lines. en_core = 1 implies en_bias = 1, and so does en_cp = 1.

@@ -106,7 +106,7 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
   restart_at_the_cold_wake w. a CTRL write clearing sel26 whose restart lands on the cold wake's edge
                              (SLEEP -> BIAS): the wake searches at N = 25 (not N = 26's kept band) and
                              locks there
-  locked_falls_when_the_phase_leaves_the_window  x. the detector's window moved off the tracking
+  locked_falls_when_the_phase_leaves_the_window  x. the detector's window narrowed off the tracking
                              gear's static point: locked falls at the 32nd edge without pd_ok, no lol,
                              the gear kept; the window back: locked after SETTLE again; the twin agrees
 
@@ -1246,7 +1246,9 @@ async def slipping_loop_times_out_and_parks(dut):
             _ensure(status2 & S2_TIMEOUT and not status2 & (S2_TO_COH | S2_LOCK_FAIL),
                     f"after the first time-out STATUS2 = {status2:#04x}: bit 2 alone of 2, 4, 5 expected")
         if k < retry:
-            s_rel = await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, f"release {k + 2}")
+            i_back = plant.history.index(s_back)
+            await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, f"release {k + 2}")
+            s_rel = first_change(plant.history, i_back, "preset", 0)
             _ensure(s_rel.rises == s_back.rises + PUMP_WAIT and s_rel.band == band and s_rel.acq == 1,
                     f"release {k + 2}: {s_rel.rises - s_back.rises} edges after the restart (PUMP_WAIT = {PUMP_WAIT}), "
                     f"BAND_SET {band}, acquisition: {describe(s_rel)}")
@@ -1297,12 +1299,13 @@ async def restart_at_the_cold_wake(dut):
     s_core = await plant.until(lambda s: s.en_core == 1, 4, "en_core at the wake")
     _ensure(s_core.rises == wake_edge, f"the wake: en_core at edge {s_core.rises}, expected {wake_edge}")
     s_trial = await plant.until(lambda s: s.rises >= wake_edge + BIAS_WAIT + 2, BIAS_WAIT + 4, "the bias wait's end")
+    i2 = len(plant.history) - 1                     # the search's first trial (band 8) from here
     _ensure(s_trial.band == 8 and s_trial.en_cp == 0 and s_trial.preset == 1 and s_trial.sel26 == 0,
             f"a restart at the wake's edge must make the wake search at N = 25 (band 8 under trial, pump off): "
             f"{describe(s_trial)}")
     await plant.until(lambda s: s.status() is not None and s.status() & S_SEARCH_DONE, SEARCH_CYCLES + 20,
                       "search_done after the wake's search")
-    band25 = check_search(plant, params, 25, i1, dut._log)
+    band25 = check_search(plant, params, 25, i2, dut._log)
     _ensure(band25 != band26, f"the set-up: N = 25's band must differ from N = 26's ({band26})")
     s_lock2 = await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX + PUMP_WAIT + 4, "lock at N = 25")
     dut._log.info("N = 26's band %d; a restart at the cold wake's edge %d: the search at N = 25 ended on band %d, "
@@ -1311,8 +1314,8 @@ async def restart_at_the_cold_wake(dut):
 
 @cocotb.test()
 async def locked_falls_when_the_phase_leaves_the_window(dut):
-    """x. Locked in the tracking gear; the lock detector's window (the plant's pd_ok) then moved so
-    that both its edges lie past the tracking gear's static point: pd_ok stays 0, and locked falls at
+    """x. Locked in the tracking gear; the lock detector's window (the plant's pd_ok) then narrowed on
+    the static point's side to half of it (the tracking gear's static point outside): pd_ok stays 0, and locked falls at
     the 32nd edge in a row without it at the rule (the pin's first 0 + 2 + 31), with no lol and the
     tracking gear kept; the window put back: locked rises again at s + SETTLE + 2 (s the first edge of
     the pin's first run of SETTLE ones), acq never 1; the rule's twin on the same pins gives both
@@ -1325,9 +1328,15 @@ async def locked_falls_when_the_phase_leaves_the_window(dut):
     min_dwell = await host.read(A_MIN_DWELL)
     t = params.offset_s["track"]
     d = params.to_dict()
-    width = params.lockdet_hi_s - params.lockdet_lo_s
-    d["lockdet_lo_s"], d["lockdet_hi_s"] = t + width, t + 2 * width
+    if t > 0:
+        d["lockdet_hi_s"] = t / 2                   # the window's edge halfway to the static point
+    elif t < 0:
+        d["lockdet_lo_s"] = t / 2
+    else:
+        raise AssertionError("the case can't be set up: the tracking gear's static point is at zero")
     moved = model.load_params(d)
+    dut._log.info("the window moved to (%.2f, %.2f) ps; the tracking gear's static point %.2f ps",
+                  moved.lockdet_lo_s * 1e12, moved.lockdet_hi_s * 1e12, t * 1e12)
     i1 = len(plant.history)
     edge_moved = plant.rises
     plant.p = moved
