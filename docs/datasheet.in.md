@@ -19,7 +19,8 @@
   detect changes gear.
 - Calibration logic in synthesisable SystemVerilog on sky130_fd_sc_hd: start-up sequencer, binary band
   search with an out-of-band flag (reference outside every band, or a dead oscillator), lock detect and
-  loss of lock, standby that keeps the band code (wake skips the search), warm standby (the filter
+  loss of lock, an acquisition time-out that restarts a loop that does not lock (RETRY times, then parks
+  it: STATUS2[5]) and only flags one that is coherent in frequency (STATUS2[4]), standby that keeps the band code (wake skips the search), warm standby (the filter
   kept at its locked voltage, the wake straight into the tracking gear), register block.
 - Standby modes (by the standby pin or CTRL.standby): warm, taken from the locked tracking gear while
   HOLD_MAX allows (up to 52.4 us at reset): the pump, preset and gear switches open so the filter floats
@@ -91,15 +92,16 @@ section "Logic", gives them).
 | 0 | CTRL (reset 0x00) | 0 enable, 1 standby, 2 hold_narrow (fallback: narrow gear only), 3 sel26, 4 band_force, 5 restart (a one-cycle pulse, reads 0); a write that changes sel26 restarts as bit 5 does (the band and lock found for one N do not hold for the other: the search again, or BAND_SET under band_force; in standby the wake then searches) |
 | 1 | BAND_SET (reset 8) | 3:0 band used when band_force = 1 |
 | 2 | GEAR_TIME (reset 64) | the longest acquisition dwell, in clk_logic cycles from the frequency coherence (0 acts as 1) |
-| 3 | LOCK_CFG (reset 0x53) | 3:0 k: coherence windows of 2^k cycles; 7:4 t: the acquisition time-out, 2^(t+5) cycles in the loop without lock (t = 5: 1024 cycles, 13.1 us), 0: none |
+| 3 | LOCK_CFG (reset 0x53) | 3:0 k: coherence windows of 2^k cycles; 7:4 t: the acquisition time-out, 2^(t+5) cycles in the loop without lock (t = 5: 1024 cycles, 13.1 us): a loop that is not coherent restarts (STATUS2[2], up to RETRY times in a row, then FAIL), a coherent one only sets STATUS2[4]; 0: none |
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
 | 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
-| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0); 7:4 read 0 |
+| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired with the loop not coherent: a restart, or FAIL; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0), 4 to_coh_sticky (the time-out fired with the loop coherent: no restart; write 1 to clear), 5 lock_fail (read only: the sequencer in FAIL); 7:6 read 0. A write clears a sticky bit only where it writes 1; a set and a clear in the same cycle leave it set |
 | 8 | MIN_DWELL (reset 65) | the shortest acquisition dwell: locked (and with it the gear change) waits until this many clk_logic cycles have passed since entering acquisition (the preset's release or a loss of lock); 0: no wait. A value at or above the time-out's 2^(t+5) cycles lets the time-out fire first |
-| 9 | HOLD_MAX (reset 16) | warm standby's longest stay, in units of 256 clk_logic cycles (3.2768 us; 16: 52.4 us): after that many cycles in HOLD the standby goes on cold (SLEEP: bias off, preset on); 0: no warm standby, every standby cold |
+| 9 | HOLD_MAX (reset 16) | warm standby's longest stay, in units of 256 clk_logic cycles (3.2768 us; 16: 52.4 us): after that many cycles in HOLD (HOLD_MAX as it stood at HOLD's entry; a write during HOLD counts from the next standby) the standby goes on cold (SLEEP: bias off, preset on); 0: no warm standby, every standby cold |
 | 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1) before locked rises in a warm loop (0 acts as 1) |
-| 11-15 | (none) | read 0, writes ignored |
+| 11 | RETRY (reset 3) | 3:0 the acquisition time-out's restarts in a row (no lock between them) before the sequencer parks in FAIL; 0: the first time-out parks; the count is cleared by locked, a host restart (CTRL), standby and enable = 0 |
+| 12-15 | (none) | read 0, writes ignored |
 
 ## Specification rows
 
