@@ -20,13 +20,12 @@ What it does, in order:
    the divider's release on a reference edge (div_rst, retimed by dilaro_divsync), the preset's release
    into the acquisition gear, lock detect (the phase window of dilaro_lockdet, pd_ok) and the gear
    change; the bench's register driver in the Icarus top (bench code standing for the host) writes CTRL
-   with enable and band_force and BAND_SET with the band of step 2, after rst_n, and the quick lock's
-   SETTLE = QUICK_SETTLE and MIN_DWELL = 0 (the reset values' 38 and 65 would put the gear change 0.29 us
-   later; the bench's own lock rule judges the settling in window A). The start is the design's: the
+   with enable and band_force and BAND_SET with the band of step 2, after rst_n; every other register
+   keeps its reset value (SETTLE 38, MIN_DWELL 65: the gear changes at 1.061 us). The start is the design's: the
    divider is held in reset until the cycle before the preset's release and released on a reference
    rising edge, so the phase at the release is the circuit's own and the same in every run (printed as
    release_error_ps); the reference is an ideal clock. One transient deck a corner (TSTOP_NS, about
-   2.2 us), its windows one after another:
+   3.07 us), its windows one after another:
      A  to T_STEP_NS: the preset's release, acquisition, the gear change, the tracking gear's settling
         and loopwave's LOCK_HOLD_S of lock;
      B  the reference steps its phase STEP_PS later at T_STEP_NS; COMPARE_PERIODS reference periods;
@@ -100,18 +99,17 @@ FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
 REF_FIRST_NS = 0.8         # the reference's first rising edge
 # One deck a corner, its windows in order (times from the run's start; what each gives is in the module's
-# text): the start and acquisition from the preset, the gear change (about 0.47 / 0.57 / 0.64 us at slow /
-# tt / fast with the quick lock below), the tracking gear's settling and LOCK_HOLD_S of lock before the
-# step (window A: locked, gear kick and step, static error, spurs, power); the step and COMPARE_PERIODS
-# after it (window B: the model comparison); the warm standby (window C: its power); the wake and the
-# relock with its hold (window D).
-QUICK_SETTLE = 16          # SETTLE written by the register driver (reset value 38), and MIN_DWELL = 0 (reset
-                           # value 65): the gear drops once the phase has held the detector's window 16 cycles,
-                           # about 0.29 us before the reset values' dwell would let it (the lock's settling is
-                           # judged by the bench's lock rule in window A, not by the logic's count)
-T_STEP_NS = 1150.0         # the reference's phase step: 0.5-0.7 us after the gear change at every corner, the
-                           # tracking gear's tail and the gear kick settled under the lock rule's bounds and
-                           # LOCK_HOLD_S (243 ns) of lock before it
+# text): the start and acquisition from the preset, the gear change (1.061 us at every corner: MIN_DWELL's
+# 65 cycles from the release), the tracking gear's settling and LOCK_HOLD_S of lock before the step (window
+# A: locked, gear kick and step, static error, spurs, power); the step and COMPARE_PERIODS after it (window
+# B: the model comparison); the warm standby (window C: its power); the wake and the relock with its hold
+# (window D). The logic runs its register reset values (SETTLE 38, MIN_DWELL 65): with SETTLE 16 and
+# MIN_DWELL 0 written (the gear at 0.47-0.64 us) the slow corner's tail does not settle under the lock
+# rule's bounds in time (docs/notes/loop-one-deck.md)
+T_STEP_NS = 2000.0         # the reference's phase step: the gear changes at 1.061 us, then the tracking gear's
+                           # settling and loopwave's LOCK_HOLD_S of lock before it (slow's tail and fast's
+                           # wander the longest: with the step at 1650 ns, the parked oscillator's fast corner
+                           # still drifted 1.68 ps over the window, runs build/runs/W3-C)
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
 STBY_ON_NS = T_STEP_NS + (COMPARE_PERIODS + 1) * 1e9 / FREF + 2.6   # the standby pin rises after window B's
@@ -227,14 +225,12 @@ def reference_pwl(vdd, t_first_ns, t_end_ns, jumps=(), edge_ps=30.0):
 
 def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, full=True,
          min_dwell=None):
-    """The loop deck: the quick lock's registers (SETTLE = QUICK_SETTLE, MIN_DWELL = 0, or min_dwell for a
-    development run), and, when full, the reference's phase step of STEP_PS at T_STEP_NS and the standby
-    pin from STBY_ON_NS to STBY_OFF_NS (full = False, development: a shorter run with neither)."""
+    """The loop deck: the logic's register reset values (min_dwell, development: MIN_DWELL written), and,
+    when full, the reference's phase step of STEP_PS at T_STEP_NS and the standby pin from STBY_ON_NS to
+    STBY_OFF_NS (full = False, development: a shorter run with neither)."""
     vdd = corner["vdd"]
     jumps = [(T_STEP_NS, STEP_PS)] if full else []
-    params = ['* the quick lock: the gear drops once the phase has held the window QUICK_SETTLE cycles',
-              f'.param dilaro_ctrl_settle="+settle={QUICK_SETTLE}"',
-              f'.param dilaro_ctrl_min_dwell="+min_dwell={0 if min_dwell is None else int(min_dwell)}"']
+    params = [] if min_dwell is None else [f'.param dilaro_ctrl_min_dwell="+min_dwell={int(min_dwell)}"']
     if full:
         params += ['* the warm standby by the pin (the Icarus top drives it), times from the run\'s start',
                    f'.param dilaro_ctrl_standby_on="+standby_on_ns={STBY_ON_NS:.0f}"',
@@ -359,7 +355,7 @@ def main(argv=None):
                         help="development: a shorter run (no step, no standby)")
     parser.add_argument("--band", type=int, default=None, help="development: skip the search, use this band")
     parser.add_argument("--min-dwell", type=int, default=None,
-                        help="development: MIN_DWELL written by the register driver (default: 0, the quick lock)")
+                        help="development: MIN_DWELL written by the register driver (default: its reset value)")
     parser.add_argument("--no-model", action="store_true", help="development: no block runs, no model comparison")
     parser.add_argument("--remeasure", action="store_true",
                         help="development: no simulation; the figures again from the run folder's waves, log, "
@@ -442,7 +438,7 @@ def simulate(args, name, corner, folder, full, started):
     text = deck(name, corner, band, start=start, solver=args.solver, tstop_ns=args.tstop_ns,
                 full=full, min_dwell=args.min_dwell)
     if args.min_dwell is not None:
-        print(f"note: development run: MIN_DWELL = {args.min_dwell} written, not the quick lock's 0")
+        print(f"note: development run: MIN_DWELL = {args.min_dwell} written, not its reset value")
     t0 = time.time()
     print(f"note: the transient ({args.tstop_ns:.0f} ns) starts", flush=True)
     spice.run(text, folder, "loop", rule="loop", tmax=TMAX_PS * 1e-12)

@@ -253,7 +253,7 @@ def test_deck_windows_follow_one_another():
     assert t_b_end < bench.STBY_ON_NS * 1e-9
     assert bench.STBY_OFF_NS - bench.STBY_ON_NS > standby.POWER_SETTLE_S * 1e9 + 20
     assert (bench.TSTOP_NS - bench.STBY_OFF_NS) * 1e-9 >= 0.3e-6 + standby.HOLD_S
-    assert bench.TSTOP_NS <= 2300.0
+    assert bench.TSTOP_NS <= 3100.0
 
 
 def test_compare_end_is_the_last_compared_edge_and_half_a_period():
@@ -264,8 +264,8 @@ def test_compare_end_is_the_last_compared_edge_and_half_a_period():
 
 def test_deck_settings_step_standby_and_waves():
     text = _deck()
-    assert f'.param dilaro_ctrl_settle="+settle={bench.QUICK_SETTLE}"' in text
-    assert '.param dilaro_ctrl_min_dwell="+min_dwell=0"' in text
+    # the logic's register reset values: neither SETTLE nor MIN_DWELL written
+    assert "dilaro_ctrl_settle" not in text and "dilaro_ctrl_min_dwell" not in text
     assert f'.param dilaro_ctrl_standby_on="+standby_on_ns={bench.STBY_ON_NS:.0f}"' in text
     assert f'.param dilaro_ctrl_standby_off="+standby_off_ns={bench.STBY_OFF_NS:.0f}"' in text
     assert '.param dilaro_ctrl_standby_ref="+standby_after_gear=0"' in text
@@ -281,5 +281,5 @@ def test_deck_settings_step_standby_and_waves():
 def test_development_deck_has_neither_step_nor_standby():
     text = _deck(tstop_ns=300.0, full=False)
     assert "phase steps 0 ps later" in text and "standby_on" not in text
-    assert '.param dilaro_ctrl_min_dwell="+min_dwell=0"' in text
+    assert "dilaro_ctrl_min_dwell" not in text
     assert '"+min_dwell=7"' in _deck(tstop_ns=300.0, full=False, min_dwell=7)
