@@ -69,15 +69,15 @@ PLOTS = (
      "Lock transient at {corner}: the phase error at the PFD's inputs and the control voltage against time "
      "from the preset's release, with the gear change and the 100 ps reference phase step marked (the "
      "whole transistor loop with the drawn pump extracted; `python3 -m dilaro.plots lock` from a loop bench "
-     "run at {corner}, which the README's section Layout names)."),
+     "run at {corner}, which docs/design.md's section Layout names)."),
     (r"model_overlay_(?P<corner>\w+)\.png", "model against transistors",
      "Phase-step response at {corner}: the transistor loop (drawn pump extracted) against the model, the "
      "worst difference giving loop.model_error_pct (`python3 -m dilaro.plots overlay` from a loop bench run "
-     "at {corner}, which the README's section Layout names)."),
+     "at {corner}, which docs/design.md's section Layout names)."),
     (r"bode_(?P<corner>\w+)\.png", "loop response",
      "The model's closed-loop |T| and open-loop phase in both gears, continuous and sampled, at {corner} "
      "(model, fed with the parameters that the loop bench measured at that corner; "
-     "`python3 -m dilaro.plots bode` from a loop bench run, which the README's section Layout names)."),
+     "`python3 -m dilaro.plots bode` from a loop bench run, which docs/design.md's section Layout names)."),
     (r"phase_noise(?:_(?P<corner>\w+))?\.png", "phase noise by source",
      "Phase noise by source at {corner}: an estimate from the blocks' device noise (.noise) and the "
      "oscillator's impulse sensitivity function (model), not a simulated spectrum."),
@@ -86,7 +86,7 @@ PLOTS = (
      "nodes and the logic's pins through a lock, the warm standby by the standby pin and the wake, with the "
      "relock marked when the run shows one (the whole transistor loop with the drawn pump extracted, the "
      "loop bench's standby deck; `python3 -m dilaro.plots standby` from a loop bench run at {corner}, which "
-     "the README's section Layout names)."),
+     "docs/design.md's section Layout names)."),
     (r"layout_cp\.png", "the pump's layout",
      "The charge pump's layout (dilaro_cp), rendered by KLayout from the GDS that layout/dilaro_cp.tcl "
      "builds (`make layout-cp-png`)."),

@@ -1,0 +1,266 @@
+# Dilaro: the design, block by block
+
+What the README's results rest on: the lock detector and the gear rule, the divider's release, the
+noise estimate, the logic's flow, the standby modes and the drawn pump. Each figure names the run
+that made it (CI's clean-clone runs by commit, or by-hand folders under build/runs/).
+
+## Lock detect, the gear rule and the divider's release
+
+**The lock detector** (`circuits/dilaro_lockdet.sp`, kit transistors) reads the PFD's four outputs: two
+TSPC samplers, one clocked by dn sampling up through a short delay (two inverters at L 0.16: the
+reference leads by more than the delay), its mirror clocked by up sampling dn (fb leads); a two-flop
+history clocked at the end of the PFD's reset gives pd_ok = 1 only when both of the last two reference
+cycles were inside the window, so each of the logic's samples (every second reference cycle, on
+clk_logic) covers both cycles since the last one. It takes all four PFD outputs (up, upb, dn, dnb)
+through equal inverters: loading only up and dn skewed the pump's switch drivers and moved the tracking
+gear's zero-charge offset from −1.44 to −12.1 ps; with all four it is −0.83 ps (tt, block run
+benches/blocks/mdl_pfd.sp, runs build/runs/lockdet-offset-{base,updn,with}-tt; docs/notes/lockdet-pfd-load.md).
+Its window, measured by the model bench at each corner (benches/blocks/lockdet_window.sp, fb − ref swept
+in 2.5 ps steps; schematic with the real PFD): **±31.4 / ±43.9 / ±63.9 ps at fast / tt / slow**, symmetric
+to the step; with the real pump, bias and filter on the PFD at tt −46.4 / +41.4 ps (run
+build/runs/lockdet-pump-tt).
+
+**The rule** (rtl/dilaro_lock.sv and dilaro_gear.sv; its twin dilaro.model.GearLogic):
+- frequency coherence as before: windows of 2^k clk_logic cycles (LOCK_CFG[3:0], reset 3) in which every
+  fb_cnt count is 1; coherent after two good windows in a row (the first after entering acquisition not
+  judged);
+- **locked** rises when, with the frequency coherent, pd_ok (through a two-flop synchroniser) has been 1
+  for SETTLE cycles in a row (register 6, reset **38**) and the loop has been in acquisition for at
+  least MIN_DWELL cycles (register 8, reset **65**, 832 ns); locked now means that the phase has settled
+  and the acquisition gear's own tail has run out;
+- the gear drops to tracking at the edge after locked rises; GEAR_TIME (reset 64) stays as the longest
+  dwell, counted from coherence, for a loop whose phase never enters the window;
+- a coherence window that fails while locked is a loss of lock (lol) and a return to acquisition, as
+  before; pd_ok falling while locked drops nothing (a 100 ps reference step in the tracking gear is
+  not a loss of lock);
+- an acquisition time-out: 2^(t+5) cycles in the loop without lock (LOCK_CFG[7:4] = t, reset 5:
+  1024 cycles, 13.1 µs, three times the slowest lock the model gives) sets STATUS2[2] and restarts from
+  the search; a CTRL write that changes sel26 restarts the loop the same way; the out-of-band tolerance
+  is 4 counts at band 0 and 8 at band 15, inside the reach the slow corner's end bands have
+  (docs/notes/logic-oob-tolerance-reach.md).
+
+SETTLE was chosen with the model on the block runs of each corner (docs/notes/logic-gear-at-window-entry.md):
+the tracking gear turns a residue at the gear change into an excursion about four times larger, so the
+phase must be well settled when the gear drops, and at slow the acquisition gear's own tail (R/4 · C1,
+213 ns) sets a floor near 0.95 µs. lock_time (model, worst of N = 25 and 26 and ±1 %) against SETTLE:
+slow 37 → 1.152 µs, **38 → 0.963**, 39 → 0.976, 40 → 0.989 µs; tt 0.861 and fast 0.822 µs at 38. The
+choice sits one cycle from a cliff at slow, with 37 ns of margin: the best this filter gives.
+
+MIN_DWELL answers what SETTLE alone left at slow on the transistor loop: the detector's window is widest
+there (two inverter delays), so K's count ended 576 ns after the release while the acquisition gear's tail
+still ran, and the tracking gear's four times slower zero drained it too slowly for the corrected lock
+rule (+2.81 ps of drift over the 243 ns before the step). A dwell that no window can shorten covers the
+tail at every corner; K still judges the phase where the window is narrow. From the loop bench's start
+the model puts the slow corner's drift before the step at +2.36 / +0.87 / +0.64 / +0.47 ps with a dwell of
+0 / 60 / 65 / 70 cycles (tt and fast within ±0.3 ps throughout), and the lock_time start's worst at
+0.963 / 0.861 / 0.848 µs (slow / tt / fast) with 65, which is the reset value.
+
+**The divider's release** (`circuits/dilaro_divsync.sp`; the counters' reset in dilaro_counters.sp, the
+prescaler's in dilaro_presc45.sp): the logic's div_rst (a flop: 1 while en_core = 0, and for one
+clk_logic cycle that ends one cycle before the preset's release) is sampled by a TSPC flip-flop on the
+reference's rising edge; drst holds the counters in the state their fb edge enters (fb high, mc = 1),
+and prst, a 2.7 ns pulse just before the release, forces the prescaler's three latches, so that the
+first fb edge after the release comes one full count later, near the next reference edge: within
+−384..+416 ps of it over N = 25 and 26 and the three corners, a spread of one tank period (213-224 ps)
+over the tank's phase at the release (block runs benches/blocks/div_release.sp with an ideal 3.9 GHz
+sine, runs build/runs/divrel2-tt, divrel3-slow, divrel2-fast; docs/notes/div-release-phase.md). With
+the divider released one cycle before the filter, the PFD has seen a first fb edge and is back to idle
+when the preset lets go. The loop bench therefore needs no probe run: the loop starts from the
+circuit's own phase (release_error_ps).
+
+## Noise (an estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is
+an estimate from simulated sensitivities and device noise (`benches/model.py`, step 5; dilaro.jitter
+and dilaro.isf), never from a noiseless run's edges. At each N's lock point in its band:
+- pump and bias: `.noise` of bias + pump (extracted) + filter with up and dn both on and vctrl held
+  (benches/blocks/noise_loop.sp); that current reaches the filter only during the reset overlap (the
+  PFD's minimum pulse, 3-5 % of a period), so its white part counts with that duty and its flicker with
+  the duty squared, then through 2πN/Icp and the closed loop T;
+- filter: `.noise` on vc3 with the pump idle (open loop), through Kv/f and the loop's high pass 1/(1+G);
+- reference path: the PFD's up and dn nodes' noise at its idle operating point over their edge slope
+  (benches/blocks/noise_ref.sp), 9-23 fs per edge, white at the reference rate, through T;
+- oscillator: its impulse sensitivity function from 32 small charge kicks (1 % of q_max, 24 periods
+  apart) across one cycle, in four transients of eight interleaved kicks, checked linear with a second
+  copy at twice the kick (benches/blocks/vco_isf.sp; docs/notes/isf-kick-spacing.md), and its devices'
+  noise into each tank node from `.noise` at 16 bias points of the cycle (benches/blocks/vco_noise.sp),
+  combined in the form of "A general theory of phase noise in electrical oscillators" (Hajimiri and Lee:
+  Γ_eff = Γ α, white noise with Γ_eff rms, low-frequency noise with Γ_eff dc), then through 1/(1+G).
+  Repair R1: the low-frequency part is now combined per noise source, each source's parts in ta and tb
+  added as amplitudes over the cycle (the tail mirror's diode, whose current the pair switches between
+  ta and tb, drives both nodes in phase: 1.99 times the former node-by-node rule at 1 MHz; the tail mirror's
+  diode carries 92 % of it), and the pump's white level is read at 1 GHz, not at the grid's end
+  (100 MHz, 1.30 times higher); docs/notes/jitter-lf-per-device.md. A ±50 µA DC step of the tail gave
+  −33.4 MHz/mA in transient against 36.1 predicted per source (26.7 by the former rule; schematic,
+  scratch decks of build/runs/jit-tailstep). The model bench now runs the ISF at the worse N only and
+  estimates the other N's with the same oscillator spectrum (jitter_n26_osc_of_n25_ps).
+The loop is dilaro.model's continuous-time open loop in the tracking gear (the band ends at 20 MHz, an
+eighth of fref). Runs: build/runs/m0-C and CI's clean-clone run of commit 6000e2f (2026-12-20; the same figures):
+
+| corner (worse N) | total, 100 kHz–20 MHz | pump | filter | oscillator | bias | reference | free-running L(1 MHz) | in-band floor (200 kHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt (25) | 0.333 ps | 0.128 | 0.111 | 0.287 | 0.006 | 0.003 ps | −107.4 dBc/Hz | −108.9 dBc/Hz |
+| slow (25) | 0.331 ps | 0.176 | 0.128 | 0.249 | 0.010 | 0.004 ps | −108.4 dBc/Hz | −108.6 dBc/Hz |
+| fast (25) | 0.296 ps | 0.100 | 0.096 | 0.262 | 0.003 | 0.002 ps | −108.5 dBc/Hz | −110.5 dBc/Hz |
+
+Before R1 (the same netlists, runs of 2026-12-19): 0.278 / 0.299 / 0.242 ps. Plot: `docs/phase_noise_tt.png`
+(`make phase-noise CORNER=tt` from `make model CORNER=tt`; made from an earlier run, build/runs/val-model-tt, whose figures these equal). The
+oscillator's ISF: Γ_rms 0.37-0.39, Γ_dc 0.07-0.11. The bias points are quasi-static (the tank nodes
+held), and the divider's own edge noise (prescaler, counters) is not in the estimate.
+
+## The logic, placed and routed
+
+`make flow` (`benches/flow.py`, the flow bench of signoff) runs the kit's stock OpenROAD flow
+($FLOW_HOME, platform sky130hd, read only) on dilaro_ctrl with the project's flow/config.mk and
+flow/constraint.sdc: clk_logic 12.8 ns, fb_cnt 9.5 ns (the oscillator's top, 4.368 GHz at fast, over 25
+and 2 is 11.45 ns), the Gray counter's crossing and the synchronisers' inputs bounded by max delay with
+their hold checks false, port budgets and drivers, 5 % derate; CORNERS = slow fast on the kit's nearest
+Liberty (ss 1.60 V 100 °C, ff 1.95 V −40 °C: the kit has no 1.71 V / 105 °C view). The figures are read
+from the routed database, one corner a process, with OpenRCX's parasitics: setup / hold slack 1.530 /
+0.274 ns at slow and 4.022 / 0.096 ns at fast, 0 route violations, at 47 % utilisation (1,403 cells with
+the warm standby's states, timer and two registers, fill, tap and decap not counted; synthesis 1,171
+cells, 11,695 um2, against 994 and 9,837 before); the logic bench's 22 cases ran on the routed netlist
+with the kit's functional cell models: 22 passed (gl_cases, gl_failures 0: the row logic_gate_level).
+CI's run of commit 2b5d503 (594 s on one core of the slowed machine; 383 s in the run of daef65e).
+
+## Standby and the fallback
+
+Two standby modes, chosen by the logic (rtl/dilaro_seq.sv, docs/blocks.md's state table):
+- **Warm** (state HOLD), taken when standby comes from the locked tracking gear and HOLD_MAX is not 0: the
+  pump, preset and gear switches open, so the filter's three nodes float at their locked voltage; the
+  oscillator stops with its tank parked near its running common mode behind a header (circuits/dilaro_vco.sp),
+  the divider is held in reset, the prescaler and buffer lose their bias; the bias block's core stays on
+  with a keep-alive share of the pump's bias (en_bias = 1, en_core = 0; circuits/dilaro_bias.sp). The wake
+  (WAKE, 4 clk_logic cycles) starts the oscillator, releases the divider on a reference edge and the pump
+  a cycle later, straight into the tracking gear; locked comes after WARM_SETTLE (8) cycles of the phase
+  window. After HOLD_MAX x 256 cycles (52.4 us at reset) a warm standby goes on cold.
+- **Cold** (SLEEP): everything off, the filter preset; the wake presets the filter, waits for the bias and
+  the pump and acquires in the kept band. STATUS2[3] says which wake ran.
+
+Block runs of the warm standby (the model bench's, benches/blocks/; CI's run of 2b5d503): the held filter
+leaks +35 / +60 / +90 pA at tt / slow / fast (standby_hold.sp, gmin 1e-16 S and tight tolerances: 5 / 9 /
+13 uV in 10 us); the analog top through a scripted wake and entry (standby_wake.sp, the filter held at the
+band's lock voltage, the first fb edge's error corrected for the model's lock voltage being off the top's
+by 0.03-0.45 % of frequency) gives the filter's nodes within 2 mV of their held value at the divider's
+release (C1 within 0.11 mV) and an entry step of -0.4 to -1.0 mV. The residual phase at the divider's
+release is the open problem: +46 / +153 / -137 ps at N = 25 and -274 / -210 / -434 ps at N = 26
+(tt / slow / fast), because the tank's phase against the reference is lost in standby and the divider's
+latency moves by more than a tank period (256 ps) over the corners (docs/notes/standby-wake-residual.md).
+
+| figure | tt | slow | fast | from | state |
+|---|---|---|---|---|---|
+| relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the worse of N = 25 / 26) | none: N = 25 0.256 us, N = 26 not within the model's run | 1.04 us (N = 25: 0.771) | none: N = 25 0.950 us, N = 26 not within the run | model, with the block runs above (CI's run of 2b5d503) | pending |
+| relock_warm_transistors: loop.relock_time_us <= 0.3 us | 0.195 us | not relocked within the run | none: within 10 ps from 0.611 us, held 208 of the 300 ns needed | extracted, the loop bench's standby deck (CI's run) | pending (tt met) |
+| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.632 mW | 0.613 mW | 0.792 mW | extracted, the same deck, the mean over the settled standby | met |
+| cold relock (the hold expired), cold_relock_time_us | 1.29 us | 2.21 us | 1.17 us | model | printed |
+| fallback_lock_time <= 2 us (stretch) | 2.60 us | 4.09 us | 1.65 us | model: the lock_time start with hold_narrow | stretch, unmet |
+
+The former transistor standby deck (benches/loop.py's second deck until issue 19, CI's run of commit 2b5d503; the loop bench now has one deck, whose standby follows the phase step's comparison: docs/notes/loop-one-deck.md): a quick first lock
+(SETTLE 16, MIN_DWELL 0 written), the standby pin 0.8 us after the gear change, 250 ns of standby, the
+wake and 0.75 us more. At tt: en_core falls 45 ns after the pin (the logic's synchroniser and sleep
+flop), the tank stops 2.6 ns later; after the pin's fall en_core rises 45 ns later, the tank swings again
+11 ns after that, the divider is released 41 ns after en_core, the first error is -37 ps, and the error is
+within 10 ps of the first deck's settled static error (-5.10 ps) from 0.195 us after the pin's fall to the
+run's end; locked rises 55 ns after that. At slow the first error is +230 ps and the loop is still 36 ps
+off 0.75 us later; at fast the first error is -115 ps, and the error overshoots and comes within 10 ps only
+0.61 us after the pin's fall. The standby's power is 0.63 / 0.61 / 0.79 mW (the bias core, the pump's
+keep-alive, the oscillator's park divider, the reference's dividers and the PFD's reference side, the
+logic's pin cells). Besides the residual phase, the pump's keep-alive costs the wake some ps: its up current
+overshoots 8.5 % for about 100 ns after the wake (docs/notes/cp-keepalive-wake.md). The model's study of
+the wake's gear (docs/notes/model-warm-wake-gear.md): straight into the tracking gear beats an acquisition
+dwell at every corner. What would meet the relock rows: a phase memory (the tank's quadrant against the
+reference and the divider's count carried through the standby); whole-cycle slips alone (the residual
+folded into half a tank period) would bring tt and slow within 0.3 us in the model and leave fast at
+0.31-0.90 us (with CI's residuals; 0.67-0.80 us with the by-hand runs').
+
+The plot docs/standby_wake_tt.png shows the phase error, vc3 and C1, and the logic's pins through the
+lock, the warm standby and the wake at tt (`make plots CORNER=tt` from a loop bench run).
+
+## Layout
+
+The charge pump is the drawn block: `layout/dilaro_cp.tcl`, a Magic script for this block alone
+(batch, the kit's rc file; `make layout-cp` writes build/layout/dilaro_cp.mag and .gds). The 17 legs
+stand in one array (7 acquisition legs, the replica, the base leg in the middle, 8 acquisition legs) in
+four rows: PMOS sources, PMOS switches, NMOS switches, NMOS sources, with dummy fingers at the rows'
+ends; vctrl and the dummy node run mirrored in the channel between the switch rows, each dum track
+behind a supply track; the switch drivers lie under the array, the trim amplifier and the dummy buffer
+beside the ends of the tracks they sense, the kit's MIM and resistor cells to the right; a p+ guard
+ring and vss / vdd rings close it. The cell is 247.6 × 117.1 µm (28,983 µm², signoff's
+dilaro_cp.area_um2); its C-only extraction holds 3,022 fF of wiring (signoff's dilaro_cp.wiring_fF). Picture: `docs/layout_cp.png`
+(`make layout-cp-png`, rendered by KLayout from the built GDS).
+
+Two configurations judge it. `signoff/dilaro_cp.toml` (kind analog, the pump alone, with the locked
+signoff/dilaro_cp.limits.toml): DRC (Magic's full rules and the kit's KLayout deck), LVS against
+circuits/dilaro_cp.sp, the extraction, cp_mismatch on the extraction at every corner (`benches/cp.py`:
+tracking gear, output held at 0.40–1.30 V) and a planted layout fault (an open on the base leg's
+switch gate, tests/faults/layout_cp_open_gate.patch) that LVS must catch. In `signoff/dilaro.toml` the
+pump's cell has its layout, and every bench that holds the pump (model, loop, logic, match) simulates
+its extraction: `make extract-cp` takes signoff's own extraction of the layout (`signoff extract`,
+capacitance only, with the schematic's net names) and joins its parallel fingers
+(`python3 -m dilaro.extracted`: 695 MOSFET lines become 150 with m = mult = N; every capacitor kept):
+a 15-20 ns PFD + pump + filter deck ran in 15 s instead of 114 s, the tracking gear's zero-charge offset
+was the same (1.76 ps at tt, an earlier drawing) and the pump's DC mismatch the same to four digits
+(−0.3078 %, tt). The block file carries no wire-load estimates any more; the loop bench's netlist
+reading (dilaro.netcheck) takes the extraction's capacitors in the drawn block only.
+
+Extracted wiring against the schematic's former estimates: vctrl 94 fF (10), dum 359 fF (10), vbp
+319 fF (20), ps1 274 fF (45), vrep 120 fF (3), stage A's outputs ua / da 54 / 59 fF (20), the base
+leg's switch gates 23–30 fF (2), the bank's gpo1 77 fF (30). The first drawing passed DRC, LVS and
+cp_mismatch (0.31 / 0.48 / 0.27 %) but its base slice could not switch within the PFD's 240 ps reset
+pulse on those loads: PFD + pump + filter gave 0.027 fC/ps where 0.11 is right, and the match bench's
+fit failed. Stage A is now 12/6 µm, the base slice three times a bank slice's widths, and the bank's
+stage B 1.5 times the unit, which the slow corner needed (docs/notes/layout-cp-driver-load.md).
+Extracted, the model bench's block runs give the PFD's minimum pulse 241 / 322 / 186 ps and the
+zero-charge offsets tracking / acquisition −1.44 / −4.39 ps (tt), +3.20 / +2.42 ps (slow) and
+−4.39 / −9.70 ps (fast), with acquisition gains of 1.87 / 1.75 / 1.93 fC/ps
+(build/signoff/dilaro/spec/model/C/blocks/pfd_{track,acq}); with fb made by the divider's own
+counters (benches/blocks/pfd_cp_fbgears.sp, runs build/runs/ext-fbgears-C) −6.46 / −9.49, −6.14 / −7.27
+and −6.35 / −11.80 ps (schematic: −13.7 / −16.7, −14.3 / −15.1, −16.7 / −19.4). cp_mismatch on signoff's extraction:
+0.31 / 0.48 / 0.27 % at tt / slow / fast (limit 2 %; CI's run of commit 0de337a).
+
+Plots: `docs/lock_transient_{tt,slow,fast}.png` (phase error and control voltage against time, the
+release, the gear change and the phase step marked), `docs/model_overlay_tt.png` (the phase-step
+response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
+phase in both gears, continuous and sampled, with tt's block runs), `docs/standby_wake_tt.png` (the
+standby deck at tt: the phase error, vc3 and C1, the logic's pins through the lock, the warm standby and
+the wake, the relock marked), all from CI's loop runs of commit 2b5d503 (build/signoff/dilaro/spec/loop/C
+of that clean clone) by `python3 -m dilaro.plots` (as `make plots` does), and `docs/phase_noise_tt.png`
+from its model run at tt; `docs/vco_tuning_tt.png` (the 16 bands at tt, the oscillator with its header
+and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vcotune14-tt).
+
+
+## Power by block, faults and the former two-deck loop run
+
+(Moved from the README; the loop bench's run described last is the former two-deck bench's.)
+
+
+Power by block (the model bench's block runs, pump extracted; the oscillator's core from its tuning run at
+N = 25's lock point, schematic), tt / fast: bias 0.68 / 0.72 mW, PFD 0.18 / 0.19 mW, pump 3.98 / 4.28 mW,
+filter 0.00 mW, oscillator core 5.32 / 7.11 mW; the whole loop's 17.2 / 20.0 mW (loop bench) holds the rest
+(the divider and its release, the lock detector, the CML buffer, the logic's pin cells).
+
+Faults (tests/faults/, each planted by signoff in a copy): logic_inverted_search (the band search's sense
+inverted) must fail logic_failures (16 of the 18 cases failed on a patched copy before the warm
+standby's four cases); logic_locked_ignores_pd_ok (locked rises with the frequency coherence and the
+shortest dwell alone, in a warm loop with the coherence alone, whatever the lock detector says) must fail
+logic_failures (4 of the 22 cases failed on a patched copy, 2026-12-20); logic_warm_after_hold_max (the
+warm standby's timer never expires, so a standby past HOLD_MAX still wakes warm) must fail logic_failures
+(the case standby_past_hold_max_wakes_cold fails on a patched copy); bias_cp_mirror_double (the run
+part of the bias block's mirror to the pump with 4 units instead of 2) must fail pump_current;
+pfd_fb_evaluate_narrow (the PFD's fb-side evaluate NMOS at 0.42 µm) must fail static_phase_error_mismatch;
+in signoff/dilaro_cp.toml layout_cp_open_gate must fail LVS. CI caught all five, and the pump's.
+
+The loop bench's run, at each corner: the logic brings up the bias (8 cycles), enables the pump under
+preset (4 cycles), releases the divider on a reference edge one cycle before it releases the preset into
+the acquisition gear at 203 ns, in the band that the logic's search rule picks from the oscillator's own
+runs at the measured preset voltage (tt 9, slow 7, fast 10); the loop starts from the phase the design
+sets: fb − ref = −107 / +285 / −203 ps at the first reference edge after the release (tt / slow / fast;
+with the parked oscillator its start differs from before: −66 / +143 / −31 ps). The gear changes at
+1.061 µs at every corner (MIN_DWELL's 65 cycles from the release; the phase had stayed in the lock
+detector's window for SETTLE's 38 before that), the reference steps 100 ps at 2 µs (1.65 µs before the
+parked oscillator: its fast corner then still drifted 1.68 ps over the lock window, runs build/runs/W3-C)
+and the run ends at 2.28 µs. All three settle within the corrected rule's bounds, the output at N fref
+within 4 ppm (slow −3.6 ppm). The control line stayed inside the pump's matched window throughout at
+every corner. The bench's second deck, the standby and wake, runs beside it (see Standby). The transient uses ngspice's default solver again: KLU aborted at tt twice
+with the dwell (docs/notes/loop-klu-cosh-abort.md).
+

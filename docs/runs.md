@@ -1,0 +1,92 @@
+# Dilaro: runs and what they cost
+
+The history of the project's whole runs (CI on clean clones, by commit) and of their cost on machines
+of this kind; the README keeps only the current figures.
+
+## What a run costs
+
+The loop deck's profile (docs/notes/loop-profile.md, runs build/runs/prof-tt at tt, CPU time per simulated
+ns between 80 and 140 ns from one pinned start, a machine shared at load 6-10): the deck as the bench
+wrote it 2.86 CPU-s/ns; the 4 GHz part (oscillator, coil, prescaler, counters, buffer) at the 8 ps step it
+needs is about 80 % of it (the divider removed: −54 %; the whole 4 GHz part removed with the step freed:
+−82 %); the pump's extraction costs nothing resolved (its 581 capacitors add no equation); the logic's
+co-simulation −25 % (the code models themselves 0.1 % of the samples); TMAX 16 ps +26 % and method=gear
++59 % (rejected steps); KLU −26 %, with fb − ref within 0.53 ps of the default solver's over 45 edges of
+acquisition from the same start (the two differ only in where the oscillator's balanced start breaks,
+which moves every later edge by a constant). Cuts taken: the probe run is gone (the divider's release:
+−260 ns of 2240), the step at 2 µs (the gear changes at 1.06 µs with MIN_DWELL, and the tracking
+gear's settling after it sets the step), every bench runs one ngspice at a time (signoff runs the
+corners' benches side by side, a core each) but the loop bench, whose two decks run side by side where
+.ci/run gives them the cores (DILARO_LOOP_DECKS=2 and three signoff jobs fewer on 8 cores), the model bench runs what each figure needs (whole
+oscillator tables only in the bands the search reaches, the ISF at the worse N only: 53-61 % of its
+former CPU at slow and tt, not the half aimed at; build/runs/mdlcut-{before,after}-C), and the fault
+bias_cp_mirror_double is aimed at the pump bench's DC row (seconds) instead of the model bench's
+bandwidth (three model benches). KLU was taken and then dropped again: with the dwell its transient
+aborted at tt on a varactor's cosh overflow (docs/notes/loop-klu-cosh-abort.md), and on a quiet machine
+it ran no faster than Sparse 1.3.
+
+Measured on this machine, 2026-12-20, with the warm standby (8 cores, nothing else running): **CI on a
+clean clone** of commit daef65e took **2184 s** (36 minutes) from start to end and **170 CPU-minutes** in
+all (user + system, as .ci/run prints it): its loop benches 1279 / 1221 / 1366 s at tt / slow / fast (block
+runs 53-74 s, then the two decks side by side: the first deck's 2.28 us in 1093-1112 s, the standby
+deck's 2.5 us in about 1220 s, about 0.5 s a simulated ns), the model benches 562 / 441 / 487 s (the warm
+standby's block runs add about 160-200 s a corner), the logic bench 159 s (22 cases), the flow 383 s,
+the five faults 299 s together. signoff started the three model benches and the tt loop first and the
+slow and fast loops as the model benches ended, 7-8 minutes later, which sets the wall time. The same
+work in CI's run of commit 2b5d503, an hour later on the same machine, ran about 1.75 times slower
+throughout (its transients 1960-2300 s for the same decks): 3720 s and 296 CPU-minutes, loop benches
+2252 / 2463 / 2722 s, model benches 761 / 610 / 657 s, logic 227 s, flow 594 s, faults 308 s; every
+figure equal to the first run's (values.csv identical). A third, of commit 31158f5 (the final tree
+but for text), ran about 1.4 times slower: 2799 s and 238 CPU-minutes, loop benches 2057 / 1799 / 1699 s,
+model 823 / 679 / 704 s, logic 202 s, flow 477 s, faults 244 s, values.csv identical again. So the issue's
+aims (each loop bench under 30 minutes, CI under 45 minutes and under 200 CPU-minutes) held in the quiet
+run and were missed in the two slower ones; the margin on CPU is about 15 % (signoff/pending: ci-cost). On 2 cores the loop bench's decks run one after the other (about
+40 minutes a corner on the quiet machine) and the whole run's CPU would take about an hour and a half.
+Before the warm standby (commit 6000e2f): 1718 s and 102 CPU-minutes. The previous submission's
+clean-clone CI (commit 32ec76e) took 5929 s on its machine (transients at 2.2 s a simulated ns):
+machines of one kind differ by three times and more, so the loop's 150-minute bound in
+signoff/dilaro.toml stays.
+
+
+## The results' runs before issue 19
+
+
+
+Figures from CI's signoff run on a clean clone of commit 2b5d503 (see Sign-off; build/signoff/dilaro/spec/
+BENCH/CORNER there), which the by-hand runs of 2026-12-20 named below gave before it (their folders are
+under build/runs/). The pump is drawn (see Layout): every transistor figure of the loop, model, logic,
+match and pump benches simulates its extraction (capacitance only; signoff's extraction of
+layout/dilaro_cp.tcl with the parallel fingers joined) with the other blocks' schematics (junction areas
+and estimated wire loads), and is marked **extracted**; **model** figures are the sampled loop model fed
+with block runs that the same bench made at that corner on the same netlists; the jitter is an estimate
+(see Noise); the flow's figures are the routed logic's. By hand: the loop bench's two decks
+`python3 benches/loop.py --corner C --decks-at-once 2` (build/runs/W4-C for the first deck, W3-C for the
+standby deck before the relock's sign was mended, remeasured on CI's waves), the model bench
+`python3 benches/model.py --corner C` (build/runs/M1-C, before the wake block run's last two mends), the
+logic and flow benches (the logic's branch, 22 cases; the flow's slack as below). The datasheet,
+`docs/datasheet.md`, is generated from a whole signoff run's values.csv and bench logs by
+`dilaro/datasheet.py` (`make datasheet`); the copy committed is of that CI run.
+Read at the slow corner, as the specification asks, with tt and fast beside it:
+
+
+## Clean-clone CI runs before issue 19
+
+A clean-clone run (git clone, a read-only copy of shared/ beside it, HOME an empty folder, CI=true,
+`bash .ci/run`) of commit daef65e on 2026-12-20 (the warm standby built): exit 0 in 2184 s and 170
+CPU-minutes; signoff/dilaro.toml **SIGNOFF OPEN** (27 of 29 spec items; the two that failed, relock_warm
+and relock_warm_transistors, are on the pending list; faults 5 of 5 caught), signoff/dilaro_cp.toml
+**SIGNOFF PASS**. Its standby deck's relock was timed to the static error's magnitude (+5 ps) instead of
+its signed value (-5 ps), which the next commits mended (and the wake block run's en_cp, which had let the
+first error's pump pulses into the entry's step). The run of commit 2b5d503 (3720 s and 296 CPU-minutes on the same machine
+running about 1.75 times slower: see What a run costs): exit 0, signoff/dilaro.toml **SIGNOFF OPEN** (27
+of 29 spec items; relock_warm and relock_warm_transistors fail and are on the pending list; faults 5 of
+5 caught), signoff/dilaro_cp.toml **SIGNOFF PASS**, values.csv identical to the run of daef65e; the
+standby deck's relock at tt 0.195 us. docs/datasheet.md and the plots are generated from it. The run of
+commit 31158f5 (the tree as it stands but for the pending list's and this README's text and two notes'
+run names): exit 0 in 2799 s and 238 CPU-minutes, the same verdicts (SIGNOFF OPEN, 27 of 29, faults 5 of
+5; dilaro_cp SIGNOFF PASS), values.csv identical.
+Before the warm standby: commit f1cc780, 1621 s and 102 CPU-minutes, SIGNOFF OPEN (26 of 29, the three
+warm-standby rows), faults 4 of 4.
+The runs the issue started from: of 2026-12-19 (commit 0de337a, 3155 s, both configurations SIGNOFF
+PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minutes).
+
