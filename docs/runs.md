@@ -90,3 +90,26 @@ warm-standby rows), faults 4 of 4.
 The runs the issue started from: of 2026-12-19 (commit 0de337a, 3155 s, both configurations SIGNOFF
 PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minutes).
 
+
+## Issue 19: the cost on 2026-12-21 (this machine, 8 cores)
+
+- The clean-clone CI of commit 5da6b06 (the tree the issue started from; git clone, a read-only copy of
+  shared/, an empty HOME, CI=true, `bash .ci/run`) was started at 00:12 beside this session's own runs
+  (three by-hand loop benches, four helpers' benches: load 10-12 on 8 cores) and stopped after 8533 s:
+  its tt loop's first deck was still running after 131 minutes, its slow and fast loops (started when the
+  model benches left their jobs free) 65 minutes in, its model benches still in the warm standby's wake
+  runs. It gives no total; its CPU figure as printed (148 CPU-minutes) counts only the processes that
+  had ended.
+- The clean-clone CI of commit 190e029 (one loop deck of 3.065 us a corner, the model bench's cuts, the
+  loops started with the model benches: signoff -j 7) started at 02:46, beside the by-hand quick-lock
+  runs for its first 23 minutes and a 2-core run on cores 6 and 7 from its 46th to its 79th minute: the
+  loop benches' block runs took 561-761 s, their transients started about 20 minutes in and were still
+  running at 106 minutes (about 1.8 CPU-seconds a simulated ns, against 0.5-0.65 on the quiet machine of
+  2026-12-20); the model benches took 1872 / 2237 / 2081 s (slow / tt / fast), the logic bench 995 s, the
+  flow 1886 s, the pump's configuration SIGNOFF PASS by 790 s. What it ended with: CI_END.
+- The 2-core run (`taskset -c 0,1`-like, on cores 6 and 7, of commit 190e029): nproc 2, its tests and
+  builds took 486 s, its slow model bench 1431 s (one of two jobs); it was stopped after 33 minutes so as
+  not to slow the 8-core run, so it gives no wall time.
+- On this machine ngspice's CPU a simulated ns rose three- to five-fold with the load (a loop deck 1.6-2.0
+  s/ns with 10-12 processes on 8 cores, against about 0.5 s/ns in the quiet runs of earlier days): the
+  cost depends on how many simulators run at once as much as on what they simulate.
