@@ -106,7 +106,7 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
   loop benches' block runs took 561-761 s, their transients started about 20 minutes in and were still
   running at 106 minutes (about 1.8 CPU-seconds a simulated ns, against 0.5-0.65 on the quiet machine of
   2026-12-20); the model benches took 1872 / 2237 / 2081 s (slow / tt / fast), the logic bench 995 s, the
-  flow 1886 s, the pump's configuration SIGNOFF PASS by 790 s. What it ended with: CI_END.
+  flow 1886 s, the pump's configuration SIGNOFF PASS by 790 s. It had not ended after 118 minutes (the loop transients at about 105 CPU-minutes each, still running) when the session had to stop: no verdict of signoff/dilaro.toml from it, and no total; the pump's configuration had ended SIGNOFF PASS, the model, logic, match and flow benches had ended.
 - The 2-core run (`taskset -c 0,1`-like, on cores 6 and 7, of commit 190e029): nproc 2, its tests and
   builds took 486 s, its slow model bench 1431 s (one of two jobs); it was stopped after 33 minutes so as
   not to slow the 8-core run, so it gives no wall time.
