@@ -907,6 +907,18 @@ class _Reader:
 
     # ---- the checks -------------------------------------------------------------------------
 
+    def _instantiated(self, where, master, lm, nodes):
+        """The subcircuit a bench line instantiates, or None with the problem noted (not defined, or
+        another count of nets than its ports)."""
+        sub = self.subs.get(lm)
+        if sub is None:
+            self.problem(where, f"{master} is not defined")
+            return None
+        if len(nodes) != len(sub.ports):
+            self.problem(where, f"{master} has {len(sub.ports)} ports, given {len(nodes)} nets")
+            return None
+        return sub
+
     def check_top_lines(self):
         grounded = set(GROUND)
         for where, line, kind in self.top_lines:
@@ -1150,12 +1162,8 @@ class _Reader:
                 self._deck_devices.append((where, toks, nodes, lm, keys))
                 return
             if block and lm.startswith("dilaro_") and lm not in self.logic:
-                sub = self.subs.get(lm)
+                sub = self._instantiated(where, master, lm, nodes)
                 if sub is None:
-                    self.problem(where, f"{master} is not defined")
-                    return
-                if len(nodes) != len(sub.ports):
-                    self.problem(where, f"{master} has {len(sub.ports)} ports, given {len(nodes)} nets")
                     return
                 self.bench_instances.append((head, sub, [n.lower() for n in nodes], where))
                 self.roots.append((sub, keys, where))
@@ -1166,12 +1174,8 @@ class _Reader:
                              f"the deck instantiates {master}: a block deck instantiates the project's dilaro_* "
                              "blocks and kit devices only")
                 return
-            sub = self.subs.get(lm)
+            sub = self._instantiated(where, master, lm, nodes)
             if sub is None:
-                self.problem(where, f"{master} is not defined")
-                return
-            if len(nodes) != len(sub.ports):
-                self.problem(where, f"{master} has {len(sub.ports)} ports, given {len(nodes)} nets")
                 return
             if "vss" in sub.ports and nodes[sub.ports.index("vss")].lower() not in grounded:
                 self.problem(where, f"{master}'s vss is on {nodes[sub.ports.index('vss')]}, not on ground")
