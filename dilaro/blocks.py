@@ -1096,17 +1096,23 @@ def parse_hold(text):
             "hold_supply_a": _figure(text, "hold_supply_ua", "standby_hold") * 1e-6}
 
 
+def _held_param_line(text, what, band, v0, extra="", extra_re=""):
+    """text with its one ".param v0=... bit3=... bit2=... bit1=... bit0=..." line (and extra) set to the
+    held voltage v0 and the band's bits; BlockError unless that line is there exactly once."""
+    bits = " ".join(f"bit{k}={(int(band) >> k) & 1}" for k in (3, 2, 1, 0))
+    new, count = re.subn(r"(?m)^\.param v0=\S+ bit3=\S+ bit2=\S+ bit1=\S+ bit0=\S+" + extra_re + "$",
+                         f".param v0={float(v0):.5f} {bits}{extra}", text)
+    if count != 1:
+        raise BlockError(f"{what}: its .param line (v0 and the band's bits) was not found once")
+    return new
+
+
 def wake_deck(band, v0, n=25, text=None):
     """standby_wake.sp with the band's bits, the held voltage v0 (V) and sel26 for N on its .param line."""
     text = WAKE_DECK.read_text() if text is None else text
     if not 0 <= int(band) <= 15 or not 0.1 < float(v0) < 1.7 or n not in (25, 26):
         raise BlockError(f"wake deck: band {band}, v0 {v0} V or N {n} out of range")
-    bits = " ".join(f"bit{k}={(int(band) >> k) & 1}" for k in (3, 2, 1, 0))
-    new, count = re.subn(r"(?m)^\.param v0=\S+ bit3=\S+ bit2=\S+ bit1=\S+ bit0=\S+ sel=\S+$",
-                         f".param v0={float(v0):.5f} {bits} sel={1 if n == 26 else 0}", text)
-    if count != 1:
-        raise BlockError("wake deck: its .param line (v0 and the band's bits) was not found once")
-    return new
+    return _held_param_line(text, "wake deck", band, v0, f" sel={1 if n == 26 else 0}", r" sel=\S+")
 
 
 # the filter's capacitance on each node (pF: C1, C2, C3 with the varactors' at about 0.9 V; the filter's
@@ -1181,12 +1187,7 @@ def start_deck(band, v0, text=None):
     text = START_DECK.read_text() if text is None else text
     if not 0 <= int(band) <= 15 or not 0.1 < float(v0) < 1.7:
         raise BlockError(f"start deck: band {band} or v0 {v0} V out of range")
-    bits = " ".join(f"bit{k}={(int(band) >> k) & 1}" for k in (3, 2, 1, 0))
-    new, count = re.subn(r"(?m)^\.param v0=\S+ bit3=\S+ bit2=\S+ bit1=\S+ bit0=\S+$",
-                         f".param v0={float(v0):.5f} {bits}", text)
-    if count != 1:
-        raise BlockError("start deck: its .param line (v0 and the band's bits) was not found once")
-    return new
+    return _held_param_line(text, "start deck", band, v0)
 
 
 def parse_start(text, f_target):
