@@ -12,9 +12,9 @@ What it does, in order:
    a trial keeping its bit when the oscillator is too fast, then the nearer of the result and the next
    code), here over the oscillator's own runs at the preset voltage (dilaro.vco.run_band, one control
    point a run, the trials of each search step run side by side);
-3. runs, beside the loop's transient, the block runs that feed the model at this corner (dilaro.blocks:
-   pump currents in both gears, PFD pulse and zero-charge offsets, filter, varactor load, gear-switch
-   charge, the picked band's tuning);
+3. runs, before the loop's transient, the block runs that feed the model at this corner (dilaro.blocks:
+   pump currents in both gears, from step 2's own pump run, which gives the preset voltage as well; PFD
+   pulse and zero-charge offsets, filter, varactor load, gear-switch charge, the picked band's tuning);
 4. runs the whole loop: the logic (rtl/dilaro_ctrl.sv under Icarus in ngspice's d_cosim, through kit
    cells on every pin; benches/cosim/ctrl.inc) starts everything itself: bias, the pump under preset,
    the divider's release on a reference edge (div_rst, retimed by dilaro_divsync), the preset's release
@@ -124,6 +124,7 @@ TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap)
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
 RST_NS = 1.0               # rst_n released here
 SOLVER = "sparse"          # ngspice's default Sparse 1.3 (KLU aborted at tt: docstring)
+PUMP_KEYS = frozenset(blocks.DECK_KEYS["cp"])   # the pump deck's figures (vpreset, icp, leak): one run
 
 DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}, solver {solver}
 .include header.spice
@@ -386,7 +387,9 @@ def main(argv=None):
 def simulate(args, name, corner, folder, full, started):
     """Steps 1-4 of the module's text: the band, the operating point, the block runs, the transient.
     Returns (band, the block runs' figures)."""
-    pre = blocks.measure(folder / "blocks-pre", name, parallel=1, only={"vpreset"}, progress=False)
+    # the pump's deck gives the preset voltage (for the band search and the start) and, in the same run,
+    # the pump's currents and leak that the model takes: it runs once, here
+    pre = blocks.measure(folder / "blocks-pre", name, parallel=1, only=PUMP_KEYS, progress=False)
     vpreset = pre["vpreset"]
     print(f"vpreset_v = {vpreset:.5g}")
     target = N_DIV * FREF
@@ -432,7 +435,9 @@ def simulate(args, name, corner, folder, full, started):
     if args.no_model:
         params_raw = pre
     else:
-        params_raw = blocks.measure(folder / "blocks", name, args.parallel, [band], blocks.LOOP_KEYS)
+        params_raw = blocks.measure(folder / "blocks", name, args.parallel, [band], blocks.LOOP_KEYS - PUMP_KEYS)
+        params_raw = dict(params_raw, runs=dict(params_raw.get("runs", {}), **pre.get("runs", {})),
+                          **{k: pre[k] for k in PUMP_KEYS})
         print(f"note: block runs done in {time.time() - started:.0f} s")
     params_raw = dict(params_raw, vpreset=vpreset)
     text = deck(name, corner, band, start=start, solver=args.solver, tstop_ns=args.tstop_ns,
