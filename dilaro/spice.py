@@ -18,13 +18,17 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
+# ngspice's own progress, "Reference value : t" (the analysis's time reached, written to stdout with a
+# carriage return), is left on: run() reads it while ngspice runs and strips it from what it returns
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+REFVALUE = re.compile(r"[ \t]*Reference value\s*:\s*([^\s\r\n]*)[ \t]*\r?")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -137,15 +141,28 @@ def run(deck, folder, name="deck", tolerate=None, rule=None, tmax=None, bench=No
         raise SimError("ngspice is not on PATH")
     proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.PIPE, text=True)
+    chunks = {"out": [], "err": []}
+    readers = [threading.Thread(target=_drain, args=(stream, chunks[key]), daemon=True)
+               for key, stream in (("out", proc.stdout), ("err", proc.stderr))]
+    for reader in readers:
+        reader.start()
+    stop = tran_stop(text)
     started = time.time()
     while True:
-        # a run longer than a minute says so once a minute on stderr (its progress), never on stdout
+        # a run longer than a minute says so once a minute on stderr, never on stdout: its time, and for a
+        # transient the time it has simulated (ngspice's last reference value) against its stop time
         try:
-            stdout, stderr = proc.communicate(timeout=60)
+            proc.wait(timeout=60)
             break
         except subprocess.TimeoutExpired:
             elapsed = time.time() - started
-            print(f"spice: {path.name} in {folder} running for {elapsed / 60:.0f} min", file=sys.stderr, flush=True)
+            at = last_reference("".join(chunks["out"][-8:]))
+            where = "" if at is None else f", simulated {at * 1e9:.1f} ns" + ("" if stop is None else f" of {stop * 1e9:.1f}")
+            print(f"spice: {path.name} in {folder} running for {elapsed / 60:.0f} min{where}", file=sys.stderr, flush=True)
+    for reader in readers:
+        reader.join()
+    stdout = REFVALUE.sub("", "".join(chunks["out"]))
+    stderr = REFVALUE.sub("", "".join(chunks["err"]))
     done = subprocess.CompletedProcess(proc.args, proc.returncode, stdout, stderr)
     out = done.stdout + done.stderr
     log.write_text(out)
@@ -156,6 +173,33 @@ def run(deck, folder, name="deck", tolerate=None, rule=None, tmax=None, bench=No
     if done.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {path} (exit {done.returncode}): {'; '.join(bad[:3]) or 'see ' + str(log)}")
     return out
+
+
+def _drain(stream, chunks):
+    """Read a child's output stream to its end, in blocks, into chunks (a list)."""
+    for block in iter(lambda: stream.read(4096), ""):
+        chunks.append(block)
+    stream.close()
+
+
+def last_reference(text):
+    """The last "Reference value : t" that ngspice printed in text (s), or None when there is none or the
+    last one is not a number (a line cut in the middle while ngspice writes it)."""
+    found = REFVALUE.findall(text)
+    if not found:
+        return None
+    try:
+        return float(found[-1])
+    except ValueError:
+        return None
+
+
+def tran_stop(deck):
+    """The stop time (s) of the deck's .tran line, or None when it has none (its second field, with
+    ngspice's scale letters)."""
+    from dilaro import netcheck
+    m = re.search(r"(?im)^\s*\.tran\s+\S+\s+(\S+)", deck)
+    return netcheck.spice_number(m.group(1)) if m else None
 
 
 def values(text):

@@ -40,3 +40,40 @@ def test_unknown_corner_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
     with pytest.raises(spice.SimError):
         spice.corner_from_env()
+
+
+# ngspice's progress ("Reference value : t", carriage-return separated on stdout), which run() reads
+# once a minute and strips from what it returns
+
+def test_last_reference_reads_the_last_value():
+    text = " Reference value :  3.64355e-08\r Reference value :  7.49215e-08\r"
+    assert spice.last_reference(text) == pytest.approx(7.49215e-08, rel=1e-9)
+    # in the other order the other value is the last one
+    text = " Reference value :  7.49215e-08\r Reference value :  3.64355e-08\r"
+    assert spice.last_reference(text) == pytest.approx(3.64355e-08, rel=1e-9)
+
+
+def test_last_reference_none_without_progress_or_when_cut():
+    assert spice.last_reference("") is None
+    assert spice.last_reference("vpreset = 0.88\n") is None
+    # the last value cut while ngspice writes it: no figure, not the one before it
+    assert spice.last_reference(" Reference value :  3.6e-08\r Reference value :  7.4e") is None
+
+
+def test_tran_stop_reads_the_stop_time():
+    assert spice.tran_stop("* deck\n.tran 8.0p 3065.000n 0 8.0p\n.end\n") == pytest.approx(3.065e-6, rel=1e-9)
+    assert spice.tran_stop("  .TRAN 1p 2u\n") == pytest.approx(2e-6, rel=1e-9)
+    assert spice.tran_stop(".op\n") is None
+    assert spice.tran_stop(".tran 1p later\n") is None
+
+
+def test_progress_is_stripped_and_figures_kept():
+    out = "Circuit: x\n Reference value :  3.6e-08\r Reference value :  7.4e-08\rvpreset = 0.88348\nNo. of Data Rows : 5\n"
+    kept = spice.REFVALUE.sub("", out)
+    assert "Reference value" not in kept
+    assert spice.values(kept)["vpreset"] == pytest.approx(0.88348, rel=1e-9)
+    assert "No. of Data Rows : 5" in kept
+
+
+def test_spiceinit_leaves_the_progress_on():
+    assert "norefvalue" not in spice.SPICEINIT
