@@ -130,9 +130,10 @@ On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, 
 KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
 1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (one ngspice
-   run at a time: block runs, then the transient deck of 3.065 us, about half an hour on a quiet machine
-   of this kind at 0.5-0.65 CPU-s a simulated ns and an hour and a half or more on a loaded one, about
-   1.8 s/ns: docs/runs.md), printing its figures:
+   run at a time: block runs, then the transient deck of 3.065 us; machines of this kind differ: about
+   half an hour on one at 0.5-0.65 CPU-s a simulated ns, close to three hours on one at 3.4 s/ns, as
+   the machine of 2026-12-21 was even when quiet: docs/runs.md; the transient prints the time it has
+   simulated once a minute), printing its figures:
 
        python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib pyyaml && make loop CORNER=tt
 

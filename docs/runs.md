@@ -113,3 +113,19 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
 - On this machine ngspice's CPU a simulated ns rose three- to five-fold with the load (a loop deck 1.6-2.0
   s/ns with 10-12 processes on 8 cores, against about 0.5 s/ns in the quiet runs of earlier days): the
   cost depends on how many simulators run at once as much as on what they simulate.
+
+## Issue 19: the cost on 2026-12-21, second session (this machine quiet, and slower)
+
+- The machine: 8 cores, the same kind. A reference that needs no project file, run with nothing else
+  on the machine: `python3 -c "s=0` / `for i in range(20000000): s+=i"` took 4.97 s of user CPU. ngspice
+  on the loop deck of commit 190e029 at tt alone on the machine (by-hand run of the deck CI had written,
+  stopped at 333 ns): 2.4 CPU-s a simulated ns over its first 100 ns (bias and oscillator start, the
+  divider in reset), 3.4 over 210-330 ns (the acquisition). The same deck stopped at 40 ns with ngspice's
+  own counts (rusage): 5151 accepted points (129 a ns, TMAX's 8 ps), 27 rejected, 15652 Newton
+  iterations (3.0 a point), 118 s of analysis of which the devices' load 80 s, the factor 19.5 s and the
+  solve 8.2 s.
+- So the slowdown that the first session of the day put down to the load (1.6-2.0 s/ns with 10-12
+  processes on 8 cores, against 0.5-0.65 on 2026-12-20) is mostly the machine's own: alone, it runs the
+  deck about five times slower than the machine of 2026-12-20 did. On it, the one loop deck of 3.065 us
+  is about 170 minutes of transient, and no CI that holds it ends within 120 minutes
+  (docs/notes/loop-deck-floor.md).
