@@ -67,6 +67,25 @@ mode, which the lock rule has to see settled, and the windows B-D. A deck of 1.6
 gear whose slow mode is a few times shorter (a filter change, against the peaking rows) or a lock
 figure that does not wait for it; neither is built.
 
+**What-if: a smaller C1 (model only).** The tracking gear's slow mode is its zero, R C1. The same model
+with C1 scaled (every other element, the pump and the logic as built; the deck's start; the gear forced
+at about 0.6 us after the release), the sampled loop's worst peaking of N = 25 and 26 and the drift
+(ps) before a step at 1.2 / 1.4 us after the release:
+
+| C1 | tt: peaking track / acq, drift | slow | fast |
+|---|---|---|---|
+| x 1 (68 pF) | 1.07 / 1.16 dB, +0.43 / +0.24 | 0.79 / 0.83 dB, +3.07 / +2.56 | 1.48 / 1.65 dB, -0.07 / -0.32 |
+| x 0.8 | 1.33 / 1.42, +0.00 / -0.11 | 0.97 / 1.01, +1.36 / +1.04 | 1.79 / 1.97, -0.19 / -0.42 |
+| x 0.7 | 1.49 / 1.60, -0.11 / -0.19 | 1.09 / 1.14, +0.67 / +0.48 | 2.00 / 2.20, -0.30 / -0.50 |
+| x 0.6 | 1.70 / 1.83, -0.18 / -0.23 | 1.26 / 1.31, +0.20 / +0.12 | 2.27 / 2.50, -0.49 / -0.61 |
+
+(peaking limits 2.5 dB; the x 1 peaking figures are the model bench's own). A C1 of about 0.6-0.7 of
+today's would let the slow corner settle by about 1.2 us after the release, but the fast corner's tail
+does not shrink with it: it is the gear change's own kick (the pump's two gears' static points 5.3 ps
+apart at fast, pending: pump-gear-gap), so a shorter window A needs that gap closed as well. With both,
+and a wake that relocks in 0.1 us, the deck would be about 1.2 + 0.26 + 0.2 + 0.4 = 2.1 us: still above
+1.6 us. The jitter, spur and gear-kick rows were not re-estimated for a smaller C1.
+
 **lock_time at 8 start phases.** The same model runs, the lock_time start (the picked band, +-1 %,
 N = 25 and 26, the registers' reset values) with the reference moved by (k/8 - 1/2) of a tank period,
 k = 0..7 (fb - ref at the start from +128 ps down to -96 ps at N = 25): tt 0.874 us (aligned 0.861),
