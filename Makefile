@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build test loop model logic plots phase-noise datasheet divider signoff tuning loopcalc clean flow
+.PHONY: all build test loop model logic plots phase-noise datasheet divider signoff tuning loopcalc clean flow window-mc
 
 all: build
 
@@ -29,6 +29,14 @@ loop: build extract-cp
 # The model bench at one corner: block runs, then the sampled loop model's rows.
 model: extract-cp
 	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# The lock detector's window against the loop's zero-charge offset under the kit's mismatch (a longer
+# sweep: 20 fixed seeds at slow and at fast, one deck of PFD, pump, filter and detector a sample, about
+# 10 minutes a sample on one core of a slow machine; JOBS samples at once, at most the cores). Its
+# results: build/runs/window-mc/results.txt, recorded in docs/notes/window-margin.md.
+JOBS ?= 1
+window-mc: extract-cp
+	$(PYTHON) benches/window_mc.py --corners slow fast --samples 20 --jobs $(JOBS)
 
 # The logic's cocotb bench closed around the model (its own block runs at tt).
 logic: build extract-cp

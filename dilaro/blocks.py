@@ -870,18 +870,22 @@ def _lockdet_stalled_cycle(message):
     return int(math.floor((t_ns - LOCKDET_T0_NS + 0.5) / LOCKDET_TREF_NS))
 
 
-def run_lockdet(folder, corner, progress=False, sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTERN_PS):
-    """lockdet_window.sp in folder: (its output, the sweep and pattern used, ps). A run that ngspice
-    stops with 'timestep too small' on an fb edge (see the deck) runs again with that cycle's offset
-    (its sweep point's or pattern entry's) moved by LOCKDET_NUDGE_PS, at most LOCKDET_RETRIES times; a
-    stall on a cycle at offset 0, any other failure, or one retry too many raises."""
+def run_lockdet(folder, corner, progress=False, sweep_ps=LOCKDET_SWEEP_PS, pattern_ps=LOCKDET_PATTERN_PS,
+                deck=LOCKDET_DECK):
+    """lockdet_window.sp (or another deck with its markers and lines, deck) in folder: (its output, the
+    sweep and pattern used, ps). A run that ngspice stops with 'timestep too small' on an fb edge (see
+    the deck) runs again with that cycle's offset (its sweep point's or pattern entry's) moved by
+    LOCKDET_NUDGE_PS, at most LOCKDET_RETRIES times; a stall on a cycle at offset 0, any other failure,
+    or one retry too many raises."""
     folder = Path(folder)
+    deck = Path(deck)
     sweep, pattern = list(sweep_ps), list(pattern_ps)
     for attempt in range(LOCKDET_RETRIES + 1):
         try:
-            return _run(lockdet_deck(sweep, pattern), folder, "lockdet_window", corner), tuple(sweep), tuple(pattern)
+            return (_run(lockdet_deck(sweep, pattern, text=deck.read_text()), folder, deck.stem, corner),
+                    tuple(sweep), tuple(pattern))
         except spice.SimError as error:
-            log = folder / "lockdet_window.log"
+            log = folder / f"{deck.stem}.log"
             k = _lockdet_stalled_cycle(str(error) + (log.read_text() if log.exists() else ""))
             if k is None or attempt == LOCKDET_RETRIES:
                 raise
@@ -900,7 +904,7 @@ def run_lockdet(folder, corner, progress=False, sweep_ps=LOCKDET_SWEEP_PS, patte
 
 
 def lockdet_bisect(folder, corner, progress=False, first_ps=LOCKDET_BRACKET_PS, pattern_ps=LOCKDET_PATTERN_PS,
-                   step_ps=LOCKDET_STEP_PS, max_runs=LOCKDET_MAX_RUNS):
+                   step_ps=LOCKDET_STEP_PS, max_runs=LOCKDET_MAX_RUNS, deck=LOCKDET_DECK):
     """The window's edges by bisection over lockdet_window runs in folder/rK (each by run_lockdet, with
     its stall retries). Run 0: the sweep first_ps (0 inside, points outside on each side) and the
     pattern; then each run holds the midpoint of each edge's bracket (the last offset judged inside and
@@ -909,10 +913,11 @@ def lockdet_bisect(folder, corner, progress=False, first_ps=LOCKDET_BRACKET_PS, 
     no point outside it judged inside), every run's cycles are checked against the two-cycle history
     with those edges (lockdet_history), and run 0's printed edges against its own points (parse_lockdet).
     Returns parse_lockdet's dict for the union, plus 'runs' (the sweeps run) and 'moved' (offsets that
-    a stall retry moved)."""
+    a stall retry moved). deck: lockdet_window.sp, or another deck with its markers and lines (run
+    under its own name in each run folder)."""
     folder = Path(folder)
     vdd = corner["vdd"]
-    out, sweep, pattern = run_lockdet(folder / "r0", corner, progress, first_ps, pattern_ps)
+    out, sweep, pattern = run_lockdet(folder / "r0", corner, progress, first_ps, pattern_ps, deck)
     first = parse_lockdet(out, vdd, sweep, pattern)
     points, ldcs, runs = list(first["points"]), [first["ldc"]], [tuple(sweep) + tuple(pattern)]
     moved = sorted(set(sweep + pattern) - set(first_ps) - set(pattern_ps))
@@ -930,7 +935,7 @@ def lockdet_bisect(folder, corner, progress=False, first_ps=LOCKDET_BRACKET_PS, 
             raise BlockError(f"lockdet: the bisection has not closed after {len(runs)} runs (edges {edges} ps)")
         if set(mids) & {d for d, _ in points}:
             raise BlockError(f"lockdet: the bisection would run offset(s) {mids} ps again (edges {edges} ps)")
-        out, sweep, _ = run_lockdet(folder / f"r{len(runs)}", corner, progress, tuple(mids), ())
+        out, sweep, _ = run_lockdet(folder / f"r{len(runs)}", corner, progress, tuple(mids), (), deck)
         by_n, ldc = lockdet_run_points(out, vdd, sweep, ())
         points += list(by_n.values())
         ldcs.append(ldc)
