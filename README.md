@@ -164,6 +164,9 @@ run, or `DATASHEET_RUN=folder`),
 extraction when run by hand; every bench run by hand takes signoff/dilaro.toml's cells, the pump's
 extraction among them),
 `make plots CORNER=...` (the lock transient, the model overlay, the Bode plot and the standby and wake from a `make loop` run),
+`make window-mc JOBS=n` (the lock detector's window against the loop's zero-charge offset under the
+kit's mismatch, 20 fixed seeds at slow and fast, one deck of PFD, pump, filter and detector a sample:
+docs/notes/window-margin.md),
 `make divider CORNER=...` (the divider's input window and the oscillator + divider in the target and
 end bands, about 15 minutes a corner), `make tuning CORNER=...` (the oscillator's tuning table),
 `make loopcalc KV=...` (the first cut's continuous-time filter calculation), and
