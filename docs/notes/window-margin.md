@@ -23,8 +23,6 @@ on that deck (2.5 ps resolution). z comes from the first run's charges at 0 and 
 | fast 3 | -41.38 | +21.38 | -4.92 | 26.30 / 36.46 |
 | slow 1 | -68.88 | +66.38 | +21.80 | 44.58 / 90.68 |
 
-WINDOW_MORE
-
 **What it shows so far.**
 - With mismatch the window's centre moves by about +-10 ps at fast: its width stays 63-68 ps, but the
   edges move one against the other.
