@@ -29,6 +29,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "
 # carriage return), is left on: run() reads it while ngspice runs and strips it from what it returns
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 REFVALUE = re.compile(r"[ \t]*Reference value\s*:\s*([^\s\r\n]*)[ \t]*\r?")
+# a whole value: ended by its carriage return (a newline once the pipe's text mode has read it), so that
+# one cut by the end of what has been read so far ("2.2" of "2.20015e-06") is not taken
+WHOLE_REFVALUE = re.compile(r"Reference value[ \t]*:[ \t]*([^\s]+)[ \t]*[\r\n]")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -183,9 +186,10 @@ def _drain(stream, chunks):
 
 
 def last_reference(text):
-    """The last "Reference value : t" that ngspice printed in text (s), or None when there is none or the
-    last one is not a number (a line cut in the middle while ngspice writes it)."""
-    found = REFVALUE.findall(text)
+    """The last whole "Reference value : t" that ngspice printed in text (s): one not yet ended by its
+    carriage return (cut by the end of what has been read) is not taken; None when there is none or the
+    last whole one is not a number. For the progress line only, never a figure."""
+    found = WHOLE_REFVALUE.findall(text)
     if not found:
         return None
     try:

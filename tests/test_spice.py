@@ -48,16 +48,20 @@ def test_unknown_corner_fails(monkeypatch):
 def test_last_reference_reads_the_last_value():
     text = " Reference value :  3.64355e-08\r Reference value :  7.49215e-08\r"
     assert spice.last_reference(text) == pytest.approx(7.49215e-08, rel=1e-9)
-    # in the other order the other value is the last one
-    text = " Reference value :  7.49215e-08\r Reference value :  3.64355e-08\r"
+    # in the other order the other value is the last one (and with the pipe's newlines)
+    text = " Reference value :  7.49215e-08\n Reference value :  3.64355e-08\n"
     assert spice.last_reference(text) == pytest.approx(3.64355e-08, rel=1e-9)
 
 
 def test_last_reference_none_without_progress_or_when_cut():
     assert spice.last_reference("") is None
     assert spice.last_reference("vpreset = 0.88\n") is None
-    # the last value cut while ngspice writes it: no figure, not the one before it
-    assert spice.last_reference(" Reference value :  3.6e-08\r Reference value :  7.4e") is None
+    # the last value cut by the end of what has been read ("2.2" of "2.20015e-06"): not taken, the last
+    # whole one is
+    assert spice.last_reference(" Reference value :  2.19e-06\n Reference value :  2.2") == pytest.approx(2.19e-06, rel=1e-9)
+    assert spice.last_reference(" Reference value :  2.2") is None
+    # a whole value that is not a number
+    assert spice.last_reference(" Reference value :  2.2x\n") is None
 
 
 def test_tran_stop_reads_the_stop_time():
