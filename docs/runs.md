@@ -129,3 +129,25 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
   deck about five times slower than the machine of 2026-12-20 did. On it, the one loop deck of 3.065 us
   is about 170 minutes of transient, and no CI that holds it ends within 120 minutes
   (docs/notes/loop-deck-floor.md).
+- The clean-clone CI of commit 9ecc117 (the one loop deck, the pump's deck once a corner, the runs'
+  progress lines; git clone, a read-only copy of shared/, an empty HOME, CI=true, `bash .ci/run`),
+  started at 07:26 with nothing else on the machine for its first 50 minutes. Beside it ran by-hand
+  window-margin samples: up to three at once over 20 of its minutes, one at once over 40 more.
+  - It exited 1 after 10418 s (174 minutes), 228 CPU-minutes.
+  - signoff/dilaro_cp.toml: SIGNOFF PASS.
+  - signoff/dilaro.toml: **SIGNOFF FAIL**. Spec 19 of 31 items passed, faults 5 of 5 caught (1263 s).
+  - The three loop benches were stopped by their 150-minute bound at 2176 / about 2300 / 2104 ns of
+    the deck's 3065 (tt / slow / fast). Their transients had run at about 4 CPU-s a simulated ns,
+    3.4-4.3 with only the three of them on the machine. So no loop row had a value, and the eight rows
+    met before (lock_tt, lock_corners, gear_kick, static_phase_error, ref_spur, power, model_agreement,
+    standby_power) failed with no figure (docs/notes/ci-loop-bench-timeout.md).
+  - Every other row met before was met again, with the figures of the run of 2b5d503 (model: lock_time
+    0.861 / 0.963 / 0.848 us, track peaking 1.10 / 0.79 / 1.49 dB; logic, flow, match, pump).
+  - The four pending rows failed as listed: relock_warm (fast gave no relock_time_us), lock_time_06us,
+    jitter_quarter_ps, relock_warm_transistors.
+  - Times: model benches 28-33 minutes, logic 14, flow 26, match 1-2 a sample, pump under 1.
+  - The benches' bounds are raised since (commit 3707e0f): loop 600 minutes, model 180, logic 120,
+    match 30, flow 180. With them, a CI of this tree on this machine would take about four and a half
+    hours (the deck about 200 minutes of transient).
+- No 2-core run and no run of 5da6b06 this session: either would have taken more than the session's
+  time on this machine.
