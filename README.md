@@ -74,9 +74,13 @@ schematics, which carry junction areas and estimated wire loads), **schematic**,
 loop model fed with block runs that the same bench made at that corner), an **estimate** (the jitter:
 simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
 is CI's clean-clone signoff run of commit 2b5d503 (build/signoff/dilaro/spec/BENCH/CORNER there) but where
-a later run is named; docs/runs.md lists the runs. The loop bench's figures are now one transient deck
-a corner (benches/loop.py: the lock, the gear change, the 100 ps phase step and its model comparison, a
-warm standby and the wake); the figures of that deck come from CI's run named in docs/runs.md.
+a later run is named; docs/runs.md lists the runs. The loop bench is now one transient deck a corner
+(benches/loop.py: the lock, the gear change, the 100 ps phase step and its model comparison, a warm
+standby and the wake), but no run of that deck has ended yet: CI's run of commit 9ecc117 stopped its
+three loop benches at their former 150-minute bound, 2.1-2.3 us into the deck's 3.065
+(docs/notes/ci-loop-bench-timeout.md). The loop rows below are therefore still those of the former two
+decks in CI's run of 2b5d503. The model, logic, flow, match and pump rows were measured again in the run
+of 9ecc117, with the same figures.
 Read at the slow corner, as the specification asks, with tt and fast beside it:
 
 | row (limit) | slow | tt / fast | from | bench | state |
