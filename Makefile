@@ -21,8 +21,9 @@ test: build extract-cp
 
 # Every bench simulates the drawn pump's joined extraction (signoff/dilaro.toml's extracted key), so the
 # benches that hold the pump depend on it.
-# The main job: the whole transistor loop at one corner, printing its figures (one transient deck: the
-# lock, the phase step, the warm standby and the wake).
+# The main job: the whole transistor loop at one corner, printing its figures (two transient decks: the
+# lock and the phase step; a quick lock, the warm standby and the wake; side by side with
+# DILARO_LOOP_DECKS=2).
 loop: build extract-cp
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 

@@ -24,20 +24,28 @@ What it does, in order:
    keeps its reset value (SETTLE 38, MIN_DWELL 65: the gear changes at 1.061 us). The start is the design's: the
    divider is held in reset until the cycle before the preset's release and released on a reference
    rising edge, so the phase at the release is the circuit's own and the same in every run (printed as
-   release_error_ps); the reference is an ideal clock. One transient deck a corner (TSTOP_NS, about
-   3.07 us), its windows one after another:
+   release_error_ps); the reference is an ideal clock. Two transient decks a corner from the same
+   operating point, side by side where --decks-at-once is 2 (.ci/run sets it through DILARO_LOOP_DECKS
+   where the machine has the cores), else one after the other:
+   the lock deck (TSTOP_NS, 2.265 us), the logic at its register reset values, windows A and B:
      A  to T_STEP_NS: the preset's release, acquisition, the gear change, the tracking gear's settling
         and loopwave's LOCK_HOLD_S of lock;
-     B  the reference steps its phase STEP_PS later at T_STEP_NS; COMPARE_PERIODS reference periods;
-     C  the standby pin (driven by the Icarus top) rises at STBY_ON_NS, after B's last edge, and falls
-        at STBY_OFF_NS: the logic takes the warm standby (HOLD: the pump, preset and gear switches open,
-        the filter floating, the oscillator parked and the divider held, the bias core and the pump's
-        keep-alive on);
+     B  the reference steps its phase STEP_PS later at T_STEP_NS; COMPARE_PERIODS reference periods, to
+        the run's end;
+   the standby deck (STBY_TSTOP_NS, 2.3 us), no phase step, the register driver writing SETTLE =
+   STBY_SETTLE and MIN_DWELL = 0 so that its first lock (a quick one: the gear at about 0.5-0.65 us)
+   leaves time for windows C and D:
+     C  the standby pin (driven by the Icarus top) rises STBY_ON_NS after the deck's first gear change,
+        from the locked tracking gear, and falls STBY_OFF_NS after it: the logic takes the warm standby
+        (HOLD: the pump, preset and gear switches open, the filter floating, the oscillator parked and
+        the divider held, the bias core and the pump's keep-alive on);
      D  the warm wake (WAKE: the oscillator first, the divider released on a reference edge, the loop
-        straight into the tracking gear) and the relock, to the run's end, 0.6 us after the fall.
-   Two windows share the loop's state: the standby is entered 0.26 us after the step, with the step's
-   slow tail (a few ps, decaying over microseconds) still in the filter; docs/notes/loop-one-deck.md
-   compares each figure with the former two-deck runs at one corner;
+        straight into the tracking gear) and the relock, to the run's end, at least 0.6 us after the
+        fall.
+   Why two decks (docs/notes/loop-two-decks-cost.md): the one deck of all four windows (3.065 us)
+   made CI's run take about 131 minutes on the machine of 2026-12-21, against the 120 that a
+   submission has; side by side the longer of the two sets the time. The lock is simulated twice,
+   and the standby deck's is a quick one;
 5. measures, at the PFD's inputs and the varactors' node (dilaro.loopwave.loop_figures, on window A):
    locked, gear_kick_ps and gear_step_ps, and, from a locked run in the tracking gear only,
    static_phase_error_ps, ref_spur_dbc (the spur at fref from the control line's ripple and the
@@ -50,7 +58,7 @@ What it does, in order:
    relative to their own mean of the 10 errors before the step; the figure is the largest difference
    between the two over the COMPARE_PERIODS reference periods after the step, as a percentage of the
    step.
-7. windows C and D (dilaro.standby; times from the run's start): the pin's rise and fall (the Icarus
+7. windows C and D (dilaro.standby; the standby deck's own waves and log, in the run folder's standby/): the pin's rise and fall (the Icarus
    log), en_core's fall and rise, the tank's stop and restart, the filter nodes' moves across the entry
    and at the wake's release, the first error after the release (stby_release_error_ps),
    standby_power_mw (the supply's mean power from POWER_SETTLE_S after the pin's rise to its fall),
@@ -60,8 +68,8 @@ What it does, in order:
 Every figure is printed as "name = value"; one that can't be measured is left out with a "note:" line
 saying why (its row then fails). A simulation that fails exits non-zero.
 
-One ngspice run at a time: the block runs, then the transient; signoff runs the benches of every corner
-side by side, one core each.
+One ngspice run at a time but for the two transient decks (--decks-at-once): the block runs, then the
+transients; signoff runs the benches of every corner side by side, one core each.
 
 What the bench itself drives (not the IP): the supplies, the reference (an ideal PWL clock), rst_n,
 the register writes (in the Icarus top), the output buffer's load (LOAD_FF a side) and the start state
@@ -98,28 +106,34 @@ from dilaro.measure import MeasureError  # noqa: E402
 FREF = 156.25e6
 N_DIV = 25                 # sel26 = 0: 3.90625 GHz
 REF_FIRST_NS = 0.8         # the reference's first rising edge
-# One deck a corner, its windows in order (times from the run's start; what each gives is in the module's
-# text): the start and acquisition from the preset, the gear change (1.061 us at every corner: MIN_DWELL's
-# 65 cycles from the release), the tracking gear's settling and LOCK_HOLD_S of lock before the step (window
+# The lock deck's windows in order (times from the run's start; what each gives is in the module's text):
+# the start and acquisition from the preset, the gear change (1.061 us at every corner: MIN_DWELL's 65
+# cycles from the release), the tracking gear's settling and LOCK_HOLD_S of lock before the step (window
 # A: locked, gear kick and step, static error, spurs, power); the step and COMPARE_PERIODS after it (window
-# B: the model comparison); the warm standby (window C: its power); the wake and the relock with its hold
-# (window D). The logic runs its register reset values (SETTLE 38, MIN_DWELL 65): with SETTLE 16 and
-# MIN_DWELL 0 written (the gear at 0.47-0.64 us) the slow corner's tail does not settle under the lock
-# rule's bounds in time (docs/notes/loop-one-deck.md)
+# B: the model comparison). The logic runs its register reset values (SETTLE 38, MIN_DWELL 65): with
+# SETTLE 16 and MIN_DWELL 0 written (the gear at 0.47-0.64 us) the slow corner's tail does not settle under
+# the lock rule's bounds in time (docs/notes/loop-one-deck.md). Windows C and D are the standby deck's.
 T_STEP_NS = 2000.0         # the reference's phase step: the gear changes at 1.061 us, then the tracking gear's
                            # settling and loopwave's LOCK_HOLD_S of lock before it (slow's tail and fast's
                            # wander the longest: with the step at 1650 ns, the parked oscillator's fast corner
                            # still drifted 1.68 ps over the window, runs build/runs/W3-C)
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
-STBY_ON_NS = T_STEP_NS + (COMPARE_PERIODS + 1) * 1e9 / FREF + 2.6   # the standby pin rises after window B's
-                           # last edge and its pairing half period (1414.98 ns)
-STBY_OFF_NS = STBY_ON_NS + 200.0    # 200 ns high: the entry (under 100 ns: the logic's edges, the tank's stop,
-                           # the pump's lines to their keep-alive), then the settled standby whose power is
-                           # read from POWER_SETTLE_S (150 ns) after the rise
-TSTOP_NS = STBY_OFF_NS + 600.0      # the wake (the divider released about 60 ns after the pin's fall) and the
-                           # relock's window: a relock of 0.3 us (the row's limit) held the 0.3 us the
-                           # measurement needs before the run's end
+TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 1) * 1e9 / FREF + 2.6   # the lock deck ends after window B's
+                           # last edge and its pairing half period (2265 ns)
+# The standby deck: a quick first lock (SETTLE = STBY_SETTLE and MIN_DWELL = 0 written: the gear at about
+# 0.47 / 0.57 / 0.64 us at slow / tt / fast in the former standby deck's runs), the standby pin STBY_ON_NS
+# after the first gear change (the tracking gear's settling; a lane enters standby from a settled lock)
+# for STBY_OFF_NS - STBY_ON_NS, then the wake and the relock's window to STBY_TSTOP_NS
+STBY_SETTLE = 16
+STBY_ON_NS = 800.0         # after the deck's first gear change
+STBY_OFF_NS = 1000.0       # 200 ns high: the entry (under 100 ns: the logic's edges, the tank's stop, the pump's
+                           # lines to their keep-alive), then the settled standby whose power is read from
+                           # POWER_SETTLE_S (150 ns) after the rise
+STBY_TSTOP_NS = 2300.0     # with the gear change by 0.7 us, at least 0.6 us after the pin's fall: the wake (the
+                           # divider released about 60 ns after the fall) and a relock of 0.3 us (the row's
+                           # limit) held the 0.3 us the measurement needs before the run's end
+STBY_FOLDER = "standby"    # the standby deck's run folder, inside the bench's
 TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap)
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
 RST_NS = 1.0               # rst_n released here
@@ -225,18 +239,24 @@ def reference_pwl(vdd, t_first_ns, t_end_ns, jumps=(), edge_ps=30.0):
 
 
 def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tstop_ns=TSTOP_NS, full=True,
-         min_dwell=None):
-    """The loop deck: the logic's register reset values (min_dwell, development: MIN_DWELL written), and,
-    when full, the reference's phase step of STEP_PS at T_STEP_NS and the standby pin from STBY_ON_NS to
-    STBY_OFF_NS (full = False, development: a shorter run with neither)."""
+         min_dwell=None, standby=False):
+    """A loop deck. The lock deck (standby = False): the logic's register reset values (min_dwell,
+    development: MIN_DWELL written) and, when full, the reference's phase step of STEP_PS at T_STEP_NS
+    (full = False, development: a shorter run without it). The standby deck (standby = True): no step,
+    SETTLE = STBY_SETTLE and MIN_DWELL = 0 written, the standby pin from STBY_ON_NS to STBY_OFF_NS after
+    the first gear change, to tstop_ns (STBY_TSTOP_NS)."""
     vdd = corner["vdd"]
-    jumps = [(T_STEP_NS, STEP_PS)] if full else []
+    jumps = [(T_STEP_NS, STEP_PS)] if full and not standby else []
+    if standby:
+        min_dwell = 0
     params = [] if min_dwell is None else [f'.param dilaro_ctrl_min_dwell="+min_dwell={int(min_dwell)}"']
-    if full:
-        params += ['* the warm standby by the pin (the Icarus top drives it), times from the run\'s start',
+    if standby:
+        params += ['* the standby deck: a quick first lock, then the warm standby by the pin (the Icarus top',
+                   '* drives it), times from the first gear change',
+                   f'.param dilaro_ctrl_settle="+settle={STBY_SETTLE}"',
                    f'.param dilaro_ctrl_standby_on="+standby_on_ns={STBY_ON_NS:.0f}"',
                    f'.param dilaro_ctrl_standby_off="+standby_off_ns={STBY_OFF_NS:.0f}"',
-                   '.param dilaro_ctrl_standby_ref="+standby_after_gear=0"']
+                   '.param dilaro_ctrl_standby_ref="+standby_after_gear=1"']
     return DECK.format(corner=corner_name, band=band, sel26=0 if N_DIV == 25 else 1, solver=solver,
                        step=STEP_PS if jumps else 0, tstep=T_STEP_NS,
                        ref_pwl=reference_pwl(vdd, REF_FIRST_NS, tstop_ns + 10, jumps),
@@ -361,6 +381,9 @@ def main(argv=None):
     parser.add_argument("--remeasure", action="store_true",
                         help="development: no simulation; the figures again from the run folder's waves, log, "
                              "model_params.json and loop_info.json (a full run's)")
+    parser.add_argument("--decks-at-once", type=int, default=int(os.environ.get("DILARO_LOOP_DECKS", "1")),
+                        help="transient decks run side by side (default $DILARO_LOOP_DECKS, else 1: .ci/run "
+                             "sets 2 where the machine has the cores)")
     parser.add_argument("--parallel", type=int, default=1,
                         help="ngspice runs at once in the band search and the block runs (default 1: signoff "
                              "runs every corner's bench side by side, a core each)")
@@ -444,10 +467,28 @@ def simulate(args, name, corner, folder, full, started):
                 full=full, min_dwell=args.min_dwell)
     if args.min_dwell is not None:
         print(f"note: development run: MIN_DWELL = {args.min_dwell} written, not its reset value")
-    t0 = time.time()
-    print(f"note: the transient ({args.tstop_ns:.0f} ns) starts", flush=True)
-    spice.run(text, folder, "loop", rule="loop", tmax=TMAX_PS * 1e-12)
-    print(f"note: the transient done in {time.time() - t0:.0f} s", flush=True)
+    decks = [("lock", text, folder, args.tstop_ns)]
+    if full:
+        # the standby deck from the same pinned start, in its own folder (its loop.log and loop_waves.txt)
+        sfolder = folder / STBY_FOLDER
+        spice.prepare(sfolder, corner)
+        link_logic(sfolder)
+        decks.append(("standby", deck(name, corner, band, start=start, solver=args.solver,
+                                      tstop_ns=STBY_TSTOP_NS, standby=True), sfolder, STBY_TSTOP_NS))
+    at_once = max(1, min(len(decks), args.decks_at_once))
+    print(f"note: {len(decks)} transient deck(s) ({', '.join(d[0] for d in decks)}), {at_once} at a time",
+          flush=True)
+
+    def run_deck(item):
+        label, deck_text, where, tstop = item
+        t0 = time.time()
+        print(f"note: the {label} deck's transient ({tstop:.0f} ns) starts", flush=True)
+        spice.run(deck_text, where, "loop", rule="loop", tmax=TMAX_PS * 1e-12)
+        print(f"note: the {label} deck's transient done in {time.time() - t0:.0f} s", flush=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once) as pool:
+        for _ in pool.map(run_deck, decks):
+            pass
     return band, params_raw
 
 
@@ -513,7 +554,6 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
         # window B ends with its last edge's pairing half period; the standby (window C) starts after it
         t_b_end = compare_end(t_step)
         info["t_compare_end_s"] = t_b_end
-        info["t_standby_pin_s"] = STBY_ON_NS * 1e-9
     if full and not args.no_model:
         import json
         (folder / "model_params.json").write_text(json.dumps(params_raw, indent=1))
@@ -535,7 +575,7 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
     import json
     (folder / "loop_info.json").write_text(json.dumps(info, indent=1))
     if full:
-        standby_figures(folder, corner, extras.get("static_error_s"), t_after=info["t_compare_end_s"])
+        standby_figures(folder / STBY_FOLDER, corner, extras.get("static_error_s"))
     print(f"note: loop bench took {time.time() - started:.0f} s")
 
 
@@ -545,12 +585,13 @@ def compare_end(t_step):
     return t_step + (COMPARE_PERIODS - 1 + 0.5) / FREF
 
 
-def standby_figures(folder, corner, settled_s, t_after):
-    """Windows C and D's figures (dilaro.standby), from the deck's own waves and log: printed as
-    "name = value"; one that can't be measured is left out with a "note:" line (its row then fails).
-    settled_s: the settled error that the relock is timed to (window A's static phase error, signed as the
-    phase errors, fb - ref: this run's settled tracking lock); None leaves relock_time_us out. t_after:
-    the end of window B (the step's comparison), before which the standby pin must not rise."""
+def standby_figures(folder, corner, settled_s, t_after=None):
+    """Windows C and D's figures (dilaro.standby), from the standby deck's own waves and log in folder:
+    printed as "name = value"; one that can't be measured is left out with a "note:" line (its row then
+    fails). settled_s: the settled error that the relock is timed to (the lock deck's static phase error,
+    signed as the phase errors, fb - ref: this circuit's settled tracking lock at this corner and band);
+    None leaves relock_time_us out. t_after: the time before which the standby pin must not rise; None:
+    the deck's first gear change (the standby is entered from the locked tracking gear)."""
     vdd = corner["vdd"]
     level = vdd / 2
 
@@ -563,9 +604,11 @@ def standby_figures(folder, corner, settled_s, t_after):
     except (MeasureError, OSError, ValueError) as error:
         print(f"note: standby: not measured: {error}")
         return
-    if ev["rise"] < t_after:
-        print(f"note: standby: not measured: the pin rose at {ev['rise'] * 1e9:.6g} ns, inside the step's "
-              f"comparison (to {t_after * 1e9:.6g} ns)")
+    if t_after is None:
+        t_after = ev["gear"]
+    if ev["rise"] <= t_after:
+        print(f"note: standby: not measured: the pin rose at {ev['rise'] * 1e9:.6g} ns, not after "
+              f"{t_after * 1e9:.6g} ns (the first gear change, or the given time)")
         return
     fig("stby_gear_change_ns", ev["gear"] * 1e9)
     fig("stby_pin_rise_ns", ev["rise"] * 1e9)

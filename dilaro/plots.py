@@ -19,10 +19,11 @@ bode: the model's |T| and the open loop's phase in both gears, continuous and sa
 phase-noise: the locked loop's phase noise by source and the total, and the free-running oscillator's,
 from a model bench's run folder (noise/noise.json, written by benches/model.py): an estimate from
 simulated sensitivities and device noise (dilaro.jitter), not a noise simulation of the loop.
-standby: the loop bench's one deck (loop_waves.txt and the Icarus top's lines in loop.log): the phase
-error per reference cycle, vc3, and the logic's pins (en_core, en_bias, en_cp, locked) through the lock,
-the phase step, the warm standby and the wake, with the standby pin's rise and fall and the relock
-(dilaro.standby.relock) marked.
+standby: the loop bench's standby deck (its folder standby/: loop_waves.txt and the Icarus top's lines in
+loop.log): the phase error per reference cycle, vc3, and the logic's pins (en_core, en_bias, en_cp,
+locked) through the quick lock, the warm standby and the wake, with the standby pin's rise and fall and
+the relock (dilaro.standby.relock, timed to the lock deck's static error in the bench's loop_info.json)
+marked.
 """
 
 import argparse
@@ -181,13 +182,14 @@ def standby_wake(folder, png, title):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
     import loop
     folder = Path(folder)
-    t, w = loopwave.read_loop_waves(folder / "loop_waves.txt", loop.STBY_COLUMNS)
-    ev = standby.log_events((folder / "loop.log").read_text())
+    sfolder = folder / loop.STBY_FOLDER
+    t, w = loopwave.read_loop_waves(sfolder / "loop_waves.txt", loop.STBY_COLUMNS)
+    ev = standby.log_events((sfolder / "loop.log").read_text())
     half = 0.5 * np.max(w["ref"])
     ref = measure.rising_edges(t, w["ref"], half)
     fb = measure.rising_edges(t, w["fb"], half)
     release = measure.rising_edges(t, -w["preset"], -half)
-    # two stretches with fb edges: the lock and the step up to the entry (en_core's fall), and the wake from the
+    # two stretches with fb edges: the quick lock up to the entry (en_core's fall), and the wake from the
     # first reference edge after the retimer's release (the divider is held in between)
     t_off = standby.first_crossing(t, w["en_core"], half, ev["rise"], rising=False, what="en_core")
     t_on = standby.first_crossing(t, w["en_core"], half, ev["fall"], what="en_core")
@@ -199,8 +201,6 @@ def standby_wake(folder, png, title):
     times, errors = np.concatenate([t1, t2]), np.concatenate([e1, e2])
     keep = np.ones(len(times), dtype=bool)
     marks = [(ev["rise"], "standby pin rises", "m"), (ev["fall"], "standby pin falls", "g")]
-    if _info(folder).get("t_step_s"):
-        marks.append((_info(folder)["t_step_s"], "reference steps", "b"))
     try:
         settled = _info(folder).get("static_error_ps")
         rt, _, t_settle = standby.relock(t2, e2, ev["fall"], t[-1],

@@ -1,4 +1,4 @@
-"""benches/loop.py's standby_figures (windows C and D of the loop bench's one deck) on a synthetic run.
+"""benches/loop.py's standby_figures (windows C and D of the loop bench's standby deck) on a synthetic run.
 
 The run is built here, sample by sample, with every edge a breakpoint of the grid (so that a linear
 crossing is exact): an ideal reference; fb at a stated error before the standby (SETTLED_PS), none while
@@ -6,8 +6,9 @@ the divider is held, and after the wake's release an error that starts at E0_PS 
 SETTLED_PS; the supply drawing I_RUN, then I_ENTRY for the entry's first 100 ns, then I_HOLD; the tank's
 swing stopping and restarting at stated times. Known answers: the relock from the pin's fall (not its
 rise), the power over [rise + POWER_SETTLE_S, fall] (not from the rise), the relock timed to the signed
-settled error (its magnitude gives no relock), and a pin that rises inside the step's comparison, a
-missing log line and a cold standby give no figure.
+settled error (its magnitude gives no relock), the first gear change as the default time before which
+the pin may not rise, and a pin that rises before a given time, a missing log line and a cold standby
+give no figure.
 """
 
 import math
@@ -131,10 +132,17 @@ def test_the_magnitude_of_the_settled_error_gives_no_relock(tmp_path, capsys):
     assert "relock_time_us" not in found and "not relocked" in out
 
 
-def test_a_pin_inside_the_steps_comparison_gives_no_standby_figure(tmp_path, capsys):
+def test_a_pin_before_the_given_time_gives_no_standby_figure(tmp_path, capsys):
     _synthetic(tmp_path)
     found, out = _figures(capsys, tmp_path, t_after=RISE + 1 * NS)
-    assert not found and "inside the step's comparison" in out
+    assert not found and "not after" in out
+
+
+def test_by_default_the_pin_must_rise_after_the_first_gear_change(tmp_path, capsys):
+    _synthetic(tmp_path)
+    found, _ = _figures(capsys, tmp_path, t_after=None)
+    assert found["stby_gear_change_ns"] == pytest.approx(100.0, rel=1e-9)
+    assert found["standby_power_mw"] == pytest.approx(I_HOLD * VDD * 1e3, rel=1e-6)
 
 
 def test_a_cold_standby_and_a_missing_log_line_give_no_figures(tmp_path, capsys):

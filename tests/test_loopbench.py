@@ -237,7 +237,7 @@ def test_release_phase_without_an_edge_after_the_release_fails():
         bench.release_phase(t, ref, np.zeros_like(t), 10.0e-9, 1.8)
 
 
-# ---- the one deck: its windows and settings ----------------------------------------------------
+# ---- the two decks: their windows and settings -------------------------------------------------
 
 def _deck(**kw):
     from dilaro import spice
@@ -247,13 +247,15 @@ def _deck(**kw):
 
 def test_deck_windows_follow_one_another():
     from dilaro import standby
-    # A (lock) ends at the step; B (the comparison) ends before the pin rises; C (standby) is long
-    # enough for its power window; D holds a relock of the row's 0.3 us for the 0.3 us it must hold
+    # the lock deck: A (lock) ends at the step; B (the comparison) ends before the deck does
     t_b_end = bench.compare_end(bench.T_STEP_NS * 1e-9)
-    assert t_b_end < bench.STBY_ON_NS * 1e-9
+    assert t_b_end + 0.5 / bench.FREF < bench.TSTOP_NS * 1e-9
+    assert bench.TSTOP_NS <= 2300.0
+    # the standby deck: C is long enough for its power window; D holds a relock of the row's 0.3 us for
+    # the 0.3 us it must hold, with the first gear change as late as 0.7 us
     assert bench.STBY_OFF_NS - bench.STBY_ON_NS > standby.POWER_SETTLE_S * 1e9 + 20
-    assert (bench.TSTOP_NS - bench.STBY_OFF_NS) * 1e-9 >= 0.3e-6 + standby.HOLD_S
-    assert bench.TSTOP_NS <= 3100.0
+    assert (bench.STBY_TSTOP_NS - 700.0 - bench.STBY_OFF_NS) * 1e-9 >= 0.3e-6 + standby.HOLD_S
+    assert bench.STBY_TSTOP_NS <= 2300.0
 
 
 def test_compare_end_is_the_last_compared_edge_and_half_a_period():
@@ -262,20 +264,33 @@ def test_compare_end_is_the_last_compared_edge_and_half_a_period():
     assert bench.compare_end(t0) - t0 == pytest.approx(252.8e-9, rel=1e-9)
 
 
-def test_deck_settings_step_standby_and_waves():
+def test_lock_deck_settings_step_and_waves():
     text = _deck()
-    # the logic's register reset values: neither SETTLE nor MIN_DWELL written
+    # the logic's register reset values: neither SETTLE nor MIN_DWELL written; no standby pin
     assert "dilaro_ctrl_settle" not in text and "dilaro_ctrl_min_dwell" not in text
-    assert f'.param dilaro_ctrl_standby_on="+standby_on_ns={bench.STBY_ON_NS:.0f}"' in text
-    assert f'.param dilaro_ctrl_standby_off="+standby_off_ns={bench.STBY_OFF_NS:.0f}"' in text
-    assert '.param dilaro_ctrl_standby_ref="+standby_after_gear=0"' in text
+    assert "dilaro_ctrl_standby_on" not in text
     assert f"phase steps {bench.STEP_PS} ps later at\n* {bench.T_STEP_NS} ns" in text
-    # the settings come after ctrl.inc, whose defaults they replace
-    assert text.index("dilaro_ctrl_standby_on=") > text.index(".include $ROOT/benches/cosim/ctrl.inc")
     written = text.split("wrdata loop_waves.txt")[1].splitlines()[0]
     for column in bench.STBY_COLUMNS.values():
         assert column in written
     assert f".tran {bench.TMAX_PS}p {bench.TSTOP_NS:.3f}n" in text
+
+
+def test_standby_deck_settings_quick_lock_and_pin_after_the_gear():
+    text = _deck(tstop_ns=bench.STBY_TSTOP_NS, standby=True)
+    assert "phase steps 0 ps later" in text
+    assert f'.param dilaro_ctrl_settle="+settle={bench.STBY_SETTLE}"' in text
+    assert '.param dilaro_ctrl_min_dwell="+min_dwell=0"' in text
+    assert f'.param dilaro_ctrl_standby_on="+standby_on_ns={bench.STBY_ON_NS:.0f}"' in text
+    assert f'.param dilaro_ctrl_standby_off="+standby_off_ns={bench.STBY_OFF_NS:.0f}"' in text
+    assert '.param dilaro_ctrl_standby_ref="+standby_after_gear=1"' in text
+    # the settings come after ctrl.inc, whose defaults they replace
+    assert text.index("dilaro_ctrl_standby_on=") > text.index(".include $ROOT/benches/cosim/ctrl.inc")
+    assert text.index("dilaro_ctrl_settle=") > text.index(".include $ROOT/benches/cosim/ctrl.inc")
+    written = text.split("wrdata loop_waves.txt")[1].splitlines()[0]
+    for column in bench.STBY_COLUMNS.values():
+        assert column in written
+    assert f".tran {bench.TMAX_PS}p {bench.STBY_TSTOP_NS:.3f}n" in text
 
 
 def test_development_deck_has_neither_step_nor_standby():

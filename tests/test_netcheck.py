@@ -76,6 +76,11 @@ def test_the_loop_benchs_own_deck_passes(tmp_path, monkeypatch):
                  "sky130_fd_sc_hd.spice", "parameters_fet_ss.spice"):
         assert part in read, part
     assert "dilaro_pll" in report.subcircuits and "dilaro_ctrl" in report.subcircuits
+    # the standby deck (a quick lock, the pin after the gear change) passes the same rule
+    sdeck = bench.deck("slow", corner, 7, tstop_ns=bench.STBY_TSTOP_NS, standby=True)
+    assert "standby_after_gear=1" in sdeck
+    report = check_deck(sdeck, tmp_path, rule="loop", tmax=bench.TMAX_PS * 1e-12)
+    assert "dilaro_pll" in report.subcircuits and "dilaro_ctrl" in report.subcircuits
 
 
 def test_sizes_from_parameters_are_evaluated():
@@ -908,9 +913,9 @@ def test_the_logic_alone_deck_passes_the_block_rule(tmp_path, monkeypatch):
 
 
 def loop_decks(tmp_path, monkeypatch, corner_name="tt"):
-    """The loop bench's two decks as it runs them: the operating point, and the one transient deck (the
-    lock, the step, the warm standby and the wake) with its pinned start in its own .ic lines
-    (benches/loop.py's deck())."""
+    """The loop bench's decks as it runs them: the operating point, and the two transient decks (the lock
+    and the step; the quick lock, the warm standby and the wake), each with its pinned start in its own
+    .ic lines (benches/loop.py's deck())."""
     deck, folder = loop_deck(tmp_path, monkeypatch, corner_name, 9)
     spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
     bench = importlib.util.module_from_spec(spec)
@@ -920,7 +925,9 @@ def loop_decks(tmp_path, monkeypatch, corner_name="tt"):
     corner = spice.corners()[corner_name]
     op = bench.deck(corner_name, corner, 9, start=".nodeset v(xpll.vc3)=0.9", analysis=bench.OP, solver="")
     op = re.sub(r"(?m)^\.save .*$", "* (every vector kept)", op).replace(" gminsteps=0 ", " noopiter ")
-    return bench, folder, {"op": op, "loop": bench.deck(corner_name, corner, 9, start=start)}
+    return bench, folder, {"op": op, "loop": bench.deck(corner_name, corner, 9, start=start),
+                           "standby": bench.deck(corner_name, corner, 9, start=start,
+                                                 tstop_ns=bench.STBY_TSTOP_NS, standby=True)}
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
@@ -930,7 +937,8 @@ def test_the_loop_benchs_decks_pass_the_loop_rule(tmp_path, monkeypatch, corner)
         report = check_deck(text, folder, rule="loop", tmax=bench.TMAX_PS * 1e-12)
         assert report.rule == "loop" and "dilaro_ctrl" in report.subcircuits, label
         assert check_deck(text, folder).rule == "loop", label          # chosen by the content alike
-    assert ".ic v(xpll.vctrl)=0.9" in decks["loop"] and "standby_on_ns" in decks["loop"]
+    assert ".ic v(xpll.vctrl)=0.9" in decks["loop"] and "standby_on_ns" not in decks["loop"]
+    assert ".ic v(xpll.vctrl)=0.9" in decks["standby"] and "standby_on_ns" in decks["standby"]
 
 
 def test_the_loop_rules_step_is_the_loop_benchs():

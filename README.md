@@ -74,13 +74,13 @@ schematics, which carry junction areas and estimated wire loads), **schematic**,
 loop model fed with block runs that the same bench made at that corner), an **estimate** (the jitter:
 simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
 is CI's clean-clone signoff run of commit 2b5d503 (build/signoff/dilaro/spec/BENCH/CORNER there) but where
-a later run is named; docs/runs.md lists the runs. The loop bench is now one transient deck a corner
-(benches/loop.py: the lock, the gear change, the 100 ps phase step and its model comparison, a warm
-standby and the wake), but no run of that deck has ended yet: CI's run of commit 9ecc117 stopped its
-three loop benches at their former 150-minute bound, 2.1-2.3 us into the deck's 3.065
-(docs/notes/ci-loop-bench-timeout.md). The loop rows below are therefore still those of the former two
-decks in CI's run of 2b5d503. The model, logic, flow, match and pump rows were measured again in the run
-of 9ecc117, with the same figures.
+a later run is named; docs/runs.md lists the runs. The loop bench runs two transient decks a corner side
+by side (benches/loop.py): the lock deck (the register reset values: the lock, the gear change, the 100 ps
+phase step and its model comparison) and the standby deck (a quick lock, the warm standby and the wake),
+as in 2b5d503; the one deck of all four windows that replaced them for a while (3.065 us) made CI take
+longer than its 120 minutes on a machine of this kind (docs/notes/loop-two-decks-cost.md). The loop rows
+below are those of CI's run of 2b5d503; the model, logic, flow, match and pump rows were measured again
+in later runs (docs/runs.md), with the same figures.
 Read at the slow corner, as the specification asks, with tt and fast beside it:
 
 | row (limit) | slow | tt / fast | from | bench | state |
@@ -133,11 +133,12 @@ file `signoff/dilaro.limits.toml` (an equal copy of the shared lock), included f
 On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, Yosys, Magic, Netgen,
 KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
-1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (one ngspice
-   run at a time: block runs, then the transient deck of 3.065 us; machines of this kind differ: about
-   half an hour on one at 0.5-0.65 CPU-s a simulated ns, close to three hours on one at 3.4 s/ns, as
-   the machine of 2026-12-21 was even when quiet: docs/runs.md; the transient prints the time it has
-   simulated once a minute), printing its figures:
+1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (block runs,
+   then the lock deck of 2.265 us and the standby deck of 2.3 us, one after the other unless
+   `DILARO_LOOP_DECKS=2` runs them side by side; machines of this kind differ: a deck is about 20
+   minutes on one at 0.5-0.65 CPU-s a simulated ns and about 90 on one at 2.3 s/ns, as the machine of
+   2026-12-21 was: docs/runs.md; each transient prints the time it has simulated once a minute),
+   printing its figures:
 
        python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib pyyaml && make loop CORNER=tt
 
@@ -155,8 +156,9 @@ bench closed around the model).
 source, draws the pump's layout from its script and builds its joined extraction, runs the logic's
 synthesis and unit benches and the tests, then `signoff run` on each configuration in `signoff/`: on 4
 cores or more both at once (`signoff/dilaro.toml` with `-j nproc − 1`, `signoff/dilaro_cp.toml` with
-`-j 1`), on fewer one after the other with every core; each bench runs one simulator at a time; a
-progress line every five minutes; then both logs, its time and its total CPU time.
+`-j 1`), on fewer one after the other with every core; each bench runs one simulator at a time but the
+loop bench, whose two decks run side by side on 8 cores or more (`DILARO_LOOP_DECKS=2`); a progress line
+every five minutes; then both logs, its time and its total CPU time.
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block
 and the jitter estimate at one corner, about 8 minutes on one core of a quiet machine), `make flow` (the logic through the stock OpenROAD

@@ -155,7 +155,7 @@ latency moves by more than a tank period (256 ps) over the corners (docs/notes/s
 | cold relock (the hold expired), cold_relock_time_us | 1.29 us | 2.21 us | 1.17 us | model | printed |
 | fallback_lock_time <= 2 us (stretch) | 2.60 us | 4.09 us | 1.65 us | model: the lock_time start with hold_narrow | stretch, unmet |
 
-The former transistor standby deck (benches/loop.py's second deck until issue 19, CI's run of commit 2b5d503; the loop bench now has one deck, whose standby follows the phase step's comparison: docs/notes/loop-one-deck.md): a quick first lock
+The transistor standby deck of CI's run of commit 2b5d503 (benches/loop.py's second deck; issue 19 first folded it into one deck, then brought it back beside the lock deck for CI's time: docs/notes/loop-two-decks-cost.md, where it now holds 200 ns of standby and at least 0.6 us after it): a quick first lock
 (SETTLE 16, MIN_DWELL 0 written), the standby pin 0.8 us after the gear change, 250 ns of standby, the
 wake and 0.75 us more. At tt: en_core falls 45 ns after the pin (the logic's synchroniser and sleep
 flop), the tank stops 2.6 ns later; after the pin's fall en_core rises 45 ns later, the tank swings again
