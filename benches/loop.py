@@ -561,7 +561,7 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
             level = corner["vdd"] / 2
             ref_all = measure.rising_edges(t, waves["ref"], level)
             fb_all = measure.rising_edges(t, waves["fb"], level)
-            chosen = ref_all[(ref_all >= t_step - 20 / FREF) & (ref_all + 0.5 / FREF <= t_b_end)]
+            chosen = compared_edges(ref_all, t_step)
             times, errors = measure.phase_errors(chosen, fb_all, tref=1 / FREF)
             m_t, m_e = model.step_response(params, band, N_DIV, step_s=STEP_PS * 1e-12)
             np.savetxt(folder / "model_step.txt", np.column_stack([m_t, m_e]),
@@ -577,6 +577,21 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
     if full:
         standby_figures(folder / STBY_FOLDER, corner, extras.get("static_error_s"))
     print(f"note: loop bench took {time.time() - started:.0f} s")
+
+
+def compared_edges(ref_edges, t_step, before=20, periods=COMPARE_PERIODS):
+    """The reference edges that window B's comparison pairs with fb: the `before` edges before t_step
+    (the step's time as the reference's PWL has it) and the `periods` from it on. The measured edges
+    cross vdd/2 half way up their 30 ps ramp, after the PWL's times, so the selection counts edges, not
+    times: a bound at compare_end() plus the pairing half period cut the last compared edge
+    (CI's run of commit ff1a5d2: 39 errors after the step for 40). MeasureError when fewer than
+    `periods` edges follow t_step."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    idx = np.nonzero(ref_edges >= t_step)[0]
+    if len(idx) < periods:
+        raise MeasureError(f"window B: {len(idx)} reference edges from the step on; {periods} are needed")
+    first = int(idx[0])
+    return ref_edges[max(0, first - before):first + periods]
 
 
 def compare_end(t_step):

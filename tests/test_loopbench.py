@@ -298,3 +298,20 @@ def test_development_deck_has_neither_step_nor_standby():
     assert "phase steps 0 ps later" in text and "standby_on" not in text
     assert "dilaro_ctrl_min_dwell" not in text
     assert '"+min_dwell=7"' in _deck(tstop_ns=300.0, full=False, min_dwell=7)
+
+
+def test_compared_edges_count_the_edges_that_the_ramp_delays():
+    tref = 1 / bench.FREF
+    t_step = 2000.8e-9
+    # measured edges cross vdd/2 15 ps after the PWL's times (half of the 30 ps ramp)
+    edges = t_step + np.arange(-25, 46) * tref + 15e-12
+    chosen = bench.compared_edges(edges, t_step)
+    assert len(chosen) == 20 + bench.COMPARE_PERIODS
+    assert chosen[20] == pytest.approx(t_step + 15e-12, rel=1e-12)
+    assert chosen[-1] == pytest.approx(t_step + (bench.COMPARE_PERIODS - 1) * tref + 15e-12, rel=1e-12)
+    # a time bound at compare_end() and the pairing half period would have lost the last of them
+    assert chosen[-1] + 0.5 * tref > bench.compare_end(t_step)
+    # fewer than 20 before: all of them; fewer than COMPARE_PERIODS after: refused
+    assert len(bench.compared_edges(edges[20:], t_step)) == 5 + bench.COMPARE_PERIODS
+    with pytest.raises(MeasureError):
+        bench.compared_edges(edges[:25 + bench.COMPARE_PERIODS - 1], t_step)
