@@ -43,7 +43,7 @@ What it does, in order:
         straight into the tracking gear) and the relock, to the run's end, at least 0.6 us after the
         fall.
    Why two decks (docs/notes/loop-two-decks-cost.md): the one deck of all four windows (3.065 us)
-   made CI's run take about 131 minutes on the machine of 2026-12-21, against the 120 that a
+   made CI's run take 129 minutes (7759 s) on the machine of 2026-12-21, against the 120 that a
    submission has; side by side the longer of the two sets the time. The lock is simulated twice,
    and the standby deck's is a quick one;
 5. measures, at the PFD's inputs and the varactors' node (dilaro.loopwave.loop_figures, on window A):

@@ -73,14 +73,14 @@ Every figure says where it comes from: **extracted** (the drawn pump's extractio
 schematics, which carry junction areas and estimated wire loads), **schematic**, **model** (the sampled
 loop model fed with block runs that the same bench made at that corner), an **estimate** (the jitter:
 simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
-is CI's clean-clone signoff run of commit 2b5d503 (build/signoff/dilaro/spec/BENCH/CORNER there) but where
-a later run is named; docs/runs.md lists the runs. The loop bench runs two transient decks a corner side
-by side (benches/loop.py): the lock deck (the register reset values: the lock, the gear change, the 100 ps
-phase step and its model comparison) and the standby deck (a quick lock, the warm standby and the wake),
-as in 2b5d503; the one deck of all four windows that replaced them for a while (3.065 us) made CI take
-longer than its 120 minutes on a machine of this kind (docs/notes/loop-two-decks-cost.md). The loop rows
-below are those of CI's run of 2b5d503; the model, logic, flow, match and pump rows were measured again
-in later runs (docs/runs.md), with the same figures.
+is CI's clean-clone signoff run of commit cfb79dc on 2026-12-21 (build/signoff/dilaro/spec/BENCH/CORNER
+there; 6336 s, SIGNOFF OPEN, every failure on the pending list); docs/runs.md lists the runs. The loop
+bench runs two transient decks a corner side by side (benches/loop.py): the lock deck (the register reset
+values: the lock, the gear change, the 100 ps phase step and its model comparison) and the standby deck
+(a quick lock, the warm standby and the wake); the one deck of all four windows that replaced them for a
+while (3.065 us) made CI take longer than its 120 minutes on a machine of this kind
+(docs/notes/loop-two-decks-cost.md). The lock deck's figures equal those of the former decks of
+2b5d503 to every printed digit.
 Read at the slow corner, as the specification asks, with tt and fast beside it:
 
 | row (limit) | slow | tt / fast | from | bench | state |
@@ -94,10 +94,10 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 9.50 MHz | 7.51 / 6.89 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26) | 0.963 µs | 0.861 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window) | `benches/model.py` | met (was 1.12 µs) |
 | jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.326 ps | 0.369 / 0.295 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise) | `benches/model.py` | met (stretch met) |
-| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 1.04 µs | none / none (N = 26 did not relock within the model's run; N = 25: 0.256 / 0.950 µs) | model: the warm relock (a 10 µs standby that keeps the filter, the wake straight into the tracking gear) with the warm standby's block runs (see Standby); the cold relock (cold_relock_time_us) 2.21 / 1.29 / 1.17 µs | `benches/model.py` | pending (the residual phase at the wake) |
+| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 0.938 µs (N = 26: 0.256) | 0.963 µs (N = 25: 0.899) / none (N = 26 did not relock within the model's run; N = 25: 0.246 µs) | model: the warm relock (a 10 µs standby that keeps the filter, the wake straight into the tracking gear) with the warm standby's block runs (see Standby); the cold relock (cold_relock_time_us) 2.21 / 1.29 / 1.17 µs | `benches/model.py` | pending (the residual phase at the wake) |
 | fallback_lock_time ≤ 2 µs (stretch) | 4.09 µs | 2.60 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
-| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs | not relocked within the run (first error +230 ps) | 0.195 µs / none (within 10 ps from 0.611 µs, held 208 ns of the 300 needed) | extracted, whole loop, the standby deck (see Standby) | `benches/loop.py` | pending (tt met) |
-| standby_power ≤ 1 mW at fast | 0.613 mW | 0.632 / 0.792 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby | `benches/loop.py` | met |
+| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (first error +264 ps, 41 ps off at the run's end) | 0.233 µs (first error +23 ps) / 0.0925 µs (first error −6 ps) | extracted, whole loop, the standby deck (see Standby) | `benches/loop.py` | pending (tt and fast met; the stretch met at fast) |
+| standby_power ≤ 1 mW at fast | 0.654 mW | 0.670 / 0.828 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby | `benches/loop.py` | met |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
 | lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.87 / +0.13 / −0.27 ps over the 243 ns before the step at 2 µs (slow / tt / fast; bound 1 ps), spread 0.08 / 0.17 / 0.28 ps (bound 0.8) | `benches/loop.py` | met |
 | gear_kick ≤ 15 ps | 0.69 ps (gear step −0.60 ps) | 2.50 / 9.13 ps | extracted, whole loop | `benches/loop.py` | met |
@@ -106,10 +106,10 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | power ≤ 40 mW at fast | 15.1 mW | 17.2 / 20.0 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
 | model_agreement ≤ 20 % | 13.5 % | 3.8 / 3.2 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 22.7 ps (19.9, 8.6, 0.5, 22.7, 12.7) | extracted, the kit's mismatch, fixed seeds (the bias block's new devices moved every later instance's draw: 17.1 ps worst before) | `benches/match.py` | met |
-| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 22 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
-| setup_slack_slow / hold_slack_slow ≥ 0 ns | 1.530 / 0.274 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
-| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 4.022 / 0.096 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
-| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 22 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models | `benches/flow.py` | met |
+| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 25 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
+| setup_slack_slow / hold_slack_slow ≥ 0 ns | 1.182 / 0.384 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
+| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 3.999 / 0.109 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
+| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 25 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models | `benches/flow.py` | met |
 | pump_current 80–120 µA (the implementation's own row) | 96.0 µA | 96.2 / 98.3 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
 
 What is not met yet, with its best figure and its attempts, is the pending list `signoff/pending`, which
@@ -159,6 +159,17 @@ cores or more both at once (`signoff/dilaro.toml` with `-j nproc − 1`, `signof
 `-j 1`), on fewer one after the other with every core; each bench runs one simulator at a time but the
 loop bench, whose two decks run side by side on 8 cores or more (`DILARO_LOOP_DECKS=2`); a progress line
 every five minutes; then both logs, its time and its total CPU time.
+
+What CI costs (docs/runs.md). On the machine of 2026-12-21 (8 cores, quiet), CI on a clean clone took
+the following:
+- commit cfb79dc (this tree's benches, the two loop decks side by side): **6336 s (106 minutes) and 605
+  CPU-minutes**. The loop benches took 5009-5748 s, the model benches 835-1068 s and the faults 484 s.
+- commit ff1a5d2 (the one deck of 3.065 us): 7759 s and 421 CPU-minutes, past the 120 minutes that a
+  submission has.
+
+Issue 19's ratios are not measured. They are taken against commit 5da6b06's CI on the same machine,
+and on 2 cores. On 2 cores the two decks run one after the other and CI would not end within 120
+minutes (signoff/pending: ci-cost).
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block
 and the jitter estimate at one corner, about 8 minutes on one core of a quiet machine), `make flow` (the logic through the stock OpenROAD

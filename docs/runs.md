@@ -151,3 +151,54 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
     hours (the deck about 200 minutes of transient).
 - No 2-core run and no run of 5da6b06 this session: either would have taken more than the session's
   time on this machine.
+
+## Issue 19: the cost on 2026-12-21, third session (this machine quiet)
+
+- The machine: 8 cores, the same kind. The 20-million-step Python loop took 1.59 s (4.97 s in the
+  second session). ngspice ran the one loop deck at tt alone at 1.7 CPU-s a simulated ns over its first
+  230 ns and 2.2-2.4 over the acquisition (by-hand run build/runs/one-tt, stopped at 420 ns when CI
+  started).
+- The clean-clone CI of commit ff1a5d2 (the one loop deck of 3.065 us; git clone, a read-only copy of
+  shared/, an empty HOME, CI=true, `bash .ci/run`) started at 11:34 with nothing else on the machine but
+  this session's model studies (single Python processes, under a minute each, 1-4 at a time, in its
+  first 40 minutes).
+  - It exited 1 after **7759 s (129 minutes), 421 CPU-minutes**.
+  - signoff/dilaro_cp.toml: SIGNOFF PASS.
+  - signoff/dilaro.toml: **SIGNOFF FAIL**. Spec 26 of 31 items passed, faults 5 of 5 caught (548 s).
+  - The one deck's figures were measured for the first time, and those of windows A and C equal the
+    former two decks' where they share a window: locked 1 at every corner (drift +0.874 / +0.131 /
+    -0.267 ps at slow / tt / fast), gear_kick 0.69 / 2.50 / 9.13 ps, static error 3.43 / 5.10 / 4.29 ps,
+    ref_spur -85.4 / -83.0 / -84.0 dBc, power 15.08 / 17.21 / 19.99 mW. The standby, entered 0.26 us
+    after the step, drew 0.654 / 0.670 / 0.828 mW. No corner relocked within the run.
+  - model_agreement failed with no value. Window B's edge selection cut the 40th compared edge: the
+    measured edges lie 15 ps after the reference's PWL times, half of the 30 ps ramp. It is mended in
+    commit cfb79dc. Remeasured on this run's waves: 13.52 % at slow and 3.85 % at tt (2b5d503's: 13.5
+    and 3.8).
+  - The other failures were pending rows: relock_warm (fast gave no relock_time_us), lock_time_06us,
+    jitter_quarter_ps and relock_warm_transistors.
+  - Times: the three loop benches 6121 / 6338 / 7078 s (slow / tt / fast; block runs 161-166 s, the
+    transient 5949-6900 s at 24-32 simulated ns a minute), the model benches 681 / 915 / 760 s, logic
+    379 s, flow 1111 s (its logic bench on the routed netlist 472 s), faults 548 s.
+- So on this machine one deck of 3.065 us takes CI past its 120 minutes even alone. The loop bench
+  went back to two decks side by side (docs/notes/loop-two-decks-cost.md). The lock deck reached
+  2265 ns, the end of window B, after 78 / 74 / 88 minutes of transient (tt / slow / fast) in this run.
+- The clean-clone CI of commit cfb79dc (the two loop decks side by side, DILARO_LOOP_DECKS=2; window
+  B's edges counted) started at 13:43 with nothing else on the machine.
+  - It exited 0 after **6336 s (106 minutes), 605 CPU-minutes**.
+  - signoff/dilaro.toml: **SIGNOFF OPEN**. Spec 27 of 31 items passed, and the four that failed are
+    pending rows: relock_warm (fast gave no relock_time_us), relock_warm_transistors (slow gave
+    none), lock_time_06us and jitter_quarter_ps. Faults 5 of 5 caught (484 s).
+  - signoff/dilaro_cp.toml: SIGNOFF PASS.
+  - The lock deck's figures equal ff1a5d2's one deck to every printed digit (windows A and B).
+    model_agreement is 13.52 / 3.847 / 3.185 % at slow / tt / fast.
+  - The standby deck: the quick lock's gear change at 0.715 / 0.536 / 0.625 us (slow / tt / fast),
+    standby_power 0.654 / 0.670 / 0.828 mW, relock_time_us none / 0.233 / 0.0925 us (first error
+    +264 / +23 / -6 ps).
+  - Times: the loop benches 5009 / 5407 / 5748 s (slow / tt / fast). The lock deck's transient took
+    4874 / 5269 / 5475 s and the standby deck's 4772 / 5232 / 5576 s. For the first 20 minutes they
+    ran at about two thirds of the one deck's pace, beside the model benches (ten simulators on eight
+    cores); after that they ran at its pace. The model benches took 835 / 1068 / 945 s, logic 548 s,
+    flow 1102 s, faults 484 s.
+  - Against ff1a5d2's CI on the same machine: 82 % of the wall time and 144 % of the CPU.
+- No run of 5da6b06 and no 2-core run this session: each would have taken more than two hours of the
+  machine, beside or after the two CI runs. The issue's ratios are therefore not measured (signoff/pending: ci-cost).

@@ -1,14 +1,12 @@
 # Loop bench: two decks side by side again, because one deck of 3.065 us does not end CI in 120 minutes
 
-**Seen.** CI on a clean clone of commit ff1a5d2 ran on the machine of 2026-12-21 (third session;
-nothing else running, load 3 once the model benches had ended). Its three loop benches ran the one
-transient deck of 3.065 us at 1.85-2.5 CPU-s a simulated ns. The fast corner was the slowest, at
-24-27 ns a minute. The decks reached 1.35-1.63 us after 53 minutes of transient, and by that pace they
-end about 100 minutes after the loop benches start. CI would then end after about 131 minutes: the
-builds and tests take about 2.5 minutes, the loop's block runs about 3, the transient about 100, and
-the five faults about 8 after it. A submission has 120. A 20-million-step Python loop took 1.59 s on
-this machine (4.97 s on the slow one of the session before). The machine is not slow, then, but the
-deck is long.
+**Seen.** CI on a clean clone of commit ff1a5d2 ran on the machine of 2026-12-21 (third session).
+Nothing else ran on the machine; the load was 3 once the model benches had ended. It took **7759 s
+(129 minutes)** and 421 CPU-minutes, against the 120 minutes a submission has. The builds and tests
+took about 2.5 minutes. The loop benches took 6121 / 6338 / 7078 s at slow / tt / fast: block runs of
+161-166 s, then a transient of 3.065 us at 24-32 simulated ns a minute, about 2 CPU-s a ns. The five
+faults followed in 548 s. A 20-million-step Python loop took 1.59 s on this machine (4.97 s on the slow
+one of the session before). So the machine is not a slow one; the deck is too long.
 
 **Cause.** The deck's length is set by the circuit's own settling (docs/notes/loop-deck-floor.md,
 docs/notes/gear-settle-study.md). At slow the acquisition tail needs the step at 2.0 us. After the
@@ -25,7 +23,12 @@ same operating point:
 
 This is the two-deck bench of commit 2b5d503, with the lock deck 15 ns shorter and the standby deck
 0.2 us shorter. .ci/run sets DILARO_LOOP_DECKS=2 on 8 cores or more. The longer deck, 2.3 us against
-3.065, then sets the loop bench's time: about 75 minutes of transient at the same pace.
+3.065, then sets the loop bench's time. In ff1a5d2's run the one deck reached 2265 ns, the lock deck's
+end, after 78 / 74 / 88 minutes of transient at tt / slow / fast. Measured: CI on a clean clone of
+commit cfb79dc (this bench, with window B's edges counted) took **6336 s (106 minutes) and 605
+CPU-minutes** on the same machine, and ended SIGNOFF OPEN. The loop benches took 5009-5748 s. For the
+first 20 minutes the six decks ran at about two thirds of the one deck's pace, beside the model
+benches; after that they ran at its pace. That is 82 % of the one deck's CI time for 144 % of its CPU.
 
 **What it costs.** The lock is simulated twice: 4.565 us of transient a corner against 3.065, about
 half again the loop's CPU. Its cost is close to commit 5da6b06's two decks (2.28 + 2.5 us). While the
@@ -38,5 +41,7 @@ entered from a quick lock 0.8 us after its gear change, not 0.26 us after the ph
 
 **Checked.** The unit tests of both decks' settings and windows, the netlist check on both decks,
 and a 40 ns smoke run of both decks side by side (build/runs/smoke2, stopped by design before the
-preset's release). Both transients ran at once from one pinned start, each in its own folder. The
-figures of both decks come from the next clean-clone CI, which docs/runs.md names.
+preset's release). Both transients ran at once from one pinned start, each in its own folder. Then the
+clean-clone CI of cfb79dc ran both decks. The lock deck's figures equal the one deck's to every
+printed digit. The standby deck gives 0.654 / 0.670 / 0.828 mW of standby power and relocks of
+none / 0.233 / 0.0925 us at slow / tt / fast (docs/runs.md).
