@@ -33,8 +33,9 @@ power_figures and noise_figures):
                    the kicks' linearity in one of them, at the first N only: kick_linearity_nN) and device noise at one
                    N's lock point: the N whose tracking gear has the lower bandwidth (the loop suppresses
                    the oscillator's noise least there, and the oscillator is the largest source); the
-                   other N is estimated with that oscillator spectrum, and gets its own ISF runs only if
-                   that estimate is not below the first N's total
+                   other N is estimated with that oscillator spectrum referred to its own carrier (x (N /
+                   N_first)^2), and gets its own ISF runs only if that estimate is not below the first N's
+                   total
    standby_hold.sp (dilaro.blocks.measure_hold) transient, 1 ms: the held filter's leak in the warm
                    standby (the warm relock's drift), once
    standby_start.sp, wake_release.sp (dilaro.blocks.measure_wake) at each N in its picked band with the
@@ -108,9 +109,10 @@ both N there), mdl_pfd 267 s, the window 258 s, the wake 318 s, the tables 172 s
        inband_floor_dbc_hz       the locked loop's phase noise at 200 kHz (a tenth of the bandwidth)
    The oscillator's ISF and device noise are run at one N (the lower tracking bandwidth's, above);
    jitter_nN_ps and l_vco_1mhz_nN_dbc_hz are printed for each N that had its own, and
-   jitter_nN_osc_of_nM_ps for the other N with N = M's oscillator spectrum (an estimate: the free-running
-   oscillator differs little from band to band, -110.1 against -110.5 dBc/Hz at 1 MHz at tt in the
-   runs that made both). The worse N's spectra by source go to noise/noise.json (dilaro.plots phase-noise).
+   jitter_nN_osc_of_nM_ps for the other N with N = M's oscillator spectrum referred to N's carrier (S_phi x
+   (N / M)^2, as an LC oscillator's phase noise at one offset goes as its carrier squared; an estimate:
+   the band's own oscillator differed by 1.4 dB at 1 MHz at tt in CI's run of commit cfb79dc, -107.4
+   dBc/Hz at N = 25 against -106.0 at N = 26, 0.34 dB of it the carriers'). The worse N's spectra by source go to noise/noise.json (dilaro.plots phase-noise).
 Every figure is from the model fed with this corner's block runs, or (step 2) from the schematic; the
 noise figures are estimates from the schematics' and the pump's extraction's .noise and sensitivities.
 """
@@ -226,7 +228,7 @@ def noise_figures(params, picked, folder, corner_name, parallel, track_bw):
     (dilaro.isf); figures of the worse N; its spectra by source go to noise.json in the run folder
     (the phase-noise plot's input). track_bw: {N: the tracking gear's bandwidth}: the oscillator's runs
     are made at the N of the lower one, and at the other N only when that N, estimated with the first
-    one's oscillator spectrum, comes out at least as bad."""
+    one's oscillator spectrum referred to its own carrier, comes out at least as bad."""
     import json
     from dilaro import isf, jitter
 
@@ -253,25 +255,29 @@ def noise_figures(params, picked, folder, corner_name, parallel, track_bw):
         oscs[n] = isf.oscillator_noise(folder / f"n{n}" / "isf", corner_name, picked[n], loop[n][0],
                                        f_target=n * FREF, parallel=parallel, linearity=linearity)
 
-    def estimate(n, osc):
+    def estimate(n, osc, n_osc):
+        # osc ran at n_osc fref; read at this N's carrier n fref. An LC oscillator's phase noise at a
+        # given offset goes as its carrier squared (L ~ (f0 / df)^2, the tank's noise and ISF alike), so
+        # another N's spectrum is scaled by (n / n_osc)^2: unscaled, N = 26's oscillator overstated
+        # N = 25's jitter by about 4 % and N = 25's understated N = 26's by as much
         _, pump_on, vc3, sigma_t = loop[n]
-        return jitter.estimate(params, picked[n], n, pump_on, vc3, sigma_t, osc_s_phi(osc, jitter.GRID_HZ),
-                               params.pfd_reset_s)
+        s_vco = osc_s_phi(osc, jitter.GRID_HZ) * (n / n_osc) ** 2
+        return jitter.estimate(params, picked[n], n, pump_on, vc3, sigma_t, s_vco, params.pfd_reset_s)
 
     order = sorted(NS, key=lambda k: track_bw[k])
     first = order[0]
     own(first, True)
     print(f"kick_linearity_n{first} = {oscs[first]['linearity']:.4g}")
-    results = {first: (estimate(first, oscs[first]), oscs[first])}
+    results = {first: (estimate(first, oscs[first], first), oscs[first])}
     print(f"note: the oscillator's ISF and noise run at the lock point of N {first} (the lower tracking bandwidth, "
           f"{track_bw[first] / 1e6:.4g} MHz)")
     for n in order[1:]:
-        other = estimate(n, oscs[first])
+        other = estimate(n, oscs[first], first)
         print(f"jitter_n{n}_osc_of_n{first}_ps = {other['jitter_rms_s'] * 1e12:.4g}")
         if other["jitter_rms_s"] >= results[first][0]["jitter_rms_s"]:
             print(f"note: N {n} with the oscillator of N {first} is not below N {first}: its own ISF and noise run too")
             own(n, False)
-            results[n] = (estimate(n, oscs[n]), oscs[n])
+            results[n] = (estimate(n, oscs[n], n), oscs[n])
     for n in NS:
         if n in results:
             print(f"jitter_n{n}_ps = {results[n][0]['jitter_rms_s'] * 1e12:.4g}")

@@ -113,7 +113,23 @@ def test_noise_oscillator_runs_at_the_lower_bandwidths_n_only(tmp_path, monkeypa
     s_first = 2 * 10 ** (-110.0 / 10 if first == 25 else -110.5 / 10)
     assert got["jitter_rms_ps"] == pytest.approx((0.26e-12 + 1e-3 * s_first) * 1e12, rel=1e-3)
     assert f"jitter_n{first}_ps" in got and f"jitter_n{other}_ps" not in got
-    assert got[f"jitter_n{other}_osc_of_n{first}_ps"] == pytest.approx((0.24e-12 + 1e-3 * s_first) * 1e12, rel=1e-3)
+    # the first N's spectrum referred to the other N's carrier: x (other / first)^2 (1.0816 or 0.9246)
+    s_other = s_first * (other / first) ** 2
+    assert got[f"jitter_n{other}_osc_of_n{first}_ps"] == pytest.approx((0.24e-12 + 1e-3 * s_other) * 1e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("first", [25, 26])
+def test_noise_other_n_estimate_is_referred_to_its_own_carrier(tmp_path, monkeypatch, capsys, first):
+    # the other N's estimate alone (no device noise of its own in the fake: base 0) is the first N's
+    # oscillator part times (other / first)^2: a swapped or missing ratio moves it by 8 %
+    other = 51 - first
+    params, made, decks = fake_noise(monkeypatch, {first: 0.5e-12, other: 0.0}, {25: -110.0, 26: -110.0})
+    bw = {first: 1.9e6, other: 2.2e6}
+    bench.noise_figures(params, {25: 9, 26: 4}, tmp_path, "tt", 1, bw)
+    got = figures(capsys.readouterr().out)
+    assert made == [first]
+    s = 2 * 10 ** -11.0
+    assert got[f"jitter_n{other}_osc_of_n{first}_ps"] == pytest.approx(1e-3 * s * (other / first) ** 2 * 1e12, rel=1e-3)
 
 
 def test_noise_other_n_gets_its_own_runs_when_it_could_be_the_worse(tmp_path, monkeypatch, capsys):
