@@ -1183,7 +1183,7 @@ def measure_wake_top(folder, corner_name, band, v0, n=25, hold=None, progress=Fa
 # ---- the wake from two block runs: the oscillator's own start, and the divider's release --------------
 
 START_EDGE_S = 71.415e-9     # standby_start.sp's releasing reference edge (through vdd/2)
-RELEASE_EDGE_S = 45.815e-9   # wake_release.sp's (four reference periods earlier)
+RELEASE_EDGE_S = 20.215e-9   # wake_release.sp's (eight reference periods earlier)
 RELEASE_TREF_S = 1 / FREF
 
 

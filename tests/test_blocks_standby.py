@@ -207,8 +207,8 @@ def test_release_phase_puts_the_crossing_where_the_start_had_it(lead_ps, f):
 
 
 def test_release_phase_known_value():
-    # 4 GHz, the edge at 45.815 ns = 183.26 periods; a 50 ps (0.2 period) lead: 360 x (0.2 - 0.26) = -21.6
-    assert blocks.release_phase_deg(50e-12, 4e9) == pytest.approx(338.4, rel=1e-9)
+    # 4 GHz, the edge at 20.215 ns = 80.86 periods; a 50 ps (0.2 period) lead: 360 x (0.2 - 0.86) = -237.6
+    assert blocks.release_phase_deg(50e-12, 4e9) == pytest.approx(122.4, rel=1e-9)
     with pytest.raises(blocks.BlockError):
         blocks.release_phase_deg(float("nan"), 4e9)
 
@@ -225,7 +225,7 @@ def test_release_deck_filling():
 
 
 def release_text(err_ps, n=25, period_dev_ps=0.0, drst_ps=260.0):
-    rel = 45.815
+    rel = 20.215
     nxt = rel + 6.4
     fb1 = nxt + err_ps * 1e-3
     fb2 = fb1 + n / (n * 156.25e6) * 1e9 + period_dev_ps * 1e-3
@@ -244,7 +244,7 @@ def test_parse_release_known_answer_and_sign(err_ps):
     release_text(46.0, period_dev_ps=80.0),                        # not N input periods (a quarter is 64 ps)
     release_text(46.0).replace("fb1_vs_next_ref_ps = 46", "fb1_vs_next_ref_ps = -46"),   # disagrees with its edges
     release_text(46.0, drst_ps=-20.0),                             # drst before the releasing edge
-    release_text(46.0).replace("rel_ref_ns = 45.815", "rel_ref_ns = 52.215"),
+    release_text(46.0).replace("rel_ref_ns = 20.215", "rel_ref_ns = 26.615"),
     release_text(3300.0),                                          # fb1 farther than half a period
     release_text(46.0).replace("fb2_ns", "fb2"),
     release_text(46.0).replace("= 46", "= nan"),

@@ -8,10 +8,14 @@
 * chain): dilaro_divsync samples div_rst on the reference's rising edge and drives drst and prst; the
 * chain dilaro_presc45 -> dilaro_cml2cmos -> dilaro_counters, dilaro_div2 on fb, the PFD's fb input as
 * 10 fF. div_rst is high from the start (the standby's hold: the counters held, the prescaler free but for
-* prst's pulse) and falls 0.5 ns after the reference falling edge at 42.615 ns (the logic's edge W+3 of
-* the wake); the releasing edge is the reference rising edge after it, at 45.815 ns (through vdd/2), four
-* reference periods before standby_start.sp's (the same phase of every tank cycle: N fref x 4 periods is a
-* whole number of cycles). div_release.sp's hold = 1 copy (N = 25, tt, run build/runs/divrel3-hold1-tt)
+* prst's pulse) and falls 0.5 ns after the reference falling edge at 17.015 ns (the logic's edge W+3 of
+* the wake); the releasing edge is the reference rising edge after it, at 20.215 ns (through vdd/2), eight
+* reference periods before standby_start.sp's (the same phase of every tank cycle: N fref x 8 periods is a
+* whole number of cycles). The hold before it is two reference periods and a half (six and a half
+* before: 60.5 ns of run where 34.9 now, 35 s of CPU where 20.5): the chain's state at the release is set
+* by prst's pulse and the tank more than by the hold's length: fb1 - next_ref at tt +153.00 / -141.20 ps
+* (N = 25 / 26) with six periods, +153.01 / -140.41 ps with two (runs build/runs/rel2-tt, on CI's decks
+* of commit cfb79dc). div_release.sp's hold = 1 copy (N = 25, tt, run build/runs/divrel3-hold1-tt)
 * released within 1 ps of the logic's 12.8 ns pulse.
 * Printed:
 *   rel_ref_ns     the releasing reference edge (vdd/2)
@@ -37,9 +41,9 @@ Vinp inp 0 sin(0.9 {amp} {fin} 0 0 {ph})
 Vinn inn 0 sin(0.9 {amp} {fin} 0 0 {ph+180})
 Vsel sel26 0 {sel*vdd}
 Vref ref 0 pulse(0 {vdd} {tref} 30p 30p 3.17n {tper})
-* div_rst: high from the start, down 0.5 ns after the reference falling edge at tref + 30 ps + 3.17 ns + 6
+* div_rst: high from the start, down 0.5 ns after the reference falling edge at tref + 30 ps + 3.17 ns + 2
 * periods (100 ps edges centred there)
-.param tf0={tref+0.03n+3.17n+0.015n+6*tper+0.5n-0.05n}
+.param tf0={tref+0.03n+3.17n+0.015n+2*tper+0.5n-0.05n}
 Vdr div_rst 0 pwl(0 {vdd} {tf0} {vdd} {tf0+0.1n} 0)
 Xs vdd 0 ref div_rst drst prst dilaro_divsync
 Xp vdd 0 ibias inp inn mc outp outn prst dilaro_presc45
@@ -52,10 +56,10 @@ Cpfd fb 0 10f
 * maximum step 3.5 ps (div_release.sp's: at 4 ps ngspice stopped at a reference edge with a 5e-24 s step);
 * the end: the second fb edge after the release (at most 2 periods and half a tank period on) and 1 ns
 .options method=trap
-.tran 2p 60.5n 0 3.5p
+.tran 2p 34.9n 0 3.5p
 .control
 run
-let tfdr = 1n + 0.03n + 3.17n + 0.015n + 6 * 6.4n + 0.5n
+let tfdr = 1n + 0.03n + 3.17n + 0.015n + 2 * 6.4n + 0.5n
 meas tran trel when v(ref)=$&vh rise=1 td=$&tfdr
 meas tran tdrf when v(drst)=$&vh fall=1 td=$&tfdr
 meas tran tnext when v(ref)=$&vh rise=2 td=$&tfdr
