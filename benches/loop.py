@@ -57,7 +57,13 @@ What it does, in order:
    figures of step 3, runs the same step from its settled tracking gear; both responses are taken
    relative to their own mean of the 10 errors before the step; the figure is the largest difference
    between the two over the COMPARE_PERIODS reference periods after the step, as a percentage of the
-   step.
+   step. Beside it, judged by no row: deck_lock_offset_pct (the model's oscillator table at the deck's
+   lock voltage against N fref: the deck's 8 ps step slows its oscillator by 0.32 %, the tables' 4 ps by
+   0.08 %, and the tank's loads differ: docs/notes/vco-step-frequency.md), model_error_deck_point_pct (the
+   same comparison with the model's oscillator scaled to lock where the deck's locks), and window A's
+   acquisition against that model (acq_*: from the deck's filter voltages and first error at the preset's
+   release to the gear change, edge for edge: the largest difference and its time, each one's peak, its
+   time to within 10 ps of its own settled error, and that error).
 7. windows C and D (dilaro.standby; the standby deck's own waves and log, in the run folder's standby/): the pin's rise and fall (the Icarus
    log), en_core's fall and rise, the tank's stop and restart, the filter nodes' moves across the entry
    and at the wake's release, the first error after the release (stby_release_error_ps),
@@ -78,7 +84,11 @@ the register writes (in the Icarus top), the output buffer's load (LOAD_FF a sid
 Start state and solver: an operating point with ngspice's default solver (Sparse 1.3) is run first
 and every node voltage it gives is pinned by .ic for the transient (only the varactor model's internal
 nodes, which the KLU solver cannot pin, and the bench's own source nodes are left out), so the
-transient starts from one stated state whichever solver it uses. The transient uses ngspice's default
+transient starts from one stated state whichever solver it uses; but the loop filter's nodes and the
+bias block's preset output are pinned at the preset voltage (preset_filter), the state that the band
+search leaves after holding the preset for tens of microseconds: the operating point, with the logic in
+reset, leaves the floating filter near the supply, from where the forced band's 154 ns of preset did not
+bring C1 down at slow (docs/notes/loop-preset-start.md). The transient uses ngspice's default
 solver, Sparse 1.3 (SOLVER). KLU cost about a quarter less CPU a simulated ns on a loaded machine
 (docs/notes/loop-profile.md, docs/notes/loop-klu-solver.md), but with the shortest acquisition dwell
 (MIN_DWELL) its transient at tt stopped twice, at 1.556 us and 1.534 us (dwells of 65 and 70 cycles),
@@ -248,6 +258,8 @@ def deck(corner_name, corner, band, start="", analysis=None, solver=SOLVER, tsto
     vdd = corner["vdd"]
     jumps = [(T_STEP_NS, STEP_PS)] if full and not standby else []
     if standby:
+        if min_dwell not in (None, 0):
+            raise ValueError(f"deck: the standby deck writes MIN_DWELL = 0, not the {min_dwell} asked for")
         min_dwell = 0
     params = [] if min_dwell is None else [f'.param dilaro_ctrl_min_dwell="+min_dwell={int(min_dwell)}"']
     if standby:
@@ -305,6 +317,32 @@ def pinned_start(op_output):
     if len(lines) < 50:
         raise spice.SimError(f"the operating point gave {len(lines)} node voltages; a whole loop has hundreds")
     return "\n".join(lines)
+
+
+# the loop filter's nodes (dilaro_lpf: C1's node, the zero resistor's string, C2's vctrl, C3's vc3) and the
+# bias block's preset output: the preset start pins them at the preset voltage (preset_filter)
+FILTER_NODES = re.compile(r"^(xpll\.vctrl|xpll\.vc3|xpll\.vpreset|xpll\.xlpf\.c1t|xpll\.xlpf\.n(1[0-2]|[1-9]))$")
+FILTER_NODE_COUNT = 16
+
+
+def preset_filter(start, vpreset):
+    """The pinned start (pinned_start's .ic lines) with the loop filter's nodes and the preset output
+    (FILTER_NODES) at vpreset, the state that the band search leaves: the preset has held the filter for
+    the search's tens of microseconds. Raises unless every one of the FILTER_NODE_COUNT nodes is found
+    once, or vpreset is not a voltage inside the supply."""
+    if not (np.isfinite(vpreset) and 0.2 < vpreset < 1.6):
+        raise spice.SimError(f"preset start: vpreset {vpreset} V is not a preset voltage")
+    out, seen = [], []
+    for line in start.splitlines():
+        m = re.match(r"^\.ic v\(([^)]+)\)=(\S+)$", line)
+        if m and FILTER_NODES.match(m.group(1)):
+            seen.append(m.group(1))
+            line = f".ic v({m.group(1)})={vpreset:.6g}"
+        out.append(line)
+    if len(seen) != FILTER_NODE_COUNT or len(set(seen)) != len(seen):
+        raise spice.SimError(f"preset start: {len(seen)} filter nodes pinned ({', '.join(sorted(seen))}), "
+                             f"{FILTER_NODE_COUNT} expected once each")
+    return "\n".join(out)
 
 
 def link_logic(folder):
@@ -452,8 +490,14 @@ def simulate(args, name, corner, folder, full, started):
               "intermediate steps, then converged (docs/notes/loop-op-cosh-overflow.md)")
     # the pinned start goes into the deck itself (its own .ic lines, which the netlist check reads as the
     # bench's), not through an include
-    start = ("* the start: the operating point of op/loop_op.sp, every node pinned\n"
-             + pinned_start((folder / "op" / "op_nodes.txt").read_text()))
+    # and the filter at the preset voltage: the operating point, with the logic in reset, leaves the
+    # floating filter near the supply (1.66 V at slow), and the forced band's 154 ns of preset after the
+    # bias starts did not bring C1 there (80 mV above vpreset at the release at slow, the oscillator 0.94 %
+    # fast against the band's 0.33 %: docs/notes/loop-preset-start.md); the band search that precedes a
+    # lock holds the preset for tens of microseconds
+    start = ("* the start: the operating point of op/loop_op.sp, every node pinned, the filter at the\n"
+             f"* preset voltage {vpreset:.5g} V (the band search's state)\n"
+             + preset_filter(pinned_start((folder / "op" / "op_nodes.txt").read_text()), vpreset))
     # the block runs that feed the model (one ngspice run at a time, before the transient)
     if args.no_model:
         params_raw = pre
@@ -495,7 +539,7 @@ def simulate(args, name, corner, folder, full, started):
 def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
     """Steps 5-7 of the module's text: every figure from the run folder's waves and log."""
     columns = dict(STBY_COLUMNS) if full else dict(loopwave.FIGURE_COLUMNS, preset="v(preset)",
-                                                   div_rst="v(div_rst)")
+                                                   div_rst="v(div_rst)", c1="v(xpll.xlpf.c1t)")
     t, waves = loopwave.read_loop_waves(folder / "loop_waves.txt", columns)
     # window A ends just before the first stepped reference edge: the first whose unshifted time is at or
     # after T_STEP_NS
@@ -543,6 +587,30 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
             print(f"pre_switch_span_ps = {(e_before.max() - e_before.min()) * 1e12:.4g}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+    # window A's acquisition against the model (figures beside the rows, none judged): the model about
+    # the deck's own lock point (deck_point_params), started from the deck's filter voltages and first
+    # error at the preset's release, in the acquisition gear to the deck's gear change
+    deck_point = None
+    if not args.no_model:
+        try:
+            deck_point = deck_point_params(params_raw, band, vc3_end, N_DIV * FREF)
+            print(f"deck_lock_offset_pct = {(1 / deck_point[0] - 1) * 100:.4g}")
+            if t_switch is None:
+                raise MeasureError("the gear never changed")
+            ref_a = cyc[cyc < t_switch]
+            if len(ref_a) < 20:
+                raise MeasureError(f"{len(ref_a)} reference edges between the preset's release and the gear change")
+            fb_all_a = measure.rising_edges(t, waves["fb"], corner["vdd"] / 2)
+            tr_t, tr_e = measure.phase_errors(ref_a, fb_all_a, tref=1 / FREF)
+            state = [float(np.interp(t_preset_end, t, waves[k])) for k in ("c1", "vctrl", "vc3")]
+            m_t, m_e = model_acquisition(deck_point[1], band, state, float(ref_a[0]) - t_preset_end, float(tr_e[0]),
+                                         t_switch - t_preset_end)
+            acq = acquisition_compare(tr_t - t_preset_end, tr_e, m_t, m_e)
+            for key in ("edges", "peak_ps", "model_peak_ps", "diff_ps", "diff_at_us", "settle_us", "model_settle_us",
+                        "settled_ps", "model_settled_ps"):
+                print(f"acq_{key} = {acq[key]:.5g}")
+        except (MeasureError, model.ModelError, ValueError) as error:
+            print(f"note: the acquisition's comparison with the model: not measured: {error}")
 
     info = {"corner": name, "band": band, "n": N_DIV, "step_ps": STEP_PS, "periods": COMPARE_PERIODS}
     if extras.get("static_error_s") is not None:
@@ -570,6 +638,16 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
             pct, _ = model_error(times, errors, t_step, m_t, m_e, STEP_PS * 1e-12)
             info["model_error_pct"] = pct
             print(f"model_error_pct = {pct:.4g}")
+            # beside the row's figure (not judged): the same comparison with the model about the deck's
+            # own lock point (its oscillator scaled to lock where the deck's does)
+            try:
+                if deck_point is None:
+                    raise MeasureError("no model about the deck's lock point (see deck_lock_offset_pct's note)")
+                m_t2, m_e2 = model.step_response(deck_point[1], band, N_DIV, step_s=STEP_PS * 1e-12)
+                pct2, _ = model_error(times, errors, t_step, m_t2, m_e2, STEP_PS * 1e-12)
+                print(f"model_error_deck_point_pct = {pct2:.4g}")
+            except (MeasureError, model.ModelError) as error:
+                print(f"note: model_error_deck_point_pct: not measured: {error}")
         except (MeasureError, model.ModelError) as error:
             print(f"note: model_error_pct: not measured: {error}")
     import json
@@ -577,6 +655,97 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
     if full:
         standby_figures(folder / STBY_FOLDER, corner, extras.get("static_error_s"))
     print(f"note: loop bench took {time.time() - started:.0f} s")
+
+
+def scaled_tables(params_raw, factor):
+    """A copy of the model's parameter dictionary with every band's oscillator table read `factor` times
+    as fast (f -> factor f at every control voltage; nothing else changed). ValueError unless factor is
+    a finite positive number within 2 % of 1 (a scale, not a different oscillator)."""
+    import copy
+    if not (np.isfinite(factor) and abs(factor - 1) < 0.02):
+        raise ValueError(f"scaled_tables: a factor of {factor}")
+    out = copy.deepcopy(dict(params_raw))
+    out["tables"] = {b: dict(t, f=[float(f) * factor for f in t["f"]]) for b, t in params_raw["tables"].items()}
+    return out
+
+
+def deck_point_params(params_raw, band, vc3_lock, f_target):
+    """(factor, the model's parameters with its oscillator scaled so that the band's table gives f_target
+    at vc3_lock, the deck's own lock voltage): the model about the deck's operating point. The factor is
+    f_target over the table's frequency there; its offset from 1 is how far the model's oscillator (the
+    tuning bench's) lies from the deck's at the deck's lock (the kit's trapezoidal rule at the deck's
+    8 ps step, the tank's loads: docs/notes/vco-step-frequency.md)."""
+    factor = f_target / model.f_at(model.load_params(params_raw), band, vc3_lock)
+    return factor, model.load_params(scaled_tables(params_raw, factor))
+
+
+def settle_from(times, errors, tol_s=10e-12, last=10):
+    """The first time from which every error stays within tol_s of the mean of the `last` errors to the
+    end of the sequence (its settled value), and that value: (t, e_settled). MeasureError for fewer
+    than 2 last errors, unequal lengths, or nan."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1 or len(errors) < max(2, last) \
+            or not np.isfinite(errors).all() or not np.isfinite(times).all():
+        raise MeasureError(f"settle_from: {times.shape} times, {errors.shape} errors (at least {last}, finite)")
+    settled = float(errors[-last:].mean())
+    bad = np.nonzero(np.abs(errors - settled) > tol_s)[0]
+    return (float(times[0]) if len(bad) == 0 else float(times[min(bad[-1] + 1, len(times) - 1)])), settled
+
+
+def acquisition_compare(tr_times, tr_errors, m_times, m_errors, tol_s=10e-12):
+    """The acquisition's transistor and model phase errors side by side, edge for edge, both timed from
+    the preset's release: {"edges", "peak_ps", "model_peak_ps", "diff_ps" (the largest |e_tr - e_m|),
+    "diff_at_us", "settle_us", "model_settle_us" (settle_from's time, each to its own settled value),
+    "settled_ps", "model_settled_ps"}. The k-th transistor edge is compared with the model's k-th: their
+    times must agree within 1 % of a reference period. MeasureError when either has fewer than 20
+    edges, the edges disagree, or an input is garbled."""
+    tr_times, tr_errors, m_times, m_errors = (np.asarray(x, dtype=float) for x in
+                                              (tr_times, tr_errors, m_times, m_errors))
+    if tr_times.shape != tr_errors.shape or m_times.shape != m_errors.shape or tr_times.ndim != 1 \
+            or m_times.ndim != 1:
+        raise MeasureError("acquisition: times and errors of unequal shapes")
+    k = min(len(tr_times), len(m_times))
+    if k < 20 or not all(np.isfinite(x[:k]).all() for x in (tr_times, tr_errors, m_times, m_errors)):
+        raise MeasureError(f"acquisition: {len(tr_times)} transistor and {len(m_times)} model edges "
+                           "(at least 20 each, finite)")
+    if np.abs(tr_times[:k] - m_times[:k]).max() > 0.01 / FREF:
+        raise MeasureError("acquisition: the model's edges are not the transistors' edges")
+    d = tr_errors[:k] - m_errors[:k]
+    worst = int(np.argmax(np.abs(d)))
+    ts, es = settle_from(tr_times[:k], tr_errors[:k], tol_s)
+    tm, em = settle_from(m_times[:k], m_errors[:k], tol_s)
+    return {"edges": k, "peak_ps": float(np.abs(tr_errors[:k]).max() * 1e12),
+            "model_peak_ps": float(np.abs(m_errors[:k]).max() * 1e12), "diff_ps": float(abs(d[worst]) * 1e12),
+            "diff_at_us": float(tr_times[worst] * 1e6), "settle_us": ts * 1e6, "model_settle_us": tm * 1e6,
+            "settled_ps": es * 1e12, "model_settled_ps": em * 1e12}
+
+
+def model_acquisition(params, band, state, t_first_ref, e_first, t_end, n=N_DIV):
+    """The model's acquisition from the deck's own state at the preset's release (time 0): the filter's
+    nodes state = (v_C1, v_ctrl, v_c3), the first reference edge t_first_ref after it, and the
+    oscillator's phase set (by a few Newton steps on a one-period run) so that the first error is e_first;
+    the acquisition gear, pump on, to t_end. Returns (times, errors) of its reference edges."""
+    def run(phase, t_stop):
+        loop = model.Loop(params, band, n, params.vpreset, ref_delay=t_first_ref - 1 / params.fref, acq=True)
+        loop.x = [float(v) for v in state]
+        loop.phi = phase * loop.n
+        loop.advance(t_stop, acq=True, en_cp=True, preset=False)
+        return loop.phase_errors()
+
+    t_fb = n / model.f_at(params, band, float(state[2]))
+    phase = 0.5
+    for _ in range(8):
+        _, e = run(phase, t_first_ref + 1 / params.fref)
+        if len(e) == 0:
+            raise MeasureError("acquisition: the model gave no reference edge after the release")
+        if abs(e[0] - e_first) < 1e-15:
+            break
+        phase = (phase + (e[0] - e_first) / t_fb) % 1.0
+    else:
+        raise MeasureError(f"acquisition: the model's first error {e[0] * 1e12:.4g} ps does not reach the "
+                           f"deck's {e_first * 1e12:.4g} ps")
+    return run(phase, t_end)
 
 
 def compared_edges(ref_edges, t_step, before=20, periods=COMPARE_PERIODS):

@@ -38,10 +38,10 @@ FREF = 156.25e6
 
 
 def _errors(folder):
-    """The run's phase errors from the preset's release (+10 ns) to its end, with the bench's own checks
-    that ref is the ideal reference and fb is not (dilaro.loopwave), over the edges before the phase step
-    when the run has one (loop_info.json), and up to the standby pin's rise when the run has one (the
-    divider is held in the standby: its edges stop). A run without a preset column counts from 30 ns."""
+    """The lock deck's phase errors from the preset's release (+10 ns) to its end, with the bench's own
+    checks that ref is the ideal reference and fb is not (dilaro.loopwave), over the edges before the
+    phase step when the run has one (loop_info.json). The lock deck holds no standby (the standby deck's
+    waves are standby_wake's). A run without a preset column counts from 30 ns."""
     folder = Path(folder)
     columns = dict(loopwave.LOOP_COLUMNS)
     header = (folder / "loop_waves.txt").read_text().split("\n", 3)
@@ -60,8 +60,7 @@ def _errors(folder):
     ref = measure.rising_edges(t, waves["ref"], half)
     fb = measure.rising_edges(t, waves["fb"], half)
     info = _info(folder)
-    t_end = min(t[-1], info.get("t_standby_pin_s", t[-1]))
-    chosen = ref[(ref >= start + 10e-9) & (ref + 0.5 / FREF <= t_end)]
+    chosen = ref[(ref >= start + 10e-9) & (ref + 0.5 / FREF <= t[-1])]
     t_step = info.get("t_step_s")
     before = chosen if t_step is None else chosen[chosen < t_step]
     loopwave.check_reference(before, FREF)

@@ -291,6 +291,10 @@ def test_standby_deck_settings_quick_lock_and_pin_after_the_gear():
     for column in bench.STBY_COLUMNS.values():
         assert column in written
     assert f".tran {bench.TMAX_PS}p {bench.STBY_TSTOP_NS:.3f}n" in text
+    # a MIN_DWELL asked of the standby deck is refused, not silently replaced by its 0
+    with pytest.raises(ValueError, match="MIN_DWELL"):
+        _deck(tstop_ns=bench.STBY_TSTOP_NS, standby=True, min_dwell=7)
+    assert '"+min_dwell=0"' in _deck(tstop_ns=bench.STBY_TSTOP_NS, standby=True, min_dwell=0)
 
 
 def test_development_deck_has_neither_step_nor_standby():
@@ -315,3 +319,111 @@ def test_compared_edges_count_the_edges_that_the_ramp_delays():
     assert len(bench.compared_edges(edges[20:], t_step)) == 5 + bench.COMPARE_PERIODS
     with pytest.raises(MeasureError):
         bench.compared_edges(edges[:25 + bench.COMPARE_PERIODS - 1], t_step)
+
+
+# ---- the model about the deck's lock point, and window A's acquisition against the model ----------------
+
+def test_scaled_tables_scale_only_the_frequencies(raw):
+    out = bench.scaled_tables(raw, 1.004)
+    band = next(iter(raw["tables"]))
+    assert out["tables"][band]["f"][0] == pytest.approx(raw["tables"][band]["f"][0] * 1.004, rel=1e-12)
+    assert out["tables"][band]["v"] == raw["tables"][band]["v"]
+    assert raw["tables"][band]["f"][0] != out["tables"][band]["f"][0]          # the input is not changed
+    assert out["c1"] == raw["c1"] and out["icp"] == raw["icp"]
+    for bad in (1.05, 0.97, float("nan"), -1.0):
+        with pytest.raises(ValueError):
+            bench.scaled_tables(raw, bad)
+
+
+@pytest.mark.parametrize("dv", [+0.03, -0.03])
+def test_deck_point_params_lock_where_the_deck_locks(raw, p, dv):
+    # the table's own lock point moved by dv (either side): the scaled model locks there, and the
+    # factor is the target over the table's frequency at that voltage
+    from dilaro import model
+    band = model.pick_band(p, 25)
+    target = 25 * p.fref
+    v_deck = model.vlock(p, band, target) + dv
+    factor, q = bench.deck_point_params(raw, band, v_deck, target)
+    assert model.vlock(q, band, target) == pytest.approx(v_deck, rel=1e-6)
+    assert factor == pytest.approx(target / model.f_at(p, band, v_deck), rel=1e-12)
+    assert (factor < 1) == (dv > 0)       # locked higher on a rising f(v): the deck's oscillator slower
+
+
+def test_settle_from_known_answer_and_garbled():
+    t = np.arange(30) * 6.4e-9
+    e = np.where(np.arange(30) < 12, 50e-12, 3e-12)      # within 10 ps of its end from the 13th edge
+    got, settled = bench.settle_from(t, e)
+    assert got == pytest.approx(t[12], rel=1e-12) and settled == pytest.approx(3e-12, rel=1e-12)
+    got2, _ = bench.settle_from(t, -e)                  # the sign does not matter
+    assert got2 == pytest.approx(t[12], rel=1e-12)
+    for bad in ((t[:5], e[:5]), (t, e[:-1]), (t, np.where(np.arange(30) == 3, np.nan, e))):
+        with pytest.raises(bench.MeasureError):
+            bench.settle_from(*bad)
+
+
+def test_acquisition_compare_known_answer():
+    t = np.arange(60) * 6.4e-9 + 2.6e-9
+    e_m = 100e-12 * np.exp(-t / 60e-9)
+    e_tr = e_m.copy()
+    e_tr[7] += 22e-12                                    # one edge 22 ps apart, the largest difference
+    got = bench.acquisition_compare(t, e_tr, t, e_m)
+    assert got["diff_ps"] == pytest.approx(22.0, rel=1e-9)
+    assert got["diff_at_us"] == pytest.approx(t[7] * 1e6, rel=1e-12)
+    assert got["edges"] == 60 and got["peak_ps"] == pytest.approx(100 * np.exp(-t[0] / 60e-9), rel=1e-9)
+    # the model's settling earlier than the transistors': each is timed on its own errors
+    slow = 100e-12 * np.exp(-t / 120e-9)
+    got = bench.acquisition_compare(t, slow, t, e_m)
+    assert got["settle_us"] > got["model_settle_us"]
+    got_swapped = bench.acquisition_compare(t, e_m, t, slow)
+    assert got_swapped["settle_us"] == pytest.approx(got["model_settle_us"], rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["short", "edges", "nan", "shape"])
+def test_acquisition_compare_garbled_fails(case):
+    t = np.arange(60) * 6.4e-9
+    e = np.zeros(60)
+    args = {"short": (t[:10], e[:10], t[:10], e[:10]), "edges": (t, e, t + 1e-9, e),
+            "nan": (t, np.where(t > 1e-7, np.nan, e), t, e), "shape": (t, e[:-1], t, e)}[case]
+    with pytest.raises(bench.MeasureError):
+        bench.acquisition_compare(*args)
+
+
+def test_model_acquisition_meets_the_first_error_and_reproduces_itself(p):
+    # a "deck" made by the model itself from a stated state: the model's acquisition from that state
+    # and its first error gives the same errors edge for edge
+    from dilaro import model
+    band = model.pick_band(p, 25)
+    state = (p.vpreset + 0.01, p.vpreset + 0.05, p.vpreset + 0.06)
+    t_first = 2.6e-9
+    loop = model.Loop(p, band, 25, p.vpreset, ref_delay=t_first - 1 / p.fref, acq=True)
+    loop.x = list(state)
+    loop.phi = 0.3 * loop.n
+    loop.advance(400e-9, acq=True, en_cp=True, preset=False)
+    t_ref, e_ref = loop.phase_errors()
+    m_t, m_e = bench.model_acquisition(p, band, state, t_first, float(e_ref[0]), 400e-9)
+    assert m_e[0] == pytest.approx(e_ref[0], rel=1e-6)
+    got = bench.acquisition_compare(t_ref, e_ref, m_t, m_e)
+    assert got["diff_ps"] < 0.01
+
+
+FILTER = ["xpll.vctrl", "xpll.vc3", "xpll.vpreset", "xpll.xlpf.c1t"] + [f"xpll.xlpf.n{k}" for k in range(1, 13)]
+
+
+def _start(names):
+    others = [f"xpll.x{k}.a" for k in range(60)] + ["xpll.xlpf.n13x", "xpll.xlpf.ga"]
+    return "\n".join(f".ic v({n})=1.6597e+00" for n in names + others)
+
+
+def test_preset_filter_pins_the_filter_only():
+    out = bench.preset_filter(_start(FILTER), 0.84265)
+    lines = dict(line[len(".ic v("):].split(")=") for line in out.splitlines())
+    assert all(lines[n] == "0.84265" for n in FILTER)
+    assert lines["xpll.xlpf.ga"] == "1.6597e+00" and lines["xpll.xlpf.n13x"] == "1.6597e+00"
+    assert sum(v == "0.84265" for v in lines.values()) == bench.FILTER_NODE_COUNT
+
+
+@pytest.mark.parametrize("names, v", [(FILTER[:-1], 0.84), (FILTER + ["xpll.vctrl"], 0.84), (FILTER, 1.8),
+                                      (FILTER, float("nan"))])
+def test_preset_filter_refuses_a_missing_or_doubled_node_or_a_bad_voltage(names, v):
+    with pytest.raises(bench.spice.SimError):
+        bench.preset_filter(_start(names), v)
