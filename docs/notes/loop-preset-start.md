@@ -23,4 +23,27 @@ vctrl, vc3) and the bias block's preset output at the preset voltage measured at
 (benches/loop.py preset_filter): the state the band search leaves. The forced band's short preset and the
 pump's enable under a held divider are design matters, not changed here (signoff/pending: band-force-preset).
 
-**Measured.** (filled from the by-hand runs below)
+**Measured** (by-hand runs of this tree on 2026-12-21, the drawn pump extracted, beside CI's run of commit
+5da6b06 on the same machine: build/runs/pre-slow, the whole bench at slow; build/runs/pre-fast, a 1.6 us
+lock deck at fast; against CI's clean-clone run of commit cfb79dc):
+
+| figure | slow before | slow after | fast before | fast after (1.6 us) |
+|---|---|---|---|---|
+| release_error_ps (the first error) | +284.6 | +144.4 | -202.6 | -106.1 |
+| acq_settle_us (within 10 ps, from the release) | 0.540 | 0.323 | 0.201 | 0.246 |
+| acq_peak_ps | 284.6 | 144.4 | 212.0 | 145.6 |
+| lock window's drift (bound 1 ps) / spread | +0.87 / 0.08 ps | +0.010 / 0.07 ps | -0.27 / 0.28 ps | not locked at 1.6 us (-1.93 ps) |
+| static_phase_error_ps | 3.43 | 1.36 | 4.29 | (not locked) |
+| gear_kick_ps (gear_gap_ps) | 0.69 (0.60) | 1.21 (1.06) | 9.13 (8.68) | 8.62 (8.21) |
+| ref_spur_dbc, power_mw | -85.4, 15.08 | -86.5, 15.08 | -84.0, 19.99 | (not locked) |
+| model_error_pct (deck point) | 13.52 (2.21) | 14.28 (1.18) | 3.19 (3.22) | |
+| standby deck: gear change, standby_power_mw | 0.715 us, 0.654 | 0.536 us, 0.654 | 0.625 us, 0.828 | |
+| standby deck: relock | none (first error +264 ps) | none (first error +259 ps) | 0.0925 us | |
+
+At slow the lock deck's tail is gone by the step (the line's drift +0.010 ps against +0.87): the old
+static error of 3.43 ps held about 2 ps of tail. The fast corner's 1.6 us deck still drifts 1.93 ps
+over its last 243 ns (the tracking gear's tail after the gears' 8.2 ps gap), so the step stays at 2.0
+us. The standby deck's quick lock changes gear 0.18 us earlier at slow, but its tracking gear was still
+walking at the pin (-22 to -15 ps over 1.0-1.33 us; R_track C1 = 0.86 us at slow), and after the wake
+(+259 ps) the error crossed to -41 ps and returned at that time constant: no relock at slow
+(relock_warm_transistors stays pending). tt was not run by hand; CI's run of this tree is its first.
