@@ -49,8 +49,10 @@ power_figures and noise_figures):
 The divider's latency (mdl_div.sp, informational and not in the model) is not run here. Costs (tt, a
 loaded machine, build/runs/mdl-after-tt: 2424 s of CPU, against 4481 s with the whole top's wake runs,
 the window's 2.5 ps sweep and copy 3 in every ISF deck, build/runs/mdl-before-tt): the ISF 994 s (at
-both N there), mdl_pfd 267 s, the window 258 s, the wake 318 s, the tables 172 s, cp_power 135 s
-(docs/notes/model-bench-cpu-cut.md).
+both N there), mdl_pfd 267 s, the window 258 s, the wake 318 s, the tables 172 s, cp_power 135 s; since
+the other N's estimate is referred to its carrier (at tt 0.365 ps, below N = 26's 0.3685, so N = 25's own
+ISF runs are not made) and the release runs hold for two reference periods, not six: 730 s of CPU at tt
+(build/runs/mdl-cut2-tt, on a machine at load 8-10; docs/notes/model-bench-cpu-cut.md).
 
 1. Block runs (dilaro.blocks.measure, at this corner, in this bench's own run folder), as listed above.
 2. From the oscillator's table (schematic):

@@ -107,3 +107,20 @@ copy 3 was seen, not explained; no run tried copy 3 in deck 1 instead (LINEARITY
 first's 0.3685 ps), copy 3 in deck 0 (about 120 s, which deck 1 would not cost if it behaves as its
 runs before did), the release runs (about 110 s each: the chain released 45.8 ns into the run), the
 window's first run (170 s, 37 cycles), mdl_pfd (2 x 110-130 s), cp_power (135 s).
+
+**Fourth session (2026-12-21, evening).** Two more cuts, run at tt by hand (build/runs/mdl-cut2-tt,
+`python3 benches/model.py --corner tt`, on a machine at load 8-10 beside CI's run of 5da6b06):
+- The other N's jitter estimate takes the first N's oscillator spectrum referred to its own carrier (S_phi
+  x (N / N_first)^2: an LC oscillator's phase noise at one offset goes as its carrier squared). Unreferred,
+  N = 26's spectrum overstated N = 25's jitter by about 4 % (0.3764 ps), which made N = 25's own ISF and
+  noise runs follow (about 200 s at CI's pace); referred, 0.365 ps, below N = 26's 0.3685, and they are
+  not made at tt. At slow and fast the first N is 25, and the estimate of N = 26 now rises by about 4 %
+  (it was understated): where it is not below N = 25's total, N = 26's own runs are made.
+- The wake's release runs hold the divider for two reference periods before the release, not six (60.5 ns
+  of run became 34.9 ns; 35 -> 20.5 s of CPU each at tt; fb1 - next_ref +153.01 / -140.41 against +153.00
+  / -141.20 ps, runs build/runs/rel2-tt).
+The whole bench at tt: 730 s of CPU (716 user + 14 system) in 12.8 minutes. Every judged figure equal to
+CI's run of cfb79dc but relock_time_us (pending), 0.9568 against 0.9632 us (the release's -140.4 against
+-141.2 ps at N = 26); jitter_n25_ps and l_vco_1mhz_n25_dbc_hz are no longer printed (N = 25 had no own
+runs). The ratio the issue asks for (at most 40 % of the model bench's CPU before its cuts) is read from
+CI's runs of 5da6b06 and of this tree on the same machine (docs/runs.md).
