@@ -84,11 +84,11 @@ the register writes (in the Icarus top), the output buffer's load (LOAD_FF a sid
 Start state and solver: an operating point with ngspice's default solver (Sparse 1.3) is run first
 and every node voltage it gives is pinned by .ic for the transient (only the varactor model's internal
 nodes, which the KLU solver cannot pin, and the bench's own source nodes are left out), so the
-transient starts from one stated state whichever solver it uses; but the loop filter's nodes and the
-bias block's preset output are pinned at the preset voltage (preset_filter), the state that the band
-search leaves after holding the preset for tens of microseconds: the operating point, with the logic in
-reset, leaves the floating filter near the supply, from where the forced band's 154 ns of preset did not
-bring C1 down at slow (docs/notes/loop-preset-start.md). The transient uses ngspice's default
+transient starts from one stated state whichever solver it uses. That state leaves the floating filter
+near the supply (the logic in reset), and the forced band's 154 ns of preset does not bring C1 to the
+preset voltage at slow before the release; a start with the filter pinned at the preset voltage was
+tried and is not taken: at fast the lock deck's tail then drifted 1.09 ps over the lock window at the
+step (docs/notes/loop-preset-start.md). The transient uses ngspice's default
 solver, Sparse 1.3 (SOLVER). KLU cost about a quarter less CPU a simulated ns on a loaded machine
 (docs/notes/loop-profile.md, docs/notes/loop-klu-solver.md), but with the shortest acquisition dwell
 (MIN_DWELL) its transient at tt stopped twice, at 1.556 us and 1.534 us (dwells of 65 and 70 cycles),
@@ -319,32 +319,6 @@ def pinned_start(op_output):
     return "\n".join(lines)
 
 
-# the loop filter's nodes (dilaro_lpf: C1's node, the zero resistor's string, C2's vctrl, C3's vc3) and the
-# bias block's preset output: the preset start pins them at the preset voltage (preset_filter)
-FILTER_NODES = re.compile(r"^(xpll\.vctrl|xpll\.vc3|xpll\.vpreset|xpll\.xlpf\.c1t|xpll\.xlpf\.n(1[0-2]|[1-9]))$")
-FILTER_NODE_COUNT = 16
-
-
-def preset_filter(start, vpreset):
-    """The pinned start (pinned_start's .ic lines) with the loop filter's nodes and the preset output
-    (FILTER_NODES) at vpreset, the state that the band search leaves: the preset has held the filter for
-    the search's tens of microseconds. Raises unless every one of the FILTER_NODE_COUNT nodes is found
-    once, or vpreset is not a voltage inside the supply."""
-    if not (np.isfinite(vpreset) and 0.2 < vpreset < 1.6):
-        raise spice.SimError(f"preset start: vpreset {vpreset} V is not a preset voltage")
-    out, seen = [], []
-    for line in start.splitlines():
-        m = re.match(r"^\.ic v\(([^)]+)\)=(\S+)$", line)
-        if m and FILTER_NODES.match(m.group(1)):
-            seen.append(m.group(1))
-            line = f".ic v({m.group(1)})={vpreset:.6g}"
-        out.append(line)
-    if len(seen) != FILTER_NODE_COUNT or len(set(seen)) != len(seen):
-        raise spice.SimError(f"preset start: {len(seen)} filter nodes pinned ({', '.join(sorted(seen))}), "
-                             f"{FILTER_NODE_COUNT} expected once each")
-    return "\n".join(out)
-
-
 def link_logic(folder):
     vvp = ROOT / "build" / "cosim" / "dilaro_ctrl.vvp"
     if not vvp.exists():
@@ -490,14 +464,8 @@ def simulate(args, name, corner, folder, full, started):
               "intermediate steps, then converged (docs/notes/loop-op-cosh-overflow.md)")
     # the pinned start goes into the deck itself (its own .ic lines, which the netlist check reads as the
     # bench's), not through an include
-    # and the filter at the preset voltage: the operating point, with the logic in reset, leaves the
-    # floating filter near the supply (1.66 V at slow), and the forced band's 154 ns of preset after the
-    # bias starts did not bring C1 there (80 mV above vpreset at the release at slow, the oscillator 0.94 %
-    # fast against the band's 0.33 %: docs/notes/loop-preset-start.md); the band search that precedes a
-    # lock holds the preset for tens of microseconds
-    start = ("* the start: the operating point of op/loop_op.sp, every node pinned, the filter at the\n"
-             f"* preset voltage {vpreset:.5g} V (the band search's state)\n"
-             + preset_filter(pinned_start((folder / "op" / "op_nodes.txt").read_text()), vpreset))
+    start = ("* the start: the operating point of op/loop_op.sp, every node pinned\n"
+             + pinned_start((folder / "op" / "op_nodes.txt").read_text()))
     # the block runs that feed the model (one ngspice run at a time, before the transient)
     if args.no_model:
         params_raw = pre

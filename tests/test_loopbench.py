@@ -405,25 +405,3 @@ def test_model_acquisition_meets_the_first_error_and_reproduces_itself(p):
     got = bench.acquisition_compare(t_ref, e_ref, m_t, m_e)
     assert got["diff_ps"] < 0.01
 
-
-FILTER = ["xpll.vctrl", "xpll.vc3", "xpll.vpreset", "xpll.xlpf.c1t"] + [f"xpll.xlpf.n{k}" for k in range(1, 13)]
-
-
-def _start(names):
-    others = [f"xpll.x{k}.a" for k in range(60)] + ["xpll.xlpf.n13x", "xpll.xlpf.ga"]
-    return "\n".join(f".ic v({n})=1.6597e+00" for n in names + others)
-
-
-def test_preset_filter_pins_the_filter_only():
-    out = bench.preset_filter(_start(FILTER), 0.84265)
-    lines = dict(line[len(".ic v("):].split(")=") for line in out.splitlines())
-    assert all(lines[n] == "0.84265" for n in FILTER)
-    assert lines["xpll.xlpf.ga"] == "1.6597e+00" and lines["xpll.xlpf.n13x"] == "1.6597e+00"
-    assert sum(v == "0.84265" for v in lines.values()) == bench.FILTER_NODE_COUNT
-
-
-@pytest.mark.parametrize("names, v", [(FILTER[:-1], 0.84), (FILTER + ["xpll.vctrl"], 0.84), (FILTER, 1.8),
-                                      (FILTER, float("nan"))])
-def test_preset_filter_refuses_a_missing_or_doubled_node_or_a_bad_voltage(names, v):
-    with pytest.raises(bench.spice.SimError):
-        bench.preset_filter(_start(names), v)

@@ -202,3 +202,45 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
   - Against ff1a5d2's CI on the same machine: 82 % of the wall time and 144 % of the CPU.
 - No run of 5da6b06 and no 2-core run this session: each would have taken more than two hours of the
   machine, beside or after the two CI runs. The issue's ratios are therefore not measured (signoff/pending: ci-cost).
+
+## Issue 19: the cost on 2026-12-21, fourth session (this machine, 8 cores)
+
+- The machine: 8 cores, the same kind; the 20-million-step Python loop took 2.1 s (1.59 s in the third
+  session).
+- The clean-clone CI of commit 5da6b06 (the tree issue 19 started from; git clone, a read-only copy of
+  today's shared/, an empty HOME, CI=true, `bash .ci/run`) started at 17:15.
+  - It exited 1 after **9360 s (156 minutes), 673 CPU-minutes** (40389 s, user + system).
+  - Its only failure beyond its pending rows is the lock check: today's shared lock holds the three rows
+    and the oscillator's limits file that were added after that commit. signoff/dilaro.toml: spec
+    OPEN, 27 of 29 items passed (8181 s), faults 5 of 5 (1100 s); signoff/dilaro_cp.toml: lock FAIL,
+    the rest passed.
+  - Times: the loop benches 6175 / 5969 / 6270 s (tt / slow / fast; the transients 5711 / 5132 / 5622 s
+    for the first deck and 6010 / 5794 / 5995 s for the standby deck), the model benches 2087 / 1755 /
+    1903 s, the logic bench 674 s, the flow 1439 s. signoff gave it 4 jobs: the model benches and the tt
+    loop started first, the slow and fast loops 35-38 minutes later, when the model benches ended.
+  - Not quiet: from 17:25 to 19:05 this session's by-hand runs held three more simulators (the loop bench
+    at slow, two decks, and a 1.6 us deck at fast; the model bench at tt until 17:38), so the machine
+    held 8-10 simulators on its 8 cores; and from 19:27 its faults ran beside this tree's CI (up to 15
+    simulators). Its wall time is therefore longer than a quiet run's; its CPU time less so.
+- The clean-clone CI of commit 9781401 (this session's tree with the loop deck's start at the preset
+  voltage, docs/notes/loop-preset-start.md) started at 19:27, while 5da6b06's faults were still running
+  (up to 15 simulators on the 8 cores for its first 30 minutes; then quiet).
+  - It exited 1 after **5395 s (90 minutes), 523 CPU-minutes** (31405 s).
+  - signoff/dilaro.toml: **SIGNOFF FAIL**, spec 23 of 31: the fast corner's lock deck was not locked at
+    the step (its errors' line moved -1.09 ps over the lock window, bound 1 ps), so lock_corners failed
+    and static_phase_error, ref_spur and power gave no value at fast; the other failures are pending
+    rows (relock_warm, relock_warm_transistors, lock_time_06us, jitter_quarter_ps). Faults 5 of 5 (328 s).
+    signoff/dilaro_cp.toml: SIGNOFF PASS.
+  - The start at the preset voltage is reverted after this run: the loop decks are again those of CI's
+    run of cfb79dc (the same text but for the include paths, checked at every corner against that run's
+    decks), so they give that run's figures. Every other bench ran in this run as the final tree has it:
+    the model benches 1128 / 1078 / 1199 s (tt / slow / fast), the logic bench 738 s, the flow 1022 s,
+    every row of theirs met as before (the model's judged figures equal cfb79dc's but relock_time_us,
+    pending: 0.9568 us at tt against 0.9632).
+  - The loop benches 4934 / 4808 / 4919 s (their transients 4600-4751 s, both decks side by side from
+    the start); at slow the figures equal the by-hand run build/runs/pre-slow's.
+  - Against 5da6b06's CI of the same day and machine: **58 % of the wall time and 78 % of the CPU**
+    (issue 19's targets: 35 % each). No 2-core run: this tree's 523 CPU-minutes need at least 262 minutes
+    on 2 cores.
+- The final tree (the start reverted) had no CI run of its own: a run takes 90 minutes, and the session
+  ended within that after 9781401's. Its tests (`make test`: 1008 passed) and `signoff validate` ran.

@@ -33,8 +33,8 @@ docs/notes/loop-preset-start.md):
 - With the model's own table (not scaled) the comparison would start from another oscillator: at slow
   the table's lock point lies 89 mV below the deck's.
 
-**With the start from the preset voltage** (docs/notes/loop-preset-start.md; by-hand runs build/runs/pre-slow
-and pre-fast, remeasured with this comparison): slow peak 144.4 / 144.4 ps, largest difference 31.1 ps at
+**With a start from the preset voltage** (tried and reverted, docs/notes/loop-preset-start.md; by-hand runs
+build/runs/pre-slow and pre-fast, remeasured with this comparison): slow peak 144.4 / 144.4 ps, largest difference 31.1 ps at
 0.066 us, within 10 ps from 0.323 / 0.297 us (transistors / model), settled -3.63 / +1.98 ps; fast peak
 145.6 / 122.7 ps, largest difference 22.9 ps at 0.028 us, within 10 ps from 0.246 / 0.240 us, settled
 -10.22 / -9.70 ps. The model's acquisition time agrees within 26 ns at slow and 6 ns at fast.

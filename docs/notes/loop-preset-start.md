@@ -1,4 +1,4 @@
-# Loop bench: the acquisition started from a filter the preset had not reached
+# Loop bench: the acquisition starts from a filter the preset has not reached (a start at the preset voltage tried and reverted)
 
 **Seen.** Window A's acquisition compared with the model (the loop bench's acq_* figures, on the waves of
 CI's clean-clone run of commit cfb79dc) started far from where the band search leaves the loop. At the
@@ -18,10 +18,11 @@ band_force and the band; the search is the bench's own runs):
   an arbitrary phase and then, for 13 ns, is held by the divider's reset (up on without fb): its pulses
   lift vctrl by about 100 mV against the preset switches (at slow vctrl 0.94 V at 150 ns, 1.07 V at 195 ns).
 
-**Fix (bench).** The transient's pinned start holds the filter's nodes (C1's, the zero resistor's string,
-vctrl, vc3) and the bias block's preset output at the preset voltage measured at this corner
-(benches/loop.py preset_filter): the state the band search leaves. The forced band's short preset and the
-pump's enable under a held divider are design matters, not changed here (signoff/pending: band-force-preset).
+**Tried (bench), and reverted.** The transient's pinned start held the filter's nodes (C1's, the zero
+resistor's string, vctrl, vc3) and the bias block's preset output at the preset voltage measured at this
+corner (commit 56b3627, benches/loop.py preset_filter): the state the band search leaves. It is reverted
+(see the last paragraph); the forced band's short preset and the pump's enable under a held divider are
+design matters, not changed (signoff/pending: band-force-preset).
 
 **Measured** (by-hand runs of this tree on 2026-12-21, the drawn pump extracted, beside CI's run of commit
 5da6b06 on the same machine: build/runs/pre-slow, the whole bench at slow; build/runs/pre-fast, a 1.6 us
@@ -46,4 +47,14 @@ over its last 243 ns (the tracking gear's tail after the gears' 8.2 ps gap), so 
 us. The standby deck's quick lock changes gear 0.18 us earlier at slow, but its tracking gear was still
 walking at the pin (-22 to -15 ps over 1.0-1.33 us; R_track C1 = 0.86 us at slow), and after the wake
 (+259 ps) the error crossed to -41 ps and returned at that time constant: no relock at slow
-(relock_warm_transistors stays pending). tt was not run by hand; CI's run of this tree is its first.
+(relock_warm_transistors stays pending). tt was not run by hand.
+
+**CI's clean-clone run of commit 9781401 (that start in every deck), 2026-12-21: exit 1.** The figures at
+slow equal the by-hand run's. At tt: locked, model_error_pct 3.94 %, acq_settle_us 0.131. At fast the
+lock deck was **not locked** at the step: its errors' line moved -1.09 ps over the lock window (bound 1
+ps; -0.27 ps from the former start), the gear kick's tail after the gears' 8.2 ps gap not yet settled at
+1.76-2.0 us, so lock_corners failed and static_phase_error, ref_spur and power gave no value at fast. A row
+met before was missed: the start is reverted, and the loop decks are again those of CI's run of commit
+cfb79dc (the same text but for the include paths, checked against that run's decks at every corner), whose
+figures they give. What would let this start in: the fast corner's gear gap closed (signoff/pending:
+pump-gear-gap), or the step later (a longer deck).
