@@ -104,13 +104,19 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | static_phase_error ≤ 25 ps | 3.43 ps | 5.10 / 4.29 ps | extracted, whole loop | `benches/loop.py` | met |
 | ref_spur ≤ −40 dBc | −85.4 dBc (fref/2: −116.5) | −83.0 / −84.0 dBc (fref/2: −99.4 / −103.9) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
 | power ≤ 40 mW at fast | 15.1 mW | 17.2 / 20.0 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
-| model_agreement ≤ 20 % | 13.5 % | 3.8 / 3.2 % | model against the extracted loop, 100 ps phase step in the tracking gear | `benches/loop.py` | met |
+| model_agreement ≤ 20 % | 13.5 % | 3.8 / 3.2 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 2.2 / 1.2 / 3.2 %: the deck's 8 ps step slows its oscillator by 0.32 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 22.7 ps (19.9, 8.6, 0.5, 22.7, 12.7) | extracted, the kit's mismatch, fixed seeds (the bias block's new devices moved every later instance's draw: 17.1 ps worst before) | `benches/match.py` | met |
 | logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 25 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
 | setup_slack_slow / hold_slack_slow ≥ 0 ns | 1.182 / 0.384 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
 | setup_slack_fast / hold_slack_fast ≥ 0 ns | | 3.999 / 0.109 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
 | route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 25 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models | `benches/flow.py` | met |
 | pump_current 80–120 µA (the implementation's own row) | 96.0 µA | 96.2 / 98.3 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
+
+Beside the rows the loop bench prints window A's acquisition against the model from the deck's own state
+at the preset's release (acq_*: the time to within 10 ps agrees within 7 ns at slow and fast, 58 ns at tt,
+where the transistors overshoot; docs/notes/loop-acquisition-compare.md). The model bench's figures
+above are those of CI's run of cfb79dc; CI's run of 9781401 (the model bench as this tree has it) gave
+the same judged figures but relock_time_us, 0.957 µs at tt.
 
 What is not met yet, with its best figure and its attempts, is the pending list `signoff/pending`, which
 CI prints: relock_warm and relock_warm_transistors (the wake's residual phase: the next issue's),
@@ -160,16 +166,18 @@ cores or more both at once (`signoff/dilaro.toml` with `-j nproc − 1`, `signof
 loop bench, whose two decks run side by side on 8 cores or more (`DILARO_LOOP_DECKS=2`); a progress line
 every five minutes; then both logs, its time and its total CPU time.
 
-What CI costs (docs/runs.md). On the machine of 2026-12-21 (8 cores, quiet), CI on a clean clone took
+What CI costs (docs/runs.md). On the machine of 2026-12-21 (8 cores), CI on a clean clone took
 the following:
-- commit cfb79dc (this tree's benches, the two loop decks side by side): **6336 s (106 minutes) and 605
-  CPU-minutes**. The loop benches took 5009-5748 s, the model benches 835-1068 s and the faults 484 s.
-- commit ff1a5d2 (the one deck of 3.065 us): 7759 s and 421 CPU-minutes, past the 120 minutes that a
-  submission has.
-
-Issue 19's ratios are not measured. They are taken against commit 5da6b06's CI on the same machine,
-and on 2 cores. On 2 cores the two decks run one after the other and CI would not end within 120
-minutes (signoff/pending: ci-cost).
+- commit 9781401 (this tree's benches, but for a loop start since reverted that leaves the decks'
+  length as it is): **5395 s (90 minutes) and 523 CPU-minutes**; the loop benches 4808-4934 s, the model
+  benches 1078-1199 s, the faults 328 s. It ended SIGNOFF FAIL on that start (docs/notes/loop-preset-start.md);
+  the final tree's loop decks are those of cfb79dc's passing run, and the final tree had no CI run of its own.
+- commit 5da6b06 (the tree issue 19 started from), the same day: 9360 s (156 minutes) and 673 CPU-minutes,
+  on a machine that this session's runs loaded beside it.
+- So this tree costs **58 % of 5da6b06's wall time and 78 % of its CPU**, against issue 19's 35 %
+  each; on 2 cores its 523 CPU-minutes would need at least 262 minutes, and no 2-core run was made
+  (signoff/pending: ci-cost).
+- commit cfb79dc (the same loop decks): 6336 s and 605 CPU-minutes on a quieter start of the same day.
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block
 and the jitter estimate at one corner, about 8 minutes on one core of a quiet machine), `make flow` (the logic through the stock OpenROAD
