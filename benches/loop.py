@@ -576,7 +576,10 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
             acq = acquisition_compare(tr_t - t_preset_end, tr_e, m_t, m_e)
             for key in ("edges", "peak_ps", "model_peak_ps", "diff_ps", "diff_at_us", "settle_us", "model_settle_us",
                         "settled_ps", "model_settled_ps"):
-                print(f"acq_{key} = {acq[key]:.5g}")
+                if acq[key] is not None:
+                    print(f"acq_{key} = {acq[key]:.5g}")
+            for side, reason in acq["not_settled"].items():
+                print(f"note: acq_{side}settle_us: not settled by the gear change: {reason}")
         except (MeasureError, model.ModelError, ValueError) as error:
             print(f"note: the acquisition's comparison with the model: not measured: {error}")
 
@@ -647,25 +650,13 @@ def deck_point_params(params_raw, band, vc3_lock, f_target):
     return factor, model.load_params(scaled_tables(params_raw, factor))
 
 
-def settle_from(times, errors, tol_s=10e-12, last=10):
-    """The first time from which every error stays within tol_s of the mean of the `last` errors to the
-    end of the sequence (its settled value), and that value: (t, e_settled). MeasureError for fewer
-    than 2 last errors, unequal lengths, or nan."""
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if times.shape != errors.shape or times.ndim != 1 or len(errors) < max(2, last) \
-            or not np.isfinite(errors).all() or not np.isfinite(times).all():
-        raise MeasureError(f"settle_from: {times.shape} times, {errors.shape} errors (at least {last}, finite)")
-    settled = float(errors[-last:].mean())
-    bad = np.nonzero(np.abs(errors - settled) > tol_s)[0]
-    return (float(times[0]) if len(bad) == 0 else float(times[min(bad[-1] + 1, len(times) - 1)])), settled
-
-
 def acquisition_compare(tr_times, tr_errors, m_times, m_errors, tol_s=10e-12):
     """The acquisition's transistor and model phase errors side by side, edge for edge, both timed from
     the preset's release: {"edges", "peak_ps", "model_peak_ps", "diff_ps" (the largest |e_tr - e_m|),
-    "diff_at_us", "settle_us", "model_settle_us" (settle_from's time, each to its own settled value),
-    "settled_ps", "model_settled_ps"}. The k-th transistor edge is compared with the model's k-th: their
+    "diff_at_us", "settle_us", "model_settle_us" (dilaro.standby.settle_time's rule, the one of the
+    model's lock_run, each to its own settled value), "settled_ps", "model_settled_ps"}; a side that is
+    not settled by its last edge (settle_time's MeasureError: still drifting, too short a stretch) has
+    None for its two settle figures and its reason under "not_settled". The k-th transistor edge is compared with the model's k-th: their
     times must agree within 1 % of a reference period. MeasureError when either has fewer than 20
     edges, the edges disagree, or an input is garbled."""
     tr_times, tr_errors, m_times, m_errors = (np.asarray(x, dtype=float) for x in
@@ -681,12 +672,17 @@ def acquisition_compare(tr_times, tr_errors, m_times, m_errors, tol_s=10e-12):
         raise MeasureError("acquisition: the model's edges are not the transistors' edges")
     d = tr_errors[:k] - m_errors[:k]
     worst = int(np.argmax(np.abs(d)))
-    ts, es = settle_from(tr_times[:k], tr_errors[:k], tol_s)
-    tm, em = settle_from(m_times[:k], m_errors[:k], tol_s)
-    return {"edges": k, "peak_ps": float(np.abs(tr_errors[:k]).max() * 1e12),
-            "model_peak_ps": float(np.abs(m_errors[:k]).max() * 1e12), "diff_ps": float(abs(d[worst]) * 1e12),
-            "diff_at_us": float(tr_times[worst] * 1e6), "settle_us": ts * 1e6, "model_settle_us": tm * 1e6,
-            "settled_ps": es * 1e12, "model_settled_ps": em * 1e12}
+    out = {"edges": k, "peak_ps": float(np.abs(tr_errors[:k]).max() * 1e12),
+           "model_peak_ps": float(np.abs(m_errors[:k]).max() * 1e12), "diff_ps": float(abs(d[worst]) * 1e12),
+           "diff_at_us": float(tr_times[worst] * 1e6), "not_settled": {}}
+    for side, (tt, ee) in (("", (tr_times, tr_errors)), ("model_", (m_times, m_errors))):
+        try:
+            t_s, e_s = standby.settle_time(tt[:k], ee[:k], tt[0], tol_s)
+            out[f"{side}settle_us"], out[f"{side}settled_ps"] = t_s * 1e6, e_s * 1e12
+        except MeasureError as error:
+            out[f"{side}settle_us"] = out[f"{side}settled_ps"] = None
+            out["not_settled"][side or "transistors_"] = str(error)
+    return out
 
 
 def model_acquisition(params, band, state, t_first_ref, e_first, t_end, n=N_DIV):

@@ -349,29 +349,17 @@ def test_deck_point_params_lock_where_the_deck_locks(raw, p, dv):
     assert (factor < 1) == (dv > 0)       # locked higher on a rising f(v): the deck's oscillator slower
 
 
-def test_settle_from_known_answer_and_garbled():
-    t = np.arange(30) * 6.4e-9
-    e = np.where(np.arange(30) < 12, 50e-12, 3e-12)      # within 10 ps of its end from the 13th edge
-    got, settled = bench.settle_from(t, e)
-    assert got == pytest.approx(t[12], rel=1e-12) and settled == pytest.approx(3e-12, rel=1e-12)
-    got2, _ = bench.settle_from(t, -e)                  # the sign does not matter
-    assert got2 == pytest.approx(t[12], rel=1e-12)
-    for bad in ((t[:5], e[:5]), (t, e[:-1]), (t, np.where(np.arange(30) == 3, np.nan, e))):
-        with pytest.raises(bench.MeasureError):
-            bench.settle_from(*bad)
-
-
 def test_acquisition_compare_known_answer():
-    t = np.arange(60) * 6.4e-9 + 2.6e-9
+    t = np.arange(120) * 6.4e-9 + 2.6e-9
     e_m = 100e-12 * np.exp(-t / 60e-9)
     e_tr = e_m.copy()
     e_tr[7] += 22e-12                                    # one edge 22 ps apart, the largest difference
     got = bench.acquisition_compare(t, e_tr, t, e_m)
     assert got["diff_ps"] == pytest.approx(22.0, rel=1e-9)
     assert got["diff_at_us"] == pytest.approx(t[7] * 1e6, rel=1e-12)
-    assert got["edges"] == 60 and got["peak_ps"] == pytest.approx(100 * np.exp(-t[0] / 60e-9), rel=1e-9)
+    assert got["edges"] == 120 and got["peak_ps"] == pytest.approx(100 * np.exp(-t[0] / 60e-9), rel=1e-9)
     # the model's settling earlier than the transistors': each is timed on its own errors
-    slow = 100e-12 * np.exp(-t / 120e-9)
+    slow = 100e-12 * np.exp(-t / 90e-9)
     got = bench.acquisition_compare(t, slow, t, e_m)
     assert got["settle_us"] > got["model_settle_us"]
     got_swapped = bench.acquisition_compare(t, e_m, t, slow)
@@ -398,10 +386,26 @@ def test_model_acquisition_meets_the_first_error_and_reproduces_itself(p):
     loop = model.Loop(p, band, 25, p.vpreset, ref_delay=t_first - 1 / p.fref, acq=True)
     loop.x = list(state)
     loop.phi = 0.3 * loop.n
-    loop.advance(400e-9, acq=True, en_cp=True, preset=False)
+    loop.advance(1.2e-6, acq=True, en_cp=True, preset=False)
     t_ref, e_ref = loop.phase_errors()
-    m_t, m_e = bench.model_acquisition(p, band, state, t_first, float(e_ref[0]), 400e-9)
+    m_t, m_e = bench.model_acquisition(p, band, state, t_first, float(e_ref[0]), 1.2e-6)
     assert m_e[0] == pytest.approx(e_ref[0], rel=1e-6)
     got = bench.acquisition_compare(t_ref, e_ref, m_t, m_e)
     assert got["diff_ps"] < 0.01
 
+
+
+@pytest.mark.parametrize("drifting", ["transistors", "model"])
+def test_acquisition_compare_a_drifting_side_has_no_settle_figure(drifting):
+    # a tail still moving 3 ps per 100 ns at the end is not settled (settle_time's drift rule): its
+    # settle figures are None with the reason, the other side's and the comparison's stay
+    t = np.arange(60) * 6.4e-9
+    flat, ramp = np.zeros(60), 3e-12 * t / 100e-9
+    tr, m = (ramp, flat) if drifting == "transistors" else (flat, ramp)
+    got = bench.acquisition_compare(t, tr, t, m)
+    side = "" if drifting == "transistors" else "model_"
+    other = "model_" if drifting == "transistors" else ""
+    assert got[f"{side}settle_us"] is None and got[f"{side}settled_ps"] is None
+    assert "drift" in got["not_settled"][side or "transistors_"]
+    assert got[f"{other}settle_us"] == pytest.approx(0.0, abs=1e-15) and len(got["not_settled"]) == 1
+    assert got["diff_ps"] == pytest.approx(3e-12 * t[-1] / 100e-9 * 1e12, rel=1e-9)

@@ -113,8 +113,9 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | pump_current 80–120 µA (the implementation's own row) | 96.0 µA | 96.2 / 98.3 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
 
 Beside the rows the loop bench prints window A's acquisition against the model from the deck's own state
-at the preset's release (acq_*: the time to within 10 ps agrees within 7 ns at slow and fast, 58 ns at tt,
-where the transistors overshoot; docs/notes/loop-acquisition-compare.md). The model bench's figures
+at the preset's release (acq_*: the time to within 10 ps agrees at fast, is 58 ns shorter in the model at
+tt, where the transistors overshoot, and at slow neither has settled by the gear change, both drifting
+about 2.5 ps per 100 ns; docs/notes/loop-acquisition-compare.md). The model bench's figures
 above are those of CI's run of cfb79dc; CI's run of 9781401 (the model bench as this tree has it) gave
 the same judged figures but relock_time_us, 0.957 µs at tt.
 
