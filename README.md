@@ -172,7 +172,11 @@ the following:
 - commit 9781401 (this tree's benches, but for a loop start since reverted that leaves the decks'
   length as it is): **5395 s (90 minutes) and 523 CPU-minutes**; the loop benches 4808-4934 s, the model
   benches 1078-1199 s, the faults 328 s. It ended SIGNOFF FAIL on that start (docs/notes/loop-preset-start.md);
-  the final tree's loop decks are those of cfb79dc's passing run, and the final tree had no CI run of its own.
+  the final tree's loop decks are those of cfb79dc's passing run.
+- commit 847ad1f (the final tree's code), on the same machine later, quiet and much faster (45-60 simulated
+  ns a minute against 24-31): 3138 s (52 minutes) and 312 CPU-minutes, **SIGNOFF OPEN** (spec 27 of 31,
+  every failure pending; faults 5 of 5) and dilaro_cp SIGNOFF PASS; every loop figure equal to cfb79dc's.
+  Not a ratio against 5da6b06's run: the machine's pace changed by two times within the day.
 - commit 5da6b06 (the tree issue 19 started from), the same day: 9360 s (156 minutes) and 673 CPU-minutes,
   on a machine that this session's runs loaded beside it.
 - So this tree costs **58 % of 5da6b06's wall time and 78 % of its CPU**, against issue 19's 35 %

@@ -242,5 +242,14 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
   - Against 5da6b06's CI of the same day and machine: **58 % of the wall time and 78 % of the CPU**
     (issue 19's targets: 35 % each). No 2-core run: this tree's 523 CPU-minutes need at least 262 minutes
     on 2 cores.
-- The final tree (the start reverted) had no CI run of its own: a run takes 90 minutes, and the session
-  ended within that after 9781401's. Its tests (`make test`: 1008 passed) and `signoff validate` ran.
+- The clean-clone CI of commit 847ad1f (the final tree's code: the start reverted, the acquisition's
+  settle times by dilaro.standby.settle_time) started at 21:06 with nothing else on the machine, which ran
+  about twice as fast as in the afternoon (the loop decks at 45-60 simulated ns a minute).
+  - It exited 0 after **3138 s (52 minutes), 312 CPU-minutes** (18700 s).
+  - signoff/dilaro.toml: **SIGNOFF OPEN**, spec 27 of 31, the four failures pending rows (relock_warm,
+    relock_warm_transistors, lock_time_06us, jitter_quarter_ps); faults 5 of 5 (320 s).
+    signoff/dilaro_cp.toml: SIGNOFF PASS. `make test`: 1009 passed.
+  - The loop benches 2701 / 2560 / 2745 s (tt / slow / fast), the model benches 548 / 529 / 602 s. Every
+    loop figure equals cfb79dc's run at every corner (compared line by line), with acq_* and the deck
+    point's figures beside them.
+  - Its pace is not that of 5da6b06's run, so it gives no ratio; 9781401's run above does.
