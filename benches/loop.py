@@ -544,8 +544,11 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
     # how clean the acquisition was: the time the control line spent past the pump's matched window,
     # and the spread of the 10 phase errors before the gear change (the kick is measured only when it
     # is 3 ps or less)
-    cyc = measure.rising_edges(t, waves["ref"], corner["vdd"] / 2)
-    cyc = cyc[(cyc >= t_preset_end) & (cyc <= (t_stop or t[-1]))]
+    # the reference's and fb's rising edges over the whole run, found once (windows A's acquisition, the
+    # control line's rail time, window B's comparison)
+    ref_all = measure.rising_edges(t, waves["ref"], corner["vdd"] / 2)
+    fb_all = measure.rising_edges(t, waves["fb"], corner["vdd"] / 2)
+    cyc = ref_all[(ref_all >= t_preset_end) & (ref_all <= (t_stop or t[-1]))]
     rail_total, rail_longest = loopwave.rail_time(t, waves["vctrl"], corner["vdd"], cyc)
     print(f"control_rail_ns = {rail_total * 1e9:.4g}")
     print(f"control_rail_longest_ns = {rail_longest * 1e9:.4g}")
@@ -568,8 +571,7 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
             ref_a = cyc[cyc < t_switch]
             if len(ref_a) < 20:
                 raise MeasureError(f"{len(ref_a)} reference edges between the preset's release and the gear change")
-            fb_all_a = measure.rising_edges(t, waves["fb"], corner["vdd"] / 2)
-            tr_t, tr_e = measure.phase_errors(ref_a, fb_all_a, tref=1 / FREF)
+            tr_t, tr_e = measure.phase_errors(ref_a, fb_all, tref=1 / FREF)
             state = [float(np.interp(t_preset_end, t, waves[k])) for k in ("c1", "vctrl", "vc3")]
             m_t, m_e = model_acquisition(deck_point[1], band, state, float(ref_a[0]) - t_preset_end, float(tr_e[0]),
                                          t_switch - t_preset_end)
@@ -597,9 +599,6 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
         import json
         (folder / "model_params.json").write_text(json.dumps(params_raw, indent=1))
         try:
-            level = corner["vdd"] / 2
-            ref_all = measure.rising_edges(t, waves["ref"], level)
-            fb_all = measure.rising_edges(t, waves["fb"], level)
             chosen = compared_edges(ref_all, t_step)
             times, errors = measure.phase_errors(chosen, fb_all, tref=1 / FREF)
             m_t, m_e = model.step_response(params, band, N_DIV, step_s=STEP_PS * 1e-12)
@@ -688,7 +687,8 @@ def acquisition_compare(tr_times, tr_errors, m_times, m_errors, tol_s=10e-12):
 def model_acquisition(params, band, state, t_first_ref, e_first, t_end, n=N_DIV):
     """The model's acquisition from the deck's own state at the preset's release (time 0): the filter's
     nodes state = (v_C1, v_ctrl, v_c3), the first reference edge t_first_ref after it, and the
-    oscillator's phase set (by a few Newton steps on a one-period run) so that the first error is e_first;
+    oscillator's phase set (a fixed-point correction on a one-period run, at most 8 passes: each moves the
+    phase by the first error's miss over the fb period) so that the first error is e_first;
     the acquisition gear, pump on, to t_end. Returns (times, errors) of its reference edges."""
     def run(phase, t_stop):
         loop = model.Loop(params, band, n, params.vpreset, ref_delay=t_first_ref - 1 / params.fref, acq=True)

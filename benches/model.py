@@ -25,12 +25,15 @@ power_figures and noise_figures):
                    the loop's oscillator); every other band at 0.35 and 1.35 V alone, the window's ends,
                    which are all that fmin, fmax and the overlap need (f rises with vctrl in every band;
                    a band run whole that breaks this makes the others run whole too)
-   cp_power.sp     transient: power of bias, PFD, pump and filter (power by block)
+   cp_power.sp     transient: power of bias, PFD, pump and filter (power by block), at POWER_CORNER (fast)
+                   alone, where the specification binds power and the datasheet reads it; at the other
+                   corners a note says it was not run
    noise_loop.sp   .noise at each N's lock point: pump, bias and filter noise (jitter)
    noise_ref.sp    transient + .noise: the reference path's edge noise (jitter); it holds no lock point,
                    so one run serves both N
-   vco_isf.sp, vco_noise.sp (dilaro.isf)  the oscillator's ISF (four transients; the 2q copy that checks
-                   the kicks' linearity in one of them, at the first N only: kick_linearity_nN) and device noise at one
+   vco_isf.sp, vco_noise.sp (dilaro.isf)  the oscillator's ISF (one transient of four kick trains, each
+                   on its own copy beside the unkicked one; the 2q copy that checks the kicks' linearity on
+                   the first train, at the first N only: kick_linearity_nN) and device noise at one
                    N's lock point: the N whose tracking gear has the lower bandwidth (the loop suppresses
                    the oscillator's noise least there, and the oscillator is the largest source); the
                    other N is estimated with that oscillator spectrum referred to its own carrier (x (N /
@@ -137,6 +140,7 @@ FREF = 156.25e6
 NS = (25, 26)
 RELOCK_PHASES = (0.0, 0.25, 0.5, 0.75)   # the fb phase at the preset's release, in fb periods (cold)
 WARM_RESIDUALS_PS = (0.0, 50.0, -50.0, 110.0, -110.0)   # fb - ref at the first edge after the warm wake's release
+POWER_CORNER = "fast"     # power by block is run here only: the specification binds power at the fast corner
 
 
 def farthest(values, nominal):
@@ -372,7 +376,11 @@ def main(argv=None):
     print(f"lockdet_late_ps = {raw['lockdet_hi_s'] * 1e12:.4g}")
     picked, ct = model_figures(params, info["table_whole_bands"])
     standby_and_fallback(params, picked, standby_runs(raw, params, picked, folder / "standby", name))
-    power_figures(params, picked, info, folder / "power", name)
+    if name == POWER_CORNER:
+        power_figures(params, picked, info, folder / "power", name)
+    else:
+        print(f"note: power by block (cp_power.sp) is run at the {POWER_CORNER} corner only, where the "
+              "specification binds power; not run here")
     noise_figures(params, picked, folder / "noise", name, args.parallel,
                   {n: bw for n, (bw, _) in zip(NS, ct["track"])})
     print(f"note: model bench took {time.time() - started:.0f} s")

@@ -15,8 +15,9 @@ in rad^2/Hz.
 Measured quantities (schematic runs, dilaro.spice):
 
   ISF (benches/blocks/vco_isf.sp, transient, trap, max step TMAX_S): copies of the oscillator on one
-  time grid, copy 1 never kicked, copy 2 kicked with q into ta, and in one of the N_DECKS decks (the
-  first, LINEARITY_DECK) copy 3 with 2q. Kick j lands at
+  time grid in one deck, copy 1 never kicked, N_TRAINS copies each kicked with q into ta by its own
+  kick train (the trains interleaved in phase), and copy 3 kicked with 2q at the first train's
+  instants (LINEARITY_TRAIN). Kick j lands at
   phase theta_j of the cycle (theta = 0 at the rising zero crossing of v(ta) - v(tb), measured on copy 1);
   its time shift is the change of (t_copy - t_copy1) over the zero crossings before and after it, and
 
@@ -27,8 +28,8 @@ Measured quantities (schematic runs, dilaro.spice):
   differential tank's capacitance counted twice, the half coil L_coil/2), L_coil the coil's inductance
   at w0 (vco_noise.sp's AC), V_swing the node's peak swing (half its peak-to-peak). q_max normalises
   Gamma; L(df) does not depend on it (Gamma / q_max = dphi / q).
-  Linearity: the 2q copy's steps against the q copy's (rms ratio, LINEARITY_TOL), over that one deck's
-  kicks (N_KICK / N_DECKS of them, spread over the cycle); the other decks run without copy 3.
+  Linearity: the 2q copy's steps against the q copy's (rms ratio, LINEARITY_TOL), over the first
+  train's kicks (N_KICK / N_TRAINS of them, spread over the cycle).
 
   Device noise (benches/blocks/vco_noise.sp, .noise, default solver): the tank nodes held at the
   voltages of N_BIAS points theta_k = 2 pi k / N_BIAS of the cycle (copy 1's transient); at each, the
@@ -89,9 +90,12 @@ from dilaro import blocks, spice, vco
 ISF_DECK = spice.ROOT / "benches" / "blocks" / "vco_isf.sp"
 NOISE_DECK = spice.ROOT / "benches" / "blocks" / "vco_noise.sp"
 N_KICK = 32              # kicks over one cycle (20..50)
-N_DECKS = 4              # the kicks split into this many transients (interleaved in phase), whatever the
-                         # number run at once: the split sets which kicks follow one another in a deck
-LINEARITY_DECK = 0       # the one deck with copy 3 (2q): the linearity is checked on its kicks
+N_TRAINS = 4             # the kicks split into this many trains (interleaved in phase), each on its own copy
+                         # of the oscillator in one deck (vco_isf.sp holds exactly these four: copies 2, 4,
+                         # 5, 6); the split sets which kicks follow one another on a copy. Until 2026-12-21
+                         # each train was a deck of its own, with its own copy 1: 9 copies' runs, now 6
+LINEARITY_TRAIN = 0      # the train whose kicks copy 3 (2q) shares: the linearity is checked on them
+TRAIN_COPIES = (2, 4, 5, 6)   # the deck's copy of each train
 SPACE_CYCLES = 24        # whole periods between kicks: a kick's AM-to-PM tail (about 40 % of its step over
                          # some 10 cycles) has died out before the next (with 8 the ISF depended on
                          # which kicks followed one another: docs/notes/isf-kick-spacing.md)
@@ -304,23 +308,35 @@ def _replace_line(text, start, new):
     return "\n".join(lines)
 
 
-def isf_deck(band, vctrl, period, n_kick, tk0, kper, i_kick, t_tail, t_stop, t_bias, n_bias=N_BIAS, linearity=True):
-    """vco_isf.sp with its FILLED lines for one band, control voltage and kick train; linearity False
-    leaves copy 3 (the 2q copy, between the deck's @copy3 markers) out."""
+def isf_deck(band, vctrl, period, n_kick, tk0, kper, i_kick, t_tail, t_stop, t_bias, n_bias=N_BIAS, linearity=True,
+             dtr=None, trains=True):
+    """vco_isf.sp with its FILLED lines for one band, control voltage and the kick trains: n_kick kicks a
+    train from tk0, kper apart, train d's dtr x d later (dtr None: period / (N_TRAINS n_kick), the
+    interleave). linearity False leaves copy 3 (the 2q copy, between the deck's @copy3 markers) out;
+    trains False leaves the trains but the first (copies 4, 5, 6, between the @trains markers) out, for
+    the settling run."""
     b3, b2, b1, b0 = vco.band_bits(band)
     text = ISF_DECK.read_text()
+    if dtr is None:
+        dtr = period / (N_TRAINS * max(int(n_kick), 1))
     if not linearity:
         text, n = re.subn(r"(?ms)^\* @copy3-begin.*?^\* @copy3-end[^\n]*\n", "", text)
         if n != 1:
             raise IsfError(f"{ISF_DECK} lacks its @copy3 markers")
+    if not trains:
+        text, n = re.subn(r"(?ms)^\* @trains-begin.*?^\* @trains-end[^\n]*\n", "", text)
+        if n != 1:
+            raise IsfError(f"{ISF_DECK} lacks its @trains markers")
+    copies = TRAIN_COPIES if trains else TRAIN_COPIES[:1]
+    text = _replace_line(text, "foreach c ", "foreach c " + " ".join(map(str, copies)))
     text = _replace_line(text, "let lin = ", f"let lin = {1 if linearity else 0}")
     text = _replace_line(text, ".param bit3=", f".param bit3={b3} bit2={b2} bit1={b1} bit0={b0} vc={vctrl:g}")
     text = _replace_line(text, ".param tosc=", f".param tosc={period:.9g} tbias={t_bias:.9g} nbias={n_bias}")
     text = _replace_line(text, ".param nkick=", f".param nkick={n_kick} tk0={tk0:.9g} kper={kper:.9g} "
-                         f"kr={KICK_RISE_S:g} kw={KICK_FLAT_S:g} ik1={i_kick:.9g}")
+                         f"kr={KICK_RISE_S:g} kw={KICK_FLAT_S:g} ik1={i_kick:.9g} dtr={dtr:.9g}")
     text = _replace_line(text, ".tran ", f".tran 1p {t_stop:.9g} 0 {TMAX_S:g}")
     for name, value in (("tp", period), ("nk", n_kick), ("nb", n_bias), ("tw0", tk0), ("kper", kper),
-                        ("tb0", t_bias), ("ttail", t_tail)):
+                        ("dtr", dtr), ("tb0", t_bias), ("ttail", t_tail)):
         text = _replace_line(text, f"let {name} = ", f"let {name} = {value:.12g}")
     return text
 
@@ -366,16 +382,22 @@ def parse_bias(text, n_bias):
     return 2 * math.pi * np.arange(n_bias) / n_bias, va, vb, vtl
 
 
-def parse_kicks(text, n_kick):
-    """ISF_KICK leads (tk - t0) and the n_kick + 1 ISF_WIN records, in order."""
-    kicks = sorted(blocks.records(text, "ISF_KICK"), key=lambda r: r.get("j", -1))
-    wins = sorted(blocks.records(text, "ISF_WIN"), key=lambda r: r.get("j", -1))
+def parse_kicks(text, n_kick, train=0):
+    """One train's ISF_KICK leads (tk - t0) and its n_kick + 1 ISF_WIN records, in order (the records
+    whose c is the train; a record without c raises)."""
+    def of_train(tag):
+        rows = blocks.records(text, tag)
+        if any("c" not in r for r in rows):
+            raise IsfError(f"{tag}: a line without its train (c)")
+        return sorted((r for r in rows if int(r["c"]) == train), key=lambda r: r.get("j", -1))
+    kicks = of_train("ISF_KICK")
+    wins = of_train("ISF_WIN")
     if [int(r.get("j", -1)) for r in kicks] != list(range(n_kick)):
-        raise IsfError(f"ISF_KICK: expected kicks 0..{n_kick - 1}, got {len(kicks)} lines")
+        raise IsfError(f"ISF_KICK: expected kicks 0..{n_kick - 1} of train {train}, got {len(kicks)} lines")
     if [int(r.get("j", -1)) for r in wins] != list(range(n_kick + 1)):
-        raise IsfError(f"ISF_WIN: expected windows 0..{n_kick}, got {len(wins)} lines")
+        raise IsfError(f"ISF_WIN: expected windows 0..{n_kick} of train {train}, got {len(wins)} lines")
     leads = [blocks.need(r, ("lead",), "ISF_KICK")[0] for r in kicks]
-    return leads, wins
+    return leads, [{k: v for k, v in w.items() if k != "c"} for w in wins]
 
 
 def parse_noise(text, n_bias, lf_freqs=LF_FREQS):
@@ -502,10 +524,11 @@ def _run(deck, folder, name, corner):
 
 
 def estimate(osc, leads_windows, q, n_kick, noise, theta_pts, linearity=True):
-    """The figures from parsed runs. leads_windows: list of (leads, windows) of the ISF decks (their
-    kicks interleave in phase); noise: parse_noise()'s dict with 'lf_devices' (parse_lf_devices()).
-    linearity False: no deck has copy 3 (the kicks' linearity checked on another run of the same
-    oscillator and kick fraction; 'linearity' is then None); copy 3's fields in a deck then fail."""
+    """The figures from parsed runs. leads_windows: list of (leads, windows) of the kick trains (their
+    kicks interleave in phase; parse_kicks() of each train); noise: parse_noise()'s dict with
+    'lf_devices' (parse_lf_devices()). linearity False: no train has copy 3 (the kicks' linearity
+    checked on another run of the same oscillator and kick fraction; 'linearity' is then None); copy 3's
+    fields in a train then fail."""
     period = 1.0 / osc["f_hz"]
     v_swing = (osc["vta_max"] - osc["vta_min"]) / 2
     q_max = q_max_from(osc["f_hz"], noise["l_coil"], v_swing)
@@ -578,18 +601,20 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
 
     Runs (sub-folders of folder): settle/ (vco_isf.sp without kicks: f, swing and the bias points; skipped
     when f_target, an estimate of the frequency in Hz, is given: the kicks' phases are measured anyway,
-    and a gap in their cover raises), isf0..isf{N_DECKS-1}/ (the kick trains, their kicks interleaved in
-    phase, copy 3 in isf{LINEARITY_DECK} alone, or in none with linearity False: the caller has checked
-    the same oscillator's kicks in another band; parallel sets only how many run at once), noise/ (vco_noise.sp). Returns the dict of estimate() plus 'runs' and 'seconds'."""
+    and a gap in their cover raises), isf/ (one deck of the N_TRAINS kick trains, their kicks interleaved
+    in phase, each on its own copy beside the one copy 1, copy 3 on train LINEARITY_TRAIN's kicks, or
+    none with linearity False: the caller has checked the same oscillator's kicks in another band),
+    noise/ (vco_noise.sp); parallel sets how many run at once (the ISF deck and the noise deck). Returns
+    the dict of estimate() plus 'runs' and 'seconds'."""
     started = time.time()
     folder = Path(folder)
     table = spice.corners()
     if corner_name not in table:
         raise IsfError(f"unknown corner {corner_name!r}; the limits file has {', '.join(table)}")
     corner = table[corner_name]
-    n_dec = N_DECKS
-    if N_KICK % n_dec:
-        raise IsfError(f"{N_KICK} kicks do not split into {n_dec} decks")
+    n_tr = N_TRAINS
+    if N_KICK % n_tr or len(TRAIN_COPIES) != n_tr:
+        raise IsfError(f"{N_KICK} kicks do not split into {n_tr} trains on the deck's {len(TRAIN_COPIES)} copies")
     runs = {}
 
     def settle_and_bias(text):
@@ -602,7 +627,8 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
         period = 1 / guess
         t_stop = SETTLE_S + 1e-9
         deck = isf_deck(band, vctrl, period, 0, SETTLE_S, SPACE_CYCLES * period, 0.0,
-                        1e-9 - 4 * period + SPACE_CYCLES * period, t_stop, SETTLE_S - 4 * period, linearity=False)
+                        1e-9 - 4 * period + SPACE_CYCLES * period, t_stop, SETTLE_S - 4 * period, linearity=False,
+                        dtr=0.0, trains=False)
         out = _run(deck, folder / "settle", "vco_isf", corner)
         runs["settle"] = str(folder / "settle")
         osc, theta_pts, va, vb = settle_and_bias(out)
@@ -615,16 +641,17 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
     q = KICK_FRAC * q_est
     i_kick = q / (KICK_FLAT_S + KICK_RISE_S)
     q = kick_charge(i_kick)
-    per_deck = N_KICK // n_dec
-    kper = SPACE_CYCLES * period + n_dec * period / N_KICK
+    per_train = N_KICK // n_tr
+    kper = SPACE_CYCLES * period + n_tr * period / N_KICK
     t_tail = TAIL_CYCLES * period
-    t_stop = SETTLE_S + n_dec * period / N_KICK + (per_deck - 1) * kper + t_tail + 3.5 * period
+    t_stop = SETTLE_S + n_tr * period / N_KICK + (per_train - 1) * kper + t_tail + 3.5 * period
+    if LINEARITY_TRAIN != 0:
+        raise IsfError("vco_isf.sp's copy 3 shares the first train's kicks (LINEARITY_TRAIN 0)")
 
-    def job(d):
-        tk0 = SETTLE_S + d * period / N_KICK
-        deck = isf_deck(band, vctrl, period, per_deck, tk0, kper, i_kick, t_tail, t_stop, SETTLE_S - 4 * period,
-                        linearity=(linearity and d == LINEARITY_DECK))
-        return _run(deck, folder / f"isf{d}", "vco_isf", corner)
+    def job():
+        deck = isf_deck(band, vctrl, period, per_train, SETTLE_S, kper, i_kick, t_tail, t_stop, SETTLE_S - 4 * period,
+                        linearity=linearity, dtr=period / N_KICK)
+        return _run(deck, folder / "isf", "vco_isf", corner)
 
     def noise_job(osc_bias):
         _, _, va_, vb_ = osc_bias
@@ -633,20 +660,19 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
         return _run(noise_deck(band, vctrl, osc_bias[0]["f_hz"], va_, vb_), folder / "noise", "vco_noise", corner)
 
     with ThreadPoolExecutor(max_workers=max(1, int(parallel))) as pool:
-        isf_futures = [pool.submit(job, d) for d in range(n_dec)]
+        isf_future = pool.submit(job)
         noise_future = pool.submit(noise_job, (osc, theta_pts, va, vb)) if osc is not None else None
-        isf_outs = [f.result() for f in isf_futures]
+        isf_out = isf_future.result()
         if noise_future is None:
-            osc, theta_pts, va, vb = settle_and_bias(isf_outs[0])
+            osc, theta_pts, va, vb = settle_and_bias(isf_out)
             noise_out = noise_job((osc, theta_pts, va, vb))
         else:
             noise_out = noise_future.result()
-    for d in range(n_dec):
-        runs[f"isf{d}"] = str(folder / f"isf{d}")
+    runs["isf"] = str(folder / "isf")
     runs["noise"] = str(folder / "noise")
     noise = parse_noise(noise_out, N_BIAS)
     noise["lf_devices"] = parse_lf_devices(folder / "noise", N_BIAS)
-    lw = [parse_kicks(text, per_deck) for text in isf_outs]
+    lw = [parse_kicks(isf_out, per_train, train=d) for d in range(n_tr)]
     result = estimate(osc, lw, q, N_KICK, noise, theta_pts, linearity=linearity)
     result["runs"] = runs
     result["seconds"] = time.time() - started

@@ -488,15 +488,17 @@ def test_parse_noise_squares_and_checks():
         isf.parse_noise(noise_text(garble=("k=3 out=a f=10000 s=2E-11", "k=3 out=a f=10000 s=")), 16)
 
 
-def kick_text(n=4, drop=None, garble=None):
+def kick_text(n=4, drop=None, garble=None, trains=1):
+    """A run's printed lines; train c's leads are (j + 100 c) ps and its windows' t1 7.6 + c ns."""
     lines = ["ISF_OSC f_hz=3.9E+09 vta_min=0.47 vta_max=1.64 vtb_min=0.47 vtb_max=1.64"]
     for k in range(16):
         lines.append(f"ISF_BIAS k={k} t=7.0E-09 va=1.1 vb=1.1 vtl=0.41")
-    for j in range(n):
-        lines.append(f"ISF_KICK j={j} tk=8E-09 t0=7.9E-09 lead={j * 1e-12:g}")
-    for j in range(n + 1):
-        d = " ".join(f"d{c}{e}=-1E-14" for c in (2, 3) for e in ("r1", "f1", "r2", "f2"))
-        lines.append(f"ISF_WIN j={j} tw=7.5E-09 t1=7.6E-09 {d}")
+    for c in range(trains):
+        for j in range(n):
+            lines.append(f"ISF_KICK c={c} j={j} tk=8E-09 t0=7.9E-09 lead={(j + 100 * c) * 1e-12:g}")
+        for j in range(n + 1):
+            d = " ".join(f"d{k}{e}=-1E-14" for k in ((2, 3) if c == 0 else (2,)) for e in ("r1", "f1", "r2", "f2"))
+            lines.append(f"ISF_WIN c={c} j={j} tw=7.5E-09 t1={7.6 + c:g}E-09 {d}")
     if drop is not None:
         lines = [x for x in lines if not x.startswith(drop)]
     if garble is not None:
@@ -510,9 +512,9 @@ def test_parse_kick_lines():
     assert isf.parse_osc(kick_text())["f_hz"] == pytest.approx(3.9e9)
     assert len(isf.parse_bias(kick_text(), 16)[1]) == 16
     with pytest.raises(ValueError):
-        isf.parse_kicks(kick_text(drop="ISF_WIN j=4"), 4)
+        isf.parse_kicks(kick_text(drop="ISF_WIN c=0 j=4"), 4)
     with pytest.raises(ValueError):
-        isf.parse_kicks(kick_text(drop="ISF_KICK j=2"), 4)
+        isf.parse_kicks(kick_text(drop="ISF_KICK c=0 j=2"), 4)
     with pytest.raises(ValueError):
         isf.parse_kicks(kick_text(garble=("lead=", "lead ")), 4)
     with pytest.raises(ValueError):
@@ -525,6 +527,26 @@ def test_parse_kick_lines():
     with pytest.raises(ValueError):
         leads, wins = isf.parse_kicks(kick_text(garble=(" d3f2=-1E-14", "")), 4)
         isf.phase_steps(leads, wins, T, 3)
+
+
+def test_parse_kicks_picks_its_train():
+    """One deck holds the trains' lines interleaved: each train gets its own, in order, whichever comes
+    first in the text; a line without its train, or a train short of a kick, fails."""
+    text = kick_text(trains=3)
+    for c in range(3):
+        leads, wins = isf.parse_kicks(text, 4, train=c)
+        assert leads == pytest.approx([(j + 100 * c) * 1e-12 for j in range(4)], rel=1e-9)
+        assert [w["t1"] for w in wins] == pytest.approx([(7.6 + c) * 1e-9] * 5, rel=1e-9)
+        assert all("c" not in w for w in wins)
+        assert (c == 0) == all("d3r1" in w for w in wins)
+    backwards = "\n".join(reversed(text.splitlines()))
+    assert isf.parse_kicks(backwards, 4, train=2)[0] == pytest.approx(isf.parse_kicks(text, 4, train=2)[0], rel=1e-12)
+    with pytest.raises(ValueError, match="train 3"):
+        isf.parse_kicks(text, 4, train=3)
+    with pytest.raises(ValueError, match="train 1"):
+        isf.parse_kicks(kick_text(trains=3, drop="ISF_KICK c=1 j=3"), 4, train=1)
+    with pytest.raises(ValueError, match="without its train"):
+        isf.parse_kicks(kick_text(trains=2, garble=("ISF_WIN c=1 j=2", "ISF_WIN j=2")), 4, train=0)
 
 
 def test_deck_filling():
@@ -622,13 +644,15 @@ def test_oscillator_noise_wires_its_decks(tmp_path, monkeypatch, f_target):
     """oscillator_noise without ngspice: the decks it writes and what it hands to estimate. The noise deck
     runs at the measured frequency and at the measured bias points (ta's voltages as vas, tb's as vbs, in k
     order, at theta_k = 2 pi k / N_BIAS); each kick deck's pulse carries the charge that estimate divides
-    by, KICK_FRAC of q_max's estimate (the measured swing; 0.55 V when the settle run is skipped)."""
+    by, KICK_FRAC of q_max's estimate (the measured swing; 0.55 V when the settle run is skipped). The kick
+    trains are one deck (isf/), its trains dtr = T / N_KICK apart, and estimate gets each train's own
+    kicks (train c's leads are (j + 100 c) ps in the faked output)."""
     f_osc = 3.87e9
     bias = "\n".join(f"ISF_BIAS k={k} t=7e-09 va={1.1 + 0.4 * math.sin(2 * math.pi * k / 16):.6f} "
                      f"vb={1.1 - 0.4 * math.sin(2 * math.pi * k / 16):.6f} vtl=0.41" for k in range(16))
     osc_line = f"ISF_OSC f_hz={f_osc:.6e} vta_min=0.45 vta_max=1.65 vtb_min=0.46 vtb_max=1.64"
     decks, handed = {}, {}
-    per_deck = isf.N_KICK // isf.N_DECKS
+    per_train = isf.N_KICK // isf.N_TRAINS
 
     def run(deck, folder, name, corner):
         decks[Path(folder).name] = deck
@@ -636,7 +660,7 @@ def test_oscillator_noise_wires_its_decks(tmp_path, monkeypatch, f_target):
             return noise_text()
         if deck_params(deck, ".param nkick=")["nkick"] == 0:
             return osc_line + "\n" + bias
-        return osc_line + "\n" + bias + "\n" + kick_text(n=per_deck).split("\n", 17)[-1]
+        return osc_line + "\n" + bias + "\n" + kick_text(n=per_train, trains=isf.N_TRAINS).split("\n", 17)[-1]
 
     def estimate(osc, lw, q, n_kick, noise, theta_pts, linearity=True):
         handed.update(osc=osc, lw=lw, q=q, n_kick=n_kick, theta=theta_pts, linearity=linearity)
@@ -645,7 +669,7 @@ def test_oscillator_noise_wires_its_decks(tmp_path, monkeypatch, f_target):
     monkeypatch.setattr(isf, "parse_lf_devices", lambda folder, n: {})
     monkeypatch.setattr(isf, "estimate", estimate)
     isf.oscillator_noise(tmp_path, "tt", 9, 0.9, f_target=f_target, parallel=1)
-    assert set(decks) == {"noise"} | {f"isf{d}" for d in range(isf.N_DECKS)} | ({"settle"} if f_target is None else set())
+    assert set(decks) == {"noise", "isf"} | ({"settle"} if f_target is None else set())
     noise = decks["noise"]
     fosc = float(next(x for x in noise.splitlines() if x.startswith("let fosc = ")).split("=")[1])
     assert fosc == pytest.approx(f_osc, rel=1e-6, abs=0)
@@ -660,11 +684,20 @@ def test_oscillator_noise_wires_its_decks(tmp_path, monkeypatch, f_target):
     swing = 0.6 if f_target is None else 0.55
     q = isf.KICK_FRAC * isf.q_max_from(f_est, isf.L_COIL_NOMINAL, swing)
     assert handed["q"] == pytest.approx(q, rel=1e-9, abs=0)
-    for d in range(isf.N_DECKS):
-        kick = deck_params(decks[f"isf{d}"], ".param nkick=")
-        assert kick["nkick"] == per_deck
-        assert kick["ik1"] * (kick["kw"] + kick["kr"]) == pytest.approx(handed["q"], rel=1e-6, abs=0)
-        assert deck_params(decks[f"isf{d}"], ".param tosc=")["tosc"] == pytest.approx(1 / f_est, rel=1e-8, abs=0)
+    kick = deck_params(decks["isf"], ".param nkick=")
+    assert kick["nkick"] == per_train
+    assert kick["dtr"] == pytest.approx(1 / f_est / isf.N_KICK, rel=1e-8, abs=0)
+    assert kick["ik1"] * (kick["kw"] + kick["kr"]) == pytest.approx(handed["q"], rel=1e-6, abs=0)
+    assert deck_params(decks["isf"], ".param tosc=")["tosc"] == pytest.approx(1 / f_est, rel=1e-8, abs=0)
+    assert "foreach c 2 4 5 6" in decks["isf"].splitlines()
+    assert len(handed["lw"]) == isf.N_TRAINS
+    for c, (leads, wins) in enumerate(handed["lw"]):
+        assert leads == pytest.approx([(j + 100 * c) * 1e-12 for j in range(per_train)], rel=1e-9)
+        assert len(wins) == per_train + 1
+    if f_target is None:
+        settle = decks["settle"]
+        assert "foreach c 2" in settle.splitlines()
+        assert not any(x.startswith(("Xv4 ", "Ik4 ", "Xv6 ")) for x in settle.splitlines())
 # ---- the linearity copy (copy 3, 2q) in one deck of the kick train only ----
 
 def deck_pairs(leads, windows, n_dec=4, with_copy3=(0,), scale3=None):
@@ -720,6 +753,28 @@ def test_linearity_from_the_one_deck_with_copy_3():
     ws[3] = {k: v for k, v in ws[3].items() if not k.startswith("d3")}
     with pytest.raises(ValueError):
         isf.estimate(osc, pairs, Q, 32, noise, pts)
+
+
+def test_deck_trains(tmp_path, monkeypatch):
+    """The deck's four trains: copies 2, 4, 5, 6 each kicked d x dtr later than train 0; trains False
+    leaves copy 2 alone (the settling run); a deck without its markers fails."""
+    text = isf.isf_deck(9, 0.9, T, 8, 8e-9, 6.14e-9, 4e-3, 5e-9, 50e-9, 7e-9, dtr=T / 32)
+    lines = text.splitlines()
+    for d, c in enumerate(isf.TRAIN_COPIES):
+        kick = next(x for x in lines if x.startswith(f"Ik{c} "))
+        assert f"0 ta{c} pulse(0 {{ik1}}" in kick
+        assert ("{tk0}" in kick) if d == 0 else (f"{{tk0+{d}*dtr}}" in kick)
+        assert any(x.startswith(f"Xv{c} ") for x in lines)
+    assert deck_params(text, ".param nkick=")["dtr"] == pytest.approx(T / 32, rel=1e-8, abs=0)
+    assert f"let dtr = {T / 32:.12g}" in lines
+    one = isf.isf_deck(9, 0.9, T, 0, 8e-9, 6.14e-9, 0.0, 5e-9, 9e-9, 7e-9, linearity=False, dtr=0.0, trains=False)
+    assert "foreach c 2" in one.splitlines() and "Xv2 " in one
+    assert not any(x.startswith(("Xv4 ", "Xv5 ", "Xv6 ", "Ik5 ")) for x in one.splitlines())
+    plain = tmp_path / "vco_isf.sp"
+    plain.write_text(re.sub(r"(?m)^\* @trains-(begin|end).*$", "* trains", isf.ISF_DECK.read_text()))
+    monkeypatch.setattr(isf, "ISF_DECK", plain)
+    with pytest.raises(ValueError, match="trains"):
+        isf.isf_deck(9, 0.9, T, 0, 8e-9, 6.14e-9, 0.0, 5e-9, 9e-9, 7e-9, linearity=False, dtr=0.0, trains=False)
 
 
 def test_deck_without_copy_3(tmp_path, monkeypatch):

@@ -44,7 +44,9 @@ the tracking gear turns a residue at the gear change into an excursion about fou
 phase must be well settled when the gear drops, and at slow the acquisition gear's own tail (R/4 · C1,
 213 ns) sets a floor near 0.95 µs. lock_time (model, worst of N = 25 and 26 and ±1 %) against SETTLE:
 slow 37 → 1.152 µs, **38 → 0.963**, 39 → 0.976, 40 → 0.989 µs; tt 0.861 and fast 0.822 µs at 38. The
-choice sits one cycle from a cliff at slow, with 37 ns of margin: the best this filter gives.
+choice sits one cycle from a cliff at slow, with 37 ns of margin: the best this filter gives. A C1 of 54 pF
+(R/4 · C1 170 ns at slow) would give 0.886 µs at slow over 8 start phases too, but was tried and not
+taken: the fast corner's transistor loop then failed its lock rule (docs/notes/loop-c1-settling.md).
 
 MIN_DWELL answers what SETTLE alone left at slow on the transistor loop: the detector's window is widest
 there (two inverter delays), so K's count ended 576 ns after the release while the acquisition gear's tail
@@ -81,8 +83,9 @@ and dilaro.isf), never from a noiseless run's edges. At each N's lock point in i
 - reference path: the PFD's up and dn nodes' noise at its idle operating point over their edge slope
   (benches/blocks/noise_ref.sp), 9-23 fs per edge, white at the reference rate, through T;
 - oscillator: its impulse sensitivity function from 32 small charge kicks (1 % of q_max, 24 periods
-  apart) across one cycle, in four transients of eight interleaved kicks, checked linear with a second
-  copy at twice the kick (benches/blocks/vco_isf.sp; docs/notes/isf-kick-spacing.md), and its devices'
+  apart) across one cycle, as four trains of eight interleaved kicks, each on its own copy of the
+  oscillator in one transient beside the unkicked copy (four transients of two copies until 2026-12-21:
+  the same ISF within 0.2 %, 24 % less CPU), checked linear with a further copy at twice the kick (benches/blocks/vco_isf.sp; docs/notes/isf-kick-spacing.md), and its devices'
   noise into each tank node from `.noise` at 16 bias points of the cycle (benches/blocks/vco_noise.sp),
   combined in the form of "A general theory of phase noise in electrical oscillators" (Hajimiri and Lee:
   Γ_eff = Γ α, white noise with Γ_eff rms, low-frequency noise with Γ_eff dc), then through 1/(1+G).

@@ -124,3 +124,18 @@ CI's run of cfb79dc but relock_time_us (pending), 0.9568 against 0.9632 us (the 
 -141.2 ps at N = 26); jitter_n25_ps and l_vco_1mhz_n25_dbc_hz are no longer printed (N = 25 had no own
 runs). The ratio the issue asks for (at most 40 % of the model bench's CPU before its cuts) is read from
 CI's runs of 5da6b06 and of this tree on the same machine (docs/runs.md).
+
+**Fifth session (2026-12-21, night).** Two more cuts:
+- The ISF's four kick trains run in one transient, each on its own copy of the oscillator beside the one
+  unkicked copy and the 2q copy (benches/blocks/vco_isf.sp: six copies in one deck where four decks held
+  nine: copy 1 in each, copy 3 in one). The kicks are the same instants as before (train d dtr = T / 32 x d
+  after train 0). Runs at tt, band 5 at 0.872494 V (N = 26's lock point in CI's run of commit 847ad1f),
+  `python3 -m dilaro.isf --f-target 4.0625e9 --parallel 1`, side by side on one machine at load 8
+  (build/runs/isf1/tt and tt-old, the latter on a worktree of commit 7c395b4): the ISF and noise runs
+  took 108.9 s (101 s user) against 135.2 s (133 s user), 24 % less. The ISF and the phase noise agree:
+  Gamma_rms 0.4110 against 0.4102, L(1 MHz) -105.96 against -105.97 dBc/Hz, the kicks' linearity 1.9994
+  against 1.9970. The cost did not fall by the 6 / 9 of the copies' count: the one deck's matrix holds
+  six copies and its time grid every train's kick edges.
+- Power by block (cp_power.sp) runs at the fast corner only, where the specification binds power and the
+  datasheet reads it; at tt and slow the bench prints a note that it was not run (40 s at tt in CI's run
+  of commit 847ad1f, 76 s at CI's pace on the slower machine of the same day).
