@@ -74,7 +74,9 @@ schematics, which carry junction areas and estimated wire loads), **schematic**,
 loop model fed with block runs that the same bench made at that corner), an **estimate** (the jitter:
 simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
 is CI's clean-clone signoff run of commit cfb79dc on 2026-12-21 (build/signoff/dilaro/spec/BENCH/CORNER
-there; 6336 s, SIGNOFF OPEN, every failure on the pending list); docs/runs.md lists the runs. The loop
+there; 6336 s, SIGNOFF OPEN, every failure on the pending list), but the jitter, which is CI's run of
+55ceb4c (the ISF's kick trains in one transient; every other value that a met row judges is the
+same in that run, in 847ad1f's and in cfb79dc's); docs/runs.md lists the runs. The loop
 bench runs two transient decks a corner side by side (benches/loop.py): the lock deck (the register reset
 values: the lock, the gear change, the 100 ps phase step and its model comparison) and the standby deck
 (a quick lock, the warm standby and the wake); the one deck of all four windows that replaced them for a
@@ -93,7 +95,7 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | acq_peaking ≤ 2.5 dB | 0.82 dB | 1.17 / 1.64 dB | model | `benches/model.py` | met |
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 9.50 MHz | 7.51 / 6.89 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26) | 0.963 µs | 0.861 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window) | `benches/model.py` | met (was 1.12 µs) |
-| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.326 ps | 0.369 / 0.295 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise) | `benches/model.py` | met (stretch met) |
+| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.324 ps | 0.369 / 0.293 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise) | `benches/model.py` | met (stretch met) |
 | relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 0.938 µs (N = 26: 0.256) | 0.963 µs (N = 25: 0.899) / none (N = 26 did not relock within the model's run; N = 25: 0.246 µs) | model: the warm relock (a 10 µs standby that keeps the filter, the wake straight into the tracking gear) with the warm standby's block runs (see Standby); the cold relock (cold_relock_time_us) 2.21 / 1.29 / 1.17 µs | `benches/model.py` | pending (the residual phase at the wake) |
 | fallback_lock_time ≤ 2 µs (stretch) | 4.09 µs | 2.60 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
 | relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (first error +264 ps, 41 ps off at the run's end) | 0.233 µs (first error +23 ps) / 0.0925 µs (first error −6 ps) | extracted, whole loop, the standby deck (see Standby) | `benches/loop.py` | pending (tt and fast met; the stretch met at fast) |
@@ -167,25 +169,25 @@ cores or more both at once (`signoff/dilaro.toml` with `-j nproc − 1`, `signof
 loop bench, whose two decks run side by side on 8 cores or more (`DILARO_LOOP_DECKS=2`); a progress line
 every five minutes; then both logs, its time and its total CPU time.
 
-What CI costs (docs/runs.md). On the machine of 2026-12-21 (8 cores), CI on a clean clone took
-the following:
-- commit 9781401 (this tree's benches, but for a loop start since reverted that leaves the decks'
-  length as it is): **5395 s (90 minutes) and 523 CPU-minutes**; the loop benches 4808-4934 s, the model
-  benches 1078-1199 s, the faults 328 s. It ended SIGNOFF FAIL on that start (docs/notes/loop-preset-start.md);
-  the final tree's loop decks are those of cfb79dc's passing run.
-- commit 847ad1f (the final tree's code), on the same machine later, quiet and much faster (45-60 simulated
-  ns a minute against 24-31): 3138 s (52 minutes) and 312 CPU-minutes, **SIGNOFF OPEN** (spec 27 of 31,
-  every failure pending; faults 5 of 5) and dilaro_cp SIGNOFF PASS; every loop figure equal to cfb79dc's.
-  Not a ratio against 5da6b06's run: the machine's pace changed by two times within the day.
-- commit 5da6b06 (the tree issue 19 started from), the same day: 9360 s (156 minutes) and 673 CPU-minutes,
-  on a machine that this session's runs loaded beside it.
-- So this tree costs **58 % of 5da6b06's wall time and 78 % of its CPU**, against issue 19's 35 %
-  each; on 2 cores its 523 CPU-minutes would need at least 262 minutes, and no 2-core run was made
-  (signoff/pending: ci-cost).
-- commit cfb79dc (the same loop decks): 6336 s and 605 CPU-minutes on a quieter start of the same day.
+What CI costs (docs/runs.md), on this machine (8 cores) on 2026-12-21/22, whose pace changed by two times
+within the day:
+- commit 5da6b06 (the tree issue 19 started from): 9360 s (156 minutes) and 673 CPU-minutes, on 8 cores
+  beside this session's other runs;
+- commit 9781401 (the loop decks of this tree), the same afternoon: **5395 s (90 minutes) and 523
+  CPU-minutes: 58 % of 5da6b06's wall time and 78 % of its CPU** (issue 19's targets: 35 % each);
+- commit 847ad1f, quiet and faster that evening: 3138 s (52 minutes) and 312 CPU-minutes, SIGNOFF OPEN;
+- commit 7c395b4 (847ad1f's code) on **2 cores** (`taskset -c 0,1 bash .ci/run`, the decks one after
+  the other): 10261 s (171 minutes) and 280 CPU-minutes, SIGNOFF OPEN: 110 % of 5da6b06's
+  8-core time and past CI's 120 minutes (the 2-core target: at most 60 % of 5da6b06's 8-core 156 minutes);
+- commit 55ceb4c (this tree: the ISF's kick trains in one transient, power by block at fast only) on 4
+  cores beside the 2-core run: 6057 s (101 minutes) and 285 CPU-minutes, SIGNOFF OPEN, every figure
+  as 847ad1f's but the jitter (within 0.5 %); its model benches 373 / 361 / 442 s (tt / slow / fast).
+  By hand at the same hour, one core each, the model bench costs 34 / 43 / 48 % of 5da6b06's (400 / 361 /
+  444 s against 1171 / 849 / 928 s; item 3's aim 40 %).
+What is missed is on the pending list (ci-cost, model-bench-cpu, loop-deck-length).
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block
-and the jitter estimate at one corner, about 8 minutes on one core of a quiet machine), `make flow` (the logic through the stock OpenROAD
+(run at the fast corner only) and the jitter estimate at one corner, about 8 minutes on one core of a quiet machine), `make flow` (the logic through the stock OpenROAD
 flow and its cases on the routed netlist, about 10 minutes on one core), `make phase-noise CORNER=...` (the
 phase-noise plot from a `make model` run), `make datasheet` (docs/datasheet.md from a whole `make signoff`
 run, or `DATASHEET_RUN=folder`),

@@ -253,3 +253,42 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
     loop figure equals cfb79dc's run at every corner (compared line by line), with acq_* and the deck
     point's figures beside them.
   - Its pace is not that of 5da6b06's run, so it gives no ratio; 9781401's run above does.
+
+## Issue 19: the cost on 2026-12-21/22, fifth session (this machine, 8 cores, shared)
+
+- The clean-clone CI of commit 7c395b4 (the landed tree, code equal to 847ad1f's) on **2 cores**
+  (`taskset -c 0,1 bash .ci/run`, git clone, a read-only copy of shared/, an empty HOME, CI=true) started
+  at 22:59. On 2 cores .ci/run runs the two configurations one after the other, each with both cores,
+  and the loop bench's decks one after the other (DILARO_LOOP_DECKS=1). The other six cores held this
+  session's by-hand runs and, from 23:58, the CI below: up to 8 simulators on the 8 cores.
+  - It exited 0 after **10261 s (171 minutes), 280 CPU-minutes** (16828 s): **110 % of 5da6b06's
+    8-core wall time** (issue 19's 2-core target: at most 60 %, 94 minutes), and past the 120 minutes in
+    which a submission must end: on a 2-core machine of this pace this tree would not land.
+  - signoff/dilaro.toml: **SIGNOFF OPEN**, spec 27 of 31 (9629 s), the same four pending failures;
+    faults 5 of 5 (503 s); signoff/dilaro_cp.toml, after it: SIGNOFF PASS. `make test`: 1009 passed.
+    values.csv equals 847ad1f's 8-core run's line for line.
+  - Times: the tests and builds about 6 minutes; signoff ran two benches at a time, the model benches
+    first (500 / 432 / 453 s at fast / slow / tt), then the loop benches with their decks one after the
+    other (4413 / 4123 / 4757 s at tt / slow / fast: about 60 simulated ns a minute), tt's and slow's side
+    by side and fast's after them, then the faults. Its CPU (280 minutes) is no ratio against 5da6b06's 673:
+    the machine ran that afternoon about 1.8 times slower than tonight (5da6b06's model bench at tt took
+    2087 s in its CI and 1171 s by hand tonight), which puts this tree near three quarters of 5da6b06's
+    CPU, as 9781401's 78 % did. The three loop benches (4.6 us of transient a corner) are 79 % of it (13293 of 16828 CPU-s).
+- The clean-clone CI of commit 55ceb4c (this session's tree: the ISF's kick trains in one deck, power
+  by block at fast only; the loop decks unchanged) on **4 cores** (`taskset -c 3,4,5,6`; nproc 4:
+  signoff/dilaro.toml with -j 3 beside signoff/dilaro_cp.toml with -j 1, the decks one after the other)
+  started at 23:58, beside the 2-core run and two to three by-hand simulators.
+  - It exited 0 after **6057 s (101 minutes), 285 CPU-minutes** (17113 s).
+  - signoff/dilaro.toml: **SIGNOFF OPEN**, spec 27 of 31 (5608 s), the four failures pending rows
+    (relock_warm, relock_warm_transistors, lock_time_06us, jitter_quarter_ps); faults 5 of 5 (377 s).
+    signoff/dilaro_cp.toml: SIGNOFF PASS. `make test`: 1011 passed.
+  - values.csv equals 847ad1f's CI run's line for line but the jitter: 0.3686 / 0.3235 / 0.2930 ps at
+    tt / slow / fast against 0.3685 / 0.3252 / 0.2936 (the ISF in one deck). The lock decks' waves are
+    byte for byte those of 847ad1f's run at every corner.
+  - The loop benches 4622 / 4322 / 4899 s (tt / slow / fast; each deck after the other: the decks at
+    about 60 simulated ns a minute), the model benches 373 / 361 / 442 s (847ad1f's CI: 548 / 529 / 602 s).
+- The model bench by hand, one core each, the same machine and hour (each bench as its tree has it;
+  `python3 benches/model.py --corner C`, build/runs/m5da-C for 5da6b06 and m55c-C for this tree, with
+  8 simulators on the 8 cores throughout): 5da6b06 1171 / 849 / 928 s (tt / slow / fast; CPU within 1 %
+  of the wall time), this tree 400 / 361 / 444 s: **34 / 43 / 48 %** (item 3's aim: at most 40 %). Its
+  judged figures at tt equal CI's but the ISF's (Gamma_rms 0.411 against 0.4102).

@@ -89,11 +89,23 @@ CI's run of 847ad1f: -2.24 / -1.29 / -1.37 / -1.04 / -0.28). After the gear chan
 68 pF +8.68) the error comes back to about -1.6 ps by 1.55 us and then walks away, -1 ps per 100 ns,
 to -5.6 ps at the step, while C1's node settles (840.33 to 840.35 mV over the last 200 ns): the fast
 corner's tail is not the loop's slow mode that the model holds (the model gives 0.32 ps of drift there
-with 54 pF, 0.27 with 68), and a smaller C1 makes it worse. Its cause is not found: the model's gap at
-fast is 5.3 ps against the deck's 7.8-8.7 ps, and the slow walk after the gear change points to
-something in the deck that settles over microseconds (candidates, none run: the pump's dummy-node
-buffer after the acquisition gear's pulses, pending pump-dummy-node; the bias block's nodes; the lock
-detector's keeper). Model_error at fast 2.0 %, standby power 0.828 mW, as with 68 pF.
+with 54 pF, 0.27 with 68), and a smaller C1 makes it worse. Model_error at fast 2.0 %, standby power 0.828 mW, as with 68 pF.
+
+**What the fast corner's walk is** (68 pF: CI's deck of commit 847ad1f at fast run again by hand with
+fourteen more nodes saved, build/runs/fastwalk/loop.sp and an.txt, 42 minutes of one core; its phase
+errors repeat CI's to the printed digit). 100 ns means from 0.9 to 2.0 us: the pump's bias line
+(ib_cp 764.68-764.70 mV), its PMOS gate line vbp (722.32-722.33), the oscillator's tail bias nbias
+(712.41-712.43), vpreset and the bias core's two lines are flat to 0.02 mV; the dummy node follows
+vctrl 0.3 mV below it and the trim's replica node 14.2 mV below it, both steady. Nothing in the deck
+settles slowly but the filter: after the gear change vctrl - v_C1 is 0.61 mV at 1.4 us and 0.23 mV at
+1.9 us (a time constant of about 0.5 us, R_track C1 = 0.45 us at fast), a current of 80 nA into C1 that
+the pump can deliver only about 4 ps off its zero-charge point (the tracking gear's PFD + pump gain
+18 nA a ps), falling to 1.7 ps. So the walk is the tracking gear's slow mode draining the gears'
+static-point gap: the deck's gap at fast is 8.7 ps (gear_step_ps) against the model's 5.3 ps, and
+half of it is still in the slow mode 0.35 us after the gear change. With 54 pF the deck rang: vctrl
+rose past its final value (840.70 mV at 1.5 us) and came back 0.34 mV by 1.9 us, the oscillator 5-17 ppm
+fast meanwhile, which the model (1.80 dB of tracking peaking there) does not show. What would let the
+step come earlier at fast is the gap closed (pending pump-gear-gap), not a filter change.
 
 **Result.** Not taken: C1 stays 68 pF. The slow corner's margin at the step stays thin (+0.87-0.89 ps of
 1 ps in CI's runs), the 8 start phases stay out of lock_time (pending lock-time-start-phases), and the

@@ -34,6 +34,22 @@ kept is each corner's summary as the sweep printed it and the first four samples
 (at slow the z and window figures are those of the samples that gave them; the sweep was stopped after
 8 samples, and fast's after 15, when the session's time ran out.)
 
+**The sweep completed (2026-12-21, night; `python3 benches/window_mc.py`, commit 7c395b4's circuits, which
+are f9cec63's for these blocks; two samples at a time on a machine shared with two CI runs).** Slow,
+seeds 1-20 (build/runs/window-mc5s/results.txt): 12 samples measured, **8 failed** the bisection's own
+checks (seeds 6, 7, 9, 13, 15, 18: pd_ok high at an offset of +50 to +75 ps or -98 ps where the first
+run's two-cycle pattern needs it low, the cycle before at 0 or -40 ps; seeds 10 and 19: pd_ok 1.53 V, not
+at the high rail, 1.5 ns after the reference edge at +50 / +65 ps). The 12: z +8.51 sd 14.03 ps (-10.22 ..
++32.32), lo -66.4 sd 16.6, hi +60.9 sd 14.9 ps, smallest margin **30.33 ps** (seed 14, the late edge);
+seeds 1-4 repeat the earlier sweep's figures to the last digit. Fast, seeds 16-20
+(build/runs/window-mc5f/results.txt; seeds 1-15 are the earlier sweep's): none failed; z -7.86 sd 5.00 ps
+(-13.73 .. -2.54), lo -34.0, hi +31.9 ps, smallest margin 20.15 ps (seed 16, the early edge). Over the 20
+fast samples the smallest margin stays seed 2's **15.03 ps** (the early edge). So at fast one sample in
+20 keeps 15 ps between its static point and the window's early edge, against a tracking tail and
+jitter of a few ps; at slow 8 samples in 20 have a detector whose judgement near its edges depends on
+the cycle before or that has not reached a rail 1.5 ns after the edge, which the sweep counts as failed,
+as it should. The window's resizing is not done (pending: window-sizing).
+
 **What it shows.**
 - Fast: the window's centre moves by about +-7 ps (sd) with mismatch and the loop's zero by 6 ps (sd),
   independently: over 15 samples the smallest margin was 15.0 ps, at the early edge (the issue's one
