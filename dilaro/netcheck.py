@@ -8,7 +8,9 @@ a deck run by hand with `python3 -m dilaro.spice`) is first read with everything
 (circuits/dilaro_pll.sp), the logic's ngspice wrapper, any other .include and a file the bench wrote
 into the run folder (the loop's start.ic, read as the deck's own lines), and ngspice is not started
 unless every line obeys the rule below. Decks that signoff runs itself (a [[bench]] with a deck,
-such as benches/blocks/pump_bias.sp) do not pass through dilaro.spice.run and are not read here.
+such as benches/blocks/pump_bias.sp) do not pass through dilaro.spice.run and are not read here; the
+tests read that deck under the block rule as signoff feeds it (the corner's models and the cells before
+its lines), with an ideal pump and the device bypass planted in it refused.
 check(text) applies the subcircuit rule to one text (the leaf blocks and the top, with no includes).
 `python3 -m dilaro.netcheck DIR...` reads every deck NAME.sp found under DIR in its own run folder.
 

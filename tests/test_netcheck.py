@@ -906,6 +906,29 @@ def test_every_block_bench_as_written_passes_the_block_rule(tmp_path, monkeypatc
         assert check_block(path.read_text(), folder, path.stem).rule == "block"
 
 
+def signoff_deck(text):
+    """A deck bench as signoff runs it: the corner's models and the cells (here the run folder's
+    header.spice and cells.spice) before its lines, its title kept first."""
+    first, rest = text.split("\n", 1)
+    return first + "\n.include header.spice\n.include cells.spice\n" + rest
+
+
+def test_signoffs_own_deck_bench_passes_the_block_rule_as_signoff_feeds_it(tmp_path, monkeypatch):
+    """benches/blocks/pump_bias.sp is run by signoff itself (bench pump), not through dilaro.spice.run,
+    so it is read here as signoff supplies it; an ideal pump planted in it, or the simulator's device
+    bypass, is refused."""
+    folder = block_folder(tmp_path, monkeypatch)
+    path = ROOT / "benches" / "blocks" / "pump_bias.sp"
+    text = path.read_text()
+    assert check_deck(signoff_deck(text), folder, bench=path).rule == "block"
+    pump = "X1 vdd 0 ibias en acq up upb dn dnb vctrl dilaro_cp"
+    assert text.count(pump) == 1
+    with pytest.raises(NetlistError):
+        check_deck(signoff_deck(text.replace(pump, "Gpump 0 vctrl up 0 100u")), folder, bench=path)
+    with pytest.raises(NetlistError):
+        check_deck(signoff_deck(text.replace(".control", ".options bypass=1\n.control", 1)), folder, bench=path)
+
+
 def test_the_logic_alone_deck_passes_the_block_rule(tmp_path, monkeypatch):
     folder = block_folder(tmp_path, monkeypatch)
     deck = ROOT / "benches" / "cosim" / "ctrl_test.sp"
