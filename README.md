@@ -184,6 +184,10 @@ within the day:
   as 847ad1f's but the jitter (within 0.5 %); its model benches 373 / 361 / 442 s (tt / slow / fast).
   By hand at the same hour, one core each, the model bench costs 34 / 43 / 48 % of 5da6b06's (400 / 361 /
   444 s against 1171 / 849 / 928 s; item 3's aim 40 %).
+- commit fefcd51 (the final tree: 55ceb4c with one more test and text) on 8 cores, quiet: **2866 s (48
+  minutes) and 278 CPU-minutes**, SIGNOFF OPEN, faults 5 of 5, values.csv equal to 55ceb4c's; the loop
+  benches 2386 / 2241 / 2477 s, the model benches 443 / 408 / 508 s (91 % of 847ad1f's quiet wall time
+  and 89 % of its CPU).
 What is missed is on the pending list (ci-cost, model-bench-cpu, loop-deck-length).
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block

@@ -238,7 +238,8 @@ and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vcotune14-t
 
 
 Power by block (the model bench's block runs, pump extracted; the oscillator's core from its tuning run at
-N = 25's lock point, schematic), tt / fast: bias 0.68 / 0.72 mW, PFD 0.18 / 0.19 mW, pump 3.98 / 4.28 mW,
+N = 25's lock point, schematic), tt / fast (the tt column from CI's run of commit 847ad1f: the bench now runs
+cp_power.sp at the fast corner only, where the specification binds power): bias 0.68 / 0.72 mW, PFD 0.18 / 0.19 mW, pump 3.98 / 4.28 mW,
 filter 0.00 mW, oscillator core 5.32 / 7.11 mW; the whole loop's 17.2 / 20.0 mW (loop bench) holds the rest
 (the divider and its release, the lock detector, the CML buffer, the logic's pin cells).
 

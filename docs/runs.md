@@ -292,3 +292,14 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
   8 simulators on the 8 cores throughout): 5da6b06 1171 / 849 / 928 s (tt / slow / fast; CPU within 1 %
   of the wall time), this tree 400 / 361 / 444 s: **34 / 43 / 48 %** (item 3's aim: at most 40 %). Its
   judged figures at tt equal CI's but the ISF's (Gamma_rms 0.411 against 0.4102).
+- The clean-clone CI of commit fefcd51 (the final tree: 55ceb4c with one more netlist-check test, a
+  docstring and text) on **8 cores, quiet** (nothing else running), started at 01:57 (2026-12-22).
+  - It exited 0 after **2866 s (48 minutes), 278 CPU-minutes** (16653 s).
+  - signoff/dilaro.toml: **SIGNOFF OPEN**, spec 27 of 31 (2481 s), the four pending failures; faults 5 of
+    5 (314 s); signoff/dilaro_cp.toml: SIGNOFF PASS. `make test`: 1012 passed. values.csv equals
+    55ceb4c's line for line.
+  - The loop benches 2386 / 2241 / 2477 s (tt / slow / fast; the two decks side by side), the model
+    benches 443 / 408 / 508 s beside them.
+  - Against 847ad1f's quiet 8-core run of the evening before (3138 s, 312 CPU-minutes): 91 % of the wall
+    time and 89 % of the CPU, the loop decks unchanged. No run of 5da6b06 was made on tonight's pace, so
+    the ratio against it stays the afternoon's (9781401: 58 % and 78 %).
