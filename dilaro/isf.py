@@ -17,7 +17,7 @@ Measured quantities (schematic runs, dilaro.spice):
   ISF (benches/blocks/vco_isf.sp, transient, trap, max step TMAX_S): copies of the oscillator on one
   time grid in one deck, copy 1 never kicked, N_TRAINS copies each kicked with q into ta by its own
   kick train (the trains interleaved in phase), and copy 3 kicked with 2q at the first train's
-  instants (LINEARITY_TRAIN). Kick j lands at
+  instants. Kick j lands at
   phase theta_j of the cycle (theta = 0 at the rising zero crossing of v(ta) - v(tb), measured on copy 1);
   its time shift is the change of (t_copy - t_copy1) over the zero crossings before and after it, and
 
@@ -90,12 +90,12 @@ from dilaro import blocks, spice, vco
 ISF_DECK = spice.ROOT / "benches" / "blocks" / "vco_isf.sp"
 NOISE_DECK = spice.ROOT / "benches" / "blocks" / "vco_noise.sp"
 N_KICK = 32              # kicks over one cycle (20..50)
-N_TRAINS = 4             # the kicks split into this many trains (interleaved in phase), each on its own copy
-                         # of the oscillator in one deck (vco_isf.sp holds exactly these four: copies 2, 4,
-                         # 5, 6); the split sets which kicks follow one another on a copy. Until 2026-12-21
-                         # each train was a deck of its own, with its own copy 1: 9 copies' runs, now 6
-LINEARITY_TRAIN = 0      # the train whose kicks copy 3 (2q) shares: the linearity is checked on them
-TRAIN_COPIES = (2, 4, 5, 6)   # the deck's copy of each train
+TRAIN_COPIES = (2, 4, 5, 6)   # vco_isf.sp's copy of each kick train (train 0's kicks are shared by copy 3, 2q:
+                              # the linearity is checked on them)
+N_TRAINS = len(TRAIN_COPIES)  # the kicks split into this many trains (interleaved in phase), each on its own
+                              # copy in one deck; the split sets which kicks follow one another on a copy.
+                              # Until 2026-12-21 each train was a deck of its own, with its own copy 1: 9
+                              # copies' runs, now 6
 SPACE_CYCLES = 24        # whole periods between kicks: a kick's AM-to-PM tail (about 40 % of its step over
                          # some 10 cycles) has died out before the next (with 8 the ISF depended on
                          # which kicks followed one another: docs/notes/isf-kick-spacing.md)
@@ -311,14 +311,14 @@ def _replace_line(text, start, new):
 def isf_deck(band, vctrl, period, n_kick, tk0, kper, i_kick, t_tail, t_stop, t_bias, n_bias=N_BIAS, linearity=True,
              dtr=None, trains=True):
     """vco_isf.sp with its FILLED lines for one band, control voltage and the kick trains: n_kick kicks a
-    train from tk0, kper apart, train d's dtr x d later (dtr None: period / (N_TRAINS n_kick), the
-    interleave). linearity False leaves copy 3 (the 2q copy, between the deck's @copy3 markers) out;
+    train from tk0, kper apart, train d's dtr x d later (dtr None: period / N_KICK, the interleave that
+    puts the trains' N_KICK kicks at every phase of a cycle). linearity False leaves copy 3 (the 2q copy, between the deck's @copy3 markers) out;
     trains False leaves the trains but the first (copies 4, 5, 6, between the @trains markers) out, for
     the settling run."""
     b3, b2, b1, b0 = vco.band_bits(band)
     text = ISF_DECK.read_text()
     if dtr is None:
-        dtr = period / (N_TRAINS * max(int(n_kick), 1))
+        dtr = period / N_KICK
     if not linearity:
         text, n = re.subn(r"(?ms)^\* @copy3-begin.*?^\* @copy3-end[^\n]*\n", "", text)
         if n != 1:
@@ -602,7 +602,7 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
     Runs (sub-folders of folder): settle/ (vco_isf.sp without kicks: f, swing and the bias points; skipped
     when f_target, an estimate of the frequency in Hz, is given: the kicks' phases are measured anyway,
     and a gap in their cover raises), isf/ (one deck of the N_TRAINS kick trains, their kicks interleaved
-    in phase, each on its own copy beside the one copy 1, copy 3 on train LINEARITY_TRAIN's kicks, or
+    in phase, each on its own copy beside the one copy 1, copy 3 on the first train's kicks, or
     none with linearity False: the caller has checked the same oscillator's kicks in another band),
     noise/ (vco_noise.sp); parallel sets how many run at once (the ISF deck and the noise deck). Returns
     the dict of estimate() plus 'runs' and 'seconds'."""
@@ -613,8 +613,8 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
         raise IsfError(f"unknown corner {corner_name!r}; the limits file has {', '.join(table)}")
     corner = table[corner_name]
     n_tr = N_TRAINS
-    if N_KICK % n_tr or len(TRAIN_COPIES) != n_tr:
-        raise IsfError(f"{N_KICK} kicks do not split into {n_tr} trains on the deck's {len(TRAIN_COPIES)} copies")
+    if N_KICK % n_tr:
+        raise IsfError(f"{N_KICK} kicks do not split into {n_tr} trains")
     runs = {}
 
     def settle_and_bias(text):
@@ -628,7 +628,7 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
         t_stop = SETTLE_S + 1e-9
         deck = isf_deck(band, vctrl, period, 0, SETTLE_S, SPACE_CYCLES * period, 0.0,
                         1e-9 - 4 * period + SPACE_CYCLES * period, t_stop, SETTLE_S - 4 * period, linearity=False,
-                        dtr=0.0, trains=False)
+                        trains=False)
         out = _run(deck, folder / "settle", "vco_isf", corner)
         runs["settle"] = str(folder / "settle")
         osc, theta_pts, va, vb = settle_and_bias(out)
@@ -645,12 +645,10 @@ def oscillator_noise(folder, corner_name, band, vctrl, f_target=None, parallel=2
     kper = SPACE_CYCLES * period + n_tr * period / N_KICK
     t_tail = TAIL_CYCLES * period
     t_stop = SETTLE_S + n_tr * period / N_KICK + (per_train - 1) * kper + t_tail + 3.5 * period
-    if LINEARITY_TRAIN != 0:
-        raise IsfError("vco_isf.sp's copy 3 shares the first train's kicks (LINEARITY_TRAIN 0)")
 
     def job():
         deck = isf_deck(band, vctrl, period, per_train, SETTLE_S, kper, i_kick, t_tail, t_stop, SETTLE_S - 4 * period,
-                        linearity=linearity, dtr=period / N_KICK)
+                        linearity=linearity)
         return _run(deck, folder / "isf", "vco_isf", corner)
 
     def noise_job(osc_bias):

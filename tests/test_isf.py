@@ -767,14 +767,18 @@ def test_deck_trains(tmp_path, monkeypatch):
         assert any(x.startswith(f"Xv{c} ") for x in lines)
     assert deck_params(text, ".param nkick=")["dtr"] == pytest.approx(T / 32, rel=1e-8, abs=0)
     assert f"let dtr = {T / 32:.12g}" in lines
-    one = isf.isf_deck(9, 0.9, T, 0, 8e-9, 6.14e-9, 0.0, 5e-9, 9e-9, 7e-9, linearity=False, dtr=0.0, trains=False)
+    # by default the trains sit a 32nd of a period apart (N_KICK = 32: every phase of the cycle once)
+    default = isf.isf_deck(9, 0.9, T, 8, 8e-9, 6.14e-9, 4e-3, 5e-9, 50e-9, 7e-9)
+    assert deck_params(default, ".param nkick=")["dtr"] == pytest.approx(T / isf.N_KICK, rel=1e-8, abs=0)
+    assert isf.N_KICK == 32 and isf.N_TRAINS == 4
+    one = isf.isf_deck(9, 0.9, T, 0, 8e-9, 6.14e-9, 0.0, 5e-9, 9e-9, 7e-9, linearity=False, trains=False)
     assert "foreach c 2" in one.splitlines() and "Xv2 " in one
     assert not any(x.startswith(("Xv4 ", "Xv5 ", "Xv6 ", "Ik5 ")) for x in one.splitlines())
     plain = tmp_path / "vco_isf.sp"
     plain.write_text(re.sub(r"(?m)^\* @trains-(begin|end).*$", "* trains", isf.ISF_DECK.read_text()))
     monkeypatch.setattr(isf, "ISF_DECK", plain)
     with pytest.raises(ValueError, match="trains"):
-        isf.isf_deck(9, 0.9, T, 0, 8e-9, 6.14e-9, 0.0, 5e-9, 9e-9, 7e-9, linearity=False, dtr=0.0, trains=False)
+        isf.isf_deck(9, 0.9, T, 0, 8e-9, 6.14e-9, 0.0, 5e-9, 9e-9, 7e-9, linearity=False, trains=False)
 
 
 def test_deck_without_copy_3(tmp_path, monkeypatch):
