@@ -303,3 +303,7 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
   - Against 847ad1f's quiet 8-core run of the evening before (3138 s, 312 CPU-minutes): 91 % of the wall
     time and 89 % of the CPU, the loop decks unchanged. No run of 5da6b06 was made on tonight's pace, so
     the ratio against it stays the afternoon's (9781401: 58 % and 78 %).
+- The clean-clone CI of commit 0516949 (the review's mend of the ISF's constants, behaviour unchanged) on 8
+  cores, quiet, started at 02:51: exit 0 after **2867 s, 276 CPU-minutes**, SIGNOFF OPEN (spec 27 of 31,
+  the four pending failures), faults 5 of 5, dilaro_cp SIGNOFF PASS, `make test` 1012 passed; values.csv
+  equal to fefcd51's.
