@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build test loop model logic plots phase-noise datasheet divider signoff tuning loopcalc clean flow window-mc
+.PHONY: all build test loop model logic plots phase-noise datasheet divider signoff tuning loopcalc clean flow window-mc wake-start
 
 all: build
 
@@ -38,6 +38,12 @@ model: extract-cp
 JOBS ?= 1
 window-mc: extract-cp
 	$(PYTHON) benches/window_mc.py --corners slow fast --samples 20 --jobs $(JOBS)
+
+# The oscillator's start from its hold at the three corners (a longer sweep, not a signoff bench): 8 noise
+# seeds, 8 fine-delay codes, 5 mismatch samples a corner, each with the tank's seeded noise current; results:
+# build/runs/wake-start/results.txt, recorded in docs/notes/wake-start-phase.md.
+wake-start:
+	$(PYTHON) benches/wake_start.py --corners tt slow fast --jobs $(JOBS)
 
 # The logic's cocotb bench closed around the model (its own block runs at tt).
 logic: build extract-cp

@@ -71,21 +71,24 @@
 *     above the running common mode (1.054 / 1.007 / 1.095 V with the header), and a divider of vdd follows
 *     that over the corners within a few tens of mV (the parks of 1.00 / 1.07 / 1.12 V at tt left +1.24 /
 *     +0.71 / +0.27 mV on C1).
+*   mult = m on the multi-finger devices (not the varactors, whose model has neither mismatch nor mult):
+*     the kit draws one mismatch sample an instance and scales it by 1/sqrt(w l mult), so without it an
+*     instance of m fingers had the mismatch of one (benches/wake_start.py's mismatch samples).
 * Wire loads: every Cw_* below is a wire-load estimate until the block is drawn.
 .subckt dilaro_vco vdd vss en vctrl b3 b2 b1 b0 ta tb
 * ---- enable inverter ----
 Xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xein enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- tail reference: vdd - PMOS switch - Rref - diode NFET, mirrored 30x into the tail ----
-Xrsw rt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+Xrsw rt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 Xrref rt nbias vss sky130_fd_pr__res_high_po w=1.41 l=45
-Xdia nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+Xdia nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 Xoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail tl nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=60
+Xtail tl nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=60 mult=60
 * tail capacitor: shorts the tail node at twice the oscillation frequency (about 45 ohm at 8 GHz)
 Xct tl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * header: the PMOS pair's sources on vp, joined to vdd while en = 1
-Xhd vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=100
+Xhd vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=100 mult=100
 Xcvp vp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * park: with en = 0 the transmission gates tie ta/tb to pk (no DC path: the tail and the header are
 * off), set by the divider, which draws only while en = 0; with en = 1 all of it is off
@@ -97,10 +100,10 @@ Xpks pkt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xpkra pkt pk vss sky130_fd_pr__res_high_po w=0.35 l=38
 Xpkrb pk vss vss sky130_fd_pr__res_high_po w=0.35 l=72
 * ---- cross-coupled pairs ----
-Xna ta tb tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
-Xnb tb ta tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
-Xpa ta tb vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
-Xpb tb ta vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
+Xna ta tb tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10 mult=10
+Xnb tb ta tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10 mult=10
+Xpa ta tb vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
+Xpb tb ta vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
 * ---- fixed tank capacitance (differential) ----
 Xcf ta tb sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 * ---- varactors: gate on the tank, n-well on vctrl ----
@@ -124,9 +127,9 @@ Cw_pk pk vss 2f
 .subckt dilaro_vco_bit vdd vss b ta tb n=1
 Xip bb b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xin bb b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xca ta xa sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 m={n}
-Xcb tb xb sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 m={n}
-Xsw xa b xb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={6*n}
+Xca ta xa sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 m={n} mult={n}
+Xcb tb xb sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 m={n} mult={n}
+Xsw xa b xb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={6*n} mult={6*n}
 Xra xa bb vss sky130_fd_pr__res_high_po w=0.35 l=30
 Xrb xb bb vss sky130_fd_pr__res_high_po w=0.35 l=30
 * wire-load estimates until the block is drawn

@@ -443,10 +443,16 @@ def assemble(corner_name, vdd, parts, keys=KEYS, runs=None):
     return out
 
 
-def _run(deck_text, folder, name, corner):
-    """One ngspice run in its own prepared folder; ngspice lines that void a run raise SimError."""
+def _run(deck_text, folder, name, corner, op_cosh=False):
+    """One ngspice run in its own prepared folder; ngspice lines that void a run raise SimError. op_cosh:
+    the varactor model's cosh overflows in the operating point's gmin stepping are accepted when the
+    stepping then completed (dilaro.spice.op_cosh_check), and nowhere else."""
     run_dir = spice.prepare(folder, corner)
-    out = spice.run(deck_text, run_dir, name)
+    if op_cosh:
+        out = spice.run(deck_text, run_dir, name, tolerate=spice.COSH_OVERFLOW)
+        spice.op_cosh_check(out, f"{run_dir / name}.sp")
+    else:
+        out = spice.run(deck_text, run_dir, name)
     bad = [line.strip() for line in out.splitlines() if BAD_OUTPUT.search(line)]
     if bad:
         raise spice.SimError(f"{run_dir / name}.sp: {'; '.join(bad[:3])}")
@@ -1095,8 +1101,18 @@ def _figure(text, name, where):
     return value
 
 
+HOLD_IC_V = 0.88              # standby_hold.sp's .ic on the filter's three nodes
+HOLD_START_TOL_V = 0.05       # its held node at 0.1 ms within this of the .ic, else the run is refused
+
+
 def parse_hold(text):
-    """hold_leak_a and hold_supply_a from standby_hold.sp's printed figures (pA and uA)."""
+    """hold_leak_a and hold_supply_a from standby_hold.sp's printed figures (pA and uA). BlockError when
+    the held node at 0.1 ms (hold_start_v) is not within HOLD_START_TOL_V of the deck's .ic: a run that
+    lost its initial conditions measured some other node's slope."""
+    start = _figure(text, "hold_start_v", "standby_hold")
+    if not abs(start - HOLD_IC_V) <= HOLD_START_TOL_V:
+        raise BlockError(f"standby_hold: the held node is at {start:.4g} V at 0.1 ms, not within "
+                         f"{HOLD_START_TOL_V * 1e3:.0f} mV of its {HOLD_IC_V} V: its initial conditions were lost")
     return {"hold_leak_a": _figure(text, "hold_leak_pa", "standby_hold") * 1e-12,
             "hold_supply_a": _figure(text, "hold_supply_ua", "standby_hold") * 1e-6}
 
@@ -1288,7 +1304,7 @@ def measure_wake(folder, corner_name, band, v0, n=25, hold=None, progress=False)
     folder = Path(folder)
     out = dict(measure_hold(folder, corner_name, progress) if hold is None else hold)
     _say(progress, f"standby start, band {band}, v0 {v0:.4f} V")
-    start = parse_start(_run(start_deck(band, v0), folder / "start", "standby_start", corner), n * FREF)
+    start = parse_start(_run(start_deck(band, v0), folder / "start", "standby_start", corner, op_cosh=True), n * FREF)
     ph = release_phase_deg(start["lead_s"], n * FREF)
     _say(progress, f"wake release, N {n}, phase {ph:.1f} deg")
     release = parse_release(_run(release_deck(n, ph, start["swing_v"] / 2), folder / "release", "wake_release", corner), n)

@@ -178,6 +178,26 @@ def run(deck, folder, name="deck", tolerate=None, rule=None, tmax=None, bench=No
     return out
 
 
+COSH_OVERFLOW = re.compile(r"out of range for cosh")
+
+
+def op_cosh_check(out, where):
+    """For a run given tolerate=COSH_OVERFLOW: the varactor model's cosh may overflow in the failed
+    intermediate Newton steps of the operating point's gmin stepping (docs/notes/loop-op-cosh-overflow.md).
+    Such lines are accepted only when every one of them comes before a line in which ngspice says that a
+    stepping completed (the operating point converged after them); one after it (in the transient) or
+    with no completed stepping raises SimError. Returns the number of overflows."""
+    lines = out.splitlines()
+    hits = [i for i, line in enumerate(lines) if COSH_OVERFLOW.search(line)]
+    if not hits:
+        return 0
+    done = [i for i, line in enumerate(lines) if re.search(r"(?i)stepping completed", line)]
+    if not done or hits[-1] > done[-1]:
+        raise SimError(f"{where}: {len(hits)} cosh overflows of the varactor model, the last one not followed by a "
+                       "completed stepping of the operating point")
+    return len(hits)
+
+
 def _drain(stream, chunks):
     """Read a child's output stream to its end, in blocks, into chunks (a list)."""
     for block in iter(lambda: stream.read(4096), ""):

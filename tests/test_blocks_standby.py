@@ -11,7 +11,8 @@ import pytest
 
 from dilaro import blocks
 
-HOLD_TEXT = """hold_dvdt_mv_per_ms = 0.506111
+HOLD_TEXT = """hold_start_v = 0.8919
+hold_dvdt_mv_per_ms = 0.506111
 hold_leak_pa = 35.3772
 hold_drift_10us_uv = 5.06111
 hold_supply_ua = 97.4598
@@ -44,6 +45,16 @@ def test_parse_hold_missing_or_garbled_fails():
         blocks.parse_hold(HOLD_TEXT.replace("35.3772", "35.3x"))
     with pytest.raises(blocks.BlockError):
         blocks.parse_hold(HOLD_TEXT.replace("97.4598", "nan"))
+
+
+@pytest.mark.parametrize("start", ["0.0219", "0.8250", "0.9350"])
+def test_parse_hold_refuses_a_run_that_lost_its_initial_conditions(start):
+    # a failed operating point's fallback measured a filter node near 20 mV: the held node must start
+    # within 50 mV of the deck's 0.88 V (0.825 and 0.935 lie just outside, on either side)
+    with pytest.raises(blocks.BlockError, match="initial conditions"):
+        blocks.parse_hold(HOLD_TEXT.replace("hold_start_v = 0.8919", f"hold_start_v = {start}"))
+    with pytest.raises(blocks.BlockError, match="hold_start_v"):
+        blocks.parse_hold(HOLD_TEXT.replace("hold_start_v = 0.8919\n", ""))
 
 
 def test_wake_deck_bits_and_voltage():
@@ -257,8 +268,10 @@ def test_parse_release_garbled_fails(text):
 def test_measure_wake_chains_the_two_runs(monkeypatch, tmp_path):
     calls = []
 
-    def fake_run(deck_text, folder, name, corner):
+    def fake_run(deck_text, folder, name, corner, op_cosh=False):
         calls.append((name, deck_text))
+        # only the start run (its operating point's gmin stepping) may pass the varactor's cosh overflows
+        assert op_cosh == (name == "standby_start")
         if name == "standby_start":
             assert ".param v0=0.84000 bit3=1 bit2=0 bit1=1 bit0=0" in deck_text
             return START_TEXT

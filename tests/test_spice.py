@@ -81,3 +81,18 @@ def test_progress_is_stripped_and_figures_kept():
 
 def test_spiceinit_leaves_the_progress_on():
     assert "norefvalue" not in spice.SPICEINIT
+
+
+def test_op_cosh_check_accepts_overflows_before_a_completed_stepping_only():
+    from dilaro import spice
+    ok = ("Note: Starting dynamic gmin stepping\nError: 6.5e+08 out of range for cosh\n    in line b.xv.xvb.bcg\n"
+          "Note: Dynamic gmin stepping completed\nwake_f_ghz = 3.9\n")
+    assert spice.op_cosh_check(ok, "deck") == 1
+    assert spice.op_cosh_check("Note: Dynamic gmin stepping completed\n", "deck") == 0
+    # one in the transient, after the operating point's completed stepping: refused
+    with pytest.raises(spice.SimError, match="cosh"):
+        spice.op_cosh_check(ok + "Error: -713.38 out of range for cosh\n", "deck")
+    # no stepping completed at all (the operating point failed): refused
+    with pytest.raises(spice.SimError, match="cosh"):
+        spice.op_cosh_check("Error: 5.5e+10 out of range for cosh\nWarning: Dynamic gmin stepping failed\n"
+                            "Note: Transient op started\n", "deck")

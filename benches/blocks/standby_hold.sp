@@ -13,6 +13,7 @@
 *                         about 0.7 pF at this voltage), pA
 *   hold_drift_10us_uv    the drift of a 10 us standby at that slope (uV)
 *   hold_vctrl_minus_vc3_mv, hold_c1_minus_vc3_mv  the nodes' spread at 1 ms (mV)
+*   hold_start_v          vc3 at 0.1 ms (V): the held voltage the slope starts from
 * gmin: ngspice's default 1e-12 S sits across every junction and adds its own current on a node at 0.9 V
 * (tens of pA over the devices on the filter's nodes), more than the devices' own at low temperature;
 * this deck sets gmin = 1e-16 (the kit's junction and subthreshold currents then dominate).
@@ -47,7 +48,15 @@ Xlpf vdd 0 acq preset vpreset vctrl vc3 dilaro_lpf
 Xv vdd 0 en vc3 b3 b2 b1 b0 ta tb dilaro_vco
 Xl ta tb ct 0 dilaro_coil
 .ic v(vctrl)=0.88 v(vc3)=0.88 v(xlpf.c1t)=0.88
-.tran 100n 1m 0 1u
+* uic: the run starts from its initial conditions (the filter's three nodes at 0.88 V by the .ic line, every
+* other node at 0) instead of an operating point. With the filter's nodes floating and gmin at 1e-16 the
+* operating point failed at tt and fast (gmin and source stepping: "singular matrix: check node
+* xv.xvb.p2"), and ngspice's fallback, a transient op, dropped the .ic: the figures then were a filter
+* node's near 20 mV (the issue of 2026-12-21 on the wake; runs build/runs/m20-fast/standby/hold of
+* 2026-12-22). From 0 the bias, the park and the pump's keep-alive settle within microseconds and lift the
+* held nodes by about 12 mV at fast (hold_start_v), long before the slope is read from 0.1 ms on; the model
+* bench refuses a run whose held node at 0.1 ms is not within 50 mV of the .ic (dilaro.blocks.parse_hold).
+.tran 100n 1m 0 1u uic
 .control
 run
 meas tran v2 find v(vc3) at=0.1m
@@ -60,6 +69,7 @@ let leak = slope * 1e-3 / 1e-3 * 69.9e-12 * 1e12
 let drift = slope * 1e-3 / 1e-3 * 10e-6 * 1e6
 let sp1 = (vc12 - v12) * 1e3
 let sp2 = (c112 - v12) * 1e3
+echo "hold_start_v = $&v2"
 echo "hold_dvdt_mv_per_ms = $&slope"
 echo "hold_leak_pa = $&leak"
 echo "hold_drift_10us_uv = $&drift"

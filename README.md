@@ -15,7 +15,12 @@ out-of-band flag, lock detect, gear rule, loss of lock, acquisition time-out, a 
 registers) is synthesisable SystemVerilog on sky130_fd_sc_hd. In the warm standby the filter keeps its
 locked voltage, the oscillator is parked and stopped and the divider held, at 0.8 mW at the fast corner;
 the wake restarts the oscillator, releases the divider on a reference edge and goes straight into the
-tracking gear (see Standby).
+tracking gear (see Standby). Not yet in the top: a start hold for the oscillator (dilaro_vcohold, a clamp
+across the tank and a preset current in its coil, released on a clock edge) and a 6-bit fine delay line
+for that edge (dilaro_fdel), judged in block benches (benches/wake_start.py, every run with the tank's
+noise as a seeded current): the tank's start spreads 0.1-0.5 ps rms over 8 noise seeds where the park's
+start took its phase from noise, and the first fb edge moves one for one with the line's code; with them
+in the top the fast corner's lock deck failed its lock rule (docs/notes/vco-hold-capacitance.md).
 
 ```
  ref 156.25M ──┬──────────────► PFD ──up/dn──► CP (+15 acq legs) ──► LPF (R | R/4) ──vc3──► VCO ◄── coil (pi, Q 10)
@@ -203,6 +208,10 @@ extraction among them),
 `make window-mc JOBS=n` (the lock detector's window against the loop's zero-charge offset under the
 kit's mismatch, 20 fixed seeds at slow and fast, one deck of PFD, pump, filter and detector a sample:
 docs/notes/window-margin.md),
+`make wake-start JOBS=n` (the oscillator's start hold and the fine delay line, not yet in the top, at
+each corner, each run with the tank's noise as a seeded current: 8 noise seeds, 8 codes, 5 mismatch
+samples, and the first fb edge with the divider at 4 codes and both N; about 20 minutes on 7 cores:
+docs/notes/wake-start-phase.md),
 `make divider CORNER=...` (the divider's input window and the oscillator + divider in the target and
 end bands, about 15 minutes a corner), `make tuning CORNER=...` (the oscillator's tuning table),
 `make loopcalc KV=...` (the first cut's continuous-time filter calculation), and

@@ -29,6 +29,8 @@ netlists and RTL have moved on, they are the authority and this page is brought 
 |---|---|---|---|
 | coil | dilaro_coil | a b ct vss | pi model, Q 10 at 4 GHz; outside every drawn block; in the top deck only |
 | oscillator | dilaro_vco | vdd vss en vctrl b3 b2 b1 b0 ta tb | cross-coupled NMOS+PMOS pairs (the PMOS pair behind a header that en closes), MOS varactors on vctrl, 4-bit cap_mim_m3_1 bank (b3 = MSB); ta/tb are the tank nodes the coil and loads hang on; with en = 0 the tank is parked near its running common mode (transmission gates to a switched divider), so that the varactors' charge hardly moves at a stop or a start |
+| start hold (not yet in the top) | dilaro_vcohold | vdd vss en ck ta tb | on the oscillator's tank: with en = 1 a clamp across ta-tb and a preset current through the coil until the second rising ck edge after en rises, then both open together, so the tank starts with that edge's phase; off while en = 0 |
+| fine delay (not yet in the top) | dilaro_fdel | vdd vss ref c5 c4 c3 c2 c1 c0 refw | the reference delayed by a 6-bit code (inverters loaded by switched MOS capacitors, a thermometer decoder for the upper three bits): the clock of the start hold and of the divider's retimer at a wake |
 | prescaler | dilaro_presc45 | vdd vss ibias inp inn mc outp outn | CML 4/5; mc = 1 divides by 5 |
 | CML-to-CMOS | dilaro_cml2cmos | vdd vss inp inn out | between prescaler and TSPC counters (may live in the prescaler file) |
 | counters | dilaro_counters | vdd vss clk sel26 mc fb | TSPC program counter (6) and swallow counter (1, or 2 when sel26 = 1); fb is the divided clock |

@@ -150,6 +150,29 @@ release is the open problem: +46 / +153 / -137 ps at N = 25 and -274 / -210 / -4
 (tt / slow / fast), because the tank's phase against the reference is lost in standby and the divider's
 latency moves by more than a tank period (256 ps) over the corners (docs/notes/standby-wake-residual.md).
 
+**The wake's start, set by the design** (issue 20, item 1; docs/notes/wake-start-phase.md). Two blocks
+are built and judged in block benches, not yet in the top:
+- **The start hold** (circuits/dilaro_vcohold.sp). On the tank beside the oscillator: a clamp across the
+  tank and a preset current through the coil while en = 1 and its hold = 1. The hold falls on the second
+  rising edge of its clock after en rises, and the coil's current then starts the tank with the phase of
+  that edge: tens of mV against the tank's kT/C noise of about 60 uV.
+- **The fine delay line** (circuits/dilaro_fdel.sp), from the reference to that clock (refw): 6 bits,
+  6-10 ps a step, a range of 398-470 ps, over 1.5 tank periods at every corner. With the divider's
+  retimer also on refw, the code moves the tank's start and the divider's release together.
+- **The sweep** (benches/wake_start.py, schematics, every run with the tank's noise as a seeded current
+  sized from .noise):
+  - the start spreads 0.25 / 0.45 / 0.12 ps rms over 8 seeds (tt / slow / fast);
+  - it moves with the line's code one for one within 0.1-0.6 ps, monotonically;
+  - the kit's mismatch moves the start's first crossing by 4 ps at most;
+  - with the divider in, the first fb edge moves one for one with the code (slopes 0.989-0.999), at
+    +70 to +885 ps from the reference at code 0.
+- **Why not in the top.** Three loop runs at fast with them in (the fixed MIM cut to give the bands
+  back, the divider's retimer on refw or on the reference) failed the lock deck's lock rule: drifts of
+  -1.51 to -1.66 ps over its window, against the 1 ps bound and -0.27 ps without them
+  (docs/notes/vco-hold-capacitance.md). The fast corner's tracking tail after the gear change is that
+  marginal (pump-gear-gap, loop-deck-length in signoff/pending).
+- **Not built.** The calibration that would learn the code and a whole-cycle trim (item 2).
+
 | figure | tt | slow | fast | from | state |
 |---|---|---|---|---|---|
 | relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the worse of N = 25 / 26) | none: N = 25 0.256 us, N = 26 not within the model's run | 1.04 us (N = 25: 0.771) | none: N = 25 0.950 us, N = 26 not within the run | model, with the block runs above (CI's run of 2b5d503) | pending |

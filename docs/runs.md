@@ -307,3 +307,21 @@ PASS) and of 0c7f2d1 on another machine of this kind (8459 s, about 600 CPU-minu
   cores, quiet, started at 02:51: exit 0 after **2867 s, 276 CPU-minutes**, SIGNOFF OPEN (spec 27 of 31,
   the four pending failures), faults 5 of 5, dilaro_cp SIGNOFF PASS, `make test` 1012 passed; values.csv
   equal to fefcd51's.
+
+## Issue 20, first session (2026-12-22, this machine, 8 cores)
+
+By-hand runs of this session (schematics; the pump's joined extraction where a bench holds the pump):
+- **The wake start sweep.** benches/wake_start.py, every run with the tank's noise as a seeded current:
+  - build/runs/wake-start1 to wake-start8: the sizing attempts of docs/notes/wake-start-phase.md, and the
+    final tree's in wake-start8;
+  - wake-fb2: the first fb edge with the divider, on the tree with the hold inside the oscillator;
+  - each sweep 69 start runs and 24 fb runs over the three corners, 5 to 15 minutes on 4 to 8 cores.
+- **The loop bench at fast** with the hold and the line in the top: build/runs/L20-fast (2950 s),
+  L20A-fast (2950 s), and L20B-fast on a copy of the tree (2581 s).
+  - Two ran side by side, with two to eight more simulators beside them.
+  - All three failed the lock deck's lock rule (docs/notes/vco-hold-capacitance.md), so the hold and the
+    line stayed out of the top.
+- **The model bench** with the hold in the top: build/runs/m20c-slow (502 s), m20d-tt (562 s), m20d-fast
+  (642 s), m20e-slow. Their rows were met but the pending ones; the jitter was +1.8 % at tt and +3.7 % at
+  fast with the hold's devices on the tank.
+- **The hold bench** from its initial conditions: build/runs/hold2-{tt,slow,fast}.
