@@ -325,3 +325,13 @@ By-hand runs of this session (schematics; the pump's joined extraction where a b
   (642 s), m20e-slow. Their rows were met but the pending ones; the jitter was +1.8 % at tt and +3.7 % at
   fast with the hold's devices on the tank.
 - **The hold bench** from its initial conditions: build/runs/hold2-{tt,slow,fast}.
+- **The clean-clone CI of commit 94b38a6** (this session's code) on 8 cores, quiet, started at 07:41.
+  - It exited 0 after **2791 s (47 minutes), 268 CPU-minutes** (16072 s).
+  - signoff/dilaro.toml: **SIGNOFF OPEN**, spec 27 of 31 (2399 s), the four pending failures; faults 5 of
+    5 (310 s). signoff/dilaro_cp.toml: SIGNOFF PASS. `make test`: 1034 passed.
+  - values.csv equals 0516949's line for line: the top, the oscillator's circuit and the decks are as
+    they were. The oscillator's mult = m is read only by the kit's mismatch; the hold bench's new start
+    changed no printed figure.
+  - Against 0516949's quiet 8-core run of the night before (2867 s, 276 CPU-minutes): 97 % of the wall
+    time and 97 % of the CPU. Issue 20's bound is at most 110 % of what issue 19 reached. No 2-core run
+    was made this session.
