@@ -42,7 +42,7 @@ window-mc: extract-cp
 # The oscillator's start from its hold at the three corners (a longer sweep, not a signoff bench): 8 noise
 # seeds, 8 fine-delay codes, 5 mismatch samples a corner, each with the tank's seeded noise current; results:
 # build/runs/wake-start/results.txt, recorded in docs/notes/wake-start-phase.md.
-wake-start:
+wake-start: extract-cp
 	$(PYTHON) benches/wake_start.py --corners tt slow fast --jobs $(JOBS)
 
 # The logic's cocotb bench closed around the model (its own block runs at tt).
