@@ -169,20 +169,11 @@ def deck_text(path, params):
     return "\n".join(lines) + "\n"
 
 
-def header(corner, seed, mismatch):
-    text = spice.header_text(corner)
-    if mismatch:
-        if text.count(".param MC_MM_SWITCH=0") != 1:
-            raise spice.SimError("the corner's header does not set MC_MM_SWITCH=0 once: mismatch cannot be switched on")
-        text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-    return text + f".option seed={int(seed)}\n"
-
-
 def run_one(out, corner_name, kind, seed, params, deck=DECK):
     """One run in its own folder; returns its output's text."""
     corner = spice.corners()[corner_name]
     folder = spice.prepare(out / corner_name / f"{kind}-{seed}-{params.get('code', 'n')}", corner)
-    (folder / "header.spice").write_text(header(corner, seed, kind == "mm"))
+    (folder / "header.spice").write_text(spice.seeded_header(corner, seed, mismatch=kind == "mm"))
     deck_params = {k: v for k, v in params.items() if k != "code"}
     # the varactor model's cosh may overflow in the operating point's gmin stepping (the band's bits and
     # the control voltage decide where); accepted only when the stepping then completed

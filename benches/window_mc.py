@@ -45,12 +45,9 @@ WM_NUMBERS = ("seed", "lo_ps", "hi_ps", "z_ps", "m_hi_ps", "m_lo_ps", "runs")
 
 
 def mismatch_header(corner, seed):
-    """The corner's header with the kit's mismatch on and ngspice's seed set; raises when the header
-    does not hold the switch to turn on."""
-    text = spice.header_text(corner)
-    if text.count(".param MC_MM_SWITCH=0") != 1:
-        raise spice.SimError("the corner's header does not set MC_MM_SWITCH=0 once: mismatch cannot be switched on")
-    return text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1") + f".option seed={int(seed)}\n"
+    """The corner's header with the kit's mismatch on and ngspice's seed set (dilaro.spice.seeded_header);
+    raises when the header does not hold the switch to turn on."""
+    return spice.seeded_header(corner, seed, mismatch=True)
 
 
 def charge_points(text):

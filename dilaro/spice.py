@@ -75,6 +75,17 @@ def header_text(corner):
     return "\n".join(lines) + "\n"
 
 
+def seeded_header(corner, seed, mismatch=False):
+    """header_text(corner) with ngspice's seed set (.option seed=N) and, when mismatch, the kit's mismatch
+    switched on (MC_MM_SWITCH=1); raises SimError when the header does not set the switch to 0 once."""
+    text = header_text(corner)
+    if mismatch:
+        if text.count(".param MC_MM_SWITCH=0") != 1:
+            raise SimError("the corner's header does not set MC_MM_SWITCH=0 once: mismatch cannot be switched on")
+        text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    return text + f".option seed={int(seed)}\n"
+
+
 def leaf_cells():
     """The [[cell]] entries of signoff/dilaro.toml: name -> the netlist simulated (a drawn block's
     extracted key, else its schematic)."""

@@ -96,3 +96,12 @@ def test_op_cosh_check_accepts_overflows_before_a_completed_stepping_only():
     with pytest.raises(spice.SimError, match="cosh"):
         spice.op_cosh_check("Error: 5.5e+10 out of range for cosh\nWarning: Dynamic gmin stepping failed\n"
                             "Note: Transient op started\n", "deck")
+
+
+def test_seeded_header_sets_the_seed_and_mismatch_only_when_asked():
+    from dilaro import spice
+    corner = spice.corners()["tt"]
+    plain = spice.seeded_header(corner, 3)
+    assert plain.endswith(".option seed=3\n") and ".param MC_MM_SWITCH=0" in plain
+    mm = spice.seeded_header(corner, 101, mismatch=True)
+    assert ".param MC_MM_SWITCH=1" in mm and ".param MC_MM_SWITCH=0" not in mm and mm.endswith(".option seed=101\n")
