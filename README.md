@@ -18,7 +18,8 @@ the wake restarts the oscillator, releases the divider on a reference edge and g
 tracking gear (see Standby). Not yet in the top: a start hold for the oscillator (dilaro_vcohold, a clamp
 across the tank and a preset current in its coil, released on a clock edge) and a 6-bit fine delay line
 for that edge (dilaro_fdel), judged in block benches (benches/wake_start.py, every run with the tank's
-noise as a seeded current): the tank's start spreads 0.1-0.5 ps rms over 8 noise seeds where the park's
+noise as a seeded current; schematics, by-hand run build/runs/wake-start9): the tank's start spreads
+0.12-0.45 ps rms over 8 noise seeds where the park's
 start took its phase from noise, and the first fb edge moves one for one with the line's code; with them
 in the top the fast corner's lock deck failed its lock rule (docs/notes/vco-hold-capacitance.md).
 
