@@ -203,6 +203,8 @@ def standby_and_fallback(params, picked, warm_params=None):
             print(f"relock_warm_n{n}_us = {run['relock_time_s'] * 1e6:.4g}")
             print(f"relock_warm_release_to_relock_n{n}_us = {run['release_to_relock_s'] * 1e6:.4g}")
             print(f"relock_warm_locked_minus_settled_n{n}_us = {run['locked_after_settled_s'] * 1e6:.4g}")
+            if run["t_locked_s"] is not None:
+                print(f"relock_warm_locked_n{n}_us = {(run['t_locked_s'] + run['t_release_s']) * 1e6:.4g}")
         else:
             print(f"note: relock_warm n{n}: no relock within the model's run")
         sweep += [model.warm_relock_run(warm_params[n], band, n, r * 1e-12, start=start)["relock_time_s"]

@@ -32,17 +32,22 @@
 * preset = acq = 0 open every switch on the filter, which floats at its locked voltage, and div_rst holds
 * the divider; the wake raises en_core, releases the divider on a reference edge and en_cp one clk_logic
 * cycle later (dilaro_seq's WAKE).
+* Reference monitor (dilaro_refmon): on en_bias (so it watches the reference in the warm standby too,
+* where the logic's clock is the reference's and stops with it), ref_lost = 1 while the reference has
+* not toggled for about a hundred nanoseconds; the logic's reference-loss reset synchroniser takes it
+* (rtl/dilaro_ctrl.sv).
 * Logic pins (band code, acq, preset, sel26, enables, div_rst) come from dilaro_ctrl through standard
-* cells; the logic's inputs clk_logic, fb_cnt and pd_ok leave from here.
+* cells; the logic's inputs clk_logic, fb_cnt, pd_ok and ref_lost leave from here.
 *
 * Wire loads: estimates for the routes between blocks until the top is drawn (Cw_*): the tank to the
 * prescaler and buffer about 100 um of metal 4 (10 fF a side), vctrl and vc3 about 150 um (10 fF), the PFD
 * outputs to the pump about 50 um (4 fF), the divider's fb to the PFD and div2 about 100 um (8 fF), the
 * reference about 150 um (12 fF), the inverter to its divider about 20 um (2 fF); the retimer's drst to the
 * counters and prst to the prescaler about 60 um each (5 fF), div_rst from the logic's pin about 100 um
-* (8 fF), pd_ok to the logic's pin about 100 um (8 fF); the lock detector's taps on the PFD's outputs are
+* (8 fF), pd_ok and ref_lost to the logic's pins about 100 um each (8 fF); the lock detector's taps on the PFD's outputs are
 * counted in Cw_up..Cw_dnb (about 4 fF more each: 8 fF).
 .subckt dilaro_pll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias clk_logic fb_cnt div_rst pd_ok
++ ref_lost
 Xbias  vdd vss en_bias en_core ib_cp ib_cml ib_buf vpreset dilaro_bias
 Xvco   vdd vss en_core vc3 b3 b2 b1 b0 ta tb dilaro_vco
 Xcoil  ta tb ct vss dilaro_coil
@@ -56,6 +61,7 @@ Xdivr  vdd vss refb clk_logic dilaro_div2
 Xdivf  vdd vss fb fb_cnt dilaro_div2
 Xpfd   vdd vss ref fb up upb dn dnb dilaro_pfd
 Xlkd   vdd vss up upb dn dnb pd_ok dilaro_lockdet
+Xrfm   vdd vss en_bias ref ref_lost dilaro_refmon
 Xcp    vdd vss ib_cp en_cp acq up upb dn dnb vctrl dilaro_cp
 Xlpf   vdd vss acq preset vpreset vctrl vc3 dilaro_lpf
 Xbuf   vdd vss ib_buf ta tb outp outn dilaro_cmlbuf
@@ -74,4 +80,5 @@ Cw_drst drst vss 5f
 Cw_prst prst vss 5f
 Cw_divrst div_rst vss 8f
 Cw_pdok pd_ok vss 8f
+Cw_reflost ref_lost vss 8f
 .ends dilaro_pll

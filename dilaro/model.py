@@ -55,11 +55,13 @@ GEAR_TIME_RESET = 64
 SETTLE_RESET = 38
 MIN_DWELL_RESET = 65
 # warm standby (rtl/dilaro_regs.sv, dilaro_seq.sv): HOLD_MAX 16 (x 256 clk_logic cycles, 52.4 us: the
-# longest warm standby), WARM_SETTLE 8 (pd_ok in a row for lock in a warm loop), WAKE_WAIT 4 cycles
-# from the warm wake's en_core to the warm loop (dilaro_seq's parameter)
+# longest warm standby), WARM_SETTLE 8 (pd_ok in a row for lock in a warm loop), WAKE_WAIT 8 reference
+# cycles from the warm wake's en_core to the warm loop (the WAKE_WAIT register; the logic counts it in
+# clk_logic cycles, rounded up: 4 at the reset value)
 HOLD_MAX_RESET = 16
 WARM_SETTLE_RESET = 8
-WAKE_WAIT = 4
+WAKE_WAIT_RESET = 8
+WAKE_WAIT = (WAKE_WAIT_RESET + 1) // 2 if WAKE_WAIT_RESET > 2 else 1
 # the acquisition time-out's restarts in a row before the sequencer parks in FAIL (RETRY, rtl/dilaro_regs.sv)
 RETRY_RESET = 3
 DB3 = 20 * math.log10(math.sqrt(2))        # 3.0103 dB
@@ -836,13 +838,18 @@ class GearLogic:
       acq = 0 (the tracking gear from the loop's first edge, no acquisition dwell) until a loss;
       coherent = 1 from the start (the coherence taken as held from before standby): the first
         window is not judged, as ever, and any later window that is not good is a loss of lock;
+      settle counts only inside judged windows (from the (2^k + 1)-th step on: the first window's
+        pd_ok may judge the cycles in which the divider was held);
       locked rises at the edge after one where settle >= WK (WK = warm_settle, the WARM_SETTLE
-        register, 0 acts as 1); MIN_DWELL does not apply;
+        register, 0 acts as 1) and the first judged window has ended good (good_once); MIN_DWELL
+        does not apply;
+      a young warm lock (fewer than PD_LOSS edges since locked rose) falls at the first edge with
+        ok = 0 (no lol, the gear kept), and rises again by the same rule;
       a loss of lock ends the warm rule: from there the twin runs the cold rule above (acq = 1 at the
         edge after lol, K = settle, MIN_DWELL from the loss, coherence from two good windows).
-    With d = 1 and ok = 1 from the first step, locked rises at edge WK + 1 after the loop's start
-    (the twin's (WK + 1)-th step); with the wake's first three d = 0 (the cycles in which the divider
-    was still held, through the crossing) at edge WK + 4.
+    With d = 1 and ok = 1 from the first step (or the wake's first three d = 0, the cycles in which
+    the divider was still held, through the crossing), locked rises at edge max(2^k + WK, 2^(k + 1))
+    + 1 after the loop's start (17 at the reset values).
     step()/cycle() return (acq, locked) as they stand after the edge.
     """
 
@@ -863,7 +870,7 @@ class GearLogic:
         self.timeout_half = self.timeout_last >> 1
         self.timeout, self.timeout_sticky, self.to_cnt = False, False, 0
         self.timeout_coherent, self.timeout_coherent_sticky = False, False
-        self.dw_cnt, self.slip, self.miss = 0, False, 0
+        self.dw_cnt, self.slip, self.miss, self.age = 0, False, 0, 0
         self.settle_k = max(1, settle)
         self.warm_settle_k = max(1, warm_settle)
         self.min_dwell = min_dwell
@@ -920,16 +927,18 @@ class GearLogic:
                 lose = self.coherent
         else:
             win_cyc, all_one = self.win_cyc + 1, ones
-        settle = min(self.settle + 1, self.SETTLE_MAX) if (ok and d == 1) else 0
+        in_window = ok and d == 1 and (self.primed or not self.warm)
+        settle = min(self.settle + 1, self.SETTLE_MAX) if in_window else 0
         if self.warm:
-            lock_now = self.coherent and self.settle >= self.warm_settle_k
+            lock_now = self.coherent and self.settle >= self.warm_settle_k and self.good_once
         else:
             lock_now = self.coherent and self.settle >= self.settle_k and self.dw_cnt >= self.min_dwell
-        unlock = self.locked and not ok and self.miss == self.PD_LOSS - 1
-        if lock_now:
-            locked = True
-        elif unlock:
+        unlock = self.locked and not ok and (self.miss == self.PD_LOSS - 1
+                                             or (self.warm and self.age != self.PD_LOSS - 1))
+        if unlock:
             locked = False
+        elif lock_now:
+            locked = True
         # the acquisition time-out, and its kind
         to_hit = (self.timeout_t != 0 and not self.locked and not lock_now
                   and self.to_cnt >= self.timeout_last)
@@ -943,6 +952,7 @@ class GearLogic:
         elif self.to_cnt == self.timeout_half:
             self.slip = False
         self.miss = 0 if (not self.locked or ok or unlock) else self.miss + 1
+        self.age = 0 if (not self.locked or unlock) else min(self.age + 1, self.PD_LOSS - 1)
         self.to_cnt = 0 if (self.locked or lock_now or to_hit) else min(self.to_cnt + 1, 0xFFFFF)
         self.dw_cnt = 0 if lose else min(self.dw_cnt + 1, 255)
         if lose:
@@ -1251,8 +1261,10 @@ def warm_relock_run(params, band, n, residual_s=None, dwell=0, standby_s=STANDBY
 
     relock_time_s = t_release + the time from the release to the first reference edge from which the
     error stays within tol_s of its settled value (the mean of the run's last 20 errors) to the end of
-    the run (at least t_min from the release, t_after after the gear, as lock_run), and not before
-    locked rises (nor the dwell's gear change); inf without. A standby longer than the warm hold's
+    the run (at least t_min from the release, t_after after the gear, as lock_run), and not before the
+    dwell's gear change; inf without. It is the phase's relock alone, timed from the standby pin's
+    fall, the definition of the transistor loop bench's relock_time_us (benches/loop.py, the standby
+    deck): locked's rise (t_locked_s) is not part of it and is returned beside it (locked_after_settled_s). A standby longer than the warm hold's
     limit (hold_max_s()) is a cold wake (relock_run): ModelError. The parameters must hold the lock
     detector's window (lockdet_window()). Returns the closed run's dict (_closed_run: its times, t_ref,
     t_clk, t_gear_s, t_locked_s, t_settled_s, count from the divider's release) with relock_time_s,
@@ -1288,7 +1300,7 @@ def warm_relock_run(params, band, n, residual_s=None, dwell=0, standby_s=STANDBY
     t_locked = math.inf if run["t_locked_s"] is None else run["t_locked_s"]
     out.update(run)
     out["x_release"] = x
-    out["relock_time_s"] = t_release + max(run["lock_time_s"], t_locked)
+    out["relock_time_s"] = t_release + run["lock_time_s"]
     out["release_to_relock_s"] = out["relock_time_s"] - t_release
     out["locked_after_settled_s"] = t_locked - run["t_settled_s"]
     return out

@@ -42,7 +42,7 @@ set_clock_uncertainty -setup 0.2 [all_clocks]
 # inverters, n 1 / p 2 um, the size of a kit x2 cell; the register pins, standby and pd_ok by the
 # host's and the top's kit buffers).
 set clock_ports [get_ports {clk_logic fb_cnt}]
-set data_inputs [get_ports {rst_n standby pd_ok reg_we reg_addr[*] reg_wdata[*]}]
+set data_inputs [get_ports {rst_n standby pd_ok ref_lost reg_we reg_addr[*] reg_wdata[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X $clock_ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 # reg_rdata goes to the host (10 fF of route and an input pin); the analog controls (band code,
@@ -71,11 +71,11 @@ set_output_delay {*}$logic_edge -max 2.56 $analog_outputs
 set_output_delay {*}$logic_edge -min 0.0 $analog_outputs
 
 # ---- asynchronous inputs and the crossing ----
-# rst_n, standby and pd_ok are asynchronous to both clocks (pd_ok, the lock detector's level, is held
+# rst_n, standby, pd_ok and ref_lost are asynchronous to both clocks (pd_ok, the lock detector's level, is held
 # steady at clk_logic's rising edges by the analog top, but its delay to the logic is no timed path).
 # An input delay of 0 on clk_logic only gives the pins a launching clock for the bounds below: every
 # path from them is under one of those exceptions.
-set async_inputs [get_ports {rst_n standby pd_ok}]
+set async_inputs [get_ports {rst_n standby pd_ok ref_lost}]
 set_input_delay {*}$logic_edge 0.0 $async_inputs
 #
 # Each is bounded by its scheme: a maximum delay with the clock latencies left out, and no hold
@@ -99,7 +99,7 @@ set_false_path -hold -from $gray_from -to $gray_to
 # every other flop takes its domain's synchronised reset, timed as data on that domain's clock
 # (recovery and removal). The pin's delay into the synchronisers' clears is bounded like the Gray
 # bits (half the faster period).
-set rst_to [dilaro_pins {u_rst_logic.sync*/RESET_B u_rst_fb.sync*/RESET_B} 4]
+set rst_to [dilaro_pins {u_rst_logic.sync*/RESET_B u_rst_fb.sync*/RESET_B u_rst_ref.sync*/RESET_B} 6]
 # exception: the reset pin's bound into the reset synchronisers' clears
 set_max_delay -ignore_clock_latency 4.75 -from [get_ports rst_n] -to $rst_to
 # exception: no removal (hold) check of the asynchronous reset pin at the synchronisers
@@ -112,6 +112,15 @@ set standby_to [dilaro_pins u_standby.pin_sync?0?*/D 1]
 set_max_delay -ignore_clock_latency 4.75 -from [get_ports standby] -to $standby_to
 # exception: no hold check of the asynchronous standby pin at its synchroniser
 set_false_path -hold -from [get_ports standby] -to $standby_to
+
+# ref_lost: the reference monitor's level (dilaro_refmon), asynchronous to every clock (the reference
+# has stopped while it is 1), clears the reference-loss reset synchroniser (u_rst_ref, through the AND
+# with rst_n) and nothing else, bounded as rst_n is.
+set ref_lost_to [dilaro_pins {u_rst_ref.sync*/RESET_B} 2]
+# exception: the ref_lost pin's bound into its reset synchroniser's clears
+set_max_delay -ignore_clock_latency 4.75 -from [get_ports ref_lost] -to $ref_lost_to
+# exception: no removal (hold) check of the asynchronous ref_lost pin at its synchroniser
+set_false_path -hold -from [get_ports ref_lost] -to $ref_lost_to
 
 # pd_ok: the lock detector's level enters its two-flop synchroniser (dilaro_sync2, u_pd_ok_sync) and
 # nothing else.

@@ -7,13 +7,14 @@
 // fb - ref inside its window; it is a level, steady at clk_logic's rising edges, asynchronous to the logic
 // all the same, and enters through a two-flop synchroniser.
 //
-//   dilaro_rst_sync  x2   reset synchronisers: one for clk_logic's domain, one for fb_cnt's
-//                         (asynchronous assert, release on the domain's own second edge)
+//   dilaro_rst_sync  x3   reset synchronisers: one for clk_logic's domain, one for fb_cnt's
+//                         (asynchronous assert, release on the domain's own second edge), and the
+//                         reference's loss (below)
 //   dilaro_fbcount        the one crossing of fb_cnt into clk_logic's domain (Gray counter, two
 //                         flops a bit), d = fb_cnt edges per clk_logic cycle, for search and lock
 //   dilaro_sync2          pd_ok's two-flop synchroniser
 //   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2, MIN_DWELL,
-//                         HOLD_MAX, WARM_SETTLE, RETRY
+//                         HOLD_MAX, WARM_SETTLE, RETRY, WAKE_WAIT
 //   dilaro_standby        standby pin (synchronised) OR CTRL[1]; the kept band for a wake
 //   dilaro_seq            start-up sequence, search point, standby (warm: HOLD, cold: SLEEP) and
 //                         wake (warm: WAKE, cold: the bias wait), restart, ref_oob park, the
@@ -21,13 +22,25 @@
 //                         (en_bias), the divider's reset (div_rst)
 //   dilaro_band_search    successive-approximation band search against clk_logic
 //   dilaro_lock           frequency coherence, phase settled (pd_ok K cycles in a row, and MIN_DWELL
-//                         cycles since entering acquisition; in a warm loop WK cycles, no MIN_DWELL,
-//                         the coherence taken as held; locked falls after 32 cycles in a row
-//                         without pd_ok), loss of lock, the acquisition time-out (not coherent: a
+//                         cycles since entering acquisition; in a warm loop WK cycles within judged
+//                         windows and one judged window good, no MIN_DWELL; locked falls after 32
+//                         cycles in a row without pd_ok, a young warm lock at the first), loss of lock, the acquisition time-out (not coherent: a
 //                         restart, STATUS2[2]; coherent: STATUS2[4] alone)
 //   dilaro_gear           the gear: tracking when locked, GEAR_TIME the longest dwell, hold_narrow;
 //                         tracking from the first edge of a warm loop
 //
+// The reference's loss: every flop here runs on clk_logic = ref / 2, so a reference that stops stops
+// the logic with it, and no flop can see the loss while it lasts. ref_lost comes from the reference
+// monitor of the analog top (dilaro_refmon: 1 while the reference has not toggled for about 100 ns,
+// its own integrators running on the bias, not on any clock) and clears, asynchronously, a third
+// reset synchroniser on clk_logic (u_rst_ref, its input rst_n AND NOT ref_lost); its output,
+// rst_n_ref, resets the lock detect and the gear at once (locked and acq fall with no clock edge)
+// and stays low until the second clk_logic edge after ref_lost falls again, so the sequencer and the
+// registers, which it does not reset, see ref_gone = NOT rst_n_ref for at least two edges once the
+// reference is back, however briefly it was gone: a loss in the warm standby (the HOLD timer stood
+// still, HOLD_MAX was not enforced) makes the wake cold, a loss in the running loop sends it back
+// through the preset and the acquisition with the kept band (dilaro_seq), and STATUS2[6] keeps it
+// for the host (write 1 to clear).
 // Every output to the analog blocks comes straight from a flop: band and preset, en_core, en_cp,
 // en_bias, div_rst from dilaro_seq, acq from dilaro_gear, sel26 from CTRL's flop; so do locked (dilaro_lock) and ref_oob
 // (dilaro_seq). reg_rdata is the combinational read of the addressed register.
@@ -40,6 +53,7 @@ module dilaro_ctrl (
     input  logic       rst_n,
     input  logic       standby,
     input  logic       pd_ok,
+    input  logic       ref_lost,
     input  logic       reg_we,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -60,6 +74,11 @@ module dilaro_ctrl (
     logic rst_n_logic, rst_n_fb;
     dilaro_rst_sync u_rst_logic (.clk(clk_logic), .rst_n(rst_n), .rst_n_s(rst_n_logic));
     dilaro_rst_sync u_rst_fb    (.clk(fb_cnt),    .rst_n(rst_n), .rst_n_s(rst_n_fb));
+    // the reference's loss: asserted with ref_lost (no clock needed), released on clk_logic's second
+    // edge after it falls
+    logic rst_n_ref, ref_gone;
+    dilaro_rst_sync u_rst_ref   (.clk(clk_logic), .rst_n(rst_n & ~ref_lost), .rst_n_s(rst_n_ref));
+    assign ref_gone = ~rst_n_ref;
 
     // ---- fb_cnt edges per clk_logic cycle ----
     logic [3:0] d;
@@ -77,6 +96,7 @@ module dilaro_ctrl (
     logic [3:0] band_set;
     logic [7:0] gear_time, lock_cfg, settle_k, min_dwell, hold_max, warm_settle;
     logic [3:0] retry_max;
+    logic [7:0] wake_wait;
     logic       lol, coherent, band_final, osc_dead, osc_too_slow, osc_too_fast;
     logic       timeout, to_coh, wake_cold, warm, lock_fail;
 
@@ -86,11 +106,11 @@ module dilaro_ctrl (
         .enable (enable), .standby (standby_reg), .hold_narrow (hold_narrow), .sel26 (sel26),
         .band_force (band_force), .restart (restart), .band_set (band_set),
         .gear_time (gear_time), .lock_cfg (lock_cfg), .settle_k (settle_k), .min_dwell (min_dwell),
-        .hold_max (hold_max), .warm_settle (warm_settle), .retry_max (retry_max),
+        .hold_max (hold_max), .warm_settle (warm_settle), .retry_max (retry_max), .wake_wait (wake_wait),
         .locked (locked), .search_done (band_final), .ref_oob (ref_oob), .lol (lol), .acq (acq),
         .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast),
         .band (band), .pd_ok (pd_ok_s), .coherent (coherent), .timeout (timeout), .to_coh (to_coh),
-        .wake_cold (wake_cold), .lock_fail (lock_fail)
+        .wake_cold (wake_cold), .lock_fail (lock_fail), .ref_gone (ref_gone)
     );
 
     // ---- standby ----
@@ -117,7 +137,8 @@ module dilaro_ctrl (
     dilaro_seq u_seq (
         .clk_logic (clk_logic), .rst_n (rst_n_logic),
         .enable (enable), .band_force (band_force), .band_set (band_set), .restart (restart),
-        .to_restart (timeout), .retry_max (retry_max), .hold_max (hold_max), .locked (locked), .acq (acq),
+        .to_restart (timeout), .retry_max (retry_max), .hold_max (hold_max), .wake_wait (wake_wait),
+        .ref_gone (ref_gone), .locked (locked), .acq (acq),
         .sleep (sleep), .band_kept (band_kept), .keep (keep), .forget (forget),
         .search_start (search_start), .search_run (search_run), .search_done (search_done),
         .search_code (search_code), .search_dead (search_dead),
@@ -132,7 +153,7 @@ module dilaro_ctrl (
 
     // ---- lock detect and gear ----
     dilaro_lock u_lock (
-        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .run_warm (loop_warm),
+        .clk_logic (clk_logic), .rst_n (rst_n_ref), .run_next (loop_next), .run_warm (loop_warm),
         .d (d), .pd_ok (pd_ok_s),
         .win_k (lock_cfg[3:0]), .settle_k (settle_k), .to_k (lock_cfg[7:4]), .min_dwell (min_dwell),
         .warm_settle (warm_settle), .warm (warm), .coherent (coherent),
@@ -140,7 +161,7 @@ module dilaro_ctrl (
     );
 
     dilaro_gear u_gear (
-        .clk_logic (clk_logic), .rst_n (rst_n_logic), .run_next (loop_next), .run_warm (loop_warm),
+        .clk_logic (clk_logic), .rst_n (rst_n_ref), .run_next (loop_next), .run_warm (loop_warm),
         .warm (warm), .coherent (coherent),
         .locked (locked), .lol (lol), .hold_narrow (hold_narrow), .gear_time (gear_time), .acq (acq)
     );

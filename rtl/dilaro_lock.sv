@@ -70,17 +70,30 @@
 //         loop: the first window (edges 1 to 2^k) is not judged (its first d are 0: the cycles in
 //         which the divider was still held, three edges late through the crossing), and any later
 //         window that is not good is a loss of lock;
-//       * phase: locked rises at the edge after one where settle >= WK (WK = warm_settle, the
-//         WARM_SETTLE register; 0 acts as 1): WK cycles in a row of pd_ok, as K does in a cold loop;
+//       * phase: in a warm loop settle counts only inside judged windows (from edge 2^k + 1: the
+//         unjudged first window's pd_ok may still judge the cycles in which the divider was held,
+//         and the detector's own state from before standby), and locked rises at the edge after
+//         one where settle >= WK (WK = warm_settle, the WARM_SETTLE register; 0 acts as 1) and the
+//         first judged window has ended good (good_once: every d of edges 2^k + 1 to 2^(k + 1) was
+//         1, the frequency re-verified rather than taken as held): with pd_ok and d = 1 from the
+//         start, locked rises at edge max(2^k + WK, 2^(k + 1)) + 1 (edge 17 at the reset values);
+//       * a young warm lock: for its first PD_LOSS edges (age < 31) locked falls at the first edge
+//         without pd_ok (no lol, the gear kept, warm kept; settle counts again and locked rises
+//         again by the same rule): a lock declared on a phase that then leaves the detector's
+//         window was not a relock, and is withdrawn at once rather than 32 edges later;
 //       * MIN_DWELL does not apply (there is no acquisition whose tail it would wait out);
 //       * a loss of lock clears warm: from there the loop is a cold one (acquisition, K, MIN_DWELL,
 //         coherence from two good windows), whatever lol does in a cold loop.
-//     Why: the model puts the warm loop's relock (within 10 ps) at roughly 100 to 250 ns after
-//     edge 0; the divider's release in phase puts the phase inside the detector's window (tens of
-//     ps) from the first cycles, so settle starts counting at edge 4 (the first d = 1) and locked
-//     rises at edge WK + 4 at the earliest (edge 12, 154 ns, at the reset value 8), within 0.1 us of
-//     that relock. Waiting for two judged windows (edge 3 x 2^k = 24, 307 ns) would put the lock
-//     past it; the running window still catches a slip (within 2 x 2^k cycles of edge 0).
+//     Why: the lock a warm loop declares claims a relock, and the wake's residual phase (the first
+//     fb edge against the reference) may lie outside the detector's window or leave it again while
+//     the tracking gear pulls it in: the first rule (locked at edge WK + 4, pd_ok counted from the
+//     divider's release, 32 edges of grace) declared such a wake locked before its first judged
+//     window had ended. What the lock claims is the phase inside the detector's window (tens of
+//     ps: +-31 to +-64 ps over the corners) for WK cycles in a row within judged windows, and the
+//     frequency coherent over one judged window; the relock figure itself (within 10 ps) is the
+//     phase's, measured from the phase errors, not from locked. Waiting for two judged windows (edge
+//     3 x 2^k = 24, 307 ns) as a cold loop does would add a window the warm loop does not need: the
+//     coherence is re-verified by the first, and the running windows still catch a slip.
 // With every d = 1 required, the count of a window is exactly 2^k: no sum of d is kept (the count
 // test and its tolerance field are gone, and with them the adder that was the logic's critical path
 // into lol).
@@ -129,6 +142,7 @@ module dilaro_lock (
     logic [7:0]  dw_cnt;            // cycles since entering acquisition (MIN_DWELL's count)
     logic        slip;              // a loss of lock since the time-out interval's midpoint
     logic [4:0]  miss;              // edges in a row without pd_ok while locked
+    logic [4:0]  age;               // edges since locked rose (saturating at PD_LOSS - 1)
     logic        lock_now, to_hit, coh_now, unlock;
 
     logic        ones, win_end, lose, in_window;
@@ -136,17 +150,18 @@ module dilaro_lock (
     assign ones      = all_one && (d == 4'd1);
     assign win_end   = (win_cyc >= win_last);
     assign lose      = running && win_end && primed && !ones && coherent;
-    assign in_window = pd_ok && (d == 4'd1);
+    assign in_window = pd_ok && (d == 4'd1) && (primed || !warm);
     assign kk_cold   = (settle_k == 8'd0) ? 8'd1 : settle_k;
     assign kk_warm   = (warm_settle == 8'd0) ? 8'd1 : warm_settle;
     assign kk        = warm ? kk_warm : kk_cold;
-    assign lock_now  = coherent && (settle >= kk) && (warm || (dw_cnt >= min_dwell));
+    assign lock_now  = coherent && (settle >= kk) && (warm ? good_once : (dw_cnt >= min_dwell));
     assign to_last   = (21'd1 << ({1'b0, to_k} + 5'd5)) - 21'd1;
     assign to_half   = to_last >> 1;
     assign to_hit    = running && (to_k != 4'd0) && !locked && !lock_now
                        && ({1'b0, to_cnt} >= to_last);
     assign coh_now   = coherent && !slip && !lose;
-    assign unlock    = running && locked && !pd_ok && (miss == 5'(PD_LOSS - 1));
+    assign unlock    = running && locked && !pd_ok
+                       && ((miss == 5'(PD_LOSS - 1)) || (warm && (age != 5'(PD_LOSS - 1))));
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
@@ -164,6 +179,7 @@ module dilaro_lock (
             dw_cnt    <= 8'd0;
             slip      <= 1'b0;
             miss      <= 5'd0;
+            age       <= 5'd0;
             timeout   <= 1'b0;
             to_coh    <= 1'b0;
         end else if (!run_next) begin
@@ -181,6 +197,7 @@ module dilaro_lock (
             dw_cnt    <= 8'd0;
             slip      <= 1'b0;
             miss      <= 5'd0;
+            age       <= 5'd0;
             timeout   <= 1'b0;
             to_coh    <= 1'b0;
         end else begin
@@ -201,6 +218,8 @@ module dilaro_lock (
             else if ({1'b0, to_cnt} == to_half)    slip <= 1'b0;
             if (!running || !locked || pd_ok || unlock) miss <= 5'd0;
             else                                        miss <= miss + 5'd1;
+            if (!running || !locked || unlock)          age <= 5'd0;
+            else if (age != 5'(PD_LOSS - 1))            age <= age + 5'd1;
             if (running) begin
                 if (win_end) begin
                     win_cyc <= 16'd0;
@@ -222,8 +241,8 @@ module dilaro_lock (
                 end else begin
                     settle <= 8'd0;
                 end
-                if (lock_now)    locked <= 1'b1;
-                else if (unlock) locked <= 1'b0;     // PD_LOSS edges in a row without pd_ok
+                if (unlock)        locked <= 1'b0;   // PD_LOSS edges in a row without pd_ok (a young
+                else if (lock_now) locked <= 1'b1;   // warm lock: one edge)
                 if (lose) begin
                     warm      <= 1'b0;               // a loss of lock: a cold loop from here
                     coherent  <= 1'b0;

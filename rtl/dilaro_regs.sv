@@ -30,9 +30,12 @@
 //                    enable = 0; read only), 4 to_coh_sticky (the time-out fired
 //                    with the loop coherent: no restart), 5 lock_fail (the
 //                    sequencer parked in FAIL, the time-out's RETRY restarts
-//                    used up; read only); 7:6 read 0;
+//                    used up; read only), 6 ref_lost_sticky (the reference
+//                    was lost: the reference monitor's ref_lost, through its
+//                    reset synchroniser, dilaro_ctrl); 7 reads 0;
 //                    write: 1 in bit 2 clears timeout_sticky, 1 in bit 4
-//                    to_coh_sticky (other bits ignored)
+//                    to_coh_sticky, 1 in bit 6 ref_lost_sticky (other bits
+//                    ignored)
 //   8     MIN_DWELL  the shortest acquisition dwell: cycles from entering        0x41 (65)
 //                    acquisition before locked may rise (0: none); a value at
 //                    or above the time-out's 2^(t + 5) cycles lets it fire first
@@ -46,10 +49,17 @@
 //   11    RETRY      3:0 the acquisition time-out's restarts in a row (no lock    0x03
 //                    between them) before the sequencer parks in FAIL (0: the
 //                    first time-out parks); 7:4 read 0
-//   12-15 (none)     read 0, writes ignored
+//   12    WAKE_WAIT  the warm wake's wait from en_core to the warm loop (en_cp), 0x08 (8)
+//                    in reference cycles (6.4 ns each at 156.25 MHz); the logic
+//                    counts clk_logic cycles (two reference cycles each), so
+//                    the wait is the value rounded up to an even count, two at
+//                    least (0, 1 and 2 all give one clk_logic cycle); the reset
+//                    value 8 is 4 clk_logic cycles, 51.2 ns (dilaro_seq)
+//   13-15 (none)     read 0, writes ignored
 // lol_sticky is set by lol (one cycle, from the lock detect), timeout_sticky by timeout and
-// to_coh_sticky by to_coh (one cycle each, from the lock detect); for each, a set and a clear in the
-// same cycle leave it set. The outputs named after CTRL bits are the register's flops themselves.
+// to_coh_sticky by to_coh (one cycle each, from the lock detect), ref_lost_sticky at every edge
+// where ref_gone is 1 (two edges at least after the reference returns); for each, a set and a clear
+// in the same cycle leave it set. The outputs named after CTRL bits are the register's flops themselves.
 module dilaro_regs (
     input  logic       clk_logic,
     input  logic       rst_n,
@@ -72,6 +82,7 @@ module dilaro_regs (
     output logic [7:0] hold_max,
     output logic [7:0] warm_settle,
     output logic [3:0] retry_max,
+    output logic [7:0] wake_wait,
     // status in
     input  logic       locked,
     input  logic       search_done,
@@ -87,13 +98,14 @@ module dilaro_regs (
     input  logic       timeout,
     input  logic       to_coh,
     input  logic       wake_cold,
-    input  logic       lock_fail
+    input  logic       lock_fail,
+    input  logic       ref_gone
 );
 
     localparam logic [3:0] A_CTRL = 4'd0, A_BAND_SET = 4'd1, A_GEAR_TIME = 4'd2, A_LOCK_CFG = 4'd3,
                            A_STATUS = 4'd4, A_BAND = 4'd5, A_SETTLE = 4'd6, A_STATUS2 = 4'd7,
                            A_MIN_DWELL = 4'd8, A_HOLD_MAX = 4'd9, A_WARM_SETTLE = 4'd10,
-                           A_RETRY = 4'd11;
+                           A_RETRY = 4'd11, A_WAKE_WAIT = 4'd12;
     // SETTLE's reset value: chosen with the model (docs/blocks.md, the lock and gear rule), the twin's
     // dilaro.model.SETTLE_RESET
     localparam logic [7:0] SETTLE_RESET = 8'd38;
@@ -105,8 +117,12 @@ module dilaro_regs (
     localparam logic [7:0] WARM_SETTLE_RESET = 8'd8;
     // RETRY's reset value: four releases (13.1 us each) before a loop that never locks is parked
     localparam logic [3:0] RETRY_RESET = 4'd3;
+    // WAKE_WAIT's reset value: 8 reference cycles = 4 clk_logic cycles (51.2 ns), the wake's wait of
+    // the first warm standby (the tank's start to full swing and the pump's bias lines); the twin's
+    // dilaro.model.WAKE_WAIT_RESET
+    localparam logic [7:0] WAKE_WAIT_RESET = 8'd8;
 
-    logic lol_sticky, timeout_sticky, to_coh_sticky;
+    logic lol_sticky, timeout_sticky, to_coh_sticky, ref_lost_sticky;
     logic wr_ctrl, wr_status, wr_status2;
     assign wr_ctrl    = reg_we && (reg_addr == A_CTRL);
     assign wr_status  = reg_we && (reg_addr == A_STATUS);
@@ -128,7 +144,9 @@ module dilaro_regs (
             hold_max    <= HOLD_MAX_RESET;
             warm_settle <= WARM_SETTLE_RESET;
             retry_max   <= RETRY_RESET;
+            wake_wait   <= WAKE_WAIT_RESET;
             lol_sticky  <= 1'b0;
+            ref_lost_sticky <= 1'b0;
             timeout_sticky <= 1'b0;
             to_coh_sticky  <= 1'b0;
         end else begin
@@ -148,12 +166,15 @@ module dilaro_regs (
             if (reg_we && reg_addr == A_HOLD_MAX)  hold_max  <= reg_wdata;
             if (reg_we && reg_addr == A_WARM_SETTLE) warm_settle <= reg_wdata;
             if (reg_we && reg_addr == A_RETRY)     retry_max <= reg_wdata[3:0];
+            if (reg_we && reg_addr == A_WAKE_WAIT) wake_wait <= reg_wdata;
             if (lol)                               lol_sticky <= 1'b1;
             else if (wr_status && reg_wdata[3])    lol_sticky <= 1'b0;
             if (timeout)                           timeout_sticky <= 1'b1;
             else if (wr_status2 && reg_wdata[2])   timeout_sticky <= 1'b0;
             if (to_coh)                            to_coh_sticky <= 1'b1;
             else if (wr_status2 && reg_wdata[4])   to_coh_sticky <= 1'b0;
+            if (ref_gone)                          ref_lost_sticky <= 1'b1;
+            else if (wr_status2 && reg_wdata[6])   ref_lost_sticky <= 1'b0;
         end
     end
 
@@ -167,12 +188,13 @@ module dilaro_regs (
                                       search_done, locked};
             A_BAND:      reg_rdata = {4'b0000, band};
             A_SETTLE:    reg_rdata = settle_k;
-            A_STATUS2:   reg_rdata = {2'b00, lock_fail, to_coh_sticky, wake_cold, timeout_sticky, coherent,
+            A_STATUS2:   reg_rdata = {1'b0, ref_lost_sticky, lock_fail, to_coh_sticky, wake_cold, timeout_sticky, coherent,
                                       pd_ok};
             A_MIN_DWELL: reg_rdata = min_dwell;
             A_HOLD_MAX:  reg_rdata = hold_max;
             A_WARM_SETTLE: reg_rdata = warm_settle;
             A_RETRY:     reg_rdata = {4'b0000, retry_max};
+            A_WAKE_WAIT: reg_rdata = wake_wait;
             default:     reg_rdata = 8'h00;
         endcase
     end

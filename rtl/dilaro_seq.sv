@@ -33,10 +33,22 @@
 //           A standby timer counts the cycles in HOLD: after HOLD_MAX x 256 of them (HOLD_MAX as it
 //           stood at the entry) the state goes to SLEEP: HOLD_MAX bounds how long the floating
 //           filter's leak may act before a warm relock, and past it the bias is turned off too.
-//           restart in HOLD forgets the band and goes to SLEEP; enable = 0 goes to OFF.
+//           restart in HOLD forgets the band and goes to SLEEP; enable = 0 goes to OFF. The
+//           reference's loss (ref_gone, below) in HOLD goes to SLEEP keeping the band: the timer
+//           stood still while the reference was gone, so HOLD_MAX no longer bounds the float, and
+//           the wake is the cold one.
+//   The reference's loss (ref_gone: 1 from the reference monitor's ref_lost until the second edge
+//   after it falls, dilaro_ctrl; the lock detect and the gear are reset by it at once): in HOLD, to
+//   SLEEP (above); in LOOP, PUMP or WAKE with a kept band, to PUMP with it (the preset holds the
+//   filter again, which the pump ran on fb alone while the reference was gone, then the acquisition
+//   by the cold rule; from WAKE wake_cold is set, since the wake took the cold path); in BIAS the
+//   bias wait runs on; otherwise (SEARCH, OOB, FAIL, or no kept band) the search again, as a restart
+//   (the band forgotten). ref_gone holds for two edges at least: the second edge repeats the first's
+//   step (PUMP's wait starts again, the search restarts), so the wait counts from the last.
 //   WAKE    warm wake (sleep fell in HOLD): en_core = en_bias = 1, en_cp = 0, preset = 0, acq = 0,
-//           div_rst = 1, for WAKE_WAIT cycles (default 4 = 51.2 ns: the tank's start to full swing,
-//           and the pump's bias lines), then LOOP as a warm loop (loop_warm): acq = 0 from its
+//           div_rst = 1, for W cycles, W = the WAKE_WAIT register (reference cycles) rounded up to
+//           whole clk_logic cycles, at least 1 (reset value 8 reference cycles: W = 4, 51.2 ns: the
+//           tank's start to full swing, and the pump's bias lines), then LOOP as a warm loop (loop_warm): acq = 0 from its
 //           first edge (the tracking gear, no acquisition dwell), no preset; the lock rule of a warm
 //           loop is dilaro_lock's (WARM_SETTLE, no MIN_DWELL, the coherence taken as held).
 //           div_rst falls one cycle before LOOP, as on the cold path: with LOOP entered at edge E,
@@ -94,8 +106,7 @@
 // fall at the next search's start, restart or enable = 0.
 module dilaro_seq #(
     parameter int BIAS_WAIT = 8,   // clk_logic cycles from en_core to the search point (102.4 ns)
-    parameter int PUMP_WAIT = 4,   // clk_logic cycles from en_cp to the preset's release (51.2 ns)
-    parameter int WAKE_WAIT = 4    // clk_logic cycles from en_core to a warm loop (51.2 ns), >= 1
+    parameter int PUMP_WAIT = 4    // clk_logic cycles from en_cp to the preset's release (51.2 ns)
 ) (
     input  logic       clk_logic,
     input  logic       rst_n,
@@ -107,6 +118,8 @@ module dilaro_seq #(
     input  logic       to_restart,     // one cycle: the acquisition time-out, not coherent (dilaro_lock)
     input  logic [3:0] retry_max,      // RETRY: time-out restarts in a row before FAIL
     input  logic [7:0] hold_max,       // HOLD_MAX: warm standby's longest stay, 256 cycles a unit
+    input  logic [7:0] wake_wait,      // WAKE_WAIT: the warm wake's wait, reference cycles
+    input  logic       ref_gone,       // the reference was lost (level, dilaro_ctrl's u_rst_ref)
     // the loop's state (flops of dilaro_lock and dilaro_gear)
     input  logic       locked,
     input  logic       acq,
@@ -156,7 +169,9 @@ module dilaro_seq #(
 
     localparam logic [7:0] BIAS_LAST = 8'(BIAS_WAIT - 1);
     localparam logic [7:0] PUMP_LAST = 8'(PUMP_WAIT - 1);
-    localparam logic [7:0] WAKE_LAST = 8'(WAKE_WAIT - 1);
+    // the warm wake's last timer value: ceil(WAKE_WAIT / 2) clk_logic cycles, at least 1
+    logic [7:0] wake_last;
+    assign wake_last = (wake_wait <= 8'd2) ? 8'd0 : ({1'b0, wake_wait[7:1]} + {7'd0, wake_wait[0]} - 8'd1);
 
     assign oob_now    = search_done && (search_dead || search_too_slow || search_too_fast);
     assign fail_now   = to_restart && !restart && (retries >= retry_max);
@@ -178,7 +193,7 @@ module dilaro_seq #(
             if (st == LOOP && locked && !acq && hold_max != 8'd0 && !restart_in) begin
                 st_n         = HOLD;                      // warm standby from the locked tracking loop
                 hold_timer_n = {hold_max, 8'd0} - 16'd1;
-            end else if (st == HOLD && !restart_in && hold_timer != 16'd0) begin
+            end else if (st == HOLD && !restart_in && !ref_gone && hold_timer != 16'd0) begin
                 st_n = HOLD;
             end else begin
                 st_n = SLEEP;                             // cold: from elsewhere, HOLD's time out, restart
@@ -194,8 +209,10 @@ module dilaro_seq #(
                 HOLD: begin
                     if (restart_in) begin                 // (restart and wake in one cycle: cold)
                         st_n = SLEEP; forget = 1'b1;
+                    end else if (ref_gone) begin          // the reference was lost in HOLD: cold
+                        st_n = SLEEP;
                     end else begin
-                        st_n = WAKE; timer_n = WAKE_LAST;
+                        st_n = WAKE; timer_n = wake_last;
                     end
                 end
                 BIAS: begin
@@ -219,6 +236,12 @@ module dilaro_seq #(
                             st_n = PUMP; timer_n = PUMP_LAST; load_force = 1'b1; keep = 1'b1;
                         end else begin
                             st_n = SEARCH; search_start = 1'b1;
+                        end
+                    end else if (ref_gone) begin          // the reference was lost
+                        if ((st == LOOP || st == PUMP || st == WAKE) && band_kept) begin
+                            st_n = PUMP; timer_n = PUMP_LAST;
+                        end else begin
+                            st_n = SEARCH; search_start = 1'b1; forget = 1'b1;
                         end
                     end else if (st == SEARCH) begin
                         if (search_done) begin
@@ -280,6 +303,7 @@ module dilaro_seq #(
             if (!enable)                         wake_cold <= 1'b0;
             else if (st == SLEEP && st_n == BIAS) wake_cold <= 1'b1;
             else if (st == HOLD && st_n == WAKE)  wake_cold <= 1'b0;
+            else if (st == WAKE && st_n == PUMP)  wake_cold <= 1'b1;   // the reference lost in WAKE
 
             if (load_force)                      band <= band_set;
             else if (search_start)               band <= 4'd8;

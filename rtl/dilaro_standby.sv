@@ -5,7 +5,7 @@
 // sleep = 1 and keeps the band code on the band pins, in one of two ways:
 //   warm (HOLD), when sleep rises in the locked tracking loop and HOLD_MAX != 0: en_core = en_cp = 0,
 //     acq = 0, locked = 0, but en_bias = 1 and preset = 0, so the filter holds its locked voltage;
-//     the wake (WAKE, WAKE_WAIT cycles) restarts the oscillator and releases the divider in phase,
+//     the wake (WAKE, the WAKE_WAIT register's wait) restarts the oscillator and releases the divider in phase,
 //     and the loop starts straight in the tracking gear (a warm loop). After HOLD_MAX x 256 cycles
 //     in HOLD the standby goes on cold;
 //   cold (SLEEP), from any other state, or after HOLD's timer: en_core = en_cp = en_bias = 0,

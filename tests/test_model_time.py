@@ -340,12 +340,17 @@ def test_pd_ok_missing_32_edges_in_a_row_while_locked_drops_lock_but_not_the_gea
     oks = ([True] * 60 + [False] * 31) * 2 + [True] * 18
     acq, locked = GearLogic(0x03, 64, settle=10, min_dwell=0).run(ONES, oks)
     assert locked[24:].all() and not acq[25:].any()
-    # in a warm loop too (no lol: the loop stays warm and relocks by WARM_SETTLE)
-    oks = [True] * 40 + [False] * 32 + [True] * 128
+    # in a warm loop too, once its lock (at 16) is 31 edges old (no lol: the loop stays warm and
+    # relocks by WARM_SETTLE): pd_ok 0 from step 60, locked falls at 91, back from 92, locked at 100
+    oks = [True] * 60 + [False] * 32 + [True] * 108
     g = GearLogic(warm=True)
     acq, locked = g.run(ONES, oks)
-    assert first(locked) == 8 and locked[8:71].all() and not locked[71:80].any() and locked[80:].all()
+    assert first(locked) == 16 and locked[16:91].all() and not locked[91:100].any() and locked[100:].all()
     assert g.warm and not acq.any() and not g.lol_sticky
+    # a younger warm lock falls at the first edge without pd_ok (step 40, 24 edges after the lock)
+    oks = [True] * 40 + [False] * 32 + [True] * 128
+    acq, locked = GearLogic(warm=True).run(ONES, oks)
+    assert first(locked) == 16 and locked[16:40].all() and not locked[40:80].any() and locked[80:].all()
 
 
 def test_a_bad_window_while_coherent_drops_lock_returns_to_acquisition_and_counts_k_again():
@@ -398,30 +403,48 @@ def test_hold_narrow_keeps_acq_at_zero():
     assert not acq.any() and locked.any()
 
 
-# the warm loop (the logic's warm wake): the tracking gear from the first edge, WARM_SETTLE in a row,
-# no MIN_DWELL, the coherence taken as held; a loss of lock hands over to the cold rule
+# the warm loop (the logic's warm wake): the tracking gear from the first edge, WARM_SETTLE in a row
+# inside judged windows and the first judged window good, no MIN_DWELL; a young warm lock withdrawn at
+# its first miss; a loss of lock hands over to the cold rule
 
 def test_a_warm_loop_tracks_from_the_first_edge_and_locks_after_warm_settle_in_a_row():
     g = GearLogic(warm=True)                        # reset values: WARM_SETTLE 8, SETTLE 38, MIN_DWELL 65
     acq, locked = g.run(ONES, OKS)
-    assert first(locked) == 8 and not acq.any()    # edge 9 = WARM_SETTLE + 1
+    # settle counts from step 8 (the first judged window, edges 9..16), good_once after step 15:
+    # locked at step 16 (edge 17 = max(2^k + WK, 2^(k + 1)) + 1)
+    assert first(locked) == 16 and not acq.any()
     assert g.coherent and not g.lol_sticky and g.warm
-    # the wake's first three d = 0 (the divider still held, three edges late through the crossing):
-    # settle counts from step 3, locked at step 11 (edge 12); the first window is not judged
+    # the wake's first three d = 0 (the divider still held, three edges late through the crossing)
+    # fall in the unjudged first window: the same lock
     ds = [0, 0, 0] + ONES[3:]
     acq, locked = GearLogic(warm=True).run(ds, OKS)
-    assert first(locked) == 11 and not acq.any()
-    # WARM_SETTLE written, and 0 acting as 1
+    assert first(locked) == 16 and not acq.any()
+    # WARM_SETTLE written: 20 in a row from step 8 reach 20 after step 27: locked at 28; 0 acts as 1,
+    # and the first judged window's end then decides (16)
     _, locked = GearLogic(warm=True, warm_settle=20).run(ONES, OKS)
-    assert first(locked) == 20
+    assert first(locked) == 28
     _, locked = GearLogic(warm=True, warm_settle=0).run(ONES, OKS)
-    assert first(locked) == 1
+    assert first(locked) == 16
     # the same pins in a cold loop: acquisition first, the lock held to MIN_DWELL (65)
     acq, locked = GearLogic().run(ONES, OKS)
     assert acq[0] and first(locked) == 65
     assert model.WARM_SETTLE_RESET == 8 and model.HOLD_MAX_RESET == 16 and model.WAKE_WAIT == 4
+    assert model.WAKE_WAIT_RESET == 8
     with pytest.raises(ModelError):
         GearLogic(warm=True, warm_settle=256)
+
+
+def test_a_warm_loop_counts_no_pd_ok_of_its_unjudged_first_window():
+    # ok only in the first window (steps 0..7, the divider's held cycles and the detector's state
+    # from before standby), then never: no lock
+    oks = [True] * 8 + [False] * 192
+    _, locked = GearLogic(warm=True).run(ONES, oks)
+    assert not locked.any()
+    # ok from step 4 on: the count starts at step 8 all the same (16); with WARM_SETTLE 12 at 20 (a
+    # count from step 4 would give 16)
+    oks = [False] * 4 + [True] * 196
+    _, locked = GearLogic(warm=True, warm_settle=12).run(ONES, oks)
+    assert first(locked) == 20
 
 
 def test_a_warm_loop_waits_for_the_phase_but_not_for_min_dwell():
@@ -434,6 +457,27 @@ def test_a_warm_loop_waits_for_the_phase_but_not_for_min_dwell():
     assert not locked.any() and not acq.any()
 
 
+def test_a_young_warm_lock_falls_at_its_first_miss_an_older_one_keeps():
+    # locked at 16; one ok = 0 at step 21 (the lock's 5th edge): locked falls there, no lol, the gear
+    # kept; settle counts again from 22: 8 after step 29, locked again at 30
+    oks = list(OKS)
+    oks[21] = False
+    g = GearLogic(warm=True)
+    acq, locked = g.run(ONES, oks)
+    assert locked[20] and not locked[21] and first(locked[22:]) + 22 == 30
+    assert not acq.any() and not g.lol_sticky and g.warm
+    # the same miss 40 steps after the lock: nothing falls
+    oks = list(OKS)
+    oks[56] = False
+    acq, locked = GearLogic(warm=True).run(ONES, oks)
+    assert first(locked) == 16 and locked[16:].all()
+    # in a cold loop a single miss never drops a lock (the 32 edges in a row)
+    oks = list(OKS)
+    oks[70] = False
+    _, locked = GearLogic().run(ONES, oks)
+    assert first(locked) == 65 and locked[65:].all()
+
+
 def test_a_loss_of_lock_in_a_warm_loop_hands_over_to_the_cold_rule():
     # a bad d in the first window (not judged) is no loss
     ds = list(ONES)
@@ -441,19 +485,27 @@ def test_a_loss_of_lock_in_a_warm_loop_hands_over_to_the_cold_rule():
     g = GearLogic(warm=True)
     acq, locked = g.run(ds, OKS)
     assert not g.lol_sticky and locked[-1] and not acq.any()
-    # a bad second window (8..15, judged at step 15) while locked: lol, acq back the step after
+    # a bad first judged window (8..15, judged at step 15): a loss before any lock, acq the step after
     ds = list(ONES)
     ds[10] = 0
     g = GearLogic(0x03, 64, settle=30, min_dwell=0, warm=True)
     acq, locked = g.run(ds, OKS)
-    assert first(locked) == 8 and locked[14] and not locked[15] and g.lol_sticky and not g.warm
-    assert not acq[:16].any() and acq[16]
+    assert g.lol_sticky and not g.warm and not acq[:16].any() and acq[16]
     # then the cold rule: window 16..23 not judged, coherent after 39; settle from 16 reaches 30
-    # after step 45: locked again at 46, the gear at 47
-    assert first(locked[16:]) + 16 == 46 and first(~acq[16:]) + 16 == 47
-    # and MIN_DWELL counts from the loss: 40 holds the relock to step 16 + 40 = 56
+    # after step 45: locked at 46, the gear at 47
+    assert first(locked) == 46 and first(~acq[16:]) + 16 == 47
+    # a bad second judged window (16..23, judged at step 23) after the warm lock at 16: lol there,
+    # acq the step after; the cold rule's window 24..31 not judged, coherent after 47, settle from 24
+    # reaches 30 after 53: locked again at 54, the gear at 55; MIN_DWELL 40 from the loss: 24 + 40 = 64
+    ds = list(ONES)
+    ds[20] = 0
+    g = GearLogic(0x03, 64, settle=30, min_dwell=0, warm=True)
+    acq, locked = g.run(ds, OKS)
+    assert first(locked) == 16 and locked[22] and not locked[23] and g.lol_sticky and not g.warm
+    assert not acq[:24].any() and acq[24]
+    assert first(locked[24:]) + 24 == 54 and first(~acq[24:]) + 24 == 55
     acq, locked = GearLogic(0x03, 64, settle=30, min_dwell=40, warm=True).run(ds, OKS)
-    assert first(locked[16:]) + 16 == 56
+    assert first(locked[24:]) + 24 == 64
 
 
 def _timeouts(logic, ds, oks):

@@ -103,12 +103,17 @@ def test_zero_residual_and_no_kicks_relock_at_the_warm_rules_lock(p, start):
     # the first error is the residual; the phase settles within 10 ps before locked rises
     assert run["errors"][0] == pytest.approx(0.0, abs=1e-15)
     assert run["t_settled_s"] < run["t_locked_s"]
-    # locked: the twin's first step at E (9.6 ns after the release), d seen 3 steps late and pd_ok 2
-    # (pd_ok judges two reference cycles: true from step 2), so settle counts from step 4, reaches 8
-    # after step 11, locked at step 12: E + 11 cycles; the relock is there, 230.4 ns from the fall
-    assert run["t_locked_s"] == pytest.approx(9.6 * NS_ + 11 * T_CLK, rel=1e-9)
-    assert run["relock_time_s"] == pytest.approx(80.0 * NS_ + 9.6 * NS_ + 11 * T_CLK, rel=1e-9)
-    assert run["release_to_relock_s"] == pytest.approx(150.4 * NS_, rel=1e-9)
+    # locked: the twin's first step at E (9.6 ns after the release); in a warm loop settle counts
+    # only inside judged windows (from step 9: d and pd_ok are 1 there), reaches 8 after step 16, and
+    # the first judged window ends good at step 16: locked at step 17, E + 16 cycles (294.4 ns from
+    # the pin's fall)
+    assert run["t_locked_s"] == pytest.approx(9.6 * NS_ + 16 * T_CLK, rel=1e-9)
+    # the relock is the phase's alone (within 10 ps of the settled +19 ps, staying): the example set
+    # gets there 115.2 ns after the release, 195.2 ns from the pin's fall, before locked rises
+    assert run["relock_time_s"] == pytest.approx(80.0 * NS_ + run["lock_time_s"], rel=1e-12)
+    assert run["relock_time_s"] == pytest.approx(195.2 * NS_, rel=1e-6)
+    assert run["release_to_relock_s"] == pytest.approx(115.2 * NS_, rel=1e-6)
+    assert run["locked_after_settled_s"] > 0
     # straight in the tracking gear throughout, and no pump before E
     assert not run["acq"].any() and run["t_gear_s"] == pytest.approx(9.6 * NS_, rel=1e-9)
     assert run["errors"][1] == pytest.approx(run["errors"][0], abs=0.01 * PS)
@@ -195,7 +200,8 @@ def test_the_bench_notes_each_defaulted_key_and_prints_warm_and_cold(capsys, raw
     assert len(notes) == len(model.WARM_KEYS) - 1 and not any("hold_leak_a" in line for line in notes)
     assert any("wake_error_s" in line and "0 used" in line for line in notes)
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("note"))
-    assert float(figures["relock_time_us"]) == pytest.approx(0.2304, rel=1e-3)
+    # the phase's relock (the example set with 21 pA of hold leak), not locked's rise (0.2944 us)
+    assert float(figures["relock_time_us"]) == pytest.approx(0.1952, rel=1e-3)
     assert float(figures["relock_warm_wake_to_release_us"]) == pytest.approx(0.08, rel=1e-9)
     assert float(figures["relock_warm_residual_n25_ps"]) == 0.0
     assert float(figures["relock_warm_residual_n26_ps"]) == 0.0
@@ -207,7 +213,7 @@ def test_the_bench_notes_each_defaulted_key_and_prints_warm_and_cold(capsys, raw
 def test_the_warm_command_prints_its_table_and_refuses_a_bad_file(tmp_path, capsys):
     assert model.main(["warm", str(CASE), "--n", "25", "--residuals-ps", "0", "--dwells", "0,8"]) == 0
     out = capsys.readouterr().out
-    assert "N 25 band" in out and "dwell 0: 0.2304" in out and "dwell 8:" in out
+    assert "N 25 band" in out and "dwell 0: 0.1888 / 0.2944" in out and "dwell 8:" in out
     bad = tmp_path / "bad.json"
     bad.write_text(json.dumps(dict(json.loads(CASE.read_text()), wake_error_s="soon")))
     assert model.main(["warm", str(bad)]) == 2

@@ -8,8 +8,8 @@
 *     .include $ROOT/benches/cosim/ctrl.inc
 *     .param dilaro_ctrl_band="+band=11"          (required: the band the bench picked, 0..15)
 *     .param dilaro_ctrl_sel26="+sel26=1"         (optional, default +sel26=0: N = 25)
-*     xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias
-*     + locked ref_oob div_rst dilaro_ctrl
+*     xlogic vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost b3 b2 b1 b0 acq preset sel26 en_core en_cp
+*     + en_bias locked ref_oob div_rst dilaro_ctrl
 * The deck's .param lines go after this .include (a later .param of the same name wins). Optional
 * parameters and their defaults, set below:
 *     dilaro_ctrl_sel26      "+sel26=0"
@@ -80,7 +80,7 @@
 *     keep the step small where the logic's sampling matters.
 * One d_cosim with Icarus per ngspice run (a second instance stops the run). The ports are one input
 * and one output vector, in the order that dilaro_ctrl_cosim.sv documents:
-*     in  [clk_logic fb_cnt rst_n pd_ok]
+*     in  [clk_logic fb_cnt rst_n pd_ok ref_lost]
 *     out [b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst]
 
 .include ../../build/cosim/ctrl_paths.spice
@@ -98,17 +98,18 @@
 .param dilaro_ctrl_hold_max="+hold_max=-1"
 .param dilaro_ctrl_warm_settle="+warm_settle=-1"
 
-.subckt dilaro_ctrl vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst
+.subckt dilaro_ctrl vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst
 
 * input cells
 xin_clk clk_logic vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_1
 xin_fb  fb_cnt    vss vss vdd vdd fb_b  sky130_fd_sc_hd__buf_1
 xin_rst rst_n     vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_1
 xin_pd  pd_ok     vss vss vdd vdd pd_b  sky130_fd_sc_hd__buf_1
+xin_rl  ref_lost  vss vss vdd vdd rl_b  sky130_fd_sc_hd__buf_1
 
 * analog -> events -> Icarus -> events -> analog
-aadc   [clk_b fb_b rst_b pd_b] [d_clk d_fb d_rst d_pd] dilaro_ctrl_adc
-alogic [d_clk d_fb d_rst d_pd]
+aadc   [clk_b fb_b rst_b pd_b rl_b] [d_clk d_fb d_rst d_pd d_rl] dilaro_ctrl_adc
+alogic [d_clk d_fb d_rst d_pd d_rl]
 +      [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_en_bias d_locked d_ref_oob d_div_rst]
 +      dilaro_ctrl_logic
 adac   [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_en_bias d_locked d_ref_oob d_div_rst]

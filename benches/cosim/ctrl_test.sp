@@ -47,8 +47,10 @@ vclk clk_logic 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 vfb fb_cnt 0 pulse(0 {vdd} {tclk/4} 50p 50p {tclk/2-50p} {tclk})
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 vpd pd_ok 0 pwl(0 0 592n 0 592.05n {vdd})
+* the reference monitor's level: 0 (the reference runs) throughout
+vrl ref_lost 0 0
 
-xlogic vdd vss clk_logic fb_cnt rst_n pd_ok b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob
+xlogic vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob
 + div_rst dilaro_ctrl
 
 * loads on the outputs: a few gate inputs and wire

@@ -7,9 +7,10 @@
 // significant bit of the output port; the order below is the order of the nets in
 // benches/cosim/ctrl.inc.
 //
-//   din  = {clk_logic, fb_cnt, rst_n, pd_ok}
+//   din  = {clk_logic, fb_cnt, rst_n, pd_ok, ref_lost}
 //   dout = {band[3:0], acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst}
-// pd_ok is the lock detector's level (dilaro_lockdet in the analog top), div_rst the divider's reset
+// pd_ok is the lock detector's level (dilaro_lockdet in the analog top), ref_lost the reference
+// monitor's (dilaro_refmon: 1 while the reference has stopped), div_rst the divider's reset
 // (1 while en_core = 0, and one clk_logic cycle ending one cycle before the preset's release; on a
 // warm wake it falls one cycle before the warm loop), en_bias the bias core's and the pump's bias
 // lines' enable (1 but in OFF and cold standby; alone in warm standby).
@@ -67,15 +68,16 @@
 // logic's output events line up with ngspice's time points.
 `timescale 1ps / 1ps
 module dilaro_ctrl_cosim (
-    input  logic [3:0]  din,
+    input  logic [4:0]  din,
     output logic [12:0] dout
 );
 
-    logic clk_logic, fb_cnt, rst_n, pd_ok;
-    assign clk_logic = (din[3] === 1'b1);
-    assign fb_cnt    = (din[2] === 1'b1);
-    assign rst_n     = din[1];
-    assign pd_ok     = (din[0] === 1'b1);     // a level: x (between the thresholds) reads 0
+    logic clk_logic, fb_cnt, rst_n, pd_ok, ref_lost;
+    assign clk_logic = (din[4] === 1'b1);
+    assign fb_cnt    = (din[3] === 1'b1);
+    assign rst_n     = din[2];
+    assign pd_ok     = (din[1] === 1'b1);     // a level: x (between the thresholds) reads 0
+    assign ref_lost  = (din[0] === 1'b1);     // a level: x reads 0 (no loss claimed)
 
     // ---------------- register driver (bench code: stands for the host) ----------------
     integer     arg_band, arg_sel26, arg_hold, arg_gear, arg_lock, arg_settle, arg_mindw;
@@ -205,6 +207,7 @@ module dilaro_ctrl_cosim (
 
     dilaro_ctrl u_ctrl (
         .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby_pin), .pd_ok (pd_ok),
+        .ref_lost (ref_lost),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
         .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)

@@ -39,7 +39,15 @@ module tb_rtl;
     localparam int  HM_RESET = 16;                  // HOLD_MAX's reset value (rtl/dilaro_regs.sv)
     localparam int  WK_RESET = 8;                   // WARM_SETTLE's reset value (rtl/dilaro_regs.sv)
     localparam int  RT_RESET = 3;                   // RETRY's reset value (rtl/dilaro_regs.sv)
-    localparam int  WAKE_WAIT = 4;                  // dilaro_seq's parameter (default)
+    localparam int  WW_RESET = 8;                   // WAKE_WAIT's reset value, reference cycles (rtl/dilaro_regs.sv)
+    localparam int  WAKE_WAIT = 4;                  // the warm wake's wait in clk_logic cycles at WW_RESET
+    // the warm loop's lock with pd_ok and d = 1 from its first edge: at edge max(2^k + WK, 2^(k + 1)) + 1
+    // (k = 3 at LOCK_CFG's reset value; WK = 0 acts as 1; rtl/dilaro_lock.sv)
+    function automatic integer warm_lock_after(input integer wk);
+        integer w;
+        w = (wk == 0) ? 1 : wk;
+        return ((8 + w > 16) ? 8 + w : 16) + 1;
+    endfunction
     integer mdw = M_RESET;                          // MIN_DWELL as the bench last set it
     // locked after entering acquisition (edge 0) with the loop coherent and pd_ok = 1 throughout:
     // coherent at 24 (three windows of 8), settle = K at K, the dwell's count (to_cnt) = M at M,
@@ -58,6 +66,8 @@ module tb_rtl;
     // ---------------- DUT ----------------
     logic       clk_logic = 1'b0, fb_cnt = 1'b0, rst_n = 1'b1, standby = 1'b0;   // rst_n falls in reset_dut
     logic       pd_ok = 1'b0;
+    logic       ref_lost = 1'b0;     // the reference monitor's level (dilaro_refmon in the analog top)
+    logic       clk_run = 1'b1;      // 0: the reference (and so clk_logic) stopped, for the loss checks
     logic       reg_we = 1'b0;
     logic [3:0] reg_addr = 4'd0;
     logic [7:0] reg_wdata = 8'd0;
@@ -67,12 +77,12 @@ module tb_rtl;
 
     dilaro_ctrl dut (
         .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby), .pd_ok (pd_ok),
-        .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
+        .ref_lost (ref_lost), .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
         .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
     );
 
-    always #(TCLK / 2.0) clk_logic = ~clk_logic;
+    always #(TCLK / 2.0) if (clk_run) clk_logic = ~clk_logic;
 
     integer cyc = 0;             // rising clk_logic edges so far (the monitor counts them, 100 ps late)
 
@@ -309,11 +319,12 @@ module tb_rtl;
         rd(4'd9, v); check($sformatf("regs: HOLD_MAX resets to %0d (read %0d)", HM_RESET, v), v == 8'(HM_RESET));
         rd(4'd10, v); check($sformatf("regs: WARM_SETTLE resets to %0d (read %0d)", WK_RESET, v), v == 8'(WK_RESET));
         rd(4'd11, v); check($sformatf("regs: RETRY resets to %0d (read %0d)", RT_RESET, v), v == 8'(RT_RESET));
+        rd(4'd12, v); check($sformatf("regs: WAKE_WAIT resets to %0d (read %0d)", WW_RESET, v), v == 8'(WW_RESET));
         begin
             integer nz;
             nz = 0;
-            for (int a = 12; a < 16; a++) begin rd(4'(a), v); if (v != 8'h00) nz++; end
-            check($sformatf("regs: addresses 12-15 read 0 (%0d did not)", nz), nz == 0);
+            for (int a = 13; a < 16; a++) begin rd(4'(a), v); if (v != 8'h00) nz++; end
+            check($sformatf("regs: addresses 13-15 read 0 (%0d did not)", nz), nz == 0);
         end
         wr(3'd1, 8'hF5); rd(3'd1, v); check($sformatf("regs: BAND_SET keeps bits 3:0 (0xF5 -> 0x%02h)", v), v == 8'h05);
         wr(3'd2, 8'hA7); rd(3'd2, v); check($sformatf("regs: GEAR_TIME write/read 0xA7 (0x%02h)", v), v == 8'hA7);
@@ -330,12 +341,14 @@ module tb_rtl;
         wr(4'd9, 8'hA3); rd(4'd9, v); check($sformatf("regs: HOLD_MAX write/read 0xA3 (0x%02h)", v), v == 8'hA3);
         wr(4'd10, 8'h5E); rd(4'd10, v); check($sformatf("regs: WARM_SETTLE write/read 0x5E (0x%02h)", v), v == 8'h5E);
         wr(4'd11, 8'hA6); rd(4'd11, v); check($sformatf("regs: RETRY keeps bits 3:0 (0xA6 -> 0x%02h)", v), v == 8'h06);
+        wr(4'd12, 8'h5B); rd(4'd12, v); check($sformatf("regs: WAKE_WAIT write/read 0x5B (0x%02h)", v), v == 8'h5B);
+        wr(4'd12, 8'(WW_RESET));
         begin
             integer nz;
             nz = 0;
-            for (int a = 12; a < 16; a++) begin wr(4'(a), 8'hFF); rd(4'(a), v); if (v != 8'h00) nz++; end
+            for (int a = 13; a < 16; a++) begin wr(4'(a), 8'hFF); rd(4'(a), v); if (v != 8'h00) nz++; end
             rd(4'd8, v); at = v; rd(4'd9, v); at2 = v; rd(4'd11, v); t0 = v; rd(4'd10, v);
-            check($sformatf("regs: writes to addresses 12-15 change nothing and read 0 (%0d did not; MIN_DWELL 0x%02h, HOLD_MAX 0x%02h, WARM_SETTLE 0x%02h, RETRY 0x%02h)",
+            check($sformatf("regs: writes to addresses 13-15 change nothing and read 0 (%0d did not; MIN_DWELL 0x%02h, HOLD_MAX 0x%02h, WARM_SETTLE 0x%02h, RETRY 0x%02h)",
                   nz, at, at2, v, t0), nz == 0 && at == 8'h9C && at2 == 8'hA3 && v == 8'h5E && t0 == 6);
         end
         check("regs: en_bias = 0 while CTRL.enable = 0", en_bias === 1'b0);
@@ -1049,8 +1062,9 @@ module tb_rtl;
               t_fall[6] == t_rise[0] + WAKE_WAIT - 1 && t_rise[1] == t_rise[0] + WAKE_WAIT && n_rise[6] == 0 && div_rst === 1'b0);
         check($sformatf("warm: no preset and no acquisition through the wake and the warm loop (%0d preset rises, %0d acq rises)",
               n_rise[2], n_rise[3]), n_rise[2] == 0 && n_rise[3] == 0 && preset === 1'b0 && acq === 1'b0 && band === 4'd6);
-        check($sformatf("warm: locked at E+%0d = WARM_SETTLE + 4 (the first d = 1 at E+4; E+%0d), no MIN_DWELL wait, no lol",
-              WK_RESET + 4, t_rise[4] - t_rise[1]), t_rise[4] == t_rise[1] + WK_RESET + 4 && lol_pulses == 0 && locked === 1'b1);
+        check($sformatf("warm: locked at E+%0d: WARM_SETTLE cycles of pd_ok inside judged windows and the first judged window good (E+%0d), no MIN_DWELL wait, no lol",
+              warm_lock_after(WK_RESET), t_rise[4] - t_rise[1]),
+              t_rise[4] == t_rise[1] + warm_lock_after(WK_RESET) && lol_pulses == 0 && locked === 1'b1);
         // the next standby is warm again: HOLD_MAX = 1 (256 cycles) runs out, the standby goes on cold
         wr(4'd9, 8'd1);
         run(10);
@@ -1106,13 +1120,15 @@ module tb_rtl;
         standby = 1'b1; run(30); standby = 1'b0;
         clear_records();
         run(40);
-        check($sformatf("warm: WARM_SETTLE = 20 with d = 1 from E+1: locked at E+21 (E+%0d), acq never 1", t_rise[4] - t_rise[1]),
-              t_rise[4] == t_rise[1] + 21 && n_rise[3] == 0 && n_rise[2] == 0);
+        check($sformatf("warm: WARM_SETTLE = 20 with d = 1 from E+1: settle counts from E+9 (the first judged window), locked at E+%0d (E+%0d), acq never 1",
+              warm_lock_after(20), t_rise[4] - t_rise[1]),
+              t_rise[4] == t_rise[1] + warm_lock_after(20) && n_rise[3] == 0 && n_rise[2] == 0);
         wr(4'd10, 8'd0);
         standby = 1'b1; run(30); standby = 1'b0;
         clear_records();
-        run(20);
-        check($sformatf("warm: WARM_SETTLE = 0 acts as 1: locked at E+2 (E+%0d)", t_rise[4] - t_rise[1]), t_rise[4] == t_rise[1] + 2);
+        run(40);
+        check($sformatf("warm: WARM_SETTLE = 0 acts as 1: locked at E+%0d, the first judged window's end (E+%0d)",
+              warm_lock_after(0), t_rise[4] - t_rise[1]), t_rise[4] == t_rise[1] + warm_lock_after(0));
         wr(4'd10, 8'd8);
         // restart in HOLD forgets the band and goes to SLEEP; the wake then searches
         standby = 1'b1; run(30);
@@ -1203,6 +1219,109 @@ module tb_rtl;
         check($sformatf("warm: standby again during WAKE is cold (preset rose, en_bias fell; %0d, %0d), en_cp never rose",
               t_rise[2] - t0, t_fall[7] - t0), n_rise[2] == 1 && t_fall[7] > 0 && n_rise[1] == 0 && en_core === 1'b0);
         standby = 1'b0;
+
+        // ================= dilaro_lock: a young warm lock; dilaro_seq: WAKE_WAIT; the reference's loss =================
+        // Locked in the tracking gear with a forced band (6). A warm wake's lock that misses pd_ok at
+        // one edge within its first 32 falls at that edge (no lol, the gear kept) and rises again
+        // WARM_SETTLE edges of pd_ok later; an older lock keeps through the same miss. WAKE_WAIT
+        // (reference cycles) sets en_core -> en_cp: 12 -> 6 cycles, 5 -> 3, 0 -> 1. The reference
+        // stopped (clk_logic stands still) with ref_lost raised: locked and acq fall with no clock
+        // edge; once it is back, the loop goes through the preset (PUMP) with the kept band into
+        // acquisition, STATUS2[6] set (write 1 to clear); lost in HOLD: SLEEP, the wake cold.
+        reset_dut();
+        fb_mode = LOCKED; pd_mode = PD_ONE;
+        wr(3'd1, 8'd6);
+        write(3'd0, EN | FORCE, e);
+        run(13 + lock_after(K_RESET) + 10);
+        check("young: (set-up) locked in the tracking gear, band 6", locked === 1'b1 && acq === 1'b0 && band === 4'd6);
+        standby = 1'b1; run(30); fb_mode = STOP;
+        standby = 1'b0;
+        wait_sig(6, 1'b0, 12, at);
+        fb_mode = LOCKED;
+        clear_records();
+        wait_sig(4, 1'b1, 40, at);
+        run(5);
+        pd_mode = PD_ZERO; run(1); pd_mode = PD_ONE;
+        run(WK_RESET + 10);
+        check($sformatf("young: a warm lock (at %0d) missing pd_ok once at its 6th edge falls at once (fell %0d) and rises again (%0d rises, last %0d), no lol, acq 0",
+              at, t_fall[4], n_rise[4], t_rise[4]),
+              t_fall[4] > at + 5 && t_fall[4] <= at + 9 && n_rise[4] == 2 && t_rise[4] >= t_fall[4] + WK_RESET &&
+              lol_pulses == 0 && n_rise[3] == 0 && locked === 1'b1);
+        run(40);
+        clear_records();
+        pd_mode = PD_ZERO; run(1); pd_mode = PD_ONE;
+        run(10);
+        check($sformatf("young: the same miss past the lock's 32nd edge drops nothing (%0d locked falls)", (t_fall[4] < 0) ? 0 : 1),
+              t_fall[4] < 0 && locked === 1'b1);
+        begin
+            integer ww [3], wc [3];
+            ww[0] = 12; wc[0] = 6;
+            ww[1] = 5;  wc[1] = 3;
+            ww[2] = 0;  wc[2] = 1;
+            for (int i = 0; i < 3; i++) begin
+                wr(4'd12, 8'(ww[i]));
+                standby = 1'b1; run(30); fb_mode = STOP;
+                check($sformatf("wake_wait: (set-up) in HOLD before the wake with WAKE_WAIT = %0d", ww[i]),
+                      preset === 1'b0 && en_bias === 1'b1 && en_core === 1'b0);
+                clear_records();
+                standby = 1'b0;
+                wait_sig(6, 1'b0, 20, at);
+                fb_mode = LOCKED;
+                run(45);
+                check($sformatf("wake_wait: WAKE_WAIT = %0d reference cycles: en_cp %0d clk_logic cycles after en_core (%0d), div_rst fell one before (%0d), locked again",
+                      ww[i], wc[i], t_rise[1] - t_rise[0], t_rise[1] - t_fall[6]),
+                      t_rise[1] == t_rise[0] + wc[i] && t_fall[6] == t_rise[1] - 1 && locked === 1'b1 && n_rise[2] == 0);
+            end
+            wr(4'd12, 8'(WW_RESET));
+        end
+        // the reference lost in the running loop
+        check("ref_lost: (set-up) locked in the tracking gear", locked === 1'b1 && acq === 1'b0);
+        clear_records();
+        @(negedge clk_logic); #(1000);
+        clk_run = 1'b0;
+        #(20000) ref_lost = 1'b1;
+        #(1000);
+        check($sformatf("ref_lost: the reference stopped, ref_lost raised: locked and acq fall with no clock edge (locked %b, acq %b)",
+              locked, acq), locked === 1'b0 && acq === 1'b0);
+        #(100000) clk_run = 1'b1;
+        #(15000) ref_lost = 1'b0;
+        t0 = cyc;
+        run(4);
+        rd(3'd7, v);
+        check($sformatf("ref_lost: the reference back: the preset holds the filter again (preset %b, en_cp %b, band %0d), STATUS2[6] set (0x%02h)",
+              preset, en_cp, band, v), preset === 1'b1 && en_cp === 1'b1 && en_core === 1'b1 && band === 4'd6 && v[6] == 1'b1);
+        run(4 + 4);                     // PUMP_WAIT (4) and the edge after it
+        check($sformatf("ref_lost: then the acquisition from the preset's release with the kept band (preset fell %0d, acq rose %0d)",
+              t_fall[2], t_rise[3]), t_fall[2] > t0 && t_rise[3] == t_fall[2] && acq === 1'b1 && band === 4'd6);
+        run(lock_after(K_RESET) + 10);
+        check("ref_lost: locked again after the loss", locked === 1'b1 && acq === 1'b0);
+        wr(3'd7, 8'h40);
+        rd(3'd7, v);
+        check($sformatf("ref_lost: STATUS2[6] cleared by writing 1 (0x%02h)", v), v[6] == 1'b0);
+        // the reference lost in HOLD: SLEEP when it is back, the wake cold, the band kept
+        standby = 1'b1; run(30); fb_mode = STOP;
+        check("ref_lost: (set-up) in HOLD", preset === 1'b0 && en_bias === 1'b1 && en_core === 1'b0);
+        clear_records();
+        @(negedge clk_logic); #(1000);
+        clk_run = 1'b0;
+        #(5000) ref_lost = 1'b1;
+        #(200000) clk_run = 1'b1;
+        #(15000) ref_lost = 1'b0;
+        run(5);
+        check($sformatf("ref_lost: lost in HOLD: SLEEP once the reference is back (preset %b, en_bias %b, band %0d)", preset, en_bias, band),
+              preset === 1'b1 && en_bias === 1'b0 && band === 4'd6 && en_core === 1'b0);
+        clear_records();
+        fb_mode = LOCKED;
+        standby = 1'b0;
+        t0 = cyc;
+        run(4 + 8 + 4 + 3);
+        rd(3'd7, v);
+        check($sformatf("ref_lost: the wake after a loss in HOLD is cold: en_core +%0d, en_cp +%0d, the preset's release +%0d, STATUS2 0x%02h (3 and 6 set)",
+              t_rise[0] - t0, t_rise[1] - t0, t_fall[2] - t0, v),
+              t_rise[0] == t0 + 4 && t_rise[1] == t0 + 12 && t_fall[2] == t0 + 16 && t_rise[3] == t0 + 16 &&
+              v[3] == 1'b1 && v[6] == 1'b1 && band === 4'd6);
+        run(lock_after(K_RESET) + 10);
+        check("ref_lost: locked after the cold wake", locked === 1'b1 && acq === 1'b0);
 
         // ================= dilaro_seq: HOLD_MAX's count, latched at HOLD's entry =================
         // Locked in the tracking gear with a forced band; standby by the pin (S = the 4th edge after

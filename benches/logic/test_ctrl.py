@@ -109,6 +109,11 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
   locked_falls_when_the_phase_leaves_the_window  x. the detector's window narrowed off the tracking
                              gear's static point: locked falls at the 32nd edge without pd_ok, no lol,
                              the gear kept; the window back: locked after SETTLE again; the twin agrees
+  warm_wake_with_a_residual_phase  z. the warm wake with its first fb edge 0.8 of the detector's window
+                             edge off (+ and -): locked at the twin's edge, not before the first judged
+                             window's end, the pin 1 at the WARM_SETTLE edges before; the error logged
+  reference_lost_in_hold_wakes_cold  y. the reference stopped in HOLD with ref_lost raised: SLEEP once it
+                             is back, STATUS2[6], the wake cold (STATUS2[3]), the lock again
 
 The behaviour the cases check is the one that the headers of dilaro_ctrl's modules (rtl/) state,
 with the cycle counts that follow from them (register map, sequencer states and their pins, the
@@ -135,16 +140,18 @@ from dilaro import model  # noqa: E402
 
 # ---- the logic's register map and figures (dilaro_ctrl's interface) ----
 A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND, A_SETTLE, A_STATUS2, A_MIN_DWELL = 0, 1, 2, 3, 4, 5, 6, 7, 8
-A_HOLD_MAX, A_WARM_SETTLE, A_RETRY = 9, 10, 11
+A_HOLD_MAX, A_WARM_SETTLE, A_RETRY, A_WAKE_WAIT = 9, 10, 11, 12
 C_ENABLE, C_STANDBY, C_HOLD_NARROW, C_SEL26, C_BAND_FORCE, C_RESTART = 1, 2, 4, 8, 16, 32
 S_LOCKED, S_SEARCH_DONE, S_REF_OOB, S_LOL_STICKY, S_ACQ, S_OSC_DEAD, S_TOO_SLOW, S_TOO_FAST = (
     1, 2, 4, 8, 16, 32, 64, 128)
-S2_PD_OK, S2_COHERENT, S2_TIMEOUT, S2_WAKE_COLD, S2_TO_COH, S2_LOCK_FAIL = 1, 2, 4, 8, 16, 32
+S2_PD_OK, S2_COHERENT, S2_TIMEOUT, S2_WAKE_COLD, S2_TO_COH, S2_LOCK_FAIL, S2_REF_LOST = 1, 2, 4, 8, 16, 32, 64
 RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x40, A_LOCK_CFG: model.LOCK_CFG_RESET, A_STATUS: 0x00,
                 A_BAND: 0x08, A_SETTLE: model.SETTLE_RESET, A_STATUS2: 0x00, A_MIN_DWELL: model.MIN_DWELL_RESET,
-                A_HOLD_MAX: model.HOLD_MAX_RESET, A_WARM_SETTLE: model.WARM_SETTLE_RESET, A_RETRY: model.RETRY_RESET}
+                A_HOLD_MAX: model.HOLD_MAX_RESET, A_WARM_SETTLE: model.WARM_SETTLE_RESET, A_RETRY: model.RETRY_RESET,
+                A_WAKE_WAIT: model.WAKE_WAIT_RESET}
 BIAS_WAIT, PUMP_WAIT = 8, 4              # cycles: en_core -> search point; en_cp -> preset release
-WAKE_WAIT = model.WAKE_WAIT              # cycles: the warm wake's en_core -> the warm loop (en_cp)
+WAKE_WAIT = model.WAKE_WAIT              # cycles: the warm wake's en_core -> the warm loop (en_cp), at
+                                         # WAKE_WAIT's reset value (reference cycles, model.WAKE_WAIT_RESET)
 PIN_EDGES = 4                            # the standby pin -> the state: two synchroniser flops, sleep, state
 SEARCH_W, SETTLE, OOB_TOL = 512, 16, 8   # search window (cycles), settle per trial, end-code tolerance
 SEARCH_CYCLES = 5 * (SETTLE + SEARCH_W)  # 2640: five trials
@@ -158,7 +165,9 @@ RESIDUE_MAX_PS = 10.0           # |phase error at the gear change - the acquisit
 TRACK_SETTLE_MAX_PS = 10.0      # |settled tracking error - the tracking gear's static point|
 HOLD_CYCLES = 600               # how long a state is watched to stay (lock kept, parked, asleep)
 WARM_LOCK_CYCLES_MAX = 40       # the warm loop's start (en_cp) -> locked (512 ns; the rule's own
-                                # count is WARM_SETTLE + 4 = 12 edges with the phase inside at once)
+                                # count is max(2^k + WARM_SETTLE, 2^(k + 1)) + 1 = 17 edges with the
+                                # phase inside at once: WARM_SETTLE inside judged windows)
+REF_STOP_PERIODS = 64           # the reference stopped for 64 of its periods (410 ns, 32 clk_logic cycles)
 WARM_STANDBY_CYCLES = 300       # a warm standby of 3.84 us, inside HOLD_MAX's 16 x 256 cycles
 OOB_TABLE_SCALE = 0.05          # out-of-band cases: the end band 5 % beyond the target at vpreset
 
@@ -273,6 +282,10 @@ class Plant:
         self.snap = None
         self.step_ps = None         # a reference phase step to take in the next period
         self.steps = []             # (time of the step, dt) taken
+        self.release_residual_ps = 0.0   # the next divider release's first fb edge this much after the
+                                    # reference period (a wake's residual phase; one-shot, then 0)
+        self.stop_left = 0          # reference periods left with the reference stopped (no clk_logic
+                                    # toggle, no pd_ok update; only in HOLD, where the model idles)
         self._tick = Event()
 
     # ---- time ----
@@ -355,7 +368,11 @@ class Plant:
             # edge) is 1, released from phase zero at the first edge where it is 0
             held = bool(s.div_rst)
             if self.div_held and not held:
-                self.loop.phi = 0.0
+                # from phase zero: the first fb edge one reference period later; a residual moves it
+                # by that much (phi counts the oscillator's cycles, so -f r of them)
+                f_osc = model.f_at(self.p, s.band, float(self.loop.x[2]))
+                self.loop.phi = -f_osc * self.release_residual_ps * 1e-12
+                self.release_residual_ps = 0.0
             self.div_held = held
             controls = dict(band=s.band, acq=bool(s.acq), preset=bool(s.preset),
                             en_cp=bool(s.en_cp and s.en_core),
@@ -363,7 +380,17 @@ class Plant:
             fall = t + self.half
             pin = t + self.tref // 4
             step, self.step_ps = self.step_ps, None
-            if step is None:
+            if self.stop_left > 0:
+                # the reference stopped: clk_logic stands still (an even count of periods keeps its
+                # phase), the lock detector's pin is not updated; the model runs on (the case stops
+                # it only in HOLD: oscillator and pump off, the preset open, nothing in it moves)
+                self.stop_left -= 1
+                t_next = t + self.tref
+                edges = list(self.loop.advance(t_next * 1e-12, **controls))
+                if edges:
+                    raise AssertionError(f"the model gave {len(edges)} fb edges with the reference stopped "
+                                         f"at {t} ps: the case must stop it only in HOLD")
+            elif step is None:
                 t_next = t + self.tref
                 edges = list(self.loop.advance(t_next * 1e-12, **controls))
                 events = [(round(e * 1e12), 1) for e in edges] + [(fall, 0), (pin, 2)]
@@ -414,6 +441,24 @@ class Plant:
             return self.snap
         raise AssertionError(f"{what}: not within {max_cycles} clk_logic cycles "
                              f"(edge {self.snap.rises}: {describe(self.snap)})")
+
+    async def stop_reference(self, periods, lost_after_ps, clear_after_ps):
+        """Stop the reference for `periods` of its periods (even): the plant has already laid out the
+        period after the reference edge this waits for, so the stop starts one period later, at t_stop,
+        and the reference is back at t_stop + periods Tref; the reference monitor's ref_lost pin rises
+        lost_after_ps after t_stop and falls clear_after_ps after the reference is back (as
+        dilaro_refmon does). Returns (t_stop, t_back) in ps from the origin, once ref_lost has fallen."""
+        if periods % 2 or periods <= 0:
+            raise AssertionError(f"stop_reference: {periods} periods (a positive even count keeps clk_logic's phase)")
+        await self._tick.wait()
+        t_stop = self.now() + self.tref
+        self.stop_left = periods
+        await self._until(t_stop + lost_after_ps)
+        self.dut.ref_lost.value = 1
+        t_back = t_stop + periods * self.tref
+        await self._until(t_back + clear_after_ps)
+        self.dut.ref_lost.value = 0
+        return t_stop, t_back
 
     def since(self, index):
         return self.history[index:]
@@ -535,6 +580,7 @@ async def start(dut, params, n=25, osc_alive=True, follow_sel26=False):
     dut.clk_logic.value = 0
     dut.fb_cnt.value = 0
     dut.pd_ok.value = 0
+    dut.ref_lost.value = 0
     await Timer(1000, unit="ps")
     plant = Plant(dut, params, n=n, osc_alive=osc_alive, follow_sel26=follow_sel26)
     cocotb.start_soon(plant.run())
@@ -953,10 +999,10 @@ async def standby_keeps_band(dut):
 @cocotb.test()
 async def registers(dut):
     """l. Reset values of every address; write and read back CTRL, BAND_SET, GEAR_TIME, LOCK_CFG,
-    SETTLE, MIN_DWELL, HOLD_MAX, WARM_SETTLE and RETRY (unused bits read 0, restart reads 0, sel26 pin =
-    CTRL[3]); STATUS, BAND and STATUS2 read-only (writes change nothing; STATUS's bit 3 and STATUS2's
-    bits 2 and 4 clear sticky flags, all 0 here; STATUS2[3] and [5] are read-only); addresses 12 and 15
-    hold no register (read 0); BAND reads BAND_SET under band_force; a reset restores the reset values."""
+    SETTLE, MIN_DWELL, HOLD_MAX, WARM_SETTLE, RETRY and WAKE_WAIT (unused bits read 0, restart reads 0,
+    sel26 pin = CTRL[3]); STATUS, BAND and STATUS2 read-only (writes change nothing; STATUS's bit 3 and
+    STATUS2's bits 2, 4 and 6 clear sticky flags, all 0 here; STATUS2[3] and [5] are read-only);
+    addresses 13 and 15 hold no register (read 0); BAND reads BAND_SET under band_force; a reset restores the reset values."""
     params = _params()
     plant, host = await start(dut, params)
 
@@ -973,7 +1019,8 @@ async def registers(dut):
         _ensure(plant.snap.sel26 == (expect >> 3) & 1, f"sel26 pin {plant.snap.sel26} after CTRL = {expect:#04x}")
         _ensure(plant.snap.en_core == 0, f"en_core rose with enable = 0 (CTRL = {data:#04x})")
     for addr, mask in ((A_BAND_SET, 0x0F), (A_GEAR_TIME, 0xFF), (A_LOCK_CFG, 0xFF), (A_SETTLE, 0xFF),
-                       (A_MIN_DWELL, 0xFF), (A_HOLD_MAX, 0xFF), (A_WARM_SETTLE, 0xFF), (A_RETRY, 0x0F)):
+                       (A_MIN_DWELL, 0xFF), (A_HOLD_MAX, 0xFF), (A_WARM_SETTLE, 0xFF), (A_RETRY, 0x0F),
+                       (A_WAKE_WAIT, 0xFF)):
         for data in (0xA5, 0x5A, 0xFF, 0x00):
             await host.write(addr, data)
             got = await host.read(addr)
@@ -984,7 +1031,8 @@ async def registers(dut):
         await host.write(addr, 0xF7)
         got = await host.read(addr)
         _ensure(got == before, f"address {addr} is read-only: wrote 0xf7, read {got:#04x} (was {before:#04x})")
-    for addr in (12, 15):
+    await host.write(A_WAKE_WAIT, model.WAKE_WAIT_RESET)
+    for addr in (13, 15):
         await host.write(addr, 0xF7)
         got = await host.read(addr)
         _ensure(got == 0, f"address {addr} holds no register: wrote 0xf7, read {got:#04x} (0 expected)")
@@ -1574,6 +1622,38 @@ async def warm_wake_relock(dut):
 
 
 @cocotb.test()
+async def warm_wake_with_a_residual_phase(dut):
+    """z. The warm wake with the divider's first fb edge off the reference by +0.8 and then -0.8 of the
+    lock detector's window edge (a wake residual the start's phase leaves): the warm loop locks at the
+    edge the rule's twin gives, not before the first judged window's end (E+17 at the reset values),
+    with the detector's pin 1 at each of the WARM_SETTLE edges before it; the error at locked's rise
+    and the relock (within 10 ps of the tracking gear's static point, staying) are logged."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    await plant.cycles(HOLD_CYCLES // 2)
+    band = plant.snap.band
+    k = model.LOCK_CFG_RESET & 0xF
+    first_lock = max(2 ** k + model.WARM_SETTLE_RESET, 2 ** (k + 1)) + 1
+    for edge in (params.lockdet_hi_s, params.lockdet_lo_s):
+        residual_ps = 0.8 * edge * 1e12
+        await _warm_hold(dut, plant, host, C_ENABLE, "pin", 60, band)
+        plant.release_residual_ps = residual_ps
+        s_core, s_cp, s_lock2 = await _warm_wake(dut, plant, host, C_ENABLE, "pin", band, params)
+        after = s_lock2.rises - s_cp.rises
+        _ensure(after >= first_lock, f"residual {residual_ps:+.1f} ps: locked at E+{after}, before the first judged "
+                f"window's end (E+{first_lock})")
+        pins = plant.pd_at_rise[s_lock2.rises - 3 - model.WARM_SETTLE_RESET:s_lock2.rises - 3]
+        _ensure(len(pins) == model.WARM_SETTLE_RESET and all(pins),
+                f"residual {residual_ps:+.1f} ps: the detector's pin before locked's rise was {pins}")
+        err = plant.phase_error_near(plant.clk_rise_t[s_lock2.rises - 1])
+        t_settle = plant.settle_time(s_cp.t_ps, params.offset_s["track"], TRACK_SETTLE_MAX_PS * 1e-12)
+        dut._log.info("residual %+.1f ps (0.8 of the window's edge %+.1f ps): locked at E+%d, the error there %+.2f ps "
+                      "(%+.2f ps from the static point), within %.0f ps of it from %.0f ns after E",
+                      residual_ps, edge * 1e12, after, err * 1e12, (err - params.offset_s["track"]) * 1e12,
+                      TRACK_SETTLE_MAX_PS, t_settle * 1e9)
+
+
+@cocotb.test()
 async def standby_past_hold_max_wakes_cold(dut):
     """s. HOLD_MAX = 1 (256 cycles); a standby by the pin from the locked tracking gear, 400 cycles
     long: HOLD from the 4th edge (en_bias 1, preset 0), then SLEEP exactly 256 edges later (en_bias 0,
@@ -1605,6 +1685,39 @@ async def standby_past_hold_max_wakes_cold(dut):
     dut._log.info("HOLD at edge %d, SLEEP at +%d, the cold wake: en_core at edge %d, released +%d, locked +%d",
                   s_hold.rises, s_sleep.rises - s_hold.rises, s_core.rises, s_rel2.rises - s_core.rises,
                   s_lock2.rises - s_core.rises)
+
+
+@cocotb.test()
+async def reference_lost_in_hold_wakes_cold(dut):
+    """y. Locked in the tracking gear; a warm standby by the pin (HOLD); the reference then stops for
+    REF_STOP_PERIODS periods (clk_logic stands still, so the HOLD timer does too) with the reference
+    monitor's ref_lost raised 150 ns into the stop and lowered 15 ns after the reference is back:
+    SLEEP once it is back (en_bias 0, preset 1, the band kept), STATUS2[6] set; the wake takes the
+    cold path (bias wait, pump wait under preset, acquisition), sets STATUS2[3] and locks again;
+    writing 1 to STATUS2[6] clears it."""
+    params = _params()
+    plant, host, e, i0, gear_time, s_rel, s_lock, s_gear = await _to_tracking(dut, params)
+    await plant.cycles(50)
+    band = plant.snap.band
+    s_hold, _ = await _warm_hold(dut, plant, host, C_ENABLE, "pin", 40, band)
+    i1 = len(plant.history)
+    t_stop, t_back = await plant.stop_reference(REF_STOP_PERIODS, 150_000, 15_000)
+    s_sleep = await plant.until(lambda s: s.preset == 1, 8, "SLEEP once the lost reference is back")
+    _ensure(s_sleep.en_bias == 0 and s_sleep.band == band and s_sleep.en_core == 0,
+            f"the reference lost in HOLD: SLEEP (en_bias 0, preset 1, band {band} kept): {describe(s_sleep)}")
+    for s in plant.history[i1:]:
+        if s.t_ps < s_sleep.t_ps:
+            _ensure((s.en_bias, s.en_core, s.preset) == (1, 0, 0), f"HOLD's pins until the reference is back: {describe(s)}")
+    status2 = await host.read(A_STATUS2)
+    _ensure(status2 & S2_REF_LOST, f"the reference's loss: STATUS2[6] not set: {status2:#04x}")
+    await plant.cycles(20)
+    s_core, s_rel2, s_lock2 = await _cold_wake(dut, plant, host, band, gear_time)
+    await host.write(A_STATUS2, S2_REF_LOST)
+    status2 = await host.read(A_STATUS2)
+    _ensure(not status2 & S2_REF_LOST, f"STATUS2[6] not cleared by writing 1: {status2:#04x}")
+    dut._log.info("HOLD at edge %d; the reference stopped at %.1f ns, back at %.1f ns; SLEEP at %.1f ns; the cold wake: "
+                  "released +%d, locked +%d edges after en_core", s_hold.rises, t_stop * 1e-3, t_back * 1e-3,
+                  s_sleep.t_ps * 1e-3, s_rel2.rises - s_core.rises, s_lock2.rises - s_core.rises)
 
 
 @cocotb.test()

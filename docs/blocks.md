@@ -39,6 +39,7 @@ netlists and RTL have moved on, they are the authority and this page is brought 
 | charge pump | dilaro_cp | vdd vss ibias en acq up upb dn dnb vctrl | current steering; dummy branch held at vctrl by a replica-biased unity-gain buffer; 15 switched acquisition legs (16x total) |
 | loop filter | dilaro_lpf | vdd vss acq preset vpreset vctrl vc3 | vdd feeds only the inverters of its transmission gates' controls; C1 + R (R/4 when acq = 1), C2 shunt, R3-C3 pole; res_high_po and cap_mim_m3_1; preset ties vctrl to vpreset for band search |
 | bias | dilaro_bias | vdd vss en en_run ib_cp ib_cml ib_buf vpreset | beta multiplier with start-up; vpreset is the band-search control voltage; en (the top's en_bias) runs the core and a keep-alive share of ib_cp (0.8 of 20 uA), en_run (the top's en_core) the rest: ib_cp whole, ib_cml, ib_buf, vpreset (the warm standby is en = 1, en_run = 0) |
+| reference monitor | dilaro_refmon | vdd vss en ref lost | on en_bias: lost = 1 while the reference has stopped toggling (high or low) for longer than its detection time; two integrators that each reference level resets, their threshold crossings ORed; the logic's reference-loss reset synchroniser takes lost |
 | output buffer | dilaro_cmlbuf | vdd vss ibias inp inn outp outn | CML; drives the lane serializer's clock input (state the load in the deck) |
 | top | dilaro_pll | vdd vss ref outp outn + logic pins | includes the blocks; the coil sits here, outside any drawn cell |
 
@@ -55,16 +56,17 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 | dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake, warm (HOLD -> WAKE -> a warm loop) or cold (SLEEP -> the bias wait); parks on ref_oob; the acquisition time-out's restarts, RETRY in a row, then the park FAIL (STATUS2[5]); a restart at the cold wake's own edge makes the wake search; the bias enable en_bias; the divider's reset div_rst |
 | dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0 by more than 4 counts, too fast in band 15 by more than 8, or no fb_cnt edge: a dead oscillator); each tolerance lies inside that end band's reach at every corner (band 0 reaches only 1.10 % upward at slow, band 15 at least 2.23 % downward), so a reference the search lets through can be locked and every other one is flagged |
 | dilaro_gear | the gear: acq falls at the edge after locked rises, or GEAR_TIME cycles after the frequency coherence at the latest; hold_narrow forces acq = 0 throughout |
-| dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row, and at least MIN_DWELL cycles since entering acquisition); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; 32 cycles in a row without pd_ok while locked clear locked (no lol, the gear kept); the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4], counted through losses of lock) restarts a loop that is not coherent (timeout_sticky) and only flags a coherent one (to_coh_sticky) |
+| dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row, and at least MIN_DWELL cycles since entering acquisition); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; 32 cycles in a row without pd_ok while locked clear locked (no lol, the gear kept; a young warm lock falls at the first); in a warm loop pd_ok counts inside judged windows and the first judged window must end good; the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4], counted through losses of lock) restarts a loop that is not coherent (timeout_sticky) and only flags a coherent one (to_coh_sticky) |
 | dilaro_sync2 | two-flop synchroniser of the lock detector's pd_ok |
-| dilaro_standby | standby (pin or CTRL[1]), band code kept. Warm (HOLD), entered from the locked tracking gear when HOLD_MAX != 0: en_bias stays 1, en_core = en_cp = 0, preset 0 (the filter floats at its locked voltage), acq 0, div_rst 1; after HOLD_MAX x 256 cycles it goes on cold. Warm wake (WAKE, WAKE_WAIT = 4 cycles): en_core 1, div_rst falls at E-1, en_cp and a warm loop from E: the tracking gear from its first edge, locked by WARM_SETTLE. Cold (SLEEP, from any other state): everything off, en_bias 0, preset 1; the wake skips the search and starts in acquisition with the kept band; STATUS2[3] says which wake ran |
+| dilaro_standby | standby (pin or CTRL[1]), band code kept. Warm (HOLD), entered from the locked tracking gear when HOLD_MAX != 0: en_bias stays 1, en_core = en_cp = 0, preset 0 (the filter floats at its locked voltage), acq 0, div_rst 1; after HOLD_MAX x 256 cycles it goes on cold. Warm wake (WAKE, the WAKE_WAIT register's reference cycles rounded up to clk_logic cycles, 4 at reset): en_core 1, div_rst falls at E-1, en_cp and a warm loop from E: the tracking gear from its first edge, locked by WARM_SETTLE. The reference lost in HOLD (ref_lost): SLEEP once it is back, the wake cold. Cold (SLEEP, from any other state): everything off, en_bias 0, preset 1; the wake skips the search and starts in acquisition with the kept band; STATUS2[3] says which wake ran |
 | dilaro_regs | register block |
 | dilaro_fbcount | the one crossing of fb_cnt into clk_logic's domain: a Gray counter in fb_cnt's domain, two flops a bit |
-| dilaro_rst_sync | reset synchroniser (asynchronous assert, synchronous release), one per clock domain |
+| dilaro_rst_sync | reset synchroniser (asynchronous assert, synchronous release), one per clock domain, and one on clk_logic that ref_lost clears (the lock detect's and the gear's reset, and the sequencer's and STATUS2[6]'s view of the loss) |
 
 Top pins: clk_logic, fb_cnt, rst_n, standby (pin, ORed with the register bit), pd_ok (the lock detector
 dilaro_lockdet's level: 1 when the PFD's last two reference cycles had fb - ref inside its window; steady at
-clk_logic's rising edges, taken through a two-flop synchroniser), reg_we, reg_addr[3:0], reg_wdata[7:0]
+clk_logic's rising edges, taken through a two-flop synchroniser), ref_lost (the reference monitor
+dilaro_refmon's level, asynchronous: 1 while the reference has stopped), reg_we, reg_addr[3:0], reg_wdata[7:0]
 -> reg_rdata[7:0], band[3:0], acq, preset, sel26, en_core, en_cp, en_bias (1 = the bias block's core and
 the pump's bias lines on: in every state but OFF and cold standby, alone in warm standby), locked,
 ref_oob, div_rst (active high: holds the divider, prescaler and counters, in reset; 1 while en_core = 0,
@@ -102,12 +104,13 @@ Registers (8 bits, write synchronous to clk_logic):
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
 | 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
-| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired with the loop not coherent: a restart, or FAIL; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0), 4 to_coh_sticky (the time-out fired with the loop coherent: no restart; write 1 to clear), 5 lock_fail (read only: the sequencer in FAIL); 7:6 read 0. A write clears a sticky bit only where it writes 1; a set and a clear in the same cycle leave it set |
+| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired with the loop not coherent: a restart, or FAIL; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0), 4 to_coh_sticky (the time-out fired with the loop coherent: no restart; write 1 to clear), 5 lock_fail (read only: the sequencer in FAIL), 6 ref_lost_sticky (the reference was lost: the reference monitor's ref_lost through its reset synchroniser; write 1 to clear); 7 reads 0. A write clears a sticky bit only where it writes 1; a set and a clear in the same cycle leave it set |
 | 8 | MIN_DWELL (reset 65) | the shortest acquisition dwell: locked (and with it the gear change) waits until this many clk_logic cycles have passed since entering acquisition (the preset's release or a loss of lock); 0: no wait. A value at or above the time-out's 2^(t+5) cycles lets the time-out fire first |
 | 9 | HOLD_MAX (reset 16) | warm standby's longest stay, in units of 256 clk_logic cycles (3.2768 us; 16: 52.4 us): after that many cycles in HOLD (HOLD_MAX as it stood at HOLD's entry; a write during HOLD counts from the next standby) the standby goes on cold (SLEEP: bias off, preset on); 0: no warm standby, every standby cold |
-| 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1) before locked rises in a warm loop (0 acts as 1) |
+| 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1), counted inside judged coherence windows, before locked rises in a warm loop, which waits besides for its first judged window to end good (0 acts as 1) |
 | 11 | RETRY (reset 3) | 3:0 the acquisition time-out's restarts in a row (no lock between them) before the sequencer parks in FAIL; 0: the first time-out parks; the count is cleared by locked, a host restart (CTRL), standby and enable = 0 |
-| 12-15 | (none) | read 0, writes ignored |
+| 12 | WAKE_WAIT (reset 8) | the warm wake's wait from en_core to the warm loop (en_cp), in reference cycles, rounded up to whole clk_logic cycles (two reference cycles each), one clk_logic cycle at least: 8 = 4 cycles, 51.2 ns |
+| 13-15 | (none) | read 0, writes ignored |
 
 The lock and gear rule (rtl/dilaro_lock.sv, dilaro_gear.sv; its twin dilaro.model.GearLogic, edge for
 edge), from the preset's release at edge P:
@@ -130,12 +133,25 @@ edge), from the preset's release at edge P:
   stands;
 - the warm loop (after a warm wake): the tracking gear (acq = 0) from its first edge; the frequency
   coherence taken as held from before standby (coherent = 1 from the start; the first window is not
-  judged, every later one is, and a bad one is a loss of lock); locked at the edge after WARM_SETTLE
-  cycles in a row of pd_ok and d = 1, with no MIN_DWELL: with the phase inside the window from the
-  divider's in-phase release, at edge WARM_SETTLE + 4 after the warm loop's start (154 ns at the reset
-  value 8: the first three d are the cycles in which the divider was still held), within 0.1 us of the
-  relock that the model gives (roughly 100-250 ns after the start); two judged windows first would put
-  it at edge 24 (307 ns). A loss of lock in a warm loop makes it a cold one from there;
+  judged, every later one is, and a bad one is a loss of lock); pd_ok counted only inside judged
+  windows (from edge 2^k + 1: the first window's pd_ok may judge the cycles in which the divider was
+  held, or the detector's state from before standby), and locked at the edge after WARM_SETTLE
+  cycles in a row of pd_ok and d = 1 there once the first judged window has ended good, with no
+  MIN_DWELL: at edge max(2^k + WARM_SETTLE, 2^(k+1)) + 1 after the warm loop's start at the
+  earliest (edge 17, 218 ns, at the reset values). A young warm lock (fewer than 32 edges old) falls
+  at the first edge without pd_ok (no lol, the gear kept) and rises again by the same rule: a lock
+  declared on a phase that then leaves the window was no relock. What locked claims in a warm loop is
+  the phase inside the detector's window (+-31 to +-64 ps over the corners) for WARM_SETTLE cycles
+  and the frequency coherent over a judged window, not the 10 ps of the relock rows, which are
+  measured on the phase itself (the model's relock and the loop bench's, one definition: within
+  10 ps of the settled error and staying, timed from the standby pin's fall). A loss of lock in a
+  warm loop makes it a cold one from there;
+- the reference's loss (the reference monitor's ref_lost, through the reset synchroniser u_rst_ref):
+  the lock detect and the gear reset at once, with no clock edge (locked and acq fall); once the
+  reference is back, the sequencer sees it for two edges at least: a warm standby goes to SLEEP (its
+  timer stood still while the reference was gone, so the float was not bounded) and its wake is
+  cold; a running loop (LOOP, the pump wait, WAKE) with a kept band goes through the preset and the
+  pump wait into acquisition with that band; elsewhere the search runs again; STATUS2[6] is set;
 - the acquisition time-out: the cycles in the loop with locked = 0 are counted (cleared by locked and
   outside the loop only: a loss of lock leaves the count, so a loop that keeps slipping, coherent
   between its slips, reaches it too); with t = LOCK_CFG[7:4] > 0, at P + 2^(t+5) without lock the

@@ -57,6 +57,7 @@
 | fb_cnt | output (to the logic) | the divided clock fb divided by two, about 78 MHz |
 | div_rst | input (from the logic) | 1 = the divider (prescaler and counters) held in reset; retimed onto a reference rising edge (dilaro_divsync), so its fall releases the divider on that edge |
 | pd_ok | output (to the logic) | the lock detector (dilaro_lockdet): 1 when the last two reference cycles' phase error lay inside its window (about +-31 / +-44 / +-64 ps at fast / tt / slow) |
+| ref_lost | output (to the logic) | the reference monitor (dilaro_refmon, on en_bias): 1 while the reference has stopped toggling (high or low) for longer than its detection time |
 
 ### The logic (dilaro_ctrl, rtl/dilaro_ctrl.sv)
 
@@ -65,6 +66,7 @@
 | clk_logic | input | the logic's clock, 78.125 MHz, from the IP |
 | fb_cnt | input | the divided oscillator clock from the IP, counted by the band search and the lock detect |
 | pd_ok | input | the lock detector's phase window from the IP (through a two-flop synchroniser) |
+| ref_lost | input | the reference monitor's level from the IP: clears a reset synchroniser at once (no clock needed), which resets the lock detect and the gear and tells the sequencer (a warm standby goes cold, a running loop goes back through the preset) and STATUS2[6] |
 | rst_n | input | reset, active low: asserted asynchronously, released synchronously in each clock domain |
 | standby | input | standby, ORed with CTRL.standby |
 | reg_we | input | register write enable, synchronous to clk_logic |
@@ -78,7 +80,7 @@
 | en_core | output | bias, oscillator, divider and buffer enable |
 | en_cp | output | charge pump enable |
 | en_bias | output | the bias block's core and the pump's bias lines: 1 but in off and cold standby, alone in warm standby |
-| locked | output | lock detect: the phase inside the lock detector's window (pd_ok) for SETTLE cycles in a row, with the frequency coherent, and MIN_DWELL cycles since entering acquisition |
+| locked | output | lock detect: the phase inside the lock detector's window (pd_ok) for SETTLE cycles in a row, with the frequency coherent, and MIN_DWELL cycles since entering acquisition (in a warm loop: WARM_SETTLE cycles inside judged windows and the first judged window good); falls at once when the reference is lost |
 | ref_oob | output | the band search found the reference outside every band, or no fb_cnt edge (a dead oscillator) |
 | div_rst | output | 1 = hold the divider in reset: while en_core = 0, and one cycle that ends a cycle before the preset's release |
 
@@ -96,12 +98,13 @@ section "Logic", gives them).
 | 4 | STATUS (read) | 0 locked, 1 search_done, 2 ref_oob, 3 lol_sticky (write 1 to clear), 4 acq, 5 osc_dead, 6 osc_too_slow, 7 osc_too_fast |
 | 5 | BAND (read) | 3:0 band in use |
 | 6 | SETTLE (reset 38) | K: cycles in a row with pd_ok = 1 (and d = 1) before locked rises (0 acts as 1) |
-| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired with the loop not coherent: a restart, or FAIL; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0), 4 to_coh_sticky (the time-out fired with the loop coherent: no restart; write 1 to clear), 5 lock_fail (read only: the sequencer in FAIL); 7:6 read 0. A write clears a sticky bit only where it writes 1; a set and a clear in the same cycle leave it set |
+| 7 | STATUS2 (read) | 0 pd_ok (synchronised), 1 coherent (frequency), 2 timeout_sticky (the acquisition time-out fired with the loop not coherent: a restart, or FAIL; write 1 to clear), 3 wake_cold (read only: set at a wake that took the cold path after a standby, SLEEP -> BIAS; cleared at a warm wake, HOLD -> WAKE, and by enable = 0), 4 to_coh_sticky (the time-out fired with the loop coherent: no restart; write 1 to clear), 5 lock_fail (read only: the sequencer in FAIL), 6 ref_lost_sticky (the reference was lost: the reference monitor's ref_lost through its reset synchroniser; write 1 to clear); 7 reads 0. A write clears a sticky bit only where it writes 1; a set and a clear in the same cycle leave it set |
 | 8 | MIN_DWELL (reset 65) | the shortest acquisition dwell: locked (and with it the gear change) waits until this many clk_logic cycles have passed since entering acquisition (the preset's release or a loss of lock); 0: no wait. A value at or above the time-out's 2^(t+5) cycles lets the time-out fire first |
 | 9 | HOLD_MAX (reset 16) | warm standby's longest stay, in units of 256 clk_logic cycles (3.2768 us; 16: 52.4 us): after that many cycles in HOLD (HOLD_MAX as it stood at HOLD's entry; a write during HOLD counts from the next standby) the standby goes on cold (SLEEP: bias off, preset on); 0: no warm standby, every standby cold |
-| 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1) before locked rises in a warm loop (0 acts as 1) |
+| 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1), counted inside judged coherence windows, before locked rises in a warm loop, which waits besides for its first judged window to end good (0 acts as 1) |
 | 11 | RETRY (reset 3) | 3:0 the acquisition time-out's restarts in a row (no lock between them) before the sequencer parks in FAIL; 0: the first time-out parks; the count is cleared by locked, a host restart (CTRL), standby and enable = 0 |
-| 12-15 | (none) | read 0, writes ignored |
+| 12 | WAKE_WAIT (reset 8) | the warm wake's wait from en_core to the warm loop (en_cp), in reference cycles, rounded up to whole clk_logic cycles (two reference cycles each), one clk_logic cycle at least: 8 = 4 cycles, 51.2 ns |
+| 13-15 | (none) | read 0, writes ignored |
 
 ## Specification rows
 
