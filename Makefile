@@ -6,8 +6,9 @@ CORNER ?= tt
 
 all: build
 
-# What ngspice loads at run time: the co-simulated logic (Icarus .vvp), built from rtl/.
-build: cosim
+# What the benches load at run time: the co-simulated logic (Icarus .vvp), built from rtl/, and the
+# logic's gate netlist (rtl-synth), whose HOLD activity the loop bench takes for the standby power.
+build: cosim build/rtl/dilaro_ctrl_synth.v
 
 include benches/cosim/cosim.mk
 include rtl/rtl.mk

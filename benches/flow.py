@@ -23,9 +23,15 @@ What it does, in order:
    signoff/dilaro.toml's [[cell]] entries), in <folder>/gl. gl_cases and gl_failures are figures (how
    many pass is not a gate of this bench).
 
+5. the logic's power in the warm standby (HOLD) on the routed netlist: benches/logic/tb_hold.sv on
+   6_final.v for HOLD's activity, OpenSTA with the fast corner's Liberty and the SPEF of step 3
+   (dilaro.logicpower): hold_power_fast_mw, a figure judged by no row, beside the loop bench's
+   standby_power_logic_mw (the synthesised netlist's, before placement, which the standby row counts).
+
 Prints (figures): route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns,
 hold_slack_fast_ns, cell_count (every cell but fill, tap and decap), area_um2 and utilization_pct
-(OpenROAD's design area: the cells' area, and its share of the core), gl_cases, gl_failures.
+(OpenROAD's design area: the cells' area, and its share of the core), hold_power_fast_mw, gl_cases,
+gl_failures.
 A missing or unreadable report, a flow that stops, a corner run that fails or a figure that can't be
 read ends the bench with a non-zero exit, and that figure is not printed.
 """
@@ -42,6 +48,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from dilaro import logicpower  # noqa: E402
 FLOW_DIR = ROOT / "flow"
 CONFIG = FLOW_DIR / "config.mk"
 SDC = FLOW_DIR / "constraint.sdc"
@@ -337,6 +345,18 @@ def main(argv=None):
             print(f"cell_count = {first['cell_count']}")
             print(f"area_um2 = {first['area_um2']:.0f}")
             print(f"utilization_pct = {first['utilization_pct']:.0f}", flush=True)
+    # the logic's power in the warm standby (HOLD) on the routed netlist: its activity from the HOLD
+    # bench on 6_final.v, its wires from the fast corner's OpenRCX extraction, the fast corner's Liberty
+    # (dilaro.logicpower); a figure beside the loop bench's standby_power_logic_mw (the synthesised
+    # netlist's, before placement), judged by no row
+    if "fast" in figures:
+        try:
+            vcd = logicpower.hold_vcd(results / "6_final.v", out / "hold_power")
+            groups = logicpower.sta_power(results / "6_final.v", vcd, CORNER_LIBS["fast"], out / "hold_power",
+                                          spef=out / "sta_fast" / "6_final_fast.spef")
+            print(f"hold_power_fast_mw = {groups['Total']['total'] * 1e3:.4f}", flush=True)
+        except logicpower.PowerError as error:
+            errors.append(f"the routed netlist's HOLD power: {error}")
     print("flow bench: the logic bench's cases on the routed netlist (6_final.v)", flush=True)
     try:
         cases, failures = run_gl(results / "6_final.v", out)

@@ -67,7 +67,10 @@ What it does, in order:
 7. windows C and D (dilaro.standby; the standby deck's own waves and log, in the run folder's standby/): the pin's rise and fall (the Icarus
    log), en_core's fall and rise, the tank's stop and restart, the filter nodes' moves across the entry
    and at the wake's release, the first error after the release (stby_release_error_ps),
-   standby_power_mw (the supply's mean power from POWER_SETTLE_S after the pin's rise to its fall),
+   standby_power_mw (the supply's mean power from POWER_SETTLE_S after the pin's rise to its fall,
+   standby_power_analog_mw, plus the logic's in HOLD, standby_power_logic_mw: dilaro.logicpower, the
+   synthesised netlist's HOLD activity through the kit's Liberty nearest the corner, an estimate before
+   placement; the co-simulated logic draws nothing in the deck),
    locked's rise after the wake, and relock_time_us: from the pin's fall to the first reference edge
    from which fb - ref stays within 10 ps of window A's static phase error (signed, fb - ref: this run's
    settled tracking lock) to the run's end, held at least 0.3 us.
@@ -110,7 +113,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dilaro import bandsearch, blocks, loopwave, measure, model, netcheck, spice, standby, vco  # noqa: E402
+from dilaro import bandsearch, blocks, logicpower, loopwave, measure, model, netcheck, spice, standby, vco  # noqa: E402
 from dilaro.measure import MeasureError  # noqa: E402
 
 FREF = 156.25e6
@@ -623,7 +626,15 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
     import json
     (folder / "loop_info.json").write_text(json.dumps(info, indent=1))
     if full:
-        standby_figures(folder / STBY_FOLDER, corner, extras.get("static_error_s"))
+        # the logic's power in HOLD (the co-simulated logic draws no current in the deck): its gate
+        # netlist's activity in HOLD through the kit's Liberty nearest this corner (dilaro.logicpower)
+        try:
+            logic_w, _ = logicpower.hold_power(name, folder / "logic_power")
+            logic_error = None
+        except logicpower.PowerError as error:
+            logic_w, logic_error = None, str(error)
+        standby_figures(folder / STBY_FOLDER, corner, extras.get("static_error_s"), logic_w=logic_w,
+                        logic_error=logic_error)
     print(f"note: loop bench took {time.time() - started:.0f} s")
 
 
@@ -733,13 +744,16 @@ def compare_end(t_step):
     return t_step + (COMPARE_PERIODS - 1 + 0.5) / FREF
 
 
-def standby_figures(folder, corner, settled_s, t_after=None):
+def standby_figures(folder, corner, settled_s, t_after=None, logic_w=None, logic_error=None):
     """Windows C and D's figures (dilaro.standby), from the standby deck's own waves and log in folder:
     printed as "name = value"; one that can't be measured is left out with a "note:" line (its row then
     fails). settled_s: the settled error that the relock is timed to (the lock deck's static phase error,
     signed as the phase errors, fb - ref: this circuit's settled tracking lock at this corner and band);
     None leaves relock_time_us out. t_after: the time before which the standby pin must not rise; None:
-    the deck's first gear change (the standby is entered from the locked tracking gear)."""
+    the deck's first gear change (the standby is entered from the locked tracking gear). logic_w: the
+    logic's power in HOLD (W, dilaro.logicpower at this corner; the co-simulated logic draws nothing in
+    the deck): standby_power_mw is the deck's supply power (standby_power_analog_mw) plus it
+    (standby_power_logic_mw); None leaves standby_power_mw out with a note (logic_error: why)."""
     vdd = corner["vdd"]
     level = vdd / 2
 
@@ -790,8 +804,14 @@ def standby_figures(folder, corner, settled_s, t_after=None):
             fig(f"stby_{key}_wake_mv", (float(w[col][at_rel].mean()) - float(w[col][held].mean())) * 1e3, ".4g")
         e0, r0 = standby.release_error(ref_all, fb_all, rel)
         fig("stby_release_error_ps", e0 * 1e12, ".5g")
-        fig("standby_power_mw", standby.standby_power(t, w["ivdd"], vdd, ev["rise"] + standby.POWER_SETTLE_S,
-                                                       ev["fall"]) * 1e3, ".5g")
+        p_analog = standby.standby_power(t, w["ivdd"], vdd, ev["rise"] + standby.POWER_SETTLE_S, ev["fall"])
+        fig("standby_power_analog_mw", p_analog * 1e3, ".5g")
+        if logic_w is None:
+            print(f"note: standby_power_mw: not measured: the logic's HOLD power is missing "
+                  f"({logic_error or 'not given'}); the transistor deck's alone is standby_power_analog_mw")
+        else:
+            fig("standby_power_logic_mw", logic_w * 1e3, ".5g")
+            fig("standby_power_mw", (p_analog + logic_w) * 1e3, ".5g")
         chosen = ref_all[(ref_all >= r0 - 0.5 / FREF) & (ref_all + 0.5 / FREF <= t[-1])]
         times, errors = measure.phase_errors(chosen, fb_all, tref=1 / FREF)
         try:

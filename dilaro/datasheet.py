@@ -301,6 +301,9 @@ def pending_reason(pending, row):
 # tables), not off the loop model; and the jitter, an estimate from .noise and the oscillator's ISF.
 SCHEMATIC_MODEL_FIGURES = ("model.fmin_ghz", "model.fmax_ghz", "model.band_overlap_min_pct")
 ESTIMATE_FIGURES = ("model.jitter_rms_ps",)
+# Rows whose figure adds the logic's power (dilaro.logicpower: its gate netlist's simulated activity
+# through OpenSTA) to a transistor deck's supply power: the co-simulated logic draws nothing in the deck.
+LOGIC_ADDED_FIGURES = ("loop.standby_power_mw",)
 
 
 def source_of(row, config):
@@ -311,8 +314,13 @@ def source_of(row, config):
         return "model (estimate: .noise and ISF)"
     if bench in ("model", "logic"):
         return "model"
+    if row.figure in LOGIC_ADDED_FIGURES:
+        drawn = "extracted" if "extracted" in config.cells.get(DRAWN_CELL, {}) else "schematic"
+        return f"{drawn} + the logic's HOLD power (synthesised netlist, OpenSTA)"
     if bench in ("loop", "match", "pump"):
         return "extracted" if "extracted" in config.cells.get(DRAWN_CELL, {}) else "schematic"
+    if bench == "refmon":
+        return "schematic"
     if bench == "flow":
         return "routed netlist (OpenROAD)"
     raise DatasheetError(f"row {row.name}: no source rule for the bench {bench!r} of its figure {row.figure}")

@@ -13,6 +13,8 @@
 //   dilaro_fbcount        the one crossing of fb_cnt into clk_logic's domain (Gray counter, two
 //                         flops a bit), d = fb_cnt edges per clk_logic cycle, for search and lock
 //   dilaro_sync2          pd_ok's two-flop synchroniser
+//   dilaro_cgate  x2      clock gates: the run domain's (clk_run = clk_logic while en_core, below) and
+//                         the configuration registers' (clk_cfg: a write's sampling edge, dilaro_regs)
 //   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2, MIN_DWELL,
 //                         HOLD_MAX, WARM_SETTLE, RETRY, WAKE_WAIT
 //   dilaro_standby        standby pin (synchronised) OR CTRL[1]; the kept band for a wake
@@ -41,6 +43,14 @@
 // still, HOLD_MAX was not enforced) makes the wake cold, a loss in the running loop sends it back
 // through the preset and the acquisition with the kept band (dilaro_seq), and STATUS2[6] keeps it
 // for the host (write 1 to clear).
+// The run domain: the band search, the lock detect, the gear, pd_ok's synchroniser and fb_cnt's
+// crossing (its clk_logic side) run on clk_run, clk_logic gated by en_core (dilaro_cgate: a flop on
+// the falling edge and an AND), so they stand still in OFF, cold standby and the warm standby (HOLD),
+// where each holds the state it took at the standby's own edge (the lock detect and the gear cleared
+// there, the search idle), and run again from the edge after en_core rises. The registers, the
+// sequencer (its HOLD timer), the standby pin's synchroniser and the reset synchronisers stay on
+// clk_logic: the wake, the host's writes and the timer must run in HOLD. In HOLD STATUS2[0] (pd_ok
+// synchronised) shows the level it had at the standby's entry.
 // Every output to the analog blocks comes straight from a flop: band and preset, en_core, en_cp,
 // en_bias, div_rst from dilaro_seq, acq from dilaro_gear, sel26 from CTRL's flop; so do locked (dilaro_lock) and ref_oob
 // (dilaro_seq). reg_rdata is the combinational read of the addressed register.
@@ -80,16 +90,23 @@ module dilaro_ctrl (
     dilaro_rst_sync u_rst_ref   (.clk(clk_logic), .rst_n(rst_n & ~ref_lost), .rst_n_s(rst_n_ref));
     assign ref_gone = ~rst_n_ref;
 
+    // ---- the run domain's clock ----
+    logic clk_run;
+    dilaro_cgate u_cg_run (.clk(clk_logic), .rst_n(rst_n_logic), .en(en_core), .gclk(clk_run));
+    // ---- the configuration registers' clock: a write's sampling edge only ----
+    logic clk_cfg;
+    dilaro_cgate u_cg_cfg (.clk(clk_logic), .rst_n(rst_n_logic), .en(reg_we), .gclk(clk_cfg));
+
     // ---- fb_cnt edges per clk_logic cycle ----
     logic [3:0] d;
     dilaro_fbcount u_fbcount (
-        .fb_cnt (fb_cnt), .rst_n_fb (rst_n_fb), .clk_logic (clk_logic), .rst_n_logic (rst_n_logic),
+        .fb_cnt (fb_cnt), .rst_n_fb (rst_n_fb), .clk_logic (clk_run), .rst_n_logic (rst_n_logic),
         .d (d)
     );
 
     // ---- the lock detector's level ----
     logic pd_ok_s;
-    dilaro_sync2 u_pd_ok_sync (.clk(clk_logic), .rst_n(rst_n_logic), .d(pd_ok), .q(pd_ok_s));
+    dilaro_sync2 u_pd_ok_sync (.clk(clk_run), .rst_n(rst_n_logic), .d(pd_ok), .q(pd_ok_s));
 
     // ---- registers ----
     logic       enable, standby_reg, hold_narrow, band_force, restart;
@@ -101,7 +118,7 @@ module dilaro_ctrl (
     logic       timeout, to_coh, wake_cold, warm, lock_fail;
 
     dilaro_regs u_regs (
-        .clk_logic (clk_logic), .rst_n (rst_n_logic),
+        .clk_logic (clk_logic), .clk_cfg (clk_cfg), .rst_n (rst_n_logic),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .enable (enable), .standby (standby_reg), .hold_narrow (hold_narrow), .sel26 (sel26),
         .band_force (band_force), .restart (restart), .band_set (band_set),
@@ -125,7 +142,7 @@ module dilaro_ctrl (
     logic [3:0] search_code;
     logic       search_dead, search_too_slow, search_too_fast, search_busy;
     dilaro_band_search u_search (
-        .clk_logic (clk_logic), .rst_n (rst_n_logic), .start (search_start), .run (search_run),
+        .clk_logic (clk_run), .rst_n (rst_n_logic), .start (search_start), .run (search_run),
         .d (d), .code (search_code), .busy (search_busy), .done (search_done),
         .dead (search_dead), .too_slow (search_too_slow), .too_fast (search_too_fast)
     );
@@ -153,7 +170,7 @@ module dilaro_ctrl (
 
     // ---- lock detect and gear ----
     dilaro_lock u_lock (
-        .clk_logic (clk_logic), .rst_n (rst_n_ref), .run_next (loop_next), .run_warm (loop_warm),
+        .clk_logic (clk_run), .rst_n (rst_n_ref), .run_next (loop_next), .run_warm (loop_warm),
         .d (d), .pd_ok (pd_ok_s),
         .win_k (lock_cfg[3:0]), .settle_k (settle_k), .to_k (lock_cfg[7:4]), .min_dwell (min_dwell),
         .warm_settle (warm_settle), .warm (warm), .coherent (coherent),
@@ -161,7 +178,7 @@ module dilaro_ctrl (
     );
 
     dilaro_gear u_gear (
-        .clk_logic (clk_logic), .rst_n (rst_n_ref), .run_next (loop_next), .run_warm (loop_warm),
+        .clk_logic (clk_run), .rst_n (rst_n_ref), .run_next (loop_next), .run_warm (loop_warm),
         .warm (warm), .coherent (coherent),
         .locked (locked), .lol (lol), .hold_narrow (hold_narrow), .gear_time (gear_time), .acq (acq)
     );

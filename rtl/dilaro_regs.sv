@@ -1,6 +1,11 @@
 // dilaro_regs: the register block. Writes are synchronous to clk_logic (reg_we, reg_addr, reg_wdata
-// sampled at its rising edge); reads are combinational from the addressed register (reg_rdata goes
-// to the host, not to an analog block).
+// sampled at its rising edge; the host launches them at a rising edge and they settle within the
+// first 20 % of the period, flow/constraint.sdc, so reg_we is steady at the falling edge where the
+// configuration registers' clock gate samples it); reads are combinational from the addressed
+// register (reg_rdata goes to the host, not to an analog block). The configuration registers (CTRL's
+// bits, BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE, MIN_DWELL, HOLD_MAX, WARM_SETTLE, RETRY, WAKE_WAIT)
+// run on clk_cfg, which passes only a write's sampling edge; restart and the sticky flags on
+// clk_logic.
 //
 //   addr  name       bits                                                       reset
 //   0     CTRL       0 enable, 1 standby, 2 hold_narrow, 3 sel26, 4 band_force,  0x00
@@ -62,6 +67,7 @@
 // in the same cycle leave it set. The outputs named after CTRL bits are the register's flops themselves.
 module dilaro_regs (
     input  logic       clk_logic,
+    input  logic       clk_cfg,       // clk_logic gated by reg_we (the configuration registers)
     input  logic       rst_n,
     input  logic       reg_we,
     input  logic [3:0] reg_addr,
@@ -128,14 +134,15 @@ module dilaro_regs (
     assign wr_status  = reg_we && (reg_addr == A_STATUS);
     assign wr_status2 = reg_we && (reg_addr == A_STATUS2);
 
-    always_ff @(posedge clk_logic or negedge rst_n) begin
+    // the configuration registers: written only by the host, so clocked only by a write (clk_cfg,
+    // clk_logic gated by reg_we in dilaro_ctrl: a write's own sampling edge passes, no other)
+    always_ff @(posedge clk_cfg or negedge rst_n) begin
         if (!rst_n) begin
             enable      <= 1'b0;
             standby     <= 1'b0;
             hold_narrow <= 1'b0;
             sel26       <= 1'b0;
             band_force  <= 1'b0;
-            restart     <= 1'b0;
             band_set    <= 4'd8;
             gear_time   <= 8'd64;
             lock_cfg    <= 8'h53;
@@ -145,12 +152,7 @@ module dilaro_regs (
             warm_settle <= WARM_SETTLE_RESET;
             retry_max   <= RETRY_RESET;
             wake_wait   <= WAKE_WAIT_RESET;
-            lol_sticky  <= 1'b0;
-            ref_lost_sticky <= 1'b0;
-            timeout_sticky <= 1'b0;
-            to_coh_sticky  <= 1'b0;
         end else begin
-            restart <= wr_ctrl && (reg_wdata[5] || (reg_wdata[3] != sel26));
             if (wr_ctrl) begin
                 enable      <= reg_wdata[0];
                 standby     <= reg_wdata[1];
@@ -167,6 +169,19 @@ module dilaro_regs (
             if (reg_we && reg_addr == A_WARM_SETTLE) warm_settle <= reg_wdata;
             if (reg_we && reg_addr == A_RETRY)     retry_max <= reg_wdata[3:0];
             if (reg_we && reg_addr == A_WAKE_WAIT) wake_wait <= reg_wdata;
+        end
+    end
+
+    // restart's pulse and the sticky flags, set by the loop's status: on clk_logic
+    always_ff @(posedge clk_logic or negedge rst_n) begin
+        if (!rst_n) begin
+            restart     <= 1'b0;
+            lol_sticky  <= 1'b0;
+            ref_lost_sticky <= 1'b0;
+            timeout_sticky <= 1'b0;
+            to_coh_sticky  <= 1'b0;
+        end else begin
+            restart <= wr_ctrl && (reg_wdata[5] || (reg_wdata[3] != sel26));
             if (lol)                               lol_sticky <= 1'b1;
             else if (wr_status && reg_wdata[3])    lol_sticky <= 1'b0;
             if (timeout)                           timeout_sticky <= 1'b1;

@@ -91,9 +91,13 @@ def _synthetic(folder, settled_ps=SETTLED_PS, rise=RISE, en_bias_low=False):
     return ref, rel, errors
 
 
-def _figures(capsys, folder, settled_ps=SETTLED_PS, t_after=RISE - 20 * NS):
+LOGIC_W = 0.25e-3       # a stand-in for the logic's HOLD power (dilaro.logicpower's figure)
+
+
+def _figures(capsys, folder, settled_ps=SETTLED_PS, t_after=RISE - 20 * NS, logic_w=LOGIC_W):
     corner = dict(spice.corners()["tt"], vdd=VDD)
-    loop.standby_figures(folder, corner, settled_ps * PS, t_after=t_after)
+    loop.standby_figures(folder, corner, settled_ps * PS, t_after=t_after, logic_w=logic_w,
+                         logic_error=None if logic_w is not None else "the run failed")
     out = capsys.readouterr().out
     found = {}
     for line in out.splitlines():
@@ -123,7 +127,16 @@ def test_standby_power_is_the_settled_standby_mean(tmp_path, capsys):
     _synthetic(tmp_path)
     found, _ = _figures(capsys, tmp_path)
     assert standby.POWER_SETTLE_S > 100 * NS     # the window starts after the synthetic entry
-    assert found["standby_power_mw"] == pytest.approx(I_HOLD * VDD * 1e3, rel=1e-6)
+    assert found["standby_power_analog_mw"] == pytest.approx(I_HOLD * VDD * 1e3, rel=1e-6)
+    assert found["standby_power_logic_mw"] == pytest.approx(LOGIC_W * 1e3, rel=1e-9)
+    assert found["standby_power_mw"] == pytest.approx(I_HOLD * VDD * 1e3 + LOGIC_W * 1e3, rel=1e-6)
+
+
+def test_without_the_logics_power_there_is_no_standby_power(tmp_path, capsys):
+    _synthetic(tmp_path)
+    found, out = _figures(capsys, tmp_path, logic_w=None)
+    assert "standby_power_mw" not in found and "the run failed" in out
+    assert found["standby_power_analog_mw"] == pytest.approx(I_HOLD * VDD * 1e3, rel=1e-6)
 
 
 def test_the_magnitude_of_the_settled_error_gives_no_relock(tmp_path, capsys):
@@ -142,7 +155,7 @@ def test_by_default_the_pin_must_rise_after_the_first_gear_change(tmp_path, caps
     _synthetic(tmp_path)
     found, _ = _figures(capsys, tmp_path, t_after=None)
     assert found["stby_gear_change_ns"] == pytest.approx(100.0, rel=1e-9)
-    assert found["standby_power_mw"] == pytest.approx(I_HOLD * VDD * 1e3, rel=1e-6)
+    assert found["standby_power_mw"] == pytest.approx(I_HOLD * VDD * 1e3 + LOGIC_W * 1e3, rel=1e-6)
 
 
 def test_a_cold_standby_and_a_missing_log_line_give_no_figures(tmp_path, capsys):

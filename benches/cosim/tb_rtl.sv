@@ -226,12 +226,25 @@ module tb_rtl;
     endtask
 
     // register access
+    // the host launches the write at a rising edge (1 ns after it, within the constraint's 20 % of the
+    // period) and the next rising edge samples it; reg_we is steady at the falling edge between, where
+    // the configuration registers' clock gate samples it (rtl/dilaro_cgate.sv)
+    // (the same sampling edge as a write driven at the next falling edge: called in a period's first
+    // half the write goes out at once and the next rising edge samples it; in its second half, 1 ns
+    // after the next rising edge, and the one after samples it)
+    realtime t_pos = 0.0;
+    always @(posedge clk_logic) t_pos = $realtime;
     task automatic write(input logic [3:0] a, input logic [7:0] v, output integer edge_no);
-        @(negedge clk_logic);
+        if ($realtime - t_pos < 100.0) #(100.0 - ($realtime - t_pos));
+        if ($realtime - t_pos > TCLK / 2.0 - 500.0) begin
+            @(posedge clk_logic);
+            #(1000);
+        end
         reg_we = 1'b1; reg_addr = a; reg_wdata = v;
         @(posedge clk_logic);
         #(200);
         edge_no = cyc;
+        #(800);
         reg_we = 1'b0;
         if (a == 4'd8) mdw = v;
     endtask
@@ -356,8 +369,17 @@ module tb_rtl;
         check("regs: no analog enable while CTRL.enable = 0", en_core === 1'b0 && en_cp === 1'b0 && preset === 1'b1);
 
         // ================= dilaro_fbcount (the crossing) =================
+        // the run domain (clk_run: clk_logic gated by en_core) stands still while enable = 0: d holds 0
         reset_dut();
         fb_mode = LOCKED;
+        run(10);
+        begin
+            integer sum;
+            sum = 0;
+            for (int c = 0; c < 16; c++) begin run(1); sum += dut.d; end
+            check($sformatf("fbcount: with en_core = 0 the run domain's clock stands still: no edge counted (%0d)", sum), sum == 0);
+        end
+        wr(3'd0, EN | FORCE);
         run(10);
         begin
             integer bad;

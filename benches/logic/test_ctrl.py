@@ -541,21 +541,35 @@ def describe(s):
 
 
 class Host:
-    """The register pins, driven away from clk_logic's rising edge (at its falling edge)."""
+    """The register pins, driven as the host launches them: HOST_DELAY_PS after a clk_logic rising
+    edge (within the constraint's 20 % of the period, flow/constraint.sdc), so that they are steady
+    at the falling edge where the configuration registers' clock gate samples reg_we
+    (rtl/dilaro_cgate.sv), and sampled by the next rising edge."""
+
+    HOST_DELAY_PS = 1000
 
     def __init__(self, dut, plant):
         self.dut, self.plant = dut, plant
 
     async def write(self, addr, data):
-        """Write one register; returns the clk_logic edge that sampled the write."""
+        """Write one register at the first falling clk_logic edge from now, as a write driven there
+        would be sampled: launched HOST_DELAY_PS after the rising edge before that falling edge (now,
+        if that rising edge has passed by less than that), sampled at the rising edge after it.
+        Returns the clk_logic edge that sampled the write."""
         dut = self.dut
-        await FallingEdge(dut.clk_logic)
+        plant = self.plant
+        since = plant.now() - (plant.t_clk_rise if plant.t_clk_rise is not None else -10 ** 9)
+        if dut.clk_logic.value == 1 and since < self.HOST_DELAY_PS:
+            await Timer(self.HOST_DELAY_PS - since, unit="ps")
+        elif dut.clk_logic.value == 0:
+            await RisingEdge(dut.clk_logic)
+            await Timer(self.HOST_DELAY_PS, unit="ps")
         dut.reg_addr.value = addr
         dut.reg_wdata.value = data
         dut.reg_we.value = 1
         await RisingEdge(dut.clk_logic)
         edge = self.plant.rises
-        await FallingEdge(dut.clk_logic)
+        await Timer(self.HOST_DELAY_PS, unit="ps")
         dut.reg_we.value = 0
         dut.reg_addr.value = A_STATUS       # parked on STATUS: every snapshot then holds it
         return edge
