@@ -13,8 +13,10 @@
 //   dilaro_fbcount        the one crossing of fb_cnt into clk_logic's domain (Gray counter, two
 //                         flops a bit), d = fb_cnt edges per clk_logic cycle, for search and lock
 //   dilaro_sync2          pd_ok's two-flop synchroniser
-//   dilaro_cgate  x2      clock gates: the run domain's (clk_run = clk_logic while en_core, below) and
-//                         the configuration registers' (clk_cfg: a write's sampling edge, dilaro_regs)
+//   dilaro_cgate  x4      clock gates: the run domain's (clk_run = clk_logic while en_core, below), the
+//                         main domain's (clk_main: clk_logic but in HOLD's standing cycles, dilaro_seq),
+//                         the HOLD timer count's (clk_tmr: one edge in 16 of HOLD, dilaro_seq) and the
+//                         configuration registers' (clk_cfg: a write's sampling edge, dilaro_regs)
 //   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2, MIN_DWELL,
 //                         HOLD_MAX, WARM_SETTLE, RETRY, WAKE_WAIT
 //   dilaro_standby        standby pin (synchronised) OR CTRL[1]; the kept band for a wake
@@ -47,10 +49,13 @@
 // crossing (its clk_logic side) run on clk_run, clk_logic gated by en_core (dilaro_cgate: a flop on
 // the falling edge and an AND), so they stand still in OFF, cold standby and the warm standby (HOLD),
 // where each holds the state it took at the standby's own edge (the lock detect and the gear cleared
-// there, the search idle), and run again from the edge after en_core rises. The registers, the
-// sequencer (its HOLD timer), the standby pin's synchroniser and the reset synchronisers stay on
-// clk_logic: the wake, the host's writes and the timer must run in HOLD. In HOLD STATUS2[0] (pd_ok
-// synchronised) shows the level it had at the standby's entry.
+// there, the search idle), and run again from the edge after en_core rises. The sequencer and the
+// registers' status part run on clk_main, which in HOLD passes only the edges where something moves
+// (the wake, a write, enable 0, restart, the reference's loss, the timer's end: dilaro_seq's
+// clk_main_en); the configuration registers on clk_cfg (a write's edge only); the HOLD timer's count
+// on clk_tmr (one edge in 16); its 4-bit prescaler, the standby pin's synchroniser and the reset
+// synchronisers on clk_logic itself. In HOLD STATUS2[0]
+// (pd_ok synchronised) shows the level it had at the standby's entry.
 // Every output to the analog blocks comes straight from a flop: band and preset, en_core, en_cp,
 // en_bias, div_rst from dilaro_seq, acq from dilaro_gear, sel26 from CTRL's flop; so do locked (dilaro_lock) and ref_oob
 // (dilaro_seq). reg_rdata is the combinational read of the addressed register.
@@ -93,6 +98,12 @@ module dilaro_ctrl (
     // ---- the run domain's clock ----
     logic clk_run;
     dilaro_cgate u_cg_run (.clk(clk_logic), .rst_n(rst_n_logic), .en(en_core), .gclk(clk_run));
+    // ---- the main domain's clock: clk_logic but in HOLD's standing cycles (dilaro_seq) ----
+    logic clk_main, clk_main_en;
+    dilaro_cgate u_cg_main (.clk(clk_logic), .rst_n(rst_n_logic), .en(clk_main_en), .gclk(clk_main));
+    // ---- the HOLD timer count's clock: its load and one edge in 16 of HOLD (dilaro_seq) ----
+    logic clk_tmr, clk_tmr_en;
+    dilaro_cgate u_cg_tmr (.clk(clk_logic), .rst_n(rst_n_logic), .en(clk_tmr_en), .gclk(clk_tmr));
     // ---- the configuration registers' clock: a write's sampling edge only ----
     logic clk_cfg;
     dilaro_cgate u_cg_cfg (.clk(clk_logic), .rst_n(rst_n_logic), .en(reg_we), .gclk(clk_cfg));
@@ -118,7 +129,7 @@ module dilaro_ctrl (
     logic       timeout, to_coh, wake_cold, warm, lock_fail;
 
     dilaro_regs u_regs (
-        .clk_logic (clk_logic), .clk_cfg (clk_cfg), .rst_n (rst_n_logic),
+        .clk_logic (clk_main), .clk_cfg (clk_cfg), .rst_n (rst_n_logic),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .enable (enable), .standby (standby_reg), .hold_narrow (hold_narrow), .sel26 (sel26),
         .band_force (band_force), .restart (restart), .band_set (band_set),
@@ -152,7 +163,8 @@ module dilaro_ctrl (
     // time-out of a loop that is not coherent (restarts up to RETRY times in a row, then FAIL)
     logic loop_next, loop_warm;
     dilaro_seq u_seq (
-        .clk_logic (clk_logic), .rst_n (rst_n_logic),
+        .clk_logic (clk_logic), .clk_main (clk_main), .rst_n (rst_n_logic), .reg_we (reg_we),
+        .clk_main_en (clk_main_en), .clk_tmr (clk_tmr), .clk_tmr_en (clk_tmr_en),
         .enable (enable), .band_force (band_force), .band_set (band_set), .restart (restart),
         .to_restart (timeout), .retry_max (retry_max), .hold_max (hold_max), .wake_wait (wake_wait),
         .ref_gone (ref_gone), .locked (locked), .acq (acq),

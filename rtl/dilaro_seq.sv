@@ -57,6 +57,12 @@
 //           divider there; its first fb edge comes about one reference period after that, 9.6 ns
 //           after edge E-1, before edge E (12.8 ns): the pump starts after the PFD has seen it, so
 //           no lone reference edge pumps the held filter up.
+// Clocks: every flop here runs on clk_main (clk_logic gated, dilaro_ctrl) but the HOLD timer's
+// prescaler, on clk_logic, and its count, on clk_tmr (one edge in 16 in HOLD): in HOLD clk_main stands
+// still except at the edges that clk_main_en passes (below), so that the warm standby clocks a few flops
+// only at the full rate (the prescaler, the standby pin's synchroniser, the reset synchronisers and the
+// gates' own flops); the state machine behaves edge for edge as if it ran
+// on clk_logic throughout, since in HOLD its next state equals its state at every edge the gate stops.
 // Short waits are deliberate: in the transistor loop bench every ns of simulated time costs about a
 // second, so each wait is what its analog block needs and little more: BIAS_WAIT 102.4 ns against the
 // slow corner's 89 ns of preset settling (15 % margin), PUMP_WAIT 51.2 ns against the 50 ns after en
@@ -108,8 +114,13 @@ module dilaro_seq #(
     parameter int BIAS_WAIT = 8,   // clk_logic cycles from en_core to the search point (102.4 ns)
     parameter int PUMP_WAIT = 4    // clk_logic cycles from en_cp to the preset's release (51.2 ns)
 ) (
-    input  logic       clk_logic,
+    input  logic       clk_logic,      // free-running: the HOLD timer
+    input  logic       clk_main,       // clk_logic gated by clk_main_en (dilaro_ctrl): every other flop
+    input  logic       clk_tmr,        // clk_logic gated by clk_tmr_en (dilaro_ctrl): the HOLD timer's count
     input  logic       rst_n,
+    input  logic       reg_we,         // the host's write strobe (an event the gate must pass in HOLD)
+    output logic       clk_main_en,    // the main domain's clock enable (see the module's text)
+    output logic       clk_tmr_en,     // the HOLD timer count's clock enable
     // registers
     input  logic       enable,
     input  logic       band_force,
@@ -159,7 +170,10 @@ module dilaro_seq #(
     typedef enum logic [3:0] {OFF, BIAS, SEARCH, PUMP, LOOP, OOB, SLEEP, HOLD, WAKE, FAIL} state_t;
     state_t     st, st_n;
     logic [7:0] timer, timer_n;
-    logic [15:0] hold_timer, hold_timer_n;   // cycles left in HOLD, minus one
+    logic [3:0]  presc;                // the HOLD timer's prescaler (clk_logic)
+    logic [11:0] hold_ticks;           // its wraps left, minus one (clk_tmr)
+    logic        hold_load;            // this edge enters HOLD: the timer loads
+    logic        hold_done;            // the HOLD timer has run out (HOLD_MAX x 256 edges)
     logic       running_n;             // en_core in the next state
     logic       load_force;            // BAND_SET onto the band pins at this edge
     logic       oob_now;               // the search ends flagged at this edge
@@ -180,7 +194,6 @@ module dilaro_seq #(
     always_comb begin
         st_n         = st;
         timer_n      = (timer == 8'd0) ? 8'd0 : timer - 8'd1;
-        hold_timer_n = (hold_timer == 16'd0) ? 16'd0 : hold_timer - 16'd1;
         keep         = 1'b0;
         forget       = 1'b0;
         search_start = 1'b0;
@@ -192,8 +205,7 @@ module dilaro_seq #(
         end else if (sleep) begin
             if (st == LOOP && locked && !acq && hold_max != 8'd0 && !restart_in) begin
                 st_n         = HOLD;                      // warm standby from the locked tracking loop
-                hold_timer_n = {hold_max, 8'd0} - 16'd1;
-            end else if (st == HOLD && !restart_in && !ref_gone && hold_timer != 16'd0) begin
+            end else if (st == HOLD && !restart_in && !ref_gone && !hold_done) begin
                 st_n = HOLD;
             end else begin
                 st_n = SLEEP;                             // cold: from elsewhere, HOLD's time out, restart
@@ -265,11 +277,39 @@ module dilaro_seq #(
     assign running_n  = (st_n == BIAS) || (st_n == SEARCH) || (st_n == PUMP) || (st_n == LOOP)
                         || (st_n == OOB) || (st_n == WAKE) || (st_n == FAIL);
 
+    // The HOLD timer, in two parts so that few flops see every edge of HOLD: a 4-bit prescaler on the
+    // free-running clk_logic (cleared at the edge that enters HOLD, the main domain still running
+    // there, then counting every edge), and the count of its wraps, hold_ticks, on clk_tmr (clk_logic
+    // gated by clk_tmr_en: the entry's edge, where it loads HOLD_MAX x 16 - 1, and one edge in 16,
+    // after the prescaler's 15). hold_done, the timer's end, is hold_ticks = 0 with the prescaler at 15:
+    // with HOLD entered at edge H it holds through the cycle ending at edge H + HOLD_MAX x 256, where the
+    // state goes to SLEEP, as a plain count of every edge from HOLD_MAX x 256 - 1 to 0 did.
+    assign hold_load  = (st_n == HOLD) && (st != HOLD);
+    assign hold_done  = (hold_ticks == 12'd0) && (presc == 4'd15);
+    assign clk_tmr_en = hold_load || ((st == HOLD) && (presc == 4'd15));
     always_ff @(posedge clk_logic or negedge rst_n) begin
+        if (!rst_n)           presc <= 4'd0;
+        else if (hold_load)   presc <= 4'd0;
+        else if (st == HOLD)  presc <= presc + 4'd1;
+    end
+    always_ff @(posedge clk_tmr or negedge rst_n) begin
+        if (!rst_n)                   hold_ticks <= 12'd0;
+        else if (hold_load)           hold_ticks <= {hold_max, 4'd0} - 12'd1;
+        else if (hold_ticks != 12'd0) hold_ticks <= hold_ticks - 12'd1;
+    end
+
+    // The main domain's clock enable (sampled by dilaro_ctrl's gate at clk_logic's falling edge, so each
+    // term comes from a flop, or is the host's reg_we, steady by then): 1 outside HOLD; in HOLD only for
+    // the edge after a flop that the next state reads has moved it out of HOLD's standing state: the
+    // wake (sleep 0), enable 0, a host restart (the pulse, and the write that makes it: reg_we), the
+    // reference's loss (ref_gone) and the timer's end (hold_done). A write's own edge passes too
+    // (reg_we), so the registers' status part (the restart pulse, the sticky clears) sees every write.
+    assign clk_main_en = (st != HOLD) || !sleep || !enable || reg_we || restart || ref_gone || hold_done;
+
+    always_ff @(posedge clk_main or negedge rst_n) begin
         if (!rst_n) begin
             st           <= OFF;
             timer        <= 8'd0;
-            hold_timer   <= 16'd0;
             en_bias      <= 1'b0;
             wake_cold    <= 1'b0;
             lock_fail    <= 1'b0;
@@ -287,7 +327,6 @@ module dilaro_seq #(
         end else begin
             st         <= st_n;
             timer      <= timer_n;
-            hold_timer <= hold_timer_n;
             preset     <= !((st_n == LOOP) || (st_n == HOLD) || (st_n == WAKE));
             en_core    <= running_n;
             en_bias    <= (st_n != OFF) && (st_n != SLEEP);
