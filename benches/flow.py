@@ -58,7 +58,10 @@ PLATFORM, DESIGN, VARIANT = "sky130hd", "dilaro_ctrl", "base"
 LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 # The kit's nearest views to the specification's corners (flow/config.mk says why these).
 CORNER_LIBS = {"slow": LIB_DIR / "sky130_fd_sc_hd__ss_100C_1v60.lib",
-               "fast": LIB_DIR / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+               "fast": LIB_DIR / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+               # the loop bench's tt reading of the routed netlist's standby power (this bench reads
+               # slow and fast only)
+               "tt": LIB_DIR / "sky130_fd_sc_hd__tt_025C_1v80.lib"}
 CORES = 1            # the flow's threads (NUM_CORES) and openroad's: signoff gives the bench one core
 
 

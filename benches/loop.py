@@ -68,9 +68,12 @@ What it does, in order:
    log), en_core's fall and rise, the tank's stop and restart, the filter nodes' moves across the entry
    and at the wake's release, the first error after the release (stby_release_error_ps),
    standby_power_mw (the supply's mean power from POWER_SETTLE_S after the pin's rise to its fall,
-   standby_power_analog_mw, plus the logic's in HOLD, standby_power_logic_mw: dilaro.logicpower, the
-   synthesised netlist's HOLD activity through the kit's Liberty nearest the corner, an estimate before
-   placement; the co-simulated logic draws nothing in the deck),
+   standby_power_analog_mw, plus the logic's in HOLD, standby_power_logic_mw: the routed netlist's,
+   from the stock flow run by this bench beside its decks (LogicFlow: the routed layout's OpenRCX
+   wires and clock tree, HOLD's activity from benches/logic/tb_hold.sv on 6_final.v, OpenSTA with the
+   kit's Liberty nearest the corner, dilaro.logicpower), at the fast corner only (LOGIC_POWER_CORNERS:
+   the row's corner; elsewhere standby_power_mw is left out with a note and the deck's part printed);
+   the co-simulated logic draws nothing in the deck),
    locked's rise after the wake, and relock_time_us: from the pin's fall to the first reference edge
    from which fb - ref stays within 10 ps of window A's static phase error (signed, fb - ref: this run's
    settled tracking lock) to the run's end, held at least 0.3 us.
@@ -418,8 +421,12 @@ def main(argv=None):
         params_raw = json.loads((folder / "model_params.json").read_text())
         print(f"note: development run: remeasured from {folder}'s waves and block figures, nothing simulated")
     else:
+        # the logic's routed netlist and its HOLD power, beside the decks (one more process for about
+        # 9 minutes of the bench's first quarter hour), at the corner the standby row binds only
+        logic_job = LogicFlow(folder / "logic_flow", name) if full and name in LOGIC_POWER_CORNERS else None
         band, params_raw = simulate(args, name, corner, folder, full, started)
-    figures_of_run(args, name, corner, folder, full, band, params_raw, started)
+    figures_of_run(args, name, corner, folder, full, band, params_raw, started,
+                   logic_job=None if args.remeasure else logic_job)
 
 
 def simulate(args, name, corner, folder, full, started):
@@ -507,7 +514,7 @@ def simulate(args, name, corner, folder, full, started):
     return band, params_raw
 
 
-def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
+def figures_of_run(args, name, corner, folder, full, band, params_raw, started, logic_job=None):
     """Steps 5-7 of the module's text: every figure from the run folder's waves and log."""
     columns = dict(STBY_COLUMNS) if full else dict(loopwave.FIGURE_COLUMNS, preset="v(preset)",
                                                    div_rst="v(div_rst)", c1="v(xpll.xlpf.c1t)")
@@ -626,13 +633,15 @@ def figures_of_run(args, name, corner, folder, full, band, params_raw, started):
     import json
     (folder / "loop_info.json").write_text(json.dumps(info, indent=1))
     if full:
-        # the logic's power in HOLD (the co-simulated logic draws no current in the deck): its gate
-        # netlist's activity in HOLD through the kit's Liberty nearest this corner (dilaro.logicpower)
-        try:
-            logic_w, _ = logicpower.hold_power(name, folder / "logic_power")
-            logic_error = None
-        except logicpower.PowerError as error:
-            logic_w, logic_error = None, str(error)
+        # the logic's power in HOLD (the co-simulated logic draws no current in the deck): its routed
+        # netlist's, made beside the decks (LogicFlow)
+        if logic_job is not None:
+            logic_w, logic_error = logic_job.result()
+        elif name not in LOGIC_POWER_CORNERS:
+            logic_w, logic_error = None, (f"the logic's routed HOLD power is read at {', '.join(LOGIC_POWER_CORNERS)} only, "
+                                          "the corner the standby row binds (its flow costs about 9 CPU-minutes)")
+        else:
+            logic_w, logic_error = None, "no flow run (remeasured)"
         standby_figures(folder / STBY_FOLDER, corner, extras.get("static_error_s"), logic_w=logic_w,
                         logic_error=logic_error)
     print(f"note: loop bench took {time.time() - started:.0f} s")
@@ -742,6 +751,45 @@ def compare_end(t_step):
     """The end of window B (s): the last compared reference edge (the COMPARE_PERIODS-th from the first
     stepped one, t_step) and its pairing half period."""
     return t_step + (COMPARE_PERIODS - 1 + 0.5) / FREF
+
+
+# The corners at which the bench runs the flow for the logic's HOLD power (LogicFlow): the standby row's
+LOGIC_POWER_CORNERS = ("fast",)
+
+
+class LogicFlow:
+    """The logic's routed netlist and its power in HOLD at this bench's corner, made beside the decks:
+    in a thread, the stock flow on rtl/*.sv with flow/config.mk (benches/flow.py's run_flow, in
+    <folder>/orfs), the routed layout's OpenRCX extraction at the corner's Liberty (run_corner, which
+    writes the SPEF), then benches/logic/tb_hold.sv on 6_final.v for HOLD's activity and OpenSTA with
+    that SPEF (dilaro.logicpower). result() waits for it: (W, None), or (None, the reason)."""
+
+    def __init__(self, folder, corner_name):
+        import threading
+        self.folder, self.corner = Path(folder), corner_name
+        self._out = (None, "not run")
+        self._thread = threading.Thread(target=self._run, daemon=True)
+        self._thread.start()
+
+    def _run(self):
+        sys.path.insert(0, str(ROOT / "benches"))
+        import flow as flowbench
+        try:
+            code, results, _, _ = flowbench.run_flow(self.folder / "orfs")
+            if code != 0:
+                raise logicpower.PowerError(f"the flow stopped (make exit {code}); see {self.folder / 'orfs' / 'flow.log'}")
+            flowbench.run_corner(self.corner, results / "6_final.odb", self.folder)
+            netlist = results / "6_final.v"
+            vcd = logicpower.hold_vcd(netlist, self.folder / "hold")
+            groups = logicpower.sta_power(netlist, vcd, flowbench.CORNER_LIBS[self.corner], self.folder / "hold",
+                                          spef=self.folder / f"sta_{self.corner}" / f"6_final_{self.corner}.spef")
+            self._out = (groups["Total"]["total"], None)
+        except (logicpower.PowerError, flowbench.BenchError, OSError, KeyError) as error:
+            self._out = (None, f"{type(error).__name__}: {error}")
+
+    def result(self):
+        self._thread.join()
+        return self._out
 
 
 def standby_figures(folder, corner, settled_s, t_after=None, logic_w=None, logic_error=None):

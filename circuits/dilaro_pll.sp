@@ -31,7 +31,10 @@
 * current, en_core = 0 stops and parks the oscillator and cuts the prescaler's and buffer's bias, en_cp =
 * preset = acq = 0 open every switch on the filter, which floats at its locked voltage, and div_rst holds
 * the divider; the wake raises en_core, releases the divider on a reference edge and en_cp one clk_logic
-* cycle later (dilaro_seq's WAKE).
+* cycle later (dilaro_seq's WAKE). In the standby en_core = 0 also parks the CML-to-CMOS converter (its
+* self-biased inverters at the rails, pclk high), div_rst holds the fb divide-by-two in its reset (fb_cnt
+* low; the reference's one, Xdivr, has its rst tied to vss and runs) and the bias block's weak divider holds
+* vpreset near vdd/2: no block sits at a trip point or floats (docs/notes/standby-blocks-power.md).
 * Reference monitor (dilaro_refmon): on en_bias (so it watches the reference in the warm standby too,
 * where the logic's clock is the reference's and stops with it), ref_lost = 1 while the reference has
 * not toggled for about a hundred nanoseconds; the logic's reference-loss reset synchroniser takes it
@@ -53,12 +56,12 @@ Xvco   vdd vss en_core vc3 b3 b2 b1 b0 ta tb dilaro_vco
 Xcoil  ta tb ct vss dilaro_coil
 Xdsync vdd vss ref div_rst drst prst dilaro_divsync
 Xpre   vdd vss ib_cml ta tb mc pp pn prst dilaro_presc45
-Xc2c   vdd vss pp pn pclk dilaro_cml2cmos
+Xc2c   vdd vss en_core pp pn pclk dilaro_cml2cmos
 Xcnt   vdd vss pclk sel26 mc fb drst dilaro_counters
 Xri_n  refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xri_p  refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xdivr  vdd vss refb clk_logic dilaro_div2
-Xdivf  vdd vss fb fb_cnt dilaro_div2
+Xdivr  vdd vss refb clk_logic vss dilaro_div2
+Xdivf  vdd vss fb fb_cnt div_rst dilaro_div2
 Xpfd   vdd vss ref fb up upb dn dnb dilaro_pfd
 Xlkd   vdd vss up upb dn dnb pd_ok dilaro_lockdet
 Xrfm   vdd vss en_bias ref ref_lost dilaro_refmon

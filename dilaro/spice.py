@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 # ngspice's own progress, "Reference value : t" (the analysis's time reached, written to stdout with a
 # carriage return), is left on: run() reads it while ngspice runs and strips it from what it returns
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=15\n"
 REFVALUE = re.compile(r"[ \t]*Reference value\s*:\s*([^\s\r\n]*)[ \t]*\r?")
 # a whole value: ended by its carriage return (a newline once the pipe's text mode has read it), so that
 # one cut by the end of what has been read so far ("2.2" of "2.20015e-06") is not taken

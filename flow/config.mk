@@ -40,6 +40,14 @@ export TNS_END_PERCENT    = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DILARO_ROOT)/flow/post_cts.tcl
 
+# The clock tree's buffers: the kit's clkbuf 2, 4 and 8 (the tool otherwise infers clkbuf_16 for the
+# root, its branches and the delay buffers that balance the gated domains' insertion delay against the
+# free-running flops). The tree's root part runs at full rate in the warm standby, where every other
+# domain's clock is gated (rtl/dilaro_cgate.sv): with clkbuf_16 throughout its buffers drew 0.35 mW of the
+# routed netlist's 0.46 mW in HOLD at fast (the flow bench, by-hand run flow3 of 2026-12-22;
+# docs/notes/standby-logic-clock.md); a block of about 140 x 140 um needs no larger drive.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+
 # A small die: about 1,170 cells and 11,700 um2 after synthesis (make rtl-synth), placed at 40 %.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1

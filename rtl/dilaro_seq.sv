@@ -173,6 +173,7 @@ module dilaro_seq #(
     logic [3:0]  presc;                // the HOLD timer's prescaler (clk_logic)
     logic [11:0] hold_ticks;           // its wraps left, minus one (clk_tmr)
     logic        hold_load;            // this edge enters HOLD: the timer loads
+    logic        hold_enter;           // the condition of that entry (from flops)
     logic        hold_done;            // the HOLD timer has run out (HOLD_MAX x 256 edges)
     logic       running_n;             // en_core in the next state
     logic       load_force;            // BAND_SET onto the band pins at this edge
@@ -188,6 +189,8 @@ module dilaro_seq #(
     assign wake_last = (wake_wait <= 8'd2) ? 8'd0 : ({1'b0, wake_wait[7:1]} + {7'd0, wake_wait[0]} - 8'd1);
 
     assign oob_now    = search_done && (search_dead || search_too_slow || search_too_fast);
+    // the warm standby's entry: sleep in the locked tracking loop with HOLD_MAX != 0 (and no restart)
+    assign hold_enter = enable && sleep && (st == LOOP) && locked && !acq && (hold_max != 8'd0) && !restart_in;
     assign fail_now   = to_restart && !restart && (retries >= retry_max);
     assign restart_in = restart || (to_restart && !fail_now);
 
@@ -203,7 +206,7 @@ module dilaro_seq #(
             st_n   = OFF;
             forget = 1'b1;
         end else if (sleep) begin
-            if (st == LOOP && locked && !acq && hold_max != 8'd0 && !restart_in) begin
+            if (hold_enter) begin
                 st_n         = HOLD;                      // warm standby from the locked tracking loop
             end else if (st == HOLD && !restart_in && !ref_gone && !hold_done) begin
                 st_n = HOLD;
@@ -284,7 +287,9 @@ module dilaro_seq #(
     // after the prescaler's 15). hold_done, the timer's end, is hold_ticks = 0 with the prescaler at 15:
     // with HOLD entered at edge H it holds through the cycle ending at edge H + HOLD_MAX x 256, where the
     // state goes to SLEEP, as a plain count of every edge from HOLD_MAX x 256 - 1 to 0 did.
-    assign hold_load  = (st_n == HOLD) && (st != HOLD);
+    // (the entry's condition itself, not st_n == HOLD through the whole next-state logic: clk_tmr_en
+    // must settle within half a period, at the slow corner too)
+    assign hold_load  = hold_enter;
     assign hold_done  = (hold_ticks == 12'd0) && (presc == 4'd15);
     assign clk_tmr_en = hold_load || ((st == HOLD) && (presc == 4'd15));
     always_ff @(posedge clk_logic or negedge rst_n) begin

@@ -26,9 +26,9 @@ Vinp inp 0 sin(0.9 {amp} {fin} 0 0 0)
 Vinn inn 0 sin(0.9 {amp} {fin} 0 0 180)
 Vsel sel26 0 {sel*vdd}
 Xp vddp 0 ibias inp inn mc outp outn 0 dilaro_presc45
-Xc vddc 0 outp outn clk dilaro_cml2cmos
+Xc vddc 0 vddc outp outn clk dilaro_cml2cmos
 Xn vddn 0 clk sel26 mc fb 0 dilaro_counters
-Xd vddd 0 fb fbcnt dilaro_div2
+Xd vddd 0 fb fbcnt 0 dilaro_div2
 * ideal stand-in for the PFD's fb input
 Cpfd fb 0 10f
 .options method=trap

@@ -10,7 +10,7 @@ Dilaro divide-by-two (dilaro_div2) at 156.25 MHz
 .param fclk=156.25e6
 Vd vdd2 0 {vdd}
 Vck clk 0 pulse(0 {vdd} 1n 50p 50p {0.5/fclk-50p} {1/fclk})
-Xd vdd2 0 clk q dilaro_div2
+Xd vdd2 0 clk q 0 dilaro_div2
 Cload q 0 20f
 .options method=trap
 .tran 5p 240n 0 10p

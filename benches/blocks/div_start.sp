@@ -27,44 +27,44 @@ Vs0 sello 0 0
 * ---- copy s1 ----
 Ib1 vdd ib1 50u
 Xp1 vdd 0 ib1 inp inn mc1 op1 on1 0 dilaro_presc45
-Xc1 vdd 0 op1 on1 clk1 dilaro_cml2cmos
+Xc1 vdd 0 vdd op1 on1 clk1 dilaro_cml2cmos
 Xn1 vdd 0 clk1 selhi mc1 fb1 0 dilaro_counters
-Xd1 vdd 0 fb1 fbc1 dilaro_div2
+Xd1 vdd 0 fb1 fbc1 0 dilaro_div2
 Cpfd1 fb1 0 10f
 * ---- copy s2 ----
 Ib2 vdd ib2 50u
 Xp2 vdd 0 ib2 inp inn mc2 op2 on2 0 dilaro_presc45
-Xc2 vdd 0 op2 on2 clk2 dilaro_cml2cmos
+Xc2 vdd 0 vdd op2 on2 clk2 dilaro_cml2cmos
 Xn2 vdd 0 clk2 selhi mc2 fb2 0 dilaro_counters
-Xd2 vdd 0 fb2 fbc2 dilaro_div2
+Xd2 vdd 0 fb2 fbc2 0 dilaro_div2
 Cpfd2 fb2 0 10f
 * ---- copy s3 ----
 Ib3 vdd ib3 50u
 Xp3 vdd 0 ib3 inp inn mc3 op3 on3 0 dilaro_presc45
-Xc3 vdd 0 op3 on3 clk3 dilaro_cml2cmos
+Xc3 vdd 0 vdd op3 on3 clk3 dilaro_cml2cmos
 Xn3 vdd 0 clk3 selhi mc3 fb3 0 dilaro_counters
-Xd3 vdd 0 fb3 fbc3 dilaro_div2
+Xd3 vdd 0 fb3 fbc3 0 dilaro_div2
 Cpfd3 fb3 0 10f
 * ---- copy s4 ----
 Ib4 vdd ib4 50u
 Xp4 vdd 0 ib4 inp inn mc4 op4 on4 0 dilaro_presc45
-Xc4 vdd 0 op4 on4 clk4 dilaro_cml2cmos
+Xc4 vdd 0 vdd op4 on4 clk4 dilaro_cml2cmos
 Xn4 vdd 0 clk4 sello mc4 fb4 0 dilaro_counters
-Xd4 vdd 0 fb4 fbc4 dilaro_div2
+Xd4 vdd 0 fb4 fbc4 0 dilaro_div2
 Cpfd4 fb4 0 10f
 * ---- copy s5 ----
 Ib5 vdd ib5 50u
 Xp5 vdd 0 ib5 inp inn mc5 op5 on5 0 dilaro_presc45
-Xc5 vdd 0 op5 on5 clk5 dilaro_cml2cmos
+Xc5 vdd 0 vdd op5 on5 clk5 dilaro_cml2cmos
 Xn5 vdd 0 clk5 sello mc5 fb5 0 dilaro_counters
-Xd5 vdd 0 fb5 fbc5 dilaro_div2
+Xd5 vdd 0 fb5 fbc5 0 dilaro_div2
 Cpfd5 fb5 0 10f
 * ---- copy s6 ----
 Ib6 vdd ib6 50u
 Xp6 vdd 0 ib6 inp inn mc6 op6 on6 0 dilaro_presc45
-Xc6 vdd 0 op6 on6 clk6 dilaro_cml2cmos
+Xc6 vdd 0 vdd op6 on6 clk6 dilaro_cml2cmos
 Xn6 vdd 0 clk6 sello mc6 fb6 0 dilaro_counters
-Xd6 vdd 0 fb6 fbc6 dilaro_div2
+Xd6 vdd 0 fb6 fbc6 0 dilaro_div2
 Cpfd6 fb6 0 10f
 .ic v(xn1.q1b)=1.8 v(xn1.q2b)=0 v(xn1.q3b)=1.8 v(xp1.m1p)=1.4 v(xp1.m1n)=1.8 v(xp1.ap)=1.4 v(xp1.an)=1.8 v(xp1.m2p)=1.4 v(xp1.m2n)=1.8 v(xp1.bp)=1.4 v(xp1.bn)=1.8 v(xp1.m3p)=1.4 v(xp1.m3n)=1.8 v(xp1.cp)=1.4 v(xp1.cn)=1.8
 .ic v(xn2.q1b)=0 v(xn2.q2b)=1.8 v(xn2.q3b)=0 v(xp2.m1p)=1.8 v(xp2.m1n)=1.4 v(xp2.ap)=1.8 v(xp2.an)=1.4 v(xp2.m2p)=1.8 v(xp2.m2n)=1.4 v(xp2.bp)=1.8 v(xp2.bn)=1.4 v(xp2.m3p)=1.8 v(xp2.m3n)=1.4 v(xp2.cp)=1.8 v(xp2.cn)=1.4

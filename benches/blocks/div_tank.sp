@@ -51,9 +51,9 @@ Cln outn 0 50f
 * the divider chain with its bench bias
 Ibp vddp ibp dc 50u
 Xp vddp 0 ibp ta tb mc pp pn 0 dilaro_presc45
-Xc vddp 0 pp pn pclk dilaro_cml2cmos
+Xc vddp 0 en pp pn pclk dilaro_cml2cmos
 Xn vddp 0 pclk sel26 mc fb 0 dilaro_counters
-Xd vddp 0 fb fbcnt dilaro_div2
+Xd vddp 0 fb fbcnt 0 dilaro_div2
 Cpfd fb 0 10f
 * a gentle kick: ta/tb 0.1 V apart. Forced by .ic, the coil carries that voltage over its series
 * resistance as a DC current (about 26 mA) into the first step; the former 0.4 V (about 100 mA) threw the

@@ -28,10 +28,10 @@ Xv vdd 0 en vctrl b3 b2 b1 b0 ta tb dilaro_vco
 Xl ta tb ct 0 dilaro_coil
 Ibp vdd ibp dc 50u
 Xp vdd 0 ibp ta tb mc pp pn 0 dilaro_presc45
-Xc vdd 0 pp pn clk dilaro_cml2cmos
+Xc vdd 0 en pp pn clk dilaro_cml2cmos
 Vsel sel26 0 0
 Xn vdd 0 clk sel26 mc fb 0 dilaro_counters
-Xd vdd 0 fb fbcnt dilaro_div2
+Xd vdd 0 fb fbcnt 0 dilaro_div2
 Vref ref 0 0
 Xf vdd 0 ref fb up upb dn dnb dilaro_pfd
 Ibb vdd ibb dc 50u

@@ -27,7 +27,7 @@ Vsel sel26 0 0
 Vref ref 0 pulse(0 {vdd} 1n 30p 30p 3.17n 6.4n)
 Vck ck 0 pulse(0 {vdd} 0 60p 60p 0.47333n 1.066667n)
 Xcnt vdd 0 ck sel26 mc fb 0 dilaro_counters
-Xdivf vdd 0 fb fbcnt dilaro_div2
+Xdivf vdd 0 fb fbcnt 0 dilaro_div2
 Cw_fb fb 0 8f
 X1 vdd 0 ref fb up upb dn dnb dilaro_pfd
 X2 vdd 0 ibias en acq up upb dn dnb vcp dilaro_cp

@@ -54,9 +54,9 @@ Xv vdd 0 en vctrl b3 b2 b1 b0 ta tb dilaro_vco
 Xh vdd 0 en refw ta tb dilaro_vcohold
 Xl ta tb ct 0 dilaro_coil
 Xp vdd 0 ibias ta tb mc outp2 outn2 prst dilaro_presc45
-Xc vdd 0 outp2 outn2 clk dilaro_cml2cmos
+Xc vdd 0 en outp2 outn2 clk dilaro_cml2cmos
 Xn vdd 0 clk sel26 mc fb drst dilaro_counters
-Xd vdd 0 fb fbcnt dilaro_div2
+Xd vdd 0 fb fbcnt div_rst dilaro_div2
 Cdr drst 0 12f
 Cpr prst 0 12f
 Cpfd fb 0 10f

@@ -47,9 +47,9 @@ Vref ref 0 pulse(0 {vdd} {tref} 30p 30p 3.17n {tper})
 Vdr div_rst 0 pwl(0 {vdd} {tf0} {vdd} {tf0+0.1n} 0)
 Xs vdd 0 ref div_rst drst prst dilaro_divsync
 Xp vdd 0 ibias inp inn mc outp outn prst dilaro_presc45
-Xc vdd 0 outp outn clk dilaro_cml2cmos
+Xc vdd 0 vdd outp outn clk dilaro_cml2cmos
 Xn vdd 0 clk sel26 mc fb drst dilaro_counters
-Xd vdd 0 fb fbcnt dilaro_div2
+Xd vdd 0 fb fbcnt div_rst dilaro_div2
 Cdr drst 0 12f
 Cpr prst 0 12f
 Cpfd fb 0 10f

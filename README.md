@@ -12,7 +12,7 @@ swallow count 1 or 2) divides by 25 or 26, giving 3.90625 or 4.0625 GHz; it is h
 before the preset's release and released on a reference edge (dilaro_divsync), so the loop starts from
 a phase the design sets. The calibration logic (start-up sequencer, binary band search with an
 out-of-band flag, lock detect, gear rule, loss of lock, acquisition time-out, a warm and a cold standby,
-registers) is synthesisable SystemVerilog on sky130_fd_sc_hd. In the warm standby the filter keeps its
+registers, a reference-loss reset) is synthesisable SystemVerilog on sky130_fd_sc_hd. In the warm standby the filter keeps its
 locked voltage, the oscillator is parked and stopped and the divider held, at 0.8 mW at the fast corner;
 the wake restarts the oscillator, releases the divider on a reference edge and goes straight into the
 tracking gear (see Standby). Not yet in the top: a start hold for the oscillator (dilaro_vcohold, a clamp
@@ -56,7 +56,7 @@ The top, `circuits/dilaro_pll.sp` (`docs/blocks.md` has every port, module and r
 | ref | in | the 156.25 MHz reference |
 | outp, outn | out | the CML clock, 3.90625 GHz (N = 25) or 4.0625 GHz (N = 26), 50 fF a side |
 | b3..b0, acq, preset, sel26, en_core, en_cp, en_bias, div_rst | in | from the logic: band code, gear, the filter's preset, N, the enables, the divider's reset |
-| clk_logic, fb_cnt, pd_ok | out | to the logic: the reference / 2, the feedback / 2, the lock detector's phase window |
+| clk_logic, fb_cnt, pd_ok, ref_lost | out | to the logic: the reference / 2, the feedback / 2, the lock detector's phase window, the reference monitor's loss flag |
 
 The logic (`rtl/dilaro_ctrl.sv`, sky130_fd_sc_hd) runs the modes from its registers and the standby pin:
 - **start**: bias (8 clk_logic cycles), the band search (or a forced band), the pump under preset (4), the
@@ -69,9 +69,17 @@ The logic (`rtl/dilaro_ctrl.sv`, sky130_fd_sc_hd) runs the modes from its regist
   (STATUS2[4]) and restarts one that slips, RETRY times, then parks it (FAIL, STATUS2[5]);
 - **fallback**: CTRL.hold_narrow holds the tracking gear throughout;
 - **warm standby** (HOLD, from the locked tracking gear): the filter floats at its locked voltage, the
-  oscillator parked, the divider held, the bias core and the pump's keep-alive on; the wake releases
-  the divider on a reference edge straight into the tracking gear; **cold standby** (SLEEP) turns all
-  off and the wake acquires again in the kept band.
+  oscillator parked, the divider held, the bias core and the pump's keep-alive on, and the logic's
+  clocks gated but for a few flops (the HOLD timer's prescaler, the pin's synchroniser); the wake
+  (WAKE_WAIT, 8 reference cycles) releases the divider on a reference edge straight into the tracking
+  gear, and `locked` rises once the phase has been inside the detector's window WARM_SETTLE cycles
+  within the first judged coherence window (edge 17 of the warm loop at the reset values; a young
+  warm lock falls at its first miss); **cold standby** (SLEEP) turns all off and the wake acquires
+  again in the kept band;
+- **reference loss**: the reference monitor (dilaro_refmon, on en_bias) flags a reference stopped
+  high or low (68-175 ns over the corners); the lock detect and the gear reset at once with no clock,
+  a warm standby that saw the loss goes on cold (its timer stood still), a running loop goes back
+  through the preset into acquisition with its band, and STATUS2[6] keeps it for the host.
 
 ## Results
 

@@ -32,13 +32,13 @@ netlists and RTL have moved on, they are the authority and this page is brought 
 | start hold (not yet in the top) | dilaro_vcohold | vdd vss en ck ta tb | on the oscillator's tank: with en = 1 a clamp across ta-tb and a preset current through the coil until the second rising ck edge after en rises, then both open together, so the tank starts with that edge's phase; off while en = 0 |
 | fine delay (not yet in the top) | dilaro_fdel | vdd vss ref c5 c4 c3 c2 c1 c0 refw | the reference delayed by a 6-bit code (inverters loaded by switched MOS capacitors, a thermometer decoder for the upper three bits): the clock of the start hold and of the divider's retimer at a wake |
 | prescaler | dilaro_presc45 | vdd vss ibias inp inn mc outp outn | CML 4/5; mc = 1 divides by 5 |
-| CML-to-CMOS | dilaro_cml2cmos | vdd vss inp inn out | between prescaler and TSPC counters (may live in the prescaler file) |
+| CML-to-CMOS | dilaro_cml2cmos | vdd vss en inp inn out | between prescaler and TSPC counters (may live in the prescaler file); en (the top's en_core) = 0 parks it with no static current, out high |
 | counters | dilaro_counters | vdd vss clk sel26 mc fb | TSPC program counter (6) and swallow counter (1, or 2 when sel26 = 1); fb is the divided clock |
-| divide-by-two | dilaro_div2 | vdd vss clk q | TSPC; one on ref gives clk_logic, one on fb gives fb_cnt |
+| divide-by-two | dilaro_div2 | vdd vss clk q rst | TSPC; one on ref gives clk_logic (rst tied to vss), one on fb gives fb_cnt (rst = div_rst: q = 0, static, while the divider is held) |
 | PFD | dilaro_pfd | vdd vss ref fb up upb dn dnb | tri-state, two resettable flip-flops, AND reset with a delay (dead-zone free) |
 | charge pump | dilaro_cp | vdd vss ibias en acq up upb dn dnb vctrl | current steering; dummy branch held at vctrl by a replica-biased unity-gain buffer; 15 switched acquisition legs (16x total) |
 | loop filter | dilaro_lpf | vdd vss acq preset vpreset vctrl vc3 | vdd feeds only the inverters of its transmission gates' controls; C1 + R (R/4 when acq = 1), C2 shunt, R3-C3 pole; res_high_po and cap_mim_m3_1; preset ties vctrl to vpreset for band search |
-| bias | dilaro_bias | vdd vss en en_run ib_cp ib_cml ib_buf vpreset | beta multiplier with start-up; vpreset is the band-search control voltage; en (the top's en_bias) runs the core and a keep-alive share of ib_cp (0.8 of 20 uA), en_run (the top's en_core) the rest: ib_cp whole, ib_cml, ib_buf, vpreset (the warm standby is en = 1, en_run = 0) |
+| bias | dilaro_bias | vdd vss en en_run ib_cp ib_cml ib_buf vpreset | beta multiplier with start-up; vpreset is the band-search control voltage; en (the top's en_bias) runs the core and a keep-alive share of ib_cp (0.8 of 20 uA), en_run (the top's en_core) the rest: ib_cp whole, ib_cml, ib_buf, vpreset (the warm standby is en = 1, en_run = 0; vpreset is then held near vdd/2 by a weak divider, about 1 uA) |
 | reference monitor | dilaro_refmon | vdd vss en ref lost | on en_bias: lost = 1 while the reference has stopped toggling (high or low) for longer than its detection time; two integrators that each reference level resets, their threshold crossings ORed; the logic's reference-loss reset synchroniser takes lost |
 | output buffer | dilaro_cmlbuf | vdd vss ibias inp inn outp outn | CML; drives the lane serializer's clock input (state the load in the deck) |
 | top | dilaro_pll | vdd vss ref outp outn + logic pins | includes the blocks; the coil sits here, outside any drawn cell |
