@@ -35,10 +35,11 @@
 * self-biased inverters at the rails, pclk high), div_rst holds the fb divide-by-two in its reset (fb_cnt
 * low; the reference's one, Xdivr, has its rst tied to vss and runs) and the bias block's weak divider holds
 * vpreset near vdd/2: no block sits at a trip point or floats (docs/notes/standby-blocks-power.md).
-* Reference monitor (dilaro_refmon): on en_bias (so it watches the reference in the warm standby too,
-* where the logic's clock is the reference's and stops with it), ref_lost = 1 while the reference has
-* not toggled for about a hundred nanoseconds; the logic's reference-loss reset synchroniser takes it
-* (rtl/dilaro_ctrl.sv).
+* ref_lost (the logic's reference-loss input, rtl/dilaro_ctrl.sv) is held low here by a tie transistor: the
+* reference monitor that drives it (dilaro_refmon: on en_bias, ref_lost = 1 while the reference has not
+* toggled for about a hundred nanoseconds) is built and judged in its block bench, not yet in the top: in
+* the top it made the loop bench's decks about 1.8 times slower (by-hand runs of 2026-12-22; the pending
+* row refmon-in-top), so the top does not flag a lost reference yet.
 * Logic pins (band code, acq, preset, sel26, enables, div_rst) come from dilaro_ctrl through standard
 * cells; the logic's inputs clk_logic, fb_cnt, pd_ok and ref_lost leave from here.
 *
@@ -64,7 +65,8 @@ Xdivr  vdd vss refb clk_logic vss dilaro_div2
 Xdivf  vdd vss fb fb_cnt div_rst dilaro_div2
 Xpfd   vdd vss ref fb up upb dn dnb dilaro_pfd
 Xlkd   vdd vss up upb dn dnb pd_ok dilaro_lockdet
-Xrfm   vdd vss en_bias ref ref_lost dilaro_refmon
+* ref_lost tied low (no reference monitor in the top yet; see the header)
+Xtie_rl ref_lost vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp    vdd vss ib_cp en_cp acq up upb dn dnb vctrl dilaro_cp
 Xlpf   vdd vss acq preset vpreset vctrl vc3 dilaro_lpf
 Xbuf   vdd vss ib_buf ta tb outp outn dilaro_cmlbuf

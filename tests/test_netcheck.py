@@ -1228,8 +1228,8 @@ def test_the_decks_total_gate_and_junction_area_are_bounded(folder):
 def test_the_loop_decks_areas_lie_under_their_bounds(tmp_path, monkeypatch):
     _, folder, decks = loop_decks(tmp_path, monkeypatch)
     areas = check_deck(decks["loop"], folder).areas
-    # the sums' magnitude, far under the refusal's bounds (the loop deck: 4105 um2 of junction with the
-    # reference monitor and the standby's converter and divider resets, 2026-12-22)
+    # the sums' magnitude, far under the refusal's bounds (the loop deck: about 4100 um2 of junction with
+    # the standby's converter and divider resets, 2026-12-22)
     assert 1000 < areas["gate"] < netcheck.TOTAL_GATE_MAX / 2 + 400
     assert 1000 < areas["junction"] < netcheck.TOTAL_JUNCTION_MAX / 2 + 200
 

@@ -133,10 +133,18 @@ Two standby modes, chosen by the logic (rtl/dilaro_seq.sv, docs/blocks.md's stat
   pump, preset and gear switches open, so the filter's three nodes float at their locked voltage; the
   oscillator stops with its tank parked near its running common mode behind a header (circuits/dilaro_vco.sp),
   the divider is held in reset, the prescaler and buffer lose their bias; the bias block's core stays on
-  with a keep-alive share of the pump's bias (en_bias = 1, en_core = 0; circuits/dilaro_bias.sp). The wake
-  (WAKE, 4 clk_logic cycles) starts the oscillator, releases the divider on a reference edge and the pump
+  with a keep-alive share of the pump's bias (en_bias = 1, en_core = 0; circuits/dilaro_bias.sp); the
+  CML-to-CMOS converter is parked by en_core, the fb divide-by-two held reset by div_rst and vpreset held
+  near vdd/2 by a weak divider (docs/notes/standby-blocks-power.md); the logic's clocks are gated but for
+  a few flops (the HOLD timer's prescaler, the standby pin's synchroniser, the reset synchronisers and
+  the gates' own flops: docs/notes/standby-logic-clock.md). The wake (WAKE, WAKE_WAIT = 8 reference
+  cycles, 4 clk_logic cycles) starts the oscillator, releases the divider on a reference edge and the pump
   a cycle later, straight into the tracking gear; locked comes after WARM_SETTLE (8) cycles of the phase
-  window. After HOLD_MAX x 256 cycles (52.4 us at reset) a warm standby goes on cold.
+  window inside judged coherence windows, once the first has ended good (edge 17 of the warm loop), and
+  a young warm lock falls at its first miss (docs/notes/logic-warm-lock-early.md). After HOLD_MAX x 256
+  cycles (52.4 us at reset) a warm standby goes on cold; a reference lost in it (ref_lost, from the reference
+  monitor dilaro_refmon, which is not yet in the top) makes it cold too, since its timer stood still
+  (docs/notes/logic-ref-loss-invisible.md).
 - **Cold** (SLEEP): everything off, the filter preset; the wake presets the filter, waits for the bias and
   the pump and acquires in the kept band. STATUS2[3] says which wake ran.
 
@@ -272,7 +280,9 @@ standby's four cases); logic_locked_ignores_pd_ok (locked rises with the frequen
 shortest dwell alone, in a warm loop with the coherence alone, whatever the lock detector says) must fail
 logic_failures (4 of the 22 cases failed on a patched copy, 2026-12-20); logic_warm_after_hold_max (the
 warm standby's timer never expires, so a standby past HOLD_MAX still wakes warm) must fail logic_failures
-(the case standby_past_hold_max_wakes_cold fails on a patched copy); bias_cp_mirror_double (the run
+(the case standby_past_hold_max_wakes_cold fails on a patched copy); logic_ref_lost_in_hold (the warm
+standby stays in HOLD when the reference comes back after a loss) must fail logic_failures (the case
+reference_lost_in_hold_wakes_cold fails on a patched copy, by-hand run of 2026-12-22); bias_cp_mirror_double (the run
 part of the bias block's mirror to the pump with 4 units instead of 2) must fail pump_current;
 pfd_fb_evaluate_narrow (the PFD's fb-side evaluate NMOS at 0.42 µm) must fail static_phase_error_mismatch;
 in signoff/dilaro_cp.toml layout_cp_open_gate must fail LVS. CI caught all five, and the pump's.
