@@ -893,6 +893,7 @@ NOT_PASSING = {
     "cp_gear": "V9a names a hierarchical node",                   # a source on the filter's inner c1t
     "cp_trim": "Iinj names a hierarchical node",                  # a current into the pump's inner vrep
     "pump_bias": "does not include the run folder's header.spice",  # signoff's deck bench: signoff runs it
+    "refmon": "does not include the run folder's header.spice",     # likewise (bench refmon)
 }
 
 
@@ -927,6 +928,15 @@ def test_signoffs_own_deck_bench_passes_the_block_rule_as_signoff_feeds_it(tmp_p
         check_deck(signoff_deck(text.replace(pump, "Gpump 0 vctrl up 0 100u")), folder, bench=path)
     with pytest.raises(NetlistError):
         check_deck(signoff_deck(text.replace(".control", ".options bypass=1\n.control", 1)), folder, bench=path)
+
+
+def test_the_reference_monitors_deck_passes_the_block_rule_as_signoff_feeds_it(tmp_path, monkeypatch):
+    """benches/blocks/refmon.sp is signoff's deck bench too (bench refmon): read as signoff supplies it."""
+    folder = block_folder(tmp_path, monkeypatch)
+    path = ROOT / "benches" / "blocks" / "refmon.sp"
+    text = path.read_text()
+    assert ".include" not in text
+    assert check_deck(signoff_deck(text), folder, bench=path).rule == "block"
 
 
 def test_the_logic_alone_deck_passes_the_block_rule(tmp_path, monkeypatch):

@@ -39,9 +39,9 @@
 * Bench stand-ins (not part of the IP): the ideal supplies, en, and the reference as a stack of ideal
 *   sources in series (ref = the sum of pulse trains with finite counts, ngspice's eighth pulse field,
 *   and a PWL of the stopped levels), edges tedge (100 ps: the slow end of the reference's 50-100 ps);
-*   20 fF on lost (the route to the logic and its flop's asynchronous set input).
-.include header.spice
-.include cells.spice
+*   20 fF on lost (the route to the logic and its reset synchroniser's input gate).
+* A deck of signoff's (bench refmon of signoff/dilaro.toml): signoff supplies the corner's models, vdd
+* and the cells, so the deck includes none; by hand: signoff sim signoff/dilaro.toml refmon --corner C.
 .param tedge=100p
 .csparam vsup = {vdd}
 Vdd vdd 0 {vdd}

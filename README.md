@@ -13,7 +13,7 @@ before the preset's release and released on a reference edge (dilaro_divsync), s
 a phase the design sets. The calibration logic (start-up sequencer, binary band search with an
 out-of-band flag, lock detect, gear rule, loss of lock, acquisition time-out, a warm and a cold standby,
 registers, a reference-loss reset) is synthesisable SystemVerilog on sky130_fd_sc_hd. In the warm standby the filter keeps its
-locked voltage, the oscillator is parked and stopped and the divider held, at 0.8 mW at the fast corner;
+locked voltage, the oscillator is parked and stopped and the divider held, at 0.77 mW at the fast corner with the logic's routed netlist counted (CI's run of e7f51c4);
 the wake restarts the oscillator, releases the divider on a reference edge and goes straight into the
 tracking gear (see Standby). Not yet in the top: a start hold for the oscillator (dilaro_vcohold, a clamp
 across the tank and a preset current in its coil, released on a clock edge) and a 6-bit fine delay line
@@ -77,8 +77,8 @@ The logic (`rtl/dilaro_ctrl.sv`, sky130_fd_sc_hd) runs the modes from its regist
   warm lock falls at its first miss); **cold standby** (SLEEP) turns all off and the wake acquires
   again in the kept band;
 - **reference loss** (the logic's part; the monitor dilaro_refmon, which flags a reference stopped high
-  or low in 68-176 ns over the corners, is judged in its block bench and not yet in the top, where it
-  slowed the loop bench's decks 1.8 times): on ref_lost the lock detect and the gear reset at once with
+  or low in 68-176 ns over the corners, is judged in its block bench and not yet in the top: it was
+  taken out as the first suspect of a slowdown of the loop decks, not yet isolated): on ref_lost the lock detect and the gear reset at once with
   no clock, a warm standby that saw the loss goes on cold (its timer stood still), a running loop goes
   back through the preset into acquisition with its band, and STATUS2[6] keeps it for the host.
 
@@ -111,10 +111,10 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 9.50 MHz | 7.51 / 6.89 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26) | 0.963 µs | 0.861 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window) | `benches/model.py` | met (was 1.12 µs) |
 | jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.324 ps | 0.369 / 0.293 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise) | `benches/model.py` | met (stretch met) |
-| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 0.938 µs (N = 26: 0.256) | 0.963 µs (N = 25: 0.899) / none (N = 26 did not relock within the model's run; N = 25: 0.246 µs) | model: the warm relock (a 10 µs standby that keeps the filter, the wake straight into the tracking gear) with the warm standby's block runs (see Standby); the cold relock (cold_relock_time_us) 2.21 / 1.29 / 1.17 µs | `benches/model.py` | pending (the residual phase at the wake) |
+| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 0.931 µs | 0.957 / 1.987 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/model.py` | pending (the residual phase at the wake) |
 | fallback_lock_time ≤ 2 µs (stretch) | 4.09 µs | 2.60 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
-| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (first error +264 ps, 41 ps off at the run's end) | 0.233 µs (first error +23 ps) / 0.0925 µs (first error −6 ps) | extracted, whole loop, the standby deck (see Standby) | `benches/loop.py` | pending (tt and fast met; the stretch met at fast) |
-| standby_power ≤ 1 mW at fast | 0.654 mW | 0.670 / 0.828 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby | `benches/loop.py` | met |
+| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run | 0.252 µs / 0.201 µs | extracted, whole loop, the standby deck (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/loop.py` | pending (tt and fast met; slow not) |
+| standby_power ≤ 1 mW at fast | (0.422 mW the deck's) | (0.422 mW the deck's) / 0.769 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.433 mW at fast) plus the logic's routed netlist's in HOLD (0.336 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/loop.py` | met |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
 | lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.87 / +0.13 / −0.27 ps over the 243 ns before the step at 2 µs (slow / tt / fast; bound 1 ps), spread 0.08 / 0.17 / 0.28 ps (bound 0.8) | `benches/loop.py` | met |
 | gear_kick ≤ 15 ps | 0.69 ps (gear step −0.60 ps) | 2.50 / 9.13 ps | extracted, whole loop | `benches/loop.py` | met |
@@ -123,11 +123,12 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | power ≤ 40 mW at fast | 15.1 mW | 17.2 / 20.0 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
 | model_agreement ≤ 20 % | 13.5 % | 3.8 / 3.2 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 2.2 / 1.2 / 3.2 %: the deck's 8 ps step slows its oscillator by 0.32 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 22.7 ps (19.9, 8.6, 0.5, 22.7, 12.7) | extracted, the kit's mismatch, fixed seeds (the bias block's new devices moved every later instance's draw: 17.1 ps worst before) | `benches/match.py` | met |
-| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 25 cases | logic (cocotb) closed around the model, block runs at tt | `benches/logic.py` | met |
-| setup_slack_slow / hold_slack_slow ≥ 0 ns | 1.182 / 0.384 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate) | `benches/flow.py` | met |
-| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 3.999 / 0.109 ns (fast) | routed logic (ff 1.95 V −40 °C) | `benches/flow.py` | met |
-| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 25 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models | `benches/flow.py` | met |
+| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 27 cases | logic (cocotb) closed around the model, block runs at tt; CI's run of e7f51c4 | `benches/logic.py` | met |
+| setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.465 / 0.433 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate); CI's run of e7f51c4 | `benches/flow.py` | met |
+| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 2.994 / 0.120 ns (fast) | routed logic (ff 1.95 V −40 °C); CI's run of e7f51c4 | `benches/flow.py` | met |
+| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 27 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models; CI's run of e7f51c4 | `benches/flow.py` | met |
 | pump_current 80–120 µA (the implementation's own row) | 96.0 µA | 96.2 / 98.3 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
+| refmon_detect_high / _low 40–300 ns, refmon_no_false_loss 0, refmon_clear ≤ 20 ns, refmon_current ≤ 5 µA (the implementation's own rows) | 172.8 / 175.6 ns, 0, 1.33 ns, 1.45 µA | 115.6 / 116.7, 68.1 / 68.4 ns; 0; 0.90, 0.64 ns; 1.65, 2.07 µA | schematic: the reference monitor alone (benches/blocks/refmon.sp; `signoff sim signoff/dilaro.toml refmon --corner C`, 2026-12-22); not yet in the top | refmon deck | met |
 
 Beside the rows the loop bench prints window A's acquisition against the model from the deck's own state
 at the preset's release (acq_*: the time to within 10 ps agrees at fast, is 58 ns shorter in the model at

@@ -335,3 +335,38 @@ By-hand runs of this session (schematics; the pump's joined extraction where a b
   - Against 0516949's quiet 8-core run of the night before (2867 s, 276 CPU-minutes): 97 % of the wall
     time and 97 % of the CPU. Issue 20's bound is at most 110 % of what issue 19 reached. No 2-core run
     was made this session.
+
+## Issue 20, second session (2026-12-22, this machine, 8 cores)
+
+By-hand runs of this session (run folders under /work/runs, not kept in the project):
+- **The logic bench** (benches/logic.py, its own tt block runs): logic2 to logic5, 26 then 27 cases, 0
+  failures, 159-215 s each; fault1 (a copy with tests/faults/logic_ref_lost_in_hold.patch): 1 failure,
+  the case reference_lost_in_hold_wakes_cold.
+- **The flow bench**: flow2 (two clock gates) every row met, the routed netlist's HOLD power 0.863 mW at
+  fast; flow3 (four gates) setup_slack_slow_ns -0.145 (HOLD's entry through the whole next-state logic
+  into a half-period path; mended); flow4: setup 0.465 / 2.994 ns, hold 0.433 / 0.120 ns (slow / fast),
+  0 route violations, gl 27 cases 0 failures, HOLD power 0.336 mW; flow5 the same (an override of the
+  tree's arguments that did not reach the flow).
+- **The loop bench**: L21-tt and L21-fast (the logic of 560acdd; the top without the reference monitor
+  and the logic's ref_lost left floating): tt every figure (relock 0.240 us, standby 0.673 mW); fast: the
+  lock rule met (+0.084 ps) but static_phase_error_ps not printed (the history before the lock window
+  +0.86 ps from it, bound 0.8). L22-fast (no monitor, ref_lost tied in the deck): its waves refused (equal
+  times at a breakpoint at 10 output digits; now 15). L23 (the monitor in the top): stopped, about 1.8
+  times slower than L21/L22; spA-spD: 300 ns decks at tt with the monitor, 26-34 ns a minute whatever
+  the logic's commit or the output digits.
+- **The model bench** M23-tt: 478 s; relock_warm 0.899 / 0.957 us (N = 25 / 26), locked 0.358 / 0.346 us.
+- **The reference monitor's deck** under signoff (`signoff sim signoff/dilaro.toml refmon --corner C`):
+  every refmon row met at tt, slow and fast (115.6 / 172.8 / 68.1 ns, 1.65 / 1.45 / 2.07 uA).
+- **The clean-clone CI of commit e7f51c4** on 8 cores, quiet: exit 1 after **4693 s (78 minutes), 456
+  CPU-minutes**. signoff/dilaro.toml SIGNOFF FAIL: spec 27 of 36 (4197 s) with the four pending rows
+  failing and the five refmon rows in error (the deck included the run folder's header.spice, which a deck
+  of signoff's must not: mended, and the rows then met by signoff sim above), faults 4 of 6 (the two
+  sequencer faults' patches no longer applied after the HOLD timer's change: mended). signoff/dilaro_cp.toml
+  SIGNOFF PASS. `make test` passed. Met in it: standby_power 0.769 mW at fast (0.433 mW the deck's, 0.336 mW
+  the logic's routed netlist), relock_warm_transistors 0.252 us at tt and 0.201 us at fast (slow not
+  relocked), static_phase_error 5.26 / 3.15 / 4.36 ps, lock_corners with the fast lock window's line
+  moving -0.884 ps (bound 1 ps), logic 27 cases 0 failures, gl 27 / 0, every flow row.
+  - Cost against 94b38a6's quiet run (2791 s, 268 CPU-minutes): 168 % of the wall time and 170 % of the
+    CPU, past issue 20's bound of 110 %. The loop benches took 4192 / 3911 / 3959 s where 94b38a6's took
+    about 2400 s: their decks ran at about 36-40 simulated ns a minute against about 57; the cause is not
+    isolated (the reference monitor was out of this tree's top). No 2-core run.
