@@ -30,12 +30,12 @@
 * Sizes:
 *   Current sources: pfet_01v8_hvt w 0.42 l 20 um (the least width, the kit's longest bin), 0.43 uA at
 *     tt, 0.34 slow, 0.64 fast, within 1 % for a drain from 0 to 0.9 V (a DC sweep of the device alone,
-*     /work/refmon/scratch/dc-*.sp), so the ramp is linear up to the trip level. The standard pfet_01v8
+*     by-hand run folder dc-*.sp), so the ramp is linear up to the trip level. The standard pfet_01v8
 *     of the same size gives 0.82 uA at tt (same sweep): the hvt device halves the current for the same
 *     capacitor.
 *   Capacitors: cap_mim_m3_1 5 x 5 um (about 53 fF at typical), c1 (the bottom plate) on vss. With the
 *     source's current the ramp is 7.7 mV/ns at tt (node b after the reference stopped high, run
-*     /work/refmon/scratch/enramp/run-tt), so the node reaches the 0.89 V trip 115 ns after the last
+*     by-hand run folder enramp/run-tt), so the node reaches the 0.89 V trip 115 ns after the last
 *     edge: near 110 ns, the geometric middle of the 40-300 ns window, since the corners move T_lost by
 *     about x1.5 up (slow: less current, more capacitance) and /1.7 down (fast).
 *   XA1, XB1 (discharge) n 0.42 / 0.15 um: reset the node from its running peak (below 75 mV) within
@@ -57,7 +57,7 @@
 *   reference's buffer and to the logic are the top's.
 *
 * Figures (benches/blocks/refmon.sp, schematic, reference edges 100 ps, 20 fF on lost; runs
-* /work/refmon/refmon-tt, -slow, -fast):
+* by-hand run folder refmon-tt, -slow, -fast):
 *                                   tt       slow     fast
 *   T_lost, stopped high (ns)      115.6    172.8     68.1
 *   T_lost, stopped low (ns)       116.7    175.6     68.4
@@ -73,7 +73,7 @@
 * T_lost is at least 11 times the longest half period (6 ns: 100 MHz at 60 % duty) at every corner. The
 * supply current is the two sources (0.87 uA at tt) and refb's switching (about 5 nA per MHz at tt, from
 * the two rates). lost crossed vdd/2 three times up and three times down in each run, once per event.
-* With the reference's edges at 50 ps (tt, run /work/refmon/refmon-e50-tt) T_lost moved by under 0.1 %,
+* With the reference's edges at 50 ps (tt, run by-hand run folder refmon-e50-tt) T_lost moved by under 0.1 %,
 * t_clear and the running supply current by under 2 %. Lost after en's rise with the reference already
 * stopped is later than T_lost: as the source's channel forms it draws charge from the node, which dips
 * to -0.2 V (docs/notes/refmon-design.md).

@@ -338,7 +338,7 @@ By-hand runs of this session (schematics; the pump's joined extraction where a b
 
 ## Issue 20, second session (2026-12-22, this machine, 8 cores)
 
-By-hand runs of this session (run folders under /work/runs, not kept in the project):
+By-hand runs of this session (run folders of the machine's own scratch space, named below, not kept in the project; each ran the commit named or the working tree between commits 560acdd and e7f51c4):
 - **The logic bench** (benches/logic.py, its own tt block runs): logic2 to logic5, 26 then 27 cases, 0
   failures, 159-215 s each; fault1 (a copy with tests/faults/logic_ref_lost_in_hold.patch): 1 failure,
   the case reference_lost_in_hold_wakes_cold.

@@ -19,5 +19,5 @@ SLEEP, so the wake is cold; a running loop back through the preset with its kept
 STATUS2[6] keeps it for the host. Checked by the unit bench (make rtl-tb: locked and acq fall with the
 clock stopped, the preset and the acquisition after the return, the cold wake after a loss in
 HOLD) and the logic bench's case reference_lost_in_hold_wakes_cold, which the planted fault
-logic_ref_lost_in_hold fails (by-hand runs /work/runs/logic2 and /work/runs/fault1 of 2026-12-22).
+logic_ref_lost_in_hold fails (by-hand runs of the logic bench of 2026-12-22 on commit 560acdd, folders logic2 and fault1, not kept).
 Not covered: a reference stuck between about 0.66 and 0.84 V (both integrators held low).

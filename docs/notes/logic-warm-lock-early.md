@@ -22,7 +22,7 @@ rows are measured on the phase itself (within 10 ps of the settled error, stayin
 pin's fall), in the model as in the loop bench: warm_relock_run's relock_time_s no longer includes
 locked's rise, which it prints beside it. Checked by the unit bench (make rtl-tb: the lock at
 E+17, WARM_SETTLE 20 at E+29, 0 at E+17, a young lock withdrawn at its first miss and an old one
-kept) and the logic bench's case warm_wake_with_a_residual_phase (by-hand run /work/runs/logic2 of
+kept) and the logic bench's case warm_wake_with_a_residual_phase (by-hand run of the logic bench on commit 560acdd, folder logic2, not kept, of
 2026-12-22, tt block runs: residuals of +-35.1 ps, 0.8 of the window's edge, lock at E+17 with the
 error 0.56 / -0.84 ps from the tracking gear's static point, within 10 ps of it from 122 ns after E).
 What locked claims is the phase inside the detector's window (+-31 to +-64 ps over the corners) for
