@@ -370,3 +370,34 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
     CPU, past issue 20's bound of 110 %. The loop benches took 4192 / 3911 / 3959 s where 94b38a6's took
     about 2400 s: their decks ran at about 36-40 simulated ns a minute against about 57; the cause is not
     isolated (the reference monitor was out of this tree's top). No 2-core run.
+
+## Issue 20, third session (2026-12-22, this machine, 8 cores)
+
+- **The loop decks' pace, commit by commit, side by side** (14:44-14:51, five runs at once on the 8
+  cores, nothing else running; `python3 benches/loop.py --corner tt --tstop-ns 300 --no-model --band 9`,
+  the lock deck's first 300 ns, each tree built from its own sources; run folders bis/COMMIT/run of the
+  machine's scratch space). The three trees between the first session's end and the monitor's removal
+  were run with the monitor's instance replaced by the tie of commit e7f51c4, so that the comparison is
+  of the logic and the standby mends alone:
+
+  | tree | what it adds | CPU (user) | simulated in 6 min |
+  |---|---|---|---|
+  | 5ae3021 | the first session's end (94b38a6's circuits and logic) | 420.0 s | 265.0 ns |
+  | 560acdd (tie) | the wake logic, the reference-loss synchroniser | 413.0 s | 265.9 ns |
+  | 5513368 (tie) | the four clock gates | 399.5 s | 274.8 ns |
+  | 0f53ac5 (tie) | the standby mends (cml2cmos en, div2 rst, vpreset's divider) | 425.8 s | 258.0 ns |
+  | 4047bc8 | this session's start | 402.4 s | 279.4 ns |
+
+  Within 4 % of one another (about 45 simulated ns a minute each with five simulators on the machine):
+  no commit of the second session made the decks slower. The 36-40 ns a minute of e7f51c4's CI (against
+  about 57 in 94b38a6's, both quiet) was the machine's pace at that hour, as the fifth session of issue
+  19 saw (that afternoon's machine 1.8 times slower than the night's); the earlier finding that the
+  reference monitor made the decks 1.8 times slower (spA-spD) was measured beside other runs and is not
+  confirmed by a side-by-side run: the monitor's own cost is still to be measured the same way.
+  All five runs stopped at 300 ns as the short mode does (too few errors for the lock rule: expected).
+- **The lock rule's margin in e7f51c4's CI** (its lock decks' waves, errors averaged over 100 ns): the
+  last 38 cycles' line moved -0.884 ps at fast and +0.757 ps at slow against the 1 ps bound (tt +0.025);
+  at fast the error went from -10 ps before the gear change (1.06 us) to -1.1 ps at 1.3 us and back to
+  -4.5 ps at 2.0 us (a tail of about 0.37 us fitted over 1.5-1.9 us, about 1 ps still to go at 1.9 us);
+  at slow it rose from -5.2 ps at 1.3 us to -2.5 ps at 2.0 us (R_track C1 = 0.86 us there). Recorded in
+  docs/notes/loop-lock-rule-margin.md.

@@ -1,0 +1,39 @@
+# The lock deck's lock rule is met at slow and fast by a quarter of its bound
+
+## Seen
+
+CI's clean-clone run of commit e7f51c4 (2026-12-22) met lock_corners at every corner, but the lock rule
+(dilaro.measure.locked over the last 38 cycles before the step: the errors' fitted line moving at most
+1 ps) was met with little to spare. The errors below are averaged over 100 ns, from the lock decks' waves
+of that run; the gear changed at 1.061 us at every corner.
+
+| corner | line over the window | error at 1.3 us | at 1.6 us | at 2.0 us | gear gap |
+|---|---|---|---|---|---|
+| tt   | +0.025 ps | -5.04 ps | -5.16 ps | -5.27 ps | 2.39 ps |
+| slow | +0.757 ps | -5.16 ps | -3.89 ps | -2.51 ps | 0.66 ps |
+| fast | -0.884 ps | -1.09 ps | -2.71 ps | -4.51 ps | 9.09 ps |
+
+- At fast the gear change moved the error from -10 ps to -1.1 ps within 0.25 us, and a slower part then
+  took it back towards the tracking gear's static error. Fitted over 1.5-1.9 us, that part decays with
+  about 0.37 us and had about 1 ps still to go at 1.9 us.
+- At slow the tail is the zero's own (R_track C1 = 0.86 us): 2.7 ps over the last 0.7 us.
+
+## Cause
+
+The deck judges the lock 0.94 us after the gear change. That is two to three of the tracking gear's
+slow time constants, and the size of what is left of the tail depends on the state the gear change
+leaves: the gear gap (pump-gear-gap), the acquisition's own tail at slow and the start's phase. A change
+anywhere upstream moves the margin by a fraction of a picosecond:
+- the start hold on the tank took fast to -1.51 to -1.66 ps (docs/notes/vco-hold-capacitance.md);
+- the standby mends of commit 0f53ac5 moved the cold release's first error at tt from -107 to +50 ps
+  (side-by-side short runs, docs/runs.md).
+
+## What it means, and the fix that is not built
+
+- Any block that enters the top (the start hold and the line, the reference monitor) risks lock_corners
+  at slow or fast by chance, not by a fault of its own.
+- The rule itself stays. Easing it would hide a loop that is still moving.
+- The fix is the gear's drop on settled phase, with the gear gap closed: the pending rows
+  gear-drop-settled, pump-gear-gap and loop-deck-length. Alternatively, a lock deck judged later at the
+  corners whose tail is slow, at the cost of CI time.
+- Until one of them is built, every change to the top is run at slow and fast before it lands.
