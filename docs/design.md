@@ -183,29 +183,37 @@ are built and judged in block benches, not yet in the top:
 
 | figure | tt | slow | fast | from | state |
 |---|---|---|---|---|---|
-| relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the worse of N = 25 / 26) | none: N = 25 0.256 us, N = 26 not within the model's run | 1.04 us (N = 25: 0.771) | none: N = 25 0.950 us, N = 26 not within the run | model, with the block runs above (CI's run of 2b5d503) | pending |
-| relock_warm_transistors: loop.relock_time_us <= 0.3 us | 0.195 us | not relocked within the run | none: within 10 ps from 0.611 us, held 208 of the 300 ns needed | extracted, the loop bench's standby deck (CI's run) | pending (tt met) |
-| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.632 mW | 0.613 mW | 0.792 mW | extracted, the same deck, the mean over the settled standby | met |
-| cold relock (the hold expired), cold_relock_time_us | 1.29 us | 2.21 us | 1.17 us | model | printed |
+| relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the phase within 10 ps of the settled error from the pin's fall; N = 25 / 26) | 0.899 / 0.957 us | 0.931 / 0.246 us | 0.246 / 1.987 us | model, with the warm standby's block runs (residual at the release +153 / -141, +185 / +73, +31 / -297 ps); CI's clean-clone run of e7f51c4 | pending |
+| the model's locked rise after the pin's fall (N = 25 / 26) | 0.358 / 0.346 us | 0.346 / 0.294 us | 0.294 us / none | model, the same run | printed |
+| relock_warm_transistors: loop.relock_time_us <= 0.3 us (N = 25) | 0.252 us | not relocked within the run (41 ps off at its end) | 0.201 us | extracted pump, the loop bench's standby deck; CI's run of e7f51c4 | pending (tt, fast met) |
+| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.422 mW (the deck's) | 0.422 mW (the deck's) | 0.769 mW: 0.433 the deck's + 0.336 the logic's routed netlist | extracted pump, the standby deck; the logic's from the loop bench's own flow run at fast (read at fast only); CI's run of e7f51c4 | met (aim 0.2 mW not) |
+| cold relock (the hold expired), cold_relock_time_us | 1.29 us | 2.21 us | 1.17 us | model, CI's run of e7f51c4 | printed |
 | fallback_lock_time <= 2 us (stretch) | 2.60 us | 4.09 us | 1.65 us | model: the lock_time start with hold_narrow | stretch, unmet |
 
-The transistor standby deck of CI's run of commit 2b5d503 (benches/loop.py's second deck; issue 19 first folded it into one deck, then brought it back beside the lock deck for CI's time: docs/notes/loop-two-decks-cost.md, where it now holds 200 ns of standby and at least 0.6 us after it): a quick first lock
-(SETTLE 16, MIN_DWELL 0 written), the standby pin 0.8 us after the gear change, 250 ns of standby, the
-wake and 0.75 us more. At tt: en_core falls 45 ns after the pin (the logic's synchroniser and sleep
-flop), the tank stops 2.6 ns later; after the pin's fall en_core rises 45 ns later, the tank swings again
-11 ns after that, the divider is released 41 ns after en_core, the first error is -37 ps, and the error is
-within 10 ps of the first deck's settled static error (-5.10 ps) from 0.195 us after the pin's fall to the
-run's end; locked rises 55 ns after that. At slow the first error is +230 ps and the loop is still 36 ps
-off 0.75 us later; at fast the first error is -115 ps, and the error overshoots and comes within 10 ps only
-0.61 us after the pin's fall. The standby's power is 0.63 / 0.61 / 0.79 mW (the bias core, the pump's
-keep-alive, the oscillator's park divider, the reference's dividers and the PFD's reference side, the
-logic's pin cells). Besides the residual phase, the pump's keep-alive costs the wake some ps: its up current
-overshoots 8.5 % for about 100 ns after the wake (docs/notes/cp-keepalive-wake.md). The model's study of
-the wake's gear (docs/notes/model-warm-wake-gear.md): straight into the tracking gear beats an acquisition
-dwell at every corner. What would meet the relock rows: a phase memory (the tank's quadrant against the
-reference and the divider's count carried through the standby); whole-cycle slips alone (the residual
-folded into half a tank period) would bring tt and slow within 0.3 us in the model and leave fast at
-0.31-0.90 us (with CI's residuals; 0.67-0.80 us with the by-hand runs').
+**The wake's timing from the standby pin's fall** (the loop bench's standby deck, extracted pump, N = 25,
+CI's clean-clone run of e7f51c4, 2026-12-22; the standby entered 0.8 us after the deck's quick lock's gear
+change, 205 ns of standby):
+
+| from the pin's fall | tt | slow | fast |
+|---|---|---|---|
+| en_core rises (the pin's synchroniser, the sleep flop, WAKE's edge) | 45.1 ns | 45.1 ns | 45.1 ns |
+| the tank swings again (its start, from the park) | 54.7 ns | 57.6 ns | 52.3 ns |
+| the divider's release (WAKE_WAIT, then div_rst retimed on a reference edge) | 86.1 ns | 86.0 ns | 86.1 ns |
+| the first comparison's error (fb - ref at the release's first edge) | +46.6 ps | +269.8 ps | +17.9 ps |
+| relock: within 10 ps of the lock deck's static error, staying | 252 ns | not within the run | 201 ns |
+| locked rises | 313.8 ns | 429.0 ns (with the phase still 41 ps off: the lock detector's window is +-64 ps at slow) | 313.8 ns |
+
+The first comparison comes one reference period after the release; the relock's time is set by the
+first error, which today's park leaves to the tank's growth (the start hold and the line would set it:
+above, not yet in the top). The calibration's range and step are those of the line above (not yet
+built into a calibration). Standby power by block (fast, HOLD): the transistor blocks 149 uA in the
+block bench benches/blocks/standby_blocks.sp (docs/notes/standby-blocks-power.md), the logic's routed
+netlist 0.336 mW of which its clock tree 0.230 mW (docs/notes/standby-logic-clock.md).
+
+Besides the residual phase, the pump's keep-alive costs the wake some ps: its up current overshoots
+8.5 % for about 100 ns after the wake (docs/notes/cp-keepalive-wake.md). The model's study of the wake's
+gear (docs/notes/model-warm-wake-gear.md): straight into the tracking gear beats an acquisition dwell at
+every corner.
 
 The plot docs/standby_wake_tt.png shows the phase error, vc3 and C1, and the logic's pins through the
 lock, the warm standby and the wake at tt (`make plots CORNER=tt` from a loop bench run).

@@ -401,3 +401,8 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   -4.5 ps at 2.0 us (a tail of about 0.37 us fitted over 1.5-1.9 us, about 1 ps still to go at 1.9 us);
   at slow it rose from -5.2 ps at 1.3 us to -2.5 ps at 2.0 us (R_track C1 = 0.86 us there). Recorded in
   docs/notes/loop-lock-rule-margin.md.
+- **The reference monitor's cost, side by side** (15:00-15:08, two runs at once beside the session's
+  block runs): 4047bc8 with the monitor's instance in place of its tie against 4047bc8 as it is, the same
+  300 ns lock deck at tt: 461.1 against 452.3 CPU-s (+2 %), 288.7 against about 290 ns in 7 minutes, the
+  cold release's first error +50.23 against +50.09 ps (the monitor's nodes move the solver's steps). The
+  1.8 times of the second session's spA-spD runs are not the monitor's.
