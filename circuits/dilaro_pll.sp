@@ -38,8 +38,10 @@
 * ref_lost (the logic's reference-loss input, rtl/dilaro_ctrl.sv) is held low here by a tie transistor: the
 * reference monitor that drives it (dilaro_refmon: on en_bias, ref_lost = 1 while the reference has not
 * toggled for about a hundred nanoseconds) is built and judged in its block bench, not yet in the top: it
-* was taken out as the first suspect of a slowdown of the loop bench's decks, which the runs since have not
-* pinned on it alone (the pending row refmon-in-top), so the top does not flag a lost reference yet.
+* was taken out as the suspect of a slowdown of the loop bench's decks that side-by-side runs have since
+* cleared (+2 % CPU), and waits for a change of the top that is checked at slow and fast before it lands,
+* where the lock rule's margin is a fraction of a picosecond (the pending row refmon-in-top), so the top
+* does not flag a lost reference yet.
 * Logic pins (band code, acq, preset, sel26, enables, div_rst) come from dilaro_ctrl through standard
 * cells; the logic's inputs clk_logic, fb_cnt, pd_ok and ref_lost leave from here.
 *

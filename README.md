@@ -78,7 +78,8 @@ The logic (`rtl/dilaro_ctrl.sv`, sky130_fd_sc_hd) runs the modes from its regist
   again in the kept band;
 - **reference loss** (the logic's part; the monitor dilaro_refmon, which flags a reference stopped high
   or low in 68-176 ns over the corners, is judged in its block bench and not yet in the top: it was
-  taken out as the first suspect of a slowdown of the loop decks, not yet isolated): on ref_lost the lock detect and the gear reset at once with
+  taken out as the suspect of a slowdown of the loop decks that side-by-side runs have since cleared, and
+  goes back with a change of the top checked at slow and fast first: signoff/pending, refmon-in-top): on ref_lost the lock detect and the gear reset at once with
   no clock, a warm standby that saw the loss goes on cold (its timer stood still), a running loop goes
   back through the preset into acquisition with its band, and STATUS2[6] keeps it for the host.
 
