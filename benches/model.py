@@ -93,7 +93,11 @@ ISF runs are not made) and the release runs hold for two reference periods, not 
                                  and 26. The transistors' figures (hold_leak_a, entry_dv_v, wake_dv_*_v,
                                  wake_error_s) are 0 where the parameters lack them, with a note.
                                  Beside it: its parts per N, and relock_warm_residual_worst_us, the same
-                                 over residuals of 0, +-50 and +-110 ps in place of wake_error_s
+                                 over residuals of 0, +-50 and +-110 ps in place of wake_error_s, and
+                                 relock_warm_residual10_worst_us over +-10 ps (CAL_RESIDUALS_PS: the
+                                 wake calibration's aim, not built in the top: what the rest of the wake,
+                                 the filter's moves and the leak, leaves the relock once the first fb edge
+                                 is within 10 ps)
        cold_relock_time_us       relock after a cold standby (the hold expired: dilaro.model.relock_run):
                                  the wake's 16 clk_logic edges to the preset's release (204.8 ns, the pin
                                  falling just after an edge), then from every filter node at vpreset
@@ -140,6 +144,8 @@ FREF = 156.25e6
 NS = (25, 26)
 RELOCK_PHASES = (0.0, 0.25, 0.5, 0.75)   # the fb phase at the preset's release, in fb periods (cold)
 WARM_RESIDUALS_PS = (0.0, 50.0, -50.0, 110.0, -110.0)   # fb - ref at the first edge after the warm wake's release
+CAL_RESIDUALS_PS = (10.0, -10.0)   # the wake calibration's aim (issue 20, item 2): the first fb edge within
+                                   # +-10 ps of the reference; what a calibrated wake would leave the relock
 POWER_CORNER = "fast"     # power by block is run here only: the specification binds power at the fast corner
 
 
@@ -185,7 +191,7 @@ def standby_runs(raw, params, picked, folder, corner_name):
 def standby_and_fallback(params, picked, warm_params=None):
     """Relock from a warm standby (model.warm_relock_run from the locked tracking gear of the lock_time
     start at +1 %, a standby of model.STANDBY_S, the residual phase wake_error_s; the worst of N = 25 and
-    26; again over WARM_RESIDUALS_PS in its place); the cold relock (model.relock_run, at the release
+    26; again over WARM_RESIDUALS_PS in its place, and over CAL_RESIDUALS_PS); the cold relock (model.relock_run, at the release
     every filter node at vpreset, the fb phase at RELOCK_PHASES of a period; the worst of those and of
     N = 25 and 26) at the registers' reset values, and again with GEAR_TIME = 16 (a register value,
     205 ns); the fallback's lock time (model.lock_run with hold_narrow: the tracking gear only, the
@@ -193,7 +199,7 @@ def standby_and_fallback(params, picked, warm_params=None):
     warm_params = warm_params or {n: params for n in NS}
     for key in sorted({k for p in warm_params.values() for k in p.warm_defaulted}):
         print(f"note: warm standby: parameter {key} is not in the parameters (no block run of it here): 0 used")
-    warm, sweep, cold, cold16, fallback = [], [], [], [], []
+    warm, sweep, cal, cold, cold16, fallback = [], [], [], [], [], []
     for n in NS:
         band = picked[n]
         start = model.lock_run(params, band, n, 0.01)
@@ -209,6 +215,8 @@ def standby_and_fallback(params, picked, warm_params=None):
             print(f"note: relock_warm n{n}: no relock within the model's run")
         sweep += [model.warm_relock_run(warm_params[n], band, n, r * 1e-12, start=start)["relock_time_s"]
                   for r in WARM_RESIDUALS_PS]
+        cal += [model.warm_relock_run(warm_params[n], band, n, r * 1e-12, start=start)["relock_time_s"]
+                for r in CAL_RESIDUALS_PS]
         for phase in RELOCK_PHASES:
             cold_run = model.relock_run(params, band, n, phase)
             cold.append(cold_run["relock_time_s"])
@@ -224,6 +232,7 @@ def standby_and_fallback(params, picked, warm_params=None):
         print(f"relock_warm_residual_n{n}_ps = {warm_params[n].warm['wake_error_s'] * 1e12:.4g}")
     worst_time("relock_time_us", warm)
     worst_time("relock_warm_residual_worst_us", sweep)
+    worst_time("relock_warm_residual10_worst_us", cal)
     print(f"cold_relock_wake_to_release_us = {model.WAKE_EDGES * 2 / FREF * 1e6:.4g}")
     worst_time("cold_relock_time_us", cold)
     worst_time("cold_relock_time_gear16_us", cold16)

@@ -205,9 +205,13 @@ def test_the_bench_notes_each_defaulted_key_and_prints_warm_and_cold(capsys, raw
     assert float(figures["relock_warm_wake_to_release_us"]) == pytest.approx(0.08, rel=1e-9)
     assert float(figures["relock_warm_residual_n25_ps"]) == 0.0
     assert float(figures["relock_warm_residual_n26_ps"]) == 0.0
-    for key in ("cold_relock_time_us", "relock_warm_residual_worst_us", "fallback_lock_time_us"):
+    for key in ("cold_relock_time_us", "relock_warm_residual_worst_us", "relock_warm_residual10_worst_us",
+                "fallback_lock_time_us"):
         assert key in figures
     assert float(figures["relock_warm_residual_worst_us"]) > float(figures["relock_time_us"])
+    # +-10 ps is a larger residual than the example's 0 and a smaller one than the sweep's 110 ps
+    assert (float(figures["relock_time_us"]) <= float(figures["relock_warm_residual10_worst_us"])
+            < float(figures["relock_warm_residual_worst_us"]))
 
 
 def test_the_warm_command_prints_its_table_and_refuses_a_bad_file(tmp_path, capsys):

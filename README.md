@@ -112,7 +112,7 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | acq_bandwidth 5.6–10.4 MHz (stretch) | 9.50 MHz | 7.51 / 6.89 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26) | 0.963 µs | 0.861 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window) | `benches/model.py` | met (was 1.12 µs) |
 | jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.324 ps | 0.369 / 0.293 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise) | `benches/model.py` | met (stretch met) |
-| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 0.931 µs | 0.957 / 1.987 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/model.py` | pending (the residual phase at the wake) |
+| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 0.931 µs | 0.957 / 1.987 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
 | fallback_lock_time ≤ 2 µs (stretch) | 4.09 µs | 2.60 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
 | relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run | 0.252 µs / 0.201 µs | extracted, whole loop, the standby deck (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/loop.py` | pending (tt and fast met; slow not) |
 | standby_power ≤ 1 mW at fast | (0.422 mW the deck's) | (0.422 mW the deck's) / 0.769 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.433 mW at fast) plus the logic's routed netlist's in HOLD (0.336 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/loop.py` | met |
