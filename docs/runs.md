@@ -370,3 +370,23 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
     CPU, past issue 20's bound of 110 %. The loop benches took 4192 / 3911 / 3959 s where 94b38a6's took
     about 2400 s: their decks ran at about 36-40 simulated ns a minute against about 57; the cause is not
     isolated (the reference monitor was out of this tree's top). No 2-core run.
+
+## Issue 20, third session (2026-12-22, this machine, 8 cores, shared): the warm wake's calibration logic
+
+- **The unit bench** (make rtl-tb, rtl-gl): 253 passed, 0 failed on the RTL and on the synthesised netlist
+  (1,648 cells, 15,780 um2 at tt, against 1,420 and 14,301 before the calibration).
+- **The logic bench** (benches/logic.py --parallel 2, its own tt block runs): logicA, 32 cases, 2 failures
+  (two new cases' own checks: a helper that took any earlier cold wake for a fault, and the per-wake step
+  expected with cal_dis; mended); logicB, 32 cases, 0 failures, 194 s (block runs 108 s).
+- **The fault logic_cal_sign_swapped** on a patched copy of the tree: fault3, 32 cases, 4 failures (the
+  four cases that calibrate after the first lock; calibration_learns_the_code at its first trial).
+- **The co-simulation deck** benches/cosim/ctrl_test.sp with the six-input, twenty-output wrapper:
+  ctrl_test_misses = 0 (a copy run in a folder of lower-case path with the .vvp linked into it, as the loop
+  bench links it: from this worktree's own path, which holds an upper-case letter, ngspice's lowered
+  sim_args path does not open the .vvp).
+- **The flow bench**: flowA stopped at its route reader (the antenna repair's second routing pass;
+  docs/notes/flow-route-antenna-pass.md), every other figure printed: setup / hold slack 0.331 / 0.632 ns at
+  slow and 2.969 / 0.158 ns at fast, 1,990 cells, 46 % utilisation, hold_power_fast_mw 0.3331, gl 32 cases
+  0 failures, 1196 s; its route log reads 0 violations with the mended reader. flowB (the mended reader):
+  route_violations 0, setup / hold slack 0.3307 / 0.6322 ns at slow and 2.9686 / 0.1578 ns at fast,
+  1,990 cells, 20,428 um2, 46 %, hold_power_fast_mw 0.3331 (0.336 before), gl 32 cases 0 failures, 1335 s.
