@@ -1014,6 +1014,8 @@ class WakeCal:
     plain warm wake's step. want_first / want_wake are the sequencer's conditions (a locked tracking
     loop calibrates / a warm standby's wake calibrates). Known answer: fb late from a threshold T up
     (1 <= T <= 127) gives T - 1; never late 127; always late 0.
+    cal_dis starts as given (False: the calibration's own rule); the logic's reset value is 1
+    (rtl/dilaro_regs.sv: the top holds no delay line or sign flop yet), which the host clears.
     """
 
     def __init__(self, cal_dis=False):

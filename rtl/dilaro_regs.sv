@@ -66,12 +66,17 @@
 //                    code (the wcode pins), 7 cal_valid (a learned or written
 //                    code); write: 6:0 the code and cal_valid = 1 (the host's
 //                    seed; bit 7 ignored; it ends a calibration under way)
-//   14    CAL_CTRL   0 cal_dis (1: no calibration standby and no per-wake step:   0x00
+//   14    CAL_CTRL   0 cal_dis (1: no calibration standby and no per-wake step:   0x01
 //                    the code stays as written), 1 cal_run (write 1: the next
 //                    warm standby's wake calibrates; reads 1 until that
 //                    calibration starts), 2 range_end (read: a per-wake step
 //                    went past 0 or 127, sticky; write 1 to clear; a
-//                    calibration's end clears it too), 7:3 read 0
+//                    calibration's end clears it too), 7:3 read 0. cal_dis resets
+//                    to 1 while the analog top holds neither the fine delay line
+//                    nor the sign flip-flop (wsign tied low there: a calibration
+//                    would read fb early at every trial and walk the code to 127
+//                    and its range end); the host writes 0 to calibrate, and the
+//                    reset becomes 0 once both are in the top
 //   15    (none)     read 0, writes ignored
 // lol_sticky is set by lol (one cycle, from the lock detect), timeout_sticky by timeout and
 // to_coh_sticky by to_coh (one cycle each, from the lock detect), ref_lost_sticky at every edge
@@ -173,7 +178,7 @@ module dilaro_regs (
             warm_settle <= WARM_SETTLE_RESET;
             retry_max   <= RETRY_RESET;
             wake_wait   <= WAKE_WAIT_RESET;
-            cal_dis     <= 1'b0;
+            cal_dis     <= 1'b1;   // see CAL_CTRL's reset above
         end else begin
             if (wr_ctrl) begin
                 enable      <= reg_wdata[0];

@@ -309,9 +309,12 @@ module tb_rtl;
         if (edge_no > cyc) run(edge_no - cyc);
     endtask
 
-    // reset_dut writes CAL_CTRL = cal_dis (1) after the reset unless cal_on: the checks of the other
+    // reset_dut writes CAL_CTRL after the reset once cal_write is set (the registers' own reset checks come
+    // before it): cal_dis (1, its reset value too) unless cal_on, 0 with cal_on (a write either way, so that
+    // both start on the same edge):
     // modules run with no calibration standby (the first lock shows at once, as before the calibration)
     bit cal_on = 1'b1;
+    bit cal_write = 1'b0;
     task automatic reset_dut();
         #(1300);
         rst_n = 1'b0;
@@ -329,8 +332,8 @@ module tb_rtl;
         rst_n = 1'b1;
         run(3);
         ws_mode = WS_THRESH;
-        if (!cal_on) begin
-            reg_we = 1'b1; reg_addr = 4'd14; reg_wdata = 8'h01;
+        if (cal_write) begin
+            reg_we = 1'b1; reg_addr = 4'd14; reg_wdata = cal_on ? 8'h00 : 8'h01;
             @(posedge clk_logic); #(1000) reg_we = 1'b0;
             run(1);
         end
@@ -382,7 +385,7 @@ module tb_rtl;
         rd(4'd11, v); check($sformatf("regs: RETRY resets to %0d (read %0d)", RT_RESET, v), v == 8'(RT_RESET));
         rd(4'd12, v); check($sformatf("regs: WAKE_WAIT resets to %0d (read %0d)", WW_RESET, v), v == 8'(WW_RESET));
         rd(4'd13, v); check($sformatf("regs: CAL_CODE resets to 0x00 (code 0, cal_valid 0; read 0x%02h)", v), v == 8'h00);
-        rd(4'd14, v); check($sformatf("regs: CAL_CTRL resets to 0x00 (cal_dis 0, no run request, no range end; read 0x%02h)", v), v == 8'h00);
+        rd(4'd14, v); check($sformatf("regs: CAL_CTRL resets to 0x01 (cal_dis 1, no run request, no range end; read 0x%02h)", v), v == 8'h01);
         check($sformatf("regs: the wcode pins reset to 0 (%0d)", wcode), wcode === 7'd0);
         rd(4'd15, v); check($sformatf("regs: address 15 reads 0 (read 0x%02h)", v), v == 8'h00);
         wr(4'd13, 8'h25); rd(4'd13, v);
@@ -429,6 +432,7 @@ module tb_rtl;
         // ================= dilaro_fbcount (the crossing) =================
         // the run domain (clk_run: clk_logic gated by en_core) stands still while enable = 0: d holds 0
         cal_on = 1'b0;                                     // the calibration's own checks set it again
+        cal_write = 1'b1;
         reset_dut();
         fb_mode = LOCKED;
         run(10);
@@ -1448,7 +1452,7 @@ module tb_rtl;
 
         // ================= dilaro_wcal / dilaro_seq: the warm wake's calibration =================
         // Forced band 6, fb_cnt locked and pd_ok = 1 throughout (the trial wakes and the warm loop see
-        // d = 1 and the phase inside), calibration enabled (CAL_CTRL at reset). The wsign stand-in: fb late
+        // d = 1 and the phase inside), calibration enabled (reset_dut writes CAL_CTRL = 0). The wsign stand-in: fb late
         // at every code >= ws_thresh. The rule's lock of the cold loop at L = E+13+lock_after(K): the pin
         // stays low, acq falls at L+1, the calibration starts at C = L+2 (en_core falls: the first park);
         // each trial is 2 + W + 5 = 11 cycles (W = WAKE_WAIT = 4): the park from P, the trial wake at

@@ -136,7 +136,8 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
                              and sets range_end, the next standby's wake recalibrates and clears it
   cal_disabled_keeps_the_written_code  E. cal_dis and CAL_CODE written: no calibration, no step, the code
                              kept through two warm wakes; a run request with cal_dis does nothing
-Every case but A-E and registers runs with CAL_CTRL.cal_dis written after the reset (start()).
+CAL_CTRL resets to cal_dis = 1 (the top holds no delay line or sign flop yet); start() writes cal_dis in
+every case but A-D, which write 0, and registers, which reads the reset values.
 
 The behaviour the cases check is the one that the headers of dilaro_ctrl's modules (rtl/) state,
 with the cycle counts that follow from them (register map, sequencer states and their pins, the
@@ -172,7 +173,7 @@ S2_PD_OK, S2_COHERENT, S2_TIMEOUT, S2_WAKE_COLD, S2_TO_COH, S2_LOCK_FAIL, S2_REF
 RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x40, A_LOCK_CFG: model.LOCK_CFG_RESET, A_STATUS: 0x00,
                 A_BAND: 0x08, A_SETTLE: model.SETTLE_RESET, A_STATUS2: 0x00, A_MIN_DWELL: model.MIN_DWELL_RESET,
                 A_HOLD_MAX: model.HOLD_MAX_RESET, A_WARM_SETTLE: model.WARM_SETTLE_RESET, A_RETRY: model.RETRY_RESET,
-                A_WAKE_WAIT: model.WAKE_WAIT_RESET, A_CAL_CODE: 0x00, A_CAL_CTRL: 0x00}
+                A_WAKE_WAIT: model.WAKE_WAIT_RESET, A_CAL_CODE: 0x00, A_CAL_CTRL: CAL_DIS}
 BIAS_WAIT, PUMP_WAIT = 8, 4              # cycles: en_core -> search point; en_cp -> preset release
 WAKE_WAIT = model.WAKE_WAIT              # cycles: the warm wake's en_core -> the warm loop (en_cp), at
                                          # WAKE_WAIT's reset value (reference cycles, model.WAKE_WAIT_RESET)
@@ -660,10 +661,12 @@ class Host:
 
 
 async def start(dut, params, n=25, osc_alive=True, follow_sel26=False, cal=False):
-    """Reset the logic with its clocks running, then release the reset; returns (plant, host). Unless
-    cal, CAL_CTRL = cal_dis is written then (no calibration standby of the warm wake's delay line and no
-    per-wake step: the cases that judge the rest of the logic see the first lock at once, as before the
-    calibration was built; the plant has no delay line for them)."""
+    """Reset the logic with its clocks running, then release the reset; returns (plant, host). CAL_CTRL
+    is written then: cal_dis (its reset value too: no calibration standby of the warm wake's delay line and
+    no per-wake step, so that the cases that judge the rest of the logic see the first lock at once, as
+    before the calibration was built; the plant has no delay line for them), or 0 with cal (the
+    calibration on; a write either way, so that both start on the same edge); with cal None nothing is
+    written (the registers case reads the reset values themselves)."""
     dut.rst_n.value = 0
     dut.standby.value = 0
     dut.reg_we.value = 0
@@ -682,8 +685,8 @@ async def start(dut, params, n=25, osc_alive=True, follow_sel26=False, cal=False
     dut.rst_n.value = 1
     await plant.cycles(4)
     host = Host(dut, plant)
-    if not cal:
-        await host.write(A_CAL_CTRL, CAL_DIS)
+    if cal is not None:
+        await host.write(A_CAL_CTRL, 0 if cal else CAL_DIS)
     return plant, host
 
 
@@ -1102,7 +1105,7 @@ async def registers(dut):
     only a calibration clears, range_end read-only); address 15 holds no register (read 0); BAND reads
     BAND_SET under band_force; a reset restores the reset values."""
     params = _params()
-    plant, host = await start(dut, params, cal=True)
+    plant, host = await start(dut, params, cal=None)
 
     async def check_reset_values(when):
         for addr, value in RESET_VALUES.items():

@@ -83,8 +83,8 @@ The logic (`rtl/dilaro_ctrl.sv`, sky130_fd_sc_hd) runs the modes from its regist
   no clock, a warm standby that saw the loss goes on cold (its timer stood still), a running loop goes
   back through the preset into acquisition with its band, and STATUS2[6] keeps it for the host;
 - **warm wake's calibration** (the logic's part, rtl/dilaro_wcal.sv; the sign flop, the start hold and the
-  fine delay line are not yet in the top, which ties wsign low, so the loop bench writes CAL_CTRL's
-  cal_dis): after the first lock of a cold start the logic holds `locked` low and learns the delay line's
+  fine delay line are not yet in the top, which ties wsign low, so CAL_CTRL's cal_dis resets to 1 and the
+  loop bench writes it too; a host writes 0 to calibrate): after the first lock of a cold start the logic holds `locked` low and learns the delay line's
   7-bit code wcode (CAL_CODE) by a successive approximation over seven trial wakes with the filter
   floating and the pump off (1.06 us to the calibrated warm loop), then steps it by one at every later
   warm wake from the sign of its first comparisons; a step past either end sets CAL_CTRL[2] and the next

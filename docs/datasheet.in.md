@@ -108,7 +108,7 @@ section "Logic", gives them).
 | 11 | RETRY (reset 3) | 3:0 the acquisition time-out's restarts in a row (no lock between them) before the sequencer parks in FAIL; 0: the first time-out parks; the count is cleared by locked, a host restart (CTRL), standby and enable = 0 |
 | 12 | WAKE_WAIT (reset 8) | the warm wake's wait from en_core to the warm loop (en_cp), in reference cycles, rounded up to whole clk_logic cycles (two reference cycles each), one clk_logic cycle at least: 8 = 4 cycles, 51.2 ns |
 | 13 | CAL_CODE (reset 0x00) | the warm wake's fine delay-line code (the wcode pins): read 6:0 the code, 7 cal_valid (a code learned by a calibration or written); write: 6:0 the code and cal_valid = 1 (the host's seed; it ends a calibration under way). enable = 0 clears cal_valid and keeps the code; a restart, a cold standby and a cold wake keep both |
-| 14 | CAL_CTRL (reset 0x00) | 0 cal_dis (1: no calibration standby and no per-wake step, the code stays as written), 1 cal_run (write 1: the next warm standby's wake calibrates; reads 1 until that calibration starts), 2 range_end (read only: a per-wake step went past 0 or 127, sticky; the next warm standby's wake then calibrates; write 1 to clear, and a calibration's end clears it), 7:3 read 0 |
+| 14 | CAL_CTRL (reset 0x01) | 0 cal_dis (1: no calibration standby and no per-wake step, the code stays as written; reset 1 while the top holds neither the fine delay line nor the sign flip-flop, whose input the top ties low: a calibration would then walk the code to 127), 1 cal_run (write 1: the next warm standby's wake calibrates; reads 1 until that calibration starts), 2 range_end (read only: a per-wake step went past 0 or 127, sticky; the next warm standby's wake then calibrates; write 1 to clear, and a calibration's end clears it), 7:3 read 0 |
 | 15 | (none) | read 0, writes ignored |
 
 ## Specification rows

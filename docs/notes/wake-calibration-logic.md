@@ -30,7 +30,9 @@ dilaro.model.WakeCal, line for line (tests/test_model_wakecal.py).
   whole calibration (which clears it at its end). A cold wake, a restart and a cold standby keep the code
   and cal_valid; enable = 0 clears cal_valid.
 - Registers: CAL_CODE (13: the code, bit 7 cal_valid; a write seeds both), CAL_CTRL (14: cal_dis, cal_run,
-  range_end write 1 to clear). In HOLD the new flops stand still (clk_main; the synchroniser on clk_run).
+  range_end write 1 to clear). cal_dis resets to 1 while the top holds neither the sign flop nor the line
+  (below): the IP as it stands would otherwise run a calibration against a sign tied low; the benches that
+  judge the calibration write 0 (tb_rtl's cal_on, the cocotb cases A-D). In HOLD the new flops stand still (clk_main; the synchroniser on clk_run).
 
 **What the cases showed** (the logic bench's run logicB, tt block runs, the model's plant with a line of
 6.8 ps a code and an ideal code of 77.4, the sign from the plant's own fb edges, the first one after a
@@ -63,8 +65,8 @@ into the main clock gate's enable, a half-period path older than the calibration
 still in HOLD); the logic bench's 32 cases on the routed netlist pass.
 
 **Not built.** The sign flop, the start hold (dilaro_vcohold) and the fine delay line (dilaro_fdel) are not
-in the top: the top ties wsign low and wcode goes to no block, so the loop bench runs with CAL_CTRL's
-cal_dis written by its register driver (a calibration there would walk the code to 127 on a sign that
+in the top: the top ties wsign low and wcode goes to no block, so CAL_CTRL's cal_dis resets to 1 and the
+loop bench's register driver writes it too (a calibration there would walk the code to 127 on a sign that
 never comes). The built line has 6 bits (398-470 ps) against the logic's 7. The line only adds delay,
 and its block bench finds the first fb edge late at code 0 at every corner (+70 to +885 ps): the
 whole-cycle trim that would bring the range around the reference is still to be built; without it the
