@@ -426,3 +426,14 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   0 failures, 1196 s; its route log reads 0 violations with the mended reader. flowB (the mended reader):
   route_violations 0, setup / hold slack 0.3307 / 0.6322 ns at slow and 2.9686 / 0.1578 ns at fast,
   1,990 cells, 20,428 um2, 46 %, hold_power_fast_mw 0.3331 (0.336 before), gl 32 cases 0 failures, 1335 s.
+- **The whole loop's operating point and start with the calibration's logic merged** (this tree at
+  b55ad06: the wsign tie and the logic's new ports; `python3 benches/loop.py --corner C --tstop-ns 300
+  --no-model --band B` with the bands CI's search picks, 9 / 7 / 10 at tt / slow / fast; run folders
+  build/runs/opM-C): the operating point converged at every corner; at tt the cold release's first error
+  is +50.018 ps against +50.092 ps of 4047bc8's run above (div_release 190.177 against 190.173 ns).
+- **The counters' new held state of the wake's residual work** (its snapshot of 15:27 on this tree,
+  build/runs of the machine's scratch space cnt/L-C, decks one at a time): at slow the whole loop's
+  operating point failed ("Transient op failed, timestep too small" after the varactor's cosh overflows;
+  the op deck's noopiter), so no slow run; the same op deck converged with gminsteps=0 or without
+  noopiter (by hand on copies of the deck). The counters' change therefore stays out of the top (see
+  wake-start-in-top).
