@@ -100,7 +100,11 @@
 // still except at the edges that clk_main_en passes (below), so that the warm standby clocks a few flops
 // only at the full rate (the prescaler, the standby pin's synchroniser, the reset synchronisers and the
 // gates' own flops); the state machine behaves edge for edge as if it ran
-// on clk_logic throughout, since in HOLD its next state equals its state at every edge the gate stops.
+// on clk_logic throughout, since in HOLD its next state equals its state at every edge the gate stops,
+// but for the reference's loss: ref_gone comes from a reset synchroniser cleared asynchronously, and when
+// it rises after the falling edge at which the gate sampled clk_main_en, that one edge is stopped and
+// HOLD goes to SLEEP one edge later (ref_gone holds for two edges at least, so the step is taken). tb_rtl
+// checks this at every stopped edge (RTL).
 // Short waits are deliberate: in the transistor loop bench every ns of simulated time costs about a
 // second, so each wait is what its analog block needs and little more: BIAS_WAIT 102.4 ns against the
 // slow corner's 89 ns of preset settling (15 % margin), PUMP_WAIT 51.2 ns against the 50 ns after en

@@ -256,6 +256,33 @@ module tb_rtl;
         if ((en_core === 1'b1 || en_cp === 1'b1) && en_bias !== 1'b1) bias_bad++;
     end
 
+`ifndef FUNCTIONAL
+    // The main domain's clock gate (dilaro_seq's clk_main_en, a hand-listed set of HOLD's events): at every
+    // clk_logic edge that the gate stops (u_cg_main's enable flop 0), the sequencer's next state and timer
+    // must equal its state and timer, which is the claim that the gated sequencer behaves edge for edge as
+    // on clk_logic (RTL only: the gate netlist has no such names).
+    // One exception: the reference's loss, which clears u_rst_ref asynchronously, can raise ref_gone after
+    // the falling edge at which the gate sampled clk_main_en; that one edge is stopped and the sequencer
+    // moves at the next (ref_gone holds for two edges at least). Such edges are counted apart.
+    integer gate_stops = 0, gate_bad = 0, gate_bad_at = -1, gate_async = 0;
+    logic   gone_at_fall = 1'b0;
+    always @(negedge clk_logic) gone_at_fall = dut.ref_gone;
+    always @(posedge clk_logic) begin
+        if (rst_n === 1'b1 && dut.u_cg_main.en_q === 1'b0) begin
+            gate_stops++;
+            if (dut.ref_gone === 1'b1 && gone_at_fall !== 1'b1) begin
+                gate_async++;
+            end else if (dut.u_seq.st_n !== dut.u_seq.st || dut.u_seq.timer_n !== dut.u_seq.timer) begin
+                gate_bad++;
+                if (gate_bad_at < 0) begin
+                    gate_bad_at = cyc;
+                    $display("note: clk_main gate stopped edge %0d: st %0d st_n %0d timer %0d timer_n %0d sleep %0d enable %0d", cyc, dut.u_seq.st, dut.u_seq.st_n, dut.u_seq.timer, dut.u_seq.timer_n, dut.u_seq.sleep, dut.u_seq.enable);
+                end
+            end
+        end
+    end
+`endif
+
     // ---------------- checks ----------------
     integer passed = 0, failed = 0;
 
@@ -1611,6 +1638,10 @@ module tb_rtl;
 
         check($sformatf("en_bias: 1 at every edge of the run where en_core or en_cp is 1 (%0d edges not)", bias_bad),
               bias_bad == 0);
+`ifndef FUNCTIONAL
+        check($sformatf("clk_main's gate: at each of the %0d edges it stopped, the sequencer's next state and timer equal its own (%0d edges not, the first at edge %0d; %0d edges after a reference loss that began past the gate's sampling edge, apart)",
+                        gate_stops, gate_bad, gate_bad_at, gate_async), gate_stops > 1000 && gate_bad == 0);
+`endif
 
         $display("tb_rtl: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "tb_rtl failed");
