@@ -25,3 +25,6 @@ standby while only the sources' current is cut; or cut the acquisition bank's 1.
 pump's current, with its own gate lines, and keep the base leg, replica and trim at full current: about
 0.4 mA, inside the standby's 1 mW at fast). The keep-alive was kept because it meets the standby's power
 (the pump alone at full current draws 3.7 mW at fast).
+
+Not fixed yet (2026-12-22): a held bias in place of the keep-alive is designed and simulated on scratch copies of the
+schematics, not drawn: docs/notes/cp-bias-hold.md.
