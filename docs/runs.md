@@ -437,3 +437,9 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   the op deck's noopiter), so no slow run; the same op deck converged with gminsteps=0 or without
   noopiter (by hand on copies of the deck). The counters' change therefore stays out of the top (see
   wake-start-in-top).
+- **The reference monitor back in the top** (this tree with Xrfm in place of the tie; build/runs/opR-C, the
+  same short runs): the operating point converged at tt, slow and fast (bands 9 / 7 / 10); the cold
+  release's first error at tt +50.165 ps (against +50.018 without the monitor). The fast corner's lock rule
+  moved by 0.04 ps when the counters' new held state moved the cold release by about 1 ns (its lock deck at
+  fast: the line over the last 38 cycles -0.923 against -0.884 ps in CI's run of e7f51c4; cnt/L-fast), so
+  the monitor's 0.15 ps at the release is far from the lock rule's margin.
