@@ -36,4 +36,10 @@ anywhere upstream moves the margin by a fraction of a picosecond:
 - The fix is the gear's drop on settled phase, with the gear gap closed: the pending rows
   gear-drop-settled, pump-gear-gap and loop-deck-length. Alternatively, a lock deck judged later at the
   corners whose tail is slow, at the cost of CI time.
-- Until one of them is built, every change to the top is run at slow and fast before it lands.
+- Until one of them is built, every change to the top is run at slow and fast before it lands: the whole
+  loop's operating point at least (a new node can tip it: the counters' new held state of the wake's
+  residual work failed it at slow, docs/runs.md), and the lock deck when the change moves the loop's
+  start or its blocks' offsets. How much the start matters: with the cold release about 1 ns earlier
+  (that counters' change) the fast lock window's line moved -0.923 ps against -0.884 ps, so a change
+  that moves the release by a fraction of a picosecond (the reference monitor's 0.15 ps) is far from
+  the margin; the gear gap is what sets it.
