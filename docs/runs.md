@@ -443,3 +443,6 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   moved by 0.04 ps when the counters' new held state moved the cold release by about 1 ns (its lock deck at
   fast: the line over the last 38 cycles -0.923 against -0.884 ps in CI's run of e7f51c4; cnt/L-fast), so
   the monitor's 0.15 ps at the release is far from the lock rule's margin.
+- **The flow bench on this tree** (after CAL_CTRL's reset change; build/runs/flowM, 1091 s): 0 route
+  violations, setup / hold slack 0.356 / 0.423 ns at slow and 2.928 / 0.150 ns at fast, 1,990 cells, 46 %,
+  the routed netlist's HOLD power at fast 0.330 mW, gl 32 cases 0 failures.
