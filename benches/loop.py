@@ -176,12 +176,11 @@ Vss vss 0 0
 * {tstep} ns
 Vref ref 0 pwl({ref_pwl})
 Vrst rst_n 0 pwl(0 0 {rst}n 0 {rst2}n {{vdd}})
-Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias clk_logic fb_cnt div_rst pd_ok ref_lost wsign dilaro_pll
+Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias clk_logic fb_cnt div_rst pd_ok ref_lost dilaro_pll
 * the logic, dilaro_ctrl, with the bench's register driver: it drives the band code, the gear, the
 * preset, sel26, the enables (en_core, en_cp, en_bias) and the divider's reset, and reads the lock
-* detector's pd_ok; wsign (the warm wake's sign, tied low in the top) in, the warm wake's delay-line code
-* wc6..wc0 out, to no block of the top yet (the calibration is disabled by the driver's cal_dis)
-xlogic vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost wsign b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst wc6 wc5 wc4 wc3 wc2 wc1 wc0 dilaro_ctrl
+* detector's pd_ok
+xlogic vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst dilaro_ctrl
 * the output buffer's stated load
 Cloadp outp 0 {load}f
 Cloadn outn 0 {load}f

@@ -35,29 +35,25 @@
 * self-biased inverters at the rails, pclk high), div_rst holds the fb divide-by-two in its reset (fb_cnt
 * low; the reference's one, Xdivr, has its rst tied to vss and runs) and the bias block's weak divider holds
 * vpreset near vdd/2: no block sits at a trip point or floats (docs/notes/standby-blocks-power.md).
-* Reference monitor (dilaro_refmon): on en_bias (so it watches the reference in the warm standby too,
-* where the logic's clock is the reference's and stops with it), ref_lost = 1 while the reference has not
-* toggled for about a hundred nanoseconds; the logic's reference-loss reset synchroniser takes it
-* (rtl/dilaro_ctrl.sv). It was out of the top for a while as the suspect of a slowdown of the loop bench's
-* decks, which side-by-side runs cleared (+2 % CPU; docs/runs.md, issue 20's third session).
-* wsign (the logic's warm-wake sign input, rtl/dilaro_wcal.sv: the flop that the PFD's dn rising edge clocks,
-* sampling up) is held low by a tie transistor: that sign flop is not in the top yet, nor the warm wake's start hold
-* (dilaro_vcohold) and fine delay line (dilaro_fdel) that the logic's code wcode[6:0] is to set; wcode goes to
-* no block here, so it is no port of the top (the logic's outputs that no block of the top reads end in the
-* deck), and the logic's calibration is disabled in the loop bench (its register driver writes CAL_CTRL's
-* cal_dis).
+* ref_lost (the logic's reference-loss input, rtl/dilaro_ctrl.sv) is held low here by a tie transistor: the
+* reference monitor that drives it (dilaro_refmon: on en_bias, ref_lost = 1 while the reference has not
+* toggled for about a hundred nanoseconds) is built and judged in its block bench, not yet in the top: it
+* was taken out as the suspect of a slowdown of the loop bench's decks that side-by-side runs have since
+* cleared (+2 % CPU), and waits for a change of the top that is checked at slow and fast before it lands,
+* where the lock rule's margin is a fraction of a picosecond (the pending row refmon-in-top), so the top
+* does not flag a lost reference yet.
 * Logic pins (band code, acq, preset, sel26, enables, div_rst) come from dilaro_ctrl through standard
-* cells; the logic's inputs clk_logic, fb_cnt, pd_ok, ref_lost and wsign leave from here.
+* cells; the logic's inputs clk_logic, fb_cnt, pd_ok and ref_lost leave from here.
 *
 * Wire loads: estimates for the routes between blocks until the top is drawn (Cw_*): the tank to the
 * prescaler and buffer about 100 um of metal 4 (10 fF a side), vctrl and vc3 about 150 um (10 fF), the PFD
 * outputs to the pump about 50 um (4 fF), the divider's fb to the PFD and div2 about 100 um (8 fF), the
 * reference about 150 um (12 fF), the inverter to its divider about 20 um (2 fF); the retimer's drst to the
 * counters and prst to the prescaler about 60 um each (5 fF), div_rst from the logic's pin about 100 um
-* (8 fF), pd_ok, ref_lost and wsign to the logic's pins about 100 um each (8 fF); the lock detector's taps on the PFD's outputs are
+* (8 fF), pd_ok and ref_lost to the logic's pins about 100 um each (8 fF); the lock detector's taps on the PFD's outputs are
 * counted in Cw_up..Cw_dnb (about 4 fF more each: 8 fF).
 .subckt dilaro_pll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias clk_logic fb_cnt div_rst pd_ok
-+ ref_lost wsign
++ ref_lost
 Xbias  vdd vss en_bias en_core ib_cp ib_cml ib_buf vpreset dilaro_bias
 Xvco   vdd vss en_core vc3 b3 b2 b1 b0 ta tb dilaro_vco
 Xcoil  ta tb ct vss dilaro_coil
@@ -71,9 +67,8 @@ Xdivr  vdd vss refb clk_logic vss dilaro_div2
 Xdivf  vdd vss fb fb_cnt div_rst dilaro_div2
 Xpfd   vdd vss ref fb up upb dn dnb dilaro_pfd
 Xlkd   vdd vss up upb dn dnb pd_ok dilaro_lockdet
-Xrfm   vdd vss en_bias ref ref_lost dilaro_refmon
-* wsign tied low (no warm-wake sign flop in the top yet; see the header)
-Xtie_ws wsign vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ref_lost tied low (no reference monitor in the top yet; see the header)
+Xtie_rl ref_lost vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp    vdd vss ib_cp en_cp acq up upb dn dnb vctrl dilaro_cp
 Xlpf   vdd vss acq preset vpreset vctrl vc3 dilaro_lpf
 Xbuf   vdd vss ib_buf ta tb outp outn dilaro_cmlbuf
@@ -93,5 +88,4 @@ Cw_prst prst vss 5f
 Cw_divrst div_rst vss 8f
 Cw_pdok pd_ok vss 8f
 Cw_reflost ref_lost vss 8f
-Cw_wsign wsign vss 8f
 .ends dilaro_pll

@@ -60,7 +60,7 @@ Vbias en_bias 0 {vdd}
 Vcore en_core 0 pwl(0 0 30.25n 0 30.35n {vdd} 145.45n {vdd} 145.55n 0)
 Vcp en_cp 0 0
 Vdr div_rst 0 pwl(0 {vdd} 68.65n {vdd} 68.75n 0)
-Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias clk_logic fb_cnt div_rst pd_ok ref_lost wsign dilaro_pll
+Xpll vdd vss ref outp outn b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias clk_logic fb_cnt div_rst pd_ok ref_lost dilaro_pll
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 .ic v(xpll.vctrl)={v0} v(xpll.vc3)={v0} v(xpll.xlpf.c1t)={v0}

@@ -8,8 +8,8 @@
 *     .include $ROOT/benches/cosim/ctrl.inc
 *     .param dilaro_ctrl_band="+band=11"          (required: the band the bench picked, 0..15)
 *     .param dilaro_ctrl_sel26="+sel26=1"         (optional, default +sel26=0: N = 25)
-*     xlogic vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost wsign b3 b2 b1 b0 acq preset sel26 en_core en_cp
-*     + en_bias locked ref_oob div_rst wc6 wc5 wc4 wc3 wc2 wc1 wc0 dilaro_ctrl
+*     xlogic vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost b3 b2 b1 b0 acq preset sel26 en_core en_cp
+*     + en_bias locked ref_oob div_rst dilaro_ctrl
 * The deck's .param lines go after this .include (a later .param of the same name wins). Optional
 * parameters and their defaults, set below:
 *     dilaro_ctrl_sel26      "+sel26=0"
@@ -26,9 +26,6 @@
 *     dilaro_ctrl_standby_ref "+standby_after_gear=0" (1: both times count from the first gear change)
 *     dilaro_ctrl_standby_after_locked "+standby_after_locked=0" (1: both times count from the first
 *                                                rise of locked; not with standby_after_gear=1)
-*     dilaro_ctrl_cal_dis    "+cal_dis=1"       (CAL_CTRL.cal_dis: no calibration standby of the warm wake's
-*                                                delay line and no per-wake step; the top ties wsign low and has
-*                                                no delay line yet; 0: the reset value, the calibration runs)
 * A standby that comes while the loop is locked in the tracking gear is warm (the logic's HOLD: en_bias
 * stays 1, en_core = en_cp = 0, preset = 0, so the filter floats at its locked voltage) unless
 * HOLD_MAX = 0 or it lasts longer than HOLD_MAX x 3.2768 us; any other standby is cold (SLEEP: en_bias
@@ -44,8 +41,7 @@
 * What runs: rtl/dilaro_ctrl.sv under the Icarus top benches/cosim/dilaro_ctrl_cosim.sv, whose register
 * driver (bench code standing for the host, not the IP) writes CTRL = enable | band_force (| sel26 |
 * hold_narrow) at the 3rd clk_logic rising edge after rst_n rises, then BAND_SET = the band, and
-* GEAR_TIME / LOCK_CFG / SETTLE / MIN_DWELL / HOLD_MAX / WARM_SETTLE when given, and CAL_CTRL = cal_dis
-* (unless dilaro_ctrl_cal_dis is "+cal_dis=0") at E+8. The strings above reach it as vvp plusargs (ivlng passes every
+* GEAR_TIME / LOCK_CFG / SETTLE / MIN_DWELL / HOLD_MAX / WARM_SETTLE when given. The strings above reach it as vvp plusargs (ivlng passes every
 * sim_args entry after the .vvp to vvp). The logic then runs its own start-up with the forced band:
 * en_core at the next edge, en_cp and the band 8 edges later (bias wait), preset released and acq up
 * 4 edges after that (pump wait), locked and the gear change by the lock and gear rule. With rst_n
@@ -84,10 +80,8 @@
 *     keep the step small where the logic's sampling matters.
 * One d_cosim with Icarus per ngspice run (a second instance stops the run). The ports are one input
 * and one output vector, in the order that dilaro_ctrl_cosim.sv documents:
-*     in  [clk_logic fb_cnt rst_n pd_ok ref_lost wsign]
-*     out [b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst wc6 wc5 wc4 wc3 wc2 wc1 wc0]
-* wsign is the warm wake's sign flop (1 = fb late at the last comparison), wc6..wc0 the warm wake's
-* delay-line code wcode[6:0] (wc6 the MSB); each has its buffer cell like every other pin.
+*     in  [clk_logic fb_cnt rst_n pd_ok ref_lost]
+*     out [b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst]
 
 .include ../../build/cosim/ctrl_paths.spice
 
@@ -103,10 +97,8 @@
 .param dilaro_ctrl_standby_after_locked="+standby_after_locked=0"
 .param dilaro_ctrl_hold_max="+hold_max=-1"
 .param dilaro_ctrl_warm_settle="+warm_settle=-1"
-.param dilaro_ctrl_cal_dis="+cal_dis=1"
 
-.subckt dilaro_ctrl vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost wsign b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias
-+ locked ref_oob div_rst wc6 wc5 wc4 wc3 wc2 wc1 wc0
+.subckt dilaro_ctrl vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst
 
 * input cells
 xin_clk clk_logic vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_1
@@ -114,18 +106,14 @@ xin_fb  fb_cnt    vss vss vdd vdd fb_b  sky130_fd_sc_hd__buf_1
 xin_rst rst_n     vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_1
 xin_pd  pd_ok     vss vss vdd vdd pd_b  sky130_fd_sc_hd__buf_1
 xin_rl  ref_lost  vss vss vdd vdd rl_b  sky130_fd_sc_hd__buf_1
-xin_ws  wsign     vss vss vdd vdd ws_b  sky130_fd_sc_hd__buf_1
 
 * analog -> events -> Icarus -> events -> analog
-aadc   [clk_b fb_b rst_b pd_b rl_b ws_b] [d_clk d_fb d_rst d_pd d_rl d_ws] dilaro_ctrl_adc
-alogic [d_clk d_fb d_rst d_pd d_rl d_ws]
-+      [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_en_bias d_locked d_ref_oob d_div_rst
-+       d_wc6 d_wc5 d_wc4 d_wc3 d_wc2 d_wc1 d_wc0]
+aadc   [clk_b fb_b rst_b pd_b rl_b] [d_clk d_fb d_rst d_pd d_rl] dilaro_ctrl_adc
+alogic [d_clk d_fb d_rst d_pd d_rl]
++      [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_en_bias d_locked d_ref_oob d_div_rst]
 +      dilaro_ctrl_logic
-adac   [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_en_bias d_locked d_ref_oob d_div_rst
-+       d_wc6 d_wc5 d_wc4 d_wc3 d_wc2 d_wc1 d_wc0]
-+      [b3_q b2_q b1_q b0_q acq_q preset_q sel26_q en_core_q en_cp_q en_bias_q locked_q ref_oob_q div_rst_q
-+       wc6_q wc5_q wc4_q wc3_q wc2_q wc1_q wc0_q]
+adac   [d_b3 d_b2 d_b1 d_b0 d_acq d_preset d_sel26 d_en_core d_en_cp d_en_bias d_locked d_ref_oob d_div_rst]
++      [b3_q b2_q b1_q b0_q acq_q preset_q sel26_q en_core_q en_cp_q en_bias_q locked_q ref_oob_q div_rst_q]
 +      dilaro_ctrl_dac
 
 * output cells
@@ -142,13 +130,6 @@ xout_en_bias en_bias_q vss vss vdd vdd en_bias sky130_fd_sc_hd__buf_2
 xout_locked  locked_q  vss vss vdd vdd locked  sky130_fd_sc_hd__buf_2
 xout_ref_oob ref_oob_q vss vss vdd vdd ref_oob sky130_fd_sc_hd__buf_2
 xout_div_rst div_rst_q vss vss vdd vdd div_rst sky130_fd_sc_hd__buf_2
-xout_wc6     wc6_q     vss vss vdd vdd wc6     sky130_fd_sc_hd__buf_2
-xout_wc5     wc5_q     vss vss vdd vdd wc5     sky130_fd_sc_hd__buf_2
-xout_wc4     wc4_q     vss vss vdd vdd wc4     sky130_fd_sc_hd__buf_2
-xout_wc3     wc3_q     vss vss vdd vdd wc3     sky130_fd_sc_hd__buf_2
-xout_wc2     wc2_q     vss vss vdd vdd wc2     sky130_fd_sc_hd__buf_2
-xout_wc1     wc1_q     vss vss vdd vdd wc1     sky130_fd_sc_hd__buf_2
-xout_wc0     wc0_q     vss vss vdd vdd wc0     sky130_fd_sc_hd__buf_2
 
 .model dilaro_ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=53p fall_delay=53p
 .model dilaro_ctrl_logic d_cosim simulation="ivlng" delay=103p
@@ -156,7 +137,7 @@ xout_wc0     wc0_q     vss vss vdd vdd wc0     sky130_fd_sc_hd__buf_2
 +           {dilaro_ctrl_gear_time} {dilaro_ctrl_lock_cfg} {dilaro_ctrl_settle} {dilaro_ctrl_min_dwell}
 +           {dilaro_ctrl_standby_on}
 +           {dilaro_ctrl_standby_off} {dilaro_ctrl_standby_ref} {dilaro_ctrl_standby_after_locked}
-+           {dilaro_ctrl_hold_max} {dilaro_ctrl_warm_settle} {dilaro_ctrl_cal_dis}]
++           {dilaro_ctrl_hold_max} {dilaro_ctrl_warm_settle}]
 .model dilaro_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=47p t_fall=47p
 
 .ends dilaro_ctrl

@@ -29,8 +29,7 @@ Dilaro ctrl co-simulation test: the whole logic (dilaro_ctrl) in Icarus under ng
 * each plus the output path's delay (adc_bridge 53 ps on clk_logic, d_cosim 103 ps, dac_bridge 47 ps,
 * the kit buffer): an event counts as right within 1 ns after its edge. Before E the pins hold the
 * reset values (band 8, preset 1, enables 0, en_bias 0, acq 0, locked 0, div_rst 1); ref_oob stays 0
-* throughout, en_bias 1 from E+1 on; the warm wake's code wc6..wc0 stays 0 (its reset value; the driver
-* writes CAL_CTRL.cal_dis at E+8, so the lock shows at once and no trial wake runs; wsign tied to 0).
+* throughout, en_bias 1 from E+1 on.
 
 .include header.spice
 .include cells.spice
@@ -50,11 +49,9 @@ vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 vpd pd_ok 0 pwl(0 0 592n 0 592.05n {vdd})
 * the reference monitor's level: 0 (the reference runs) throughout
 vrl ref_lost 0 0
-* the warm wake's sign flop: 0 (fb early) throughout (CAL_CTRL.cal_dis is written by the driver)
-vws wsign 0 0
 
-xlogic vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost wsign b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked
-+ ref_oob div_rst wc6 wc5 wc4 wc3 wc2 wc1 wc0 dilaro_ctrl
+xlogic vdd vss clk_logic fb_cnt rst_n pd_ok ref_lost b3 b2 b1 b0 acq preset sel26 en_core en_cp en_bias locked ref_oob
++ div_rst dilaro_ctrl
 
 * loads on the outputs: a few gate inputs and wire
 cb3 b3 0 20f
@@ -70,13 +67,6 @@ cenb en_bias 0 10f
 clk locked 0 5f
 coob ref_oob 0 5f
 cdrst div_rst 0 10f
-cwc6 wc6 0 5f
-cwc5 wc5 0 5f
-cwc4 wc4 0 5f
-cwc3 wc3 0 5f
-cwc2 wc2 0 5f
-cwc1 wc1 0 5f
-cwc0 wc0 0 5f
 
 .tran 10p 1170n 0 20p
 
@@ -122,14 +112,6 @@ meas tran en_cp_min min v(en_cp) from=160n to=1170n
 meas tran locked_max_wait max v(locked) from=30n to=1109n
 meas tran locked_min min v(locked) from=1119n to=1170n
 meas tran acq_max_end max v(acq) from=775n to=1170n
-* the warm wake's delay-line code: 0 (its reset value) throughout, cal_dis written at E+8
-meas tran wc6_max max v(wc6) from=1n to=1170n
-meas tran wc5_max max v(wc5) from=1n to=1170n
-meas tran wc4_max max v(wc4) from=1n to=1170n
-meas tran wc3_max max v(wc3) from=1n to=1170n
-meas tran wc2_max max v(wc2) from=1n to=1170n
-meas tran wc1_max max v(wc1) from=1n to=1170n
-meas tran wc0_max max v(wc0) from=1n to=1170n
 * each miss adds one
 let misses = 0
 if b3_30 < vh | b2_30 > vh | b1_30 > vh | b0_30 > vh
@@ -178,9 +160,6 @@ if oob_max > vh
   let misses = misses + 1
 end
 if en_core_min < vh | en_cp_min < vh | locked_min < vh | acq_max_end > vh
-  let misses = misses + 1
-end
-if wc6_max > vh | wc5_max > vh | wc4_max > vh | wc3_max > vh | wc2_max > vh | wc1_max > vh | wc0_max > vh
   let misses = misses + 1
 end
 echo "ctrl_test_misses = $&misses"

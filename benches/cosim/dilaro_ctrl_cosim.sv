@@ -7,15 +7,13 @@
 // significant bit of the output port; the order below is the order of the nets in
 // benches/cosim/ctrl.inc.
 //
-//   din  = {clk_logic, fb_cnt, rst_n, pd_ok, ref_lost, wsign}
-//   dout = {band[3:0], acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst, wcode[6:0]}
+//   din  = {clk_logic, fb_cnt, rst_n, pd_ok, ref_lost}
+//   dout = {band[3:0], acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst}
 // pd_ok is the lock detector's level (dilaro_lockdet in the analog top), ref_lost the reference
 // monitor's (dilaro_refmon: 1 while the reference has stopped), div_rst the divider's reset
 // (1 while en_core = 0, and one clk_logic cycle ending one cycle before the preset's release; on a
 // warm wake it falls one cycle before the warm loop), en_bias the bias core's and the pump's bias
-// lines' enable (1 but in OFF and cold standby; alone in warm standby), wsign the warm wake's sign flop
-// (1 = fb late; the top ties it low, no sign flop there yet), wcode the warm wake's delay-line code (to
-// no analog block of the top yet).
+// lines' enable (1 but in OFF and cold standby; alone in warm standby).
 //
 // The register driver is bench code standing for the host, not part of the IP. It takes its settings
 // at run time as vvp plusargs: ngspice's ivlng passes every sim_args string after the .vvp's path to
@@ -42,17 +40,11 @@
 //   +standby_after_locked=0|1 1: T and U count from the first rise of locked instead (with
 //                   hold_narrow, where acq never falls, the first lock is what a warm standby needs);
 //                   default 0; at most one of the two is 1
-//   +cal_dis=0|1    CAL_CTRL.cal_dis, written after the others; default 1: the top ties wsign low (no
-//                   sign flop, no delay line there yet), so a calibration would walk the code to 127
-//                   and spend 83 cycles (1.06 us) of transistor time on trial wakes that move nothing,
-//                   and hold the first lock's pin low through them; 0 leaves the reset value (the
-//                   calibration standby after the first lock, the per-wake steps)
 // A missing +band, or a value out of range, stops the run with $fatal (no default band is guessed).
 // Writes, one a clk_logic cycle, driven just after a rising edge so that the next edge samples them:
 // CTRL (enable | band_force | sel26 | hold_narrow) at the 3rd rising edge after rst_n rises (the
 // logic's reset synchroniser lets go at the 2nd), then BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE, MIN_DWELL,
-// HOLD_MAX, WARM_SETTLE (each but CTRL and BAND_SET only when given), CAL_CTRL (cal_dis, unless
-// +cal_dis=0) at the 11th edge (E + 8, before any lock can come). CTRL
+// HOLD_MAX, WARM_SETTLE (each but CTRL and BAND_SET only when given). CTRL
 // goes first to save cycles of transistor time: BAND_SET is read only at the end of the bias wait (8
 // cycles after enable), GEAR_TIME, LOCK_CFG and SETTLE only once the preset lets go (12 cycles after
 // it).
@@ -76,21 +68,20 @@
 // logic's output events line up with ngspice's time points.
 `timescale 1ps / 1ps
 module dilaro_ctrl_cosim (
-    input  logic [5:0]  din,
-    output logic [19:0] dout
+    input  logic [4:0]  din,
+    output logic [12:0] dout
 );
 
-    logic clk_logic, fb_cnt, rst_n, pd_ok, ref_lost, wsign;
-    assign clk_logic = (din[5] === 1'b1);
-    assign fb_cnt    = (din[4] === 1'b1);
-    assign rst_n     = din[3];
-    assign pd_ok     = (din[2] === 1'b1);     // a level: x (between the thresholds) reads 0
-    assign ref_lost  = (din[1] === 1'b1);     // a level: x reads 0 (no loss claimed)
-    assign wsign     = (din[0] === 1'b1);     // a level: x reads 0 (fb early)
+    logic clk_logic, fb_cnt, rst_n, pd_ok, ref_lost;
+    assign clk_logic = (din[4] === 1'b1);
+    assign fb_cnt    = (din[3] === 1'b1);
+    assign rst_n     = din[2];
+    assign pd_ok     = (din[1] === 1'b1);     // a level: x (between the thresholds) reads 0
+    assign ref_lost  = (din[0] === 1'b1);     // a level: x reads 0 (no loss claimed)
 
     // ---------------- register driver (bench code: stands for the host) ----------------
     integer     arg_band, arg_sel26, arg_hold, arg_gear, arg_lock, arg_settle, arg_mindw;
-    integer     arg_sb_on, arg_sb_off, arg_sb_gear, arg_sb_locked, arg_hold_max, arg_warm_settle, arg_cal_dis;
+    integer     arg_sb_on, arg_sb_off, arg_sb_gear, arg_sb_locked, arg_hold_max, arg_warm_settle;
     logic [7:0] ctrl_word;
     string      gear_txt, lock_txt, settle_txt, mindw_txt, holdmax_txt, warmk_txt;
 
@@ -111,9 +102,6 @@ module dilaro_ctrl_cosim (
         if (!$value$plusargs("standby_after_locked=%d", arg_sb_locked)) arg_sb_locked = 0;
         if (!$value$plusargs("hold_max=%d", arg_hold_max))         arg_hold_max = -1;
         if (!$value$plusargs("warm_settle=%d", arg_warm_settle))   arg_warm_settle = -1;
-        if (!$value$plusargs("cal_dis=%d", arg_cal_dis))           arg_cal_dis = 1;
-        if (arg_cal_dis < 0 || arg_cal_dis > 1)
-            $fatal(1, "dilaro_ctrl_cosim: +cal_dis takes 0 or 1");
         if (arg_sb_locked < 0 || arg_sb_locked > 1 || (arg_sb_locked && arg_sb_gear))
             $fatal(1, "dilaro_ctrl_cosim: +standby_after_locked takes 0 or 1, and not with +standby_after_gear=1");
         if (arg_hold_max < -1 || arg_hold_max > 255 || arg_warm_settle < -1 || arg_warm_settle > 255)
@@ -139,8 +127,8 @@ module dilaro_ctrl_cosim (
         if (arg_hold_max >= 0) holdmax_txt = $sformatf("%0d", arg_hold_max);
         warmk_txt = "reset value";
         if (arg_warm_settle >= 0) warmk_txt = $sformatf("%0d", arg_warm_settle);
-        $display("dilaro_ctrl_cosim: band_force, BAND_SET = %0d, sel26 = %0d, hold_narrow = %0d, GEAR_TIME %s, LOCK_CFG %s, SETTLE %s, MIN_DWELL %s, HOLD_MAX %s, WARM_SETTLE %s, cal_dis %0d",
-                 arg_band, arg_sel26, arg_hold, gear_txt, lock_txt, settle_txt, mindw_txt, holdmax_txt, warmk_txt, arg_cal_dis);
+        $display("dilaro_ctrl_cosim: band_force, BAND_SET = %0d, sel26 = %0d, hold_narrow = %0d, GEAR_TIME %s, LOCK_CFG %s, SETTLE %s, MIN_DWELL %s, HOLD_MAX %s, WARM_SETTLE %s",
+                 arg_band, arg_sel26, arg_hold, gear_txt, lock_txt, settle_txt, mindw_txt, holdmax_txt, warmk_txt);
         if (arg_sb_on >= 0)
             $display("dilaro_ctrl_cosim: standby pin 1 from %0d to %0d ns%s", arg_sb_on, arg_sb_off,
                      arg_sb_gear ? " after the first gear change"
@@ -172,7 +160,6 @@ module dilaro_ctrl_cosim (
                 4'd6: if (arg_mindw >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd8; reg_wdata <= 8'(arg_mindw); end
                 4'd7: if (arg_hold_max >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd9; reg_wdata <= 8'(arg_hold_max); end
                 4'd8: if (arg_warm_settle >= 0) begin reg_we <= 1'b1; reg_addr <= 4'd10; reg_wdata <= 8'(arg_warm_settle); end
-                4'd9: if (arg_cal_dis == 1) begin reg_we <= 1'b1; reg_addr <= 4'd14; reg_wdata <= 8'h01; end
                 default: ;
             endcase
         end
@@ -181,7 +168,6 @@ module dilaro_ctrl_cosim (
     // ---------------- the logic ----------------
     logic [3:0] band;
     logic       acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst;
-    logic [6:0] wcode;
 
     // ---------------- the standby pin (bench code: stands for the host's pin) ----------------
     logic standby_pin = 1'b0;
@@ -221,13 +207,12 @@ module dilaro_ctrl_cosim (
 
     dilaro_ctrl u_ctrl (
         .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby_pin), .pd_ok (pd_ok),
-        .ref_lost (ref_lost), .wsign (wsign),
+        .ref_lost (ref_lost),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
-        .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst),
-        .wcode (wcode)
+        .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
     );
 
-    assign dout = {band, acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst, wcode};
+    assign dout = {band, acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst};
 
 endmodule

@@ -143,7 +143,7 @@ Two standby modes, chosen by the logic (rtl/dilaro_seq.sv, docs/blocks.md's stat
   window inside judged coherence windows, once the first has ended good (edge 17 of the warm loop), and
   a young warm lock falls at its first miss (docs/notes/logic-warm-lock-early.md). After HOLD_MAX x 256
   cycles (52.4 us at reset) a warm standby goes on cold; a reference lost in it (ref_lost, from the reference
-  monitor dilaro_refmon in the top) makes it cold too, since its timer stood still
+  monitor dilaro_refmon, which is not yet in the top) makes it cold too, since its timer stood still
   (docs/notes/logic-ref-loss-invisible.md).
 - **Cold** (SLEEP): everything off, the filter preset; the wake presets the filter, waits for the bias and
   the pump and acquires in the kept band. STATUS2[3] says which wake ran.
@@ -179,14 +179,7 @@ are built and judged in block benches, not yet in the top:
   -1.51 to -1.66 ps over its window, against the 1 ps bound and -0.27 ps without them
   (docs/notes/vco-hold-capacitance.md). The fast corner's tracking tail after the gear change is that
   marginal (pump-gear-gap, loop-deck-length in signoff/pending).
-- **The calibration's logic** (item 2's logic part, rtl/dilaro_wcal.sv, docs/notes/wake-calibration-logic.md):
-  after the first lock of a cold start a successive approximation over seven trial wakes (the filter
-  floating, the pump off, the sign flop's wsign read at the 6th edge after div_rst's fall), the locked pin
-  low until the calibrated warm wake's lock (83 + 17 cycles, 1.28 us); a step of one at every later warm
-  wake (its edge E + 4); saturation at 0 or 127 sets range_end and the next warm wake recalibrates. In the
-  logic bench's model plant (a line of 6.8 ps a code) the calibrated wake's first fb edge lies -2.73 ps from
-  the reference. **Not built:** the sign flop and the line in the top (the top ties wsign low; the loop bench
-  writes cal_dis) and a whole-cycle trim (the line only adds delay, and the first fb edge is late at code 0).
+- **Not built.** The calibration that would learn the code and a whole-cycle trim (item 2).
 
 | figure | tt | slow | fast | from | state |
 |---|---|---|---|---|---|
@@ -297,10 +290,7 @@ logic_failures (4 of the 22 cases failed on a patched copy, 2026-12-20); logic_w
 warm standby's timer never expires, so a standby past HOLD_MAX still wakes warm) must fail logic_failures
 (the case standby_past_hold_max_wakes_cold fails on a patched copy); logic_ref_lost_in_hold (the warm
 standby stays in HOLD when the reference comes back after a loss) must fail logic_failures (the case
-reference_lost_in_hold_wakes_cold fails on a patched copy, by-hand run of 2026-12-22); logic_cal_sign_swapped
-(the warm wake calibration's successive approximation reads the sign the wrong way round) must fail
-logic_failures (the case calibration_learns_the_code and the three others that calibrate fail on a patched
-copy, by-hand run fault3 of 2026-12-22: 4 failures of 32 cases); bias_cp_mirror_double (the run
+reference_lost_in_hold_wakes_cold fails on a patched copy, by-hand run of 2026-12-22); bias_cp_mirror_double (the run
 part of the bias block's mirror to the pump with 4 units instead of 2) must fail pump_current;
 pfd_fb_evaluate_narrow (the PFD's fb-side evaluate NMOS at 0.42 µm) must fail static_phase_error_mismatch;
 in signoff/dilaro_cp.toml layout_cp_open_gate must fail LVS. CI caught all five, and the pump's.

@@ -446,3 +446,14 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
 - **The flow bench on this tree** (after CAL_CTRL's reset change; build/runs/flowM, 1091 s): 0 route
   violations, setup / hold slack 0.356 / 0.423 ns at slow and 2.928 / 0.150 ns at fast, 1,990 cells, 46 %,
   the routed netlist's HOLD power at fast 0.330 mW, gl 32 cases 0 failures.
+- **The clean-clone CI of commit 5352adf** (the calibration's logic and the reference monitor in the top)
+  on 8 cores, quiet, started at 17:27: the loop benches took 4500 / 4206 / 4602 s (tt / slow / fast); the
+  fast lock deck's line moved -1.603 ps over the lock window (bound 1 ps: locked = 0, lock_corners failed;
+  -0.884 in e7f51c4's run), tt's -0.816 (+0.025 before) and slow's +0.882 (+0.757) ps, with the start and
+  the gear change as before (docs/notes/loop-lock-rule-margin.md). Met in it, from the benches that had
+  ended: the logic 32 cases 0 failures, the flow's rows (setup / hold 0.356 / 0.423 ns slow, 2.928 / 0.150
+  ns fast, HOLD power 0.330 mW), the model's relock_warm_residual10_worst_us 0.131 / 0.131 / 0.176 us,
+  standby_power 0.767 mW at fast, static_phase_error 5.58 / 3.22 ps at tt / slow. The calibration's logic,
+  the monitor in the top, CAL_CTRL's reset and tb_rtl's check of the main clock gate were then taken back
+  out of the tree (kept for the next session), so that the loop decks are again those of the landed tree
+  4047bc8; no CI of the tree that followed could be run before the session's end.

@@ -36,10 +36,28 @@ anywhere upstream moves the margin by a fraction of a picosecond:
 - The fix is the gear's drop on settled phase, with the gear gap closed: the pending rows
   gear-drop-settled, pump-gear-gap and loop-deck-length. Alternatively, a lock deck judged later at the
   corners whose tail is slow, at the cost of CI time.
-- Until one of them is built, every change to the top is run at slow and fast before it lands: the whole
-  loop's operating point at least (a new node can tip it: the counters' new held state of the wake's
-  residual work failed it at slow, docs/runs.md), and the lock deck when the change moves the loop's
-  start or its blocks' offsets. How much the start matters: with the cold release about 1 ns earlier
-  (that counters' change) the fast lock window's line moved -0.923 ps against -0.884 ps, so a change
-  that moves the release by a fraction of a picosecond (the reference monitor's 0.15 ps) is far from
-  the margin; the gear gap is what sets it.
+- Until one of them is built, a change of the top, of the logic that the decks co-simulate or of the decks
+  themselves lands only after the whole loop bench has run at slow and fast: the operating point alone is
+  not enough (a new node can tip it: the counters' new held state of the wake's residual work failed it at
+  slow, docs/runs.md), and neither is a small move of the loop's start.
+
+## Seen again: the margin lies within the decks' numerical scatter
+
+CI's clean-clone run of commit 5352adf (the calibration's logic with its tie and ports, the reference
+monitor back in the top; 2026-12-22) failed lock_corners at fast: the lock window's line moved -1.603 ps
+against -0.884 ps before, and tt's +0.025 became -0.816 and slow's +0.757 became +0.882. The loop's start
+had hardly moved (the cold release's first error -270.3 against -271.3 ps at fast, the gear change at the
+same edge, the gear gap 8.91 against 9.09 ps), and the 100 ns means of the error kept their path within
+0.5 ps. The single errors, cycle by cycle, differ between the two runs by up to +-0.7 ps in the tracking
+tail (1.2-2.0 us at fast): the simulator's own scatter, which any change of the netlist's nodes or of the
+co-simulated logic's ports re-draws, while the circuit's trajectory stays. A line fitted to 38 such errors
+moves by several tenths of a picosecond with that scatter, so a margin of 0.12 ps at fast (0.24 at slow)
+is chance.
+
+The earlier estimate of this note (a 0.15 ps move of the start is far from the margin) held for the
+start's effect on the trajectory and missed the scatter. What follows for the lock rule: either the
+tracking tail is settled well inside the bound (the gear gap closed, the gear's drop on settled phase), or
+the scatter is made smaller than the bound (a shorter largest time step in the lock window, more cycles
+in the fit). Both change the decks and CI's cost, and neither is built. The calibration's logic and the
+monitor were taken out of the top again for that reason (docs/runs.md), with the loop decks as they
+were in the landed tree.
