@@ -457,3 +457,10 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   the monitor in the top, CAL_CTRL's reset and tb_rtl's check of the main clock gate were then taken back
   out of the tree (kept for the next session), so that the loop decks are again those of the landed tree
   4047bc8; no CI of the tree that followed could be run before the session's end.
+  - It ended after **5184 s (86 minutes), 520 CPU-minutes**: signoff/dilaro.toml SIGNOFF FAIL (spec:
+    lock_corners at fast, and at fast static_phase_error, ref_spur and power not printed, the deck not
+    locked; the four pending rows as before), faults 7 of 7; signoff/dilaro_cp.toml SIGNOFF PASS;
+    `make test` 1064 passed. The standby decks printed no relock_time_us at any corner: at tt the error
+    was within 10 ps of the lock deck's -5.581 ps from 0.534 us after the pin's fall, 213 of the 300 ns
+    needed before the run's end (0.252 us in e7f51c4's run, against -5.26 ps): the standby relock's
+    measure rides on the same scatter.
