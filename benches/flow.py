@@ -73,12 +73,16 @@ class BenchError(RuntimeError):
 
 _VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
 _COMPLETE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.?\s*$")
+_START = re.compile(r"^\[INFO DRT-0194\] Start detail routing\.?\s*$")
 
 
 def route_violations(log_text):
     """The detailed router's final violation count: the last "Number of violations = N" line ahead of
-    "Complete detail routing" in the route log. A log without both, or with a count line that does
-    not parse, raises BenchError."""
+    "Complete detail routing" in the route log's last detailed-routing pass. The flow routes again when
+    its antenna repair has inserted diodes after the first pass ("Start detail routing" again, its own
+    counts and "Complete detail routing"): the last pass's count is the layout's. A log without a count
+    and a completed pass, a count after "Complete detail routing" with no new pass started, a last pass
+    that did not complete, or a count line that does not parse raises BenchError."""
     last = None
     complete = False
     for line in log_text.splitlines():
@@ -92,6 +96,10 @@ def route_violations(log_text):
             last = int(match.group(1))
         elif _COMPLETE.match(line):
             complete = True
+        elif _START.match(line) and complete:
+            # a further pass (after the antenna repair): its counts replace the last pass's
+            complete = False
+            last = None
     if last is None:
         raise BenchError("route log: no 'Number of violations' line (the detailed router did not run)")
     if not complete:

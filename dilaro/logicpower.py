@@ -126,7 +126,7 @@ def sta_power(netlist, vcd, liberty, folder, spef=None):
               "create_clock -name clk_logic -period 12.8 [get_ports clk_logic]\n"
               "create_clock -name fb_cnt -period 9.5 [get_ports fb_cnt]\n"
               "set_load 0.010 [get_ports {reg_rdata[*]}]\n"
-              "set_load 0.020 [get_ports {band[*] acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst}]\n"
+              "set_load 0.020 [get_ports {band[*] acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst wcode[*]}]\n"
               f"read_vcd -scope tb_hold/dut {Path(vcd).resolve()}\n"
               "report_power -digits 4\n"
               "exit\n")

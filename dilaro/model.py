@@ -992,6 +992,108 @@ class GearLogic:
         return (2 * np.arange(count) + 0.5) / fref + ref_delay
 
 
+
+CAL_CODE_MAX = 127          # the warm wake's delay-line code: 7 bits (rtl/dilaro_wcal.sv)
+CAL_MSB = 64
+
+
+class WakeCal:
+    """Python twin of the warm wake's calibration decisions, line for line as rtl/dilaro_wcal.sv takes
+    them (the delay line's code wcode: a successive approximation over trial wakes, a step of one at every
+    later warm wake, saturation and the range-end flag, the host's writes).
+
+    State (the module's flops): code (0..127, the wcode pins), cal_valid, busy (the SAR runs), bit (the
+    trial bit, one-hot, 0 outside a calibration), range_end (sticky), run_req (the host's request), and
+    cal_dis (CAL_CTRL[0], a register of dilaro_regs that a CAL_CTRL write sets, at the same edge).
+    edge() is one clk_main edge with the module's inputs: sign (the synchronised wsign, 1 = fb late),
+    the host's writes (code_we: CAL_CODE, ctrl_we: CAL_CTRL, wdata) and the sequencer's strobes (clear:
+    the edge entering OFF; cal_start; cal_decide: a trial's decision; wake_step: a warm loop's E + 4);
+    every output is computed from the state before the edge, as the flops see it.
+    calibrate(late) runs a whole calibration (the start and seven decisions) on a sign function of the
+    code (late(code) -> bool: fb late at that trial code) and returns the trial codes; wake(late) one
+    plain warm wake's step. want_first / want_wake are the sequencer's conditions (a locked tracking
+    loop calibrates / a warm standby's wake calibrates). Known answer: fb late from a threshold T up
+    (1 <= T <= 127) gives T - 1; never late 127; always late 0.
+    cal_dis starts as given (False: the calibration's own rule); the logic's reset value is 1
+    (rtl/dilaro_regs.sv: the top holds no delay line or sign flop yet), which the host clears.
+    """
+
+    def __init__(self, cal_dis=False):
+        self.code = 0
+        self.cal_valid = False
+        self.busy = False
+        self.bit = 0
+        self.range_end = False
+        self.run_req = False
+        self.cal_dis = bool(cal_dis)
+
+    @property
+    def want_first(self):
+        return not self.cal_dis and not self.cal_valid
+
+    @property
+    def want_wake(self):
+        return not self.cal_dis and (not self.cal_valid or self.range_end or self.run_req)
+
+    def edge(self, sign=False, code_we=False, ctrl_we=False, wdata=0, clear=False, cal_start=False,
+             cal_decide=False, wake_step=False):
+        """One clk_main edge (see the class's text); returns (code, cal_valid)."""
+        sign = bool(sign)
+        decide = cal_decide and self.busy
+        cal_end = decide and bool(self.bit & 1)
+        code_dec = ((self.code & ~self.bit) if sign else self.code) | (self.bit >> 1)
+        step = wake_step and self.cal_valid and not self.cal_dis
+        sat = (self.code == 0) if sign else (self.code == CAL_CODE_MAX)
+        code_step = self.code if sat else (self.code - 1 if sign else self.code + 1)
+
+        code, cal_valid, busy, bit = self.code, self.cal_valid, self.busy, self.bit
+        range_end, run_req = self.range_end, self.run_req
+        if code_we:                                  # the host's seed: a valid code, no calibration
+            code, cal_valid, busy, bit = wdata & CAL_CODE_MAX, True, False, 0
+        elif clear:                                  # enable = 0: the code kept, not valid
+            cal_valid, busy, bit = False, False, 0
+        elif cal_start:                              # the MSB's trial
+            code, cal_valid, busy, bit = CAL_MSB, False, True, CAL_MSB
+        elif decide:                                 # late clears the trial bit; the next bit's trial
+            code, bit = code_dec, self.bit >> 1
+            if self.bit & 1:
+                busy, cal_valid = False, True
+        elif step:                                   # late: down one, early: up one, saturating
+            code = code_step
+
+        if step and sat and not code_we:
+            range_end = True
+        elif ctrl_we and wdata & 4:
+            range_end = False
+        elif cal_end and not code_we:
+            range_end = False
+
+        if ctrl_we and wdata & 2:
+            run_req = True
+        elif cal_start:
+            run_req = False
+        cal_dis = bool(wdata & 1) if ctrl_we else self.cal_dis   # dilaro_regs' CAL_CTRL[0]
+
+        self.code, self.cal_valid, self.busy, self.bit = code, cal_valid, busy, bit
+        self.range_end, self.run_req, self.cal_dis = range_end, run_req, cal_dis
+        return self.code, self.cal_valid
+
+    def calibrate(self, late):
+        """A whole calibration on late(code) (fb late at that trial code): the start, then seven decisions
+        on the trial codes; returns the trial codes (the code ends in self.code, cal_valid set)."""
+        self.edge(cal_start=True)
+        trials = []
+        while self.busy:
+            trials.append(self.code)
+            self.edge(sign=bool(late(self.code)), cal_decide=True)
+        return trials
+
+    def wake(self, late):
+        """A plain warm wake's step on late(code) at the code in use; returns the code after it."""
+        self.edge(sign=bool(late(self.code)), wake_step=True)
+        return self.code
+
+
 def lockdet_window(params):
     """(lo_s, hi_s, cycles) of the lock detector for the lock rule's runs; ModelError naming the
     window's keys that the parameters lack (load_params() leaves them None when absent)."""

@@ -48,7 +48,8 @@ export POST_CTS_TCL           = $(DILARO_ROOT)/flow/post_cts.tcl
 # docs/notes/standby-logic-clock.md); a block of about 140 x 140 um needs no larger drive.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
-# A small die: about 1,170 cells and 11,700 um2 after synthesis (make rtl-synth), placed at 40 %.
+# A small die: about 1,650 cells and 15,800 um2 after synthesis (make rtl-synth, with the warm wake's
+# calibration), placed at 40 %.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 4

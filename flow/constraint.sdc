@@ -40,16 +40,16 @@ set_clock_uncertainty -setup 0.2 [all_clocks]
 # ---- ports: drive and load ----
 # Every input is driven by a cell of drive 2 (clk_logic and fb_cnt by the TSPC dividers' output
 # inverters, n 1 / p 2 um, the size of a kit x2 cell; the register pins, standby and pd_ok by the
-# host's and the top's kit buffers).
+# host's and the top's kit buffers; wsign by the warm wake's sign flop, a kit flop of the analog top).
 set clock_ports [get_ports {clk_logic fb_cnt}]
-set data_inputs [get_ports {rst_n standby pd_ok ref_lost reg_we reg_addr[*] reg_wdata[*]}]
+set data_inputs [get_ports {rst_n standby pd_ok ref_lost wsign reg_we reg_addr[*] reg_wdata[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X $clock_ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 # reg_rdata goes to the host (10 fF of route and an input pin); the analog controls (band code,
-# gear, preset, modulus, enables, the divider's reset) each drive a level of kit buffers in the
-# analog top and its route, 20 fF at most.
+# gear, preset, modulus, enables, the divider's reset, the warm wake's delay-line code) each drive a
+# level of kit buffers in the analog top and its route, 20 fF at most.
 set host_outputs [get_ports {reg_rdata[*]}]
-set analog_outputs [get_ports {band[*] acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst}]
+set analog_outputs [get_ports {band[*] acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst wcode[*]}]
 set_load 0.010 $host_outputs
 set_load 0.020 $analog_outputs
 
@@ -71,11 +71,11 @@ set_output_delay {*}$logic_edge -max 2.56 $analog_outputs
 set_output_delay {*}$logic_edge -min 0.0 $analog_outputs
 
 # ---- asynchronous inputs and the crossing ----
-# rst_n, standby, pd_ok and ref_lost are asynchronous to both clocks (pd_ok, the lock detector's level, is held
+# rst_n, standby, pd_ok, ref_lost and wsign are asynchronous to both clocks (pd_ok, the lock detector's level, is held
 # steady at clk_logic's rising edges by the analog top, but its delay to the logic is no timed path).
 # An input delay of 0 on clk_logic only gives the pins a launching clock for the bounds below: every
 # path from them is under one of those exceptions.
-set async_inputs [get_ports {rst_n standby pd_ok ref_lost}]
+set async_inputs [get_ports {rst_n standby pd_ok ref_lost wsign}]
 set_input_delay {*}$logic_edge 0.0 $async_inputs
 #
 # Each is bounded by its scheme: a maximum delay with the clock latencies left out, and no hold
@@ -129,6 +129,14 @@ set pd_ok_to [dilaro_pins u_pd_ok_sync.sync?0?*/D 1]
 set_max_delay -ignore_clock_latency 4.75 -from [get_ports pd_ok] -to $pd_ok_to
 # exception: no hold check of the asynchronous pd_ok pin at its synchroniser
 set_false_path -hold -from [get_ports pd_ok] -to $pd_ok_to
+
+# wsign: the warm wake's sign flop (clocked by the PFD's dn, asynchronous to clk_logic) enters its
+# two-flop synchroniser (dilaro_wcal's u_wsign_sync) and nothing else.
+set wsign_to [dilaro_pins u_wcal.u_wsign_sync.sync?0?*/D 1]
+# exception: the wsign pin's bound into its synchroniser's first flop
+set_max_delay -ignore_clock_latency 4.75 -from [get_ports wsign] -to $wsign_to
+# exception: no hold check of the asynchronous wsign pin at its synchroniser
+set_false_path -hold -from [get_ports wsign] -to $wsign_to
 
 # ---- derates ----
 # 5 % on every cell and net, early and late.

@@ -18,12 +18,17 @@
 //                         the HOLD timer count's (clk_tmr: one edge in 16 of HOLD, dilaro_seq) and the
 //                         configuration registers' (clk_cfg: a write's sampling edge, dilaro_regs)
 //   dilaro_regs           CTRL, BAND_SET, GEAR_TIME, LOCK_CFG, STATUS, BAND, SETTLE, STATUS2, MIN_DWELL,
-//                         HOLD_MAX, WARM_SETTLE, RETRY, WAKE_WAIT
+//                         HOLD_MAX, WARM_SETTLE, RETRY, WAKE_WAIT, CAL_CODE, CAL_CTRL
+//   dilaro_wcal           the warm wake's calibration: the delay line's code wcode (a successive
+//                         approximation over trial wakes in the sequencer's calibration states, a step
+//                         of one at every later warm wake), from the sign flop's wsign through its own
+//                         two-flop synchroniser (on clk_run)
 //   dilaro_standby        standby pin (synchronised) OR CTRL[1]; the kept band for a wake
 //   dilaro_seq            start-up sequence, search point, standby (warm: HOLD, cold: SLEEP) and
 //                         wake (warm: WAKE, cold: the bias wait), restart, ref_oob park, the
 //                         time-out's restarts (RETRY, then the FAIL park), the bias enable
-//                         (en_bias), the divider's reset (div_rst)
+//                         (en_bias), the divider's reset (div_rst), the calibration standby (CAL_PARK,
+//                         CAL_WAKE, CAL_RUN: the trial wakes) and the warm loop's step edge
 //   dilaro_band_search    successive-approximation band search against clk_logic
 //   dilaro_lock           frequency coherence, phase settled (pd_ok K cycles in a row, and MIN_DWELL
 //                         cycles since entering acquisition; in a warm loop WK cycles within judged
@@ -57,8 +62,14 @@
 // synchronisers on clk_logic itself. In HOLD STATUS2[0]
 // (pd_ok synchronised) shows the level it had at the standby's entry.
 // Every output to the analog blocks comes straight from a flop: band and preset, en_core, en_cp,
-// en_bias, div_rst from dilaro_seq, acq from dilaro_gear, sel26 from CTRL's flop; so do locked (dilaro_lock) and ref_oob
-// (dilaro_seq). reg_rdata is the combinational read of the addressed register.
+// en_bias, div_rst from dilaro_seq, acq from dilaro_gear, sel26 from CTRL's flop, wcode from dilaro_wcal's
+// code register; so do locked (the rule's lock, dilaro_lock, through its pin flop below) and ref_oob
+// (dilaro_seq). reg_rdata is the combinational read
+// of the addressed register.
+// wsign: the warm wake's sign flop of the analog top (clocked by the PFD's dn rising edge, sampling up:
+// 1 = fb late at the last comparison), asynchronous, through dilaro_wcal's two-flop synchroniser on
+// clk_run; wcode[6:0]: the fine delay line's code (more code = more delay = fb later), changed only
+// while en_core = 0 (a trial's park) or at a warm loop's step edge, static while a trial runs.
 // en_bias: 1 = the bias block's core and the pump's bias lines on; 0 only in OFF and cold standby
 // (SLEEP), so it is 1 whenever en_core or en_cp is, and alone (en_core = en_cp = 0) in warm standby
 // (HOLD), where it keeps the pump's bias lines up while the filter floats at its locked voltage.
@@ -69,6 +80,7 @@ module dilaro_ctrl (
     input  logic       standby,
     input  logic       pd_ok,
     input  logic       ref_lost,
+    input  logic       wsign,
     input  logic       reg_we,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -82,7 +94,8 @@ module dilaro_ctrl (
     output logic       en_bias,
     output logic       locked,
     output logic       ref_oob,
-    output logic       div_rst
+    output logic       div_rst,
+    output logic [6:0] wcode
 );
 
     // ---- resets, one synchroniser per clock domain ----
@@ -127,6 +140,9 @@ module dilaro_ctrl (
     logic [7:0] wake_wait;
     logic       lol, coherent, band_final, osc_dead, osc_too_slow, osc_too_fast;
     logic       timeout, to_coh, wake_cold, warm, lock_fail;
+    logic       cal_dis, cal_code_we, cal_ctrl_we, cal_valid, cal_busy, cal_range_end, cal_run_req;
+    logic       cal_want_first, cal_want_wake, cal_start, cal_decide, wake_step, off_enter;
+    logic       lock_rule, lock_rule_next;
 
     dilaro_regs u_regs (
         .clk_logic (clk_main), .clk_cfg (clk_cfg), .rst_n (rst_n_logic),
@@ -138,7 +154,18 @@ module dilaro_ctrl (
         .locked (locked), .search_done (band_final), .ref_oob (ref_oob), .lol (lol), .acq (acq),
         .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast),
         .band (band), .pd_ok (pd_ok_s), .coherent (coherent), .timeout (timeout), .to_coh (to_coh),
-        .wake_cold (wake_cold), .lock_fail (lock_fail), .ref_gone (ref_gone)
+        .wake_cold (wake_cold), .lock_fail (lock_fail), .ref_gone (ref_gone),
+        .cal_dis (cal_dis), .cal_code_we (cal_code_we), .cal_ctrl_we (cal_ctrl_we),
+        .cal_code (wcode), .cal_valid (cal_valid), .cal_run_req (cal_run_req), .cal_range_end (cal_range_end)
+    );
+
+    // ---- the warm wake's calibration ----
+    dilaro_wcal u_wcal (
+        .clk_main (clk_main), .clk_run (clk_run), .rst_n (rst_n_logic), .wsign (wsign),
+        .cal_dis (cal_dis), .code_we (cal_code_we), .ctrl_we (cal_ctrl_we), .wdata (reg_wdata),
+        .clear (off_enter), .cal_start (cal_start), .cal_decide (cal_decide), .wake_step (wake_step),
+        .code (wcode), .cal_valid (cal_valid), .busy (cal_busy), .range_end (cal_range_end),
+        .run_req (cal_run_req), .want_first (cal_want_first), .want_wake (cal_want_wake)
     );
 
     // ---- standby ----
@@ -167,7 +194,7 @@ module dilaro_ctrl (
         .clk_main_en (clk_main_en), .clk_tmr (clk_tmr), .clk_tmr_en (clk_tmr_en),
         .enable (enable), .band_force (band_force), .band_set (band_set), .restart (restart),
         .to_restart (timeout), .retry_max (retry_max), .hold_max (hold_max), .wake_wait (wake_wait),
-        .ref_gone (ref_gone), .locked (locked), .acq (acq),
+        .ref_gone (ref_gone), .locked (lock_rule), .locked_pin (locked), .acq (acq),
         .sleep (sleep), .band_kept (band_kept), .keep (keep), .forget (forget),
         .search_start (search_start), .search_run (search_run), .search_done (search_done),
         .search_code (search_code), .search_dead (search_dead),
@@ -177,22 +204,33 @@ module dilaro_ctrl (
         .div_rst (div_rst),
         .band_final (band_final), .ref_oob (ref_oob),
         .osc_dead (osc_dead), .osc_too_slow (osc_too_slow), .osc_too_fast (osc_too_fast),
-        .wake_cold (wake_cold), .lock_fail (lock_fail)
+        .wake_cold (wake_cold), .lock_fail (lock_fail),
+        .cal_busy (cal_busy), .cal_want_first (cal_want_first), .cal_want_wake (cal_want_wake),
+        .cal_start (cal_start), .cal_decide (cal_decide), .wake_step (wake_step), .off_enter (off_enter)
     );
 
     // ---- lock detect and gear ----
+    // lock_rule: the lock and gear rule's locked (dilaro_lock), which the gear, the sequencer and the rule
+    // itself read; the locked pin (a flop on the same clock and reset) shows it but while the warm wake's
+    // calibration is due (cal_want_first: calibration enabled, no valid code): the first lock of a cold
+    // start then leads the sequencer into the calibration with the pin low throughout, and the host sees
+    // locked first when the calibrated warm wake has relocked.
+    always_ff @(posedge clk_run or negedge rst_n_ref) begin
+        if (!rst_n_ref) locked <= 1'b0;
+        else            locked <= lock_rule_next && !cal_want_first;
+    end
     dilaro_lock u_lock (
         .clk_logic (clk_run), .rst_n (rst_n_ref), .run_next (loop_next), .run_warm (loop_warm),
         .d (d), .pd_ok (pd_ok_s),
         .win_k (lock_cfg[3:0]), .settle_k (settle_k), .to_k (lock_cfg[7:4]), .min_dwell (min_dwell),
         .warm_settle (warm_settle), .warm (warm), .coherent (coherent),
-        .locked (locked), .lol (lol), .timeout (timeout), .to_coh (to_coh)
+        .locked (lock_rule), .locked_next (lock_rule_next), .lol (lol), .timeout (timeout), .to_coh (to_coh)
     );
 
     dilaro_gear u_gear (
         .clk_logic (clk_run), .rst_n (rst_n_ref), .run_next (loop_next), .run_warm (loop_warm),
         .warm (warm), .coherent (coherent),
-        .locked (locked), .lol (lol), .hold_narrow (hold_narrow), .gear_time (gear_time), .acq (acq)
+        .locked (lock_rule), .lol (lol), .hold_narrow (hold_narrow), .gear_time (gear_time), .acq (acq)
     );
 
 endmodule

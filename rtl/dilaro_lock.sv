@@ -104,6 +104,9 @@
 // (24 with k = 3) when the loop is coherent from the start; locked at the edge after
 // max(that edge, the K-th cycle in a row of pd_ok, edge min_dwell). run_next = 0 clears the detector
 // at once (locked falls with the leaving edge, without lol).
+// locked_next: the value locked takes at the next edge (a view of the flop's own next-state logic, no
+// flop of its own), for the logic's locked pin (dilaro_ctrl), which shows the rule's lock but while the
+// warm wake's calibration is due (the pin masked; the rule and this module's own state unchanged).
 module dilaro_lock (
     input  logic       clk_logic,
     input  logic       rst_n,
@@ -119,6 +122,7 @@ module dilaro_lock (
     output logic       warm,       // the loop is a warm one (until a loss of lock)
     output logic       coherent,
     output logic       locked,
+    output logic       locked_next,// locked's value at the next edge
     output logic       lol,        // one clk_logic cycle: a window missed while coherent
     output logic       timeout,    // one clk_logic cycle: no lock within the time-out, not coherent: restart
     output logic       to_coh      // one clk_logic cycle: no lock within the time-out, coherent: status only
@@ -162,6 +166,10 @@ module dilaro_lock (
     assign coh_now   = coherent && !slip && !lose;
     assign unlock    = running && locked && !pd_ok
                        && ((miss == 5'(PD_LOSS - 1)) || (warm && (age != 5'(PD_LOSS - 1))));
+    assign locked_next = !run_next ? 1'b0
+                       : !running  ? locked
+                       : (lose || unlock) ? 1'b0
+                       : lock_now  ? 1'b1 : locked;
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin

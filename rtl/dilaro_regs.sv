@@ -3,9 +3,11 @@
 // first 20 % of the period, flow/constraint.sdc, so reg_we is steady at the falling edge where the
 // configuration registers' clock gate samples it); reads are combinational from the addressed
 // register (reg_rdata goes to the host, not to an analog block). The configuration registers (CTRL's
-// bits, BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE, MIN_DWELL, HOLD_MAX, WARM_SETTLE, RETRY, WAKE_WAIT)
-// run on clk_cfg, which passes only a write's sampling edge; restart and the sticky flags on
-// clk_logic.
+// bits, BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE, MIN_DWELL, HOLD_MAX, WARM_SETTLE, RETRY, WAKE_WAIT,
+// CAL_CTRL's cal_dis) run on clk_cfg, which passes only a write's sampling edge; restart and the sticky
+// flags on clk_logic. CAL_CODE and CAL_CTRL's run request and range-end flag are flops of dilaro_wcal
+// (the logic changes them too): this block decodes their writes (cal_code_we, cal_ctrl_we) and reads
+// them back.
 //
 //   addr  name       bits                                                       reset
 //   0     CTRL       0 enable, 1 standby, 2 hold_narrow, 3 sel26, 4 band_force,  0x00
@@ -60,7 +62,22 @@
 //                    the wait is the value rounded up to an even count, two at
 //                    least (0, 1 and 2 all give one clk_logic cycle); the reset
 //                    value 8 is 4 clk_logic cycles, 51.2 ns (dilaro_seq)
-//   13-15 (none)     read 0, writes ignored
+//   13    CAL_CODE   the warm wake's delay-line code (dilaro_wcal): read 6:0 the  0x00
+//                    code (the wcode pins), 7 cal_valid (a learned or written
+//                    code); write: 6:0 the code and cal_valid = 1 (the host's
+//                    seed; bit 7 ignored; it ends a calibration under way)
+//   14    CAL_CTRL   0 cal_dis (1: no calibration standby and no per-wake step:   0x01
+//                    the code stays as written), 1 cal_run (write 1: the next
+//                    warm standby's wake calibrates; reads 1 until that
+//                    calibration starts), 2 range_end (read: a per-wake step
+//                    went past 0 or 127, sticky; write 1 to clear; a
+//                    calibration's end clears it too), 7:3 read 0. cal_dis resets
+//                    to 1 while the analog top holds neither the fine delay line
+//                    nor the sign flip-flop (wsign tied low there: a calibration
+//                    would read fb early at every trial and walk the code to 127
+//                    and its range end); the host writes 0 to calibrate, and the
+//                    reset becomes 0 once both are in the top
+//   15    (none)     read 0, writes ignored
 // lol_sticky is set by lol (one cycle, from the lock detect), timeout_sticky by timeout and
 // to_coh_sticky by to_coh (one cycle each, from the lock detect), ref_lost_sticky at every edge
 // where ref_gone is 1 (two edges at least after the reference returns); for each, a set and a clear
@@ -89,6 +106,9 @@ module dilaro_regs (
     output logic [7:0] warm_settle,
     output logic [3:0] retry_max,
     output logic [7:0] wake_wait,
+    output logic       cal_dis,       // CAL_CTRL[0]
+    output logic       cal_code_we,   // a write of CAL_CODE (dilaro_wcal's flops)
+    output logic       cal_ctrl_we,   // a write of CAL_CTRL (its run request and flag clear)
     // status in
     input  logic       locked,
     input  logic       search_done,
@@ -105,13 +125,17 @@ module dilaro_regs (
     input  logic       to_coh,
     input  logic       wake_cold,
     input  logic       lock_fail,
-    input  logic       ref_gone
+    input  logic       ref_gone,
+    input  logic [6:0] cal_code,
+    input  logic       cal_valid,
+    input  logic       cal_run_req,
+    input  logic       cal_range_end
 );
 
     localparam logic [3:0] A_CTRL = 4'd0, A_BAND_SET = 4'd1, A_GEAR_TIME = 4'd2, A_LOCK_CFG = 4'd3,
                            A_STATUS = 4'd4, A_BAND = 4'd5, A_SETTLE = 4'd6, A_STATUS2 = 4'd7,
                            A_MIN_DWELL = 4'd8, A_HOLD_MAX = 4'd9, A_WARM_SETTLE = 4'd10,
-                           A_RETRY = 4'd11, A_WAKE_WAIT = 4'd12;
+                           A_RETRY = 4'd11, A_WAKE_WAIT = 4'd12, A_CAL_CODE = 4'd13, A_CAL_CTRL = 4'd14;
     // SETTLE's reset value: chosen with the model (docs/blocks.md, the lock and gear rule), the twin's
     // dilaro.model.SETTLE_RESET
     localparam logic [7:0] SETTLE_RESET = 8'd38;
@@ -133,6 +157,8 @@ module dilaro_regs (
     assign wr_ctrl    = reg_we && (reg_addr == A_CTRL);
     assign wr_status  = reg_we && (reg_addr == A_STATUS);
     assign wr_status2 = reg_we && (reg_addr == A_STATUS2);
+    assign cal_code_we = reg_we && (reg_addr == A_CAL_CODE);
+    assign cal_ctrl_we = reg_we && (reg_addr == A_CAL_CTRL);
 
     // the configuration registers: written only by the host, so clocked only by a write (clk_cfg,
     // clk_logic gated by reg_we in dilaro_ctrl: a write's own sampling edge passes, no other)
@@ -152,6 +178,7 @@ module dilaro_regs (
             warm_settle <= WARM_SETTLE_RESET;
             retry_max   <= RETRY_RESET;
             wake_wait   <= WAKE_WAIT_RESET;
+            cal_dis     <= 1'b1;   // see CAL_CTRL's reset above
         end else begin
             if (wr_ctrl) begin
                 enable      <= reg_wdata[0];
@@ -169,6 +196,7 @@ module dilaro_regs (
             if (reg_we && reg_addr == A_WARM_SETTLE) warm_settle <= reg_wdata;
             if (reg_we && reg_addr == A_RETRY)     retry_max <= reg_wdata[3:0];
             if (reg_we && reg_addr == A_WAKE_WAIT) wake_wait <= reg_wdata;
+            if (cal_ctrl_we)                       cal_dis   <= reg_wdata[0];
         end
     end
 
@@ -210,6 +238,8 @@ module dilaro_regs (
             A_WARM_SETTLE: reg_rdata = warm_settle;
             A_RETRY:     reg_rdata = {4'b0000, retry_max};
             A_WAKE_WAIT: reg_rdata = wake_wait;
+            A_CAL_CODE:  reg_rdata = {cal_valid, cal_code};
+            A_CAL_CTRL:  reg_rdata = {5'b00000, cal_range_end, cal_run_req, cal_dis};
             default:     reg_rdata = 8'h00;
         endcase
     end

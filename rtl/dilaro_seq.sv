@@ -57,12 +57,54 @@
 //           divider there; its first fb edge comes about one reference period after that, 9.6 ns
 //           after edge E-1, before edge E (12.8 ns): the pump starts after the PFD has seen it, so
 //           no lone reference edge pumps the held filter up.
+//   CAL_PARK, CAL_WAKE, CAL_RUN   the calibration standby of the warm wake's delay line (the code wcode,
+//           dilaro_wcal): the filter floats as in HOLD (preset = 0, en_cp = 0, en_bias = 1, acq = 0),
+//           locked = 0 (the lock detect and the gear are cleared out of LOOP, and dilaro_ctrl's locked
+//           pin shows no lock while a calibration is due, so the host sees locked only once the
+//           calibrated warm wake has relocked), and a successive approximation over the
+//           code's 7 bits, MSB first, one trial wake a bit:
+//             CAL_PARK  en_core = 0, div_rst = 1 (the tank parks on its start hold, the divider held)
+//                       for CAL_PARK_WAIT = 2 cycles; the trial code is on wcode from the park's first
+//                       edge (the line's code changes only with en_core = 0); then CAL_WAKE while the
+//                       SAR runs (dilaro_wcal's busy), else (the code final) WAKE: the warm wake with
+//                       the calibrated code, its warm LOOP and the warm lock rule;
+//             CAL_WAKE  as WAKE: en_core = 1, en_cp = 0, preset = 0, div_rst = 1 for W cycles but the
+//                       last (the same wake_last as WAKE's), div_rst falling at edge D, one edge before
+//                       CAL_RUN (the divider released on the next reference rising edge, as on a warm
+//                       wake's entry to LOOP);
+//             CAL_RUN   en_core = 1, div_rst = 0, en_cp = 0: the PFD runs, the pump does not, so the
+//                       phase error stays what the wake left; wsign (synchronised) is read at the 6th
+//                       edge after div_rst's fall, D + 6 = CAL_RUN's 5th edge (dilaro_wcal says why
+//                       6), where the trial's decision (cal_decide) clears or keeps the trial bit and
+//                       the state goes to the next park.
+//           A trial is 2 + W + 5 cycles: 11 at WAKE_WAIT's reset (W = 4), 140.8 ns; the seven trials
+//           77 cycles (985.6 ns); the final park and wake 2 + W more, so the warm loop starts 83 cycles
+//           (1.062 us) after the calibration's first edge and its lock comes by the warm rule (edge 17
+//           of the warm loop with the phase inside the detector's window: about 100 cycles, 1.28 us,
+//           after the calibration's start).
+//           Entered (cal_start, the code set to the MSB's trial there) from the locked tracking loop
+//           (locked = 1, acq = 0) with calibration enabled (CAL_CTRL[0] = 0) and no valid code: the first
+//           lock of a cold start calibrates before locked shows, and the first burst after it is
+//           calibrated; and from HOLD at the wake (in place of WAKE) when the wake calibrates
+//           (dilaro_wcal's want_wake: calibration enabled and no valid code, the range-end flag, or the
+//           host's run request CAL_CTRL[1]). Left as the states of the running loop are: enable = 0 to
+//           OFF, sleep to SLEEP (a cold standby: the loop is not locked), restart to the search, the
+//           reference's loss to PUMP with the kept band (wake_cold set, as from WAKE). A calibration
+//           left before its end leaves cal_valid = 0 (cleared at its start): the next lock of the
+//           tracking loop calibrates again.
+//   The per-wake step: a warm loop woken from HOLD by a plain WAKE (not the one that ends a calibration)
+//   reads wsign once, at its edge E + 4 (E the loop's first edge; dilaro_wcal), and steps the code by one
+//   (wake_step; step_arm and the timer, which the loop does not use otherwise, time it).
 // Clocks: every flop here runs on clk_main (clk_logic gated, dilaro_ctrl) but the HOLD timer's
 // prescaler, on clk_logic, and its count, on clk_tmr (one edge in 16 in HOLD): in HOLD clk_main stands
 // still except at the edges that clk_main_en passes (below), so that the warm standby clocks a few flops
 // only at the full rate (the prescaler, the standby pin's synchroniser, the reset synchronisers and the
 // gates' own flops); the state machine behaves edge for edge as if it ran
-// on clk_logic throughout, since in HOLD its next state equals its state at every edge the gate stops.
+// on clk_logic throughout, since in HOLD its next state equals its state at every edge the gate stops,
+// but for the reference's loss: ref_gone comes from a reset synchroniser cleared asynchronously, and when
+// it rises after the falling edge at which the gate sampled clk_main_en, that one edge is stopped and
+// HOLD goes to SLEEP one edge later (ref_gone holds for two edges at least, so the step is taken). tb_rtl
+// checks this at every stopped edge (RTL).
 // Short waits are deliberate: in the transistor loop bench every ns of simulated time costs about a
 // second, so each wait is what its analog block needs and little more: BIAS_WAIT 102.4 ns against the
 // slow corner's 89 ns of preset settling (15 % margin), PUMP_WAIT 51.2 ns against the 50 ns after en
@@ -91,7 +133,8 @@
 // en_bias (a flop): 1 in every state but OFF and SLEEP: the bias block's core and the pump's bias
 // lines. en_core = 1 implies en_bias = 1, and so does en_cp = 1.
 // wake_cold (STATUS2[3], a flop): set at a wake that takes the cold path after a standby (SLEEP ->
-// BIAS), cleared at a warm wake (HOLD -> WAKE) and by enable = 0.
+// BIAS, and the reference's loss in WAKE or a calibration state, to PUMP), cleared at a warm wake (HOLD
+// -> WAKE, or HOLD -> CAL_PARK: a wake that calibrates first) and by enable = 0.
 //
 // div_rst (a flop, active high): holds the divider (prescaler and counters) in reset. 1 while
 // en_core = 0 (OFF, SLEEP, HOLD, and from reset) and through WAKE but its last cycle (above), 0
@@ -132,7 +175,8 @@ module dilaro_seq #(
     input  logic [7:0] wake_wait,      // WAKE_WAIT: the warm wake's wait, reference cycles
     input  logic       ref_gone,       // the reference was lost (level, dilaro_ctrl's u_rst_ref)
     // the loop's state (flops of dilaro_lock and dilaro_gear)
-    input  logic       locked,
+    input  logic       locked,         // the rule's (dilaro_lock)
+    input  logic       locked_pin,     // the locked pin (the rule's, masked while a calibration is due)
     input  logic       acq,
     // standby
     input  logic       sleep,
@@ -164,10 +208,19 @@ module dilaro_seq #(
     output logic       osc_too_slow,
     output logic       osc_too_fast,
     output logic       wake_cold,      // STATUS2[3]
-    output logic       lock_fail       // STATUS2[5]: in FAIL
+    output logic       lock_fail,      // STATUS2[5]: in FAIL
+    // the warm wake's calibration (dilaro_wcal)
+    input  logic       cal_busy,       // the SAR runs: the park leads to a trial wake
+    input  logic       cal_want_first, // calibration enabled, no valid code
+    input  logic       cal_want_wake,  // the warm standby's wake calibrates
+    output logic       cal_start,      // this edge enters the calibration
+    output logic       cal_decide,     // this edge takes a trial's decision
+    output logic       wake_step,      // this edge takes the warm loop's step
+    output logic       off_enter       // this edge enters OFF (enable = 0)
 );
 
-    typedef enum logic [3:0] {OFF, BIAS, SEARCH, PUMP, LOOP, OOB, SLEEP, HOLD, WAKE, FAIL} state_t;
+    typedef enum logic [3:0] {OFF, BIAS, SEARCH, PUMP, LOOP, OOB, SLEEP, HOLD, WAKE, FAIL,
+                              CAL_PARK, CAL_WAKE, CAL_RUN} state_t;
     state_t     st, st_n;
     logic [7:0] timer, timer_n;
     logic [3:0]  presc;                // the HOLD timer's prescaler (clk_logic)
@@ -184,13 +237,25 @@ module dilaro_seq #(
 
     localparam logic [7:0] BIAS_LAST = 8'(BIAS_WAIT - 1);
     localparam logic [7:0] PUMP_LAST = 8'(PUMP_WAIT - 1);
+    // the calibration's park: en_core = 0 for 2 cycles (the tank back on its start hold, the new code
+    // settled in the delay line: 25.6 ns against the line's few ns)
+    localparam int         CAL_PARK_WAIT = 2;
+    localparam logic [7:0] CAL_PARK_LAST = 8'(CAL_PARK_WAIT - 1);
+    // CAL_RUN's decision at its 5th edge: D + 6, D = div_rst's fall (the edge before CAL_RUN)
+    localparam int         CAL_RUN_EDGES = 5;
+    localparam logic [7:0] CAL_RUN_LAST  = 8'(CAL_RUN_EDGES - 1);
+    // the warm loop's step at its edge E + 4 (timer loaded with 3 at E, 0 as seen at E + 4)
+    localparam int         STEP_EDGE = 4;
+    localparam logic [7:0] STEP_LAST = 8'(STEP_EDGE - 1);
+    logic       step_arm;              // a warm loop from a plain wake: its step not yet taken
+    logic       in_cal, in_cal_n;      // in a calibration state (now, next)
     // the warm wake's last timer value: ceil(WAKE_WAIT / 2) clk_logic cycles, at least 1
     logic [7:0] wake_last;
     assign wake_last = (wake_wait <= 8'd2) ? 8'd0 : ({1'b0, wake_wait[7:1]} + {7'd0, wake_wait[0]} - 8'd1);
 
     assign oob_now    = search_done && (search_dead || search_too_slow || search_too_fast);
     // the warm standby's entry: sleep in the locked tracking loop with HOLD_MAX != 0 (and no restart)
-    assign hold_enter = enable && sleep && (st == LOOP) && locked && !acq && (hold_max != 8'd0) && !restart_in;
+    assign hold_enter = enable && sleep && (st == LOOP) && locked_pin && !acq && (hold_max != 8'd0) && !restart_in;
     assign fail_now   = to_restart && !restart && (retries >= retry_max);
     assign restart_in = restart || (to_restart && !fail_now);
 
@@ -201,6 +266,7 @@ module dilaro_seq #(
         forget       = 1'b0;
         search_start = 1'b0;
         load_force   = 1'b0;
+        cal_start    = 1'b0;
 
         if (!enable) begin
             st_n   = OFF;
@@ -226,6 +292,8 @@ module dilaro_seq #(
                         st_n = SLEEP; forget = 1'b1;
                     end else if (ref_gone) begin          // the reference was lost in HOLD: cold
                         st_n = SLEEP;
+                    end else if (cal_want_wake) begin     // the wake calibrates first
+                        st_n = CAL_PARK; timer_n = CAL_PARK_LAST; cal_start = 1'b1;
                     end else begin
                         st_n = WAKE; timer_n = wake_last;
                     end
@@ -242,7 +310,7 @@ module dilaro_seq #(
                         end
                     end
                 end
-                default: begin   // SEARCH, PUMP, LOOP, OOB, WAKE, FAIL
+                default: begin   // SEARCH, PUMP, LOOP, OOB, WAKE, FAIL, CAL_PARK, CAL_WAKE, CAL_RUN
                     if (fail_now) begin
                         st_n = FAIL; forget = 1'b1;       // the time-out's retries used up
                     end else if (restart_in) begin
@@ -253,7 +321,7 @@ module dilaro_seq #(
                             st_n = SEARCH; search_start = 1'b1;
                         end
                     end else if (ref_gone) begin          // the reference was lost
-                        if ((st == LOOP || st == PUMP || st == WAKE) && band_kept) begin
+                        if ((st == LOOP || st == PUMP || st == WAKE || in_cal) && band_kept) begin
                             st_n = PUMP; timer_n = PUMP_LAST;
                         end else begin
                             st_n = SEARCH; search_start = 1'b1; forget = 1'b1;
@@ -267,7 +335,24 @@ module dilaro_seq #(
                             end
                         end
                     end else if (st == PUMP || st == WAKE) begin
-                        if (timer == 8'd0) st_n = LOOP;
+                        if (timer == 8'd0) begin
+                            st_n = LOOP;
+                            if (st == WAKE) timer_n = STEP_LAST;   // the warm loop's step at E + 4
+                        end
+                    end else if (st == LOOP) begin
+                        if (locked && !acq && cal_want_first) begin   // the first lock calibrates
+                            st_n = CAL_PARK; timer_n = CAL_PARK_LAST; cal_start = 1'b1;
+                        end
+                    end else if (st == CAL_PARK) begin
+                        if (timer == 8'd0) begin
+                            timer_n = wake_last;
+                            if (cal_busy) st_n = CAL_WAKE;
+                            else          st_n = WAKE;      // the code final: the calibrated warm wake
+                        end
+                    end else if (st == CAL_WAKE) begin
+                        if (timer == 8'd0) begin st_n = CAL_RUN; timer_n = CAL_RUN_LAST; end
+                    end else if (st == CAL_RUN) begin
+                        if (timer == 8'd0) begin st_n = CAL_PARK; timer_n = CAL_PARK_LAST; end
                     end
                 end
             endcase
@@ -278,7 +363,15 @@ module dilaro_seq #(
     assign loop_warm  = (st == WAKE) && (st_n == LOOP);
     assign search_run = (st_n == SEARCH);
     assign running_n  = (st_n == BIAS) || (st_n == SEARCH) || (st_n == PUMP) || (st_n == LOOP)
-                        || (st_n == OOB) || (st_n == WAKE) || (st_n == FAIL);
+                        || (st_n == OOB) || (st_n == WAKE) || (st_n == FAIL)
+                        || (st_n == CAL_WAKE) || (st_n == CAL_RUN);
+    assign in_cal     = (st == CAL_PARK) || (st == CAL_WAKE) || (st == CAL_RUN);
+    assign in_cal_n   = (st_n == CAL_PARK) || (st_n == CAL_WAKE) || (st_n == CAL_RUN);
+    // the calibration's strobes to dilaro_wcal (from flops: st, timer, step_arm; off_enter and the
+    // decision also hold when the same edge leaves the state)
+    assign cal_decide = (st == CAL_RUN) && (timer == 8'd0);
+    assign wake_step  = (st == LOOP) && step_arm && (timer == 8'd0);
+    assign off_enter  = !enable && (st != OFF);
 
     // The HOLD timer, in two parts so that few flops see every edge of HOLD: a 4-bit prescaler on the
     // free-running clk_logic (cleared at the edge that enters HOLD, the main domain still running
@@ -316,6 +409,7 @@ module dilaro_seq #(
             st           <= OFF;
             timer        <= 8'd0;
             en_bias      <= 1'b0;
+            step_arm     <= 1'b0;
             wake_cold    <= 1'b0;
             lock_fail    <= 1'b0;
             retries      <= 4'd0;
@@ -332,13 +426,16 @@ module dilaro_seq #(
         end else begin
             st         <= st_n;
             timer      <= timer_n;
-            preset     <= !((st_n == LOOP) || (st_n == HOLD) || (st_n == WAKE));
+            preset     <= !((st_n == LOOP) || (st_n == HOLD) || (st_n == WAKE) || in_cal_n);
             en_core    <= running_n;
             en_bias    <= (st_n != OFF) && (st_n != SLEEP);
             en_cp      <= (st_n == PUMP) || (st_n == LOOP);
             div_rst    <= !running_n
                           || ((st_n == PUMP) && (timer_n == 8'd1))
-                          || ((st_n == WAKE) && (timer_n != 8'd0));
+                          || (((st_n == WAKE) || (st_n == CAL_WAKE)) && (timer_n != 8'd0));
+            // the warm loop's step: armed by a plain warm wake (HOLD -> WAKE), taken at E + 4
+            if (st == HOLD && st_n == WAKE)                   step_arm <= 1'b1;
+            else if (wake_step || !(st_n == WAKE || st_n == LOOP)) step_arm <= 1'b0;
 
             lock_fail  <= (st_n == FAIL);
             if (!enable || sleep || restart || locked) retries <= 4'd0;
@@ -346,8 +443,8 @@ module dilaro_seq #(
 
             if (!enable)                         wake_cold <= 1'b0;
             else if (st == SLEEP && st_n == BIAS) wake_cold <= 1'b1;
-            else if (st == HOLD && st_n == WAKE)  wake_cold <= 1'b0;
-            else if (st == WAKE && st_n == PUMP)  wake_cold <= 1'b1;   // the reference lost in WAKE
+            else if (st == HOLD && (st_n == WAKE || st_n == CAL_PARK)) wake_cold <= 1'b0;
+            else if ((st == WAKE || in_cal) && st_n == PUMP) wake_cold <= 1'b1;   // the reference lost in a wake
 
             if (load_force)                      band <= band_set;
             else if (search_start)               band <= 4'd8;

@@ -43,6 +43,23 @@ def test_route_log_without_router_raises():
         flow.route_violations("[INFO GRT-0018] Total wirelength: 26000 um\n")
 
 
+def test_route_a_second_pass_after_the_antenna_repair_gives_its_own_final_count():
+    # pass 1 ends at 0, the antenna repair inserts a diode, pass 2 counts 4 then 0: its 0
+    assert flow.route_violations(text("flow_route_antenna_pass.log")) == 0
+    # a second pass that ends with violations left is what counts, though the first ended clean
+    log = text("flow_route_antenna_pass.log").replace("Number of violations = 0.\n[INFO DRT-0198] Complete detail routing.\n"
+                                                       "Total wire length = 50382", "Number of violations = 3.\n"
+                                                       "[INFO DRT-0198] Complete detail routing.\nTotal wire length = 50382")
+    assert flow.route_violations(log) == 3
+
+
+def test_route_a_second_pass_unfinished_raises():
+    log = text("flow_route_antenna_pass.log")
+    log = log[:log.rindex("[INFO DRT-0198]")]
+    with pytest.raises(flow.BenchError, match="did not finish"):
+        flow.route_violations(log)
+
+
 def test_route_count_after_completion_raises():
     log = text("flow_route_clean.log") + "[INFO DRT-0199]   Number of violations = 2.\n"
     with pytest.raises(flow.BenchError, match="after"):

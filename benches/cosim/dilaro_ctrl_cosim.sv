@@ -14,6 +14,11 @@
 // (1 while en_core = 0, and one clk_logic cycle ending one cycle before the preset's release; on a
 // warm wake it falls one cycle before the warm loop), en_bias the bias core's and the pump's bias
 // lines' enable (1 but in OFF and cold standby; alone in warm standby).
+// The logic's warm-wake ports are not among the co-simulated pins, since the analog top has neither
+// the sign flip-flop nor the fine delay line yet: wsign (the sign flop's level, 1 = fb late) is tied
+// to 0 here, and wcode (the line's code) goes to no pin. The co-simulated nets are then exactly those
+// of the top's present interface, so the loop decks' netlists do not change with the calibration's
+// logic (docs/notes/wake-calibration-logic.md).
 //
 // The register driver is bench code standing for the host, not part of the IP. It takes its settings
 // at run time as vvp plusargs: ngspice's ivlng passes every sim_args string after the .vvp's path to
@@ -44,7 +49,8 @@
 // Writes, one a clk_logic cycle, driven just after a rising edge so that the next edge samples them:
 // CTRL (enable | band_force | sel26 | hold_narrow) at the 3rd rising edge after rst_n rises (the
 // logic's reset synchroniser lets go at the 2nd), then BAND_SET, GEAR_TIME, LOCK_CFG, SETTLE, MIN_DWELL,
-// HOLD_MAX, WARM_SETTLE (each but CTRL and BAND_SET only when given). CTRL
+// HOLD_MAX, WARM_SETTLE (each but CTRL and BAND_SET only when given). CAL_CTRL is not written: its
+// reset value (cal_dis = 1) keeps the calibration off, as it must while wsign is tied. CTRL
 // goes first to save cycles of transistor time: BAND_SET is read only at the end of the bias wait (8
 // cycles after enable), GEAR_TIME, LOCK_CFG and SETTLE only once the preset lets go (12 cycles after
 // it).
@@ -72,12 +78,13 @@ module dilaro_ctrl_cosim (
     output logic [12:0] dout
 );
 
-    logic clk_logic, fb_cnt, rst_n, pd_ok, ref_lost;
+    logic clk_logic, fb_cnt, rst_n, pd_ok, ref_lost, wsign;
     assign clk_logic = (din[4] === 1'b1);
     assign fb_cnt    = (din[3] === 1'b1);
     assign rst_n     = din[2];
     assign pd_ok     = (din[1] === 1'b1);     // a level: x (between the thresholds) reads 0
     assign ref_lost  = (din[0] === 1'b1);     // a level: x reads 0 (no loss claimed)
+    assign wsign     = 1'b0;                  // no sign flop in the analog top yet: tied (fb early)
 
     // ---------------- register driver (bench code: stands for the host) ----------------
     integer     arg_band, arg_sel26, arg_hold, arg_gear, arg_lock, arg_settle, arg_mindw;
@@ -168,6 +175,7 @@ module dilaro_ctrl_cosim (
     // ---------------- the logic ----------------
     logic [3:0] band;
     logic       acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst;
+    logic [6:0] wcode;
 
     // ---------------- the standby pin (bench code: stands for the host's pin) ----------------
     logic standby_pin = 1'b0;
@@ -207,12 +215,14 @@ module dilaro_ctrl_cosim (
 
     dilaro_ctrl u_ctrl (
         .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby_pin), .pd_ok (pd_ok),
-        .ref_lost (ref_lost),
+        .ref_lost (ref_lost), .wsign (wsign),
         .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
-        .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
+        .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst),
+        .wcode (wcode)
     );
 
+    // wcode: to no pin (no delay line in the analog top yet)
     assign dout = {band, acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst};
 
 endmodule

@@ -20,6 +20,15 @@
 //     PD_FOLLOW 1 while fb_cnt has the locked phase (LOCKED, or AUTO with preset = 0), else 0
 //     PD_ONE / PD_ZERO held at 1 / 0
 //     PD_GAP  pd_gap_ones cycles of 1, then one cycle of 0, repeated (runs shorter than K)
+//   wsign    : a stand-in for the warm wake's sign flop (1 = fb late), set 3.2 ns after each clk_logic
+//            rising edge, from the code on the wcode pins against a threshold ws_thresh (fb late at every
+//            code >= ws_thresh: the known answer of the successive approximation is ws_thresh - 1), in
+//            one of these modes:
+//     WS_THRESH  that sign at every edge
+//     WS_WINDOW  that sign only in the cycle that ends at edge D + ws_window (D = div_rst's last fall),
+//              its inverse at every other: the logic must read exactly that cycle's level (the trial's
+//              decision at D + 6 reads the level of D + 4; the warm loop's step at E + 4 = D + 5, that of
+//              D + 3)
 // Outputs are sampled 100 ps after every rising clk_logic edge; an edge's number is the count of
 // rising edges since time 0, so "rose at edge X" means the flop changed at edge X. Register writes
 // are driven at the falling edge before the rising edge that samples them; write() returns that
@@ -74,12 +83,15 @@ module tb_rtl;
     logic [7:0] reg_rdata;
     logic [3:0] band;
     logic       acq, preset, sel26, en_core, en_cp, en_bias, locked, ref_oob, div_rst;
+    logic       wsign = 1'b0;        // the warm wake's sign flop (1 = fb late at the last comparison)
+    logic [6:0] wcode;               // the warm wake's delay-line code
 
     dilaro_ctrl dut (
         .clk_logic (clk_logic), .fb_cnt (fb_cnt), .rst_n (rst_n), .standby (standby), .pd_ok (pd_ok),
         .ref_lost (ref_lost), .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
         .band (band), .acq (acq), .preset (preset), .sel26 (sel26), .en_core (en_core),
-        .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst)
+        .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob), .div_rst (div_rst),
+        .wsign (wsign), .wcode (wcode)
     );
 
     always #(TCLK / 2.0) if (clk_run) clk_logic = ~clk_logic;
@@ -171,6 +183,18 @@ module tb_rtl;
         endcase
     end
 
+    // ---------------- wsign stand-in ----------------
+    typedef enum int {WS_THRESH, WS_WINDOW} ws_mode_t;
+    ws_mode_t ws_mode = WS_THRESH;
+    integer   ws_thresh = 77;
+    integer   ws_window = 4;
+    integer   d_fall = -1000;    // the edge of div_rst's last fall (the monitor's count)
+    always @(posedge clk_logic) begin
+        #(3200.0);
+        if (ws_mode == WS_WINDOW && cyc != d_fall + ws_window - 1) wsign = !(32'(wcode) >= ws_thresh);
+        else                                                       wsign = (32'(wcode) >= ws_thresh);
+    end
+
     // ---------------- monitor ----------------
     localparam int NS = 8;       // 0 en_core, 1 en_cp, 2 preset, 3 acq, 4 locked, 5 ref_oob, 6 div_rst,
                                  // 7 en_bias
@@ -182,6 +206,12 @@ module tb_rtl;
     logic [3:0] band_prev;
     integer lol_pulses;
     integer bias_bad = 0;        // edges (the whole run) with en_core or en_cp = 1 and en_bias = 0
+    integer trial_code [16];     // wcode at each div_rst fall since the records were cleared
+    integer n_drst;              // div_rst falls since then
+    integer n_code_changes;      // wcode changes since then
+    integer t_code;              // the edge of wcode's last change
+    logic [6:0] code_prev;
+    logic   drst_prev = 1'b1;
 
     function automatic logic sig(input int i);
         case (i)
@@ -201,6 +231,7 @@ module tb_rtl;
             t_rise[i] = -1; t_fall[i] = -1; n_rise[i] = 0; prev[i] = sig(i);
         end
         n_band_changes = 0; band_prev = band; lol_pulses = 0;
+        n_drst = 0; n_code_changes = 0; t_code = -1; code_prev = wcode;
     endtask
 
     always @(posedge clk_logic) begin
@@ -213,9 +244,44 @@ module tb_rtl;
         end
         if (band !== band_prev) n_band_changes++;
         band_prev = band;
+        if (div_rst === 1'b0 && drst_prev === 1'b1) begin
+            d_fall = cyc;
+            if (n_drst < 16) trial_code[n_drst] = wcode;
+            n_drst++;
+        end
+        drst_prev = div_rst;
+        if (wcode !== code_prev) begin n_code_changes++; t_code = cyc; end
+        code_prev = wcode;
         if (dut.lol === 1'b1) lol_pulses++;
         if ((en_core === 1'b1 || en_cp === 1'b1) && en_bias !== 1'b1) bias_bad++;
     end
+
+`ifndef FUNCTIONAL
+    // The main domain's clock gate (dilaro_seq's clk_main_en, a hand-listed set of HOLD's events): at every
+    // clk_logic edge that the gate stops (u_cg_main's enable flop 0), the sequencer's next state and timer
+    // must equal its state and timer, which is the claim that the gated sequencer behaves edge for edge as
+    // on clk_logic (RTL only: the gate netlist has no such names).
+    // One exception: the reference's loss, which clears u_rst_ref asynchronously, can raise ref_gone after
+    // the falling edge at which the gate sampled clk_main_en; that one edge is stopped and the sequencer
+    // moves at the next (ref_gone holds for two edges at least). Such edges are counted apart.
+    integer gate_stops = 0, gate_bad = 0, gate_bad_at = -1, gate_async = 0;
+    logic   gone_at_fall = 1'b0;
+    always @(negedge clk_logic) gone_at_fall = dut.ref_gone;
+    always @(posedge clk_logic) begin
+        if (rst_n === 1'b1 && dut.u_cg_main.en_q === 1'b0) begin
+            gate_stops++;
+            if (dut.ref_gone === 1'b1 && gone_at_fall !== 1'b1) begin
+                gate_async++;
+            end else if (dut.u_seq.st_n !== dut.u_seq.st || dut.u_seq.timer_n !== dut.u_seq.timer) begin
+                gate_bad++;
+                if (gate_bad_at < 0) begin
+                    gate_bad_at = cyc;
+                    $display("note: clk_main gate stopped edge %0d: st %0d st_n %0d timer %0d timer_n %0d sleep %0d enable %0d", cyc, dut.u_seq.st, dut.u_seq.st_n, dut.u_seq.timer, dut.u_seq.timer_n, dut.u_seq.sleep, dut.u_seq.enable);
+                end
+            end
+        end
+    end
+`endif
 
     // ---------------- checks ----------------
     integer passed = 0, failed = 0;
@@ -270,6 +336,12 @@ module tb_rtl;
         if (edge_no > cyc) run(edge_no - cyc);
     endtask
 
+    // reset_dut writes CAL_CTRL after the reset once cal_write is set (the registers' own reset checks come
+    // before it): cal_dis (1, its reset value too) unless cal_on, 0 with cal_on (a write either way, so that
+    // both start on the same edge):
+    // modules run with no calibration standby (the first lock shows at once, as before the calibration)
+    bit cal_on = 1'b1;
+    bit cal_write = 1'b0;
     task automatic reset_dut();
         #(1300);
         rst_n = 1'b0;
@@ -286,6 +358,12 @@ module tb_rtl;
         mdw = M_RESET;
         rst_n = 1'b1;
         run(3);
+        ws_mode = WS_THRESH;
+        if (cal_write) begin
+            reg_we = 1'b1; reg_addr = 4'd14; reg_wdata = cal_on ? 8'h00 : 8'h01;
+            @(posedge clk_logic); #(1000) reg_we = 1'b0;
+            run(1);
+        end
         clear_records();
     endtask
 
@@ -333,12 +411,22 @@ module tb_rtl;
         rd(4'd10, v); check($sformatf("regs: WARM_SETTLE resets to %0d (read %0d)", WK_RESET, v), v == 8'(WK_RESET));
         rd(4'd11, v); check($sformatf("regs: RETRY resets to %0d (read %0d)", RT_RESET, v), v == 8'(RT_RESET));
         rd(4'd12, v); check($sformatf("regs: WAKE_WAIT resets to %0d (read %0d)", WW_RESET, v), v == 8'(WW_RESET));
-        begin
-            integer nz;
-            nz = 0;
-            for (int a = 13; a < 16; a++) begin rd(4'(a), v); if (v != 8'h00) nz++; end
-            check($sformatf("regs: addresses 13-15 read 0 (%0d did not)", nz), nz == 0);
-        end
+        rd(4'd13, v); check($sformatf("regs: CAL_CODE resets to 0x00 (code 0, cal_valid 0; read 0x%02h)", v), v == 8'h00);
+        rd(4'd14, v); check($sformatf("regs: CAL_CTRL resets to 0x01 (cal_dis 1, no run request, no range end; read 0x%02h)", v), v == 8'h01);
+        check($sformatf("regs: the wcode pins reset to 0 (%0d)", wcode), wcode === 7'd0);
+        rd(4'd15, v); check($sformatf("regs: address 15 reads 0 (read 0x%02h)", v), v == 8'h00);
+        wr(4'd13, 8'h25); rd(4'd13, v);
+        check($sformatf("regs: CAL_CODE write 0x25 sets the code and cal_valid (read 0x%02h, pins %0d)", v, wcode),
+              v == 8'hA5 && wcode === 7'h25);
+        wr(4'd13, 8'hDA); rd(4'd13, v);
+        check($sformatf("regs: CAL_CODE write 0xDA: bit 7 ignored, the code 0x5A (read 0x%02h)", v), v == 8'hDA && wcode === 7'h5A);
+        wr(4'd14, 8'hFF); rd(4'd14, v);
+        check($sformatf("regs: CAL_CTRL write 0xFF: cal_dis and the run request set, range_end read-only 0, 7:3 read 0 (read 0x%02h)", v),
+              v == 8'h03);
+        wr(4'd14, 8'h00); rd(4'd14, v);
+        check($sformatf("regs: CAL_CTRL write 0x00: cal_dis clear, the run request kept (self-clearing only; read 0x%02h)", v),
+              v == 8'h02);
+        wr(4'd13, 8'h00);
         wr(3'd1, 8'hF5); rd(3'd1, v); check($sformatf("regs: BAND_SET keeps bits 3:0 (0xF5 -> 0x%02h)", v), v == 8'h05);
         wr(3'd2, 8'hA7); rd(3'd2, v); check($sformatf("regs: GEAR_TIME write/read 0xA7 (0x%02h)", v), v == 8'hA7);
         wr(3'd3, 8'h5C); rd(3'd3, v); check($sformatf("regs: LOCK_CFG write/read 0x5C (0x%02h)", v), v == 8'h5C);
@@ -359,9 +447,9 @@ module tb_rtl;
         begin
             integer nz;
             nz = 0;
-            for (int a = 13; a < 16; a++) begin wr(4'(a), 8'hFF); rd(4'(a), v); if (v != 8'h00) nz++; end
+            for (int a = 15; a < 16; a++) begin wr(4'(a), 8'hFF); rd(4'(a), v); if (v != 8'h00) nz++; end
             rd(4'd8, v); at = v; rd(4'd9, v); at2 = v; rd(4'd11, v); t0 = v; rd(4'd10, v);
-            check($sformatf("regs: writes to addresses 13-15 change nothing and read 0 (%0d did not; MIN_DWELL 0x%02h, HOLD_MAX 0x%02h, WARM_SETTLE 0x%02h, RETRY 0x%02h)",
+            check($sformatf("regs: writes to address 15 change nothing and read 0 (%0d did not; MIN_DWELL 0x%02h, HOLD_MAX 0x%02h, WARM_SETTLE 0x%02h, RETRY 0x%02h)",
                   nz, at, at2, v, t0), nz == 0 && at == 8'h9C && at2 == 8'hA3 && v == 8'h5E && t0 == 6);
         end
         check("regs: en_bias = 0 while CTRL.enable = 0", en_bias === 1'b0);
@@ -370,6 +458,8 @@ module tb_rtl;
 
         // ================= dilaro_fbcount (the crossing) =================
         // the run domain (clk_run: clk_logic gated by en_core) stands still while enable = 0: d holds 0
+        cal_on = 1'b0;                                     // the calibration's own checks set it again
+        cal_write = 1'b1;
         reset_dut();
         fb_mode = LOCKED;
         run(10);
@@ -1386,8 +1476,172 @@ module tb_rtl;
             end
         end
         wr(4'd9, 8'(HM_RESET));
+
+        // ================= dilaro_wcal / dilaro_seq: the warm wake's calibration =================
+        // Forced band 6, fb_cnt locked and pd_ok = 1 throughout (the trial wakes and the warm loop see
+        // d = 1 and the phase inside), calibration enabled (reset_dut writes CAL_CTRL = 0). The wsign stand-in: fb late
+        // at every code >= ws_thresh. The rule's lock of the cold loop at L = E+13+lock_after(K): the pin
+        // stays low, acq falls at L+1, the calibration starts at C = L+2 (en_core falls: the first park);
+        // each trial is 2 + W + 5 = 11 cycles (W = WAKE_WAIT = 4): the park from P, the trial wake at
+        // P+2, div_rst's fall at D = P+5, the decision at D+6 = P+11, the next park there; after the 7th
+        // decision (C+77) the final park and the warm wake: the warm loop's en_cp at C+83, locked by the
+        // warm rule warm_lock_after(WK) edges later. Known answer: ws_thresh = 77 gives the trials 64, 96,
+        // 80, 72, 76, 78, 77 and the code 76 (the highest code read early).
+        cal_on = 1'b1;
+        reset_dut();
+        fb_mode = LOCKED; pd_mode = PD_ONE; ws_thresh = 77; ws_mode = WS_THRESH;
+        wr(3'd1, 8'd6);
+        write(3'd0, EN | FORCE, e);
+        t0 = e + 13 + lock_after(K_RESET) + 2;                       // C
+        run_to(t0 + 83 + warm_lock_after(WK_RESET) + 4);
+        rd(4'd13, v);
+        $display("cal: C = %0d; en_core rose %0d times (first fall %0d), div_rst fell %0d times, trial codes %0d %0d %0d %0d %0d %0d %0d, then %0d; en_cp rose %0d (C+%0d), locked %0d (C+%0d); CAL_CODE 0x%02h",
+                 t0, n_rise[0] + 0, t_fall[0], n_drst, trial_code[2], trial_code[3], trial_code[4], trial_code[5],
+                 trial_code[6], trial_code[7], trial_code[8], trial_code[9], n_rise[1], t_rise[1] - t0, n_rise[4], t_rise[4] - t0, v);
+        check($sformatf("cal: the first lock's pin stays low through the calibration: locked rises once, at the calibrated warm loop's lock C+83+%0d (C+%0d)",
+              warm_lock_after(WK_RESET), t_rise[4] - t0), n_rise[4] == 1 && t_rise[4] == t0 + 83 + warm_lock_after(WK_RESET));
+        // (div_rst's first two falls: with en_core at E+1, and the pump wait's pulse at E+12)
+        check($sformatf("cal: the trial wakes' div_rst falls carry the codes 64 96 80 72 76 78 77 (MSB first), the final wake's 76 (%0d falls)", n_drst),
+              n_drst == 10 && trial_code[2] == 64 && trial_code[3] == 96 && trial_code[4] == 80 && trial_code[5] == 72 &&
+              trial_code[6] == 76 && trial_code[7] == 78 && trial_code[8] == 77 && trial_code[9] == 76);
+        check($sformatf("cal: threshold 77 (fb late from 77 up): the code ends at 76, cal_valid (CAL_CODE 0x%02h, pins %0d)", v, wcode),
+              v == 8'hCC && wcode === 7'd76);
+        check($sformatf("cal: the pump stays off through the trials (en_cp rose %0d times, at C+%0d: the warm loop's start C+83), no preset, no acquisition after the lock, en_bias kept",
+              n_rise[1], t_rise[1] - t0), n_rise[1] == 2 && t_rise[1] == t0 + 83 && n_rise[2] == 0 && t_fall[7] < 0 && preset === 1'b0 &&
+              acq === 1'b0 && locked === 1'b1);
+        rd(4'd14, v);
+        check($sformatf("cal: CAL_CTRL after the calibration 0x00 (0x%02h)", v), v == 8'h00);
+
+        // the trial's timing: the pin's sign shown only in the cycle that ends at D + 4, the inverse
+        // elsewhere; a calibration by the host's run request at the next warm standby's wake
+        clear_records();
+        wr(4'd14, 8'h02);
+        rd(4'd14, v);
+        check($sformatf("cal: CAL_CTRL[1] written: the run request pending (0x%02h)", v), v == 8'h02);
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        run(40);
+        check("cal: (set-up) HOLD from the calibrated warm loop's lock", en_core === 1'b0 && en_bias === 1'b1 && preset === 1'b0);
+        ws_mode = WS_WINDOW; ws_window = 4;
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        t0 = cyc + 4;                                                // the wake's edge: C
+        run_to(t0 + 83 + warm_lock_after(WK_RESET) + 4);
+        rd(4'd13, v); rd(4'd14, at);
+        $display("cal: run request: C = %0d, %0d div_rst falls, trial codes %0d %0d %0d %0d %0d %0d %0d, final %0d; CAL_CODE 0x%02h, CAL_CTRL 0x%02h",
+                 t0, n_drst, trial_code[0], trial_code[1], trial_code[2], trial_code[3], trial_code[4], trial_code[5],
+                 trial_code[6], trial_code[7], v, at);
+        check($sformatf("cal: the warm standby's wake calibrates on the run request (8 div_rst falls, %0d), the request cleared (CAL_CTRL 0x%02h)", n_drst, at),
+              n_drst == 8 && at == 0);
+        check($sformatf("cal: the decision reads the sign of the cycle ending at D+4 alone (D+6 through the synchroniser): 76 again (CAL_CODE 0x%02h)", v),
+              v == 8'hCC && trial_code[0] == 64 && trial_code[6] == 77 && trial_code[7] == 76);
+        check($sformatf("cal: locked at the calibrated warm loop's lock (C+%0d)", t_rise[4] - t0),
+              n_rise[4] == 1 && t_rise[4] == t0 + 83 + warm_lock_after(WK_RESET));
+
+        // the per-wake step: a plain warm wake reads the sign of the cycle ending at D + 3 (edge E + 4 = D + 5)
+        ws_mode = WS_WINDOW; ws_window = 3;
+        for (int i = 0; i < 3; i++) begin
+            @(negedge clk_logic); #(1000) standby = 1'b1;
+            run(40);
+            clear_records();
+            @(negedge clk_logic); #(1000) standby = 1'b0;
+            t0 = cyc + 4;                                            // WAKE
+            run_to(t0 + WAKE_WAIT + warm_lock_after(WK_RESET) + 4);
+            rd(4'd13, v);
+            check($sformatf("cal: step %0d: a plain warm wake (one div_rst fall, %0d), the code steps %s at E+4 (E = W+%0d; changed at W+%0d, %0d change): CAL_CODE 0x%02h",
+                  i, n_drst, (i % 2 == 0) ? "76 -> 77 (early)" : "77 -> 76 (late)", WAKE_WAIT, t_code - t0, n_code_changes, v),
+                  n_drst == 1 && n_code_changes == 1 && t_code == t0 + WAKE_WAIT + 4 && v == ((i % 2 == 0) ? 8'hCD : 8'hCC) &&
+                  t_rise[4] == t0 + WAKE_WAIT + warm_lock_after(WK_RESET));
+        end
+
+        // saturation at 127: the code written 127, fb early at every code; the step sets range_end, the
+        // next standby's wake calibrates (127 again, the flag cleared at its end)
+        ws_mode = WS_THRESH; ws_thresh = 200;
+        wr(4'd13, 8'd127);
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        run(40);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        run(4 + WAKE_WAIT + warm_lock_after(WK_RESET) + 4);
+        rd(4'd13, v); rd(4'd14, at);
+        check($sformatf("cal: a step past 127 saturates (CAL_CODE 0x%02h, no change: %0d) and sets range_end (CAL_CTRL 0x%02h)", v, n_code_changes, at),
+              v == 8'hFF && n_code_changes == 0 && at == 8'h04 && locked === 1'b1);
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        run(40);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        t0 = cyc + 4;
+        run(4 + 83 + warm_lock_after(WK_RESET) + 4);
+        rd(4'd13, v); rd(4'd14, at);
+        check($sformatf("cal: with range_end the next warm wake calibrates (%0d div_rst falls): fb early everywhere gives 127, the flag cleared (CAL_CODE 0x%02h, CAL_CTRL 0x%02h), locked at C+%0d",
+              n_drst, v, at, t_rise[4] - t0), n_drst == 8 && v == 8'hFF && at == 8'h00 && t_rise[4] == t0 + 83 + warm_lock_after(WK_RESET));
+        // saturation at 0: fb late at every code
+        ws_thresh = 0;
+        wr(4'd13, 8'd0);
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        run(40);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        run(4 + WAKE_WAIT + warm_lock_after(WK_RESET) + 4);
+        rd(4'd13, v); rd(4'd14, at);
+        check($sformatf("cal: a step past 0 saturates (CAL_CODE 0x%02h) and sets range_end (CAL_CTRL 0x%02h)", v, at),
+              v == 8'h80 && n_code_changes == 0 && at == 8'h04);
+        wr(4'd14, 8'h04); rd(4'd14, at);
+        check($sformatf("cal: writing 1 to CAL_CTRL[2] clears range_end (CAL_CTRL 0x%02h)", at), at == 8'h00);
+        // a cold standby (HOLD_MAX = 0) and its cold wake keep the code and cal_valid; so does a restart
+        wr(4'd13, 8'd40); ws_thresh = 41;
+        wr(4'd9, 8'd0);
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        run(40);
+        check("cal: (set-up) a cold standby with HOLD_MAX = 0", en_bias === 1'b0 && preset === 1'b1);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        run(4 + 8 + 4 + lock_after(K_RESET) + 20);
+        rd(4'd13, v);
+        check($sformatf("cal: the cold wake keeps the code and cal_valid, no calibration, no step (CAL_CODE 0x%02h, %0d code changes, %0d div_rst falls), locked as a cold loop",
+              v, n_code_changes, n_drst), v == 8'hA8 && n_code_changes == 0 && n_drst == 2 && locked === 1'b1 && n_rise[4] == 1);
+        wr(4'd9, 8'(HM_RESET));
+        clear_records();
+        wr(3'd0, EN | FORCE | RESTART);
+        run(4 + 8 + 4 + lock_after(K_RESET) + 20);
+        rd(4'd13, v);
+        check($sformatf("cal: a restart keeps the code and cal_valid, no calibration (CAL_CODE 0x%02h, %0d code changes), locked", v, n_code_changes),
+              v == 8'hA8 && n_code_changes == 0 && locked === 1'b1);
+        // cal_dis: no per-wake step, no calibration on a run request or without a valid code
+        wr(4'd14, 8'h03);                                            // cal_dis and a run request
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        run(40);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+        run(4 + WAKE_WAIT + warm_lock_after(WK_RESET) + 4);
+        rd(4'd13, v);
+        check($sformatf("cal: cal_dis: the warm wake neither calibrates (%0d div_rst falls) nor steps (CAL_CODE 0x%02h, %0d changes)",
+              n_drst, v, n_code_changes), n_drst == 1 && n_code_changes == 0 && v == 8'hA8 && locked === 1'b1);
+        // enable = 0 clears cal_valid and keeps the code; with cal_dis the next first lock shows at once
+        write(3'd0, 8'h00, e);
+        run(3);
+        rd(4'd13, v);
+        check($sformatf("cal: enable = 0 clears cal_valid, the code kept (CAL_CODE 0x%02h, pins %0d)", v, wcode), v == 8'h28 && wcode === 7'd40);
+        clear_records();
+        write(3'd0, EN | FORCE, e);
+        run(13 + lock_after(K_RESET) + 20);
+        rd(4'd13, v);
+        check($sformatf("cal: cal_dis and no valid code: the first lock shows at E+13+%0d, no calibration (%0d div_rst falls, CAL_CODE 0x%02h)",
+              lock_after(K_RESET), n_drst, v), t_rise[4] == e + 13 + lock_after(K_RESET) && n_drst == 2 && v == 8'h28 && locked === 1'b1);
+        // clearing cal_dis in the locked tracking loop with no valid code: the pin falls, the calibration runs
+        clear_records();
+        ws_mode = WS_THRESH; ws_thresh = 77;
+        write(4'd14, 8'h00, e);
+        run(90 + warm_lock_after(WK_RESET) + 6);
+        rd(4'd13, v);
+        check($sformatf("cal: cal_dis cleared in the locked loop with no valid code: locked falls (at the write's edge +%0d, 1), the calibration runs (%0d div_rst falls) to 76 (CAL_CODE 0x%02h) and the warm lock shows",
+              t_fall[4] - e, n_drst, v), t_fall[4] == e + 1 && n_drst == 8 && v == 8'hCC && locked === 1'b1 && n_rise[4] == 1);
+
         check($sformatf("en_bias: 1 at every edge of the run where en_core or en_cp is 1 (%0d edges not)", bias_bad),
               bias_bad == 0);
+`ifndef FUNCTIONAL
+        check($sformatf("clk_main's gate: at each of the %0d edges it stopped, the sequencer's next state and timer equal its own (%0d edges not, the first at edge %0d; %0d edges after a reference loss that began past the gate's sampling edge, apart)",
+                        gate_stops, gate_bad, gate_bad_at, gate_async), gate_stops > 1000 && gate_bad == 0);
+`endif
 
         $display("tb_rtl: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "tb_rtl failed");

@@ -5,8 +5,10 @@
 // 78.125 MHz; fb_cnt in the locked phase (a rising edge a quarter of a clk_logic period after each
 // clk_logic edge, as the divider's divide-by-two gives it at lock) while en_core = 1, still while
 // en_core = 0 (the oscillator off); pd_ok = 1 (the phase inside the lock detector's window);
-// ref_lost = 0. The register driver writes CTRL = enable | band_force with BAND_SET = 6, as the loop
-// bench's does; the loop locks and drops to the tracking gear by the reset values' rule, then the
+// ref_lost = 0; wsign = 0 (fb early: the warm wake's sign, read only while the oscillator runs). The
+// register driver writes BAND_SET = 6 and CAL_CODE = 64 (a valid code, as a host's seed; CAL_CTRL keeps
+// its reset value, cal_dis = 1, so no calibration standby follows the first lock), then
+// CTRL = enable | band_force, as the loop bench's does; the loop locks and drops to the tracking gear by the reset values' rule, then the
 // standby pin rises and the logic enters HOLD. From HOLD_SETTLE cycles after HOLD's entry the bench
 // dumps every net of the netlist to $DILARO_HOLD_VCD (a VCD file) for HOLD_CYCLES cycles, then
 // stops. It fails ($fatal) when the logic is not in HOLD's pins (en_core 0, en_cp 0, en_bias 1,
@@ -20,7 +22,8 @@ module tb_hold;
     localparam int  LOCK_MAX = 400;           // enable -> locked and the tracking gear, cycles
 
     logic       clk_logic = 1'b0, fb_cnt = 1'b0, rst_n = 1'b0, standby = 1'b0, pd_ok = 1'b1;
-    logic       ref_lost = 1'b0, reg_we = 1'b0;
+    logic       ref_lost = 1'b0, reg_we = 1'b0, wsign = 1'b0;
+    logic [6:0] wcode;
     logic [3:0] reg_addr = 4'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic [7:0] reg_rdata;
@@ -33,7 +36,7 @@ module tb_hold;
         .ref_lost (ref_lost), .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata),
         .reg_rdata (reg_rdata), .band (band), .acq (acq), .preset (preset), .sel26 (sel26),
         .en_core (en_core), .en_cp (en_cp), .en_bias (en_bias), .locked (locked), .ref_oob (ref_oob),
-        .div_rst (div_rst)
+        .div_rst (div_rst), .wsign (wsign), .wcode (wcode)
     );
 
     always #(TCLK / 2.0) clk_logic = ~clk_logic;
@@ -65,6 +68,7 @@ module tb_hold;
         #(3 * TCLK) rst_n = 1'b1;
         repeat (3) @(posedge clk_logic);
         write(4'd1, 8'd6);
+        write(4'd13, 8'd64);
         write(4'd0, 8'h11);
         for (int c = 0; c < LOCK_MAX && !(locked === 1'b1 && acq === 1'b0); c++) @(posedge clk_logic);
         if (!(locked === 1'b1 && acq === 1'b0)) $fatal(1, "tb_hold: no lock in the tracking gear within %0d cycles", LOCK_MAX);

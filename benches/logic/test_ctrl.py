@@ -40,6 +40,15 @@ The plant (class Plant), one model step per reference period:
   their nearest fb edge inside (lockdet_lo_s, lockdet_hi_s) of the parameters (Plant.lockdet), from
   the model's own edges; the pin at every clk_logic rising edge is kept (pd_at_rise) for the twin
   and the cases.
+- The warm wake's start hold and fine delay line (dilaro_vcohold, dilaro_fdel; not in the model): with a
+  line set (Plant.set_wcal(ideal_code, step_ps), the calibration's cases) a divider release with the
+  preset open (a warm wake or a calibration's trial wake) puts the first fb edge
+  (code - ideal_code) x step_ps after the reference period, the code read from the wcode pins at the
+  release (the residual at code 0, -ideal_code x step_ps, plus the code's steps: more code, fb later);
+  without one (every other case) the release is as before. The sign flop (wsign): at every fb edge, 1
+  when the reference edge nearest it came first (fb - ref > 0: fb late), else 0; the first fb edge after
+  a release gives 1 whatever its phase (the reference edges of the held divider left the PFD's up flag
+  set, which that edge's dn samples).
 - A reference phase step (case loss_of_lock_relock) is taken after the reference's falling edge of a
   period: the model's later reference edges come dt later (Loop.step_ref_phase) and so do the bench's
   reference and clk_logic edges, so the logic and the model keep seeing the same reference.
@@ -72,7 +81,7 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
                              off, band kept, wake without a search; at N = 26, whose band is not 8
                              (the pins' reset value and the search's first trial)
   registers               l. reset values, read-back (HOLD_MAX, WARM_SETTLE and RETRY too), read-only
-                             registers, addresses 12 and 15 (no register: read 0), band_force, reset
+                             registers, CAL_CODE and CAL_CTRL, address 15 (no register: read 0), band_force, reset
                              again
   restart_and_enable_off  m. restart searches again; enable = 0 turns everything off and forgets
   lock_waits_for_the_phase_window  n. the detector's window moved so that the acquisition gear's
@@ -114,6 +123,21 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
                              window's end, the pin 1 at the WARM_SETTLE edges before; the error logged
   reference_lost_in_hold_wakes_cold  y. the reference stopped in HOLD with ref_lost raised: SLEEP once it
                              is back, STATUS2[6], the wake cold (STATUS2[3]), the lock again
+  calibration_learns_the_code  A. calibration enabled, the plant's line 6.8 ps a code, ideal code 77.4: the
+                             first lock's pin held low, the calibration from the edge after the gear change
+                             (seven trial wakes on the plant's signs, the warm loop at C+83), the code within
+                             one step of the ideal, the calibrated wake's first fb error within one step; the
+                             next plain warm wake's step at E+4
+  calibrated_wake_tracks_a_drift  B. the line's residual moved by 2 steps between standbys: two wakes step
+                             the code down, the third's first fb error within one step
+  wake_past_hold_max_is_cold_and_keeps_the_code  C. HOLD_MAX = 1, a standby of 400 cycles: SLEEP, the cold
+                             wake keeps the code and cal_valid (no calibration), the next warm wake uses it
+  code_at_range_end          D. ideal code 140: the calibration ends at 127, the next wake's step saturates
+                             and sets range_end, the next standby's wake recalibrates and clears it
+  cal_disabled_keeps_the_written_code  E. cal_dis and CAL_CODE written: no calibration, no step, the code
+                             kept through two warm wakes; a run request with cal_dis does nothing
+CAL_CTRL resets to cal_dis = 1 (the top holds no delay line or sign flop yet); start() writes cal_dis in
+every case but A-D, which write 0, and registers, which reads the reset values.
 
 The behaviour the cases check is the one that the headers of dilaro_ctrl's modules (rtl/) state,
 with the cycle counts that follow from them (register map, sequencer states and their pins, the
@@ -140,7 +164,8 @@ from dilaro import model  # noqa: E402
 
 # ---- the logic's register map and figures (dilaro_ctrl's interface) ----
 A_CTRL, A_BAND_SET, A_GEAR_TIME, A_LOCK_CFG, A_STATUS, A_BAND, A_SETTLE, A_STATUS2, A_MIN_DWELL = 0, 1, 2, 3, 4, 5, 6, 7, 8
-A_HOLD_MAX, A_WARM_SETTLE, A_RETRY, A_WAKE_WAIT = 9, 10, 11, 12
+A_HOLD_MAX, A_WARM_SETTLE, A_RETRY, A_WAKE_WAIT, A_CAL_CODE, A_CAL_CTRL = 9, 10, 11, 12, 13, 14
+CAL_DIS, CAL_RUN, CAL_RANGE_END, CAL_VALID = 1, 2, 4, 128       # CAL_CTRL's bits; CAL_CODE's bit 7
 C_ENABLE, C_STANDBY, C_HOLD_NARROW, C_SEL26, C_BAND_FORCE, C_RESTART = 1, 2, 4, 8, 16, 32
 S_LOCKED, S_SEARCH_DONE, S_REF_OOB, S_LOL_STICKY, S_ACQ, S_OSC_DEAD, S_TOO_SLOW, S_TOO_FAST = (
     1, 2, 4, 8, 16, 32, 64, 128)
@@ -148,7 +173,7 @@ S2_PD_OK, S2_COHERENT, S2_TIMEOUT, S2_WAKE_COLD, S2_TO_COH, S2_LOCK_FAIL, S2_REF
 RESET_VALUES = {A_CTRL: 0x00, A_BAND_SET: 0x08, A_GEAR_TIME: 0x40, A_LOCK_CFG: model.LOCK_CFG_RESET, A_STATUS: 0x00,
                 A_BAND: 0x08, A_SETTLE: model.SETTLE_RESET, A_STATUS2: 0x00, A_MIN_DWELL: model.MIN_DWELL_RESET,
                 A_HOLD_MAX: model.HOLD_MAX_RESET, A_WARM_SETTLE: model.WARM_SETTLE_RESET, A_RETRY: model.RETRY_RESET,
-                A_WAKE_WAIT: model.WAKE_WAIT_RESET}
+                A_WAKE_WAIT: model.WAKE_WAIT_RESET, A_CAL_CODE: 0x00, A_CAL_CTRL: CAL_DIS}
 BIAS_WAIT, PUMP_WAIT = 8, 4              # cycles: en_core -> search point; en_cp -> preset release
 WAKE_WAIT = model.WAKE_WAIT              # cycles: the warm wake's en_core -> the warm loop (en_cp), at
                                          # WAKE_WAIT's reset value (reference cycles, model.WAKE_WAIT_RESET)
@@ -240,7 +265,7 @@ def compress(seq):
 class Snap:
     """The logic's pins at one reference rising edge (after `rises` clk_logic rising edges)."""
     __slots__ = ("k", "rises", "t_ps", "band", "acq", "preset", "en_core", "en_cp", "en_bias", "sel26",
-                 "locked", "ref_oob", "div_rst", "addr", "rdata")
+                 "locked", "ref_oob", "div_rst", "wcode", "addr", "rdata")
 
     def status(self):
         return self.rdata if self.addr == A_STATUS else None
@@ -286,6 +311,15 @@ class Plant:
                                     # reference period (a wake's residual phase; one-shot, then 0)
         self.stop_left = 0          # reference periods left with the reference stopped (no clk_logic
                                     # toggle, no pd_ok update; only in HOLD, where the model idles)
+        # the warm wake's start hold and fine delay line (not in the model): at a divider release with the
+        # preset open (a warm wake or a calibration's trial wake) the first fb edge comes
+        # wcal_r0_ps + wcode x wcal_step_ps after the reference period (the line's code moves it one for
+        # one, more code later); None: no line (the release as before)
+        self.wcal_step_ps = None
+        self.wcal_r0_ps = 0.0
+        self.releases = []          # (time ps, wcode, preset, residual ps) of every divider release
+        self.fresh = False          # no fb edge yet since the last release (the PFD's up left set)
+        self.wsign = 0              # the sign flop (1 = fb late at the last comparison)
         self._tick = Event()
 
     # ---- time ----
@@ -328,6 +362,40 @@ class Plant:
         self.pd = self.lockdet(t)
         self.dut.pd_ok.value = self.pd
 
+    def set_wcal(self, ideal_code, step_ps):
+        """The warm wake's line: the first fb edge at code c comes (c - ideal_code) x step_ps after the
+        reference period (fb early below the ideal code, late above it)."""
+        self.wcal_step_ps = float(step_ps)
+        self.wcal_r0_ps = -float(ideal_code) * float(step_ps)
+
+    def _set_sign(self, t_ps):
+        """The sign flop at an fb edge (the PFD's dn rising edge samples up): 1 when the reference edge
+        nearest the fb edge came first (fb - ref > 0: fb late), else 0; the first fb edge after a divider
+        release samples the up flag that the reference edges of the held divider left set: 1 whatever the
+        phase."""
+        if self.fresh:
+            self.fresh = False
+            self.wsign = 1
+        else:
+            ref, t = self.loop._ref, t_ps * 1e-12
+            i = bisect.bisect_left(ref, t)
+            near = [ref[x] for x in (i - 1, i) if 0 <= x < len(ref)]
+            if not near:
+                raise AssertionError(f"the sign flop at {t_ps} ps: the model has no reference edge")
+            e = min((t - r for r in near), key=abs)
+            self.wsign = 1 if e > 0 else 0
+        self.dut.wsign.value = self.wsign
+
+    def first_error_after(self, t_ps):
+        """fb - ref (s) of the first fb edge after t_ps (ps from the origin), against its nearest
+        reference edge."""
+        fb, ref = self.loop.fb_edges, self.loop.ref_edges
+        after = fb[fb > t_ps * 1e-12]
+        if len(after) == 0 or len(ref) == 0:
+            raise AssertionError(f"no fb edge after {t_ps} ps")
+        i = int(np.argmin(np.abs(ref - after[0])))
+        return float(after[0] - ref[i])
+
     def _toggle_fbc(self):
         self.fbc ^= 1
         if self.fbc:
@@ -340,7 +408,7 @@ class Plant:
         t_abs = t + self.t0
         s.k, s.rises, s.t_ps = k, self.rises, t
         s.band = _int(dut.band, "band", t_abs)
-        for name in ("acq", "preset", "en_core", "en_cp", "en_bias", "sel26", "locked", "ref_oob", "div_rst"):
+        for name in ("acq", "preset", "en_core", "en_cp", "en_bias", "sel26", "locked", "ref_oob", "div_rst", "wcode"):
             setattr(s, name, _int(getattr(dut, name), name, t_abs))
         s.addr = _int(dut.reg_addr, "reg_addr", t_abs)
         s.rdata = _int(dut.reg_rdata, "reg_rdata", t_abs)
@@ -371,8 +439,13 @@ class Plant:
                 # from phase zero: the first fb edge one reference period later; a residual moves it
                 # by that much (phi counts the oscillator's cycles, so -f r of them)
                 f_osc = model.f_at(self.p, s.band, float(self.loop.x[2]))
-                self.loop.phi = -f_osc * self.release_residual_ps * 1e-12
+                residual = self.release_residual_ps
+                if self.wcal_step_ps is not None and not s.preset:
+                    residual += self.wcal_r0_ps + s.wcode * self.wcal_step_ps
+                self.loop.phi = -f_osc * residual * 1e-12
                 self.release_residual_ps = 0.0
+                self.releases.append((t, s.wcode, s.preset, residual))
+                self.fresh = True
             self.div_held = held
             controls = dict(band=s.band, acq=bool(s.acq), preset=bool(s.preset),
                             en_cp=bool(s.en_cp and s.en_core),
@@ -399,6 +472,7 @@ class Plant:
                     await self._until(t_ev)
                     if what == 1:
                         self._toggle_fbc()
+                        self._set_sign(t_ev)
                     elif what == 2:
                         self._set_pd(t_ev)
                     else:
@@ -410,6 +484,7 @@ class Plant:
                     await self._until(t_ev)
                     if what == 1:
                         self._toggle_fbc()
+                        self._set_sign(t_ev)
                     else:
                         self._set_pd(t_ev)
                 await self._until(fall)
@@ -420,6 +495,7 @@ class Plant:
                 for t_ev in sorted(round(e * 1e12) for e in self.loop.advance(t_next * 1e-12)):
                     await self._until(t_ev)
                     self._toggle_fbc()
+                    self._set_sign(t_ev)
             await self._until(t_next)
             k, t = k + 1, t_next
 
@@ -584,8 +660,13 @@ class Host:
         return value
 
 
-async def start(dut, params, n=25, osc_alive=True, follow_sel26=False):
-    """Reset the logic with its clocks running, then release the reset; returns (plant, host)."""
+async def start(dut, params, n=25, osc_alive=True, follow_sel26=False, cal=False):
+    """Reset the logic with its clocks running, then release the reset; returns (plant, host). CAL_CTRL
+    is written then: cal_dis (its reset value too: no calibration standby of the warm wake's delay line and
+    no per-wake step, so that the cases that judge the rest of the logic see the first lock at once, as
+    before the calibration was built; the plant has no delay line for them), or 0 with cal (the
+    calibration on; a write either way, so that both start on the same edge); with cal None nothing is
+    written (the registers case reads the reset values themselves)."""
     dut.rst_n.value = 0
     dut.standby.value = 0
     dut.reg_we.value = 0
@@ -595,6 +676,7 @@ async def start(dut, params, n=25, osc_alive=True, follow_sel26=False):
     dut.fb_cnt.value = 0
     dut.pd_ok.value = 0
     dut.ref_lost.value = 0
+    dut.wsign.value = 0
     await Timer(1000, unit="ps")
     plant = Plant(dut, params, n=n, osc_alive=osc_alive, follow_sel26=follow_sel26)
     cocotb.start_soon(plant.run())
@@ -602,7 +684,10 @@ async def start(dut, params, n=25, osc_alive=True, follow_sel26=False):
     await FallingEdge(dut.clk_logic)
     dut.rst_n.value = 1
     await plant.cycles(4)
-    return plant, Host(dut, plant)
+    host = Host(dut, plant)
+    if cal is not None:
+        await host.write(A_CAL_CTRL, 0 if cal else CAL_DIS)
+    return plant, host
 
 
 def first_change(history, start_index, field, value):
@@ -1016,9 +1101,11 @@ async def registers(dut):
     SETTLE, MIN_DWELL, HOLD_MAX, WARM_SETTLE, RETRY and WAKE_WAIT (unused bits read 0, restart reads 0,
     sel26 pin = CTRL[3]); STATUS, BAND and STATUS2 read-only (writes change nothing; STATUS's bit 3 and
     STATUS2's bits 2, 4 and 6 clear sticky flags, all 0 here; STATUS2[3] and [5] are read-only);
-    addresses 13 and 15 hold no register (read 0); BAND reads BAND_SET under band_force; a reset restores the reset values."""
+    CAL_CODE (the code and cal_valid; the wcode pins follow) and CAL_CTRL (cal_dis, the run request that
+    only a calibration clears, range_end read-only); address 15 holds no register (read 0); BAND reads
+    BAND_SET under band_force; a reset restores the reset values."""
     params = _params()
-    plant, host = await start(dut, params)
+    plant, host = await start(dut, params, cal=None)
 
     async def check_reset_values(when):
         for addr, value in RESET_VALUES.items():
@@ -1046,7 +1133,17 @@ async def registers(dut):
         got = await host.read(addr)
         _ensure(got == before, f"address {addr} is read-only: wrote 0xf7, read {got:#04x} (was {before:#04x})")
     await host.write(A_WAKE_WAIT, model.WAKE_WAIT_RESET)
-    for addr in (13, 15):
+    for data, expect in ((0x25, 0xA5), (0xDA, 0xDA), (0x00, 0x80)):
+        await host.write(A_CAL_CODE, data)
+        got = await host.read(A_CAL_CODE)
+        _ensure(got == expect and plant.snap.wcode == data & 0x7F,
+                f"CAL_CODE: wrote {data:#04x}, read {got:#04x} (expected {expect:#04x}), wcode pins {plant.snap.wcode}")
+    for data, expect in ((0xFF, 0x03), (0x00, 0x02), (0x05, 0x03), (0x00, 0x02)):
+        await host.write(A_CAL_CTRL, data)
+        got = await host.read(A_CAL_CTRL)
+        _ensure(got == expect, f"CAL_CTRL: wrote {data:#04x}, read {got:#04x}, expected {expect:#04x} (cal_dis, "
+                f"the run request kept until a calibration starts, range_end read-only and 0)")
+    for addr in (15,):
         await host.write(addr, 0xF7)
         got = await host.read(addr)
         _ensure(got == 0, f"address {addr} holds no register: wrote 0xf7, read {got:#04x} (0 expected)")
@@ -1480,11 +1577,12 @@ async def sel26_while_locked(dut):
 
 # ---- warm standby (HOLD) and its wake (WAKE, the warm loop) ----
 
-async def _warm_hold(dut, plant, host, ctrl, how, cycles, band):
+async def _warm_hold(dut, plant, host, ctrl, how, cycles, band, after_cold=False):
     """Standby (the pin, or CTRL[1] written with ctrl) from the locked tracking gear, held `cycles`
     clk_logic cycles: HOLD from the 4th edge after the pin (the 2nd after the write) on, with
     en_bias = 1, en_core = en_cp = 0, preset 0, acq 0, locked 0, div_rst 1 and the band kept, and no
-    preset pulse on the way in. Returns (the first snapshot in HOLD, vc3 of the model before it)."""
+    preset pulse on the way in; STATUS2[3] still 0 (unless after_cold: a cold wake came before). Returns
+    (the first snapshot in HOLD, vc3 of the model before it)."""
     _ensure(plant.snap.locked == 1 and plant.snap.acq == 0,
             f"the set-up: a warm standby needs the locked tracking gear: {describe(plant.snap)}")
     i1 = len(plant.history)
@@ -1507,7 +1605,8 @@ async def _warm_hold(dut, plant, host, ctrl, how, cycles, band):
     ran = fb[fb > s_hold.t_ps * 1e-12]
     _ensure(len(ran) == 0, f"the oscillator gave {len(ran)} fb edges in the warm standby ({how}): en_core was 0")
     status2 = await host.read(A_STATUS2)
-    _ensure(not status2 & S2_WAKE_COLD, f"warm standby ({how}): STATUS2[3] set before any cold wake: {status2:#04x}")
+    _ensure(after_cold or not status2 & S2_WAKE_COLD,
+            f"warm standby ({how}): STATUS2[3] set before any cold wake: {status2:#04x}")
     return s_hold, vc3_before
 
 
@@ -1782,3 +1881,268 @@ async def warm_standby_other_band(dut):
     s_core, s_cp, s_lock2 = await _warm_wake(dut, plant, host, ctrl, "CTRL[1]", band, params)
     dut._log.info("N = 26, band %d: warm standby by CTRL[1] at edge %d, the warm loop from edge %d, locked %d edges later",
                   band, s_hold.rises, s_cp.rises, s_lock2.rises - s_cp.rises)
+
+
+# ---- the warm wake's calibration (the delay line's code wcode, dilaro_wcal) ----
+
+CAL_STEP_PS = 6.8          # the plant's line: 6.8 ps a code (dilaro_fdel: about 6 to 7.5 ps a step)
+CAL_IDEAL = 77.4           # the plant's ideal code: the first fb edge on the reference at code 77.4
+CAL_PARK_CYCLES, CAL_RUN_CYCLES = 2, 5   # a trial's park (en_core 0) and its run after the wake (div_rst 0,
+                                         # en_cp 0), cycles
+CAL_TRIALS = 7
+CAL_TRIAL_CYCLES = CAL_PARK_CYCLES + WAKE_WAIT + CAL_RUN_CYCLES            # 11 at WAKE_WAIT's reset
+CAL_CYCLES = CAL_TRIALS * CAL_TRIAL_CYCLES + CAL_PARK_CYCLES + WAKE_WAIT   # 83: the calibration's start -> en_cp
+STEP_EDGE = 4              # the warm loop's step at its edge E + 4
+SIGN_FB_EDGE = 3           # the fb edge (0: the first after the release) whose sign a trial's decision is
+                           # checked against: the decision reads the comparisons of the 2nd to the 7th
+SIGN_NEAR_PS = 1.0         # an error this close to 0 may read either way
+
+
+def _fb_error(plant, t_ps, index):
+    """fb - ref (s) of the index-th fb edge after t_ps (ps from the origin), against its nearest
+    reference edge."""
+    fb, ref = plant.loop.fb_edges, plant.loop.ref_edges
+    after = fb[fb > t_ps * 1e-12]
+    if len(after) <= index:
+        raise AssertionError(f"fewer than {index + 1} fb edges after {t_ps} ps")
+    i = int(np.argmin(np.abs(ref - after[index])))
+    return float(after[index] - ref[i])
+
+
+async def _calibration(dut, plant, host, c_edge, what):
+    """A calibration that starts at edge c_edge (the sequencer's first park): seven trial wakes, then the
+    warm wake with the learned code. Checks: the pins through it (the filter floats: preset 0, en_cp 0,
+    en_bias 1, acq 0; locked 0), the trials' codes a successive approximation from 64, MSB first, each
+    decision the sign of the plant's error at the trial's SIGN_FB_EDGE-th fb edge (late clears the bit),
+    en_cp (the warm loop) at C + CAL_CYCLES, locked by the warm rule within WARM_LOCK_CYCLES_MAX, CAL_CODE
+    the final code with cal_valid. Returns (code, the warm wake's first fb error in s, s_cp, s_lock)."""
+    await plant.until(lambda s: s.rises >= c_edge, PIN_EDGES + 4, f"{what}: the calibration's first edge")
+    i0 = next(i for i, s in enumerate(plant.history) if s.rises >= c_edge)
+    s_cp = await plant.until(lambda s: s.en_cp == 1, CAL_CYCLES + 8, f"{what}: en_cp at the calibrated warm loop")
+    _ensure(s_cp.rises == c_edge + CAL_CYCLES,
+            f"{what}: en_cp rose at C+{s_cp.rises - c_edge}, expected C+{CAL_CYCLES} (seven trials of {CAL_TRIAL_CYCLES} "
+            f"cycles, the final park and wake)")
+    for s in plant.history[i0:]:
+        if s.rises < s_cp.rises:
+            _ensure((s.preset, s.en_cp, s.en_bias, s.acq, s.locked) == (0, 0, 1, 0, 0),
+                    f"{what}: the calibration's pins (filter floating, pump off, bias on, no lock) at C+{s.rises - c_edge}: "
+                    f"{describe(s)}")
+    t_c = plant.history[i0].t_ps
+    rel = [r for r in plant.releases if t_c <= r[0] <= s_cp.t_ps and not r[2]]
+    _ensure(len(rel) == CAL_TRIALS + 1, f"{what}: {len(rel)} divider releases with the preset open, expected "
+            f"{CAL_TRIALS} trials and the final wake")
+    trials = [r[1] for r in rel[:CAL_TRIALS]]
+    final = rel[-1][1]
+    kept, decisions = 0, []
+    for j, code in enumerate(trials):
+        bit = 1 << (6 - j)
+        _ensure(code == kept | bit, f"{what}: trial {j + 1} ran code {code}, the successive approximation gives "
+                f"{kept | bit} (trials {trials})")
+        nxt = trials[j + 1] if j + 1 < CAL_TRIALS else final
+        late = not (nxt & bit)
+        err = _fb_error(plant, rel[j][0], SIGN_FB_EDGE)
+        decisions.append((code, "late" if late else "early", err * 1e12))
+        if abs(err) * 1e12 > SIGN_NEAR_PS:
+            _ensure(late == (err > 0), f"{what}: trial {j + 1} at code {code}: the plant's fb error {err * 1e12:+.2f} ps, "
+                    f"the decision {'late (bit cleared)' if late else 'early (bit kept)'}")
+        kept = code & ~bit if late else code
+    _ensure(final == kept, f"{what}: the final wake ran code {final}, the trials' decisions give {kept}")
+    s_lock = await plant.until(lambda s: s.locked == 1, WARM_LOCK_CYCLES_MAX, f"{what}: locked after the calibration")
+    reg = await host.read(A_CAL_CODE)
+    _ensure(reg == (CAL_VALID | final), f"{what}: CAL_CODE reads {reg:#04x}, expected cal_valid and code {final}")
+    e_first = plant.first_error_after(rel[-1][0])
+    dut._log.info("%s: C at edge %d; trials %s; the code %d, the warm loop at C+%d, locked C+%d; the calibrated "
+                  "wake's first fb error %+.2f ps", what, c_edge,
+                  ", ".join(f"{c} {d} ({e:+.1f} ps)" for c, d, e in decisions), final, s_cp.rises - c_edge,
+                  s_lock.rises - c_edge, e_first * 1e12)
+    return final, e_first, s_cp, s_lock
+
+
+async def _cold_start_calibrates(dut, params, ideal=CAL_IDEAL):
+    """From reset with calibration enabled and the plant's line set: the search, the acquisition, the
+    rule's lock (the pin held low), the gear change, the calibration from the edge after it. Returns
+    (plant, host, band, code, first error, s_lock)."""
+    plant, host = await start(dut, params, cal=True)
+    plant.set_wcal(ideal, CAL_STEP_PS)
+    i0 = len(plant.history)
+    e, _ = await enable_and_search(dut, host, plant, C_ENABLE)
+    await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "preset released")
+    s_rel = first_change(plant.history, i0, "preset", 0)
+    s_cal = await plant.until(lambda s: s.en_core == 0, LOCK_CYCLES_MAX, "the calibration's first park after the lock")
+    s_gear = next(s for s in plant.history[i0:] if s.rises > s_rel.rises and s.acq == 0)
+    _ensure(s_cal.rises == s_gear.rises + 1 and s_cal.preset == 0,
+            f"the calibration must start at the edge after the gear change (acq fell at {s_gear.rises}, en_core at "
+            f"{s_cal.rises}): {describe(s_cal)}")
+    _ensure(not any(s.locked for s in plant.history[i0:]), "the locked pin rose before the calibration")
+    code, e_first, s_cp, s_lock = await _calibration(dut, plant, host, s_cal.rises, "the first lock's calibration")
+    await plant.cycles(HOLD_CYCLES // 3)
+    _ensure(all(s.locked for s in plant.history if s.rises >= s_lock.rises),
+            "the calibrated warm loop's lock must hold")
+    return plant, host, plant.snap.band, code, e_first, s_lock
+
+
+async def _plain_wake(dut, plant, host, band, params, what, hold_cycles=60, steps=True, after_cold=False):
+    """A warm standby by the pin and its plain warm wake (no calibration): the code stepped once, at E + 4,
+    by the sign of the plant's error at the release's SIGN_FB_EDGE-th fb edge (late: - 1, early: + 1, held
+    at 0 and 127); with steps False (cal_dis) the code stays. Returns (code before, code after, the wake's
+    first fb error in s)."""
+    before = plant.snap.wcode
+    await _warm_hold(dut, plant, host, C_ENABLE, "pin", hold_cycles, band, after_cold=after_cold)
+    n_rel = len(plant.releases)
+    s_core, s_cp, s_lock = await _warm_wake(dut, plant, host, C_ENABLE, "pin", band, params, settle_check=False)
+    rel = [r for r in plant.releases[n_rel:] if not r[2]]
+    _ensure(len(rel) == 1 and rel[0][1] == before,
+            f"{what}: a plain warm wake releases the divider once with the kept code {before}: {rel}")
+    err = _fb_error(plant, rel[0][0], SIGN_FB_EDGE)
+    e_first = plant.first_error_after(rel[0][0])
+    after = plant.snap.wcode
+    changes = [s for s in plant.history if s.rises > s_core.rises and s.wcode != before]
+    if not steps:
+        _ensure(not changes, f"{what}: the code moved from {before} with the steps off (cal_dis)")
+    elif abs(err) * 1e12 > SIGN_NEAR_PS:
+        want = max(before - 1, 0) if err > 0 else min(before + 1, 127)
+        _ensure(after == want, f"{what}: the code went {before} -> {after}; the plant's error {err * 1e12:+.2f} ps "
+                f"({'late' if err > 0 else 'early'}) gives {want}")
+    if after != before:
+        _ensure(changes and changes[0].rises == s_cp.rises + STEP_EDGE,
+                f"{what}: the code changed at E+{changes[0].rises - s_cp.rises if changes else None}, expected E+{STEP_EDGE}")
+    dut._log.info("%s: the code %d -> %d (the plant's error at its fb edge %d: %+.2f ps), the wake's first fb error "
+                  "%+.2f ps, locked at E+%d", what, before, after, SIGN_FB_EDGE, err * 1e12, e_first * 1e12,
+                  s_lock.rises - s_cp.rises)
+    return before, after, e_first
+
+
+@cocotb.test()
+async def calibration_learns_the_code(dut):
+    """A. Calibration enabled (reset values), the plant's line 6.8 ps a code with its ideal code 77.4: the
+    cold start's search and acquisition; the rule's lock shows no pin (locked stays 0), the calibration
+    starts at the edge after the gear change: seven trial wakes with the filter floating and the pump off,
+    their codes the successive approximation from 64 on the plant's own signs, the warm wake with the
+    learned code at C+83; the code within one step of the ideal code, the calibrated wake's first fb error
+    within one step (6.8 ps), locked by the warm rule; the next standby's plain warm wake steps the code by
+    one at E+4 and its first error stays within one step."""
+    params = _params()
+    plant, host, band, code, e_first, s_lock = await _cold_start_calibrates(dut, params)
+    _ensure(abs(code - CAL_IDEAL) <= 1.0, f"the calibration ended at code {code}, the plant's ideal code {CAL_IDEAL}")
+    _ensure(abs(e_first) * 1e12 <= CAL_STEP_PS,
+            f"the calibrated warm wake's first fb error {e_first * 1e12:+.2f} ps, bound one step {CAL_STEP_PS} ps")
+    status = await host.read(A_STATUS)
+    _ensure(status & S_LOCKED, f"STATUS[0] after the calibrated warm wake's lock: {status:#04x}")
+    before, after, e2 = await _plain_wake(dut, plant, host, band, params, "the next warm wake")
+    _ensure(abs(after - before) == 1 and abs(e2) * 1e12 <= CAL_STEP_PS,
+            f"the next warm wake: the code {before} -> {after} (one step expected), its first fb error "
+            f"{e2 * 1e12:+.2f} ps (bound {CAL_STEP_PS} ps)")
+
+
+@cocotb.test()
+async def calibrated_wake_tracks_a_drift(dut):
+    """B. After the first lock's calibration, the plant's line drifts between standbys: the first fb edge
+    2 steps later at every code (the ideal code 2 lower). Two warm wakes each read fb late and step the
+    code down by one; the third wake's first fb error is back within one step, and the code within one
+    step of the new ideal."""
+    params = _params()
+    plant, host, band, code, e_first, s_lock = await _cold_start_calibrates(dut, params)
+    plant.set_wcal(CAL_IDEAL - 2, CAL_STEP_PS)
+    codes = [code]
+    for k in range(2):
+        before, after, e = await _plain_wake(dut, plant, host, band, params, f"drift, wake {k + 1}")
+        _ensure(after == before - 1, f"drift, wake {k + 1}: the code {before} -> {after}, one step down expected "
+                f"(the first fb error {e * 1e12:+.2f} ps)")
+        codes.append(after)
+    before, after, e3 = await _plain_wake(dut, plant, host, band, params, "drift, wake 3")
+    _ensure(abs(e3) * 1e12 <= CAL_STEP_PS and abs(before - (CAL_IDEAL - 2)) <= 1.0,
+            f"drift: after two wakes the code {before} (ideal {CAL_IDEAL - 2}), the third wake's first fb error "
+            f"{e3 * 1e12:+.2f} ps (bound {CAL_STEP_PS} ps)")
+    dut._log.info("drift of 2 steps: the codes %s, then %d; the third wake's first error %+.2f ps", codes, after, e3 * 1e12)
+
+
+@cocotb.test()
+async def wake_past_hold_max_is_cold_and_keeps_the_code(dut):
+    """C. After the first lock's calibration, HOLD_MAX = 1 and a standby of 400 cycles: HOLD, then SLEEP at
+    the timer's end; the wake is cold (bias wait, pump wait, acquisition, STATUS2[3]) and keeps the code and
+    cal_valid (no calibration, no step, the lock shows by the cold rule); the next warm standby's plain wake
+    uses the kept code: its first fb error within one step."""
+    params = _params()
+    plant, host, band, code, e_first, s_lock = await _cold_start_calibrates(dut, params)
+    gear_time = await host.read(A_GEAR_TIME)
+    await host.write(A_HOLD_MAX, 1)
+    await plant.cycles(20)
+    i1 = len(plant.history)
+    dut.standby.value = 1
+    s_sleep = await plant.until(lambda s: s.preset == 1, PIN_EDGES + 256 + 8, "SLEEP after HOLD_MAX's 256 cycles")
+    await plant.cycles(400 - 256)
+    n_rel = len(plant.releases)
+    s_core, s_rel2, s_lock2 = await _cold_wake(dut, plant, host, band, gear_time)
+    reg = await host.read(A_CAL_CODE)
+    _ensure(reg == (CAL_VALID | code), f"the cold wake must keep the code {code} and cal_valid: CAL_CODE {reg:#04x}")
+    _ensure(all(s.wcode == code for s in plant.history[i1:]), "the code moved through the cold standby and wake")
+    _ensure(not any(not r[2] for r in plant.releases[n_rel:]), "the cold wake released the divider with the preset open "
+            "(a calibration's trial)")
+    await host.write(A_HOLD_MAX, model.HOLD_MAX_RESET)
+    await plant.cycles(HOLD_CYCLES // 3)
+    before, after, e2 = await _plain_wake(dut, plant, host, band, params, "the warm wake after the cold one",
+                                          after_cold=True)
+    _ensure(before == code and abs(e2) * 1e12 <= CAL_STEP_PS,
+            f"the warm wake after the cold one: the kept code {before} (the calibration's {code}), its first fb error "
+            f"{e2 * 1e12:+.2f} ps (bound {CAL_STEP_PS} ps)")
+    dut._log.info("SLEEP at edge %d; the cold wake locked %d edges after en_core with the code %d kept", s_sleep.rises,
+                  s_lock2.rises - s_core.rises, code)
+
+
+@cocotb.test()
+async def code_at_range_end(dut):
+    """D. The plant's ideal code 140, beyond the line's 127: the calibration ends at 127 (early at every
+    trial); the next warm wake reads early again, the step saturates at 127 and sets CAL_CTRL[2]
+    (range_end); the warm standby after it wakes through a full calibration (seven trials), which ends at
+    127 and clears the flag."""
+    params = _params()
+    plant, host, band, code, e_first, s_lock = await _cold_start_calibrates(dut, params, ideal=140)
+    _ensure(code == 127, f"an ideal code beyond the range: the calibration ended at {code}, 127 expected")
+    ctrl = await host.read(A_CAL_CTRL)
+    _ensure(not ctrl & CAL_RANGE_END, f"range_end set by the calibration itself: CAL_CTRL {ctrl:#04x}")
+    before, after, e2 = await _plain_wake(dut, plant, host, band, params, "the range's end")
+    ctrl = await host.read(A_CAL_CTRL)
+    _ensure(before == after == 127 and ctrl & CAL_RANGE_END,
+            f"the range's end: the code {before} -> {after} (held at 127), CAL_CTRL {ctrl:#04x} (range_end expected)")
+    await _warm_hold(dut, plant, host, C_ENABLE, "pin", 60, band)
+    dut.standby.value = 0
+    c_edge = plant.rises + PIN_EDGES
+    code2, e3, s_cp, s_lock2 = await _calibration(dut, plant, host, c_edge, "the recalibration at range_end")
+    ctrl = await host.read(A_CAL_CTRL)
+    _ensure(code2 == 127 and not ctrl & CAL_RANGE_END,
+            f"the recalibration ended at {code2} (127 expected), CAL_CTRL {ctrl:#04x} (range_end cleared by its end)")
+    dut._log.info("ideal code 140: the first fb error at 127 %+.2f ps, the wake's %+.2f ps", e_first * 1e12, e2 * 1e12)
+
+
+@cocotb.test()
+async def cal_disabled_keeps_the_written_code(dut):
+    """E. CAL_CTRL[0] (cal_dis) and CAL_CODE = 74 written before enable, the plant's ideal code 77.4: the
+    first lock shows at once by the cold rule (no calibration: no release with the preset open before it),
+    the code stays 74 through two warm standbys and wakes (no step), whose first fb error is the written
+    code's, (74 - 77.4) x 6.8 ps; a run request (CAL_CTRL[1]) with cal_dis calibrates nothing either."""
+    params = _params()
+    plant, host = await start(dut, params, cal=True)
+    plant.set_wcal(CAL_IDEAL, CAL_STEP_PS)
+    await host.write(A_CAL_CTRL, CAL_DIS)
+    await host.write(A_CAL_CODE, 74)
+    i0 = len(plant.history)
+    e, _ = await enable_and_search(dut, host, plant, C_ENABLE)
+    await plant.until(lambda s: s.preset == 0, PUMP_WAIT + 4, "preset released")
+    await plant.until(lambda s: s.locked == 1, LOCK_CYCLES_MAX, "the first lock with cal_dis")
+    await plant.until(lambda s: s.acq == 0, 80, "the gear change")
+    band = plant.snap.band
+    await plant.cycles(HOLD_CYCLES // 3)
+    _ensure(not any(not s.preset and not s.en_core for s in plant.history[i0:]),
+            "cal_dis: the tank parked with the preset open after the lock (a calibration's trial)")
+    await host.write(A_CAL_CTRL, CAL_DIS | CAL_RUN)
+    for k in range(2):
+        before, after, e_first = await _plain_wake(dut, plant, host, band, params, f"cal_dis, wake {k + 1}",
+                                                   steps=False)
+        want = (74 - CAL_IDEAL) * CAL_STEP_PS
+        _ensure(before == after == 74 and abs(e_first * 1e12 - want) <= 1.0,
+                f"cal_dis, wake {k + 1}: the code {before} -> {after} (74 kept), the first fb error {e_first * 1e12:+.2f} ps "
+                f"(the written code's {want:+.2f} ps)")
+    reg = await host.read(A_CAL_CODE)
+    ctrl = await host.read(A_CAL_CTRL)
+    _ensure(reg == (CAL_VALID | 74) and ctrl == (CAL_DIS | CAL_RUN),
+            f"cal_dis: CAL_CODE {reg:#04x} (0xca expected), CAL_CTRL {ctrl:#04x} (the run request still pending)")

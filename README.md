@@ -58,6 +58,9 @@ The top, `circuits/dilaro_pll.sp` (`docs/blocks.md` has every port, module and r
 | b3..b0, acq, preset, sel26, en_core, en_cp, en_bias, div_rst | in | from the logic: band code, gear, the filter's preset, N, the enables, the divider's reset |
 | clk_logic, fb_cnt, pd_ok, ref_lost | out | to the logic: the reference / 2, the feedback / 2, the lock detector's phase window, the reference's loss (held low: the monitor is not yet in the top) |
 
+The logic's warm-wake pins (wsign in, the sign flop's level; wcode[6:0] out, the fine delay line's code) have no
+block of the top to meet yet: the loop bench's co-simulation ties wsign low and leaves wcode open.
+
 The logic (`rtl/dilaro_ctrl.sv`, sky130_fd_sc_hd) runs the modes from its registers and the standby pin:
 - **start**: bias (8 clk_logic cycles), the band search (or a forced band), the pump under preset (4), the
   divider released on a reference edge, the preset released into the **acquisition gear** (16× pump
@@ -81,7 +84,14 @@ The logic (`rtl/dilaro_ctrl.sv`, sky130_fd_sc_hd) runs the modes from its regist
   taken out as the suspect of a slowdown of the loop decks that side-by-side runs have since cleared, and
   goes back with a change of the top checked at slow and fast first: signoff/pending, refmon-in-top): on ref_lost the lock detect and the gear reset at once with
   no clock, a warm standby that saw the loss goes on cold (its timer stood still), a running loop goes
-  back through the preset into acquisition with its band, and STATUS2[6] keeps it for the host.
+  back through the preset into acquisition with its band, and STATUS2[6] keeps it for the host;
+- **warm wake's calibration** (the logic's part, rtl/dilaro_wcal.sv; the sign flop, the start hold and the
+  fine delay line are not yet in the top, so wsign has no source and CAL_CTRL's cal_dis resets to 1; a host
+  writes 0 to calibrate): after the first lock of a cold start the logic holds `locked` low and learns the
+  delay line's 7-bit code wcode (CAL_CODE) by a successive approximation over seven trial wakes with the
+  filter floating and the pump off (1.06 us to the calibrated warm loop), then steps it by one at every
+  later warm wake from the sign of its first comparisons; a step past either end sets CAL_CTRL[2] and the
+  next warm wake recalibrates (docs/notes/wake-calibration-logic.md).
 
 ## Results
 

@@ -57,7 +57,8 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 | dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0 by more than 4 counts, too fast in band 15 by more than 8, or no fb_cnt edge: a dead oscillator); each tolerance lies inside that end band's reach at every corner (band 0 reaches only 1.10 % upward at slow, band 15 at least 2.23 % downward), so a reference the search lets through can be locked and every other one is flagged |
 | dilaro_gear | the gear: acq falls at the edge after locked rises, or GEAR_TIME cycles after the frequency coherence at the latest; hold_narrow forces acq = 0 throughout |
 | dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row, and at least MIN_DWELL cycles since entering acquisition); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; 32 cycles in a row without pd_ok while locked clear locked (no lol, the gear kept; a young warm lock falls at the first); in a warm loop pd_ok counts inside judged windows and the first judged window must end good; the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4], counted through losses of lock) restarts a loop that is not coherent (timeout_sticky) and only flags a coherent one (to_coh_sticky) |
-| dilaro_sync2 | two-flop synchroniser of the lock detector's pd_ok |
+| dilaro_sync2 | two-flop synchroniser of the lock detector's pd_ok (and of wsign, in dilaro_wcal) |
+| dilaro_wcal | the warm wake's fine delay-line code wcode[6:0] (CAL_CODE): a successive approximation over trial wakes (the sequencer's CAL_PARK, CAL_WAKE, CAL_RUN), MSB first, on the sign flop's wsign (1 = fb late: the trial bit cleared) read at the 6th edge after div_rst's fall; after the first lock of a cold start (calibration enabled, no valid code; the locked pin held low until the calibrated warm wake's lock) and at a warm standby's wake with range_end or a run request; a step of one at every later warm wake (at the warm loop's edge E + 4), saturating at 0 and 127 with the sticky range_end; a cold wake, a restart and a cold standby keep the code, enable = 0 clears cal_valid |
 | dilaro_standby | standby (pin or CTRL[1]), band code kept. Warm (HOLD), entered from the locked tracking gear when HOLD_MAX != 0: en_bias stays 1, en_core = en_cp = 0, preset 0 (the filter floats at its locked voltage), acq 0, div_rst 1; after HOLD_MAX x 256 cycles it goes on cold. Warm wake (WAKE, the WAKE_WAIT register's reference cycles rounded up to clk_logic cycles, 4 at reset): en_core 1, div_rst falls at E-1, en_cp and a warm loop from E: the tracking gear from its first edge, locked by WARM_SETTLE. The reference lost in HOLD (ref_lost): SLEEP once it is back, the wake cold. Cold (SLEEP, from any other state): everything off, en_bias 0, preset 1; the wake skips the search and starts in acquisition with the kept band; STATUS2[3] says which wake ran |
 | dilaro_regs | register block |
 | dilaro_fbcount | the one crossing of fb_cnt into clk_logic's domain: a Gray counter in fb_cnt's domain, two flops a bit |
@@ -66,7 +67,8 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 Top pins: clk_logic, fb_cnt, rst_n, standby (pin, ORed with the register bit), pd_ok (the lock detector
 dilaro_lockdet's level: 1 when the PFD's last two reference cycles had fb - ref inside its window; steady at
 clk_logic's rising edges, taken through a two-flop synchroniser), ref_lost (the reference monitor
-dilaro_refmon's level, asynchronous: 1 while the reference has stopped), reg_we, reg_addr[3:0], reg_wdata[7:0]
+dilaro_refmon's level, asynchronous: 1 while the reference has stopped), wsign (the warm wake's sign flop,
+asynchronous: 1 = fb late at the last comparison; no source in the top yet), reg_we, reg_addr[3:0], reg_wdata[7:0]
 -> reg_rdata[7:0], band[3:0], acq, preset, sel26, en_core, en_cp, en_bias (1 = the bias block's core and
 the pump's bias lines on: in every state but OFF and cold standby, alone in warm standby), locked,
 ref_oob, div_rst (active high: holds the divider, prescaler and counters, in reset; 1 while en_core = 0,
@@ -74,7 +76,8 @@ and 1 for exactly one clk_logic cycle from edge E-2 to edge E-1 when the preset 
 analog side retimes it onto a reference rising edge and releases the divider there, so the loop starts
 in phase with the reference; through the search and the pump wait the divider runs; on a warm wake it
 stays 1 through WAKE and falls at edge E-1 before the warm loop's edge E, where en_cp rises: the
-divider's first fb edge, a reference period after its release, reaches the PFD before the pump runs).
+divider's first fb edge, a reference period after its release, reaches the PFD before the pump runs),
+wcode[6:0] (the warm wake's fine delay-line code, CAL_CODE; to no block of the top yet).
 
 Sequencer states and pins (dilaro_seq; every pin from a flop, set at the edge that enters the state):
 
@@ -84,12 +87,15 @@ Sequencer states and pins (dilaro_seq; every pin from a flop, set at the edge th
 | BIAS | 1 | 1 | 0 | 1 | 0 | 0 | the search point after 8 cycles |
 | SEARCH | 1 | 1 | 0 | 1 | 0 | 0 | PUMP with the band, or OOB |
 | PUMP | 1 | 1 | 1 | 1 | 0 | 0 (1 for its 3rd cycle) | LOOP after 4 cycles |
-| LOOP | 1 | 1 | 1 | 0 | the gear | 0 | HOLD (standby, locked, acq 0, HOLD_MAX != 0), SLEEP (any other standby), the search point at a time-out's restart, FAIL at the time-out after RETRY restarts |
+| LOOP | 1 | 1 | 1 | 0 | the gear | 0 | HOLD (standby, locked, acq 0, HOLD_MAX != 0), SLEEP (any other standby), the search point at a time-out's restart, FAIL at the time-out after RETRY restarts, CAL_PARK at the lock in the tracking gear with calibration enabled and no valid code |
 | OOB | 1 | 1 | 0 | 1 | 0 | 0 | restart, standby, enable = 0 |
 | FAIL (no lock: the time-out's retries used up) | 1 | 1 | 0 | 1 | 0 | 0 | restart, standby (the wake searches), enable = 0 |
 | SLEEP (cold standby) | 0 | 0 | 0 | 1 | 0 | 1 | BIAS at the wake |
-| HOLD (warm standby) | 1 | 0 | 0 | 0 | 0 | 1 | WAKE at the wake; SLEEP after HOLD_MAX x 256 cycles or at restart |
+| HOLD (warm standby) | 1 | 0 | 0 | 0 | 0 | 1 | WAKE at the wake (CAL_PARK with calibration enabled and no valid code, range_end or a run request); SLEEP after HOLD_MAX x 256 cycles or at restart |
 | WAKE (warm wake) | 1 | 1 | 0 | 0 | 0 | 1 (0 for its last cycle) | a warm LOOP after 4 cycles (WAKE_WAIT) |
+| CAL_PARK (calibration: a trial's park, the trial code set) | 1 | 0 | 0 | 0 | 0 | 1 | CAL_WAKE after 2 cycles (WAKE once the code is final) |
+| CAL_WAKE (a trial wake) | 1 | 1 | 0 | 0 | 0 | 1 (0 for its last cycle) | CAL_RUN after 4 cycles (WAKE_WAIT) |
+| CAL_RUN (the trial runs, the pump off) | 1 | 1 | 0 | 0 | 0 | 0 | CAL_PARK after 5 cycles (the decision at the 6th edge after div_rst's fall) |
 
 enable = 0 goes to OFF from every state.
 
@@ -110,7 +116,9 @@ Registers (8 bits, write synchronous to clk_logic):
 | 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1), counted inside judged coherence windows, before locked rises in a warm loop, which waits besides for its first judged window to end good (0 acts as 1) |
 | 11 | RETRY (reset 3) | 3:0 the acquisition time-out's restarts in a row (no lock between them) before the sequencer parks in FAIL; 0: the first time-out parks; the count is cleared by locked, a host restart (CTRL), standby and enable = 0 |
 | 12 | WAKE_WAIT (reset 8) | the warm wake's wait from en_core to the warm loop (en_cp), in reference cycles, rounded up to whole clk_logic cycles (two reference cycles each), one clk_logic cycle at least: 8 = 4 cycles, 51.2 ns |
-| 13-15 | (none) | read 0, writes ignored |
+| 13 | CAL_CODE (reset 0x00) | the warm wake's fine delay-line code (the wcode pins): read 6:0 the code, 7 cal_valid (a code learned by a calibration or written); write: 6:0 the code and cal_valid = 1 (the host's seed; it ends a calibration under way). enable = 0 clears cal_valid and keeps the code; a restart, a cold standby and a cold wake keep both |
+| 14 | CAL_CTRL (reset 0x01) | 0 cal_dis (1: no calibration standby and no per-wake step, the code stays as written; reset 1 while the top holds neither the fine delay line nor the sign flip-flop, so that wsign has no source: a calibration would then walk the code to 127), 1 cal_run (write 1: the next warm standby's wake calibrates; reads 1 until that calibration starts), 2 range_end (read only: a per-wake step went past 0 or 127, sticky; the next warm standby's wake then calibrates; write 1 to clear, and a calibration's end clears it), 7:3 read 0 |
+| 15 | (none) | read 0, writes ignored |
 
 The lock and gear rule (rtl/dilaro_lock.sv, dilaro_gear.sv; its twin dilaro.model.GearLogic, edge for
 edge), from the preset's release at edge P:
@@ -220,7 +228,8 @@ flow (OpenROAD stock flow, no_corners).
 - The oscillator has no bias pin: its tail mirrors a kit-resistor reference inside it.
 - The prescaler takes the tank AC-coupled (100 fF a side) into a replica-biased clock buffer.
 - The loop bench's logic is dilaro_ctrl, the whole logic, co-simulated under Icarus (benches/cosim/ctrl.inc):
-  pins clk_logic fb_cnt rst_n pd_ok -> band[3:0] acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst, through kit
+  pins clk_logic fb_cnt rst_n pd_ok ref_lost -> band[3:0] acq preset sel26 en_core en_cp en_bias locked ref_oob div_rst
+  (wsign tied low in the Icarus top, wcode open: the top has no block for them yet), through kit
   sky130_fd_sc_hd buffers; the bench's register writes (CTRL, BAND_SET) are made by a driver in the Icarus
   top, standing for the host.
 - clk_logic: the top inverts the reference ahead of its divide-by-two, so clk_logic's rising edges fall

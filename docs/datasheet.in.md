@@ -66,6 +66,7 @@
 | clk_logic | input | the logic's clock, 78.125 MHz, from the IP |
 | fb_cnt | input | the divided oscillator clock from the IP, counted by the band search and the lock detect |
 | pd_ok | input | the lock detector's phase window from the IP (through a two-flop synchroniser) |
+| wsign | input | the warm wake's sign flop (1 = fb late at the last comparison; through a two-flop synchroniser): read by the calibration's trial wakes and once at each warm wake; the IP has no sign flop yet (signoff/pending: wake-calibration), so it has no source there |
 | ref_lost | input | the reference monitor's level from the IP: clears a reset synchroniser at once (no clock needed), which resets the lock detect and the gear and tells the sequencer (a warm standby goes cold, a running loop goes back through the preset) and STATUS2[6] |
 | rst_n | input | reset, active low: asserted asynchronously, released synchronously in each clock domain |
 | standby | input | standby, ORed with CTRL.standby |
@@ -80,8 +81,9 @@
 | en_core | output | bias, oscillator, divider and buffer enable |
 | en_cp | output | charge pump enable |
 | en_bias | output | the bias block's core and the pump's bias lines: 1 but in off and cold standby, alone in warm standby |
-| locked | output | lock detect: the phase inside the lock detector's window (pd_ok) for SETTLE cycles in a row, with the frequency coherent, and MIN_DWELL cycles since entering acquisition (in a warm loop: WARM_SETTLE cycles inside judged windows and the first judged window good); falls at once when the reference is lost |
+| locked | output | lock detect: the phase inside the lock detector's window (pd_ok) for SETTLE cycles in a row, with the frequency coherent, and MIN_DWELL cycles since entering acquisition (in a warm loop: WARM_SETTLE cycles inside judged windows and the first judged window good); held low while the warm wake's calibration is due (calibration enabled, no valid code: the first lock of a cold start shows once the calibrated warm wake has relocked); falls at once when the reference is lost |
 | ref_oob | output | the band search found the reference outside every band, or no fb_cnt edge (a dead oscillator) |
+| wcode[6:0] | output | the warm wake's fine delay-line code (CAL_CODE): learned by a successive approximation over trial wakes after the first lock, stepped by one at every later warm wake; changes only while en_core = 0 or at a warm loop's step edge; to no block of the IP yet |
 | div_rst | output | 1 = hold the divider in reset: while en_core = 0, and one cycle that ends a cycle before the preset's release |
 
 ## Register map
@@ -104,7 +106,9 @@ section "Logic", gives them).
 | 10 | WARM_SETTLE (reset 8) | WK: cycles in a row with pd_ok = 1 (and d = 1), counted inside judged coherence windows, before locked rises in a warm loop, which waits besides for its first judged window to end good (0 acts as 1) |
 | 11 | RETRY (reset 3) | 3:0 the acquisition time-out's restarts in a row (no lock between them) before the sequencer parks in FAIL; 0: the first time-out parks; the count is cleared by locked, a host restart (CTRL), standby and enable = 0 |
 | 12 | WAKE_WAIT (reset 8) | the warm wake's wait from en_core to the warm loop (en_cp), in reference cycles, rounded up to whole clk_logic cycles (two reference cycles each), one clk_logic cycle at least: 8 = 4 cycles, 51.2 ns |
-| 13-15 | (none) | read 0, writes ignored |
+| 13 | CAL_CODE (reset 0x00) | the warm wake's fine delay-line code (the wcode pins): read 6:0 the code, 7 cal_valid (a code learned by a calibration or written); write: 6:0 the code and cal_valid = 1 (the host's seed; it ends a calibration under way). enable = 0 clears cal_valid and keeps the code; a restart, a cold standby and a cold wake keep both |
+| 14 | CAL_CTRL (reset 0x01) | 0 cal_dis (1: no calibration standby and no per-wake step, the code stays as written; reset 1 while the top holds neither the fine delay line nor the sign flip-flop, so that wsign has no source: a calibration would then walk the code to 127), 1 cal_run (write 1: the next warm standby's wake calibrates; reads 1 until that calibration starts), 2 range_end (read only: a per-wake step went past 0 or 127, sticky; the next warm standby's wake then calibrates; write 1 to clear, and a calibration's end clears it), 7:3 read 0 |
+| 15 | (none) | read 0, writes ignored |
 
 ## Specification rows
 

@@ -179,7 +179,17 @@ are built and judged in block benches, not yet in the top:
   -1.51 to -1.66 ps over its window, against the 1 ps bound and -0.27 ps without them
   (docs/notes/vco-hold-capacitance.md). The fast corner's tracking tail after the gear change is that
   marginal (pump-gear-gap, loop-deck-length in signoff/pending).
-- **Not built.** The calibration that would learn the code and a whole-cycle trim (item 2).
+- **The calibration's logic** (item 2's logic part, rtl/dilaro_wcal.sv, docs/notes/wake-calibration-logic.md):
+  after the first lock of a cold start a successive approximation over seven trial wakes (the filter
+  floating, the pump off, the sign flop's wsign read at the 6th edge after div_rst's fall), the locked pin
+  low until the calibrated warm wake's lock (83 + 17 cycles, 1.28 us); a step of one at every later warm
+  wake (its edge E + 4); saturation at 0 or 127 sets range_end and the next warm wake recalibrates. In the
+  logic bench's model plant (a line of 6.8 ps a code) the calibrated wake's first fb edge lies -2.73 ps from
+  the reference. CAL_CTRL's cal_dis resets to 1, since the top has neither the sign flop nor the line: the
+  loop bench's co-simulation ties wsign low and leaves wcode open, so the loop decks' netlists are those of
+  the tree before the calibration's logic (its co-simulated pins' events equal, checked by a replay of the
+  decks' logic inputs, docs/runs.md). **Not built:** the sign flop and the line in the top and a whole-cycle
+  trim (the line only adds delay, and the first fb edge is late at code 0).
 
 | figure | tt | slow | fast | from | state |
 |---|---|---|---|---|---|
@@ -290,10 +300,14 @@ logic_failures (4 of the 22 cases failed on a patched copy, 2026-12-20); logic_w
 warm standby's timer never expires, so a standby past HOLD_MAX still wakes warm) must fail logic_failures
 (the case standby_past_hold_max_wakes_cold fails on a patched copy); logic_ref_lost_in_hold (the warm
 standby stays in HOLD when the reference comes back after a loss) must fail logic_failures (the case
-reference_lost_in_hold_wakes_cold fails on a patched copy, by-hand run of 2026-12-22); bias_cp_mirror_double (the run
+reference_lost_in_hold_wakes_cold fails on a patched copy, by-hand run of 2026-12-22); logic_cal_sign_swapped
+(the warm wake calibration's successive approximation reads the sign the wrong way round) must fail
+logic_failures (the case calibration_learns_the_code and the three others that calibrate fail on a patched
+copy, by-hand run fault3 of 2026-12-22: 4 failures of 32 cases); bias_cp_mirror_double (the run
 part of the bias block's mirror to the pump with 4 units instead of 2) must fail pump_current;
 pfd_fb_evaluate_narrow (the PFD's fb-side evaluate NMOS at 0.42 µm) must fail static_phase_error_mismatch;
-in signoff/dilaro_cp.toml layout_cp_open_gate must fail LVS. CI caught all five, and the pump's.
+in signoff/dilaro_cp.toml layout_cp_open_gate must fail LVS. CI caught all seven (the five before the warm
+standby's two and logic_cal_sign_swapped's run of 5352adf), and the pump's.
 
 The loop bench's run, at each corner: the logic brings up the bias (8 cycles), enables the pump under
 preset (4 cycles), releases the divider on a reference edge one cycle before it releases the preset into

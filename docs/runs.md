@@ -464,3 +464,26 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
     was within 10 ps of the lock deck's -5.581 ps from 0.534 us after the pin's fall, 213 of the 300 ns
     needed before the run's end (0.252 us in e7f51c4's run, against -5.26 ps): the standby relock's
     measure rides on the same scatter.
+
+## Issue 20, fourth session (2026-12-22 evening, this machine, 8 cores)
+
+- **The decks' numerical scatter** (docs/notes/loop-deck-numerical-scatter.md): development runs scat-v0 to
+  v12 (520 ns copies of CI's fast lock deck of e7f51c4, eight at once, one thread each; not in build/):
+  966 s for the unchanged deck at 8 ps, 1630 s at 4 ps, 855 s with a breakpoint-free reference, 685 s for
+  the unchanged deck rerun with trtol = 20 and nothing else beside it (equal waves). The errors' difference
+  to the unchanged copy over 0.26-0.52 us: 0.26 ps rms for an isolated resistor divider at 8 ps, 0.000 at
+  4 ps (largest 0.002), 0.43-0.49 for pulse sources on their own nodes, 0.45 with the smooth reference.
+  The extended copy of the fast lock deck without the step (to 2.6 us, e_cf) ran beside CI; the three
+  other extended copies (fast of 5352adf, slow of both) were stopped at 1.15-1.59 us to free the cores for CI.
+- **The calibration's logic back in, without new co-simulated pins**: the co-simulation wrapper keeps the
+  top's 5 inputs and 13 outputs (wsign tied to 0 inside it, wcode open, no CAL_CTRL write: its reset value
+  keeps the calibration off). Checks (development, /tmp, not in the tree): the six loop decks' logic inputs
+  of CI's run of e7f51c4 replayed into the old and the new wrapper (Icarus, the decks' plusargs): equal
+  output events at 1 ps in all six; a random side-by-side run of the two logics (120,000 cycles of
+  episodes: 109 locks, 64,155 HOLD cycles, 20 reference losses, register writes but CAL_CTRL, resets): no
+  difference at any 200 ps sample; the 520 ns fast deck with the new build (scat-vN): waves equal to the
+  old build's byte for byte. By hand on this tree (build/runs/s4): `make build rtl-synth rtl-tb rtl-gl`
+  (1,648 cells, 15,781 um2; tb_rtl 254 passed, gl 253 passed, 0 failed), `python3 -m pytest -q tests`
+  1064 passed, the logic bench 32 cases 0 failures (222 s), the flow bench (1167 s): 0 route violations,
+  setup / hold slack 0.356 / 0.423 ns at slow and 2.928 / 0.150 ns at fast, 1,990 cells, 46 %, the routed
+  netlist's HOLD power at fast 0.330 mW, gl 32 cases 0 failures. Every fault patch applies to this tree.

@@ -61,3 +61,11 @@ the scatter is made smaller than the bound (a shorter largest time step in the l
 in the fit). Both change the decks and CI's cost, and neither is built. The calibration's logic and the
 monitor were taken out of the top again for that reason (docs/runs.md), with the loop decks as they
 were in the landed tree.
+
+## Measured: what the scatter is
+
+docs/notes/loop-deck-numerical-scatter.md (2026-12-22): the wander is the simulator's, amplified at the
+decks' 8 ps largest step (an isolated resistor node moves the errors by 0.26 ps rms; at 4 ps by 2 fs), and
+the fast corner's own tail over the lock window is about -1.2 ps by the seven runs so far, so its lock rule
+is decided by the draw on the landed tree too. Changes of the logic now land without new co-simulated pins
+(the decks' netlists unchanged, checked byte for byte on a 520 ns deck).

@@ -1,0 +1,51 @@
+# The loop decks' numerical scatter: any change of the netlist re-draws about 0.3 ps of phase wander
+
+## Seen
+
+CI's clean-clone runs of e7f51c4 and of 5352adf (2026-12-22) ran the same circuit: 5352adf added the
+calibration's logic behind a tie cell and kit buffers on new co-simulated pins, and the reference
+monitor, none of which moves the loop. Their lock decks' phase errors, averaged over 8 reference cycles,
+differ by +-0.3 to 0.45 ps all along the run, from the acquisition (0.2 us) to the step (2.0 us), with no
+trend; the lock rule's fitted line over the last 38 cycles moved -0.92 / -1.61 ps at fast, +0.03 / -0.82
+at tt and +0.76 / +0.88 at slow. Inside the lock window the residuals about the fitted line have a lag-one
+correlation of 0.8 (a wander with a correlation time of about 40 ns, not a cycle-to-cycle noise: the
+cycle-to-cycle spread is 0.06 ps).
+
+## Measured
+
+Development runs of 2026-12-22 on copies of the fast corner's lock deck of CI's run of e7f51c4 (band 10,
+the register reset values), cut to 520 ns, each compared with its own unchanged copy over the 40
+reference cycles from 0.26 us (the acquisition gear, the error about -8.4 ps), one ngspice thread each:
+
+| change to the deck (nothing that the circuit sees) | largest step | errors' difference, rms / largest |
+|---|---|---|
+| a resistor divider on a node of its own (two resistors, 1 fF) | 8 ps | 0.26 / 0.59 ps |
+| a pulse source on a node of its own, period 7.3137 ns (its corners add time points) | 8 ps | 0.49 / 0.87 ps |
+| the same, period 5.9113 ns | 8 ps | 0.43 / 1.07 ps |
+| the reference as a smooth source without breakpoints (tanh of a sine), with and without that pulse source | 8 ps | 0.45 / 0.90 ps |
+| the resistor divider | 4 ps | 0.000 / 0.002 ps |
+
+- So the wander is numerical, and the 8 ps largest step (31 steps a tank period, the trapezoidal rule) is
+  what amplifies it: at 4 ps the same perturbation leaves the run unchanged to 2 fs. A reference without
+  breakpoints (no step cut to a tenth and no first-order step at its edges) does not remove it.
+- The logic's build does not re-draw it: the same 520 ns deck with the co-simulation wrapper and logic of
+  the calibration (wsign tied inside the wrapper, its pins unchanged) gives waves equal byte for byte.
+- The local error's tolerance is not what decides it: trtol = 20 in place of 7 gives waves equal to the
+  unchanged deck's to the last digit (every step is set by the 8 ps bound or a breakpoint, none by the
+  truncation estimate), and the resistor divider then moves the errors by the same 0.26 / 0.59 ps.
+- Cost: 520 ns of the fast deck took 966 s at 8 ps and 1630 s at 4 ps (x 1.69), eight runs at once on
+  8 cores; with reltol = 1e-4 in place of the default 1e-3 the run went about 3.5 times slower and was
+  stopped.
+
+## What it means
+
+- The lock rule (measure.locked: the fitted line moving at most 1 ps over 38 cycles) sees this wander:
+  two runs of one circuit differ by 0.1-0.8 ps in it. The fast corner's lock deck has given -0.27, -0.88,
+  -0.92, -1.51, -1.59, -1.61 and -1.66 ps over the trees of 2026-12-21/22 (CI's runs and the by-hand runs
+  of the wake start in the top), with the loop's start and gear change the same within a picosecond: its
+  tracking tail (the gears' static-point gap draining at about 0.37 us) leaves about -1.2 ps over the
+  window, so the rule at fast is met or missed by the draw, the landed tree's included.
+- No change of the top or of the co-simulated pins can be judged by one run at 8 ps; a 4 ps deck would
+  judge it but costs 1.7 times the loop benches' CPU (CI past its bound).
+- What gives the rule a real margin is the circuit's own settling (the gear gap closed, pump-gear-gap;
+  the slow corner's acquisition tail, gear-drop-settled), not the simulator.
