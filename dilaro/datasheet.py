@@ -316,7 +316,7 @@ def source_of(row, config):
         return "model"
     if row.figure in LOGIC_ADDED_FIGURES:
         drawn = "extracted" if "extracted" in config.cells.get(DRAWN_CELL, {}) else "schematic"
-        return f"{drawn} + the logic's HOLD power (synthesised netlist, OpenSTA)"
+        return f"{drawn} + the logic's HOLD power (routed netlist with its extracted wires, OpenSTA)"
     if bench in ("loop", "match", "pump"):
         return "extracted" if "extracted" in config.cells.get(DRAWN_CELL, {}) else "schematic"
     if bench == "refmon":

@@ -473,7 +473,8 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   the unchanged deck rerun with trtol = 20 and nothing else beside it (equal waves). The errors' difference
   to the unchanged copy over 0.26-0.52 us: 0.26 ps rms for an isolated resistor divider at 8 ps, 0.000 at
   4 ps (largest 0.002), 0.43-0.49 for pulse sources on their own nodes, 0.45 with the smooth reference.
-  The extended copy of the fast lock deck without the step (to 2.6 us, e_cf) ran beside CI; the three
+  The extended copy of the fast lock deck without the step (to 2.6 us, e_cf; 4196 s wall, 3871 CPU-s, partly beside CI) moved
+  its lock line by -0.80 to -1.74 ps at every window end from 1.9 to 2.6 us (the note's table); the three
   other extended copies (fast of 5352adf, slow of both) were stopped at 1.15-1.59 us to free the cores for CI.
 - **The calibration's logic back in, without new co-simulated pins**: the co-simulation wrapper keeps the
   top's 5 inputs and 13 outputs (wsign tied to 0 inside it, wcode open, no CAL_CTRL write: its reset value
@@ -487,3 +488,21 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   1064 passed, the logic bench 32 cases 0 failures (222 s), the flow bench (1167 s): 0 route violations,
   setup / hold slack 0.356 / 0.423 ns at slow and 2.928 / 0.150 ns at fast, 1,990 cells, 46 %, the routed
   netlist's HOLD power at fast 0.330 mW, gl 32 cases 0 failures. Every fault patch applies to this tree.
+- **The clean-clone CI of commit 8713b81** (8 cores; started 21:08, the extended development run e_cf
+  beside it for its first 60 minutes and e_diag for its last 10): **4123 s (69 minutes), 408 CPU-minutes**;
+  signoff/dilaro.toml SIGNOFF OPEN (spec 32 of 36: the four pending rows relock_warm, relock_warm_transistors
+  (no relock within the slow deck's run: the last error 43.3 ps from the settled -3.154 ps), lock_time_06us,
+  jitter_quarter_ps), faults 7 of 7 (logic_cal_sign_swapped among them); signoff/dilaro_cp.toml SIGNOFF
+  PASS; `make test` 1064 passed. The loop benches took 3342 / 3341 / 3600 s (tt / slow / fast), the model
+  benches 672 / 644 / 783 s, the logic bench 538 s, the flow bench 1180 s. The six loop decks are those of
+  CI's run of e7f51c4 (their loop.sp, header and cells equal but for the clone's path, and all six decks'
+  waves equal to that run's byte for byte), so every loop figure in values.csv is that run's, lock_corners
+  with it (the lock window's line +0.025 / +0.757 / -0.884 ps at tt / slow / fast, from that run's waves); what changed: standby_power 0.7628 mW at fast (the logic's
+  routed HOLD power 0.330 against 0.336 mW), logic_cases 32 (27), the flow's slacks (setup / hold 0.356 /
+  0.423 ns at slow, 2.928 / 0.150 ns at fast), and the reference monitor's block rows (mended since that
+  run). relock_time_us 0.25245 / 0.20131 us at tt / fast.
+- **The logic bench's cost against the start tree** (development runs of 2026-12-22 at 22:30, side by side,
+  `--parallel 2` each, beside one ngspice run): 62786a5 (27 cases) 162 s wall, 258 CPU-s; 8713b81 (32
+  cases) 180 s, 277 CPU-s (+7 %). With it run once, on the routed netlist and once a logic fault (one fault
+  more), CI's CPU grows by about 0.5 of its 24.5 kiloseconds; its wall time is the loop benches', which
+  did not change (the decks' waves equal to the start tree's). No 2-core run.

@@ -37,6 +37,33 @@ reference cycles from 0.26 us (the acquisition gear, the error about -8.4 ps), o
   8 cores; with reltol = 1e-4 in place of the default 1e-3 the run went about 3.5 times slower and was
   stopped.
 
+## The fast lock deck run on past the step's time
+
+A copy of CI's fast lock deck of e7f51c4 with the reference's phase step left out, run on to 2.6 us
+(development run e_cf, 2026-12-22, beside CI), equal to CI's run up to 2.0 us. The lock rule's line over 38
+cycles and the errors' mean, at windows ending at:
+
+| window's end | 1.90 us | 2.00 | 2.10 | 2.20 | 2.25 | 2.30 | 2.35 | 2.45 | 2.50 | 2.59 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| line's movement, ps | -0.80 | -0.88 | -0.90 | -0.96 | -1.08 | -1.23 | -1.69 | -1.74 | -1.44 | -1.00 |
+| mean error, ps | -3.70 | -4.11 | -4.43 | -4.81 | -5.02 | -5.31 | -5.62 | -6.26 | -6.61 | -7.09 |
+
+The average of vctrl - v(C1) (the zero resistor's voltage, one reference period at a time) falls from
++0.33 mV at 1.8 us through 0 at about 2.3 us to -0.17 mV from 2.44 us on. So 1.5 us after its gear change,
+the fast corner's tracking gear is still in a slow swing: the error passes the -5.5 ps that a tail
+draining the gears' gap would settle to, and the zero's voltage goes through zero. A later step would not
+give the lock rule a margin at fast, since the line moves by more than 1 ps from 2.25 to 2.55 us. The
+tracking gear's slow mode at fast (the gear gap that starts it, and its damping) is what must change.
+
+What the swing is, is not yet known. The fast corner's own block figures (the lock deck's
+model_params.json: tracking pump 98 uA, R 7471 ohm, C1 60.1 pF, C2 0.91 pF, R3 598 ohm, C3 89 fF, the band's
+198 MHz/V near 0.84 V, N = 25) give a tracking loop that crosses over at 0.97 MHz with 67 degrees of
+phase margin. Its slowest closed-loop poles are a pair at 0.58 MHz with a damping of 0.80, which decay in
+0.34 us (hand calculation from the linear loop, 2026-12-22). That mode would be down to 1 % of the gear
+gap 1.5 us after the gear change. But the deck still walks about -0.5 ps per 100 ns there. Something slower
+than the linear loop is still moving at fast: the next run saves the pump's dummy node, its trim and the
+bias lines on this extended deck.
+
 ## What it means
 
 - The lock rule (measure.locked: the fitted line moving at most 1 ps over 38 cycles) sees this wander:
@@ -44,7 +71,8 @@ reference cycles from 0.26 us (the acquisition gear, the error about -8.4 ps), o
   -0.92, -1.51, -1.59, -1.61 and -1.66 ps over the trees of 2026-12-21/22 (CI's runs and the by-hand runs
   of the wake start in the top), with the loop's start and gear change the same within a picosecond: its
   tracking tail (the gears' static-point gap draining at about 0.37 us) leaves about -1.2 ps over the
-  window, so the rule at fast is met or missed by the draw, the landed tree's included.
+  window, so the rule at fast is met or missed by the draw, the landed tree's included; and judged later
+  it would move more (above).
 - No change of the top or of the co-simulated pins can be judged by one run at 8 ps; a 4 ps deck would
   judge it but costs 1.7 times the loop benches' CPU (CI past its bound).
 - What gives the rule a real margin is the circuit's own settling (the gear gap closed, pump-gear-gap;
