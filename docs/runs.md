@@ -473,7 +473,8 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   the unchanged deck rerun with trtol = 20 and nothing else beside it (equal waves). The errors' difference
   to the unchanged copy over 0.26-0.52 us: 0.26 ps rms for an isolated resistor divider at 8 ps, 0.000 at
   4 ps (largest 0.002), 0.43-0.49 for pulse sources on their own nodes, 0.45 with the smooth reference.
-  The extended copy of the fast lock deck without the step (to 2.6 us, e_cf; 4196 s wall, 3871 CPU-s, partly beside CI) moved
+  The extended copy of the fast lock deck without the step (to 2.6 us, e_cf; 4196 s wall, 3871 CPU-s, partly beside CI;
+  e_diag, the same with the pump's and bias nodes saved, 22:12-23:02, its error train equal) moved
   its lock line by -0.80 to -1.74 ps at every window end from 1.9 to 2.6 us (the note's table); the three
   other extended copies (fast of 5352adf, slow of both) were stopped at 1.15-1.59 us to free the cores for CI.
 - **The calibration's logic back in, without new co-simulated pins**: the co-simulation wrapper keeps the

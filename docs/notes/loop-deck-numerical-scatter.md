@@ -55,14 +55,25 @@ draining the gears' gap would settle to, and the zero's voltage goes through zer
 give the lock rule a margin at fast, since the line moves by more than 1 ps from 2.25 to 2.55 us. The
 tracking gear's slow mode at fast (the gear gap that starts it, and its damping) is what must change.
 
-What the swing is, is not yet known. The fast corner's own block figures (the lock deck's
-model_params.json: tracking pump 98 uA, R 7471 ohm, C1 60.1 pF, C2 0.91 pF, R3 598 ohm, C3 89 fF, the band's
-198 MHz/V near 0.84 V, N = 25) give a tracking loop that crosses over at 0.97 MHz with 67 degrees of
-phase margin. Its slowest closed-loop poles are a pair at 0.58 MHz with a damping of 0.80, which decay in
-0.34 us (hand calculation from the linear loop, 2026-12-22). That mode would be down to 1 % of the gear
-gap 1.5 us after the gear change. But the deck still walks about -0.5 ps per 100 ns there. Something slower
-than the linear loop is still moving at fast: the next run saves the pump's dummy node, its trim and the
-bias lines on this extended deck.
+What the swing is, is not yet known, but it is not the linear loop. dilaro.model.linear_figures on the
+fast corner's block figures of CI's run of 8713b81 (band 10, N = 25, the tracking gear: the measured pump
+gain, 207 MHz/V at the lock point 0.844 V) gives a crossover of 1.32 MHz with 68 degrees of margin. The
+closed loop's slowest poles are a pair at 0.72 MHz with a damping of 0.98, which decay in 0.22 us
+(python-control, 2026-12-22). That loop would be settled to a part in a thousand 1.5 us after the gear
+change.
+
+A rerun of the extended deck with the pump's and bias block's nodes saved as well (development run
+e_diag, its error train equal to e_cf's) shows 100 ns averages from 1.2 to 2.5 us:
+- Every bias line is flat to 0.02 mV: the pump's vbp and vbpt, ib_cp and vpreset.
+- The dummy node stays 0.30-0.38 mV below vctrl throughout, and the replica follows vctrl.
+- vctrl rises from 0.83987 V at 1.2 us to 0.84063 V at 1.9 us, then falls to 0.84022 V at 2.5 us.
+- C1 rises from 0.83940 V to 0.84045 V at 2.3 us, then turns.
+
+So the filter and the oscillator's control swing by about 1 mV over about 2 us, ten times slower than the
+loop's own slowest mode, while the pump's bias stands still. Not yet tried: the model's own lock run from
+the deck's start, compared with these waves after the gear change, and the pump's net charge per cycle
+against the error near the static point. The PFD and pump's gain there may be far below its mean over
++-30 ps, which would slow the loop near lock.
 
 ## What it means
 
