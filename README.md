@@ -125,7 +125,7 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 0.931 µs | 0.957 / 1.987 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
 | fallback_lock_time ≤ 2 µs (stretch) | 4.09 µs | 2.60 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
 | relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run | 0.252 µs / 0.201 µs | extracted, whole loop, the standby deck (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/loop.py` | pending (tt and fast met; slow not) |
-| standby_power ≤ 1 mW at fast | (0.422 mW the deck's) | (0.422 mW the deck's) / 0.769 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.433 mW at fast) plus the logic's routed netlist's in HOLD (0.336 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/loop.py` | met |
+| standby_power ≤ 1 mW at fast | (0.422 mW the deck's) | (0.422 mW the deck's) / 0.763 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.433 mW at fast) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); CI's clean-clone run of 8713b81, 2026-12-22 | `benches/loop.py` | met |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
 | lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.87 / +0.13 / −0.27 ps over the 243 ns before the step at 2 µs (slow / tt / fast; bound 1 ps), spread 0.08 / 0.17 / 0.28 ps (bound 0.8) | `benches/loop.py` | met |
 | gear_kick ≤ 15 ps | 0.69 ps (gear step −0.60 ps) | 2.50 / 9.13 ps | extracted, whole loop | `benches/loop.py` | met |
@@ -134,10 +134,10 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | power ≤ 40 mW at fast | 15.1 mW | 17.2 / 20.0 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
 | model_agreement ≤ 20 % | 13.5 % | 3.8 / 3.2 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 2.2 / 1.2 / 3.2 %: the deck's 8 ps step slows its oscillator by 0.32 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 22.7 ps (19.9, 8.6, 0.5, 22.7, 12.7) | extracted, the kit's mismatch, fixed seeds (the bias block's new devices moved every later instance's draw: 17.1 ps worst before) | `benches/match.py` | met |
-| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 27 cases | logic (cocotb) closed around the model, block runs at tt; CI's run of e7f51c4 | `benches/logic.py` | met |
-| setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.465 / 0.433 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate); CI's run of e7f51c4 | `benches/flow.py` | met |
-| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 2.994 / 0.120 ns (fast) | routed logic (ff 1.95 V −40 °C); CI's run of e7f51c4 | `benches/flow.py` | met |
-| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 27 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models; CI's run of e7f51c4 | `benches/flow.py` | met |
+| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 32 cases | logic (cocotb) closed around the model, block runs at tt; CI's run of 8713b81 | `benches/logic.py` | met |
+| setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.356 / 0.423 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate); CI's run of 8713b81 | `benches/flow.py` | met |
+| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 2.928 / 0.150 ns (fast) | routed logic (ff 1.95 V −40 °C); CI's run of 8713b81 | `benches/flow.py` | met |
+| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 32 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models; CI's run of 8713b81 | `benches/flow.py` | met |
 | pump_current 80–120 µA (the implementation's own row) | 96.0 µA | 96.2 / 98.3 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
 | refmon_detect_high / _low 40–300 ns, refmon_no_false_loss 0, refmon_clear ≤ 20 ns, refmon_current ≤ 5 µA (the implementation's own rows) | 172.8 / 175.6 ns, 0, 1.33 ns, 1.45 µA | 115.6 / 116.7, 68.1 / 68.4 ns; 0; 0.90, 0.64 ns; 1.65, 2.07 µA | schematic: the reference monitor alone (benches/blocks/refmon.sp; `signoff sim signoff/dilaro.toml refmon --corner C`, 2026-12-22); not yet in the top | refmon deck | met |
 

@@ -196,7 +196,7 @@ are built and judged in block benches, not yet in the top:
 | relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the phase within 10 ps of the settled error from the pin's fall; N = 25 / 26) | 0.899 / 0.957 us | 0.931 / 0.246 us | 0.246 / 1.987 us | model, with the warm standby's block runs (residual at the release +153 / -141, +185 / +73, +31 / -297 ps); CI's clean-clone run of e7f51c4 | pending |
 | the model's locked rise after the pin's fall (N = 25 / 26) | 0.358 / 0.346 us | 0.346 / 0.294 us | 0.294 us / none | model, the same run | printed |
 | relock_warm_transistors: loop.relock_time_us <= 0.3 us (N = 25) | 0.252 us | not relocked within the run (41 ps off at its end) | 0.201 us | extracted pump, the loop bench's standby deck; CI's run of e7f51c4 | pending (tt, fast met) |
-| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.422 mW (the deck's) | 0.422 mW (the deck's) | 0.769 mW: 0.433 the deck's + 0.336 the logic's routed netlist | extracted pump, the standby deck; the logic's from the loop bench's own flow run at fast (read at fast only); CI's run of e7f51c4 | met (aim 0.2 mW not) |
+| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.422 mW (the deck's) | 0.422 mW (the deck's) | 0.763 mW: 0.433 the deck's + 0.330 the logic's routed netlist | extracted pump, the standby deck; the logic's from the loop bench's own flow run at fast (read at fast only); CI's run of 8713b81 (e7f51c4's: 0.769 = 0.433 + 0.336) | met (aim 0.2 mW not) |
 | cold relock (the hold expired), cold_relock_time_us | 1.29 us | 2.21 us | 1.17 us | model, CI's run of e7f51c4 | printed |
 | fallback_lock_time <= 2 us (stretch) | 2.60 us | 4.09 us | 1.65 us | model: the lock_time start with hold_narrow | stretch, unmet |
 
