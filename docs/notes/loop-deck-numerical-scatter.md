@@ -70,10 +70,16 @@ e_diag, its error train equal to e_cf's) shows 100 ns averages from 1.2 to 2.5 u
 - C1 rises from 0.83940 V to 0.84045 V at 2.3 us, then turns.
 
 So the filter and the oscillator's control swing by about 1 mV over about 2 us, ten times slower than the
-loop's own slowest mode, while the pump's bias stands still. Not yet tried: the model's own lock run from
-the deck's start, compared with these waves after the gear change, and the pump's net charge per cycle
-against the error near the static point. The PFD and pump's gain there may be far below its mean over
-+-30 ps, which would slow the loop near lock.
+loop's own slowest mode, while the pump's bias stands still. The model does not walk. dilaro.model.lock_run on the same corner's block figures (the lock deck's
+model_params.json with the lock detector's window set to +-31 ps, a 0.3 % start, the register reset
+values; 2026-12-22, by hand) changes gear at 0.848 us. Its error then goes from -9.70 ps to an overshoot
+of -3.60 ps 0.4 us later, and back to its settled -4.39 ps: within 0.2 ps of that from 1.0 us after the
+gear change, and within 0.01 ps from 2.0 us. So the deck's slow walk past -7 ps has no counterpart in
+the model's linear loop, its gear kick or its gap.
+
+Not yet tried: the pump's net charge per cycle against the error near the static point, on the drawn
+pump in the whole loop. The PFD and pump's gain there may be far below its mean over +-30 ps, which
+would slow the loop near lock.
 
 ## What it means
 
