@@ -507,3 +507,9 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   cases) 180 s, 277 CPU-s (+7 %). With it run once, on the routed netlist and once a logic fault (one fault
   more), CI's CPU grows by about 0.5 of its 24.5 kiloseconds; its wall time is the loop benches', which
   did not change (the decks' waves equal to the start tree's). No 2-core run.
+- **The clean-clone CI of commit 36fa94b** (8713b81 with text, the regenerated datasheet and its
+  generator's label; 8 cores, quiet, 23:02): **4049 s (67 minutes), 404 CPU-minutes**; SIGNOFF OPEN
+  (spec 32 of 36, the same four pending rows), faults 7 of 7, signoff/dilaro_cp.toml SIGNOFF PASS, `make
+  test` 1064 passed; values.csv equal to 8713b81's line for line and the loop decks' waves equal byte for
+  byte. The commits after it (64a83a8 to the session's last) change text only: runs, pending, the notes,
+  README and docs/design.md.
