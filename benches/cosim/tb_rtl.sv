@@ -331,6 +331,15 @@ module tb_rtl;
         #(200);
     endtask
 
+    // the calibration cases' standby: the pin high for 40 edges (a HOLD or SLEEP entered), the records
+    // cleared, the pin low again at the next falling edge (the wake's edges then count from there)
+    task automatic standby_for_40();
+        @(negedge clk_logic); #(1000) standby = 1'b1;
+        run(40);
+        clear_records();
+        @(negedge clk_logic); #(1000) standby = 1'b0;
+    endtask
+
     // run to 200 ps after edge edge_no (at once when it has passed: the check that follows then fails)
     task automatic run_to(input integer edge_no);
         if (edge_no > cyc) run(edge_no - cyc);
@@ -1540,10 +1549,7 @@ module tb_rtl;
         // the per-wake step: a plain warm wake reads the sign of the cycle ending at D + 3 (edge E + 4 = D + 5)
         ws_mode = WS_WINDOW; ws_window = 3;
         for (int i = 0; i < 3; i++) begin
-            @(negedge clk_logic); #(1000) standby = 1'b1;
-            run(40);
-            clear_records();
-            @(negedge clk_logic); #(1000) standby = 1'b0;
+            standby_for_40();
             t0 = cyc + 4;                                            // WAKE
             run_to(t0 + WAKE_WAIT + warm_lock_after(WK_RESET) + 4);
             rd(4'd13, v);
@@ -1557,18 +1563,12 @@ module tb_rtl;
         // next standby's wake calibrates (127 again, the flag cleared at its end)
         ws_mode = WS_THRESH; ws_thresh = 200;
         wr(4'd13, 8'd127);
-        @(negedge clk_logic); #(1000) standby = 1'b1;
-        run(40);
-        clear_records();
-        @(negedge clk_logic); #(1000) standby = 1'b0;
+        standby_for_40();
         run(4 + WAKE_WAIT + warm_lock_after(WK_RESET) + 4);
         rd(4'd13, v); rd(4'd14, at);
         check($sformatf("cal: a step past 127 saturates (CAL_CODE 0x%02h, no change: %0d) and sets range_end (CAL_CTRL 0x%02h)", v, n_code_changes, at),
               v == 8'hFF && n_code_changes == 0 && at == 8'h04 && locked === 1'b1);
-        @(negedge clk_logic); #(1000) standby = 1'b1;
-        run(40);
-        clear_records();
-        @(negedge clk_logic); #(1000) standby = 1'b0;
+        standby_for_40();
         t0 = cyc + 4;
         run(4 + 83 + warm_lock_after(WK_RESET) + 4);
         rd(4'd13, v); rd(4'd14, at);
@@ -1577,10 +1577,7 @@ module tb_rtl;
         // saturation at 0: fb late at every code
         ws_thresh = 0;
         wr(4'd13, 8'd0);
-        @(negedge clk_logic); #(1000) standby = 1'b1;
-        run(40);
-        clear_records();
-        @(negedge clk_logic); #(1000) standby = 1'b0;
+        standby_for_40();
         run(4 + WAKE_WAIT + warm_lock_after(WK_RESET) + 4);
         rd(4'd13, v); rd(4'd14, at);
         check($sformatf("cal: a step past 0 saturates (CAL_CODE 0x%02h) and sets range_end (CAL_CTRL 0x%02h)", v, at),
@@ -1608,10 +1605,7 @@ module tb_rtl;
               v == 8'hA8 && n_code_changes == 0 && locked === 1'b1);
         // cal_dis: no per-wake step, no calibration on a run request or without a valid code
         wr(4'd14, 8'h03);                                            // cal_dis and a run request
-        @(negedge clk_logic); #(1000) standby = 1'b1;
-        run(40);
-        clear_records();
-        @(negedge clk_logic); #(1000) standby = 1'b0;
+        standby_for_40();
         run(4 + WAKE_WAIT + warm_lock_after(WK_RESET) + 4);
         rd(4'd13, v);
         check($sformatf("cal: cal_dis: the warm wake neither calibrates (%0d div_rst falls) nor steps (CAL_CODE 0x%02h, %0d changes)",
