@@ -58,7 +58,7 @@ What it does, in order:
    relative to their own mean of the 10 errors before the step; the figure is the largest difference
    between the two over the COMPARE_PERIODS reference periods after the step, as a percentage of the
    step. Beside it, judged by no row: deck_lock_offset_pct (the model's oscillator table at the deck's
-   lock voltage against N fref: the deck's 8 ps step slows its oscillator by 0.32 %, the tables' 4 ps by
+   lock voltage against N fref: the deck's 5 ps step slows its oscillator by 0.13 %, the tables' 4 ps by
    0.08 %, and the tank's loads differ: docs/notes/vco-step-frequency.md), model_error_deck_point_pct (the
    same comparison with the model's oscillator scaled to lock where the deck's locks), and window A's
    acquisition against that model (acq_*: from the deck's filter voltages and first error at the preset's
@@ -130,9 +130,10 @@ REF_FIRST_NS = 0.8         # the reference's first rising edge
 # SETTLE 16 and MIN_DWELL 0 written (the gear at 0.47-0.64 us) the slow corner's tail does not settle under
 # the lock rule's bounds in time (docs/notes/loop-one-deck.md). Windows C and D are the standby deck's.
 T_STEP_NS = 2000.0         # the reference's phase step: the gear changes at 1.061 us, then the tracking gear's
-                           # settling and loopwave's LOCK_HOLD_S of lock before it (slow's tail and fast's
-                           # wander the longest: with the step at 1650 ns, the parked oscillator's fast corner
-                           # still drifted 1.68 ps over the window, runs build/runs/W3-C)
+                           # settling and loopwave's LOCK_HOLD_S of lock before it (slow's tail the longest:
+                           # its line moves +1.04 / +0.97 / +0.92 ps over the 38 cycles ending at 1.9 / 1.95 /
+                           # 2.0 us, by-hand run build/runs/t5-slow; the fast corner's wander at 8 ps, 1.68 ps
+                           # with the step at 1650 ns in runs build/runs/W3-C, was the simulator's: TMAX_PS)
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
 TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 1) * 1e9 / FREF + 2.6   # the lock deck ends after window B's
@@ -150,7 +151,11 @@ STBY_TSTOP_NS = 2300.0     # with the gear change by 0.7 us, at least 0.6 us aft
                            # divider released about 60 ns after the fall) and a relock of 0.3 us (the row's
                            # limit) held the 0.3 us the measurement needs before the run's end
 STBY_FOLDER = "standby"    # the standby deck's run folder, inside the bench's
-TMAX_PS = 8.0              # 31 steps of a 4 GHz cycle (trap)
+TMAX_PS = 5.0              # 51 steps of the 3.9 GHz tank's period (trap), the 50 a cycle that frequency needs: at
+                           # 8 ps (31 steps) the trapezoidal rule's phase lag, (w h)^2 / 12 = 0.33 % of the tank's
+                           # frequency, moved with the step pattern by parts per million and the tank's phase
+                           # wandered by about a picosecond over a microsecond, which the lock rule saw
+                           # (docs/notes/loop-deck-tank-numerics.md); 0.13 % at 5 ps
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
 RST_NS = 1.0               # rst_n released here
 SOLVER = "sparse"          # ngspice's default Sparse 1.3 (KLU aborted at tt: docstring)
@@ -410,7 +415,9 @@ def main(argv=None):
         args.tstop_ns = TSTOP_NS
     started = time.time()
     name, corner = spice.corner_from_env(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"loop-{name}")
+    # absolute: the logic's flow (LogicFlow) runs make from a folder of its own, where a relative --out
+    # named another place (a by-hand run with --out build/runs/X lost the logic's HOLD power)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"loop-{name}").resolve()
     spice.prepare(folder, corner)
     full = args.tstop_ns >= TSTOP_NS
     if not full:

@@ -132,7 +132,7 @@ Outside every subcircuit:
   .control block of the loop bench's own commands only (LOOP_CONTROL: set, run, wrdata, op, print;
   `set` of wrdata's wr_singlescale and wr_vecnames, or of an option under the option rule);
   every transient's maximum step (its tmax, else ngspice's own, the smaller of tstep and a fiftieth
-  of the span) at most the bench's own (the caller's tmax, else LOOP_TMAX, the loop bench's 8 ps).
+  of the span) at most the bench's own (the caller's tmax, else LOOP_TMAX, the loop bench's 5 ps).
 - In a block deck, the bench's own stand-ins, an explicit list: V and I sources on any nets of the
   deck (DC, AC, pulse, PWL: the ideal supplies, levels, clocks, bias currents and kicks of a block
   bench), C loads (at most LOAD_MAX a net), sense and hold elements R ('Rname n1 n2 value
@@ -256,7 +256,7 @@ CONTROL = BLOCK_CONTROL
 BLOCK_CARDS = (".csparam", ".ac", ".dc", ".noise")
 # the loop bench's transient: its maximum step (benches/loop.py's TMAX_PS; a test compares them), its
 # sources (the top's supplies and reference, the logic's reset and supplies) and loads (the output buffer)
-LOOP_TMAX = 8e-12
+LOOP_TMAX = 5e-12
 LOOP_TOP_SOURCES = ("vdd", "vss", "ref")
 LOOP_LOGIC_SOURCES = ("rst_n", "vdd", "vss")
 LOOP_LOADS = ("outp", "outn")

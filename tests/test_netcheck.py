@@ -334,7 +334,7 @@ Cloady y 0 50f
 .param dilaro_logic_vvp="./logic.vvp" tclk=6.4n
 .options method=trap bypass=0 noopiter
 .ic v(xtop.ta)=1
-.tran 8p 10n 0 8p
+.tran 5p 10n 0 5p
 .control
 set wr_singlescale
 run
@@ -1091,13 +1091,14 @@ def test_a_dollar_comment_trick_in_a_real_deck_is_refused(tmp_path, monkeypatch)
 
 @pytest.mark.parametrize("new", [
     ".tran 8p {tstop} 0 20p",
+    ".tran 8p {tstop} 0 8p",                                          # the bench's former step
     ".tran 20p {tstop}",                                              # ngspice's own: tstep, 20 ps
 ])
 def test_a_transient_step_larger_than_the_loop_benchs_is_refused(tmp_path, monkeypatch, new):
     bench, folder, decks = loop_decks(tmp_path, monkeypatch)
-    line = re.search(r"(?m)^\.tran 8\S*p (\S+) 0 8\S*p$", decks["loop"])
+    line = re.search(rf"(?m)^\.tran {bench.TMAX_PS}p (\S+) 0 {bench.TMAX_PS}p$", decks["loop"])
     text = edit(line[0], new.format(tstop=line[1]), decks["loop"])
-    with pytest.raises(NetlistError, match="larger than the bench's own 8e-12"):
+    with pytest.raises(NetlistError, match=f"larger than the bench's own {netcheck.LOOP_TMAX:g}"):
         check_deck(text, folder)
     with pytest.raises(NetlistError, match="larger than the bench's own 4e-12"):
         check_deck(decks["loop"], folder, tmax=4e-12)               # the caller's own bound

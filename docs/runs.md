@@ -513,3 +513,30 @@ By-hand runs of this session (run folders of the machine's own scratch space, na
   test` 1064 passed; values.csv equal to 8713b81's line for line and the loop decks' waves equal byte for
   byte. The commits after it (64a83a8 to the session's last) change text only: runs, pending, the notes,
   README and docs/design.md.
+
+## Issue 20, fifth session (2026-12-23, this machine, 8 cores)
+
+Development runs, by hand (schematics; the pump's joined extraction where a deck holds the pump), one
+ngspice thread each, up to eight at once:
+- **The fast lock deck's slow walk analysed** (development run e_diag of 2026-12-22, per reference cycle):
+  the pump's static point stood still at about -6.2 ps, and the divider's delay stood still to 0.05 ps. The
+  tank's phase against the integral of its control voltage wandered by +-1 ps (docs/notes/loop-deck-tank-numerics.md).
+- **The oscillator and coil alone** (development runs A, A4, A2 at 8 / 4 / 2 ps, B at 8 ps with a reference
+  source beside it; 3 us each, 1-3 minutes): 3.938568 / 3.948332 / 3.950769 GHz. The trapezoidal rule's
+  (2 pi f h)^2 / 12 holds to 0.3 %. B ran 22 ppm faster than A and stayed within +-0.1 ppm.
+- **The scatter at 5 ps** (development runs p5a, p5b: 520 ns of the fast lock deck, with and without a
+  resistor divider on a node of its own): 0.022 ps rms, 0.062 ps largest (0.26 / 0.58 at 8 ps).
+- **The cost of 5 ps** (development runs q8, q5, the same 520 ns deck at 8 and 5 ps side by side):
+  577 against 850 CPU-s (x 1.47), 67254 against 105446 points.
+- **The fast deck run on to 2.6 us** without the step, at 5 ps (e_d5, 4488 CPU-s; e_d6 at 6 ps stopped
+  unmeasured; e_d4 at 4 ps ended at 1.0476 us on "Timestep too small"): the residual 0.027 ps rms, the
+  line over 38 cycles -0.20 ps at most from 1.63 us on.
+- **The loop bench at 5 ps** on a working copy of this tree with TMAX_PS = 5 (build/runs/t5-fast,
+  3896 s; t5-slow, 3399 s; both side by side with four to six more simulators):
+  - fast: locked, the line -0.156 ps, static_phase_error 4.87 ps, model_error_pct 1.05, relock_time_us
+    0.227 us (first error +20.2 ps at the release);
+  - slow: locked, the line +0.923 ps, static_phase_error 2.88 ps, model_error_pct 9.82, the standby deck
+    not relocked within its run (the last error 41.6 ps from the settled -2.884 ps).
+  - The logic's HOLD power was not read in t5-fast: a relative --out put the flow's results in a folder
+    inside its own, which the bench now makes absolute. The transistor deck's standby power is
+    0.427 mW.

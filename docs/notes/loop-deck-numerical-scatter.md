@@ -94,3 +94,12 @@ would slow the loop near lock.
   judge it but costs 1.7 times the loop benches' CPU (CI past its bound).
 - What gives the rule a real margin is the circuit's own settling (the gear gap closed, pump-gear-gap;
   the slow corner's acquisition tail, gear-drop-settled), not the simulator.
+
+## Later: the cause (2026-12-23)
+
+The wander is the tank's. At 8 ps the trapezoidal rule's phase lag slows it by 0.33 %. That lag moved
+by parts per million as the number of short steps around the reference's edges changed from window to
+window, and the tank's phase wandered by about +-1 ps over a microsecond against its control voltage.
+The fast corner's slow walk was the loop following that. At 5 ps the same fast deck run on to 2.6 us
+settles as the model's does: its line moves -0.20 ps at most from 1.63 us on. The perturbation above
+moves its errors by 0.022 ps rms. The loop bench now runs at 5 ps (docs/notes/loop-deck-tank-numerics.md).
