@@ -47,9 +47,11 @@ Each short step changes that period's lag:
 - With the reference on a node of its own beside the tank (run B), the tank ran 22 ppm faster than
   without it (A).
 - Swept through a whole tank period against the reference's edges, it stayed within +-0.1 ppm.
-The loop deck's +-2 ppm is thus a change in how many steps are cut short, not in where they fall. No single
-figure of the step pattern follows the residual. The per-window time average of (2 pi f h)^2 / 12 moves by
-only +-1.5 ppm, and it does not follow it.
+So the loop deck's +-2 ppm is most likely a change in how many steps are cut short, not in where they
+fall. Their count varies by about 2 an edge from window to window, against about 5 ppm a short-step
+cluster at B's rate. This is an inference: no single figure of the step pattern was found to follow the
+residual, and the per-window time average of (2 pi f h)^2 / 12 moves by only +-1.5 ppm, without
+following it.
 
 What settles it is the step itself:
 - **Scatter.** A resistor divider on a node of its own moves the 520 ns fast deck's errors by 0.26 ps rms
