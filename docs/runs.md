@@ -570,3 +570,13 @@ ngspice thread each, up to eight at once:
   - The cold release's first error was 198.59 ps against 198.75.
   - Power rose by 2.5 uW.
   - The standby deck did not relock within the run, as without the monitor.
+- **The wake blocks' counters in the top at 5 ps** (by-hand loop benches build/runs/w5-slow and w5-fast on
+  the branch wake-blocks-5ps: this tree with the counters held in 110 and their new swallow decode, the
+  7-bit line and the sign flop as blocks; started 04:26, side by side):
+  - Both failed their measurement. The cold release's first error is -1065.5 ps at slow and -1523.1 ps
+    at fast (this tree's: +198.75 and -270.62).
+  - The acquisition then slips a cycle: "2 feedback edges within half a reference period of the
+    reference edge", at 0.430 us at slow and 0.250 us at fast.
+  - So the held state that puts the warm wake's first fb edge ahead of the line breaks the cold start.
+    The counters need a held state for each wake kind (the logic choosing it), or the advance is to be
+    taken by the line alone (docs/notes/wake-residual-cancelled.md).
