@@ -1096,7 +1096,8 @@ def test_a_dollar_comment_trick_in_a_real_deck_is_refused(tmp_path, monkeypatch)
 ])
 def test_a_transient_step_larger_than_the_loop_benchs_is_refused(tmp_path, monkeypatch, new):
     bench, folder, decks = loop_decks(tmp_path, monkeypatch)
-    line = re.search(rf"(?m)^\.tran {bench.TMAX_PS}p (\S+) 0 {bench.TMAX_PS}p$", decks["loop"])
+    step = re.escape(f"{bench.TMAX_PS}p")
+    line = re.search(rf"(?m)^\.tran {step} (\S+) 0 {step}$", decks["loop"])
     text = edit(line[0], new.format(tstop=line[1]), decks["loop"])
     with pytest.raises(NetlistError, match=f"larger than the bench's own {netcheck.LOOP_TMAX:g}"):
         check_deck(text, folder)
