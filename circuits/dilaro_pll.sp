@@ -35,13 +35,13 @@
 * self-biased inverters at the rails, pclk high), div_rst holds the fb divide-by-two in its reset (fb_cnt
 * low; the reference's one, Xdivr, has its rst tied to vss and runs) and the bias block's weak divider holds
 * vpreset near vdd/2: no block sits at a trip point or floats (docs/notes/standby-blocks-power.md).
-* ref_lost (the logic's reference-loss input, rtl/dilaro_ctrl.sv) is held low here by a tie transistor: the
-* reference monitor that drives it (dilaro_refmon: on en_bias, ref_lost = 1 while the reference has not
-* toggled for about a hundred nanoseconds) is built and judged in its block bench, not yet in the top: it
-* was taken out as the suspect of a slowdown of the loop bench's decks that side-by-side runs have since
-* cleared (+2 % CPU), and waits for a change of the top that is checked at slow and fast before it lands,
-* where the lock rule's margin is a fraction of a picosecond (the pending row refmon-in-top), so the top
-* does not flag a lost reference yet.
+* Reference monitor (dilaro_refmon): on en_bias (so it watches the reference in the warm standby too,
+* where the logic's clock is the reference's and stops with it), ref_lost = 1 while the reference has not
+* toggled for about a hundred nanoseconds; the logic's reference-loss reset synchroniser takes it
+* (rtl/dilaro_ctrl.sv). It was out of the top for a while, first as the suspect of a slowdown of the loop
+* bench's decks, which side-by-side runs cleared (+2 % CPU; docs/runs.md, issue 20's third session), then
+* because the loop decks' lock rule at fast was drawn by the simulator's phase wander at an 8 ps step, which
+* any change of the top re-drew (docs/notes/loop-deck-tank-numerics.md).
 * Logic pins (band code, acq, preset, sel26, enables, div_rst) come from dilaro_ctrl through standard
 * cells; the logic's inputs clk_logic, fb_cnt, pd_ok and ref_lost leave from here.
 *
@@ -67,8 +67,7 @@ Xdivr  vdd vss refb clk_logic vss dilaro_div2
 Xdivf  vdd vss fb fb_cnt div_rst dilaro_div2
 Xpfd   vdd vss ref fb up upb dn dnb dilaro_pfd
 Xlkd   vdd vss up upb dn dnb pd_ok dilaro_lockdet
-* ref_lost tied low (no reference monitor in the top yet; see the header)
-Xtie_rl ref_lost vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrfm   vdd vss en_bias ref ref_lost dilaro_refmon
 Xcp    vdd vss ib_cp en_cp acq up upb dn dnb vctrl dilaro_cp
 Xlpf   vdd vss acq preset vpreset vctrl vc3 dilaro_lpf
 Xbuf   vdd vss ib_buf ta tb outp outn dilaro_cmlbuf

@@ -56,7 +56,7 @@ The top, `circuits/dilaro_pll.sp` (`docs/blocks.md` has every port, module and r
 | ref | in | the 156.25 MHz reference |
 | outp, outn | out | the CML clock, 3.90625 GHz (N = 25) or 4.0625 GHz (N = 26), 50 fF a side |
 | b3..b0, acq, preset, sel26, en_core, en_cp, en_bias, div_rst | in | from the logic: band code, gear, the filter's preset, N, the enables, the divider's reset |
-| clk_logic, fb_cnt, pd_ok, ref_lost | out | to the logic: the reference / 2, the feedback / 2, the lock detector's phase window, the reference's loss (held low: the monitor is not yet in the top) |
+| clk_logic, fb_cnt, pd_ok, ref_lost | out | to the logic: the reference / 2, the feedback / 2, the lock detector's phase window, the reference's loss (the reference monitor dilaro_refmon's) |
 
 The logic's warm-wake pins (wsign in, the sign flop's level; wcode[6:0] out, the fine delay line's code) have no
 block of the top to meet yet: the loop bench's co-simulation ties wsign low and leaves wcode open.
@@ -79,10 +79,9 @@ The logic (`rtl/dilaro_ctrl.sv`, sky130_fd_sc_hd) runs the modes from its regist
   within the first judged coherence window (edge 17 of the warm loop at the reset values; a young
   warm lock falls at its first miss); **cold standby** (SLEEP) turns all off and the wake acquires
   again in the kept band;
-- **reference loss** (the logic's part; the monitor dilaro_refmon, which flags a reference stopped high
-  or low in 68-176 ns over the corners, is judged in its block bench and not yet in the top: it was
-  taken out as the suspect of a slowdown of the loop decks that side-by-side runs have since cleared, and
-  goes back with a change of the top checked at slow and fast first: signoff/pending, refmon-in-top): on ref_lost the lock detect and the gear reset at once with
+- **reference loss** (the monitor dilaro_refmon in the top, on en_bias, flags a reference stopped high
+  or low in 68-176 ns over the corners, judged in its block bench; it was out of the top for a while as
+  the suspect of a slowdown of the loop decks that side-by-side runs cleared): on ref_lost the lock detect and the gear reset at once with
   no clock, a warm standby that saw the loss goes on cold (its timer stood still), a running loop goes
   back through the preset into acquisition with its band, and STATUS2[6] keeps it for the host;
 - **warm wake's calibration** (the logic's part, rtl/dilaro_wcal.sv; the sign flop, the start hold and the

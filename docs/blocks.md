@@ -39,7 +39,7 @@ netlists and RTL have moved on, they are the authority and this page is brought 
 | charge pump | dilaro_cp | vdd vss ibias en acq up upb dn dnb vctrl | current steering; dummy branch held at vctrl by a replica-biased unity-gain buffer; 15 switched acquisition legs (16x total) |
 | loop filter | dilaro_lpf | vdd vss acq preset vpreset vctrl vc3 | vdd feeds only the inverters of its transmission gates' controls; C1 + R (R/4 when acq = 1), C2 shunt, R3-C3 pole; res_high_po and cap_mim_m3_1; preset ties vctrl to vpreset for band search |
 | bias | dilaro_bias | vdd vss en en_run ib_cp ib_cml ib_buf vpreset | beta multiplier with start-up; vpreset is the band-search control voltage; en (the top's en_bias) runs the core and a keep-alive share of ib_cp (0.8 of 20 uA), en_run (the top's en_core) the rest: ib_cp whole, ib_cml, ib_buf, vpreset (the warm standby is en = 1, en_run = 0; vpreset is then held near vdd/2 by a weak divider, about 1 uA) |
-| reference monitor (not yet in the top) | dilaro_refmon | vdd vss en ref lost | on en_bias: lost = 1 while the reference has stopped toggling (high or low) for longer than its detection time; two integrators that each reference level resets, their threshold crossings ORed; the logic's reference-loss reset synchroniser takes lost |
+| reference monitor | dilaro_refmon | vdd vss en ref lost | on en_bias: lost = 1 while the reference has stopped toggling (high or low) for longer than its detection time; two integrators that each reference level resets, their threshold crossings ORed; the logic's reference-loss reset synchroniser takes lost |
 | output buffer | dilaro_cmlbuf | vdd vss ibias inp inn outp outn | CML; drives the lane serializer's clock input (state the load in the deck) |
 | top | dilaro_pll | vdd vss ref outp outn + logic pins | includes the blocks; the coil sits here, outside any drawn cell |
 

@@ -57,7 +57,7 @@
 | fb_cnt | output (to the logic) | the divided clock fb divided by two, about 78 MHz |
 | div_rst | input (from the logic) | 1 = the divider (prescaler and counters) held in reset; retimed onto a reference rising edge (dilaro_divsync), so its fall releases the divider on that edge |
 | pd_ok | output (to the logic) | the lock detector (dilaro_lockdet): 1 when the last two reference cycles' phase error lay inside its window (about +-31 / +-44 / +-64 ps at fast / tt / slow) |
-| ref_lost | output (to the logic) | the reference's loss: held low by a tie transistor, since the reference monitor that is to drive it (dilaro_refmon: 1 while the reference has stopped toggling, high or low, for longer than its detection time) is judged in its block bench and not yet in the top (signoff/pending: refmon-in-top) |
+| ref_lost | output (to the logic) | the reference's loss, from the reference monitor (dilaro_refmon, on en_bias: 1 while the reference has stopped toggling, high or low, for longer than its detection time, 68-176 ns over the corners; judged in its block bench) |
 
 ### The logic (dilaro_ctrl, rtl/dilaro_ctrl.sv)
 

@@ -143,7 +143,7 @@ Two standby modes, chosen by the logic (rtl/dilaro_seq.sv, docs/blocks.md's stat
   window inside judged coherence windows, once the first has ended good (edge 17 of the warm loop), and
   a young warm lock falls at its first miss (docs/notes/logic-warm-lock-early.md). After HOLD_MAX x 256
   cycles (52.4 us at reset) a warm standby goes on cold; a reference lost in it (ref_lost, from the reference
-  monitor dilaro_refmon, which is not yet in the top) makes it cold too, since its timer stood still
+  monitor dilaro_refmon in the top) makes it cold too, since its timer stood still
   (docs/notes/logic-ref-loss-invisible.md).
 - **Cold** (SLEEP): everything off, the filter preset; the wake presets the filter, waits for the bias and
   the pump and acquires in the kept band. STATUS2[3] says which wake ran.
