@@ -580,3 +580,39 @@ ngspice thread each, up to eight at once:
   - So the held state that puts the warm wake's first fb edge ahead of the line breaks the cold start.
     The counters need a held state for each wake kind (the logic choosing it), or the advance is to be
     taken by the line alone (docs/notes/wake-residual-cancelled.md).
+
+## Issue 20, sixth session (2026-12-23, this machine, 8 cores)
+
+- **The reference monitor in the top** (commit ea713a5, the branch refmon-top-5ps's commit on this tree).
+  A first clean-clone CI of it was started at 07:22 and stopped at 32 minutes, unmeasured, to give its
+  cores to the loop runs below. The second (c21b, started 10:05) is the session's landing run; its
+  figures are in the closing note of the issue and in the runs below once it ends.
+- **The warm wake's blocks in the top**, on the branch integ (docs/notes/wake-in-top.md), not landed. The
+  runs were by hand on that branch:
+  - **Loop benches** build/runs/i1-slow, i1-tt and i1-fast, both decks each, at 5 ps.
+    - They started 07:47 (slow) and 07:58 (tt, fast), with CI's first run beside them for 11 minutes,
+      then 7-9 simulators on the 8 cores, at about 20-25 simulated ns a minute.
+    - The slow lock deck (5885 s) failed its lock rule, through the cold release's line delay.
+    - The tt and fast lock decks were stopped at about 1.9 us, once slow had shown the cause.
+    - The three standby decks ran to their end (8007 / 8923 / 9132 s for slow / tt / fast). Their
+      calibrations were read from the waves by hand (figures in the note); each bench then failed, at
+      slow on its own log rule (no "first gear change" line), at tt and fast on the stopped lock deck.
+  - **An operating-point and start check** build/runs/i0-slow (150 ns of the lock deck, --no-model): the
+    band search at slow picked band 7 at 3.92440 GHz (3.91843 GHz on this tree), and the tank started
+    from the hold about 9 ns after en_core.
+  - **Model benches** build/runs/im-slow, im-fast and im-tt (1127 / 1249 / 1129 s). With the hold on the
+    tank and the MIM cut:
+    - fmin / fmax 3.5273 / 4.2944 GHz at slow and 3.6889 / 4.3698 GHz at fast;
+    - jitter_rms_ps 0.3184 / 0.2978 / 0.3661 (slow / fast / tt);
+    - lock_time_us 0.9248 us at slow (0.9632 on this tree);
+    - the calibrated relock from the wake's block runs, 0.1696 / 0.1632 / 0.144 us. Those figures assume
+      the sign flop's block threshold, which the loop runs disproved (the note).
+  - **The line's table with the bypass** (benches/blocks/fdel_codes.sp). build/runs/fdb/slow was the first
+    cut, with the AOI22's stack nodes joined to the decoder's, so its table is void. build/runs/fdc/slow
+    and fdc/fast are the mended ones: bypass 210.3 / 135.5 ps.
+  - **The sign flop's threshold with the top's loads** (benches/blocks/wsign_thr_top.sp on the branch integ: wsign_thr.sp with the pump, the lock
+    detector and the wires on the PFD's outputs): build/runs/wsT/slow gave -2.25 ps; wsT/slow0, the
+    bench as it stands, +0.88 ps.
+  - **Decks of a trial after a park** (benches/blocks/wsign_trial.sp on the branch integ, runs build/runs/wtr/*): at slow the
+    second and third comparisons read early at -60 ps and late at -10 and +20 ps. The runs at -27 and
+    -5 ps stopped on "timestep too small".

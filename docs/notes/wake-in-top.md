@@ -1,0 +1,228 @@
+# The warm wake's blocks in the top: start hold, fine delay line, sign flop, two held states
+
+Issue 20, items 1, 2, 5 and 6. Until this change the start hold (dilaro_vcohold), the 7-bit fine delay
+line (dilaro_fdel) and the sign flip-flop (dilaro_wsign) were judged in block benches only, and the
+counters' warm held state 110 lived on a branch.
+
+**State: not landed.** This work is on the branch integ. Its first loop runs found three faults, listed
+under "Found in the loop", and they are not all mended:
+- the cold release through the line, mended by a bypass that is itself too slow;
+- the sign flip-flop's hysteresis, not mended;
+- the calibration standby after an unsettled lock.
+
+## What was seen
+
+- **One held state does not serve both releases.** The counters held in 110 put the warm wake's first
+  fb edge four or five tank periods ahead of the reference, inside the line's range (the line only adds
+  delay; docs/notes/wake-residual-cancelled.md). The cold start's release goes through the same counters.
+  In the loop bench at 5 ps (by-hand runs build/runs/w5-slow and w5-fast on the branch wake-blocks-5ps,
+  2026-12-23):
+  - the cold release's first error was -1065.5 / -1523.1 ps at slow / fast (the tree's +198.75 /
+    -270.62 ps with 100);
+  - the acquisition then slipped a cycle at 0.43 / 0.25 us (two fb edges within half a reference period
+    of a reference edge), and the bench refused the run.
+- **The start hold's first integration** failed the fast lock deck's lock rule at the former 8 ps step
+  (docs/notes/vco-hold-capacitance.md). That was the simulator's phase wander at that step
+  (docs/notes/loop-deck-tank-numerics.md), not the hold.
+
+- **The cold release through the line.** With the retimer on refw the cold start's divider release came
+  the line's code-0 delay later too. In the first loop run of this tree at slow (by-hand run
+  build/runs/i1-slow, 2026-12-23, the lock deck at the bench's 5 ps step):
+  - the first error at the cold release was +1055 ps, against +199 ps in CI's run of 0a82e17;
+  - the acquisition overshot to -361 ps, and the gear changed at 1.266 us against 1.061;
+  - the error was still -25.0 ps at 2.0 us and moving (+0.37 ps every 64 ns). The lock window's line
+    moved 1.41 ps over the 38 cycles before the step (bound 1 ps), and the static error would have read
+    about 25 ps: lock_corners and static_phase_error would both have failed.
+  - The fast and tt lock decks of the same tree (i1-fast, i1-tt) were stopped at 1.7-1.9 us, unmeasured,
+    once slow had shown the cause. Their standby decks ran on.
+- **The fix: the line's bypass** (circuits/dilaro_fdel.sp, new port byp, the top's preset). The output
+  inverter became an AOI22 that takes either the eighth stage or the input inverter, so a cold start
+  releases about 70 ps after the reference edge. A first cut named the AOI22's stack nodes as the
+  decoder's (on1, on2): the two nets joined, the codes 0-7 and 64-127 read 82 ps late and code 8 stepped
+  -70 ps (by-hand run build/runs/fdb/slow). Renamed, the table was run again (build/runs/fdc/C).
+- **The lock deck's step moved to 2.2 us** (benches/loop.py's T_STEP_NS; the lock deck is then 2.465
+  us). The cold release moves by the bypass's delay, and slow's lock-rule margin was 0.08 ps at 2.0 us
+  (its tail shrinks by about 0.07 ps every 50 ns). The standby deck (2.9 us) still sets the two decks'
+  wall time.
+
+## What was built
+
+- **Two held states** (circuits/dilaro_counters.sp, new port cold). The middle flip-flop Xf2 carries both
+  forcings, each on its own gated reset: rh = rst AND cold holds 100, rl = rst AND NOT cold holds 110.
+  The top drives cold from the logic's preset:
+  - every cold start releases the divider one clk_logic cycle before the preset lets go (preset = 1:
+    held 100, the cold release as before at N = 25);
+  - every warm wake and every calibration trial wake keeps the filter floating (preset = 0: held 110).
+  - No new pin; a warm standby that runs past HOLD_MAX into the cold one moves Xf2 from one static state
+    to the other while held.
+  - The swallow pair at N = 26 stays on 100 and 110. The cold release at N = 26 therefore comes one tank
+    period later than before 2026-12-22 (23 input periods from E1, against 22).
+- **The top** (circuits/dilaro_pll.sp):
+  - dilaro_fdel from the reference to refw, on the logic's code wc6..wc0;
+  - dilaro_divsync on refw;
+  - dilaro_vcohold on the tank (en = en_core, ck = refw);
+  - dilaro_wsign on the PFD's up and dn;
+  - new pins wsign (out) and wc6..wc0 (in), with wire-load estimates.
+- **The oscillator's fixed MIM** cut from 13.5 to 12.7 um. This gives back the 42 fF differential that
+  the hold's off devices add (docs/notes/vco-hold-capacitance.md). The model bench's tables with the hold
+  on the tank give fmin / fmax 3.5273 / 4.2944 GHz at slow (3.5225 / 4.287 before) and 3.6889 / 4.3698 GHz
+  at fast.
+- **The hold in every oscillator bench.** Every block bench that holds the oscillator also holds the
+  hold, off (en = ck = 0: its clamp and preset devices off, as after its release), for its load:
+  - vco_tune, mdl_cvar, mdl_div, vco_noise, vco_isf (six copies), div_tank;
+  - vco_startup, vco_off, vco_wake, standby_start, standby_hold.
+  - standby_blocks.sp holds the hold, the line and the sign flop as the top wires them.
+- **Signoff's cells:** dilaro_vcohold, dilaro_fdel and dilaro_wsign are cells of signoff/dilaro.toml, so
+  cells.spice carries them and their block benches no longer include their files.
+- **The co-simulation** (benches/cosim): 6 inputs and 20 outputs, wsign in and wcode out, each with its
+  kit buffer. The register driver writes CAL_CTRL = cal_dis at E + 8 either way. The lock deck writes 1:
+  it judges the cold lock and the phase step. The standby deck writes 0, so the logic's calibration
+  standby runs after the first lock. CAL_CTRL's reset value stays 1 until the transistor loop has shown
+  the calibrated wake at every corner.
+- **The standby deck** (benches/loop.py), learn then use:
+  - the quick lock;
+  - the calibration standby: seven trial wakes, then the calibrated warm loop, with locked held low
+    until its lock;
+  - the standby pin 50 ns after locked's first rise, for 200 ns;
+  - the wake with the learned code (one per-wake step), to 2.9 us in all (2.3 us before).
+  - New figures: each trial wake's code and first error (stby_cal_trialK_*), the learned code, the
+    calibrated warm wake's first error, and the pin wake's code (dilaro.standby.calibration_wakes,
+    code_at).
+- **The model's warm relock from the scheme** (benches/model.py, wake_cal_runs):
+  - the line's table (fdel_codes.sp);
+  - the first fb edge at code 0 through the hold, the line and the divider (wake_fb.sp, the tank's
+    noise off) at each N, in the picked band at its lock voltage;
+  - the logic's calibration twin (dilaro.model.WakeCal) on its sign; r(c) = r(0) + d(c) - d(0), since
+    the edge moves one for one with the line.
+  - relock_time_us, the row's figure, is the worst over N, over the learned code and its two per-wake
+    neighbours, and over +- CAL_MARGIN_PS. That margin is 2.42 ps: the sign flop's threshold of 1.07 ps
+    plus three times the start's 0.45 ps rms spread, from the wake's block runs.
+  - Beside it are printed relock_warm_first_us (code 0, before any calibration) and relock_warm_park_us
+    (the former park start).
+  - The filter's moves at the wake are still the park start's (standby_start.sp, the hold off there).
+
+## Measured
+
+Model bench, by-hand runs build/runs/im-{slow,fast,tt} of 2026-12-23 on this tree (schematics, extracted
+pump):
+
+| | slow | fast | tt |
+|---|---|---|---|
+| first fb edge at code 0, N = 25 / 26 (wake_fb.sp) | -273.0 / -184.6 ps | -898.8 / -821.1 ps | see runs.md |
+| learned code, N = 25 / 26 | 30 / 20 | 115 / 105 | |
+| its residual, N = 25 / 26 | -7.76 / -7.89 ps | -2.07 / -2.70 ps | |
+| relock_time_us (calibrated, worst) | 0.1696 us | 0.1632 us | |
+| relock_warm_first_us (code 0) | 1.213 us | 1.962 us | |
+| jitter_rms_ps | 0.3184 (0.3235 before) | 0.2978 (0.2930) | |
+| lock_time_us | 0.9248 (0.9632) | 0.848 (0.848) | |
+
+The code-0 residuals agree with the block sweep's (wake-resid2: -272 / -184 at slow, -900 / -822 at fast).
+
+## Found in the loop (by-hand runs build/runs/i1-{slow,tt,fast} on the branch, 2026-12-23)
+
+The runs had 8 to 12 simulators beside them, at about 20 simulated ns a minute.
+
+### The calibration runs in the loop: the slow standby deck
+
+- **The quick lock.** The gear changed at 0.984 us; the cold release came late, as above.
+- **The calibration standby.** It started at 0.997 us (div_rst rising). The calibrated warm loop's lock
+  came at 2.277 us: 1.28 us later, as the logic's design says.
+- **The trial wakes.** Codes 64, 32, 16, 24, 28, 26, 25; the learned code 24. The first fb edge's error
+  at each trial was +304.2, +15.8, -125.0, -54.8, -22.2, -38.4 and -46.8 ps; at the calibrated wake,
+  -54.8 ps.
+  - After each release the error moves by +20, +10, +5, +2.5 and +1 ps over the next fb edges (the
+    divider's first periods after its hold, as in div_release.sp).
+  - The phase it settles to with the pump off is about 39 ps later than the first edge: +346, +56,
+    -88, -16, +17, 0, -8 and -18 ps.
+- **The logic's decisions:** late at 64 and 32, early at 16 and 24, then late at 28, 26 and 25, so the
+  learned code is 24.
+  - At 28, 26 and 25 the sign flop read late, though fb was early by 1.8-27 ps at the second comparison
+    (-1.8, -18.7, -27.0 ps) and by 0-8.6 ps settled.
+  - At 24 (-35.1 ps at the second comparison) it read early.
+  - The flop's threshold in the trial was therefore between -35 and -27 ps at the second comparison,
+    against +0.88 ps in its block bench (benches/blocks/wsign_thr.sp, slow).
+- **The pin's wake.** Code 24, first error -38.8 ps, then +3.8, -8.0, -24.0, -31.5, -39.4 and -46.1 ps
+  by 2.887 us. The run ended 361 ns after the pin's fall, because locked came at 2.277 us, later than
+  the 2.03 us that the deck's length (2.9 us) was set for. The relock was not measured.
+- **The bench's measurement.** It refused the deck: the Icarus top saw no "first gear change", which it
+  takes as acq falling while the locked pin is 1. The locked pin stays low through the calibration
+  standby, so its rule must read the logic's rule lock (dilaro_ctrl's lock_rule) instead.
+
+### The tt and fast standby decks
+
+In both decks the cold release came late through the line, as at slow. Their lock decks were stopped at
+1.7-1.9 us, so the benches themselves failed. The figures below are read from the standby decks' waves
+by hand: fb - ref at each fb edge after each release, and wsign 1 ns after it (L late, E early).
+
+- **tt:**
+  - The gear changed at 0.805 us and the calibration started at 0.817 us. The trials were 64, 96, 80,
+    72, 68, 70 and 71, and the learned code 71.
+  - Settled errors, with the pump off: -78, +189, +55, -11.6, -45.5, -29.1 and -20.9 ps. At 72 the
+    flop read late at every comparison (-21.5 ps at the second); at 68, 70 and 71 it read early.
+  - The calibrated wake (71) settled at -21 ps. Locked rose at 2.097 us, 1.28 us after the start.
+  - The pin's wake (code 71) first read -28.7 ps, then +3.8 to -18.7 ps, and settled at -18.5 ps by the
+    run's end. That is the loop's own state then, the same as before the pin (-20 ps): the quick lock's
+    tail from the late cold start, which the calibration's 1.1 us of floating filter did not advance.
+  - The relock to the lock deck's static error of CI's run of 0a82e17 (-4.95 ps): not within the run,
+    13.5 ps off at its end.
+- **fast:**
+  - The gear changed at 0.753 us. The first fb edge lay 399-890 ps early at every trial code (64, 32, 16,
+    8, 4, 2, 1), and every comparison read late, so the learned code was 0, the range's end. The ideal
+    code is about 115 (the model bench's block runs: -899 ps at code 0).
+  - Then, at code 0, the error ran away, -915 to -1887 ps over eight edges: the calibrated wake went into
+    a tracking gear without lock. locked never rose, the pin never came, and the run ended unmeasured.
+  - The cause: with fb early by more than the PFD's reset time (about 240 ps), the reference edge that
+    follows a trial's first fb edge sets the PFD's up flag after the reset. The PFD then pairs each
+    reference edge with the next fb edge, and every comparison reads late. With the pump off nothing
+    undoes that pairing. A trial's sign is valid only within about +-240 ps of the reference at fast,
+    and the SAR's first trial (code 64) lies 400 ps from it there.
+
+### Why the sign flop reads late (block runs at slow)
+
+- **Not the top's loads.** benches/blocks/wsign_thr_top.sp (wsign_thr.sp with the pump (extracted, off), the lock
+  detector and the top's 8 fF wires on the PFD's outputs; ideal reference and fb) decides at -2.25 ps
+  (build/runs/wsT/slow), against +0.88 ps with 30 fF loads: about -3 ps.
+- **A trial's history.** A deck of a trial (benches/blocks/wsign_trial.sp on the branch integ; by-hand runs build/runs/wtr): the reference
+  runs while fb is held high (the park), then fb's first edges come at dfb from the reference edges.
+  - The first comparison reads late whatever dfb is: the park's reference edges have left the PFD's up
+    flag set.
+  - The second and third comparisons read early at dfb = -60 ps and late at -10 ps and at +20 ps. The
+    runs at -27 and -5 ps stopped on "timestep too small" at 18 ns.
+  - So after a late reading the flop needs fb 10 to 60 ps early to read early. Its threshold depends on
+    its previous decision: a hysteresis of tens of ps. Each trial's first comparison (always late) sets
+    the flop to 1 first, so the calibration settles where the flop's 1-to-0 threshold lies, about -30 ps
+    at slow, not at the loop's zero.
+- **What would mend it** (not built): a sign detector without history. For instance, a sampler reset
+  every reference cycle (by the PFD's reset pulse), or the PFD's up flag cleared while the divider is
+  held so that the first comparison is a sign too, and the flop cleared at the release. The calibration
+  would then settle at the flop's one threshold, which the block bench measures.
+
+### The bypass's delay
+
+- **What the mended line's table gives** (benches/blocks/fdel_codes.sp, by-hand runs
+  build/runs/fdc/{slow,fast}): code 0 at 821.2 / 495.8 ps (740 / 447 ps with the output inverter);
+  range 1155.0 / 994.4 ps; steps 8.1-12.5 / 7.1-10.7 ps, monotonic.
+- **The bypass** (byp = 1, code 127) gives 210.3 / 135.5 ps at slow / fast, not the 70 ps estimated.
+  The input inverter drives the first stage and the AOI22's two gates, and the stacked gate is slow.
+- **Consequence.** A cold start would release about 210 ps later than on the reference at slow, and
+  its first error would be about +410 ps against +199 ps. That is not run; after what a +1055 ps start
+  did, it is not expected to keep slow's lock rule.
+- **The next cut:** a clock select for the retimer straight from the reference (two NAND2 of the
+  reference and refw, under 60 ps), or the bypass's tap before the input inverter.
+
+### What is needed before it lands
+
+1. A trial whose sign is valid over the whole code range. The PFD must start each trial clean (its up
+   flag cleared while the divider is held, so that the first comparison pairs the right edges), and the
+   sign detector must have no history (above). Both are to be run in a block bench of a trial after a
+   park, at every corner and over +-1 ns of error.
+2. The bypass, or the retimer's clock select, within about 50 ps of the reference, and the slow lock
+   deck rerun.
+3. The Icarus top's first gear change read from the logic's rule lock.
+4. The standby deck's length: locked comes 1.28 us after the calibration's start, which comes at the
+   quick lock's gear change (0.71-0.98 us over the corners). With the pin 50 ns after locked, 200 ns
+   high and 0.6 us after it, the deck needs 2.85-3.1 us. That is the CI cost the runs above estimate:
+   the loop benches about 25 % longer.
+5. The model's CAL_MARGIN_PS holds the sign flop's block threshold. With the hysteresis it would not
+   cover the top's residual. So the model's calibrated relock figures above (0.144-0.170 us) are not
+   claimed as relock_warm's: they stand for a sign detector that decides at its block threshold.
