@@ -192,10 +192,23 @@ by hand: fb - ref at each fb edge after each release, and wsign 1 ns after it (L
     its previous decision: a hysteresis of tens of ps. Each trial's first comparison (always late) sets
     the flop to 1 first, so the calibration settles where the flop's 1-to-0 threshold lies, about -30 ps
     at slow, not at the loop's zero.
-- **What would mend it** (not built): a sign detector without history. For instance, a sampler reset
-  every reference cycle (by the PFD's reset pulse), or the PFD's up flag cleared while the divider is
-  held so that the first comparison is a sign too, and the flop cleared at the release. The calibration
-  would then settle at the flop's one threshold, which the block bench measures.
+- **Where the history sits** (a reading of the circuit, not yet a run). The flop's stage 2 (y) is
+  precharged in every cycle; only qb carries over, held by the L = 1 keeper. When up rises within a few
+  tens of ps after dn, x falls while y is still discharging, and y stops part way. qb then resolves
+  against the keeper from its previous level, which gives a hysteresis about as wide as y's discharge
+  time.
+- **What would mend it** (not built):
+  - **The sign:** an arbiter on up and dn. Two cross-coupled NAND2s, Q1 = NAND(up, Q2) and Q2 =
+    NAND(dn, Q1), both 1 while up and dn are low. The first of the two to rise pulls its output low and
+    holds it, and the PFD's reset (both falling) clears it every cycle, so the arbiter has no history. A
+    flip-flop clocked by NAND(up, dn) falling (both high, about 240 ps before the reset) captures Q1
+    for wsign, long after the arbiter has resolved. The PFD is not changed.
+  - **The pairing:** the PFD's up flag cleared while the divider is held, so that after a park the first
+    reference edge pairs with the first fb edge. This is a parallel NMOS (gate drst) on the reset node's
+    pull-down and a series PMOS on its pull-up. It lengthens the reset's release a little, which the
+    loop's PFD figures would then have to be run again for.
+  - **The test:** the trial deck over +-1 ns of dfb at every corner, after a late and after an early
+    previous trial.
 
 ### The bypass's delay
 
