@@ -209,6 +209,16 @@ by hand: fb - ref at each fb edge after each release, and wsign 1 ns after it (L
     loop's PFD figures would then have to be run again for.
   - **The test:** the trial deck over +-1 ns of dfb at every corner, after a late and after an early
     previous trial.
+- **A first look at the arbiter** (slow, a scratch deck with the two NAND2s beside dilaro_wsign in the
+  trial deck, by-hand runs build/runs/arb of 2026-12-23, method gear). After the park, the pairs come at
+  dfb, dfb, -dfb, -dfb, dfb.
+  - At dfb = +-10 ps the arbiter named the earlier edge at every pair, in both orders: fb first at -10 ps
+    and the reference first at +10 ps. dilaro_wsign read late at all five pairs of the -10 ps run and at
+    the two -10 ps pairs of the +10 ps run.
+  - At +-1 ps the arbiter named the reference first at every pair, in both orders (the loser's output
+    dipping to 0.94-0.99 V): its threshold lies between -1 and -10 ps here, with no sign of history.
+  - At +-3 ps both runs stopped on "timestep too small" (node xp.db at the near-coincident edges).
+  - The capture flip-flop was not built, and no other corner was run.
 
 ### The bypass's delay
 
