@@ -100,8 +100,8 @@ loop model fed with block runs that the same bench made at that corner), an **es
 simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
 is CI's clean-clone signoff run of commit cfb79dc on 2026-12-21 (build/signoff/dilaro/spec/BENCH/CORNER
 there; 6336 s, SIGNOFF OPEN, every failure on the pending list), but the whole loop's rows, which are CI's
-run of 0a82e17 on 2026-12-23 (the loop bench at its 5 ps step, docs/notes/loop-deck-tank-numerics.md;
-5496 s, SIGNOFF OPEN), and the jitter, which is CI's run of
+run of f50e776 on 2026-12-23 (the loop bench at its 5 ps step, docs/notes/loop-deck-tank-numerics.md, with
+the reference monitor in the top; 5231 s, SIGNOFF OPEN), and the jitter, which is CI's run of
 55ceb4c (the ISF's kick trains in one transient; every other value that a met row judges is the
 same in that run, in 847ad1f's and in cfb79dc's); docs/runs.md lists the runs. The loop
 bench runs two transient decks a corner side by side (benches/loop.py): the lock deck (the register reset
@@ -125,13 +125,13 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.324 ps | 0.369 / 0.293 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise) | `benches/model.py` | met (stretch met) |
 | relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 0.931 µs | 0.957 / 1.987 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
 | fallback_lock_time ≤ 2 µs (stretch) | 4.09 µs | 2.60 / 1.65 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet |
-| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (41.6 ps off at its end; first error +273 ps) | not relocked (10.4 ps off at the run's end; first error +66 ps) / 0.227 µs (first error +20 ps) | extracted, whole loop, the standby deck (see Standby); CI's clean-clone run of 0a82e17, 2026-12-23, at the bench's 5 ps step (at 8 ps, e7f51c4: 0.252 µs at tt, 0.201 µs at fast: the wake's phase is not set by the design, and the step's numerics drew it) | `benches/loop.py` | pending (fast met; tt and slow not) |
-| standby_power ≤ 1 mW at fast | (0.420 mW the deck's) | (0.420 mW the deck's) / 0.757 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.427 mW at fast) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); CI's clean-clone run of 0a82e17, 2026-12-23 | `benches/loop.py` | met |
+| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (41.6 ps off at its end; first error +273 ps) | not relocked (10.3 ps off at the run's end; first error +66 ps) / 0.233 µs (first error +21 ps) | extracted, whole loop, the standby deck (see Standby); CI's clean-clone run of f50e776, 2026-12-23, at the bench's 5 ps step (0a82e17's: 0.227 µs at fast; at 8 ps, e7f51c4: 0.252 µs at tt, 0.201 µs at fast: the wake's phase is not set by the design, and the step's numerics drew it) | `benches/loop.py` | pending (fast met; tt and slow not) |
+| standby_power ≤ 1 mW at fast | (0.423 mW the deck's) | (0.423 mW the deck's) / 0.761 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.431 mW at fast, with the reference monitor) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); CI's clean-clone run of f50e776, 2026-12-23 | `benches/loop.py` | met |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
-| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.923 / −0.049 / −0.156 ps over the 243 ns before the step at 2 µs (slow / tt / fast; bound 1 ps), spread 0.029 / 0.002 / 0.005 ps (bound 0.8); slow's is its own acquisition tail, and at the former 8 ps step fast's was drawn by the simulator's phase wander (docs/notes/loop-deck-tank-numerics.md) | `benches/loop.py` | met |
-| gear_kick ≤ 15 ps | 1.01 ps (gear step −0.92 ps) | 2.20 / 3.91 ps | extracted, whole loop | `benches/loop.py` | met |
-| static_phase_error ≤ 25 ps | 2.88 ps | 4.95 / 4.87 ps | extracted, whole loop | `benches/loop.py` | met |
-| ref_spur ≤ −40 dBc | −83.7 dBc (fref/2: −145.6) | −83.1 / −86.0 dBc (fref/2: −143.8 / −145.5) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
+| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.923 / −0.038 / −0.157 ps over the 243 ns before the step at 2 µs (slow / tt / fast; bound 1 ps), spread 0.029 / 0.001 / 0.005 ps (bound 0.8); slow's is its own acquisition tail, and at the former 8 ps step fast's was drawn by the simulator's phase wander (docs/notes/loop-deck-tank-numerics.md) | `benches/loop.py` | met |
+| gear_kick ≤ 15 ps | 1.01 ps (gear step −0.92 ps) | 2.09 / 3.91 ps | extracted, whole loop | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | 2.88 ps | 4.99 / 4.87 ps | extracted, whole loop | `benches/loop.py` | met |
+| ref_spur ≤ −40 dBc | −83.7 dBc (fref/2: −145.7) | −83.1 / −86.0 dBc (fref/2: −144.5 / −145.0) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
 | power ≤ 40 mW at fast | 15.1 mW | 17.2 / 20.0 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
 | model_agreement ≤ 20 % | 9.8 % | 2.9 / 1.0 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 5.1 / 2.7 / 1.1 %: the deck's 5 ps step slows its oscillator by 0.13 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 22.7 ps (19.9, 8.6, 0.5, 22.7, 12.7) | extracted, the kit's mismatch, fixed seeds (the bias block's new devices moved every later instance's draw: 17.1 ps worst before) | `benches/match.py` | met |

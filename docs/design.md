@@ -195,13 +195,13 @@ are built and judged in block benches, not yet in the top:
 |---|---|---|---|---|---|
 | relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the phase within 10 ps of the settled error from the pin's fall; N = 25 / 26) | 0.899 / 0.957 us | 0.931 / 0.246 us | 0.246 / 1.987 us | model, with the warm standby's block runs (residual at the release +153 / -141, +185 / +73, +31 / -297 ps); CI's clean-clone run of e7f51c4 | pending |
 | the model's locked rise after the pin's fall (N = 25 / 26) | 0.358 / 0.346 us | 0.346 / 0.294 us | 0.294 us / none | model, the same run | printed |
-| relock_warm_transistors: loop.relock_time_us <= 0.3 us (N = 25) | not relocked within the run (10.4 ps off at its end) | not relocked within the run (41.6 ps off at its end) | 0.227 us | extracted pump, the loop bench's standby deck at its 5 ps step; CI's run of 0a82e17 (at 8 ps, e7f51c4: 0.252 us at tt, 0.201 us at fast) | pending (fast met) |
-| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.420 mW (the deck's) | 0.420 mW (the deck's) | 0.757 mW: 0.427 the deck's + 0.330 the logic's routed netlist | extracted pump, the standby deck; the logic's from the loop bench's own flow run at fast (read at fast only); CI's run of 0a82e17 (8713b81's at 8 ps: 0.763 = 0.433 + 0.330) | met (aim 0.2 mW not) |
+| relock_warm_transistors: loop.relock_time_us <= 0.3 us (N = 25) | not relocked within the run (10.3 ps off at its end) | not relocked within the run (41.6 ps off at its end) | 0.233 us | extracted pump, the loop bench's standby deck at its 5 ps step; CI's run of f50e776 (0a82e17's: 0.227 us at fast; at 8 ps, e7f51c4: 0.252 us at tt, 0.201 us at fast) | pending (fast met) |
+| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.423 mW (the deck's) | 0.423 mW (the deck's) | 0.761 mW: 0.431 the deck's + 0.330 the logic's routed netlist | extracted pump, the standby deck, the reference monitor in the top; the logic's from the loop bench's own flow run at fast (read at fast only); CI's run of f50e776 (0a82e17's: 0.757 = 0.427 + 0.330; 8713b81's at 8 ps: 0.763 = 0.433 + 0.330) | met (aim 0.2 mW not) |
 | cold relock (the hold expired), cold_relock_time_us | 1.29 us | 2.21 us | 1.17 us | model, CI's run of e7f51c4 | printed |
 | fallback_lock_time <= 2 us (stretch) | 2.60 us | 4.09 us | 1.65 us | model: the lock_time start with hold_narrow | stretch, unmet |
 
 **The wake's timing from the standby pin's fall** (the loop bench's standby deck, extracted pump, N = 25,
-CI's clean-clone run of 0a82e17, 2026-12-23, the bench's 5 ps step; the standby entered 0.8 us after the
+CI's clean-clone run of f50e776, 2026-12-23, the bench's 5 ps step; the standby entered 0.8 us after the
 deck's quick lock's gear change, 205 ns of standby):
 
 | from the pin's fall | tt | slow | fast |
@@ -209,8 +209,8 @@ deck's quick lock's gear change, 205 ns of standby):
 | en_core rises (the pin's synchroniser, the sleep flop, WAKE's edge) | 45.1 ns | 45.1 ns | 45.1 ns |
 | the tank swings again (its start, from the park) | 54.7 ns | 57.8 ns | 52.2 ns |
 | the divider's release (WAKE_WAIT, then div_rst retimed on a reference edge) | 86.1 ns | 86.0 ns | 86.1 ns |
-| the first comparison's error (fb - ref at the release's first edge) | +66.2 ps | +273.0 ps | +20.2 ps |
-| relock: within 10 ps of the lock deck's static error, staying | not within the run (10.4 ps off at its end) | not within the run | 227 ns |
+| the first comparison's error (fb - ref at the release's first edge) | +66.2 ps | +273.0 ps | +20.9 ps |
+| relock: within 10 ps of the lock deck's static error, staying | not within the run (10.3 ps off at its end) | not within the run | 233 ns |
 | locked rises | 313.8 ns | 416.2 ns (with the phase not relocked: the lock detector's window is +-64 ps at slow) | 313.7 ns |
 
 The first comparison comes one reference period after the release; the relock's time is set by the
@@ -275,7 +275,7 @@ release, the gear change and the phase step marked), `docs/model_overlay_tt.png`
 response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
 phase in both gears, continuous and sampled, with tt's block runs), `docs/standby_wake_tt.png` (the
 standby deck at tt: the phase error, vc3 and C1, the logic's pins through the lock, the warm standby and
-the wake, the relock marked), all from CI's loop runs of commit 0a82e17 (the loop bench at its 5 ps step;
+the wake, the relock marked), all from CI's loop runs of commit f50e776 (the loop bench at its 5 ps step, the reference monitor in the top;
 build/signoff/dilaro/spec/loop/C of that clean clone) by `python3 -m dilaro.plots` (as `make plots` does),
 and `docs/phase_noise_tt.png` from CI's model run at tt of commit 2b5d503; `docs/vco_tuning_tt.png` (the 16 bands at tt, the oscillator with its header
 and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vcotune14-tt).

@@ -616,3 +616,41 @@ ngspice thread each, up to eight at once:
   - **Decks of a trial after a park** (benches/blocks/wsign_trial.sp on the branch integ, runs build/runs/wtr/*): at slow the
     second and third comparisons read early at -60 ps and late at -10 and +20 ps. The runs at -27 and
     -5 ps stopped on "timestep too small".
+
+## Issue 20, seventh session (2026-12-23, this machine, 8 cores)
+
+- **The landing run.** The sixth session's CI of ea713a5 (c21b) was lost with its machine. Its work
+  directory kept only the clone, and no log or time. The clean-clone CI of f50e776 (the same circuits and
+  benches, later text) was run again from 11:44 (c22a):
+  - 5231 s wall and 494 CPU-minutes (29660 CPU-s), SIGNOFF OPEN: 32 of 36 spec rows met, the four open
+    ones on the pending list (relock_warm, relock_warm_transistors, lock_time_06us, jitter_quarter_ps);
+    7 of 7 faults caught; dilaro_cp SIGNOFF PASS.
+  - The loop benches took 4755 / 4479 / 4760 s (tt / slow / fast).
+  - From its 31st minute six by-hand loop decks at nice 19 and a few block runs ran beside it (below).
+  - Against 0a82e17's CI (5496 s, 543 CPU-minutes): 95 % of the wall time and 91 % of the CPU. Against
+    36fa94b's (4049 s, 404 CPU-minutes): 129 % and 122 %.
+  - No 2-core run: 494 CPU-minutes need at least 247 minutes on 2 cores, beyond CI's 120.
+  - Against 0a82e17's run, with the reference monitor in the top:
+    - the lock deck's figures moved by at most 0.12 ps (gear_kick 2.085 against 2.203 ps at tt);
+    - standby_power 0.7614 mW (0.4313 the deck's + 0.3302 the logic's) against 0.7574;
+    - relock_time_us 0.2333 us at fast (first error +20.85 ps) against 0.227;
+    - tt and slow again not relocked within the run.
+  - The datasheet, the README's and the design's whole-loop rows and the lock, overlay and standby plots
+    are from this run.
+- **On the branch integ** (not landed; docs/notes/wake-in-top.md, its section "The mends"). The runs
+  were by hand on that branch, with CI's run beside them:
+  - **The sign detector rebuilt** as an arbiter on the PFD's ref and fb with a delayed capture
+    flip-flop (circuits/dilaro_wsign.sp on the branch).
+    - Decks of a trial after a park, build/runs/wtr11/{slow,tt,fast}: 12 offsets each, from -1000 to
+      +1000 ps. Every one of the four comparisons read right in every run.
+    - The threshold bisections, build/runs/wthr1: -0.88 / -0.68 / -0.68 ps after an early decision and
+      -0.49 ps at each corner after a late one.
+    - The same through the branch's wake sweep (benches/wake_start.py --parts sign), build/runs/wsgn1:
+      0 runs failed.
+    - Earlier cuts, build/runs/wtr2 to wtr10: the capture without its delay read late at -10 ps, and the
+      runs at +-1 and +-3 ps with the sources straight on the nets stopped on "timestep too small".
+  - **The line's bypass** as a NAND2 and an OAI21, build/runs/fdd/{slow,tt,fast}: 101.5 / 79.9 /
+    63.1 ps, code 0 810.1 / 625.6 / 492.9 ps, monotonic.
+  - **Loop benches** build/runs/j1-{slow,tt,fast}, both decks, the standby deck 3.15 us, at nice 19
+    beside CI. The tt operating point failed under gmin stepping at first; the bench now retries it with
+    source stepping alone. Their results are in the closing note.
