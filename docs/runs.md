@@ -651,6 +651,16 @@ ngspice thread each, up to eight at once:
       runs at +-1 and +-3 ps with the sources straight on the nets stopped on "timestep too small".
   - **The line's bypass** as a NAND2 and an OAI21, build/runs/fdd/{slow,tt,fast}: 101.5 / 79.9 /
     63.1 ps, code 0 810.1 / 625.6 / 492.9 ps, monotonic.
-  - **Loop benches** build/runs/j1-{slow,tt,fast}, both decks, the standby deck 3.15 us, at nice 19
-    beside CI. The tt operating point failed under gmin stepping at first; the bench now retries it with
-    source stepping alone. Their results are in the closing note.
+  - **Loop benches** build/runs/j1-{slow,tt,fast}, both decks, the standby deck 3.15 us, the arbiter's
+    first-cut sizes.
+    - They ran at nice 19 beside CI for its last hour, then as six simulators on the 8 cores: 11444 /
+      11580 / 12521 s (slow / tt / fast).
+    - The tt operating point failed under gmin stepping at first; the bench now retries it with source
+      stepping alone.
+    - The slow lock deck kept its lock rule (+0.873 ps).
+    - The pin's wake relocked in 0.124 / 0.208 us at tt / fast and not at slow.
+    - Figures and causes are in docs/notes/wake-in-top.md.
+  - **Mismatch runs of the sign detector's threshold** (5 seeds at tt), build/runs/wthr-mm3 to wthr-mm5:
+    the first cut, the paths at four times the area, and the input gates at two.
+  - **The taken sizes at three corners**, build/runs/wsgn2: thresholds within 0.3 ps, every trial reading
+    right.

@@ -233,6 +233,157 @@ by hand: fb - ref at each fb edge after each release, and wsign 1 ns after it (L
 - **The next cut:** a clock select for the retimer straight from the reference (two NAND2 of the
   reference and refw, under 60 ps), or the bypass's tap before the input inverter.
 
+## The mends (issue 20, seventh session, on the branch integ)
+
+### The sign: an arbiter on the PFD's inputs (circuits/dilaro_wsign.sp)
+
+- **What it is.** The former flip-flop on the PFD's outputs is gone. The new detector takes the PFD's
+  input nets ref and fb, each through two inverters, into an arbiter of two cross-coupled NAND2s, and
+  captures its decision in a TSPC flip-flop. That flip-flop is clocked by and(ar, af), delayed by two
+  long inverters.
+  - The arbiter clears whenever both inputs are low, every cycle and after the park, so no state carries
+    from one comparison to the next.
+  - It sees the edges themselves, not the PFD's pairing, so a park's stale up flag does not matter to it.
+- **Why the capture waits for both inputs.** The grant passes to the loser when the winner's input falls
+  first, so a set-reset latch on the arbiter's outputs would read the later edge as the winner.
+- **A first cut** clocked the capture by and(ar, af) with no delay. At slow, with fb 10 ps early, it read
+  late: g2 was still falling when ck rose, and the flip-flop's stage 1 had not charged x. The two L 0.5
+  inverters moved the capture after the arbiter's resolution and the flip-flop's setup.
+- **The trial deck** (benches/blocks/wsign_trial.sp):
+  - the reference runs while fb is held high (the park); then fb's four edges come at dfb, -dfb, dfb, dfb;
+  - both nets are driven through equal kit inverters and loaded alike;
+  - by-hand runs build/runs/wtr11 of 2026-12-23 at slow, tt and fast, dfb = +-1, 3, 10, 60, 300 and
+    1000 ps: every one of the four readings was right in every run, the first comparison after the
+    park included.
+  - With the sources straight on the nets, or with the PFD beside them, the runs at +-1 and +-3 ps stopped
+    on "timestep too small" where the two sources' breakpoints came within 3 ps. The drivers and a
+    0.5 ps step mended that.
+- **The thresholds of the first cut** (benches/blocks/wsign_thr.sp, two bisections, after an early and
+  after a late decision; by-hand runs build/runs/wthr1 of 2026-12-23): -0.88 / -0.68 / -0.68 ps after an
+  early decision and -0.49 ps after a late one, at slow / tt / fast, each +-0.1 ps. That is a history of
+  at most 0.4 ps, against tens of ps for the former flip-flop.
+- **The kit's mismatch**, 5 seeds at tt (wsign_thr.sp with the mismatch switch).
+  - The threshold is read as the nets' offset at the flip, since the bench's two drivers differ under
+    mismatch too.
+  - The first cut (input inverters n 0.64 / p 1.26 then n 1 / p 2 um, arbiter n 1 / p 1 um, all L 0.15):
+    +2.47, -1.84, +1.63, +5.52 and -0.12 ps, 2.9 ps rms (build/runs/wthr-mm3).
+  - Every device of the two paths and the arbiter at twice the width and the length: 1.7 ps rms (wthr-mm4).
+  - The same with the input inverters at L 0.15, so that the nets see half that gate: +0.33, -1.96, +0.45,
+    +3.02 and +1.22 ps, 1.7 ps rms (wthr-mm5). This one is taken.
+- **The taken sizes at three corners** (the branch's wake sweep, benches/wake_start.py --parts sign,
+  by-hand run build/runs/wsgn2 of 2026-12-23):
+  - thresholds -0.10 / +0.10 / -0.29 ps after an early decision, +0.10 / +0.29 / -0.10 ps after a late
+    one (tt / slow / fast);
+  - the trial deck's 12 offsets at each corner: every reading right.
+- **The model's margin** for the calibrated wake (benches/model.py's CAL_MARGIN_PS): 6.8 ps, the sum of
+  - the threshold (0.29 ps);
+  - three times the mismatch's spread (5.16 ps);
+  - three times the start's noise spread (1.35 ps).
+- **Not run in the loop yet.** The loop runs below ran the first cut's sizes (their cells were written
+  before the change).
+- **What is not yet run:**
+  - the top's own drivers (the bench's reference source and the counters' output stage). Their slews
+    differ, and the threshold is then the two nets' crossing times as the two input inverters see them.
+- **The PFD is not changed.** Its stale up flag after a park no longer reaches the sign. The pump is off
+  through a trial. At a warm wake it starts at the loop's first clk_logic edge (D + 1, two reference
+  periods after div_rst's fall), half a reference period after the first fb edge has cleared the flag
+  (rtl/dilaro_wcal.sv's timing). So the PFD clear that the note above proposed is not built.
+
+### The cold start's bypass (circuits/dilaro_fdel.sp)
+
+- **The new output.** The AOI22 output became an OAI21, refw = not((d8 + byp) ya), with ya = nand(ref,
+  byp): the bypass takes the reference itself into its own NAND2 and pulls refw up through one 4 um PMOS.
+- **fdel_codes.sp** (by-hand runs build/runs/fdd/{slow,tt,fast} of 2026-12-23):
+  - the bypass 101.5 / 79.9 / 63.1 ps at slow / tt / fast (AOI22: 210 / - / 135);
+  - code 0 810.1 / 625.6 / 492.9 ps;
+  - range 1154.0 / 1062.0 / 993.6 ps;
+  - every code monotonic.
+- **What it gives the cold release.** The cold release then comes about 100 ps (slow) later than in the
+  tree before the line, not about 50 ps as aimed. Whether slow's lock rule holds with it is what the loop
+  runs below test.
+
+### The co-simulation's first gear change
+
+The Icarus top now reads the gear change from dilaro_ctrl's rule lock (u_ctrl.lock_rule), not from the
+locked pin, which the calibration standby holds low.
+
+### The loop bench's operating point at tt
+
+- **What failed.** With the arbiter and the bypass gates in the top, the tt operating point failed: noopiter's
+  gmin stepping and then source stepping both failed ("Transient op failed, timestep too small", by-hand
+  run build/runs/j1-tt of 2026-12-23, band 9).
+- **What converged.** The same deck with gminsteps=0 (source stepping from the start, the transient's own
+  options) converged in 7 s, with three cosh overflows on its way.
+- **The bench now.** It runs the operating point again with gminsteps=0 when gmin stepping fails, and
+  says so. Either way the stepping must say it completed and print the nodes.
+
+### The loop runs of the mends (by-hand runs build/runs/j1-{slow,tt,fast} on the branch, 2026-12-23)
+
+- **The conditions.** The branch at its commit c9aaa0f (the arbiter's first-cut sizes), both decks at
+  the bench's 5 ps step, the standby deck 3.15 us. They ran at nice 19 beside CI for its last hour, then
+  six simulators on the 8 cores: 9197 s for the slow lock deck; the benches 11444 / 11580 / 12521 s at
+  slow / tt / fast.
+- **The lock decks:**
+
+  | | slow | tt | fast |
+  |---|---|---|---|
+  | the cold release's error (the bench's release_error_ps) | +412.8 ps (CI's run of f50e776: +198.6) | +138.6 ps (+10.2) | -142.4 ps (-270.7) |
+  | the lock window's line (bound 1 ps) | +0.873 ps | -0.003 ps | -0.134 ps |
+  | static_phase_error | 3.460 ps (CI's 2.883) | 5.679 ps (4.986) | 5.497 ps (4.868) |
+  | gear_kick | 1.543 ps | 2.117 ps | 3.863 ps |
+
+  - So the cold release through the bypass keeps slow's lock rule, now with the step at 2.2 us: 0.127 ps
+    of margin, against 0.08 ps in CI's tree at 2.0 us.
+  - The static errors moved by about 0.6-0.7 ps: ref and fb now carry the arbiter's input gates.
+- **The calibration in the standby deck** (codes, and fb - ref at the first edge after each trial's
+  release):
+  - **slow:** 64 (+401 ps), 32 (+111), 16 (-31), 8 (-103), 12 (-69), 14 (-52) and 15 (-43); learned 14.
+  - **tt:** 64 (-30), 32 (-295), 48 (-163), 56 (-98), 60 (-65), 62 (-49) and 63 (-40.5); learned 63.
+  - **fast:** 64 (-359), 96 (-110), 112 (+15), 104 (-48), 108 (-16), 106 (-32) and 107 (-24); learned
+    106. The SAR now runs the whole range at fast, where every trial had read late in the former flop's run.
+  - Each trial's errors after its release move by about +20, +10, +5, +2 and +1 ps over its first edges,
+    then stay flat (the pump off, the filter floating).
+  - The logic reads the sign of the 2nd to the 7th comparison, so it sets that settled phase, not the
+    first edge.
+  - The arbiter in the top read late down to about -9 ps at slow (code 15: -13.8 ps read early, -9.0 ps
+    late) and -4 ps at tt (code 64: -3.5 ps late; code 63: -14 ps early). Its block bench gives -0.5 to
+    -0.9 ps with equal drivers. The top's fb comes from the counters' output stage and the reference from
+    the bench's ideal source, so their slews differ: that is the difference.
+  - The calibrated wake's settled phase was about -15 ps at slow (code 14) and -14 ps at tt (code 63),
+    against the lock decks' static errors of -3.5 / -5.7 ps.
+- **The pin's wake** (the learned code, one per-wake step):
+  - **tt: relock_time_us = 0.124 us** (first error -19.9 ps; the error within 10 ps of the settled -5.68
+    ps from 0.124 us after the pin's fall to the run's end). relock_warm_transistors' 0.3 us is met at tt, and the stretch row's 0.1 us is
+    missed by 24 ns.
+  - **slow: not relocked.** The first error was -34.6 ps, then +8 ps within four edges, then -29 ps by
+    300 ns, and -22 ps at the run's end (16.8 ps from the settled error).
+    - The cause is not the wake's phase. At slow the quick lock's gear change came at 817 ns with the error
+      at -18 ps and still moving (the acquisition's tail from the +450 ps cold release).
+    - The calibration froze that filter, and the calibrated warm loop then walked from -15 to -37 ps.
+      Locked came by the warm rule at 2110 ns, with the error at -36 ps inside slow's +-64 ps window.
+    - The pin came 57 ns later, from a loop still walking: the standby's entry step was +7.8 mV on vc3,
+      and the wake's first 300 ns show that frequency error (about 0.6 ps a cycle).
+  - **fast: relock_time_us = 0.208 us** (first error -3.1 ps, then up to +14.6 ps through the release's
+    transient). Met.
+  - **The park's length moves the wake's phase.** The pin's wake, after 205 ns of standby, came 17 / 21 /
+    29 ps later (slow / tt / fast) than the trial wakes at the same code, which follow a park of 25.6 ns:
+    -34.6 against -51.8 ps, -19.9 against -40.5, -3.1 against -31.9. The calibration cannot see that
+    offset. Either the trials park as long as a standby, or the logic adds a fixed step.
+- **The standby's power without the logic:** 0.524 / 0.573 mW (slow / tt), 0.638 mW at fast (with the
+  logic's 0.330: standby_power_mw 0.968 mW, inside the 1 mW row by 3 %), against
+  0.423 / 0.423 / 0.431 mW in CI's run of f50e776. The line and the detector's input paths stay clocked by
+  the reference in HOLD: the line's eight stages and their capacitor units, the arbiter's input buffers on
+  ref, and the start hold's flip-flops on refw. Gating the line's input and the detector's reference path
+  by en_core would stop them in HOLD (not built).
+- **What these runs say is next:**
+  - the standby deck must enter the calibration and the pin's standby from a settled lock (at slow the
+    quick lock is not settled at its gear change);
+  - the trials' park as long as a standby's, or a fixed step for the difference;
+  - the calibration's target should be the loop's own zero: the arbiter's offset against the PFD's,
+    about -5 to -10 ps in the top, is the largest part of the calibrated residual;
+  - the line and the detector gated in HOLD;
+  - the deck's length (3.15 us) shortened before it can land in CI.
+
 ### What is needed before it lands
 
 1. A trial whose sign is valid over the whole code range. The PFD must start each trial clean (its up
