@@ -5,10 +5,10 @@ line (dilaro_fdel) and the sign flip-flop (dilaro_wsign) were judged in block be
 counters' warm held state 110 lived on a branch.
 
 **State: not landed.** This work is on the branch integ. Its first loop runs found three faults, listed
-under "Found in the loop", and they are not all mended:
-- the cold release through the line, mended by a bypass that is itself too slow;
-- the sign flip-flop's hysteresis, not mended;
-- the calibration standby after an unsettled lock.
+under "Found in the loop". The seventh session's mends (below, "The mends") dealt with two of them:
+- the cold release through the line: a faster bypass, which kept slow's lock rule;
+- the sign flip-flop's hysteresis: an arbiter in its place.
+The third, the calibration standby after an unsettled lock, is still open at slow.
 
 ## What was seen
 
@@ -384,19 +384,21 @@ locked pin, which the calibration standby holds low.
   - the line and the detector gated in HOLD;
   - the deck's length (3.15 us) shortened before it can land in CI.
 
-### What is needed before it lands
+### What is needed before it lands (the state after the seventh session)
 
-1. A trial whose sign is valid over the whole code range. The PFD must start each trial clean (its up
-   flag cleared while the divider is held, so that the first comparison pairs the right edges), and the
-   sign detector must have no history (above). Both are to be run in a block bench of a trial after a
-   park, at every corner and over +-1 ns of error.
-2. The bypass, or the retimer's clock select, within about 50 ps of the reference, and the slow lock
-   deck rerun.
-3. The Icarus top's first gear change read from the logic's rule lock.
-4. The standby deck's length: locked comes 1.28 us after the calibration's start, which comes at the
-   quick lock's gear change (0.71-0.98 us over the corners). With the pin 50 ns after locked, 200 ns
-   high and 0.6 us after it, the deck needs 2.85-3.1 us. That is the CI cost the runs above estimate:
-   the loop benches about 25 % longer.
-5. The model's CAL_MARGIN_PS holds the sign flop's block threshold. With the hysteresis it would not
-   cover the top's residual. So the model's calibrated relock figures above (0.144-0.170 us) are not
-   claimed as relock_warm's: they stand for a sign detector that decides at its block threshold.
+1. A trial whose sign is valid over the whole code range: **done on the branch** by the arbiter, whose
+   block deck of a trial after a park reads right over +-1 ns at every corner. The PFD clear that this
+   item first asked for is not needed, since the arbiter does not read the PFD's pairing.
+2. The cold bypass within about 50 ps of the reference: **63-102 ps, not 50**. It was enough for slow's
+   lock rule (+0.873 ps with the step at 2.2 us), with 0.127 ps of margin.
+3. The Icarus top's first gear change read from the logic's rule lock: **done on the branch**.
+4. The standby deck's length (3.15 us on the branch against 2.3 on main): **open**. Shorter trials, or
+   the calibration and the pin's standby from a settled lock with less slack, before CI.
+5. The model's CAL_MARGIN_PS: **updated** to the arbiter's threshold, three sigma of its mismatch and three
+   of the start's noise (6.8 ps). The model bench was not rerun with it. Its calibrated relock figures stay
+   unclaimed until the top's offsets below are in its residual.
+6. **New from the loop runs, open:**
+   - the line and the detector gated in HOLD (standby power);
+   - the trials' park as long as a standby's, or a fixed step (the 17-29 ps offset);
+   - the calibration aimed at the loop's zero (the arbiter's 4-10 ps offset in the top);
+   - the slow corner's calibration entered from a settled lock.
