@@ -581,6 +581,25 @@ ngspice thread each, up to eight at once:
     The counters need a held state for each wake kind (the logic choosing it), or the advance is to be
     taken by the line alone (docs/notes/wake-residual-cancelled.md).
 
+## Issue 20, item 2's analog part (2026-12-22, this machine, 8 cores, shared)
+
+By-hand runs of this session (schematics; docs/notes/wake-residual-cancelled.md), with 6 to 9 other simulators
+on the machine beside them (a wake run about 4 minutes):
+- **The residual part of the wake sweep**, build/runs/wake-resid2 (benches/wake_start.py --parts resid, 3
+  jobs): the line's tables and the code-0 runs, then, on the same folder, the brackets, 4 noise seeds a point
+  and the mismatch samples by a by-hand driver that read the first runs' own outputs (build/runs/resume.py),
+  three edge neighbours by hand (build/runs/ext.py), the summary by build/runs/resum.py; the sign
+  flip-flop's threshold at each corner (sign42). About 50 wake runs in all. build/runs/wake-resid1: a first
+  pass, stopped.
+- **The divider's release** (benches/blocks/div_release.sp at tt, phases 0, 90, 180, 270):
+  build/runs/divrel4-old-tt (the counters held in 100), divrel4-tt (the prescaler held in 000 too:
+  rejected), divrel5-tt (as committed).
+- **The line alone** (benches/blocks/fdel_codes.sp): build/runs/fdel7-tt, fdel7b-{slow,fast},
+  fdel7c-{slow,fast} (the capacitor unit 0.5, 0.6, 0.66 um; 0.72 um in wake-resid2).
+- **The sign flip-flop's variants** (benches/blocks/wsign_thr.sp): build/runs/wsign-* (the kit's dfxtp_1
+  alone and behind kit buffers, TSPC sizes).
+- **The operating point at slow, N = 26** (op only, copies of one deck): build/runs/s26dbg.
+
 ## Issue 20, sixth session (2026-12-23, this machine, 8 cores)
 
 - **The reference monitor in the top** (commit ea713a5, the branch refmon-top-5ps's commit on this tree).
@@ -664,3 +683,48 @@ ngspice thread each, up to eight at once:
     the first cut, the paths at four times the area, and the input gates at two.
   - **The taken sizes at three corners**, build/runs/wsgn2: thresholds within 0.3 ps, every trial reading
     right.
+
+## Issue 20, eighth session (2026-12-23, this machine, 8 cores)
+
+- **Block runs on the branch integ** (by hand, schematics; docs/notes/wake-in-top.md, its eighth
+  session's section):
+  - **The park's length:** build/runs/pk, scratch copies of benches/blocks/wake_park.sp with the tail's off
+    switch at 1, 8 and 16 um and the park divider lowered. The tank's phase 46 ns after the wake's
+    release, after a 25.6 against a 204.8 ns park, was 15.7 / 5.8 / 3.7 ps apart. The same deck as
+    committed, build/runs/wpk (tt): 3.7 ps.
+  - **The line with its en gate**, fdel_codes.sp at tt, build/runs/fde: code 0 624.8 ps, range 1061.9 ps,
+    monotonic, the bypass 79.9 ps, the gated copy's refw at 2.2 mV.
+  - **The detector with its en gate**, at tt: wsign_thr.sp, build/runs/wthr2 (+0.10 ps after either
+    decision), and wsign_trial.sp at +-3 ps, build/runs/wtr12 (every reading right).
+  - **The HOLD current by block**, standby_blocks.sp at fast, build/runs/sbk: 145.2 uA in all, the line
+    0.007 uA.
+  - **The loop bench's operating point**, build/runs/opchk-{slow,tt,fast} (stopped after the operating
+    point): from the park's nodeset slow and fast converged by gmin stepping, and tt by source stepping
+    alone.
+- **CI on a clean clone of the branch, 083d7c7** (c23a, from 17:44): stopped after 30 minutes.
+  - signoff's netlist of dilaro_vcohold had no dilaro_counters subcircuits, so the loop, model and logic
+    benches gave no value. The flow bench ran alone until its end.
+  - A signoff run of the spec group on a clean clone of the mended tree (5700ffc) wrote every cell's
+    netlist. Its loop bench then failed the operating point at tt by both methods; the nodeset was mended
+    in 5124920.
+- **CI on a clean clone of the branch, 5124920** (c23b, from 18:26): stopped after 31 minutes.
+  - Its six loop decks had started; they ran at about 10 simulated ns a minute beside the model and
+    logic benches (the lock deck at tt: 221.7 ns after 23 minutes), against about 26 in c22a's run of
+    f50e776 at the same point. That is about four hours for the 2.465 us lock deck.
+- **The decks' pace** (docs/notes/wake-in-top.md, "What the wake's blocks cost the loop decks"):
+  - the first 120 ns of the tt lock deck, by-hand runs build/runs/pace-{main,int,pA..pF}: main 256 s,
+    the branch 450 s, and the branch without each of its blocks in turn;
+  - the same decks' first 40 ns with ngspice's rusage (pace-*/stat.log): the same time points and
+    iterations, a larger matrix;
+  - KLU: it aborted main's deck on the varactor model's cosh at its first step (statk.log), as before.
+- **The standby deck alone at three corners**, build/runs/k1-{slow,tt,fast}: the bench as on the branch
+  (5124920), with its lock deck skipped by an ad hoc driver. The transients took 6995 / 7307 / 7590 s (slow / tt / fast), three
+  at once; the figures by the bench's own standby_figures, timed to the static errors of the lock decks
+  of j1 (-3.46 / -5.68 / -5.50 ps; build/runs/k1-C.fig):
+  - learned codes 11 / 61 / 103;
+  - the pin's wake's first error -47.9 / -29.8 / -20.8 ps, against -56.6 / -41.7 / -34.5 ps at the last
+    trial of the same code;
+  - relock_time_us: not relocked at slow (17.1 ps off at the end, drifting 2.9 ps per 100 ns), 0.182 us at
+    tt, 0.0989 us at fast;
+  - standby_power_analog_mw 0.415 / 0.415 / 0.426 (j1: 0.524 / 0.573 / 0.638), with the logic's 0.330:
+    0.745 / 0.745 / 0.756 mW.

@@ -402,3 +402,181 @@ locked pin, which the calibration standby holds low.
    - the trials' park as long as a standby's, or a fixed step (the 17-29 ps offset);
    - the calibration aimed at the loop's zero (the arbiter's 4-10 ps offset in the top);
    - the slow corner's calibration entered from a settled lock.
+
+## The mends of the eighth session (issue 20, on the branch integ)
+
+### Why the park's length moved the wake's phase (circuits/dilaro_vco.sp, benches/blocks/wake_park.sp)
+
+- **What the loop runs showed.** In the standby decks of j1 the tank's common mode at each wake's en_core
+  was 0.952 V after a trial's 25.6 ns park and 1.083 V after the pin's 205 ns standby (tt; 0.885 / 1.009 V
+  at slow). The filter's vc3 moved with it: 8 ns after the wake it lay 1.1 mV below its level before the
+  wake at every trial, and 33 mV below it at the pin's wake (tt).
+- **The cause: the stop.** At en's fall the header opens within about a nanosecond. The tail mirror's gate
+  (about 1.3 pF) was pulled down by a 1 um NMOS, some nanoseconds. So the tail went on sinking current,
+  and the tank's common mode fell from 1.055 to 0.84 V within a nanosecond (tt). Then the park's divider
+  and its 1 um transmission gates pulled it toward pk (1.136 V) with a time constant of about 100 ns:
+  0.953 V 25 ns after the stop, 1.082 V after 200 ns. The varactors' charge followed the common mode,
+  and so did vc3. A wake's first edges then saw a filter and a tank in a state that depended on how long
+  the park had lasted. The trials learned the code after 25.6 ns parks, and the pin's wake came after 205.
+- **The block deck.** benches/blocks/wake_park.sp holds:
+  - the line at code 64, the hold, the oscillator and the filter floating on vc3;
+  - a run, a stop, a park of 25.6 or 204.8 ns, and a wake.
+
+  It prints the tank's phase against the reference 5 and 46 ns after the hold's release; the divider's
+  first fb edge carries about the second.
+- **What it gave at tt** (by-hand runs of 2026-12-23):
+
+  | tail off switch | phase 46 ns on, 25.6 / 204.8 ns park | difference | common mode at the wake |
+  |---|---|---|---|
+  | 1 um (before) | 2575.2 / 2590.9 ps | 15.7 ps | 0.973 / 1.093 V |
+  | 8 um | 2591.4 / 2597.2 ps | 5.8 ps | 1.082 / 1.122 V |
+  | 16 um (taken) | 2595.0 / 2598.7 ps | 3.7 ps | 1.102 / 1.127 V |
+  | 8 um, pk lowered to about 1.06 V (not taken) | 2587.9 / 2584.5 ps | -3.4 ps | 1.065 / 1.061 V |
+
+  - The first three rows are scratch copies of the deck (build/runs/pk); the taken one was run again as
+    committed (build/runs/wpk: 2594.1 / 2597.8 ps).
+  - The loop's 21 ps at tt is of the first row's size; its first fb edge comes a few ns later still.
+  - **The lowered park voltage** kept the common mode where the stop left it. But the varactors' charge
+    then jumps at the stop, since their mean over a running cycle differs from their charge at the DC
+    level. This is why pk sits 0.08-0.09 V above the running common mode. That is not taken.
+- **What is left.** About 4 ps at tt: the park's slow pull toward pk and the filter's recovery. The trials'
+  park stays 2 cycles. A longer park would cost the standby deck 25.6 ns per cycle and trial.
+
+### The line and the detector gated in HOLD (circuits/dilaro_fdel.sp, circuits/dilaro_wsign.sp)
+
+- **The line.** Its input inverter became a NAND2 of the reference and a new port en (en_core in the
+  top): in HOLD, in a calibration's park and while the oscillator is off the eight stages and their
+  units stand still, and refw rests low. The bypass (byp = 1, a cold start) does not pass through the
+  gate.
+- **The detector.** Its second inverters became NOR2s with enb (new port en, en_core): ar = ref AND en,
+  af = fb AND en. The nets see the same first inverters as before.
+- **Why it is clean.** en_core changes 0.3-0.6 ns after a falling reference edge, while ref is low.
+- **What the block runs gave:**
+  - fdel_codes.sp at tt (by-hand run build/runs/fde): code 0 624.8 ps (625.6 before), range 1061.9 ps,
+    steps 7.4-11.6 ps, monotonic, the bypass 79.9 ps. A third copy with en = 0 (new in the deck) keeps refw
+    at 2.2 mV, and wake_start.py's parse_line refuses a table whose gated copy rose above 0.1 V.
+  - wsign_thr.sp at tt (build/runs/wthr2): +0.10 ps after either decision (-0.10 / +0.10 before).
+  - wsign_trial.sp at tt, dfb = +-3 ps (build/runs/wtr12): all four readings right. The deck now holds
+    the detector's en low through the park's first reference edge, as the top does.
+  - standby_blocks.sp at fast (build/runs/sbk): the transistor blocks' HOLD current is 145.2 uA
+    (274 uW), the line's supply 0.007 uA. The last figure before the blocks went into the top was 149 uA.
+
+### The standby deck at an 8 ps step (benches/loop.py's STBY_TMAX_PS)
+
+- **Why it stays at 8 ps.** The lock deck stays at 5 ps, because its lock rule (1 ps over 38 cycles) saw
+  the 8 ps step's wander of about a picosecond a microsecond (docs/notes/loop-deck-tank-numerics.md). The
+  standby deck judges coarser things:
+  - the relock, within 10 ps;
+  - the trials' signs, which are tens of ps apart but for the last few;
+  - the standby's power.
+- **What it costs the lock voltage.** The 8 ps step's phase lag (0.33 % of the tank's frequency) is a
+  constant that the deck's own lock takes up in vctrl, about 45 mV above the lock deck's. The relock is
+  timed to the lock deck's static error, so a difference of the two static errors (expected under a
+  picosecond) sits in that band.
+- **What it saves.** A simulated ns at 8 ps costs 1/1.47 of one at 5 ps, so the 3.15 us standby deck
+  costs less than the 2.465 us lock deck, and the lock deck sets each loop bench's wall time.
+
+### Two slips found on the way to CI
+
+- **The start hold's flip-flops.** dilaro_vcohold instantiated dilaro_counters' subcircuits
+  (dilaro_counters_inv, _tspch, _tspcl). The project's own runs take every file of the cells into one
+  netlist, so they found them. signoff builds each cell's netlist from its own file's subcircuits only.
+  So CI's first clean-clone run of the branch (2026-12-23, commit 083d7c7) gave no value from any bench
+  that holds the top (the loop, model and logic benches): "the schematic of dilaro_vcohold has no .subckt
+  dilaro_counters_inv, which dilaro_vcohold uses". It was stopped once its report said so.
+  - The fix: the three cells are written out device for device in dilaro_vcohold, with the same sizes.
+    A second file in the cell's schematic list would have put the same subcircuits into the bench's
+    netlist twice, which the project's netlist check refuses.
+  - A signoff run of the spec group on a clean clone then wrote every cell's netlist and started every
+    bench.
+- **The loop bench's operating point at tt.** In that run the loop bench's operating point failed at tt
+  by both methods: gmin stepping, and source stepping alone, both ending in "Transient op failed,
+  timestep too small" after hundreds of cosh overflows in the varactor model.
+  - The cause: the tank's nodeset was at vdd, the park of the tree before the park divider. With the
+    line and the detector gated, that start no longer converged at tt.
+  - The fix: the tank and the park node pk start at 0.63 vdd, where the park's divider holds them (the
+    bench's PARK_FRACTION). From it slow and fast converge by gmin stepping (5 and 1 overflows) and tt
+    by source stepping alone (1 overflow), on the project's netlist and on signoff's alike (by-hand runs
+    build/runs/opchk-C and scratch copies of the failed deck, 2026-12-23).
+  - At tt the first method's own source stepping (after its gmin stepping failed) converged from 1.14 V
+    and not from 1.134 V. The operating point is that close to failing, so the bench keeps its second
+    method.
+
+### What the wake's blocks cost the loop decks
+
+- **CI's second clean-clone run of the branch** (5124920, 2026-12-23) was stopped after 31 minutes.
+  - Its lock decks ran at about 10 simulated ns a minute beside the model and logic benches, against
+    about 26 in CI's run of f50e776 at the same point.
+  - At that pace the lock deck's 2.465 us would take about four hours.
+- **Side-by-side runs of the tt lock deck's first 120 ns** (benches/loop.py --band 9 --no-model
+  --tstop-ns 120; by-hand runs build/runs/pace-*, three to five at once on the 8 cores, so each figure is
+  good to about 10 %):
+
+  | tree | transient |
+  |---|---|
+  | main (48cb807) | 256 s |
+  | the branch (5124920) | 450 s |
+  | the branch without the sign detector (its output tied low by a kit NMOS) | 382 s |
+  | the branch with the detector's en tied low (its arbiter static) | 393 s |
+  | the branch without the start hold | 360 s |
+  | the branch without the hold's clamp | 388 s |
+  | the branch without the hold's preset devices and dummies | 398 s |
+  | the branch without the line (refw = ref) | its operating point failed |
+
+- **ngspice's own counts over the first 40 ns** (rusage, the same decks):
+  - the branch takes the same time points (8139 against 8134) and Newton iterations (22549 against
+    22411) as main;
+  - each iteration costs more: load 70.7 against 49.9 s, factor 21.4 against 13.0 s, solve 9.6 against
+    5.3 s;
+  - the matrix's fill-in is 4607 against 3205 non-zeroes;
+  - in all 116 against 79 s.
+
+  So the cost is the top's size: 839 kit devices against 619 in the cells' netlist. The line has 172
+  (the decoder about 100), the detector 47, the hold 42. It is not a stiff spot that slows the
+  iterations. KLU, which might factor the larger matrix faster, still aborts the deck on the varactor
+  model's cosh at its first step, as before.
+- **What it means for CI.** The lock deck, at the bench's 5 ps step, sets the loop bench's wall time.
+  At about 1.5 to 1.75 times main's cost a simulated ns and 2.465 us long against 2.265, the loop
+  benches would take about 130-140 minutes, past CI's 120. The standby deck at 8 ps (3.15 us) costs less
+  than the lock deck. **The branch cannot land until one of these is done:**
+  - **A shorter lock deck.** Its step at 2.2 us waits for the slow corner's acquisition tail
+    (lock-rule-margin, gear-drop-settled); the gear gap closed would move it to about 1.0-1.2 us
+    (docs/notes/gear-settle-study.md).
+  - **A smaller top.** For instance:
+    - the line's decoder in the logic, with its thermometer lines as pins, where their kit buffers
+      would bring much of the size back;
+    - the detector held static outside the wakes, about 13 % of the branch's cost in the runs above.
+      That takes a window from the logic, since the warm step reads its sign at E + 4, after en_cp has
+      risen.
+
+### The standby deck alone at three corners (by-hand runs build/runs/k1-{slow,tt,fast}, 2026-12-23)
+
+- **The conditions.** The branch at 5124920, the standby deck (3.15 us at 8 ps) run alone with the lock
+  deck skipped. The figures come from the bench's own standby_figures, timed to j1's lock decks' static
+  errors (-3.46 / -5.68 / -5.50 ps at slow / tt / fast). Those lock decks predate this session's gating
+  and tail switch, and no lock deck of this tree was run.
+
+  | | slow | tt | fast |
+  |---|---|---|---|
+  | learned code | 11 | 61 | 103 |
+  | last trial (same code), first error | -56.6 ps | -41.7 ps | -34.5 ps |
+  | the pin's wake, first error | -47.9 ps | -29.8 ps | -20.8 ps |
+  | the pin's wake against the trial (j1: +17 / +21 / +29) | +8.8 ps | +11.9 ps | +13.6 ps |
+  | relock_time_us (j1: none / 0.124 / 0.208) | not relocked (17.1 ps off at the end) | 0.182 us | 0.0989 us |
+  | standby_power_analog_mw (j1: 0.524 / 0.573 / 0.638) | 0.415 | 0.415 | 0.426 |
+  | standby_power_mw, with the logic's 0.330 | 0.745 | 0.745 | 0.756 |
+
+- **The park's offset halved in the loop** (9-14 ps against 17-29), less than the block deck's 15.7 to
+  3.7 ps. The rest is the filter's state after the longer standby, which the block deck's fixed start
+  does not carry.
+- **What now sets the wake's error** is the calibration's aim:
+  - the arbiter's offset against the loop's zero;
+  - the SAR's result, the highest code that reads early, so up to a step below the threshold;
+  - the divider's release transient, about 20-30 ps between a trial's first edge and its settled phase.
+
+  At tt the first error moved from -19.9 ps (j1, where the park's offset happened to help) to -29.8 ps,
+  and the relock from 0.124 to 0.182 us. That still meets the 0.3 us row.
+- **At fast the relock of 0.0989 us** meets the stretch row's 0.1 us, in a by-hand run, by 1 ns.
+- **At slow** the loop still walks at the run's end, 2.9 ps per 100 ns: the quick lock was not settled
+  when the calibration froze the filter, as in j1. The deck's lock needs a settled entry there.
+- **The standby's power** is back to the level from before the blocks were in the top.
