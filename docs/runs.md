@@ -728,3 +728,43 @@ on the machine beside them (a wake run about 4 minutes):
     tt, 0.0989 us at fast;
   - standby_power_analog_mw 0.415 / 0.415 / 0.426 (j1: 0.524 / 0.573 / 0.638), with the logic's 0.330:
     0.745 / 0.745 / 0.756 mW.
+
+## Issue 20, ninth session (2026-12-24, this machine, 8 cores)
+
+- **On the branch integ** (by hand; docs/notes/wake-in-top.md, "The ninth session"):
+  - **The line's binary units**, fdel_codes.sp at slow, tt and fast, build/runs/fdb/C (three at once, 6.5
+    minutes): code 0 811.4 / 625.5 / 492.5 ps, range 1113.5 / 1027.8 / 970.5 ps, steps 7.86-9.30 /
+    7.21-8.50 / 6.82-8.00 ps, monotonic, the bypass 101.5 / 79.9 / 63.1 ps.
+  - **The logic's en_wake:** make rtl-tb (257 passed), make rtl-synth rtl-gl (256 passed on the gate
+    netlist), make cosim-ctrl-test (0 misses), the logic bench twice (build/runs/logic: 32 cases, 0
+    failures, before and after the plant's new check), pytest (1083 passed).
+  - **The planted fault logic_en_wake_late** on a patched copy of the tree: the logic bench's 32 cases,
+    8 failures (every warm wake's and calibration's case, on the plant's new check).
+  - **The decks' pace**, the tt lock deck's first 120 ns two at a time: build/runs/pace-base (the branch
+    at c9fcdf6) 384 s beside pace-fdb (the binary line) 333 s; pace-ew (both mends) 317 s beside main's
+    pace-main 207 s; var-none2 331 s beside main's pace-main3 212 s.
+  - **ngspice's counts** over the first 40 ns, build/runs/ru-*: the table in the note (main's in main's
+    worktree, build/runs/ru-main, three at once; the seven others at once). A first batch of these
+    edited runs was void (the driver's path edit missed the deck's $ROOT include); the equal equation
+    counts showed it.
+  - **Signoff's netlists** on a clean clone of 76fef37 (the spec group for 240 s, then stopped): every
+    cell's netlist written.
+  - **The pending row relock_warm** removed on the branch after c24a (met there).
+- **CI on a clean clone of the branch, 76fef37** (c24a, from 00:30): exit 1 in 9165 s and 855
+  CPU-minutes.
+  - signoff/dilaro.toml: SIGNOFF FAIL. relock_warm was met at every corner (0.1632 / 0.1696 / 0.1504 us),
+    so its pending row was stale. The pending rows relock_warm_transistors (no relock at slow),
+    lock_time_06us and jitter_quarter_ps are missed. Faults 7 of 7; signoff/dilaro_cp.toml SIGNOFF PASS.
+  - The loop benches took 8239 / 7977 / 8524 s (tt / slow / fast); the lock decks 8000 / 7741 / 8276 s,
+    the standby decks 6657 / 6225 / 6705 s.
+  - The standby decks: learned codes 12 / 63 / 103; the pin's wake's first error -45.6 / -27.2 / -14.2 ps;
+    relock 0.176 us at tt and 0.0925 us at fast, none at slow; standby_power_mw 0.768 mW at fast (0.426
+    analog + 0.342 logic).
+  - 175 % of c22a's wall time and 173 % of its CPU, past CI's 120 minutes: the branch did not land.
+  - No 2-core run.
+- **The lock deck from the preset voltage, the step at 1.6 us**, build/runs/ps16-{slow,fast} on the
+  branch (76fef37; an ad hoc driver pins the filter's 16 nodes at vpreset, as commit 56b3627's
+  preset_filter did, moves T_STEP_NS to 1600 and skips the standby deck; at nice 19 beside CI):
+  - fast: locked, the lock window's line +0.124 ps, first error -98.8 ps;
+  - slow: not locked, the line +1.55 ps, first error +455.3 ps;
+  - the lock decks took 7330 s (slow) and 7744 s (fast), beside CI.

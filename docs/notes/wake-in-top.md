@@ -4,7 +4,8 @@ Issue 20, items 1, 2, 5 and 6. Until this change the start hold (dilaro_vcohold)
 line (dilaro_fdel) and the sign flip-flop (dilaro_wsign) were judged in block benches only, and the
 counters' warm held state 110 lived on a branch.
 
-**State: not landed.** This work is on the branch integ. Its first loop runs found three faults, listed
+**State: not landed.** This work is on the branch integ. Its ninth session's clean-clone CI took 153
+minutes, past CI's 120 ("The ninth session", below). Its first loop runs found three faults, listed
 under "Found in the loop". The seventh session's mends (below, "The mends") dealt with two of them:
 - the cold release through the line: a faster bypass, which kept slow's lock rule;
 - the sign flip-flop's hysteresis: an arbiter in its place.
@@ -580,3 +581,158 @@ locked pin, which the calibration standby holds low.
 - **At slow** the loop still walks at the run's end, 2.9 ps per 100 ns: the quick lock was not settled
   when the calibration froze the filter, as in j1. The deck's lock needs a settled entry there.
 - **The standby's power** is back to the level from before the blocks were in the top.
+
+## The ninth session (issue 20, on the branch integ): what the top costs the simulator
+
+### Where the cost is (ngspice's counts over the tt lock deck's first 40 ns)
+
+- **The runs.** By-hand runs build/runs/ru-* on the branch at 76fef37's circuits, seven at once on the 8
+  cores, each the loop bench's lock deck (--band 9 --no-model --tstop-ns 40) with `rusage all` added by an
+  ad hoc driver, and the top edited for each run: a block's instance removed (the sign detector's wsign
+  left on a resistor to vss, refw tied to the reference through one), or main's counters and oscillator in
+  place of the branch's. main's deck was run the same way an hour earlier, three at once, so its time is good to about
+  10 % against the others'.
+  - A first batch of these runs was void: the ad hoc driver replaced the top's path as the deck's
+    include line shows it, which the bench writes as $ROOT, so every variant ran the full top. Its equal
+    equation counts showed it, and the batch was run again.
+- **What every run shares:** 8134 time points (20 rejected) and 22411-22606 Newton iterations. So no
+  block makes the time step smaller or the iterations more; what each costs is the matrix's size.
+
+  | top | circuit equations | analysis | load | factor |
+  |---|---|---|---|---|
+  | main's | 4047 | 59.3 s | 35.7 s | 11.2 s |
+  | the branch's | 5343 | 102.7 s | 62.1 s | 19.1 s |
+  | without the start hold | 5114 | 96.3 s | 58.4 s | 17.8 s |
+  | without the sign detector | 5086 | 99.7 s | 61.4 s | 18.0 s |
+  | without the fine delay line | 4926 | 86.3 s | 53.4 s | 15.1 s |
+  | without all three | 4440 | 80.0 s | 50.0 s | 13.7 s |
+  | without all three, main's counters | 4343 | 71.2 s | 44.3 s | 12.3 s |
+
+- **Reading.** The branch's top has 1296 more equations than main's (+32 %), and each iteration costs
+  about 1.6 times as much. By block: the line 417 equations, the detector 257, the hold 229, the counters'
+  two held states 97, and about 300 in the rest (the eight logic pins' kit buffers of the co-simulation,
+  the wires). No block is a hot spot; the cost is the sum.
+- **The earlier reading corrected.** The eighth session's table of 120 ns runs put the detector at about
+  13 % and read it as its arbiter's activity. With the same time points in every run, activity does not
+  enter: the detector costs its equations, about 5 %.
+
+### Two mends for the cost (commit 76fef37)
+
+- **The line's units binary-weighted, no decoder** (circuits/dilaro_fdel.sp). c6 switches 64 units, c5
+  32, ..., c0 1. Each of c6..c2 spreads its units evenly over the four falling nodes; c1's two sit on
+  stages 3's and 5's nodes, c0's one on stage 1's. At code 4q + r every node carries q units of the upper
+  five bits and at most one more, so any carry is the step of one unit. The thermometer decoder (about 100
+  devices) is gone: the line has 76 kit devices against 172.
+  - fdel_codes.sp, by-hand runs build/runs/fdb/{slow,tt,fast}:
+
+    | | slow | tt | fast |
+    |---|---|---|---|
+    | code 0 | 811.4 ps | 625.5 ps | 492.5 ps |
+    | range (code 127 - code 0) | 1113.5 ps | 1027.8 ps | 970.5 ps |
+    | steps | 7.86-9.30 ps | 7.21-8.50 ps | 6.82-8.00 ps |
+    | non-monotonic steps | 0 | 0 | 0 |
+    | the bypass | 101.5 ps | 79.9 ps | 63.1 ps |
+    | refw gated (en = 0) | 2.5 mV | 2.2 mV | 1.9 mV |
+
+  - Against the thermometer line (fdd): the steps are more even (7.21-8.50 ps at tt against 7.48-11.6;
+    the former lower bits' 7 units sat on one node) and the range is 3-4 % shorter (1027.8 against 1062.0
+    ps at tt). It still covers the fast corner's early residual at code 0, about 900 ps, with 70 ps.
+- **en_wake from the logic** (rtl/dilaro_seq.sv, a flop). It is 1 in WAKE, CAL_WAKE and CAL_RUN, and in a
+  warm loop from a plain wake up to its step (edges E to E + 3; the sign is read at E + 4). It replaces
+  en_core on the line's input gate and the detector's gates. Until now both ran through the whole
+  running loop, where nothing uses refw or wsign.
+  - A cold start's retimer edges come through the line's bypass, which the preset opens whatever en_wake
+    is. So the cold start is unchanged.
+  - tb_rtl checks three things: en_wake stays 0 through a cold start and its loop; it rises with en_core
+    at a warm wake and falls at E + 4; and over the whole run it is 1 only with en_core and is 1 at every
+    wake's release (a div_rst fall with the preset off).
+    - A copy of the sequencer without CAL_WAKE in en_wake fails that last check at 28 edges (by hand;
+      not a planted fault).
+  - The cocotb plant's retimer is now clocked only while en_wake or preset is 1, and its sign flop holds
+    while en_wake is 0. The logic bench passes its 32 cases (by-hand run build/runs/logic).
+  - ctrl_test.sp checks that en_wake stays 0 through its cold run.
+  - The pin is carried by the Icarus top, ctrl.inc (a kit buffer like every other pin), tb_hold (0 in
+    HOLD), the flow's SDC and the datasheet's pin tables.
+- **What they bought.** On the first 120 ns of the tt lock deck, two at a time (build/runs/pace-*):
+  - the branch before them: 384 s, against 333 s with the binary line;
+  - the branch with both: 317 s, against main's 207 s run beside it, and 331 s against 212 s in a second
+    pair.
+  - So the branch still costs 1.5-1.6 times main's a simulated ns. The equations say the same: the line's
+    417 are now the largest share left.
+
+### CI on a clean clone of the branch (76fef37, c24a, 2026-12-24 from 00:30)
+
+- **Exit 1, 9165 s (153 minutes) and 855 CPU-minutes.** It is past CI's 120 minutes, so the branch
+  cannot land as it is. Against c22a's run of main (f50e776, 5231 s, 494 CPU-minutes) that is 175 % of the
+  wall time and 173 % of the CPU.
+  - The loop benches took 8239 / 7977 / 8524 s (tt / slow / fast). Their lock decks took 8000 / 7741 / 8276
+    s and their standby decks 6657 / 6225 / 6705 s, six at once beside the other benches for the first 40
+    minutes. Two by-hand loop benches at nice 19 and two logic benches ran beside them.
+  - The lock decks ran at about 17-23 simulated ns a minute once the other benches had ended, against
+    about 30-33 in c22a.
+- **signoff/dilaro.toml: SIGNOFF FAIL.** The one cause outside the pending list: relock_warm is now met at
+  every corner, and its pending row must go (signoff: "nothing fails under the pending row"). The other
+  three misses are pending rows: relock_warm_transistors (no value at slow), lock_time_06us and
+  jitter_quarter_ps. Faults: 7 of 7 (this commit predates logic_en_wake_late). signoff/dilaro_cp.toml:
+  SIGNOFF PASS.
+- **The model's warm relock** (the calibrated wake: the line's table and the first fb edge at code 0 from
+  block runs, WakeCal on that edge's sign, the worst over N, the learned code and its per-wake neighbours,
+  each +-CAL_MARGIN_PS): relock_time_us 0.1632 / 0.1696 / 0.1504 us at tt / slow / fast, within
+  relock_warm's 0.3 us at every corner. The first wake, at code 0 before any calibration, relocks in 0.912
+  us at slow and 1.962 us at fast, with none at tt within the model's run.
+- **The transistor loop** (schematics, the pump extracted):
+
+  | | slow | tt | fast |
+  |---|---|---|---|
+  | lock deck: locked, the lock window's line | yes, +0.873 ps | yes, -0.004 ps | yes, -0.165 ps |
+  | static_phase_error_ps | 3.95 | 6.05 | 5.82 |
+  | model_error_pct | 9.75 | 3.43 | 1.07 |
+  | standby deck: learned code | 12 | 63 | 103 |
+  | the pin's wake, first error | -45.6 ps | -27.2 ps | -14.2 ps |
+  | relock_time_us | none within the run | 0.176 us | 0.0925 us |
+  | standby power: the deck's analog part | 0.415 mW | 0.415 mW | 0.426 mW |
+
+  - relock_warm_transistors is met at tt and fast, and relock_warm_fast's 0.1 us at fast.
+  - At slow the run ends 17 ps from the settled error, drifting 2.9 ps per 100 ns. As in the eighth
+    session's standby decks, the quick lock was still walking when the calibration froze its filter.
+  - standby_power_mw at fast is 0.768 mW: 0.426 mW from the deck plus 0.342 mW of the logic's routed
+    netlist in HOLD.
+  - Every figure agrees with the eighth session's standby decks run alone (k1) within a few ps: en_wake
+    and the binary line did not change the wake.
+
+### A shorter lock deck from the preset voltage (by-hand runs build/runs/ps16-{slow,fast}, 2026-12-24)
+
+- **The conditions.** The branch at 76fef37, run by an ad hoc driver at nice 19 beside CI. The filter's 16
+  nodes and the preset output are pinned at vpreset at the start (the band search's state, as the reverted
+  preset_filter of commit 56b3627 did). The step comes at 1.6 us (a 1.865 us deck), and the standby deck is
+  skipped.
+- **fast: locked.** The lock window's line moves +0.124 ps (bound 1 ps). The first error is -98.8 ps
+  against -140.9 in CI's deck from the operating point. At the former 8 ps step the same start had drifted
+  1.09 ps over the window of a 2.265 us deck (docs/notes/loop-preset-start.md); that was the step's
+  numerical wander.
+- **slow: not locked.** Its line moves +1.55 ps over the window ending at 1.6 us. The first error at the
+  release is +455.3 ps against +414.0 ps from the operating point; the bypass's 100 ps and the counters'
+  held state leave the cold release late at slow whatever the filter's start. The gear kick is 1.30 ps.
+- **So** the preset start makes fast's tail short enough for a 1.6 us step, and slow's acquisition tail
+  after a +455 ps release still sets the step at about 2.2 us.
+
+### What it leaves (the state after the ninth session)
+
+- **The branch's CI cost is the blocker.** Its top costs about 1.6 times main's a simulated ns (1296 more
+  equations), and the lock deck's 2.465 us sets the wall time. To keep CI near main's 90-100 minutes the
+  decks need about 1/1.6 of today's simulated time, about 1.5 us of lock deck. Three ways, none done:
+  - the slow corner's cold release brought near the reference, since the bypass adds about 100 ps;
+    with it the preset start might also let slow's step come at 1.6 us;
+  - the pump's gear gap closed (pump-gear-gap) and slow's acquisition tail trimmed
+    (docs/notes/gear-settle-study.md);
+  - the standby deck shortened with it: 3.15 us at 8 ps costs about 2.1 of the lock deck's 5 ps
+    microseconds.
+- **On the branch, met:**
+  - relock_warm (model), at every corner;
+  - relock_warm_transistors at tt and fast, and relock_warm_fast at fast.
+- **On the branch, open:**
+  - the slow corner's standby deck (its calibration entered from an unsettled quick lock);
+  - the pump's held bias (item 3, branch cp-hold);
+  - the standby aim of 0.2 mW (0.768 mW at fast).
+- **The relock_warm pending row is removed on the branch** after this run (signoff/pending there). main
+  keeps it, since main's model bench has no calibrated wake.
