@@ -612,9 +612,11 @@ locked pin, which the calibration standby holds low.
   about 1.6 times as much. By block: the line 417 equations, the detector 257, the hold 229, the counters'
   two held states 97, and about 300 in the rest (the eight logic pins' kit buffers of the co-simulation,
   the wires). No block is a hot spot; the cost is the sum.
-- **The earlier reading corrected.** The eighth session's table of 120 ns runs put the detector at about
-  13 % and read it as its arbiter's activity. With the same time points in every run, activity does not
-  enter: the detector costs its equations, about 5 %.
+- **The earlier reading revised.** The eighth session's table of 120 ns runs put the detector at about
+  13 % (382 or 393 s against 450, runs good to about 10 %) and read it as its arbiter's activity. In these
+  counts every run takes the same time points and iterations, and removing the detector saves 3 % (99.7
+  against 102.7 s), about its share of the equations. Activity was not isolated here (no run kept the
+  detector with its en low), so the 13 % stands unexplained beside the runs' 10 % scatter.
 
 ### Two mends for the cost (commit 76fef37)
 
