@@ -27,12 +27,12 @@ What it does, in order:
    release_error_ps); the reference is an ideal clock. Two transient decks a corner from the same
    operating point, side by side where --decks-at-once is 2 (.ci/run sets it through DILARO_LOOP_DECKS
    where the machine has the cores), else one after the other:
-   the lock deck (TSTOP_NS, 2.265 us), the logic at its register reset values, windows A and B:
+   the lock deck (TSTOP_NS, 1.965 us), the logic at its register reset values, windows A and B:
      A  to T_STEP_NS: the preset's release, acquisition, the gear change, the tracking gear's settling
         and loopwave's LOCK_HOLD_S of lock;
      B  the reference steps its phase STEP_PS later at T_STEP_NS; COMPARE_PERIODS reference periods, to
         the run's end;
-   the standby deck (STBY_TSTOP_NS, 2.3 us), no phase step, the register driver writing SETTLE =
+   the standby deck (STBY_TSTOP_NS, 2.16 us), no phase step, the register driver writing SETTLE =
    STBY_SETTLE and MIN_DWELL = 0 so that its first lock (a quick one: the gear at about 0.5-0.65 us)
    leaves time for windows C and D:
      C  the standby pin (driven by the Icarus top) rises STBY_ON_NS after the deck's first gear change,
@@ -129,25 +129,28 @@ REF_FIRST_NS = 0.8         # the reference's first rising edge
 # B: the model comparison). The logic runs its register reset values (SETTLE 38, MIN_DWELL 65): with
 # SETTLE 16 and MIN_DWELL 0 written (the gear at 0.47-0.64 us) the slow corner's tail does not settle under
 # the lock rule's bounds in time (docs/notes/loop-one-deck.md). Windows C and D are the standby deck's.
-T_STEP_NS = 2000.0         # the reference's phase step: the gear changes at 1.061 us, then the tracking gear's
-                           # settling and loopwave's LOCK_HOLD_S of lock before it (slow's tail the longest:
-                           # its line moves +1.04 / +0.97 / +0.92 ps over the 38 cycles ending at 1.9 / 1.95 /
-                           # 2.0 us, by-hand run build/runs/t5-slow; the fast corner's wander at 8 ps, 1.68 ps
-                           # with the step at 1650 ns in runs build/runs/W3-C, was the simulator's: TMAX_PS)
+T_STEP_NS = 1700.0         # the reference's phase step: the gear changes at 1.061 us, then the tracking gear's
+                           # settling and loopwave's LOCK_HOLD_S of lock before it. Slow's tail is the longest
+                           # (the filter's zero R C1: 0.68 us there with C1 = 54 pF, 0.86 us with the former
+                           # 68 pF, whose line still moved +1.04 / +0.97 / +0.92 ps over the 38 cycles ending
+                           # at 1.9 / 1.95 / 2.0 us, by-hand run build/runs/t5-slow, when the step came at 2.0
+                           # us); with 54 pF the slow deck's line moved +0.65 / +0.43 / +0.20 ps over the 38
+                           # cycles ending at 1.6 / 1.7 / 1.8 us (docs/notes/loop-c1-settling.md)
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
 TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 1) * 1e9 / FREF + 2.6   # the lock deck ends after window B's
-                           # last edge and its pairing half period (2265 ns)
+                           # last edge and its pairing half period (1965 ns)
 # The standby deck: a quick first lock (SETTLE = STBY_SETTLE and MIN_DWELL = 0 written: the gear at about
 # 0.47 / 0.57 / 0.64 us at slow / tt / fast in the former standby deck's runs), the standby pin STBY_ON_NS
 # after the first gear change (the tracking gear's settling; a lane enters standby from a settled lock)
 # for STBY_OFF_NS - STBY_ON_NS, then the wake and the relock's window to STBY_TSTOP_NS
 STBY_SETTLE = 16
-STBY_ON_NS = 800.0         # after the deck's first gear change
-STBY_OFF_NS = 1000.0       # 200 ns high: the entry (under 100 ns: the logic's edges, the tank's stop, the pump's
+STBY_ON_NS = 600.0         # after the deck's first gear change: 0.88 R C1 of the tracking gear at slow
+                           # (0.68 us with C1 = 54 pF; the former 800 ns with 68 pF was 0.93 of its 0.86 us)
+STBY_OFF_NS = 800.0        # 200 ns high: the entry (under 100 ns: the logic's edges, the tank's stop, the pump's
                            # lines to their keep-alive), then the settled standby whose power is read from
                            # POWER_SETTLE_S (150 ns) after the rise
-STBY_TSTOP_NS = 2300.0     # with the gear change by 0.7 us, at least 0.6 us after the pin's fall: the wake (the
+STBY_TSTOP_NS = 2160.0     # with the gear change by 0.76 us, at least 0.6 us after the pin's fall: the wake (the
                            # divider released about 60 ns after the fall) and a relock of 0.3 us (the row's
                            # limit) held the 0.3 us the measurement needs before the run's end
 STBY_FOLDER = "standby"    # the standby deck's run folder, inside the bench's

@@ -69,16 +69,20 @@ ISF runs are not made) and the release runs hold for two reference periods, not 
        track_peaking_db          the larger peaking of the two N, tracking gear
        acq_bw_mhz                as track_bw_mhz in the acquisition gear, against its nominal 8 MHz
        acq_peaking_db            the larger of the two N, acquisition gear
-       lock_time_us              the worst of N = 25 and 26 and of +1 % and -1 % of frequency offset: from
+       lock_time_us              the worst of N = 25 and 26, of +1 % and -1 % of frequency offset and of
+                                 START_PHASES start phases over a tank period (the oscillator k / 8 of a
+                                 cycle ahead at the divider's release, k = 0..7): from
                                  the picked band with the oscillator started that far off, pump on in
                                  the acquisition gear, through the gear change by the logic's rule
                                  (dilaro.model.GearLogic, the twin of rtl/dilaro_lock.sv and
                                  dilaro_gear.sv at their reset values, with the lock detector's window
                                  of the block runs, printed as lockdet_early_ps and lockdet_late_ps), to
                                  within 10 ps and staying there
-       gear_residue_ps           the worst, over those four starts, of |e - the acquisition gear's static
+       gear_residue_ps           the worst, over those 32 starts, of |e - the acquisition gear's static
                                  point| over the 10 reference periods before the gear change (how far
                                  acquisition still was from settled when the gear changed)
+   Beside them each start's worst over the phases (lock_time_nN_p1pct_us and so on, with the phase that
+   gives it, _worst_phase) and the aligned start's (k = 0, _aligned_us, judged by no row).
    The figures are the sampled loop's (the pump acts once a reference period), the continuous ones
    are printed beside them (prefix ct_), and each N's own figures too.
 4. Standby and the fallback (model, standby_and_fallback()):
@@ -142,6 +146,9 @@ from dilaro import bandsearch, blocks, model, spice, vco  # noqa: E402
 
 FREF = 156.25e6
 NS = (25, 26)
+START_PHASES = 8           # lock_time's start phases over a tank period: the divider counts from the first tank
+                           # edge after its release, which falls anywhere in a cycle (issue 19's worst over at
+                           # least 8; docs/notes/gear-settle-study.md)
 RELOCK_PHASES = (0.0, 0.25, 0.5, 0.75)   # the fb phase at the preset's release, in fb periods (cold)
 WARM_RESIDUALS_PS = (0.0, 50.0, -50.0, 110.0, -110.0)   # fb - ref at the first edge after the warm wake's release
 CAL_RESIDUALS_PS = (10.0, -10.0)   # the wake calibration's aim (issue 20, item 2): the first fb edge within
@@ -433,21 +440,30 @@ def model_figures(params, whole_bands):
     times, residue = [], 0.0
     for n in NS:
         for offset in (+0.01, -0.01):
-            run = model.lock_run(params, picked[n], n, offset)
-            t_lock = run["lock_time_s"]
             tag = f"n{n}_{'p' if offset > 0 else 'm'}1pct"
-            gear = run["t_gear_s"]
-            if gear is not None:
-                # the acquisition's residue at the gear change: the 10 errors before it against the
-                # acquisition gear's static point (the measured zero-charge offset, fb - ref)
-                before = run["errors"][run["t_ref"] < gear][-10:]
-                res = float(np.max(np.abs(before - params.offset_s["acq"])))
-                residue = max(residue, res)
-                print(f"gear_residue_{tag}_ps = {res * 1e12:.4g}")
+            runs = [model.lock_run(params, picked[n], n, offset, phi0=k / START_PHASES)
+                    for k in range(START_PHASES)]
+            res_tag = 0.0
+            for run in runs:
+                gear = run["t_gear_s"]
+                if gear is not None:
+                    # the acquisition's residue at the gear change: the 10 errors before it against the
+                    # acquisition gear's static point (the measured zero-charge offset, fb - ref)
+                    before = run["errors"][run["t_ref"] < gear][-10:]
+                    res_tag = max(res_tag, float(np.max(np.abs(before - params.offset_s["acq"]))))
+            residue = max(residue, res_tag)
+            print(f"gear_residue_{tag}_ps = {res_tag * 1e12:.4g}")
+            t_aligned = runs[0]["lock_time_s"]
+            print(f"lock_time_{tag}_aligned_us = {t_aligned * 1e6:.4g}" if math.isfinite(t_aligned)
+                  else f"note: lock_time {tag}, aligned start: no lock within the run")
+            k_worst = max(range(START_PHASES), key=lambda k: runs[k]["lock_time_s"])
+            worst = runs[k_worst]
+            t_lock = worst["lock_time_s"]
             print(f"lock_time_{tag}_us = {t_lock * 1e6:.4g}" if math.isfinite(t_lock)
-                  else f"note: lock_time {tag}: no lock within the run")
-            if gear is not None:
-                print(f"gear_change_{tag}_us = {gear * 1e6:.4g}")
+                  else f"note: lock_time {tag}: no lock within the run from start phase {k_worst} of {START_PHASES}")
+            print(f"lock_time_{tag}_worst_phase = {k_worst}")
+            if worst["t_gear_s"] is not None:
+                print(f"gear_change_{tag}_us = {worst['t_gear_s'] * 1e6:.4g}")
             times.append(t_lock)
     print(f"gear_residue_ps = {residue * 1e12:.4g}")
     worst_time("lock_time_us", times)

@@ -5,8 +5,8 @@
 *   acq    : 1 = acquisition gear: a transmission gate shorts 9 of the 12 units of R and the always-on
 *            gate, leaving R/4 (ratio exactly 4, see "acq switch" below).
 *   preset : 1 = vctrl AND the C1 node are tied to vpreset (band search holds the control voltage).
-*            Tying the C1 node as well lets the 68 pF charge in ~10 ns through the switch instead of
-*            through R (9.1 kohm x 68 pF = 620 ns), and leaves no voltage across R when preset drops.
+*            Tying the C1 node as well lets the 54 pF charge in ~10 ns through the switch instead of
+*            through R (9.1 kohm x 54 pF = 490 ns), and leaves no voltage across R when preset drops.
 *   vctrl  : pump output (C2 node).   vc3 : drives the oscillator's varactors (C3 node).
 *
 * Network: vctrl -R- c1t -C1- vss;  C2 vctrl-vss;  R3 vctrl-vc3;  C3 vc3-vss.
@@ -16,7 +16,7 @@
 * 197-234 MHz/V once the band search keeps the lock point below vpreset, the varactors' 0.58-0.86 pF on
 * vc3, R as netlisted: 8.7 / 10.6 / 12.9 kohm for the same units at fast / tt / slow), with dilaro.model's
 * sampled analysis at N = 25 and 26 (docs/notes/loop-filter-redesign.md):
-*   R = 9.1 kohm (R/4 = 2.28 kohm), C1 = 68 pF, C2 = 1.1 pF, R3 = 0.70 kohm, C3 = 0.1 pF + the varactors.
+*   R = 9.1 kohm (R/4 = 2.28 kohm), C1 = 54 pF, C2 = 1.1 pF, R3 = 0.70 kohm, C3 = 0.1 pF + the varactors.
 *   The resistor's own corner spread (+22 / -18 %) is the larger part of the bandwidth's spread over the
 *   corners; R is set so that the spread lies centred in the specification's window.
 *   The first cut (11.8 kohm, 40 pF, 2.5 pF, 3.9 kohm, 0.5 pF, designed at 185 MHz/V with C3 taken
@@ -28,13 +28,21 @@
 *   (model, before these values were netlisted; the model bench's figures on this netlist are in the
 *   README). The larger C1 slows acquisition's last settling (R/4 C1 = 155 ns): the gear timer's dwell
 *   (GEAR_TIME 64) allows for it.
+*   C1 then came down from 68 to 54 pF (x 0.79; docs/notes/loop-c1-settling.md): the loop's slow mode,
+*   the zero R C1 of either gear, leaves a tail of a few ps after the acquisition, the gears' change and
+*   the step, and the resistor and the MIM both grow at slow, so R C1 spreads 1.9:1 over the corners;
+*   at slow the tail decided how soon the loop is settled (R C1 0.86 us with 68 pF). With 54 pF the
+*   filter's block runs (lpf_rc.sp, by-hand runs build/runs/c1b-lpf_rc-C) give R C1 = 0.357 / 0.493 /
+*   0.680 us and R/4 C1 = 89 / 123 / 170 ns at fast / tt / slow; the model keeps the peaking at most
+*   1.97 dB (acquisition gear, fast; row 2.5 dB) and the tracking bandwidth at 1.89-2.13 MHz; 48 pF
+*   would leave only 0.3 dB of the peaking row at fast. 14 units of 1 pF less MIM area.
 * Every element is built from a unit so that a rescale is a change of series count or of m:
 *   unit resistor RU : res_high_po w=1.41 l=1.85 (0.70 kohm at tt incl. head; w=1.41 rather than 0.35
 *                      for matching and 1/f noise).  R = 12 RU + the always-on TG: 9.1 kohm at tt
 *                      (c1t at 0.9 V; the TG adds 0.2-1.2 kohm, most near mid-supply); R3 = 1 RU.
 *   unit capacitors  : CU1 = cap_mim_m3_1 22.2 x 22.2 um (1.0 pF), CU2 = 6.9 x 6.9 um (0.1 pF).
-*                      C1 = 68 CU1 = 68 pF, C2 = 10 CU2 = 1.0 pF, C3 = 1 CU2 = 0.1 pF (lpf_rc.sp at tt,
-*                      run build/runs/lead-lpfrc2-tt: R 9.11 kohm, R/4 2.28 kohm, C1 68.1 pF, C2 1.12 pF
+*                      C1 = 54 CU1 = 54 pF, C2 = 10 CU2 = 1.0 pF, C3 = 1 CU2 = 0.1 pF (lpf_rc.sp at tt,
+*                      run build/runs/c1b-lpf_rc-tt: R 9.11 kohm, R/4 2.28 kohm, C1 54.1 pF, C2 1.12 pF
 *                      with the switch junctions and wiring on vctrl, R3 0.70 kohm, C3 0.10 pF).
 *   MIM orientation : c1 (the bottom plate, metal3, which carries the plate's substrate parasitic) on
 *                      vss, c0 (the top plate) on the signal node, for every capacitor.
@@ -55,8 +63,9 @@
 *                      split 5 u on the C1 node / 3 u on n3 (rather than 4/4) follows the charge split
 *                      of the main switch, which puts more on the C1 side (40 pF there against n3's
 *                      ~2.2 kohm to vctrl and C1): 4/4 left a +0.8 fC / -0.8 fC pair on vctrl / C1
-*                      at tt.  lpf_gear.sp: q on vctrl / C1 at 0.9 V below 0.5 fC at every corner (with
-*                      the rescaled R and C1: +0.019 / -0.017 fC at tt, run build/runs/lead-lpfgear-tt); the
+*                      at tt.  lpf_gear.sp: q on vctrl / C1 below 0.5 fC at every corner (with C1 at
+*                      54 pF: +0.013 / -0.012 fC at tt, +0.29 / -0.29 at slow, +0.42 / -0.42 at fast,
+*                      by-hand runs build/runs/c1b-lpf_gear-C); the
 *                      dummies must be whole units (a single 12 um device in place of 5 x 2.5 um fell in
 *                      another model bin and left 0.9 fC of total).  A rescale of R keeps the 8 u / 2 u
 *                      pair; the 5/3 split may then need a new look (it depends on the impedance at n3).
@@ -108,8 +117,8 @@ XDp_n3 n3 ga n3 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XDn_c1 c1t gb c1t vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=5
 XDp_c1 c1t ga c1t vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
 
-* ---- C1 = 68 x 1 pF unit, C2 = 10 x 0.1 pF unit (bottom plate c1 on vss) ----
-XC1 c1t vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=68
+* ---- C1 = 54 x 1 pF unit, C2 = 10 x 0.1 pF unit (bottom plate c1 on vss) ----
+XC1 c1t vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=54
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=10
 
 * ---- R3 = 1 unit resistor, C3 = 1 x 0.1 pF unit (the varactors' ~0.7 pF is the pole's capacitance) ----

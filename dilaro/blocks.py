@@ -1138,7 +1138,7 @@ def wake_deck(band, v0, n=25, text=None):
 
 # the filter's capacitance on each node (pF: C1, C2, C3 with the varactors' at about 0.9 V; the filter's
 # design values, dilaro_lpf): the weights of the entry's step once the nodes have shared their charge
-ENTRY_WEIGHTS = {"c1": 68.0, "vctrl": 1.1, "vc3": 0.8}
+ENTRY_WEIGHTS = {"c1": 54.0, "vctrl": 1.1, "vc3": 0.8}
 
 
 WAKE_EN_S = 30.3e-9          # the deck's en_core rise: the tank's start

@@ -1130,12 +1130,15 @@ def lockdet_ok(ref, fb, t_clk, lo_s, hi_s, cycles=1):
 # ---------------------------------------------------------------------------------------------------
 
 def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GEAR_TIME_RESET, hold_narrow=False, tol_s=10e-12,
-             t_min=3e-6, t_after=1.5e-6, t_max=10e-6, settle=SETTLE_RESET, min_dwell=MIN_DWELL_RESET, **loop_kw):
+             t_min=3e-6, t_after=1.5e-6, t_max=10e-6, settle=SETTLE_RESET, min_dwell=MIN_DWELL_RESET, phi0=0.0,
+             **loop_kw):
     """Acquisition from a frequency offset through the logic's gear change.
 
     Start: the filter's three nodes at the voltage where the band gives (1 + offset) n fref, the
     oscillator's phase and the reference aligned at t = 0 (the divider released on a reference
-    edge), pump on, preset off, acquisition gear; the GearLogic twin, fed with the fb edges per
+    edge) but for phi0, the oscillator's cycles (0 <= phi0 < 1) already run at t = 0 (the start's
+    phase over one tank period: the divider counts from the first tank edge after its release, so its
+    first fb edge comes up to a tank period early), pump on, preset off, acquisition gear; the GearLogic twin, fed with the fb edges per
     clk_logic cycle and the lock detector's pd_ok (lockdet_ok() on the loop's edges against the
     parameters' window), sets acq from then on. The run lasts max(t_min, gear change + t_after), at
     most t_max (with hold_narrow, which never changes gear, it lasts t_max). The settled value is the
@@ -1150,8 +1153,11 @@ def lock_run(params, band, n, offset=0.01, lock_cfg=LOCK_CFG_RESET, gear_time=GE
     """
     p = load_params(params)
     lockdet_window(p)
+    if not 0.0 <= phi0 < 1.0:
+        raise ModelError(f"phi0 must lie in [0, 1), got {phi0}")
     v0 = vlock(p, band, (1 + offset) * n * p.fref)
     loop = Loop(p, band, n, v0, acq=True, **loop_kw)
+    loop.phi = phi0
     logic = GearLogic(lock_cfg, gear_time, hold_narrow, settle, min_dwell)
     run = _closed_run(p, loop, logic, 0.5 / p.fref, t_max if hold_narrow else t_min, t_after, t_max, tol_s)
     run["v0"] = v0

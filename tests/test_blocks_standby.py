@@ -103,8 +103,8 @@ def test_parse_wake_known_error_and_sign(tmp_path, e_ps):
     assert got["wake_dv_c1_v"] == pytest.approx(0.14e-3, rel=1e-9)
     assert got["wake_dv_vctrl_v"] == pytest.approx(-2.5e-3, rel=1e-9)
     assert got["wake_dv_vc3_v"] == pytest.approx(-64.0e-3, rel=1e-9)
-    # (68 x -0.21 + 1.1 x 1.5 + 0.8 x 3.0) / 69.9 mV
-    assert got["entry_dv_v"] == pytest.approx((68 * -0.21 + 1.1 * 1.5 + 0.8 * 3.0) / 69.9 * 1e-3, rel=1e-9)
+    # (54 x -0.21 + 1.1 x 1.5 + 0.8 x 3.0) / 55.9 mV
+    assert got["entry_dv_v"] == pytest.approx((54 * -0.21 + 1.1 * 1.5 + 0.8 * 3.0) / 55.9 * 1e-3, rel=1e-9)
 
 
 def test_parse_wake_missing_inputs_fail(tmp_path):
@@ -170,7 +170,7 @@ def test_parse_start_known_answer_and_units():
     assert got["wake_dv_c1_v"] == pytest.approx(0.14e-3, rel=1e-9)
     assert got["wake_dv_vctrl_v"] == pytest.approx(-2.5e-3, rel=1e-9)
     assert got["wake_dv_vc3_v"] == pytest.approx(-64.0e-3, rel=1e-9)
-    assert got["entry_dv_v"] == pytest.approx((68 * -0.21 + 1.1 * 1.5 + 0.8 * 3.0) / 69.9 * 1e-3, rel=1e-9)
+    assert got["entry_dv_v"] == pytest.approx((54 * -0.21 + 1.1 * 1.5 + 0.8 * 3.0) / 55.9 * 1e-3, rel=1e-9)
     # the tank at the target: the crossing as measured
     assert got["lead_s"] == pytest.approx(100e-12, rel=1e-9)
     assert got["swing_v"] == pytest.approx(1.1, rel=1e-9)

@@ -250,12 +250,12 @@ def test_deck_windows_follow_one_another():
     # the lock deck: A (lock) ends at the step; B (the comparison) ends before the deck does
     t_b_end = bench.compare_end(bench.T_STEP_NS * 1e-9)
     assert t_b_end + 0.5 / bench.FREF < bench.TSTOP_NS * 1e-9
-    assert bench.TSTOP_NS <= 2300.0
+    assert bench.TSTOP_NS <= 2000.0
     # the standby deck: C is long enough for its power window; D holds a relock of the row's 0.3 us for
     # the 0.3 us it must hold, with the first gear change as late as 0.7 us
     assert bench.STBY_OFF_NS - bench.STBY_ON_NS > standby.POWER_SETTLE_S * 1e9 + 20
     assert (bench.STBY_TSTOP_NS - 700.0 - bench.STBY_OFF_NS) * 1e-9 >= 0.3e-6 + standby.HOLD_S
-    assert bench.STBY_TSTOP_NS <= 2300.0
+    assert bench.STBY_TSTOP_NS <= 2200.0
 
 
 def test_compare_end_is_the_last_compared_edge_and_half_a_period():

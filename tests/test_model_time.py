@@ -158,6 +158,25 @@ def test_acquisition_from_one_percent_locks_and_drifts_the_right_way(p, offset):
     assert model.lock_time(p, 9, 25, offset) == run["lock_time_s"]
 
 
+@pytest.mark.parametrize("phi0", [0.25, 0.875])
+def test_lock_start_phase_moves_the_first_fb_edge_earlier_by_its_tank_cycles(p, phi0):
+    # the start's phase over one tank period: phi0 of a cycle already run at t = 0, so the first fb
+    # edge comes phi0 oscillator periods before the aligned start's (about 64 / 224 ps, against a
+    # first error of 1 % of a reference period, 64 ps)
+    aligned = model.lock_run(p, 9, 25, 0.01)
+    moved = model.lock_run(p, 9, 25, 0.01, phi0=phi0)
+    f0 = 1.01 * 25 * p.fref
+    assert moved["errors"][0] - aligned["errors"][0] == pytest.approx(-phi0 / f0, rel=0.02)
+    assert math.isfinite(moved["lock_time_s"])
+
+
+def test_lock_run_refuses_a_start_phase_outside_one_cycle(p):
+    with pytest.raises(ModelError):
+        model.lock_run(p, 9, 25, 0.01, phi0=1.0)
+    with pytest.raises(ModelError):
+        model.lock_run(p, 9, 25, 0.01, phi0=-0.05)
+
+
 def test_hold_narrow_never_leaves_the_tracking_gear(p):
     run = model.lock_run(p, 9, 25, 0.01, hold_narrow=True, t_min=2e-6)
     assert not run["acq"].any()

@@ -9,7 +9,7 @@
 * resolution. After the first microseconds (the nodes' charge shared through R and R3) every
 * node moves together, so the net current onto the held nodes is (C1 + C2 + C3 + the varactors' C) dV/dt:
 *   hold_dvdt_mv_per_ms   the mean slope of vc3 from 0.1 to 1 ms (mV/ms; negative: a net leak to vss)
-*   hold_leak_pa          that slope times 69.9 pF (C1 68 pF, C2 1.1 pF, C3 0.1 pF, the varactors'
+*   hold_leak_pa          that slope times 55.9 pF (C1 54 pF, C2 1.1 pF, C3 0.1 pF, the varactors'
 *                         about 0.7 pF at this voltage), pA
 *   hold_drift_10us_uv    the drift of a 10 us standby at that slope (uV)
 *   hold_vctrl_minus_vc3_mv, hold_c1_minus_vc3_mv  the nodes' spread at 1 ms (mV)
@@ -65,7 +65,7 @@ meas tran vc12 find v(vctrl) at=1m
 meas tran c112 find v(xlpf.c1t) at=1m
 meas tran idd find i(vdd) at=1m
 let slope = (v12 - v2) / 0.9 * 1e3
-let leak = slope * 1e-3 / 1e-3 * 69.9e-12 * 1e12
+let leak = slope * 1e-3 / 1e-3 * 55.9e-12 * 1e12
 let drift = slope * 1e-3 / 1e-3 * 10e-6 * 1e6
 let sp1 = (vc12 - v12) * 1e3
 let sp2 = (c112 - v12) * 1e3

@@ -171,7 +171,7 @@ On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, 
 KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
 1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (block runs,
-   then the lock deck of 2.265 us and the standby deck of 2.3 us, one after the other unless
+   then the lock deck of 1.965 us and the standby deck of 2.16 us, one after the other unless
    `DILARO_LOOP_DECKS=2` runs them side by side; machines of this kind differ: a deck is about 20
    minutes on one at 0.5-0.65 CPU-s a simulated ns and about 90 on one at 2.3 s/ns, as the machine of
    2026-12-21 was: docs/runs.md; each transient prints the time it has simulated once a minute),
