@@ -42,11 +42,15 @@ build/runs/lockdet-pump-tt).
 SETTLE was chosen with the model on the block runs of each corner (docs/notes/logic-gear-at-window-entry.md):
 the tracking gear turns a residue at the gear change into an excursion about four times larger, so the
 phase must be well settled when the gear drops, and at slow the acquisition gear's own tail (R/4 · C1,
-213 ns) sets a floor near 0.95 µs. lock_time (model, worst of N = 25 and 26 and ±1 %) against SETTLE:
-slow 37 → 1.152 µs, **38 → 0.963**, 39 → 0.976, 40 → 0.989 µs; tt 0.861 and fast 0.822 µs at 38. The
-choice sits one cycle from a cliff at slow, with 37 ns of margin: the best this filter gives. A C1 of 54 pF
-(R/4 · C1 170 ns at slow) would give 0.886 µs at slow over 8 start phases too, but was tried and not
-taken: the fast corner's transistor loop then failed its lock rule (docs/notes/loop-c1-settling.md).
+213 ns with the former C1 of 68 pF) sets a floor near 0.95 µs. lock_time (model, worst of N = 25 and 26
+and ±1 %, 68 pF) against SETTLE: slow 37 → 1.152 µs, **38 → 0.963**, 39 → 0.976, 40 → 0.989 µs; tt 0.861
+and fast 0.822 µs at 38. The choice sat one cycle from a cliff at slow, with 37 ns of margin. C1 is now
+54 pF (R/4 · C1 170 ns at slow; docs/notes/loop-c1-settling.md): the model's lock_time, now the worst over
+8 start phases over a tank period as well, is 0.848 / 0.8736 / 0.848 µs at tt / slow / fast (by-hand
+model benches of 2026-12-24; 68 pF would give 1.075 µs at slow over the phases). The first try of 54 pF
+(2026-12-21) was not taken because the fast corner's transistor loop failed its lock rule; that failure
+was the 8 ps step's numerical wander (docs/notes/loop-deck-tank-numerics.md), and at 5 ps every corner
+locks with margin.
 
 MIN_DWELL answers what SETTLE alone left at slow on the transistor loop: the detector's window is widest
 there (two inverter delays), so K's count ended 576 ns after the release while the acquisition gear's tail
@@ -106,8 +110,11 @@ eighth of fref). Runs: build/runs/m0-C and CI's clean-clone run of commit 6000e2
 | slow (25) | 0.331 ps | 0.176 | 0.128 | 0.249 | 0.010 | 0.004 ps | −108.4 dBc/Hz | −108.6 dBc/Hz |
 | fast (25) | 0.296 ps | 0.100 | 0.096 | 0.262 | 0.003 | 0.002 ps | −108.5 dBc/Hz | −110.5 dBc/Hz |
 
-Before R1 (the same netlists, runs of 2026-12-19): 0.278 / 0.299 / 0.242 ps. Plot: `docs/phase_noise_tt.png`
-(`make phase-noise CORNER=tt` from `make model CORNER=tt`; made from an earlier run, build/runs/val-model-tt, whose figures these equal). The
+Before R1 (the same netlists, runs of 2026-12-19): 0.278 / 0.299 / 0.242 ps. Today's tree (C1 54 pF, the ISF's
+kick trains in one transient, the worse N; CI's clean-clone run of 02b8005): total 0.369 / 0.325 / 0.293 ps at
+tt / slow / fast, of which pump 0.130 / 0.180 / 0.103, filter 0.111 / 0.130 / 0.097, oscillator 0.327 /
+0.238 / 0.257, bias 0.006 / 0.010 / 0.003 and reference 0.003 / 0.004 / 0.002 ps. Plot: `docs/phase_noise_tt.png`
+(`make phase-noise CORNER=tt` from `make model CORNER=tt`; made from that run's model folder at tt). The
 oscillator's ISF: Γ_rms 0.37-0.39, Γ_dc 0.07-0.11. The bias points are quasi-static (the tank nodes
 held), and the divider's own edge noise (prescaler, counters) is not in the estimate.
 
@@ -193,25 +200,25 @@ are built and judged in block benches, not yet in the top:
 
 | figure | tt | slow | fast | from | state |
 |---|---|---|---|---|---|
-| relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the phase within 10 ps of the settled error from the pin's fall; N = 25 / 26) | 0.899 / 0.957 us | 0.931 / 0.246 us | 0.246 / 1.987 us | model, with the warm standby's block runs (residual at the release +153 / -141, +185 / +73, +31 / -297 ps); CI's clean-clone run of e7f51c4 | pending |
-| the model's locked rise after the pin's fall (N = 25 / 26) | 0.358 / 0.346 us | 0.346 / 0.294 us | 0.294 us / none | model, the same run | printed |
-| relock_warm_transistors: loop.relock_time_us <= 0.3 us (N = 25) | not relocked within the run (10.3 ps off at its end) | not relocked within the run (41.6 ps off at its end) | 0.233 us | extracted pump, the loop bench's standby deck at its 5 ps step; CI's run of f50e776 (0a82e17's: 0.227 us at fast; at 8 ps, e7f51c4: 0.252 us at tt, 0.201 us at fast) | pending (fast met) |
-| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.423 mW (the deck's) | 0.423 mW (the deck's) | 0.761 mW: 0.431 the deck's + 0.330 the logic's routed netlist | extracted pump, the standby deck, the reference monitor in the top; the logic's from the loop bench's own flow run at fast (read at fast only); CI's run of f50e776 (0a82e17's: 0.757 = 0.427 + 0.330; 8713b81's at 8 ps: 0.763 = 0.433 + 0.330) | met (aim 0.2 mW not) |
-| cold relock (the hold expired), cold_relock_time_us | 1.29 us | 2.21 us | 1.17 us | model, CI's run of e7f51c4 | printed |
-| fallback_lock_time <= 2 us (stretch) | 2.60 us | 4.09 us | 1.65 us | model: the lock_time start with hold_narrow | stretch, unmet |
+| relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the phase within 10 ps of the settled error from the pin's fall; N = 25 / 26) | 0.0896 / 0.1888 us | 0.976 / 0.1824 us | 0.144 / 1.482 us | model, with the warm standby's block runs (residual at the release +2.4 / -31.4, +192 / -28.9, -21.4 / -225.2 ps); CI's clean-clone run of 02b8005 (C1 54 pF) | pending |
+| the model's locked rise after the pin's fall (N = 25 / 26) | 0.294 / 0.294 us | 0.346 / 0.294 us | 0.294 us / none | model, the same run | printed |
+| relock_warm_transistors: loop.relock_time_us <= 0.3 us (N = 25) | 0.214 us | not relocked within the run (37.3 ps off at its end) | 0.176 us | extracted pump, the loop bench's standby deck at its 5 ps step; CI's run of 02b8005 (C1 54 pF, the pin 0.6 us after the quick lock's gear; f50e776's with 68 pF: none at tt, 0.233 us at fast) | pending (tt and fast met) |
+| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.435 mW (the deck's) | 0.436 mW (the deck's) | 0.774 mW: 0.444 the deck's + 0.330 the logic's routed netlist | extracted pump, the standby deck, the reference monitor in the top; the logic's from the loop bench's own flow run at fast (read at fast only); CI's run of 02b8005 (f50e776's: 0.761 = 0.431 + 0.330) | met |
+| cold relock (the hold expired), cold_relock_time_us | 1.216 us | 1.331 us | 1.088 us | model, CI's run of 02b8005 | printed |
+| fallback_lock_time <= 2 us (stretch) | 1.952 us | 3.162 us | 1.146 us | model: the lock_time start with hold_narrow; CI's run of 02b8005 | stretch, unmet at slow |
 
 **The wake's timing from the standby pin's fall** (the loop bench's standby deck, extracted pump, N = 25,
-CI's clean-clone run of f50e776, 2026-12-23, the bench's 5 ps step; the standby entered 0.8 us after the
-deck's quick lock's gear change, 205 ns of standby):
+CI's clean-clone run of 02b8005, 2026-12-24, the bench's 5 ps step, C1 54 pF; the standby entered 0.6 us
+after the deck's quick lock's gear change, 192 ns of standby):
 
 | from the pin's fall | tt | slow | fast |
 |---|---|---|---|
 | en_core rises (the pin's synchroniser, the sleep flop, WAKE's edge) | 45.1 ns | 45.1 ns | 45.1 ns |
-| the tank swings again (its start, from the park) | 54.7 ns | 57.8 ns | 52.2 ns |
+| the tank swings again (its start, from the park) | 54.6 ns | 57.8 ns | 52.2 ns |
 | the divider's release (WAKE_WAIT, then div_rst retimed on a reference edge) | 86.1 ns | 86.0 ns | 86.1 ns |
-| the first comparison's error (fb - ref at the release's first edge) | +66.2 ps | +273.0 ps | +20.9 ps |
-| relock: within 10 ps of the lock deck's static error, staying | not within the run (10.3 ps off at its end) | not within the run | 233 ns |
-| locked rises | 313.8 ns | 416.2 ns (with the phase not relocked: the lock detector's window is +-64 ps at slow) | 313.7 ns |
+| the first comparison's error (fb - ref at the release's first edge) | +16.4 ps | +215.2 ps | -26.1 ps |
+| relock: within 10 ps of the lock deck's static error, staying | 214 ns | not within the run (37.3 ps off at its end) | 176 ns |
+| locked rises | 313.8 ns | 390.6 ns (with the phase not relocked: the lock detector's window is +-64 ps at slow) | 313.7 ns |
 
 The first comparison comes one reference period after the release; the relock's time is set by the
 first error, which today's park leaves to the tank's growth (the start hold and the line would set it:
@@ -275,9 +282,9 @@ release, the gear change and the phase step marked), `docs/model_overlay_tt.png`
 response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
 phase in both gears, continuous and sampled, with tt's block runs), `docs/standby_wake_tt.png` (the
 standby deck at tt: the phase error, vc3 and C1, the logic's pins through the lock, the warm standby and
-the wake, the relock marked), all from CI's loop runs of commit f50e776 (the loop bench at its 5 ps step, the reference monitor in the top;
+the wake, the relock marked), all from CI's loop runs of commit 02b8005 (2026-12-24: the loop bench at its 5 ps step, C1 54 pF;
 build/signoff/dilaro/spec/loop/C of that clean clone) by `python3 -m dilaro.plots` (as `make plots` does),
-and `docs/phase_noise_tt.png` from CI's model run at tt of commit 2b5d503; `docs/vco_tuning_tt.png` (the 16 bands at tt, the oscillator with its header
+and `docs/phase_noise_tt.png` from CI's model run at tt of the same commit; `docs/vco_tuning_tt.png` (the 16 bands at tt, the oscillator with its header
 and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vcotune14-tt).
 
 

@@ -768,3 +768,44 @@ on the machine beside them (a wake run about 4 minutes):
   - fast: locked, the lock window's line +0.124 ps, first error -98.8 ps;
   - slow: not locked, the line +1.55 ps, first error +455.3 ps;
   - the lock decks took 7330 s (slow) and 7744 s (fast), beside CI.
+
+## Issue 20, tenth session (2026-12-24, this machine, 8 cores)
+
+- **C1 at 54 pF on main's tree** (by hand, worktree of main with the change; docs/notes/loop-c1-settling.md):
+  - The filter's block runs build/runs/c1b-lpf_rc-C and c1b-lpf_gear-C (seconds each).
+  - The model bench at slow, tt and fast, build/runs/c1m-C: 514 / 521 / 590 s, two or three at once beside
+    the loop benches. Then again with the 8 start phases and --json, build/runs/c1n-C: 483 s at slow, and tt
+    and fast two at once.
+  - The loop benches at slow, tt and fast, build/runs/c1a-C (`DILARO_LOOP_DECKS=2 python3 benches/loop.py
+    --corner C`, the three at once, from 05:04; beside them the model benches and one nice-19 loop run of
+    the branch):
+    - the lock decks took 4695 / 4547 / 4649 s (slow / tt / fast) and the standby decks 4901 / 5042 / about
+      5100 s;
+    - the benches took 5041 / 5200 / 5241 s;
+    - every corner locked: the lines +0.269 / -0.109 / -0.284 ps;
+    - relock 0.214 us at tt and 0.176 us at fast, none at slow.
+  - pytest: 1068 passed (3 new tests of lock_run's start phase).
+- **The branch integ with C1 at 54 pF and the step at 1.7 us** (a detached worktree of integ's 9ac908f with the
+  two constants changed, not committed; an ad hoc driver runs the lock deck alone), build/runs/i54-slow and
+  i54-fast, from 05:14:
+  - the fast run was stopped at 138 ns to free a core;
+  - the slow run was reniced to 19 at 05:41 and left beside CI; it ended at 07:52 (8277 s):
+    - locked, the lock window's line +0.294 ps (bound 1 ps; the branch's c24a with 68 pF and the step at
+      2.2 us: +0.873);
+    - cold release error +237.8 ps, static error 2.18 ps, gear kick 1.74 ps, model_error 10.1 %.
+- **CI on a clean clone of main's 02b8005** (c25a, 06:37 to 08:06, env -i, empty HOME, 8 cores; the branch's
+  nice-19 run above beside it): exit 0 in 5321 s and 531 CPU-minutes.
+  - signoff/dilaro.toml: SIGNOFF OPEN, spec 32 of 36; the four open rows relock_warm,
+    relock_warm_transistors, lock_time_06us and jitter_quarter_ps are on the pending list. Faults 7 of 7.
+  - signoff/dilaro_cp.toml: SIGNOFF PASS, fault 1 of 1.
+  - Every loop and model figure equals the by-hand runs' above to the printed digit.
+  - The loop benches took 4706 / 4657 / 4830 s (slow / tt / fast). Their lock decks took 4126 / 4121 /
+    4399 s and their standby decks 4562 / 4509 / 4670 s.
+  - The model benches took 636 / 625 / 730 s.
+  - The match bench's five samples gave 2.5 / 7.8 / 4.8 / 0.55 / 1.95 ps. The same seeds drew other samples
+    in the changed netlist (22.7 ps worst before).
+  - The cost against c22a's run of f50e776 (the code of the tree this session started from, 5231 s, 494
+    CPU-minutes): 102 % of the wall time and 107 % of the CPU.
+    - The standby deck set the loop's time in both runs (2.16 us against 2.3), at 2.09 s a simulated ns
+      against 1.97, so today's machine gave the shorter decks no wall time.
+  - No 2-core run: 531 CPU-minutes need at least 265 minutes on 2 cores.

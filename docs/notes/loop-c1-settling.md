@@ -1,4 +1,99 @@
-# Loop filter: C1 from 68 to 54 pF for the slow corner's tail: the fast corner's lock then failed (not taken)
+# Loop filter: C1 from 68 to 54 pF for the slow corner's tail (taken at the loop bench's 5 ps step)
+
+## Taken (issue 20's tenth session, 2026-12-24)
+
+**Why again.** The fast corner's failure below (2026-12-21) came from a deck at the former 8 ps step. Two
+days later the fast corner's walk after the gear change turned out to be the simulator's: at 8 ps the
+trapezoidal rule's phase lag moved with the step pattern, and it drew the fast lock rule anywhere from
+-0.27 to -1.66 ps (docs/notes/loop-deck-tank-numerics.md). Since then the loop decks run at 5 ps, and the
+slow corner's own tail alone set the step's time (pending lock-rule-margin: +0.923 ps of the 1 ps bound
+with the step at 2.0 us). The same change, C1 = 54 units, was therefore tried again at 5 ps.
+
+**What changed** (circuits/dilaro_lpf.sp; benches/loop.py; benches/model.py):
+- C1 = 54 x 1 pF MIM units in place of 68.
+- The lock deck's phase step at 1.7 us in place of 2.0, so the deck is 1.965 us against 2.265.
+- The standby deck's pin 0.6 us after the quick lock's gear change in place of 0.8, so the deck is 2.16 us
+  against 2.3. 0.6 us is 0.88 of the tracking gear's R C1 at slow; the former 0.8 us was 0.93 of 68 pF's.
+- The model bench's lock_time_us is the worst over 8 start phases over a tank period (dilaro.model.lock_run's
+  phi0, k / 8 of a cycle), over N = 25 and 26 and +-1 % as before. The aligned start's figure is printed
+  beside it. This is issue 19's item on start phases, which waited on this change: with 68 pF the phases put
+  slow past lock_time_1us.
+- The filter's capacitance in the hold bench's leak (55.9 pF) and in the wake's entry-step weights.
+
+**The filter's block runs** (by hand, build/runs/c1b-lpf_rc-C and c1b-lpf_gear-C, schematic):
+
+| | fast | tt | slow |
+|---|---|---|---|
+| C1 (pF) | 47.7 | 54.1 | 60.8 |
+| R_track (kohm) | 7.48 | 9.11 | 11.19 |
+| R_track C1 (us) | 0.357 | 0.493 | 0.680 |
+| R_acq C1 (ns) | 89 | 123 | 170 |
+| gear switch's charge on vctrl / C1 (fC) | +0.42 / -0.42 | +0.013 / -0.012 | +0.29 / -0.29 |
+
+The R_track / R_acq ratio stays at 3.99-4.00. With 68 pF, R_acq C1 was 213 ns at slow.
+
+**The model** (by-hand model benches build/runs/c1m-C and, with the 8 phases, c1n-C; schematic block runs,
+the drawn pump extracted):
+
+| | tt | slow | fast | row |
+|---|---|---|---|---|
+| tracking bandwidth (MHz, worse N) | 1.964 | 2.329 | 1.892 | 1.4-2.6 |
+| tracking peaking (dB) | 1.337 | 0.976 | 1.799 | 2.5 |
+| acquisition peaking (dB) | 1.434 | 1.016 | 1.986 | 2.5 |
+| acquisition bandwidth (MHz, worse N) | 7.719 | 9.605 | 7.182 | 5.6-10.4 (stretch) |
+| lock_time_us, 8 phases | 0.848 | 0.8736 | 0.848 | 1.0 (0.6: pending) |
+| jitter_rms_ps (estimate) | 0.3693 | 0.3254 | 0.2932 | 4 (0.25: pending) |
+| fallback_lock_time_us | 1.952 | 3.162 | 1.146 | 2 (stretch) |
+
+- Slow's lock time is 0.8736 us, at N = 25, +1 %, from the aligned start. The same block runs with C1 scaled
+  back to 68 pF give 1.075 us over the 8 phases (N = 26, +1 %, phase 2), past lock_time_1us (ad hoc script
+  on build/runs/c1n-slow.json).
+- The jitter estimate moved by +0.002 ps at most: the filter's part is 0.1297 ps at slow.
+
+**The transistor loop** (`DILARO_LOOP_DECKS=2 python3 benches/loop.py --corner C`, build/runs/c1a-C, the
+schematic loop with the drawn pump extracted; the three corners at once, 8 to 9 simulators on the 8 cores):
+
+| | slow | tt | fast |
+|---|---|---|---|
+| lock rule: the line over the last 38 cycles before the step (bound 1 ps) | +0.269 ps | -0.109 ps | -0.284 ps |
+| static_phase_error_ps | 0.94 | 4.79 | 4.64 |
+| gear_kick_ps (gear step) | 1.65 (+1.51) | 2.32 (+2.19) | 4.04 |
+| ref_spur_dbc | -84.4 | -83.1 | -86.0 |
+| power_mw | 15.07 | 17.21 | 19.99 |
+| model_error_pct | 10.22 | 3.05 | 1.09 |
+| cold release error | +273.8 ps | -25.9 ps | -264.7 ps |
+| the wake's first error | +215.2 ps | +16.4 ps | -26.1 ps |
+| relock_time_us | none | 0.214 | 0.176 |
+| standby_power_mw | - | - | 0.774 (0.444 + 0.330 logic) |
+
+- The lock deck's drift over the 38 edges ending at 1.30 / 1.40 / 1.50 / 1.60 / 1.65 us:
+  - slow: +1.76 / +1.26 / +0.69 / +0.42 / +0.33 ps;
+  - tt: +2.72 / +1.37 / +0.39 / +0.03 / -0.06 ps;
+  - fast: +4.64 / +2.40 / +0.71 / -0.00 / -0.19 ps.
+- With 68 pF, in CI's clean-clone run of commit f50e776 at 5 ps, slow read +1.36 ps at 1.6 us and +0.92 ps at
+  2.0 us.
+- At fast the tail now settles like the other corners' and no walk follows. The -1.80 ps of 2026-12-21 was the
+  8 ps step's.
+- The static error at slow fell from 3.43-3.95 ps to 0.94 ps: the tail is no longer in it.
+- Against main's clean-clone CI of f50e776, the warm wake relocks at tt now as well: 0.214 us, first error
+  +16.4 ps, against +66.2 ps and no relock then. The relock at fast is 0.176 us against 0.227.
+  - The held state is that of a settled lock. The wake's phase is still the park's draw, not set by the
+    design (wake-start-in-top).
+- The lock decks took 4547-4695 s and the standby decks 4901-5042 s. That is 2.3 s a simulated ns, against
+  2.05 in CI's c22a on 2026-12-23 beside fewer simulators. The cost on a clean clone is in docs/runs.md.
+
+CI's clean-clone run of 02b8005 (c25a, 2026-12-24, SIGNOFF OPEN, every failure on the pending list) gave
+every figure above to the printed digit. The match bench's fixed seeds drew other samples in the changed
+netlist: 7.8 ps worst against 22.7.
+
+**Result.** Taken. Every row the loop bench and the model bench met before is met at every corner in these runs:
+- the lock rule has 0.73 ps of margin at slow;
+- lock_time_1us holds over 8 start phases;
+- the lock deck is 0.3 us shorter and the standby deck 0.14 us shorter;
+- the filter's MIM area is 14 units smaller.
+
+## Not taken (2026-12-21, at the 8 ps step)
+
 
 **Seen.** In CI's clean-clone run of commit 847ad1f (build/signoff/dilaro/spec/loop, the lock deck's
 waves, refitted over the 38 edges before each time; the script is kept with the runs in

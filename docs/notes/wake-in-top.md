@@ -738,3 +738,62 @@ locked pin, which the calibration standby holds low.
   - the standby aim of 0.2 mW (0.768 mW at fast).
 - **The relock_warm pending row is removed on the branch** after this run (signoff/pending there). main
   keeps it, since main's model bench has no calibrated wake.
+
+## The tenth session (issue 20): the slow tail on main, and the sign detector's threshold in the top
+
+### main: C1 from 68 to 54 pF
+
+- C1 came down to 54 pF on main (docs/notes/loop-c1-settling.md, "Taken"). The slow corner's zero R C1 went
+  from 0.86 to 0.68 us, and the lock rule now has 0.73 ps of margin at slow with the step at 1.7 us.
+- With it the lock deck is 1.965 us and the standby deck 2.16 us, against 2.265 and 2.3.
+- By-hand loop runs build/runs/c1a-C on main's tree (the park's start, no line):
+  - every corner locks;
+  - the warm wake relocks in 0.214 us at tt and 0.176 us at fast;
+  - at slow the first error is +215 ps and there is no relock.
+- For the branch this is the first of the three cuts listed above. The branch's lock deck would go from 2.465
+  to about 1.965 us, if the branch's slow corner, whose cold release came 215 ps later than main's with 68 pF (+414 against +199 ps in c24a and c22a), keeps
+  its lock rule at a 1.7 us step. It does: a by-hand run of the branch with 54 pF and the step at 1.7 us
+  (build/runs/i54-slow, in a worktree of integ's 9ac908f with the two constants changed, the lock deck
+  alone, at nice 19 beside CI) locked with the lock window's line at +0.294 ps, against +0.873 ps with
+  68 pF and the step at 2.2 us in c24a. Its cold release error was +237.8 ps, against main's +273.8 ps
+  with 54 pF (c1a-slow): the release's error moved with C1 in both trees, and is not explained here.
+- The branch's standby deck (6225-6705 s in c24a) would then set its wall time. About 1.35 us of that deck
+  is the calibration's seven trial wakes, from the quick lock's gear at 0.80 us to the pin at 2.15 us at
+  slow. So landing the branch still needs:
+  - a shorter calibration standby, or fewer trials;
+  - or the pace: 1.53 times main's a simulated ns.
+
+### The calibration's trials in c24a: where the decision flips, by the first edge's error
+
+The calibration trials of c24a (CI's clean-clone run of the branch's 76fef37) show where the decision flips
+in the whole loop. The loop bench's standby deck prints each trial's code and the error of its first fb
+edge against the reference:
+
+| corner | read early at | read late at | flip, by the first edge's error | loop's settled error |
+|---|---|---|---|---|
+| slow | -54.4 ps (code 12) | -46.3 ps (code 13), -38.0 (14), -18.5 (16) | about -50 ps | -3.96 ps |
+| tt | -38.0 ps (code 63) | -2.5 ps (code 64) | -38 to -2.5 ps | -6.05 ps |
+| fast | -28.6 ps (code 103) | -20.6 ps (code 104) | about -25 ps | -5.82 ps |
+
+- The calibration settles at the flip, so the calibrated wakes' first edges came at -54.6 / -38.9 / -28.0
+  ps, and the pin's wakes' at -45.6 / -27.2 / -14.2 ps.
+- These figures do not give the detector's threshold. The trial's decision reads wsign at the 6th
+  clk_logic edge after div_rst's fall (rtl/dilaro_wcal.sv). That level has seen the comparisons of the 2nd
+  to the 7th fb edge, with the pump off.
+  - The first edges after the hold are pulled by some tens of ps, as rtl/dilaro_wcal.sv's header says
+    of the released divider's first periods.
+  - So at the flip the later edges, not the first, sit near the detector's threshold. The first edge's
+    error there is that threshold less the pull.
+  - The detector's own threshold is within 2 ps of zero in its block bench (benches/blocks/wsign_thr.sp,
+    1.7 ps rms over the mismatch seeds).
+  - The bench prints only the first edge's error, so the pull at each corner, and the threshold in the top,
+    are not measured. Measuring them needs the error of every edge a trial compares.
+- The relock figures are consistent with that reading:
+  - tt relocked in 0.176 us and fast in 0.0925 us from first errors of -27 and -14 ps;
+  - slow did not relock, but its run ended 17 ps from its settled error while drifting 2.9 ps per
+    100 ns, which is the quick lock's walking tail;
+  - the 1.7 us step and 54 pF on main shorten that tail.
+- The model's calibrated relock on the branch (0.15-0.17 us in c24a) takes the calibrated residual as
+  +- CAL_MARGIN_PS (6.8 ps: the detector's block threshold, three times its mismatch spread and the start's)
+  about the reference (benches/model.py there). The same per-edge figures of the top's trials would test
+  that margin.
