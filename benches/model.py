@@ -173,6 +173,18 @@ def worst_time(label, times):
         print(f"note: {label}: not printed: at least one start did not lock within the model's run")
 
 
+def worst_start(times):
+    """The index of the worst of times: the first that is not finite (a start that never locked, inf or
+    nan), else the largest (the first of equal ones). An empty list fails."""
+    times = [float(t) for t in times]
+    if not times:
+        raise ValueError("no times to take the worst of")
+    for k, t in enumerate(times):
+        if not math.isfinite(t):
+            return k
+    return max(range(len(times)), key=lambda k: times[k])
+
+
 def standby_runs(raw, params, picked, folder, corner_name):
     """The warm standby's block runs (dilaro.blocks.measure_hold, once, and measure_wake in each N's
     band with the filter held at that band's lock voltage: the oscillator's start run, then the
@@ -456,7 +468,7 @@ def model_figures(params, whole_bands):
             t_aligned = runs[0]["lock_time_s"]
             print(f"lock_time_{tag}_aligned_us = {t_aligned * 1e6:.4g}" if math.isfinite(t_aligned)
                   else f"note: lock_time {tag}, aligned start: no lock within the run")
-            k_worst = max(range(START_PHASES), key=lambda k: runs[k]["lock_time_s"])
+            k_worst = worst_start([run["lock_time_s"] for run in runs])
             worst = runs[k_worst]
             t_lock = worst["lock_time_s"]
             print(f"lock_time_{tag}_us = {t_lock * 1e6:.4g}" if math.isfinite(t_lock)

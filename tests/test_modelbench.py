@@ -36,6 +36,24 @@ def test_worst_time_of_nothing_fails():
         bench.worst_time("relock_time_us", [])
 
 
+@pytest.mark.parametrize("times, worst", [([0.848e-6, 0.874e-6, 0.851e-6], 1), ([0.874e-6, 0.851e-6, 0.848e-6], 0),
+                                          ([0.851e-6, 0.848e-6, 0.874e-6], 2)])
+def test_worst_start_phase_is_the_latest_lock_in_any_order(times, worst):
+    assert bench.worst_start(times) == worst
+
+
+@pytest.mark.parametrize("times, worst", [([0.85e-6, math.inf, 0.9e-6], 1), ([math.nan, 0.9e-6], 0),
+                                          ([0.9e-6, 0.85e-6, math.nan], 2)])
+def test_worst_start_phase_without_lock_is_that_start(times, worst):
+    # a phase that never locked is the worst whatever its place (max() would skip a nan after a number)
+    assert bench.worst_start(times) == worst
+
+
+def test_worst_start_of_nothing_fails():
+    with pytest.raises(ValueError):
+        bench.worst_start([])
+
+
 @pytest.mark.parametrize("values", [[1.5e6, 2.3e6], [2.3e6, 1.5e6]])
 def test_farthest_in_ratio(values):
     # 1.5 MHz is 1.33x below 2 MHz, 2.3 MHz only 1.15x above
