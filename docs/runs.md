@@ -809,3 +809,7 @@ on the machine beside them (a wake run about 4 minutes):
     - The standby deck set the loop's time in both runs (2.16 us against 2.3), at 2.09 s a simulated ns
       against 1.97, so today's machine gave the shorter decks no wall time.
   - No 2-core run: 531 CPU-minutes need at least 265 minutes on 2 cores.
+- **CI on a clean clone of cc47b55** (c25b, 08:16 to 09:45, env -i, empty HOME, 8 cores, nothing else beside
+  it but a pytest run for its first minutes): exit 0 in 5321 s and 531 CPU-minutes, SIGNOFF OPEN (spec 32
+  of 36, the four open rows pending), faults 7 of 7, signoff/dilaro_cp.toml SIGNOFF PASS (fault 1 of 1).
+  values.csv is equal to c25a's line for line. The loop benches took 4629 / 4773 / 4748 s.
