@@ -31,14 +31,29 @@
 *
 * Sizes and their reasons (figures from the schematic benches named, tt unless stated)
 *   Coil 1.5 nH (see dilaro_coil): tank capacitance about 0.9..1.3 pF differential over the range.
-*   Tail current: Iref = (vdd - Vgs(Xdia) - Vds(Xrsw)) / Rref = (1.8 - 0.76 - 0.03) V / 10.6 kohm = 95 uA,
-*     mirrored 30x (Xdia 2 units, Xtail 60 units of 5/0.5 um lvt) = 2.85 mA. The current-limited swing
+*   Tail current: Iref = (vdd - Vgs(Xdia) - Vds(Xrsw)) / Rref = (1.8 - 0.70 - 0.04) V / 1.06 kohm = 1.0 mA,
+*     mirrored 3x (Xdia 20 units, Xtail 60 units of 5/0.5 um lvt) = 2.75 mA at tt (the tail node at 0.28 V,
+*     the tail near its triode edge, so the ratio is 2.76, not 3). The current-limited swing
 *     (4/pi)*Itail*Rp with Rp = Q*w*L = 377 ohm at 4 GHz is about 1.3 V differential peak (less at the low
 *     bands, since the coil's Rp falls as f^2). Corner spread of the tail (benches vco_tune_*): the
 *     reference follows vdd/R, so it falls at slow (vdd -5 %, res high +14 %, +4 % at 105 C) and rises at fast
-*     (about -20..+30 %); the tail was sized so that the weakest band still oscillates with margin at slow,
-*     and the fast corner stays inside 10 mW. L = 0.5 um for mirror accuracy and output resistance; 300 um
-*     total width keeps Vds_sat near 0.2 V under the NMOS pair, whose sources sit at 0.25..0.35 V.
+*     (about -20..+30 %); the tail was sized so that the weakest band still oscillates with margin at slow.
+*     L = 0.5 um for mirror accuracy and output resistance; 300 um total width keeps Vds_sat near 0.2 V
+*     under the NMOS pair, whose sources sit at 0.25..0.35 V.
+*   Mirror ratio 3 (it was 30: Xdia 2 units, Rref 1.41 x 45 um, 100 uA): the tail's low-frequency current
+*     noise moves the frequency (about -33 MHz/mA) and so reaches the phase through the ISF's DC part. With
+*     the ratio at 30 the diode's channel noise, mirrored 30 times, was 92 % of that low-frequency part at
+*     1 MHz and that part lay 12 dB above the white one (tt, N = 26's lock point: L(1 MHz) -106.0 dBc/Hz,
+*     the oscillator 0.327 of the loop's 0.369 ps). At a fixed tail current the diode's noise at the tail
+*     goes as the ratio (its gm falls as 1/ratio, its gain rises as ratio^2), and so does the reference
+*     resistor's; the tail's own noise does not move. Ratio 3: the low-frequency part 8.7 dB lower at tt
+*     (the diode 68 %, the tail 29 % of it), L(1 MHz) -113.0 dBc/Hz at tt and -114.6 at slow (schematic,
+*     dilaro.isf by hand, docs/notes/vco-tail-mirror-noise.md). Its price: 0.9 / 0.7 / 1.1 mA more from
+*     vdd while running (tt / slow / fast), none in standby (Xrsw opens the reference). A lower ratio buys
+*     little more (at slow the low-frequency part now equals the devices' white one); an RC on the tail's
+*     gate would need a corner well under the tracking gear's 2 MHz with R C^2 large, which is a start of
+*     microseconds against the few nanoseconds a wake allows. Rref res_high_po 5.73 x 17.5 um (the kit's
+*     widest standard width: 0.17 mA/um), Xrsw 20 x 4 um (40 mV at 1 mA).
 *   Cross-coupled pairs: start-up needs (gmn + gmp)/2 > 1/Rp_diff; at the lowest band Rp_diff is about
 *     230 ohm (coil plus varactor and switch losses), so gmn + gmp > 9 mS; the pairs give about 25 mS at
 *     tt (start-up margin near 3). NMOS nfet_01v8_lvt 50 um / 0.15 um, PMOS pfet_01v8_lvt 100 um / 0.35 um
@@ -79,10 +94,10 @@
 * ---- enable inverter ----
 Xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xein enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- tail reference: vdd - PMOS switch - Rref - diode NFET, mirrored 30x into the tail ----
-Xrsw rt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-Xrref rt nbias vss sky130_fd_pr__res_high_po w=1.41 l=45
-Xdia nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
+* ---- tail reference: vdd - PMOS switch - Rref - diode NFET, mirrored 3x into the tail ----
+Xrsw rt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+Xrref rt nbias vss sky130_fd_pr__res_high_po w=5.73 l=17.5
+Xdia nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
 Xoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtail tl nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=60 mult=60
 * tail capacitor: shorts the tail node at twice the oscillation frequency (about 45 ohm at 8 GHz)

@@ -1,0 +1,62 @@
+# Oscillator: the tail mirror's diode set the jitter (mirror ratio 30 to 3)
+
+Seen: the model's jitter was 0.369 / 0.325 / 0.293 ps at tt / slow / fast (CI's clean-clone run of
+02b8005, 2026-12-24), against jitter_quarter_ps's 0.25 ps. The oscillator gave 0.327 of tt's 0.369 ps.
+Its free-running L(1 MHz) at tt (N = 26's lock point: band 5, vctrl 0.8725 V) was -106.0 dBc/Hz, of which
+the low-frequency part (up-converted through the ISF's DC part) was -106.3 dBc/Hz, the devices' white
+part -118.4 and the coil's -126.5 (schematic, dilaro.isf by hand, run build/runs/tf0-tt of 2026-12-24).
+The tail mirror's diode Xdia carried 92 % of the low-frequency part at 1 MHz, the tail 3.9 % and the
+reference resistor 3.7 %.
+
+Cause: the tail current's low-frequency noise moves the frequency (about -33 MHz/mA,
+docs/notes/jitter-lf-per-device.md). The tail mirrored a 100 uA reference 30 times (Xdia 2 units, Xtail
+60). At a fixed tail current, the diode's noise at the tail goes as the ratio: its gm falls as
+1 / ratio and its gain to the tail rises as ratio^2. The reference resistor's noise goes the same way.
+The tail's own noise does not move. So the ratio of 30 made the diode's noise 24 times the tail's own.
+
+Fix: the mirror ratio is 3. Xdia has 20 units, Rref is res_high_po 5.73 x 17.5 um and Xrsw is 20 x 4 um.
+The reference is 1.0 mA and the tail current is unchanged within 1 % at every corner (DC operating
+point with the tank at 1.05 V: 2.747 / 2.149 / 3.486 mA at tt / slow / fast, against 2.746 / 2.174 /
+3.505).
+
+Two other choices were weighed and not taken:
+- **An RC filter on the tail's gate.** It would need a corner well under the tracking gear's 2 MHz, where
+  the loop stops suppressing the oscillator's noise. Its resistor's noise, filtered, goes as
+  sqrt(4kT / R) / (2 pi f C), so it needs R C^2 large: about 1.6 Mohm with 20 pF to sit 20 dB under the
+  diode's noise at 2 MHz, a time constant of 33 us. The oscillator must start within the few ns a wake
+  allows (the start hold releases about 9 ns after en).
+  - A bypass during the start does not save it. The tail's gate would then settle through the resistor
+    over microseconds from wherever the start left it, and 1 % of the tail current is about 1 MHz of
+    frequency.
+- **A lower ratio still.** At slow the low-frequency part now equals the devices' white part, so a
+  ratio of 2 would buy about 1 dB of the oscillator's phase noise for 0.5 mA more.
+
+Figures after the change (schematic; dilaro.isf by hand, runs build/runs/tf3-tt and tf3-slow, the same
+lock points):
+
+| | L(1 MHz) | low-frequency part | devices' white | coil's white | diode / tail / Rref share of the low-frequency part |
+|---|---|---|---|---|---|
+| tt, before | -105.96 dBc/Hz | -106.26 | -118.40 | -126.46 | 92.2 / 3.9 / 3.7 % |
+| tt, ratio 3 | -112.98 | -114.99 | -117.85 | -126.49 | 68.1 / 28.9 / 2.8 % |
+| slow, ratio 3 | -114.58 | -118.13 | -118.03 | -124.24 | 67.4 / 29.4 / 3.1 % |
+
+The model bench at slow with the change (build/runs/tm3-slow, by hand): jitter_rms_ps 0.2563 (N = 26, with
+N = 25 at 0.2536), of which pump 0.187, filter 0.135, oscillator 0.111, bias 0.011 and reference 0.005 ps.
+This is an estimate from simulated sensitivities and device noise. Before the change it was 0.3254, with
+the oscillator at 0.238. So jitter_quarter_ps is still missed at slow, by 2.5 %. What is left is the pump
+and the filter: together 0.231 ps at slow.
+- The pump's white noise counts with the PFD's reset overlap (322 ps at slow, 241 at tt;
+  pfd-min-pulse).
+- The filter's noise is the zero resistor's, 12.9 kohm at slow.
+
+Checks that the start is kept (schematic):
+- **vco_startup.sp at slow** (build/runs/vst3-slow against vst0-slow, the tree before):
+  - start-up to 90 % of the swing: 2.78 ns against 2.50;
+  - settled peak: 0.710 V against 0.712;
+  - the oscillator's supply current: 3.01 mA against 2.31;
+  - current with en = 0: 14.5 uA against 15.0.
+- **The wake's start from its hold** (benches/wake_start.py, start part, slow, build/runs/ws3):
+  - spread: 0.396 ps rms over 8 noise seeds (0.445 before, bound 1);
+  - start - refw over the codes: within 0.44 ps of its mean, slope 1.0005, monotonic;
+  - mismatch: the first crossing moves at most 1.83 ps over 5 samples (1.89 before);
+  - nbias at the hold's fall: within 0.2 mV of its end value.
