@@ -98,9 +98,9 @@ Every figure says where it comes from: **extracted** (the drawn pump's extractio
 schematics, which carry junction areas and estimated wire loads), **schematic**, **model** (the sampled
 loop model fed with block runs that the same bench made at that corner), an **estimate** (the jitter:
 simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
-is CI's clean-clone signoff run of commit 02b8005 on 2026-12-24 (build/signoff/dilaro/spec/BENCH/CORNER
-there; 5321 s, SIGNOFF OPEN, every failure on the pending list; C1 at 54 pF, the lock deck's step at 1.7 us,
-docs/notes/loop-c1-settling.md). The rows that name an earlier run (the logic's and the routed logic's,
+is CI's clean-clone signoff run of commit 7a61000 on 2026-12-24 (build/signoff/dilaro/spec/BENCH/CORNER
+there; 5670 s, SIGNOFF OPEN, every failure on the pending list; the oscillator's tail mirror at a ratio of 3,
+docs/notes/vco-tail-mirror-noise.md; C1 at 54 pF, the lock deck's step at 1.7 us, docs/notes/loop-c1-settling.md). The rows that name an earlier run (the logic's and the routed logic's,
 the reference monitor's) gave the same figures in it; docs/runs.md lists the runs. The loop
 bench runs two transient decks a corner side by side (benches/loop.py): the lock deck (the register reset
 values: the lock, the gear change, the 100 ps phase step and its model comparison) and the standby deck
@@ -112,25 +112,25 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | row (limit) | slow | tt / fast | from | bench | state |
 |---|---|---|---|---|---|
 | range_low: fmin ≤ 3.89 GHz | 3.523 GHz | 3.623 / 3.687 GHz | schematic (oscillator block runs: every band's ends, whole tables in the bands the search reaches) | `benches/model.py` | met |
-| range_high: fmax ≥ 4.08 GHz | 4.287 GHz | 4.359 / 4.367 GHz | schematic (same runs) | `benches/model.py` | met |
-| band_overlap ≥ 25 % of a step | 201 % | 353 / 482 % | schematic (same runs) | `benches/model.py` | met |
-| track_bandwidth 1.4–2.6 MHz | 2.33 MHz (N = 26) | 1.96 / 1.89 MHz | model, with the extracted pump's block runs | `benches/model.py` | met |
-| track_peaking ≤ 2.5 dB | 0.98 dB | 1.34 / 1.80 dB | model | `benches/model.py` | met |
-| acq_peaking ≤ 2.5 dB | 1.02 dB | 1.43 / 1.99 dB | model | `benches/model.py` | met |
-| acq_bandwidth 5.6–10.4 MHz (stretch) | 9.61 MHz | 7.72 / 7.18 MHz | model | `benches/model.py` | met (stretch) |
+| range_high: fmax ≥ 4.08 GHz | 4.288 GHz | 4.359 / 4.366 GHz | schematic (same runs) | `benches/model.py` | met |
+| band_overlap ≥ 25 % of a step | 202 % | 353 / 481 % | schematic (same runs) | `benches/model.py` | met |
+| track_bandwidth 1.4–2.6 MHz | 2.34 MHz (N = 26) | 1.97 / 1.89 MHz | model, with the extracted pump's block runs | `benches/model.py` | met |
+| track_peaking ≤ 2.5 dB | 0.97 dB | 1.34 / 1.81 dB | model | `benches/model.py` | met |
+| acq_peaking ≤ 2.5 dB | 1.01 dB | 1.43 / 1.99 dB | model | `benches/model.py` | met |
+| acq_bandwidth 5.6–10.4 MHz (stretch) | 9.66 MHz | 7.72 / 7.16 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26, 8 start phases over a tank period) | 0.874 µs | 0.848 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window); C1 54 pF (68 pF: 1.075 µs at slow over the phases, docs/notes/loop-c1-settling.md) | `benches/model.py` | met (was 0.963 µs from the aligned start with 68 pF) |
-| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3) | 0.325 ps | 0.369 / 0.293 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise) | `benches/model.py` | met (stretch met) |
-| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 0.976 µs | 0.189 / 1.482 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
-| fallback_lock_time ≤ 2 µs (stretch) | 3.16 µs | 1.95 / 1.15 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet at slow (met at tt and fast) |
-| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (37.3 ps off at its end; first error +215 ps) | 0.214 µs (first error +16 ps) / 0.176 µs (first error −26 ps) | extracted, whole loop, the standby deck (see Standby; the pin 0.6 µs after the quick lock's gear change); CI's clean-clone run of 02b8005, 2026-12-24, C1 54 pF (f50e776's with 68 pF: none at tt, 0.233 µs at fast): the wake's phase is still the park's draw, not set by the design | `benches/loop.py` | pending (tt and fast met; slow not) |
-| standby_power ≤ 1 mW at fast | (0.436 mW the deck's) | (0.435 mW the deck's) / 0.774 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.444 mW at fast, with the reference monitor) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); CI's clean-clone run of f50e776, 2026-12-23 | `benches/loop.py` | met |
+| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3); jitter_quarter_ps ≤ 0.25 ps | 0.256 ps | 0.225 / 0.186 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise below); the oscillator's tail mirror at 3 (0.325 / 0.369 / 0.293 ps with it at 30, CI's run of 02b8005) | `benches/model.py` | met (stretch met); jitter_quarter_ps met at tt and fast, pending at slow |
+| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 1.354 µs | 1.027 / 1.475 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
+| fallback_lock_time ≤ 2 µs (stretch) | 3.16 µs | 1.95 / 1.14 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet at slow (met at tt and fast) |
+| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (59.2 ps off at its end; first error +378 ps) | no figure: within 10 ps from 0.694 µs after the pin's fall, 92 ns before the run's end (first error +61 ps) / 0.221 µs (first error −58 ps) | extracted, whole loop, the standby deck (see Standby; the pin 0.6 µs after the quick lock's gear change); 02b8005's run, with the tail mirror at 30: 0.214 µs at tt (first error +16 ps), 0.176 µs at fast: the wake's phase is still the park's draw, not set by the design, and it moved with the oscillator's tail | `benches/loop.py` | pending (fast met; tt and slow not) |
+| standby_power ≤ 1 mW at fast | (0.436 mW the deck's) | (0.434 mW the deck's) / 0.774 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.444 mW at fast, with the reference monitor) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); CI's clean-clone run of f50e776, 2026-12-23 | `benches/loop.py` | met |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
-| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.269 / −0.109 / −0.284 ps over the 243 ns before the step at 1.7 µs (slow / tt / fast; bound 1 ps), spread 0.024 / 0.017 / 0.033 ps (bound 0.8), with C1 at 54 pF (68 pF, the step at 2 µs: +0.923 / −0.038 / −0.157 ps; docs/notes/loop-c1-settling.md) | `benches/loop.py` | met |
-| gear_kick ≤ 15 ps | 1.65 ps (gear step +1.51 ps) | 2.32 / 4.04 ps | extracted, whole loop | `benches/loop.py` | met |
-| static_phase_error ≤ 25 ps | 0.94 ps | 4.79 / 4.64 ps | extracted, whole loop | `benches/loop.py` | met |
-| ref_spur ≤ −40 dBc | −84.4 dBc (fref/2: −147.4) | −83.1 / −86.0 dBc (fref/2: −148.7 / −141.0) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
-| power ≤ 40 mW at fast | 15.1 mW | 17.2 / 20.0 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins) | `benches/loop.py` | met |
-| model_agreement ≤ 20 % | 10.2 % | 3.0 / 1.1 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 5.5 / 2.8 / 1.2 %: the deck's 5 ps step slows its oscillator by 0.13 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
+| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.210 / −0.079 / −0.269 ps over the 243 ns before the step at 1.7 µs (slow / tt / fast; bound 1 ps), spread 0.024 / 0.016 / 0.026 ps (bound 0.8), with C1 at 54 pF (68 pF, the step at 2 µs: +0.923 / −0.038 / −0.157 ps; docs/notes/loop-c1-settling.md) | `benches/loop.py` | met |
+| gear_kick ≤ 15 ps | 1.74 ps | 2.24 / 4.08 ps | extracted, whole loop | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | 0.81 ps | 4.83 / 4.64 ps | extracted, whole loop | `benches/loop.py` | met |
+| ref_spur ≤ −40 dBc | −84.4 dBc (fref/2: −152.9) | −83.1 / −86.0 dBc (fref/2: −148.9 / −141.3) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
+| power ≤ 40 mW at fast | 16.3 mW | 18.8 / 22.2 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins); the tail mirror at 3 costs about 1 mA more (15.1 / 17.2 / 20.0 mW with it at 30) | `benches/loop.py` | met |
+| model_agreement ≤ 20 % | 10.4 % | 3.1 / 1.1 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 5.7 / 2.8 / 1.2 %: the deck's 5 ps step slows its oscillator by 0.13 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 7.8 ps (2.5, 7.8, 4.8, 0.6, 2.0) | extracted, the kit's mismatch, fixed seeds: with C1's 54 units in place of 68 the same seeds drew other samples (the pump's charge per cycle, which this judges, does not depend on C1), so this is the same spread, not an improvement (22.7 ps worst with 68 pF; the bias block's new devices had redrawn them before: 17.1 ps) | `benches/match.py` | met |
 | logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 32 cases | logic (cocotb) closed around the model, block runs at tt; CI's run of 8713b81 | `benches/logic.py` | met |
 | setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.356 / 0.423 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate); CI's run of 8713b81 | `benches/flow.py` | met |
@@ -140,14 +140,28 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | refmon_detect_high / _low 40–300 ns, refmon_no_false_loss 0, refmon_clear ≤ 20 ns, refmon_current ≤ 5 µA (the implementation's own rows) | 172.8 / 175.6 ns, 0, 1.33 ns, 1.45 µA | 115.6 / 116.7, 68.1 / 68.4 ns; 0; 0.90, 0.64 ns; 1.65, 2.07 µA | schematic: the reference monitor alone (benches/blocks/refmon.sp; `signoff sim signoff/dilaro.toml refmon --corner C`, 2026-12-22); not yet in the top | refmon deck | met |
 
 Beside the rows the loop bench prints window A's acquisition against the model from the deck's own state
-at the preset's release (acq_*: the time to within 10 ps is 0.169 µs in both at fast, 0.188 µs on the
-transistors against 0.239 in the model at tt, and 0.463 against 0.476 µs at slow, where with C1 at 68 pF
+at the preset's release (acq_*: the time to within 10 ps is 0.169 µs in both at fast, 0.195 µs on the
+transistors against 0.252 in the model at tt, and 0.438 against 0.444 µs at slow, where with C1 at 68 pF
 neither had settled by the gear change; docs/notes/loop-acquisition-compare.md).
+
+Noise by source (the jitter row's estimate, model: the blocks' .noise with the pump extracted and the
+oscillator's ISF and device noise on its schematic; rms over 100 kHz–20 MHz at the worse N, CI's run of
+7a61000; docs/design.md's Noise, the plot docs/phase_noise_tt.png):
+
+| corner (N) | total | pump | filter | oscillator | bias | reference | free-running L(1 MHz) | in-band floor (200 kHz) |
+|---|---|---|---|---|---|---|---|---|
+| slow (26) | 0.256 ps | 0.187 | 0.135 | 0.111 | 0.011 | 0.005 ps | −114.6 dBc/Hz | −111.1 dBc/Hz |
+| tt (26) | 0.225 ps | 0.130 | 0.111 | 0.146 | 0.006 | 0.003 ps | −112.9 dBc/Hz | −112.7 dBc/Hz |
+| fast (26) | 0.186 ps | 0.104 | 0.098 | 0.119 | 0.004 | 0.002 ps | −114.7 dBc/Hz | −115.2 dBc/Hz |
+
+With the tail mirror at 30 the oscillator gave 0.238 / 0.327 / 0.257 ps (slow / tt / fast) and set the
+total; with it at 3 the pump's white noise over the PFD's reset overlap and the zero resistor's set the slow
+corner's 0.256 ps (docs/notes/vco-tail-mirror-noise.md).
 
 What is not met yet, with its best figure and its attempts, is the pending list `signoff/pending`, which
 CI prints: relock_warm and relock_warm_transistors (the wake's residual phase: the wake's blocks are not in
 the top yet),
-lock_time_06us (the gear drop on settled phase is not built), jitter_quarter_ps (a later issue's), the
+lock_time_06us (the gear drop on settled phase is not built), jitter_quarter_ps (0.256 ps at slow, met at tt and fast), the
 stretch rows relock_warm_fast, relock_standby and fallback_lock_time, and the project's own aims.
 
 ## Sign-off

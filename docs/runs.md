@@ -813,3 +813,47 @@ on the machine beside them (a wake run about 4 minutes):
   it but a pytest run for its first minutes): exit 0 in 5321 s and 531 CPU-minutes, SIGNOFF OPEN (spec 32
   of 36, the four open rows pending), faults 7 of 7, signoff/dilaro_cp.toml SIGNOFF PASS (fault 1 of 1).
   values.csv is equal to c25a's line for line. The loop benches took 4629 / 4773 / 4748 s.
+
+## Issue 21, first session (2026-12-24, this machine, 8 cores)
+
+- **The oscillator's phase noise by hand** (dilaro.isf at the model bench's lock points, schematic, tree of
+  1eca0b0 and its change; docs/notes/vco-tail-mirror-noise.md):
+  - build/runs/tf0-tt (the mirror at 30, band 5, vctrl 0.8725 V): L(1 MHz) -105.96 dBc/Hz, the low-frequency
+    part -106.26, the diode 92.2 % of it; 120 s.
+  - build/runs/tf3-tt and tf3-slow (the mirror at 3; slow: band 7, vctrl 0.7698 V): -112.98 and -114.58
+    dBc/Hz; 115 and 126 s.
+  - build/runs/tfct-slow (a scratch copy with the tail capacitor Xct at 30 x 30 um in place of 15 x 15, not
+    taken): -115.63 dBc/Hz, the devices' white part -118.89 against -118.03 and the low-frequency part
+    -119.61 against -118.13, the frequency 0.20 % lower at the same control voltage; at nice 19 beside CI.
+    A first try with the frequency estimate given stopped on a gap in the kicks' phases (the frequency had
+    moved).
+- **DC operating points of the tail mirror** (a scratch deck, the tank held at 1.05 V), build/runs/tdc/C and
+  C3: the tail current 2.746 / 2.174 / 3.505 mA at tt / slow / fast with the mirror at 30 and 2.747 /
+  2.149 / 3.486 mA at 3.
+- **The model bench at slow with the mirror at 3**, build/runs/tm3-slow (about 9 minutes): jitter_rms_ps
+  0.2563 (pump 0.187, filter 0.135, oscillator 0.111 ps), fmin / fmax 3.5223 / 4.2876 GHz, lock_time_us
+  0.8736, relock_time_us 1.354 (0.976 before: the wake's start moved with the tail's enable).
+- **The oscillator's start-up at slow** (benches/blocks/vco_startup.sp), build/runs/vst3-slow against vst0-slow
+  (the tree before, run from main's worktree): 2.78 against 2.50 ns to 90 % of the swing, 0.710 against
+  0.712 V, 3.01 against 2.31 mA, 14.5 against 15.0 uA with en = 0.
+- **The wake's start from its hold at slow** (`benches/wake_start.py --corners slow --parts start --jobs 5`),
+  build/runs/ws3, 136 s: met (0.396 ps rms over 8 noise seeds, one for one within 0.44 ps, mismatch at most
+  1.83 ps).
+- **CI on a clean clone of 7a61000** (c26a, 11:54 to 13:29, env -i, empty HOME, 8 cores; the by-hand
+  oscillator runs above beside it, tfct-slow at nice 19): exit 0 in 5670 s and 575 CPU-minutes.
+  - signoff/dilaro.toml: SIGNOFF OPEN, spec 32 of 36; the four open rows relock_warm,
+    relock_warm_transistors, lock_time_06us and jitter_quarter_ps are on the pending list. Faults 7 of 7.
+  - signoff/dilaro_cp.toml: SIGNOFF PASS, fault 1 of 1.
+  - jitter_rms_ps 0.2248 / 0.2563 / 0.1861 at tt / slow / fast (an estimate); the slow corner's figures equal
+    the by-hand run tm3-slow's.
+  - The loop: locked at every corner, the lock window's line +0.210 / -0.079 / -0.269 ps (slow / tt / fast),
+    power 16.27 / 18.83 / 22.19 mW, standby_power_mw 0.774 at fast; the wake's first error +378.2 / +60.8 /
+    -57.7 ps, relock 0.2205 us at fast only.
+  - The model benches took 863 / 836 / 959 s (slow / tt / fast), the loop benches 5013 / 5181 / 5022 s.
+  - Cost against c25b (the code of the tree this session started from): 106.6 % of the wall time and 108.3 %
+    of the CPU. No 2-core run.
+- **The lock deck's pace, the two trees side by side** (`benches/loop.py --corner tt --tstop-ns 300 --band 9
+  --no-model`, quiet machine), build/runs/pace-new-tt (7a61000) and pace-old-tt (1eca0b0, from main's
+  worktree): the transient 444 against 427 s, the whole bench 473.7 against 456.6 s. Both ended with the
+  bench's refusal to judge a lock from 13 errors (the short run has no lock window); that is what a
+  300 ns run gives.

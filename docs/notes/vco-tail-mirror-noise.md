@@ -60,3 +60,54 @@ Checks that the start is kept (schematic):
   - start - refw over the codes: within 0.44 ps of its mean, slope 1.0005, monotonic;
   - mismatch: the first crossing moves at most 1.83 ps over 5 samples (1.89 before);
   - nbias at the hold's fall: within 0.2 mV of its end value.
+
+## In CI's clean-clone run of 7a61000 (2026-12-24)
+
+Jitter, an estimate from simulated sensitivities and device noise (model), worse N (26 at every corner):
+
+| corner | total | pump | filter | oscillator | L(1 MHz) free-running | before (mirror at 30) |
+|---|---|---|---|---|---|---|
+| tt | 0.2248 ps | 0.130 | 0.111 | 0.146 | -112.9 dBc/Hz | 0.3693 ps |
+| slow | 0.2563 ps | 0.187 | 0.135 | 0.111 | -114.6 dBc/Hz | 0.3254 ps |
+| fast | 0.1861 ps | 0.104 | 0.098 | 0.119 | -114.7 dBc/Hz | 0.2932 ps |
+
+So jitter_quarter_ps is met at tt and fast and missed at slow. Every row met before is still met. The
+transistor loop (schematic blocks, the drawn pump extracted) gave:
+- locked at every corner, the lock window's line +0.210 / -0.079 / -0.269 ps at slow / tt / fast (+0.269 /
+  -0.109 / -0.284 before);
+- power 16.27 / 18.83 / 22.19 mW (15.07 / 17.21 / 19.99 before);
+- standby_power_mw 0.774 mW at fast, unchanged: the reference is off in the standby.
+
+The wake's first error moved, because the park's start moved with the tail's enable:
+- +378.2 / +60.8 / -57.7 ps at slow / tt / fast, against +215.2 / +16.4 / -26.1;
+- so the transistor relock is 0.2205 us at fast only, and tt now relocks too late in its run;
+- the model's relock_time_us is 1.027 / 1.354 / 1.475 us (0.189 / 0.976 / 1.482 before).
+
+The wake's phase on this tree is the park's draw, not set by the design: the start hold and the line are
+still outside the top (wake-start-in-top). A change of the oscillator's start moves that draw, and tt's
+relock of the run before was not a margin.
+
+Cost:
+- CI took 106.6 % of the wall time and 108.3 % of the CPU of the run of the tree before.
+- The model bench now runs the second N's ISF at every corner. The second N's estimate from the first N's
+  oscillator is no longer below the first N's total, now that the oscillator does not dominate.
+- The lock deck costs 4.0 % more a simulated ns (docs/runs.md).
+
+## Next for jitter_quarter_ps at slow
+
+What is left at slow is the pump and the filter: 0.231 of the 0.256 ps.
+
+**The pump.** Its white noise counts with the reset overlap's duty (322 ps at slow against 241 at tt).
+- Its largest parts at 1 GHz are the tracking slice's NMOS source, 25 / 1 um (56 % of the white power),
+  and its PMOS source, 100 / 0.5 um (18 %).
+- Sources of lower gm for their current would cut it. They cost output headroom: the pump must match
+  over 0.40-1.30 V. A longer NMOS source at 25 / 2 um would cut its noise power by about 29 %, by
+  estimate, about 0.171 ps of pump at slow.
+- The drawn pump would have to be drawn again.
+
+**The filter.** Its part is the zero resistor's.
+- It falls with the pump current only at a fixed loop: R / k, C x k, the pump x k.
+- The pump's current row (80-120 uA) binds that.
+
+**Oscillator-side candidates, measured and not taken.** The tail capacitor at 30 x 30 um: 1.05 dB at slow,
+about 0.2507 ps in all. A ratio of 2: about 1 dB. Neither alone reaches 0.25 ps with margin.
