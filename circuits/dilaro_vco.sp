@@ -31,7 +31,7 @@
 *
 * Sizes and their reasons (figures from the schematic benches named, tt unless stated)
 *   Coil 1.5 nH (see dilaro_coil): tank capacitance about 0.9..1.3 pF differential over the range.
-*   Tail current: Iref = (vdd - Vgs(Xdia) - Vds(Xrsw)) / Rref = (1.8 - 0.70 - 0.04) V / 1.06 kohm = 1.0 mA,
+*   Tail current: Iref = (vdd - Vgs(Xdia) - Vds(Xrsw)) / Rref = (1.8 - 0.69 - 0.04) V / 1.07 kohm = 1.0 mA,
 *     mirrored 3x (Xdia 20 units, Xtail 60 units of 5/0.5 um lvt) = 2.75 mA at tt (the tail node at 0.28 V,
 *     the tail near its triode edge, so the ratio is 2.76, not 3). The current-limited swing
 *     (4/pi)*Itail*Rp with Rp = Q*w*L = 377 ohm at 4 GHz is about 1.3 V differential peak (less at the low
