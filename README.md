@@ -99,7 +99,7 @@ schematics, which carry junction areas and estimated wire loads), **schematic**,
 loop model fed with block runs that the same bench made at that corner), an **estimate** (the jitter:
 simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
 is CI's clean-clone signoff run of commit 7a61000 on 2026-12-24 (build/signoff/dilaro/spec/BENCH/CORNER
-there; 5670 s, SIGNOFF OPEN, every failure on the pending list; the oscillator's tail mirror at a ratio of 3,
+there; 5670 s, SIGNOFF OPEN, every failure on the pending list; the run of 58dc4e9, a comment later, gave the same values in 5181 s; the oscillator's tail mirror at a ratio of 3,
 docs/notes/vco-tail-mirror-noise.md; C1 at 54 pF, the lock deck's step at 1.7 us, docs/notes/loop-c1-settling.md). The rows that name an earlier run (the logic's and the routed logic's,
 the reference monitor's) gave the same figures in it; docs/runs.md lists the runs. The loop
 bench runs two transient decks a corner side by side (benches/loop.py): the lock deck (the register reset

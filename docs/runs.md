@@ -857,3 +857,13 @@ on the machine beside them (a wake run about 4 minutes):
   worktree): the transient 444 against 427 s, the whole bench 473.7 against 456.6 s. Both ended with the
   bench's refusal to judge a lock from 13 errors (the short run has no lock window); that is what a
   300 ns run gives.
+- **CI on a clean clone of 58dc4e9** (c26b, the stop tree's code: 7a61000, its text and a comment of the
+  oscillator's header; 13:43 to 15:10, env -i, empty HOME, 8 cores, nothing else beside it): exit 0 in 5181 s
+  and 494 CPU-minutes, SIGNOFF OPEN (spec 32 of 36, the four open rows pending), faults 7 of 7,
+  signoff/dilaro_cp.toml SIGNOFF PASS (fault 1 of 1). values.csv is equal to c26a's line for line.
+  - The loop benches took 4228 / 4663 / 4421 s (slow / tt / fast), the model benches 581 / 629 / 702 s.
+  - Against c25b (the code of the tree this session started from, 5321 s, 531 CPU-minutes): 97.4 % of the
+    wall time and 93.0 % of the CPU. c26a's 106.6 / 108.3 % ran beside the by-hand runs and at another
+    hour's pace; the side-by-side pace runs above give the change's own cost, +4.0 % a simulated ns of the
+    lock deck.
+  - No 2-core run.

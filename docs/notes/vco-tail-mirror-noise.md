@@ -88,7 +88,10 @@ still outside the top (wake-start-in-top). A change of the oscillator's start mo
 relock of the run before was not a margin.
 
 Cost:
-- CI took 106.6 % of the wall time and 108.3 % of the CPU of the run of the tree before.
+- CI took 106.6 % of the wall time and 108.3 % of the CPU of the run of the tree before, with by-hand runs
+  beside it. A second clean-clone run of the same code on a quiet machine (58dc4e9, a comment changed) took
+  97.4 % and 93.0 %, with values.csv equal line for line: the machine's pace moves CI's time by more than
+  this change does.
 - The model bench now runs the second N's ISF at every corner. The second N's estimate from the first N's
   oscillator is no longer below the first N's total, now that the oscillator does not dominate.
 - The lock deck costs 4.0 % more a simulated ns (docs/runs.md).
