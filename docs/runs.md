@@ -867,3 +867,6 @@ on the machine beside them (a wake run about 4 minutes):
     hour's pace; the side-by-side pace runs above give the change's own cost, +4.0 % a simulated ns of the
     lock deck.
   - No 2-core run.
+- **The pump's sources' operating point at slow** (the model bench's noise_loop deck of c26b's slow run, cut
+  after its first op with the sources' figures printed; by hand, build/runs/pop/slow): the tracking slice's
+  NMOS source 96 uA at gm 0.89 mS, Vdsat 0.19 V; its PMOS source 96 uA at gm 1.08 mS, Vdsat 0.14 V.

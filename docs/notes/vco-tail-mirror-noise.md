@@ -106,6 +106,9 @@ What is left at slow is the pump and the filter: 0.231 of the 0.256 ps.
 - Sources of lower gm for their current would cut it. They cost output headroom: the pump must match
   over 0.40-1.30 V. A longer NMOS source at 25 / 2 um would cut its noise power by about 29 %, by
   estimate, about 0.171 ps of pump at slow.
+- At slow's tracking lock point the NMOS source carries 96 uA at gm/Id 9.3 /V and Vdsat 0.19 V, and the
+  PMOS source 96 uA at 11.3 /V and 0.14 V (the operating point of the model bench's noise deck on the
+  drawn pump's extraction, by-hand run build/runs/pop/slow).
 - The drawn pump would have to be drawn again.
 
 **The filter.** Its part is the zero resistor's.
