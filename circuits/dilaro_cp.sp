@@ -12,9 +12,16 @@
 * Topology (after the replica-biased current-steering pump of "A 5 GHz low power, low jitter and fast
 * settling phase locked loop architecture for wireline and wireless transceiver", chapter 4, and the
 * current-bypass pump of "Frequency synthesis for wireless transceivers", chapter 7):
-*   - Unit current cell: NMOS W=5 L=1 (20 uA at Vov ~0.15 V, so the sink holds down to ~0.25 V),
-*     PMOS W=20 L=0.5 (20 uA at |Vov| ~0.3 V; the PMOS of this kit is ~5x weaker per um, L=0.5 keeps the
-*     area and the gate capacitance of 80 units reasonable).  One leg = 5 units = 100 uA.
+*   - Unit current cell: NMOS W=2.5 L=1 (20 uA at Vov ~0.21 V at tt, ~0.27 V at slow), PMOS W=20 L=0.5
+*     (20 uA at |Vov| ~0.3 V; the PMOS of this kit is ~5x weaker per um, L=0.5 keeps the area and the gate
+*     capacitance of 80 units reasonable).  One leg = 5 units = 100 uA.  The NMOS unit was W=5 L=1
+*     (Vov ~0.15 V): in the tracking gear the base leg's NMOS source was 56 % of the pump's white noise
+*     current while both switches conduct (the reset overlap, 322 ps of every 6.4 ns at slow), and that
+*     noise was the largest part of the loop's jitter at slow.  Half the W/L at the same current lowers
+*     its gm by about sqrt 2 (square law) and its channel noise with it; the price is
+*     ~0.08 V more of the sink's headroom (the matched window's low end 0.29 -> 0.38 V at slow, still
+*     below the specification's 0.40 V) and half the gate area on ibias (Vt mismatch per unit up by
+*     sqrt 2, the current's spread from it unchanged at the lower gm/Id).
 *   - Base leg (always on): PMOS source m=5 into node ps0, steered by PMOS switches (W=4 L=0.15) to vctrl
 *     (gate gpo0, on while up=1) or to the dummy node (gate gpd0); NMOS source m=5 from node ns0, steered
 *     by NMOS switches (W=2 L=0.15) from vctrl (gate gno0, on while dn=1) or from dum (gate gnd0).
@@ -61,7 +68,7 @@
 *     OTAs in parallel, NMOS-input and PMOS-input, so that it works over vctrl 0.3..1.5 V), which compares
 *     vrep with vctrl.  At vrep = vctrl the replica's up current equals its down current at the pump's
 *     actual output voltage, which makes the legs' up and down currents match over the control range.
-*     Trim OTAs: NMOS-input tail W=2.5 L=1 from vbn (~8 uA), pair W=2 L=0.5, PMOS mirror W=4 L=0.5;
+*     Trim OTAs: NMOS-input tail W=1.25 L=1 from vbn (half a unit, as before), pair W=2 L=0.5, PMOS mirror W=4 L=0.5;
 *     PMOS-input tail W=10 L=0.5 from vbpt (a few uA, only below vctrl ~0.7 V), pair W=4 L=0.5, NMOS mirror
 *     W=1 L=1.  Compensation: the loop has two poles of similar size, vrep (~75 kohm, ~30 fF) and vbp
 *     (1/gm of the diode, ~4 pF of gates), and a loop gain of ~25: without compensation it rang at
@@ -88,8 +95,10 @@
 *     (vbpt, fed 20 uA) biases the PMOS-input OTA tails, kept apart from the trimmed vbp.
 * Supply (en = 1 or 0, ibias on): 1.6 mA of sources + 0.1 mA of replica + ~0.1 mA of bias diodes and trim
 *   + ~0.14 mA of dummy buffer: 3.59 / 3.40 / 3.85 mW at tt / slow / fast (cp_power.sp, schematic).
-* Compliance (cp_dc.sp, |up - dn| <= 1 %, both gears alike): 0.23-1.47 V at tt, 0.29-1.37 V at slow,
-*   0.20 (the sweep's end) -1.54 V at fast; over 0.35-1.35 V at slow the mismatch is -0.75..+0.19 %.
+* Compliance (cp_dc.sp on the extraction, |up - dn| <= 1 %, both gears alike): 0.31-1.47 V at tt,
+*   0.38-1.37 V at slow, 0.25-1.54 V at fast; over 0.35-1.35 V at slow the mismatch is -0.74..+1.63 %, and
+*   over 0.40-1.30 V (cp_window.sp, the block's row) at most 0.67 % (at 0.40 V, slow).  With the former
+*   W=5 NMOS unit the extraction gave 0.29-1.37 V at slow (-0.77..+0.20 % over 0.35-1.35 V).
 *   Past the window the up current falls as vctrl rises (slow: 97.8 uA at 1.40 V, 87.7 uA at 1.50 V), so
 *   a control line pushed beyond it is pulled back (no run-away).
 .subckt dilaro_cp vdd vss ibias en acq up upb dn dnb vctrl
@@ -111,22 +120,22 @@ XIe1b_p e1b e1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 XIe1b_n e1b e1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- NMOS bias: diode on ibias = vbn (kept alive whatever en is) ----
-XMNd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * ---- PMOS gate line vbp: diode unit fed by an NMOS unit, trimmed; vbpt: PMOS tail bias of the OTAs ----
-XMNf1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNf1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMNf2 vbpt ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNf2 vbpt ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMPt vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---- replica cell: an exact copy of the base leg, both switches always on ----
 XRp ps_r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=5
 XRps vrep vss ps_r vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRns vrep vdd ns_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRn ns_r ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
+XRn ns_r ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=5
 
 * ---- trim amplifier: vbp += gm (vrep - vctrl) into the vbp diode; Miller capacitor Cm (1.8 pF) vrep-vbp ----
 XCm vrep vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
-XTnt tn_t ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XTnt tn_t ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XTn1 tn_d vrep tn_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTn2 vbp vctrl tn_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTn3 tn_d tn_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -140,7 +149,7 @@ XTp4 vbp tp_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 * ---- dummy buffer: stage 1 = NMOS- and PMOS-input 5T OTAs summed on bo (diode-side gate = dum, the
 *      non-inverting input; output-side gate = vctrl); stage 2 = PMOS common source on dum (100 uA) with an
 *      NMOS sink (5 units); Miller Cc (0.4 pF) + Rz (1 unit, ~1 kohm) bo-dum; Cdum (4 pF) on dum ----
-XBnt bn_t ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBnt bn_t ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XBn1 bn_d dum bn_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBn2 bo vctrl bn_t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBn3 bn_d bn_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -151,7 +160,7 @@ XBp2 bo vctrl bp_t vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 XBp3 bp_d bp_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBp4 bo bp_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBo dum bo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10
-XBs dum ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
+XBs dum ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=5
 XRz bo bz vss sky130_fd_pr__res_high_po w=1.41 l=3.06
 XCc bz dum sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
 XCdum dum vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 m=4
@@ -162,14 +171,14 @@ XP0o vctrl gpo0 ps0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XP0d dum gpd0 ps0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN0o vctrl gno0 ns0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN0d dum gnd0 ns0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN0 ns0 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5
+XN0 ns0 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=5
 * ---- acquisition bank (15 x 100 uA) ----
 XP1 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=75
 XP1o vctrl gpo1 ps1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
 XP1d dum gpd1 ps1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
 XN1o vctrl gno1 ns1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
 XN1d dum gnd1 ns1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
-XN1 ns1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=75
+XN1 ns1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=75
 
 * ---- stage A: one inverter per PFD pin (the PFD's only load), driving the 16 slices' stage B ----
 XAu_p ua up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -7,7 +7,7 @@
 # the topology and the sizes; parallel devices are drawn as fingers of the same total W and the same L):
 #   - The leg array (rows A to D, top to bottom): A = the PMOS sources (fingers W=10 L=0.5, 10 a leg),
 #     B = each leg's PMOS switches under its sources, C = the NMOS switches, D = the NMOS sources
-#     (one finger W=5 L=1 a unit, 5 a leg).  17 legs side by side: 7 acquisition legs, the replica,
+#     (one finger W=2.5 L=1 a unit, 5 a leg).  17 legs side by side: 7 acquisition legs, the replica,
 #     the base leg (the middle one), 8 acquisition legs; shorted dummy fingers (gate, source and drain
 #     on the rail) at the rows' source ends.  The vbp diode MPd closes row A; the NMOS units on ibias
 #     (MNd, MNf1, MNf2, the buffer's tail XBnt and sink XBs) close row D, with the legs' finger.  The sources'
@@ -371,7 +371,7 @@ set ybBC [expr {$ybBCp - [chanh $NBCn]}]
 set WC 2.0 ; set yC0 [expr {$ybBC - 0.3 - $WC}]
 set ytCD [expr {$yC0 - 0.7}]
 set ybCD [expr {$ytCD - (0.35 + 0.6*11)}]
-set WD 5.0 ; set LD 1.0 ; set SD 0.36
+set WD 2.5 ; set LD 1.0 ; set SD 0.36
 set yD0 [expr {$ybCD - 1.0 - $WD}]
 set yRailD2 [expr {$yD0 - 0.9}] ; set yRailD1 [expr {$yRailD2 - 2.0}]
 
@@ -395,7 +395,7 @@ set xA1 [expr {$xA0 + [mos_len [llength $gts] $SA $LA]}]
 set PA [expr {$SA + $LA}]
 proc pleg_c {i} { return [expr {$::xA0 + (1 + 10*$i)*$::PA + (10*$::PA + $::SA)/2.0}] }
 
-# Row D: every NMOS unit on ibias as one finger W=5 L=1, the schematic's own unit, so that the mirror
+# Row D: every NMOS unit on ibias as one finger W=2.5 L=1, the schematic's own unit, so that the mirror
 # from MNd to the legs keeps its ratio (fingers of other widths shift it: docs/notes/layout-cp-finger-width.md).
 # A leg is 5 fingers, an odd count, so the row is five strips, each with drain ends where an odd group
 # has to end: (1) the 7 left acquisition legs and the replica; (2) the base leg, the 8 right
@@ -636,7 +636,7 @@ for {set f 0} {$f < 10} {incr f} { lappend rg dum vdd ; lappend gg bo bo }
 set xPend [pstrip $x 4.0 0.5 $rg $gg]
 set x $xQ0
 # NMOS: trim tail XTnt, NMOS-input pair ABBA (XTn1/2), mirror XTp3/4; buffer pair XBn1/2, mirror XBp3/4
-set x [expr {[nstrip $x 2.5 1.0 {tn_t vss} {ibias}] + 0.8}]
+set x [expr {[nstrip $x 1.25 1.0 {tn_t vss} {ibias}] + 0.8}]
 set x [expr {[nstrip $x 1.0 0.5 {tn_d tn_t vbp tn_t tn_d} {vrep vctrl vctrl vrep}] + 0.8}]
 set x [expr {[nstrip $x 1.0 1.0 {tp_d vss vbp} {tp_d tp_d}] + 0.8}]
 set x [expr {[nstrip $x 0.5 0.5 {bn_d bn_t bo bn_t bn_d} {dum vctrl vctrl dum}] + 0.8}]
