@@ -187,6 +187,7 @@ AMBIGUOUS_COUNTS = 1.5                   # a count this close to a decision's th
 LOCK_CYCLES_MAX = 4000          # preset release -> locked, acquisition gear (51 us)
 LOCK_NARROW_CYCLES_MAX = 12000  # preset release -> locked with hold_narrow (154 us)
 RESIDUE_MAX_PS = 10.0           # |phase error at the gear change - the acquisition gear's static point|
+STATIC_CLEAR_S = 2e-12          # acquisition_timeout: the nearer static point at least this far from zero
 TRACK_SETTLE_MAX_PS = 10.0      # |settled tracking error - the tracking gear's static point|
 HOLD_CYCLES = 600               # how long a state is watched to stay (lock kept, parked, asleep)
 WARM_LOCK_CYCLES_MAX = 40       # the warm loop's start (en_cp) -> locked (512 ns; the rule's own
@@ -1282,7 +1283,10 @@ async def lock_waits_for_the_phase_window(dut):
 @cocotb.test()
 async def acquisition_timeout(dut):
     """o. The lock detector's window narrowed to a half of the static point nearer zero on each
-    side (both gears' static points outside it): the phase never settles inside, locked never
+    side (both gears' static points outside it; the case's plant has both static points moved
+    together away from zero until the nearer lies STATIC_CLEAR_S from it, since with the pump's
+    tracking point at -0.51 ps at tt the tracking gear's approach came within 0.05 ps of zero and
+    entered a window of +-0.25 ps): the phase never settles inside, locked never
     rises; the gear falls by GEAR_TIME; the loop is coherent in frequency (locked in all but the
     window), so the acquisition time-out (LOCK_CFG[7:4] at its reset value, t = 5: 1024 cycles) fires
     at P+1024 (P the preset's release) as its coherent kind, where the rule's twin
@@ -1291,15 +1295,21 @@ async def acquisition_timeout(dut):
     lol) through the next time-out at P+2048, which the twin gives as coherent too; a write to
     STATUS2 with bit 4 at 0 leaves it, writing 1 to STATUS2[4] clears it."""
     base = _params()
-    a, t = base.offset_s["acq"], base.offset_s["track"]
     d = base.to_dict()
+    a, t = d["offset_s"]["acq"], d["offset_s"]["track"]
     if a < 0 and t < 0:
-        edge = max(a, t) / 2
+        shift = min(0.0, -STATIC_CLEAR_S - max(a, t))
     elif a > 0 and t > 0:
-        edge = -min(a, t) / 2
+        shift = max(0.0, STATIC_CLEAR_S - min(a, t))
     else:
         raise AssertionError(f"the case can't be set up: the static points (acq {a * 1e12:.2f} ps, track "
                              f"{t * 1e12:.2f} ps) lie on both sides of zero")
+    # the case's plant: both static points moved together away from zero until the nearer lies at
+    # least STATIC_CLEAR_S from it (the tracking gear's approach overshoots towards zero by about a
+    # sixth of the gear's step, and a window at half a static point near zero would catch it)
+    a, t = a + shift, t + shift
+    d["offset_s"] = {"acq": a, "track": t}
+    edge = max(a, t) / 2 if a < 0 else -min(a, t) / 2
     d["lockdet_lo_s"], d["lockdet_hi_s"] = -abs(edge), abs(edge)
     params = model.load_params(d)
     lock_cfg = RESET_VALUES[A_LOCK_CFG]
