@@ -61,7 +61,7 @@ from dilaro import bandsearch, spice, vco
 
 FREF = 156.25e6
 GEARS = ("track", "acq")
-VCTRLS = (0.35, 0.6, 0.9, 1.2, 1.35)      # tables' control voltages (V): inside 0.34..1.36 V at slow
+VCTRLS = (0.35, 0.6, 0.9, 1.2, 1.35)      # tables' control voltages (V); the pump's 1 % window is 0.38..1.37 V at slow
 LEAK_V = 0.9                             # control voltage of the leakage figure (V)
 CVAR_BAND = 7                            # band of the varactor-load run
 DIV_BAND = 7                             # band of the divider-latency run
