@@ -870,3 +870,45 @@ on the machine beside them (a wake run about 4 minutes):
 - **The pump's sources' operating point at slow** (the model bench's noise_loop deck of c26b's slow run, cut
   after its first op with the sources' figures printed; by hand, build/runs/pop/slow): the tracking slice's
   NMOS source 96 uA at gm 0.89 mS, Vdsat 0.19 V; its PMOS source 96 uA at gm 1.08 mS, Vdsat 0.14 V.
+
+## Issue 21, second session (2026-12-24 evening, this machine, 8 cores)
+
+- **The pump's NMOS unit at W=2.5** (the jitter's second attempt): by-hand model benches on the schematic
+  oscillator, build/runs/mA-{tt,slow,fast} (about 600 s each, three at once): jitter_rms_ps 0.2211 / 0.2466
+  / 0.1855 (tt / slow / fast; an estimate); with the tail capacitor at 30 x 30 um as well (mB-slow, the
+  fixed MIM at 13.42 um) 0.2395 at slow, but tt and fast failed the ISF's kick cover and, without the
+  fixed MIM's change, slow's band 7 missed the +1 % start (m2-C): not taken. `signoff run
+  signoff/dilaro_cp.toml --only spec` by hand: cp_mismatch 0.32 / 0.67 / 0.29 % (0.31 / 0.48 / 0.27 before);
+  cp_dc.sp on the extraction at slow: the 1 % window 0.38-1.37 V (0.29-1.37 before).
+- **CI on a clean clone of 88b22ce** (c27a, the pump change alone; env -i, empty HOME, 8 cores, with the
+  by-hand oscillator work below beside it for most of its run, three model benches and two loop decks among
+  it): exit 1 in 7418 s and 668 CPU-minutes. signoff/dilaro.toml SIGNOFF FAIL: logic_failures and
+  logic_gate_level 1 each (the case acquisition_timeout: with the pump's tracking point at -0.51 ps at tt
+  its window of +-0.25 ps was entered by the tracking gear's approach, which came within 0.05 ps of zero,
+  so the loop locked at P+151 and the coherent time-out came at P+1208), and with them the five logic
+  faults could catch nothing; every other row as before or better: jitter_quarter_ps met at every corner
+  (0.2211 / 0.2466 / 0.1855 ps, equal to the by-hand runs). signoff/dilaro_cp.toml SIGNOFF PASS. Mended in
+  the case's plant (414593e here, 792d9a7 on the branch); the case alone then passes on c27a's own parameters (by hand, cocotb on
+  its model_params.json).
+- **The drawn oscillator core** (the branch vco21b): `signoff run signoff/dilaro_vco.toml` by hand, 82 s: LVS (53 devices, 10
+  ports), the extraction (1,744 fF of wiring), vco_range_low 3.559 / 3.633 / 3.669 GHz and vco_range_high
+  4.305 / 4.326 / 4.285 GHz (slow / tt / fast, extracted), both planted faults caught, Magic's full rules
+  open on the kit's varactor cells (400 licon.16, 800 varac.5; the KLayout deck clean): SIGNOFF OPEN.
+  Before the tank was recentred (the fixed MIM at 9.49 um a half): fmax 3.934 / 3.995 / 3.997 GHz (runs
+  build/runs/vx-C). The same circuit's schematic alone: 3.792-4.748 / 3.874-4.778 / 3.916-4.732 GHz
+  (build/runs/vsch-C).
+- **The model bench on the extraction** (the branch vco21b; by hand, three at once beside c27a): with the mirror at 3
+  (mx-C) jitter_rms_ps 0.2152 / 0.2526 / 0.1887; with the mirror at 1.5 (mz-C; mz2-fast after the ISF's
+  NaN mend) 0.2069 / 0.2455 / 0.1799 ps, pump 0.1279 / 0.1647 / 0.0988, filter 0.1204 / 0.1322 / 0.0980,
+  oscillator 0.1091 / 0.1247 / 0.1140 ps (tt / slow / fast); lock_time_us 0.848 / 0.8864 / 0.848.
+- **The lock deck's pace with the extracted oscillator** (the branch vco21b; 300 ns at tt, band 9, `--no-model`, the two
+  trees side by side, c27a and the model benches beside them): 922 s and 911 CPU-s (the extraction) against
+  780 s and 769 CPU-s (the schematic oscillator, 88b22ce): +18 %.
+- **CI on a clean clone of e465e04** (c27b, the branch vco21b) was stopped after 20 minutes: its tree held the
+  logic case's slip of c27a.
+- **CI on a clean clone of 792d9a7** (c27c, the branch vco21b with the logic case mended; 19:36, quiet): the
+  drawn blocks' configurations ended first (signoff/dilaro_cp.toml SIGNOFF PASS, signoff/dilaro_vco.toml
+  SIGNOFF OPEN on the varactors' two DRC items), the model benches took 1209 / 1191 / 1338 s (tt / slow /
+  fast; the ISF runs on the extraction), and the loop decks ran at about 19.6 simulated ns a minute once
+  the model benches had ended (382.8 ns of the tt standby deck's 2160 after 24 minutes): about 134 minutes
+  projected for the whole run, past CI's 120. Stopped after 29 minutes; the branch did not land.
