@@ -13,7 +13,7 @@ before the preset's release and released on a reference edge (dilaro_divsync), s
 a phase the design sets. The calibration logic (start-up sequencer, binary band search with an
 out-of-band flag, lock detect, gear rule, loss of lock, acquisition time-out, a warm and a cold standby,
 registers, a reference-loss reset) is synthesisable SystemVerilog on sky130_fd_sc_hd. In the warm standby the filter keeps its
-locked voltage, the oscillator is parked and stopped and the divider held, at 0.77 mW at the fast corner with the logic's routed netlist counted (CI's run of e7f51c4);
+locked voltage, the oscillator is parked and stopped and the divider held, at 0.70 mW at the fast corner with the logic's routed netlist counted (CI's run of 3dcbc6f);
 the wake restarts the oscillator, releases the divider on a reference edge and goes straight into the
 tracking gear (see Standby). Not yet in the top: a start hold for the oscillator (dilaro_vcohold, a clamp
 across the tank and a preset current in its coil, released on a clock edge) and a 6-bit fine delay line
@@ -98,8 +98,9 @@ Every figure says where it comes from: **extracted** (the drawn pump's extractio
 schematics, which carry junction areas and estimated wire loads), **schematic**, **model** (the sampled
 loop model fed with block runs that the same bench made at that corner), an **estimate** (the jitter:
 simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
-is CI's clean-clone signoff run of commit 7a61000 on 2026-12-24 (build/signoff/dilaro/spec/BENCH/CORNER
-there; 5670 s, SIGNOFF OPEN, every failure on the pending list; the run of 58dc4e9, a comment later, gave the same values in 5181 s; the oscillator's tail mirror at a ratio of 3,
+is CI's clean-clone signoff run of commit 3dcbc6f on 2026-12-24 (build/signoff/dilaro/spec/BENCH/CORNER
+there; SIGNOFF OPEN, every failure on the pending list; the run of 88b22ce, the same circuits, gave the same values but for the logic bench's case acquisition_timeout, mended since; the pump's NMOS current unit at W=2.5,
+docs/notes/cp-source-noise.md; the oscillator's tail mirror at a ratio of 3,
 docs/notes/vco-tail-mirror-noise.md; C1 at 54 pF, the lock deck's step at 1.7 us, docs/notes/loop-c1-settling.md). The rows that name an earlier run (the logic's and the routed logic's,
 the reference monitor's) gave the same figures in it; docs/runs.md lists the runs. The loop
 bench runs two transient decks a corner side by side (benches/loop.py): the lock deck (the register reset
@@ -114,29 +115,29 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | range_low: fmin ≤ 3.89 GHz | 3.523 GHz | 3.623 / 3.687 GHz | schematic (oscillator block runs: every band's ends, whole tables in the bands the search reaches) | `benches/model.py` | met |
 | range_high: fmax ≥ 4.08 GHz | 4.288 GHz | 4.359 / 4.366 GHz | schematic (same runs) | `benches/model.py` | met |
 | band_overlap ≥ 25 % of a step | 202 % | 353 / 481 % | schematic (same runs) | `benches/model.py` | met |
-| track_bandwidth 1.4–2.6 MHz | 2.34 MHz (N = 26) | 1.97 / 1.89 MHz | model, with the extracted pump's block runs | `benches/model.py` | met |
-| track_peaking ≤ 2.5 dB | 0.97 dB | 1.34 / 1.81 dB | model | `benches/model.py` | met |
-| acq_peaking ≤ 2.5 dB | 1.01 dB | 1.43 / 1.99 dB | model | `benches/model.py` | met |
-| acq_bandwidth 5.6–10.4 MHz (stretch) | 9.66 MHz | 7.72 / 7.16 MHz | model | `benches/model.py` | met (stretch) |
+| track_bandwidth 1.4–2.6 MHz | 2.28 MHz (N = 26) | 1.95 / 1.85 MHz | model, with the extracted pump's block runs | `benches/model.py` | met |
+| track_peaking ≤ 2.5 dB | 0.99 dB | 1.35 / 1.83 dB | model | `benches/model.py` | met |
+| acq_peaking ≤ 2.5 dB | 1.03 dB | 1.43 / 1.97 dB | model | `benches/model.py` | met |
+| acq_bandwidth 5.6–10.4 MHz (stretch) | 9.41 MHz | 7.77 / 7.27 MHz | model | `benches/model.py` | met (stretch) |
 | lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26, 8 start phases over a tank period) | 0.874 µs | 0.848 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window); C1 54 pF (68 pF: 1.075 µs at slow over the phases, docs/notes/loop-c1-settling.md) | `benches/model.py` | met (was 0.963 µs from the aligned start with 68 pF) |
-| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3); jitter_quarter_ps ≤ 0.25 ps | 0.256 ps | 0.225 / 0.186 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise below); the oscillator's tail mirror at 3 (0.325 / 0.369 / 0.293 ps with it at 30, CI's run of 02b8005) | `benches/model.py` | met (stretch met); jitter_quarter_ps met at tt and fast, pending at slow |
-| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 1.354 µs | 1.027 / 1.475 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby); CI's clean-clone run of e7f51c4, 2026-12-22 | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
-| fallback_lock_time ≤ 2 µs (stretch) | 3.16 µs | 1.95 / 1.14 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet at slow (met at tt and fast) |
-| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (59.2 ps off at its end; first error +378 ps) | no figure: within 10 ps from 0.694 µs after the pin's fall, 92 ns before the run's end (first error +61 ps) / 0.221 µs (first error −58 ps) | extracted, whole loop, the standby deck (see Standby; the pin 0.6 µs after the quick lock's gear change); 02b8005's run, with the tail mirror at 30: 0.214 µs at tt (first error +16 ps), 0.176 µs at fast: the wake's phase is still the park's draw, not set by the design, and it moved with the oscillator's tail | `benches/loop.py` | pending (fast met; tt and slow not) |
-| standby_power ≤ 1 mW at fast | (0.436 mW the deck's) | (0.434 mW the deck's) / 0.774 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.444 mW at fast, with the reference monitor) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); CI's clean-clone run of f50e776, 2026-12-23 | `benches/loop.py` | met |
+| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3); jitter_quarter_ps ≤ 0.25 ps | 0.247 ps | 0.221 / 0.186 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise below); the pump's NMOS unit at W=2.5 (0.256 ps at slow with W=5, CI's run of 7a61000; docs/notes/cp-source-noise.md) | `benches/model.py` | met (stretch met) |
+| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 1.373 µs | 1.034 / 1.462 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby) | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
+| fallback_lock_time ≤ 2 µs (stretch) | 3.16 µs | 1.95 / 1.13 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet at slow (met at tt and fast) |
+| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (61.8 ps off at its end; first error +379 ps) | no figure: still drifting 2.21 ps per 100 ns at the run's end (first error +60 ps) / 0.221 µs (first error −58 ps) | extracted, whole loop, the standby deck (see Standby; the pin 0.6 µs after the quick lock's gear change); 02b8005's run, with the tail mirror at 30: 0.214 µs at tt (first error +16 ps), 0.176 µs at fast: the wake's phase is still the park's draw, not set by the design | `benches/loop.py` | pending (fast met; tt and slow not) |
+| standby_power ≤ 1 mW at fast | (0.343 mW the deck's) | (0.348 mW the deck's) / 0.696 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.366 mW at fast, with the reference monitor) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only) | `benches/loop.py` | met |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
-| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.210 / −0.079 / −0.269 ps over the 243 ns before the step at 1.7 µs (slow / tt / fast; bound 1 ps), spread 0.024 / 0.016 / 0.026 ps (bound 0.8), with C1 at 54 pF (68 pF, the step at 2 µs: +0.923 / −0.038 / −0.157 ps; docs/notes/loop-c1-settling.md) | `benches/loop.py` | met |
-| gear_kick ≤ 15 ps | 1.74 ps | 2.24 / 4.08 ps | extracted, whole loop | `benches/loop.py` | met |
-| static_phase_error ≤ 25 ps | 0.81 ps | 4.83 / 4.64 ps | extracted, whole loop | `benches/loop.py` | met |
-| ref_spur ≤ −40 dBc | −84.4 dBc (fref/2: −152.9) | −83.1 / −86.0 dBc (fref/2: −148.9 / −141.3) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
-| power ≤ 40 mW at fast | 16.3 mW | 18.8 / 22.2 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins); the tail mirror at 3 costs about 1 mA more (15.1 / 17.2 / 20.0 mW with it at 30) | `benches/loop.py` | met |
-| model_agreement ≤ 20 % | 10.4 % | 3.1 / 1.1 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 5.7 / 2.8 / 1.2 %: the deck's 5 ps step slows its oscillator by 0.13 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
-| static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 7.8 ps (2.5, 7.8, 4.8, 0.6, 2.0) | extracted, the kit's mismatch, fixed seeds: with C1's 54 units in place of 68 the same seeds drew other samples (the pump's charge per cycle, which this judges, does not depend on C1), so this is the same spread, not an improvement (22.7 ps worst with 68 pF; the bias block's new devices had redrawn them before: 17.1 ps) | `benches/match.py` | met |
+| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.237 / −0.076 / −0.148 ps over the 243 ns before the step at 1.7 µs (slow / tt / fast; bound 1 ps), spread 0.020 / 0.010 / 0.016 ps (bound 0.8), with C1 at 54 pF (68 pF, the step at 2 µs: +0.923 / −0.038 / −0.157 ps; docs/notes/loop-c1-settling.md) | `benches/loop.py` | met |
+| gear_kick ≤ 15 ps | 0.51 ps | 2.01 / 2.50 ps | extracted, whole loop | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | 2.16 ps | 3.95 / 4.54 ps | extracted, whole loop | `benches/loop.py` | met |
+| ref_spur ≤ −40 dBc | −83.4 dBc (fref/2: −151.8) | −82.0 / −85.1 dBc (fref/2: −145.3 / −141.5) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
+| power ≤ 40 mW at fast | 16.2 mW | 18.8 / 22.2 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins); the tail mirror at 3 costs about 1 mA more (15.1 / 17.2 / 20.0 mW with it at 30) | `benches/loop.py` | met |
+| model_agreement ≤ 20 % | 10.8 % | 3.1 / 1.4 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 6.0 / 2.8 / 1.2 %: the deck's 5 ps step slows its oscillator by 0.13 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
+| static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 4.1 ps (2.6, 3.3, 1.4, 1.6, 4.1) | extracted, the kit's mismatch, fixed seeds: with C1's 54 units in place of 68 the same seeds drew other samples (the pump's charge per cycle, which this judges, does not depend on C1), so this is the same spread, not an improvement (22.7 ps worst with 68 pF; the bias block's new devices had redrawn them before: 17.1 ps); the pump's NMOS units at half their width drew other samples again (7.8 ps worst before) | `benches/match.py` | met |
 | logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 32 cases | logic (cocotb) closed around the model, block runs at tt; CI's run of 8713b81 | `benches/logic.py` | met |
 | setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.356 / 0.423 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate); CI's run of 8713b81 | `benches/flow.py` | met |
 | setup_slack_fast / hold_slack_fast ≥ 0 ns | | 2.928 / 0.150 ns (fast) | routed logic (ff 1.95 V −40 °C); CI's run of 8713b81 | `benches/flow.py` | met |
 | route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 32 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models; CI's run of 8713b81 | `benches/flow.py` | met |
-| pump_current 80–120 µA (the implementation's own row) | 96.0 µA | 96.2 / 98.3 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
+| pump_current 80–120 µA (the implementation's own row) | 94.7 µA | 95.5 / 97.8 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
 | refmon_detect_high / _low 40–300 ns, refmon_no_false_loss 0, refmon_clear ≤ 20 ns, refmon_current ≤ 5 µA (the implementation's own rows) | 172.8 / 175.6 ns, 0, 1.33 ns, 1.45 µA | 115.6 / 116.7, 68.1 / 68.4 ns; 0; 0.90, 0.64 ns; 1.65, 2.07 µA | schematic: the reference monitor alone (benches/blocks/refmon.sp; `signoff sim signoff/dilaro.toml refmon --corner C`, 2026-12-22); not yet in the top | refmon deck | met |
 
 Beside the rows the loop bench prints window A's acquisition against the model from the deck's own state
@@ -146,22 +147,27 @@ neither had settled by the gear change; docs/notes/loop-acquisition-compare.md).
 
 Noise by source (the jitter row's estimate, model: the blocks' .noise with the pump extracted and the
 oscillator's ISF and device noise on its schematic; rms over 100 kHz–20 MHz at the worse N, CI's run of
-7a61000; docs/design.md's Noise, the plot docs/phase_noise_tt.png):
+3dcbc6f; docs/design.md's Noise, the plot docs/phase_noise_tt.png):
 
 | corner (N) | total | pump | filter | oscillator | bias | reference | free-running L(1 MHz) | in-band floor (200 kHz) |
 |---|---|---|---|---|---|---|---|---|
-| slow (26) | 0.256 ps | 0.187 | 0.135 | 0.111 | 0.011 | 0.005 ps | −114.6 dBc/Hz | −111.1 dBc/Hz |
-| tt (26) | 0.225 ps | 0.130 | 0.111 | 0.146 | 0.006 | 0.003 ps | −112.9 dBc/Hz | −112.7 dBc/Hz |
-| fast (26) | 0.186 ps | 0.104 | 0.098 | 0.119 | 0.004 | 0.002 ps | −114.7 dBc/Hz | −115.2 dBc/Hz |
+| slow (26) | 0.247 ps | 0.171 | 0.137 | 0.112 | 0.011 | 0.004 ps | −114.6 dBc/Hz | −111.4 dBc/Hz |
+| tt (26) | 0.221 ps | 0.123 | 0.112 | 0.146 | 0.006 | 0.003 ps | −112.9 dBc/Hz | −112.8 dBc/Hz |
+| fast (26) | 0.186 ps | 0.101 | 0.099 | 0.120 | 0.004 | 0.002 ps | −114.7 dBc/Hz | −115.1 dBc/Hz |
 
 With the tail mirror at 30 the oscillator gave 0.238 / 0.327 / 0.257 ps (slow / tt / fast) and set the
 total; with it at 3 the pump's white noise over the PFD's reset overlap and the zero resistor's set the slow
-corner's 0.256 ps (docs/notes/vco-tail-mirror-noise.md).
+corner's 0.256 ps (docs/notes/vco-tail-mirror-noise.md); the pump's NMOS unit at half its width (the
+tracking leg's source's gm about 1/sqrt 2 lower) took the pump's part at slow from 0.187 to 0.171 ps
+(docs/notes/cp-source-noise.md). The oscillator drawn and extracted (the branch vco21b, not landed: its
+CI's loop decks ran past 120 minutes, docs/notes/vco-extraction-ci-cost.md) gave 0.2526 ps at slow with the
+mirror at 3 and 0.2455 ps with it at 1.5 (by-hand model runs on that branch).
 
 What is not met yet, with its best figure and its attempts, is the pending list `signoff/pending`, which
 CI prints: relock_warm and relock_warm_transistors (the wake's residual phase: the wake's blocks are not in
 the top yet),
-lock_time_06us (the gear drop on settled phase is not built), jitter_quarter_ps (0.256 ps at slow, met at tt and fast), the
+lock_time_06us (the gear drop on settled phase is not built), the oscillator's layout (vco-drawn: built on the
+branch vco21b, not landed), the
 stretch rows relock_warm_fast, relock_standby and fallback_lock_time, and the project's own aims.
 
 ## Sign-off

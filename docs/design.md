@@ -113,12 +113,18 @@ eighth of fref). Runs: build/runs/m0-C and CI's clean-clone run of commit 6000e2
 Before R1 (the same netlists, runs of 2026-12-19): 0.278 / 0.299 / 0.242 ps. C1 at 54 pF, the ISF's
 kick trains in one transient, the worse N (CI's clean-clone run of 02b8005): total 0.369 / 0.325 / 0.293 ps at
 tt / slow / fast, of which pump 0.130 / 0.180 / 0.103, filter 0.111 / 0.130 / 0.097, oscillator 0.327 /
-0.238 / 0.257, bias 0.006 / 0.010 / 0.003 and reference 0.003 / 0.004 / 0.002 ps. Today's tree, the
+0.238 / 0.257, bias 0.006 / 0.010 / 0.003 and reference 0.003 / 0.004 / 0.002 ps. The
 oscillator's tail mirror at a ratio of 3 in place of 30 (its diode's channel noise, mirrored 30 times, was
 92 % of the oscillator's low-frequency part at 1 MHz; docs/notes/vco-tail-mirror-noise.md; CI's clean-clone
 run of 7a61000): total 0.225 / 0.256 / 0.186 ps, of which pump 0.130 / 0.187 / 0.104, filter 0.111 / 0.135 /
-0.098, oscillator 0.146 / 0.111 / 0.119, bias 0.006 / 0.011 / 0.004 and reference 0.003 / 0.005 / 0.002 ps,
-the oscillator's free-running L(1 MHz) -112.9 / -114.6 / -114.7 dBc/Hz (N = 26 at every corner). Plot: `docs/phase_noise_tt.png`
+0.098, oscillator 0.146 / 0.111 / 0.119 ps. Today's tree, the pump's NMOS current unit at W=2.5 in place of
+5 (the tracking leg's NMOS source was 56 % of the pump's white noise over the reset overlap at slow;
+docs/notes/cp-source-noise.md; CI's clean-clone run of 3dcbc6f): total 0.221 / 0.247 / 0.186 ps, of which
+pump 0.123 / 0.171 / 0.101, filter 0.112 / 0.137 / 0.099, oscillator 0.146 / 0.112 / 0.120, bias 0.006 /
+0.011 / 0.004 and reference 0.003 / 0.004 / 0.002 ps, the oscillator's free-running L(1 MHz) -112.9 /
+-114.6 / -114.7 dBc/Hz (N = 26 at every corner). The oscillator's drawn core (the branch vco21b, not
+landed: docs/notes/vco-extraction-ci-cost.md) moved the slow corner's total to 0.2526 ps on its extraction
+with the mirror at 3 and to 0.2455 ps with the mirror at 1.5 (by-hand model runs there). Plot: `docs/phase_noise_tt.png`
 (`make phase-noise CORNER=tt` from `make model CORNER=tt`; made from that run's model folder at tt). The
 oscillator's ISF: Γ_rms 0.36-0.41, Γ_dc 0.05-0.12 (today's tree). The bias points are quasi-static (the tank nodes
 held), and the divider's own edge noise (prescaler, counters) is not in the estimate.
