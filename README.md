@@ -13,7 +13,7 @@ before the preset's release and released on a reference edge (dilaro_divsync), s
 a phase the design sets. The calibration logic (start-up sequencer, binary band search with an
 out-of-band flag, lock detect, gear rule, loss of lock, acquisition time-out, a warm and a cold standby,
 registers, a reference-loss reset) is synthesisable SystemVerilog on sky130_fd_sc_hd. In the warm standby the filter keeps its
-locked voltage, the oscillator is parked and stopped and the divider held, at 0.70 mW at the fast corner with the logic's routed netlist counted (CI's run of 3dcbc6f);
+locked voltage, the oscillator is parked and stopped and the divider held, at 0.70 mW at the fast corner with the logic's routed netlist counted (CI's run of 88b22ce);
 the wake restarts the oscillator, releases the divider on a reference edge and goes straight into the
 tracking gear (see Standby). Not yet in the top: a start hold for the oscillator (dilaro_vcohold, a clamp
 across the tank and a preset current in its coil, released on a clock edge) and a 6-bit fine delay line
@@ -44,7 +44,9 @@ search rule); the pump's layout script in `layout/`; design failures in `docs/no
 
 How each block works and why it is sized as it is: `docs/design.md` (the lock detector, the gear
 rule, the divider's release, the noise estimate, the logic's flow, the standby modes, the drawn pump);
-the runs behind the figures and what they cost: `docs/runs.md`; the datasheet: `docs/datasheet.md`.
+the runs behind the figures and what they cost: `docs/runs.md`; the datasheet: `docs/datasheet.md` (generated from CI's
+run of 7a61000 and not yet regenerated for the pump's NMOS unit at W=2.5: no complete clean-clone run of this tree ended in
+the session; the table below has the newer figures).
 
 ## Pins and modes
 
@@ -98,8 +100,10 @@ Every figure says where it comes from: **extracted** (the drawn pump's extractio
 schematics, which carry junction areas and estimated wire loads), **schematic**, **model** (the sampled
 loop model fed with block runs that the same bench made at that corner), an **estimate** (the jitter:
 simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
-is CI's clean-clone signoff run of commit 3dcbc6f on 2026-12-24 (build/signoff/dilaro/spec/BENCH/CORNER
-there; SIGNOFF OPEN, every failure on the pending list; the run of 88b22ce, the same circuits, gave the same values but for the logic bench's case acquisition_timeout, mended since; the pump's NMOS current unit at W=2.5,
+is CI's clean-clone signoff run of commit 88b22ce on 2026-12-24 (c27a, build/signoff/dilaro/spec/BENCH/CORNER
+there; 7418 s beside by-hand runs; it ended SIGNOFF FAIL on the logic bench's case acquisition_timeout alone, mended since in the case's plant:
+the clean-clone run of 3dcbc6f, the same circuits, gave logic_failures 0 of 32 cases, gl_failures 0 and model figures equal to c27a's at
+every corner, and its loop benches had not ended when the session did; docs/runs.md); the pump's NMOS current unit at W=2.5,
 docs/notes/cp-source-noise.md; the oscillator's tail mirror at a ratio of 3,
 docs/notes/vco-tail-mirror-noise.md; C1 at 54 pF, the lock deck's step at 1.7 us, docs/notes/loop-c1-settling.md). The rows that name an earlier run (the logic's and the routed logic's,
 the reference monitor's) gave the same figures in it; docs/runs.md lists the runs. The loop
@@ -146,8 +150,8 @@ transistors against 0.252 in the model at tt, and 0.438 against 0.444 µs at slo
 neither had settled by the gear change; docs/notes/loop-acquisition-compare.md).
 
 Noise by source (the jitter row's estimate, model: the blocks' .noise with the pump extracted and the
-oscillator's ISF and device noise on its schematic; rms over 100 kHz–20 MHz at the worse N, CI's run of
-3dcbc6f; docs/design.md's Noise, the plot docs/phase_noise_tt.png):
+oscillator's ISF and device noise on its schematic; rms over 100 kHz–20 MHz at the worse N, CI's runs of
+88b22ce and 3dcbc6f, equal; docs/design.md's Noise; the plot docs/phase_noise_tt.png is still 7a61000's):
 
 | corner (N) | total | pump | filter | oscillator | bias | reference | free-running L(1 MHz) | in-band floor (200 kHz) |
 |---|---|---|---|---|---|---|---|---|
