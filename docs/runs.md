@@ -912,3 +912,16 @@ on the machine beside them (a wake run about 4 minutes):
   fast; the ISF runs on the extraction), and the loop decks ran at about 19.6 simulated ns a minute once
   the model benches had ended (382.8 ns of the tt standby deck's 2160 after 24 minutes): about 134 minutes
   projected for the whole run, past CI's 120. Stopped after 29 minutes; the branch did not land.
+- **CI on a clean clone of 3dcbc6f** (c27d, the landing tree's code: the pump's change and the logic case's
+  mend; 20:07, nothing but two nice-19 pace runs beside it from its 28th minute): the drawn pump's
+  configuration SIGNOFF PASS; the model benches took 896 / 848 / 1007 s (tt / slow / fast) with every
+  figure equal to c27a's; the logic bench 0 failures of 32 cases, the flow's gate-level run 0 of 32; the loop
+  decks ran at about 22.9 simulated ns a minute (676 ns of the tt standby deck's 2160 after 34 minutes),
+  about 118 minutes projected for the whole run. The session ended before it did; its loop figures are not
+  in, and c27a's (the same circuits) stand in the README.
+- **The extraction's coupling lumped** (the branch vco21b on a copy, build/layout/dilaro_vco_joined.spice with
+  every capacitor to a supply, a band bit, an enable or a bit inverter's output moved to vss and those
+  between two such nets dropped: 161 capacitors become 59), the 300 ns lock deck at tt side by side with the
+  branch's own netlist, both at nice 19 beside c27d: 1149 s and 878 CPU-s lumped against 1152 s and 880 CPU-s: the coupling
+  capacitors are not what the extraction costs.
+
