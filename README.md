@@ -164,7 +164,7 @@ total; with it at 3 the pump's white noise over the PFD's reset overlap and the 
 corner's 0.256 ps (docs/notes/vco-tail-mirror-noise.md); the pump's NMOS unit at half its width (the
 tracking leg's source's gm about 1/sqrt 2 lower) took the pump's part at slow from 0.187 to 0.171 ps
 (docs/notes/cp-source-noise.md). The oscillator drawn and extracted (the branch vco21b, not landed: its
-CI's loop decks ran past 120 minutes, docs/notes/vco-extraction-ci-cost.md) gave 0.2526 ps at slow with the
+CI's loop decks projected past 120 minutes, docs/notes/vco-extraction-ci-cost.md) gave 0.2526 ps at slow with the
 mirror at 3 and 0.2455 ps with it at 1.5 (by-hand model runs on that branch).
 
 What is not met yet, with its best figure and its attempts, is the pending list `signoff/pending`, which
