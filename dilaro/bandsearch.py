@@ -11,13 +11,15 @@ flattens above about 1.0 V at the slow corner). Here "count" is the frequency it
 W * f / target, so comparing f with the target is the same decision without the window's one-count
 quantisation (W = 512: 0.2 %, a fifth of a band step).
 
-sar(freq, target) takes freq(codes) -> {code: f_hz}, called with the codes of one step together
-(a trial and both codes the next step may try), so that a bench can run them side by side, and
-returns (band, {code: f_hz of every code visited}, [the trials in order]).
+sar(freq, target, ahead=True) takes freq(codes) -> {code: f_hz}, called with the codes of one step
+together (a trial and both codes the next step may try, so that a bench can run them side by side; with
+ahead=False the trial alone, for a bench that runs one code at a time), and returns (band, {code: f_hz of
+every code visited}, [the trials in order]). The lookahead changes which codes are run, never the
+decisions.
 """
 
 
-def sar(freq, target):
+def sar(freq, target, ahead=True):
     if not target > 0:
         raise ValueError(f"band search: target {target} Hz must be positive")
     seen = {}
@@ -36,10 +38,10 @@ def sar(freq, target):
     while bits:
         b = bits.pop(0)
         trial = code | 1 << b
-        ahead = [trial]
-        if bits:
-            ahead += [trial | 1 << bits[0], code | 1 << bits[0]]
-        ask(ahead)
+        asked = [trial]
+        if bits and ahead:
+            asked += [trial | 1 << bits[0], code | 1 << bits[0]]
+        ask(asked)
         fast = seen[trial] > target
         trials.append((trial, seen[trial], fast))
         if fast:

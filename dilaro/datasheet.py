@@ -319,6 +319,8 @@ def source_of(row, config):
         return f"{drawn} + the logic's HOLD power (routed netlist with its extracted wires, OpenSTA)"
     if bench in ("loop", "match", "pump"):
         return "extracted" if "extracted" in config.cells.get(DRAWN_CELL, {}) else "schematic"
+    if bench == "bandtemp":
+        return "schematic"
     if bench == "refmon":
         return "schematic"
     if bench == "flow":

@@ -129,6 +129,36 @@ def prepare(folder, corner=None):
     return folder
 
 
+HEADER_TEMP = re.compile(r"(?mi)^\.temp[ \t]+\S+[ \t]*$")
+HEADER_VDD = re.compile(r"(?mi)^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$")
+
+
+def header_at(text, temp=None, vdd=None):
+    """A corner's header text with its temperature and supply moved: its one .temp line set to temp (C) and
+    its one '.param vdd=' line to vdd (V), where given; the kit's files, the process, res and cap stay.
+    Raises SimError unless the header has exactly one of each line it is asked to move."""
+    for value, pattern, card in ((temp, HEADER_TEMP, f".temp {temp:g}" if temp is not None else None),
+                                 (vdd, HEADER_VDD, f".param vdd={vdd:g}" if vdd is not None else None)):
+        if value is None:
+            continue
+        text, n = pattern.subn(card, text)
+        if n != 1:
+            raise SimError(f"the corner's header has {n} lines for {card.split()[0]} {card.split()[1].split('=')[0]}, not one")
+    return text
+
+
+def prepare_at(folder, corner=None, temp=None, vdd=None):
+    """prepare(folder, corner), then its header.spice rewritten by header_at (signoff's own header, or the
+    one prepare wrote, with its .temp and vdd moved): a run of the same corner's models at another
+    temperature or supply end. The header is then the folder's own file, no longer a link."""
+    folder = prepare(folder, corner)
+    target = folder / "header.spice"
+    text = header_at(target.read_text(), temp, vdd)
+    target.unlink()
+    target.write_text(text)
+    return folder
+
+
 def run(deck, folder, name="deck", tolerate=None, rule=None, tmax=None, bench=None):
     """Run one deck (text) in a prepared folder; return ngspice's output. Any error raises SimError.
 

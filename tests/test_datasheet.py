@@ -51,7 +51,7 @@ def build(tmp_path, **changes):
 def test_the_configuration_holds_every_locked_row_and_the_corners(config):
     assert config.corners == ("tt", "slow", "fast")
     names = [row.name for row in config.rows]
-    assert len(names) == 41 and "static_phase_error_mismatch" in names and "route_violations" in names
+    assert len(names) == 42 and "static_phase_error_mismatch" in names and "route_violations" in names
     assert "refmon_detect_high" in names
     assert row_of(config, "power").corners == ("fast",)
     assert row_of(config, "jitter_stretch").stretch and not row_of(config, "jitter").stretch
@@ -131,6 +131,7 @@ def test_sources(config, tmp_path):
                                       "logic_failures", "route_violations")] == \
         ["schematic", "model (estimate: .noise and ISF)", "extracted", "extracted", "model",
          "routed netlist (OpenROAD)"]
+    assert source("band_hold_temp") == "schematic"    # the oscillator's transistor runs (benches/bandtemp.py)
     assert source("lock_time") == "model"
     assert source("pump_current") == "extracted"   # the pump bench's DC deck on the drawn pump's extraction
     plain = tmp_path / "plain.toml"   # the same rows with a pump that has no extracted key
@@ -181,7 +182,7 @@ def test_the_header_alone_reads_every_row_not_measured(tmp_path):
     path.write_text(HEADER)
     text = build(tmp_path, values_path=path)
     assert table_line(text, "range_low")[3:7] == ["not measured"] * 4
-    assert "Binding rows: 36; passing at every corner they bind: 0;" in text
+    assert "Binding rows: 37; passing at every corner they bind: 0;" in text
 
 
 # ---- the pending list, power, area and plots
@@ -281,10 +282,10 @@ def test_the_whole_datasheet(tmp_path):
     assert "**acq_bandwidth**" in stretch and "**acq_bandwidth**" not in text[:text.index("## Stretch rows")]
     assert "- jitter is on the pending list: the noise estimate is not built yet" in text
     assert "| cp | 3.9 | loop/fast |" in text and "28983 µm²" in text
-    # the five rows added beyond the specification, the pump_current row and the five reference monitor
-    # rows have no figure in the case's values: not measured
-    assert ("Binding rows: 36; passing at every corner they bind: 8; failing at one corner or more: 2; "
-            "not measured at one corner or more: 26.") in text
+    # the five rows added beyond the specification, the pump_current row, the five reference monitor
+    # rows and band_hold_temp have no figure in the case's values: not measured
+    assert ("Binding rows: 37; passing at every corner they bind: 8; failing at one corner or more: 2; "
+            "not measured at one corner or more: 27.") in text
     assert "@@" not in text
 
 
