@@ -301,6 +301,10 @@ def pending_reason(pending, row):
 # tables), not off the loop model; and the jitter, an estimate from .noise and the oscillator's ISF.
 SCHEMATIC_MODEL_FIGURES = ("model.fmin_ghz", "model.fmax_ghz", "model.band_overlap_min_pct")
 ESTIMATE_FIGURES = ("model.jitter_rms_ps",)
+# The static phase error rows' reference: the benches' ideal edges (the PFD takes the ref pin directly, so a
+# user's slower edge moves the static phase error; the pin table names the drive)
+EDGES = {"loop.static_phase_error_ps": " (with the loop bench's ideal 30 ps reference edges)",
+         "match.static_phase_error_ps": " (with the match bench's ideal 50 ps reference and fb edges)"}
 # Rows whose figure adds the logic's power (dilaro.logicpower: its gate netlist's simulated activity
 # through OpenSTA) to a transistor deck's supply power: the co-simulated logic draws nothing in the deck.
 LOGIC_ADDED_FIGURES = ("loop.standby_power_mw",)
@@ -318,7 +322,8 @@ def source_of(row, config):
         drawn = "extracted" if "extracted" in config.cells.get(DRAWN_CELL, {}) else "schematic"
         return f"{drawn} + the logic's HOLD power (routed netlist with its extracted wires, OpenSTA)"
     if bench in ("loop", "match", "pump"):
-        return "extracted" if "extracted" in config.cells.get(DRAWN_CELL, {}) else "schematic"
+        drawn = "extracted" if "extracted" in config.cells.get(DRAWN_CELL, {}) else "schematic"
+        return drawn + EDGES.get(row.figure, "")
     if bench == "bandtemp":
         return "schematic"
     if bench == "refmon":

@@ -55,7 +55,7 @@ The top, `circuits/dilaro_pll.sp` (`docs/blocks.md` has every port, module and r
 | pin | dir | what |
 |---|---|---|
 | vdd, vss | supply | 1.8 V ±5 % |
-| ref | in | the 156.25 MHz reference |
+| ref | in | 156.25 MHz CMOS reference, driven at least as strongly as a sky130_fd_sc_hd__clkbuf_16 into this pin; the PFD takes the pin directly, so a slower edge moves the static phase error (a clkbuf_4's takes it past the specification's 25 ps at the slow corner) |
 | outp, outn | out | the CML clock, 3.90625 GHz (N = 25) or 4.0625 GHz (N = 26), 50 fF a side |
 | b3..b0, acq, preset, sel26, en_core, en_cp, en_bias, div_rst | in | from the logic: band code, gear, the filter's preset, N, the enables, the divider's reset |
 | clk_logic, fb_cnt, pd_ok, ref_lost | out | to the logic: the reference / 2, the feedback / 2, the lock detector's phase window, the reference's loss (the reference monitor dilaro_refmon's) |
@@ -132,11 +132,11 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
 | lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.237 / −0.076 / −0.148 ps over the 243 ns before the step at 1.7 µs (slow / tt / fast; bound 1 ps), spread 0.020 / 0.010 / 0.016 ps (bound 0.8), with C1 at 54 pF (68 pF, the step at 2 µs: +0.923 / −0.038 / −0.157 ps; docs/notes/loop-c1-settling.md) | `benches/loop.py` | met |
 | gear_kick ≤ 15 ps | 0.51 ps | 2.01 / 2.50 ps | extracted, whole loop | `benches/loop.py` | met |
-| static_phase_error ≤ 25 ps | 2.16 ps | 3.95 / 4.54 ps | extracted, whole loop | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | 2.16 ps | 3.95 / 4.54 ps | extracted, whole loop, with the loop bench's ideal 30 ps reference edges | `benches/loop.py` | met |
 | ref_spur ≤ −40 dBc | −83.4 dBc (fref/2: −151.8) | −82.0 / −85.1 dBc (fref/2: −145.3 / −141.5) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
 | power ≤ 40 mW at fast | 16.2 mW | 18.8 / 22.2 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins); the tail mirror at 3 costs about 1 mA more (15.1 / 17.2 / 20.0 mW with it at 30) | `benches/loop.py` | met |
 | model_agreement ≤ 20 % | 10.8 % | 3.1 / 1.4 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 6.0 / 2.8 / 1.2 %: the deck's 5 ps step slows its oscillator by 0.13 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
-| static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 4.1 ps (2.6, 3.3, 1.4, 1.6, 4.1) | extracted, the kit's mismatch, fixed seeds: with C1's 54 units in place of 68 the same seeds drew other samples (the pump's charge per cycle, which this judges, does not depend on C1), so this is the same spread, not an improvement (22.7 ps worst with 68 pF; the bias block's new devices had redrawn them before: 17.1 ps); the pump's NMOS units at half their width drew other samples again (7.8 ps worst before) | `benches/match.py` | met |
+| static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 4.1 ps (2.6, 3.3, 1.4, 1.6, 4.1) | extracted, the kit's mismatch, fixed seeds, with the match bench's ideal 50 ps reference and fb edges: with C1's 54 units in place of 68 the same seeds drew other samples (the pump's charge per cycle, which this judges, does not depend on C1), so this is the same spread, not an improvement (22.7 ps worst with 68 pF; the bias block's new devices had redrawn them before: 17.1 ps); the pump's NMOS units at half their width drew other samples again (7.8 ps worst before) | `benches/match.py` | met |
 | logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 32 cases | logic (cocotb) closed around the model, block runs at tt; CI's run of 8713b81 | `benches/logic.py` | met |
 | setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.356 / 0.423 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate); CI's run of 8713b81 | `benches/flow.py` | met |
 | setup_slack_fast / hold_slack_fast ≥ 0 ns | | 2.928 / 0.150 ns (fast) | routed logic (ff 1.95 V −40 °C); CI's run of 8713b81 | `benches/flow.py` | met |

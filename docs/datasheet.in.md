@@ -44,7 +44,7 @@
 |---|---|---|
 | vdd | supply | 1.8 V +-5 % |
 | vss | supply | ground |
-| ref | input | 156.25 MHz CMOS reference (PFD, and through an inverter the divide-by-two that makes clk_logic) |
+| ref | input | 156.25 MHz CMOS reference, driven at least as strongly as a sky130_fd_sc_hd__clkbuf_16 into this pin; the PFD takes the pin directly, so a slower edge moves the static phase error (a clkbuf_4's takes it past the specification's 25 ps at the slow corner) |
 | outp, outn | output | differential CML clock at fref x N, to the lane serializer's clock input |
 | b3, b2, b1, b0 | input (from the logic) | oscillator band code, b3 the MSB (the logic's band[3:0]) |
 | acq | input (from the logic) | 1 = acquisition gear (16x pump current, zero resistor R/4) |
