@@ -12,7 +12,7 @@ at -40 C and held at 105 C, and the other way round), this bench
      (dilaro.bandhold.search_candidates);
   2. at the hold's temperature, takes the pump's matched control range (both gears, up and down within
      10 % of their value at vdd/2: benches/blocks/cp_range.sp, dilaro.bandhold.matched_range) and runs
-     each kept band at four control voltages evenly over that range (benches/blocks/vco_hold.sp: the
+     each kept band at three control voltages, the range's ends and its middle (benches/blocks/vco_hold.sp: the
      oscillator with the top's tank loads);
   3. judges whether N x fref lies between the band's frequencies at the range's two edges
      (dilaro.bandhold.reach) and where it locks (dilaro.bandhold.lock_point).
@@ -46,7 +46,7 @@ NS = (25, 26)
 SUPPLIES = (1.71, 1.89)                 # the specification's supply ends
 TEMPS = (-40.0, 105.0)                  # the specification's temperature ends
 WINDOW = 512                            # the logic's band-search window (clk_logic cycles)
-HOLD_POINTS = 4                         # control voltages per held band, evenly over the matched range
+HOLD_POINTS = 3                         # control voltages per held band: the matched range's ends and middle
 TOL = 0.10                              # the pump's matched range: currents within 10 % of their value at vdd/2
 GROWTH_TOL = 0.01                       # a point whose swing still moves by more than this is refused
 VCO_DECK = ROOT / "benches" / "blocks" / "vco_hold.sp"

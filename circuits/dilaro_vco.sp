@@ -15,9 +15,10 @@
 *   the tank and the control line, so their charge follows the tank's voltage; with the tank held at vdd
 *   while off (the former pull-ups), its start pulled that charge out of the loop filter's vc3 (a 293 mV
 *   dip at tt, -8.0 mV left on C1 for good, about 400 ppm of frequency) and its stop put it back. Parked
-*   where the varactors' charge equals their mean over a running cycle, the start leaves +0.14 / -0.17 /
-*   +0.21 mV on C1 and vc3 dips 64 / 30 / 99 mV while the swing builds (tt / slow / fast; benches/blocks/
-*   vco_wake.sp, the filter floating from 0.885 V, band 9; docs/notes/standby-hold-and-wake-kick.md). A
+*   where the varactors' charge equals their mean over a running cycle, the start left +0.14 / -0.17 /
+*   +0.21 mV on C1 and vc3 dipped 64 / 30 / 99 mV while the swing built (tt / slow / fast; benches/blocks/
+*   vco_wake.sp, the filter floating from 0.885 V, band 9; docs/notes/standby-hold-and-wake-kick.md), with
+*   the PMOS pair at 100 um and the park at 38 / 72 um; that bench has not been run on today's core. A
 *   park alone cannot hold the tank below vdd: the PMOS pair, its gates at the park voltage, stays on and
 *   outpulls it; hence the header.
 *   Varactors Xva/Xvb (cap_var_lvt, gate c0 on the tank, n-well c1 on vctrl): a higher vctrl depletes them,
@@ -55,21 +56,39 @@
 *     microseconds against the few nanoseconds a wake allows. Rref res_high_po 5.73 x 17.5 um (the kit's
 *     widest standard width: 0.17 mA/um), Xrsw 20 x 4 um (40 mV at 1 mA).
 *   Cross-coupled pairs: start-up needs (gmn + gmp)/2 > 1/Rp_diff; at the lowest band Rp_diff is about
-*     230 ohm (coil plus varactor and switch losses), so gmn + gmp > 9 mS; the pairs give about 25 mS at
-*     tt (start-up margin near 3). NMOS nfet_01v8_lvt 50 um / 0.15 um, PMOS pfet_01v8_lvt 100 um / 0.35 um
-*     (lvt, because Vsg_p + Vgs_n + Vds_tail must fit in 1.71 V at slow; standard-Vt devices would leave the
-*     tail no headroom). The PMOS is twice the NMOS width so that the tank common mode sits near 1 V.
+*     230 ohm (coil plus varactor and switch losses), so gmn + gmp > 9 mS. NMOS nfet_01v8_lvt 50 um / 0.15 um,
+*     PMOS pfet_01v8_lvt 60 um / 0.35 um (12 fingers of 5 um; lvt, because Vsg_p + Vgs_n + Vds_tail must fit
+*     in 1.71 V at slow; standard-Vt devices would leave the tail no headroom).
+*     The PMOS pair's size is set by the frequency's temperature drift, not by its gm: its gate capacitance
+*     (35 um2 of gate a device at 100 um, the lvt PMOS's least length being 0.35 um; five times the NMOS
+*     pair's) is a MOS varactor across the tank whose threshold falls as the die warms, so that it spends
+*     more of each cycle in inversion: at 100 um the tank's frequency at a fixed code and control voltage
+*     fell 1.6-1.7 % from -40 to 105 C at ss, 1.71 V (band 7, 0.85 V; without the varactors, the bank or
+*     the fixed MIM's own coefficient it fell as much: the kit's varactor model has no temperature term in
+*     its charge), and a band searched cold no longer reached N x fref hot (docs/notes/
+*     band-hold-temperature.md). At 60 um it falls 0.9-1.0 % (ss, 1.71 V) and 0.4-0.7 % elsewhere. A smaller
+*     PMOS pair lowers the tank's common mode (vdd less its Vsg at the tail current: about 0.90 V at tt, 1.00
+*     V with 100 um), and the varactors' tuning curve with it, since their gates sit on the tank: at 40 um
+*     the drift fell to 0.5 % but the curve's steep part slid to 0.1-0.85 V at slow, below the pump's
+*     matched range, and a band could no longer reach +-1 % of its target inside the tables' 0.35-1.35 V
+*     (the model's lock_time start). 60 um is where both hold (benches/bandtemp.py, benches/model.py).
 *   Varactors: 200 fingers of w = 1 um, l = 0.18 um per side. The kit model's well resistance makes long
 *     fingers lossy (Q about 2 at l = 0.5 um, w = 5 um in accumulation; 9..23 at l = 0.18, w = 1, at 4 GHz):
 *     the shortest, narrowest finger keeps the tank Q. 200 fingers give 250 fF of swing per side and a Kvco
 *     of about 130..230 MHz/V at vctrl = 0.9 V over the bands.
-*   Fixed MIM 13.5 x 13.5 um (about 365 fF differential) places the top band's top near 4.37 GHz at tt.
-*   Bank unit: MIM 5.1 x 5.1 um (52 fF) per side, so a unit adds about 22 fF differential (about 36 MHz a
-*     step at 4 GHz); switch nfet_01v8_lvt 30 um / 0.15 um per unit (6 x 5 um): Ron about 12 ohm, so a unit's
-*     series Q is 1/(w*Ron*C/2) > 60 at 4 GHz even at the slow corner's higher Ron (smaller switches, 15 um,
-*     cost 40 % of the swing of the low bands at slow); its off capacitance (about 10 fF a side in series
-*     with the MIM) is the price. The switch width and the MIM scale together with the bit, so the on/off
-*     ratio and the Q are the same for every bit and the steps stay binary.
+*   Fixed MIM 15.2 x 15.2 um (about 460 fF differential): the PMOS pair's and the bank's capacitance given
+*     up (see above and below) put back, so that the bands span 3.67-4.26 GHz at slow (the model bench's
+*     tables).
+*   Bank unit: MIM 4.2 x 4.2 um (35 fF) per side, so a unit adds about 15 fF differential (about 0.75 % a
+*     step at 4 GHz); switch nfet_01v8_lvt 20 um / 0.15 um per unit (4 x 5 um): Ron about 18 ohm, so a
+*     unit's series Q is 1/(w*Ron*C/2) > 60 at 4 GHz even at the slow corner's higher Ron; its off
+*     capacitance (about 7 fF a side in series with the MIM) is the price. The switch width and the MIM
+*     scale together with the bit, so the on/off ratio and the Q are the same for every bit and the steps
+*     stay binary. The step is a band's share of the drift budget: a band searched at one temperature is
+*     too fast by 0 to 1 step at vpreset (the search keeps the highest code still too fast), so its control
+*     range must hold a step more than the drift on one side; with 5.1 um units (1.1 % a step at slow) it did
+*     not (docs/notes/band-hold-temperature.md). The range that 16 smaller steps leave still covers
+*     3.89-4.08 GHz at every corner.
 *   Bit pull resistors res_high_po 0.35 x 30 um (about 28 kohm), one per node and not scaled with the bit:
 *     far above the off node's reactance, so their loss on the tank is negligible.
 *   Header Xhd pfet_01v8 500 um / 0.15 um (100 x 5 um): about 6.7 ohm on, 19 mV of the PMOS pair's
@@ -80,12 +99,13 @@
 *     0.45 pF) holds vp at twice the oscillation frequency against the header's resistance.
 *   Park switches: transmission gates of n 1 / p 1 um, since an NMOS alone could not pass 1.1 V at slow
 *     (vdd 1.71 V); off while running (gates at the rails, the tank within them) they add about 2 fF a
-*     side, as the former pull-ups did. Park divider: res_high_po 0.35 x 38 um over 0.35 x 72 um through a
-*     1 um PMOS switch: pk = 1.136 / 1.079 / 1.192 V at tt / slow / fast, 13-19 uA in standby only. The
-*     varactors' mean charge over a cycle of about 1.2 V of swing equals their charge at about 0.08-0.09 V
-*     above the running common mode (1.054 / 1.007 / 1.095 V with the header), and a divider of vdd follows
-*     that over the corners within a few tens of mV (the parks of 1.00 / 1.07 / 1.12 V at tt left +1.24 /
-*     +0.71 / +0.27 mV on C1).
+*     side, as the former pull-ups did. Park divider: res_high_po 0.35 x 48 um over 0.35 x 62 um through a
+*     1 um PMOS switch, 15-21 uA in standby only: pk about 0.08-0.09 V above the running common mode (about
+*     0.90 V at tt), where the varactors' charge equals their mean over a running cycle of about 1.2 V of
+*     swing; a divider of vdd follows the common mode over the corners within a few tens of mV. (With the
+*     PMOS pair at 100 um, 38 / 72 um gave pk = 1.136 / 1.079 / 1.192 V at tt / slow / fast against a common
+*     mode of 1.054 / 1.007 / 1.095 V; the divider follows the pair's change of common mode, not yet
+*     measured again in the wake's bench.)
 *   mult = m on the multi-finger devices (not the varactors, whose model has neither mismatch nor mult):
 *     the kit draws one mismatch sample an instance and scales it by 1/sqrt(w l mult), so without it an
 *     instance of m fingers had the mismatch of one (benches/wake_start.py's mismatch samples).
@@ -112,15 +132,15 @@ Xppa ta en pk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 Xpub tb enb pk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xppb tb en pk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpks pkt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpkra pkt pk vss sky130_fd_pr__res_high_po w=0.35 l=38
-Xpkrb pk vss vss sky130_fd_pr__res_high_po w=0.35 l=72
+Xpkra pkt pk vss sky130_fd_pr__res_high_po w=0.35 l=48
+Xpkrb pk vss vss sky130_fd_pr__res_high_po w=0.35 l=62
 * ---- cross-coupled pairs ----
 Xna ta tb tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10 mult=10
 Xnb tb ta tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10 mult=10
-Xpa ta tb vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
-Xpb tb ta vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
+Xpa ta tb vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12
+Xpb tb ta vp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12
 * ---- fixed tank capacitance (differential) ----
-Xcf ta tb sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+Xcf ta tb sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
 * ---- varactors: gate on the tank, n-well on vctrl ----
 Xva ta vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=200
 Xvb tb vctrl vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=200
@@ -142,9 +162,9 @@ Cw_pk pk vss 2f
 .subckt dilaro_vco_bit vdd vss b ta tb n=1
 Xip bb b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xin bb b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xca ta xa sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 m={n} mult={n}
-Xcb tb xb sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 m={n} mult={n}
-Xsw xa b xb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={6*n} mult={6*n}
+Xca ta xa sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m={n} mult={n}
+Xcb tb xb sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 m={n} mult={n}
+Xsw xa b xb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={4*n} mult={4*n}
 Xra xa bb vss sky130_fd_pr__res_high_po w=0.35 l=30
 Xrb xb bb vss sky130_fd_pr__res_high_po w=0.35 l=30
 * wire-load estimates until the block is drawn

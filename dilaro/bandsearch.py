@@ -6,10 +6,9 @@ code 0: a trial code (the kept bits with this bit set) keeps its bit when the os
 (f > target: a higher code switches in more capacitance and lowers f; band 0 is the highest
 frequency). After bit 0 the result c0, the highest code still too fast, is counted again (for the
 logic's out-of-band flags) and is the band: the loop then locks with its control voltage 0 to 1 band
-step below the preset voltage, where the oscillator's gain is alike at every corner (the tuning
-flattens above about 1.0 V at the slow corner). Here "count" is the frequency itself: the count over W cycles is
-W * f / target, so comparing f with the target is the same decision without the window's one-count
-quantisation (W = 512: 0.2 %, a fifth of a band step).
+step below the preset voltage (rtl/dilaro_band_search.sv's header gives the reasons). Here "count" is the
+frequency itself: the count over W cycles is W * f / target, so comparing f with the target is the same
+decision without the window's one-count quantisation (W = 512: 0.2 %, about a quarter of a band step).
 
 sar(freq, target, ahead=True) takes freq(codes) -> {code: f_hz}, called with the codes of one step
 together (a trial and both codes the next step may try, so that a bench can run them side by side; with

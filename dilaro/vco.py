@@ -39,7 +39,8 @@ from pathlib import Path
 from dilaro import spice
 
 VCTRLS = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
-V_CENTRE = 0.9          # band-search preset voltage (vpreset)
+V_CENTRE = 0.9          # the tuning report's reference control voltage (Kvco and bands_holding about it); the
+                        # band search runs at the bias block's vpreset, which the model bench reads
 DECK = spice.ROOT / "benches" / "blocks" / "vco_tune.sp"
 
 

@@ -23,12 +23,13 @@
 //   trial 5: c0 is counted again (c0 = 0 may not have been counted at all), for the flags. The result
 //     is c0, the highest code still too fast at vpreset, never the nearer of c0 and c0 + 1: the loop
 //     then locks with the control voltage 0 to 1 band step BELOW vpreset. Reason (the model bench's
-//     runs at the three corners; the design note "Loop filter: acquisition peaking over 2.5 dB at
-//     slow and fast; the lock point's gain"): the oscillator's tuning flattens above about 1.0 V at
-//     the slow corner (the varactors deplete as the tank's common mode falls with the supply), so a
-//     lock point above vpreset there (N = 26 at 0.98 V in band 4 with the nearer-of-two rule) met a
-//     gain of 119 MHz/V against 197 for N = 25 below it, and the loop's bandwidth spread with it;
-//     below vpreset the gain is 197-234 MHz/V at every corner.
+//     tables at the three corners): the oscillator's tuning flattens above about 0.95 V at the slow
+//     corner (the varactors deplete once the control line rises past the tank's common mode less
+//     their transition), so a lock point above vpreset there would meet a far lower gain than one
+//     below it and the loop's bandwidth would spread with it; below vpreset the gain is about
+//     160-250 MHz/V at every corner. The bias block puts vpreset at 0.40 of vdd (0.745 V at slow) so
+//     that a band kept this way still reaches N x fref after the die has moved to the other end of
+//     -40..105 C (benches/bandtemp.py; docs/notes/band-hold-temperature.md).
 // Total: 5 x (SETTLE + W) = 2640 cycles = 33.8 us with the defaults.
 //
 // Flags (with done):
@@ -40,29 +41,28 @@
 //              reference lies below every band.
 //   oob = dead | too_slow | too_fast.
 // The tolerances are the end bands' reach, each on its own side, from the oscillator's block runs
-// (schematic, the control window 0.35-1.35 V; the logic's block runs build/runs/lgc-blk-{slow,tt,fast}):
-// band 0 reaches 1.10 / 1.96 / 2.48 % above its vpreset frequency (slow / tt / fast: at slow the
-// tuning flattens above about 1.0 V), band 15 2.51 / 2.44 / 2.23 % below it. With the count within
-// one edge of W f / f_target, a reference that is not flagged lies at most OOB_SLOW + 1 counts above
-// band 0, or OOB_FAST + 1 counts below band 15:
-//   OOB_SLOW = 4 counts: at most 5 / 512 = 0.98 % above band 0, inside the slow corner's 1.10 %;
-//   OOB_FAST = 8 counts: at most 9 / 512 = 1.76 % below band 15, inside the fast corner's 2.23 %.
+// (schematic, the control window 0.35-1.35 V; the model bench's tables, by-hand runs of 2026-12-25): band 0
+// reaches about 0.9 / 2.2 / 3.2 % above its vpreset frequency (slow / tt / fast; band 0 itself is run at
+// the window's ends alone, so these are the whole tables' of the nearest bands run whole: 0.76-0.88 % over
+// bands 12-4 at slow, rising towards band 0), band 15 about 2.3 / 2.2 / 1.92 % below it (fast: band 15's
+// own table). With the count within one edge of W f / f_target, a reference that is not flagged lies at
+// most OOB_SLOW + 1 counts above band 0, or OOB_FAST + 1 counts below band 15:
+//   OOB_SLOW = 3 counts: at most 4 / 512 = 0.78 % above band 0, inside the slow corner's 0.9 %;
+//   OOB_FAST = 8 counts: at most 9 / 512 = 1.76 % below band 15, inside the fast corner's 1.92 %.
 // So every reference the search lets through can be reached in its end band at every corner, and
 // every other one is flagged: none is left neither locked nor flagged. The price is on band 0's side:
-// a reference from 0.6 % above band 0 may be flagged (from 1.0 % it always is), though tt and fast
-// reach 1.96-2.48 %.
-// (One tolerance of 8 counts on both sides, 1.56 %, had left a gap of up to 0.7 % above the slow
-// corner's band 0, whose reach the datasheet's overlap figures, 209 / 357 / 478 % of a step at slow /
-// tt / fast, put at about 1.2-1.5 % if a band's span were spread evenly about vpreset; the tables show
-// 1.10 % upward at slow.) A loop that still fails to lock is restarted by the acquisition time-out
-// (dilaro_lock), RETRY times in a row, and then parked (dilaro_seq's FAIL).
+// a reference from 0.4 % above band 0 may be flagged (from 0.8 % it always is), though tt and fast
+// reach 2.2-3.2 %. (OOB_SLOW was 4 while vpreset sat at vdd/2 and band 0 reached 1.10 % upward at slow;
+// with vpreset at 0.40 vdd it reaches less above it. One tolerance of 8 counts on both sides, 1.56 %,
+// had left a gap above the slow corner's band 0.) A loop that still fails to lock is restarted by the
+// acquisition time-out (dilaro_lock), RETRY times in a row, and then parked (dilaro_seq's FAIL).
 //
 // start (one cycle) begins a search from any state; run = 0 stops it at once (standby, restart,
 // enable off), leaving done low. code is a flop; the sequencer puts it on the band pins.
 module dilaro_band_search #(
     parameter int LOG2W   = 9,     // window W = 2^LOG2W clk_logic cycles
     parameter int SETTLE  = 16,    // cycles after each code change before counting
-    parameter int OOB_SLOW = 4,    // counts under W at code 0 that flag the reference above every band
+    parameter int OOB_SLOW = 3,    // counts under W at code 0 that flag the reference above every band
     parameter int OOB_FAST = 8     // counts over W at code 15 that flag the reference below every band
 ) (
     input  logic       clk_logic,

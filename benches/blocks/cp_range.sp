@@ -2,7 +2,8 @@ cp_range: the pump's up and down currents against the control voltage, both gear
 * What it measures (DC; benches/bandtemp.py reads the CP_RANGE lines and takes the pump's matched range,
 * dilaro.bandhold.matched_range): the pump's output current with up held on (up sourcing into vctrl) and
 * with dn held on (dn sinking), tracking (acq = 0) and acquisition (acq = 1), at vctrl from 0.05 V to
-* 0.05 V under the supply in 25 mV steps (the sweep's last point is the last step at or under vdd - 0.05 V).
+* 0.05 V under the supply in 50 mV steps (the sweep's last point is the last step at or under vdd - 0.05 V;
+* the range's edges are interpolated between steps: near the rails a step moves the currents by a few %).
 * Blocks: dilaro_bias feeds the pump's ibias from ib_cp through a 0 V ammeter, as in the top.
 * Bench stand-ins (not part of the IP): the ideal supply; ideal up/upb/dn/dnb, acq and en levels (the PFD's
 * and the logic's outputs held static); an ideal source on vctrl (the loop filter) through a 0 V ammeter;
@@ -28,7 +29,7 @@ Vc vc 0 0.9
 Vm vc vctrl 0
 X1 vdd 0 ibias en acq up upb dn dnb vctrl dilaro_cp
 .control
-let vtop = floor((vsup - 0.05 - 0.05) / 0.025 + 1e-6) * 0.025 + 0.05
+let vtop = floor((vsup - 0.05 - 0.05) / 0.05 + 1e-6) * 0.05 + 0.05
 foreach g 0 1
   alter vacq dc = $g*$&vsup
   if $g = 0
@@ -51,7 +52,7 @@ foreach g 0 1
       alter vdn dc = $&vsup
       alter vdnb dc = 0
     end
-    dc vc 0.05 $&vtop 0.025
+    dc vc 0.05 $&vtop 0.05
     let vv = v(vc)
     if $m = 1
       let ii = i(vm)

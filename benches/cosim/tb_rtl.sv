@@ -958,7 +958,7 @@ module tb_rtl;
         rd(3'd4, v);
         check($sformatf("search: end code 15 reachable with sel26 = 1 (band %0d, ref_oob %0d, sel26 pin %0d)", band, v[2], sel26),
               band === 4'd15 && v[2] == 1'b0 && sel26 === 1'b1);
-        // Case E: reference above every band: band 0 at 0.97 (3 % slow; OOB_SLOW 4 counts, 0.78 %)
+        // Case E: reference above every band: band 0 at 0.97 (3 % slow; OOB_SLOW 3 counts, 0.59 %)
         r0 = 0.97;
         write(3'd0, EN | RESTART, e);
         clear_records();
@@ -995,13 +995,13 @@ module tb_rtl;
         // Case I: the flags' thresholds to the count. fb_mode EXACT: the locked phase (one fb_cnt edge
         // a cycle, every window's count exactly W = 512) with skips or extra edges put into each
         // trial's count: trials 1-4 at 512 (not too fast: every bit cleared, c0 = 0) and the final
-        // count of band 0 at W - 4 = 508 (OOB_SLOW) is let through, at 507 flagged too slow; trials
+        // count of band 0 at W - 3 = 509 (OOB_SLOW) is let through, at 508 flagged too slow; trials
         // 1-4 at 520 (too fast: c0 = 15) and band 15's final count at W + 8 = 520 (OOB_FAST) let
         // through, at 521 flagged too fast
         begin
             integer trials [4], last [4], want_band [4], want_slow [4], want_fast [4];
-            trials[0] = 0; last[0] = -4; want_band[0] = 0;  want_slow[0] = 0; want_fast[0] = 0;
-            trials[1] = 0; last[1] = -5; want_band[1] = 0;  want_slow[1] = 1; want_fast[1] = 0;
+            trials[0] = 0; last[0] = -3; want_band[0] = 0;  want_slow[0] = 0; want_fast[0] = 0;
+            trials[1] = 0; last[1] = -4; want_band[1] = 0;  want_slow[1] = 1; want_fast[1] = 0;
             trials[2] = 8; last[2] = 8;  want_band[2] = 15; want_slow[2] = 0; want_fast[2] = 0;
             trials[3] = 8; last[3] = 9;  want_band[3] = 15; want_slow[3] = 0; want_fast[3] = 1;
             for (int i = 0; i < 4; i++) begin

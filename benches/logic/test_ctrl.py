@@ -91,7 +91,7 @@ Cases (each its own cocotb test; bounds in clk_logic cycles, 12.8 ns each):
                              coherent, so the time-out (LOCK_CFG[7:4] at reset: 1024 cycles) only sets
                              STATUS2[4] (at P+1025, and again at P+2048), no restart, the twin agrees,
                              write-1-to-clear
-  ref_beyond_band_0_reach p. band 0 1.3 % too slow at vpreset (beyond the slow corner's 1.1 % reach,
+  ref_beyond_band_0_reach p. band 0 1.3 % too slow at vpreset (beyond the slow corner's 0.9 % reach,
                              inside the former 1.56 % tolerance): ref_oob with osc_too_slow, parked
   sel26_while_locked      q. sel26 written while locked at N = 25: the search again, at N = 26, and
                              the lock there; rewriting CTRL with sel26 unchanged restarts nothing
@@ -1542,7 +1542,7 @@ async def locked_falls_when_the_phase_leaves_the_window(dut):
 @cocotb.test()
 async def ref_beyond_band_0_reach(dut):
     """p. Band 0 1.3 % below the target at vpreset (its count about 505 of 512): beyond the slow
-    corner's reach above band 0 (1.1 %), inside the former single tolerance of 8 counts (1.56 %),
+    corner's reach above band 0 (0.9 %), inside the former single tolerance of 8 counts (1.56 %),
     which let such a reference through to a loop that could not lock: ref_oob with osc_too_slow,
     band 0, pump off, never locked, parked."""
     base = _params()

@@ -54,7 +54,7 @@ every bench simulates its extraction (capacitance only, its parallel fingers joi
 | module | does |
 |---|---|
 | dilaro_seq | start-up sequencer: reset -> bias settle (8 cycles) -> band search (preset = 1, pump off) -> pump on under preset (4 cycles) -> acquisition -> tracking; standby and wake, warm (HOLD -> WAKE -> a warm loop) or cold (SLEEP -> the bias wait); parks on ref_oob; the acquisition time-out's restarts, RETRY in a row, then the park FAIL (STATUS2[5]); a restart at the cold wake's own edge makes the wake search; the bias enable en_bias; the divider's reset div_rst |
-| dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0 by more than 4 counts, too fast in band 15 by more than 8, or no fb_cnt edge: a dead oscillator); each tolerance lies inside that end band's reach at every corner (band 0 reaches only 1.10 % upward at slow, band 15 at least 2.23 % downward), so a reference the search lets through can be locked and every other one is flagged |
+| dilaro_band_search | binary search of band[3:0]: counts fb_cnt edges over 512 clk_logic cycles against 512; keeps the highest code still too fast at vpreset (the lock point then lies below vpreset); flags ref_oob (too slow in band 0 by more than 3 counts, too fast in band 15 by more than 8, or no fb_cnt edge: a dead oscillator); each tolerance lies inside that end band's reach at every corner (band 0 reaches about 0.9 % upward at slow, band 15 at least 1.92 % downward, at fast), so a reference the search lets through can be locked and every other one is flagged |
 | dilaro_gear | the gear: acq falls at the edge after locked rises, or GEAR_TIME cycles after the frequency coherence at the latest; hold_narrow forces acq = 0 throughout |
 | dilaro_lock | lock detect: frequency coherence (windows of 2^k cycles in which every cycle counts exactly one fb_cnt edge; two good windows after an unjudged one) and the phase (pd_ok, the lock detector's level, 1 for SETTLE cycles in a row, and at least MIN_DWELL cycles since entering acquisition); a bad window while coherent drops lock, sets lol_sticky and re-enters acquisition; 32 cycles in a row without pd_ok while locked clear locked (no lol, the gear kept; a young warm lock falls at the first); in a warm loop pd_ok counts inside judged windows and the first judged window must end good; the acquisition time-out (no lock within 2^(t+5) cycles, t = LOCK_CFG[7:4], counted through losses of lock) restarts a loop that is not coherent (timeout_sticky) and only flags a coherent one (to_coh_sticky) |
 | dilaro_sync2 | two-flop synchroniser of the lock detector's pd_ok (and of wsign, in dilaro_wcal) |

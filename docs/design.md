@@ -36,8 +36,9 @@ build/runs/lockdet-pump-tt).
 - an acquisition time-out: 2^(t+5) cycles in the loop without lock (LOCK_CFG[7:4] = t, reset 5:
   1024 cycles, 13.1 µs, three times the slowest lock the model gives) sets STATUS2[2] and restarts from
   the search; a CTRL write that changes sel26 restarts the loop the same way; the out-of-band tolerance
-  is 4 counts at band 0 and 8 at band 15, inside the reach the slow corner's end bands have
-  (docs/notes/logic-oob-tolerance-reach.md).
+  is 3 counts at band 0 and 8 at band 15, inside the reach the end bands have at slow and fast
+  (docs/notes/logic-oob-tolerance-reach.md; band 0's tolerance fell from 4 counts with vpreset at 0.40
+  vdd, docs/notes/band-hold-temperature.md).
 
 SETTLE was chosen with the model on the block runs of each corner (docs/notes/logic-gear-at-window-entry.md):
 the tracking gear turns a residue at the gear change into an excursion about four times larger, so the
