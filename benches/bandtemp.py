@@ -39,7 +39,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dilaro import bandhold, extracted, spice              # noqa: E402
+from dilaro import bandhold, spice                         # noqa: E402
 
 FREF = 156.25e6
 NS = (25, 26)
@@ -158,16 +158,9 @@ class Runner:
         self.cache = {}
 
     def _prepare(self, name):
-        sub = spice.prepare_at(self.folder / name, self.corner, temp=self.temp, vdd=self.vdd)
-        if os.environ.get("SIGNOFF_NETLIST"):
-            # signoff's extraction lists every finger as a device: join the parallel ones (exact for the
-            # nominal circuit; dilaro.extracted), as the loop's benches simulate it
-            cells = sub / "cells.spice"
-            text = cells.read_text()
-            cells.unlink()
-            cells.write_text("* signoff's netlist with its parallel fingers joined by benches/bandtemp.py "
-                             "(dilaro.extracted)\n" + extracted.merge_parallel(text))
-        return sub
+        # signoff/dilaro.toml's pump is its joined extraction already (the cell's extracted key), as in
+        # every other bench of that configuration: the netlist is taken as it is
+        return spice.prepare_at(self.folder / name, self.corner, temp=self.temp, vdd=self.vdd)
 
     def vco(self, points):
         self.count += 1
@@ -274,6 +267,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (bandhold.BandHoldError, BenchError, spice.SimError, extracted.ExtractionError) as e:
+    except (bandhold.BandHoldError, BenchError, spice.SimError) as e:
         print(f"bandtemp: {e}", file=sys.stderr)
         sys.exit(1)
