@@ -12,13 +12,19 @@ swallow count 1 or 2) divides by 25 or 26, giving 3.90625 or 4.0625 GHz; it is h
 before the preset's release and released on a reference edge (dilaro_divsync), so the loop starts from
 a phase the design sets. The calibration logic (start-up sequencer, binary band search with an
 out-of-band flag, lock detect, gear rule, loss of lock, acquisition time-out, a warm and a cold standby,
-registers, a reference-loss reset) is synthesisable SystemVerilog on sky130_fd_sc_hd. In the warm standby the filter keeps its
+registers, a reference-loss reset) is synthesisable SystemVerilog on sky130_fd_sc_hd. The band that the
+search keeps holds over the whole temperature range: searched at either end of −40..105 °C, it still
+reaches N × fref inside the pump's matched control range at the other, at every corner's process and both
+supply ends, with no new search (benches/bandtemp.py, the row band_hold_temp; the oscillator's PMOS pair
+sized for the frequency's temperature drift, smaller band steps and vpreset at 0.40 of vdd:
+docs/notes/band-hold-temperature.md). In the warm standby the filter keeps its
 locked voltage, the oscillator is parked and stopped and the divider held, at 0.70 mW at the fast corner with the logic's routed netlist counted (CI's run of 88b22ce);
 the wake restarts the oscillator, releases the divider on a reference edge and goes straight into the
 tracking gear (see Standby). Not yet in the top: a start hold for the oscillator (dilaro_vcohold, a clamp
 across the tank and a preset current in its coil, released on a clock edge) and a 6-bit fine delay line
 for that edge (dilaro_fdel), judged in block benches (benches/wake_start.py, every run with the tank's
-noise as a seeded current; schematics, by-hand run build/runs/wake-start9): the tank's start spreads
+noise as a seeded current; schematics, by-hand run build/runs/wake-start9, on the oscillator's core as it
+was before its PMOS pair came down to 60 um, not run again since): the tank's start spreads
 0.12-0.45 ps rms over 8 noise seeds where the park's
 start took its phase from noise, and the first fb edge moves one for one with the line's code; with them
 in the top the fast corner's lock deck failed its lock rule (docs/notes/vco-hold-capacitance.md).
@@ -99,13 +105,21 @@ The logic (`rtl/dilaro_ctrl.sv`, sky130_fd_sc_hd) runs the modes from its regist
 Every figure says where it comes from: **extracted** (the drawn pump's extraction with the other blocks'
 schematics, which carry junction areas and estimated wire loads), **schematic**, **model** (the sampled
 loop model fed with block runs that the same bench made at that corner), an **estimate** (the jitter:
-simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. The table
-is CI's clean-clone signoff run of commit 88b22ce on 2026-12-24 (c27a, build/signoff/dilaro/spec/BENCH/CORNER
-there; 7418 s beside by-hand runs; it ended SIGNOFF FAIL on the logic bench's case acquisition_timeout alone, mended since in the case's plant:
-the clean-clone run of 3dcbc6f, the same circuits, gave logic_failures 0 of 32 cases, gl_failures 0 and model figures equal to c27a's at
-every corner, and its loop benches had not ended when the session did; docs/runs.md); the pump's NMOS current unit at W=2.5,
+simulated sensitivities and device noise, see docs/design.md's Noise), or the routed logic's. Two runs
+make the table. The rows marked c28b (the model bench's: range, overlap, bandwidth, peaking, lock time,
+jitter, relock, fallback; and band_hold_temp) are CI's clean-clone run c28b of 63497ed on 2026-12-25
+(build/signoff/dilaro/spec/BENCH/CORNER there), the tree's circuits: the oscillator's PMOS pair at 60 um,
+the band step at about 0.75 %, vpreset at 0.40 vdd (docs/notes/band-hold-temperature.md). **That run's loop
+benches had not ended when the session did** (the machine ran the decks at about 10 simulated ns a minute,
+half the pace of 2026-12-24's runs), so the rows of the whole transistor loop (lock, gear kick, static
+error, spur, power, model agreement, standby power and relock) are still CI's clean-clone run of 88b22ce
+on 2026-12-24 (c27a), **the oscillator's former core** (the PMOS pair at 100 um, the bank's units at 5.1
+um, vpreset at vdd/2), not yet this tree's; c27a ended SIGNOFF FAIL on the logic bench's case
+acquisition_timeout alone, mended since in the case's plant (the clean-clone run of 3dcbc6f, the same
+circuits, gave logic_failures 0 of 32 cases and gl_failures 0); the pump's NMOS current unit at W=2.5,
 docs/notes/cp-source-noise.md; the oscillator's tail mirror at a ratio of 3,
-docs/notes/vco-tail-mirror-noise.md; C1 at 54 pF, the lock deck's step at 1.7 us, docs/notes/loop-c1-settling.md). The rows that name an earlier run (the logic's and the routed logic's,
+docs/notes/vco-tail-mirror-noise.md; C1 at 54 pF, the lock deck's step at 1.7 us, docs/notes/loop-c1-settling.md.
+The rows that name an earlier run (the logic's and the routed logic's, the match bench's,
 the reference monitor's) gave the same figures in it; docs/runs.md lists the runs. The loop
 bench runs two transient decks a corner side by side (benches/loop.py): the lock deck (the register reset
 values: the lock, the gear change, the 100 ps phase step and its model comparison) and the standby deck
@@ -116,17 +130,17 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 
 | row (limit) | slow | tt / fast | from | bench | state |
 |---|---|---|---|---|---|
-| range_low: fmin ≤ 3.89 GHz | 3.523 GHz | 3.623 / 3.687 GHz | schematic (oscillator block runs: every band's ends, whole tables in the bands the search reaches) | `benches/model.py` | met |
-| range_high: fmax ≥ 4.08 GHz | 4.288 GHz | 4.359 / 4.366 GHz | schematic (same runs) | `benches/model.py` | met |
-| band_overlap ≥ 25 % of a step | 202 % | 353 / 481 % | schematic (same runs) | `benches/model.py` | met |
-| track_bandwidth 1.4–2.6 MHz | 2.28 MHz (N = 26) | 1.95 / 1.85 MHz | model, with the extracted pump's block runs | `benches/model.py` | met |
-| track_peaking ≤ 2.5 dB | 0.99 dB | 1.35 / 1.83 dB | model | `benches/model.py` | met |
-| acq_peaking ≤ 2.5 dB | 1.03 dB | 1.43 / 1.97 dB | model | `benches/model.py` | met |
-| acq_bandwidth 5.6–10.4 MHz (stretch) | 9.41 MHz | 7.77 / 7.27 MHz | model | `benches/model.py` | met (stretch) |
-| lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26, 8 start phases over a tank period) | 0.874 µs | 0.848 / 0.848 µs | model, through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window); C1 54 pF (68 pF: 1.075 µs at slow over the phases, docs/notes/loop-c1-settling.md) | `benches/model.py` | met (was 0.963 µs from the aligned start with 68 pF) |
-| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3); jitter_quarter_ps ≤ 0.25 ps | 0.247 ps | 0.221 / 0.186 ps | model: an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise below); the pump's NMOS unit at W=2.5 (0.256 ps at slow with W=5, CI's run of 7a61000; docs/notes/cp-source-noise.md) | `benches/model.py` | met (stretch met) |
-| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 1.373 µs | 1.034 / 1.462 µs | model: the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby) | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
-| fallback_lock_time ≤ 2 µs (stretch) | 3.16 µs | 1.95 / 1.13 µs | model: the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet at slow (met at tt and fast) |
+| range_low: fmin ≤ 3.89 GHz | 3.670 GHz | 3.772 / 3.837 GHz | schematic (oscillator block runs: every band's ends, whole tables in the bands the search reaches); c28b | `benches/model.py` | met |
+| range_high: fmax ≥ 4.08 GHz | 4.263 GHz | 4.366 / 4.414 GHz | schematic (same runs); c28b | `benches/model.py` | met |
+| band_overlap ≥ 25 % of a step | 276 % | 519 / 755 % | schematic (same runs; the band step about 0.75 % with the bank's 4.2 um units); c28b | `benches/model.py` | met |
+| track_bandwidth 1.4–2.6 MHz | 2.08 MHz (N = 26) | 2.22 / 1.92 MHz | model, with the extracted pump's block runs; c28b | `benches/model.py` | met |
+| track_peaking ≤ 2.5 dB | 0.99 dB | 1.23 / 1.77 dB | model; c28b | `benches/model.py` | met |
+| acq_peaking ≤ 2.5 dB | 1.03 dB | 1.31 / 1.91 dB | model; c28b | `benches/model.py` | met |
+| acq_bandwidth 5.6–10.4 MHz (stretch) | 8.54 MHz | 8.94 / 7.56 MHz | model; c28b | `benches/model.py` | met (stretch) |
+| lock_time ≤ 2 µs and lock_time_1us ≤ 1 µs (±1 % start, N = 25 and 26, 8 start phases over a tank period) | 0.848 µs | 0.848 / 0.848 µs | model (c28b), through the logic's lock and gear rule (SETTLE 38, MIN_DWELL 65, the lock detector's measured window); C1 54 pF (68 pF: 1.075 µs at slow over the phases, docs/notes/loop-c1-settling.md) | `benches/model.py` | met (was 0.963 µs from the aligned start with 68 pF) |
+| jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3); jitter_quarter_ps ≤ 0.25 ps | 0.228 ps | 0.193 / 0.164 ps | model (c28b): an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise below); the pump's NMOS unit at W=2.5 (0.256 ps at slow with W=5, CI's run of 7a61000; docs/notes/cp-source-noise.md) | `benches/model.py` | met (stretch met) |
+| relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 1.014 µs | 0.810 / 1.475 µs | model (c28b): the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby) | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
+| fallback_lock_time ≤ 2 µs (stretch) | 2.97 µs | 1.94 / 1.17 µs | model (c28b): the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet at slow (met at tt and fast) |
 | relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (61.8 ps off at its end; first error +379 ps) | no figure: still drifting 2.21 ps per 100 ns at the run's end (first error +60 ps) / 0.221 µs (first error −58 ps) | extracted, whole loop, the standby deck (see Standby; the pin 0.6 µs after the quick lock's gear change); 02b8005's run, with the tail mirror at 30: 0.214 µs at tt (first error +16 ps), 0.176 µs at fast: the wake's phase is still the park's draw, not set by the design | `benches/loop.py` | pending (fast met; tt and slow not) |
 | standby_power ≤ 1 mW at fast | (0.343 mW the deck's) | (0.348 mW the deck's) / 0.696 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.366 mW at fast, with the reference monitor) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only) | `benches/loop.py` | met |
 | lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
@@ -143,6 +157,7 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 32 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models; CI's run of 8713b81 | `benches/flow.py` | met |
 | pump_current 80–120 µA (the implementation's own row) | 94.7 µA | 95.5 / 97.8 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
 | refmon_detect_high / _low 40–300 ns, refmon_no_false_loss 0, refmon_clear ≤ 20 ns, refmon_current ≤ 5 µA (the implementation's own rows) | 172.8 / 175.6 ns, 0, 1.33 ns, 1.45 µA | 115.6 / 116.7, 68.1 / 68.4 ns; 0; 0.90, 0.64 ns; 1.65, 2.07 µA | schematic: the reference monitor alone (benches/blocks/refmon.sp; `signoff sim signoff/dilaro.toml refmon --corner C`, 2026-12-22); not yet in the top | refmon deck | met |
+| band_hold_temp: held_lock_ok = 1 (the implementation's own row: a band searched at one end of −40..105 °C, held at the other, reaches N × fref inside the pump's matched control range, N = 25 and 26, 1.71 and 1.89 V) | 1, the worst case 0.34 % to spare (1.71 V, searched cold: band 10 reaches 0.34 % above 3.90625 GHz at 105 °C); held lock points 0.33–0.92 V | 1 / 1; 0.91 / 1.15 % to spare; lock points 0.44–0.77 / 0.49–0.70 V | schematic: the oscillator with the top's tank loads and the bias block, the extracted pump's range (benches/bandtemp.py); c28b; on the former core slow read 0 (−0.72 %) | `benches/bandtemp.py` | met |
 
 Beside the rows the loop bench prints window A's acquisition against the model from the deck's own state
 at the preset's release (acq_*: the time to within 10 ps is 0.169 µs in both at fast, 0.195 µs on the
@@ -150,20 +165,23 @@ transistors against 0.252 in the model at tt, and 0.438 against 0.444 µs at slo
 neither had settled by the gear change; docs/notes/loop-acquisition-compare.md).
 
 Noise by source (the jitter row's estimate, model: the blocks' .noise with the pump extracted and the
-oscillator's ISF and device noise on its schematic; rms over 100 kHz–20 MHz at the worse N, CI's runs of
-88b22ce and 3dcbc6f, equal; docs/design.md's Noise; the plot docs/phase_noise_tt.png is still 7a61000's):
+oscillator's ISF and device noise on its schematic; rms over 100 kHz–20 MHz at the worse N, CI's clean-clone
+run c28b of 63497ed (the oscillator's PMOS pair at 60 um); docs/design.md's Noise; the plot
+docs/phase_noise_tt.png is still 7a61000's):
 
 | corner (N) | total | pump | filter | oscillator | bias | reference | free-running L(1 MHz) | in-band floor (200 kHz) |
 |---|---|---|---|---|---|---|---|---|
-| slow (26) | 0.247 ps | 0.171 | 0.137 | 0.112 | 0.011 | 0.004 ps | −114.6 dBc/Hz | −111.4 dBc/Hz |
-| tt (26) | 0.221 ps | 0.123 | 0.112 | 0.146 | 0.006 | 0.003 ps | −112.9 dBc/Hz | −112.8 dBc/Hz |
-| fast (26) | 0.186 ps | 0.101 | 0.099 | 0.120 | 0.004 | 0.002 ps | −114.7 dBc/Hz | −115.1 dBc/Hz |
+| slow (26) | 0.228 ps | 0.165 | 0.130 | 0.088 | 0.011 | 0.004 ps | −117.0 dBc/Hz | −111.6 dBc/Hz |
+| tt (26) | 0.193 ps | 0.128 | 0.118 | 0.083 | 0.007 | 0.003 ps | −117.1 dBc/Hz | −114.2 dBc/Hz |
+| fast (26) | 0.164 ps | 0.102 | 0.101 | 0.080 | 0.004 | 0.002 ps | −118.1 dBc/Hz | −116.0 dBc/Hz |
 
 With the tail mirror at 30 the oscillator gave 0.238 / 0.327 / 0.257 ps (slow / tt / fast) and set the
 total; with it at 3 the pump's white noise over the PFD's reset overlap and the zero resistor's set the slow
 corner's 0.256 ps (docs/notes/vco-tail-mirror-noise.md); the pump's NMOS unit at half its width (the
 tracking leg's source's gm about 1/sqrt 2 lower) took the pump's part at slow from 0.187 to 0.171 ps
-(docs/notes/cp-source-noise.md). The oscillator drawn and extracted (the branch vco21b, not landed: its
+(docs/notes/cp-source-noise.md); the oscillator's PMOS pair at 60 um in place of 100 (sized for the frequency's
+temperature drift, docs/notes/band-hold-temperature.md) took the oscillator's part to 0.088 / 0.083 / 0.080 ps
+and its free-running L(1 MHz) 2.4-4.2 dB lower. The oscillator drawn and extracted (with the former core) (the branch vco21b, not landed: its
 CI's loop decks projected past 120 minutes, docs/notes/vco-extraction-ci-cost.md) gave 0.2526 ps at slow with the
 mirror at 3 and 0.2455 ps with it at 1.5 (by-hand model runs on that branch).
 
@@ -236,6 +254,7 @@ within the day:
   minutes) and 278 CPU-minutes**, SIGNOFF OPEN, faults 5 of 5, values.csv equal to 55ceb4c's; the loop
   benches 2386 / 2241 / 2477 s, the model benches 443 / 408 / 508 s (91 % of 847ad1f's quiet wall time
   and 89 % of its CPU).
+- this tree (issues 38 and 39: the band-hold bench, about 10 CPU-minutes a corner, and the oscillator's new core, whose lock deck runs within 4 % of the former's pace side by side): CI on a clean clone of 63497ed (c28b) was not measured to its end: on 2026-12-25 the machine ran the loop decks at about 7-10 simulated ns a minute, half 2026-12-24's pace, and the session ended first (docs/runs.md); no 2-core run was made.
 What is missed is on the pending list (ci-cost, model-bench-cpu, loop-deck-length).
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block

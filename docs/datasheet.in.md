@@ -35,6 +35,12 @@
 - Fallback bit: CTRL.hold_narrow holds the narrow (tracking) gear throughout.
 - SKY130 (sky130A), 1.8 V +-5 %, -40 to 105 C; the sign-off corners are tt (1.8 V, 27 C), slow (ss,
   1.71 V, 105 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C).
+- A searched band holds over the whole temperature range: a band that the search kept at either end of
+  -40..105 C still reaches N x fref (N = 25 and 26) inside the pump's matched control range after the die
+  has moved to the other end, at both supply ends (1.71, 1.89 V) and each corner's process, with no new
+  search (the row band_hold_temp below; oscillator transistor runs with the top's tank loads,
+  benches/bandtemp.py): a move of the die across the whole 145 C. Temperatures between the ends were not
+  run; the check takes the two ends as the worst cases.
 
 ## Pins
 

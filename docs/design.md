@@ -1,7 +1,7 @@
 # Dilaro: the design, block by block
 
 What the README's results rest on: the lock detector and the gear rule, the divider's release, the
-noise estimate, the logic's flow, the standby modes and the drawn pump. Each figure names the run
+band held across temperature, the noise estimate, the logic's flow, the standby modes and the drawn pump. Each figure names the run
 that made it (CI's clean-clone runs by commit, or by-hand folders under build/runs/).
 
 ## Lock detect, the gear rule and the divider's release
@@ -74,6 +74,27 @@ sine, runs build/runs/divrel2-tt, divrel3-slow, divrel2-fast; docs/notes/div-rel
 the divider released one cycle before the filter, the PFD has seen a first fb edge and is back to idle
 when the preset lets go. The loop bench therefore needs no probe run: the loop starts from the
 circuit's own phase (release_error_ps).
+
+## The band held across temperature
+
+The logic searches the band once, at a start, and keeps it through both standbys while the die may move
+anywhere in −40..105 °C. benches/bandtemp.py (signoff's bench `bandtemp`, the row band_hold_temp) checks
+that at each corner's process, both supply ends and N = 25 and 26: the logic's search
+(dilaro.bandsearch.sar, code by code, at the bias block's vpreset of that temperature) on the oscillator's
+transistor runs with the top's tank loads (benches/blocks/vco_hold.sp) at one end of the range, then the
+kept band at the other end over the pump's matched control range (both gears' up and down currents within
+10 % of their value at vdd/2: benches/blocks/cp_range.sp, dilaro.bandhold). Where the result's count lies
+within two counts of the window, the next faster band is held too, since the logic may keep either.
+
+What it asks of the oscillator: a band searched at one end is too fast at vpreset by 0 to 1 band step, so
+on the side the die moves towards it must hold the frequency's drift, and on the other the drift plus a
+step. The drift at a fixed code and control voltage was 1.6-1.7 % at ss, 1.71 V, most of it the
+cross-coupled PMOS pair's gate capacitance (its threshold falls with temperature); with the pair at 60 um
+it is 0.9-1.0 %, with the band step at about 0.75 % (the bank's 4.2 um units) and vpreset at 0.40 of vdd
+(so that the search and the preset sit where the tuning curve has room on both sides) every case
+reaches. The model's +1 % start bounds the other way: a smaller PMOS pair lowers the tank's common mode,
+and the varactors' curve with it, below the pump's range (docs/notes/band-hold-temperature.md, with the
+figures and what was tried).
 
 ## Noise (an estimate)
 
@@ -297,7 +318,9 @@ standby deck at tt: the phase error, vc3 and C1, the logic's pins through the lo
 the wake, the relock marked), all from CI's loop runs of commit 02b8005 (2026-12-24: the loop bench at its 5 ps step, C1 54 pF;
 build/signoff/dilaro/spec/loop/C of that clean clone) by `python3 -m dilaro.plots` (as `make plots` does),
 and `docs/phase_noise_tt.png` from CI's model run at tt of the same commit; `docs/vco_tuning_tt.png` (the 16 bands at tt, the oscillator with its header
-and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vcotune14-tt).
+and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vcotune14-tt), which is the former core's
+(the PMOS pair at 100 um, the bank's units at 5.1 um): it was not drawn again for today's core, whose
+tables the model bench's runs hold (docs/runs.md, c28b).
 
 
 ## Power by block, faults and the former two-deck loop run

@@ -925,3 +925,50 @@ on the machine beside them (a wake run about 4 minutes):
   branch's own netlist, both at nice 19 beside c27d: 1149 s and 878 CPU-s lumped against 1152 s and 880 CPU-s: the coupling
   capacitors are not what the extraction costs.
 
+
+## Issues 38 and 39 (2026-12-25, this machine, 8 cores)
+
+- **The band held across temperature, on the tree the issue started from** (benches/bandtemp.py by hand at the
+  three corners, a worktree of 2dbbc1b with the bench; about 10 minutes a corner, three at once beside other
+  runs): held_lock_ok 0 / 1 / 1 at slow / tt / fast, held_margin_pct -0.722 / 0.440 / 0.945 %. At slow, 1.71 V,
+  searched at -40 C (vpreset 0.883 V) band 8 (N = 25) reaches 3901.3 MHz at 105 C at the pump's range top
+  (1.501 V) and band 5 (N = 26) 4033.2 MHz; searched at 105 C band 6 (N = 25) runs at 3907.4 MHz at -40 C at
+  the range's bottom (0.215 V); and at 1.89 V searched at -40 C N = 25 misses too.
+- **Scratch runs of the oscillator alone** (a copy of the core in the deck, ngspice by hand, build/runs/dec and
+  build/runs/exp*, ss/tt/ff at 1.71 and 1.89 V, -40 and 105 C, band 7): the drift's decomposition and the
+  variants' tuning curves that docs/notes/band-hold-temperature.md gives.
+- **Variants through the benches** (worktrees of this tree with the variant applied; bandtemp at the three
+  corners, the model bench at slow, some at tt and fast):
+  - PMOS pair 40 um, NMOS pair 100 um, vpreset 0.36 vdd (btC-C, mC-C): band_hold_temp 0.32 / 0.83 / 0.86 %;
+    the model bench at slow refused its run: band 8 does not reach 3.94531 GHz inside its table
+    (3.83789-3.9263 GHz).
+  - PMOS pair 60 um, old bank, vpreset 0.38 and 0.44 vdd (wt-a38, wt-a44): 0.027 % at slow in both; at 0.44
+    the model bench at slow refused (band 4 tops out at 4.097 for 4.103 GHz); at 0.38 its jitter 0.2357 ps.
+  - PMOS pair 60 um, bank unit 4.2 um, vpreset 0.40 vdd (wt-p40, the landed core but for the park's divider):
+    band_hold_temp 0.3436 / 0.9106 / 1.157 % at slow / tt / fast (four control voltages a held band, the
+    pump's sweep in 25 mV steps); the model bench at slow: fmin 3.670, fmax 4.2625 GHz, overlap 275.9 %,
+    track_bw 2.08 MHz, peaking 0.99 / 1.03 dB, lock_time 0.848 us, fallback 2.97 us, relock 1.392 us,
+    jitter_rms_ps 0.2282 (oscillator 0.0877); tables at tt and fast 3.772-4.366 and 3.837-4.414 GHz
+    (band 15 at fast 1.92 % below its vpreset frequency, band 0 at slow about 0.9 % above).
+  - PMOS pair 60 um, bank unit 4.2 um, vpreset 0.37 vdd (wt-p37): 0.3436 / 0.7889 / 0.9603 %.
+- **CI on a clean clone of d251740** (c28a, 13:47, env -i, empty HOME, 8 cores): the model benches took about
+  26-28 minutes (against 14-17 in c27d), the loop decks ran at about 8-11 simulated ns a minute (against
+  22.9 in c27d); stopped after 55 minutes, since its band-hold bench had failed at once at every corner
+  (it joined the parallel fingers of a netlist that signoff/dilaro.toml gives joined already; mended in
+  63497ed).
+- **The lock deck's pace, this tree against the start tree** (150 ns at tt, `--no-model`, the two side by side at
+  nice 19 beside c28a): 29.7 against 31.0 simulated ns after 6 minutes: the new core costs the decks about
+  4 % at most; the slow pace of c28a and c28b was the machine's that afternoon.
+- **CI on a clean clone of 63497ed** (c28b, from 14:40, env -i, empty HOME, 8 cores, nothing of the session's
+  beside it but a signoff sim of the band-hold bench and a tuning run, both at nice 19 and stopped): the
+  drawn pump's configuration SIGNOFF PASS; the model benches (build/signoff/dilaro/spec/model/C there):
+  fmin 3.670 / 3.772 / 3.837 GHz, fmax 4.2625 / 4.3659 / 4.4141 GHz, band_overlap_min_pct 275.9 / 519.4 /
+  754.9, track_bw_mhz 2.08 / 2.223 / 1.922, track_peaking_db 0.989 / 1.229 / 1.773, acq_peaking_db 1.027 /
+  1.306 / 1.909, acq_bw_mhz 8.543 / 8.94 / 7.561, lock_time_us 0.848 everywhere, jitter_rms_ps 0.2282 /
+  0.1932 / 0.1642 (pump 0.1653 / 0.1277 / 0.1016, filter 0.1302 / 0.1184 / 0.1014, oscillator 0.0877 /
+  0.0834 / 0.0795), l_vco_1mhz_dbc_hz -117.0 / -117.1 / -118.1, relock_time_us 1.014 / 0.8096 / 1.475,
+  fallback_lock_time_us 2.97 / 1.939 / 1.165 (slow / tt / fast); the band-hold bench: held_lock_ok 1 at
+  every corner, held_margin_pct 0.3436 / 0.9075 / 1.154, held lock points 0.329-0.924 / 0.440-0.770 /
+  0.494-0.703 V. Its loop decks ran at about 7-10 simulated ns a minute: they had reached about a fifth of
+  their length 40 minutes after they started, so the run would have needed about four hours in all; the
+  session ended before it did, and it was not measured to its end.
