@@ -66,7 +66,7 @@
 *     fell 1.6-1.7 % from -40 to 105 C at ss, 1.71 V (band 7, 0.85 V; without the varactors, the bank or
 *     the fixed MIM's own coefficient it fell as much: the kit's varactor model has no temperature term in
 *     its charge), and a band searched cold no longer reached N x fref hot (docs/notes/
-*     band-hold-temperature.md). At 60 um it falls 0.9-1.0 % (ss, 1.71 V) and 0.4-0.7 % elsewhere. A smaller
+*     band-hold-temperature.md). At 60 um it falls 0.9-1.0 % (ss, 1.71 V) and 0.3-0.75 % elsewhere. A smaller
 *     PMOS pair lowers the tank's common mode (vdd less its Vsg at the tail current: about 0.90 V at tt, 1.00
 *     V with 100 um), and the varactors' tuning curve with it, since their gates sit on the tank: at 40 um
 *     the drift fell to 0.5 % but the curve's steep part slid to 0.1-0.85 V at slow, below the pump's
@@ -75,7 +75,8 @@
 *   Varactors: 200 fingers of w = 1 um, l = 0.18 um per side. The kit model's well resistance makes long
 *     fingers lossy (Q about 2 at l = 0.5 um, w = 5 um in accumulation; 9..23 at l = 0.18, w = 1, at 4 GHz):
 *     the shortest, narrowest finger keeps the tank Q. 200 fingers give 250 fF of swing per side and a Kvco
-*     of about 130..230 MHz/V at vctrl = 0.9 V over the bands.
+*     of about 160..250 MHz/V between 0.35 and 0.9 V, where the loop locks, over the bands and corners; the
+*     curve flattens above about 0.95 V at slow (the model bench's tables, CI's clean-clone run c28b).
 *   Fixed MIM 15.2 x 15.2 um (about 460 fF differential): the PMOS pair's and the bank's capacitance given
 *     up (see above and below) put back, so that the bands span 3.67-4.26 GHz at slow (the model bench's
 *     tables).
