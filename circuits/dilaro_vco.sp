@@ -67,8 +67,8 @@
 *     the fixed MIM's own coefficient it fell as much: the kit's varactor model has no temperature term in
 *     its charge), and a band searched cold no longer reached N x fref hot (docs/notes/
 *     band-hold-temperature.md). At 60 um it falls 0.9-1.0 % (ss, 1.71 V) and 0.3-0.75 % elsewhere. A smaller
-*     PMOS pair lowers the tank's common mode (vdd less its Vsg at the tail current: about 0.90 V at tt, 1.00
-*     V with 100 um), and the varactors' tuning curve with it, since their gates sit on the tank: at 40 um
+*     PMOS pair lowers the tank's common mode (vdd less its Vsg at the tail current: 0.94 V at tt, 1.05 V
+*     with 100 um, in the tuning bench at 0.9 V), and the varactors' tuning curve with it, since their gates sit on the tank: at 40 um
 *     the drift fell to 0.5 % but the curve's steep part slid to 0.1-0.85 V at slow, below the pump's
 *     matched range, and a band could no longer reach +-1 % of its target inside the tables' 0.35-1.35 V
 *     (the model's lock_time start). 60 um is where both hold (benches/bandtemp.py, benches/model.py).
@@ -101,12 +101,13 @@
 *   Park switches: transmission gates of n 1 / p 1 um, since an NMOS alone could not pass 1.1 V at slow
 *     (vdd 1.71 V); off while running (gates at the rails, the tank within them) they add about 2 fF a
 *     side, as the former pull-ups did. Park divider: res_high_po 0.35 x 48 um over 0.35 x 62 um through a
-*     1 um PMOS switch, 15-21 uA in standby only: pk about 0.08-0.09 V above the running common mode (about
-*     0.90 V at tt), where the varactors' charge equals their mean over a running cycle of about 1.2 V of
-*     swing; a divider of vdd follows the common mode over the corners within a few tens of mV. (With the
-*     PMOS pair at 100 um, 38 / 72 um gave pk = 1.136 / 1.079 / 1.192 V at tt / slow / fast against a common
-*     mode of 1.054 / 1.007 / 1.095 V; the divider follows the pair's change of common mode, not yet
-*     measured again in the wake's bench.)
+*     1 um PMOS switch, 13-19 uA in standby only. The rule: pk about 0.08-0.09 V above the running common
+*     mode, where the varactors' charge equals their mean over a running cycle of about 1.2 V of swing; a
+*     divider of vdd follows the common mode over the corners within a few tens of mV. With the PMOS pair
+*     at 100 um, 38 / 72 um gave pk = 1.136 / 1.079 / 1.192 V at tt / slow / fast against a common mode of
+*     1.054 / 1.007 / 1.095 V. At 60 um the common mode is 0.94 V at tt (the tuning bench, 0.9 V, build/
+*     runs/vco_tune-tt-p40), and 48 / 62 um give about 0.98 V by the former divider's ratio to vdd: about
+*     0.04 V above it, under the rule's 0.08 V; neither pk nor the wake's kick has been measured again.
 *   mult = m on the multi-finger devices (not the varactors, whose model has neither mismatch nor mult):
 *     the kit draws one mismatch sample an instance and scales it by 1/sqrt(w l mult), so without it an
 *     instance of m fingers had the mismatch of one (benches/wake_start.py's mismatch samples).

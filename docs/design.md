@@ -318,9 +318,8 @@ standby deck at tt: the phase error, vc3 and C1, the logic's pins through the lo
 the wake, the relock marked), all from CI's loop runs of commit 02b8005 (2026-12-24: the loop bench at its 5 ps step, C1 54 pF;
 build/signoff/dilaro/spec/loop/C of that clean clone) by `python3 -m dilaro.plots` (as `make plots` does),
 and `docs/phase_noise_tt.png` from CI's model run at tt of the same commit; `docs/vco_tuning_tt.png` (the 16 bands at tt, the oscillator with its header
-and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vcotune14-tt), which is the former core's
-(the PMOS pair at 100 um, the bank's units at 5.1 um): it was not drawn again for today's core, whose
-tables the model bench's runs hold (docs/runs.md, c28b).
+and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vco_tune-tt-p40 of 2026-12-25, today's
+core: 3.764-4.371 GHz over 0.3-1.5 V, band steps 23.7-31.3 MHz, Kvco 175-211 MHz/V at 0.9 V).
 
 
 ## Power by block, faults and the former two-deck loop run

@@ -39,8 +39,9 @@ Fix (circuits/dilaro_vco.sp, circuits/dilaro_bias.sp, rtl/dilaro_band_search.sv)
   and -40..105 C (0.745 V at slow), so that the search and the preset sit lower in the tuning curve;
 - band 0's out-of-band tolerance at 3 counts (4): with vpreset lower, band 0 reaches about 0.9 % above
   its vpreset frequency at slow (1.10 % before), under the 0.98 % that 4 counts let through;
-- the park divider at 48 / 62 um (38 / 72), about 0.08 V above the lower running common mode (about 0.90
-  V at tt); the wake's bench (benches/blocks/vco_wake.sp) has not been run on this core.
+- the park divider at 48 / 62 um (38 / 72), for the common mode's fall (0.94 V at tt in the tuning bench,
+  1.05 V before): about 0.98 V by the former divider's ratio, 0.04 V above the common mode where the rule
+  asks 0.08; the wake's bench (benches/blocks/vco_wake.sp) has not been run on this core.
 
 Result (by-hand runs of 2026-12-25 on this core with the park at 38 / 72, which no running bench sees;
 the worktree wt-p40, build/runs/{bandtemp,model}-C there): band_hold_temp met at every corner, the worst
@@ -49,6 +50,10 @@ a band; at slow the band searched cold reaches 0.34 % above N x fref hot, the on
 below it cold, lock points 0.32-0.97 V); the model bench at slow: range 3.670-4.2625 GHz, overlap 276 %,
 tracking bandwidth 2.08 MHz, lock_time 0.848 us, jitter 0.2282 ps (estimate: oscillator 0.088, against
 0.112 ps with the PMOS pair at 100 um); at tt and fast the range 3.77-4.37 and 3.84-4.41 GHz (tables).
+The tuning bench at tt (16 bands, 0.3-1.5 V; by hand, build/runs/vco_tune-tt-p40, the landed core): 3.764-4.371
+GHz, band steps 23.7-31.3 MHz (0.6-0.75 %), Kvco 175-211 MHz/V at 0.9 V, the common mode 0.94 V at 0.9 V.
+CI's clean-clone run c28b of 63497ed (the landed core) gave the same band-hold and model figures at slow, and
+0.9075 / 1.154 % to spare at tt / fast with three control voltages a held band (docs/runs.md).
 
 Tried and not taken:
 - the PMOS pair at 40 um and the NMOS at 100 um, with vpreset at 0.36 of vdd (by-hand runs btC-C): the
