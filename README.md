@@ -114,7 +114,12 @@ benches had not ended when the session did** (the machine ran the decks at about
 half the pace of 2026-12-24's runs), so the rows of the whole transistor loop (lock, gear kick, static
 error, spur, power, model agreement, standby power and relock) are still CI's clean-clone run of 88b22ce
 on 2026-12-24 (c27a), **the oscillator's former core** (the PMOS pair at 100 um, the bank's units at 5.1
-um, vpreset at vdd/2), not yet this tree's; c27a ended SIGNOFF FAIL on the logic bench's case
+um, vpreset at vdd/2), not yet this tree's. c28b's three lock decks did end within the session, and their
+waves read with the loop bench's own measurement (dilaro.loopwave.loop_figures, the spur with a stand-in gain
+of 200 MHz/V; by hand, 2026-12-25 18:00) give for this tree: locked 1 at every corner (the errors' line
++0.234 / −0.014 / −0.107 ps over the lock window at slow / tt / fast, bound 1 ps), gear_kick 0.51 / 0.44 /
+0.62 ps, static_phase_error 0.96 / 1.23 / 3.13 ps, ref_spur −83.6 / −82.8 / −86.0 dBc, power 15.9 / 18.6 /
+21.9 mW; the model agreement, the standby deck's rows and the faults are not in; c27a ended SIGNOFF FAIL on the logic bench's case
 acquisition_timeout alone, mended since in the case's plant (the clean-clone run of 3dcbc6f, the same
 circuits, gave logic_failures 0 of 32 cases and gl_failures 0); the pump's NMOS current unit at W=2.5,
 docs/notes/cp-source-noise.md; the oscillator's tail mirror at a ratio of 3,

@@ -972,3 +972,10 @@ on the machine beside them (a wake run about 4 minutes):
   0.494-0.703 V. Its loop decks ran at about 7-10 simulated ns a minute: they had reached about a fifth of
   their length 40 minutes after they started, so the run would have needed about four hours in all; the
   session ended before it did, and it was not measured to its end.
+- **c28b's lock decks read by hand** (their waves in c28b's build/signoff/dilaro/spec/loop/C, read with the loop
+  bench's own measurement, dilaro.loopwave.loop_figures, as benches/loop.py's figures_of_run calls it, the
+  spur with a stand-in gain of 200 MHz/V; 2026-12-25 18:00, before the bench itself had ended): locked 1 at
+  slow / tt / fast (the errors' line +0.234 / -0.014 / -0.107 ps over the lock window, the farthest error
+  0.007 / 0.005 / 0.006 ps from it), the gear change at 1060.7 / 1060.6 / 1060.5 ns, gear_kick_ps 0.508 /
+  0.444 / 0.621, static_phase_error_ps 0.956 / 1.226 / 3.127, ref_spur_dbc -83.58 / -82.83 / -85.96,
+  power_mw 15.90 / 18.55 / 21.91.
