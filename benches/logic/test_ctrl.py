@@ -1376,7 +1376,8 @@ def _out_of_reach_band(params, n=25, lo=0.95, hi=0.99):
 @cocotb.test()
 async def slipping_loop_times_out_and_parks(dut):
     """v. band_force with BAND_SET a band that even at the pump's rail (vdd) runs 1-5 % below the
-    target (the model's tables): the loop drives the control line to the rail and slips, coherent
+    target (the model's tables), at N = 26 (sel26 written: at N = 25 every band reaches 3.90625 GHz at
+    the rail at tt since the band step is about 0.75 %): the loop drives the control line to the rail and slips, coherent
     between its slips (lol_sticky), and never locks; the acquisition time-out (t = 5: 1024 cycles,
     counted through the losses of lock) fires at P+1024 of each release as its restarting kind (the
     rule's twin on the same pins gives it there), the sequencer restarts at P+1025 (BAND_SET again,
@@ -1384,14 +1385,14 @@ async def slipping_loop_times_out_and_parks(dut):
     time-out parks it in FAIL at P+1025: STATUS2[5], the pump off under preset, acq 0, no lock, held
     HOLD_CYCLES; a restart (CTRL[5]) leaves FAIL and releases the loop again."""
     params = _params()
-    band, ratio = _out_of_reach_band(params)
+    band, ratio = _out_of_reach_band(params, n=26)
     lock_cfg = RESET_VALUES[A_LOCK_CFG]
     timeout_cycles = 2 ** ((lock_cfg >> 4) + 5)
     retry = RESET_VALUES[A_RETRY]
-    dut._log.info("band %d forced: %.4f of the target at vdd", band, ratio)
-    plant, host = await start(dut, params)
+    dut._log.info("band %d forced: %.4f of the target at vdd (N = 26)", band, ratio)
+    plant, host = await start(dut, params, n=26)
     await host.write(A_BAND_SET, band)
-    ctrl = C_ENABLE | C_BAND_FORCE
+    ctrl = C_ENABLE | C_BAND_FORCE | C_SEL26
     e = await host.write(A_CTRL, ctrl)
     gear_time = await host.read(A_GEAR_TIME)
     settle = await host.read(A_SETTLE)
