@@ -979,3 +979,11 @@ on the machine beside them (a wake run about 4 minutes):
   0.007 / 0.005 / 0.006 ps from it), the gear change at 1060.7 / 1060.6 / 1060.5 ns, gear_kick_ps 0.508 /
   0.444 / 0.621, static_phase_error_ps 0.956 / 1.226 / 3.127, ref_spur_dbc -83.58 / -82.83 / -85.96,
   power_mw 15.90 / 18.55 / 21.91.
+- **c28b's logic bench and the flow's gate-level run**: logic_failures 1 and gl_failures 1 of 32 cases, the case
+  slipping_loop_times_out_and_parks alone: its set-up found no band 1-5 % short of 3.90625 GHz at the rail at
+  tt (with the band step at about 0.75 % every band reaches it); the case's plant now runs at N = 26. That case
+  alone on c28b's tt parameters (its model_params.json), by hand with Icarus: passed (band 13, 0.9835 of
+  4.0625 GHz at vdd). The whole bench was not run again in the session. The loop bench's own figures in c28b
+  (18:15): locked 1 at every corner, model_error_pct 6.56 / 2.81 / 1.75 (slow / tt / fast), ref_spur_dbc
+  -83.66 / -81.78 / -85.57, power_mw 15.90 / 18.55 / 21.91, standby_power_mw 0.694 at fast, relock_time_us
+  0.188 at tt and 0.214 at fast (none at slow); the faults had not run when the session ended.
