@@ -12,7 +12,8 @@ What it does, in order:
    a trial keeping its bit when the oscillator is too fast, then the nearer of the result and the next
    code), here over the oscillator's own runs at the preset voltage (dilaro.vco.run_band, one control
    point a run, the trials of each search step run side by side);
-3. runs, before the loop's transient, the block runs that feed the model at this corner (dilaro.blocks:
+3. runs, beside the loop's transients (they need nothing of each other), the block runs that feed
+   the model at this corner (dilaro.blocks:
    pump currents in both gears, from step 2's own pump run, which gives the preset voltage as well; PFD
    pulse and zero-charge offsets, filter, varactor load, gear-switch charge, the picked band's tuning);
 4. runs the whole loop: the logic (rtl/dilaro_ctrl.sv under Icarus in ngspice's d_cosim, through kit
@@ -27,12 +28,12 @@ What it does, in order:
    release_error_ps); the reference is an ideal clock. Two transient decks a corner from the same
    operating point, side by side where --decks-at-once is 2 (.ci/run sets it through DILARO_LOOP_DECKS
    where the machine has the cores), else one after the other:
-   the lock deck (TSTOP_NS, 1.965 us), the logic at its register reset values, windows A and B:
+   the lock deck (TSTOP_NS, 1.865 us), the logic at its register reset values, windows A and B:
      A  to T_STEP_NS: the preset's release, acquisition, the gear change, the tracking gear's settling
         and loopwave's LOCK_HOLD_S of lock;
      B  the reference steps its phase STEP_PS later at T_STEP_NS; COMPARE_PERIODS reference periods, to
         the run's end;
-   the standby deck (STBY_TSTOP_NS, 2.16 us), no phase step, the register driver writing SETTLE =
+   the standby deck (STBY_TSTOP_NS, 1.86 us), no phase step, the register driver writing SETTLE =
    STBY_SETTLE and MIN_DWELL = 0 so that its first lock (a quick one: the gear at about 0.5-0.65 us)
    leaves time for windows C and D:
      C  the standby pin (driven by the Icarus top) rises STBY_ON_NS after the deck's first gear change,
@@ -80,8 +81,9 @@ What it does, in order:
 Every figure is printed as "name = value"; one that can't be measured is left out with a "note:" line
 saying why (its row then fails). A simulation that fails exits non-zero.
 
-One ngspice run at a time but for the two transient decks (--decks-at-once): the block runs, then the
-transients; signoff runs the benches of every corner side by side, one core each.
+One ngspice run at a time before the transients (the pump run, the band search, the operating point);
+then the two transient decks (--decks-at-once) and, beside them, the block runs, one at a time; signoff
+runs the benches of every corner side by side, one core each.
 
 What the bench itself drives (not the IP): the supplies, the reference (an ideal PWL clock), rst_n,
 the register writes (in the Icarus top), the output buffer's load (LOAD_FF a side) and the start state
@@ -94,13 +96,18 @@ transient starts from one stated state whichever solver it uses. That state leav
 near the supply (the logic in reset), and the forced band's 154 ns of preset does not bring C1 to the
 preset voltage at slow before the release; a start with the filter pinned at the preset voltage was
 tried and is not taken: at fast the lock deck's tail then drifted 1.09 ps over the lock window at the
-step (docs/notes/loop-preset-start.md). The transient uses ngspice's default
-solver, Sparse 1.3 (SOLVER). KLU cost about a quarter less CPU a simulated ns on a loaded machine
-(docs/notes/loop-profile.md, docs/notes/loop-klu-solver.md), but with the shortest acquisition dwell
-(MIN_DWELL) its transient at tt stopped twice, at 1.556 us and 1.534 us (dwells of 65 and 70 cycles),
-on "timestep too small" after Newton iterates that put -530 V and -815 V across a varactor (the kit
-model's cosh overflowed), while Sparse ran every corner through (docs/notes/loop-klu-cosh-abort.md); on
-a quiet machine the two cost about the same a simulated ns. --solver klu is kept for that comparison.
+step (docs/notes/loop-preset-start.md). The transients use ngspice's KLU solver (SOLVER): on the
+machine of 2026-12-25 it cost 26 % less CPU a simulated ns than the default Sparse 1.3 (the same
+150 ns lock deck at tt, two runs of each side by side: 405-421 against 556-566 CPU-s) and ran all six
+decks of the tree's three corners through, with the lock rule, the kick, the static error, the spur,
+the power and the model's agreement within a few hundredths of a picosecond or percent of Sparse's at
+slow (docs/notes/loop-decks-ci-time.md). The same decks run the same way every time (ngspice and the
+co-simulated logic are deterministic: runs of one deck give byte-equal waves), so a deck that ran
+through here runs through in CI. KLU had aborted before, at tt, on the circuit of 2026-12-20 with the
+shortest acquisition dwell (MIN_DWELL): "timestep too small" after Newton iterates that put -530 V and
+-815 V across a varactor (the kit model's cosh overflowed), where Sparse ran through
+(docs/notes/loop-klu-cosh-abort.md); a change of the top can bring that back, and --solver sparse
+runs the same decks with the default solver to tell.
 """
 
 import argparse
@@ -129,28 +136,33 @@ REF_FIRST_NS = 0.8         # the reference's first rising edge
 # B: the model comparison). The logic runs its register reset values (SETTLE 38, MIN_DWELL 65): with
 # SETTLE 16 and MIN_DWELL 0 written (the gear at 0.47-0.64 us) the slow corner's tail does not settle under
 # the lock rule's bounds in time (docs/notes/loop-one-deck.md). Windows C and D are the standby deck's.
-T_STEP_NS = 1700.0         # the reference's phase step: the gear changes at 1.061 us, then the tracking gear's
-                           # settling and loopwave's LOCK_HOLD_S of lock before it. Slow's tail is the longest
-                           # (the filter's zero R C1: 0.68 us there with C1 = 54 pF, 0.86 us with the former
-                           # 68 pF, whose line still moved +1.04 / +0.97 / +0.92 ps over the 38 cycles ending
-                           # at 1.9 / 1.95 / 2.0 us, by-hand run build/runs/t5-slow, when the step came at 2.0
-                           # us); with 54 pF the slow deck's line moved +0.65 / +0.43 / +0.20 ps over the 38
-                           # cycles ending at 1.6 / 1.7 / 1.8 us (docs/notes/loop-c1-settling.md)
+T_STEP_NS = 1600.0         # the reference's phase step: the gear changes at 1.061 us, then the tracking gear's
+                           # settling and loopwave's LOCK_HOLD_S of lock before it (the lock rule is judged at
+                           # least LOCK_AFTER_GEAR_S, 480 ns, after the gear change: 1.541 us). Slow's tail is
+                           # the longest (the filter's zero R C1: 0.68 us there with C1 = 54 pF); with the
+                           # oscillator's PMOS pair at 60 um the slow deck's line moved +0.234 ps over the 38
+                           # cycles ending at 1.7 us (CI's clean-clone run c28b), with the former core +0.65 /
+                           # +0.43 / +0.20 ps over those ending at 1.6 / 1.7 / 1.8 us (docs/notes/loop-c1-settling.md);
+                           # the step at 1.6 us in place of 1.7 takes 100 ns off the deck that sets CI's time
+                           # (docs/notes/loop-decks-ci-time.md)
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
 TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 1) * 1e9 / FREF + 2.6   # the lock deck ends after window B's
-                           # last edge and its pairing half period (1965 ns)
+                           # last edge and its pairing half period (1865 ns)
 # The standby deck: a quick first lock (SETTLE = STBY_SETTLE and MIN_DWELL = 0 written: the gear at about
-# 0.47 / 0.57 / 0.64 us at slow / tt / fast in the former standby deck's runs), the standby pin STBY_ON_NS
-# after the first gear change (the tracking gear's settling; a lane enters standby from a settled lock)
-# for STBY_OFF_NS - STBY_ON_NS, then the wake and the relock's window to STBY_TSTOP_NS
+# 0.70 / 0.57 us at slow / tt in the standby deck's runs with C1 = 54 pF), the standby pin STBY_ON_NS after
+# the first gear change (the tracking gear's first settling) for STBY_OFF_NS - STBY_ON_NS, then the wake and
+# the relock's window to STBY_TSTOP_NS
 STBY_SETTLE = 16
-STBY_ON_NS = 600.0         # after the deck's first gear change: 0.88 R C1 of the tracking gear at slow
-                           # (0.68 us with C1 = 54 pF; the former 800 ns with 68 pF was 0.93 of its 0.86 us)
-STBY_OFF_NS = 800.0        # 200 ns high: the entry (under 100 ns: the logic's edges, the tank's stop, the pump's
+STBY_ON_NS = 300.0         # after the deck's first gear change: 0.44 R C1 of the tracking gear at slow (0.68 us);
+                           # what is left of the gears' static-point gap then (a few ps at most) lies inside the
+                           # relock's 10 ps band. It was 600 ns (0.88 R C1); the 300 ns less keep the standby
+                           # deck no longer than the lock deck, so that neither sets CI's time alone
+                           # (docs/notes/loop-decks-ci-time.md)
+STBY_OFF_NS = 500.0        # 200 ns high: the entry (under 100 ns: the logic's edges, the tank's stop, the pump's
                            # lines to their keep-alive), then the settled standby whose power is read from
                            # POWER_SETTLE_S (150 ns) after the rise
-STBY_TSTOP_NS = 2160.0     # with the gear change by 0.76 us, at least 0.6 us after the pin's fall: the wake (the
+STBY_TSTOP_NS = 1860.0     # with the gear change by 0.76 us, at least 0.6 us after the pin's fall: the wake (the
                            # divider released about 60 ns after the fall) and a relock of 0.3 us (the row's
                            # limit) held the 0.3 us the measurement needs before the run's end
 STBY_FOLDER = "standby"    # the standby deck's run folder, inside the bench's
@@ -161,7 +173,7 @@ TMAX_PS = 5.0              # 51 steps of the 3.9 GHz tank's period (trap), the 5
                            # (docs/notes/loop-deck-tank-numerics.md); 0.13 % at 5 ps
 LOAD_FF = 50.0             # the lane serializer's clock input, each side of outp/outn
 RST_NS = 1.0               # rst_n released here
-SOLVER = "sparse"          # ngspice's default Sparse 1.3 (KLU aborted at tt: docstring)
+SOLVER = "klu"             # KLU: a quarter less CPU a simulated ns than Sparse 1.3 (docstring)
 PUMP_KEYS = frozenset(blocks.DECK_KEYS["cp"])   # the pump deck's figures (vpreset, icp, leak): one run
 
 DECK = """* Dilaro loop bench: the whole transistor PLL at {corner}, band {band}, solver {solver}
@@ -486,15 +498,6 @@ def simulate(args, name, corner, folder, full, started):
     # bench's), not through an include
     start = ("* the start: the operating point of op/loop_op.sp, every node pinned\n"
              + pinned_start((folder / "op" / "op_nodes.txt").read_text()))
-    # the block runs that feed the model (one ngspice run at a time, before the transient)
-    if args.no_model:
-        params_raw = pre
-    else:
-        params_raw = blocks.measure(folder / "blocks", name, args.parallel, [band], blocks.LOOP_KEYS - PUMP_KEYS)
-        params_raw = dict(params_raw, runs=dict(params_raw.get("runs", {}), **pre.get("runs", {})),
-                          **{k: pre[k] for k in PUMP_KEYS})
-        print(f"note: block runs done in {time.time() - started:.0f} s")
-    params_raw = dict(params_raw, vpreset=vpreset)
     text = deck(name, corner, band, start=start, solver=args.solver, tstop_ns=args.tstop_ns,
                 full=full, min_dwell=args.min_dwell)
     if args.min_dwell is not None:
@@ -519,8 +522,22 @@ def simulate(args, name, corner, folder, full, started):
         print(f"note: the {label} deck's transient done in {time.time() - t0:.0f} s", flush=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=at_once) as pool:
-        for _ in pool.map(run_deck, decks):
-            pass
+        runs = [pool.submit(run_deck, item) for item in decks]
+        # the block runs that feed the model (one ngspice run at a time), beside the transients: the decks
+        # take nothing from them (the band and the preset voltage come from the pump run and the search
+        # above), and they take nothing from the decks, so they no longer hold the decks' start back by
+        # their minutes (docs/notes/loop-decks-ci-time.md)
+        if args.no_model:
+            params_raw = pre
+        else:
+            t0 = time.time()
+            params_raw = blocks.measure(folder / "blocks", name, args.parallel, [band], blocks.LOOP_KEYS - PUMP_KEYS)
+            params_raw = dict(params_raw, runs=dict(params_raw.get("runs", {}), **pre.get("runs", {})),
+                              **{k: pre[k] for k in PUMP_KEYS})
+            print(f"note: block runs done in {time.time() - t0:.0f} s, beside the transients", flush=True)
+        for run in runs:
+            run.result()
+    params_raw = dict(params_raw, vpreset=vpreset)
     return band, params_raw
 
 

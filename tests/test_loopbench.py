@@ -250,12 +250,12 @@ def test_deck_windows_follow_one_another():
     # the lock deck: A (lock) ends at the step; B (the comparison) ends before the deck does
     t_b_end = bench.compare_end(bench.T_STEP_NS * 1e-9)
     assert t_b_end + 0.5 / bench.FREF < bench.TSTOP_NS * 1e-9
-    assert bench.TSTOP_NS <= 2000.0
+    assert bench.TSTOP_NS <= 1900.0
     # the standby deck: C is long enough for its power window; D holds a relock of the row's 0.3 us for
     # the 0.3 us it must hold, with the first gear change as late as 0.7 us
     assert bench.STBY_OFF_NS - bench.STBY_ON_NS > standby.POWER_SETTLE_S * 1e9 + 20
     assert (bench.STBY_TSTOP_NS - 700.0 - bench.STBY_OFF_NS) * 1e-9 >= 0.3e-6 + standby.HOLD_S
-    assert bench.STBY_TSTOP_NS <= 2200.0
+    assert bench.STBY_TSTOP_NS <= 1900.0
 
 
 def test_compare_end_is_the_last_compared_edge_and_half_a_period():
@@ -274,6 +274,9 @@ def test_lock_deck_settings_step_and_waves():
     for column in bench.STBY_COLUMNS.values():
         assert column in written
     assert f".tran {bench.TMAX_PS}p {bench.TSTOP_NS:.3f}n" in text
+    # both decks' transients with KLU, the bench's solver (the deck's own .options line)
+    assert ".options method=trap bypass=0 gminsteps=0 klu\n" in text
+    assert ".options method=trap bypass=0 gminsteps=0 klu\n" in _deck(tstop_ns=bench.STBY_TSTOP_NS, standby=True)
 
 
 def test_standby_deck_settings_quick_lock_and_pin_after_the_gear():

@@ -1032,8 +1032,8 @@ def test_bypass_in_standby_wake_is_refused(tmp_path, monkeypatch, new, match):
 def test_options_outside_the_table_or_its_bounds_are_refused(tmp_path, monkeypatch, option, where):
     if where == "loop":
         _, folder, decks = loop_decks(tmp_path, monkeypatch)
-        text = edit(".options method=trap bypass=0 gminsteps=0 sparse",
-                    f".options method=trap bypass=0 gminsteps=0 sparse {option}", decks["loop"])
+        text = edit(".options method=trap bypass=0 gminsteps=0 klu",
+                    f".options method=trap bypass=0 gminsteps=0 klu {option}", decks["loop"])
         with pytest.raises(NetlistError, match=option.split("=")[0]):
             check_deck(text, folder)
     else:

@@ -213,12 +213,12 @@ file `signoff/dilaro.limits.toml` (an equal copy of the shared lock), included f
 On a fresh machine of this kind (the tools of the image: ngspice 45, Icarus 13, Yosys, Magic, Netgen,
 KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 
-1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (block runs,
-   then the lock deck of 1.965 us and the standby deck of 2.16 us, one after the other unless
-   `DILARO_LOOP_DECKS=2` runs them side by side; machines of this kind differ: a deck is about 20
-   minutes on one at 0.5-0.65 CPU-s a simulated ns and about 90 on one at 2.3 s/ns, as the machine of
-   2026-12-21 was: docs/runs.md; each transient prints the time it has simulated once a minute),
-   printing its figures:
+1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (the band
+   search and the operating point, then the lock deck of 1.865 us and the standby deck of 1.86 us, one
+   after the other unless `DILARO_LOOP_DECKS=2` runs them side by side, with the block runs beside them;
+   machines of this kind differ: a deck is about 20 minutes on one at 0.5-0.65 CPU-s a simulated ns and
+   about 85-110 minutes on one at 2.7-3.5 s/ns, as the machine of 2026-12-25 was: docs/runs.md; each
+   transient prints the time it has simulated once a minute), printing its figures:
 
        python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib pyyaml && make loop CORNER=tt
 
