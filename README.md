@@ -109,23 +109,21 @@ simulated sensitivities and device noise, see docs/design.md's Noise), or the ro
 make the table. The rows marked c28b (the model bench's: range, overlap, bandwidth, peaking, lock time,
 jitter, relock, fallback; and band_hold_temp) are CI's clean-clone run c28b of 63497ed on 2026-12-25
 (build/signoff/dilaro/spec/BENCH/CORNER there), the tree's circuits: the oscillator's PMOS pair at 60 um,
-the band step at about 0.75 %, vpreset at 0.40 vdd (docs/notes/band-hold-temperature.md). **That run's loop
-benches had not ended when the session did** (the machine ran the decks at about 10 simulated ns a minute,
-half the pace of 2026-12-24's runs), so the rows of the whole transistor loop (lock, gear kick, static
-error, spur, power, model agreement, standby power and relock) are still CI's clean-clone run of 88b22ce
-on 2026-12-24 (c27a), **the oscillator's former core** (the PMOS pair at 100 um, the bank's units at 5.1
-um, vpreset at vdd/2), not yet this tree's. c28b's three lock decks did end within the session, and their
-waves read with the loop bench's own measurement (dilaro.loopwave.loop_figures, the spur with a stand-in gain
-of 200 MHz/V; by hand, 2026-12-25 18:00) give for this tree: locked 1 at every corner (the errors' line
-+0.234 / −0.014 / −0.107 ps over the lock window at slow / tt / fast, bound 1 ps), gear_kick 0.51 / 0.44 /
-0.62 ps, static_phase_error 0.96 / 1.23 / 3.13 ps, ref_spur −83.6 / −82.8 / −86.0 dBc, power 15.9 / 18.6 /
-21.9 mW; the model agreement, the standby deck's rows and the faults are not in; c27a ended SIGNOFF FAIL on the logic bench's case
-acquisition_timeout alone, mended since in the case's plant (the clean-clone run of 3dcbc6f, the same
-circuits, gave logic_failures 0 of 32 cases and gl_failures 0); the pump's NMOS current unit at W=2.5,
+the band step at about 0.75 %, vpreset at 0.40 vdd (docs/notes/band-hold-temperature.md). The rows of the
+whole transistor loop (lock, gear kick, static error, spur, power, model agreement, standby power and
+relock), marked ver, are the loop bench of this tree run by hand at the three corners side by side on
+2026-12-25 (build/runs/ver/klu-C: the lock deck of 1.865 us with the step at 1.6 us, the standby deck of
+1.86 us with the pin 300 ns after the quick lock's gear change, both with KLU;
+docs/notes/loop-decks-ci-time.md); the same decks with Sparse 1.3 at slow gave the same figures to a few
+parts in ten thousand. c28b's loop benches had not ended when that session did (the machine ran the decks
+at 7-10 simulated ns a minute), and CI of the tree after it (09970d7) did not end within its 10800 s: the
+decks were shortened and moved to KLU for that. The pump's NMOS current unit at W=2.5,
 docs/notes/cp-source-noise.md; the oscillator's tail mirror at a ratio of 3,
-docs/notes/vco-tail-mirror-noise.md; C1 at 54 pF, the lock deck's step at 1.7 us, docs/notes/loop-c1-settling.md.
+docs/notes/vco-tail-mirror-noise.md; C1 at 54 pF, docs/notes/loop-c1-settling.md.
 The rows that name an earlier run (the logic's and the routed logic's, the match bench's,
-the reference monitor's) gave the same figures in it; docs/runs.md lists the runs. The loop
+the reference monitor's) gave the same figures in it; docs/runs.md lists the runs. The logic bench of
+this tree, by hand on 2026-12-25 (build/runs/logic-now): 0 failures of 32 cases; its five planted logic
+faults, each on a patched copy, by hand: 4, 29, 4, 1 and 2 failures (caught). The loop
 bench runs two transient decks a corner side by side (benches/loop.py): the lock deck (the register reset
 values: the lock, the gear change, the 100 ps phase step and its model comparison) and the standby deck
 (a quick lock, the warm standby and the wake); the one deck of all four windows that replaced them for a
@@ -146,17 +144,17 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | jitter ≤ 4 ps rms, 100 kHz–20 MHz (stretch ≤ 3); jitter_quarter_ps ≤ 0.25 ps | 0.228 ps | 0.193 / 0.164 ps | model (c28b): an estimate from the blocks' .noise (pump extracted) and the oscillator's ISF and device noise (schematic), per noise source (see Noise below); the pump's NMOS unit at W=2.5 (0.256 ps at slow with W=5, CI's run of 7a61000; docs/notes/cp-source-noise.md) | `benches/model.py` | met (stretch met) |
 | relock_warm ≤ 0.3 µs; relock_standby ≤ 0.6 µs (stretch) | 1.014 µs | 0.810 / 1.475 µs | model (c28b): the warm relock, the phase's alone from the pin's fall (within 10 ps of the settled error, staying; locked's rise printed beside it), a 10 µs standby that keeps the filter, the wake straight into the tracking gear, with the warm standby's block runs (see Standby) | `benches/model.py` | pending (the residual phase at the wake; with the first fb edge within ±10 ps, the calibration's aim, the same model relocks in 0.131 / 0.131 / 0.176 µs: relock_warm_residual10_worst_us, by-hand runs build/runs/m25-C of 2026-12-22) |
 | fallback_lock_time ≤ 2 µs (stretch) | 2.97 µs | 1.94 / 1.17 µs | model (c28b): the lock_time start with hold_narrow | `benches/model.py` | stretch, unmet at slow (met at tt and fast) |
-| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (61.8 ps off at its end; first error +379 ps) | no figure: still drifting 2.21 ps per 100 ns at the run's end (first error +60 ps) / 0.221 µs (first error −58 ps) | extracted, whole loop, the standby deck (see Standby; the pin 0.6 µs after the quick lock's gear change); 02b8005's run, with the tail mirror at 30: 0.214 µs at tt (first error +16 ps), 0.176 µs at fast: the wake's phase is still the park's draw, not set by the design | `benches/loop.py` | pending (fast met; tt and slow not) |
-| standby_power ≤ 1 mW at fast | (0.343 mW the deck's) | (0.348 mW the deck's) / 0.696 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.366 mW at fast, with the reference monitor) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only) | `benches/loop.py` | met |
-| lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop | `benches/loop.py` | met |
-| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.237 / −0.076 / −0.148 ps over the 243 ns before the step at 1.7 µs (slow / tt / fast; bound 1 ps), spread 0.020 / 0.010 / 0.016 ps (bound 0.8), with C1 at 54 pF (68 pF, the step at 2 µs: +0.923 / −0.038 / −0.157 ps; docs/notes/loop-c1-settling.md) | `benches/loop.py` | met |
-| gear_kick ≤ 15 ps | 0.51 ps | 2.01 / 2.50 ps | extracted, whole loop | `benches/loop.py` | met |
-| static_phase_error ≤ 25 ps | 2.16 ps | 3.95 / 4.54 ps | extracted, whole loop, with the loop bench's ideal 30 ps reference edges | `benches/loop.py` | met |
-| ref_spur ≤ −40 dBc | −83.4 dBc (fref/2: −151.8) | −82.0 / −85.1 dBc (fref/2: −145.3 / −141.5) | extracted, whole loop, the gain at the lock point | `benches/loop.py` | met |
-| power ≤ 40 mW at fast | 16.2 mW | 18.8 / 22.2 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins); the tail mirror at 3 costs about 1 mA more (15.1 / 17.2 / 20.0 mW with it at 30) | `benches/loop.py` | met |
-| model_agreement ≤ 20 % | 10.8 % | 3.1 / 1.4 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 6.0 / 2.8 / 1.2 %: the deck's 5 ps step slows its oscillator by 0.13 % (docs/notes/vco-step-frequency.md) | `benches/loop.py` | met |
+| relock_warm_transistors: loop.relock_time_us ≤ 0.3 µs; relock_warm_fast ≤ 0.1 µs (stretch) | not relocked within the run (62.7 ps off at its end; first error +379 ps) | 0.112 µs (first error −25 ps) / 0.201 µs (first error −42 ps) | extracted, whole loop, the standby deck (see Standby; the pin 300 ns after the quick lock's gear change); ver: the wake's phase is still the park's draw, not set by the design | `benches/loop.py` | pending (tt and fast met; slow not) |
+| standby_power ≤ 1 mW at fast | (0.334 mW the deck's) | (0.339 mW the deck's) / 0.687 mW | extracted, whole loop, the standby deck: the mean supply power over the settled warm standby (0.357 mW at fast, with the reference monitor) plus the logic's routed netlist's in HOLD (0.330 mW: the loop bench's own flow run at fast, HOLD's activity simulated, OpenSTA with OpenRCX wires; read at fast only); ver | `benches/loop.py` | met |
+| lock_tt: locked = 1 | | 1 (tt) | extracted, whole loop; ver | `benches/loop.py` | met |
+| lock_corners: locked = 1 at every corner | 1 | 1 / 1 | extracted, whole loop, by the corrected rule (R4): the errors' line moves +0.258 / +0.029 / −0.039 ps over the 243 ns before the step at 1.6 µs (slow / tt / fast; bound 1 ps), the farthest error 0.005 / 0.016 / 0.028 ps from it (bound 0.8); ver (c28b, the step at 1.7 µs, Sparse: +0.234 / −0.014 / −0.107 ps) | `benches/loop.py` | met |
+| gear_kick ≤ 15 ps | 0.51 ps | 0.44 / 0.64 ps | extracted, whole loop; ver | `benches/loop.py` | met |
+| static_phase_error ≤ 25 ps | 1.05 ps | 1.22 / 3.08 ps | extracted, whole loop, with the loop bench's ideal 30 ps reference edges; ver | `benches/loop.py` | met |
+| ref_spur ≤ −40 dBc | −83.6 dBc (fref/2: −141.7) | −81.8 / −85.5 dBc (fref/2: −143.9 / −142.6) | extracted, whole loop, the gain at the lock point; ver | `benches/loop.py` | met |
+| power ≤ 40 mW at fast | 15.9 mW | 18.6 / 21.9 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins); ver | `benches/loop.py` | met |
+| model_agreement ≤ 20 % | 6.5 % | 2.8 / 1.7 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 6.3 / 2.8 / 3.1 %: the deck's 5 ps step slows its oscillator by 0.13 % (docs/notes/vco-step-frequency.md); ver | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 4.1 ps (2.6, 3.3, 1.4, 1.6, 4.1) | extracted, the kit's mismatch, fixed seeds, with the match bench's ideal 50 ps reference and fb edges: with C1's 54 units in place of 68 the same seeds drew other samples (the pump's charge per cycle, which this judges, does not depend on C1), so this is the same spread, not an improvement (22.7 ps worst with 68 pF; the bias block's new devices had redrawn them before: 17.1 ps); the pump's NMOS units at half their width drew other samples again (7.8 ps worst before) | `benches/match.py` | met |
-| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 32 cases | logic (cocotb) closed around the model, block runs at tt; CI's run of 8713b81 | `benches/logic.py` | met |
+| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 32 cases | logic (cocotb) closed around the model, block runs at tt; by hand on 2026-12-25 (build/runs/logic-now) | `benches/logic.py` | met |
 | setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.356 / 0.423 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate); CI's run of 8713b81 | `benches/flow.py` | met |
 | setup_slack_fast / hold_slack_fast ≥ 0 ns | | 2.928 / 0.150 ns (fast) | routed logic (ff 1.95 V −40 °C); CI's run of 8713b81 | `benches/flow.py` | met |
 | route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 32 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models; CI's run of 8713b81 | `benches/flow.py` | met |
@@ -165,9 +163,9 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | band_hold_temp: held_lock_ok = 1 (the implementation's own row: a band searched at one end of −40..105 °C, held at the other, reaches N × fref inside the pump's matched control range, N = 25 and 26, 1.71 and 1.89 V) | 1, the worst case 0.34 % to spare (1.71 V, searched cold: band 10 reaches 0.34 % above 3.90625 GHz at 105 °C); held lock points 0.33–0.92 V | 1 / 1; 0.91 / 1.15 % to spare; lock points 0.44–0.77 / 0.49–0.70 V | schematic: the oscillator with the top's tank loads and the bias block, the extracted pump's range (benches/bandtemp.py); c28b; on the former core slow read 0 (−0.72 %) | `benches/bandtemp.py` | met |
 
 Beside the rows the loop bench prints window A's acquisition against the model from the deck's own state
-at the preset's release (acq_*: the time to within 10 ps is 0.169 µs in both at fast, 0.195 µs on the
-transistors against 0.252 in the model at tt, and 0.438 against 0.444 µs at slow, where with C1 at 68 pF
-neither had settled by the gear change; docs/notes/loop-acquisition-compare.md).
+at the preset's release (acq_*, ver: the time to within 10 ps is 0.201 µs in both at fast, 0.303 µs on the
+transistors against 0.329 in the model at tt, and 0.431 against 0.457 µs at slow; with C1 at 68 pF neither
+had settled by the gear change at slow; docs/notes/loop-acquisition-compare.md).
 
 Noise by source (the jitter row's estimate, model: the blocks' .noise with the pump extracted and the
 oscillator's ISF and device noise on its schematic; rms over 100 kHz–20 MHz at the worse N, CI's clean-clone
@@ -216,9 +214,9 @@ KLayout, signoff, the sky130A kit under PDK_ROOT), from the project's root:
 1. The main job, the whole transistor loop at one corner with the drawn pump's extraction (the band
    search and the operating point, then the lock deck of 1.865 us and the standby deck of 1.86 us, one
    after the other unless `DILARO_LOOP_DECKS=2` runs them side by side, with the block runs beside them;
-   machines of this kind differ: a deck is about 20 minutes on one at 0.5-0.65 CPU-s a simulated ns and
-   about 85-110 minutes on one at 2.7-3.5 s/ns, as the machine of 2026-12-25 was: docs/runs.md; each
-   transient prints the time it has simulated once a minute), printing its figures:
+   machines of this kind differ: a deck was about 20 minutes on one of 2026-12-20 and 85-92 minutes, eight
+   at once with KLU, on the one of 2026-12-25 evening: docs/runs.md; each transient prints the time it has
+   simulated once a minute), printing its figures:
 
        python3 -m pip install numpy scipy control cocotb==2.1.0 pytest matplotlib pyyaml && make loop CORNER=tt
 

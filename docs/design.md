@@ -235,23 +235,23 @@ are built and judged in block benches, not yet in the top:
 |---|---|---|---|---|---|
 | relock_warm: model.relock_time_us <= 0.3 us (warm, 10 us standby, the phase within 10 ps of the settled error from the pin's fall; N = 25 / 26) | 0.0896 / 0.1888 us | 0.976 / 0.1824 us | 0.144 / 1.482 us | model, with the warm standby's block runs (residual at the release +2.4 / -31.4, +192 / -28.9, -21.4 / -225.2 ps); CI's clean-clone run of 02b8005 (C1 54 pF) | pending |
 | the model's locked rise after the pin's fall (N = 25 / 26) | 0.294 / 0.294 us | 0.346 / 0.294 us | 0.294 us / none | model, the same run | printed |
-| relock_warm_transistors: loop.relock_time_us <= 0.3 us (N = 25) | 0.214 us | not relocked within the run (37.3 ps off at its end) | 0.176 us | extracted pump, the loop bench's standby deck at its 5 ps step; CI's run of 02b8005 (C1 54 pF, the pin 0.6 us after the quick lock's gear; f50e776's with 68 pF: none at tt, 0.233 us at fast) | pending (tt and fast met) |
-| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.435 mW (the deck's) | 0.436 mW (the deck's) | 0.774 mW: 0.444 the deck's + 0.330 the logic's routed netlist | extracted pump, the standby deck, the reference monitor in the top; the logic's from the loop bench's own flow run at fast (read at fast only); CI's run of 02b8005 (f50e776's: 0.761 = 0.431 + 0.330) | met |
+| relock_warm_transistors: loop.relock_time_us <= 0.3 us (N = 25) | 0.112 us | not relocked within the run (62.7 ps off at its end) | 0.201 us | extracted pump, the loop bench's standby deck at its 5 ps step with KLU, the pin 300 ns after the quick lock's gear; by-hand runs build/runs/ver/klu-C of 2026-12-25 (CI's run of 02b8005, the pin at 0.6 us, Sparse: 0.214 / none / 0.176 us) | pending (tt and fast met) |
+| standby_power: loop.standby_power_mw <= 1 mW at fast | 0.339 mW (the deck's) | 0.334 mW (the deck's) | 0.687 mW: 0.357 the deck's + 0.330 the logic's routed netlist | extracted pump, the standby deck, the reference monitor in the top; the logic's from the loop bench's own flow run at fast (read at fast only); by-hand runs build/runs/ver/klu-C of 2026-12-25 | met |
 | cold relock (the hold expired), cold_relock_time_us | 1.216 us | 1.331 us | 1.088 us | model, CI's run of 02b8005 | printed |
 | fallback_lock_time <= 2 us (stretch) | 1.952 us | 3.162 us | 1.146 us | model: the lock_time start with hold_narrow; CI's run of 02b8005 | stretch, unmet at slow |
 
 **The wake's timing from the standby pin's fall** (the loop bench's standby deck, extracted pump, N = 25,
-CI's clean-clone run of 02b8005, 2026-12-24, the bench's 5 ps step, C1 54 pF; the standby entered 0.6 us
-after the deck's quick lock's gear change, 192 ns of standby):
+by-hand runs build/runs/ver/klu-C of 2026-12-25, the bench's 5 ps step, KLU, C1 54 pF; the standby entered
+300 ns after the deck's quick lock's gear change, 205 ns of standby):
 
 | from the pin's fall | tt | slow | fast |
 |---|---|---|---|
 | en_core rises (the pin's synchroniser, the sleep flop, WAKE's edge) | 45.1 ns | 45.1 ns | 45.1 ns |
-| the tank swings again (its start, from the park) | 54.6 ns | 57.8 ns | 52.2 ns |
+| the tank swings again (its start, from the park) | 53.0 ns | 57.9 ns | 50.1 ns |
 | the divider's release (WAKE_WAIT, then div_rst retimed on a reference edge) | 86.1 ns | 86.0 ns | 86.1 ns |
-| the first comparison's error (fb - ref at the release's first edge) | +16.4 ps | +215.2 ps | -26.1 ps |
-| relock: within 10 ps of the lock deck's static error, staying | 214 ns | not within the run (37.3 ps off at its end) | 176 ns |
-| locked rises | 313.8 ns | 390.6 ns (with the phase not relocked: the lock detector's window is +-64 ps at slow) | 313.7 ns |
+| the first comparison's error (fb - ref at the release's first edge) | -25.0 ps | +379.2 ps | -42.2 ps |
+| relock: within 10 ps of the lock deck's static error, staying | 112 ns | not within the run (62.7 ps off at its end) | 201 ns |
+| locked rises | 313.8 ns | 416.2 ns (with the phase not relocked: the lock detector's window is +-64 ps at slow) | 313.7 ns |
 
 The first comparison comes one reference period after the release; the relock's time is set by the
 first error, which today's park leaves to the tank's growth (the start hold and the line would set it:
@@ -315,9 +315,10 @@ release, the gear change and the phase step marked), `docs/model_overlay_tt.png`
 response, transistors against the model), `docs/bode_tt.png` (the model's closed loop and open-loop
 phase in both gears, continuous and sampled, with tt's block runs), `docs/standby_wake_tt.png` (the
 standby deck at tt: the phase error, vc3 and C1, the logic's pins through the lock, the warm standby and
-the wake, the relock marked), all from CI's loop runs of commit 02b8005 (2026-12-24: the loop bench at its 5 ps step, C1 54 pF;
-build/signoff/dilaro/spec/loop/C of that clean clone) by `python3 -m dilaro.plots` (as `make plots` does),
-and `docs/phase_noise_tt.png` from CI's model run at tt of the same commit; `docs/vco_tuning_tt.png` (the 16 bands at tt, the oscillator with its header
+the wake, the relock marked), all from the by-hand loop benches of 2026-12-25 (build/runs/ver/klu-C: the
+decks of 1.865 / 1.86 us with KLU, C1 54 pF, the oscillator's PMOS pair at 60 um) by `python3 -m dilaro.plots`
+(as `make plots` does; the Bode plot still from CI's loop run at tt of commit 02b8005), and
+`docs/phase_noise_tt.png` from CI's model run at tt of commit 02b8005; `docs/vco_tuning_tt.png` (the 16 bands at tt, the oscillator with its header
 and park; `python3 -m dilaro.vco --corner tt --plot`, run build/runs/vco_tune-tt-p40 of 2026-12-25, today's
 core: 3.764-4.371 GHz over 0.3-1.5 V, band steps 23.7-31.3 MHz, Kvco 175-211 MHz/V at 0.9 V).
 
@@ -353,14 +354,18 @@ standby's two and logic_cal_sign_swapped's run of 5352adf), and the pump's.
 The loop bench's run, at each corner: the logic brings up the bias (8 cycles), enables the pump under
 preset (4 cycles), releases the divider on a reference edge one cycle before it releases the preset into
 the acquisition gear at 203 ns, in the band that the logic's search rule picks from the oscillator's own
-runs at the measured preset voltage (tt 9, slow 7, fast 10); the loop starts from the phase the design
-sets: fb − ref = −107 / +285 / −203 ps at the first reference edge after the release (tt / slow / fast;
-with the parked oscillator its start differs from before: −66 / +143 / −31 ps). The gear changes at
-1.061 µs at every corner (MIN_DWELL's 65 cycles from the release; the phase had stayed in the lock
-detector's window for SETTLE's 38 before that), the reference steps 100 ps at 2 µs (1.65 µs before the
-parked oscillator: its fast corner then still drifted 1.68 ps over the lock window, runs build/runs/W3-C)
-and the run ends at 2.28 µs. All three settle within the corrected rule's bounds, the output at N fref
-within 4 ppm (slow −3.6 ppm). The control line stayed inside the pump's matched window throughout at
-every corner. The bench's second deck, the standby and wake, runs beside it (see Standby). The transient uses ngspice's default solver again: KLU aborted at tt twice
-with the dwell (docs/notes/loop-klu-cosh-abort.md).
+runs at the measured preset voltage (tt 12, slow 9, fast 15 with the oscillator's PMOS pair at 60 um and
+the band step at about 0.75 %); the loop starts from the phase the design sets: fb − ref = +59 / +84 / −91 ps
+at the first reference edge after the release (tt / slow / fast). The gear changes at 1.061 µs at every
+corner (MIN_DWELL's 65 cycles from the release; the phase had stayed in the lock detector's window for
+SETTLE's 38 before that), the reference steps 100 ps at 1.6 µs and the run ends at 1.865 µs (by-hand runs
+build/runs/ver/klu-C of 2026-12-25; the step was at 1.7 µs until CI of 09970d7 did not end within its time,
+docs/notes/loop-decks-ci-time.md). All three settle within the corrected rule's bounds (the line +0.258 /
++0.029 / −0.039 ps over the lock window at slow / tt / fast), the output at N fref within 1 ppm. The control
+line stayed inside the pump's matched window throughout at every corner. The bench's second deck, the
+standby and wake, runs beside it (see Standby), and the block runs for the model beside both. The
+transients use ngspice's KLU solver: 26 % less CPU a simulated ns than Sparse 1.3, every deck of the three
+corners ran through, and at slow Sparse gave the same figures to a few parts in ten thousand; KLU had
+aborted at tt with the dwell on the circuit of 2026-12-20 (docs/notes/loop-klu-cosh-abort.md), so a
+change of the top is checked with `--solver sparse` beside it.
 

@@ -987,3 +987,28 @@ on the machine beside them (a wake run about 4 minutes):
   (18:15): locked 1 at every corner, model_error_pct 6.56 / 2.81 / 1.75 (slow / tt / fast), ref_spur_dbc
   -83.66 / -81.78 / -85.57, power_mw 15.90 / 18.55 / 21.91, standby_power_mw 0.694 at fast, relock_time_us
   0.188 at tt and 0.214 at fast (none at slow); the faults had not run when the session ended.
+
+## Issues 38 and 39, second session (2026-12-25 evening, this machine, 8 cores)
+
+- **The stop before this session** (main at 09970d7): its CI on a clean clone did not end within 10800 s
+  (`signoff run signoff/dilaro.toml` still at work; its progress lines name no bench), so it did not land.
+- **The machine's pace** (docs/notes/loop-decks-ci-time.md): the lock deck at tt, band 9, 150 ns, `--no-model`,
+  Sparse: 533 s alone (build/runs/pace-tt), and the same with eight copies at once at the same pace
+  (build/runs/pace8-1..8, waves byte-equal to the lone run's: the decks are deterministic). The 20-million-step
+  Python loop took 1.0-2.0 s.
+- **Solver and options, the same 150 ns deck, six at once beside the pace runs** (build/runs/var-*): Sparse
+  556 / 566 CPU-s, KLU 421 / 405 CPU-s (-26 %); reltol=2e-3 (Sparse and KLU) stopped at 20 ns on "timestep
+  too small".
+- **The logic bench of the stop's tree** (by hand, build/runs/logic-now): 32 cases, 0 failures, 486 s (block
+  runs 361 s): the case slipping_loop_times_out_and_parks, whose plant the stop moved to N = 26, passes with
+  the rest. Its five planted logic faults, each on a patched worktree of the same tree (/tmp/fault-NAME, by
+  hand, five at once): logic_cal_sign_swapped 4, logic_inverted_search 29, logic_locked_ignores_pd_ok 4,
+  logic_ref_lost_in_hold 1, logic_warm_after_hold_max 2 failures of 32: all caught.
+- **The loop bench of this tree** (the decks of 1.865 / 1.86 us, the block runs beside them), by hand at the
+  three corners with KLU and at slow with Sparse, four benches side by side from 22:01 (eight decks and, for
+  their first minutes, the block runs, the fast corner's flow run and the logic bench beside them;
+  build/runs/ver/klu-C and sp-slow): every deck ran through; the benches took 5237 / 5478 / 5611 s (slow /
+  tt / fast, KLU) and 6495 s (slow, Sparse), the decks 5087-5544 s with KLU against 6140 / 6423 s with
+  Sparse. Figures: docs/notes/loop-decks-ci-time.md's table (locked at every corner, +0.258 / +0.029 /
+  -0.039 ps over the lock window; relock 0.112 us at tt and 0.201 us at fast, none at slow; standby power
+  0.687 mW at fast); the slow corner's Sparse run gave the same figures to a few parts in ten thousand.

@@ -25,3 +25,9 @@ ran the loop at about the same CPU a simulated ns (Sparse 1169-1277 s for the 1.
 1166-1248 s for 2.03 us, five runs side by side); KLU's quarter less of the profile was measured on a
 loaded machine. Sparse's figures: locked at every corner, drift over the 38 cycles before the step
 -0.02 / +0.84 / -0.37 ps at tt / slow / fast (runs build/runs/S65-{tt,slow,fast}).
+
+**Since (2026-12-25).** KLU is the loop bench's solver again, for CI's time: on that evening's machine it
+cost 26 % less CPU a simulated ns than Sparse, and every deck of the tree's three corners (the lock decks
+of 1.865 us, the standby decks of 1.86 us) ran through with it, the slow corner's figures equal to
+Sparse's to a few parts in ten thousand (docs/notes/loop-decks-ci-time.md). The abort above was not
+explained, so a change of the top can bring it back; it fails the bench when it does.
