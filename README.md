@@ -51,8 +51,7 @@ search rule); the pump's layout script in `layout/`; design failures in `docs/no
 How each block works and why it is sized as it is: `docs/design.md` (the lock detector, the gear
 rule, the divider's release, the noise estimate, the logic's flow, the standby modes, the drawn pump);
 the runs behind the figures and what they cost: `docs/runs.md`; the datasheet: `docs/datasheet.md` (generated from CI's
-run of 7a61000 and not yet regenerated for the pump's NMOS unit at W=2.5: no complete clean-clone run of this tree ended in
-the session; the table below has the newer figures).
+clean-clone run c29a of 23ee33a, this tree's code).
 
 ## Pins and modes
 
@@ -115,7 +114,11 @@ relock), marked ver, are the loop bench of this tree run by hand at the three co
 2026-12-25 (build/runs/ver/klu-C: the lock deck of 1.865 us with the step at 1.6 us, the standby deck of
 1.86 us with the pin 300 ns after the quick lock's gear change, both with KLU;
 docs/notes/loop-decks-ci-time.md); the same decks with Sparse 1.3 at slow gave the same figures to a few
-parts in ten thousand. c28b's loop benches had not ended when that session did (the machine ran the decks
+parts in ten thousand, and CI's clean-clone run c29a of this tree's code (23ee33a, 2026-12-25/26: exit 0 in
+7118 s, SIGNOFF OPEN with spec 34 of 37 items, the three pending rows the misses, faults 7 of 7; the pump's
+configuration SIGNOFF PASS) gave every loop figure equal to ver's; its model, band-hold, logic, flow and match
+figures are those of the table's other rows (the routed logic's slacks its own), and docs/datasheet.md is
+generated from it. c28b's loop benches had not ended when that session did (the machine ran the decks
 at 7-10 simulated ns a minute), and CI of the tree after it (09970d7) did not end within its 10800 s: the
 decks were shortened and moved to KLU for that. The pump's NMOS current unit at W=2.5,
 docs/notes/cp-source-noise.md; the oscillator's tail mirror at a ratio of 3,
@@ -154,10 +157,10 @@ Read at the slow corner, as the specification asks, with tt and fast beside it:
 | power ≤ 40 mW at fast | 15.9 mW | 18.6 / 21.9 mW | extracted, whole loop (analog blocks, the kit cells on the logic's pins); ver | `benches/loop.py` | met |
 | model_agreement ≤ 20 % | 6.5 % | 2.8 / 1.7 % | model against the extracted loop, 100 ps phase step in the tracking gear; with the model's oscillator scaled to lock where the deck's locks (model_error_deck_point_pct, not judged) 6.3 / 2.8 / 3.1 %: the deck's 5 ps step slows its oscillator by 0.13 % (docs/notes/vco-step-frequency.md); ver | `benches/loop.py` | met |
 | static_phase_error_mismatch ≤ 25 ps (5 samples, tt) | | worst 4.1 ps (2.6, 3.3, 1.4, 1.6, 4.1) | extracted, the kit's mismatch, fixed seeds, with the match bench's ideal 50 ps reference and fb edges: with C1's 54 units in place of 68 the same seeds drew other samples (the pump's charge per cycle, which this judges, does not depend on C1), so this is the same spread, not an improvement (22.7 ps worst with 68 pF; the bias block's new devices had redrawn them before: 17.1 ps); the pump's NMOS units at half their width drew other samples again (7.8 ps worst before) | `benches/match.py` | met |
-| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 32 cases | logic (cocotb) closed around the model, block runs at tt; by hand on 2026-12-25 (build/runs/logic-now) | `benches/logic.py` | met |
-| setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.356 / 0.423 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate); CI's run of 8713b81 | `benches/flow.py` | met |
-| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 2.928 / 0.150 ns (fast) | routed logic (ff 1.95 V −40 °C); CI's run of 8713b81 | `benches/flow.py` | met |
-| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 32 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models; CI's run of 8713b81 | `benches/flow.py` | met |
+| logic_failures = 0, logic_cases ≥ 7 | | 0 failures of 32 cases | logic (cocotb) closed around the model, block runs at tt; c29a (and by hand on 2026-12-25, build/runs/logic-now) | `benches/logic.py` | met |
+| setup_slack_slow / hold_slack_slow ≥ 0 ns | 0.314 / 0.467 ns | | routed logic (OpenROAD, sky130_fd_sc_hd ss 1.60 V 100 °C, OpenRCX, 5 % derate); c29a | `benches/flow.py` | met |
+| setup_slack_fast / hold_slack_fast ≥ 0 ns | | 2.928 / 0.123 ns (fast) | routed logic (ff 1.95 V −40 °C); c29a | `benches/flow.py` | met |
+| route_violations = 0; logic_gate_level: gl_failures = 0 | | 0; 0 failures of 32 cases on the routed netlist | the router's final count; the logic bench's cases with the kit's functional cell models; c29a | `benches/flow.py` | met |
 | pump_current 80–120 µA (the implementation's own row) | 94.7 µA | 95.5 / 97.8 µA | extracted pump with the bias block, DC (benches/blocks/pump_bias.sp, `signoff sim signoff/dilaro.toml pump --corner C`) | pump deck | met |
 | refmon_detect_high / _low 40–300 ns, refmon_no_false_loss 0, refmon_clear ≤ 20 ns, refmon_current ≤ 5 µA (the implementation's own rows) | 172.8 / 175.6 ns, 0, 1.33 ns, 1.45 µA | 115.6 / 116.7, 68.1 / 68.4 ns; 0; 0.90, 0.64 ns; 1.65, 2.07 µA | schematic: the reference monitor alone (benches/blocks/refmon.sp; `signoff sim signoff/dilaro.toml refmon --corner C`, 2026-12-22); not yet in the top | refmon deck | met |
 | band_hold_temp: held_lock_ok = 1 (the implementation's own row: a band searched at one end of −40..105 °C, held at the other, reaches N × fref inside the pump's matched control range, N = 25 and 26, 1.71 and 1.89 V) | 1, the worst case 0.34 % to spare (1.71 V, searched cold: band 10 reaches 0.34 % above 3.90625 GHz at 105 °C); held lock points 0.33–0.92 V | 1 / 1; 0.91 / 1.15 % to spare; lock points 0.44–0.77 / 0.49–0.70 V | schematic: the oscillator with the top's tank loads and the bias block, the extracted pump's range (benches/bandtemp.py); c28b; on the former core slow read 0 (−0.72 %) | `benches/bandtemp.py` | met |
@@ -257,7 +260,16 @@ within the day:
   minutes) and 278 CPU-minutes**, SIGNOFF OPEN, faults 5 of 5, values.csv equal to 55ceb4c's; the loop
   benches 2386 / 2241 / 2477 s, the model benches 443 / 408 / 508 s (91 % of 847ad1f's quiet wall time
   and 89 % of its CPU).
-- this tree (issues 38 and 39: the band-hold bench, about 10 CPU-minutes a corner, and the oscillator's new core, whose lock deck runs within 4 % of the former's pace side by side): CI on a clean clone of 63497ed (c28b) was not measured to its end: on 2026-12-25 the machine ran the loop decks at about 7-10 simulated ns a minute, half 2026-12-24's pace, and the session ended first (docs/runs.md); no 2-core run was made.
+- commit 09970d7 (issues 38 and 39's first stop: the band-hold bench, about 10 CPU-minutes a corner, and the
+  oscillator's new core): its CI did not end within 10800 s, and it did not land;
+- commit 23ee33a (this tree's code: the decks of 1.865 / 1.86 us, the block runs beside them, KLU;
+  docs/notes/loop-decks-ci-time.md), CI on a clean clone (c29a, 2026-12-25/26, empty HOME, shared copied
+  read-only beside it, nothing else running but for a few minutes of text work): **7118 s (119 minutes) and
+  709 CPU-minutes**, SIGNOFF OPEN, faults 7 of 7; the loop benches 6008 / 6307 / 6537 s (slow / tt / fast),
+  the model benches 1127 / 1116 / 1188 s, the flow 1286 s, the logic 532 s, the faults 459 s. No ratio to
+  09970d7's CI, which never ended; the loop decks' simulated time is 3.725 us a corner against 4.125 (90 %)
+  at 74 % of Sparse's CPU a simulated ns. No 2-core run was made (709 CPU-minutes need at least 355
+  minutes on 2 cores).
 What is missed is on the pending list (ci-cost, model-bench-cpu, loop-deck-length).
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block

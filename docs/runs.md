@@ -1012,3 +1012,15 @@ on the machine beside them (a wake run about 4 minutes):
   Sparse. Figures: docs/notes/loop-decks-ci-time.md's table (locked at every corner, +0.258 / +0.029 /
   -0.039 ps over the lock window; relock 0.112 us at tt and 0.201 us at fast, none at slow; standby power
   0.687 mW at fast); the slow corner's Sparse run gave the same figures to a few parts in ten thousand.
+- **CI on a clean clone of 23ee33a** (c29a, 23:53 to 01:52, `bash .ci/run` with an empty HOME and CI=true, a
+  copy of shared/ beside it made read-only; beside it only text work and a few seconds of plotting): exit 0 in
+  **7118 s and 709 CPU-minutes**. signoff/dilaro.toml SIGNOFF OPEN: spec 34 of 37 items (6544 s; the misses
+  relock_warm, relock_warm_transistors at slow and lock_time_06us, all on the pending list), faults 7 of 7
+  (459 s); signoff/dilaro_cp.toml SIGNOFF PASS. The loop benches 6008 / 6307 / 6537 s (slow / tt / fast;
+  their lock decks' transients 5922 / 6195 / 6458 s, the decks at about 14 simulated ns a minute while the
+  model benches ran beside them, about 19-21 after), the model benches 1127 / 1116 / 1188 s, the flow 1286 s,
+  the logic 532 s (block runs 404 s). Every loop figure equal to the by-hand runs ver/klu-C above (the
+  decks' text equal but for the project's path; band 12 / 9 / 15 at tt / slow / fast); the model figures equal
+  to c28b's; band_hold_temp 0.3436 / 0.9075 / 1.154 % to spare; the routed logic's slacks 0.314 / 0.467 ns
+  (slow setup / hold) and 2.928 / 0.123 ns (fast), 0 route violations, gl_failures 0 of 32. docs/datasheet.md
+  is generated from this run's values.csv and run folders. No 2-core run.

@@ -67,3 +67,10 @@ spur -83.637 against -83.635 dBc, power 15.898 mW and model_error_pct 6.54 both)
 +386.6 against +379.2 ps (the tank restarts from a stopped state, where the solvers' rounding sets its
 phase) and 63.7 against 62.7 ps off at the end; its transients took 6140 s (standby) and 6423 s
 (lock), against KLU's 5087 and 5170 s beside them (17-20 % less).
+
+**CI.** On a clean clone of this tree's code (c29a of 23ee33a, 2026-12-25/26, 8 cores): exit 0 in 7118 s
+(119 minutes) and 709 CPU-minutes, SIGNOFF OPEN (the three pending rows), faults 7 of 7; the loop benches
+6008-6537 s, every loop figure equal to the by-hand runs above. That is within CI's 180 minutes on this
+machine's pace, not within 120; a machine as slow as the afternoon's (7-10 simulated ns a minute) would
+still take longer, and the decks' length stays pending (loop-deck-length): the lock is still simulated
+twice, and a deck of at most 1.6 us waits for a gear that drops on settled phase (lock_time_06us).
