@@ -143,14 +143,14 @@ T_STEP_NS = 1600.0         # the reference's phase step: the gear changes at 1.0
                            # oscillator's PMOS pair at 60 um the slow deck's line moved +0.234 ps over the 38
                            # cycles ending at 1.7 us (CI's clean-clone run c28b), with the former core +0.65 /
                            # +0.43 / +0.20 ps over those ending at 1.6 / 1.7 / 1.8 us (docs/notes/loop-c1-settling.md);
-                           # the step at 1.6 us in place of 1.7 takes 100 ns off the deck that sets CI's time
-                           # (docs/notes/loop-decks-ci-time.md)
+                           # with the step at 1.6 us in place of 1.7 (100 ns off the deck that set CI's time)
+                           # it moved +0.258 ps (CI's clean-clone run c29a; docs/notes/loop-decks-ci-time.md)
 STEP_PS = 100.0
 COMPARE_PERIODS = 40       # 256 ns after the step
 TSTOP_NS = T_STEP_NS + (COMPARE_PERIODS + 1) * 1e9 / FREF + 2.6   # the lock deck ends after window B's
                            # last edge and its pairing half period (1865 ns)
-# The standby deck: a quick first lock (SETTLE = STBY_SETTLE and MIN_DWELL = 0 written: the gear at about
-# 0.70 / 0.57 us at slow / tt in the standby deck's runs with C1 = 54 pF), the standby pin STBY_ON_NS after
+# The standby deck: a quick first lock (SETTLE = STBY_SETTLE and MIN_DWELL = 0 written: the gear at 676 /
+# 664 / 625 ns at slow / tt / fast in CI's clean-clone run c29a), the standby pin STBY_ON_NS after
 # the first gear change (the tracking gear's first settling) for STBY_OFF_NS - STBY_ON_NS, then the wake and
 # the relock's window to STBY_TSTOP_NS
 STBY_SETTLE = 16

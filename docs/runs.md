@@ -1001,7 +1001,7 @@ on the machine beside them (a wake run about 4 minutes):
   too small".
 - **The logic bench of the stop's tree** (by hand, build/runs/logic-now): 32 cases, 0 failures, 486 s (block
   runs 361 s): the case slipping_loop_times_out_and_parks, whose plant the stop moved to N = 26, passes with
-  the rest. Its five planted logic faults, each on a patched worktree of the same tree (/tmp/fault-NAME, by
+  the rest. Its five planted logic faults, each on a patched worktree of the same tree (a scratch worktree a fault, by
   hand, five at once): logic_cal_sign_swapped 4, logic_inverted_search 29, logic_locked_ignores_pd_ok 4,
   logic_ref_lost_in_hold 1, logic_warm_after_hold_max 2 failures of 32: all caught.
 - **The loop bench of this tree** (the decks of 1.865 / 1.86 us, the block runs beside them), by hand at the
