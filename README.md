@@ -269,7 +269,8 @@ within the day:
   the model benches 1127 / 1116 / 1188 s, the flow 1286 s, the logic 532 s, the faults 459 s. No ratio to
   09970d7's CI, which never ended; the loop decks' simulated time is 3.725 us a corner against 4.125 (90 %)
   at 74 % of Sparse's CPU a simulated ns. No 2-core run was made (709 CPU-minutes need at least 355
-  minutes on 2 cores).
+  minutes on 2 cores). A second clean-clone run of the final tree (c29b of b2098c8, text changes only):
+  6484 s and 654 CPU-minutes, the same verdicts, values.csv byte-equal.
 What is missed is on the pending list (ci-cost, model-bench-cpu, loop-deck-length).
 
 Other targets: `make model CORNER=...` (block runs, the model's rows, relock, fallback, power by block

@@ -1024,3 +1024,7 @@ on the machine beside them (a wake run about 4 minutes):
   to c28b's; band_hold_temp 0.3436 / 0.9075 / 1.154 % to spare; the routed logic's slacks 0.314 / 0.467 ns
   (slow setup / hold) and 2.928 / 0.123 ns (fast), 0 route violations, gl_failures 0 of 32. docs/datasheet.md
   is generated from this run's values.csv and run folders. No 2-core run.
+- **CI on a clean clone of b2098c8** (c29b, the final tree: c29a's code with text, comments, plots and the
+  generated datasheet; 01:58 to 03:46, the same way, nothing else running): exit 0 in **6484 s and 654
+  CPU-minutes**, signoff/dilaro.toml SIGNOFF OPEN (spec 34 of 37, the same three pending misses), faults 7 of 7,
+  signoff/dilaro_cp.toml SIGNOFF PASS; values.csv byte-equal to c29a's.
