@@ -446,12 +446,12 @@ def main(argv=None):
         # the logic's routed netlist and its HOLD power, beside the decks (one more process for about
         # 9 minutes of the bench's first quarter hour), at the corner the standby row binds only
         logic_job = LogicFlow(folder / "logic_flow", name) if full and name in LOGIC_POWER_CORNERS else None
-        band, params_raw = simulate(args, name, corner, folder, full, started)
+        band, params_raw = simulate(args, name, corner, folder, full)
     figures_of_run(args, name, corner, folder, full, band, params_raw, started,
                    logic_job=None if args.remeasure else logic_job)
 
 
-def simulate(args, name, corner, folder, full, started):
+def simulate(args, name, corner, folder, full):
     """Steps 1-4 of the module's text: the band, the operating point, the block runs, the transient.
     Returns (band, the block runs' figures)."""
     # the pump's deck gives the preset voltage (for the band search and the start) and, in the same run,
